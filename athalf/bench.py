@@ -1,0 +1,42 @@
+"""The command benches that signoff runs: `python3 -m athalf.bench NAME [--plot]`.
+
+Each bench reads the corner's header ($SIGNOFF_HEADER) and the cells
+($SIGNOFF_NETLIST), runs its decks in $SIGNOFF_DIR, prints `name = value`
+lines, and exits non-zero when a simulation fails or a figure can't be made.
+Benches share no results: each one measures all that it needs.
+"""
+import importlib
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+BENCHES = {"vco": "athalf.vcobench", "loop": "athalf.loopbench", "dcc": "athalf.dccbench"}
+
+
+def folder(name):
+    """The run folder: signoff's $SIGNOFF_DIR, else one under build/dev."""
+    path = os.environ.get("SIGNOFF_DIR")
+    if path:
+        return Path(path)
+    from .corners import ROOT, current
+    path = ROOT / "build" / "dev" / name / current().name
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"Error: usage: python3 -m athalf.bench {{{'|'.join(BENCHES)}}} [--plot]", file=sys.stderr)
+        return 2
+    module = importlib.import_module(BENCHES[argv[0]])
+    try:
+        return module.main(folder(argv[0]), argv[1:]) or 0
+    except Exception as error:  # a bench that can't make its figures voids the run
+        print(f"Error: bench {argv[0]}: {type(error).__name__}: {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+"""The corners of the specification's limits, and the model header of one corner.
+
+Benches that signoff runs take their header from $SIGNOFF_HEADER. Design runs
+(sizing tables, block sweeps, `make` targets) build the same kind of header
+here: the kit's combined library section of the corner's process, with the
+passive corner put in place of the nominal one, the corner's temperature and
+the parameter vdd.
+"""
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+# The three corners of the specification's limits (signoff/athalf.limits.toml).
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.8, 27.0),
+    "ss_hot": Corner("ss_hot", "ss", 1.71, 125.0, "high", "high"),
+    "ff_cold": Corner("ff_cold", "ff", 1.89, -40.0, "low", "low"),
+}
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set: the kit's models can't be found")
+    path = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not path.is_file():
+        raise RuntimeError(f"the kit's model library is missing: {path}")
+    return path
+
+
+def _section(path, name):
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+    if not match:
+        raise RuntimeError(f"section {name} is not in {path}")
+    for line in match[1].split("\n"):
+        words = line.split()
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f'.include "{path.parent / words[1].strip(chr(34))}"'
+        else:
+            yield line
+
+
+def header(corner, seed=None):
+    """Models, temperature and vdd of a corner; a seed (1 or more) draws one mismatch sample."""
+    if isinstance(corner, str):
+        corner = CORNERS[corner]
+    text = "\n".join(_section(kit_library(), corner.process + ("_mm" if seed else "")))
+    if corner.res != "typ":
+        text = text.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
+        text = text.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}")
+    return f"{text}\n.option seed={seed or 1}\n.temp {corner.temp}\n.param vdd={corner.vdd}\n"
+
+
+def current():
+    """The corner that signoff names in the environment, else typical."""
+    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    if name in CORNERS:
+        return CORNERS[name]
+    try:
+        return Corner(name, os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
+                      float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_RES", "typ"),
+                      os.environ.get("SIGNOFF_CAP", "typ"))
+    except KeyError as missing:
+        raise RuntimeError(f"corner {name} is unknown and {missing} is not set") from None

@@ -1,0 +1,105 @@
+"""One deck, one folder, one thread: run ngspice in batch mode and read what it printed.
+
+A run fails loudly: a missing ngspice, an ngspice error, a missing figure or a
+missing data file raises NgspiceError, never a silent zero.
+"""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import corners
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
+                    r"Timestep too small|no such command|Unable to open input file|"
+                    r"^Undefined parameter|Too (few|many) parameters for subcircuit|"
+                    r"could not find a valid modelname", re.M)
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+def header_text(corner=None, seed=None):
+    """The header that signoff hands a command bench, else the corner's own."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        return Path(path).read_text()
+    return corners.header(corner or corners.current(), seed)
+
+
+def netlist_text():
+    """The cells that signoff hands a command bench, else the project's blocks/*.spice."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    return "\n".join(p.read_text() for p in sorted((corners.ROOT / "blocks").glob("*.spice")))
+
+
+def _spiceinit(folder):
+    init = folder / ".spiceinit"
+    init.write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+    return folder
+
+
+def run(deck, folder, name="run", minutes=30):
+    """Write DECK to FOLDER/NAME.sp, run it, and return (figures dict, log text)."""
+    if not shutil.which("ngspice"):
+        raise NgspiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+    # signoff points SPICE_USERINIT_DIR at its own .spiceinit (num_threads=1); else use ours.
+    env.setdefault("SPICE_USERINIT_DIR", str(_spiceinit(folder)))
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise NgspiceError(f"{path} ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [m.group(0) for m in _ERROR.finditer(log)]
+    if done.returncode != 0 or errors:
+        lines = [line for line in log.split("\n") if _ERROR.search(line)][:3]
+        raise NgspiceError(f"{path}: exit {done.returncode}: {' | '.join(lines) or log[-300:]}")
+    return figures(log), log
+
+
+def figures(log):
+    """Every `name = number` line of a log (the last value of a name wins)."""
+    found = {}
+    for line in log.split("\n"):
+        match = _VALUE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
+def need(found, *names):
+    """The named figures, or NgspiceError naming those that a run did not print."""
+    missing = [n for n in names if n.lower() not in found]
+    if missing:
+        raise NgspiceError(f"the run printed no {', '.join(missing)}")
+    return [found[n.lower()] for n in names]
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of COLUMNS vectors: returns time and a list of arrays.
+
+    wrdata writes a (scale, value) pair of columns per vector; the scales must agree.
+    """
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise NgspiceError(f"no data in {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns:
+        raise NgspiceError(f"{path} has {data.shape[1]} columns, not {2 * columns}")
+    time = data[:, 0]
+    return time, [data[:, 2 * k + 1] for k in range(columns)]

@@ -1,0 +1,57 @@
+Athalf closed loop on transistors: ref 200 MHz in, lock from a preset band and vctrl
+* The script athalf/loopbench.py puts the corner's models and the cells in
+* front of this deck and appends .param lines (the last .param wins).
+* Every analog block is transistors; the sources below are the bench's.
+
+.param vdd=1.8
+.param band=8 trim=4 vc0=0.85 tref=5n tdel=0.7n tedge=50p
+.param tstop=1.6u tmax=8p
+.param tankcm=0.85
+
+* Supply, ideal at the bench; its current gives the power.
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* The reference: 200 MHz, 50 ps edges, through a 50 ohm source impedance.
+vref refsrc 0 pulse(0 {vdd} {tdel} {tedge} {tedge} {tref/2-tedge} {tref})
+rref refsrc ref 50
+
+* The logic's levels, through 1 kohm (the logic's output resistance).
+vbias_en bias_ens 0 {vdd}
+vhold    holds    0 0
+vdcc_en  dcc_ens  0 {vdd}
+vb0 b0s 0 {vdd*(band-2*floor(band/2))}
+vb1 b1s 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb2 b2s 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb3 b3s 0 {vdd*floor(band/8)}
+vt0 t0s 0 {vdd*(trim-2*floor(trim/2))}
+vt1 t1s 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vt2 t2s 0 {vdd*floor(trim/4)}
+rbias_en bias_ens bias_en 1k
+rhold    holds    hold    1k
+rdcc_en  dcc_ens  dcc_en  1k
+rb0 b0s b0 1k
+rb1 b1s b1 1k
+rb2 b2s b2 1k
+rb3 b3s b3 1k
+rt0 t0s t0 1k
+rt1 t1s t1 1k
+rt2 t2s t2 1k
+
+xdut vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf
+
+* The user's loads: 200 fF on the clock, a logic input on each 50 MHz clock.
+cload clk_out vss 200f
+cl50 clk50 vss 5f
+cf50 fb50 vss 5f
+
+* Preset: vctrl and the tank, kicked so that the oscillator starts at once.
+.ic v(xdut.vctrl)={vc0} v(xdut.outp)={tankcm+0.1} v(xdut.outn)={tankcm-0.1}
+
+.tran {tmax} {tstop} 0 {tmax}
+
+.control
+run
+wrdata loop.dat v(ref) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vsupply)
+.endc
+.end

@@ -1,0 +1,66 @@
+# Athalf: blocks, ports and the signals between them
+
+Athalf is one analog macro, `athalf` (hand-written SPICE on SKY130 sky130_fd_pr
+devices), and its logic, `athalf_ctrl` (SystemVerilog, clocked at 50 MHz), on
+one 1.8 V supply (`vdd`, `vss`). This table lists the ports as built; where a
+block gained a port that its design needs, the reason is given.
+
+```
+ref 200M ─► pfd ─► cp ─► lf ─► vctrl ─► vco + bank + coil ══► div2_cml ══► cml2cmos ─► div2_tspc ─► div3_cmos ─► fb 200M ─► pfd
+                    ▲                            ║  2.4G          1.2G                   600M
+                  bias (currents to cp, vco,     ╚══► dcc_pair ══► dcc_comparator ─► dcc_driver ─► clk_out 2.4G, 200 fF
+                   div2_cml and the dcc blocks)         ▲ errp/errn                         │
+                                                        └──── dcc_detector ◄────────────────┘
+ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        fb ─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy)
+```
+
+## Leaf blocks: `blocks/NAME.spice`, ports in this order
+
+| Block | Ports | What it is |
+|---|---|---|
+| bias | vdd vss en ib_cp ib_vco ib_cml ib_dcc ib_cmp ib_det | Beta multiplier with start-up. Gained ib_cmp and ib_det so that each current-using block of the corrector has its own reference |
+| pfd | vdd vss ref fb up upb dn dnb | Tri-state phase-frequency detector with a transistor reset delay |
+| cp | vdd vss up upb dn dnb vctrl ib hold t0 t1 t2 | Charge pump with a replica-biased unity-gain amplifier; `hold` parks vctrl mid-range; `t<2:0>` pump trim |
+| lf | vctrl vss | res_high_po in series with cap_mim_m3_1, and a second cap_mim_m3_1 |
+| vco | vdd vss outp outn vctrl ib | Cross-coupled NMOS/PMOS core with its cap_var_lvt varactor |
+| bank | vdd vss outp outn b0 b1 b2 b3 | 4-bit binary-weighted cap_mim_m3_1 bank and its switches |
+| div2_cml | vdd vss inp inn outp outn ib | CML master-slave divide-by-2 |
+| cml2cmos | vdd vss inp inn out | CML to rail-to-rail converter |
+| div2_tspc | vdd vss clk out | TSPC divide-by-2 |
+| div3_cmos | vdd vss clk out | Static CMOS divide-by-3 |
+| dcc_pair | vdd vss inp inn outp outn errp errn ib | Resistor-loaded pair with the differential trim current that errp/errn steer into its loads |
+| dcc_comparator | vdd vss inp inn out ib | Restores rail-to-rail swing |
+| dcc_driver | vdd vss in out | Inverter driver for 200 fF |
+| dcc_detector | vdd vss clk errp errn ib en | Integrating detector, its capacitor and one RC ripple filter; `en` low holds errp = errn |
+
+The coil is not a block: `models/coil.spice` holds its pi model (`coil p n`),
+placed between outp and outn in the level above.
+
+## Levels above: `netlists/NAME.spice`
+
+| Level | Ports | Holds |
+|---|---|---|
+| fbdiv | vdd vss inp inn ib fb fb50 | div2_cml, cml2cmos, div2_tspc, div3_cmos, and the divide-by-4 of fb |
+| dcc | vdd vss inp inn clk_out ib_pair ib_cmp ib_det en | dcc_pair, dcc_comparator, dcc_driver, dcc_detector |
+| athalf | vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 | Every block, the coil, the divide-by-4 of ref, and the wire loads between blocks |
+
+## The signals between blocks
+
+- **Reference currents.** Every `ib*` port of bias *sinks* its current (the
+  drain of an NMOS mirror) from the receiving block, whose `ib` port is the
+  gate and drain of a diode-connected pfet_01v8 to vdd; the block mirrors it.
+  Nominal: ib_vco 100 µA, every other port 20 µA. `en` low turns them all off.
+- **vctrl.** The pump's output range, and so the varactor's, is 0.40 to 1.30 V
+  at every corner (1.30 V is vdd - 0.41 V at 1.71 V). `hold` high parks vctrl
+  at 0.85 V and stops the pump. Raising vctrl raises the frequency.
+- **Band code.** b3..b0 is a binary number; each bit high switches its
+  capacitor onto the tank, so a higher code gives a lower frequency.
+- **Pump trim.** t2..t0 is a binary number; the default code is 100 (4).
+- **Tank.** outp/outn each swing about their common mode (the vco header
+  states the swing and common mode measured at each corner). Loads on the tank:
+  the gates of div2_cml's input pair and of dcc_pair's input pair.
+- **Logic levels.** pfd, div2_tspc, div3_cmos, cml2cmos out, dcc_comparator
+  out and dcc_driver out are rail to rail.
+- **Wire loads.** Every block gives each internal net an estimated wire
+  capacitance `cw_*` to vss, with the estimate's reason in a comment; the levels
+  above hold the loads of the nets between blocks.
