@@ -48,6 +48,7 @@ cf50 fb50 vss 5f
 * Preset: vctrl and the tank, kicked so that the oscillator starts at once.
 .ic v(xdut.vctrl)={vc0} v(xdut.outp)={tankcm+0.1} v(xdut.outn)={tankcm-0.1}
 
+.option method=trap
 .tran {tmax} {tstop} 0 {tmax}
 
 .control

@@ -36,6 +36,7 @@ cl50 clk50 vss 5f
 cf50 fb50 vss 5f
 
 .ic v(xdut.outp)={tankcm+0.1} v(xdut.outn)={tankcm-0.1}
+.option method=trap
 .tran {tmax} {tstop} 0 {tmax}
 
 .control

@@ -1,0 +1,48 @@
+* athalf oscillator bench: vco + bank + coil, loaded by the divider's and the corrector's inputs
+*
+* athalf/vcobench.py builds its decks from this file: the corner's models and
+* the cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and models/coil.spice go after
+* the title line; the loads (the real div2_cml and dcc_pair inputs when those
+* cells are in the netlist, else an estimated gate capacitance), the bias (the
+* real bias block when it is in the netlist, else a 100 uA sink from ib), the
+* .param lines that override the defaults below, and a .control block that
+* alters the band-code and vctrl sources and runs one transient a point go
+* before .end.
+*
+* Supply: vdd from a source through a 0 V ammeter (vivco) into the vco's vdd
+* pin alone, so that i(vivco) is the oscillator's supply current (its core,
+* tail and the ib mirror's diode). The bank's inverters and the loads draw
+* from vdd directly.
+* Start-up: a 0.1 pC current kick into outp at 0.2 ns (1 mA for 0.1 ns, some
+* 30 mV on the tank), a small imbalance from which the oscillator must grow.
+
+.param vctrl=0.85 b0=0 b1=0 b2=0 b3=0 kick=1m
+Vsup vdd 0 {vdd}
+Vivco vdd vddvco 0
+Xvco vddvco 0 outp outn vctrl ib vco
+Xbank vdd 0 outp outn b0 b1 b2 b3 bank
+Xcoil outp outn coil
+* vctrl as the pump's output: a source behind 1 kohm with 10 pF to ground,
+* standing for the loop filter (its second capacitor shorts vctrl at the
+* oscillator's frequency), so that the tank's common-mode ripple that the
+* varactors couple onto vctrl is filtered as it would be in the loop.
+Vctl vctl_s 0 {vctrl}
+Rctl vctl_s vctrl 1k
+Cctl vctrl 0 10p
+* Band-code bits: static levels through 1 kohm (a logic output).
+Vb0 b0_s 0 {b0*vdd}
+Vb1 b1_s 0 {b1*vdd}
+Vb2 b2_s 0 {b2*vdd}
+Vb3 b3_s 0 {b3*vdd}
+Rb0 b0_s b0 1k
+Rb1 b1_s b1 1k
+Rb2 b2_s b2 1k
+Rb3 b3_s b3 1k
+Ikick 0 outp PULSE(0 {kick} 0.2n 10p 10p 80p 1)
+* A starting guess for each point's operating point (the tank near its
+* common mode, the tail near its level): without it the Newton iteration can
+* try tank voltages far outside the rails, which the varactor model's cosh
+* rejects with an error (seen with a mismatch sample at tt).
+.nodeset v(outp)=1.0 v(outn)=1.0 v(xvco.tail)=0.25
+.option method=trap
+.end
