@@ -15,6 +15,7 @@
    current over whole reference cycles), lock_time_ns (the last time that the
    offset left a band of 10 ps about its final mean).
 """
+import re
 import sys
 
 import numpy as np
@@ -28,7 +29,7 @@ REF_CYCLES = 320            # closed-loop run: 1.6 us
 LAST = 20                   # cycles judged at the end
 STEP = 1 / (F_OUT * 50)     # 8.33 ps: 1/50 of the oscillator period
 PARK_V = 0.85               # vctrl that hold parks (doc/blocks.md)
-TANK_CM = 0.85              # tank common mode for the start-up kick
+TANK_CM = 1.0               # tank common mode (blocks/vco.spice: 0.97 to 1.10 V)
 DEFAULT_TRIM = 4            # pump trim code 100
 
 
@@ -54,6 +55,25 @@ def deck(name, body_prefix, params):
     lines = "\n".join(f".param {k}={v}" for k, v in params.items())
     rest = rest.replace("\n.end\n", "\n" + lines + "\n.end\n") if rest.rstrip().endswith(".end") else rest + lines
     return f"{title}\n{body_prefix}\n{rest}"
+
+
+def operating_guess(folder, body, vdd, band):
+    """Node voltages of the parked operating point, as .nodeset lines for the runs that follow.
+
+    From the default guess, ngspice's first Newton solve of the whole macro
+    fails and its gmin stepping passes through iterates that the varactor
+    model rejects (an out-of-range cosh) before it converges. This run only
+    finds the solution; the runs that make figures start from it and must be
+    clean.
+    """
+    params = {"vdd": vdd, "band": band, "tstop": "15n", "tmax": f"{STEP:.4g}", "tankcm": TANK_CM}
+    text = deck("loop_open", body, params)
+    text = text[:text.index(".control")] + ".control\nop\nprint all\n.endc\n.end\n"
+    _, log = ngspice.run(text, folder, "guess", strict=False)
+    nodes = [(m[1], m[2]) for m in re.finditer(rf"(?m)^([a-z][\w.]*) = ({ngspice.NUMBER})$", log)]
+    if len(nodes) < 50:
+        raise ngspice.NgspiceError(f"the operating point gave {len(nodes)} node voltages")
+    return "\n".join(f".nodeset v({name})={value}" for name, value in nodes)
 
 
 def parked_frequency(folder, body, vdd, band):
@@ -122,6 +142,7 @@ def main(folder, argv):
     corner = corners.current()
     vdd = corner.vdd
     body = prefix(corner)
+    body += "\n" + operating_guess(folder, body, vdd, 8)
     band, seen = choose_band(folder, body, vdd)
     print(f"band = {band}")
     params = {"vdd": vdd, "band": band, "trim": DEFAULT_TRIM, "vc0": PARK_V, "tref": f"{1 / F_REF:.6g}",

@@ -47,8 +47,13 @@ def _spiceinit(folder):
     return folder
 
 
-def run(deck, folder, name="run", minutes=30):
-    """Write DECK to FOLDER/NAME.sp, run it, and return (figures dict, log text)."""
+def run(deck, folder, name="run", minutes=30, strict=True):
+    """Write DECK to FOLDER/NAME.sp, run it, and return (figures dict, log text).
+
+    strict=False lets an error message that ngspice recovered from pass (the
+    exit code must still be 0): only for a run whose result is a starting
+    guess for another run, never for a run that makes a figure.
+    """
     if not shutil.which("ngspice"):
         raise NgspiceError("ngspice is not on PATH")
     folder = Path(folder)
@@ -66,7 +71,7 @@ def run(deck, folder, name="run", minutes=30):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [m.group(0) for m in _ERROR.finditer(log)]
-    if done.returncode != 0 or errors:
+    if done.returncode != 0 or (errors and strict):
         lines = [line for line in log.split("\n") if _ERROR.search(line)][:3]
         raise NgspiceError(f"{path}: exit {done.returncode}: {' | '.join(lines) or log[-300:]}")
     return figures(log), log

@@ -6,7 +6,7 @@ Athalf closed loop on transistors: ref 200 MHz in, lock from a preset band and v
 .param vdd=1.8
 .param band=8 trim=4 vc0=0.85 tref=5n tdel=0.7n tedge=50p
 .param tstop=1.6u tmax=8p
-.param tankcm=0.85
+.param tankcm=1.0
 
 * Supply, ideal at the bench; its current gives the power.
 vsupply vdd 0 {vdd}
@@ -45,9 +45,14 @@ cload clk_out vss 200f
 cl50 clk50 vss 5f
 cf50 fb50 vss 5f
 
-* Preset: vctrl and the tank, kicked so that the oscillator starts at once.
-.ic v(xdut.vctrl)={vc0} v(xdut.outp)={tankcm+0.1} v(xdut.outn)={tankcm-0.1}
+* Preset: vctrl at the park voltage; the oscillator is kicked below.
+.ic v(xdut.vctrl)={vc0}
 
+* Start-up kick: 0.08 pC into the tank node outp at 0.2 ns (about 30 mV),
+* a small imbalance from which the oscillator grows.
+ikick 0 xdut.outp pulse(0 1m 0.2n 10p 10p 80p 1)
+* The script appends a .nodeset of every node, from an operating point found
+* first (the whole macro's op does not converge cleanly from the default guess).
 .option method=trap
 .tran {tmax} {tstop} 0 {tmax}
 

@@ -3,7 +3,7 @@ Athalf open loop for band choice: hold parks vctrl, the oscillator runs free
 * front of this deck and appends .param lines (the last .param wins).
 
 .param vdd=1.8
-.param band=8 tstop=15n tmax=8p tankcm=0.85
+.param band=8 tstop=15n tmax=8p tankcm=1.0
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -35,7 +35,11 @@ cload clk_out vss 200f
 cl50 clk50 vss 5f
 cf50 fb50 vss 5f
 
-.ic v(xdut.outp)={tankcm+0.1} v(xdut.outn)={tankcm-0.1}
+* Start-up kick: 0.08 pC into the tank node outp at 0.2 ns (about 30 mV),
+* a small imbalance from which the oscillator grows.
+ikick 0 xdut.outp pulse(0 1m 0.2n 10p 10p 80p 1)
+* The script appends a .nodeset of every node, from an operating point found
+* first (the whole macro's op does not converge cleanly from the default guess).
 .option method=trap
 .tran {tmax} {tstop} 0 {tmax}
 

@@ -1,0 +1,162 @@
+* dcc_detector: the corrector's integrating duty detector (the specification, section Build
+* order, "The corrector"; Investigation of High-Fidelity Clock Generation and Distribution
+* for Microprocessor Applications, section III.B: a differential charge pump with cross-
+* coupled PMOS loads, driven full-swing so that its current is constant while it measures,
+* integrating onto a capacitor; its steady state is zero net charge, i.e. 50 % duty).
+*
+* Topology
+*   Sampler and phase generator: XMis (inverter, the sampling threshold) -> x; x -> the
+*   transmission gate XMtgn/XMtgp -> xa -> NAND(xa, en) -> ga (in phase with clk); x -> XMib1
+*   -> xb -> NAND(xb, en) -> gb (in antiphase). The two final gates (XMian/XMien2a/XMiap/
+*   XMienpa and XMibbn/XMien2b/XMibbp/XMienpb) are identical, so ga and gb have
+*   the same edge shapes at the top, where the pump switches turn (their sources sit near
+*   1 V); the transmission gate stands in for the delay of XMib1 and the weak cross-coupled
+*   inverters XMka/XMkb align xa and xb. The transmission gate's width trims the residual
+*   skew (see Measured).
+*   Pump: tail XMtail (40 uA, mirrored from ib through XMib, XMpb, XMnb) steered by the
+*   switches XMswa (gate ga) and XMswb (gate gb) into the outputs a and b.
+*   Loads of a and b: long-L PMOS current sources XMsa/XMsb (18 uA each, 0.45 of the pump
+*   current, mirrored from XMpl, which XMnl feeds from XMnb) carry most of the average
+*   current, for matching; the cross-coupled PMOS pair XMxa/XMxb with the diode-connected
+*   XMda/XMdb (equal sizes) carries the rest (about 4 uA) and sets the common mode of a and
+*   b: the pair of one side and the diode of the other are the same function of (a, b), so
+*   their differential conductance is nominally zero and the common-mode conductance is
+*   that of four diodes.
+*   Integrating capacitor XCd (cap_mim_m3_1) across a and b.
+*   Ripple filter: XRfa/XRfb (res_high_po) and XCfa/XCfb (cap_mim_m3_1 to vss) with the trim
+*   pair's gate capacitance: one RC, b -> errp and a -> errn.
+*   en low (0 V): both NAND gates hold ga = gb = vdd, so both switches stay on and the pump
+*   current splits evenly into a and b (no differential current, whatever the clock), and
+*   the transmission gates XMtgn1/XMtgp1 (a to b) and XMtgn2/XMtgp2 (errp to errn) close:
+*   errp = errn. The pump current keeps flowing, so the common mode of a and b stays where
+*   it is in operation and enabling has no common-mode transient. en high (vdd): the NAND
+*   gates pass xa and xb, the transmission gates open and the loop runs. enb comes from
+*   XMien/XMiep. (A first cut kept the switches clocked with en low and relied on the
+*   transmission gates alone: their resistance let part of the correction through, see
+*   doc/failures/dcc-bypass-leak.md.)
+*   Polarity: clk high pulls a (so errn) down, which raises the trim pair's current on
+*   dcc_pair's outn; in netlists/dcc.spice this is negative feedback.
+*
+* Ports (order of doc/blocks.md)
+*   vdd   supply 1.8 V +-5 %; about 0.2 mA at tt (pump, mirrors, sampler and generator)
+*   vss   ground
+*   clk   input: the driver's output clk_out, rail to rail, 2.4 GHz
+*   errp  output to dcc_pair errp, CM about 1.0 to 1.15 V, differential tens of mV
+*   errn  output to dcc_pair errn
+*   ib    reference current in: gate and drain of the pfet_01v8 diode XMib; the bias block
+*         sinks 20 uA (ib_det)
+*   en    input, CMOS level: low holds errp = errn, high runs
+*
+* Sizes (doc/tables/*.md, typical corner, |VDS| 0.9 V)
+*   XMsa/XMsb/XMpl pfet_01v8 W 16 L 4 at 18 uA: 1.1 uA/um, doc/tables/gmid_pfet_01v8.md,
+*     ID/W, gm/ID 5, L 4: 1.24 uA/um, so gm/ID about 5 (strong inversion) and W x L =
+*     64 um2: sigma(Vt) = 5.856 mV um / 8 um = 0.73 mV per device; the duty error that their
+*     mismatch makes is about (gm/ID) x 0.45 x sigma(Vt) x sqrt(2) / 2 = 0.12 % (sigma).
+*     These are the devices whose mismatch turns directly into duty error, so they get the
+*     area and the low gm/ID; a source needs only |VDS| of about 0.35 V (Vdsat) while a and b
+*     sit about 0.75 V below vdd.
+*   XMda/XMdb/XMxa/XMxb pfet_01v8 W 40 L 0.25 (4 fingers) at about 1 uA: 0.025 uA/um, below
+*     gmid_pfet_01v8.md, ID/W, gm/ID 15, L 0.25: 0.635 uA/um (weak inversion, gm/ID about
+*     16-18): they carry a tenth of the pump current so that their mismatch (sigma(Vt)
+*     5.856 / sqrt(10) = 1.85 mV) weighs a tenth; L 0.25 keeps the diodes' VSG at about
+*     0.75 V (the pfet_01v8 threshold rises steeply with L) so that a and b sit near 1.05 V.
+*   XMtail, XMnb nfet_01v8 W 2 L 0.5 at 40 uA: 20 uA/um, between gmid_nfet_01v8.md, ID/W,
+*     gm/ID 5, L 0.5: 31 and gm/ID 8: 13.4 uA/um. Small on purpose: the tail node is switched
+*     between a and b every half period, so its capacitance C_t acts as a switched-capacitor
+*     conductance C_t x 2.4 GHz across the integrator, which sets the loop's DC gain (the
+*     first cut with W 16 L 2 had three times the slope of corrected duty against input
+*     duty; see doc/failures/dcc-switched-tail.md).
+*   XMnl nfet_01v8 W 0.9 L 0.5: 0.45 of XMnb, 18 uA into XMpl.
+*   XMswa/XMswb nfet_01v8 W 0.84 L 0.15: switches in triode when on (gate at vdd, source near
+*     a or b); small for the same reason as the tail.
+*   XMis Wn 2 Wp 6: sampling inverter, Wp/Wn 3 for a threshold near vdd/2; input load on
+*     clk_out about 12 fF.
+*   XMib1 Wn 1 Wp 3; NAND gates: NMOS W 2 in series (twice the inverter's 1 um for the same
+*     pull-down), PMOS W 3 in parallel; XMka/XMkb Wn 0.42 Wp 1 (weak: they align the
+*     edges without slowing them); XMtgn W 0.92 / XMtgp W 1.84: chosen from closed-loop
+*     runs at the three corners (widths 0.85, 0.92, 1.0 and 1.5 um tried; 0.92 centres the
+*     corrected duty between ss_hot, which runs high, and ff_cold, which runs low).
+*   XCd cap_mim_m3_1 15.5 x 15.5 um: (15.5 + 0.15)^2 x 2 fF/um2 = 0.49 pF across a and b.
+*   XRfa/XRfb res_high_po W 0.69 L 8: about 4.3 kOhm (325 Ohm/sq x 8.25 / 0.69 + head) at tt.
+*   XCfa/XCfb cap_mim_m3_1 4.3 x 4.3 um: 40 fF, plus dcc_pair's trim gate (24.8 fF, op at tt)
+*     and about 7 fF of wire and transmission gate: about 72 fF a side.
+*   Transmission gates XMtgn1 W 2 / XMtgp1 W 4, XMtgn2 W 1 / XMtgp2 W 2; XMien/XMiep minimum.
+*
+* Loop (equations with the numbers measured at tt; the runs are named in Measured)
+*   Detector gain: d(a - b)/dt = 2 I_pump (D - D0) / C_eff; measured 0.64 mV/ns per % of
+*     duty (I_pump = 40 uA, so C_eff = 2 x 40 uA x 0.01 / 0.64 mV/ns = 1.25 pF: XCd plus the
+*     gate and junction capacitance of the eight load devices).
+*   Pair's duty shift: k = dD/d(errp - errn), about 2.5 % per mV (small-signal, from the loop
+*     time constant below; 12 % of correction for 31 mV at 50 % input at tt).
+*   Loop: a first-order loop in duty, omega_u = G_det x k = 0.64e6 V/s/% x 250 %/V =
+*     1.6e8 rad/s, f_u about 25 MHz; measured time constant 5.6 to 6.8 ns at tt (f_u 23 to
+*     28 MHz), 3.0 to 3.5 ns at ff_cold (46 to 53 MHz), 9 ns at ss_hot (18 MHz).
+*   Ripple filter pole: 1 / (2 pi x 4.3 kOhm x 72 fF) = 514 MHz at tt, 18 x f_u; at ff_cold
+*     (res and cap low) about 650 MHz against 53 MHz, 12 x f_u. This pole is a hand estimate
+*     from the kit's resistor formula, the MIM area and the operating-point gate capacitance,
+*     not an AC run. It passes about 1/4.7 of the pump's 2.4 GHz ripple (about 20 mV p-p on
+*     a - b) to errp/errn; that ripple is periodic with the clock, so it shifts the loop's
+*     operating point, not the measured duty.
+*   DC gain: finite; the switched tail capacitance (above) and the loads' residual
+*     conductance make the corrected duty move by about 0.02 to 0.03 % per % of input duty.
+*
+* Measured: netlists/dcc.spice's header (python3 -m athalf.bench dcc).
+.subckt dcc_detector vdd vss clk errp errn ib en
+XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+XMpb nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnl pl nb vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XMsa a pl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XMsb b pl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XMda a a vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
+XMxa a b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
+XMdb b b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
+XMxb b a vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
+XMswa a ga tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMswb b gb tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMisn x clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMisp x clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMtgn x vdd xa vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 nf=1 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
+XMtgp x vss xa vdd sky130_fd_pr__pfet_01v8 w=1.84 l=0.15 nf=1 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+XMib1n xb x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMib1p xb x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMkan xb xa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMkap xb xa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMkbn xa xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMkbp xa xb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMian ga xa na vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMien2a na en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMiap ga xa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMienpa ga en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMibbn gb xb nb2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMien2b nb2 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMibbp gb xb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMienpb gb en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMien enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMiep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMtgn1 a enb b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtgp1 a en b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtgn2 errp enb errn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtgp2 errp en errn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCd a b sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+XRfa a errn vss sky130_fd_pr__res_high_po w=0.69 l=8.0
+XRfb b errp vss sky130_fd_pr__res_high_po w=0.69 l=8.0
+XCfa errn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XCfb errp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+Ccw_ib ib vss 1.5f  ; about 15 um of metal 1 from the port to the diode
+Ccw_nb nb vss 3f  ; about 30 um of metal 1 to the tail and reference mirror gates
+Ccw_tail tail vss 2f  ; about 15 um of metal 1 joining the tail drain and both switch sources
+Ccw_pl pl vss 3f  ; about 30 um of metal 1 along the three L 4 PMOS gates
+Ccw_a a vss 5f  ; about 40 um of metal 1/2 joining source, CM pair, switch, Cd and Rf
+Ccw_b b vss 5f  ; as a
+Ccw_x x vss 2f  ; about 15 um of metal 1 from the sampler to the two paths
+Ccw_xa xa vss 1f  ; about 10 um of metal 1
+Ccw_xb xb vss 1f  ; about 10 um of metal 1
+Ccw_ga ga vss 2f  ; about 15 um of metal 1 to the switch gate
+Ccw_gb gb vss 2f  ; as ga
+Ccw_na na vss 0.5f  ; the shared diffusion between the series NMOS of a NAND gate
+Ccw_nb2 nb2 vss 0.5f  ; as na
+Ccw_enb enb vss 1f  ; about 10 um of metal 1 to the two transmission gates
+.ends dcc_detector

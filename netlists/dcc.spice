@@ -1,0 +1,67 @@
+* dcc: the duty-cycle corrector chain (the specification, section Build order, "The
+* corrector"; Investigation of High-Fidelity Clock Generation and Distribution for
+* Microprocessor Applications, sections II.C, III.B and III.C).
+*
+*   inp/inn (tank) -> dcc_pair -> pp/pn -> dcc_comparator -> cmp -> dcc_driver -> clk_out
+*                        ^ errp/errn                                              |
+*                        +------------------- dcc_detector <----------------------+
+*
+* The detector reads the driver's own output, so the duty distortion of the pair, the
+* comparator and the driver is inside the loop and removed; what the loop cannot remove is
+* the detector's own offset (its phase generator's residual skew and its mismatch).
+* The comparator takes inp = pn and inn = pp so that clk_out is high while inp is above inn
+* (input duty and output duty in the same sense); with that, the detector's b -> errp,
+* a -> errn connection makes the loop negative.
+*
+* Ports (order of doc/blocks.md)
+*   vdd, vss  supply 1.8 V +-5 % and ground; the chain draws 3.9 mA at tt, 50 % input
+*             (7.0 mW, driver into 200 fF included; 3.85 mA ss_hot, 4.11 mA ff_cold)
+*   inp, inn  from the tank (vco outp/outn), DC-coupled
+*   clk_out   rail-to-rail 2.4 GHz clock for a 200 fF load
+*   ib_pair   20 uA sunk by bias (its port ib_dcc) from dcc_pair's diode
+*   ib_cmp    20 uA sunk by bias from dcc_comparator's diode
+*   ib_det    20 uA sunk by bias from dcc_detector's diode
+*   en        CMOS level: low holds errp = errn (bypass, uncorrected), high corrects
+*
+* The wire loads below are the nets between the blocks; each block holds its own.
+*
+* Loop (numbers from dcc_detector's header): first-order loop in duty, detector gain
+*   0.64 mV/ns of (a - b) per % of duty, pair's duty shift about 2.5 % per mV of
+*   errp - errn, f_u about 25 MHz at tt (18 MHz ss_hot, about 50 MHz ff_cold); ripple pole
+*   about 514 MHz (12 to 18 x f_u, a hand estimate).
+*
+* Measured (schematic with wire loads; python3 -m athalf.bench dcc, one run per corner and
+* sample, 40 to 55 s each on one core; bias block real; tank 0.66 V / 1.03 V at tt,
+* 0.63 / 0.97 at ss_hot, 0.68 / 1.10 at ff_cold, single-ended peak / CM)
+*   input duty sweep at tt, no mismatch (input measured / uncorrected / corrected, %):
+*     35.0/0.0/49.21  37.5/0.0/49.25  40.0/0.0/49.30  42.5/0.0/49.36  45.0/26.4/49.41
+*     47.5/32.2/49.47  50.0/36.8/49.54  52.5/41.2/49.60  55.0/45.7/49.67  57.5/50.7/49.74
+*     60.0/56.5/49.82  62.5/64.9/49.89  65.0/100/49.97  67.5/100/50.04  70.0/100/50.11
+*     (uncorrected 0 or 100: the comparator's output stays at a rail)
+*   duty_error_pct (largest |corrected - 50| for input 40 to 60 %), range_low/high:
+*     tt       0.70   35.0 to 70.0 %
+*     ss_hot   0.72   35.0 to 70.0 %   (corrected 50.35 to 50.72 over 40 to 60 %)
+*     ff_cold  0.85   37.5 to 70.0 %   (corrected 49.16 to 49.93 over 40 to 60 %)
+*   with mismatch (kit _mm models, seeds 1 to 6):
+*     tt       0.65 0.78 0.61 0.33 0.56 1.89
+*     ss_hot   1.38 0.23 1.74 1.25 1.35 1.03
+*     ff_cold  0.58 0.60 0.48 0.60 0.53 1.67
+*   so row 6 (50 +-1 %) holds at the three corners without mismatch and fails in 7 of the
+*   18 samples (worst 1.89 %). The detector alone (50 % clock, 30 ps edges, tt) moves by
+*   about 1 % (sigma) from sample to sample: its small, fast devices (the pump switches at
+*   W 0.84 L 0.15, the phase generator's gates) carry most of it; doubling the switches'
+*   area roughly (W 2 L 0.3) cut the spread only partly in a first check (not adopted).
+*   settle_pct (change of the corrected duty between the last two 10-period windows)
+*   0.001 to 0.004 %: the loop has settled.
+.subckt dcc vdd vss inp inn clk_out ib_pair ib_cmp ib_det en
+Xpair vdd vss inp inn pp pn errp errn ib_pair dcc_pair
+Xcmp vdd vss pn pp cmp ib_cmp dcc_comparator
+Xdrv vdd vss cmp clk_out dcc_driver
+Xdet vdd vss clk_out errp errn ib_det en dcc_detector
+Ccw_pp pp vss 6f  ; about 50 um of metal 2 from dcc_pair outp to dcc_comparator inn, 0.12 fF/um
+Ccw_pn pn vss 6f  ; as pp (dcc_pair outn to dcc_comparator inp)
+Ccw_cmp cmp vss 4f  ; about 35 um of metal 1/2 from the comparator to the driver input
+Ccw_clk_out clk_out vss 10f  ; about 80 um of metal 2 from the driver to the detector and the output pin
+Ccw_errp errp vss 6f  ; about 50 um of metal 2 from the detector to the trim pair gate
+Ccw_errn errn vss 6f  ; as errp
+.ends dcc
