@@ -184,12 +184,36 @@ def deck(header, cells, params, tstop, probes, currents=True):
 
 def read(path, columns):
     """read_wrdata, keeping the first sample of each time: ngspice writes near breakpoints
-    steps shorter than its printed digits, which would repeat a time."""
+    steps shorter than its printed digits, which would repeat a time. A time that goes back,
+    or a value that is not finite, raises."""
     t, cols = ngspice.read_wrdata(path, columns)
-    keep = np.concatenate([[True], np.diff(t) > 0])
+    if not all(np.all(np.isfinite(a)) for a in [t, *cols]):
+        raise ngspice.NgspiceError(f"{path}: a NaN or an infinity in the data")
+    keep = np.concatenate([[True], np.diff(t) != 0])
     if np.any(np.diff(t[keep]) <= 0):
         raise ngspice.NgspiceError(f"{path}: time does not rise")
     return t[keep], [c[keep] for c in cols]
+
+
+WHOLE = 0.1    # an output period within 0.1 input period of a whole number counts as whole
+
+
+def _times(edges, what, least):
+    """EDGES as a rising one-dimensional array of finite times, LEAST of them or more."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise waves.WaveError(f"the {what} edges must be a one-dimensional array of finite times")
+    if edges.size < least:
+        raise waves.WaveError(f"{edges.size} {what} edges, fewer than {least}")
+    if np.any(np.diff(edges) <= 0):
+        raise waves.WaveError(f"the {what} edges do not rise")
+    return edges
+
+
+def _count(x):
+    """A count as a figure: an int when whole, else the float (which no ratio equals)."""
+    x = float(x)
+    return int(x) if x.is_integer() else x
 
 
 def counts(edges_in, edges_out):
@@ -197,16 +221,49 @@ def counts(edges_in, edges_out):
 
     Each output edge is placed on the input's cycle count by interpolation between the input
     edges, so that an output edge that falls next to an input edge is counted once, not 11 or
-    13 times by a picosecond either way; the counts are rounded to whole periods. Output edges
-    outside the input's edges are dropped.
+    13 times by a picosecond either way; the counts are rounded to whole periods. An output
+    period that is not within WHOLE of a whole number of input periods (an output that is not
+    locked to the input, such as a divider running free) keeps its fractional count, rounded
+    to 0.001, so that it can't pass as a whole ratio. Output edges outside the input's edges
+    are dropped; fewer than two input edges, or fewer than two output edges inside them, raise.
     """
+    edges_in = _times(edges_in, "input", 2)
+    edges_out = _times(edges_out, "output", 0)
     edges_out = edges_out[(edges_out > edges_in[0]) & (edges_out < edges_in[-1])]
+    if edges_out.size < 2:
+        raise waves.WaveError("fewer than two output edges inside the input's edges")
     index = np.interp(edges_out, edges_in, np.arange(edges_in.size))
-    return np.rint(np.diff(index)).astype(int)
+    n = np.diff(index)
+    whole = np.rint(n)
+    return np.where(np.abs(n - whole) <= WHOLE, whole, np.round(n, 3))
+
+
+def _wave(t, v):
+    """T and V as one-dimensional finite arrays of one length, time strictly rising."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise waves.WaveError("time and value must be one-dimensional arrays of one length, two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise waves.WaveError("the waveform holds a NaN or an infinity")
+    if np.any(np.diff(t) <= 0):
+        raise waves.WaveError("time must rise strictly")
+    return t, v
+
+
+def _supply(vdd):
+    vdd = float(vdd)
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise waves.WaveError(f"vdd must be a positive voltage, not {vdd}")
+    return vdd
 
 
 def full_swing(t, v, edges, vdd):
-    """True when v goes below 10% and above 90% of vdd in every period between EDGES."""
+    """True when v goes below 10% and above 90% of vdd in every period between EDGES
+    (two edges or more, rising)."""
+    t, v = _wave(t, v)
+    vdd = _supply(vdd)
+    edges = _times(edges, "period", 2)
     for a, b in zip(edges[:-1], edges[1:]):
         seg = v[(t >= a) & (t <= b)]
         if seg.size == 0 or seg.min() > 0.1 * vdd or seg.max() < 0.9 * vdd:
@@ -215,25 +272,37 @@ def full_swing(t, v, edges, vdd):
 
 
 def division(t, vin, vout, vdd, t_from, level_in):
-    """(min count, max count, rail to rail) of input periods in each output period after t_from."""
+    """(min count, max count, rail to rail) of input periods in each output period after t_from.
+
+    An output with fewer than three rising edges after t_from (a divider that stopped) gives
+    (0, 0, False), a result that no ratio passes; an input with fewer than two rising edges,
+    or a garbled waveform, raises WaveError.
+    """
+    vdd = _supply(vdd)
     ein = waves.crossings(t, vin, level_in, "rise")
+    if ein.size < 2:
+        raise waves.WaveError(f"the input has {ein.size} rising crossings of {level_in:g}, fewer than two")
     eout = waves.crossings(t, vout, vdd / 2, "rise")
     eout = eout[eout >= t_from]
     if eout.size < 3:
         return 0, 0, False
     n = counts(ein, eout)
-    return int(n.min()), int(n.max()), full_swing(t, vout, eout, vdd)
+    return _count(n.min()), _count(n.max()), full_swing(t, vout, eout, vdd)
 
 
 def phasor(t, v, f):
     """Complex amplitude of v at frequency f, by least squares over whole periods."""
+    t, v = _wave(t, v)
+    f = float(f)
+    if not np.isfinite(f) or f <= 0:
+        raise waves.WaveError(f"a phasor needs a positive frequency, not {f}")
     whole = int(np.floor((t[-1] - t[0]) * f))
     if whole < 4:
         raise waves.WaveError("a phasor needs four whole periods or more")
-    keep = t <= t[0] + whole / f
-    t, v = t[keep], v[keep]
-    # Uniform resampling, so that the fit weighs time equally whatever the step.
-    tu = np.linspace(t[0], t[-1], 40 * whole + 1)
+    # Uniform resampling over exactly WHOLE periods (40 samples a period, the period's end
+    # not repeated), so that the fit weighs time equally whatever the step and the harmonics
+    # are orthogonal to the fundamental.
+    tu = t[0] + np.arange(40 * whole) / (40 * f)
     vu = np.interp(tu, t, v)
     w = 2 * np.pi * f * tu
     a, b, _ = np.linalg.lstsq(np.column_stack([np.cos(w), np.sin(w), np.ones_like(w)]), vu, rcond=None)[0]
