@@ -7,11 +7,13 @@ import numpy as np  # noqa: E402
 
 
 def lock_transient(t, vctrl, times, offsets, path, corner):
-    """vctrl and the reference-to-feedback edge offset against time."""
+    """vctrl (its mean over each reference period) and the reference-to-feedback edge offset against time."""
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, dpi=90)
-    step = max(1, t.size // 4000)
-    top.plot(t[::step] * 1e6, vctrl[::step], lw=0.8)
-    top.set_ylabel("vctrl (V)")
+    times = np.asarray(times)
+    means = [np.trapezoid(vctrl[(t >= a) & (t <= b)], t[(t >= a) & (t <= b)]) / (b - a)
+             for a, b in zip(times[:-1], times[1:])]
+    top.plot(times[1:] * 1e6, means, lw=0.8)
+    top.set_ylabel("vctrl, mean a ref cycle (V)")
     top.set_title(f"Athalf lock transient, transistors (schematic), corner {corner}\n"
                   "python3 -m athalf.bench loop --plot", fontsize=9)
     bottom.plot(np.asarray(times) * 1e6, np.asarray(offsets) * 1e12, ".-", ms=2, lw=0.6)
