@@ -31,6 +31,7 @@ STEP = 1 / (F_OUT * 50)     # 8.33 ps: 1/50 of the oscillator period
 PARK_V = 0.85               # vctrl that hold parks (doc/blocks.md)
 TANK_CM = 1.0               # tank common mode (blocks/vco.spice: 0.97 to 1.10 V)
 DEFAULT_TRIM = 4            # pump trim code 100
+PHASE_ERROR = 200e-12       # the closed loop starts with feedback lagging by this
 
 
 def prefix(corner):
@@ -49,47 +50,66 @@ def prefix(corner):
 
 
 def deck(name, body_prefix, params):
-    """A bench deck of benches/NAME.sp with the prefix put after its title line and params appended."""
+    """A bench deck of benches/NAME.sp with the prefix put after its title line and
+    PARAMS as .param lines after the deck's own defaults (the last .param wins),
+    ahead of its .control block."""
     text = (corners.ROOT / "benches" / f"{name}.sp").read_text()
     title, rest = text.split("\n", 1)
-    lines = "\n".join(f".param {k}={v}" for k, v in params.items())
-    rest = rest.replace("\n.end\n", "\n" + lines + "\n.end\n") if rest.rstrip().endswith(".end") else rest + lines
-    return f"{title}\n{body_prefix}\n{rest}"
+    lines = "\n".join(f".param {k}={v}" for k, v in params.items()) + "\n"
+    mark = rest.index("\n.control") + 1 if "\n.control" in rest else rest.rindex("\n.end") + 1
+    return f"{title}\n{body_prefix}\n{rest[:mark]}{lines}{rest[mark:]}"
 
 
-def operating_guess(folder, body, vdd, band):
-    """Node voltages of the parked operating point, as .nodeset lines for the runs that follow.
-
-    From the default guess, ngspice's first Newton solve of the whole macro
-    fails and its gmin stepping passes through iterates that the varactor
-    model rejects (an out-of-range cosh) before it converges. This run only
-    finds the solution; the runs that make figures start from it and must be
-    clean.
-    """
-    params = {"vdd": vdd, "band": band, "tstop": "15n", "tmax": f"{STEP:.4g}", "tankcm": TANK_CM}
-    text = deck("loop_open", body, params)
-    text = text[:text.index(".control")] + ".control\nop\nprint all\n.endc\n.end\n"
-    _, log = ngspice.run(text, folder, "guess", strict=False)
+def _op_nodes(folder, text, name):
+    _, log = ngspice.run(text, folder, name, strict=False)
     nodes = [(m[1], m[2]) for m in re.finditer(rf"(?m)^([a-z][\w.]*) = ({ngspice.NUMBER})$", log)]
     if len(nodes) < 50:
-        raise ngspice.NgspiceError(f"the operating point gave {len(nodes)} node voltages")
-    return "\n".join(f".nodeset v({name})={value}" for name, value in nodes)
+        raise ngspice.NgspiceError(f"the operating point of {name} gave {len(nodes)} node voltages")
+    return "\n".join(f".nodeset v({node})={value}" for node, value in nodes)
 
 
-def parked_frequency(folder, body, vdd, band):
+class Start:
+    """The operating point of each band code, found once, as .nodeset lines.
+
+    From the default guess, ngspice's Newton solve of the whole macro fails
+    (at -40 C every stepping method fails) and passes through iterates that
+    the varactor model rejects (an out-of-range cosh). So the solution is
+    continued: an op at 27 C (from the first code's 27 C solution, once there
+    is one), then from it an op at the corner's own temperature. These runs
+    only find the solution; the runs that make figures start from it and
+    must be clean.
+    """
+
+    def __init__(self, folder, body, vdd):
+        self.folder, self.body, self.vdd = folder, body, vdd
+        self.room, self.found = "", {}
+
+    def __call__(self, band):
+        if band not in self.found:
+            params = {"vdd": self.vdd, "band": band, "tstop": "15n", "tmax": f"{STEP:.4g}", "tankcm": TANK_CM}
+            text = deck("loop_open", self.body, params)
+            text = text[:text.index(".control")]
+            tail = ".control\nop\nprint all\n.endc\n.end\n"
+            room = _op_nodes(self.folder, text + self.room + "\n.temp 27\n" + tail, f"guess27_b{band}")
+            self.room = self.room or room
+            self.found[band] = _op_nodes(self.folder, text + room + "\n" + tail, f"guess_b{band}")
+        return self.found[band]
+
+
+def parked_frequency(folder, body, vdd, band, start):
     params = {"vdd": vdd, "band": band, "tstop": "15n", "tmax": f"{STEP:.4g}", "tankcm": TANK_CM}
-    ngspice.run(deck("loop_open", body, params), folder, f"open_b{band}")
-    t, (vp, vn, _) = ngspice.read_wrdata(folder / "open.dat", 3)
-    return waves.frequency(t, vp - vn, 0.0, t_from=7e-9)
+    ngspice.run(deck("loop_open", body + "\n" + start(band), params), folder, f"open_b{band}")
+    t, (vp, vn, _, fb) = ngspice.read_wrdata(folder / "open.dat", 4)
+    return waves.frequency(t, vp - vn, 0.0, t_from=7e-9), waves.crossings(t, fb, vdd / 2, "rise")
 
 
-def choose_band(folder, body, vdd):
+def choose_band(folder, body, vdd, start):
     """Binary search for the code whose parked frequency is nearest F_OUT (higher code, lower f)."""
-    seen = {}
+    seen, edges = {}, {}
 
     def f(code):
         if code not in seen:
-            seen[code] = parked_frequency(folder, body, vdd, code)
+            seen[code], edges[code] = parked_frequency(folder, body, vdd, code, start)
             print(f"park_f_b{code}_ghz = {seen[code] / 1e9:.5f}")
         return seen[code]
 
@@ -99,7 +119,23 @@ def choose_band(folder, body, vdd):
             code += bit
     # code is the highest code whose frequency is still at or above F_OUT (or 0).
     near = [c for c in (code, code + 1) if 0 <= c <= 15]
-    return min(near, key=lambda c: abs(f(c) - F_OUT)), seen
+    best = min(near, key=lambda c: abs(f(c) - F_OUT))
+    return best, edges[best]
+
+
+def reference_delay(fb_edges, error=PHASE_ERROR, earliest=1e-9):
+    """The delay of the first reference edge that puts it ERROR ahead of a feedback edge.
+
+    The closed-loop run starts from the same operating point as the parked
+    run, so its feedback divider gives its first edges at the same times;
+    the reference's first rising edge is placed ERROR before the first of
+    them that leaves room, so that the loop starts with that phase error
+    (feedback lagging).
+    """
+    later = [t - error for t in fb_edges if t - error >= earliest]
+    if not later:
+        raise waves.WaveError("the parked run gave no feedback edge to place the reference against")
+    return later[0]
 
 
 def analyse(t, ref, fb, clk, vctrl, isup, vdd):
@@ -133,7 +169,7 @@ def analyse(t, ref, fb, clk, vctrl, isup, vdd):
         "power_mw": current * vdd * 1e3,
         "lock_time_ns": lock_time * 1e9,
         "f_out_ghz": f_out / 1e9,
-        "vctrl_final_v": float(np.mean(vctrl[window])),
+        "vctrl_final_v": float(np.trapezoid(vctrl[window], t[window]) / (t[window][-1] - t[window][0])),
         "vctrl_ripple_mv": float(np.ptp(vctrl[window]) * 1e3),
     }, (times, offsets)
 
@@ -142,12 +178,13 @@ def main(folder, argv):
     corner = corners.current()
     vdd = corner.vdd
     body = prefix(corner)
-    body += "\n" + operating_guess(folder, body, vdd, 8)
-    band, seen = choose_band(folder, body, vdd)
+    start = Start(folder, body, vdd)
+    band, fb_edges = choose_band(folder, body, vdd, start)
     print(f"band = {band}")
+    tdel = reference_delay(fb_edges)
     params = {"vdd": vdd, "band": band, "trim": DEFAULT_TRIM, "vc0": PARK_V, "tref": f"{1 / F_REF:.6g}",
-              "tdel": "0.7n", "tstop": f"{REF_CYCLES / F_REF:.6g}", "tmax": f"{STEP:.4g}", "tankcm": TANK_CM}
-    ngspice.run(deck("loop", body, params), folder, "loop", minutes=45)
+              "tdel": f"{tdel:.6g}", "tstop": f"{REF_CYCLES / F_REF:.6g}", "tmax": f"{STEP:.4g}", "tankcm": TANK_CM}
+    ngspice.run(deck("loop", body + "\n" + start(band), params), folder, "loop", minutes=45)
     t, (ref, fb, clk, vctrl, isup) = ngspice.read_wrdata(folder / "loop.dat", 5)
     figures, (times, offsets) = analyse(t, ref, fb, clk, vctrl, isup, vdd)
     for name, value in figures.items():

@@ -45,6 +45,6 @@ ikick 0 xdut.outp pulse(0 1m 0.2n 10p 10p 80p 1)
 
 .control
 run
-wrdata open.dat v(xdut.outp) v(xdut.outn) v(xdut.vctrl)
+wrdata open.dat v(xdut.outp) v(xdut.outn) v(xdut.vctrl) v(xdut.fb)
 .endc
 .end

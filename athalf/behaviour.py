@@ -1,0 +1,523 @@
+"""The behavioural loop: `python3 -m athalf.behaviour [--swap BLOCKS] [--corner NAME]`.
+
+Closes the PLL on behavioural blocks (models/behaviour.spice: XSPICE PFD and
+divide-by-12, a B-source pump; models/vco.va: the Verilog-A oscillator) around
+the loop filter, to confirm the filter's sizing before transistor blocks go in.
+`--swap cp,pfd,fbdiv,vco` puts the named transistor blocks in place of their
+behavioural ones, one deck (benches/behaviour.sp) for every mix.
+
+The loop filter is the real block blocks/lf.spice (res_high_po, cap_mim_m3_1,
+the corner's kit models) when it exists, else (or with --ideal-lf) an ideal
+R-C-C sized by athalf.loopmodel for Icp, Kvco, N = 12 and fc = 4.5 MHz. Icp is
+100 uA unless the header of blocks/cp.spice states another; Kvco is 150 MHz/V
+unless the header of blocks/vco.spice states a measured one. With the real
+filter, the behavioural oscillator and pump put on vctrl the capacitance that
+blocks/lf.spice's header counts in its C2 for the transistor varactors and
+pump output (its tt figures, at every corner), and loopmodel's C2 holds them.
+
+The run: vctrl parked at 0.85 V by hold until trel; the divider's first edge
+lags the reference by --phase-error-ps; trap at a step of 1/50 of the
+oscillator's period; --lock-cycles reference cycles to lock, then the
+reference steps by --step-mhz and the run goes on --step-cycles more.
+
+Figures (name = value):
+  lock_wander_ps          peak to peak of the feedback edge's offset from the
+                          reference edge over the last 20 reference cycles
+                          before the step (athalf.waves.edge_offsets, wander)
+  static_phase_error_ps   the absolute mean of those 20 offsets
+  settle_time_ns          hold release to the last time the offset left a band
+                          of 10 ps about its final mean (settle_1ps_ns: 1 ps)
+  step_overshoot_pct, step_rise_ns
+                          the output frequency's response to the reference
+                          step (12 times 4 over each span of 4 feedback
+                          periods, so that edge jitter weighs a quarter): overshoot and
+                          10-90 % rise time; pred_* the same figures of
+                          athalf.loopmodel's closed loop for the same Icp,
+                          Kvco, N, R, C1, C2, averaged over the same periods
+  step_misfit_pct         the largest difference between the two responses,
+                          in % of the step
+  model_fc_mhz, model_pm_deg, model_f3db_mhz
+                          loopmodel's unity-gain frequency, phase margin and
+                          closed-loop -3 dB bandwidth of that loop
+  fit_fc_mhz, fit_pm_deg  the same two figures for the loop gain that fits the
+                          simulated step best (loopmodel's loop with Icp Kvco
+                          scaled by one factor, fit_gain)
+"""
+import argparse
+import json
+import math
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from . import corners, loopmodel, ngspice, waves
+
+ROOT = corners.ROOT
+F_REF = 200e6
+N_DIV = 12
+F_OUT = F_REF * N_DIV
+STEP = 1 / (F_OUT * 50)         # 8.33 ps: 1/50 of the oscillator's period
+LAST = 20                       # reference cycles judged at lock
+AVERAGE = 4                     # feedback periods a point of the frequency step response
+PARK_V = 0.85                   # vctrl that hold parks (doc/blocks.md)
+ICP = 100e-6                    # pump current unless blocks/cp.spice says otherwise
+KVCO = 150e6                    # Hz/V unless blocks/vco.spice says otherwise
+FC = 4.5e6                      # the loop's unity-gain frequency for the ideal filter
+TEDGE = 50e-12                  # reference edge (rise and fall)
+FB_DELAY = 47.0e-12              # behavioural divider: oscillator crossing to fb's middle
+BLOCKS = ("cp", "lf", "pfd", "fbdiv", "vco")
+OSDI = ROOT / "build" / "models" / "vco.osdi"
+VA = ROOT / "models" / "vco.va"
+NUMBER = r"([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)"
+
+
+class BehaviourError(RuntimeError):
+    pass
+
+
+def osdi():
+    """The compiled oscillator: build/models/vco.osdi, compiled from models/vco.va when stale."""
+    if OSDI.is_file() and OSDI.stat().st_mtime >= VA.stat().st_mtime:
+        return OSDI
+    if not shutil.which("openvaf"):
+        raise BehaviourError("openvaf is not on PATH and build/models/vco.osdi is missing or stale")
+    OSDI.parent.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(["openvaf", str(VA), "-o", str(OSDI)], capture_output=True, text=True)
+    if done.returncode != 0 or not OSDI.is_file():
+        raise BehaviourError(f"openvaf failed on {VA.name}: {(done.stdout + done.stderr)[-400:]}")
+    return OSDI
+
+
+def _header(path):
+    """The leading comment lines of a block file, lower case."""
+    lines = []
+    for line in Path(path).read_text().split("\n"):
+        if line.startswith("*"):
+            lines.append(line[1:].lower())
+        elif line.strip():
+            break
+    return lines
+
+
+def header_table(path, corner, column):
+    """A figure from a table in a block's header: the row whose first word is the corner's
+    name, under the heading that holds COLUMN (headings split at two spaces or more).
+    None if the file, the table, the row or the column is not there."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    lines = _header(path)
+    for k, line in enumerate(lines):
+        heads = re.split(r"\s{2,}", line.strip())
+        if not heads or heads[0] != "corner" or not any(column in h for h in heads):
+            continue
+        index = [column in h for h in heads].index(True)
+        for row in lines[k + 1:]:
+            words = row.split()
+            if not words:
+                break
+            if words[0] == corner and len(words) > index:
+                try:
+                    return float(words[index])
+                except ValueError:
+                    return None
+    return None
+
+
+def header_row(path, corner, label):
+    """A figure from a table in a block's header whose columns are the corners: the first
+    number under the corner's heading in the row that starts with LABEL. None if absent."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    lines = _header(path)
+    for k, line in enumerate(lines):
+        heads = line.split()
+        if corner not in heads or not set(heads) <= set(corners.CORNERS):
+            continue
+        column = heads.index(corner)
+        for row in lines[k + 1:]:
+            cells = re.split(r"\s{2,}", row.strip())
+            if not row.strip():
+                break
+            if cells[0].startswith(label) and len(cells) > column + 1:
+                match = re.match(NUMBER, cells[column + 1])
+                return float(match[1]) if match else None
+    return None
+
+
+def vctrl_loads():
+    """The capacitance that the transistor oscillator's varactors and the transistor pump's
+    output put on vctrl (F), as blocks/lf.spice's header states them (its C2 counts them):
+    the behavioural blocks put the same on vctrl, so that the loop keeps its second pole.
+    Zero for a load that the header does not state."""
+    found = {"varactors": 0.0, "pump output": 0.0}
+    path = ROOT / "blocks/lf.spice"
+    if path.is_file():
+        for line in _header(path):
+            for name in found:
+                match = re.search(re.escape(name) + r"\s+" + NUMBER + r"\s*pf", line)
+                if match:
+                    found[name] = float(match[1]) * 1e-12
+    return found["varactors"], found["pump output"]
+
+
+def loop_parameters(corner, ideal_lf=False):
+    """Icp, Kvco, and the filter (ideal R, C1, C2, or None for the real block), with their sources."""
+    name = corner.name
+    icp = header_row(ROOT / "blocks/cp.spice", name, "icp up")
+    icp = icp * 1e-6 if icp else None
+    kvco = header_table(ROOT / "blocks/vco.spice", name, "kvco")
+    kvco = kvco * 1e6 if kvco else None
+    source = {"icp": "blocks/cp.spice header" if icp else "default",
+              "kvco": "blocks/vco.spice header" if kvco else "default"}
+    icp = icp or ICP
+    kvco = kvco or KVCO
+    real_lf = (ROOT / "blocks/lf.spice").is_file() and not ideal_lf
+    source["lf"] = "blocks/lf.spice" if real_lf else "ideal R-C-C from athalf.loopmodel"
+    r, c1, c2 = loopmodel.size(icp, kvco, N_DIV, FC)
+    return icp, kvco, (r, c1, c2), real_lf, source
+
+
+def fit_filter(folder, corner):
+    """R, C1, C2 of blocks/lf.spice at the corner, fitted to its impedance from an .ac run."""
+    deck = "\n".join([
+        "* lf impedance", ngspice.header_text(corner), (ROOT / "blocks/lf.spice").read_text(),
+        "xlf vctrl 0 lf", "iac 0 vctrl dc 0 ac 1",
+        ".ac dec 20 1e4 1e10", ".control", "run",
+        "wrdata lf_ac.dat real(v(vctrl)) imag(v(vctrl))", ".endc", ".end", ""])
+    ngspice.run(deck, folder, "lf_ac")
+    f, (re_z, im_z) = ngspice.read_wrdata(Path(folder) / "lf_ac.dat", 2)
+    z = re_z + 1j * im_z
+    w = 2 * math.pi * f
+
+    def misfit(p):
+        r, c1, c2 = np.exp(p)
+        model = (1 + 1j * w * r * c1) / (1j * w * (c1 + c2) * (1 + 1j * w * r * c1 * c2 / (c1 + c2)))
+        return np.concatenate([np.log(np.abs(model / z)), np.angle(model / z)])
+
+    # first guess: Ct from the lowest frequency, C2 from the highest, R from the mid real part
+    ct = -1 / (w[0] * im_z[0])
+    c2 = -1 / (w[-1] * im_z[-1])
+    guess = np.log([max(np.max(re_z), 1.0), max(ct - c2, ct / 2), c2])
+    best = optimize.least_squares(misfit, guess)
+    r, c1, c2 = np.exp(best.x)
+    worst = float(np.max(np.abs(misfit(best.x))))
+    return r, c1, c2, worst
+
+
+def reference(tdel, period0, period1, t_step, tstop, vdd):
+    """A pwl reference: rising edges from tdel, period0 until t_step and period1 after it;
+    returns the source line and the edges' start times."""
+    starts, t = [], tdel
+    while t < tstop:
+        starts.append(t)
+        t += period0 if t < t_step else period1
+    points = ["0 0"]
+    for k, s in enumerate(starts):
+        period = (starts[k + 1] - s) if k + 1 < len(starts) else period1
+        points += [f"{s:.15g} 0", f"{s + TEDGE:.15g} {vdd}",
+                   f"{s + period / 2:.15g} {vdd}", f"{s + period / 2 + TEDGE:.15g} 0"]
+    lines = ["vref refsrc 0 pwl("]
+    for k in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[k:k + 8]))
+    lines.append("+ )")
+    return "\n".join(lines), np.array(starts)
+
+
+def blocks(swaps, icp, kvco, filt, real_lf, vth, count, phase0, vco_amp, vco_cm, loads=(0.0, 0.0)):
+    """The instance lines of the loop and the files that they need; LOADS are the
+    capacitances (F) that the behavioural oscillator and pump put on vctrl."""
+    files = [ROOT / "models/behaviour.spice"]
+    lines = []
+    if "pfd" in swaps:
+        files.append(ROOT / "blocks/pfd.spice")
+        lines.append("xpfd vdd vss ref fb up upb dn dnb pfd")
+    else:
+        lines.append(f"xpfd vdd vss ref fb up upb dn dnb pfd_beh vth={vth}")
+    if "cp" in swaps:
+        files.append(ROOT / "blocks/cp.spice")
+        lines.append("xcp vdd vss up upb dn dnb vctrl ib_cp hold t0 t1 t2 cp")
+    else:
+        lines.append(f"xcp vdd vss up upb dn dnb vctrl ib_cp hold t0 t1 t2 cp_beh icp={icp:.6g} vpark={PARK_V}")
+        if loads[1] > 0:
+            lines.append(f"ccp_out vctrl vss {loads[1]:.4g}")
+    if real_lf:
+        files.append(ROOT / "blocks/lf.spice")
+        lines.append("xlf vctrl vss lf")
+    else:
+        r, c1, c2 = filt
+        lines.append(f"xlf vctrl vss lf_beh r={r:.6g} c1={c1:.6g} c2={c2:.6g}")
+    if "vco" in swaps:
+        files += [ROOT / "blocks/vco.spice", ROOT / "blocks/bank.spice", ROOT / "models/coil.spice"]
+        lines += ["xvco vdd vss outp outn vctrl ib_vco vco",
+                  "xbank vdd vss outp outn b0 b1 b2 b3 bank",
+                  "xcoil outp outn coil"]
+    else:
+        lines += [f".model vco_beh athalf_vco f0={F_OUT:.6g} kvco={kvco:.6g} v0={PARK_V} "
+                  f"amp={vco_amp} vcm={vco_cm} phase0={phase0}",
+                  "nvco outp outn vctrl vss vco_beh",
+                  f"cvco_var vctrl vss {loads[0]:.4g}" if loads[0] > 0 else "*",
+                  "rib_vco vdd ib_vco 10k"]
+    if "fbdiv" in swaps:
+        for name in ("div2_cml", "cml2cmos", "div2_tspc", "div3_cmos"):
+            files.append(ROOT / "blocks" / f"{name}.spice")
+        files.append(ROOT / "netlists/fbdiv.spice")
+        lines.append("xfbdiv vdd vss outp outn ib_cml fb fb50 fbdiv")
+    else:
+        # a transistor oscillator sets no step bound: the divider's input paces itself
+        pace = " vpace=0.1" if "vco" in swaps else ""
+        lines.append(f"xfbdiv vdd vss outp outn ib_cml fb fb50 fbdiv_beh count={count}{pace}")
+    missing = [str(p.relative_to(ROOT)) for p in files if not p.is_file()]
+    if missing:
+        raise BehaviourError(f"the swap needs {', '.join(missing)}, not there yet")
+    return "\n".join(lines), files
+
+
+def fill(template, lines, words):
+    """The deck: each line that is just @NAME@ replaced by LINES[NAME], and @NAME@ at the
+    end of a command line (not a comment) by WORDS[NAME]; every mark must be used."""
+    out, used = [], set()
+    for line in template.split("\n"):
+        mark = re.fullmatch(r"@(\w+)@", line.strip())
+        if mark and mark[1] in lines:
+            out.append(lines[mark[1]])
+            used.add(mark[1])
+            continue
+        if not line.startswith("*"):
+            for name, value in words.items():
+                if f"@{name}@" in line:
+                    line = line.replace(f"@{name}@", value)
+                    used.add(name)
+        out.append(line)
+    unused = set(lines) | set(words)
+    if unused - used:
+        raise BehaviourError(f"benches/behaviour.sp has no place for {', '.join(sorted(unused - used))}")
+    return "\n".join(out)
+
+
+def read_data(path, columns):
+    """A wrdata file written with wr_singlescale: time and COLUMNS vectors."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BehaviourError(f"no data in {path}")
+    values = np.array(path.read_text().split(), dtype=float)
+    if values.size % (columns + 1):
+        raise BehaviourError(f"{path} does not hold {columns + 1} columns")
+    data = values.reshape(-1, columns + 1)
+    # XSPICE's event steps can leave two rows at one printed time: keep the last of each.
+    keep = np.concatenate([np.diff(data[:, 0]) > 0, [True]])
+    data = data[keep]
+    return data[:, 0], [data[:, k + 1] for k in range(columns)]
+
+
+def _first_crossing(t, y, level):
+    k = np.nonzero(y >= level)[0]
+    if k.size == 0 or k[0] == 0:
+        return float("nan")
+    k = k[0]
+    return t[k - 1] + (level - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1])
+
+
+def step_figures(t, y):
+    """Overshoot (%) and 10-90 % rise time (s) of a normalised step response."""
+    return 100 * (np.max(y) - 1), _first_crossing(t, y, 0.9) - _first_crossing(t, y, 0.1)
+
+
+def predicted_average(icp, kvco, r, c1, c2, t_edges, t_step):
+    """loopmodel's normalised frequency step response, averaged over the periods between
+    the given feedback edges (the way the simulation's figure is made)."""
+    span = t_edges[-1] - t_step
+    grid = np.linspace(0, span, 20001)
+    _, phase = loopmodel.step_response(icp, kvco, N_DIV, r, c1, c2, t_end=span, points=grid.size)
+    y = phase / N_DIV                   # output frequency over its final step, against time
+    area = np.concatenate([[0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(grid))])
+    rel = np.clip(t_edges - t_step, 0, span)
+    big_y = np.interp(rel, grid, area)
+    return np.diff(big_y) / np.diff(t_edges)
+
+
+def _windowed(icp, kvco, r, c1, c2, edges, t_s):
+    """predicted_average over windows of AVERAGE feedback periods."""
+    per = predicted_average(icp, kvco, r, c1, c2, edges, t_s) * np.diff(edges)
+    area = np.concatenate([[0], np.cumsum(per)])
+    return (area[AVERAGE:] - area[:-AVERAGE]) / (edges[AVERAGE:] - edges[:-AVERAGE])
+
+
+def analyse(t, ref, fb, vctrl, vdd, trel, t_step, loop):
+    icp, kvco, r, c1, c2 = loop
+    mid = vdd / 2
+    t_ref = waves.crossings(t, ref, mid, "rise")
+    t_fb = waves.crossings(t, fb, mid, "rise")
+    times, offsets = waves.edge_offsets(t_ref, t_fb)
+    before = times < t_step
+    lock_t, lock_o = times[before], offsets[before]
+    ptp, spe = waves.wander(lock_o, LAST)
+    final = float(np.mean(lock_o[-LAST:]))
+    out = {"lock_wander_ps": ptp * 1e12, "static_phase_error_ps": spe * 1e12,
+           "mean_offset_ps": final * 1e12}
+    after = lock_t >= trel
+    out["first_offset_ps"] = float(lock_o[after][0] * 1e12)
+    for band, name in ((10e-12, "settle_time_ns"), (1e-12, "settle_1ps_ns")):
+        outside = np.nonzero(np.abs(lock_o - final) > band)[0]
+        if outside.size == 0:
+            out[name] = 0.0
+        elif outside[-1] + 1 >= lock_t.size - LAST // 2:
+            out[name] = float("nan")        # still outside near the end: not settled
+        else:
+            out[name] = (lock_t[outside[-1] + 1] - trel) * 1e9
+    window = (t >= lock_t[-LAST]) & (t < t_step)
+    out["vctrl_lock_v"] = float(np.mean(vctrl[window]))
+    out["vctrl_ripple_mv"] = float(np.ptp(vctrl[window]) * 1e3)
+    # Frequency step: the output frequency over each feedback period.
+    f_out = N_DIV / np.diff(t_fb)
+    stamp = t_fb[1:]
+    # the reference's period changes at the first edge that starts at or after t_step
+    t_s = t_step
+    pre = (stamp < t_s) & (stamp > t_s - LAST / F_REF)
+    post = stamp > t_s
+    if np.count_nonzero(post) < 3 * LAST:
+        raise BehaviourError("too few feedback edges after the reference step")
+    f_i = float(np.mean(f_out[pre]))
+    f_f = float(np.mean(f_out[post][-LAST:]))
+    out["f_lock_ghz"] = f_i / 1e9
+    out["f_step_ghz"] = f_f / 1e9
+    # over AVERAGE feedback periods (an edge's timing error of e spreads over them, not
+    # over one period), stamped at the window's middle; the prediction alike
+    edges = t_fb[t_fb >= t_s - AVERAGE / F_REF]
+    spans = edges[AVERAGE:] - edges[:-AVERAGE]
+    y = (N_DIV * AVERAGE / spans - f_i) / (f_f - f_i)
+    ts = 0.5 * (edges[AVERAGE:] + edges[:-AVERAGE]) - t_s
+    over, rise = step_figures(ts, y)
+    y_pred = _windowed(icp, kvco, r, c1, c2, edges, t_s)
+    p_over, p_rise = step_figures(ts, y_pred)
+    out.update(step_overshoot_pct=over, step_rise_ns=rise * 1e9,
+               pred_overshoot_pct=p_over, pred_rise_ns=p_rise * 1e9,
+               step_misfit_pct=float(np.max(np.abs(y - y_pred)) * 100))
+    out.update(model_fc_mhz=loopmodel.unity_gain_frequency(icp, kvco, N_DIV, r, c1, c2) / 1e6,
+               model_pm_deg=loopmodel.phase_margin(icp, kvco, N_DIV, r, c1, c2),
+               model_f3db_mhz=loopmodel.bandwidth_3db(icp, kvco, N_DIV, r, c1, c2) / 1e6)
+    # The loop gain that fits the simulated step best.
+    cost = lambda g: float(np.sum((y - _windowed(icp * math.exp(g), kvco, r, c1, c2, edges, t_s)) ** 2))
+    g = optimize.minimize_scalar(cost, bounds=(-1.5, 1.5), method="bounded").x
+    out.update(fit_gain=math.exp(g),
+               fit_fc_mhz=loopmodel.unity_gain_frequency(icp * math.exp(g), kvco, N_DIV, r, c1, c2) / 1e6,
+               fit_pm_deg=loopmodel.phase_margin(icp * math.exp(g), kvco, N_DIV, r, c1, c2))
+    return out, (times, offsets, ts, y, y_pred)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m athalf.behaviour", description=__doc__.split("\n")[0])
+    parser.add_argument("--swap", default="", help="transistor blocks in place of behavioural ones: "
+                        + ",".join(b for b in BLOCKS if b != "lf"))
+    parser.add_argument("--corner", default=None, help="tt, ss_hot or ff_cold (default: $SIGNOFF_CORNER or tt)")
+    parser.add_argument("--ideal-lf", action="store_true", help="the ideal R-C-C even if blocks/lf.spice exists")
+    parser.add_argument("--phase-error-ps", type=float, default=500.0, help="feedback lag at the start")
+    parser.add_argument("--lock-cycles", type=int, default=300)
+    parser.add_argument("--step-cycles", type=int, default=200)
+    parser.add_argument("--step-mhz", type=float, default=1.0, help="reference frequency step")
+    parser.add_argument("--vco-amp", type=float, default=None,
+                        help="behavioural oscillator's amplitude a side (default: blocks/vco.spice header, else 0.5 V)")
+    parser.add_argument("--vco-cm", type=float, default=None,
+                        help="behavioural oscillator's common mode (default: blocks/vco.spice header, else 0.9 V)")
+    parser.add_argument("--reuse", action="store_true",
+                        help="analyse the folder's behaviour.dat of an earlier run with the same options")
+    parser.add_argument("--band", type=int, default=8,
+                        help="band code for the transistor oscillator (the vco bench's band_240)")
+    parser.add_argument("--folder", default=None, help="run folder (default build/dev/behaviour/CORNER)")
+    args = parser.parse_args(argv)
+    swaps = [s for s in args.swap.split(",") if s]
+    unknown = [s for s in swaps if s not in BLOCKS]
+    if unknown:
+        print(f"Error: unknown block {', '.join(unknown)}; blocks are {', '.join(BLOCKS)}")
+        return 2
+    corner = corners.CORNERS[args.corner] if args.corner else corners.current()
+    folder = Path(args.folder) if args.folder else ROOT / "build" / "dev" / "behaviour" / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        started = time.monotonic()
+        icp, kvco, filt, real_lf, source = loop_parameters(corner, args.ideal_lf)
+        if "lf" in swaps and not real_lf:
+            raise BehaviourError("--swap lf needs blocks/lf.spice")
+        if real_lf:
+            r, c1, c2, worst = fit_filter(folder, corner)
+            print(f"lf_fit_r_kohm = {r / 1e3:.5g}\nlf_fit_c1_pf = {c1 * 1e12:.5g}\nlf_fit_c2_pf = {c2 * 1e12:.5g}")
+            print(f"lf_fit_worst = {worst:.3g}")
+            # C2 of the loop: the block's own, the oscillator's and the pump's loads on vctrl
+            # (the behavioural blocks carry them as capacitors, the transistor ones in their
+            # devices) and the bench's 12 fF of wire on vctrl
+            loop = (icp, kvco, r, c1, c2 + sum(vctrl_loads()) + 12e-15)
+        else:
+            loop = (icp, kvco, *filt)
+        print(f"# icp {icp * 1e6:.4g} uA ({source['icp']}), kvco {kvco / 1e6:.4g} MHz/V ({source['kvco']}), "
+              f"filter: {source['lf']}; transistor blocks: {', '.join(swaps) or 'none'}; corner {corner.name}")
+        vco_file = ROOT / "blocks/vco.spice"
+        amp = args.vco_amp or header_table(vco_file, corner.name, "amplitude") or 0.5
+        cm = args.vco_cm or header_table(vco_file, corner.name, "tank cm") or 0.9
+        vdd = corner.vdd
+        period0 = 1 / F_REF
+        period1 = 1 / (F_REF + args.step_mhz * 1e6)
+        trel = 2e-9
+        t_step = trel + args.lock_cycles * period0
+        tstop = t_step + args.step_cycles * period1
+        # The behavioural divider's first rising edge comes FB_DELAY after the oscillator's
+        # rising zero crossing number m (counted from 0), at (m + 1 - phase0)/f0, when its
+        # initial count is (12 - m) mod 12. The reference's first edge comes first (its
+        # middle at tdel + TEDGE/2), so that the PFD reads the lag as it is asked for.
+        tdel = max(0.5e-9, 0.5e-9 - args.phase_error_ps * 1e-12)
+        x = (tdel + TEDGE / 2 + args.phase_error_ps * 1e-12 - FB_DELAY) * F_OUT
+        m = math.ceil(x) - 1
+        if not 0 <= m < N_DIV:
+            raise BehaviourError(f"a phase error of {args.phase_error_ps} ps is out of reach")
+        phase0 = m + 1 - x
+        count = (N_DIV - m) % N_DIV
+        ref_line, starts = reference(tdel, period0, period1, t_step, tstop, vdd)
+        t_step = float(starts[starts >= t_step][0])
+        vth = 0.5
+        inst, files = blocks(swaps, icp, kvco, filt, real_lf, vth, count, phase0, amp, cm,
+                             vctrl_loads() if real_lf else (0.0, 0.0))
+        transistors = bool(swaps) or real_lf
+        models = []
+        if transistors:
+            models.append(ngspice.header_text(corner))
+        models += [p.read_text() for p in files]
+        params = (f".param vdd={vdd}\n.param trel={trel:.6g} tstop={tstop:.9g} tmax={STEP:.4g}")
+        extra = ""
+        if "vco" in swaps:
+            # the band code through the logic's 1 kohm, and a kick that starts the tank at once
+            bits = [vdd * ((args.band >> k) & 1) for k in range(4)]
+            extra = "\n" + "\n".join(f"vb{k} b{k}s vss {bits[k]}\nrb{k} b{k}s b{k} 1k" for k in range(4))
+            extra += f"\n.ic v(outp)={cm + 0.1} v(outn)={cm - 0.1}"
+        deck = fill((ROOT / "benches/behaviour.sp").read_text(),
+                    {"MODELS": "\n".join(models), "PARAMS": params, "REF": ref_line,
+                     "BLOCKS": inst + extra}, {"OSDI": str(osdi())})
+        saved = folder / "behaviour_loop.json"
+        if args.reuse:
+            # the loop's figures as that run had them (a block file may have changed since)
+            loop = tuple(json.loads(saved.read_text())["loop"])
+        else:
+            ngspice.run(deck, folder, "behaviour", minutes=120)
+            saved.write_text(json.dumps({"loop": list(loop), "swaps": swaps, "corner": corner.name}))
+        t, (ref, fb, vctrl) = read_data(folder / "behaviour.dat", 3)
+        found, _ = analyse(t, ref, fb, vctrl, vdd, trel, t_step, loop)
+        found["run_time_s"] = time.monotonic() - started
+        found["time_points"] = t.size
+    except (BehaviourError, ngspice.NgspiceError, waves.WaveError, loopmodel.LoopError) as error:
+        print(f"Error: behaviour: {type(error).__name__}: {error}")
+        return 1
+    for name, value in found.items():
+        if np.isfinite(value):
+            print(f"{name} = {value:.6g}")
+        else:
+            print(f"# {name} not made: the offset never stayed within its band")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
