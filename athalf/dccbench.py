@@ -129,7 +129,21 @@ def measure(folder, vdd, npts):
 
 
 def summary(points, found):
-    """duty_error_pct, range_low_pct, range_high_pct and settle_pct from the points."""
+    """duty_error_pct, range_low_pct, range_high_pct, settle_pct and the 50 % point's current.
+
+    POINTS are the nominal input duties (%), rising; FOUND holds one dict of
+    measure() for each. Unequal lengths, unsorted points or a value that is
+    not finite raise ValueError rather than give a figure.
+    """
+    points = [float(p) for p in points]
+    if len(points) != len(found):
+        raise ValueError(f"{len(points)} points but {len(found)} measured points")
+    if any(b <= a for a, b in zip(points, points[1:])):
+        raise ValueError("the points must rise")
+    for f in found:
+        for key in ("inp", "out", "settle", "current"):
+            if not math.isfinite(f[key]):
+                raise ValueError(f"a measured {key} is not finite: {f[key]}")
     inside = [f for p, f in zip(points, found) if SPEC_LO <= p <= SPEC_HI]
     if not inside:
         raise ValueError("no point between 40 and 60 %")

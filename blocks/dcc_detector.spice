@@ -100,6 +100,17 @@
 *   DC gain: finite; the switched tail capacitance (above) and the loads' residual
 *     conductance make the corrected duty move by about 0.02 to 0.03 % per % of input duty.
 *
+* Mismatch (measured; the kit's mismatch term divides by sqrt(l*w*mult) and its devices do
+*   not pass mult to the model, so mult=1e8 on an instance turns off only that device's
+*   mismatch): detector alone, 50 % clock with 30 ps edges, tt, seeds 4 / 5 / 6, keeping the
+*   mismatch of one group only, the offset moved by +0.47 / -0.78 / +1.20 % (XMswa/XMswb),
+*   +0.62 / -0.48 / +0.64 % (phase generator), at most 0.19 % (XMsa/XMsb/XMpl, the
+*   cross-coupled pair and diodes, the tail and mirrors) and 0 (resistors, capacitors), against
+*   +1.16 / -1.51 / +1.48 % with every device. The switches turn when their gate passes about
+*   1.55 V, where the NAND outputs approach vdd slowly; a larger switch (W 3.36 L 0.3) loads
+*   those edges and did not help. This is why row 6 is not met with mismatch; see
+*   doc/failures/dcc-mismatch-attempt-2.md.
+*
 * Measured: netlists/dcc.spice's header (python3 -m athalf.bench dcc).
 .subckt dcc_detector vdd vss clk errp errn ib en
 XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87

@@ -42,15 +42,19 @@
 *     tt       0.70   35.0 to 70.0 %
 *     ss_hot   0.72   35.0 to 70.0 %   (corrected 50.35 to 50.72 over 40 to 60 %)
 *     ff_cold  0.85   37.5 to 70.0 %   (corrected 49.16 to 49.93 over 40 to 60 %)
-*   with mismatch (kit _mm models, seeds 1 to 6):
-*     tt       0.65 0.78 0.61 0.33 0.56 1.89
-*     ss_hot   1.38 0.23 1.74 1.25 1.35 1.03
-*     ff_cold  0.58 0.60 0.48 0.60 0.53 1.67
+*   with mismatch (the sign-off's six samples: signoff sim signoff/athalf.toml dcc --corner C
+*   --samples 6 -j 2; the same draws as SIGNOFF_SEED=1..6 with python3 -m athalf.bench dcc):
+*     tt       0.647 0.777 0.611 0.326 0.558 1.894
+*     ss_hot   1.380 0.233 1.742 1.246 1.349 1.028
+*     ff_cold  0.575 0.600 0.477 0.604 0.529 1.668
 *   so row 6 (50 +-1 %) holds at the three corners without mismatch and fails in 7 of the
-*   18 samples (worst 1.89 %). The detector alone (50 % clock, 30 ps edges, tt) moves by
-*   about 1 % (sigma) from sample to sample: its small, fast devices (the pump switches at
-*   W 0.84 L 0.15, the phase generator's gates) carry most of it; doubling the switches'
-*   area roughly (W 2 L 0.3) cut the spread only partly in a first check (not adopted).
+*   18 samples (worst 1.894 %, tt sample 6): row 6 is NOT met. Measured by turning off the
+*   mismatch of all but one group of devices (detector alone, 50 % clock, tt, seeds 4 to 6):
+*   the pump switches shift the detector's offset by up to 1.2 %, the phase generator by up
+*   to 0.64 %, the loads (sources, cross-coupled pair, diodes) and mirrors by at most 0.19 %.
+*   The switches turn near the top of their gate swing, where the edges are slow.
+*   doc/failures/dcc-mismatch-attempt-2.md records the second attempt at row 6, its variants
+*   and their figures; none did better at all three corners, so this chain is unchanged.
 *   settle_pct (change of the corrected duty between the last two 10-period windows)
 *   0.001 to 0.004 %: the loop has settled.
 .subckt dcc vdd vss inp inn clk_out ib_pair ib_cmp ib_det en

@@ -1,0 +1,222 @@
+"""Short tests of the dcc bench's own measurements (athalf/dccbench.py): signals
+with a known answer, a worst picked in both orders, and missing or garbled
+inputs that must fail. numpy only, no ngspice."""
+import math
+
+import numpy as np
+import pytest
+
+from athalf import dccbench as db, ngspice, waves
+
+T = db.PERIOD
+STEP = T / 200
+
+
+def square(n_periods, duties, vdd=1.8, edge=10e-12, tail=0.25):
+    """A clock with rising edges (mid-level) at k*T and falls at (k + duty_k)*T, linear edges.
+
+    duties is one value, or one value a period. The record ends tail*T after the last rise.
+    """
+    duties = np.broadcast_to(np.asarray(duties, dtype=float), (n_periods,))
+    t = np.arange(0.0, (n_periods - 1 + tail) * T, STEP)
+    k = np.clip(np.floor(t / T).astype(int), 0, n_periods - 1)
+    phase = t - k * T
+    d = duties[k] * T
+    up = np.clip((phase + edge / 2) / edge, 0, 1)          # rise centred on k*T
+    down = np.clip((d + edge / 2 - phase) / edge, 0, 1)    # fall centred on k*T + d
+    before = np.clip((phase - T + edge / 2) / edge, 0, 1)  # next period's rise
+    return t, vdd * np.maximum(np.minimum(up, down), before)
+
+
+def legs(t, duty_in, amp=0.66, cm=1.03):
+    """Differential sine whose duty (share of vp above vn) is duty_in."""
+    vos = 2 * amp * math.sin(math.pi * (duty_in - 0.5))
+    s = amp * np.sin(2 * np.pi * t / T + 0.3)
+    return cm + s + vos / 2, cm - s - vos / 2
+
+
+def write(path, t, *columns):
+    np.savetxt(path, np.column_stack([x for c in columns for x in (t, c)]))
+
+
+# clock_duty -------------------------------------------------------------------
+
+def test_clock_duty_of_a_known_clock_and_its_complement():
+    t, v = square(30, 0.30)
+    assert db.clock_duty(t, v, 0.9, 5 * T) == pytest.approx(0.30, abs=2e-3)
+    assert db.clock_duty(t, 1.8 - v, 0.9, 5 * T) == pytest.approx(0.70, abs=2e-3)
+
+
+def test_clock_duty_counts_only_the_window():
+    t, v = square(40, [0.3] * 20 + [0.6] * 20)
+    assert db.clock_duty(t, v, 0.9, 20.5 * T) == pytest.approx(0.60, abs=2e-3)
+    assert db.clock_duty(t, v, 0.9, 0.5 * T) == pytest.approx(0.45, abs=3e-3)
+
+
+def test_a_clock_stuck_at_a_rail_is_one_or_zero():
+    t = np.linspace(0, 20 * T, 2000)
+    high = np.full_like(t, 1.8)
+    assert db.clock_duty(t, high, 0.9, 5 * T) == 1.0
+    assert db.clock_duty(t, 0 * high, 0.9, 5 * T) == 0.0
+    # toggling early, then stuck high all through the window
+    tc, vc = square(5, 0.5)
+    v = np.where(t < 4.5 * T, np.interp(t, tc, vc), 1.8)
+    assert db.clock_duty(t, v, 0.9, 6 * T) == 1.0
+
+
+def test_clock_duty_fails_on_a_short_window_nan_or_a_flat_mid_level():
+    t = np.linspace(0, 20 * T, 2000)
+    with pytest.raises(waves.WaveError):
+        db.clock_duty(t, np.full_like(t, 1.8), 0.9, 19.999 * T)   # ten points or fewer
+    t2, v = square(20, 0.5)
+    v = v.copy()
+    v[len(v) // 2] = np.nan
+    with pytest.raises(waves.WaveError):
+        db.clock_duty(t2, v, 0.9, 2 * T)
+    with pytest.raises(waves.WaveError):
+        db.clock_duty(t, np.full_like(t, 0.9), 0.9, 2 * T)       # neither high nor low
+
+
+# label and _unique ------------------------------------------------------------
+
+def test_label_and_unique():
+    assert db.label(37.5) == "37p5" and db.label(40.0) == "40"
+    t = np.array([0.0, 1.0, 1.0, 2.0])
+    v = np.array([5.0, 6.0, 7.0, 8.0])
+    tu, vu = db._unique(t, v)
+    assert list(tu) == [0.0, 1.0, 2.0] and list(vu) == [5.0, 6.0, 8.0]
+
+
+# measure ----------------------------------------------------------------------
+
+N_RAW, N_COR = 30, 60
+
+
+def write_point(folder, k, duty_in, raw, early, late, idd=-3.9e-3):
+    t, clk = square(N_RAW, raw)
+    sp, sn = legs(t, duty_in)
+    write(folder / f"raw_{k}.txt", t, sp, sn, clk, np.full_like(t, idd))
+    duties = [early] * (N_COR - db.COR_PERIODS - 1) + [late] * (db.COR_PERIODS + 1)
+    t, clk = square(N_COR, duties)
+    sp, sn = legs(t, duty_in)
+    write(folder / f"cor_{k}.txt", t, sp, sn, clk, np.full_like(t, idd))
+
+
+def test_measure_reads_input_raw_corrected_settle_and_current(tmp_path):
+    write_point(tmp_path, 0, 0.40, raw=0.25, early=0.49, late=0.50)
+    write_point(tmp_path, 1, 0.60, raw=0.70, early=0.52, late=0.51, idd=-2.0e-3)
+    a, b = db.measure(tmp_path, 1.8, 2)
+    assert a["inp"] == pytest.approx(40.0, abs=0.05)
+    assert a["raw"] == pytest.approx(25.0, abs=0.2)
+    assert a["out"] == pytest.approx(50.0, abs=0.2)
+    assert a["settle"] == pytest.approx(1.0, abs=0.2)        # the two windows differ by 1 %
+    assert a["current"] == pytest.approx(3.9e-3, rel=1e-6)   # supply current is positive
+    assert b["inp"] == pytest.approx(60.0, abs=0.05)
+    assert b["raw"] == pytest.approx(70.0, abs=0.2)
+    assert b["out"] == pytest.approx(51.0, abs=0.2)
+    assert b["settle"] == pytest.approx(1.0, abs=0.2)
+    assert b["current"] == pytest.approx(2.0e-3, rel=1e-6)
+
+
+def test_measure_fails_on_a_missing_or_garbled_file(tmp_path):
+    write_point(tmp_path, 0, 0.5, raw=0.4, early=0.5, late=0.5)
+    with pytest.raises(ngspice.NgspiceError):
+        db.measure(tmp_path, 1.8, 2)                          # cor_1/raw_1 missing
+    (tmp_path / "raw_0.txt").write_text("0 1 0 1\n1 2 1 2\n")  # four columns, not eight
+    with pytest.raises(ngspice.NgspiceError):
+        db.measure(tmp_path, 1.8, 1)
+
+
+def test_measure_fails_when_the_input_never_crosses(tmp_path):
+    t, clk = square(N_COR, 0.5)
+    flat = np.full_like(t, 1.0)
+    write(tmp_path / "raw_0.txt", t, flat, flat, clk, flat)
+    write(tmp_path / "cor_0.txt", t, flat + 0.1, flat, clk, flat)
+    with pytest.raises(waves.WaveError):
+        db.measure(tmp_path, 1.8, 1)
+
+
+# summary ----------------------------------------------------------------------
+
+def pt(inp, out, settle=0.001, current=4e-3):
+    return dict(inp=inp, raw=0.0, out=out, settle=settle, current=current)
+
+
+POINTS = [35, 40, 45, 50, 55, 60, 65]
+
+
+def test_summary_of_known_points():
+    found = [pt(35.1, 47.0), pt(40.1, 49.2), pt(45.0, 49.6), pt(50.0, 50.3, current=3.9e-3),
+             pt(55.0, 50.4), pt(60.0, 50.6), pt(65.2, 52.0)]
+    error, low, high, settle, current = db.summary(POINTS, found)
+    assert error == pytest.approx(0.8)      # 49.2 at 40 %; 35 and 65 % are outside 40..60
+    assert low == pytest.approx(40.1) and high == pytest.approx(60.0)
+    assert settle == pytest.approx(0.001)
+    assert current == pytest.approx(3.9e-3)  # the 50 % point's
+
+
+def test_summary_picks_the_worst_in_either_order_and_by_magnitude():
+    base = [pt(35, 50), pt(40, 50), pt(45, 50), pt(50, 50), pt(55, 50), pt(60, 50), pt(65, 50)]
+    a = list(base)
+    a[1], a[5] = pt(40, 49.3), pt(60, 50.5)          # worst low side, below 50
+    b = list(base)
+    b[1], b[5] = pt(40, 50.5), pt(60, 50.7)          # worst high side, above 50
+    assert db.summary(POINTS, a)[0] == pytest.approx(0.7)
+    assert db.summary(POINTS, b)[0] == pytest.approx(0.7)
+    c = list(base)
+    c[2], c[4] = pt(45, 50, settle=0.02), pt(55, 50, settle=0.05)
+    d = list(base)
+    d[2], d[4] = pt(45, 50, settle=0.05), pt(55, 50, settle=0.02)
+    assert db.summary(POINTS, c)[3] == pytest.approx(0.05)
+    assert db.summary(POINTS, d)[3] == pytest.approx(0.05)
+
+
+def test_summary_range_stops_at_the_first_point_out_on_each_side():
+    base = [pt(35.0, 50), pt(40.0, 50), pt(45.0, 50), pt(50.0, 50), pt(55.0, 50), pt(60.0, 50),
+            pt(65.0, 50)]
+    _, low, high, _, _ = db.summary(POINTS, base)     # every point in: the sweep's two ends
+    assert (low, high) == (35.0, 65.0)
+    a = list(base)
+    a[0], a[5] = pt(35.0, 48.5), pt(60.0, 51.2)      # out at 35 (low side) and 60 (high side)
+    _, low, high, _, _ = db.summary(POINTS, a)
+    assert (low, high) == (40.0, 55.0)
+    b = list(base)
+    b[2], b[6] = pt(45.0, 51.5), pt(65.0, 48.0)      # out at 45 and 65: 35 % beyond 45 doesn't count
+    _, low, high, _, _ = db.summary(POINTS, b)
+    assert (low, high) == (50.0, 60.0)
+    c = list(base)
+    c[3] = pt(50.2, 51.4)                            # the 50 % point itself out
+    _, low, high, _, _ = db.summary(POINTS, c)
+    assert low == high == pytest.approx(50.2)
+
+
+def test_summary_fails_on_missing_or_garbled_points():
+    good = [pt(p, 50) for p in POINTS]
+    with pytest.raises(ValueError, match="no point between"):
+        db.summary([35, 65], [pt(35, 50), pt(65, 50)])
+    with pytest.raises(ValueError, match="no 50"):
+        db.summary([40, 47.5, 60], [pt(40, 50), pt(47.5, 50), pt(60, 50)])
+    with pytest.raises(ValueError, match="measured points"):
+        db.summary(POINTS, good[:-2])
+    with pytest.raises(ValueError, match="rise"):
+        db.summary(list(reversed(POINTS)), good)
+    bad = list(good)
+    bad[3] = pt(50, float("nan"))
+    with pytest.raises(ValueError, match="not finite"):
+        db.summary(POINTS, bad)
+    with pytest.raises(KeyError):
+        db.summary(POINTS, [dict(inp=p) for p in POINTS])
+
+
+# build_deck -------------------------------------------------------------------
+
+def test_build_deck_orders_its_parts_and_needs_every_cell():
+    cells = "\n".join(f".subckt {c} a b\n.ends {c}" for c in db.CELLS)
+    deck = db.build_deck("* HEADER", cells, None, dict(amp=0.5, npts=3))
+    lines = deck.strip().split("\n")
+    assert lines[0].startswith("* Athalf duty-cycle corrector bench")
+    assert lines[1] == "* HEADER"
+    assert lines[-1] == ".end" and lines[-3:-1] == [".param amp=0.5", ".param npts=3"]
+    assert deck.index(".subckt dcc_detector") < deck.index(".include") < deck.index(".control")
+    with pytest.raises(ngspice.NgspiceError, match="dcc_driver"):
+        db.build_deck("* HEADER", cells.replace(".subckt dcc_driver", ".subckt other"), None, {})
