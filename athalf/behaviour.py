@@ -75,10 +75,16 @@ BLOCKS = ("cp", "lf", "pfd", "fbdiv", "vco")
 OSDI = ROOT / "build" / "models" / "vco.osdi"
 VA = ROOT / "models" / "vco.va"
 NUMBER = r"([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)"
+MIN_STEP = 1e-4                 # least relative output frequency step that analyse accepts
+FIT_WORST = 0.05                # largest misfit of the R-C-C fit to blocks/lf.spice's impedance
 
 
 class BehaviourError(RuntimeError):
     pass
+
+
+class HeaderError(BehaviourError, ValueError):
+    """A block header that states a figure the parsers can't read."""
 
 
 def osdi():
@@ -105,50 +111,78 @@ def _header(path):
     return lines
 
 
+def _number(text, path, what):
+    """A finite number from a header cell, else HeaderError."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = float("nan")
+    if not math.isfinite(value):
+        raise HeaderError(f"{Path(path).name}: {what} is {text!r}, not a number")
+    return value
+
+
 def header_table(path, corner, column):
     """A figure from a table in a block's header: the row whose first word is the corner's
-    name, under the heading that holds COLUMN (headings split at two spaces or more).
-    None if the file, the table, the row or the column is not there."""
+    name, under the heading that holds COLUMN (headings split at two spaces or more,
+    rows at any space: a row holds one word a heading).
+    None if the file is not there or no table has the column; HeaderError if the tables
+    that have it have no row for the corner, or the row is garbled."""
     path = Path(path)
     if not path.is_file():
         return None
     lines = _header(path)
+    tables = 0
     for k, line in enumerate(lines):
         heads = re.split(r"\s{2,}", line.strip())
         if not heads or heads[0] != "corner" or not any(column in h for h in heads):
             continue
+        tables += 1
         index = [column in h for h in heads].index(True)
         for row in lines[k + 1:]:
             words = row.split()
             if not words:
                 break
-            if words[0] == corner and len(words) > index:
-                try:
-                    return float(words[index])
-                except ValueError:
-                    return None
+            if words[0] == corner:
+                if len(words) != len(heads):
+                    raise HeaderError(f"{path.name}: the {corner} row under {line.strip()!r} has "
+                                      f"{len(words)} words for {len(heads)} headings")
+                return _number(words[index], path, f"{column} at {corner}")
+    if tables:
+        raise HeaderError(f"{path.name}: its table of {column} has no row for {corner}")
     return None
 
 
 def header_row(path, corner, label):
     """A figure from a table in a block's header whose columns are the corners: the first
-    number under the corner's heading in the row that starts with LABEL. None if absent."""
+    number under the corner's heading in the row that starts with LABEL (cells split at
+    two spaces or more). None if the file or the row is not there; HeaderError if the
+    row's table has no column for the corner, or the corner's cell is missing or holds
+    no number."""
     path = Path(path)
     if not path.is_file():
         return None
     lines = _header(path)
     for k, line in enumerate(lines):
         heads = line.split()
-        if corner not in heads or not set(heads) <= set(corners.CORNERS):
+        if not heads or not set(heads) <= set(corners.CORNERS):
             continue
-        column = heads.index(corner)
         for row in lines[k + 1:]:
             cells = re.split(r"\s{2,}", row.strip())
             if not row.strip():
                 break
-            if cells[0].startswith(label) and len(cells) > column + 1:
-                match = re.match(NUMBER, cells[column + 1])
-                return float(match[1]) if match else None
+            if not cells[0].startswith(label):
+                continue
+            if corner not in heads:
+                raise HeaderError(f"{path.name}: the table of {label!r} has no column for {corner}")
+            column = heads.index(corner)
+            if len(cells) <= column + 1:
+                raise HeaderError(f"{path.name}: the row {label!r} has no cell for {corner}")
+            match = re.match(r"[-+]?" + NUMBER[1:-1], cells[column + 1])
+            if not match:
+                raise HeaderError(f"{path.name}: {label} at {corner} is {cells[column + 1]!r}, "
+                                  "not a number")
+            return _number(match[0], path, f"{label} at {corner}")
     return None
 
 
@@ -156,29 +190,35 @@ def vctrl_loads():
     """The capacitance that the transistor oscillator's varactors and the transistor pump's
     output put on vctrl (F), as blocks/lf.spice's header states them (its C2 counts them):
     the behavioural blocks put the same on vctrl, so that the loop keeps its second pole.
-    Zero for a load that the header does not state."""
-    found = {"varactors": 0.0, "pump output": 0.0}
+    Zero for a load that the header does not state; HeaderError for one stated in
+    another unit of capacitance than pF, or stated twice with two values."""
+    found = {"varactors": set(), "pump output": set()}
     path = ROOT / "blocks/lf.spice"
     if path.is_file():
         for line in _header(path):
             for name in found:
-                match = re.search(re.escape(name) + r"\s+" + NUMBER + r"\s*pf", line)
-                if match:
-                    found[name] = float(match[1]) * 1e-12
-    return found["varactors"], found["pump output"]
+                for match in re.finditer(re.escape(name) + r"\s+" + NUMBER + r"\s*([a-z]*)", line):
+                    if match[2] == "pf":
+                        found[name].add(float(match[1]) * 1e-12)
+                    elif match[2] in ("f", "ff", "nf", "uf"):
+                        raise HeaderError(f"lf.spice: {name} {match[1]} {match[2]}: state it in pF")
+    for name, values in found.items():
+        if len(values) > 1:
+            raise HeaderError(f"lf.spice states {name} {len(values)} times with unequal values")
+    return tuple(next(iter(found[name]), 0.0) for name in ("varactors", "pump output"))
 
 
 def loop_parameters(corner, ideal_lf=False):
     """Icp, Kvco, and the filter (ideal R, C1, C2, or None for the real block), with their sources."""
     name = corner.name
     icp = header_row(ROOT / "blocks/cp.spice", name, "icp up")
-    icp = icp * 1e-6 if icp else None
+    icp = icp * 1e-6 if icp is not None else None
     kvco = header_table(ROOT / "blocks/vco.spice", name, "kvco")
-    kvco = kvco * 1e6 if kvco else None
-    source = {"icp": "blocks/cp.spice header" if icp else "default",
-              "kvco": "blocks/vco.spice header" if kvco else "default"}
-    icp = icp or ICP
-    kvco = kvco or KVCO
+    kvco = kvco * 1e6 if kvco is not None else None
+    source = {"icp": "blocks/cp.spice header" if icp is not None else "default",
+              "kvco": "blocks/vco.spice header" if kvco is not None else "default"}
+    icp = ICP if icp is None else icp
+    kvco = KVCO if kvco is None else kvco
     real_lf = (ROOT / "blocks/lf.spice").is_file() and not ideal_lf
     source["lf"] = "blocks/lf.spice" if real_lf else "ideal R-C-C from athalf.loopmodel"
     r, c1, c2 = loopmodel.size(icp, kvco, N_DIV, FC)
@@ -202,6 +242,9 @@ def fit_filter(folder, corner):
         model = (1 + 1j * w * r * c1) / (1j * w * (c1 + c2) * (1 + 1j * w * r * c1 * c2 / (c1 + c2)))
         return np.concatenate([np.log(np.abs(model / z)), np.angle(model / z)])
 
+    if not (np.all(np.isfinite(z)) and im_z[0] < 0 and im_z[-1] < 0):
+        raise BehaviourError("blocks/lf.spice is no R-C-C filter: its impedance is not capacitive "
+                             "at both ends of the sweep")
     # first guess: Ct from the lowest frequency, C2 from the highest, R from the mid real part
     ct = -1 / (w[0] * im_z[0])
     c2 = -1 / (w[-1] * im_z[-1])
@@ -209,6 +252,9 @@ def fit_filter(folder, corner):
     best = optimize.least_squares(misfit, guess)
     r, c1, c2 = np.exp(best.x)
     worst = float(np.max(np.abs(misfit(best.x))))
+    if not worst <= FIT_WORST:
+        raise BehaviourError(f"blocks/lf.spice is no R-C-C filter: the best fit misses its "
+                             f"impedance by {worst:.3g} (log magnitude or radians), over {FIT_WORST}")
     return r, c1, c2, worst
 
 
@@ -282,8 +328,9 @@ def blocks(swaps, icp, kvco, filt, real_lf, vth, count, phase0, vco_amp, vco_cm,
 
 def fill(template, lines, words):
     """The deck: each line that is just @NAME@ replaced by LINES[NAME], and @NAME@ at the
-    end of a command line (not a comment) by WORDS[NAME]; every mark must be used."""
-    out, used = [], set()
+    end of a command line (not a comment) by WORDS[NAME]; every mark must be used, and
+    every mark on a command line filled."""
+    out, used, unfilled = [], set(), set()
     for line in template.split("\n"):
         mark = re.fullmatch(r"@(\w+)@", line.strip())
         if mark and mark[1] in lines:
@@ -291,6 +338,7 @@ def fill(template, lines, words):
             used.add(mark[1])
             continue
         if not line.startswith("*"):
+            unfilled |= set(re.findall(r"@(\w+)@", line)) - set(words)
             for name, value in words.items():
                 if f"@{name}@" in line:
                     line = line.replace(f"@{name}@", value)
@@ -299,18 +347,33 @@ def fill(template, lines, words):
     unused = set(lines) | set(words)
     if unused - used:
         raise BehaviourError(f"benches/behaviour.sp has no place for {', '.join(sorted(unused - used))}")
+    if unfilled:
+        raise BehaviourError(f"benches/behaviour.sp has marks that nothing fills: {', '.join(sorted(unfilled))}")
     return "\n".join(out)
 
 
 def read_data(path, columns):
-    """A wrdata file written with wr_singlescale: time and COLUMNS vectors."""
+    """A wrdata file written with wr_singlescale: time and COLUMNS vectors, each line one
+    time point. WaveError if a line holds another number of columns or a word that is no
+    number, if a value is not finite, or if time falls."""
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
         raise BehaviourError(f"no data in {path}")
-    values = np.array(path.read_text().split(), dtype=float)
-    if values.size % (columns + 1):
-        raise BehaviourError(f"{path} does not hold {columns + 1} columns")
-    data = values.reshape(-1, columns + 1)
+    rows = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if len(rows) < 2:
+        raise waves.WaveError(f"{path} holds {len(rows)} time points, fewer than two")
+    short = [k for k, row in enumerate(rows) if len(row) != columns + 1]
+    if short:
+        raise waves.WaveError(f"{path} line {short[0] + 1} holds {len(rows[short[0]])} columns, "
+                              f"not {columns + 1}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise waves.WaveError(f"{path} holds a word that is no number: {error}") from None
+    if not np.all(np.isfinite(data)):
+        raise waves.WaveError(f"{path} holds a NaN or an infinity")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise waves.WaveError(f"{path}: time falls")
     # XSPICE's event steps can leave two rows at one printed time: keep the last of each.
     keep = np.concatenate([np.diff(data[:, 0]) > 0, [True]])
     data = data[keep]
@@ -318,15 +381,34 @@ def read_data(path, columns):
 
 
 def _first_crossing(t, y, level):
+    """The time where y first reaches LEVEL from below (linear interpolation); WaveError
+    if it starts there or above, or never gets there."""
+    t, y = _finite(t, y)
     k = np.nonzero(y >= level)[0]
-    if k.size == 0 or k[0] == 0:
-        return float("nan")
+    if k.size == 0:
+        raise waves.WaveError(f"the response never reaches {level:g}")
+    if k[0] == 0:
+        raise waves.WaveError(f"the response starts at {y[0]:g}, not below {level:g}")
     k = k[0]
     return t[k - 1] + (level - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1])
 
 
+def _finite(t, *values):
+    """Time and value arrays of one length, finite, time strictly rising; else WaveError."""
+    t = np.asarray(t, dtype=float)
+    values = [np.asarray(v, dtype=float) for v in values]
+    if t.ndim != 1 or t.size < 2 or any(v.shape != t.shape for v in values):
+        raise waves.WaveError("time and values must be one-dimensional arrays of one length, two points or more")
+    if not all(np.all(np.isfinite(a)) for a in (t, *values)):
+        raise waves.WaveError("the data hold a NaN or an infinity")
+    if np.any(np.diff(t) <= 0):
+        raise waves.WaveError("time must rise strictly")
+    return (t, *values)
+
+
 def step_figures(t, y):
     """Overshoot (%) and 10-90 % rise time (s) of a normalised step response."""
+    t, y = _finite(t, y)
     return 100 * (np.max(y) - 1), _first_crossing(t, y, 0.9) - _first_crossing(t, y, 0.1)
 
 
@@ -351,7 +433,13 @@ def _windowed(icp, kvco, r, c1, c2, edges, t_s):
 
 
 def analyse(t, ref, fb, vctrl, vdd, trel, t_step, loop):
+    """The figures of the module's docstring from the bench's waveforms (time t; ref, fb,
+    vctrl), with the hold released at trel, the reference stepped at t_step (the start of
+    its first edge of the new period) and loop = (Icp, Kvco, R, C1, C2) for the prediction."""
     icp, kvco, r, c1, c2 = loop
+    t, ref, fb, vctrl = _finite(t, ref, fb, vctrl)
+    if not trel < t_step < t[-1]:
+        raise BehaviourError(f"the hold release {trel:g} s and the step {t_step:g} s are not in order in a run to {t[-1]:g} s")
     mid = vdd / 2
     t_ref = waves.crossings(t, ref, mid, "rise")
     t_fb = waves.crossings(t, fb, mid, "rise")
@@ -363,6 +451,8 @@ def analyse(t, ref, fb, vctrl, vdd, trel, t_step, loop):
     out = {"lock_wander_ps": ptp * 1e12, "static_phase_error_ps": spe * 1e12,
            "mean_offset_ps": final * 1e12}
     after = lock_t >= trel
+    if not np.any(after):
+        raise BehaviourError("no reference edge with a feedback edge between the hold release and the step")
     out["first_offset_ps"] = float(lock_o[after][0] * 1e12)
     for band, name in ((10e-12, "settle_time_ns"), (1e-12, "settle_1ps_ns")):
         outside = np.nonzero(np.abs(lock_o - final) > band)[0]
@@ -373,7 +463,8 @@ def analyse(t, ref, fb, vctrl, vdd, trel, t_step, loop):
         else:
             out[name] = (lock_t[outside[-1] + 1] - trel) * 1e9
     window = (t >= lock_t[-LAST]) & (t < t_step)
-    out["vctrl_lock_v"] = float(np.mean(vctrl[window]))
+    # time-weighted: the simulator's steps crowd at the clock edges
+    out["vctrl_lock_v"] = float(np.trapezoid(vctrl[window], t[window]) / np.ptp(t[window]))
     out["vctrl_ripple_mv"] = float(np.ptp(vctrl[window]) * 1e3)
     # Frequency step: the output frequency over each feedback period.
     f_out = N_DIV / np.diff(t_fb)
@@ -384,8 +475,13 @@ def analyse(t, ref, fb, vctrl, vdd, trel, t_step, loop):
     post = stamp > t_s
     if np.count_nonzero(post) < 3 * LAST:
         raise BehaviourError("too few feedback edges after the reference step")
+    if np.count_nonzero(pre) < LAST // 2:
+        raise BehaviourError("too few feedback edges in the reference cycles before the step")
     f_i = float(np.mean(f_out[pre]))
     f_f = float(np.mean(f_out[post][-LAST:]))
+    if abs(f_f - f_i) < MIN_STEP * f_i:
+        raise BehaviourError(f"the output frequency did not step: {f_i / 1e9:.6g} GHz before, "
+                             f"{f_f / 1e9:.6g} GHz at the end")
     out["f_lock_ghz"] = f_i / 1e9
     out["f_step_ghz"] = f_f / 1e9
     # over AVERAGE feedback periods (an edge's timing error of e spreads over them, not
