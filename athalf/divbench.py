@@ -8,9 +8,14 @@ One ngspice process at a time.
 
 Decks:
 1. `main`: benches/fbdiv.sp at 2.40 GHz, the tank's common mode and amplitude
-   at the corner as the vco block's header gives them (TANK), 110 ns from
+   at the corner as the vco block's header gives them (TANK), 125 ns from
    power-up. Figures: fb_count_min/_max (input periods counted in each fb
-   period after T_FROM: both 12 when the divider divides by 12), fb_mhz, fb_duty, fb50_count_min/_max (fb periods in each
+   period after T_FROM: both 12 when the divider divides by 12), fb_mhz,
+   fb_duty, fb_alternation_ps (the mean of |delay(k) - delay(k - 1)| over the
+   last 20 fb cycles, delay(k) being fb's rising edge k less the ideal tank's
+   rising zero crossing that it follows: fb's edge delay changing from one
+   cycle to the next, as a divider whose load depends on its state makes it;
+   0 for a steady delay), fb50_count_min/_max (fb periods in each
    fb50 period: 4), fb50_mhz, fb50_duty, cml_swing_v (single-ended peak to
    peak of div2_cml's outputs), c1_duty (cml2cmos out), cin_ff and rin_kohm
    (div2_cml's input admittance on inp at the fundamental: the tank's load),
@@ -29,11 +34,14 @@ Decks:
    sweep_fails (the number of sweep points that do not divide by 12).
 3. `clk50`: two div2_tspc on a 200 MHz reference (50 ps edges through
    50 ohm) from power-up, clk50 loaded by 10 fF: clk50_count_min/_max
-   (reference periods in each clk50 period: 4), clk50_duty.
+   (reference periods in each clk50 period: 4), clk50_duty, and
+   ref_alternation_ps (as fb_alternation_ps, for ref's edge after the 50 ohm
+   against the ideal source's edge, over the last 20 reference cycles).
 4. `states`: every initial state. Eight div2_tspc (each of the 2^3 levels
    of their dynamic nodes a, b, qb) at 1.2 GHz and sixteen div3_cmos (each of
    the 2^4 levels of their four latches) at 600 MHz, each from its own kit
-   inverter driver; every one must divide exactly after 3 ns.
+   inverter driver; every one must divide exactly after 3 ns (div3_cmos on
+   both its outputs, out and aux).
    Figures states_tspc_ok and states_div3_ok (the number that do, of 8 and 16).
 
 `--quick` runs only the main deck; `--seed=N` draws mismatch sample N (the
@@ -43,6 +51,7 @@ own start-up (about a microsecond) is longer than these runs: the whole deck
 then starts from its operating point, with steady supplies. A run that
 fails, or a figure that can't be made, raises and exits non-zero with a line
 that starts with `Error`. Each corner takes about 2 to 3 minutes.
+Run folder for design work: set SIGNOFF_DIR to a folder outside the repo.
 """
 import os
 import re
@@ -72,7 +81,7 @@ FREQS = (1.0e9, 1.4e9, 1.8e9, 2.2e9, 2.7e9, 3.0e9, 3.5e9, 4.0e9, 4.5e9)
 EDGES = ((0.8, 0.25), (1.15, 0.85))
 IBIAS = (14e-6, 26e-6)
 RATIO, RATIO50 = 12, 4
-T_MAIN, T_SWEEP = 110e-9, 50e-9
+T_MAIN, T_SWEEP = 125e-9, 50e-9   # T_MAIN: 22 fb edges after T_FROM, for fb_alternation_ps
 T_FROM = 15e-9                  # start of the measuring window (power-up and settling before)
 STEPS_A_PERIOD = 60             # time step at most 1/60 of the input period
 
@@ -238,6 +247,50 @@ def counts(edges_in, edges_out):
     return np.where(np.abs(n - whole) <= WHOLE, whole, np.round(n, 3))
 
 
+ALT_LAST = 20    # an alternation is taken over the last 20 output cycles (21 edges)
+
+
+def edge_delays(edges_in, edges_out):
+    """The delay of each output edge after the input edge that it follows, on one count.
+
+    The output must be locked to the input (every output period within WHOLE of a whole
+    number of input periods, as in counts); the first output edge is timed from the last
+    input edge before it, and each later one from the input edge that lies that whole number
+    of input periods further on, so that a delay near a whole input period does not jump by
+    one. Output edges outside the input's edges are dropped. Fewer than two of them, an
+    output that is not locked, or garbled edges raise WaveError. Returns an array (s).
+    """
+    edges_in = _times(edges_in, "input", 2)
+    edges_out = _times(edges_out, "output", 0)
+    edges_out = edges_out[(edges_out >= edges_in[0]) & (edges_out < edges_in[-1])]
+    if edges_out.size < 2:
+        raise waves.WaveError("fewer than two output edges inside the input's edges")
+    index = np.interp(edges_out, edges_in, np.arange(edges_in.size))
+    steps = np.diff(index)
+    whole = np.rint(steps)
+    if np.any(np.abs(steps - whole) > WHOLE):
+        raise waves.WaveError("the output is not locked to the input: a period is not a whole "
+                              "number of input periods")
+    j = int(np.floor(index[0])) + np.concatenate([[0], np.cumsum(whole)]).astype(int)
+    if j[-1] > edges_in.size - 1:
+        raise waves.WaveError("the output's edges run past the input's")
+    return edges_out - edges_in[j]
+
+
+def alternation(edges_in, edges_out, last=ALT_LAST):
+    """Mean of |delay(k) - delay(k - 1)| over the LAST output cycles (s): how much the
+    output edge's delay from its input edge changes from one cycle to the next (for a delay
+    that alternates a, b, a, b: |a - b|; for a steady one 0). LAST + 1 output edges or more
+    inside the input's edges; see edge_delays."""
+    last = int(last)
+    if last < 1:
+        raise waves.WaveError(f"an alternation needs one output cycle or more, not {last}")
+    delays = edge_delays(edges_in, edges_out)
+    if delays.size < last + 1:
+        raise waves.WaveError(f"{delays.size} output edges, fewer than the {last + 1} of an alternation")
+    return float(np.mean(np.abs(np.diff(delays[-(last + 1):]))))
+
+
 def _wave(t, v):
     """T and V as one-dimensional finite arrays of one length, time strictly rising."""
     t = np.asarray(t, dtype=float)
@@ -322,6 +375,10 @@ def run_point(folder, header, cells, name, vdd, vcm, vamp, fin=F_NOM, ibias=20e-
     out = {"fb_count_min": lo, "fb_count_max": hi, "ok": int(lo == hi == RATIO and swing)}
     if not full:
         return out
+    # fb's edge delay from the ideal tank's rising zero crossings, cycle to cycle.
+    edges_fb = waves.crossings(t, fb, vdd / 2, "rise")
+    out["fb_alternation_ps"] = alternation(waves.crossings(t, tp - tn, 0.0, "rise"),
+                                           edges_fb[edges_fb >= T_FROM]) * 1e12
     keep = t >= T_FROM
     out["fb_mhz"] = waves.frequency(t, fb, vdd / 2, T_FROM) / 1e6
     out["fb_duty"] = waves.duty(t, fb, vdd / 2, T_FROM)
@@ -356,7 +413,9 @@ xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.
 
 
 def run_clk50(folder, header, cells, vdd):
-    """Two div2_tspc on a 200 MHz reference: ratio 4 from power-up."""
+    """Two div2_tspc on a 200 MHz reference: ratio 4 from power-up; and ref's own edge
+    delay alternation from the ideal source's edges (the first div2_tspc's state-dependent
+    clock load, seen through the 50 ohm of the source)."""
     t_ref, tstop = 5e-9, 160e-9
     text = "\n".join([
         "clk50 path: two div2_tspc on the 200 MHz reference", header, cells,
@@ -366,17 +425,20 @@ def run_clk50(folder, header, cells, vdd):
         "rref rs ref 50",
         "x1 vdd 0 ref r100 div2_tspc", "ccw_r100 r100 0 1.5f",
         "x2 vdd 0 r100 clk50 div2_tspc", "cload clk50 0 10f",
-        ".option method=trap", f".tran 20p {tstop} 0 20p",
-        ".control", "run", "wrdata clk50.txt v(ref) v(clk50)", ".endc", ".end", ""])
+        ".option method=trap", f".tran 5p {tstop} 0 5p",
+        ".control", "run", "wrdata clk50.txt v(ref) v(clk50) v(rs)", ".endc", ".end", ""])
     ngspice.run(text, folder, "clk50")
-    t, (ref, clk50) = read(folder / "clk50.txt", 2)
+    t, (ref, clk50, rs) = read(folder / "clk50.txt", 3)
     lo, hi, swing = division(t, ref, clk50, vdd, 20e-9, vdd / 2)
+    edges_ref = waves.crossings(t, ref, vdd / 2, "rise")
+    alt = alternation(waves.crossings(t, rs, vdd / 2, "rise"), edges_ref[edges_ref >= 20e-9])
     return {"clk50_count_min": lo, "clk50_count_max": hi, "clk50_ok": int(lo == hi == RATIO50 and swing),
-            "clk50_duty": waves.duty(t, clk50, vdd / 2, 20e-9)}
+            "clk50_duty": waves.duty(t, clk50, vdd / 2, 20e-9), "ref_alternation_ps": alt * 1e12}
 
 
 def run_states(folder, header, cells, vdd):
-    """Every initial state of div2_tspc (1.2 GHz) and div3_cmos (600 MHz) must divide after 3 ns."""
+    """Every initial state of div2_tspc (1.2 GHz) and div3_cmos (600 MHz, both its outputs)
+    must divide after 3 ns."""
     lines = ["initial states of div2_tspc and div3_cmos", header, cells, DRIVER, f".param vdd={vdd}",
              "vsupply vdd 0 {vdd}",
              "vck12 s12 0 pulse(0 {vdd} 0.2n 40p 40p 377p 833.3p)",
@@ -390,18 +452,21 @@ def run_states(folder, header, cells, vdd):
         probes += [f"v(ct{k})", f"v(ot{k})"]
     for k in range(16):
         m1, q1, m2, q2 = (k >> 3) & 1, (k >> 2) & 1, (k >> 1) & 1, k & 1
-        lines += [f"xdd{k} vdd 0 s6 cd{k} bdrv", f"xd{k} vdd 0 cd{k} od{k} div3_cmos", f"cod{k} od{k} 0 5f"]
+        lines += [f"xdd{k} vdd 0 s6 cd{k} bdrv", f"xd{k} vdd 0 cd{k} od{k} oa{k} div3_cmos", f"cod{k} od{k} 0 5f",
+                  f"coa{k} oa{k} 0 5f"]
         for n, v in ((1, m1), (2, m2)):
             ic += [f"v(xd{k}.m{n})={hi if v else 0}", f"v(xd{k}.mb{n})={0 if v else hi}"]
         for n, v in ((1, q1), (2, q2)):
             ic += [f"v(xd{k}.q{n})={hi if v else 0}", f"v(xd{k}.qb{n})={0 if v else hi}"]
         probes += [f"v(cd{k})", f"v(od{k})"]
+    probes += [f"v(oa{k})" for k in range(16)]     # div3_cmos's second output, aux
     lines += [".ic " + " ".join(ic), ".option method=trap", ".tran 10p 20n 0 10p",
               ".control", "run", f"wrdata states.txt {' '.join(probes)}", ".endc", ".end", ""]
     ngspice.run("\n".join(lines), folder, "states")
     t, waves_ = read(folder / "states.txt", len(probes))
     ok_t = sum(division(t, waves_[2 * k], waves_[2 * k + 1], vdd, 3e-9, vdd / 2)[:2] == (2, 2) for k in range(8))
     ok_d = sum(division(t, waves_[16 + 2 * k], waves_[17 + 2 * k], vdd, 3e-9, vdd / 2)[:2] == (3, 3)
+               and division(t, waves_[16 + 2 * k], waves_[48 + k], vdd, 3e-9, vdd / 2)[:2] == (3, 3)
                for k in range(16))
     return {"states_tspc_ok": ok_t, "states_div3_ok": ok_d}
 

@@ -4,7 +4,8 @@
 * change on clk's rising edge. The state (q1, q2) runs 00 -> 10 -> 01 -> 00,
 * and the fourth state 11 goes to 01: there is no lock-up state.
 * out = q2 (high one clk period in three, duty 1/3), buffered from qb2; the
-* PFD uses its rising edges only.
+* PFD uses its rising edges only. aux = q2 as well, from its own inverter on
+* qb2: the clock of fb50's divide-by-4, kept off out (see Why aux).
 * Each flip-flop: a master latch, transparent while clk is low (transmission
 * gate XNtm/XPtm, inverter im, clocked feedback inverter fm that holds m
 * while clk is high), then a slave latch transparent while clk is high (XNts/
@@ -14,11 +15,28 @@
 * the flip-flops see equal, sharp phases and clk sees one inverter.
 *
 * Ports:
-*   vdd, vss  supply 1.8 V +-5%; 50 to 53 uA at 600 MHz in (fbdiv, measured).
+*   vdd, vss  supply 1.8 V +-5%; 52 to 55 uA at 600 MHz in (fbdiv, measured).
 *   clk       input, rail to rail, 600 MHz from the first div2_tspc; one
 *             inverter's gates (XNc1/XPc1, about 3 fF).
 *   out       output, rail to rail, clk / 3: the 200 MHz fb of the PFD,
-*             duty 0.34; also clocks the divide-by-4 of fb50.
+*             duty 0.34; it drives the PFD's input and the wire, nothing else.
+*   aux       output, rail to rail, clk / 3, in phase with out (the same node
+*             qb2, its own inverter): the clock of the divide-by-4 of fb50
+*             (a div2_tspc clock input, about 5 fF, and its wire).
+*
+* Why aux: a div2_tspc's clock input presents a load that depends on its
+* state, and the first divider of fb50 changes state on every fb edge. When
+* it hung on out, fb's rising edge came alternately early and late: its
+* delay from the input changed by 3.45 ps (tt), 4.55 ps (ss_hot), 2.90 ps
+* (ff_cold) from one fb cycle to the next, a third of the lock rows' 10 ps
+* peak-to-peak budget (the specification, section Rows, the lock rows);
+* without that divider it changed by 0.02 ps or less
+* (doc/failures/div-fb-alternation.md). The other cure, an input inverter
+* pair inside div2_tspc, would put two more stages into every div2_tspc,
+* the 1.2 GHz one included (its margin at ss_hot and its current), and
+* would still couple the state through one gate's Miller capacitance, as
+* aux does; aux costs one inverter at 200 MHz, and fixes the one net whose
+* timing the PFD reads.
 *
 * Sizes and reasons (L 0.15 everywhere):
 * - Transmission gates and the latch inverters nfet W 0.5 / pfet W 1.0: each
@@ -33,9 +51,17 @@
 *   gates and 3 fF of wire, about 12 fF: near delay_inverter.md, Wn 1 um,
 *   10 fF: 41.9 ps.
 * - NOR: series pfets W 2 (two in series, twice a lone one), nfets W 0.5.
-* - Output buffer nfet W 1 / pfet W 3: drives fb's load (the PFD, the first
-*   divider of fb50, wire: about 10 fF): delay_inverter.md, Wn 1 um, 10 fF:
-*   41.9 ps (Wp 2 um there).
+* - Output buffer of out nfet W 0.5 / pfet W 1.5: fb's load is now the PFD
+*   and the wire (about 9 fF with this inverter's drains); the width is set
+*   so that fb's edge stays what it was with the earlier W 1 / W 3 buffer
+*   and fb50's divider on it (near doc/tables/delay_inverter.md, Wn 0.42 um,
+*   10 fF: 77.9 ps): fb's 10-90% rise in fbdiv's bench 108.8 ps at tt
+*   (109.2 ps before), 145.1 ps at ss_hot (143.6), 88.7 ps at ff_cold (88.9).
+*   W 1 / 3 here gave 88 ps at tt, W 0.6 / 1.8 100 ps, W 0.42 / 1.3 117 ps.
+* - Output buffer of aux nfet W 0.75 / pfet W 2.25: one div2_tspc clock
+*   input and its wire, about 7.5 fF, at 200 MHz (delay_inverter.md, Wn
+*   1 um, 5 fF: 29.4 ps and 10 fF: 41.9 ps); 3 to 1 like out's buffer for
+*   about equal rise and fall into the TSPC's clocked devices.
 *
 * Start from any state: in the bench's states check each of the 16 levels
 * of the four latches (m1, q1, m2, q2) at t = 0 divides by exactly 3 within
@@ -43,14 +69,18 @@
 *
 * Measured:
 * - Alone, clock from a pulse through two kit inverters (Wn/Wp 1/3 um), 10 fF
-*   load (dev sweep): divides by 3 at 0.2, 0.6, 1.2, 2.0 GHz at every corner;
-*   at ss_hot it fails at 2.2 GHz (ratio 4), at tt at 3.0 GHz, at ff_cold it
-*   still divides at 3.0 GHz: fmax at ss_hot 2.0 to 2.2 GHz, 3.3 times the
-*   600 MHz it takes.
+*   load (dev sweep, with the earlier single W 1 / 3 output buffer): divides
+*   by 3 at 0.2, 0.6, 1.2, 2.0 GHz at every corner; at ss_hot it fails at
+*   2.2 GHz (ratio 4), at tt at 3.0 GHz, at ff_cold it still divides at
+*   3.0 GHz: fmax at ss_hot 2.0 to 2.2 GHz, 3.3 times the 600 MHz it takes.
+*   With the two buffers, 10 fF on out and on aux (rerun at 0.6, 2.0, 2.2 GHz
+*   ss_hot, 2.0 and 3.0 GHz tt and ff_cold): the same, divides at 2.0 GHz at
+*   every corner, fails at 2.2 GHz at ss_hot and at 3.0 GHz at tt, divides
+*   at 3.0 GHz at ff_cold.
 * - In fbdiv (python3 -m athalf.divbench CORNER): fb is exactly fin / 12 in
 *   every period from 1.0 to 4.5 GHz in (250 MHz to 1.125 GHz here) at the
 *   three corners.
-.subckt div3_cmos vdd vss clk out
+.subckt div3_cmos vdd vss clk out aux
 * local clock buffer
 XNc1 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1
 XPc1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
@@ -95,9 +125,12 @@ XPn1 pn q1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XPn2 d1 q2 pn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XNn1 d1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 XNn2 d1 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
-* output buffer: out = q2, from qb2
-XNo out qb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XPo out qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+* output buffers, each its own inverter from qb2: out = q2 (fb, to the PFD alone) and
+* aux = q2 (the divide-by-4 of fb50), so that aux's state-dependent load is not on out
+XNo out qb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+XPo out qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+XNa aux qb2 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1
+XPa aux qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nf=1
 * Wire loads (metal 1 at about 0.1 fF/um with fringe), a compact cell:
 * ckb, cki: about 30 um each, the clock lines along both flip-flops'
 * transmission gates and feedback stages
@@ -131,4 +164,6 @@ Ccw_qfs2 qfs2 vss 0.3f
 Ccw_clk clk vss 0.8f
 * out: about 10 um to the cell's edge
 Ccw_out out vss 1f
+* aux: about 10 um to the cell's edge, beside out
+Ccw_aux aux vss 1f
 .ends div3_cmos

@@ -5,7 +5,13 @@
 *   inp/inn 2.40 GHz (tank, DC-coupled) -> div2_cml -> c1p/c1n 1.20 GHz CML
 *   -> cml2cmos -> c1 1.20 GHz rail to rail -> div2_tspc -> c2 600 MHz
 *   -> div3_cmos -> fb 200 MHz (duty 1/3; the PFD uses rising edges)
-*   fb -> div2_tspc -> f100 100 MHz -> div2_tspc -> fb50 50 MHz
+*   div3_cmos aux -> fbaux 200 MHz (fb's copy, its own buffer)
+*   fbaux -> div2_tspc -> f100 100 MHz -> div2_tspc -> fb50 50 MHz
+* fb carries the PFD alone: the divide-by-4 of fb50 hangs on div3_cmos's
+* second output aux, not on fb. A div2_tspc's clock input presents a load
+* that depends on its state, which toggles every fb cycle; on fb it made
+* fb's edge delay alternate from one cycle to the next by 3.4 ps (tt) to
+* 4.5 ps (ss_hot) (doc/failures/div-fb-alternation.md).
 *
 * Ports: vdd, vss supply; inp, inn the tank nodes (the gates of div2_cml's
 * clock pair); ib the gate and drain of div2_cml's diode-connected pfet_01v8
@@ -19,39 +25,51 @@
 *             CML pair stays balanced)
 *   c1        about 20 um from cml2cmos to the first div2_tspc, 2 fF
 *   c2        about 20 um from that div2_tspc to div3_cmos, 2 fF
-*   fb        about 20 um inside this level to the fb50 divider and the
-*             level's edge, 2 fF (the route to the PFD is the level above's)
+*   fb        about 20 um inside this level to the level's edge, 2 fF
+*             (the route to the PFD is the level above's)
+*   fbaux     about 15 um from div3_cmos to the first div2_tspc of fb50,
+*             1.5 fF
 *   f100      about 15 um between the two div2_tspc of fb50, 1.5 fF
 *   fb50      about 20 um to the level's edge, 2 fF
 *
-* Measured (python3 -m athalf.divbench CORNER; benches/fbdiv.sp: the tank as
-* a differential sine at the vco header's common mode and amplitude of the
-* corner through 100 Ohm a leg, ib from a 20 uA bench sink, fb loaded by
-* 5 fF, fb50 by 10 fF, from power-up; windows start 15 ns after it):
+* Measured (python3 -m athalf.divbench CORNER, full runs at tt, ss_hot and
+* ff_cold with this netlist; benches/fbdiv.sp: the tank as a differential
+* sine at the vco header's common mode and amplitude of the corner through
+* 100 Ohm a leg, ib from a 20 uA bench sink, fb loaded by 5 fF, fb50 by
+* 10 fF, from power-up; windows start 15 ns after it):
 *   corner   fb period / input  fb (MHz)  fb50 / fb  range tried (GHz)  current (mA)
-*   tt       12 in every one    200.000   4          1.0 to 4.5, all    0.87
-*   ss_hot   12 in every one    200.001   4          1.0 to 4.5, all    0.85
-*   ff_cold  12 in every one    200.000   4          1.0 to 4.5, all    0.91
+*   tt       12 in every one    200.000   4          1.0 to 4.5, all    0.870
+*   ss_hot   12 in every one    200.001   4          1.0 to 4.5, all    0.855
+*   ff_cold  12 in every one    200.000   4          1.0 to 4.5, all    0.914
+* fb's edge delay from the ideal tank's zero crossing, change from one fb
+* cycle to the next (fb_alternation_ps, mean over the last 20 fb cycles):
+*   corner   now (fb50's divider on aux)  before (on fb)  without fb50's divider
+*   tt       0.063 ps                     3.45 ps         0.003 ps
+*   ss_hot   0.113 ps                     4.55 ps         0.017 ps
+*   ff_cold  0.031 ps                     2.90 ps         0.005 ps
+* fb's 10-90% rise: 108.8, 145.1, 88.7 ps (before 109.2, 143.6, 88.9 ps);
+* fb's mean delay from the tank's crossing: 266, 411, 151 ps (before 259,
+* 401, 145 ps), at tt, ss_hot, ff_cold.
 * Current by block at tt (uA): div2_cml 628 (ib's 20 included), cml2cmos 134,
-* div2_tspc at 1.2 GHz 43, div3_cmos 51, the two div2_tspc of fb50 8 and 4.
+* div2_tspc at 1.2 GHz 43, div3_cmos 53, the two div2_tspc of fb50 8 and 4.
 * At each corner the chain also divides by 12 at 2.40 GHz with tank
 * amplitude 0.25 and 0.6 V, with 0.8 V / 0.25 V and 1.15 V / 0.85 V (common
 * mode / amplitude), and with ib at 14 and 26 uA. fb's duty is 0.34, fb50's
 * 0.50. div2_cml's input: 16.0 fF (tt), 17.1 fF (ss_hot), 15.3 fF (ff_cold)
-* a leg at 2.40 GHz. Three mismatch samples at ss_hot (seeds 1 to 3, main
-* deck) divide by 12 as well.
+* a leg at 2.40 GHz. MISMATCH
 .subckt fbdiv vdd vss inp inn ib fb fb50
 Xcml vdd vss inp inn c1p c1n ib div2_cml
 Xc2c vdd vss c1p c1n c1 cml2cmos
 Xt600 vdd vss c1 c2 div2_tspc
-Xd3 vdd vss c2 fb div3_cmos
-Xt100 vdd vss fb f100 div2_tspc
+Xd3 vdd vss c2 fb fbaux div3_cmos
+Xt100 vdd vss fbaux f100 div2_tspc
 Xt50 vdd vss f100 fb50 div2_tspc
 Ccw_c1p c1p vss 3f
 Ccw_c1n c1n vss 3f
 Ccw_c1 c1 vss 2f
 Ccw_c2 c2 vss 2f
 Ccw_fb fb vss 2f
+Ccw_fbaux fbaux vss 1.5f
 Ccw_f100 f100 vss 1.5f
 Ccw_fb50 fb50 vss 2f
 .ends fbdiv

@@ -112,6 +112,68 @@ def test_counts_of_missing_or_garbled_edges_raise(ein, eout):
         db.counts(ein, eout)
 
 
+# --- edge_delays and alternation --------------------------------------------------------
+
+def alternating(a, b, n=30, ratio=12, start=5):
+    """Output edges every RATIO input periods, their delays after the input edge a, b, a, b..."""
+    k = start + ratio * np.arange(n)
+    return k / FIN + np.where(np.arange(n) % 2, b, a)
+
+
+@pytest.mark.parametrize("a,b", [(250e-12, 253.4e-12), (253.4e-12, 250e-12)])
+def test_alternation_of_a_period_2_delay_is_its_step_in_both_orders(a, b):
+    ein, eout = input_edges(), alternating(a, b)
+    assert db.edge_delays(ein, eout) == pytest.approx(np.where(np.arange(30) % 2, b, a), abs=1e-16)
+    assert db.alternation(ein, eout) == pytest.approx(3.4e-12, abs=1e-16)
+
+
+def test_a_steady_delay_has_no_alternation():
+    assert db.alternation(input_edges(), alternating(260e-12, 260e-12)) == pytest.approx(0.0, abs=1e-16)
+
+
+def test_alternation_takes_the_last_20_cycles_only():
+    # The first 9 edges settle with a large step; the last 21 alternate by 0.2 ps.
+    ein = input_edges()
+    eout = alternating(250e-12, 250.2e-12)
+    eout[:9] += 30e-12 * np.arange(9, 0, -1)
+    assert db.alternation(ein, eout) == pytest.approx(0.2e-12, abs=1e-16)
+    assert db.alternation(ein, eout, last=29) > 1e-12
+
+
+def test_a_delay_beside_an_input_edge_does_not_jump_a_period():
+    # fb's edge alternately 1 ps before and after an input edge: a step of 2 ps, not 416 ps.
+    ein = input_edges()
+    eout = alternating(-1e-12, 1e-12, start=12)
+    d = db.edge_delays(ein, eout)
+    assert np.ptp(d) == pytest.approx(2e-12, abs=1e-16)
+    assert db.alternation(ein, eout) == pytest.approx(2e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("case", ["few", "nan in", "nan out", "in back", "out back", "free", "empty",
+                                  "last0"])
+def test_alternation_of_missing_or_garbled_edges_raises(case):
+    ein, eout, last = input_edges(), alternating(250e-12, 253e-12), db.ALT_LAST
+    if case == "few":
+        eout = eout[:20]                                     # 20 edges: 19 cycles
+    elif case == "nan in":
+        ein = np.append(ein, np.nan)
+    elif case == "nan out":
+        eout = eout.copy()
+        eout[5] = np.nan
+    elif case == "in back":
+        ein = ein[::-1]
+    elif case == "out back":
+        eout = eout[::-1]
+    elif case == "free":
+        eout = (5.3 + 12.4 * np.arange(30)) / FIN            # not locked to the input
+    elif case == "empty":
+        eout = eout[:0]
+    elif case == "last0":
+        last = 0
+    with pytest.raises(waves.WaveError):
+        db.alternation(ein, eout, last)
+
+
 # --- full_swing -------------------------------------------------------------------------
 
 def swing_case(low, high, vdd=VDD):
@@ -372,7 +434,7 @@ FOUND = {"ia_xcml": 310e-6, "ia_xc2c": 150e-6, "ia_xt600": 40e-6, "ia_xd3": 30e-
          "ia_xt100": 20e-6, "ia_xt50": 10e-6, "ia_supply": 0.56e-3, "vib": 0.62, "iib": 20e-6}
 
 
-def main_waves(t, fb_ratio=12, c1p_amp=0.2, c1n_amp=0.175, vcm=1.03):
+def main_waves(t, fb_ratio=12, c1p_amp=0.2, c1n_amp=0.175, vcm=1.03, fb_step=0.0):
     """The eight probes of run_point: a tank through 100 ohm into a load of CIN parallel RIN."""
     w = 2 * np.pi * FIN
     inp = vcm + 0.6 * np.sin(w * t)
@@ -380,6 +442,11 @@ def main_waves(t, fb_ratio=12, c1p_amp=0.2, c1n_amp=0.175, vcm=1.03):
     tp = inp + 100.0 * current
     tn = 2 * vcm - tp
     fb = divided(t, fb_ratio, duty=0.42)
+    if fb_step:
+        # fb's rising edge FB_STEP later on every other cycle
+        rises = (0.3 + fb_ratio * np.arange(-1, int(t[-1] * FIN / fb_ratio) + 2)) / FIN
+        late = np.where(np.arange(rises.size) % 2, fb_step, 0.0)
+        fb = pulses(t, rises + late, 0.42 * fb_ratio / FIN)
     fb50 = divided(t, 4 * fb_ratio, duty=0.5, offset=0.7)
     wc = 2 * np.pi * FIN / 2
     c1p = 1.2 + c1p_amp * np.sin(wc * t)
@@ -406,7 +473,7 @@ def fake_run(monkeypatch):
 
 def write_main(**kw):
     def write(folder):
-        t = grid(80e-9)
+        t = grid(db.T_MAIN)
         write_columns(folder / "fbdiv.txt", t, *main_waves(t, **kw))
     return write
 
@@ -417,6 +484,7 @@ def test_run_point_makes_every_figure_of_a_known_divider(tmp_path, fake_run):
     assert (out["fb_count_min"], out["fb_count_max"], out["ok"]) == (12, 12, 1)
     assert out["fb_mhz"] == pytest.approx(200.0, rel=1e-4)
     assert out["fb_duty"] == pytest.approx(0.42, abs=2e-3)
+    assert out["fb_alternation_ps"] == pytest.approx(0.0, abs=0.05)
     assert (out["fb50_count_min"], out["fb50_count_max"], out["fb50_ok"]) == (4, 4, 1)
     assert out["fb50_mhz"] == pytest.approx(50.0, rel=1e-4)
     assert out["fb50_duty"] == pytest.approx(0.5, abs=2e-3)
@@ -430,6 +498,13 @@ def test_run_point_makes_every_figure_of_a_known_divider(tmp_path, fake_run):
     assert out["i_total_ma"] == pytest.approx(0.56)
     assert out["v_ib"] == pytest.approx(0.62)
     assert out["ib_ua"] == pytest.approx(20.0)
+
+
+def test_run_point_measures_fb_s_alternation(tmp_path, fake_run):
+    fake_run(write_main(fb_step=3.3e-12))
+    out = db.run_point(tmp_path, "", "", "main", VDD, 1.03, 0.6, tstop=db.T_MAIN, full=True)
+    assert out["fb_alternation_ps"] == pytest.approx(3.3, abs=0.05)
+    assert out["ok"] == 1
 
 
 @pytest.mark.parametrize("p,n", [(0.2, 0.175), (0.175, 0.2)])
@@ -464,22 +539,27 @@ def test_a_run_that_wrote_no_waveforms_fails(tmp_path, fake_run):
 @pytest.mark.parametrize("f_out,want", [(50e6, (4, 4, 1)), (100e6, (2, 2, 0))])
 def test_run_clk50_counts_reference_periods(tmp_path, fake_run, f_out, want):
     def write(folder):
-        t = grid(160e-9, 20e-12)
-        ref = clock(t, 200e6, delay=2e-9, edge=50e-12)
+        t = grid(160e-9, 5e-12)
+        source = clock(t, 200e6, delay=2e-9, edge=50e-12)
+        # ref after the 50 ohm: 10 ps late, and 1 ps more on every other edge
+        rises = 2e-9 + 10e-12 + 5e-9 * np.arange(-1, 34)
+        ref = pulses(t, rises + np.where(np.arange(rises.size) % 2, 1e-12, 0.0), 2.5e-9, edge=50e-12)
         out = clock(t, f_out, delay=2.3e-9, duty=0.5)
-        write_columns(folder / "clk50.txt", t, ref, out)
+        write_columns(folder / "clk50.txt", t, ref, out, source)
     fake_run(write)
     out = db.run_clk50(tmp_path, "", "", VDD)
     assert (out["clk50_count_min"], out["clk50_count_max"], out["clk50_ok"]) == want
     assert out["clk50_duty"] == pytest.approx(0.5, abs=2e-3)
+    assert out["ref_alternation_ps"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_run_states_counts_the_states_that_divide(tmp_path, fake_run):
-    # tspc 5 passes its clock through (divides by 1), div3 9 divides by 2 and div3 2 starts
-    # wrong but divides by 3 from 1 ns: 7 of 8 and 15 of 16.
+    # tspc 5 passes its clock through (divides by 1), div3 9 divides by 2, div3 2 starts
+    # wrong but divides by 3 from 1 ns, and div3 12 divides by 3 on out but by 2 on aux:
+    # 7 of 8 and 14 of 16.
     def write(folder):
         t = grid(20e-9, 10e-12)
-        cols = []
+        cols, aux = [], []
         for k in range(8):
             ck = clock(t, 1.2e9, delay=0.2e-9)
             cols += [ck, clock(t, 1.2e9 / (1 if k == 5 else 2), delay=0.2e-9 + 0.25 / 1.2e9)]
@@ -491,9 +571,10 @@ def test_run_states_counts_the_states_that_divide(tmp_path, fake_run):
             else:
                 out = clock(t, 600e6 / (2 if k == 9 else 3), delay=0.2e-9 + 0.25 / 600e6)
             cols += [ck, out]
-        write_columns(folder / "states.txt", t, *cols)
+            aux.append(clock(t, 600e6 / (2 if k in (9, 12) else 3), delay=0.2e-9 + 0.27 / 600e6))
+        write_columns(folder / "states.txt", t, *cols, *aux)
     fake_run(write)
-    assert db.run_states(tmp_path, "", "", VDD) == {"states_tspc_ok": 7, "states_div3_ok": 15}
+    assert db.run_states(tmp_path, "", "", VDD) == {"states_tspc_ok": 7, "states_div3_ok": 14}
 
 
 # --- main: the sweep's figures ----------------------------------------------------------

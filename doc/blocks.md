@@ -11,7 +11,7 @@ ref 200M ─► pfd ─► cp ─► lf ─► vctrl ─► vco + bank + coil �
                   bias (currents to cp, vco,     ╚══► dcc_pair ══► dcc_comparator ─► dcc_driver ─► clk_out 2.4G, 200 fF
                    div2_cml and the dcc blocks)         ▲ errp/errn                         │
                                                         └──── dcc_detector ◄────────────────┘
-ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        fb ─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy)
+ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmos aux ─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy)
 ```
 
 ## Leaf blocks: `blocks/NAME.spice`, ports in this order
@@ -27,7 +27,7 @@ ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        fb ─�
 | div2_cml | vdd vss inp inn outp outn ib | CML master-slave divide-by-2 |
 | cml2cmos | vdd vss inp inn out | CML to rail-to-rail converter |
 | div2_tspc | vdd vss clk out | TSPC divide-by-2 |
-| div3_cmos | vdd vss clk out | Static CMOS divide-by-3 |
+| div3_cmos | vdd vss clk out aux | Static CMOS divide-by-3. Gained aux, a second output buffered apart from out, for the divide-by-4 of fb50: out (fb) then drives the PFD alone, and the state-dependent clock load of fb50's first div2_tspc no longer makes fb's edge delay alternate from cycle to cycle |
 | dcc_pair | vdd vss inp inn outp outn errp errn ib | Resistor-loaded pair with the differential trim current that errp/errn steer into its loads |
 | dcc_comparator | vdd vss inp inn out ib | Restores rail-to-rail swing |
 | dcc_driver | vdd vss in out | Inverter driver for 200 fF |
