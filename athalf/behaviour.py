@@ -555,7 +555,7 @@ def main(argv=None):
               f"filter: {source['lf']}; transistor blocks: {', '.join(swaps) or 'none'}; corner {corner.name}")
         vco_file = ROOT / "blocks/vco.spice"
         amp = args.vco_amp or header_table(vco_file, corner.name, "amplitude") or 0.5
-        cm = args.vco_cm or header_table(vco_file, corner.name, "CM (V)") or 0.9
+        cm = args.vco_cm or header_table(vco_file, corner.name, "cm (v)") or 0.9
         vdd = corner.vdd
         period0 = 1 / F_REF
         period1 = 1 / (F_REF + args.step_mhz * 1e6)
