@@ -50,6 +50,14 @@
 * - The clk50 check of the same bench (two of them on a 200 MHz reference,
 *   50 ps edges through 50 Ohm, 10 fF load): 4 reference periods in every
 *   clk50 period at the three corners, duty 0.503 to 0.505.
+* - Its clock input's load depends on its state, which changes on every
+*   rising clock edge: a clock net with a source resistance then moves its
+*   edge by a different amount on alternate cycles. On fb (div3_cmos out,
+*   about 9 fF besides) it made fb's edge delay alternate by 3.45 ps (tt),
+*   4.55 ps (ss_hot), 2.90 ps (ff_cold); so fb50's divider takes div3_cmos's
+*   separate output aux (doc/failures/div-fb-alternation.md). On the
+*   reference through 50 Ohm (the clk50 check, ref_alternation_ps): 0.089
+*   (tt), 0.081 (ss_hot), 0.102 ps (ff_cold).
 .subckt div2_tspc vdd vss clk out
 XP1 n1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XP2 a clk n1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1

@@ -28,8 +28,8 @@
 * state, and the first divider of fb50 changes state on every fb edge. When
 * it hung on out, fb's rising edge came alternately early and late: its
 * delay from the input changed by 3.45 ps (tt), 4.55 ps (ss_hot), 2.90 ps
-* (ff_cold) from one fb cycle to the next, a third of the lock rows' 10 ps
-* peak-to-peak budget (the specification, section Rows, the lock rows);
+* (ff_cold) from one fb cycle to the next, a third to nearly half of the 10 ps
+* peak-to-peak budget of rows lock_tt and lock (signoff/athalf.limits.toml);
 * without that divider it changed by 0.02 ps or less
 * (doc/failures/div-fb-alternation.md). The other cure, an input inverter
 * pair inside div2_tspc, would put two more stages into every div2_tspc,
@@ -65,7 +65,8 @@
 *
 * Start from any state: in the bench's states check each of the 16 levels
 * of the four latches (m1, q1, m2, q2) at t = 0 divides by exactly 3 within
-* 3 ns, at tt, ss_hot and ff_cold; and the chain starts from power-up.
+* 3 ns, on out and on aux, at tt, ss_hot and ff_cold (16 of 16 at each);
+* and the chain starts from power-up.
 *
 * Measured:
 * - Alone, clock from a pulse through two kit inverters (Wn/Wp 1/3 um), 10 fF
@@ -77,9 +78,13 @@
 *   ss_hot, 2.0 and 3.0 GHz tt and ff_cold): the same, divides at 2.0 GHz at
 *   every corner, fails at 2.2 GHz at ss_hot and at 3.0 GHz at tt, divides
 *   at 3.0 GHz at ff_cold.
-* - In fbdiv (python3 -m athalf.divbench CORNER): fb is exactly fin / 12 in
-*   every period from 1.0 to 4.5 GHz in (250 MHz to 1.125 GHz here) at the
-*   three corners.
+* - In fbdiv (python3 -m athalf.divbench CORNER, full runs at tt, ss_hot and
+*   ff_cold): fb is exactly fin / 12 in every period from 1.0 to 4.5 GHz in
+*   (250 MHz to 1.125 GHz here) at the three corners, and fb50 is fb / 4.
+*   fb_alternation_ps (fb's edge delay, change from one fb cycle to the
+*   next, mean over 20 cycles): 0.063 (tt), 0.113 (ss_hot), 0.031 (ff_cold),
+*   against 3.45, 4.55, 2.90 with fb50's divider on out; 0.097 to 0.117 in
+*   three mismatch samples at ss_hot. Current 53.1, 51.7, 55.0 uA.
 .subckt div3_cmos vdd vss clk out aux
 * local clock buffer
 XNc1 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1

@@ -56,7 +56,9 @@
 * amplitude 0.25 and 0.6 V, with 0.8 V / 0.25 V and 1.15 V / 0.85 V (common
 * mode / amplitude), and with ib at 14 and 26 uA. fb's duty is 0.34, fb50's
 * 0.50. div2_cml's input: 16.0 fF (tt), 17.1 fF (ss_hot), 15.3 fF (ff_cold)
-* a leg at 2.40 GHz. MISMATCH
+* a leg at 2.40 GHz. Three mismatch samples at ss_hot (seeds 1 to 3, main
+* deck, --quick, this netlist) divide by 12 and fb50 by 4 as well, with
+* fb_alternation_ps 0.117, 0.113, 0.097.
 .subckt fbdiv vdd vss inp inn ib fb fb50
 Xcml vdd vss inp inn c1p c1n ib div2_cml
 Xc2c vdd vss c1p c1n c1 cml2cmos

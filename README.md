@@ -14,13 +14,31 @@ ref 200M ─► pfd ─► cp ─► lf ─► vctrl ─► vco + bank + coil �
                   bias (currents to cp, vco,     ╚══► dcc_pair ══► dcc_comparator ─► dcc_driver ─► clk_out 2.4G, 200 fF
                    div2_cml and the dcc blocks)         ▲ errp/errn                         │
                                                         └──── dcc_detector ◄────────────────┘
-ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        fb ─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy)
+ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmos aux ─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy)
 ```
 
 ## Results
 
 <!-- results: made by `python3 -m athalf.readme` from build/signoff/athalf/spec/table.md -->
 <!-- end of results -->
+
+## The design in brief
+
+| Block | What it is (each header gives its sizes, their reasons and its measured figures) |
+|---|---|
+| vco, bank, coil | Complementary cross-coupled LC core (nfet_01v8_lvt and pfet_01v8 pairs, NMOS tail mirrored from the bias), cap_var_lvt varactors on vctrl, a 4-bit binary MIM bank with NMOS switches; coil 4 nH differential, Q of 10 at 2.40 GHz (pi model) |
+| div2_cml, cml2cmos, div2_tspc, div3_cmos | CML master-slave divide-by-2, capacitively coupled self-biased CML-to-CMOS converter, TSPC divide-by-2, static divide-by-3 with no lock-up state |
+| pfd, cp, lf | Tri-state PFD with an inverter-chain reset delay; charge pump with a replica-biased unity-gain amplifier, 12.5 uA x (4 + trim code), hold parking vctrl mid-range; res_high_po and cap_mim_m3_1 filter sized by the type-II equations (athalf/loopmodel.py) from the measured oscillator gain and pump gain |
+| bias | Beta multiplier with start-up and enable, one sink a block |
+| dcc_pair, dcc_comparator, dcc_driver, dcc_detector | The corrector: resistor-loaded pair on the tank with a differential trim current, comparator, tapered inverter driver into 200 fF, and an integrating differential charge-pump detector with cross-coupled PMOS loads, driven from the driver's output, with one RC ripple filter |
+
+The behavioural loop (models/: a Verilog-A oscillator compiled by OpenVAF,
+XSPICE PFD and divider, a behavioural pump) closes the same loop filter and
+confirmed its sizing before the transistor blocks were swapped in
+(`make behaviour`; doc/failures/swap-*.md).
+
+Every package that the specification names (numpy, scipy, control) is served
+by the registry; none stands in for another.
 
 ## Two commands on a fresh machine
 
