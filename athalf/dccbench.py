@@ -35,6 +35,12 @@ then
              (a check that the loop has settled: it should be a few 0.01 %)
   dcc_current_ma  mean current of the chain's supply (pair, comparator,
              detector, driver into 200 fF) over the corrected window, 50 %
+  duty_ripple_pct  the largest peak-to-peak of the per-cycle duty of clk_out
+             (each period's high time over that period, at vdd/2) over the
+             corrected window, over nominal inputs 40 to 60 %: out_pct is a
+             mean over whole periods, and this shows any cycle-to-cycle
+             ripple that the mean hides (a static corrector gives a few
+             0.01 %)
 """
 import math
 import os
@@ -105,6 +111,22 @@ def clock_duty(t, v, level, t_from):
         raise
 
 
+def cycle_duties(t, v, level, t_from):
+    """Duty of each whole period after t_from (rise to rise), as an array of 0..1."""
+    rises = waves._edges(t, v, level, "rise", 2)
+    falls = waves._edges(t, v, level, "fall", 1)
+    rises = rises[rises >= t_from]
+    if rises.size < 2:
+        raise waves.WaveError("fewer than two rising edges in the window")
+    out = []
+    for a, b in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > a) & (falls < b)]
+        if inside.size != 1:
+            raise waves.WaveError("the rising and falling edges do not alternate in the window")
+        out.append((inside[0] - a) / (b - a))
+    return np.array(out)
+
+
 def measure(folder, vdd, npts):
     """Duty figures of every point from the wrdata files of the loop."""
     level = vdd / 2
@@ -119,12 +141,18 @@ def measure(folder, vdd, npts):
         earlier = t[-1] - (2 * COR_PERIODS + 0.5) * PERIOD
         duty_in = waves.differential_duty(t, sp, sn, t_from=start)
         out = clock_duty(t, clk, level, start)
+        if 0.0 < out < 1.0:
+            per = cycle_duties(t, clk, level, start)
+            ripple = float(per.max() - per.min())
+        else:
+            ripple = 0.0                      # stuck at a rail: no cycles to compare
         window = (t >= earlier) & (t < start + 0.5 * PERIOD)
         before = clock_duty(t[window], clk[window], level, earlier)
         m = t >= start
         current = -np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0])
         found.append(dict(inp=100 * duty_in, raw=100 * raw, out=100 * out,
-                          settle=100 * abs(out - before), current=current))
+                          settle=100 * abs(out - before), current=current,
+                          ripple=100 * ripple))
     return found
 
 
@@ -166,6 +194,24 @@ def summary(points, found):
     return error, low, high, settle, found[middle]["current"]
 
 
+def ripple_summary(points, found):
+    """The largest per-cycle duty ripple (peak-to-peak, %) over nominal inputs 40 to 60 %.
+
+    Unequal lengths, no point between 40 and 60 % or a ripple that is not
+    finite raise ValueError.
+    """
+    points = [float(p) for p in points]
+    if len(points) != len(found):
+        raise ValueError(f"{len(points)} points but {len(found)} measured points")
+    inside = [f["ripple"] for p, f in zip(points, found) if SPEC_LO <= p <= SPEC_HI]
+    if not inside:
+        raise ValueError("no point between 40 and 60 %")
+    for r in inside:
+        if not math.isfinite(r):
+            raise ValueError(f"a measured ripple is not finite: {r}")
+    return max(inside)
+
+
 def main(folder, argv=()):
     corner = corners.current()
     amp, vcm = TANK.get(corner.name, TANK["tt"])
@@ -196,4 +242,5 @@ def main(folder, argv=()):
     print(f"range_high_pct = {high:.3f}")
     print(f"settle_pct = {settle:.4f}")
     print(f"dcc_current_ma = {current * 1e3:.3f}")
+    print(f"duty_ripple_pct = {ripple_summary(POINTS, found):.3f}")
     return 0

@@ -86,8 +86,9 @@
 *   Detector gain: d(a - b)/dt = 2 I_pump (D - D0) / C_eff; measured 0.64 mV/ns per % of
 *     duty (I_pump = 40 uA, so C_eff = 2 x 40 uA x 0.01 / 0.64 mV/ns = 1.25 pF: XCd plus the
 *     gate and junction capacitance of the eight load devices).
-*   Pair's duty shift: k = dD/d(errp - errn), about 2.5 % per mV (small-signal, from the loop
-*     time constant below; 12 % of correction for 31 mV at 50 % input at tt).
+*   Pair's duty shift: k = dD/d(errp - errn), about 0.25 % per mV (250 %/V, small-signal, from
+*     the loop time constant below; large-signal 12 % of correction for 31 mV, 0.39 % per mV,
+*     at 50 % input at tt).
 *   Loop: a first-order loop in duty, omega_u = G_det x k = 0.64e6 V/s/% x 250 %/V =
 *     1.6e8 rad/s, f_u about 25 MHz; measured time constant 5.6 to 6.8 ns at tt (f_u 23 to
 *     28 MHz), 3.0 to 3.5 ns at ff_cold (46 to 53 MHz), 9 ns at ss_hot (18 MHz).
@@ -109,7 +110,12 @@
 *   +1.16 / -1.51 / +1.48 % with every device. The switches turn when their gate passes about
 *   1.55 V, where the NAND outputs approach vdd slowly; a larger switch (W 3.36 L 0.3) loads
 *   those edges and did not help. This is why row 6 is not met with mismatch; see
-*   doc/failures/dcc-mismatch-attempt-2.md.
+*   doc/failures/dcc-mismatch-attempt-2.md. Chopping this detector (generator input and
+*   switch drains swapped at clk / 16, changeover blanked) cut the mismatch shift at tt to
+*   0.13 to 0.47 % (open loop), but the inverter that makes the clock's complement and the
+*   sampler stay ahead of the chopper and gave 52.1 to 52.2 % at ss_hot in the chain, and the
+*   generator's per-phase offset became a 1.2 to 7 % peak-to-peak duty ripple: not adopted,
+*   see doc/failures/dcc-mismatch-attempt-3.md.
 *
 * Measured: netlists/dcc.spice's header (python3 -m athalf.bench dcc).
 .subckt dcc_detector vdd vss clk errp errn ib en

@@ -46,8 +46,9 @@
 *   XMt3 nfet_01v8 W 40 L 0.5 at 400 uA: the same density as XMt1.
 *   XM3/XM4 nfet_01v8_lvt W 40 L 0.15 at 200 uA each (balanced): gm/ID about 18.5 as XM1, so
 *     that a few tens of mV of errp - errn move the crossing: the pair's duty shift is about
-*     2.5 % per mV at tt (see the loop below). Gate capacitance 24.8 fF (operating point,
-*     tt): part of the detector's ripple filter capacitance.
+*     0.25 % per mV at tt, small-signal (250 %/V; netlists/dcc.spice's loop). Gate
+*     capacitance 24.8 fF (operating point, tt): part of the detector's ripple filter
+*     capacitance.
 *   XRs res_high_po W 1 L 3.76: 325 Ohm/sq x (L + 0.247) / W + the head, about 1.6 kOhm (tt);
 *     XRLp/XRLn W 1 L 2.68: about 1.25 kOhm. The load pole, 1.25 k x about 40 fF (the
 *     comparator's input, the two drains and wire), is at about 3 GHz.

@@ -26,7 +26,7 @@
 * The wire loads below are the nets between the blocks; each block holds its own.
 *
 * Loop (numbers from dcc_detector's header): first-order loop in duty, detector gain
-*   0.64 mV/ns of (a - b) per % of duty, pair's duty shift about 2.5 % per mV of
+*   0.64 mV/ns of (a - b) per % of duty, pair's duty shift about 0.25 % per mV of
 *   errp - errn, f_u about 25 MHz at tt (18 MHz ss_hot, about 50 MHz ff_cold); ripple pole
 *   about 514 MHz (12 to 18 x f_u, a hand estimate).
 *
@@ -43,7 +43,7 @@
 *     ss_hot   0.72   35.0 to 70.0 %   (corrected 50.35 to 50.72 over 40 to 60 %)
 *     ff_cold  0.85   37.5 to 70.0 %   (corrected 49.16 to 49.93 over 40 to 60 %)
 *   with mismatch (the sign-off's six samples: signoff sim signoff/athalf.toml dcc --corner C
-*   --samples 6 -j 2; the same draws as SIGNOFF_SEED=1..6 with python3 -m athalf.bench dcc):
+*   --samples 6 -j 3; the same draws as SIGNOFF_SEED=1..6 with python3 -m athalf.bench dcc):
 *     tt       0.647 0.777 0.611 0.326 0.558 1.894
 *     ss_hot   1.380 0.233 1.742 1.246 1.349 1.028
 *     ff_cold  0.575 0.600 0.477 0.604 0.529 1.668
@@ -55,8 +55,18 @@
 *   The switches turn near the top of their gate swing, where the edges are slow.
 *   doc/failures/dcc-mismatch-attempt-2.md records the second attempt at row 6, its variants
 *   and their figures; none did better at all three corners, so this chain is unchanged.
+*   doc/failures/dcc-mismatch-attempt-3.md records the third, a chopped detector (chop at
+*   clk / 16, blanked changeover): it cut the mismatch shift at tt to 0.13 to 0.47 % (open
+*   loop) but gave 52.1 to 52.2 % at ss_hot without mismatch and a per-cycle duty ripple of
+*   1.2 to 7 % at the chop rate, so it was not adopted and this chain is unchanged again.
 *   settle_pct (change of the corrected duty between the last two 10-period windows)
-*   0.001 to 0.004 %: the loop has settled.
+*   0.001 to 0.004 %: the loop has settled. duty_ripple_pct (peak-to-peak of the per-cycle duty
+*   over the last 10 periods, 40 to 60 % input): 0.009 / 0.020 / 0.031 % at tt / ss_hot /
+*   ff_cold (0.007 to 0.051 % over the 18 mismatch samples), so the means above are not hiding
+*   a cycle-to-cycle swing. Measured again with
+*   `signoff sim signoff/athalf.toml dcc --corner C --samples 0` (no mismatch): the same
+*   duty_error_pct 0.697 / 0.719 / 0.845 %, 3.91 / 3.85 / 4.11 mA, 62 to 67 s a corner with
+*   three corners running at once.
 .subckt dcc vdd vss inp inn clk_out ib_pair ib_cmp ib_det en
 Xpair vdd vss inp inn pp pn errp errn ib_pair dcc_pair
 Xcmp vdd vss pn pp cmp ib_cmp dcc_comparator

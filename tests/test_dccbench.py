@@ -116,6 +116,33 @@ def test_measure_reads_input_raw_corrected_settle_and_current(tmp_path):
     assert b["out"] == pytest.approx(51.0, abs=0.2)
     assert b["settle"] == pytest.approx(1.0, abs=0.2)
     assert b["current"] == pytest.approx(2.0e-3, rel=1e-6)
+    assert a["ripple"] == pytest.approx(0.0, abs=0.05)        # every corrected cycle equal
+    assert b["ripple"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_measure_shows_a_ripple_that_the_mean_hides(tmp_path):
+    # the last window alternates 48 % and 52 % a cycle: mean 50 %, ripple 4 % p-p
+    t, clk = square(N_RAW, 0.3)
+    sp, sn = legs(t, 0.5)
+    write(tmp_path / "raw_0.txt", t, sp, sn, clk, np.full_like(t, -4e-3))
+    duties = [0.48 if k % 2 else 0.52 for k in range(N_COR)]
+    t, clk = square(N_COR, duties)
+    sp, sn = legs(t, 0.5)
+    write(tmp_path / "cor_0.txt", t, sp, sn, clk, np.full_like(t, -4e-3))
+    (a,) = db.measure(tmp_path, 1.8, 1)
+    assert a["out"] == pytest.approx(50.0, abs=0.3)
+    assert a["ripple"] == pytest.approx(4.0, abs=0.1)
+
+
+def test_cycle_duties_of_known_cycles_and_a_garbled_window():
+    t, clk = square(12, [0.3, 0.6] * 6)
+    per = db.cycle_duties(t, clk, 0.9, 0.5 * T)                    # whole periods from T on
+    assert per[:4] == pytest.approx([0.6, 0.3, 0.6, 0.3], abs=0.002)
+    assert per.size == 10
+    with pytest.raises(waves.WaveError):
+        db.cycle_duties(t, clk, 0.9, t[-1] - 0.1 * T)             # no whole period left
+    with pytest.raises(waves.WaveError):
+        db.cycle_duties(t, np.full_like(t, 1.8), 0.9, 0.0)        # never crosses
 
 
 def test_measure_fails_on_a_missing_or_garbled_file(tmp_path):
@@ -137,6 +164,22 @@ def test_measure_fails_when_the_input_never_crosses(tmp_path):
 
 
 # summary ----------------------------------------------------------------------
+
+def test_ripple_summary_picks_the_worst_inside_40_to_60_in_either_order():
+    pts = [35, 40, 50, 60, 65]
+    base = [dict(ripple=r) for r in (9.0, 0.1, 0.2, 0.1, 9.0)]   # 35 and 65 % are outside
+    assert db.ripple_summary(pts, base) == pytest.approx(0.2)
+    a = [dict(ripple=r) for r in (0.0, 0.7, 0.2, 0.3, 0.0)]
+    b = [dict(ripple=r) for r in (0.0, 0.3, 0.2, 0.7, 0.0)]
+    assert db.ripple_summary(pts, a) == pytest.approx(0.7)
+    assert db.ripple_summary(pts, b) == pytest.approx(0.7)
+    with pytest.raises(ValueError):
+        db.ripple_summary(pts, base[:4])                         # a point missing
+    with pytest.raises(ValueError):
+        db.ripple_summary(pts, [dict(ripple=float("nan"))] * 5)  # garbled
+    with pytest.raises(ValueError):
+        db.ripple_summary([35, 65], [dict(ripple=0.1)] * 2)     # nothing inside 40..60
+
 
 def pt(inp, out, settle=0.001, current=4e-3):
     return dict(inp=inp, raw=0.0, out=out, settle=settle, current=current)
