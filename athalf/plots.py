@@ -6,7 +6,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def lock_transient(t, vctrl, times, offsets, path, corner):
+def lock_transient(t, vctrl, times, offsets, path, corner, run="python3 -m athalf.bench loop --plot"):
     """vctrl (its mean over each reference period) and the reference-to-feedback edge offset against time."""
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, dpi=90)
     times = np.asarray(times)
@@ -14,8 +14,7 @@ def lock_transient(t, vctrl, times, offsets, path, corner):
              for a, b in zip(times[:-1], times[1:])]
     top.plot(times[1:] * 1e6, means, lw=0.8)
     top.set_ylabel("vctrl, mean a ref cycle (V)")
-    top.set_title(f"Athalf lock transient, transistors (schematic), corner {corner}\n"
-                  "python3 -m athalf.bench loop --plot", fontsize=9)
+    top.set_title(f"Athalf lock transient, transistors (schematic), corner {corner}\n{run}", fontsize=9)
     bottom.plot(np.asarray(times) * 1e6, np.asarray(offsets) * 1e12, ".-", ms=2, lw=0.6)
     bottom.set_ylabel("fb - ref edge (ps)")
     bottom.set_xlabel("time (us)")
