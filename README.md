@@ -50,7 +50,7 @@ From `signoff run signoff/athalf.toml in .ci/run on a clean clone, 2026-12-19, v
 | Violations left after detailed routing (OpenROAD flow) | at most 0 |  | violations |  |  |  | not measured |
 <!-- end of results -->
 
-## The design in brief
+## The design at a glance
 
 | Block | What it is (each header gives its sizes, their reasons and its measured figures) |
 |---|---|
