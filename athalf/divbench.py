@@ -102,10 +102,6 @@ def run_folder(corner):
     return path
 
 
-def has_cell(text, name):
-    return re.search(rf"^\s*\.subckt\s+{name}\b", text, re.M | re.I) is not None
-
-
 def cells_text():
     """$SIGNOFF_NETLIST when signoff gives one, else the four cells (and bias when it exists)."""
     if os.environ.get("SIGNOFF_NETLIST"):
@@ -113,7 +109,7 @@ def cells_text():
     else:
         names = list(CELLS) + (["bias"] if (ROOT / "blocks" / "bias.spice").is_file() else [])
         text = "\n".join((ROOT / "blocks" / f"{n}.spice").read_text() for n in names)
-    missing = [c for c in CELLS if not has_cell(text, c)]
+    missing = [c for c in CELLS if not ngspice.has_cell(text, c)]
     if missing:
         raise RuntimeError(f"the cells lack {', '.join(missing)}")
     return text
@@ -150,7 +146,7 @@ USE_BIAS = False    # --bias: the real bias block instead of the bench's sink
 
 def bias_lines(cells):
     if USE_BIAS:
-        if not has_cell(cells, "bias"):
+        if not ngspice.has_cell(cells, "bias"):
             raise RuntimeError("--bias: the cells hold no bias block")
         # The real bias block on its own supply, steady from t = 0 (its start-up takes about
         # a microsecond, longer than these runs: the run starts from its operating point);

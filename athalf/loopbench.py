@@ -126,11 +126,14 @@ def choose_band(folder, body, vdd, start):
 def reference_delay(fb_edges, error=PHASE_ERROR, earliest=1e-9):
     """The delay of the first reference edge that puts it ERROR ahead of a feedback edge.
 
-    The closed-loop run starts from the same operating point as the parked
-    run, so its feedback divider gives its first edges at the same times;
-    the reference's first rising edge is placed ERROR before the first of
-    them that leaves room, so that the loop starts with that phase error
-    (feedback lagging).
+    The closed-loop run starts from the parked run's operating point, so its
+    feedback divider most often gives its first edges at the same times; the
+    reference's first rising edge is placed ERROR before the first of them
+    that leaves room, so that the loop starts with about that phase error
+    (feedback lagging). The divider may start in another state (the pump is
+    not held in the closed-loop run): the phase error that the run really
+    starts with is measured and printed as first_offset_ps (in the sign-off
+    run of 2026-12-19: 172 ps at tt, 168 ps at ss_hot, -628 ps at ff_cold).
     """
     later = [t - error for t in fb_edges if t - error >= earliest]
     if not later:

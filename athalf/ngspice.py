@@ -41,6 +41,11 @@ def netlist_text():
     return "\n".join(p.read_text() for p in sorted((corners.ROOT / "blocks").glob("*.spice")))
 
 
+def has_cell(netlist, name):
+    """Whether NETLIST defines the subcircuit NAME."""
+    return re.search(rf"^\s*\.subckt\s+{re.escape(name)}\b", netlist, re.M | re.I) is not None
+
+
 def _spiceinit(folder):
     init = folder / ".spiceinit"
     init.write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")

@@ -58,10 +58,6 @@ ERR_MID = 0.9           # errp = errn for dcc_pair (mid level: no trim)
 PLOT_V = [0.40, 0.625, 0.85, 1.075, 1.30]
 
 
-def has_cell(netlist, name):
-    return re.search(rf"^\s*\.subckt\s+{name}\b", netlist, re.M | re.I) is not None
-
-
 def supply(header):
     """The corner's vdd: the header's `.param vdd=`, else the corner's own."""
     match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.M | re.I)
@@ -73,9 +69,9 @@ def supply(header):
 def periphery(netlist):
     """The bias and the loads: real cells where the netlist has them, else stand-ins."""
     lines = ["* loads and bias (athalf/vcobench.py)"]
-    real_div = has_cell(netlist, "div2_cml")
-    real_dcc = has_cell(netlist, "dcc_pair")
-    real_bias = has_cell(netlist, "bias")
+    real_div = ngspice.has_cell(netlist, "div2_cml")
+    real_dcc = ngspice.has_cell(netlist, "dcc_pair")
+    real_bias = ngspice.has_cell(netlist, "bias")
     if real_bias:
         cml = "ib_cml" if real_div else "vdd"
         dcc = "ib_dcc" if real_dcc else "vdd"
@@ -174,7 +170,7 @@ def main(folder, argv=()):
     header = ngspice.header_text()
     netlist = ngspice.netlist_text()
     for cell in ("vco", "bank"):
-        if not has_cell(netlist, cell):
+        if not ngspice.has_cell(netlist, cell):
             raise ngspice.NgspiceError(f"the netlist has no cell {cell}")
     vdd = supply(header)
     _, loads_real, bias_real = periphery(netlist)

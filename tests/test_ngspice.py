@@ -71,3 +71,10 @@ def test_an_unknown_corner_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(RuntimeError):
         corners.current()
+
+
+def test_has_cell_finds_a_definition_not_an_instance():
+    text = "* a deck\nxv outp outn vco\n.subckt bias vdd vss en\n.ends\n"
+    assert ngspice.has_cell(text, "bias")
+    assert not ngspice.has_cell(text, "vco")
+    assert not ngspice.has_cell(text, "bia")

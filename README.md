@@ -61,9 +61,12 @@ From `signoff run signoff/athalf.toml in .ci/run on a clean clone, 2026-12-19, v
 | dcc_pair, dcc_comparator, dcc_driver, dcc_detector | The corrector: resistor-loaded pair on the tank with a differential trim current, comparator, tapered inverter driver into 200 fF, and an integrating differential charge-pump detector with cross-coupled PMOS loads, driven from the driver's output, with one RC ripple filter |
 
 The behavioural loop (models/: a Verilog-A oscillator compiled by OpenVAF,
-XSPICE PFD and divider, a behavioural pump) closes the same loop filter and
-confirmed its sizing before the transistor blocks were swapped in
-(`make behaviour`; doc/failures/swap-*.md).
+XSPICE PFD and divider, a behavioural pump) closes the loop filter of
+blocks/lf.spice; its frequency-step response lay within 1 % of the step from
+the loop equations' prediction at the three corners (`make behaviour`, model).
+The pump, the PFD and the divider were then swapped in for their transistors
+one at a time at tt, and each locked; the oscillator was not swapped in there
+(doc/failures/swap-*.md).
 
 Every package that the specification names (numpy, scipy, control) is served
 by the registry; none stands in for another.
