@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/athalf.toml
 
-.PHONY: all build models test loop vco dcc behaviour tables plots signoff clean
+.PHONY: all deps build models test loop vco dcc behaviour tables plots signoff clean
 
 all: build
 
@@ -17,12 +17,17 @@ build/models/vco.osdi: models/vco.va
 	mkdir -p build/models
 	openvaf models/vco.va -o $@
 
-test: build
+# The pinned packages of requirements.txt, installed only when one is missing or
+# at another version (quietly; nothing is fetched when all are in place).
+deps:
+	@$(PYTHON) -m athalf.deps >/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+test: deps build
 	$(PYTHON) -m pytest -q tests
 
 # One bench at the typical corner, through signoff (the 12 s of the kit's
 # library are paid once).
-loop:
+loop: deps build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 vco:

@@ -598,7 +598,7 @@ def main(argv=None):
             # the loop's figures as that run had them (a block file may have changed since)
             loop = tuple(json.loads(saved.read_text())["loop"])
         else:
-            ngspice.run(deck, folder, "behaviour", minutes=120)
+            ngspice.run(deck, folder, "behaviour")
             saved.write_text(json.dumps({"loop": list(loop), "swaps": swaps, "corner": corner.name}))
         t, (ref, fb, vctrl) = read_data(folder / "behaviour.dat", 3)
         found, _ = analyse(t, ref, fb, vctrl, vdd, trel, t_step, loop)

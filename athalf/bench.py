@@ -11,7 +11,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-BENCHES = {"vco": "athalf.vcobench", "loop": "athalf.loopbench", "dcc": "athalf.dccbench"}
+BENCHES = {"vco": "athalf.vcobench", "loop": "athalf.loopbench", "dcc": "athalf.dccbench",
+           "model": "athalf.modelbench", "budget": "athalf.budget", "logic": "athalf.logicbench",
+           "reset": "athalf.resetbench"}
 
 
 def folder(name):

@@ -187,7 +187,7 @@ def main(folder, argv):
     tdel = reference_delay(fb_edges)
     params = {"vdd": vdd, "band": band, "trim": DEFAULT_TRIM, "vc0": PARK_V, "tref": f"{1 / F_REF:.6g}",
               "tdel": f"{tdel:.6g}", "tstop": f"{REF_CYCLES / F_REF:.6g}", "tmax": f"{STEP:.4g}", "tankcm": TANK_CM}
-    ngspice.run(deck("loop", body + "\n" + start(band), params), folder, "loop", minutes=45)
+    ngspice.run(deck("loop", body + "\n" + start(band), params), folder, "loop")
     t, (ref, fb, clk, vctrl, isup) = ngspice.read_wrdata(folder / "loop.dat", 5)
     figures, (times, offsets) = analyse(t, ref, fb, clk, vctrl, isup, vdd)
     for name, value in figures.items():

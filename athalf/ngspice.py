@@ -52,12 +52,15 @@ def _spiceinit(folder):
     return folder
 
 
-def run(deck, folder, name="run", minutes=30, strict=True):
+def run(deck, folder, name="run", strict=True):
     """Write DECK to FOLDER/NAME.sp, run it, and return (figures dict, log text).
 
     strict=False lets an error message that ngspice recovered from pass (the
     exit code must still be 0): only for a run whose result is a starting
     guess for another run, never for a run that makes a figure.
+
+    A run has no limit in seconds: its length is set by the deck's own counts
+    (stop time, step), and signoff's `minutes` of each bench is the only clock.
     """
     if not shutil.which("ngspice"):
         raise NgspiceError("ngspice is not on PATH")
@@ -68,11 +71,8 @@ def run(deck, folder, name="run", minutes=30, strict=True):
     env = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
     # signoff points SPICE_USERINIT_DIR at its own .spiceinit (num_threads=1); else use ours.
     env.setdefault("SPICE_USERINIT_DIR", str(_spiceinit(folder)))
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise NgspiceError(f"{path} ran past {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
+                          text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [m.group(0) for m in _ERROR.finditer(log)]
