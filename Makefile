@@ -4,18 +4,33 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/athalf.toml
 
-.PHONY: all deps build models test loop vco dcc behaviour tables plots signoff clean
+.PHONY: all deps build models rtl test loop vco dcc behaviour tables plots corners signoff clean
 
 all: build
 
-# Everything that is built from source: the Verilog-A oscillator of the model.
-build: models
+# Everything that is built from source: the Verilog-A oscillator of the model and the
+# logic's library for d_cosim.
+build: models rtl
 
 models: build/models/vco.osdi
 
 build/models/vco.osdi: models/vco.va
 	mkdir -p build/models
 	openvaf models/vco.va -o $@
+
+# The logic for ngspice's d_cosim, through Verilator. vlnggen names the library after
+# its first argument ending in .v (hence the wrapper's copy), and ngspice reads
+# options up to `--` as its own. Built aside and moved in, so that a run that has the
+# old library open keeps it.
+rtl: build/rtl/athalf_ctrl_cosim.so
+
+build/rtl/athalf_ctrl_cosim.so: rtl/athalf_ctrl.sv rtl/athalf_ctrl_cosim.sv
+	rm -rf build/rtl/vlnggen
+	mkdir -p build/rtl/vlnggen
+	cp rtl/athalf_ctrl_cosim.sv build/rtl/vlnggen/athalf_ctrl_cosim.v
+	cd build/rtl/vlnggen && ngspice -- vlnggen -sv --top-module athalf_ctrl_cosim ../../../rtl/athalf_ctrl.sv athalf_ctrl_cosim.v </dev/null >vlnggen.log 2>&1
+	@test -f build/rtl/vlnggen/athalf_ctrl_cosim.so || { echo "Error: vlnggen built no library (build/rtl/vlnggen/vlnggen.log)"; exit 1; }
+	mv build/rtl/vlnggen/athalf_ctrl_cosim.so $@
 
 # The pinned packages of requirements.txt, installed only when one is missing or
 # at another version (quietly; nothing is fetched when all are in place).
@@ -49,6 +64,11 @@ tables:
 plots:
 	$(PYTHON) -m athalf.bench vco --plot
 	$(PYTHON) -m athalf.bench loop --plot
+
+# Outside CI: the short block benches (pump and PFD, dividers, bias, one tank point) at
+# ff 125 C and ss -40 C; writes doc/corners.md (generated, committed), failures too.
+corners: deps
+	$(PYTHON) -m athalf.extracorners
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

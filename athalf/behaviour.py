@@ -43,6 +43,10 @@ Figures (name = value):
                           simulated step best (loopmodel's loop with Icp Kvco
                           scaled by one factor, fit_gain)
 """
+# The macro's model (models/athalf_model.spice) lives here too: model_params(measured)
+# gives its .param lines from athalf.blockparams.measure's figures, and run_model runs it
+# with the logic's ports driven by sources (the loop bench's comparison with the
+# transistors, and the model bench's step) and returns the feedback edges and vctrl.
 import argparse
 import json
 import math
@@ -225,10 +229,15 @@ def loop_parameters(corner, ideal_lf=False):
     return icp, kvco, (r, c1, c2), real_lf, source
 
 
-def fit_filter(folder, corner):
-    """R, C1, C2 of blocks/lf.spice at the corner, fitted to its impedance from an .ac run."""
+def fit_filter(folder, corner, cells=None):
+    """R, C1, C2 of the lf cell at the corner, fitted to its impedance from an .ac run; the
+    cell from CELLS (a netlist text that defines lf), else blocks/lf.spice."""
+    if cells is None:
+        cells = (ROOT / "blocks/lf.spice").read_text()
+    elif not ngspice.has_cell(cells, "lf"):
+        raise BehaviourError("the netlist has no cell lf")
     deck = "\n".join([
-        "* lf impedance", ngspice.header_text(corner), (ROOT / "blocks/lf.spice").read_text(),
+        "* lf impedance", ngspice.header_text(corner), cells,
         "xlf vctrl 0 lf", "iac 0 vctrl dc 0 ac 1",
         ".ac dec 20 1e4 1e10", ".control", "run",
         "wrdata lf_ac.dat real(v(vctrl)) imag(v(vctrl))", ".endc", ".end", ""])
@@ -258,9 +267,9 @@ def fit_filter(folder, corner):
     return r, c1, c2, worst
 
 
-def reference(tdel, period0, period1, t_step, tstop, vdd):
-    """A pwl reference: rising edges from tdel, period0 until t_step and period1 after it;
-    returns the source line and the edges' start times."""
+def reference(tdel, period0, period1, t_step, tstop, vdd, edge=TEDGE):
+    """A pwl reference: rising edges from tdel, period0 until t_step and period1 after it,
+    rise and fall EDGE long; returns the source line and the edges' start times."""
     starts, t = [], tdel
     while t < tstop:
         starts.append(t)
@@ -268,8 +277,8 @@ def reference(tdel, period0, period1, t_step, tstop, vdd):
     points = ["0 0"]
     for k, s in enumerate(starts):
         period = (starts[k + 1] - s) if k + 1 < len(starts) else period1
-        points += [f"{s:.15g} 0", f"{s + TEDGE:.15g} {vdd}",
-                   f"{s + period / 2:.15g} {vdd}", f"{s + period / 2 + TEDGE:.15g} 0"]
+        points += [f"{s:.15g} 0", f"{s + edge:.15g} {vdd}",
+                   f"{s + period / 2:.15g} {vdd}", f"{s + period / 2 + edge:.15g} 0"]
     lines = ["vref refsrc 0 pwl("]
     for k in range(0, len(points), 8):
         lines.append("+ " + " ".join(points[k:k + 8]))
@@ -436,13 +445,25 @@ def analyse(t, ref, fb, vctrl, vdd, trel, t_step, loop):
     """The figures of the module's docstring from the bench's waveforms (time t; ref, fb,
     vctrl), with the hold released at trel, the reference stepped at t_step (the start of
     its first edge of the new period) and loop = (Icp, Kvco, R, C1, C2) for the prediction."""
-    icp, kvco, r, c1, c2 = loop
     t, ref, fb, vctrl = _finite(t, ref, fb, vctrl)
+    mid = vdd / 2
+    return analyse_edges(waves.crossings(t, ref, mid, "rise"), waves.crossings(t, fb, mid, "rise"),
+                         t, vctrl, trel, t_step, loop)
+
+
+def analyse_edges(t_ref, t_fb, t, vctrl, trel, t_step, loop, f_final=None):
+    """analyse from the reference's and fb's rising edges (s) and vctrl's waveform.
+    F_FINAL (Hz), when given, is the output frequency that the step ends at (N times the
+    new reference frequency: a type-II loop's exact final value), in place of the mean over
+    the last 20 feedback periods, for a run too short for a poorly damped loop to settle."""
+    icp, kvco, r, c1, c2 = loop
+    t, vctrl = _finite(t, vctrl)
     if not trel < t_step < t[-1]:
         raise BehaviourError(f"the hold release {trel:g} s and the step {t_step:g} s are not in order in a run to {t[-1]:g} s")
-    mid = vdd / 2
-    t_ref = waves.crossings(t, ref, mid, "rise")
-    t_fb = waves.crossings(t, fb, mid, "rise")
+    t_ref = np.asarray(t_ref, dtype=float)
+    t_fb = np.asarray(t_fb, dtype=float)
+    if t_fb.ndim != 1 or t_fb.size < 2 or not np.all(np.isfinite(t_fb)) or np.any(np.diff(t_fb) <= 0):
+        raise waves.WaveError("fb's edges must be finite and rise, two or more")
     times, offsets = waves.edge_offsets(t_ref, t_fb)
     before = times < t_step
     lock_t, lock_o = times[before], offsets[before]
@@ -478,7 +499,7 @@ def analyse(t, ref, fb, vctrl, vdd, trel, t_step, loop):
     if np.count_nonzero(pre) < LAST // 2:
         raise BehaviourError("too few feedback edges in the reference cycles before the step")
     f_i = float(np.mean(f_out[pre]))
-    f_f = float(np.mean(f_out[post][-LAST:]))
+    f_f = float(np.mean(f_out[post][-LAST:])) if f_final is None else float(f_final)
     if abs(f_f - f_i) < MIN_STEP * f_i:
         raise BehaviourError(f"the output frequency did not step: {f_i / 1e9:.6g} GHz before, "
                              f"{f_f / 1e9:.6g} GHz at the end")
@@ -506,6 +527,248 @@ def analyse(t, ref, fb, vctrl, vdd, trel, t_step, loop):
                fit_fc_mhz=loopmodel.unity_gain_frequency(icp * math.exp(g), kvco, N_DIV, r, c1, c2) / 1e6,
                fit_pm_deg=loopmodel.phase_margin(icp * math.exp(g), kvco, N_DIV, r, c1, c2))
     return out, (times, offsets, ts, y, y_pred)
+
+
+
+# ---------------------------------------------------------------------------------------
+# The macro's model (models/athalf_model.spice) with parameters from the block benches.
+
+MODEL = ROOT / "models" / "athalf_model.spice"
+M_TCK = 20e-12          # the model PFD's flip-flop delays (clock, reset), s
+M_TPULSE = 20e-12       # edges of the model PFD's up and dn, s
+M_TOUT = 50e-12         # edges of the model's fb, fb50 and clk50, s
+M_HFINE = 1e-12         # the model's ref pacer: step at most this while ref crosses mid-supply
+M_ADC = 1e-12           # the adc_bridge's delay in the model (its rise_delay), s
+M_TEDGE = 0.1e-12       # athalf_osc's time point after each crossing, s
+M_TBYP = 1e-9           # corrector bypass: errp - errn pulled to 0 in this long (s)
+M_REF_EDGE = 5e-12      # the model runs' reference edges: short, so that the pacer's fine
+                        # steps last 2.5 ps an edge (the model's PFD reads only the crossing)
+M_BEN_SHARE = 0.2       # share of the bias start-up time that ben ramps over
+M_WIRE_VCTRL = 12e-15   # F: netlists/athalf.spice's Ccw_vctrl, on the model's vctrl
+NEEDED = ("vdd", "vctrl_points_v", "band_f_hz", "tank_amp_v", "tank_cm_v", "fb_delay_s",
+          "fb50_delay_s", "pfd_reset_s", "icp_gain_a", "icp_trim_lsb", "park_v", "park_i_a",
+          "park_g_s", "c_var_f", "c_cp_out_f", "r_tune_ohm", "bias_start_s", "dcc_c_f",
+          "dcc_gdet_a", "dcc_d0",
+          "dcc_k_per_v", "dcc_draw")
+
+
+def band_coefficients(measured):
+    """Per band code (a, b, c) of f = a + b x + c x^2, x = vctrl - the middle vctrl point:
+    the quadratic through the measured points, except for band_lock (when measured has
+    band_lock, v_lock_v and kvco_hz_per_v): its quadratic keeps its curvature and its value
+    at v_lock_v and takes the measured kvco as its slope there, so that the model's loop gain
+    at lock is the measured one."""
+    from . import blockparams
+    v = np.asarray(measured["vctrl_points_v"], dtype=float)
+    table = np.asarray(measured["band_f_hz"], dtype=float)
+    if table.shape != (16, v.size):
+        raise BehaviourError(f"band_f_hz is {table.shape}, not 16 x {v.size}")
+    coef = [list(blockparams.quadratic(v, row)) for row in table]
+    if all(k in measured for k in ("band_lock", "v_lock_v", "kvco_hz_per_v")):
+        band = int(measured["band_lock"])
+        if not 0 <= band < 16:
+            raise BehaviourError(f"band_lock {band} is not a code of 0..15")
+        a, b, c = coef[band]
+        xl = measured["v_lock_v"] - v[v.size // 2]
+        fl = a + b * xl + c * xl * xl
+        b2 = measured["kvco_hz_per_v"] - 2 * c * xl
+        coef[band] = [fl - b2 * xl - c * xl * xl, b2, c]
+    return coef
+
+
+def model_params(measured, **overrides):
+    """The .param lines (names m_*) of models/athalf_model.spice from blockparams.measure's
+    dict; OVERRIDES (m_NAME=value) replace or add single parameters (initial count and
+    phase, a faster bias for a run that starts with the bias on)."""
+    missing = [k for k in NEEDED if k not in measured]
+    if missing:
+        raise BehaviourError(f"the measured parameters lack {', '.join(missing)}")
+    for k in NEEDED:
+        if k in ("vctrl_points_v", "band_f_hz"):
+            continue
+        try:
+            ok = math.isfinite(float(measured[k]))
+        except (TypeError, ValueError):
+            ok = False
+        if not ok:
+            raise BehaviourError(f"the measured {k} is {measured[k]!r}, not a number")
+    v = measured["vctrl_points_v"]
+    p = {}
+    for code, (a, b, c) in enumerate(band_coefficients(measured)):
+        p[f"m_fa{code}"], p[f"m_fb{code}"], p[f"m_fc{code}"] = a, b, c
+    tbias = float(measured["bias_start_s"])
+    p.update(m_vmid=v[len(v) // 2], m_vmin=v[0], m_vmax=v[-1], m_vth=measured["vdd"] / 2,
+             m_amp=measured["tank_amp_v"], m_vcm=measured["tank_cm_v"], m_phase0=0.0, m_count=0,
+             m_tdiv=max(measured["fb_delay_s"] - M_ADC - M_TEDGE / 2, 1e-12),
+             m_t50=measured["fb50_delay_s"], m_tck=M_TCK,
+             m_trst=max(measured["pfd_reset_s"] - M_TCK - 1e-12, 1e-12),
+             m_tpulse=M_TPULSE, m_tout=M_TOUT, m_hfine=M_HFINE,
+             m_icp=measured["icp_gain_a"], m_lsb=measured["icp_trim_lsb"], m_vsat=0.15,
+             m_ipark=measured["park_i_a"], m_gpark=measured["park_g_s"], m_vpark=measured["park_v"],
+             m_cx=measured["c_cp_out_f"] + M_WIRE_VCTRL, m_cvar=measured["c_var_f"],
+             m_rt=max(float(measured["r_tune_ohm"]), 1e-3), m_tbias=tbias * (1 - M_BEN_SHARE),
+             m_tben=tbias * M_BEN_SHARE, m_cdcc=measured["dcc_c_f"], m_gdet=measured["dcc_gdet_a"],
+             m_d0=measured["dcc_d0"], m_kdcc=measured["dcc_k_per_v"], m_draw=measured["dcc_draw"],
+             m_tbyp=M_TBYP)
+    unknown = [k for k in overrides if k not in p]
+    if unknown:
+        raise BehaviourError(f"no model parameter {', '.join(unknown)}")
+    p.update(overrides)
+    lines = ["* athalf_model parameters (athalf.behaviour.model_params, corner "
+             f"{measured.get('corner', '?')})"]
+    items = list(p.items())
+    for k in range(0, len(items), 6):
+        lines.append(".param " + " ".join(f"{n}={float(x):.9g}" for n, x in items[k:k + 6]))
+    return "\n".join(lines) + "\n"
+
+
+def model_frequency(measured, band, vctrl):
+    """The model oscillator's frequency (Hz) of BAND at VCTRL (inside the table's span)."""
+    a, b, c = band_coefficients(measured)[band]
+    v = measured["vctrl_points_v"]
+    x = vctrl - v[len(v) // 2]
+    return a + b * x + c * x * x
+
+
+def model_kvco(measured, band, vctrl):
+    """The model oscillator's slope (Hz/V) of BAND at VCTRL."""
+    a, b, c = band_coefficients(measured)[band]
+    v = measured["vctrl_points_v"]
+    return b + 2 * c * (vctrl - v[len(v) // 2])
+
+
+def first_edge(f0, fb_delay, t_ref_mid, lag):
+    """(count, phase0) of the model's divide-by-12 and oscillator that put fb's first rising
+    edge LAG after the reference's first edge (its middle at t_ref_mid), for an oscillator at
+    f0 and a crossing-to-fb delay fb_delay: the divider's first rising edge comes fb_delay
+    after the oscillator's rising crossing number m (from 0), at (m + 1 - phase0)/f0, when
+    its initial count is (12 - m) mod 12."""
+    x = (t_ref_mid + lag - fb_delay) * f0
+    m = math.ceil(x) - 1
+    if not 0 <= m < N_DIV:
+        raise BehaviourError(f"a first fb edge {lag * 1e12:.4g} ps after the reference's is out of reach")
+    return (N_DIV - m) % N_DIV, m + 1 - x
+
+
+def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e-12,
+              cycles=300, step_hz=0.0, step_cycle=None, trim=4, dcc_on=None, tmax=None,
+              name="model"):
+    """Run athalf_model at the corner of MEASURED (blockparams.measure's dict) with the
+    logic's ports driven by sources, and return the feedback edges and vctrl.
+
+    Start: the bias already on; band code BAND (default measured["band_lock"]); vctrl and
+    the filter's mid node preset to VCTRL0 (default measured["v_lock_v"]); hold high (park)
+    until T_RELEASE (s; 0: low from the start), then low; pump trim code TRIM; the
+    reference's first rising edge at 0.5 ns or later and fb's first rising edge LAG (s,
+    positive: fb late) after it (the oscillator's phase and the divider's count are set for
+    it from the model's frequency at VCTRL0); CYCLES reference cycles of 200 MHz, the
+    period changing to 1/(200 MHz + STEP_HZ) from reference cycle STEP_CYCLE on (default:
+    no step); dcc_en rising at DCC_ON (s; default: low all through). The reference is a
+    pwl of 50 ps edges through 50 ohm; the logic's levels through 1 kohm. Time step at most
+    TMAX (default 0.6 over the table's lowest frequency, above a half period: the model
+    resolves no 2.4 GHz wave, athalf_osc puts a time point just after each crossing).
+
+    The deck: the corner's header and cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST: the real
+    lf), models/athalf_model.spice, model_params(measured) and the bench, in FOLDER/NAME.sp;
+    build/models/vco.osdi (make models).
+
+    Returns a dict:
+      t_ref   the reference's rising edges as the model's PFD reads them (its digital
+              events, s: the mid-supply crossing, within the pacer's 1 ps)
+      t_fb    fb's rising edges as the model's PFD sees them (the divider's digital
+              events, s)
+      t, vctrl, duty   the simulator's time points (s), vctrl there (V) and the corrector's
+              output duty (0..1)
+      ref     the reference (V) at those points
+      t_release, t_step (the first reference edge of the new period, or None), f0_hz (the
+      model's frequency at the start), sim_s (simulated time), wall_s (ngspice's wall
+      seconds), deck (the deck's path).
+    Raises BehaviourError (or ngspice.NgspiceError, waves.WaveError) on a failed run.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(measured["vdd"])
+    band = int(measured["band_lock"] if band is None else band)
+    vctrl0 = float(measured["v_lock_v"] if vctrl0 is None else vctrl0)
+    if not 0 <= band < 16 or not 0 <= trim < 8 or cycles < 2:
+        raise BehaviourError(f"band {band}, trim {trim} or {cycles} cycles is out of range")
+    f0 = model_frequency(measured, band, vctrl0)
+    period0 = 1 / F_REF
+    period1 = 1 / (F_REF + step_hz)
+    tdel = max(0.5e-9, 0.5e-9 - lag)
+    # half a period before the edge STEP_CYCLE, so that no rounding puts that edge on the
+    # wrong side: reference() gives the edges from the first one at or after t_step_nominal
+    # the new period
+    t_step_nominal = tdel + ((step_cycle if step_cycle is not None else cycles + 10) - 0.5) * period0
+    tstop = tdel + (cycles + 0.5) * period0 if step_cycle is None else \
+        t_step_nominal + 0.5 * period0 + (cycles - step_cycle + 0.5) * period1
+    count, phase0 = first_edge(f0, measured["fb_delay_s"], tdel + M_REF_EDGE / 2, lag)
+    params = model_params(measured, m_count=count, m_phase0=phase0, m_tbias=1e-12, m_tben=1e-12)
+    ref_line, starts = reference(tdel, period0, period1, t_step_nominal, tstop, vdd, M_REF_EDGE)
+    t_step = float(starts[starts >= t_step_nominal - 1e-15][0]) if step_cycle is not None else None
+    # the oscillator bounds each step to its next crossing, a half period: a larger step
+    # bound would only cut those steps short (and each short step costs a few more)
+    tmax = tmax or 0.6 / float(np.min(measured["band_f_hz"]))
+    bits = [vdd * ((band >> k) & 1) for k in range(4)]
+    tbits = [vdd * ((trim >> k) & 1) for k in range(3)]
+    hold = (f"vhold holds 0 pwl(0 {vdd} {t_release:.6g} {vdd} {t_release + 100e-12:.6g} 0)"
+            if t_release > 0 else "vhold holds 0 0")
+    dcc = (f"vdcc dccs 0 pwl(0 0 {dcc_on:.6g} 0 {dcc_on + 100e-12:.6g} {vdd})" if dcc_on
+           else "vdcc dccs 0 0")
+    lines = [f"* athalf_model run (athalf.behaviour.run_model), corner {measured.get('corner', '?')}",
+             ngspice.header_text(corners.CORNERS.get(measured.get("corner"))), ngspice.netlist_text(),
+             MODEL.read_text(), params,
+             f".param vdd={vdd}", "vsupply vdd 0 {vdd}", "vground vss 0 0",
+             ref_line, "rref refsrc ref 50",
+             f"vbias biass 0 {vdd}", "rbias biass bias_en 1k", hold, "rhold holds hold 1k",
+             dcc, "rdcc dccs dcc_en 1k"]
+    lines += [f"vb{k} b{k}s 0 {bits[k]}\nrb{k} b{k}s b{k} 1k" for k in range(4)]
+    lines += [f"vt{k} t{k}s 0 {tbits[k]}\nrt{k} t{k}s t{k} 1k" for k in range(3)]
+    lines += ["xm vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
+              "cclk50 clk50 vss 5f", "cfb50 fb50 vss 5f",
+              f".ic v(xm.vctrl)={vctrl0} v(xm.xlf.mid)={vctrl0}",
+              ".option method=trap", f".tran {tmax:.4g} {tstop:.9g} 0 {tmax:.4g}",
+              ".control", f"pre_osdi {osdi()}", "run", "set wr_singlescale", "set numdgt=15",
+              "wrdata model.dat v(ref) v(xm.vctrl) v(xm.nduty)",
+              "eprint xm.dref > ref_events.txt", "eprint xm.dfb > fb_events.txt", ".endc", ".end", ""]
+    for old in ("model.dat", "ref_events.txt", "fb_events.txt"):
+        (folder / old).unlink(missing_ok=True)
+    started = time.monotonic()
+    ngspice.run("\n".join(lines), folder, name)
+    wall = time.monotonic() - started
+    t, (ref, vctrl, duty) = read_data(folder / "model.dat", 3)
+    t_ref = event_edges(folder / "ref_events.txt")
+    t_fb = event_edges(folder / "fb_events.txt")
+    return {"t_ref": t_ref, "t_fb": t_fb, "t": t, "vctrl": vctrl, "duty": duty, "ref": ref,
+            "t_release": t_release, "t_step": t_step, "f0_hz": f0, "sim_s": tstop,
+            "wall_s": wall, "deck": folder / f"{name}.sp"}
+
+
+def event_edges(path, value="1"):
+    """The times (s) at which a digital node that ngspice's eprint wrote to PATH goes to
+    VALUE ("1": its rising edges); a line is `time state` with state 0s, 1s, Us... Raises
+    when the file holds no such line, a time that is no number, or times that fall."""
+    path = Path(path)
+    if not path.is_file():
+        raise BehaviourError(f"no event file {path}")
+    times = []
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if len(words) != 2 or not re.fullmatch(r"[01UZ][srzu]?", words[1]):
+            continue
+        try:
+            time_ = float(words[0])
+        except ValueError:
+            raise waves.WaveError(f"{path}: {words[0]!r} is no time") from None
+        if words[1][0] == value:
+            times.append(time_)
+    times = np.array(times)
+    if times.size == 0:
+        raise waves.WaveError(f"{path}: the node never goes to {value}")
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) < 0):
+        raise waves.WaveError(f"{path}: the event times are not finite and rising")
+    # the operating point's entry at time 0 is a level, not an edge
+    return times[times > 0]
 
 
 def main(argv=None):

@@ -41,6 +41,37 @@ then
              mean over whole periods, and this shows any cycle-to-cycle
              ripple that the mean hides (a static corrector gives a few
              0.01 %)
+
+Where correction runs out. range_low_pct and range_high_pct only say how far
+the corrected duty stays within 50 +-1 %; when every point of the 35 to 70 %
+sweep does (as it did at the three corners without mismatch), they are the
+sweep's own ends and not where correction runs out, and the bench says so in
+a '#' line. What ends the correction is the trim pair of dcc_pair running out
+of current to steer, and the pair's output crossing moving up its slope
+towards a peak. So, beside each point, over the corrected window:
+  split_pct_N  the share (%) of the trim pair's current that flows in the
+             device whose gate is errp (drain on dcc_pair's outp), from the
+             two devices' mean drain currents: 50 balanced, 0 or 100 fully
+             steered to one side
+  slope_ratio_N  the mean |d(inp - inn)/dt| of the comparator's input
+             (dcc_pair's outn less outp) at its zero crossings, rising and
+             falling alike, over that of the 50 % point; slope_50_v_per_ns is
+             the 50 % point's own
+then
+  steer90_low_pct, steer90_high_pct  the input duty (measured) at which the
+             split reaches 90 % to one side (90 or 10 %, the side that the
+             sweep's end moves it to), going outward from the 50 % point on
+             each side: interpolated linearly between the two points that
+             bracket it, or, when the sweep ends first, extrapolated linearly
+             from that side's last two points (a pair's split grows ever more
+             slowly as it saturates, so the extrapolation is a nearer bound
+             than the real point); steer90_low_extrapolated and
+             steer90_high_extrapolated are 1 when extrapolated, and a '#' line
+             says so
+The trim devices are found in the netlist's dcc_pair as the devices whose gate
+is errp or errn (the sizes of the drain currents of a device's fingers add up,
+whichever end an extraction calls the drain), so that an extracted dcc_pair
+serves too.
 """
 import math
 import os
@@ -60,7 +91,10 @@ F_CLK = 2.40e9
 PERIOD = 1.0 / F_CLK
 RSRC = 150.0            # ohm a leg: the tank's source impedance
 # Tank amplitude (V, single-ended peak) and common mode (V) measured by the vco
-# bench, as the header of blocks/vco.spice states them (vctrl 0.85 V, band of 2.40 GHz).
+# bench (vctrl 0.85 V, band of 2.40 GHz) while it still held vctrl with 10 pF: the
+# duty figures recorded so far were made with these. With the loop's own loads on
+# vctrl, blocks/vco.spice's header now gives 0.68 / 1.01 V (tt), 0.65 / 0.96 V
+# (ss_hot) and 0.70 / 1.08 V (ff_cold); not taken over here yet.
 TANK = {"tt": (0.66, 1.03), "ss_hot": (0.63, 0.97), "ff_cold": (0.68, 1.10)}
 POINTS = [35 + 2.5 * k for k in range(15)]
 T_RAW = 6e-9            # uncorrected run: within 0.3 % of a 12 ns run (checked at 45 to 55 %)
@@ -82,13 +116,44 @@ def _unique(t, *columns):
     return (t[keep],) + tuple(c[keep] for c in columns)
 
 
+def trim_devices(cells):
+    """The ngspice drain-current vectors of dcc_pair's trim pair in CELLS: the devices whose
+    gate is errp, and those whose gate is errn (an extracted cell may split one into several
+    fingers). NgspiceError when dcc_pair is missing or either gate drives no device."""
+    match = re.search(r"^\s*\.subckt\s+dcc_pair\b(.*?)^\s*\.ends", cells, re.M | re.I | re.S)
+    if not match:
+        raise ngspice.NgspiceError("the netlist holds no dcc_pair")
+    body = re.sub(r"\n\s*\+", " ", match[1])
+    found = {"errp": [], "errn": []}
+    for line in body.split("\n"):
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x"):
+            continue
+        model = words[5].lower()
+        if "fet" in model and words[2].lower() in found:
+            found[words[2].lower()].append(f"@m.xdcc.xpair.{words[0].lower()}.m{model}[id]")
+    for gate, names in found.items():
+        if not names:
+            raise ngspice.NgspiceError(f"no device of dcc_pair has its gate on {gate}")
+    return found["errp"], found["errn"]
+
+
 def build_deck(header, cells, corner, overrides):
     missing = [c for c in CELLS if not re.search(rf"^\s*\.subckt\s+{c}\b", cells, re.M | re.I)]
     if missing:
         raise ngspice.NgspiceError(f"the netlist holds no {', '.join(missing)}")
     if not NETLIST.is_file():
         raise ngspice.NgspiceError(f"{NETLIST} is missing")
+    trim_p, trim_n = trim_devices(cells)
     lines = BENCH.read_text().split("\n")
+    for k, line in enumerate(lines):
+        if line.startswith(".save "):
+            lines[k] = (".save v(sp) v(sn) v(clk_out) i(vdcc) v(xdcc.pp) v(xdcc.pn) "
+                        + " ".join(trim_p + trim_n))
+        elif line.strip().startswith("let trim_p ="):
+            lines[k] = "  let trim_p = " + " + ".join(f"abs({v})" for v in trim_p)
+        elif line.strip().startswith("let trim_n ="):
+            lines[k] = "  let trim_n = " + " + ".join(f"abs({v})" for v in trim_n)
     title, rest = lines[0], "\n".join(lines[1:])
     end = rest.rstrip().rfind("\n.end")
     if end < 0:
@@ -135,8 +200,9 @@ def measure(folder, vdd, npts):
         t, (sp, sn, clk, _) = ngspice.read_wrdata(Path(folder) / f"raw_{k}.txt", 4)
         t, clk = _unique(t, clk)
         raw = clock_duty(t, clk, level, t[-1] - (RAW_PERIODS + 0.5) * PERIOD)
-        t, (sp, sn, clk, idd) = ngspice.read_wrdata(Path(folder) / f"cor_{k}.txt", 4)
-        t, sp, sn, clk, idd = _unique(t, sp, sn, clk, idd)
+        t, (sp, sn, clk, idd, pp, pn, ip, iq) = ngspice.read_wrdata(
+            Path(folder) / f"cor_{k}.txt", 8)
+        t, sp, sn, clk, idd, pp, pn, ip, iq = _unique(t, sp, sn, clk, idd, pp, pn, ip, iq)
         start = t[-1] - (COR_PERIODS + 0.5) * PERIOD
         earlier = t[-1] - (2 * COR_PERIODS + 0.5) * PERIOD
         duty_in = waves.differential_duty(t, sp, sn, t_from=start)
@@ -152,8 +218,118 @@ def measure(folder, vdd, npts):
         current = -np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0])
         found.append(dict(inp=100 * duty_in, raw=100 * raw, out=100 * out,
                           settle=100 * abs(out - before), current=current,
-                          ripple=100 * ripple))
+                          ripple=100 * ripple, split=current_split(t[m], ip[m], iq[m]),
+                          slope=crossing_slope(t, pn - pp, start)))
     return found
+
+
+def current_split(t, i_p, i_n):
+    """The share (%) of the trim pair's current in the errp device: 100 mean(i_p) /
+    (mean(i_p) + mean(i_n)), the means over time. A current that is not finite, a
+    negative mean (a device conducting backwards) or a total of zero raise ValueError."""
+    t = np.asarray(t, dtype=float)
+    i_p = np.asarray(i_p, dtype=float)
+    i_n = np.asarray(i_n, dtype=float)
+    if t.size < 2 or t.shape != i_p.shape or t.shape != i_n.shape:
+        raise ValueError("the split needs two samples or more of time and both currents")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(i_p)) and np.all(np.isfinite(i_n))):
+        raise ValueError("a trim current or its time is not finite")
+    span = t[-1] - t[0]
+    if not span > 0:
+        raise ValueError("the split's window has no length")
+    a = np.trapezoid(i_p, t) / span
+    b = np.trapezoid(i_n, t) / span
+    if a < 0 or b < 0 or a + b <= 0:
+        raise ValueError(f"the trim currents' means {a:.3g} and {b:.3g} A are not a split")
+    return float(100 * a / (a + b))
+
+
+def crossing_slope(t, d, t_from):
+    """Mean |dd/dt| (V/s) of D at its zero crossings after t_from, rising and falling
+    edges weighted alike (the mean of each edge's mean). At each crossing a cubic through
+    the four samples around it (two on each side) gives the slope at the crossing itself:
+    a secant of the two straddling samples would be off by up to a few % where the
+    crossing sits high on a sine. Fewer than two crossings of each edge raise WaveError."""
+    t, d = waves._arrays(t, d)
+    above = d >= 0
+    k_all = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for edge in ("rise", "fall"):
+        k = k_all[above[k_all + 1]] if edge == "rise" else k_all[~above[k_all + 1]]
+        k = k[(t[k] >= t_from) & (k >= 1) & (k + 2 < t.size)]
+        if k.size < 2:
+            raise waves.WaveError(f"fewer than two {edge} crossings of 0 after {t_from:g} s")
+        slopes = []
+        for j in k:
+            tc = t[j] - d[j] * (t[j + 1] - t[j]) / (d[j + 1] - d[j])
+            h = t[j + 1] - t[j]
+            x = (t[j - 1:j + 3] - tc) / h
+            c = np.polyfit(x, d[j - 1:j + 3], 3)
+            slopes.append(abs(c[2]) / h)          # derivative of the cubic at x = 0
+        out.append(np.mean(slopes))
+    return float(np.mean(out))
+
+
+def slope_ratios(points, found):
+    """Each point's crossing slope over that of the 50 % point. ValueError when there is no
+    50 % point, the lengths differ, or a slope is not finite or the 50 % one not positive."""
+    points = [float(p) for p in points]
+    if len(points) != len(found):
+        raise ValueError(f"{len(points)} points but {len(found)} measured points")
+    if 50.0 not in points:
+        raise ValueError("the sweep has no 50 % point")
+    slopes = [f["slope"] for f in found]
+    if not all(math.isfinite(x) for x in slopes):
+        raise ValueError("a crossing slope is not finite")
+    ref = slopes[points.index(50.0)]
+    if not ref > 0:
+        raise ValueError(f"the 50 % point's crossing slope {ref} is not positive")
+    return [x / ref for x in slopes]
+
+
+def steer90(points, found, level=90.0):
+    """The measured input duty (%) at which the split reaches LEVEL % to one side, going
+    outward from the 50 % point, on the low and the high side: (low, low_extrapolated,
+    high, high_extrapolated). On each side the split's target is LEVEL when the side's
+    last point lies above the 50 % point's split, else 100 - LEVEL. Interpolated between
+    the two points that bracket the first crossing; if the sweep ends first, extrapolated
+    linearly from the side's last two points. ValueError on unequal lengths, unsorted
+    points, no 50 % point, a value that is not finite, a side with fewer than two points
+    beyond 50 %, or a side whose last two points do not move towards the target."""
+    points = [float(p) for p in points]
+    if len(points) != len(found):
+        raise ValueError(f"{len(points)} points but {len(found)} measured points")
+    if any(b <= a for a, b in zip(points, points[1:])):
+        raise ValueError("the points must rise")
+    if 50.0 not in points:
+        raise ValueError("the sweep has no 50 % point")
+    x = [f["inp"] for f in found]
+    y = [f["split"] for f in found]
+    if not all(math.isfinite(v) for v in x + y):
+        raise ValueError("an input duty or a split is not finite")
+    mid = points.index(50.0)
+    result = []
+    for side in (range(mid, -1, -1), range(mid, len(points))):
+        side = list(side)
+        if len(side) < 3:
+            raise ValueError("a side of the sweep has fewer than two points beyond 50 %")
+        target = level if y[side[-1]] > y[mid] else 100.0 - level
+        sign = 1.0 if target > 50 else -1.0
+        hit = None
+        for a, b in zip(side, side[1:]):
+            if sign * (y[b] - target) >= 0 > sign * (y[a] - target):
+                hit = x[a] + (target - y[a]) * (x[b] - x[a]) / (y[b] - y[a])
+                break
+        if sign * (y[mid] - target) >= 0:
+            hit = x[mid]                    # already steered at 50 %
+        extrapolated = hit is None
+        if extrapolated:
+            a, b = side[-2], side[-1]
+            if not sign * (y[b] - y[a]) > 0:
+                raise ValueError("the split does not move towards 90 % at the sweep's end")
+            hit = x[b] + (target - y[b]) * (x[b] - x[a]) / (y[b] - y[a])
+        result += [float(hit), extrapolated]
+    return tuple(result)
 
 
 def summary(points, found):
@@ -194,6 +370,23 @@ def summary(points, found):
     return error, low, high, settle, found[middle]["current"]
 
 
+def range_notes(found, low, high):
+    """The '#' lines that say what range_low_pct and range_high_pct are: the sweep's own ends
+    when no point leaves 50 +-1 % on that side."""
+    notes = []
+    ends = (("range_low_pct", low, found[0]["inp"], "lowest"),
+            ("range_high_pct", high, found[-1]["inp"], "highest"))
+    for name, value, end, word in ends:
+        if value == end:
+            notes.append(f"# {name} = {value:.3f} is the sweep's own {word} point: every point "
+                         "on that side is corrected to 50 +-1 %, so it does not show where "
+                         "correction runs out (steer90_* and the split_pct and slope_ratio "
+                         "columns do)")
+        else:
+            notes.append(f"# {name} = {value:.3f}: the next point outward leaves 50 +-1 %")
+    return notes
+
+
 def ripple_summary(points, found):
     """The largest per-cycle duty ripple (peak-to-peak, %) over nominal inputs 40 to 60 %.
 
@@ -232,14 +425,33 @@ def main(folder, argv=()):
     print(f"tank_amp_v = {amp}")
     print(f"tank_cm_v = {vcm}")
     print("bias_real = 1")
-    for p, f in zip(POINTS, found):
+    ratios = slope_ratios(POINTS, found)
+    print("# in_pct: input duty; raw_pct / out_pct: output duty uncorrected / corrected;"
+          " split_pct: share of the trim current in the errp device (50 balanced);"
+          " slope_ratio: the comparator input's crossing slope over that at 50 % input")
+    for p, f, r in zip(POINTS, found, ratios):
         print(f"in_pct_{label(p)} = {f['inp']:.3f}")
         print(f"raw_pct_{label(p)} = {f['raw']:.3f}")
         print(f"out_pct_{label(p)} = {f['out']:.3f}")
+        print(f"split_pct_{label(p)} = {f['split']:.2f}")
+        print(f"slope_ratio_{label(p)} = {r:.4f}")
+    print(f"slope_50_v_per_ns = {found[POINTS.index(50.0)]['slope'] * 1e-9:.4f}")
     error, low, high, settle, current = summary(POINTS, found)
     print(f"duty_error_pct = {error:.3f}")
     print(f"range_low_pct = {low:.3f}")
     print(f"range_high_pct = {high:.3f}")
+    for line in range_notes(found, low, high):
+        print(line)
+    s_low, x_low, s_high, x_high = steer90(POINTS, found)
+    print(f"steer90_low_pct = {s_low:.2f}")
+    print(f"steer90_high_pct = {s_high:.2f}")
+    print(f"steer90_low_extrapolated = {int(x_low)}")
+    print(f"steer90_high_extrapolated = {int(x_high)}")
+    for name, value, extrapolated in (("steer90_low_pct", s_low, x_low),
+                                      ("steer90_high_pct", s_high, x_high)):
+        if extrapolated:
+            print(f"# {name} = {value:.2f} is extrapolated beyond the sweep from its last two "
+                  "points (a nearer bound: the split grows ever more slowly as the pair saturates)")
     print(f"settle_pct = {settle:.4f}")
     print(f"dcc_current_ma = {current * 1e3:.3f}")
     print(f"duty_ripple_pct = {ripple_summary(POINTS, found):.3f}")

@@ -1,22 +1,92 @@
 """Bench `loop`: the whole athalf netlist on transistors, closed and locking.
 
-1. Band choice, as the start-up logic does it: with hold high (vctrl parked
+Phases (each announced by a `# phase:` line as it starts):
+1. Operating point: the whole macro's op, continued from 27 C (class Start).
+2. Band search, as the start-up logic does it: with hold high (vctrl parked
    mid-range) a short open-loop run per trial code measures the oscillator;
    a binary search over the four bits, then the nearer neighbour, picks the
    code whose parked frequency is nearest 2.40 GHz.
-2. Closed loop: that band code, the default pump trim, vctrl preset at the
-   park voltage, a reference with a phase error against the divider's first
-   edge; trap at a step of 1/50 of the oscillator period or less, for a fixed
-   number of reference cycles.
-3. Figures from the last 20 reference cycles: lock_wander_ps (peak to peak of
-   the feedback edge's offset from the reference edge), static_phase_error_ps
-   (the absolute mean offset there), ref_spur_dbc (from clk_out's edges over a
-   whole number of reference cycles), power_mw (vdd times the mean supply
-   current over whole reference cycles), lock_time_ns (the last time that the
-   offset left a band of 10 ps about its final mean).
+3. Block parameters (athalf.blockparams, every part, at this corner): the
+   model's figures, which also place the closed loop's start (below).
+4. Closed loop: that band code, the default pump trim, vctrl and C1 preset
+   near lock, a reference with a phase error against the divider's first
+   edge; trap at a step of 1/50 of the oscillator period or less. The run is
+   one ngspice session in pipe mode, advanced in segments of reference
+   cycles: it stops once settled (the last 2 x 20 offsets within
+   SETTLE_PTP peak to peak, and their two 20-cycle means within SETTLE_DRIFT
+   of each other), else at the cap of CAP_CYCLES reference cycles. Only the
+   vectors that the figures use are saved (.save in benches/loop.sp).
+5. The model (models/athalf_model.spice) from the transistors' state at their
+   first reference edge (model_start), for as many cycles: model_error_pct.
+
+The run from hold release is a frequency step and a phase step: vctrl and C1
+are preset where the model's table (blockparams, measured in this run at this
+corner) puts the oscillator step_aim_mhz off 2.40 GHz, and the reference is
+placed PHASE_ERROR ahead of the feedback. The offset is the one that, with that
+phase error, the loop equations (measured Icp, Kvco, R, C1, C2) settle soonest:
+fb lagging asks the pump for charge, and an oscillator that starts slow needs
+that charge on C1 anyway, so that C1's slow settling (the zero at fc/4) is
+hardly excited (from the parked voltage, 2 to 25 MHz off, the loop took 210 to
+more than 320 reference cycles to settle; doc/failures/loop-slow-settling.md).
+step_mhz is the response's measured size: the largest deviation of the output
+frequency (over AVERAGE feedback periods) from its final value.
+
+Figures (the last 20 reference cycles unless said; all from this run's
+transistors, schematic with estimated wire loads):
+  lock_wander_ps         peak to peak of the feedback edge's offset from the
+                         reference edge
+  static_phase_error_ps  the absolute mean offset; mean_offset_ps is the same
+                         mean, signed, fb minus ref (positive: feedback lags)
+  offset_drift_ps        mean offset of the last 20 cycles less that of the
+                         20 before them (settling shown)
+  ref_spur_dbc           clk_out's edges over a whole number of reference
+                         cycles (waves.spur_dbc)
+  spur_floor_dbc         the same measurement of an ideal clock at the locked
+                         frequency, with clk_out's edge slope, on this run's
+                         own time points: the floor of linear interpolation
+                         on the simulator's grid
+  sideband_NNNm_dbc      clk_out's edges' sidebands at each multiple of
+                         200 MHz to 1.2 GHz (waves.sidebands), with the edge
+                         error's amplitude (edge_NNNm_fs) and the floor of
+                         the same measurement on the ideal clock
+  vctrl_ripple_mv        peak to peak of vctrl (the pump and filter node)
+  vtune_ripple_mv        peak to peak of the varactors' node behind the
+                         oscillator's tuning-line resistor (blocks/vco.spice)
+  vctrl_200m_mv, vtune_200m_mv  peak of the 200 MHz component of each
+  kvco_mhz_per_v         the oscillator's gain in this run: the slope of the
+                         output frequency over each feedback period against
+                         the varactor node's mean over it, fitted over the
+                         closed loop's whole transient
+  spur_fm_dbc            the reference spur that narrow-band FM by
+                         vtune_200m_mv predicts, 20 log10(Kvco Vm / (2 f_ref))
+  power_mw               vdd times the mean supply current
+  lock_time_ns           the last time that the offset left a band of 10 ps
+                         about its final mean
+  model_error_pct        the largest difference between the transistors' and the
+                         model's output-frequency responses (feedback periods,
+                         AVERAGE at a time, timed from each one's first reference
+                         edge), in % of step_mhz
+  cycles_run             reference cycles that the closed loop ran
+  settled                1 if it stopped by the settling test, 0 at the cap
+
+What sets the static phase error: the PFD compares ref and fb where each
+crosses its own switching point, not at vdd/2. The reference edge is the
+bench's 50 ps ramp through 50 ohm; the feedback edge from div3_cmos through
+its wire load rises in 109 to 145 ps (corner dependent). A gate that switches
+at a level other than vdd/2 sees the slower edge late by about (its level -
+vdd/2) over the edge's slope, so the measured vdd/2 offset at lock is the
+difference of the two edges' delays to the PFD's thresholds, plus what the
+pump's up/down mismatch and its charge at zero offset need the loop to
+offset (blocks/cp.spice: -0.3 to -1.1 fC at zero offset, a few ps at an
+Icp of about 100 uA). Its sign: positive means that feedback lags.
 """
+import os
 import re
+import shutil
+import subprocess
 import sys
+import time
+from pathlib import Path
 
 import numpy as np
 
@@ -25,13 +95,28 @@ from . import corners, ngspice, waves
 F_REF = 200e6
 N_DIV = 12
 F_OUT = F_REF * N_DIV
-REF_CYCLES = 320            # closed-loop run: 1.6 us
+CAP_CYCLES = 320            # hard cap of the closed loop: 1.6 us
 LAST = 20                   # cycles judged at the end
+SETTLE_PTP = 2e-12          # settled: the last 2 x LAST offsets within 2 ps peak to peak ...
+SETTLE_DRIFT = 0.3e-12      # ... and their two LAST-cycle means within 0.3 ps
+FIRST_CHECK = 60            # reference cycles before the first check of settling
+SEGMENT = 10                # reference cycles between checks
+SLICE = (100e-9, 130e-9)    # the closed loop's 30 ns slice whose wall time is printed
 STEP = 1 / (F_OUT * 50)     # 8.33 ps: 1/50 of the oscillator period
 PARK_V = 0.85               # vctrl that hold parks (doc/blocks.md)
 TANK_CM = 1.0               # tank common mode (blocks/vco.spice: 0.97 to 1.10 V)
 DEFAULT_TRIM = 4            # pump trim code 100
 PHASE_ERROR = 200e-12       # the closed loop starts with feedback lagging by this
+AVERAGE = 3                 # feedback periods averaged for the output frequency
+HARMONICS = range(1, 7)     # sidebands at 200 MHz to 1.2 GHz
+VTUNE = "xdut.xvco.vtune"   # the varactors' node inside the oscillator
+LOOP_VECTORS = ("v(ref)", "v(xdut.fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vsupply)", f"v({VTUNE})",
+                "v(xdut.xlf.mid)")
+MODEL_PARTS = None          # blockparams.measure's parts for the model: all (model_params needs each)
+
+
+def phase(name):
+    print(f"# phase: {name}", flush=True)
 
 
 def prefix(corner):
@@ -58,6 +143,91 @@ def deck(name, body_prefix, params):
     lines = "\n".join(f".param {k}={v}" for k, v in params.items()) + "\n"
     mark = rest.index("\n.control") + 1 if "\n.control" in rest else rest.rindex("\n.end") + 1
     return f"{title}\n{body_prefix}\n{rest[:mark]}{lines}{rest[mark:]}"
+
+
+def without_control(text):
+    """A deck with its .control ... .endc block taken out (the session sends the commands)."""
+    out = re.sub(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n?", "", text)
+    if re.search(r"(?im)^\.control\b", out):
+        raise ngspice.NgspiceError("the deck's .control block has no .endc")
+    return out
+
+
+class Session:
+    """One ngspice in pipe mode (-p): a deck sourced once, its transient advanced by
+    `stop when time > T` and resume, its vectors written on demand.
+
+    Every reply is read up to an echoed mark, so each command has finished before
+    the next is sent. The log is kept and checked, as athalf.ngspice.run checks a
+    batch log: any error line raises NgspiceError. No limit in seconds: the deck's
+    own stop time and the caller's stop times set the run's length.
+    """
+
+    MARK = "@@athalf-done@@"
+
+    def __init__(self, folder, name, text):
+        if not shutil.which("ngspice"):
+            raise ngspice.NgspiceError("ngspice is not on PATH")
+        self.folder, self.name = Path(folder), name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / f"{name}.sp").write_text(without_control(text))
+        env = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+        env.setdefault("SPICE_USERINIT_DIR", str(ngspice._spiceinit(self.folder)))
+        self.proc = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=env, text=True, bufsize=1,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT)
+        self.log, self.started, self.time = [], False, 0.0
+        self.command(f"source {name}.sp")
+
+    def command(self, *lines):
+        for line in lines:
+            self.proc.stdin.write(line + "\n")
+        self.proc.stdin.write(f"echo {self.MARK}\n")
+        self.proc.stdin.flush()
+        reply = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                self.close(check=False)
+                raise ngspice.NgspiceError(f"{self.name}: ngspice ended: {''.join(reply)[-300:]}")
+            if line.strip() == self.MARK:
+                break
+            reply.append(line)
+        text = "".join(reply)
+        self.log.append(text)
+        (self.folder / f"{self.name}.log").write_text("".join(self.log))
+        errors = [m.group(0) for m in ngspice._ERROR.finditer(text)]
+        if errors:
+            bad = [x for x in text.split("\n") if ngspice._ERROR.search(x)][:3]
+            self.close(check=False)
+            raise ngspice.NgspiceError(f"{self.name}: {' | '.join(bad)}")
+        return text
+
+    def advance(self, t_stop):
+        """Run the transient on to the first time point past T_STOP."""
+        if t_stop <= self.time:
+            raise ngspice.NgspiceError(f"{self.name}: stop time {t_stop:g} is not past {self.time:g}")
+        self.command("delete all", f"stop when time > {t_stop:.9g}", "resume" if self.started else "run")
+        self.started, self.time = True, t_stop
+
+    def vectors(self, names, file):
+        """Write NAMES with wrdata to FILE in the run folder and read them back."""
+        self.command(f"wrdata {file} {' '.join(names)}")
+        return ngspice.read_wrdata(self.folder / file, len(names))
+
+    def close(self, check=True):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+            except (BrokenPipeError, OSError):
+                pass
+            rest = self.proc.stdout.read()
+            self.log.append(rest)
+            self.proc.wait()
+        (self.folder / f"{self.name}.log").write_text("".join(self.log))
+        if check and self.proc.returncode != 0:
+            raise ngspice.NgspiceError(f"{self.name}: ngspice exit {self.proc.returncode}")
 
 
 def _op_nodes(folder, text, name):
@@ -89,6 +259,7 @@ class Start:
             params = {"vdd": self.vdd, "band": band, "tstop": "15n", "tmax": f"{STEP:.4g}", "tankcm": TANK_CM}
             text = deck("loop_open", self.body, params)
             text = text[:text.index(".control")]
+            text = re.sub(r"(?im)^\.save\b.*$", "", text)      # op prints every node
             tail = ".control\nop\nprint all\n.endc\n.end\n"
             room = _op_nodes(self.folder, text + self.room + "\n.temp 27\n" + tail, f"guess27_b{band}")
             self.room = self.room or room
@@ -110,7 +281,7 @@ def choose_band(folder, body, vdd, start):
     def f(code):
         if code not in seen:
             seen[code], edges[code] = parked_frequency(folder, body, vdd, code, start)
-            print(f"park_f_b{code}_ghz = {seen[code] / 1e9:.5f}")
+            print(f"park_f_b{code}_ghz = {seen[code] / 1e9:.5f}", flush=True)
         return seen[code]
 
     code = 0
@@ -126,14 +297,13 @@ def choose_band(folder, body, vdd, start):
 def reference_delay(fb_edges, error=PHASE_ERROR, earliest=1e-9):
     """The delay of the first reference edge that puts it ERROR ahead of a feedback edge.
 
-    The closed-loop run starts from the parked run's operating point, so its
-    feedback divider most often gives its first edges at the same times; the
-    reference's first rising edge is placed ERROR before the first of them
-    that leaves room, so that the loop starts with about that phase error
-    (feedback lagging). The divider may start in another state (the pump is
-    not held in the closed-loop run): the phase error that the run really
-    starts with is measured and printed as first_offset_ps (in the sign-off
-    run of 2026-12-19: 172 ps at tt, 168 ps at ss_hot, -628 ps at ff_cold).
+    FB_EDGES are the closed-loop deck's own first feedback edges
+    (closed_deck_fb_edges); the reference's first rising edge is placed ERROR
+    before the first of them that leaves room, so that the loop starts with
+    that phase error (feedback lagging). The phase error that the run starts
+    with is measured and printed as first_offset_ps. (Placed against the
+    parked run's edges, as before, the start came out at 172 ps at tt, 168 ps
+    at ss_hot and -628 ps at ff_cold: the dividers can start in another state.)
     """
     later = [t - error for t in fb_edges if t - error >= earliest]
     if not later:
@@ -141,13 +311,129 @@ def reference_delay(fb_edges, error=PHASE_ERROR, earliest=1e-9):
     return later[0]
 
 
-def analyse(t, ref, fb, clk, vctrl, isup, vdd):
+def linear_settle_cycles(icp, kvco, r, c1, c2, theta0, df, cycles=CAP_CYCLES):
+    """Reference cycles after which the loop equations' phase error (s, fb minus ref) from a
+    start with fb lagging by THETA0 (s) and the oscillator DF (Hz) off 2.40 GHz meets
+    `settled`, or None within CYCLES. Type-II loop L = Icp Kvco Z/(s N) (athalf.loopmodel);
+    the error is E = (theta0/s + ramp/s^2) / (1 + L), an oscillator DF fast being a reference
+    phase ramp of -DF/N over f_ref (s per s)."""
+    from scipy import signal
+    k = icp * kvco / N_DIV
+    num_l = [k * r * c1, k]
+    den_l = [r * c1 * c2, c1 + c2, 0, 0]
+    den = np.polyadd(den_l, num_l)
+    t = np.arange(cycles + 1) / F_REF
+    _, e_step = signal.step(signal.TransferFunction(den_l, den), T=t)
+    _, e_ramp = signal.impulse(signal.TransferFunction(den_l, np.polymul(den, [1, 0, 0])), T=t)
+    error = theta0 * e_step - (df / N_DIV) / F_REF * e_ramp
+    for n in range(2 * LAST, error.size + 1):
+        if settled(error[:n]):
+            return n
+    return None
+
+
+def plan_start(icp, kvco, r, c1, c2, theta0=PHASE_ERROR, steps=np.arange(-8e6, 8.01e6, 0.25e6)):
+    """The oscillator's offset from 2.40 GHz (Hz, |offset| of 1 MHz or more) that, with fb
+    lagging by THETA0, lets the loop equations settle soonest: fb lagging asks the pump for
+    charge, and an oscillator that starts slow needs that charge on C1 anyway, so the slow
+    settling of C1 is not excited. Returns (offset, cycles of the loop equations)."""
+    best = None
+    for df in steps:
+        if abs(df) < 1e6:
+            continue
+        n = linear_settle_cycles(icp, kvco, r, c1, c2, theta0, df)
+        if n is not None and (best is None or n < best[1]):
+            best = (float(df), n)
+    if best is None:
+        raise waves.WaveError("no start settles within the cap by the loop equations")
+    return best
+
+
+def voltage_for(measured, band, f_target):
+    """The vctrl (V) at which the model's table (blockparams band_f_hz, through
+    athalf.behaviour's quadratic of BAND) gives F_TARGET, inside the table's span."""
+    from . import behaviour
+    v = np.asarray(measured["vctrl_points_v"], dtype=float)
+    grid = np.linspace(v[0], v[-1], 2001)
+    f = np.array([behaviour.model_frequency(measured, band, x) for x in grid])
+    rising = np.all(np.diff(f) > 0)
+    if not rising or not f[0] <= f_target <= f[-1]:
+        raise waves.WaveError(f"band {band} does not reach {f_target / 1e9:.5f} GHz over "
+                              f"{v[0]:.3g} to {v[-1]:.3g} V in the measured table")
+    return float(np.interp(f_target, f, grid))
+
+
+def closed_deck_fb_edges(folder, body, params, t_stop=11e-9):
+    """The feedback's first rising edges of the closed-loop deck itself, with its reference
+    held back (first edge at 1 us): up to its first fb edge the run is the closed loop's own
+    (same deck, same operating point, the pump idle), so these are the times that the
+    reference is placed against. The parked run's edges do not serve: with vctrl and C1
+    preset elsewhere the operating point can leave the dividers in another state (the
+    first offset came out 1.9 ns instead of 0.2 ns at tt)."""
+    dry = dict(params, tdel="1e-06", tstop=f"{t_stop:.6g}")
+    ngspice.run(deck("loop", body, dry), folder, "loop_edges")
+    t, vectors = ngspice.read_wrdata(Path(folder) / "loop.dat", len(LOOP_VECTORS))
+    return waves.crossings(t, vectors[1], float(params["vdd"]) / 2, "rise")
+
+
+def settled(offsets, last=LAST, ptp=SETTLE_PTP, drift=SETTLE_DRIFT):
+    """Whether the last 2 x LAST offsets lie within PTP peak to peak and their two LAST-cycle
+    means within DRIFT of each other (False while there are fewer than 2 x LAST)."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 2 * last:
+        return False
+    tail = offsets[-2 * last:]
+    return bool(np.ptp(tail) <= ptp and abs(waves.offset_drift(offsets, last)) <= drift)
+
+
+def kvco_fit(t_fb, t, vtune):
+    """Oscillator gain (Hz/V) and the span of the varactor voltage (V) that it is fitted over:
+    the output frequency over each feedback period (N_DIV over the period) against the mean
+    of vtune over the same period, a straight line through all periods but the first two."""
+    t_fb = np.asarray(t_fb, dtype=float)
+    if t_fb.size < 12:
+        raise waves.WaveError("a gain fit needs ten feedback periods or more")
+    t, vtune = waves._arrays(t, vtune)
+    cum = np.concatenate([[0.0], np.cumsum(0.5 * (vtune[1:] + vtune[:-1]) * np.diff(t))])
+    area = np.interp(t_fb, t, cum)
+    v_mean = np.diff(area) / np.diff(t_fb)
+    f = N_DIV / np.diff(t_fb)
+    v_mean, f = v_mean[2:], f[2:]
+    span = float(np.ptp(v_mean))
+    if span < 10e-3:
+        raise waves.WaveError(f"the varactor voltage spans {span * 1e3:.3g} mV in the run, too little "
+                              "to fit the oscillator's gain")
+    slope, _ = np.polyfit(v_mean, f, 1)
+    fit = np.corrcoef(v_mean, f)[0, 1] ** 2
+    if not fit >= 0.9:
+        raise waves.WaveError(f"frequency against varactor voltage is no line (r2 {fit:.3g})")
+    return float(slope), span
+
+
+def step_response(t_fb, average=AVERAGE):
+    """The output frequency's response from hold release: times (s, the simulation's),
+    frequencies (Hz) over AVERAGE feedback periods (waves.frequency_track), the step (Hz):
+    the response's largest deviation from its final frequency, signed (for a clean
+    frequency step, its first average less the final frequency; the varactors' start-up
+    charge and the phase error's first pump pulses add to it), and the final frequency:
+    the mean over the last LAST periods."""
+    t_fb = np.asarray(t_fb, dtype=float)
+    if t_fb.size < LAST + average + 2:
+        raise waves.WaveError("too few feedback edges for a step response")
+    times, freq = waves.frequency_track(t_fb, N_DIV, average)
+    final = N_DIV * LAST / (t_fb[-1] - t_fb[-1 - LAST])
+    worst = int(np.argmax(np.abs(freq - final)))
+    return times, freq, float(freq[worst] - final), final
+
+
+def analyse(t, ref, fb, clk, vctrl, isup, vdd, vtune=None):
     mid = vdd / 2
     t_ref = waves.crossings(t, ref, mid, "rise")
     t_fb = waves.crossings(t, fb, mid, "rise")
     times, offsets = waves.edge_offsets(t_ref, t_fb)
     ptp, spe = waves.wander(offsets, LAST)
     final = np.mean(offsets[-LAST:])
+    drift = waves.offset_drift(offsets, LAST)
     outside = np.nonzero(np.abs(offsets - final) > 10e-12)[0]
     if outside.size == 0:
         lock_time = times[0]
@@ -163,18 +449,148 @@ def analyse(t, ref, fb, clk, vctrl, isup, vdd):
     window = (t >= t0) & (t <= t1)
     current = -np.trapezoid(isup[window], t[window]) / (t[window][-1] - t[window][0])
     f_out = (edges.size - 1) / (edges[-1] - edges[0])
-    return {
+    # The floor: an ideal clock at the locked frequency, clk_out's edge slope and edge
+    # times, on this run's time points in the same window, through the same measurement.
+    n = np.arange(edges.size)
+    slope_fit, start_fit = np.polyfit(n, edges, 1)
+    ideal = waves.ideal_clock(t[window], 1 / slope_fit, 0.0, vdd,
+                              waves.crossing_slope(t[window], clk[window], mid, "rise"), start_fit)
+    ideal_edges = waves.crossings(t[window], ideal, mid, "rise")
+    ideal_edges = ideal_edges[(ideal_edges >= t0) & (ideal_edges <= t1)]
+    figures = {
         "lock_wander_ps": ptp * 1e12,
         "static_phase_error_ps": spe * 1e12,
         "mean_offset_ps": final * 1e12,
+        "offset_drift_ps": drift * 1e12,
         "first_offset_ps": offsets[0] * 1e12,
         "ref_spur_dbc": spur,
+        "spur_floor_dbc": waves.spur_dbc(ideal_edges, F_REF),
         "power_mw": current * vdd * 1e3,
         "lock_time_ns": lock_time * 1e9,
         "f_out_ghz": f_out / 1e9,
         "vctrl_final_v": float(np.trapezoid(vctrl[window], t[window]) / (t[window][-1] - t[window][0])),
         "vctrl_ripple_mv": float(np.ptp(vctrl[window]) * 1e3),
-    }, (times, offsets)
+        "vctrl_200m_mv": waves.tone(t, vctrl, F_REF, t0, t1) * 1e3,
+    }
+    bands = waves.sidebands(edges, F_REF, HARMONICS)
+    floors = waves.sidebands(ideal_edges, F_REF, HARMONICS)
+    for k in HARMONICS:
+        label = f"{int(round(k * F_REF / 1e6))}m"
+        figures[f"sideband_{label}_dbc"] = bands[k][1]
+        figures[f"edge_{label}_fs"] = bands[k][0] * 1e15
+        figures[f"sideband_{label}_floor_dbc"] = floors[k][1]
+    if vtune is not None:
+        kvco, span = kvco_fit(t_fb, t, vtune)
+        vm = waves.tone(t, vtune, F_REF, t0, t1)
+        _, _, step, _ = step_response(t_fb)
+        figures.update({
+            "vtune_ripple_mv": float(np.ptp(vtune[window]) * 1e3),
+            "vtune_200m_mv": vm * 1e3,
+            "kvco_mhz_per_v": kvco / 1e6,
+            "kvco_fit_span_mv": span * 1e3,
+            "spur_fm_dbc": waves.fm_spur_dbc(abs(kvco), vm, F_REF),
+            "step_mhz": step / 1e6,
+        })
+    return figures, (times, offsets)
+
+
+def model_start(t, vctrl, mid, t_ref0, window=2 / F_OUT):
+    """The transistor run's state at its first reference edge, for the model: the pump and
+    filter node's mean over the WINDOW before it (two periods of 2.40 GHz: the tank-rate
+    ripple at f and 2f averaged out) and C1's
+    node (xlf.mid) there."""
+    t, vctrl = waves._arrays(t, vctrl)
+    _, mid = waves._arrays(t, mid)
+    inside = (t >= t_ref0 - window) & (t <= t_ref0)
+    if np.count_nonzero(inside) < 2:
+        raise waves.WaveError("no samples before the first reference edge for the model's start")
+    v_c2 = float(np.trapezoid(vctrl[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    return v_c2, float(np.interp(t_ref0, t, mid))
+
+
+def model_run(folder, measured, band, v_c2, v_mid, lag, cycles):
+    """athalf_model at the corner of MEASURED (blockparams.measure's dict, from this bench's
+    own runs) from the transistor run's start: band code BAND, hold low and the corrector
+    on from t = 0 (as benches/loop.sp), vctrl (C2) preset to V_C2 and the filter's C1 node
+    to V_MID, fb's first rising edge LAG after the reference's first (positive: fb late),
+    CYCLES reference cycles of 200 MHz. Returns the model's reference and feedback edges
+    (its PFD's digital events, s). The deck follows athalf.behaviour.run_model, with C1
+    and C2 preset apart (at the first reference edge the varactors' start-up charge has
+    lifted C2 above C1)."""
+    from . import behaviour
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(measured["vdd"])
+    f0 = behaviour.model_frequency(measured, band, v_c2)
+    period = 1 / F_REF
+    tdel = max(0.5e-9, 0.5e-9 - lag)
+    tstop = tdel + (cycles + 0.5) * period
+    count, phase0 = behaviour.first_edge(f0, measured["fb_delay_s"], tdel + behaviour.M_REF_EDGE / 2, lag)
+    params = behaviour.model_params(measured, m_count=count, m_phase0=phase0, m_tbias=1e-12, m_tben=1e-12)
+    ref_line, _ = behaviour.reference(tdel, period, period, tstop + period, tstop, vdd, behaviour.M_REF_EDGE)
+    tmax = 0.6 / float(np.min(measured["band_f_hz"]))
+    bits = [vdd * ((band >> k) & 1) for k in range(4)]
+    tbits = [vdd * ((DEFAULT_TRIM >> k) & 1) for k in range(3)]
+    lines = [f"* athalf_model from the loop bench's start, corner {measured.get('corner', '?')}",
+             ngspice.header_text(corners.CORNERS.get(measured.get("corner"))), ngspice.netlist_text(),
+             behaviour.MODEL.read_text(), params,
+             f".param vdd={vdd}", "vsupply vdd 0 {vdd}", "vground vss 0 0", ref_line, "rref refsrc ref 50",
+             f"vbias biass 0 {vdd}", "rbias biass bias_en 1k", "vhold holds 0 0", "rhold holds hold 1k",
+             f"vdcc dccs 0 {vdd}", "rdcc dccs dcc_en 1k"]
+    lines += [f"vb{k} b{k}s 0 {bits[k]}\nrb{k} b{k}s b{k} 1k" for k in range(4)]
+    lines += [f"vt{k} t{k}s 0 {tbits[k]}\nrt{k} t{k}s t{k} 1k" for k in range(3)]
+    lines += ["xm vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
+              "cclk50 clk50 vss 5f", "cfb50 fb50 vss 5f",
+              f".ic v(xm.vctrl)={v_c2:.9g} v(xm.xlf.mid)={v_mid:.9g}",
+              ".option method=trap", f".tran {tmax:.4g} {tstop:.9g} 0 {tmax:.4g}",
+              ".control", f"pre_osdi {behaviour.osdi()}", "run",
+              "eprint xm.dref > ref_events.txt", "eprint xm.dfb > fb_events.txt", ".endc", ".end", ""]
+    for old in ("ref_events.txt", "fb_events.txt"):
+        (folder / old).unlink(missing_ok=True)
+    ngspice.run("\n".join(lines), folder, "model")
+    return behaviour.event_edges(folder / "ref_events.txt"), behaviour.event_edges(folder / "fb_events.txt")
+
+
+def model_error(t0_a, t_fb_a, t0_b, t_fb_b):
+    """The largest difference of two output-frequency responses (transistors a, model b),
+    each from its feedback edges averaged over AVERAGE periods and timed from its own first
+    reference edge (T0_A, T0_B), in % of a's step (its first average less its final
+    frequency). Returns (error %, a's step in Hz)."""
+    ta, fa, step, _ = step_response(t_fb_a)
+    tb, fb_, _, _ = step_response(t_fb_b)
+    return waves.response_error_pct(ta - t0_a, fa, tb - t0_b, fb_, step), step
+
+
+def closed_loop(folder, text, tdel, vdd):
+    """Run the closed loop in segments until settled or at the cap; returns the vectors and
+    the reference cycles run. Prints the wall time of the closed loop's SLICE (a comment,
+    no figure: wall time depends on the machine)."""
+    session = Session(folder, "loop", text)
+    try:
+        session.advance(tdel + SLICE[0])
+        began = time.perf_counter()
+        session.advance(tdel + SLICE[1])
+        took = time.perf_counter() - began
+        print(f"# timing: the closed loop from {SLICE[0] * 1e9:.0f} to {SLICE[1] * 1e9:.0f} ns took "
+              f"{took:.1f} s of wall time", flush=True)
+        cycles = FIRST_CHECK
+        while True:
+            session.advance(tdel + cycles / F_REF)
+            t, (ref, fb) = session.vectors(LOOP_VECTORS[:2], "check.dat")
+            _, offsets = waves.edge_offsets(waves.crossings(t, ref, vdd / 2, "rise"),
+                                            waves.crossings(t, fb, vdd / 2, "rise"))
+            done = settled(offsets)
+            print(f"# closed loop: {cycles} reference cycles, {'settled' if done else 'not settled'}",
+                  flush=True)
+            if done or cycles >= CAP_CYCLES:
+                break
+            cycles = min(cycles + SEGMENT, CAP_CYCLES)
+        t, vectors = session.vectors(LOOP_VECTORS, "loop.dat")
+    finally:
+        session.close(check=False)
+    if session.proc.returncode != 0:
+        raise ngspice.NgspiceError(f"loop: ngspice exit {session.proc.returncode}")
+    return t, vectors, cycles
 
 
 def main(folder, argv):
@@ -182,19 +598,53 @@ def main(folder, argv):
     vdd = corner.vdd
     body = prefix(corner)
     start = Start(folder, body, vdd)
-    band, fb_edges = choose_band(folder, body, vdd, start)
+    phase("operating point")
+    start(8)                                    # the band search's first code
+    phase("band search")
+    band, _ = choose_band(folder, body, vdd, start)
     print(f"band = {band}")
-    tdel = reference_delay(fb_edges)
-    params = {"vdd": vdd, "band": band, "trim": DEFAULT_TRIM, "vc0": PARK_V, "tref": f"{1 / F_REF:.6g}",
-              "tdel": f"{tdel:.6g}", "tstop": f"{REF_CYCLES / F_REF:.6g}", "tmax": f"{STEP:.4g}", "tankcm": TANK_CM}
-    ngspice.run(deck("loop", body + "\n" + start(band), params), folder, "loop")
-    t, (ref, fb, clk, vctrl, isup) = ngspice.read_wrdata(folder / "loop.dat", 5)
-    figures, (times, offsets) = analyse(t, ref, fb, clk, vctrl, isup, vdd)
+    # The model's block parameters, measured here at this corner (benches share no results):
+    # they place the closed loop's start near lock and run the model for the comparison.
+    phase("block parameters for the start and the model")
+    from . import blockparams
+    measured = blockparams.measure(folder / "blocks", corner, parts=MODEL_PARTS, jobs=1)
+    kvco = float(measured["kvco_hz_per_v"])
+    df, n_plan = plan_start(float(measured["icp_gain_a"]), kvco, float(measured["r_ohm"]),
+                            float(measured["c1_f"]), float(measured["c2_f"]))
+    vc0 = voltage_for(measured, band, F_OUT + df)
+    print(f"step_aim_mhz = {df / 1e6:.6g}")
+    print(f"# the loop equations (measured Icp {measured['icp_gain_a'] * 1e6:.4g} uA, Kvco "
+          f"{kvco / 1e6:.4g} MHz/V) settle this start in {n_plan} reference cycles; vctrl and C1 "
+          f"preset to {vc0:.4f} V", flush=True)
+    params = {"vdd": vdd, "band": band, "trim": DEFAULT_TRIM, "vc0": f"{vc0:.6g}", "tref": f"{1 / F_REF:.6g}",
+              "tmax": f"{STEP:.4g}", "tankcm": TANK_CM}
+    phase("closed loop")
+    closed_body = body + "\n" + start(band)
+    tdel = reference_delay(closed_deck_fb_edges(folder, closed_body, params))
+    params.update(tdel=f"{tdel:.6g}", tstop=f"{tdel + CAP_CYCLES / F_REF:.6g}")
+    t, (ref, fb, clk, vctrl, isup, vtune, mid), cycles = closed_loop(
+        folder, deck("loop", closed_body, params), tdel, vdd)
+    figures, (times, offsets) = analyse(t, ref, fb, clk, vctrl, isup, vdd, vtune)
+    figures["cycles_run"] = cycles
+    figures["settled"] = float(settled(offsets))
+    if "--no-model" not in argv:
+        phase("model from the transistors' start")
+        t_fb = waves.crossings(t, fb, vdd / 2, "rise")
+        v_c2, v_mid = model_start(t, vctrl, mid, times[0])
+        m_ref, m_fb = model_run(folder / "model", measured, band, v_c2, v_mid, offsets[0],
+                                cycles - int(round((times[0] - tdel) * F_REF)))
+        error, _ = model_error(times[0], t_fb, m_ref[0], m_fb)
+        figures["model_error_pct"] = error
+        figures["model_start_vctrl_v"] = v_c2
+        figures["model_start_mid_v"] = v_mid
     for name, value in figures.items():
         if np.isfinite(value):
             print(f"{name} = {value:.6g}")
         else:
             print(f"# {name} not made: the offset never stayed within 10 ps of its final mean")
+    if not settled(offsets):
+        print(f"# the closed loop ran to its cap of {CAP_CYCLES} reference cycles without settling by "
+              f"the bench's test ({SETTLE_PTP * 1e12:g} ps, {SETTLE_DRIFT * 1e12:g} ps); its rows judge it")
     if "--plot" in argv:
         from .plots import lock_transient
         lock_transient(t, vctrl, times, offsets, corners.ROOT / "doc" / "lock.png", corner.name)

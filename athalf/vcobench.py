@@ -6,36 +6,68 @@
 Decks are built from benches/vco.sp: after its title line the corner's models
 (athalf.ngspice.header_text), the cells (athalf.ngspice.netlist_text) and
 models/coil.spice; before its .end the loads, the bias, the .param overrides
-and one .control block that loops over the points: it alters the band-code
-and vctrl sources, runs a transient and writes outp, outn and the vco's
-supply current with wrdata.
+and one .control block that loops over the points: it alters the supply,
+band-code and vctrl sources, runs a transient and writes outp, outn, the
+vco's supply current and vctrl with wrdata.
 
-Loads and bias: the real div2_cml and dcc_pair inputs, and the real bias block,
-when those cells are in the netlist; a cell that is not there is stood in for:
-a 20 fF estimated gate capacitance on each tank node for each missing input
-stage, a 100 uA sink from the vco's ib for a missing bias. The bench prints
-`div2_cml_real`, `dcc_pair_real` and `bias_real` (1 when the real cell is used).
+The loop's own condition. The tank is loaded by the real div2_cml and
+dcc_pair inputs; dcc_pair's errp/errn come from the real dcc_detector with en
+low (holding errp = errn, as the chain does until the corrector is enabled).
+vctrl is loaded by the real loop filter (lf) and an idle pump (cp: up and dn
+off, hold low, default trim code, its ib from the bias block's ib_cp), so the
+tank-rate ripple that the varactors couple onto vctrl and the oscillator's
+gain are those of the loop. vctrl's DC level comes from a bench source
+through a resistance that is R_LOW (10 ohm) until T_REL (12 ns, while the
+oscillation starts and settles) and R_HOLD (100 Mohm) from then on. The
+start-up of the oscillation shifts the varactors' mean charge: a plain .ic of
+vctrl left it 21 to 69 mV above its aim at tt, still drifting by 19 mV
+between the window's halves, and with the tuning resistor between vctrl and
+the varactors' wells (blocks/vco.spice) a 1 kohm hold released at 8 ns left
+it 15 to 24 mV above 0.40 V (doc/failures/vco-bench-vctrl-start-charge.md).
+The low resistance takes that charge away before the window opens; in the
+window (14 to 24 ns) only the filter, the pump and 100 Mohm (a time constant
+of 2 ms with the filter's 20 pF) are on vctrl. Each point
+checks its mean vctrl in the window against its aim (VCTRL_OFF_MAX) and its
+drift between the window's halves (VCTRL_DRIFT_MAX).
+
+Cells that the netlist does not hold are stood in for: a 20 fF estimated gate
+capacitance on each tank node for each missing input stage; a 1.05 V source
+through 4.3 kohm with 40 fF on each of errp/errn for a missing dcc_detector;
+the filter's R, C1 and C2 (blocks/lf.spice's values) for a missing lf; the
+pump's 0.184 pF output capacitance for a missing cp; a 100 uA sink from the
+vco's ib (and 20 uA sinks for the other ib pins) for a missing bias. The
+bench prints `div2_cml_real`, `dcc_pair_real`, `dcc_detector_real`,
+`cp_real`, `lf_real` and `bias_real` (1 when the real cell is used).
 
 Runs (one transient a point, trap, step at most STEP):
 1. all 16 band codes at vctrl 0.40 V and 1.30 V (the pump's output range,
    doc/blocks.md) in one ngspice process;
 2. the band that holds 2.40 GHz nearest its middle at vctrl 0.80, 0.85 and
-   0.90 V in a second one (the kit costs a few seconds a deck).
+   0.90 V, and at 0.85 V with the supply 5 % low and 5 % high, in a second
+   one (the kit costs a few seconds a deck).
 
 Figures: f_b<code>_lo_ghz and f_b<code>_hi_ghz for each code (vctrl 0.40 and
 1.30 V), bank_low_ghz (lowest frequency of the highest code), bank_high_ghz
 (highest frequency of code 0), least_overlap_mhz (the least, over adjacent
 codes, of f_hi(code + 1) - f_lo(code); negative is a gap), band_240,
-kvco_mhz_per_v (slope at vctrl 0.85 V by +-0.05 V in band_240),
+kvco_mhz_per_v (least-squares slope of frequency against the measured mean
+vctrl of the 0.80, 0.85 and 0.90 V points in band_240),
 kvco_span_mhz_per_v ((f_hi - f_lo) / 0.9 V of band_240), and at band_240 with
 vctrl 0.85 V: tank_amp_v (peak single-ended amplitude of outp and outn),
-tank_cm_v (their mean), vco_current_ma (mean current into the vco's vdd pin);
-over all 32 points: tank_amp_min_v, tank_amp_max_v, tank_cm_min_v,
-tank_cm_max_v.
+tank_cm_v (their mean), vco_current_ma (mean current into the vco's vdd pin),
+vctrl_ripple_mv (the tank-rate ripple on vctrl: its peak-to-peak within each
+oscillation period, averaged over the window's periods), pushing_mhz_per_v
+(frequency change over supply change between vdd -5 % and +5 %, every supply
+of the bench moved, the band bits' levels with it), f_vdd_low_ghz and
+f_vdd_high_ghz; over all 32 points: tank_amp_min_v, tank_amp_max_v,
+tank_cm_min_v, tank_cm_max_v; over all 37 points: vctrl_offset_worst_mv (the
+mean vctrl in the window less its aim, the largest in size),
+vctrl_drift_worst_mv and vctrl_ripple_max_mv.
 
 Every point must oscillate: a point whose single-ended amplitude stays under
 MIN_AMP, or whose amplitude still moves by more than SETTLE between the two
-halves of the window, fails the bench.
+halves of the window, fails the bench, as does a point whose vctrl is off its
+aim or drifts (above).
 """
 import os
 import re
@@ -49,12 +81,25 @@ CODES = range(16)
 V_LO, V_HI, V_MID, V_STEP = 0.40, 1.30, 0.85, 0.05
 F_TARGET = 2.40e9
 STEP = 5e-12            # max time step: 1/58 of the period at 2.9 GHz
-T_STOP = 20e-9
-T_FROM = 10e-9          # window 10 to 20 ns, after the start-up from the kick
+T_STOP = 24e-9
+T_FROM = 14e-9          # window 14 to 24 ns, after the start-up from the kick and T_REL
 MIN_AMP = 0.10          # V single-ended: below it the point did not start
 SETTLE = 0.05           # relative amplitude change between the window's halves
 GATE_LOAD = 20e-15      # stand-in gate capacitance a tank node a missing input stage
-ERR_MID = 0.9           # errp = errn for dcc_pair (mid level: no trim)
+PUSH = 0.05             # supply pushing: vdd -5 % and +5 % at band_240, vctrl V_MID
+R_HOLD = 100e6          # vctrl's DC source in the window: far above the filter's impedance
+R_LOW = 10.0            # ... and while the oscillation starts, until T_REL
+T_REL = 12e-9
+# Stand-ins for cells that the netlist does not hold (values from the blocks' headers):
+# the filter (blocks/lf.spice: R, C1 and the drawn C2 with its two wire loads), the idle
+# pump's output capacitance (blocks/lf.spice, "pump output", .ac of blocks/cp.spice), and
+# the detector's outputs held equal by en low (blocks/dcc_detector.spice: the ripple
+# filter's 4.3 kohm and 40 fF from a common mode of about 1.05 V).
+LF_STAND_IN = dict(r=11.34e3, c1=19.16e-12, c2=0.356e-12, cw=20e-15)
+CP_STAND_IN_C = 0.184e-12
+DET_STAND_IN = dict(v=1.05, r=4.3e3, c=40e-15)
+VCTRL_OFF_MAX = 0.010   # V: a point's mean vctrl in the window this far from its aim fails
+VCTRL_DRIFT_MAX = 0.005  # V: ... and so does one whose mean moves this much between the halves
 PLOT_V = [0.40, 0.625, 0.85, 1.075, 1.30]
 
 
@@ -66,44 +111,80 @@ def supply(header):
     return corners.current().vdd
 
 
+REAL = ("div2_cml", "dcc_pair", "dcc_detector", "cp", "lf", "bias")
+
+
 def periphery(netlist):
-    """The bias and the loads: real cells where the netlist has them, else stand-ins."""
+    """The bias, the tank's loads and vctrl's load: real cells where the netlist has them,
+    else stand-ins. Returns (text, {cell: real}) for the cells of REAL."""
+    real = {c: ngspice.has_cell(netlist, c) for c in REAL}
     lines = ["* loads and bias (athalf/vcobench.py)"]
-    real_div = ngspice.has_cell(netlist, "div2_cml")
-    real_dcc = ngspice.has_cell(netlist, "dcc_pair")
-    real_bias = ngspice.has_cell(netlist, "bias")
-    if real_bias:
-        cml = "ib_cml" if real_div else "vdd"
-        dcc = "ib_dcc" if real_dcc else "vdd"
-        lines.append(f"Xbias vdd 0 vdd vdd ib {cml} {dcc} vdd vdd bias")
+    if real["bias"]:
+        port = {"cp": "ib_cp" if real["cp"] else "vdd",
+                "cml": "ib_cml" if real["div2_cml"] else "vdd",
+                "dcc": "ib_dcc" if real["dcc_pair"] else "vdd",
+                "det": "ib_det" if real["dcc_pair"] and real["dcc_detector"] else "vdd"}
+        lines.append(f"Xbias vdd 0 vdd {port['cp']} ib {port['cml']} {port['dcc']} vdd "
+                     f"{port['det']} bias")
     else:
         lines.append("Ibias ib 0 100u")
-        if real_div:
+        if real["cp"]:
+            lines.append("Ibcp ib_cp 0 20u")
+        if real["div2_cml"]:
             lines.append("Ibcml ib_cml 0 20u")
-        if real_dcc:
+        if real["dcc_pair"]:
             lines.append("Ibdcc ib_dcc 0 20u")
-    if real_div:
+            if real["dcc_detector"]:
+                lines.append("Ibdet ib_det 0 20u")
+    if real["div2_cml"]:
         lines += ["Xdiv vdd 0 outp outn divp divn ib_cml div2_cml",
                   "Cdivp divp 0 5f", "Cdivn divn 0 5f"]
-    if real_dcc:
-        lines += ["Xdcc vdd 0 outp outn dccp dccn errm errm ib_dcc dcc_pair",
-                  f"Verr errm 0 {ERR_MID}", "Cdccp dccp 0 5f", "Cdccn dccn 0 5f"]
-    missing = (not real_div) + (not real_dcc)
+    if real["dcc_pair"]:
+        lines += ["Xdcc vdd 0 outp outn dccp dccn errp errn ib_dcc dcc_pair",
+                  "Cdccp dccp 0 5f", "Cdccn dccn 0 5f"]
+        if real["dcc_detector"]:
+            # en low holds errp = errn; clk (the driver's output in the chain) is static
+            lines.append("Xdet vdd 0 0 errp errn ib_det 0 dcc_detector")
+        else:
+            d = DET_STAND_IN
+            lines += ["* stand-in for dcc_detector with en low: its ripple filter's output",
+                      f"Verr errm 0 {d['v']}", f"Rerrp errm errp {d['r']:g}",
+                      f"Rerrn errm errn {d['r']:g}", f"Cerrp errp 0 {d['c']:g}",
+                      f"Cerrn errn 0 {d['c']:g}"]
+    missing = (not real["div2_cml"]) + (not real["dcc_pair"])
     if missing:
         c = f"{missing * GATE_LOAD * 1e15:g}f"
         lines += [f"Cgatep outp 0 {c}", f"Cgaten outn 0 {c}"]
-    return "\n".join(lines), (real_div, real_dcc), real_bias
+    if real["cp"]:
+        # idle pump: up and dn off, hold low, default trim code 100
+        lines.append("Xcp vdd 0 0 vdd 0 vdd vctrl ib_cp 0 0 0 vdd cp")
+    else:
+        lines.append(f"Ccp_stand_in vctrl 0 {CP_STAND_IN_C:g}")
+    if real["lf"]:
+        lines.append("Xlf vctrl 0 lf")
+    else:
+        f = LF_STAND_IN
+        lines += ["* stand-in for lf (its header's values)",
+                  f"Rlf vctrl lf_mid {f['r']:g}", f"Clf1 lf_mid 0 {f['c1']:g}",
+                  f"Clf2 vctrl 0 {f['c2'] + f['cw']:g}"]
+    return "\n".join(lines), real
 
 
-def control(points, vdd, tag):
-    """The .control block: one transient a (code, vctrl) point, each written to TAG_<k>.dat."""
+def control(points, tag):
+    """The .control block: one transient a (code, vctrl, vsup) point, each to TAG_<k>.dat.
+
+    Each point alters the supply, the band bits' sources (their high level follows the
+    supply) and vctrl's source; the operating point holds vctrl at its source through
+    R_LOW, and the transient lets it go at T_REL.
+    """
     lines = [".control", "set wr_vecnames=0"]
-    for k, (code, vctrl) in enumerate(points):
+    for k, (code, vctrl, vsup) in enumerate(points):
+        lines.append(f"alter vsup dc = {vsup}")
         for bit in range(4):
-            lines.append(f"alter vb{bit} dc = {vdd if (code >> bit) & 1 else 0}")
+            lines.append(f"alter vb{bit} dc = {vsup if (code >> bit) & 1 else 0}")
         lines.append(f"alter vctl dc = {vctrl}")
         lines.append(f"tran {STEP:.3g} {T_STOP:.3g} {T_FROM:.3g} {STEP:.3g}")
-        lines.append(f"wrdata {tag}_{k}.dat v(outp) v(outn) i(vivco)")
+        lines.append(f"wrdata {tag}_{k}.dat v(outp) v(outn) i(vivco) v(vctrl)")
         lines.append("destroy all")
     lines += ["echo vcobench_done = 1", ".endc"]
     return "\n".join(lines)
@@ -113,20 +194,43 @@ def deck(points, tag, header, netlist, vdd):
     text = (corners.ROOT / "benches" / "vco.sp").read_text()
     title, rest = text.split("\n", 1)
     coil = (corners.ROOT / "models" / "coil.spice").read_text()
-    loads, _, _ = periphery(netlist)
+    loads, _ = periphery(netlist)
     body = rest.rstrip()
     if not body.endswith(".end"):
         raise ngspice.NgspiceError("benches/vco.sp does not end with .end")
     body = body[: -len(".end")]
-    tail = "\n".join([loads, f".param vdd={vdd}", control(points, vdd, tag), ".end", ""])
+    params = f".param vdd={vdd} rhold={R_HOLD:g} rlow={R_LOW:g} trel={T_REL:g}"
+    tail = "\n".join([loads, params, control(points, tag), ".end", ""])
     return "\n".join([title, header, netlist, coil, body, tail])
 
 
+def ripple(t, v, f, t_from):
+    """Peak-to-peak of v within each whole period 1/f after t_from, averaged over the periods
+    (V): the tank-rate ripple without the slow drift. Fewer than four whole periods, a
+    frequency that is not positive or a NaN raise WaveError."""
+    t, v = waves._arrays(t, v)
+    if not (np.isfinite(f) and f > 0):
+        raise waves.WaveError(f"the ripple needs a positive frequency, not {f!r}")
+    start = max(t_from, t[0])
+    n = int(np.floor((t[-1] - start) * f + 1e-9))
+    if n < 4:
+        raise waves.WaveError(f"the window holds {n} whole periods, fewer than 4")
+    spans = []
+    for k in range(n):
+        a, b = start + k / f, start + (k + 1) / f
+        inside = (t >= a) & (t <= b)
+        if np.count_nonzero(inside) < 8:
+            raise waves.WaveError("fewer than 8 samples in a period")
+        spans.append(np.ptp(v[inside]))
+    return float(np.mean(spans))
+
+
 def measure(path):
-    """Frequency (Hz), single-ended amplitude (V), common mode (V), current (A) of one point."""
-    t, (vp, vn, i) = ngspice.read_wrdata(path, 3)
+    """One point: dict f (Hz), amp (V, single-ended peak), cm (V), current (A), and vctrl's
+    mean (V), drift (second half's mean less the first's, V) and tank-rate ripple (V)."""
+    t, (vp, vn, i, vc) = ngspice.read_wrdata(path, 4)
     keep = t >= T_FROM - 1e-15
-    t, vp, vn, i = t[keep], vp[keep], vn[keep], i[keep]
+    t, vp, vn, i, vc = t[keep], vp[keep], vn[keep], i[keep], vc[keep]
     if t.size < 100:
         raise ngspice.NgspiceError(f"{path.name}: too few points in the window")
     half = t[0] + (t[-1] - t[0]) / 2
@@ -143,15 +247,26 @@ def measure(path):
     span = t[-1] - t[0]
     cm = np.trapezoid(0.5 * (vp + vn), t) / span
     current = abs(np.trapezoid(i, t) / span)
-    return f, amp, cm, current
+    first, second = t < half, t >= half
+    means = [np.trapezoid(vc[m], t[m]) / (t[m][-1] - t[m][0]) for m in (first, second)]
+    return dict(f=f, amp=amp, cm=cm, current=current,
+                vctrl=np.trapezoid(vc, t) / span, drift=means[1] - means[0],
+                ripple=ripple(t, vc, f, T_FROM))
 
 
 def run_points(folder, points, tag, header, netlist, vdd):
+    """Measure each (code, vctrl[, vsup]) point; vsup defaults to vdd."""
     folder = Path(folder)
+    points = [tuple(p) + (vdd,) if len(p) == 2 else tuple(p) for p in points]
     for old in folder.glob(f"{tag}_*.dat"):
         old.unlink()
-    ngspice.run(deck(points, tag, header, netlist, vdd), folder, tag)
-    return [measure(folder / f"{tag}_{k}.dat") for k in range(len(points))]
+    found, _ = ngspice.run(deck(points, tag, header, netlist, vdd), folder, tag)
+    out = []
+    for k, (_, aim, _) in enumerate(points):
+        point = measure(folder / f"{tag}_{k}.dat")
+        point["aim"] = aim
+        out.append(point)
+    return out
 
 
 def band_figures(lo, hi):
@@ -161,6 +276,47 @@ def band_figures(lo, hi):
     pool = holding or list(range(len(lo)))
     band = min(pool, key=lambda c: abs(F_TARGET - 0.5 * (lo[c] + hi[c])))
     return lo[-1], hi[0], min(overlaps), band, bool(holding)
+
+
+def slope(x, y):
+    """Least-squares slope of y against x (two points or more, x not all equal)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.size < 2 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("slope needs two finite points or more, x and y of one length")
+    dx = x - x.mean()
+    if not np.any(dx != 0):
+        raise ValueError("slope needs x values that differ")
+    return float(np.sum(dx * (y - y.mean())) / np.sum(dx * dx))
+
+
+def pushing(f_low, f_high, v_low, v_high):
+    """Supply pushing (Hz/V): frequency change over supply change, vdd low to vdd high."""
+    for name, value in (("f_low", f_low), ("f_high", f_high), ("v_low", v_low), ("v_high", v_high)):
+        if not np.isfinite(value):
+            raise ValueError(f"pushing: {name} is not finite")
+    if not v_high > v_low:
+        raise ValueError(f"pushing: the high supply {v_high} is not above the low {v_low}")
+    return (f_high - f_low) / (v_high - v_low)
+
+
+def check_vctrl(points):
+    """The mean vctrl less its aim and the drift, each the largest in size over POINTS
+    (dicts of run_points), in V. NgspiceError when a point's mean vctrl is VCTRL_OFF_MAX
+    or more from its aim, or drifts by VCTRL_DRIFT_MAX or more, or a value is not finite."""
+    if not points:
+        raise ngspice.NgspiceError("no points to check vctrl on")
+    offs = [p["vctrl"] - p["aim"] for p in points]
+    drifts = [p["drift"] for p in points]
+    if not all(np.isfinite(offs + drifts)):
+        raise ngspice.NgspiceError("a point's vctrl is not finite")
+    worst = max(offs, key=abs)
+    drift = max(drifts, key=abs)
+    if abs(worst) >= VCTRL_OFF_MAX:
+        raise ngspice.NgspiceError(f"vctrl sat {worst * 1e3:.1f} mV from its aim in the window")
+    if abs(drift) >= VCTRL_DRIFT_MAX:
+        raise ngspice.NgspiceError(f"vctrl drifted by {drift * 1e3:.1f} mV within the window")
+    return worst, drift
 
 
 def main(folder, argv=()):
@@ -173,11 +329,11 @@ def main(folder, argv=()):
         if not ngspice.has_cell(netlist, cell):
             raise ngspice.NgspiceError(f"the netlist has no cell {cell}")
     vdd = supply(header)
-    _, loads_real, bias_real = periphery(netlist)
+    _, real = periphery(netlist)
     points = [(c, v) for c in CODES for v in (V_LO, V_HI)]
     found = run_points(folder, points, "bands", header, netlist, vdd)
-    lo = [found[2 * c][0] for c in CODES]
-    hi = [found[2 * c + 1][0] for c in CODES]
+    lo = [found[2 * c]["f"] for c in CODES]
+    hi = [found[2 * c + 1]["f"] for c in CODES]
     for c in CODES:
         print(f"f_b{c}_lo_ghz = {lo[c] / 1e9:.4f}")
         print(f"f_b{c}_hi_ghz = {hi[c] / 1e9:.4f}")
@@ -192,23 +348,35 @@ def main(folder, argv=()):
     print(f"band_240 = {band}")
     print(f"band_240_holds = {int(holds)}")
     print(f"kvco_span_mhz_per_v = {(hi[band] - lo[band]) / (V_HI - V_LO) / 1e6:.1f}")
-    amps = [p[1] for p in found]
-    cms = [p[2] for p in found]
+    amps = [p["amp"] for p in found]
+    cms = [p["cm"] for p in found]
     print(f"tank_amp_min_v = {min(amps):.3f}")
     print(f"tank_amp_max_v = {max(amps):.3f}")
     print(f"tank_cm_min_v = {min(cms):.3f}")
     print(f"tank_cm_max_v = {max(cms):.3f}")
-    mid = run_points(folder, [(band, V_MID - V_STEP), (band, V_MID), (band, V_MID + V_STEP)],
-                     "kvco", header, netlist, vdd)
-    kvco = (mid[2][0] - mid[0][0]) / (2 * V_STEP)
-    print(f"f_mid_ghz = {mid[1][0] / 1e9:.4f}")
+    v_push = (round(vdd * (1 - PUSH), 4), round(vdd * (1 + PUSH), 4))
+    mid_points = [(band, V_MID - V_STEP), (band, V_MID), (band, V_MID + V_STEP),
+                  (band, V_MID, v_push[0]), (band, V_MID, v_push[1])]
+    mid = run_points(folder, mid_points, "kvco", header, netlist, vdd)
+    kvco = slope([p["vctrl"] for p in mid[:3]], [p["f"] for p in mid[:3]])
+    print(f"f_mid_ghz = {mid[1]['f'] / 1e9:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"tank_amp_v = {mid[1][1]:.3f}")
-    print(f"tank_cm_v = {mid[1][2]:.3f}")
-    print(f"vco_current_ma = {mid[1][3] * 1e3:.3f}")
-    print(f"div2_cml_real = {int(loads_real[0])}")
-    print(f"dcc_pair_real = {int(loads_real[1])}")
-    print(f"bias_real = {int(bias_real)}")
+    print(f"tank_amp_v = {mid[1]['amp']:.3f}")
+    print(f"tank_cm_v = {mid[1]['cm']:.3f}")
+    print(f"vco_current_ma = {mid[1]['current'] * 1e3:.3f}")
+    print(f"vctrl_ripple_mv = {mid[1]['ripple'] * 1e3:.3f}")
+    print(f"pushing_mhz_per_v = {pushing(mid[3]['f'], mid[4]['f'], *v_push) / 1e6:.2f}")
+    print(f"f_vdd_low_ghz = {mid[3]['f'] / 1e9:.4f}")
+    print(f"f_vdd_high_ghz = {mid[4]['f'] / 1e9:.4f}")
+    every = found + mid
+    off, drift = check_vctrl(every)
+    print(f"vctrl_offset_worst_mv = {off * 1e3:.3f}")
+    print(f"vctrl_drift_worst_mv = {drift * 1e3:.3f}")
+    print(f"vctrl_ripple_max_mv = {max(p['ripple'] for p in every) * 1e3:.3f}")
+    names = {"div2_cml": "div2_cml_real", "dcc_pair": "dcc_pair_real",
+             "dcc_detector": "dcc_detector_real", "cp": "cp_real", "lf": "lf_real", "bias": "bias_real"}
+    for cell, name in names.items():
+        print(f"{name} = {int(real[cell])}")
     return 0
 
 
@@ -224,7 +392,7 @@ def plot(folder):
     vdd = supply(header)
     points = [(c, v) for c in CODES for v in PLOT_V]
     found = run_points(folder, points, "tuning", header, netlist, vdd)
-    f = np.array([p[0] for p in found]).reshape(len(CODES), len(PLOT_V)) / 1e9
+    f = np.array([p["f"] for p in found]).reshape(len(CODES), len(PLOT_V)) / 1e9
     fig, axis = plt.subplots(figsize=(6.4, 4.8), dpi=80)
     for c in CODES:
         axis.plot(PLOT_V, f[c], ".-", lw=0.9, ms=3, label=f"{c}")

@@ -151,3 +151,171 @@ def spur_dbc(edges, f_mod):
     if beta <= 0:
         return -400.0
     return float(20 * np.log10(beta / 2))
+
+
+def _whole_periods(edges, f_fund):
+    """Edges (at least 16) cut to a whole number of periods of F_FUND, and their
+    time error from the best straight line (edge index against time)."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 16:
+        raise WaveError("a sideband needs sixteen edges or more")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise WaveError("edge times must be finite and rise strictly")
+    if not (np.isfinite(f_fund) and f_fund > 0):
+        raise WaveError(f"the modulation frequency must be positive, not {f_fund!r}")
+    span = edges[-1] - edges[0]
+    whole = int(np.floor(span * f_fund + 1e-9))
+    if whole < 1:
+        raise WaveError("the edges span less than one modulation period")
+    edges = edges[edges <= edges[0] + whole / f_fund + 1e-15]
+    n = np.arange(edges.size)
+    slope, start = np.polyfit(n, edges, 1)
+    return edges, n, edges - (start + slope * n), 1.0 / slope
+
+
+def sidebands(edges, f_fund, harmonics):
+    """Phase-modulation sidebands of a clock at each multiple k f_fund (k in HARMONICS), from its
+    rising edges: {k: (amplitude of the edges' time error (s), sideband (dBc))}.
+
+    The edges' time error (from the best fixed period) is fitted, over a whole number of
+    periods of f_fund, by a constant and a cosine and sine at each harmonic at once, on the
+    edges' index (the phase that an ideal clock gives the k-th harmonic at edge n is
+    2 pi k f_fund n / f_carrier). The amplitude A gives a phase deviation beta = 2 pi
+    f_carrier A and each sideband 20 log10(beta / 2), as `spur_dbc`. A harmonic at half the
+    carrier (the edges' Nyquist rate) has no sine: its error alternates from edge to edge,
+    and only the part in phase with the edges is seen (a sampled tone of amplitude A and
+    phase phi reads A |cos phi|); its cosine alone is fitted.
+    """
+    harmonics = [int(k) for k in harmonics]
+    if not harmonics or min(harmonics) < 1 or len(set(harmonics)) != len(harmonics):
+        raise WaveError("the harmonics must be distinct positive integers")
+    edges, n, error, f_carrier = _whole_periods(edges, f_fund)
+    columns, owners = [np.ones(n.size)], [None]
+    for k in harmonics:
+        ratio = k * f_fund / f_carrier
+        if ratio > 0.5 + 1e-3:
+            raise WaveError(f"harmonic {k} of {f_fund:g} Hz lies above half the clock's rate")
+        w = 2 * np.pi * ratio * n
+        columns.append(np.cos(w))
+        owners.append(k)
+        if abs(ratio - 0.5) > 1e-3:
+            columns.append(np.sin(w))
+            owners.append(k)
+    basis = np.column_stack(columns)
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise WaveError("too few edges to tell the harmonics apart")
+    coef = np.linalg.lstsq(basis, error, rcond=None)[0]
+    found = {}
+    for k in harmonics:
+        amplitude = float(np.sqrt(sum(c * c for c, o in zip(coef, owners) if o == k)))
+        beta = 2 * np.pi * f_carrier * amplitude
+        found[k] = (amplitude, float(20 * np.log10(beta / 2)) if beta > 0 else -400.0)
+    return found
+
+
+def tone(t, v, f, t_from=None, t_to=None):
+    """Peak amplitude (in v's unit) of the component of v at F, over the largest whole number
+    of periods of F in [t_from, t_to], by trapezoidal integration on v's own time points
+    (not uniform) of v times cos and sin."""
+    t, v = _arrays(t, v)
+    if not (np.isfinite(f) and f > 0):
+        raise WaveError(f"the tone's frequency must be positive, not {f!r}")
+    a = t[0] if t_from is None else max(t_from, t[0])
+    b = t[-1] if t_to is None else min(t_to, t[-1])
+    whole = int(np.floor((b - a) * f + 1e-9))
+    if whole < 1:
+        raise WaveError("the window holds less than one period of the tone")
+    b = a + whole / f
+    inside = (t > a) & (t < b)
+    ts = np.concatenate([[a], t[inside], [b]])
+    vs = np.interp(ts, t, v)
+    w = 2 * np.pi * f * ts
+    c = np.trapezoid(vs * np.cos(w), ts) * 2 / (b - a)
+    s = np.trapezoid(vs * np.sin(w), ts) * 2 / (b - a)
+    return float(np.hypot(c, s))
+
+
+def fm_spur_dbc(kvco_hz_per_v, vm, f_mod):
+    """Sideband (dBc) of narrow-band FM by a tone of peak VM (V) at F_MOD on an oscillator of
+    gain KVCO (Hz/V): beta = Kvco Vm / f_mod, sideband 20 log10(beta / 2)."""
+    for name, value in (("kvco", kvco_hz_per_v), ("vm", vm), ("f_mod", f_mod)):
+        if not (np.isfinite(value) and value > 0):
+            raise WaveError(f"{name} must be positive and finite, not {value!r}")
+    return float(20 * np.log10(kvco_hz_per_v * vm / (2 * f_mod)))
+
+
+def ideal_clock(t, f, low, high, slope, t0=0.0):
+    """An ideal clock at F on the time points T: low + (high - low)/2 (1 + tanh(k sin(2 pi f
+    (t - t0))) / tanh k), its rising crossing of the middle at t0 + n/f, with k set so that
+    its slope there is SLOPE (V/s), so that it shows linear interpolation the edges that a
+    measured clock shows it."""
+    t = np.asarray(t, dtype=float)
+    swing = high - low
+    if not (np.isfinite(f) and f > 0 and np.isfinite(swing) and swing > 0 and np.isfinite(slope)
+            and slope > 0):
+        raise WaveError("an ideal clock needs a positive frequency, swing and edge slope")
+    # slope = swing/2 * k/tanh(k) * 2 pi f; k/tanh(k) rises from 1 at k = 0
+    need = slope / (swing / 2 * 2 * np.pi * f)
+    if need < 1:
+        raise WaveError("the edge slope is below a sine's of that swing")
+    lo, hi = 1e-6, max(2.0, 2 * need)
+    for _ in range(200):
+        k = 0.5 * (lo + hi)
+        if k / np.tanh(k) < need:
+            lo = k
+        else:
+            hi = k
+    k = 0.5 * (lo + hi)
+    return low + swing / 2 * (1 + np.tanh(k * np.sin(2 * np.pi * f * (t - t0))) / np.tanh(k))
+
+
+def crossing_slope(t, v, level, edge="rise"):
+    """Median slope (V/s) of v at its crossings of LEVEL, from the two points either side."""
+    t, v = _arrays(t, v)
+    above = v >= level
+    k = np.nonzero(above[1:] != above[:-1])[0]
+    k = k[above[k + 1]] if edge == "rise" else k[~above[k + 1]] if edge == "fall" else k
+    if k.size < 1:
+        raise WaveError(f"the signal does not cross {level:g}")
+    return float(np.median(np.abs(v[k + 1] - v[k]) / (t[k + 1] - t[k])))
+
+
+def offset_drift(offsets, last):
+    """The change of the mean offset: mean of the LAST offsets minus the mean of the LAST
+    before them (signed, in the offsets' unit)."""
+    offsets = np.asarray(offsets, dtype=float)
+    if last < 1 or offsets.size < 2 * last:
+        raise WaveError(f"{offsets.size} offsets, fewer than the {2 * last} that a drift needs")
+    if not np.all(np.isfinite(offsets)):
+        raise WaveError("the offsets hold a NaN or an infinity")
+    return float(np.mean(offsets[-last:]) - np.mean(offsets[-2 * last:-last]))
+
+
+def frequency_track(edges, n_div, average):
+    """Output frequency from feedback edges: for each run of AVERAGE periods, N_DIV times
+    AVERAGE over its length, at the run's middle time. Returns (times, frequencies)."""
+    edges = np.asarray(edges, dtype=float)
+    average = int(average)
+    if average < 1 or not (np.isfinite(n_div) and n_div > 0):
+        raise WaveError("frequency tracking needs a positive divider and period count")
+    if edges.ndim != 1 or edges.size < average + 1:
+        raise WaveError(f"{edges.size} edges, fewer than the {average + 1} of one average")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise WaveError("edge times must be finite and rise strictly")
+    span = edges[average:] - edges[:-average]
+    return 0.5 * (edges[average:] + edges[:-average]), n_div * average / span
+
+
+def response_error_pct(t_a, f_a, t_b, f_b, step):
+    """Largest |f_a - f_b| in % of |STEP|, with b interpolated at a's times within both
+    records' common span (at least half of a's span must be shared)."""
+    t_a, f_a = _arrays(t_a, f_a)
+    t_b, f_b = _arrays(t_b, f_b)
+    if not (np.isfinite(step) and step != 0):
+        raise WaveError(f"the step must be finite and non-zero, not {step!r}")
+    lo, hi = max(t_a[0], t_b[0]), min(t_a[-1], t_b[-1])
+    inside = (t_a >= lo) & (t_a <= hi)
+    if hi <= lo or (hi - lo) < 0.5 * (t_a[-1] - t_a[0]) or np.count_nonzero(inside) < 2:
+        raise WaveError("the two responses share less than half of the first one's span")
+    diff = f_a[inside] - np.interp(t_a[inside], t_b, f_b)
+    return float(np.max(np.abs(diff)) / abs(step) * 100)

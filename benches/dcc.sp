@@ -15,7 +15,8 @@
 *
 * .control loop: for each of npts points (input duty d_start + k d_step, in %), first a run
 * with en low all through (uncorrected, t_raw long), then a run with en rising at t_en
-* (corrected, t_cor long); each writes v(sp) v(sn) v(clk_out) i(vdcc) to raw_K.txt / cor_K.txt.
+* (corrected, t_cor long); each writes v(sp) v(sn) v(clk_out) i(vdcc) to raw_K.txt, and
+* cor_K.txt holds those, dcc_pair's outputs pp and pn and the trim pair's two drain currents.
 
 .param amp=0.66 vcm=1.03 rsrc=150 fclk=2.4e9
 .param d_start=35 d_step=2.5 npts=15
@@ -53,6 +54,12 @@ cload clk_out 0 200f
 .csparam tmax={tmax}
 .csparam vdd_en={vdd}
 
+* Saved: the legs, clk_out, the chain's current, dcc_pair's outputs (the comparator's
+* input) and the drain currents of the trim pair (the devices whose gates are errp and
+* errn; athalf/dccbench.py puts the netlist's own names into this line and the trim_p /
+* trim_n lines below, so that an extracted dcc_pair serves too).
+.save v(sp) v(sn) v(clk_out) i(vdcc) v(xdcc.pp) v(xdcc.pn) @m.xdcc.xpair.xm3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdcc.xpair.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
+
 .control
 let k = 0
 while k < npts
@@ -73,7 +80,9 @@ while k < npts
   alter @ven[pulse] = [ $&p0 $&p1 $&p2 100p 100p 1 2 ]
   tran 5p $&t_cor 0 $&tmax
   set fname = cor_{$&k}.txt
-  wrdata $fname v(sp) v(sn) v(clk_out) i(vdcc)
+  let trim_p = abs(@m.xdcc.xpair.xm3.msky130_fd_pr__nfet_01v8_lvt[id])
+  let trim_n = abs(@m.xdcc.xpair.xm4.msky130_fd_pr__nfet_01v8_lvt[id])
+  wrdata $fname v(sp) v(sn) v(clk_out) i(vdcc) v(xdcc.pp) v(xdcc.pn) trim_p trim_n
   destroy all
   echo dcc point $&k done
   let k = k + 1

@@ -46,7 +46,7 @@ cl50 clk50 vss 5f
 cf50 fb50 vss 5f
 
 * Preset: vctrl at the park voltage; the oscillator is kicked below.
-.ic v(xdut.vctrl)={vc0}
+.ic v(xdut.vctrl)={vc0} v(xdut.xlf.mid)={vc0}
 
 * Start-up kick: 0.08 pC into the tank node outp at 0.2 ns (about 30 mV),
 * a small imbalance from which the oscillator grows.
@@ -55,9 +55,17 @@ ikick 0 xdut.outp pulse(0 1m 0.2n 10p 10p 80p 1)
 * first (the whole macro's op does not converge cleanly from the default guess).
 .option method=trap
 .tran {tmax} {tstop} 0 {tmax}
+* Only what the figures use is kept (every node of the macro at every step
+* cost time and memory): the reference, the feedback, the output clock, the
+* pump and filter node, the supply current, the varactors' node behind the
+* oscillator's tuning-line resistor, and the filter's C1 node (the model's start).
+.save v(ref) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vsupply) v(xdut.xvco.vtune) v(xdut.xlf.mid)
 
+* athalf/loopbench.py takes this block out and drives the run itself in
+* segments of reference cycles (ngspice -p, stop and resume) until settled;
+* the block runs the deck whole to tstop when used alone.
 .control
 run
-wrdata loop.dat v(ref) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vsupply)
+wrdata loop.dat v(ref) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vsupply) v(xdut.xvco.vtune) v(xdut.xlf.mid)
 .endc
 .end

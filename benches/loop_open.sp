@@ -42,6 +42,8 @@ ikick 0 xdut.outp pulse(0 1m 0.2n 10p 10p 80p 1)
 * first (the whole macro's op does not converge cleanly from the default guess).
 .option method=trap
 .tran {tmax} {tstop} 0 {tmax}
+* Only the vectors that the band search reads are kept.
+.save v(xdut.outp) v(xdut.outn) v(xdut.vctrl) v(xdut.fb)
 
 .control
 run

@@ -1,13 +1,15 @@
-* athalf oscillator bench: vco + bank + coil, loaded by the divider's and the corrector's inputs
+* athalf oscillator bench: vco + bank + coil, loaded by the divider's and the corrector's inputs, vctrl by the loop filter and the idle pump
 *
 * athalf/vcobench.py builds its decks from this file: the corner's models and
 * the cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and models/coil.spice go after
 * the title line; the loads (the real div2_cml and dcc_pair inputs when those
-* cells are in the netlist, else an estimated gate capacitance), the bias (the
+* cells are in the netlist, else an estimated gate capacitance; errp/errn of
+* dcc_pair from the real dcc_detector with en low, else a stand-in with its
+* output impedance; on vctrl the real lf and cp, else stand-ins), the bias (the
 * real bias block when it is in the netlist, else a 100 uA sink from ib), the
 * .param lines that override the defaults below, and a .control block that
-* alters the band-code and vctrl sources and runs one transient a point go
-* before .end.
+* alters the supply, band-code and vctrl sources and runs one transient a
+* point go before .end.
 *
 * Supply: vdd from a source through a 0 V ammeter (vivco) into the vco's vdd
 * pin alone, so that i(vivco) is the oscillator's supply current (its core,
@@ -16,19 +18,25 @@
 * Start-up: a 0.1 pC current kick into outp at 0.2 ns (1 mA for 0.1 ns, some
 * 30 mV on the tank), a small imbalance from which the oscillator must grow.
 
-.param vctrl=0.85 b0=0 b1=0 b2=0 b3=0 kick=1m
+.param vctrl=0.85 b0=0 b1=0 b2=0 b3=0 kick=1m rhold=100meg rlow=10 trel=12n
 Vsup vdd 0 {vdd}
 Vivco vdd vddvco 0
 Xvco vddvco 0 outp outn vctrl ib vco
 Xbank vdd 0 outp outn b0 b1 b2 b3 bank
 Xcoil outp outn coil
-* vctrl as the pump's output: a source behind 1 kohm with 10 pF to ground,
-* standing for the loop filter (its second capacitor shorts vctrl at the
-* oscillator's frequency), so that the tank's common-mode ripple that the
-* varactors couple onto vctrl is filtered as it would be in the loop.
+* vctrl as the loop holds it: the loads that athalf/vcobench.py adds put the
+* real loop filter (lf) and an idle pump (cp: up and dn off, hold low, its ib
+* from the bias) on vctrl, so that the tank-rate ripple that the varactors
+* couple onto vctrl, and the oscillator's gain, are those of the loop. The DC
+* level comes from this source through Rctl: rlow (10 ohm) until trel
+* (12 ns), while the oscillation starts and settles and shifts the varactors'
+* mean charge, then (in 200 ps) rhold (100 Mohm), far above the filter's
+* impedance at the run's frequencies (about 14 kohm at 1 MHz, less above):
+* with the filter's 20 pF a time constant of 2 ms against the 10 ns window,
+* so the filter does not notice it. The operating point holds vctrl at the
+* source through rlow; the script checks vctrl's mean and drift in the window.
 Vctl vctl_s 0 {vctrl}
-Rctl vctl_s vctrl 1k
-Cctl vctrl 0 10p
+Rctl vctl_s vctrl r = {rlow + (rhold - rlow) * min(1, max(0, (time - trel) / 200p))}
 * Band-code bits: static levels through 1 kohm (a logic output).
 Vb0 b0_s 0 {b0*vdd}
 Vb1 b1_s 0 {b1*vdd}

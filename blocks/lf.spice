@@ -63,6 +63,42 @@
 *   (+-30 % over the corners, doc/blocks.md): the bandwidths above hold only
 *   for 20 uA at ib; the model, with the real bias, is what row 3 judges.
 *
+* Tank-rate ripple on vctrl, and the oscillator's tuning-line resistor
+*   The varactors pump charge into their n-well node at twice the tank's
+*   rate. With the n-wells straight on vctrl, C2 (1.28 pF, 0.72 pF of it the
+*   varactors' own) took it all: vctrl carried 180.0 / 137.7 / 208.9 mV peak
+*   to peak over the last 20 reference cycles of the closed loop (tt /
+*   ss_hot / ff_cold, the loop bench as it was, signoff sim ... loop), its
+*   2f component 97 mV peak (open-loop hold run at tt, code 7).
+*   Two ways were weighed. (1) A higher pump current: C2 = Ct/16 and Ct
+*   scale with Icp, so a ripple four times smaller needs C2 four times
+*   larger, an Icp of about 450 to 560 uA (C1 about 80 pF, R about 2.8 kohm),
+*   and with it a pump redesigned for four times its current (sources, the
+*   buffer a1 that must carry a whole Icp, the hold's drive of a C1 four
+*   times larger); not done. (2) A pole far above fc: the n-wells reach
+*   vctrl through XRT, 2.5 kohm of res_high_po inside blocks/vco.spice (node
+*   vtune), so that the pump's node (this C2's drawn 0.36 pF, the pump's
+*   0.18 pF, wires) sees the varactors' charge only through XRT. Done: in
+*   the open-loop hold run at tt the 2f component on vctrl fell from 97 to
+*   5.3 mV (18 times), while vtune carries 175 mV of it; the loop bench's
+*   figures at every corner are in its report (vctrl_ripple_mv beside
+*   vtune_ripple_mv). The filter itself is unchanged: the same R, C1, C2.
+*   The loop with XRT (its own pole about 1/(2 pi XRT Cvar) = 88 MHz on the
+*   varactors' path, and XRT with Cvar in series with the pump node's C at
+*   about 200 MHz), from the measured gains and kit values of the table
+*   below, Cvar 0.72 pF (0.85 V):
+*     corner   XRT      fc        pm (without XRT)   f3db
+*     tt       2.52 k   2.92 MHz  60.1 deg (61.9)    4.61 MHz
+*     ss_hot   3.00 k   2.64 MHz  62.5 deg (64.4)    4.11 MHz
+*     ff_cold  2.12 k   2.86 MHz  56.9 deg (58.4)    4.53 MHz
+*   (Cvar 0.49 pF at vctrl 1.30 V / 0.92 pF at 0.40 V: pm 59.3 / 54.9 deg at
+*   ff_cold, 62.9 / 57.8 at tt; ff_cold locks at 0.92 V, where Cvar is near
+*   its 0.85 V value.) These come from the loop equations with the
+*   tuning line's RC added, L = Icp Kvco Zt(s)/(s N), Zt = Vtune/Icp =
+*   1/(Yp (1 + s XRT Cvar)), Yp = s C2p + 1/(R + 1/(s C1)) + s Cvar/(1 + s
+*   XRT Cvar), C2p = C2 - Cvar; a one-off script, not athalf/loopmodel.py,
+*   which has no third pole.
+*
 * Wire loads (estimates): vctrl 10 fF, about 100 um of metal from the pump to
 * the two capacitors and the resistor at 0.1 fF/um; mid 10 fF, the run from
 * the resistor's far end to C1's top plate and along it.

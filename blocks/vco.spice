@@ -1,16 +1,24 @@
 * vco: complementary cross-coupled LC oscillator core with its MOS varactor
 *
-* MEASURED (python3 -m athalf.bench vco, SIGNOFF_CORNER=tt / ss_hot /
-* ff_cold, schematic, with the real bias, div2_cml and dcc_pair blocks; at
-* vctrl 0.85 V in the band that holds 2.40 GHz nearest its middle):
+* MEASURED (python3 -m athalf.bench vco through `signoff sim signoff/athalf.toml
+* vco`, corners tt / ss_hot / ff_cold, schematic, in the loop's own condition:
+* the real bias, div2_cml and dcc_pair (errp = errn from the real dcc_detector
+* with en low) on the tank, the real lf and an idle cp on vctrl; at vctrl
+* 0.85 V in the band that holds 2.40 GHz nearest its middle):
 *   corner   band  kvco (MHz/V)  amplitude (V, single-ended peak)  CM (V)  supply (mA)
-*   tt       7     184           0.66                              1.03    2.06
-*   ss_hot   5     138           0.64                              0.97    2.09
-*   ff_cold  8     211           0.68                              1.10    2.10
-*   kvco is the slope at 0.85 V (+-0.05 V); over 0.40 to 1.30 V the same
-*   bands move 166 / 127 / 190 MHz/V on average.
-*   Over all 16 codes and both vctrl ends: amplitude 0.53 to 0.76 V,
-*   common mode 0.94 to 1.10 V (ss_hot lowest, ff_cold highest).
+*   tt       7     180           0.68                              1.01    2.05
+*   ss_hot   5     129           0.65                              0.96    2.08
+*   ff_cold  9     219           0.70                              1.08    2.08
+*   kvco is the least-squares slope over 0.80, 0.85 and 0.90 V; over 0.40 to
+*   1.30 V the same bands move 163 / 117 / 200 MHz/V on average. The bench
+*   held vctrl with 10 pF before it took the loop's loads: 184 / 138 / 211
+*   MHz/V then (ff_cold in band 8).
+*   Tank-rate ripple on vctrl (peak to peak, same point): 11 / 6.7 / 16 mV.
+*   Supply pushing (vdd -5 % to +5 %, same point): -168 / -119 / -211 MHz/V:
+*   the tank's common mode follows vdd (it sits one PMOS |VGS| below it), so
+*   the varactors' voltage moves with vdd as with vctrl, in the other sense.
+*   Over all 16 codes and both vctrl ends: amplitude 0.53 to 0.78 V,
+*   common mode 0.94 to 1.09 V (ss_hot lowest, ff_cold highest).
 *
 * Topology (half of it drawn; the core is symmetric):
 *
@@ -112,27 +120,38 @@
 *   code 0 at vctrl 1.30 V at 2.72 GHz at tt and the whole range at 2.12 to
 *   2.72 GHz, with margin beyond 2.34 to 2.46 GHz at every corner.
 *
+* - XRT res_high_po w 1 l 6.6 (2.5 kohm at tt), the tuning line: vctrl reaches
+*   the varactors' n-wells (node vtune) through it. The varactors pump charge
+*   at twice the tank's rate into their n-well node; straight on vctrl that
+*   was 180 mV peak to peak of ripple at tt (140 to 210 mV over the corners)
+*   on the pump's output and the filter. Behind XRT the pump's node (the
+*   filter's C2, about 0.57 pF) sees that charge through 2.5 kohm: its 2f
+*   component fell from 97 to 5.3 mV (open-loop hold run at tt, code 7),
+*   while vtune carries 175 mV of it. The pole of XRT with vtune's 0.72 pF in
+*   series with the pump node's 0.57 pF lies at about 200 MHz, some 70 times
+*   the loop's unity-gain frequency (blocks/lf.spice header: the loop with it).
+*
 * Wire loads (estimates):
 * - outp, outn 20 fF: about 100 um of wide top metal from the core to the
 *   coil's ports, the bank and the two input stages, at 0.2 fF/um.
 * - tail 5 fF: the source bus of the NMOS pair to the tail (about 50 um at
 *   0.1 fF/um). ng, nb 2 fF: about 20 um of metal 1 each. ib 5 fF: about
 *   50 um from the bias block. vctrl 10 fF: about 100 um from the filter.
+*   vtune 2 fF: XRT sits beside the varactors, about 20 um of metal 1.
 *
-* Measured figures (python3 -m athalf.bench vco, SIGNOFF_CORNER=tt, ss_hot,
-* ff_cold, schematic; loads: the real div2_cml and dcc_pair inputs, errp =
-* errn at 0.9 V, their outputs loaded by 5 fF; ib from the real bias block):
+* Measured figures (python3 -m athalf.bench vco, corners tt, ss_hot, ff_cold,
+* schematic, in the loop's own condition as above):
 *   corner   bank (GHz)        least overlap (MHz)  sweep / step (least)
-*   tt       2.121 to 2.717    100                  5.1
-*   ss_hot   2.061 to 2.650     62                  3.3
-*   ff_cold  2.171 to 2.749    125                  7.0
+*   tt       2.128 to 2.733     98                  4.8
+*   ss_hot   2.067 to 2.653     56                  3.0
+*   ff_cold  2.180 to 2.788    135                  7.3
 *   (the bank row of the specification, section "Rows", row 1, asks 2.34 to
-*   2.46 GHz with adjacent bands overlapping: margins 190 MHz at the top at
-*   ss_hot and 169 MHz at the bottom at ff_cold).
+*   2.46 GHz with adjacent bands overlapping: margins 193 MHz at the top at
+*   ss_hot and 160 MHz at the bottom at ff_cold).
 * Not measured here: phase noise (ngspice has no periodic noise analysis and
-* its devices are silent in transient), supply pushing, mismatch beyond one
-* sample (tt, seed 3: bank 2.122 to 2.712 GHz, least overlap 96 MHz, kvco
-* 176 MHz/V, amplitude 0.67 V, CM 1.02 V).
+* its devices are silent in transient), mismatch beyond one sample (tt, seed
+* 3, with the bench's earlier 10 pF on vctrl: bank 2.122 to 2.712 GHz, least
+* overlap 96 MHz, kvco 176 MHz/V, amplitude 0.67 V, CM 1.02 V).
 .subckt vco vdd vss outp outn vctrl ib
 XMP1 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.3 ps=169.3
 XMP2 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.3 ps=169.3
@@ -145,8 +164,9 @@ XMND nb nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3
 XRF nb ng vss sky130_fd_pr__res_high_po w=0.35 l=40
 XCF ng vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCT tail vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XVP outp vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.25 vm=80
-XVN outn vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.25 vm=80
+XVP outp vtune vss sky130_fd_pr__cap_var_lvt w=3 l=0.25 vm=80
+XVN outn vtune vss sky130_fd_pr__cap_var_lvt w=3 l=0.25 vm=80
+XRT vctrl vtune vss sky130_fd_pr__res_high_po w=1 l=6.6
 XCX1 outp outn sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15
 XCX2 outn outp sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15
 Ccw_outp outp vss 20f
@@ -156,4 +176,5 @@ Ccw_ng ng vss 2f
 Ccw_nb nb vss 2f
 Ccw_ib ib vss 5f
 Ccw_vctrl vctrl vss 10f
+Ccw_vtune vtune vss 2f
 .ends vco

@@ -98,3 +98,145 @@ module athalf_pacer(in, vss);
             $bound_step(hfine * (0.5 + 0.5 * (u - floor(u))));
     end
 endmodule
+
+// athalf_osc: the oscillator of the macro's model (models/athalf_model.spice), with its
+// band code and its bias.
+//
+// Ports
+//   outp, outn  vcm +/- en amp sin(2 pi phase) each, through rout (outputs); no
+//               capacitance of its own, so the simulator need not resolve the 2.4 GHz wave
+//               (each crossing gets its own time point, below)
+//   vctrl       control voltage, no current drawn (input)
+//   b0..b3      band code bits, voltages against vss, read against the threshold vth
+//               (inputs, no current drawn)
+//   en          0..1 V: the bias's enable (input): the amplitude is en x amp; while en is
+//               below 0.5 the outputs sit at outp - outn = -off (no crossings)
+//   vss         reference of every voltage (ground)
+//
+// Frequency: each of the 16 band codes has its own quadratic in vctrl, through the points
+// that athalf/blockparams.py measures on the transistor oscillator (athalf/behaviour.py,
+// model_params, gives the coefficients):
+//     f(code, vctrl) = fa + fb x + fc x^2,  x = vctrl - vmid,
+// used inside [vmin, vmax] and continued by its tangent outside, never below fmin. The
+// bits are read smoothly, s_k = (1 + tanh((V(bk) - vth) / vw)) / 2, and the coefficients
+// are the sum over the codes of each code's weight (the product of s_k or 1 - s_k over its
+// bits): at steady logic levels that is exactly one code's quadratic.
+// Phase: a continuous state, as in athalf_vco (d phase/dt = f; no cross, timer, transition,
+// idtmod or absdelay: OpenVAF compiles them for continuous time only).
+// Edge timing: a time point tedge after each half-cycle crossing of the phase while the
+// oscillator runs (en above 0.5), so that an adc_bridge reading outp - outn at the time
+// points sees each crossing within tedge. With no capacitance on the outputs the output
+// follows the phase at once, so unlike athalf_vco no second point is asked for just past a
+// crossing. Between crossings nothing bounds the step.
+module athalf_osc(outp, outn, vctrl, b0, b1, b2, b3, en, vss);
+    inout outp, outn, vctrl, b0, b1, b2, b3, en, vss;
+    electrical outp, outn, vctrl, b0, b1, b2, b3, en, vss;
+    electrical phase;
+
+    // fa0..fa15: Hz, band code's frequency at vctrl = vmid
+    parameter real fa0 = 2.72e+09;
+    parameter real fa1 = 2.68e+09;
+    parameter real fa2 = 2.64e+09;
+    parameter real fa3 = 2.6e+09;
+    parameter real fa4 = 2.56e+09;
+    parameter real fa5 = 2.52e+09;
+    parameter real fa6 = 2.48e+09;
+    parameter real fa7 = 2.44e+09;
+    parameter real fa8 = 2.4e+09;
+    parameter real fa9 = 2.36e+09;
+    parameter real fa10 = 2.32e+09;
+    parameter real fa11 = 2.28e+09;
+    parameter real fa12 = 2.24e+09;
+    parameter real fa13 = 2.2e+09;
+    parameter real fa14 = 2.16e+09;
+    parameter real fa15 = 2.12e+09;
+    // fb0..fb15: Hz/V, its slope there
+    parameter real fb0 = 170e6;
+    parameter real fb1 = 170e6;
+    parameter real fb2 = 170e6;
+    parameter real fb3 = 170e6;
+    parameter real fb4 = 170e6;
+    parameter real fb5 = 170e6;
+    parameter real fb6 = 170e6;
+    parameter real fb7 = 170e6;
+    parameter real fb8 = 170e6;
+    parameter real fb9 = 170e6;
+    parameter real fb10 = 170e6;
+    parameter real fb11 = 170e6;
+    parameter real fb12 = 170e6;
+    parameter real fb13 = 170e6;
+    parameter real fb14 = 170e6;
+    parameter real fb15 = 170e6;
+    // fc0..fc15: Hz/V^2, its curvature: f = fa + fb x + fc x^2, x = vctrl - vmid
+    parameter real fc0 = 0.0;
+    parameter real fc1 = 0.0;
+    parameter real fc2 = 0.0;
+    parameter real fc3 = 0.0;
+    parameter real fc4 = 0.0;
+    parameter real fc5 = 0.0;
+    parameter real fc6 = 0.0;
+    parameter real fc7 = 0.0;
+    parameter real fc8 = 0.0;
+    parameter real fc9 = 0.0;
+    parameter real fc10 = 0.0;
+    parameter real fc11 = 0.0;
+    parameter real fc12 = 0.0;
+    parameter real fc13 = 0.0;
+    parameter real fc14 = 0.0;
+    parameter real fc15 = 0.0;
+    parameter real vmid = 0.85;                     // V, the table's centre
+    parameter real vmin = 0.40;                     // V, the quadratics hold from here
+    parameter real vmax = 1.30;                     // V, up to here
+    parameter real vth = 0.9;                       // V, band bits' threshold
+    parameter real vw = 0.05 from (0:inf);          // V, width of the bits' threshold
+    parameter real amp = 0.66 from [0:inf);         // V, amplitude of each side at en = 1
+    parameter real vcm = 1.0;                       // V, common mode of outp and outn
+    parameter real off = 0.1 from (0:inf);          // V, outp - outn = -off while off
+    parameter real fmin = 0.1e9 from (0:inf);       // Hz
+    parameter real fnorm = 2.4e9 from (0:inf);      // Hz, scale of the phase node's current
+    parameter real phase0 = 0.0;                    // cycles, phase at t = 0
+    parameter real rout = 1 from (0:inf);           // ohm
+    parameter real tedge = 0.1e-12 from [0:inf);    // s
+
+    real s0, s1, s2, s3, r0, r1, r2, r3, FA, FB, FC, x, xc, f, run, ph, since, e, a;
+
+    analog begin
+        s0 = 0.5 * (1.0 + tanh((V(b0, vss) - vth) / vw));
+        s1 = 0.5 * (1.0 + tanh((V(b1, vss) - vth) / vw));
+        s2 = 0.5 * (1.0 + tanh((V(b2, vss) - vth) / vw));
+        s3 = 0.5 * (1.0 + tanh((V(b3, vss) - vth) / vw));
+        r0 = 1.0 - s0;
+        r1 = 1.0 - s1;
+        r2 = 1.0 - s2;
+        r3 = 1.0 - s3;
+        FA = r0*r1*r2*r3*fa0 + s0*r1*r2*r3*fa1 + r0*s1*r2*r3*fa2 + s0*s1*r2*r3*fa3
+            + r0*r1*s2*r3*fa4 + s0*r1*s2*r3*fa5 + r0*s1*s2*r3*fa6 + s0*s1*s2*r3*fa7
+            + r0*r1*r2*s3*fa8 + s0*r1*r2*s3*fa9 + r0*s1*r2*s3*fa10 + s0*s1*r2*s3*fa11
+            + r0*r1*s2*s3*fa12 + s0*r1*s2*s3*fa13 + r0*s1*s2*s3*fa14 + s0*s1*s2*s3*fa15;
+        FB = r0*r1*r2*r3*fb0 + s0*r1*r2*r3*fb1 + r0*s1*r2*r3*fb2 + s0*s1*r2*r3*fb3
+            + r0*r1*s2*r3*fb4 + s0*r1*s2*r3*fb5 + r0*s1*s2*r3*fb6 + s0*s1*s2*r3*fb7
+            + r0*r1*r2*s3*fb8 + s0*r1*r2*s3*fb9 + r0*s1*r2*s3*fb10 + s0*s1*r2*s3*fb11
+            + r0*r1*s2*s3*fb12 + s0*r1*s2*s3*fb13 + r0*s1*s2*s3*fb14 + s0*s1*s2*s3*fb15;
+        FC = r0*r1*r2*r3*fc0 + s0*r1*r2*r3*fc1 + r0*s1*r2*r3*fc2 + s0*s1*r2*r3*fc3
+            + r0*r1*s2*r3*fc4 + s0*r1*s2*r3*fc5 + r0*s1*s2*r3*fc6 + s0*s1*s2*r3*fc7
+            + r0*r1*r2*s3*fc8 + s0*r1*r2*s3*fc9 + r0*s1*r2*s3*fc10 + s0*s1*r2*s3*fc11
+            + r0*r1*s2*s3*fc12 + s0*r1*s2*s3*fc13 + r0*s1*s2*s3*fc14 + s0*s1*s2*s3*fc15;
+        x = V(vctrl, vss) - vmid;
+        xc = min(max(x, vmin - vmid), vmax - vmid);
+        f = max(fmin, FA + FB * xc + FC * xc * xc + (FB + 2.0 * FC * xc) * (x - xc));
+        run = ($abstime > 0) ? 1.0 : 0.0;
+        I(phase, vss) <+ (ddt(V(phase, vss)) - run * f) / fnorm + (1.0 - run) * V(phase, vss);
+        ph = V(phase, vss) + phase0;
+        e = min(max(V(en, vss), 0.0), 1.0);
+        a = amp * e * sin(`M_TWO_PI * ph) - 0.5 * (1.0 - e) * off;
+        I(outp, vss) <+ (V(outp, vss) - vcm - a) / rout;
+        I(outn, vss) <+ (V(outn, vss) - vcm + a) / rout;
+        if (tedge > 0 && e > 0.5) begin
+            // the next time point tedge after the next crossing; from a point that landed
+            // there that is one half period (no short steps: the simulator grows a step
+            // by at most twice the last one, so each short step costs several more)
+            since = (2.0 * ph - floor(2.0 * ph)) / (2.0 * f);
+            $bound_step(1.0 / (2.0 * f) - since + tedge);
+        end
+    end
+endmodule

@@ -687,3 +687,181 @@ def test_blocks_of_the_behavioural_loop_and_a_missing_swap(root):
     assert files == [root / "models/behaviour.spice"]
     with pytest.raises(behaviour.BehaviourError, match="blocks/cp.spice"):
         behaviour.blocks(["cp"], ICP, KVCO, (R, C1, C2), False, 0.5, 3, 0.25, 0.5, 0.9)
+
+
+# ---------------------------------------------------------------------------------------
+# The macro's model: parameters, first edge, event files, edges-based analysis.
+
+def measured_model(**change):
+    """A measured dict of blockparams' keys with round numbers."""
+    x = np.array([0.40, 0.85, 1.30]) - 0.85
+    table = [list(2.72e9 - 40e6 * c + 170e6 * x - 30e6 * x * x) for c in range(16)]
+    m = {"corner": "tt", "vdd": 1.8, "vctrl_points_v": [0.40, 0.85, 1.30], "band_f_hz": table,
+         "band_lock": 8, "v_lock_v": 0.85, "kvco_hz_per_v": 185e6, "tank_amp_v": 0.66,
+         "tank_cm_v": 1.02, "fb_delay_s": 266e-12, "fb50_delay_s": 180e-12, "pfd_reset_s": 170e-12,
+         "icp_gain_a": 114e-6, "icp_trim_lsb": 0.123, "park_v": 0.854, "park_i_a": 35e-6,
+         "park_g_s": 0.47e-3, "bias_start_s": 0.54e-6,
+         "c_var_f": 0.72e-12, "c_cp_out_f": 0.18e-12, "r_tune_ohm": 2.5e3, "dcc_c_f": 0.6e-12, "dcc_gdet_a": 38e-6, "dcc_d0": 0.4916, "dcc_k_per_v": 3.4,
+         "dcc_draw": 0.372}
+    m.update(change)
+    return m
+
+
+def test_band_coefficients_pass_the_points_and_take_kvco_at_lock():
+    m = measured_model(v_lock_v=0.95)
+    coef = behaviour.band_coefficients(m)
+    for code in (0, 7, 15):
+        a, b, c = coef[code]
+        assert (a, b, c) == pytest.approx((2.72e9 - 40e6 * code, 170e6, -30e6), rel=1e-9)
+    # band 8: its value at 0.95 V and its curvature kept, its slope there the measured kvco
+    a, b, c = coef[8]
+    x = 0.10
+    assert a + b * x + c * x * x == pytest.approx(2.72e9 - 320e6 + 170e6 * x - 30e6 * x * x, rel=1e-12)
+    assert b + 2 * c * x == pytest.approx(185e6, rel=1e-9)
+    assert c == pytest.approx(-30e6, rel=1e-9)
+    assert behaviour.model_kvco(m, 8, 0.95) == pytest.approx(185e6, rel=1e-9)
+    assert behaviour.model_frequency(m, 3, 1.3) == pytest.approx(2.72e9 - 120e6 + 170e6 * 0.45
+                                                                 - 30e6 * 0.45 ** 2, rel=1e-12)
+
+
+def test_band_coefficients_fail_on_a_garbled_table():
+    with pytest.raises(behaviour.BehaviourError):
+        behaviour.band_coefficients(measured_model(band_f_hz=[[2.4e9] * 3] * 15))
+    with pytest.raises(behaviour.BehaviourError):
+        behaviour.band_coefficients(measured_model(band_lock=16))
+
+
+def model_names():
+    """Every m_* name that models/athalf_model.spice uses."""
+    import re
+    return set(re.findall(r"\{(m_\w+)\}", (corners.ROOT / "models/athalf_model.spice").read_text())) | \
+        set(re.findall(r"[{*(+-](m_\w+)", (corners.ROOT / "models/athalf_model.spice").read_text()))
+
+
+def test_model_params_define_every_name_the_model_uses():
+    import re
+    text = behaviour.model_params(measured_model())
+    defined = dict(re.findall(r"(m_\w+)=([-+0-9.eE]+)", text))
+    missing = model_names() - set(defined)
+    assert not missing, missing
+    assert float(defined["m_icp"]) == pytest.approx(114e-6)
+    assert float(defined["m_tdiv"]) == pytest.approx(266e-12 - 1e-12 - 0.05e-12)
+    assert float(defined["m_tbias"]) + float(defined["m_tben"]) == pytest.approx(0.54e-6)
+    assert float(defined["m_vth"]) == pytest.approx(0.9)
+    assert float(defined["m_fb8"]) == pytest.approx(185e6)      # v_lock at the middle point
+
+
+def test_model_params_take_overrides_and_refuse_unknown_ones():
+    import re
+    text = behaviour.model_params(measured_model(), m_count=5, m_phase0=0.25)
+    assert re.search(r"m_count=5\b", text) and re.search(r"m_phase0=0.25\b", text)
+    with pytest.raises(behaviour.BehaviourError, match="no model parameter"):
+        behaviour.model_params(measured_model(), m_nonsense=1)
+
+
+@pytest.mark.parametrize("change", [{"icp_gain_a": float("nan")}, {"park_v": "high"},
+                                    {"dcc_c_f": None}])
+def test_model_params_fail_on_a_garbled_figure(change):
+    with pytest.raises(behaviour.BehaviourError):
+        behaviour.model_params(measured_model(**change))
+
+
+def test_model_params_fail_on_a_missing_figure():
+    m = measured_model()
+    del m["fb_delay_s"]
+    with pytest.raises(behaviour.BehaviourError, match="fb_delay_s"):
+        behaviour.model_params(m)
+
+
+@pytest.mark.parametrize("lag", [200e-12, -150e-12, 0.0])
+def test_first_edge_puts_fb_lag_after_the_reference(lag):
+    f0, delay, t_ref = 2.4e9, 266e-12, 0.5025e-9 + max(0, -lag)
+    count, phase0 = behaviour.first_edge(f0, delay, t_ref, lag)
+    m = (N - count) % N
+    assert 0 <= phase0 < 1 or phase0 == pytest.approx(1.0)
+    assert (m + 1 - phase0) / f0 + delay == pytest.approx(t_ref + lag, abs=1e-16)
+
+
+def test_first_edge_out_of_reach():
+    with pytest.raises(behaviour.BehaviourError):
+        behaviour.first_edge(2.4e9, 266e-12, 0.5e-9, 10e-9)
+
+
+EVENTS = """
+**** Results Data ****
+
+Time or Step
+xm.dfb
+
+
+0.000000000000000e+00    0s
+7.025621508903226e-10    1s
+3.202935401498433e-09    0s
+5.703345485870996e-09    1s
+8.200832758686135e-09    0s
+"""
+
+
+def test_event_edges_of_a_known_file(tmp_path):
+    path = write(tmp_path / "ev.txt", EVENTS)
+    assert behaviour.event_edges(path) == pytest.approx([7.025621508903226e-10, 5.703345485870996e-09])
+    assert behaviour.event_edges(path, "0") == pytest.approx([3.202935401498433e-09, 8.200832758686135e-09])
+
+
+@pytest.mark.parametrize("text", [EVENTS.replace("5.703345485870996e-09    1s", "1.0e-10    1s"),
+                                  EVENTS.replace("1s", "0s"), ""])
+def test_event_edges_fail_on_a_garbled_file(tmp_path, text):
+    path = write(tmp_path / "ev.txt", text)
+    with pytest.raises(waves.WaveError):
+        behaviour.event_edges(path)
+
+
+def test_event_edges_fail_without_the_file(tmp_path):
+    with pytest.raises(behaviour.BehaviourError):
+        behaviour.event_edges(tmp_path / "none.txt")
+
+
+def test_analyse_edges_is_analyse_on_the_waveforms_edges(fast_loop):
+    args, _ = lock()
+    t, ref, fb, vctrl, vdd, trel, t_step, loop = args
+    whole, _ = behaviour.analyse(*args)
+    edges, _ = behaviour.analyse_edges(waves.crossings(t, ref, vdd / 2, "rise"),
+                                       waves.crossings(t, fb, vdd / 2, "rise"), t, vctrl, trel,
+                                       t_step, loop)
+    assert edges == pytest.approx(whole)
+
+
+def test_analyse_edges_fails_on_garbled_fb_edges(fast_loop):
+    args, _ = lock()
+    t, ref, fb, vctrl, vdd, trel, t_step, loop = args
+    t_ref = waves.crossings(t, ref, vdd / 2, "rise")
+    t_fb = waves.crossings(t, fb, vdd / 2, "rise")
+    with pytest.raises(waves.WaveError):
+        behaviour.analyse_edges(t_ref, t_fb[::-1], t, vctrl, trel, t_step, loop)
+    with pytest.raises(behaviour.BehaviourError):
+        behaviour.analyse_edges(t_ref, t_fb, t, vctrl, t_step, trel, loop)
+
+
+def test_reference_edge_length():
+    line, starts = behaviour.reference(0.5e-9, 5e-9, 5e-9, 1.0, 20e-9, 1.8, edge=5e-12)
+    t, v = pwl(line)
+    rises = waves.crossings(t[1:], v[1:], 0.9, "rise")
+    assert rises == pytest.approx(starts + 2.5e-12, abs=1e-16)
+
+
+def test_analyse_edges_with_the_exact_final_frequency(fast_loop):
+    """Normalised to N (F_REF + DF), the known step gives the same figures as with the
+    measured final frequency (the synthetic loop has settled)."""
+    args, _ = lock()
+    t, ref, fb, vctrl, vdd, trel, t_step, loop = args
+    t_ref = waves.crossings(t, ref, vdd / 2, "rise")
+    t_fb = waves.crossings(t, fb, vdd / 2, "rise")
+    measured, _ = behaviour.analyse_edges(t_ref, t_fb, t, vctrl, trel, t_step, loop)
+    exact, _ = behaviour.analyse_edges(t_ref, t_fb, t, vctrl, trel, t_step, loop,
+                                       f_final=N * (F_REF + DF))
+    assert exact["step_misfit_pct"] == pytest.approx(measured["step_misfit_pct"], abs=0.2)
+    assert exact["f_step_ghz"] == pytest.approx(N * (F_REF + DF) / 1e9, rel=1e-12)
+    # a final frequency twice as far off halves the response: it never reaches 90 %
+    with pytest.raises(waves.WaveError, match="never reaches 0.9"):
+        behaviour.analyse_edges(t_ref, t_fb, t, vctrl, trel, t_step, loop,
+                                f_final=N * (F_REF + 2 * DF))

@@ -92,20 +92,43 @@ def test_label_and_unique():
 N_RAW, N_COR = 30, 60
 
 
-def write_point(folder, k, duty_in, raw, early, late, idd=-3.9e-3):
+def comparator_input(t, amp=0.25, shift=0.0, cm=1.3):
+    """dcc_pair's outputs pp, pn: pn - pp = 2 amp sin(w t) + shift, whose zero crossings
+    have the slope 2 amp w sqrt(1 - (shift / (2 amp))^2)."""
+    d = 2 * amp * np.sin(2 * np.pi * t / T) + shift
+    return cm - d / 2, cm + d / 2
+
+
+def known_slope(amp=0.25, shift=0.0):
+    return 2 * amp * 2 * np.pi / T * math.sqrt(1 - (shift / (2 * amp)) ** 2)
+
+
+def trim(t, split=50.0, total=400e-6):
+    return np.full_like(t, total * split / 100), np.full_like(t, total * (1 - split / 100))
+
+
+def write_cor(path, t, sp, sn, clk, idd, split=50.0, shift=0.0):
+    pp, pn = comparator_input(t, shift=shift)
+    write(path, t, sp, sn, clk, idd, pp, pn, *trim(t, split))
+
+
+def write_point(folder, k, duty_in, raw, early, late, idd=-3.9e-3, split=50.0, shift=0.0):
     t, clk = square(N_RAW, raw)
     sp, sn = legs(t, duty_in)
     write(folder / f"raw_{k}.txt", t, sp, sn, clk, np.full_like(t, idd))
     duties = [early] * (N_COR - db.COR_PERIODS - 1) + [late] * (db.COR_PERIODS + 1)
     t, clk = square(N_COR, duties)
     sp, sn = legs(t, duty_in)
-    write(folder / f"cor_{k}.txt", t, sp, sn, clk, np.full_like(t, idd))
+    write_cor(folder / f"cor_{k}.txt", t, sp, sn, clk, np.full_like(t, idd), split, shift)
 
 
 def test_measure_reads_input_raw_corrected_settle_and_current(tmp_path):
-    write_point(tmp_path, 0, 0.40, raw=0.25, early=0.49, late=0.50)
-    write_point(tmp_path, 1, 0.60, raw=0.70, early=0.52, late=0.51, idd=-2.0e-3)
+    write_point(tmp_path, 0, 0.40, raw=0.25, early=0.49, late=0.50, split=80.0, shift=0.3)
+    write_point(tmp_path, 1, 0.60, raw=0.70, early=0.52, late=0.51, idd=-2.0e-3, split=15.0)
     a, b = db.measure(tmp_path, 1.8, 2)
+    assert a["split"] == pytest.approx(80.0, abs=0.01) and b["split"] == pytest.approx(15.0, abs=0.01)
+    assert a["slope"] == pytest.approx(known_slope(shift=0.3), rel=0.01)   # 0.8 of b's
+    assert b["slope"] == pytest.approx(known_slope(), rel=0.01)
     assert a["inp"] == pytest.approx(40.0, abs=0.05)
     assert a["raw"] == pytest.approx(25.0, abs=0.2)
     assert a["out"] == pytest.approx(50.0, abs=0.2)
@@ -128,7 +151,7 @@ def test_measure_shows_a_ripple_that_the_mean_hides(tmp_path):
     duties = [0.48 if k % 2 else 0.52 for k in range(N_COR)]
     t, clk = square(N_COR, duties)
     sp, sn = legs(t, 0.5)
-    write(tmp_path / "cor_0.txt", t, sp, sn, clk, np.full_like(t, -4e-3))
+    write_cor(tmp_path / "cor_0.txt", t, sp, sn, clk, np.full_like(t, -4e-3))
     (a,) = db.measure(tmp_path, 1.8, 1)
     assert a["out"] == pytest.approx(50.0, abs=0.3)
     assert a["ripple"] == pytest.approx(4.0, abs=0.1)
@@ -158,7 +181,7 @@ def test_measure_fails_when_the_input_never_crosses(tmp_path):
     t, clk = square(N_COR, 0.5)
     flat = np.full_like(t, 1.0)
     write(tmp_path / "raw_0.txt", t, flat, flat, clk, flat)
-    write(tmp_path / "cor_0.txt", t, flat + 0.1, flat, clk, flat)
+    write_cor(tmp_path / "cor_0.txt", t, flat + 0.1, flat, clk, flat)
     with pytest.raises(waves.WaveError):
         db.measure(tmp_path, 1.8, 1)
 
@@ -253,8 +276,36 @@ def test_summary_fails_on_missing_or_garbled_points():
 
 # build_deck -------------------------------------------------------------------
 
+PAIR = """.subckt dcc_pair vdd vss inp inn outp outn errp errn ib
+XM1 outn inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15
+XM3 outp errp st vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15
+XM4 outn errn st vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15
+XRs s1 s2 vss sky130_fd_pr__res_high_po w=1 l=3.76
+.ends dcc_pair"""
+
+
+def cells_with(pair=PAIR):
+    return "\n".join([pair] + [f".subckt {c} a b\n.ends {c}" for c in db.CELLS if c != "dcc_pair"])
+
+
+def test_trim_devices_are_found_by_their_gates_fingers_and_all():
+    p, n = db.trim_devices(cells_with())
+    assert p == ["@m.xdcc.xpair.xm3.msky130_fd_pr__nfet_01v8_lvt[id]"]
+    assert n == ["@m.xdcc.xpair.xm4.msky130_fd_pr__nfet_01v8_lvt[id]"]
+    extracted = PAIR.replace("XM4 outn errn st vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15",
+                             "X7 outn errn st vss sky130_fd_pr__nfet_01v8_lvt\n+ w=20 l=0.15\n"
+                             "X8 st errn outn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15")
+    p, n = db.trim_devices(cells_with(extracted))
+    assert n == ["@m.xdcc.xpair.x7.msky130_fd_pr__nfet_01v8_lvt[id]",
+                 "@m.xdcc.xpair.x8.msky130_fd_pr__nfet_01v8_lvt[id]"]
+    with pytest.raises(ngspice.NgspiceError, match="errn"):
+        db.trim_devices(cells_with(PAIR.replace(" errn st", " other st")))
+    with pytest.raises(ngspice.NgspiceError, match="dcc_pair"):
+        db.trim_devices(".subckt other a\n.ends")
+
+
 def test_build_deck_orders_its_parts_and_needs_every_cell():
-    cells = "\n".join(f".subckt {c} a b\n.ends {c}" for c in db.CELLS)
+    cells = cells_with()
     deck = db.build_deck("* HEADER", cells, None, dict(amp=0.5, npts=3))
     lines = deck.strip().split("\n")
     assert lines[0].startswith("* Athalf duty-cycle corrector bench")
@@ -263,3 +314,127 @@ def test_build_deck_orders_its_parts_and_needs_every_cell():
     assert deck.index(".subckt dcc_detector") < deck.index(".include") < deck.index(".control")
     with pytest.raises(ngspice.NgspiceError, match="dcc_driver"):
         db.build_deck("* HEADER", cells.replace(".subckt dcc_driver", ".subckt other"), None, {})
+    saves = [line for line in lines if line.startswith(".save ")]
+    assert len(saves) == 1 and saves[0].endswith("@m.xdcc.xpair.xm3.msky130_fd_pr__nfet_01v8_lvt[id] "
+                                                 "@m.xdcc.xpair.xm4.msky130_fd_pr__nfet_01v8_lvt[id]")
+    assert "  let trim_n = abs(@m.xdcc.xpair.xm4.msky130_fd_pr__nfet_01v8_lvt[id])" in lines
+
+
+# the trim pair's split, the crossing slope and where the pair is 90 % steered ----------
+
+def test_current_split_known_answers_and_garbled_input():
+    t = np.linspace(0, 1e-9, 101)
+    assert db.current_split(t, *trim(t, 70.0)) == pytest.approx(70.0)
+    assert db.current_split(t, *trim(t, 70.0)[::-1]) == pytest.approx(30.0)    # sides swapped
+    # a current that moves: 100 uA then 300 uA on one side, 200 uA on the other
+    ip = np.where(t < 0.5e-9, 100e-6, 300e-6)
+    assert db.current_split(t, ip, np.full_like(t, 200e-6)) == pytest.approx(50.0, abs=0.6)
+    for bad in ((t, np.full_like(t, np.nan), np.ones_like(t)),
+                (t, -np.ones_like(t), np.ones_like(t)),
+                (t, np.zeros_like(t), np.zeros_like(t)),
+                (t[:50], np.ones_like(t), np.ones_like(t)),
+                (np.zeros_like(t), np.ones_like(t), np.ones_like(t))):
+        with pytest.raises(ValueError):
+            db.current_split(*bad)
+
+
+def test_crossing_slope_known_answers_and_a_shifted_crossing():
+    t = np.arange(0, 20 * T, STEP)
+    for shift in (0.0, 0.2, -0.2, 0.4):
+        pp, pn = comparator_input(t, shift=shift)
+        assert db.crossing_slope(t, pn - pp, 2 * T) == pytest.approx(known_slope(shift=shift),
+                                                                     rel=0.005)
+    # unequal edges: a triangle rising at 3 V/ns and falling at 1 V/ns gives their mean
+    period = 0.4e-9
+    tt = np.arange(0, 20 * period, period / 400)
+    phase = (tt % period) / period
+    tri = np.where(phase < 0.25, 3e9 * phase * period, 3e9 * 0.25 * period - 1e9 * (phase - 0.25) * period)
+    tri = tri - 0.5 * tri.max()
+    assert db.crossing_slope(tt, tri, 0.0) == pytest.approx(2e9, rel=0.01)
+
+
+def test_crossing_slope_fails_without_crossings_or_on_nan():
+    t = np.arange(0, 20 * T, STEP)
+    with pytest.raises(waves.WaveError):
+        db.crossing_slope(t, np.full_like(t, 0.1), 0.0)
+    pp, pn = comparator_input(t)
+    with pytest.raises(waves.WaveError):
+        db.crossing_slope(t, pn - pp, t[-1] - 0.3 * T)
+    d = pn - pp
+    d[10] = np.nan
+    with pytest.raises(waves.WaveError):
+        db.crossing_slope(t, d, 0.0)
+
+
+def sp_(inp, split, slope=1.0):
+    return dict(inp=inp, split=split, slope=slope)
+
+
+def test_slope_ratios_known_answer_and_garbled_input():
+    pts = [40, 50, 60]
+    found = [sp_(40, 50, 2.0), sp_(50, 50, 4.0), sp_(60, 50, 3.0)]
+    assert db.slope_ratios(pts, found) == pytest.approx([0.5, 1.0, 0.75])
+    with pytest.raises(ValueError):
+        db.slope_ratios([40, 45, 60], found)              # no 50 % point
+    with pytest.raises(ValueError):
+        db.slope_ratios(pts, found[:2])
+    with pytest.raises(ValueError):
+        db.slope_ratios(pts, [sp_(40, 50, 2.0), sp_(50, 50, 0.0), sp_(60, 50, 3.0)])
+    with pytest.raises(ValueError):
+        db.slope_ratios(pts, [sp_(40, 50, float("nan")), sp_(50, 50, 1.0), sp_(60, 50, 3.0)])
+
+
+PTS = [35, 40, 45, 50, 55, 60, 65, 70]
+
+
+def test_steer90_interpolates_inside_the_sweep_on_both_sides_in_either_sense():
+    # low side: 20 % at 40, 5 % at 35 -> 10 % at 36.67; high side: 85 % at 60, 95 % at 65
+    found = [sp_(35, 5), sp_(40, 20), sp_(45, 35), sp_(50, 50), sp_(55, 70), sp_(60, 85),
+             sp_(65, 95), sp_(70, 99)]
+    low, xl, high, xh = db.steer90(PTS, found)
+    assert low == pytest.approx(35 + 5 * (10 - 5) / 15) and not xl
+    assert high == pytest.approx(62.5) and not xh
+    mirrored = [sp_(f["inp"], 100 - f["split"]) for f in found]    # the other side steered
+    assert db.steer90(PTS, mirrored) == pytest.approx((low, False, high, False))
+
+
+def test_steer90_extrapolates_beyond_the_sweep_and_says_so():
+    # low: 30 % at 35, 35 % at 40: 10 % reached at 15 %; high: 80 at 65, 84 at 70: 90 at 77.5
+    found = [sp_(35, 30), sp_(40, 35), sp_(45, 42), sp_(50, 50), sp_(55, 60), sp_(60, 70),
+             sp_(65, 80), sp_(70, 84)]
+    low, xl, high, xh = db.steer90(PTS, found)
+    assert xl and xh
+    assert low == pytest.approx(15.0) and high == pytest.approx(77.5)
+    # an offset at 50 % (60/40) does not change the target of either side
+    shifted = [sp_(f["inp"], f["split"] + 10) for f in found]
+    low2, xl2, high2, xh2 = db.steer90(PTS, shifted)
+    assert high2 == pytest.approx(65.0) and not xh2                  # 90 % reached at 65 %
+    assert low2 == pytest.approx(5.0) and xl2
+
+
+def test_steer90_fails_on_garbled_input():
+    good = [sp_(p, 50 + (p - 50)) for p in PTS]
+    with pytest.raises(ValueError):
+        db.steer90(PTS, good[:-1])
+    with pytest.raises(ValueError):
+        db.steer90(list(reversed(PTS)), good)
+    with pytest.raises(ValueError):
+        db.steer90([35, 40, 45, 55, 60, 65], good[:6])                 # no 50 % point
+    with pytest.raises(ValueError):
+        db.steer90([45, 50, 55, 60], [sp_(p, p) for p in (45, 50, 55, 60)])   # one point below
+    bad = list(good)
+    bad[2] = sp_(45, float("nan"))
+    with pytest.raises(ValueError):
+        db.steer90(PTS, bad)
+    flat = [sp_(p, 50) if p < 50 else sp_(p, p) for p in PTS]         # low side never moves
+    with pytest.raises(ValueError, match="does not move"):
+        db.steer90(PTS, flat)
+
+
+def test_range_notes_say_when_the_range_is_the_sweep_itself():
+    found = [dict(inp=35.0), dict(inp=50.0), dict(inp=70.0)]
+    low, high = db.range_notes(found, 35.0, 60.0)
+    assert low.startswith("# range_low_pct = 35.000 is the sweep's own lowest point")
+    assert high.startswith("# range_high_pct = 60.000: the next point outward leaves")
+    low, high = db.range_notes(found, 40.0, 70.0)
+    assert "leaves" in low and "own highest point" in high

@@ -125,3 +125,175 @@ def test_band_choice_at_the_ends_of_the_bank(monkeypatch):
 def test_deck_puts_parameters_after_defaults_and_before_control():
     text = lb.deck("loop_open", "* prefix", {"vdd": 1.89, "band": 3})
     assert text.index("* prefix") < text.index(".param band=8") < text.index(".param vdd=1.89") < text.index(".control")
+
+
+# --- the figures added to the loop bench ---------------------------------------------
+
+def test_offset_drift_and_its_sign():
+    offsets = np.concatenate([np.full(19, 30.0), np.full(20, 21.0), np.full(20, 20.0)])
+    figures, _ = lb.analyse(*record(offsets), VDD)
+    assert figures["offset_drift_ps"] == pytest.approx(-1.0, abs=0.1)
+    offsets = np.concatenate([np.full(19, 30.0), np.full(20, 19.0), np.full(20, 20.5)])
+    figures, _ = lb.analyse(*record(offsets), VDD)
+    assert figures["offset_drift_ps"] == pytest.approx(1.5, abs=0.1)
+
+
+def test_sidebands_and_floor_of_a_clean_and_a_modulated_clock():
+    clean, _ = lb.analyse(*record(np.zeros(59)), VDD)
+    assert clean["spur_floor_dbc"] < -80 and clean["ref_spur_dbc"] < -80
+    for label in ("200m", "400m", "600m", "1000m", "1200m"):
+        assert clean[f"sideband_{label}_dbc"] < -80
+    # The record's 1 ps grid puts the 416.67 ps clock's edges at the same place in their
+    # grid cell every third edge: an 800 MHz pattern of the method, which the ideal clock
+    # on the same grid shows too (the floor at that sideband).
+    assert clean["sideband_800m_dbc"] > -70 and clean["sideband_800m_floor_dbc"] > -70
+    figures, _ = lb.analyse(*record(np.zeros(59), beta=0.02), VDD)
+    assert figures["sideband_200m_dbc"] == pytest.approx(-40.0, abs=0.5)
+    # the 1 ps grid's quantization of the modulated edges leaks some to the other harmonics
+    assert figures["sideband_400m_dbc"] < figures["sideband_200m_dbc"] - 15
+    assert figures["spur_floor_dbc"] < -80      # the ideal clock has no modulation
+
+
+def test_vctrl_tone_and_ripple():
+    t, ref, fb, clk, vctrl, isup = record(np.zeros(59))
+    vctrl = 0.85 + 2e-3 * np.sin(2 * np.pi * 200e6 * t) + 0.05 * np.sin(2 * np.pi * 4.8e9 * t)
+    figures, _ = lb.analyse(t, ref, fb, clk, vctrl, isup, VDD)
+    assert figures["vctrl_200m_mv"] == pytest.approx(2.0, rel=0.02)
+    assert figures["vctrl_ripple_mv"] == pytest.approx(104, abs=2)
+
+
+def test_settled_needs_both_a_narrow_band_and_no_drift():
+    flat = np.concatenate([np.linspace(200, 20, 30), np.full(40, 20.0)])
+    assert lb.settled(flat)
+    wide = flat.copy()
+    wide[-5] += 3.0
+    assert not lb.settled(wide)
+    creeping = np.concatenate([np.linspace(200, 20, 30), np.linspace(21.5, 20, 40)])
+    assert not lb.settled(creeping)           # within 2 ps, but the means differ by 0.77 ps
+    assert not lb.settled(np.full(39, 20.0))  # too few
+
+
+def test_kvco_fit_of_a_known_line():
+    # vtune steps through levels; the feedback period follows f = 2.4 GHz + 150 MHz/V (v - 0.85)
+    levels = 0.85 + 0.04 * np.sin(np.arange(30) / 3.0)
+    f_out = 2.4e9 + 150e6 * (levels - 0.85)
+    t_fb = np.concatenate([[1e-9], 1e-9 + np.cumsum(N_PERIODS(f_out))])
+    t = np.linspace(0, t_fb[-1] + 1e-9, 200_001)
+    idx = np.clip(np.searchsorted(t_fb, t, side="right") - 1, 0, levels.size - 1)
+    vtune = levels[idx]
+    kvco, span = lb.kvco_fit(t_fb, t, vtune)
+    assert kvco == pytest.approx(150e6, rel=0.02)
+    assert span == pytest.approx(np.ptp(levels[2:]), rel=0.05)
+    with pytest.raises(waves.WaveError):
+        lb.kvco_fit(t_fb, t, np.full_like(t, 0.85))       # no span
+
+
+def N_PERIODS(f_out):
+    return lb.N_DIV / np.asarray(f_out)
+
+
+def test_step_response_of_a_known_frequency_step():
+    f_out = np.concatenate([np.full(3, 2.42e9), 2.4e9 + 20e6 * np.exp(-np.arange(60) / 10.0)])
+    f_out[-25:] = 2.4e9
+    t_fb = np.concatenate([[2e-9], 2e-9 + np.cumsum(N_PERIODS(f_out))])
+    times, freq, step, final = lb.step_response(t_fb)
+    assert step == pytest.approx(20e6, rel=1e-6)
+    assert final == pytest.approx(2.4e9, rel=1e-9)
+    assert times[0] == pytest.approx(2e-9 + 1.5 * 5e-9, rel=0.02)
+    # a step down reads negative
+    _, _, down, _ = lb.step_response(np.concatenate([[2e-9], 2e-9 + np.cumsum(N_PERIODS(4.8e9 - f_out))]))
+    assert down == pytest.approx(-20e6, rel=1e-3)
+    with pytest.raises(waves.WaveError):
+        lb.step_response(t_fb[:10])
+
+
+def test_without_control_takes_the_block_out():
+    text = "title\nr1 a 0 1\n.control\nrun\nwrdata x v(a)\n.endc\n.end\n"
+    assert lb.without_control(text) == "title\nr1 a 0 1\n.end\n"
+    with pytest.raises(Exception):
+        lb.without_control("title\n.control\nrun\n.end\n")
+
+
+def test_session_runs_a_deck_in_segments(tmp_path):
+    deck = ("rc\nv1 a 0 pulse(0 1 0 1n 1n 4n 10n)\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 300n\n"
+            ".save v(b)\n.control\nrun\n.endc\n.end\n")
+    session = lb.Session(tmp_path, "rc", deck)
+    session.advance(50e-9)
+    t, (vb,) = session.vectors(["v(b)"], "a.dat")
+    assert t[-1] == pytest.approx(50e-9, abs=0.1e-9)
+    session.advance(100e-9)
+    t, (vb,) = session.vectors(["v(b)"], "b.dat")
+    assert t[-1] == pytest.approx(100e-9, abs=0.1e-9)
+    assert vb.max() == pytest.approx(1.0, abs=0.02)
+    with pytest.raises(Exception):
+        session.advance(80e-9)                  # backwards
+    session.close()
+
+
+def test_session_fails_on_an_ngspice_error(tmp_path):
+    session = lb.Session(tmp_path, "bad", "bad\nr1 a 0 1\nv1 a 0 1\n.tran 1n 10n\n.end\n")
+    with pytest.raises(Exception):
+        session.vectors(["v(nowhere)"], "x.dat")
+
+
+def edges_of(f_out, start):
+    return np.concatenate([[start], start + np.cumsum(N_PERIODS(f_out))])
+
+
+def test_model_error_of_two_known_responses_in_both_orders():
+    k = np.arange(80)
+    fast = 2.4e9 + 20e6 * np.exp(-k / 10.0)
+    slow = 2.4e9 + 20e6 * np.exp(-k / 12.0)
+    a = edges_of(fast, 4.1e-9)
+    b = edges_of(slow, 0.6e-9)                 # the model's own time frame: aligned at its ref edge
+    err, step = lb.model_error(4.0e-9, a, 0.5e-9, b)
+    worst = 100 * np.max(np.abs(np.exp(-k / 10.0) - np.exp(-k / 12.0)))
+    assert step == pytest.approx(20e6 * np.mean(np.exp(-np.arange(3) / 10.0)), rel=0.02)
+    assert err == pytest.approx(worst * 20e6 / step, rel=0.15)
+    back, _ = lb.model_error(0.5e-9, b, 4.0e-9, a)
+    assert back == pytest.approx(err, rel=0.2)
+    same, _ = lb.model_error(4.0e-9, a, 0.5e-9, edges_of(fast, 0.6e-9))
+    assert same < 0.01
+    with pytest.raises(waves.WaveError):
+        lb.model_error(4.0e-9, a, 0.5e-9, b[:5])
+
+
+def test_model_start_reads_the_state_before_the_first_edge():
+    t = np.linspace(0, 10e-9, 10_001)
+    vctrl = 0.90 + 0.05 * np.sin(2 * np.pi * 4.8e9 * t)
+    mid = np.linspace(0.85, 0.86, t.size)
+    v_c2, v_mid = lb.model_start(t, vctrl, mid, 5e-9)
+    assert v_c2 == pytest.approx(0.90, abs=1e-3)
+    assert v_mid == pytest.approx(0.855, abs=1e-4)
+    with pytest.raises(waves.WaveError):
+        lb.model_start(t, vctrl, mid, 0.0)
+
+
+LOOP = dict(icp=114e-6, kvco=186.7e6, r=11.34e3, c1=19.18e-12, c2=1.308e-12)   # tt, measured
+
+
+def test_loop_equations_settle_a_slow_start_with_a_lag_soonest():
+    # fb lagging and the oscillator slow both ask the pump for charge: fewer cycles than a
+    # phase step alone, and far fewer than the same lag with the oscillator fast
+    slow = lb.linear_settle_cycles(theta0=200e-12, df=-2.75e6, **LOOP)
+    alone = lb.linear_settle_cycles(theta0=200e-12, df=0.0, **LOOP)
+    fast = lb.linear_settle_cycles(theta0=200e-12, df=2.75e6, **LOOP)
+    assert slow < 0.6 * alone and alone < fast
+    assert lb.linear_settle_cycles(theta0=0.0, df=0.0, **LOOP) == 2 * lb.LAST
+
+
+def test_plan_start_picks_a_slow_start_for_a_lag_and_a_fast_one_for_a_lead():
+    df, n = lb.plan_start(theta0=200e-12, **LOOP)
+    assert -4e6 < df < -1.5e6 and n < 120
+    df_lead, _ = lb.plan_start(theta0=-200e-12, **LOOP)
+    assert 1.5e6 < df_lead < 4e6
+
+
+def test_voltage_for_inverts_the_model_table():
+    v = [0.4, 0.85, 1.3]
+    table = [[2.30e9 + 0.2e9 * (x - 0.4) - 20e6 * code for x in v] for code in range(16)]
+    measured = {"vctrl_points_v": v, "band_f_hz": table}
+    # band 3: 2.24 GHz + 200 MHz/V (v - 0.4) = 2.40 GHz at v = 1.2 V
+    assert lb.voltage_for(measured, 3, 2.40e9) == pytest.approx(1.2, abs=1e-3)
+    with pytest.raises(waves.WaveError):
+        lb.voltage_for(measured, 15, 2.40e9)      # band 15 tops out at 2.08 GHz

@@ -4,26 +4,36 @@ must fail."""
 import numpy as np
 import pytest
 
-from athalf import ngspice, vcobench as vb
+from athalf import ngspice, vcobench as vb, waves
 
 
-def write_point(path, f, amp, cm, current, t_stop=20e-9, step=5e-12, grow=False):
+def write_point(path, f, amp, cm, current, t_stop=None, step=5e-12, grow=False, vctrl=None):
+    t_stop = vb.T_STOP if t_stop is None else t_stop
     t = np.arange(0, t_stop + step / 2, step)
     a = amp * (t / t_stop if grow else 1.0)
     vp = cm + a * np.sin(2 * np.pi * f * t)
     vn = cm - a * np.sin(2 * np.pi * f * t)
     i = np.full_like(t, current)
-    np.savetxt(path, np.column_stack([t, vp, t, vn, t, i]))
+    vc = np.full_like(t, 0.85) if vctrl is None else vctrl(t)
+    np.savetxt(path, np.column_stack([t, vp, t, vn, t, i, t, vc]))
     return path
 
 
 def test_a_known_sine_gives_its_frequency_amplitude_common_mode_and_current(tmp_path):
-    path = write_point(tmp_path / "p.dat", 2.4e9, 0.6, 1.0, 2.0e-3)
-    f, amp, cm, current = vb.measure(path)
-    assert f == pytest.approx(2.4e9, rel=1e-4)
-    assert amp == pytest.approx(0.6, rel=1e-3)
-    assert cm == pytest.approx(1.0, abs=1e-3)
-    assert current == pytest.approx(2.0e-3, rel=1e-6)
+    f0 = 2.4e9
+    # vctrl: 0.85 V, a drift of 0.1 mV/ns, and a 2f ripple of 30 mV peak to peak
+    path = write_point(tmp_path / "p.dat", f0, 0.6, 1.0, 2.0e-3,
+                       vctrl=lambda t: 0.85 + 1e5 * t + 0.015 * np.sin(4 * np.pi * f0 * t))
+    p = vb.measure(path)
+    assert p["f"] == pytest.approx(2.4e9, rel=1e-4)
+    assert p["amp"] == pytest.approx(0.6, rel=1e-3)
+    assert p["cm"] == pytest.approx(1.0, abs=1e-3)
+    assert p["current"] == pytest.approx(2.0e-3, rel=1e-6)
+    middle = 0.5 * (vb.T_FROM + vb.T_STOP)                         # the window's mean time
+    assert p["vctrl"] == pytest.approx(0.85 + 1e5 * middle, abs=1e-4)
+    half = 0.5 * (vb.T_STOP - vb.T_FROM)                           # the halves' centres' distance
+    assert p["drift"] == pytest.approx(1e5 * half, abs=0.05e-3)
+    assert p["ripple"] == pytest.approx(0.030, abs=0.001)
 
 
 def test_a_point_that_did_not_start_fails(tmp_path):
@@ -43,6 +53,11 @@ def test_a_missing_or_garbled_file_fails(tmp_path):
         vb.measure(tmp_path / "none.dat")
     bad = tmp_path / "bad.dat"
     bad.write_text("1 2 3\n4 5 6\n")
+    with pytest.raises(ngspice.NgspiceError):
+        vb.measure(bad)
+    old = tmp_path / "old.dat"                       # the three columns of an earlier bench
+    t = np.arange(0, 20e-9, 5e-12)
+    np.savetxt(old, np.column_stack([t, np.sin(1e10 * t), t, -np.sin(1e10 * t), t, 0 * t]))
     with pytest.raises(ngspice.NgspiceError):
         vb.measure(bad)
 
@@ -80,12 +95,106 @@ def test_no_band_holding_240_is_reported():
 
 
 def test_stand_ins_replace_missing_cells_and_real_cells_are_used():
-    text, (div, dcc), bias = vb.periphery(".subckt vco a\n.ends\n")
-    assert not div and not dcc and not bias
+    text, real = vb.periphery(".subckt vco a\n.ends\n")
+    assert not any(real.values())
     assert "Ibias ib 0 100u" in text and "Cgatep outp 0 40f" in text
-    text, (div, dcc), bias = vb.periphery(".subckt div2_cml a\n.ends\n.SUBCKT bias b\n.ends\n")
-    assert div and not dcc and bias
+    assert "Rlf vctrl lf_mid 11340" in text and "Ccp_stand_in vctrl 0 1.84e-13" in text
+    text, real = vb.periphery(".subckt div2_cml a\n.ends\n.SUBCKT bias b\n.ends\n")
+    assert real["div2_cml"] and not real["dcc_pair"] and real["bias"]
     assert "Xdiv " in text and "Xbias " in text and "Cgatep outp 0 20f" in text
+    cells = "".join(f".subckt {c} a\n.ends\n" for c in vb.REAL)
+    text, real = vb.periphery(cells)
+    assert all(real.values())
+    assert "Xbias vdd 0 vdd ib_cp ib ib_cml ib_dcc vdd ib_det bias" in text
+    assert "Xcp vdd 0 0 vdd 0 vdd vctrl ib_cp 0 0 0 vdd cp" in text   # idle, hold low, trim 100
+    assert "Xlf vctrl 0 lf" in text
+    assert "Xdet vdd 0 0 errp errn ib_det 0 dcc_detector" in text     # en low: errp = errn
+    assert "Cgate" not in text and "Rlf" not in text and "Verr" not in text
+    text, real = vb.periphery(cells.replace("dcc_detector", "other"))
+    assert "Rerrp errm errp 4300" in text and "Cerrn errn 0 4e-14" in text
+
+
+def test_the_control_block_sets_each_point():
+    text = vb.control([(5, 0.4, 1.8), (10, 1.3, 1.71)], "x")
+    first, second = text.split("destroy all")[:2]
+    for bit, level in zip(range(4), (1.8, 0, 1.8, 0)):             # code 5
+        assert f"alter vb{bit} dc = {level}" in first
+    for bit, level in zip(range(4), (0, 1.71, 0, 1.71)):           # code 10, supply 1.71 V
+        assert f"alter vb{bit} dc = {level}" in second
+    assert "alter vctl dc = 0.4" in first and "alter vsup dc = 1.71" in second
+    assert first.index("alter vctl") < first.index("tran") < first.index("wrdata x_0.dat")
+
+
+def test_ripple_of_a_known_wave_with_drift_in_either_phase():
+    f = 2.4e9
+    t = np.arange(0, 10e-9, 4e-12)
+    for phase in (0.0, 1.3):
+        v = 0.85 + 0.5 * t / 1e-6 + 0.02 * np.sin(4 * np.pi * f * t + phase)   # 2f, 40 mV p-p
+        assert vb.ripple(t, v, f, 1e-9) == pytest.approx(0.040, abs=0.001)
+    v = 0.85 + 0.01 * np.sin(2 * np.pi * f * t) + 0.03 * np.sin(4 * np.pi * f * t)
+    ripple = vb.ripple(t, v, f, 0.0)
+    assert 0.060 < ripple < 0.080                   # p-p of the sum, not of either part alone
+    assert vb.ripple(t, np.full_like(t, 0.85), f, 0.0) == 0.0
+
+
+def test_ripple_fails_on_a_short_window_a_bad_frequency_or_nan():
+    f = 2.4e9
+    t = np.arange(0, 10e-9, 4e-12)
+    v = 0.85 + 0.02 * np.sin(4 * np.pi * f * t)
+    with pytest.raises(waves.WaveError):
+        vb.ripple(t, v, f, 9.0e-9)                  # two periods left
+    with pytest.raises(waves.WaveError):
+        vb.ripple(t, v, 0.0, 0.0)
+    with pytest.raises(waves.WaveError):
+        vb.ripple(t, v, float("nan"), 0.0)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(waves.WaveError):
+        vb.ripple(t, bad, f, 0.0)
+    with pytest.raises(waves.WaveError):
+        vb.ripple(t[::40], v[::40], f, 0.0)         # too few samples a period
+
+
+def test_pushing_known_answer_sign_and_garbled_input():
+    # 2.40 GHz at 1.71 V, 2.41 GHz at 1.89 V: +10 MHz over 0.18 V
+    assert vb.pushing(2.40e9, 2.41e9, 1.71, 1.89) == pytest.approx(10e6 / 0.18)
+    assert vb.pushing(2.41e9, 2.40e9, 1.71, 1.89) == pytest.approx(-10e6 / 0.18)
+    with pytest.raises(ValueError):
+        vb.pushing(2.40e9, 2.41e9, 1.89, 1.71)     # supplies swapped
+    with pytest.raises(ValueError):
+        vb.pushing(float("nan"), 2.41e9, 1.71, 1.89)
+
+
+def test_slope_known_answer_and_garbled_input():
+    assert vb.slope([0.80, 0.85, 0.90], [2.39e9, 2.40e9, 2.41e9]) == pytest.approx(2e8)
+    assert vb.slope([0.90, 0.80, 0.85], [2.41e9, 2.39e9, 2.40e9]) == pytest.approx(2e8)
+    assert vb.slope([0.80, 0.85, 0.90], [2.41e9, 2.40e9, 2.39e9]) == pytest.approx(-2e8)
+    with pytest.raises(ValueError):
+        vb.slope([0.85], [2.4e9])
+    with pytest.raises(ValueError):
+        vb.slope([0.85, 0.85], [2.4e9, 2.5e9])
+    with pytest.raises(ValueError):
+        vb.slope([0.8, float("nan")], [2.4e9, 2.5e9])
+
+
+def pts(*pairs):
+    return [dict(aim=a, vctrl=v, drift=d) for a, v, d in pairs]
+
+
+def test_check_vctrl_picks_the_worst_in_either_order_and_fails_off_aim():
+    a = pts((0.40, 0.402, 0.0005), (1.30, 1.296, -0.002))
+    b = list(reversed(a))
+    for group in (a, b):
+        off, drift = vb.check_vctrl(group)
+        assert off == pytest.approx(-0.004) and drift == pytest.approx(-0.002)
+    with pytest.raises(ngspice.NgspiceError, match="from its aim"):
+        vb.check_vctrl(pts((0.40, 0.40, 0.0), (0.85, 0.865, 0.0)))
+    with pytest.raises(ngspice.NgspiceError, match="drifted"):
+        vb.check_vctrl(pts((0.40, 0.40, 0.0), (0.85, 0.85, 0.006)))
+    with pytest.raises(ngspice.NgspiceError):
+        vb.check_vctrl(pts((0.40, float("nan"), 0.0)))
+    with pytest.raises(ngspice.NgspiceError):
+        vb.check_vctrl([])
 
 
 def test_the_supply_is_read_from_the_header():

@@ -141,3 +141,158 @@ def test_too_few_offsets_fail():
 def test_bad_edge_name_fails():
     with pytest.raises(waves.WaveError):
         waves.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+# --- sidebands, tones, FM prediction, ideal clock, drift, frequency track -------------
+
+def modulated_edges(f_c=2.4e9, tones=(), cycles=40, f_fund=200e6):
+    """Rising edges of a clock at f_c whose edges carry time-error tones {k: (amp_s, phase)}."""
+    n = np.arange(int(cycles * f_c / f_fund) + 1)
+    ideal = 1e-9 + n / f_c
+    error = sum(a * np.cos(2 * np.pi * k * f_fund * (ideal - 1e-9) + p) for k, (a, p) in tones.items()) \
+        if tones else 0.0
+    return ideal + error
+
+
+def dbc_of(amplitude, f_c=2.4e9):
+    return 20 * np.log10(2 * np.pi * f_c * amplitude / 2)
+
+
+def test_sidebands_read_each_harmonic_alone():
+    tones = {1: (10e-15, 0.3), 2: (43e-15, 1.1), 4: (5e-15, -0.7), 6: (30e-15, 0.0)}
+    found = waves.sidebands(modulated_edges(tones=tones), 200e6, range(1, 7))
+    for k, (a, _) in tones.items():
+        assert found[k][0] == pytest.approx(a, rel=0.02)
+        assert found[k][1] == pytest.approx(dbc_of(a), abs=0.2)
+    assert found[3][0] < 0.05e-15 and found[5][0] < 0.05e-15
+
+
+def test_a_43_fs_tone_is_about_minus_70_dbc():
+    found = waves.sidebands(modulated_edges(tones={2: (43e-15, 0.0)}), 200e6, [2])
+    assert found[2][1] == pytest.approx(-69.8, abs=0.2)
+
+
+def test_sideband_at_half_the_clock_rate_sees_the_part_in_phase():
+    a = 100e-15
+    found = waves.sidebands(modulated_edges(tones={6: (a, 0.0)}), 200e6, [6])
+    assert found[6][0] == pytest.approx(a, rel=0.01)
+    tilted = waves.sidebands(modulated_edges(tones={6: (a, np.pi / 3)}), 200e6, [6])
+    assert tilted[6][0] == pytest.approx(a * 0.5, rel=0.02)
+
+
+def test_sidebands_agree_with_spur_dbc_at_the_fundamental():
+    edges = modulated_edges(tones={1: (20e-15, 0.4)})
+    assert waves.sidebands(edges, 200e6, [1])[1][1] == pytest.approx(waves.spur_dbc(edges, 200e6), abs=0.1)
+
+
+def test_sidebands_fail_on_garbled_input():
+    with pytest.raises(waves.WaveError):
+        waves.sidebands(np.arange(10) / 2.4e9, 200e6, [1])
+    with pytest.raises(waves.WaveError):
+        waves.sidebands(modulated_edges()[::-1], 200e6, [1])
+    with pytest.raises(waves.WaveError):
+        waves.sidebands(modulated_edges(), 200e6, [7])          # 1.4 GHz: above half of 2.4 GHz
+    with pytest.raises(waves.WaveError):
+        waves.sidebands(modulated_edges(), 200e6, [0])
+
+
+def test_tone_of_a_known_sine_on_a_random_grid():
+    rng = np.random.default_rng(1)
+    t = np.sort(rng.uniform(0, 50e-9, 40_000))
+    v = 0.85 + 3e-3 * np.sin(2 * np.pi * 200e6 * t + 0.4) + 0.1 * np.sin(2 * np.pi * 4.8e9 * t)
+    assert waves.tone(t, v, 200e6) == pytest.approx(3e-3, rel=0.01)
+    assert waves.tone(t, v, 400e6) < 0.1e-3
+    assert waves.tone(t, v, 200e6, t_from=20e-9, t_to=45e-9) == pytest.approx(3e-3, rel=0.01)
+
+
+def test_tone_fails_on_too_short_a_window_or_garbled_input():
+    t = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(waves.WaveError):
+        waves.tone(t, np.sin(t), 200e6, t_from=0, t_to=3e-9)
+    with pytest.raises(waves.WaveError):
+        waves.tone(t[::-1], np.sin(t), 200e6)
+    with pytest.raises(waves.WaveError):
+        waves.tone(t, np.full_like(t, np.nan), 200e6)
+
+
+def test_fm_spur_of_known_figures():
+    # 184 MHz/V and 0.1 mV at 200 MHz: beta = 0.092 mrad, sideband -86.7 dBc
+    assert waves.fm_spur_dbc(184e6, 0.1e-3, 200e6) == pytest.approx(20 * np.log10(184e6 * 0.1e-3 / 400e6), abs=1e-9)
+    assert waves.fm_spur_dbc(184e6, 0.1e-3, 200e6) == pytest.approx(-86.74, abs=0.01)
+    # twice the amplitude is 6 dB up
+    assert waves.fm_spur_dbc(184e6, 0.2e-3, 200e6) - waves.fm_spur_dbc(184e6, 0.1e-3, 200e6) == pytest.approx(6.02, abs=0.01)
+    with pytest.raises(waves.WaveError):
+        waves.fm_spur_dbc(184e6, 0.0, 200e6)
+    with pytest.raises(waves.WaveError):
+        waves.fm_spur_dbc(-1.0, 1e-3, 200e6)
+
+
+def test_fm_spur_matches_the_edges_of_an_fm_clock():
+    # An oscillator frequency-modulated by Kvco*Vm sin(w t): phase = 2 pi (f t - Kvco Vm/fm cos)/...
+    kvco, vm, fm, fc = 184e6, 0.5e-3, 200e6, 2.4e9
+    beta = kvco * vm / fm
+    n = np.arange(int(40 * fc / fm) + 1)
+    ideal = n / fc
+    edges = ideal + beta * np.cos(2 * np.pi * fm * ideal) / (2 * np.pi * fc)
+    assert waves.sidebands(edges, fm, [1])[1][1] == pytest.approx(waves.fm_spur_dbc(kvco, vm, fm), abs=0.1)
+
+
+def test_ideal_clock_has_the_slope_and_edges_asked():
+    t = np.linspace(0, 10e-9, 200_001)
+    v = waves.ideal_clock(t, 2.4e9, 0.0, 1.8, 40e9, t0=0.1e-9)
+    assert waves.crossing_slope(t, v, 0.9) == pytest.approx(40e9, rel=0.01)
+    edges = waves.crossings(t, v, 0.9, "rise")
+    assert edges[0] == pytest.approx(0.1e-9, abs=1e-15)
+    assert np.allclose(np.diff(edges), 1 / 2.4e9, rtol=1e-9, atol=1e-17)
+    assert v.min() == pytest.approx(0.0, abs=1e-6) and v.max() == pytest.approx(1.8, abs=1e-6)
+    with pytest.raises(waves.WaveError):
+        waves.ideal_clock(t, 2.4e9, 0.0, 1.8, 1e9)     # below a sine's slope
+
+
+def test_ideal_clock_on_a_coarse_grid_shows_an_interpolation_floor():
+    # A grid of 8.33 ps locked to the 2.4 GHz clock gives edges with a tiny periodic error.
+    t = np.arange(0, 40 * 5e-9, 1 / (2.4e9 * 50))
+    v = waves.ideal_clock(t, 2.4e9, 0.0, 1.8, 40e9, t0=3e-12)
+    spur = waves.spur_dbc(waves.crossings(t, v, 0.9, "rise"), 200e6)
+    assert spur < -120      # every edge sits at the same place in its grid cell: no 200 MHz error
+
+
+def test_offset_drift_is_last_minus_before_in_both_orders():
+    rising = np.concatenate([np.zeros(5), np.full(20, 10.0), np.full(20, 12.0)])
+    assert waves.offset_drift(rising, 20) == pytest.approx(2.0)
+    falling = np.concatenate([np.zeros(5), np.full(20, 12.0), np.full(20, 10.0)])
+    assert waves.offset_drift(falling, 20) == pytest.approx(-2.0)
+    with pytest.raises(waves.WaveError):
+        waves.offset_drift(np.zeros(39), 20)
+    with pytest.raises(waves.WaveError):
+        waves.offset_drift(np.full(40, np.nan), 20)
+
+
+def test_frequency_track_of_a_clock_stepping_in_frequency():
+    periods = np.concatenate([np.full(10, 12 / 2.43e9), np.full(10, 12 / 2.40e9)])
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    t, f = waves.frequency_track(edges, 12, 2)
+    assert f[0] == pytest.approx(2.43e9, rel=1e-9) and f[-1] == pytest.approx(2.40e9, rel=1e-9)
+    assert t[0] == pytest.approx(edges[1], rel=1e-9)
+    assert f.size == edges.size - 2
+    with pytest.raises(waves.WaveError):
+        waves.frequency_track(edges[::-1], 12, 2)
+    with pytest.raises(waves.WaveError):
+        waves.frequency_track(edges[:2], 12, 2)
+
+
+def test_response_error_of_two_known_responses_in_both_orders():
+    t = np.linspace(0, 1e-6, 500)
+    a = 2.4e9 + 30e6 * np.exp(-t / 100e-9)
+    b = 2.4e9 + 30e6 * np.exp(-t / 120e-9)
+    worst = np.max(np.abs(a - b)) / 30e6 * 100
+    assert waves.response_error_pct(t, a, t, b, 30e6) == pytest.approx(worst, rel=1e-6)
+    assert waves.response_error_pct(t, b, t, a, -30e6) == pytest.approx(worst, rel=1e-6)
+    # the largest gap of the two exponentials, at t* = ln 1.2 / (1/100 ns - 1/120 ns): 6.70 %
+    t_star = np.log(1.2) / (1 / 100e-9 - 1 / 120e-9)
+    assert worst == pytest.approx(100 * (np.exp(-t_star / 120e-9) - np.exp(-t_star / 100e-9)), rel=0.01)
+    assert worst == pytest.approx(6.70, abs=0.02)
+    with pytest.raises(waves.WaveError):
+        waves.response_error_pct(t, a, t + 0.8e-6, b, 30e6)
+    with pytest.raises(waves.WaveError):
+        waves.response_error_pct(t, a, t, b, 0.0)

@@ -1,0 +1,695 @@
+"""Block parameters of the model at one corner, measured on the transistor blocks.
+
+    measure(folder, corner=None, parts=None, jobs=2) -> dict
+
+Runs short decks of the blocks at the corner through athalf.ngspice.header_text
+($SIGNOFF_HEADER) and netlist_text ($SIGNOFF_NETLIST), at most JOBS ngspice runs at a
+time, each in its own sub-folder of FOLDER, and returns the figures below (SI units).
+PARTS selects a subset of PARTS (all when None); a part that needs another's figure
+(the lock point of "vco") uses a stated default when that part is not asked for.
+
+"vco" (benches/model_vco.sp: vco, bank, coil, the real bias, the div2_cml and dcc_pair
+inputs as loads, and vctrl in the loop's condition: the real lf and an idle cp on it,
+with the DC level set by a bench source through R_SET = 1 kohm: 40 times the filter's
+impedance at the oscillator's frequency, so that the tank's ripple on vctrl is the loop's,
+while the source holds vctrl's mean against the charge that the varactors shift as the
+swing grows from the kick (with 100 Mohm from 4 ns on, that charge moved the window's
+mean vctrl 45 to 64 mV off its aim at tt); each point's mean vctrl over the window must
+lie within VCTRL_AIM of the source, and each band's frequencies are read at the
+VCTRL_POINTS from the quadratic through its points at their measured means; the varactors'
+series resistor (blocks/vco.spice, vtune) leaves the mean 1 to 11 mV above the source
+at tt):
+  vctrl_points_v      VCTRL_POINTS
+  band_f_hz           16 x len(vctrl_points_v): frequency of each band code at each point
+                      (each point from its own operating point, frequency over
+                      T_FROM..T_STOP)
+  band_lock           the code whose frequency at the park voltage is nearest 2.40 GHz
+                      (as the logic's search ends), v_lock_v its 2.40 GHz point on the
+                      quadratic through the band's points
+  kvco_hz_per_v       in band_lock near v_lock_v: the frequency step over the cycle-mean
+                      vctrl step that a 50 mV step of the source makes (vco_lock run)
+  c_var_f, c_cp_out_f the charge that the oscillator's vctrl pin (its varactors, behind
+                      the tuning line's resistor) and the pump's output take in that step,
+                      each over the cycle-mean vctrl step (read 13 to 16 ns after it)
+  c_vctrl_extra_f     their sum and netlists/athalf.spice's 12 fF wire: the capacitance on
+                      vctrl beside the filter
+  r_tune_ohm          the oscillator's tuning line: the real part of its vctrl port's
+                      impedance at its operating point, 20 to 200 MHz (a series resistor
+                      into the varactors; 0 for none)
+  tank_amp_v, tank_cm_v   single-ended peak amplitude and common mode there
+"filter" (an .ac of the lf cell at the corner, athalf.behaviour.fit_filter):
+  r_ohm, c1_f, c2_block_f, lf_fit_worst; c2_f = c2_block_f + c_vctrl_extra_f (the
+  loop's C2, all the capacitance on vctrl; c_vctrl_extra_f of LOADS_DEFAULT without "vco")
+"pump" (benches/model_pump.sp: the real bias, pfd and cp, ref and fb through 100 ohm with
+50 ps edges, vctrl held at v_lock_v, 0.85 V without "vco"):
+  icp_gain_a          PFD and pump's gain near zero: mean pump current = icp_gain_a x
+                      phase_error_rad / (2 pi); the least-squares slope of charge per
+                      reference cycle against fb's offset over PUMP_OFFSETS
+  pfd_reset_s         mean width of up's and dn's reset pulses at zero offset
+"park" (benches/model_park.sp: the real bias and cp, up held on and hold low, then a
+second pump parking the lf from 0.40 V):
+  icp_dc_a            the pump's up current at trim code 4 (default), vctrl 0.85 V
+  icp_codes_a         the up current of codes 0..7; icp_trim_lsb the least-squares step a
+                      code as a fraction of code 4's
+  ib_cp_a             the bias's current into the pump's diode
+  park_v              vctrl at the end of the park (hold high from PARK_T0)
+  park_i_a, park_g_s  the park buffer as I = i tanh(g (park_v - v) / i), fitted to the
+                      park transient on the lf's fitted R, C1, C2 (+ PARK_CP_C)
+  park_10mv_s         hold to vctrl within 10 mV of park_v
+"divider" (benches/fbdiv.sp through athalf.divbench.deck: the tank as a sine at the
+corner's amplitude and common mode, a 20 uA sink for ib):
+  fb_delay_s          the tank's rising crossing to fb's rising edge at vdd/2 (mean)
+  fb50_delay_s        fb's rising edge to fb50's rising edge (mean)
+"bias" (benches/bias.sp: its copy x4, en rising at 3 us through 1 kohm, diode loads):
+  bias_start_s        en to the last of the six currents within 5 % of its final value
+  ib_cp_bias_a        that copy's ib_cp at the end
+"dcc" (benches/model_dcc.sp: the detector alone, the real bias, clk_out's edges, the trim
+pair's gate load on errp and errn; then the pair, comparator and driver with errp and
+errn from sources):
+  dcc_gdet_a          detector gain: d(errp - errn)/dt = (dcc_gdet_a / dcc_c_f) (D - dcc_d0)
+                      for a clock of duty D (A per unit duty)
+  dcc_c_f             the capacitance that sets that slope: a test current DCC_TEST into
+                      errp and out of errn over the slope it adds
+  dcc_d0              the duty at which the detector's slope is zero
+  dcc_k_per_v         the trim pair's duty per volt of errp - errn (unit duty per V),
+                      over +-DCC_DV; dcc_draw the duty with errp = errn (uncorrected)
+  dcc_tau_s           C / |G k|, the first-order loop's time constant; dcc_negative 1 when
+                      the measured signs make negative feedback (else measure raises)
+
+Also: corner, vdd, parts (the parts run) and wall_s (each run's seconds) and
+wall_total_s. Every run that fails or a figure that can't be made raises
+BlockParamError (or ngspice.NgspiceError / waves.WaveError), never a zero.
+"""
+import math
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy import integrate, optimize
+
+from . import behaviour, corners, divbench, ngspice, pumpbench, waves
+
+ROOT = corners.ROOT
+PARTS = ("vco", "filter", "pump", "park", "divider", "bias", "dcc")
+F_TARGET = 2.40e9
+F_REF = 200e6
+PERIOD_REF = 1 / F_REF
+VCTRL_POINTS = (0.40, 0.85, 1.30)
+PARK_DEFAULT = 0.85             # doc/blocks.md, when "park" is not asked for
+R_SET = 1e3                     # ohm: the vctrl source's resistance in the vco decks
+VCTRL_AIM = 0.030               # V: a point's mean vctrl must lie this near the source
+WIRE_VCTRL = 12e-15             # F: netlists/athalf.spice, Ccw_vctrl
+LOADS_DEFAULT = 0.92e-12        # F: blocks/lf.spice header (varactors, pump, wires) w/o "vco"
+VCO_STEP = 6e-12                # s: max time step of the vco decks (1/70 period at 2.4 GHz)
+# The oscillator's frequency settles in about 15 ns from the kick at 0.2 ns (the varactors'
+# well node vtune behind its resistor, blocks/vco.spice; band 7 at tt: 9 MHz above its
+# final value at 6 ns, 0.9 MHz at 12 ns, 0.2 MHz at 16 ns)
+VCO_T_STOP = 16e-9
+VCO_T_FROM = 11e-9              # frequency window T_FROM..T_STOP
+LOCK_T_STEP = 20e-9             # vco_lock: the source steps by LOCK_DV here
+LOCK_T_STOP = 36e-9             # (the step settles with about 3 ns)
+LOCK_DV = 0.05
+LOCK_WINDOW = 3e-9              # cycle means over this long before the step and at the end
+PUMP_OFFSETS = (-10e-12, 0.0, 10e-12)
+# cycles: before the first offset, then a cycle to settle and one to measure at each offset
+# (the charge of the cycle after a 10 ps change is within 0.01 fC of the next ones at tt)
+PUMP_LEAD, PUMP_SETTLE, PUMP_MEASURE = 2, 1, 1
+PARK_T0 = 20e-9
+PARK_T_STOP = 1.6e-6
+PARK_FIT = 0.03                 # largest rms misfit of the park model, share of the span
+PARK_CP_C = 0.2e-12             # F: the pump's output and wires on the park deck's vctrl
+BIAS_T_EN = 3e-6
+BIAS_BAND = 0.05
+DCC_F = 2.4e9
+DCC_DUTIES = (0.45, 0.55)
+DCC_TEST = 2e-6                 # A: test current into errp, out of errn
+DCC_DV = 0.01                   # V: errp - errn of the trim runs, +- this
+DCC_GATE = 31e-15               # F a side: dcc_pair's trim gate (24.8 fF) and its wire (6 fF)
+DCC_T_STOP = 5e-9
+DCC_T_FROM = 1.5e-9             # slope fitted over T_FROM..T_STOP (en rises at 0.5 ns)
+
+
+class BlockParamError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- measurements on data
+
+def _finite(*arrays):
+    out = [np.asarray(a, dtype=float) for a in arrays]
+    if any(a.ndim != 1 or a.shape != out[0].shape for a in out) or out[0].size < 2:
+        raise BlockParamError("arrays must be one-dimensional, of one length, two points or more")
+    if not all(np.all(np.isfinite(a)) for a in out):
+        raise BlockParamError("the data hold a NaN or an infinity")
+    return out
+
+
+def quadratic(v, f):
+    """Coefficients (a, b, c) of f = a + b x + c x^2, x = v - v_mid (v_mid the middle point),
+    through the points (least squares for more than three). v must rise."""
+    v, f = _finite(v, f)
+    if v.size < 3 or np.any(np.diff(v) <= 0):
+        raise BlockParamError("a quadratic needs three or more points of rising vctrl")
+    x = v - v[v.size // 2]
+    c, b, a = np.polyfit(x, f, 2)
+    return float(a), float(b), float(c)
+
+
+def lock_point(vpoints, table, park_v, target=F_TARGET):
+    """(band, v_lock): the band code whose frequency at park_v (on its quadratic) is nearest
+    TARGET, and the vctrl where that quadratic gives TARGET (the root nearest park_v)."""
+    table = np.asarray(table, dtype=float)
+    vpoints = np.asarray(vpoints, dtype=float)
+    if table.ndim != 2 or table.shape[1] != vpoints.size or table.shape[0] < 1:
+        raise BlockParamError(f"the band table is {table.shape}, not codes x {vpoints.size} points")
+    mid = vpoints[vpoints.size // 2]
+    fits = [quadratic(vpoints, row) for row in table]
+    at_park = [a + b * (park_v - mid) + c * (park_v - mid) ** 2 for a, b, c in fits]
+    band = int(np.argmin(np.abs(np.array(at_park) - target)))
+    a, b, c = fits[band]
+    # roots of c x^2 + b x + (a - target), in the form that loses no digits when c is small
+    disc = b * b - 4 * c * (a - target)
+    roots = []
+    if disc >= 0 and (b or c):
+        q = -0.5 * (b + math.copysign(math.sqrt(disc), b))
+        if q:
+            roots.append((a - target) / q)
+        if c:
+            roots.append(q / c)
+    if not roots:
+        raise BlockParamError(f"band {band}'s quadratic never reaches {target / 1e9:.4g} GHz")
+    x = min(roots, key=lambda r: abs(r + mid - park_v))
+    return band, float(x + mid)
+
+
+def cycle_means(t, y, edges):
+    """Mean of y (time-weighted, trapezoids) over each period between successive EDGES:
+    returns the periods' middles and means."""
+    t, y = _finite(t, y)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise BlockParamError("cycle means need two or more rising edges")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise BlockParamError("an edge lies outside the data")
+    area = integrate.cumulative_trapezoid(y, t, initial=0.0)
+    at = np.interp(edges, t, area)
+    return 0.5 * (edges[1:] + edges[:-1]), np.diff(at) / np.diff(edges)
+
+
+def window_mean(middles, means, t0, t1):
+    """Mean of the cycle means whose middle lies in [t0, t1]; raises when there is none."""
+    middles = np.asarray(middles, dtype=float)
+    pick = (middles >= t0) & (middles <= t1)
+    if not np.any(pick):
+        raise BlockParamError(f"no whole cycle between {t0:g} and {t1:g} s")
+    return float(np.mean(np.asarray(means)[pick]))
+
+
+def step_figures(t, vp, vn, vctrl, i_pins, t_step, window=LOCK_WINDOW):
+    """kvco (Hz/V) and the capacitance (F) of the pins whose summed current is I_PINS (A,
+    into the pins), from a run where vctrl steps at t_step: the frequency and the cycle-mean
+    vctrl over WINDOW before the step and over the last WINDOW; the charge into the pins
+    (its cycle mean) over the same change of vctrl."""
+    t, vp, vn, vctrl, i_pins = _finite(t, vp, vn, vctrl, i_pins)
+    edges = waves.crossings(t, vp - vn, 0.0, "rise")
+    if edges.size < 10:
+        raise BlockParamError(f"the oscillator made {edges.size} rising crossings, not 10 or more")
+    mid, v_cyc = cycle_means(t, vctrl, edges)
+    q = integrate.cumulative_trapezoid(i_pins, t, initial=0.0)
+    _, q_cyc = cycle_means(t, q, edges)
+    f_cyc = 1.0 / np.diff(edges)
+    before = (t_step - window, t_step)
+    after = (edges[-1] - window, edges[-1])
+    dv = window_mean(mid, v_cyc, *after) - window_mean(mid, v_cyc, *before)
+    if abs(dv) < 1e-3:
+        raise BlockParamError(f"vctrl moved {dv * 1e3:.3g} mV in the step, too little to measure")
+    df = window_mean(mid, f_cyc, *after) - window_mean(mid, f_cyc, *before)
+    dq = window_mean(mid, q_cyc, *after) - window_mean(mid, q_cyc, *before)
+    return df / dv, dq / dv
+
+
+def gain_near_zero(offsets, charges):
+    """The least-squares slope of charge per cycle (C) against offset (s): A."""
+    x, q = _finite(offsets, charges)
+    if x.size < 2 or np.ptp(x) <= 0:
+        raise BlockParamError("a gain needs two or more distinct offsets")
+    return float(np.polyfit(x, q, 1)[0])
+
+
+def settle_time(t, y, start, band=BIAS_BAND):
+    """Time after START at which |y - final| last comes within BAND x |final| to stay
+    (final = the last sample); raises when final is 0, or when y is outside the band in the
+    last tenth of the span after START (not seen to settle)."""
+    t, y = _finite(t, y)
+    final = y[-1]
+    if final == 0:
+        raise BlockParamError("the final value is zero: no band to settle into")
+    if start >= t[-1]:
+        raise BlockParamError("the start lies after the data")
+    out = (np.abs(y - final) > band * abs(final)) & (t >= start)
+    if not np.any(out):
+        return 0.0
+    k = int(np.nonzero(out)[0][-1])
+    if k + 1 >= t.size or t[-1] - t[k + 1] < 0.1 * (t[-1] - start):
+        raise BlockParamError("the signal has not settled by the end of the run")
+    return float(t[k + 1] - start)
+
+
+def park_model(t, v0, vm0, r, c1, c2, vpark, imax, g):
+    """vctrl of the park model on R-C1-C2: C2 dv/dt = I(v) - (v - vm)/R, C1 dvm/dt =
+    (v - vm)/R, I = imax tanh(g (vpark - v) / imax), from v(0) = v0, vm(0) = vm0."""
+    def rhs(_, y):
+        v, vm = y
+        i = imax * math.tanh(g * (vpark - v) / imax)
+        return [(i - (v - vm) / r) / c2, (v - vm) / (r * c1)]
+    sol = integrate.solve_ivp(rhs, (t[0], t[-1]), [v0, vm0], t_eval=t, method="LSODA",
+                              rtol=1e-7, atol=1e-9)
+    if not sol.success:
+        raise BlockParamError(f"the park model did not integrate: {sol.message}")
+    return sol.y[0]
+
+
+def fit_park(t, v, vm, r, c1, c2):
+    """(park_v, imax, g, rms misfit) of the park model that fits vctrl V(t) from hold's rise
+    (t[0]), with the filter's mid node VM at t[0]; park_v is the last sample. The model has
+    no delay of its own: the buffer's first few ns (its current building up) it misses by
+    tens of mV; a misfit of more than PARK_FIT of the span, rms, raises."""
+    t, v = _finite(t, v)
+    vpark = float(v[-1])
+    span = abs(vpark - v[0])
+    if span < 0.05:
+        raise BlockParamError(f"vctrl moved {span * 1e3:.3g} mV in the park, too little to fit")
+    # a grid that is fine at the start (the buffer charging C2) and coarse later (C1
+    # charging through R)
+    grid = np.unique(np.concatenate([np.linspace(t[0], t[0] + 0.05 * (t[-1] - t[0]), 100),
+                                     np.linspace(t[0], t[-1], 300)]))
+    vg = np.interp(grid, t, v)
+
+    def misfit(p):
+        imax, g = np.exp(p)
+        return park_model(grid - grid[0], v[0], vm, r, c1, c2, vpark, imax, g) - vg
+
+    starts = [np.log([i, g]) for i in (10e-6, 30e-6, 100e-6, 300e-6) for g in (0.1e-3, 0.3e-3, 1e-3, 3e-3)]
+    guess = min(starts, key=lambda p: float(np.sum(misfit(p) ** 2)))
+    best = optimize.least_squares(misfit, guess, diff_step=1e-3)
+    imax, g = np.exp(best.x)
+    rms = float(np.sqrt(np.mean(misfit(best.x) ** 2)))
+    if rms > PARK_FIT * span:
+        raise BlockParamError(f"the park model misses the park transient by {rms * 1e3:.3g} mV rms")
+    return vpark, float(imax), float(g), rms
+
+
+def slope(t, y, t0, t1):
+    """Least-squares slope of y over [t0, t1] (units of y per s)."""
+    t, y = _finite(t, y)
+    pick = (t >= t0) & (t <= t1)
+    if np.count_nonzero(pick) < 3:
+        raise BlockParamError(f"fewer than three points between {t0:g} and {t1:g} s")
+    return float(np.polyfit(t[pick], y[pick], 1)[0])
+
+
+def dcc_loop(duties, slopes, slope_test, test_current, dv, duty_lo, duty_hi, duty_raw):
+    """The corrector's first-order loop from the detector's slopes of x = errp - errn at
+    two duties (SLOPES at DUTIES, V/s), the slope at the second duty with TEST_CURRENT into
+    errp and out of errn (SLOPE_TEST), and the output duty with errp - errn at -dv and +dv
+    (DUTY_LO, DUTY_HI) and at 0 (DUTY_RAW): G (A per unit duty), C (F), D0, k (per V),
+    tau (s) and whether the signs make negative feedback."""
+    (d1, d2), (s1, s2) = duties, slopes
+    if d2 == d1 or dv <= 0 or test_current == 0:
+        raise BlockParamError("the corrector's loop needs two duties, a test current and a step")
+    added = slope_test - s2
+    if added * test_current <= 0:
+        raise BlockParamError("the test current did not move errp - errn its own way")
+    c = test_current / added
+    g = c * (s2 - s1) / (d2 - d1)
+    d0 = d1 - s1 * (d2 - d1) / (s2 - s1)
+    k = (duty_hi - duty_lo) / (2 * dv)
+    if g == 0 or k == 0:
+        raise BlockParamError("the detector or the trim pair has no gain")
+    # dD/dt = k dx/dt = k (G/C)(D - D0): negative feedback when k G < 0
+    negative = k * g < 0
+    return {"dcc_gdet_a": abs(g), "dcc_c_f": c, "dcc_d0": d0, "dcc_k_per_v": abs(k),
+            "dcc_draw": duty_raw, "dcc_tau_s": c / abs(g * k), "dcc_negative": int(negative)}
+
+
+# ---------------------------------------------------------------- decks
+
+def _supply(header, corner):
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.M | re.I)
+    return float(match[1]) if match else corner.vdd
+
+
+def _need_cells(netlist, *cells):
+    missing = [c for c in cells if not ngspice.has_cell(netlist, c)]
+    if missing:
+        raise BlockParamError(f"the netlist has no cell {', '.join(missing)}")
+
+
+def _template(name, **marks):
+    """benches/NAME with each @KEY@ replaced (every mark used, none left)."""
+    text = (ROOT / "benches" / name).read_text()
+    used = set(re.findall(r"@(\w+)@", text))
+    if used != set(marks):
+        raise BlockParamError(f"benches/{name}: marks {sorted(used)} against values {sorted(marks)}")
+    return re.sub(r"@(\w+)@", lambda m: str(marks[m[1]]), text)
+
+
+def _vco_deck(points, tag, header, netlist, vdd, step=None):
+    """benches/model_vco.sp with one transient a (code, vctrl) point; STEP = (t, dv) makes
+    the vctrl source step by dv at t in every point."""
+    ctrl = []
+    for k, (code, v) in enumerate(points):
+        for bit in range(4):
+            ctrl.append(f"alter vb{bit} dc = {vdd if (code >> bit) & 1 else 0}")
+        if step:
+            t, dv = step
+            ctrl.append(f"alter @vset[pwl] = [ 0 {v} {t:.4g} {v} {t + 50e-12:.4g} {v + dv} ]")
+            stop = LOCK_T_STOP
+            probes = "v(outp) v(outn) v(vctrl) i(vamv) i(vamc)"
+            start = 0
+        else:
+            ctrl.append(f"alter @vset[pwl] = [ 0 {v} 1 {v} 2 {v} ]")
+            stop = VCO_T_STOP
+            probes = "v(outp) v(outn) v(vctrl)"
+            start = VCO_T_FROM
+        ctrl += [f"tran {VCO_STEP:.3g} {stop:.4g} {start:.4g} {VCO_STEP:.3g}",
+                 f"wrdata {tag}_{k}.dat {probes}", "destroy all"]
+    coil = (ROOT / "models" / "coil.spice").read_text()
+    return _template("model_vco.sp", HEADER=header, NETLIST=netlist, COIL=coil, VDD=vdd,
+                     RSET=f"{R_SET:g}", CONTROL="\n".join(ctrl))
+
+
+def _vco_point(path, aim=None):
+    """Frequency (Hz) over the window and the time-weighted mean vctrl of one point; raises
+    when the oscillator did not start or (with AIM) vctrl's mean is off its aim."""
+    t, (vp, vn, vc) = ngspice.read_wrdata(path, 3)
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    t, vp, vn, vc = t[keep], vp[keep], vn[keep], vc[keep]
+    amp = 0.25 * (np.ptp(vp) + np.ptp(vn))
+    if amp < 0.1:
+        raise BlockParamError(f"{Path(path).name}: the oscillator did not start ({amp:.3f} V)")
+    mean = float(np.trapezoid(vc, t) / (t[-1] - t[0]))
+    if aim is not None and abs(mean - aim) > VCTRL_AIM:
+        raise BlockParamError(f"{Path(path).name}: vctrl's mean {mean:.4f} V is off its aim {aim} V")
+    return waves.frequency(t, vp - vn, 0.0, t_from=VCO_T_FROM), mean
+
+
+def run_vco_table(folder, header, netlist, vdd, codes):
+    points = [(c, v) for c in codes for v in VCTRL_POINTS]
+    tag = f"table{codes[0]}"
+    ngspice.run(_vco_deck(points, tag, header, netlist, vdd), folder, tag)
+    return {(c, v): _vco_point(Path(folder) / f"{tag}_{k}.dat", v) for k, (c, v) in enumerate(points)}
+
+
+def at_points(means, freqs, points=VCTRL_POINTS):
+    """A band's frequencies at POINTS, from the quadratic through its measured (mean vctrl,
+    frequency) points."""
+    means, freqs = _finite(means, freqs)
+    a, b, c = quadratic(means, freqs)
+    x = np.asarray(points, dtype=float) - means[means.size // 2]
+    return a + b * x + c * x * x
+
+
+def run_vco_lock(folder, header, netlist, vdd, band, v_lock):
+    v0 = v_lock - LOCK_DV / 2
+    ngspice.run(_vco_deck([(band, v0)], "lock", header, netlist, vdd, (LOCK_T_STEP, LOCK_DV)),
+                folder, "lock")
+    t, (vp, vn, vc, iv, ic) = ngspice.read_wrdata(Path(folder) / "lock_0.dat", 5)
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    t, vp, vn, vc, iv, ic = (a[keep] for a in (t, vp, vn, vc, iv, ic))
+    kvco, c_var = step_figures(t, vp, vn, vc, iv, LOCK_T_STEP)
+    _, c_cp = step_figures(t, vp, vn, vc, ic, LOCK_T_STEP)
+    pick = (t > LOCK_T_STEP - LOCK_WINDOW) & (t < LOCK_T_STEP)
+    return {"kvco_hz_per_v": kvco, "c_var_f": c_var, "c_cp_out_f": c_cp,
+            "c_vctrl_extra_f": c_var + c_cp + WIRE_VCTRL,
+            "tank_amp_v": float(0.25 * (np.ptp(vp[pick]) + np.ptp(vn[pick]))),
+            "tank_cm_v": float(np.mean(0.5 * (vp[pick] + vn[pick])))}
+
+
+def tuning_resistance(f, z):
+    """The series resistance of a tuning line (a resistor into a capacitance) from its
+    impedance Z (ohm, complex) at frequencies F (Hz): the real part, which for R in series
+    with C is R at every frequency; raises when it is not finite and non-negative or moves
+    by more than 5 % over F (no series R-C)."""
+    f, re_z = _finite(f, np.real(z))
+    im_z = np.asarray(np.imag(z), dtype=float)
+    if np.any(re_z < -1.0) or not np.all(np.isfinite(im_z)) or np.any(im_z >= 0):
+        raise BlockParamError("the tuning line is no resistance into a capacitance")
+    r = float(np.median(re_z))
+    if np.ptp(re_z) > 0.05 * max(abs(r), 100.0):
+        raise BlockParamError(f"the tuning line's resistance moves from {re_z.min():.4g} to "
+                              f"{re_z.max():.4g} ohm over the sweep")
+    return max(r, 0.0)
+
+
+def run_tuning(folder, header, netlist, vdd):
+    """The oscillator's vctrl port impedance at its operating point (.ac, 20 to 200 MHz):
+    the tuning line's series resistance (blocks/vco.spice, the varactors' node vtune behind
+    its resistor), r_tune_ohm."""
+    coil = (ROOT / "models" / "coil.spice").read_text()
+    deck = "\n".join([
+        "* the oscillator's tuning line: vctrl port impedance", header, netlist, coil,
+        f".param vdd={vdd}", "vsup vdd 0 {vdd}",
+        "xbias vdd 0 vdd vdd ib_vco vdd vdd vdd vdd bias",
+        "xvco vdd 0 outp outn vctrl ib_vco vco", "xbank vdd 0 outp outn 0 0 0 0 bank",
+        "xcoil outp outn coil", "vset vsetn 0 0.85", "rset vsetn vctrl 1g",
+        "iac 0 vctrl dc 0 ac 1", ".nodeset v(outp)=1.0 v(outn)=1.0 v(vctrl)=0.85",
+        ".control", "ac dec 10 20e6 200e6", "wrdata tune_ac.dat real(v(vctrl)) imag(v(vctrl))",
+        ".endc", ".end", ""])
+    ngspice.run(deck, folder, "tune")
+    f, (re_z, im_z) = ngspice.read_wrdata(Path(folder) / "tune_ac.dat", 2)
+    return {"r_tune_ohm": tuning_resistance(f, re_z + 1j * im_z)}
+
+
+def run_filter(folder, corner, netlist):
+    r, c1, c2, worst = behaviour.fit_filter(folder, corner, cells=netlist)
+    return {"r_ohm": r, "c1_f": c1, "c2_block_f": c2, "lf_fit_worst": worst}
+
+
+def run_pump(folder, header, netlist, vdd, vctrl):
+    offsets = np.concatenate([np.zeros(PUMP_LEAD)] + [np.full(PUMP_SETTLE + PUMP_MEASURE, o)
+                                                      for o in PUMP_OFFSETS])
+    ref = PERIOD_REF * (np.arange(offsets.size) + 1)
+    fb = ref + offsets
+    tstop = ref[-1] + PERIOD_REF
+    deck = _template("model_pump.sp", HEADER=header, NETLIST=netlist, VDD=vdd, VCTRL=vctrl,
+                     REF=pumpbench.clock_pwl(ref, vdd), FB=pumpbench.clock_pwl(fb, vdd),
+                     TSTOP=f"{tstop:.6e}")
+    ngspice.run(deck, folder, "pump")
+    t, (im, up, dn) = ngspice.read_wrdata(Path(folder) / "pump.dat", 3)
+    charges = []
+    for n in range(len(PUMP_OFFSETS)):
+        first = PUMP_LEAD + n * (PUMP_SETTLE + PUMP_MEASURE) + PUMP_SETTLE
+        starts = ref[first:first + PUMP_MEASURE] - PERIOD_REF / 2
+        charges.append(-pumpbench.charge_per_cycle(t, im, starts))
+    out = {"icp_gain_a": gain_near_zero(PUMP_OFFSETS, charges),
+           "pump_charges_c": [float(q) for q in charges]}
+    zero = PUMP_OFFSETS.index(0.0)
+    first = PUMP_LEAD + zero * (PUMP_SETTLE + PUMP_MEASURE) + PUMP_SETTLE
+    t0, t1 = ref[first] - PERIOD_REF / 2, ref[first + PUMP_MEASURE - 1] + PERIOD_REF / 2
+    widths = np.concatenate([pumpbench.pulse_widths(t, up, vdd / 2, t0, t1),
+                             pumpbench.pulse_widths(t, dn, vdd / 2, t0, t1)])
+    out["pfd_reset_s"] = float(np.mean(widths))
+    return out
+
+
+def run_park(folder, header, netlist, vdd, filt):
+    ops = []
+    for code in range(8):
+        ops += [f"alter vtr{k} dc = {vdd if (code >> k) & 1 else 0}" for k in range(3)]
+        ops += ["op", f"let icode{code} = -i(vmu)", f"print icode{code}"]
+    ops += [f"alter vtr{k} dc = {vdd if k == 2 else 0}" for k in range(3)]
+    ops += ["op", "let ibcp = i(vmib)", "print ibcp"]
+    deck = _template("model_park.sp", HEADER=header, NETLIST=netlist, VDD=vdd, OPS="\n".join(ops),
+                     T0=f"{PARK_T0:.4g}", T1=f"{PARK_T0 + 0.1e-9:.4g}",
+                     TSTOP=f"{PARK_T_STOP:.4g}")
+    found, _ = ngspice.run(deck, folder, "park")
+    codes = np.array(ngspice.need(found, *[f"icode{c}" for c in range(8)]))
+    if np.any(codes <= 0):
+        raise BlockParamError("the pump's up current does not flow at every trim code")
+    lsb = float(np.polyfit(np.arange(8), codes, 1)[0] / codes[4])
+    out = {"icp_dc_a": float(codes[4]), "icp_codes_a": [float(c) for c in codes],
+           "icp_trim_lsb": lsb, "ib_cp_a": ngspice.need(found, "ibcp")[0]}
+    t, (vh, vm) = ngspice.read_wrdata(Path(folder) / "park.dat", 2)
+    keep = np.concatenate([[True], np.diff(t) > 0]) & (t >= PARK_T0)
+    t, vh, vm = t[keep], vh[keep], vm[keep]
+    r, c1, c2 = filt
+    vpark, imax, g, rms = fit_park(t - t[0], vh, vm[0], r, c1, c2 + PARK_CP_C)
+    outside = np.nonzero(np.abs(vh - vpark) > 0.010)[0]
+    if outside.size == 0 or t[outside[-1]] > t[-1] - 0.1 * (t[-1] - t[0]):
+        raise BlockParamError("the parked vctrl has not settled within 10 mV by the run's end")
+    out.update(park_v=vpark, park_i_a=imax, park_g_s=g, park_fit_rms_v=rms, park_10mv_s=float(t[outside[-1]] - PARK_T0))
+    return out
+
+
+def run_divider(folder, header, netlist, vdd, corner):
+    vcm, vamp = divbench.TANK.get(corner.name, divbench.TANK_OTHER)
+    tstop = 40e-9
+    params = {"vdd": vdd, "fin": F_TARGET, "vcm": vcm, "vamp": vamp, "ibias": 20e-6,
+              "tstop": tstop, "tmax": f"{1 / (divbench.STEPS_A_PERIOD * F_TARGET):.4g}"}
+    ngspice.run(divbench.deck(header, netlist, params, tstop, ["v(tp)", "v(tn)", "v(fb)", "v(fb50)"],
+                              currents=False), folder, "divider")
+    t, (tp, tn, fb, fb50) = divbench.read(Path(folder) / "fbdiv.txt", 4)
+    e_fb = waves.crossings(t, fb, vdd / 2, "rise")
+    e_fb = e_fb[e_fb >= divbench.T_FROM]
+    delays = divbench.edge_delays(waves.crossings(t, tp - tn, 0.0, "rise"), e_fb)
+    e50 = waves.crossings(t, fb50, vdd / 2, "rise")
+    e50 = e50[e50 >= divbench.T_FROM]
+    if e50.size < 1:
+        raise BlockParamError("fb50 made no rising edge in the window")
+    before = [e_fb[e_fb < e][-1] for e in e50 if np.any(e_fb < e)]
+    if not before:
+        raise BlockParamError("no fb edge before fb50's")
+    return {"fb_delay_s": float(np.mean(delays)),
+            "fb50_delay_s": float(np.mean(np.array([e for e in e50 if np.any(e_fb < e)]) - before))}
+
+
+def run_bias(folder, header, netlist):
+    title, _, body = (ROOT / "benches" / "bias.sp").read_text().partition("\n")
+    ngspice.run("\n".join([title, header, netlist, body]), folder, "bias")
+    t, cols = ngspice.read_wrdata(Path(folder) / "bias.dat", 32)
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    t = t[keep]
+    currents = [-cols[21 + k][keep] for k in range(6)]
+    times = [settle_time(t, i, BIAS_T_EN) for i in currents]
+    return {"bias_start_s": max(times), "ib_cp_bias_a": float(currents[0][-1])}
+
+
+def run_dcc_detector(folder, header, netlist, vdd):
+    period = 1 / DCC_F
+    clocks = []
+    for d in (DCC_DUTIES[0], DCC_DUTIES[1], DCC_DUTIES[1]):
+        high = d * period - 30e-12
+        clocks.append(f"pulse(0 {vdd} 0.1n 30p 30p {high:.4e} {period:.4e})")
+    deck = _template("model_dcc.sp", HEADER=header, NETLIST=netlist, VDD=vdd, CLK1=clocks[0],
+                     CLK2=clocks[1], CLK3=clocks[2], ITEST=DCC_TEST, CGATE=DCC_GATE,
+                     TSTOP=f"{DCC_T_STOP:.4g}")
+    ngspice.run(deck, folder, "dcc_det")
+    t, cols = ngspice.read_wrdata(Path(folder) / "dcc_det.dat", 6)
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    t = t[keep]
+    x = [cols[2 * k][keep] - cols[2 * k + 1][keep] for k in range(3)]
+    s = [slope(t, xi, DCC_T_FROM, DCC_T_STOP) for xi in x]
+    cm = float(np.mean([np.mean(c[keep][t >= DCC_T_FROM]) for c in cols]))
+    return {"slopes": s, "cm": cm}
+
+
+def run_dcc_trim(folder, header, netlist, vdd, corner, cm):
+    from . import dccbench
+    amp, vcm = dccbench.TANK.get(corner.name, dccbench.TANK["tt"])
+    ctrl = []
+    for k, dv in enumerate((-DCC_DV, 0.0, DCC_DV)):
+        ctrl += [f"alter verrp dc = {cm + dv / 2}", f"alter verrn dc = {cm - dv / 2}",
+                 "tran 5p 5n 0 5p", f"wrdata trim_{k}.dat v(clk_out)", "destroy all"]
+    deck = _template("model_dcc_trim.sp", HEADER=header, NETLIST=netlist, VDD=vdd, AMP=amp,
+                     VCM=vcm, CONTROL="\n".join(ctrl))
+    ngspice.run(deck, folder, "dcc_trim")
+    duties = []
+    for k in range(3):
+        t, (clk,) = ngspice.read_wrdata(Path(folder) / f"trim_{k}.dat", 1)
+        keep = np.concatenate([[True], np.diff(t) > 0])
+        duties.append(waves.duty(t[keep], clk[keep], vdd / 2, t_from=2e-9))
+    return duties
+
+
+# ---------------------------------------------------------------- the measurement
+
+def measure(folder, corner=None, parts=None, jobs=2):
+    """The block parameters at CORNER (a corners.Corner or its name; default the current
+    one); see the module's docstring. PARTS: an iterable of PARTS, all when None."""
+    started = time.monotonic()
+    if corner is None:
+        corner = corners.current()
+    elif isinstance(corner, str):
+        if corner not in corners.CORNERS:
+            raise BlockParamError(f"unknown corner {corner!r}")
+        corner = corners.CORNERS[corner]
+    parts = set(PARTS if parts is None else parts)
+    unknown = parts - set(PARTS)
+    if unknown or not parts:
+        raise BlockParamError(f"unknown parts {sorted(unknown)}; parts are {', '.join(PARTS)}")
+    folder = Path(folder)
+    header = ngspice.header_text(corner)
+    netlist = ngspice.netlist_text()
+    vdd = _supply(header, corner)
+    needs = {"vco": ("bias", "vco", "bank", "div2_cml", "dcc_pair", "cp", "lf"),
+             "filter": ("lf",), "pump": ("bias", "pfd", "cp"), "park": ("bias", "cp", "lf"),
+             "divider": divbench.CELLS, "bias": ("bias",),
+             "dcc": ("bias", "dcc_pair", "dcc_comparator", "dcc_driver", "dcc_detector")}
+    for part in parts:
+        _need_cells(netlist, *needs[part])
+    out = {"corner": corner.name, "vdd": vdd, "parts": sorted(parts), "wall_s": {}}
+
+    def timed(name, fn, *args):
+        sub = folder / name
+        sub.mkdir(parents=True, exist_ok=True)
+        t0 = time.monotonic()
+        result = fn(sub, *args)
+        out["wall_s"][name] = time.monotonic() - t0
+        return result
+
+    with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
+        first = {}
+        if "vco" in parts:
+            first["table_lo"] = pool.submit(timed, "vco_lo", run_vco_table, header, netlist, vdd, range(0, 8))
+            first["table_hi"] = pool.submit(timed, "vco_hi", run_vco_table, header, netlist, vdd, range(8, 16))
+        if "vco" in parts:
+            first["tuning"] = pool.submit(timed, "tuning", run_tuning, header, netlist, vdd)
+        if parts & {"filter", "park", "vco"}:
+            first["filter"] = pool.submit(timed, "filter", run_filter, corner, netlist)
+        if "divider" in parts:
+            first["divider"] = pool.submit(timed, "divider", run_divider, header, netlist, vdd, corner)
+        if "bias" in parts:
+            first["bias"] = pool.submit(timed, "bias", run_bias, header, netlist)
+        if "dcc" in parts:
+            first["dcc_det"] = pool.submit(timed, "dcc_det", run_dcc_detector, header, netlist, vdd)
+        if "pump" in parts and "vco" not in parts:
+            first["pump"] = pool.submit(timed, "pump", run_pump, header, netlist, vdd, PARK_DEFAULT)
+        if "filter" in first:
+            filt = first["filter"].result()
+            if "filter" in parts:
+                out.update(filt)
+        if "park" in parts:
+            first["park"] = pool.submit(timed, "park", run_park, header, netlist, vdd,
+                                        (filt["r_ohm"], filt["c1_f"], filt["c2_block_f"]))
+        second = {}
+        if "vco" in parts:
+            table = {**first["table_lo"].result(), **first["table_hi"].result()}
+            f = np.array([at_points([table[(c, v)][1] for v in VCTRL_POINTS],
+                                    [table[(c, v)][0] for v in VCTRL_POINTS]) for c in range(16)])
+            out["vctrl_offset_max_v"] = max(abs(table[(c, v)][1] - v) for c in range(16)
+                                            for v in VCTRL_POINTS)
+            park_v = first["park"].result()["park_v"] if "park" in parts else PARK_DEFAULT
+            band, v_lock = lock_point(VCTRL_POINTS, f, park_v)
+            out.update(vctrl_points_v=list(VCTRL_POINTS), band_f_hz=f.tolist(), band_lock=band,
+                       v_lock_v=v_lock)
+            second["lock"] = pool.submit(timed, "vco_lock", run_vco_lock, header, netlist, vdd, band, v_lock)
+            if "pump" in parts:
+                second["pump"] = pool.submit(timed, "pump", run_pump, header, netlist, vdd, v_lock)
+        if "dcc" in parts:
+            det = first["dcc_det"].result()
+            second["dcc_trim"] = pool.submit(timed, "dcc_trim", run_dcc_trim, header, netlist, vdd,
+                                             corner, det["cm"])
+        for name in ("divider", "bias", "pump", "park", "tuning"):
+            if name in first:
+                out.update(first[name].result())
+        if "lock" in second:
+            out.update(second["lock"].result())
+        if "pump" in second:
+            out.update(second["pump"].result())
+        if "dcc_trim" in second:
+            lo, raw, hi = second["dcc_trim"].result()
+            s1, s2, s3 = det["slopes"]
+            # the test current goes into errp and out of errn: x = errp - errn
+            out.update(dcc_loop(DCC_DUTIES, (s1, s2), s3, DCC_TEST, DCC_DV, lo, hi, raw))
+            out["dcc_err_cm_v"] = det["cm"]
+            if not out["dcc_negative"]:
+                raise BlockParamError("the corrector's measured detector and trim signs make "
+                                      "positive feedback")
+    if "filter" in parts:
+        extra = out.get("c_vctrl_extra_f", LOADS_DEFAULT)
+        out["c2_f"] = out["c2_block_f"] + extra
+    out["wall_total_s"] = time.monotonic() - started
+    return out

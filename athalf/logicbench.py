@@ -1,0 +1,709 @@
+"""Bench `logic`: the logic's self-checking bench, closed around the model.
+
+The real logic (rtl/athalf_ctrl.sv through Verilator: build/rtl/athalf_ctrl_cosim.so, `make
+rtl`) runs in ngspice's d_cosim against the model of the macro (models/athalf_model.spice,
+subcircuit athalf_model, the ports of netlists/athalf.spice) whose parameters are
+athalf.behaviour.model_params(athalf.blockparams.measure(folder, corner)): the block benches
+at the corner (tt when signoff runs it: the bench has no corners of its own). Each case is one
+ngspice run, one after another, on one core. The logic's outputs drive the model through
+dac_bridges and 1 kohm; clk50 and fb50 come back through adc_bridges at half the supply. The
+register inputs are the bench's pwl sources; reg_addr rests at STATUS (2) between writes.
+ngspice's `eprvcd` writes the logic's digital nodes (exact event times) to CASE.vcd, which
+the checks below read.
+
+Cases (rst_n is released at T_RST = 100 ns in each; the reference is 200 MHz, 50 ps edges):
+  cold_start     run 13 us
+  relock         cold start, then at T_JUMP = 11.5 us the reference jumps to a frequency
+                 whose 12-fold lies JUMP = 6 % above the top of the band found (the model's
+                 table at its highest vctrl point; the model continues each band beyond it
+                 on its tangent until the pump's current fades near the rail, which a 3 %
+                 jump did not clear at tt: lock then fell only 12.3 us after the jump): the
+                 loop can't follow, so lock must fall, the search run again and lock return
+                 on a band near the new target; run 25 us (a relock later than the run's end
+                 counts as missing)
+  override       CTRL written at 0.3 us with the band override on a band next to the one
+                 nearest 2.40 GHz whose tuning range holds 2.40 GHz (model's table), so the
+                 search must be skipped; run 6 us
+  bypass         CTRL written with the corrector bypass at 0.3 us and TRIM with 3'b011 at
+                 0.5 us; the bypass cleared at 12.2 us; run 12.6 us
+  cal_fail_high  the model's band table scaled so that its lowest frequency (band 15, vctrl
+                 at the table's lowest point) is 5 % above 2.40 GHz: no band can reach it;
+                 run 9 us
+  cal_fail_low   scaled so that its highest frequency is 5 % below 2.40 GHz; run 10.5 us
+Before the cases, a tiny deck of the wrapper alone (wrapper_check) proves its bit order.
+
+Checks (each is one pass or one failure; `logic.failures` is the number that failed):
+  every case: outputs known (0 or 1) from 100 ns after the reset's release; bias_en up within
+  200 ns of it and never down after; dcc_en high only inside a lock-high interval, rising after
+  lock rose; lock never high with cal_fail; trim equal to the expected code (3'b100, or the
+  written one from 100 ns after its write); the STATUS register read at the end equal to
+  {band, hold, dcc_en, cal_fail, lock}.
+  cold_start: lock within 12 us of the reset's release (the specification, section "Rows",
+  row 7); band at lock within BAND_TOL = 1 code of the band whose frequency at the park voltage
+  is nearest 2.40 GHz in the model's table; lock held to the end; dcc_en up within 1 us of
+  lock; hold low at the end; no cal_fail.
+  relock: lock before the jump; lock falls within 6 us of it; lock again within 12 us of the
+  fall; the band then within BAND_TOL of the table's nearest to the new target; no cal_fail;
+  dcc_en up at the end.
+  override: band equal to the override code from 100 ns after the write to the end (no
+  search); the loop closed (hold low) within 3 us of the reset's release; lock within 12 us; no
+  cal_fail.
+  bypass: lock within 12 us; band within BAND_TOL; dcc_en low until the bypass is cleared,
+  then up within 200 ns; no cal_fail.
+  cal_fail_*: cal_fail up within 12 us and held to the end; lock and dcc_en never up; after
+  cal_fail, hold high, bias_en high and band constant at 15 (high) or 0 (low).
+
+Figures: cases, failures, and per case (CASE_...): lock_us (release to first lock), band,
+band_nearest, dcc_delay_ns, loss_us, relock_us, fail_us, checks_failed; wall_s per case and
+total. A case that fails stays in and is counted.
+
+Wall time at tt (signoff sim signoff/athalf.toml logic --corner tt, other benches running
+beside it): 981 s, of which the block parameters (blockparams.measure, one run at a time)
+236 s and the cases 54 (override) to 275 s (relock), about 8 s per simulated microsecond. Exits non-zero with a line starting
+`Error` when a run fails or its VCD can't be read (the case's checks can't run).
+"""
+import copy
+import math
+import re
+import shutil
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import corners, ngspice
+
+ROOT = corners.ROOT
+SO = ROOT / "build" / "rtl" / "athalf_ctrl_cosim.so"
+OSDI = ROOT / "build" / "models" / "vco.osdi"
+MODEL = ROOT / "models" / "athalf_model.spice"
+
+F_REF = 200e6
+N_DIV = 12
+TARGET = F_REF * N_DIV           # 2.40 GHz
+T_RST = 100e-9                   # reset release
+T_COLD = 12e-6                   # the specification's cold start to lock, row 7
+BAND_TOL = 1                     # codes: band found against the table's nearest
+T_JUMP = 11.5e-6                 # relock: reference jump
+JUMP = 0.06                      # relock: the new 12-fold reference above the band's top
+T_WRITE = 0.3e-6                 # override, bypass: register writes
+T_CLEAR = 12.2e-6                # bypass: bypass cleared
+T_LOSS = 6e-6                    # relock: lock must fall within this of the jump
+T_DCC = 1e-6                     # dcc_en up within this of lock
+T_KNOWN = 100e-9                 # outputs known from this after the release
+T_BIAS = 200e-9                  # bias_en up within this of the release
+T_APPLY = 100e-9                 # a write's effect within this
+T_CLOSE = 3e-6                   # override: loop closed within this of the release
+REF_EDGE = 50e-12                # reference edges
+TMAX = 1e-9                      # largest time step (the model bounds its own edges)
+
+# Addresses and the order of the cosim wrapper's vectors (rtl/athalf_ctrl_cosim.sv).
+A_CTRL, A_TRIM, A_STATUS, A_COUNT = 0, 1, 2, 3
+IN_VEC = ["rst", "clk", "fb", "we", "a1", "a0"] + [f"d{k}" for k in range(7, -1, -1)]
+OUT_VEC = (["bias_en", "hold", "b3", "b2", "b1", "b0", "t2", "t1", "t0", "dcc_en", "lock",
+            "cal_fail"] + [f"r{k}" for k in range(7, -1, -1)])
+TO_MODEL = ["bias_en", "hold", "dcc_en", "b0", "b1", "b2", "b3", "t0", "t1", "t2"]
+
+
+class LogicBenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Case:
+    name: str
+    tstop: float
+    ref: list = field(default_factory=lambda: [(0.0, F_REF)])   # (from time, frequency)
+    writes: list = field(default_factory=list)                  # (time, addr, data)
+    scale: float = 1.0                                          # band table scale
+    info: dict = field(default_factory=dict)                    # what the checks need
+
+
+# ----------------------------------------------------------------------------- the table
+
+def band_at(table, vpoints, v):
+    """Each band's frequency at vctrl V, linear between the table's points (16 values)."""
+    table = np.asarray(table, dtype=float)
+    vpoints = np.asarray(vpoints, dtype=float)
+    if table.ndim != 2 or table.shape[0] != 16 or table.shape[1] != len(vpoints) or len(vpoints) < 2:
+        raise LogicBenchError(f"band table of shape {table.shape} with {len(vpoints)} vctrl points")
+    if not np.all(np.diff(vpoints) > 0) or not np.all(np.isfinite(table)):
+        raise LogicBenchError("band table with unordered vctrl points or non-finite frequencies")
+    return np.array([np.interp(v, vpoints, row) for row in table])
+
+
+def nearest_band(table, vpoints, park_v, target):
+    """The band code whose frequency at the park voltage is nearest TARGET."""
+    return int(np.argmin(np.abs(band_at(table, vpoints, park_v) - target)))
+
+
+def override_band(table, vpoints, park_v, target):
+    """A band next to the nearest whose tuning range holds TARGET with the larger margin;
+    the nearest itself when neither neighbour's range holds it."""
+    near = nearest_band(table, vpoints, park_v, target)
+    best, margin = near, 0.0
+    for code in (near - 1, near + 1):
+        if 0 <= code <= 15:
+            row = np.asarray(table[code], dtype=float)
+            m = min(row.max() - target, target - row.min())
+            if m > margin:
+                best, margin = code, m
+    return best
+
+
+def jump_target(table, band):
+    """Relock case: JUMP above the top of BAND's range; it must be inside band 0's range."""
+    target = (1 + JUMP) * float(np.max(table[band]))
+    if target > float(np.max(table[0])):
+        raise LogicBenchError(f"no reference jump: {JUMP:.0%} above band {band} ({target / 1e9:.3f} GHz) "
+                              f"is beyond the bank's top")
+    return target
+
+
+def scale_for(table, low):
+    """cal_fail cases: the factor that puts the whole bank 5 % above (low=False) or below
+    (low=True) 2.40 GHz."""
+    table = np.asarray(table, dtype=float)
+    return 0.95 * TARGET / table.max() if low else 1.05 * TARGET / table.min()
+
+
+# ----------------------------------------------------------------------------- the deck
+
+def pwl(points, vdd):
+    """A pwl of logic levels: POINTS are (time, 0 or 1) steps, edges of 100 ps."""
+    words = ["0", f"{vdd * points[0][1]:g}"] if points and points[0][0] == 0 else ["0", "0"]
+    level = float(words[1])
+    for t, bit in points:
+        if t <= 0:
+            continue
+        new = vdd * bit
+        if new != level:
+            words += [f"{t:.12g}", f"{level:g}", f"{t + 100e-12:.12g}", f"{new:g}"]
+            level = new
+    return "pwl(" + " ".join(words) + ")"
+
+
+def register_pwls(writes, vdd):
+    """pwl sources of we, a1, a0, d7..d0: each write sets address and data at its time,
+    raises we 5 ns later for 60 ns (three clk edges), and restores address STATUS and data 0
+    at 80 ns."""
+    steps = {name: [(0.0, 0)] for name in ["we", "a1", "a0"] + [f"d{k}" for k in range(8)]}
+    steps["a1"] = [(0.0, 1)]                      # rest at STATUS (2)
+    for t, addr, data in sorted(writes):
+        for k in range(8):
+            steps[f"d{k}"] += [(t, (data >> k) & 1), (t + 80e-9, 0)]
+        steps["a1"] += [(t, (addr >> 1) & 1), (t + 80e-9, 1)]
+        steps["a0"] += [(t, addr & 1), (t + 80e-9, 0)]
+        steps["we"] += [(t + 5e-9, 1), (t + 65e-9, 0)]
+    return {name: pwl(points, vdd) for name, points in steps.items()}
+
+
+def reference_switches(ref):
+    """The reference's sources for a schedule REF of (time, frequency): a list of
+    (frequency, delay, t_on, t_off) a source, t_off None for the last. Each change waits for
+    the old source's next low half and takes place in its middle (t_on of the new source);
+    the new source rises 0.2 old periods later, so that the switch never cuts an edge."""
+    out = []
+    for k, (start, freq) in enumerate(ref):
+        if freq <= 0 or (k and start <= ref[k - 1][0]):
+            raise LogicBenchError(f"reference schedule {ref}")
+        delay = t_on = 0.0
+        if k:
+            f_old, d_old, on_old, _ = out[-1]
+            period = 1.0 / f_old
+            n = math.floor((start - d_old) / period)
+            t_on = d_old + n * period + 0.75 * period
+            out[-1] = (f_old, d_old, on_old, t_on)
+            delay = t_on + 0.2 * period
+        out.append((freq, delay, t_on, None))
+    return out
+
+
+def reference_lines(ref, vdd):
+    """The reference: one pulse source per frequency of the schedule REF, switched by a
+    B-source while both are low, through 50 ohm."""
+    lines, terms = [], []
+    for k, (freq, delay, t_on, t_off) in enumerate(reference_switches(ref)):
+        period = 1.0 / freq
+        lines.append(f"vref{k} refs{k} 0 pulse(0 {vdd:g} {delay:.12g} {REF_EDGE:g} {REF_EDGE:g} "
+                     f"{period / 2 - REF_EDGE:.12g} {period:.12g})")
+        gate = (f"*u(time-{t_on:.12g})" if k else "") + \
+            (f"*(1-u(time-{t_off:.12g}))" if t_off is not None else "")
+        terms.append(f"v(refs{k}){gate}")
+    lines.append("bref refb 0 v=" + "+".join(terms))
+    lines.append("rref refb ref 50")
+    return lines
+
+
+def params_text(params):
+    """model_params' answer as .param lines (a text, a list of lines or a dict)."""
+    if isinstance(params, str):
+        return params
+    if isinstance(params, dict):
+        return "\n".join(f".param {k}={v}" for k, v in params.items())
+    return "\n".join(str(line) for line in params)
+
+
+def deck(case, header, netlist, params, vdd):
+    regs = register_pwls(case.writes, vdd)
+    d_in = " ".join(f"d_{n}" for n in IN_VEC)
+    d_out = " ".join(f"d_{n}" for n in OUT_VEC)
+    lines = [f"* Athalf logic bench, case {case.name}: athalf_ctrl (d_cosim, Verilator) around the model",
+             header, netlist, params_text(params), f'.include "{MODEL}"',
+             "vsupply vdd 0 {vdd}", "vground vss 0 0"]
+    lines += reference_lines(case.ref, vdd)
+    lines += [f"vrst rst 0 {pwl([(0.0, 0), (T_RST, 1)], vdd)}"]
+    lines += [f"v{name} {name} 0 {text}" for name, text in regs.items()]
+    lines += [
+        "xm vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
+        "cload clk_out vss 200f",
+        "cfb50 fb50 vss 5f",
+        "cclk50 clk50 vss 5f",
+        f".model lb_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
+        f".model lb_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=100p t_fall=100p)",
+        f'.model lb_ctrl d_cosim simulation="{SO}"',
+        "aadc [rst clk50 fb50 we a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] [" + d_in + "] lb_adc",
+        f"actrl [{d_in}] [{d_out}] null lb_ctrl",
+        "adac [" + " ".join(f"d_{n}" for n in TO_MODEL) + "] [" + " ".join(f"o_{n}" for n in TO_MODEL)
+        + "] lb_dac",
+    ]
+    lines += [f"rlogic_{n} o_{n} {n} 1k" for n in TO_MODEL]
+    vcd_nodes = " ".join(f"d_{n}" for n in ["rst"] + OUT_VEC)
+    lines += [
+        ".option method=trap",
+        f".tran {TMAX:g} {case.tstop:.12g} 0 {TMAX:g}",
+        ".control",
+        f"pre_osdi {OSDI}",
+        "run",
+        f"eprvcd {vcd_nodes} > {case.name}.vcd",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------- the VCD
+
+def parse_vcd(text):
+    """Event times of each node of an ngspice eprvcd dump: {name: [(time_s, value)]}.
+
+    Values are '0', '1', 'x' or 'z'. Raises LogicBenchError on a dump without a timescale,
+    without definitions or with a change of an undeclared node or of an unknown value."""
+    scale = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s*\$end", text)
+    if not scale:
+        raise LogicBenchError("VCD without a timescale")
+    unit = int(scale[1]) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[scale[2]]
+    codes = {}
+    for match in re.finditer(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)\s*\$end", text):
+        codes[match[1]] = match[2]
+    if not codes or "$enddefinitions" not in text:
+        raise LogicBenchError("VCD without variable definitions")
+    body = text.split("$enddefinitions", 1)[1].split("$end", 1)[1]
+    events = {name: [] for name in codes.values()}
+    now = 0.0
+    for word in body.split():
+        if word in ("$dumpvars", "$end"):
+            continue
+        if word.startswith("#"):
+            try:
+                now = int(word[1:]) * unit
+            except ValueError:
+                raise LogicBenchError(f"VCD time stamp {word!r}") from None
+            continue
+        value, code = word[0].lower(), word[1:]
+        if value not in "01xz" or code not in codes:
+            raise LogicBenchError(f"VCD change {word!r}")
+        events[codes[code]].append((now, value))
+    for name, changes in events.items():
+        if not changes:
+            raise LogicBenchError(f"VCD has no value of {name}")
+    return events
+
+
+def value_at(changes, t):
+    """The value of a node at time T (its last change at or before T)."""
+    value = changes[0][1]
+    for time_, v in changes:
+        if time_ > t:
+            break
+        value = v
+    return value
+
+
+def highs(changes, t_end):
+    """The intervals (start, end) over which a node is 1, up to T_END."""
+    out = []
+    start = None
+    for time_, v in changes:
+        if v == "1" and start is None:
+            start = time_
+        elif v != "1" and start is not None:
+            if time_ > start:
+                out.append((start, time_))
+            start = None
+    if start is not None:
+        out.append((start, t_end))
+    return out
+
+
+def rises(changes):
+    return [t for (t, v), (_, p) in zip(changes[1:], changes[:-1]) if v == "1" and p != "1"] + \
+        ([changes[0][0]] if changes[0][1] == "1" else [])
+
+
+def falls(changes):
+    return [t for (t, v), (_, p) in zip(changes[1:], changes[:-1]) if v == "0" and p == "1"]
+
+
+def word(events, names, t):
+    """The integer that nodes NAMES (most significant first) hold at T, or None if unknown."""
+    value = 0
+    for name in names:
+        bit = value_at(events[name], t)
+        if bit not in "01":
+            return None
+        value = 2 * value + int(bit)
+    return value
+
+
+def band_changes(events):
+    """Times at which the band word changes, with its new value: [(t, band)]."""
+    times = sorted({t for n in ("b3", "b2", "b1", "b0") for t, _ in events[n]})
+    out = []
+    for t in times:
+        b = word(events, ["b3", "b2", "b1", "b0"], t)
+        if not out or out[-1][1] != b:
+            out.append((t, b))
+    return out
+
+
+# ----------------------------------------------------------------------------- the wrapper
+
+def wrapper_deck(vdd=1.8):
+    """A tiny deck of the cosim wrapper alone: clk 50 MHz, fb50 toggling, rst_n released at
+    105 ns, TRIM written with 3'b010 at 300 ns, 600 ns; eprvcd into wrapper.vcd."""
+    regs = register_pwls([(300e-9, A_TRIM, 0b010)], vdd)
+    d_in = " ".join(f"d_{n}" for n in IN_VEC)
+    d_out = " ".join(f"d_{n}" for n in OUT_VEC)
+    lines = ["* athalf_ctrl_cosim's bit order in d_cosim",
+             f"vclk clk50 0 pulse(0 {vdd:g} 10n 0.1n 0.1n 9.9n 20n)",
+             f"vfb fb50 0 pulse(0 {vdd:g} 3n 0.1n 0.1n 9.6n 19.4n)",
+             f"vrst rst 0 {pwl([(0.0, 0), (105e-9, 1)], vdd)}"]
+    lines += [f"v{name} {name} 0 {text}" for name, text in regs.items()]
+    lines += [f".model lb_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
+              f'.model lb_ctrl d_cosim simulation="{SO}"',
+              "aadc [rst clk50 fb50 we a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] [" + d_in + "] lb_adc",
+              f"actrl [{d_in}] [{d_out}] null lb_ctrl",
+              ".tran 1n 600n",
+              ".control", "run",
+              "eprvcd " + " ".join(f"d_{n}" for n in ["rst"] + OUT_VEC) + " > wrapper.vcd",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def wrapper_problems(events):
+    """What is wrong with the wrapper deck's EVENTS ({name: changes}, names of OUT_VEC):
+    an empty list when the bits land where rtl/athalf_ctrl_cosim.sv says."""
+    out = []
+    band = ["b3", "b2", "b1", "b0"]
+    trim = ["t2", "t1", "t0"]
+    rdata = [f"r{k}" for k in range(7, -1, -1)]
+    t = 100e-9                                      # in reset, after the first clk edge
+    want = {"bias_en": 0, "hold": 1, "band": 8, "trim": 4, "dcc_en": 0, "lock": 0, "cal_fail": 0,
+            "rdata": 0x88}
+    got = {"bias_en": word(events, ["bias_en"], t), "hold": word(events, ["hold"], t),
+           "band": word(events, band, t), "trim": word(events, trim, t),
+           "dcc_en": word(events, ["dcc_en"], t), "lock": word(events, ["lock"], t),
+           "cal_fail": word(events, ["cal_fail"], t), "rdata": word(events, rdata, t)}
+    out += [f"{k} {got[k]} in reset (want {v})" for k, v in want.items() if got[k] != v]
+    up = rises(events["bias_en"])
+    if not up or not 145e-9 <= up[0] <= 155e-9:
+        out.append(f"bias_en up at {up[0] * 1e9 if up else None} ns (want the third clk edge "
+                   "after the release, 150 ns)")
+    if word(events, trim, 500e-9) != 0b010:
+        out.append(f"trim {word(events, trim, 500e-9)} after the write (want 2)")
+    if word(events, rdata, 500e-9) != 0x88:
+        out.append(f"STATUS read {word(events, rdata, 500e-9)} after the write (want 0x88)")
+    return out
+
+
+def wrapper_check(folder):
+    """Run the wrapper deck in FOLDER: the list of wrapper_problems (raises if it can't run)."""
+    ngspice.run(wrapper_deck(), folder, "wrapper")
+    path = Path(folder) / "wrapper.vcd"
+    if not path.is_file():
+        raise LogicBenchError("the wrapper deck wrote no VCD")
+    events = parse_vcd(path.read_text())
+    return wrapper_problems({n: events[f"d_{n}"] for n in OUT_VEC})
+
+
+# ----------------------------------------------------------------------------- the checks
+
+def common_checks(events, case, t_end):
+    """Checks that hold in every case: a list of (name, passed, detail)."""
+    out = []
+    t_rel = T_RST
+    unknown = [n for n in OUT_VEC
+               if any(v not in "01" for t, v in events[n] if t >= t_rel + T_KNOWN)
+               or value_at(events[n], t_rel + T_KNOWN) not in "01"]
+    out.append(("outputs_known", not unknown, ", ".join(unknown) or "all known"))
+    up = rises(events["bias_en"])
+    down = [t for t in falls(events["bias_en"]) if t > t_rel]
+    ok = bool(up) and up[0] <= t_rel + T_BIAS and not down
+    out.append(("bias_en", ok, f"up at {up[0] * 1e9:.0f} ns" if up else "never up"))
+    lock_hi = highs(events["lock"], t_end)
+    bad = []
+    for a, b in highs(events["dcc_en"], t_end):
+        if not any(la < a and b <= lb for la, lb in lock_hi):
+            bad.append(f"{a * 1e6:.3f}-{b * 1e6:.3f} us")
+    out.append(("dcc_only_in_lock", not bad, ", ".join(bad) or "ok"))
+    both = [(max(a, c), min(b, d)) for a, b in lock_hi for c, d in highs(events["cal_fail"], t_end)
+            if min(b, d) > max(a, c)]
+    out.append(("no_lock_with_cal_fail", not both, f"{len(both)} overlaps"))
+    expect = [(0.0, 0b100)] + [(t + T_APPLY, d & 7) for t, a, d in sorted(case.writes) if a == A_TRIM]
+    wrong = []
+    times = sorted({t for n in ("t2", "t1", "t0") for t, _ in events[n]} | {t for t, _ in expect}
+                   | {t_rel + T_KNOWN, t_end})
+    for t in times:
+        if t < t_rel + T_KNOWN:
+            continue
+        want = [v for s, v in expect if s <= t][-1]
+        got = word(events, ["t2", "t1", "t0"], t)
+        if any(s - T_APPLY <= t < s for s, _ in expect[1:]):
+            continue                              # a write in progress
+        if got != want:
+            wrong.append(f"{got} at {t * 1e6:.3f} us (want {want})")
+    out.append(("trim", not wrong, ", ".join(wrong[:3]) or "ok"))
+    status = word(events, [f"r{k}" for k in range(7, -1, -1)], t_end)
+    want = word(events, ["b3", "b2", "b1", "b0", "hold", "dcc_en", "cal_fail", "lock"], t_end)
+    out.append(("status_register", status is not None and status == want,
+                f"read {status}, outputs {want}"))
+    return out
+
+
+def _first(times, after=-1.0):
+    times = [t for t in times if t > after]
+    return min(times) if times else None
+
+
+def judge(case, events, t_end):
+    """All checks of CASE on its EVENTS: (list of (name, passed, detail), figures dict)."""
+    checks = common_checks(events, case, t_end)
+    fig = {}
+    info = case.info
+    lock_up = rises(events["lock"])
+    lock_dn = falls(events["lock"])
+    fail_up = rises(events["cal_fail"])
+    dcc_up = rises(events["dcc_en"])
+    first = _first(lock_up)
+    if first is not None:
+        fig["lock_us"] = (first - T_RST) * 1e6
+    name = case.name
+
+    def add(check, ok, detail):
+        checks.append((check, bool(ok), detail))
+
+    if name in ("cold_start", "relock", "override", "bypass"):
+        add("lock_in_time", first is not None and first - T_RST <= T_COLD,
+            f"{fig['lock_us']:.3f} us" if first is not None else "no lock")
+        add("no_cal_fail", not fail_up, "ok" if not fail_up else f"cal_fail at {fail_up[0] * 1e6:.3f} us")
+    if name in ("cold_start", "bypass", "relock") and first is not None:
+        band = word(events, ["b3", "b2", "b1", "b0"], first)
+        fig["band"] = band
+        fig["band_nearest"] = info["nearest"]
+        add("band_near", band is not None and abs(band - info["nearest"]) <= BAND_TOL,
+            f"band {band}, table's nearest {info['nearest']}")
+    if name == "cold_start":
+        add("lock_held", first is not None and not [t for t in lock_dn if t > first],
+            f"falls at {[round(t * 1e6, 3) for t in lock_dn]}")
+        d = _first(dcc_up, first) if first is not None else None
+        if d is not None:
+            fig["dcc_delay_ns"] = (d - first) * 1e9
+        add("dcc_after_lock", d is not None and d - first <= T_DCC,
+            f"{fig['dcc_delay_ns']:.0f} ns" if d is not None else "dcc_en never up")
+        add("hold_low_at_end", value_at(events["hold"], t_end) == "0", value_at(events["hold"], t_end))
+    if name == "relock":
+        tj = info["t_jump"]
+        add("locked_before_jump", first is not None and first < tj, "ok" if first is not None else "no lock")
+        loss = _first(lock_dn, tj)
+        if loss is not None:
+            fig["loss_us"] = (loss - tj) * 1e6
+        add("loss_detected", loss is not None and loss - tj <= T_LOSS,
+            f"{fig['loss_us']:.3f} us after the jump" if loss is not None else "lock never fell")
+        again = _first(lock_up, loss) if loss is not None else None
+        if again is not None:
+            fig["relock_us"] = (again - loss) * 1e6
+            fig["band_after"] = word(events, ["b3", "b2", "b1", "b0"], again)
+            fig["band_after_nearest"] = info["nearest_after"]
+        add("relock_in_time", again is not None and again - loss <= T_COLD,
+            f"{fig['relock_us']:.3f} us after the fall" if again is not None else "no relock")
+        add("band_after_near", again is not None and fig["band_after"] is not None
+            and abs(fig["band_after"] - info["nearest_after"]) <= BAND_TOL,
+            f"band {fig.get('band_after')}, table's nearest {info['nearest_after']}")
+        add("dcc_en_at_end", value_at(events["dcc_en"], t_end) == "1", value_at(events["dcc_en"], t_end))
+    if name == "override":
+        want = info["band"]
+        after = [(t, b) for t, b in band_changes(events) if t >= info["t_write"] + T_APPLY]
+        at = word(events, ["b3", "b2", "b1", "b0"], info["t_write"] + T_APPLY)
+        fig["band"] = at
+        add("band_is_override", at == want and not after,
+            f"band {at}, then {[b for _, b in after]}; override {want}")
+        close = _first(falls(events["hold"]), T_RST)
+        if close is not None:
+            fig["close_us"] = (close - T_RST) * 1e6
+        add("search_skipped", close is not None and close - T_RST <= T_CLOSE,
+            f"loop closed at {fig['close_us']:.3f} us" if close is not None else "loop never closed")
+    if name == "bypass":
+        tc = info["t_clear"]
+        early = [t for t in dcc_up if t < tc]
+        add("dcc_low_in_bypass", not early, "ok" if not early else f"dcc_en up at {early[0] * 1e6:.3f} us")
+        late = _first(dcc_up, tc)
+        if late is not None:
+            fig["dcc_delay_ns"] = (late - tc) * 1e9
+        add("dcc_up_after_clear", late is not None and late - tc <= 2 * T_APPLY,
+            f"{fig['dcc_delay_ns']:.0f} ns" if late is not None else "dcc_en never up")
+    if name.startswith("cal_fail"):
+        f = _first(fail_up)
+        if f is not None:
+            fig["fail_us"] = (f - T_RST) * 1e6
+        add("cal_fail_in_time", f is not None and f - T_RST <= T_COLD,
+            f"{fig['fail_us']:.3f} us" if f is not None else "cal_fail never up")
+        add("cal_fail_held", f is not None and not [t for t in falls(events["cal_fail"]) if t > f],
+            "ok")
+        add("never_lock", not lock_up, "ok" if not lock_up else f"lock at {lock_up[0] * 1e6:.3f} us")
+        add("never_dcc", not dcc_up, "ok" if not dcc_up else f"dcc_en at {dcc_up[0] * 1e6:.3f} us")
+        if f is not None:
+            later = [(t, b) for t, b in band_changes(events) if t > f]
+            band = word(events, ["b3", "b2", "b1", "b0"], f)
+            fig["band"] = band
+            holds = [v for t, v in events["hold"] if t > f] + [value_at(events["hold"], f)]
+            bias = [v for t, v in events["bias_en"] if t > f] + [value_at(events["bias_en"], f)]
+            ok = band == info["band"] and not later and set(holds) == {"1"} and set(bias) == {"1"}
+            add("safe_state", ok, f"band {band} (want {info['band']}), hold {sorted(set(holds))}, "
+                f"bias_en {sorted(set(bias))}, band changes after {len(later)}")
+        else:
+            add("safe_state", False, "no cal_fail")
+    fig["checks_failed"] = sum(1 for _, ok, _ in checks if not ok)
+    return checks, fig
+
+
+# ----------------------------------------------------------------------------- the cases
+
+def cases(measured):
+    """The bench's cases for the model's MEASURED figures (blockparams.measure)."""
+    table = np.asarray(measured["band_f_hz"], dtype=float)
+    vpts = measured["vctrl_points_v"]
+    park = float(measured["park_v"])
+    near = nearest_band(table, vpts, park, TARGET)
+    target2 = jump_target(table, near)
+    ref = [(0.0, F_REF), (T_JUMP, target2 / N_DIV)]
+    out = [
+        Case("cold_start", 13e-6, info={"nearest": near}),
+        Case("relock", 25e-6, ref=ref,
+             info={"nearest": near, "t_jump": reference_switches(ref)[1][2], "target_after": target2,
+                   "nearest_after": nearest_band(table, vpts, park, target2)}),
+    ]
+    ovr = override_band(table, vpts, park, TARGET)
+    out.append(Case("override", 6e-6, writes=[(T_WRITE, A_CTRL, (ovr << 4) | 1)],
+                    info={"band": ovr, "t_write": T_WRITE}))
+    out.append(Case("bypass", 12.6e-6, writes=[(T_WRITE, A_CTRL, 0b10), (T_WRITE + 0.2e-6, A_TRIM, 0b011),
+                                               (T_CLEAR, A_CTRL, 0)],
+                    info={"nearest": near, "t_clear": T_CLEAR}))
+    out.append(Case("cal_fail_high", 9e-6, scale=scale_for(table, low=False), info={"band": 15}))
+    out.append(Case("cal_fail_low", 10.5e-6, scale=scale_for(table, low=True), info={"band": 0}))
+    return out
+
+
+def scaled(measured, factor):
+    """A copy of MEASURED whose band table (and oscillator gain) is scaled by FACTOR."""
+    out = copy.deepcopy(measured)
+    out["band_f_hz"] = (np.asarray(measured["band_f_hz"], dtype=float) * factor).tolist()
+    if "kvco_hz_per_v" in out:
+        out["kvco_hz_per_v"] = float(out["kvco_hz_per_v"]) * factor
+    return out
+
+
+def model_inputs(folder, corner):
+    """MEASURED (blockparams.measure) and the function that makes the model's .param lines."""
+    from . import behaviour, blockparams
+    if not hasattr(behaviour, "model_params"):
+        raise LogicBenchError("athalf.behaviour has no model_params yet")
+    # one ngspice run at a time: signoff gives each bench one core
+    return blockparams.measure(folder, corner, jobs=1), behaviour.model_params
+
+
+def run_case(case, folder, header, netlist, params, vdd):
+    """Run one case; returns (events, wall seconds)."""
+    start = time.time()
+    text = deck(case, header, netlist, params, vdd)
+    ngspice.run(text, folder, case.name)
+    path = Path(folder) / f"{case.name}.vcd"
+    if not path.is_file() or path.stat().st_size == 0:
+        raise LogicBenchError(f"case {case.name}: no VCD written")
+    events = parse_vcd(path.read_text())
+    missing = [n for n in ["rst"] + OUT_VEC if f"d_{n}" not in events]
+    if missing:
+        raise LogicBenchError(f"case {case.name}: VCD lacks {', '.join(missing)}")
+    return {n: events[f"d_{n}"] for n in ["rst"] + OUT_VEC}, time.time() - start
+
+
+def main(folder, argv=(), inputs=None):
+    for path, how in ((SO, "make rtl"), (OSDI, "make models"), (MODEL, "the model file")):
+        if not Path(path).is_file():
+            print(f"Error: logic: {path.relative_to(ROOT)} is missing ({how})")
+            return 1
+    if not shutil.which("ngspice"):
+        print("Error: logic: ngspice is not on PATH")
+        return 1
+    folder = Path(folder)
+    corner = corners.current()
+    start = time.time()
+    try:
+        problems = wrapper_check(folder)
+    except (ngspice.NgspiceError, LogicBenchError) as error:
+        print(f"Error: logic: the cosim wrapper's deck: {error}")
+        return 1
+    if problems:
+        print(f"Error: logic: the cosim wrapper's bits are not where they should be: {'; '.join(problems)}")
+        return 1
+    print("# cosim wrapper: bit order as rtl/athalf_ctrl_cosim.sv states (wrapper deck)")
+    measured, make_params = inputs or model_inputs(folder / "blocks", corner)
+    print(f"# block parameters measured at {corner.name} in {time.time() - start:.0f} s")
+    header = ngspice.header_text(corner)
+    netlist = ngspice.netlist_text()
+    if not ngspice.has_cell(netlist, "lf"):
+        print("Error: logic: the cells lack lf, the model's loop filter")
+        return 1
+    vdd = corner.vdd
+    failures = 0
+    ran = 0
+    walls = []
+    for case in cases(measured):
+        params = make_params(scaled(measured, case.scale) if case.scale != 1.0 else measured)
+        try:
+            events, wall = run_case(case, folder, header, netlist, params, vdd)
+        except (ngspice.NgspiceError, LogicBenchError) as error:
+            print(f"Error: logic: case {case.name}: {error}")
+            return 1
+        checks, fig = judge(case, events, case.tstop)
+        ran += 1
+        walls.append(wall)
+        for check, ok, detail in checks:
+            print(f"# {case.name}: {'pass' if ok else 'FAIL'} {check}: {detail}")
+        failures += fig["checks_failed"]
+        for key, value in fig.items():
+            if value is None:
+                print(f"# {case.name}_{key}: unknown")
+            elif isinstance(value, float):
+                print(f"{case.name}_{key} = {value:.6g}")
+            else:
+                print(f"{case.name}_{key} = {int(value)}")
+        print(f"{case.name}_wall_s = {wall:.1f}")
+        sys.stdout.flush()
+    print(f"cases = {ran}")
+    print(f"failures = {failures}")
+    print(f"wall_s = {time.time() - start:.1f}")
+    return 0

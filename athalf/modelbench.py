@@ -1,0 +1,320 @@
+"""Bench `model`: the behavioural model of the macro at one corner, its parameters measured
+on the transistor blocks at the same corner.
+
+`python3 -m athalf.bench model` (signoff runs it once a corner) and
+`python3 -m athalf.bench model --plot` (doc/cold_start.png, at the corner it runs at).
+
+1. Blocks: athalf.blockparams.measure at the corner (every part, two ngspice runs at a
+   time); the figures it takes are printed (kvco, Icp, the filter, the park, the bias,
+   the divider's delay, the corrector's loop) with blocks_wall_s, its wall time.
+2. Loop equations with those figures (open_loop: athalf.loopmodel's third-order loop
+   with the oscillator's tuning line added, its resistor r_tune_ohm into the varactors'
+   c_var_f): Icp = icp_gain_a (the PFD and pump's gain near zero with the real bias at
+   the corner), Kvco = kvco_hz_per_v, N = 12, R, C1, and on vctrl the filter's C2, the
+   pump's output and the wires. Figures fc_mhz, bandwidth_mhz (the -3 dB frequency of the
+   closed-loop reference-to-output phase transfer) and phase_margin_deg: these two are
+   the specification's row 3 (section "Rows"), from the model; bandwidth_3rd_order_mhz
+   and phase_margin_3rd_order_deg are athalf.loopmodel's without the tuning line.
+3. A behavioural step in the same run (athalf.behaviour.run_model: models/athalf_model.spice,
+   the logic's ports from sources): band band_lock, vctrl and the filter preset at
+   v_lock_v, hold low, fb on time: the loop starts at rest at lock; STEP_AT reference cycles,
+   then the reference steps by STEP_HZ for STEP_CYCLES more; dcc_en rises at DCC_ON. The
+   output frequency's response (athalf.behaviour.analyse_edges, normalised to the step's
+   exact end, 12 (200 MHz + STEP_HZ)) against loopmodel's prediction for the same loop: step_misfit_pct (the largest difference in % of the step), step_fit_gain
+   (the loop gain that fits the step best, over the equations'), step_overshoot_pct and
+   pred_overshoot_pct. The bench fails (a line starting with Error) when the misfit is over
+   MISFIT_MAX: the model and the equations then disagree and neither figure stands.
+   dcc_settle_us: dcc_en's rise to the last time the corrector's output duty is more than
+   DCC_BAND from its final value (the model's duty node). cost_s_per_us: ngspice's wall
+   seconds of that run over the microseconds that it simulates.
+4. Cold start (models/athalf_model.spice with the real logic through d_cosim,
+   build/rtl/athalf_ctrl_cosim.so from `make rtl`): reset released at T_RESET, vctrl
+   and the filter discharged; cold_start_us from bias_en's rise to lock's rise, the band
+   search included; cold_band the code that the logic ends on; the run stops at lock or
+   at COLD_T_STOP (then cold_start_us is printed as the run's length, a lower bound, and
+   a comment says so). cold_cost_s_per_us as above.
+Every figure here is from the model (behavioural blocks whose figures were measured on
+the transistor blocks at this corner), not from the transistors.
+"""
+import math
+import os
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import behaviour, blockparams, corners, loopmodel, ngspice, waves
+
+ROOT = corners.ROOT
+N_DIV = 12
+COSIM = ROOT / "build" / "rtl" / "athalf_ctrl_cosim.so"
+LAG = 0.0               # the step run starts at rest: fb on time, vctrl at its lock point,
+T_RELEASE = 0.0         # hold low from the start (so that a poorly damped loop is quiet
+                        # before the step too)
+STEP_AT = 160           # reference cycles before the step
+STEP_CYCLES = 200       # and after it
+STEP_HZ = 1e6           # reference step: 1 MHz (12 MHz at the output)
+DCC_ON = 100e-9         # dcc_en rises here in the step run
+DCC_BAND = 0.001        # duty within 0.1 % (of the period) of its final value
+MISFIT_MAX = 10.0       # % of the step: the model's step against loopmodel's
+T_RESET = 20e-9         # cold start: rst_n rises here
+COLD_T_STOP = 14e-6     # cold start: the run's length, if lock does not stop it earlier
+
+
+class ModelBenchError(RuntimeError):
+    pass
+
+
+def open_loop(f, icp, kvco, r, c1, c2p, rt=0.0, cvar=0.0, n=N_DIV):
+    """L(j 2 pi f) of the loop with the oscillator's tuning line: L = Icp Kvco Zt/(s N),
+    Zt = Vtune/Icp = 1/(Yp (1 + s Rt Cvar)), Yp = s C2p + 1/(R + 1/(s C1)) + s Cvar/(1 +
+    s Rt Cvar): C2p is the capacitance on vctrl beside the varactors (the filter's own C2,
+    the pump's output, the wires), Cvar the varactors' behind Rt. With Rt = 0 it is
+    athalf.loopmodel's third-order loop with C2 = C2p + Cvar."""
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    line = 1 + s * rt * cvar
+    yp = s * c2p + 1 / (r + 1 / (s * c1)) + s * cvar / line
+    return icp * kvco / (yp * line) / (s * n)
+
+
+def loop_figures(measured):
+    """fc (Hz), the closed-loop -3 dB bandwidth (Hz) and the phase margin (deg) of the loop
+    equations with the measured Icp, Kvco, R, C1, the capacitance on vctrl and the tuning
+    line (open_loop)."""
+    from scipy import optimize
+    icp, kvco = measured["icp_gain_a"], measured["kvco_hz_per_v"]
+    r, c1 = measured["r_ohm"], measured["c1_f"]
+    rt, cvar = measured.get("r_tune_ohm", 0.0), measured.get("c_var_f", 0.0)
+    c2p = measured["c2_f"] - cvar
+    for name, value in (("icp", icp), ("kvco", kvco), ("r", r), ("c1", c1), ("c2 beside the varactors", c2p)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise loopmodel.LoopError(f"{name} must be a positive finite number, not {value!r}")
+    if not (math.isfinite(rt) and rt >= 0 and math.isfinite(cvar) and cvar >= 0):
+        raise loopmodel.LoopError(f"the tuning line {rt!r} ohm, {cvar!r} F is not physical")
+    loop = lambda f: open_loop(f, icp, kvco, r, c1, c2p, rt, cvar)
+    gain = lambda lf: math.log(abs(loop(10 ** lf)))
+    if gain(3) < 0 or gain(10) > 0:
+        raise loopmodel.LoopError("no unity-gain crossing between 1 kHz and 10 GHz")
+    fc = 10 ** optimize.brentq(gain, 3, 10, xtol=1e-12)
+    pm = 180 + math.degrees(np.angle(loop(fc)))
+    level = lambda lf: abs(loop(10 ** lf) / (1 + loop(10 ** lf))) - 1 / math.sqrt(2)
+    grid = np.logspace(math.log10(fc) - 1, math.log10(fc) + 3, 400)
+    values = np.array([level(math.log10(f)) for f in grid])
+    below = np.nonzero(values < 0)[0]
+    if below.size == 0 or below[0] == 0:
+        raise loopmodel.LoopError("the closed-loop transfer has no -3 dB point near fc")
+    k = below[0]
+    f3db = 10 ** optimize.brentq(level, math.log10(grid[k - 1]), math.log10(grid[k]), xtol=1e-12)
+    return fc, f3db, pm
+
+
+def settle_after(t, y, t0, band):
+    """Time after t0 from which |y - y[-1]| stays within BAND (the last time it was out,
+    after t0); 0 when never out; raises when still out in the last tenth after t0."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 2 or not np.all(np.isfinite(y)):
+        raise ModelBenchError("settling needs time and value arrays of one length, finite")
+    if not t[0] <= t0 < t[-1]:
+        raise ModelBenchError(f"{t0:g} s is outside the run")
+    out = np.nonzero((np.abs(y - y[-1]) > band) & (t >= t0))[0]
+    if out.size == 0:
+        return 0.0
+    k = out[-1]
+    if k + 1 >= t.size or t[k + 1] > t[-1] - 0.1 * (t[-1] - t0):
+        raise ModelBenchError("the signal has not settled by the end of the run")
+    return float(t[k + 1] - t0)
+
+
+def rising(t, v, level):
+    """The first rising crossing of LEVEL, or None."""
+    edges = waves.crossings(t, v, level, "rise")
+    return float(edges[0]) if edges.size else None
+
+
+def band_code(levels, vdd):
+    """The band code from the four bit waveforms b0..b3 (V), as an integer array."""
+    return sum(((np.asarray(levels[k]) > vdd / 2).astype(int) << k) for k in range(4))
+
+
+def step_run(folder, measured):
+    """The behavioural step: run_model and behaviour.analyse; returns figures and waves."""
+    run = behaviour.run_model(folder, measured, t_release=T_RELEASE, lag=LAG,
+                              cycles=STEP_AT + STEP_CYCLES, step_hz=STEP_HZ, step_cycle=STEP_AT,
+                              dcc_on=DCC_ON, name="step")
+    icp = measured["icp_gain_a"]
+    r, c1, c2 = measured["r_ohm"], measured["c1_f"], measured["c2_f"]
+    # the model oscillator's own gain over the step: its slope at the middle of the cycle-
+    # mean vctrl before the step and at the end (the table's quadratic bends a little)
+    t, v = run["t"], run["vctrl"]
+    last = 20 / behaviour.F_REF
+    before = (t > run["t_step"] - last) & (t < run["t_step"])
+    v_mid = 0.5 * (float(np.mean(v[before])) + float(np.mean(v[t > t[-1] - last])))
+    kvco = behaviour.model_kvco(measured, measured["band_lock"], v_mid)
+    # normalised to the step's exact end, N (200 MHz + STEP_HZ): a poorly damped loop (a
+    # fault) still rings at the run's end
+    found, _ = behaviour.analyse_edges(run["t_ref"], run["t_fb"], run["t"], run["vctrl"],
+                                       run["t_release"], run["t_step"], (icp, kvco, r, c1, c2),
+                                       f_final=N_DIV * (behaviour.F_REF + STEP_HZ))
+    found["dcc_settle_s"] = settle_after(run["t"], run["duty"], DCC_ON, DCC_BAND)
+    found["dcc_final"] = float(run["duty"][-1])
+    found["cost_s_per_us"] = run["wall_s"] / (run["sim_s"] * 1e6)
+    found["model_kvco_hz_per_v"] = kvco
+    return found, run
+
+
+def cold_deck(measured, so_path, vdd):
+    """The cold-start deck: athalf_model with the logic through d_cosim."""
+    params = behaviour.model_params(measured)
+    so = Path(so_path).resolve()
+    ref_line, _ = behaviour.reference(0.5e-9, 1 / behaviour.F_REF, 1 / behaviour.F_REF, 1.0,
+                                      COLD_T_STOP, vdd, behaviour.M_REF_EDGE)
+    tmax = 0.6 / min(min(row) for row in measured["band_f_hz"])
+    lines = [
+        f"* athalf cold start: athalf_model and the logic (d_cosim), corner {measured.get('corner', '?')}",
+        ngspice.header_text(corners.CORNERS.get(measured.get("corner"))), ngspice.netlist_text(),
+        behaviour.MODEL.read_text(), params, f".param vdd={vdd}",
+        "vsupply vdd 0 {vdd}", "vground vss 0 0", ref_line, "rref refsrc ref 50",
+        f"vrst rsts 0 pwl(0 0 {T_RESET:.4g} 0 {T_RESET + 1e-9:.4g} {vdd})", "rrst rsts rst_n 1k",
+        f".model m_ladc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model m_ldac dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100e-12 t_fall=100e-12)",
+        ".model m_lzero d_pulldown",
+        f'.model m_ctrl d_cosim simulation="{so}"',
+        "alin [rst_n clk50 fb50] [drst dclk dfb50] m_ladc",
+        "alz dz m_lzero",
+        "actrl [drst dclk dfb50 dz dz dz dz dz dz dz dz dz dz dz]",
+        "+ [dbias dhold db3 db2 db1 db0 dt2 dt1 dt0 ddcc dlock dcal dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0]",
+        "+ null m_ctrl",
+        "alout [dbias dhold db3 db2 db1 db0 dt2 dt1 dt0 ddcc dlock dcal]",
+        "+ [bias_ens holds b3s b2s b1s b0s t2s t1s t0s dcc_ens lock cal_fail] m_ldac",
+    ]
+    for name in ("bias_en", "hold", "b3", "b2", "b1", "b0", "t2", "t1", "t0", "dcc_en"):
+        lines.append(f"r{name} {name}s {name} 1k")
+    lines += [
+        "xm vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
+        "cclk50 clk50 vss 5f", "cfb50 fb50 vss 5f", "clock lock vss 5f",
+        ".ic v(xm.vctrl)=0 v(xm.xlf.mid)=0",
+        ".option method=trap", f".tran {tmax:.4g} {COLD_T_STOP:.6g} 0 {tmax:.4g}",
+        ".control", f"pre_osdi {behaviour.osdi()}", f"stop when v(lock) > {vdd / 2}", "run",
+        "set wr_singlescale", "set numdgt=12",
+        "wrdata cold.dat v(bias_en) v(hold) v(lock) v(xm.vctrl) v(b0) v(b1) v(b2) v(b3) v(cal_fail)",
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def cold_start(folder, measured, so_path=COSIM):
+    """Figures and waves of the cold start with the real logic."""
+    if not Path(so_path).is_file():
+        raise ModelBenchError(f"the logic's cosimulation library {Path(so_path).name} is missing "
+                              "(make rtl builds build/rtl/athalf_ctrl_cosim.so)")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(measured["vdd"])
+    for old in folder.glob("cold.dat"):
+        old.unlink()
+    started = time.monotonic()
+    ngspice.run(cold_deck(measured, so_path, vdd), folder, "cold")
+    wall = time.monotonic() - started
+    t, cols = behaviour.read_data(folder / "cold.dat", 9)
+    bias_en, hold, lock, vctrl = cols[:4]
+    bits = cols[4:8]
+    t_bias = rising(t, bias_en, vdd / 2)
+    if t_bias is None:
+        raise ModelBenchError("the logic never raised bias_en")
+    t_lock = rising(t, lock, vdd / 2)
+    out = {"cold_cost_s_per_us": wall / (t[-1] * 1e6), "cold_sim_us": t[-1] * 1e6,
+           "cold_band": int(band_code([b[-1:] for b in bits], vdd)[0]),
+           "cold_cal_fail": int(cols[8][-1] > vdd / 2)}
+    if t_lock is None:
+        out["cold_start_us"] = (t[-1] - t_bias) * 1e6
+        out["cold_locked"] = 0
+    else:
+        out["cold_start_us"] = (t_lock - t_bias) * 1e6
+        out["cold_locked"] = 1
+    t_rel = [e for e in waves.crossings(t, hold, vdd / 2, "fall") if e > t_bias]
+    if t_rel:
+        out["cold_release_us"] = (t_rel[-1] - t_bias) * 1e6
+    return out, (t, vctrl, band_code(bits, vdd), lock / vdd, hold / vdd)
+
+
+def plot(waves_, corner, figures, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t, vctrl, band, lock, hold = waves_
+    fig, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 4.8), dpi=80)
+    axes[0].plot(t * 1e6, vctrl, lw=0.8)
+    axes[0].set_ylabel("vctrl (V)")
+    axes[1].step(t * 1e6, band, where="post", lw=0.8)
+    axes[1].set_ylabel("band code")
+    axes[2].plot(t * 1e6, lock, lw=0.8, label="lock")
+    axes[2].plot(t * 1e6, hold, lw=0.8, ls="--", label="hold")
+    axes[2].set_ylabel("logic")
+    axes[2].legend(fontsize=7, loc="center left")
+    axes[2].set_xlabel("time (us)")
+    axes[0].set_title(f"Cold start, model with the real logic (d_cosim), corner {corner}: "
+                      f"{figures['cold_start_us']:.2f} us\npython3 -m athalf.bench model --plot",
+                      fontsize=9)
+    for a in axes:
+        a.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def main(folder, argv=()):
+    started = time.monotonic()
+    folder = Path(folder)
+    corner = corners.current()
+    measured = blockparams.measure(folder / "blocks", corner)
+    m = measured
+    print(f"# model bench, corner {corner.name}: block figures from blockparams (transistors)")
+    for name, value in (("kvco_mhz_per_v", m["kvco_hz_per_v"] / 1e6),
+                        ("icp_gain_ua", m["icp_gain_a"] * 1e6), ("icp_dc_ua", m["icp_dc_a"] * 1e6),
+                        ("ib_cp_ua", m["ib_cp_a"] * 1e6), ("r_kohm", m["r_ohm"] / 1e3),
+                        ("c1_pf", m["c1_f"] * 1e12), ("c2_pf", m["c2_f"] * 1e12),
+                        ("c_vctrl_extra_pf", m["c_vctrl_extra_f"] * 1e12),
+                        ("c_var_pf", m["c_var_f"] * 1e12), ("r_tune_kohm", m["r_tune_ohm"] / 1e3),
+                        ("band_lock", m["band_lock"]), ("v_lock_v", m["v_lock_v"]),
+                        ("park_v", m["park_v"]), ("park_10mv_us", m["park_10mv_s"] * 1e6),
+                        ("bias_start_us", m["bias_start_s"] * 1e6),
+                        ("fb_delay_ps", m["fb_delay_s"] * 1e12),
+                        ("tank_amp_v", m["tank_amp_v"]),
+                        ("dcc_gdet_ua", m["dcc_gdet_a"] * 1e6), ("dcc_c_pf", m["dcc_c_f"] * 1e12),
+                        ("dcc_k_per_v", m["dcc_k_per_v"]), ("dcc_d0_pct", m["dcc_d0"] * 100),
+                        ("dcc_draw_pct", m["dcc_draw"] * 100), ("dcc_tau_ns", m["dcc_tau_s"] * 1e9),
+                        ("blocks_wall_s", m["wall_total_s"])):
+        print(f"{name} = {value:.6g}")
+    fc, f3db, pm = loop_figures(m)
+    print("# loop equations with the measured figures and the tuning line (model)")
+    print(f"fc_mhz = {fc / 1e6:.5g}")
+    print(f"bandwidth_mhz = {f3db / 1e6:.5g}")
+    print(f"phase_margin_deg = {pm:.4g}")
+    print("# the same without the tuning line's resistor (athalf/loopmodel.py's third order)")
+    print(f"bandwidth_3rd_order_mhz = {loopmodel.bandwidth_3db(m['icp_gain_a'], m['kvco_hz_per_v'], N_DIV, m['r_ohm'], m['c1_f'], m['c2_f']) / 1e6:.5g}")
+    print(f"phase_margin_3rd_order_deg = {loopmodel.phase_margin(m['icp_gain_a'], m['kvco_hz_per_v'], N_DIV, m['r_ohm'], m['c1_f'], m['c2_f']):.4g}")
+    step, _ = step_run(folder / "step", m)
+    print(f"# behavioural step: reference +{STEP_HZ / 1e6:g} MHz after {STEP_AT} cycles (model)")
+    for name in ("step_misfit_pct", "fit_gain", "step_overshoot_pct", "pred_overshoot_pct",
+                 "step_rise_ns", "pred_rise_ns", "lock_wander_ps", "fit_fc_mhz", "fit_pm_deg"):
+        key = "step_fit_gain" if name == "fit_gain" else name
+        print(f"{key} = {step[name]:.5g}")
+    print(f"dcc_settle_us = {step['dcc_settle_s'] * 1e6:.4g}")
+    print(f"dcc_final_pct = {step['dcc_final'] * 100:.4g}")
+    print(f"cost_s_per_us = {step['cost_s_per_us']:.3g}")
+    cold, waves_ = cold_start(folder / "cold", m)
+    print("# cold start with the real logic through d_cosim (model)")
+    if not cold["cold_locked"]:
+        print(f"# no lock within the run: cold_start_us is the run's length after bias_en, a "
+              f"lower bound")
+    for name in ("cold_start_us", "cold_locked", "cold_band", "cold_cal_fail", "cold_cost_s_per_us"):
+        print(f"{name} = {cold[name]:.5g}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
+    if "--plot" in argv:
+        plot(waves_, corner.name, cold, ROOT / "doc" / "cold_start.png")
+        print("plot_written = 1")
+    if not step["step_misfit_pct"] <= MISFIT_MAX:
+        print(f"Error: the model's step misses loopmodel's prediction by {step['step_misfit_pct']:.3g} % "
+              f"of the step, over {MISFIT_MAX:g} %")
+        return 1
+    return 0

@@ -1,0 +1,133 @@
+* athalf_model: the behavioural model of the whole macro, with the ports of
+* netlists/athalf.spice, so that a bench drives it exactly as it drives the transistors:
+*
+*   .subckt athalf_model vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2
+*
+* This is a model file, not a block: ideal sources and behavioural elements belong here and
+* nowhere in blocks/. Its figures come as global .param lines (names m_*) from
+* athalf.behaviour.model_params(measured), measured = athalf.blockparams.measure(...) at the
+* same corner. A deck also needs: the corner's kit models and the cell lf (the filter is the
+* real block, res_high_po and cap_mim_m3_1), models/behaviour.spice is NOT needed, and
+* build/models/vco.osdi loaded with pre_osdi (athalf_osc, athalf_pacer).
+*
+* Blocks (each with the transistor block's measured figure that sets it):
+*   bias      bias_en through a delay of m_tbias (blockparams bias_start_s: enable to every
+*             current within 5 %), then a ramp of m_tben, gives ben (0..1): the pump's current,
+*             the park buffer's current, the oscillator's amplitude and the corrector's
+*             detector all scale with it
+*   osc       athalf_osc (models/vco.va): per band code a quadratic in vctrl through the
+*             frequencies measured at the vctrl points (blockparams band_f_hz); its amplitude
+*             m_amp and common mode m_vcm; b0..b3 read as voltages
+*   fbdiv     the oscillator's crossings (outp - outn through an adc_bridge, each crossing
+*             timed within 0.1 ps by athalf_osc's step bound) into an XSPICE divide-by-12
+*             whose delay m_tdiv makes the oscillator crossing to fb edge delay the measured
+*             fb_delay_s; then fb divided by 4 into fb50 (delay m_t50)
+*   pfd       two XSPICE D flip-flops clocked by ref and by fb (digital: fb never leaves the
+*             event domain, so its edge is exact), reset by their AND through m_trst; ref is
+*             read by an adc_bridge whose input athalf_pacer paces to m_hfine or less near its
+*             threshold
+*   cp        up and dn (0..1, edges m_tpulse) switch m_icp (blockparams icp_gain_a: the PFD
+*             and pump's gain near zero phase error, with the real bias at the corner) into
+*             vctrl, scaled by the trim code t2..t0 as the transistor pump is,
+*             1 + m_lsb (code - 4); within vsat of a rail the current fades out. hold high
+*             stops the pump and drives vctrl to m_vpark with a current of at most m_ipark
+*             and a conductance of m_gpark near it (blockparams park_v, park_i_a, park_g_s,
+*             fitted to the transistor pump's park transient on the real filter)
+*   lf        the real block blocks/lf.spice (instance xlf); m_cx on vctrl, the pump's
+*             output and the wires (blockparams c_cp_out_f and 12 fF); the oscillator's
+*             tuning line: m_rt (blockparams r_tune_ohm) from vctrl to vtune, and on vtune
+*             the varactors' m_cvar (blockparams c_var_f); the oscillator reads vtune
+*   ref / 4   clk50: an XSPICE divide-by-4 of ref (delay m_t50)
+*   dcc       the corrector as a first-order loop in duty cycle: nerr stands for errp - errn
+*             (V) on m_cdcc; the detector puts -m_gdet (D - m_d0) into it (A per unit duty,
+*             D the output duty, m_d0 the detector's own balance point) while dcc_en is high
+*             and the bias runs; dcc_en low pulls it to 0 in m_tbyp (errp = errn). The output
+*             duty is D = m_draw + m_kdcc nerr (m_draw the uncorrected duty, m_kdcc the trim
+*             pair's duty per volt), clamped to 0.02..0.98. Time constant
+*             m_cdcc / (m_gdet m_kdcc).
+*   clk_out   a duty node, not a 2.4 GHz clock (so that the simulator need not resolve the
+*             oscillator's wave): V(clk_out) = vss + ben D (vdd - vss), the mean of a rail to
+*             rail clock of duty D, through 50 ohm
+* Inputs (ref, bias_en, hold, dcc_en, b*, t*) draw no current; outputs (clk50, fb50,
+* clk_out) leave through 50 ohm. Internal nodes that a bench may probe: xNAME.vctrl,
+* xNAME.nduty (duty, 0..1), xNAME.nerr, xNAME.nben (0..1), and the digital nodes
+* xNAME.dfb (fb) and xNAME.dref (ref as the PFD reads it), whose exact event times
+* `eprint` gives (fb has no analog node: each analog edge costs the simulator some ten
+* time points).
+* Every XSPICE gate's delay and edge is set here (the code models default to 1 ns).
+* Initial state: global params m_count (the divide-by-12's initial count) and m_phase0
+* (the oscillator's phase at t = 0, cycles) place the first fb edge.
+.subckt athalf_model vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2
+* ---- levels: inputs as fractions of the supply
+Bnbe  nbe  0 V=min(max((V(bias_en)-V(vss))/(V(vdd)-V(vss)),0),1)
+Bnh   nh   0 V=min(max((V(hold)-V(vss))/(V(vdd)-V(vss)),0),1)
+Bnden nden 0 V=0.5*(1+tanh(((V(dcc_en)-V(vss))/(V(vdd)-V(vss))-0.5)/0.05))
+Bcode ncode 0 V=u(V(t0)-V(vss)-0.5*(V(vdd)-V(vss)))+2*u(V(t1)-V(vss)-0.5*(V(vdd)-V(vss)))+4*u(V(t2)-V(vss)-0.5*(V(vdd)-V(vss)))
+Bnref nref 0 V=(V(ref)-V(vss))/(V(vdd)-V(vss))
+* ---- digital models (every delay and edge set)
+.model m_adc_half adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
+.model m_adc_zero adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)
+.model m_bias_del d_buffer(rise_delay={m_tbias} fall_delay=1e-9)
+.model m_dac_ben dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise={m_tben} t_fall=10e-9)
+.model m_dff d_dff(clk_delay={m_tck} set_delay={m_tck} reset_delay={m_tck} rise_delay=1e-12 fall_delay=1e-12 ic=0)
+.model m_and d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model m_rst d_buffer(rise_delay={m_trst} fall_delay={m_trst})
+.model m_dac_pfd dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise={m_tpulse} t_fall={m_tpulse})
+.model m_div12 d_fdiv(div_factor=12 high_cycles=6 i_count={m_count} rise_delay={m_tdiv} fall_delay={m_tdiv})
+.model m_div4 d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay={m_t50} fall_delay={m_t50})
+.model m_dac_out dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise={m_tout} t_fall={m_tout})
+.model m_hi d_pullup
+.model m_lo d_pulldown
+.model m_pace athalf_pacer vlo=0.25 vhi=0.75 hfine={m_hfine}
+* ---- bias: enable delay
+Abe  [nbe] [dbe] m_adc_half
+Abd  dbe dben m_bias_del
+Aben [dben] [aben] m_dac_ben
+Bben nben vss V=V(aben)
+* ---- oscillator
+.model m_osc athalf_osc
++ fa0={m_fa0} fa1={m_fa1} fa2={m_fa2} fa3={m_fa3} fa4={m_fa4} fa5={m_fa5} fa6={m_fa6} fa7={m_fa7}
++ fa8={m_fa8} fa9={m_fa9} fa10={m_fa10} fa11={m_fa11} fa12={m_fa12} fa13={m_fa13} fa14={m_fa14} fa15={m_fa15}
++ fb0={m_fb0} fb1={m_fb1} fb2={m_fb2} fb3={m_fb3} fb4={m_fb4} fb5={m_fb5} fb6={m_fb6} fb7={m_fb7}
++ fb8={m_fb8} fb9={m_fb9} fb10={m_fb10} fb11={m_fb11} fb12={m_fb12} fb13={m_fb13} fb14={m_fb14} fb15={m_fb15}
++ fc0={m_fc0} fc1={m_fc1} fc2={m_fc2} fc3={m_fc3} fc4={m_fc4} fc5={m_fc5} fc6={m_fc6} fc7={m_fc7}
++ fc8={m_fc8} fc9={m_fc9} fc10={m_fc10} fc11={m_fc11} fc12={m_fc12} fc13={m_fc13} fc14={m_fc14} fc15={m_fc15}
++ vmid={m_vmid} vmin={m_vmin} vmax={m_vmax} vth={m_vth} amp={m_amp} vcm={m_vcm} phase0={m_phase0}
+Nosc outp outn vtune b0 b1 b2 b3 nben vss m_osc
+* ---- feedback divider and the divide-by-4 of ref
+Bdiff ndiff 0 V=V(outp)-V(outn)
+Aosc  [ndiff] [dosc] m_adc_zero
+Adiv  dosc dfb m_div12
+Adiv4 dfb dfb50 m_div4
+Npref nref 0 m_pace
+Aref  [nref] [dref] m_adc_half
+Aclk4 dref dclk50 m_div4
+Aout  [dfb50 dclk50] [afb50 aclk50] m_dac_out
+Bfb50  fb50x  vss V=V(afb50)*(V(vdd)-V(vss))
+Bclk50 clk50x vss V=V(aclk50)*(V(vdd)-V(vss))
+Rfb50  fb50x  fb50  50
+Rclk50 clk50x clk50 50
+* ---- PFD
+Ahi  dhi m_hi
+Alo  dlo m_lo
+Aup  dhi dref dlo drst dup dupb m_dff
+Adn  dhi dfb  dlo drst ddn ddnb m_dff
+Aand [dup ddn] dboth m_and
+Adel dboth drst m_rst
+Aud  [dup ddn] [aup adn] m_dac_pfd
+* ---- pump and hold park (currents into vctrl)
+Bpump vss vctrl I={m_icp}*V(nben)*(1+{m_lsb}*(V(ncode)-4))*(1-V(nh))*(V(aup)*0.5*(1+tanh((V(vdd)-V(vctrl)-{m_vsat})/0.02))-V(adn)*0.5*(1+tanh((V(vctrl)-V(vss)-{m_vsat})/0.02)))
+Bpark vss vctrl I=V(nh)*V(nben)*{m_ipark}*tanh({m_gpark}*({m_vpark}-V(vctrl)+V(vss))/{m_ipark})
+* ---- loop filter: the real block, and the varactors', pump's and wires' capacitance
+xlf vctrl vss lf
+Cx  vctrl vss {m_cx}
+Rt  vctrl vtune {m_rt}
+Cvar vtune vss {m_cvar}
+* ---- corrector: a first-order loop in duty
+Cdcc nerr 0 {m_cdcc}
+Bdet 0 nerr I=V(nben)*V(nden)*(-{m_gdet})*(V(nduty)-{m_d0})
+Bbyp nerr 0 I=(1-V(nden))*{m_cdcc}/{m_tbyp}*V(nerr)
+Bduty nduty 0 V=min(max({m_draw}+{m_kdcc}*V(nerr),0.02),0.98)
+Bclk clkx vss V=V(nben)*V(nduty)*(V(vdd)-V(vss))
+Rclk clkx clk_out 50
+.ends athalf_model

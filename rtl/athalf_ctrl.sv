@@ -1,0 +1,440 @@
+// athalf_ctrl: the logic of Athalf, clocked by clk50 (50 MHz, the reference divided by 4).
+//
+// Start-up sequencer, band search, lock and loss-of-lock detection, and the register block
+// (doc/registers.md). Synthesisable SystemVerilog read by Verilator, Icarus (-g2012) and
+// Yosys (read_slang).
+//
+// Ports (the table "Logic" of doc/blocks.md)
+//   clk        50 MHz logic clock (clk50)
+//   rst_n      asynchronous reset, active low; released synchronously (two flops on clk)
+//   fb50       the feedback clock divided by 4: 50 MHz at lock, asynchronous to clk before.
+//              Counted in its own domain by a Gray-code counter that crosses to clk through
+//              two flops (only one bit changes per count, so a sample taken mid-change is the
+//              old or the new count, never another value).
+//   reg_we, reg_addr[1:0], reg_wdata[7:0]: register write, sampled on clk (synchronous to clk)
+//   reg_rdata[7:0]: the register that reg_addr selects (a mux of flops)
+//   bias_en    high: the bias runs (from reset release on)
+//   hold       high: the pump parks vctrl mid-range and the loop is open
+//   band[3:0]  the bank code: a higher code adds capacitance, a lower frequency
+//   trim[2:0]  the pump trim, the register TRIM (default 3'b100)
+//   dcc_en     high: the duty-cycle corrector runs (only while lock is high)
+//   lock       the lock detector's output
+//   cal_fail   the band search found no band within tolerance: the sequencer stopped
+//
+// Sequence (one clk cycle = 20 ns; the counts are the localparams below)
+//   BIAS    bias_en and hold high, band 8, for T_BIAS = 50 cycles (1.00 us). The bias bench
+//           (python3 -m athalf.biasbench, blocks/bias.spice header) measured enable to the
+//           last current within 10 % at 0.44 to 0.54 us (ss_hot the slowest), and the
+//           model's block parameters 0.537 us to within 5 % at tt: about 1.9 times.
+//   PARK    hold high for T_PARK = 55 cycles (1.10 us) more. The pump parks vctrl from
+//           0.40 or 1.30 V in 0.74 us at tt and 1.04 us at ss_hot (blocks/cp.spice header,
+//           to within 10 mV; blockparams' park_10mv_s 0.66 us at tt from 0.40 V);
+//           hold is high from BIAS on, so with the bias's 0.54 us the park has 2.10 - 0.54 =
+//           1.56 us at ss_hot, about 1.5 times its time from the rail side of its range.
+//   SEARCH  successive approximation over the 4 bits of band, most significant first: the
+//           trial code is the kept code with the next bit set; after T_SETTLE = 6 cycles
+//           (120 ns: 3 cycles of the synchroniser's lag and the dividers' few ns) fb50 is
+//           counted over N_SEARCH = 64 clk cycles (1.28 us). A count of N_SEARCH or more
+//           (the oscillator at or above 2.40 GHz at the park voltage) keeps the bit: the search
+//           ends on the highest code whose frequency is not below 2.40 GHz. Four trials of
+//           70 cycles: 280 cycles, 5.60 us. Only when every trial fails (the code ends at 0,
+//           never counted) does a fifth window count code 0 (1.40 us more).
+//           Resolution: a window's count is 64 f / 2.40 GHz to within one count either way
+//           (strictly: its two samples of the counter each lag by the same synchroniser
+//           delay, so only their fractions of a cycle differ). A band at or above 2.40 GHz
+//           therefore always keeps its bit, and one more than 1/64 = 1.56 % below never
+//           does: only bands within 1.56 % below 2.40 GHz are judged either way, and the
+//           search ends within one code of the band nearest 2.40 GHz whenever adjacent bands
+//           are at least 0.8 % apart. They are 1.2 to 1.3 % apart near 2.40 GHz at tt (29 to
+//           31 MHz: blockparams' band_f_hz at the park voltage, band 7 at 2.401 GHz) and up to
+//           about 1.7 % (40 MHz) at the bank's top. The loop then has to pull in at most one
+//           code from the park point: the varactor sweeps 3.3 (ss_hot) to 7.0 (ff_cold) band
+//           steps over the pump's range (blocks/vco.spice header), about +-1.6 to +-3.5
+//           codes about the park voltage, which is assumed to hold at every corner.
+//   JUDGE   the count of the code found (kept from its trial) must lie within K_CAL = 2 of
+//           N_SEARCH (2.40 GHz within about 3 %, 4.7 % with the count's error); else the
+//           calibration can't succeed: state FAIL.
+//   TRACK   hold low (the loop closes). The lock detector counts fb50 over windows of
+//           N_LOCK = 32 cycles (0.64 us): lock rises at the end of two windows in a row that
+//           each count 32 +- K_LOCK (K_LOCK = 1) and together 64 +- K_LOCK. A locked loop
+//           always passes (fb50 and clk50 in a fixed phase: a window's count is off by the
+//           difference of its two samples' errors, -1..1, and the pair's too); a loop 3.1 %
+//           (two counts in 64) or more off always fails, one less off may pass, and the slip sum below
+//           catches it after lock. If no lock comes within T_TRACK = 16 windows (10.24 us),
+//           the search runs again from PARK; after MAX_TRIES = 3 searches without lock the
+//           sequencer stops in FAIL.
+//   LOCKED  lock high; dcc_en rises one cycle later unless the corrector is bypassed. The
+//           detector keeps counting: each window adds count - 32 to a slip sum that starts at
+//           0 at lock. A locked loop's sum telescopes to the last sample's error (-1..1); a
+//           sum of K_LOSS = 3 or more either way (two fb50 cycles, 96 oscillator cycles,
+//           slipped since lock, whatever the frequency error) is a loss of lock: lock and
+//           dcc_en fall in the same cycle and the sequence restarts at PARK.
+//   FAIL    safe state: bias_en high, hold high (vctrl parked mid-range, loop open), band at
+//           the code found (0 or 15 when the bank misses 2.40 GHz), lock and dcc_en low,
+//           cal_fail high. It is left only by reset or by a band override (register CTRL).
+//
+// Budget of a cold start (rst_n release to lock, the specification's section "Rows", row 7:
+// at most 12 us): 2 cycles of reset synchroniser, BIAS 1.00 us, PARK 1.10 us, SEARCH 5.60 us
+// (7.04 us when the code ends at 0), then the loop's own settling and two lock windows:
+// lock at 7.74 + 0.64 (k + 2) us, where k is the number of windows that the loop's pull-in
+// spoils; k <= 3 (1.92 us of pull-in) keeps it at or under 10.94 us, 1.06 us inside the row.
+//
+// Band override (register CTRL): band follows the override code at once; the search is
+// skipped (aborted if running), the loop closes after PARK, TRACK has no timeout and no
+// cal_fail. Corrector bypass: dcc_en stays low.
+`timescale 1ns / 1ps
+
+module athalf_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       fb50,
+    input  logic       reg_we,
+    input  logic [1:0] reg_addr,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [7:0] reg_wdata,  // bits 3:2 of CTRL and 7:3 of TRIM are not used
+    /* verilator lint_on UNUSEDSIGNAL */
+    output logic [7:0] reg_rdata,
+    output logic       bias_en,
+    output logic       hold,
+    output logic [3:0] band,
+    output logic [2:0] trim,
+    output logic       dcc_en,
+    output logic       lock,
+    output logic       cal_fail
+);
+    localparam int T_BIAS    = 50;  // cycles, bias start-up wait
+    localparam int T_PARK    = 55;  // cycles, vctrl park wait
+    localparam int T_SETTLE  = 6;   // cycles after each band change before a window
+    localparam int N_SEARCH  = 64;  // cycles, search window; also the nominal count
+    localparam int K_CAL     = 2;   // counts, tolerance of the code found
+    localparam int N_LOCK    = 32;  // cycles, lock-detector window; also the nominal count
+    localparam int K_LOCK    = 1;   // counts, |count - N_LOCK| for a good window
+    localparam int K_LOSS    = 3;   // counts of slip sum for loss of lock
+    localparam int T_TRACK   = 16;  // windows in TRACK before the search runs again
+    localparam int MAX_TRIES = 3;   // searches without lock before FAIL
+
+    // the same as signed 9-bit numbers for the compares
+    localparam logic signed [8:0] SN_SEARCH = 9'(N_SEARCH), SK_CAL = 9'(K_CAL);
+    localparam logic signed [8:0] SN_LOCK = 9'(N_LOCK), SK_LOCK = 9'(K_LOCK);
+    localparam logic signed [5:0] SK_LOSS = 6'(K_LOSS);
+
+    localparam logic [1:0] A_CTRL = 2'd0, A_TRIM = 2'd1, A_STATUS = 2'd2, A_COUNT = 2'd3;
+
+    typedef enum logic [2:0] {
+        S_BIAS   = 3'd0,
+        S_PARK   = 3'd1,
+        S_SETTLE = 3'd2,
+        S_WINDOW = 3'd3,
+        S_TRACK  = 3'd4,
+        S_LOCKED = 3'd5,
+        S_FAIL   = 3'd6
+    } state_t;
+
+    // ---------------------------------------------------------------- resets
+    // clk domain: asserted with rst_n, released two clk edges later.
+    logic [1:0] rsync;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) rsync <= 2'b00;
+        else        rsync <= {rsync[0], 1'b1};
+    logic rst_i_n;
+    assign rst_i_n = rsync[1];
+
+    // fb50 domain: the same, released by fb50's own edges (with fb50 idle the counter stays 0).
+    // verilator lint_off SYNCASYNCNET
+    logic [1:0] fsync;
+    // verilator lint_on SYNCASYNCNET
+    always_ff @(posedge fb50 or negedge rst_n)
+        if (!rst_n) fsync <= 2'b00;
+        else        fsync <= {fsync[0], 1'b1};
+
+    // ---------------------------------------------------------------- fb50 counter
+    logic [7:0] fb_bin, fb_gray;
+    always_ff @(posedge fb50 or negedge fsync[1])
+        if (!fsync[1]) begin
+            fb_bin  <= 8'd0;
+            fb_gray <= 8'd0;
+        end else begin
+            fb_bin  <= fb_bin + 8'd1;
+            fb_gray <= (fb_bin + 8'd1) ^ ((fb_bin + 8'd1) >> 1);
+        end
+
+    // Two flops on clk, then back to binary.
+    logic [7:0] g1, g2;
+    always_ff @(posedge clk or negedge rst_i_n)
+        if (!rst_i_n) begin
+            g1 <= 8'd0;
+            g2 <= 8'd0;
+        end else begin
+            g1 <= fb_gray;
+            g2 <= g1;
+        end
+
+    function automatic logic [7:0] gray2bin(input logic [7:0] g);
+        logic [7:0] b;
+        b[7] = g[7];
+        for (int i = 6; i >= 0; i--) b[i] = b[i + 1] ^ g[i];
+        return b;
+    endfunction
+
+    logic [7:0] fcnt;
+    assign fcnt = gray2bin(g2);
+
+    // ---------------------------------------------------------------- registers
+    logic       ovr_en, bypass;
+    logic [3:0] ovr_band;
+    logic [2:0] trim_q;
+    always_ff @(posedge clk or negedge rst_i_n)
+        if (!rst_i_n) begin
+            ovr_en   <= 1'b0;
+            bypass   <= 1'b0;
+            ovr_band <= 4'd0;
+            trim_q   <= 3'b100;
+        end else if (reg_we) begin
+            case (reg_addr)
+                A_CTRL: begin
+                    ovr_en   <= reg_wdata[0];
+                    bypass   <= reg_wdata[1];
+                    ovr_band <= reg_wdata[7:4];
+                end
+                A_TRIM:  trim_q <= reg_wdata[2:0];
+                default: ;  // STATUS and COUNT are read-only
+            endcase
+        end
+
+    // ---------------------------------------------------------------- sequencer
+    state_t            state;
+    logic [7:0]        tmr;        // cycles left in the present wait or window
+    logic [7:0]        start;      // fcnt at the window's start
+    logic [7:0]        last;       // count of the last window ended
+    logic [3:0]        code;       // bits kept by the search
+    logic [3:0]        band_q;     // the code driven while no override
+    logic [1:0]        bitn;       // the bit the present trial sets
+    logic              zcheck;     // the present window counts code 0
+    logic [7:0]        best;       // count of the code found so far
+    logic              kept;       // some trial was kept
+    logic              pgood;      // the previous lock window was good
+    logic signed [1:0] pd;         // its count - N_LOCK
+    logic signed [4:0] slip;       // slip sum since lock
+    logic [4:0]        twin;       // windows spent in TRACK
+    logic [1:0]        tries;      // searches without lock
+    logic              bias_q, hold_q, lock_q, dcc_q, fail_q;
+
+    logic [7:0]        cnt;        // count of the window that ends now
+    assign cnt = fcnt - start;
+    logic signed [8:0] dlock;      // cnt - N_LOCK
+    assign dlock = $signed({1'b0, cnt}) - SN_LOCK;
+    // judgement of a search window that ends now
+    logic              keep;       // the trial's count is N_SEARCH or more: keep its bit
+    assign keep = (cnt >= 8'(N_SEARCH)) && !zcheck;
+    logic [3:0]        ncode;      // the kept bits with this window
+    assign ncode = keep ? band_q : code;
+    logic [7:0]        nbest;      // count of the code found, with this window
+    assign nbest = (keep || zcheck) ? cnt : best;
+    logic              nkept;      // some code has been counted
+    assign nkept = kept || keep || zcheck;
+    logic signed [8:0] dcal;       // nbest - N_SEARCH
+    assign dcal = $signed({1'b0, nbest}) - SN_SEARCH;
+    logic              cal_ok;     // the code found is within K_CAL counts
+    assign cal_ok = (dcal >= -SK_CAL) && (dcal <= SK_CAL);
+    logic signed [5:0] slip_n;     // slip sum with this window
+    assign slip_n = 6'(slip) + 6'(dlock);
+    logic              win_good;   // this lock window is good
+    assign win_good = (dlock >= -SK_LOCK) && (dlock <= SK_LOCK);
+    logic signed [2:0] pair;       // the slip of this window and the previous one
+    assign pair = 3'(pd) + 3'(dlock);
+    logic              lock_now;   // two good windows in a row with a pair slip within K_LOCK
+    assign lock_now = win_good && pgood && (pair >= -3'(SK_LOCK)) && (pair <= 3'(SK_LOCK));
+
+    always_ff @(posedge clk or negedge rst_i_n)
+        if (!rst_i_n) begin
+            state  <= S_BIAS;
+            tmr    <= 8'(T_BIAS - 1);
+            start  <= 8'd0;
+            last   <= 8'd0;
+            code   <= 4'd0;
+            band_q <= 4'd8;
+            bitn   <= 2'd3;
+            zcheck <= 1'b0;
+            best   <= 8'd0;
+            kept   <= 1'b0;
+            pgood  <= 1'b0;
+            pd     <= 2'sd0;
+            slip   <= 5'sd0;
+            twin   <= 5'd0;
+            tries  <= 2'd0;
+            bias_q <= 1'b0;
+            hold_q <= 1'b1;
+            lock_q <= 1'b0;
+            dcc_q  <= 1'b0;
+            fail_q <= 1'b0;
+        end else begin
+            bias_q <= 1'b1;
+            case (state)
+                S_BIAS: begin
+                    hold_q <= 1'b1;
+                    if (tmr == 8'd0) begin
+                        state <= S_PARK;
+                        tmr   <= 8'(T_PARK - 1);
+                    end else tmr <= tmr - 8'd1;
+                end
+
+                S_PARK: begin
+                    hold_q <= 1'b1;
+                    if (tmr != 8'd0) tmr <= tmr - 8'd1;
+                    else if (ovr_en) begin
+                        // override: no search, close the loop on the given band
+                        state  <= S_TRACK;
+                        hold_q <= 1'b0;
+                        start  <= fcnt;
+                        tmr    <= 8'(N_LOCK - 1);
+                        pgood  <= 1'b0;
+                        twin   <= 5'd0;
+                    end else begin
+                        // search: the first trial sets bit 3
+                        state  <= S_SETTLE;
+                        tmr    <= 8'(T_SETTLE - 1);
+                        code   <= 4'd0;
+                        band_q <= 4'b1000;
+                        bitn   <= 2'd3;
+                        zcheck <= 1'b0;
+                        kept   <= 1'b0;
+                        best   <= 8'd0;
+                    end
+                end
+
+                S_SETTLE, S_WINDOW: begin
+                    if (ovr_en) begin
+                        // an override written during the search ends it
+                        state  <= S_TRACK;
+                        hold_q <= 1'b0;
+                        start  <= fcnt;
+                        tmr    <= 8'(N_LOCK - 1);
+                        pgood  <= 1'b0;
+                        twin   <= 5'd0;
+                    end else if (tmr != 8'd0) tmr <= tmr - 8'd1;
+                    else if (state == S_SETTLE) begin
+                        state <= S_WINDOW;
+                        start <= fcnt;
+                        tmr   <= 8'(N_SEARCH - 1);
+                    end else begin
+                        // a search window ends: judge the trial
+                        last <= cnt;
+                        code <= ncode;
+                        best <= nbest;
+                        kept <= nkept;
+                        if (!zcheck && bitn != 2'd0) begin
+                            // next trial
+                            bitn   <= bitn - 2'd1;
+                            band_q <= ncode | (4'd1 << (bitn - 2'd1));
+                            state  <= S_SETTLE;
+                            tmr    <= 8'(T_SETTLE - 1);
+                        end else if (!nkept) begin
+                            // every trial failed: count code 0 itself
+                            zcheck <= 1'b1;
+                            band_q <= 4'd0;
+                            state  <= S_SETTLE;
+                            tmr    <= 8'(T_SETTLE - 1);
+                        end else begin
+                            band_q <= ncode;
+                            if (cal_ok) begin
+                                state  <= S_TRACK;
+                                hold_q <= 1'b0;
+                                start  <= fcnt;
+                                tmr    <= 8'(N_LOCK - 1);
+                                pgood  <= 1'b0;
+                                twin   <= 5'd0;
+                            end else begin
+                                state  <= S_FAIL;
+                                fail_q <= 1'b1;
+                            end
+                        end
+                    end
+                end
+
+                S_TRACK: begin
+                    hold_q <= 1'b0;
+                    if (tmr != 8'd0) tmr <= tmr - 8'd1;
+                    else begin
+                        last  <= cnt;
+                        start <= fcnt;
+                        tmr   <= 8'(N_LOCK - 1);
+                        pgood <= win_good;
+                        pd    <= 2'(dlock);
+                        if (lock_now) begin
+                            state  <= S_LOCKED;
+                            lock_q <= 1'b1;
+                            slip   <= 5'sd0;
+                            tries  <= 2'd0;
+                        end else begin
+                            if (!ovr_en && twin == 5'(T_TRACK - 1)) begin
+                                if (tries == 2'(MAX_TRIES - 1)) begin
+                                    state  <= S_FAIL;
+                                    hold_q <= 1'b1;
+                                    fail_q <= 1'b1;
+                                end else begin
+                                    tries  <= tries + 2'd1;
+                                    state  <= S_PARK;
+                                    hold_q <= 1'b1;
+                                    tmr    <= 8'(T_PARK - 1);
+                                end
+                            end else twin <= twin + 5'd1;
+                        end
+                    end
+                end
+
+                S_LOCKED: begin
+                    dcc_q <= !bypass;
+                    if (tmr != 8'd0) tmr <= tmr - 8'd1;
+                    else begin
+                        last  <= cnt;
+                        start <= fcnt;
+                        tmr   <= 8'(N_LOCK - 1);
+                        if (slip_n >= SK_LOSS || slip_n <= -SK_LOSS) begin
+                            // loss of lock: lock and dcc_en fall together, search again
+                            state  <= S_PARK;
+                            lock_q <= 1'b0;
+                            dcc_q  <= 1'b0;
+                            hold_q <= 1'b1;
+                            tmr    <= 8'(T_PARK - 1);
+                        end else slip <= 5'(slip_n);
+                    end
+                end
+
+                S_FAIL: begin
+                    hold_q <= 1'b1;
+                    lock_q <= 1'b0;
+                    dcc_q  <= 1'b0;
+                    if (ovr_en) begin
+                        // a band override leaves the stopped state
+                        state  <= S_PARK;
+                        fail_q <= 1'b0;
+                        tmr    <= 8'(T_PARK - 1);
+                    end
+                end
+
+                default: begin
+                    state  <= S_FAIL;
+                    hold_q <= 1'b1;
+                    fail_q <= 1'b1;
+                end
+            endcase
+        end
+
+    // ---------------------------------------------------------------- outputs
+    assign bias_en  = bias_q;
+    assign hold     = hold_q;
+    assign band     = ovr_en ? ovr_band : band_q;
+    assign trim     = trim_q;
+    assign dcc_en   = dcc_q;
+    assign lock     = lock_q;
+    assign cal_fail = fail_q;
+
+    always_comb
+        case (reg_addr)
+            A_CTRL:   reg_rdata = {ovr_band, 2'b00, bypass, ovr_en};
+            A_TRIM:   reg_rdata = {5'b00000, trim_q};
+            A_STATUS: reg_rdata = {band, hold_q, dcc_q, fail_q, lock_q};
+            A_COUNT:  reg_rdata = last;
+            default:  reg_rdata = 8'd0;
+        endcase
+endmodule

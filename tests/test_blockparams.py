@@ -1,0 +1,291 @@
+"""Tests of athalf/blockparams.py's measurements on signals with known answers."""
+import math
+
+import numpy as np
+import pytest
+
+from athalf import blockparams as bp
+
+V3 = (0.40, 0.85, 1.30)
+
+
+# ---- quadratic and lock_point
+
+def test_quadratic_through_three_points():
+    v = np.array(V3)
+    x = v - 0.85
+    a, b, c = bp.quadratic(v, 2.4e9 + 180e6 * x - 40e6 * x * x)
+    assert a == pytest.approx(2.4e9, rel=1e-12)
+    assert b == pytest.approx(180e6, rel=1e-9)
+    assert c == pytest.approx(-40e6, rel=1e-7)
+
+
+def test_quadratic_least_squares_of_five_points():
+    v = np.array([0.4, 0.625, 0.85, 1.075, 1.3])
+    x = v - 0.85
+    a, b, c = bp.quadratic(v, 1e9 + 1e8 * x + 3e7 * x * x)
+    assert (a, b, c) == pytest.approx((1e9, 1e8, 3e7), rel=1e-6)
+
+
+@pytest.mark.parametrize("v, f", [
+    ([0.4, 0.85], [1.0, 2.0]),                      # two points
+    ([0.85, 0.4, 1.3], [1.0, 2.0, 3.0]),            # vctrl not rising
+    ([0.4, 0.85, 1.3], [1.0, float("nan"), 3.0]),   # a NaN
+    ([0.4, 0.85, 1.3], [1.0, 2.0]),                 # unequal lengths
+])
+def test_quadratic_fails_on_garbled_points(v, f):
+    with pytest.raises(bp.BlockParamError):
+        bp.quadratic(v, f)
+
+
+def table(slope=170e6, step=40e6, top=2.72e9):
+    """16 bands, linear in vctrl, each `step` below the one before (at 0.85 V)."""
+    return np.array([[top - c * step + slope * (v - 0.85) for v in V3] for c in range(16)])
+
+
+def test_lock_point_picks_the_band_nearest_at_the_park_voltage():
+    f = table()
+    band, v = bp.lock_point(V3, f, 0.85)
+    # 2.72 - 8 x 0.04 = 2.40 GHz exactly: band 8, at 0.85 V
+    assert band == 8
+    assert v == pytest.approx(0.85, abs=1e-9)
+    # parked at 0.95 V, band 8 sits at 2.417 GHz and band 9 at 2.377 GHz: 8 is still nearest
+    band, v = bp.lock_point(V3, f, 0.95)
+    assert band == 8 and v == pytest.approx(0.85, abs=1e-9)
+    # parked at 1.05 V: band 9 (2.394 GHz) is nearer than band 8 (2.434 GHz)
+    band, v = bp.lock_point(V3, f, 1.05)
+    assert band == 9
+    assert v == pytest.approx(0.85 + 40e6 / 170e6, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_point_either_order_of_the_table(order):
+    """The band is the index of the nearest row, whichever way the table runs."""
+    f = table()[::order]
+    band, _ = bp.lock_point(V3, f, 1.05)
+    assert band == (9 if order == 1 else 15 - 9)
+
+
+def test_lock_point_takes_the_root_nearest_the_park_voltage():
+    # a parabola with its top above 2.40 GHz: roots at 0.55 and 1.15 V
+    x = np.array(V3) - 0.85
+    row = 2.409e9 - 0.1e9 * x * x
+    f = np.vstack([row] + [row - 1e9] * 15)
+    _, v = bp.lock_point(V3, f, 1.0)
+    assert v == pytest.approx(1.15, abs=1e-6)
+    _, v = bp.lock_point(V3, f, 0.7)
+    assert v == pytest.approx(0.55, abs=1e-6)
+
+
+def test_lock_point_fails_without_a_crossing_or_with_a_garbled_table():
+    x = np.array(V3) - 0.85
+    flat = np.vstack([2.5e9 + 0.1e9 * x * x] * 16)      # never down to 2.40 GHz
+    with pytest.raises(bp.BlockParamError):
+        bp.lock_point(V3, flat, 0.85)
+    with pytest.raises(bp.BlockParamError):
+        bp.lock_point(V3, table()[:, :2], 0.85)
+
+
+# ---- cycle means and the step figures
+
+def test_cycle_means_of_a_sine_are_its_offset():
+    t = np.linspace(0, 10e-9, 20001)
+    y = 0.3 + 0.2 * np.sin(2 * np.pi * 1e9 * t)
+    edges = np.arange(1, 10) * 1e-9
+    mid, mean = bp.cycle_means(t, y, edges)
+    assert mid == pytest.approx(edges[:-1] + 0.5e-9)
+    assert mean == pytest.approx(0.3, abs=1e-6)
+
+
+def test_cycle_means_fail_on_edges_outside_or_falling():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(bp.BlockParamError):
+        bp.cycle_means(t, t, [0.5e-9, 2e-9])
+    with pytest.raises(bp.BlockParamError):
+        bp.cycle_means(t, t, [0.6e-9, 0.5e-9])
+
+
+def oscillator(kvco=180e6, c_pins=0.9e-12, t_step=10e-9, dv=0.05, tau=1.3e-9):
+    """A run like vco_lock: vctrl steps by dv (first order, tau) at t_step; the oscillator
+    follows f = 2.4 GHz + kvco (v - v0); the pins take C dv/dt plus a ripple at 2f."""
+    t = np.arange(0, 18e-9, 2e-12)
+    v0 = 0.85
+    v = v0 + np.where(t > t_step, dv * (1 - np.exp(-(t - t_step) / tau)), 0.0)
+    f = 2.4e9 + kvco * (v - v0)
+    phase = np.concatenate([[0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    vp = 1.0 + 0.6 * np.sin(2 * np.pi * phase)
+    vn = 1.0 - 0.6 * np.sin(2 * np.pi * phase)
+    i = c_pins * np.gradient(v, t) + 2e-3 * np.sin(4 * np.pi * phase)
+    v_rip = v + 0.1 * np.sin(4 * np.pi * phase)
+    return t, vp, vn, v_rip, i
+
+
+@pytest.mark.parametrize("kvco, c_pins", [(180e6, 0.9e-12), (90e6, 1.8e-12)])
+def test_step_figures_recover_kvco_and_capacitance(kvco, c_pins):
+    t, vp, vn, v, i = oscillator(kvco, c_pins)
+    k, c = bp.step_figures(t, vp, vn, v, i, 10e-9)
+    assert k == pytest.approx(kvco, rel=0.01)
+    assert c == pytest.approx(c_pins, rel=0.02)
+
+
+def test_step_figures_read_a_falling_step_with_the_same_signs():
+    t, vp, vn, v, i = oscillator(dv=-0.05)
+    k, c = bp.step_figures(t, vp, vn, v, i, 10e-9)
+    assert k == pytest.approx(180e6, rel=0.01)
+    assert c == pytest.approx(0.9e-12, rel=0.02)
+
+
+def test_step_figures_fail_without_a_step_or_an_oscillation():
+    t, vp, vn, v, i = oscillator(dv=0.0)
+    with pytest.raises(bp.BlockParamError):
+        bp.step_figures(t, vp, vn, v, i, 10e-9)
+    with pytest.raises(bp.BlockParamError):
+        bp.step_figures(t, np.ones_like(t), np.zeros_like(t), v, i, 10e-9)
+    vp[5] = np.nan
+    with pytest.raises(bp.BlockParamError):
+        bp.step_figures(t, vp, vn, v, i, 10e-9)
+
+
+# ---- pump gain, settling, park
+
+def test_gain_near_zero_is_the_slope():
+    x = np.array([-10e-12, 0.0, 10e-12])
+    assert bp.gain_near_zero(x, 114e-6 * x - 0.8e-15) == pytest.approx(114e-6, rel=1e-9)
+    with pytest.raises(bp.BlockParamError):
+        bp.gain_near_zero([0.0, 0.0], [1e-15, 2e-15])
+    with pytest.raises(bp.BlockParamError):
+        bp.gain_near_zero([0.0, 1e-12], [1e-15, float("nan")])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_of_an_exponential(sign):
+    """From 0.1 (or 1.9) times its final value, rising (or falling) with tau from start:
+    within 5 % after tau ln(0.9 / 0.05)."""
+    t = np.linspace(0, 10e-6, 20001)
+    start, tau = 3e-6, 0.2e-6
+    y = 20e-6 * (1 - sign * 0.9 * np.exp(-np.clip(t - start, 0, None) / tau))
+    assert bp.settle_time(t, y, start) == pytest.approx(tau * math.log(18), rel=0.01)
+
+
+def test_settle_time_fails_when_still_moving_or_without_a_band():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(bp.BlockParamError):
+        bp.settle_time(t, np.where(t > 0.95e-6, 1.0, 0.0) + 1.0, 0.0)
+    with pytest.raises(bp.BlockParamError):
+        bp.settle_time(t, np.zeros_like(t), 0.0)
+
+
+def test_fit_park_recovers_the_model_it_was_made_with():
+    r, c1, c2 = 11.3e3, 19e-12, 0.57e-12
+    t = np.linspace(0, 1.5e-6, 3001)
+    v = bp.park_model(t, 0.40, 0.40, r, c1, c2, 0.854, 35e-6, 0.47e-3)
+    vpark, imax, g, rms = bp.fit_park(t, v, 0.40, r, c1, c2)
+    assert vpark == pytest.approx(v[-1])
+    assert imax == pytest.approx(35e-6, rel=0.05)
+    assert g == pytest.approx(0.47e-3, rel=0.05)
+    assert rms < 2e-3
+
+
+def test_fit_park_fails_on_a_park_that_does_not_move():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(bp.BlockParamError):
+        bp.fit_park(t, np.full_like(t, 0.85), 0.85, 1e4, 2e-11, 1e-12)
+
+
+def test_slope_of_a_line_with_ripple():
+    t = np.linspace(0, 5e-9, 5001)
+    y = 3e6 * t + 1e-3 * np.sin(2 * np.pi * 2.4e9 * t)
+    assert bp.slope(t, y, 1.5e-9, 5e-9) == pytest.approx(3e6, rel=0.01)
+    with pytest.raises(bp.BlockParamError):
+        bp.slope(t, y, 6e-9, 7e-9)
+
+
+# ---- the corrector's loop
+
+def test_dcc_loop_of_known_gains():
+    g, c, d0, k = 40e-6, 0.6e-12, 0.49, -3.4     # detector up with duty, trim pair down
+    s = lambda d: g / c * (d - d0)
+    fig = bp.dcc_loop((0.45, 0.55), (s(0.45), s(0.55)), s(0.55) + 2e-6 / c, 2e-6, 0.01,
+                      0.376 - k * 0.01, 0.376 + k * 0.01, 0.376)
+    assert fig["dcc_gdet_a"] == pytest.approx(g)
+    assert fig["dcc_c_f"] == pytest.approx(c)
+    assert fig["dcc_d0"] == pytest.approx(d0)
+    assert fig["dcc_k_per_v"] == pytest.approx(3.4)
+    assert fig["dcc_tau_s"] == pytest.approx(c / (g * 3.4))
+    assert fig["dcc_negative"] == 1
+    assert fig["dcc_draw"] == 0.376
+
+
+def test_dcc_loop_flags_positive_feedback_either_way():
+    g, c, d0 = 40e-6, 0.6e-12, 0.49
+    for sg, k in ((1, 3.4), (-1, -3.4)):
+        s = lambda d: sg * g / c * (d - d0)
+        fig = bp.dcc_loop((0.45, 0.55), (s(0.45), s(0.55)), s(0.55) + 2e-6 / c, 2e-6, 0.01,
+                          0.4 - k * 0.01, 0.4 + k * 0.01, 0.4)
+        assert fig["dcc_negative"] == 0
+
+
+def test_dcc_loop_fails_on_garbled_runs():
+    with pytest.raises(bp.BlockParamError):      # one duty twice
+        bp.dcc_loop((0.5, 0.5), (1.0, 2.0), 3.0, 2e-6, 0.01, 0.3, 0.4, 0.35)
+    with pytest.raises(bp.BlockParamError):      # the test current moved x the wrong way
+        bp.dcc_loop((0.45, 0.55), (-1e6, 1e6), 0.5e6, 2e-6, 0.01, 0.3, 0.4, 0.35)
+    with pytest.raises(bp.BlockParamError):      # no trim gain
+        bp.dcc_loop((0.45, 0.55), (-1e6, 1e6), 4e6, 2e-6, 0.01, 0.35, 0.35, 0.35)
+
+
+# ---- the measurement's own checks
+
+def test_measure_refuses_unknown_parts_and_corners(tmp_path):
+    with pytest.raises(bp.BlockParamError):
+        bp.measure(tmp_path, "tt", parts={"vco", "nonsense"})
+    with pytest.raises(bp.BlockParamError):
+        bp.measure(tmp_path, "tt", parts=set())
+    with pytest.raises(bp.BlockParamError):
+        bp.measure(tmp_path, "hot_and_fast", parts={"bias"})
+
+
+def test_measure_fails_on_a_netlist_without_the_cells(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt bias vdd vss en a b c d e f\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    with pytest.raises(bp.BlockParamError, match="no cell"):
+        bp.measure(tmp_path, "tt", parts={"vco"})
+
+
+def test_template_fails_on_a_mark_without_a_value_or_a_value_without_a_mark():
+    with pytest.raises(bp.BlockParamError):
+        bp._template("model_pump.sp", HEADER="", NETLIST="")
+    marks = dict(HEADER="", NETLIST="", VDD=1.8, VCTRL=0.85, REF="0 0", FB="0 0", TSTOP=1e-9)
+    text = bp._template("model_pump.sp", **marks)
+    assert "@" not in text and "vc vc 0 0.85" in text
+    with pytest.raises(bp.BlockParamError):
+        bp._template("model_pump.sp", EXTRA=1, **marks)
+
+
+def test_at_points_reads_the_quadratic_at_the_nominal_points():
+    means = np.array([0.405, 0.853, 1.301])
+    f = 2.4e9 + 180e6 * (means - 0.85) - 40e6 * (means - 0.85) ** 2
+    x = np.array(V3) - 0.85
+    assert bp.at_points(means, f) == pytest.approx(2.4e9 + 180e6 * x - 40e6 * x * x, rel=1e-12)
+    with pytest.raises(bp.BlockParamError):
+        bp.at_points(means[::-1], f)
+
+
+def test_tuning_resistance_of_a_series_rc():
+    f = np.logspace(np.log10(20e6), np.log10(200e6), 11)
+    z = 2.5e3 + 1 / (2j * np.pi * f * 0.72e-12)
+    assert bp.tuning_resistance(f, z) == pytest.approx(2.5e3)
+    assert bp.tuning_resistance(f, 1 / (2j * np.pi * f * 0.72e-12)) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_tuning_resistance_fails_on_a_network_that_is_no_series_rc():
+    f = np.logspace(np.log10(20e6), np.log10(200e6), 11)
+    parallel = 1 / (1 / 2.5e3 + 2j * np.pi * f * 0.72e-12)      # R parallel C: Re falls with f
+    with pytest.raises(bp.BlockParamError):
+        bp.tuning_resistance(f, parallel)
+    with pytest.raises(bp.BlockParamError):
+        bp.tuning_resistance(f, 2.5e3 + 2j * np.pi * f * 1e-9)    # inductive

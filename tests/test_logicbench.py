@@ -1,0 +1,307 @@
+"""Tests of the logic bench (athalf/logicbench.py): its VCD reader, its checks on recorded
+events with known answers, the picks from the model's band table in both orders, and the
+cosim wrapper's bit order in a tiny d_cosim deck (build/rtl/athalf_ctrl_cosim.so, `make rtl`)."""
+import numpy as np
+import pytest
+
+from athalf import logicbench as lb
+
+US = 1e-6
+
+VCD = """$date December 19, 2026 $end
+$version ngspice 45 $end
+$timescale 1 ps $end
+$var wire 1 ! d_rst $end
+$var wire 1 " d_lock $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+$end
+#105701
+1!
+#9100000
+1"
+#12000000
+x"
+"""
+
+
+def test_parse_vcd_known_answer():
+    ev = lb.parse_vcd(VCD)
+    assert ev["d_rst"] == [(0.0, "0"), (pytest.approx(105.701e-9), "1")]
+    assert [v for _, v in ev["d_lock"]] == ["0", "1", "x"]
+    assert ev["d_lock"][1][0] == pytest.approx(9.1 * US)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    VCD.replace("$timescale 1 ps $end", ""),                  # no timescale
+    VCD.replace('$var wire 1 " d_lock $end\n', ""),           # change of an undeclared node
+    VCD.replace('#9100000\n1"', '#9100000\n2"'),              # unknown value
+    VCD.replace("#12000000", "#12e6"),                        # garbled time stamp
+    VCD.split("$enddefinitions")[0],                          # no body
+])
+def test_parse_vcd_garbled_fails(text):
+    with pytest.raises(lb.LogicBenchError):
+        lb.parse_vcd(text)
+
+
+# ---------------------------------------------------------------- recorded events
+
+def bits(changes, width):
+    """Events of a WIDTH-bit word from CHANGES [(t, value)], most significant bit first."""
+    names = range(width - 1, -1, -1)
+    out = {k: [] for k in names}
+    for t, value in changes:
+        for k in names:
+            out[k].append((t, str((value >> k) & 1)))
+    return [out[k] for k in names]
+
+
+def events(band, lock, dcc, fail=((0.0, 0),), hold=((0.0, 1), (7.8 * US, 0)), trim=((0.0, 4),),
+           bias=((0.0, 0), (150e-9, 1)), status_at=None, end=13 * US):
+    """A full set of the logic's events from step lists [(t, value)]; the STATUS register
+    (reg_rdata) is made from the other outputs at STATUS_AT (the end when None) unless it is
+    given as an int there."""
+    ev = {"rst": [(0.0, "0"), (lb.T_RST, "1")]}
+    for name, steps in (("bias_en", bias), ("hold", hold), ("dcc_en", dcc), ("lock", lock),
+                        ("cal_fail", fail)):
+        ev[name] = [(t, str(v)) for t, v in steps]
+    for name, changes in zip(["b3", "b2", "b1", "b0"], bits(band, 4)):
+        ev[name] = changes
+    for name, changes in zip(["t2", "t1", "t0"], bits(trim, 3)):
+        ev[name] = changes
+    t_end = end - 0.1 * US
+    b = [v for t, v in band if t <= t_end][-1]
+    value = (b << 4) | ([v for t, v in hold if t <= t_end][-1] << 3) \
+        | ([v for t, v in dcc if t <= t_end][-1] << 2) | ([v for t, v in fail if t <= t_end][-1] << 1) \
+        | [v for t, v in lock if t <= t_end][-1]
+    if isinstance(status_at, int):
+        value = status_at
+    for name, changes in zip([f"r{k}" for k in range(7, -1, -1)], bits([(0.0, 0x88), (t_end, value)], 8)):
+        ev[name] = changes
+    return ev
+
+
+COLD_BAND = [(0.0, 8), (3.5 * US, 4), (4.9 * US, 6), (6.3 * US, 7)]
+
+
+def failed(checks):
+    return sorted(name for name, ok, _ in checks if not ok)
+
+
+def cold(**kw):
+    args = dict(band=COLD_BAND, lock=[(0.0, 0), (9.1 * US, 1)], dcc=[(0.0, 0), (9.12 * US, 1)])
+    args.update(kw)
+    return events(**args)
+
+
+def test_cold_start_known_answer_passes():
+    case = lb.Case("cold_start", 13 * US, info={"nearest": 7})
+    checks, fig = lb.judge(case, cold(), case.tstop)
+    assert failed(checks) == []
+    assert fig["lock_us"] == pytest.approx(9.0)
+    assert fig["band"] == 7 and fig["band_nearest"] == 7
+    assert fig["dcc_delay_ns"] == pytest.approx(20.0)
+    assert fig["checks_failed"] == 0
+
+
+@pytest.mark.parametrize("kw, fails", [
+    (dict(lock=[(0.0, 0), (12.2 * US, 1)], dcc=[(0.0, 0), (12.22 * US, 1)]), ["lock_in_time"]),
+    (dict(dcc=[(0.0, 0), (9.0 * US, 1)]), ["dcc_after_lock", "dcc_only_in_lock"]),
+    (dict(dcc=[(0.0, 0)]), ["dcc_after_lock"]),
+    (dict(band=COLD_BAND[:-1] + [(6.3 * US, 9)]), ["band_near"]),
+    (dict(lock=[(0.0, 0), (9.1 * US, 1), (11 * US, 0)], dcc=[(0.0, 0), (9.12 * US, 1), (11 * US, 0)]),
+     ["lock_held"]),
+    (dict(fail=[(0.0, 0), (10 * US, 1)]), ["no_cal_fail", "no_lock_with_cal_fail"]),
+    (dict(hold=[(0.0, 1), (7.8 * US, 0), (10 * US, 1)]), ["hold_low_at_end"]),
+    (dict(trim=[(0.0, 4), (5 * US, 3)]), ["trim"]),
+    (dict(bias=[(0.0, 0), (400e-9, 1)]), ["bias_en"]),
+    (dict(bias=[(0.0, 0), (150e-9, 1), (5 * US, 0)]), ["bias_en"]),
+    (dict(status_at=0x00), ["status_register"]),
+])
+def test_cold_start_misses_are_caught(kw, fails):
+    case = lb.Case("cold_start", 13 * US, info={"nearest": 7})
+    checks, fig = lb.judge(case, cold(**kw), case.tstop)
+    assert failed(checks) == fails
+    assert fig["checks_failed"] == len(fails)
+
+
+def test_band_within_one_code_passes_both_sides():
+    case = lb.Case("cold_start", 13 * US, info={"nearest": 7})
+    for b in (6, 8):
+        checks, _ = lb.judge(case, cold(band=COLD_BAND[:-1] + [(6.3 * US, b)]), case.tstop)
+        assert failed(checks) == []
+
+
+def test_unknown_output_is_caught():
+    ev = cold()
+    ev["hold"] = ev["hold"] + [(10 * US, "x"), (10.1 * US, "0")]
+    checks, _ = lb.judge(lb.Case("cold_start", 13 * US, info={"nearest": 7}), ev, 13 * US)
+    assert failed(checks) == ["outputs_known"]
+
+
+def relock(**kw):
+    args = dict(band=COLD_BAND + [(13.5 * US, 8), (15 * US, 4), (16.4 * US, 2), (17.8 * US, 3)],
+                lock=[(0.0, 0), (9.1 * US, 1), (12.5 * US, 0), (21.0 * US, 1)],
+                dcc=[(0.0, 0), (9.12 * US, 1), (12.5 * US, 0), (21.02 * US, 1)],
+                hold=[(0.0, 1), (7.8 * US, 0), (12.5 * US, 1), (19.2 * US, 0)], end=25 * US)
+    args.update(kw)
+    return events(**args)
+
+
+def test_relock_known_answer():
+    case = lb.Case("relock", 25 * US, info={"nearest": 7, "t_jump": 11.5 * US, "nearest_after": 3})
+    checks, fig = lb.judge(case, relock(), case.tstop)
+    assert failed(checks) == []
+    assert fig["loss_us"] == pytest.approx(1.0)
+    assert fig["relock_us"] == pytest.approx(8.5)
+    assert fig["band_after"] == 3
+
+
+def test_relock_misses_are_caught():
+    case = lb.Case("relock", 25 * US, info={"nearest": 7, "t_jump": 11.5 * US, "nearest_after": 3})
+    ev = relock(lock=[(0.0, 0), (9.1 * US, 1)], dcc=[(0.0, 0), (9.12 * US, 1)])
+    assert failed(lb.judge(case, ev, case.tstop)[0]) == ["band_after_near", "loss_detected",
+                                                         "relock_in_time"]
+    # dcc_en still high for a cycle after lock fell
+    ev = relock(dcc=[(0.0, 0), (9.12 * US, 1), (12.52 * US, 0), (21.02 * US, 1)])
+    assert failed(lb.judge(case, ev, case.tstop)[0]) == ["dcc_only_in_lock"]
+    # loss after 6 us
+    ev = relock(lock=[(0.0, 0), (9.1 * US, 1), (17.6 * US, 0), (24.0 * US, 1)],
+                dcc=[(0.0, 0), (9.12 * US, 1), (17.6 * US, 0), (24.02 * US, 1)])
+    assert failed(lb.judge(case, ev, case.tstop)[0]) == ["loss_detected"]
+
+
+def test_override_and_its_misses():
+    case = lb.Case("override", 6 * US, writes=[(0.3 * US, lb.A_CTRL, 0x61)],
+                   info={"band": 6, "t_write": 0.3 * US})
+    good = dict(band=[(0.0, 8), (0.36 * US, 6)], lock=[(0.0, 0), (3.6 * US, 1)],
+                dcc=[(0.0, 0), (3.62 * US, 1)], hold=[(0.0, 1), (2.2 * US, 0)], end=6 * US)
+    checks, fig = lb.judge(case, events(**good), case.tstop)
+    assert failed(checks) == [] and fig["band"] == 6 and fig["close_us"] == pytest.approx(2.1)
+    searched = dict(good, band=[(0.0, 8), (0.36 * US, 6), (2.2 * US, 4)])
+    assert failed(lb.judge(case, events(**searched), case.tstop)[0]) == ["band_is_override"]
+    late = dict(good, hold=[(0.0, 1), (7.8e-6 - 2 * US, 1), (3.2 * US, 0)])
+    assert failed(lb.judge(case, events(**late), case.tstop)[0]) == ["search_skipped"]
+
+
+def test_bypass_and_its_misses():
+    writes = [(0.3 * US, lb.A_CTRL, 2), (0.5 * US, lb.A_TRIM, 3), (12.2 * US, lb.A_CTRL, 0)]
+    case = lb.Case("bypass", 12.6 * US, writes=writes, info={"nearest": 7, "t_clear": 12.2 * US})
+    good = dict(band=COLD_BAND, lock=[(0.0, 0), (9.1 * US, 1)], dcc=[(0.0, 0), (12.26 * US, 1)],
+                trim=[(0.0, 4), (0.53 * US, 3)], end=12.6 * US)
+    checks, fig = lb.judge(case, events(**good), case.tstop)
+    assert failed(checks) == [] and fig["dcc_delay_ns"] == pytest.approx(60.0)
+    early = dict(good, dcc=[(0.0, 0), (9.12 * US, 1)])
+    assert failed(lb.judge(case, events(**early), case.tstop)[0]) == ["dcc_low_in_bypass",
+                                                                     "dcc_up_after_clear"]
+    notrim = dict(good, trim=[(0.0, 4)])
+    assert failed(lb.judge(case, events(**notrim), case.tstop)[0]) == ["trim"]
+
+
+def test_cal_fail_and_its_misses():
+    case = lb.Case("cal_fail_high", 9 * US, info={"band": 15})
+    band = [(0.0, 8), (3.5 * US, 12), (4.9 * US, 14), (6.3 * US, 15)]
+    good = dict(band=band, lock=[(0.0, 0)], dcc=[(0.0, 0)], fail=[(0.0, 0), (7.84 * US, 1)],
+                hold=[(0.0, 1)], end=9 * US)
+    checks, fig = lb.judge(case, events(**good), case.tstop)
+    assert failed(checks) == [] and fig["fail_us"] == pytest.approx(7.74) and fig["band"] == 15
+    locked = dict(good, lock=[(0.0, 0), (8.5 * US, 1)])
+    assert failed(lb.judge(case, events(**locked), case.tstop)[0]) == ["never_lock",
+                                                                      "no_lock_with_cal_fail"]
+    closed = dict(good, hold=[(0.0, 1), (8.0 * US, 0)])
+    assert failed(lb.judge(case, events(**closed), case.tstop)[0]) == ["safe_state"]
+    wrong = lb.Case("cal_fail_low", 9 * US, info={"band": 0})
+    assert failed(lb.judge(wrong, events(**good), wrong.tstop)[0]) == ["safe_state"]
+    never = dict(good, fail=[(0.0, 0)])
+    assert failed(lb.judge(case, events(**never), case.tstop)[0]) == ["cal_fail_held",
+                                                                     "cal_fail_in_time", "safe_state"]
+
+
+# ---------------------------------------------------------------- the model's table
+
+V = [0.4, 0.85, 1.3]
+
+
+def table(at_park, slope=180e6):
+    return [[f + slope * (v - 0.85) for v in V] for f in at_park]
+
+
+def test_nearest_band_both_orders():
+    base = [2.6e9 - 40e6 * k for k in range(16)]            # band 5 at 2.40 GHz
+    assert lb.nearest_band(table(base), V, 0.85, 2.40e9) == 5
+    above = [f + 15e6 for f in base]                        # 5 at 2.415, 6 at 2.375: 5
+    below = [f - 15e6 for f in base]                        # 5 at 2.385, 4 at 2.425: 5
+    assert lb.nearest_band(table(above), V, 0.85, 2.40e9) == 5
+    assert lb.nearest_band(table(below), V, 0.85, 2.40e9) == 5
+    shifted = [f + 25e6 for f in base]                      # 6 at 2.385 is nearer than 5 at 2.425
+    assert lb.nearest_band(table(shifted), V, 0.85, 2.40e9) == 6
+    # the park voltage matters: at 1.30 V every band is 81 MHz higher, band 7 is nearest
+    assert lb.nearest_band(table(base), V, 1.30, 2.40e9) == 7
+
+
+def test_override_band_picks_the_neighbour_with_more_margin_both_orders():
+    base = [2.6e9 - 40e6 * k for k in range(16)]
+    up = [f + 10e6 for f in base]       # band 6 reaches 2.40 from 2.37 + 0.081: more margin than 4
+    assert lb.override_band(table(up), V, 0.85, 2.40e9) == 6
+    down = [f - 10e6 for f in base]
+    assert lb.override_band(table(down), V, 0.85, 2.40e9) == 4
+    narrow = table(base, slope=10e6)    # no neighbour reaches 2.40 GHz: the nearest itself
+    assert lb.override_band(narrow, V, 0.85, 2.40e9) == 5
+
+
+def test_scale_and_jump_targets():
+    t = table([2.7e9 - 40e6 * k for k in range(16)])
+    lo, hi = np.min(t), np.max(t)
+    assert lb.scale_for(t, low=False) * lo == pytest.approx(1.05 * 2.40e9)
+    assert lb.scale_for(t, low=True) * hi == pytest.approx(0.95 * 2.40e9)
+    assert lb.jump_target(t, 7) == pytest.approx(1.06 * max(t[7]))
+    with pytest.raises(lb.LogicBenchError):
+        lb.jump_target(t, 1)            # 6 % above band 1's top is beyond band 0's
+
+
+@pytest.mark.parametrize("bad", [[[1.0] * 3] * 15, [[1.0, 2.0]] * 16, [[1.0, np.nan, 2.0]] * 16])
+def test_garbled_table_fails(bad):
+    with pytest.raises(lb.LogicBenchError):
+        lb.band_at(bad, V, 0.85)
+
+
+def test_reference_switch_waits_for_a_low_half():
+    sw = lb.reference_switches([(0.0, 200e6), (11.5e-6, 214e6)])
+    (f0, d0, on0, off0), (f1, d1, on1, off1) = sw
+    assert (f0, d0, on0) == (200e6, 0.0, 0.0) and off1 is None
+    assert off0 == on1
+    assert (on1 % 5e-9) == pytest.approx(3.75e-9, abs=1e-15)   # the middle of a low half
+    assert 11.5e-6 <= on1 < 11.5e-6 + 5e-9
+    assert d1 == pytest.approx(on1 + 1e-9)
+    with pytest.raises(lb.LogicBenchError):
+        lb.reference_switches([(0.0, 200e6), (0.0, 210e6)])
+
+
+def test_register_write_pulses():
+    p = lb.register_pwls([(1e-6, lb.A_TRIM, 0b011)], 1.8)
+    assert p["we"] == "pwl(0 0 1.005e-06 0 1.0051e-06 1.8 1.065e-06 1.8 1.0651e-06 0)"
+    assert p["a1"].startswith("pwl(0 1.8 1e-06 1.8 1.0001e-06 0 1.08e-06 0")   # STATUS, then TRIM
+    assert p["d0"] != "pwl(0 0)" and p["d2"] == "pwl(0 0)"
+
+
+# ---------------------------------------------------------------- the wrapper in d_cosim
+
+def test_wrapper_bit_order_in_d_cosim(tmp_path):
+    assert lb.SO.is_file(), "build/rtl/athalf_ctrl_cosim.so is missing: run make rtl"
+    assert lb.wrapper_check(tmp_path) == []
+
+
+def test_wrapper_check_catches_reversed_outputs(tmp_path, monkeypatch):
+    assert lb.SO.is_file(), "build/rtl/athalf_ctrl_cosim.so is missing: run make rtl"
+    monkeypatch.setattr(lb, "OUT_VEC", list(reversed(lb.OUT_VEC)))
+    text = lb.wrapper_deck()
+    monkeypatch.undo()
+    # the deck lists the outputs reversed; read its nodes by the wrapper's real names
+    from athalf import ngspice
+    ngspice.run(text, tmp_path, "wrapper")
+    ev = lb.parse_vcd((tmp_path / "wrapper.vcd").read_text())
+    problems = lb.wrapper_problems({n: ev[f"d_{n}"] for n in lb.OUT_VEC})
+    assert problems

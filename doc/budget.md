@@ -1,0 +1,77 @@
+# The random-jitter budget (bench `budget`): method
+
+The specification's row 4 asks for at most 1.5 ps rms of jitter from 10 kHz to 100 MHz
+at typical, corrector and driver included, stated as an estimate (stretch: 1.2 ps).
+ngspice has no periodic noise analysis and its devices are silent in transient (the
+specification, section "Locked limits"), so the figure is an **estimate**: device noise
+from `.noise` at bias points and the oscillator's impulse sensitivity from charge kicks
+in a transient, on the transistor schematic, combined by the linear equations of
+athalf/budget.py and shaped by the loop of athalf/loopmodel.py. No figure here is the
+jitter of a transient run.
+
+    signoff sim signoff/athalf.toml budget --corner tt      # the row (typical only)
+    python3 -m athalf.bench budget --plot                    # the same at tt, and doc/phase_noise.png
+
+## What is simulated (all at the run's corner, in the run's folder)
+
+| Run | Deck | Gives |
+|---|---|---|
+| block parameters | athalf/blockparams.py (`measure`, parts vco, filter, pump) | the lock band and its vctrl for 2.40 GHz, Kvco, Icp (PFD and pump gain near zero), R, C1, C2 (all the capacitance on vctrl), the reset pulse width |
+| pump noise | benches/budget_cpnoise.sp | noise current into a held vctrl with up on, dn on, idle; each with the real bias and with a noiseless sink of the same current (the difference is the bias block's share); the filter's noise current (its res_high_po); the filter's admittance and the pump's output capacitance (checks) |
+| kicks | benches/budget_isf.sp with benches/budget_osc.sp | three identical oscillators (bias, vco, bank, coil, divider input, the corrector's forward path, vctrl on the loop filter) in one transient: one unkicked, one kicked 32 times on outp, one on its tail, 16 cycles apart, each kick 30 fC (about 2 % of q_max) at a different phase |
+| held-node noise | benches/budget_tank.sp | the oscillator with outp, outn, tail and vctrl held at 16 phases of its cycle: each device's noise current into each held node (flicker and thermal, to 20 GHz), and the varactors' capacitance on vctrl |
+| corrector noise | benches/budget_dcc.sp | dcc_pair, dcc_comparator and dcc_driver each held at its crossing (a DC sweep finds the comparator's and the driver's thresholds): input-referred noise |
+
+If athalf/blockparams.py is missing the bench measures the lock point (athalf.vcobench's
+deck) and the pump gain (benches/budget_pfd.sp) itself.
+
+## How the figures are made
+
+- **Pump and bias (into the pump).** The pump's sources never switch off; its noise
+  reaches vctrl only while a switch conducts, about the reset overlap each reference
+  cycle (d = overlap x 200 MHz, about 3.4 % at tt). A rectangular window of duty d gives
+  d^2 [S(f) + sum_k sinc^2(k d) (S(k f_ref - f) + S(k f_ref + f))]: d S for white noise,
+  d^2 S for noise slower than the reference (the sources' flicker noise).
+- **Reference-side transfer.** A noise current S_i into vctrl gives the output phase
+  S_i (2 pi / Icp)^2 |N L / (1 + L)|^2 (N = 12). The filter's resistor is taken as its
+  Norton current into the held vctrl, which sees the same transfer.
+- **Oscillator (Hajimiri-Lee, cyclostationary).** A kick of charge q at phase x moves
+  the later zero crossings; against the unkicked copy's crossings that is the phase
+  step g(x) q (rad per coulomb; Gamma = g q_max). The kick also pushes a little charge
+  into vctrl (measured from the kicked copy's vctrl and filter nodes), which the loop
+  filter turns into a slow phase response; that part is taken out of the offsets and kept
+  as its own path, kappa(x) coulombs per coulomb, which the loop sees as a current into
+  vctrl (doc/failures/budget-kick-vctrl-relaxation.md). A lasting frequency step after
+  the kick is kept as a third path. outn's sensitivity is outp's half a cycle later.
+  Each device's noise current at phase x (held-node runs) flows into one held node, or
+  between two (its current leaves one and enters the other: g_a - g_b). With sqrt(S(x, f))
+  its noise at phase x, the mean over the cycle at the offset (flicker upconversion,
+  Gamma_dc) and the Fourier amplitudes at n f0 (n = 1 to 7: the thermal noise folded down,
+  Gamma_rms) go through each path's transfer to the output: 1/(j w) for the phase step,
+  1/(j w)^2 for the frequency step, 2 pi N L / Icp for the charge into vctrl, each divided
+  by (1 + L) in the loop; a device's paths add coherently.
+- **Corrector.** Each block's input-referred noise over the slew rate of its input at the
+  crossing that makes clk_out's rising edge (tank, pair output, comparator output, from
+  the unkicked copy), sampled once a period: [S(f) + 2 sum_{k=1..K} S(k f0)] / slew^2,
+  K the harmonics within the edge's own bandwidth (slew / (2 swing)). It adds at the
+  output, unshaped by the loop.
+- **Jitter.** sqrt(integral of S_phi from 10 kHz to 100 MHz) / (2 pi f0); L(f) = S_phi / 2.
+  Shares are of the mean-square jitter and sum to 100 %.
+
+## What it leaves out
+
+The reference's own noise (an ideal reference); the supply's noise and ripple; the
+PFD's and the divider's timing noise; the corrector's detector (its errp/errn are held:
+its noise sits inside the duty loop); deterministic jitter (the reference spur, the duty
+error); mismatch. The bench prints these as '#' lines beside its figures.
+
+## What-ifs
+
+From the same run's data, the bench prints the jitter with the pump current scaled by
+1.5 and 2 (filter rescaled so that the loop is unchanged: the pump's, the bias's and the
+filter's noise scale down by the same factor), with the filter resized for 3, 4.5 and
+6 MHz of bandwidth (the specification's row 3 range) at the measured Icp and Kvco, and
+with the oscillator's own noise halved (about what doubling its current might give; not
+simulated).
+
+The tests of every step are in tests/test_budget.py.

@@ -1,0 +1,18 @@
+# Model: 12 s of ngspice per simulated microsecond (short time steps)
+
+- What failed: the first athalf_model runs cost 12.5 s per simulated us, at a median
+  time step of 0.8 ps, although the model resolves no 2.4 GHz wave.
+- Cause: ngspice grows a time step by at most twice the last one, and after a breakpoint
+  it starts again from a tenth of the last step or of the gap to the next breakpoint. Each
+  short step therefore costs some ten more. The oscillator's step bound asked, after each
+  crossing, for a second point 0.1 ps later (needed in athalf_vco, whose output lags its
+  phase through a capacitance; athalf_osc's outputs have none); a time-step limit below
+  the half period cut every half period into a long and a short step; and the fb node's
+  digital-to-analog edge (a probe only) added breakpoints every reference cycle.
+- Fix: athalf_osc asks for one point tedge after each crossing and no second one; the
+  runs' step limit is 0.6 over the lowest band frequency (above a half period); fb stays in
+  the digital domain (its events are read with eprint); the model runs' own reference has
+  5 ps edges, so that its pacer's 1 ps steps last 2.5 ps an edge. 4.9 s per simulated us
+  for the step run and 6.6 s for the cold start with the logic at tt. The same run at a
+  step limit of 1/50 of the period cost 25 s per us and gave the same response (misfit
+  within 0.1 % of the step).

@@ -1,0 +1,42 @@
+# Athalf logic: register map
+
+The register block of `athalf_ctrl` (rtl/athalf_ctrl.sv). Four 8-bit registers on a 2-bit
+address, written on a rising edge of clk (clk50) while `reg_we` is high, synchronous to clk.
+`reg_rdata` is the register that `reg_addr` selects, at any time (a multiplexer of flops; no
+read strobe). Every register bit is reset by `rst_n` (asynchronous assertion, release
+synchronised to clk by two flops). Bits marked "0" read as zero and ignore writes.
+
+| Addr | Name | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0 | CTRL | read/write | 0x00 | [0] ovr_en: band override; [1] bypass: corrector bypass; [3:2] 0; [7:4] ovr_band: the override's band code |
+| 1 | TRIM | read/write | 0x04 | [2:0] trim: the pump trim t2..t0 (default 3'b100, the pump's nominal current); [7:3] 0 |
+| 2 | STATUS | read only | 0x88 during BIAS | [0] lock; [1] cal_fail; [2] dcc_en; [3] hold; [7:4] band: the code on `band[3:0]` now (the band found once the search has ended) |
+| 3 | COUNT | read only | 0x00 | [7:0] fb50's count in the last window that ended (a search window: 64 at 2.40 GHz; a lock window: 32) |
+
+## What each control does
+
+- **Band override** (CTRL.ovr_en = 1): `band` follows CTRL.ovr_band at once. The search is
+  skipped (or ended, when it is running): after the park wait the loop closes on that band and
+  the lock detector runs as usual, with no time-out and no cal_fail. Writing the override also
+  leaves the stopped state of a calibration that could not succeed (cal_fail falls, the
+  sequence restarts at the park wait). Clearing it while locked puts the searched code back
+  on `band`: the loop then loses lock and the search runs again.
+- **Pump trim** (TRIM): drives `trim[2:0]` directly, at any time. It does not restart anything.
+- **Corrector bypass** (CTRL.bypass = 1): `dcc_en` stays low (it falls within one clk cycle
+  of the write if it was high). Clearing it while locked raises `dcc_en` one cycle later.
+- **Status**: lock, cal_fail, dcc_en, hold and the band, as on the outputs (read in the same
+  cycle, from the same flops).
+
+## Sequencer outputs (for reference)
+
+| State | bias_en | hold | band | dcc_en | lock | cal_fail |
+|---|---|---|---|---|---|---|
+| reset (rst_n low) | 0 | 1 | 8 | 0 | 0 | 0 |
+| BIAS, PARK | 1 | 1 | 8, or the last code | 0 | 0 | 0 |
+| SEARCH | 1 | 1 | the trial code | 0 | 0 | 0 |
+| TRACK | 1 | 0 | the code found | 0 | 0 | 0 |
+| LOCKED | 1 | 0 | the code found | 1 unless bypassed | 1 | 0 |
+| FAIL (safe state) | 1 | 1 | the code found (15 or 0 when the bank misses 2.40 GHz) | 0 | 0 | 1 |
+
+The timing of each state, the search and the lock detector's thresholds are in the header of
+rtl/athalf_ctrl.sv; the logic bench (athalf/logicbench.py) checks them around the model.
