@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/athalf.toml
 
-.PHONY: all deps build models rtl test loop vco dcc behaviour tables plots corners signoff clean
+.PHONY: all deps build models rtl test loop vco dcc model budget logic reset behaviour tables plots corners signoff clean
 
 all: build
 
@@ -51,6 +51,9 @@ vco:
 dcc:
 	$(SIGNOFF) sim $(CONFIG) dcc --corner tt
 
+model budget logic reset: deps build
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
 # The behavioural loop (Verilog-A oscillator, XSPICE PFD and divider) at tt;
 # `python3 -m athalf.behaviour --corner ss_hot` for another corner.
 behaviour: models
@@ -60,10 +63,13 @@ behaviour: models
 tables:
 	$(PYTHON) -m athalf.tables
 
-# The committed plots: tuning curves and the lock transient at tt.
-plots:
+# The committed plots at tt: tuning curves, the lock transient, the cold start (model)
+# and the phase noise by source (budget estimate).
+plots: deps build
 	$(PYTHON) -m athalf.bench vco --plot
 	$(PYTHON) -m athalf.bench loop --plot
+	$(PYTHON) -m athalf.bench model --plot
+	$(PYTHON) -m athalf.bench budget --plot
 
 # Outside CI: the short block benches (pump and PFD, dividers, bias, one tank point) at
 # ff 125 C and ss -40 C; writes doc/corners.md (generated, committed), failures too.

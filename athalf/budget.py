@@ -12,14 +12,15 @@ equations below. None of it is the jitter of a transient run.
 
 What the bench simulates (one ngspice run at a time, in the run folder), all
 at the corner of $SIGNOFF_HEADER with the cells of $SIGNOFF_NETLIST:
- 1. the lock point: benches/vco.sp through athalf.vcobench, the 16 band
-    codes at vctrl 0.85 V, then the band nearest 2.40 GHz at 0.80, 0.85 and
-    0.90 V: the vctrl that gives 2.40 GHz and Kvco there;
- 2. benches/budget_pfd.sp: the PFD driving the pump, real bias, pump output
-    held at the lock voltage; fb at offsets 0, -10 and +10 ps: the pump gain
-    near zero (Icp: mean current = Icp x phase error / 2 pi) and the widths of
-    the up and dn pulses at zero offset, whose overlap is the share of the
-    cycle that the pump's switches conduct at lock;
+ 1-2. the loop's inputs: athalf.blockparams.measure (parts vco, filter, pump;
+    run here, one ngspice run at a time): the lock band and vctrl, Kvco, Icp
+    (mean current = Icp x phase error / 2 pi), R, C1, C2 (all the capacitance
+    on vctrl) and the PFD's reset pulse, whose width is the share of the cycle
+    that the pump's switches conduct at lock. Without that module: the lock
+    point from benches/vco.sp through athalf.vcobench (16 band codes at 0.85 V,
+    then the band nearest 2.40 GHz at 0.80, 0.85 and 0.90 V) and
+    benches/budget_pfd.sp (the PFD driving the pump, real bias, fb at offsets
+    0, -10 and +10 ps: Icp and the up and dn pulse widths);
  3. benches/budget_cpnoise.sp: the pump's noise current into a held vctrl with
     up on, dn on and idle, with the real bias and with a noiseless sink of the
     same current; the filter's (blocks/lf.spice) noise current into the held
@@ -31,10 +32,11 @@ at the corner of $SIGNOFF_HEADER with the cells of $SIGNOFF_NETLIST:
     unkicked, one kicked N_KICKS times on outp, one on its tail node, each kick
     a charge KICK_Q at a different phase of the cycle; the impulse sensitivity
     (rad per coulomb against phase) from the zero crossings against the
-    unkicked copy; its slow part (the frequency step that a kick leaves, from
-    the change of slope of the crossing offsets) is kept as well; the
-    unkicked copy gives f0, the amplitude, the tank's levels through one cycle
-    and the slew rates of the corrector's nodes;
+    unkicked copy; each copy's vctrl and filter node give the charge that a
+    kick pushes into vctrl (its phase is taken out of the step and kept as its
+    own path); a lasting frequency step (the change of slope of the crossing
+    offsets) is kept as well; the unkicked copy gives f0, the amplitude, the
+    tank's levels through one cycle and the slew rates of the corrector's nodes;
  5. benches/budget_dcc.sp: the corrector's pair, comparator and driver each
     held at its crossing: their input-referred noise;
  6. benches/budget_tank.sp: the oscillator with outp, outn, tail and vctrl
@@ -54,13 +56,17 @@ tests/test_budget.py):
    d S for white noise and d^2 S for noise slower than f_ref (`gated_psd`).
  - Oscillator sources (Hajimiri-Lee, with the cyclostationary noise of the
    devices): each device's noise current at phase x, sqrt(S(x, f)), times the
-   sensitivity of the node pair it flows between, g(x) (rad/C; g_a - g_b for
-   a device between two held nodes); the mean over the cycle at the offset f
+   sensitivity of the node pair it flows between (g_a - g_b for a device
+   between two held nodes); a kick's response has three paths, each fitted
+   against phase: its direct phase step g (rad/C), a lasting frequency step
+   fm (rad/s/C) and the charge it pushes into vctrl kappa (C/C, the part of
+   the response that the loop filter makes; the loop sees it as a current
+   into vctrl, like the pump's). The mean over the cycle at the offset
    (flicker upconversion, Gamma_dc) and the Fourier amplitudes at n f0
-   (n = 1..HARMONICS, the thermal noise folded down, Gamma_rms) give
-   S_phi(f) = [|G0 + F0/(j w)|^2 + sum_n |c_n + d_n/(j w)|^2 / 2] / w^2,
-   w = 2 pi f, F the slow (frequency-step) part; outn's sensitivity is outp's
-   shifted by half a cycle. Shaped by |1 / (1 + L)|^2 in the loop.
+   (n = 1..HARMONICS, the thermal noise folded down, Gamma_rms) go through
+   each path's transfer, 1/(j w), 1/(j w)^2 and 2 pi N L / Icp, all divided
+   by (1 + L) in the loop; a device's paths add coherently (`combine`).
+   outn's sensitivity is outp's shifted by half a cycle.
  - Corrector (pair, comparator, driver): input-referred noise divided by the
    slew rate of that input at the crossing that makes clk_out's rising edge,
    folded from the harmonics of f0 up to the edge's own bandwidth; added to
@@ -955,10 +961,10 @@ def report(run, argv=()):
     terms = oscillator_terms(freq, table, fits, f0, f)
     nodes = {name: which for name, (which, _) in terms.items()}
 
-    def oscillator_parts(loop_now, terms=terms):
+    def oscillator_parts(loop_now, terms=terms, direct_paths=False):
         per, direct = oscillator_sources(terms, f, loop_now)
         parts = {"oscillator": 0, "bias": 0, "corrector": 0}
-        for name, s in per.items():
+        for name, s in (direct if direct_paths else per).items():
             parts[group_of(name)] = parts[group_of(name)] + s
         return parts, per, sum(direct.values())
 
@@ -994,6 +1000,9 @@ def report(run, argv=()):
     free = sum(oscillator_sources(terms, f, loop, closed=False)[1].values())
     osc_total = sum(parts_vco.values())
     vctrl_path_pct = 100 * (integrate(f, osc_total) / integrate(f, direct_only) - 1)
+    _, tot_direct = budget(f, parts_ref, {}, outputs(oscillator_parts(loop, direct_paths=True)[0]),
+                           loop, f0)
+    jitter_direct = jitter_rms(f, tot_direct, f0) * 1e12
 
     # what the design could move, recomputed from this run's data
     whatif = {}
@@ -1129,9 +1138,12 @@ def report(run, argv=()):
     if tail_corner:
         print(f"tail_filter_corner_mhz = {tail_corner / 1e6:.3f}")
     print(f"vctrl_path_change_pct = {vctrl_path_pct:.2f}")
+    print(f"jitter_without_vctrl_path_ps = {jitter_direct:.4f}")
     print("# vctrl_path_change_pct: how much the charge that a kick pushes into vctrl (the loop sees")
     print("#   it as a current there) changes the oscillator devices' mean-square jitter (all groups),")
-    print("#   against their direct paths alone; negative: the two paths partly cancel")
+    print("#   against their direct paths alone; negative: the two paths partly cancel;")
+    print("#   jitter_without_vctrl_path_ps: the whole budget without that path (a bound if the")
+    print("#   cancellation were not there)")
     top = sorted(per_device.items(), key=lambda kv: -integrate(f, kv[1]))[:6]
     for name, s in top:
         share = 100 * integrate(f, s) / integrate(f, total)

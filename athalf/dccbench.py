@@ -44,9 +44,10 @@ then
 
 Where correction runs out. range_low_pct and range_high_pct only say how far
 the corrected duty stays within 50 +-1 %; when every point of the 35 to 70 %
-sweep does (as it did at the three corners without mismatch), they are the
-sweep's own ends and not where correction runs out, and the bench says so in
-a '#' line. What ends the correction is the trim pair of dcc_pair running out
+sweep does (as it did at tt and ss_hot without mismatch, and in five of the
+six mismatch samples at tt; at ff_cold the 35 % point came out at 48.999 %),
+they are the sweep's own ends and not where correction runs out, and the bench
+says so in a '#' line. What ends the correction is the trim pair of dcc_pair running out
 of current to steer, and the pair's output crossing moving up its slope
 towards a peak. So, beside each point, over the corrected window:
   split_pct_N  the share (%) of the trim pair's current that flows in the

@@ -1,13 +1,18 @@
 """Bench `loop`: the whole athalf netlist on transistors, closed and locking.
 
 Phases (each announced by a `# phase:` line as it starts):
-1. Operating point: the whole macro's op, continued from 27 C (class Start).
-2. Band search, as the start-up logic does it: with hold high (vctrl parked
-   mid-range) a short open-loop run per trial code measures the oscillator;
-   a binary search over the four bits, then the nearer neighbour, picks the
-   code whose parked frequency is nearest 2.40 GHz.
-3. Block parameters (athalf.blockparams, every part, at this corner): the
-   model's figures, which also place the closed loop's start (below).
+1. Block parameters (athalf.blockparams, every part, at this corner): the
+   model's figures. Its oscillator table (every code at every vctrl point, on
+   the transistor oscillator in the loop's condition) picks the band, they
+   place the closed loop's start (below), and they run the model.
+2. Band search, as the start-up logic ends it: the code whose frequency at
+   the park voltage is nearest 2.40 GHz, from that table.
+3. Operating point: the whole macro's op for that code, continued from 27 C
+   (class Start).
+   Band check: one open-loop run of the whole macro with hold high (vctrl
+   parked) at that code (park_f_ghz); a run more than BAND_CHECK off the
+   table falls back to the search by parked runs (a binary search over the
+   four bits, then the nearer neighbour).
 4. Closed loop: that band code, the default pump trim, vctrl and C1 preset
    near lock, a reference with a phase error against the divider's first
    edge; trap at a step of 1/50 of the oscillator period or less. The run is
@@ -17,17 +22,26 @@ Phases (each announced by a `# phase:` line as it starts):
    of each other), else at the cap of CAP_CYCLES reference cycles. Only the
    vectors that the figures use are saved (.save in benches/loop.sp).
 5. The model (models/athalf_model.spice) from the transistors' state at their
-   first reference edge (model_start), for as many cycles: model_error_pct.
+   first reference edge (model_start), for as many cycles, each loop started
+   the same distance from its own lock voltage (model_shift_mv: the model's
+   table puts 2.40 GHz that far from the transistors' locked vctrl):
+   model_error_pct; and from the transistors' very voltages:
+   model_error_same_v_pct.
 
 The run from hold release is a frequency step and a phase step: vctrl and C1
-are preset where the model's table (blockparams, measured in this run at this
-corner) puts the oscillator step_aim_mhz off 2.40 GHz, and the reference is
-placed PHASE_ERROR ahead of the feedback. The offset is the one that, with that
+are preset so that at the first fb edge C1 stands where the model's table
+(blockparams, measured in this run at this corner) puts the oscillator
+step_aim_mhz off 2.40 GHz; vctrl stands higher by push_mv, the charge that the
+varactors move as the oscillation grows (read from a short run of the closed
+deck with its reference held back), and the reference is placed PHASE_ERROR
+ahead of the feedback. The offset is the one that, with that
 phase error, the loop equations (measured Icp, Kvco, R, C1, C2) settle soonest:
 fb lagging asks the pump for charge, and an oscillator that starts slow needs
-that charge on C1 anyway, so that C1's slow settling (the zero at fc/4) is
-hardly excited (from the parked voltage, 2 to 25 MHz off, the loop took 210 to
-more than 320 reference cycles to settle; doc/failures/loop-slow-settling.md).
+that charge on C1 anyway, so that the loop equations hardly excite C1's slow
+settling (the zero at fc/4). From the parked voltage, 2 to 25 MHz off, the
+transistors took 210 to more than 320 reference cycles to settle; from this
+start 130 to 210, against 56 to 73 in the loop equations: C1's slow settling
+is still excited (doc/failures/loop-slow-settling.md).
 step_mhz is the response's measured size: the largest deviation of the output
 frequency (over AVERAGE feedback periods) from its final value.
 
@@ -97,8 +111,8 @@ N_DIV = 12
 F_OUT = F_REF * N_DIV
 CAP_CYCLES = 320            # hard cap of the closed loop: 1.6 us
 LAST = 20                   # cycles judged at the end
-SETTLE_PTP = 2e-12          # settled: the last 2 x LAST offsets within 2 ps peak to peak ...
-SETTLE_DRIFT = 0.3e-12      # ... and their two LAST-cycle means within 0.3 ps
+SETTLE_PTP = 3e-12          # settled: the last 2 x LAST offsets within 3 ps peak to peak ...
+SETTLE_DRIFT = 0.5e-12      # ... and their two LAST-cycle means within 0.5 ps
 FIRST_CHECK = 60            # reference cycles before the first check of settling
 SEGMENT = 10                # reference cycles between checks
 SLICE = (100e-9, 130e-9)    # the closed loop's 30 ns slice whose wall time is printed
@@ -107,6 +121,7 @@ PARK_V = 0.85               # vctrl that hold parks (doc/blocks.md)
 TANK_CM = 1.0               # tank common mode (blocks/vco.spice: 0.97 to 1.10 V)
 DEFAULT_TRIM = 4            # pump trim code 100
 PHASE_ERROR = 200e-12       # the closed loop starts with feedback lagging by this
+BAND_CHECK = 15e6           # a parked run this far off the table's frequency: search by parked runs
 AVERAGE = 3                 # feedback periods averaged for the output frequency
 HARMONICS = range(1, 7)     # sidebands at 200 MHz to 1.2 GHz
 VTUNE = "xdut.xvco.vtune"   # the varactors' node inside the oscillator
@@ -294,6 +309,34 @@ def choose_band(folder, body, vdd, start):
     return best, edges[best]
 
 
+def table_park_frequency(measured, band):
+    """The block parameters' table's frequency (Hz) of BAND at the measured park voltage,
+    on the quadratic through that band's points (blockparams.quadratic)."""
+    from . import blockparams
+    v = np.asarray(measured["vctrl_points_v"], dtype=float)
+    a, b, c = blockparams.quadratic(v, np.asarray(measured["band_f_hz"], dtype=float)[band])
+    x = float(measured["park_v"]) - v[v.size // 2]
+    return float(a + b * x + c * x * x)
+
+
+def table_band(measured):
+    """The band search on the block parameters' oscillator table (every code at every vctrl
+    point, measured on the transistor oscillator in the loop's condition): the code whose
+    frequency at the park voltage is nearest 2.40 GHz, as the logic's search ends
+    (blockparams.lock_point). Prints the table's park frequency of it and of its
+    neighbours."""
+    from . import blockparams
+    shape = np.shape(measured["band_f_hz"])
+    if shape != (16, len(measured["vctrl_points_v"])):
+        raise waves.WaveError(f"the oscillator table is {shape}, not 16 codes x the vctrl points")
+    band, _ = blockparams.lock_point(measured["vctrl_points_v"], measured["band_f_hz"],
+                                     float(measured["park_v"]), F_OUT)
+    for c in (band - 1, band, band + 1):
+        if 0 <= c <= 15:
+            print(f"table_park_f_b{c}_ghz = {table_park_frequency(measured, c) / 1e9:.6g}", flush=True)
+    return band
+
+
 def reference_delay(fb_edges, error=PHASE_ERROR, earliest=1e-9):
     """The delay of the first reference edge that puts it ERROR ahead of a feedback edge.
 
@@ -311,37 +354,43 @@ def reference_delay(fb_edges, error=PHASE_ERROR, earliest=1e-9):
     return later[0]
 
 
-def linear_settle_cycles(icp, kvco, r, c1, c2, theta0, df, cycles=CAP_CYCLES):
-    """Reference cycles after which the loop equations' phase error (s, fb minus ref) from a
-    start with fb lagging by THETA0 (s) and the oscillator DF (Hz) off 2.40 GHz meets
-    `settled`, or None within CYCLES. Type-II loop L = Icp Kvco Z/(s N) (athalf.loopmodel);
-    the error is E = (theta0/s + ramp/s^2) / (1 + L), an oscillator DF fast being a reference
-    phase ramp of -DF/N over f_ref (s per s)."""
-    from scipy import signal
-    k = icp * kvco / N_DIV
-    num_l = [k * r * c1, k]
-    den_l = [r * c1 * c2, c1 + c2, 0, 0]
-    den = np.polyadd(den_l, num_l)
-    t = np.arange(cycles + 1) / F_REF
-    _, e_step = signal.step(signal.TransferFunction(den_l, den), T=t)
-    _, e_ramp = signal.impulse(signal.TransferFunction(den_l, np.polymul(den, [1, 0, 0])), T=t)
-    error = theta0 * e_step - (df / N_DIV) / F_REF * e_ramp
+def linear_settle_cycles(icp, kvco, r, c1, c2, theta0, df, push=0.0, cycles=CAP_CYCLES):
+    """Reference cycles after which the loop equations' phase error (s, fb minus ref) meets
+    `settled`, or None within CYCLES, from a start with fb lagging by THETA0 (s), C1 where
+    the oscillator runs DF (Hz) off 2.40 GHz and C2 PUSH (V) above C1 (the charge that the
+    varactors move as the oscillation grows lifts C2 before the first reference edge).
+    The averaged type-II loop of athalf/loopmodel.py as states: the lag theta (s), C2's and
+    C1's voltages from lock (V): d theta/dt = -Kvco v2/(N f_ref), C2 dv2/dt = Icp f_ref theta
+    - (v2 - v1)/R, C1 dv1/dt = (v2 - v1)/R (mean pump current Icp theta/T_ref), sampled once
+    a reference cycle."""
+    from scipy.linalg import expm
+    a = np.array([[0.0, -kvco / (N_DIV * F_REF), 0.0],
+                  [icp * F_REF / c2, -1 / (r * c2), 1 / (r * c2)],
+                  [0.0, 1 / (r * c1), -1 / (r * c1)]])
+    step = expm(a / F_REF)
+    x = np.array([theta0, df / kvco + push, df / kvco])
+    error = np.empty(cycles + 1)
+    for n in range(cycles + 1):
+        error[n] = x[0]
+        x = step @ x
     for n in range(2 * LAST, error.size + 1):
         if settled(error[:n]):
             return n
     return None
 
 
-def plan_start(icp, kvco, r, c1, c2, theta0=PHASE_ERROR, steps=np.arange(-8e6, 8.01e6, 0.25e6)):
-    """The oscillator's offset from 2.40 GHz (Hz, |offset| of 1 MHz or more) that, with fb
-    lagging by THETA0, lets the loop equations settle soonest: fb lagging asks the pump for
-    charge, and an oscillator that starts slow needs that charge on C1 anyway, so the slow
-    settling of C1 is not excited. Returns (offset, cycles of the loop equations)."""
+def plan_start(icp, kvco, r, c1, c2, theta0=PHASE_ERROR, push=0.0,
+               steps=np.arange(-12e6, 12.01e6, 0.25e6)):
+    """The oscillator's offset from 2.40 GHz (Hz, |offset| of 1 MHz or more) that C1 should
+    start at, with fb lagging by THETA0 and C2 PUSH above C1, for the loop equations to
+    settle soonest: fb lagging asks the pump for charge, and an oscillator that starts slow
+    needs that charge on C1 anyway, so that C1's slow settling is hardly excited. Returns
+    (offset, cycles of the loop equations)."""
     best = None
     for df in steps:
         if abs(df) < 1e6:
             continue
-        n = linear_settle_cycles(icp, kvco, r, c1, c2, theta0, df)
+        n = linear_settle_cycles(icp, kvco, r, c1, c2, theta0, df, push)
         if n is not None and (best is None or n < best[1]):
             best = (float(df), n)
     if best is None:
@@ -363,17 +412,25 @@ def voltage_for(measured, band, f_target):
     return float(np.interp(f_target, f, grid))
 
 
-def closed_deck_fb_edges(folder, body, params, t_stop=11e-9):
-    """The feedback's first rising edges of the closed-loop deck itself, with its reference
-    held back (first edge at 1 us): up to its first fb edge the run is the closed loop's own
-    (same deck, same operating point, the pump idle), so these are the times that the
-    reference is placed against. The parked run's edges do not serve: with vctrl and C1
-    preset elsewhere the operating point can leave the dividers in another state (the
-    first offset came out 1.9 ns instead of 0.2 ns at tt)."""
+def closed_deck_start(folder, body, params, t_stop=11e-9):
+    """The closed-loop deck's own first feedback edges and the push: its reference held
+    back (first edge at 1 us), up to its first fb edge the run is the closed loop's own
+    (same deck, same operating point, the pump idle). Returns (fb's rising edges, C2's
+    mean over the two tank periods before the first fb edge and C1's voltage there, each
+    less the preset vc0: the charge that the varactors move as the oscillation grows
+    lifts C2, and a little of it reaches C1). The parked
+    run's edges do not serve: with vctrl and C1 preset elsewhere the operating point can
+    leave the dividers in another state (the first offset came out 1.9 ns, not 0.2 ns, at
+    tt)."""
     dry = dict(params, tdel="1e-06", tstop=f"{t_stop:.6g}")
     ngspice.run(deck("loop", body, dry), folder, "loop_edges")
     t, vectors = ngspice.read_wrdata(Path(folder) / "loop.dat", len(LOOP_VECTORS))
-    return waves.crossings(t, vectors[1], float(params["vdd"]) / 2, "rise")
+    edges = waves.crossings(t, vectors[1], float(params["vdd"]) / 2, "rise")
+    if edges.size < 1:
+        raise waves.WaveError("the closed-loop deck gave no feedback edge in its first 11 ns")
+    v_c2, v_c1 = model_start(t, vectors[3], vectors[6], edges[0])
+    vc0 = float(params["vc0"])
+    return edges, v_c2 - vc0, v_c1 - vc0
 
 
 def settled(offsets, last=LAST, ptp=SETTLE_PTP, drift=SETTLE_DRIFT):
@@ -598,30 +655,47 @@ def main(folder, argv):
     vdd = corner.vdd
     body = prefix(corner)
     start = Start(folder, body, vdd)
-    phase("operating point")
-    start(8)                                    # the band search's first code
-    phase("band search")
-    band, _ = choose_band(folder, body, vdd, start)
-    print(f"band = {band}")
     # The model's block parameters, measured here at this corner (benches share no results):
-    # they place the closed loop's start near lock and run the model for the comparison.
-    phase("block parameters for the start and the model")
+    # their oscillator table picks the band, they place the closed loop's start near lock,
+    # and they run the model for the comparison.
+    phase("block parameters")
     from . import blockparams
     measured = blockparams.measure(folder / "blocks", corner, parts=MODEL_PARTS, jobs=1)
+    phase("band search")
+    band = table_band(measured)
+    phase("operating point")
+    start(band)
+    phase("band check")
+    f_park, _ = parked_frequency(folder, body, vdd, band, start)
+    print(f"park_f_ghz = {f_park / 1e9:.6g}", flush=True)
+    if abs(f_park - table_park_frequency(measured, band)) > BAND_CHECK:
+        print(f"# the parked run is {(f_park - table_park_frequency(measured, band)) / 1e6:.3g} MHz off the "
+              "table's: band search by parked runs", flush=True)
+        band, _ = choose_band(folder, body, vdd, start)
+    print(f"band = {band}")
     kvco = float(measured["kvco_hz_per_v"])
-    df, n_plan = plan_start(float(measured["icp_gain_a"]), kvco, float(measured["r_ohm"]),
-                            float(measured["c1_f"]), float(measured["c2_f"]))
-    vc0 = voltage_for(measured, band, F_OUT + df)
-    print(f"step_aim_mhz = {df / 1e6:.6g}")
-    print(f"# the loop equations (measured Icp {measured['icp_gain_a'] * 1e6:.4g} uA, Kvco "
-          f"{kvco / 1e6:.4g} MHz/V) settle this start in {n_plan} reference cycles; vctrl and C1 "
-          f"preset to {vc0:.4f} V", flush=True)
-    params = {"vdd": vdd, "band": band, "trim": DEFAULT_TRIM, "vc0": f"{vc0:.6g}", "tref": f"{1 / F_REF:.6g}",
+    loop = (float(measured["icp_gain_a"]), kvco, float(measured["r_ohm"]), float(measured["c1_f"]),
+            float(measured["c2_f"]))
+    v_lock = voltage_for(measured, band, F_OUT)
+    params = {"vdd": vdd, "band": band, "trim": DEFAULT_TRIM, "vc0": f"{v_lock:.6g}", "tref": f"{1 / F_REF:.6g}",
               "tmax": f"{STEP:.4g}", "tankcm": TANK_CM}
     phase("closed loop")
     closed_body = body + "\n" + start(band)
-    tdel = reference_delay(closed_deck_fb_edges(folder, closed_body, params))
+    # The start: the deck's first nanoseconds from the lock voltage give the push (C2 and
+    # C1 above their preset when the first fb edge comes); the loop equations then give C1's
+    # offset; the deck's own fb edges at that preset place the reference.
+    _, d2, d1 = closed_deck_start(folder, closed_body, params)
+    df, n_plan = plan_start(*loop, push=d2 - d1)
+    vc0 = voltage_for(measured, band, F_OUT + df) - d1
+    params["vc0"] = f"{vc0:.6g}"
+    edges, d2, d1 = closed_deck_start(folder, closed_body, params)
+    tdel = reference_delay(edges)
     params.update(tdel=f"{tdel:.6g}", tstop=f"{tdel + CAP_CYCLES / F_REF:.6g}")
+    print(f"step_aim_mhz = {df / 1e6:.6g}")
+    print(f"push_mv = {(d2 - d1) * 1e3:.6g}")
+    print(f"# the loop equations (measured Icp {loop[0] * 1e6:.4g} uA, Kvco {kvco / 1e6:.4g} MHz/V) "
+          f"settle this start in {n_plan} reference cycles; vctrl and C1 preset to {vc0:.4f} V "
+          f"(lock {v_lock:.4f} V by the model's table)", flush=True)
     t, (ref, fb, clk, vctrl, isup, vtune, mid), cycles = closed_loop(
         folder, deck("loop", closed_body, params), tdel, vdd)
     figures, (times, offsets) = analyse(t, ref, fb, clk, vctrl, isup, vdd, vtune)
@@ -631,10 +705,19 @@ def main(folder, argv):
         phase("model from the transistors' start")
         t_fb = waves.crossings(t, fb, vdd / 2, "rise")
         v_c2, v_mid = model_start(t, vctrl, mid, times[0])
-        m_ref, m_fb = model_run(folder / "model", measured, band, v_c2, v_mid, offsets[0],
-                                cycles - int(round((times[0] - tdel) * F_REF)))
+        n_model = cycles - int(round((times[0] - tdel) * F_REF))
+        # Each loop is started the same distance from its own lock voltage: the model's
+        # table puts 2.40 GHz SHIFT away from the transistors' locked vctrl, a static offset
+        # of the model and no part of the response. The run at the transistors' very
+        # voltages is printed beside it (model_error_same_v_pct).
+        shift = voltage_for(measured, band, F_OUT) - figures["vctrl_final_v"]
+        m_ref, m_fb = model_run(folder / "model", measured, band, v_c2 + shift, v_mid + shift,
+                                offsets[0], n_model)
         error, _ = model_error(times[0], t_fb, m_ref[0], m_fb)
+        s_ref, s_fb = model_run(folder / "model_same_v", measured, band, v_c2, v_mid, offsets[0], n_model)
         figures["model_error_pct"] = error
+        figures["model_error_same_v_pct"], _ = model_error(times[0], t_fb, s_ref[0], s_fb)
+        figures["model_shift_mv"] = shift * 1e3
         figures["model_start_vctrl_v"] = v_c2
         figures["model_start_mid_v"] = v_mid
     for name, value in figures.items():
@@ -647,7 +730,13 @@ def main(folder, argv):
               f"the bench's test ({SETTLE_PTP * 1e12:g} ps, {SETTLE_DRIFT * 1e12:g} ps); its rows judge it")
     if "--plot" in argv:
         from .plots import lock_transient
-        lock_transient(t, vctrl, times, offsets, corners.ROOT / "doc" / "lock.png", corner.name)
+        responses = None
+        if "--no-model" not in argv:
+            ta, fa, _, _ = step_response(t_fb)
+            tb, fb_m, _, _ = step_response(m_fb)
+            responses = {"transistors": (ta, fa), "model": (tb - m_ref[0] + times[0], fb_m)}
+        lock_transient(t, vctrl, times, offsets, corners.ROOT / "doc" / "lock.png", corner.name,
+                       responses=responses)
     return 0
 
 

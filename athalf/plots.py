@@ -6,9 +6,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def lock_transient(t, vctrl, times, offsets, path, corner, run="python3 -m athalf.bench loop --plot"):
-    """vctrl (its mean over each reference period) and the reference-to-feedback edge offset against time."""
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, dpi=90)
+def lock_transient(t, vctrl, times, offsets, path, corner, run="python3 -m athalf.bench loop --plot",
+                   responses=None):
+    """vctrl (its mean over each reference period) and the reference-to-feedback edge offset
+    against time; with RESPONSES ({label: (times, frequencies)}), a third panel of the output
+    frequency (the transistors' and the model's responses)."""
+    rows = 3 if responses else 2
+    fig, axes = plt.subplots(rows, 1, figsize=(6.4, 2.4 * rows), sharex=True, dpi=90)
+    top, bottom = axes[0], axes[1]
     times = np.asarray(times)
     means = [np.trapezoid(vctrl[(t >= a) & (t <= b)], t[(t >= a) & (t <= b)]) / (b - a)
              for a, b in zip(times[:-1], times[1:])]
@@ -17,8 +22,13 @@ def lock_transient(t, vctrl, times, offsets, path, corner, run="python3 -m athal
     top.set_title(f"Athalf lock transient, transistors (schematic), corner {corner}\n{run}", fontsize=9)
     bottom.plot(np.asarray(times) * 1e6, np.asarray(offsets) * 1e12, ".-", ms=2, lw=0.6)
     bottom.set_ylabel("fb - ref edge (ps)")
-    bottom.set_xlabel("time (us)")
-    for axis in (top, bottom):
+    if responses:
+        for label, (rt, rf) in responses.items():
+            axes[2].plot(np.asarray(rt) * 1e6, (np.asarray(rf) - 2.4e9) / 1e6, lw=0.8, label=label)
+        axes[2].set_ylabel("f_out - 2.40 GHz (MHz)")
+        axes[2].legend(fontsize=8)
+    axes[-1].set_xlabel("time (us)")
+    for axis in axes:
         axis.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(path)

@@ -45,8 +45,14 @@ cload clk_out vss 200f
 cl50 clk50 vss 5f
 cf50 fb50 vss 5f
 
-* Preset: vctrl at the park voltage; the oscillator is kicked below.
+* Preset: vctrl and the filter's C1 at vc0 (athalf/loopbench.py places it near
+* lock); the oscillator is kicked below. The PFD's two dynamic flip-flops are
+* preset idle (b high, a low: neither up nor dn set), whatever the level of ref
+* and fb at t = 0: left to the operating point, a flip-flop whose clock input
+* sat high could start set, and dn then ran from t = 0 to the first reference
+* edge (vctrl 0.30 V down in a dry run at tt).
 .ic v(xdut.vctrl)={vc0} v(xdut.xlf.mid)={vc0}
+.ic v(xdut.xpfd.bu)={vdd} v(xdut.xpfd.bd)={vdd} v(xdut.xpfd.au)=0 v(xdut.xpfd.ad)=0
 
 * Start-up kick: 0.08 pC into the tank node outp at 0.2 ns (about 30 mV),
 * a small imbalance from which the oscillator grows.

@@ -80,9 +80,11 @@
 *   vtune), so that the pump's node (this C2's drawn 0.36 pF, the pump's
 *   0.18 pF, wires) sees the varactors' charge only through XRT. Done: in
 *   the open-loop hold run at tt the 2f component on vctrl fell from 97 to
-*   5.3 mV (18 times), while vtune carries 175 mV of it; the loop bench's
-*   figures at every corner are in its report (vctrl_ripple_mv beside
-*   vtune_ripple_mv). The filter itself is unchanged: the same R, C1, C2.
+*   5.3 mV (18 times), while vtune carries 175 mV of it. In the closed loop
+*   (loop bench, last 20 reference cycles) vctrl carries 14.05 / 13.85 /
+*   18.17 mV peak to peak at tt / ss_hot / ff_cold (12.8 / 9.9 / 11.5 times
+*   less than before) and vtune 316 / 282 / 323 mV. The filter itself is
+*   unchanged: the same R, C1, C2.
 *   The loop with XRT (its own pole about 1/(2 pi XRT Cvar) = 88 MHz on the
 *   varactors' path, and XRT with Cvar in series with the pump node's C at
 *   about 200 MHz), from the measured gains and kit values of the table

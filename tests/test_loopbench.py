@@ -166,10 +166,10 @@ def test_settled_needs_both_a_narrow_band_and_no_drift():
     flat = np.concatenate([np.linspace(200, 20, 30), np.full(40, 20.0)])
     assert lb.settled(flat)
     wide = flat.copy()
-    wide[-5] += 3.0
+    wide[-5] += 4.0
     assert not lb.settled(wide)
     creeping = np.concatenate([np.linspace(200, 20, 30), np.linspace(21.5, 20, 40)])
-    assert not lb.settled(creeping)           # within 2 ps, but the means differ by 0.77 ps
+    assert not lb.settled(creeping)           # within 3 ps, but the means differ by 0.77 ps
     assert not lb.settled(np.full(39, 20.0))  # too few
 
 
@@ -297,3 +297,18 @@ def test_voltage_for_inverts_the_model_table():
     assert lb.voltage_for(measured, 3, 2.40e9) == pytest.approx(1.2, abs=1e-3)
     with pytest.raises(waves.WaveError):
         lb.voltage_for(measured, 15, 2.40e9)      # band 15 tops out at 2.08 GHz
+
+
+def test_table_band_takes_the_code_nearest_2g4_at_the_park_voltage(capsys):
+    v = [0.4, 0.85, 1.3]
+    # code k at the park voltage 0.85 V: 2.62 GHz - 30 MHz k: 2.41 at k = 7, 2.38 at k = 8
+    table = [[2.62e9 - 30e6 * code + 0.2e9 * (x - 0.85) for x in v] for code in range(16)]
+    measured = {"vctrl_points_v": v, "band_f_hz": table, "park_v": 0.85}
+    assert lb.table_band(measured) == 7
+    assert "table_park_f_b7_ghz = 2.41" in capsys.readouterr().out
+    measured["park_v"] = 0.80               # 10 MHz lower: 2.40 at code 7, 2.37 at 8
+    assert lb.table_band(measured) == 7
+    measured["park_v"] = 0.70               # 30 MHz lower: 2.38 at code 7 against 2.41 at code 6
+    assert lb.table_band(measured) == 6
+    with pytest.raises(Exception):
+        lb.table_band(dict(measured, band_f_hz=table[:3]))      # garbled: 3 codes of 3 points

@@ -75,3 +75,30 @@ with the oscillator's own noise halved (about what doubling its current might gi
 simulated).
 
 The tests of every step are in tests/test_budget.py.
+
+## Figures (budget estimate, schematic; `signoff sim signoff/athalf.toml budget --corner C`, 2026-12-19)
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| jitter_rms_ps (10 kHz to 100 MHz) | 0.486 | 0.669 | 0.363 |
+| share pump / bias / filter / oscillator / corrector (%) | 18.1 / 55.2 / 5.9 / 19.8 / 1.0 | 13.7 / 60.2 / 3.1 / 22.3 / 0.7 | 21.8 / 48.9 / 9.4 / 18.6 / 1.4 |
+| L at 100 kHz / 1 MHz / 10 MHz (dBc/Hz) | -110.5 / -109.7 / -130.0 | -108.5 / -106.2 / -129.0 | -112.5 / -113.1 / -131.3 |
+| oscillator's devices free-running, L at 1 MHz (dBc/Hz) | -99.4 | -99.0 | -99.0 |
+| Kvco (MHz/V), Icp (uA), f3db (MHz) of the loop used | 186.7, 114.0, 4.61 | 144.7, 119.2, 4.41 | 218.6, 115.8, 4.69 |
+| Gamma_rms / Gamma_dc, outp (direct path) | 0.442 / 0.022 | 0.429 / 0.031 | 0.442 / 0.011 |
+| Gamma_rms / Gamma_dc, tail (direct path) | 0.197 / 0.147 | 0.190 / 0.161 | 0.201 / 0.121 |
+| jitter without the vctrl path (ps) | 0.543 | 0.635 | 0.551 |
+| wall time of the bench (s, one core, machine shared) | 538 and 584 (two runs) | 552 | 662 |
+
+The ss_hot run was made before the tail-filter what-if and the `jitter_without_vctrl_path_ps`
+figure were added; those two for ss_hot and ff_cold come from the same runs' data
+re-read by the final code. The row (1.5 ps) and the stretch row (1.2 ps) are met at
+typical by this estimate.
+
+The largest single source is the noise that reaches the oscillator's tail at low
+frequency: the bias block's (its core devices xm1, xm4, xmr, xm2) and the vco's own
+mirror and gate filter (XRF's thermal noise, XMND), all low-passed only by the tail's
+gate filter (corner about 1.3 MHz at tt, measured from XRF's density), then upconverted
+through the tail's Gamma_dc (about 0.15). With that corner ten times lower the budget
+gives 0.36 ps at tt (whatif_tail_filter_div10_jitter_ps); a loop bandwidth of 6 MHz
+gives 0.44 ps, 3 MHz 0.66 ps.

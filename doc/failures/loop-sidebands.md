@@ -61,4 +61,25 @@ moves them shows.
 
 ## Figures after the tuning-line resistor
 
-(filled in from the sign-off sim runs of the loop bench at each corner)
+`signoff sim signoff/athalf.toml loop --corner C` (the bench as it is now),
+sideband in dBc with the floor of the same measurement on the ideal clock:
+
+| corner  | 200 MHz | 400 MHz | 600 MHz | 800 MHz | 1000 MHz | 1200 MHz |
+|---------|---------|---------|---------|---------|----------|----------|
+| tt      | -93.4 (2.8 fs; floor -134.7) | -76.2 (20.4 fs; floor -78.3) | -98.9 | -88.0 (floor -72.1) | -101.9 | -90.7 (floor -95.4) |
+| ss_hot  | -86.3 (6.4 fs; floor -117.4) | -76.2 (20.6 fs; floor -113.5) | -99.9 | -78.2 (floor -114.5) | -107.9 | -88.5 (floor -120.6) |
+| ff_cold | -107.3 (0.6 fs; floor -128.9) | -67.8 (53.7 fs; floor -87.6) | -101.1 | -68.6 (floor -69.7) | -99.2 | -73.8 (floor -86.3) |
+
+The floor is an estimate, not a bound: at tt the 800 MHz reading (-88.0) lies
+below its floor (-72.1), since the real edges and the ideal one do not meet
+the grid alike.
+
+The reference spur and narrow-band FM: the 200 MHz component on the
+varactors' node (vtune_200m_mv 0.036 / 0.144 / 0.012 mV, behind XRT; on
+vctrl 0.095 / 0.355 / 0.029 mV) and the oscillator's gain fitted in the same
+run (kvco_mhz_per_v 140.6 / 98.4 / 192.5) predict 20 log10(Kvco Vm / 2 f_ref)
+= -98.0 / -89.0 / -105.1 dBc against the -93.4 / -86.3 / -107.3 dBc measured
+on the edges: within 2 to 5 dB, so the reference spur is the 200 MHz ripple
+that the pump leaves on the tuning node. It stands 8 / 3 / 20 dB lower than
+before the tuning-line resistor (-85.1 / -82.9 / -87.5 dBc), XRT's pole at
+about 200 MHz filtering that ripple; the runs differ in their start too.

@@ -40,16 +40,62 @@ cycles and 200 ps with the oscillator 23 MHz fast in 258.
 ## Fix
 
 The bench now measures the model's block parameters first (it needs them for
-the comparison with the model anyway), reads from their table the vctrl that
-puts the chosen band a planned offset off 2.40 GHz, and presets vctrl and C1
-there. The offset is the one that, with the 200 ps lag, the loop equations
-with the measured Icp, Kvco, R, C1 and C2 settle soonest: the oscillator
-starts slow (about -2.75 MHz at tt), so the charge that the lag asks for is
-the charge that C1 needs anyway (83 cycles in the loop equations at tt, against
-197 for the phase step alone). The run stops by the settling test above, with
-a cap of 320 cycles. Figures of the runs: see the report of the loop bench's
-runs at the three corners in the section below.
+the comparison with the model anyway). Their oscillator table picks the band
+(one parked run of the whole macro checks it, in place of four or five), and
+gives the vctrl that puts the band a planned offset off 2.40 GHz; vctrl and C1
+are preset there. The offset is the one that, with the 200 ps lag and the
+varactors' start-up charge (read from the first nanoseconds of the closed
+deck itself, with its reference held back), the loop equations with the
+measured Icp, Kvco, R, C1 and C2 settle soonest: the oscillator starts slow
+(-2.25 / -1.75 / -3.25 MHz), so the charge that the lag asks for is the
+charge that C1 needs anyway (64 / 73 / 56 cycles in the loop equations). The
+run stops by the settling test (now 3 ps and 0.5 ps), with a cap of 320
+cycles.
+
+Two failures on the way:
+
+- With vctrl preset away from the parked voltage, the operating point left
+  the dividers in another state: the first fb edge came 1.9 ns after the
+  reference at tt (placed against the parked run's edges), the loop slipped a
+  cycle and swung by 2.3 ns. Fix: the reference is placed against the closed
+  deck's own first fb edges, from a short run of that deck with its
+  reference held back (same deck, same operating point).
+- In one such dry run at tt the operating point left the PFD's fb flip-flop
+  set (its clock input high at t = 0): dn ran from t = 0, and vctrl fell
+  0.30 V before the first reference edge. Fix: benches/loop.sp presets both
+  dynamic flip-flops idle (.ic on their b and a nodes).
 
 ## Figures after the change
 
-(filled in from the sign-off sim runs of the loop bench at each corner)
+`signoff sim signoff/athalf.toml loop --corner C --out build/signoff/loop_C -j 1`,
+the three corners in parallel on the shared machine (other benches running
+beside them), from the run folder's file times:
+
+| corner  | cycles run | settled | wall (s) | block parameters (s) | op, band check, dry runs (s) | closed loop (s) | model, twice (s) |
+|---------|-----------:|---------|---------:|-----:|----:|----:|---:|
+| tt      | 210 | yes | 1043 (before 1197) | 220 | 33 | 777 | 12 |
+| ss_hot  | 130 | yes |  714 (before 1062) | 221 | 35 | 447 | 10 |
+| ff_cold | 170 | yes |  935 (before 1160) | 225 | 45 | 653 | 10 |
+
+The transistor part (operating point, band check, dry runs, closed loop) took
+810 / 482 / 698 s against 1197 / 1062 / 1160 s before: 1.5 / 2.2 / 1.7 times
+cheaper, short of the 2 times aimed at, at tt and ff_cold. In simulated time
+of the whole macro it is 15 + 22 ns + 1050 / 650 / 850 ns against 75 + 1600 ns
+before. A step of the closed loop costs what it cost: the 30 ns slice from 100
+to 130 ns of the closed loop took 13.5 s with the deck as it was and 14.2 s
+with the deck as it is (two runs started together at tt, band 7, the same
+reference delay; one earlier pair, not started together, 19.4 and 19.1 s).
+The bench prints that slice's wall time in each run (17.2 / 17.3 / 17.3 s in
+the runs above).
+
+What keeps the runs long: after the fast part the offset still creeps, and
+the creep follows vctrl - C1 (at tt 1.4 mV at cycle 90, 0.15 mV at 190: the
+current through R that the pump must balance, 1.2 mV giving 5 ps), i.e. C1's
+slow settling is still excited. The loop equations put 83 to 103 cycles on
+this start for an oscillator gain of 0.65 to 1 times the measured one; the
+transistors took 130 to 210. The loop equations' optimum is sharp (a 0.5 MHz
+error in the offset costs 30 to 70 cycles) and the transistors' loop differs
+from them (the model, from the same parameters, misses the transistors' step
+response by 4.7 / 16.7 / 11.9 % from a lock-relative start, 7.6 / 32.4 /
+13.6 % from the same voltages; doc/failures/loop-model-comparison.md). Still
+open.

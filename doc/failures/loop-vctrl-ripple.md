@@ -40,7 +40,18 @@ the filter's R (11.3 kohm) keeps C1 out of it.
 
 ## Figures after the change (closed loop, loop bench)
 
-(filled in from the sign-off sim runs: vctrl_ripple_mv and vtune_ripple_mv)
+`signoff sim signoff/athalf.toml loop --corner C`, last 20 reference cycles:
+
+| corner  | vctrl ripple before (mV pp) | vctrl ripple after | smaller by | vtune ripple (mV pp) |
+|---------|---------:|---------:|------:|------:|
+| tt      | 180.0 | 14.05 | 12.8 | 316 |
+| ss_hot  | 137.7 | 13.85 |  9.9 | 282 |
+| ff_cold | 208.9 | 18.17 | 11.5 | 323 |
+
+The rows moved little: static phase error 12.7 / 22.7 / 10.2 ps, reference
+spur -93.4 / -86.3 / -107.3 dBc, lock wander 0.35 / 0.59 / 0.43 ps, power
+13.01 / 12.49 / 14.02 mW (tt / ss_hot / ff_cold). XRT moved the oscillator
+up by about 11 MHz at a given code and vctrl (the band search follows).
 
 ## Not done
 

@@ -12,7 +12,8 @@
 - Fix: athalf_osc asks for one point tedge after each crossing and no second one; the
   runs' step limit is 0.6 over the lowest band frequency (above a half period); fb stays in
   the digital domain (its events are read with eprint); the model runs' own reference has
-  5 ps edges, so that its pacer's 1 ps steps last 2.5 ps an edge. 4.9 s per simulated us
-  for the step run and 6.6 s for the cold start with the logic at tt. The same run at a
+  5 ps edges, so that its pacer's 1 ps steps last 2.5 ps an edge. 4.7 to 5.8 s of ngspice
+  per simulated us for the step run and 6.5 to 7.2 s for the cold start with the logic
+  (signoff sim ... model at tt, ss_hot, ff_cold). The same run at a
   step limit of 1/50 of the period cost 25 s per us and gave the same response (misfit
   within 0.1 % of the step).

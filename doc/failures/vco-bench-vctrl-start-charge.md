@@ -20,14 +20,19 @@ and that charge lands on vctrl's small capacitance, then leaks into the filter's
 capacitor through its resistor (about 13 ns). In the loop, the pump takes that charge
 away over microseconds; in a 20 ns bench run nothing does.
 
-**Fix.** vctrl's source is behind a resistance that is 1 kohm until 8 ns (while the
-oscillation starts and settles) and rises in 200 ps to 100 Mohm, which is all that is
-on vctrl beside the filter and the pump in the window. Measured with that (all 37
-points of the bench at tt and ss_hot): the mean vctrl in the window within 3.1 mV
-(tt) and 3.9 mV (ss_hot) of its aim, and at most 1.5 mV of drift between the
-window's halves. The bench now checks
-every point's mean vctrl (within 10 mV of its aim) and drift (under 5 mV), and fails
-a point that is off.
+**Fix.** vctrl's source is behind a resistance that is low while the oscillation starts
+and rises in 200 ps to 100 Mohm, which is all that is on vctrl beside the filter and
+the pump in the window. A first cut held vctrl through 1 kohm until 8 ns: with the
+oscillator as it was, the mean vctrl in the 10 to 20 ns window then lay within 3.1 mV
+(tt) and 3.9 mV (ss_hot) of its aim over all 37 points. Once blocks/vco.spice put a
+2.5 kohm tuning resistor (XRT) between vctrl and the varactors' wells, that cut left
+vctrl 15 to 24 mV above 0.40 V (tt, every code), drifting by 4 to 6 mV: through 1 kohm
+the wells' start-up current (20 to 38 uA for the first 6 ns) held vctrl 20 to 30 mV off
+even during the hold, and the wells were still discharging through XRT at 8 ns. Now
+the hold is 10 ohm until 12 ns and the window 14 to 24 ns: over all 37 points at the
+three corners the mean vctrl lay within 2.3 mV of its aim and drifted by at most
+0.56 mV. The bench checks every point's mean vctrl (within 10 mV of its aim) and drift
+(under 5 mV), and fails a point that is off.
 
 **Found on the way.** With the loop's own capacitance on vctrl, the tank-rate ripple
 on vctrl was about 200 mV peak-to-peak at tt (band 7, vctrl 0.85 V), 134 mV at ss_hot
