@@ -77,7 +77,11 @@ tests/test_budget.py):
 Not modelled (printed as '#' lines with the figures): the reference's own
 noise; the supply's noise and ripple; the PFD's and the divider's timing
 noise; the corrector's detector (its errp/errn noise, inside the duty loop);
-the reference spur and any other deterministic jitter; mismatch.
+the reference spur and any other deterministic jitter; mismatch; the
+oscillator's tuning-line resistor XRT (blocks/vco.spice): its thermal noise on
+the varactors' node (by hand, 4kT x 2.5 kohm = 6.4 nV/sqrt(Hz) times Kvco,
+high-passed by the loop: under 50 fs rms, not simulated) and its pole in the
+loop's shaping (athalf/loopmodel.py has no tuning line).
 """
 import math
 import re
@@ -1055,7 +1059,9 @@ def report(run, argv=()):
     print("#   measured Icp, Kvco, R, C1, C2. Band 10 kHz to 100 MHz at the output (2.40 GHz).")
     print("# Not modelled: the reference's own noise (an ideal reference is assumed); the supply's")
     print("#   noise and ripple; the PFD's and the divider's timing noise; the corrector's detector")
-    print("#   (errp/errn held); deterministic jitter (reference spur, duty error); mismatch.")
+    print("#   (errp/errn held); deterministic jitter (reference spur, duty error); mismatch;")
+    print("#   the tuning-line resistor XRT of blocks/vco.spice: its noise (under 50 fs by hand,")
+    print("#   not simulated) and its pole in the loop's shaping.")
     for k in ("jitter_rms_ps",):
         print(f"{k} = {figures[k]:.4f}")
     for s in SOURCES:

@@ -22,11 +22,13 @@ Phases (each announced by a `# phase:` line as it starts):
    of each other), else at the cap of CAP_CYCLES reference cycles. Only the
    vectors that the figures use are saved (.save in benches/loop.sp).
 5. The model (models/athalf_model.spice) from the transistors' state at their
-   first reference edge (model_start), for as many cycles, each loop started
-   the same distance from its own lock voltage (model_shift_mv: the model's
-   table puts 2.40 GHz that far from the transistors' locked vctrl):
-   model_error_pct; and from the transistors' very voltages:
-   model_error_same_v_pct.
+   first reference edge (model_start), for as many cycles: from the
+   transistors' very voltages, model_error_pct (the row model_agreement's
+   figure: the same start); and, as a diagnostic beside it, with each loop
+   started the same distance from its own lock voltage (model_shift_mv: the
+   model's table puts 2.40 GHz that far from the transistors' locked vctrl),
+   model_error_lock_relative_pct, which leaves the table's static offset out
+   (doc/failures/loop-model-comparison.md, model-kvco-in-loop.md).
 
 The run from hold release is a frequency step and a phase step: vctrl and C1
 are preset so that at the first fb edge C1 stands where the model's table
@@ -79,7 +81,9 @@ transistors, schematic with estimated wire loads):
   model_error_pct        the largest difference between the transistors' and the
                          model's output-frequency responses (feedback periods,
                          AVERAGE at a time, timed from each one's first reference
-                         edge), in % of step_mhz
+                         edge), in % of step_mhz, both loops from the same
+                         voltages; model_error_lock_relative_pct the same with
+                         the model started model_shift_mv away (a diagnostic)
   cycles_run             reference cycles that the closed loop ran
   settled                1 if it stopped by the settling test, 0 at the cap
 
@@ -125,8 +129,9 @@ BAND_CHECK = 15e6           # a parked run this far off the table's frequency: s
 AVERAGE = 3                 # feedback periods averaged for the output frequency
 HARMONICS = range(1, 7)     # sidebands at 200 MHz to 1.2 GHz
 VTUNE = "xdut.xvco.vtune"   # the varactors' node inside the oscillator
+TAIL_GATE = "xdut.xvco.ng"  # the oscillator's filtered tail gate (kvco_fit's second term)
 LOOP_VECTORS = ("v(ref)", "v(xdut.fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vsupply)", f"v({VTUNE})",
-                "v(xdut.xlf.mid)")
+                "v(xdut.xlf.mid)", f"v({TAIL_GATE})")
 MODEL_PARTS = None          # blockparams.measure's parts for the model: all (model_params needs each)
 
 
@@ -443,28 +448,52 @@ def settled(offsets, last=LAST, ptp=SETTLE_PTP, drift=SETTLE_DRIFT):
     return bool(np.ptp(tail) <= ptp and abs(waves.offset_drift(offsets, last)) <= drift)
 
 
-def kvco_fit(t_fb, t, vtune):
+def kvco_fit(t_fb, t, vtune, tail_gate=None):
     """Oscillator gain (Hz/V) and the span of the varactor voltage (V) that it is fitted over:
     the output frequency over each feedback period (N_DIV over the period) against the mean
-    of vtune over the same period, a straight line through all periods but the first two."""
+    of vtune over the same period, through all periods but the first two. With TAIL_GATE
+    (the oscillator's filtered tail gate, blocks/vco.spice node ng, on the same time points)
+    the fit is f = a + Kvco v + G g on the periods' means of both; else a line in v alone.
+
+    Why the second term: the oscillator's own frequency drifts after start-up while the
+    loop settles. The oscillation's start lifts the tail node, which kicks the tail's
+    filtered gate (XRF, 38 kohm, into XCF and the tail's gate) up by some mV; it relaxes
+    with a time constant of about 175 ns at ss_hot, and the frequency at a fixed vtune
+    rises 1.1 to 1.7 MHz with it (-214 MHz per volt of ng). vtune falls over the same
+    hundreds of ns, so a line in v alone hands the drift to the gain: 98 MHz/V at ss_hot
+    where a step of vctrl gives 145 to 149 (doc/failures/model-kvco-in-loop.md)."""
     t_fb = np.asarray(t_fb, dtype=float)
     if t_fb.size < 12:
         raise waves.WaveError("a gain fit needs ten feedback periods or more")
     t, vtune = waves._arrays(t, vtune)
-    cum = np.concatenate([[0.0], np.cumsum(0.5 * (vtune[1:] + vtune[:-1]) * np.diff(t))])
-    area = np.interp(t_fb, t, cum)
-    v_mean = np.diff(area) / np.diff(t_fb)
-    f = N_DIV / np.diff(t_fb)
-    v_mean, f = v_mean[2:], f[2:]
+
+    def period_means(y):
+        cum = np.concatenate([[0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))])
+        return (np.diff(np.interp(t_fb, t, cum)) / np.diff(t_fb))[2:]
+
+    v_mean = period_means(vtune)
+    f = (N_DIV / np.diff(t_fb))[2:]
     span = float(np.ptp(v_mean))
     if span < 10e-3:
         raise waves.WaveError(f"the varactor voltage spans {span * 1e3:.3g} mV in the run, too little "
                               "to fit the oscillator's gain")
-    slope, _ = np.polyfit(v_mean, f, 1)
-    fit = np.corrcoef(v_mean, f)[0, 1] ** 2
+    columns = [np.ones_like(v_mean), v_mean]
+    if tail_gate is not None:
+        _, gate = waves._arrays(t, tail_gate)
+        g_mean = period_means(gate)
+        if np.ptp(g_mean) < 0.1e-3:
+            raise waves.WaveError(f"the tail gate moves {np.ptp(g_mean) * 1e3:.3g} mV, too little "
+                                  "for a second term")
+        if abs(np.corrcoef(v_mean, g_mean)[0, 1]) > 0.999:
+            raise waves.WaveError("vtune and the tail gate move together: the fit cannot tell "
+                                  "the gain from the drift")
+        columns.append(g_mean)
+    x = np.column_stack(columns)
+    coef, *_ = np.linalg.lstsq(x, f, rcond=None)
+    fit = 1 - np.sum((f - x @ coef) ** 2) / np.sum((f - np.mean(f)) ** 2)
     if not fit >= 0.9:
         raise waves.WaveError(f"frequency against varactor voltage is no line (r2 {fit:.3g})")
-    return float(slope), span
+    return float(coef[1]), span
 
 
 def step_response(t_fb, average=AVERAGE):
@@ -483,7 +512,7 @@ def step_response(t_fb, average=AVERAGE):
     return times, freq, float(freq[worst] - final), final
 
 
-def analyse(t, ref, fb, clk, vctrl, isup, vdd, vtune=None):
+def analyse(t, ref, fb, clk, vctrl, isup, vdd, vtune=None, tail_gate=None):
     mid = vdd / 2
     t_ref = waves.crossings(t, ref, mid, "rise")
     t_fb = waves.crossings(t, fb, mid, "rise")
@@ -537,7 +566,7 @@ def analyse(t, ref, fb, clk, vctrl, isup, vdd, vtune=None):
         figures[f"edge_{label}_fs"] = bands[k][0] * 1e15
         figures[f"sideband_{label}_floor_dbc"] = floors[k][1]
     if vtune is not None:
-        kvco, span = kvco_fit(t_fb, t, vtune)
+        kvco, span = kvco_fit(t_fb, t, vtune, tail_gate)
         vm = waves.tone(t, vtune, F_REF, t0, t1)
         _, _, step, _ = step_response(t_fb)
         figures.update({
@@ -696,9 +725,9 @@ def main(folder, argv):
     print(f"# the loop equations (measured Icp {loop[0] * 1e6:.4g} uA, Kvco {kvco / 1e6:.4g} MHz/V) "
           f"settle this start in {n_plan} reference cycles; vctrl and C1 preset to {vc0:.4f} V "
           f"(lock {v_lock:.4f} V by the model's table)", flush=True)
-    t, (ref, fb, clk, vctrl, isup, vtune, mid), cycles = closed_loop(
+    t, (ref, fb, clk, vctrl, isup, vtune, mid, gate), cycles = closed_loop(
         folder, deck("loop", closed_body, params), tdel, vdd)
-    figures, (times, offsets) = analyse(t, ref, fb, clk, vctrl, isup, vdd, vtune)
+    figures, (times, offsets) = analyse(t, ref, fb, clk, vctrl, isup, vdd, vtune, gate)
     figures["cycles_run"] = cycles
     figures["settled"] = float(settled(offsets))
     if "--no-model" not in argv:
@@ -706,17 +735,16 @@ def main(folder, argv):
         t_fb = waves.crossings(t, fb, vdd / 2, "rise")
         v_c2, v_mid = model_start(t, vctrl, mid, times[0])
         n_model = cycles - int(round((times[0] - tdel) * F_REF))
-        # Each loop is started the same distance from its own lock voltage: the model's
-        # table puts 2.40 GHz SHIFT away from the transistors' locked vctrl, a static offset
-        # of the model and no part of the response. The run at the transistors' very
-        # voltages is printed beside it (model_error_same_v_pct).
+        # The row's figure: the model from the transistors' very voltages (the same start).
+        # Beside it, a diagnostic: each loop started the same distance from its own lock
+        # voltage (the model's table puts 2.40 GHz SHIFT away from the transistors' locked
+        # vctrl), which leaves that static offset of the model out of the comparison.
         shift = voltage_for(measured, band, F_OUT) - figures["vctrl_final_v"]
+        s_ref, s_fb = model_run(folder / "model_same_v", measured, band, v_c2, v_mid, offsets[0], n_model)
+        figures["model_error_pct"], _ = model_error(times[0], t_fb, s_ref[0], s_fb)
         m_ref, m_fb = model_run(folder / "model", measured, band, v_c2 + shift, v_mid + shift,
                                 offsets[0], n_model)
-        error, _ = model_error(times[0], t_fb, m_ref[0], m_fb)
-        s_ref, s_fb = model_run(folder / "model_same_v", measured, band, v_c2, v_mid, offsets[0], n_model)
-        figures["model_error_pct"] = error
-        figures["model_error_same_v_pct"], _ = model_error(times[0], t_fb, s_ref[0], s_fb)
+        figures["model_error_lock_relative_pct"], _ = model_error(times[0], t_fb, m_ref[0], m_fb)
         figures["model_shift_mv"] = shift * 1e3
         figures["model_start_vctrl_v"] = v_c2
         figures["model_start_mid_v"] = v_mid
@@ -733,8 +761,8 @@ def main(folder, argv):
         responses = None
         if "--no-model" not in argv:
             ta, fa, _, _ = step_response(t_fb)
-            tb, fb_m, _, _ = step_response(m_fb)
-            responses = {"transistors": (ta, fa), "model": (tb - m_ref[0] + times[0], fb_m)}
+            tb, fb_m, _, _ = step_response(s_fb)
+            responses = {"transistors": (ta, fa), "model, same start": (tb - s_ref[0] + times[0], fb_m)}
         lock_transient(t, vctrl, times, offsets, corners.ROOT / "doc" / "lock.png", corner.name,
                        responses=responses)
     return 0

@@ -64,14 +64,15 @@ ikick 0 xdut.outp pulse(0 1m 0.2n 10p 10p 80p 1)
 * Only what the figures use is kept (every node of the macro at every step
 * cost time and memory): the reference, the feedback, the output clock, the
 * pump and filter node, the supply current, the varactors' node behind the
-* oscillator's tuning-line resistor, and the filter's C1 node (the model's start).
-.save v(ref) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vsupply) v(xdut.xvco.vtune) v(xdut.xlf.mid)
+* oscillator's tuning-line resistor, the filter's C1 node (the model's start), and
+* the oscillator's filtered tail gate (the gain fit's second term).
+.save v(ref) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vsupply) v(xdut.xvco.vtune) v(xdut.xlf.mid) v(xdut.xvco.ng)
 
 * athalf/loopbench.py takes this block out and drives the run itself in
 * segments of reference cycles (ngspice -p, stop and resume) until settled;
 * the block runs the deck whole to tstop when used alone.
 .control
 run
-wrdata loop.dat v(ref) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vsupply) v(xdut.xvco.vtune) v(xdut.xlf.mid)
+wrdata loop.dat v(ref) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vsupply) v(xdut.xvco.vtune) v(xdut.xlf.mid) v(xdut.xvco.ng)
 .endc
 .end

@@ -98,8 +98,17 @@
 *   its 0.85 V value.) These come from the loop equations with the
 *   tuning line's RC added, L = Icp Kvco Zt(s)/(s N), Zt = Vtune/Icp =
 *   1/(Yp (1 + s XRT Cvar)), Yp = s C2p + 1/(R + 1/(s C1)) + s Cvar/(1 + s
-*   XRT Cvar), C2p = C2 - Cvar; a one-off script, not athalf/loopmodel.py,
-*   which has no third pole.
+*   XRT Cvar), C2p = C2 - Cvar (here from a one-off script; the model bench,
+*   athalf/modelbench.py open_loop, evaluates the same equations with the
+*   parameters it measures at each corner, and its figures are the ones that
+*   row 3 judges).
+*   Kvco in the loop's own condition (the oscillator bench with the real lf,
+*   an idle cp and XRT) is 179.9 / 128.7 / 218.7 MHz/V at tt / ss_hot /
+*   ff_cold, against the 183.5 / 138.1 / 211.2 MHz/V of the bench as it was
+*   (-2.0 / -6.8 / +3.6 %). The filter is sized at tt, where Kvco moved by
+*   2 %, under the 5 % that would call for re-sizing it; the ss_hot move
+*   (mostly XRT's) is left to the model bench, which measures the loop with
+*   it at that corner (bandwidth and phase margin within row 3 there).
 *
 * Wire loads (estimates): vctrl 10 fF, about 100 um of metal from the pump to
 * the two capacitors and the resistor at 0.1 fF/um; mid 10 fF, the run from

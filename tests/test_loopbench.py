@@ -188,6 +188,47 @@ def test_kvco_fit_of_a_known_line():
         lb.kvco_fit(t_fb, t, np.full_like(t, 0.85))       # no span
 
 
+def _drifting_loop(k_gate=-250e6, cycles=120):
+    """A settling loop whose oscillator drifts: vtune falls from 0.83 V towards 0.77 V
+    (tau 60 ns) while the tail gate relaxes 6 mV (tau 175 ns); f = 2.4 GHz + 150 MHz/V
+    (v - 0.77) + K_GATE (g - 0.736)."""
+    n = np.arange(cycles)
+    tm = n * 5e-9
+    levels = 0.77 + 0.06 * np.exp(-tm / 60e-9) + 0.002 * np.sin(n / 2.0)
+    gate = 0.736 + 0.006 * np.exp(-tm / 175e-9)
+    f_out = 2.4e9 + 150e6 * (levels - 0.77) + k_gate * (gate - 0.736)
+    t_fb = np.concatenate([[1e-9], 1e-9 + np.cumsum(N_PERIODS(f_out))])
+    t = np.linspace(0, t_fb[-1] + 1e-9, 400_001)
+    idx = np.clip(np.searchsorted(t_fb, t, side="right") - 1, 0, levels.size - 1)
+    return t_fb, t, levels[idx], gate[idx]
+
+
+def test_kvco_fit_separates_the_tail_gate_drift_from_the_gain():
+    t_fb, t, vtune, gate = _drifting_loop()
+    kvco, _ = lb.kvco_fit(t_fb, t, vtune, gate)
+    assert kvco == pytest.approx(150e6, rel=0.02)
+    alone, _ = lb.kvco_fit(t_fb, t, vtune)       # the drift handed to the gain: too low
+    assert alone < 0.9 * 150e6
+    # the drift's other sign: too high alone, still 150 with the tail gate
+    t_fb, t, vtune, gate = _drifting_loop(k_gate=+250e6)
+    assert lb.kvco_fit(t_fb, t, vtune, gate)[0] == pytest.approx(150e6, rel=0.02)
+    assert lb.kvco_fit(t_fb, t, vtune)[0] > 1.1 * 150e6
+
+
+def test_kvco_fit_fails_on_a_tail_gate_it_cannot_use():
+    t_fb, t, vtune, gate = _drifting_loop()
+    with pytest.raises(waves.WaveError):
+        lb.kvco_fit(t_fb, t, vtune, np.full_like(t, 0.736))        # does not move
+    with pytest.raises(waves.WaveError):
+        lb.kvco_fit(t_fb, t, vtune, 0.5 * vtune)                     # moves with vtune
+    with pytest.raises(waves.WaveError):
+        lb.kvco_fit(t_fb, t, vtune, gate[:-5])                       # garbled length
+    bad = gate.copy()
+    bad[1000] = np.nan
+    with pytest.raises(waves.WaveError):
+        lb.kvco_fit(t_fb, t, vtune, bad)
+
+
 def N_PERIODS(f_out):
     return lb.N_DIV / np.asarray(f_out)
 
@@ -312,3 +353,13 @@ def test_table_band_takes_the_code_nearest_2g4_at_the_park_voltage(capsys):
     assert lb.table_band(measured) == 6
     with pytest.raises(Exception):
         lb.table_band(dict(measured, band_f_hz=table[:3]))      # garbled: 3 codes of 3 points
+
+
+def test_loop_deck_saves_and_writes_the_vectors_the_bench_reads():
+    text = (lb.corners.ROOT / "benches" / "loop.sp").read_text()
+    saves = [line.split()[1:] for line in text.splitlines() if line.startswith(".save ")]
+    writes = [line.split()[2:] for line in text.splitlines() if line.startswith("wrdata loop.dat ")]
+    assert len(saves) == 1 and len(writes) == 1
+    assert tuple(writes[0]) == lb.LOOP_VECTORS
+    assert set(lb.LOOP_VECTORS) <= set(saves[0])
+    assert f"v({lb.TAIL_GATE})" in lb.LOOP_VECTORS

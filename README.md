@@ -6,7 +6,10 @@ divider fixed at 12) with an LC oscillator and a 4-bit MIM capacitor bank,
 followed by an analog duty-cycle corrector that gives a 50% clock whatever the
 device mismatch. Every circuit is hand-written SPICE on the kit's
 sky130_fd_pr devices, sized from gm/ID and delay tables that Python sweeps in
-ngspice (doc/tables/).
+ngspice (doc/tables/). The logic (start-up sequencer, band search, lock
+detection, registers) is SystemVerilog in rtl/; the behavioural model of the
+loop runs in ngspice with that logic through d_cosim, and a jitter budget
+estimates random jitter from .noise and the oscillator's impulse sensitivity.
 
 ```
 ref 200M ─► pfd ─► cp ─► lf ─► vctrl ─► vco + bank + coil ══► div2_cml ══► cml2cmos ─► div2_tspc ─► div3_cmos ─► fb 200M ─► pfd
@@ -54,27 +57,42 @@ From `signoff run signoff/athalf.toml in .ci/run on a clean clone, 2026-12-19, v
 
 | Block | What it is (each header gives its sizes, their reasons and its measured figures) |
 |---|---|
-| vco, bank, coil | Complementary cross-coupled LC core (nfet_01v8_lvt and pfet_01v8 pairs, NMOS tail mirrored from the bias), cap_var_lvt varactors on vctrl, a 4-bit binary MIM bank with NMOS switches; coil 4 nH differential, Q of 10 at 2.40 GHz (pi model) |
+| vco, bank, coil | Complementary cross-coupled LC core (nfet_01v8_lvt and pfet_01v8 pairs, NMOS tail mirrored from the bias), cap_var_lvt varactors reached from vctrl through a 2.5 kohm tuning-line resistor (so that their tank-rate charge stays off the pump's node), a 4-bit binary MIM bank with NMOS switches; coil 4 nH differential, Q of 10 at 2.40 GHz (pi model) |
 | div2_cml, cml2cmos, div2_tspc, div3_cmos | CML master-slave divide-by-2, capacitively coupled self-biased CML-to-CMOS converter, TSPC divide-by-2, static divide-by-3 with no lock-up state |
 | pfd, cp, lf | Tri-state PFD with an inverter-chain reset delay; charge pump with a replica-biased unity-gain amplifier, 12.5 uA x (4 + trim code), hold parking vctrl mid-range; res_high_po and cap_mim_m3_1 filter sized by the type-II equations (athalf/loopmodel.py) from the measured oscillator gain and pump gain |
 | bias | Beta multiplier with start-up and enable, one sink a block |
 | dcc_pair, dcc_comparator, dcc_driver, dcc_detector | The corrector: resistor-loaded pair on the tank with a differential trim current, comparator, tapered inverter driver into 200 fF, and an integrating differential charge-pump detector with cross-coupled PMOS loads, driven from the driver's output, with one RC ripple filter |
+| athalf_ctrl (rtl/) | The logic at 50 MHz: bias wait, vctrl park, a four-step binary band search counting fb50 against clk50 over 64 cycles, loop close, a frequency-count lock detector (two 32-cycle windows within one count) with loss of lock on a slip sum of three, corrector enable after lock, a safe stop with cal_fail when no band reaches 2.40 GHz; registers in doc/registers.md |
 
-The behavioural loop (models/: a Verilog-A oscillator compiled by OpenVAF,
-XSPICE PFD and divider, a behavioural pump) closes the loop filter of
-blocks/lf.spice; its frequency-step response lay within 1 % of the step from
-the loop equations' prediction at the three corners (`make behaviour`, model).
-The pump, the PFD and the divider were then swapped in for their transistors
-one at a time at tt, and each locked; the oscillator was not swapped in there
-(doc/failures/swap-*.md).
+The model (models/athalf_model.spice, the macro's own ports) is a Verilog-A
+oscillator compiled by OpenVAF with a band table, XSPICE PFD and dividers, a
+behavioural pump, the real filter's kit elements, the bias's start-up delay
+and the corrector as a first-order loop in duty cycle. Its parameters are
+measured on the transistor blocks at the same corner in the same bench run
+(athalf/blockparams.py), and the real logic runs in it through d_cosim with
+Verilator. The model bench gives bandwidth, phase margin and cold start; the
+logic bench closes the logic's loops around it (cold start, loss of lock and
+relock, band override, corrector bypass, two calibrations that cannot
+succeed); the loop bench compares it with the transistors on the hold
+release's frequency step; the budget bench shapes each noise source by the
+loop's transfers (doc/budget.md, doc/phase_noise.png).
 
 Every package that the specification names (numpy, scipy, control) is served
 by the registry; none stands in for another.
 
 ## Two commands on a fresh machine
 
-    make loop      # the typical closed loop on transistors; prints its lock figures
-    make test      # the tests of the project's own measurements and circuits
+    make test      # installs the pinned packages if missing, builds, runs the tests (about 1 minute)
+    make loop      # the typical closed loop on transistors; prints its lock figures (about 17 minutes on one core)
+
+Both first install the pinned packages of requirements.txt when one is
+missing (`make deps`) and build the model's oscillator and the logic's
+library (`make build`). `make loop` prints a `# phase:` line as each phase
+starts: block parameters (about 4 minutes), band search, operating point,
+band check, the closed loop (about 8 to 13 minutes, stopped once settled by a
+count of reference cycles), the model. `make model`, `make budget`, `make
+logic` and `make reset` run the other benches at tt; `make corners` runs the
+short block benches at ff 125 C and ss -40 C (doc/corners.md, failures too).
 
 `bash .ci/run` installs what the project uses, builds, tests, prints
 signoff/pending and runs the whole sign-off.
@@ -96,8 +114,9 @@ yet.
 | blocks/ | One leaf block a file, hand-written SPICE subcircuits (ports in doc/blocks.md) |
 | netlists/ | The levels above: fbdiv, dcc, athalf |
 | models/ | The coil's pi model and the behavioural blocks of the model |
+| rtl/ | The logic (athalf_ctrl.sv), its d_cosim wrapper and the reset test's bench |
 | benches/ | Plain ngspice decks of the benches |
-| athalf/ | Python: corners, the ngspice runner, waveform measurements, the benches, the loop equations, the sizing tables |
-| tests/ | pytest tests; tests/cases holds inputs the project wrote |
-| doc/ | Block table, sizing tables, plots, design failures (doc/failures/) |
+| athalf/ | Python: corners, the ngspice runner, waveform measurements, the block parameters, the benches, the loop equations, the budget, the sizing tables |
+| tests/ | pytest tests; tests/cases holds inputs the project wrote; tests/faults the planted faults (patches) |
+| doc/ | Block table, register map, budget method, extra corners, sizing tables, plots, design failures (doc/failures/) |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |

@@ -27,22 +27,31 @@ this small step.
 
 ## What is done
 
-Each loop now starts the same distance from its own lock voltage: the model's
-C2 and C1 start shifted by model_shift_mv (the table's 2.40 GHz voltage less
-the transistors' locked vctrl: -3.4 / -7.3 / +2.0 mV at tt / ss_hot /
-ff_cold). The same comparison then gives 4.72 / 16.71 / 11.88 %
-(model_error_pct of the loop bench's sign-off sim runs; model_error_same_v_pct,
-from the same voltages, 7.64 / 32.35 / 13.60 % in the same runs).
+First, each loop was started the same distance from its own lock voltage:
+the model's C2 and C1 shifted by model_shift_mv (the table's 2.40 GHz voltage
+less the transistors' locked vctrl: -3.4 / -7.3 / +2.0 mV at tt / ss_hot /
+ff_cold). That gave 4.72 / 16.71 / 11.88 % in the same runs. It was not kept
+as the row's figure: the comparison is defined from the same start, and the
+table's static offset is a real error of the model (it is what the band
+search and the cold start of the model lean on). So model_error_pct is the
+figure from the transistors' very voltages again (7.64 / 32.35 / 13.60 %),
+and the shifted start is printed beside it as model_error_lock_relative_pct,
+a diagnostic. The row model_agreement stays in signoff/pending at ss_hot.
+This is the first recorded attempt at that row.
 
 ## Still open
 
 - After the start the transistors settle more slowly than the model at
-  ss_hot (1.1 MHz off lock at 157 ns against the model's 0.2 MHz). The
-  oscillator's gain fitted in the closed loop itself (output frequency over
-  each feedback period against the varactors' node mean over it) is 140.6 /
-  98.4 / 192.5 MHz/V, against blockparams' 186.7 / 144.7 / 218.6 MHz/V from a
-  50 mV step of a source in the vco bench. Which of the two the closed loop
-  really has is not settled here; if the fit holds, the model's loop gain is
-  too high by a third at ss_hot.
-- The static offset of the table (about 1 MHz) is the model's, and the
-  same-voltage figure shows what it costs on a step this small.
+  ss_hot (1.1 MHz off lock at 157 ns against the model's 0.2 MHz). The cause
+  is found (doc/failures/model-kvco-in-loop.md): the oscillator's tail gate
+  relaxes for some 200 ns after the oscillation starts at the beginning of the
+  run, and its frequency drifts 1.7 MHz at fixed vctrl; the model has no such
+  drift. The closed-loop gain fit, corrected for that drift, agrees with
+  blockparams (149.3 against 144.7 MHz/V at ss_hot).
+- The static offset of the table (about 1 MHz at ss_hot): three parts,
+  measured in model-kvco-in-loop.md (the three-point quadratic, the table's
+  early window, and 1.4 MHz between blockparams' oscillator deck and the whole
+  macro at the same vctrl, not yet explained).
+- Next attempts: let the tail gate settle before hold release (a preset of
+  xdut.xvco.ng at its oscillating level), or give the model's oscillator the
+  measured relaxation; measure the table with the macro's own loads.
