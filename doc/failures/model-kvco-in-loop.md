@@ -11,7 +11,11 @@ condition) gave 186.7 / 144.7 / 218.6 MHz/V. The model also settled faster than
 the transistors. Started at the transistors' own voltages, its frequency-step
 response missed theirs by 32 % at ss_hot.
 
-## Which is right (ss_hot, band 5, runs in build/dev/kvco-loop/)
+## Which is right (ss_hot, band 5)
+
+The runs named below (A, B, C, E1, E2a, E2b, T) were one-off decks cut from the
+bench's own decks and run by hand in a scratch folder; they are not committed,
+and the bench does not repeat them.
 
 The model's figure is right. Four measurements of the gain near the lock
 voltage all give 144 to 149 MHz/V:
