@@ -25,7 +25,7 @@ def main(argv):
     if START not in text or END not in text:
         print("Error: README.md lacks the results markers")
         return 1
-    block = f"{START}\nFrom `{run}`. Each figure is from transistors (schematic) unless its row says model; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.\n\n{table}\n{END}"
+    block = f"{START}\nFrom `{run}`. Each figure is from transistors (schematic) unless its row says model or budget; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.\n\n{table}\n{END}"
     readme.write_text(re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: block, text, flags=re.S))
     return 0
 

@@ -23,35 +23,60 @@ ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmo
 ## Results
 
 <!-- results: made by `python3 -m athalf.readme` from build/signoff/athalf/spec/table.md -->
-From `signoff run signoff/athalf.toml in .ci/run on a clean clone, 2026-12-19, verdict SIGNOFF OPEN`. Each figure is from transistors (schematic) unless its row says model; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.
+From `signoff run signoff/athalf.toml in .ci/run on a clean clone at a611d1d, 2026-12-19, verdict SIGNOFF OPEN`. Each figure is from transistors (schematic) unless its row says model or budget; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest band's lowest frequency, varactor over the pump's output range (transistors) | at most 2.34 | 2.1714 | GHz | ff_cold | 2.0608 | 2.1714 | met on the schematic |
-| Highest band's highest frequency, varactor over the pump's output range (transistors) | at least 2.46 | 2.6501 | GHz | ss_hot | 2.6501 | 2.7493 | met on the schematic |
-| Least overlap of two adjacent bands (transistors) | at least 0 | 61.63 | MHz | ss_hot | 61.63 | 124.84 | met on the schematic |
-| Static phase error at lock, default pump trim code (transistors, loop run) | at most 40 | 19.686 | ps | tt | 16.799 | 19.686 | met on the schematic |
-| Closed-loop bandwidth, -3 dB of the reference-to-output phase transfer (model) | at least 3, at most 6 |  | MHz |  |  |  | not measured |
-| Phase margin of the open loop (model) | at least 55 |  | deg |  |  |  | not measured |
-| Random jitter 10 kHz to 100 MHz, corrector and driver included, estimated from .noise and the impulse sensitivity (model and budget) | at most 1.5 |  | ps |  |  |  | not measured |
-| Stretch: random jitter 10 kHz to 100 MHz (model and budget) | at most 1.2 |  | ps |  |  |  | not measured (stretch) |
-| Reference spur at 200 MHz offset (transistors, loop run) | at most -42 | -82.897 | dBc | ss_hot | -87.517 | -82.897 | met on the schematic |
+| Lowest band's lowest frequency, varactor over the pump's output range (transistors) | at most 2.34 | 2.1797 | GHz | ff_cold | 2.0666 | 2.1797 | met on the schematic |
+| Highest band's highest frequency, varactor over the pump's output range (transistors) | at least 2.46 | 2.6532 | GHz | ss_hot | 2.6532 | 2.7875 | met on the schematic |
+| Least overlap of two adjacent bands (transistors) | at least 0 | 55.98 | MHz | ss_hot | 55.98 | 135 | met on the schematic |
+| Static phase error at lock, default pump trim code (transistors, loop run) | at most 40 | 22.703 | ps | ss_hot | 10.151 | 22.703 | met on the schematic |
+| Closed-loop bandwidth, -3 dB of the reference-to-output phase transfer (model) | at least 3, at most 6 | 4.7994 | MHz | ff_cold | 4.5187 | 4.7994 | met on the schematic |
+| Phase margin of the open loop (model) | at least 55 | 57.07 | deg | ff_cold | 57.07 | 61.81 | met on the schematic |
+| Random jitter 10 kHz to 100 MHz, corrector and driver included, estimated from .noise and the impulse sensitivity (model and budget) | at most 1.5 | 0.4856 | ps | tt | 0.4856 | 0.4856 | met on the schematic |
+| Stretch: random jitter 10 kHz to 100 MHz (model and budget) | at most 1.2 | 0.4856 | ps | tt | 0.4856 | 0.4856 | met on the schematic (stretch) |
+| Reference spur at 200 MHz offset (transistors, loop run) | at most -42 | -86.285 | dBc | ss_hot | -107.27 | -86.285 | met on the schematic |
 | Largest \|output duty - 50 %\| for input duty 40 to 60 %, mismatch on, no trim (corrector bench) | at most 1 | 1.894 | % | tt sample 6 | 0.233 | 1.894 | missed on the schematic |
 | Stretch: largest \|output duty - 50 %\| for input duty 40 to 60 % (corrector bench) | at most 0.5 | 1.894 | % | tt sample 6 | 0.233 | 1.894 | missed on the schematic (stretch) |
 | Lowest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 34.979 | % | tt sample 1 | 34.977 | 50 | measured on the schematic (stretch) |
 | Highest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 70.037 | % | tt sample 1 | 50 | 70.037 | measured on the schematic (stretch) |
-| Cold start to lock, bias and band search included (model) | at most 12 |  | us |  |  |  | not measured |
-| Supply power at lock, corrector and driver included (transistors) | at most 40 | 13.012 | mW | tt | 13.012 | 13.012 | met on the schematic |
-| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.22037 | ps | tt | 0.22037 | 0.22037 | met on the schematic |
-| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.43326 | ps | ss_hot | 0.15588 | 0.43326 | met on the schematic |
-| Model against transistors on the response to a reference frequency step (model and transistors) | at most 20 |  | % |  |  |  | not measured |
-| Failed self-checks of the logic's bench, closed around the model | at most 0 |  | checks |  |  |  | not measured |
-| Cases run: cold start, loss of lock and relock, band override, corrector bypass, calibration that cannot succeed | at least 5 |  | cases |  |  |  | not measured |
-| Outputs unknown after reset (Icarus) | at most 0 |  | outputs |  |  |  | not measured |
+| Cold start to lock, bias and band search included (model) | at most 12 | 8.96 | us | tt | 8.96 | 8.96 | met on the schematic |
+| Supply power at lock, corrector and driver included (transistors) | at most 40 | 13.008 | mW | tt | 13.008 | 13.008 | met on the schematic |
+| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.35178 | ps | tt | 0.35178 | 0.35178 | met on the schematic |
+| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.59004 | ps | ss_hot | 0.35178 | 0.59004 | met on the schematic |
+| Model against transistors on the response to a reference frequency step (model and transistors) | at most 20 | 32.353 | % | ss_hot | 7.642 | 32.353 | missed on the schematic |
+| Failed self-checks of the logic's bench, closed around the model | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
+| Cases run: cold start, loss of lock and relock, band override, corrector bypass, calibration that cannot succeed | at least 5 | 6 | cases | tt | 6 | 6 | met on the schematic |
+| Outputs unknown after reset (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5 % derate (OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5 % derate (OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | Violations left after detailed routing (OpenROAD flow) | at most 0 |  | violations |  |  |  | not measured |
 <!-- end of results -->
+
+Where each figure comes from: rows marked (transistors) are from the
+schematic (every analog block as transistors, with estimated wire loads;
+nothing is drawn yet), rows marked (model) from the behavioural model whose
+parameters the same bench measures on the transistor blocks at that corner,
+and the jitter row from the budget, an estimate from .noise and impulse
+sensitivities (no noise is simulated in a transient: ngspice's devices are
+silent there). The budget row is judged at tt only, so `signoff run` runs
+the budget at tt; `signoff sim signoff/athalf.toml budget --corner ss_hot`
+(and ff_cold) gave 0.669 and 0.363 ps (doc/budget.md).
+
+Cost of a simulated microsecond, from the same CI run: the transistor closed
+loop took 16.2 / 19.8 / 22.9 s of wall time for its 30 ns slice from 100 to
+130 ns at tt / ss_hot / ff_cold, about 540 to 760 s per simulated
+microsecond; the model took 4.8 to 5.8 s per simulated microsecond for its
+step run and 7.1 to 7.5 s with the logic through d_cosim (model bench,
+cost_s_per_us and cold_cost_s_per_us), about a hundred times less.
+
+What is open (signoff/pending): the duty row under mismatch (three recorded
+attempts); the model against the transistors at ss_hot, 32.4 % from the same
+start against 20 % (one recorded attempt: the transistor oscillator's
+start-up drift and the model table's 1 MHz offset,
+doc/failures/loop-model-comparison.md); the filter-resistor fault, which the
+model bench voids at ss_hot instead of failing its row; the flow's three
+rows, the corrector's layout and its fault, and the datasheet.
 
 ## The design at a glance
 
