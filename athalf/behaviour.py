@@ -652,18 +652,20 @@ def first_edge(f0, fb_delay, t_ref_mid, lag):
 
 def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e-12,
               cycles=300, step_hz=0.0, step_cycle=None, trim=4, dcc_on=None, tmax=None,
-              name="model"):
+              name="model", mid0=None):
     """Run athalf_model at the corner of MEASURED (blockparams.measure's dict) with the
     logic's ports driven by sources, and return the feedback edges and vctrl.
 
     Start: the bias already on; band code BAND (default measured["band_lock"]); vctrl and
-    the filter's mid node preset to VCTRL0 (default measured["v_lock_v"]); hold high (park)
+    the filter's mid node preset to VCTRL0 (default measured["v_lock_v"]; the mid node to
+    MID0 where given: C1 apart from C2); hold high (park)
     until T_RELEASE (s; 0: low from the start), then low; pump trim code TRIM; the
     reference's first rising edge at 0.5 ns or later and fb's first rising edge LAG (s,
     positive: fb late) after it (the oscillator's phase and the divider's count are set for
     it from the model's frequency at VCTRL0); CYCLES reference cycles of 200 MHz, the
     period changing to 1/(200 MHz + STEP_HZ) from reference cycle STEP_CYCLE on (default:
-    no step); dcc_en rising at DCC_ON (s; default: low all through). The reference is a
+    no step); dcc_en rising at DCC_ON (s; default None: low all through; 0: high from the
+    start). The reference is a
     pwl of 50 ps edges through 50 ohm; the logic's levels through 1 kohm. Time step at most
     TMAX (default 0.6 over the table's lowest frequency, above a half period: the model
     resolves no 2.4 GHz wave, athalf_osc puts a time point just after each crossing).
@@ -713,8 +715,12 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
     tbits = [vdd * ((trim >> k) & 1) for k in range(3)]
     hold = (f"vhold holds 0 pwl(0 {vdd} {t_release:.6g} {vdd} {t_release + 100e-12:.6g} 0)"
             if t_release > 0 else "vhold holds 0 0")
-    dcc = (f"vdcc dccs 0 pwl(0 0 {dcc_on:.6g} 0 {dcc_on + 100e-12:.6g} {vdd})" if dcc_on
-           else "vdcc dccs 0 0")
+    if dcc_on is None:
+        dcc = "vdcc dccs 0 0"
+    elif dcc_on <= 0:
+        dcc = f"vdcc dccs 0 {vdd}"
+    else:
+        dcc = f"vdcc dccs 0 pwl(0 0 {dcc_on:.6g} 0 {dcc_on + 100e-12:.6g} {vdd})"
     lines = [f"* athalf_model run (athalf.behaviour.run_model), corner {measured.get('corner', '?')}",
              ngspice.header_text(corners.CORNERS.get(measured.get("corner"))), ngspice.netlist_text(),
              MODEL.read_text(), params,
@@ -726,7 +732,7 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
     lines += [f"vt{k} t{k}s 0 {tbits[k]}\nrt{k} t{k}s t{k} 1k" for k in range(3)]
     lines += ["xm vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
               "cclk50 clk50 vss 5f", "cfb50 fb50 vss 5f",
-              f".ic v(xm.vctrl)={vctrl0} v(xm.xlf.mid)={vctrl0}",
+              f".ic v(xm.vctrl)={vctrl0:.9g} v(xm.xlf.mid)={vctrl0 if mid0 is None else mid0:.9g}",
               ".option method=trap", f".tran {tmax:.4g} {tstop:.9g} 0 {tmax:.4g}",
               ".control", f"pre_osdi {osdi()}", "run", "set wr_singlescale", "set numdgt=15",
               "wrdata model.dat v(ref) v(xm.vctrl) v(xm.nduty)",

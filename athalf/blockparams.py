@@ -102,7 +102,12 @@ R_SET = 1e3                     # ohm: the vctrl source's resistance in the vco 
 VCTRL_AIM = 0.030               # V: a point's mean vctrl must lie this near the source
 WIRE_VCTRL = 12e-15             # F: netlists/athalf.spice, Ccw_vctrl
 LOADS_DEFAULT = 0.92e-12        # F: blocks/lf.spice header (varactors, pump, wires) w/o "vco"
-VCO_STEP = 6e-12                # s: max time step of the vco decks (1/70 period at 2.4 GHz)
+# s: max time step of the vco decks: the loop bench's own (1/50 of the period at 2.40 GHz,
+# athalf/loopbench.py STEP). Under the trapezoidal rule an oscillator runs slow by about
+# (w h)^2 / 12 of its frequency at a step h: 0.13 % (3.2 MHz) at this step, 0.07 % at 6 ps.
+# The model stands for the transistor loop as ngspice runs it, so its table carries the
+# same error (doc/failures/model-table-time-step.md).
+VCO_STEP = 1 / (F_TARGET * 50)
 # The oscillator's frequency settles in about 15 ns from the kick at 0.2 ns (the varactors'
 # well node vtune behind its resistor, blocks/vco.spice; band 7 at tt: 9 MHz above its
 # final value at 6 ns, 0.9 MHz at 12 ns, 0.2 MHz at 16 ns)

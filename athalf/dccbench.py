@@ -91,12 +91,15 @@ CELLS = ("bias", "dcc_pair", "dcc_comparator", "dcc_driver", "dcc_detector")
 F_CLK = 2.40e9
 PERIOD = 1.0 / F_CLK
 RSRC = 150.0            # ohm a leg: the tank's source impedance
-# Tank amplitude (V, single-ended peak) and common mode (V) measured by the vco
-# bench (vctrl 0.85 V, band of 2.40 GHz) while it still held vctrl with 10 pF: the
-# duty figures recorded so far were made with these. With the loop's own loads on
-# vctrl, blocks/vco.spice's header now gives 0.68 / 1.01 V (tt), 0.65 / 0.96 V
-# (ss_hot) and 0.70 / 1.08 V (ff_cold); not taken over here yet.
-TANK = {"tt": (0.66, 1.03), "ss_hot": (0.63, 0.97), "ff_cold": (0.68, 1.10)}
+# Tank amplitude (V, single-ended peak) and common mode (V) at each corner, as the
+# vco bench measures them in the loop's own condition (the real bias, div2_cml and
+# dcc_pair on the tank, the real lf and an idle cp on vctrl), in the band that holds
+# 2.40 GHz, at vctrl 0.85 V: blocks/vco.spice's header, table MEASURED (the bench's
+# tank_amp_v / tank_cm_v, rounded to 10 mV: 0.675 / 1.012 V at tt, 0.653 / 0.956 V
+# at ss_hot, 0.696 / 1.081 V at ff_cold). Before the vco bench took the loop's loads
+# on vctrl (it held vctrl with 10 pF) it gave 0.66 / 1.03, 0.63 / 0.97 and
+# 0.68 / 1.10 V, and duty figures made before this drive are from those.
+TANK = {"tt": (0.68, 1.01), "ss_hot": (0.65, 0.96), "ff_cold": (0.70, 1.08)}
 POINTS = [35 + 2.5 * k for k in range(15)]
 T_RAW = 6e-9            # uncorrected run: within 0.3 % of a 12 ns run (checked at 45 to 55 %)
 T_EN = 1e-9             # en rises here in the corrected run

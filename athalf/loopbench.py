@@ -18,17 +18,19 @@ Phases (each announced by a `# phase:` line as it starts):
    edge; trap at a step of 1/50 of the oscillator period or less. The run is
    one ngspice session in pipe mode, advanced in segments of reference
    cycles: it stops once settled (the last 2 x 20 offsets within
-   SETTLE_PTP peak to peak, and their two 20-cycle means within SETTLE_DRIFT
-   of each other), else at the cap of CAP_CYCLES reference cycles. Only the
+   SETTLE_PTP peak to peak, their two 20-cycle means within SETTLE_DRIFT
+   of each other, and C1's pull within SETTLE_PULL), else at the cap of
+   CAP_CYCLES reference cycles. Only the
    vectors that the figures use are saved (.save in benches/loop.sp).
-5. The model (models/athalf_model.spice) from the transistors' state at their
-   first reference edge (model_start), for as many cycles: from the
-   transistors' very voltages, model_error_pct (the row model_agreement's
-   figure: the same start); and, as a diagnostic beside it, with each loop
-   started the same distance from its own lock voltage (model_shift_mv: the
-   model's table puts 2.40 GHz that far from the transistors' locked vctrl),
-   model_error_lock_relative_pct, which leaves the table's static offset out
-   (doc/failures/loop-model-comparison.md, model-kvco-in-loop.md).
+5. Reference step (the comparison of the row model_agreement): once the loop has
+   settled (or at the cap), the reference's frequency steps by REF_STEP_HZ (+1 MHz,
+   +12 MHz at the output), phase-continuous (step_reference), and STEP_CYCLES more
+   cycles run. The model (models/athalf_model.spice, parameters from this run's block
+   measurements) runs the same step from rest at its own lock (MODEL_STEP_AT cycles
+   first). The lock's figures come from the run before the step.
+6. As a diagnostic, the model from the transistors' state at hold release
+   (model_start): the start-up's own frequency and phase step, on which the
+   oscillator's start-up drifts sit (doc/failures/loop-model-comparison.md).
 
 The run from hold release is a frequency step and a phase step: vctrl and C1
 are preset so that at the first fb edge C1 stands where the model's table
@@ -78,12 +80,24 @@ transistors, schematic with estimated wire loads):
   power_mw               vdd times the mean supply current
   lock_time_ns           the last time that the offset left a band of 10 ps
                          about its final mean
+  ref_step_mhz, step_mhz the reference's step and the output's (N times it)
+  step_final_mhz         the transistors' output frequency change at the run's end (the
+                         last LAST/2 averages), model_step_final_mhz the model's
+  step_peak_offset_ps    the largest fb - ref edge offset after the step (linear range)
   model_error_pct        the largest difference between the transistors' and the
-                         model's output-frequency responses (feedback periods,
-                         AVERAGE at a time, timed from each one's first reference
-                         edge), in % of step_mhz, both loops from the same
-                         voltages; model_error_lock_relative_pct the same with
-                         the model started model_shift_mv away (a diagnostic)
+                         model's responses to the reference step (output frequency over
+                         AVERAGE feedback periods, less its value before the step, timed
+                         from the step's first reference edge), in % of step_mhz
+  model_error_release_pct  the same comparison of the run from hold release, the model
+                         from the transistors' very voltages (a diagnostic), in % of
+                         release_step_mhz (that response's largest deviation from its
+                         final frequency)
+  model_shift_mv         the model table's 2.40 GHz voltage less the transistors' locked vctrl
+  tail_gate_kick_mv      the oscillator's tail gate's start-up kick (the closed deck's
+                         first 11 ns, no preset); tail_gate_start_mv its level after the
+                         kick, with the preset, less its operating point
+  c1_pull_ps             the mean offset that C1's charging still asks of the pump over
+                         the last LAST cycles (c1_pull): the offset's distance from rest
   cycles_run             reference cycles that the closed loop ran
   settled                1 if it stopped by the settling test, 0 at the cap
 
@@ -117,6 +131,7 @@ CAP_CYCLES = 320            # hard cap of the closed loop: 1.6 us
 LAST = 20                   # cycles judged at the end
 SETTLE_PTP = 3e-12          # settled: the last 2 x LAST offsets within 3 ps peak to peak ...
 SETTLE_DRIFT = 0.5e-12      # ... and their two LAST-cycle means within 0.5 ps
+SETTLE_PULL = 1e-12         # ... and C1's charging current asks for no more than 1 ps of offset
 FIRST_CHECK = 60            # reference cycles before the first check of settling
 SEGMENT = 10                # reference cycles between checks
 SLICE = (100e-9, 130e-9)    # the closed loop's 30 ns slice whose wall time is printed
@@ -127,6 +142,12 @@ DEFAULT_TRIM = 4            # pump trim code 100
 PHASE_ERROR = 200e-12       # the closed loop starts with feedback lagging by this
 BAND_CHECK = 15e6           # a parked run this far off the table's frequency: search by parked runs
 AVERAGE = 3                 # feedback periods averaged for the output frequency
+REF_STEP_HZ = 1e6           # the comparison's reference step after lock: +1 MHz (+12 MHz out)
+STEP_CYCLES = 60            # reference cycles run after the step
+MODEL_STEP_AT = 160         # the model's cycles at rest before its step (as the model bench)
+TEDGE = 50e-12              # the reference's edges (benches/loop.sp, tedge)
+GATE_STILL = 0.1e-3         # V: a tail gate that moves less adds no term to the gain fit
+KICK_WINDOW = 3e-9          # the tail gate's level after its start-up kick: the dry run's last 3 ns
 HARMONICS = range(1, 7)     # sidebands at 200 MHz to 1.2 GHz
 VTUNE = "xdut.xvco.vtune"   # the varactors' node inside the oscillator
 TAIL_GATE = "xdut.xvco.ng"  # the oscillator's filtered tail gate (kvco_fit's second term)
@@ -374,12 +395,13 @@ def linear_settle_cycles(icp, kvco, r, c1, c2, theta0, df, push=0.0, cycles=CAP_
                   [0.0, 1 / (r * c1), -1 / (r * c1)]])
     step = expm(a / F_REF)
     x = np.array([theta0, df / kvco + push, df / kvco])
-    error = np.empty(cycles + 1)
+    error, pull = np.empty(cycles + 1), np.empty(cycles + 1)
     for n in range(cycles + 1):
         error[n] = x[0]
+        pull[n] = (x[1] - x[2]) / (F_REF * r * icp)
         x = step @ x
     for n in range(2 * LAST, error.size + 1):
-        if settled(error[:n]):
+        if settled(error[:n], np.mean(pull[n - LAST:n])):
             return n
     return None
 
@@ -423,7 +445,10 @@ def closed_deck_start(folder, body, params, t_stop=11e-9):
     (same deck, same operating point, the pump idle). Returns (fb's rising edges, C2's
     mean over the two tank periods before the first fb edge and C1's voltage there, each
     less the preset vc0: the charge that the varactors move as the oscillation grows
-    lifts C2, and a little of it reaches C1). The parked
+    lifts C2, and a little of it reaches C1), the tail gate's kick (its mean over the run's
+    last KICK_WINDOW less its value at t = 0: the growing swing lifts the oscillator's tail
+    node, which kicks its filtered gate through the tail device's capacitance) and the
+    tail gate at t = 0. The parked
     run's edges do not serve: with vctrl and C1 preset elsewhere the operating point can
     leave the dividers in another state (the first offset came out 1.9 ns, not 0.2 ns, at
     tt)."""
@@ -435,17 +460,55 @@ def closed_deck_start(folder, body, params, t_stop=11e-9):
         raise waves.WaveError("the closed-loop deck gave no feedback edge in its first 11 ns")
     v_c2, v_c1 = model_start(t, vectors[3], vectors[6], edges[0])
     vc0 = float(params["vc0"])
-    return edges, v_c2 - vc0, v_c1 - vc0
+    gate = vectors[7]
+    late = t >= t[-1] - KICK_WINDOW
+    if np.count_nonzero(late) < 2:
+        raise waves.WaveError("the closed-loop deck's first run is too short for the tail gate's kick")
+    kick = float(np.trapezoid(gate[late], t[late]) / (t[late][-1] - t[late][0])) - float(gate[0])
+    return edges, v_c2 - vc0, v_c1 - vc0, kick, float(gate[0])
 
 
-def settled(offsets, last=LAST, ptp=SETTLE_PTP, drift=SETTLE_DRIFT):
-    """Whether the last 2 x LAST offsets lie within PTP peak to peak and their two LAST-cycle
-    means within DRIFT of each other (False while there are fewer than 2 x LAST)."""
+def settled(offsets, pull=None, last=LAST, ptp=SETTLE_PTP, drift=SETTLE_DRIFT, most=SETTLE_PULL):
+    """Whether the last 2 x LAST offsets lie within PTP peak to peak, their two LAST-cycle
+    means within DRIFT of each other, and (when PULL, c1_pull's figure, is given) C1's
+    charge still to come asks for no more than MOST of offset (False while there are fewer
+    than 2 x LAST offsets). The offsets alone are fooled where C1's slow tail turns: at
+    the turn they stand still for some 40 cycles while the loop is still some ps from rest
+    (doc/failures/loop-settle-at-a-turn.md)."""
     offsets = np.asarray(offsets, dtype=float)
     if offsets.size < 2 * last:
         return False
     tail = offsets[-2 * last:]
-    return bool(np.ptp(tail) <= ptp and abs(waves.offset_drift(offsets, last)) <= drift)
+    still = bool(np.ptp(tail) <= ptp and abs(waves.offset_drift(offsets, last)) <= drift)
+    if pull is not None:
+        if not np.isfinite(pull):
+            raise waves.WaveError(f"C1's pull must be a finite number, not {pull!r}")
+        still = still and abs(pull) <= most
+    return still
+
+
+def c1_pull(t, vctrl, mid, t_ref, r, icp, last=LAST):
+    """The feedback edge's mean offset (s, fb minus ref) that C1's charging still asks of the
+    pump: over the last LAST reference cycles (between the edges T_REF), the mean of vctrl
+    less C1's node MID is R times the current into C1, which the pump can only give as a net
+    charge, a mean offset of (vctrl - mid) T_ref / (R Icp) (ICP: the PFD and pump's gain,
+    mean current = Icp offset / T_ref; fb lagging pumps up, into vctrl). It is the offset's
+    distance from where the loop will rest, to first order."""
+    t_ref = np.asarray(t_ref, dtype=float)
+    if t_ref.size < last + 1:
+        raise waves.WaveError(f"{t_ref.size} reference edges, fewer than the {last + 1} of C1's pull")
+    if not (np.isfinite(r) and r > 0 and np.isfinite(icp) and icp > 0):
+        raise waves.WaveError(f"R {r!r} and Icp {icp!r} must be positive")
+    t, vctrl = waves._arrays(t, vctrl)
+    _, mid = waves._arrays(t, mid)
+    a, b = t_ref[-last - 1], t_ref[-1]
+    inside = (t >= a) & (t <= b)
+    if np.count_nonzero(inside) < 2:
+        raise waves.WaveError("no samples over the last reference cycles for C1's pull")
+    ts = np.concatenate([[a], t[inside], [b]])
+    gap = np.interp(ts, t, vctrl - mid)
+    mean = np.trapezoid(gap, ts) / (b - a)
+    return float(mean * (b - a) / last / (r * icp))
 
 
 def kvco_fit(t_fb, t, vtune, tail_gate=None):
@@ -461,7 +524,9 @@ def kvco_fit(t_fb, t, vtune, tail_gate=None):
     with a time constant of about 175 ns at ss_hot, and the frequency at a fixed vtune
     rises 1.1 to 1.7 MHz with it (-214 MHz per volt of ng). vtune falls over the same
     hundreds of ns, so a line in v alone hands the drift to the gain: 98 MHz/V at ss_hot
-    where a step of vctrl gives 145 to 149 (doc/failures/model-kvco-in-loop.md)."""
+    where a step of vctrl gives 145 to 149 (doc/failures/model-kvco-in-loop.md). A tail
+    gate that moves less than GATE_STILL adds no term (the bench now presets it at its
+    running level, doc/failures/loop-settle-at-a-turn.md)."""
     t_fb = np.asarray(t_fb, dtype=float)
     if t_fb.size < 12:
         raise waves.WaveError("a gain fit needs ten feedback periods or more")
@@ -481,13 +546,15 @@ def kvco_fit(t_fb, t, vtune, tail_gate=None):
     if tail_gate is not None:
         _, gate = waves._arrays(t, tail_gate)
         g_mean = period_means(gate)
-        if np.ptp(g_mean) < 0.1e-3:
-            raise waves.WaveError(f"the tail gate moves {np.ptp(g_mean) * 1e3:.3g} mV, too little "
-                                  "for a second term")
-        if abs(np.corrcoef(v_mean, g_mean)[0, 1]) > 0.999:
-            raise waves.WaveError("vtune and the tail gate move together: the fit cannot tell "
-                                  "the gain from the drift")
-        columns.append(g_mean)
+        if not np.all(np.isfinite(g_mean)):
+            raise waves.WaveError("the tail gate holds values that are not finite")
+        # A gate that moves less than GATE_STILL (the bench presets it at its running
+        # level) has no drift to hand over: the fit is the line in v alone.
+        if np.ptp(g_mean) >= GATE_STILL:
+            if abs(np.corrcoef(v_mean, g_mean)[0, 1]) > 0.999:
+                raise waves.WaveError("vtune and the tail gate move together: the fit cannot tell "
+                                      "the gain from the drift")
+            columns.append(g_mean)
     x = np.column_stack(columns)
     coef, *_ = np.linalg.lstsq(x, f, rcond=None)
     fit = 1 - np.sum((f - x @ coef) ** 2) / np.sum((f - np.mean(f)) ** 2)
@@ -575,7 +642,7 @@ def analyse(t, ref, fb, clk, vctrl, isup, vdd, vtune=None, tail_gate=None):
             "kvco_mhz_per_v": kvco / 1e6,
             "kvco_fit_span_mv": span * 1e3,
             "spur_fm_dbc": waves.fm_spur_dbc(abs(kvco), vm, F_REF),
-            "step_mhz": step / 1e6,
+            "release_step_mhz": step / 1e6,
         })
     return figures, (times, offsets)
 
@@ -596,45 +663,52 @@ def model_start(t, vctrl, mid, t_ref0, window=2 / F_OUT):
 
 def model_run(folder, measured, band, v_c2, v_mid, lag, cycles):
     """athalf_model at the corner of MEASURED (blockparams.measure's dict, from this bench's
-    own runs) from the transistor run's start: band code BAND, hold low and the corrector
-    on from t = 0 (as benches/loop.sp), vctrl (C2) preset to V_C2 and the filter's C1 node
-    to V_MID, fb's first rising edge LAG after the reference's first (positive: fb late),
-    CYCLES reference cycles of 200 MHz. Returns the model's reference and feedback edges
-    (its PFD's digital events, s). The deck follows athalf.behaviour.run_model, with C1
-    and C2 preset apart (at the first reference edge the varactors' start-up charge has
-    lifted C2 above C1)."""
+    own runs) from the transistor run's start at hold release: band code BAND, hold low and
+    the corrector on from t = 0 (as benches/loop.sp), vctrl (C2) preset to V_C2 and the
+    filter's C1 node to V_MID (at the first reference edge the varactors' start-up charge
+    has lifted C2 above C1), fb's first rising edge LAG after the reference's first
+    (positive: fb late), CYCLES reference cycles of 200 MHz (athalf.behaviour.run_model).
+    Returns the model's reference and feedback edges (its PFD's digital events, s)."""
     from . import behaviour
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(measured["vdd"])
-    f0 = behaviour.model_frequency(measured, band, v_c2)
-    period = 1 / F_REF
-    tdel = max(0.5e-9, 0.5e-9 - lag)
-    tstop = tdel + (cycles + 0.5) * period
-    count, phase0 = behaviour.first_edge(f0, measured["fb_delay_s"], tdel + behaviour.M_REF_EDGE / 2, lag)
-    params = behaviour.model_params(measured, m_count=count, m_phase0=phase0, m_tbias=1e-12, m_tben=1e-12)
-    ref_line, _ = behaviour.reference(tdel, period, period, tstop + period, tstop, vdd, behaviour.M_REF_EDGE)
-    tmax = 0.6 / float(np.min(measured["band_f_hz"]))
-    bits = [vdd * ((band >> k) & 1) for k in range(4)]
-    tbits = [vdd * ((DEFAULT_TRIM >> k) & 1) for k in range(3)]
-    lines = [f"* athalf_model from the loop bench's start, corner {measured.get('corner', '?')}",
-             ngspice.header_text(corners.CORNERS.get(measured.get("corner"))), ngspice.netlist_text(),
-             behaviour.MODEL.read_text(), params,
-             f".param vdd={vdd}", "vsupply vdd 0 {vdd}", "vground vss 0 0", ref_line, "rref refsrc ref 50",
-             f"vbias biass 0 {vdd}", "rbias biass bias_en 1k", "vhold holds 0 0", "rhold holds hold 1k",
-             f"vdcc dccs 0 {vdd}", "rdcc dccs dcc_en 1k"]
-    lines += [f"vb{k} b{k}s 0 {bits[k]}\nrb{k} b{k}s b{k} 1k" for k in range(4)]
-    lines += [f"vt{k} t{k}s 0 {tbits[k]}\nrt{k} t{k}s t{k} 1k" for k in range(3)]
-    lines += ["xm vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
-              "cclk50 clk50 vss 5f", "cfb50 fb50 vss 5f",
-              f".ic v(xm.vctrl)={v_c2:.9g} v(xm.xlf.mid)={v_mid:.9g}",
-              ".option method=trap", f".tran {tmax:.4g} {tstop:.9g} 0 {tmax:.4g}",
-              ".control", f"pre_osdi {behaviour.osdi()}", "run",
-              "eprint xm.dref > ref_events.txt", "eprint xm.dfb > fb_events.txt", ".endc", ".end", ""]
-    for old in ("ref_events.txt", "fb_events.txt"):
-        (folder / old).unlink(missing_ok=True)
-    ngspice.run("\n".join(lines), folder, "model")
-    return behaviour.event_edges(folder / "ref_events.txt"), behaviour.event_edges(folder / "fb_events.txt")
+    run = behaviour.run_model(folder, measured, band=band, vctrl0=v_c2, mid0=v_mid, t_release=0.0,
+                              lag=lag, cycles=cycles, dcc_on=0.0)
+    return run["t_ref"], run["t_fb"]
+
+
+def model_step_run(folder, measured, band):
+    """athalf_model at the corner of MEASURED at rest at its own lock (band BAND, vctrl and
+    C1 at the table's 2.40 GHz point, fb on time, hold low and the corrector on from t = 0),
+    MODEL_STEP_AT reference cycles, then the reference's frequency stepped by REF_STEP_HZ
+    for STEP_CYCLES cycles (athalf.behaviour.run_model). Returns (reference edges, feedback
+    edges, the first reference edge of the new period), the edges as its PFD reads them."""
+    from . import behaviour
+    run = behaviour.run_model(folder, measured, band=band, vctrl0=voltage_for(measured, band, F_OUT),
+                              t_release=0.0, lag=0.0, cycles=MODEL_STEP_AT + STEP_CYCLES,
+                              step_hz=REF_STEP_HZ, step_cycle=MODEL_STEP_AT, dcc_on=0.0,
+                              name="model_step")
+    t_ref = np.asarray(run["t_ref"], dtype=float)
+    later = t_ref[t_ref >= run["t_step"] - 1e-15]
+    if later.size == 0:
+        raise waves.WaveError("the model's run has no reference edge after its step")
+    return t_ref, run["t_fb"], float(later[0])
+
+
+def ref_step_response(t_fb, t_edge, average=AVERAGE, before=LAST):
+    """The output frequency's response to the reference step whose first edge of the new
+    period crosses at T_EDGE: (times from T_EDGE (s), the frequency over AVERAGE feedback
+    periods less the frequency before the step (Hz), the frequency before the step: N_DIV
+    over the mean of the BEFORE feedback periods that end at or before T_EDGE)."""
+    t_fb = np.asarray(t_fb, dtype=float)
+    prior = t_fb[t_fb <= t_edge]
+    after = t_fb[t_fb > t_edge]
+    if prior.size < before + 1:
+        raise waves.WaveError(f"{prior.size} feedback edges before the step, fewer than {before + 1}")
+    if after.size < average + 2:
+        raise waves.WaveError(f"{after.size} feedback edges after the step: too few for a response")
+    f_before = N_DIV * before / (prior[-1] - prior[-1 - before])
+    # from the last edge before the step on, so that the first average spans the step
+    times, freq = waves.frequency_track(np.concatenate([prior[-1:], after]), N_DIV, average)
+    return times - t_edge, freq - f_before, f_before
 
 
 def model_error(t0_a, t_fb_a, t0_b, t_fb_b):
@@ -647,10 +721,30 @@ def model_error(t0_a, t_fb_a, t0_b, t_fb_b):
     return waves.response_error_pct(ta - t0_a, fa, tb - t0_b, fb_, step), step
 
 
-def closed_loop(folder, text, tdel, vdd):
-    """Run the closed loop in segments until settled or at the cap; returns the vectors and
-    the reference cycles run. Prints the wall time of the closed loop's SLICE (a comment,
-    no figure: wall time depends on the machine)."""
+def step_reference(session, tdel, cycles, vdd, step_hz=REF_STEP_HZ, after=STEP_CYCLES):
+    """Step the reference source vref (benches/loop.sp: pulse, first rising edge at TDEL,
+    period 1/F_REF, TEDGE edges) of a running SESSION by STEP_HZ after CYCLES reference
+    cycles and run AFTER cycles of the new period. Phase-continuous: the source is altered
+    while the reference is low (three quarters into cycle CYCLES), and its new wave starts
+    with the rising edge that the old one would have made next. Returns the time of the
+    alteration (the data before it are the old period's)."""
+    t_alter = tdel + (cycles + 0.75) / F_REF
+    session.advance(t_alter)
+    period = 1 / (F_REF + step_hz)
+    first = tdel + (cycles + 1) / F_REF
+    session.command(f"alter @vref[pulse] = [ 0 {vdd:.6g} {first:.12g} {TEDGE:.6g} {TEDGE:.6g} "
+                    f"{period / 2 - TEDGE:.12g} {period:.12g} ]")
+    session.advance(first + (after + 0.5) * period)
+    return t_alter
+
+
+def closed_loop(folder, text, tdel, vdd, r, icp):
+    """Run the closed loop in segments until settled or at the cap, then step the reference's
+    frequency by REF_STEP_HZ and run STEP_CYCLES more cycles. Returns the vectors, the
+    reference cycles run before the step, and the time of the step (the stop at which the
+    reference's source was altered, in a low half of its wave: the data before it are the
+    lock's, and the new period starts at the next rising edge). Prints the wall time of the
+    closed loop's SLICE (a comment, no figure: wall time depends on the machine)."""
     session = Session(folder, "loop", text)
     try:
         session.advance(tdel + SLICE[0])
@@ -662,21 +756,25 @@ def closed_loop(folder, text, tdel, vdd):
         cycles = FIRST_CHECK
         while True:
             session.advance(tdel + cycles / F_REF)
-            t, (ref, fb) = session.vectors(LOOP_VECTORS[:2], "check.dat")
-            _, offsets = waves.edge_offsets(waves.crossings(t, ref, vdd / 2, "rise"),
-                                            waves.crossings(t, fb, vdd / 2, "rise"))
-            done = settled(offsets)
-            print(f"# closed loop: {cycles} reference cycles, {'settled' if done else 'not settled'}",
-                  flush=True)
+            names = [LOOP_VECTORS[k] for k in (0, 1, 3, 6)]
+            t, (ref, fb, vctrl, mid) = session.vectors(names, "check.dat")
+            t_ref = waves.crossings(t, ref, vdd / 2, "rise")
+            _, offsets = waves.edge_offsets(t_ref, waves.crossings(t, fb, vdd / 2, "rise"))
+            pull = c1_pull(t, vctrl, mid, t_ref, r, icp)
+            done = settled(offsets, pull)
+            print(f"# closed loop: {cycles} reference cycles, {'settled' if done else 'not settled'} "
+                  f"(C1's pull {pull * 1e12:.3g} ps)", flush=True)
             if done or cycles >= CAP_CYCLES:
                 break
             cycles = min(cycles + SEGMENT, CAP_CYCLES)
+        phase(f"reference step of {REF_STEP_HZ / 1e6:g} MHz")
+        t_alter = step_reference(session, tdel, cycles, vdd)
         t, vectors = session.vectors(LOOP_VECTORS, "loop.dat")
     finally:
         session.close(check=False)
     if session.proc.returncode != 0:
         raise ngspice.NgspiceError(f"loop: ngspice exit {session.proc.returncode}")
-    return t, vectors, cycles
+    return t, vectors, cycles, t_alter
 
 
 def main(folder, argv):
@@ -713,39 +811,64 @@ def main(folder, argv):
     # The start: the deck's first nanoseconds from the lock voltage give the push (C2 and
     # C1 above their preset when the first fb edge comes); the loop equations then give C1's
     # offset; the deck's own fb edges at that preset place the reference.
-    _, d2, d1 = closed_deck_start(folder, closed_body, params)
+    # The tail gate is preset below its operating point by the kick that the growing swing
+    # gives it, so that it starts at its running level, as after the band search's
+    # microseconds: left alone it relaxes with about 180 ns, and the oscillator's frequency
+    # with it by 1 to 3 MHz, which the loop tracks with several ps of extra offset for a
+    # microsecond (doc/failures/loop-settle-at-a-turn.md).
+    _, d2, d1, kick, gate_op = closed_deck_start(folder, closed_body, params)
     df, n_plan = plan_start(*loop, push=d2 - d1)
     vc0 = voltage_for(measured, band, F_OUT + df) - d1
     params["vc0"] = f"{vc0:.6g}"
-    edges, d2, d1 = closed_deck_start(folder, closed_body, params)
+    closed_body += f"\n.ic v({TAIL_GATE})={gate_op - kick:.6g}\n"
+    edges, d2, d1, kick_after, gate_0 = closed_deck_start(folder, closed_body, params)
+    print(f"tail_gate_kick_mv = {kick * 1e3:.4g}")
+    print(f"tail_gate_start_mv = {(gate_0 + kick_after - gate_op) * 1e3:.4g}")
     tdel = reference_delay(edges)
-    params.update(tdel=f"{tdel:.6g}", tstop=f"{tdel + CAP_CYCLES / F_REF:.6g}")
+    params.update(tdel=f"{tdel:.6g}", tstop=f"{tdel + (CAP_CYCLES + STEP_CYCLES + 2) / F_REF:.6g}")
     print(f"step_aim_mhz = {df / 1e6:.6g}")
     print(f"push_mv = {(d2 - d1) * 1e3:.6g}")
     print(f"# the loop equations (measured Icp {loop[0] * 1e6:.4g} uA, Kvco {kvco / 1e6:.4g} MHz/V) "
           f"settle this start in {n_plan} reference cycles; vctrl and C1 preset to {vc0:.4f} V "
           f"(lock {v_lock:.4f} V by the model's table)", flush=True)
-    t, (ref, fb, clk, vctrl, isup, vtune, mid, gate), cycles = closed_loop(
-        folder, deck("loop", closed_body, params), tdel, vdd)
+    t_all, vectors, cycles, t_alter = closed_loop(folder, deck("loop", closed_body, params), tdel, vdd,
+                                                  loop[2], loop[0])
+    # The lock's figures from the run before the reference step; the step's response after it.
+    lock = t_all < t_alter
+    t, (ref, fb, clk, vctrl, isup, vtune, mid, gate) = t_all[lock], [v[lock] for v in vectors]
     figures, (times, offsets) = analyse(t, ref, fb, clk, vctrl, isup, vdd, vtune, gate)
+    t_ref_lock = waves.crossings(t, ref, vdd / 2, "rise")
+    pull = c1_pull(t, vctrl, mid, t_ref_lock, loop[2], loop[0])
+    figures["c1_pull_ps"] = pull * 1e12
     figures["cycles_run"] = cycles
-    figures["settled"] = float(settled(offsets))
+    figures["settled"] = float(settled(offsets, pull))
+    ref_all, fb_all = vectors[0], vectors[1]
+    t_ref_all = waves.crossings(t_all, ref_all, vdd / 2, "rise")
+    t_fb_all = waves.crossings(t_all, fb_all, vdd / 2, "rise")
+    t_edge = float(t_ref_all[t_ref_all > t_alter][0])
+    ta, da, _ = ref_step_response(t_fb_all, t_edge)
+    _, step_offsets = waves.edge_offsets(t_ref_all[t_ref_all > t_alter], t_fb_all[t_fb_all > t_alter])
+    figures["ref_step_mhz"] = REF_STEP_HZ / 1e6
+    figures["step_mhz"] = N_DIV * REF_STEP_HZ / 1e6
+    figures["step_final_mhz"] = float(np.mean(da[-LAST // 2:])) / 1e6
+    figures["step_peak_offset_ps"] = float(np.max(np.abs(step_offsets))) * 1e12
     if "--no-model" not in argv:
-        phase("model from the transistors' start")
+        phase("model: the same reference step from rest at its lock")
+        m_ref, m_fb, m_edge = model_step_run(folder / "model_step", measured, band)
+        tb, db, _ = ref_step_response(m_fb, m_edge)
+        # The row's figure: the two responses to the same reference step, each from rest at
+        # its own lock, timed from the step's first edge, in % of the output step.
+        figures["model_error_pct"] = waves.response_error_pct(ta, da, tb, db, N_DIV * REF_STEP_HZ)
+        figures["model_step_final_mhz"] = float(np.mean(db[-LAST // 2:])) / 1e6
+        # A diagnostic beside it: the model from the transistors' very state at hold release
+        # (the start-up's step, on which the oscillator's own start-up drifts sit).
+        phase("model from the transistors' start at hold release")
         t_fb = waves.crossings(t, fb, vdd / 2, "rise")
         v_c2, v_mid = model_start(t, vctrl, mid, times[0])
         n_model = cycles - int(round((times[0] - tdel) * F_REF))
-        # The row's figure: the model from the transistors' very voltages (the same start).
-        # Beside it, a diagnostic: each loop started the same distance from its own lock
-        # voltage (the model's table puts 2.40 GHz SHIFT away from the transistors' locked
-        # vctrl), which leaves that static offset of the model out of the comparison.
-        shift = voltage_for(measured, band, F_OUT) - figures["vctrl_final_v"]
         s_ref, s_fb = model_run(folder / "model_same_v", measured, band, v_c2, v_mid, offsets[0], n_model)
-        figures["model_error_pct"], _ = model_error(times[0], t_fb, s_ref[0], s_fb)
-        m_ref, m_fb = model_run(folder / "model", measured, band, v_c2 + shift, v_mid + shift,
-                                offsets[0], n_model)
-        figures["model_error_lock_relative_pct"], _ = model_error(times[0], t_fb, m_ref[0], m_fb)
-        figures["model_shift_mv"] = shift * 1e3
+        figures["model_error_release_pct"], _ = model_error(times[0], t_fb, s_ref[0], s_fb)
+        figures["model_shift_mv"] = (voltage_for(measured, band, F_OUT) - figures["vctrl_final_v"]) * 1e3
         figures["model_start_vctrl_v"] = v_c2
         figures["model_start_mid_v"] = v_mid
     for name, value in figures.items():
@@ -753,18 +876,18 @@ def main(folder, argv):
             print(f"{name} = {value:.6g}")
         else:
             print(f"# {name} not made: the offset never stayed within 10 ps of its final mean")
-    if not settled(offsets):
+    if not figures["settled"]:
         print(f"# the closed loop ran to its cap of {CAP_CYCLES} reference cycles without settling by "
-              f"the bench's test ({SETTLE_PTP * 1e12:g} ps, {SETTLE_DRIFT * 1e12:g} ps); its rows judge it")
+              f"the bench's test ({SETTLE_PTP * 1e12:g} ps, {SETTLE_DRIFT * 1e12:g} ps, C1's pull "
+              f"{SETTLE_PULL * 1e12:g} ps); its rows judge it")
     if "--plot" in argv:
         from .plots import lock_transient
         responses = None
         if "--no-model" not in argv:
-            ta, fa, _, _ = step_response(t_fb)
-            tb, fb_m, _, _ = step_response(s_fb)
-            responses = {"transistors": (ta, fa), "model, same start": (tb - s_ref[0] + times[0], fb_m)}
-        lock_transient(t, vctrl, times, offsets, corners.ROOT / "doc" / "lock.png", corner.name,
-                       responses=responses)
+            responses = {"transistors": (ta + t_edge, da + F_OUT),
+                         "model, the same step": (tb + t_edge, db + F_OUT)}
+        lock_transient(t_all, vectors[3], *waves.edge_offsets(t_ref_all, t_fb_all),
+                       corners.ROOT / "doc" / "lock.png", corner.name, responses=responses)
     return 0
 
 

@@ -129,20 +129,10 @@ def spur_dbc(edges, f_mod):
     The edges' deviation from a straight line (the best fixed period) is the
     clock's time error; its component at f_mod, taken over a whole number of
     modulation periods, gives a phase deviation beta (rad) and each sideband
-    lies at 20 log10(beta / 2) below the carrier.
+    lies at 20 log10(beta / 2) below the carrier. The cut and the straight line are
+    `_whole_periods`'s, so the edges must be sixteen or more, finite and rising strictly.
     """
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < 16:
-        raise WaveError("a spur needs sixteen edges or more")
-    span = edges[-1] - edges[0]
-    whole = int(np.floor(span * f_mod + 1e-9))
-    if whole < 1:
-        raise WaveError("the edges span less than one modulation period")
-    edges = edges[edges <= edges[0] + whole / f_mod + 1e-15]
-    n = np.arange(edges.size)
-    slope, start = np.polyfit(n, edges, 1)
-    error = edges - (start + slope * n)
-    f_carrier = 1.0 / slope
+    edges, _, error, f_carrier = _whole_periods(edges, f_mod, "a spur")
     w = 2 * np.pi * f_mod * edges
     # Least squares on cos and sin over whole modulation periods.
     basis = np.column_stack([np.cos(w), np.sin(w), np.ones_like(w)])
@@ -153,12 +143,14 @@ def spur_dbc(edges, f_mod):
     return float(20 * np.log10(beta / 2))
 
 
-def _whole_periods(edges, f_fund):
-    """Edges (at least 16) cut to a whole number of periods of F_FUND, and their
-    time error from the best straight line (edge index against time)."""
+def _whole_periods(edges, f_fund, what="a sideband"):
+    """Edges (at least 16) cut to a whole number of periods of F_FUND, their index n,
+    their time error from the best straight line (edge time against index) and the
+    carrier frequency (1 / that line's slope), for `spur_dbc` and `sidebands`. WHAT
+    names the figure in the error for too few edges."""
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < 16:
-        raise WaveError("a sideband needs sixteen edges or more")
+        raise WaveError(f"{what} needs sixteen edges or more")
     if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise WaveError("edge times must be finite and rise strictly")
     if not (np.isfinite(f_fund) and f_fund > 0):

@@ -46,8 +46,10 @@ cl50 clk50 vss 5f
 cf50 fb50 vss 5f
 
 * Preset: vctrl and the filter's C1 at vc0 (athalf/loopbench.py places it near
-* lock); the oscillator is kicked below. The PFD's two dynamic flip-flops are
-* preset idle (b high, a low: neither up nor dn set), whatever the level of ref
+* lock); the oscillator is kicked below, and the script adds an .ic of its
+* filtered tail gate (xdut.xvco.ng) below its operating point by the kick that
+* the growing swing gives it, so that it starts at its running level. The
+* PFD's two dynamic flip-flops are preset idle (b high, a low: neither up nor dn set), whatever the level of ref
 * and fb at t = 0: left to the operating point, a flip-flop whose clock input
 * sat high could start set, and dn then ran from t = 0 to the first reference
 * edge (vctrl 0.30 V down in a dry run at tt).

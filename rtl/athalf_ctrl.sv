@@ -245,6 +245,20 @@ module athalf_ctrl (
     logic              lock_now;   // two good windows in a row with a pair slip within K_LOCK
     assign lock_now = win_good && pgood && (pair >= -3'(SK_LOCK)) && (pair <= 3'(SK_LOCK));
 
+    // Entry into TRACK, the one place for it: from PARK with the band override, from the
+    // search when the override is written during it, and from JUDGE when the code found is
+    // within K_CAL. The loop closes (hold low) and the first lock window starts at once; the
+    // previous-window flag and the TRACK window count start again. Called only from the
+    // sequencer's always_ff below, so its nonblocking assignments are that block's.
+    task automatic enter_track();
+        state  <= S_TRACK;
+        hold_q <= 1'b0;
+        start  <= fcnt;
+        tmr    <= 8'(N_LOCK - 1);
+        pgood  <= 1'b0;
+        twin   <= 5'd0;
+    endtask
+
     always_ff @(posedge clk or negedge rst_i_n)
         if (!rst_i_n) begin
             state  <= S_BIAS;
@@ -283,12 +297,7 @@ module athalf_ctrl (
                     if (tmr != 8'd0) tmr <= tmr - 8'd1;
                     else if (ovr_en) begin
                         // override: no search, close the loop on the given band
-                        state  <= S_TRACK;
-                        hold_q <= 1'b0;
-                        start  <= fcnt;
-                        tmr    <= 8'(N_LOCK - 1);
-                        pgood  <= 1'b0;
-                        twin   <= 5'd0;
+                        enter_track();
                     end else begin
                         // search: the first trial sets bit 3
                         state  <= S_SETTLE;
@@ -305,12 +314,7 @@ module athalf_ctrl (
                 S_SETTLE, S_WINDOW: begin
                     if (ovr_en) begin
                         // an override written during the search ends it
-                        state  <= S_TRACK;
-                        hold_q <= 1'b0;
-                        start  <= fcnt;
-                        tmr    <= 8'(N_LOCK - 1);
-                        pgood  <= 1'b0;
-                        twin   <= 5'd0;
+                        enter_track();
                     end else if (tmr != 8'd0) tmr <= tmr - 8'd1;
                     else if (state == S_SETTLE) begin
                         state <= S_WINDOW;
@@ -336,14 +340,8 @@ module athalf_ctrl (
                             tmr    <= 8'(T_SETTLE - 1);
                         end else begin
                             band_q <= ncode;
-                            if (cal_ok) begin
-                                state  <= S_TRACK;
-                                hold_q <= 1'b0;
-                                start  <= fcnt;
-                                tmr    <= 8'(N_LOCK - 1);
-                                pgood  <= 1'b0;
-                                twin   <= 5'd0;
-                            end else begin
+                            if (cal_ok) enter_track();
+                            else begin
                                 state  <= S_FAIL;
                                 fail_q <= 1'b1;
                             end

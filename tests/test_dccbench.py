@@ -39,6 +39,24 @@ def write(path, t, *columns):
     np.savetxt(path, np.column_stack([x for c in columns for x in (t, c)]))
 
 
+# the drive --------------------------------------------------------------------
+
+def test_the_tank_drive_is_the_vco_headers_measured_table():
+    # blocks/vco.spice's MEASURED table: corner, band, kvco, amplitude, CM, supply
+    lines = (db.ROOT / "blocks" / "vco.spice").read_text().split("\n")
+    start = next(k for k, line in enumerate(lines) if line.startswith("* MEASURED"))
+    title = next(k for k in range(start, len(lines)) if lines[k].split()[1:3] == ["corner", "band"])
+    rows = {}
+    for line in lines[title + 1:]:
+        words = line.lstrip("*").split()
+        if not words or words[0] not in db.TANK:
+            break                                    # the table ends at its first other line
+        rows[words[0]] = (float(words[3]), float(words[4]))
+    assert set(rows) == {"tt", "ss_hot", "ff_cold"}
+    for corner, (amp, cm) in rows.items():
+        assert db.TANK[corner] == pytest.approx((amp, cm), abs=1e-9), corner
+
+
 # clock_duty -------------------------------------------------------------------
 
 def test_clock_duty_of_a_known_clock_and_its_complement():

@@ -217,8 +217,8 @@ def test_kvco_fit_separates_the_tail_gate_drift_from_the_gain():
 
 def test_kvco_fit_fails_on_a_tail_gate_it_cannot_use():
     t_fb, t, vtune, gate = _drifting_loop()
-    with pytest.raises(waves.WaveError):
-        lb.kvco_fit(t_fb, t, vtune, np.full_like(t, 0.736))        # does not move
+    # a gate that does not move adds no term: the fit is vtune's line alone
+    assert lb.kvco_fit(t_fb, t, vtune, np.full_like(t, 0.736)) == lb.kvco_fit(t_fb, t, vtune)
     with pytest.raises(waves.WaveError):
         lb.kvco_fit(t_fb, t, vtune, 0.5 * vtune)                     # moves with vtune
     with pytest.raises(waves.WaveError):
@@ -315,11 +315,12 @@ LOOP = dict(icp=114e-6, kvco=186.7e6, r=11.34e3, c1=19.18e-12, c2=1.308e-12)   #
 
 def test_loop_equations_settle_a_slow_start_with_a_lag_soonest():
     # fb lagging and the oscillator slow both ask the pump for charge: fewer cycles than a
-    # phase step alone, and far fewer than the same lag with the oscillator fast
+    # phase step alone, and fewer than the same lag with the oscillator fast (with C1's
+    # pull in the settling test: 128, 182 and 200 cycles)
     slow = lb.linear_settle_cycles(theta0=200e-12, df=-2.75e6, **LOOP)
     alone = lb.linear_settle_cycles(theta0=200e-12, df=0.0, **LOOP)
     fast = lb.linear_settle_cycles(theta0=200e-12, df=2.75e6, **LOOP)
-    assert slow < 0.6 * alone and alone < fast
+    assert slow < 0.75 * alone and alone < fast
     assert lb.linear_settle_cycles(theta0=0.0, df=0.0, **LOOP) == 2 * lb.LAST
 
 
@@ -363,3 +364,72 @@ def test_loop_deck_saves_and_writes_the_vectors_the_bench_reads():
     assert tuple(writes[0]) == lb.LOOP_VECTORS
     assert set(lb.LOOP_VECTORS) <= set(saves[0])
     assert f"v({lb.TAIL_GATE})" in lb.LOOP_VECTORS
+
+
+def test_ref_step_response_of_a_known_step_up_and_down():
+    k = np.arange(80)
+    before = np.full(30, 2.4e9)
+    up = 2.4e9 + 12e6 * (1 - np.exp(-k / 8.0))
+    t_fb = edges_of(np.concatenate([before, up]), 1e-9)
+    t_edge = t_fb[30] + 1e-12                  # the step's first reference edge, just after fb's
+    times, delta, f_before = lb.ref_step_response(t_fb, t_edge)
+    assert f_before == pytest.approx(2.4e9, rel=1e-9)
+    assert delta[-1] == pytest.approx(12e6 * (1 - np.mean(np.exp(-k[-3:] / 8.0))), rel=1e-3)
+    assert delta[0] < 0.2 * 12e6
+    assert np.all(times > -5e-9) and times[-1] == pytest.approx(t_fb[-2] - t_edge, abs=6e-9)
+    down = edges_of(np.concatenate([before, 4.8e9 - up]), 1e-9)
+    _, d_down, _ = lb.ref_step_response(down, down[30] + 1e-12)
+    assert d_down[-1] == pytest.approx(-delta[-1], rel=1e-3)
+    with pytest.raises(waves.WaveError):
+        lb.ref_step_response(t_fb, t_fb[10])     # too few edges before the step
+    with pytest.raises(waves.WaveError):
+        lb.ref_step_response(t_fb, t_fb[-3])     # too few after it
+
+
+def test_step_reference_steps_the_period_without_a_phase_jump(tmp_path):
+    deck = ("ref\nvref refsrc 0 pulse(0 1.8 0.7n 50p 50p 2.45n 5n)\nrref refsrc ref 50\n"
+            "cref ref 0 10f\n.tran 8p 200n 0 8p\n.save v(ref)\n.control\nrun\n.endc\n.end\n")
+    session = lb.Session(tmp_path, "ref", deck)
+    session.advance(10e-9)
+    t_alter = lb.step_reference(session, 0.7e-9, 4, 1.8, step_hz=1e6, after=6)
+    t, (ref,) = session.vectors(["v(ref)"], "ref.dat")
+    session.close()
+    edges = waves.crossings(t, ref, 0.9, "rise")
+    assert t_alter == pytest.approx(0.7e-9 + 4.75 * 5e-9)
+    periods = np.diff(edges)
+    old, new = periods[edges[1:] <= t_alter], periods[edges[:-1] > t_alter]
+    assert old == pytest.approx(np.full(old.size, 5e-9), abs=1e-13)
+    assert new.size >= 6 and new == pytest.approx(np.full(new.size, 1 / 201e6), abs=1e-13)
+    # the first edge of the new period comes where the old wave would have put it
+    first = edges[edges > t_alter][0]
+    assert first == pytest.approx(edges[0] + 5 * 5e-9, abs=1e-13)
+
+
+def test_the_model_table_takes_the_loops_time_step():
+    from athalf import blockparams
+    assert blockparams.VCO_STEP == pytest.approx(lb.STEP, rel=1e-12)
+
+
+def test_c1_pull_of_a_known_charging_current_and_its_sign():
+    t = np.linspace(0, 30 * 5e-9, 200001)
+    t_ref = 0.2e-9 + 5e-9 * np.arange(30)
+    mid = 0.76 + 1e-6 * t / 1e-6                # C1 creeping up: no part in the pull
+    ripple = 7e-3 * np.sin(2 * np.pi * 4.8e9 * t)
+    up = lb.c1_pull(t, mid + 1e-3 + ripple, mid, t_ref, 10e3, 100e-6)
+    assert up == pytest.approx(1e-3 * 5e-9 / (10e3 * 100e-6), rel=0.01)     # 5 ps, fb lagging
+    down = lb.c1_pull(t, mid - 2e-3 + ripple, mid, t_ref, 10e3, 100e-6)
+    assert down == pytest.approx(-2 * up, rel=0.01)
+    with pytest.raises(waves.WaveError):
+        lb.c1_pull(t, mid, mid, t_ref, 0.0, 100e-6)
+    with pytest.raises(waves.WaveError):
+        lb.c1_pull(t, mid, mid, t_ref[:10], 10e3, 100e-6)
+
+
+def test_settled_also_needs_c1_at_rest():
+    flat = np.full(60, -22.0e-12)
+    assert lb.settled(flat, 0.5e-12)
+    assert lb.settled(flat, -0.9e-12)
+    assert not lb.settled(flat, -2e-12)         # the offsets stand still at a turn of C1's tail
+    assert not lb.settled(flat, 1.5e-12)
+    with pytest.raises(waves.WaveError):
+        lb.settled(flat, float("nan"))

@@ -196,6 +196,26 @@ def test_sidebands_fail_on_garbled_input():
         waves.sidebands(modulated_edges(), 200e6, [0])
 
 
+def test_spur_fails_on_garbled_input_and_names_itself():
+    with pytest.raises(waves.WaveError, match="a spur needs sixteen"):
+        waves.spur_dbc(np.arange(10) / 2.4e9, 200e6)
+    with pytest.raises(waves.WaveError, match="a sideband needs sixteen"):
+        waves.sidebands(np.arange(10) / 2.4e9, 200e6, [1])
+    edges = modulated_edges()
+    nan = edges.copy()
+    nan[7] = np.nan
+    with pytest.raises(waves.WaveError, match="rise strictly"):
+        waves.spur_dbc(edges[::-1], 200e6)
+    with pytest.raises(waves.WaveError, match="rise strictly"):
+        waves.spur_dbc(nan, 200e6)
+    with pytest.raises(waves.WaveError, match="positive"):
+        waves.spur_dbc(edges, 0.0)
+    with pytest.raises(waves.WaveError, match="positive"):
+        waves.spur_dbc(edges, np.nan)
+    with pytest.raises(waves.WaveError, match="less than one modulation period"):
+        waves.spur_dbc(edges[:20], 100e6)                # 7.9 ns of edges, a period of 10 ns
+
+
 def test_tone_of_a_known_sine_on_a_random_grid():
     rng = np.random.default_rng(1)
     t = np.sort(rng.uniform(0, 50e-9, 40_000))

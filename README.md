@@ -71,12 +71,13 @@ step run and 7.1 to 7.5 s with the logic through d_cosim (model bench,
 cost_s_per_us and cold_cost_s_per_us), about a hundred times less.
 
 What is open (signoff/pending): the duty row under mismatch (three recorded
-attempts); the model against the transistors at ss_hot, 32.4 % from the same
-start against 20 % (one recorded attempt: the transistor oscillator's
-start-up drift and the model table's 1 MHz offset,
-doc/failures/loop-model-comparison.md); the filter-resistor fault, which the
-model bench voids at ss_hot instead of failing its row; the flow's three
-rows, the corrector's layout and its fault, and the datasheet.
+attempts); the filter-resistor fault, which the model bench voids at ss_hot
+instead of failing its row; the flow's three rows, the corrector's layout and
+its fault, and the datasheet. The model against the transistors is judged on
+a reference frequency step after lock (+1 MHz, +12 MHz at the output), as its
+row asks; from hold release, where the oscillator's own start-up drifts sit on
+the step, the bench prints the comparison as a diagnostic
+(doc/failures/loop-model-comparison.md).
 
 ## The design at a glance
 
@@ -98,8 +99,8 @@ measured on the transistor blocks at the same corner in the same bench run
 Verilator. The model bench gives bandwidth, phase margin and cold start; the
 logic bench closes the logic's loops around it (cold start, loss of lock and
 relock, band override, corrector bypass, two calibrations that cannot
-succeed); the loop bench compares it with the transistors on the hold
-release's frequency step; the budget bench shapes each noise source by the
+succeed); the loop bench compares it with the transistors on a reference
+frequency step after lock; the budget bench shapes each noise source by the
 loop's transfers (doc/budget.md, doc/phase_noise.png).
 
 Every package that the specification names (numpy, scipy, control) is served

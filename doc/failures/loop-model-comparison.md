@@ -39,19 +39,57 @@ and the shifted start is printed beside it as model_error_lock_relative_pct,
 a diagnostic. The row model_agreement stays in signoff/pending at ss_hot.
 This is the first recorded attempt at that row.
 
+## Second attempt: a reference step after lock, and the table at the loop's step
+
+Three findings (runs in model-table-time-step.md and loop-settle-at-a-turn.md):
+
+- **The table's offset was the time step.** The model's oscillator deck ran at
+  6 ps and the loop at 8.33 ps; the trapezoidal rule slows an oscillator by about
+  (w h)^2 / 12, 1.6 MHz more at the loop's step. At the same step the deck and
+  the macro agree within 0.14 MHz. The table now runs at the loop's step.
+- **The oscillator's own start-up drifts sit on the hold release's step.** The
+  tail gate's kick relaxes with about 180 ns (1 to 3 MHz); the bank's off bits'
+  nodes, pumped up by the growing swing, relax with about 50 ns (about 1 MHz the
+  other way). The tail gate can be preset at its running level; the bank's nodes
+  cannot (the start pumps them up again). These belong to a start-up, not to the
+  loop's response, and a real hold release comes microseconds after it.
+- **The row asks for a reference frequency step** (the specification's locked
+  row model_agreement: "the response to a reference frequency step"), which the
+  loop bench had not yet made.
+
+So the loop bench now settles the loop (its start with the tail gate preset, its
+settling test with C1's pull), steps the reference by +1 MHz (+12 MHz at the
+output, phase-continuous, the source altered in the running session), runs 60
+more cycles, and runs the model through the same step from rest at its own lock
+(160 cycles first); model_error_pct is the largest difference of the two
+output-frequency responses (over three feedback periods, less the frequency
+before the step, timed from the step's first reference edge) in % of the 12 MHz.
+The hold release's comparison stays printed as model_error_release_pct, a
+diagnostic. This is the second recorded attempt at the row.
+
+| corner | model_error_pct | model_error_release_pct | cycles to settle |
+| --- | --- | --- | --- |
+| tt | 5.60 | 20.4 | 90 |
+| ss_hot | 4.80 | 19.8 | 100 |
+| ff_cold | 8.35 | 35.8 | 140 |
+
+(`signoff sim signoff/athalf.toml loop --corner C`, the bench as committed with this
+note, one run a corner; ss_hot and ff_cold ran before the gain fit's rule for a
+still tail gate, which does not enter these figures; the README's table gives the sign-off run's figures. Before
+the tail-gate preset and C1's pull, with the reference step and the table's step
+already in, tt gave 5.63 % and ss_hot 4.73 %.) The hold release's diagnostic grew
+with the preset (at ss_hot 8.8 % without it): the transistors' start-up step no
+longer carries the tail gate's drift, while the model, started from the
+transistors' very voltages, has its 2.40 GHz point 4.2 / 5.6 / 9.8 mV (ss_hot / tt /
+ff_cold) above the transistors' locked vctrl (model_shift_mv).
+
+At ss_hot the step's largest phase offset was 251 ps,
+inside the PFD's linear range, and the output had moved 13.83 MHz 60 cycles after
+the step against the model's 13.65 MHz: both still in the overshoot of the
+filter's slow zero.
+
 ## Still open
 
-- After the start the transistors settle more slowly than the model at
-  ss_hot (1.1 MHz off lock at 157 ns against the model's 0.2 MHz). The cause
-  is found (doc/failures/model-kvco-in-loop.md): the oscillator's tail gate
-  relaxes for some 200 ns after the oscillation starts at the beginning of the
-  run, and its frequency drifts 1.7 MHz at fixed vctrl; the model has no such
-  drift. The closed-loop gain fit, corrected for that drift, agrees with
-  blockparams (149.3 against 144.7 MHz/V at ss_hot).
-- The static offset of the table (about 1 MHz at ss_hot): three parts,
-  measured in model-kvco-in-loop.md (the three-point quadratic, the table's
-  early window, and 1.4 MHz between blockparams' oscillator deck and the whole
-  macro at the same vctrl, not yet explained).
-- Next attempts: let the tail gate settle before hold release (a preset of
-  xdut.xvco.ng at its oscillating level), or give the model's oscillator the
-  measured relaxation; measure the table with the macro's own loads.
+- The hold release's comparison (a diagnostic now) still carries the bank's
+  start-up drift and the table's remaining offset (model_shift_mv, 4.2 mV at
+  ss_hot); the model has no start-up drift of its oscillator.

@@ -99,3 +99,21 @@ from them (the model, from the same parameters, misses the transistors' step
 response by 4.7 / 16.7 / 11.9 % from a lock-relative start, 7.6 / 32.4 /
 13.6 % from the same voltages; doc/failures/loop-model-comparison.md). Still
 open.
+
+## What a step costs, and why the slice is not cheaper
+
+The step is bounded by tmax, not by the truncation error: the first 40 ns of the
+ss_hot closed-loop deck (scratch copies of the bench's deck, three runs started
+together) took 37.9 s at tmax 8.33 ps (1/50 of the period, the bench's), 21.2 s at
+12.5 ps and 17.9 s at 16.7 ps. A slice twice as cheap needs a step about twice as
+long, and under the trapezoidal rule the oscillator then runs slow by about
+(w h)^2 / 12: 0.53 % (12.6 MHz) at 16.7 ps against 0.13 % (3.2 MHz) at the bench's
+step, which the loop makes up with some 85 mV more vctrl than the circuit needs, a
+lock point and ripple that the circuit would not have (doc/failures/
+model-table-time-step.md). The step stays at 1/50 of the period, and the 30 ns
+slice costs what it cost.
+
+Later, with the oscillator's tail gate preset at its running level and C1's pull in
+the settling test (loop-settle-at-a-turn.md), the creep above was found to be the
+loop tracking the tail gate's relaxation, not C1 alone: with the preset ss_hot
+settled, pull included, in 100 cycles.
