@@ -23,28 +23,28 @@ ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmo
 ## Results
 
 <!-- results: made by `python3 -m athalf.readme` from build/signoff/athalf/spec/table.md -->
-From `signoff run signoff/athalf.toml in .ci/run on a clean clone at a611d1d, 2026-12-19, verdict SIGNOFF OPEN`. Each figure is from transistors (schematic) unless its row says model or budget; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.
+From `signoff run signoff/athalf.toml in .ci/run on a clean clone at c44b4ab, 2026-12-19, verdict SIGNOFF OPEN`. Each figure is from transistors (schematic) unless its row says model or budget; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest band's lowest frequency, varactor over the pump's output range (transistors) | at most 2.34 | 2.1797 | GHz | ff_cold | 2.0666 | 2.1797 | met on the schematic |
 | Highest band's highest frequency, varactor over the pump's output range (transistors) | at least 2.46 | 2.6532 | GHz | ss_hot | 2.6532 | 2.7875 | met on the schematic |
 | Least overlap of two adjacent bands (transistors) | at least 0 | 55.98 | MHz | ss_hot | 55.98 | 135 | met on the schematic |
-| Static phase error at lock, default pump trim code (transistors, loop run) | at most 40 | 22.703 | ps | ss_hot | 10.151 | 22.703 | met on the schematic |
-| Closed-loop bandwidth, -3 dB of the reference-to-output phase transfer (model) | at least 3, at most 6 | 4.7994 | MHz | ff_cold | 4.5187 | 4.7994 | met on the schematic |
-| Phase margin of the open loop (model) | at least 55 | 57.07 | deg | ff_cold | 57.07 | 61.81 | met on the schematic |
-| Random jitter 10 kHz to 100 MHz, corrector and driver included, estimated from .noise and the impulse sensitivity (model and budget) | at most 1.5 | 0.4856 | ps | tt | 0.4856 | 0.4856 | met on the schematic |
-| Stretch: random jitter 10 kHz to 100 MHz (model and budget) | at most 1.2 | 0.4856 | ps | tt | 0.4856 | 0.4856 | met on the schematic (stretch) |
-| Reference spur at 200 MHz offset (transistors, loop run) | at most -42 | -86.285 | dBc | ss_hot | -107.27 | -86.285 | met on the schematic |
-| Largest \|output duty - 50 %\| for input duty 40 to 60 %, mismatch on, no trim (corrector bench) | at most 1 | 1.894 | % | tt sample 6 | 0.233 | 1.894 | missed on the schematic |
-| Stretch: largest \|output duty - 50 %\| for input duty 40 to 60 % (corrector bench) | at most 0.5 | 1.894 | % | tt sample 6 | 0.233 | 1.894 | missed on the schematic (stretch) |
-| Lowest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 34.979 | % | tt sample 1 | 34.977 | 50 | measured on the schematic (stretch) |
-| Highest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 70.037 | % | tt sample 1 | 50 | 70.037 | measured on the schematic (stretch) |
+| Static phase error at lock, default pump trim code (transistors, loop run) | at most 40 | 18.495 | ps | ss_hot | 9.6835 | 18.495 | met on the schematic |
+| Closed-loop bandwidth, -3 dB of the reference-to-output phase transfer (model) | at least 3, at most 6 | 4.7996 | MHz | ff_cold | 4.4412 | 4.7996 | met on the schematic |
+| Phase margin of the open loop (model) | at least 55 | 57.1 | deg | ff_cold | 57.1 | 61.95 | met on the schematic |
+| Random jitter 10 kHz to 100 MHz, corrector and driver included, estimated from .noise and the impulse sensitivity (model and budget) | at most 1.5 | 0.4952 | ps | tt | 0.4952 | 0.4952 | met on the schematic |
+| Stretch: random jitter 10 kHz to 100 MHz (model and budget) | at most 1.2 | 0.4952 | ps | tt | 0.4952 | 0.4952 | met on the schematic (stretch) |
+| Reference spur at 200 MHz offset (transistors, loop run) | at most -42 | -86.241 | dBc | ss_hot | -113.08 | -86.241 | met on the schematic |
+| Largest \|output duty - 50 %\| for input duty 40 to 60 %, mismatch on, no trim (corrector bench) | at most 1 | 1.896 | % | tt sample 6 | 0.233 | 1.896 | missed on the schematic |
+| Stretch: largest \|output duty - 50 %\| for input duty 40 to 60 % (corrector bench) | at most 0.5 | 1.896 | % | tt sample 6 | 0.233 | 1.896 | missed on the schematic (stretch) |
+| Lowest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 34.979 | % | tt sample 1 | 34.978 | 50 | measured on the schematic (stretch) |
+| Highest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 70.034 | % | tt sample 1 | 50 | 70.035 | measured on the schematic (stretch) |
 | Cold start to lock, bias and band search included (model) | at most 12 | 8.96 | us | tt | 8.96 | 8.96 | met on the schematic |
-| Supply power at lock, corrector and driver included (transistors) | at most 40 | 13.008 | mW | tt | 13.008 | 13.008 | met on the schematic |
-| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.35178 | ps | tt | 0.35178 | 0.35178 | met on the schematic |
-| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.59004 | ps | ss_hot | 0.35178 | 0.59004 | met on the schematic |
-| Model against transistors on the response to a reference frequency step (model and transistors) | at most 20 | 32.353 | % | ss_hot | 7.642 | 32.353 | missed on the schematic |
+| Supply power at lock, corrector and driver included (transistors) | at most 40 | 13.009 | mW | tt | 13.009 | 13.009 | met on the schematic |
+| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.31941 | ps | tt | 0.31941 | 0.31941 | met on the schematic |
+| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.31941 | ps | tt | 0.22892 | 0.31941 | met on the schematic |
+| Model against transistors on the response to a reference frequency step (model and transistors) | at most 20 | 8.3528 | % | ff_cold | 4.7962 | 8.3528 | met on the schematic |
 | Failed self-checks of the logic's bench, closed around the model | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | Cases run: cold start, loss of lock and relock, band override, corrector bypass, calibration that cannot succeed | at least 5 | 6 | cases | tt | 6 | 6 | met on the schematic |
 | Outputs unknown after reset (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -63,12 +63,15 @@ silent there). The budget row is judged at tt only, so `signoff run` runs
 the budget at tt; `signoff sim signoff/athalf.toml budget --corner ss_hot`
 (and ff_cold) gave 0.669 and 0.363 ps (doc/budget.md).
 
-Cost of a simulated microsecond, from the same CI run: the transistor closed
-loop took 16.2 / 19.8 / 22.9 s of wall time for its 30 ns slice from 100 to
-130 ns at tt / ss_hot / ff_cold, about 540 to 760 s per simulated
-microsecond; the model took 4.8 to 5.8 s per simulated microsecond for its
-step run and 7.1 to 7.5 s with the logic through d_cosim (model bench,
-cost_s_per_us and cold_cost_s_per_us), about a hundred times less.
+Cost of a simulated microsecond, from the same CI run (its 8 cores shared
+with three other single-core jobs for most of it): the transistor closed loop
+took 35.4 / 35.4 / 43.8 s of wall time for its 30 ns slice from 100 to 130 ns
+at tt / ss_hot / ff_cold, about 1200 to 1500 s per simulated microsecond (16 to
+23 s, 540 to 760 s per microsecond, in the run before, on an idle machine); the
+model took 4.7 to 6.4 s per simulated microsecond for its step run and 7.5 to
+8.6 s with the logic through d_cosim (model bench, cost_s_per_us and
+cold_cost_s_per_us), over a hundred times less. The closed loop settled in 90 /
+100 / 140 reference cycles, then ran 60 more after the reference step.
 
 What is open (signoff/pending): the duty row under mismatch (three recorded
 attempts); the filter-resistor fault, which the model bench voids at ss_hot
@@ -109,14 +112,15 @@ by the registry; none stands in for another.
 ## Two commands on a fresh machine
 
     make test      # installs the pinned packages if missing, builds, runs the tests (about 1 minute)
-    make loop      # the typical closed loop on transistors; prints its lock figures (about 17 minutes on one core)
+    make loop      # the typical closed loop on transistors; prints its lock figures (about 20 minutes on one core)
 
 Both first install the pinned packages of requirements.txt when one is
 missing (`make deps`) and build the model's oscillator and the logic's
 library (`make build`). `make loop` prints a `# phase:` line as each phase
 starts: block parameters (about 4 minutes), band search, operating point,
-band check, the closed loop (about 8 to 13 minutes, stopped once settled by a
-count of reference cycles), the model. `make model`, `make budget`, `make
+band check, the closed loop (about 14 minutes on an idle machine, stopped once
+settled by a count of reference cycles), the reference step (60 cycles), the
+model through the same step. `make model`, `make budget`, `make
 logic` and `make reset` run the other benches at tt; `make corners` runs the
 short block benches at ff 125 C and ss -40 C (doc/corners.md, failures too).
 
