@@ -511,6 +511,13 @@ def c1_pull(t, vctrl, mid, t_ref, r, icp, last=LAST):
     return float(mean * (b - a) / last / (r * icp))
 
 
+def feedback_period_means(t_fb, t, y):
+    """The mean of Y (on time points T) over each feedback period (between the edges T_FB),
+    all but the first two periods."""
+    cum = np.concatenate([[0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))])
+    return (np.diff(np.interp(t_fb, t, cum)) / np.diff(t_fb))[2:]
+
+
 def kvco_fit(t_fb, t, vtune, tail_gate=None):
     """Oscillator gain (Hz/V) and the span of the varactor voltage (V) that it is fitted over:
     the output frequency over each feedback period (N_DIV over the period) against the mean
@@ -525,17 +532,14 @@ def kvco_fit(t_fb, t, vtune, tail_gate=None):
     rises 1.1 to 1.7 MHz with it (-214 MHz per volt of ng). vtune falls over the same
     hundreds of ns, so a line in v alone hands the drift to the gain: 98 MHz/V at ss_hot
     where a step of vctrl gives 145 to 149 (doc/failures/model-kvco-in-loop.md). A tail
-    gate that moves less than GATE_STILL adds no term (the bench now presets it at its
-    running level, doc/failures/loop-settle-at-a-turn.md)."""
+    gate that moves less than GATE_STILL is refused as a second term; `analyse` then fits
+    vtune alone and says so (the bench now presets the gate at its running level,
+    doc/failures/loop-settle-at-a-turn.md)."""
     t_fb = np.asarray(t_fb, dtype=float)
     if t_fb.size < 12:
         raise waves.WaveError("a gain fit needs ten feedback periods or more")
     t, vtune = waves._arrays(t, vtune)
-
-    def period_means(y):
-        cum = np.concatenate([[0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))])
-        return (np.diff(np.interp(t_fb, t, cum)) / np.diff(t_fb))[2:]
-
+    period_means = lambda y: feedback_period_means(t_fb, t, y)
     v_mean = period_means(vtune)
     f = (N_DIV / np.diff(t_fb))[2:]
     span = float(np.ptp(v_mean))
@@ -546,15 +550,13 @@ def kvco_fit(t_fb, t, vtune, tail_gate=None):
     if tail_gate is not None:
         _, gate = waves._arrays(t, tail_gate)
         g_mean = period_means(gate)
-        if not np.all(np.isfinite(g_mean)):
-            raise waves.WaveError("the tail gate holds values that are not finite")
-        # A gate that moves less than GATE_STILL (the bench presets it at its running
-        # level) has no drift to hand over: the fit is the line in v alone.
-        if np.ptp(g_mean) >= GATE_STILL:
-            if abs(np.corrcoef(v_mean, g_mean)[0, 1]) > 0.999:
-                raise waves.WaveError("vtune and the tail gate move together: the fit cannot tell "
-                                      "the gain from the drift")
-            columns.append(g_mean)
+        if np.ptp(g_mean) < GATE_STILL:
+            raise waves.WaveError(f"the tail gate moves {np.ptp(g_mean) * 1e3:.3g} mV, too little "
+                                  "for a second term")
+        if abs(np.corrcoef(v_mean, g_mean)[0, 1]) > 0.999:
+            raise waves.WaveError("vtune and the tail gate move together: the fit cannot tell "
+                                  "the gain from the drift")
+        columns.append(g_mean)
     x = np.column_stack(columns)
     coef, *_ = np.linalg.lstsq(x, f, rcond=None)
     fit = 1 - np.sum((f - x @ coef) ** 2) / np.sum((f - np.mean(f)) ** 2)
@@ -633,7 +635,15 @@ def analyse(t, ref, fb, clk, vctrl, isup, vdd, vtune=None, tail_gate=None):
         figures[f"edge_{label}_fs"] = bands[k][0] * 1e15
         figures[f"sideband_{label}_floor_dbc"] = floors[k][1]
     if vtune is not None:
-        kvco, span = kvco_fit(t_fb, t, vtune, tail_gate)
+        gate = tail_gate
+        if gate is not None:
+            _, g = waves._arrays(t, tail_gate)
+            moved = float(np.ptp(feedback_period_means(t_fb, t, g)))
+            if moved < GATE_STILL:
+                print(f"# the tail gate moved {moved * 1e3:.3g} mV (preset at its running "
+                      "level): the gain fit takes vtune alone", flush=True)
+                gate = None
+        kvco, span = kvco_fit(t_fb, t, vtune, gate)
         vm = waves.tone(t, vtune, F_REF, t0, t1)
         _, _, step, _ = step_response(t_fb)
         figures.update({

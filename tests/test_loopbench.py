@@ -217,8 +217,8 @@ def test_kvco_fit_separates_the_tail_gate_drift_from_the_gain():
 
 def test_kvco_fit_fails_on_a_tail_gate_it_cannot_use():
     t_fb, t, vtune, gate = _drifting_loop()
-    # a gate that does not move adds no term: the fit is vtune's line alone
-    assert lb.kvco_fit(t_fb, t, vtune, np.full_like(t, 0.736)) == lb.kvco_fit(t_fb, t, vtune)
+    with pytest.raises(waves.WaveError):
+        lb.kvco_fit(t_fb, t, vtune, np.full_like(t, 0.736))        # does not move
     with pytest.raises(waves.WaveError):
         lb.kvco_fit(t_fb, t, vtune, 0.5 * vtune)                     # moves with vtune
     with pytest.raises(waves.WaveError):
@@ -315,12 +315,12 @@ LOOP = dict(icp=114e-6, kvco=186.7e6, r=11.34e3, c1=19.18e-12, c2=1.308e-12)   #
 
 def test_loop_equations_settle_a_slow_start_with_a_lag_soonest():
     # fb lagging and the oscillator slow both ask the pump for charge: fewer cycles than a
-    # phase step alone, and fewer than the same lag with the oscillator fast (with C1's
-    # pull in the settling test: 128, 182 and 200 cycles)
-    slow = lb.linear_settle_cycles(theta0=200e-12, df=-2.75e6, **LOOP)
+    # phase step alone, and far fewer than the same lag with the oscillator fast (with C1's
+    # pull in the settling test: 86, 182 and 200 cycles at 3 MHz)
+    slow = lb.linear_settle_cycles(theta0=200e-12, df=-3.0e6, **LOOP)
     alone = lb.linear_settle_cycles(theta0=200e-12, df=0.0, **LOOP)
-    fast = lb.linear_settle_cycles(theta0=200e-12, df=2.75e6, **LOOP)
-    assert slow < 0.75 * alone and alone < fast
+    fast = lb.linear_settle_cycles(theta0=200e-12, df=3.0e6, **LOOP)
+    assert slow < 0.6 * alone and alone < fast
     assert lb.linear_settle_cycles(theta0=0.0, df=0.0, **LOOP) == 2 * lb.LAST
 
 
@@ -433,3 +433,12 @@ def test_settled_also_needs_c1_at_rest():
     assert not lb.settled(flat, 1.5e-12)
     with pytest.raises(waves.WaveError):
         lb.settled(flat, float("nan"))
+
+
+def test_feedback_period_means_of_a_ramp_and_a_constant():
+    t = np.linspace(0, 100e-9, 100001)
+    t_fb = 1e-9 + 5e-9 * np.arange(15)
+    ramp = lb.feedback_period_means(t_fb, t, 2e6 * t)            # 2 mV a ns
+    mids = 0.5 * (t_fb[1:] + t_fb[:-1])[2:]
+    assert ramp == pytest.approx(2e6 * mids, rel=1e-6)
+    assert lb.feedback_period_means(t_fb, t, np.full_like(t, 0.736)) == pytest.approx(np.full(12, 0.736))

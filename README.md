@@ -67,7 +67,7 @@ Cost of a simulated microsecond, from the same CI run (its 8 cores shared
 with three other single-core jobs for most of it): the transistor closed loop
 took 35.4 / 35.4 / 43.8 s of wall time for its 30 ns slice from 100 to 130 ns
 at tt / ss_hot / ff_cold, about 1200 to 1500 s per simulated microsecond (16 to
-23 s, 540 to 760 s per microsecond, in the run before, on an idle machine); the
+23 s, 540 to 760 s per microsecond, in the clean-clone run at a611d1d); the
 model took 4.7 to 6.4 s per simulated microsecond for its step run and 7.5 to
 8.6 s with the logic through d_cosim (model bench, cost_s_per_us and
 cold_cost_s_per_us), over a hundred times less. The closed loop settled in 90 /
