@@ -14,20 +14,25 @@ with the DC level set by a bench source through R_SET = 1 kohm: 40 times the fil
 impedance at the oscillator's frequency, so that the tank's ripple on vctrl is the loop's,
 while the source holds vctrl's mean against the charge that the varactors shift as the
 swing grows from the kick (with 100 Mohm from 4 ns on, that charge moved the window's
-mean vctrl 45 to 64 mV off its aim at tt); each point's mean vctrl over the window must
-lie within VCTRL_AIM of the source, and each band's frequencies are read at the
-VCTRL_POINTS from the quadratic through its points at their measured means; the varactors'
-series resistor (blocks/vco.spice, vtune) leaves the mean 1 to 11 mV above the source
-at tt):
+mean vctrl 45 to 64 mV off its aim at tt). The table's points take that charge through
+R_START = 10 ohm until T_START (5 ns: the swing is full from about 2.5 ns) and R_SET from
+200 ps later; the step run keeps R_SET all through. Each point's mean vctrl over the
+window must lie within VCTRL_AIM of the source, and each band's frequencies are read at
+the VCTRL_POINTS from the quadratic through its points at their measured means; the
+varactors' series resistor (blocks/vco.spice, vtune) leaves the window's mean up to 3 mV
+above the source at tt (vctrl_offset_max_v)):
   vctrl_points_v      VCTRL_POINTS
   band_f_hz           16 x len(vctrl_points_v): frequency of each band code at each point
                       (each point from its own operating point, frequency over
-                      T_FROM..T_STOP)
+                      VCO_T_FROM..VCO_T_STOP, 10 to 14 ns)
   band_lock           the code whose frequency at the park voltage is nearest 2.40 GHz
                       (as the logic's search ends), v_lock_v its 2.40 GHz point on the
                       quadratic through the band's points
   kvco_hz_per_v       in band_lock near v_lock_v: the frequency step over the cycle-mean
-                      vctrl step that a 50 mV step of the source makes (vco_lock run)
+                      vctrl step that a 50 mV step of the source makes at LOCK_T_STEP
+                      (20 ns; vco_lock run, to LOCK_T_STOP = 36 ns). This figure moves
+                      by up to 1 % when its run's vctrl moves by 1 mV (at tt, v_lock_v
+                      -1 to +1 mV: +0.3 % to -1.05 %)
   c_var_f, c_cp_out_f the charge that the oscillator's vctrl pin (its varactors, behind
                       the tuning line's resistor) and the pump's output take in that step,
                       each over the cycle-mean vctrl step (read 13 to 16 ns after it)
@@ -41,7 +46,9 @@ at tt):
   r_ohm, c1_f, c2_block_f, lf_fit_worst; c2_f = c2_block_f + c_vctrl_extra_f (the
   loop's C2, all the capacitance on vctrl; c_vctrl_extra_f of LOADS_DEFAULT without "vco")
 "pump" (benches/model_pump.sp: the real bias, pfd and cp, ref and fb through 100 ohm with
-50 ps edges, vctrl held at v_lock_v, 0.85 V without "vco"):
+50 ps edges, vctrl held at v_lock_v, 0.85 V without "vco"; time step at most 2 ps: against
+it 5 ps moved icp_gain_a by -0.91 % at ff_cold (+0.11 % at tt), 3 ps by -0.12 % there, and
+4 ps stopped at ff_cold with "Timestep too small"):
   icp_gain_a          PFD and pump's gain near zero: mean pump current = icp_gain_a x
                       phase_error_rad / (2 pi); the least-squares slope of charge per
                       reference cycle against fb's offset over PUMP_OFFSETS
@@ -64,8 +71,10 @@ corner's amplitude and common mode, a 20 uA sink for ib):
   bias_start_s        en to the last of the six currents within 5 % of its final value
   ib_cp_bias_a        that copy's ib_cp at the end
 "dcc" (benches/model_dcc.sp: the detector alone, the real bias, clk_out's edges, the trim
-pair's gate load on errp and errn; then the pair, comparator and driver with errp and
-errn from sources):
+pair's gate load on errp and errn, time step at most 5 ps (against 2 ps: the detector's
+slopes within 0.5 %, dcc_gdet_a, dcc_c_f, dcc_d0 and dcc_tau_s within 0.13 % at tt,
+ss_hot and ff_cold); then the pair, comparator and driver with errp and errn from
+sources):
   dcc_gdet_a          detector gain: d(errp - errn)/dt = (dcc_gdet_a / dcc_c_f) (D - dcc_d0)
                       for a clock of duty D (A per unit duty)
   dcc_c_f             the capacitance that sets that slope: a test current DCC_TEST into
@@ -77,7 +86,13 @@ errn from sources):
                       the measured signs make negative feedback (else measure raises)
 
 Also: corner, vdd, parts (the parts run) and wall_s (each run's seconds) and
-wall_total_s. Every run that fails or a figure that can't be made raises
+wall_total_s. Wall time, every part, one run at a time (jobs=1, as the loop and logic
+benches ask), on the 8-core machine with other runs beside it, this deck set against the
+earlier one (the table's window 11 to 16 ns with 1 kohm from the start, the detector's
+deck at 2 ps) run at the same time: tt 207 s against 223 s (the table 157 against 174 s,
+dcc_det 2.9 against 4.4 s; then pump 21, vco_lock 9, park 6, divider 6, bias 3,
+dcc_trim 1.2, tuning and filter 0.7 s); ss_hot 191 s against 234 s (the table 142
+against 173 s). Every run that fails or a figure that can't be made raises
 BlockParamError (or ngspice.NgspiceError / waves.WaveError), never a zero.
 """
 import math
@@ -99,6 +114,8 @@ PERIOD_REF = 1 / F_REF
 VCTRL_POINTS = (0.40, 0.85, 1.30)
 PARK_DEFAULT = 0.85             # doc/blocks.md, when "park" is not asked for
 R_SET = 1e3                     # ohm: the vctrl source's resistance in the vco decks
+R_START = 10.0                  # ohm: ... until T_START, then R_SET (a 200 ps ramp)
+T_START = 5e-9
 VCTRL_AIM = 0.030               # V: a point's mean vctrl must lie this near the source
 WIRE_VCTRL = 12e-15             # F: netlists/athalf.spice, Ccw_vctrl
 LOADS_DEFAULT = 0.92e-12        # F: blocks/lf.spice header (varactors, pump, wires) w/o "vco"
@@ -109,10 +126,13 @@ LOADS_DEFAULT = 0.92e-12        # F: blocks/lf.spice header (varactors, pump, wi
 # same error (doc/failures/model-table-time-step.md).
 VCO_STEP = 1 / (F_TARGET * 50)
 # The oscillator's frequency settles in about 15 ns from the kick at 0.2 ns (the varactors'
-# well node vtune behind its resistor, blocks/vco.spice; band 7 at tt: 9 MHz above its
-# final value at 6 ns, 0.9 MHz at 12 ns, 0.2 MHz at 16 ns)
-VCO_T_STOP = 16e-9
-VCO_T_FROM = 11e-9              # frequency window T_FROM..T_STOP
+# well node vtune behind its resistor, blocks/vco.spice; band 7 at tt with 1 kohm from the
+# start: 9 MHz above its final value at 6 ns, 0.9 MHz at 12 ns, 0.2 MHz at 16 ns). The
+# start-up's charge first goes to the source through R_START; with it the window 10 to
+# 14 ns gave each band's frequencies at the points within 0.012 % of the 11 to 16 ns window
+# with 1 kohm from the start (bands 0, 7 and 15 at tt).
+VCO_T_STOP = 14e-9
+VCO_T_FROM = 10e-9              # frequency window VCO_T_FROM..VCO_T_STOP
 LOCK_T_STEP = 20e-9             # vco_lock: the source steps by LOCK_DV here
 LOCK_T_STOP = 36e-9             # (the step settles with about 3 ns)
 LOCK_DV = 0.05
@@ -382,8 +402,13 @@ def _vco_deck(points, tag, header, netlist, vdd, step=None):
         ctrl += [f"tran {VCO_STEP:.3g} {stop:.4g} {start:.4g} {VCO_STEP:.3g}",
                  f"wrdata {tag}_{k}.dat {probes}", "destroy all"]
     coil = (ROOT / "models" / "coil.spice").read_text()
+    # the table's points: R_START until T_START, then R_SET; the step run: R_SET all through
+    # (its figures move with the start-up's drift before the step: with R_START there,
+    # kvco_hz_per_v moved 0.7 % at tt)
+    rset = f"{R_SET:g}" if step else (
+        f"r = {{{R_START:g} + {R_SET - R_START:g} * min(1, max(0, (time - {T_START:g}) / 200p))}}")
     return _template("model_vco.sp", HEADER=header, NETLIST=netlist, COIL=coil, VDD=vdd,
-                     RSET=f"{R_SET:g}", CONTROL="\n".join(ctrl))
+                     RSET=rset, CONTROL="\n".join(ctrl))
 
 
 def _vco_point(path, aim=None):

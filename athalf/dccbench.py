@@ -1,7 +1,10 @@
 """Bench `dcc`: the duty-cycle corrector chain on transistors, at one corner.
 
-`python3 -m athalf.bench dcc` (signoff runs it at each corner, and with
-$SIGNOFF_SEED set for each mismatch sample).
+`python3 -m athalf.bench dcc [--row]` (signoff runs it at each corner, and with
+$SIGNOFF_SEED set for each mismatch sample). With --row it runs only the row's own
+inputs, ROW_POINTS (40 to 60 %), and prints no range_* or steer90_* figures: the drawn
+corrector's configuration (signoff/athalf_dcc.toml), whose one row is the duty error over
+40 to 60 %, runs it so, at 9 points against 15.
 
 The deck is built from benches/dcc.sp: its title line, then the corner's
 models (athalf.ngspice.header_text), the cells (athalf.ngspice.netlist_text:
@@ -101,6 +104,7 @@ RSRC = 150.0            # ohm a leg: the tank's source impedance
 # 0.68 / 1.10 V, and duty figures made before this drive are from those.
 TANK = {"tt": (0.68, 1.01), "ss_hot": (0.65, 0.96), "ff_cold": (0.70, 1.08)}
 POINTS = [35 + 2.5 * k for k in range(15)]
+ROW_POINTS = [40 + 2.5 * k for k in range(9)]   # `--row`: the row's own inputs, 40 to 60 %
 T_RAW = 6e-9            # uncorrected run: within 0.3 % of a 12 ns run (checked at 45 to 55 %)
 T_EN = 1e-9             # en rises here in the corrected run
 T_COR = 32e-9           # corrected run: about 10 loop time constants after T_EN at tt
@@ -168,16 +172,26 @@ def build_deck(header, cells, corner, overrides):
 
 
 def clock_duty(t, v, level, t_from):
-    """Duty of clk_out after t_from; a clock stuck high (low) all through the window is 1 (0)."""
+    """Duty of clk_out after t_from: the mean over whole periods (athalf.waves.duty). A
+    clock with fewer than two rising edges in the window (stuck at a rail, or with one runt
+    edge where the corrector has run out of range) is the share of the window's time that
+    it spends above LEVEL, so 1 (0) for one stuck high (low) all through; that share is
+    taken only when nine tenths of the window's samples lie farther than a fifth of LEVEL
+    from it, so that a signal parked near the threshold still raises WaveError."""
     try:
         return waves.duty(t, v, level, t_from=t_from)
     except waves.WaveError:
-        window = v[t >= t_from]
-        if window.size > 10 and np.all(window > level):
-            return 1.0
-        if window.size > 10 and np.all(window < level):
-            return 0.0
-        raise
+        t, v = waves._arrays(t, v)
+        inside = t >= t_from
+        tw, window = t[inside], v[inside]
+        if window.size <= 10:
+            raise
+        if waves.crossings(tw, window, level, "rise").size >= 2:
+            raise                                  # edges there, but not a clock's
+        if np.mean(np.abs(window - level) > 0.2 * level) < 0.9:
+            raise
+        high = (window > level).astype(float)
+        return float(np.trapezoid(high, tw) / (tw[-1] - tw[0]))
 
 
 def cycle_duties(t, v, level, t_from):
@@ -211,11 +225,12 @@ def measure(folder, vdd, npts):
         earlier = t[-1] - (2 * COR_PERIODS + 0.5) * PERIOD
         duty_in = waves.differential_duty(t, sp, sn, t_from=start)
         out = clock_duty(t, clk, level, start)
-        if 0.0 < out < 1.0:
+        rises = waves.crossings(t[t >= start], clk[t >= start], level, "rise")
+        if rises.size >= 2:
             per = cycle_duties(t, clk, level, start)
             ripple = float(per.max() - per.min())
         else:
-            ripple = 0.0                      # stuck at a rail: no cycles to compare
+            ripple = 0.0                      # no whole period in the window: no cycles to compare
         window = (t >= earlier) & (t < start + 0.5 * PERIOD)
         before = clock_duty(t[window], clk[window], level, earlier)
         m = t >= start
@@ -410,12 +425,17 @@ def ripple_summary(points, found):
 
 
 def main(folder, argv=()):
+    row_only = "--row" in argv
+    unknown = [a for a in argv if a != "--row"]
+    if unknown:
+        raise ValueError(f"unknown argument {unknown[0]!r} (only --row)")
+    points = ROW_POINTS if row_only else POINTS
     corner = corners.current()
     amp, vcm = TANK.get(corner.name, TANK["tt"])
     header = ngspice.header_text(corner, os.environ.get("SIGNOFF_SEED") or None)
     cells = ngspice.netlist_text()
-    overrides = dict(amp=amp, vcm=vcm, rsrc=RSRC, fclk=F_CLK, d_start=POINTS[0],
-                     d_step=POINTS[1] - POINTS[0], npts=len(POINTS), t_raw=T_RAW, t_cor=T_COR,
+    overrides = dict(amp=amp, vcm=vcm, rsrc=RSRC, fclk=F_CLK, d_start=points[0],
+                     d_step=points[1] - points[0], npts=len(points), t_raw=T_RAW, t_cor=T_COR,
                      t_en=T_EN, tmax=TMAX)
     deck = build_deck(header, cells, corner, overrides)
     folder = Path(folder)
@@ -423,40 +443,45 @@ def main(folder, argv=()):
         old.unlink()
     _, log = ngspice.run(deck, folder, "dcc")
     done = re.findall(r"^dcc point (\d+) done", log, re.M)
-    if len(done) != len(POINTS):
-        raise ngspice.NgspiceError(f"the loop finished {len(done)} of {len(POINTS)} points")
-    found = measure(folder, corner.vdd, len(POINTS))
+    if len(done) != len(points):
+        raise ngspice.NgspiceError(f"the loop finished {len(done)} of {len(points)} points")
+    found = measure(folder, corner.vdd, len(points))
     print(f"tank_amp_v = {amp}")
     print(f"tank_cm_v = {vcm}")
     print("bias_real = 1")
-    ratios = slope_ratios(POINTS, found)
+    ratios = slope_ratios(points, found)
     print("# in_pct: input duty; raw_pct / out_pct: output duty uncorrected / corrected;"
           " split_pct: share of the trim current in the errp device (50 balanced);"
           " slope_ratio: the comparator input's crossing slope over that at 50 % input")
-    for p, f, r in zip(POINTS, found, ratios):
+    for p, f, r in zip(points, found, ratios):
         print(f"in_pct_{label(p)} = {f['inp']:.3f}")
         print(f"raw_pct_{label(p)} = {f['raw']:.3f}")
         print(f"out_pct_{label(p)} = {f['out']:.3f}")
         print(f"split_pct_{label(p)} = {f['split']:.2f}")
         print(f"slope_ratio_{label(p)} = {r:.4f}")
-    print(f"slope_50_v_per_ns = {found[POINTS.index(50.0)]['slope'] * 1e-9:.4f}")
-    error, low, high, settle, current = summary(POINTS, found)
+    print(f"slope_50_v_per_ns = {found[points.index(50.0)]['slope'] * 1e-9:.4f}")
+    error, low, high, settle, current = summary(points, found)
     print(f"duty_error_pct = {error:.3f}")
-    print(f"range_low_pct = {low:.3f}")
-    print(f"range_high_pct = {high:.3f}")
-    for line in range_notes(found, low, high):
-        print(line)
-    s_low, x_low, s_high, x_high = steer90(POINTS, found)
-    print(f"steer90_low_pct = {s_low:.2f}")
-    print(f"steer90_high_pct = {s_high:.2f}")
-    print(f"steer90_low_extrapolated = {int(x_low)}")
-    print(f"steer90_high_extrapolated = {int(x_high)}")
-    for name, value, extrapolated in (("steer90_low_pct", s_low, x_low),
-                                      ("steer90_high_pct", s_high, x_high)):
-        if extrapolated:
-            print(f"# {name} = {value:.2f} is extrapolated beyond the sweep from its last two "
-                  "points (a nearer bound: the split grows ever more slowly as the pair saturates)")
+    if row_only:
+        print("# --row: the row's inputs 40 to 60 % only; where correction runs out "
+              "(range_*, steer90_*) needs the 35 to 70 % sweep of the bench without --row")
+    else:
+        print(f"range_low_pct = {low:.3f}")
+        print(f"range_high_pct = {high:.3f}")
+        for line in range_notes(found, low, high):
+            print(line)
+        s_low, x_low, s_high, x_high = steer90(points, found)
+        print(f"steer90_low_pct = {s_low:.2f}")
+        print(f"steer90_high_pct = {s_high:.2f}")
+        print(f"steer90_low_extrapolated = {int(x_low)}")
+        print(f"steer90_high_extrapolated = {int(x_high)}")
+        for name, value, extrapolated in (("steer90_low_pct", s_low, x_low),
+                                          ("steer90_high_pct", s_high, x_high)):
+            if extrapolated:
+                print(f"# {name} = {value:.2f} is extrapolated beyond the sweep from its last "
+                      "two points (a nearer bound: the split grows ever more slowly as the pair "
+                      "saturates)")
     print(f"settle_pct = {settle:.4f}")
     print(f"dcc_current_ma = {current * 1e3:.3f}")
-    print(f"duty_ripple_pct = {ripple_summary(POINTS, found):.3f}")
+    print(f"duty_ripple_pct = {ripple_summary(points, found):.3f}")
     return 0

@@ -5,7 +5,8 @@ rtl`) runs in ngspice's d_cosim against the model of the macro (models/athalf_mo
 subcircuit athalf_model, the ports of netlists/athalf.spice) whose parameters are
 athalf.behaviour.model_params(athalf.blockparams.measure(folder, corner)): the block benches
 at the corner (tt when signoff runs it: the bench has no corners of its own). Each case is one
-ngspice run, one after another, on one core. The logic's outputs drive the model through
+ngspice run on one thread in its own folder, JOBS = 2 cases at a time (as the block
+parameters run their decks), judged and printed in the cases' order. The logic's outputs drive the model through
 dac_bridges and 1 kohm; clk50 and fb50 come back through adc_bridges at half the supply. The
 register inputs are the bench's pwl sources; reg_addr rests at STATUS (2) between writes.
 ngspice's `eprvcd` writes the logic's digital nodes (exact event times) to CASE.vcd, which
@@ -57,13 +58,15 @@ Figures: cases, failures, and per case (CASE_...): lock_us (release to first loc
 band_nearest, dcc_delay_ns, loss_us, relock_us, fail_us, checks_failed; wall_s per case and
 total. A case that fails stays in and is counted.
 
-Wall time at tt (signoff sim signoff/athalf.toml logic --corner tt, other benches running
-beside it): 981 s, of which the block parameters (blockparams.measure, one run at a time)
-236 s and the cases 54 (override) to 275 s (relock), about 8 s per simulated microsecond. Exits non-zero with a line starting
+Wall time at tt (signoff sim signoff/athalf.toml logic --corner tt, with about six other
+jobs on the 8 cores): 741 s, of which the block parameters 227 s and the cases, two at a
+time, about 500 s (each 77 s for override to 366 s for relock; one after another they took
+981 s in all in an earlier run). Exits non-zero with a line starting
 `Error` when a run fails or its VCD can't be read (the case's checks can't run).
 """
 import copy
 import math
+from concurrent.futures import ThreadPoolExecutor
 import re
 import shutil
 import sys
@@ -77,6 +80,7 @@ from . import corners, ngspice
 
 ROOT = corners.ROOT
 SO = ROOT / "build" / "rtl" / "athalf_ctrl_cosim.so"
+JOBS = 2                # cases run at a time (as blockparams.measure runs its decks)
 OSDI = ROOT / "build" / "models" / "vco.osdi"
 MODEL = ROOT / "models" / "athalf_model.spice"
 
@@ -636,11 +640,12 @@ def model_inputs(folder, corner):
 
 
 def run_case(case, folder, header, netlist, params, vdd):
-    """Run one case; returns (events, wall seconds)."""
+    """Run one case in its own folder FOLDER/CASE; returns (events, wall seconds)."""
     start = time.time()
     text = deck(case, header, netlist, params, vdd)
+    folder = Path(folder) / case.name             # one run folder a case
     ngspice.run(text, folder, case.name)
-    path = Path(folder) / f"{case.name}.vcd"
+    path = folder / f"{case.name}.vcd"
     if not path.is_file() or path.stat().st_size == 0:
         raise LogicBenchError(f"case {case.name}: no VCD written")
     events = parse_vcd(path.read_text())
@@ -681,13 +686,24 @@ def main(folder, argv=(), inputs=None):
     failures = 0
     ran = 0
     walls = []
-    for case in cases(measured):
+    todo = cases(measured)
+
+    def one(case):
         params = make_params(scaled(measured, case.scale) if case.scale != 1.0 else measured)
         try:
-            events, wall = run_case(case, folder, header, netlist, params, vdd)
+            return run_case(case, folder, header, netlist, params, vdd)
         except (ngspice.NgspiceError, LogicBenchError) as error:
-            print(f"Error: logic: case {case.name}: {error}")
+            return error
+
+    # JOBS cases at a time, each one ngspice run on one thread in its own folder; the
+    # results are judged and printed in the cases' own order.
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = list(pool.map(one, todo))
+    for case, result in zip(todo, results):
+        if isinstance(result, Exception):
+            print(f"Error: logic: case {case.name}: {result}")
             return 1
+        events, wall = result
         checks, fig = judge(case, events, case.tstop)
         ran += 1
         walls.append(wall)

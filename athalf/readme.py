@@ -1,32 +1,56 @@
-"""Put signoff's specification table into README.md: `python3 -m athalf.readme`.
+"""Put signoff's specification tables into README.md: `python3 -m athalf.readme [RUN]`.
 
-The table is the one that `signoff run signoff/athalf.toml` writes at
-build/signoff/athalf/spec/table.md; it goes between the README's results
-markers with a line that names the run. A missing table fails.
+Each configuration's table, the one that `signoff run signoff/NAME.toml` writes at
+build/signoff/NAME/spec/table.md, goes between the README's markers for NAME with a line
+that names the run (RUN, the same words for both): NAME athalf (the whole IP) and
+athalf_dcc (the drawn corrector alone). A missing table or missing markers fail.
 """
 import re
 import sys
 
 from .corners import ROOT
 
-START = "<!-- results: made by `python3 -m athalf.readme` from build/signoff/athalf/spec/table.md -->"
-END = "<!-- end of results -->"
+CONFIGS = {
+    "athalf": "Each figure is from transistors (schematic, with the corrector's four cells "
+              "extracted from their layout) unless its row says model or budget; misses are "
+              "shown as misses. A row that is not measured waits for a part not built yet, "
+              "and signoff/pending lists it.",
+    "athalf_dcc": "The drawn corrector alone: its four cells extracted from layout/dcc.py's "
+                  "GDS, the bias block schematic.",
+}
+
+
+def markers(name):
+    start = (f"<!-- results {name}: made by `python3 -m athalf.readme` from "
+             f"build/signoff/{name}/spec/table.md -->")
+    return start, f"<!-- end of results {name} -->"
+
+
+def fill(text, name, table, run):
+    """TEXT with NAME's block replaced by TABLE and the line naming RUN; ValueError when
+    the markers are missing."""
+    start, end = markers(name)
+    if start not in text or end not in text:
+        raise ValueError(f"README.md lacks the results markers of {name}")
+    block = f"{start}\nFrom `{run}`. {CONFIGS[name]}\n\n{table.strip()}\n{end}"
+    return re.sub(re.escape(start) + ".*?" + re.escape(end), lambda _: block, text, flags=re.S)
 
 
 def main(argv):
-    source = ROOT / "build/signoff/athalf/spec/table.md"
-    if not source.is_file():
-        print(f"Error: {source.relative_to(ROOT)} is missing: run signoff run signoff/athalf.toml first")
-        return 1
-    run = argv[0] if argv else "signoff run signoff/athalf.toml"
-    table = source.read_text().strip()
+    run = argv[0] if argv else "signoff run signoff/NAME.toml"
     readme = ROOT / "README.md"
     text = readme.read_text()
-    if START not in text or END not in text:
-        print("Error: README.md lacks the results markers")
-        return 1
-    block = f"{START}\nFrom `{run}`. Each figure is from transistors (schematic) unless its row says model or budget; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.\n\n{table}\n{END}"
-    readme.write_text(re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: block, text, flags=re.S))
+    for name in CONFIGS:
+        source = ROOT / f"build/signoff/{name}/spec/table.md"
+        if not source.is_file():
+            print(f"Error: {source.relative_to(ROOT)} is missing: run signoff run signoff/{name}.toml first")
+            return 1
+        try:
+            text = fill(text, name, source.read_text(), run.replace("NAME", name))
+        except ValueError as error:
+            print(f"Error: {error}")
+            return 1
+    readme.write_text(text)
     return 0
 
 

@@ -25,10 +25,16 @@ between the window's halves, and with the tuning resistor between vctrl and
 the varactors' wells (blocks/vco.spice) a 1 kohm hold released at 8 ns left
 it 15 to 24 mV above 0.40 V (doc/failures/vco-bench-vctrl-start-charge.md).
 The low resistance takes that charge away before the window opens; in the
-window (14 to 24 ns) only the filter, the pump and 100 Mohm (a time constant
-of 2 ms with the filter's 20 pF) are on vctrl. Each point
-checks its mean vctrl in the window against its aim (VCTRL_OFF_MAX) and its
-drift between the window's halves (VCTRL_DRIFT_MAX).
+window (T_FROM to T_STOP, 12.5 to 22.5 ns: it opens 0.3 ns after the 200 ps
+change to R_HOLD ends) only the filter, the pump and 100 Mohm (a time
+constant of 2 ms with the filter's 20 pF) are on vctrl. Against the earlier
+window of 14 to 24 ns the bench's figures at tt moved by 0.005 % or less in
+frequency (0.1 MHz, the printed digit), 0.11 % in kvco_mhz_per_v, 0.15 % in
+pushing, amplitude and current, and 0.1 mV in vctrl's worst offset; T_REL
+stays: released at 7 ns, the points' vctrl sat up to 12.5 mV above their aim
+(tt, code 15 at 0.40 V). Each point checks its mean vctrl in the window
+against its aim (VCTRL_OFF_MAX) and its drift between the window's halves
+(VCTRL_DRIFT_MAX), 5 ns each.
 
 Cells that the netlist does not hold are stood in for: a 20 fF estimated gate
 capacitance on each tank node for each missing input stage; a 1.05 V source
@@ -45,6 +51,13 @@ Runs (one transient a point, trap, step at most STEP):
 2. the band that holds 2.40 GHz nearest its middle at vctrl 0.80, 0.85 and
    0.90 V, and at 0.85 V with the supply 5 % low and 5 % high, in a second
    one (the kit costs a few seconds a deck).
+STEP (5 ps) stays finer than the loop's 8.33 ps (50 steps a cycle at
+2.40 GHz): at 8.33 ps the trapezoidal rule ran code 0 at 1.30 V 0.105 % slow
+(2.8 MHz), code 15 at 0.40 V 0.066 % and code 7 at 0.85 V 0.083 % (tt), for
+about a fifth less wall time. Wall time at tt (signoff sim signoff/athalf.toml
+vco --corner tt, one core, other runs beside it on the 8-core machine): 338 s
+for the 37 points, about 9 s each, against 360 s with the window at 14 to
+24 ns run at the same time.
 
 Figures: f_b<code>_lo_ghz and f_b<code>_hi_ghz for each code (vctrl 0.40 and
 1.30 V), bank_low_ghz (lowest frequency of the highest code), bank_high_ghz
@@ -81,8 +94,8 @@ CODES = range(16)
 V_LO, V_HI, V_MID, V_STEP = 0.40, 1.30, 0.85, 0.05
 F_TARGET = 2.40e9
 STEP = 5e-12            # max time step: 1/58 of the period at 2.9 GHz
-T_STOP = 24e-9
-T_FROM = 14e-9          # window 14 to 24 ns, after the start-up from the kick and T_REL
+T_STOP = 22.5e-9
+T_FROM = 12.5e-9        # window 12.5 to 22.5 ns, after the start-up from the kick and T_REL
 MIN_AMP = 0.10          # V single-ended: below it the point did not start
 SETTLE = 0.05           # relative amplitude change between the window's halves
 GATE_LOAD = 20e-15      # stand-in gate capacitance a tank node a missing input stage

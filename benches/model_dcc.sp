@@ -6,6 +6,7 @@
 * Three detectors, each with its own bias block (ib_det; the other sinks draw from vdd),
 * en low (errp = errn) until 0.5 ns, then high (through 1 kohm, a logic output): x1 at the first duty, x2 and x3 at the second; x3 also takes ITEST into errp
 * and out of errn. The run is open loop: errp - errn ramps at a slope that the script fits.
+* Time step at most 5 ps, 83 a clock period (athalf/blockparams.py gives its figures against 2 ps).
 @HEADER@
 @NETLIST@
 .option method=trap
@@ -33,7 +34,7 @@ cg3n errn3 0 @CGATE@
 itp 0 errp3 dc @ITEST@
 itn errn3 0 dc @ITEST@
 .control
-tran 2p @TSTOP@
+tran 2p @TSTOP@ 0 5p
 wrdata dcc_det.dat v(errp1) v(errn1) v(errp2) v(errn2) v(errp3) v(errn3)
 .endc
 .end

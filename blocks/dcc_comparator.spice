@@ -33,23 +33,49 @@
 *     doc/tables/delay_inverter.md (tpLH 43.9 ps against tpHL 40.0 ps, Wn 1 um, 10 fF: the
 *     PMOS side is slower) and equal rise and fall; XMi2 drives dcc_driver's 11 um first
 *     stage (about 17 fF): a fan-out of about 2.
+*
+* Fingers and dummies (drawn in layout/dcc.py, cell dcc_comparator): XMt 5 -> 4 fingers
+*   (5 um, the pair's height), W and L unchanged, for simulation cost (each finger is one
+*   BSIM4 device in the extraction). XMd1, XMd2 (nfet) and XMd3, XMd4 (pfet) are the drawn
+*   end dummies of the pair's and the mirror's diffusions: each shares its row's outer d1
+*   strip, gate and far strip tied to the rail, so they are off and load d1 only (LVS sees
+*   them: one terminal is d1). ad/as/pd/ps follow the strips as drawn (0.29 um long):
+*   ad = as = (nf+1)/2 x (W/nf) x 0.29, pd = ps = (nf+1)/2 x 2 x (W/nf + 0.29).
+*
+* Layout: nfets in one row on the p+ guard ring's bottom side (XMnb, XMt, the pair, the
+*   inverters' nfets), pfets in the n-well under its n+ tap strip (XMib/XMpb, the mirror,
+*   the inverters' pfets), straps facing each other across one channel.
+*   Pair: one diffusion of six fingers, XMd1 XM1 XM2 XM2 XM1 XMd2 (common centroid on one
+*   axis), strips vss d1 t o1 t d1 vss. Mirror: straight above it, same strip positions,
+*   XMd3 XM3 XM4 XM4 XM3 XMd4, strips vdd d1 vdd o1 vdd d1 vdd. d1: the pair's two d1
+*   strips run up on m1 into the mirror's gate strap (the diode), which the mirror's two d1
+*   strips reach from above; o1: the middle strip of both rows, one m2 link on the axis,
+*   one m2 run right to XMi1's gate. Both are one channel long and mirror-symmetric about
+*   the axis; o1 carries one drain strip in each row, d1 two and the dummies.
+*   Inputs: inn's strap (inner fingers) below the pair, inp's strap 0.21 um beyond it.
+*   t: the pair's two t strips and the tail's drains on one m2 bar. XMib/XMpb: one
+*   diffusion XMib XMpb XMpb XMib (strips ib vdd nb vdd ib), one gate strap (ib).
+*   p+ ring (vss) around the cell, one ground.
+* Wire loads: the Ccw_* estimates are removed; the extraction gives the wiring now.
+*   `signoff run signoff/athalf_dcc.toml --only drc,lvs,pex` (DRC zero in KLayout
+*   and Magic, LVS match): area 217.66 um2, extracted wiring 40.454 fF (d1 7.2, o1 4.7,
+*   t 7.7, inp 1.2, inn 0.7 fF, each net's coupling to all others; inp's strap is the
+*   longer one, 0.5 fF more than inn's, mostly to vss).
 .subckt dcc_comparator vdd vss inp inn out ib
 XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 XMpb nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMt t nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XMt t nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
 XM1 d1 inp t vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
 XM2 o1 inn t vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
 XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
 XM4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
+XMd1 d1 vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMd2 d1 vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMd3 d1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMd4 d1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMi1n o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMi1p o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMi2n out o2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMi2p out o2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-Ccw_ib ib vss 1.5f  ; about 15 um of metal 1 from the port to the diode
-Ccw_nb nb vss 2f  ; about 20 um of metal 1 to the tail gate
-Ccw_t t vss 3f  ; about 25 um of metal 1 joining the pair sources and the tail drain
-Ccw_d1 d1 vss 3f  ; about 25 um of metal 1 joining the mirror gates and M1 drain
-Ccw_o1 o1 vss 3f  ; about 25 um of metal 1 from M2/M4 to the first inverter
-Ccw_o2 o2 vss 2f  ; about 15 um of metal 1 between the two inverters
 .ends dcc_comparator

@@ -22,7 +22,9 @@
 *   b: the pair of one side and the diode of the other are the same function of (a, b), so
 *   their differential conductance is nominally zero and the common-mode conductance is
 *   that of four diodes.
-*   Integrating capacitor XCd (cap_mim_m3_1) across a and b.
+*   Integrating capacitor across a and b: two cap_mim_m3_1 halves in anti-parallel, XCd1
+*   (top plate a) and XCd2 (top plate b), so that a and b each carry one bottom plate's
+*   parasitic to the substrate (a MIM's top plate comes first).
 *   Ripple filter: XRfa/XRfb (res_high_po) and XCfa/XCfb (cap_mim_m3_1 to vss) with the trim
 *   pair's gate capacitance: one RC, b -> errp and a -> errn.
 *   en low (0 V): both NAND gates hold ga = gb = vdd, so both switches stay on and the pump
@@ -48,7 +50,8 @@
 *   en    input, CMOS level: low holds errp = errn, high runs
 *
 * Sizes (doc/tables/*.md, typical corner, |VDS| 0.9 V)
-*   XMsa/XMsb/XMpl pfet_01v8 W 16 L 4 at 18 uA: 1.1 uA/um, doc/tables/gmid_pfet_01v8.md,
+*   XMsa/XMsb/XMpl pfet_01v8 W 16 L 4 (4 fingers of 4 um: nf 2 -> 4 for the drawn
+*     common-centroid group, W and L kept) at 18 uA: 1.1 uA/um, doc/tables/gmid_pfet_01v8.md,
 *     ID/W, gm/ID 5, L 4: 1.24 uA/um, so gm/ID about 5 (strong inversion) and W x L =
 *     64 um2: sigma(Vt) = 5.856 mV um / 8 um = 0.73 mV per device; the duty error that their
 *     mismatch makes is about (gm/ID) x 0.45 x sigma(Vt) x sqrt(2) / 2 = 0.12 % (sigma).
@@ -70,17 +73,22 @@
 *   XMswa/XMswb nfet_01v8 W 0.84 L 0.15: switches in triode when on (gate at vdd, source near
 *     a or b); small for the same reason as the tail.
 *   XMis Wn 2 Wp 6: sampling inverter, Wp/Wn 3 for a threshold near vdd/2; input load on
-*     clk_out about 12 fF.
+*     clk_out about 12 fF. Two fingers each (nf 1 -> 2, W and L kept) so that x sits on the
+*     middle strip, on the drawn phase generator's axis.
 *   XMib1 Wn 1 Wp 3; NAND gates: NMOS W 2 in series (twice the inverter's 1 um for the same
 *     pull-down), PMOS W 3 in parallel; XMka/XMkb Wn 0.42 Wp 1 (weak: they align the
-*     edges without slowing them); XMtgn W 0.92 / XMtgp W 1.84: chosen from closed-loop
-*     runs at the three corners (widths 0.85, 0.92, 1.0 and 1.5 um tried; 0.92 centres the
-*     corrected duty between ss_hot, which runs high, and ff_cold, which runs low).
-*   XCd cap_mim_m3_1 15.5 x 15.5 um: (15.5 + 0.15)^2 x 2 fF/um2 = 0.49 pF across a and b.
+*     edges without slowing them); XMtgn W 1.08 / XMtgp W 2.16, trimmed on the drawn
+*     detector (see Layout). Before the layout they were W 0.92 / 1.84, chosen from closed-
+*     loop runs at the three corners (widths 0.85, 0.92, 1.0 and 1.5 um tried; 0.92 centred
+*     the corrected duty between ss_hot, which runs high, and ff_cold, which runs low).
+*   XCd1/XCd2 cap_mim_m3_1 10.96 x 10.96 um each, half the area of the former single
+*     15.5 x 15.5 um: with the kit's typical terms (2 fF/um2 and 0.19 fF/um on w - 0.025 um)
+*     2 x 247.5 fF = 0.495 pF across a and b, against 0.491 pF before (the perimeter grows).
 *   XRfa/XRfb res_high_po W 0.69 L 8: about 4.3 kOhm (325 Ohm/sq x 8.25 / 0.69 + head) at tt.
 *   XCfa/XCfb cap_mim_m3_1 4.3 x 4.3 um: 40 fF, plus dcc_pair's trim gate (24.8 fF, op at tt)
 *     and about 7 fF of wire and transmission gate: about 72 fF a side.
 *   Transmission gates XMtgn1 W 2 / XMtgp1 W 4, XMtgn2 W 1 / XMtgp2 W 2; XMien/XMiep minimum.
+*   XMdum1-XMdum4 pfet_01v8 W 4 L 4: the L 4 rows' end dummies, every terminal on vdd.
 *
 * Loop (equations with the numbers measured at tt; the runs are named in Measured)
 *   Detector gain: d(a - b)/dt = 2 I_pump (D - D0) / C_eff; measured 0.64 mV/ns per % of
@@ -117,6 +125,60 @@
 *   generator's per-phase offset became a 1.2 to 7 % peak-to-peak duty ripple: not adopted,
 *   see doc/failures/dcc-mismatch-attempt-3.md.
 *
+* Layout (layout/dcc.py, cell dcc_detector, written to build/gds/dcc_detector.gds)
+*   One axis of symmetry, the a side on the left and the b side on the right; bottom to top:
+*   - the phase generator's pfets (n-well, vdd tap strip) and nfets (vss tap strip) in
+*     mirrored columns across one channel of met1 tracks: the sampler on the axis, then
+*     XMtgn/XMtgp (left) against XMib1 (right), the keepers, the NAND gates (ga left, gb
+*     right); x reaches the gate's input strip and the inverter's gate at mirrored points;
+*     xa and xb each run between two quiet tracks (en or a vss shield), away from x;
+*     XMien/XMiep at the left end, XMib/XMpb at the right end of the pfet row;
+*   - XMnb and XMtail in one diffusion (nb | vss | tail, tail on the axis), XMnl beside;
+*     nb's bar symmetric about the axis, 0.6 um below the switches' gate bars;
+*   - the pump switches XMswa / XMswb mirrored, their tail strips joined on the axis, ga and
+*     gb brought to their gates over mirrored paths;
+*   - the L 4 group, two rows of one diffusion each: [dummy A A P P B B dummy] over
+*     [dummy B B P P A A dummy] (A XMsa, B XMsb, P XMpl; common centroid; the dummies are
+*     XMdum1-4), gates joined between the rows;
+*   - on the axis the cross-coupled group, two rows of one diffusion each: [XMda XMxa XMxb
+*     XMdb] over [XMdb XMxb XMxa XMda], two fingers each (common centroid; the mirror image
+*     of each row exchanges a and b); above it XMtgp1/XMtgp2, then XMtgn1/XMtgn2;
+*   - beside the cross-coupled group, mirror images: XRfa, XCfa and XCd2 on the left, XRfb,
+*     XCfb and XCd1 on the right; each half of the floating capacitor has its bottom plate
+*     on its own side's net and its top plate on the other's.
+*   a and b rise on met3 at x = -0.785 / +0.785 um from the switches to the bypass gates.
+*   A p+ guard ring (vss) around the cell; vdd taps are strips in each n-well.
+*   The Ccw_* wire estimates are gone: the extraction gives the wiring.
+*   signoff run signoff/athalf_dcc.toml --only drc,lvs,pex: DRC zero (KLayout and
+*   Magic), LVS match (48 devices and 7 ports), area 2236 um2, wiring 275.5 fF; per net
+*   a 59.6 / b 59.9, xa 9.1 / xb 8.5, ga 5.3 / gb 5.4, x 6.3 fF.
+*   Duty (signoff sim signoff/athalf.toml dcc --corner C --samples 0: the extracted detector
+*   with the other corrector cells as schematics; "schematic" is this file before the layout,
+*   with its wire estimates and XMtgn 0.92, run the same way), duty_error_pct at tt / ss_hot /
+*   ff_cold:
+*     schematic                    0.705 / 0.719 / 0.856 (49.53 / 50.53 / 49.50 % at 50 % in)
+*     drawn, XMtgn/XMtgp 0.92/1.84 1.516 at tt (48.66 % at 50 % input)
+*     drawn, 1.0/2.0               1.015 at tt
+*     drawn, 1.06/2.12             0.624 / 0.848 / 1.078
+*     drawn, 1.1/2.2               0.379 / 1.029 / 0.904
+*     drawn, 1.08/2.16 (kept)      0.502 / 0.938 / 0.991 (49.68 / 50.84 / 49.28 %)
+*   The drawn x, xa and xb carry 6 to 9 fF of wiring (1 to 2 fF estimated before); widening
+*   the gate raised the corrected duty by about 6 % per um at tt; 1.08 balances ss_hot
+*   against ff_cold.
+*   The drawn corner spread (ss_hot minus ff_cold at 50 % input) is 1.57 % against 1.03 %;
+*   the input range corrected to 50 +-1 % (range_low/high_pct) is 35.0-70.0 / 37.5-65.0 /
+*   40.0-70.0 % drawn against 35.0-70.0 / 35.0-70.0 / 37.5-70.0 % on the schematic.
+*   With mismatch (signoff sim signoff/athalf.toml dcc --corner C, six samples; compared as
+*   sets, not pairwise: the extraction has one device per finger, and a seed's results
+*   differ between the two):
+*     tt       drawn 0.164 1.316 1.626 1.361 0.972 1.295; schematic 0.643 0.779 0.611 0.326
+*              0.557 1.896
+*     ss_hot   drawn 0.976 2.208 0.252 0.490 0.304 0.184; schematic 1.380 0.233 1.741 1.246
+*              1.349 1.026
+*     ff_cold  drawn 0.582 0.787 1.752 1.467 1.204 1.710; schematic 0.573 0.606 0.472 0.623
+*              0.527 1.677
+*   worst 2.208 %, 9 of 18 over 1 % (schematic: worst 1.896 %, 7 of 18): row 6 stays unmet.
+*
 * Measured: netlists/dcc.spice's header (python3 -m athalf.bench dcc).
 .subckt dcc_detector vdd vss clk errp errn ib en
 XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
@@ -124,19 +186,23 @@ XMpb nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=4 ad=2.9 as=2.9 pd=21.
 XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMnl pl nb vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
-XMsa a pl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
-XMsb b pl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XMpl pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+XMsa a pl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+XMsb b pl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45
+XMdum1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdum2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdum3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdum4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMda a a vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
 XMxa a b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
 XMdb b b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
 XMxb b a vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
 XMswa a ga tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMswb b gb tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMisn x clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMisp x clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMtgn x vdd xa vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 nf=1 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-XMtgp x vss xa vdd sky130_fd_pr__pfet_01v8 w=1.84 l=0.15 nf=1 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+XMisn x clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.435 as=0.435 pd=3.87 ps=3.87
+XMisp x clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
+XMtgn x vdd xa vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 nf=1 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
+XMtgp x vss xa vdd sky130_fd_pr__pfet_01v8 w=2.16 l=0.15 nf=1 ad=0.6264 as=0.6264 pd=4.9 ps=4.9
 XMib1n xb x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMib1p xb x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMkan xb xa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -157,23 +223,10 @@ XMtgn1 a enb b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 XMtgp1 a en b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtgn2 errp enb errn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtgp2 errp en errn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCd a b sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+XCd1 a b sky130_fd_pr__cap_mim_m3_1 w=10.96 l=10.96
+XCd2 b a sky130_fd_pr__cap_mim_m3_1 w=10.96 l=10.96
 XRfa a errn vss sky130_fd_pr__res_high_po w=0.69 l=8.0
 XRfb b errp vss sky130_fd_pr__res_high_po w=0.69 l=8.0
 XCfa errn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 XCfb errp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-Ccw_ib ib vss 1.5f  ; about 15 um of metal 1 from the port to the diode
-Ccw_nb nb vss 3f  ; about 30 um of metal 1 to the tail and reference mirror gates
-Ccw_tail tail vss 2f  ; about 15 um of metal 1 joining the tail drain and both switch sources
-Ccw_pl pl vss 3f  ; about 30 um of metal 1 along the three L 4 PMOS gates
-Ccw_a a vss 5f  ; about 40 um of metal 1/2 joining source, CM pair, switch, Cd and Rf
-Ccw_b b vss 5f  ; as a
-Ccw_x x vss 2f  ; about 15 um of metal 1 from the sampler to the two paths
-Ccw_xa xa vss 1f  ; about 10 um of metal 1
-Ccw_xb xb vss 1f  ; about 10 um of metal 1
-Ccw_ga ga vss 2f  ; about 15 um of metal 1 to the switch gate
-Ccw_gb gb vss 2f  ; as ga
-Ccw_na na vss 0.5f  ; the shared diffusion between the series NMOS of a NAND gate
-Ccw_nb2 nb2 vss 0.5f  ; as na
-Ccw_enb enb vss 1f  ; about 10 um of metal 1 to the two transmission gates
 .ends dcc_detector

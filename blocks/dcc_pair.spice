@@ -32,7 +32,7 @@
 *            block sinks 20 uA (+-30 % over corners) from it (ib_dcc)
 *
 * Sizes (table entries: doc/tables/*.md, typical corner, |VDS| 0.9 V)
-*   XM1/XM2 nfet_01v8_lvt W 40 L 0.15 (8 fingers) at 200 uA: 5 uA/um, between
+*   XM1/XM2 nfet_01v8_lvt W 40 L 0.15 (4 fingers of 10 um) at 200 uA: 5 uA/um, between
 *     doc/tables/gmid_nfet_01v8_lvt.md, ID/W, gm/ID 18, L 0.15: 6.06 uA/um and gm/ID 20:
 *     2.87 uA/um, so gm/ID about 18.5, gm about 3.7 mS: 2/gm = 0.54 k is small beside XRs, so
 *     the pair's gain is set by resistors (2 RL / (Rs + 2/gm) about 1.2). Low VGS (lvt, low
@@ -56,27 +56,59 @@
 *     ID/W, gm/ID 10, L 0.25: 3.84 and gm/ID 12: 2.17 uA/um): ib sits near vdd - 1.0 V.
 *   XMnb nfet_01v8 W 2 L 0.5 at 20 uA: 10 uA/um, the tails' density (mirror ratios 10, 10, 20).
 *
+* Layout (layout/dcc.py, cell dcc_pair; build/gds/dcc_pair.gds), mirror-symmetric about a
+* vertical axis, from the bottom up, inside a p+ guard ring to vss:
+*   tail row    XMt3 half, XMt1, XMt2, XMt3 half (nfet_01v8, 10 um fingers); nb on one m2
+*               strap over the gate straps below the row
+*   XRs         across the axis under the s straps: left head on s1, right head on s2
+*   pair row    XM1 XM2 XM2 XM1 (ABBA, common centroid along the row), then the inp, inn,
+*               outn, outp straps (m2)
+*   trim row    XM3 XM4 XM4 XM3 (ABBA), the loads XRLn (left) and XRLp (right) beside it as
+*               mirror images; then the errp, errn, st straps; st also on m3 up both sides
+*               from the two XMt3 halves
+*   pfet row    XMib, XMpb in an n-well with an n+ tap strip to vdd; XMnb beside it
+* Each unit is one diffusion of 2 fingers whose middle strip is shared: the pair's sources
+* s1/s2, the trim pair's drains and the tails' drains are middle strips. Each differential
+* strap runs the same length as its partner. A strip's m1 covers 55 % of the finger, on the
+* side where the strip leaves (li alone over the rest), so that drain and source m1 face
+* each other over 10 % of the finger only. Dummies: a poly finger with no diffusion at each
+* end of every row (tied to vss; to vdd in the pfet row), at the pitch of the next unit: no
+* dummy transistor, so none in this netlist.
+* Fingers, for simulation cost (each finger is one extracted device): XM1-XM4 nf 4 (8
+* before), XMt1/XMt2 nf 2 (5 before), XMt3 nf 4 (10 before), W and L kept; ad = as =
+* 0.29 (W/nf) (nf+1)/2, pd = ps = (W/nf + 0.29)(nf+1). The extraction has 29 MOS fingers
+* and 3 resistors (57 fingers before). No wire-load estimates (Ccw_*): the extraction
+* carries the wiring.
+*
 * Measured: see the loop figures and the duty sweep in netlists/dcc.spice's header
 * (python3 -m athalf.bench dcc).
+* Layout figures (signoff run signoff/athalf_dcc.toml --only drc,lvs,pex, 2026-12-19): DRC no
+* violation (KLayout and Magic), LVS 13 devices and 9 ports match, dcc_pair.area_um2 = 790.71,
+* dcc_pair.wiring_fF = 82.13 (summed per net from its capacitors: s1 9.04 fF, s2 8.82 fF,
+* outn 16.29 fF, outp 15.57 fF).
+* The corrector bench with this extraction and the other blocks' schematics (signoff sim
+* signoff/athalf.toml dcc --corner tt, 2026-12-19): dcc.duty_error_pct 1.018, 1.611, 2.790,
+* 1.826, 1.083, 1.147 % (samples 1 to 6), against 0.649, 0.757, 0.612, 0.317, 0.559, 1.866 %
+* for the schematics (--schematic). Without mismatch (python3 -m athalf.bench dcc, the
+* schematics with their wire-load estimates as before against this extraction): tt 0.705 /
+* 0.638 %, ss_hot 0.719 / 0.733 %, ff_cold 0.856 / 0.758 %. The samples move with the
+* instances, not with the wiring: the extraction without its capacitors gave 1.621, 2.749,
+* 1.843 % for samples 2 to 4 (1.611, 2.790, 1.826 % with them), and the schematics with 19
+* inert devices added to dcc_pair (as many instances as the extraction) gave 1.177, 0.385,
+* 1.739 % for samples 1, 3, 4 (0.649, 0.612, 0.317 % without): six samples do not compare a
+* drawing with its schematic.
 .subckt dcc_pair vdd vss inp inn outp outn errp errn ib
 XMib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 XMpb nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMt1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XMt2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XM1 outn inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
-XM2 outp inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
+XMt1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+XMt2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+XM1 outn inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
+XM2 outp inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
 XRs s1 s2 vss sky130_fd_pr__res_high_po w=1 l=3.76
 XRLp vdd outp vss sky130_fd_pr__res_high_po w=1 l=2.68
 XRLn vdd outn vss sky130_fd_pr__res_high_po w=1 l=2.68
-XM3 outp errp st vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
-XM4 outn errn st vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
-XMt3 st nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=6.38 as=6.38 pd=47.19 ps=47.19
-Ccw_ib ib vss 1.5f  ; about 15 um of metal 1 from the port to the diode, 0.1 fF/um
-Ccw_nb nb vss 3f  ; about 30 um of metal 1 along the three NMOS tails, 0.1 fF/um
-Ccw_s1 s1 vss 3f  ; about 25 um of metal 1 between tail, input source and Rs, 0.1 fF/um, plus via stacks
-Ccw_s2 s2 vss 3f  ; as s1
-Ccw_st st vss 3f  ; about 30 um of metal 1 joining the trim pair sources and its tail
-Ccw_outp outp vss 5f  ; about 40 um of metal 1/2 joining load, input drain and trim drain, 0.12 fF/um
-Ccw_outn outn vss 5f  ; as outp
+XM3 outp errp st vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
+XM4 outn errn st vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
+XMt3 st nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
 .ends dcc_pair

@@ -289,3 +289,58 @@ def test_tuning_resistance_fails_on_a_network_that_is_no_series_rc():
         bp.tuning_resistance(f, parallel)
     with pytest.raises(bp.BlockParamError):
         bp.tuning_resistance(f, 2.5e3 + 2j * np.pi * f * 1e-9)    # inductive
+
+
+# ---- the decks' windows and steps
+
+def _lines(text, start):
+    return [line for line in text.splitlines() if line.startswith(start)]
+
+
+def _resistance(line, t):
+    """The value of the vco deck's rset line at time T (s): a number, or its expression."""
+    value = line.split(None, 3)[3]
+    if not value.startswith("r = {"):
+        return float(value)
+    expr = value[len("r = {"):-1].replace("200p", "200e-12")
+    return eval(expr, {"__builtins__": {}}, {"min": min, "max": max, "time": t})
+
+
+def test_the_table_deck_takes_the_start_up_charge_through_r_start_then_holds_through_r_set():
+    deck = bp._vco_deck([(7, 0.40), (15, 1.30)], "x", "", "", 1.8)
+    (rset,) = _lines(deck, "rset ")
+    assert _resistance(rset, 0.0) == pytest.approx(bp.R_START)
+    assert _resistance(rset, bp.T_START) == pytest.approx(bp.R_START)
+    assert _resistance(rset, bp.T_START + 100e-12) == pytest.approx(0.5 * (bp.R_START + bp.R_SET))
+    assert _resistance(rset, bp.T_START + 200e-12) == pytest.approx(bp.R_SET)
+    assert _resistance(rset, bp.VCO_T_FROM) == pytest.approx(bp.R_SET)
+    # one transient a point, at the loop's step, written from the window's start
+    tran = f"tran {bp.VCO_STEP:.3g} {bp.VCO_T_STOP:.4g} {bp.VCO_T_FROM:.4g} {bp.VCO_STEP:.3g}"
+    assert _lines(deck, "tran ") == [tran, tran]
+    # the window opens after the ramp to R_SET and holds six cycles or more at 2 GHz
+    assert bp.T_START + 200e-12 < bp.VCO_T_FROM
+    assert (bp.VCO_T_STOP - bp.VCO_T_FROM) * 2e9 >= 6
+
+
+def test_the_step_deck_holds_vctrl_through_r_set_all_through_and_steps_it_once():
+    deck = bp._vco_deck([(7, 0.78)], "lock", "", "", 1.8, (bp.LOCK_T_STEP, bp.LOCK_DV))
+    (rset,) = _lines(deck, "rset ")
+    for t in (0.0, bp.T_START, bp.LOCK_T_STEP, bp.LOCK_T_STOP):
+        assert _resistance(rset, t) == pytest.approx(bp.R_SET)
+    assert _lines(deck, "tran ") == [f"tran {bp.VCO_STEP:.3g} {bp.LOCK_T_STOP:.4g} 0 {bp.VCO_STEP:.3g}"]
+    (pwl,) = _lines(deck, "alter @vset")
+    assert pwl == (f"alter @vset[pwl] = [ 0 0.78 {bp.LOCK_T_STEP:.4g} 0.78 "
+                   f"{bp.LOCK_T_STEP + 50e-12:.4g} {0.78 + bp.LOCK_DV} ]")
+    # the window before the step opens where the frequency is flat within 0.2 MHz at tt
+    # (doc/failures/model-vco-table-vctrl-drift.md: from 16 ns on)
+    assert bp.LOCK_T_STEP - bp.LOCK_WINDOW >= 16e-9
+
+
+def test_the_pump_deck_steps_at_most_2_ps_and_the_detector_deck_at_most_5_ps():
+    # 5 ps moved icp_gain_a by 0.9 % at ff_cold; the detector's figures moved 0.13 % at most
+    pump = bp._template("model_pump.sp", HEADER="", NETLIST="", VDD=1.8, VCTRL=0.85, REF="0 0",
+                        FB="0 0", TSTOP="4.5e-08")
+    assert _lines(pump, "tran ") == ["tran 2p 4.5e-08"]           # tmax: tstep, 2 ps
+    det = bp._template("model_dcc.sp", HEADER="", NETLIST="", VDD=1.8, CLK1="0", CLK2="0",
+                       CLK3="0", ITEST=2e-6, CGATE=31e-15, TSTOP="5e-09")
+    assert _lines(det, "tran ") == ["tran 2p 5e-09 0 5p"]

@@ -82,6 +82,24 @@ def test_a_clock_stuck_at_a_rail_is_one_or_zero():
     assert db.clock_duty(t, v, 0.9, 6 * T) == 1.0
 
 
+def test_a_clock_with_one_edge_in_the_window_is_its_time_share():
+    t = np.linspace(0, 20 * T, 4001)
+    # low until 10 T, then high: one rising edge in a window from 5 T
+    step = np.where(t < 10 * T, 0.0, 1.8)
+    assert db.clock_duty(t, step, 0.9, 5 * T) == pytest.approx(10 / 15, abs=2e-3)
+    assert db.clock_duty(t, 1.8 - step, 0.9, 5 * T) == pytest.approx(5 / 15, abs=2e-3)
+    # high with one runt low pulse of 0.3 T: 1 - 0.3 / 15
+    runt = np.where((t > 12 * T) & (t < 12.3 * T), 0.0, 1.8)
+    assert db.clock_duty(t, runt, 0.9, 5 * T) == pytest.approx(1 - 0.3 / 15, abs=2e-3)
+
+
+def test_a_signal_near_the_threshold_with_one_edge_still_fails():
+    t = np.linspace(0, 20 * T, 4001)
+    near = np.where(t < 10 * T, 0.85, 0.95)          # one crossing, parked at the level
+    with pytest.raises(waves.WaveError):
+        db.clock_duty(t, near, 0.9, 5 * T)
+
+
 def test_clock_duty_fails_on_a_short_window_nan_or_a_flat_mid_level():
     t = np.linspace(0, 20 * T, 2000)
     with pytest.raises(waves.WaveError):
@@ -456,3 +474,10 @@ def test_range_notes_say_when_the_range_is_the_sweep_itself():
     assert high.startswith("# range_high_pct = 60.000: the next point outward leaves")
     low, high = db.range_notes(found, 40.0, 70.0)
     assert "leaves" in low and "own highest point" in high
+
+
+def test_row_points_are_the_rows_inputs_and_an_unknown_argument_fails(tmp_path):
+    assert db.ROW_POINTS[0] == 40.0 and db.ROW_POINTS[-1] == 60.0 and 50.0 in db.ROW_POINTS
+    assert all(p in db.POINTS for p in db.ROW_POINTS)
+    with pytest.raises(ValueError):
+        db.main(tmp_path, ["--rows"])

@@ -125,6 +125,17 @@ def test_the_control_block_sets_each_point():
     assert first.index("alter vctl") < first.index("tran") < first.index("wrdata x_0.dat")
 
 
+def test_the_window_opens_after_the_release_and_spans_10_ns():
+    # vctrl's source goes from R_LOW to R_HOLD over 200 ps from T_REL (benches/vco.sp, Rctl)
+    assert vb.T_REL + 200e-12 < vb.T_FROM
+    # the drift and settling checks compare the window's halves: 5 ns each
+    assert vb.T_STOP - vb.T_FROM == pytest.approx(10e-9, rel=1e-9)
+    text = vb.control([(5, 0.4, 1.8)], "x")
+    assert f"tran {vb.STEP:.3g} {vb.T_STOP:.3g} {vb.T_FROM:.3g} {vb.STEP:.3g}" in text
+    deck = vb.deck([(5, 0.4, 1.8)], "x", "", "", 1.8)
+    assert f"trel={vb.T_REL:g}" in deck and f"rlow={vb.R_LOW:g}" in deck
+
+
 def test_ripple_of_a_known_wave_with_drift_in_either_phase():
     f = 2.4e9
     t = np.arange(0, 10e-9, 4e-12)

@@ -1,0 +1,91 @@
+"""layout/dcc.py and layout/plot.py: each drawn cell's name, port labels and grid; the
+script's refusal of an unknown cell; the plot's refusal of a missing or foreign GDS."""
+import importlib.util
+import re
+from pathlib import Path
+
+import gdstk
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"layout_{name}", ROOT / "layout" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+dcc = load("dcc")
+plot = load("plot")
+DRAWN = ("dcc_pair", "dcc_comparator", "dcc_driver", "dcc_detector")
+
+
+def ports(cell):
+    text = (ROOT / "blocks" / f"{cell}.spice").read_text()
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    assert match, f"blocks/{cell}.spice has no .subckt {cell}"
+    return set(match[1].split())
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    out = {}
+    for name in DRAWN:
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        dcc.CELLS[name](lib)
+        tops = [c for c in lib.cells if c.name == name]
+        assert len(tops) == 1, f"{name}: no top cell of that name"
+        out[name] = tops[0].copy(name + "_flat").flatten()
+    return out
+
+
+def test_every_corrector_cell_is_drawn():
+    assert set(dcc.CELLS) == set(DRAWN)
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_each_port_is_labelled_once_on_its_own_metal(drawn, name):
+    cell = drawn[name]
+    texts = {}
+    for lab in cell.labels:
+        texts.setdefault(lab.text, []).append(lab)
+    assert set(texts) == ports(name)
+    metal_of = {v: k for k, v in dcc.TEXT.items()}
+    for text, labs in texts.items():
+        lab = labs[0]
+        metal = metal_of[(lab.layer, lab.texttype)]
+        under = [p for p in cell.polygons if (p.layer, p.datatype) == dcc.LAYER[metal]
+                 and gdstk.inside([lab.origin], p)[0]]
+        assert under, f"{name}: label {text} is not on {metal}"
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_every_vertex_is_on_the_grid(drawn, name):
+    points = np.concatenate([p.points for p in drawn[name].polygons])
+    steps = points / dcc.GRID
+    assert np.max(np.abs(steps - np.round(steps))) < 1e-6
+
+
+def test_an_unknown_cell_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        dcc.main(["dcc_nokit"])
+
+
+def test_the_plot_refuses_a_missing_or_foreign_gds(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        plot.polygons(tmp_path / "none.gds", "dcc_pair")
+    lib = gdstk.Library()
+    other = lib.new_cell("other")
+    other.add(gdstk.rectangle((0, 0), (1, 1), layer=68, datatype=20))
+    lib.write_gds(str(tmp_path / "other.gds"))
+    with pytest.raises(ValueError):
+        plot.polygons(tmp_path / "other.gds", "dcc_pair")
+    empty = gdstk.Library()
+    bare = empty.new_cell("dcc_pair")
+    bare.add(gdstk.rectangle((0, 0), (1, 1), layer=235, datatype=4))
+    empty.write_gds(str(tmp_path / "bare.gds"))
+    with pytest.raises(ValueError):
+        plot.polygons(tmp_path / "bare.gds", "dcc_pair")

@@ -22,7 +22,7 @@ ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmo
 
 ## Results
 
-<!-- results: made by `python3 -m athalf.readme` from build/signoff/athalf/spec/table.md -->
+<!-- results athalf: made by `python3 -m athalf.readme` from build/signoff/athalf/spec/table.md -->
 From `signoff run signoff/athalf.toml in .ci/run on a clean clone at c44b4ab, 2026-12-19, verdict SIGNOFF OPEN`. Each figure is from transistors (schematic) unless its row says model or budget; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -51,7 +51,13 @@ From `signoff run signoff/athalf.toml in .ci/run on a clean clone at c44b4ab, 20
 | Worst setup slack, slow and fast corners, 5 % derate (OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5 % derate (OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | Violations left after detailed routing (OpenROAD flow) | at most 0 |  | violations |  |  |  | not measured |
-<!-- end of results -->
+<!-- end of results athalf -->
+
+The drawn corrector's own configuration (signoff/athalf_dcc.toml):
+
+<!-- results athalf_dcc: made by `python3 -m athalf.readme` from build/signoff/athalf_dcc/spec/table.md -->
+(not run yet)
+<!-- end of results athalf_dcc -->
 
 Where each figure comes from: rows marked (transistors) are from the
 schematic (every analog block as transistors, with estimated wire loads;
@@ -132,7 +138,10 @@ signoff/pending and runs the whole sign-off.
 The project needs the `signoff` command (installed on the machine, not part
 of this repository): `signoff run signoff/athalf.toml` runs every bench at the
 typical, slow-hot and fast-cold corners and holds each figure to the
-specification's limits, which are locked in signoff/athalf.limits.toml. Only a
+specification's limits, which are locked in signoff/athalf.limits.toml;
+`signoff run signoff/athalf_dcc.toml` checks the drawn corrector (DRC in
+KLayout's deck and Magic's full rules, LVS by Magic and netgen, extraction)
+and holds the duty row on its extracted cells alone. Only a
 last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that
 fails is listed in signoff/pending, which is the one list of what is not met
 yet.
@@ -146,7 +155,8 @@ yet.
 | models/ | The coil's pi model and the behavioural blocks of the model |
 | rtl/ | The logic (athalf_ctrl.sv), its d_cosim wrapper and the reset test's bench |
 | benches/ | Plain ngspice decks of the benches |
+| layout/ | The corrector's layout: dcc.py (gdstk) draws its four cells into build/gds/, plot.py makes doc/layout.png |
 | athalf/ | Python: corners, the ngspice runner, waveform measurements, the block parameters, the benches, the loop equations, the budget, the sizing tables |
 | tests/ | pytest tests; tests/cases holds inputs the project wrote; tests/faults the planted faults (patches) |
 | doc/ | Block table, register map, budget method, extra corners, sizing tables, plots, design failures (doc/failures/) |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| signoff/ | The two sign-off configurations (athalf.toml, the whole IP; athalf_dcc.toml, the drawn corrector), their locked limits and the pending list |
