@@ -81,9 +81,17 @@
 *     detector (see Layout). Before the layout they were W 0.92 / 1.84, chosen from closed-
 *     loop runs at the three corners (widths 0.85, 0.92, 1.0 and 1.5 um tried; 0.92 centred
 *     the corrected duty between ss_hot, which runs high, and ff_cold, which runs low).
-*   XCd1/XCd2 cap_mim_m3_1 10.96 x 10.96 um each, half the area of the former single
-*     15.5 x 15.5 um: with the kit's typical terms (2 fF/um2 and 0.19 fF/um on w - 0.025 um)
-*     2 x 247.5 fF = 0.495 pF across a and b, against 0.491 pF before (the perimeter grows).
+*   XCd1/XCd2 cap_mim_m3_1 10.6 x 22.665 um each: with the kit's typical terms (2 fF/um2
+*     and 0.19 fF/um on w - 0.025 um) 2 x 493 fF = 0.99 pF across a and b. First drawn as
+*     two 10.96 x 10.96 um halves (0.495 pF, the former single 15.5 x 15.5 um's value):
+*     with all four cells drawn, the corrector loop limit-cycled at ss_hot (corrected duty
+*     swinging 30 to 70 % over about 9 periods at inputs 52.5 to 60 %, about 4 ns; the drawn
+*     pair, comparator and driver raise the chain's duty gain: open loop 47.0 -> 56.7 % for
+*     input 47.5 -> 50 % against 46.6 -> 50.9 % on the schematics). Twice the capacitance
+*     halves the loop's gain: in that run (signoff sim signoff/athalf_dcc.toml dcc --corner
+*     C --samples 0) the corrected duty at 42.5 to 60 % lay within 50.82 to 50.96 % at
+*     ss_hot, 49.58 to 49.90 % at tt and 49.25 to 49.73 % at ff_cold, ripple 0.01 to 0.02 %
+*     at tt and ff_cold; at ss_hot the 40 % point still swung (57.1 %, ripple 14 %).
 *   XRfa/XRfb res_high_po W 0.69 L 8: about 4.3 kOhm (325 Ohm/sq x 8.25 / 0.69 + head) at tt.
 *   XCfa/XCfb cap_mim_m3_1 4.3 x 4.3 um: 40 fF, plus dcc_pair's trim gate (24.8 fF, op at tt)
 *     and about 7 fF of wire and transmission gate: about 72 fF a side.
@@ -93,7 +101,10 @@
 * Loop (equations with the numbers measured at tt; the runs are named in Measured)
 *   Detector gain: d(a - b)/dt = 2 I_pump (D - D0) / C_eff; measured 0.64 mV/ns per % of
 *     duty (I_pump = 40 uA, so C_eff = 2 x 40 uA x 0.01 / 0.64 mV/ns = 1.25 pF: XCd plus the
-*     gate and junction capacitance of the eight load devices).
+*     gate and junction capacitance of the eight load devices). Measured with XCd at
+*     0.495 pF, as are the loop's figures below; with 0.99 pF, C_eff is about 1.75 pF and
+*     the loop about 1.4 times slower (the model's block parameters measure it at each
+*     corner: athalf/blockparams.py, part dcc).
 *   Pair's duty shift: k = dD/d(errp - errn), about 0.25 % per mV (250 %/V, small-signal, from
 *     the loop time constant below; large-signal 12 % of correction for 31 mV, 0.39 % per mV,
 *     at 50 % input at tt).
@@ -150,8 +161,10 @@
 *   A p+ guard ring (vss) around the cell; vdd taps are strips in each n-well.
 *   The Ccw_* wire estimates are gone: the extraction gives the wiring.
 *   signoff run signoff/athalf_dcc.toml --only drc,lvs,pex: DRC zero (KLayout and
-*   Magic), LVS match (48 devices and 7 ports), area 2236 um2, wiring 275.5 fF; per net
-*   a 59.6 / b 59.9, xa 9.1 / xb 8.5, ga 5.3 / gb 5.4, x 6.3 fF.
+*   Magic), LVS match (48 devices and 7 ports): with XCd1/XCd2 at 10.6 x 22.665 um, area
+*   2549 um2, wiring 303.8 fF; as first drawn with 10.96 x 10.96 um halves, 2236 um2 and
+*   275.5 fF, per net a 59.6 / b 59.9, xa 9.1 / xb 8.5, ga 5.3 / gb 5.4, x 6.3 fF (the
+*   figures below, to the mismatch samples, are from that drawing).
 *   Duty (signoff sim signoff/athalf.toml dcc --corner C --samples 0: the extracted detector
 *   with the other corrector cells as schematics; "schematic" is this file before the layout,
 *   with its wire estimates and XMtgn 0.92, run the same way), duty_error_pct at tt / ss_hot /
@@ -223,8 +236,8 @@ XMtgn1 a enb b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 XMtgp1 a en b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtgn2 errp enb errn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtgp2 errp en errn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCd1 a b sky130_fd_pr__cap_mim_m3_1 w=10.96 l=10.96
-XCd2 b a sky130_fd_pr__cap_mim_m3_1 w=10.96 l=10.96
+XCd1 a b sky130_fd_pr__cap_mim_m3_1 w=10.6 l=22.665
+XCd2 b a sky130_fd_pr__cap_mim_m3_1 w=10.6 l=22.665
 XRfa a errn vss sky130_fd_pr__res_high_po w=0.69 l=8.0
 XRfb b errp vss sky130_fd_pr__res_high_po w=0.69 l=8.0
 XCfa errn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3

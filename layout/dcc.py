@@ -631,7 +631,8 @@ def dcc_comparator(lib):
     mnb = mos(c, xnb, n_top - 2.0, "nfet_01v8", 2.0, 0.5, 1, gate="top",
               gate_x=(xnb, snap(xnb + 0.5 + 2 * SD_LEN)))
     xt = snap(mnb.diff[2] + 0.5)
-    mt = mos(c, xt, d0, "nfet_01v8", 20.0, 0.5, 4, gate="top")
+    # tail XMt: 400 uA in 8 fingers of 5 um (blocks/dcc_comparator.spice, Sizes: why 400 uA)
+    mt = mos(c, xt, d0, "nfet_01v8", 40.0, 0.5, 8, gate="top")
     box(c, "nsdm", mnb.diff[0] - IMP_ENC, d0 - IMP_ENC, xt, n_top + IMP_ENC)   # nsdm.1
     xp = snap(mt.diff[2] + 0.7)
     pr = mos(c, xp, d0, "nfet_01v8", 6 * wf_n, CMP_L, 6, gate="none")
@@ -1024,6 +1025,12 @@ def _strips(m):
 
 
 TG_WN = 1.08                 # XMtgn's width (XMtgp twice it): the phase generator's trim
+# Each half of the floating capacitor, CAPM w x l: 10.6 wide (its outer edge 1.45 um from
+# the en riser's top pad: capm.2b_a, capm.11) and tall enough for twice the former
+# 10.96 x 10.96 area (twice the integrating capacitance: the corrector loop's gain halved
+# for stability with the drawn chain, blocks/dcc_detector.spice); its top edge sets the
+# guard ring's top.
+CD_W, CD_L = 10.6, 22.665
 
 
 def dcc_detector(lib):
@@ -1328,15 +1335,6 @@ def dcc_detector(lib):
     for sgn in (-1, 1):                                           # the a / b risers
         box(c, "m3", sgn * XS - 0.2, ySm, sgn * XS + 0.2, y_top_a)
 
-    # ------------------------------------------- ring, supplies
-    y_ring = snap(yTn + 2.0 + RING_GAP + TAP_W)
-    outer, inner = guard_ring(c, (-ring_x, 0.0, ring_x, y_ring), "p")
-    XV = snap(XI + 0.32)                                          # vdd risers (m2) at the sides
-    for sgn in (-1, 1):
-        for t in (ntA, ntB1, ntB2):
-            box(c, "m1", sgn * XI, t[1], sgn * (XV + 0.16), t[3])
-            _v1(c, sgn * XV, cy(t))
-        _vw(c, "m2", sgn * XV, cy(ntA) - 0.16, cy(ntB2) + 0.16)
     # ------------------------------------------- filters and the floating capacitor
     XR = 4.5
     for sgn in (-1, 1):                  # left: XRfa, XCfa, XCd2 (a); right: XRfb, XCfb, XCd1 (b)
@@ -1377,10 +1375,11 @@ def dcc_detector(lib):
         _v1(c, xt, yv_n)
         _vw(c, "m2", xt, ye - 0.13, yv_n + 0.16)
         # half of the floating capacitor: bottom plate (met3) on this side's net
-        cdx0 = -14.2 if sgn < 0 else 3.24
+        cdx0 = snap(-3.24 - CD_W) if sgn < 0 else 3.24
         ycd = snap(yh + 2.15 + 0.14 + 1.41)
-        cd3, cd4 = cap_mim_m3_1(c, cdx0, ycd, 10.96, 10.96)
-        ym = snap(ycd + 10.96 / 2)
+        cd3, cd4 = cap_mim_m3_1(c, cdx0, ycd, CD_W, CD_L)
+        ym = snap(ycd + CD_W / 2)
+        cd_top = cd3[3]
         box(c, "m3", sgn * XS, ym - 0.25, cd3[0] + 0.1 if sgn > 0 else cd3[2] - 0.1, ym + 0.25)
         # top plate (met4) across to the other side's riser
         yt4 = snap(ym + 2.0 * (-sgn))
@@ -1388,6 +1387,15 @@ def dcc_detector(lib):
         box(c, "m4", min(-sgn * XS, edge) - 0.2, yt4 - 0.25, max(-sgn * XS, edge) + 0.2, yt4 + 0.25)
         box(c, "via3", -sgn * XS - 0.1, yt4 - 0.1, -sgn * XS + 0.1, yt4 + 0.1)
         box(c, "m3", -sgn * XS - 0.2, yt4 - 0.2, -sgn * XS + 0.2, yt4 + 0.2)
+    # ------------------------------------------- ring, supplies
+    y_ring = snap(max(yTn + 2.0 + RING_GAP + TAP_W, cd_top + 1.0 + TAP_W))   # over XCd's tops
+    outer, inner = guard_ring(c, (-ring_x, 0.0, ring_x, y_ring), "p")
+    XV = snap(XI + 0.32)                                          # vdd risers (m2) at the sides
+    for sgn in (-1, 1):
+        for t in (ntA, ntB1, ntB2):
+            box(c, "m1", sgn * XI, t[1], sgn * (XV + 0.16), t[3])
+            _v1(c, sgn * XV, cy(t))
+        _vw(c, "m2", sgn * XV, cy(ntA) - 0.16, cy(ntB2) + 0.16)
     # ------------------------------------------- en and enb up the left side to the bypass gates
     stack(c, X_EN, TR[level["en"]], "m1", "m3")
     stack(c, X_ENB, TR[level["enb_t"]], "m1", "m3")

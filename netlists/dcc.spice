@@ -67,6 +67,15 @@
 *   `signoff sim signoff/athalf.toml dcc --corner C --samples 0` (no mismatch): the same
 *   duty_error_pct 0.697 / 0.719 / 0.845 %, 3.91 / 3.85 / 4.11 mA, 62 to 67 s a corner with
 *   three corners running at once.
+*
+* Drawn (the four cells extracted from layout/dcc.py; `signoff sim signoff/athalf_dcc.toml
+*   dcc --corner C --samples 0`, inputs 40 to 60 %): after the comparator's tail went to
+*   400 uA and the detector's XCd to 0.99 pF (doc/failures/dcc-drawn-loop-limit-cycle.md,
+*   dcc-comparator-extracted-o1.md), corrected 49.56 to 49.98 % at tt, 50.77 to 50.95 % at
+*   ss_hot, 49.28 to 49.96 % at ff_cold (duty_error_pct 0.441 / 0.952 / 0.721 %), the
+*   chain drawing 4.52 / 4.32 / 4.80 mA. The figures above this paragraph are from the
+*   schematics as they were before the layout (wire estimates, the 200 uA comparator, XCd
+*   0.495 pF); the sign-off's own run gives the row's figures at every sample.
 .subckt dcc vdd vss inp inn clk_out ib_pair ib_cmp ib_det en
 Xpair vdd vss inp inn pp pn errp errn ib_pair dcc_pair
 Xcmp vdd vss pn pp cmp ib_cmp dcc_comparator
