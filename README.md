@@ -10,6 +10,9 @@ ngspice (doc/tables/). The logic (start-up sequencer, band search, lock
 detection, registers) is SystemVerilog in rtl/; the behavioural model of the
 loop runs in ngspice with that logic through d_cosim, and a jitter budget
 estimates random jitter from .noise and the oscillator's impulse sensitivity.
+The corrector's four cells are drawn by one gdstk script (layout/dcc.py),
+checked by DRC, LVS and extraction, and every bench simulates their
+extracted netlists.
 
 ```
 ref 200M ─► pfd ─► cp ─► lf ─► vctrl ─► vco + bank + coil ══► div2_cml ══► cml2cmos ─► div2_tspc ─► div3_cmos ─► fb 200M ─► pfd
@@ -23,28 +26,28 @@ ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmo
 ## Results
 
 <!-- results athalf: made by `python3 -m athalf.readme` from build/signoff/athalf/spec/table.md -->
-From `signoff run signoff/athalf.toml in .ci/run on a clean clone at c44b4ab, 2026-12-19, verdict SIGNOFF OPEN`. Each figure is from transistors (schematic) unless its row says model or budget; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.
+From `signoff run signoff/athalf.toml in .ci/run on a clean clone at 3f2a83d, 2026-12-19, verdict SIGNOFF OPEN`. Each figure is from transistors (schematic, with the corrector's four cells extracted from their layout) unless its row says model or budget; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest band's lowest frequency, varactor over the pump's output range (transistors) | at most 2.34 | 2.1797 | GHz | ff_cold | 2.0666 | 2.1797 | met on the schematic |
-| Highest band's highest frequency, varactor over the pump's output range (transistors) | at least 2.46 | 2.6532 | GHz | ss_hot | 2.6532 | 2.7875 | met on the schematic |
-| Least overlap of two adjacent bands (transistors) | at least 0 | 55.98 | MHz | ss_hot | 55.98 | 135 | met on the schematic |
-| Static phase error at lock, default pump trim code (transistors, loop run) | at most 40 | 18.495 | ps | ss_hot | 9.6835 | 18.495 | met on the schematic |
-| Closed-loop bandwidth, -3 dB of the reference-to-output phase transfer (model) | at least 3, at most 6 | 4.7996 | MHz | ff_cold | 4.4412 | 4.7996 | met on the schematic |
-| Phase margin of the open loop (model) | at least 55 | 57.1 | deg | ff_cold | 57.1 | 61.95 | met on the schematic |
-| Random jitter 10 kHz to 100 MHz, corrector and driver included, estimated from .noise and the impulse sensitivity (model and budget) | at most 1.5 | 0.4952 | ps | tt | 0.4952 | 0.4952 | met on the schematic |
-| Stretch: random jitter 10 kHz to 100 MHz (model and budget) | at most 1.2 | 0.4952 | ps | tt | 0.4952 | 0.4952 | met on the schematic (stretch) |
-| Reference spur at 200 MHz offset (transistors, loop run) | at most -42 | -86.241 | dBc | ss_hot | -113.08 | -86.241 | met on the schematic |
-| Largest \|output duty - 50 %\| for input duty 40 to 60 %, mismatch on, no trim (corrector bench) | at most 1 | 1.896 | % | tt sample 6 | 0.233 | 1.896 | missed on the schematic |
-| Stretch: largest \|output duty - 50 %\| for input duty 40 to 60 % (corrector bench) | at most 0.5 | 1.896 | % | tt sample 6 | 0.233 | 1.896 | missed on the schematic (stretch) |
+| Lowest band's lowest frequency, varactor over the pump's output range (transistors) | at most 2.34 | 2.1784 | GHz | ff_cold | 2.0654 | 2.1784 | met on the schematic |
+| Highest band's highest frequency, varactor over the pump's output range (transistors) | at least 2.46 | 2.6506 | GHz | ss_hot | 2.6506 | 2.7847 | met on the schematic |
+| Least overlap of two adjacent bands (transistors) | at least 0 | 55.82 | MHz | ss_hot | 55.82 | 134.75 | met on the schematic |
+| Static phase error at lock, default pump trim code (transistors, loop run) | at most 40 | 18.712 | ps | ss_hot | 9.1497 | 18.712 | met on the schematic |
+| Closed-loop bandwidth, -3 dB of the reference-to-output phase transfer (model) | at least 3, at most 6 | 4.7775 | MHz | ff_cold | 4.3824 | 4.7775 | met on the schematic |
+| Phase margin of the open loop (model) | at least 55 | 57.13 | deg | ff_cold | 57.13 | 62.09 | met on the schematic |
+| Random jitter 10 kHz to 100 MHz, corrector and driver included, estimated from .noise and the impulse sensitivity (model and budget) | at most 1.5 | 0.5112 | ps | tt | 0.5112 | 0.5112 | met on the schematic |
+| Stretch: random jitter 10 kHz to 100 MHz (model and budget) | at most 1.2 | 0.5112 | ps | tt | 0.5112 | 0.5112 | met on the schematic (stretch) |
+| Reference spur at 200 MHz offset (transistors, loop run) | at most -42 | -86.824 | dBc | ss_hot | -97.273 | -86.824 | met on the schematic |
+| Largest \|output duty - 50 %\| for input duty 40 to 60 %, mismatch on, no trim (corrector bench) | at most 1 | 2.111 | % | tt sample 4 | 0.329 | 2.111 | missed on the schematic |
+| Stretch: largest \|output duty - 50 %\| for input duty 40 to 60 % (corrector bench) | at most 0.5 | 2.111 | % | tt sample 4 | 0.329 | 2.111 | missed on the schematic (stretch) |
 | Lowest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 34.979 | % | tt sample 1 | 34.978 | 50 | measured on the schematic (stretch) |
-| Highest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 70.034 | % | tt sample 1 | 50 | 70.035 | measured on the schematic (stretch) |
+| Highest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 52.503 | % | tt sample 1 | 50 | 70.031 | measured on the schematic (stretch) |
 | Cold start to lock, bias and band search included (model) | at most 12 | 8.96 | us | tt | 8.96 | 8.96 | met on the schematic |
-| Supply power at lock, corrector and driver included (transistors) | at most 40 | 13.009 | mW | tt | 13.009 | 13.009 | met on the schematic |
-| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.31941 | ps | tt | 0.31941 | 0.31941 | met on the schematic |
-| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.31941 | ps | tt | 0.22892 | 0.31941 | met on the schematic |
-| Model against transistors on the response to a reference frequency step (model and transistors) | at most 20 | 8.3528 | % | ff_cold | 4.7962 | 8.3528 | met on the schematic |
+| Supply power at lock, corrector and driver included (transistors) | at most 40 | 14.098 | mW | tt | 14.098 | 14.098 | met on the schematic |
+| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.38951 | ps | tt | 0.38951 | 0.38951 | met on the schematic |
+| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.55302 | ps | ff_cold | 0.32317 | 0.55302 | met on the schematic |
+| Model against transistors on the response to a reference frequency step (model and transistors) | at most 20 | 8.2501 | % | ff_cold | 4.8283 | 8.2501 | met on the schematic |
 | Failed self-checks of the logic's bench, closed around the model | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | Cases run: cold start, loss of lock and relock, band override, corrector bypass, calibration that cannot succeed | at least 5 | 6 | cases | tt | 6 | 6 | met on the schematic |
 | Outputs unknown after reset (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -56,37 +59,93 @@ From `signoff run signoff/athalf.toml in .ci/run on a clean clone at c44b4ab, 20
 The drawn corrector's own configuration (signoff/athalf_dcc.toml):
 
 <!-- results athalf_dcc: made by `python3 -m athalf.readme` from build/signoff/athalf_dcc/spec/table.md -->
-(not run yet)
+From `signoff run signoff/athalf_dcc.toml in .ci/run on a clean clone at 3f2a83d, 2026-12-19, verdict SIGNOFF OPEN`. The drawn corrector alone: its four cells extracted from layout/dcc.py's GDS, the bias block schematic.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Largest \|output duty - 50 %\| for input duty 40 to 60 %, mismatch on, no trim (extracted corrector bench) | at most 1 | 2.111 | % | tt sample 4 | 0.329 | 2.111 | missed on the schematic |
 <!-- end of results athalf_dcc -->
 
-Where each figure comes from: rows marked (transistors) are from the
-schematic (every analog block as transistors, with estimated wire loads;
-nothing is drawn yet), rows marked (model) from the behavioural model whose
-parameters the same bench measures on the transistor blocks at that corner,
+Where each figure comes from: rows marked (transistors) are from transistor
+netlists: the corrector's four cells extracted from their layout
+(layout/dcc.py; capacitance only), every other block schematic with its
+estimated wire loads; signoff's table calls these "on the schematic" because
+not every block is drawn. Rows marked (model) are from the behavioural model
+whose parameters the same bench measures on those netlists at that corner,
 and the jitter row from the budget, an estimate from .noise and impulse
 sensitivities (no noise is simulated in a transient: ngspice's devices are
 silent there). The budget row is judged at tt only, so `signoff run` runs
 the budget at tt; `signoff sim signoff/athalf.toml budget --corner ss_hot`
-(and ff_cold) gave 0.669 and 0.363 ps (doc/budget.md).
+(and ff_cold) gave 0.669 and 0.363 ps before the layout (doc/budget.md).
 
-Cost of a simulated microsecond, from the same CI run (its 8 cores shared
-with three other single-core jobs for most of it): the transistor closed loop
-took 35.4 / 35.4 / 43.8 s of wall time for its 30 ns slice from 100 to 130 ns
-at tt / ss_hot / ff_cold, about 1200 to 1500 s per simulated microsecond (16 to
-23 s, 540 to 760 s per microsecond, in the clean-clone run at a611d1d); the
-model took 4.7 to 6.4 s per simulated microsecond for its step run and 7.5 to
-8.6 s with the logic through d_cosim (model bench, cost_s_per_us and
-cold_cost_s_per_us), over a hundred times less. The closed loop settled in 90 /
-100 / 140 reference cycles, then ran 60 more after the reference step.
+The duty row on the extracted corrector (the same 18 figures in both
+configurations): tt 1.186 / 0.329 / 0.757 / 2.111 / 1.473 / 1.011 %, ss_hot
+1.843 / 1.173 / 0.813 / 0.906 / 0.503 / 0.433 %, ff_cold 1.082 / 0.716 /
+1.009 / 2.079 / 1.647 / 1.226 % (samples 1 to 6): 11 of 18 over 1 %, worst
+2.111 %. On the schematics as they were before the layout (the clean-clone
+run at c44b4ab) it was 1.896 % worst, 7 of 18 over; on the schematics as
+they are now (no wire estimates, the comparator's tail at 400 uA, XCd at
+0.99 pF; `signoff sim signoff/athalf.toml dcc --schematic`) tt 0.421 / 1.816
+/ 0.741 / 0.704 / 0.870 / 1.354 %, ss_hot 1.856 / 0.187 / 2.046 / 1.202 /
+2.210 / 2.771 %, ff_cold 0.883 / 2.028 / 0.762 / 1.000 / 0.487 / 0.590 %,
+worst 2.771 %, 8 of 18 over. The sets are not
+sample-for-sample comparable: the extraction has one device a finger, so a
+seed draws other values (doc/failures/pair-mismatch-samples.md). Without
+mismatch the extracted corrector gives 0.441 / 0.952 / 0.721 % (tt / ss_hot
+/ ff_cold; netlists/dcc.spice).
+
+Cost, from the same CI run (8 cores, no other job): the transistor closed
+loop took 30.1 / 24.6 / 26.0 s of wall time for its 30 ns slice from 100 to
+130 ns at tt / ss_hot / ff_cold, about 800 to 1000 s per simulated
+microsecond; the model took 5.6 to 7.2 s per simulated microsecond for its
+step run and 7.9 to 10.4 s with the logic through d_cosim (model bench,
+cost_s_per_us and cold_cost_s_per_us), over a hundred times less. The closed
+loop settled in 120 / 110 / 90 reference cycles, then ran 60 more after the
+reference step.
 
 What is open (signoff/pending): the duty row under mismatch (three recorded
-attempts); the filter-resistor fault, which the model bench voids at ss_hot
-instead of failing its row; the flow's three rows, the corrector's layout and
-its fault, and the datasheet. The model against the transistors is judged on
-a reference frequency step after lock (+1 MHz, +12 MHz at the output), as its
-row asks; from hold release, where the oscillator's own start-up drifts sit on
-the step, the bench prints the comparison as a diagnostic
-(doc/failures/loop-model-comparison.md).
+attempts), in both configurations; the filter-resistor fault, which the
+model bench voids at ss_hot instead of failing its row; the flow's three
+rows and the datasheet. CI took 2769 s on 8 cores (tests 28 s, spec check
+1525 s, faults 995 s, the drawn corrector's configuration about 4 minutes):
+on a machine three times slower it would not fit its 120 minutes. The model
+against the transistors is judged on a reference frequency step after lock
+(+1 MHz, +12 MHz at the output), as its row asks; from hold release, where
+the oscillator's own start-up drifts sit on the step, the bench prints the
+comparison as a diagnostic (doc/failures/loop-model-comparison.md).
+
+## The drawn corrector
+
+![The four corrector cells](doc/layout.png)
+
+layout/dcc.py draws dcc_pair, dcc_comparator, dcc_driver and dcc_detector
+from rectangles on sky130A's layers (`make layout`, build/gds/CELL.gds; the
+plot above is `make layout-plot`). Each cell sits in a p+ guard ring to vss
+with its n-wells tapped to vdd; the pair's input and trim pairs and the
+comparator's pair and mirror are common-centroid rows with dummies, the
+detector is mirror-symmetric about its a/b axis (its L 4 sources and its
+cross-coupled loads in common-centroid rows, the floating capacitor as two
+anti-parallel MIM halves). `signoff run signoff/athalf_dcc.toml` (in
+`signoff help drawn`'s terms) gives, for the four cells: DRC zero in
+KLayout's deck and in Magic's full rules, an LVS match by Magic and netgen,
+and the extraction (capacitance only):
+
+| Cell | Area, um2 | Extracted wiring, fF |
+|---|---|---|
+| dcc_pair | 790.71 | 82.13 |
+| dcc_comparator | 261.55 | 47.77 |
+| dcc_driver | 272.26 | 55.72 |
+| dcc_detector | 2549 | 303.76 |
+| corrector | 3873.5 | 489.4 |
+
+A planted layout slip (the via on the last drain strip of the driver's
+output pfet left out: tests/faults/layout_driver_output_via.patch) is caught
+by LVS. Drawn, the chain first limit-cycled at ss_hot: the extracted load on
+the comparator's first stage and the pair's outputs raised the chain's duty
+gain, and the corrector loop swung by up to 20 % of duty. The comparator's
+tail went from 200 to 400 uA and the detector's integrating capacitor from
+0.495 to 0.99 pF (doc/failures/dcc-drawn-loop-limit-cycle.md,
+dcc-comparator-extracted-o1.md).
 
 ## The design at a glance
 
