@@ -107,8 +107,9 @@ What is open (signoff/pending): the duty row under mismatch (three recorded
 attempts), in both configurations; the filter-resistor fault, which the
 model bench voids at ss_hot instead of failing its row; the flow's three
 rows and the datasheet. CI took 2769 s on 8 cores (tests 28 s, spec check
-1525 s, faults 995 s, the drawn corrector's configuration about 4 minutes):
-on a machine three times slower it would not fit its 120 minutes. The model
+1525 s, faults 995 s, the drawn corrector's configuration about 4 minutes;
+2922 s in a second clean-clone run at 2f975e1, spec check 1644 s, faults
+997 s): on a machine three times slower it would not fit its 120 minutes. The model
 against the transistors is judged on a reference frequency step after lock
 (+1 MHz, +12 MHz at the output), as its row asks; from hold release, where
 the oscillator's own start-up drifts sit on the step, the bench prints the
