@@ -773,6 +773,19 @@ def dcc_pair(lib):
     def v12(x, y):
         stack(c, x, y, "m1", "m2")
 
+    def wire_row(units, y_row, mids, gates, outers):
+        """A row's four units A B B A to their tracks: each pair (A's value, B's) gives the
+        y of the track that the middle strip, the gate bar and the outer strips reach."""
+        for k, u in enumerate(units):
+            a = 0 if k in (0, 3) else 1
+            stub(mid(u), mids[a], y_row + 1.0)
+            v12(mid(u), mids[a])
+            stub(cx(u.g[0]), cy(u.g[0]), gates[a])
+            v12(cx(u.g[0]), gates[a])
+            for x in outer(u):
+                stub(x, y_row + W10 - 1.0, outers[a])
+                v12(x, outers[a])
+
     def strap(y, x0, x1, layer="m2", hw=0.15):
         return box(c, layer, x0, y - hw, x1, y + hw)
 
@@ -847,18 +860,7 @@ def dcc_pair(lib):
     yP = 16.2
     pair, pdum = row(yP, W10, "nfet_01v8_lvt", LP, [3, 7, 11, 15], 20, "top", ["top", "bot", "top"], "top")
     y_inp, y_inn, y_outn, y_outp = 27.2, 27.8, 28.4, 29.0
-    for k, u in enumerate(pair):
-        a = k in (0, 3)                                # XM1 (A) at the ends
-        ys = y_s1 if a else y_s2
-        stub(mid(u), ys, yP + 1.0)
-        v12(mid(u), ys)
-        yg = y_inp if a else y_inn
-        stub(cx(u.g[0]), cy(u.g[0]), yg)
-        v12(cx(u.g[0]), yg)
-        yd = y_outn if a else y_outp
-        for x in outer(u):
-            stub(x, yP + W10 - 1.0, yd)
-            v12(x, yd)
+    wire_row(pair, yP, (y_s1, y_s2), (y_inp, y_inn), (y_outn, y_outp))   # XM1 (A) at the ends
     xg = cx(pair[0].g[0])
     for y in (y_inp, y_inn):
         strap(y, xg - 0.16, -xg + 0.16)
@@ -871,17 +873,7 @@ def dcc_pair(lib):
     yL = 27.6 + RES_HEAD + 2.68 / 2                    # centre of the loads
     trim, trdum = row(yTr, W10, "nfet_01v8_lvt", LP, [3, 7, 11, 15], 20, "top", ["top", "bot", "top"], "top")
     y_errp, y_errn, y_st = 40.9, 41.5, 42.1
-    for k, u in enumerate(trim):
-        a = k in (0, 3)                                # XM3 (drain outp) at the ends
-        yd = y_outp if a else y_outn
-        stub(mid(u), yd, yTr + 1.0)
-        v12(mid(u), yd)
-        yg = y_errp if a else y_errn
-        stub(cx(u.g[0]), cy(u.g[0]), yg)
-        v12(cx(u.g[0]), yg)
-        for x in outer(u):
-            stub(x, yTr + W10 - 1.0, y_st)
-            v12(x, y_st)
+    wire_row(trim, yTr, (y_outp, y_outn), (y_errp, y_errn), (y_st, y_st))  # XM3 (drain outp) at the ends
     for y in (y_errp, y_errn):
         strap(y, xg - 0.16, -xg + 0.16)
     strap(y_st, -x_stv - 0.2, x_stv + 0.2)

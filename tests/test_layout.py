@@ -74,18 +74,20 @@ def test_an_unknown_cell_is_refused(tmp_path):
         dcc.main(["dcc_nokit"])
 
 
+def one_box_gds(path, cell, layer):
+    """A GDS at PATH holding CELL with one 1 um square on LAYER (layer, datatype)."""
+    lib = gdstk.Library()
+    lib.new_cell(cell).add(gdstk.rectangle((0, 0), (1, 1), layer=layer[0], datatype=layer[1]))
+    lib.write_gds(str(path))
+    return path
+
+
 def test_the_plot_refuses_a_missing_or_foreign_gds(tmp_path):
     with pytest.raises(FileNotFoundError):
         plot.polygons(tmp_path / "none.gds", "dcc_pair")
-    lib = gdstk.Library()
-    other = lib.new_cell("other")
-    other.add(gdstk.rectangle((0, 0), (1, 1), layer=68, datatype=20))
-    lib.write_gds(str(tmp_path / "other.gds"))
-    with pytest.raises(ValueError):
-        plot.polygons(tmp_path / "other.gds", "dcc_pair")
-    empty = gdstk.Library()
-    bare = empty.new_cell("dcc_pair")
-    bare.add(gdstk.rectangle((0, 0), (1, 1), layer=235, datatype=4))
-    empty.write_gds(str(tmp_path / "bare.gds"))
-    with pytest.raises(ValueError):
-        plot.polygons(tmp_path / "bare.gds", "dcc_pair")
+    with pytest.raises(ValueError):          # no cell of that name
+        plot.polygons(one_box_gds(tmp_path / "other.gds", "other", (68, 20)), "dcc_pair")
+    with pytest.raises(ValueError):          # the cell, but nothing on a drawn layer
+        plot.polygons(one_box_gds(tmp_path / "bare.gds", "dcc_pair", (235, 4)), "dcc_pair")
+    found = plot.polygons(one_box_gds(tmp_path / "m1.gds", "dcc_pair", (68, 20)), "dcc_pair")
+    assert list(found) == [(68, 20)] and len(found[(68, 20)]) == 1
