@@ -324,11 +324,11 @@ def blocks(swaps, icp, kvco, filt, real_lf, vth, count, phase0, vco_amp, vco_cm,
         for name in ("div2_cml", "cml2cmos", "div2_tspc", "div3_cmos"):
             files.append(ROOT / "blocks" / f"{name}.spice")
         files.append(ROOT / "netlists/fbdiv.spice")
-        lines.append("xfbdiv vdd vss outp outn ib_cml fb fb50 fbdiv")
+        lines.append("xfbdiv vdd vss outp outn ib_cml fb fb50 fb200 fbdiv")
     else:
         # a transistor oscillator sets no step bound: the divider's input paces itself
         pace = " vpace=0.1" if "vco" in swaps else ""
-        lines.append(f"xfbdiv vdd vss outp outn ib_cml fb fb50 fbdiv_beh count={count}{pace}")
+        lines.append(f"xfbdiv vdd vss outp outn ib_cml fb fb50 fb200 fbdiv_beh count={count}{pace}")
     missing = [str(p.relative_to(ROOT)) for p in files if not p.is_file()]
     if missing:
         raise BehaviourError(f"the swap needs {', '.join(missing)}, not there yet")
@@ -730,8 +730,8 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
              dcc, "rdcc dccs dcc_en 1k"]
     lines += [f"vb{k} b{k}s 0 {bits[k]}\nrb{k} b{k}s b{k} 1k" for k in range(4)]
     lines += [f"vt{k} t{k}s 0 {tbits[k]}\nrt{k} t{k}s t{k} 1k" for k in range(3)]
-    lines += ["xm vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
-              "cclk50 clk50 vss 5f", "cfb50 fb50 vss 5f",
+    lines += ["xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
+              "cclk50 clk50 vss 5f", "cfb50 fb50 vss 5f", "cfb200 fb200 vss 5f",
               f".ic v(xm.vctrl)={vctrl0:.9g} v(xm.xlf.mid)={vctrl0 if mid0 is None else mid0:.9g}",
               ".option method=trap", f".tran {tmax:.4g} {tstop:.9g} 0 {tmax:.4g}",
               ".control", f"pre_osdi {osdi()}", "run", "set wr_singlescale", "set numdgt=15",

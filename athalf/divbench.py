@@ -121,7 +121,7 @@ def flat_level(text=None):
     match = re.search(r"^\.subckt\s+fbdiv\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not match:
         raise RuntimeError("netlists/fbdiv.spice holds no .subckt fbdiv")
-    if match[1].split() != ["vdd", "vss", "inp", "inn", "ib", "fb", "fb50"]:
+    if match[1].split() != ["vdd", "vss", "inp", "inn", "ib", "fb", "fb50", "fb200"]:
         raise RuntimeError(f"fbdiv's ports are {match[1]}, not those of doc/blocks.md")
     lines, found = ["* the fbdiv level, flat; vi<instance> measures each block's supply current"], {}
     for line in match[2].split("\n"):

@@ -5,32 +5,49 @@ rtl`) runs in ngspice's d_cosim against the model of the macro (models/athalf_mo
 subcircuit athalf_model, the ports of netlists/athalf.spice) whose parameters are
 athalf.behaviour.model_params(athalf.blockparams.measure(folder, corner)): the block benches
 at the corner (tt when signoff runs it: the bench has no corners of its own). Each case is one
-ngspice run on one thread in its own folder, JOBS = 2 cases at a time (as the block
-parameters run their decks), judged and printed in the cases' order. The logic's outputs drive the model through
-dac_bridges and 1 kohm; clk50 and fb50 come back through adc_bridges at half the supply. The
-register inputs are the bench's pwl sources; reg_addr rests at STATUS (2) between writes.
-ngspice's `eprvcd` writes the logic's digital nodes (exact event times) to CASE.vcd, which
-the checks below read.
+ngspice run on one thread in its own folder, JOBS = 1 case at a time (signoff already runs
+benches side by side, one core each), judged and printed as it ends. The logic's outputs
+drive the model through dac_bridges and 1 kohm; clk50, fb50 and fb200 come back through
+adc_bridges at half the supply. The register inputs are the bench's pwl sources; reg_addr
+rests at STATUS (2) between writes. ngspice's `eprvcd` writes the logic's digital nodes
+(exact event times) to CASE.vcd, which the checks below read.
+
+The band the search should end on comes from athalf.search (the logic's rule in Python) on
+the model oscillator's frequencies at the park voltage (park_frequencies: each band's
+quadratic, as the model has it): search_bands gives the rule's code, and both of its two
+candidates where they lie within one count of equidistant from 2.40 GHz (the logic's count
+may be one higher than the rule's ideal count). BAND_TOL = 0: no other code passes.
 
 Cases (rst_n is released at T_RST = 100 ns in each; the reference is 200 MHz, 50 ps edges):
-  cold_start     run 13 us
+  cold_start     run 12.2 us (lock within 12 us of the release can be judged, and its hold
+                 for the 3 us after a lock near 9 us)
   relock         cold start, then at T_JUMP = 11.5 us the reference jumps to a frequency
                  whose 12-fold lies JUMP = 6 % above the top of the band found (the model's
                  table at its highest vctrl point; the model continues each band beyond it
                  on its tangent until the pump's current fades near the rail, which a 3 %
                  jump did not clear at tt: lock then fell only 12.3 us after the jump): the
                  loop can't follow, so lock must fall, the search run again and lock return
-                 on a band near the new target; run 25 us (a relock later than the run's end
-                 counts as missing)
+                 on the band that the rule gives for the new reference; run 25 us (a relock
+                 later than the run's end counts as missing)
   override       CTRL written at 0.3 us with the band override on a band next to the one
                  nearest 2.40 GHz whose tuning range holds 2.40 GHz (model's table), so the
                  search must be skipped; run 6 us
   bypass         CTRL written with the corrector bypass at 0.3 us and TRIM with 3'b011 at
                  0.5 us; the bypass cleared at 12.2 us; run 12.6 us
-  cal_fail_high  the model's band table scaled so that its lowest frequency (band 15, vctrl
-                 at the table's lowest point) is 5 % above 2.40 GHz: no band can reach it;
-                 run 9 us
-  cal_fail_low   scaled so that its highest frequency is 5 % below 2.40 GHz; run 10.5 us
+  midway         the model's band table scaled so that 2.40 GHz lies midway between two
+                 adjacent bands k and k + 1 at the park voltage (scale_midway: the pair that
+                 holds 2.40 GHz unscaled): the search must end on one of the two and lock,
+                 with no cal_fail; run 12.2 us
+  cal_fail_high  the table scaled so that its lowest frequency (band 15, vctrl at the
+                 table's lowest point) is 5 % above 2.40 GHz: no band can reach it; run 8.5 us
+                 (the search ends 7.84 us after the start: 0.66 us of the safe state judged)
+  cal_fail_low   scaled so that its highest frequency is 5 % below 2.40 GHz; run 9.8 us (a
+                 fifth window counts code 0: the search ends at 9.24 us)
+  cal_fail_reach scaled so that band 15 at the table's lowest vctrl point (0.40 V, the bottom
+                 of the pump's output range) is MISS = 0.2 % above 2.40 GHz (scale_out_of_reach):
+                 no band reaches 2.40 GHz inside the pump's range, band 15 only just misses
+                 it and sits its whole downward tuning reach high at the park voltage (3.4 %
+                 at tt); run 8.5 us
 Before the cases, a tiny deck of the wrapper alone (wrapper_check) proves its bit order.
 
 Checks (each is one pass or one failure; `logic.failures` is the number that failed):
@@ -40,34 +57,34 @@ Checks (each is one pass or one failure; `logic.failures` is the number that fai
   written one from 100 ns after its write); the STATUS register read at the end equal to
   {band, hold, dcc_en, cal_fail, lock}.
   cold_start: lock within 12 us of the reset's release (the specification, section "Rows",
-  row 7); band at lock within BAND_TOL = 1 code of the band whose frequency at the park voltage
-  is nearest 2.40 GHz in the model's table; lock held to the end; dcc_en up within 1 us of
-  lock; hold low at the end; no cal_fail.
+  row 7); band at lock one of the search rule's codes (search_bands, BAND_TOL = 0); lock held
+  to the end; dcc_en up within 1 us of lock; hold low at the end; no cal_fail.
   relock: lock before the jump; lock falls within 6 us of it; lock again within 12 us of the
-  fall; the band then within BAND_TOL of the table's nearest to the new target; no cal_fail;
-  dcc_en up at the end.
+  fall; the band then one of the rule's codes for the new reference; no cal_fail; dcc_en up
+  at the end.
   override: band equal to the override code from 100 ns after the write to the end (no
   search); the loop closed (hold low) within 3 us of the reset's release; lock within 12 us; no
   cal_fail.
-  bypass: lock within 12 us; band within BAND_TOL; dcc_en low until the bypass is cleared,
-  then up within 200 ns; no cal_fail.
+  bypass: lock within 12 us; band one of the rule's codes; dcc_en low until the bypass is
+  cleared, then up within 200 ns; no cal_fail.
+  midway: lock within 12 us; band at lock k or k + 1; no cal_fail.
   cal_fail_*: cal_fail up within 12 us and held to the end; lock and dcc_en never up; after
-  cal_fail, hold high, bias_en high and band constant at 15 (high) or 0 (low).
+  cal_fail, hold high, bias_en high and band constant at 15 (high, reach) or 0 (low).
 
 Figures: cases, failures, and per case (CASE_...): lock_us (release to first lock), band,
-band_nearest, dcc_delay_ns, loss_us, relock_us, fail_us, checks_failed; wall_s per case and
-total. A case that fails stays in and is counted.
+band_search (the rule's code), band_nearest (the code nearest 2.40 GHz at the park voltage),
+dcc_delay_ns, loss_us, relock_us, fail_us, checks_failed, scale (a scaled table's factor);
+wall_s and cpu_s (the ngspice run's CPU seconds) per case; cases_cpu_s and wall_s in all.
+A case that fails stays in and is counted.
 
-Wall time at tt (signoff sim signoff/athalf.toml logic --corner tt, with about six other
-jobs on the 8 cores): 741 s, of which the block parameters 227 s and the cases, two at a
-time, about 500 s (each 77 s for override to 366 s for relock; one after another they took
-981 s in all in an earlier run). Exits non-zero with a line starting
-`Error` when a run fails or its VCD can't be read (the case's checks can't run).
+Cost at tt: see the last run's figures in the logic's header (rtl/athalf_ctrl.sv). Exits
+non-zero with a line starting `Error` when a run fails or its VCD can't be read (the case's
+checks can't run).
 """
 import copy
 import math
-from concurrent.futures import ThreadPoolExecutor
 import re
+import resource
 import shutil
 import sys
 import time
@@ -76,11 +93,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, ngspice
+from . import corners, ngspice, search
 
 ROOT = corners.ROOT
 SO = ROOT / "build" / "rtl" / "athalf_ctrl_cosim.so"
-JOBS = 2                # cases run at a time (as blockparams.measure runs its decks)
+JOBS = 1                # cases run at a time: one (signoff already runs benches side by side)
 OSDI = ROOT / "build" / "models" / "vco.osdi"
 MODEL = ROOT / "models" / "athalf_model.spice"
 
@@ -89,9 +106,10 @@ N_DIV = 12
 TARGET = F_REF * N_DIV           # 2.40 GHz
 T_RST = 100e-9                   # reset release
 T_COLD = 12e-6                   # the specification's cold start to lock, row 7
-BAND_TOL = 1                     # codes: band found against the table's nearest
+BAND_TOL = 0                     # codes: band found against the search rule's (athalf.search)
 T_JUMP = 11.5e-6                 # relock: reference jump
 JUMP = 0.06                      # relock: the new 12-fold reference above the band's top
+MISS = 0.002                     # out_of_reach: band 15 at 0.40 V this far above 2.40 GHz
 T_WRITE = 0.3e-6                 # override, bypass: register writes
 T_CLEAR = 12.2e-6                # bypass: bypass cleared
 T_LOSS = 6e-6                    # relock: lock must fall within this of the jump
@@ -105,7 +123,7 @@ TMAX = 1e-9                      # largest time step (the model bounds its own e
 
 # Addresses and the order of the cosim wrapper's vectors (rtl/athalf_ctrl_cosim.sv).
 A_CTRL, A_TRIM, A_STATUS, A_COUNT = 0, 1, 2, 3
-IN_VEC = ["rst", "clk", "fb", "we", "a1", "a0"] + [f"d{k}" for k in range(7, -1, -1)]
+IN_VEC = ["rst", "clk", "fb", "fb200", "we", "a1", "a0"] + [f"d{k}" for k in range(7, -1, -1)]
 OUT_VEC = (["bias_en", "hold", "b3", "b2", "b1", "b0", "t2", "t1", "t0", "dcc_en", "lock",
             "cal_fail"] + [f"r{k}" for k in range(7, -1, -1)])
 TO_MODEL = ["bias_en", "hold", "dcc_en", "b0", "b1", "b2", "b3", "t0", "t1", "t2"]
@@ -171,6 +189,55 @@ def scale_for(table, low):
     (low=True) 2.40 GHz."""
     table = np.asarray(table, dtype=float)
     return 0.95 * TARGET / table.max() if low else 1.05 * TARGET / table.min()
+
+
+def scale_midway(f_park, target=TARGET):
+    """Case midway: (factor, k) that puts TARGET midway between bands k and k + 1 at the park
+    voltage (F_PARK, 16 values), k the pair that holds TARGET unscaled (the nearest pair to it
+    when the bank misses it)."""
+    f = np.asarray(f_park, dtype=float)
+    if f.shape != (16,) or not np.all(np.isfinite(f)) or np.any(np.diff(f) >= 0):
+        raise LogicBenchError("park frequencies must be 16 finite values falling with the code")
+    mids = 0.5 * (f[:-1] + f[1:])
+    k = int(np.argmin(np.abs(mids - target)))
+    return float(target / mids[k]), k
+
+
+def scale_out_of_reach(table, margin=None):
+    """Case out_of_reach: the factor that puts band 15's frequency at the table's lowest vctrl
+    point (the bottom of the pump's output range, 0.40 V) MARGIN (default MISS) above TARGET:
+    no band reaches TARGET inside the pump's range, band 15 only just misses it."""
+    margin = MISS if margin is None else margin
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] != 16 or not np.all(np.isfinite(table)):
+        raise LogicBenchError(f"band table of shape {table.shape}")
+    return float((1 + margin) * TARGET / table[15][0])
+
+
+def park_frequencies(measured, factor=1.0):
+    """The model oscillator's frequency of each band code at the park voltage (its quadratic,
+    athalf.behaviour.model_frequency), with the table scaled by FACTOR."""
+    from . import behaviour
+    park = float(measured["park_v"])
+    return np.array([factor * behaviour.model_frequency(measured, b, park) for b in range(16)])
+
+
+def search_bands(f_park, target=TARGET):
+    """The codes the logic's search may end on for bands at F_PARK and the reference
+    TARGET / 12 (athalf.search on the frequencies scaled to its 2.40 GHz): the rule's code,
+    and both of its two candidates (the code found and the one above) where their ideal
+    counts lie within one count of equidistant from the nominal, since the logic's counts
+    may each be one higher than the rule's. Returns (result, sorted codes)."""
+    f = np.asarray(f_park, dtype=float) * (search.F_TARGET / target)
+    r = search.search(f)
+    codes = {r.code}
+    if r.found < 15:
+        x = f / (search.F_TARGET / search.COUNT_NOMINAL)
+        a = abs(x[r.found] - search.COUNT_NOMINAL)
+        b = abs(x[r.found + 1] - search.COUNT_NOMINAL)
+        if abs(a - b) <= 1.0:
+            codes |= {r.found, r.found + 1}
+    return r, sorted(codes)
 
 
 # ----------------------------------------------------------------------------- the deck
@@ -261,14 +328,15 @@ def deck(case, header, netlist, params, vdd):
     lines += [f"vrst rst 0 {pwl([(0.0, 0), (T_RST, 1)], vdd)}"]
     lines += [f"v{name} {name} 0 {text}" for name, text in regs.items()]
     lines += [
-        "xm vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
+        "xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
         "cload clk_out vss 200f",
         "cfb50 fb50 vss 5f",
+        "cfb200 fb200 vss 5f",
         "cclk50 clk50 vss 5f",
         f".model lb_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
         f".model lb_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=100p t_fall=100p)",
         f'.model lb_ctrl d_cosim simulation="{SO}"',
-        "aadc [rst clk50 fb50 we a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] [" + d_in + "] lb_adc",
+        "aadc [rst clk50 fb50 fb200 we a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] [" + d_in + "] lb_adc",
         f"actrl [{d_in}] [{d_out}] null lb_ctrl",
         "adac [" + " ".join(f"d_{n}" for n in TO_MODEL) + "] [" + " ".join(f"o_{n}" for n in TO_MODEL)
         + "] lb_dac",
@@ -387,7 +455,7 @@ def band_changes(events):
 # ----------------------------------------------------------------------------- the wrapper
 
 def wrapper_deck(vdd=1.8):
-    """A tiny deck of the cosim wrapper alone: clk 50 MHz, fb50 toggling, rst_n released at
+    """A tiny deck of the cosim wrapper alone: clk 50 MHz, fb50 and fb200 toggling, rst_n released at
     105 ns, TRIM written with 3'b010 at 300 ns, 600 ns; eprvcd into wrapper.vcd."""
     regs = register_pwls([(300e-9, A_TRIM, 0b010)], vdd)
     d_in = " ".join(f"d_{n}" for n in IN_VEC)
@@ -395,11 +463,12 @@ def wrapper_deck(vdd=1.8):
     lines = ["* athalf_ctrl_cosim's bit order in d_cosim",
              f"vclk clk50 0 pulse(0 {vdd:g} 10n 0.1n 0.1n 9.9n 20n)",
              f"vfb fb50 0 pulse(0 {vdd:g} 3n 0.1n 0.1n 9.6n 19.4n)",
+             f"vfb200 fb200 0 pulse(0 {vdd:g} 1n 0.1n 0.1n 2.325n 4.85n)",
              f"vrst rst 0 {pwl([(0.0, 0), (105e-9, 1)], vdd)}"]
     lines += [f"v{name} {name} 0 {text}" for name, text in regs.items()]
     lines += [f".model lb_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
               f'.model lb_ctrl d_cosim simulation="{SO}"',
-              "aadc [rst clk50 fb50 we a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] [" + d_in + "] lb_adc",
+              "aadc [rst clk50 fb50 fb200 we a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] [" + d_in + "] lb_adc",
               f"actrl [{d_in}] [{d_out}] null lb_ctrl",
               ".tran 1n 600n",
               ".control", "run",
@@ -488,6 +557,12 @@ def common_checks(events, case, t_end):
     return out
 
 
+def band_ok(band, bands):
+    """BAND (None when unknown) within BAND_TOL codes of one of BANDS, the codes that the
+    search rule allows (search_bands)."""
+    return band is not None and any(abs(band - b) <= BAND_TOL for b in bands)
+
+
 def _first(times, after=-1.0):
     times = [t for t in times if t > after]
     return min(times) if times else None
@@ -510,16 +585,17 @@ def judge(case, events, t_end):
     def add(check, ok, detail):
         checks.append((check, bool(ok), detail))
 
-    if name in ("cold_start", "relock", "override", "bypass"):
+    if name in ("cold_start", "relock", "override", "bypass", "midway"):
         add("lock_in_time", first is not None and first - T_RST <= T_COLD,
             f"{fig['lock_us']:.3f} us" if first is not None else "no lock")
         add("no_cal_fail", not fail_up, "ok" if not fail_up else f"cal_fail at {fail_up[0] * 1e6:.3f} us")
-    if name in ("cold_start", "bypass", "relock") and first is not None:
-        band = word(events, ["b3", "b2", "b1", "b0"], first)
+    if name in ("cold_start", "bypass", "relock", "midway"):
+        band = word(events, ["b3", "b2", "b1", "b0"], first) if first is not None else None
         fig["band"] = band
+        fig["band_search"] = info["search"]
         fig["band_nearest"] = info["nearest"]
-        add("band_near", band is not None and abs(band - info["nearest"]) <= BAND_TOL,
-            f"band {band}, table's nearest {info['nearest']}")
+        add("band_near", band_ok(band, info["bands"]),
+            f"band {band} at lock, the search rule's {info['bands']}, the table's nearest {info['nearest']}")
     if name == "cold_start":
         add("lock_held", first is not None and not [t for t in lock_dn if t > first],
             f"falls at {[round(t * 1e6, 3) for t in lock_dn]}")
@@ -542,11 +618,12 @@ def judge(case, events, t_end):
             fig["relock_us"] = (again - loss) * 1e6
             fig["band_after"] = word(events, ["b3", "b2", "b1", "b0"], again)
             fig["band_after_nearest"] = info["nearest_after"]
+            fig["band_after_search"] = info["search_after"]
         add("relock_in_time", again is not None and again - loss <= T_COLD,
             f"{fig['relock_us']:.3f} us after the fall" if again is not None else "no relock")
-        add("band_after_near", again is not None and fig["band_after"] is not None
-            and abs(fig["band_after"] - info["nearest_after"]) <= BAND_TOL,
-            f"band {fig.get('band_after')}, table's nearest {info['nearest_after']}")
+        add("band_after_near", again is not None and band_ok(fig.get("band_after"), info["bands_after"]),
+            f"band {fig.get('band_after')}, the search rule's {info['bands_after']}, "
+            f"the table's nearest {info['nearest_after']}")
         add("dcc_en_at_end", value_at(events["dcc_en"], t_end) == "1", value_at(events["dcc_en"], t_end))
     if name == "override":
         want = info["band"]
@@ -601,23 +678,33 @@ def cases(measured):
     table = np.asarray(measured["band_f_hz"], dtype=float)
     vpts = measured["vctrl_points_v"]
     park = float(measured["park_v"])
+    f_park = park_frequencies(measured)
     near = nearest_band(table, vpts, park, TARGET)
-    target2 = jump_target(table, near)
+    rule, bands = search_bands(f_park)
+    start = {"nearest": near, "search": rule.code, "bands": bands}
+    target2 = jump_target(table, rule.code)
+    rule2, bands2 = search_bands(f_park, target2)
     ref = [(0.0, F_REF), (T_JUMP, target2 / N_DIV)]
     out = [
-        Case("cold_start", 13e-6, info={"nearest": near}),
+        Case("cold_start", 12.2e-6, info=dict(start)),
         Case("relock", 25e-6, ref=ref,
-             info={"nearest": near, "t_jump": reference_switches(ref)[1][2], "target_after": target2,
-                   "nearest_after": nearest_band(table, vpts, park, target2)}),
+             info=dict(start, t_jump=reference_switches(ref)[1][2], target_after=target2,
+                       nearest_after=nearest_band(table, vpts, park, target2),
+                       search_after=rule2.code, bands_after=bands2)),
     ]
     ovr = override_band(table, vpts, park, TARGET)
     out.append(Case("override", 6e-6, writes=[(T_WRITE, A_CTRL, (ovr << 4) | 1)],
                     info={"band": ovr, "t_write": T_WRITE}))
     out.append(Case("bypass", 12.6e-6, writes=[(T_WRITE, A_CTRL, 0b10), (T_WRITE + 0.2e-6, A_TRIM, 0b011),
                                                (T_CLEAR, A_CTRL, 0)],
-                    info={"nearest": near, "t_clear": T_CLEAR}))
-    out.append(Case("cal_fail_high", 9e-6, scale=scale_for(table, low=False), info={"band": 15}))
-    out.append(Case("cal_fail_low", 10.5e-6, scale=scale_for(table, low=True), info={"band": 0}))
+                    info=dict(start, t_clear=T_CLEAR)))
+    factor, k = scale_midway(f_park)
+    mid_rule, _ = search_bands(f_park * factor)
+    out.append(Case("midway", 12.2e-6, scale=factor,
+                    info={"nearest": k, "search": mid_rule.code, "bands": [k, k + 1], "pair": k}))
+    out.append(Case("cal_fail_high", 8.5e-6, scale=scale_for(table, low=False), info={"band": 15}))
+    out.append(Case("cal_fail_low", 9.8e-6, scale=scale_for(table, low=True), info={"band": 0}))
+    out.append(Case("cal_fail_reach", 8.5e-6, scale=scale_out_of_reach(table), info={"band": 15}))
     return out
 
 
@@ -639,12 +726,21 @@ def model_inputs(folder, corner):
     return blockparams.measure(folder, corner, jobs=1), behaviour.model_params
 
 
+def child_cpu_s():
+    """CPU seconds (user and system) of this process's finished child processes."""
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return use.ru_utime + use.ru_stime
+
+
 def run_case(case, folder, header, netlist, params, vdd):
-    """Run one case in its own folder FOLDER/CASE; returns (events, wall seconds)."""
+    """Run one case in its own folder FOLDER/CASE; returns (events, wall seconds, CPU
+    seconds of its ngspice run: the children's CPU time over the run, exact while JOBS = 1)."""
     start = time.time()
+    cpu = child_cpu_s()
     text = deck(case, header, netlist, params, vdd)
     folder = Path(folder) / case.name             # one run folder a case
     ngspice.run(text, folder, case.name)
+    cpu = child_cpu_s() - cpu
     path = folder / f"{case.name}.vcd"
     if not path.is_file() or path.stat().st_size == 0:
         raise LogicBenchError(f"case {case.name}: no VCD written")
@@ -652,7 +748,7 @@ def run_case(case, folder, header, netlist, params, vdd):
     missing = [n for n in ["rst"] + OUT_VEC if f"d_{n}" not in events]
     if missing:
         raise LogicBenchError(f"case {case.name}: VCD lacks {', '.join(missing)}")
-    return {n: events[f"d_{n}"] for n in ["rst"] + OUT_VEC}, time.time() - start
+    return {n: events[f"d_{n}"] for n in ["rst"] + OUT_VEC}, time.time() - start, cpu
 
 
 def main(folder, argv=(), inputs=None):
@@ -688,25 +784,22 @@ def main(folder, argv=(), inputs=None):
     walls = []
     todo = cases(measured)
 
-    def one(case):
+    # one case at a time, each one ngspice run on one thread in its own folder, judged and
+    # printed as it ends
+    cpu_all = 0.0
+    for case in todo:
+        print(f"# phase: case {case.name}, {case.tstop * 1e6:.1f} us")
+        sys.stdout.flush()
         params = make_params(scaled(measured, case.scale) if case.scale != 1.0 else measured)
         try:
-            return run_case(case, folder, header, netlist, params, vdd)
+            events, wall, cpu = run_case(case, folder, header, netlist, params, vdd)
         except (ngspice.NgspiceError, LogicBenchError) as error:
-            return error
-
-    # JOBS cases at a time, each one ngspice run on one thread in its own folder; the
-    # results are judged and printed in the cases' own order.
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        results = list(pool.map(one, todo))
-    for case, result in zip(todo, results):
-        if isinstance(result, Exception):
-            print(f"Error: logic: case {case.name}: {result}")
+            print(f"Error: logic: case {case.name}: {error}")
             return 1
-        events, wall = result
         checks, fig = judge(case, events, case.tstop)
         ran += 1
         walls.append(wall)
+        cpu_all += cpu
         for check, ok, detail in checks:
             print(f"# {case.name}: {'pass' if ok else 'FAIL'} {check}: {detail}")
         failures += fig["checks_failed"]
@@ -717,9 +810,13 @@ def main(folder, argv=(), inputs=None):
                 print(f"{case.name}_{key} = {value:.6g}")
             else:
                 print(f"{case.name}_{key} = {int(value)}")
+        if case.scale != 1.0:
+            print(f"{case.name}_scale = {case.scale:.6g}")
         print(f"{case.name}_wall_s = {wall:.1f}")
+        print(f"{case.name}_cpu_s = {cpu:.1f}")
         sys.stdout.flush()
     print(f"cases = {ran}")
     print(f"failures = {failures}")
+    print(f"cases_cpu_s = {cpu_all:.1f}")
     print(f"wall_s = {time.time() - start:.1f}")
     return 0

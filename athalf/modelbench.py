@@ -180,9 +180,9 @@ def cold_deck(measured, so_path, vdd):
         f".model m_ldac dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100e-12 t_fall=100e-12)",
         ".model m_lzero d_pulldown",
         f'.model m_ctrl d_cosim simulation="{so}"',
-        "alin [rst_n clk50 fb50] [drst dclk dfb50] m_ladc",
+        "alin [rst_n clk50 fb50 fb200] [drst dclk dfb50 dfb200] m_ladc",
         "alz dz m_lzero",
-        "actrl [drst dclk dfb50 dz dz dz dz dz dz dz dz dz dz dz]",
+        "actrl [drst dclk dfb50 dfb200 dz dz dz dz dz dz dz dz dz dz dz]",
         "+ [dbias dhold db3 db2 db1 db0 dt2 dt1 dt0 ddcc dlock dcal dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0]",
         "+ null m_ctrl",
         "alout [dbias dhold db3 db2 db1 db0 dt2 dt1 dt0 ddcc dlock dcal]",
@@ -191,8 +191,8 @@ def cold_deck(measured, so_path, vdd):
     for name in ("bias_en", "hold", "b3", "b2", "b1", "b0", "t2", "t1", "t0", "dcc_en"):
         lines.append(f"r{name} {name}s {name} 1k")
     lines += [
-        "xm vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
-        "cclk50 clk50 vss 5f", "cfb50 fb50 vss 5f", "clock lock vss 5f",
+        "xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
+        "cclk50 clk50 vss 5f", "cfb50 fb50 vss 5f", "cfb200 fb200 vss 5f", "clock lock vss 5f",
         ".ic v(xm.vctrl)=0 v(xm.xlf.mid)=0",
         ".option method=trap", f".tran {tmax:.4g} {COLD_T_STOP:.6g} 0 {tmax:.4g}",
         ".control", f"pre_osdi {behaviour.osdi()}", f"stop when v(lock) > {vdd / 2}", "run",

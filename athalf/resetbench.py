@@ -1,15 +1,15 @@
 """Bench `reset`: the logic's reset test in Icarus (the specification, section "Check").
 
 Compiles rtl/athalf_ctrl.sv with the test bench rtl/tb/athalf_ctrl_reset_tb.sv (iverilog
--g2012) and runs it twice with vvp: fb50 held low (+fb=idle) and fb50 toggling at 51.8 MHz,
-asynchronous to clk (+fb=toggle). The logic starts from Icarus's unknown state (every flop
+-g2012) and runs it twice with vvp: fb200 and fb50 held low (+fb=idle), and fb200 toggling at
+207.2 MHz with fb50 at a quarter of it, 51.8 MHz, asynchronous to clk (+fb=toggle). The logic starts from Icarus's unknown state (every flop
 and rst_n x), rst_n goes low for 200 ns, and the bench prints every output bit (reg_rdata at
 each of the four register addresses) during reset and at 0.1, 1, 3 and 10 us after its
 release. An output bit is unknown when it reads x or z at any of those checks.
 
 Figures (logic simulation, no process corner):
-  unknown_idle       output bits unknown with fb50 idle (of 20)
-  unknown_toggle     output bits unknown with fb50 toggling (of 20)
+  unknown_idle       output bits unknown with fb200 and fb50 idle (of 20)
+  unknown_toggle     output bits unknown with them toggling (of 20)
   unknown_outputs    their sum: the row "reset" of the specification's limits wants 0
   checks             check lines read (2 runs x 6 times x 4 addresses = 48)
 Exits non-zero with a line starting `Error` when iverilog or vvp is missing, a compile or a
@@ -130,7 +130,7 @@ def main(folder, argv=()):
         return 1
     for phase in PHASES:
         names = unknown_bits(results[phase])
-        print(f"# fb50 {phase}: unknown after reset: {', '.join(names) if names else 'none'}")
+        print(f"# fb200 and fb50 {phase}: unknown after reset: {', '.join(names) if names else 'none'}")
     for name in ("unknown_idle", "unknown_toggle", "unknown_outputs", "checks"):
         print(f"{name} = {fig[name]}")
     return 0

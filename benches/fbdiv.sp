@@ -13,8 +13,8 @@ Athalf feedback divider bench: fbdiv driven by a tank-like 2.40 GHz differential
 * tt; the script sets each corner's own), through 100 ohm a leg (a tank
 * node's source impedance at these frequencies is of that order),
 * DC-coupled to inp/inn.
-* Loads: fb as the PFD's input (about 5 fF of gates and its wire), fb50 as
-* the logic's clock input and its wire (about 10 fF).
+* Loads: fb as the PFD's input (about 5 fF of gates and its wire), fb50 and
+* fb200 each as a logic clock input and its wire (about 10 fF).
 * Start: vdd ramps from 0 in 1 ns (power-up), the tank runs from t = 0; a
 * 0.02 pC kick into c1p at 1.2 ns breaks the perfect symmetry of the
 * simulated CML pair (in silicon, noise does that).
@@ -36,6 +36,7 @@ rtankn tn inn 100
 * Loads of the outputs.
 cload_fb fb vss 5f
 cload_fb50 fb50 vss 10f
+cload_fb200 fb200 vss 10f
 
 * Start-up kick (see above).
 ikick vss c1p pulse(0 {kick} 1.2n 10p 10p 1n 1)

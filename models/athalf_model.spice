@@ -1,7 +1,7 @@
 * athalf_model: the behavioural model of the whole macro, with the ports of
 * netlists/athalf.spice, so that a bench drives it exactly as it drives the transistors:
 *
-*   .subckt athalf_model vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2
+*   .subckt athalf_model vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2
 *
 * This is a model file, not a block: ideal sources and behavioural elements belong here and
 * nowhere in blocks/. Its figures come as global .param lines (names m_*) from
@@ -21,7 +21,8 @@
 *   fbdiv     the oscillator's crossings (outp - outn through an adc_bridge, each crossing
 *             timed within 0.1 ps by athalf_osc's step bound) into an XSPICE divide-by-12
 *             whose delay m_tdiv makes the oscillator crossing to fb edge delay the measured
-*             fb_delay_s; then fb divided by 4 into fb50 (delay m_t50)
+*             fb_delay_s; then fb divided by 4 into fb50 (delay m_t50); fb200 is fb
+*             itself (the transistor divider's copy of fb, div3_cmos's aux)
 *   pfd       two XSPICE D flip-flops clocked by ref and by fb (digital: fb never leaves the
 *             event domain, so its edge is exact), reset by their AND through m_trst; ref is
 *             read by an adc_bridge whose input athalf_pacer paces to m_hfine or less near its
@@ -49,7 +50,7 @@
 *             oscillator's wave): V(clk_out) = vss + ben D (vdd - vss), the mean of a rail to
 *             rail clock of duty D, through 50 ohm
 * Inputs (ref, bias_en, hold, dcc_en, b*, t*) draw no current; outputs (clk50, fb50,
-* clk_out) leave through 50 ohm. Internal nodes that a bench may probe: xNAME.vctrl,
+* fb200, clk_out) leave through 50 ohm. Internal nodes that a bench may probe: xNAME.vctrl,
 * xNAME.nduty (duty, 0..1), xNAME.nerr, xNAME.nben (0..1), and the digital nodes
 * xNAME.dfb (fb) and xNAME.dref (ref as the PFD reads it), whose exact event times
 * `eprint` gives (fb has no analog node: each analog edge costs the simulator some ten
@@ -57,7 +58,7 @@
 * Every XSPICE gate's delay and edge is set here (the code models default to 1 ns).
 * Initial state: global params m_count (the divide-by-12's initial count) and m_phase0
 * (the oscillator's phase at t = 0, cycles) place the first fb edge.
-.subckt athalf_model vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2
+.subckt athalf_model vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2
 * ---- levels: inputs as fractions of the supply
 Bnbe  nbe  0 V=min(max((V(bias_en)-V(vss))/(V(vdd)-V(vss)),0),1)
 Bnh   nh   0 V=min(max((V(hold)-V(vss))/(V(vdd)-V(vss)),0),1)
@@ -102,11 +103,13 @@ Adiv4 dfb dfb50 m_div4
 Npref nref 0 m_pace
 Aref  [nref] [dref] m_adc_half
 Aclk4 dref dclk50 m_div4
-Aout  [dfb50 dclk50] [afb50 aclk50] m_dac_out
+Aout  [dfb50 dclk50 dfb] [afb50 aclk50 afb200] m_dac_out
 Bfb50  fb50x  vss V=V(afb50)*(V(vdd)-V(vss))
 Bclk50 clk50x vss V=V(aclk50)*(V(vdd)-V(vss))
+Bfb200 fb200x vss V=V(afb200)*(V(vdd)-V(vss))
 Rfb50  fb50x  fb50  50
 Rclk50 clk50x clk50 50
+Rfb200 fb200x fb200 50
 * ---- PFD
 Ahi  dhi m_hi
 Alo  dlo m_lo

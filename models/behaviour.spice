@@ -5,7 +5,7 @@
 *   pfd_beh    vdd vss ref fb up upb dn dnb                      (stands for pfd)
 *   cp_beh     vdd vss up upb dn dnb vctrl ib hold t0 t1 t2      (stands for cp)
 *   lf_beh     vctrl vss                                         (stands for lf)
-*   fbdiv_beh  vdd vss inp inn ib fb fb50                        (stands for netlists/fbdiv)
+*   fbdiv_beh  vdd vss inp inn ib fb fb50 fb200                  (stands for netlists/fbdiv)
 *
 * The oscillator is the Verilog-A model models/vco.va (athalf_vco), compiled by
 * OpenVAF. This is a model file, not a block: ideal sources and behavioural
@@ -103,14 +103,14 @@ C2 vctrl vss {c2}
 * ---------------------------------------------------------------------------
 * Feedback divider: the oscillator's differential output (zero crossings of
 * inp - inn) divided by 12 (high for 6 input cycles) into fb, and fb divided by
-* 4 into fb50. ib is the diode end of the divider's reference: a resistor to vdd.
+* 4 into fb50; fb200 is fb's copy (its own output). ib is the diode end of the divider's reference: a resistor to vdd.
 *   tdiv   the divider's delay, input edge to output edge (s)
 *   count  initial count of the divide-by-12 (0..11): shifts fb's first edge
 *   vpace  with a transistor oscillator (no step bound of its own): step bound to
 *          hfine or less while |inp - inn| < vpace (V); 0 (the default) turns it off
 *   tr     output edge (s), 50 ps like the bench's reference, so that a transistor
 *          PFD sees its two inputs with equal edges; rout output resistance (ohm)
-.subckt fbdiv_beh vdd vss inp inn ib fb fb50 tdiv=20p count=0 tr=50p rout=50 vpace=0 hfine=0.2p
+.subckt fbdiv_beh vdd vss inp inn ib fb fb50 fb200 tdiv=20p count=0 tr=50p rout=50 vpace=0 hfine=0.2p
 .model fbd_pace athalf_pacer(vlo={-vpace} vhi={vpace} hfine={hfine})
 .model fbd_adc adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)
 .model fbd_div12 d_fdiv(div_factor=12 high_cycles=6 i_count={count} rise_delay={tdiv} fall_delay={tdiv})
@@ -121,10 +121,12 @@ Npace ndiff 0 fbd_pace
 Ain   [ndiff] [dclk] fbd_adc
 Adiv  dclk dfb fbd_div12
 Adiv4 dfb dfb50 fbd_div4
-Aout  [dfb dfb50] [afb afb50] fbd_dac
+Aout  [dfb dfb50 dfb] [afb afb50 afb200] fbd_dac
 Bfb   fb1   0 V=V(vss)+V(afb)*(V(vdd)-V(vss))
 Bfb50 fb501 0 V=V(vss)+V(afb50)*(V(vdd)-V(vss))
+Bfb200 fb2001 0 V=V(vss)+V(afb200)*(V(vdd)-V(vss))
 Rfb   fb1   fb   {rout}
 Rfb50 fb501 fb50 {rout}
+Rfb200 fb2001 fb200 {rout}
 Rib   vdd ib 10k
 .ends fbdiv_beh

@@ -7,7 +7,9 @@
 *   ref        200 MHz reference, rail to rail (input)
 *   clk_out    2.40 GHz corrected clock, rail to rail, into the user's 200 fF (output)
 *   clk50      50 MHz logic clock, the reference divided by 4 (output)
-*   fb50       50 MHz copy of the feedback clock (output)
+*   fb50       50 MHz copy of the feedback clock (output, to the lock detector)
+*   fb200      200 MHz copy of the feedback clock, div3_cmos's second output
+*              (output, to the band search; the PFD's fb does not carry it)
 *   bias_en    high: bias on (input, from the logic)
 *   hold       high: pump stopped and vctrl parked mid-range for band search (input)
 *   dcc_en     high: corrector loop on; low: errp = errn, no correction (input)
@@ -25,7 +27,7 @@
 * The level above (the bench or the user's netlist) includes the cells,
 * models/coil.spice, netlists/fbdiv.spice and netlists/dcc.spice.
 
-.subckt athalf vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2
+.subckt athalf vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2
 xbias  vdd vss bias_en ib_cp ib_vco ib_cml ib_dcc ib_cmp ib_det bias
 xpfd   vdd vss ref fb up upb dn dnb pfd
 xcp    vdd vss up upb dn dnb vctrl ib_cp hold t0 t1 t2 cp
@@ -33,7 +35,7 @@ xlf    vctrl vss lf
 xvco   vdd vss outp outn vctrl ib_vco vco
 xbank  vdd vss outp outn b0 b1 b2 b3 bank
 xcoil  outp outn coil
-xfbdiv vdd vss outp outn ib_cml fb fb50 fbdiv
+xfbdiv vdd vss outp outn ib_cml fb fb50 fb200 fbdiv
 xdcc   vdd vss outp outn clk_out ib_dcc ib_cmp ib_det dcc_en dcc
 * Reference divide-by-4 for the logic clock.
 xrd1   vdd vss ref ref2 div2_tspc
@@ -65,6 +67,8 @@ Ccw_ib_det ib_det vss 15f
 * Logic clock path: between the two reference dividers and to the logic, about 30 um.
 Ccw_ref2   ref2   vss 3f
 Ccw_clk50  clk50  vss 3f
+* fb200: the divider's edge to the logic, about 30 um (as clk50).
+Ccw_fb200  fb200  vss 3f
 * Control lines from the logic, about 100 um each (static during a run).
 Ccw_bias_en bias_en vss 10f
 Ccw_hold   hold   vss 10f

@@ -1,21 +1,23 @@
 * fbdiv: the feedback divider of Athalf, divide by 12 from the 2.40 GHz tank
-* to the 200 MHz feedback clock fb of the PFD, and divide by 4 of fb to the
-* 50 MHz copy fb50 for the logic.
+* to the 200 MHz feedback clock fb of the PFD, its 200 MHz copy fb200 for the
+* logic's band search, and the divide by 4 of that copy, the 50 MHz fb50 for
+* the logic's lock detector.
 *
 *   inp/inn 2.40 GHz (tank, DC-coupled) -> div2_cml -> c1p/c1n 1.20 GHz CML
 *   -> cml2cmos -> c1 1.20 GHz rail to rail -> div2_tspc -> c2 600 MHz
 *   -> div3_cmos -> fb 200 MHz (duty 1/3; the PFD uses rising edges)
-*   div3_cmos aux -> fbaux 200 MHz (fb's copy, its own buffer)
-*   fbaux -> div2_tspc -> f100 100 MHz -> div2_tspc -> fb50 50 MHz
-* fb carries the PFD alone: the divide-by-4 of fb50 hangs on div3_cmos's
-* second output aux, not on fb. A div2_tspc's clock input presents a load
+*   div3_cmos aux -> fb200 200 MHz (fb's copy, its own buffer; a port, to the
+*   logic's band search)
+*   fb200 -> div2_tspc -> f100 100 MHz -> div2_tspc -> fb50 50 MHz
+* fb carries the PFD alone: fb200 and the divide-by-4 of fb50 hang on
+* div3_cmos's second output aux, not on fb. A div2_tspc's clock input presents a load
 * that depends on its state, which toggles every fb cycle; on fb it made
 * fb's edge delay alternate from one cycle to the next by 3.4 ps (tt) to
 * 4.5 ps (ss_hot) (doc/failures/div-fb-alternation.md).
 *
 * Ports: vdd, vss supply; inp, inn the tank nodes (the gates of div2_cml's
 * clock pair); ib the gate and drain of div2_cml's diode-connected pfet_01v8
-* (the bias block sinks 20 uA from it); fb, fb50 rail-to-rail outputs.
+* (the bias block sinks 20 uA from it); fb, fb50, fb200 rail-to-rail outputs.
 * No .include here: the level above includes this file and the cells.
 *
 * Wire loads of the nets between the blocks (estimates for a compact row of
@@ -27,8 +29,9 @@
 *   c2        about 20 um from that div2_tspc to div3_cmos, 2 fF
 *   fb        about 20 um inside this level to the level's edge, 2 fF
 *             (the route to the PFD is the level above's)
-*   fbaux     about 15 um from div3_cmos to the first div2_tspc of fb50,
-*             1.5 fF
+*   fb200     about 15 um from div3_cmos to the first div2_tspc of fb50 and
+*             about 20 um more on to the level's edge toward the logic,
+*             3.5 fF (the route to the logic is the level above's)
 *   f100      about 15 um between the two div2_tspc of fb50, 1.5 fF
 *   fb50      about 20 um to the level's edge, 2 fF
 *
@@ -59,19 +62,19 @@
 * a leg at 2.40 GHz. Three mismatch samples at ss_hot (seeds 1 to 3, main
 * deck, --quick, this netlist) divide by 12 and fb50 by 4 as well, with
 * fb_alternation_ps 0.117, 0.113, 0.097.
-.subckt fbdiv vdd vss inp inn ib fb fb50
+.subckt fbdiv vdd vss inp inn ib fb fb50 fb200
 Xcml vdd vss inp inn c1p c1n ib div2_cml
 Xc2c vdd vss c1p c1n c1 cml2cmos
 Xt600 vdd vss c1 c2 div2_tspc
-Xd3 vdd vss c2 fb fbaux div3_cmos
-Xt100 vdd vss fbaux f100 div2_tspc
+Xd3 vdd vss c2 fb fb200 div3_cmos
+Xt100 vdd vss fb200 f100 div2_tspc
 Xt50 vdd vss f100 fb50 div2_tspc
 Ccw_c1p c1p vss 3f
 Ccw_c1n c1n vss 3f
 Ccw_c1 c1 vss 2f
 Ccw_c2 c2 vss 2f
 Ccw_fb fb vss 2f
-Ccw_fbaux fbaux vss 1.5f
+Ccw_fb200 fb200 vss 3.5f
 Ccw_f100 f100 vss 1.5f
 Ccw_fb50 fb50 vss 2f
 .ends fbdiv

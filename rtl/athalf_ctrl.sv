@@ -88,6 +88,7 @@ module athalf_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       fb50,
+    input  logic       fb200,
     input  logic       reg_we,
     input  logic [1:0] reg_addr,
     /* verilator lint_off UNUSEDSIGNAL */
@@ -105,16 +106,17 @@ module athalf_ctrl (
     localparam int T_BIAS    = 50;  // cycles, bias start-up wait
     localparam int T_PARK    = 55;  // cycles, vctrl park wait
     localparam int T_SETTLE  = 6;   // cycles after each band change before a window
-    localparam int N_SEARCH  = 64;  // cycles, search window; also the nominal count
-    localparam int K_CAL     = 2;   // counts, tolerance of the code found
+    localparam int N_SEARCH  = 64;  // cycles, search window
+    localparam int C_SEARCH  = 256; // fb200 counts in a search window at exactly 2.40 GHz
+    localparam int K_CAL     = 3;   // counts, |count - C_SEARCH| that calibration accepts
     localparam int N_LOCK    = 32;  // cycles, lock-detector window; also the nominal count
     localparam int K_LOCK    = 1;   // counts, |count - N_LOCK| for a good window
     localparam int K_LOSS    = 3;   // counts of slip sum for loss of lock
     localparam int T_TRACK   = 16;  // windows in TRACK before the search runs again
     localparam int MAX_TRIES = 3;   // searches without lock before FAIL
 
-    // the same as signed 9-bit numbers for the compares
-    localparam logic signed [8:0] SN_SEARCH = 9'(N_SEARCH), SK_CAL = 9'(K_CAL);
+    // the same as signed numbers for the compares
+    localparam logic signed [10:0] SC_SEARCH = 11'(C_SEARCH), SK_CAL = 11'(K_CAL);
     localparam logic signed [8:0] SN_LOCK = 9'(N_LOCK), SK_LOCK = 9'(K_LOCK);
     localparam logic signed [5:0] SK_LOSS = 6'(K_LOSS);
 
@@ -139,45 +141,15 @@ module athalf_ctrl (
     logic rst_i_n;
     assign rst_i_n = rsync[1];
 
-    // fb50 domain: the same, released by fb50's own edges (with fb50 idle the counter stays 0).
-    // verilator lint_off SYNCASYNCNET
-    logic [1:0] fsync;
-    // verilator lint_on SYNCASYNCNET
-    always_ff @(posedge fb50 or negedge rst_n)
-        if (!rst_n) fsync <= 2'b00;
-        else        fsync <= {fsync[0], 1'b1};
-
-    // ---------------------------------------------------------------- fb50 counter
-    logic [7:0] fb_bin, fb_gray;
-    always_ff @(posedge fb50 or negedge fsync[1])
-        if (!fsync[1]) begin
-            fb_bin  <= 8'd0;
-            fb_gray <= 8'd0;
-        end else begin
-            fb_bin  <= fb_bin + 8'd1;
-            fb_gray <= (fb_bin + 8'd1) ^ ((fb_bin + 8'd1) >> 1);
-        end
-
-    // Two flops on clk, then back to binary.
-    logic [7:0] g1, g2;
-    always_ff @(posedge clk or negedge rst_i_n)
-        if (!rst_i_n) begin
-            g1 <= 8'd0;
-            g2 <= 8'd0;
-        end else begin
-            g1 <= fb_gray;
-            g2 <= g1;
-        end
-
-    function automatic logic [7:0] gray2bin(input logic [7:0] g);
-        logic [7:0] b;
-        b[7] = g[7];
-        for (int i = 6; i >= 0; i--) b[i] = b[i + 1] ^ g[i];
-        return b;
-    endfunction
-
+    // ---------------------------------------------------------------- feedback counters
+    // fb50 (the lock detector's) on 8 bits, fb200 (the band search's) on 10 bits: a search
+    // window counts 256 at 2.40 GHz, 1023 at most before it wraps (9.6 GHz).
     logic [7:0] fcnt;
-    assign fcnt = gray2bin(g2);
+    logic [9:0] scnt_now;
+    athalf_fbcount #(.W(8))  u_fb50  (.clk(clk), .fbclk(fb50),  .rst_n(rst_n), .rst_i_n(rst_i_n),
+                                      .count(fcnt));
+    athalf_fbcount #(.W(10)) u_fb200 (.clk(clk), .fbclk(fb200), .rst_n(rst_n), .rst_i_n(rst_i_n),
+                                      .count(scnt_now));
 
     // ---------------------------------------------------------------- registers
     logic       ovr_en, bypass;
@@ -204,14 +176,17 @@ module athalf_ctrl (
     // ---------------------------------------------------------------- sequencer
     state_t            state;
     logic [7:0]        tmr;        // cycles left in the present wait or window
-    logic [7:0]        start;      // fcnt at the window's start
-    logic [7:0]        last;       // count of the last window ended
+    logic [7:0]        start;      // fcnt at a lock window's start
+    logic [9:0]        sstart;     // scnt_now at a search window's start
+    logic [7:0]        last;       // COUNT: the last window's count less its nominal
     logic [3:0]        code;       // bits kept by the search
     logic [3:0]        band_q;     // the code driven while no override
     logic [1:0]        bitn;       // the bit the present trial sets
     logic              zcheck;     // the present window counts code 0
-    logic [7:0]        best;       // count of the code found so far
+    logic [9:0]        best;       // count of the code found so far (the last kept trial)
     logic              kept;       // some trial was kept
+    logic [9:0]        above;      // count of the last failed trial: the code above the found
+    logic              failed;     // some trial failed
     logic              pgood;      // the previous lock window was good
     logic signed [1:0] pd;         // its count - N_LOCK
     logic signed [4:0] slip;       // slip sum since lock
@@ -219,23 +194,44 @@ module athalf_ctrl (
     logic [1:0]        tries;      // searches without lock
     logic              bias_q, hold_q, lock_q, dcc_q, fail_q;
 
-    logic [7:0]        cnt;        // count of the window that ends now
+    logic [7:0]        cnt;        // count of the lock window that ends now
     assign cnt = fcnt - start;
     logic signed [8:0] dlock;      // cnt - N_LOCK
     assign dlock = $signed({1'b0, cnt}) - SN_LOCK;
-    // judgement of a search window that ends now
-    logic              keep;       // the trial's count is N_SEARCH or more: keep its bit
-    assign keep = (cnt >= 8'(N_SEARCH)) && !zcheck;
+    logic [9:0]        scnt;       // count of the search window that ends now
+    assign scnt = scnt_now - sstart;
+    logic signed [10:0] dsearch;   // scnt - C_SEARCH
+    assign dsearch = $signed({1'b0, scnt}) - SC_SEARCH;
+    // judgement of a search window that ends now (athalf/search.py is the same rule)
+    logic              keep;       // the trial's count is C_SEARCH or more: keep its bit
+    assign keep = (scnt >= 10'(C_SEARCH)) && !zcheck;
+    logic              fails;      // the trial's bit is not kept
+    assign fails = !keep && !zcheck;
     logic [3:0]        ncode;      // the kept bits with this window
     assign ncode = keep ? band_q : code;
-    logic [7:0]        nbest;      // count of the code found, with this window
-    assign nbest = (keep || zcheck) ? cnt : best;
+    logic [9:0]        nbest;      // count of the code found, with this window
+    assign nbest = (keep || zcheck) ? scnt : best;
     logic              nkept;      // some code has been counted
     assign nkept = kept || keep || zcheck;
-    logic signed [8:0] dcal;       // nbest - N_SEARCH
-    assign dcal = $signed({1'b0, nbest}) - SN_SEARCH;
-    logic              cal_ok;     // the code found is within K_CAL counts
-    assign cal_ok = (dcal >= -SK_CAL) && (dcal <= SK_CAL);
+    logic [9:0]        nabove;     // count of the code above the found, with this window
+    assign nabove = fails ? scnt : above;
+    logic              nfailed;    // the code above the found was counted
+    assign nfailed = failed || fails;
+    // nearest of the two: the code above the found (one band lower in frequency) when its
+    // count is nearer C_SEARCH, the code found on a tie; no window is added
+    logic signed [10:0] dbest, dabove, adbest, adabove;
+    assign dbest   = $signed({1'b0, nbest}) - SC_SEARCH;
+    assign dabove  = $signed({1'b0, nabove}) - SC_SEARCH;
+    assign adbest  = dbest < 0 ? -dbest : dbest;
+    assign adabove = dabove < 0 ? -dabove : dabove;
+    logic              take_above; // the code above is nearer
+    assign take_above = nfailed && (adabove < adbest);
+    logic [3:0]        tcode;      // the code taken
+    assign tcode = take_above ? ncode + 4'd1 : ncode;
+    logic              cal_ok;     // the code taken is within K_CAL counts
+    assign cal_ok = (take_above ? adabove : adbest) <= SK_CAL;
+    logic [7:0]        sdev;       // dsearch as a signed 8-bit number, saturated (COUNT)
+    assign sdev = dsearch > 11'sd127 ? 8'h7f : dsearch < -11'sd128 ? 8'h80 : 8'(dsearch);
     logic signed [5:0] slip_n;     // slip sum with this window
     assign slip_n = 6'(slip) + 6'(dlock);
     logic              win_good;   // this lock window is good
@@ -264,13 +260,16 @@ module athalf_ctrl (
             state  <= S_BIAS;
             tmr    <= 8'(T_BIAS - 1);
             start  <= 8'd0;
+            sstart <= 10'd0;
             last   <= 8'd0;
             code   <= 4'd0;
             band_q <= 4'd8;
             bitn   <= 2'd3;
             zcheck <= 1'b0;
-            best   <= 8'd0;
+            best   <= 10'd0;
             kept   <= 1'b0;
+            above  <= 10'd0;
+            failed <= 1'b0;
             pgood  <= 1'b0;
             pd     <= 2'sd0;
             slip   <= 5'sd0;
@@ -307,7 +306,9 @@ module athalf_ctrl (
                         bitn   <= 2'd3;
                         zcheck <= 1'b0;
                         kept   <= 1'b0;
-                        best   <= 8'd0;
+                        best   <= 10'd0;
+                        failed <= 1'b0;
+                        above  <= 10'd0;
                     end
                 end
 
@@ -317,15 +318,17 @@ module athalf_ctrl (
                         enter_track();
                     end else if (tmr != 8'd0) tmr <= tmr - 8'd1;
                     else if (state == S_SETTLE) begin
-                        state <= S_WINDOW;
-                        start <= fcnt;
-                        tmr   <= 8'(N_SEARCH - 1);
+                        state  <= S_WINDOW;
+                        sstart <= scnt_now;
+                        tmr    <= 8'(N_SEARCH - 1);
                     end else begin
                         // a search window ends: judge the trial
-                        last <= cnt;
-                        code <= ncode;
-                        best <= nbest;
-                        kept <= nkept;
+                        last   <= sdev;
+                        code   <= ncode;
+                        best   <= nbest;
+                        kept   <= nkept;
+                        above  <= nabove;
+                        failed <= nfailed;
                         if (!zcheck && bitn != 2'd0) begin
                             // next trial
                             bitn   <= bitn - 2'd1;
@@ -339,7 +342,8 @@ module athalf_ctrl (
                             state  <= S_SETTLE;
                             tmr    <= 8'(T_SETTLE - 1);
                         end else begin
-                            band_q <= ncode;
+                            // the nearest of the code found and the code above it
+                            band_q <= tcode;
                             if (cal_ok) enter_track();
                             else begin
                                 state  <= S_FAIL;
@@ -353,7 +357,7 @@ module athalf_ctrl (
                     hold_q <= 1'b0;
                     if (tmr != 8'd0) tmr <= tmr - 8'd1;
                     else begin
-                        last  <= cnt;
+                        last  <= 8'(dlock);
                         start <= fcnt;
                         tmr   <= 8'(N_LOCK - 1);
                         pgood <= win_good;
@@ -384,7 +388,7 @@ module athalf_ctrl (
                     dcc_q <= !bypass;
                     if (tmr != 8'd0) tmr <= tmr - 8'd1;
                     else begin
-                        last  <= cnt;
+                        last  <= 8'(dlock);
                         start <= fcnt;
                         tmr   <= 8'(N_LOCK - 1);
                         if (slip_n >= SK_LOSS || slip_n <= -SK_LOSS) begin
@@ -436,3 +440,53 @@ module athalf_ctrl (
             default:  reg_rdata = 8'd0;
         endcase
 endmodule
+
+// athalf_fbcount: the count of FBCLK's rising edges, read in clk's domain. A Gray-code
+// counter clocked by fbclk, reset by rst_n and released by fbclk's own edges through two
+// flops (with fbclk idle it stays 0), crosses to clk through two flops and is turned back to
+// binary: only one bit changes a count, so a sample taken mid-change is the old or the new
+// count, never another value; the read count lags fbclk by the synchroniser's two or three
+// clk cycles.
+/* verilator lint_off DECLFILENAME */
+module athalf_fbcount #(
+    parameter int W = 8
+) (
+    input  logic         clk,
+    input  logic         fbclk,
+    input  logic         rst_n,     // asynchronous, raw
+    input  logic         rst_i_n,   // clk's synchronised reset
+    output logic [W-1:0] count
+);
+    // verilator lint_off SYNCASYNCNET
+    logic [1:0] fsync;
+    // verilator lint_on SYNCASYNCNET
+    always_ff @(posedge fbclk or negedge rst_n)
+        if (!rst_n) fsync <= 2'b00;
+        else        fsync <= {fsync[0], 1'b1};
+
+    logic [W-1:0] bin, gray;
+    always_ff @(posedge fbclk or negedge fsync[1])
+        if (!fsync[1]) begin
+            bin  <= '0;
+            gray <= '0;
+        end else begin
+            bin  <= bin + 1'b1;
+            gray <= (bin + 1'b1) ^ ((bin + 1'b1) >> 1);
+        end
+
+    logic [W-1:0] g1, g2;
+    always_ff @(posedge clk or negedge rst_i_n)
+        if (!rst_i_n) begin
+            g1 <= '0;
+            g2 <= '0;
+        end else begin
+            g1 <= gray;
+            g2 <= g1;
+        end
+
+    always_comb begin
+        count[W-1] = g2[W-1];
+        for (int i = W - 2; i >= 0; i--) count[i] = count[i + 1] ^ g2[i];
+    end
+endmodule
+/* verilator lint_on DECLFILENAME */

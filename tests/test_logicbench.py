@@ -85,6 +85,7 @@ def events(band, lock, dcc, fail=((0.0, 0),), hold=((0.0, 1), (7.8 * US, 0)), tr
 
 
 COLD_BAND = [(0.0, 8), (3.5 * US, 4), (4.9 * US, 6), (6.3 * US, 7)]
+START = {"nearest": 7, "search": 7, "bands": [7]}
 
 
 def failed(checks):
@@ -98,7 +99,7 @@ def cold(**kw):
 
 
 def test_cold_start_known_answer_passes():
-    case = lb.Case("cold_start", 13 * US, info={"nearest": 7})
+    case = lb.Case("cold_start", 13 * US, info=START)
     checks, fig = lb.judge(case, cold(), case.tstop)
     assert failed(checks) == []
     assert fig["lock_us"] == pytest.approx(9.0)
@@ -122,23 +123,32 @@ def test_cold_start_known_answer_passes():
     (dict(status_at=0x00), ["status_register"]),
 ])
 def test_cold_start_misses_are_caught(kw, fails):
-    case = lb.Case("cold_start", 13 * US, info={"nearest": 7})
+    case = lb.Case("cold_start", 13 * US, info=START)
     checks, fig = lb.judge(case, cold(**kw), case.tstop)
     assert failed(checks) == fails
     assert fig["checks_failed"] == len(fails)
 
 
-def test_band_within_one_code_passes_both_sides():
-    case = lb.Case("cold_start", 13 * US, info={"nearest": 7})
+def test_band_one_code_off_fails_both_sides():
+    # BAND_TOL = 0: one code either side of the rule's is a miss
+    assert lb.BAND_TOL == 0
+    case = lb.Case("cold_start", 13 * US, info=START)
     for b in (6, 8):
         checks, _ = lb.judge(case, cold(band=COLD_BAND[:-1] + [(6.3 * US, b)]), case.tstop)
-        assert failed(checks) == []
+        assert failed(checks) == ["band_near"]
+
+
+def test_band_of_a_near_tie_passes_either_code():
+    case = lb.Case("cold_start", 13 * US, info={"nearest": 7, "search": 7, "bands": [7, 8]})
+    for b, fails in ((7, []), (8, []), (6, ["band_near"]), (9, ["band_near"])):
+        checks, fig = lb.judge(case, cold(band=COLD_BAND[:-1] + [(6.3 * US, b)]), case.tstop)
+        assert failed(checks) == fails and fig["band"] == b and fig["band_search"] == 7
 
 
 def test_unknown_output_is_caught():
     ev = cold()
     ev["hold"] = ev["hold"] + [(10 * US, "x"), (10.1 * US, "0")]
-    checks, _ = lb.judge(lb.Case("cold_start", 13 * US, info={"nearest": 7}), ev, 13 * US)
+    checks, _ = lb.judge(lb.Case("cold_start", 13 * US, info=START), ev, 13 * US)
     assert failed(checks) == ["outputs_known"]
 
 
@@ -152,7 +162,8 @@ def relock(**kw):
 
 
 def test_relock_known_answer():
-    case = lb.Case("relock", 25 * US, info={"nearest": 7, "t_jump": 11.5 * US, "nearest_after": 3})
+    case = lb.Case("relock", 25 * US, info=dict(START, t_jump=11.5 * US, nearest_after=3,
+                                                      search_after=3, bands_after=[3]))
     checks, fig = lb.judge(case, relock(), case.tstop)
     assert failed(checks) == []
     assert fig["loss_us"] == pytest.approx(1.0)
@@ -161,7 +172,8 @@ def test_relock_known_answer():
 
 
 def test_relock_misses_are_caught():
-    case = lb.Case("relock", 25 * US, info={"nearest": 7, "t_jump": 11.5 * US, "nearest_after": 3})
+    case = lb.Case("relock", 25 * US, info=dict(START, t_jump=11.5 * US, nearest_after=3,
+                                                      search_after=3, bands_after=[3]))
     ev = relock(lock=[(0.0, 0), (9.1 * US, 1)], dcc=[(0.0, 0), (9.12 * US, 1)])
     assert failed(lb.judge(case, ev, case.tstop)[0]) == ["band_after_near", "loss_detected",
                                                          "relock_in_time"]
@@ -189,7 +201,7 @@ def test_override_and_its_misses():
 
 def test_bypass_and_its_misses():
     writes = [(0.3 * US, lb.A_CTRL, 2), (0.5 * US, lb.A_TRIM, 3), (12.2 * US, lb.A_CTRL, 0)]
-    case = lb.Case("bypass", 12.6 * US, writes=writes, info={"nearest": 7, "t_clear": 12.2 * US})
+    case = lb.Case("bypass", 12.6 * US, writes=writes, info=dict(START, t_clear=12.2 * US))
     good = dict(band=COLD_BAND, lock=[(0.0, 0), (9.1 * US, 1)], dcc=[(0.0, 0), (12.26 * US, 1)],
                 trim=[(0.0, 4), (0.53 * US, 3)], end=12.6 * US)
     checks, fig = lb.judge(case, events(**good), case.tstop)
@@ -218,6 +230,36 @@ def test_cal_fail_and_its_misses():
     never = dict(good, fail=[(0.0, 0)])
     assert failed(lb.judge(case, events(**never), case.tstop)[0]) == ["cal_fail_held",
                                                                      "cal_fail_in_time", "safe_state"]
+
+
+def test_midway_and_its_misses():
+    case = lb.Case("midway", 12.2 * US, scale=1.003, info={"nearest": 7, "search": 7, "bands": [7, 8],
+                                                           "pair": 7})
+    for b in (7, 8):
+        checks, fig = lb.judge(case, cold(band=COLD_BAND[:-1] + [(6.3 * US, b)], end=12.2 * US),
+                               case.tstop)
+        assert failed(checks) == [] and fig["band"] == b
+    for b in (6, 9):
+        checks, _ = lb.judge(case, cold(band=COLD_BAND[:-1] + [(6.3 * US, b)], end=12.2 * US), case.tstop)
+        assert failed(checks) == ["band_near"]
+    unlocked = cold(lock=[(0.0, 0)], dcc=[(0.0, 0)], end=12.2 * US)
+    checks, fig = lb.judge(case, unlocked, case.tstop)
+    assert failed(checks) == ["band_near", "lock_in_time"] and fig["band"] is None
+    failing = cold(fail=[(0.0, 0), (7.84 * US, 1)], lock=[(0.0, 0)], dcc=[(0.0, 0)], end=12.2 * US)
+    assert failed(lb.judge(case, failing, case.tstop)[0]) == ["band_near", "lock_in_time", "no_cal_fail"]
+
+
+def test_cal_fail_reach_is_judged_as_a_cal_fail():
+    case = lb.Case("cal_fail_reach", 8.5 * US, info={"band": 15})
+    band = [(0.0, 8), (3.5 * US, 12), (4.9 * US, 14), (6.3 * US, 15)]
+    good = dict(band=band, lock=[(0.0, 0)], dcc=[(0.0, 0)], fail=[(0.0, 0), (7.84 * US, 1)],
+                hold=[(0.0, 1)], end=8.5 * US)
+    checks, fig = lb.judge(case, events(**good), case.tstop)
+    assert failed(checks) == [] and fig["band"] == 15
+    # the old rule's miss: band 15 accepted, the loop closed and locked
+    accepted = dict(good, fail=[(0.0, 0)], hold=[(0.0, 1), (7.84 * US, 0)], lock=[(0.0, 0), (8.2 * US, 1)])
+    assert failed(lb.judge(case, events(**accepted), case.tstop)[0]) == [
+        "cal_fail_held", "cal_fail_in_time", "never_lock", "safe_state"]
 
 
 # ---------------------------------------------------------------- the model's table
@@ -305,3 +347,86 @@ def test_wrapper_check_catches_reversed_outputs(tmp_path, monkeypatch):
     ev = lb.parse_vcd((tmp_path / "wrapper.vcd").read_text())
     problems = lb.wrapper_problems({n: ev[f"d_{n}"] for n in lb.OUT_VEC})
     assert problems
+
+
+# ---------------------------------------------------------------- the search's expected band
+
+COUNT_HZ = 2.40e9 / 256
+
+
+def bank(x_at, code, step=3.2):
+    return np.array([(x_at + step * (code - k)) * COUNT_HZ for k in range(16)])
+
+
+def test_search_bands_known_answers_both_orders():
+    r, codes = lb.search_bands(bank(256.5, 5))
+    assert r.code == 5 and codes == [5]
+    # equidistant within a count: both candidates
+    assert lb.search_bands(bank(257.6, 6, step=3.2))[1] == [6, 7]       # +1.6 against -1.6
+    assert lb.search_bands(bank(258.0, 6, step=3.2))[1] == [6, 7]       # +2.0 against -1.2
+    # more than a count apart: the rule's code only, both orders
+    assert lb.search_bands(bank(259.2, 6, step=4.3))[1] == [7]          # +3.2 against -1.1
+    assert lb.search_bands(bank(257.1, 6, step=4.3))[1] == [6]          # +1.1 against -3.2
+    # another reference: the same bank against 2.40 GHz x 1.02 counts 2 % lower
+    assert lb.search_bands(bank(256.5, 5) * 1.02, 2.40e9 * 1.02)[1] == [5]
+    # a lower reference asks for a lower band, a higher code: band 8 counts 257.2 against 2.304 GHz
+    assert lb.search_bands(bank(256.5, 5), 2.40e9 * 0.96)[0].code == 8
+
+
+def test_scale_midway_known_answer_and_garbled():
+    f = bank(256.5, 5)                        # 2.40 GHz between 5 (+0.5) and 6 (-2.7 counts)
+    factor, k = lb.scale_midway(f)
+    assert k == 5
+    assert factor * 0.5 * (f[5] + f[6]) == pytest.approx(2.40e9)
+    g = bank(254.0, 5)                        # between 4 (+1.2) and 5 (-2.0)
+    assert lb.scale_midway(g)[1] == 4
+    for bad in (f[:15], np.concatenate([f[:15], [np.nan]]), f[::-1]):
+        with pytest.raises(lb.LogicBenchError):
+            lb.scale_midway(bad)
+
+
+def test_scale_out_of_reach_known_answer():
+    t = np.array(table([2.7e9 - 40e6 * k for k in range(16)]))
+    factor = lb.scale_out_of_reach(t)
+    assert factor * t[15][0] == pytest.approx(1.002 * 2.40e9)
+    assert factor * t.min() > 2.40e9               # no band reaches 2.40 GHz in the range
+    with pytest.raises(lb.LogicBenchError):
+        lb.scale_out_of_reach(t[:15])
+
+
+def measured_of(at_park, slope=180e6):
+    return {"vctrl_points_v": V, "band_f_hz": table(at_park, slope), "park_v": 0.85}
+
+
+def test_park_frequencies_are_the_models_quadratics():
+    base = [2.6e9 - 40e6 * k for k in range(16)]
+    m = measured_of(base)
+    assert lb.park_frequencies(m) == pytest.approx(base)
+    assert lb.park_frequencies(m, 1.01) == pytest.approx(np.array(base) * 1.01)
+    m["park_v"] = 1.30
+    assert lb.park_frequencies(m) == pytest.approx(np.array(base) + 81e6)
+
+
+def test_cases_from_a_table():
+    base = [(256.5 + 3.2 * (5 - k)) * COUNT_HZ for k in range(16)]
+    todo = {c.name: c for c in lb.cases(measured_of(base))}
+    assert list(todo) == ["cold_start", "relock", "override", "bypass", "midway", "cal_fail_high",
+                          "cal_fail_low", "cal_fail_reach"]
+    assert todo["cold_start"].info["bands"] == [5] and todo["cold_start"].info["search"] == 5
+    mid = todo["midway"]
+    f = lb.park_frequencies(measured_of(base), mid.scale)
+    assert mid.info["bands"] == [5, 6] and 0.5 * (f[5] + f[6]) == pytest.approx(2.40e9)
+    reach = todo["cal_fail_reach"]
+    assert reach.scale * table(base)[15][0] == pytest.approx(1.002 * 2.40e9)
+    assert reach.info["band"] == 15 and todo["cal_fail_low"].info["band"] == 0
+    # each run long enough for its checks: lock within 12 us of the release, the search's
+    # end (7.84 us, 9.24 us with the fifth window) before a cal_fail case's end
+    for name in ("cold_start", "midway", "bypass"):
+        assert todo[name].tstop >= lb.T_RST + lb.T_COLD
+    assert todo["cal_fail_high"].tstop > 7.84 * US and todo["cal_fail_reach"].tstop > 7.84 * US
+    assert todo["cal_fail_low"].tstop > 9.24 * US
+
+
+def test_one_case_at_a_time_and_the_vector_order():
+    assert lb.JOBS == 1
+    assert lb.IN_VEC[:4] == ["rst", "clk", "fb", "fb200"] and len(lb.IN_VEC) == 15

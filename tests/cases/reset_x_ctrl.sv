@@ -10,6 +10,9 @@ module athalf_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       fb50,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic       fb200,
+    /* verilator lint_on UNUSEDSIGNAL */
     input  logic       reg_we,
     input  logic [1:0] reg_addr,
     input  logic [7:0] reg_wdata,

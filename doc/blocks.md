@@ -11,7 +11,8 @@ ref 200M ─► pfd ─► cp ─► lf ─► vctrl ─► vco + bank + coil �
                   bias (currents to cp, vco,     ╚══► dcc_pair ══► dcc_comparator ─► dcc_driver ─► clk_out 2.4G, 200 fF
                    div2_cml and the dcc blocks)         ▲ errp/errn                         │
                                                         └──── dcc_detector ◄────────────────┘
-ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmos aux ─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy)
+ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmos aux ─► fb200 (feedback copy, band search)
+                                                                  └─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy, lock detector)
 ```
 
 ## Leaf blocks: `blocks/NAME.spice`, ports in this order
@@ -27,7 +28,7 @@ ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmo
 | div2_cml | vdd vss inp inn outp outn ib | CML master-slave divide-by-2 |
 | cml2cmos | vdd vss inp inn out | CML to rail-to-rail converter |
 | div2_tspc | vdd vss clk out | TSPC divide-by-2 |
-| div3_cmos | vdd vss clk out aux | Static CMOS divide-by-3. Gained aux, a second output buffered apart from out, for the divide-by-4 of fb50: out (fb) then drives the PFD alone, and the state-dependent clock load of fb50's first div2_tspc no longer makes fb's edge delay alternate from cycle to cycle |
+| div3_cmos | vdd vss clk out aux | Static CMOS divide-by-3. Gained aux, a second output buffered apart from out, for the divide-by-4 of fb50 and for fb200 to the logic: out (fb) then drives the PFD alone, and the state-dependent clock load of fb50's first div2_tspc no longer makes fb's edge delay alternate from cycle to cycle |
 | dcc_pair | vdd vss inp inn outp outn errp errn ib | Resistor-loaded pair with the differential trim current that errp/errn steer into its loads |
 | dcc_comparator | vdd vss inp inn out ib | Restores rail-to-rail swing |
 | dcc_driver | vdd vss in out | Inverter driver for 200 fF |
@@ -40,9 +41,9 @@ placed between outp and outn in the level above.
 
 | Level | Ports | Holds |
 |---|---|---|
-| fbdiv | vdd vss inp inn ib fb fb50 | div2_cml, cml2cmos, div2_tspc, div3_cmos, and the divide-by-4 of fb |
+| fbdiv | vdd vss inp inn ib fb fb50 fb200 | div2_cml, cml2cmos, div2_tspc, div3_cmos, and the divide-by-4 of fb. Gained fb200, div3_cmos's aux (fb's copy with its own buffer), so that the logic's band search counts the feedback at 200 MHz (0.39 % a count in its window, where fb50 gave 1.56 %) |
 | dcc | vdd vss inp inn clk_out ib_pair ib_cmp ib_det en | dcc_pair, dcc_comparator, dcc_driver, dcc_detector |
-| athalf | vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 | Every block, the coil, the divide-by-4 of ref, and the wire loads between blocks |
+| athalf | vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 | Every block, the coil, the divide-by-4 of ref, and the wire loads between blocks. fb200 as fbdiv's |
 
 ## The signals between blocks
 
@@ -64,3 +65,20 @@ placed between outp and outn in the level above.
 - **Wire loads.** Every block gives each internal net an estimated wire
   capacitance `cw_*` to vss, with the estimate's reason in a comment; the levels
   above hold the loads of the nets between blocks.
+
+## Logic: `rtl/athalf_ctrl.sv`, module `athalf_ctrl`
+
+| Port | Direction | What it is |
+|---|---|---|
+| clk | in | clk50, the 50 MHz logic clock (the reference divided by 4) |
+| rst_n | in | asynchronous reset, active low; released synchronously (two flops on clk) |
+| fb50 | in | the feedback divided by 4 (50 MHz at lock): counted by the lock detector |
+| fb200 | in | the feedback's 200 MHz copy (div3_cmos's aux): counted by the band search |
+| reg_we, reg_addr[1:0], reg_wdata[7:0] | in | register write, synchronous to clk (doc/registers.md) |
+| reg_rdata[7:0] | out | the register that reg_addr selects |
+| bias_en, hold, band[3:0], trim[2:0], dcc_en | out | to the macro's pins of the same names (band[k] to bk, trim[k] to tk) |
+| lock, cal_fail | out | lock detector's output; the band search found no band within tolerance |
+
+fb50 and fb200 are each counted in their own clock domain by a Gray-code counter that
+crosses to clk through two flops. rtl/athalf_ctrl_cosim.sv wraps the module in one input
+and one output vector for ngspice's d_cosim (its header gives the bit order).

@@ -10,8 +10,8 @@ synchronised to clk by two flops). Bits marked "0" read as zero and ignore write
 |---|---|---|---|---|
 | 0 | CTRL | read/write | 0x00 | [0] ovr_en: band override; [1] bypass: corrector bypass; [3:2] 0; [7:4] ovr_band: the override's band code |
 | 1 | TRIM | read/write | 0x04 | [2:0] trim: the pump trim t2..t0 (default 3'b100, the pump's nominal current); [7:3] 0 |
-| 2 | STATUS | read only | 0x88 during BIAS | [0] lock; [1] cal_fail; [2] dcc_en; [3] hold; [7:4] band: the code on `band[3:0]` now (the band found once the search has ended) |
-| 3 | COUNT | read only | 0x00 | [7:0] fb50's count in the last window that ended (a search window: 64 at 2.40 GHz; a lock window: 32) |
+| 2 | STATUS | read only | 0x88 during BIAS | [0] lock; [1] cal_fail; [2] dcc_en; [3] hold; [7:4] band: the code on `band[3:0]` now (the band taken once the search has ended) |
+| 3 | COUNT | read only | 0x00 | [7:0] the last window's count less its nominal, a signed (two's complement) number: a search window's count of fb200 less 256 (its count at 2.40 GHz; 0.39 % of frequency a count), saturated to -128..127; a lock window's count of fb50 less 32 |
 
 ## What each control does
 
@@ -26,6 +26,10 @@ synchronised to clk by two flops). Bits marked "0" read as zero and ignore write
   of the write if it was high). Clearing it while locked raises `dcc_en` one cycle later.
 - **Status**: lock, cal_fail, dcc_en, hold and the band, as on the outputs (read in the same
   cycle, from the same flops).
+- **Count** (COUNT): after a search, the last trial's count less 256 (not necessarily the
+  code taken: the code taken is the nearer of the code found and the code above it, and
+  either may have been counted last); while the lock detector runs, each window's slip in
+  fb50 cycles.
 
 ## Sequencer outputs (for reference)
 
@@ -34,9 +38,9 @@ synchronised to clk by two flops). Bits marked "0" read as zero and ignore write
 | reset (rst_n low) | 0 | 1 | 8 | 0 | 0 | 0 |
 | BIAS, PARK | 1 | 1 | 8, or the last code | 0 | 0 | 0 |
 | SEARCH | 1 | 1 | the trial code | 0 | 0 | 0 |
-| TRACK | 1 | 0 | the code found | 0 | 0 | 0 |
-| LOCKED | 1 | 0 | the code found | 1 unless bypassed | 1 | 0 |
-| FAIL (safe state) | 1 | 1 | the code found (15 or 0 when the bank misses 2.40 GHz) | 0 | 0 | 1 |
+| TRACK | 1 | 0 | the code taken | 0 | 0 | 0 |
+| LOCKED | 1 | 0 | the code taken | 1 unless bypassed | 1 | 0 |
+| FAIL (safe state) | 1 | 1 | the code taken (15 or 0 when the bank misses 2.40 GHz) | 0 | 0 | 1 |
 
 The timing of each state, the search and the lock detector's thresholds are in the header of
 rtl/athalf_ctrl.sv; the logic bench (athalf/logicbench.py) checks them around the model.
