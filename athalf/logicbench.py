@@ -21,33 +21,38 @@ may be one higher than the rule's ideal count). BAND_TOL = 0: no other code pass
 Cases (rst_n is released at T_RST = 100 ns in each; the reference is 200 MHz, 50 ps edges):
   cold_start     run 12.2 us (lock within 12 us of the release can be judged, and its hold
                  for the 3 us after a lock near 9 us)
-  relock         cold start, then at T_JUMP = 11.5 us the reference jumps to a frequency
+  relock         cold start, then at T_JUMP = 10.0 us the reference jumps to a frequency
                  whose 12-fold lies JUMP = 6 % above the top of the band found (the model's
                  table at its highest vctrl point; the model continues each band beyond it
                  on its tangent until the pump's current fades near the rail, which a 3 %
                  jump did not clear at tt: lock then fell only 12.3 us after the jump): the
                  loop can't follow, so lock must fall, the search run again and lock return
-                 on the band that the rule gives for the new reference; run 25 us (a relock
-                 later than the run's end counts as missing)
+                 on the band that the rule gives for the new reference; run 23.5 us, 13.5 us
+                 after the jump as before (a relock later than the run's end counts as
+                 missing; lock must come before the jump, 9.9 us after the release)
   override       CTRL written at 0.3 us with the band override on a band next to the one
                  nearest 2.40 GHz whose tuning range holds 2.40 GHz (model's table), so the
                  search must be skipped; run 6 us
   bypass         CTRL written with the corrector bypass at 0.3 us and TRIM with 3'b011 at
-                 0.5 us; the bypass cleared at 12.2 us; run 12.6 us
+                 0.5 us; the bypass cleared at T_CLEAR = 10.2 us; run 10.6 us (lock must come
+                 before the clear, 10.1 us after the release, to judge dcc_en's rise: tighter
+                 than the row's 12 us; a cold start at tt locks at about 9.0 us)
   midway         the model's band table scaled so that 2.40 GHz lies midway between two
                  adjacent bands k and k + 1 at the park voltage (scale_midway: the pair that
                  holds 2.40 GHz unscaled): the search must end on one of the two and lock,
-                 with no cal_fail; run 12.2 us
+                 with no cal_fail; run 10.6 us (lock by the run's end, 10.5 us after the
+                 release: tighter than the row's 12 us)
   cal_fail_high  the table scaled so that its lowest frequency (band 15, vctrl at the
-                 table's lowest point) is 5 % above 2.40 GHz: no band can reach it; run 8.5 us
-                 (the search ends 7.84 us after the start: 0.66 us of the safe state judged)
-  cal_fail_low   scaled so that its highest frequency is 5 % below 2.40 GHz; run 9.8 us (a
+                 table's lowest point) is 5 % above 2.40 GHz: no band can reach it; run 8.2 us
+                 (the search ends 7.84 us after the start: 0.36 us, 18 cycles, of the safe
+                 state judged)
+  cal_fail_low   scaled so that its highest frequency is 5 % below 2.40 GHz; run 9.6 us (a
                  fifth window counts code 0: the search ends at 9.24 us)
   cal_fail_reach scaled so that band 15 at the table's lowest vctrl point (0.40 V, the bottom
                  of the pump's output range) is MISS = 0.2 % above 2.40 GHz (scale_out_of_reach):
                  no band reaches 2.40 GHz inside the pump's range, band 15 only just misses
-                 it and sits its whole downward tuning reach high at the park voltage (3.4 %
-                 at tt); run 8.5 us
+                 it and sits its downward tuning reach and 0.2 % high at the park voltage
+                 (3.24 % and 0.2 %, 3.6 % at tt); run 8.2 us
 Before the cases, a tiny deck of the wrapper alone (wrapper_check) proves its bit order.
 
 Checks (each is one pass or one failure; `logic.failures` is the number that failed):
@@ -107,11 +112,11 @@ TARGET = F_REF * N_DIV           # 2.40 GHz
 T_RST = 100e-9                   # reset release
 T_COLD = 12e-6                   # the specification's cold start to lock, row 7
 BAND_TOL = 0                     # codes: band found against the search rule's (athalf.search)
-T_JUMP = 11.5e-6                 # relock: reference jump
+T_JUMP = 10.0e-6                 # relock: reference jump
 JUMP = 0.06                      # relock: the new 12-fold reference above the band's top
 MISS = 0.002                     # out_of_reach: band 15 at 0.40 V this far above 2.40 GHz
 T_WRITE = 0.3e-6                 # override, bypass: register writes
-T_CLEAR = 12.2e-6                # bypass: bypass cleared
+T_CLEAR = 10.2e-6                # bypass: bypass cleared
 T_LOSS = 6e-6                    # relock: lock must fall within this of the jump
 T_DCC = 1e-6                     # dcc_en up within this of lock
 T_KNOWN = 100e-9                 # outputs known from this after the release
@@ -687,7 +692,7 @@ def cases(measured):
     ref = [(0.0, F_REF), (T_JUMP, target2 / N_DIV)]
     out = [
         Case("cold_start", 12.2e-6, info=dict(start)),
-        Case("relock", 25e-6, ref=ref,
+        Case("relock", 23.5e-6, ref=ref,
              info=dict(start, t_jump=reference_switches(ref)[1][2], target_after=target2,
                        nearest_after=nearest_band(table, vpts, park, target2),
                        search_after=rule2.code, bands_after=bands2)),
@@ -695,16 +700,16 @@ def cases(measured):
     ovr = override_band(table, vpts, park, TARGET)
     out.append(Case("override", 6e-6, writes=[(T_WRITE, A_CTRL, (ovr << 4) | 1)],
                     info={"band": ovr, "t_write": T_WRITE}))
-    out.append(Case("bypass", 12.6e-6, writes=[(T_WRITE, A_CTRL, 0b10), (T_WRITE + 0.2e-6, A_TRIM, 0b011),
+    out.append(Case("bypass", 10.6e-6, writes=[(T_WRITE, A_CTRL, 0b10), (T_WRITE + 0.2e-6, A_TRIM, 0b011),
                                                (T_CLEAR, A_CTRL, 0)],
                     info=dict(start, t_clear=T_CLEAR)))
     factor, k = scale_midway(f_park)
     mid_rule, _ = search_bands(f_park * factor)
-    out.append(Case("midway", 12.2e-6, scale=factor,
+    out.append(Case("midway", 10.6e-6, scale=factor,
                     info={"nearest": k, "search": mid_rule.code, "bands": [k, k + 1], "pair": k}))
-    out.append(Case("cal_fail_high", 8.5e-6, scale=scale_for(table, low=False), info={"band": 15}))
-    out.append(Case("cal_fail_low", 9.8e-6, scale=scale_for(table, low=True), info={"band": 0}))
-    out.append(Case("cal_fail_reach", 8.5e-6, scale=scale_out_of_reach(table), info={"band": 15}))
+    out.append(Case("cal_fail_high", 8.2e-6, scale=scale_for(table, low=False), info={"band": 15}))
+    out.append(Case("cal_fail_low", 9.6e-6, scale=scale_for(table, low=True), info={"band": 0}))
+    out.append(Case("cal_fail_reach", 8.2e-6, scale=scale_out_of_reach(table), info={"band": 15}))
     return out
 
 

@@ -36,7 +36,7 @@ F_COUNTED = F_TARGET / N_DIV  # fb200 at lock
 F_CLK = 50e6                # the logic's clock
 N_WINDOW = 64               # clk cycles in a search window (rtl N_SEARCH)
 COUNT_NOMINAL = round(N_WINDOW * F_COUNTED / F_CLK)   # 256 counts at 2.40 GHz
-K_CAL = 3                   # counts: |count - COUNT_NOMINAL| that calibration accepts
+K_CAL = 2                   # counts: |count - COUNT_NOMINAL| that calibration accepts
 CODES = 16
 
 

@@ -7,10 +7,14 @@
 // Ports (the table "Logic" of doc/blocks.md)
 //   clk        50 MHz logic clock (clk50)
 //   rst_n      asynchronous reset, active low; released synchronously (two flops on clk)
-//   fb50       the feedback clock divided by 4: 50 MHz at lock, asynchronous to clk before.
-//              Counted in its own domain by a Gray-code counter that crosses to clk through
-//              two flops (only one bit changes per count, so a sample taken mid-change is the
-//              old or the new count, never another value).
+//   fb50       the feedback clock divided by 4: 50 MHz at lock, asynchronous to clk before;
+//              counted by the lock detector
+//   fb200      the feedback clock's 200 MHz copy (fbdiv's fb200, div3_cmos's second
+//              output): 2.40 GHz / 12 at lock; counted by the band search
+//              Each is counted in its own domain by a Gray-code counter that crosses to clk
+//              through two flops (athalf_fbcount, at the end of this file: only one bit
+//              changes per count, so a sample taken mid-change is the old or the new count,
+//              never another value).
 //   reg_we, reg_addr[1:0], reg_wdata[7:0]: register write, sampled on clk (synchronous to clk)
 //   reg_rdata[7:0]: the register that reg_addr selects (a mux of flops)
 //   bias_en    high: the bias runs (from reset release on)
@@ -33,27 +37,75 @@
 //           1.56 us at ss_hot, about 1.5 times its time from the rail side of its range.
 //   SEARCH  successive approximation over the 4 bits of band, most significant first: the
 //           trial code is the kept code with the next bit set; after T_SETTLE = 6 cycles
-//           (120 ns: 3 cycles of the synchroniser's lag and the dividers' few ns) fb50 is
-//           counted over N_SEARCH = 64 clk cycles (1.28 us). A count of N_SEARCH or more
-//           (the oscillator at or above 2.40 GHz at the park voltage) keeps the bit: the search
-//           ends on the highest code whose frequency is not below 2.40 GHz. Four trials of
-//           70 cycles: 280 cycles, 5.60 us. Only when every trial fails (the code ends at 0,
-//           never counted) does a fifth window count code 0 (1.40 us more).
-//           Resolution: a window's count is 64 f / 2.40 GHz to within one count either way
-//           (strictly: its two samples of the counter each lag by the same synchroniser
-//           delay, so only their fractions of a cycle differ). A band at or above 2.40 GHz
-//           therefore always keeps its bit, and one more than 1/64 = 1.56 % below never
-//           does: only bands within 1.56 % below 2.40 GHz are judged either way, and the
-//           search ends within one code of the band nearest 2.40 GHz whenever adjacent bands
-//           are at least 0.8 % apart. They are 1.2 to 1.3 % apart near 2.40 GHz at tt (29 to
-//           31 MHz: blockparams' band_f_hz at the park voltage, band 7 at 2.401 GHz) and up to
-//           about 1.7 % (40 MHz) at the bank's top. The loop then has to pull in at most one
-//           code from the park point: the varactor sweeps 3.3 (ss_hot) to 7.0 (ff_cold) band
-//           steps over the pump's range (blocks/vco.spice header), about +-1.6 to +-3.5
-//           codes about the park voltage, which is assumed to hold at every corner.
-//   JUDGE   the count of the code found (kept from its trial) must lie within K_CAL = 2 of
-//           N_SEARCH (2.40 GHz within about 3 %, 4.7 % with the count's error); else the
-//           calibration can't succeed: state FAIL.
+//           (120 ns: 3 cycles of the synchroniser's lag and the dividers' few ns) fb200 is
+//           counted over N_SEARCH = 64 clk cycles (1.28 us): C_SEARCH = 256 counts at
+//           exactly 2.40 GHz, one count 1/256 = 0.39 % of frequency. A count of C_SEARCH or
+//           more (the oscillator at or above 2.40 GHz at the park voltage) keeps the bit: the
+//           code found is the highest code whose count reaches 256. Four trials of 70
+//           cycles: 280 cycles, 5.60 us. Only when every trial fails (the code would end at
+//           0, never counted) does a fifth window count code 0 (70 cycles, 1.40 us more).
+//           Then the nearer of two: the code above the code found (one band lower in
+//           frequency) was always the last trial that failed (the found code's bits with
+//           its lowest clear bit set and the bits below cleared), so its count is at hand:
+//           the code whose count is nearer 256 is taken, the code found on a tie; no window
+//           is added. athalf/search.py is this rule in Python (tests/test_search.py holds it
+//           to this file's constants and runs this search in Icarus against it).
+//           Resolution: a window's count is floor(256 f / 2.40 GHz) or one more, by the
+//           phase of fb200 at the window's two samples (the two samples of the counter each
+//           lag by the same synchroniser delay, so only their fractions of a cycle differ).
+//           The band step at 2.40 GHz (athalf.blockparams.measure(folder, corner,
+//           parts=['vco', 'park', 'filter']), transistor band table at the park voltage
+//           through the model's quadratics, run at tt, ss_hot and ff_cold):
+//             corner   park    band nearest  its count  steps to its neighbours
+//             tt       0.854 V 7, 2.4082 GHz 256.9      30.0 / 30.9 MHz, 1.24 / 1.30 %, 3.2 / 3.3 counts
+//             ss_hot   0.813 V 5, 2.4055 GHz 256.6      35.0 / 34.6 MHz, 1.46 / 1.46 %, 3.7 / 3.7 counts
+//             ff_cold  0.896 V 9, 2.4040 GHz 256.4      26.1 / 25.9 MHz, 1.08 / 1.09 %, 2.8 / 2.8 counts
+//           (the step up to the next higher band / down to the next lower), so a count
+//           tells a band from its neighbour (a third of a step or better), and the nearer
+//           of two is decided to within one count: the band taken is the one nearest
+//           2.40 GHz unless the two lie within one count (0.39 %) of equidistant.
+//           The tuning reach from the park voltage (same runs; to 0.40 V / to 1.30 V, the
+//           pump's output range; the bank's weakest band in brackets):
+//             tt       band 7 -3.94 % (-10.1 counts) / +2.78 % (+7.1); bands 6, 8 +2.48, +2.39 %
+//                      (+6.3, +6.1); [band 15: -3.24 % (-8.3) / +2.12 % (+5.4)]
+//             ss_hot   band 5 -2.99 % (-7.7) / +1.77 % (+4.5); bands 4, 6 +1.58, +1.50 %
+//                      (+4.0, +3.8); [band 15: -2.51 % (-6.4) / +1.18 % (+3.0)]
+//             ff_cold  band 9 -4.59 % (-11.8) / +3.60 % (+9.2); bands 8, 10 +3.29, +3.20 %
+//                      (+8.4, +8.2); [band 15: -3.79 % (-9.7) / +2.99 % (+7.7)]
+//           (the nearest band's own quadratic takes the measured gain at its lock point,
+//           so its reach differs from its neighbours'). The reach upward is the weaker one
+//           at every corner, and ss_hot's is the weakest.
+//   JUDGE   the count of the code taken must lie within K_CAL = 2 of C_SEARCH, else the
+//           calibration can't succeed: state FAIL. K_CAL = 2 accepts a band whose ideal
+//           count lies in [253, 259): within 3 counts, 1.17 %, of 2.40 GHz. It accepts the
+//           nearest band whenever the bank covers 2.40 GHz at the park voltage and the step
+//           there is below 4 counts (1.56 %): that band lies within half a step, so its
+//           count is at most floor(step / 2) + 1 = 2 off, and the band taken is no farther
+//           by count; the steps at 2.40 GHz are 2.8 to 3.7 counts (ss_hot, 0.26 count to
+//           spare). Margin: an accepted band is at most 1.17 % from 2.40 GHz, and the
+//           weakest reach of a band next to 2.40 GHz at any corner is ss_hot's band 6,
+//           +1.50 % up (+3.8 counts): 0.33 % (0.8 count, 8 MHz) left; downward 1.6 % or
+//           more is left (ss_hot band 6: -2.76 %). The margin is kept for the park voltage's
+//           own spread (5 mV is 0.7 MHz at ss_hot's 142 MHz/V) and for the pump's current,
+//           which fades within 0.15 V of a rail in the model, so that the end of the range
+//           is not needed at lock. K_CAL = 3 would accept 1.56 % below 2.40 GHz, beyond
+//           ss_hot band 6's reach: a calibration that succeeds on a band the loop cannot
+//           pull in. A bank so far off at ss_hot that 2.40 GHz fell at band 15 (reach up
+//           +1.18 %) would have no margin left; no measured corner comes near it.
+//           Drift after calibration: a band moves 39 to 55 MHz (1.6 to 2.3 %) from -40 to
+//           125 C, more than the reach that an accepted band may have left (0.33 % up at
+//           ss_hot at worst), so the code found at one temperature may not hold at another.
+//           The design does not calibrate again on its own: when the loop needs more than
+//           the varactor gives, vctrl runs into the end of the pump's range, the loop's
+//           frequency falls behind 12 times the reference, fb50 slips against clk50, the
+//           slip sum reaches K_LOSS (two fb50 cycles slipped: at 0.1 % frequency error in
+//           40 us) and lock falls; the sequence restarts at PARK and the search takes the
+//           band nearest 2.40 GHz at the new temperature. Its cost: lock and dcc_en low
+//           from the loss for PARK 1.10 + SEARCH 5.60 (7.00) + two lock windows 1.28 =
+//           7.98 us (9.38 us with the fifth window) plus the pull-in, with clk_out at the
+//           trial bands' frequencies during the search; before the loss the clock runs slow
+//           by the slip. Temperature moves in milliseconds, so this happens a few times at
+//           most over the whole range.
 //   TRACK   hold low (the loop closes). The lock detector counts fb50 over windows of
 //           N_LOCK = 32 cycles (0.64 us): lock rises at the end of two windows in a row that
 //           each count 32 +- K_LOCK (K_LOCK = 1) and together 64 +- K_LOCK. A locked loop
@@ -70,14 +122,17 @@
 //           slipped since lock, whatever the frequency error) is a loss of lock: lock and
 //           dcc_en fall in the same cycle and the sequence restarts at PARK.
 //   FAIL    safe state: bias_en high, hold high (vctrl parked mid-range, loop open), band at
-//           the code found (0 or 15 when the bank misses 2.40 GHz), lock and dcc_en low,
+//           the code taken (0 or 15 when the bank misses 2.40 GHz), lock and dcc_en low,
 //           cal_fail high. It is left only by reset or by a band override (register CTRL).
 //
 // Budget of a cold start (rst_n release to lock, the specification's section "Rows", row 7:
-// at most 12 us): 2 cycles of reset synchroniser, BIAS 1.00 us, PARK 1.10 us, SEARCH 5.60 us
-// (7.04 us when the code ends at 0), then the loop's own settling and two lock windows:
-// lock at 7.74 + 0.64 (k + 2) us, where k is the number of windows that the loop's pull-in
-// spoils; k <= 3 (1.92 us of pull-in) keeps it at or under 10.94 us, 1.06 us inside the row.
+// at most 12 us): 2 cycles of reset synchroniser (0.04 us), BIAS 1.00 us, PARK 1.10 us,
+// SEARCH 5.60 us, then the loop's own settling and two lock windows: lock at 7.74 +
+// 0.64 (k + 2) us, where k is the number of windows that the loop's pull-in spoils; k <= 3
+// (1.92 us of pull-in) keeps it at or under 10.94 us, 1.06 us inside the row. When no trial
+// keeps its bit, the fifth window that counts code 0 makes SEARCH 7.00 us: lock at 9.14 +
+// 0.64 (k + 2) us, k <= 2 keeps it at or under 11.70 us (0.30 us inside the row), k = 3
+// would be 12.34 us. The nearer-of-two step adds no window.
 //
 // Band override (register CTRL): band follows the override code at once; the search is
 // skipped (aborted if running), the loop closes after PARK, TRACK has no timeout and no
@@ -108,7 +163,7 @@ module athalf_ctrl (
     localparam int T_SETTLE  = 6;   // cycles after each band change before a window
     localparam int N_SEARCH  = 64;  // cycles, search window
     localparam int C_SEARCH  = 256; // fb200 counts in a search window at exactly 2.40 GHz
-    localparam int K_CAL     = 3;   // counts, |count - C_SEARCH| that calibration accepts
+    localparam int K_CAL     = 2;   // counts, |count - C_SEARCH| that calibration accepts
     localparam int N_LOCK    = 32;  // cycles, lock-detector window; also the nominal count
     localparam int K_LOCK    = 1;   // counts, |count - N_LOCK| for a good window
     localparam int K_LOSS    = 3;   // counts of slip sum for loss of lock
@@ -242,7 +297,7 @@ module athalf_ctrl (
     assign lock_now = win_good && pgood && (pair >= -3'(SK_LOCK)) && (pair <= 3'(SK_LOCK));
 
     // Entry into TRACK, the one place for it: from PARK with the band override, from the
-    // search when the override is written during it, and from JUDGE when the code found is
+    // search when the override is written during it, and from JUDGE when the code taken is
     // within K_CAL. The loop closes (hold low) and the first lock window starts at once; the
     // previous-window flag and the TRACK window count start again. Called only from the
     // sequencer's always_ff below, so its nonblocking assignments are that block's.

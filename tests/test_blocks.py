@@ -151,3 +151,12 @@ def test_athalf_holds_every_block():
             level_cards = subckts(ROOT / "netlists" / f"{level}.spice")[level]["cards"]
             reached |= {c.split()[-1] for c in level_cards if c[0].lower() == "x"}
     assert set(BLOCKS) <= reached, f"not in the loop: {sorted(set(BLOCKS) - reached)}"
+
+
+def test_models_have_the_ports_of_the_levels_they_stand_for():
+    # the model of the macro and the behavioural divider swap in for the transistor levels
+    # by name, so their ports must be the levels' (fb200 included)
+    model = subckts(ROOT / "models/athalf_model.spice")["athalf_model"]["ports"]
+    assert model == LEVELS["athalf"] == subckts(ROOT / "netlists/athalf.spice")["athalf"]["ports"]
+    beh = subckts(ROOT / "models/behaviour.spice")["fbdiv_beh"]["ports"]
+    assert beh == LEVELS["fbdiv"] and "fb200" in beh

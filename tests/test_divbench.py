@@ -625,3 +625,14 @@ def test_an_unknown_corner_fails():
     with pytest.raises(ValueError):
         db.corner_of(["tt_hot"])
     assert db.corner_of(["ss_hot"]) is corners.CORNERS["ss_hot"]
+
+
+def test_flat_level_has_fb200_and_checks_the_ports():
+    flat = db.flat_level()
+    # fb200 (div3_cmos's aux) is the level's port: it clocks fb50's first divide-by-2
+    assert "xd3 vdd_xd3 vss c2 fb fb200 div3_cmos" in flat.lower()
+    assert "xt100 vdd_xt100 vss fb200 f100 div2_tspc" in flat.lower()
+    old = db.LEVEL.read_text().replace(".subckt fbdiv vdd vss inp inn ib fb fb50 fb200",
+                                       ".subckt fbdiv vdd vss inp inn ib fb fb50")
+    with pytest.raises(RuntimeError, match="ports"):
+        db.flat_level(old)

@@ -419,10 +419,15 @@ def test_cases_from_a_table():
     reach = todo["cal_fail_reach"]
     assert reach.scale * table(base)[15][0] == pytest.approx(1.002 * 2.40e9)
     assert reach.info["band"] == 15 and todo["cal_fail_low"].info["band"] == 0
-    # each run long enough for its checks: lock within 12 us of the release, the search's
-    # end (7.84 us, 9.24 us with the fifth window) before a cal_fail case's end
-    for name in ("cold_start", "midway", "bypass"):
-        assert todo[name].tstop >= lb.T_RST + lb.T_COLD
+    # each run long enough for its checks: the cold start's lock within 12 us of the release;
+    # in midway and bypass, lock with one spoiled window (7.74 + 0.64 x 3 us, the logic's
+    # budget) before the run's end or the clear; the search's end (7.84 us, 9.24 us with the
+    # fifth window) before a cal_fail case's end
+    assert todo["cold_start"].tstop >= lb.T_RST + lb.T_COLD
+    budget = lb.T_RST + (7.74 + 0.64 * 3) * US
+    assert todo["midway"].tstop > budget and lb.T_CLEAR > budget
+    assert todo["bypass"].tstop >= lb.T_CLEAR + 2 * lb.T_APPLY
+    assert todo["relock"].info["t_jump"] > budget
     assert todo["cal_fail_high"].tstop > 7.84 * US and todo["cal_fail_reach"].tstop > 7.84 * US
     assert todo["cal_fail_low"].tstop > 9.24 * US
 

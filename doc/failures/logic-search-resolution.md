@@ -20,7 +20,10 @@ now a port of fbdiv and of the macro), with a 10-bit Gray counter in its own dom
 counts at 2.40 GHz in the same 64-cycle window, 0.39 % a count. After the successive
 approximation, the nearer of the code found and the code above it is taken (the code above
 was the last trial that failed, so no window is added), and calibration succeeds only
-within K_CAL = 3 counts of 256, chosen from each corner's band table against the varactor's
-reach (rtl/athalf_ctrl.sv header). athalf/search.py holds the same rule for the benches;
+within K_CAL = 2 counts of 256 (a band within 1.17 % of 2.40 GHz), chosen from each corner's
+band table: it accepts the nearest band at steps of up to 1.56 % (2.40 GHz's are 1.08 to
+1.46 %), and leaves 0.33 % to the weakest reach of a band next to 2.40 GHz (ss_hot, +1.50 %
+up to 1.30 V), where K_CAL = 3 (1.56 %) would have accepted a band the loop cannot pull in
+(rtl/athalf_ctrl.sv header). athalf/search.py holds the same rule for the benches;
 tests/test_search.py runs the RTL's search in Icarus against it, and the logic bench gained
 the cases midway (2.40 GHz between two bands) and cal_fail_reach (band 15 just out of reach).
