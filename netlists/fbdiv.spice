@@ -62,6 +62,13 @@
 * a leg at 2.40 GHz. Three mismatch samples at ss_hot (seeds 1 to 3, main
 * deck, --quick, this netlist) divide by 12 and fb50 by 4 as well, with
 * fb_alternation_ps 0.117, 0.113, 0.097.
+* With fb200 made a port (aux's wire 3.5 fF, the bench's 10 fF on fb200;
+* python3 -m athalf.divbench tt --quick, schematic, before and after, fb's
+* figures from the run's waves): fb's mean delay from the tank's crossing
+* 266.1 -> 265.8 ps, its 10-90% rise 108.8 -> 108.1 ps, fb_alternation_ps
+* 0.063 -> 0.019, fb_duty 0.3434 -> 0.3433, div3_cmos 53.1 -> 57.5 uA (the
+* 12 fF more on aux at 200 MHz), the other blocks unchanged; the other
+* corners and the sweep were not rerun.
 .subckt fbdiv vdd vss inp inn ib fb fb50 fb200
 Xcml vdd vss inp inn c1p c1n ib div2_cml
 Xc2c vdd vss c1p c1n c1 cml2cmos

@@ -1,6 +1,7 @@
 """Tests of the reset bench (athalf/resetbench.py): its parser and X/Z counter, on lines with
 known answers and on a planted design (tests/cases/reset_x_ctrl.sv) run in Icarus."""
 import shutil
+import subprocess
 
 import pytest
 
@@ -82,3 +83,19 @@ def test_a_design_that_does_not_compile_is_an_error(tmp_path, capsys):
     broken.write_text("module athalf_ctrl(input logic clk); assign = ; endmodule\n")
     with pytest.raises(rb.ResetError):
         rb.run(tmp_path / "run", [broken])
+
+
+def test_the_reset_count_fault_is_caught(tmp_path):
+    # the planted fault of signoff/athalf.toml (tests/faults/logic_reset_count.patch) applied
+    # to a copy of the logic: COUNT's eight bits unknown in both runs
+    patch = ROOT / "tests" / "faults" / "logic_reset_count.patch"
+    assert "deliberate" in patch.read_text().split("\n", 1)[0].lower()
+    assert shutil.which("patch"), "patch is not on PATH"
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(ROOT / "rtl" / "athalf_ctrl.sv", tmp_path / "rtl" / "athalf_ctrl.sv")
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    results = rb.run(tmp_path / "run", [tmp_path / "rtl" / "athalf_ctrl.sv"])
+    names = [f"reg_rdata[{k}]" for k in range(7, -1, -1)]
+    assert rb.unknown_bits(results["idle"]) == names and rb.unknown_bits(results["toggle"]) == names
+    assert rb.figures(results)["unknown_outputs"] == 16
