@@ -134,6 +134,18 @@
 // 0.64 (k + 2) us, k <= 2 keeps it at or under 11.70 us (0.30 us inside the row), k = 3
 // would be 12.34 us. The nearer-of-two step adds no window.
 //
+// Run (signoff sim signoff/athalf.toml logic --corner tt: this logic through d_cosim around
+// the model, whose parameters the bench measures on the transistor blocks at tt): 8 cases,
+// 0 failed checks. Cold start: lock 9.001 us after the release (k = 0), band 7, the search
+// rule's code and the band nearest 2.40 GHz; midway (the table scaled by 1.00372, 2.40 GHz
+// midway between bands 7 and 8 at the park voltage): band 7, lock at 9.001 us, no cal_fail;
+// cal_fail_reach (scaled by 1.13224, band 15 0.2 % above 2.40 GHz at 0.40 V): cal_fail at
+// 7.721 us on band 15, never lock; cal_fail_high / cal_fail_low: cal_fail at 7.721 / 9.121 us
+// (the fifth window) on band 15 / 0; relock: lock fell 1.523 us after the reference's jump
+// and came back 7.332 us later on band 1, the rule's code for the new reference; override:
+// the loop closed at 2.121 us, lock at 3.401 us. The reset test (bench reset, Icarus): no
+// output unknown after reset.
+//
 // Band override (register CTRL): band follows the override code at once; the search is
 // skipped (aborted if running), the loop closes after PARK, TRACK has no timeout and no
 // cal_fail. Corrector bypass: dcc_en stays low.
