@@ -7,10 +7,14 @@
 // Ports (the table "Logic" of doc/blocks.md)
 //   clk        50 MHz logic clock (clk50)
 //   rst_n      asynchronous reset, active low; released synchronously (two flops on clk)
-//   fb50       the feedback clock divided by 4: 50 MHz at lock, asynchronous to clk before.
-//              Counted in its own domain by a Gray-code counter that crosses to clk through
-//              two flops (only one bit changes per count, so a sample taken mid-change is the
-//              old or the new count, never another value).
+//   fb50       the feedback clock divided by 4: 50 MHz at lock, asynchronous to clk before;
+//              counted by the lock detector
+//   fb200      the feedback clock's 200 MHz copy (fbdiv's fb200, div3_cmos's second
+//              output): 2.40 GHz / 12 at lock; counted by the band search
+//              Each is counted in its own domain by a Gray-code counter that crosses to clk
+//              through two flops (athalf_fbcount, at the end of this file: only one bit
+//              changes per count, so a sample taken mid-change is the old or the new count,
+//              never another value).
 //   reg_we, reg_addr[1:0], reg_wdata[7:0]: register write, sampled on clk (synchronous to clk)
 //   reg_rdata[7:0]: the register that reg_addr selects (a mux of flops)
 //   bias_en    high: the bias runs (from reset release on)
@@ -33,27 +37,75 @@
 //           1.56 us at ss_hot, about 1.5 times its time from the rail side of its range.
 //   SEARCH  successive approximation over the 4 bits of band, most significant first: the
 //           trial code is the kept code with the next bit set; after T_SETTLE = 6 cycles
-//           (120 ns: 3 cycles of the synchroniser's lag and the dividers' few ns) fb50 is
-//           counted over N_SEARCH = 64 clk cycles (1.28 us). A count of N_SEARCH or more
-//           (the oscillator at or above 2.40 GHz at the park voltage) keeps the bit: the search
-//           ends on the highest code whose frequency is not below 2.40 GHz. Four trials of
-//           70 cycles: 280 cycles, 5.60 us. Only when every trial fails (the code ends at 0,
-//           never counted) does a fifth window count code 0 (1.40 us more).
-//           Resolution: a window's count is 64 f / 2.40 GHz to within one count either way
-//           (strictly: its two samples of the counter each lag by the same synchroniser
-//           delay, so only their fractions of a cycle differ). A band at or above 2.40 GHz
-//           therefore always keeps its bit, and one more than 1/64 = 1.56 % below never
-//           does: only bands within 1.56 % below 2.40 GHz are judged either way, and the
-//           search ends within one code of the band nearest 2.40 GHz whenever adjacent bands
-//           are at least 0.8 % apart. They are 1.2 to 1.3 % apart near 2.40 GHz at tt (29 to
-//           31 MHz: blockparams' band_f_hz at the park voltage, band 7 at 2.401 GHz) and up to
-//           about 1.7 % (40 MHz) at the bank's top. The loop then has to pull in at most one
-//           code from the park point: the varactor sweeps 3.3 (ss_hot) to 7.0 (ff_cold) band
-//           steps over the pump's range (blocks/vco.spice header), about +-1.6 to +-3.5
-//           codes about the park voltage, which is assumed to hold at every corner.
-//   JUDGE   the count of the code found (kept from its trial) must lie within K_CAL = 2 of
-//           N_SEARCH (2.40 GHz within about 3 %, 4.7 % with the count's error); else the
-//           calibration can't succeed: state FAIL.
+//           (120 ns: 3 cycles of the synchroniser's lag and the dividers' few ns) fb200 is
+//           counted over N_SEARCH = 64 clk cycles (1.28 us): C_SEARCH = 256 counts at
+//           exactly 2.40 GHz, one count 1/256 = 0.39 % of frequency. A count of C_SEARCH or
+//           more (the oscillator at or above 2.40 GHz at the park voltage) keeps the bit: the
+//           code found is the highest code whose count reaches 256. Four trials of 70
+//           cycles: 280 cycles, 5.60 us. Only when every trial fails (the code would end at
+//           0, never counted) does a fifth window count code 0 (70 cycles, 1.40 us more).
+//           Then the nearer of two: the code above the code found (one band lower in
+//           frequency) was always the last trial that failed (the found code's bits with
+//           its lowest clear bit set and the bits below cleared), so its count is at hand:
+//           the code whose count is nearer 256 is taken, the code found on a tie; no window
+//           is added. athalf/search.py is this rule in Python (tests/test_search.py holds it
+//           to this file's constants and runs this search in Icarus against it).
+//           Resolution: a window's count is floor(256 f / 2.40 GHz) or one more, by the
+//           phase of fb200 at the window's two samples (the two samples of the counter each
+//           lag by the same synchroniser delay, so only their fractions of a cycle differ).
+//           The band step at 2.40 GHz (athalf.blockparams.measure(folder, corner,
+//           parts=['vco', 'park', 'filter']), transistor band table at the park voltage
+//           through the model's quadratics, run at tt, ss_hot and ff_cold):
+//             corner   park    band nearest  its count  steps to its neighbours
+//             tt       0.854 V 7, 2.4082 GHz 256.9      30.0 / 30.9 MHz, 1.24 / 1.30 %, 3.2 / 3.3 counts
+//             ss_hot   0.813 V 5, 2.4055 GHz 256.6      35.0 / 34.6 MHz, 1.46 / 1.46 %, 3.7 / 3.7 counts
+//             ff_cold  0.896 V 9, 2.4040 GHz 256.4      26.1 / 25.9 MHz, 1.08 / 1.09 %, 2.8 / 2.8 counts
+//           (the step up to the next higher band / down to the next lower), so a count
+//           tells a band from its neighbour (a third of a step or better), and the nearer
+//           of two is decided to within one count: the band taken is the one nearest
+//           2.40 GHz unless the two lie within one count (0.39 %) of equidistant.
+//           The tuning reach from the park voltage (same runs; to 0.40 V / to 1.30 V, the
+//           pump's output range; the bank's weakest band in brackets):
+//             tt       band 7 -3.94 % (-10.1 counts) / +2.78 % (+7.1); bands 6, 8 +2.48, +2.39 %
+//                      (+6.3, +6.1); [band 15: -3.24 % (-8.3) / +2.12 % (+5.4)]
+//             ss_hot   band 5 -2.99 % (-7.7) / +1.77 % (+4.5); bands 4, 6 +1.58, +1.50 %
+//                      (+4.0, +3.8); [band 15: -2.51 % (-6.4) / +1.18 % (+3.0)]
+//             ff_cold  band 9 -4.59 % (-11.8) / +3.60 % (+9.2); bands 8, 10 +3.29, +3.20 %
+//                      (+8.4, +8.2); [band 15: -3.79 % (-9.7) / +2.99 % (+7.7)]
+//           (the nearest band's own quadratic takes the measured gain at its lock point,
+//           so its reach differs from its neighbours'). The reach upward is the weaker one
+//           at every corner, and ss_hot's is the weakest.
+//   JUDGE   the count of the code taken must lie within K_CAL = 2 of C_SEARCH, else the
+//           calibration can't succeed: state FAIL. K_CAL = 2 accepts a band whose ideal
+//           count lies in [253, 259): within 3 counts, 1.17 %, of 2.40 GHz. It accepts the
+//           nearest band whenever the bank covers 2.40 GHz at the park voltage and the step
+//           there is below 4 counts (1.56 %): that band lies within half a step, so its
+//           count is at most floor(step / 2) + 1 = 2 off, and the band taken is no farther
+//           by count; the steps at 2.40 GHz are 2.8 to 3.7 counts (ss_hot, 0.26 count to
+//           spare). Margin: an accepted band is at most 1.17 % from 2.40 GHz, and the
+//           weakest reach of a band next to 2.40 GHz at any corner is ss_hot's band 6,
+//           +1.50 % up (+3.8 counts): 0.33 % (0.8 count, 8 MHz) left; downward 1.6 % or
+//           more is left (ss_hot band 6: -2.76 %). The margin is kept for the park voltage's
+//           own spread (5 mV is 0.7 MHz at ss_hot's 142 MHz/V) and for the pump's current,
+//           which fades within 0.15 V of a rail in the model, so that the end of the range
+//           is not needed at lock. K_CAL = 3 would accept 1.56 % below 2.40 GHz, beyond
+//           ss_hot band 6's reach: a calibration that succeeds on a band the loop cannot
+//           pull in. A bank so far off at ss_hot that 2.40 GHz fell at band 15 (reach up
+//           +1.18 %) would have no margin left; no measured corner comes near it.
+//           Drift after calibration: a band moves 39 to 55 MHz (1.6 to 2.3 %) from -40 to
+//           125 C, more than the reach that an accepted band may have left (0.33 % up at
+//           ss_hot at worst), so the code found at one temperature may not hold at another.
+//           The design does not calibrate again on its own: when the loop needs more than
+//           the varactor gives, vctrl runs into the end of the pump's range, the loop's
+//           frequency falls behind 12 times the reference, fb50 slips against clk50, the
+//           slip sum reaches K_LOSS (two fb50 cycles slipped: at 0.1 % frequency error in
+//           40 us) and lock falls; the sequence restarts at PARK and the search takes the
+//           band nearest 2.40 GHz at the new temperature. Its cost: lock and dcc_en low
+//           from the loss for PARK 1.10 + SEARCH 5.60 (7.00) + two lock windows 1.28 =
+//           7.98 us (9.38 us with the fifth window) plus the pull-in, with clk_out at the
+//           trial bands' frequencies during the search; before the loss the clock runs slow
+//           by the slip. Temperature moves in milliseconds, so this happens a few times at
+//           most over the whole range.
 //   TRACK   hold low (the loop closes). The lock detector counts fb50 over windows of
 //           N_LOCK = 32 cycles (0.64 us): lock rises at the end of two windows in a row that
 //           each count 32 +- K_LOCK (K_LOCK = 1) and together 64 +- K_LOCK. A locked loop
@@ -70,14 +122,29 @@
 //           slipped since lock, whatever the frequency error) is a loss of lock: lock and
 //           dcc_en fall in the same cycle and the sequence restarts at PARK.
 //   FAIL    safe state: bias_en high, hold high (vctrl parked mid-range, loop open), band at
-//           the code found (0 or 15 when the bank misses 2.40 GHz), lock and dcc_en low,
+//           the code taken (0 or 15 when the bank misses 2.40 GHz), lock and dcc_en low,
 //           cal_fail high. It is left only by reset or by a band override (register CTRL).
 //
 // Budget of a cold start (rst_n release to lock, the specification's section "Rows", row 7:
-// at most 12 us): 2 cycles of reset synchroniser, BIAS 1.00 us, PARK 1.10 us, SEARCH 5.60 us
-// (7.04 us when the code ends at 0), then the loop's own settling and two lock windows:
-// lock at 7.74 + 0.64 (k + 2) us, where k is the number of windows that the loop's pull-in
-// spoils; k <= 3 (1.92 us of pull-in) keeps it at or under 10.94 us, 1.06 us inside the row.
+// at most 12 us): 2 cycles of reset synchroniser (0.04 us), BIAS 1.00 us, PARK 1.10 us,
+// SEARCH 5.60 us, then the loop's own settling and two lock windows: lock at 7.74 +
+// 0.64 (k + 2) us, where k is the number of windows that the loop's pull-in spoils; k <= 3
+// (1.92 us of pull-in) keeps it at or under 10.94 us, 1.06 us inside the row. When no trial
+// keeps its bit, the fifth window that counts code 0 makes SEARCH 7.00 us: lock at 9.14 +
+// 0.64 (k + 2) us, k <= 2 keeps it at or under 11.70 us (0.30 us inside the row), k = 3
+// would be 12.34 us. The nearer-of-two step adds no window.
+//
+// Run (signoff sim signoff/athalf.toml logic --corner tt: this logic through d_cosim around
+// the model, whose parameters the bench measures on the transistor blocks at tt): 8 cases,
+// 0 failed checks. Cold start: lock 9.001 us after the release (k = 0), band 7, the search
+// rule's code and the band nearest 2.40 GHz; midway (the table scaled by 1.00372, 2.40 GHz
+// midway between bands 7 and 8 at the park voltage): band 7, lock at 9.001 us, no cal_fail;
+// cal_fail_reach (scaled by 1.13224, band 15 0.2 % above 2.40 GHz at 0.40 V): cal_fail at
+// 7.721 us on band 15, never lock; cal_fail_high / cal_fail_low: cal_fail at 7.721 / 9.121 us
+// (the fifth window) on band 15 / 0; relock: lock fell 1.523 us after the reference's jump
+// and came back 7.332 us later on band 1, the rule's code for the new reference; override:
+// the loop closed at 2.121 us, lock at 3.401 us. The reset test (bench reset, Icarus): no
+// output unknown after reset.
 //
 // Band override (register CTRL): band follows the override code at once; the search is
 // skipped (aborted if running), the loop closes after PARK, TRACK has no timeout and no
@@ -88,6 +155,7 @@ module athalf_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       fb50,
+    input  logic       fb200,
     input  logic       reg_we,
     input  logic [1:0] reg_addr,
     /* verilator lint_off UNUSEDSIGNAL */
@@ -105,16 +173,17 @@ module athalf_ctrl (
     localparam int T_BIAS    = 50;  // cycles, bias start-up wait
     localparam int T_PARK    = 55;  // cycles, vctrl park wait
     localparam int T_SETTLE  = 6;   // cycles after each band change before a window
-    localparam int N_SEARCH  = 64;  // cycles, search window; also the nominal count
-    localparam int K_CAL     = 2;   // counts, tolerance of the code found
+    localparam int N_SEARCH  = 64;  // cycles, search window
+    localparam int C_SEARCH  = 256; // fb200 counts in a search window at exactly 2.40 GHz
+    localparam int K_CAL     = 2;   // counts, |count - C_SEARCH| that calibration accepts
     localparam int N_LOCK    = 32;  // cycles, lock-detector window; also the nominal count
     localparam int K_LOCK    = 1;   // counts, |count - N_LOCK| for a good window
     localparam int K_LOSS    = 3;   // counts of slip sum for loss of lock
     localparam int T_TRACK   = 16;  // windows in TRACK before the search runs again
     localparam int MAX_TRIES = 3;   // searches without lock before FAIL
 
-    // the same as signed 9-bit numbers for the compares
-    localparam logic signed [8:0] SN_SEARCH = 9'(N_SEARCH), SK_CAL = 9'(K_CAL);
+    // the same as signed numbers for the compares
+    localparam logic signed [10:0] SC_SEARCH = 11'(C_SEARCH), SK_CAL = 11'(K_CAL);
     localparam logic signed [8:0] SN_LOCK = 9'(N_LOCK), SK_LOCK = 9'(K_LOCK);
     localparam logic signed [5:0] SK_LOSS = 6'(K_LOSS);
 
@@ -139,45 +208,15 @@ module athalf_ctrl (
     logic rst_i_n;
     assign rst_i_n = rsync[1];
 
-    // fb50 domain: the same, released by fb50's own edges (with fb50 idle the counter stays 0).
-    // verilator lint_off SYNCASYNCNET
-    logic [1:0] fsync;
-    // verilator lint_on SYNCASYNCNET
-    always_ff @(posedge fb50 or negedge rst_n)
-        if (!rst_n) fsync <= 2'b00;
-        else        fsync <= {fsync[0], 1'b1};
-
-    // ---------------------------------------------------------------- fb50 counter
-    logic [7:0] fb_bin, fb_gray;
-    always_ff @(posedge fb50 or negedge fsync[1])
-        if (!fsync[1]) begin
-            fb_bin  <= 8'd0;
-            fb_gray <= 8'd0;
-        end else begin
-            fb_bin  <= fb_bin + 8'd1;
-            fb_gray <= (fb_bin + 8'd1) ^ ((fb_bin + 8'd1) >> 1);
-        end
-
-    // Two flops on clk, then back to binary.
-    logic [7:0] g1, g2;
-    always_ff @(posedge clk or negedge rst_i_n)
-        if (!rst_i_n) begin
-            g1 <= 8'd0;
-            g2 <= 8'd0;
-        end else begin
-            g1 <= fb_gray;
-            g2 <= g1;
-        end
-
-    function automatic logic [7:0] gray2bin(input logic [7:0] g);
-        logic [7:0] b;
-        b[7] = g[7];
-        for (int i = 6; i >= 0; i--) b[i] = b[i + 1] ^ g[i];
-        return b;
-    endfunction
-
+    // ---------------------------------------------------------------- feedback counters
+    // fb50 (the lock detector's) on 8 bits, fb200 (the band search's) on 10 bits: a search
+    // window counts 256 at 2.40 GHz, 1023 at most before it wraps (9.6 GHz).
     logic [7:0] fcnt;
-    assign fcnt = gray2bin(g2);
+    logic [9:0] scnt_now;
+    athalf_fbcount #(.W(8))  u_fb50  (.clk(clk), .fbclk(fb50),  .rst_n(rst_n), .rst_i_n(rst_i_n),
+                                      .count(fcnt));
+    athalf_fbcount #(.W(10)) u_fb200 (.clk(clk), .fbclk(fb200), .rst_n(rst_n), .rst_i_n(rst_i_n),
+                                      .count(scnt_now));
 
     // ---------------------------------------------------------------- registers
     logic       ovr_en, bypass;
@@ -204,14 +243,17 @@ module athalf_ctrl (
     // ---------------------------------------------------------------- sequencer
     state_t            state;
     logic [7:0]        tmr;        // cycles left in the present wait or window
-    logic [7:0]        start;      // fcnt at the window's start
-    logic [7:0]        last;       // count of the last window ended
+    logic [7:0]        start;      // fcnt at a lock window's start
+    logic [9:0]        sstart;     // scnt_now at a search window's start
+    logic [7:0]        last;       // COUNT: the last window's count less its nominal
     logic [3:0]        code;       // bits kept by the search
     logic [3:0]        band_q;     // the code driven while no override
     logic [1:0]        bitn;       // the bit the present trial sets
     logic              zcheck;     // the present window counts code 0
-    logic [7:0]        best;       // count of the code found so far
+    logic [9:0]        best;       // count of the code found so far (the last kept trial)
     logic              kept;       // some trial was kept
+    logic [9:0]        above;      // count of the last failed trial: the code above the found
+    logic              failed;     // some trial failed
     logic              pgood;      // the previous lock window was good
     logic signed [1:0] pd;         // its count - N_LOCK
     logic signed [4:0] slip;       // slip sum since lock
@@ -219,23 +261,44 @@ module athalf_ctrl (
     logic [1:0]        tries;      // searches without lock
     logic              bias_q, hold_q, lock_q, dcc_q, fail_q;
 
-    logic [7:0]        cnt;        // count of the window that ends now
+    logic [7:0]        cnt;        // count of the lock window that ends now
     assign cnt = fcnt - start;
     logic signed [8:0] dlock;      // cnt - N_LOCK
     assign dlock = $signed({1'b0, cnt}) - SN_LOCK;
-    // judgement of a search window that ends now
-    logic              keep;       // the trial's count is N_SEARCH or more: keep its bit
-    assign keep = (cnt >= 8'(N_SEARCH)) && !zcheck;
+    logic [9:0]        scnt;       // count of the search window that ends now
+    assign scnt = scnt_now - sstart;
+    logic signed [10:0] dsearch;   // scnt - C_SEARCH
+    assign dsearch = $signed({1'b0, scnt}) - SC_SEARCH;
+    // judgement of a search window that ends now (athalf/search.py is the same rule)
+    logic              keep;       // the trial's count is C_SEARCH or more: keep its bit
+    assign keep = (scnt >= 10'(C_SEARCH)) && !zcheck;
+    logic              fails;      // the trial's bit is not kept
+    assign fails = !keep && !zcheck;
     logic [3:0]        ncode;      // the kept bits with this window
     assign ncode = keep ? band_q : code;
-    logic [7:0]        nbest;      // count of the code found, with this window
-    assign nbest = (keep || zcheck) ? cnt : best;
+    logic [9:0]        nbest;      // count of the code found, with this window
+    assign nbest = (keep || zcheck) ? scnt : best;
     logic              nkept;      // some code has been counted
     assign nkept = kept || keep || zcheck;
-    logic signed [8:0] dcal;       // nbest - N_SEARCH
-    assign dcal = $signed({1'b0, nbest}) - SN_SEARCH;
-    logic              cal_ok;     // the code found is within K_CAL counts
-    assign cal_ok = (dcal >= -SK_CAL) && (dcal <= SK_CAL);
+    logic [9:0]        nabove;     // count of the code above the found, with this window
+    assign nabove = fails ? scnt : above;
+    logic              nfailed;    // the code above the found was counted
+    assign nfailed = failed || fails;
+    // nearest of the two: the code above the found (one band lower in frequency) when its
+    // count is nearer C_SEARCH, the code found on a tie; no window is added
+    logic signed [10:0] dbest, dabove, adbest, adabove;
+    assign dbest   = $signed({1'b0, nbest}) - SC_SEARCH;
+    assign dabove  = $signed({1'b0, nabove}) - SC_SEARCH;
+    assign adbest  = dbest < 0 ? -dbest : dbest;
+    assign adabove = dabove < 0 ? -dabove : dabove;
+    logic              take_above; // the code above is nearer
+    assign take_above = nfailed && (adabove < adbest);
+    logic [3:0]        tcode;      // the code taken
+    assign tcode = take_above ? ncode + 4'd1 : ncode;
+    logic              cal_ok;     // the code taken is within K_CAL counts
+    assign cal_ok = (take_above ? adabove : adbest) <= SK_CAL;
+    logic [7:0]        sdev;       // dsearch as a signed 8-bit number, saturated (COUNT)
+    assign sdev = dsearch > 11'sd127 ? 8'h7f : dsearch < -11'sd128 ? 8'h80 : 8'(dsearch);
     logic signed [5:0] slip_n;     // slip sum with this window
     assign slip_n = 6'(slip) + 6'(dlock);
     logic              win_good;   // this lock window is good
@@ -246,7 +309,7 @@ module athalf_ctrl (
     assign lock_now = win_good && pgood && (pair >= -3'(SK_LOCK)) && (pair <= 3'(SK_LOCK));
 
     // Entry into TRACK, the one place for it: from PARK with the band override, from the
-    // search when the override is written during it, and from JUDGE when the code found is
+    // search when the override is written during it, and from JUDGE when the code taken is
     // within K_CAL. The loop closes (hold low) and the first lock window starts at once; the
     // previous-window flag and the TRACK window count start again. Called only from the
     // sequencer's always_ff below, so its nonblocking assignments are that block's.
@@ -264,13 +327,16 @@ module athalf_ctrl (
             state  <= S_BIAS;
             tmr    <= 8'(T_BIAS - 1);
             start  <= 8'd0;
+            sstart <= 10'd0;
             last   <= 8'd0;
             code   <= 4'd0;
             band_q <= 4'd8;
             bitn   <= 2'd3;
             zcheck <= 1'b0;
-            best   <= 8'd0;
+            best   <= 10'd0;
             kept   <= 1'b0;
+            above  <= 10'd0;
+            failed <= 1'b0;
             pgood  <= 1'b0;
             pd     <= 2'sd0;
             slip   <= 5'sd0;
@@ -307,7 +373,9 @@ module athalf_ctrl (
                         bitn   <= 2'd3;
                         zcheck <= 1'b0;
                         kept   <= 1'b0;
-                        best   <= 8'd0;
+                        best   <= 10'd0;
+                        failed <= 1'b0;
+                        above  <= 10'd0;
                     end
                 end
 
@@ -317,15 +385,17 @@ module athalf_ctrl (
                         enter_track();
                     end else if (tmr != 8'd0) tmr <= tmr - 8'd1;
                     else if (state == S_SETTLE) begin
-                        state <= S_WINDOW;
-                        start <= fcnt;
-                        tmr   <= 8'(N_SEARCH - 1);
+                        state  <= S_WINDOW;
+                        sstart <= scnt_now;
+                        tmr    <= 8'(N_SEARCH - 1);
                     end else begin
                         // a search window ends: judge the trial
-                        last <= cnt;
-                        code <= ncode;
-                        best <= nbest;
-                        kept <= nkept;
+                        last   <= sdev;
+                        code   <= ncode;
+                        best   <= nbest;
+                        kept   <= nkept;
+                        above  <= nabove;
+                        failed <= nfailed;
                         if (!zcheck && bitn != 2'd0) begin
                             // next trial
                             bitn   <= bitn - 2'd1;
@@ -339,7 +409,8 @@ module athalf_ctrl (
                             state  <= S_SETTLE;
                             tmr    <= 8'(T_SETTLE - 1);
                         end else begin
-                            band_q <= ncode;
+                            // the nearest of the code found and the code above it
+                            band_q <= tcode;
                             if (cal_ok) enter_track();
                             else begin
                                 state  <= S_FAIL;
@@ -353,7 +424,7 @@ module athalf_ctrl (
                     hold_q <= 1'b0;
                     if (tmr != 8'd0) tmr <= tmr - 8'd1;
                     else begin
-                        last  <= cnt;
+                        last  <= 8'(dlock);
                         start <= fcnt;
                         tmr   <= 8'(N_LOCK - 1);
                         pgood <= win_good;
@@ -384,7 +455,7 @@ module athalf_ctrl (
                     dcc_q <= !bypass;
                     if (tmr != 8'd0) tmr <= tmr - 8'd1;
                     else begin
-                        last  <= cnt;
+                        last  <= 8'(dlock);
                         start <= fcnt;
                         tmr   <= 8'(N_LOCK - 1);
                         if (slip_n >= SK_LOSS || slip_n <= -SK_LOSS) begin
@@ -436,3 +507,53 @@ module athalf_ctrl (
             default:  reg_rdata = 8'd0;
         endcase
 endmodule
+
+// athalf_fbcount: the count of FBCLK's rising edges, read in clk's domain. A Gray-code
+// counter clocked by fbclk, reset by rst_n and released by fbclk's own edges through two
+// flops (with fbclk idle it stays 0), crosses to clk through two flops and is turned back to
+// binary: only one bit changes a count, so a sample taken mid-change is the old or the new
+// count, never another value; the read count lags fbclk by the synchroniser's two or three
+// clk cycles.
+/* verilator lint_off DECLFILENAME */
+module athalf_fbcount #(
+    parameter int W = 8
+) (
+    input  logic         clk,
+    input  logic         fbclk,
+    input  logic         rst_n,     // asynchronous, raw
+    input  logic         rst_i_n,   // clk's synchronised reset
+    output logic [W-1:0] count
+);
+    // verilator lint_off SYNCASYNCNET
+    logic [1:0] fsync;
+    // verilator lint_on SYNCASYNCNET
+    always_ff @(posedge fbclk or negedge rst_n)
+        if (!rst_n) fsync <= 2'b00;
+        else        fsync <= {fsync[0], 1'b1};
+
+    logic [W-1:0] bin, gray;
+    always_ff @(posedge fbclk or negedge fsync[1])
+        if (!fsync[1]) begin
+            bin  <= '0;
+            gray <= '0;
+        end else begin
+            bin  <= bin + 1'b1;
+            gray <= (bin + 1'b1) ^ ((bin + 1'b1) >> 1);
+        end
+
+    logic [W-1:0] g1, g2;
+    always_ff @(posedge clk or negedge rst_i_n)
+        if (!rst_i_n) begin
+            g1 <= '0;
+            g2 <= '0;
+        end else begin
+            g1 <= gray;
+            g2 <= g1;
+        end
+
+    always_comb begin
+        count[W-1] = g2[W-1];
+        for (int i = W - 2; i >= 0; i--) count[i] = count[i + 1] ^ g2[i];
+    end
+endmodule
+/* verilator lint_on DECLFILENAME */
