@@ -18,7 +18,8 @@ quadratic, as the model has it): search_bands gives the rule's code, and both of
 candidates where they lie within one count of equidistant from 2.40 GHz (the logic's count
 may be one higher than the rule's ideal count). BAND_TOL = 0: no other code passes.
 
-Cases (rst_n is released at T_RST = 100 ns in each; the reference is 200 MHz, 50 ps edges):
+Cases (rst_n is released at T_RST = 100 ns in each; the reference is 200 MHz with the model
+runs' own edges, athalf.behaviour.M_REF_EDGE = 5 ps):
   cold_start     run 12.2 us (lock within 12 us of the release can be judged, and its hold
                  for the 3 us after a lock near 9 us)
   relock         cold start, then at T_JUMP = 10.0 us the reference jumps to a frequency
@@ -132,7 +133,11 @@ T_KNOWN = 100e-9                 # outputs known from this after the release
 T_BIAS = 200e-9                  # bias_en up within this of the release
 T_APPLY = 100e-9                 # a write's effect within this
 T_CLOSE = 3e-6                   # override: loop closed within this of the release
-REF_EDGE = 50e-12                # reference edges
+# reference edges: the model runs' own (athalf.behaviour.M_REF_EDGE, 5 ps). The model's PFD reads
+# only ref's crossing, which its pacer steps through finely: over a 50 ps edge that took
+# 25 steps of 1 ps an edge (a 2 us run of the override case: 100681 time points and 54.3 s
+# with 50 ps edges, 63526 and 31.7 s with 5 ps, ngspice rusage on the same deck)
+REF_EDGE = 5e-12                 # equal to athalf.behaviour.M_REF_EDGE (tests/test_logicbench.py)
 TMAX = 1e-9                      # largest time step (the model bounds its own edges)
 
 # Addresses and the order of the cosim wrapper's vectors (rtl/athalf_ctrl_cosim.sv).

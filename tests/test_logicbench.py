@@ -435,3 +435,10 @@ def test_cases_from_a_table():
 def test_one_case_at_a_time_and_the_vector_order():
     assert lb.JOBS == 1
     assert lb.IN_VEC[:4] == ["rst", "clk", "fb", "fb200"] and len(lb.IN_VEC) == 15
+
+
+def test_reference_edge_is_the_model_runs_own():
+    """The logic bench's reference edges are those of the model's other runs (the pacer's
+    cost is set by the edge), and its decks use them."""
+    from athalf import behaviour
+    assert lb.REF_EDGE == behaviour.M_REF_EDGE
