@@ -60,7 +60,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import corners, loopmodel, ngspice, waves
+from . import corners, fits, loopmodel, ngspice, waves
 
 ROOT = corners.ROOT
 F_REF = 200e6
@@ -80,7 +80,6 @@ OSDI = ROOT / "build" / "models" / "vco.osdi"
 VA = ROOT / "models" / "vco.va"
 NUMBER = r"([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)"
 MIN_STEP = 1e-4                 # least relative output frequency step that analyse accepts
-FIT_WORST = 0.05                # largest misfit of the R-C-C fit to blocks/lf.spice's impedance
 
 
 class BehaviourError(RuntimeError):
@@ -227,44 +226,6 @@ def loop_parameters(corner, ideal_lf=False):
     source["lf"] = "blocks/lf.spice" if real_lf else "ideal R-C-C from athalf.loopmodel"
     r, c1, c2 = loopmodel.size(icp, kvco, N_DIV, FC)
     return icp, kvco, (r, c1, c2), real_lf, source
-
-
-def fit_filter(folder, corner, cells=None):
-    """R, C1, C2 of the lf cell at the corner, fitted to its impedance from an .ac run; the
-    cell from CELLS (a netlist text that defines lf), else blocks/lf.spice."""
-    if cells is None:
-        cells = (ROOT / "blocks/lf.spice").read_text()
-    elif not ngspice.has_cell(cells, "lf"):
-        raise BehaviourError("the netlist has no cell lf")
-    deck = "\n".join([
-        "* lf impedance", ngspice.header_text(corner), cells,
-        "xlf vctrl 0 lf", "iac 0 vctrl dc 0 ac 1",
-        ".ac dec 20 1e4 1e10", ".control", "run",
-        "wrdata lf_ac.dat real(v(vctrl)) imag(v(vctrl))", ".endc", ".end", ""])
-    ngspice.run(deck, folder, "lf_ac")
-    f, (re_z, im_z) = ngspice.read_wrdata(Path(folder) / "lf_ac.dat", 2)
-    z = re_z + 1j * im_z
-    w = 2 * math.pi * f
-
-    def misfit(p):
-        r, c1, c2 = np.exp(p)
-        model = (1 + 1j * w * r * c1) / (1j * w * (c1 + c2) * (1 + 1j * w * r * c1 * c2 / (c1 + c2)))
-        return np.concatenate([np.log(np.abs(model / z)), np.angle(model / z)])
-
-    if not (np.all(np.isfinite(z)) and im_z[0] < 0 and im_z[-1] < 0):
-        raise BehaviourError("blocks/lf.spice is no R-C-C filter: its impedance is not capacitive "
-                             "at both ends of the sweep")
-    # first guess: Ct from the lowest frequency, C2 from the highest, R from the mid real part
-    ct = -1 / (w[0] * im_z[0])
-    c2 = -1 / (w[-1] * im_z[-1])
-    guess = np.log([max(np.max(re_z), 1.0), max(ct - c2, ct / 2), c2])
-    best = optimize.least_squares(misfit, guess)
-    r, c1, c2 = np.exp(best.x)
-    worst = float(np.max(np.abs(misfit(best.x))))
-    if not worst <= FIT_WORST:
-        raise BehaviourError(f"blocks/lf.spice is no R-C-C filter: the best fit misses its "
-                             f"impedance by {worst:.3g} (log magnitude or radians), over {FIT_WORST}")
-    return r, c1, c2, worst
 
 
 def reference(tdel, period0, period1, t_step, tstop, vdd, edge=TEDGE):
@@ -545,9 +506,11 @@ M_REF_EDGE = 5e-12      # the model runs' reference edges: short, so that the pa
                         # steps last 2.5 ps an edge (the model's PFD reads only the crossing)
 M_BEN_SHARE = 0.2       # share of the bias start-up time that ben ramps over
 M_WIRE_VCTRL = 12e-15   # F: netlists/athalf.spice's Ccw_vctrl, on the model's vctrl
+M_VFADE = 0.02          # V: width of the model pump's fade at its measured compliance edges
 NEEDED = ("vdd", "vctrl_points_v", "band_f_hz", "tank_amp_v", "tank_cm_v", "fb_delay_s",
           "fb50_delay_s", "pfd_reset_s", "icp_gain_a", "icp_trim_lsb", "park_v", "park_i_a",
-          "park_g_s", "c_var_f", "c_cp_out_f", "r_tune_ohm", "bias_start_s", "dcc_c_f",
+          "park_g_s", "icp_up_max_v", "icp_dn_min_v", "c_var_f", "c_cp_out_f", "r_tune_ohm",
+          "bias_start_s", "dcc_c_f",
           "dcc_gdet_a", "dcc_d0",
           "dcc_k_per_v", "dcc_draw")
 
@@ -558,12 +521,14 @@ def band_coefficients(measured):
     band_lock, v_lock_v and kvco_hz_per_v): its quadratic keeps its curvature and its value
     at v_lock_v and takes the measured kvco as its slope there, so that the model's loop gain
     at lock is the measured one."""
-    from . import blockparams
     v = np.asarray(measured["vctrl_points_v"], dtype=float)
     table = np.asarray(measured["band_f_hz"], dtype=float)
     if table.shape != (16, v.size):
         raise BehaviourError(f"band_f_hz is {table.shape}, not 16 x {v.size}")
-    coef = [list(blockparams.quadratic(v, row)) for row in table]
+    try:
+        coef = [list(fits.quadratic(v, row)) for row in table]
+    except fits.FitError as error:
+        raise BehaviourError(f"band_f_hz: {error}") from None
     if all(k in measured for k in ("band_lock", "v_lock_v", "kvco_hz_per_v")):
         band = int(measured["band_lock"])
         if not 0 <= band < 16:
@@ -603,7 +568,8 @@ def model_params(measured, **overrides):
              m_t50=measured["fb50_delay_s"], m_tck=M_TCK,
              m_trst=max(measured["pfd_reset_s"] - M_TCK - 1e-12, 1e-12),
              m_tpulse=M_TPULSE, m_tout=M_TOUT, m_hfine=M_HFINE,
-             m_icp=measured["icp_gain_a"], m_lsb=measured["icp_trim_lsb"], m_vsat=0.15,
+             m_icp=measured["icp_gain_a"], m_lsb=measured["icp_trim_lsb"],
+             m_vupmax=measured["icp_up_max_v"], m_vdnmin=measured["icp_dn_min_v"], m_vfade=M_VFADE,
              m_ipark=measured["park_i_a"], m_gpark=measured["park_g_s"], m_vpark=measured["park_v"],
              m_cx=measured["c_cp_out_f"] + M_WIRE_VCTRL, m_cvar=measured["c_var_f"],
              m_rt=max(float(measured["r_tune_ohm"]), 1e-3), m_tbias=tbias * (1 - M_BEN_SHARE),
@@ -623,17 +589,20 @@ def model_params(measured, **overrides):
 
 
 def model_frequency(measured, band, vctrl):
-    """The model oscillator's frequency (Hz) of BAND at VCTRL (inside the table's span)."""
+    """The model oscillator's frequency (Hz) of BAND at VCTRL: its quadratic inside the
+    table's span, the span's end value outside it (athalf_osc clamps vctrl so)."""
     a, b, c = band_coefficients(measured)[band]
     v = measured["vctrl_points_v"]
-    x = vctrl - v[len(v) // 2]
+    x = min(max(vctrl, v[0]), v[-1]) - v[len(v) // 2]
     return a + b * x + c * x * x
 
 
 def model_kvco(measured, band, vctrl):
-    """The model oscillator's slope (Hz/V) of BAND at VCTRL."""
+    """The model oscillator's slope (Hz/V) of BAND at VCTRL: zero outside the table's span."""
     a, b, c = band_coefficients(measured)[band]
     v = measured["vctrl_points_v"]
+    if not v[0] <= vctrl <= v[-1]:
+        return 0.0
     return b + 2 * c * (vctrl - v[len(v) // 2])
 
 
@@ -811,7 +780,7 @@ def main(argv=None):
         if "lf" in swaps and not real_lf:
             raise BehaviourError("--swap lf needs blocks/lf.spice")
         if real_lf:
-            r, c1, c2, worst = fit_filter(folder, corner)
+            r, c1, c2, worst = fits.fit_filter(folder, corner)
             print(f"lf_fit_r_kohm = {r / 1e3:.5g}\nlf_fit_c1_pf = {c1 * 1e12:.5g}\nlf_fit_c2_pf = {c2 * 1e12:.5g}")
             print(f"lf_fit_worst = {worst:.3g}")
             # C2 of the loop: the block's own, the oscillator's and the pump's loads on vctrl
@@ -873,7 +842,8 @@ def main(argv=None):
         found, _ = analyse(t, ref, fb, vctrl, vdd, trel, t_step, loop)
         found["run_time_s"] = time.monotonic() - started
         found["time_points"] = t.size
-    except (BehaviourError, ngspice.NgspiceError, waves.WaveError, loopmodel.LoopError) as error:
+    except (BehaviourError, fits.FitError, ngspice.NgspiceError, waves.WaveError,
+            loopmodel.LoopError) as error:
         print(f"Error: behaviour: {type(error).__name__}: {error}")
         return 1
     for name, value in found.items():

@@ -42,7 +42,7 @@ above the source at tt (vctrl_offset_max_v)):
                       impedance at its operating point, 20 to 200 MHz (a series resistor
                       into the varactors; 0 for none)
   tank_amp_v, tank_cm_v   single-ended peak amplitude and common mode there
-"filter" (an .ac of the lf cell at the corner, athalf.behaviour.fit_filter):
+"filter" (an .ac of the lf cell at the corner, athalf.fits.fit_filter):
   r_ohm, c1_f, c2_block_f, lf_fit_worst; c2_f = c2_block_f + c_vctrl_extra_f (the
   loop's C2, all the capacitance on vctrl; c_vctrl_extra_f of LOADS_DEFAULT without "vco")
 "pump" (benches/model_pump.sp: the real bias, pfd and cp, ref and fb through 100 ohm with
@@ -54,8 +54,18 @@ it 5 ps moved icp_gain_a by -0.91 % at ff_cold (+0.11 % at tt), 3 ps by -0.12 % 
                       reference cycle against fb's offset over PUMP_OFFSETS
   pfd_reset_s         mean width of up's and dn's reset pulses at zero offset
 "park" (benches/model_park.sp: the real bias and cp, up held on and hold low, then a
-second pump parking the lf from 0.40 V):
+second pump parking the lf from 0.40 V; and operating points of vctrl from 0 to vdd
+(compliance_points) at trim code 4, of the first pump and of a third with dn held on, each
+on its own bias block):
   icp_dc_a            the pump's up current at trim code 4 (default), vctrl 0.85 V
+  icp_dn_dc_a         the dn current there (the sweep's third pump)
+  icp_up_max_v        the pump's compliance near vdd: the vctrl where the up current has
+                      fallen COMPLIANCE_DROP (10 %) below its value at COMPLIANCE_REF (0.85 V),
+                      going up from there (compliance, linear between the points)
+  icp_dn_min_v        near ground: the vctrl where the dn current has fallen 10 % below its
+                      value at 0.85 V, going down from there
+  icp_dn_max_v        where the dn current falls 10 % going up from 0.85 V (absent when it
+                      does not within the sweep)
   icp_codes_a         the up current of codes 0..7; icp_trim_lsb the least-squares step a
                       code as a fraction of code 4's
   ib_cp_a             the bias's current into the pump's diode
@@ -104,7 +114,7 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate, optimize
 
-from . import behaviour, corners, divbench, ngspice, pumpbench, waves
+from . import corners, divbench, fits, ngspice, pumpbench, waves
 
 ROOT = corners.ROOT
 PARTS = ("vco", "filter", "pump", "park", "divider", "bias", "dcc")
@@ -145,6 +155,17 @@ PARK_T0 = 20e-9
 PARK_T_STOP = 1.6e-6
 PARK_FIT = 0.03                 # largest rms misfit of the park model, share of the span
 PARK_CP_C = 0.2e-12             # F: the pump's output and wires on the park deck's vctrl
+COMPLIANCE_REF = 0.85           # V: the pump's currents are judged against their value here
+COMPLIANCE_DROP = 0.10          # share of that value: the compliance's edge
+# V: the compliance's operating points: this far apart from 0 to 0.20 V (the dn current's
+# edge, steep: 96 to 35 uA from 0.10 to 0.02 V at tt), then COMPLIANCE_COARSE to 1.30 V
+# (both currents flat), then COMPLIANCE_HIGH to vdd (the up current's edge, smooth). On a
+# 5 mV dc sweep at tt these points moved the up edge by 0.03 mV and the dn edge by 1.0 mV.
+# Every point costs an operating point with gmin stepping (the ops of this deck do not
+# converge without it): about 0.5 to 1.5 s each, machine load included.
+COMPLIANCE_FINE = 0.01
+COMPLIANCE_COARSE = 0.05
+COMPLIANCE_HIGH = 0.025
 BIAS_T_EN = 3e-6
 BIAS_BAND = 0.05
 DCC_F = 2.4e9
@@ -162,24 +183,23 @@ class BlockParamError(RuntimeError):
 
 # ---------------------------------------------------------------- measurements on data
 
+def _fitted(fn, *args):
+    """FN(*ARGS), an athalf.fits function, with its FitError raised as BlockParamError."""
+    try:
+        return fn(*args)
+    except fits.FitError as error:
+        raise BlockParamError(str(error)) from None
+
+
 def _finite(*arrays):
-    out = [np.asarray(a, dtype=float) for a in arrays]
-    if any(a.ndim != 1 or a.shape != out[0].shape for a in out) or out[0].size < 2:
-        raise BlockParamError("arrays must be one-dimensional, of one length, two points or more")
-    if not all(np.all(np.isfinite(a)) for a in out):
-        raise BlockParamError("the data hold a NaN or an infinity")
-    return out
+    """athalf.fits.finite, raising BlockParamError."""
+    return _fitted(fits.finite, *arrays)
 
 
 def quadratic(v, f):
-    """Coefficients (a, b, c) of f = a + b x + c x^2, x = v - v_mid (v_mid the middle point),
-    through the points (least squares for more than three). v must rise."""
-    v, f = _finite(v, f)
-    if v.size < 3 or np.any(np.diff(v) <= 0):
-        raise BlockParamError("a quadratic needs three or more points of rising vctrl")
-    x = v - v[v.size // 2]
-    c, b, a = np.polyfit(x, f, 2)
-    return float(a), float(b), float(c)
+    """athalf.fits.quadratic (a, b, c of f = a + b x + c x^2, x = v - the middle point),
+    raising BlockParamError."""
+    return _fitted(fits.quadratic, v, f)
 
 
 def lock_point(vpoints, table, park_v, target=F_TARGET):
@@ -494,7 +514,7 @@ def run_tuning(folder, header, netlist, vdd):
 
 
 def run_filter(folder, corner, netlist):
-    r, c1, c2, worst = behaviour.fit_filter(folder, corner, cells=netlist)
+    r, c1, c2, worst = fits.fit_filter(folder, corner, cells=netlist)
     return {"r_ohm": r, "c1_f": c1, "c2_block_f": c2, "lf_fit_worst": worst}
 
 
@@ -525,6 +545,45 @@ def run_pump(folder, header, netlist, vdd, vctrl):
     return out
 
 
+def compliance_points(vdd):
+    """The vctrl points (V) of the compliance's operating points: 0 to 0.20 V
+    COMPLIANCE_FINE apart, to 1.30 V COMPLIANCE_COARSE apart, to vdd COMPLIANCE_HIGH apart,
+    and COMPLIANCE_REF."""
+    v = np.concatenate([np.arange(0.0, 0.20, COMPLIANCE_FINE),
+                        np.arange(0.20, 1.30, COMPLIANCE_COARSE),
+                        np.arange(1.30, vdd, COMPLIANCE_HIGH), [COMPLIANCE_REF, vdd]])
+    return np.unique(np.round(v, 6))
+
+
+def compliance(v, i, side, v_ref=COMPLIANCE_REF, drop=COMPLIANCE_DROP):
+    """The pump's compliance on one side: the vctrl (V) where the current I (A, positive in
+    the side's own direction) of a sweep of rising vctrl V first falls DROP below its value
+    at V_REF, going from V_REF towards vdd (SIDE "up") or towards ground ("dn"); linear
+    between sweep points. Raises when the sweep is garbled, does not hold V_REF, has no
+    positive current there, or does not fall that far on that side."""
+    v, i = _finite(v, i)
+    if side not in ("up", "dn"):
+        raise BlockParamError(f"a pump's side is up or dn, not {side!r}")
+    if np.any(np.diff(v) <= 0):
+        raise BlockParamError("the sweep's vctrl must rise")
+    if not (v[0] <= v_ref <= v[-1]) or not 0 < drop < 1:
+        raise BlockParamError(f"the sweep {v[0]:g}..{v[-1]:g} V does not hold {v_ref:g} V "
+                              f"inside it, or the drop {drop!r} is not a share")
+    i_ref = float(np.interp(v_ref, v, i))
+    if not i_ref > 0:
+        raise BlockParamError(f"the {side} current at {v_ref:g} V is {i_ref:.4g} A, not positive")
+    away = v > v_ref if side == "up" else v < v_ref
+    vs = np.concatenate([[v_ref], v[away] if side == "up" else v[away][::-1]])
+    cur = np.concatenate([[i_ref], i[away] if side == "up" else i[away][::-1]])
+    level = (1 - drop) * i_ref
+    below = np.nonzero(cur < level)[0]
+    if below.size == 0:
+        raise BlockParamError(f"the {side} current does not fall {drop:.0%} below its value at "
+                              f"{v_ref:g} V within the sweep")
+    k = int(below[0])
+    return float(vs[k - 1] + (level - cur[k - 1]) * (vs[k] - vs[k - 1]) / (cur[k] - cur[k - 1]))
+
+
 def run_park(folder, header, netlist, vdd, filt):
     ops = []
     for code in range(8):
@@ -532,6 +591,11 @@ def run_park(folder, header, netlist, vdd, filt):
         ops += ["op", f"let icode{code} = -i(vmu)", f"print icode{code}"]
     ops += [f"alter vtr{k} dc = {vdd if k == 2 else 0}" for k in range(3)]
     ops += ["op", "let ibcp = i(vmib)", "print ibcp"]
+    points = compliance_points(vdd)
+    for k, v in enumerate(points):
+        ops += [f"alter vc dc = {v:.6g}", "op", f"let iu{k} = -i(vmu)", f"let id{k} = i(vmd)",
+                f"print iu{k} id{k}"]
+    ops += ["alter vc dc = 0.85"]
     deck = _template("model_park.sp", HEADER=header, NETLIST=netlist, VDD=vdd, OPS="\n".join(ops),
                      T0=f"{PARK_T0:.4g}", T1=f"{PARK_T0 + 0.1e-9:.4g}",
                      TSTOP=f"{PARK_T_STOP:.4g}")
@@ -551,6 +615,15 @@ def run_park(folder, header, netlist, vdd, filt):
     if outside.size == 0 or t[outside[-1]] > t[-1] - 0.1 * (t[-1] - t[0]):
         raise BlockParamError("the parked vctrl has not settled within 10 mV by the run's end")
     out.update(park_v=vpark, park_i_a=imax, park_g_s=g, park_fit_rms_v=rms, park_10mv_s=float(t[outside[-1]] - PARK_T0))
+    i_up = np.array(ngspice.need(found, *[f"iu{k}" for k in range(points.size)]))
+    i_dn = np.array(ngspice.need(found, *[f"id{k}" for k in range(points.size)]))
+    out.update(icp_dn_dc_a=float(np.interp(COMPLIANCE_REF, points, i_dn)),
+               icp_up_max_v=compliance(points, i_up, "up"),
+               icp_dn_min_v=compliance(points, i_dn, "dn"))
+    # the dn current's edge on the far side, towards vdd, where it has one in the sweep
+    # (at tt it falls from 93 uA at 1.30 V to 11 uA at 1.40 V); the model does not use it
+    if np.any(i_dn[points > COMPLIANCE_REF] < (1 - COMPLIANCE_DROP) * out["icp_dn_dc_a"]):
+        out["icp_dn_max_v"] = compliance(points, i_dn, "up")
     return out
 
 

@@ -16,8 +16,10 @@
 *             the park buffer's current, the oscillator's amplitude and the corrector's
 *             detector all scale with it
 *   osc       athalf_osc (models/vco.va): per band code a quadratic in vctrl through the
-*             frequencies measured at the vctrl points (blockparams band_f_hz); its amplitude
-*             m_amp and common mode m_vcm; b0..b3 read as voltages
+*             frequencies measured at the vctrl points (blockparams band_f_hz), held at the
+*             table's end values outside its span m_vmin..m_vmax (0.40..1.30 V): the model
+*             does not extrapolate past the measured table; its amplitude m_amp and common
+*             mode m_vcm; b0..b3 read as voltages
 *   fbdiv     the oscillator's crossings (outp - outn through an adc_bridge, each crossing
 *             timed within 0.1 ps by athalf_osc's step bound) into an XSPICE divide-by-12
 *             whose delay m_tdiv makes the oscillator crossing to fb edge delay the measured
@@ -29,7 +31,14 @@
 *   cp        up and dn (0..1, edges m_tpulse) switch m_icp (blockparams icp_gain_a: the PFD
 *             and pump's gain near zero phase error, with the real bias at the corner) into
 *             vctrl, scaled by the trim code t2..t0 as the transistor pump is,
-*             1 + m_lsb (code - 4); within vsat of a rail the current fades out. hold high
+*             1 + m_lsb (code - 4). Each current fades out towards its rail as the
+*             transistor pump's does: up is 90 % of its value at vctrl = m_vupmax
+*             (blockparams icp_up_max_v, where the transistor pump's up current has fallen
+*             10 % below its value at 0.85 V) and falls on over m_vfade beyond, dn likewise
+*             at m_vdnmin (icp_dn_min_v) towards ground: a tanh step of width m_vfade whose
+*             90 % point is the measured one (atanh(0.8) = 1.0986 widths off its middle). The
+*             transistor dn current also falls above 1.35 V at tt (blockparams icp_dn_max_v);
+*             the model does not take that edge. hold high
 *             stops the pump and drives vctrl to m_vpark with a current of at most m_ipark
 *             and a conductance of m_gpark near it (blockparams park_v, park_i_a, park_g_s,
 *             fitted to the transistor pump's park transient on the real filter)
@@ -116,7 +125,7 @@ Aand [dup ddn] dboth m_and
 Adel dboth drst m_rst
 Aud  [dup ddn] [aup adn] m_dac_pfd
 * ---- pump and hold park (currents into vctrl)
-Bpump vss vctrl I={m_icp}*V(nben)*(1+{m_lsb}*(V(ncode)-4))*(1-V(nh))*(V(aup)*0.5*(1+tanh((V(vdd)-V(vctrl)-{m_vsat})/0.02))-V(adn)*0.5*(1+tanh((V(vctrl)-V(vss)-{m_vsat})/0.02)))
+Bpump vss vctrl I={m_icp}*V(nben)*(1+{m_lsb}*(V(ncode)-4))*(1-V(nh))*(V(aup)*0.5*(1+tanh(({m_vupmax}-V(vctrl)+V(vss))/{m_vfade}+1.0986123))-V(adn)*0.5*(1+tanh((V(vctrl)-V(vss)-{m_vdnmin})/{m_vfade}+1.0986123)))
 Bpark vss vctrl I=V(nh)*V(nben)*{m_ipark}*tanh({m_gpark}*({m_vpark}-V(vctrl)+V(vss))/{m_ipark})
 * ---- loop filter: the real block, and the varactors', pump's and wires' capacitance
 xlf vctrl vss lf

@@ -117,7 +117,10 @@ endmodule
 // that athalf/blockparams.py measures on the transistor oscillator (athalf/behaviour.py,
 // model_params, gives the coefficients):
 //     f(code, vctrl) = fa + fb x + fc x^2,  x = vctrl - vmid,
-// used inside [vmin, vmax] and continued by its tangent outside, never below fmin. The
+// inside the measured table's span [vmin, vmax]; outside it the frequency stays at the
+// span's end (x clamped to vmin - vmid .. vmax - vmid): the model does not extrapolate
+// past what was measured, so a loop that needs a vctrl outside the table does not lock
+// there; never below fmin. The
 // bits are read smoothly, s_k = (1 + tanh((V(bk) - vth) / vw)) / 2, and the coefficients
 // are the sum over the codes of each code's weight (the product of s_k or 1 - s_k over its
 // bits): at steady logic levels that is exactly one code's quadratic.
@@ -186,7 +189,7 @@ module athalf_osc(outp, outn, vctrl, b0, b1, b2, b3, en, vss);
     parameter real fc15 = 0.0;
     parameter real vmid = 0.85;                     // V, the table's centre
     parameter real vmin = 0.40;                     // V, the quadratics hold from here
-    parameter real vmax = 1.30;                     // V, up to here
+    parameter real vmax = 1.30;                     // V, up to here (clamped outside)
     parameter real vth = 0.9;                       // V, band bits' threshold
     parameter real vw = 0.05 from (0:inf);          // V, width of the bits' threshold
     parameter real amp = 0.66 from [0:inf);         // V, amplitude of each side at en = 1
@@ -223,7 +226,8 @@ module athalf_osc(outp, outn, vctrl, b0, b1, b2, b3, en, vss);
             + r0*r1*s2*s3*fc12 + s0*r1*s2*s3*fc13 + r0*s1*s2*s3*fc14 + s0*s1*s2*s3*fc15;
         x = V(vctrl, vss) - vmid;
         xc = min(max(x, vmin - vmid), vmax - vmid);
-        f = max(fmin, FA + FB * xc + FC * xc * xc + (FB + 2.0 * FC * xc) * (x - xc));
+        // the table's end value outside [vmin, vmax]: no tangent, no extrapolation
+        f = max(fmin, FA + FB * xc + FC * xc * xc);
         run = ($abstime > 0) ? 1.0 : 0.0;
         I(phase, vss) <+ (ddt(V(phase, vss)) - run * f) / fnorm + (1.0 - run) * V(phase, vss);
         ph = V(phase, vss) + phase0;

@@ -575,46 +575,6 @@ def test_loop_parameters_take_no_default_for_a_stated_zero(root):
         behaviour.loop_parameters(corners.CORNERS["tt"])
 
 
-# ---------------------------------------------------------------- fit_filter
-
-def test_fit_filter_recovers_a_known_filter(root, monkeypatch):
-    r, c1, c2 = 11.34e3, 19.16e-12, 1.278e-12
-    write(root / "blocks/lf.spice", LF_HEADER)
-    monkeypatch.setattr(behaviour.ngspice, "header_text", lambda corner: "* models\n")
-    decks = []
-    monkeypatch.setattr(behaviour.ngspice, "run", lambda deck, folder, name: decks.append(deck))
-    f = np.logspace(4, 10, 121)
-    z = loopmodel.impedance(2j * np.pi * f, r, c1, c2)
-    monkeypatch.setattr(behaviour.ngspice, "read_wrdata", lambda path, n: (f, [z.real, z.imag]))
-    got = behaviour.fit_filter(root, corners.CORNERS["tt"])
-    assert got[:3] == pytest.approx((r, c1, c2), rel=1e-6, abs=0)
-    assert got[3] < 1e-6
-    assert ".ac dec 20 1e4 1e10" in decks[0] and "iac 0 vctrl" in decks[0]
-
-
-NOT_FILTERS = {
-    # R, C and L in series: inductive at the top of the sweep
-    "series-rlc": lambda w: 1e3 + 1 / (1j * w * 10e-12) + 1j * w * 1e-6,
-    # a known filter behind 1 kohm: capacitive at both ends, but no R-C-C
-    "series-r": lambda w: 1e3 + loopmodel.impedance(1j * w, 11.34e3, 19.16e-12, 1.278e-12),
-    # a known filter with its real and imaginary columns swapped
-    "swapped": lambda w: 1j * np.conj(loopmodel.impedance(1j * w, 11.34e3, 19.16e-12, 1.278e-12)),
-    "nan": lambda w: np.where(w > 1e8, np.nan, 1 / (1j * w * 1e-12)),
-}
-
-
-@pytest.mark.parametrize("name", sorted(NOT_FILTERS))
-def test_fit_filter_fails_on_a_network_that_is_no_filter(root, monkeypatch, name):
-    write(root / "blocks/lf.spice", LF_HEADER)
-    monkeypatch.setattr(behaviour.ngspice, "header_text", lambda corner: "")
-    monkeypatch.setattr(behaviour.ngspice, "run", lambda deck, folder, name: None)
-    f = np.logspace(4, 10, 121)
-    z = NOT_FILTERS[name](2 * np.pi * f)
-    monkeypatch.setattr(behaviour.ngspice, "read_wrdata", lambda path, n: (f, [z.real, z.imag]))
-    with pytest.raises(behaviour.BehaviourError):
-        behaviour.fit_filter(root, corners.CORNERS["tt"])
-
-
 # ---------------------------------------------------------------- fill, reference, blocks
 
 TEMPLATE = """* a bench: @MODELS@ and @OSDI@ named in a comment
@@ -700,7 +660,7 @@ def measured_model(**change):
          "band_lock": 8, "v_lock_v": 0.85, "kvco_hz_per_v": 185e6, "tank_amp_v": 0.66,
          "tank_cm_v": 1.02, "fb_delay_s": 266e-12, "fb50_delay_s": 180e-12, "pfd_reset_s": 170e-12,
          "icp_gain_a": 114e-6, "icp_trim_lsb": 0.123, "park_v": 0.854, "park_i_a": 35e-6,
-         "park_g_s": 0.47e-3, "bias_start_s": 0.54e-6,
+         "park_g_s": 0.47e-3, "icp_up_max_v": 1.55, "icp_dn_min_v": 0.055, "bias_start_s": 0.54e-6,
          "c_var_f": 0.72e-12, "c_cp_out_f": 0.18e-12, "r_tune_ohm": 2.5e3, "dcc_c_f": 0.6e-12, "dcc_gdet_a": 38e-6, "dcc_d0": 0.4916, "dcc_k_per_v": 3.4,
          "dcc_draw": 0.372}
     m.update(change)
@@ -722,6 +682,51 @@ def test_band_coefficients_pass_the_points_and_take_kvco_at_lock():
     assert behaviour.model_kvco(m, 8, 0.95) == pytest.approx(185e6, rel=1e-9)
     assert behaviour.model_frequency(m, 3, 1.3) == pytest.approx(2.72e9 - 120e6 + 170e6 * 0.45
                                                                  - 30e6 * 0.45 ** 2, rel=1e-12)
+
+
+def test_model_frequency_holds_the_table_ends_outside_its_span():
+    m = measured_model()
+    f_end = 2.72e9 - 120e6 + 170e6 * 0.45 - 30e6 * 0.45 ** 2
+    assert behaviour.model_frequency(m, 3, 1.6) == pytest.approx(f_end, rel=1e-12)
+    assert behaviour.model_frequency(m, 3, 0.1) == pytest.approx(
+        2.72e9 - 120e6 - 170e6 * 0.45 - 30e6 * 0.45 ** 2, rel=1e-12)
+    assert behaviour.model_kvco(m, 3, 1.6) == 0.0 and behaviour.model_kvco(m, 3, 0.3) == 0.0
+    assert behaviour.model_kvco(m, 3, 1.3) == pytest.approx(170e6 - 2 * 30e6 * 0.45)
+
+
+def _pump_factor(v, params):
+    """The model pump's up and dn factors at vctrl V (vss 0, every other factor 1), from
+    models/athalf_model.spice's own Bpump expression with PARAMS filled in."""
+    import re
+    text = (corners.ROOT / "models/athalf_model.spice").read_text()
+    expr = re.search(r"^Bpump vss vctrl I=(.*)$", text, re.M)[1]
+    for name, value in params.items():
+        expr = expr.replace("{" + name + "}", repr(value))
+    out = []
+    for up, dn in ((1.0, 0.0), (0.0, 1.0)):
+        nodes = {"nben": 1.0, "ncode": 4.0, "nh": 0.0, "aup": up, "adn": dn, "vctrl": v,
+                 "vss": 0.0, "vdd": 1.8}
+        e = re.sub(r"V\((\w+)\)", lambda m_: repr(nodes[m_[1]]), expr)
+        out.append(abs(eval(e, {"tanh": math.tanh})))
+    return out
+
+
+def test_model_pump_fades_at_the_measured_compliance_edges():
+    import re
+    defined = dict(re.findall(r"(m_\w+)=([-+0-9.eE]+)", behaviour.model_params(measured_model())))
+    params = {k: float(x) for k, x in defined.items()}
+    params["m_icp"] = 1.0
+    up, dn = _pump_factor(0.85, params)
+    assert up == pytest.approx(1.0, abs=1e-6) and dn == pytest.approx(1.0, abs=1e-6)
+    assert _pump_factor(1.55, params)[0] == pytest.approx(0.9, abs=1e-6)     # icp_up_max_v
+    assert _pump_factor(0.055, params)[1] == pytest.approx(0.9, abs=1e-6)    # icp_dn_min_v
+    assert _pump_factor(1.65, params)[0] < 0.01 and _pump_factor(1.65, params)[1] > 0.999
+    assert _pump_factor(0.0, params)[1] < 0.2 and _pump_factor(0.0, params)[0] > 0.999
+    # the edges move with the measured figures, each on its own side
+    moved = {**params, "m_vupmax": 1.40, "m_vdnmin": 0.20}
+    assert _pump_factor(1.40, moved)[0] == pytest.approx(0.9, abs=1e-6)
+    assert _pump_factor(0.20, moved)[1] == pytest.approx(0.9, abs=1e-6)
+    assert _pump_factor(1.55, moved)[1] > 0.999
 
 
 def test_band_coefficients_fail_on_a_garbled_table():

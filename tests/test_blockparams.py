@@ -9,34 +9,7 @@ from athalf import blockparams as bp
 V3 = (0.40, 0.85, 1.30)
 
 
-# ---- quadratic and lock_point
-
-def test_quadratic_through_three_points():
-    v = np.array(V3)
-    x = v - 0.85
-    a, b, c = bp.quadratic(v, 2.4e9 + 180e6 * x - 40e6 * x * x)
-    assert a == pytest.approx(2.4e9, rel=1e-12)
-    assert b == pytest.approx(180e6, rel=1e-9)
-    assert c == pytest.approx(-40e6, rel=1e-7)
-
-
-def test_quadratic_least_squares_of_five_points():
-    v = np.array([0.4, 0.625, 0.85, 1.075, 1.3])
-    x = v - 0.85
-    a, b, c = bp.quadratic(v, 1e9 + 1e8 * x + 3e7 * x * x)
-    assert (a, b, c) == pytest.approx((1e9, 1e8, 3e7), rel=1e-6)
-
-
-@pytest.mark.parametrize("v, f", [
-    ([0.4, 0.85], [1.0, 2.0]),                      # two points
-    ([0.85, 0.4, 1.3], [1.0, 2.0, 3.0]),            # vctrl not rising
-    ([0.4, 0.85, 1.3], [1.0, float("nan"), 3.0]),   # a NaN
-    ([0.4, 0.85, 1.3], [1.0, 2.0]),                 # unequal lengths
-])
-def test_quadratic_fails_on_garbled_points(v, f):
-    with pytest.raises(bp.BlockParamError):
-        bp.quadratic(v, f)
-
+# ---- lock_point (quadratic: tests/test_fits.py)
 
 def table(slope=170e6, step=40e6, top=2.72e9):
     """16 bands, linear in vctrl, each `step` below the one before (at 0.85 V)."""
@@ -190,6 +163,68 @@ def test_fit_park_fails_on_a_park_that_does_not_move():
     t = np.linspace(0, 1e-6, 101)
     with pytest.raises(bp.BlockParamError):
         bp.fit_park(t, np.full_like(t, 0.85), 0.85, 1e4, 2e-11, 1e-12)
+
+
+# ---- the pump's compliance
+
+def _pump_currents(v):
+    """Up: 96 uA, falling as (v - 1.40)^2 above 1.40 V, so that it is 86.4 uA (10 % down)
+    at 1.40 + sqrt(9.6e-6 / 4e-4) = 1.5549 V; dn: 96 uA, falling linearly below 0.10 V to 0
+    at 0 V, so 86.4 uA at 0.09 V."""
+    v = np.asarray(v, dtype=float)
+    up = 96e-6 - 4e-4 * np.clip(v - 1.40, 0, None) ** 2
+    dn = 96e-6 * np.clip(v / 0.10, None, 1.0)
+    return up, dn
+
+
+def test_compliance_of_known_currents_on_each_side():
+    v = bp.compliance_points(1.8)
+    up, dn = _pump_currents(v)
+    assert bp.compliance(v, up, "up") == pytest.approx(1.40 + math.sqrt(9.6e-6 / 4e-4), abs=2e-3)
+    assert bp.compliance(v, dn, "dn") == pytest.approx(0.09, abs=1e-6)
+    # a 1 mV sweep: the same points, closer
+    fine = np.linspace(0, 1.8, 1801)
+    up, dn = _pump_currents(fine)
+    assert bp.compliance(fine, up, "up") == pytest.approx(1.5549, abs=1e-4)
+    assert bp.compliance(fine, dn, "dn") == pytest.approx(0.09, abs=1e-6)
+    # half the drop: nearer 0.85 V on both sides
+    assert bp.compliance(fine, dn, "dn", drop=0.05) == pytest.approx(0.095, abs=1e-6)
+
+
+def test_compliance_swapped_sides_fail():
+    """The up current does not fall going down from 0.85 V, nor the dn current going up:
+    asked on the wrong side, each raises rather than giving the other side's edge."""
+    v = np.linspace(0, 1.8, 181)
+    up, dn = _pump_currents(v)
+    with pytest.raises(bp.BlockParamError, match="does not fall"):
+        bp.compliance(v, up, "dn")
+    with pytest.raises(bp.BlockParamError, match="does not fall"):
+        bp.compliance(v, dn, "up")
+    # a current that falls on both sides: each side its own edge
+    both = np.minimum(up, dn)
+    assert bp.compliance(v, both, "up") > 1.5 and bp.compliance(v, both, "dn") < 0.1
+
+
+@pytest.mark.parametrize("v, i, side", [
+    (np.linspace(0, 1.8, 181)[::-1], np.full(181, 96e-6), "dn"),        # vctrl falling
+    (np.linspace(0, 1.8, 181), -np.full(181, 96e-6), "up"),             # current of the other sign
+    (np.linspace(0, 0.80, 81), np.full(81, 96e-6), "dn"),               # 0.85 V not in the sweep
+    (np.linspace(0, 1.8, 181), np.full(180, 96e-6), "up"),              # unequal lengths
+    (np.linspace(0, 1.8, 181), np.where(np.arange(181) == 5, np.nan, 96e-6), "dn"),   # a NaN
+    (np.linspace(0, 1.8, 181), np.full(181, 96e-6), "both"),            # no such side
+])
+def test_compliance_fails_on_garbled_sweeps(v, i, side):
+    with pytest.raises(bp.BlockParamError):
+        bp.compliance(v, i, side)
+
+
+def test_compliance_points_span_the_supply_finely_at_the_edges():
+    for vdd in (1.71, 1.8, 1.89):
+        v = bp.compliance_points(vdd)
+        assert v[0] == 0.0 and v[-1] == pytest.approx(vdd) and 0.85 in v
+        assert np.all(np.diff(v) > 0)
+        assert np.max(np.diff(v[v <= 0.20])) <= 0.0100001
+        assert np.max(np.diff(v[v >= 1.30])) <= 0.0250001
 
 
 def test_slope_of_a_line_with_ripple():
