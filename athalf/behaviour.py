@@ -653,7 +653,8 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
       ref     the reference (V) at those points
       t_release, t_step (the first reference edge of the new period, or None), f0_hz (the
       model's frequency at the start), sim_s (simulated time), wall_s (ngspice's wall
-      seconds), deck (the deck's path).
+      seconds), cost (rusage: the run's time points, Newton iterations and CPU seconds),
+      deck (the deck's path).
     Raises BehaviourError (or ngspice.NgspiceError, waves.WaveError) on a failed run.
     """
     folder = Path(folder)
@@ -703,20 +704,45 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
               "cclk50 clk50 vss 5f", "cfb50 fb50 vss 5f",
               f".ic v(xm.vctrl)={vctrl0:.9g} v(xm.xlf.mid)={vctrl0 if mid0 is None else mid0:.9g}",
               ".option method=trap", f".tran {tmax:.4g} {tstop:.9g} 0 {tmax:.4g}",
-              ".control", f"pre_osdi {osdi()}", "run", "set wr_singlescale", "set numdgt=15",
+              ".control", f"pre_osdi {osdi()}", "run", RUSAGE, "set wr_singlescale", "set numdgt=15",
               "wrdata model.dat v(ref) v(xm.vctrl) v(xm.nduty)",
               "eprint xm.dref > ref_events.txt", "eprint xm.dfb > fb_events.txt", ".endc", ".end", ""]
     for old in ("model.dat", "ref_events.txt", "fb_events.txt"):
         (folder / old).unlink(missing_ok=True)
     started = time.monotonic()
-    ngspice.run("\n".join(lines), folder, name)
+    _, log = ngspice.run("\n".join(lines), folder, name)
     wall = time.monotonic() - started
     t, (ref, vctrl, duty) = read_data(folder / "model.dat", 3)
     t_ref = event_edges(folder / "ref_events.txt")
     t_fb = event_edges(folder / "fb_events.txt")
     return {"t_ref": t_ref, "t_fb": t_fb, "t": t, "vctrl": vctrl, "duty": duty, "ref": ref,
             "t_release": t_release, "t_step": t_step, "f0_hz": f0, "sim_s": tstop,
-            "wall_s": wall, "deck": folder / f"{name}.sp"}
+            "wall_s": wall, "cost": rusage(log), "deck": folder / f"{name}.sp"}
+
+
+RUSAGE = "rusage time tranpoints traniter"     # a model run's cost, printed after its run
+_RUSAGE = {"cpu_s": r"Total analysis time \(seconds\)", "time_points": r"Transient timepoints",
+           "newton_iterations": r"Transient iterations"}
+
+
+def rusage(log):
+    """The cost of a transient from the lines that ngspice's `rusage time tranpoints
+    traniter` (RUSAGE) prints: time_points, newton_iterations (the transient's Newton
+    iterations) and cpu_s (ngspice's total analysis time, which it counts in CPU seconds of
+    its own process), the last of each in LOG. Raises when one is missing or no number."""
+    out = {}
+    for name, label in _RUSAGE.items():
+        found = re.findall(r"^\s*" + label + r"\s*=\s*(\S+)\s*$", log, re.M)
+        if not found:
+            raise BehaviourError(f"the run's log has no '{label.replace(chr(92), '')} =' line (rusage)")
+        try:
+            value = float(found[-1])
+        except ValueError:
+            value = float("nan")
+        if not (math.isfinite(value) and value >= 0):
+            raise BehaviourError(f"the run's rusage gives {found[-1]!r} for {name}")
+        out[name] = value
+    return out
 
 
 def event_edges(path, value="1"):

@@ -4,37 +4,64 @@ on the transistor blocks at the same corner.
 `python3 -m athalf.bench model` (signoff runs it once a corner) and
 `python3 -m athalf.bench model --plot` (doc/cold_start.png, at the corner it runs at).
 
-1. Blocks: athalf.blockparams.measure at the corner (every part, two ngspice runs at a
-   time); the figures it takes are printed (kvco, Icp, the filter, the park, the bias,
-   the divider's delay, the corrector's loop) with blocks_wall_s, its wall time.
-2. Loop equations with those figures (open_loop: athalf.loopmodel's third-order loop
-   with the oscillator's tuning line added, its resistor r_tune_ohm into the varactors'
-   c_var_f): Icp = icp_gain_a (the PFD and pump's gain near zero with the real bias at
-   the corner), Kvco = kvco_hz_per_v, N = 12, R, C1, and on vctrl the filter's C2, the
-   pump's output and the wires. Figures fc_mhz, bandwidth_mhz (the -3 dB frequency of the
-   closed-loop reference-to-output phase transfer) and phase_margin_deg: these two are
-   the specification's row 3 (section "Rows"), from the model; bandwidth_3rd_order_mhz
-   and phase_margin_3rd_order_deg are athalf.loopmodel's without the tuning line.
-3. A behavioural step in the same run (athalf.behaviour.run_model: models/athalf_model.spice,
-   the logic's ports from sources): band band_lock, vctrl and the filter preset at
-   v_lock_v, hold low, fb on time: the loop starts at rest at lock; STEP_AT reference cycles,
-   then the reference steps by STEP_HZ for STEP_CYCLES more; dcc_en rises at DCC_ON. The
-   output frequency's response (athalf.behaviour.analyse_edges, normalised to the step's
-   exact end, 12 (200 MHz + STEP_HZ)) against loopmodel's prediction for the same loop: step_misfit_pct (the largest difference in % of the step), step_fit_gain
-   (the loop gain that fits the step best, over the equations'), step_overshoot_pct and
+1. Blocks: athalf.blockparams.measure at the corner (every part, one ngspice run at a time:
+   signoff runs benches side by side); the figures it takes are printed (kvco, Icp, the
+   pump's compliance icp_up_max_v and icp_dn_min_v, the filter, the park, the bias, the
+   divider's delay, the corrector's loop) with blocks_wall_s, its wall time.
+2. A behavioural step (athalf.behaviour.run_model: models/athalf_model.spice, the logic's
+   ports from sources): band band_lock, vctrl and the filter preset at v_lock_v, hold low,
+   fb on time: the loop starts at rest at lock; STEP_AT reference cycles, then the
+   reference steps by STEP_HZ for STEP_CYCLES more; dcc_en rises at DCC_ON. The output
+   frequency's response (athalf.behaviour.analyse_edges, normalised to the step's exact
+   end, 12 (200 MHz + STEP_HZ)) against loopmodel's prediction for the same loop:
+   step_misfit_pct (the largest difference in % of the step), step_fit_gain (the loop gain
+   that fits the step best, over the equations'), step_overshoot_pct and
    pred_overshoot_pct. The bench fails (a line starting with Error) when the misfit is over
    MISFIT_MAX: the model and the equations then disagree and neither figure stands.
    dcc_settle_us: dcc_en's rise to the last time the corrector's output duty is more than
    DCC_BAND from its final value (the model's duty node). cost_s_per_us: ngspice's wall
-   seconds of that run over the microseconds that it simulates.
-4. Cold start (models/athalf_model.spice with the real logic through d_cosim,
+   seconds of that run over the microseconds that it simulates; step_time_points,
+   step_newton_iterations and step_cpu_s: ngspice's rusage of the run.
+3. Cold start (models/athalf_model.spice with the real logic through d_cosim,
    build/rtl/athalf_ctrl_cosim.so from `make rtl`): reset released at T_RESET, vctrl
    and the filter discharged; cold_start_us from bias_en's rise to lock's rise, the band
-   search included; cold_band the code that the logic ends on; the run stops at lock or
-   at COLD_T_STOP (then cold_start_us is printed as the run's length, a lower bound, and
-   a comment says so). cold_cost_s_per_us as above.
+   search included; cold_band the code that the logic ends on. The run goes on
+   COLD_AFTER_LOCK past lock's rise (or stops at COLD_T_STOP without a lock: then
+   cold_start_us is printed as the run's length, a lower bound, and a comment says so);
+   cold_vctrl_v is the time-weighted mean vctrl over its last COLD_SETTLED (the band may
+   not change there) and cold_vctrl_drift_mv that mean less the one over the COLD_SETTLED
+   before. cold_cost_s_per_us as above, cold_time_points, cold_newton_iterations and
+   cold_cpu_s its rusage.
+4. Bands at the park voltage (park_v) on the quadratics through the bench's own table:
+   band_nearest (the code nearest 2.40 GHz there, athalf.search.nearest),
+   cold_band_err_pct and band_nearest_err_pct (each one's frequency there off 2.40 GHz, %)
+   and cold_band_agrees (1 when the logic ends on the nearest band).
+5. Row 3 at the operating point that the cold start reaches: its band and settled vctrl
+   (op_band, op_vctrl_v). When that is blockparams' lock point (band_lock, and v_lock_v
+   within OP_SAME_V) its figures stand (op_same_as_lock_point = 1); else kvco_hz_per_v
+   and the capacitances on vctrl are measured there by blockparams.run_vco_lock and Icp by
+   blockparams.run_pump (op_same_as_lock_point = 0). Without a lock: blockparams' lock
+   point, and a comment says so. Loop equations with those figures (open_loop:
+   athalf.loopmodel's third-order loop with the oscillator's tuning line added, its
+   resistor r_tune_ohm into the varactors' c_var_f): Icp = icp_gain_a (the PFD and pump's
+   gain near zero with the real bias at the corner), Kvco, N = 12, R, C1, and on vctrl the
+   filter's C2, the pump's output and the wires. Figures fc_mhz, bandwidth_mhz (the -3 dB
+   frequency of the closed-loop reference-to-output phase transfer) and phase_margin_deg:
+   these two are the specification's row 3 (section "Rows"), from the model;
+   bandwidth_lock_point_mhz and phase_margin_lock_point_deg the same at blockparams' lock
+   point; bandwidth_3rd_order_mhz and phase_margin_3rd_order_deg are athalf.loopmodel's
+   without the tuning line, at the operating point.
+6. The band's vctrl ends that a lock can need (lock_ends): a chip whose search ends on
+   the band has it at the park voltage within 2.40 GHz + e_hi and 2.40 GHz - e_lo, e_hi
+   half the step to the next code's band (lower in frequency: were it further off, that
+   band would be nearer) plus one search count (2.40 GHz / 256, 0.39 %), e_lo half the
+   step to the code before plus one count; the band's table curve shifted so locks where
+   the curve is e_hi below its park value (end_lo_vctrl_v) or e_lo above it
+   (end_hi_vctrl_v). Kvco (run_vco_lock) and Icp (run_pump) measured at each; figures
+   end_lo_bandwidth_mhz, end_lo_phase_margin_deg and the same for end_hi.
 Every figure here is from the model (behavioural blocks whose figures were measured on
-the transistor blocks at this corner), not from the transistors.
+the transistor blocks at this corner), or from the loop equations with figures measured on
+the transistors, not from a transistor loop.
 """
 import math
 import os
@@ -43,7 +70,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import behaviour, blockparams, corners, loopmodel, ngspice, waves
+from . import behaviour, blockparams, corners, fits, loopmodel, ngspice, search, waves
 
 ROOT = corners.ROOT
 N_DIV = 12
@@ -58,7 +85,13 @@ DCC_ON = 100e-9         # dcc_en rises here in the step run
 DCC_BAND = 0.001        # duty within 0.1 % (of the period) of its final value
 MISFIT_MAX = 10.0       # % of the step: the model's step against loopmodel's
 T_RESET = 20e-9         # cold start: rst_n rises here
-COLD_T_STOP = 14e-6     # cold start: the run's length, if lock does not stop it earlier
+COLD_T_STOP = 14e-6     # cold start: the run stops here when lock has not risen
+COLD_AFTER_LOCK = 2e-6  # ... else it runs this long past lock's rise
+COLD_SETTLED = 1e-6     # the settled vctrl and band: over the run's last microsecond
+OP_SAME_V = 3e-3        # V: the cold start's vctrl this near blockparams' lock point (same
+                        # band) is the same operating point (kvco_hz_per_v moves by up to
+                        # 1 % a mV there: blockparams' docstring)
+SEARCH_COUNT = search.F_TARGET / search.COUNT_NOMINAL    # Hz: one count of the band search
 
 
 class ModelBenchError(RuntimeError):
@@ -137,6 +170,99 @@ def band_code(levels, vdd):
     return sum(((np.asarray(levels[k]) > vdd / 2).astype(int) << k) for k in range(4))
 
 
+def settled_level(t, v, band, span):
+    """(mean, drift) of V over the last SPAN of the run (time-weighted), and the drift: that
+    mean less the mean over the SPAN before it. Raises when the run is shorter than two
+    spans, V is garbled, or BAND (the code at each point) changes within the last SPAN."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    band = np.asarray(band)
+    if t.ndim != 1 or t.shape != v.shape or t.shape != band.shape or t.size < 4 \
+            or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise ModelBenchError("the settled level needs rising times and finite values of one length")
+    if not span > 0 or t[-1] - t[0] < 2 * span:
+        raise ModelBenchError(f"a run of {(t[-1] - t[0]) * 1e6:.3g} us holds no two spans of "
+                              f"{span * 1e6:g} us")
+
+    def mean(t0, t1):
+        grid = np.linspace(t0, t1, 2001)
+        return float(np.mean(np.interp(grid, t, v)))
+
+    last = t >= t[-1] - span
+    if np.any(band[last] != band[-1]):
+        raise ModelBenchError("the band code changes within the settled span")
+    now = mean(t[-1] - span, t[-1])
+    return now, now - mean(t[-1] - 2 * span, t[-1] - span)
+
+
+def band_park_frequencies(measured):
+    """Each band's frequency (Hz) at the park voltage on the quadratic through its measured
+    points (the bench's own table, measured["band_f_hz"] at measured["vctrl_points_v"])."""
+    v = np.asarray(measured["vctrl_points_v"], dtype=float)
+    x = float(measured["park_v"]) - v[v.size // 2]
+    out = []
+    for row in np.asarray(measured["band_f_hz"], dtype=float):
+        a, b, c = fits.quadratic(v, row)
+        out.append(a + b * x + c * x * x)
+    return np.array(out)
+
+
+def band_vctrl(measured, band, f):
+    """The vctrl (V) where BAND's quadratic (the bench's table) gives F (Hz), the root nearest
+    the park voltage; raises when it never does."""
+    v = np.asarray(measured["vctrl_points_v"], dtype=float)
+    a, b, c = fits.quadratic(v, np.asarray(measured["band_f_hz"], dtype=float)[band])
+    roots = np.roots([c, b, a - f]) if abs(c) > 0 else np.array([(f - a) / b])
+    real = np.real(roots[np.abs(np.imag(roots)) < 1e-9 * max(1.0, np.max(np.abs(roots)))])
+    if real.size == 0 or not np.all(np.isfinite(real)):
+        raise ModelBenchError(f"band {band} never reaches {f / 1e9:.6g} GHz on its quadratic")
+    x_park = float(measured["park_v"]) - v[v.size // 2]
+    return float(real[np.argmin(np.abs(real - x_park))] + v[v.size // 2])
+
+
+def band_ends(f_park, band, target=search.F_TARGET, count=SEARCH_COUNT):
+    """(e_hi, e_lo), Hz: how far above and below TARGET band BAND's frequency at the park
+    voltage may lie on a chip whose search ends on it. Above: half the step to the next code
+    (the band below it in frequency; a nearer band would be taken) plus one search count;
+    below: half the step to the code before (the band above it) plus one count. At code 0
+    or 15 the one step it has stands for both. F_PARK: the 16 bands' frequencies at park."""
+    f = np.asarray(f_park, dtype=float)
+    if f.shape != (search.CODES,) or not np.all(np.isfinite(f)) or not 0 <= band < search.CODES:
+        raise ModelBenchError(f"band {band} of a table of shape {f.shape}")
+    steps = -np.diff(f)                     # steps[k] = f[k] - f[k + 1], positive
+    if np.any(steps <= 0):
+        raise ModelBenchError("the bands' frequencies at park do not fall with the code")
+    below = steps[band] if band < search.CODES - 1 else steps[band - 1]
+    above = steps[band - 1] if band > 0 else steps[band]
+    return below / 2 + count, above / 2 + count
+
+
+def lock_ends(measured, band):
+    """(v_lo, v_hi): the vctrl range that a lock on BAND can need. A chip whose band lies
+    e_hi above 2.40 GHz at the park voltage (band_ends) locks where the band's table curve is
+    e_hi below its park value, v_lo; one whose band lies e_lo below locks where it is e_lo
+    above, v_hi (the table's curve, shifted as a whole)."""
+    f_park = band_park_frequencies(measured)
+    e_hi, e_lo = band_ends(f_park, band)
+    return band_vctrl(measured, band, f_park[band] - e_hi), band_vctrl(measured, band, f_park[band] + e_lo)
+
+
+def operating_point(folder, measured, band, vctrl):
+    """The loop's figures measured on the transistors at BAND and VCTRL: blockparams.run_vco_lock
+    (kvco, the varactors' and the pump's capacitance) and run_pump (Icp) there, the filter
+    as measured (c2_f its C2 and the capacitance on vctrl at this point). Returns MEASURED
+    updated, for loop_figures."""
+    corner = corners.CORNERS[measured["corner"]]
+    header, netlist = ngspice.header_text(corner), ngspice.netlist_text()
+    vdd = float(measured["vdd"])
+    folder = Path(folder)
+    lock = blockparams.run_vco_lock(folder / "vco_lock", header, netlist, vdd, band, vctrl)
+    pump = blockparams.run_pump(folder / "pump", header, netlist, vdd, vctrl)
+    out = {**measured, **lock, **pump}
+    out["c2_f"] = measured["c2_block_f"] + lock["c_vctrl_extra_f"]
+    return out
+
+
 def step_run(folder, measured):
     """The behavioural step: run_model and behaviour.analyse; returns figures and waves."""
     run = behaviour.run_model(folder, measured, t_release=T_RELEASE, lag=LAG,
@@ -159,6 +285,7 @@ def step_run(folder, measured):
     found["dcc_settle_s"] = settle_after(run["t"], run["duty"], DCC_ON, DCC_BAND)
     found["dcc_final"] = float(run["duty"][-1])
     found["cost_s_per_us"] = run["wall_s"] / (run["sim_s"] * 1e6)
+    found.update({f"step_{k}": v for k, v in run["cost"].items()}, step_wall_s=run["wall_s"])
     found["model_kvco_hz_per_v"] = kvco
     return found, run
 
@@ -194,8 +321,13 @@ def cold_deck(measured, so_path, vdd):
         "xm vdd vss ref clk_out clk50 fb50 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
         "cclk50 clk50 vss 5f", "cfb50 fb50 vss 5f", "clock lock vss 5f",
         ".ic v(xm.vctrl)=0 v(xm.xlf.mid)=0",
-        ".option method=trap", f".tran {tmax:.4g} {COLD_T_STOP:.6g} 0 {tmax:.4g}",
-        ".control", f"pre_osdi {behaviour.osdi()}", f"stop when v(lock) > {vdd / 2}", "run",
+        ".option method=trap", f".tran {tmax:.4g} {COLD_T_STOP + COLD_AFTER_LOCK:.6g} 0 {tmax:.4g}",
+        ".control", f"pre_osdi {behaviour.osdi()}", f"stop when v(lock) > {vdd / 2}",
+        f"stop when time > {COLD_T_STOP:.6g}", "run",
+        # locked: on for COLD_AFTER_LOCK more, so that the settled vctrl can be read
+        "let nlast = length(time) - 1", "let tlock = time[nlast]", "let vlock = v(lock)[nlast]",
+        f"if vlock > {vdd / 2}", "delete all", f"let tend = tlock + {COLD_AFTER_LOCK:.6g}",
+        "stop when time > $&tend", "resume", "end", behaviour.RUSAGE,
         "set wr_singlescale", "set numdgt=12",
         "wrdata cold.dat v(bias_en) v(hold) v(lock) v(xm.vctrl) v(b0) v(b1) v(b2) v(b3) v(cal_fail)",
         ".endc", ".end", ""]
@@ -213,7 +345,7 @@ def cold_start(folder, measured, so_path=COSIM):
     for old in folder.glob("cold.dat"):
         old.unlink()
     started = time.monotonic()
-    ngspice.run(cold_deck(measured, so_path, vdd), folder, "cold")
+    _, log = ngspice.run(cold_deck(measured, so_path, vdd), folder, "cold")
     wall = time.monotonic() - started
     t, cols = behaviour.read_data(folder / "cold.dat", 9)
     bias_en, hold, lock, vctrl = cols[:4]
@@ -222,15 +354,23 @@ def cold_start(folder, measured, so_path=COSIM):
     if t_bias is None:
         raise ModelBenchError("the logic never raised bias_en")
     t_lock = rising(t, lock, vdd / 2)
+    cost = behaviour.rusage(log)
     out = {"cold_cost_s_per_us": wall / (t[-1] * 1e6), "cold_sim_us": t[-1] * 1e6,
            "cold_band": int(band_code([b[-1:] for b in bits], vdd)[0]),
-           "cold_cal_fail": int(cols[8][-1] > vdd / 2)}
+           "cold_cal_fail": int(cols[8][-1] > vdd / 2), "cold_wall_s": wall,
+           **{f"cold_{k}": v for k, v in cost.items()}}
     if t_lock is None:
         out["cold_start_us"] = (t[-1] - t_bias) * 1e6
         out["cold_locked"] = 0
     else:
         out["cold_start_us"] = (t_lock - t_bias) * 1e6
         out["cold_locked"] = 1
+        if t[-1] - t_lock < COLD_AFTER_LOCK * 0.999:
+            raise ModelBenchError(f"the cold start ran {(t[-1] - t_lock) * 1e6:.3g} us past lock, "
+                                  f"not {COLD_AFTER_LOCK * 1e6:g} us")
+        out["cold_after_lock_us"] = (t[-1] - t_lock) * 1e6
+    settled = settled_level(t, vctrl, band_code(bits, vdd), COLD_SETTLED)
+    out.update(cold_vctrl_v=settled[0], cold_vctrl_drift_mv=settled[1] * 1e3)
     t_rel = [e for e in waves.crossings(t, hold, vdd / 2, "fall") if e > t_bias]
     if t_rel:
         out["cold_release_us"] = (t_rel[-1] - t_bias) * 1e6
@@ -262,37 +402,44 @@ def plot(waves_, corner, figures, path):
     plt.close(fig)
 
 
+def print_figures(pairs, digits=6):
+    for name, value in pairs:
+        print(f"{name} = {value:.{digits}g}")
+
+
 def main(folder, argv=()):
     started = time.monotonic()
     folder = Path(folder)
     corner = corners.current()
-    measured = blockparams.measure(folder / "blocks", corner)
+    # one ngspice run at a time: signoff runs benches side by side
+    measured = blockparams.measure(folder / "blocks", corner, jobs=1)
     m = measured
     print(f"# model bench, corner {corner.name}: block figures from blockparams (transistors)")
-    for name, value in (("kvco_mhz_per_v", m["kvco_hz_per_v"] / 1e6),
-                        ("icp_gain_ua", m["icp_gain_a"] * 1e6), ("icp_dc_ua", m["icp_dc_a"] * 1e6),
-                        ("ib_cp_ua", m["ib_cp_a"] * 1e6), ("r_kohm", m["r_ohm"] / 1e3),
-                        ("c1_pf", m["c1_f"] * 1e12), ("c2_pf", m["c2_f"] * 1e12),
-                        ("c_vctrl_extra_pf", m["c_vctrl_extra_f"] * 1e12),
-                        ("c_var_pf", m["c_var_f"] * 1e12), ("r_tune_kohm", m["r_tune_ohm"] / 1e3),
-                        ("band_lock", m["band_lock"]), ("v_lock_v", m["v_lock_v"]),
-                        ("park_v", m["park_v"]), ("park_10mv_us", m["park_10mv_s"] * 1e6),
-                        ("bias_start_us", m["bias_start_s"] * 1e6),
-                        ("fb_delay_ps", m["fb_delay_s"] * 1e12),
-                        ("tank_amp_v", m["tank_amp_v"]),
-                        ("dcc_gdet_ua", m["dcc_gdet_a"] * 1e6), ("dcc_c_pf", m["dcc_c_f"] * 1e12),
-                        ("dcc_k_per_v", m["dcc_k_per_v"]), ("dcc_d0_pct", m["dcc_d0"] * 100),
-                        ("dcc_draw_pct", m["dcc_draw"] * 100), ("dcc_tau_ns", m["dcc_tau_s"] * 1e9),
-                        ("blocks_wall_s", m["wall_total_s"])):
-        print(f"{name} = {value:.6g}")
-    fc, f3db, pm = loop_figures(m)
-    print("# loop equations with the measured figures and the tuning line (model)")
-    print(f"fc_mhz = {fc / 1e6:.5g}")
-    print(f"bandwidth_mhz = {f3db / 1e6:.5g}")
-    print(f"phase_margin_deg = {pm:.4g}")
-    print("# the same without the tuning line's resistor (athalf/loopmodel.py's third order)")
-    print(f"bandwidth_3rd_order_mhz = {loopmodel.bandwidth_3db(m['icp_gain_a'], m['kvco_hz_per_v'], N_DIV, m['r_ohm'], m['c1_f'], m['c2_f']) / 1e6:.5g}")
-    print(f"phase_margin_3rd_order_deg = {loopmodel.phase_margin(m['icp_gain_a'], m['kvco_hz_per_v'], N_DIV, m['r_ohm'], m['c1_f'], m['c2_f']):.4g}")
+    print_figures((("kvco_mhz_per_v", m["kvco_hz_per_v"] / 1e6),
+                   ("icp_gain_ua", m["icp_gain_a"] * 1e6), ("icp_dc_ua", m["icp_dc_a"] * 1e6),
+                   ("icp_dn_dc_ua", m["icp_dn_dc_a"] * 1e6),
+                   ("icp_up_max_v", m["icp_up_max_v"]), ("icp_dn_min_v", m["icp_dn_min_v"]),
+                   ("ib_cp_ua", m["ib_cp_a"] * 1e6), ("r_kohm", m["r_ohm"] / 1e3),
+                   ("c1_pf", m["c1_f"] * 1e12), ("c2_pf", m["c2_f"] * 1e12),
+                   ("c_vctrl_extra_pf", m["c_vctrl_extra_f"] * 1e12),
+                   ("c_var_pf", m["c_var_f"] * 1e12), ("r_tune_kohm", m["r_tune_ohm"] / 1e3),
+                   ("band_lock", m["band_lock"]), ("v_lock_v", m["v_lock_v"]),
+                   ("park_v", m["park_v"]), ("park_10mv_us", m["park_10mv_s"] * 1e6),
+                   ("bias_start_us", m["bias_start_s"] * 1e6),
+                   ("fb_delay_ps", m["fb_delay_s"] * 1e12),
+                   ("tank_amp_v", m["tank_amp_v"]),
+                   ("dcc_gdet_ua", m["dcc_gdet_a"] * 1e6), ("dcc_c_pf", m["dcc_c_f"] * 1e12),
+                   ("dcc_k_per_v", m["dcc_k_per_v"]), ("dcc_d0_pct", m["dcc_d0"] * 100),
+                   ("dcc_draw_pct", m["dcc_draw"] * 100), ("dcc_tau_ns", m["dcc_tau_s"] * 1e9),
+                   ("blocks_wall_s", m["wall_total_s"])))
+    print_figures((f"blocks_{name}_wall_s", wall) for name, wall in sorted(m["wall_s"].items()))
+    if "icp_dn_max_v" in m:
+        print("# the dn current also falls 10 % going up from 0.85 V (the model does not take "
+              "this edge)")
+        print(f"icp_dn_max_v = {m['icp_dn_max_v']:.6g}")
+    print(f"# the model's pump fades at icp_up_max_v and icp_dn_min_v (width "
+          f"{behaviour.M_VFADE * 1e3:g} mV); its oscillator holds each band's table ends "
+          f"outside {m['vctrl_points_v'][0]:g}..{m['vctrl_points_v'][-1]:g} V")
     step, _ = step_run(folder / "step", m)
     print(f"# behavioural step: reference +{STEP_HZ / 1e6:g} MHz after {STEP_AT} cycles (model)")
     for name in ("step_misfit_pct", "fit_gain", "step_overshoot_pct", "pred_overshoot_pct",
@@ -302,6 +449,10 @@ def main(folder, argv=()):
     print(f"dcc_settle_us = {step['dcc_settle_s'] * 1e6:.4g}")
     print(f"dcc_final_pct = {step['dcc_final'] * 100:.4g}")
     print(f"cost_s_per_us = {step['cost_s_per_us']:.3g}")
+    print("# the step run's cost (ngspice rusage: time points, Newton iterations, CPU seconds)")
+    print_figures((("step_time_points", step["step_time_points"]),
+                   ("step_newton_iterations", step["step_newton_iterations"]),
+                   ("step_cpu_s", step["step_cpu_s"]), ("step_wall_s", step["step_wall_s"])))
     cold, waves_ = cold_start(folder / "cold", m)
     print("# cold start with the real logic through d_cosim (model)")
     if not cold["cold_locked"]:
@@ -309,6 +460,69 @@ def main(folder, argv=()):
               f"lower bound")
     for name in ("cold_start_us", "cold_locked", "cold_band", "cold_cal_fail", "cold_cost_s_per_us"):
         print(f"{name} = {cold[name]:.5g}")
+    print(f"# settled: over the run's last {COLD_SETTLED * 1e6:g} us"
+          + (f", which ends {cold['cold_after_lock_us']:.3g} us after lock" if cold["cold_locked"] else ""))
+    print_figures((("cold_vctrl_v", cold["cold_vctrl_v"]),
+                   ("cold_vctrl_drift_mv", cold["cold_vctrl_drift_mv"]),
+                   ("cold_sim_us", cold["cold_sim_us"]),
+                   ("cold_time_points", cold["cold_time_points"]),
+                   ("cold_newton_iterations", cold["cold_newton_iterations"]),
+                   ("cold_cpu_s", cold["cold_cpu_s"]), ("cold_wall_s", cold["cold_wall_s"])))
+    # the band the logic ends on against the nearest band (the bench's own table at park)
+    f_park = band_park_frequencies(m)
+    nearest = search.nearest(f_park)
+    band = cold["cold_band"]
+    print(f"# bands at the park voltage {m['park_v']:.4g} V on the table's quadratics: the one the "
+          f"logic ends on and the nearest 2.40 GHz")
+    print_figures((("band_nearest", nearest),
+                   ("cold_band_err_pct", (f_park[band] / search.F_TARGET - 1) * 100),
+                   ("band_nearest_err_pct", (f_park[nearest] / search.F_TARGET - 1) * 100),
+                   ("cold_band_agrees", int(band == nearest))))
+    # row 3 at the operating point that the cold start reaches
+    lock_fc, lock_f3db, lock_pm = loop_figures(m)
+    if not cold["cold_locked"]:
+        band, v_op = int(m["band_lock"]), float(m["v_lock_v"])
+        print("# the cold start did not lock: row 3 at blockparams' lock point")
+        op = m
+    else:
+        v_op = cold["cold_vctrl_v"]
+        if band == m["band_lock"] and abs(v_op - m["v_lock_v"]) <= OP_SAME_V:
+            print(f"# the cold start settles at blockparams' lock point (band {band}, "
+                  f"{(v_op - m['v_lock_v']) * 1e3:+.3g} mV, within {OP_SAME_V * 1e3:g} mV): "
+                  "its figures stand")
+            op = m
+        else:
+            print(f"# the cold start settles on band {band} at {v_op:.4g} V, not at blockparams' "
+                  f"lock point (band {m['band_lock']}, {m['v_lock_v']:.4g} V): kvco (run_vco_lock) "
+                  "and Icp (run_pump) measured there")
+            op = operating_point(folder / "op", m, band, v_op)
+    fc, f3db, pm = loop_figures(op)
+    print("# loop equations with the figures at that operating point and the tuning line (model)")
+    print_figures((("op_band", band), ("op_vctrl_v", v_op), ("op_same_as_lock_point", int(op is m)),
+                   ("op_kvco_mhz_per_v", op["kvco_hz_per_v"] / 1e6),
+                   ("op_icp_gain_ua", op["icp_gain_a"] * 1e6), ("op_c2_pf", op["c2_f"] * 1e12)))
+    print(f"fc_mhz = {fc / 1e6:.5g}")
+    print(f"bandwidth_mhz = {f3db / 1e6:.5g}")
+    print(f"phase_margin_deg = {pm:.4g}")
+    print(f"bandwidth_lock_point_mhz = {lock_f3db / 1e6:.5g}")
+    print(f"phase_margin_lock_point_deg = {lock_pm:.4g}")
+    print("# the same without the tuning line's resistor (athalf/loopmodel.py's third order)")
+    third = (op["icp_gain_a"], op["kvco_hz_per_v"], N_DIV, op["r_ohm"], op["c1_f"], op["c2_f"])
+    print(f"bandwidth_3rd_order_mhz = {loopmodel.bandwidth_3db(*third) / 1e6:.5g}")
+    print(f"phase_margin_3rd_order_deg = {loopmodel.phase_margin(*third):.4g}")
+    # the band's vctrl ends that a lock can need
+    v_lo, v_hi = lock_ends(m, band)
+    print(f"# band {band}'s vctrl ends for a lock: its park frequency off 2.40 GHz by half the "
+          f"step to its neighbour plus one search count ({SEARCH_COUNT / 1e6:.4g} MHz); kvco "
+          "and Icp measured there (run_vco_lock, run_pump)")
+    for tag, v_end in (("lo", v_lo), ("hi", v_hi)):
+        end = operating_point(folder / f"end_{tag}", m, band, v_end)
+        e_fc, e_f3db, e_pm = loop_figures(end)
+        print_figures(((f"end_{tag}_vctrl_v", v_end),
+                       (f"end_{tag}_kvco_mhz_per_v", end["kvco_hz_per_v"] / 1e6),
+                       (f"end_{tag}_icp_gain_ua", end["icp_gain_a"] * 1e6),
+                       (f"end_{tag}_bandwidth_mhz", e_f3db / 1e6),
+                       (f"end_{tag}_phase_margin_deg", e_pm)))
     print(f"wall_s = {time.monotonic() - started:.1f}")
     if "--plot" in argv:
         plot(waves_, corner.name, cold, ROOT / "doc" / "cold_start.png")

@@ -870,3 +870,37 @@ def test_analyse_edges_with_the_exact_final_frequency(fast_loop):
     with pytest.raises(waves.WaveError, match="never reaches 0.9"):
         behaviour.analyse_edges(t_ref, t_fb, t, vctrl, trel, t_step, loop,
                                 f_final=N * (F_REF + 2 * DF))
+
+
+# ---------------------------------------------------------------- rusage
+
+RUSAGE_LOG = """No. of Data Rows : 5
+Total analysis time (seconds) = 12.5
+Transient timepoints = 1020
+Transient iterations = 2038
+Transient iterations for the last time point = 3
+Total analysis time (seconds) = 30.25
+Transient timepoints = 3021
+Transient iterations = 6040
+Note: Simulation executed from .control section
+"""
+
+
+def test_rusage_reads_the_last_of_each_figure():
+    assert behaviour.rusage(RUSAGE_LOG) == {"cpu_s": 30.25, "time_points": 3021.0,
+                                            "newton_iterations": 6040.0}
+    # iterations and time points are not swapped
+    one = "Total analysis time (seconds) = 1\nTransient timepoints = 10\nTransient iterations = 25\n"
+    got = behaviour.rusage(one)
+    assert got["time_points"] == 10 and got["newton_iterations"] == 25
+
+
+@pytest.mark.parametrize("log", [
+    "Total analysis time (seconds) = 1\nTransient timepoints = 10\n",          # no iterations
+    "Total analysis time (seconds) = x\nTransient timepoints = 10\nTransient iterations = 25\n",
+    "Total analysis time (seconds) = -1\nTransient timepoints = 10\nTransient iterations = 25\n",
+    "",
+])
+def test_rusage_fails_on_a_missing_or_garbled_line(log):
+    with pytest.raises(behaviour.BehaviourError):
+        behaviour.rusage(log)

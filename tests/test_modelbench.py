@@ -106,3 +106,109 @@ def test_loop_figures_refuse_an_unphysical_tuning_line():
         mb.loop_figures({**TT, "r_tune_ohm": -1.0, "c_var_f": 0.72e-12})
     with pytest.raises(loopmodel.LoopError):
         mb.loop_figures({**TT, "r_tune_ohm": 2e3, "c_var_f": 2e-12})    # more than all of C2
+
+
+# ---- the cold start's settled level, the bands at park, the lock's vctrl ends
+
+def test_settled_level_of_a_known_exponential_and_its_drift():
+    t = np.linspace(0, 4e-6, 40001)
+    v = 1.12 + 0.02 * np.exp(-t / 0.5e-6)
+    band = np.full(t.shape, 6)
+    level, drift = mb.settled_level(t, v, band, 1e-6)
+    # the exact means over 3..4 us and 2..3 us
+    mean = lambda a, b: 1.12 + 0.02 * 0.5e-6 * (math.exp(-a / 0.5e-6) - math.exp(-b / 0.5e-6)) / (b - a)
+    assert level == pytest.approx(mean(3e-6, 4e-6), abs=1e-7)
+    assert drift == pytest.approx(mean(3e-6, 4e-6) - mean(2e-6, 3e-6), abs=1e-7)
+    assert drift < 0                        # falling: the later mean is the lower
+    up, up_drift = mb.settled_level(t, 2.24 - v, band, 1e-6)
+    assert up == pytest.approx(2.24 - level, abs=1e-9) and up_drift == pytest.approx(-drift, abs=1e-9)
+
+
+def test_settled_level_fails_on_a_short_run_a_band_change_or_garbled_data():
+    t = np.linspace(0, 4e-6, 4001)
+    v = np.full(t.shape, 1.0)
+    band = np.where(t > 3.5e-6, 7, 6)
+    with pytest.raises(mb.ModelBenchError, match="band"):
+        mb.settled_level(t, v, band, 1e-6)
+    with pytest.raises(mb.ModelBenchError):
+        mb.settled_level(t, v, np.full(t.shape, 6), 2.5e-6)       # no two spans
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(mb.ModelBenchError):
+        mb.settled_level(t, bad, np.full(t.shape, 6), 1e-6)
+    with pytest.raises(mb.ModelBenchError):
+        mb.settled_level(t[::-1], v, np.full(t.shape, 6), 1e-6)
+
+
+V3 = [0.40, 0.85, 1.30]
+
+
+def bands(top=2.72e9, step=40e6, slope=170e6, curve=-30e6, park=0.85):
+    """A measured dict with 16 bands, each STEP below the one before at 0.85 V, slope and
+    curvature about 0.85 V."""
+    x = np.array(V3) - 0.85
+    table = [list(top - c * step + slope * x + curve * x * x) for c in range(16)]
+    return {"vctrl_points_v": V3, "band_f_hz": table, "park_v": park}
+
+
+def test_band_park_frequencies_on_the_quadratics():
+    m = bands(park=0.95)
+    f = mb.band_park_frequencies(m)
+    assert f[0] == pytest.approx(2.72e9 + 170e6 * 0.1 - 30e6 * 0.01, rel=1e-12)
+    assert f[15] == pytest.approx(2.72e9 - 600e6 + 170e6 * 0.1 - 30e6 * 0.01, rel=1e-12)
+
+
+def test_band_vctrl_is_the_root_nearest_park():
+    m = bands(curve=0.0)
+    # band 8 at 0.85 V is 2.40 GHz exactly; 17 MHz more needs 0.1 V more
+    assert mb.band_vctrl(m, 8, 2.40e9) == pytest.approx(0.85, abs=1e-9)
+    assert mb.band_vctrl(m, 8, 2.417e9) == pytest.approx(0.95, abs=1e-9)
+    # with curvature: the root near park, not the far one
+    m = bands(curve=-30e6)
+    v = mb.band_vctrl(m, 8, 2.41e9)
+    x = v - 0.85
+    assert 2.40e9 + 170e6 * x - 30e6 * x * x == pytest.approx(2.41e9, rel=1e-12)
+    assert abs(v - 0.85) < 0.2
+    with pytest.raises(mb.ModelBenchError):
+        mb.band_vctrl(m, 8, 3.5e9)           # beyond the parabola's top
+
+
+def test_band_ends_take_each_sides_own_step():
+    f = 2.72e9 - 40e6 * np.arange(16)
+    f[9:] -= 20e6                            # the step from band 8 to 9 is 60 MHz, not 40
+    e_hi, e_lo = mb.band_ends(f, 8)
+    assert e_hi == pytest.approx(30e6 + 9.375e6)       # towards band 9 (lower in frequency)
+    assert e_lo == pytest.approx(20e6 + 9.375e6)       # towards band 7
+    # the end codes use their one step for both sides
+    assert mb.band_ends(f, 0) == pytest.approx((20e6 + 9.375e6, 20e6 + 9.375e6))
+    assert mb.band_ends(f, 15) == pytest.approx((20e6 + 9.375e6, 20e6 + 9.375e6))
+    with pytest.raises(mb.ModelBenchError):
+        mb.band_ends(f[::-1], 8)             # frequencies rising with the code
+    with pytest.raises(mb.ModelBenchError):
+        mb.band_ends(f, 16)
+
+
+def test_lock_ends_of_a_linear_band():
+    m = bands(curve=0.0)
+    v_lo, v_hi = mb.lock_ends(m, 8)
+    # 40 MHz steps: 20 + 9.375 MHz each way, at 170 MHz/V
+    assert v_lo == pytest.approx(0.85 - 29.375e6 / 170e6, abs=1e-9)
+    assert v_hi == pytest.approx(0.85 + 29.375e6 / 170e6, abs=1e-9)
+    assert v_lo < v_hi
+
+
+def test_cold_deck_runs_on_past_lock_and_prints_its_cost(tmp_path, monkeypatch):
+    from athalf import behaviour
+    monkeypatch.setattr(behaviour, "model_params", lambda measured: "* params\n")
+    monkeypatch.setattr(behaviour, "osdi", lambda: tmp_path / "vco.osdi")
+    monkeypatch.setattr(mb.ngspice, "header_text", lambda corner: "* header\n")
+    monkeypatch.setattr(mb.ngspice, "netlist_text", lambda: "* cells\n")
+    deck = mb.cold_deck({"band_f_hz": [[2.2e9, 2.4e9, 2.6e9]], "corner": "tt"}, tmp_path / "x.so", 1.8)
+    lines = deck.split("\n")
+    tran = [line for line in lines if line.startswith(".tran")][0]
+    assert float(tran.split()[2]) == pytest.approx(mb.COLD_T_STOP + mb.COLD_AFTER_LOCK)
+    assert "stop when v(lock) > 0.9" in lines and f"stop when time > {mb.COLD_T_STOP:.6g}" in lines
+    k = lines.index("if vlock > 0.9")
+    assert lines[k + 1:k + 6] == ["delete all", f"let tend = tlock + {mb.COLD_AFTER_LOCK:.6g}",
+                                  "stop when time > $&tend", "resume", "end"]
+    assert behaviour.RUSAGE in lines
