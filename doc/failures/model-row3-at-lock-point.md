@@ -1,0 +1,31 @@
+# Row 3 was judged at a band the cold start did not end on
+
+## What failed
+
+The model bench gave the bandwidth and phase margin (the specification's row 3, from
+the model) at blockparams' lock point: the band nearest 2.40 GHz at the park voltage and
+its 2.40 GHz vctrl. The model's own cold start, with the real logic, may end on another
+band: at ss_hot it ended on band 6, settling at vctrl 1.12 to 1.17 V, where Kvco is 50 to
+61 MHz/V and the bandwidth 1.65 to 1.95 MHz, under the row's 3 MHz.
+
+## Cause
+
+The logic's band search (rtl/athalf_ctrl.sv) and blockparams.lock_point chose bands by
+different rules, and the row was computed where the chip was assumed to lock, not where
+it locked.
+
+## Fix
+
+The model bench runs the cold start first, reads the band it ends on and the vctrl it
+settles at (over the last microsecond of a run that goes 2 us past lock), and measures
+Kvco (blockparams.run_vco_lock) and Icp (run_pump) there when that is not blockparams'
+lock point; row 3's figures come from those. It prints the band the logic ends on
+against the nearest band by the bench's own table (cold_band, band_nearest, their
+frequency errors at park, cold_band_agrees) and the bandwidth and phase margin at the
+band's vctrl ends that a lock can need.
+
+With the search as it is, `signoff sim signoff/athalf.toml model --corner tt` ended on
+band 8 (-1.008 % at park) against the nearest band 7 (+0.241 %), settled at 1.0204 V:
+bandwidth 3.908 MHz and phase margin 61.2 deg there, against 4.626 MHz and 59.9 deg at
+the lock point (band 7, 0.818 V). The search's rule is being changed to end on the
+nearest band (athalf/search.py); until it lands the cold band and the nearest differ.
