@@ -212,3 +212,29 @@ def test_cold_deck_runs_on_past_lock_and_prints_its_cost(tmp_path, monkeypatch):
     assert lines[k + 1:k + 6] == ["delete all", f"let tend = tlock + {mb.COLD_AFTER_LOCK:.6g}",
                                   "stop when time > $&tend", "resume", "end"]
     assert behaviour.RUSAGE in lines
+
+
+def test_operating_point_measures_kvco_and_icp_at_the_band_and_vctrl(tmp_path, monkeypatch):
+    calls = []
+
+    def lock(folder, header, netlist, vdd, band, vctrl):
+        calls.append(("lock", band, vctrl, vdd))
+        return {"kvco_hz_per_v": 155e6, "c_var_f": 0.70e-12, "c_cp_out_f": 0.18e-12,
+                "c_vctrl_extra_f": 0.892e-12}
+
+    def pump(folder, header, netlist, vdd, vctrl):
+        calls.append(("pump", vctrl, vdd))
+        return {"icp_gain_a": 114.3e-6, "pfd_reset_s": 170e-12}
+
+    monkeypatch.setattr(mb.blockparams, "run_vco_lock", lock)
+    monkeypatch.setattr(mb.blockparams, "run_pump", pump)
+    monkeypatch.setattr(mb.ngspice, "header_text", lambda corner: "* header\n")
+    monkeypatch.setattr(mb.ngspice, "netlist_text", lambda: "* cells\n")
+    m = {**TT, "corner": "ss_hot", "vdd": 1.71, "c2_block_f": 0.37e-12, "c_vctrl_extra_f": 0.935e-12}
+    op = mb.operating_point(tmp_path, m, 6, 1.14)
+    assert calls == [("lock", 6, 1.14, 1.71), ("pump", 1.14, 1.71)]
+    assert op["kvco_hz_per_v"] == 155e6 and op["icp_gain_a"] == 114.3e-6
+    assert op["c2_f"] == pytest.approx(0.37e-12 + 0.892e-12)
+    assert m["kvco_hz_per_v"] == 184e6          # the lock point's figures are left alone
+    # a lower kvco there: a lower bandwidth than at the lock point
+    assert mb.loop_figures(op)[1] < mb.loop_figures({**m, "c2_f": 1.278e-12})[1]
