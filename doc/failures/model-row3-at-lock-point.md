@@ -5,8 +5,11 @@
 The model bench gave the bandwidth and phase margin (the specification's row 3, from
 the model) at blockparams' lock point: the band nearest 2.40 GHz at the park voltage and
 its 2.40 GHz vctrl. The model's own cold start, with the real logic, may end on another
-band: at ss_hot it ended on band 6, settling at vctrl 1.12 to 1.17 V, where Kvco is 50 to
-61 MHz/V and the bandwidth 1.65 to 1.95 MHz, under the row's 3 MHz.
+band, where vctrl settles elsewhere and Kvco differs: `signoff sim signoff/athalf.toml
+model --corner tt` ended on band 8 (-1.008 % off 2.40 GHz at park) against the nearest
+band 7 (+0.241 %), settled at 1.0204 V against the lock point's 0.818 V, and Kvco there
+is 154.7 MHz/V against 182.7 MHz/V: bandwidth 3.908 MHz and phase margin 61.2 deg
+there, against 4.626 MHz and 59.9 deg at the lock point.
 
 ## Cause
 
@@ -24,8 +27,12 @@ against the nearest band by the bench's own table (cold_band, band_nearest, thei
 frequency errors at park, cold_band_agrees) and the bandwidth and phase margin at the
 band's vctrl ends that a lock can need.
 
-With the search as it is, `signoff sim signoff/athalf.toml model --corner tt` ended on
-band 8 (-1.008 % at park) against the nearest band 7 (+0.241 %), settled at 1.0204 V:
-bandwidth 3.908 MHz and phase margin 61.2 deg there, against 4.626 MHz and 59.9 deg at
-the lock point (band 7, 0.818 V). The search's rule is being changed to end on the
-nearest band (athalf/search.py); until it lands the cold band and the nearest differ.
+With the search as it is (the runs above and below: `signoff sim signoff/athalf.toml model`
+at each corner, model): at tt the logic ends on band 8 (cold_band_agrees 0) and row 3
+comes from band 8 at 1.0204 V; at ss_hot it ends on the nearest band 5 and settles at the
+lock point (0.7839 V, within 0.01 mV), bandwidth 4.382 MHz. The band's vctrl ends show
+where a lock can still fall short: at ss_hot band 5 locks at 1.097 V when its park
+frequency lies half a step plus a count below 2.40 GHz, where Kvco is 69.3 MHz/V and the
+bandwidth 2.146 MHz, under the row's 3 MHz (end_hi_bandwidth_mhz; a printed figure, not
+the row's). The search's rule is being changed to end on the nearest band
+(athalf/search.py); until it lands the cold band and the nearest band differ at tt.
