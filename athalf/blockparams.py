@@ -163,7 +163,8 @@ COMPLIANCE_DROP = 0.10          # share of that value: the compliance's edge
 # 5 mV dc sweep at tt these points moved the up edge by 0.03 mV and the dn edge by 1.0 mV.
 # Every point costs an operating point with gmin stepping (the ops of this deck do not
 # converge without it): about 1 to 2 s each, machine load included (the park part took
-# 101 s at tt and 51 s at ss_hot with these points, `signoff sim signoff/athalf.toml model`).
+# 101, 51 and 172 s at tt, ss_hot and ff_cold with these points, `signoff sim
+# signoff/athalf.toml model`).
 COMPLIANCE_FINE = 0.01
 COMPLIANCE_COARSE = 0.10
 COMPLIANCE_HIGH = 0.025

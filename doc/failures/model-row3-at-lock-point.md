@@ -34,5 +34,10 @@ lock point (0.7839 V, within 0.01 mV), bandwidth 4.382 MHz. The band's vctrl end
 where a lock can still fall short: at ss_hot band 5 locks at 1.097 V when its park
 frequency lies half a step plus a count below 2.40 GHz, where Kvco is 69.3 MHz/V and the
 bandwidth 2.146 MHz, under the row's 3 MHz (end_hi_bandwidth_mhz; a printed figure, not
-the row's). The search's rule is being changed to end on the nearest band
-(athalf/search.py); until it lands the cold band and the nearest band differ at tt.
+the row's). At ff_cold the logic ends on band 10 (-0.983 % at park) against the nearest
+band 9 (+0.077 %) and settles at 1.0195 V, 8 mV past the band's own high end (1.0116 V:
+the band lies further below 2.40 GHz at park than half a step plus a count); Kvco there
+209.3 MHz/V, bandwidth 4.658 MHz and phase margin 57.8 deg against 4.778 MHz and
+57.1 deg at the lock point. The search's rule is being changed to end on the nearest
+band (athalf/search.py); until it lands the cold band and the nearest band differ at tt
+and ff_cold.
