@@ -10,8 +10,11 @@ The deck is built from benches/dcc.sp: its title line, then the corner's
 models (athalf.ngspice.header_text), the cells (athalf.ngspice.netlist_text:
 bias, dcc_pair, dcc_comparator, dcc_driver, dcc_detector), `.include` of
 netlists/dcc.spice, the rest of benches/dcc.sp, and last this script's
-`.param` overrides (the last .param wins). One ngspice process runs every
-point in its .control loop.
+`.param` overrides (the last .param wins), and the .control block that this
+script writes (control()). One ngspice process runs every point, in two
+transients (the points one after the other in each, the sources' DC offset
+stepping between them), and prints a line as each point ends, which this script
+passes on as a `# phase:` line.
 
 Drive: like the tank (the specification, section Corrector bench):
 differential sine at 2.40 GHz through RSRC per leg, with the tank's amplitude
@@ -20,9 +23,27 @@ and common mode at the corner as blocks/vco.spice's header states them
 the nominal points 35, 37.5, ... 70 %. The real bias block supplies ib_dcc,
 ib_cmp and ib_det (en at vdd).
 
-Each point has two transients: en low all through (uncorrected, T_RAW), and
-en rising at T_EN (corrected, T_COR). Figures, for each nominal point N
-(37.5 printed as 37p5):
+The two runs (schedule(), in periods of the 2.40 GHz drive, every point ending on a
+whole period):
+  uncorrected  en low all through; the first point RAW_FIRST periods from the
+             operating point, each later one RAW_NEXT periods from the end of the one
+             before (the chain's slow nodes start near their state)
+  corrected  en rising at T_EN; the points from the lowest up. The loop's state is the
+             detector's integrating nodes a and b (their difference, and their common
+             mode): at the start of each later point they are held for HOLD periods
+             (bench switches of 0.1 ohm, benches/dcc.sp) at the values the quadratic
+             through the three points before gives, read at the same phase of the drive,
+             and released; the first AITKEN_POINTS points (the first from the bypass,
+             the next two from the point before's value) are sampled at three times once
+             they have run a while and held again at Aitken's limit of the three samples
+             (a - b and (a + b)/2 apart; the last sample when the three do not close in
+             geometrically). After the last release each point runs SETTLE periods and
+             then the two windows of COR_PERIODS periods.
+A loop started from the bypass at every point (as this bench did before, 32 ns a point)
+settles with a time constant of about 6 ns at tt and was not settled at the end: on the
+extracted chain, sample 2 at tt, 42.5 % in, one 100 ns run gave 49.917 % over its last
+periods (unchanged from 50 ns on), where the 32 ns run gave 49.850 % and settle_pct 0.087 %.
+Figures, for each nominal point N (37.5 printed as 37p5):
   in_pct_N   input duty, % (athalf.waves.differential_duty of the source's
              legs, before the source resistors), over the corrected run's window
   raw_pct_N  duty of clk_out at vdd/2 with en low, last RAW_PERIODS periods
@@ -84,7 +105,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, ngspice, waves
+from . import corners, ngspice, vcobench, waves
 
 ROOT = corners.ROOT
 BENCH = ROOT / "benches" / "dcc.sp"
@@ -105,10 +126,19 @@ RSRC = 150.0            # ohm a leg: the tank's source impedance
 TANK = {"tt": (0.68, 1.01), "ss_hot": (0.65, 0.96), "ff_cold": (0.70, 1.08)}
 POINTS = [35 + 2.5 * k for k in range(15)]
 ROW_POINTS = [40 + 2.5 * k for k in range(9)]   # `--row`: the row's own inputs, 40 to 60 %
-T_RAW = 6e-9            # uncorrected run: within 0.3 % of a 12 ns run (checked at 45 to 55 %)
 T_EN = 1e-9             # en rises here in the corrected run
-T_COR = 32e-9           # corrected run: about 10 loop time constants after T_EN at tt
 TMAX = 8.3e-12          # max step: 1/50 of the period
+# The schedule of the two runs, in periods (every boundary a whole number of periods, so
+# that a value read at one boundary is at the same phase of the drive as the next):
+RAW_FIRST = 15          # the first uncorrected point, from the operating point (6.25 ns)
+RAW_NEXT = 11           # each later uncorrected point, from the one before (4.58 ns)
+HOLD = 10               # the integrating nodes held at the start of a corrected point
+SETTLE = 4              # from the release to the earlier of the two windows
+FIRST_SAMPLES = (24, 36, 48)   # the first corrected point: samples for the extrapolation
+SECOND_SAMPLES = (8, 16, 24)   # the next ones: the same, counted from their release
+CHAIN_NAMES = ("cor_chain",)
+AITKEN_POINTS = 3       # the first three points of a chain are sampled so; the later ones
+                        # start from the quadratic through the chain's three last points
 RAW_PERIODS = 6
 COR_PERIODS = 10
 SPEC_LO, SPEC_HI, TOL = 40.0, 60.0, 1.0
@@ -146,29 +176,243 @@ def trim_devices(cells):
     return found["errp"], found["errn"]
 
 
-def build_deck(header, cells, corner, overrides):
+def integrator_nodes(cells):
+    """dcc_detector's integrating nodes (a, b): the nodes that its two ripple-filter
+    resistors (res_high_po) join to errn and errp. NgspiceError when the netlist holds no
+    dcc_detector or either resistor is missing or not single."""
+    match = re.search(r"^\s*\.subckt\s+dcc_detector\b(.*?)^\s*\.ends", cells, re.M | re.I | re.S)
+    if not match:
+        raise ngspice.NgspiceError("the netlist holds no dcc_detector")
+    body = re.sub(r"\n\s*\+", " ", match[1])
+    found = {"errn": set(), "errp": set()}
+    for line in body.split("\n"):
+        words = line.split()
+        if len(words) < 4 or not words[0].lower().startswith("x"):
+            continue
+        if not any("res_high_po" in w.lower() for w in words[3:5]):
+            continue
+        ends = [w.lower() for w in words[1:3]]
+        for port in found:
+            if port in ends:
+                other = ends[1 - ends.index(port)]
+                if other != port:
+                    found[port].add(other)
+    for port, nodes in found.items():
+        if len(nodes) != 1:
+            raise ngspice.NgspiceError(f"dcc_detector has {len(nodes)} ripple-filter resistors "
+                                       f"on {port}, not one")
+    return found["errn"].pop(), found["errp"].pop()
+
+
+def build_deck(header, cells, corner, overrides, control=""):
     missing = [c for c in CELLS if not re.search(rf"^\s*\.subckt\s+{c}\b", cells, re.M | re.I)]
     if missing:
         raise ngspice.NgspiceError(f"the netlist holds no {', '.join(missing)}")
     if not NETLIST.is_file():
         raise ngspice.NgspiceError(f"{NETLIST} is missing")
     trim_p, trim_n = trim_devices(cells)
+    node_a, node_b = integrator_nodes(cells)
     lines = BENCH.read_text().split("\n")
     for k, line in enumerate(lines):
         if line.startswith(".save "):
-            lines[k] = (".save v(sp) v(sn) v(clk_out) i(vdcc) v(xdcc.pp) v(xdcc.pn) "
-                        + " ".join(trim_p + trim_n))
-        elif line.strip().startswith("let trim_p ="):
-            lines[k] = "  let trim_p = " + " + ".join(f"abs({v})" for v in trim_p)
-        elif line.strip().startswith("let trim_n ="):
-            lines[k] = "  let trim_n = " + " + ".join(f"abs({v})" for v in trim_n)
+            lines[k] = "* (the control block saves each run's vectors itself)"
+        elif line.startswith("spa "):
+            lines[k] = line.replace("xdcc.xdet.a", f"xdcc.xdet.{node_a}")
+        elif line.startswith("spb "):
+            lines[k] = line.replace("xdcc.xdet.b", f"xdcc.xdet.{node_b}")
     title, rest = lines[0], "\n".join(lines[1:])
     end = rest.rstrip().rfind("\n.end")
     if end < 0:
         raise ngspice.NgspiceError(f"{BENCH} has no .end")
     params = "\n".join(f".param {k}={v}" for k, v in overrides.items())
     return (f"{title}\n{header}\n{cells}\n.include \"{NETLIST}\"\n"
-            f"{rest[:end]}\n{params}\n.end\n")
+            f"{rest[:end]}\n{control}{params}\n.end\n")
+
+
+def chains(points):
+    """The corrected run's chains of points: one, every point from the lowest up (a second
+    chain from 50 % down, tried, cost more; see the module's docstring). ValueError with
+    fewer than four points or points that do not rise."""
+    points = [float(p) for p in points]
+    if len(points) < AITKEN_POINTS + 1 or any(b <= a for a, b in zip(points, points[1:])):
+        raise ValueError("a chain needs four rising points or more")
+    return [list(range(len(points)))]
+
+
+def chain_schedule(order):
+    """One corrected chain's schedule, in periods from the start of its transient: a list
+    of dicts (in chain order) with index, end, hold (start, end) or None, samples (three
+    times for Aitken's extrapolation, for the first AITKEN_POINTS points, else ()) and
+    samples_hold (start, end) or None."""
+    out, t = [], 0
+    for j, k in enumerate(order):
+        hold = None if j == 0 else (t, t + HOLD)
+        if j == 0:
+            samples = FIRST_SAMPLES
+        elif j < AITKEN_POINTS:
+            samples = tuple(t + HOLD + x for x in SECOND_SAMPLES)
+        else:
+            samples = ()
+        if samples:
+            samples_hold = (samples[-1], samples[-1] + HOLD)
+            t = samples_hold[1]
+        else:
+            samples_hold = None
+            t = hold[1]
+        t += SETTLE + 2 * COR_PERIODS
+        out.append(dict(index=k, end=t, hold=hold, samples=samples, samples_hold=samples_hold))
+    return out
+
+
+def schedule(points):
+    """(raw, cor): raw a list of (index, end) in periods, in sweep order, for the
+    uncorrected run; cor the two corrected chains' schedules (chain_schedule)."""
+    raw, t = [], 0
+    for k in range(len(points)):
+        t += RAW_FIRST if k == 0 else RAW_NEXT
+        raw.append((k, t))
+    return raw, [chain_schedule(order) for order in chains(points)]
+
+
+def _pwl(pairs):
+    return " ".join(f"{t:.9e} {v:.6g}" for t, v in pairs)
+
+
+def _steps(values, ends):
+    """PWL pairs of a wave that holds values[j] until ends[j] (s) and then steps in 1 ps."""
+    pairs = [(0.0, values[0])]
+    for j in range(1, len(values)):
+        pairs += [(ends[j - 1], values[j - 1]), (ends[j - 1] + 1e-12, values[j])]
+    return pairs
+
+
+def _aitken(name, x):
+    """Control lines that set the vector NAME to the limit of the geometric sequence whose
+    last three terms are the control variables X (Aitken's extrapolation), or to the last
+    term when the three do not close in geometrically."""
+    a, b, c = (f"${v}" for v in x)
+    return [f"let e1 = {b} - {a}", f"let e2 = {c} - {b}", f"let {name} = {c}",
+            "if e1 * e2 gt 0", "  if abs(e2) lt 0.9 * abs(e1)",
+            f"    let {name} = {c} - e2 * e2 / (e2 - e1)", "  end", "end"]
+
+
+def _stops(times, tstop):
+    """A stop at each time (s) before TSTOP (each fires once: the time equals it exactly, and
+    vmark has a corner there so that a time point falls on it), and vmark's corners. None at
+    TSTOP itself: a run paused at its end leaves the next run paused at its start."""
+    times = sorted(set(t for t in times if 0 < t < tstop))
+    pairs = [(0.0, 0.0)] + [(t, 0.0) for t in times] + [(tstop + 1e-9, 0.0)]
+    lines = [f"alter @vmark[pwl] = [ {_pwl(pairs)} ]"]
+    lines += [f"stop when time eq {t:.9e}" for t in times]
+    return lines
+
+
+def control(points, amp, node_a, node_b, trim_p, trim_n):
+    """The .control block: the uncorrected run (en low, the points one after the other, in
+    raw_chain.txt), then the two corrected chains of chains() (en rising at T_EN, in
+    cor_up.txt and cor_down.txt). At the start of each later point of a chain the
+    integrating nodes are held for HOLD periods at the quadratic extrapolation of the
+    chain's three previous points' values; the first AITKEN_POINTS points of a chain (the
+    first from the bypass, the next from the value the point before ended at) are held
+    again, once they have run a while, at Aitken's limit of three samples (difference and
+    common mode of the two nodes apart). Returns (text, raw, cor) with the schedules of schedule()."""
+    raw, cor = schedule(points)
+    vos = [amp * math.sin(math.pi * (p - 50) / 100) for p in points]
+    a, b = f"v(xdcc.xdet.{node_a})", f"v(xdcc.xdet.{node_b})"
+    lines = [".control"]
+
+    def source(name, pairs):
+        return f"alter @{name}[pwl] = [ {_pwl(pairs)} ]"
+
+    # uncorrected
+    ends = [PERIOD * e for _, e in raw]
+    lines += [source("vofp", _steps([vos[k] for k, _ in raw], ends)),
+              source("vofn", _steps([-vos[k] for k, _ in raw], ends)),
+              source("vhold", [(0.0, 0.0), (1.0, 0.0)]),
+              "alter @ven[pulse] = [ 0 0 1n 100p 100p 1 2 ]"]
+    lines += ["delete all", "save v(sp) v(sn) v(clk_out) i(vdcc)"] + _stops(ends, ends[-1])
+    lines.append(f"tran 5p {ends[-1]:.9e} 0 {TMAX:g}")
+    for j, (k, _) in enumerate(raw):
+        lines.append(f"echo dcc uncorrected point {k} done")
+        if j + 1 < len(raw):
+            lines.append("resume")
+    lines += ["wrdata raw_chain.txt v(sp) v(sn) v(clk_out) i(vdcc)",
+              "rusage traniter tranpoints trantime", "delete all", "destroy all"]
+    read = ["let n = length(time) - 1", f"let va = {a}[n]", f"let vb = {b}[n]"]
+    for name, chain in zip(CHAIN_NAMES, cor):
+        ends = [PERIOD * c["end"] for c in chain]
+        hold = [(0.0, 0.0)]
+        for c in chain:
+            for span in (c["hold"], c["samples_hold"]):
+                if span:
+                    t0, t1 = PERIOD * span[0], PERIOD * span[1]
+                    hold += [(t0, 0.0), (t0 + 1e-12, 1.0), (t1, 1.0), (t1 + 1e-12, 0.0)]
+        hold.append((ends[-1] + 1e-9, 0.0))
+        events = []
+        for j, c in enumerate(chain):
+            events += [(x, "sample", j, n) for n, x in enumerate(c["samples"])]
+            if j + 1 < len(chain):
+                events.append((c["end"], "end", j, None))
+        events.sort(key=lambda e: e[0])
+        lines += [source("vofp", _steps([vos[c["index"]] for c in chain], ends)),
+                  source("vofn", _steps([-vos[c["index"]] for c in chain], ends)),
+                  source("vhold", hold), "let pe = vdd_en",
+                  f"alter @ven[pulse] = [ 0 $&pe {T_EN:g} 100p 100p 1 2 ]"]
+        lines += ["delete all", f"save v(sp) v(sn) v(clk_out) i(vdcc) v(xdcc.pp) v(xdcc.pn) {a} {b} "
+                  + " ".join(trim_p + trim_n)]
+        lines += _stops([PERIOD * e[0] for e in events], ends[-1])
+        lines.append(f"tran 5p {ends[-1]:.9e} 0 {TMAX:g}")
+        for when, what, j, n in events:
+            k = chain[j]["index"]
+            lines += read
+            if what == "sample":
+                lines += ["let vd = va - vb", "let vc = (va + vb) / 2",
+                          f'set sd{n} = "$&vd"', f'set sc{n} = "$&vc"']
+                if n == 2:
+                    lines += _aitken("hd", ("sd0", "sd1", "sd2"))
+                    lines += _aitken("hc", ("sc0", "sc1", "sc2"))
+                    lines += ["let pa = hc + hd / 2", "let pb = hc - hd / 2",
+                              "alter vpa dc = $&pa", "alter vpb dc = $&pb"]
+            else:
+                lines += [f'set fa{k} = "$&va"', f'set fb{k} = "$&vb"',
+                          f"echo dcc corrected point {k} done"]
+                if j + 1 < AITKEN_POINTS:
+                    lines += ["let pa = va", "let pb = vb"]
+                else:
+                    p1, p2, p3 = (chain[j - m]["index"] for m in range(3))
+                    lines += [f"let pa = 3 * $fa{p1} - 3 * $fa{p2} + $fa{p3}",
+                              f"let pb = 3 * $fb{p1} - 3 * $fb{p2} + $fb{p3}"]
+                lines += ["alter vpa dc = $&pa", "alter vpb dc = $&pb"]
+            lines.append("resume")
+        lines.append(f"echo dcc corrected point {chain[-1]['index']} done")
+        lines += ["let trim_p = " + " + ".join(f"abs({v})" for v in trim_p),
+                  "let trim_n = " + " + ".join(f"abs({v})" for v in trim_n),
+                  f"wrdata {name}.txt v(sp) v(sn) v(clk_out) i(vdcc) v(xdcc.pp) v(xdcc.pn) "
+                  "trim_p trim_n",
+                  f"wrdata {name}_hold.txt {a} {b}",
+                  "rusage traniter tranpoints trantime", "delete all", "destroy all"]
+    lines += [".endc", ""]
+    return "\n".join(lines), raw, cor
+
+
+def split_chains(folder, raw, cor):
+    """Cut raw_chain.txt, cor_up.txt and cor_down.txt into one file a point (raw_K.txt,
+    cor_K.txt, K the point's place in the sweep), each ending at its point's end: the
+    windows that measure() reads, and a little before them."""
+    folder = Path(folder)
+    files = [("raw_chain", "raw", [(k, e) for k, e in raw], 4, RAW_PERIODS + 2)]
+    for name, chain in zip(CHAIN_NAMES, cor):
+        files.append((name, "cor", [(c["index"], c["end"]) for c in chain], 8,
+                      2 * COR_PERIODS + 2))
+    for source, kind, spans, columns, before in files:
+        t, cols = ngspice.read_wrdata(folder / f"{source}.txt", columns)
+        data = np.column_stack([x for c in cols for x in (t, c)])
+        for k, end in spans:
+            t1 = end * PERIOD
+            keep = (t >= t1 - before * PERIOD - 1e-15) & (t <= t1 + 1e-15)
+            if np.count_nonzero(keep) < 50:
+                raise ngspice.NgspiceError(f"{source}.txt holds too few samples before {t1:g} s")
+            np.savetxt(folder / f"{kind}_{k}.txt", data[keep])
 
 
 def clock_duty(t, v, level, t_from):
@@ -434,17 +678,34 @@ def main(folder, argv=()):
     amp, vcm = TANK.get(corner.name, TANK["tt"])
     header = ngspice.header_text(corner, os.environ.get("SIGNOFF_SEED") or None)
     cells = ngspice.netlist_text()
-    overrides = dict(amp=amp, vcm=vcm, rsrc=RSRC, fclk=F_CLK, d_start=points[0],
-                     d_step=points[1] - points[0], npts=len(points), t_raw=T_RAW, t_cor=T_COR,
-                     t_en=T_EN, tmax=TMAX)
-    deck = build_deck(header, cells, corner, overrides)
+    overrides = dict(amp=amp, vcm=vcm, rsrc=RSRC, fclk=F_CLK)
+    trim_p, trim_n = trim_devices(cells)
+    node_a, node_b = integrator_nodes(cells)
+    text, raw, cor = control(points, amp, node_a, node_b, trim_p, trim_n)
+    deck = build_deck(header, cells, corner, overrides, text)
     folder = Path(folder)
     for old in list(folder.glob("raw_*.txt")) + list(folder.glob("cor_*.txt")):
         old.unlink()
-    _, log = ngspice.run(deck, folder, "dcc")
-    done = re.findall(r"^dcc point (\d+) done", log, re.M)
-    if len(done) != len(points):
-        raise ngspice.NgspiceError(f"the loop finished {len(done)} of {len(points)} points")
+    done = {"uncorrected": [], "corrected": []}
+
+    def report(line):
+        match = re.match(r"dcc (uncorrected|corrected) point (\d+) done", line)
+        if match:
+            done[match[1]].append(int(match[2]))
+            vcobench.progress(f"# phase: {match[1]} point {points[int(match[2])]:g} % done "
+                              f"({len(done[match[1]])} of {len(points)})")
+
+    _, log = vcobench.run_streaming(deck, folder, "dcc", r"^dcc (uncorrected|corrected) point",
+                                    report)
+    for kind, got in done.items():
+        if sorted(got) != list(range(len(points))):
+            raise ngspice.NgspiceError(f"the {kind} run finished {len(got)} of {len(points)} points")
+    counts = vcobench.rusage_counts(log)
+    if len(counts) != 1 + len(cor):
+        raise ngspice.NgspiceError(f"the log holds {len(counts)} rusage reports, not {1 + len(cor)}")
+    print(f"# ngspice counts (cumulative over the runs): {counts[-1][0]} iterations, "
+          f"{counts[-1][1]} time points, {counts[-1][2]:.1f} s of transient analysis")
+    split_chains(folder, raw, cor)
     found = measure(folder, corner.vdd, len(points))
     print(f"tank_amp_v = {amp}")
     print(f"tank_cm_v = {vcm}")

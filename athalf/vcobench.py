@@ -84,6 +84,9 @@ aim or drifts (above).
 """
 import os
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -94,15 +97,15 @@ CODES = range(16)
 V_LO, V_HI, V_MID, V_STEP = 0.40, 1.30, 0.85, 0.05
 F_TARGET = 2.40e9
 STEP = 5e-12            # max time step: 1/58 of the period at 2.9 GHz
-T_STOP = 22.5e-9
-T_FROM = 12.5e-9        # window 12.5 to 22.5 ns, after the start-up from the kick and T_REL
+T_STOP = 9.5e-9
+T_FROM = 4.5e-9         # window 4.5 to 9.5 ns, after the start-up from the kick and T_REL
 MIN_AMP = 0.10          # V single-ended: below it the point did not start
 SETTLE = 0.05           # relative amplitude change between the window's halves
 GATE_LOAD = 20e-15      # stand-in gate capacitance a tank node a missing input stage
 PUSH = 0.05             # supply pushing: vdd -5 % and +5 % at band_240, vctrl V_MID
 R_HOLD = 100e6          # vctrl's DC source in the window: far above the filter's impedance
 R_LOW = 10.0            # ... and while the oscillation starts, until T_REL
-T_REL = 12e-9
+T_REL = 4e-9
 # Stand-ins for cells that the netlist does not hold (values from the blocks' headers):
 # the filter (blocks/lf.spice: R, C1 and the drawn C2 with its two wire loads), the idle
 # pump's output capacitance (blocks/lf.spice, "pump output", .ac of blocks/cp.spice), and
@@ -114,6 +117,59 @@ DET_STAND_IN = dict(v=1.05, r=4.3e3, c=40e-15)
 VCTRL_OFF_MAX = 0.010   # V: a point's mean vctrl in the window this far from its aim fails
 VCTRL_DRIFT_MAX = 0.005  # V: ... and so does one whose mean moves this much between the halves
 PLOT_V = [0.40, 0.625, 0.85, 1.075, 1.30]
+
+
+def run_streaming(deck, folder, name, marker, report):
+    """ngspice.run with its output read as it comes: each line of the log that matches the
+    regular expression MARKER is handed to REPORT (the bench prints a progress line for it
+    at once, so that a long run shows each point as it completes). Otherwise as
+    ngspice.run, strict: a missing ngspice, a non-zero exit or an ngspice error message
+    raises NgspiceError; returns (figures, log). ngspice's output is line-buffered through
+    stdbuf where that exists (a pipe would otherwise hold the markers to the end)."""
+    if not shutil.which("ngspice"):
+        raise ngspice.NgspiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+    env.setdefault("SPICE_USERINIT_DIR", str(ngspice._spiceinit(folder)))
+    command = ["ngspice", "-b", path.name]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", "-eL"] + command
+    pattern = re.compile(marker)
+    lines = []
+    with subprocess.Popen(command, cwd=folder, env=env, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as proc:
+        for line in proc.stdout:
+            lines.append(line)
+            if pattern.search(line):
+                report(line.strip())
+        code = proc.wait()
+    log = "".join(lines)
+    (folder / f"{name}.log").write_text(log)
+    errors = [m.group(0) for m in ngspice._ERROR.finditer(log)]
+    if code != 0 or errors:
+        bad = [line for line in log.split("\n") if ngspice._ERROR.search(line)][:3]
+        raise ngspice.NgspiceError(f"{path}: exit {code}: {' | '.join(bad) or log[-300:]}")
+    return ngspice.figures(log), log
+
+
+def progress(text):
+    """Print a progress line at once (signoff shows a long bench's lines as they come)."""
+    print(text, flush=True)
+
+
+def rusage_counts(log):
+    """Transient iterations, time points and analysis time (s) of each transient of LOG
+    (ngspice's `rusage traniter tranpoints trantime`), as a list of three-tuples."""
+    it = [int(x) for x in re.findall(r"^Transient iterations\s*=\s*(\d+)", log, re.M)]
+    tp = [int(x) for x in re.findall(r"^Transient timepoints\s*=\s*(\d+)", log, re.M)]
+    tm = [float(x) for x in re.findall(rf"^Transient analysis time\s*=\s*({ngspice.NUMBER})",
+                                       log, re.M)]
+    if not (len(it) == len(tp) == len(tm)):
+        raise ngspice.NgspiceError("the log's rusage lines do not pair up")
+    return list(zip(it, tp, tm))
 
 
 def supply(header):
@@ -199,6 +255,7 @@ def control(points, tag):
         lines.append(f"tran {STEP:.3g} {T_STOP:.3g} {T_FROM:.3g} {STEP:.3g}")
         lines.append(f"wrdata {tag}_{k}.dat v(outp) v(outn) i(vivco) v(vctrl)")
         lines.append("destroy all")
+        lines.append(f"echo vcobench point {k} done")
     lines += ["echo vcobench_done = 1", ".endc"]
     return "\n".join(lines)
 
@@ -273,7 +330,21 @@ def run_points(folder, points, tag, header, netlist, vdd):
     points = [tuple(p) + (vdd,) if len(p) == 2 else tuple(p) for p in points]
     for old in folder.glob(f"{tag}_*.dat"):
         old.unlink()
-    found, _ = ngspice.run(deck(points, tag, header, netlist, vdd), folder, tag)
+    if not re.search(r"^\s*\.subckt\s+vco\b.*?^\s*X\S*\s+\S+\s+vtune\b.*?^\s*\.ends", netlist,
+                     re.M | re.I | re.S):
+        raise ngspice.NgspiceError("the vco cell has no node vtune (its tuning line) to preset")
+
+    def report(line):
+        k = int(line.split()[2])
+        code, aim, vsup = points[k]
+        progress(f"# phase: {tag} point {k + 1} of {len(points)} done (code {code}, "
+                 f"vctrl {aim:g} V, supply {vsup:g} V)")
+
+    found, log = run_streaming(deck(points, tag, header, netlist, vdd), folder, tag,
+                               r"^vcobench point \d+ done", report)
+    done = re.findall(r"^vcobench point (\d+) done", log, re.M)
+    if len(done) != len(points):
+        raise ngspice.NgspiceError(f"the {tag} run finished {len(done)} of {len(points)} points")
     out = []
     for k, (_, aim, _) in enumerate(points):
         point = measure(folder / f"{tag}_{k}.dat")

@@ -37,6 +37,11 @@ Xcoil outp outn coil
 * source through rlow; the script checks vctrl's mean and drift in the window.
 Vctl vctl_s 0 {vctrl}
 Rctl vctl_s vctrl r = {rlow + (rhold - rlow) * min(1, max(0, (time - trel) / 200p))}
+* The varactors' node behind the tuning resistor (vtune in blocks/vco.spice) is held the
+* same way and released with vctrl: the start-up pushes charge onto it (it rose about
+* 0.15 V at tt, code 7, and took some 10 ns to come back through the 2.5 kohm), and it
+* settles at vctrl's level in the steady state, when no mean current flows in the resistor.
+Rtune vctl_s xvco.vtune r = {rlow + (rhold - rlow) * min(1, max(0, (time - trel) / 200p))}
 * Band-code bits: static levels through 1 kohm (a logic output).
 Vb0 b0_s 0 {b0*vdd}
 Vb1 b1_s 0 {b1*vdd}

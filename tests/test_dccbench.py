@@ -320,8 +320,16 @@ XRs s1 s2 vss sky130_fd_pr__res_high_po w=1 l=3.76
 .ends dcc_pair"""
 
 
-def cells_with(pair=PAIR):
-    return "\n".join([pair] + [f".subckt {c} a b\n.ends {c}" for c in db.CELLS if c != "dcc_pair"])
+DETECTOR = """.subckt dcc_detector vdd vss clk errp errn ib en
+XRfa a errn vss sky130_fd_pr__res_high_po w=0.69 l=8.0
+XRfb b errp vss sky130_fd_pr__res_high_po w=0.69 l=8.0
+XCd1 a b sky130_fd_pr__cap_mim_m3_1 w=10.6 l=22.665
+.ends dcc_detector"""
+
+
+def cells_with(pair=PAIR, detector=DETECTOR):
+    others = [f".subckt {c} a b\n.ends {c}" for c in db.CELLS if c not in ("dcc_pair", "dcc_detector")]
+    return "\n".join([pair, detector] + others)
 
 
 def test_trim_devices_are_found_by_their_gates_fingers_and_all():
@@ -341,19 +349,129 @@ def test_trim_devices_are_found_by_their_gates_fingers_and_all():
 
 
 def test_build_deck_orders_its_parts_and_needs_every_cell():
-    cells = cells_with()
-    deck = db.build_deck("* HEADER", cells, None, dict(amp=0.5, npts=3))
+    cells = cells_with(detector=DETECTOR.replace(" a ", " ia ").replace(" b ", " ib2 ")
+                       .replace("a b sky130", "ia ib2 sky130"))
+    deck = db.build_deck("* HEADER", cells, None, dict(amp=0.5, fclk=2.4e9), ".control\n.endc\n")
     lines = deck.strip().split("\n")
     assert lines[0].startswith("* Athalf duty-cycle corrector bench")
     assert lines[1] == "* HEADER"
-    assert lines[-1] == ".end" and lines[-3:-1] == [".param amp=0.5", ".param npts=3"]
+    assert lines[-1] == ".end" and lines[-3:-1] == [".param amp=0.5", ".param fclk=2400000000.0"]
     assert deck.index(".subckt dcc_detector") < deck.index(".include") < deck.index(".control")
     with pytest.raises(ngspice.NgspiceError, match="dcc_driver"):
         db.build_deck("* HEADER", cells.replace(".subckt dcc_driver", ".subckt other"), None, {})
-    saves = [line for line in lines if line.startswith(".save ")]
-    assert len(saves) == 1 and saves[0].endswith("@m.xdcc.xpair.xm3.msky130_fd_pr__nfet_01v8_lvt[id] "
-                                                 "@m.xdcc.xpair.xm4.msky130_fd_pr__nfet_01v8_lvt[id]")
-    assert "  let trim_n = abs(@m.xdcc.xpair.xm4.msky130_fd_pr__nfet_01v8_lvt[id])" in lines
+    assert not [line for line in lines if line.startswith(".save ")]   # the control saves
+    # the hold switches reach the detector's own integrating nodes
+    assert "spa pa_s xdcc.xdet.ia hctl 0 swhold" in lines
+    assert "spb pb_s xdcc.xdet.ib2 hctl 0 swhold" in lines
+
+
+def test_integrator_nodes_are_the_ripple_resistors_far_ends():
+    assert db.integrator_nodes(cells_with()) == ("a", "b")
+    extracted = DETECTOR.replace("XRfa a errn vss sky130_fd_pr__res_high_po w=0.69 l=8.0",
+                                 "X24 errn n7 vss sky130_fd_pr__res_high_po_0p69 l=8")
+    assert db.integrator_nodes(cells_with(detector=extracted)) == ("n7", "b")
+    with pytest.raises(ngspice.NgspiceError, match="errp"):
+        db.integrator_nodes(cells_with(detector=DETECTOR.replace("XRfb b errp", "XRfb b other")))
+    two = DETECTOR.replace(".ends", "XRx c errn vss sky130_fd_pr__res_high_po w=1 l=1\n.ends")
+    with pytest.raises(ngspice.NgspiceError, match="errn"):
+        db.integrator_nodes(cells_with(detector=two))
+    with pytest.raises(ngspice.NgspiceError, match="dcc_detector"):
+        db.integrator_nodes(PAIR)
+
+
+# the schedule of the chained runs -----------------------------------------------
+
+def test_schedule_ends_on_whole_periods_and_holds_before_each_later_point():
+    raw, (chain,) = db.schedule(db.POINTS)
+    assert [k for k, _ in raw] == list(range(len(db.POINTS)))
+    assert raw[0][1] == db.RAW_FIRST and raw[1][1] - raw[0][1] == db.RAW_NEXT
+    assert [c["index"] for c in chain] == list(range(len(db.POINTS)))
+    start = 0
+    for j, c in enumerate(chain):
+        assert isinstance(c["end"], int) and c["end"] > start
+        if j == 0:
+            assert c["hold"] is None and c["samples"] == db.FIRST_SAMPLES
+        else:
+            assert c["hold"] == (start, start + db.HOLD)
+        if 0 < j < db.AITKEN_POINTS:
+            assert c["samples"][0] == start + db.HOLD + db.SECOND_SAMPLES[0]
+        if j >= db.AITKEN_POINTS:
+            assert c["samples"] == () and c["samples_hold"] is None
+        if c["samples"]:
+            assert c["samples_hold"] == (c["samples"][-1], c["samples"][-1] + db.HOLD)
+            last = c["samples_hold"][1]
+        else:
+            last = c["hold"][1]
+        # both windows after the last release, and the settling before them
+        assert c["end"] - last == db.SETTLE + 2 * db.COR_PERIODS
+        start = c["end"]
+    with pytest.raises(ValueError):
+        db.schedule([40, 50, 45, 60])
+    with pytest.raises(ValueError):
+        db.schedule([45, 50, 55])
+
+
+def test_control_stops_once_at_each_event_and_never_at_a_run_end():
+    text, raw, (chain,) = db.control(db.ROW_POINTS, 0.68, "a", "b", ["@p[id]"], ["@n[id]"])
+    lines = text.split("\n")
+    trans = [k for k, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(trans) == 2
+    tstops = [float(lines[k].split()[2]) for k in trans]
+    assert tstops[0] == pytest.approx(raw[-1][1] * db.PERIOD, rel=1e-9)
+    assert tstops[1] == pytest.approx(chain[-1]["end"] * db.PERIOD, rel=1e-9)
+    for run, tstop in ((lines[:trans[0]], tstops[0]), (lines[trans[0]:trans[1] + 1], tstops[1])):
+        stops = [float(line.split()[-1]) for line in run if line.startswith("stop when time eq")]
+        assert stops == sorted(stops) and len(set(stops)) == len(stops)
+        assert all(0 < t < tstop * (1 - 1e-12) for t in stops)   # none at the run's end
+    raw_stops = [line for line in lines[:trans[0]] if line.startswith("stop when")]
+    assert len(raw_stops) == len(raw) - 1
+    resumes = [line for line in lines[trans[0]:trans[1]] if line == "resume"]
+    assert len(resumes) == len(raw) - 1
+    events = sum(len(c["samples"]) for c in chain) + len(chain) - 1
+    cor_stops = [line for line in lines[trans[0]:trans[1]] if line.startswith("stop when")]
+    assert len(cor_stops) == events
+    assert len([line for line in lines[trans[1]:] if line == "resume"]) == events
+    # each point reports once in each run; the later ones start from the quadratic
+    for k in range(len(db.ROW_POINTS)):
+        assert lines.count(f"echo dcc uncorrected point {k} done") == 1
+        assert lines.count(f"echo dcc corrected point {k} done") == 1
+    assert "let pa = 3 * $fa2 - 3 * $fa1 + $fa0" in lines
+    assert "let trim_n = abs(@n[id])" in lines
+
+
+def test_aitken_lines_keep_the_last_term_unless_the_terms_close_in():
+    lines = db._aitken("h", ("x0", "x1", "x2"))
+    assert lines[:3] == ["let e1 = $x1 - $x0", "let e2 = $x2 - $x1", "let h = $x2"]
+    assert "    let h = $x2 - e2 * e2 / (e2 - e1)" in lines
+    # the same rule in Python on a geometric sequence: its limit
+    def limit(x0, x1, x2):
+        e1, e2 = x1 - x0, x2 - x1
+        if e1 * e2 > 0 and abs(e2) < 0.9 * abs(e1):
+            return x2 - e2 * e2 / (e2 - e1)
+        return x2
+    assert limit(33.0 - 4, 33.0 - 2, 33.0 - 1) == pytest.approx(33.0)
+    assert limit(1.0, 2.0, 1.5) == 1.5          # not monotonic: the last term
+
+
+def test_split_chains_cuts_each_points_windows(tmp_path):
+    raw, cor = db.schedule(db.ROW_POINTS)
+    t = np.arange(0, (cor[0][-1]["end"] + 0.01) * db.PERIOD, db.PERIOD / 50)
+    sig = np.sin(t)
+    np.savetxt(tmp_path / "raw_chain.txt", np.column_stack([x for _ in range(4) for x in (t, sig)]))
+    np.savetxt(tmp_path / "cor_chain.txt", np.column_stack([x for _ in range(8) for x in (t, sig)]))
+    db.split_chains(tmp_path, raw, cor)
+    for k, end in raw:
+        data = np.loadtxt(tmp_path / f"raw_{k}.txt")
+        assert data.shape[1] == 8
+        assert data[-1, 0] == pytest.approx(end * db.PERIOD, abs=db.PERIOD / 49)
+        assert data[-1, 0] - data[0, 0] == pytest.approx((db.RAW_PERIODS + 2) * db.PERIOD, rel=0.02)
+    for c in cor[0]:
+        data = np.loadtxt(tmp_path / f"cor_{c['index']}.txt")
+        assert data.shape[1] == 16
+        assert data[-1, 0] == pytest.approx(c["end"] * db.PERIOD, abs=db.PERIOD / 49)
+    (tmp_path / "cor_chain.txt").write_text("")
+    with pytest.raises(ngspice.NgspiceError):
+        db.split_chains(tmp_path, raw, cor)
 
 
 # the trim pair's split, the crossing slope and where the pair is 90 % steered ----------
