@@ -28,21 +28,27 @@ whole period):
   uncorrected  en low all through; the first point RAW_FIRST periods from the
              operating point, each later one RAW_NEXT periods from the end of the one
              before (the chain's slow nodes start near their state)
-  corrected  en rising at T_EN; the points from the lowest up. The loop's state is the
-             detector's integrating nodes a and b (their difference, and their common
-             mode): at the start of each later point they are held for HOLD periods
-             (bench switches of 0.1 ohm, benches/dcc.sp) at the values the quadratic
-             through the three points before gives, read at the same phase of the drive,
-             and released; the first AITKEN_POINTS points (the first from the bypass,
-             the next two from the point before's value) are sampled at three times once
-             they have run a while and held again at Aitken's limit of the three samples
-             (a - b and (a + b)/2 apart; the last sample when the three do not close in
+  corrected  en rising at T_EN; the points from the lowest up (chains()). The loop's
+             state is the detector's integrating nodes a and b: at the start of each
+             later point they are held for HOLD periods (bench switches of 0.1 ohm,
+             benches/dcc.sp) at the values that the quadratic through the three points
+             before gives, and released; the first AITKEN_POINTS points (the first from
+             the bypass, the next two from the value the point before ended at) are
+             sampled at three times once they have run a while and held again at
+             Aitken's limit of the three samples. Every value is read on a whole period,
+             so at the same phase of the drive as the release, and a - b and
+             (a + b) / 2 are extrapolated apart; a point's own value for the later
+             extrapolations is Aitken's limit of its state at the starts of its two
+             windows and at its end (the last of the three when they do not close in
              geometrically). After the last release each point runs SETTLE periods and
              then the two windows of COR_PERIODS periods.
-A loop started from the bypass at every point (as this bench did before, 32 ns a point)
-settles with a time constant of about 6 ns at tt and was not settled at the end: on the
-extracted chain, sample 2 at tt, 42.5 % in, one 100 ns run gave 49.917 % over its last
-periods (unchanged from 50 ns on), where the 32 ns run gave 49.850 % and settle_pct 0.087 %.
+Before this, each point had a transient of its own for each run: 6 ns uncorrected from
+the operating point and 32 ns corrected from the bypass (en rising at 1 ns). That loop
+settles with a time constant of about 6 ns at tt, and the 32 ns runs were not settled:
+on the extracted chain at tt, mismatch sample 2, one 100 ns run from the bypass at 42.5 %
+in gave 49.917 % over its last 10 periods (the same from 50 ns on) and at 50 % 50.061 %,
+where the 32 ns runs gave 49.850 % and 50.053 % and settle_pct 0.087 %; this bench gives
+49.920 % and 50.034 % (see Cost below for the whole sweep).
 Figures, for each nominal point N (37.5 printed as 37p5):
   in_pct_N   input duty, % (athalf.waves.differential_duty of the source's
              legs, before the source resistors), over the corrected run's window
@@ -131,8 +137,8 @@ TMAX = 8.3e-12          # max step: 1/50 of the period
 # The schedule of the two runs, in periods (every boundary a whole number of periods, so
 # that a value read at one boundary is at the same phase of the drive as the next):
 RAW_FIRST = 15          # the first uncorrected point, from the operating point (6.25 ns)
-RAW_NEXT = 11           # each later uncorrected point, from the one before (4.58 ns)
-HOLD = 10               # the integrating nodes held at the start of a corrected point
+RAW_NEXT = 9            # each later uncorrected point, from the one before (3.75 ns)
+HOLD = 6                # the integrating nodes held at the start of a corrected point
 SETTLE = 4              # from the release to the earlier of the two windows
 FIRST_SAMPLES = (24, 36, 48)   # the first corrected point: samples for the extrapolation
 SECOND_SAMPLES = (8, 16, 24)   # the next ones: the same, counted from their release
@@ -352,7 +358,8 @@ def control(points, amp, node_a, node_b, trim_p, trim_n):
         for j, c in enumerate(chain):
             events += [(x, "sample", j, n) for n, x in enumerate(c["samples"])]
             if j + 1 < len(chain):
-                events.append((c["end"], "end", j, None))
+                events += [(c["end"] - 2 * COR_PERIODS, "late", j, 0),
+                           (c["end"] - COR_PERIODS, "late", j, 1), (c["end"], "end", j, None)]
         events.sort(key=lambda e: e[0])
         lines += [source("vofp", _steps([vos[c["index"]] for c in chain], ends)),
                   source("vofn", _steps([-vos[c["index"]] for c in chain], ends)),
@@ -373,8 +380,15 @@ def control(points, amp, node_a, node_b, trim_p, trim_n):
                     lines += _aitken("hc", ("sc0", "sc1", "sc2"))
                     lines += ["let pa = hc + hd / 2", "let pb = hc - hd / 2",
                               "alter vpa dc = $&pa", "alter vpb dc = $&pb"]
+            elif what == "late":
+                lines += ["let vd = va - vb", "let vc = (va + vb) / 2",
+                          f'set ld{n} = "$&vd"', f'set lc{n} = "$&vc"']
             else:
-                lines += [f'set fa{k} = "$&va"', f'set fb{k} = "$&vb"',
+                lines += ["let vd = va - vb", "let vc = (va + vb) / 2",
+                          'set ld2 = "$&vd"', 'set lc2 = "$&vc"']
+                lines += _aitken("fd", ("ld0", "ld1", "ld2")) + _aitken("fc", ("lc0", "lc1", "lc2"))
+                lines += ["let ga = fc + fd / 2", "let gb = fc - fd / 2",
+                          f'set fa{k} = "$&ga"', f'set fb{k} = "$&gb"',
                           f"echo dcc corrected point {k} done"]
                 if j + 1 < AITKEN_POINTS:
                     lines += ["let pa = va", "let pb = vb"]

@@ -17,24 +17,27 @@ vctrl is loaded by the real loop filter (lf) and an idle pump (cp: up and dn
 off, hold low, default trim code, its ib from the bias block's ib_cp), so the
 tank-rate ripple that the varactors couple onto vctrl and the oscillator's
 gain are those of the loop. vctrl's DC level comes from a bench source
-through a resistance that is R_LOW (10 ohm) until T_REL (12 ns, while the
-oscillation starts and settles) and R_HOLD (100 Mohm) from then on. The
-start-up of the oscillation shifts the varactors' mean charge: a plain .ic of
-vctrl left it 21 to 69 mV above its aim at tt, still drifting by 19 mV
-between the window's halves, and with the tuning resistor between vctrl and
-the varactors' wells (blocks/vco.spice) a 1 kohm hold released at 8 ns left
-it 15 to 24 mV above 0.40 V (doc/failures/vco-bench-vctrl-start-charge.md).
-The low resistance takes that charge away before the window opens; in the
-window (T_FROM to T_STOP, 12.5 to 22.5 ns: it opens 0.3 ns after the 200 ps
-change to R_HOLD ends) only the filter, the pump and 100 Mohm (a time
-constant of 2 ms with the filter's 20 pF) are on vctrl. Against the earlier
-window of 14 to 24 ns the bench's figures at tt moved by 0.005 % or less in
-frequency (0.1 MHz, the printed digit), 0.11 % in kvco_mhz_per_v, 0.15 % in
-pushing, amplitude and current, and 0.1 mV in vctrl's worst offset; T_REL
-stays: released at 7 ns, the points' vctrl sat up to 12.5 mV above their aim
-(tt, code 15 at 0.40 V). Each point checks its mean vctrl in the window
-against its aim (VCTRL_OFF_MAX) and its drift between the window's halves
-(VCTRL_DRIFT_MAX), 5 ns each.
+through a resistance that is R_LOW (10 ohm) until T_REL (4 ns, while the
+oscillation starts and settles) and R_HOLD (100 Mohm) from then on, and the
+varactors' node behind the tuning resistor (vtune, blocks/vco.spice) is held
+the same way through R_TUNE (1 kohm; benches/vco.sp, Rtune). The start-up of
+the oscillation shifts the varactors' mean charge: a plain .ic of vctrl left it
+21 to 69 mV above its aim at tt, and with the tuning resistor a 1 kohm hold on
+vctrl alone released at 8 ns left it 15 to 24 mV above 0.40 V
+(doc/failures/vco-bench-vctrl-start-charge.md); with vctrl alone held, vtune
+came back from the start-up's push (0.15 V) through the 2.5 kohm in some 10 ns,
+so the bench released at 12 ns and measured from 12.5 to 22.5 ns. Holding vtune
+takes that charge away in well under 4 ns; through 1 kohm and not 10 ohm, so
+that vtune's ripple at twice the tank's frequency (about 175 mV peak to peak)
+is nearly whole when the hold lets go (doc/failures/vco-bench-vtune-hold-release.md).
+In the window (T_FROM to T_STOP, 4.5 to 9.5 ns: it opens 0.3 ns after the
+200 ps change to R_HOLD ends) only the filter, the pump and 100 Mohm (a time
+constant of 2 ms with the filter's 20 pF) are on vctrl. Each point checks its
+mean vctrl in the window against its aim (VCTRL_OFF_MAX) and its drift between
+the window's halves (VCTRL_DRIFT_MAX, for halves of 2.5 ns; 5 mV when they were
+5 ns), and its amplitude's change between them (SETTLE, 2.5 %; 5 % for 5 ns).
+The run prints a `# phase:` line as each point ends (its ngspice output read as
+it comes) and its ngspice counts.
 
 Cells that the netlist does not hold are stood in for: a 20 fF estimated gate
 capacitance on each tank node for each missing input stage; a 1.05 V source
@@ -100,11 +103,13 @@ STEP = 5e-12            # max time step: 1/58 of the period at 2.9 GHz
 T_STOP = 9.5e-9
 T_FROM = 4.5e-9         # window 4.5 to 9.5 ns, after the start-up from the kick and T_REL
 MIN_AMP = 0.10          # V single-ended: below it the point did not start
-SETTLE = 0.05           # relative amplitude change between the window's halves
+SETTLE = 0.025          # relative amplitude change between the window's halves (2.5 ns
+                        # apart: 0.05 when they were 5 ns apart, the same rate of change)
 GATE_LOAD = 20e-15      # stand-in gate capacitance a tank node a missing input stage
 PUSH = 0.05             # supply pushing: vdd -5 % and +5 % at band_240, vctrl V_MID
 R_HOLD = 100e6          # vctrl's DC source in the window: far above the filter's impedance
 R_LOW = 10.0            # ... and while the oscillation starts, until T_REL
+R_TUNE = 1e3            # the varactors' node (vtune) held through this until T_REL
 T_REL = 4e-9
 # Stand-ins for cells that the netlist does not hold (values from the blocks' headers):
 # the filter (blocks/lf.spice: R, C1 and the drawn C2 with its two wire loads), the idle
@@ -115,7 +120,8 @@ LF_STAND_IN = dict(r=11.34e3, c1=19.16e-12, c2=0.356e-12, cw=20e-15)
 CP_STAND_IN_C = 0.184e-12
 DET_STAND_IN = dict(v=1.05, r=4.3e3, c=40e-15)
 VCTRL_OFF_MAX = 0.010   # V: a point's mean vctrl in the window this far from its aim fails
-VCTRL_DRIFT_MAX = 0.005  # V: ... and so does one whose mean moves this much between the halves
+VCTRL_DRIFT_MAX = 0.0025  # V: ... and so does one whose mean moves this much between the
+                          # halves (2.5 ns apart: 5 mV when they were 5 ns apart, the same rate)
 PLOT_V = [0.40, 0.625, 0.85, 1.075, 1.30]
 
 
@@ -256,7 +262,7 @@ def control(points, tag):
         lines.append(f"wrdata {tag}_{k}.dat v(outp) v(outn) i(vivco) v(vctrl)")
         lines.append("destroy all")
         lines.append(f"echo vcobench point {k} done")
-    lines += ["echo vcobench_done = 1", ".endc"]
+    lines += ["rusage traniter tranpoints trantime", "echo vcobench_done = 1", ".endc"]
     return "\n".join(lines)
 
 
@@ -269,7 +275,8 @@ def deck(points, tag, header, netlist, vdd):
     if not body.endswith(".end"):
         raise ngspice.NgspiceError("benches/vco.sp does not end with .end")
     body = body[: -len(".end")]
-    params = f".param vdd={vdd} rhold={R_HOLD:g} rlow={R_LOW:g} trel={T_REL:g}"
+    params = (f".param vdd={vdd} rhold={R_HOLD:g} rlow={R_LOW:g} rtune={R_TUNE:g} "
+              f"trel={T_REL:g}")
     tail = "\n".join([loads, params, control(points, tag), ".end", ""])
     return "\n".join([title, header, netlist, coil, body, tail])
 
@@ -345,6 +352,10 @@ def run_points(folder, points, tag, header, netlist, vdd):
     done = re.findall(r"^vcobench point (\d+) done", log, re.M)
     if len(done) != len(points):
         raise ngspice.NgspiceError(f"the {tag} run finished {len(done)} of {len(points)} points")
+    counts = rusage_counts(log)
+    if counts:
+        print(f"# ngspice counts ({tag}): {counts[-1][0]} iterations, {counts[-1][1]} time points, "
+              f"{counts[-1][2]:.1f} s of transient analysis")
     out = []
     for k, (_, aim, _) in enumerate(points):
         point = measure(folder / f"{tag}_{k}.dat")

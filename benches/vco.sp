@@ -18,7 +18,7 @@
 * Start-up: a 0.1 pC current kick into outp at 0.2 ns (1 mA for 0.1 ns, some
 * 30 mV on the tank), a small imbalance from which the oscillator must grow.
 
-.param vctrl=0.85 b0=0 b1=0 b2=0 b3=0 kick=1m rhold=100meg rlow=10 trel=12n
+.param vctrl=0.85 b0=0 b1=0 b2=0 b3=0 kick=1m rhold=100meg rlow=10 rtune=1k trel=4n
 Vsup vdd 0 {vdd}
 Vivco vdd vddvco 0
 Xvco vddvco 0 outp outn vctrl ib vco
@@ -37,11 +37,14 @@ Xcoil outp outn coil
 * source through rlow; the script checks vctrl's mean and drift in the window.
 Vctl vctl_s 0 {vctrl}
 Rctl vctl_s vctrl r = {rlow + (rhold - rlow) * min(1, max(0, (time - trel) / 200p))}
-* The varactors' node behind the tuning resistor (vtune in blocks/vco.spice) is held the
-* same way and released with vctrl: the start-up pushes charge onto it (it rose about
-* 0.15 V at tt, code 7, and took some 10 ns to come back through the 2.5 kohm), and it
-* settles at vctrl's level in the steady state, when no mean current flows in the resistor.
-Rtune vctl_s xvco.vtune r = {rlow + (rhold - rlow) * min(1, max(0, (time - trel) / 200p))}
+* The varactors' node behind the tuning resistor (vtune in blocks/vco.spice) is held too,
+* through rtune (1 kohm) until trel and then rhold: the start-up pushes charge onto it (it
+* rose about 0.15 V at tt, code 7, 0.85 V, and took some 10 ns to come back through the
+* 2.5 kohm alone), and in the steady state it sits at vctrl's level (no mean current in the
+* resistor). Not 10 ohm: vtune carries the tank's second harmonic (about 175 mV peak to
+* peak), and a stiff hold released at one phase of it left vtune 80 mV low (vctrl 47 mV
+* low in the window); through 1 kohm the ripple is nearly whole when the hold lets go.
+Rtune vctl_s xvco.vtune r = {rtune + (rhold - rtune) * min(1, max(0, (time - trel) / 200p))}
 * Band-code bits: static levels through 1 kohm (a logic output).
 Vb0 b0_s 0 {b0*vdd}
 Vb1 b1_s 0 {b1*vdd}

@@ -427,7 +427,7 @@ def test_control_stops_once_at_each_event_and_never_at_a_run_end():
     assert len(raw_stops) == len(raw) - 1
     resumes = [line for line in lines[trans[0]:trans[1]] if line == "resume"]
     assert len(resumes) == len(raw) - 1
-    events = sum(len(c["samples"]) for c in chain) + len(chain) - 1
+    events = sum(len(c["samples"]) for c in chain) + 3 * (len(chain) - 1)
     cor_stops = [line for line in lines[trans[0]:trans[1]] if line.startswith("stop when")]
     assert len(cor_stops) == events
     assert len([line for line in lines[trans[1]:] if line == "resume"]) == events

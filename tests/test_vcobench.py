@@ -125,15 +125,20 @@ def test_the_control_block_sets_each_point():
     assert first.index("alter vctl") < first.index("tran") < first.index("wrdata x_0.dat")
 
 
-def test_the_window_opens_after_the_release_and_spans_10_ns():
+def test_the_window_opens_after_the_release_and_spans_5_ns():
     # vctrl's source goes from R_LOW to R_HOLD over 200 ps from T_REL (benches/vco.sp, Rctl)
     assert vb.T_REL + 200e-12 < vb.T_FROM
-    # the drift and settling checks compare the window's halves: 5 ns each
-    assert vb.T_STOP - vb.T_FROM == pytest.approx(10e-9, rel=1e-9)
+    # the drift and settling checks compare the window's halves: 2.5 ns each, their bounds
+    # the same rates as 5 mV and 5 % over 5 ns
+    assert vb.T_STOP - vb.T_FROM == pytest.approx(5e-9, rel=1e-9)
+    half = 0.5 * (vb.T_STOP - vb.T_FROM)
+    assert vb.VCTRL_DRIFT_MAX / half == pytest.approx(0.005 / 5e-9)
+    assert vb.SETTLE / half == pytest.approx(0.05 / 5e-9)
     text = vb.control([(5, 0.4, 1.8)], "x")
     assert f"tran {vb.STEP:.3g} {vb.T_STOP:.3g} {vb.T_FROM:.3g} {vb.STEP:.3g}" in text
     deck = vb.deck([(5, 0.4, 1.8)], "x", "", "", 1.8)
     assert f"trel={vb.T_REL:g}" in deck and f"rlow={vb.R_LOW:g}" in deck
+    assert f"rtune={vb.R_TUNE:g}" in deck
 
 
 def test_ripple_of_a_known_wave_with_drift_in_either_phase():
@@ -210,3 +215,47 @@ def test_check_vctrl_picks_the_worst_in_either_order_and_fails_off_aim():
 
 def test_the_supply_is_read_from_the_header():
     assert vb.supply(".param vdd=1.71\n") == pytest.approx(1.71)
+
+
+# the streaming runner ------------------------------------------------------------
+
+STREAM_DECK = """rc in steps
+v1 in 0 pulse(0 1 0 1p 1p 1 2)
+r1 in out 1k
+c1 out 0 1n
+.control
+set num_threads=1
+tran 10n 1u
+echo marker point 0 done
+tran 10n 2u
+echo marker point 1 done
+let vend = v(out)[length(v(out)) - 1]
+echo vend = $&vend
+rusage traniter tranpoints trantime
+.endc
+.end
+"""
+
+
+def test_run_streaming_reports_each_marker_in_order_and_returns_the_figures(tmp_path):
+    seen = []
+    found, log = vb.run_streaming(STREAM_DECK, tmp_path, "s", r"^marker point", seen.append)
+    assert seen == ["marker point 0 done", "marker point 1 done"]
+    assert found["vend"] == pytest.approx(1 - np.exp(-2), abs=0.01)
+    assert (tmp_path / "s.log").read_text() == log
+    ((iters, points, seconds),) = vb.rusage_counts(log)
+    assert iters > 0 and points > 0 and seconds >= 0
+
+
+def test_run_streaming_fails_on_an_ngspice_error(tmp_path):
+    with pytest.raises(ngspice.NgspiceError):
+        vb.run_streaming("bad\nx1 a b nosuchcell\n.tran 1n 10n\n.end\n", tmp_path, "bad",
+                         r"^marker", lambda line: None)
+
+
+def test_rusage_counts_pair_up_or_fail():
+    log = ("Transient iterations = 10\nTransient timepoints = 4\nTransient analysis time = 0.5\n"
+           "Transient iterations = 30\nTransient timepoints = 9\nTransient analysis time = 1.25\n")
+    assert vb.rusage_counts(log) == [(10, 4, 0.5), (30, 9, 1.25)]
+    with pytest.raises(ngspice.NgspiceError):
+        vb.rusage_counts("Transient iterations = 10\n")
