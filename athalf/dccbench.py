@@ -102,7 +102,33 @@ then
 The trim devices are found in the netlist's dcc_pair as the devices whose gate
 is errp or errn (the sizes of the drain currents of a device's fingers add up,
 whichever end an extraction calls the drain), so that an extracted dcc_pair
-serves too.
+serves too; dcc_detector's integrating nodes likewise (integrator_nodes()).
+
+Cost and figures, before and after the chained runs (the extracted chain of
+signoff/athalf.toml at tt, mismatch samples 1 and 2 of `signoff sim signoff/athalf.toml dcc
+--corner tt --samples 2`, their headers and cells given to `python3 -m athalf.bench dcc` in
+the SIGNOFF_* variables for the chained bench; the machine shared with other runs, so the
+CPU seconds are high and vary, and ngspice's counts are the measure):
+  before  30 transients, 69,674 and 69,661 time points (15 x (6 + 32) ns); 510.8 s of
+          user CPU for the two samples run side by side (4:40 wall)
+  after   2 transients, 36,852 and 36,850 time points (70 ns uncorrected, 233 ns
+          corrected), 129,324 and 129,985 Newton iterations, 122 and 143 s of transient
+          analysis (ngspice's rusage), 124 and 141 s of user CPU (2:05 and 2:27 wall)
+  sample 1: every out_pct within 0.035 % of before (largest at 60 %, 51.186 -> 51.151),
+          duty_error_pct 1.186 -> 1.151, range_low/high 34.979 / 52.503 both times,
+          settle_pct 0.0358 -> 0.0349
+  sample 2: out_pct 0.04 to 0.09 % from before below 47.5 and above 52.5 % (the runs
+          before were not settled there: settle_pct 0.087 -> 0.026), duty_error_pct
+          0.329 -> 0.247; against one 100 ns run from the bypass at 42.5, 50 and 57.5 %
+          (49.917, 50.061 and 50.219 %, each the same from 50 ns on) before was 49.850,
+          50.053 and 50.285, after 49.920, 50.034 and 50.199
+  --row, sample 2: 24,556 time points (9 x (6 + 32) ns before, about 41,800), 87,291
+          iterations, 90 s of user CPU (1:32 wall); out_pct within 0.005 % of the
+          15-point run's, duty_error_pct 0.248, settle_pct 0.0269
+  raw_pct (uncorrected) moved by up to 0.5 % where the comparator's output is near a
+          rail (40 % in), 0.03 to 0.2 % elsewhere: each point now starts from the one
+          before it (at 42.5 %, sample 2, one 100 ns uncorrected run gave 32.143 %; before
+          32.235, after 32.025)
 """
 import math
 import os

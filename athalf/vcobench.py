@@ -99,9 +99,9 @@ from . import corners, ngspice, waves
 CODES = range(16)
 V_LO, V_HI, V_MID, V_STEP = 0.40, 1.30, 0.85, 0.05
 F_TARGET = 2.40e9
-STEP = 5e-12            # max time step: 1/58 of the period at 2.9 GHz
-T_STOP = 9.5e-9
-T_FROM = 4.5e-9         # window 4.5 to 9.5 ns, after the start-up from the kick and T_REL
+STEP = 1 / (50 * 2.40e9)  # max time step: the loop's, 1/50 of the period at 2.40 GHz
+T_STOP = 12.5e-9
+T_FROM = 7.5e-9         # window 7.5 to 12.5 ns, after the start-up from the kick and T_REL
 MIN_AMP = 0.10          # V single-ended: below it the point did not start
 SETTLE = 0.025          # relative amplitude change between the window's halves (2.5 ns
                         # apart: 0.05 when they were 5 ns apart, the same rate of change)
@@ -110,7 +110,7 @@ PUSH = 0.05             # supply pushing: vdd -5 % and +5 % at band_240, vctrl V
 R_HOLD = 100e6          # vctrl's DC source in the window: far above the filter's impedance
 R_LOW = 10.0            # ... and while the oscillation starts, until T_REL
 R_TUNE = 1e3            # the varactors' node (vtune) held through this until T_REL
-T_REL = 4e-9
+T_REL = 7e-9
 # Stand-ins for cells that the netlist does not hold (values from the blocks' headers):
 # the filter (blocks/lf.spice: R, C1 and the drawn C2 with its two wire loads), the idle
 # pump's output capacitance (blocks/lf.spice, "pump output", .ac of blocks/cp.spice), and

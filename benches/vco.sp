@@ -18,7 +18,7 @@
 * Start-up: a 0.1 pC current kick into outp at 0.2 ns (1 mA for 0.1 ns, some
 * 30 mV on the tank), a small imbalance from which the oscillator must grow.
 
-.param vctrl=0.85 b0=0 b1=0 b2=0 b3=0 kick=1m rhold=100meg rlow=10 rtune=1k trel=4n
+.param vctrl=0.85 b0=0 b1=0 b2=0 b3=0 kick=1m rhold=100meg rlow=10 rtune=1k trel=7n
 Vsup vdd 0 {vdd}
 Vivco vdd vddvco 0
 Xvco vddvco 0 outp outn vctrl ib vco
