@@ -17,7 +17,7 @@ vctrl is loaded by the real loop filter (lf) and an idle pump (cp: up and dn
 off, hold low, default trim code, its ib from the bias block's ib_cp), so the
 tank-rate ripple that the varactors couple onto vctrl and the oscillator's
 gain are those of the loop. vctrl's DC level comes from a bench source
-through a resistance that is R_LOW (10 ohm) until T_REL (4 ns, while the
+through a resistance that is R_LOW (10 ohm) until T_REL (7 ns, while the
 oscillation starts and settles) and R_HOLD (100 Mohm) from then on, and the
 varactors' node behind the tuning resistor (vtune, blocks/vco.spice) is held
 the same way through R_TUNE (1 kohm; benches/vco.sp, Rtune). The start-up of
@@ -30,7 +30,10 @@ so the bench released at 12 ns and measured from 12.5 to 22.5 ns. Holding vtune
 takes that charge away in well under 4 ns; through 1 kohm and not 10 ohm, so
 that vtune's ripple at twice the tank's frequency (about 175 mV peak to peak)
 is nearly whole when the hold lets go (doc/failures/vco-bench-vtune-hold-release.md).
-In the window (T_FROM to T_STOP, 4.5 to 9.5 ns: it opens 0.3 ns after the
+Released at 4 ns (window 4.5 to 9.5 ns), the points at 0.40 V still had their
+vctrl 3 to 25 mV above the aim (the oscillator's amplitude and tail still settle
+then, and move the varactors' mean charge): hence 7 ns.
+In the window (T_FROM to T_STOP, 7.5 to 12.5 ns: it opens 0.3 ns after the
 200 ps change to R_HOLD ends) only the filter, the pump and 100 Mohm (a time
 constant of 2 ms with the filter's 20 pF) are on vctrl. Each point checks its
 mean vctrl in the window against its aim (VCTRL_OFF_MAX) and its drift between
@@ -54,13 +57,28 @@ Runs (one transient a point, trap, step at most STEP):
 2. the band that holds 2.40 GHz nearest its middle at vctrl 0.80, 0.85 and
    0.90 V, and at 0.85 V with the supply 5 % low and 5 % high, in a second
    one (the kit costs a few seconds a deck).
-STEP (5 ps) stays finer than the loop's 8.33 ps (50 steps a cycle at
-2.40 GHz): at 8.33 ps the trapezoidal rule ran code 0 at 1.30 V 0.105 % slow
-(2.8 MHz), code 15 at 0.40 V 0.066 % and code 7 at 0.85 V 0.083 % (tt), for
-about a fifth less wall time. Wall time at tt (signoff sim signoff/athalf.toml
-vco --corner tt, one core, other runs beside it on the 8-core machine): 338 s
-for the 37 points, about 9 s each, against 360 s with the window at 14 to
-24 ns run at the same time.
+STEP is the loop's own, 8.33 ps (50 steps a cycle at 2.40 GHz). It was 5 ps: at
+8.33 ps the trapezoidal rule ran code 0 at 1.30 V 0.105 % slow (2.8 MHz), code 15 at
+0.40 V 0.066 % and code 7 at 0.85 V 0.083 % (tt), which the rows' margins (tens to
+hundreds of MHz) take; kvco and pushing are differences of nearby points and move less.
+Before and after (tt, the corner's header and cells from `signoff sim signoff/athalf.toml
+vco --corner tt`; before that command itself, after `python3 -m athalf.bench vco` with
+them in the SIGNOFF_* variables; the machine shared with other runs, so ngspice's counts
+are the measure of cost):
+  before  5 ps, released at 12 ns, window 12.5 to 22.5 ns: 4,520 time points and 13,713
+          iterations a point (code 7, 0.85 V), 37 points in two decks one after the
+          other; 1146 s of user CPU, 19:14 wall (338 s wall on a quieter machine)
+  after   8.33 ps, vtune held too, released at 7 ns, window 7.5 to 12.5 ns: 1,521 time
+          points a point (48,672 for the 32 band points, 155,481 iterations; 7,605 for
+          the 5 others); 353 s of user CPU, 5:55 wall
+  figures: every band frequency 0.05 to 0.13 % lower (1.2 to 3.2 MHz; the step's own
+          0.07 to 0.1 %), bank_low_ghz 2.1272 -> 2.1256, bank_high_ghz 2.7305 -> 2.7280,
+          least_overlap_mhz 97.31 -> 96.43, f_mid_ghz 2.4104 -> 2.4088, kvco_mhz_per_v
+          179.8 -> 180.3 (0.3 %), kvco_span 162.1 both, pushing_mhz_per_v -168.62 ->
+          -176.28 (4.5 %: the supply points' frequencies, 30 MHz apart, moved by 1.2 and
+          2.6 MHz, partly through their vctrl sitting 4.6 and under 3.2 mV off their aim),
+          amplitudes and common modes within 1 mV, vco_current_ma 2.046 -> 2.056,
+          vctrl_offset_worst_mv 2.49 -> 5.01 (the kvco points; the bound is 10 mV)
 
 Figures: f_b<code>_lo_ghz and f_b<code>_hi_ghz for each code (vctrl 0.40 and
 1.30 V), bank_low_ghz (lowest frequency of the highest code), bank_high_ghz
