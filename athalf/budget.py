@@ -108,7 +108,7 @@ LEAD, SETTLE, MEASURE = 3, 2, 4
 OFFSETS = (0.0, -10e-12, 10e-12)
 
 # the kicked transient
-N_KICKS = 32
+N_KICKS = 16
 SPACING = 16                      # cycles from one kick to the next
 SKIP = 7                          # cycles after a kick before the fit of the settled offsets
 KICK_Q = 30e-15                   # C: about 2 % of the tank's q_max

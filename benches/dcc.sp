@@ -2,8 +2,8 @@
 *
 * athalf/dccbench.py builds the deck from this file: this title line, then the corner's
 * header and the cells, then `.include netlists/dcc.spice` (the chain), then the rest of this
-* file, with its own `.param` lines appended last (the last .param wins). The defaults below
-* make the file a complete deck for the typical corner once the header and cells are put in.
+* file, then its .control block, with its own `.param` lines appended last (the last .param
+* wins). The defaults below are for the typical corner.
 *
 * Source: the tank, differential, fclk, amplitude amp (single-ended peak) about vcm, through
 * rsrc per leg (the tank's source impedance). vofp/vofn add +vos/2 and -vos/2: the DC offset
