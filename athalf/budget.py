@@ -82,6 +82,18 @@ oscillator's tuning-line resistor XRT (blocks/vco.spice): its thermal noise on
 the varactors' node (by hand, 4kT x 2.5 kohm = 6.4 nV/sqrt(Hz) times Kvco,
 high-passed by the loop: under 50 fs rms, not simulated) and its pole in the
 loop's shaping (athalf/loopmodel.py has no tuning line).
+
+Cost (`signoff sim signoff/athalf.toml budget --corner tt`, the machine shared with other
+runs; phases timed from the run folder's files). With 32 kicks: 41:47 wall, 2415 s of
+user CPU; the loop's inputs (athalf.blockparams.measure) 8.8 minutes, the pump's noise
+0.8, the kicked transient 30.8 (three oscillators for 225 ns at 200 steps a cycle: 74 %
+of the bench), the held-node noise runs 0.4 and the corrector's noise 0.8. The kicked
+transient is now N_KICKS = 16 kicks long (phases k/16, each 16 cycles from the next), half
+the length. Its figures from the 32-kick run's own data (its logs and files read again,
+no new simulation), keeping the even or the odd kicks (the phases of a 16-kick run, and
+the same shifted by 1/32 of a cycle): jitter_rms_ps 0.5021 and 0.5198 against 0.5112 with
+all 32; that spread (1.7 % either way, mostly the tail's slow sensitivity through the
+bias block's share) is what a 16-phase fit costs. BUDGET_RESULT
 """
 import math
 import re
@@ -108,7 +120,7 @@ LEAD, SETTLE, MEASURE = 3, 2, 4
 OFFSETS = (0.0, -10e-12, 10e-12)
 
 # the kicked transient
-N_KICKS = 16
+N_KICKS = 16                      # 32 before: see the module's docstring, Cost
 SPACING = 16                      # cycles from one kick to the next
 SKIP = 7                          # cycles after a kick before the fit of the settled offsets
 KICK_Q = 30e-15                   # C: about 2 % of the tank's q_max

@@ -165,7 +165,7 @@ TMAX = 8.3e-12          # max step: 1/50 of the period
 RAW_FIRST = 15          # the first uncorrected point, from the operating point (6.25 ns)
 RAW_NEXT = 9            # each later uncorrected point, from the one before (3.75 ns)
 HOLD = 6                # the integrating nodes held at the start of a corrected point
-SETTLE = 4              # from the release to the earlier of the two windows
+SETTLE = 16             # from the release to the earlier of the two windows
 FIRST_SAMPLES = (24, 36, 48)   # the first corrected point: samples for the extrapolation
 SECOND_SAMPLES = (8, 16, 24)   # the next ones: the same, counted from their release
 CHAIN_NAMES = ("cor_chain",)
@@ -250,7 +250,7 @@ def build_deck(header, cells, corner, overrides, control=""):
             lines[k] = "* (the control block saves each run's vectors itself)"
         elif line.startswith("spa "):
             lines[k] = line.replace("xdcc.xdet.a", f"xdcc.xdet.{node_a}")
-        elif line.startswith("spb "):
+        elif line.startswith("vpa "):
             lines[k] = line.replace("xdcc.xdet.b", f"xdcc.xdet.{node_b}")
     title, rest = lines[0], "\n".join(lines[1:])
     end = rest.rstrip().rfind("\n.end")
@@ -405,7 +405,7 @@ def control(points, amp, node_a, node_b, trim_p, trim_n):
                     lines += _aitken("hd", ("sd0", "sd1", "sd2"))
                     lines += _aitken("hc", ("sc0", "sc1", "sc2"))
                     lines += ["let pa = hc + hd / 2", "let pb = hc - hd / 2",
-                              "alter vpa dc = $&pa", "alter vpb dc = $&pb"]
+                              "let pd = pa - pb", "alter vpa dc = $&pd"]
             elif what == "late":
                 lines += ["let vd = va - vb", "let vc = (va + vb) / 2",
                           f'set ld{n} = "$&vd"', f'set lc{n} = "$&vc"']
@@ -422,7 +422,7 @@ def control(points, amp, node_a, node_b, trim_p, trim_n):
                     p1, p2, p3 = (chain[j - m]["index"] for m in range(3))
                     lines += [f"let pa = 3 * $fa{p1} - 3 * $fa{p2} + $fa{p3}",
                               f"let pb = 3 * $fb{p1} - 3 * $fb{p2} + $fb{p3}"]
-                lines += ["alter vpa dc = $&pa", "alter vpb dc = $&pb"]
+                lines += ["let pd = pa - pb", "alter vpa dc = $&pd"]
             lines.append("resume")
         lines.append(f"echo dcc corrected point {chain[-1]['index']} done")
         lines += ["let trim_p = " + " + ".join(f"abs({v})" for v in trim_p),

@@ -362,7 +362,7 @@ def test_build_deck_orders_its_parts_and_needs_every_cell():
     assert not [line for line in lines if line.startswith(".save ")]   # the control saves
     # the hold switches reach the detector's own integrating nodes
     assert "spa pa_s xdcc.xdet.ia hctl 0 swhold" in lines
-    assert "spb pb_s xdcc.xdet.ib2 hctl 0 swhold" in lines
+    assert "vpa pa_s xdcc.xdet.ib2 dc 0" in lines
 
 
 def test_integrator_nodes_are_the_ripple_resistors_far_ends():
