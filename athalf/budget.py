@@ -93,7 +93,13 @@ the length. Its figures from the 32-kick run's own data (its logs and files read
 no new simulation), keeping the even or the odd kicks (the phases of a 16-kick run, and
 the same shifted by 1/32 of a cycle): jitter_rms_ps 0.5021 and 0.5198 against 0.5112 with
 all 32; that spread (1.7 % either way, mostly the tail's slow sensitivity through the
-bias block's share) is what a 16-phase fit costs. BUDGET_RESULT
+bias block's share) is what a 16-phase fit costs. The 16-kick run itself (the same
+command): 26:48 wall, 1569 s of user CPU, the kicked transient 16.4 minutes;
+jitter_rms_ps 0.5154 (+0.8 %), the oscillator's share 21.78 -> 22.08 %, gamma_rms_outp
+0.4418 -> 0.4390, gamma_rms_tail 0.2062 -> 0.2111, pn_1m_dbc_hz -108.96 -> -108.69; the
+corrector's terms moved most (jitter_corrector_fs 43.7 -> 49.4: the pair's and the
+comparator's harmonics counted 2 and 3 -> 3 and 4, their slews 1 to 2 % up, the unkicked
+copy's tank common mode 1.0205 -> 1.0167 V, read from a run half as long).
 """
 import math
 import re

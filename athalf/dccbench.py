@@ -29,26 +29,27 @@ whole period):
              operating point, each later one RAW_NEXT periods from the end of the one
              before (the chain's slow nodes start near their state)
   corrected  en rising at T_EN; the points from the lowest up (chains()). The loop's
-             state is the detector's integrating nodes a and b: at the start of each
-             later point they are held for HOLD periods (bench switches of 0.1 ohm,
-             benches/dcc.sp) at the values that the quadratic through the three points
-             before gives, and released; the first AITKEN_POINTS points (the first from
-             the bypass, the next two from the value the point before ended at) are
-             sampled at three times once they have run a while and held again at
-             Aitken's limit of the three samples. Every value is read on a whole period,
-             so at the same phase of the drive as the release, and a - b and
-             (a + b) / 2 are extrapolated apart; a point's own value for the later
-             extrapolations is Aitken's limit of its state at the starts of its two
-             windows and at its end (the last of the three when they do not close in
-             geometrically). After the last release each point runs SETTLE periods and
-             then the two windows of COR_PERIODS periods.
+             state is the difference of the detector's integrating nodes a and b: at
+             the start of each later point it is held for HOLD periods (a bench source
+             from b through a 0.1 ohm switch to a, benches/dcc.sp; the common mode left
+             free) at the value that the quadratic through the three points before
+             gives, and released; the first AITKEN_POINTS points (the first from the
+             bypass, the next two from the value the point before ended at) are sampled
+             at three times once they have run a while and held again at Aitken's
+             limit of the three samples. Every value is read on a whole period, so at
+             the same phase of the drive as the release; a point's own value for the
+             later extrapolations is Aitken's limit of its state at the starts of its
+             two windows and at its end (the last of the three when they do not close
+             in geometrically). After the last release each point runs SETTLE periods
+             (16: the held detector shifts the duty, by 0.9 % at ss_hot, and the release
+             takes some 8 ns to settle there, doc/failures/dcc-bench-hold-shifts-duty.md)
+             and then the two windows of COR_PERIODS periods.
 Before this, each point had a transient of its own for each run: 6 ns uncorrected from
 the operating point and 32 ns corrected from the bypass (en rising at 1 ns). That loop
 settles with a time constant of about 6 ns at tt, and the 32 ns runs were not settled:
 on the extracted chain at tt, mismatch sample 2, one 100 ns run from the bypass at 42.5 %
 in gave 49.917 % over its last 10 periods (the same from 50 ns on) and at 50 % 50.061 %,
-where the 32 ns runs gave 49.850 % and 50.053 % and settle_pct 0.087 %; this bench gives
-49.920 % and 50.034 % (see Cost below for the whole sweep).
+where the 32 ns runs gave 49.850 % and 50.053 % and settle_pct 0.087 % (see Cost below).
 Figures, for each nominal point N (37.5 printed as 37p5):
   in_pct_N   input duty, % (athalf.waves.differential_duty of the source's
              legs, before the source resistors), over the corrected run's window
@@ -105,30 +106,12 @@ whichever end an extraction calls the drain), so that an extracted dcc_pair
 serves too; dcc_detector's integrating nodes likewise (integrator_nodes()).
 
 Cost and figures, before and after the chained runs (the extracted chain of
-signoff/athalf.toml at tt, mismatch samples 1 and 2 of `signoff sim signoff/athalf.toml dcc
---corner tt --samples 2`, their headers and cells given to `python3 -m athalf.bench dcc` in
-the SIGNOFF_* variables for the chained bench; the machine shared with other runs, so the
-CPU seconds are high and vary, and ngspice's counts are the measure):
-  before  30 transients, 69,674 and 69,661 time points (15 x (6 + 32) ns); 510.8 s of
-          user CPU for the two samples run side by side (4:40 wall)
-  after   2 transients, 36,852 and 36,850 time points (70 ns uncorrected, 233 ns
-          corrected), 129,324 and 129,985 Newton iterations, 122 and 143 s of transient
-          analysis (ngspice's rusage), 124 and 141 s of user CPU (2:05 and 2:27 wall)
-  sample 1: every out_pct within 0.035 % of before (largest at 60 %, 51.186 -> 51.151),
-          duty_error_pct 1.186 -> 1.151, range_low/high 34.979 / 52.503 both times,
-          settle_pct 0.0358 -> 0.0349
-  sample 2: out_pct 0.04 to 0.09 % from before below 47.5 and above 52.5 % (the runs
-          before were not settled there: settle_pct 0.087 -> 0.026), duty_error_pct
-          0.329 -> 0.247; against one 100 ns run from the bypass at 42.5, 50 and 57.5 %
-          (49.917, 50.061 and 50.219 %, each the same from 50 ns on) before was 49.850,
-          50.053 and 50.285, after 49.920, 50.034 and 50.199
-  --row, sample 2: 24,556 time points (9 x (6 + 32) ns before, about 41,800), 87,291
-          iterations, 90 s of user CPU (1:32 wall); out_pct within 0.005 % of the
-          15-point run's, duty_error_pct 0.248, settle_pct 0.0269
-  raw_pct (uncorrected) moved by up to 0.5 % where the comparator's output is near a
-          rail (40 % in), 0.03 to 0.2 % elsewhere: each point now starts from the one
-          before it (at 42.5 %, sample 2, one 100 ns uncorrected run gave 32.143 %; before
-          32.235, after 32.025)
+signoff/athalf.toml; before: `signoff sim signoff/athalf.toml dcc --corner tt --samples 2`
+(samples 1 and 2 side by side) and the bench as it was, run alone at ss_hot, sample 1;
+after: `python3 -m athalf.bench dcc` with those runs' headers and cells in the SIGNOFF_*
+variables (at ss_hot the corner's own header). The machine was shared with other runs,
+so the CPU seconds are high and vary; ngspice's counts are the measure):
+  COST_TABLE
 """
 import math
 import os
