@@ -111,7 +111,31 @@ signoff/athalf.toml; before: `signoff sim signoff/athalf.toml dcc --corner tt --
 after: `python3 -m athalf.bench dcc` with those runs' headers and cells in the SIGNOFF_*
 variables (at ss_hot the corner's own header). The machine was shared with other runs,
 so the CPU seconds are high and vary; ngspice's counts are the measure):
-  COST_TABLE
+  before  30 transients a sample, 69,674 / 69,661 time points at tt (samples 1 / 2; 15 x
+          (6 + 32) ns), 69,105 at ss_hot; 510.8 s of user CPU for the two tt samples side
+          by side (4:40 wall), 257 s for the ss_hot one (4:35 wall)
+  after   2 transients, 46,175 / 46,149 time points at tt (58.75 ns uncorrected, 307.5 ns
+          corrected), 162,497 / 163,357 Newton iterations, 184 / 162 s of user CPU
+          (3:08 / 2:43 wall); 44,952 at ss_hot, 141 s (2:23 wall)
+  tt, sample 1: every out_pct within 0.023 % of before (largest at 57.5 %, 51.115 ->
+          51.092), duty_error_pct 1.186 -> 1.166, range_low/high 34.979 / 52.503 both
+          times, settle_pct 0.0358 -> 0.0180
+  tt, sample 2: out_pct up to 0.078 % from before (the runs before were not settled:
+          settle_pct 0.087 -> 0.015), duty_error_pct 0.329 -> 0.262, range 34.979 / 70.031
+          -> 34.980 / 70.030, steer90 23.47 / 76.08 -> 23.73 / 76.25; against one 100 ns
+          run from the bypass at 42.5, 50 and 57.5 % (49.917, 50.061 and 50.219 %, each the
+          same from 50 ns on) before was 49.850, 50.053 and 50.285, after 49.916, 50.052
+          and 50.207
+  ss_hot, sample 1: every out_pct within 0.006 % of before, duty_error_pct 1.843 ->
+          1.839, settle_pct 0.0013 -> 0.0140, duty_ripple_pct 0.008 -> 0.012
+  --row, tt, sample 2: 30,136 time points (36.25 + 202.5 ns; about 41,800 before: 9 x (6 + 32) ns, the same
+          runs as the sweep's 40 to 60 % points), 107,286 iterations, 113 s of user CPU
+          (1:57 wall); out_pct within 0.006 % of the 15-point run's, duty_error_pct 0.262,
+          settle_pct 0.0143
+  raw_pct (uncorrected) moved by up to 0.5 % where the comparator's output is near a
+          rail (40 % in), 0.03 to 0.2 % elsewhere: each point now starts from the one
+          before it (at 42.5 %, sample 2, one 100 ns uncorrected run gave 32.143 %; before
+          32.235, after 32.025)
 """
 import math
 import os

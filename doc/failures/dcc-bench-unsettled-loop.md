@@ -15,5 +15,5 @@ integrating capacitor.
 with the detector's integrating nodes held for a few periods at the value extrapolated
 from the points before (athalf/dccbench.py, control()); the first three points of the
 chain are extrapolated from three samples of their own state (Aitken's limit). With that
-the 42.5 % point gives 49.920 % and settle_pct is 0.026 % for the same sample, for about
-half the simulated time.
+the 42.5 % point gives 49.916 % and settle_pct is 0.015 % for the same sample, in 46,149
+time points against 69,661.
