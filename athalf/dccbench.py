@@ -128,10 +128,10 @@ so the CPU seconds are high and vary; ngspice's counts are the measure):
           and 50.207
   ss_hot, sample 1: every out_pct within 0.006 % of before, duty_error_pct 1.843 ->
           1.839, settle_pct 0.0013 -> 0.0140, duty_ripple_pct 0.008 -> 0.012
-  --row, tt, sample 2: 30,136 time points (36.25 + 202.5 ns; about 41,800 before: 9 x (6 + 32) ns, the same
-          runs as the sweep's 40 to 60 % points), 107,286 iterations, 113 s of user CPU
-          (1:57 wall); out_pct within 0.006 % of the 15-point run's, duty_error_pct 0.262,
-          settle_pct 0.0143
+  --row, tt, sample 2: 30,136 time points (36.25 + 202.5 ns; about 41,800 before, 9 x
+          (6 + 32) ns, the same runs as the sweep's 40 to 60 % points), 107,286
+          iterations, 113 s of user CPU (1:57 wall); out_pct within 0.006 % of the
+          15-point run's, duty_error_pct 0.262, settle_pct 0.0143
   raw_pct (uncorrected) moved by up to 0.5 % where the comparator's output is near a
           rail (40 % in), 0.03 to 0.2 % elsewhere: each point now starts from the one
           before it (at 42.5 %, sample 2, one 100 ns uncorrected run gave 32.143 %; before
