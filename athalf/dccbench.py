@@ -107,9 +107,10 @@ serves too; dcc_detector's integrating nodes likewise (integrator_nodes()).
 
 Cost and figures, before and after the chained runs (the extracted chain of
 signoff/athalf.toml; before: `signoff sim signoff/athalf.toml dcc --corner tt --samples 2`
-(samples 1 and 2 side by side) and the bench as it was, run alone at ss_hot, sample 1;
+(samples 1 and 2 side by side) and the bench as it was, run alone at ss_hot and ff_cold,
+sample 1;
 after: `python3 -m athalf.bench dcc` with those runs' headers and cells in the SIGNOFF_*
-variables (at ss_hot the corner's own header). The machine was shared with other runs,
+variables (at ss_hot and ff_cold the corner's own header, corners.header). The machine was shared with other runs,
 so the CPU seconds are high and vary; ngspice's counts are the measure):
   before  30 transients a sample, 69,674 / 69,661 time points at tt (samples 1 / 2; 15 x
           (6 + 32) ns), 69,105 at ss_hot; 510.8 s of user CPU for the two tt samples side
@@ -128,6 +129,11 @@ so the CPU seconds are high and vary; ngspice's counts are the measure):
           and 50.207
   ss_hot, sample 1: every out_pct within 0.006 % of before, duty_error_pct 1.843 ->
           1.839, settle_pct 0.0013 -> 0.0140, duty_ripple_pct 0.008 -> 0.012
+  ff_cold, sample 1 (the corner's own header, both runs alone): 70,767 -> 47,450 time
+          points, 270 -> 191 s of user CPU (4:34 -> 3:14 wall); out_pct up to 0.067 %
+          from before at 57.5 to 70 %, where the runs before were not settled (settle_pct
+          0.0738 -> 0.0271), duty_error_pct 1.082 -> 1.021, range_low/high 34.978 / 57.509
+          -> 34.977 / 57.509, duty_ripple_pct 0.049 -> 0.056
   --row, tt, sample 2: 30,136 time points (36.25 + 202.5 ns; about 41,800 before, 9 x
           (6 + 32) ns, the same runs as the sweep's 40 to 60 % points), 107,286
           iterations, 113 s of user CPU (1:57 wall); out_pct within 0.006 % of the
