@@ -17,24 +17,30 @@ vctrl is loaded by the real loop filter (lf) and an idle pump (cp: up and dn
 off, hold low, default trim code, its ib from the bias block's ib_cp), so the
 tank-rate ripple that the varactors couple onto vctrl and the oscillator's
 gain are those of the loop. vctrl's DC level comes from a bench source
-through a resistance that is R_LOW (10 ohm) until T_REL (12 ns, while the
-oscillation starts and settles) and R_HOLD (100 Mohm) from then on. The
-start-up of the oscillation shifts the varactors' mean charge: a plain .ic of
-vctrl left it 21 to 69 mV above its aim at tt, still drifting by 19 mV
-between the window's halves, and with the tuning resistor between vctrl and
-the varactors' wells (blocks/vco.spice) a 1 kohm hold released at 8 ns left
-it 15 to 24 mV above 0.40 V (doc/failures/vco-bench-vctrl-start-charge.md).
-The low resistance takes that charge away before the window opens; in the
-window (T_FROM to T_STOP, 12.5 to 22.5 ns: it opens 0.3 ns after the 200 ps
-change to R_HOLD ends) only the filter, the pump and 100 Mohm (a time
-constant of 2 ms with the filter's 20 pF) are on vctrl. Against the earlier
-window of 14 to 24 ns the bench's figures at tt moved by 0.005 % or less in
-frequency (0.1 MHz, the printed digit), 0.11 % in kvco_mhz_per_v, 0.15 % in
-pushing, amplitude and current, and 0.1 mV in vctrl's worst offset; T_REL
-stays: released at 7 ns, the points' vctrl sat up to 12.5 mV above their aim
-(tt, code 15 at 0.40 V). Each point checks its mean vctrl in the window
-against its aim (VCTRL_OFF_MAX) and its drift between the window's halves
-(VCTRL_DRIFT_MAX), 5 ns each.
+through a resistance that is R_LOW (10 ohm) until T_REL (7 ns, while the
+oscillation starts and settles) and R_HOLD (100 Mohm) from then on, and the
+varactors' node behind the tuning resistor (vtune, blocks/vco.spice) is held
+the same way through R_TUNE (1 kohm; benches/vco.sp, Rtune). The start-up of
+the oscillation shifts the varactors' mean charge: a plain .ic of vctrl left it
+21 to 69 mV above its aim at tt, and with the tuning resistor a 1 kohm hold on
+vctrl alone released at 8 ns left it 15 to 24 mV above 0.40 V
+(doc/failures/vco-bench-vctrl-start-charge.md); with vctrl alone held, vtune
+came back from the start-up's push (0.15 V) through the 2.5 kohm in some 10 ns,
+so the bench released at 12 ns and measured from 12.5 to 22.5 ns. Holding vtune
+takes that charge away in well under 4 ns; through 1 kohm and not 10 ohm, so
+that vtune's ripple at twice the tank's frequency (about 175 mV peak to peak)
+is nearly whole when the hold lets go (doc/failures/vco-bench-vtune-hold-release.md).
+Released at 4 ns (window 4.5 to 9.5 ns), the points at 0.40 V still had their
+vctrl 3 to 25 mV above the aim (the oscillator's amplitude and tail still settle
+then, and move the varactors' mean charge): hence 7 ns.
+In the window (T_FROM to T_STOP, 7.5 to 12.5 ns: it opens 0.3 ns after the
+200 ps change to R_HOLD ends) only the filter, the pump and 100 Mohm (a time
+constant of 2 ms with the filter's 20 pF) are on vctrl. Each point checks its
+mean vctrl in the window against its aim (VCTRL_OFF_MAX) and its drift between
+the window's halves (VCTRL_DRIFT_MAX, for halves of 2.5 ns; 5 mV when they were
+5 ns), and its amplitude's change between them (SETTLE, 2.5 %; 5 % for 5 ns).
+The run prints a `# phase:` line as each point ends (its ngspice output read as
+it comes) and its ngspice counts.
 
 Cells that the netlist does not hold are stood in for: a 20 fF estimated gate
 capacitance on each tank node for each missing input stage; a 1.05 V source
@@ -51,13 +57,28 @@ Runs (one transient a point, trap, step at most STEP):
 2. the band that holds 2.40 GHz nearest its middle at vctrl 0.80, 0.85 and
    0.90 V, and at 0.85 V with the supply 5 % low and 5 % high, in a second
    one (the kit costs a few seconds a deck).
-STEP (5 ps) stays finer than the loop's 8.33 ps (50 steps a cycle at
-2.40 GHz): at 8.33 ps the trapezoidal rule ran code 0 at 1.30 V 0.105 % slow
-(2.8 MHz), code 15 at 0.40 V 0.066 % and code 7 at 0.85 V 0.083 % (tt), for
-about a fifth less wall time. Wall time at tt (signoff sim signoff/athalf.toml
-vco --corner tt, one core, other runs beside it on the 8-core machine): 338 s
-for the 37 points, about 9 s each, against 360 s with the window at 14 to
-24 ns run at the same time.
+STEP is the loop's own, 8.33 ps (50 steps a cycle at 2.40 GHz). It was 5 ps: at
+8.33 ps the trapezoidal rule ran code 0 at 1.30 V 0.105 % slow (2.8 MHz), code 15 at
+0.40 V 0.066 % and code 7 at 0.85 V 0.083 % (tt), which the rows' margins (tens to
+hundreds of MHz) take; kvco and pushing are differences of nearby points and move less.
+Before and after (tt, the corner's header and cells from `signoff sim signoff/athalf.toml
+vco --corner tt`; before that command itself, after `python3 -m athalf.bench vco` with
+them in the SIGNOFF_* variables; the machine shared with other runs, so ngspice's counts
+are the measure of cost):
+  before  5 ps, released at 12 ns, window 12.5 to 22.5 ns: 4,520 time points and 13,713
+          iterations a point (code 7, 0.85 V), 37 points in two decks one after the
+          other; 1146 s of user CPU, 19:14 wall (338 s wall on a quieter machine)
+  after   8.33 ps, vtune held too, released at 7 ns, window 7.5 to 12.5 ns: 1,521 time
+          points a point (48,672 for the 32 band points, 155,481 iterations; 7,605 for
+          the 5 others); 353 s of user CPU, 5:55 wall
+  figures: every band frequency 0.05 to 0.13 % lower (1.2 to 3.2 MHz; the step's own
+          0.07 to 0.1 %), bank_low_ghz 2.1272 -> 2.1256, bank_high_ghz 2.7305 -> 2.7280,
+          least_overlap_mhz 97.31 -> 96.43, f_mid_ghz 2.4104 -> 2.4088, kvco_mhz_per_v
+          179.8 -> 180.3 (0.3 %), kvco_span 162.1 both, pushing_mhz_per_v -168.62 ->
+          -176.28 (4.5 %: the supply points' frequencies, 30 MHz apart, moved by 1.2 and
+          2.6 MHz, partly through their vctrl sitting 4.6 and under 3.2 mV off their aim),
+          amplitudes and common modes within 1 mV, vco_current_ma 2.046 -> 2.056,
+          vctrl_offset_worst_mv 2.49 -> 5.01 (the kvco points; the bound is 10 mV)
 
 Figures: f_b<code>_lo_ghz and f_b<code>_hi_ghz for each code (vctrl 0.40 and
 1.30 V), bank_low_ghz (lowest frequency of the highest code), bank_high_ghz
@@ -84,6 +105,9 @@ aim or drifts (above).
 """
 import os
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -93,16 +117,18 @@ from . import corners, ngspice, waves
 CODES = range(16)
 V_LO, V_HI, V_MID, V_STEP = 0.40, 1.30, 0.85, 0.05
 F_TARGET = 2.40e9
-STEP = 5e-12            # max time step: 1/58 of the period at 2.9 GHz
-T_STOP = 22.5e-9
-T_FROM = 12.5e-9        # window 12.5 to 22.5 ns, after the start-up from the kick and T_REL
+STEP = 1 / (50 * 2.40e9)  # max time step: the loop's, 1/50 of the period at 2.40 GHz
+T_STOP = 12.5e-9
+T_FROM = 7.5e-9         # window 7.5 to 12.5 ns, after the start-up from the kick and T_REL
 MIN_AMP = 0.10          # V single-ended: below it the point did not start
-SETTLE = 0.05           # relative amplitude change between the window's halves
+SETTLE = 0.025          # relative amplitude change between the window's halves (2.5 ns
+                        # apart: 0.05 when they were 5 ns apart, the same rate of change)
 GATE_LOAD = 20e-15      # stand-in gate capacitance a tank node a missing input stage
 PUSH = 0.05             # supply pushing: vdd -5 % and +5 % at band_240, vctrl V_MID
 R_HOLD = 100e6          # vctrl's DC source in the window: far above the filter's impedance
 R_LOW = 10.0            # ... and while the oscillation starts, until T_REL
-T_REL = 12e-9
+R_TUNE = 1e3            # the varactors' node (vtune) held through this until T_REL
+T_REL = 7e-9
 # Stand-ins for cells that the netlist does not hold (values from the blocks' headers):
 # the filter (blocks/lf.spice: R, C1 and the drawn C2 with its two wire loads), the idle
 # pump's output capacitance (blocks/lf.spice, "pump output", .ac of blocks/cp.spice), and
@@ -112,8 +138,62 @@ LF_STAND_IN = dict(r=11.34e3, c1=19.16e-12, c2=0.356e-12, cw=20e-15)
 CP_STAND_IN_C = 0.184e-12
 DET_STAND_IN = dict(v=1.05, r=4.3e3, c=40e-15)
 VCTRL_OFF_MAX = 0.010   # V: a point's mean vctrl in the window this far from its aim fails
-VCTRL_DRIFT_MAX = 0.005  # V: ... and so does one whose mean moves this much between the halves
+VCTRL_DRIFT_MAX = 0.0025  # V: ... and so does one whose mean moves this much between the
+                          # halves (2.5 ns apart: 5 mV when they were 5 ns apart, the same rate)
 PLOT_V = [0.40, 0.625, 0.85, 1.075, 1.30]
+
+
+def run_streaming(deck, folder, name, marker, report):
+    """ngspice.run with its output read as it comes: each line of the log that matches the
+    regular expression MARKER is handed to REPORT (the bench prints a progress line for it
+    at once, so that a long run shows each point as it completes). Otherwise as
+    ngspice.run, strict: a missing ngspice, a non-zero exit or an ngspice error message
+    raises NgspiceError; returns (figures, log). ngspice's output is line-buffered through
+    stdbuf where that exists (a pipe would otherwise hold the markers to the end)."""
+    if not shutil.which("ngspice"):
+        raise ngspice.NgspiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+    env.setdefault("SPICE_USERINIT_DIR", str(ngspice._spiceinit(folder)))
+    command = ["ngspice", "-b", path.name]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", "-eL"] + command
+    pattern = re.compile(marker)
+    lines = []
+    with subprocess.Popen(command, cwd=folder, env=env, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as proc:
+        for line in proc.stdout:
+            lines.append(line)
+            if pattern.search(line):
+                report(line.strip())
+        code = proc.wait()
+    log = "".join(lines)
+    (folder / f"{name}.log").write_text(log)
+    errors = [m.group(0) for m in ngspice._ERROR.finditer(log)]
+    if code != 0 or errors:
+        bad = [line for line in log.split("\n") if ngspice._ERROR.search(line)][:3]
+        raise ngspice.NgspiceError(f"{path}: exit {code}: {' | '.join(bad) or log[-300:]}")
+    return ngspice.figures(log), log
+
+
+def progress(text):
+    """Print a progress line at once (signoff shows a long bench's lines as they come)."""
+    print(text, flush=True)
+
+
+def rusage_counts(log):
+    """Transient iterations, time points and analysis time (s) of each transient of LOG
+    (ngspice's `rusage traniter tranpoints trantime`), as a list of three-tuples."""
+    it = [int(x) for x in re.findall(r"^Transient iterations\s*=\s*(\d+)", log, re.M)]
+    tp = [int(x) for x in re.findall(r"^Transient timepoints\s*=\s*(\d+)", log, re.M)]
+    tm = [float(x) for x in re.findall(rf"^Transient analysis time\s*=\s*({ngspice.NUMBER})",
+                                       log, re.M)]
+    if not (len(it) == len(tp) == len(tm)):
+        raise ngspice.NgspiceError("the log's rusage lines do not pair up")
+    return list(zip(it, tp, tm))
 
 
 def supply(header):
@@ -199,7 +279,8 @@ def control(points, tag):
         lines.append(f"tran {STEP:.3g} {T_STOP:.3g} {T_FROM:.3g} {STEP:.3g}")
         lines.append(f"wrdata {tag}_{k}.dat v(outp) v(outn) i(vivco) v(vctrl)")
         lines.append("destroy all")
-    lines += ["echo vcobench_done = 1", ".endc"]
+        lines.append(f"echo vcobench point {k} done")
+    lines += ["rusage traniter tranpoints trantime", "echo vcobench_done = 1", ".endc"]
     return "\n".join(lines)
 
 
@@ -212,7 +293,8 @@ def deck(points, tag, header, netlist, vdd):
     if not body.endswith(".end"):
         raise ngspice.NgspiceError("benches/vco.sp does not end with .end")
     body = body[: -len(".end")]
-    params = f".param vdd={vdd} rhold={R_HOLD:g} rlow={R_LOW:g} trel={T_REL:g}"
+    params = (f".param vdd={vdd} rhold={R_HOLD:g} rlow={R_LOW:g} rtune={R_TUNE:g} "
+              f"trel={T_REL:g}")
     tail = "\n".join([loads, params, control(points, tag), ".end", ""])
     return "\n".join([title, header, netlist, coil, body, tail])
 
@@ -273,7 +355,25 @@ def run_points(folder, points, tag, header, netlist, vdd):
     points = [tuple(p) + (vdd,) if len(p) == 2 else tuple(p) for p in points]
     for old in folder.glob(f"{tag}_*.dat"):
         old.unlink()
-    found, _ = ngspice.run(deck(points, tag, header, netlist, vdd), folder, tag)
+    if not re.search(r"^\s*\.subckt\s+vco\b.*?^\s*X\S*\s+\S+\s+vtune\b.*?^\s*\.ends", netlist,
+                     re.M | re.I | re.S):
+        raise ngspice.NgspiceError("the vco cell has no node vtune (its tuning line) to preset")
+
+    def report(line):
+        k = int(line.split()[2])
+        code, aim, vsup = points[k]
+        progress(f"# phase: {tag} point {k + 1} of {len(points)} done (code {code}, "
+                 f"vctrl {aim:g} V, supply {vsup:g} V)")
+
+    found, log = run_streaming(deck(points, tag, header, netlist, vdd), folder, tag,
+                               r"^vcobench point \d+ done", report)
+    done = re.findall(r"^vcobench point (\d+) done", log, re.M)
+    if len(done) != len(points):
+        raise ngspice.NgspiceError(f"the {tag} run finished {len(done)} of {len(points)} points")
+    counts = rusage_counts(log)
+    if counts:
+        print(f"# ngspice counts ({tag}): {counts[-1][0]} iterations, {counts[-1][1]} time points, "
+              f"{counts[-1][2]:.1f} s of transient analysis")
     out = []
     for k, (_, aim, _) in enumerate(points):
         point = measure(folder / f"{tag}_{k}.dat")
