@@ -1,12 +1,34 @@
 """Block parameters of the model at one corner, measured on the transistor blocks.
 
-    measure(folder, corner=None, parts=None, jobs=2) -> dict
+    measure(folder, corner=None, parts=None, jobs=2, table="full") -> dict
 
 Runs short decks of the blocks at the corner through athalf.ngspice.header_text
 ($SIGNOFF_HEADER) and netlist_text ($SIGNOFF_NETLIST), at most JOBS ngspice runs at a
 time, each in its own sub-folder of FOLDER, and returns the figures below (SI units).
 PARTS selects a subset of PARTS (all when None); a part that needs another's figure
 (the lock point of "vco") uses a stated default when that part is not asked for.
+
+TABLE sets how much of the oscillator table "vco" measures:
+  "full"  every code at every point of VCTRL_POINTS (48 points; the model and logic
+          benches, whose runs visit every band, use it). band_lock is the code nearest
+          2.40 GHz at the park voltage (lock_point).
+  "loop"  the reduced table (the loop and budget benches): all 16 codes at the park
+          voltage (park_v of "park", else PARK_DEFAULT) for the logic's band search
+          (athalf.search.search), then the band that the search ends on and its neighbours
+          (loop_bands) at the two outer points (0.40 and 1.30 V), 22 points or fewer. Each
+          fully measured band's row is the quadratic through its three points (the park
+          point standing for the middle one) read at VCTRL_POINTS, as in the full table.
+          Every other band's row is a stated stand-in, not a measurement: the nearest
+          fully measured band's quadratic scaled by the ratio that puts it through that
+          band's own measured point at the park voltage (reduced_table). The model takes
+          those rows as the full table's (behaviour.model_params needs all 16 bands), so a
+          model run that leaves the fully measured bands runs on stand-ins. band_lock is the
+          search's band (it is fully measured, or measure raises), and kvco, the pump and
+          v_lock_v are measured there.
+Both tables give band_f_park_hz (each code's frequency at the park voltage on its row's
+curve), band_search (athalf.search.search's code on them), band_nearest (athalf.search.nearest)
+and search_cal_ok; the reduced table also band_full (the fully measured codes) and
+band_stand_in (for each code -1 when measured, else the code whose shape it takes).
 
 "vco" (benches/model_vco.sp: vco, bank, coil, the real bias, the div2_cml and dcc_pair
 inputs as loads, and vctrl in the loop's condition: the real lf and an idle cp on it,
@@ -105,9 +127,11 @@ import numpy as np
 from scipy import integrate, optimize
 
 from . import behaviour, corners, divbench, ngspice, pumpbench, waves
+from . import search as searchrule
 
 ROOT = corners.ROOT
 PARTS = ("vco", "filter", "pump", "park", "divider", "bias", "dcc")
+TABLES = ("full", "loop")
 F_TARGET = 2.40e9
 F_REF = 200e6
 PERIOD_REF = 1 / F_REF
@@ -189,11 +213,24 @@ def lock_point(vpoints, table, park_v, target=F_TARGET):
     vpoints = np.asarray(vpoints, dtype=float)
     if table.ndim != 2 or table.shape[1] != vpoints.size or table.shape[0] < 1:
         raise BlockParamError(f"the band table is {table.shape}, not codes x {vpoints.size} points")
+    band = int(np.argmin(np.abs(park_frequencies(vpoints, table, park_v) - target)))
+    return band, lock_voltage(vpoints, table[band], park_v, target, band)
+
+
+def park_frequencies(vpoints, table, park_v):
+    """Each row's frequency at PARK_V on the quadratic through its points."""
+    vpoints = np.asarray(vpoints, dtype=float)
     mid = vpoints[vpoints.size // 2]
-    fits = [quadratic(vpoints, row) for row in table]
-    at_park = [a + b * (park_v - mid) + c * (park_v - mid) ** 2 for a, b, c in fits]
-    band = int(np.argmin(np.abs(np.array(at_park) - target)))
-    a, b, c = fits[band]
+    fits = [quadratic(vpoints, row) for row in np.asarray(table, dtype=float)]
+    return np.array([a + b * (park_v - mid) + c * (park_v - mid) ** 2 for a, b, c in fits])
+
+
+def lock_voltage(vpoints, row, park_v, target=F_TARGET, band=None):
+    """The vctrl where the quadratic through one band's ROW (its frequencies at VPOINTS) gives
+    TARGET: of its two roots, the one nearest PARK_V."""
+    vpoints = np.asarray(vpoints, dtype=float)
+    mid = vpoints[vpoints.size // 2]
+    a, b, c = quadratic(vpoints, row)
     # roots of c x^2 + b x + (a - target), in the form that loses no digits when c is small
     disc = b * b - 4 * c * (a - target)
     roots = []
@@ -204,9 +241,10 @@ def lock_point(vpoints, table, park_v, target=F_TARGET):
         if c:
             roots.append(q / c)
     if not roots:
-        raise BlockParamError(f"band {band}'s quadratic never reaches {target / 1e9:.4g} GHz")
+        name = "the band" if band is None else f"band {band}"
+        raise BlockParamError(f"{name}'s quadratic never reaches {target / 1e9:.4g} GHz")
     x = min(roots, key=lambda r: abs(r + mid - park_v))
-    return band, float(x + mid)
+    return float(x + mid)
 
 
 def cycle_means(t, y, edges):
@@ -426,11 +464,68 @@ def _vco_point(path, aim=None):
     return waves.frequency(t, vp - vn, 0.0, t_from=VCO_T_FROM), mean
 
 
-def run_vco_table(folder, header, netlist, vdd, codes):
-    points = [(c, v) for c in codes for v in VCTRL_POINTS]
-    tag = f"table{codes[0]}"
+def run_vco_table(folder, header, netlist, vdd, codes, vpoints=VCTRL_POINTS, tag=None):
+    """Each code of CODES at each vctrl of VPOINTS: {(code, v): (frequency, mean vctrl)}."""
+    return run_vco_points(folder, header, netlist, vdd, [(c, v) for c in codes for v in vpoints],
+                          tag or f"table{codes[0]}")
+
+
+def run_vco_points(folder, header, netlist, vdd, points, tag):
+    """The oscillator table's deck at the (code, vctrl) POINTS, one transient each:
+    {(code, v): (frequency, mean vctrl)}."""
     ngspice.run(_vco_deck(points, tag, header, netlist, vdd), folder, tag)
     return {(c, v): _vco_point(Path(folder) / f"{tag}_{k}.dat", v) for k, (c, v) in enumerate(points)}
+
+
+def loop_bands(code, codes=16):
+    """The bands that the reduced table measures at every vctrl point: CODE (the search's)
+    and its neighbours."""
+    return [c for c in (code - 1, code, code + 1) if 0 <= c < codes]
+
+
+def reduced_table(park_v, row, full, vpoints=VCTRL_POINTS):
+    """The oscillator table of the reduced measurement (measure's table="loop").
+
+    ROW: {code: (frequency, mean vctrl)} of all 16 codes at the park voltage PARK_V; FULL:
+    {code: [(frequency, mean vctrl) at each of VPOINTS]} of the fully measured codes, whose
+    point at the park voltage is ROW's (VPOINTS' middle point stands for it). Returns
+    (table, f_park, stand_in): table 16 x len(vpoints), each fully measured code's row
+    from the quadratic through its measured points (at_points, as the full table); every
+    other code's row is a stand-in: the nearest fully measured code's quadratic scaled by
+    the ratio that puts it through the code's own point at the park voltage (its
+    frequency at its mean vctrl). f_park: each code's frequency at PARK_V on its row's
+    curve. stand_in: for each code, -1 when it is measured, else the code whose shape it
+    takes."""
+    if sorted(row) != list(range(16)):
+        raise BlockParamError(f"the park-voltage row has codes {sorted(row)}, not 0..15")
+    if not full:
+        raise BlockParamError("the reduced table needs one fully measured code or more")
+    vpoints = np.asarray(vpoints, dtype=float)
+    curves = {}
+    for code, pts in full.items():
+        if len(pts) != vpoints.size:
+            raise BlockParamError(f"code {code} has {len(pts)} points, not {vpoints.size}")
+        means = np.array([m for _, m in pts])
+        freqs = np.array([f for f, _ in pts])
+        a, b, c = quadratic(means, freqs)
+        mid = means[means.size // 2]
+        curves[code] = (lambda v, a=a, b=b, c=c, mid=mid:
+                        a + b * (np.asarray(v, dtype=float) - mid)
+                        + c * (np.asarray(v, dtype=float) - mid) ** 2)
+    table, f_park, stand_in = np.empty((16, vpoints.size)), np.empty(16), []
+    for code in range(16):
+        if code in curves:
+            table[code] = curves[code](vpoints)
+            f_park[code] = float(curves[code](park_v))
+            stand_in.append(-1)
+            continue
+        near = min(curves, key=lambda n: (abs(n - code), n))
+        f_own, m_own = row[code]
+        ratio = f_own / float(curves[near](m_own))
+        table[code] = ratio * curves[near](vpoints)
+        f_park[code] = ratio * float(curves[near](park_v))
+        stand_in.append(int(near))
+    return table, f_park, stand_in
 
 
 def at_points(means, freqs, points=VCTRL_POINTS):
@@ -626,9 +721,10 @@ def run_dcc_trim(folder, header, netlist, vdd, corner, cm):
 
 # ---------------------------------------------------------------- the measurement
 
-def measure(folder, corner=None, parts=None, jobs=2):
+def measure(folder, corner=None, parts=None, jobs=2, table="full"):
     """The block parameters at CORNER (a corners.Corner or its name; default the current
-    one); see the module's docstring. PARTS: an iterable of PARTS, all when None."""
+    one); see the module's docstring. PARTS: an iterable of PARTS, all when None. TABLE:
+    "full" (every code at every vctrl point) or "loop" (the reduced table: TABLES)."""
     started = time.monotonic()
     if corner is None:
         corner = corners.current()
@@ -640,6 +736,9 @@ def measure(folder, corner=None, parts=None, jobs=2):
     unknown = parts - set(PARTS)
     if unknown or not parts:
         raise BlockParamError(f"unknown parts {sorted(unknown)}; parts are {', '.join(PARTS)}")
+    if table not in TABLES:
+        raise BlockParamError(f"unknown table {table!r}; tables are {', '.join(TABLES)}")
+    reduced = table == "loop" and "vco" in parts
     folder = Path(folder)
     header = ngspice.header_text(corner)
     netlist = ngspice.netlist_text()
@@ -650,7 +749,8 @@ def measure(folder, corner=None, parts=None, jobs=2):
              "dcc": ("bias", "dcc_pair", "dcc_comparator", "dcc_driver", "dcc_detector")}
     for part in parts:
         _need_cells(netlist, *needs[part])
-    out = {"corner": corner.name, "vdd": vdd, "parts": sorted(parts), "wall_s": {}}
+    out = {"corner": corner.name, "vdd": vdd, "parts": sorted(parts), "wall_s": {},
+           "table": table if "vco" in parts else "none"}
 
     def timed(name, fn, *args):
         sub = folder / name
@@ -662,7 +762,7 @@ def measure(folder, corner=None, parts=None, jobs=2):
 
     with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
         first = {}
-        if "vco" in parts:
+        if "vco" in parts and not reduced:
             first["table_lo"] = pool.submit(timed, "vco_lo", run_vco_table, header, netlist, vdd, range(0, 8))
             first["table_hi"] = pool.submit(timed, "vco_hi", run_vco_table, header, netlist, vdd, range(8, 16))
         if "vco" in parts:
@@ -686,14 +786,45 @@ def measure(folder, corner=None, parts=None, jobs=2):
                                         (filt["r_ohm"], filt["c1_f"], filt["c2_block_f"]))
         second = {}
         if "vco" in parts:
-            table = {**first["table_lo"].result(), **first["table_hi"].result()}
-            f = np.array([at_points([table[(c, v)][1] for v in VCTRL_POINTS],
-                                    [table[(c, v)][0] for v in VCTRL_POINTS]) for c in range(16)])
-            out["vctrl_offset_max_v"] = max(abs(table[(c, v)][1] - v) for c in range(16)
-                                            for v in VCTRL_POINTS)
             park_v = first["park"].result()["park_v"] if "park" in parts else PARK_DEFAULT
-            band, v_lock = lock_point(VCTRL_POINTS, f, park_v)
-            out.update(vctrl_points_v=list(VCTRL_POINTS), band_f_hz=f.tolist(), band_lock=band,
+            if reduced:
+                # one run at a time through the pool, as every other deck here
+                row_pts = pool.submit(timed, "vco_park", run_vco_points, header, netlist, vdd,
+                                      [(c, park_v) for c in range(16)], "park_row").result()
+                row = {c: row_pts[(c, park_v)] for c in range(16)}
+                # the search on the row's own points picks the bands to measure fully
+                first_pick = searchrule.search([f for f, _ in (row[c] for c in range(16))]).code
+                codes = loop_bands(first_pick)
+                ends = (VCTRL_POINTS[0], VCTRL_POINTS[-1])
+                end_pts = pool.submit(timed, "vco_bands", run_vco_table, header, netlist, vdd,
+                                      codes, ends, "bands").result()
+                full = {c: [end_pts[(c, ends[0])], row[c], end_pts[(c, ends[1])]] for c in codes}
+                f, f_park, stand_in = reduced_table(park_v, row, full)
+                offsets = [abs(row[c][1] - park_v) for c in range(16)]
+                offsets += [abs(end_pts[(c, v)][1] - v) for c in codes for v in ends]
+                out["vctrl_offset_max_v"] = max(offsets)
+                out.update(band_full=codes, band_stand_in=stand_in)
+            else:
+                points = {**first["table_lo"].result(), **first["table_hi"].result()}
+                f = np.array([at_points([points[(c, v)][1] for v in VCTRL_POINTS],
+                                        [points[(c, v)][0] for v in VCTRL_POINTS]) for c in range(16)])
+                out["vctrl_offset_max_v"] = max(abs(points[(c, v)][1] - v) for c in range(16)
+                                                for v in VCTRL_POINTS)
+                f_park = park_frequencies(VCTRL_POINTS, f, park_v)
+            found = searchrule.search(f_park)
+            nearest = searchrule.nearest(f_park)
+            if reduced:
+                # the loop starts where the logic's search ends: that band is the lock band
+                band = found.code
+                if band not in out["band_full"]:
+                    raise BlockParamError(f"the search ends on band {band}, which the reduced "
+                                          f"table did not measure fully ({out['band_full']})")
+                v_lock = lock_voltage(VCTRL_POINTS, f[band], park_v, band=band)
+            else:
+                band, v_lock = lock_point(VCTRL_POINTS, f, park_v)
+            out.update(vctrl_points_v=list(VCTRL_POINTS), band_f_hz=np.asarray(f).tolist(),
+                       band_f_park_hz=[float(x) for x in f_park], band_search=found.code,
+                       band_nearest=nearest, search_cal_ok=int(found.cal_ok), band_lock=band,
                        v_lock_v=v_lock)
             second["lock"] = pool.submit(timed, "vco_lock", run_vco_lock, header, netlist, vdd, band, v_lock)
             if "pump" in parts:

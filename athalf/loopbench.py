@@ -1,27 +1,38 @@
 """Bench `loop`: the whole athalf netlist on transistors, closed and locking.
 
-Phases (each announced by a `# phase:` line as it starts):
-1. Block parameters (athalf.blockparams, every part, at this corner): the
-   model's figures. Its oscillator table (every code at every vctrl point, on
-   the transistor oscillator in the loop's condition) picks the band, they
-   place the closed loop's start (below), and they run the model.
-2. Band search, as the start-up logic ends it: the code whose frequency at
-   the park voltage is nearest 2.40 GHz, from that table.
+Phases (each announced by a `# phase:` line as it starts; each one's wall seconds and the
+CPU seconds of the ngspice runs that ended in it follow as a `# cost:` comment):
+1. Block parameters (athalf.blockparams, every part, at this corner, one ngspice run at
+   a time): the model's figures, with the reduced oscillator table (table "loop": all 16
+   codes at the park voltage, the search's band and its neighbours at every vctrl point,
+   on the transistor oscillator in the loop's condition; the other bands' rows are
+   stated stand-ins, blockparams' docstring). They pick the band, place the closed
+   loop's start (below), and run the model.
+2. Band search, as the start-up logic ends it: athalf.search.search (the logic's own
+   rule) on the 16 codes' frequencies at the park voltage from those runs
+   (search_band; nearest_band beside it, and each one's error at park).
 3. Operating point: the whole macro's op for that code, continued from 27 C
    (class Start).
    Band check: one open-loop run of the whole macro with hold high (vctrl
    parked) at that code (park_f_ghz); a run more than BAND_CHECK off the
    table falls back to the search by parked runs (a binary search over the
-   four bits, then the nearer neighbour).
+   four bits, then the nearer neighbour), which must land on a band that the
+   reduced table measured fully.
 4. Closed loop: that band code, the default pump trim, vctrl and C1 preset
-   near lock, a reference with a phase error against the divider's first
-   edge; trap at a step of 1/50 of the oscillator period or less. The run is
+   near lock, the tail gate, the varactors' node vtune and the bank's kicked
+   nodes preset at their running levels (main), a reference with a phase error
+   against the divider's first edge; trap at a step of 1/50 of the oscillator
+   period or less. The run is
    one ngspice session in pipe mode, advanced in segments of reference
    cycles: it stops once settled (the last 2 x 20 offsets within
    SETTLE_PTP peak to peak, their two 20-cycle means within SETTLE_DRIFT
    of each other, and C1's pull within SETTLE_PULL), else at the cap of
-   CAP_CYCLES reference cycles. Only the
-   vectors that the figures use are saved (.save in benches/loop.sp).
+   CAP_CYCLES reference cycles, and a loop at its cap unsettled is an error of
+   the bench (a line starting `Error`, after the figures). Each check reads
+   only its last CHECK_READ cycles (Session.recent). Only the
+   vectors that the figures use are saved (.save in benches/loop.sp). The
+   session's ngspice counts (rusage: Newton iterations, time points) and CPU
+   seconds are printed at the step and at the end.
 5. Reference step (the comparison of the row model_agreement): once the loop has
    settled (or at the cap), the reference's frequency steps by REF_STEP_HZ (+1 MHz,
    +12 MHz at the output), phase-continuous (step_reference), and STEP_CYCLES more
@@ -35,17 +46,20 @@ Phases (each announced by a `# phase:` line as it starts):
 The run from hold release is a frequency step and a phase step: vctrl and C1
 are preset so that at the first fb edge C1 stands where the model's table
 (blockparams, measured in this run at this corner) puts the oscillator
-step_aim_mhz off 2.40 GHz; vctrl stands higher by push_mv, the charge that the
-varactors move as the oscillation grows (read from a short run of the closed
-deck with its reference held back), and the reference is placed PHASE_ERROR
-ahead of the feedback. The offset is the one that, with that
-phase error, the loop equations (measured Icp, Kvco, R, C1, C2) settle soonest:
-fb lagging asks the pump for charge, and an oscillator that starts slow needs
-that charge on C1 anyway, so that the loop equations hardly excite C1's slow
-settling (the zero at fc/4). From the parked voltage, 2 to 25 MHz off, the
-transistors took 210 to more than 320 reference cycles to settle; from this
-start 130 to 210, against 56 to 73 in the loop equations: C1's slow settling
-is still excited (doc/failures/loop-slow-settling.md).
+step_aim_mhz off 2.40 GHz, and the reference is placed PHASE_ERROR ahead of the
+feedback. The offset is the one that, with that phase error, the loop equations
+(measured Icp, Kvco, R, C1, C2) settle soonest: fb lagging asks the pump for
+charge, and an oscillator that starts slow needs that charge on C1 anyway, so
+that the loop equations hardly excite C1's slow settling (the zero at fc/4).
+The varactors move charge onto vctrl as the oscillation grows (the push: C2 about
+110 mV above C1 at the first fb edge at tt, read from a short run of the closed
+deck with its reference held back); vtune now starts below vctrl by that charge
+over the varactors' capacitance (vtune_preset), so that the charge stays on the
+varactors, and the tail gate and the bank's nodes start below their operating
+points by their kicks, so that the oscillator does not drift under the loop as
+they relax. From the parked voltage, 2 to 25 MHz off, the transistors took 210
+to more than 320 reference cycles to settle; with the push and the tail gate
+alone 90 to 120 (doc/failures/loop-slow-settling.md, loop-settle-at-a-turn.md).
 step_mhz is the response's measured size: the largest deviation of the output
 frequency (over AVERAGE feedback periods) from its final value.
 
@@ -99,7 +113,31 @@ transistors, schematic with estimated wire loads):
   c1_pull_ps             the mean offset that C1's charging still asks of the pump over
                          the last LAST cycles (c1_pull): the offset's distance from rest
   cycles_run             reference cycles that the closed loop ran
-  settled                1 if it stopped by the settling test, 0 at the cap
+  settled                1 if it stopped by the settling test, 0 at the cap (then
+                         the bench prints an Error line after its figures)
+  f_lock_ppm             the output frequency at lock (12 over fb's mean period over the
+                         last LAST cycles before the step) off 2.40 GHz; more than
+                         F_LOCK_PPM either way is an Error of the bench
+  search_band, nearest_band  the logic's search's band and the nearest at the park
+                         voltage (search_band_err_mhz, nearest_band_err_mhz: their
+                         frequencies there less 2.40 GHz; search_cal_ok)
+  step_fit_bw_mhz, step_fit_pm_deg  the -3 dB bandwidth and phase margin of the loop
+                         equations (this run's Icp, Kvco, R, C1, C2) whose gain (Icp Kvco
+                         scaled by step_fit_gain) and delay fit the transistors' response
+                         to the reference step (step_fit; misfit step_fit_rms_pct);
+                         model_step_fit_* the same fit of the model's response;
+                         loop_bw_mhz, loop_pm_deg the loop equations' own, unfitted
+  push_free_mv           the push of the start without the vtune preset (first dry run);
+                         vtune_preset_mv vtune's preset less vctrl's; push_mv, c1_start_mv
+                         C2's push above C1 and C1's rise at the first fb edge with it
+  bank_kick_mv, bank_start_mv  the bank's nodes' largest start-up kick without presets,
+                         and their largest distance after it from their operating point
+                         with them
+  plan_cycles            the loop equations' cycles to settle from the start as run
+                         (start_df_mhz: where C1 puts the oscillator at the first fb edge)
+  closed_loop_iterations, closed_loop_timepoints  ngspice's transient Newton iterations
+                         and time points up to the step; step_iterations, step_timepoints
+                         after it
 
 What sets the static phase error: the PFD compares ref and fb where each
 crosses its own switching point, not at vdd/2. The reference edge is the
@@ -112,6 +150,7 @@ pump's up/down mismatch and its charge at zero offset need the loop to
 offset (blocks/cp.spice: -0.3 to -1.1 fC at zero offset, a few ps at an
 Icp of about 100 uA). Its sign: positive means that feedback lags.
 """
+import math
 import os
 import re
 import shutil
@@ -134,6 +173,7 @@ SETTLE_DRIFT = 0.5e-12      # ... and their two LAST-cycle means within 0.5 ps
 SETTLE_PULL = 1e-12         # ... and C1's charging current asks for no more than 1 ps of offset
 FIRST_CHECK = 60            # reference cycles before the first check of settling
 SEGMENT = 10                # reference cycles between checks
+CHECK_READ = 42             # reference cycles that each check reads: 2 x LAST offsets and a margin
 SLICE = (100e-9, 130e-9)    # the closed loop's 30 ns slice whose wall time is printed
 STEP = 1 / (F_OUT * 50)     # 8.33 ps: 1/50 of the oscillator period
 PARK_V = 0.85               # vctrl that hold parks (doc/blocks.md)
@@ -143,7 +183,10 @@ PHASE_ERROR = 200e-12       # the closed loop starts with feedback lagging by th
 BAND_CHECK = 15e6           # a parked run this far off the table's frequency: search by parked runs
 AVERAGE = 3                 # feedback periods averaged for the output frequency
 REF_STEP_HZ = 1e6           # the comparison's reference step after lock: +1 MHz (+12 MHz out)
-STEP_CYCLES = 60            # reference cycles run after the step
+STEP_CYCLES = 48            # reference cycles run after the step: the model error's peak (13.5
+                            # to 17.5 cycles after it) and the overshoot (38 to 46) are past
+STEP_FIT_RMS = 10.0         # %: the loop equations must fit a step response this well, rms
+F_LOCK_PPM = 20.0           # ppm: the output at lock may lie this far from 2.40 GHz
 MODEL_STEP_AT = 160         # the model's cycles at rest before its step (as the model bench)
 TEDGE = 50e-12              # the reference's edges (benches/loop.sp, tedge)
 GATE_STILL = 0.1e-3         # V: a tail gate that moves less adds no term to the gain fit
@@ -153,6 +196,8 @@ VTUNE = "xdut.xvco.vtune"   # the varactors' node inside the oscillator
 TAIL_GATE = "xdut.xvco.ng"  # the oscillator's filtered tail gate (kvco_fit's second term)
 LOOP_VECTORS = ("v(ref)", "v(xdut.fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vsupply)", f"v({VTUNE})",
                 "v(xdut.xlf.mid)", f"v({TAIL_GATE})")
+BANK_NODES = tuple(f"xdut.xbank.{n}{k}" for k in range(4) for n in ("a", "c", "bb"))
+NODE_STILL = 1e-3           # V: a bank node kicked less than this is left to the operating point
 MODEL_PARTS = None          # blockparams.measure's parts for the model: all (model_params needs each)
 
 
@@ -218,6 +263,7 @@ class Session:
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                      stderr=subprocess.STDOUT)
         self.log, self.started, self.time = [], False, 0.0
+        self.plot, self.marks = None, []
         self.command(f"source {name}.sp")
 
     def command(self, *lines):
@@ -250,6 +296,59 @@ class Session:
             raise ngspice.NgspiceError(f"{self.name}: stop time {t_stop:g} is not past {self.time:g}")
         self.command("delete all", f"stop when time > {t_stop:.9g}", "resume" if self.started else "run")
         self.started, self.time = True, t_stop
+        if self.plot is None:
+            self.plot = self._echo("$curplot")
+        self.marks.append((t_stop, self._count()))
+
+    def _echo(self, what):
+        text = self.command(f"echo athalf-echo {what}")
+        found = re.findall(r"(?m)^athalf-echo (\S+)\s*$", text)
+        if not found:
+            raise ngspice.NgspiceError(f"{self.name}: no answer to echo {what}")
+        return found[-1]
+
+    def _count(self):
+        """The number of time points of the transient so far."""
+        text = self.command("let athalf_n = length(time)", "print athalf_n")
+        found = re.findall(rf"(?m)^athalf_n\s*=\s*({ngspice.NUMBER})\s*$", text)
+        if not found:
+            raise ngspice.NgspiceError(f"{self.name}: the run's length was not printed")
+        return int(round(float(found[-1])))
+
+    def recent(self, names, t_from, file):
+        """NAMES from the last stop at or before T_FROM on (from the run's start when no stop
+        lies there), written with wrdata to FILE and read back: the vectors of the running
+        transient, sliced in a plot of their own (setscale to the slice's time), so that a
+        check reads its last cycles and not the whole record."""
+        if self.plot is None:
+            raise ngspice.NgspiceError(f"{self.name}: no transient has run")
+        before = [n for t, n in self.marks if t <= t_from]
+        lo = max(before[-1] - 1, 0) if before else 0
+        plot = self.plot
+        self.command("setplot new")
+        scratch = self._echo("$curplot")
+        end = f"length({plot}.time)-1"
+        lines = [f"let athalf_t = {plot}.time[{lo},{end}]"]
+        lines += [f"let athalf_{k} = {plot}.{name}[{lo},{end}]" for k, name in enumerate(names)]
+        lines += ["setscale athalf_t", f"wrdata {file} " + " ".join(f"athalf_{k}" for k in range(len(names))),
+                  f"setplot {plot}", f"destroy {scratch}"]
+        self.command(*lines)
+        return ngspice.read_wrdata(self.folder / file, len(names))
+
+    def cost(self):
+        """The run's cost so far: ngspice's own counts (rusage: Newton iterations of the
+        transient, its time points accepted and rejected) and the process's CPU seconds
+        (its user and system time, /proc)."""
+        text = self.command("rusage all")
+        counts = {}
+        for key, label in (("iterations", "Transient iterations"), ("timepoints", "Transient timepoints"),
+                           ("accepted", "Accepted timepoints"), ("rejected", "Rejected timepoints")):
+            found = re.findall(rf"(?m)^{label}\s*=\s*({ngspice.NUMBER})", text)
+            if not found:
+                raise ngspice.NgspiceError(f"{self.name}: rusage printed no {label}")
+            counts[key] = int(float(found[-1]))
+        counts["cpu_s"] = process_cpu_s(self.proc.pid)
+        return counts
 
     def vectors(self, names, file):
         """Write NAMES with wrdata to FILE in the run folder and read them back."""
@@ -269,6 +368,43 @@ class Session:
         (self.folder / f"{self.name}.log").write_text("".join(self.log))
         if check and self.proc.returncode != 0:
             raise ngspice.NgspiceError(f"{self.name}: ngspice exit {self.proc.returncode}")
+
+
+def process_cpu_s(pid):
+    """User and system CPU seconds of the running process PID (/proc/PID/stat)."""
+    try:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+    except OSError as error:
+        raise ngspice.NgspiceError(f"no CPU time for process {pid}: {error}") from error
+    fields = stat[stat.rindex(")") + 2:].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+class Costs:
+    """Each phase's wall seconds and the CPU seconds of the ngspice runs that ended in it
+    (the children's rusage), printed as `# cost:` lines when the next phase starts:
+    comments, no figures (both move with the machine's load)."""
+
+    def __init__(self):
+        self.name, self.wall, self.cpu = None, 0.0, 0.0
+
+    @staticmethod
+    def _children():
+        import resource
+        use = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return use.ru_utime + use.ru_stime
+
+    def phase(self, name):
+        self.close()
+        phase(name)
+        self.name, self.wall, self.cpu = name, time.perf_counter(), self._children()
+
+    def close(self):
+        if self.name is not None:
+            print(f"# cost: {self.name}: {time.perf_counter() - self.wall:.1f} s wall, "
+                  f"{self._children() - self.cpu:.1f} s CPU of the ngspice runs that ended in it",
+                  flush=True)
+        self.name = None
 
 
 def _op_nodes(folder, text, name):
@@ -336,31 +472,39 @@ def choose_band(folder, body, vdd, start):
 
 
 def table_park_frequency(measured, band):
-    """The block parameters' table's frequency (Hz) of BAND at the measured park voltage,
-    on the quadratic through that band's points (blockparams.quadratic)."""
-    from . import blockparams
-    v = np.asarray(measured["vctrl_points_v"], dtype=float)
-    a, b, c = blockparams.quadratic(v, np.asarray(measured["band_f_hz"], dtype=float)[band])
-    x = float(measured["park_v"]) - v[v.size // 2]
-    return float(a + b * x + c * x * x)
+    """The block parameters' frequency (Hz) of BAND at the measured park voltage
+    (blockparams band_f_park_hz: on the quadratic through the band's measured points, or
+    its stated stand-in for a band that the reduced table measured at the park voltage
+    only)."""
+    f_park = np.asarray(measured["band_f_park_hz"], dtype=float)
+    if f_park.shape != (16,):
+        raise waves.WaveError(f"the park-voltage frequencies are {f_park.shape}, not 16 codes")
+    return float(f_park[band])
 
 
-def table_band(measured):
-    """The band search on the block parameters' oscillator table (every code at every vctrl
-    point, measured on the transistor oscillator in the loop's condition): the code whose
-    frequency at the park voltage is nearest 2.40 GHz, as the logic's search ends
-    (blockparams.lock_point). Prints the table's park frequency of it and of its
-    neighbours."""
-    from . import blockparams
-    shape = np.shape(measured["band_f_hz"])
-    if shape != (16, len(measured["vctrl_points_v"])):
-        raise waves.WaveError(f"the oscillator table is {shape}, not 16 codes x the vctrl points")
-    band, _ = blockparams.lock_point(measured["vctrl_points_v"], measured["band_f_hz"],
-                                     float(measured["park_v"]), F_OUT)
-    for c in (band - 1, band, band + 1):
+def search_band(measured):
+    """The band that the logic's search ends on (athalf.search.search, the logic's own rule)
+    on the block parameters' frequencies of the 16 codes at the park voltage (band_f_park_hz,
+    from the transistor oscillator in the loop's condition, this bench's own runs). Prints
+    search_band, nearest_band (athalf.search.nearest) and each one's frequency error at the
+    park voltage (MHz), whether the search's calibration succeeds (search_cal_ok), and the
+    park frequencies of the search's band and its neighbours."""
+    from . import search
+    f_park = np.asarray(measured["band_f_park_hz"], dtype=float)
+    found = search.search(f_park)
+    near = search.nearest(f_park)
+    if int(measured["band_lock"]) != found.code:
+        raise waves.WaveError(f"the block parameters' lock band {measured['band_lock']} is not the "
+                              f"search's {found.code}")
+    print(f"search_band = {found.code}")
+    print(f"nearest_band = {near}")
+    print(f"search_band_err_mhz = {(f_park[found.code] - F_OUT) / 1e6:.6g}")
+    print(f"nearest_band_err_mhz = {(f_park[near] - F_OUT) / 1e6:.6g}")
+    print(f"search_cal_ok = {int(found.cal_ok)}")
+    for c in (found.code - 1, found.code, found.code + 1):
         if 0 <= c <= 15:
-            print(f"table_park_f_b{c}_ghz = {table_park_frequency(measured, c) / 1e9:.6g}", flush=True)
-    return band
+            print(f"table_park_f_b{c}_ghz = {f_park[c] / 1e9:.6g}", flush=True)
+    return found.code
 
 
 def reference_delay(fb_edges, error=PHASE_ERROR, earliest=1e-9):
@@ -439,7 +583,7 @@ def voltage_for(measured, band, f_target):
     return float(np.interp(f_target, f, grid))
 
 
-def closed_deck_start(folder, body, params, t_stop=11e-9):
+def closed_deck_start(folder, body, params, t_stop=11e-9, extra=BANK_NODES):
     """The closed-loop deck's own first feedback edges and the push: its reference held
     back (first edge at 1 us), up to its first fb edge the run is the closed loop's own
     (same deck, same operating point, the pump idle). Returns (fb's rising edges, C2's
@@ -447,25 +591,63 @@ def closed_deck_start(folder, body, params, t_stop=11e-9):
     less the preset vc0: the charge that the varactors move as the oscillation grows
     lifts C2, and a little of it reaches C1), the tail gate's kick (its mean over the run's
     last KICK_WINDOW less its value at t = 0: the growing swing lifts the oscillator's tail
-    node, which kicks its filtered gate through the tail device's capacitance) and the
-    tail gate at t = 0. The parked
+    node, which kicks its filtered gate through the tail device's capacitance), the
+    tail gate at t = 0, and for each node of EXTRA (saved in this run only, written to
+    preset.dat) its (value at t = 0, kick) the same way. The parked
     run's edges do not serve: with vctrl and C1 preset elsewhere the operating point can
     leave the dividers in another state (the first offset came out 1.9 ns, not 0.2 ns, at
     tt)."""
     dry = dict(params, tdel="1e-06", tstop=f"{t_stop:.6g}")
-    ngspice.run(deck("loop", body, dry), folder, "loop_edges")
+    text = deck("loop", body, dry)
+    if extra:
+        probes = " ".join(f"v({n})" for n in extra)
+        text, saves = re.subn(r"(?m)^(\.save .*)$", lambda m: f"{m[1]}\n.save {probes}", text, count=1)
+        text, writes = re.subn(r"(?m)^(wrdata loop\.dat .*)$", lambda m: f"{m[1]}\nwrdata preset.dat {probes}",
+                               text, count=1)
+        if saves != 1 or writes != 1:
+            raise ngspice.NgspiceError("benches/loop.sp has no .save line or no wrdata of loop.dat")
+    ngspice.run(text, folder, "loop_edges")
     t, vectors = ngspice.read_wrdata(Path(folder) / "loop.dat", len(LOOP_VECTORS))
     edges = waves.crossings(t, vectors[1], float(params["vdd"]) / 2, "rise")
     if edges.size < 1:
         raise waves.WaveError("the closed-loop deck gave no feedback edge in its first 11 ns")
     v_c2, v_c1 = model_start(t, vectors[3], vectors[6], edges[0])
     vc0 = float(params["vc0"])
-    gate = vectors[7]
     late = t >= t[-1] - KICK_WINDOW
     if np.count_nonzero(late) < 2:
         raise waves.WaveError("the closed-loop deck's first run is too short for the tail gate's kick")
-    kick = float(np.trapezoid(gate[late], t[late]) / (t[late][-1] - t[late][0])) - float(gate[0])
-    return edges, v_c2 - vc0, v_c1 - vc0, kick, float(gate[0])
+
+    def kick(y):
+        return float(np.trapezoid(y[late], t[late]) / (t[late][-1] - t[late][0])) - float(y[0])
+
+    gate = vectors[7]
+    nodes = {}
+    if extra:
+        t_x, columns = ngspice.read_wrdata(Path(folder) / "preset.dat", len(extra))
+        if t_x.shape != t.shape or np.any(t_x != t):
+            raise ngspice.NgspiceError("preset.dat and loop.dat have different time points")
+        nodes = {n: (float(y[0]), kick(y)) for n, y in zip(extra, columns)}
+    return edges, v_c2 - vc0, v_c1 - vc0, kick(gate), float(gate[0]), nodes
+
+
+def vtune_preset(d2, d1, c_var, c_other, c1):
+    """How far below vctrl (V) the varactors' node vtune starts so that the charge that
+    the varactors move as the oscillation grows stays on them: in the start without it,
+    C2 (C_OTHER, the capacitance on vctrl beside the varactors, and the varactors' own
+    C_VAR) rose D2 and C1 D1 (closed_deck_start), a charge (C_OTHER + C_VAR) D2 + C1 D1;
+    vtune preset that charge over C_VAR lower takes it back. The varactors' capacitance
+    at rest is not their C_VAR with the swing (blockparams c_var_f): the second dry run
+    shows what push is left (push_mv)."""
+    if not all(np.isfinite(x) for x in (d2, d1, c_var, c_other, c1)) or min(c_var, c_other, c1) <= 0:
+        raise waves.WaveError("the vtune preset needs finite pushes and positive capacitances")
+    return ((c_other + c_var) * d2 + c1 * d1) / c_var
+
+
+def node_presets(nodes, least=NODE_STILL):
+    """.ic values of the nodes whose start-up kick (closed_deck_start's (value at t = 0,
+    kick)) is LEAST or more: each at its value at t = 0 less its kick, so that after the
+    kick it stands at its level at rest, as the tail gate."""
+    return {n: v0 - k for n, (v0, k) in nodes.items() if abs(k) >= least}
 
 
 def settled(offsets, pull=None, last=LAST, ptp=SETTLE_PTP, drift=SETTLE_DRIFT, most=SETTLE_PULL):
@@ -731,6 +913,84 @@ def model_error(t0_a, t_fb_a, t0_b, t_fb_b):
     return waves.response_error_pct(ta - t0_a, fa, tb - t0_b, fb_, step), step
 
 
+def loop_step_track(times, gain, delay, loop, step_out, average=AVERAGE):
+    """The loop equations' output-frequency response (Hz, from its value before the step) to
+    a reference frequency step at t = 0 that moves the output by STEP_OUT at rest: the
+    closed-loop transfer of athalf.loopmodel (LOOP = Icp, Kvco, R, C1, C2) with Icp Kvco
+    scaled by GAIN, delayed by DELAY (s), and averaged as waves.frequency_track averages
+    AVERAGE feedback periods (the mean over AVERAGE / F_REF centred on each time), at
+    TIMES (s from the step)."""
+    from scipy import signal
+    from . import loopmodel
+    icp, kvco, r, c1, c2 = loop
+    if not (np.isfinite(gain) and gain > 0 and np.isfinite(delay)):
+        raise waves.WaveError(f"a loop response needs a positive gain and a finite delay, not "
+                              f"{gain!r}, {delay!r}")
+    tf = loopmodel.transfer(icp * gain, kvco, N_DIV, r, c1, c2)
+    a, b, c, d = signal.tf2ss(tf.num / N_DIV, tf.den)
+    # the step response's integral in closed form over A's eigenvectors (the closed loop's
+    # poles are distinct and none is at 0): x(t) = A^-1 (e^At - I) B, y = C x + D, and
+    # its integral C A^-1 (A^-1 (e^At - I) - t) B + D t
+    lam, vec = np.linalg.eig(a)
+    left = (c @ vec)[0]
+    right = np.linalg.solve(vec, b[:, 0])
+
+    def integral(x):
+        x = np.clip(np.asarray(x, dtype=float), 0.0, None)
+        e = (np.expm1(np.outer(x, lam)) / lam - x[:, None]) / lam
+        return np.real(e @ (left * right)) + d[0, 0] * x
+
+    width = average / F_REF
+    x = np.asarray(times, dtype=float) - delay
+    return step_out * (integral(x + width / 2) - integral(x - width / 2)) / width
+
+
+def step_fit(times, response, loop, step_out, most_rms=STEP_FIT_RMS):
+    """The loop that fits an output-frequency response to a reference frequency step (TIMES
+    from the step's first reference edge, RESPONSE in Hz from the value before it, as
+    ref_step_response gives): the loop equations (loop_step_track, LOOP's R, C1, C2) with a
+    fitted gain (Icp Kvco scaled) and a fitted delay (0 to two reference periods: the
+    PFD samples once a period), least squares over the whole response. Returns a dict:
+    gain, delay_s, bw_hz (the fitted loop's -3 dB bandwidth, loopmodel.bandwidth_3db),
+    pm_deg (its phase margin) and rms_pct (the misfit, rms, in % of STEP_OUT); a misfit
+    over MOST_RMS % raises (no loop of this shape made the response)."""
+    from scipy import optimize
+    from . import loopmodel
+    times, response = waves._arrays(times, response)
+    if times.size < 10 or not (np.isfinite(step_out) and step_out != 0):
+        raise waves.WaveError("a step fit needs ten points or more and a non-zero step")
+    icp, kvco, r, c1, c2 = loop
+
+    def misfit(p):
+        return (loop_step_track(times, math.exp(p[0]), p[1], loop, step_out) - response) / step_out
+
+    best = None
+    for g0 in (0.5, 1.0, 2.0):
+        fit = optimize.least_squares(misfit, [math.log(g0), 0.5 / F_REF],
+                                     bounds=([math.log(0.05), 0.0], [math.log(20.0), 2 / F_REF]),
+                                     x_scale=[0.1, 0.1 / F_REF], max_nfev=200)
+        if best is None or fit.cost < best.cost:
+            best = fit
+    gain, delay = math.exp(best.x[0]), float(best.x[1])
+    rms = float(np.sqrt(np.mean(misfit(best.x) ** 2)) * 100)
+    if not rms <= most_rms:
+        raise waves.WaveError(f"the loop equations fit the step response only to {rms:.3g} % rms")
+    return {"gain": gain, "delay_s": delay, "rms_pct": rms,
+            "bw_hz": loopmodel.bandwidth_3db(icp * gain, kvco, N_DIV, r, c1, c2),
+            "pm_deg": loopmodel.phase_margin(icp * gain, kvco, N_DIV, r, c1, c2)}
+
+
+def lock_frequency_ppm(t_fb, last=LAST):
+    """The output frequency at lock (N_DIV over fb's mean period over its last LAST periods)
+    off 2.40 GHz, in ppm."""
+    t_fb = np.asarray(t_fb, dtype=float)
+    if t_fb.size < last + 1 or not np.all(np.isfinite(t_fb)) or np.any(np.diff(t_fb) <= 0):
+        raise waves.WaveError(f"{t_fb.size} feedback edges: too few, or not rising, for the lock "
+                              "frequency")
+    f = N_DIV * last / (t_fb[-1] - t_fb[-1 - last])
+    return (f / F_OUT - 1) * 1e6
+
+
 def step_reference(session, tdel, cycles, vdd, step_hz=REF_STEP_HZ, after=STEP_CYCLES):
     """Step the reference source vref (benches/loop.sp: pulse, first rising edge at TDEL,
     period 1/F_REF, TEDGE edges) of a running SESSION by STEP_HZ after CYCLES reference
@@ -748,13 +1008,16 @@ def step_reference(session, tdel, cycles, vdd, step_hz=REF_STEP_HZ, after=STEP_C
     return t_alter
 
 
-def closed_loop(folder, text, tdel, vdd, r, icp):
+def closed_loop(folder, text, tdel, vdd, r, icp, costs=None):
     """Run the closed loop in segments until settled or at the cap, then step the reference's
     frequency by REF_STEP_HZ and run STEP_CYCLES more cycles. Returns the vectors, the
-    reference cycles run before the step, and the time of the step (the stop at which the
+    reference cycles run before the step, the time of the step (the stop at which the
     reference's source was altered, in a low half of its wave: the data before it are the
-    lock's, and the new period starts at the next rising edge). Prints the wall time of the
-    closed loop's SLICE (a comment, no figure: wall time depends on the machine)."""
+    lock's, and the new period starts at the next rising edge) and the session's cost at
+    the step and at the end (Session.cost). Each settling check reads only the last
+    CHECK_READ reference cycles (Session.recent: the run stops there too). Prints the wall
+    time of the closed loop's SLICE (a comment, no figure: wall time depends on the
+    machine)."""
     session = Session(folder, "loop", text)
     try:
         session.advance(tdel + SLICE[0])
@@ -764,10 +1027,16 @@ def closed_loop(folder, text, tdel, vdd, r, icp):
         print(f"# timing: the closed loop from {SLICE[0] * 1e9:.0f} to {SLICE[1] * 1e9:.0f} ns took "
               f"{took:.1f} s of wall time", flush=True)
         cycles = FIRST_CHECK
+        names = [LOOP_VECTORS[k] for k in (0, 1, 3, 6)]
         while True:
+            # a stop CHECK_READ % SEGMENT cycles before each check, so that the check
+            # CHECK_READ cycles later finds one where its read starts
+            t_from = tdel + (cycles - CHECK_READ) / F_REF
+            t_mark = tdel + (cycles - CHECK_READ % SEGMENT) / F_REF
+            if t_mark > session.time:
+                session.advance(t_mark)
             session.advance(tdel + cycles / F_REF)
-            names = [LOOP_VECTORS[k] for k in (0, 1, 3, 6)]
-            t, (ref, fb, vctrl, mid) = session.vectors(names, "check.dat")
+            t, (ref, fb, vctrl, mid) = session.recent(names, t_from, "check.dat")
             t_ref = waves.crossings(t, ref, vdd / 2, "rise")
             _, offsets = waves.edge_offsets(t_ref, waves.crossings(t, fb, vdd / 2, "rise"))
             pull = c1_pull(t, vctrl, mid, t_ref, r, icp)
@@ -777,14 +1046,19 @@ def closed_loop(folder, text, tdel, vdd, r, icp):
             if done or cycles >= CAP_CYCLES:
                 break
             cycles = min(cycles + SEGMENT, CAP_CYCLES)
-        phase(f"reference step of {REF_STEP_HZ / 1e6:g} MHz")
+        at_step = session.cost()
+        if costs is not None:
+            costs.phase(f"reference step of {REF_STEP_HZ / 1e6:g} MHz")
+        else:
+            phase(f"reference step of {REF_STEP_HZ / 1e6:g} MHz")
         t_alter = step_reference(session, tdel, cycles, vdd)
+        at_end = session.cost()
         t, vectors = session.vectors(LOOP_VECTORS, "loop.dat")
     finally:
         session.close(check=False)
     if session.proc.returncode != 0:
         raise ngspice.NgspiceError(f"loop: ngspice exit {session.proc.returncode}")
-    return t, vectors, cycles, t_alter
+    return t, vectors, cycles, t_alter, (at_step, at_end)
 
 
 def main(folder, argv):
@@ -792,23 +1066,28 @@ def main(folder, argv):
     vdd = corner.vdd
     body = prefix(corner)
     start = Start(folder, body, vdd)
-    # The model's block parameters, measured here at this corner (benches share no results):
-    # their oscillator table picks the band, they place the closed loop's start near lock,
-    # and they run the model for the comparison.
-    phase("block parameters")
+    costs = Costs()
+    # The model's block parameters, measured here at this corner (benches share no results),
+    # with the reduced oscillator table: every code at the park voltage (the search), the
+    # search's band and its neighbours at every vctrl point (blockparams.measure, table
+    # "loop"). They pick the band, place the closed loop's start near lock, and run the model.
+    costs.phase("block parameters")
     from . import blockparams
-    measured = blockparams.measure(folder / "blocks", corner, parts=MODEL_PARTS, jobs=1)
-    phase("band search")
-    band = table_band(measured)
-    phase("operating point")
+    measured = blockparams.measure(folder / "blocks", corner, parts=MODEL_PARTS, jobs=1, table="loop")
+    costs.phase("band search")
+    band = search_band(measured)
+    costs.phase("operating point")
     start(band)
-    phase("band check")
+    costs.phase("band check")
     f_park, _ = parked_frequency(folder, body, vdd, band, start)
     print(f"park_f_ghz = {f_park / 1e9:.6g}", flush=True)
     if abs(f_park - table_park_frequency(measured, band)) > BAND_CHECK:
         print(f"# the parked run is {(f_park - table_park_frequency(measured, band)) / 1e6:.3g} MHz off the "
               "table's: band search by parked runs", flush=True)
         band, _ = choose_band(folder, body, vdd, start)
+        if band not in measured["band_full"]:
+            raise waves.WaveError(f"the parked runs chose band {band}, which the reduced table did not "
+                                  f"measure fully ({measured['band_full']})")
     print(f"band = {band}")
     kvco = float(measured["kvco_hz_per_v"])
     loop = (float(measured["icp_gain_a"]), kvco, float(measured["r_ohm"]), float(measured["c1_f"]),
@@ -816,33 +1095,66 @@ def main(folder, argv):
     v_lock = voltage_for(measured, band, F_OUT)
     params = {"vdd": vdd, "band": band, "trim": DEFAULT_TRIM, "vc0": f"{v_lock:.6g}", "tref": f"{1 / F_REF:.6g}",
               "tmax": f"{STEP:.4g}", "tankcm": TANK_CM}
-    phase("closed loop")
+    costs.phase("closed loop")
     closed_body = body + "\n" + start(band)
-    # The start: the deck's first nanoseconds from the lock voltage give the push (C2 and
-    # C1 above their preset when the first fb edge comes); the loop equations then give C1's
-    # offset; the deck's own fb edges at that preset place the reference.
-    # The tail gate is preset below its operating point by the kick that the growing swing
-    # gives it, so that it starts at its running level, as after the band search's
-    # microseconds: left alone it relaxes with about 180 ns, and the oscillator's frequency
-    # with it by 1 to 3 MHz, which the loop tracks with several ps of extra offset for a
-    # microsecond (doc/failures/loop-settle-at-a-turn.md).
-    _, d2, d1, kick, gate_op = closed_deck_start(folder, closed_body, params)
-    df, n_plan = plan_start(*loop, push=d2 - d1)
-    vc0 = voltage_for(measured, band, F_OUT + df) - d1
+    # The start. The deck's first nanoseconds from the lock voltage, without presets, give
+    # the start-up's kicks: the varactors' push (C2 and C1 above their preset when the first
+    # fb edge comes), the tail gate's kick and the bank's nodes' kicks. Then each is preset
+    # so that it starts at its running level, as after the band search's microseconds:
+    # the tail gate and the bank's nodes below their operating point by their kicks (left
+    # alone they relax with about 180 ns and 50 ns, and the oscillator's frequency with them
+    # by 1 to 3 MHz and about 1 MHz, which the loop tracks with several ps of extra offset:
+    # doc/failures/loop-settle-at-a-turn.md, model-table-time-step.md), and vtune below vctrl
+    # by the push's charge over the varactors' capacitance (vtune_preset), so that C2 and C1
+    # start where they are preset. The loop equations then place C1 (with no push), and a
+    # second dry run with every preset gives the fb edges that place the reference and the
+    # push that is left; the loop equations' cycles for that very start are printed.
+    _, d2, d1, kick, gate_op, nodes = closed_deck_start(folder, closed_body, params)
+    c_var = float(measured["c_var_f"])
+    delta = vtune_preset(d2, d1, c_var, float(measured["c2_f"]) - c_var, loop[3])
+    df, _ = plan_start(*loop, push=0.0)
+    vc0 = voltage_for(measured, band, F_OUT + df)
     params["vc0"] = f"{vc0:.6g}"
-    closed_body += f"\n.ic v({TAIL_GATE})={gate_op - kick:.6g}\n"
-    edges, d2, d1, kick_after, gate_0 = closed_deck_start(folder, closed_body, params)
+    presets = {TAIL_GATE: gate_op - kick, VTUNE: vc0 - delta, **node_presets(nodes)}
+    closed_body += "\n.ic " + " ".join(f"v({n})={v:.6g}" for n, v in presets.items()) + "\n"
+    edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, closed_body, params)
     print(f"tail_gate_kick_mv = {kick * 1e3:.4g}")
     print(f"tail_gate_start_mv = {(gate_0 + kick_after - gate_op) * 1e3:.4g}")
+    bank_kick = max(abs(k) for _, k in nodes.values())
+    bank_start = max(abs(nodes_after[n][0] + nodes_after[n][1] - nodes[n][0]) for n in nodes)
+    print(f"bank_kick_mv = {bank_kick * 1e3:.4g}")
+    print(f"bank_start_mv = {bank_start * 1e3:.4g}")
+    print(f"# bank nodes preset: {len(presets) - 2} of {len(nodes)} (kicked {NODE_STILL * 1e3:g} mV or more)")
+    print(f"push_free_mv = {(d2 - d1) * 1e3:.6g}")
+    print(f"vtune_preset_mv = {-delta * 1e3:.6g}")
+    print(f"push_mv = {(d2r - d1r) * 1e3:.6g}")
+    print(f"c1_start_mv = {d1r * 1e3:.6g}")
     tdel = reference_delay(edges)
     params.update(tdel=f"{tdel:.6g}", tstop=f"{tdel + (CAP_CYCLES + STEP_CYCLES + 2) / F_REF:.6g}")
+    # the loop equations' cycles for the start as it is: C1 where it stands at the first fb
+    # edge, C2 the push left above it
+    df_real = behaviour_frequency(measured, band, vc0 + d1r) - F_OUT
+    n_plan = linear_settle_cycles(*loop, PHASE_ERROR, df_real, push=d2r - d1r)
     print(f"step_aim_mhz = {df / 1e6:.6g}")
-    print(f"push_mv = {(d2 - d1) * 1e3:.6g}")
+    print(f"start_df_mhz = {df_real / 1e6:.6g}")
+    if n_plan is not None:
+        print(f"plan_cycles = {n_plan}")
     print(f"# the loop equations (measured Icp {loop[0] * 1e6:.4g} uA, Kvco {kvco / 1e6:.4g} MHz/V) "
           f"settle this start in {n_plan} reference cycles; vctrl and C1 preset to {vc0:.4f} V "
-          f"(lock {v_lock:.4f} V by the model's table)", flush=True)
-    t_all, vectors, cycles, t_alter = closed_loop(folder, deck("loop", closed_body, params), tdel, vdd,
-                                                  loop[2], loop[0])
+          f"(lock {v_lock:.4f} V by the model's table), vtune {vc0 - delta:.4f} V", flush=True)
+    t_all, vectors, cycles, t_alter, (at_step, at_end) = closed_loop(
+        folder, deck("loop", closed_body, params), tdel, vdd, loop[2], loop[0], costs)
+    costs.phase("figures")
+    print(f"# cost: the closed loop to the step: {at_step['cpu_s']:.1f} s CPU, "
+          f"{at_step['iterations']} Newton iterations, {at_step['timepoints']} time points "
+          f"({at_step['rejected']} rejected); after the step: "
+          f"{at_end['cpu_s'] - at_step['cpu_s']:.1f} s CPU, "
+          f"{at_end['iterations'] - at_step['iterations']} iterations, "
+          f"{at_end['timepoints'] - at_step['timepoints']} time points", flush=True)
+    print(f"closed_loop_iterations = {at_step['iterations']}")
+    print(f"closed_loop_timepoints = {at_step['timepoints']}")
+    print(f"step_iterations = {at_end['iterations'] - at_step['iterations']}")
+    print(f"step_timepoints = {at_end['timepoints'] - at_step['timepoints']}")
     # The lock's figures from the run before the reference step; the step's response after it.
     lock = t_all < t_alter
     t, (ref, fb, clk, vctrl, isup, vtune, mid, gate) = t_all[lock], [v[lock] for v in vectors]
@@ -852,27 +1164,42 @@ def main(folder, argv):
     figures["c1_pull_ps"] = pull * 1e12
     figures["cycles_run"] = cycles
     figures["settled"] = float(settled(offsets, pull))
+    figures["f_lock_ppm"] = lock_frequency_ppm(waves.crossings(t, fb, vdd / 2, "rise"))
     ref_all, fb_all = vectors[0], vectors[1]
     t_ref_all = waves.crossings(t_all, ref_all, vdd / 2, "rise")
     t_fb_all = waves.crossings(t_all, fb_all, vdd / 2, "rise")
     t_edge = float(t_ref_all[t_ref_all > t_alter][0])
     ta, da, _ = ref_step_response(t_fb_all, t_edge)
     _, step_offsets = waves.edge_offsets(t_ref_all[t_ref_all > t_alter], t_fb_all[t_fb_all > t_alter])
+    step_out = N_DIV * REF_STEP_HZ
     figures["ref_step_mhz"] = REF_STEP_HZ / 1e6
-    figures["step_mhz"] = N_DIV * REF_STEP_HZ / 1e6
+    figures["step_mhz"] = step_out / 1e6
     figures["step_final_mhz"] = float(np.mean(da[-LAST // 2:])) / 1e6
     figures["step_peak_offset_ps"] = float(np.max(np.abs(step_offsets))) * 1e12
+    from . import loopmodel
+    figures["loop_bw_mhz"] = loopmodel.bandwidth_3db(loop[0], kvco, N_DIV, *loop[2:]) / 1e6
+    figures["loop_pm_deg"] = loopmodel.phase_margin(loop[0], kvco, N_DIV, *loop[2:])
+    fit = step_fit(ta, da, loop, step_out)
+    figures.update(step_fit_bw_mhz=fit["bw_hz"] / 1e6, step_fit_pm_deg=fit["pm_deg"],
+                   step_fit_gain=fit["gain"], step_fit_delay_ns=fit["delay_s"] * 1e9,
+                   step_fit_rms_pct=fit["rms_pct"])
     if "--no-model" not in argv:
-        phase("model: the same reference step from rest at its lock")
+        costs.phase("model: the same reference step from rest at its lock")
         m_ref, m_fb, m_edge = model_step_run(folder / "model_step", measured, band)
         tb, db, _ = ref_step_response(m_fb, m_edge)
         # The row's figure: the two responses to the same reference step, each from rest at
         # its own lock, timed from the step's first edge, in % of the output step.
-        figures["model_error_pct"] = waves.response_error_pct(ta, da, tb, db, N_DIV * REF_STEP_HZ)
+        figures["model_error_pct"] = waves.response_error_pct(ta, da, tb, db, step_out)
         figures["model_step_final_mhz"] = float(np.mean(db[-LAST // 2:])) / 1e6
+        # the model's response through the same fit, over the transistors' span
+        inside = tb <= ta[-1]
+        m_fit = step_fit(tb[inside], db[inside], loop, step_out)
+        figures.update(model_step_fit_bw_mhz=m_fit["bw_hz"] / 1e6, model_step_fit_pm_deg=m_fit["pm_deg"],
+                       model_step_fit_gain=m_fit["gain"], model_step_fit_delay_ns=m_fit["delay_s"] * 1e9,
+                       model_step_fit_rms_pct=m_fit["rms_pct"])
         # A diagnostic beside it: the model from the transistors' very state at hold release
         # (the start-up's step, on which the oscillator's own start-up drifts sit).
-        phase("model from the transistors' start at hold release")
+        costs.phase("model from the transistors' start at hold release")
         t_fb = waves.crossings(t, fb, vdd / 2, "rise")
         v_c2, v_mid = model_start(t, vctrl, mid, times[0])
         n_model = cycles - int(round((times[0] - tdel) * F_REF))
@@ -881,15 +1208,13 @@ def main(folder, argv):
         figures["model_shift_mv"] = (voltage_for(measured, band, F_OUT) - figures["vctrl_final_v"]) * 1e3
         figures["model_start_vctrl_v"] = v_c2
         figures["model_start_mid_v"] = v_mid
+    costs.close()
     for name, value in figures.items():
         if np.isfinite(value):
             print(f"{name} = {value:.6g}")
         else:
             print(f"# {name} not made: the offset never stayed within 10 ps of its final mean")
-    if not figures["settled"]:
-        print(f"# the closed loop ran to its cap of {CAP_CYCLES} reference cycles without settling by "
-              f"the bench's test ({SETTLE_PTP * 1e12:g} ps, {SETTLE_DRIFT * 1e12:g} ps, C1's pull "
-              f"{SETTLE_PULL * 1e12:g} ps); its rows judge it")
+    failures = bench_failures(figures)
     if "--plot" in argv:
         from .plots import lock_transient
         responses = None
@@ -898,7 +1223,36 @@ def main(folder, argv):
                          "model, the same step": (tb + t_edge, db + F_OUT)}
         lock_transient(t_all, vectors[3], *waves.edge_offsets(t_ref_all, t_fb_all),
                        corners.ROOT / "doc" / "lock.png", corner.name, responses=responses)
-    return 0
+    for line in failures:
+        print(f"Error: {line}")
+    return 1 if failures else 0
+
+
+def bench_failures(figures, cap=CAP_CYCLES, most_ppm=F_LOCK_PPM):
+    """The bench's own checks on its figures, each a sentence (none: the run stands): a
+    closed loop that reached its cap of CAP reference cycles without settling is no lock to
+    judge, and an output at lock more than MOST_PPM from 2.40 GHz is no lock at all."""
+    out = []
+    for key in ("settled", "f_lock_ppm", "cycles_run"):
+        if key not in figures or not np.isfinite(figures[key]):
+            out.append(f"the bench made no {key}")
+    if out:
+        return out
+    if not figures["settled"]:
+        out.append(f"the closed loop ran to its cap of {cap} reference cycles "
+                   f"({figures['cycles_run']:.0f} run) without settling by the bench's test "
+                   f"({SETTLE_PTP * 1e12:g} ps, {SETTLE_DRIFT * 1e12:g} ps, C1's pull "
+                   f"{SETTLE_PULL * 1e12:g} ps)")
+    if abs(figures["f_lock_ppm"]) > most_ppm:
+        out.append(f"the output at lock is {figures['f_lock_ppm']:.4g} ppm off 2.40 GHz, more than "
+                   f"{most_ppm:g} ppm")
+    return out
+
+
+def behaviour_frequency(measured, band, vctrl):
+    """The model table's frequency (Hz) of BAND at VCTRL (athalf.behaviour.model_frequency)."""
+    from . import behaviour
+    return float(behaviour.model_frequency(measured, band, vctrl))
 
 
 if __name__ == "__main__":

@@ -344,3 +344,63 @@ def test_the_pump_deck_steps_at_most_2_ps_and_the_detector_deck_at_most_5_ps():
     det = bp._template("model_dcc.sp", HEADER="", NETLIST="", VDD=1.8, CLK1="0", CLK2="0",
                        CLK3="0", ITEST=2e-6, CGATE=31e-15, TSTOP="5e-09")
     assert _lines(det, "tran ") == ["tran 2p 5e-09 0 5p"]
+
+
+def _curve(code, v):
+    # a band's frequency: 2.71 GHz - 40 MHz a code at 0.85 V (2.39 GHz at code 8), 200 MHz/V less 4 MHz/V a code, curved
+    return 2.71e9 - 40e6 * code + (200e6 - 4e6 * code) * (v - 0.85) - 30e6 * (v - 0.85) ** 2
+
+
+def test_reduced_table_measures_three_bands_and_scales_a_neighbour_for_the_rest():
+    park = 0.86
+    row = {c: (_curve(c, park + 0.002), park + 0.002) for c in range(16)}
+    full = {c: [(_curve(c, v + 0.001), v + 0.001) for v in (0.40, park, 1.30)] for c in (6, 7, 8)}
+    for c in (6, 7, 8):
+        full[c][1] = row[c]
+    table, f_park, stand_in = bp.reduced_table(park, row, full)
+    assert table.shape == (16, 3)
+    for c in (6, 7, 8):     # measured: the quadratic through its points, read at 0.40, 0.85, 1.30
+        assert table[c] == pytest.approx([_curve(c, v) for v in bp.VCTRL_POINTS], rel=1e-9)
+        assert f_park[c] == pytest.approx(_curve(c, park), rel=1e-9)
+        assert stand_in[c] == -1
+    assert stand_in[0] == 6 and stand_in[5] == 6 and stand_in[9] == 8 and stand_in[15] == 8
+    # a stand-in passes through its own park point with its neighbour's shape
+    ratio = row[12][0] / _curve(8, park + 0.002)
+    assert table[12] == pytest.approx([ratio * _curve(8, v) for v in bp.VCTRL_POINTS], rel=1e-9)
+    assert f_park[12] == pytest.approx(ratio * _curve(8, park), rel=1e-9)
+    assert f_park[12] == pytest.approx(_curve(12, park), rel=2e-3)       # near its own
+    # the logic's search on those frequencies ends on the band nearest 2.40 GHz
+    from athalf import search
+    assert search.search(f_park).code == search.nearest(f_park) == 8
+
+
+def test_reduced_table_fails_on_a_missing_code_or_no_full_band():
+    row = {c: (_curve(c, 0.85), 0.85) for c in range(15)}
+    full = {7: [(_curve(7, v), v) for v in (0.40, 0.85, 1.30)]}
+    with pytest.raises(bp.BlockParamError):
+        bp.reduced_table(0.85, row, full)                   # code 15 missing
+    row[15] = (_curve(15, 0.85), 0.85)
+    with pytest.raises(bp.BlockParamError):
+        bp.reduced_table(0.85, row, {})
+    with pytest.raises(bp.BlockParamError):
+        bp.reduced_table(0.85, row, {7: full[7][:2]})       # two points
+
+
+def test_loop_bands_are_the_search_band_and_its_neighbours():
+    assert bp.loop_bands(7) == [6, 7, 8]
+    assert bp.loop_bands(0) == [0, 1]
+    assert bp.loop_bands(15) == [14, 15]
+
+
+def test_measure_refuses_an_unknown_table(tmp_path):
+    with pytest.raises(bp.BlockParamError):
+        bp.measure(tmp_path, "tt", parts={"bias"}, table="half")
+
+
+def test_park_frequencies_and_lock_voltage_of_a_known_table():
+    v = list(bp.VCTRL_POINTS)
+    table = [[_curve(c, x) for x in v] for c in range(16)]
+    assert bp.park_frequencies(v, table, 0.9) == pytest.approx([_curve(c, 0.9) for c in range(16)], rel=1e-9)
+    band, v_lock = bp.lock_point(v, table, 0.85)
+    assert band == 8 and _curve(8, v_lock) == pytest.approx(2.40e9, rel=1e-9)
+    assert bp.lock_voltage(v, table[8], 0.85) == pytest.approx(v_lock)

@@ -341,19 +341,142 @@ def test_voltage_for_inverts_the_model_table():
         lb.voltage_for(measured, 15, 2.40e9)      # band 15 tops out at 2.08 GHz
 
 
-def test_table_band_takes_the_code_nearest_2g4_at_the_park_voltage(capsys):
-    v = [0.4, 0.85, 1.3]
-    # code k at the park voltage 0.85 V: 2.62 GHz - 30 MHz k: 2.41 at k = 7, 2.38 at k = 8
-    table = [[2.62e9 - 30e6 * code + 0.2e9 * (x - 0.85) for x in v] for code in range(16)]
-    measured = {"vctrl_points_v": v, "band_f_hz": table, "park_v": 0.85}
-    assert lb.table_band(measured) == 7
-    assert "table_park_f_b7_ghz = 2.41" in capsys.readouterr().out
-    measured["park_v"] = 0.80               # 10 MHz lower: 2.40 at code 7, 2.37 at 8
-    assert lb.table_band(measured) == 7
-    measured["park_v"] = 0.70               # 30 MHz lower: 2.38 at code 7 against 2.41 at code 6
-    assert lb.table_band(measured) == 6
+def test_search_band_is_the_logics_and_prints_the_nearest_beside_it(capsys):
+    # 9.375 MHz a count: band 7 at 2.409 GHz counts 256 (9 MHz high), band 8 at 2.395 GHz
+    # counts 255 (5 MHz low): the search ends on 7, the nearest is 8
+    f_park = [2.62e9 - 30e6 * c for c in range(16)]
+    f_park[7], f_park[8] = 2.409e9, 2.395e9
+    assert lb.search_band({"band_f_park_hz": f_park, "band_lock": 7}) == 7
+    out = capsys.readouterr().out
+    assert "search_band = 7" in out and "nearest_band = 8" in out
+    assert "search_band_err_mhz = 9" in out and "nearest_band_err_mhz = -5" in out
+    assert "search_cal_ok = 1" in out
+    # the other way round: 8 counts 256 exactly and 7 is farther
+    f_park[7], f_park[8] = 2.425e9, 2.4005e9
+    assert lb.search_band({"band_f_park_hz": f_park, "band_lock": 8}) == 8
+    assert "nearest_band = 8" in capsys.readouterr().out
+    with pytest.raises(waves.WaveError):        # the block parameters ended elsewhere
+        lb.search_band({"band_f_park_hz": f_park, "band_lock": 7})
+    with pytest.raises(Exception):              # garbled: 3 codes
+        lb.search_band({"band_f_park_hz": f_park[:3], "band_lock": 1})
+
+
+def test_table_park_frequency_reads_the_park_row():
+    f_park = [2.6e9 - 20e6 * c for c in range(16)]
+    assert lb.table_park_frequency({"band_f_park_hz": f_park}, 5) == 2.5e9
+    with pytest.raises(waves.WaveError):
+        lb.table_park_frequency({"band_f_park_hz": f_park[:15]}, 5)
+
+
+# Icp, Kvco, R, C1, C2 of a loop like athalf's (loopmodel.size_for_bandwidth for 4.5 MHz:
+# 61.9 degrees of phase margin)
+STEP_LOOP = (100e-6, 180e6, 13093.58, 16.5913e-12, 1.10609e-12)
+
+
+def test_step_fit_recovers_a_known_gain_and_its_bandwidth_in_both_directions():
+    from athalf import loopmodel
+    t = np.arange(-1, 45) * 5e-9 + 2.5e-9
+    for gain, delay in ((1.4, 3e-9), (0.7, 1e-9)):
+        r = lb.loop_step_track(t, gain, delay, STEP_LOOP, 12e6)
+        fit = lb.step_fit(t, r, STEP_LOOP, 12e6)
+        assert fit["gain"] == pytest.approx(gain, rel=0.01)
+        assert fit["delay_s"] == pytest.approx(delay, abs=0.1e-9)
+        bw = loopmodel.bandwidth_3db(STEP_LOOP[0] * gain, STEP_LOOP[1], 12, *STEP_LOOP[2:])
+        assert fit["bw_hz"] == pytest.approx(bw, rel=0.01)
+        assert fit["pm_deg"] == pytest.approx(loopmodel.phase_margin(STEP_LOOP[0] * gain, STEP_LOOP[1], 12, *STEP_LOOP[2:]),
+                                              abs=0.2)
+        assert fit["rms_pct"] < 0.1
+    # a loop 40 % off in bandwidth shows: the two fits lie far apart
+    slow = lb.step_fit(t, lb.loop_step_track(t, 1.0, 2e-9, STEP_LOOP, 12e6), STEP_LOOP, 12e6)
+    fast = lb.step_fit(t, lb.loop_step_track(t, 1.8, 2e-9, STEP_LOOP, 12e6), STEP_LOOP, 12e6)
+    assert fast["bw_hz"] / slow["bw_hz"] > 1.3
+
+
+def test_loop_step_track_settles_at_the_step_and_overshoots():
+    t = np.linspace(0, 1000e-9, 400)
+    r = lb.loop_step_track(t, 1.0, 0.0, STEP_LOOP, 12e6)
+    assert r[-1] == pytest.approx(12e6, rel=0.01)
+    assert r.max() > 12e6 * 1.05               # a type-II loop overshoots a frequency step
+    assert abs(r[0]) < 0.5e6
+    assert lb.loop_step_track(t, 1.0, 0.0, STEP_LOOP, -12e6)[-1] == pytest.approx(-12e6, rel=0.01)
+
+
+def test_step_fit_fails_on_a_response_no_loop_makes_or_garbled_input():
+    t = np.arange(0, 45) * 5e-9
+    with pytest.raises(waves.WaveError):        # a ramp that never settles
+        lb.step_fit(t, 12e6 * t / t[-1] * 3, STEP_LOOP, 12e6)
+    with pytest.raises(waves.WaveError):
+        lb.step_fit(t[:5], np.zeros(5), STEP_LOOP, 12e6)
+    with pytest.raises(waves.WaveError):
+        lb.step_fit(t, np.full(t.size, np.nan), STEP_LOOP, 12e6)
+    with pytest.raises(waves.WaveError):
+        lb.step_fit(t, np.zeros(t.size), STEP_LOOP, 0.0)
+
+
+def test_lock_frequency_in_ppm_of_a_known_period():
+    fb = np.arange(40) * 5e-9 * (1 + 10e-6)         # 10 ppm slow periods: the output 10 ppm low
+    assert lb.lock_frequency_ppm(fb) == pytest.approx(-10.0, abs=0.01)
+    fb = np.arange(40) * 5e-9 / (1 + 30e-6)
+    assert lb.lock_frequency_ppm(fb) == pytest.approx(30.0, abs=0.01)
+    # only the last 20 periods count
+    early = np.concatenate([np.arange(20) * 5.1e-9, 20 * 5.1e-9 + np.arange(1, 22) * 5e-9])
+    assert lb.lock_frequency_ppm(early) == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(waves.WaveError):
+        lb.lock_frequency_ppm(fb[:10])
+    with pytest.raises(waves.WaveError):
+        lb.lock_frequency_ppm(fb[::-1])
+
+
+def test_bench_failures_of_an_unsettled_loop_and_an_output_off_frequency():
+    good = {"settled": 1.0, "f_lock_ppm": 3.0, "cycles_run": 80}
+    assert lb.bench_failures(good) == []
+    capped = lb.bench_failures(dict(good, settled=0.0, cycles_run=320))
+    assert len(capped) == 1 and "cap of 320" in capped[0]
+    off = lb.bench_failures(dict(good, f_lock_ppm=-25.0))
+    assert len(off) == 1 and "-25 ppm" in off[0]
+    assert len(lb.bench_failures(dict(good, settled=0.0, f_lock_ppm=21.0))) == 2
+    assert lb.bench_failures(dict(good, f_lock_ppm=19.9)) == []
+    assert lb.bench_failures({"settled": 1.0, "cycles_run": 80})            # missing: fails
+    assert lb.bench_failures(dict(good, f_lock_ppm=float("nan")))
+
+
+def test_vtune_preset_takes_back_the_push_charge():
+    # C2 rose 20 mV and C1 1 mV: (0.6 + 0.7) pF x 20 mV + 40 pF x 1 mV = 66 fC over 0.7 pF
+    assert lb.vtune_preset(0.02, 0.001, 0.7e-12, 0.6e-12, 40e-12) == pytest.approx(0.0942857, rel=1e-5)
+    assert lb.vtune_preset(-0.02, 0.0, 0.7e-12, 0.6e-12, 40e-12) < 0     # a push down: preset above
+    with pytest.raises(waves.WaveError):
+        lb.vtune_preset(0.02, 0.001, 0.0, 0.6e-12, 40e-12)
+    with pytest.raises(waves.WaveError):
+        lb.vtune_preset(float("nan"), 0.001, 0.7e-12, 0.6e-12, 40e-12)
+
+
+def test_node_presets_subtract_each_kick_and_leave_still_nodes():
+    nodes = {"a": (0.9, 0.05), "b": (0.0, 0.0002), "c": (0.8, -0.03)}
+    assert lb.node_presets(nodes) == {"a": pytest.approx(0.85), "c": pytest.approx(0.83)}
+
+
+def test_session_reads_only_the_recent_cycles_and_counts_its_cost(tmp_path):
+    deck = ("rc\nv1 a 0 pulse(0 1 0 1n 1n 4n 10n)\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 300n\n"
+            ".save v(b) v(a)\n.control\nrun\n.endc\n.end\n")
+    session = lb.Session(tmp_path, "rc", deck)
+    session.advance(50e-9)
+    session.advance(100e-9)
+    session.advance(150e-9)
+    t, (vb, va) = session.recent(["v(b)", "v(a)"], 120e-9, "r.dat")
+    assert t[0] == pytest.approx(100e-9, abs=0.05e-9) and t[-1] == pytest.approx(150e-9, abs=0.05e-9)
+    full_t, (full_b, full_a) = session.vectors(["v(b)", "v(a)"], "f.dat")
+    assert np.allclose(vb, np.interp(t, full_t, full_b)) and np.allclose(va, np.interp(t, full_t, full_a))
+    assert va.max() == pytest.approx(1.0)                       # v(a), not v(b), in its column
+    t2, _ = session.recent(["v(b)"], 10e-9, "s.dat")            # before every stop: all of it
+    assert t2[0] == 0.0
+    cost = session.cost()
+    assert cost["timepoints"] >= 15000 and cost["iterations"] >= cost["timepoints"]
+    assert cost["cpu_s"] >= 0
+    session.advance(200e-9)                                     # the run goes on after a slice
+    assert session.cost()["timepoints"] > cost["timepoints"]
     with pytest.raises(Exception):
-        lb.table_band(dict(measured, band_f_hz=table[:3]))      # garbled: 3 codes of 3 points
+        session.recent(["v(nowhere)"], 120e-9, "x.dat")
+    session.close(check=False)
 
 
 def test_loop_deck_saves_and_writes_the_vectors_the_bench_reads():
