@@ -130,9 +130,9 @@ transistors, schematic with estimated wire loads):
   push_free_mv           the push of the start without the vtune preset (first dry run);
                          vtune_preset_mv vtune's preset less vctrl's; push_mv, c1_start_mv
                          C2's push above C1 and C1's rise at the first fb edge with it
-  bank_kick_mv, bank_start_mv  the bank's nodes' largest start-up kick without presets,
-                         and their largest distance after it from their operating point
-                         with them
+  bank_kick_mv, bank_start_mv  the preset bank nodes' (node_presets) largest start-up
+                         kick without presets, and their largest distance after it from
+                         their operating point with them
   plan_cycles            the loop equations' cycles to settle from the start as run
                          (start_df_mhz: where C1 puts the oscillator at the first fb edge)
   closed_loop_iterations, closed_loop_timepoints  ngspice's transient Newton iterations
@@ -197,7 +197,7 @@ TAIL_GATE = "xdut.xvco.ng"  # the oscillator's filtered tail gate (kvco_fit's se
 LOOP_VECTORS = ("v(ref)", "v(xdut.fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vsupply)", f"v({VTUNE})",
                 "v(xdut.xlf.mid)", f"v({TAIL_GATE})")
 BANK_NODES = tuple(f"xdut.xbank.{n}{k}" for k in range(4) for n in ("a", "c", "bb"))
-NODE_STILL = 1e-3           # V: a bank node kicked less than this is left to the operating point
+NODE_STILL = 1e-3           # V: an off bit's node kicked less than this is left to the operating point
 MODEL_PARTS = None          # blockparams.measure's parts for the model: all (model_params needs each)
 
 
@@ -643,11 +643,23 @@ def vtune_preset(d2, d1, c_var, c_other, c1):
     return ((c_other + c_var) * d2 + c1 * d1) / c_var
 
 
-def node_presets(nodes, least=NODE_STILL):
-    """.ic values of the nodes whose start-up kick (closed_deck_start's (value at t = 0,
-    kick)) is LEAST or more: each at its value at t = 0 less its kick, so that after the
-    kick it stands at its level at rest, as the tail gate."""
-    return {n: v0 - k for n, (v0, k) in nodes.items() if abs(k) >= least}
+def node_presets(nodes, band, least=NODE_STILL):
+    """.ic values of the bank's nodes (closed_deck_start's (value at t = 0, kick) of
+    BANK_NODES) that relax slowly: those of the bits that are off in BAND (their bb node is
+    held by a follower from vdd against a weak leak, blocks/bank.spice, so the swing pumps
+    it and a_k, c_k up and they relax with about 50 ns), each kicked LEAST or more, each at
+    its value at t = 0 less its kick, so that after the kick it stands near its level at
+    rest, as the tail gate. An on bit's nodes are held by its pull-down and its switch and
+    sit at their kicked level within a few ns (a0 to a2 at tt, band 7: kicked 15 to 52 mV,
+    and there again with the preset): they are left to the operating point."""
+    out = {}
+    for name, (v0, k) in nodes.items():
+        match = re.fullmatch(r"xdut\.xbank\.(a|c|bb)([0-3])", name)
+        if not match:
+            raise waves.WaveError(f"{name} is no node of the bank")
+        if not (band >> int(match[2])) & 1 and abs(k) >= least:
+            out[name] = v0 - k
+    return out
 
 
 def settled(offsets, pull=None, last=LAST, ptp=SETTLE_PTP, drift=SETTLE_DRIFT, most=SETTLE_PULL):
@@ -1115,16 +1127,19 @@ def main(folder, argv):
     df, _ = plan_start(*loop, push=0.0)
     vc0 = voltage_for(measured, band, F_OUT + df)
     params["vc0"] = f"{vc0:.6g}"
-    presets = {TAIL_GATE: gate_op - kick, VTUNE: vc0 - delta, **node_presets(nodes)}
+    bank = node_presets(nodes, band)
+    presets = {TAIL_GATE: gate_op - kick, VTUNE: vc0 - delta, **bank}
     closed_body += "\n.ic " + " ".join(f"v({n})={v:.6g}" for n, v in presets.items()) + "\n"
     edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, closed_body, params)
     print(f"tail_gate_kick_mv = {kick * 1e3:.4g}")
     print(f"tail_gate_start_mv = {(gate_0 + kick_after - gate_op) * 1e3:.4g}")
-    bank_kick = max(abs(k) for _, k in nodes.values())
-    bank_start = max(abs(nodes_after[n][0] + nodes_after[n][1] - nodes[n][0]) for n in nodes)
-    print(f"bank_kick_mv = {bank_kick * 1e3:.4g}")
-    print(f"bank_start_mv = {bank_start * 1e3:.4g}")
-    print(f"# bank nodes preset: {len(presets) - 2} of {len(nodes)} (kicked {NODE_STILL * 1e3:g} mV or more)")
+    if bank:
+        bank_kick = max(abs(nodes[n][1]) for n in bank)
+        bank_start = max(abs(nodes_after[n][0] + nodes_after[n][1] - nodes[n][0]) for n in bank)
+        print(f"bank_kick_mv = {bank_kick * 1e3:.4g}")
+        print(f"bank_start_mv = {bank_start * 1e3:.4g}")
+    print(f"# bank nodes preset: {', '.join(sorted(bank)) or 'none'} (the off bits' nodes kicked "
+          f"{NODE_STILL * 1e3:g} mV or more)")
     print(f"push_free_mv = {(d2 - d1) * 1e3:.6g}")
     print(f"vtune_preset_mv = {-delta * 1e3:.6g}")
     print(f"push_mv = {(d2r - d1r) * 1e3:.6g}")

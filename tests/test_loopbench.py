@@ -450,9 +450,16 @@ def test_vtune_preset_takes_back_the_push_charge():
         lb.vtune_preset(float("nan"), 0.001, 0.7e-12, 0.6e-12, 40e-12)
 
 
-def test_node_presets_subtract_each_kick_and_leave_still_nodes():
-    nodes = {"a": (0.9, 0.05), "b": (0.0, 0.0002), "c": (0.8, -0.03)}
-    assert lb.node_presets(nodes) == {"a": pytest.approx(0.85), "c": pytest.approx(0.83)}
+def test_node_presets_take_the_off_bits_kicked_nodes_only():
+    nodes = {"xdut.xbank.a3": (0.85, 0.08), "xdut.xbank.bb3": (0.85, 0.0002),
+             "xdut.xbank.c3": (0.80, -0.03), "xdut.xbank.a0": (0.0, 0.015)}
+    # band 7: bits 0 to 2 on, bit 3 off
+    assert lb.node_presets(nodes, 7) == {"xdut.xbank.a3": pytest.approx(0.77),
+                                         "xdut.xbank.c3": pytest.approx(0.83)}
+    # band 8: bit 3 on, bit 0 off
+    assert lb.node_presets(nodes, 8) == {"xdut.xbank.a0": pytest.approx(-0.015)}
+    with pytest.raises(waves.WaveError):
+        lb.node_presets({"xdut.xvco.ng": (0.7, 0.01)}, 7)
 
 
 def test_session_reads_only_the_recent_cycles_and_counts_its_cost(tmp_path):
