@@ -197,6 +197,7 @@ TAIL_GATE = "xdut.xvco.ng"  # the oscillator's filtered tail gate (kvco_fit's se
 LOOP_VECTORS = ("v(ref)", "v(xdut.fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vsupply)", f"v({VTUNE})",
                 "v(xdut.xlf.mid)", f"v({TAIL_GATE})")
 BANK_NODES = tuple(f"xdut.xbank.{n}{k}" for k in range(4) for n in ("a", "c", "bb"))
+REPLAN_REDO = 3e-3          # V: a start planned again this far off gets a dry run of its own
 NODE_STILL = 1e-3           # V: an off bit's node kicked less than this is left to the operating point
 MODEL_PARTS = None          # blockparams.measure's parts for the model: all (model_params needs each)
 
@@ -1120,17 +1121,33 @@ def main(folder, argv):
     # by the push's charge over the varactors' capacitance (vtune_preset), so that C2 and C1
     # start where they are preset. The loop equations then place C1 (with no push), and a
     # second dry run with every preset gives the fb edges that place the reference and the
-    # push that is left; the loop equations' cycles for that very start are printed.
+    # push that is left (the varactors' capacitance at rest is not the measured one with the
+    # swing); the loop equations place C1 again with that push, and a start that moves by
+    # more than REPLAN_REDO gets a third dry run for its edges (a smaller move shifts the
+    # first fb edge by about a ps: 183 MHz/V x 3 mV over 5 ns at tt). The loop equations'
+    # cycles for the start as run are printed (plan_cycles).
     _, d2, d1, kick, gate_op, nodes = closed_deck_start(folder, closed_body, params)
     c_var = float(measured["c_var_f"])
     delta = vtune_preset(d2, d1, c_var, float(measured["c2_f"]) - c_var, loop[3])
+    bank = node_presets(nodes, band)
+
+    def preset_body(vc0):
+        presets = {TAIL_GATE: gate_op - kick, VTUNE: vc0 - delta, **bank}
+        return closed_body + "\n.ic " + " ".join(f"v({n})={v:.6g}" for n, v in presets.items()) + "\n"
+
     df, _ = plan_start(*loop, push=0.0)
     vc0 = voltage_for(measured, band, F_OUT + df)
     params["vc0"] = f"{vc0:.6g}"
-    bank = node_presets(nodes, band)
-    presets = {TAIL_GATE: gate_op - kick, VTUNE: vc0 - delta, **bank}
-    closed_body += "\n.ic " + " ".join(f"v({n})={v:.6g}" for n, v in presets.items()) + "\n"
-    edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, closed_body, params)
+    edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, preset_body(vc0), params)
+    df, _ = plan_start(*loop, push=d2r - d1r)
+    moved = voltage_for(measured, band, F_OUT + df) - d1r - vc0
+    vc0 += moved
+    params["vc0"] = f"{vc0:.6g}"
+    print(f"# the start planned again with the push left: vctrl and C1 {moved * 1e3:.3g} mV from the "
+          "second dry run's", flush=True)
+    if abs(moved) > REPLAN_REDO:
+        edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, preset_body(vc0), params)
+    closed_body = preset_body(vc0)
     print(f"tail_gate_kick_mv = {kick * 1e3:.4g}")
     print(f"tail_gate_start_mv = {(gate_0 + kick_after - gate_op) * 1e3:.4g}")
     if bank:
