@@ -53,11 +53,15 @@ charge, and an oscillator that starts slow needs that charge on C1 anyway, so
 that the loop equations hardly excite C1's slow settling (the zero at fc/4).
 The varactors move charge onto vctrl as the oscillation grows (the push: C2 about
 110 mV above C1 at the first fb edge at tt, read from a short run of the closed
-deck with its reference held back); vtune now starts below vctrl by that charge
+deck with its reference held back). vtune can start below vctrl by that charge
 over the varactors' capacitance (vtune_preset), so that the charge stays on the
-varactors, and the tail gate and the bank's nodes start below their operating
-points by their kicks, so that the oscillator does not drift under the loop as
-they relax. From the parked voltage, 2 to 25 MHz off, the transistors took 210
+varactors; the bench takes back the share of the push (VTUNE_SHARES) whose start
+the loop equations settle soonest: the push helps a start with fb lagging (at tt
+74 cycles with all of it, 91 without), so at tt it takes back none. The tail gate
+and the bank's off bits' nodes start below their operating points by their kicks,
+so that the oscillator does not drift under the loop as they relax (on the
+oscillator's own deck at tt, band 7, vctrl held at 0.80 V: from 20 to 290 ns it
+rose 1.3 MHz without the presets, 0.03 MHz with them at a fixed vctrl). From the parked voltage, 2 to 25 MHz off, the transistors took 210
 to more than 320 reference cycles to settle; with the push and the tail gate
 alone 90 to 120 (doc/failures/loop-slow-settling.md, loop-settle-at-a-turn.md).
 step_mhz is the response's measured size: the largest deviation of the output
@@ -128,8 +132,10 @@ transistors, schematic with estimated wire loads):
                          model_step_fit_* the same fit of the model's response;
                          loop_bw_mhz, loop_pm_deg the loop equations' own, unfitted
   push_free_mv           the push of the start without the vtune preset (first dry run);
-                         vtune_preset_mv vtune's preset less vctrl's; push_mv, c1_start_mv
-                         C2's push above C1 and C1's rise at the first fb edge with it
+                         vtune_preset_full_mv the preset that takes all of it back,
+                         vtune_share the share taken, vtune_preset_mv vtune's preset less
+                         vctrl's; push_mv, c1_start_mv C2's push above C1 and C1's rise at
+                         the first fb edge as run
   bank_kick_mv, bank_start_mv  the preset bank nodes' (node_presets) largest start-up
                          kick without presets, and their largest distance after it from
                          their operating point with them
@@ -197,6 +203,7 @@ TAIL_GATE = "xdut.xvco.ng"  # the oscillator's filtered tail gate (kvco_fit's se
 LOOP_VECTORS = ("v(ref)", "v(xdut.fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vsupply)", f"v({VTUNE})",
                 "v(xdut.xlf.mid)", f"v({TAIL_GATE})")
 BANK_NODES = tuple(f"xdut.xbank.{n}{k}" for k in range(4) for n in ("a", "c", "bb"))
+VTUNE_SHARES = (0.0, 0.5, 1.0)  # shares of the push that the vtune preset may take back
 REPLAN_REDO = 3e-3          # V: a start planned again this far off gets a dry run of its own
 NODE_STILL = 1e-3           # V: an off bit's node kicked less than this is left to the operating point
 MODEL_PARTS = None          # blockparams.measure's parts for the model: all (model_params needs each)
@@ -1118,8 +1125,8 @@ def main(folder, argv):
     # alone they relax with about 180 ns and 50 ns, and the oscillator's frequency with them
     # by 1 to 3 MHz and about 1 MHz, which the loop tracks with several ps of extra offset:
     # doc/failures/loop-settle-at-a-turn.md, model-table-time-step.md), and vtune below vctrl
-    # by the push's charge over the varactors' capacitance (vtune_preset), so that C2 and C1
-    # start where they are preset. The loop equations then place C1 (with no push), and a
+    # by the share of the push's charge over the varactors' capacitance (vtune_preset) that
+    # the loop equations choose. They then place C1, and a
     # second dry run with every preset gives the fb edges that place the reference and the
     # push that is left (the varactors' capacitance at rest is not the measured one with the
     # swing); the loop equations place C1 again with that push, and a start that moves by
@@ -1128,26 +1135,40 @@ def main(folder, argv):
     # cycles for the start as run are printed (plan_cycles).
     _, d2, d1, kick, gate_op, nodes = closed_deck_start(folder, closed_body, params)
     c_var = float(measured["c_var_f"])
-    delta = vtune_preset(d2, d1, c_var, float(measured["c2_f"]) - c_var, loop[3])
+    delta_full = vtune_preset(d2, d1, c_var, float(measured["c2_f"]) - c_var, loop[3])
     bank = node_presets(nodes, band)
 
-    def preset_body(vc0):
-        presets = {TAIL_GATE: gate_op - kick, VTUNE: vc0 - delta, **bank}
+    def preset_body(vc0, delta):
+        presets = {TAIL_GATE: gate_op - kick, **bank}
+        if delta:
+            presets[VTUNE] = vc0 - delta
         return closed_body + "\n.ic " + " ".join(f"v({n})={v:.6g}" for n, v in presets.items()) + "\n"
 
-    df, _ = plan_start(*loop, push=0.0)
-    vc0 = voltage_for(measured, band, F_OUT + df)
+    def place(df, push_left):
+        # vctrl and C1 where the table gives F_OUT + df, less C1's own rise
+        return voltage_for(measured, band, F_OUT + df) - push_left
+
+    # How much of the push the vtune preset takes back: the share whose start the loop
+    # equations settle soonest (the push, a charge on C2 at the first fb edge, helps a
+    # start with fb lagging: at tt 74 cycles with the whole push against 91 without it).
+    plans = {share: plan_start(*loop, push=(d2 - d1) * (1 - share)) for share in VTUNE_SHARES}
+    share = min(plans, key=lambda k: (plans[k][1], k))
+    delta = delta_full * share
+    df, _ = plans[share]
+    vc0 = place(df, d1 * (1 - share))
     params["vc0"] = f"{vc0:.6g}"
-    edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, preset_body(vc0), params)
+    print(f"vtune_share = {share:.6g}")
+    edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, preset_body(vc0, delta), params)
     df, _ = plan_start(*loop, push=d2r - d1r)
-    moved = voltage_for(measured, band, F_OUT + df) - d1r - vc0
+    moved = place(df, d1r) - vc0
     vc0 += moved
     params["vc0"] = f"{vc0:.6g}"
     print(f"# the start planned again with the push left: vctrl and C1 {moved * 1e3:.3g} mV from the "
           "second dry run's", flush=True)
     if abs(moved) > REPLAN_REDO:
-        edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, preset_body(vc0), params)
-    closed_body = preset_body(vc0)
+        edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, preset_body(vc0, delta),
+                                                                             params)
+    closed_body = preset_body(vc0, delta)
     print(f"tail_gate_kick_mv = {kick * 1e3:.4g}")
     print(f"tail_gate_start_mv = {(gate_0 + kick_after - gate_op) * 1e3:.4g}")
     if bank:
@@ -1159,6 +1180,7 @@ def main(folder, argv):
           f"{NODE_STILL * 1e3:g} mV or more)")
     print(f"push_free_mv = {(d2 - d1) * 1e3:.6g}")
     print(f"vtune_preset_mv = {-delta * 1e3:.6g}")
+    print(f"vtune_preset_full_mv = {-delta_full * 1e3:.6g}")
     print(f"push_mv = {(d2r - d1r) * 1e3:.6g}")
     print(f"c1_start_mv = {d1r * 1e3:.6g}")
     tdel = reference_delay(edges)

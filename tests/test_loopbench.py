@@ -1,4 +1,5 @@
 """The loop bench's figures from waveforms with known answers (athalf/loopbench.py)."""
+import re
 import numpy as np
 import pytest
 
