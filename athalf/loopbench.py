@@ -19,8 +19,9 @@ CPU seconds of the ngspice runs that ended in it follow as a `# cost:` comment):
    four bits, then the nearer neighbour), which must land on a band that the
    reduced table measured fully.
 4. Closed loop: that band code, the default pump trim, vctrl and C1 preset
-   near lock, the tail gate, the varactors' node vtune and the bank's kicked
-   nodes preset at their running levels (main), a reference with a phase error
+   near lock, the tail gate preset at its running level (the presets of vtune
+   and of the bank's off bits' nodes are there, VTUNE_SHARES and PRESET_BANK,
+   and left off: see below), a reference with a phase error
    against the divider's first edge; trap at a step of 1/50 of the oscillator
    period or less. The run is
    one ngspice session in pipe mode, advanced in segments of reference
@@ -55,13 +56,17 @@ The varactors move charge onto vctrl as the oscillation grows (the push: C2 abou
 110 mV above C1 at the first fb edge at tt, read from a short run of the closed
 deck with its reference held back). vtune can start below vctrl by that charge
 over the varactors' capacitance (vtune_preset), so that the charge stays on the
-varactors; the bench takes back the share of the push (VTUNE_SHARES) whose start
-the loop equations settle soonest: the push helps a start with fb lagging (at tt
-74 cycles with all of it, 91 without), so at tt it takes back none. The tail gate
-and the bank's off bits' nodes start below their operating points by their kicks,
-so that the oscillator does not drift under the loop as they relax (on the
-oscillator's own deck at tt, band 7, vctrl held at 0.80 V: from 20 to 290 ns it
-rose 1.3 MHz without the presets, 0.03 MHz with them at a fixed vctrl). From the parked voltage, 2 to 25 MHz off, the transistors took 210
+varactors, taking back the share of the push (VTUNE_SHARES) whose start the loop
+equations settle soonest: the push helps a start with fb lagging (at tt 74 cycles
+with all of it, 91 without). The tail gate starts below its operating point by its
+kick, and the bank's off bits' nodes can (PRESET_BANK), so that the oscillator does
+not drift under the loop as they relax (on the oscillator's own deck at tt, band 7,
+vctrl held at 0.80 V: from 20 to 290 ns it rose 1.3 MHz with no preset, 0.03 MHz
+with the tail gate, bank and vtune presets). Both presets are left off: what keeps
+the transistors from settling as the loop equations say is the start's own error,
+the table's offset from the closed deck's oscillator (1.1 to 1.5 MHz at tt), and with
+the presets the loop took 150 cycles at tt, not 120
+(doc/failures/loop-start-off-its-plan.md). From the parked voltage, 2 to 25 MHz off, the transistors took 210
 to more than 320 reference cycles to settle; with the push and the tail gate
 alone 90 to 120 (doc/failures/loop-slow-settling.md, loop-settle-at-a-turn.md).
 step_mhz is the response's measured size: the largest deviation of the output
@@ -203,7 +208,12 @@ TAIL_GATE = "xdut.xvco.ng"  # the oscillator's filtered tail gate (kvco_fit's se
 LOOP_VECTORS = ("v(ref)", "v(xdut.fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vsupply)", f"v({VTUNE})",
                 "v(xdut.xlf.mid)", f"v({TAIL_GATE})")
 BANK_NODES = tuple(f"xdut.xbank.{n}{k}" for k in range(4) for n in ("a", "c", "bb"))
-VTUNE_SHARES = (0.0, 0.5, 1.0)  # shares of the push that the vtune preset may take back
+# The presets of vtune and of the bank's off bits' nodes, measured at tt and left off: the
+# start's error is the table's offset from the closed deck's oscillator (1.1 to 1.5 MHz at
+# tt), and the presets, which remove the oscillator's own drifts, made the start farther off
+# its plan, not nearer (150 and more cycles against 120: doc/failures/loop-start-off-its-plan.md).
+VTUNE_SHARES = (0.0,)       # shares of the push that the vtune preset may take back (0, 0.5, 1 tried)
+PRESET_BANK = False         # preset the bank's off bits' nodes (node_presets)
 REPLAN_REDO = 3e-3          # V: a start planned again this far off gets a dry run of its own
 NODE_STILL = 1e-3           # V: an off bit's node kicked less than this is left to the operating point
 MODEL_PARTS = None          # blockparams.measure's parts for the model: all (model_params needs each)
@@ -1136,7 +1146,7 @@ def main(folder, argv):
     _, d2, d1, kick, gate_op, nodes = closed_deck_start(folder, closed_body, params)
     c_var = float(measured["c_var_f"])
     delta_full = vtune_preset(d2, d1, c_var, float(measured["c2_f"]) - c_var, loop[3])
-    bank = node_presets(nodes, band)
+    bank = node_presets(nodes, band) if PRESET_BANK else {}
 
     def preset_body(vc0, delta):
         presets = {TAIL_GATE: gate_op - kick, **bank}
@@ -1159,12 +1169,15 @@ def main(folder, argv):
     params["vc0"] = f"{vc0:.6g}"
     print(f"vtune_share = {share:.6g}")
     edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, preset_body(vc0, delta), params)
-    df, _ = plan_start(*loop, push=d2r - d1r)
-    moved = place(df, d1r) - vc0
-    vc0 += moved
-    params["vc0"] = f"{vc0:.6g}"
-    print(f"# the start planned again with the push left: vctrl and C1 {moved * 1e3:.3g} mV from the "
-          "second dry run's", flush=True)
+    moved = 0.0
+    if share:
+        # the vtune preset leaves a push of its own: the start planned again with it
+        df, _ = plan_start(*loop, push=d2r - d1r)
+        moved = place(df, d1r) - vc0
+        vc0 += moved
+        params["vc0"] = f"{vc0:.6g}"
+        print(f"# the start planned again with the push left: vctrl and C1 {moved * 1e3:.3g} mV from the "
+              "second dry run's", flush=True)
     if abs(moved) > REPLAN_REDO:
         edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, preset_body(vc0, delta),
                                                                              params)
@@ -1176,8 +1189,12 @@ def main(folder, argv):
         bank_start = max(abs(nodes_after[n][0] + nodes_after[n][1] - nodes[n][0]) for n in bank)
         print(f"bank_kick_mv = {bank_kick * 1e3:.4g}")
         print(f"bank_start_mv = {bank_start * 1e3:.4g}")
-    print(f"# bank nodes preset: {', '.join(sorted(bank)) or 'none'} (the off bits' nodes kicked "
-          f"{NODE_STILL * 1e3:g} mV or more)")
+    else:
+        off_bits = node_presets(nodes, band)
+        if off_bits:
+            print(f"bank_kick_mv = {max(abs(nodes[n][1]) for n in off_bits) * 1e3:.4g}")
+    print(f"# bank nodes preset: {', '.join(sorted(bank)) or 'none'}"
+          + ("" if PRESET_BANK else " (PRESET_BANK off)"))
     print(f"push_free_mv = {(d2 - d1) * 1e3:.6g}")
     print(f"vtune_preset_mv = {-delta * 1e3:.6g}")
     print(f"vtune_preset_full_mv = {-delta_full * 1e3:.6g}")
