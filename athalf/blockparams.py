@@ -114,7 +114,12 @@ earlier one (the table's window 11 to 16 ns with 1 kohm from the start, the dete
 deck at 2 ps) run at the same time: tt 207 s against 223 s (the table 157 against 174 s,
 dcc_det 2.9 against 4.4 s; then pump 21, vco_lock 9, park 6, divider 6, bias 3,
 dcc_trim 1.2, tuning and filter 0.7 s); ss_hot 191 s against 234 s (the table 142
-against 173 s). Every run that fails or a figure that can't be made raises
+against 173 s). The reduced table (table "loop", 22 transient points of the oscillator
+deck against 48) in the loop bench at tt (`signoff sim signoff/athalf.toml loop --corner
+tt`, jobs=1, the machine shared with other runs): the block parameters took 278 to 317 s
+of wall time (274 to 309 s of ngspice CPU; the park row 111 s, the three bands' outer
+points 53 s) against 554 s with the full table in the same bench before (its table 7.0
+minutes). Every run that fails or a figure that can't be made raises
 BlockParamError (or ngspice.NgspiceError / waves.WaveError), never a zero.
 """
 import math

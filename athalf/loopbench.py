@@ -69,6 +69,17 @@ the presets the loop took 150 cycles at tt, not 120
 (doc/failures/loop-start-off-its-plan.md). From the parked voltage, 2 to 25 MHz off, the transistors took 210
 to more than 320 reference cycles to settle; with the push and the tail gate
 alone 90 to 120 (doc/failures/loop-slow-settling.md, loop-settle-at-a-turn.md).
+Runs at tt (`/usr/bin/time -v signoff sim signoff/athalf.toml loop --corner tt`, schematic
+with the drawn corrector's extraction, the 8-core machine shared with other runs, so wall
+and CPU seconds are both inflated): at f950fd9 (full table, tail gate preset, 60 cycles
+after the step) 3238 s CPU, 57.5 minutes of wall time, settled at 120 cycles; at 374b5d1
+(reduced table, vtune and bank presets, 48 cycles after the step) 3275 s CPU, 56.1 minutes,
+settled at 150 cycles: the closed loop to the step 2159 s of ngspice CPU, 363593 Newton
+iterations and 95268 time points (635 a reference cycle), the 48 cycles after it 611 s,
+118816 iterations and 31006 time points; model_error_pct 5.094 and 5.314 % (the reduced
+table moves the model's own response by at most 0.26 % of the step; cutting the first
+run's record at 48 or 45 cycles after the step leaves its 5.094 %: the error peaks 17.5
+cycles after the step, the overshoot at 38.3).
 step_mhz is the response's measured size: the largest deviation of the output
 frequency (over AVERAGE feedback periods) from its final value.
 

@@ -25,11 +25,15 @@ edge) stays on the varactors.
   1.3 MHz from 20 to 290 ns, nearly all of it the tail gate's relaxation (ng 6 mV down at
   -214 MHz/V); with the tail gate, bank and vtune presets it moved 0.03 MHz at a fixed
   vctrl. The presets do what they are for.
-- In the closed loop (`signoff sim ... loop --corner tt` at 374b5d1, vtune and bank
-  presets, the push down to 15 mV): slower, not faster. The loop equations settle a start
-  without the push in 91 to 94 cycles (the push, a charge on C2 at the first fb edge,
-  helps a start with fb lagging: 74 cycles with it), and the transistors still lay some
-  4 ps of C1's pull behind them at cycle 60 to 70 (-4.5 ps against +0.7 ps).
+- In the closed loop (`signoff sim signoff/athalf.toml loop --corner tt` at 374b5d1,
+  vtune and bank presets, the push down to 15 mV): slower, not faster: settled at 150
+  cycles against 120. The loop equations settle a start without the push in 91 to 94
+  cycles (the push, a charge on C2 at the first fb edge, helps a start with fb lagging:
+  74 cycles with it), and the transistors lay some 4 to 5 ps of C1's pull behind them at
+  cycles 60 to 70 (-4.5 ps against +0.7 ps). With the bank presets alone and the push
+  kept (the same command at a2247f7) C1's pull stood at -5.6 ps at cycle 60, against
+  -3.4 ps without any: the kicked bank nodes had held the oscillator's start lower, nearer
+  the table.
 
 ## Cause
 
@@ -44,15 +48,24 @@ the transistors really started, in 157: a start within 0.25 MHz of its plan (1.4
 vctrl) is needed to gain anything, and the table misses by several times that. The bank's
 and vtune's drifts are small beside it.
 
-## Fix (what the bench does now)
+## Fix (what the bench does now) and what is open
 
-- The bank's off bits' nodes are preset (node_presets; an on bit's nodes sit at their
-  kicked level within a few ns and are left alone).
-- The vtune preset takes back the share of the push (0, 1/2 or all) whose start the loop
-  equations settle soonest; at tt that is none.
-- The start is planned again with the push that the second dry run leaves.
-- Not done: placing the start on the closed deck's own frequency. An offset read at the
-  park voltage (2.1 MHz) is not the offset at the start's vctrl (1.3 MHz at lock, 43 mV
-  lower: the closed loop's own gain fit gives 201 MHz/V against the table's 183), and
-  an error of 0.5 MHz costs more cycles than it saves. A start that is robust to its
-  plan's error (the least worst case over +-1 MHz, or a smaller lag) is the next step.
+- The presets are in the bench and left off (loopbench.VTUNE_SHARES = (0.0,),
+  PRESET_BANK = False): node_presets presets only the off bits' nodes (an on bit's nodes
+  sit at their kicked level within a few ns), and the vtune preset takes back the share of
+  the push whose start the loop equations settle soonest, the start then planned again
+  with the push that the second dry run leaves.
+- The bench prints the loop equations' cycles for the start as run (plan_cycles, from C1
+  and the push at the first fb edge), so that the gap shows in every run.
+- Open: placing the start on the closed deck's own frequency. Read at the park voltage
+  with hold high (2.10 MHz) the offset is not the one at the start's vctrl (the closed
+  loop's own gain fit gives 198 to 201 MHz/V against the table's 183). A dry run of the
+  closed deck with its reference tied to its own fb through the 50 ohm (the PFD then
+  sees no phase error and the pump gives no net charge), the vtune, bank and tail-gate
+  presets, vctrl and C1 at the start's 0.8034 V, gave 1.93, 1.69, 1.45 and 1.35 MHz over
+  8-14, 12-18, 18-24 and 24-30 ns against the table at each tank period's mean vctrl
+  (1.34 to 1.12 MHz at its mean vtune), run outside the bench at tt: it comes to the
+  1.2 to 1.3 MHz that the lock shows (model_shift_mv 6.8 to 7.1 mV) by 30 ns. A start
+  placed on it needs 0.1 to 0.2 MHz of accuracy to gain (the plan's -2.5 MHz, +-0.25 MHz,
+  gives 74, 99 and 116 cycles; no lag or push makes a start whose worst case over
+  +-1 MHz is under 138 cycles).
