@@ -79,7 +79,8 @@ iterations and 95268 time points (635 a reference cycle), the 48 cycles after it
 118816 iterations and 31006 time points; model_error_pct 5.094 and 5.314 % (the reduced
 table moves the model's own response by at most 0.26 % of the step; cutting the first
 run's record at 48 or 45 cycles after the step leaves its 5.094 %: the error peaks 17.5
-cycles after the step, the overshoot at 38.3).
+cycles after the step, the overshoot at 38.3). At a2247f7 (the bank presets alone, the
+push kept) the loop settled at 150 cycles too.
 step_mhz is the response's measured size: the largest deviation of the output
 frequency (over AVERAGE feedback periods) from its final value.
 

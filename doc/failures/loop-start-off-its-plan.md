@@ -32,8 +32,8 @@ edge) stays on the varactors.
   74 cycles with it), and the transistors lay some 4 to 5 ps of C1's pull behind them at
   cycles 60 to 70 (-4.5 ps against +0.7 ps). With the bank presets alone and the push
   kept (the same command at a2247f7) C1's pull stood at -5.6 ps at cycle 60, against
-  -3.4 ps without any: the kicked bank nodes had held the oscillator's start lower, nearer
-  the table.
+  -3.4 ps without any, and the loop settled at 150 cycles again: the kicked bank nodes
+  had held the oscillator's start lower, nearer the table.
 
 ## Cause
 
