@@ -363,7 +363,7 @@ class Session:
         lines += ["setscale athalf_t", f"wrdata {file} " + " ".join(f"athalf_{k}" for k in range(len(names))),
                   f"setplot {plot}", f"destroy {scratch}"]
         self.command(*lines)
-        return ngspice.read_wrdata(self.folder / file, len(names))
+        return rising(*ngspice.read_wrdata(self.folder / file, len(names)))
 
     def cost(self):
         """The run's cost so far: ngspice's own counts (rusage: Newton iterations of the
@@ -381,9 +381,10 @@ class Session:
         return counts
 
     def vectors(self, names, file):
-        """Write NAMES with wrdata to FILE in the run folder and read them back."""
+        """Write NAMES with wrdata to FILE in the run folder and read them back (a repeated
+        time point dropped: rising)."""
         self.command(f"wrdata {file} {' '.join(names)}")
-        return ngspice.read_wrdata(self.folder / file, len(names))
+        return rising(*ngspice.read_wrdata(self.folder / file, len(names)))
 
     def close(self, check=True):
         if self.proc.poll() is None:
@@ -398,6 +399,15 @@ class Session:
         (self.folder / f"{self.name}.log").write_text("".join(self.log))
         if check and self.proc.returncode != 0:
             raise ngspice.NgspiceError(f"{self.name}: ngspice exit {self.proc.returncode}")
+
+
+def rising(t, columns):
+    """Time points T and their COLUMNS with every point dropped whose time does not rise
+    past the one before it (ngspice can write a time point twice where a stop meets a
+    breakpoint: once, at 1.00023 us, at the end of a loop run at tt)."""
+    t = np.asarray(t, dtype=float)
+    keep = np.concatenate([[True], np.diff(t) > 0]) if t.size else np.zeros(0, bool)
+    return t[keep], [np.asarray(c)[keep] for c in columns]
 
 
 def process_cpu_s(pid):

@@ -573,3 +573,9 @@ def test_feedback_period_means_of_a_ramp_and_a_constant():
     mids = 0.5 * (t_fb[1:] + t_fb[:-1])[2:]
     assert ramp == pytest.approx(2e6 * mids, rel=1e-6)
     assert lb.feedback_period_means(t_fb, t, np.full_like(t, 0.736)) == pytest.approx(np.full(12, 0.736))
+
+
+def test_rising_drops_a_repeated_time_point():
+    t, (a, b) = lb.rising([0.0, 1.0, 2.0, 2.0, 3.0, 2.5, 4.0], [np.arange(7), -np.arange(7)])
+    assert list(t) == [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert list(a) == [0, 1, 2, 4, 6] and list(b) == [0, -1, -2, -4, -6]
