@@ -80,7 +80,10 @@ iterations and 95268 time points (635 a reference cycle), the 48 cycles after it
 table moves the model's own response by at most 0.26 % of the step; cutting the first
 run's record at 48 or 45 cycles after the step leaves its 5.094 %: the error peaks 17.5
 cycles after the step, the overshoot at 38.3). At a2247f7 (the bank presets alone, the
-push kept) the loop settled at 150 cycles too.
+push kept) the loop settled at 150 cycles too, and the bench ended on a time point written
+twice ("time must rise strictly", now dropped: rising); its lock figures, read again from
+its record with the fix: lock_wander_ps 0.373, static_phase_error_ps 12.81, ref_spur_dbc
+-95.0, power_mw 14.10, f_lock_ppm -1.9, step_fit_bw_mhz 4.10, step_fit_pm_deg 61.6.
 step_mhz is the response's measured size: the largest deviation of the output
 frequency (over AVERAGE feedback periods) from its final value.
 
