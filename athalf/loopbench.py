@@ -84,6 +84,7 @@ push kept) the loop settled at 150 cycles too, and the bench ended on a time poi
 twice ("time must rise strictly", now dropped: rising); its lock figures, read again from
 its record with the fix: lock_wander_ps 0.373, static_phase_error_ps 12.81, ref_spur_dbc
 -95.0, power_mw 14.10, f_lock_ppm -1.9, step_fit_bw_mhz 4.10, step_fit_pm_deg 61.6.
+At 8ab9cc6 (both presets off, as now) the loop settled at 110 cycles (plan_cycles 88).
 step_mhz is the response's measured size: the largest deviation of the output
 frequency (over AVERAGE feedback periods) from its final value.
 
