@@ -3,8 +3,12 @@
 The real logic (rtl/athalf_ctrl.sv through Verilator: build/rtl/athalf_ctrl_cosim.so, `make
 rtl`) runs in ngspice's d_cosim against the model of the macro (models/athalf_model.spice,
 subcircuit athalf_model, the ports of netlists/athalf.spice) whose parameters are
-athalf.behaviour.model_params(athalf.blockparams.measure(folder, corner)): the block benches
-at the corner (tt when signoff runs it: the bench has no corners of its own). Each case is one
+athalf.behaviour.model_params(athalf.blockparams.measure(folder, corner, table="loop")): the
+block benches at the corner (tt when signoff runs it: the bench has no corners of its own),
+with the reduced oscillator table: every band code at the park voltage (what the logic's
+search counts), the band the search ends on and its neighbours at every vctrl point, and the
+other bands' curves stated stand-ins through their own park points (the relock case's new
+band runs on one). Each case is one
 ngspice run on one thread in its own folder, JOBS = 1 case at a time (signoff already runs
 benches side by side, one core each), judged and printed as it ends. The logic's outputs
 drive the model through dac_bridges and 1 kohm; clk50, fb50 and fb200 come back through
@@ -742,7 +746,7 @@ def model_inputs(folder, corner):
     if not hasattr(behaviour, "model_params"):
         raise LogicBenchError("athalf.behaviour has no model_params yet")
     # one ngspice run at a time: signoff gives each bench one core
-    return blockparams.measure(folder, corner, jobs=1), behaviour.model_params
+    return blockparams.measure(folder, corner, jobs=1, table="loop"), behaviour.model_params
 
 
 def child_cpu_s():

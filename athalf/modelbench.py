@@ -5,7 +5,11 @@ on the transistor blocks at the same corner.
 `python3 -m athalf.bench model --plot` (doc/cold_start.png, at the corner it runs at).
 
 1. Blocks: athalf.blockparams.measure at the corner (every part, one ngspice run at a time:
-   signoff runs benches side by side); the figures it takes are printed (kvco, Icp, the
+   signoff runs benches side by side; the reduced oscillator table, table="loop": every
+   code at the park voltage for the logic's search, the band it ends on and its neighbours
+   at every point, the other bands' curves stated stand-ins through their own park points,
+   which the cold start's search reads; a cold start that ends on a band that is not fully
+   measured is an error of the bench); the figures it takes are printed (kvco, Icp, the
    pump's compliance icp_up_max_v and icp_dn_min_v, the filter, the park, the bias, the
    divider's delay, the corrector's loop) with blocks_wall_s, its wall time.
 2. A behavioural step (athalf.behaviour.run_model: models/athalf_model.spice, the logic's
@@ -412,7 +416,7 @@ def main(folder, argv=()):
     folder = Path(folder)
     corner = corners.current()
     # one ngspice run at a time: signoff runs benches side by side
-    measured = blockparams.measure(folder / "blocks", corner, jobs=1)
+    measured = blockparams.measure(folder / "blocks", corner, jobs=1, table="loop")
     m = measured
     print(f"# model bench, corner {corner.name}: block figures from blockparams (transistors)")
     print_figures((("kvco_mhz_per_v", m["kvco_hz_per_v"] / 1e6),
@@ -478,6 +482,12 @@ def main(folder, argv=()):
                    ("cold_band_err_pct", (f_park[band] / search.F_TARGET - 1) * 100),
                    ("band_nearest_err_pct", (f_park[nearest] / search.F_TARGET - 1) * 100),
                    ("cold_band_agrees", int(band == nearest))))
+    # the cold start's lock point must lie on a band the table measured at every point (the
+    # reduced table's other bands are stand-ins through their park points)
+    full = [int(c) for c in m.get("band_full", range(16))]
+    if cold["cold_locked"] and band not in full:
+        raise ModelBenchError(f"the cold start ended on band {band}, which the reduced table did not "
+                              f"measure at every vctrl point (bands {full})")
     # row 3 at the operating point that the cold start reaches
     lock_fc, lock_f3db, lock_pm = loop_figures(m)
     if not cold["cold_locked"]:
