@@ -86,6 +86,9 @@ plots: deps build
 
 # Outside CI: the short block benches (pump and PFD, dividers, bias, one tank point) at
 # ff 125 C and ss -40 C; writes doc/corners.md (generated, committed), failures too.
+# Every bench that signoff runs starts one ngspice at a time (signoff puts benches, corners
+# and samples side by side on the cores); this target, run alone, starts its corners'
+# decks side by side, one ngspice each.
 corners: deps
 	$(PYTHON) -m athalf.extracorners
 
