@@ -20,36 +20,37 @@ ref 200M ─► pfd ─► cp ─► lf ─► vctrl ─► vco + bank + coil �
                   bias (currents to cp, vco,     ╚══► dcc_pair ══► dcc_comparator ─► dcc_driver ─► clk_out 2.4G, 200 fF
                    div2_cml and the dcc blocks)         ▲ errp/errn                         │
                                                         └──── dcc_detector ◄────────────────┘
-ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmos aux ─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy)
+ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmos aux ─► fb200 (feedback copy, band search)
+                                                                  └─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy, lock detector)
 ```
 
 ## Results
 
 <!-- results athalf: made by `python3 -m athalf.readme` from build/signoff/athalf/spec/table.md -->
-From `signoff run signoff/athalf.toml in .ci/run on a clean clone at 3f2a83d, 2026-12-19, verdict SIGNOFF OPEN`. Each figure is from transistors (schematic, with the corrector's four cells extracted from their layout) unless its row says model or budget; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.
+From `signoff run signoff/athalf.toml in .ci/run on a clean clone at 958135c, 2026-12-20, spec check SIGNOFF OPEN (16 of 20 items, the 4 others pending)`. Each figure is from transistors (schematic, with the corrector's four cells extracted from their layout) unless its row says model or budget; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest band's lowest frequency, varactor over the pump's output range (transistors) | at most 2.34 | 2.1784 | GHz | ff_cold | 2.0654 | 2.1784 | met on the schematic |
-| Highest band's highest frequency, varactor over the pump's output range (transistors) | at least 2.46 | 2.6506 | GHz | ss_hot | 2.6506 | 2.7847 | met on the schematic |
-| Least overlap of two adjacent bands (transistors) | at least 0 | 55.82 | MHz | ss_hot | 55.82 | 134.75 | met on the schematic |
-| Static phase error at lock, default pump trim code (transistors, loop run) | at most 40 | 18.712 | ps | ss_hot | 9.1497 | 18.712 | met on the schematic |
-| Closed-loop bandwidth, -3 dB of the reference-to-output phase transfer (model) | at least 3, at most 6 | 4.7775 | MHz | ff_cold | 4.3824 | 4.7775 | met on the schematic |
-| Phase margin of the open loop (model) | at least 55 | 57.13 | deg | ff_cold | 57.13 | 62.09 | met on the schematic |
-| Random jitter 10 kHz to 100 MHz, corrector and driver included, estimated from .noise and the impulse sensitivity (model and budget) | at most 1.5 | 0.5112 | ps | tt | 0.5112 | 0.5112 | met on the schematic |
-| Stretch: random jitter 10 kHz to 100 MHz (model and budget) | at most 1.2 | 0.5112 | ps | tt | 0.5112 | 0.5112 | met on the schematic (stretch) |
-| Reference spur at 200 MHz offset (transistors, loop run) | at most -42 | -86.824 | dBc | ss_hot | -97.273 | -86.824 | met on the schematic |
-| Largest \|output duty - 50 %\| for input duty 40 to 60 %, mismatch on, no trim (corrector bench) | at most 1 | 2.111 | % | tt sample 4 | 0.329 | 2.111 | missed on the schematic |
-| Stretch: largest \|output duty - 50 %\| for input duty 40 to 60 % (corrector bench) | at most 0.5 | 2.111 | % | tt sample 4 | 0.329 | 2.111 | missed on the schematic (stretch) |
-| Lowest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 34.979 | % | tt sample 1 | 34.978 | 50 | measured on the schematic (stretch) |
-| Highest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 52.503 | % | tt sample 1 | 50 | 70.031 | measured on the schematic (stretch) |
+| Lowest band's lowest frequency, varactor over the pump's output range (transistors) | at most 2.34 | 2.1765 | GHz | ff_cold | 2.0644 | 2.1765 | met on the schematic |
+| Highest band's highest frequency, varactor over the pump's output range (transistors) | at least 2.46 | 2.6481 | GHz | ss_hot | 2.6481 | 2.7822 | met on the schematic |
+| Least overlap of two adjacent bands (transistors) | at least 0 | 55.73 | MHz | ss_hot | 55.73 | 134.08 | met on the schematic |
+| Static phase error at lock, default pump trim code (transistors, loop run) | at most 40 | 18.839 | ps | ss_hot | 9.8103 | 18.839 | met on the schematic |
+| Closed-loop bandwidth, -3 dB of the reference-to-output phase transfer (model) | at least 3, at most 6 | 4.7987 | MHz | ff_cold | 4.3493 | 4.7987 | met on the schematic |
+| Phase margin of the open loop (model) | at least 55 | 57.12 | deg | ff_cold | 57.12 | 62.15 | met on the schematic |
+| Random jitter 10 kHz to 100 MHz, corrector and driver included, estimated from .noise and the impulse sensitivity (model and budget) | at most 1.5 | 0.5154 | ps | tt | 0.5154 | 0.5154 | met on the schematic |
+| Stretch: random jitter 10 kHz to 100 MHz (model and budget) | at most 1.2 | 0.5154 | ps | tt | 0.5154 | 0.5154 | met on the schematic (stretch) |
+| Reference spur at 200 MHz offset (transistors, loop run) | at most -42 | -88.868 | dBc | ss_hot | -94.436 | -88.868 | met on the schematic |
+| Largest \|output duty - 50 %\| for input duty 40 to 60 %, mismatch on, no trim (corrector bench) | at most 1 | 2.09 | % | tt sample 4 | 0.262 | 2.09 | missed on the schematic |
+| Stretch: largest \|output duty - 50 %\| for input duty 40 to 60 % (corrector bench) | at most 0.5 | 2.09 | % | tt sample 4 | 0.262 | 2.09 | missed on the schematic (stretch) |
+| Lowest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 34.979 | % | tt sample 1 | 34.977 | 50 | measured on the schematic (stretch) |
+| Highest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 52.503 | % | tt sample 1 | 50 | 70.03 | measured on the schematic (stretch) |
 | Cold start to lock, bias and band search included (model) | at most 12 | 8.96 | us | tt | 8.96 | 8.96 | met on the schematic |
-| Supply power at lock, corrector and driver included (transistors) | at most 40 | 14.098 | mW | tt | 14.098 | 14.098 | met on the schematic |
-| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.38951 | ps | tt | 0.38951 | 0.38951 | met on the schematic |
-| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.55302 | ps | ff_cold | 0.32317 | 0.55302 | met on the schematic |
-| Model against transistors on the response to a reference frequency step (model and transistors) | at most 20 | 8.2501 | % | ff_cold | 4.8283 | 8.2501 | met on the schematic |
+| Supply power at lock, corrector and driver included (transistors) | at most 40 | 14.104 | mW | tt | 14.104 | 14.104 | met on the schematic |
+| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.39418 | ps | tt | 0.39418 | 0.39418 | met on the schematic |
+| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.42844 | ps | ss_hot | 0.19243 | 0.42844 | met on the schematic |
+| Model against transistors on the response to a reference frequency step (model and transistors) | at most 20 | 8.4507 | % | ff_cold | 4.9723 | 8.4507 | met on the schematic |
 | Failed self-checks of the logic's bench, closed around the model | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
-| Cases run: cold start, loss of lock and relock, band override, corrector bypass, calibration that cannot succeed | at least 5 | 6 | cases | tt | 6 | 6 | met on the schematic |
+| Cases run: cold start, loss of lock and relock, band override, corrector bypass, calibration that cannot succeed | at least 5 | 8 | cases | tt | 8 | 8 | met on the schematic |
 | Outputs unknown after reset (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5 % derate (OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5 % derate (OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
@@ -78,42 +79,49 @@ silent there). The budget row is judged at tt only, so `signoff run` runs
 the budget at tt; `signoff sim signoff/athalf.toml budget --corner ss_hot`
 (and ff_cold) gave 0.669 and 0.363 ps before the layout (doc/budget.md).
 
-The duty row on the extracted corrector (the same 18 figures in both
-configurations): tt 1.186 / 0.329 / 0.757 / 2.111 / 1.473 / 1.011 %, ss_hot
-1.843 / 1.173 / 0.813 / 0.906 / 0.503 / 0.433 %, ff_cold 1.082 / 0.716 /
-1.009 / 2.079 / 1.647 / 1.226 % (samples 1 to 6): 11 of 18 over 1 %, worst
-2.111 %. On the schematics as they were before the layout (the clean-clone
-run at c44b4ab) it was 1.896 % worst, 7 of 18 over; on the schematics as
-they are now (no wire estimates, the comparator's tail at 400 uA, XCd at
-0.99 pF; `signoff sim signoff/athalf.toml dcc --schematic`) tt 0.421 / 1.816
-/ 0.741 / 0.704 / 0.870 / 1.354 %, ss_hot 1.856 / 0.187 / 2.046 / 1.202 /
-2.210 / 2.771 %, ff_cold 0.883 / 2.028 / 0.762 / 1.000 / 0.487 / 0.590 %,
-worst 2.771 %, 8 of 18 over. The sets are not
-sample-for-sample comparable: the extraction has one device a finger, so a
-seed draws other values (doc/failures/pair-mismatch-samples.md). Without
-mismatch the extracted corrector gives 0.441 / 0.952 / 0.721 % (tt / ss_hot
-/ ff_cold; netlists/dcc.spice).
+The duty row on the extracted corrector (the corrector bench's chained sweep,
+clean-clone CI run at 958135c): tt 1.166 / 0.262 / 0.739 / 2.090 / 1.466 /
+1.008 %, ss_hot 1.839 / 1.169 / 0.808 / 0.909 / 0.499 / 0.433 %, ff_cold 1.021
+/ 0.570 / 0.951 / 2.006 / 1.623 / 1.205 % (samples 1 to 6): 10 of 18 over 1 %,
+worst 2.090 %. Before the chained sweep (CI at 3f2a83d) the same cells gave
+2.111 % worst, 11 of 18 over; its 32 ns corrected runs had not quite settled
+(doc/failures/dcc-bench-unsettled-loop.md). On the schematics before the
+layout (c44b4ab) it was 1.896 % worst, 7 of 18 over. The sets are not
+sample-for-sample comparable with the schematics': the extraction has one
+device a finger, so a seed draws other values
+(doc/failures/pair-mismatch-samples.md).
 
-Cost, from the same CI run (8 cores, no other job): the transistor closed
-loop took 30.1 / 24.6 / 26.0 s of wall time for its 30 ns slice from 100 to
-130 ns at tt / ss_hot / ff_cold, about 800 to 1000 s per simulated
-microsecond; the model took 5.6 to 7.2 s per simulated microsecond for its
-step run and 7.9 to 10.4 s with the logic through d_cosim (model bench,
-cost_s_per_us and cold_cost_s_per_us), over a hundred times less. The closed
-loop settled in 120 / 110 / 90 reference cycles, then ran 60 more after the
-reference step.
+Where the chip runs. The logic's band search (rtl/athalf_ctrl.sv; its Python
+twin athalf/search.py) counts the 200 MHz feedback copy fb200 over 64 clk50
+cycles (256 counts at 2.40 GHz, 0.39 % a count) and ends on the nearer of the
+code found and the code above it. In the CI run the model's cold start, with
+the real logic through d_cosim, ended on band 7 / 5 / 9 at tt / ss_hot /
+ff_cold, the nearest band by the bench's own table at every corner (+0.243 /
++0.134 / +0.112 % off 2.40 GHz at the park voltage), and settled at 0.818 /
+0.787 / 0.882 V: the bandwidth and phase margin rows are judged there (model
+bench, bandwidth_lock_point_mhz). At the band's vctrl ends that a lock can
+need (its park frequency off by half the step to its neighbour plus one
+count) the bench prints 4.78 / 4.00 MHz at tt, 5.01 / 2.16 MHz at ss_hot and
+4.69 / 4.75 MHz at ff_cold: at ss_hot's high end (1.095 V, Kvco 70 MHz/V) the
+loop would be under the specification's 3 MHz. That figure is printed, not a
+row; flattening Kvco there is open. The transistor loop starts in the band
+that the search's rule gives on its own park-voltage frequencies (search_band
+7 / 5 / 9, equal to the nearest band), settled in 110 / 150 / 140 reference
+cycles and locked within 3.1 ppm of 2.40 GHz (f_lock_ppm).
+
+Cost, from the same CI run (8 cores, no other job; this machine ran about 2.5
+times slower than the one that timed CI before: the closed loop's 30 ns slice
+took 80 s of wall time against 24 to 34 s): CI took @WALL@ of wall time and @CPU@ CPU-minutes (user and system time of every process it started, printed by .ci/run), against the 35 minutes and 120 CPU-minutes that it aims at: not met. The spec check took 4274 s, set by the three transistor closed loops (53 / 58 / 64 minutes at tt / ss_hot / ff_cold: block parameters about 5 minutes, then 110 / 150 / 140 reference cycles to settle and 48 after the reference step, about 2250 CPU seconds of ngspice a corner), beside the logic bench (38 minutes, its eight cases one after another, started 35 minutes in), the budget (25 minutes), the model (18 to 19 minutes a corner), the oscillator bench (11 to 12 minutes a corner) and the corrector's 18 samples (2.5 to 3.8 minutes each); then the faults (@FAULTS@) and the drawn corrector's configuration (@DRAWN@). The model's cold start with the logic costs about 25 s a simulated microsecond here (cold_cpu_s over cold_sim_us).
 
 What is open (signoff/pending): the duty row under mismatch (three recorded
 attempts), in both configurations; the filter-resistor fault, which the
 model bench voids at ss_hot instead of failing its row; the flow's three
-rows and the datasheet. CI took 2769 s on 8 cores (tests 28 s, spec check
-1525 s, faults 995 s, the drawn corrector's configuration about 4 minutes;
-2922 s in a second clean-clone run at 2f975e1, spec check 1644 s, faults
-997 s): on a machine three times slower it would not fit its 120 minutes. The model
-against the transistors is judged on a reference frequency step after lock
-(+1 MHz, +12 MHz at the output), as its row asks; from hold release, where
-the oscillator's own start-up drifts sit on the step, the bench prints the
-comparison as a diagnostic (doc/failures/loop-model-comparison.md).
+rows and the datasheet; and CI's own bars (35 minutes and 120 CPU-minutes on
+an idle 8-core machine), missed on this machine (doc/failures/ci-slower-machine.md).
+The model against the transistors is judged on a reference frequency step
+after lock (+1 MHz, +12 MHz at the output), as its row asks; beside it the
+bench prints the bandwidth and phase margin that fit each response (tt:
+transistors 4.10 MHz / 61.6 deg, model 4.53 MHz / 61.7 deg).
 
 ## The drawn corrector
 
@@ -157,7 +165,7 @@ dcc-comparator-extracted-o1.md).
 | pfd, cp, lf | Tri-state PFD with an inverter-chain reset delay; charge pump with a replica-biased unity-gain amplifier, 12.5 uA x (4 + trim code), hold parking vctrl mid-range; res_high_po and cap_mim_m3_1 filter sized by the type-II equations (athalf/loopmodel.py) from the measured oscillator gain and pump gain |
 | bias | Beta multiplier with start-up and enable, one sink a block |
 | dcc_pair, dcc_comparator, dcc_driver, dcc_detector | The corrector: resistor-loaded pair on the tank with a differential trim current, comparator, tapered inverter driver into 200 fF, and an integrating differential charge-pump detector with cross-coupled PMOS loads, driven from the driver's output, with one RC ripple filter |
-| athalf_ctrl (rtl/) | The logic at 50 MHz: bias wait, vctrl park, a four-step binary band search counting fb50 against clk50 over 64 cycles, loop close, a frequency-count lock detector (two 32-cycle windows within one count) with loss of lock on a slip sum of three, corrector enable after lock, a safe stop with cal_fail when no band reaches 2.40 GHz; registers in doc/registers.md |
+| athalf_ctrl (rtl/) | The logic at 50 MHz: bias wait, vctrl park, a four-step binary band search counting the 200 MHz feedback copy fb200 over 64 clk50 cycles (256 counts at 2.40 GHz, 0.39 % a count), then the nearer of the code found and the code above it, accepted within K_CAL = 2 counts (athalf/search.py is its Python twin), loop close, a frequency-count lock detector (two 32-cycle windows within one count) with loss of lock on a slip sum of three, corrector enable after lock, a safe stop with cal_fail when no band reaches 2.40 GHz; registers in doc/registers.md |
 
 The model (models/athalf_model.spice, the macro's own ports) is a Verilog-A
 oscillator compiled by OpenVAF with a band table, XSPICE PFD and dividers, a
@@ -177,16 +185,20 @@ by the registry; none stands in for another.
 
 ## Two commands on a fresh machine
 
-    make test      # installs the pinned packages if missing, builds, runs the tests (about 1 minute)
-    make loop      # the typical closed loop on transistors; prints its lock figures (about 20 minutes on one core)
+    make test      # installs the pinned packages if missing, builds, runs the tests (about 2 minutes)
+    make loop      # the typical closed loop on transistors; prints its lock figures (about 45 minutes on one core of this machine)
 
 Both first install the pinned packages of requirements.txt when one is
 missing (`make deps`) and build the model's oscillator and the logic's
 library (`make build`). `make loop` prints a `# phase:` line as each phase
-starts: block parameters (about 4 minutes), band search, operating point,
-band check, the closed loop (about 14 minutes on an idle machine, stopped once
-settled by a count of reference cycles), the reference step (60 cycles), the
-model through the same step. `make model`, `make budget`, `make
+starts: block parameters (the reduced oscillator table: every band code at
+the park voltage for the logic's search, the band it ends on and its
+neighbours at every vctrl point; about 5 minutes), band search, operating
+point, band check, the closed loop (stopped once settled by a count of
+reference cycles; an unsettled loop at the cap, or a lock more than 20 ppm off
+2.40 GHz, is an error of the bench), the reference step (48 cycles), the model
+through the same step; each phase ends with a `# cost:` line (ngspice's CPU
+seconds, Newton iterations and time points). `make model`, `make budget`, `make
 logic` and `make reset` run the other benches at tt; `make corners` runs the
 short block benches at ff 125 C and ss -40 C (doc/corners.md, failures too).
 
