@@ -60,11 +60,11 @@ From `signoff run signoff/athalf.toml in .ci/run on a clean clone at 958135c, 20
 The drawn corrector's own configuration (signoff/athalf_dcc.toml):
 
 <!-- results athalf_dcc: made by `python3 -m athalf.readme` from build/signoff/athalf_dcc/spec/table.md -->
-From `signoff run signoff/athalf_dcc.toml in .ci/run on a clean clone at 3f2a83d, 2026-12-19, verdict SIGNOFF OPEN`. The drawn corrector alone: its four cells extracted from layout/dcc.py's GDS, the bias block schematic.
+From `signoff run signoff/athalf_dcc.toml in .ci/run on a clean clone at 958135c, 2026-12-20, verdict SIGNOFF OPEN`. The drawn corrector alone: its four cells extracted from layout/dcc.py's GDS, the bias block schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest \|output duty - 50 %\| for input duty 40 to 60 %, mismatch on, no trim (extracted corrector bench) | at most 1 | 2.111 | % | tt sample 4 | 0.329 | 2.111 | missed on the schematic |
+| Largest \|output duty - 50 %\| for input duty 40 to 60 %, mismatch on, no trim (extracted corrector bench) | at most 1 | 2.09 | % | tt sample 4 | 0.262 | 2.09 | missed on the schematic |
 <!-- end of results athalf_dcc -->
 
 Where each figure comes from: rows marked (transistors) are from transistor
@@ -111,11 +111,13 @@ cycles and locked within 3.1 ppm of 2.40 GHz (f_lock_ppm).
 
 Cost, from the same CI run (8 cores, no other job; this machine ran about 2.5
 times slower than the one that timed CI before: the closed loop's 30 ns slice
-took 80 s of wall time against 24 to 34 s): CI took @WALL@ of wall time and @CPU@ CPU-minutes (user and system time of every process it started, printed by .ci/run), against the 35 minutes and 120 CPU-minutes that it aims at: not met. The spec check took 4274 s, set by the three transistor closed loops (53 / 58 / 64 minutes at tt / ss_hot / ff_cold: block parameters about 5 minutes, then 110 / 150 / 140 reference cycles to settle and 48 after the reference step, about 2250 CPU seconds of ngspice a corner), beside the logic bench (38 minutes, its eight cases one after another, started 35 minutes in), the budget (25 minutes), the model (18 to 19 minutes a corner), the oscillator bench (11 to 12 minutes a corner) and the corrector's 18 samples (2.5 to 3.8 minutes each); then the faults (@FAULTS@) and the drawn corrector's configuration (@DRAWN@). The model's cold start with the logic costs about 25 s a simulated microsecond here (cold_cpu_s over cold_sim_us).
+took 80 s of wall time against 24 to 34 s): CI took 6333 s (106 minutes) of wall time and 493 CPU-minutes (user and system time of every process it started, printed by .ci/run), against the 35 minutes and 120 CPU-minutes that it aims at: not met. The spec check took 4274 s, set by the three transistor closed loops (53 / 58 / 64 minutes at tt / ss_hot / ff_cold: block parameters about 5 minutes, then 110 / 150 / 140 reference cycles to settle and 48 after the reference step, about 2250 CPU seconds of ngspice a corner), beside the logic bench (38 minutes, its eight cases one after another, started 35 minutes in), the budget (25 minutes), the model (18 to 19 minutes a corner), the oscillator bench (11 to 12 minutes a corner) and the corrector's 18 samples (2.5 to 3.8 minutes each); then the faults (1641 s: the model bench's six reruns for its two faults, the oscillator bench's three, the reset test's seconds) and the drawn corrector's configuration (about 5 minutes). The model's cold start with the logic costs about 25 s a simulated microsecond here (cold_cpu_s over cold_sim_us).
 
 What is open (signoff/pending): the duty row under mismatch (three recorded
 attempts), in both configurations; the filter-resistor fault, which the
-model bench voids at ss_hot instead of failing its row; the flow's three
+model bench voids at ss_hot instead of failing its row; the bank's doubled-MSB
+fault, which the oscillator bench now voids at ss_hot (vctrl 11.2 mV off its aim in
+its shorter window) instead of failing band_overlap; the flow's three
 rows and the datasheet; and CI's own bars (35 minutes and 120 CPU-minutes on
 an idle 8-core machine), missed on this machine (doc/failures/ci-slower-machine.md).
 The model against the transistors is judged on a reference frequency step
