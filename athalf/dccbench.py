@@ -748,12 +748,12 @@ def main(folder, argv=()):
             vcobench.progress(f"# phase: {match[1]} point {points[int(match[2])]:g} % done "
                               f"({len(done[match[1]])} of {len(points)})")
 
-    _, log = vcobench.run_streaming(deck, folder, "dcc", r"^dcc (uncorrected|corrected) point",
+    _, log = ngspice.run_streaming(deck, folder, "dcc", r"^dcc (uncorrected|corrected) point",
                                     report)
     for kind, got in done.items():
         if sorted(got) != list(range(len(points))):
             raise ngspice.NgspiceError(f"the {kind} run finished {len(got)} of {len(points)} points")
-    counts = vcobench.rusage_counts(log)
+    counts = ngspice.rusage_counts(log)
     if len(counts) != 1 + len(cor):
         raise ngspice.NgspiceError(f"the log holds {len(counts)} rusage reports, not {1 + len(cor)}")
     print(f"# ngspice counts (cumulative over the runs): {counts[-1][0]} iterations, "

@@ -113,3 +113,51 @@ def read_wrdata(path, columns):
         raise NgspiceError(f"{path} has {data.shape[1]} columns, not {2 * columns}")
     time = data[:, 0]
     return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def run_streaming(deck, folder, name, marker, report):
+    """ngspice.run with its output read as it comes: each line of the log that matches the
+    regular expression MARKER is handed to REPORT (the bench prints a progress line for it
+    at once, so that a long run shows each point as it completes). Otherwise as
+    ngspice.run, strict: a missing ngspice, a non-zero exit or an ngspice error message
+    raises NgspiceError; returns (figures, log). ngspice's output is line-buffered through
+    stdbuf where that exists (a pipe would otherwise hold the markers to the end)."""
+    if not shutil.which("ngspice"):
+        raise NgspiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+    env.setdefault("SPICE_USERINIT_DIR", str(_spiceinit(folder)))
+    command = ["ngspice", "-b", path.name]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", "-eL"] + command
+    pattern = re.compile(marker)
+    lines = []
+    with subprocess.Popen(command, cwd=folder, env=env, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as proc:
+        for line in proc.stdout:
+            lines.append(line)
+            if pattern.search(line):
+                report(line.strip())
+        code = proc.wait()
+    log = "".join(lines)
+    (folder / f"{name}.log").write_text(log)
+    errors = [m.group(0) for m in _ERROR.finditer(log)]
+    if code != 0 or errors:
+        bad = [line for line in log.split("\n") if _ERROR.search(line)][:3]
+        raise NgspiceError(f"{path}: exit {code}: {' | '.join(bad) or log[-300:]}")
+    return figures(log), log
+
+
+def rusage_counts(log):
+    """Transient iterations, time points and analysis time (s) of each transient of LOG
+    (ngspice's `rusage traniter tranpoints trantime`), as a list of three-tuples."""
+    it = [int(x) for x in re.findall(r"^Transient iterations\s*=\s*(\d+)", log, re.M)]
+    tp = [int(x) for x in re.findall(r"^Transient timepoints\s*=\s*(\d+)", log, re.M)]
+    tm = [float(x) for x in re.findall(rf"^Transient analysis time\s*=\s*({NUMBER})",
+                                       log, re.M)]
+    if not (len(it) == len(tp) == len(tm)):
+        raise NgspiceError("the log's rusage lines do not pair up")
+    return list(zip(it, tp, tm))

@@ -103,10 +103,7 @@ MIN_AMP, or whose amplitude still moves by more than SETTLE between the two
 halves of the window, fails the bench, as does a point whose vctrl is off its
 aim or drifts (above).
 """
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -143,57 +140,9 @@ VCTRL_DRIFT_MAX = 0.0025  # V: ... and so does one whose mean moves this much be
 PLOT_V = [0.40, 0.625, 0.85, 1.075, 1.30]
 
 
-def run_streaming(deck, folder, name, marker, report):
-    """ngspice.run with its output read as it comes: each line of the log that matches the
-    regular expression MARKER is handed to REPORT (the bench prints a progress line for it
-    at once, so that a long run shows each point as it completes). Otherwise as
-    ngspice.run, strict: a missing ngspice, a non-zero exit or an ngspice error message
-    raises NgspiceError; returns (figures, log). ngspice's output is line-buffered through
-    stdbuf where that exists (a pipe would otherwise hold the markers to the end)."""
-    if not shutil.which("ngspice"):
-        raise ngspice.NgspiceError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    env = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
-    env.setdefault("SPICE_USERINIT_DIR", str(ngspice._spiceinit(folder)))
-    command = ["ngspice", "-b", path.name]
-    if shutil.which("stdbuf"):
-        command = ["stdbuf", "-oL", "-eL"] + command
-    pattern = re.compile(marker)
-    lines = []
-    with subprocess.Popen(command, cwd=folder, env=env, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True) as proc:
-        for line in proc.stdout:
-            lines.append(line)
-            if pattern.search(line):
-                report(line.strip())
-        code = proc.wait()
-    log = "".join(lines)
-    (folder / f"{name}.log").write_text(log)
-    errors = [m.group(0) for m in ngspice._ERROR.finditer(log)]
-    if code != 0 or errors:
-        bad = [line for line in log.split("\n") if ngspice._ERROR.search(line)][:3]
-        raise ngspice.NgspiceError(f"{path}: exit {code}: {' | '.join(bad) or log[-300:]}")
-    return ngspice.figures(log), log
-
-
 def progress(text):
     """Print a progress line at once (signoff shows a long bench's lines as they come)."""
     print(text, flush=True)
-
-
-def rusage_counts(log):
-    """Transient iterations, time points and analysis time (s) of each transient of LOG
-    (ngspice's `rusage traniter tranpoints trantime`), as a list of three-tuples."""
-    it = [int(x) for x in re.findall(r"^Transient iterations\s*=\s*(\d+)", log, re.M)]
-    tp = [int(x) for x in re.findall(r"^Transient timepoints\s*=\s*(\d+)", log, re.M)]
-    tm = [float(x) for x in re.findall(rf"^Transient analysis time\s*=\s*({ngspice.NUMBER})",
-                                       log, re.M)]
-    if not (len(it) == len(tp) == len(tm)):
-        raise ngspice.NgspiceError("the log's rusage lines do not pair up")
-    return list(zip(it, tp, tm))
 
 
 def supply(header):
@@ -365,12 +314,12 @@ def run_points(folder, points, tag, header, netlist, vdd):
         progress(f"# phase: {tag} point {k + 1} of {len(points)} done (code {code}, "
                  f"vctrl {aim:g} V, supply {vsup:g} V)")
 
-    found, log = run_streaming(deck(points, tag, header, netlist, vdd), folder, tag,
+    found, log = ngspice.run_streaming(deck(points, tag, header, netlist, vdd), folder, tag,
                                r"^vcobench point \d+ done", report)
     done = re.findall(r"^vcobench point (\d+) done", log, re.M)
     if len(done) != len(points):
         raise ngspice.NgspiceError(f"the {tag} run finished {len(done)} of {len(points)} points")
-    counts = rusage_counts(log)
+    counts = ngspice.rusage_counts(log)
     if counts:
         print(f"# ngspice counts ({tag}): {counts[-1][0]} iterations, {counts[-1][1]} time points, "
               f"{counts[-1][2]:.1f} s of transient analysis")

@@ -239,23 +239,23 @@ rusage traniter tranpoints trantime
 
 def test_run_streaming_reports_each_marker_in_order_and_returns_the_figures(tmp_path):
     seen = []
-    found, log = vb.run_streaming(STREAM_DECK, tmp_path, "s", r"^marker point", seen.append)
+    found, log = ngspice.run_streaming(STREAM_DECK, tmp_path, "s", r"^marker point", seen.append)
     assert seen == ["marker point 0 done", "marker point 1 done"]
     assert found["vend"] == pytest.approx(1 - np.exp(-2), abs=0.01)
     assert (tmp_path / "s.log").read_text() == log
-    ((iters, points, seconds),) = vb.rusage_counts(log)
+    ((iters, points, seconds),) = ngspice.rusage_counts(log)
     assert iters > 0 and points > 0 and seconds >= 0
 
 
 def test_run_streaming_fails_on_an_ngspice_error(tmp_path):
     with pytest.raises(ngspice.NgspiceError):
-        vb.run_streaming("bad\nx1 a b nosuchcell\n.tran 1n 10n\n.end\n", tmp_path, "bad",
+        ngspice.run_streaming("bad\nx1 a b nosuchcell\n.tran 1n 10n\n.end\n", tmp_path, "bad",
                          r"^marker", lambda line: None)
 
 
 def test_rusage_counts_pair_up_or_fail():
     log = ("Transient iterations = 10\nTransient timepoints = 4\nTransient analysis time = 0.5\n"
            "Transient iterations = 30\nTransient timepoints = 9\nTransient analysis time = 1.25\n")
-    assert vb.rusage_counts(log) == [(10, 4, 0.5), (30, 9, 1.25)]
+    assert ngspice.rusage_counts(log) == [(10, 4, 0.5), (30, 9, 1.25)]
     with pytest.raises(ngspice.NgspiceError):
-        vb.rusage_counts("Transient iterations = 10\n")
+        ngspice.rusage_counts("Transient iterations = 10\n")
