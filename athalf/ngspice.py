@@ -52,6 +52,32 @@ def _spiceinit(folder):
     return folder
 
 
+def _prepared(deck, folder, name):
+    """FOLDER/NAME.sp written with DECK, and the environment of one ngspice run on one thread:
+    (folder, path, env); raises when ngspice is not on PATH."""
+    if not shutil.which("ngspice"):
+        raise NgspiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+    # signoff points SPICE_USERINIT_DIR at its own .spiceinit (num_threads=1); else use ours.
+    env.setdefault("SPICE_USERINIT_DIR", str(_spiceinit(folder)))
+    return folder, path, env
+
+
+def _checked(log, folder, name, path, code, strict=True):
+    """(figures, LOG) of a finished run, LOG kept as FOLDER/NAME.log; raises on a non-zero
+    exit CODE or (STRICT) any ngspice error message."""
+    (folder / f"{name}.log").write_text(log)
+    errors = [m.group(0) for m in _ERROR.finditer(log)]
+    if code != 0 or (errors and strict):
+        lines = [line for line in log.split("\n") if _ERROR.search(line)][:3]
+        raise NgspiceError(f"{path}: exit {code}: {' | '.join(lines) or log[-300:]}")
+    return figures(log), log
+
+
 def run(deck, folder, name="run", strict=True):
     """Write DECK to FOLDER/NAME.sp, run it, and return (figures dict, log text).
 
@@ -62,24 +88,11 @@ def run(deck, folder, name="run", strict=True):
     A run has no limit in seconds: its length is set by the deck's own counts
     (stop time, step), and signoff's `minutes` of each bench is the only clock.
     """
-    if not shutil.which("ngspice"):
-        raise NgspiceError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    env = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
-    # signoff points SPICE_USERINIT_DIR at its own .spiceinit (num_threads=1); else use ours.
-    env.setdefault("SPICE_USERINIT_DIR", str(_spiceinit(folder)))
+    folder, path, env = _prepared(deck, folder, name)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
                           text=True)
     log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [m.group(0) for m in _ERROR.finditer(log)]
-    if done.returncode != 0 or (errors and strict):
-        lines = [line for line in log.split("\n") if _ERROR.search(line)][:3]
-        raise NgspiceError(f"{path}: exit {done.returncode}: {' | '.join(lines) or log[-300:]}")
-    return figures(log), log
+    return _checked(log, folder, name, path, done.returncode, strict)
 
 
 def figures(log):
@@ -122,14 +135,7 @@ def run_streaming(deck, folder, name, marker, report):
     ngspice.run, strict: a missing ngspice, a non-zero exit or an ngspice error message
     raises NgspiceError; returns (figures, log). ngspice's output is line-buffered through
     stdbuf where that exists (a pipe would otherwise hold the markers to the end)."""
-    if not shutil.which("ngspice"):
-        raise NgspiceError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    env = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
-    env.setdefault("SPICE_USERINIT_DIR", str(_spiceinit(folder)))
+    folder, path, env = _prepared(deck, folder, name)
     command = ["ngspice", "-b", path.name]
     if shutil.which("stdbuf"):
         command = ["stdbuf", "-oL", "-eL"] + command
@@ -142,13 +148,7 @@ def run_streaming(deck, folder, name, marker, report):
             if pattern.search(line):
                 report(line.strip())
         code = proc.wait()
-    log = "".join(lines)
-    (folder / f"{name}.log").write_text(log)
-    errors = [m.group(0) for m in _ERROR.finditer(log)]
-    if code != 0 or errors:
-        bad = [line for line in log.split("\n") if _ERROR.search(line)][:3]
-        raise NgspiceError(f"{path}: exit {code}: {' | '.join(bad) or log[-300:]}")
-    return figures(log), log
+    return _checked("".join(lines), folder, name, path, code)
 
 
 def rusage_counts(log):
