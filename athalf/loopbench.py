@@ -26,8 +26,9 @@ CPU seconds of the ngspice runs that ended in it follow as a `# cost:` comment):
    period or less. The run is
    one ngspice session in pipe mode, advanced in segments of reference
    cycles: it stops once settled (the last 2 x 20 offsets within
-   SETTLE_PTP peak to peak, their two 20-cycle means within SETTLE_DRIFT
-   of each other, and C1's pull within SETTLE_PULL), else at the cap of
+   SETTLE_PTP peak to peak, their two 20-cycle rest offsets, each mean less
+   its own cycles' C1 pull (rest_offset), within SETTLE_DRIFT of each other,
+   and C1's pull within SETTLE_PULL), else at the cap of
    CAP_CYCLES reference cycles, and a loop at its cap unsettled is an error of
    the bench (a line starting `Error`, after the figures). Each check reads
    only its last CHECK_READ cycles (Session.recent). Only the
@@ -92,10 +93,14 @@ Figures (the last 20 reference cycles unless said; all from this run's
 transistors, schematic with estimated wire loads):
   lock_wander_ps         peak to peak of the feedback edge's offset from the
                          reference edge
-  static_phase_error_ps  the absolute mean offset; mean_offset_ps is the same
-                         mean, signed, fb minus ref (positive: feedback lags)
+  static_phase_error_ps  the absolute offset at rest: rest_offset_ps, the mean
+                         offset less C1's pull over the same cycles (rest_offset;
+                         the study below); static_phase_error_raw_ps the absolute
+                         mean offset itself; mean_offset_ps that mean, signed, fb
+                         minus ref (positive: feedback lags)
   offset_drift_ps        mean offset of the last 20 cycles less that of the
-                         20 before them (settling shown)
+                         20 before them; rest_drift_ps the same of the rest
+                         offsets (the settling test's)
   ref_spur_dbc           clk_out's edges over a whole number of reference
                          cycles (waves.spur_dbc)
   spur_floor_dbc         the same measurement of an ideal clock at the locked
@@ -166,6 +171,34 @@ transistors, schematic with estimated wire loads):
                          and time points up to the step; step_iterations, step_timepoints
                          after it
 
+Stopping on the rest offset (SETTLE_PULL 3 ps, the drift of the rest offsets; before, C1's
+pull within 1 ps and the drift of the plain means), studied offline on the closed-loop
+records (loop.dat, to the reference step) of the clean-clone CI run at 958135c
+(`signoff run`, tt, ss_hot, ff_cold, schematic with the drawn corrector's extraction),
+which settled by the earlier test at 110, 150 and 140 cycles. At each check (every 10
+cycles from 60) the rest offset less the one at that settling, ps:
+  tt       60 +0.46, 70 +0.17, 80 +0.035, 90 to 110 within 0.001
+  ss_hot   60 +0.45, 70 +0.19, 80 -0.04, 90 -0.02, 100 +0.11, 110 +0.16, 120 +0.12,
+           130 +0.05, 140 +0.01
+  ff_cold  60 +2.0, 70 +1.3, 80 +0.96, 90 +0.71, 100 +0.42, 110 +0.17, 120 +0.04, 130 0.00
+(ff_cold's offset moves by more than its pull up to cycle 110: its rest offsets' drift,
+-0.54 ps at cycle 110, holds it to 120). The new test settles those records at 80, 130 and
+120 cycles (tt: the rest drift -0.43 ps at 80, -1.10 at 70; ss_hot: the 40 offsets' 3.3 ps
+peak to peak at 120, 2.4 at 130; ff_cold: the rest drift -0.38 ps at 120). There the row's
+figure, the rest offset's size, reads 12.00, 18.01 and 9.63 ps against 12.95, 18.84 and
+9.81 ps that the run reported (the plain mean, C1's pull of -0.92, -0.78 and -0.14 ps still
+in it); the other lock figures, read from the same records over the 20 cycles before each
+earlier stop (analyse), against the run's: lock_wander_ps 0.37 / 0.73 / 0.69 against 0.39 /
+0.43 / 0.19, ref_spur_dbc -91.3 / -87.4 / -95.1 against -92.6 / -88.9 / -94.4, power_mw
+within 0.002 mW, vctrl_final_v within 0.1 mV, kvco_mhz_per_v 200.19 / 152.16 / 232.82
+against 200.63 / 152.21 / 232.84, f_lock_ppm -2.7 / -6.5 / +7.0 against -2.8 / -3.1 / +1.0,
+lock_time_ns unchanged. The reference step is in frequency, which C1's remaining charge
+hardly moves: the lock run's own record from each earlier stop on (20 to 30 cycles, as if
+stepped there) deviates from its frequency before by at most 0.07, 0.14 and 0.15 % of the
+12 MHz step, and that deviation added to the run's step response moves model_error_pct by
++0.05, +0.001 and +0.15 % of the step, step_fit_bw_mhz by at most 0.003 MHz and
+step_fit_pm_deg by at most 0.004 deg (the added record is zero past its own span).
+
 What sets the static phase error: the PFD compares ref and fb where each
 crosses its own switching point, not at vdd/2. The reference edge is the
 bench's 50 ps ramp through 50 ohm; the feedback edge from div3_cmos through
@@ -196,8 +229,11 @@ F_OUT = F_REF * N_DIV
 CAP_CYCLES = 320            # hard cap of the closed loop: 1.6 us
 LAST = 20                   # cycles judged at the end
 SETTLE_PTP = 3e-12          # settled: the last 2 x LAST offsets within 3 ps peak to peak ...
-SETTLE_DRIFT = 0.5e-12      # ... and their two LAST-cycle means within 0.5 ps
-SETTLE_PULL = 1e-12         # ... and C1's charging current asks for no more than 1 ps of offset
+SETTLE_DRIFT = 0.5e-12      # ... and their two LAST-cycle rest offsets (rest_offset) within 0.5 ps
+SETTLE_PULL = 3e-12         # ... and C1's charging current asks for no more than 3 ps of offset
+PLAN_PULL = 1e-12           # the loop equations' plan of the start: C1's pull within 1 ps and
+                            # the offsets' own means within SETTLE_DRIFT (the start as placed
+                            # before the rest offset: plan_start, linear_settle_cycles)
 FIRST_CHECK = 60            # reference cycles before the first check of settling
 SEGMENT = 10                # reference cycles between checks
 CHECK_READ = 42             # reference cycles that each check reads: 2 x LAST offsets and a margin
@@ -589,7 +625,7 @@ def linear_settle_cycles(icp, kvco, r, c1, c2, theta0, df, push=0.0, cycles=CAP_
         pull[n] = (x[1] - x[2]) / (F_REF * r * icp)
         x = step @ x
     for n in range(2 * LAST, error.size + 1):
-        if settled(error[:n], np.mean(pull[n - LAST:n])):
+        if settled(error[:n], np.mean(pull[n - LAST:n]), most=PLAN_PULL):
             return n
     return None
 
@@ -706,18 +742,58 @@ def node_presets(nodes, band, least=NODE_STILL):
     return out
 
 
-def settled(offsets, pull=None, last=LAST, ptp=SETTLE_PTP, drift=SETTLE_DRIFT, most=SETTLE_PULL):
+def rest_offset(offsets, pull, pull_before=None, last=LAST):
+    """Where the offset will rest (s, fb minus ref): the mean of the last LAST OFFSETS less
+    C1's pull over the same cycles (PULL, c1_pull's figure). With PULL_BEFORE (C1's pull
+    over the LAST cycles before them) also the rest offset's drift: that rest offset less
+    the one of the LAST cycles before. Returns (rest offset, drift or None).
+
+    Why: at a fixed state of the loop the pump's net charge feeds C1 (C2 is at its lock
+    voltage: the frequency is locked whatever C1 does), a mean offset of c1_pull's figure;
+    the offset at rest is the present one less it. On the records of the clean-clone CI
+    run at 958135c (benches/loop closed loop to its settling, tt, ss_hot, ff_cold) the rest
+    offset read at each check from cycle 80, 110 and 120 on lay within 0.04, 0.16 and
+    0.04 ps of the one read at the settling (110, 150, 140 cycles), which lay 0.93, 0.80
+    and 0.13 ps from the plain mean there (that run's own C1 pull): the module's
+    docstring has the study."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < last or not np.all(np.isfinite(offsets)):
+        raise waves.WaveError(f"{offsets.size} offsets (or a NaN): no rest offset over {last}")
+    for value in (pull, pull_before):
+        if value is not None and not np.isfinite(value):
+            raise waves.WaveError(f"C1's pull must be a finite number, not {value!r}")
+    rest = float(np.mean(offsets[-last:]) - pull)
+    if pull_before is None:
+        return rest, None
+    before = float(np.mean(offsets[-2 * last:-last]) - pull_before) if offsets.size >= 2 * last else None
+    if before is None:
+        raise waves.WaveError(f"{offsets.size} offsets, fewer than the {2 * last} of a rest drift")
+    return rest, rest - before
+
+
+def settled(offsets, pull=None, pull_before=None, last=LAST, ptp=SETTLE_PTP, drift=SETTLE_DRIFT,
+            most=SETTLE_PULL):
     """Whether the last 2 x LAST offsets lie within PTP peak to peak, their two LAST-cycle
     means within DRIFT of each other, and (when PULL, c1_pull's figure, is given) C1's
     charge still to come asks for no more than MOST of offset (False while there are fewer
-    than 2 x LAST offsets). The offsets alone are fooled where C1's slow tail turns: at
-    the turn they stand still for some 40 cycles while the loop is still some ps from rest
-    (doc/failures/loop-settle-at-a-turn.md)."""
+    than 2 x LAST offsets). With PULL_BEFORE (C1's pull over the LAST cycles before the
+    last LAST) the two means are the rest offsets (rest_offset: each mean less its own
+    cycles' pull), so that a loop whose offset still moves only by what C1's charging
+    asks passes; the peak to peak stays the offsets' own. The offsets alone are fooled
+    where C1's slow tail turns: at the turn they stand still for some 40 cycles while the
+    loop is still some ps from rest (doc/failures/loop-settle-at-a-turn.md); the rest
+    offsets then move by the pull's change."""
     offsets = np.asarray(offsets, dtype=float)
+    if pull_before is not None and pull is None:
+        raise waves.WaveError("a rest drift needs C1's pull over the last cycles too")
     if offsets.size < 2 * last:
         return False
     tail = offsets[-2 * last:]
-    still = bool(np.ptp(tail) <= ptp and abs(waves.offset_drift(offsets, last)) <= drift)
+    if pull_before is None:
+        moved = waves.offset_drift(offsets, last)
+    else:
+        _, moved = rest_offset(offsets, pull, pull_before, last)
+    still = bool(np.ptp(tail) <= ptp and abs(moved) <= drift)
     if pull is not None:
         if not np.isfinite(pull):
             raise waves.WaveError(f"C1's pull must be a finite number, not {pull!r}")
@@ -1096,9 +1172,13 @@ def closed_loop(folder, text, tdel, vdd, r, icp, costs=None):
             t_ref = waves.crossings(t, ref, vdd / 2, "rise")
             _, offsets = waves.edge_offsets(t_ref, waves.crossings(t, fb, vdd / 2, "rise"))
             pull = c1_pull(t, vctrl, mid, t_ref, r, icp)
-            done = settled(offsets, pull)
+            before = c1_pull(t, vctrl, mid, t_ref[:-LAST], r, icp)
+            done = settled(offsets, pull, before)
+            rest, moved = rest_offset(offsets, pull, before)
             print(f"# closed loop: {cycles} reference cycles, {'settled' if done else 'not settled'} "
-                  f"(C1's pull {pull * 1e12:.3g} ps)", flush=True)
+                  f"(C1's pull {pull * 1e12:.3g} ps, rest offset {rest * 1e12:.4g} ps, its drift "
+                  f"{moved * 1e12:.3g} ps, the offsets' {waves.offset_drift(offsets, LAST) * 1e12:.3g} ps, "
+                  f"peak to peak {np.ptp(offsets[-2 * LAST:]) * 1e12:.3g} ps)", flush=True)
             if done or cycles >= CAP_CYCLES:
                 break
             cycles = min(cycles + SEGMENT, CAP_CYCLES)
@@ -1258,9 +1338,16 @@ def main(folder, argv):
     figures, (times, offsets) = analyse(t, ref, fb, clk, vctrl, isup, vdd, vtune, gate)
     t_ref_lock = waves.crossings(t, ref, vdd / 2, "rise")
     pull = c1_pull(t, vctrl, mid, t_ref_lock, loop[2], loop[0])
+    pull_before = c1_pull(t, vctrl, mid, t_ref_lock[:-LAST], loop[2], loop[0])
+    rest, rest_drift = rest_offset(offsets, pull, pull_before)
     figures["c1_pull_ps"] = pull * 1e12
+    # the row's figure is the offset at rest; the plain mean's beside it
+    figures["static_phase_error_raw_ps"] = figures["static_phase_error_ps"]
+    figures["static_phase_error_ps"] = abs(rest) * 1e12
+    figures["rest_offset_ps"] = rest * 1e12
+    figures["rest_drift_ps"] = rest_drift * 1e12
     figures["cycles_run"] = cycles
-    figures["settled"] = float(settled(offsets, pull))
+    figures["settled"] = float(settled(offsets, pull, pull_before))
     figures["f_lock_ppm"] = lock_frequency_ppm(waves.crossings(t, fb, vdd / 2, "rise"))
     ref_all, fb_all = vectors[0], vectors[1]
     t_ref_all = waves.crossings(t_all, ref_all, vdd / 2, "rise")

@@ -1,10 +1,14 @@
 """The loop bench's figures from waveforms with known answers (athalf/loopbench.py)."""
 import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from athalf import loopbench as lb
 from athalf import waves
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 VDD = 1.8
 
@@ -559,11 +563,74 @@ def test_c1_pull_of_a_known_charging_current_and_its_sign():
 def test_settled_also_needs_c1_at_rest():
     flat = np.full(60, -22.0e-12)
     assert lb.settled(flat, 0.5e-12)
-    assert lb.settled(flat, -0.9e-12)
-    assert not lb.settled(flat, -2e-12)         # the offsets stand still at a turn of C1's tail
-    assert not lb.settled(flat, 1.5e-12)
+    assert lb.settled(flat, -2.9e-12)
+    assert not lb.settled(flat, -3.2e-12)       # the offsets stand still at a turn of C1's tail
+    assert not lb.settled(flat, 6e-12)
+    assert lb.settled(flat, -0.9e-12, most=1e-12) and not lb.settled(flat, -2e-12, most=1e-12)
     with pytest.raises(waves.WaveError):
         lb.settled(flat, float("nan"))
+
+
+def test_rest_offset_of_a_known_pull_and_its_sign():
+    offsets = np.concatenate([np.full(20, -14.2e-12), np.full(20, -13.0e-12)])
+    rest, drift = lb.rest_offset(offsets, -1.0e-12, -2.2e-12)
+    assert rest == pytest.approx(-12.0e-12, abs=1e-16)      # fb leads by 13 ps, 1 ps of it C1's
+    assert drift == pytest.approx(0.0, abs=1e-16)
+    assert lb.rest_offset(offsets, 1.0e-12)[0] == pytest.approx(-14.0e-12, abs=1e-16)   # sign
+    assert lb.rest_offset(offsets, -2.0e-12)[0] == pytest.approx(-11.0e-12, abs=1e-16)  # twice
+    assert lb.rest_offset(offsets, -1.0e-12)[1] is None
+
+
+def test_settled_on_the_rest_offsets():
+    # the offsets still move 1.2 ps between the two 20-cycle means, all of it C1's charging
+    offsets = np.concatenate([np.linspace(-30, -14.2, 20), np.full(20, -14.2), np.full(20, -13.0)]) * 1e-12
+    assert not lb.settled(offsets, -1.0e-12)                    # the plain means drift 1.2 ps
+    assert lb.settled(offsets, -1.0e-12, -2.2e-12)              # the rest offsets do not
+    assert not lb.settled(offsets, 1.0e-12, 2.2e-12)            # the pull's sign swapped: 2.4 ps
+    assert not lb.settled(offsets, -2.0e-12, -4.4e-12)          # twice the pull: 1.2 ps
+    assert not lb.settled(offsets, -0.5e-12, -1.1e-12)          # half of it: 0.6 ps
+    assert not lb.settled(offsets, -3.5e-12, -4.7e-12)          # at rest, but the pull is 3.5 ps
+    wide = offsets.copy()
+    wide[-3] += 3.5e-12
+    assert not lb.settled(wide, -1.0e-12, -2.2e-12)             # the offsets' own peak to peak
+    with pytest.raises(waves.WaveError):
+        lb.settled(offsets, -1.0e-12, float("nan"))
+    with pytest.raises(waves.WaveError):
+        lb.settled(offsets, None, -2.2e-12)
+    with pytest.raises(waves.WaveError):
+        lb.rest_offset(offsets[:30], -1.0e-12, -2.2e-12)        # fewer than 2 x 20 offsets
+    with pytest.raises(waves.WaveError):
+        lb.rest_offset(offsets[:10], -1.0e-12)
+
+
+def recorded_checks():
+    """tests/cases/loop_checks.csv: each corner's checks as {corner: [(cycle, pull, pull_before,
+    offsets)]}, in s."""
+    rows = {}
+    lines = [x for x in (CASES / "loop_checks.csv").read_text().splitlines() if x and not x.startswith("#")]
+    assert lines[0] == "corner,cycle,pull_ps,pull_before_ps,offsets_ps"
+    for line in lines[1:]:
+        corner, cycle, pull, before, offsets = line.split(",")
+        values = np.array([float(x) for x in offsets.split()]) * 1e-12
+        assert values.size == 2 * lb.LAST
+        rows.setdefault(corner, []).append((int(cycle), float(pull) * 1e-12, float(before) * 1e-12, values))
+    return rows
+
+
+def test_the_rest_offset_settles_the_recorded_loops_sooner_and_agrees():
+    checks = recorded_checks()
+    assert sorted(checks) == ["ff_cold", "ss_hot", "tt"]
+    for corner, old, new in (("tt", 110, 80), ("ss_hot", 150, 130), ("ff_cold", 140, 120)):
+        rows = checks[corner]
+        # the earlier test (C1's pull within 1 ps, the plain means) stops where the run stopped
+        first_old = next(c for c, p, b, o in rows if lb.settled(o, p, most=1e-12))
+        first_new = next(c for c, p, b, o in rows if lb.settled(o, p, b))
+        assert (first_old, first_new) == (old, new), corner
+        rest = {c: lb.rest_offset(o, p)[0] for c, p, b, o in rows}
+        assert abs(rest[new] - rest[old]) < 0.06e-12, corner
+        # the plain mean at the earlier stop is farther off
+        plain = {c: float(np.mean(o[-lb.LAST:])) for c, p, b, o in rows}
+        assert abs(plain[new] - rest[old]) > 0.15e-12, corner
 
 
 def test_feedback_period_means_of_a_ramp_and_a_constant():
