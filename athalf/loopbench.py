@@ -86,6 +86,18 @@ twice ("time must rise strictly", now dropped: rising); its lock figures, read a
 its record with the fix: lock_wander_ps 0.373, static_phase_error_ps 12.81, ref_spur_dbc
 -95.0, power_mw 14.10, f_lock_ppm -1.9, step_fit_bw_mhz 4.10, step_fit_pm_deg 61.6.
 At 8ab9cc6 (both presets off, as now) the loop settled at 110 cycles (plan_cycles 88).
+At fd91ca7 (the rest offset's test, SETTLE_PULL 3 ps; `/usr/bin/time -v signoff sim
+signoff/athalf.toml loop --corner tt`, the machine shared) the loop settled at 80 cycles, as
+the study below says, where the clean-clone CI run at 958135c (the same start: vctrl and C1
+at 0.8026 V, plan_cycles 88) settled at 110: the closed loop to the step 1136 s of ngspice
+CPU, 194450 Newton iterations and 50997 time points, against 1636 s, 267066 and 70030; the
+48 cycles after the step 665 s against 653 s; the phases' ngspice CPU (`# cost:` lines) 2441 s
+against 2949 s (2486 s of user and system time for the whole bench, /usr/bin/time), 41.7
+minutes of wall time against 52.8.
+static_phase_error_ps 12.00 (raw 13.32, rest_drift_ps -0.39) against 12.95, lock_wander_ps
+0.374 against 0.394, ref_spur_dbc -91.26 against -92.60, power_mw 14.106 against 14.104,
+f_lock_ppm -2.73 against -2.85, kvco_mhz_per_v 200.19 against 200.63, model_error_pct 5.278
+against 5.322, step_fit_bw_mhz 4.0950 against 4.0954, step_fit_pm_deg 61.606 against 61.606.
 step_mhz is the response's measured size: the largest deviation of the output
 frequency (over AVERAGE feedback periods) from its final value.
 
