@@ -211,6 +211,24 @@ stepped there) deviates from its frequency before by at most 0.07, 0.14 and 0.15
 +0.05, +0.001 and +0.15 % of the step, step_fit_bw_mhz by at most 0.003 MHz and
 step_fit_pm_deg by at most 0.004 deg (the added record is zero past its own span).
 
+The window after the step (STEP_CYCLES), read offline from the same three records: cut at
+24, 30, 36, 40 and 44 cycles after the step, model_error_pct stays what 48 give (5.322, 4.972,
+8.451 %: its peak lies 15.5, 17.5 and 13.5 cycles after the step); step_fit_bw_mhz moves by
++0.05, +0.03 and +0.10 MHz at most (4.147, 3.656, 4.247 against 4.095, 3.630, 4.146) and
+step_fit_pm_deg by 0.15 deg at most; step_final_mhz, the response at the window's end, falls
+from 14.29 / 13.85 / 14.78 to 12.77 / 11.92 / 13.27 MHz at 30 cycles, before the overshoot's
+peak (38.3, 46.3 and 39.3 cycles). The window is left at 48.
+
+The time step (STEP, 1/50 of the oscillator period), run outside the bench on a slice of the
+closed deck (the clean-clone CI run's loop deck at tt, from hold release to 30 ns, `rusage
+all`, the machine shared with this bench's own run): at 8.333 ps 3782 time points (65
+rejected), 14295 Newton iterations, 101.5 s of user time; at 10 ps 3247 (95), 12651, 98.0 s;
+at 12.5 ps 2688 (105), 10771, 87.1 s. The output ran 0.97 and 3.2 MHz lower over 10 to 20 ns
+at 10 and 12.5 ps (vtune 0.8 and 2.0 mV higher), the trapezoidal rule's (w h)^2 / 12 (1.4
+and 3.9 MHz over 8.333 ps): several times the 0.25 MHz within which the start must lie of
+its plan (doc/failures/loop-start-off-its-plan.md), and the block parameters' table is
+measured at STEP. STEP is left at 8.333 ps.
+
 What sets the static phase error: the PFD compares ref and fb where each
 crosses its own switching point, not at vdd/2. The reference edge is the
 bench's 50 ps ramp through 50 ohm; the feedback edge from div3_cmos through
