@@ -48,3 +48,19 @@ Two things.
   50 ns, model-table-time-step.md); they are gone within the first 60 cycles
   that the test waits anyway. The bench prints tail_gate_kick_mv and
   tail_gate_start_mv.
+
+## Later: the test reads the rest offset
+
+The test above waited for C1's pull to fall under 1 ps, which the filter's zero makes
+slow (at tt -2.86 ps at cycle 60, -0.93 ps at 110). Since the pull is the offset's
+distance from where the loop rests, the bench now reads the rest offset (the mean
+offset less C1's pull over the same 20 cycles) and settles once the pull is within 3 ps
+and the rest offsets of the last two 20-cycle windows lie within 0.5 ps of each other;
+the 3 ps peak-to-peak test stays on the plain offsets. static_phase_error_ps is the rest
+offset's size, the plain mean beside it as static_phase_error_raw_ps. Replayed on the
+records of the clean-clone CI run at 958135c, the rule stops at 80 / 130 / 120 cycles
+(tt / ss_hot / ff_cold) against 110 / 150 / 140, the rest offset there within 0.05 ps of
+the one at the old stop; `signoff sim signoff/athalf.toml loop --corner tt` at the
+rule's commit settled at 80 cycles, static phase error 12.00 ps (13.32 ps plain mean,
+12.95 ps in the recorded run whose mean still held a pull of -0.92 ps). The start's plan
+(loopbench.plan_start) keeps the 1 ps test (PLAN_PULL), so that starts stay comparable.
