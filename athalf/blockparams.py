@@ -12,23 +12,36 @@ TABLE sets how much of the oscillator table "vco" measures:
   "full"  every code at every point of VCTRL_POINTS (48 points; the model and logic
           benches, whose runs visit every band, use it). band_lock is the code nearest
           2.40 GHz at the park voltage (lock_point).
-  "loop"  the reduced table (the loop and budget benches): all 16 codes at the park
-          voltage (park_v of "park", else PARK_DEFAULT) for the logic's band search
-          (athalf.search.search), then the band that the search ends on and its neighbours
-          (loop_bands) at the two outer points (0.40 and 1.30 V), 22 points or fewer. Each
-          fully measured band's row is the quadratic through its three points (the park
-          point standing for the middle one) read at VCTRL_POINTS, as in the full table.
-          Every other band's row is a stated stand-in, not a measurement: the nearest
-          fully measured band's quadratic scaled by the ratio that puts it through that
-          band's own measured point at the park voltage (reduced_table). The model takes
-          those rows as the full table's (behaviour.model_params needs all 16 bands), so a
-          model run that leaves the fully measured bands runs on stand-ins. band_lock is the
+  "loop"  the reduced table (the loop, model, logic and budget benches): at the park
+          voltage (park_v of "park", else PARK_DEFAULT) the codes that the logic's band
+          search (athalf.search.search) counts, each measured when the search asks for it
+          (4 or 5 codes), then the band that the search ends on and its neighbours
+          (loop_bands) at the park voltage and at the two outer points (0.40 and 1.30 V):
+          10 to 13 points, each its own transient. Each fully measured band's row is the
+          quadratic through its three points (the park point standing for the middle one)
+          read at VCTRL_POINTS, as in the full table. Every other band's row is a stated
+          stand-in, not a measurement: the nearest fully measured band's quadratic scaled
+          by the ratio that puts it through that band's point at the park voltage
+          (reduced_table), which is its own measured point where the row has one, else the
+          LC band law's stand-in (band_law: 1/f^2 linear in the code through the measured
+          codes; every code is measured instead when the law misses one of them by more
+          than BAND_LAW_FIT). The search's path, band and calibration read the counted codes
+          only, and every code they count on the finished table is a measured one
+          (reduced_row measures any that is not and searches again), so they are those of a
+          table with every code measured at the park voltage; band_nearest likewise, with
+          the stand-ins trusted within STAND_IN_TRUST. The model takes those rows as the
+          full table's (behaviour.model_params needs all 16 bands), so a model run that
+          leaves the fully measured bands runs on stand-ins; its own search counts the same
+          codes as the transistors' and so meets measured points only. band_lock is the
           search's band (it is fully measured, or measure raises), and kvco, the pump and
           v_lock_v are measured there.
 Both tables give band_f_park_hz (each code's frequency at the park voltage on its row's
 curve), band_search (athalf.search.search's code on them), band_nearest (athalf.search.nearest)
-and search_cal_ok; the reduced table also band_full (the fully measured codes) and
-band_stand_in (for each code -1 when measured, else the code whose shape it takes).
+and search_cal_ok; the reduced table also band_full (the fully measured codes),
+band_stand_in (for each code -1 when measured, else the code whose shape it takes),
+band_park_measured (the codes measured at the park voltage), band_park_stand_in (for each
+code 1 when its park-voltage point is the band law's stand-in, else 0) and band_law_misfit
+(the law's largest misfit on the measured codes, a share).
 
 "vco" (benches/model_vco.sp: vco, bank, coil, the real bias, the div2_cml and dcc_pair
 inputs as loads, and vctrl in the loop's condition: the real lf and an idle cp on it,
@@ -75,10 +88,10 @@ it 5 ps moved icp_gain_a by -0.91 % at ff_cold (+0.11 % at tt), 3 ps by -0.12 % 
                       phase_error_rad / (2 pi); the least-squares slope of charge per
                       reference cycle against fb's offset over PUMP_OFFSETS
   pfd_reset_s         mean width of up's and dn's reset pulses at zero offset
-"park" (benches/model_park.sp: the real bias and cp, up held on and hold low, then a
-second pump parking the lf from 0.40 V; and operating points of vctrl from 0 to vdd
-(compliance_points) at trim code 4, of the first pump and of a third with dn held on, each
-on its own bias block):
+"park" (benches/model_park.sp, two runs of it (park_deck): operating points of the real
+bias and cp, up held on and hold low, at each trim code, and of vctrl from 0 to vdd
+(compliance_points) at trim code 4, of that pump and of a second with dn held on, each on
+its own bias block; then a transient of a third pump parking the lf from 0.40 V):
   icp_dc_a            the pump's up current at trim code 4 (default), vctrl 0.85 V
   icp_dn_dc_a         the dn current there (the sweep's third pump)
   icp_up_max_v        the pump's compliance near vdd: the vctrl where the up current has
@@ -129,7 +142,16 @@ deck against 48) in the loop bench at tt (`signoff sim signoff/athalf.toml loop 
 tt`, jobs=1, the machine shared with other runs): the block parameters took 278 to 317 s
 of wall time (274 to 309 s of ngspice CPU; the park row 111 s, the three bands' outer
 points 53 s) against 554 s with the full table in the same bench before (its table 7.0
-minutes). Every run that fails or a figure that can't be made raises
+minutes). CPU seconds of the ngspice runs (each run's rusage as a child process), one
+direct call measure(folder, "tt", jobs=1, table="loop") with the header and cells that
+signoff gave the loop bench at tt in the clean-clone CI run at 958135c, the machine shared:
+412 s with the whole park row and the park deck in one run (park 94, park row 137 for 16
+codes, the bands' outer points 60, pump 58, vco_lock 25, divider 14, dcc_det 10, dcc_trim
+7, bias 4.5, tuning and filter 1); 220 s with the row measured where the search reads it
+(four codes at tt, 39 s) and the park deck's two parts in two runs (the operating points
+23 s, the transient 3 s), every figure equal but the stand-in codes' rows (band_f_hz,
+band_f_park_hz: at most 0.015 % apart, code 0) and the park fit's park_i_a and park_g_s
+(3e-6 apart, the fit's own convergence). Every run that fails or a figure that can't be made raises
 BlockParamError (or ngspice.NgspiceError / waves.WaveError), never a zero.
 """
 import math
@@ -172,6 +194,15 @@ VCO_STEP = 1 / (F_TARGET * 50)
 # with 1 kohm from the start (bands 0, 7 and 15 at tt).
 VCO_T_STOP = 14e-9
 VCO_T_FROM = 10e-9              # frequency window VCO_T_FROM..VCO_T_STOP
+# the reduced table's stand-ins at the park voltage (band_law, reduced_row): the law's
+# largest misfit on the measured codes before every code is measured instead, and the
+# share of its value within which a stand-in is trusted when judging the nearest band.
+# On the clean-clone CI run's rows at 958135c (all 16 codes measured at the park voltage),
+# the law through the codes that the search counts (4 a corner) missed the measured codes
+# by at most 0.006 / 0.014 / 0.009 % (tt / ss_hot / ff_cold) and the other codes by at most
+# 0.014 / 0.048 / 0.026 %; a band is 1.1 to 1.8 % from the next.
+BAND_LAW_FIT = 5e-4
+STAND_IN_TRUST = 5e-3
 LOCK_T_STEP = 20e-9             # vco_lock: the source steps by LOCK_DV here
 LOCK_T_STOP = 36e-9             # (the step settles with about 3 ns)
 LOCK_DV = 0.05
@@ -191,9 +222,10 @@ COMPLIANCE_DROP = 0.10          # share of that value: the compliance's edge
 # (both currents flat), then COMPLIANCE_HIGH to vdd (the up current's edge, smooth). On a
 # 5 mV dc sweep at tt these points moved the up edge by 0.03 mV and the dn edge by 1.0 mV.
 # Every point costs an operating point with gmin stepping (the ops of this deck do not
-# converge without it): about 1 to 2 s each, machine load included (the park part took
-# 101, 51 and 172 s at tt, ss_hot and ff_cold with these points, `signoff sim
-# signoff/athalf.toml model`).
+# converge without it): 1.5 s each at tt with the park's pump and filter in the same deck,
+# 0.33 s each on the pumps alone (park_deck: 62 operating points in 20.6 s of analysis).
+# A .dc sweep of the source is no cheaper: with the previous point as its start, ngspice
+# still stepped gmin at every point of it (0.6 to 2 s a point at tt).
 COMPLIANCE_FINE = 0.01
 COMPLIANCE_COARSE = 0.10
 COMPLIANCE_HIGH = 0.025
@@ -555,6 +587,75 @@ def reduced_table(park_v, row, full, vpoints=VCTRL_POINTS):
     return table, f_park, stand_in
 
 
+def band_law(row, codes=16):
+    """Stand-ins at the park voltage for the codes that ROW ({code: (frequency, mean vctrl)},
+    three codes or more) lacks, from the LC tank's band law: the bank's binary-weighted MIM
+    units make the tank's capacitance linear in the code, so 1/f^2 is linear in the code
+    (least squares over ROW's codes); a stand-in's mean vctrl is the least-squares line of
+    ROW's means over the code. Returns ({code: (frequency, mean vctrl)} for every code,
+    ROW's own as measured, and the misfit: the largest |law / measured - 1| over ROW's
+    codes)."""
+    if len(row) < 3:
+        raise BlockParamError(f"the band law needs three measured codes or more, not {sorted(row)}")
+    known = np.array(sorted(row), dtype=float)
+    f = np.array([row[c][0] for c in sorted(row)], dtype=float)
+    m = np.array([row[c][1] for c in sorted(row)], dtype=float)
+    _finite(f, m)
+    if np.any(f <= 0):
+        raise BlockParamError("a measured band frequency is not positive")
+    law = np.polyfit(known, 1 / f ** 2, 1)
+    mean = np.polyfit(known, m, 1)
+    if np.any(np.polyval(law, np.arange(codes)) <= 0):
+        raise BlockParamError("the band law gives no frequency at every code")
+    misfit = float(np.max(np.abs(1 / np.sqrt(np.polyval(law, known)) / f - 1)))
+    out = {c: (float(1 / math.sqrt(np.polyval(law, c))), float(np.polyval(mean, c)))
+           for c in range(codes)}
+    out.update({c: tuple(row[c]) for c in row})
+    return out, misfit
+
+
+def reduced_row(park_v, row, at_park, full, vpoints=VCTRL_POINTS):
+    """The reduced table (reduced_table) on a park-voltage row that is measured only where a
+    figure reads it. ROW: {code: (frequency, mean vctrl)} measured at PARK_V so far, which
+    AT_PARK(code) extends by one code's measurement (it adds the code to ROW); FULL as in
+    reduced_table. Every other code takes the band law's stand-in (band_law) at the park
+    voltage; when the law misses a measured code by more than BAND_LAW_FIT, every code is
+    measured instead.
+
+    The search (athalf.search.search) reads the frequencies of the codes it counts and of
+    no other: each trial follows from the counts before it, and the nearer of two is
+    between two counted codes. So when every code it counts on the completed row is a
+    measured one, it takes the same path, ends on the same band and finds the same
+    calibration as on the row with every code measured, whatever the stand-ins: a counted
+    code that is a stand-in is measured and the search run again, until none is. The
+    nearest band (athalf.search.nearest) is made the same way, with the stand-ins trusted
+    within STAND_IN_TRUST of their value: every stand-in code that could be nearer
+    2.40 GHz than the nearest measured code within that is measured.
+
+    Returns (table, f_park, stand_in, park_stand_in, misfit, found, nearest): as
+    reduced_table, then for each code 1 when its park-voltage point is a stand-in (else
+    0), the band law's misfit, the search's Result and the nearest code."""
+    while True:
+        law, misfit = band_law(row)
+        if misfit > BAND_LAW_FIT:
+            for code in range(16):
+                if code not in row:
+                    at_park(code)
+            law = dict(row)
+        table, f_park, stand_in = reduced_table(park_v, law, full, vpoints)
+        found = searchrule.search(f_park)
+        near = searchrule.nearest(f_park)
+        gap = abs(f_park[near] - F_TARGET)
+        doubt = [c for c in range(16) if c not in row
+                 and abs(f_park[c] - F_TARGET) - STAND_IN_TRUST * f_park[c] <= gap]
+        missing = sorted(set(c for c in found.counts if c not in row) | set(doubt))
+        if not missing:
+            park_stand_in = [0 if c in row else 1 for c in range(16)]
+            return table, f_park, stand_in, park_stand_in, misfit, found, near
+        for code in missing:
+            at_park(code)
+
+
 def at_points(means, freqs, points=VCTRL_POINTS):
     """A band's frequencies at POINTS, from the quadratic through its measured (mean vctrl,
     frequency) points."""
@@ -686,6 +787,16 @@ def compliance(v, i, side, v_ref=COMPLIANCE_REF, drop=COMPLIANCE_DROP):
     return float(vs[k - 1] + (level - cur[k - 1]) * (vs[k] - vs[k - 1]) / (cur[k] - cur[k - 1]))
 
 
+def park_deck(part, control, header, netlist, vdd):
+    """benches/model_park.sp with one of its two parts ("pumps": the operating points'
+    pumps, "park": the hold park's pump and filter), the other left out, and CONTROL."""
+    if part not in ("pumps", "park"):
+        raise BlockParamError(f"the park deck's parts are pumps and park, not {part!r}")
+    return _template("model_park.sp", HEADER=header, NETLIST=netlist, VDD=vdd,
+                     PUMPS="" if part == "pumps" else "*", PARK="" if part == "park" else "*",
+                     CONTROL=control, T0=f"{PARK_T0:.4g}", T1=f"{PARK_T0 + 0.1e-9:.4g}")
+
+
 def run_park(folder, header, netlist, vdd, filt):
     ops = []
     for code in range(8):
@@ -697,17 +808,15 @@ def run_park(folder, header, netlist, vdd, filt):
     for k, v in enumerate(points):
         ops += [f"alter vc dc = {v:.6g}", "op", f"let iu{k} = -i(vmu)", f"let id{k} = i(vmd)",
                 f"print iu{k} id{k}"]
-    ops += ["alter vc dc = 0.85"]
-    deck = _template("model_park.sp", HEADER=header, NETLIST=netlist, VDD=vdd, OPS="\n".join(ops),
-                     T0=f"{PARK_T0:.4g}", T1=f"{PARK_T0 + 0.1e-9:.4g}",
-                     TSTOP=f"{PARK_T_STOP:.4g}")
-    found, _ = ngspice.run(deck, folder, "park")
+    found, _ = ngspice.run(park_deck("pumps", "\n".join(ops), header, netlist, vdd), folder, "pumps")
     codes = np.array(ngspice.need(found, *[f"icode{c}" for c in range(8)]))
     if np.any(codes <= 0):
         raise BlockParamError("the pump's up current does not flow at every trim code")
     lsb = float(np.polyfit(np.arange(8), codes, 1)[0] / codes[4])
     out = {"icp_dc_a": float(codes[4]), "icp_codes_a": [float(c) for c in codes],
            "icp_trim_lsb": lsb, "ib_cp_a": ngspice.need(found, "ibcp")[0]}
+    transient = [f"tran 2n {PARK_T_STOP:.4g} 0 2n", "wrdata park.dat v(vh) v(xlfh.mid)"]
+    ngspice.run(park_deck("park", "\n".join(transient), header, netlist, vdd), folder, "park")
     t, (vh, vm) = ngspice.read_wrdata(Path(folder) / "park.dat", 2)
     keep = np.concatenate([[True], np.diff(t) > 0]) & (t >= PARK_T0)
     t, vh, vm = t[keep], vh[keep], vm[keep]
@@ -837,7 +946,7 @@ def measure(folder, corner=None, parts=None, jobs=2, table="full"):
         sub.mkdir(parents=True, exist_ok=True)
         t0 = time.monotonic()
         result = fn(sub, *args)
-        out["wall_s"][name] = time.monotonic() - t0
+        out["wall_s"][name] = out["wall_s"].get(name, 0.0) + time.monotonic() - t0
         return result
 
     with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
@@ -868,22 +977,35 @@ def measure(folder, corner=None, parts=None, jobs=2, table="full"):
         if "vco" in parts:
             park_v = first["park"].result()["park_v"] if "park" in parts else PARK_DEFAULT
             if reduced:
-                # one run at a time through the pool, as every other deck here
-                row_pts = pool.submit(timed, "vco_park", run_vco_points, header, netlist, vdd,
-                                      [(c, park_v) for c in range(16)], "park_row").result()
-                row = {c: row_pts[(c, park_v)] for c in range(16)}
-                # the search on the row's own points picks the bands to measure fully
-                first_pick = searchrule.search([f for f, _ in (row[c] for c in range(16))]).code
+                row = {}
+
+                def at_park(code):
+                    """One code at the park voltage, its own run (one at a time through the
+                    pool, as every other deck here), kept in ROW."""
+                    pts = pool.submit(timed, "vco_park", run_vco_points, header, netlist, vdd,
+                                      [(code, park_v)], f"park_b{code}").result()
+                    row[code] = pts[(code, park_v)]
+                    return row[code][0]
+
+                # the search on the row as measured (only the codes it counts) picks the
+                # bands to measure fully; their park points are measured too
+                first_pick = searchrule.search(at_park).code
                 codes = loop_bands(first_pick)
+                for c in codes:
+                    if c not in row:
+                        at_park(c)
                 ends = (VCTRL_POINTS[0], VCTRL_POINTS[-1])
                 end_pts = pool.submit(timed, "vco_bands", run_vco_table, header, netlist, vdd,
                                       codes, ends, "bands").result()
                 full = {c: [end_pts[(c, ends[0])], row[c], end_pts[(c, ends[1])]] for c in codes}
-                f, f_park, stand_in = reduced_table(park_v, row, full)
-                offsets = [abs(row[c][1] - park_v) for c in range(16)]
+                f, f_park, stand_in, park_stand_in, misfit, found, nearest = reduced_row(
+                    park_v, row, at_park, full)
+                offsets = [abs(row[c][1] - park_v) for c in row]
                 offsets += [abs(end_pts[(c, v)][1] - v) for c in codes for v in ends]
                 out["vctrl_offset_max_v"] = max(offsets)
-                out.update(band_full=codes, band_stand_in=stand_in)
+                out.update(band_full=codes, band_stand_in=stand_in,
+                           band_park_measured=sorted(row), band_park_stand_in=park_stand_in,
+                           band_law_misfit=misfit)
             else:
                 points = {**first["table_lo"].result(), **first["table_hi"].result()}
                 f = np.array([at_points([points[(c, v)][1] for v in VCTRL_POINTS],
@@ -891,8 +1013,9 @@ def measure(folder, corner=None, parts=None, jobs=2, table="full"):
                 out["vctrl_offset_max_v"] = max(abs(points[(c, v)][1] - v) for c in range(16)
                                                 for v in VCTRL_POINTS)
                 f_park = park_frequencies(VCTRL_POINTS, f, park_v)
-            found = searchrule.search(f_park)
-            nearest = searchrule.nearest(f_park)
+            if not reduced:
+                found = searchrule.search(f_park)
+                nearest = searchrule.nearest(f_park)
             if reduced:
                 # the loop starts where the logic's search ends: that band is the lock band
                 band = found.code

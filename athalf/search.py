@@ -4,7 +4,12 @@
     nearest(f_park) -> the code whose frequency is nearest 2.40 GHz
 
 F_PARK holds the 16 band codes' oscillator frequencies (Hz) at the park voltage, where hold
-keeps vctrl while the logic counts. The logic counts the 200 MHz feedback copy fb200 over
+keeps vctrl while the logic counts; for search it may also be a function of the code that
+gives that code's frequency, which the search then calls for the codes it counts only, once
+each, in the order it counts them (the trials, code 0 when no trial keeps its bit): the
+rule reads no other code, so its path and result depend on the counted codes' frequencies
+alone (athalf.blockparams measures only those, and the band it ends on, at the park
+voltage). The logic counts the 200 MHz feedback copy fb200 over
 N_WINDOW cycles of its 50 MHz clock: COUNT_NOMINAL = 256 counts at exactly 2.40 GHz, one
 count 1/256 = 0.39 % of the frequency. This module applies the logic's own rule to those
 frequencies, with the ideal count of each window (window_count: the number of fb200 edges
@@ -55,7 +60,10 @@ class Result:
 def window_count(f_hz):
     """The ideal count of one search window for an oscillator at F_HZ: the fb200 edges in
     N_WINDOW clock cycles, from a window that starts on an edge."""
-    f = float(f_hz)
+    try:
+        f = float(f_hz)
+    except (TypeError, ValueError):
+        raise SearchError(f"a band's frequency must be a number, not {f_hz!r}") from None
     if not (math.isfinite(f) and f > 0):
         raise SearchError(f"a band's frequency must be a positive finite number, not {f_hz!r}")
     return int(math.floor(N_WINDOW * (f / N_DIV) / F_CLK + 1e-9))
@@ -71,18 +79,27 @@ def _frequencies(f_park):
 
 
 def search(f_park, k_cal=K_CAL):
-    """The logic's band search on the bands' frequencies at the park voltage (see above)."""
-    f = _frequencies(f_park)
+    """The logic's band search on the bands' frequencies at the park voltage (see above):
+    F_PARK the 16 frequencies, or a function code -> frequency called for each counted code
+    once (the counted codes are RESULT.counts' keys)."""
+    # every counted code is counted once: the trials differ, and code 0 is no trial
+    if callable(f_park):
+        frequency = f_park
+    else:
+        f = _frequencies(f_park)
+
+        def frequency(code):
+            return f[code]
     counts = {}
     code = 0
     kept = False
     for bit in (3, 2, 1, 0):
         trial = code | (1 << bit)
-        counts[trial] = window_count(f[trial])
+        counts[trial] = window_count(frequency(trial))
         if counts[trial] >= COUNT_NOMINAL:
             code, kept = trial, True
     if not kept:
-        counts[0] = window_count(f[0])
+        counts[0] = window_count(frequency(0))
     found = code
     if code < CODES - 1:
         above = code + 1

@@ -381,6 +381,23 @@ def test_the_pump_deck_steps_at_most_2_ps_and_the_detector_deck_at_most_5_ps():
     assert _lines(det, "tran ") == ["tran 2p 5e-09 0 5p"]
 
 
+def test_the_park_deck_keeps_one_part_and_leaves_the_other_out():
+    pumps = bp.park_deck("pumps", "op", "", "", 1.8)
+    park = bp.park_deck("park", "tran 2n 1.6e-06 0 2n", "", "", 1.8)
+    on = {"pumps": ("xbu ", "xcu ", "xbd ", "xcd ", "vc ", "vmu ", "vmd ", "vmib ", "vtr2 "),
+          "park": ("xbh ", "xch ", "xlfh ", "vhold ", "rbig ", ".ic ")}
+    for deck, part, other in ((pumps, "pumps", "park"), (park, "park", "pumps")):
+        for start in on[part]:
+            assert len(_lines(deck, start)) == 1, start
+        for start in on[other]:
+            assert not _lines(deck, start) and len(_lines(deck, "*" + start)) == 1, start
+        assert "@" not in deck
+    assert _lines(park, "tran ") == ["tran 2n 1.6e-06 0 2n"] and not _lines(pumps, "tran ")
+    assert _lines(park, "vhold ") == ["vhold holds 0 pwl(0 0 2e-08 0 2.01e-08 {vdd})"]
+    with pytest.raises(bp.BlockParamError):
+        bp.park_deck("both", "op", "", "", 1.8)
+
+
 def _curve(code, v):
     # a band's frequency: 2.71 GHz - 40 MHz a code at 0.85 V (2.39 GHz at code 8), 200 MHz/V less 4 MHz/V a code, curved
     return 2.71e9 - 40e6 * code + (200e6 - 4e6 * code) * (v - 0.85) - 30e6 * (v - 0.85) ** 2
@@ -439,3 +456,125 @@ def test_park_frequencies_and_lock_voltage_of_a_known_table():
     band, v_lock = bp.lock_point(v, table, 0.85)
     assert band == 8 and _curve(8, v_lock) == pytest.approx(2.40e9, rel=1e-9)
     assert bp.lock_voltage(v, table[8], 0.85) == pytest.approx(v_lock)
+
+
+# ---- the park-voltage row measured where a figure reads it (band_law, reduced_row)
+
+def _lc(code, v, units=None):
+    """An LC band: 1/f^2 linear in the tank's capacitance, 16 binary units over the bank
+    (UNITS: each code's units, else the code), the varactors 300 fF a volt less from 0.85 V;
+    2.40 GHz near code 7.8 at 0.85 V, 1.2 to 1.5 % a code."""
+    units = code if units is None else units[code]
+    c = 3.895e-12 + 127e-15 * units - 300e-15 * (v - 0.85) + 50e-15 * (v - 0.85) ** 2
+    return 1 / (2 * math.pi * math.sqrt(0.9e-9 * c))
+
+
+def _reduced(curve, park=0.86, dv=0.002):
+    """The measurement's order on a known bank CURVE(code, v): the search with a function of
+    the code, the bands it ends on fully, then reduced_row; returns its answer, the row's
+    codes and the answer on the row with every code measured."""
+    from athalf import search
+    row = {}
+
+    def at_park(code):
+        assert code not in row                     # every code once
+        row[code] = (curve(code, park + dv), park + dv)
+        return row[code][0]
+
+    pick = search.search(at_park).code
+    for c in bp.loop_bands(pick):
+        if c not in row:
+            at_park(c)
+    full = {c: [(curve(c, v + dv), v + dv) for v in (0.40, park, 1.30)] for c in bp.loop_bands(pick)}
+    for c in full:
+        full[c][1] = row[c]
+    got = bp.reduced_row(park, row, at_park, full)
+    whole = {c: (curve(c, park + dv), park + dv) for c in range(16)}
+    _, f_all, _ = bp.reduced_table(park, whole, full)
+    return got, sorted(row), f_all
+
+
+def test_band_law_recovers_an_lc_bank_from_four_codes():
+    row = {c: (_lc(c, 0.85), 0.85 + 1e-4 * c) for c in (4, 6, 7, 8)}
+    law, misfit = bp.band_law(row)
+    assert misfit < 1e-12
+    for c in range(16):
+        assert law[c][0] == pytest.approx(_lc(c, 0.85), rel=1e-9)
+        assert law[c][1] == pytest.approx(0.85 + 1e-4 * c, abs=1e-12)
+    assert law[6] == row[6]                         # the measured as measured
+    row[7] = (row[7][0] * 1.001, row[7][1])         # one code 0.1 % off: a misfit of that order
+    assert 2e-4 < bp.band_law(row)[1] < 1e-3
+
+
+def test_band_law_fails_on_too_few_codes_or_garbled_ones():
+    with pytest.raises(bp.BlockParamError):
+        bp.band_law({6: (2.4e9, 0.85), 7: (2.37e9, 0.85)})
+    with pytest.raises(bp.BlockParamError):
+        bp.band_law({6: (2.4e9, 0.85), 7: (-2.37e9, 0.85), 8: (2.34e9, 0.85)})
+    with pytest.raises(bp.BlockParamError):
+        bp.band_law({6: (2.4e9, 0.85), 7: (float("nan"), 0.85), 8: (2.34e9, 0.85)})
+
+
+def test_reduced_row_measures_the_counted_codes_and_ends_where_the_whole_row_does():
+    from athalf import search
+    (table, f_park, stand_in, park_stand_in, misfit, found, near), measured, f_all = _reduced(_lc)
+    assert len(measured) <= 6 and misfit < 1e-6
+    assert found.code == search.search(f_all).code and found.counts == search.search(f_all).counts
+    assert near == search.nearest(f_all) and near in measured
+    assert park_stand_in == [0 if c in measured else 1 for c in range(16)]
+    assert set(found.counts) <= set(measured)
+    assert table.shape == (16, 3) and f_park == pytest.approx(f_all, rel=1e-6)
+
+
+def test_reduced_row_ends_on_the_same_band_when_the_stand_ins_are_wrong():
+    # the bank's uncounted codes 0.8 % (two counts) off the law, both ways: the stand-ins
+    # differ from what a measurement there gives, the band and its counts do not
+    from athalf import search
+    (_, f_lc, _, _, _, _, _), counted, _ = _reduced(_lc)
+    for sign in (+1, -1):
+        def bent(code, v, sign=sign):
+            return _lc(code, v) * (1 if code in counted else 1 + sign * 0.008)
+        (_, f_park, _, flags, _, found, near), measured, f_all = _reduced(bent)
+        assert measured == counted
+        whole = search.search(f_all)
+        assert (found.code, found.counts, found.cal_ok) == (whole.code, whole.counts, whole.cal_ok)
+        assert near == search.nearest(f_all)
+        off = [c for c in range(16) if flags[c]]
+        assert off and all(abs(f_park[c] / f_all[c] - 1) > 0.005 for c in off)
+
+
+def test_reduced_row_measures_a_counted_stand_in_and_a_doubtful_nearest():
+    from athalf import search
+    park = 0.86
+    row = {c: (_lc(c, park), park) for c in (0, 7, 8)}
+    asked = []
+
+    def at_park(code):
+        asked.append(code)
+        row[code] = (_lc(code, park), park)
+    full = {c: [(_lc(c, v), v) for v in (0.40, park, 1.30)] for c in (7, 8)}
+    *_, found, near = bp.reduced_row(park, row, at_park, full)
+    assert set(found.counts) <= set(row) and 4 in asked        # the trial 4 measured, not stood in
+    whole = {c: (_lc(c, park), park) for c in range(16)}
+    assert found.code == search.search(bp.reduced_table(park, whole, full)[1]).code
+    # a fine bank (0.3 % a code): the neighbours of the nearest are within the trust, measured
+    fine = [c * 0.2 for c in range(16)]
+    row = {c: (_lc(c, park, fine), park) for c in range(16) if c % 5 == 0}
+    asked.clear()
+
+    def at_fine(code):
+        asked.append(code)
+        row[code] = (_lc(code, park, fine), park)
+    full = {c: [(_lc(c, v, fine), v) for v in (0.40, park, 1.30)] for c in (5,)}
+    *_, near = bp.reduced_row(park, row, at_fine, full)
+    f_all = bp.reduced_table(park, {c: (_lc(c, park, fine), park) for c in range(16)}, full)[1]
+    assert near == search.nearest(f_all) and near in row and len(asked) >= 3
+
+
+def test_reduced_row_measures_every_code_when_the_law_misses():
+    # the bank's most significant bit at twice its weight: 1/f^2 is no line in the code
+    doubled = [c + 8 * (c >> 3) for c in range(16)]
+    (_, f_park, _, flags, misfit, found, _), measured, f_all = _reduced(
+        lambda code, v: _lc(code, v, [u * 0.8 for u in doubled]))
+    assert misfit > bp.BAND_LAW_FIT and measured == list(range(16)) and flags == [0] * 16
+    assert f_park == pytest.approx(f_all, rel=1e-9)

@@ -130,6 +130,42 @@ def test_strings_fail():
         search.search(["a"] * 16)
 
 
+@pytest.mark.parametrize("x_at, code, step", [
+    (256.5, 5, 3.2), (258.7, 6, 3.2), (250.5, 0, 3.0), (262.5, 15, 3.2), (259.1, 14, 3.2),
+    (257.9, 14, 3.2), (255.5, 0, 3.2), (NOM + 2.5, 7, 9.0),
+])
+def test_a_function_of_the_code_is_asked_only_the_counted_codes(x_at, code, step):
+    f = bank(x_at, code, step)
+    asked = []
+
+    def at(c):
+        asked.append(c)
+        return f[c]
+
+    lazy, whole = search.search(at), search.search(f)
+    assert (lazy.code, lazy.found, lazy.cal_ok, lazy.counts) == \
+        (whole.code, whole.found, whole.cal_ok, whole.counts)
+    assert asked == list(whole.counts)                 # each counted code once, in order
+    assert 4 <= len(asked) <= 5
+
+
+def test_a_function_of_the_code_reads_no_other_code():
+    # two banks equal at the counted codes, wildly apart elsewhere: the same path and band
+    f = bank(257.5, 9)
+    counted = set(search.search(f).counts)
+    g = [x if c in counted else x * (1.5 if c % 2 else 0.6) for c, x in enumerate(f)]
+    g[3] = search.F_TARGET                             # an uncounted code right on 2.40 GHz
+    a, b = search.search(f), search.search(lambda c: g[c])
+    assert (a.code, a.counts, a.cal_ok) == (b.code, b.counts, b.cal_ok)
+    assert search.nearest(g) != search.nearest(f)      # the stand-ins do differ
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1.0, 0.0, "a", None])
+def test_a_function_giving_a_garbled_frequency_fails(bad):
+    with pytest.raises(search.SearchError):
+        search.search(lambda c: bad)
+
+
 # ---------------------------------------------------------------- the RTL's constants
 
 def localparams(text):
