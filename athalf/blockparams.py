@@ -211,6 +211,14 @@ PUMP_OFFSETS = (-10e-12, 0.0, 10e-12)
 # cycles: before the first offset, then a cycle to settle and one to measure at each offset
 # (the charge of the cycle after a 10 ps change is within 0.01 fC of the next ones at tt)
 PUMP_LEAD, PUMP_SETTLE, PUMP_MEASURE = 2, 1, 1
+# s: the reference's first rising edge (the run starts from its operating point with both
+# clocks low, which nothing moves before it), and the run's end after the last measured
+# cycle's window (against the first edge at 5 ns and the end a whole period after the last
+# edge: icp_gain_a, the charges and pfd_reset_s within 1e-11 of their values at tt, the run
+# 54 to 58 s of ngspice CPU against 45 s; one lead cycle instead of two would save 5 s more
+# and moved icp_gain_a by 2.5e-5 at tt: not taken)
+PUMP_T_FIRST = 1e-9
+PUMP_T_TAIL = 0.1e-9
 PARK_T0 = 20e-9
 PARK_T_STOP = 1.6e-6
 PARK_FIT = 0.03                 # largest rms misfit of the park model, share of the span
@@ -724,9 +732,9 @@ def run_filter(folder, corner, netlist):
 def run_pump(folder, header, netlist, vdd, vctrl):
     offsets = np.concatenate([np.zeros(PUMP_LEAD)] + [np.full(PUMP_SETTLE + PUMP_MEASURE, o)
                                                       for o in PUMP_OFFSETS])
-    ref = PERIOD_REF * (np.arange(offsets.size) + 1)
+    ref = PUMP_T_FIRST + PERIOD_REF * np.arange(offsets.size)
     fb = ref + offsets
-    tstop = ref[-1] + PERIOD_REF
+    tstop = ref[-1] + PERIOD_REF / 2 + PUMP_T_TAIL
     deck = _template("model_pump.sp", HEADER=header, NETLIST=netlist, VDD=vdd, VCTRL=vctrl,
                      REF=pumpbench.clock_pwl(ref, vdd), FB=pumpbench.clock_pwl(fb, vdd),
                      TSTOP=f"{tstop:.6e}")

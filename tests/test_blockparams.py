@@ -398,6 +398,27 @@ def test_the_park_deck_keeps_one_part_and_leaves_the_other_out():
         bp.park_deck("both", "op", "", "", 1.8)
 
 
+def test_the_pump_run_starts_its_edges_at_1_ns_and_ends_just_after_its_last_window(tmp_path, monkeypatch):
+    decks = []
+
+    class Stop(Exception):
+        pass
+
+    def run(deck, folder, name="run", strict=True):
+        decks.append(deck)
+        raise Stop
+    monkeypatch.setattr(bp.ngspice, "run", run)
+    with pytest.raises(Stop):
+        bp.run_pump(tmp_path, "", "", 1.8, 0.85)
+    (tran,) = _lines(decks[0], "tran ")
+    # 8 reference cycles from 1 ns: the last edge at 36 ns, its window to 38.5 ns
+    assert tran == "tran 2p 3.860000e-08"
+    (ref,) = _lines(decks[0], "vref ")
+    times = [float(x) for x in ref.split("pwl(")[1].rstrip(")").split()[0::2]]
+    assert times[:3] == pytest.approx([0.0, 0.975e-9, 1.025e-9])
+    assert len(times) == 1 + 4 * 8
+
+
 def _curve(code, v):
     # a band's frequency: 2.71 GHz - 40 MHz a code at 0.85 V (2.39 GHz at code 8), 200 MHz/V less 4 MHz/V a code, curved
     return 2.71e9 - 40e6 * code + (200e6 - 4e6 * code) * (v - 0.85) - 30e6 * (v - 0.85) ** 2
