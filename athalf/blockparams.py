@@ -231,7 +231,7 @@ COMPLIANCE_DROP = 0.10          # share of that value: the compliance's edge
 # 5 mV dc sweep at tt these points moved the up edge by 0.03 mV and the dn edge by 1.0 mV.
 # Every point costs an operating point with gmin stepping (the ops of this deck do not
 # converge without it): 1.5 s each at tt with the park's pump and filter in the same deck,
-# 0.33 s each on the pumps alone (park_deck: 62 operating points in 20.6 s of analysis).
+# 0.33 s each on the two pumps alone, 0.13 s on one pump alone (park_deck: benches/model_park.sp).
 # A .dc sweep of the source is no cheaper: with the previous point as its start, ngspice
 # still stepped gmin at every point of it (0.6 to 2 s a point at tt).
 COMPLIANCE_FINE = 0.01
@@ -796,27 +796,32 @@ def compliance(v, i, side, v_ref=COMPLIANCE_REF, drop=COMPLIANCE_DROP):
 
 
 def park_deck(part, control, header, netlist, vdd):
-    """benches/model_park.sp with one of its two parts ("pumps": the operating points'
-    pumps, "park": the hold park's pump and filter), the other left out, and CONTROL."""
-    if part not in ("pumps", "park"):
-        raise BlockParamError(f"the park deck's parts are pumps and park, not {part!r}")
+    """benches/model_park.sp with one of its parts ("up" and "dn": one pump each for the
+    operating points, "park": the hold park's pump and filter), the others left out, and
+    CONTROL."""
+    if part not in ("up", "dn", "park"):
+        raise BlockParamError(f"the park deck's parts are up, dn and park, not {part!r}")
+    keep = {"UP": part == "up", "DN": part == "dn", "PUMPS": part in ("up", "dn"),
+            "PARK": part == "park"}
     return _template("model_park.sp", HEADER=header, NETLIST=netlist, VDD=vdd,
-                     PUMPS="" if part == "pumps" else "*", PARK="" if part == "park" else "*",
+                     **{k: "" if on else "*" for k, on in keep.items()},
                      CONTROL=control, T0=f"{PARK_T0:.4g}", T1=f"{PARK_T0 + 0.1e-9:.4g}")
 
 
 def run_park(folder, header, netlist, vdd, filt):
-    ops = []
+    up = []
     for code in range(8):
-        ops += [f"alter vtr{k} dc = {vdd if (code >> k) & 1 else 0}" for k in range(3)]
-        ops += ["op", f"let icode{code} = -i(vmu)", f"print icode{code}"]
-    ops += [f"alter vtr{k} dc = {vdd if k == 2 else 0}" for k in range(3)]
-    ops += ["op", "let ibcp = i(vmib)", "print ibcp"]
+        up += [f"alter vtr{k} dc = {vdd if (code >> k) & 1 else 0}" for k in range(3)]
+        up += ["op", f"let icode{code} = -i(vmu)", f"print icode{code}"]
+    up += [f"alter vtr{k} dc = {vdd if k == 2 else 0}" for k in range(3)]
+    up += ["op", "let ibcp = i(vmib)", "print ibcp"]
     points = compliance_points(vdd)
+    dn = []
     for k, v in enumerate(points):
-        ops += [f"alter vc dc = {v:.6g}", "op", f"let iu{k} = -i(vmu)", f"let id{k} = i(vmd)",
-                f"print iu{k} id{k}"]
-    found, _ = ngspice.run(park_deck("pumps", "\n".join(ops), header, netlist, vdd), folder, "pumps")
+        up += [f"alter vc dc = {v:.6g}", "op", f"let iu{k} = -i(vmu)", f"print iu{k}"]
+        dn += [f"alter vc dc = {v:.6g}", "op", f"let id{k} = i(vmd)", f"print id{k}"]
+    found, _ = ngspice.run(park_deck("up", "\n".join(up), header, netlist, vdd), folder, "up")
+    found_dn, _ = ngspice.run(park_deck("dn", "\n".join(dn), header, netlist, vdd), folder, "dn")
     codes = np.array(ngspice.need(found, *[f"icode{c}" for c in range(8)]))
     if np.any(codes <= 0):
         raise BlockParamError("the pump's up current does not flow at every trim code")
@@ -835,7 +840,7 @@ def run_park(folder, header, netlist, vdd, filt):
         raise BlockParamError("the parked vctrl has not settled within 10 mV by the run's end")
     out.update(park_v=vpark, park_i_a=imax, park_g_s=g, park_fit_rms_v=rms, park_10mv_s=float(t[outside[-1]] - PARK_T0))
     i_up = np.array(ngspice.need(found, *[f"iu{k}" for k in range(points.size)]))
-    i_dn = np.array(ngspice.need(found, *[f"id{k}" for k in range(points.size)]))
+    i_dn = np.array(ngspice.need(found_dn, *[f"id{k}" for k in range(points.size)]))
     out.update(icp_dn_dc_a=float(np.interp(COMPLIANCE_REF, points, i_dn)),
                icp_up_max_v=compliance(points, i_up, "up"),
                icp_dn_min_v=compliance(points, i_dn, "dn"))

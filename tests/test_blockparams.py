@@ -381,21 +381,28 @@ def test_the_pump_deck_steps_at_most_2_ps_and_the_detector_deck_at_most_5_ps():
     assert _lines(det, "tran ") == ["tran 2p 5e-09 0 5p"]
 
 
-def test_the_park_deck_keeps_one_part_and_leaves_the_other_out():
-    pumps = bp.park_deck("pumps", "op", "", "", 1.8)
-    park = bp.park_deck("park", "tran 2n 1.6e-06 0 2n", "", "", 1.8)
-    on = {"pumps": ("xbu ", "xcu ", "xbd ", "xcd ", "vc ", "vmu ", "vmd ", "vmib ", "vtr2 "),
+def test_the_park_deck_keeps_one_part_and_leaves_the_others_out():
+    on = {"up": ("xbu ", "xcu ", "vmu ", "vmib ", "ccw_ibu "),
+          "dn": ("xbd ", "xcd ", "vmd ", "ccw_ibd "),
           "park": ("xbh ", "xch ", "xlfh ", "vhold ", "rbig ", ".ic ")}
-    for deck, part, other in ((pumps, "pumps", "park"), (park, "park", "pumps")):
-        for start in on[part]:
-            assert len(_lines(deck, start)) == 1, start
-        for start in on[other]:
-            assert not _lines(deck, start) and len(_lines(deck, "*" + start)) == 1, start
+    shared = ("vc ", "vtr0 ", "vtr1 ", "vtr2 ")
+    for part in on:
+        deck = bp.park_deck(part, "tran 2n 1.6e-06 0 2n" if part == "park" else "op", "", "", 1.8)
+        for other, starts in on.items():
+            for start in starts:
+                if other == part:
+                    assert len(_lines(deck, start)) == 1, (part, start)
+                else:
+                    assert not _lines(deck, start) and len(_lines(deck, "*" + start)) == 1, (part, start)
+        for start in shared:
+            assert len(_lines(deck, start if part != "park" else "*" + start)) == 1, (part, start)
         assert "@" not in deck
-    assert _lines(park, "tran ") == ["tran 2n 1.6e-06 0 2n"] and not _lines(pumps, "tran ")
+        assert bool(_lines(deck, "tran ")) == (part == "park")
+    park = bp.park_deck("park", "", "", "", 1.8)
     assert _lines(park, "vhold ") == ["vhold holds 0 pwl(0 0 2e-08 0 2.01e-08 {vdd})"]
+    assert _lines(bp.park_deck("dn", "", "", "", 1.8), "vtr2 ") == ["vtr2 t2n 0 {vdd}"]   # code 4
     with pytest.raises(bp.BlockParamError):
-        bp.park_deck("both", "op", "", "", 1.8)
+        bp.park_deck("pumps", "op", "", "", 1.8)
 
 
 def test_the_pump_run_starts_its_edges_at_1_ns_and_ends_just_after_its_last_window(tmp_path, monkeypatch):
