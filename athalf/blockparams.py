@@ -148,10 +148,12 @@ signoff gave the loop bench at tt in the clean-clone CI run at 958135c, the mach
 412 s with the whole park row and the park deck in one run (park 94, park row 137 for 16
 codes, the bands' outer points 60, pump 58, vco_lock 25, divider 14, dcc_det 10, dcc_trim
 7, bias 4.5, tuning and filter 1); 220 s with the row measured where the search reads it
-(four codes at tt, 39 s) and the park deck's two parts in two runs (the operating points
-23 s, the transient 3 s), every figure equal but the stand-in codes' rows (band_f_hz,
-band_f_park_hz: at most 0.015 % apart, code 0) and the park fit's park_i_a and park_g_s
-(3e-6 apart, the fit's own convergence). Every run that fails or a figure that can't be made raises
+(four codes at tt, one run each, 43 s), the park deck's parts in three runs (the up
+pump's operating points 7.8 s, the dn pump's 5.6 s, the transient 3.1 s) and the pump's
+run 6.4 ns shorter (45 s), the unchanged decks 10 to 20 % slower with the machine's load
+(the bands' outer points 59 s, vco_lock 23 s); every figure equal but the stand-in codes'
+rows (band_f_hz, band_f_park_hz: at most 0.015 % apart, code 0) and the park fit's
+park_i_a and park_g_s (3e-6 apart, the fit's own convergence). Every run that fails or a figure that can't be made raises
 BlockParamError (or ngspice.NgspiceError / waves.WaveError), never a zero.
 """
 import math
