@@ -35,9 +35,14 @@ TABLE sets how much of the oscillator table "vco" measures:
           codes as the transistors' and so meets measured points only. band_lock is the
           search's band (it is fully measured, or measure raises), and kvco, the pump and
           v_lock_v are measured there.
-Both tables give band_f_park_hz (each code's frequency at the park voltage on its row's
+  "lock"  as "loop", but with the search's band alone measured at the two outer points
+          (for a bench that reads the lock band's figures alone, as the budget bench does):
+          6 to 8 points, every
+          other band's row a stand-in on that band's shape; should the search on the finished
+          table end on another band, that band is measured fully too.
+Every table gives band_f_park_hz (each code's frequency at the park voltage on its row's
 curve), band_search (athalf.search.search's code on them), band_nearest (athalf.search.nearest)
-and search_cal_ok; the reduced table also band_full (the fully measured codes),
+and search_cal_ok; the reduced tables also band_full (the fully measured codes),
 band_stand_in (for each code -1 when measured, else the code whose shape it takes),
 band_park_measured (the codes measured at the park voltage), band_park_stand_in (for each
 code 1 when its park-voltage point is the band law's stand-in, else 0) and band_law_misfit
@@ -170,7 +175,7 @@ from . import search as searchrule
 
 ROOT = corners.ROOT
 PARTS = ("vco", "filter", "pump", "park", "divider", "bias", "dcc")
-TABLES = ("full", "loop")
+TABLES = ("full", "loop", "lock")
 F_TARGET = 2.40e9
 F_REF = 200e6
 PERIOD_REF = 1 / F_REF
@@ -928,7 +933,8 @@ def run_dcc_trim(folder, header, netlist, vdd, corner, cm):
 def measure(folder, corner=None, parts=None, jobs=2, table="full"):
     """The block parameters at CORNER (a corners.Corner or its name; default the current
     one); see the module's docstring. PARTS: an iterable of PARTS, all when None. TABLE:
-    "full" (every code at every vctrl point) or "loop" (the reduced table: TABLES)."""
+    "full" (every code at every vctrl point), "loop" (the reduced table) or "lock" (the
+    reduced table with the search's band alone fully measured): TABLES."""
     started = time.monotonic()
     if corner is None:
         corner = corners.current()
@@ -942,7 +948,7 @@ def measure(folder, corner=None, parts=None, jobs=2, table="full"):
         raise BlockParamError(f"unknown parts {sorted(unknown)}; parts are {', '.join(PARTS)}")
     if table not in TABLES:
         raise BlockParamError(f"unknown table {table!r}; tables are {', '.join(TABLES)}")
-    reduced = table == "loop" and "vco" in parts
+    reduced = table in ("loop", "lock") and "vco" in parts
     folder = Path(folder)
     header = ngspice.header_text(corner)
     netlist = ngspice.netlist_text()
@@ -1005,16 +1011,26 @@ def measure(folder, corner=None, parts=None, jobs=2, table="full"):
                 # the search on the row as measured (only the codes it counts) picks the
                 # bands to measure fully; their park points are measured too
                 first_pick = searchrule.search(at_park).code
-                codes = loop_bands(first_pick)
-                for c in codes:
-                    if c not in row:
-                        at_park(c)
+                codes = loop_bands(first_pick) if table == "loop" else [first_pick]
                 ends = (VCTRL_POINTS[0], VCTRL_POINTS[-1])
-                end_pts = pool.submit(timed, "vco_bands", run_vco_table, header, netlist, vdd,
-                                      codes, ends, "bands").result()
-                full = {c: [end_pts[(c, ends[0])], row[c], end_pts[(c, ends[1])]] for c in codes}
-                f, f_park, stand_in, park_stand_in, misfit, found, nearest = reduced_row(
-                    park_v, row, at_park, full)
+                end_pts, full = {}, {}
+                while True:
+                    for c in codes:
+                        if c not in row:
+                            at_park(c)
+                    new = [c for c in codes if c not in full]
+                    end_pts.update(pool.submit(timed, "vco_bands", run_vco_table, header, netlist,
+                                               vdd, new, ends, f"bands{new[0]}" if full else "bands").result())
+                    full.update({c: [end_pts[(c, ends[0])], row[c], end_pts[(c, ends[1])]]
+                                 for c in new})
+                    f, f_park, stand_in, park_stand_in, misfit, found, nearest = reduced_row(
+                        park_v, row, at_park, full)
+                    if table == "loop" or found.code in full:
+                        break
+                    # table "lock": the search on the finished table ends on another band
+                    # (a count moved by the park points' reading at park_v): measure it too
+                    codes = codes + [found.code]
+                codes = sorted(full)
                 offsets = [abs(row[c][1] - park_v) for c in row]
                 offsets += [abs(end_pts[(c, v)][1] - v) for c in codes for v in ends]
                 out["vctrl_offset_max_v"] = max(offsets)

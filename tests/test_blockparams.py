@@ -606,3 +606,68 @@ def test_reduced_row_measures_every_code_when_the_law_misses():
         lambda code, v: _lc(code, v, [u * 0.8 for u in doubled]))
     assert misfit > bp.BAND_LAW_FIT and measured == list(range(16)) and flags == [0] * 16
     assert f_park == pytest.approx(f_all, rel=1e-9)
+
+
+def _fake_decks(monkeypatch, bank, offset=0.002):
+    """measure's decks replaced by the values of BANK(code, v) (each point's mean vctrl
+    OFFSET above its source); returns the record of the calls."""
+    calls = {"park": [], "bands": []}
+
+    def values(pts):
+        return {(c, v): (bank(c, v + offset), v + offset) for c, v in pts}
+
+    def points(folder, header, netlist, vdd, pts, tag):
+        calls["park"].append(tag)
+        return values(pts)
+
+    def bands_run(folder, header, netlist, vdd, codes, vpoints=bp.VCTRL_POINTS, tag=None):
+        calls["bands"].append(list(codes))
+        return values([(c, v) for c in codes for v in vpoints])
+
+    monkeypatch.setattr(bp.ngspice, "header_text", lambda corner=None: "")
+    monkeypatch.setattr(bp.ngspice, "netlist_text", lambda: "\n".join(
+        f".subckt {c} a\n.ends" for c in ("bias", "vco", "bank", "div2_cml", "dcc_pair", "cp", "lf")))
+    monkeypatch.setattr(bp, "run_vco_points", points)
+    monkeypatch.setattr(bp, "run_vco_table", bands_run)
+    monkeypatch.setattr(bp, "run_tuning", lambda *a: {"r_tune_ohm": 2e3})
+    monkeypatch.setattr(bp, "run_filter", lambda *a: {"r_ohm": 1e4, "c1_f": 2e-11, "c2_block_f": 4e-13,
+                                                        "lf_fit_worst": 0.0})
+    monkeypatch.setattr(bp, "run_vco_lock", lambda folder, h, n, vdd, band, v: {"kvco_hz_per_v": 1.8e8,
+                                                                                 "band_seen": band})
+    return calls
+
+
+@pytest.mark.parametrize("table, bands", [("loop", 3), ("lock", 1)])
+def test_measure_reduced_tables_run_the_counted_codes_and_the_search_band(tmp_path, monkeypatch, table, bands):
+    """measure's reduced path on a known LC bank, every deck replaced by the bank's values."""
+    from athalf import search
+    calls = _fake_decks(monkeypatch, _lc)
+    out = bp.measure(tmp_path, "tt", parts={"vco"}, jobs=1, table=table)
+    whole = search.search([_lc(c, 0.852) for c in range(16)])
+    assert out["band_lock"] == out["band_search"] == whole.code == out["band_seen"]
+    assert out["search_cal_ok"] == int(whole.cal_ok)
+    assert out["band_nearest"] == search.nearest([_lc(c, 0.85) for c in range(16)])
+    assert len(out["band_full"]) == bands and out["band_lock"] in out["band_full"]
+    assert calls["bands"] == [out["band_full"]]
+    measured = sorted(set(whole.counts) | set(out["band_full"]))
+    assert out["band_park_measured"] == measured
+    assert calls["park"] == [f"park_b{c}" for c in whole.counts] + \
+        [f"park_b{c}" for c in out["band_full"] if c not in whole.counts]
+    assert out["band_park_stand_in"] == [0 if c in measured else 1 for c in range(16)]
+    assert np.asarray(out["band_f_hz"]).shape == (16, 3) and out["band_law_misfit"] < 1e-6
+
+
+def test_measure_lock_table_measures_the_band_the_finished_table_ends_on(tmp_path, monkeypatch):
+    # the points' means 20 mV above the source: as measured, code 7 counts 258 and code 8
+    # 255 (8 nearer); at the park voltage 257 and 254 (7 nearer): the first pick 8, the
+    # search on the finished table 7, which is then measured fully too
+    from athalf import search
+    count = search.F_TARGET / search.COUNT_NOMINAL
+
+    def bank(c, v):
+        return count * (257.8 + 3.2 * (7 - c) + 0.5 * (v - 0.85) / 0.02)
+    assert search.search([bank(c, 0.87) for c in range(16)]).code == 8
+    calls = _fake_decks(monkeypatch, bank, offset=0.02)
+    out = bp.measure(tmp_path, "tt", parts={"vco"}, jobs=1, table="lock")
+    assert out["band_lock"] == out["band_seen"] == 7 == search.search([bank(c, 0.85) for c in range(16)]).code
+    assert calls["bands"] == [[8], [7]] and out["band_full"] == [7, 8]
