@@ -39,7 +39,10 @@ TABLE sets how much of the oscillator table "vco" measures:
           (for a bench that reads the lock band's figures alone, as the budget bench does):
           6 to 8 points, every
           other band's row a stand-in on that band's shape; should the search on the finished
-          table end on another band, that band is measured fully too.
+          table end on another band, that band is measured fully too. At tt with parts
+          vco, filter and pump (a direct call, signoff's header and cells of the loop bench
+          at 958135c): band_lock, v_lock_v, kvco_hz_per_v, icp_gain_a, pfd_reset_s, r_ohm,
+          c1_f and c2_f equal to table "loop"'s, the outer points' run 51 s against 22 s.
 Every table gives band_f_park_hz (each code's frequency at the park voltage on its row's
 curve), band_search (athalf.search.search's code on them), band_nearest (athalf.search.nearest)
 and search_cal_ok; the reduced tables also band_full (the fully measured codes),
