@@ -37,7 +37,7 @@ TABLE sets how much of the oscillator table "vco" measures:
           v_lock_v are measured there.
   "lock"  as "loop", but with the search's band alone measured at the two outer points
           (for a bench that reads the lock band's figures alone, as the budget bench does):
-          6 to 8 points, every
+          6 or 7 points, every
           other band's row a stand-in on that band's shape; should the search on the finished
           table end on another band, that band is measured fully too. At tt with parts
           vco, filter and pump (a direct call, signoff's header and cells of the loop bench
