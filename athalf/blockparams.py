@@ -210,7 +210,10 @@ VCO_T_FROM = 10e-9              # frequency window VCO_T_FROM..VCO_T_STOP
 # On the clean-clone CI run's rows at 958135c (all 16 codes measured at the park voltage),
 # the law through the codes that the search counts (4 a corner) missed the measured codes
 # by at most 0.006 / 0.014 / 0.009 % (tt / ss_hot / ff_cold) and the other codes by at most
-# 0.014 / 0.048 / 0.026 %; a band is 1.1 to 1.8 % from the next.
+# 0.014 / 0.048 / 0.026 %; a band is 1.0 to 1.7 % from the next. A direct call of measure
+# at ss_hot with that run's header and cells measured codes 4, 5, 6 and 8 (band 5, the law's
+# misfit 0.008 %), its stand-ins within 0.046 % of that run's row (code 0), and every block
+# figure that the run's model bench printed at ss_hot came out equal at its printed digits.
 BAND_LAW_FIT = 5e-4
 STAND_IN_TRUST = 5e-3
 LOCK_T_STEP = 20e-9             # vco_lock: the source steps by LOCK_DV here
