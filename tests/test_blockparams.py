@@ -381,6 +381,51 @@ def test_the_pump_deck_steps_at_most_2_ps_and_the_detector_deck_at_most_5_ps():
     assert _lines(det, "tran ") == ["tran 2p 5e-09 0 5p"]
 
 
+def test_the_park_deck_keeps_one_part_and_leaves_the_others_out():
+    on = {"up": ("xbu ", "xcu ", "vmu ", "vmib ", "ccw_ibu "),
+          "dn": ("xbd ", "xcd ", "vmd ", "ccw_ibd "),
+          "park": ("xbh ", "xch ", "xlfh ", "vhold ", "rbig ", ".ic ")}
+    shared = ("vc ", "vtr0 ", "vtr1 ", "vtr2 ")
+    for part in on:
+        deck = bp.park_deck(part, "tran 2n 1.6e-06 0 2n" if part == "park" else "op", "", "", 1.8)
+        for other, starts in on.items():
+            for start in starts:
+                if other == part:
+                    assert len(_lines(deck, start)) == 1, (part, start)
+                else:
+                    assert not _lines(deck, start) and len(_lines(deck, "*" + start)) == 1, (part, start)
+        for start in shared:
+            assert len(_lines(deck, start if part != "park" else "*" + start)) == 1, (part, start)
+        assert "@" not in deck
+        assert bool(_lines(deck, "tran ")) == (part == "park")
+    park = bp.park_deck("park", "", "", "", 1.8)
+    assert _lines(park, "vhold ") == ["vhold holds 0 pwl(0 0 2e-08 0 2.01e-08 {vdd})"]
+    assert _lines(bp.park_deck("dn", "", "", "", 1.8), "vtr2 ") == ["vtr2 t2n 0 {vdd}"]   # code 4
+    with pytest.raises(bp.BlockParamError):
+        bp.park_deck("pumps", "op", "", "", 1.8)
+
+
+def test_the_pump_run_starts_its_edges_at_1_ns_and_ends_just_after_its_last_window(tmp_path, monkeypatch):
+    decks = []
+
+    class Stop(Exception):
+        pass
+
+    def run(deck, folder, name="run", strict=True):
+        decks.append(deck)
+        raise Stop
+    monkeypatch.setattr(bp.ngspice, "run", run)
+    with pytest.raises(Stop):
+        bp.run_pump(tmp_path, "", "", 1.8, 0.85)
+    (tran,) = _lines(decks[0], "tran ")
+    # 8 reference cycles from 1 ns: the last edge at 36 ns, its window to 38.5 ns
+    assert tran == "tran 2p 3.860000e-08"
+    (ref,) = _lines(decks[0], "vref ")
+    times = [float(x) for x in ref.split("pwl(")[1].rstrip(")").split()[0::2]]
+    assert times[:3] == pytest.approx([0.0, 0.975e-9, 1.025e-9])
+    assert len(times) == 1 + 4 * 8
+
+
 def _curve(code, v):
     # a band's frequency: 2.71 GHz - 40 MHz a code at 0.85 V (2.39 GHz at code 8), 200 MHz/V less 4 MHz/V a code, curved
     return 2.71e9 - 40e6 * code + (200e6 - 4e6 * code) * (v - 0.85) - 30e6 * (v - 0.85) ** 2
@@ -439,3 +484,190 @@ def test_park_frequencies_and_lock_voltage_of_a_known_table():
     band, v_lock = bp.lock_point(v, table, 0.85)
     assert band == 8 and _curve(8, v_lock) == pytest.approx(2.40e9, rel=1e-9)
     assert bp.lock_voltage(v, table[8], 0.85) == pytest.approx(v_lock)
+
+
+# ---- the park-voltage row measured where a figure reads it (band_law, reduced_row)
+
+def _lc(code, v, units=None):
+    """An LC band: 1/f^2 linear in the tank's capacitance, 16 binary units over the bank
+    (UNITS: each code's units, else the code), the varactors 300 fF a volt less from 0.85 V;
+    2.40 GHz near code 7.8 at 0.85 V, 1.2 to 1.5 % a code."""
+    units = code if units is None else units[code]
+    c = 3.895e-12 + 127e-15 * units - 300e-15 * (v - 0.85) + 50e-15 * (v - 0.85) ** 2
+    return 1 / (2 * math.pi * math.sqrt(0.9e-9 * c))
+
+
+def _reduced(curve, park=0.86, dv=0.002):
+    """The measurement's order on a known bank CURVE(code, v): the search with a function of
+    the code, the bands it ends on fully, then reduced_row; returns its answer, the row's
+    codes and the answer on the row with every code measured."""
+    from athalf import search
+    row = {}
+
+    def at_park(code):
+        assert code not in row                     # every code once
+        row[code] = (curve(code, park + dv), park + dv)
+        return row[code][0]
+
+    pick = search.search(at_park).code
+    for c in bp.loop_bands(pick):
+        if c not in row:
+            at_park(c)
+    full = {c: [(curve(c, v + dv), v + dv) for v in (0.40, park, 1.30)] for c in bp.loop_bands(pick)}
+    for c in full:
+        full[c][1] = row[c]
+    got = bp.reduced_row(park, row, at_park, full)
+    whole = {c: (curve(c, park + dv), park + dv) for c in range(16)}
+    _, f_all, _ = bp.reduced_table(park, whole, full)
+    return got, sorted(row), f_all
+
+
+def test_band_law_recovers_an_lc_bank_from_four_codes():
+    row = {c: (_lc(c, 0.85), 0.85 + 1e-4 * c) for c in (4, 6, 7, 8)}
+    law, misfit = bp.band_law(row)
+    assert misfit < 1e-12
+    for c in range(16):
+        assert law[c][0] == pytest.approx(_lc(c, 0.85), rel=1e-9)
+        assert law[c][1] == pytest.approx(0.85 + 1e-4 * c, abs=1e-12)
+    assert law[6] == row[6]                         # the measured as measured
+    row[7] = (row[7][0] * 1.001, row[7][1])         # one code 0.1 % off: a misfit of that order
+    assert 2e-4 < bp.band_law(row)[1] < 1e-3
+
+
+def test_band_law_fails_on_too_few_codes_or_garbled_ones():
+    with pytest.raises(bp.BlockParamError):
+        bp.band_law({6: (2.4e9, 0.85), 7: (2.37e9, 0.85)})
+    with pytest.raises(bp.BlockParamError):
+        bp.band_law({6: (2.4e9, 0.85), 7: (-2.37e9, 0.85), 8: (2.34e9, 0.85)})
+    with pytest.raises(bp.BlockParamError):
+        bp.band_law({6: (2.4e9, 0.85), 7: (float("nan"), 0.85), 8: (2.34e9, 0.85)})
+
+
+def test_reduced_row_measures_the_counted_codes_and_ends_where_the_whole_row_does():
+    from athalf import search
+    (table, f_park, stand_in, park_stand_in, misfit, found, near), measured, f_all = _reduced(_lc)
+    assert len(measured) <= 6 and misfit < 1e-6
+    assert found.code == search.search(f_all).code and found.counts == search.search(f_all).counts
+    assert near == search.nearest(f_all) and near in measured
+    assert park_stand_in == [0 if c in measured else 1 for c in range(16)]
+    assert set(found.counts) <= set(measured)
+    assert table.shape == (16, 3) and f_park == pytest.approx(f_all, rel=1e-6)
+
+
+def test_reduced_row_ends_on_the_same_band_when_the_stand_ins_are_wrong():
+    # the bank's uncounted codes 0.8 % (two counts) off the law, both ways: the stand-ins
+    # differ from what a measurement there gives, the band and its counts do not
+    from athalf import search
+    (_, f_lc, _, _, _, _, _), counted, _ = _reduced(_lc)
+    for sign in (+1, -1):
+        def bent(code, v, sign=sign):
+            return _lc(code, v) * (1 if code in counted else 1 + sign * 0.008)
+        (_, f_park, _, flags, _, found, near), measured, f_all = _reduced(bent)
+        assert measured == counted
+        whole = search.search(f_all)
+        assert (found.code, found.counts, found.cal_ok) == (whole.code, whole.counts, whole.cal_ok)
+        assert near == search.nearest(f_all)
+        off = [c for c in range(16) if flags[c]]
+        assert off and all(abs(f_park[c] / f_all[c] - 1) > 0.005 for c in off)
+
+
+def test_reduced_row_measures_a_counted_stand_in_and_a_doubtful_nearest():
+    from athalf import search
+    park = 0.86
+    row = {c: (_lc(c, park), park) for c in (0, 7, 8)}
+    asked = []
+
+    def at_park(code):
+        asked.append(code)
+        row[code] = (_lc(code, park), park)
+    full = {c: [(_lc(c, v), v) for v in (0.40, park, 1.30)] for c in (7, 8)}
+    *_, found, near = bp.reduced_row(park, row, at_park, full)
+    assert set(found.counts) <= set(row) and 4 in asked        # the trial 4 measured, not stood in
+    whole = {c: (_lc(c, park), park) for c in range(16)}
+    assert found.code == search.search(bp.reduced_table(park, whole, full)[1]).code
+    # a fine bank (0.3 % a code): the neighbours of the nearest are within the trust, measured
+    fine = [c * 0.2 for c in range(16)]
+    row = {c: (_lc(c, park, fine), park) for c in range(16) if c % 5 == 0}
+    asked.clear()
+
+    def at_fine(code):
+        asked.append(code)
+        row[code] = (_lc(code, park, fine), park)
+    full = {c: [(_lc(c, v, fine), v) for v in (0.40, park, 1.30)] for c in (5,)}
+    *_, near = bp.reduced_row(park, row, at_fine, full)
+    f_all = bp.reduced_table(park, {c: (_lc(c, park, fine), park) for c in range(16)}, full)[1]
+    assert near == search.nearest(f_all) and near in row and len(asked) >= 3
+
+
+def test_reduced_row_measures_every_code_when_the_law_misses():
+    # the bank's most significant bit at twice its weight: 1/f^2 is no line in the code
+    doubled = [c + 8 * (c >> 3) for c in range(16)]
+    (_, f_park, _, flags, misfit, found, _), measured, f_all = _reduced(
+        lambda code, v: _lc(code, v, [u * 0.8 for u in doubled]))
+    assert misfit > bp.BAND_LAW_FIT and measured == list(range(16)) and flags == [0] * 16
+    assert f_park == pytest.approx(f_all, rel=1e-9)
+
+
+def _fake_decks(monkeypatch, bank, offset=0.002):
+    """measure's decks replaced by the values of BANK(code, v) (each point's mean vctrl
+    OFFSET above its source); returns the record of the calls."""
+    calls = {"park": [], "bands": []}
+
+    def values(pts):
+        return {(c, v): (bank(c, v + offset), v + offset) for c, v in pts}
+
+    def points(folder, header, netlist, vdd, pts, tag):
+        calls["park"].append(tag)
+        return values(pts)
+
+    def bands_run(folder, header, netlist, vdd, codes, vpoints=bp.VCTRL_POINTS, tag=None):
+        calls["bands"].append(list(codes))
+        return values([(c, v) for c in codes for v in vpoints])
+
+    monkeypatch.setattr(bp.ngspice, "header_text", lambda corner=None: "")
+    monkeypatch.setattr(bp.ngspice, "netlist_text", lambda: "\n".join(
+        f".subckt {c} a\n.ends" for c in ("bias", "vco", "bank", "div2_cml", "dcc_pair", "cp", "lf")))
+    monkeypatch.setattr(bp, "run_vco_points", points)
+    monkeypatch.setattr(bp, "run_vco_table", bands_run)
+    monkeypatch.setattr(bp, "run_tuning", lambda *a: {"r_tune_ohm": 2e3})
+    monkeypatch.setattr(bp, "run_filter", lambda *a: {"r_ohm": 1e4, "c1_f": 2e-11, "c2_block_f": 4e-13,
+                                                        "lf_fit_worst": 0.0})
+    monkeypatch.setattr(bp, "run_vco_lock", lambda folder, h, n, vdd, band, v: {"kvco_hz_per_v": 1.8e8,
+                                                                                 "band_seen": band})
+    return calls
+
+
+@pytest.mark.parametrize("table, bands", [("loop", 3), ("lock", 1)])
+def test_measure_reduced_tables_run_the_counted_codes_and_the_search_band(tmp_path, monkeypatch, table, bands):
+    """measure's reduced path on a known LC bank, every deck replaced by the bank's values."""
+    from athalf import search
+    calls = _fake_decks(monkeypatch, _lc)
+    out = bp.measure(tmp_path, "tt", parts={"vco"}, jobs=1, table=table)
+    whole = search.search([_lc(c, 0.852) for c in range(16)])
+    assert out["band_lock"] == out["band_search"] == whole.code == out["band_seen"]
+    assert out["search_cal_ok"] == int(whole.cal_ok)
+    assert out["band_nearest"] == search.nearest([_lc(c, 0.85) for c in range(16)])
+    assert len(out["band_full"]) == bands and out["band_lock"] in out["band_full"]
+    assert calls["bands"] == [out["band_full"]]
+    measured = sorted(set(whole.counts) | set(out["band_full"]))
+    assert out["band_park_measured"] == measured
+    assert calls["park"] == [f"park_b{c}" for c in whole.counts] + \
+        [f"park_b{c}" for c in out["band_full"] if c not in whole.counts]
+    assert out["band_park_stand_in"] == [0 if c in measured else 1 for c in range(16)]
+    assert np.asarray(out["band_f_hz"]).shape == (16, 3) and out["band_law_misfit"] < 1e-6
+
+
+def test_measure_lock_table_measures_the_band_the_finished_table_ends_on(tmp_path, monkeypatch):
+    # the points' means 20 mV above the source: as measured, code 7 counts 258 and code 8
+    # 255 (8 nearer); at the park voltage 257 and 254 (7 nearer): the first pick 8, the
+    # search on the finished table 7, which is then measured fully too
+    from athalf import search
+    count = search.F_TARGET / search.COUNT_NOMINAL
+
+    def bank(c, v):
+        return count * (257.8 + 3.2 * (7 - c) + 0.5 * (v - 0.85) / 0.02)
+    assert search.search([bank(c, 0.87) for c in range(16)]).code == 8
+    calls = _fake_decks(monkeypatch, bank, offset=0.02)
+    out = bp.measure(tmp_path, "tt", parts={"vco"}, jobs=1, table="lock")
+    assert out["band_lock"] == out["band_seen"] == 7 == search.search([bank(c, 0.85) for c in range(16)]).code
+    assert calls["bands"] == [[8], [7]] and out["band_full"] == [7, 8]
