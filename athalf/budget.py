@@ -104,8 +104,10 @@ comparator's harmonics counted 2 and 3 -> 3 and 4, their slews 1 to 2 % up, the 
 copy's tank common mode 1.0205 -> 1.0167 V, read from a run half as long).
 """
 import math
+import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -134,7 +136,9 @@ SKIP = 7                          # cycles after a kick before the fit of the se
 KICK_Q = 30e-15                   # C: about 2 % of the tank's q_max
 KICK_W = 10e-12                   # s: the kick's width (T/40)
 T_SETTLE = 12e-9                  # s: start-up before the first kick
-STEPS_PER_CYCLE = 200
+# 200 before, and the sparse solver (benches/budget_isf.sp now asks for KLU): see the
+# module's docstring, Cost
+STEPS_PER_CYCLE = 100
 HARMONICS_FIT = 5                 # Fourier terms of the fitted sensitivity
 
 # the held-node noise runs
@@ -145,6 +149,13 @@ NODES = ("p", "n", "t")           # outp, outn, tail
 TWO_NODE = 0.25                   # a second held node with this share of a device's noise: the device is between them
 
 SOURCES = ("pump", "bias", "filter", "oscillator", "corrector")
+
+# the corrector's thresholds (benches/budget_dcc.sp): DC sweeps of finer steps, each over
+# +-THRESHOLD_WINDOW of its step before around the crossing that the sweep before found
+# (the whole range first); the last step is the 0.1 mV of the two-sweep search before
+CMP_STEPS = (20e-3, 1e-3, 0.1e-3)    # V: the comparator's differential input, over +-0.4 V
+DRV_STEPS = (50e-3, 2.5e-3, 0.1e-3)  # V: the driver's input, over 0 to vdd
+THRESHOLD_WINDOW = 1.5
 
 
 class BudgetError(RuntimeError):
@@ -632,9 +643,44 @@ def fit_filter(f, y):
     return float(r), float(c1), float(c2)
 
 
+def threshold_search(name, source, probe, level, lo, hi, steps, window=THRESHOLD_WINDOW):
+    """ngspice control lines that find where PROBE crosses LEVEL as SOURCE sweeps: a DC
+    sweep from LO to HI at steps[0], then one at each finer step over +-WINDOW of the step
+    before around the crossing found; the last `meas` is NAME, each earlier one NAME_sK (a
+    failed meas leaves its vector undefined, so the next line fails the run). A crossing
+    found at step h lies within h of the true one: WINDOW must exceed 1, and each step
+    must be finer than the one before."""
+    steps = [float(h) for h in steps]
+    if not steps or any(not (math.isfinite(h) and h > 0) for h in steps):
+        raise BudgetError("a threshold search needs positive steps")
+    if any(b >= a for a, b in zip(steps, steps[1:])):
+        raise BudgetError("each step of a threshold search must be finer than the one before")
+    if not (math.isfinite(window) and window > 1):
+        raise BudgetError("a threshold search's window must exceed one step before")
+    if not (math.isfinite(lo) and math.isfinite(hi) and hi - lo > steps[0]):
+        raise BudgetError("a threshold search's range must span more than its first step")
+    lines = []
+    for k, h in enumerate(steps):
+        meas = name if k == len(steps) - 1 else f"{name}_s{k}"
+        if k == 0:
+            lines.append(f"dc {source} {lo:g} {hi:g} {h:g}")
+        else:
+            half = window * steps[k - 1]
+            lines += [f"let lo = {prev} - {half:g}", f"let hi = {prev} + {half:g}",
+                      f"dc {source} $&lo $&hi {h:g}"]
+        lines.append(f"meas dc {meas} when {probe}={level}")
+        prev = meas
+    return "\n".join(lines)
+
+
 def dcc_noise(folder, header, netlist, vdd, cm):
+    half = f"{vdd / 2:.4f}"
     deck = pumpbench.fill("budget_dcc.sp", HEADER=header, NETLIST=netlist, VDD=vdd,
-                          CM=f"{cm:.4f}", HALF=f"{vdd / 2:.4f}")
+                          CM=f"{cm:.4f}", HALF=half,
+                          CMP_SEARCH=threshold_search("th_cmp", "vdb", "v(cmpb)", half, -0.4, 0.4,
+                                                      CMP_STEPS),
+                          DRV_SEARCH=threshold_search("th_drv", "vic", "v(clkc)", half, 0.0, vdd,
+                                                      DRV_STEPS))
     found, _ = ngspice.run(deck, folder, "budget_dcc")
     th_cmp, th_drv, cm_pair = ngspice.need(found, "th_cmp", "th_drv", "cm_pair")
     out = {}
@@ -931,9 +977,29 @@ def loop_inputs(folder, header, netlist, vdd):
             "overlap": min(widths), "widths": widths, "q_zero": q_zero, "ib_cp": ib_cp}
 
 
+class _Phases:
+    """Prints a '# phase:' line as each phase of the bench ends: its wall seconds and the CPU
+    seconds (user and system) of the ngspice runs it finished."""
+
+    def __init__(self):
+        self.wall, self.cpu = time.monotonic(), self._children()
+
+    @staticmethod
+    def _children():
+        t = os.times()
+        return t.children_user + t.children_system
+
+    def done(self, name):
+        wall, cpu = time.monotonic(), self._children()
+        print(f"# phase: {name}: {wall - self.wall:.0f} s wall, {cpu - self.cpu:.0f} s of "
+              "ngspice CPU", flush=True)
+        self.wall, self.cpu = wall, cpu
+
+
 def simulate(folder):
     """Every ngspice run of the bench, in FOLDER: the data that `report` turns into figures."""
     folder = Path(folder)
+    phases = _Phases()
     header = ngspice.header_text()
     netlist = ngspice.netlist_text()
     for cell in ("bias", "pfd", "cp", "lf", "vco", "bank", "div2_cml", "dcc_pair",
@@ -944,17 +1010,22 @@ def simulate(folder):
     corner = corners.current().name
 
     inputs = loop_inputs(folder, header, netlist, vdd)
+    phases.done(f"the loop's inputs (from {inputs['source']})")
     band, v_lock, kvco, icp = inputs["band"], inputs["v_lock"], inputs["kvco"], inputs["icp"]
     duty = inputs["overlap"] * F_REF
     spectra, (r_check, c1_check, c2_lf), c_pump = pump_noise(folder, header, netlist, vdd, v_lock)
+    phases.done("the pump's and the filter's noise (budget_cpnoise)")
     r, c1 = r_check, c1_check
     data, times = isf_run(folder, header, netlist, vdd, band, v_lock, F_TARGET)
+    phases.done(f"the kicked transient (budget_isf, {N_KICKS} kicks, {STEPS_PER_CYCLE} steps a cycle)")
     levels = tank_levels(data, before_kicks(data, times))
     freq, table, c_var, held_totals = tank_noise(folder, header, netlist, vdd, band, v_lock,
                                                  levels)
+    phases.done(f"the held-node noise (budget_tank, {M_PHASES} phases)")
     f0, amp, q_max, fits, raw, rise_before = analyse_isf(data, times, kvco, c2_lf + c_var, c1)
     cm = float(np.mean(0.5 * (data["v(pref)"] + data["v(nref)"])))
     dcc, th_cmp, th_drv, cm_pair = dcc_noise(folder, header, netlist, vdd, cm)
+    phases.done("the corrector's noise (budget_dcc)")
     c2_own = c2_lf + c_var + c_pump
     if inputs["source"] == "blockparams":
         r, c1, c2 = inputs["r"], inputs["c1"], inputs["c2"]

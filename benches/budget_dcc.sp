@@ -52,21 +52,12 @@ op
 let cm_pair = 0.5 * (v(ppa) + v(pna))
 print cm_pair
 alter vcmb dc = $&cm_pair
-* each threshold: a coarse sweep, then a fine one around its crossing (few points: under
-* ngbehavior=hsa a sweep through a high-gain crossing steps gmin at many points)
-dc vdb -0.4 0.4 4m
-meas dc th_cmp_coarse when v(cmpb)=@HALF@
-let lo = th_cmp_coarse - 0.006
-let hi = th_cmp_coarse + 0.006
-dc vdb $&lo $&hi 0.1m
-meas dc th_cmp when v(cmpb)=@HALF@
+* each threshold: DC sweeps of finer and finer steps, each around the crossing that the one
+* before found, down to 0.1 mV (athalf/budget.py threshold_search; each point of a sweep
+* costs about 80 ms of CPU here, the whole deck solved: the sweeps are most of this run)
+@CMP_SEARCH@
 alter vdb dc = $&th_cmp
-dc vic 0 @VDD@ 10m
-meas dc th_drv_coarse when v(clkc)=@HALF@
-let lo = th_drv_coarse - 0.015
-let hi = th_drv_coarse + 0.015
-dc vic $&lo $&hi 0.1m
-meas dc th_drv when v(clkc)=@HALF@
+@DRV_SEARCH@
 alter vic dc = $&th_drv
 op
 print v(cmpb) v(clkc) v(ppa) v(pna)

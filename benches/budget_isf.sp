@@ -18,7 +18,10 @@
 @NETLIST@
 @COIL@
 @OSC@
-.option method=trap
+* KLU (ngspice's other sparse solver) factors and solves each time step in less time than
+* the default one on this deck: 19.9 against 23.2 s of analysis for its first 3 ns at tt
+* (athalf/budget.py's docstring, Cost, has the figures it moved with 100 steps a cycle).
+.option method=trap klu
 Vdd vdd 0 @VDD@
 Vb0 b0s 0 @B0@
 Vb1 b1s 0 @B1@

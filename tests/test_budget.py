@@ -393,3 +393,84 @@ def test_paths_of_one_device_add_coherently():
     opposite = B.combine([(dc, cn, np.array([1.0])), (dc, cn, np.array([-1.0]))])
     assert same[0] == pytest.approx(4.0)
     assert opposite[0] == pytest.approx(0.0)
+
+
+# ---- the corrector's threshold search (benches/budget_dcc.sp)
+
+class _NoSuchVector(Exception):
+    pass
+
+
+def _run_search(lines, transfer):
+    """The lines of threshold_search run on TRANSFER (source value -> probe value), the way
+    ngspice reads them: a dc sweep from lo to hi at its step, `meas ... when` the first
+    crossing by linear interpolation (a failed one leaves the vector undefined), `let`;
+    a line that reads an undefined vector fails (ngspice's 'no such vector' error)."""
+    vectors, swept = {}, None
+
+    def read(name):
+        if name not in vectors:
+            raise _NoSuchVector(name)
+        return vectors[name]
+
+    for line in lines.split("\n"):
+        words = line.split()
+        if words[0] == "dc":
+            lo, hi, h = (read(w[2:]) if w.startswith("$&") else float(w) for w in words[2:5])
+            x = lo + h * np.arange(int(math.floor((hi - lo) / h + 1e-9)) + 1)
+            swept = (x, np.array([transfer(v) for v in x]))
+        elif words[0] == "meas":
+            name, level = words[2], float(words[4].split("=")[1])
+            x, y = swept
+            d = y - level
+            k = np.nonzero(np.sign(d[:-1]) != np.sign(d[1:]))[0]
+            if k.size:
+                k = k[0]
+                vectors[name] = x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+        elif words[0] == "let":
+            vectors[words[1]] = read(words[3]) + (1 if words[4] == "+" else -1) * float(words[5])
+        else:
+            raise AssertionError(f"unexpected line {line!r}")
+    return vectors
+
+
+def test_threshold_search_finds_a_known_crossing_to_its_last_step():
+    steps = (20e-3, 1e-3, 0.1e-3)
+    # a steep transfer, flat just below the level up to its crossing, which lies 0.9 of the
+    # first step past a sweep point: the first sweep's crossing is almost a whole step off
+    truth = -0.4 + 21 * 20e-3 + 0.9 * 20e-3
+    transfer = lambda v: 0.9 - 1e-3 + 1e3 * max(0.0, v - truth) if v < truth + 1e-3 else 1.8
+    found = _run_search(B.threshold_search("th", "vdb", "v(o)", "0.9", -0.4, 0.4, steps), transfer)
+    assert abs(found["th_s0"] - truth) > 0.8 * steps[0]
+    assert found["th"] == pytest.approx(truth, abs=steps[-1])
+    # the same with falling and rising transfers of either sign of offset (both orders)
+    for x0 in (-0.2373, 0.02522, 0.3111):
+        for sign in (1, -1):
+            f = lambda v, x0=x0, sign=sign: 0.9 + 0.9 * math.tanh(sign * (v - x0) / 2e-3)
+            got = _run_search(B.threshold_search("th", "vdb", "v(o)", "0.9", -0.4, 0.4, steps), f)
+            assert got["th"] == pytest.approx(x0, abs=1e-5)
+    # half the window misses that crossing: the second sweep finds none, and the line after
+    # it fails the run
+    lines = B.threshold_search("th", "vdb", "v(o)", "0.9", -0.4, 0.4, steps, window=1.5)
+    narrow = lines.replace(f"- {1.5 * steps[0]:g}", f"- {0.75 * steps[0]:g}").replace(
+        f"+ {1.5 * steps[0]:g}", f"+ {0.75 * steps[0]:g}")
+    assert narrow != lines
+    with pytest.raises(_NoSuchVector):
+        _run_search(narrow, transfer)
+
+
+def test_threshold_search_lines_name_each_sweep():
+    lines = B.threshold_search("th_drv", "vic", "v(clkc)", "0.9000", 0.0, 1.8, B.DRV_STEPS)
+    assert lines.split("\n")[0] == "dc vic 0 1.8 0.05"
+    assert lines.count("dc vic") == len(B.DRV_STEPS)
+    assert lines.split("\n")[-1] == "meas dc th_drv when v(clkc)=0.9000"
+    assert "meas dc th_drv_s0 when" in lines and "meas dc th_drv_s1 when" in lines
+
+
+def test_threshold_search_refuses_garbled_steps():
+    for steps, window in (((1e-3, 1e-3), 1.5), ((1e-4, 1e-3), 1.5), ((), 1.5), ((1e-3, -1e-4), 1.5),
+                          ((1e-3, 1e-4), 1.0), ((1e-3, 1e-4), float("nan"))):
+        with pytest.raises(B.BudgetError):
+            B.threshold_search("th", "v", "v(o)", "0.9", -0.4, 0.4, steps, window)
+    with pytest.raises(B.BudgetError):
+        B.threshold_search("th", "v", "v(o)", "0.9", 0.4, -0.4, (1e-3, 1e-4))

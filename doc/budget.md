@@ -18,9 +18,9 @@ jitter of a transient run.
 |---|---|---|
 | block parameters | athalf/blockparams.py (`measure`, parts vco, filter, pump) | the lock band and its vctrl for 2.40 GHz, Kvco, Icp (PFD and pump gain near zero), R, C1, C2 (all the capacitance on vctrl), the reset pulse width |
 | pump noise | benches/budget_cpnoise.sp | noise current into a held vctrl with up on, dn on, idle; each with the real bias and with a noiseless sink of the same current (the difference is the bias block's share); the filter's noise current (its res_high_po); the filter's admittance and the pump's output capacitance (checks) |
-| kicks | benches/budget_isf.sp with benches/budget_osc.sp | three identical oscillators (bias, vco, bank, coil, divider input, the corrector's forward path, vctrl on the loop filter) in one transient: one unkicked, one kicked 16 times on outp (32 before the clean-clone CI run at 958135c: jitter 0.5154 ps against 0.5112 ps), one on its tail, 16 cycles apart, each kick 30 fC (about 2 % of q_max) at a different phase |
+| kicks | benches/budget_isf.sp with benches/budget_osc.sp | three identical oscillators (bias, vco, bank, coil, divider input, the corrector's forward path, vctrl on the loop filter) in one transient: one unkicked, one kicked 16 times on outp (32 before the clean-clone CI run at 958135c: jitter 0.5154 ps against 0.5112 ps), one on its tail, 16 cycles apart, each kick 30 fC (about 2 % of q_max) at a different phase; trapezoidal rule at 100 steps a cycle (200 before) with the KLU solver |
 | held-node noise | benches/budget_tank.sp | the oscillator with outp, outn, tail and vctrl held at 16 phases of its cycle: each device's noise current into each held node (flicker and thermal, to 20 GHz), and the varactors' capacitance on vctrl |
-| corrector noise | benches/budget_dcc.sp | dcc_pair, dcc_comparator and dcc_driver each held at its crossing (a DC sweep finds the comparator's and the driver's thresholds): input-referred noise |
+| corrector noise | benches/budget_dcc.sp | dcc_pair, dcc_comparator and dcc_driver each held at its crossing (DC sweeps of finer and finer steps, down to 0.1 mV, find the comparator's and the driver's thresholds): input-referred noise |
 
 If athalf/blockparams.py is missing the bench measures the lock point (athalf.vcobench's
 deck) and the pump gain (benches/budget_pfd.sp) itself.
