@@ -102,6 +102,34 @@ jitter_rms_ps 0.5154 (+0.8 %), the oscillator's share 21.78 -> 22.08 %, gamma_rm
 corrector's terms moved most (jitter_corrector_fs 43.7 -> 49.4: the pair's and the
 comparator's harmonics counted 2 and 3 -> 3 and 4, their slews 1 to 2 % up, the unkicked
 copy's tank common mode 1.0205 -> 1.0167 V, read from a run half as long).
+
+Cheaper decks, against the clean-clone CI run at 958135c (24:56 wall from its run folder's
+files: the loop's inputs 316 s, the pump's noise 43, the kicked transient 1031, the
+held-node noise 29, the corrector's noise 73; jitter_rms_ps 0.5154). CPU seconds are
+ngspice's user time on this machine, one run at a time, the same deck before and after:
+ - the kicked transient at STEPS_PER_CYCLE = 100 (200 before) with the KLU solver: 952 ->
+   437 s (its 200-step deck, rerun here, wrote isf.dat byte for byte as the CI run's). KLU
+   alone on the deck's first 3 ns: 23.2 -> 19.9 s of analysis. The figures it moved (the
+   held-node and corrector runs redone on its levels): jitter_rms_ps 0.5154 -> 0.5166
+   (+0.23 %); shares pump 15.68 -> 15.62, bias 56.20 -> 55.95, filter 5.12 -> 5.10,
+   oscillator 22.08 -> 22.41, corrector 0.92 -> 0.92 %; gamma_rms_outp 0.4390 -> 0.4402,
+   gamma_rms_tail 0.2111 -> 0.2121, f0_ghz 2.41902 -> 2.41844. At 75 steps a cycle (306 s)
+   jitter_rms_ps was 0.5113 (-0.80 %), shares within 0.3 points: not taken, as it moved the
+   other way from 100 steps and left little of a 1 % margin.
+ - the corrector's thresholds by three DC sweeps (CMP_STEPS, DRV_STEPS: 307 points)
+   in place of two (4 then 0.1 mV, 10 then 0.1 mV: 804 points): 65 -> 26 s; every figure
+   as before (dcc_cmp_threshold_mv 25.221, dcc_drv_threshold_v 0.8659).
+ - the whole bench (`signoff sim signoff/athalf.toml budget --corner tt`, /usr/bin/time,
+   the machine shared with other runs): 12:30 wall, 740 s of user CPU; phases 283, 47,
+   362, 25 and 22 s of wall time (the '# phase:' lines); the figures above.
+Not taken: a shorter kick spacing (not run: the CI run's data read again with the fit
+windows of a 12- or 14-cycle spacing, each line fitted over the same cycles after its
+kick as such a run would, then carried to the next kick: jitter_rms_ps -5.4 and -2.7 %;
+the figure depends on the fit's window, not only on the kicks); the pump's noise sweeps at
+5 points a decade (run: 38 -> 37 s, no saving: each .noise's operating point, about 3.5 s
+with gmin stepping, is its cost, not its 77 points); the held-node sweeps at 5 points a
+decade (not run, its saving not measured: the CI data read again gave jitter_rms_ps
+-0.4 %).
 """
 import math
 import os

@@ -25,6 +25,18 @@ jitter of a transient run.
 If athalf/blockparams.py is missing the bench measures the lock point (athalf.vcobench's
 deck) and the pump gain (benches/budget_pfd.sp) itself.
 
+## Cost
+
+At tt (`signoff sim signoff/athalf.toml budget --corner tt`, the machine shared with other
+runs, /usr/bin/time): 12:30 wall and 740 s of user CPU, against 24:56 wall in the
+clean-clone CI run at 958135c; the bench prints a `# phase:` line with the wall and ngspice
+CPU seconds of each phase (283 s the block parameters, 47 the pump's noise, 362 the kicked
+transient, 25 the held-node noise, 22 the corrector's noise in that run). The kicked
+transient went from 200 to 100 steps a cycle with the KLU solver (952 -> 437 s of CPU on
+the same deck) and the corrector's thresholds from two DC sweeps to three of fewer points
+(65 -> 26 s); jitter_rms_ps 0.5154 -> 0.5166 ps, no share moved by more than 0.33 points.
+athalf/budget.py's docstring (Cost) has each cut's figures and what was tried and not taken.
+
 ## How the figures are made
 
 - **Pump and bias (into the pump).** The pump's sources never switch off; its noise
