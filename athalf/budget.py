@@ -102,10 +102,40 @@ jitter_rms_ps 0.5154 (+0.8 %), the oscillator's share 21.78 -> 22.08 %, gamma_rm
 corrector's terms moved most (jitter_corrector_fs 43.7 -> 49.4: the pair's and the
 comparator's harmonics counted 2 and 3 -> 3 and 4, their slews 1 to 2 % up, the unkicked
 copy's tank common mode 1.0205 -> 1.0167 V, read from a run half as long).
+
+Cheaper decks, against the clean-clone CI run at 958135c (24:56 wall from its run folder's
+files: the loop's inputs 316 s, the pump's noise 43, the kicked transient 1031, the
+held-node noise 29, the corrector's noise 73; jitter_rms_ps 0.5154). CPU seconds are
+ngspice's user time on this machine, one run at a time, the same deck before and after:
+ - the kicked transient at STEPS_PER_CYCLE = 100 (200 before) with the KLU solver: 952 ->
+   437 s (its 200-step deck, rerun here, wrote isf.dat byte for byte as the CI run's). KLU
+   alone on the deck's first 3 ns: 23.2 -> 19.9 s of analysis. The figures it moved (the
+   held-node and corrector runs redone on its levels): jitter_rms_ps 0.5154 -> 0.5166
+   (+0.23 %); shares pump 15.68 -> 15.62, bias 56.20 -> 55.95, filter 5.12 -> 5.10,
+   oscillator 22.08 -> 22.41, corrector 0.92 -> 0.92 %; gamma_rms_outp 0.4390 -> 0.4402,
+   gamma_rms_tail 0.2111 -> 0.2121, f0_ghz 2.41902 -> 2.41844. At 75 steps a cycle (306 s)
+   jitter_rms_ps was 0.5113 (-0.80 %), shares within 0.3 points: not taken, as it moved the
+   other way from 100 steps and left little of a 1 % margin.
+ - the corrector's thresholds by three DC sweeps (CMP_STEPS, DRV_STEPS: 307 points)
+   in place of two (4 then 0.1 mV, 10 then 0.1 mV: 804 points): 65 -> 26 s; every figure
+   as before (dcc_cmp_threshold_mv 25.221, dcc_drv_threshold_v 0.8659).
+ - the whole bench (`signoff sim signoff/athalf.toml budget --corner tt`, /usr/bin/time,
+   the machine shared with other runs): 12:30 wall, 740 s of user CPU; phases 283, 47,
+   362, 25 and 22 s of wall time (the '# phase:' lines); the figures above.
+Not taken: a shorter kick spacing (not run: the CI run's data read again with the fit
+windows of a 12- or 14-cycle spacing, each line fitted over the same cycles after its
+kick as such a run would, then carried to the next kick: jitter_rms_ps -5.4 and -2.7 %;
+the figure depends on the fit's window, not only on the kicks); the pump's noise sweeps at
+5 points a decade (run: 38 -> 37 s, no saving: each .noise's operating point, about 3.5 s
+with gmin stepping, is its cost, not its 77 points); the held-node sweeps at 5 points a
+decade (not run, its saving not measured: the CI data read again gave jitter_rms_ps
+-0.4 %).
 """
 import math
+import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -134,7 +164,9 @@ SKIP = 7                          # cycles after a kick before the fit of the se
 KICK_Q = 30e-15                   # C: about 2 % of the tank's q_max
 KICK_W = 10e-12                   # s: the kick's width (T/40)
 T_SETTLE = 12e-9                  # s: start-up before the first kick
-STEPS_PER_CYCLE = 200
+# 200 before, and the sparse solver (benches/budget_isf.sp now asks for KLU): see the
+# module's docstring, Cost
+STEPS_PER_CYCLE = 100
 HARMONICS_FIT = 5                 # Fourier terms of the fitted sensitivity
 
 # the held-node noise runs
@@ -145,6 +177,13 @@ NODES = ("p", "n", "t")           # outp, outn, tail
 TWO_NODE = 0.25                   # a second held node with this share of a device's noise: the device is between them
 
 SOURCES = ("pump", "bias", "filter", "oscillator", "corrector")
+
+# the corrector's thresholds (benches/budget_dcc.sp): DC sweeps of finer steps, each over
+# +-THRESHOLD_WINDOW of its step before around the crossing that the sweep before found
+# (the whole range first); the last step is the 0.1 mV of the two-sweep search before
+CMP_STEPS = (20e-3, 1e-3, 0.1e-3)    # V: the comparator's differential input, over +-0.4 V
+DRV_STEPS = (50e-3, 2.5e-3, 0.1e-3)  # V: the driver's input, over 0 to vdd
+THRESHOLD_WINDOW = 1.5
 
 
 class BudgetError(RuntimeError):
@@ -632,9 +671,44 @@ def fit_filter(f, y):
     return float(r), float(c1), float(c2)
 
 
+def threshold_search(name, source, probe, level, lo, hi, steps, window=THRESHOLD_WINDOW):
+    """ngspice control lines that find where PROBE crosses LEVEL as SOURCE sweeps: a DC
+    sweep from LO to HI at steps[0], then one at each finer step over +-WINDOW of the step
+    before around the crossing found; the last `meas` is NAME, each earlier one NAME_sK (a
+    failed meas leaves its vector undefined, so the next line fails the run). A crossing
+    found at step h lies within h of the true one: WINDOW must exceed 1, and each step
+    must be finer than the one before."""
+    steps = [float(h) for h in steps]
+    if not steps or any(not (math.isfinite(h) and h > 0) for h in steps):
+        raise BudgetError("a threshold search needs positive steps")
+    if any(b >= a for a, b in zip(steps, steps[1:])):
+        raise BudgetError("each step of a threshold search must be finer than the one before")
+    if not (math.isfinite(window) and window > 1):
+        raise BudgetError("a threshold search's window must exceed one step before")
+    if not (math.isfinite(lo) and math.isfinite(hi) and hi - lo > steps[0]):
+        raise BudgetError("a threshold search's range must span more than its first step")
+    lines = []
+    for k, h in enumerate(steps):
+        meas = name if k == len(steps) - 1 else f"{name}_s{k}"
+        if k == 0:
+            lines.append(f"dc {source} {lo:g} {hi:g} {h:g}")
+        else:
+            half = window * steps[k - 1]
+            lines += [f"let lo = {prev} - {half:g}", f"let hi = {prev} + {half:g}",
+                      f"dc {source} $&lo $&hi {h:g}"]
+        lines.append(f"meas dc {meas} when {probe}={level}")
+        prev = meas
+    return "\n".join(lines)
+
+
 def dcc_noise(folder, header, netlist, vdd, cm):
+    half = f"{vdd / 2:.4f}"
     deck = pumpbench.fill("budget_dcc.sp", HEADER=header, NETLIST=netlist, VDD=vdd,
-                          CM=f"{cm:.4f}", HALF=f"{vdd / 2:.4f}")
+                          CM=f"{cm:.4f}", HALF=half,
+                          CMP_SEARCH=threshold_search("th_cmp", "vdb", "v(cmpb)", half, -0.4, 0.4,
+                                                      CMP_STEPS),
+                          DRV_SEARCH=threshold_search("th_drv", "vic", "v(clkc)", half, 0.0, vdd,
+                                                      DRV_STEPS))
     found, _ = ngspice.run(deck, folder, "budget_dcc")
     th_cmp, th_drv, cm_pair = ngspice.need(found, "th_cmp", "th_drv", "cm_pair")
     out = {}
@@ -931,9 +1005,29 @@ def loop_inputs(folder, header, netlist, vdd):
             "overlap": min(widths), "widths": widths, "q_zero": q_zero, "ib_cp": ib_cp}
 
 
+class _Phases:
+    """Prints a '# phase:' line as each phase of the bench ends: its wall seconds and the CPU
+    seconds (user and system) of the ngspice runs it finished."""
+
+    def __init__(self):
+        self.wall, self.cpu = time.monotonic(), self._children()
+
+    @staticmethod
+    def _children():
+        t = os.times()
+        return t.children_user + t.children_system
+
+    def done(self, name):
+        wall, cpu = time.monotonic(), self._children()
+        print(f"# phase: {name}: {wall - self.wall:.0f} s wall, {cpu - self.cpu:.0f} s of "
+              "ngspice CPU", flush=True)
+        self.wall, self.cpu = wall, cpu
+
+
 def simulate(folder):
     """Every ngspice run of the bench, in FOLDER: the data that `report` turns into figures."""
     folder = Path(folder)
+    phases = _Phases()
     header = ngspice.header_text()
     netlist = ngspice.netlist_text()
     for cell in ("bias", "pfd", "cp", "lf", "vco", "bank", "div2_cml", "dcc_pair",
@@ -944,17 +1038,22 @@ def simulate(folder):
     corner = corners.current().name
 
     inputs = loop_inputs(folder, header, netlist, vdd)
+    phases.done(f"the loop's inputs (from {inputs['source']})")
     band, v_lock, kvco, icp = inputs["band"], inputs["v_lock"], inputs["kvco"], inputs["icp"]
     duty = inputs["overlap"] * F_REF
     spectra, (r_check, c1_check, c2_lf), c_pump = pump_noise(folder, header, netlist, vdd, v_lock)
+    phases.done("the pump's and the filter's noise (budget_cpnoise)")
     r, c1 = r_check, c1_check
     data, times = isf_run(folder, header, netlist, vdd, band, v_lock, F_TARGET)
+    phases.done(f"the kicked transient (budget_isf, {N_KICKS} kicks, {STEPS_PER_CYCLE} steps a cycle)")
     levels = tank_levels(data, before_kicks(data, times))
     freq, table, c_var, held_totals = tank_noise(folder, header, netlist, vdd, band, v_lock,
                                                  levels)
+    phases.done(f"the held-node noise (budget_tank, {M_PHASES} phases)")
     f0, amp, q_max, fits, raw, rise_before = analyse_isf(data, times, kvco, c2_lf + c_var, c1)
     cm = float(np.mean(0.5 * (data["v(pref)"] + data["v(nref)"])))
     dcc, th_cmp, th_drv, cm_pair = dcc_noise(folder, header, netlist, vdd, cm)
+    phases.done("the corrector's noise (budget_dcc)")
     c2_own = c2_lf + c_var + c_pump
     if inputs["source"] == "blockparams":
         r, c1, c2 = inputs["r"], inputs["c1"], inputs["c2"]
