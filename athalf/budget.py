@@ -13,8 +13,8 @@ equations below. None of it is the jitter of a transient run.
 What the bench simulates (one ngspice run at a time, in the run folder), all
 at the corner of $SIGNOFF_HEADER with the cells of $SIGNOFF_NETLIST:
  1-2. the loop's inputs: athalf.blockparams.measure (parts vco, filter, pump, its
-    reduced oscillator table, table="loop": every code at the park voltage, the band
-    that the logic's search ends on and its neighbours at every vctrl point; run here,
+    reduced oscillator table, table="lock": the codes that the logic's search counts at
+    the park voltage, and the band that it ends on at every vctrl point; run here,
     one ngspice run at a time): the lock band and vctrl, Kvco, Icp
     (mean current = Icp x phase error / 2 pi), R, C1, C2 (all the capacitance
     on vctrl) and the PFD's reset pulse, whose width is the share of the cycle
@@ -990,10 +990,10 @@ def loop_inputs(folder, header, netlist, vdd):
     except (ImportError, AttributeError):
         measure = None
     if measure is not None:
-        # the reduced oscillator table (all codes at the park voltage, the lock band and
-        # its neighbours at every point): the budget needs the lock band and its Kvco only
+        # the reduced oscillator table with the lock band alone at the outer points: the
+        # budget needs the lock band and its Kvco only
         found = measure(Path(folder) / "blockparams", corners.current(),
-                        parts={"vco", "filter", "pump"}, jobs=1, table="loop")
+                        parts={"vco", "filter", "pump"}, jobs=1, table="lock")
         return {"source": "blockparams", "band": int(found["band_lock"]),
                 "v_lock": float(found["v_lock_v"]), "kvco": float(found["kvco_hz_per_v"]),
                 "icp": float(found["icp_gain_a"]), "overlap": float(found["pfd_reset_s"]),
