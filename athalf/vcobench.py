@@ -17,30 +17,42 @@ vctrl is loaded by the real loop filter (lf) and an idle pump (cp: up and dn
 off, hold low, default trim code, its ib from the bias block's ib_cp), so the
 tank-rate ripple that the varactors couple onto vctrl and the oscillator's
 gain are those of the loop. vctrl's DC level comes from a bench source
-through a resistance that is R_LOW (10 ohm) until T_REL (7 ns, while the
-oscillation starts and settles) and R_HOLD (100 Mohm) from then on, and the
-varactors' node behind the tuning resistor (vtune, blocks/vco.spice) is held
-the same way through R_TUNE (1 kohm; benches/vco.sp, Rtune). The start-up of
-the oscillation shifts the varactors' mean charge: a plain .ic of vctrl left it
+through a resistance that is R_LOW (10 ohm) until T_REL (3.5 ns, while the
+oscillation starts and settles) and R_HOLD (100 Mohm) from T_REL + T_RAMP
+(4.5 ns) on, its conductance falling linearly in between, and the varactors'
+node behind the tuning resistor (vtune, blocks/vco.spice) is held the same way
+through R_TUNE (1 kohm; benches/vco.sp, Rtune). The start-up of the
+oscillation shifts the varactors' mean charge: a plain .ic of vctrl left it
 21 to 69 mV above its aim at tt, and with the tuning resistor a 1 kohm hold on
 vctrl alone released at 8 ns left it 15 to 24 mV above 0.40 V
 (doc/failures/vco-bench-vctrl-start-charge.md); with vctrl alone held, vtune
-came back from the start-up's push (0.15 V) through the 2.5 kohm in some 10 ns,
-so the bench released at 12 ns and measured from 12.5 to 22.5 ns. Holding vtune
-takes that charge away in well under 4 ns; through 1 kohm and not 10 ohm, so
-that vtune's ripple at twice the tank's frequency (about 175 mV peak to peak)
-is nearly whole when the hold lets go (doc/failures/vco-bench-vtune-hold-release.md).
-Released at 4 ns (window 4.5 to 9.5 ns), the points at 0.40 V still had their
-vctrl 3 to 25 mV above the aim (the oscillator's amplitude and tail still settle
-then, and move the varactors' mean charge): hence 7 ns.
-In the window (T_FROM to T_STOP, 7.5 to 12.5 ns: it opens 0.3 ns after the
-200 ps change to R_HOLD ends) only the filter, the pump and 100 Mohm (a time
-constant of 2 ms with the filter's 20 pF) are on vctrl. Each point checks its
-mean vctrl in the window against its aim (VCTRL_OFF_MAX) and its drift between
-the window's halves (VCTRL_DRIFT_MAX, for halves of 2.5 ns; 5 mV when they were
-5 ns), and its amplitude's change between them (SETTLE, 2.5 %; 5 % for 5 ns).
-The run prints a `# phase:` line as each point ends (its ngspice output read as
-it comes) and its ngspice counts.
+came back from the start-up's push (0.15 V) through the 2.5 kohm in some 10 ns.
+Holding vtune takes that charge away in a few ns; through 1 kohm and not 10 ohm,
+so that vtune's ripple at twice the tank's frequency (about 175 mV peak to
+peak) is nearly whole when the hold lets go
+(doc/failures/vco-bench-vtune-hold-release.md). The charge keeps moving for as
+long as the amplitude grows, so the hold must last until the amplitude has
+settled: the start-up kick is differential, 1 pC into outp and out of outn
+(KICK, 10 mA for 0.1 ns), which starts the tank at about 0.25 V single-ended,
+below every point's settled amplitude (0.43 to 0.78 V over the corners, the
+bank's doubled-MSB fault included), and settles it by about 4 ns. The release
+takes T_RAMP (1 ns, some ten periods of vtune's ripple) so that no one phase of
+that ripple sets the charge that stays: released in 200 ps, the points sat up
+to 5 mV off their aim, of either sign from one point to the next.
+History: with a 0.1 pC kick into outp alone (about 30 mV) the tank grew until
+about 7 ns, and the bench held until 7 ns (released in 200 ps) and read 7.5 to
+12.5 ns; under the bank's doubled-MSB fault at ss_hot (code 15, 0.40 V, its
+amplitude 0.43 V) the amplitude still grew by 5 % after that release and vctrl
+sat 11.2 mV above its aim, over the check, which voided the run
+(doc/failures/vco-bench-fault-slow-start.md).
+In the window (T_FROM to T_STOP, 5 to 10 ns: it opens 0.5 ns after the holds
+are gone) only the filter, the pump and 100 Mohm (a time constant of 2 ms with
+the filter's 20 pF) are on vctrl. Each point checks its mean vctrl in the
+window against its aim (VCTRL_OFF_MAX) and its drift between the window's
+halves (VCTRL_DRIFT_MAX, for halves of 2.5 ns; 5 mV when they were 5 ns), and
+its amplitude's change between them (SETTLE, 2.5 %; 5 % for 5 ns). The run
+prints a `# phase:` line as each point ends (its ngspice output read as it
+comes) and its ngspice counts.
 
 Cells that the netlist does not hold are stood in for: a 20 fF estimated gate
 capacitance on each tank node for each missing input stage; a 1.05 V source
@@ -79,6 +91,25 @@ are the measure of cost):
           2.6 MHz, partly through their vctrl sitting 4.6 and under 3.2 mV off their aim),
           amplitudes and common modes within 1 mV, vco_current_ma 2.046 -> 2.056,
           vctrl_offset_worst_mv 2.49 -> 5.01 (the kvco points; the bound is 10 mV)
+Then the differential 1 pC kick, the holds until 3.5 ns let go over 1 ns, window 5 to 10 ns
+(`signoff sim signoff/athalf.toml vco --corner tt` and `--corner ss_hot`, schematic with the
+corrector's cells extracted; before: the clean-clone CI run at 958135c, the same command
+through signoff run):
+  before  1,521 time points a point (48,672 for the 32 band points, 7,605 for the 5 others)
+  after   1,222 (39,105 to 39,112 and 6,110), 20 % fewer; 380.7 s (tt) and 394.2 s
+          (ss_hot) of user CPU for the whole command, 6:24 and 6:39 wall, the machine
+          shared with other runs
+  figures, tt (ss_hot): bank_low_ghz 2.1256 -> 2.1258 (2.0644 -> 2.0640), bank_high_ghz
+          2.7280 -> 2.7276 (2.6481 -> 2.6480), least_overlap_mhz 96.43 -> 96.77 (55.73 both),
+          kvco_mhz_per_v 180.3 -> 178.7 (128.6 -> 128.1), pushing_mhz_per_v -176.28 ->
+          -167.36 (-122.68 -> -117.93: the supply points sat 4.6 and -2.3 mV (3.6 and
+          -1.3 mV) off their aim before, -0.33 and 0.32 mV at tt now; the 12 ns bench gave
+          -168.62 at tt), amplitudes, common modes, currents and ripples within 1 mV, 0.01 mA and
+          0.03 mV, vctrl_offset_worst_mv 5.02 -> 1.89 (3.63 -> 1.15)
+  under the bank's doubled-MSB fault, ss_hot (`signoff sim signoff/athalf.toml vco --corner
+          ss_hot` in a copy with tests/faults/vco_bank_msb_double.patch applied):
+          least_overlap_mhz -188.55, bank_low_ghz 1.8723, no Error line,
+          vctrl_offset_worst_mv 2.90 (code 15 at 0.40 V; 11.2 mV and a voided run before)
 
 Figures: f_b<code>_lo_ghz and f_b<code>_hi_ghz for each code (vctrl 0.40 and
 1.30 V), bank_low_ghz (lowest frequency of the highest code), bank_high_ghz
@@ -115,8 +146,8 @@ CODES = range(16)
 V_LO, V_HI, V_MID, V_STEP = 0.40, 1.30, 0.85, 0.05
 F_TARGET = 2.40e9
 STEP = 1 / (50 * 2.40e9)  # max time step: the loop's, 1/50 of the period at 2.40 GHz
-T_STOP = 12.5e-9
-T_FROM = 7.5e-9         # window 7.5 to 12.5 ns, after the start-up from the kick and T_REL
+T_STOP = 10e-9
+T_FROM = 5e-9           # window 5 to 10 ns, after the start-up from the kick and the release
 MIN_AMP = 0.10          # V single-ended: below it the point did not start
 SETTLE = 0.025          # relative amplitude change between the window's halves (2.5 ns
                         # apart: 0.05 when they were 5 ns apart, the same rate of change)
@@ -125,7 +156,9 @@ PUSH = 0.05             # supply pushing: vdd -5 % and +5 % at band_240, vctrl V
 R_HOLD = 100e6          # vctrl's DC source in the window: far above the filter's impedance
 R_LOW = 10.0            # ... and while the oscillation starts, until T_REL
 R_TUNE = 1e3            # the varactors' node (vtune) held through this until T_REL
-T_REL = 7e-9
+T_REL = 3.5e-9          # the holds' conductances fall linearly from T_REL over T_RAMP
+T_RAMP = 1e-9
+KICK = 10e-3            # A for 0.1 ns into outp and out of outn at 0.2 ns (benches/vco.sp)
 # Stand-ins for cells that the netlist does not hold (values from the blocks' headers):
 # the filter (blocks/lf.spice: R, C1 and the drawn C2 with its two wire loads), the idle
 # pump's output capacitance (blocks/lf.spice, "pump output", .ac of blocks/cp.spice), and
@@ -243,7 +276,7 @@ def deck(points, tag, header, netlist, vdd):
         raise ngspice.NgspiceError("benches/vco.sp does not end with .end")
     body = body[: -len(".end")]
     params = (f".param vdd={vdd} rhold={R_HOLD:g} rlow={R_LOW:g} rtune={R_TUNE:g} "
-              f"trel={T_REL:g}")
+              f"trel={T_REL:g} tramp={T_RAMP:g} kick={KICK:g}")
     tail = "\n".join([loads, params, control(points, tag), ".end", ""])
     return "\n".join([title, header, netlist, coil, body, tail])
 

@@ -125,9 +125,42 @@ def test_the_control_block_sets_each_point():
     assert first.index("alter vctl") < first.index("tran") < first.index("wrdata x_0.dat")
 
 
+def release(name, time):
+    """The resistance (ohm) of benches/vco.sp's hold NAME (Rctl or Rtune) at TIME (s),
+    from the deck's own expression with the bench's values."""
+    text = (vb.corners.ROOT / "benches" / "vco.sp").read_text()
+    line = next(x for x in text.split("\n") if x.startswith(name + " "))
+    expr = line.split("r = {", 1)[1].rsplit("}", 1)[0]
+    env = dict(min=min, max=max, time=time, trel=vb.T_REL, tramp=vb.T_RAMP, rlow=vb.R_LOW,
+               rtune=vb.R_TUNE, rhold=vb.R_HOLD)
+    return eval(expr, {"__builtins__": {}}, env)
+
+
+def test_the_holds_let_go_linearly_in_conductance_over_the_ramp():
+    for name, low in (("Rctl", vb.R_LOW), ("Rtune", vb.R_TUNE)):
+        # the low resistance (beside 1/R_HOLD's conductance) until T_REL
+        assert release(name, 0.0) == pytest.approx(low, rel=1e-4)
+        assert release(name, vb.T_REL) == pytest.approx(low, rel=1e-4)
+        # a quarter and three quarters of the way: 3/4 and 1/4 of the low conductance
+        g1 = 1 / release(name, vb.T_REL + 0.25 * vb.T_RAMP)
+        g3 = 1 / release(name, vb.T_REL + 0.75 * vb.T_RAMP)
+        assert g1 == pytest.approx(0.75 / low, rel=1e-3)
+        assert g3 == pytest.approx(0.25 / low, rel=1e-3)
+        assert release(name, vb.T_REL + vb.T_RAMP) == pytest.approx(vb.R_HOLD, rel=1e-6)
+        assert release(name, vb.T_STOP) == pytest.approx(vb.R_HOLD, rel=1e-9)
+
+
+def test_the_kick_is_differential():
+    text = (vb.corners.ROOT / "benches" / "vco.sp").read_text()
+    assert "Ikickp 0 outp PULSE(0 {kick}" in text       # into outp
+    assert "Ikickn outn 0 PULSE(0 {kick}" in text       # out of outn
+    deck = vb.deck([(5, 0.4, 1.8)], "x", "", "", 1.8)
+    assert f"kick={vb.KICK:g}" in deck and f"tramp={vb.T_RAMP:g}" in deck
+
+
 def test_the_window_opens_after_the_release_and_spans_5_ns():
-    # vctrl's source goes from R_LOW to R_HOLD over 200 ps from T_REL (benches/vco.sp, Rctl)
-    assert vb.T_REL + 200e-12 < vb.T_FROM
+    # the holds' conductances fall from T_REL over T_RAMP (benches/vco.sp, Rctl and Rtune)
+    assert vb.T_REL + vb.T_RAMP < vb.T_FROM
     # the drift and settling checks compare the window's halves: 2.5 ns each, their bounds
     # the same rates as 5 mV and 5 % over 5 ns
     assert vb.T_STOP - vb.T_FROM == pytest.approx(5e-9, rel=1e-9)
