@@ -98,7 +98,8 @@ through signoff run):
   before  1,521 time points a point (48,672 for the 32 band points, 7,605 for the 5 others)
   after   1,222 (39,105 to 39,112 and 6,110), 20 % fewer; 380.7 s (tt) and 394.2 s
           (ss_hot) of user CPU for the whole command, 6:24 and 6:39 wall, the machine
-          shared with other runs
+          shared with other runs; with KLU as the linear solver (benches/vco.sp) the same
+          counts and figures, 364.4 s of user CPU at tt (6:08 wall)
   figures, tt (ss_hot): bank_low_ghz 2.1256 -> 2.1258 (2.0644 -> 2.0640), bank_high_ghz
           2.7280 -> 2.7276 (2.6481 -> 2.6480), least_overlap_mhz 96.43 -> 96.77 (55.73 both),
           kvco_mhz_per_v 180.3 -> 178.7 (128.6 -> 128.1), pushing_mhz_per_v -176.28 ->

@@ -156,6 +156,7 @@ def test_the_kick_is_differential():
     assert "Ikickn outn 0 PULSE(0 {kick}" in text       # out of outn
     deck = vb.deck([(5, 0.4, 1.8)], "x", "", "", 1.8)
     assert f"kick={vb.KICK:g}" in deck and f"tramp={vb.T_RAMP:g}" in deck
+    assert ".option method=trap klu" in deck.split("\n")   # KLU as the linear solver
 
 
 def test_the_window_opens_after_the_release_and_spans_5_ns():
