@@ -142,6 +142,13 @@ so the CPU seconds are high and vary; ngspice's counts are the measure):
           rail (40 % in), 0.03 to 0.2 % elsewhere: each point now starts from the one
           before it (at 42.5 %, sample 2, one 100 ns uncorrected run gave 32.143 %; before
           32.235, after 32.025)
+Then KLU as the linear solver (benches/dcc.sp), `signoff sim signoff/athalf.toml dcc --corner
+tt --samples 2 -j 1` against the clean-clone CI run at 958135c (the extracted chain):
+samples 1 and 2 gave the same time points (46,175 / 46,149), the same Newton iterations
+(162,497 / 163,357) and every figure the same to its last printed digit; the tt sample 1
+deck, before and after side by side, took 193.3 and 177.2 s of transient analysis (181.7 and
+164.4 s of user CPU), 8 % less. A coarser step, a shorter hold and a shorter settle, tried,
+cost figures (doc/failures/dcc-bench-coarser-step.md).
 """
 import math
 import os

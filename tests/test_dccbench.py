@@ -363,6 +363,8 @@ def test_build_deck_orders_its_parts_and_needs_every_cell():
     # the hold switches reach the detector's own integrating nodes
     assert "spa pa_s xdcc.xdet.ia hctl 0 swhold" in lines
     assert "vpa pa_s xdcc.xdet.ib2 dc 0" in lines
+    # trapezoidal integration and KLU as the linear solver (benches/dcc.sp)
+    assert ".option method=trap klu" in lines
 
 
 def test_integrator_nodes_are_the_ripple_resistors_far_ends():
