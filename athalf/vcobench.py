@@ -99,7 +99,10 @@ through signoff run):
   after   1,222 (39,105 to 39,112 and 6,110), 20 % fewer; 380.7 s (tt) and 394.2 s
           (ss_hot) of user CPU for the whole command, 6:24 and 6:39 wall, the machine
           shared with other runs; with KLU as the linear solver (benches/vco.sp) the same
-          counts and figures, 364.4 s of user CPU at tt (6:08 wall)
+          counts and figures, 364.4 s of user CPU at tt (6:08 wall). On the same deck, side
+          by side: tt's kvco deck (5 points) took 50.8 s of transient analysis before (the CI
+          run's, 7,605 time points) and 40.0 s after (6,110, KLU); the after deck with
+          Sparse 1.3 and with KLU, side by side, 44.8 and 40.4 s
   figures, tt (ss_hot): bank_low_ghz 2.1256 -> 2.1258 (2.0644 -> 2.0640), bank_high_ghz
           2.7280 -> 2.7276 (2.6481 -> 2.6480), least_overlap_mhz 96.43 -> 96.77 (55.73 both),
           kvco_mhz_per_v 180.3 -> 178.7 (128.6 -> 128.1), pushing_mhz_per_v -176.28 ->
