@@ -110,10 +110,21 @@ through signoff run):
           -1.3 mV) off their aim before, -0.33 and 0.32 mV at tt now; the 12 ns bench gave
           -168.62 at tt), amplitudes, common modes, currents and ripples within 1 mV, 0.01 mA and
           0.03 mV, vctrl_offset_worst_mv 5.02 -> 1.89 (3.63 -> 1.15)
-  under the bank's doubled-MSB fault, ss_hot (`signoff sim signoff/athalf.toml vco --corner
-          ss_hot` in a copy with tests/faults/vco_bank_msb_double.patch applied):
+  figures, ff_cold (`--corner ff_cold`, with KLU; 39,111 time points, 223.9 s of user CPU,
+          3:45 wall on a quieter machine): bank_low_ghz 2.1765 -> 2.1769, bank_high_ghz
+          2.7822 -> 2.7810 (code 0 at 1.30 V sat 4.4 mV above its aim before),
+          least_overlap_mhz 134.08 -> 133.87, kvco_mhz_per_v 219.5 -> 216.5 (its points sat
+          -3.9 and +3.9 mV off before, 0.7 mV or less now), pushing_mhz_per_v -221.13 ->
+          -208.80 (+5.0 and -3.0 mV before, -0.1 and 1.1 mV now), vctrl_offset_worst_mv
+          5.23 -> 2.28
+  under the bank's doubled-MSB fault (`signoff sim signoff/athalf.toml vco --corner CORNER`
+          in a copy with tests/faults/vco_bank_msb_double.patch applied), ss_hot:
           least_overlap_mhz -188.55, bank_low_ghz 1.8723, no Error line,
-          vctrl_offset_worst_mv 2.90 (code 15 at 0.40 V; 11.2 mV and a voided run before)
+          vctrl_offset_worst_mv 2.90 (code 15 at 0.40 V; 11.2 mV and a voided run before),
+          the same with KLU; ff_cold (KLU): least_overlap_mhz -77.90 (-77.18 before),
+          vctrl_offset_worst_mv 3.97 (code 15 at 0.40 V; 5.47 before); tt (KLU):
+          least_overlap_mhz -133.81 (-133.23 before), vctrl_offset_worst_mv 2.70 (code 15 at
+          0.40 V; 5.16 before)
 
 Figures: f_b<code>_lo_ghz and f_b<code>_hi_ghz for each code (vctrl 0.40 and
 1.30 V), bank_low_ghz (lowest frequency of the highest code), bank_high_ghz

@@ -28,5 +28,8 @@ over 1 ns (some ten periods of vtune's ripple); and reads 5 to 10 ns. The 10 mV 
 the other checks are unchanged. Code 15 at 0.40 V with the fault at ss_hot, the same deck
 from 0 ns: amplitude 0.425 V at 4 ns and 0.428 V in the window, vctrl 2.9 mV above its aim.
 The whole bench under the fault at ss_hot then gave least_overlap_mhz -188.55 with no Error
-line (vctrl_offset_worst_mv 2.896), and the same again with KLU as the linear solver; the
-runs and their costs are in athalf/vcobench.py.
+line (vctrl_offset_worst_mv 2.896), and the same again with KLU as the linear solver; at
+tt and ff_cold under the fault -133.81 and -77.90 MHz, vctrl at most 2.70 and 3.97 mV from
+its aim, no Error line. The fault's row was not judged by `signoff run` itself (its
+[[fault]] reruns the row at every corner); the runs and their costs are in
+athalf/vcobench.py.
