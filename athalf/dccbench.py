@@ -147,7 +147,9 @@ tt --samples 2 -j 1` against the clean-clone CI run at 958135c (the extracted ch
 samples 1 and 2 gave the same time points (46,175 / 46,149), the same Newton iterations
 (162,497 / 163,357) and every figure the same to its last printed digit; the tt sample 1
 deck, before and after side by side, took 193.3 and 177.2 s of transient analysis (181.7 and
-164.4 s of user CPU), 8 % less. A coarser step, a shorter hold and a shorter settle, tried,
+164.4 s of user CPU), 8 % less; `--corner ss_hot --samples 2 -j 1`: the same counts (44,952 /
+44,947 time points) and figures again; `signoff sim signoff/athalf_dcc.toml dcc --corner tt
+--samples 2 -j 1` (--row): the same (30,143 / 30,136). A coarser step, a shorter hold and a shorter settle, tried,
 cost figures (doc/failures/dcc-bench-coarser-step.md).
 """
 import math
