@@ -11,7 +11,7 @@
 * gets the same kicks into its tail node (xkt.xvco.tail). Each copy's vctrl is the
 * loop filter (blocks/lf.spice, as in the macro) held at VCTRL by 1 Mohm (a
 * 20 us time constant with C1: quiet over the run). All three start from the same
-* 0.1 pC start-up kick at 0.2 ns (as in benches/vco.sp). The phase shift of a kick is
+* 0.1 pC start-up kick at 0.2 ns into outp. The phase shift of a kick is
 * the change of the kicked copy's zero-crossing times against xref's, before and
 * after it.
 @HEADER@

@@ -20,3 +20,7 @@ charge on the varactors is not yet taken away when the window opens.
 Not made in that stop: the fault is a listed miss in signoff/pending. The hold (or the
 window's start) is to be set from the slowest point, with the fault, at ss_hot, and the
 fault judged again; the bench's own 10 mV check stays as it is.
+
+Made later: the bench starts the tank with a differential 1 pC kick and lets its holds go
+over 1 ns from 3.5 ns, window 5 to 10 ns; under the fault at ss_hot vctrl then sits 2.9 mV
+from its aim and least_overlap_mhz reads -188.55 (doc/failures/vco-bench-fault-slow-start.md).
