@@ -500,7 +500,7 @@ M_TPULSE = 20e-12       # edges of the model PFD's up and dn, s
 M_TOUT = 50e-12         # edges of the model's fb, fb50 and clk50, s
 M_HFINE = 1e-12         # the model's ref pacer: step at most this while ref crosses mid-supply
 M_ADC = 1e-12           # the adc_bridge's delay in the model (its rise_delay), s
-M_TEDGE = 0.1e-12       # athalf_osc's time point after each crossing, s
+M_TEDGE = 0.1e-12       # athalf_osc's time point after each crossing of its divider, s
 M_TBYP = 1e-9           # corrector bypass: errp - errn pulled to 0 in this long (s)
 M_REF_EDGE = 5e-12      # the model runs' reference edges: short, so that the pacer's fine
                         # steps last 2.5 ps an edge (the model's PFD reads only the crossing)
@@ -580,6 +580,13 @@ def model_params(measured, **overrides):
     if unknown:
         raise BehaviourError(f"no model parameter {', '.join(unknown)}")
     p.update(overrides)
+    # the divider's count is the oscillator's phase (athalf_osc's fbq): a divide-by-12 whose
+    # initial count is m_count rises first on the oscillator's rising crossing number
+    # (12 - m_count) mod 12, at the phase (12 - m_count) mod 12 + 1 (crossing 0 at phase 1)
+    count = int(round(float(p.pop("m_count"))))
+    if not 0 <= count < N_DIV:
+        raise BehaviourError(f"the divider's initial count {count} is not one of 0..{N_DIV - 1}")
+    p["m_pfb"] = (N_DIV - count) % N_DIV + 1
     lines = ["* athalf_model parameters (athalf.behaviour.model_params, corner "
              f"{measured.get('corner', '?')})"]
     items = list(p.items())
@@ -635,9 +642,10 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
     period changing to 1/(200 MHz + STEP_HZ) from reference cycle STEP_CYCLE on (default:
     no step); dcc_en rising at DCC_ON (s; default None: low all through; 0: high from the
     start). The reference is a
-    pwl of 50 ps edges through 50 ohm; the logic's levels through 1 kohm. Time step at most
-    TMAX (default 0.6 over the table's lowest frequency, above a half period: the model
-    resolves no 2.4 GHz wave, athalf_osc puts a time point just after each crossing).
+    pwl of M_REF_EDGE (5 ps) edges through 50 ohm; the logic's levels through 1 kohm. Time
+    step at most TMAX (default 0.6 over the table's lowest frequency: the model resolves no
+    2.4 GHz wave, athalf_osc counts the divider in its phase and puts a time point just
+    after each of fb's crossings).
 
     The deck: the corner's header and cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST: the real
     lf), models/athalf_model.spice, model_params(measured) and the bench, in FOLDER/NAME.sp;
@@ -678,8 +686,6 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
     params = model_params(measured, m_count=count, m_phase0=phase0, m_tbias=1e-12, m_tben=1e-12)
     ref_line, starts = reference(tdel, period0, period1, t_step_nominal, tstop, vdd, M_REF_EDGE)
     t_step = float(starts[starts >= t_step_nominal - 1e-15][0]) if step_cycle is not None else None
-    # the oscillator bounds each step to its next crossing, a half period: a larger step
-    # bound would only cut those steps short (and each short step costs a few more)
     tmax = tmax or 0.6 / float(np.min(measured["band_f_hz"]))
     bits = [vdd * ((band >> k) & 1) for k in range(4)]
     tbits = [vdd * ((trim >> k) & 1) for k in range(3)]

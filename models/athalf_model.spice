@@ -20,11 +20,14 @@
 *             table's end values outside its span m_vmin..m_vmax (0.40..1.30 V): the model
 *             does not extrapolate past the measured table; its amplitude m_amp and common
 *             mode m_vcm; b0..b3 read as voltages
-*   fbdiv     the oscillator's crossings (outp - outn through an adc_bridge, each crossing
-*             timed within 0.1 ps by athalf_osc's step bound) into an XSPICE divide-by-12
-*             whose delay m_tdiv makes the oscillator crossing to fb edge delay the measured
-*             fb_delay_s; then fb divided by 4 into fb50 (delay m_t50); fb200 is fb
-*             itself (the transistor divider's copy of fb, div3_cmos's aux)
+*   fbdiv     the divide-by-12 of the oscillator's crossings, counted in its phase:
+*             athalf_osc's fbq (high over 6 of each 12 cycles of the phase from m_pfb)
+*             through an adc_bridge (each crossing timed within 0.1 ps by athalf_osc's step
+*             bound), then an XSPICE delay m_tdiv that makes the oscillator crossing to fb
+*             edge delay the measured fb_delay_s; then fb divided by 4 into fb50 (delay
+*             m_t50); fb200 is fb itself (the transistor divider's copy of fb, div3_cmos's
+*             aux). The 2.4 GHz outputs outp and outn are not resolved (no time point at
+*             their crossings): nothing in the model reads them
 *   pfd       two XSPICE D flip-flops clocked by ref and by fb (digital: fb never leaves the
 *             event domain, so its edge is exact), reset by their AND through m_trst; ref is
 *             read by an adc_bridge whose input athalf_pacer paces to m_hfine or less near its
@@ -65,8 +68,9 @@
 * `eprint` gives (fb has no analog node: each analog edge costs the simulator some ten
 * time points).
 * Every XSPICE gate's delay and edge is set here (the code models default to 1 ns).
-* Initial state: global params m_count (the divide-by-12's initial count) and m_phase0
-* (the oscillator's phase at t = 0, cycles) place the first fb edge.
+* Initial state: global params m_pfb (the phase, cycles, at which fb first rises: crossing
+* number m_pfb - 1) and m_phase0 (the oscillator's phase at t = 0, cycles) place the first fb
+* edge; athalf.behaviour.model_params gives m_pfb from a divide-by-12's initial count.
 .subckt athalf_model vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2
 * ---- levels: inputs as fractions of the supply
 Bnbe  nbe  0 V=min(max((V(bias_en)-V(vss))/(V(vdd)-V(vss)),0),1)
@@ -83,7 +87,7 @@ Bnref nref 0 V=(V(ref)-V(vss))/(V(vdd)-V(vss))
 .model m_and d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model m_rst d_buffer(rise_delay={m_trst} fall_delay={m_trst})
 .model m_dac_pfd dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise={m_tpulse} t_fall={m_tpulse})
-.model m_div12 d_fdiv(div_factor=12 high_cycles=6 i_count={m_count} rise_delay={m_tdiv} fall_delay={m_tdiv})
+.model m_fbdel d_buffer(rise_delay={m_tdiv} fall_delay={m_tdiv})
 .model m_div4 d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay={m_t50} fall_delay={m_t50})
 .model m_dac_out dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise={m_tout} t_fall={m_tout})
 .model m_hi d_pullup
@@ -103,11 +107,11 @@ Bben nben vss V=V(aben)
 + fc0={m_fc0} fc1={m_fc1} fc2={m_fc2} fc3={m_fc3} fc4={m_fc4} fc5={m_fc5} fc6={m_fc6} fc7={m_fc7}
 + fc8={m_fc8} fc9={m_fc9} fc10={m_fc10} fc11={m_fc11} fc12={m_fc12} fc13={m_fc13} fc14={m_fc14} fc15={m_fc15}
 + vmid={m_vmid} vmin={m_vmin} vmax={m_vmax} vth={m_vth} amp={m_amp} vcm={m_vcm} phase0={m_phase0}
-Nosc outp outn vtune b0 b1 b2 b3 nben vss m_osc
-* ---- feedback divider and the divide-by-4 of ref
-Bdiff ndiff 0 V=V(outp)-V(outn)
-Aosc  [ndiff] [dosc] m_adc_zero
-Adiv  dosc dfb m_div12
++ pfb={m_pfb} ndiv=12 nhigh=6 wave=0
+Nosc outp outn fbq vtune b0 b1 b2 b3 nben vss m_osc
+* ---- feedback divider (its count is the oscillator's phase: fbq) and the divide-by-4 of ref
+Aosc  [fbq] [dfbq] m_adc_zero
+Adiv  dfbq dfb m_fbdel
 Adiv4 dfb dfb50 m_div4
 Npref nref 0 m_pace
 Aref  [nref] [dref] m_adc_half

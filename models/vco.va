@@ -100,12 +100,22 @@ module athalf_pacer(in, vss);
 endmodule
 
 // athalf_osc: the oscillator of the macro's model (models/athalf_model.spice), with its
-// band code and its bias.
+// band code, its bias and the feedback divider's count, all in phase.
 //
 // Ports
 //   outp, outn  vcm +/- en amp sin(2 pi phase) each, through rout (outputs); no
-//               capacitance of its own, so the simulator need not resolve the 2.4 GHz wave
-//               (each crossing gets its own time point, below)
+//               capacitance of its own. With wave = 0 (the model's setting: no bench of the
+//               model reads them) nothing puts a time point at their crossings, so the
+//               simulator does not resolve the 2.4 GHz wave; wave = 1 puts one tedge after
+//               each of their crossings, as the divider's output below has
+//   fbq         the divide-by-ndiv of the phase, through rout (output): en amp times a
+//               half sine over the nhigh cycles from each phase = pfb (mod ndiv), a negative
+//               one over the ndiv - nhigh after, less (1 - en) off / 2: it rises through
+//               zero on the oscillator's rising crossings number pfb - 1, pfb - 1 + ndiv,
+//               ... (the outputs' rising crossings come at whole cycles of the phase) and
+//               falls through zero nhigh cycles later; a converter reading it at the time
+//               points (XSPICE adc_bridge, threshold 0) gives the divider's edges, the
+//               divider's delay after that (a digital delay in the model)
 //   vctrl       control voltage, no current drawn (input)
 //   b0..b3      band code bits, voltages against vss, read against the threshold vth
 //               (inputs, no current drawn)
@@ -125,17 +135,24 @@ endmodule
 // are the sum over the codes of each code's weight (the product of s_k or 1 - s_k over its
 // bits): at steady logic levels that is exactly one code's quadratic.
 // Phase: a continuous state, as in athalf_vco (d phase/dt = f; no cross, timer, transition,
-// idtmod or absdelay: OpenVAF compiles them for continuous time only).
-// Edge timing: a time point tedge after each half-cycle crossing of the phase while the
-// oscillator runs (en above 0.5), so that an adc_bridge reading outp - outn at the time
-// points sees each crossing within tedge. With no capacitance on the outputs the output
-// follows the phase at once, so unlike athalf_vco no second point is asked for just past a
-// crossing. Between crossings nothing bounds the step.
-module athalf_osc(outp, outn, vctrl, b0, b1, b2, b3, en, vss);
-    inout outp, outn, vctrl, b0, b1, b2, b3, en, vss;
-    electrical outp, outn, vctrl, b0, b1, b2, b3, en, vss;
+// idtmod or absdelay: OpenVAF compiles them for continuous time only). The internal node
+// holds its excess over fnorm t, so phase = V(phase) + fnorm t + phase0 (cycles; V(phase)
+// = 0 at t = 0). The divider is a function of the same state: the count of the oscillator's
+// rising crossings since the one before pfb is floor(phase - pfb + 1) modulo ndiv, and fbq
+// is high for the first nhigh of each ndiv (the XSPICE divide-by-ndiv with high_cycles =
+// nhigh that it stands for, from the oscillator's crossings: the model no longer turns each
+// 2.4 GHz crossing into an event).
+// Edge timing: while the oscillator runs (en above 0.5) a time point tedge after each zero
+// crossing of fbq (two every ndiv cycles: 0.4 a nanosecond at 2.4 GHz and ndiv = 12), so
+// that an adc_bridge reading fbq at the time points sees each crossing within tedge. With
+// no capacitance on the output the node follows the phase at once, so no second point is
+// asked for just past a crossing. Between crossings nothing bounds the step (from a point
+// that landed there the bound is half a divided period: no short steps, which cost
+// several more each since the simulator grows a step by at most twice the last one).
+module athalf_osc(outp, outn, fbq, vctrl, b0, b1, b2, b3, en, vss);
+    inout outp, outn, fbq, vctrl, b0, b1, b2, b3, en, vss;
+    electrical outp, outn, fbq, vctrl, b0, b1, b2, b3, en, vss;
     electrical phase;
-
     // fa0..fa15: Hz, band code's frequency at vctrl = vmid
     parameter real fa0 = 2.72e+09;
     parameter real fa1 = 2.68e+09;
@@ -200,8 +217,12 @@ module athalf_osc(outp, outn, vctrl, b0, b1, b2, b3, en, vss);
     parameter real phase0 = 0.0;                    // cycles, phase at t = 0
     parameter real rout = 1 from (0:inf);           // ohm
     parameter real tedge = 0.1e-12 from [0:inf);    // s
+    parameter integer ndiv = 12 from [2:inf);       // the divider's ratio
+    parameter integer nhigh = 6 from [1:ndiv-1];     // fbq high for this many cycles of ndiv
+    parameter real pfb = 1.0;                       // cycles: fbq rises when phase reaches pfb (mod ndiv)
+    parameter integer wave = 0 from [0:1];          // 1: a time point after each crossing of outp - outn
 
-    real s0, s1, s2, s3, r0, r1, r2, r3, FA, FB, FC, x, xc, f, run, ph, since, e, a;
+    real s0, s1, s2, s3, r0, r1, r2, r3, FA, FB, FC, x, xc, f, run, ph, since, e, a, q, w, h, d;
 
     analog begin
         s0 = 0.5 * (1.0 + tanh((V(b0, vss) - vth) / vw));
@@ -229,18 +250,38 @@ module athalf_osc(outp, outn, vctrl, b0, b1, b2, b3, en, vss);
         // the table's end value outside [vmin, vmax]: no tangent, no extrapolation
         f = max(fmin, FA + FB * xc + FC * xc * xc);
         run = ($abstime > 0) ? 1.0 : 0.0;
-        I(phase, vss) <+ (ddt(V(phase, vss)) - run * f) / fnorm + (1.0 - run) * V(phase, vss);
-        ph = V(phase, vss) + phase0;
+        // the phase node holds the phase's excess over fnorm t (cycles): at lock it stays
+        // near its start, where a node that held the whole phase grew to tens of thousands
+        // of volts in a run and the rounding error of its companion terms (thousands of A)
+        // stood above the simulator's current tolerance (1 pA): Newton then took about 10
+        // iterations a time point
+        I(phase, vss) <+ (ddt(V(phase, vss)) - run * (f - fnorm)) / fnorm + (1.0 - run) * V(phase, vss);
+        ph = V(phase, vss) + fnorm * $abstime + phase0;
         e = min(max(V(en, vss), 0.0), 1.0);
         a = amp * e * sin(`M_TWO_PI * ph) - 0.5 * (1.0 - e) * off;
         I(outp, vss) <+ (V(outp, vss) - vcm - a) / rout;
         I(outn, vss) <+ (V(outn, vss) - vcm + a) / rout;
+        // the divider: high from the crossing at phase = pfb (mod ndiv) for nhigh cycles; a
+        // sine of the divided phase, shifted so that its zeros fall nhigh cycles apart
+        q = (ph - pfb) / ndiv;
+        w = q - floor(q);
+        h = 1.0 * nhigh / ndiv;
+        if (w < h)
+            d = amp * e * sin(`M_PI * w / h) - 0.5 * (1.0 - e) * off;
+        else
+            d = -amp * e * sin(`M_PI * (w - h) / (1.0 - h)) - 0.5 * (1.0 - e) * off;
+        I(fbq, vss) <+ (V(fbq, vss) - d) / rout;
         if (tedge > 0 && e > 0.5) begin
-            // the next time point tedge after the next crossing; from a point that landed
-            // there that is one half period (no short steps: the simulator grows a step
-            // by at most twice the last one, so each short step costs several more)
-            since = (2.0 * ph - floor(2.0 * ph)) / (2.0 * f);
-            $bound_step(1.0 / (2.0 * f) - since + tedge);
+            // the next time point tedge after fbq's next crossing
+            if (w < h)
+                since = w * ndiv / f;
+            else
+                since = (w - h) * ndiv / f;
+            $bound_step((w < h ? nhigh : ndiv - nhigh) / f - since + tedge);
+            if (wave > 0) begin
+                since = (2.0 * ph - floor(2.0 * ph)) / (2.0 * f);
+                $bound_step(1.0 / (2.0 * f) - since + tedge);
+            end
         end
     end
 endmodule

@@ -759,9 +759,26 @@ def test_model_params_define_every_name_the_model_uses():
 def test_model_params_take_overrides_and_refuse_unknown_ones():
     import re
     text = behaviour.model_params(measured_model(), m_count=5, m_phase0=0.25)
-    assert re.search(r"m_count=5\b", text) and re.search(r"m_phase0=0.25\b", text)
+    # the divider's initial count 5: fb rises first on crossing number 7, at the phase 8
+    assert re.search(r"m_pfb=8\b", text) and re.search(r"m_phase0=0.25\b", text)
+    assert "m_count" not in text
     with pytest.raises(behaviour.BehaviourError, match="no model parameter"):
         behaviour.model_params(measured_model(), m_nonsense=1)
+
+
+@pytest.mark.parametrize("count, pfb", [(0, 1), (1, 12), (11, 2), (6, 7)])
+def test_model_params_put_fb_on_the_crossing_that_the_count_gives(count, pfb):
+    """first_edge's count m_count: fb rises on the oscillator's rising crossing number
+    (12 - count) mod 12, which athalf_osc's phase reaches at that number plus one."""
+    import re
+    text = behaviour.model_params(measured_model(), m_count=count)
+    assert float(re.search(r"m_pfb=([-+0-9.eE]+)", text)[1]) == pfb
+
+
+@pytest.mark.parametrize("count", [12, -1, float("nan")])
+def test_model_params_refuse_a_count_outside_the_divider(count):
+    with pytest.raises((behaviour.BehaviourError, ValueError)):
+        behaviour.model_params(measured_model(), m_count=count)
 
 
 @pytest.mark.parametrize("change", [{"icp_gain_a": float("nan")}, {"park_v": "high"},
