@@ -507,6 +507,12 @@ M_REF_EDGE = 5e-12      # the model runs' reference edges: short, so that the pa
 M_BEN_SHARE = 0.2       # share of the bias start-up time that ben ramps over
 M_WIRE_VCTRL = 12e-15   # F: netlists/athalf.spice's Ccw_vctrl, on the model's vctrl
 M_VFADE = 0.02          # V: width of the model pump's fade at its measured compliance edges
+# The model benches' decks put no capacitance on clk50, fb50 and fb200: the model's outputs
+# are ideal sources through 50 ohm, which a 5 fF load (a logic input) would only delay by
+# 0.25 ps, and that time constant under each 50 ps output edge cost the simulator some ten
+# time points an edge (a 3 us run of the logic bench's override case: 70.7 against 46.6
+# thousand time points and 13.8 against 11.2 s, ngspice rusage on the same deck)
+UNLOADED = "* clk50, fb50 and fb200 unloaded (athalf.behaviour.UNLOADED)"
 NEEDED = ("vdd", "vctrl_points_v", "band_f_hz", "tank_amp_v", "tank_cm_v", "fb_delay_s",
           "fb50_delay_s", "pfd_reset_s", "icp_gain_a", "icp_trim_lsb", "park_v", "park_i_a",
           "park_g_s", "icp_up_max_v", "icp_dn_min_v", "c_var_f", "c_cp_out_f", "r_tune_ohm",
@@ -707,7 +713,7 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
     lines += [f"vb{k} b{k}s 0 {bits[k]}\nrb{k} b{k}s b{k} 1k" for k in range(4)]
     lines += [f"vt{k} t{k}s 0 {tbits[k]}\nrt{k} t{k}s t{k} 1k" for k in range(3)]
     lines += ["xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
-              "cclk50 clk50 vss 5f", "cfb50 fb50 vss 5f", "cfb200 fb200 vss 5f",
+              UNLOADED,
               f".ic v(xm.vctrl)={vctrl0:.9g} v(xm.xlf.mid)={vctrl0 if mid0 is None else mid0:.9g}",
               ".option method=trap", f".tran {tmax:.4g} {tstop:.9g} 0 {tmax:.4g}",
               ".control", f"pre_osdi {osdi()}", "run", RUSAGE, "set wr_singlescale", "set numdgt=15",

@@ -341,6 +341,7 @@ def params_text(params):
 
 
 def deck(case, header, netlist, params, vdd):
+    from . import behaviour
     regs = register_pwls(case.writes, vdd)
     d_in = " ".join(f"d_{n}" for n in IN_VEC)
     d_out = " ".join(f"d_{n}" for n in OUT_VEC)
@@ -353,9 +354,7 @@ def deck(case, header, netlist, params, vdd):
     lines += [
         "xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
         "cload clk_out vss 200f",
-        "cfb50 fb50 vss 5f",
-        "cfb200 fb200 vss 5f",
-        "cclk50 clk50 vss 5f",
+        behaviour.UNLOADED,
         f".model lb_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
         f".model lb_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=100p t_fall=100p)",
         f'.model lb_ctrl d_cosim simulation="{SO}"',

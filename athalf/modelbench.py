@@ -323,7 +323,7 @@ def cold_deck(measured, so_path, vdd):
         lines.append(f"r{name} {name}s {name} 1k")
     lines += [
         "xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
-        "cclk50 clk50 vss 5f", "cfb50 fb50 vss 5f", "cfb200 fb200 vss 5f", "clock lock vss 5f",
+        behaviour.UNLOADED, "clock lock vss 5f",
         ".ic v(xm.vctrl)=0 v(xm.xlf.mid)=0",
         ".option method=trap", f".tran {tmax:.4g} {COLD_T_STOP + COLD_AFTER_LOCK:.6g} 0 {tmax:.4g}",
         ".control", f"pre_osdi {behaviour.osdi()}", f"stop when v(lock) > {vdd / 2}",

@@ -213,7 +213,7 @@ module athalf_osc(outp, outn, fbq, vctrl, b0, b1, b2, b3, en, vss);
     parameter real vcm = 1.0;                       // V, common mode of outp and outn
     parameter real off = 0.1 from (0:inf);          // V, outp - outn = -off while off
     parameter real fmin = 0.1e9 from (0:inf);       // Hz
-    parameter real fnorm = 2.4e9 from (0:inf);      // Hz, scale of the phase node's current
+    parameter real fnorm = 2.4e9 from (0:inf);      // Hz, the phase node holds phase - fnorm t
     parameter real phase0 = 0.0;                    // cycles, phase at t = 0
     parameter real rout = 1 from (0:inf);           // ohm
     parameter real tedge = 0.1e-12 from [0:inf);    // s
@@ -250,12 +250,13 @@ module athalf_osc(outp, outn, fbq, vctrl, b0, b1, b2, b3, en, vss);
         // the table's end value outside [vmin, vmax]: no tangent, no extrapolation
         f = max(fmin, FA + FB * xc + FC * xc * xc);
         run = ($abstime > 0) ? 1.0 : 0.0;
-        // the phase node holds the phase's excess over fnorm t (cycles): at lock it stays
-        // near its start, where a node that held the whole phase grew to tens of thousands
-        // of volts in a run and the rounding error of its companion terms (thousands of A)
-        // stood above the simulator's current tolerance (1 pA): Newton then took about 10
-        // iterations a time point
-        I(phase, vss) <+ (ddt(V(phase, vss)) - run * (f - fnorm)) / fnorm + (1.0 - run) * V(phase, vss);
+        // the phase node holds the phase's excess over fnorm t (cycles), and its current is
+        // in mA (1 mA at d phase/dt - fnorm = fnorm): a node that held the whole phase with
+        // currents of order 1 A grew to tens of thousands of volts in a run, and the
+        // rounding error of its companion terms (thousands of A) stood above the
+        // simulator's current tolerance (1 pA): Newton then took about 10 iterations a time
+        // point (models/vco.va before this form: doc/failures/model_phase_node.md)
+        I(phase, vss) <+ 1e-3 * ((ddt(V(phase, vss)) - run * (f - fnorm)) / fnorm + (1.0 - run) * V(phase, vss));
         ph = V(phase, vss) + fnorm * $abstime + phase0;
         e = min(max(V(en, vss), 0.0), 1.0);
         a = amp * e * sin(`M_TWO_PI * ph) - 0.5 * (1.0 - e) * off;

@@ -1,0 +1,23 @@
+# model: the oscillator's phase node cost about 10 Newton iterations a time point
+
+**What failed.** The macro's model (models/athalf_model.spice) took about 10 Newton
+iterations a time point in every run, whatever the step: the model bench's step run at tt
+(athalf.behaviour.run_model, 360 reference cycles) 77 thousand time points, 756 thousand
+iterations and 31.5 CPU seconds; its cold start with the logic 534 thousand points, 5.5
+million iterations and 287 s (ngspice rusage; itl4 and reltol options did not help).
+
+**Cause.** athalf_osc's internal node held the whole phase in cycles (1 V = 1 cycle) with a
+current of order 1 A (d phase/dt over 2.4 GHz): the node reached 2400 V after a
+microsecond and 26 thousand volts by the end of a cold start, so that its companion terms
+in the matrix stood at thousands of amperes and their rounding error above ngspice's
+current tolerance of 1 pA. A first fix that only scaled that current by 1e-6 (the node
+still holding the whole phase) took 2.7 iterations a point in the step run but stopped the
+cold start at 10.36 us with "Timestep too small" at a reference edge.
+
+**Fix.** The node holds the phase's excess over 2.4 GHz t (phase = V(phase) + fnorm t +
+phase0), which stays near its start at lock, and its current is in mA. Together with the
+divider counted in the phase (no event at each 2.4 GHz crossing) and the 5 fF loads taken off
+the model's logic outputs, the same step run took 32.7 thousand points, 75.8 thousand
+iterations and 4.5 s, the cold start 196 thousand points, 505 thousand iterations and 28 s,
+at the same cold start time (8.96 us) and band (7) (rusage on decks from the clean-clone CI
+run's tt parameters, the oscillator table reduced to three vctrl points).
