@@ -247,6 +247,25 @@ def reference(tdel, period0, period1, t_step, tstop, vdd, edge=TEDGE):
     return "\n".join(lines), np.array(starts)
 
 
+def pulse_reference(tdel, period, tstop, vdd, edge=TEDGE):
+    """The reference of reference() at one period: a pulse source with the same edges
+    (rising from tdel, every PERIOD, rise and fall EDGE long, high PERIOD/2 - EDGE between
+    them); returns the source line and the edges' start times before TSTOP. ngspice looks up
+    a pwl source's segment from its first vertex at each evaluation, so that a pwl of a 14 us
+    reference (11 thousand vertices) cost a tenth of the model's cold start run (23.8 against
+    26.0 s, ngspice rusage on the same deck); a pulse costs nothing of the kind."""
+    if not (period > 2 * edge > 0 and tdel >= 0 and tstop > tdel):
+        raise BehaviourError(f"a pulse reference of period {period:g} s, edges {edge:g} s, from "
+                             f"{tdel:g} to {tstop:g} s")
+    starts, t = [], tdel
+    while t < tstop:
+        starts.append(t)
+        t += period
+    line = (f"vref refsrc 0 pulse(0 {vdd:.15g} {tdel:.15g} {edge:.15g} {edge:.15g} "
+            f"{period / 2 - edge:.15g} {period:.15g})")
+    return line, np.array(starts)
+
+
 def blocks(swaps, icp, kvco, filt, real_lf, vth, count, phase0, vco_amp, vco_cm, loads=(0.0, 0.0)):
     """The instance lines of the loop and the files that they need; LOADS are the
     capacitances (F) that the behavioural oscillator and pump put on vctrl."""
@@ -690,7 +709,10 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
         t_step_nominal + 0.5 * period0 + (cycles - step_cycle + 0.5) * period1
     count, phase0 = first_edge(f0, measured["fb_delay_s"], tdel + M_REF_EDGE / 2, lag)
     params = model_params(measured, m_count=count, m_phase0=phase0, m_tbias=1e-12, m_tben=1e-12)
-    ref_line, starts = reference(tdel, period0, period1, t_step_nominal, tstop, vdd, M_REF_EDGE)
+    if step_cycle is None:
+        ref_line, starts = pulse_reference(tdel, period0, tstop, vdd, M_REF_EDGE)
+    else:
+        ref_line, starts = reference(tdel, period0, period1, t_step_nominal, tstop, vdd, M_REF_EDGE)
     t_step = float(starts[starts >= t_step_nominal - 1e-15][0]) if step_cycle is not None else None
     tmax = tmax or 0.6 / float(np.min(measured["band_f_hz"]))
     bits = [vdd * ((band >> k) & 1) for k in range(4)]

@@ -8,7 +8,11 @@
 * athalf.behaviour.model_params(measured), measured = athalf.blockparams.measure(...) at the
 * same corner. A deck also needs: the corner's kit models and the cell lf (the filter is the
 * real block, res_high_po and cap_mim_m3_1), models/behaviour.spice is NOT needed, and
-* build/models/vco.osdi loaded with pre_osdi (athalf_osc, athalf_pacer).
+* build/models/vco.osdi loaded with pre_osdi (athalf_osc, athalf_pacer,
+* athalf_ports, athalf_outs, athalf_pump, athalf_dcc). The levels, the pump and park, the
+* corrector and the output levels are those Verilog-A modules, not behavioural sources: a
+* B-source's expression tree cost ngspice about 3 us an iteration, most of a run's time (the
+* model bench's step run at tt: 4.5 against 3.1 CPU s, ngspice rusage on the same deck).
 *
 * Blocks (each with the transistor block's measured figure that sets it):
 *   bias      bias_en through a delay of m_tbias (blockparams bias_start_s: enable to every
@@ -73,11 +77,10 @@
 * edge; athalf.behaviour.model_params gives m_pfb from a divide-by-12's initial count.
 .subckt athalf_model vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2
 * ---- levels: inputs as fractions of the supply
-Bnbe  nbe  0 V=min(max((V(bias_en)-V(vss))/(V(vdd)-V(vss)),0),1)
-Bnh   nh   0 V=min(max((V(hold)-V(vss))/(V(vdd)-V(vss)),0),1)
-Bnden nden 0 V=0.5*(1+tanh(((V(dcc_en)-V(vss))/(V(vdd)-V(vss))-0.5)/0.05))
-Bcode ncode 0 V=u(V(t0)-V(vss)-0.5*(V(vdd)-V(vss)))+2*u(V(t1)-V(vss)-0.5*(V(vdd)-V(vss)))+4*u(V(t2)-V(vss)-0.5*(V(vdd)-V(vss)))
-Bnref nref 0 V=(V(ref)-V(vss))/(V(vdd)-V(vss))
+* (athalf_ports, models/vco.va: bias_en and hold clamped to 0..1, dcc_en through a tanh step
+* of width 0.05 at half the supply, the trim code t0 + 2 t1 + 4 t2, ref unclamped)
+.model m_ports athalf_ports wden=0.05
+Nports nbe nh nden ncode nref bias_en hold dcc_en t0 t1 t2 ref vdd vss 0 m_ports
 * ---- digital models (every delay and edge set)
 .model m_adc_half adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
 .model m_adc_zero adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)
@@ -97,7 +100,6 @@ Bnref nref 0 V=(V(ref)-V(vss))/(V(vdd)-V(vss))
 Abe  [nbe] [dbe] m_adc_half
 Abd  dbe dben m_bias_del
 Aben [dben] [aben] m_dac_ben
-Bben nben vss V=V(aben)
 * ---- oscillator
 .model m_osc athalf_osc
 + fa0={m_fa0} fa1={m_fa1} fa2={m_fa2} fa3={m_fa3} fa4={m_fa4} fa5={m_fa5} fa6={m_fa6} fa7={m_fa7}
@@ -117,9 +119,9 @@ Npref nref 0 m_pace
 Aref  [nref] [dref] m_adc_half
 Aclk4 dref dclk50 m_div4
 Aout  [dfb50 dclk50 dfb] [afb50 aclk50 afb200] m_dac_out
-Bfb50  fb50x  vss V=V(afb50)*(V(vdd)-V(vss))
-Bclk50 clk50x vss V=V(aclk50)*(V(vdd)-V(vss))
-Bfb200 fb200x vss V=V(afb200)*(V(vdd)-V(vss))
+* (athalf_outs, models/vco.va: vss + a (vdd - vss) each, and the bias's level nben = vss + aben)
+.model m_outs athalf_outs
+Nouts fb50x clk50x fb200x nben afb50 aclk50 afb200 aben vdd vss 0 m_outs
 Rfb50  fb50x  fb50  50
 Rclk50 clk50x clk50 50
 Rfb200 fb200x fb200 50
@@ -132,8 +134,9 @@ Aand [dup ddn] dboth m_and
 Adel dboth drst m_rst
 Aud  [dup ddn] [aup adn] m_dac_pfd
 * ---- pump and hold park (currents into vctrl)
-Bpump vss vctrl I={m_icp}*V(nben)*(1+{m_lsb}*(V(ncode)-4))*(1-V(nh))*(V(aup)*0.5*(1+tanh(({m_vupmax}-V(vctrl)+V(vss))/{m_vfade}+1.0986123))-V(adn)*0.5*(1+tanh((V(vctrl)-V(vss)-{m_vdnmin})/{m_vfade}+1.0986123)))
-Bpark vss vctrl I=V(nh)*V(nben)*{m_ipark}*tanh({m_gpark}*({m_vpark}-V(vctrl)+V(vss))/{m_ipark})
+.model m_pump athalf_pump icp={m_icp} lsb={m_lsb} vupmax={m_vupmax} vdnmin={m_vdnmin} vfade={m_vfade}
++ ipark={m_ipark} gpark={m_gpark} vpark={m_vpark}
+Npump vctrl vss aup adn nben ncode nh 0 m_pump
 * ---- loop filter: the real block, and the varactors', pump's and wires' capacitance
 xlf vctrl vss lf
 Cx  vctrl vss {m_cx}
@@ -141,9 +144,7 @@ Rt  vctrl vtune {m_rt}
 Cvar vtune vss {m_cvar}
 * ---- corrector: a first-order loop in duty
 Cdcc nerr 0 {m_cdcc}
-Bdet 0 nerr I=V(nben)*V(nden)*(-{m_gdet})*(V(nduty)-{m_d0})
-Bbyp nerr 0 I=(1-V(nden))*{m_cdcc}/{m_tbyp}*V(nerr)
-Bduty nduty 0 V=min(max({m_draw}+{m_kdcc}*V(nerr),0.02),0.98)
-Bclk clkx vss V=V(nben)*V(nduty)*(V(vdd)-V(vss))
+.model m_dcc athalf_dcc gdet={m_gdet} d0={m_d0} cdcc={m_cdcc} tbyp={m_tbyp} draw={m_draw} kdcc={m_kdcc}
+Ndcc nerr nduty clkx nben nden vdd vss 0 m_dcc
 Rclk clkx clk_out 50
 .ends athalf_model

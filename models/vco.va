@@ -286,3 +286,101 @@ module athalf_osc(outp, outn, fbq, vctrl, b0, b1, b2, b3, en, vss);
         end
     end
 endmodule
+
+// athalf_ports: the macro model's inputs read as fractions of the supply (the levels that
+// models/athalf_model.spice's blocks take), compiled so that the simulator evaluates them
+// at the cost of a device, not of five behavioural sources (their expression trees cost
+// ngspice about 3 us a source an iteration, most of a model run's time).
+// Ports: outputs nbe, nh, nden, ncode, nref (voltages against gnd); inputs bias_en, hold,
+// dcc_en, t0, t1, t2, ref, vdd, vss (no current drawn); gnd the simulator's ground.
+//   nbe, nh   (V(x) - V(vss)) / (V(vdd) - V(vss)) of bias_en and hold, clamped to 0..1
+//   nden      dcc_en's fraction through a smooth step at 0.5 of width wden (0.05)
+//   ncode     the trim code: t0 + 2 t1 + 4 t2, each bit 1 above half the supply
+//   nref      ref's fraction, not clamped
+module athalf_ports(nbe, nh, nden, ncode, nref, bias_en, hold, dcc_en, t0, t1, t2, ref, vdd, vss, gnd);
+    inout nbe, nh, nden, ncode, nref, bias_en, hold, dcc_en, t0, t1, t2, ref, vdd, vss, gnd;
+    electrical nbe, nh, nden, ncode, nref, bias_en, hold, dcc_en, t0, t1, t2, ref, vdd, vss, gnd;
+    parameter real wden = 0.05 from (0:inf);
+    real s, half;
+    analog begin
+        // the supply, kept off zero: the simulator's first Newton iterate has every node at
+        // 0 V, where the fractions would be 0/0
+        s = max(V(vdd, vss), 0.1);
+        half = 0.5 * s;
+        V(nbe, gnd) <+ min(max(V(bias_en, vss) / s, 0.0), 1.0);
+        V(nh, gnd) <+ min(max(V(hold, vss) / s, 0.0), 1.0);
+        V(nden, gnd) <+ 0.5 * (1.0 + tanh((V(dcc_en, vss) / s - 0.5) / wden));
+        V(ncode, gnd) <+ (V(t0, vss) > half ? 1.0 : 0.0) + (V(t1, vss) > half ? 2.0 : 0.0)
+            + (V(t2, vss) > half ? 4.0 : 0.0);
+        V(nref, gnd) <+ V(ref, vss) / s;
+    end
+endmodule
+
+// athalf_outs: the macro model's logic outputs and the bias's level, from the converters'
+// 0..1 outputs (afb50, aclk50, afb200, aben, against gnd): fb50x, clk50x and fb200x are
+// vss + a (V(vdd) - V(vss)) each, nben is vss + aben (voltages; inputs draw no current).
+module athalf_outs(fb50x, clk50x, fb200x, nben, afb50, aclk50, afb200, aben, vdd, vss, gnd);
+    inout fb50x, clk50x, fb200x, nben, afb50, aclk50, afb200, aben, vdd, vss, gnd;
+    electrical fb50x, clk50x, fb200x, nben, afb50, aclk50, afb200, aben, vdd, vss, gnd;
+    real s;
+    analog begin
+        s = V(vdd, vss);
+        V(fb50x, vss) <+ V(afb50, gnd) * s;
+        V(clk50x, vss) <+ V(aclk50, gnd) * s;
+        V(fb200x, vss) <+ V(afb200, gnd) * s;
+        V(nben, vss) <+ V(aben, gnd);
+    end
+endmodule
+
+// athalf_pump: the model's charge pump and hold park, currents into vctrl (from vss).
+// Inputs against gnd (no current drawn): up, dn (0..1), ben (the bias, 0..1, against gnd),
+// code (the trim code 0..7), hold (0..1). The pump: icp ben (1 + lsb (code - 4)) (1 - hold)
+// (up fu - dn fd), fu = (1 + tanh((vupmax - v)/vfade + atanh(0.8)))/2 (0.9 at v = vupmax),
+// fd = (1 + tanh((v - vdnmin)/vfade + atanh(0.8)))/2 (0.9 at v = vdnmin), v = V(vctrl, vss);
+// the park: hold ben ipark tanh(gpark (vpark - v) / ipark).
+module athalf_pump(vctrl, vss, up, dn, ben, code, hold, gnd);
+    inout vctrl, vss, up, dn, ben, code, hold, gnd;
+    electrical vctrl, vss, up, dn, ben, code, hold, gnd;
+    parameter real icp = 100e-6;
+    parameter real lsb = 0.125;
+    parameter real vupmax = 1.55;
+    parameter real vdnmin = 0.05;
+    parameter real vfade = 0.02 from (0:inf);
+    parameter real ipark = 35e-6 from (0:inf);
+    parameter real gpark = 0.5e-3;
+    parameter real vpark = 0.85;
+    real v, fu, fd, pump, park;
+    analog begin
+        v = V(vctrl, vss);
+        fu = 0.5 * (1.0 + tanh((vupmax - v) / vfade + 1.0986123));
+        fd = 0.5 * (1.0 + tanh((v - vdnmin) / vfade + 1.0986123));
+        pump = icp * V(ben, gnd) * (1.0 + lsb * (V(code, gnd) - 4.0)) * (1.0 - V(hold, gnd))
+            * (V(up, gnd) * fu - V(dn, gnd) * fd);
+        park = V(hold, gnd) * V(ben, gnd) * ipark * tanh(gpark * (vpark - v) / ipark);
+        I(vctrl, vss) <+ -(pump + park);
+    end
+endmodule
+
+// athalf_dcc: the model's corrector as a first-order loop in duty (its capacitor cdcc is an
+// element of the model beside it, on nerr). Into nerr: -gdet ben den (D - d0) (the detector,
+// while dcc_en and the bias are up) and -(1 - den) cdcc/tbyp V(nerr) (the bypass: errp =
+// errn in tbyp); D = V(nduty) = draw + kdcc V(nerr) clamped to 0.02..0.98; clkx = vss +
+// ben D (V(vdd) - V(vss)). Inputs ben, den (0..1, against gnd) draw no current.
+module athalf_dcc(nerr, nduty, clkx, ben, den, vdd, vss, gnd);
+    inout nerr, nduty, clkx, ben, den, vdd, vss, gnd;
+    electrical nerr, nduty, clkx, ben, den, vdd, vss, gnd;
+    parameter real gdet = 40e-6;
+    parameter real d0 = 0.5;
+    parameter real cdcc = 1e-12 from (0:inf);
+    parameter real tbyp = 1e-9 from (0:inf);
+    parameter real draw = 0.5;
+    parameter real kdcc = 4.0;
+    real d;
+    analog begin
+        d = min(max(draw + kdcc * V(nerr, gnd), 0.02), 0.98);
+        V(nduty, gnd) <+ d;
+        I(nerr, gnd) <+ V(ben, gnd) * V(den, gnd) * gdet * (V(nduty, gnd) - d0)
+            + (1.0 - V(den, gnd)) * cdcc / tbyp * V(nerr, gnd);
+        V(clkx, vss) <+ V(ben, gnd) * V(nduty, gnd) * V(vdd, vss);
+    end
+endmodule

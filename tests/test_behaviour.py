@@ -695,19 +695,30 @@ def test_model_frequency_holds_the_table_ends_outside_its_span():
 
 
 def _pump_factor(v, params):
-    """The model pump's up and dn factors at vctrl V (vss 0, every other factor 1), from
-    models/athalf_model.spice's own Bpump expression with PARAMS filled in."""
+    """The model pump's up and dn factors at vctrl V (vss 0, every other factor 1), from the
+    model's own pump: athalf_pump's equations in models/vco.va with the parameters that
+    models/athalf_model.spice's m_pump line gives it, PARAMS (m_*) filled in."""
     import re
-    text = (corners.ROOT / "models/athalf_model.spice").read_text()
-    expr = re.search(r"^Bpump vss vctrl I=(.*)$", text, re.M)[1]
-    for name, value in params.items():
-        expr = expr.replace("{" + name + "}", repr(value))
+    model = (corners.ROOT / "models/athalf_model.spice").read_text()
+    card = re.search(r"^\.model m_pump athalf_pump (.*(?:\n\+.*)*)", model, re.M)[1].replace("\n+", " ")
+    values = {}
+    for name, expr in re.findall(r"(\w+)=\{(m_\w+)\}", card):
+        values[name] = params[expr]
+    va = (corners.ROOT / "models/vco.va").read_text()
+    body = va[va.index("module athalf_pump"):]
+    body = body[body.index("analog begin") + len("analog begin"):body.index("endmodule")]
+    body = body.split("I(vctrl, vss)")[0]
+    statements = [s.strip() for s in body.replace("\n", " ").split(";") if s.strip()]
     out = []
     for up, dn in ((1.0, 0.0), (0.0, 1.0)):
-        nodes = {"nben": 1.0, "ncode": 4.0, "nh": 0.0, "aup": up, "adn": dn, "vctrl": v,
-                 "vss": 0.0, "vdd": 1.8}
-        e = re.sub(r"V\((\w+)\)", lambda m_: repr(nodes[m_[1]]), expr)
-        out.append(abs(eval(e, {"tanh": math.tanh})))
+        nodes = {"ben": 1.0, "code": 4.0, "hold": 0.0, "up": up, "dn": dn}
+        scope = {"tanh": math.tanh, **values}
+        for s in statements:
+            name, expr = (x.strip() for x in s.split("=", 1))
+            expr = expr.replace("V(vctrl, vss)", repr(v))
+            expr = re.sub(r"V\((\w+), gnd\)", lambda m_: repr(nodes[m_[1]]), expr)
+            scope[name] = eval(expr, scope)
+        out.append(abs(scope["pump"]))
     return out
 
 
@@ -921,3 +932,25 @@ def test_rusage_reads_the_last_of_each_figure():
 def test_rusage_fails_on_a_missing_or_garbled_line(log):
     with pytest.raises(behaviour.BehaviourError):
         behaviour.rusage(log)
+
+
+def test_pulse_reference_has_the_edges_of_the_pwl_one():
+    """At one period the pulse source gives reference()'s edges: the same starts, rise and
+    fall, and 50 % duty (from its own parameters)."""
+    line, starts = behaviour.pulse_reference(0.5e-9, 5e-9, 20e-9, 1.8, edge=5e-12)
+    pwl_line, pwl_starts = behaviour.reference(0.5e-9, 5e-9, 5e-9, 1.0, 20e-9, 1.8, edge=5e-12)
+    assert starts == pytest.approx(pwl_starts, abs=1e-18) and starts.size == 4
+    words = line.split("pulse(")[1].rstrip(")").split()
+    v0, v1, td, tr, tf, pw, per = (float(w) for w in words)
+    assert (v0, v1, td, tr, tf, per) == (0.0, 1.8, 0.5e-9, 5e-12, 5e-12, 5e-9)
+    assert td + tr + pw == pytest.approx(0.5e-9 + 2.5e-9, abs=1e-18)     # fall starts half a period on
+    t, v = pwl(pwl_line)
+    falls = waves.crossings(t[1:], v[1:], 0.9, "fall")
+    assert falls[0] == pytest.approx(td + tr + pw + tf / 2, abs=1e-16)
+
+
+@pytest.mark.parametrize("args", [(0.5e-9, 5e-12, 20e-9), (0.5e-9, 5e-9, 0.4e-9), (-1e-9, 5e-9, 20e-9)])
+def test_pulse_reference_refuses_a_garbled_schedule(args):
+    tdel, period, tstop = args
+    with pytest.raises(behaviour.BehaviourError):
+        behaviour.pulse_reference(tdel, period, tstop, 1.8, edge=5e-12)
