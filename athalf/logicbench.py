@@ -317,16 +317,22 @@ def reference_switches(ref):
 
 def reference_lines(ref, vdd):
     """The reference: one pulse source per frequency of the schedule REF, switched by a
-    B-source while both are low, through 50 ohm."""
+    B-source while both are low, through 50 ohm; a schedule of one frequency is its pulse
+    source alone (a B-source's expression tree costs ngspice a few us every iteration)."""
     lines, terms = [], []
-    for k, (freq, delay, t_on, t_off) in enumerate(reference_switches(ref)):
+    switches = reference_switches(ref)
+    for k, (freq, delay, t_on, t_off) in enumerate(switches):
         period = 1.0 / freq
-        lines.append(f"vref{k} refs{k} 0 pulse(0 {vdd:g} {delay:.12g} {REF_EDGE:g} {REF_EDGE:g} "
+        node = "refb" if len(switches) == 1 else f"refs{k}"
+        lines.append(f"vref{k} {node} 0 pulse(0 {vdd:g} {delay:.12g} {REF_EDGE:g} {REF_EDGE:g} "
                      f"{period / 2 - REF_EDGE:.12g} {period:.12g})")
+        if len(switches) == 1:
+            break
         gate = (f"*u(time-{t_on:.12g})" if k else "") + \
             (f"*(1-u(time-{t_off:.12g}))" if t_off is not None else "")
         terms.append(f"v(refs{k}){gate}")
-    lines.append("bref refb 0 v=" + "+".join(terms))
+    if terms:
+        lines.append("bref refb 0 v=" + "+".join(terms))
     lines.append("rref refb ref 50")
     return lines
 

@@ -442,3 +442,19 @@ def test_reference_edge_is_the_model_runs_own():
     cost is set by the edge), and its decks use them."""
     from athalf import behaviour
     assert lb.REF_EDGE == behaviour.M_REF_EDGE
+
+
+def test_reference_lines_of_one_frequency_are_its_pulse_alone():
+    lines = lb.reference_lines([(0.0, 200e6)], 1.8)
+    assert lines[0].startswith("vref0 refb 0 pulse(0 1.8 0 ") and lines[-1] == "rref refb ref 50"
+    assert not [line for line in lines if line.startswith("bref")]
+    assert float(lines[0].rstrip(")").split()[-1]) == pytest.approx(5e-9, rel=1e-12)
+
+
+def test_reference_lines_of_two_frequencies_switch_while_both_are_low():
+    lines = lb.reference_lines([(0.0, 200e6), (1e-6, 210e6)], 1.8)
+    assert lines[0].startswith("vref0 refs0 0 pulse(") and lines[1].startswith("vref1 refs1 0 pulse(")
+    bref = [line for line in lines if line.startswith("bref")]
+    assert len(bref) == 1
+    t_on = lb.reference_switches([(0.0, 200e6), (1e-6, 210e6)])[1][2]
+    assert f"v(refs0)*(1-u(time-{t_on:.12g}))" in bref[0] and f"v(refs1)*u(time-{t_on:.12g})" in bref[0]
