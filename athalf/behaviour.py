@@ -235,35 +235,26 @@ def reference(tdel, period0, period1, t_step, tstop, vdd, edge=TEDGE):
     while t < tstop:
         starts.append(t)
         t += period0 if t < t_step else period1
-    points = ["0 0"]
-    for k, s in enumerate(starts):
-        period = (starts[k + 1] - s) if k + 1 < len(starts) else period1
+    periods = [(starts[k + 1] - s) if k + 1 < len(starts) else period1 for k, s in enumerate(starts)]
+    return pwl_pulses("vref refsrc 0", starts, periods, vdd, edge), np.array(starts)
+
+
+def pwl_pulses(head, starts, periods, vdd, edge):
+    """A pwl source HEAD ("vNAME n+ n-") of rail to rail pulses: each rises from 0 at its
+    start over EDGE and falls half its period later over EDGE. A pwl, not a pulse source:
+    ngspice's pulse source missed the breakpoint at the end of some 5 ps rises (at the 2nd,
+    4th and 12th of 21 reference edges of a model run), where the simulator then stepped over
+    the whole edge and the model's PFD read the reference up to a step late
+    (doc/failures/model_reference_pulse.md). Every pwl vertex is a breakpoint."""
+    points = [] if starts and starts[0] == 0 else ["0 0"]
+    for s, period in zip(starts, periods):
         points += [f"{s:.15g} 0", f"{s + edge:.15g} {vdd}",
                    f"{s + period / 2:.15g} {vdd}", f"{s + period / 2 + edge:.15g} 0"]
-    lines = ["vref refsrc 0 pwl("]
+    lines = [f"{head} pwl("]
     for k in range(0, len(points), 8):
         lines.append("+ " + " ".join(points[k:k + 8]))
     lines.append("+ )")
-    return "\n".join(lines), np.array(starts)
-
-
-def pulse_reference(tdel, period, tstop, vdd, edge=TEDGE):
-    """The reference of reference() at one period: a pulse source with the same edges
-    (rising from tdel, every PERIOD, rise and fall EDGE long, high PERIOD/2 - EDGE between
-    them); returns the source line and the edges' start times before TSTOP. ngspice looks up
-    a pwl source's segment from its first vertex at each evaluation, so that a pwl of a 14 us
-    reference (11 thousand vertices) cost a tenth of the model's cold start run (23.8 against
-    26.0 s, ngspice rusage on the same deck); a pulse costs nothing of the kind."""
-    if not (period > 2 * edge > 0 and tdel >= 0 and tstop > tdel):
-        raise BehaviourError(f"a pulse reference of period {period:g} s, edges {edge:g} s, from "
-                             f"{tdel:g} to {tstop:g} s")
-    starts, t = [], tdel
-    while t < tstop:
-        starts.append(t)
-        t += period
-    line = (f"vref refsrc 0 pulse(0 {vdd:.15g} {tdel:.15g} {edge:.15g} {edge:.15g} "
-            f"{period / 2 - edge:.15g} {period:.15g})")
-    return line, np.array(starts)
+    return "\n".join(lines)
 
 
 def blocks(swaps, icp, kvco, filt, real_lf, vth, count, phase0, vco_amp, vco_cm, loads=(0.0, 0.0)):
@@ -709,10 +700,7 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
         t_step_nominal + 0.5 * period0 + (cycles - step_cycle + 0.5) * period1
     count, phase0 = first_edge(f0, measured["fb_delay_s"], tdel + M_REF_EDGE / 2, lag)
     params = model_params(measured, m_count=count, m_phase0=phase0, m_tbias=1e-12, m_tben=1e-12)
-    if step_cycle is None:
-        ref_line, starts = pulse_reference(tdel, period0, tstop, vdd, M_REF_EDGE)
-    else:
-        ref_line, starts = reference(tdel, period0, period1, t_step_nominal, tstop, vdd, M_REF_EDGE)
+    ref_line, starts = reference(tdel, period0, period1, t_step_nominal, tstop, vdd, M_REF_EDGE)
     t_step = float(starts[starts >= t_step_nominal - 1e-15][0]) if step_cycle is not None else None
     tmax = tmax or 0.6 / float(np.min(measured["band_f_hz"]))
     bits = [vdd * ((band >> k) & 1) for k in range(4)]

@@ -315,26 +315,28 @@ def reference_switches(ref):
     return out
 
 
-def reference_lines(ref, vdd):
-    """The reference: one pulse source per frequency of the schedule REF, switched by a
-    B-source while both are low, through 50 ohm; a schedule of one frequency is its pulse
-    source alone (a B-source's expression tree costs ngspice a few us every iteration)."""
-    lines, terms = [], []
-    switches = reference_switches(ref)
-    for k, (freq, delay, t_on, t_off) in enumerate(switches):
+def reference_lines(ref, vdd, tstop):
+    """The reference for a schedule REF up to TSTOP: one pwl source of the pulses that each
+    frequency's source gives inside its window (reference_switches: each change in the old
+    source's low half, the new one rising 0.2 old periods later), edges of REF_EDGE, through
+    50 ohm. One pwl and no switching B-source: a pulse source missed the breakpoint at the
+    end of some of its 5 ps rises (athalf.behaviour.pwl_pulses), and a B-source's expression
+    tree costs ngspice a few us every iteration."""
+    from . import behaviour
+    starts, periods = [], []
+    for freq, delay, t_on, t_off in reference_switches(ref):
         period = 1.0 / freq
-        node = "refb" if len(switches) == 1 else f"refs{k}"
-        lines.append(f"vref{k} {node} 0 pulse(0 {vdd:g} {delay:.12g} {REF_EDGE:g} {REF_EDGE:g} "
-                     f"{period / 2 - REF_EDGE:.12g} {period:.12g})")
-        if len(switches) == 1:
-            break
-        gate = (f"*u(time-{t_on:.12g})" if k else "") + \
-            (f"*(1-u(time-{t_off:.12g}))" if t_off is not None else "")
-        terms.append(f"v(refs{k}){gate}")
-    if terms:
-        lines.append("bref refb 0 v=" + "+".join(terms))
-    lines.append("rref refb ref 50")
-    return lines
+        end = tstop if t_off is None else min(t_off, tstop)
+        s = delay
+        while s < end:
+            if t_off is not None and s + period / 2 + REF_EDGE > t_off:
+                break
+            starts.append(s)
+            periods.append(period)
+            s += period
+    if not starts or np.any(np.diff(starts) <= 0):
+        raise LogicBenchError(f"reference schedule {ref} gives no rising edges in order before {tstop:g} s")
+    return [behaviour.pwl_pulses("vref refb 0", starts, periods, vdd, REF_EDGE), "rref refb ref 50"]
 
 
 def params_text(params):
@@ -354,7 +356,7 @@ def deck(case, header, netlist, params, vdd):
     lines = [f"* Athalf logic bench, case {case.name}: athalf_ctrl (d_cosim, Verilator) around the model",
              header, netlist, params_text(params), f'.include "{MODEL}"',
              "vsupply vdd 0 {vdd}", "vground vss 0 0"]
-    lines += reference_lines(case.ref, vdd)
+    lines += reference_lines(case.ref, vdd, case.tstop)
     lines += [f"vrst rst 0 {pwl([(0.0, 0), (T_RST, 1)], vdd)}"]
     lines += [f"v{name} {name} 0 {text}" for name, text in regs.items()]
     lines += [

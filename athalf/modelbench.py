@@ -298,8 +298,8 @@ def cold_deck(measured, so_path, vdd):
     """The cold-start deck: athalf_model with the logic through d_cosim."""
     params = behaviour.model_params(measured)
     so = Path(so_path).resolve()
-    ref_line, _ = behaviour.pulse_reference(0.5e-9, 1 / behaviour.F_REF, COLD_T_STOP + COLD_AFTER_LOCK,
-                                            vdd, behaviour.M_REF_EDGE)
+    ref_line, _ = behaviour.reference(0.5e-9, 1 / behaviour.F_REF, 1 / behaviour.F_REF, 1.0,
+                                      COLD_T_STOP, vdd, behaviour.M_REF_EDGE)
     tmax = 0.6 / min(min(row) for row in measured["band_f_hz"])
     lines = [
         f"* athalf cold start: athalf_model and the logic (d_cosim), corner {measured.get('corner', '?')}",

@@ -933,24 +933,3 @@ def test_rusage_fails_on_a_missing_or_garbled_line(log):
     with pytest.raises(behaviour.BehaviourError):
         behaviour.rusage(log)
 
-
-def test_pulse_reference_has_the_edges_of_the_pwl_one():
-    """At one period the pulse source gives reference()'s edges: the same starts, rise and
-    fall, and 50 % duty (from its own parameters)."""
-    line, starts = behaviour.pulse_reference(0.5e-9, 5e-9, 20e-9, 1.8, edge=5e-12)
-    pwl_line, pwl_starts = behaviour.reference(0.5e-9, 5e-9, 5e-9, 1.0, 20e-9, 1.8, edge=5e-12)
-    assert starts == pytest.approx(pwl_starts, abs=1e-18) and starts.size == 4
-    words = line.split("pulse(")[1].rstrip(")").split()
-    v0, v1, td, tr, tf, pw, per = (float(w) for w in words)
-    assert (v0, v1, td, tr, tf, per) == (0.0, 1.8, 0.5e-9, 5e-12, 5e-12, 5e-9)
-    assert td + tr + pw == pytest.approx(0.5e-9 + 2.5e-9, abs=1e-18)     # fall starts half a period on
-    t, v = pwl(pwl_line)
-    falls = waves.crossings(t[1:], v[1:], 0.9, "fall")
-    assert falls[0] == pytest.approx(td + tr + pw + tf / 2, abs=1e-16)
-
-
-@pytest.mark.parametrize("args", [(0.5e-9, 5e-12, 20e-9), (0.5e-9, 5e-9, 0.4e-9), (-1e-9, 5e-9, 20e-9)])
-def test_pulse_reference_refuses_a_garbled_schedule(args):
-    tdel, period, tstop = args
-    with pytest.raises(behaviour.BehaviourError):
-        behaviour.pulse_reference(tdel, period, tstop, 1.8, edge=5e-12)

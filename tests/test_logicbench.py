@@ -444,17 +444,35 @@ def test_reference_edge_is_the_model_runs_own():
     assert lb.REF_EDGE == behaviour.M_REF_EDGE
 
 
-def test_reference_lines_of_one_frequency_are_its_pulse_alone():
-    lines = lb.reference_lines([(0.0, 200e6)], 1.8)
-    assert lines[0].startswith("vref0 refb 0 pulse(0 1.8 0 ") and lines[-1] == "rref refb ref 50"
+
+def _pwl_edges(line):
+    words = " ".join(w.strip("+ ") for w in line.split("\n")[1:-1]).split()
+    t, v = np.array(words[0::2], dtype=float), np.array(words[1::2], dtype=float)
+    rises = [t[k] for k in range(1, len(t)) if v[k - 1] == 0 and v[k] > 0]
+    falls = [t[k - 1] for k in range(1, len(t)) if v[k - 1] > 0 and v[k] == 0]
+    return t, np.array(rises), np.array(falls)
+
+
+def test_reference_lines_of_one_frequency_are_a_pwl_of_its_edges():
+    lines = lb.reference_lines([(0.0, 200e6)], 1.8, 20e-9)
+    assert lines[0].startswith("vref refb 0 pwl(") and lines[-1] == "rref refb ref 50"
     assert not [line for line in lines if line.startswith("bref")]
-    assert float(lines[0].rstrip(")").split()[-1]) == pytest.approx(5e-9, rel=1e-12)
+    t, rises, falls = _pwl_edges(lines[0])
+    assert np.all(np.diff(t) > 0)
+    assert rises - lb.REF_EDGE == pytest.approx(5e-9 * np.arange(4), abs=1e-18)
+    assert falls - rises + lb.REF_EDGE == pytest.approx(np.full(4, 2.5e-9), abs=1e-18)
 
 
-def test_reference_lines_of_two_frequencies_switch_while_both_are_low():
-    lines = lb.reference_lines([(0.0, 200e6), (1e-6, 210e6)], 1.8)
-    assert lines[0].startswith("vref0 refs0 0 pulse(") and lines[1].startswith("vref1 refs1 0 pulse(")
-    bref = [line for line in lines if line.startswith("bref")]
-    assert len(bref) == 1
-    t_on = lb.reference_switches([(0.0, 200e6), (1e-6, 210e6)])[1][2]
-    assert f"v(refs0)*(1-u(time-{t_on:.12g}))" in bref[0] and f"v(refs1)*u(time-{t_on:.12g})" in bref[0]
+def test_reference_lines_switch_in_the_old_sources_low_half():
+    ref = [(0.0, 200e6), (22e-9, 210e6)]
+    lines = lb.reference_lines(ref, 1.8, 60e-9)
+    _, rises, falls = _pwl_edges(lines[0])
+    _, delay, t_on, _ = lb.reference_switches(ref)[1]
+    old = rises[rises < t_on] - lb.REF_EDGE
+    new = rises[rises > t_on] - lb.REF_EDGE
+    assert old == pytest.approx(5e-9 * np.arange(old.size), abs=1e-18) and old.size == 5
+    assert new[0] == pytest.approx(delay, abs=1e-18)
+    assert np.diff(new) == pytest.approx(np.full(new.size - 1, 1 / 210e6), rel=1e-9)
+    assert falls[falls < t_on].max() + lb.REF_EDGE < t_on < new[0]      # the switch cuts no pulse
+    with pytest.raises(lb.LogicBenchError):
+        lb.reference_lines(ref, 1.8, -1e-9)
