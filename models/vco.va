@@ -251,12 +251,14 @@ module athalf_osc(outp, outn, fbq, vctrl, b0, b1, b2, b3, en, vss);
         f = max(fmin, FA + FB * xc + FC * xc * xc);
         run = ($abstime > 0) ? 1.0 : 0.0;
         // the phase node holds the phase's excess over fnorm t (cycles), and its current is
-        // in mA (1 mA at d phase/dt - fnorm = fnorm): a node that held the whole phase with
+        // in uA (1 uA at d phase/dt - fnorm = fnorm): a node that held the whole phase with
         // currents of order 1 A grew to tens of thousands of volts in a run, and the
         // rounding error of its companion terms (thousands of A) stood above the
         // simulator's current tolerance (1 pA): Newton then took about 10 iterations a time
-        // point (models/vco.va before this form: doc/failures/model_phase_node.md)
-        I(phase, vss) <+ 1e-3 * ((ddt(V(phase, vss)) - run * (f - fnorm)) / fnorm + (1.0 - run) * V(phase, vss));
+        // point; with the excess in mA, a run still lost its step at a reference edge after
+        // 9 to 10 us, where the excess had grown to thousands of cycles during the band
+        // search (doc/failures/model_phase_node.md)
+        I(phase, vss) <+ 1e-6 * ((ddt(V(phase, vss)) - run * (f - fnorm)) / fnorm + (1.0 - run) * V(phase, vss));
         ph = V(phase, vss) + fnorm * $abstime + phase0;
         e = min(max(V(en, vss), 0.0), 1.0);
         a = amp * e * sin(`M_TWO_PI * ph) - 0.5 * (1.0 - e) * off;

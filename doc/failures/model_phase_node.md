@@ -15,7 +15,11 @@ still holding the whole phase) took 2.7 iterations a point in the step run but s
 cold start at 10.36 us with "Timestep too small" at a reference edge.
 
 **Fix.** The node holds the phase's excess over 2.4 GHz t (phase = V(phase) + fnorm t +
-phase0), which stays near its start at lock, and its current is in mA. Together with the
+phase0), which stays constant at lock, and its current is in uA. With the current in mA
+instead, the logic bench's cold start case stopped at the reference's falling edge at
+10.2175 us (a maximum step of 1 ns: time stood still with no error; at 283 ps: "Timestep too
+small" at 9.13 us), where the excess had grown during the band search to thousands of cycles;
+in uA the same deck ran its 12.2 us in 30 s and the relock case its 23.5 us in 51 s. Together with the
 divider counted in the phase (no event at each 2.4 GHz crossing) and the 5 fF loads taken off
 the model's logic outputs, the same step run took 32.7 thousand points, 75.8 thousand
 iterations and 4.5 s, the cold start 196 thousand points, 505 thousand iterations and 28 s,
