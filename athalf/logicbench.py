@@ -142,7 +142,11 @@ T_CLOSE = 3e-6                   # override: loop closed within this of the rele
 # 25 steps of 1 ps an edge (a 2 us run of the override case: 100681 time points and 54.3 s
 # with 50 ps edges, 63526 and 31.7 s with 5 ps, ngspice rusage on the same deck)
 REF_EDGE = 5e-12                 # equal to athalf.behaviour.M_REF_EDGE (tests/test_logicbench.py)
-TMAX = 1e-9                      # largest time step (the model bounds its own edges)
+# largest time step: as the model bench's runs (0.6 over the table's lowest frequency, 2.1
+# GHz at tt). With 1 ns, the model's steps of up to 1 ns between edges and the fine ones at
+# an edge left the bypass case's time standing at 10.205 us (the register write's edge) with
+# no error (doc/failures/model_phase_node.md)
+TMAX = 0.28e-9
 
 # Addresses and the order of the cosim wrapper's vectors (rtl/athalf_ctrl_cosim.sv).
 A_CTRL, A_TRIM, A_STATUS, A_COUNT = 0, 1, 2, 3

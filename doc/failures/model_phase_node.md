@@ -25,3 +25,10 @@ the model's logic outputs, the same step run took 32.7 thousand points, 75.8 tho
 iterations and 4.5 s, the cold start 196 thousand points, 505 thousand iterations and 28 s,
 at the same cold start time (8.96 us) and band (7) (rusage on decks from the clean-clone CI
 run's tt parameters, the oscillator table reduced to three vctrl points).
+
+**A stall.** With the phase node in uA, the logic bench's bypass case at a maximum step of
+1 ns stood still at 10.205 us (the register write's 100 ps edge that clears the bypass) with
+no error, while the same deck ran to its end at a maximum step of 0.283 ns (22 s), and with
+the phase node's current of order 1 A at 1 ns (43 s). The logic bench now steps at most
+0.28 ns, as the model bench's runs do (0.6 over the lowest band's frequency); the cause of
+the stall is not found: a run that stands still would hang its bench.
