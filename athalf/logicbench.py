@@ -87,18 +87,19 @@ dcc_delay_ns, loss_us, relock_us, fail_us, checks_failed, scale (a scaled table'
 wall_s and cpu_s (the ngspice run's CPU seconds) per case; cases_cpu_s and wall_s in all.
 A case that fails stays in and is counted.
 
-Cost at tt (signoff sim signoff/athalf.toml logic --corner tt, model, one case at a time,
-beside three other benches of other work on the 8 cores): 3303 s in all (signoff's wall
-55 min, 3223 CPU seconds), of which the block parameters 564 s and the cases 2739 s wall,
-2650 s CPU; per case wall / CPU: cold_start 369 / 363 s, relock 869 / 796 s, override
-177 / 174 s, bypass 308 / 304 s, midway 276 / 276 s, cal_fail_high 236 / 236 s,
-cal_fail_low 260 / 259 s, cal_fail_reach 244 / 243 s, about 25 to 37 s a simulated
-microsecond. The model's fb200 output adds 16 % to a case's cost (a 3 us cold start on this
-deck, 85 against 73 CPU seconds without that output, its 200 MHz edges through a
-dac_bridge: 215 against 189 thousand time points). The earlier bench (two cases at a time,
-six cases, the fb50 search) took 741 s with the block parameters at 227 s: the machine ran
-about 2.5 times slower here. Exits non-zero with a line starting `Error` when a run fails or
-its VCD can't be read (the case's checks can't run).
+Cost (`signoff sim signoff/athalf.toml logic`, model, one case at a time, beside other
+benches on the 8 cores): 8 min 24 s wall, 464 s user and 41 s system CPU in all, of which the
+block parameters 289 s and the cases 206 s CPU (ngspice): cold_start 28.9, relock 61.4,
+override 11.7, bypass 24.0, midway 22.2, cal_fail_high 19.2, cal_fail_low 21.9, cal_fail_reach
+17.0 s, about 2 to 2.6 s a simulated microsecond; the clean-clone CI run at 958135c, before the
+model counted the divider in the oscillator's phase and took its B-sources into Verilog-A gave
+1848 s for the same cases (cold_start 222 s) with the same lock times and bands (midway ended
+on band 8 there, on 7 here: both are the pair the check allows). The case lengths stay: each
+case's checks decide at its end (the span a lock is held, the safe state after cal_fail, the
+bypass's clear) but two: relock's relock and midway's lock come about 4 and 1.5 us before
+their ends, a few seconds of CPU, and the checks that hold over the whole run (outputs known,
+no cal_fail, dcc_en only inside lock) would judge a shorter run. Exits non-zero with a line
+starting `Error` when a run fails or its VCD can't be read (the case's checks can't run).
 """
 import copy
 import math
