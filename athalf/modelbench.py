@@ -66,6 +66,12 @@ on the transistor blocks at the same corner.
 Every figure here is from the model (behavioural blocks whose figures were measured on
 the transistor blocks at this corner), or from the loop equations with figures measured on
 the transistors, not from a transistor loop.
+Cost of the model's two runs at tt (`signoff sim signoff/athalf.toml model --corner tt`,
+ngspice rusage): the step 32.8 thousand time points, 76 thousand Newton iterations, 2.8 CPU
+s; the cold start 196 thousand points, 506 thousand iterations, 19.0 s (the clean-clone CI run
+at 958135c: 75 thousand, 731 thousand, 31.4 s and 534 thousand, 5.5 million, 287 s, with
+the same block figures, cold start time, band and settled vctrl; step_misfit_pct 1.624
+against 1.649, step_overshoot_pct 18.14 against 18.30, fit_fc_mhz 2.853 against 2.851).
 """
 import math
 import os
