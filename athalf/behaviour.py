@@ -235,16 +235,26 @@ def reference(tdel, period0, period1, t_step, tstop, vdd, edge=TEDGE):
     while t < tstop:
         starts.append(t)
         t += period0 if t < t_step else period1
-    points = ["0 0"]
-    for k, s in enumerate(starts):
-        period = (starts[k + 1] - s) if k + 1 < len(starts) else period1
+    periods = [(starts[k + 1] - s) if k + 1 < len(starts) else period1 for k, s in enumerate(starts)]
+    return pwl_pulses("vref refsrc 0", starts, periods, vdd, edge), np.array(starts)
+
+
+def pwl_pulses(head, starts, periods, vdd, edge):
+    """A pwl source HEAD ("vNAME n+ n-") of rail to rail pulses: each rises from 0 at its
+    start over EDGE and falls half its period later over EDGE. A pwl, not a pulse source:
+    ngspice's pulse source missed the breakpoint at the end of some 5 ps rises (at the 2nd,
+    4th and 12th of 21 reference edges of a model run), where the simulator then stepped over
+    the whole edge and the model's PFD read the reference up to a step late
+    (doc/failures/model_reference_pulse.md). Every pwl vertex is a breakpoint."""
+    points = [] if starts and starts[0] == 0 else ["0 0"]
+    for s, period in zip(starts, periods):
         points += [f"{s:.15g} 0", f"{s + edge:.15g} {vdd}",
                    f"{s + period / 2:.15g} {vdd}", f"{s + period / 2 + edge:.15g} 0"]
-    lines = ["vref refsrc 0 pwl("]
+    lines = [f"{head} pwl("]
     for k in range(0, len(points), 8):
         lines.append("+ " + " ".join(points[k:k + 8]))
     lines.append("+ )")
-    return "\n".join(lines), np.array(starts)
+    return "\n".join(lines)
 
 
 def blocks(swaps, icp, kvco, filt, real_lf, vth, count, phase0, vco_amp, vco_cm, loads=(0.0, 0.0)):
@@ -500,13 +510,19 @@ M_TPULSE = 20e-12       # edges of the model PFD's up and dn, s
 M_TOUT = 50e-12         # edges of the model's fb, fb50 and clk50, s
 M_HFINE = 1e-12         # the model's ref pacer: step at most this while ref crosses mid-supply
 M_ADC = 1e-12           # the adc_bridge's delay in the model (its rise_delay), s
-M_TEDGE = 0.1e-12       # athalf_osc's time point after each crossing, s
+M_TEDGE = 0.1e-12       # athalf_osc's time point after each crossing of its divider, s
 M_TBYP = 1e-9           # corrector bypass: errp - errn pulled to 0 in this long (s)
 M_REF_EDGE = 5e-12      # the model runs' reference edges: short, so that the pacer's fine
                         # steps last 2.5 ps an edge (the model's PFD reads only the crossing)
 M_BEN_SHARE = 0.2       # share of the bias start-up time that ben ramps over
 M_WIRE_VCTRL = 12e-15   # F: netlists/athalf.spice's Ccw_vctrl, on the model's vctrl
 M_VFADE = 0.02          # V: width of the model pump's fade at its measured compliance edges
+# The model benches' decks put no capacitance on clk50, fb50 and fb200: the model's outputs
+# are ideal sources through 50 ohm, which a 5 fF load (a logic input) would only delay by
+# 0.25 ps, and that time constant under each 50 ps output edge cost the simulator some ten
+# time points an edge (a 3 us run of the logic bench's override case: 70.7 against 46.6
+# thousand time points and 13.8 against 11.2 s, ngspice rusage on the same deck)
+UNLOADED = "* clk50, fb50 and fb200 unloaded (athalf.behaviour.UNLOADED)"
 NEEDED = ("vdd", "vctrl_points_v", "band_f_hz", "tank_amp_v", "tank_cm_v", "fb_delay_s",
           "fb50_delay_s", "pfd_reset_s", "icp_gain_a", "icp_trim_lsb", "park_v", "park_i_a",
           "park_g_s", "icp_up_max_v", "icp_dn_min_v", "c_var_f", "c_cp_out_f", "r_tune_ohm",
@@ -580,6 +596,13 @@ def model_params(measured, **overrides):
     if unknown:
         raise BehaviourError(f"no model parameter {', '.join(unknown)}")
     p.update(overrides)
+    # the divider's count is the oscillator's phase (athalf_osc's fbq): a divide-by-12 whose
+    # initial count is m_count rises first on the oscillator's rising crossing number
+    # (12 - m_count) mod 12, at the phase (12 - m_count) mod 12 + 1 (crossing 0 at phase 1)
+    count = int(round(float(p.pop("m_count"))))
+    if not 0 <= count < N_DIV:
+        raise BehaviourError(f"the divider's initial count {count} is not one of 0..{N_DIV - 1}")
+    p["m_pfb"] = (N_DIV - count) % N_DIV + 1
     lines = ["* athalf_model parameters (athalf.behaviour.model_params, corner "
              f"{measured.get('corner', '?')})"]
     items = list(p.items())
@@ -635,9 +658,10 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
     period changing to 1/(200 MHz + STEP_HZ) from reference cycle STEP_CYCLE on (default:
     no step); dcc_en rising at DCC_ON (s; default None: low all through; 0: high from the
     start). The reference is a
-    pwl of 50 ps edges through 50 ohm; the logic's levels through 1 kohm. Time step at most
-    TMAX (default 0.6 over the table's lowest frequency, above a half period: the model
-    resolves no 2.4 GHz wave, athalf_osc puts a time point just after each crossing).
+    pwl of M_REF_EDGE (5 ps) edges through 50 ohm; the logic's levels through 1 kohm. Time
+    step at most TMAX (default 0.6 over the table's lowest frequency: the model resolves no
+    2.4 GHz wave, athalf_osc counts the divider in its phase and puts a time point just
+    after each of fb's crossings).
 
     The deck: the corner's header and cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST: the real
     lf), models/athalf_model.spice, model_params(measured) and the bench, in FOLDER/NAME.sp;
@@ -678,8 +702,6 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
     params = model_params(measured, m_count=count, m_phase0=phase0, m_tbias=1e-12, m_tben=1e-12)
     ref_line, starts = reference(tdel, period0, period1, t_step_nominal, tstop, vdd, M_REF_EDGE)
     t_step = float(starts[starts >= t_step_nominal - 1e-15][0]) if step_cycle is not None else None
-    # the oscillator bounds each step to its next crossing, a half period: a larger step
-    # bound would only cut those steps short (and each short step costs a few more)
     tmax = tmax or 0.6 / float(np.min(measured["band_f_hz"]))
     bits = [vdd * ((band >> k) & 1) for k in range(4)]
     tbits = [vdd * ((trim >> k) & 1) for k in range(3)]
@@ -701,7 +723,7 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
     lines += [f"vb{k} b{k}s 0 {bits[k]}\nrb{k} b{k}s b{k} 1k" for k in range(4)]
     lines += [f"vt{k} t{k}s 0 {tbits[k]}\nrt{k} t{k}s t{k} 1k" for k in range(3)]
     lines += ["xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
-              "cclk50 clk50 vss 5f", "cfb50 fb50 vss 5f", "cfb200 fb200 vss 5f",
+              UNLOADED,
               f".ic v(xm.vctrl)={vctrl0:.9g} v(xm.xlf.mid)={vctrl0 if mid0 is None else mid0:.9g}",
               ".option method=trap", f".tran {tmax:.4g} {tstop:.9g} 0 {tmax:.4g}",
               ".control", f"pre_osdi {osdi()}", "run", RUSAGE, "set wr_singlescale", "set numdgt=15",

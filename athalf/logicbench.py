@@ -87,18 +87,19 @@ dcc_delay_ns, loss_us, relock_us, fail_us, checks_failed, scale (a scaled table'
 wall_s and cpu_s (the ngspice run's CPU seconds) per case; cases_cpu_s and wall_s in all.
 A case that fails stays in and is counted.
 
-Cost at tt (signoff sim signoff/athalf.toml logic --corner tt, model, one case at a time,
-beside three other benches of other work on the 8 cores): 3303 s in all (signoff's wall
-55 min, 3223 CPU seconds), of which the block parameters 564 s and the cases 2739 s wall,
-2650 s CPU; per case wall / CPU: cold_start 369 / 363 s, relock 869 / 796 s, override
-177 / 174 s, bypass 308 / 304 s, midway 276 / 276 s, cal_fail_high 236 / 236 s,
-cal_fail_low 260 / 259 s, cal_fail_reach 244 / 243 s, about 25 to 37 s a simulated
-microsecond. The model's fb200 output adds 16 % to a case's cost (a 3 us cold start on this
-deck, 85 against 73 CPU seconds without that output, its 200 MHz edges through a
-dac_bridge: 215 against 189 thousand time points). The earlier bench (two cases at a time,
-six cases, the fb50 search) took 741 s with the block parameters at 227 s: the machine ran
-about 2.5 times slower here. Exits non-zero with a line starting `Error` when a run fails or
-its VCD can't be read (the case's checks can't run).
+Cost (`signoff sim signoff/athalf.toml logic`, model, one case at a time, beside other
+benches on the 8 cores): 8 min 24 s wall, 464 s user and 41 s system CPU in all, of which the
+block parameters 289 s and the cases 206 s CPU (ngspice): cold_start 28.9, relock 61.4,
+override 11.7, bypass 24.0, midway 22.2, cal_fail_high 19.2, cal_fail_low 21.9, cal_fail_reach
+17.0 s, about 2 to 2.6 s a simulated microsecond; the clean-clone CI run at 958135c, before the
+model counted the divider in the oscillator's phase and took its B-sources into Verilog-A gave
+1848 s for the same cases (cold_start 222 s) with the same lock times and bands (midway ended
+on band 8 there, on 7 here: both are the pair the check allows). The case lengths stay: each
+case's checks decide at its end (the span a lock is held, the safe state after cal_fail, the
+bypass's clear) but two: relock's relock and midway's lock come about 4 and 1.5 us before
+their ends, a few seconds of CPU, and the checks that hold over the whole run (outputs known,
+no cal_fail, dcc_en only inside lock) would judge a shorter run. Exits non-zero with a line
+starting `Error` when a run fails or its VCD can't be read (the case's checks can't run).
 """
 import copy
 import math
@@ -142,7 +143,11 @@ T_CLOSE = 3e-6                   # override: loop closed within this of the rele
 # 25 steps of 1 ps an edge (a 2 us run of the override case: 100681 time points and 54.3 s
 # with 50 ps edges, 63526 and 31.7 s with 5 ps, ngspice rusage on the same deck)
 REF_EDGE = 5e-12                 # equal to athalf.behaviour.M_REF_EDGE (tests/test_logicbench.py)
-TMAX = 1e-9                      # largest time step (the model bounds its own edges)
+# largest time step: as the model bench's runs (0.6 over the table's lowest frequency, 2.1
+# GHz at tt). With 1 ns, the model's steps of up to 1 ns between edges and the fine ones at
+# an edge left the bypass case's time standing at 10.205 us (the register write's edge) with
+# no error (doc/failures/model_phase_node.md)
+TMAX = 0.28e-9
 
 # Addresses and the order of the cosim wrapper's vectors (rtl/athalf_ctrl_cosim.sv).
 A_CTRL, A_TRIM, A_STATUS, A_COUNT = 0, 1, 2, 3
@@ -315,20 +320,28 @@ def reference_switches(ref):
     return out
 
 
-def reference_lines(ref, vdd):
-    """The reference: one pulse source per frequency of the schedule REF, switched by a
-    B-source while both are low, through 50 ohm."""
-    lines, terms = [], []
-    for k, (freq, delay, t_on, t_off) in enumerate(reference_switches(ref)):
+def reference_lines(ref, vdd, tstop):
+    """The reference for a schedule REF up to TSTOP: one pwl source of the pulses that each
+    frequency's source gives inside its window (reference_switches: each change in the old
+    source's low half, the new one rising 0.2 old periods later), edges of REF_EDGE, through
+    50 ohm. One pwl and no switching B-source: a pulse source missed the breakpoint at the
+    end of some of its 5 ps rises (athalf.behaviour.pwl_pulses), and a B-source's expression
+    tree costs ngspice a few us every iteration."""
+    from . import behaviour
+    starts, periods = [], []
+    for freq, delay, t_on, t_off in reference_switches(ref):
         period = 1.0 / freq
-        lines.append(f"vref{k} refs{k} 0 pulse(0 {vdd:g} {delay:.12g} {REF_EDGE:g} {REF_EDGE:g} "
-                     f"{period / 2 - REF_EDGE:.12g} {period:.12g})")
-        gate = (f"*u(time-{t_on:.12g})" if k else "") + \
-            (f"*(1-u(time-{t_off:.12g}))" if t_off is not None else "")
-        terms.append(f"v(refs{k}){gate}")
-    lines.append("bref refb 0 v=" + "+".join(terms))
-    lines.append("rref refb ref 50")
-    return lines
+        end = tstop if t_off is None else min(t_off, tstop)
+        s = delay
+        while s < end:
+            if t_off is not None and s + period / 2 + REF_EDGE > t_off:
+                break
+            starts.append(s)
+            periods.append(period)
+            s += period
+    if not starts or np.any(np.diff(starts) <= 0):
+        raise LogicBenchError(f"reference schedule {ref} gives no rising edges in order before {tstop:g} s")
+    return [behaviour.pwl_pulses("vref refb 0", starts, periods, vdd, REF_EDGE), "rref refb ref 50"]
 
 
 def params_text(params):
@@ -341,21 +354,20 @@ def params_text(params):
 
 
 def deck(case, header, netlist, params, vdd):
+    from . import behaviour
     regs = register_pwls(case.writes, vdd)
     d_in = " ".join(f"d_{n}" for n in IN_VEC)
     d_out = " ".join(f"d_{n}" for n in OUT_VEC)
     lines = [f"* Athalf logic bench, case {case.name}: athalf_ctrl (d_cosim, Verilator) around the model",
              header, netlist, params_text(params), f'.include "{MODEL}"',
              "vsupply vdd 0 {vdd}", "vground vss 0 0"]
-    lines += reference_lines(case.ref, vdd)
+    lines += reference_lines(case.ref, vdd, case.tstop)
     lines += [f"vrst rst 0 {pwl([(0.0, 0), (T_RST, 1)], vdd)}"]
     lines += [f"v{name} {name} 0 {text}" for name, text in regs.items()]
     lines += [
         "xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
         "cload clk_out vss 200f",
-        "cfb50 fb50 vss 5f",
-        "cfb200 fb200 vss 5f",
-        "cclk50 clk50 vss 5f",
+        behaviour.UNLOADED,
         f".model lb_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
         f".model lb_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=100p t_fall=100p)",
         f'.model lb_ctrl d_cosim simulation="{SO}"',

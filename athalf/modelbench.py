@@ -66,6 +66,12 @@ on the transistor blocks at the same corner.
 Every figure here is from the model (behavioural blocks whose figures were measured on
 the transistor blocks at this corner), or from the loop equations with figures measured on
 the transistors, not from a transistor loop.
+Cost of the model's two runs at tt (`signoff sim signoff/athalf.toml model --corner tt`,
+ngspice rusage): the step 32.8 thousand time points, 76 thousand Newton iterations, 2.8 CPU
+s; the cold start 196 thousand points, 506 thousand iterations, 19.0 s (the clean-clone CI run
+at 958135c: 75 thousand, 731 thousand, 31.4 s and 534 thousand, 5.5 million, 287 s, with
+the same block figures, cold start time, band and settled vctrl; step_misfit_pct 1.624
+against 1.649, step_overshoot_pct 18.14 against 18.30, fit_fc_mhz 2.853 against 2.851).
 """
 import math
 import os
@@ -323,7 +329,7 @@ def cold_deck(measured, so_path, vdd):
         lines.append(f"r{name} {name}s {name} 1k")
     lines += [
         "xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
-        "cclk50 clk50 vss 5f", "cfb50 fb50 vss 5f", "cfb200 fb200 vss 5f", "clock lock vss 5f",
+        behaviour.UNLOADED, "clock lock vss 5f",
         ".ic v(xm.vctrl)=0 v(xm.xlf.mid)=0",
         ".option method=trap", f".tran {tmax:.4g} {COLD_T_STOP + COLD_AFTER_LOCK:.6g} 0 {tmax:.4g}",
         ".control", f"pre_osdi {behaviour.osdi()}", f"stop when v(lock) > {vdd / 2}",

@@ -8,7 +8,11 @@
 * athalf.behaviour.model_params(measured), measured = athalf.blockparams.measure(...) at the
 * same corner. A deck also needs: the corner's kit models and the cell lf (the filter is the
 * real block, res_high_po and cap_mim_m3_1), models/behaviour.spice is NOT needed, and
-* build/models/vco.osdi loaded with pre_osdi (athalf_osc, athalf_pacer).
+* build/models/vco.osdi loaded with pre_osdi (athalf_osc, athalf_pacer,
+* athalf_ports, athalf_outs, athalf_pump, athalf_dcc). The levels, the pump and park, the
+* corrector and the output levels are those Verilog-A modules, not behavioural sources: a
+* B-source's expression tree cost ngspice about 3 us an iteration, most of a run's time (the
+* model bench's step run at tt: 4.5 against 3.1 CPU s, ngspice rusage on the same deck).
 *
 * Blocks (each with the transistor block's measured figure that sets it):
 *   bias      bias_en through a delay of m_tbias (blockparams bias_start_s: enable to every
@@ -20,11 +24,14 @@
 *             table's end values outside its span m_vmin..m_vmax (0.40..1.30 V): the model
 *             does not extrapolate past the measured table; its amplitude m_amp and common
 *             mode m_vcm; b0..b3 read as voltages
-*   fbdiv     the oscillator's crossings (outp - outn through an adc_bridge, each crossing
-*             timed within 0.1 ps by athalf_osc's step bound) into an XSPICE divide-by-12
-*             whose delay m_tdiv makes the oscillator crossing to fb edge delay the measured
-*             fb_delay_s; then fb divided by 4 into fb50 (delay m_t50); fb200 is fb
-*             itself (the transistor divider's copy of fb, div3_cmos's aux)
+*   fbdiv     the divide-by-12 of the oscillator's crossings, counted in its phase:
+*             athalf_osc's fbq (high over 6 of each 12 cycles of the phase from m_pfb)
+*             through an adc_bridge (each crossing timed within 0.1 ps by athalf_osc's step
+*             bound), then an XSPICE delay m_tdiv that makes the oscillator crossing to fb
+*             edge delay the measured fb_delay_s; then fb divided by 4 into fb50 (delay
+*             m_t50); fb200 is fb itself (the transistor divider's copy of fb, div3_cmos's
+*             aux). The 2.4 GHz outputs outp and outn are not resolved (no time point at
+*             their crossings): nothing in the model reads them
 *   pfd       two XSPICE D flip-flops clocked by ref and by fb (digital: fb never leaves the
 *             event domain, so its edge is exact), reset by their AND through m_trst; ref is
 *             read by an adc_bridge whose input athalf_pacer paces to m_hfine or less near its
@@ -65,15 +72,15 @@
 * `eprint` gives (fb has no analog node: each analog edge costs the simulator some ten
 * time points).
 * Every XSPICE gate's delay and edge is set here (the code models default to 1 ns).
-* Initial state: global params m_count (the divide-by-12's initial count) and m_phase0
-* (the oscillator's phase at t = 0, cycles) place the first fb edge.
+* Initial state: global params m_pfb (the phase, cycles, at which fb first rises: crossing
+* number m_pfb - 1) and m_phase0 (the oscillator's phase at t = 0, cycles) place the first fb
+* edge; athalf.behaviour.model_params gives m_pfb from a divide-by-12's initial count.
 .subckt athalf_model vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2
 * ---- levels: inputs as fractions of the supply
-Bnbe  nbe  0 V=min(max((V(bias_en)-V(vss))/(V(vdd)-V(vss)),0),1)
-Bnh   nh   0 V=min(max((V(hold)-V(vss))/(V(vdd)-V(vss)),0),1)
-Bnden nden 0 V=0.5*(1+tanh(((V(dcc_en)-V(vss))/(V(vdd)-V(vss))-0.5)/0.05))
-Bcode ncode 0 V=u(V(t0)-V(vss)-0.5*(V(vdd)-V(vss)))+2*u(V(t1)-V(vss)-0.5*(V(vdd)-V(vss)))+4*u(V(t2)-V(vss)-0.5*(V(vdd)-V(vss)))
-Bnref nref 0 V=(V(ref)-V(vss))/(V(vdd)-V(vss))
+* (athalf_ports, models/vco.va: bias_en and hold clamped to 0..1, dcc_en through a tanh step
+* of width 0.05 at half the supply, the trim code t0 + 2 t1 + 4 t2, ref unclamped)
+.model m_ports athalf_ports wden=0.05
+Nports nbe nh nden ncode nref bias_en hold dcc_en t0 t1 t2 ref vdd vss 0 m_ports
 * ---- digital models (every delay and edge set)
 .model m_adc_half adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
 .model m_adc_zero adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)
@@ -83,7 +90,7 @@ Bnref nref 0 V=(V(ref)-V(vss))/(V(vdd)-V(vss))
 .model m_and d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model m_rst d_buffer(rise_delay={m_trst} fall_delay={m_trst})
 .model m_dac_pfd dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise={m_tpulse} t_fall={m_tpulse})
-.model m_div12 d_fdiv(div_factor=12 high_cycles=6 i_count={m_count} rise_delay={m_tdiv} fall_delay={m_tdiv})
+.model m_fbdel d_buffer(rise_delay={m_tdiv} fall_delay={m_tdiv})
 .model m_div4 d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay={m_t50} fall_delay={m_t50})
 .model m_dac_out dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise={m_tout} t_fall={m_tout})
 .model m_hi d_pullup
@@ -93,7 +100,6 @@ Bnref nref 0 V=(V(ref)-V(vss))/(V(vdd)-V(vss))
 Abe  [nbe] [dbe] m_adc_half
 Abd  dbe dben m_bias_del
 Aben [dben] [aben] m_dac_ben
-Bben nben vss V=V(aben)
 * ---- oscillator
 .model m_osc athalf_osc
 + fa0={m_fa0} fa1={m_fa1} fa2={m_fa2} fa3={m_fa3} fa4={m_fa4} fa5={m_fa5} fa6={m_fa6} fa7={m_fa7}
@@ -103,19 +109,19 @@ Bben nben vss V=V(aben)
 + fc0={m_fc0} fc1={m_fc1} fc2={m_fc2} fc3={m_fc3} fc4={m_fc4} fc5={m_fc5} fc6={m_fc6} fc7={m_fc7}
 + fc8={m_fc8} fc9={m_fc9} fc10={m_fc10} fc11={m_fc11} fc12={m_fc12} fc13={m_fc13} fc14={m_fc14} fc15={m_fc15}
 + vmid={m_vmid} vmin={m_vmin} vmax={m_vmax} vth={m_vth} amp={m_amp} vcm={m_vcm} phase0={m_phase0}
-Nosc outp outn vtune b0 b1 b2 b3 nben vss m_osc
-* ---- feedback divider and the divide-by-4 of ref
-Bdiff ndiff 0 V=V(outp)-V(outn)
-Aosc  [ndiff] [dosc] m_adc_zero
-Adiv  dosc dfb m_div12
++ pfb={m_pfb} ndiv=12 nhigh=6 wave=0
+Nosc outp outn fbq vtune b0 b1 b2 b3 nben vss m_osc
+* ---- feedback divider (its count is the oscillator's phase: fbq) and the divide-by-4 of ref
+Aosc  [fbq] [dfbq] m_adc_zero
+Adiv  dfbq dfb m_fbdel
 Adiv4 dfb dfb50 m_div4
 Npref nref 0 m_pace
 Aref  [nref] [dref] m_adc_half
 Aclk4 dref dclk50 m_div4
 Aout  [dfb50 dclk50 dfb] [afb50 aclk50 afb200] m_dac_out
-Bfb50  fb50x  vss V=V(afb50)*(V(vdd)-V(vss))
-Bclk50 clk50x vss V=V(aclk50)*(V(vdd)-V(vss))
-Bfb200 fb200x vss V=V(afb200)*(V(vdd)-V(vss))
+* (athalf_outs, models/vco.va: vss + a (vdd - vss) each, and the bias's level nben = vss + aben)
+.model m_outs athalf_outs
+Nouts fb50x clk50x fb200x nben afb50 aclk50 afb200 aben vdd vss 0 m_outs
 Rfb50  fb50x  fb50  50
 Rclk50 clk50x clk50 50
 Rfb200 fb200x fb200 50
@@ -128,8 +134,9 @@ Aand [dup ddn] dboth m_and
 Adel dboth drst m_rst
 Aud  [dup ddn] [aup adn] m_dac_pfd
 * ---- pump and hold park (currents into vctrl)
-Bpump vss vctrl I={m_icp}*V(nben)*(1+{m_lsb}*(V(ncode)-4))*(1-V(nh))*(V(aup)*0.5*(1+tanh(({m_vupmax}-V(vctrl)+V(vss))/{m_vfade}+1.0986123))-V(adn)*0.5*(1+tanh((V(vctrl)-V(vss)-{m_vdnmin})/{m_vfade}+1.0986123)))
-Bpark vss vctrl I=V(nh)*V(nben)*{m_ipark}*tanh({m_gpark}*({m_vpark}-V(vctrl)+V(vss))/{m_ipark})
+.model m_pump athalf_pump icp={m_icp} lsb={m_lsb} vupmax={m_vupmax} vdnmin={m_vdnmin} vfade={m_vfade}
++ ipark={m_ipark} gpark={m_gpark} vpark={m_vpark}
+Npump vctrl vss aup adn nben ncode nh 0 m_pump
 * ---- loop filter: the real block, and the varactors', pump's and wires' capacitance
 xlf vctrl vss lf
 Cx  vctrl vss {m_cx}
@@ -137,9 +144,7 @@ Rt  vctrl vtune {m_rt}
 Cvar vtune vss {m_cvar}
 * ---- corrector: a first-order loop in duty
 Cdcc nerr 0 {m_cdcc}
-Bdet 0 nerr I=V(nben)*V(nden)*(-{m_gdet})*(V(nduty)-{m_d0})
-Bbyp nerr 0 I=(1-V(nden))*{m_cdcc}/{m_tbyp}*V(nerr)
-Bduty nduty 0 V=min(max({m_draw}+{m_kdcc}*V(nerr),0.02),0.98)
-Bclk clkx vss V=V(nben)*V(nduty)*(V(vdd)-V(vss))
+.model m_dcc athalf_dcc gdet={m_gdet} d0={m_d0} cdcc={m_cdcc} tbyp={m_tbyp} draw={m_draw} kdcc={m_kdcc}
+Ndcc nerr nduty clkx nben nden vdd vss 0 m_dcc
 Rclk clkx clk_out 50
 .ends athalf_model

@@ -695,19 +695,30 @@ def test_model_frequency_holds_the_table_ends_outside_its_span():
 
 
 def _pump_factor(v, params):
-    """The model pump's up and dn factors at vctrl V (vss 0, every other factor 1), from
-    models/athalf_model.spice's own Bpump expression with PARAMS filled in."""
+    """The model pump's up and dn factors at vctrl V (vss 0, every other factor 1), from the
+    model's own pump: athalf_pump's equations in models/vco.va with the parameters that
+    models/athalf_model.spice's m_pump line gives it, PARAMS (m_*) filled in."""
     import re
-    text = (corners.ROOT / "models/athalf_model.spice").read_text()
-    expr = re.search(r"^Bpump vss vctrl I=(.*)$", text, re.M)[1]
-    for name, value in params.items():
-        expr = expr.replace("{" + name + "}", repr(value))
+    model = (corners.ROOT / "models/athalf_model.spice").read_text()
+    card = re.search(r"^\.model m_pump athalf_pump (.*(?:\n\+.*)*)", model, re.M)[1].replace("\n+", " ")
+    values = {}
+    for name, expr in re.findall(r"(\w+)=\{(m_\w+)\}", card):
+        values[name] = params[expr]
+    va = (corners.ROOT / "models/vco.va").read_text()
+    body = va[va.index("module athalf_pump"):]
+    body = body[body.index("analog begin") + len("analog begin"):body.index("endmodule")]
+    body = body.split("I(vctrl, vss)")[0]
+    statements = [s.strip() for s in body.replace("\n", " ").split(";") if s.strip()]
     out = []
     for up, dn in ((1.0, 0.0), (0.0, 1.0)):
-        nodes = {"nben": 1.0, "ncode": 4.0, "nh": 0.0, "aup": up, "adn": dn, "vctrl": v,
-                 "vss": 0.0, "vdd": 1.8}
-        e = re.sub(r"V\((\w+)\)", lambda m_: repr(nodes[m_[1]]), expr)
-        out.append(abs(eval(e, {"tanh": math.tanh})))
+        nodes = {"ben": 1.0, "code": 4.0, "hold": 0.0, "up": up, "dn": dn}
+        scope = {"tanh": math.tanh, **values}
+        for s in statements:
+            name, expr = (x.strip() for x in s.split("=", 1))
+            expr = expr.replace("V(vctrl, vss)", repr(v))
+            expr = re.sub(r"V\((\w+), gnd\)", lambda m_: repr(nodes[m_[1]]), expr)
+            scope[name] = eval(expr, scope)
+        out.append(abs(scope["pump"]))
     return out
 
 
@@ -759,9 +770,26 @@ def test_model_params_define_every_name_the_model_uses():
 def test_model_params_take_overrides_and_refuse_unknown_ones():
     import re
     text = behaviour.model_params(measured_model(), m_count=5, m_phase0=0.25)
-    assert re.search(r"m_count=5\b", text) and re.search(r"m_phase0=0.25\b", text)
+    # the divider's initial count 5: fb rises first on crossing number 7, at the phase 8
+    assert re.search(r"m_pfb=8\b", text) and re.search(r"m_phase0=0.25\b", text)
+    assert "m_count" not in text
     with pytest.raises(behaviour.BehaviourError, match="no model parameter"):
         behaviour.model_params(measured_model(), m_nonsense=1)
+
+
+@pytest.mark.parametrize("count, pfb", [(0, 1), (1, 12), (11, 2), (6, 7)])
+def test_model_params_put_fb_on_the_crossing_that_the_count_gives(count, pfb):
+    """first_edge's count m_count: fb rises on the oscillator's rising crossing number
+    (12 - count) mod 12, which athalf_osc's phase reaches at that number plus one."""
+    import re
+    text = behaviour.model_params(measured_model(), m_count=count)
+    assert float(re.search(r"m_pfb=([-+0-9.eE]+)", text)[1]) == pfb
+
+
+@pytest.mark.parametrize("count", [12, -1, float("nan")])
+def test_model_params_refuse_a_count_outside_the_divider(count):
+    with pytest.raises((behaviour.BehaviourError, ValueError)):
+        behaviour.model_params(measured_model(), m_count=count)
 
 
 @pytest.mark.parametrize("change", [{"icp_gain_a": float("nan")}, {"park_v": "high"},
@@ -904,3 +932,4 @@ def test_rusage_reads_the_last_of_each_figure():
 def test_rusage_fails_on_a_missing_or_garbled_line(log):
     with pytest.raises(behaviour.BehaviourError):
         behaviour.rusage(log)
+
