@@ -239,17 +239,29 @@ def reference(tdel, period0, period1, t_step, tstop, vdd, edge=TEDGE):
     return pwl_pulses("vref refsrc 0", starts, periods, vdd, edge), np.array(starts)
 
 
+PWL_GRID = 1e-15     # s: the grid of every pwl vertex time that pwl_pulses writes
+
+
+def on_grid(t, grid=PWL_GRID):
+    """The time T (s) rounded to GRID, as a pwl vertex's text (15 significant digits)."""
+    return f"{round(t / grid) * grid:.15g}"
+
+
 def pwl_pulses(head, starts, periods, vdd, edge):
     """A pwl source HEAD ("vNAME n+ n-") of rail to rail pulses: each rises from 0 at its
     start over EDGE and falls half its period later over EDGE. A pwl, not a pulse source:
     ngspice's pulse source missed the breakpoint at the end of some 5 ps rises (at the 2nd,
     4th and 12th of 21 reference edges of a model run), where the simulator then stepped over
     the whole edge and the model's PFD read the reference up to a step late
-    (doc/failures/model_reference_pulse.md). Every pwl vertex is a breakpoint."""
+    (doc/failures/model_reference_pulse.md). Every pwl vertex is a breakpoint, and each is
+    written on a 1 fs grid (PWL_GRID): starts summed period by period carry a rounding
+    error of some 1e-19 s, and a vertex that far from another source's breakpoint at the
+    same instant (a register write at 10.2 us) stalled the simulator there, time standing
+    still with no error (doc/failures/model_phase_node.md)."""
     points = [] if starts and starts[0] == 0 else ["0 0"]
     for s, period in zip(starts, periods):
-        points += [f"{s:.15g} 0", f"{s + edge:.15g} {vdd}",
-                   f"{s + period / 2:.15g} {vdd}", f"{s + period / 2 + edge:.15g} 0"]
+        points += [f"{on_grid(s)} 0", f"{on_grid(s + edge)} {vdd}",
+                   f"{on_grid(s + period / 2)} {vdd}", f"{on_grid(s + period / 2 + edge)} 0"]
     lines = [f"{head} pwl("]
     for k in range(0, len(points), 8):
         lines.append("+ " + " ".join(points[k:k + 8]))

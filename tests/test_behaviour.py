@@ -933,3 +933,19 @@ def test_rusage_fails_on_a_missing_or_garbled_line(log):
     with pytest.raises(behaviour.BehaviourError):
         behaviour.rusage(log)
 
+
+
+def test_pwl_pulses_vertices_land_on_the_femtosecond_grid():
+    # starts summed period by period, as the references' are: 4080 x 2.5 ns carries a
+    # rounding error of about 3e-19 s, which the vertex must not keep
+    starts, t = [], 0.0
+    for _ in range(2041):
+        starts.append(t)
+        t += 5e-9
+    assert starts[2040] != 1.02e-05
+    text = behaviour.pwl_pulses("vref r 0", starts, [5e-9] * len(starts), 1.8, 5e-12)
+    assert " 1.02e-05 0" in text and " 1.0200005e-05 1.8" in text
+    assert "1.02000000000" not in text
+    # a vertex between grid points goes to the nearer one, not always down
+    assert behaviour.on_grid(1.0000006e-9) == "1.000001e-09"
+    assert behaviour.on_grid(1.0000004e-9) == "1e-09"

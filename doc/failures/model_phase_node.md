@@ -31,4 +31,13 @@ run's tt parameters, the oscillator table reduced to three vctrl points).
 no error, while the same deck ran to its end at a maximum step of 0.283 ns (22 s), and with
 the phase node's current of order 1 A at 1 ns (43 s). The logic bench now steps at most
 0.28 ns, as the model bench's runs do (0.6 over the lowest band's frequency); the cause of
-the stall is not found: a run that stands still would hang its bench.
+the stall was not found then, and in the clean-clone CI run at bed5f25 the same case stood
+still at 10.2 us at 0.28 ns (28 CPU minutes on one time, the run stopped by hand).
+
+**The stall's cause.** The reference's pwl vertices are sums of periods (start + k x 2.5 ns)
+written with 15 digits, so they carry the sum's rounding error: 1.02000000000003e-05 where
+the register write's address line falls at 1.02e-05 (and 1.02050000000003e-05 against the
+write strobe's 1.0205e-05). Two breakpoints 3e-19 s apart stopped the simulator's time there,
+with no error. With every vertex of behaviour.pwl_pulses rounded to a 1 fs grid (on_grid), the
+CI run's bypass deck ran its 10.6 us to the end (rounded by a script on a copy of the deck,
+run outside the bench).
