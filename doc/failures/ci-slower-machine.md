@@ -50,3 +50,28 @@ reference cycles to settle and 48 after the reference step, about 40 minutes a c
 about 2250 CPU seconds a corner of ngspice. The start's offset from the loop equations'
 plan (doc/failures/loop-start-off-its-plan.md) costs 25 to 60 of those cycles. CI's wall and
 CPU time on this machine are in the README.
+
+## A second attempt at CI's bars
+
+Cuts made after that run, each checked against the recorded figures of the clean-clone CI
+run at 958135c (the costs are ngspice CPU seconds on the same deck before and after):
+
+- The loop bench settles on the rest offset (doc/failures/loop-settle-at-a-turn.md):
+  80 / 130 / 120 reference cycles at tt / ss_hot / ff_cold against 110 / 150 / 140; at tt the
+  closed loop to the step 991 s of CPU against 1636 s.
+- Block parameters measure at the park voltage only the codes the search counts (and the
+  bands it ends on), the others from the LC band law as stated stand-ins, and the park deck in
+  three runs (at tt 412 s to 220 s, every figure the benches use unchanged); the budget asks
+  for the lock band alone at the outer points (table "lock").
+- The behavioural model: the divider counted in the oscillator's phase, the phase node
+  holding its excess over 2.4 GHz t with its current in uA (about 2.5 Newton iterations a
+  point against 10), levels and pump as Verilog-A modules; the model bench's cold start 19 s
+  against 287 s at tt, the logic bench's eight cases 202 s against 1848 s
+  (doc/failures/model_phase_node.md). The first CI run of these (bed5f25) stood still in the
+  logic bench's bypass case (a reference vertex 3e-19 s from a register write's breakpoint)
+  and was stopped by hand; fixed by the 1 fs vertex grid.
+- The oscillator bench: a differential start-up kick, holds let go over 1 ns, window 5 to
+  10 ns, KLU (20 % fewer time points; the doubled-MSB fault caught again,
+  doc/failures/vco-bench-fault-slow-start.md); the corrector bench on KLU (8 %).
+- The budget's kicked transient at 100 steps a cycle on KLU (952 s to 437 s; jitter
+  0.5166 ps against 0.5154 ps), the corrector's thresholds in three sweeps.
