@@ -144,9 +144,10 @@ T_CLOSE = 3e-6                   # override: loop closed within this of the rele
 # with 50 ps edges, 63526 and 31.7 s with 5 ps, ngspice rusage on the same deck)
 REF_EDGE = 5e-12                 # equal to athalf.behaviour.M_REF_EDGE (tests/test_logicbench.py)
 # largest time step: as the model bench's runs (0.6 over the table's lowest frequency, 2.1
-# GHz at tt). With 1 ns, the model's steps of up to 1 ns between edges and the fine ones at
-# an edge left the bypass case's time standing at 10.205 us (the register write's edge) with
-# no error (doc/failures/model_phase_node.md)
+# GHz at tt). The bypass case's time once stood still at a register write's edge (10.2 us)
+# with no error, at 1 ns and again at 0.28 ns: the cause was a reference pwl vertex 3e-19 s
+# from that write's breakpoint, fixed where the vertices are written
+# (athalf.behaviour.pwl_pulses, doc/failures/model_phase_node.md), not by this step
 TMAX = 0.28e-9
 
 # Addresses and the order of the cosim wrapper's vectors (rtl/athalf_ctrl_cosim.sv).

@@ -32,7 +32,8 @@ no error, while the same deck ran to its end at a maximum step of 0.283 ns (22 s
 the phase node's current of order 1 A at 1 ns (43 s). The logic bench now steps at most
 0.28 ns, as the model bench's runs do (0.6 over the lowest band's frequency); the cause of
 the stall was not found then, and in the clean-clone CI run at bed5f25 the same case stood
-still at 10.2 us at 0.28 ns (28 CPU minutes on one time, the run stopped by hand).
+still at 10.2 us at 0.28 ns (28 CPU minutes without getting past it; that CI run was
+stopped by hand).
 
 **The stall's cause.** The reference's pwl vertices are sums of periods (start + k x 2.5 ns)
 written with 15 digits, so they carry the sum's rounding error: 1.02000000000003e-05 where
