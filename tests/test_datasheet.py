@@ -1,0 +1,105 @@
+"""The datasheet's tables (athalf/datasheet.py) on small typed-in runs (tests/cases/datasheet)."""
+import pytest
+
+from athalf import datasheet as ds
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases" / "datasheet"
+BW = {"name": "bandwidth", "figure": "model.bandwidth_mhz", "min": 3, "max": 6, "unit": "MHz",
+      "about": "Closed-loop bandwidth (model)"}
+DUTY = {"name": "duty", "figure": "dcc.duty_error_pct", "max": 1.0, "unit": "%", "about": "Duty",
+        "samples": 2, "corners": ["tt"]}
+RANGE = {"name": "duty_range_low", "figure": "dcc.range_low_pct", "unit": "%", "about": "Range",
+         "stretch": True, "corners": ["tt"]}
+
+
+def test_margin_each_side():
+    assert ds.margin(4.5, BW) == pytest.approx(1.5)    # nearer the top: 6 - 4.5
+    assert ds.margin(3.5, BW) == pytest.approx(0.5)    # nearer the bottom: 3.5 - 3
+    assert ds.margin(7.0, BW) == pytest.approx(-1.0)   # outside: negative
+    assert ds.margin(0.4, DUTY) == pytest.approx(0.6)
+    assert ds.margin(1.0, RANGE) is None
+    assert ds.status(7.0, BW) == "MISSED" and ds.status(5.0, BW) == "met"
+
+
+def test_worst_in_both_orders():
+    a, b = (0.3, "%", "tt", 1), (1.2, "%", "tt", 2)
+    assert ds.worst_of([a, b], DUTY) == b
+    assert ds.worst_of([b, a], DUTY) == b
+    lo, hi = (3.1, "MHz", "tt", None), (5.5, "MHz", "tt", None)
+    assert ds.worst_of([lo, hi], BW) == lo and ds.worst_of([hi, lo], BW) == lo
+    with pytest.raises(ValueError):
+        ds.worst_of([a], RANGE)
+
+
+def test_values_and_log_known_answer():
+    values = ds.read_values(CASES / "values.csv")
+    assert ("duty", "tt sample 2", 0.258, "%") in values
+    figures = ds.parse_log((CASES / "model_tt.log").read_text(), "model_tt")
+    assert figures == {"op_band": 7.0, "op_vctrl_v": 0.818, "bandwidth_mhz": 4.6}
+    assert ds.where_label("tt sample 4") == ("tt", 4)
+    assert ds.where_label("ss_hot_sample_12") == ("ss_hot", 12)
+    assert ds.where_label("ff_cold") == ("ff_cold", None)
+
+
+def test_garbled_and_missing_inputs_fail(tmp_path):
+    with pytest.raises(ds.DatasheetError):
+        ds.read_values(tmp_path / "values.csv")
+    bad = tmp_path / "bad.csv"
+    bad.write_text("row,where,value,unit\nduty,tt,1.0x,%\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.read_values(bad)
+    bad.write_text("name,corner,value\nduty,tt,1.0\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.read_values(bad)
+    with pytest.raises(ds.DatasheetError):
+        ds.parse_log("bandwidth_mhz = four\n", "log")
+    with pytest.raises(ds.DatasheetError):
+        ds.where_label("typical")
+    with pytest.raises(ds.DatasheetError):
+        ds.read_logs(tmp_path / "spec")
+    with pytest.raises(ds.DatasheetError):
+        ds.figure({"model": {"tt": {}}}, "model", "tt", "op_band")
+    with pytest.raises(ds.DatasheetError):
+        ds.fill("no markers here", "rows", "| a |", "run")
+
+
+def test_rows_table_worst_sample_and_operating_point():
+    values = ds.read_values(CASES / "values.csv")
+    logs = {"model": {c: {"op_band": 7, "op_vctrl_v": 0.8} for c in ds.CORNERS},
+            "dcc": {"tt_sample_1": {}, "tt_sample_2": {}}}
+    table = ds.rows_table(values, {"bandwidth": BW, "duty": DUTY, "duty_range_low": RANGE}, logs)
+    lines = table.splitlines()
+    duty = [line for line in lines if line.startswith("| Duty")]
+    assert len(duty) == 1 and "tt sample 1 (worst of 2)" in duty[0] and "MISSED" in duty[0]
+    bw_ss = [line for line in lines if "| ss_hot |" in line][0]
+    assert "| 3.2 |" in bw_ss and "| 0.2 |" in bw_ss and "band 7" in bw_ss
+    rng = [line for line in lines if line.startswith("| Range")][0]
+    assert "34.979 to 36.5" in rng
+
+
+def test_fill_replaces_between_markers():
+    start, end = ds.markers("rows")
+    text = f"intro\n{start}\nold table\n{end}\ntail\n"
+    out = ds.fill(text, "rows", "| new |", "the run")
+    assert "old table" not in out and "| new |" in out and "the run" in out and out.endswith("tail\n")
+
+
+def test_jitter_and_lock_tables_known_answer():
+    budget = {f"share_{s}_pct": 20.0 for s in ds.JITTER_SOURCES}
+    budget.update({f"jitter_{s}_fs": 200.0 + k for k, s in enumerate(ds.JITTER_SOURCES)})
+    budget.update(jitter_rms_ps=0.5123, pn_100k_dbc_hz=-100, pn_1m_dbc_hz=-110, pn_10m_dbc_hz=-130)
+    table = ds.jitter_table({"budget": {"tt": budget}})
+    assert "| oscillator | 20.00 | 203.0 |" in table and "| 512.3 |" in table
+    assert "-110.0 dBc/Hz at 1 MHz" in table
+    del budget["jitter_pump_fs"]
+    with pytest.raises(ds.DatasheetError):
+        ds.jitter_table({"budget": {"tt": budget}})
+    loop = {c: {"band": 7, "vctrl_final_v": 0.8, "cycles_run": 90, "static_phase_error_ps": 13.5,
+                "static_phase_error_raw_ps": 13.5, "rest_offset_ps": 11.9, "lock_wander_ps": 0.75,
+                "ref_spur_dbc": -91.3, "f_lock_ppm": 7.2} for c in ds.CORNERS}
+    loop["tt"]["power_mw"] = 14.105
+    lines = ds.lock_table({"loop": loop}).splitlines()
+    assert any(line.startswith("| supply power (mW) | 14.105 | - | - |") for line in lines)
+    del loop["ss_hot"]["rest_offset_ps"]
+    with pytest.raises(ds.DatasheetError):
+        ds.lock_table({"loop": loop})
