@@ -20,6 +20,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from . import readme
 from .corners import ROOT
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -352,11 +353,12 @@ def markers(name):
 
 
 def fill(text, name, table, run):
+    """TEXT with table NAME's block replaced by TABLE and the line naming RUN."""
     start, end = markers(name)
-    if start not in text or end not in text:
-        raise DatasheetError(f"the datasheet lacks the markers of table {name}")
-    block = f"{start}\nGenerated from `{run}`.\n\n{table.strip()}\n{end}"
-    return re.sub(re.escape(start) + ".*?" + re.escape(end), lambda _: block, text, flags=re.S)
+    try:
+        return readme.between(text, start, end, f"Generated from `{run}`.\n\n{table.strip()}")
+    except ValueError as error:
+        raise DatasheetError(f"the datasheet's table {name}: {error}") from None
 
 
 def main(argv):

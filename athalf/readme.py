@@ -26,14 +26,20 @@ def markers(name):
     return start, f"<!-- end of results {name} -->"
 
 
+def between(text, start, end, body):
+    """TEXT with what lies between the marker lines START and END replaced by BODY;
+    ValueError when a marker is missing."""
+    if start not in text or end not in text:
+        raise ValueError(f"the text lacks the marker {start if start not in text else end!r}")
+    block = f"{start}\n{body.strip()}\n{end}"
+    return re.sub(re.escape(start) + ".*?" + re.escape(end), lambda _: block, text, flags=re.S)
+
+
 def fill(text, name, table, run):
     """TEXT with NAME's block replaced by TABLE and the line naming RUN; ValueError when
     the markers are missing."""
     start, end = markers(name)
-    if start not in text or end not in text:
-        raise ValueError(f"README.md lacks the results markers of {name}")
-    block = f"{start}\nFrom `{run}`. {CONFIGS[name]}\n\n{table.strip()}\n{end}"
-    return re.sub(re.escape(start) + ".*?" + re.escape(end), lambda _: block, text, flags=re.S)
+    return between(text, start, end, f"From `{run}`. {CONFIGS[name]}\n\n{table.strip()}")
 
 
 def main(argv):
