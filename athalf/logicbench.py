@@ -127,6 +127,8 @@ TARGET = F_REF * N_DIV           # 2.40 GHz
 T_RST = 100e-9                   # reset release
 T_COLD = 12e-6                   # the specification's cold start to lock, row 7
 BAND_TOL = 0                     # codes: band found against the search rule's (athalf.search)
+SPLIT = 2.0                      # counts: the nearer of two is certain at this distance split
+SPLIT_ABOVE = 1.0                # counts: the code above, farther, is never taken at this split
 T_JUMP = 10.0e-6                 # relock: reference jump
 JUMP = 0.06                      # relock: the new 12-fold reference above the band's top
 MISS = 0.002                     # out_of_reach: band 15 at 0.40 V this far above 2.40 GHz
@@ -149,6 +151,13 @@ REF_EDGE = 5e-12                 # equal to athalf.behaviour.M_REF_EDGE (tests/t
 # from that write's breakpoint, fixed where the vertices are written
 # (athalf.behaviour.pwl_pulses, doc/failures/model_phase_node.md), not by this step
 TMAX = 0.28e-9
+
+# The model's fb (models/athalf_model.spice: the divide-by-12 of the oscillator's crossings,
+# a digital node with exact event times), written to the VCD beside the logic's nodes: the
+# oscillator's frequency is N_DIV over its period
+FB_NODE = "xm.dfb"
+W_SEARCH = search.N_WINDOW / search.F_CLK   # a search window, 1.28 us
+T_AT_CLOSE = 40e-9               # the span after the loop's close that gives its frequency
 
 # Addresses and the order of the cosim wrapper's vectors (rtl/athalf_ctrl_cosim.sv).
 A_CTRL, A_TRIM, A_STATUS, A_COUNT = 0, 1, 2, 3
@@ -232,6 +241,31 @@ def scale_midway(f_park, target=TARGET):
     return float(target / mids[k]), k
 
 
+def scale_off_centre(f_park, target=TARGET):
+    """Case midway_off: (factor, k) that puts TARGET between bands k and k + 1 at the park
+    voltage (F_PARK, 16 values; k the pair of scale_midway) near band k + 1, the code above
+    the code found (one band lower in frequency), a quarter of the way from it to the SPLIT
+    line: its distance from band k + 1 (ideal counts) is (s - SPLIT) / 4 and from band k
+    s - (s - SPLIT) / 4, s the step between them once scaled, so the two distances differ by
+    (s + SPLIT) / 2, (s - SPLIT) / 2 counts beyond SPLIT: only band k + 1 passes
+    (search_bands). This is the side where the farther band is the code found, the pick that
+    only the SPLIT line excludes. Band k + 1 counts 255 or 256 by fb200's phase: kept, it is
+    the code found and ends the search against band k + 2, 2 or more counts farther; not
+    kept, band k (258 or 259) is found and the nearer-of-two step must take the code above.
+    Either way band k is a wrong pick. Raises when the step is not above SPLIT (no place
+    where only the nearer passes)."""
+    _, k = scale_midway(f_park, target)
+    f = np.asarray(f_park, dtype=float)
+    x = f / target * search.COUNT_NOMINAL                    # unscaled ideal counts
+    step = x[k] - x[k + 1]
+    # factor: 256 - factor x[k + 1] = (factor step - SPLIT) / 4
+    factor = (search.COUNT_NOMINAL + SPLIT / 4) / (x[k + 1] + step / 4)
+    if factor * step <= SPLIT:
+        raise LogicBenchError(f"bands {k} and {k + 1} are {factor * step:.2f} counts apart: "
+                              f"no place where only the nearer passes")
+    return float(factor), k
+
+
 def scale_out_of_reach(table, margin=None):
     """Case out_of_reach: the factor that puts band 15's frequency at the table's lowest vctrl
     point (the bottom of the pump's output range, 0.40 V) MARGIN (default MISS) above TARGET:
@@ -251,22 +285,71 @@ def park_frequencies(measured, factor=1.0):
     return np.array([factor * behaviour.model_frequency(measured, b, park) for b in range(16)])
 
 
+def count_offsets(f_park, target=TARGET):
+    """Each band's ideal search count less the nominal (counts, real-valued: 256 f / TARGET -
+    256) for bands at F_PARK (16 values) and the reference TARGET / 12."""
+    f = np.asarray(f_park, dtype=float)
+    if f.shape != (16,) or not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise LogicBenchError("park frequencies must be 16 positive finite values")
+    return search.COUNT_NOMINAL * (f / target - 1.0)
+
+
+def search_pair(f_park, target=TARGET):
+    """The two codes between which TARGET lies at the park voltage: (k, k + 1), k the highest
+    code whose frequency is TARGET or more and k + 1 the code above it, one band lower in
+    frequency (the search's code found and code above for ideal counts); (0, 1) when the
+    whole bank is below TARGET, (15,) when it is above."""
+    x = count_offsets(f_park, target)
+    if np.any(np.diff(x) >= 0):
+        raise LogicBenchError("park frequencies must fall with the code")
+    high = [c for c in range(16) if x[c] >= 0]
+    if not high:
+        return (0, 1)
+    return (15,) if high[-1] == 15 else (high[-1], high[-1] + 1)
+
+
 def search_bands(f_park, target=TARGET):
     """The codes the logic's search may end on for bands at F_PARK and the reference
-    TARGET / 12 (athalf.search on the frequencies scaled to its 2.40 GHz): the rule's code,
-    and both of its two candidates (the code found and the one above) where their ideal
-    counts lie within one count of equidistant from the nominal, since the logic's counts
-    may each be one higher than the rule's. Returns (result, sorted codes)."""
+    TARGET / 12 (athalf.search on the frequencies scaled to its 2.40 GHz). A window's count
+    is floor(x) or floor(x) + 1 for the ideal count x (by fb200's phase at its two samples),
+    so each count is off x by less than one, and the sum of the two that the nearer-of-two
+    step compares is off the ideal sum by less than two. Of the pair that brackets TARGET
+    (search_pair: the code found, above TARGET, and the code above it, below), the nearer is
+    taken whenever the two distances from TARGET differ by SPLIT = 2 counts or more. Under
+    that, the code found, when farther, may be taken (the split under 2 counts); the code
+    above, when farther, only with the split under SPLIT_ABOVE = 1 count: the rule takes it
+    only when its count is strictly nearer, which needs the two counts' sum 513 or more, and
+    that sum is under the ideal sum + 2 (a tie keeps the code found). At the bank's low end
+    (the pair 0, 1 both below TARGET) the farther, code 1, may be taken with the step under
+    SPLIT. Returns (the rule's result on ideal counts, sorted codes); the rule's own code is
+    always among them (LogicBenchError otherwise)."""
     f = np.asarray(f_park, dtype=float) * (search.F_TARGET / target)
     r = search.search(f)
-    codes = {r.code}
-    if r.found < 15:
-        x = f / (search.F_TARGET / search.COUNT_NOMINAL)
-        a = abs(x[r.found] - search.COUNT_NOMINAL)
-        b = abs(x[r.found + 1] - search.COUNT_NOMINAL)
-        if abs(a - b) <= 1.0:
-            codes |= {r.found, r.found + 1}
+    pair = search_pair(f_park, target)
+    x = count_offsets(f_park, target)
+    d = np.abs(x)
+    near = min(pair, key=lambda c: d[c])
+    codes = {near}
+    if len(pair) == 2:
+        far = pair[1] if near == pair[0] else pair[0]
+        bracket = x[pair[0]] >= 0 > x[pair[1]]
+        line = SPLIT_ABOVE if far == pair[1] and bracket else SPLIT
+        if abs(d[pair[0]] - d[pair[1]]) < line:
+            codes.add(far)
+    if r.code not in codes:
+        raise LogicBenchError(f"the rule's code {r.code} is not among the codes {sorted(codes)} "
+                              f"allowed for the pair {pair}")
     return r, sorted(codes)
+
+
+def count_split(f_park, target=TARGET):
+    """|D_a - D_b|: how far apart (counts) the distances from TARGET of the two codes of
+    search_pair are; None for an end of the bank with one code."""
+    pair = search_pair(f_park, target)
+    if len(pair) == 1:
+        return None
+    d = np.abs(count_offsets(f_park, target))
+    return float(abs(d[pair[0]] - d[pair[1]]))
 
 
 # ----------------------------------------------------------------------------- the deck
@@ -378,7 +461,7 @@ def deck(case, header, netlist, params, vdd):
         + "] lb_dac",
     ]
     lines += [f"rlogic_{n} o_{n} {n} 1k" for n in TO_MODEL]
-    vcd_nodes = " ".join(f"d_{n}" for n in ["rst"] + OUT_VEC)
+    vcd_nodes = " ".join([f"d_{n}" for n in ["rst"] + OUT_VEC] + [FB_NODE])
     lines += [
         ".option method=trap",
         f".tran {TMAX:g} {case.tstop:.12g} 0 {TMAX:g}",
@@ -621,15 +704,17 @@ def judge(case, events, t_end):
     def add(check, ok, detail):
         checks.append((check, bool(ok), detail))
 
-    if name in ("cold_start", "relock", "override", "bypass", "midway"):
+    if name in ("cold_start", "relock", "override", "bypass", "midway", "midway_off"):
         add("lock_in_time", first is not None and first - T_RST <= T_COLD,
             f"{fig['lock_us']:.3f} us" if first is not None else "no lock")
         add("no_cal_fail", not fail_up, "ok" if not fail_up else f"cal_fail at {fail_up[0] * 1e6:.3f} us")
-    if name in ("cold_start", "bypass", "relock", "midway"):
+    if name in ("cold_start", "bypass", "relock", "midway", "midway_off"):
         band = word(events, ["b3", "b2", "b1", "b0"], first) if first is not None else None
         fig["band"] = band
         fig["band_search"] = info["search"]
         fig["band_nearest"] = info["nearest"]
+        if "split" in info:
+            fig["count_split"] = info["split"]
         add("band_near", band_ok(band, info["bands"]),
             f"band {band} at lock, the search rule's {info['bands']}, the table's nearest {info['nearest']}")
     if name == "cold_start":
@@ -655,6 +740,8 @@ def judge(case, events, t_end):
             fig["band_after"] = word(events, ["b3", "b2", "b1", "b0"], again)
             fig["band_after_nearest"] = info["nearest_after"]
             fig["band_after_search"] = info["search_after"]
+            if "split_after" in info:
+                fig["count_split_after"] = info["split_after"]
         add("relock_in_time", again is not None and again - loss <= T_COLD,
             f"{fig['relock_us']:.3f} us after the fall" if again is not None else "no relock")
         add("band_after_near", again is not None and band_ok(fig.get("band_after"), info["bands_after"]),
@@ -707,6 +794,74 @@ def judge(case, events, t_end):
     return checks, fig
 
 
+# ----------------------------------------------------------------------------- the output
+
+def mean_frequency(fb, t0, t1):
+    """The oscillator's mean frequency (Hz) over [T0, T1] from the changes FB of the model's
+    fb (the divide-by-12 of its crossings): N_DIV (n - 1) / (last - first) over the n rising
+    edges of fb inside; LogicBenchError with fewer than two."""
+    edges = sorted(t for t in rises(fb) if t0 <= t <= t1)
+    if len(edges) < 2:
+        raise LogicBenchError(f"fb has {len(edges)} rising edges from {t0 * 1e6:.3f} to {t1 * 1e6:.3f} us")
+    return N_DIV * (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def trial_frequencies(events, t_end):
+    """The oscillator's mean frequency in each search window up to T_END (the search's end):
+    [(band, Hz)] in the order of the trials. A window is the W_SEARCH before each band change
+    after the release (each trial's window ends with the change to the next trial) and before
+    T_END itself (the last window ends there, with a change to the code taken or none)."""
+    ends = []
+    for t in sorted({t for t, _ in band_changes(events) if T_RST + T_KNOWN < t <= t_end} | {t_end}):
+        if not ends or t - ends[-1] > T_APPLY:
+            ends.append(t)
+    out = []
+    for t in ends:
+        band = word(events, ["b3", "b2", "b1", "b0"], t - W_SEARCH / 2)
+        out.append((band, mean_frequency(events["fb"], t - W_SEARCH, t)))
+    return out
+
+
+def output_figures(case, events, t_end):
+    """The model oscillator's frequency while the loop is not locked, from the fb events:
+    (figures, comment lines). cold_start: the least and greatest trial-band frequency of the
+    search (search_f_min_ghz, search_f_max_ghz, and each one's offset from 2.40 GHz in %,
+    search_f_min_pct, search_f_max_pct) and at the loop's close (close_f_ghz, close_pct: the
+    T_AT_CLOSE after hold falls); cal_fail_*: the frequency held after cal_fail (fail_f_ghz,
+    fail_pct: from T_APPLY after cal_fail rises to T_END). A figure whose span never came
+    (no close, no cal_fail) is None."""
+    fig, notes = {}, []
+    if not events.get("fb"):
+        raise LogicBenchError("no events of the model's fb")
+
+    def pct(f):
+        return (f / TARGET - 1) * 100
+
+    if case.name == "cold_start":
+        close = _first(falls(events["hold"]), T_RST)
+        keys = ["search_f_min_ghz", "search_f_min_pct", "search_f_max_ghz", "search_f_max_pct",
+                "close_f_ghz", "close_pct"]
+        fig.update({k: None for k in keys})
+        if close is not None:
+            trials = trial_frequencies(events, close)
+            lo = min(f for _, f in trials)
+            hi = max(f for _, f in trials)
+            f_close = mean_frequency(events["fb"], close, close + T_AT_CLOSE)
+            fig.update(search_f_min_ghz=lo / 1e9, search_f_min_pct=pct(lo), search_f_max_ghz=hi / 1e9,
+                       search_f_max_pct=pct(hi), close_f_ghz=f_close / 1e9, close_pct=pct(f_close))
+            notes.append("trial windows: " + ", ".join(f"band {b} {f / 1e9:.4f} GHz ({pct(f):+.2f} %)"
+                                                       for b, f in trials))
+            notes.append(f"loop closed at {(close - T_RST) * 1e6:.3f} us on band "
+                         f"{word(events, ['b3', 'b2', 'b1', 'b0'], close + T_APPLY)}")
+    if case.name.startswith("cal_fail"):
+        fail = _first(rises(events["cal_fail"]))
+        fig.update(fail_f_ghz=None, fail_pct=None)
+        if fail is not None:
+            f = mean_frequency(events["fb"], fail + T_APPLY, t_end)
+            fig.update(fail_f_ghz=f / 1e9, fail_pct=pct(f))
+    return fig, notes
+
+
 # ----------------------------------------------------------------------------- the cases
 
 def cases(measured):
@@ -717,7 +872,7 @@ def cases(measured):
     f_park = park_frequencies(measured)
     near = nearest_band(table, vpts, park, TARGET)
     rule, bands = search_bands(f_park)
-    start = {"nearest": near, "search": rule.code, "bands": bands}
+    start = {"nearest": near, "search": rule.code, "bands": bands, "split": count_split(f_park)}
     target2 = jump_target(table, rule.code)
     rule2, bands2 = search_bands(f_park, target2)
     ref = [(0.0, F_REF), (T_JUMP, target2 / N_DIV)]
@@ -726,7 +881,8 @@ def cases(measured):
         Case("relock", 23.5e-6, ref=ref,
              info=dict(start, t_jump=reference_switches(ref)[1][2], target_after=target2,
                        nearest_after=nearest_band(table, vpts, park, target2),
-                       search_after=rule2.code, bands_after=bands2)),
+                       search_after=rule2.code, bands_after=bands2,
+                       split_after=count_split(f_park, target2))),
     ]
     ovr = override_band(table, vpts, park, TARGET)
     out.append(Case("override", 6e-6, writes=[(T_WRITE, A_CTRL, (ovr << 4) | 1)],
@@ -734,10 +890,13 @@ def cases(measured):
     out.append(Case("bypass", 10.6e-6, writes=[(T_WRITE, A_CTRL, 0b10), (T_WRITE + 0.2e-6, A_TRIM, 0b011),
                                                (T_CLEAR, A_CTRL, 0)],
                     info=dict(start, t_clear=T_CLEAR)))
-    factor, k = scale_midway(f_park)
-    mid_rule, _ = search_bands(f_park * factor)
-    out.append(Case("midway", 10.6e-6, scale=factor,
-                    info={"nearest": k, "search": mid_rule.code, "bands": [k, k + 1], "pair": k}))
+    for name, place in (("midway", scale_midway), ("midway_off", scale_off_centre)):
+        factor, k = place(f_park)
+        mid_rule, mid_bands = search_bands(f_park * factor)
+        out.append(Case(name, 10.6e-6, scale=factor,
+                        info={"nearest": nearest_band(table * factor, vpts, park, TARGET),
+                              "search": mid_rule.code, "bands": mid_bands, "pair": k,
+                              "split": count_split(f_park * factor)}))
     out.append(Case("cal_fail_high", 8.2e-6, scale=scale_for(table, low=False), info={"band": 15}))
     out.append(Case("cal_fail_low", 9.6e-6, scale=scale_for(table, low=True), info={"band": 0}))
     out.append(Case("cal_fail_reach", 8.2e-6, scale=scale_out_of_reach(table), info={"band": 15}))
@@ -781,10 +940,13 @@ def run_case(case, folder, header, netlist, params, vdd):
     if not path.is_file() or path.stat().st_size == 0:
         raise LogicBenchError(f"case {case.name}: no VCD written")
     events = parse_vcd(path.read_text())
-    missing = [n for n in ["rst"] + OUT_VEC if f"d_{n}" not in events]
+    missing = [f"d_{n}" for n in ["rst"] + OUT_VEC if f"d_{n}" not in events]
+    missing += [FB_NODE] if FB_NODE not in events else []
     if missing:
         raise LogicBenchError(f"case {case.name}: VCD lacks {', '.join(missing)}")
-    return {n: events[f"d_{n}"] for n in ["rst"] + OUT_VEC}, time.time() - start, cpu
+    out = {n: events[f"d_{n}"] for n in ["rst"] + OUT_VEC}
+    out["fb"] = events[FB_NODE]
+    return out, time.time() - start, cpu
 
 
 def main(folder, argv=(), inputs=None):
@@ -833,6 +995,14 @@ def main(folder, argv=(), inputs=None):
             print(f"Error: logic: case {case.name}: {error}")
             return 1
         checks, fig = judge(case, events, case.tstop)
+        try:
+            out_fig, notes = output_figures(case, events, case.tstop)
+        except LogicBenchError as error:
+            print(f"Error: logic: case {case.name}: the output's frequency: {error}")
+            return 1
+        fig.update(out_fig)
+        for note in notes:
+            print(f"# {case.name}: {note}")
         ran += 1
         walls.append(wall)
         cpu_all += cpu

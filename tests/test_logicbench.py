@@ -360,17 +360,74 @@ def bank(x_at, code, step=3.2):
 
 def test_search_bands_known_answers_both_orders():
     r, codes = lb.search_bands(bank(256.5, 5))
-    assert r.code == 5 and codes == [5]
-    # equidistant within a count: both candidates
+    assert r.code == 5 and codes == [5]                                 # +0.5 against -2.7
+    # equidistant: both codes of the pair
     assert lb.search_bands(bank(257.6, 6, step=3.2))[1] == [6, 7]       # +1.6 against -1.6
-    assert lb.search_bands(bank(258.0, 6, step=3.2))[1] == [6, 7]       # +2.0 against -1.2
-    # more than a count apart: the rule's code only, both orders
-    assert lb.search_bands(bank(259.2, 6, step=4.3))[1] == [7]          # +3.2 against -1.1
-    assert lb.search_bands(bank(257.1, 6, step=4.3))[1] == [6]          # +1.1 against -3.2
     # another reference: the same bank against 2.40 GHz x 1.02 counts 2 % lower
     assert lb.search_bands(bank(256.5, 5) * 1.02, 2.40e9 * 1.02)[1] == [5]
     # a lower reference asks for a lower band, a higher code: band 8 counts 257.2 against 2.304 GHz
     assert lb.search_bands(bank(256.5, 5), 2.40e9 * 0.96)[0].code == 8
+
+
+@pytest.mark.parametrize("x_found, step, want", [
+    # the code above (7) nearer, the code found (6) farther: the 2-count line
+    (258.70, 3.3, [7]),          # +2.70 against -0.60: split 2.10, the nearer only
+    (258.60, 3.3, [6, 7]),       # +2.60 against -0.70: split 1.90, either
+    (259.20, 4.3, [7]),          # +3.20 against -1.10: split 2.10
+    (259.00, 4.3, [6, 7]),       # +3.00 against -1.30: split 1.70
+    # the code found (6) nearer, the code above farther: the 1-count line (a tie keeps the found)
+    (256.60, 3.3, [6]),          # +0.60 against -2.70: split 2.10, the nearer only
+    (256.70, 3.3, [6]),          # +0.70 against -2.60: split 1.90, still the nearer only
+    (257.10, 3.3, [6]),          # +1.10 against -2.20: split 1.10
+    (257.20, 3.3, [6, 7]),       # +1.20 against -2.10: split 0.90, either
+    (256.90, 2.7, [6, 7]),       # +0.90 against -1.80: split 0.90
+    (257.60, 3.2, [6, 7]),       # +1.60 against -1.60: equidistant
+])
+def test_search_bands_split_lines_both_sides_and_orders(x_found, step, want):
+    f = bank(x_found, 6, step=step)
+    assert lb.search_pair(f) == (6, 7)
+    r, codes = lb.search_bands(f)
+    assert codes == want and r.code in codes
+    assert lb.count_split(f) == pytest.approx(abs((x_found - 256) - (256 - x_found + step)))
+
+
+def test_search_bands_hold_every_pick_of_the_rule_over_fb200_phases():
+    # the rule (athalf.search) with each counted code read one count high by a random phase:
+    # its code is always among search_bands', and the farther code of an allowed pair is
+    # taken in some draws both ways (the allowance is no wider than it must be)
+    rng = np.random.default_rng(7)
+    far = {"found": 0, "above": 0}
+    for _ in range(400):
+        step = rng.uniform(2.2, 4.5)
+        x = 256 + rng.uniform(-6, 6) + step * (7 - np.arange(16))
+        f = x * COUNT_HZ
+        _, codes = lb.search_bands(f)
+        pair = lb.search_pair(f)
+        near = min(pair, key=lambda c: abs(x[c] - 256))
+        for _ in range(8):
+            ph = rng.uniform(0, 1, 16)
+            code = lb.search.search(lambda c: (x[c] + ph[c]) * COUNT_HZ).code
+            assert code in codes, (x[pair[0]] - 256, codes, code)
+            if code != near:
+                far["found" if code == pair[0] else "above"] += 1
+    assert far["found"] > 0 and far["above"] > 0
+
+
+def test_search_bands_at_the_ends_of_the_bank():
+    low = bank(250.5, 0, step=3.0)                        # the whole bank below 2.40 GHz
+    assert lb.search_pair(low) == (0, 1) and lb.search_bands(low)[1] == [0]
+    assert lb.count_split(low) == pytest.approx(3.0)
+    high = bank(262.5, 15)                                # the whole bank above
+    assert lb.search_pair(high) == (15,) and lb.search_bands(high)[1] == [15]
+    assert lb.count_split(high) is None
+    assert lb.search_bands(bank(256.4, 15))[1] == [15]    # band 15 just above
+
+
+@pytest.mark.parametrize("bad", [bank(256.5, 5)[:15], np.concatenate([bank(256.5, 5)[:15], [np.nan]]),
+                                 bank(256.5, 5)[::-1]])
+def test_search_bands_garbled_fails(bad):
+    with pytest.raises((lb.LogicBenchError, ValueError)):
+        lb.search_bands(bad)
 
 
 def test_scale_midway_known_answer_and_garbled():
@@ -378,11 +435,32 @@ def test_scale_midway_known_answer_and_garbled():
     factor, k = lb.scale_midway(f)
     assert k == 5
     assert factor * 0.5 * (f[5] + f[6]) == pytest.approx(2.40e9)
+    assert lb.search_bands(f * factor)[1] == [5, 6]
     g = bank(254.0, 5)                        # between 4 (+1.2) and 5 (-2.0)
     assert lb.scale_midway(g)[1] == 4
     for bad in (f[:15], np.concatenate([f[:15], [np.nan]]), f[::-1]):
         with pytest.raises(lb.LogicBenchError):
             lb.scale_midway(bad)
+
+
+@pytest.mark.parametrize("x_at, step", [(256.5, 3.2), (254.0, 3.3), (257.9, 2.8)])
+def test_scale_off_centre_known_answer(x_at, step):
+    f = bank(x_at, 5, step=step)
+    factor, k = lb.scale_off_centre(f)
+    assert k == lb.scale_midway(f)[1]
+    x = lb.count_offsets(f * factor)
+    s = x[k] - x[k + 1]
+    assert s == pytest.approx(factor * step)
+    assert x[k + 1] == pytest.approx(-(s - 2) / 4)            # a quarter of the way to the line
+    assert lb.count_split(f * factor) == pytest.approx((s + 2) / 2)
+    assert lb.search_bands(f * factor)[1] == [k + 1]          # only the nearer passes
+    # band k + 1 counts 255 or 256, band k at least 2 above
+    assert -1 < x[k + 1] < 0 and x[k] >= 2
+
+
+def test_scale_off_centre_refuses_a_step_within_two_counts():
+    with pytest.raises(lb.LogicBenchError):
+        lb.scale_off_centre(bank(256.5, 5, step=1.9))
 
 
 def test_scale_out_of_reach_known_answer():
@@ -410,12 +488,19 @@ def test_park_frequencies_are_the_models_quadratics():
 def test_cases_from_a_table():
     base = [(256.5 + 3.2 * (5 - k)) * COUNT_HZ for k in range(16)]
     todo = {c.name: c for c in lb.cases(measured_of(base))}
-    assert list(todo) == ["cold_start", "relock", "override", "bypass", "midway", "cal_fail_high",
-                          "cal_fail_low", "cal_fail_reach"]
+    assert list(todo) == ["cold_start", "relock", "override", "bypass", "midway", "midway_off",
+                          "cal_fail_high", "cal_fail_low", "cal_fail_reach"]
     assert todo["cold_start"].info["bands"] == [5] and todo["cold_start"].info["search"] == 5
+    assert todo["cold_start"].info["split"] == pytest.approx(2.2)     # +0.5 against -2.7
     mid = todo["midway"]
     f = lb.park_frequencies(measured_of(base), mid.scale)
     assert mid.info["bands"] == [5, 6] and 0.5 * (f[5] + f[6]) == pytest.approx(2.40e9)
+    assert mid.info["split"] == pytest.approx(0.0, abs=1e-6)
+    off = todo["midway_off"]
+    g = lb.park_frequencies(measured_of(base), off.scale)
+    assert off.info["bands"] == [6] and off.info["search"] == 6 and off.info["pair"] == 5
+    assert lb.count_offsets(g)[6] == pytest.approx(-(off.scale * 3.2 - 2) / 4)
+    assert off.info["split"] > 2.5 and off.tstop == mid.tstop
     reach = todo["cal_fail_reach"]
     assert reach.scale * table(base)[15][0] == pytest.approx(1.002 * 2.40e9)
     assert reach.info["band"] == 15 and todo["cal_fail_low"].info["band"] == 0
@@ -425,7 +510,7 @@ def test_cases_from_a_table():
     # fifth window) before a cal_fail case's end
     assert todo["cold_start"].tstop >= lb.T_RST + lb.T_COLD
     budget = lb.T_RST + (7.74 + 0.64 * 3) * US
-    assert todo["midway"].tstop > budget and lb.T_CLEAR > budget
+    assert todo["midway"].tstop > budget and todo["midway_off"].tstop > budget and lb.T_CLEAR > budget
     assert todo["bypass"].tstop >= lb.T_CLEAR + 2 * lb.T_APPLY
     assert todo["relock"].info["t_jump"] > budget
     assert todo["cal_fail_high"].tstop > 7.84 * US and todo["cal_fail_reach"].tstop > 7.84 * US
@@ -476,3 +561,96 @@ def test_reference_lines_switch_in_the_old_sources_low_half():
     assert falls[falls < t_on].max() + lb.REF_EDGE < t_on < new[0]      # the switch cuts no pulse
     with pytest.raises(lb.LogicBenchError):
         lb.reference_lines(ref, 1.8, -1e-9)
+
+
+def test_midway_off_catches_the_farther_band():
+    # only the nearer band of the pair passes; either neighbour or the farther one fails
+    case = lb.Case("midway_off", 12.2 * US, scale=1.002,
+                   info={"nearest": 7, "search": 7, "bands": [7], "pair": 7, "split": 2.65})
+    checks, fig = lb.judge(case, cold(band=COLD_BAND, end=12.2 * US), case.tstop)
+    assert failed(checks) == [] and fig["band"] == 7 and fig["count_split"] == pytest.approx(2.65)
+    for b in (6, 8):
+        checks, _ = lb.judge(case, cold(band=COLD_BAND[:-1] + [(6.3 * US, b)], end=12.2 * US), case.tstop)
+        assert failed(checks) == ["band_near"]
+
+
+# ---------------------------------------------------------------- the output's frequency
+
+def fb_of(segments, t_end):
+    """Changes of the model's fb for an oscillator at piecewise constant frequencies:
+    SEGMENTS [(from time, Hz)], fb high over half of each N_DIV oscillator cycles."""
+    out, t = [(0.0, "0")], 1e-9
+    while t < t_end:
+        f = [hz for start, hz in segments if start <= t][-1]
+        period = lb.N_DIV / f
+        out += [(t, "1"), (t + period / 2, "0")]
+        t += period
+    return out
+
+
+GHZ = 1e9
+# trials 8, 4, 6, 7 (COLD_BAND) with their windows' ends at 3.5, 4.9, 6.3 and the close at
+# 7.8 us; before 2.0 us (bias, park) the oscillator runs elsewhere, after the close it pulls in
+COLD_FB = [(0.0, 2.20 * GHZ), (2.0 * US, 2.300 * GHZ), (3.5 * US, 2.430 * GHZ),
+           (4.9 * US, 2.380 * GHZ), (6.3 * US, 2.410 * GHZ), (7.8 * US, 2.412 * GHZ),
+           (7.9 * US, 2.400 * GHZ)]
+
+
+def test_output_figures_of_a_cold_start_known_answer():
+    ev = cold()
+    ev["fb"] = fb_of(COLD_FB, 13 * US)
+    trials = lb.trial_frequencies(ev, 7.8 * US)
+    assert [b for b, _ in trials] == [8, 4, 6, 7]
+    assert [f / GHZ for _, f in trials] == pytest.approx([2.300, 2.430, 2.380, 2.410], rel=1e-6)
+    fig, notes = lb.output_figures(lb.Case("cold_start", 13 * US, info=START), ev, 13 * US)
+    assert fig["search_f_min_ghz"] == pytest.approx(2.300, rel=1e-6)    # not the 2.20 before it
+    assert fig["search_f_max_ghz"] == pytest.approx(2.430, rel=1e-6)
+    assert fig["search_f_min_pct"] == pytest.approx(-4.1667, abs=1e-3)
+    assert fig["search_f_max_pct"] == pytest.approx(+1.25, abs=1e-3)
+    assert fig["close_f_ghz"] == pytest.approx(2.412, rel=1e-6)
+    assert fig["close_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert any("band 8 2.3000 GHz" in n for n in notes)
+
+
+def test_output_figures_least_and_greatest_both_orders():
+    # the lowest trial last and the highest first: the same figures
+    swapped = [(0.0, 2.20 * GHZ), (2.0 * US, 2.430 * GHZ), (3.5 * US, 2.380 * GHZ),
+               (4.9 * US, 2.410 * GHZ), (6.3 * US, 2.300 * GHZ), (7.8 * US, 2.40 * GHZ)]
+    ev = cold()
+    ev["fb"] = fb_of(swapped, 13 * US)
+    fig, _ = lb.output_figures(lb.Case("cold_start", 13 * US, info=START), ev, 13 * US)
+    assert (fig["search_f_min_ghz"], fig["search_f_max_ghz"]) == pytest.approx((2.300, 2.430), rel=1e-6)
+
+
+def test_output_figures_after_cal_fail_both_signs():
+    band = [(0.0, 8), (3.5 * US, 12), (4.9 * US, 14), (6.3 * US, 15)]
+    ev = events(band=band, lock=[(0.0, 0)], dcc=[(0.0, 0)], fail=[(0.0, 0), (7.84 * US, 1)],
+                hold=[(0.0, 1)], end=9 * US)
+    for hz, want in ((2.52 * GHZ, 5.0), (2.28 * GHZ, -5.0)):
+        ev["fb"] = fb_of([(0.0, 2.6 * GHZ), (7.84 * US, hz)], 9 * US)
+        fig, _ = lb.output_figures(lb.Case("cal_fail_high", 9 * US, info={"band": 15}), ev, 9 * US)
+        assert fig["fail_f_ghz"] == pytest.approx(hz / GHZ, rel=1e-6)
+        assert fig["fail_pct"] == pytest.approx(want, abs=1e-3)
+    never = events(band=band, lock=[(0.0, 0)], dcc=[(0.0, 0)], hold=[(0.0, 1)], end=9 * US)
+    never["fb"] = ev["fb"]
+    fig, _ = lb.output_figures(lb.Case("cal_fail_high", 9 * US, info={"band": 15}), never, 9 * US)
+    assert fig == {"fail_f_ghz": None, "fail_pct": None}
+
+
+def test_output_figures_missing_or_garbled_fb_fails():
+    case = lb.Case("cold_start", 13 * US, info=START)
+    ev = cold()
+    with pytest.raises(lb.LogicBenchError):
+        lb.output_figures(case, ev, 13 * US)                          # no fb at all
+    ev["fb"] = fb_of(COLD_FB, 5.0 * US)                               # fb stops before the last trials
+    with pytest.raises(lb.LogicBenchError):
+        lb.output_figures(case, ev, 13 * US)
+    with pytest.raises(lb.LogicBenchError):
+        lb.mean_frequency([(0.0, "0"), (1e-9, "1")], 0.0, 1e-6)       # one edge: no period
+
+
+def test_output_figures_without_a_close_are_unknown():
+    ev = cold(hold=[(0.0, 1)])
+    ev["fb"] = fb_of(COLD_FB, 13 * US)
+    fig, _ = lb.output_figures(lb.Case("cold_start", 13 * US, info=START), ev, 13 * US)
+    assert set(fig.values()) == {None} and len(fig) == 6
