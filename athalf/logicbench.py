@@ -14,13 +14,21 @@ benches side by side, one core each), judged and printed as it ends. The logic's
 drive the model through dac_bridges and 1 kohm; clk50, fb50 and fb200 come back through
 adc_bridges at half the supply. The register inputs are the bench's pwl sources; reg_addr
 rests at STATUS (2) between writes. ngspice's `eprvcd` writes the logic's digital nodes
-(exact event times) to CASE.vcd, which the checks below read.
+and the model's fb (xm.dfb: the divide-by-12 of the oscillator's crossings) with their exact
+event times to CASE.vcd, which the checks and the output's figures below read.
 
 The band the search should end on comes from athalf.search (the logic's rule in Python) on
 the model oscillator's frequencies at the park voltage (park_frequencies: each band's
-quadratic, as the model has it): search_bands gives the rule's code, and both of its two
-candidates where they lie within one count of equidistant from 2.40 GHz (the logic's count
-may be one higher than the rule's ideal count). BAND_TOL = 0: no other code passes.
+quadratic, as the model has it), in ideal counts 256 f / 2.40 GHz (count_offsets). The
+logic's count of a window is the ideal count's floor or one more, by fb200's phase, so the
+nearer-of-two step misjudges the difference of the two distances from 2.40 GHz by less than
+2 counts. search_bands allows, of the two codes that bracket 2.40 GHz (search_pair: the code
+found and the code above it), the nearer wherever the two distances differ by SPLIT = 2
+counts or more (count_split), and under that the farther too where the rule can take it: the
+code found when the split is under 2 counts, the code above only under SPLIT_ABOVE = 1 (the
+rule takes it only when its count is strictly nearer, a tie keeps the code found). A test
+runs the rule with random phases on random banks and holds every pick inside this
+allowance. BAND_TOL = 0: no other code passes.
 
 Cases (rst_n is released at T_RST = 100 ns in each; the reference is 200 MHz with the model
 runs' own edges, athalf.behaviour.M_REF_EDGE = 5 ps):
@@ -44,9 +52,21 @@ runs' own edges, athalf.behaviour.M_REF_EDGE = 5 ps):
                  than the row's 12 us; a cold start at tt locks at about 9.0 us)
   midway         the model's band table scaled so that 2.40 GHz lies midway between two
                  adjacent bands k and k + 1 at the park voltage (scale_midway: the pair that
-                 holds 2.40 GHz unscaled): the search must end on one of the two and lock,
-                 with no cal_fail; run 10.6 us (lock by the run's end, 10.5 us after the
-                 release: tighter than the row's 12 us)
+                 holds 2.40 GHz unscaled): the search must end on a code that search_bands
+                 allows (here both: the split is 0) and lock, with no cal_fail; run 10.6 us
+                 (lock by the run's end, 10.5 us after the release: tighter than the row's
+                 12 us)
+  midway_off     the same pair, the table scaled so that 2.40 GHz lies near band k + 1 (the
+                 code above the code found, one band lower in frequency), a quarter of the
+                 way from it to the 2-count line (scale_off_centre: (s - 2) / 4 counts from
+                 band k + 1, s the step, so the distances differ by (s + 2) / 2, 2.66 counts
+                 at tt): only band k + 1 passes, band k is a wrong pick. This side because
+                 there the farther band is the code found, which only the 2-count line
+                 excludes (the code above, when farther, is excluded from 1 count on, the
+                 side that the cold start tests at tt: band 7 found and nearer, split 1.53).
+                 Band k + 1 counts 255 or 256 by the phase: kept, it is found and ends the
+                 search against band k + 2; not kept, the nearer-of-two step must take it as
+                 the code above band k. Run 10.6 us, judged as midway
   cal_fail_high  the table scaled so that its lowest frequency (band 15, vctrl at the
                  table's lowest point) is 5 % above 2.40 GHz: no band can reach it; run 8.2 us
                  (the search ends 7.84 us after the start: 0.36 us, 18 cycles, of the safe
@@ -77,15 +97,27 @@ Checks (each is one pass or one failure; `logic.failures` is the number that fai
   cal_fail.
   bypass: lock within 12 us; band one of the rule's codes; dcc_en low until the bypass is
   cleared, then up within 200 ns; no cal_fail.
-  midway: lock within 12 us; band at lock k or k + 1; no cal_fail.
+  midway, midway_off: lock within 12 us; band at lock one of search_bands' codes (midway
+  k or k + 1, midway_off k + 1 alone); no cal_fail.
   cal_fail_*: cal_fail up within 12 us and held to the end; lock and dcc_en never up; after
   cal_fail, hold high, bias_en high and band constant at 15 (high, reach) or 0 (low).
 
 Figures: cases, failures, and per case (CASE_...): lock_us (release to first lock), band,
 band_search (the rule's code), band_nearest (the code nearest 2.40 GHz at the park voltage),
-dcc_delay_ns, loss_us, relock_us, fail_us, checks_failed, scale (a scaled table's factor);
-wall_s and cpu_s (the ngspice run's CPU seconds) per case; cases_cpu_s and wall_s in all.
-A case that fails stays in and is counted.
+count_split (counts: how far apart the distances of the bracketing pair from 2.40 GHz are;
+count_split_after for relock's new reference), dcc_delay_ns, loss_us, relock_us, fail_us,
+checks_failed, scale (a scaled table's factor); wall_s and cpu_s (the ngspice run's CPU
+seconds) per case; cases_cpu_s and wall_s in all. A case that fails stays in and is counted.
+The output while the loop is not locked (output_figures, from the model's fb: the
+oscillator's frequency is 12 over fb's period; printed, no row): cold_start_search_f_min_ghz
+and _max_ghz (the least and greatest of the trial bands' mean frequencies over their count
+windows, W_SEARCH = 1.28 us before each trial's end) with _min_pct and _max_pct (their
+offsets from 2.40 GHz), cold_start_close_f_ghz and _pct (the band taken's frequency over
+its own trial window: what the loop closes from), cold_start_pullin_f_min_ghz and _max_ghz
+with _pct (the least and greatest frequency over one fb period, 12 oscillator cycles, from
+hold's fall to lock's rise), and CASE_fail_f_ghz and _fail_pct in the cal_fail cases (from
+100 ns after cal_fail to the run's end); comment lines give each trial's band and frequency
+and when the pull-in's extremes came.
 
 Cost (`signoff sim signoff/athalf.toml logic`, model, one case at a time, beside other
 benches on the 8 cores): 8 min 24 s wall, 464 s user and 41 s system CPU in all, of which the
@@ -157,7 +189,6 @@ TMAX = 0.28e-9
 # oscillator's frequency is N_DIV over its period
 FB_NODE = "xm.dfb"
 W_SEARCH = search.N_WINDOW / search.F_CLK   # a search window, 1.28 us
-T_AT_CLOSE = 40e-9               # the span after the loop's close that gives its frequency
 
 # Addresses and the order of the cosim wrapper's vectors (rtl/athalf_ctrl_cosim.sv).
 A_CTRL, A_TRIM, A_STATUS, A_COUNT = 0, 1, 2, 3
@@ -340,6 +371,12 @@ def search_bands(f_park, target=TARGET):
         raise LogicBenchError(f"the rule's code {r.code} is not among the codes {sorted(codes)} "
                               f"allowed for the pair {pair}")
     return r, sorted(codes)
+
+
+def pair_offsets(f_park, target=TARGET):
+    """The ideal count offsets from the nominal of search_pair's codes: {code: counts}."""
+    x = count_offsets(f_park, target)
+    return {c: round(float(x[c]), 3) for c in search_pair(f_park, target)}
 
 
 def count_split(f_park, target=TARGET):
@@ -716,7 +753,8 @@ def judge(case, events, t_end):
         if "split" in info:
             fig["count_split"] = info["split"]
         add("band_near", band_ok(band, info["bands"]),
-            f"band {band} at lock, the search rule's {info['bands']}, the table's nearest {info['nearest']}")
+            f"band {band} at lock, the search rule's {info['bands']}, the table's nearest {info['nearest']}"
+            + (f" (counts off 256: {info['offsets']})" if "offsets" in info else ""))
     if name == "cold_start":
         add("lock_held", first is not None and not [t for t in lock_dn if t > first],
             f"falls at {[round(t * 1e6, 3) for t in lock_dn]}")
@@ -822,14 +860,23 @@ def trial_frequencies(events, t_end):
     return out
 
 
+def period_frequencies(fb, t0, t1):
+    """The oscillator's frequency over each period of the model's fb (changes FB) that lies
+    wholly inside [T0, T1]: N_DIV / period, a list of (period start, Hz)."""
+    edges = sorted(t for t in rises(fb) if t0 <= t <= t1)
+    return [(a, N_DIV / (b - a)) for a, b in zip(edges[:-1], edges[1:])]
+
+
 def output_figures(case, events, t_end):
     """The model oscillator's frequency while the loop is not locked, from the fb events:
     (figures, comment lines). cold_start: the least and greatest trial-band frequency of the
     search (search_f_min_ghz, search_f_max_ghz, and each one's offset from 2.40 GHz in %,
-    search_f_min_pct, search_f_max_pct) and at the loop's close (close_f_ghz, close_pct: the
-    T_AT_CLOSE after hold falls); cal_fail_*: the frequency held after cal_fail (fail_f_ghz,
+    search_f_min_pct, search_f_max_pct); at the loop's close the band taken's frequency, its
+    mean over its own trial window (close_f_ghz, close_pct); from the close to lock, the
+    least and greatest frequency over one fb period (12 oscillator cycles: pullin_f_min_ghz,
+    pullin_f_max_ghz, with _pct); cal_fail_*: the frequency held after cal_fail (fail_f_ghz,
     fail_pct: from T_APPLY after cal_fail rises to T_END). A figure whose span never came
-    (no close, no cal_fail) is None."""
+    (no close, no lock, no cal_fail) is None."""
     fig, notes = {}, []
     if not events.get("fb"):
         raise LogicBenchError("no events of the model's fb")
@@ -837,22 +884,46 @@ def output_figures(case, events, t_end):
     def pct(f):
         return (f / TARGET - 1) * 100
 
+    band = ["b3", "b2", "b1", "b0"]
     if case.name == "cold_start":
         close = _first(falls(events["hold"]), T_RST)
-        keys = ["search_f_min_ghz", "search_f_min_pct", "search_f_max_ghz", "search_f_max_pct",
-                "close_f_ghz", "close_pct"]
-        fig.update({k: None for k in keys})
+        names = ["search_f_min", "search_f_max", "close_f", "pullin_f_min", "pullin_f_max"]
+        fig.update({k: None for n in names for k in (f"{n}_ghz", f"{n}_pct")})
+
+        def put(name, f):
+            fig[f"{name}_ghz"] = f / 1e9
+            fig[f"{name}_pct"] = pct(f)
         if close is not None:
             trials = trial_frequencies(events, close)
-            lo = min(f for _, f in trials)
-            hi = max(f for _, f in trials)
-            f_close = mean_frequency(events["fb"], close, close + T_AT_CLOSE)
-            fig.update(search_f_min_ghz=lo / 1e9, search_f_min_pct=pct(lo), search_f_max_ghz=hi / 1e9,
-                       search_f_max_pct=pct(hi), close_f_ghz=f_close / 1e9, close_pct=pct(f_close))
+            put("search_f_min", min(f for _, f in trials))
+            put("search_f_max", max(f for _, f in trials))
+            taken = word(events, band, close + T_APPLY)
+            at = [f for b, f in trials if b == taken]
+            if not at:
+                raise LogicBenchError(f"the band taken, {taken}, was not one of the trials "
+                                      f"{[b for b, _ in trials]}")
+            put("close_f", at[-1])
             notes.append("trial windows: " + ", ".join(f"band {b} {f / 1e9:.4f} GHz ({pct(f):+.2f} %)"
                                                        for b, f in trials))
-            notes.append(f"loop closed at {(close - T_RST) * 1e6:.3f} us on band "
-                         f"{word(events, ['b3', 'b2', 'b1', 'b0'], close + T_APPLY)}")
+            lock = _first(rises(events["lock"]), close)
+            if lock is not None:
+                pull = period_frequencies(events["fb"], close, lock)
+                if not pull:
+                    raise LogicBenchError("no fb period between the loop's close and lock")
+                (t_lo, lo), (t_hi, hi) = min(pull, key=lambda p: p[1]), max(pull, key=lambda p: p[1])
+                put("pullin_f_min", lo)
+                put("pullin_f_max", hi)
+                notes.append(f"loop closed at {(close - T_RST) * 1e6:.3f} us on band {taken}; from "
+                             f"there to lock the least frequency {lo / 1e9:.4f} GHz at "
+                             f"{(t_lo - close) * 1e9:.0f} ns, the greatest {hi / 1e9:.4f} GHz at "
+                             f"{(t_hi - close) * 1e9:.0f} ns after the close")
+    if case.name in ("midway", "midway_off"):
+        close = _first(falls(events["hold"]), T_RST)
+        if close is not None:
+            notes.append("trial windows (counts off 256): " + ", ".join(
+                f"band {b} {search.COUNT_NOMINAL * (f / TARGET - 1):+.2f}"
+                for b, f in trial_frequencies(events, close))
+                + f"; band {word(events, band, close + T_APPLY)} taken")
     if case.name.startswith("cal_fail"):
         fail = _first(rises(events["cal_fail"]))
         fig.update(fail_f_ghz=None, fail_pct=None)
@@ -872,7 +943,8 @@ def cases(measured):
     f_park = park_frequencies(measured)
     near = nearest_band(table, vpts, park, TARGET)
     rule, bands = search_bands(f_park)
-    start = {"nearest": near, "search": rule.code, "bands": bands, "split": count_split(f_park)}
+    start = {"nearest": near, "search": rule.code, "bands": bands, "split": count_split(f_park),
+             "offsets": pair_offsets(f_park)}
     target2 = jump_target(table, rule.code)
     rule2, bands2 = search_bands(f_park, target2)
     ref = [(0.0, F_REF), (T_JUMP, target2 / N_DIV)]
@@ -896,7 +968,8 @@ def cases(measured):
         out.append(Case(name, 10.6e-6, scale=factor,
                         info={"nearest": nearest_band(table * factor, vpts, park, TARGET),
                               "search": mid_rule.code, "bands": mid_bands, "pair": k,
-                              "split": count_split(f_park * factor)}))
+                              "split": count_split(f_park * factor),
+                              "offsets": pair_offsets(f_park * factor)}))
     out.append(Case("cal_fail_high", 8.2e-6, scale=scale_for(table, low=False), info={"band": 15}))
     out.append(Case("cal_fail_low", 9.6e-6, scale=scale_for(table, low=True), info={"band": 0}))
     out.append(Case("cal_fail_reach", 8.2e-6, scale=scale_out_of_reach(table), info={"band": 15}))

@@ -492,6 +492,7 @@ def test_cases_from_a_table():
                           "cal_fail_high", "cal_fail_low", "cal_fail_reach"]
     assert todo["cold_start"].info["bands"] == [5] and todo["cold_start"].info["search"] == 5
     assert todo["cold_start"].info["split"] == pytest.approx(2.2)     # +0.5 against -2.7
+    assert todo["cold_start"].info["offsets"] == {5: pytest.approx(0.5), 6: pytest.approx(-2.7)}
     mid = todo["midway"]
     f = lb.park_frequencies(measured_of(base), mid.scale)
     assert mid.info["bands"] == [5, 6] and 0.5 * (f[5] + f[6]) == pytest.approx(2.40e9)
@@ -593,7 +594,7 @@ GHZ = 1e9
 # 7.8 us; before 2.0 us (bias, park) the oscillator runs elsewhere, after the close it pulls in
 COLD_FB = [(0.0, 2.20 * GHZ), (2.0 * US, 2.300 * GHZ), (3.5 * US, 2.430 * GHZ),
            (4.9 * US, 2.380 * GHZ), (6.3 * US, 2.410 * GHZ), (7.8 * US, 2.412 * GHZ),
-           (7.9 * US, 2.400 * GHZ)]
+           (7.9 * US, 2.400 * GHZ), (8.0 * US, 2.300 * GHZ), (8.1 * US, 2.400 * GHZ)]
 
 
 def test_output_figures_of_a_cold_start_known_answer():
@@ -607,8 +608,13 @@ def test_output_figures_of_a_cold_start_known_answer():
     assert fig["search_f_max_ghz"] == pytest.approx(2.430, rel=1e-6)
     assert fig["search_f_min_pct"] == pytest.approx(-4.1667, abs=1e-3)
     assert fig["search_f_max_pct"] == pytest.approx(+1.25, abs=1e-3)
-    assert fig["close_f_ghz"] == pytest.approx(2.412, rel=1e-6)
-    assert fig["close_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert fig["close_f_ghz"] == pytest.approx(2.410, rel=1e-6)         # band 7's trial window
+    assert fig["close_f_pct"] == pytest.approx(0.41667, abs=1e-3)
+    # from the close (7.8 us) to lock (9.1 us): 2.412 GHz over 7.8 to 7.9 us, a dip to 2.30
+    # over 8.0 to 8.1 us, then 2.40 GHz
+    assert fig["pullin_f_max_ghz"] == pytest.approx(2.412, rel=1e-6)
+    assert fig["pullin_f_min_ghz"] == pytest.approx(2.300, rel=1e-6)
+    assert fig["pullin_f_min_pct"] == pytest.approx(-4.1667, abs=1e-3)
     assert any("band 8 2.3000 GHz" in n for n in notes)
 
 
@@ -620,6 +626,12 @@ def test_output_figures_least_and_greatest_both_orders():
     ev["fb"] = fb_of(swapped, 13 * US)
     fig, _ = lb.output_figures(lb.Case("cold_start", 13 * US, info=START), ev, 13 * US)
     assert (fig["search_f_min_ghz"], fig["search_f_max_ghz"]) == pytest.approx((2.300, 2.430), rel=1e-6)
+    assert fig["close_f_ghz"] == pytest.approx(2.300, rel=1e-6)         # band 7's window, last
+    # the pull-in's extremes in the other order: a peak after the close, no dip
+    assert (fig["pullin_f_min_ghz"], fig["pullin_f_max_ghz"]) == pytest.approx((2.40, 2.40), rel=1e-6)
+    ev["fb"] = fb_of(swapped + [(8.0 * US, 2.45 * GHZ), (8.1 * US, 2.40 * GHZ)], 13 * US)
+    fig, _ = lb.output_figures(lb.Case("cold_start", 13 * US, info=START), ev, 13 * US)
+    assert (fig["pullin_f_min_ghz"], fig["pullin_f_max_ghz"]) == pytest.approx((2.40, 2.45), rel=1e-6)
 
 
 def test_output_figures_after_cal_fail_both_signs():
@@ -653,4 +665,26 @@ def test_output_figures_without_a_close_are_unknown():
     ev = cold(hold=[(0.0, 1)])
     ev["fb"] = fb_of(COLD_FB, 13 * US)
     fig, _ = lb.output_figures(lb.Case("cold_start", 13 * US, info=START), ev, 13 * US)
-    assert set(fig.values()) == {None} and len(fig) == 6
+    assert set(fig.values()) == {None} and len(fig) == 10
+    # closed but never locked: the search's and the close's figures, no pull-in
+    ev = cold(lock=[(0.0, 0)], dcc=[(0.0, 0)])
+    ev["fb"] = fb_of(COLD_FB, 13 * US)
+    fig, _ = lb.output_figures(lb.Case("cold_start", 13 * US, info=START), ev, 13 * US)
+    assert fig["close_f_ghz"] == pytest.approx(2.410, rel=1e-6)
+    assert fig["pullin_f_min_ghz"] is None and fig["pullin_f_max_ghz"] is None
+
+
+def test_output_figures_band_taken_not_counted_fails():
+    # the band at the close was never a trial: the figures can't be made
+    ev = cold(band=COLD_BAND + [(7.8 * US, 9)])
+    ev["fb"] = fb_of(COLD_FB, 13 * US)
+    with pytest.raises(lb.LogicBenchError):
+        lb.output_figures(lb.Case("cold_start", 13 * US, info=START), ev, 13 * US)
+
+
+def test_midway_notes_give_the_trials_and_no_figures():
+    ev = cold()
+    ev["fb"] = fb_of(COLD_FB, 13 * US)
+    fig, notes = lb.output_figures(lb.Case("midway_off", 13 * US, info=START), ev, 13 * US)
+    assert fig == {} and notes == ["trial windows (counts off 256): band 8 -10.67, band 4 +3.20, "
+                                   "band 6 -2.13, band 7 +1.07; band 7 taken"]
