@@ -119,18 +119,38 @@ hold's fall to lock's rise), and CASE_fail_f_ghz and _fail_pct in the cal_fail c
 100 ns after cal_fail to the run's end); comment lines give each trial's band and frequency
 and when the pull-in's extremes came.
 
-Cost (`signoff sim signoff/athalf.toml logic`, model, one case at a time, beside other
-benches on the 8 cores): 8 min 24 s wall, 464 s user and 41 s system CPU in all, of which the
-block parameters 289 s and the cases 206 s CPU (ngspice): cold_start 28.9, relock 61.4,
-override 11.7, bypass 24.0, midway 22.2, cal_fail_high 19.2, cal_fail_low 21.9, cal_fail_reach
-17.0 s, about 2 to 2.6 s a simulated microsecond; the clean-clone CI run at 958135c, before the
-model counted the divider in the oscillator's phase and took its B-sources into Verilog-A gave
-1848 s for the same cases (cold_start 222 s) with the same lock times and bands (midway ended
-on band 8 there, on 7 here: both are the pair the check allows). The case lengths stay: each
-case's checks decide at its end (the span a lock is held, the safe state after cal_fail, the
-bypass's clear) but two: relock's relock and midway's lock come about 4 and 1.5 us before
-their ends, a few seconds of CPU, and the checks that hold over the whole run (outputs known,
-no cal_fail, dcc_en only inside lock) would judge a shorter run. Exits non-zero with a line
+Run (`signoff sim signoff/athalf.toml logic --corner tt` at commit 79362c0, the model with
+the logic through d_cosim, block parameters measured on the transistor blocks at tt): 9
+cases, 0 failed checks. cold_start: lock 9.001 us after the release on band 7, the rule's
+code and the nearest (ideal counts off 256 at the park voltage: band 7 +0.69, band 8 -2.57,
+count_split 1.88; band 7 alone passes), dcc_en 20 ns after lock; relock: lock 9.001 us on
+band 7, lost 1.523 us after the jump, back 7.332 us after the loss on band 1 (the rule's, split
+3.67); override: band 6, the loop closed at 2.121 us, lock at 3.401 us; bypass: lock 9.001 us
+on band 7, dcc_en 41 ns after the clear; midway (scale 1.00368, split 0, either passes): band
+7, lock 9.001 us; midway_off (scale 1.00887, band 8 -0.32 and band 7 +2.97 counts, split
+2.65, band 8 alone passes): band 8, lock 9.001 us (trials 8, 12, 10, 9: band 8 counted 256 and
+kept its bit, then was kept against band 9 at -3.39; the other path, band 8 taken as the code
+above band 7, did not come at this phase); cal_fail_high / cal_fail_low / cal_fail_reach
+(scales 1.19031 / 0.839462 / 1.13589): cal_fail at 7.721 / 9.121 / 7.721 us on band 15 / 0 /
+15, never lock. The output while not locked: the cold start's trial windows 2.3759 GHz (band
+8, -1.01 %) to 2.5020 GHz (band 4, +4.25 %), band 6 2.4366 GHz, band 7 2.4065 GHz; at the close
+(7.721 us) 2.4065 GHz (+0.27 %); from there to lock 2.3120 GHz (-3.67 %, 15 ns after the
+close) to 2.4074 GHz (+0.31 %, 264 ns after) over one fb period; after cal_fail 2.6125 GHz
+(+8.86 %), 2.2250 GHz (-7.29 %) and 2.4931 GHz (+3.88 %) in cal_fail_high, _low and _reach
+(on their scaled tables).
+
+Cost (the same run, one case at a time, beside other benches on the 8 cores): 323 s wall in
+all (wall_s), of which the block parameters 126 s; the cases 195.8 s CPU (ngspice):
+cold_start 22.6, relock 56.1, override 9.8, bypass 19.7, midway 19.3, midway_off 19.3,
+cal_fail_high 14.9, cal_fail_low 19.8, cal_fail_reach 14.2 s, 1.6 to 2.4 s a simulated
+microsecond. The clean-clone CI run at 958135c, before the model counted the divider in the
+oscillator's phase and took its B-sources into Verilog-A, gave 1848 s for the eight cases
+before midway_off (cold_start 222 s) with the same lock times and bands (midway ended on band
+8 there, on 7 here: the allowance takes either). The case lengths stay: each case's checks
+decide at its end (the span a lock is held, the safe state after cal_fail, the bypass's
+clear) but three: relock's relock and the lock of midway and midway_off come about 4 and
+1.5 us before their ends, a few seconds of CPU, and the checks that hold over the whole run
+(outputs known, no cal_fail, dcc_en only inside lock) would judge a shorter run. Exits non-zero with a line
 starting `Error` when a run fails or its VCD can't be read (the case's checks can't run).
 """
 import copy

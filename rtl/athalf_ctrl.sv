@@ -60,10 +60,23 @@
 //             tt       0.854 V 7, 2.4082 GHz 256.9      30.0 / 30.9 MHz, 1.24 / 1.30 %, 3.2 / 3.3 counts
 //             ss_hot   0.813 V 5, 2.4055 GHz 256.6      35.0 / 34.6 MHz, 1.46 / 1.46 %, 3.7 / 3.7 counts
 //             ff_cold  0.896 V 9, 2.4040 GHz 256.4      26.1 / 25.9 MHz, 1.08 / 1.09 %, 2.8 / 2.8 counts
-//           (the step up to the next higher band / down to the next lower), so a count
-//           tells a band from its neighbour (a third of a step or better), and the nearer
-//           of two is decided to within one count: the band taken is the one nearest
-//           2.40 GHz unless the two lie within one count (0.39 %) of equidistant.
+//           (the step up to the next higher band / down to the next lower): 2.76 to 3.73
+//           counts, so one count is 0.27 (ss_hot) to 0.36 (ff_cold) of a step. Each count
+//           is off its ideal value 256 f / 2.40 GHz by less than one, so the two counts that
+//           the nearer-of-two step compares misjudge the difference of the two bands'
+//           distances from 2.40 GHz by less than 2 counts: the band nearest 2.40 GHz is
+//           taken whenever the two distances differ by 2 counts or more; otherwise either of
+//           the two may be taken, by fb200's phase. A tie keeps the code found, so the code
+//           found (the band above 2.40 GHz) can be the farther pick while the distances
+//           differ by under 2 counts, the code above (the band below) only while they differ
+//           by under 1. A farther pick thus lies less than (step + 2) / 2 counts above
+//           2.40 GHz or (step + 1) / 2 below: at ss_hot's 3.73-count step 2.87 counts
+//           (1.12 %) above or 2.37 (0.92 %) below, against 1.87 (0.73 %) for the nearest
+//           band; at tt's 3.30 2.65 / 2.15 counts (1.03 / 0.84 %), at ff_cold's 2.78 2.39 /
+//           1.89 (0.93 / 0.74 %). In the table above the code found is the nearer at every
+//           corner, its distance and the code above's 0.9 / 2.4 counts at tt, 0.6 / 3.1 at
+//           ss_hot and 0.4 / 2.4 at ff_cold (1.5, 2.5 and 1.9 apart, over the 1-count line):
+//           there the nearest band is certain. JUDGE holds for a farther pick too.
 //           The tuning reach from the park voltage (same runs; to 0.40 V / to 1.30 V, the
 //           pump's output range; the bank's weakest band in brackets):
 //             tt       band 7 -3.94 % (-10.1 counts) / +2.78 % (+7.1); bands 6, 8 +2.48, +2.39 %
@@ -82,12 +95,18 @@
 //           there is below 4 counts (1.56 %): that band lies within half a step, so its
 //           count is at most floor(step / 2) + 1 = 2 off, and the band taken is no farther
 //           by count; the steps at 2.40 GHz are 2.8 to 3.7 counts (ss_hot, 0.26 count to
-//           spare). Margin: an accepted band is at most 1.17 % from 2.40 GHz, and the
-//           weakest reach of a band next to 2.40 GHz at any corner is ss_hot's band 6,
-//           +1.50 % up (+3.8 counts): 0.33 % (0.8 count, 8 MHz) left; downward 1.6 % or
-//           more is left (ss_hot band 6: -2.76 %). The margin is kept for the park voltage's
-//           own spread (5 mV is 0.7 MHz at ss_hot's 142 MHz/V) and for the pump's current,
-//           which fades within 0.15 V of a rail in the model, so that the end of the range
+//           spare). A farther pick (SEARCH) is accepted too: the two counts compared differ
+//           by less than the step + 2, so by at most 5 below 4 counts, and the smaller
+//           distance, the one taken, is at most 2. Margin: an accepted band is at most
+//           1.17 % from 2.40 GHz, and the weakest reach of a band next to 2.40 GHz at any
+//           corner is ss_hot's band 6, +1.50 % up (+3.8 counts): 0.33 % (0.8 count, 8 MHz)
+//           left; downward 1.6 % or more is left (ss_hot band 6: -2.76 %). A farther pick
+//           lies inside the same 1.17 % (at most 1.12 % above and 0.92 % below at ss_hot's
+//           step), so this margin holds for it; below 2.40 GHz, where the weaker upward
+//           reach is needed, it leaves 1.50 - 0.92 = 0.58 % at ss_hot band 6. The margin is
+//           kept for the park voltage's own spread (5 mV is 0.7 MHz at ss_hot's 142 MHz/V)
+//           and for the pump's current, which fades within 0.15 V of a rail in the model,
+//           so that the end of the range
 //           is not needed at lock. K_CAL = 3 would accept 1.56 % below 2.40 GHz, beyond
 //           ss_hot band 6's reach: a calibration that succeeds on a band the loop cannot
 //           pull in. A bank so far off at ss_hot that 2.40 GHz fell at band 15 (reach up
@@ -100,12 +119,14 @@
 //           frequency falls behind 12 times the reference, fb50 slips against clk50, the
 //           slip sum reaches K_LOSS (two fb50 cycles slipped: at 0.1 % frequency error in
 //           40 us) and lock falls; the sequence restarts at PARK and the search takes the
-//           band nearest 2.40 GHz at the new temperature. Its cost: lock and dcc_en low
-//           from the loss for PARK 1.10 + SEARCH 5.60 (7.00) + two lock windows 1.28 =
-//           7.98 us (9.38 us with the fifth window) plus the pull-in, with clk_out at the
-//           trial bands' frequencies during the search; before the loss the clock runs slow
-//           by the slip. Temperature moves in milliseconds, so this happens a few times at
-//           most over the whole range.
+//           band nearest 2.40 GHz at the new temperature (or, as SEARCH states, its
+//           neighbour when their distances differ by under 2 counts). Its cost: lock and
+//           dcc_en low from the loss for PARK 1.10 + SEARCH 5.60 (7.00) + two lock windows
+//           1.28 = 7.98 us (9.38 us with the fifth window) plus the pull-in, with clk_out at
+//           the trial bands' frequencies during the search (the model's cold start at tt:
+//           -1.01 to +4.25 % off 2.40 GHz, and down to -3.67 % in the pull-in: Run below);
+//           before the loss the clock runs slow by the slip. Temperature moves in
+//           milliseconds, so this happens a few times at most over the whole range.
 //   TRACK   hold low (the loop closes). The lock detector counts fb50 over windows of
 //           N_LOCK = 32 cycles (0.64 us): lock rises at the end of two windows in a row that
 //           each count 32 +- K_LOCK (K_LOCK = 1) and together 64 +- K_LOCK. A locked loop
@@ -123,7 +144,9 @@
 //           dcc_en fall in the same cycle and the sequence restarts at PARK.
 //   FAIL    safe state: bias_en high, hold high (vctrl parked mid-range, loop open), band at
 //           the code taken (0 or 15 when the bank misses 2.40 GHz), lock and dcc_en low,
-//           cal_fail high. It is left only by reset or by a band override (register CTRL).
+//           cal_fail high; the oscillator, and clk_out, keep running on that band at the park
+//           voltage (the model's cal_fail cases at tt: +8.86, -7.29 and +3.88 % off 2.40 GHz,
+//           Run below). It is left only by reset or by a band override (register CTRL).
 //
 // Budget of a cold start (rst_n release to lock, the specification's section "Rows", row 7:
 // at most 12 us): 2 cycles of reset synchroniser (0.04 us), BIAS 1.00 us, PARK 1.10 us,
@@ -134,17 +157,30 @@
 // 0.64 (k + 2) us, k <= 2 keeps it at or under 11.70 us (0.30 us inside the row), k = 3
 // would be 12.34 us. The nearer-of-two step adds no window.
 //
-// Run (signoff sim signoff/athalf.toml logic --corner tt: this logic through d_cosim around
-// the model, whose parameters the bench measures on the transistor blocks at tt): 8 cases,
-// 0 failed checks. Cold start: lock 9.001 us after the release (k = 0), band 7, the search
-// rule's code and the band nearest 2.40 GHz; midway (the table scaled by 1.00372, 2.40 GHz
-// midway between bands 7 and 8 at the park voltage): band 7, lock at 9.001 us, no cal_fail;
-// cal_fail_reach (scaled by 1.13224, band 15 0.2 % above 2.40 GHz at 0.40 V): cal_fail at
+// Run (signoff sim signoff/athalf.toml logic --corner tt at commit 79362c0: this logic
+// through d_cosim around the model, whose parameters the bench measures on the transistor
+// blocks at tt): 9 cases, 0 failed checks. Cold start: lock 9.001 us after the release
+// (k = 0), band 7, the search rule's code and the band nearest 2.40 GHz (ideal counts off 256
+// at the park voltage: band 7 +0.69, band 8 -2.57, 1.88 apart: band 7 alone passes); midway
+// (the table scaled by 1.00368, 2.40 GHz midway between bands 7 and 8, either passes): band
+// 7, lock at 9.001 us, no cal_fail; midway_off (scaled by 1.00887: band 8 -0.32, band 7
+// +2.97, 2.65 apart, band 8 alone passes): band 8, lock at 9.001 us (band 8's trial counted
+// 256 and kept its bit, and the nearer-of-two step kept it against band 9 at -3.39; the
+// other path, band 7 found and band 8 taken as the code above, did not come at this phase);
+// cal_fail_reach (scaled by 1.13589, band 15 0.2 % above 2.40 GHz at 0.40 V): cal_fail at
 // 7.721 us on band 15, never lock; cal_fail_high / cal_fail_low: cal_fail at 7.721 / 9.121 us
 // (the fifth window) on band 15 / 0; relock: lock fell 1.523 us after the reference's jump
 // and came back 7.332 us later on band 1, the rule's code for the new reference; override:
-// the loop closed at 2.121 us, lock at 3.401 us. The reset test (bench reset, Icarus): no
-// output unknown after reset.
+// the loop closed at 2.121 us, lock at 3.401 us. The model's oscillator (12 over the period
+// of the model's fb; the output clock runs at its frequency) while the loop is not locked:
+// over the cold start's trial windows 2.3759 GHz (band 8, -1.01 %) to 2.5020 GHz (band 4,
+// +4.25 %); at the loop's close 2.4065 GHz (band 7, +0.27 %), then over the pull-in to lock
+// 2.3120 GHz (-3.67 %, 15 ns after the close) to 2.4074 GHz (+0.31 %, 264 ns after) over one
+// fb period; after cal_fail held on the band at the park voltage:
+// 2.6125 GHz (+8.86 %, band 15, cal_fail_high), 2.2250 GHz (-7.29 %, band 0, cal_fail_low)
+// and 2.4931 GHz (+3.88 %, band 15, cal_fail_reach), on the scaled tables that make those
+// cases. The reset test (signoff sim signoff/athalf.toml reset --corner tt at 79362c0,
+// Icarus): no output unknown after reset, 48 checks.
 //
 // Band override (register CTRL): band follows the override code at once; the search is
 // skipped (aborted if running), the loop closes after PARK, TRACK has no timeout and no

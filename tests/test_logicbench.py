@@ -394,9 +394,11 @@ def test_search_bands_split_lines_both_sides_and_orders(x_found, step, want):
 def test_search_bands_hold_every_pick_of_the_rule_over_fb200_phases():
     # the rule (athalf.search) with each counted code read one count high by a random phase:
     # its code is always among search_bands', and the farther code of an allowed pair is
-    # taken in some draws both ways (the allowance is no wider than it must be)
+    # taken in some draws both ways, at splits over one count too (the allowance is no wider
+    # than it must be, and the old one-count allowance was too narrow)
     rng = np.random.default_rng(7)
     far = {"found": 0, "above": 0}
+    widest = 0.0                            # the widest split at which the farther was taken
     for _ in range(400):
         step = rng.uniform(2.2, 4.5)
         x = 256 + rng.uniform(-6, 6) + step * (7 - np.arange(16))
@@ -410,7 +412,9 @@ def test_search_bands_hold_every_pick_of_the_rule_over_fb200_phases():
             assert code in codes, (x[pair[0]] - 256, codes, code)
             if code != near:
                 far["found" if code == pair[0] else "above"] += 1
+                widest = max(widest, lb.count_split(f))
     assert far["found"] > 0 and far["above"] > 0
+    assert 1.0 < widest < lb.SPLIT          # one count of slack would be too narrow
 
 
 def test_search_bands_at_the_ends_of_the_bank():

@@ -9,7 +9,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from athalf import search
+from athalf import logicbench, search
 from athalf.corners import ROOT
 
 RTL = ROOT / "rtl" / "athalf_ctrl.sv"
@@ -214,16 +214,13 @@ def run_rtl(image, f, phase_ps, folder):
 
 def allowed(f):
     """The codes the logic may end on for F, and whether its cal_fail must equal the rule's:
-    the rule's code; both of the two candidates where their ideal counts are within one
-    count of equidistant from the nominal (the logic's count may be one higher than the
-    rule's); the verdict where the taken band's two possible counts fall on one side of K_CAL."""
+    the codes of the logic bench's allowance (athalf.logicbench.search_bands: the nearer of
+    the pair that brackets 2.40 GHz from a 2-count split of their distances on, the farther
+    only where a count one high can make the rule take it); the verdict where the taken
+    band's two possible counts fall on one side of K_CAL."""
     r = search.search(f)
+    codes = set(logicbench.search_bands(np.asarray(f, dtype=float))[1])
     x = [float(v) / F_COUNT for v in f]
-    codes = {r.code}
-    if r.found < 15:
-        a, b = abs(x[r.found] - NOM), abs(x[r.found + 1] - NOM)
-        if abs(a - b) <= 1.0:
-            codes |= {r.found, r.found + 1}
     sure = True
     for c in codes:
         lo = math.floor(x[c] + 1e-9) - NOM
@@ -259,6 +256,26 @@ def test_rtl_search_ends_on_the_rules_code(image, tmp_path, name):
         # fifth window only when the code ends at 0 with no bit kept
         windows = 5 if 0 in r.counts else 4
         assert t_ns == pytest.approx(105 + 20 * (2 + 105 + 70 * windows), abs=25)
+
+
+# tables on both sides of the allowance's lines (ideal counts of the pair 6, 7): the code
+# above farther, nearer only from a 1-count split; the code found farther, from 2 counts
+LINES = {
+    "above_farther_1_2": (bank(257.05, 6, step=3.3), {6}),    # +1.05 / -2.25: split 1.20
+    "above_farther_0_8": (bank(257.25, 6, step=3.3), {6, 7}),  # +1.25 / -2.05: split 0.80
+    "found_farther_2_2": (bank(258.75, 6, step=3.3), {7}),    # +2.75 / -0.55: split 2.20
+    "found_farther_1_8": (bank(258.55, 6, step=3.3), {6, 7}),  # +2.55 / -0.75: split 1.80
+}
+
+
+@pytest.mark.parametrize("name", sorted(LINES))
+def test_rtl_search_stays_inside_the_allowance_over_phases(image, tmp_path, name):
+    # the logic in Icarus at twelve phases of fb200 over its 5 ns period: the band it ends
+    # on is always one the allowance gives, on either side of either line
+    f, want = LINES[name]
+    assert allowed(f)[1] == want
+    bands = {run_rtl(image, f, phase, tmp_path)[0] for phase in range(0, 5000, 417)}
+    assert bands <= want, f"{name}: bands {sorted(bands)}, allowed {sorted(want)}"
 
 
 def test_tables_are_mostly_unambiguous():

@@ -4,9 +4,10 @@
 tells a band from its neighbour "a third of a step or better" and that the band taken is the
 nearest unless the two lie within one count of equidistant. Its own step table says
 otherwise at ff_cold: steps of 25.9 and 26.1 MHz are 2.76 and 2.78 counts, so one count is
-0.36 of a step. And one count of slack is too little: in a run of the model with the table
-set 1/6 of a step from halfway between bands 7 and 8, with the reference's phase swept over
-24 points, the farther band was taken in 2 of 24. The logic bench's allowance
+0.36 of a step. And one count of slack is too little: the rule of athalf/search.py, run
+with each counted window read one count high or not at random on random banks (a test in
+tests/test_logicbench.py), takes the farther band of the pair where the two distances differ
+by more than one count. The logic bench's allowance
 (athalf/logicbench.py, search_bands) let both codes pass only within one count of
 equidistant, narrower than what the rule can do, and its case midway accepted either band
 wherever it lay, so it could not catch a wrong pick.
