@@ -106,11 +106,11 @@
 //           reach is needed, it leaves 1.50 - 0.92 = 0.58 % at ss_hot band 6. The margin is
 //           kept for the park voltage's own spread (5 mV is 0.7 MHz at ss_hot's 142 MHz/V)
 //           and for the pump's current, which fades within 0.15 V of a rail in the model,
-//           so that the end of the range
-//           is not needed at lock. K_CAL = 3 would accept 1.56 % below 2.40 GHz, beyond
-//           ss_hot band 6's reach: a calibration that succeeds on a band the loop cannot
-//           pull in. A bank so far off at ss_hot that 2.40 GHz fell at band 15 (reach up
-//           +1.18 %) would have no margin left; no measured corner comes near it.
+//           so that the end of the range is not needed at lock. K_CAL = 3 would accept
+//           1.56 % below 2.40 GHz, beyond ss_hot band 6's reach: a calibration that
+//           succeeds on a band the loop cannot pull in. A bank so far off at ss_hot that
+//           2.40 GHz fell at band 15 (reach up +1.18 %) would have no margin left; no
+//           measured corner comes near it.
 //           Drift after calibration: a band moves 39 to 55 MHz (1.6 to 2.3 %) from -40 to
 //           125 C, more than the reach that an accepted band may have left (0.33 % up at
 //           ss_hot at worst), so the code found at one temperature may not hold at another.
@@ -171,12 +171,12 @@
 // 7.721 us on band 15, never lock; cal_fail_high / cal_fail_low: cal_fail at 7.721 / 9.121 us
 // (the fifth window) on band 15 / 0; relock: lock fell 1.523 us after the reference's jump
 // and came back 7.332 us later on band 1, the rule's code for the new reference; override:
-// the loop closed at 2.121 us, lock at 3.401 us. The model's oscillator (12 over the period
-// of the model's fb; the output clock runs at its frequency) while the loop is not locked:
-// over the cold start's trial windows 2.3759 GHz (band 8, -1.01 %) to 2.5020 GHz (band 4,
-// +4.25 %); at the loop's close 2.4065 GHz (band 7, +0.27 %), then over the pull-in to lock
-// 2.3120 GHz (-3.67 %, 15 ns after the close) to 2.4074 GHz (+0.31 %, 264 ns after) over one
-// fb period; after cal_fail held on the band at the park voltage:
+// the loop closed at 2.121 us, lock at 3.401 us. The model's oscillator (12 over the
+// period of the model's fb; the output clock runs at its frequency) while the loop is not
+// locked: over the cold start's trial windows 2.3759 GHz (band 8, -1.01 %) to 2.5020 GHz
+// (band 4, +4.25 %); at the loop's close 2.4065 GHz (band 7, +0.27 %), then over the
+// pull-in to lock 2.3120 GHz (-3.67 %, 15 ns after the close) to 2.4074 GHz (+0.31 %,
+// 264 ns after) over one fb period; after cal_fail held on the band at the park voltage:
 // 2.6125 GHz (+8.86 %, band 15, cal_fail_high), 2.2250 GHz (-7.29 %, band 0, cal_fail_low)
 // and 2.4931 GHz (+3.88 %, band 15, cal_fail_reach), on the scaled tables that make those
 // cases. The reset test (signoff sim signoff/athalf.toml reset --corner tt at 79362c0,
