@@ -59,11 +59,12 @@ runs' own edges, athalf.behaviour.M_REF_EDGE = 5 ps):
   midway_off     the same pair, the table scaled so that 2.40 GHz lies near band k + 1 (the
                  code above the code found, one band lower in frequency), a quarter of the
                  way from it to the 2-count line (scale_off_centre: (s - 2) / 4 counts from
-                 band k + 1, s the step, so the distances differ by (s + 2) / 2, 2.66 counts
-                 at tt): only band k + 1 passes, band k is a wrong pick. This side because
-                 there the farther band is the code found, which only the 2-count line
-                 excludes (the code above, when farther, is excluded from 1 count on, the
-                 side that the cold start tests at tt: band 7 found and nearer, split 1.53).
+                 band k + 1, s the step, so the distances differ by (s + 2) / 2, 2.65 counts
+                 at tt in the run below): only band k + 1 passes, band k is a wrong pick.
+                 This side because there the farther band is the code found, which only the
+                 2-count line excludes (the code above, when farther, is excluded from 1
+                 count on, the side that the cold start tests at tt: band 7 found and
+                 nearer, split 1.88).
                  Band k + 1 counts 255 or 256 by the phase: kept, it is found and ends the
                  search against band k + 2; not kept, the nearer-of-two step must take it as
                  the code above band k. Run 10.6 us, judged as midway
