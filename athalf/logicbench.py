@@ -14,13 +14,21 @@ benches side by side, one core each), judged and printed as it ends. The logic's
 drive the model through dac_bridges and 1 kohm; clk50, fb50 and fb200 come back through
 adc_bridges at half the supply. The register inputs are the bench's pwl sources; reg_addr
 rests at STATUS (2) between writes. ngspice's `eprvcd` writes the logic's digital nodes
-(exact event times) to CASE.vcd, which the checks below read.
+and the model's fb (xm.dfb: the divide-by-12 of the oscillator's crossings) with their exact
+event times to CASE.vcd, which the checks and the output's figures below read.
 
 The band the search should end on comes from athalf.search (the logic's rule in Python) on
 the model oscillator's frequencies at the park voltage (park_frequencies: each band's
-quadratic, as the model has it): search_bands gives the rule's code, and both of its two
-candidates where they lie within one count of equidistant from 2.40 GHz (the logic's count
-may be one higher than the rule's ideal count). BAND_TOL = 0: no other code passes.
+quadratic, as the model has it), in ideal counts 256 f / 2.40 GHz (count_offsets). The
+logic's count of a window is the ideal count's floor or one more, by fb200's phase, so the
+nearer-of-two step misjudges the difference of the two distances from 2.40 GHz by less than
+2 counts. search_bands allows, of the two codes that bracket 2.40 GHz (search_pair: the code
+found and the code above it), the nearer wherever the two distances differ by SPLIT = 2
+counts or more (count_split), and under that the farther too where the rule can take it: the
+code found when the split is under 2 counts, the code above only under SPLIT_ABOVE = 1 (the
+rule takes it only when its count is strictly nearer, a tie keeps the code found). A test
+runs the rule with random phases on random banks and holds every pick inside this
+allowance. BAND_TOL = 0: no other code passes.
 
 Cases (rst_n is released at T_RST = 100 ns in each; the reference is 200 MHz with the model
 runs' own edges, athalf.behaviour.M_REF_EDGE = 5 ps):
@@ -44,9 +52,22 @@ runs' own edges, athalf.behaviour.M_REF_EDGE = 5 ps):
                  than the row's 12 us; a cold start at tt locks at about 9.0 us)
   midway         the model's band table scaled so that 2.40 GHz lies midway between two
                  adjacent bands k and k + 1 at the park voltage (scale_midway: the pair that
-                 holds 2.40 GHz unscaled): the search must end on one of the two and lock,
-                 with no cal_fail; run 10.6 us (lock by the run's end, 10.5 us after the
-                 release: tighter than the row's 12 us)
+                 holds 2.40 GHz unscaled): the search must end on a code that search_bands
+                 allows (here both: the split is 0) and lock, with no cal_fail; run 10.6 us
+                 (lock by the run's end, 10.5 us after the release: tighter than the row's
+                 12 us)
+  midway_off     the same pair, the table scaled so that 2.40 GHz lies near band k + 1 (the
+                 code above the code found, one band lower in frequency), a quarter of the
+                 way from it to the 2-count line (scale_off_centre: (s - 2) / 4 counts from
+                 band k + 1, s the step, so the distances differ by (s + 2) / 2, 2.65 counts
+                 at tt in the run below): only band k + 1 passes, band k is a wrong pick.
+                 This side because there the farther band is the code found, which only the
+                 2-count line excludes (the code above, when farther, is excluded from 1
+                 count on, the side that the cold start tests at tt: band 7 found and
+                 nearer, split 1.88).
+                 Band k + 1 counts 255 or 256 by the phase: kept, it is found and ends the
+                 search against band k + 2; not kept, the nearer-of-two step must take it as
+                 the code above band k. Run 10.6 us, judged as midway
   cal_fail_high  the table scaled so that its lowest frequency (band 15, vctrl at the
                  table's lowest point) is 5 % above 2.40 GHz: no band can reach it; run 8.2 us
                  (the search ends 7.84 us after the start: 0.36 us, 18 cycles, of the safe
@@ -77,28 +98,60 @@ Checks (each is one pass or one failure; `logic.failures` is the number that fai
   cal_fail.
   bypass: lock within 12 us; band one of the rule's codes; dcc_en low until the bypass is
   cleared, then up within 200 ns; no cal_fail.
-  midway: lock within 12 us; band at lock k or k + 1; no cal_fail.
+  midway, midway_off: lock within 12 us; band at lock one of search_bands' codes (midway
+  k or k + 1, midway_off k + 1 alone); no cal_fail.
   cal_fail_*: cal_fail up within 12 us and held to the end; lock and dcc_en never up; after
   cal_fail, hold high, bias_en high and band constant at 15 (high, reach) or 0 (low).
 
 Figures: cases, failures, and per case (CASE_...): lock_us (release to first lock), band,
 band_search (the rule's code), band_nearest (the code nearest 2.40 GHz at the park voltage),
-dcc_delay_ns, loss_us, relock_us, fail_us, checks_failed, scale (a scaled table's factor);
-wall_s and cpu_s (the ngspice run's CPU seconds) per case; cases_cpu_s and wall_s in all.
-A case that fails stays in and is counted.
+count_split (counts: how far apart the distances of the bracketing pair from 2.40 GHz are;
+count_split_after for relock's new reference), dcc_delay_ns, loss_us, relock_us, fail_us,
+checks_failed, scale (a scaled table's factor); wall_s and cpu_s (the ngspice run's CPU
+seconds) per case; cases_cpu_s and wall_s in all. A case that fails stays in and is counted.
+The output while the loop is not locked (output_figures, from the model's fb: the
+oscillator's frequency is 12 over fb's period; printed, no row): cold_start_search_f_min_ghz
+and _max_ghz (the least and greatest of the trial bands' mean frequencies over their count
+windows, W_SEARCH = 1.28 us before each trial's end) with _min_pct and _max_pct (their
+offsets from 2.40 GHz), cold_start_close_f_ghz and _pct (the band taken's frequency over
+its own trial window: what the loop closes from), cold_start_pullin_f_min_ghz and _max_ghz
+with _pct (the least and greatest frequency over one fb period, 12 oscillator cycles, from
+hold's fall to lock's rise), and CASE_fail_f_ghz and _fail_pct in the cal_fail cases (from
+100 ns after cal_fail to the run's end); comment lines give each trial's band and frequency
+and when the pull-in's extremes came.
 
-Cost (`signoff sim signoff/athalf.toml logic`, model, one case at a time, beside other
-benches on the 8 cores): 8 min 24 s wall, 464 s user and 41 s system CPU in all, of which the
-block parameters 289 s and the cases 206 s CPU (ngspice): cold_start 28.9, relock 61.4,
-override 11.7, bypass 24.0, midway 22.2, cal_fail_high 19.2, cal_fail_low 21.9, cal_fail_reach
-17.0 s, about 2 to 2.6 s a simulated microsecond; the clean-clone CI run at 958135c, before the
-model counted the divider in the oscillator's phase and took its B-sources into Verilog-A gave
-1848 s for the same cases (cold_start 222 s) with the same lock times and bands (midway ended
-on band 8 there, on 7 here: both are the pair the check allows). The case lengths stay: each
-case's checks decide at its end (the span a lock is held, the safe state after cal_fail, the
-bypass's clear) but two: relock's relock and midway's lock come about 4 and 1.5 us before
-their ends, a few seconds of CPU, and the checks that hold over the whole run (outputs known,
-no cal_fail, dcc_en only inside lock) would judge a shorter run. Exits non-zero with a line
+Run (`signoff sim signoff/athalf.toml logic --corner tt` at commit 79362c0, the model with
+the logic through d_cosim, block parameters measured on the transistor blocks at tt): 9
+cases, 0 failed checks. cold_start: lock 9.001 us after the release on band 7, the rule's
+code and the nearest (ideal counts off 256 at the park voltage: band 7 +0.69, band 8 -2.57,
+count_split 1.88; band 7 alone passes), dcc_en 20 ns after lock; relock: lock 9.001 us on
+band 7, lost 1.523 us after the jump, back 7.332 us after the loss on band 1 (the rule's, split
+3.67); override: band 6, the loop closed at 2.121 us, lock at 3.401 us; bypass: lock 9.001 us
+on band 7, dcc_en 41 ns after the clear; midway (scale 1.00368, split 0, either passes): band
+7, lock 9.001 us; midway_off (scale 1.00887, band 8 -0.32 and band 7 +2.97 counts, split
+2.65, band 8 alone passes): band 8, lock 9.001 us (trials 8, 12, 10, 9: band 8 counted 256 and
+kept its bit, then was kept against band 9 at -3.39; the other path, band 8 taken as the code
+above band 7, did not come at this phase); cal_fail_high / cal_fail_low / cal_fail_reach
+(scales 1.19031 / 0.839462 / 1.13589): cal_fail at 7.721 / 9.121 / 7.721 us on band 15 / 0 /
+15, never lock. The output while not locked: the cold start's trial windows 2.3759 GHz (band
+8, -1.01 %) to 2.5020 GHz (band 4, +4.25 %), band 6 2.4366 GHz, band 7 2.4065 GHz; at the close
+(7.721 us) 2.4065 GHz (+0.27 %); from there to lock 2.3120 GHz (-3.67 %, 15 ns after the
+close) to 2.4074 GHz (+0.31 %, 264 ns after) over one fb period; after cal_fail 2.6125 GHz
+(+8.86 %), 2.2250 GHz (-7.29 %) and 2.4931 GHz (+3.88 %) in cal_fail_high, _low and _reach
+(on their scaled tables).
+
+Cost (the same run, one case at a time, beside other benches on the 8 cores): 323 s wall in
+all (wall_s), of which the block parameters 126 s; the cases 195.8 s CPU (ngspice):
+cold_start 22.6, relock 56.1, override 9.8, bypass 19.7, midway 19.3, midway_off 19.3,
+cal_fail_high 14.9, cal_fail_low 19.8, cal_fail_reach 14.2 s, 1.6 to 2.4 s a simulated
+microsecond. The clean-clone CI run at 958135c, before the model counted the divider in the
+oscillator's phase and took its B-sources into Verilog-A, gave 1848 s for the eight cases
+before midway_off (cold_start 222 s) with the same lock times and bands (midway ended on band
+8 there, on 7 here: the allowance takes either). The case lengths stay: each case's checks
+decide at its end (the span a lock is held, the safe state after cal_fail, the bypass's
+clear) but three: relock's relock and the lock of midway and midway_off come about 4 and
+1.5 us before their ends, a few seconds of CPU, and the checks that hold over the whole run
+(outputs known, no cal_fail, dcc_en only inside lock) would judge a shorter run. Exits non-zero with a line
 starting `Error` when a run fails or its VCD can't be read (the case's checks can't run).
 """
 import copy
@@ -127,6 +180,8 @@ TARGET = F_REF * N_DIV           # 2.40 GHz
 T_RST = 100e-9                   # reset release
 T_COLD = 12e-6                   # the specification's cold start to lock, row 7
 BAND_TOL = 0                     # codes: band found against the search rule's (athalf.search)
+SPLIT = 2.0                      # counts: the nearer of two is certain at this distance split
+SPLIT_ABOVE = 1.0                # counts: the code above, farther, is never taken at this split
 T_JUMP = 10.0e-6                 # relock: reference jump
 JUMP = 0.06                      # relock: the new 12-fold reference above the band's top
 MISS = 0.002                     # out_of_reach: band 15 at 0.40 V this far above 2.40 GHz
@@ -149,6 +204,12 @@ REF_EDGE = 5e-12                 # equal to athalf.behaviour.M_REF_EDGE (tests/t
 # from that write's breakpoint, fixed where the vertices are written
 # (athalf.behaviour.pwl_pulses, doc/failures/model_phase_node.md), not by this step
 TMAX = 0.28e-9
+
+# The model's fb (models/athalf_model.spice: the divide-by-12 of the oscillator's crossings,
+# a digital node with exact event times), written to the VCD beside the logic's nodes: the
+# oscillator's frequency is N_DIV over its period
+FB_NODE = "xm.dfb"
+W_SEARCH = search.N_WINDOW / search.F_CLK   # a search window, 1.28 us
 
 # Addresses and the order of the cosim wrapper's vectors (rtl/athalf_ctrl_cosim.sv).
 A_CTRL, A_TRIM, A_STATUS, A_COUNT = 0, 1, 2, 3
@@ -232,6 +293,31 @@ def scale_midway(f_park, target=TARGET):
     return float(target / mids[k]), k
 
 
+def scale_off_centre(f_park, target=TARGET):
+    """Case midway_off: (factor, k) that puts TARGET between bands k and k + 1 at the park
+    voltage (F_PARK, 16 values; k the pair of scale_midway) near band k + 1, the code above
+    the code found (one band lower in frequency), a quarter of the way from it to the SPLIT
+    line: its distance from band k + 1 (ideal counts) is (s - SPLIT) / 4 and from band k
+    s - (s - SPLIT) / 4, s the step between them once scaled, so the two distances differ by
+    (s + SPLIT) / 2, (s - SPLIT) / 2 counts beyond SPLIT: only band k + 1 passes
+    (search_bands). This is the side where the farther band is the code found, the pick that
+    only the SPLIT line excludes. Band k + 1 counts 255 or 256 by fb200's phase: kept, it is
+    the code found and ends the search against band k + 2, 2 or more counts farther; not
+    kept, band k (258 or 259) is found and the nearer-of-two step must take the code above.
+    Either way band k is a wrong pick. Raises when the step is not above SPLIT (no place
+    where only the nearer passes)."""
+    _, k = scale_midway(f_park, target)
+    f = np.asarray(f_park, dtype=float)
+    x = f / target * search.COUNT_NOMINAL                    # unscaled ideal counts
+    step = x[k] - x[k + 1]
+    # factor: 256 - factor x[k + 1] = (factor step - SPLIT) / 4
+    factor = (search.COUNT_NOMINAL + SPLIT / 4) / (x[k + 1] + step / 4)
+    if factor * step <= SPLIT:
+        raise LogicBenchError(f"bands {k} and {k + 1} are {factor * step:.2f} counts apart: "
+                              f"no place where only the nearer passes")
+    return float(factor), k
+
+
 def scale_out_of_reach(table, margin=None):
     """Case out_of_reach: the factor that puts band 15's frequency at the table's lowest vctrl
     point (the bottom of the pump's output range, 0.40 V) MARGIN (default MISS) above TARGET:
@@ -251,22 +337,77 @@ def park_frequencies(measured, factor=1.0):
     return np.array([factor * behaviour.model_frequency(measured, b, park) for b in range(16)])
 
 
+def count_offsets(f_park, target=TARGET):
+    """Each band's ideal search count less the nominal (counts, real-valued: 256 f / TARGET -
+    256) for bands at F_PARK (16 values) and the reference TARGET / 12."""
+    f = np.asarray(f_park, dtype=float)
+    if f.shape != (16,) or not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise LogicBenchError("park frequencies must be 16 positive finite values")
+    return search.COUNT_NOMINAL * (f / target - 1.0)
+
+
+def search_pair(f_park, target=TARGET):
+    """The two codes between which TARGET lies at the park voltage: (k, k + 1), k the highest
+    code whose frequency is TARGET or more and k + 1 the code above it, one band lower in
+    frequency (the search's code found and code above for ideal counts); (0, 1) when the
+    whole bank is below TARGET, (15,) when it is above."""
+    x = count_offsets(f_park, target)
+    if np.any(np.diff(x) >= 0):
+        raise LogicBenchError("park frequencies must fall with the code")
+    high = [c for c in range(16) if x[c] >= 0]
+    if not high:
+        return (0, 1)
+    return (15,) if high[-1] == 15 else (high[-1], high[-1] + 1)
+
+
 def search_bands(f_park, target=TARGET):
     """The codes the logic's search may end on for bands at F_PARK and the reference
-    TARGET / 12 (athalf.search on the frequencies scaled to its 2.40 GHz): the rule's code,
-    and both of its two candidates (the code found and the one above) where their ideal
-    counts lie within one count of equidistant from the nominal, since the logic's counts
-    may each be one higher than the rule's. Returns (result, sorted codes)."""
+    TARGET / 12 (athalf.search on the frequencies scaled to its 2.40 GHz). A window's count
+    is floor(x) or floor(x) + 1 for the ideal count x (by fb200's phase at its two samples),
+    so each count is off x by less than one, and the sum of the two that the nearer-of-two
+    step compares is off the ideal sum by less than two. Of the pair that brackets TARGET
+    (search_pair: the code found, above TARGET, and the code above it, below), the nearer is
+    taken whenever the two distances from TARGET differ by SPLIT = 2 counts or more. Under
+    that, the code found, when farther, may be taken (the split under 2 counts); the code
+    above, when farther, only with the split under SPLIT_ABOVE = 1 count: the rule takes it
+    only when its count is strictly nearer, which needs the two counts' sum 513 or more, and
+    that sum is under the ideal sum + 2 (a tie keeps the code found). At the bank's low end
+    (the pair 0, 1 both below TARGET) the farther, code 1, may be taken with the step under
+    SPLIT. Returns (the rule's result on ideal counts, sorted codes); the rule's own code is
+    always among them (LogicBenchError otherwise)."""
     f = np.asarray(f_park, dtype=float) * (search.F_TARGET / target)
     r = search.search(f)
-    codes = {r.code}
-    if r.found < 15:
-        x = f / (search.F_TARGET / search.COUNT_NOMINAL)
-        a = abs(x[r.found] - search.COUNT_NOMINAL)
-        b = abs(x[r.found + 1] - search.COUNT_NOMINAL)
-        if abs(a - b) <= 1.0:
-            codes |= {r.found, r.found + 1}
+    pair = search_pair(f_park, target)
+    x = count_offsets(f_park, target)
+    d = np.abs(x)
+    near = min(pair, key=lambda c: d[c])
+    codes = {near}
+    if len(pair) == 2:
+        far = pair[1] if near == pair[0] else pair[0]
+        bracket = x[pair[0]] >= 0 > x[pair[1]]
+        line = SPLIT_ABOVE if far == pair[1] and bracket else SPLIT
+        if abs(d[pair[0]] - d[pair[1]]) < line:
+            codes.add(far)
+    if r.code not in codes:
+        raise LogicBenchError(f"the rule's code {r.code} is not among the codes {sorted(codes)} "
+                              f"allowed for the pair {pair}")
     return r, sorted(codes)
+
+
+def pair_offsets(f_park, target=TARGET):
+    """The ideal count offsets from the nominal of search_pair's codes: {code: counts}."""
+    x = count_offsets(f_park, target)
+    return {c: round(float(x[c]), 3) for c in search_pair(f_park, target)}
+
+
+def count_split(f_park, target=TARGET):
+    """|D_a - D_b|: how far apart (counts) the distances from TARGET of the two codes of
+    search_pair are; None for an end of the bank with one code."""
+    pair = search_pair(f_park, target)
+    if len(pair) == 1:
+        return None
+    d = np.abs(count_offsets(f_park, target))
+    return float(abs(d[pair[0]] - d[pair[1]]))
 
 
 # ----------------------------------------------------------------------------- the deck
@@ -378,7 +519,7 @@ def deck(case, header, netlist, params, vdd):
         + "] lb_dac",
     ]
     lines += [f"rlogic_{n} o_{n} {n} 1k" for n in TO_MODEL]
-    vcd_nodes = " ".join(f"d_{n}" for n in ["rst"] + OUT_VEC)
+    vcd_nodes = " ".join([f"d_{n}" for n in ["rst"] + OUT_VEC] + [FB_NODE])
     lines += [
         ".option method=trap",
         f".tran {TMAX:g} {case.tstop:.12g} 0 {TMAX:g}",
@@ -621,17 +762,20 @@ def judge(case, events, t_end):
     def add(check, ok, detail):
         checks.append((check, bool(ok), detail))
 
-    if name in ("cold_start", "relock", "override", "bypass", "midway"):
+    if name in ("cold_start", "relock", "override", "bypass", "midway", "midway_off"):
         add("lock_in_time", first is not None and first - T_RST <= T_COLD,
             f"{fig['lock_us']:.3f} us" if first is not None else "no lock")
         add("no_cal_fail", not fail_up, "ok" if not fail_up else f"cal_fail at {fail_up[0] * 1e6:.3f} us")
-    if name in ("cold_start", "bypass", "relock", "midway"):
+    if name in ("cold_start", "bypass", "relock", "midway", "midway_off"):
         band = word(events, ["b3", "b2", "b1", "b0"], first) if first is not None else None
         fig["band"] = band
         fig["band_search"] = info["search"]
         fig["band_nearest"] = info["nearest"]
+        if "split" in info:
+            fig["count_split"] = info["split"]
         add("band_near", band_ok(band, info["bands"]),
-            f"band {band} at lock, the search rule's {info['bands']}, the table's nearest {info['nearest']}")
+            f"band {band} at lock, the search rule's {info['bands']}, the table's nearest {info['nearest']}"
+            + (f" (counts off 256: {info['offsets']})" if "offsets" in info else ""))
     if name == "cold_start":
         add("lock_held", first is not None and not [t for t in lock_dn if t > first],
             f"falls at {[round(t * 1e6, 3) for t in lock_dn]}")
@@ -655,6 +799,8 @@ def judge(case, events, t_end):
             fig["band_after"] = word(events, ["b3", "b2", "b1", "b0"], again)
             fig["band_after_nearest"] = info["nearest_after"]
             fig["band_after_search"] = info["search_after"]
+            if "split_after" in info:
+                fig["count_split_after"] = info["split_after"]
         add("relock_in_time", again is not None and again - loss <= T_COLD,
             f"{fig['relock_us']:.3f} us after the fall" if again is not None else "no relock")
         add("band_after_near", again is not None and band_ok(fig.get("band_after"), info["bands_after"]),
@@ -707,6 +853,107 @@ def judge(case, events, t_end):
     return checks, fig
 
 
+# ----------------------------------------------------------------------------- the output
+
+def mean_frequency(fb, t0, t1):
+    """The oscillator's mean frequency (Hz) over [T0, T1] from the changes FB of the model's
+    fb (the divide-by-12 of its crossings): N_DIV (n - 1) / (last - first) over the n rising
+    edges of fb inside; LogicBenchError with fewer than two."""
+    edges = sorted(t for t in rises(fb) if t0 <= t <= t1)
+    if len(edges) < 2:
+        raise LogicBenchError(f"fb has {len(edges)} rising edges from {t0 * 1e6:.3f} to {t1 * 1e6:.3f} us")
+    return N_DIV * (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def trial_frequencies(events, t_end):
+    """The oscillator's mean frequency in each search window up to T_END (the search's end):
+    [(band, Hz)] in the order of the trials. A window is the W_SEARCH before each band change
+    after the release (each trial's window ends with the change to the next trial) and before
+    T_END itself (the last window ends there, with a change to the code taken or none)."""
+    ends = []
+    for t in sorted({t for t, _ in band_changes(events) if T_RST + T_KNOWN < t <= t_end} | {t_end}):
+        if not ends or t - ends[-1] > T_APPLY:
+            ends.append(t)
+    out = []
+    for t in ends:
+        band = word(events, ["b3", "b2", "b1", "b0"], t - W_SEARCH / 2)
+        out.append((band, mean_frequency(events["fb"], t - W_SEARCH, t)))
+    return out
+
+
+def period_frequencies(fb, t0, t1):
+    """The oscillator's frequency over each period of the model's fb (changes FB) that lies
+    wholly inside [T0, T1]: N_DIV / period, a list of (period start, Hz)."""
+    edges = sorted(t for t in rises(fb) if t0 <= t <= t1)
+    return [(a, N_DIV / (b - a)) for a, b in zip(edges[:-1], edges[1:])]
+
+
+def output_figures(case, events, t_end):
+    """The model oscillator's frequency while the loop is not locked, from the fb events:
+    (figures, comment lines). cold_start: the least and greatest trial-band frequency of the
+    search (search_f_min_ghz, search_f_max_ghz, and each one's offset from 2.40 GHz in %,
+    search_f_min_pct, search_f_max_pct); at the loop's close the band taken's frequency, its
+    mean over its own trial window (close_f_ghz, close_pct); from the close to lock, the
+    least and greatest frequency over one fb period (12 oscillator cycles: pullin_f_min_ghz,
+    pullin_f_max_ghz, with _pct); cal_fail_*: the frequency held after cal_fail (fail_f_ghz,
+    fail_pct: from T_APPLY after cal_fail rises to T_END). A figure whose span never came
+    (no close, no lock, no cal_fail) is None."""
+    fig, notes = {}, []
+    if not events.get("fb"):
+        raise LogicBenchError("no events of the model's fb")
+
+    def pct(f):
+        return (f / TARGET - 1) * 100
+
+    band = ["b3", "b2", "b1", "b0"]
+    if case.name == "cold_start":
+        close = _first(falls(events["hold"]), T_RST)
+        names = ["search_f_min", "search_f_max", "close_f", "pullin_f_min", "pullin_f_max"]
+        fig.update({k: None for n in names for k in (f"{n}_ghz", f"{n}_pct")})
+
+        def put(name, f):
+            fig[f"{name}_ghz"] = f / 1e9
+            fig[f"{name}_pct"] = pct(f)
+        if close is not None:
+            trials = trial_frequencies(events, close)
+            put("search_f_min", min(f for _, f in trials))
+            put("search_f_max", max(f for _, f in trials))
+            taken = word(events, band, close + T_APPLY)
+            at = [f for b, f in trials if b == taken]
+            if not at:
+                raise LogicBenchError(f"the band taken, {taken}, was not one of the trials "
+                                      f"{[b for b, _ in trials]}")
+            put("close_f", at[-1])
+            notes.append("trial windows: " + ", ".join(f"band {b} {f / 1e9:.4f} GHz ({pct(f):+.2f} %)"
+                                                       for b, f in trials))
+            lock = _first(rises(events["lock"]), close)
+            if lock is not None:
+                pull = period_frequencies(events["fb"], close, lock)
+                if not pull:
+                    raise LogicBenchError("no fb period between the loop's close and lock")
+                (t_lo, lo), (t_hi, hi) = min(pull, key=lambda p: p[1]), max(pull, key=lambda p: p[1])
+                put("pullin_f_min", lo)
+                put("pullin_f_max", hi)
+                notes.append(f"loop closed at {(close - T_RST) * 1e6:.3f} us on band {taken}; from "
+                             f"there to lock the least frequency {lo / 1e9:.4f} GHz at "
+                             f"{(t_lo - close) * 1e9:.0f} ns, the greatest {hi / 1e9:.4f} GHz at "
+                             f"{(t_hi - close) * 1e9:.0f} ns after the close")
+    if case.name in ("midway", "midway_off"):
+        close = _first(falls(events["hold"]), T_RST)
+        if close is not None:
+            notes.append("trial windows (counts off 256): " + ", ".join(
+                f"band {b} {search.COUNT_NOMINAL * (f / TARGET - 1):+.2f}"
+                for b, f in trial_frequencies(events, close))
+                + f"; band {word(events, band, close + T_APPLY)} taken")
+    if case.name.startswith("cal_fail"):
+        fail = _first(rises(events["cal_fail"]))
+        fig.update(fail_f_ghz=None, fail_pct=None)
+        if fail is not None:
+            f = mean_frequency(events["fb"], fail + T_APPLY, t_end)
+            fig.update(fail_f_ghz=f / 1e9, fail_pct=pct(f))
+    return fig, notes
+
+
 # ----------------------------------------------------------------------------- the cases
 
 def cases(measured):
@@ -717,7 +964,8 @@ def cases(measured):
     f_park = park_frequencies(measured)
     near = nearest_band(table, vpts, park, TARGET)
     rule, bands = search_bands(f_park)
-    start = {"nearest": near, "search": rule.code, "bands": bands}
+    start = {"nearest": near, "search": rule.code, "bands": bands, "split": count_split(f_park),
+             "offsets": pair_offsets(f_park)}
     target2 = jump_target(table, rule.code)
     rule2, bands2 = search_bands(f_park, target2)
     ref = [(0.0, F_REF), (T_JUMP, target2 / N_DIV)]
@@ -726,7 +974,8 @@ def cases(measured):
         Case("relock", 23.5e-6, ref=ref,
              info=dict(start, t_jump=reference_switches(ref)[1][2], target_after=target2,
                        nearest_after=nearest_band(table, vpts, park, target2),
-                       search_after=rule2.code, bands_after=bands2)),
+                       search_after=rule2.code, bands_after=bands2,
+                       split_after=count_split(f_park, target2))),
     ]
     ovr = override_band(table, vpts, park, TARGET)
     out.append(Case("override", 6e-6, writes=[(T_WRITE, A_CTRL, (ovr << 4) | 1)],
@@ -734,10 +983,14 @@ def cases(measured):
     out.append(Case("bypass", 10.6e-6, writes=[(T_WRITE, A_CTRL, 0b10), (T_WRITE + 0.2e-6, A_TRIM, 0b011),
                                                (T_CLEAR, A_CTRL, 0)],
                     info=dict(start, t_clear=T_CLEAR)))
-    factor, k = scale_midway(f_park)
-    mid_rule, _ = search_bands(f_park * factor)
-    out.append(Case("midway", 10.6e-6, scale=factor,
-                    info={"nearest": k, "search": mid_rule.code, "bands": [k, k + 1], "pair": k}))
+    for name, place in (("midway", scale_midway), ("midway_off", scale_off_centre)):
+        factor, k = place(f_park)
+        mid_rule, mid_bands = search_bands(f_park * factor)
+        out.append(Case(name, 10.6e-6, scale=factor,
+                        info={"nearest": nearest_band(table * factor, vpts, park, TARGET),
+                              "search": mid_rule.code, "bands": mid_bands, "pair": k,
+                              "split": count_split(f_park * factor),
+                              "offsets": pair_offsets(f_park * factor)}))
     out.append(Case("cal_fail_high", 8.2e-6, scale=scale_for(table, low=False), info={"band": 15}))
     out.append(Case("cal_fail_low", 9.6e-6, scale=scale_for(table, low=True), info={"band": 0}))
     out.append(Case("cal_fail_reach", 8.2e-6, scale=scale_out_of_reach(table), info={"band": 15}))
@@ -781,10 +1034,13 @@ def run_case(case, folder, header, netlist, params, vdd):
     if not path.is_file() or path.stat().st_size == 0:
         raise LogicBenchError(f"case {case.name}: no VCD written")
     events = parse_vcd(path.read_text())
-    missing = [n for n in ["rst"] + OUT_VEC if f"d_{n}" not in events]
+    missing = [f"d_{n}" for n in ["rst"] + OUT_VEC if f"d_{n}" not in events]
+    missing += [FB_NODE] if FB_NODE not in events else []
     if missing:
         raise LogicBenchError(f"case {case.name}: VCD lacks {', '.join(missing)}")
-    return {n: events[f"d_{n}"] for n in ["rst"] + OUT_VEC}, time.time() - start, cpu
+    out = {n: events[f"d_{n}"] for n in ["rst"] + OUT_VEC}
+    out["fb"] = events[FB_NODE]
+    return out, time.time() - start, cpu
 
 
 def main(folder, argv=(), inputs=None):
@@ -833,6 +1089,14 @@ def main(folder, argv=(), inputs=None):
             print(f"Error: logic: case {case.name}: {error}")
             return 1
         checks, fig = judge(case, events, case.tstop)
+        try:
+            out_fig, notes = output_figures(case, events, case.tstop)
+        except LogicBenchError as error:
+            print(f"Error: logic: case {case.name}: the output's frequency: {error}")
+            return 1
+        fig.update(out_fig)
+        for note in notes:
+            print(f"# {case.name}: {note}")
         ran += 1
         walls.append(wall)
         cpu_all += cpu
