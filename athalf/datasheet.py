@@ -316,6 +316,28 @@ def lock_table(logs):
     return "\n".join(out)
 
 
+def unlocked_table(logs):
+    """The output's frequency while the loop is not locked, from the logic bench's model runs
+    (tt): the trial bands during the search, the band taken at loop close, the pull-in's
+    extremes, and the frequency held after cal_fail in the cases that cannot calibrate."""
+    log = lambda name: figure(logs, "logic", "", name)
+    out = ["| When | Frequency (GHz) | Off 2.40 GHz (%) |", "|---|---|---|"]
+    out.append(f"| band search, the trial bands (least to greatest) | "
+               f"{log('cold_start_search_f_min_ghz'):.4f} to {log('cold_start_search_f_max_ghz'):.4f} | "
+               f"{log('cold_start_search_f_min_pct'):+.2f} to {log('cold_start_search_f_max_pct'):+.2f} |")
+    out.append(f"| loop close, the band taken | {log('cold_start_close_f_ghz'):.4f} | "
+               f"{log('cold_start_close_f_pct'):+.2f} |")
+    out.append(f"| pull-in, hold's fall to lock (over one feedback period) | "
+               f"{log('cold_start_pullin_f_min_ghz'):.4f} to {log('cold_start_pullin_f_max_ghz'):.4f} | "
+               f"{log('cold_start_pullin_f_min_pct'):+.2f} to {log('cold_start_pullin_f_max_pct'):+.2f} |")
+    for case, words in (("cal_fail_high", "bank too fast for 2.40 GHz: band 15"),
+                        ("cal_fail_low", "bank too slow: band 0"),
+                        ("cal_fail_reach", "2.40 GHz past band 15's reach")):
+        out.append(f"| after cal_fail ({words}; scaled table) | {log(f'{case}_fail_f_ghz'):.4f} | "
+                   f"{log(f'{case}_fail_pct'):+.2f} |")
+    return "\n".join(out)
+
+
 def flow_table(logs):
     names = (("setup_slack_ns", "worst setup slack, slow and fast, 5 % derate (ns)"),
              ("hold_slack_ns", "worst hold slack, slow and fast, 5 % derate (ns)"),
@@ -344,6 +366,7 @@ def tables(build):
             "lock": lock_table(logs),
             "vco": vco_table(logs),
             "jitter": jitter_table(logs),
+            "unlocked": unlocked_table(logs),
             "flow": flow_table(logs)}
 
 

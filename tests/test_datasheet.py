@@ -103,3 +103,19 @@ def test_jitter_and_lock_tables_known_answer():
     del loop["ss_hot"]["rest_offset_ps"]
     with pytest.raises(ds.DatasheetError):
         ds.lock_table({"loop": loop})
+
+
+def test_unlocked_table_known_answer():
+    logic = {"cold_start_search_f_min_ghz": 2.3759, "cold_start_search_f_max_ghz": 2.502,
+             "cold_start_search_f_min_pct": -1.01, "cold_start_search_f_max_pct": 4.25,
+             "cold_start_close_f_ghz": 2.4065, "cold_start_close_f_pct": 0.27,
+             "cold_start_pullin_f_min_ghz": 2.312, "cold_start_pullin_f_max_ghz": 2.4074,
+             "cold_start_pullin_f_min_pct": -3.67, "cold_start_pullin_f_max_pct": 0.31}
+    for case, f in (("cal_fail_high", 2.6125), ("cal_fail_low", 2.225), ("cal_fail_reach", 2.4931)):
+        logic[f"{case}_fail_f_ghz"], logic[f"{case}_fail_pct"] = f, (f / 2.4 - 1) * 100
+    table = ds.unlocked_table({"logic": {"": logic}})
+    assert "| 2.3759 to 2.5020 | -1.01 to +4.25 |" in table
+    assert "band 0; scaled table) | 2.2250 | -7.29 |" in table
+    del logic["cal_fail_low_fail_pct"]
+    with pytest.raises(ds.DatasheetError):
+        ds.unlocked_table({"logic": {"": logic}})
