@@ -537,8 +537,8 @@ M_VFADE = 0.02          # V: width of the model pump's fade at its measured comp
 UNLOADED = "* clk50, fb50 and fb200 unloaded (athalf.behaviour.UNLOADED)"
 NEEDED = ("vdd", "vctrl_points_v", "band_f_hz", "tank_amp_v", "tank_cm_v", "fb_delay_s",
           "fb50_delay_s", "pfd_reset_s", "icp_gain_a", "icp_trim_lsb", "park_v", "park_i_a",
-          "park_g_s", "icp_up_max_v", "icp_dn_min_v", "c_var_f", "c_cp_out_f", "r_tune_ohm",
-          "bias_start_s", "dcc_c_f",
+          "park_g_s", "icp_up_max_v", "icp_dn_min_v", "icp_dn_max_v", "c_var_f", "c_cp_out_f",
+          "r_tune_ohm", "bias_start_s", "dcc_c_f",
           "dcc_gdet_a", "dcc_d0",
           "dcc_k_per_v", "dcc_draw")
 
@@ -597,7 +597,8 @@ def model_params(measured, **overrides):
              m_trst=max(measured["pfd_reset_s"] - M_TCK - 1e-12, 1e-12),
              m_tpulse=M_TPULSE, m_tout=M_TOUT, m_hfine=M_HFINE,
              m_icp=measured["icp_gain_a"], m_lsb=measured["icp_trim_lsb"],
-             m_vupmax=measured["icp_up_max_v"], m_vdnmin=measured["icp_dn_min_v"], m_vfade=M_VFADE,
+             m_vupmax=measured["icp_up_max_v"], m_vdnmin=measured["icp_dn_min_v"],
+             m_vdnmax=measured["icp_dn_max_v"], m_vfade=M_VFADE,
              m_ipark=measured["park_i_a"], m_gpark=measured["park_g_s"], m_vpark=measured["park_v"],
              m_cx=measured["c_cp_out_f"] + M_WIRE_VCTRL, m_cvar=measured["c_var_f"],
              m_rt=max(float(measured["r_tune_ohm"]), 1e-3), m_tbias=tbias * (1 - M_BEN_SHARE),

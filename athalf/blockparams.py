@@ -122,8 +122,9 @@ from 0.40 V):
                       going up from there (compliance, linear between the points)
   icp_dn_min_v        near ground: the vctrl where the dn current has fallen 10 % below its
                       value at 0.85 V, going down from there
-  icp_dn_max_v        where the dn current falls 10 % going up from 0.85 V (absent when it
-                      does not within the sweep)
+  icp_dn_max_v        the dn current's edge towards vdd: where it falls 10 % going up from
+                      0.85 V (the transistor pump's dn current stops above about 1.35 V at
+                      tt); the model's pump fades its dn current there as at icp_dn_min_v
   icp_codes_a         the up current of codes 0..7; icp_trim_lsb the least-squares step a
                       code as a fraction of code 4's
   ib_cp_a             the bias's current into the pump's diode
@@ -885,10 +886,13 @@ def run_park(folder, header, netlist, vdd, filt):
     out.update(icp_dn_dc_a=float(np.interp(COMPLIANCE_REF, points, i_dn)),
                icp_up_max_v=compliance(points_up, i_up, "up"),
                icp_dn_min_v=compliance(points, i_dn, "dn"))
-    # the dn current's edge on the far side, towards vdd, where it has one in the sweep
-    # (at tt it falls from 93 uA at 1.30 V to 11 uA at 1.40 V); the model does not use it
-    if np.any(i_dn[points > COMPLIANCE_REF] < (1 - COMPLIANCE_DROP) * out["icp_dn_dc_a"]):
+    # the dn current's edge on the far side, towards vdd (at tt it falls from 93 uA at
+    # 1.30 V to 11 uA at 1.40 V): the model takes it, so it raises, as the other edges do,
+    # when the current does not fall within the sweep
+    try:
         out["icp_dn_max_v"] = compliance(points, i_dn, "up")
+    except BlockParamError as error:
+        raise BlockParamError(f"the dn current towards vdd: {error}") from None
     return out
 
 

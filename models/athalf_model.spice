@@ -39,14 +39,18 @@
 *   cp        up and dn (0..1, edges m_tpulse) switch m_icp (blockparams icp_gain_a: the PFD
 *             and pump's gain near zero phase error, with the real bias at the corner) into
 *             vctrl, scaled by the trim code t2..t0 as the transistor pump is,
-*             1 + m_lsb (code - 4). Each current fades out towards its rail as the
-*             transistor pump's does: up is 90 % of its value at vctrl = m_vupmax
-*             (blockparams icp_up_max_v, where the transistor pump's up current has fallen
-*             10 % below its value at 0.85 V) and falls on over m_vfade beyond, dn likewise
-*             at m_vdnmin (icp_dn_min_v) towards ground: a tanh step of width m_vfade whose
-*             90 % point is the measured one (atanh(0.8) = 1.0986 widths off its middle). The
-*             transistor dn current also falls above 1.35 V at tt (blockparams icp_dn_max_v);
-*             the model does not take that edge. hold high
+*             1 + m_lsb (code - 4). Each current fades out at its measured edges as the
+*             transistor pump's does (athalf_pump in models/vco.va states the law): up is
+*             90 % of its value at vctrl = m_vupmax (blockparams icp_up_max_v, where the
+*             transistor pump's up current has fallen 10 % below its value at 0.85 V going
+*             up) and falls on over m_vfade beyond; dn is 90 % of its value at m_vdnmin
+*             (icp_dn_min_v, the same fall going down towards ground) and at m_vdnmax
+*             (icp_dn_max_v, the same fall going up from 0.85 V: the transistor pump's dn
+*             current stops above about 1.35 V at tt), and falls on beyond each: tanh steps of width m_vfade
+*             whose 90 % points are the measured ones (atanh(0.8) = 1.0986 widths off
+*             their middles). The transistors' dn current keeps a tail of 3 to 8 % of its
+*             value above its high edge (3.3 to 7.5 uA at tt from 1.425 V to vdd); the
+*             model's falls to zero there. hold high
 *             stops the pump and drives vctrl to m_vpark with a current of at most m_ipark
 *             and a conductance of m_gpark near it (blockparams park_v, park_i_a, park_g_s,
 *             fitted to the transistor pump's park transient on the real filter)
@@ -134,7 +138,8 @@ Aand [dup ddn] dboth m_and
 Adel dboth drst m_rst
 Aud  [dup ddn] [aup adn] m_dac_pfd
 * ---- pump and hold park (currents into vctrl)
-.model m_pump athalf_pump icp={m_icp} lsb={m_lsb} vupmax={m_vupmax} vdnmin={m_vdnmin} vfade={m_vfade}
+.model m_pump athalf_pump icp={m_icp} lsb={m_lsb} vupmax={m_vupmax} vdnmin={m_vdnmin} vdnmax={m_vdnmax}
++ vfade={m_vfade}
 + ipark={m_ipark} gpark={m_gpark} vpark={m_vpark}
 Npump vctrl vss aup adn nben ncode nh 0 m_pump
 * ---- loop filter: the real block, and the varactors', pump's and wires' capacitance

@@ -336,26 +336,35 @@ endmodule
 
 // athalf_pump: the model's charge pump and hold park, currents into vctrl (from vss).
 // Inputs against gnd (no current drawn): up, dn (0..1), ben (the bias, 0..1, against gnd),
-// code (the trim code 0..7), hold (0..1). The pump: icp ben (1 + lsb (code - 4)) (1 - hold)
-// (up fu - dn fd), fu = (1 + tanh((vupmax - v)/vfade + atanh(0.8)))/2 (0.9 at v = vupmax),
-// fd = (1 + tanh((v - vdnmin)/vfade + atanh(0.8)))/2 (0.9 at v = vdnmin), v = V(vctrl, vss);
-// the park: hold ben ipark tanh(gpark (vpark - v) / ipark).
+// code (the trim code 0..7), hold (0..1). With v = V(vctrl, vss) and a = atanh(0.8):
+//   pump = icp ben (1 + lsb (code - 4)) (1 - hold) (up fu - dn fd)
+//   fu   = (1 + tanh((vupmax - v)/vfade + a))/2                 up, 0.9 at v = vupmax
+//   fd   = fdl fdh                                              dn, both of its edges:
+//   fdl  = (1 + tanh((v - vdnmin)/vfade + a))/2                 0.9 at v = vdnmin (near vss)
+//   fdh  = (1 + tanh((vdnmax - v)/vfade + a))/2                 0.9 at v = vdnmax (near vdd)
+// Each factor is a tanh step of width vfade whose 90 % point is the edge (a = 1.0986
+// widths off its middle): 0.5 at 1.0986 vfade past it, 0.1 at 2.197 vfade past it. With
+// vdnmax - vdnmin many vfade apart, fd is 0.9 at either edge and 1 between them.
+// The park: hold ben ipark tanh(gpark (vpark - v) / ipark), also into vctrl.
 module athalf_pump(vctrl, vss, up, dn, ben, code, hold, gnd);
     inout vctrl, vss, up, dn, ben, code, hold, gnd;
     electrical vctrl, vss, up, dn, ben, code, hold, gnd;
     parameter real icp = 100e-6;
     parameter real lsb = 0.125;
-    parameter real vupmax = 1.55;
-    parameter real vdnmin = 0.05;
+    parameter real vupmax = 1.55;                   // V: the up current's edge near vdd
+    parameter real vdnmin = 0.05;                   // V: the dn current's edge near vss
+    parameter real vdnmax = 1.35;                   // V: the dn current's edge towards vdd
     parameter real vfade = 0.02 from (0:inf);
     parameter real ipark = 35e-6 from (0:inf);
     parameter real gpark = 0.5e-3;
     parameter real vpark = 0.85;
-    real v, fu, fd, pump, park;
+    real v, fu, fdl, fdh, fd, pump, park;
     analog begin
         v = V(vctrl, vss);
         fu = 0.5 * (1.0 + tanh((vupmax - v) / vfade + 1.0986123));
-        fd = 0.5 * (1.0 + tanh((v - vdnmin) / vfade + 1.0986123));
+        fdl = 0.5 * (1.0 + tanh((v - vdnmin) / vfade + 1.0986123));
+        fdh = 0.5 * (1.0 + tanh((vdnmax - v) / vfade + 1.0986123));
+        fd = fdl * fdh;
         pump = icp * V(ben, gnd) * (1.0 + lsb * (V(code, gnd) - 4.0)) * (1.0 - V(hold, gnd))
             * (V(up, gnd) * fu - V(dn, gnd) * fd);
         park = V(hold, gnd) * V(ben, gnd) * ipark * tanh(gpark * (vpark - v) / ipark);

@@ -1,6 +1,7 @@
 """The behavioural loop's measurements and parsers (athalf/behaviour.py) on inputs with
 known answers: synthetic waveforms of a known lock and step, small header texts, and
-garbled inputs that must raise. No ngspice run."""
+garbled inputs that must raise. One ngspice run: a small deck of the compiled pump
+(build/models/vco.osdi, `make models`)."""
 import functools
 import math
 
@@ -8,7 +9,7 @@ import numpy as np
 import pytest
 from scipy import optimize, signal
 
-from athalf import behaviour, corners, loopmodel, waves
+from athalf import behaviour, corners, loopmodel, ngspice, waves
 
 N = behaviour.N_DIV
 F_REF = behaviour.F_REF
@@ -660,7 +661,8 @@ def measured_model(**change):
          "band_lock": 8, "v_lock_v": 0.85, "kvco_hz_per_v": 185e6, "tank_amp_v": 0.66,
          "tank_cm_v": 1.02, "fb_delay_s": 266e-12, "fb50_delay_s": 180e-12, "pfd_reset_s": 170e-12,
          "icp_gain_a": 114e-6, "icp_trim_lsb": 0.123, "park_v": 0.854, "park_i_a": 35e-6,
-         "park_g_s": 0.47e-3, "icp_up_max_v": 1.55, "icp_dn_min_v": 0.055, "bias_start_s": 0.54e-6,
+         "park_g_s": 0.47e-3, "icp_up_max_v": 1.55, "icp_dn_min_v": 0.055,
+         "icp_dn_max_v": 1.353, "bias_start_s": 0.54e-6,
          "c_var_f": 0.72e-12, "c_cp_out_f": 0.18e-12, "r_tune_ohm": 2.5e3, "dcc_c_f": 0.6e-12, "dcc_gdet_a": 38e-6, "dcc_d0": 0.4916, "dcc_k_per_v": 3.4,
          "dcc_draw": 0.372}
     m.update(change)
@@ -722,22 +724,85 @@ def _pump_factor(v, params):
     return out
 
 
-def test_model_pump_fades_at_the_measured_compliance_edges():
+def _model_pump_params(**measured):
+    """The m_* parameters that model_params gives for measured_model(**MEASURED), m_icp 1."""
     import re
-    defined = dict(re.findall(r"(m_\w+)=([-+0-9.eE]+)", behaviour.model_params(measured_model())))
-    params = {k: float(x) for k, x in defined.items()}
+    text = behaviour.model_params(measured_model(**measured))
+    params = {k: float(x) for k, x in re.findall(r"(m_\w+)=([-+0-9.eE]+)", text)}
     params["m_icp"] = 1.0
+    return params
+
+
+def test_model_pump_fades_at_the_measured_compliance_edges():
+    params = _model_pump_params()
+    assert params["m_vdnmax"] == pytest.approx(1.353)           # icp_dn_max_v, passed on
     up, dn = _pump_factor(0.85, params)
     assert up == pytest.approx(1.0, abs=1e-6) and dn == pytest.approx(1.0, abs=1e-6)
     assert _pump_factor(1.55, params)[0] == pytest.approx(0.9, abs=1e-6)     # icp_up_max_v
     assert _pump_factor(0.055, params)[1] == pytest.approx(0.9, abs=1e-6)    # icp_dn_min_v
-    assert _pump_factor(1.65, params)[0] < 0.01 and _pump_factor(1.65, params)[1] > 0.999
+    assert _pump_factor(1.353, params)[1] == pytest.approx(0.9, abs=1e-6)    # icp_dn_max_v
+    # past the dn current's high edge: half at 1.0986 widths, a tenth at 2.197; up untouched
+    assert _pump_factor(1.353 + 1.0986123 * 0.02, params)[1] == pytest.approx(0.5, abs=1e-6)
+    assert _pump_factor(1.353 + 2.1972246 * 0.02, params)[1] == pytest.approx(0.1, abs=1e-6)
+    assert _pump_factor(1.353, params)[0] > 0.999 and _pump_factor(1.45, params)[0] > 0.999
+    # below the edge the dn current is whole: the fade is on the high side, not mirrored
+    assert _pump_factor(1.30, params)[1] > 0.99 and _pump_factor(1.40, params)[1] < 0.1
+    assert _pump_factor(1.65, params)[0] < 0.01 and _pump_factor(1.65, params)[1] < 1e-6
     assert _pump_factor(0.0, params)[1] < 0.2 and _pump_factor(0.0, params)[0] > 0.999
     # the edges move with the measured figures, each on its own side
-    moved = {**params, "m_vupmax": 1.40, "m_vdnmin": 0.20}
+    moved = {**params, "m_vupmax": 1.40, "m_vdnmin": 0.20, "m_vdnmax": 1.20}
     assert _pump_factor(1.40, moved)[0] == pytest.approx(0.9, abs=1e-6)
     assert _pump_factor(0.20, moved)[1] == pytest.approx(0.9, abs=1e-6)
-    assert _pump_factor(1.55, moved)[1] > 0.999
+    assert _pump_factor(1.20, moved)[1] == pytest.approx(0.9, abs=1e-6)
+    assert _pump_factor(1.20, moved)[0] > 0.999 and _pump_factor(0.85, moved)[1] > 0.999
+    assert _pump_factor(1.353, moved)[1] < 1e-3
+    # a measured edge lower or higher moves the model's edge with it, both orders
+    low, high = _model_pump_params(icp_dn_max_v=1.30), _model_pump_params(icp_dn_max_v=1.40)
+    assert _pump_factor(1.30, low)[1] == pytest.approx(0.9, abs=1e-6)
+    assert _pump_factor(1.40, high)[1] == pytest.approx(0.9, abs=1e-6)
+    assert _pump_factor(1.35, low)[1] < 0.5 < _pump_factor(1.35, high)[1]
+
+
+def test_compiled_pump_fades_dn_at_its_high_edge(tmp_path):
+    """The compiled athalf_pump (build/models/vco.osdi) with the model's own m_pump card and
+    model_params' figures, operating points of vctrl: dn sinks the full current between
+    its edges and 0.9 of it at icp_dn_max_v, up sources it there; the signs are the pump's
+    (up into vctrl, dn out of it)."""
+    import re
+    assert behaviour.OSDI.is_file(), "build/models/vco.osdi is missing: run make models"
+    model = (corners.ROOT / "models/athalf_model.spice").read_text()
+    card = re.search(r"^\.model m_pump athalf_pump .*(?:\n\+.*)*", model, re.M)[0]
+    points = (0.85, 1.30, 1.353, 1.353 + 1.0986123 * 0.02, 1.45)
+    lines = []
+    for side in ("up", "dn"):
+        lines += [f"alter vup dc = {1 if side == 'up' else 0}", f"alter vdn dc = {1 if side == 'dn' else 0}"]
+        for k, v in enumerate(points):
+            lines += [f"alter vc dc = {v}", "op", f"let {side}{k} = i(vm)", f"print {side}{k}"]
+    deck = "\n".join(["* the model's pump alone", behaviour.model_params(measured_model()), card,
+                      "vc vc 0 dc 0.85", "vm vc vctrl dc 0", "vup up 0 dc 0", "vdn dn 0 dc 0",
+                      "vben ben 0 dc 1", "vcode code 0 dc 4", "vhold hold 0 dc 0",
+                      "Npump vctrl 0 up dn ben code hold 0 m_pump", ".control",
+                      f"pre_osdi {behaviour.OSDI}", *lines, ".endc", ".end", ""])
+    found, _ = ngspice.run(deck, tmp_path, "pump")
+    icp = 114e-6
+    up = ngspice.need(found, *[f"up{k}" for k in range(len(points))])
+    dn = ngspice.need(found, *[f"dn{k}" for k in range(len(points))])
+    # up pushes current into vctrl (out of the source vm), dn draws it from there
+    assert up[0] == pytest.approx(-icp, rel=1e-4) and dn[0] == pytest.approx(icp, rel=1e-4)
+    assert dn[1] == pytest.approx(icp, rel=2e-3)
+    assert dn[2] == pytest.approx(0.9 * icp, rel=1e-4)              # icp_dn_max_v
+    assert dn[3] == pytest.approx(0.5 * icp, rel=1e-4)
+    assert 0 < dn[4] < 0.01 * icp
+    assert up[2] == pytest.approx(-icp, rel=1e-4) and up[4] == pytest.approx(-icp, rel=1e-3)
+
+
+def test_model_params_need_the_dn_currents_high_edge():
+    m = measured_model()
+    del m["icp_dn_max_v"]
+    with pytest.raises(behaviour.BehaviourError, match="icp_dn_max_v"):
+        behaviour.model_params(m)
+    with pytest.raises(behaviour.BehaviourError, match="icp_dn_max_v"):
+        behaviour.model_params(measured_model(icp_dn_max_v=float("nan")))
 
 
 def test_band_coefficients_fail_on_a_garbled_table():

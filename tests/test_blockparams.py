@@ -708,3 +708,48 @@ def test_the_park_run_sweeps_the_up_current_from_the_reference_up_and_the_dn_cur
     assert up == pytest.approx([v for v in points if v >= bp.COMPLIANCE_REF])
     assert up[0] == pytest.approx(bp.COMPLIANCE_REF) and up[-1] == pytest.approx(1.8)
     assert len(_lines(decks["up"], "print iu")) == len(up)
+
+
+def _park_run(tmp_path, monkeypatch, dn_high):
+    """run_park on decks replaced by known currents: the up current and the dn current's
+    low side of _pump_currents, the dn current's high side DN_HIGH(v) (a factor), a park
+    transient that settles; returns run_park's figures."""
+    points = bp.compliance_points(1.8)
+    points_up = points[points >= bp.COMPLIANCE_REF]
+    up, _ = _pump_currents(points_up)
+    _, dn = _pump_currents(points)
+    dn = dn * dn_high(points)
+
+    def run(deck, folder, name="run", strict=True):
+        if name == "up":
+            return ({f"icode{c}": 50e-6 + 12e-6 * c for c in range(8)} | {"ibcp": 20e-6}
+                    | {f"iu{k}": float(x) for k, x in enumerate(up)}), ""
+        if name == "dn":
+            return {f"id{k}": float(x) for k, x in enumerate(dn)}, ""
+        return {}, ""
+    t = np.linspace(bp.PARK_T0, bp.PARK_T_STOP, 400)
+    vh = 0.85 - 0.45 * np.exp(-(t - bp.PARK_T0) / 0.1e-6)
+    monkeypatch.setattr(bp.ngspice, "run", run)
+    monkeypatch.setattr(bp.ngspice, "read_wrdata", lambda path, columns: (t, [vh, vh]))
+    monkeypatch.setattr(bp, "fit_park", lambda *a: (0.85, 35e-6, 0.5e-3, 1e-3))
+    return bp.run_park(tmp_path, "", "", 1.8, (11.3e3, 19e-12, 0.37e-12))
+
+
+def test_the_park_run_gives_each_edge_of_the_pump_on_its_own_side(tmp_path, monkeypatch):
+    # the dn current flat to 1.35 V, then falling linearly to 0 at 1.40 V: 10 % down at
+    # 1.355 V (on the sweep's points 1.35 and 1.375 V)
+    out = _park_run(tmp_path, monkeypatch, lambda v: np.clip((1.40 - v) / 0.05, 0, 1))
+    assert out["icp_dn_max_v"] == pytest.approx(1.355, abs=1e-6)
+    assert out["icp_dn_min_v"] == pytest.approx(0.09, abs=1e-6)
+    assert out["icp_up_max_v"] == pytest.approx(1.5549, abs=2e-3)
+    assert out["icp_dn_dc_a"] == pytest.approx(96e-6, rel=1e-9)
+    # the edge moves with the current, lower or higher
+    low = _park_run(tmp_path, monkeypatch, lambda v: np.clip((1.30 - v) / 0.05 + 1, 0, 1))
+    high = _park_run(tmp_path, monkeypatch, lambda v: np.clip((1.50 - v) / 0.05 + 1, 0, 1))
+    assert low["icp_dn_max_v"] == pytest.approx(1.305, abs=1e-6)
+    assert high["icp_dn_max_v"] == pytest.approx(1.505, abs=1e-6)
+
+
+def test_the_park_run_fails_when_the_dn_current_has_no_edge_towards_vdd(tmp_path, monkeypatch):
+    with pytest.raises(bp.BlockParamError, match="dn current towards vdd: .* does not fall"):
+        _park_run(tmp_path, monkeypatch, lambda v: np.ones_like(v))
