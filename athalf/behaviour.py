@@ -528,7 +528,6 @@ M_REF_EDGE = 5e-12      # the model runs' reference edges: short, so that the pa
                         # steps last 2.5 ps an edge (the model's PFD reads only the crossing)
 M_BEN_SHARE = 0.2       # share of the bias start-up time that ben ramps over
 M_WIRE_VCTRL = 12e-15   # F: netlists/athalf.spice's Ccw_vctrl, on the model's vctrl
-M_VFADE = 0.02          # V: width of the model pump's fade at its measured compliance edges
 # The model benches' decks put no capacitance on clk50, fb50 and fb200: the model's outputs
 # are ideal sources through 50 ohm, which a 5 fF load (a logic input) would only delay by
 # 0.25 ps, and that time constant under each 50 ps output edge cost the simulator some ten
@@ -537,8 +536,9 @@ M_VFADE = 0.02          # V: width of the model pump's fade at its measured comp
 UNLOADED = "* clk50, fb50 and fb200 unloaded (athalf.behaviour.UNLOADED)"
 NEEDED = ("vdd", "vctrl_points_v", "band_f_hz", "tank_amp_v", "tank_cm_v", "fb_delay_s",
           "fb50_delay_s", "pfd_reset_s", "icp_gain_a", "icp_trim_lsb", "park_v", "park_i_a",
-          "park_g_s", "icp_up_max_v", "icp_dn_min_v", "icp_dn_max_v", "c_var_f", "c_cp_out_f",
-          "r_tune_ohm", "bias_start_s", "dcc_c_f",
+          "park_g_s", "icp_up_max_v", "icp_dn_min_v", "icp_dn_max_v", "icp_up_max_fade_v",
+          "icp_dn_min_fade_v", "icp_dn_max_fade_v", "c_var_f", "c_cp_out_f", "r_tune_ohm",
+          "bias_start_s", "dcc_c_f",
           "dcc_gdet_a", "dcc_d0",
           "dcc_k_per_v", "dcc_draw")
 
@@ -598,7 +598,8 @@ def model_params(measured, **overrides):
              m_tpulse=M_TPULSE, m_tout=M_TOUT, m_hfine=M_HFINE,
              m_icp=measured["icp_gain_a"], m_lsb=measured["icp_trim_lsb"],
              m_vupmax=measured["icp_up_max_v"], m_vdnmin=measured["icp_dn_min_v"],
-             m_vdnmax=measured["icp_dn_max_v"], m_vfade=M_VFADE,
+             m_vdnmax=measured["icp_dn_max_v"], m_wupmax=measured["icp_up_max_fade_v"],
+             m_wdnmin=measured["icp_dn_min_fade_v"], m_wdnmax=measured["icp_dn_max_fade_v"],
              m_ipark=measured["park_i_a"], m_gpark=measured["park_g_s"], m_vpark=measured["park_v"],
              m_cx=measured["c_cp_out_f"] + M_WIRE_VCTRL, m_cvar=measured["c_var_f"],
              m_rt=max(float(measured["r_tune_ohm"]), 1e-3), m_tbias=tbias * (1 - M_BEN_SHARE),

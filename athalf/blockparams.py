@@ -125,6 +125,10 @@ from 0.40 V):
   icp_dn_max_v        the dn current's edge towards vdd: where it falls 10 % going up from
                       0.85 V (the transistor pump's dn current stops above about 1.35 V at
                       tt); the model's pump fades its dn current there as at icp_dn_min_v
+  icp_up_max_fade_v, icp_dn_min_fade_v, icp_dn_max_fade_v  each edge's fade width: the
+                      tanh step of the model's pump (fade; 90 % at the edge) whose width fits
+                      the current over its value at 0.85 V best, least squares over the
+                      sweep's points from 0.85 V towards that edge (fade_width)
   icp_codes_a         the up current of codes 0..7; icp_trim_lsb the least-squares step a
                       code as a fraction of code 4's
   ib_cp_a             the bias's current into the pump's diode
@@ -272,6 +276,8 @@ COMPLIANCE_DROP = 0.10          # share of that value: the compliance's edge
 # 0.33 s each on the two pumps alone, 0.13 s on one pump alone (park_deck: benches/model_park.sp).
 # A .dc sweep of the source is no cheaper: with the previous point as its start, ngspice
 # still stepped gmin at every point of it (0.6 to 2 s a point at tt).
+# V: the bounds of an edge's fitted fade width (fade_width); a fit at either bound raises
+FADE_MIN, FADE_MAX = 0.002, 0.5
 COMPLIANCE_FINE = 0.01
 COMPLIANCE_COARSE = 0.10
 COMPLIANCE_HIGH = 0.025
@@ -833,6 +839,45 @@ def compliance(v, i, side, v_ref=COMPLIANCE_REF, drop=COMPLIANCE_DROP):
     return float(vs[k - 1] + (level - cur[k - 1]) * (vs[k] - vs[k - 1]) / (cur[k] - cur[k - 1]))
 
 
+def fade(v, edge, width, side, drop=COMPLIANCE_DROP):
+    """The model pump's fade factor at vctrl V (athalf_pump in models/vco.va): a tanh step
+    of WIDTH (V) whose 1 - DROP point is EDGE (V), falling going up (SIDE "up", towards
+    vdd) or going down ("dn", towards ground):
+        (1 + tanh(s (edge - v) / width + atanh(1 - 2 drop))) / 2,  s = +1 up, -1 dn."""
+    s = 1.0 if side == "up" else -1.0
+    return 0.5 * (1.0 + np.tanh(s * (edge - np.asarray(v, dtype=float)) / width
+                                + math.atanh(1 - 2 * drop)))
+
+
+def fade_width(v, i, side, edge, v_ref=COMPLIANCE_REF, drop=COMPLIANCE_DROP):
+    """The width (V) of the model pump's fade (fade) at EDGE that fits the current I (A) of a
+    sweep of rising vctrl V best: the least-squares width of fade against I over its value
+    at V_REF, over the sweep's points from V_REF towards SIDE (compliance's sides), between
+    FADE_MIN and FADE_MAX. Raises when the sweep is garbled, does not hold V_REF or has no
+    positive current there, when EDGE is not on that side, or when the fit ends at a bound
+    (no step of that form near EDGE)."""
+    v, i = _finite(v, i)
+    if side not in ("up", "dn"):
+        raise BlockParamError(f"a pump's side is up or dn, not {side!r}")
+    if np.any(np.diff(v) <= 0) or not (v[0] <= v_ref <= v[-1]):
+        raise BlockParamError("the sweep's vctrl must rise through the reference")
+    if not math.isfinite(edge) or (edge - v_ref) * (1 if side == "up" else -1) <= 0:
+        raise BlockParamError(f"the {side} edge {edge!r} V is not on that side of {v_ref:g} V")
+    i_ref = float(np.interp(v_ref, v, i))
+    if not i_ref > 0:
+        raise BlockParamError(f"the current at {v_ref:g} V is {i_ref:.4g} A, not positive")
+    keep = v >= v_ref if side == "up" else v <= v_ref
+    x, y = v[keep], i[keep] / i_ref
+    found = optimize.minimize_scalar(lambda w: float(np.sum((fade(x, edge, w, side, drop) - y) ** 2)),
+                                     bounds=(FADE_MIN, FADE_MAX), method="bounded",
+                                     options={"xatol": 1e-6})
+    w = float(found.x)
+    if not found.success or min(w - FADE_MIN, FADE_MAX - w) < 1e-4:
+        raise BlockParamError(f"the {side} fade's fitted width {w:.4g} V is at a bound "
+                              f"({FADE_MIN:g} to {FADE_MAX:g} V)")
+    return w
+
+
 def park_deck(part, control, header, netlist, vdd):
     """benches/model_park.sp with one of its parts ("up" and "dn": one pump each for the
     operating points, "park": the hold park's pump and filter), the others left out, and
@@ -893,6 +938,10 @@ def run_park(folder, header, netlist, vdd, filt):
         out["icp_dn_max_v"] = compliance(points, i_dn, "up")
     except BlockParamError as error:
         raise BlockParamError(f"the dn current towards vdd: {error}") from None
+    # each edge's fade width, fitted on the same points
+    out.update(icp_up_max_fade_v=fade_width(points_up, i_up, "up", out["icp_up_max_v"]),
+               icp_dn_min_fade_v=fade_width(points, i_dn, "dn", out["icp_dn_min_v"]),
+               icp_dn_max_fade_v=fade_width(points, i_dn, "up", out["icp_dn_max_v"]))
     return out
 
 

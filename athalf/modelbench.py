@@ -13,7 +13,8 @@ on the transistor blocks at the same corner.
    TABLE_WIDE ("loop": the band and its neighbours measured fully) and both model runs on
    them (model_runs; blocks_rerun_wide = 1); a cold start that ends outside that table too
    is an error of the bench. The figures it takes are printed (kvco, Icp, the pump's
-   compliance edges icp_up_max_v, icp_dn_min_v and icp_dn_max_v, the filter, the park, the
+   compliance edges icp_up_max_v, icp_dn_min_v and icp_dn_max_v and their fade widths
+   icp_up_max_fade_mv, icp_dn_min_fade_mv and icp_dn_max_fade_mv, the filter, the park, the
    bias, the divider's delay, the corrector's loop) with blocks_wall_s, its wall time.
 2. A behavioural step (athalf.behaviour.run_model: models/athalf_model.spice, the logic's
    ports from sources): band band_lock, vctrl and the filter preset at v_lock_v, hold low,
@@ -498,6 +499,9 @@ def main(folder, argv=()):
                    ("icp_dn_dc_ua", m["icp_dn_dc_a"] * 1e6),
                    ("icp_up_max_v", m["icp_up_max_v"]), ("icp_dn_min_v", m["icp_dn_min_v"]),
                    ("icp_dn_max_v", m["icp_dn_max_v"]),
+                   ("icp_up_max_fade_mv", m["icp_up_max_fade_v"] * 1e3),
+                   ("icp_dn_min_fade_mv", m["icp_dn_min_fade_v"] * 1e3),
+                   ("icp_dn_max_fade_mv", m["icp_dn_max_fade_v"] * 1e3),
                    ("ib_cp_ua", m["ib_cp_a"] * 1e6), ("r_kohm", m["r_ohm"] / 1e3),
                    ("c1_pf", m["c1_f"] * 1e12), ("c2_pf", m["c2_f"] * 1e12),
                    ("c_vctrl_extra_pf", m["c_vctrl_extra_f"] * 1e12),
@@ -513,7 +517,7 @@ def main(folder, argv=()):
                    ("blocks_wall_s", m["wall_total_s"])))
     print_figures((f"blocks_{name}_wall_s", wall) for name, wall in sorted(m["wall_s"].items()))
     print(f"# the model's pump fades up at icp_up_max_v, dn at icp_dn_min_v and icp_dn_max_v "
-          f"(width {behaviour.M_VFADE * 1e3:g} mV); its oscillator holds each band's table ends "
+          f"(each over its fitted width, *_fade_mv); its oscillator holds each band's table ends "
           f"outside {m['vctrl_points_v'][0]:g}..{m['vctrl_points_v'][-1]:g} V")
     print(f"blocks_rerun_wide = {rerun}")
     print(f"# behavioural step: reference +{STEP_HZ / 1e6:g} MHz after {STEP_AT} cycles (model)")

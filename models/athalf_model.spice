@@ -43,14 +43,14 @@
 *             transistor pump's does (athalf_pump in models/vco.va states the law): up is
 *             90 % of its value at vctrl = m_vupmax (blockparams icp_up_max_v, where the
 *             transistor pump's up current has fallen 10 % below its value at 0.85 V going
-*             up) and falls on over m_vfade beyond; dn is 90 % of its value at m_vdnmin
-*             (icp_dn_min_v, the same fall going down towards ground) and at m_vdnmax
-*             (icp_dn_max_v, the same fall going up from 0.85 V: the transistor pump's dn
-*             current stops above about 1.35 V at tt), and falls on beyond each: tanh steps of width m_vfade
-*             whose 90 % points are the measured ones (atanh(0.8) = 1.0986 widths off
-*             their middles). The transistors' dn current keeps a tail of 3 to 8 % of its
-*             value above its high edge (3.3 to 7.5 uA at tt from 1.425 V to vdd); the
-*             model's falls to zero there. hold high
+*             up); dn is 90 % of its value at m_vdnmin (icp_dn_min_v, the same fall going
+*             down towards ground) and at m_vdnmax (icp_dn_max_v, the same fall going up
+*             from 0.85 V: the transistor pump's dn current stops above about 1.35 V at
+*             tt). Each falls on beyond its edge as a tanh step whose 90 % point is the
+*             measured one (atanh(0.8) = 1.0986 widths off its middle) and whose width is
+*             the one fitted to the transistor pump's current on that side at the corner:
+*             m_wupmax, m_wdnmin, m_wdnmax (blockparams icp_up_max_fade_v,
+*             icp_dn_min_fade_v, icp_dn_max_fade_v). hold high
 *             stops the pump and drives vctrl to m_vpark with a current of at most m_ipark
 *             and a conductance of m_gpark near it (blockparams park_v, park_i_a, park_g_s,
 *             fitted to the transistor pump's park transient on the real filter)
@@ -139,7 +139,7 @@ Adel dboth drst m_rst
 Aud  [dup ddn] [aup adn] m_dac_pfd
 * ---- pump and hold park (currents into vctrl)
 .model m_pump athalf_pump icp={m_icp} lsb={m_lsb} vupmax={m_vupmax} vdnmin={m_vdnmin} vdnmax={m_vdnmax}
-+ vfade={m_vfade}
++ wupmax={m_wupmax} wdnmin={m_wdnmin} wdnmax={m_wdnmax}
 + ipark={m_ipark} gpark={m_gpark} vpark={m_vpark}
 Npump vctrl vss aup adn nben ncode nh 0 m_pump
 * ---- loop filter: the real block, and the varactors', pump's and wires' capacitance

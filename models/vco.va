@@ -338,13 +338,13 @@ endmodule
 // Inputs against gnd (no current drawn): up, dn (0..1), ben (the bias, 0..1, against gnd),
 // code (the trim code 0..7), hold (0..1). With v = V(vctrl, vss) and a = atanh(0.8):
 //   pump = icp ben (1 + lsb (code - 4)) (1 - hold) (up fu - dn fd)
-//   fu   = (1 + tanh((vupmax - v)/vfade + a))/2                 up, 0.9 at v = vupmax
-//   fd   = fdl fdh                                              dn, both of its edges:
-//   fdl  = (1 + tanh((v - vdnmin)/vfade + a))/2                 0.9 at v = vdnmin (near vss)
-//   fdh  = (1 + tanh((vdnmax - v)/vfade + a))/2                 0.9 at v = vdnmax (near vdd)
-// Each factor is a tanh step of width vfade whose 90 % point is the edge (a = 1.0986
-// widths off its middle): 0.5 at 1.0986 vfade past it, 0.1 at 2.197 vfade past it. With
-// vdnmax - vdnmin many vfade apart, fd is 0.9 at either edge and 1 between them.
+//   fu   = (1 + tanh((vupmax - v)/wupmax + a))/2              up, 0.9 at v = vupmax
+//   fd   = fdl fdh                                            dn, both of its edges:
+//   fdl  = (1 + tanh((v - vdnmin)/wdnmin + a))/2              0.9 at v = vdnmin (near vss)
+//   fdh  = (1 + tanh((vdnmax - v)/wdnmax + a))/2              0.9 at v = vdnmax (towards vdd)
+// Each factor is a tanh step whose 90 % point is its edge and whose width is that edge's
+// own (wupmax, wdnmin, wdnmax): 0.5 at 1.0986 widths past the edge (a), 0.1 at 2.197. With
+// vdnmax - vdnmin many widths apart, fd is 0.9 at either edge and 1 between them.
 // The park: hold ben ipark tanh(gpark (vpark - v) / ipark), also into vctrl.
 module athalf_pump(vctrl, vss, up, dn, ben, code, hold, gnd);
     inout vctrl, vss, up, dn, ben, code, hold, gnd;
@@ -354,16 +354,18 @@ module athalf_pump(vctrl, vss, up, dn, ben, code, hold, gnd);
     parameter real vupmax = 1.55;                   // V: the up current's edge near vdd
     parameter real vdnmin = 0.05;                   // V: the dn current's edge near vss
     parameter real vdnmax = 1.35;                   // V: the dn current's edge towards vdd
-    parameter real vfade = 0.02 from (0:inf);
+    parameter real wupmax = 0.12 from (0:inf);      // V: the width of each edge's fade
+    parameter real wdnmin = 0.02 from (0:inf);
+    parameter real wdnmax = 0.02 from (0:inf);
     parameter real ipark = 35e-6 from (0:inf);
     parameter real gpark = 0.5e-3;
     parameter real vpark = 0.85;
     real v, fu, fdl, fdh, fd, pump, park;
     analog begin
         v = V(vctrl, vss);
-        fu = 0.5 * (1.0 + tanh((vupmax - v) / vfade + 1.0986123));
-        fdl = 0.5 * (1.0 + tanh((v - vdnmin) / vfade + 1.0986123));
-        fdh = 0.5 * (1.0 + tanh((vdnmax - v) / vfade + 1.0986123));
+        fu = 0.5 * (1.0 + tanh((vupmax - v) / wupmax + 1.0986123));
+        fdl = 0.5 * (1.0 + tanh((v - vdnmin) / wdnmin + 1.0986123));
+        fdh = 0.5 * (1.0 + tanh((vdnmax - v) / wdnmax + 1.0986123));
         fd = fdl * fdh;
         pump = icp * V(ben, gnd) * (1.0 + lsb * (V(code, gnd) - 4.0)) * (1.0 - V(hold, gnd))
             * (V(up, gnd) * fu - V(dn, gnd) * fd);

@@ -662,7 +662,8 @@ def measured_model(**change):
          "tank_cm_v": 1.02, "fb_delay_s": 266e-12, "fb50_delay_s": 180e-12, "pfd_reset_s": 170e-12,
          "icp_gain_a": 114e-6, "icp_trim_lsb": 0.123, "park_v": 0.854, "park_i_a": 35e-6,
          "park_g_s": 0.47e-3, "icp_up_max_v": 1.55, "icp_dn_min_v": 0.055,
-         "icp_dn_max_v": 1.353, "bias_start_s": 0.54e-6,
+         "icp_dn_max_v": 1.353, "icp_up_max_fade_v": 0.127, "icp_dn_min_fade_v": 0.024,
+         "icp_dn_max_fade_v": 0.0225, "bias_start_s": 0.54e-6,
          "c_var_f": 0.72e-12, "c_cp_out_f": 0.18e-12, "r_tune_ohm": 2.5e3, "dcc_c_f": 0.6e-12, "dcc_gdet_a": 38e-6, "dcc_d0": 0.4916, "dcc_k_per_v": 3.4,
          "dcc_draw": 0.372}
     m.update(change)
@@ -733,34 +734,52 @@ def _model_pump_params(**measured):
     return params
 
 
+A80 = math.atanh(0.8)        # a fade's 90 % point, in widths off its middle
+
+
+def _up_fade(v, edge=1.55, width=0.127):
+    """The up current's own fade at V (measured_model's edge and width), written out."""
+    return 0.5 * (1 + math.tanh((edge - v) / width + A80))
+
+
 def test_model_pump_fades_at_the_measured_compliance_edges():
     params = _model_pump_params()
-    assert params["m_vdnmax"] == pytest.approx(1.353)           # icp_dn_max_v, passed on
+    # icp_dn_max_v and each edge's fitted width, passed on
+    assert (params["m_vdnmax"], params["m_wupmax"], params["m_wdnmin"], params["m_wdnmax"]) == \
+        pytest.approx((1.353, 0.127, 0.024, 0.0225))
     up, dn = _pump_factor(0.85, params)
-    assert up == pytest.approx(1.0, abs=1e-6) and dn == pytest.approx(1.0, abs=1e-6)
+    assert up == pytest.approx(1.0, abs=1e-5) and dn == pytest.approx(1.0, abs=1e-6)
     assert _pump_factor(1.55, params)[0] == pytest.approx(0.9, abs=1e-6)     # icp_up_max_v
     assert _pump_factor(0.055, params)[1] == pytest.approx(0.9, abs=1e-6)    # icp_dn_min_v
     assert _pump_factor(1.353, params)[1] == pytest.approx(0.9, abs=1e-6)    # icp_dn_max_v
-    # past the dn current's high edge: half at 1.0986 widths, a tenth at 2.197; up untouched
-    assert _pump_factor(1.353 + 1.0986123 * 0.02, params)[1] == pytest.approx(0.5, abs=1e-6)
-    assert _pump_factor(1.353 + 2.1972246 * 0.02, params)[1] == pytest.approx(0.1, abs=1e-6)
-    assert _pump_factor(1.353, params)[0] > 0.999 and _pump_factor(1.45, params)[0] > 0.999
-    # below the edge the dn current is whole: the fade is on the high side, not mirrored
-    assert _pump_factor(1.30, params)[1] > 0.99 and _pump_factor(1.40, params)[1] < 0.1
-    assert _pump_factor(1.65, params)[0] < 0.01 and _pump_factor(1.65, params)[1] < 1e-6
-    assert _pump_factor(0.0, params)[1] < 0.2 and _pump_factor(0.0, params)[0] > 0.999
+    # past each edge: half at atanh(0.8) of its own width, a tenth at twice that
+    for v, side in ((1.55 + A80 * 0.127, 0), (0.055 - A80 * 0.024, 1), (1.353 + A80 * 0.0225, 1)):
+        assert _pump_factor(v, params)[side] == pytest.approx(0.5, abs=1e-6)
+    assert _pump_factor(1.55 + 2 * A80 * 0.127, params)[0] == pytest.approx(0.1, abs=1e-6)
+    assert _pump_factor(1.353 + 2 * A80 * 0.0225, params)[1] == pytest.approx(0.1, abs=1e-6)
+    # the dn current's high edge leaves up untouched, and is on the high side, not mirrored
+    for v in (1.353, 1.40):
+        assert _pump_factor(v, params)[0] == pytest.approx(_up_fade(v), abs=1e-9)
+        assert _up_fade(v) > 0.98
+    assert _pump_factor(1.30, params)[1] > 0.99 and _pump_factor(1.42, params)[1] < 0.05
+    assert _pump_factor(1.65, params)[1] < 1e-6 and _pump_factor(0.0, params)[1] < 0.2
+    assert _pump_factor(0.0, params)[0] > 0.999
     # the edges move with the measured figures, each on its own side
     moved = {**params, "m_vupmax": 1.40, "m_vdnmin": 0.20, "m_vdnmax": 1.20}
     assert _pump_factor(1.40, moved)[0] == pytest.approx(0.9, abs=1e-6)
     assert _pump_factor(0.20, moved)[1] == pytest.approx(0.9, abs=1e-6)
     assert _pump_factor(1.20, moved)[1] == pytest.approx(0.9, abs=1e-6)
-    assert _pump_factor(1.20, moved)[0] > 0.999 and _pump_factor(0.85, moved)[1] > 0.999
-    assert _pump_factor(1.353, moved)[1] < 1e-3
-    # a measured edge lower or higher moves the model's edge with it, both orders
+    assert _pump_factor(0.85, moved)[1] > 0.999 and _pump_factor(1.353, moved)[1] < 1e-3
+    # a measured edge or width lower or higher moves the model's with it, both orders
     low, high = _model_pump_params(icp_dn_max_v=1.30), _model_pump_params(icp_dn_max_v=1.40)
     assert _pump_factor(1.30, low)[1] == pytest.approx(0.9, abs=1e-6)
     assert _pump_factor(1.40, high)[1] == pytest.approx(0.9, abs=1e-6)
     assert _pump_factor(1.35, low)[1] < 0.5 < _pump_factor(1.35, high)[1]
+    narrow, wide = (_model_pump_params(icp_dn_max_fade_v=w) for w in (0.01, 0.04))
+    assert _pump_factor(1.353 + A80 * 0.04, wide)[1] == pytest.approx(0.5, abs=1e-6)
+    assert _pump_factor(1.38, narrow)[1] < _pump_factor(1.38, params)[1] < _pump_factor(1.38, wide)[1]
+    narrow, wide = (_model_pump_params(icp_up_max_fade_v=w) for w in (0.02, 0.2))
+    assert _pump_factor(1.60, narrow)[0] < _pump_factor(1.60, params)[0] < _pump_factor(1.60, wide)[0]
 
 
 def test_compiled_pump_fades_dn_at_its_high_edge(tmp_path):
@@ -772,7 +791,7 @@ def test_compiled_pump_fades_dn_at_its_high_edge(tmp_path):
     assert behaviour.OSDI.is_file(), "build/models/vco.osdi is missing: run make models"
     model = (corners.ROOT / "models/athalf_model.spice").read_text()
     card = re.search(r"^\.model m_pump athalf_pump .*(?:\n\+.*)*", model, re.M)[0]
-    points = (0.85, 1.30, 1.353, 1.353 + 1.0986123 * 0.02, 1.45)
+    points = (0.85, 1.30, 1.353, 1.353 + A80 * 0.0225, 1.45, 1.55 + A80 * 0.127, 0.055)
     lines = []
     for side in ("up", "dn"):
         lines += [f"alter vup dc = {1 if side == 'up' else 0}", f"alter vdn dc = {1 if side == 'dn' else 0}"]
@@ -791,9 +810,12 @@ def test_compiled_pump_fades_dn_at_its_high_edge(tmp_path):
     assert up[0] == pytest.approx(-icp, rel=1e-4) and dn[0] == pytest.approx(icp, rel=1e-4)
     assert dn[1] == pytest.approx(icp, rel=2e-3)
     assert dn[2] == pytest.approx(0.9 * icp, rel=1e-4)              # icp_dn_max_v
-    assert dn[3] == pytest.approx(0.5 * icp, rel=1e-4)
-    assert 0 < dn[4] < 0.01 * icp
-    assert up[2] == pytest.approx(-icp, rel=1e-4) and up[4] == pytest.approx(-icp, rel=1e-3)
+    assert dn[3] == pytest.approx(0.5 * icp, rel=1e-4)              # its width, 22.5 mV
+    assert 0 < dn[4] < 0.02 * icp
+    assert dn[6] == pytest.approx(0.9 * icp, rel=1e-4)              # icp_dn_min_v
+    assert up[2] == pytest.approx(-icp * _up_fade(1.353), rel=1e-4)
+    assert up[4] == pytest.approx(-icp * _up_fade(1.45), rel=1e-4)
+    assert up[5] == pytest.approx(-0.5 * icp, rel=1e-4)             # up's width, 127 mV
 
 
 def test_model_params_need_the_dn_currents_high_edge():

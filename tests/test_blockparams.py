@@ -219,6 +219,51 @@ def test_compliance_fails_on_garbled_sweeps(v, i, side):
         bp.compliance(v, i, side)
 
 
+def test_fade_is_the_model_pumps_step_on_each_side():
+    a = math.atanh(0.8)
+    assert bp.fade(1.40, 1.40, 0.03, "up") == pytest.approx(0.9, abs=1e-12)
+    assert bp.fade(1.40 + a * 0.03, 1.40, 0.03, "up") == pytest.approx(0.5, abs=1e-12)
+    assert bp.fade(0.10, 0.10, 0.02, "dn") == pytest.approx(0.9, abs=1e-12)
+    assert bp.fade(0.10 - 2 * a * 0.02, 0.10, 0.02, "dn") == pytest.approx(0.1, abs=1e-12)
+    assert bp.fade(0.85, 1.40, 0.03, "up") > 0.9999 and bp.fade(0.85, 0.10, 0.02, "dn") > 0.9999
+
+
+@pytest.mark.parametrize("side, edge, width", [("up", 1.40, 0.03), ("up", 1.55, 0.127),
+                                               ("dn", 0.06, 0.02), ("dn", 0.09, 0.041)])
+def test_fade_width_of_known_steps(side, edge, width):
+    v = bp.compliance_points(1.8)
+    i = 96e-6 * bp.fade(v, edge, width, side)
+    assert bp.fade_width(v, i, side, edge) == pytest.approx(width, rel=1e-3)
+    # half and twice the width: each found as itself
+    for w in (width / 2, 2 * width):
+        assert bp.fade_width(v, 96e-6 * bp.fade(v, edge, w, side), side, edge) == pytest.approx(w, rel=1e-3)
+
+
+def test_fade_width_reads_only_its_own_side():
+    # the dn current of the transistor pump's shape: a low edge at 0.06 V (20 mV wide) and a
+    # high one at 1.35 V (40 mV wide): each side's fit gives its own width
+    v = bp.compliance_points(1.8)
+    i = 96e-6 * bp.fade(v, 0.06, 0.02, "dn") * bp.fade(v, 1.35, 0.04, "up")
+    assert bp.fade_width(v, i, "dn", 0.06) == pytest.approx(0.02, rel=1e-3)
+    assert bp.fade_width(v, i, "up", 1.35) == pytest.approx(0.04, rel=1e-3)
+
+
+@pytest.mark.parametrize("v, i, side, edge", [
+    (np.linspace(0, 1.8, 181), np.full(181, 96e-6), "up", 1.40),           # no step: a bound
+    (np.linspace(0, 1.8, 181), 96e-6 * bp.fade(np.linspace(0, 1.8, 181), 1.40, 0.03, "up"),
+     "dn", 1.40),                                                            # edge on the other side
+    (np.linspace(0, 1.8, 181), 96e-6 * bp.fade(np.linspace(0, 1.8, 181), 1.40, 0.03, "up"),
+     "up", float("nan")),                                                    # no edge
+    (np.linspace(0, 1.8, 181)[::-1], np.full(181, 96e-6), "up", 1.40),     # vctrl falling
+    (np.linspace(0, 1.8, 181), -np.full(181, 96e-6), "up", 1.40),          # the other sign
+    (np.linspace(0, 1.8, 181), np.full(180, 96e-6), "up", 1.40),           # unequal lengths
+    (np.linspace(0, 1.8, 181), np.full(181, 96e-6), "both", 1.40),         # no such side
+])
+def test_fade_width_fails_on_garbled_sweeps(v, i, side, edge):
+    with pytest.raises(bp.BlockParamError):
+        bp.fade_width(v, i, side, edge)
+
+
 def test_compliance_points_span_the_supply_finely_at_the_edges():
     for vdd in (1.71, 1.8, 1.89):
         v = bp.compliance_points(vdd)
@@ -743,11 +788,30 @@ def test_the_park_run_gives_each_edge_of_the_pump_on_its_own_side(tmp_path, monk
     assert out["icp_dn_min_v"] == pytest.approx(0.09, abs=1e-6)
     assert out["icp_up_max_v"] == pytest.approx(1.5549, abs=2e-3)
     assert out["icp_dn_dc_a"] == pytest.approx(96e-6, rel=1e-9)
+    # each edge's fade width: fade_width on that side's points with that edge
+    points = bp.compliance_points(1.8)
+    up, dn = _pump_currents(points)
+    dn = dn * np.clip((1.40 - points) / 0.05, 0, 1)
+    keep = points >= bp.COMPLIANCE_REF
+    assert out["icp_up_max_fade_v"] == bp.fade_width(points[keep], up[keep], "up", out["icp_up_max_v"])
+    assert out["icp_dn_min_fade_v"] == bp.fade_width(points, dn, "dn", 0.09)
+    assert out["icp_dn_max_fade_v"] == bp.fade_width(points, dn, "up", out["icp_dn_max_v"])
+    assert 0.01 < out["icp_dn_max_fade_v"] < 0.03 < out["icp_up_max_fade_v"]
     # the edge moves with the current, lower or higher
     low = _park_run(tmp_path, monkeypatch, lambda v: np.clip((1.30 - v) / 0.05 + 1, 0, 1))
     high = _park_run(tmp_path, monkeypatch, lambda v: np.clip((1.50 - v) / 0.05 + 1, 0, 1))
     assert low["icp_dn_max_v"] == pytest.approx(1.305, abs=1e-6)
     assert high["icp_dn_max_v"] == pytest.approx(1.505, abs=1e-6)
+
+
+@pytest.mark.parametrize("width", [0.02, 0.04])
+def test_the_park_run_fits_the_dn_currents_high_fade_on_its_own_points(tmp_path, monkeypatch, width):
+    # a tanh step of the model's form, 90 % at 1.36 V: the edge read linearly between the
+    # sweep's points 25 mV apart (early by 4.8 mV at 20 mV wide: the step is concave
+    # there), and the width fitted with that edge (wider by 18 % at 20 mV, making up for it)
+    out = _park_run(tmp_path, monkeypatch, lambda v: bp.fade(v, 1.36, width, "up"))
+    assert out["icp_dn_max_v"] == pytest.approx(1.36, abs=0.25 * width)
+    assert out["icp_dn_max_fade_v"] == pytest.approx(width, rel=0.2)
 
 
 def test_the_park_run_fails_when_the_dn_current_has_no_edge_towards_vdd(tmp_path, monkeypatch):
