@@ -105,6 +105,24 @@ On patched copies at 26d671f: the pump's trim fault (tests/faults/
 circuit_cp_trim_segment_double.patch) bandwidth_mhz 6.807 / 6.434 / 6.976 MHz (6.970 at
 ff_cold at 3ecea1d; tt and ss_hot not run there); the filter resistor's fault at ss_hot
 voided by the step check as before (12.5 % of the step), phase_margin_deg 14.9.
+The pump's edges (`signoff sim signoff/athalf.toml model --corner C`, one corner or two at
+a time on the shared machine, schematic, figures from the model): at 1883d43 the model kept
+the dn current whole above icp_dn_max_v (1.353 / 1.324 / 1.404 V at tt / ss_hot / ff_cold)
+and faded every edge over 20 mV; at 33ea5d4 its dn current fades at icp_dn_max_v over
+20 mV; at 29ac143 each edge over its fitted width (icp_up_max_fade_mv 126.8 / 143.9 / 122.6,
+icp_dn_min_fade_mv 24.3 / 41.0 / 16.6, icp_dn_max_fade_mv 22.5 / 42.7 / 22.4).
+bandwidth_mhz 4.6396 / 4.3514 / 4.8034, phase_margin_deg 59.9 / 62.14 / 57.12,
+cold_start_us 8.96 at each, cold_band 7 / 5 / 9, cold_vctrl_v, v_lock_v, the ends'
+bandwidths and phase margins and every block figure that both print: equal in all three
+runs. At 33ea5d4 only the cold start moved, at ss_hot and ff_cold (on hold's release vctrl
+rises to 1.44 V at ss_hot, above the dn edge for 84 ns, and to 1.39 V at ff_cold, 15 mV
+short of it): cold_vctrl_drift_mv 0.0833 to 0.0880 at ss_hot, 7.4e-5 to 8.3e-5 at ff_cold,
+its time points -0.11 % and -0.06 %; tt equal to the last digit. At 29ac143 (the up current
+now fades over 0.12 to 0.14 V past its edge, and vctrl rises to 1.50 V at ss_hot on hold's
+release): step_misfit_pct 1.6246 / 1.0266 / 1.9745 against 1.6263 / 1.0267 / 1.9730 at
+1883d43, step_overshoot_pct 18.168 / 15.086 / 21.947 against 18.144 / 15.088 / 21.941,
+lock_wander_ps 0.475 / 0.478 / 0.474 against 0.476 / 0.477 / 0.458, fit_fc_mhz within
+0.02 %, cold_vctrl_drift_mv -0.0031 / 0.0911 / 0.00021 against -0.0032 / 0.0833 / 0.000074.
 Not taken: the ends' vco_lock runs at a 12.5 ps step (2909 time points against 4348)
 moved their kvco by -0.13 % (tt, end_hi), -1.4 % (ss_hot, end_hi), -0.59 % (ss_hot,
 end_lo) and -0.34 % (ff_cold, end_lo); the ends' Icp from one pump run, or from the DC

@@ -40,3 +40,7 @@ at 0.082 to 0.113 V (its replica loop lags), so it is not used.
 
 The model's pump fades at the two measured points (m_vupmax, m_vdnmin; 90 % there, a
 tanh of width m_vfade = 20 mV), and the model bench prints both.
+
+Since then the dn current also fades at its edge towards vdd (icp_dn_max_v), and each
+edge over its own width fitted at the corner in place of m_vfade
+(doc/failures/model-pump-dn-high-edge.md).

@@ -53,3 +53,10 @@ stays: the dn current's tail above its high edge (3 to 8 % of the current at tt,
 23 % at ss_hot, 2 to 8 % at ff_cold) is not modelled (the model's falls to zero), and the edges are read
 linearly between sweep points 25 mV apart (on a 20 mV step that reads the 90 % point
 about 5 mV early and fits the width about 18 % wider, tests/test_blockparams.py).
+
+Effect on the model bench (`signoff sim signoff/athalf.toml model --corner C` at 1883d43
+against 33ea5d4 and 29ac143, athalf/modelbench.py's docstring has every figure):
+bandwidth_mhz, phase_margin_deg and cold_start_us equal at every corner. The loop sits
+at 0.79 to 0.88 V at lock; only the cold start's first pulse after hold's release takes
+vctrl above the dn current's edge (1.44 V at ss_hot, 84 ns above 1.324 V; 1.50 V once the
+up current fades over its fitted width), and the filter, not dn, brings it back.
