@@ -844,6 +844,8 @@ def fade(v, edge, width, side, drop=COMPLIANCE_DROP):
     of WIDTH (V) whose 1 - DROP point is EDGE (V), falling going up (SIDE "up", towards
     vdd) or going down ("dn", towards ground):
         (1 + tanh(s (edge - v) / width + atanh(1 - 2 drop))) / 2,  s = +1 up, -1 dn."""
+    if side not in ("up", "dn"):
+        raise BlockParamError(f"a pump's side is up or dn, not {side!r}")
     s = 1.0 if side == "up" else -1.0
     return 0.5 * (1.0 + np.tanh(s * (edge - np.asarray(v, dtype=float)) / width
                                 + math.atanh(1 - 2 * drop)))
@@ -868,8 +870,10 @@ def fade_width(v, i, side, edge, v_ref=COMPLIANCE_REF, drop=COMPLIANCE_DROP):
         raise BlockParamError(f"the current at {v_ref:g} V is {i_ref:.4g} A, not positive")
     keep = v >= v_ref if side == "up" else v <= v_ref
     x, y = v[keep], i[keep] / i_ref
-    found = optimize.minimize_scalar(lambda w: float(np.sum((fade(x, edge, w, side, drop) - y) ** 2)),
-                                     bounds=(FADE_MIN, FADE_MAX), method="bounded",
+
+    def misfit(w):
+        return float(np.sum((fade(x, edge, w, side, drop) - y) ** 2))
+    found = optimize.minimize_scalar(misfit, bounds=(FADE_MIN, FADE_MAX), method="bounded",
                                      options={"xatol": 1e-6})
     w = float(found.x)
     if not found.success or min(w - FADE_MIN, FADE_MAX - w) < 1e-4:

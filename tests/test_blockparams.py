@@ -226,6 +226,8 @@ def test_fade_is_the_model_pumps_step_on_each_side():
     assert bp.fade(0.10, 0.10, 0.02, "dn") == pytest.approx(0.9, abs=1e-12)
     assert bp.fade(0.10 - 2 * a * 0.02, 0.10, 0.02, "dn") == pytest.approx(0.1, abs=1e-12)
     assert bp.fade(0.85, 1.40, 0.03, "up") > 0.9999 and bp.fade(0.85, 0.10, 0.02, "dn") > 0.9999
+    with pytest.raises(bp.BlockParamError):
+        bp.fade(0.85, 1.40, 0.03, "down")
 
 
 @pytest.mark.parametrize("side, edge, width", [("up", 1.40, 0.03), ("up", 1.55, 0.127),
