@@ -13,8 +13,9 @@ on the transistor blocks at the same corner.
    TABLE_WIDE ("loop": the band and its neighbours measured fully) and both model runs on
    them (model_runs; blocks_rerun_wide = 1); a cold start that ends outside that table too
    is an error of the bench. The figures it takes are printed (kvco, Icp, the pump's
-   compliance icp_up_max_v and icp_dn_min_v, the filter, the park, the bias, the divider's
-   delay, the corrector's loop) with blocks_wall_s, its wall time.
+   compliance edges icp_up_max_v, icp_dn_min_v and icp_dn_max_v and their fade widths
+   icp_up_max_fade_mv, icp_dn_min_fade_mv and icp_dn_max_fade_mv, the filter, the park, the
+   bias, the divider's delay, the corrector's loop) with blocks_wall_s, its wall time.
 2. A behavioural step (athalf.behaviour.run_model: models/athalf_model.spice, the logic's
    ports from sources): band band_lock, vctrl and the filter preset at v_lock_v, hold low,
    fb on time: the loop starts at rest at lock; STEP_AT reference cycles, then the
@@ -104,6 +105,24 @@ On patched copies at 26d671f: the pump's trim fault (tests/faults/
 circuit_cp_trim_segment_double.patch) bandwidth_mhz 6.807 / 6.434 / 6.976 MHz (6.970 at
 ff_cold at 3ecea1d; tt and ss_hot not run there); the filter resistor's fault at ss_hot
 voided by the step check as before (12.5 % of the step), phase_margin_deg 14.9.
+The pump's edges (`signoff sim signoff/athalf.toml model --corner C`, one corner or two at
+a time on the shared machine, schematic, figures from the model): at 1883d43 the model kept
+the dn current whole above icp_dn_max_v (1.353 / 1.324 / 1.404 V at tt / ss_hot / ff_cold)
+and faded every edge over 20 mV; at 33ea5d4 its dn current fades at icp_dn_max_v over
+20 mV; at 29ac143 each edge over its fitted width (icp_up_max_fade_mv 126.8 / 143.9 / 122.6,
+icp_dn_min_fade_mv 24.3 / 41.0 / 16.6, icp_dn_max_fade_mv 22.5 / 42.7 / 22.4).
+bandwidth_mhz 4.6396 / 4.3514 / 4.8034, phase_margin_deg 59.9 / 62.14 / 57.12,
+cold_start_us 8.96 at each, cold_band 7 / 5 / 9, cold_vctrl_v, v_lock_v, the ends'
+bandwidths and phase margins and every block figure that both print: equal in all three
+runs. At 33ea5d4 only the cold start moved, at ss_hot and ff_cold (on hold's release vctrl
+rises to 1.44 V at ss_hot, above the dn edge for 84 ns, and to 1.39 V at ff_cold, 15 mV
+short of it): cold_vctrl_drift_mv 0.0833 to 0.0880 at ss_hot, 7.4e-5 to 8.3e-5 at ff_cold,
+its time points -0.11 % and -0.06 %; tt equal to the last digit. At 29ac143 (the up current
+now fades over 0.12 to 0.14 V past its edge, and vctrl rises to 1.50 V at ss_hot on hold's
+release): step_misfit_pct 1.6246 / 1.0266 / 1.9745 against 1.6263 / 1.0267 / 1.9730 at
+1883d43, step_overshoot_pct 18.168 / 15.086 / 21.947 against 18.144 / 15.088 / 21.941,
+lock_wander_ps 0.475 / 0.478 / 0.474 against 0.476 / 0.477 / 0.458, fit_fc_mhz within
+0.02 %, cold_vctrl_drift_mv -0.0031 / 0.0911 / 0.00021 against -0.0032 / 0.0833 / 0.000074.
 Not taken: the ends' vco_lock runs at a 12.5 ps step (2909 time points against 4348)
 moved their kvco by -0.13 % (tt, end_hi), -1.4 % (ss_hot, end_hi), -0.59 % (ss_hot,
 end_lo) and -0.34 % (ff_cold, end_lo); the ends' Icp from one pump run, or from the DC
@@ -497,6 +516,10 @@ def main(folder, argv=()):
                    ("icp_gain_ua", m["icp_gain_a"] * 1e6), ("icp_dc_ua", m["icp_dc_a"] * 1e6),
                    ("icp_dn_dc_ua", m["icp_dn_dc_a"] * 1e6),
                    ("icp_up_max_v", m["icp_up_max_v"]), ("icp_dn_min_v", m["icp_dn_min_v"]),
+                   ("icp_dn_max_v", m["icp_dn_max_v"]),
+                   ("icp_up_max_fade_mv", m["icp_up_max_fade_v"] * 1e3),
+                   ("icp_dn_min_fade_mv", m["icp_dn_min_fade_v"] * 1e3),
+                   ("icp_dn_max_fade_mv", m["icp_dn_max_fade_v"] * 1e3),
                    ("ib_cp_ua", m["ib_cp_a"] * 1e6), ("r_kohm", m["r_ohm"] / 1e3),
                    ("c1_pf", m["c1_f"] * 1e12), ("c2_pf", m["c2_f"] * 1e12),
                    ("c_vctrl_extra_pf", m["c_vctrl_extra_f"] * 1e12),
@@ -511,12 +534,8 @@ def main(folder, argv=()):
                    ("dcc_draw_pct", m["dcc_draw"] * 100), ("dcc_tau_ns", m["dcc_tau_s"] * 1e9),
                    ("blocks_wall_s", m["wall_total_s"])))
     print_figures((f"blocks_{name}_wall_s", wall) for name, wall in sorted(m["wall_s"].items()))
-    if "icp_dn_max_v" in m:
-        print("# the dn current also falls 10 % going up from 0.85 V (the model does not take "
-              "this edge)")
-        print(f"icp_dn_max_v = {m['icp_dn_max_v']:.6g}")
-    print(f"# the model's pump fades at icp_up_max_v and icp_dn_min_v (width "
-          f"{behaviour.M_VFADE * 1e3:g} mV); its oscillator holds each band's table ends "
+    print(f"# the model's pump fades up at icp_up_max_v, dn at icp_dn_min_v and icp_dn_max_v "
+          f"(each over its fitted width, *_fade_mv); its oscillator holds each band's table ends "
           f"outside {m['vctrl_points_v'][0]:g}..{m['vctrl_points_v'][-1]:g} V")
     print(f"blocks_rerun_wide = {rerun}")
     print(f"# behavioural step: reference +{STEP_HZ / 1e6:g} MHz after {STEP_AT} cycles (model)")
