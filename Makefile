@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/athalf.toml
 
-.PHONY: all deps build models rtl layout layout-plot test loop vco dcc model budget logic reset behaviour tables plots corners signoff clean
+.PHONY: all deps build models rtl layout layout-plot test loop vco dcc model budget logic reset behaviour tables plots corners characterise signoff clean
 
 all: build
 
@@ -91,6 +91,15 @@ plots: deps build
 # decks side by side, one ngspice each.
 corners: deps
 	$(PYTHON) -m athalf.extracorners
+
+# Outside CI: the datasheet's characterisation figures (power by block, Kvco over vctrl, the
+# pump's currents and mismatch, the duty sweep uncorrected and corrected); writes
+# doc/characterisation.md and doc/power.png, kvco.png, pump.png, duty.png (generated,
+# committed). The corrector's cells are extracted first (build/extracted/), as the sign-off
+# simulates them; at most two ngspice runs at once, one thread each.
+characterise: deps build
+	$(SIGNOFF) extract signoff/athalf_dcc.toml $(LAYOUT_CELLS)
+	$(PYTHON) -m athalf.characterise
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

@@ -33,3 +33,84 @@ def lock_transient(t, vctrl, times, offsets, path, corner, run="python3 -m athal
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
+
+
+def _small_png(fig, path):
+    """Save FIG as a small PNG (90 dpi) and close it."""
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def power_plot(blocks, path, title):
+    """A horizontal bar of each block's supply power. BLOCKS: [(label, mW)] in order."""
+    labels = [b[0] for b in blocks]
+    values = [b[1] for b in blocks]
+    fig, axis = plt.subplots(figsize=(6.4, 0.22 * len(blocks) + 1.2))
+    axis.barh(range(len(blocks)), values, color="tab:blue")
+    axis.set_yticks(range(len(blocks)), labels, fontsize=7)
+    axis.invert_yaxis()
+    for k, v in enumerate(values):
+        axis.text(v, k, f" {v:.3f}", va="center", fontsize=6)
+    axis.set_xlabel("supply power (mW)")
+    axis.set_title(title, fontsize=8)
+    axis.grid(axis="x", alpha=0.3)
+    _small_png(fig, path)
+
+
+def kvco_plot(curves, path, title):
+    """Kvco against vctrl, one panel a corner. CURVES: {corner: {label: (vctrl, MHz/V)}}."""
+    fig, axes = plt.subplots(1, len(curves), figsize=(7.2, 2.8), sharey=True)
+    axes = np.atleast_1d(axes)
+    for axis, (corner, bands) in zip(axes, curves.items()):
+        for label, (v, k) in bands.items():
+            axis.plot(v, k, ".-", ms=3, lw=0.8, label=label)
+        axis.set_title(corner, fontsize=8)
+        axis.set_xlabel("vctrl (V)", fontsize=8)
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("Kvco (MHz/V)", fontsize=8)
+    fig.suptitle(title, fontsize=8)
+    _small_png(fig, path)
+
+
+def pump_plot(curves, span, path, title):
+    """The pump's up and dn currents (top) and (up - dn) / mean (bottom) against vctrl.
+    CURVES: {corner: (vctrl, up uA, dn uA, mismatch %)}; SPAN (lo, hi) is shaded: the
+    pump's output range."""
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
+    for corner, (v, up, dn, mism) in curves.items():
+        line, = top.plot(v, up, lw=0.9, label=f"{corner} up")
+        top.plot(v, dn, "--", lw=0.9, color=line.get_color(), label=f"{corner} dn")
+        bottom.plot(v, mism, lw=0.9, color=line.get_color(), label=corner)
+    for axis in (top, bottom):
+        axis.axvspan(*span, color="0.9", zorder=0)
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=7)
+    top.set_ylabel("current (uA)", fontsize=8)
+    bottom.set_ylabel("(up - dn) / mean (%)", fontsize=8)
+    bottom.set_xlabel("vctrl (V); shaded: the pump's output range", fontsize=8)
+    top.legend(fontsize=6, ncol=3)
+    bottom.legend(fontsize=6)
+    top.set_title(title, fontsize=8)
+    _small_png(fig, path)
+
+
+def duty_plot(runs, path, title):
+    """Output duty against input duty. RUNS: {label: (in %, uncorrected %, corrected %)}."""
+    fig, axis = plt.subplots(figsize=(6.4, 3.8))
+    for label, (x, raw, out) in runs.items():
+        line, = axis.plot(x, out, ".-", ms=3, lw=0.9, label=f"{label}, corrected")
+        axis.plot(x, raw, "x--", ms=3, lw=0.8, color=line.get_color(), label=f"{label}, uncorrected")
+    axis.plot([30, 75], [30, 75], ":", lw=0.6, color="0.5", label="output = input")
+    axis.axhspan(49, 51, color="0.9", zorder=0)
+    axis.axvspan(40, 60, color="0.95", zorder=0)
+    axis.set_xlabel("input duty (%); shaded: 40 to 60 % in, 50 +-1 % out", fontsize=8)
+    axis.set_ylabel("clk_out duty (%)", fontsize=8)
+    axis.set_ylim(-2, 80)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6)
+    axis.tick_params(labelsize=7)
+    axis.set_title(title, fontsize=8)
+    _small_png(fig, path)

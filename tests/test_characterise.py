@@ -1,0 +1,244 @@
+"""Short tests of the characterisation's measurements (athalf/characterise.py)."""
+import json
+
+import numpy as np
+import pytest
+
+from athalf import characterise as ch
+from athalf import chardoc, dccbench, pumpbench
+from athalf.corners import ROOT
+
+
+def levels():
+    return [(ROOT / "netlists" / n).read_text() for n in ("fbdiv.spice", "dcc.spice", "athalf.spice")]
+
+
+# ---------------------------------------------------------------- sensed levels
+
+def test_every_block_with_a_supply_is_sensed_once():
+    text, senses = ch.sensed_levels(*levels())
+    paths = [p for _, p, _ in senses]
+    assert paths == ["xbias", "xpfd", "xcp", "xvco", "xbank", "xfbdiv.xcml", "xfbdiv.xc2c",
+                     "xfbdiv.xt600", "xfbdiv.xd3", "xfbdiv.xt100", "xfbdiv.xt50", "xdcc.xpair",
+                     "xdcc.xcmp", "xdcc.xdrv", "xdcc.xdet", "xrd1", "xrd2"]
+    assert len(set(p for p, _, _ in senses)) == len(senses)
+    # vdd is left on no line of the copies: every device's supply goes through a sense
+    for line in text.split("\n"):
+        words = line.split(";")[0].split()
+        if words and not line.startswith("*"):
+            assert "vdd" not in [w.lower() for w in words], line
+    # the other lines of the product's levels are there unchanged
+    for name in ("Ccw_vctrl  vctrl  vss 12f", "xlf    vctrl vss lf", "xcoil  outp outn coil",
+                 "Ccw_fb200 fb200 vss 3.5f"):
+        assert name in text
+
+
+def test_sense_lines_connect_each_supply_port_to_vdd():
+    text, senses = ch.sensed_levels(*levels())
+    lines = ch.sense_lines(levels()[2], senses).split("\n")
+    assert lines[0] == "vs_vdd_xbias vdd vdd_xbias 0"
+    inst = lines[-1].split()
+    assert inst[0] == "xdut" and inst[-1] == "athalf_sensed"
+    head = [l for l in text.split("\n") if l.startswith(".subckt athalf_sensed")][0].split()[2:]
+    assert len(inst) - 2 == len(head)          # as many nodes as the sensed macro has ports
+    assert inst[1:17] == ["vss", "ref", "clk_out", "clk50", "fb50", "fb200", "bias_en", "hold",
+                          "dcc_en", "b0", "b1", "b2", "b3", "t0", "t1", "t2"]
+
+
+def test_a_device_on_vdd_outside_a_block_fails():
+    fbdiv, dcc, athalf = levels()
+    bad = athalf.replace("Ccw_t2     t2     vss 10f", "Ccw_t2     t2     vdd 10f")
+    with pytest.raises(ch.CharacteriseError, match="no block's supply"):
+        ch.sensed_levels(fbdiv, dcc, bad)
+
+
+def test_a_missing_or_continued_level_fails():
+    fbdiv, dcc, athalf = levels()
+    with pytest.raises(ch.CharacteriseError, match="defined 0 times"):
+        ch.sensed_levels(fbdiv.replace("fbdiv", "fbdivx"), dcc, athalf)
+    cont = athalf.replace("xbias  vdd vss bias_en ib_cp", "xbias  vdd vss bias_en\n+ ib_cp")
+    with pytest.raises(ch.CharacteriseError, match="continued"):
+        ch.sensed_levels(fbdiv, dcc, cont)
+
+
+def test_power_deck_is_filled():
+    text, senses = ch.power_deck("* header", "* cells", 1.8, 7, "op")
+    assert "@" not in text.replace("@@", "")
+    assert ".param band=7" in text and "vs_xdcc_vdd_xdet vdd xdcc_vdd_xdet 0" in text
+    assert "i(vs_vdd_xrd2)" in text and len(senses) == 17
+
+
+# ---------------------------------------------------------------- cycle means
+
+def reference(t, vdd=1.8, period=5e-9, delay=0.7e-9):
+    return np.where(((t - delay) % period) < period / 2, vdd, 0.0)
+
+
+def test_cycle_means_of_a_pulse_current():
+    # 1 mA for the first 1 ns of each 5 ns cycle: 0.2 mA over whole cycles (a factor of 2
+    # or a half cycle off would show), a sine adding nothing over whole cycles
+    t = np.linspace(0, 150e-9, 150001)
+    ref = reference(t)
+    pulse = np.where(((t - 0.7e-9) % 5e-9) < 1e-9, 1e-3, 0.0)
+    sine = 5e-4 + 2e-4 * np.sin(2 * np.pi * 2.4e9 * t)
+    means, (t0, t1) = ch.cycle_block_means(t, ref, {"p": pulse, "s": sine}, 1.8, 10)
+    assert means["p"][0] == pytest.approx(0.2e-3, rel=2e-3)
+    assert means["p"][1] == pytest.approx(0.2e-3, rel=2e-3)
+    assert means["s"][0] == pytest.approx(5e-4, rel=1e-4)
+    assert t1 - t0 == pytest.approx(50e-9, abs=2e-12)     # 1 ps samples
+    assert t1 <= t[-1] and t1 > t[-1] - 5e-9
+
+
+def test_cycle_means_keep_last_and_before_apart():
+    t = np.linspace(0, 150e-9, 30001)
+    ref = reference(t)
+    edges = 0.7e-9 + 5e-9 * np.arange(30)   # the record's rising edges, the last at 145.7 ns
+    cut = edges[-11]                     # the last ten whole cycles start here
+    step = np.where(t >= cut, 2e-3, 1e-3)
+    means, _ = ch.cycle_block_means(t, ref, {"x": step}, 1.8, 10)
+    last, before = means["x"]
+    assert last == pytest.approx(2e-3, rel=1e-3) and before == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_cycle_means_need_enough_edges():
+    t = np.linspace(0, 40e-9, 4001)
+    with pytest.raises(ch.CharacteriseError, match="fewer than 21"):
+        ch.cycle_block_means(t, reference(t), {"x": np.ones_like(t)}, 1.8, 10)
+
+
+def test_settled_either_way():
+    assert ch.settled({"a": (1.0e-3, 1.004e-3), "b": (10e-6, 11e-6)})
+    assert not ch.settled({"a": (1.0e-3, 1.006e-3)})
+    assert not ch.settled({"a": (1.006e-3, 1.0e-3)})
+    assert not ch.settled({"b": (10e-6, 13e-6), "a": (1e-3, 1e-3)})
+    assert not ch.settled({"b": (13e-6, 10e-6)})
+
+
+# ---------------------------------------------------------------- kvco
+
+def test_kvco_of_a_known_quadratic():
+    v = np.array([0.40, 0.51, 0.60, 0.72])
+    f = 2.3e9 + 150e6 * v - 40e6 * v ** 2
+    mid, k = ch.kvco_curve(list(zip(f, v)))
+    assert np.allclose(mid, 0.5 * (v[1:] + v[:-1]))
+    assert np.allclose(k, 150e6 - 80e6 * mid, rtol=1e-9)    # the slope at each middle
+    _, k_down = ch.kvco_curve(list(zip(f[::-1] * 0 + 2.4e9 - (f - 2.3e9), v)))
+    assert np.all(k_down < 0)
+
+
+def test_kvco_fails_on_bad_points():
+    with pytest.raises(ch.CharacteriseError):
+        ch.kvco_curve([(2.4e9, 0.4)])
+    with pytest.raises(ch.CharacteriseError, match="does not rise"):
+        ch.kvco_curve([(2.4e9, 0.5), (2.41e9, 0.4)])
+    with pytest.raises(ch.CharacteriseError):
+        ch.kvco_curve([(2.4e9, 0.4), (float("nan"), 0.5)])
+
+
+def test_kvco_bands_near_target_and_ends():
+    row = 2.70e9 - 0.04e9 * np.arange(16)        # code 7 at 2.42, 8 at 2.38: 7 nearest
+    assert ch.kvco_bands(row) == ([0, 6, 7, 8, 15], 7)
+    row = 2.40e9 - 0.04e9 * np.arange(16)        # code 0 nearest
+    assert ch.kvco_bands(row) == ([0, 1, 15], 0)
+
+
+# ---------------------------------------------------------------- pump
+
+def test_pump_curves_signs_and_mismatch():
+    v = np.array([0.1, 0.85, 1.7])
+    mu = -np.array([50e-6, 50e-6, 40e-6])      # up flows out of the pump: i(Vmu) negative
+    md = np.array([40e-6, 50e-6, 50e-6])
+    v, up, dn, m = ch.pump_curves(v, mu, md)
+    assert np.allclose(up, [50e-6, 50e-6, 40e-6])
+    assert np.allclose(m, [10 / 45, 0.0, -10 / 45])
+
+
+def test_pump_curves_fail_on_no_current_or_nan():
+    with pytest.raises(ch.CharacteriseError, match="does not flow"):
+        ch.pump_curves([0.1, 0.2], [50e-6, -50e-6], [50e-6, 50e-6])    # up of the wrong sign
+    with pytest.raises(ch.CharacteriseError, match="NaN"):
+        ch.pump_curves([0.1, 0.2], [-50e-6, np.nan], [50e-6, 50e-6])
+    with pytest.raises(ch.CharacteriseError, match="length"):
+        ch.pump_curves([0.1, 0.2], [-50e-6], [50e-6, 50e-6])
+
+
+def test_worst_mismatch_both_orders_and_range():
+    v = np.array([0.1, 0.5, 0.9, 1.3, 1.7])
+    m = np.array([0.01, -0.03, 0.02, 0.01, 0.5])
+    assert ch.worst_mismatch(v, m, 0.4, 1.3) == (-0.03, 0.5)
+    assert ch.worst_mismatch(v, -m, 0.4, 1.3) == (0.03, 0.5)
+    assert ch.worst_mismatch(v, m) == (0.5, 1.7)
+    assert ch.worst_mismatch(v[::-1], m[::-1]) == (0.5, 1.7)
+    with pytest.raises(ch.CharacteriseError):
+        ch.worst_mismatch(v, m, 2.0, 3.0)
+
+
+def test_pump_deck_widens_the_sweep(monkeypatch):
+    monkeypatch.setattr(ch.corners, "header", lambda corner: "* header")
+    text = ch.pump_deck(ch.corners.CORNERS["tt"])
+    assert "dc Vc 0.1 1.7 0.05" in text and ch._PUMP_DC not in text
+    monkeypatch.setattr(pumpbench, "fill", lambda *a, **k: "* no sweep here")
+    with pytest.raises(ch.CharacteriseError, match="no line"):
+        ch.pump_deck(ch.corners.CORNERS["tt"])
+
+
+# ---------------------------------------------------------------- duty
+
+def duty_log(skip=None, extra=""):
+    lines = ["# phase: something", "tank_amp_v = 0.68"]
+    for p in dccbench.POINTS:
+        for key, value in (("in", p + 0.01), ("raw", p - 8.0), ("out", 50 + (p - 50) / 100)):
+            name = f"{key}_pct_{dccbench.label(p)}"
+            if name != skip:
+                lines.append(f"{name} = {value:.3f}")
+    lines.append("duty_error_pct = 0.100")
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_duty_figures_read_back():
+    found = ch.duty_figures(duty_log())
+    assert found["points"] == dccbench.POINTS
+    k = dccbench.POINTS.index(37.5)
+    assert found["in"][k] == pytest.approx(37.51) and found["raw"][k] == pytest.approx(29.5)
+    assert found["out"][k] == pytest.approx(49.875)
+    assert found["duty_error_pct"] == pytest.approx(0.1)
+
+
+def test_duty_figures_missing_garbled_or_error_fail():
+    with pytest.raises(Exception, match="out_pct_62p5"):
+        ch.duty_figures(duty_log(skip="out_pct_62p5"))
+    garbled = duty_log().replace("raw_pct_40 = 32.000", "raw_pct_40 = 3x2.0")
+    with pytest.raises(Exception, match="raw_pct_40"):
+        ch.duty_figures(garbled)
+    with pytest.raises(ch.CharacteriseError, match="Error"):
+        ch.duty_figures(duty_log(extra="Error: bench dcc: WaveError: no edge\n"))
+
+
+# ---------------------------------------------------------------- the doc
+
+def test_doc_lists_a_failed_part_and_removes_its_plot(tmp_path):
+    (tmp_path / "pump.png").write_bytes(b"old")
+    records = {"pump_tt": {"job": "pump_tt", "error": "NgspiceError: no data"}}
+    missed = chardoc.write(records, "python3 -m athalf.characterise --doc", tmp_path / "c.md")
+    text = (tmp_path / "c.md").read_text()
+    assert "Generated by `make characterise`" in text.split("\n")[2]
+    assert any("pump_tt: NgspiceError" in m for m in missed)
+    assert any("power_tt" in m for m in missed) and any("duty_tt" in m for m in missed)
+    assert not (tmp_path / "pump.png").exists()
+    assert "## Failures" in text
+
+
+def test_a_job_that_raises_writes_an_error_record(tmp_path, monkeypatch):
+    def boom(job):
+        raise ch.CharacteriseError("no cells")
+    monkeypatch.setattr(ch, "run_job", boom)
+    out = tmp_path / "r.json"
+    assert ch.one("pump_tt", out) == 1
+    record = json.loads(out.read_text())
+    assert "result" not in record and "no cells" in record["error"]
+
+
+def test_usage_errors():
+    assert ch.main(["--part", "nonsense"]) == 2
+    assert ch.main(["--one", "pump_xx", "x.json"]) == 2
+    assert ch.main(["--part"]) == 2
