@@ -89,10 +89,12 @@ STEP = loopbench.STEP            # 8.33 ps, the loop bench's step (50 a 2.40 GHz
 # Power: the search's band at tt in the loop bench of the clean-clone CI run at 9ff1817
 # (search_band 7, the nearest band there too).
 POWER_BAND = 7
-POWER_FIRST = 30                 # reference cycles before the first check
+POWER_FIRST = 45                 # reference cycles before the first check
 POWER_SEGMENT = 10               # cycles between checks
-POWER_CAP = 90                   # at most this many cycles
-POWER_WINDOW = 10                # whole reference cycles averaged (and compared with those before)
+POWER_CAP = 125                  # at most this many cycles
+POWER_WINDOW = 20                # whole reference cycles averaged (and compared with those before):
+                                 # a multiple of 4, the period of the 50 MHz clocks' last stages
+POWER_DRY = 11e-9                # the dry run that gives the tail gate's start-up kick
 POWER_TOL = (0.005, 2e-6)        # settled: each block's mean within 0.5 % or 2 uA of the window before
 POWER_KCL = 1e-4                 # the blocks' sum against the supply's current, relative
 LOOP_POWER_MW = 14.105           # loop bench power_mw at tt at lock, clean-clone CI run at 18ee159
@@ -214,7 +216,7 @@ def power_deck(header, cells, vdd, band, control, start=""):
     levels, senses = sensed_levels((root / "netlists" / "fbdiv.spice").read_text(),
                                    (root / "netlists" / "dcc.spice").read_text(), athalf)
     coil = (root / "models" / "coil.spice").read_text()
-    save = " ".join(["v(ref)", "i(vsupply)", "v(xdut.vctrl)", "v(clk_out)"] +
+    save = " ".join(["v(ref)", "i(vsupply)", "v(xdut.vctrl)", "v(clk_out)", f"v({loopbench.TAIL_GATE})"] +
                     [f"i(vs_{p})" for p, _, _ in senses])
     text = pumpbench.fill("power.sp", HEADER=header, CELLS="\n".join([cells, coil, levels]),
                           VDD=vdd, BAND=band, SENSES=sense_lines(athalf, senses), START=start,
@@ -238,6 +240,16 @@ def cycle_block_means(t, ref, currents, vdd, window):
     return out, (float(edges[window]), float(edges[-1]))
 
 
+def tail_kick(t, gate, window):
+    """The tail gate's kick: its time-weighted mean over the last WINDOW of the record less
+    its value at the record's start. Raises on a record shorter than twice WINDOW."""
+    t, gate = np.asarray(t, dtype=float), np.asarray(gate, dtype=float)
+    if t.size < 3 or t[-1] - t[0] < 2 * window or not np.all(np.isfinite(gate)):
+        raise CharacteriseError("the dry run's record is too short or holds a NaN")
+    late = t >= t[-1] - window
+    return float(np.trapezoid(gate[late], t[late]) / (t[late][-1] - t[late][0]) - gate[0])
+
+
 def settled(means, tol=POWER_TOL):
     """Whether every (last, before) pair of MEANS agrees within tol = (share, floor in A)."""
     share, floor = tol
@@ -253,6 +265,19 @@ def run_power(folder, corner="tt"):
     op_text, senses = power_deck(header, cells, vdd, POWER_BAND, "op\nprint all")
     op_text = re.sub(r"(?m)^\.save .*$", "", op_text)       # the op prints every node
     start = loopbench._op_nodes(folder, op_text, "power_op")
+    # The oscillator's filtered tail gate: the growing swing kicks it and it relaxes with
+    # some 180 ns (the loop bench's closed_deck_start), which would take the first
+    # hundreds of ns; a dry run of POWER_DRY gives the kick (its mean over the last
+    # KICK_WINDOW less its value at t = 0), and the run presets the gate below its
+    # operating point by it, as the loop bench does.
+    dry, _ = power_deck(header, cells, vdd, POWER_BAND,
+                        f"tran {STEP:.4g} {POWER_DRY:.4g} 0 {STEP:.4g}\n"
+                        f"wrdata power_dry.dat v({loopbench.TAIL_GATE})", start)
+    ngspice.run(dry, folder, "power_dry")
+    t_dry, (gate,) = loopbench.rising(*ngspice.read_wrdata(folder / "power_dry.dat", 1))
+    kick = tail_kick(t_dry, gate, loopbench.KICK_WINDOW)
+    preset = float(gate[0]) - kick
+    start += f"\n.ic v({loopbench.TAIL_GATE})={preset:.6g}\n"
     text, _ = power_deck(header, cells, vdd, POWER_BAND, "run", start)
     names = ["v(ref)", "i(vsupply)", "v(xdut.vctrl)", "v(clk_out)"] + [f"i(vs_{p})" for p, _, _ in senses]
     session = loopbench.Session(folder, "power", text)
@@ -274,9 +299,13 @@ def run_power(folder, corner="tt"):
             last, before = means["supply"]
             checks.append({"cycles": cycles, "power_mw": last * vdd * 1e3,
                            "before_mw": before * vdd * 1e3, "settled": done})
+            moved = max((p for p in means if p != "supply"),
+                        key=lambda p: abs(means[p][0] - means[p][1]) / max(abs(means[p][0]), 1e-9))
+            checks[-1]["most_moved"] = [moved, means[moved][0] * 1e3, means[moved][1] * 1e3]
             print(f"# power: {cycles} reference cycles, {last * vdd * 1e3:.4f} mW (the window "
-                  f"before {before * vdd * 1e3:.4f} mW), {'settled' if done else 'not settled'}",
-                  flush=True)
+                  f"before {before * vdd * 1e3:.4f} mW), {'settled' if done else 'not settled'}; "
+                  f"most moved: {moved} {means[moved][0] * 1e3:.5f} mA against "
+                  f"{means[moved][1] * 1e3:.5f} mA", flush=True)
             if done or cycles >= POWER_CAP:
                 break
             cycles = min(cycles + POWER_SEGMENT, POWER_CAP)
@@ -301,7 +330,7 @@ def run_power(folder, corner="tt"):
             "difference_pct": (total - LOOP_POWER_MW) / LOOP_POWER_MW * 100,
             "vctrl_v": float(np.trapezoid(vec["v(xdut.vctrl)"][window], t[window]) / (t1 - t0)),
             "f_out_ghz": float((clk.size - 1) / (clk[-1] - clk[0]) / 1e9),
-            "checks": checks, "ngspice": cost}
+            "checks": checks, "ngspice": cost, "tail_kick_mv": kick * 1e3, "tail_preset_v": preset}
 
 
 # ---------------------------------------------------------------- kvco
@@ -462,9 +491,14 @@ def run_duty(folder):
 
 # ---------------------------------------------------------------- jobs and records
 
+SOURCES = ("athalf", "benches", "blocks", "netlists", "models", "layout", "signoff", "Makefile")
+
+
 def commit():
+    """The commit of the sources that bear on the figures, with "+changes" when any of
+    SOURCES differs from it (a new file there too)."""
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return done.stdout.strip() + ("+changes" if dirty else "") if done.returncode == 0 else "unknown"
 

@@ -242,3 +242,12 @@ def test_usage_errors():
     assert ch.main(["--part", "nonsense"]) == 2
     assert ch.main(["--one", "pump_xx", "x.json"]) == 2
     assert ch.main(["--part"]) == 2
+
+
+def test_tail_kick_known_step_and_short_record():
+    t = np.linspace(0, 11e-9, 1101)
+    gate = np.where(t < 2e-9, 0.60, 0.65)       # kicked 50 mV up, held there
+    assert ch.tail_kick(t, gate, 3e-9) == pytest.approx(0.05, rel=1e-6)
+    assert ch.tail_kick(t, 1.2 - gate, 3e-9) == pytest.approx(-0.05, rel=1e-6)
+    with pytest.raises(ch.CharacteriseError):
+        ch.tail_kick(t[:200], gate[:200], 3e-9)
