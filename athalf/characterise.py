@@ -32,8 +32,10 @@ Parts:
          through its own 0 V sense source. The macro's levels are copied by text from
          netlists/athalf.spice, fbdiv.spice and dcc.spice (sensed_levels): each instance
          whose first port is vdd gets its own supply node, and nothing else is changed.
-         An operating point first (its node voltages the transient's .nodeset), then the
-         transient in segments of POWER_SEGMENT reference cycles from POWER_FIRST on, until
+         An operating point first (its node voltages the transient's .nodeset), then a dry
+         run of POWER_DRY whose tail-gate kick presets the oscillator's filtered tail gate
+         (tail_kick; as the loop bench does: left alone it relaxes with some 180 ns,
+         doc/failures/characterise-power-unsettled-start.md), then the transient in segments of POWER_SEGMENT reference cycles from POWER_FIRST on, until
          each block's mean over the last POWER_WINDOW whole reference cycles lies within
          POWER_TOL of its mean over the POWER_WINDOW before (settled), at most POWER_CAP
          cycles (not settled there: an error). Each block's power is vdd times its sense
@@ -455,9 +457,20 @@ def _signoff_dcc(samples, jobs=1):
                str(samples), "-j", str(jobs)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (WORK / f"duty_signoff_s{samples}.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    if not signoff_ran(done.returncode, done.stdout + done.stderr):
         raise CharacteriseError(f"{' '.join(command)}: exit {done.returncode}: {(done.stdout + done.stderr)[-300:]}")
     return " ".join(command)
+
+
+def signoff_ran(code, output):
+    """Whether a `signoff sim` run ran its bench to its figures: exit 0, or exit 1 with a row
+    that its figures missed (the duty row at sample 4 misses its 1 %) and no line that
+    speaks of an error, a void run, a crash, a failure or a time-out."""
+    if code == 0:
+        return True
+    bad = re.search(r"(?im)\b(error|void(ed)?|crash(ed)?|fail(ed|s)?|time-?out|timed out)\b", output)
+    missed = re.search(r"(?m)^row \S+, missed\b", output)
+    return code == 1 and missed is not None and bad is None
 
 
 def sample_log(root, sample):

@@ -18,6 +18,7 @@ PLOTS = {"power": "power.png", "kvco": "kvco.png", "pump": "pump.png", "duty": "
 CORNERS = ("tt", "ss_hot", "ff_cold")
 SOURCE_SCHEMATIC = "transistors (schematic)"
 SOURCE_EXTRACTED = "transistors (schematic), the corrector's four cells extracted"
+SHORT_EXTRACTED = "transistors (schematic), corrector extracted"
 
 
 class DocError(RuntimeError):
@@ -84,11 +85,16 @@ def power_section(rec, folder):
         "",
         f"Against the loop bench's power_mw at lock ({r['loop_power_mw']} mW at tt, the clean-clone CI "
         f"run at 18ee159, the same cells): the sum is {r['sum_mw'] - r['loop_power_mw']:+.4f} mW "
-        f"({r['difference_pct']:+.2f} %). This run is parked, not locked: the pump is stopped "
-        f"(hold) and its park buffer holds vctrl, where at lock the pump fires its reset pulses each "
-        f"cycle and the buffer is off; vctrl sits at the park voltage ({r['vctrl_v']:.3f} V) and not "
-        "at the lock voltage (0.818 V at tt in that run), so the oscillator runs a little above "
-        "2.40 GHz and every block it clocks with it.",
+        f"({r['difference_pct']:+.2f} %). This run is parked, not locked, and two differences of the "
+        f"parked state are each of that order (estimates, not measured apart): in hold the pump's "
+        f"divider to vmid (53 + 47 kohm of res_xhigh_po from vdd, on only in hold; blocks/cp.spice) "
+        f"draws about 18 uA (0.03 mW: the pump draws {blocks['xcp']['ma'] * 1e3:.1f} uA here, its "
+        f"header's idle current at tt is 375 uA) and both its currents flow into the dummy branch, where at "
+        f"lock they switch briefly into vctrl each cycle; and vctrl sits at the park voltage "
+        f"({r['vctrl_v']:.4f} V) and not at the lock voltage (0.818 V at tt in that run), so clk_out "
+        f"runs at {r['f_out_ghz']:.5f} GHz, {(r['f_out_ghz'] / 2.4 - 1) * 100:+.2f} % off 2.40 GHz, and the "
+        "blocks that switch at its rate (the corrector's driver and comparator, the divider's first "
+        "stages) draw that much more of their dynamic current.",
         "",
         "Settling checks (the whole supply over the last window and the one before):",
         "",
@@ -105,7 +111,7 @@ def power_section(rec, folder):
     bars = [(block_label(p, b["cell"]), b["mw"]) for p, b in blocks.items()]
     plots.power_plot(bars, Path(folder) / PLOTS["power"],
                      f"Athalf supply power by block, parked at tt, sum {r['sum_mw']:.3f} mW\n"
-                     f"{rec['command']} at {rec['commit']}; {SOURCE_EXTRACTED}")
+                     f"{rec['command']} at {rec['commit']}\n{SHORT_EXTRACTED}")
     text += [f"![Power by block](power.png)", ""]
     return text
 
@@ -150,7 +156,7 @@ def kvco_section(recs, folder):
         text.append("")
     commits = sorted({rec["commit"] for rec in recs})
     plots.kvco_plot(curves, Path(folder) / PLOTS["kvco"],
-                    f"Athalf Kvco against vctrl (oscillator table), {SOURCE_EXTRACTED}\n"
+                    f"Athalf Kvco against vctrl (oscillator table), {SHORT_EXTRACTED}\n"
                     f"python3 -m athalf.characterise --one kvco_CORNER at {', '.join(commits)}")
     text += ["![Kvco against vctrl](kvco.png)", ""]
     return text
@@ -185,7 +191,7 @@ def pump_section(recs, folder):
                                       r["result"]["mismatch_pct"]) for r in recs}
     commits = sorted({rec["commit"] for rec in recs})
     plots.pump_plot(curves, (0.40, 1.30), Path(folder) / PLOTS["pump"],
-                    f"Athalf pump: up and dn current and mismatch, trim 100, {SOURCE_SCHEMATIC}\n"
+                    f"Athalf pump: up and dn current and mismatch, trim 100\n{SOURCE_SCHEMATIC}; "
                     f"python3 -m athalf.characterise --one pump_CORNER at {', '.join(commits)}")
     text += ["![The pump's currents and mismatch](pump.png)", ""]
     return text

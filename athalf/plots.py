@@ -52,6 +52,7 @@ def power_plot(blocks, path, title):
     axis.invert_yaxis()
     for k, v in enumerate(values):
         axis.text(v, k, f" {v:.3f}", va="center", fontsize=6)
+    axis.set_xlim(0, 1.18 * max(values))
     axis.set_xlabel("supply power (mW)")
     axis.set_title(title, fontsize=8)
     axis.grid(axis="x", alpha=0.3)
@@ -75,10 +76,11 @@ def kvco_plot(curves, path, title):
     _small_png(fig, path)
 
 
-def pump_plot(curves, span, path, title):
+def pump_plot(curves, span, path, title, clip=4.0):
     """The pump's up and dn currents (top) and (up - dn) / mean (bottom) against vctrl.
     CURVES: {corner: (vctrl, up uA, dn uA, mismatch %)}; SPAN (lo, hi) is shaded: the
-    pump's output range."""
+    pump's output range. The mismatch axis is clipped at +-CLIP %, where a current that falls
+    off near a rail would hide the range's own figures."""
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
     for corner, (v, up, dn, mism) in curves.items():
         line, = top.plot(v, up, lw=0.9, label=f"{corner} up")
@@ -89,7 +91,8 @@ def pump_plot(curves, span, path, title):
         axis.grid(alpha=0.3)
         axis.tick_params(labelsize=7)
     top.set_ylabel("current (uA)", fontsize=8)
-    bottom.set_ylabel("(up - dn) / mean (%)", fontsize=8)
+    bottom.set_ylim(-clip, clip)
+    bottom.set_ylabel(f"(up - dn) / mean (%),\nclipped at +-{clip:g} %", fontsize=8)
     bottom.set_xlabel("vctrl (V); shaded: the pump's output range", fontsize=8)
     top.legend(fontsize=6, ncol=3)
     bottom.legend(fontsize=6)

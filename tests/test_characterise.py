@@ -251,3 +251,26 @@ def test_tail_kick_known_step_and_short_record():
     assert ch.tail_kick(t, 1.2 - gate, 3e-9) == pytest.approx(-0.05, rel=1e-6)
     with pytest.raises(ch.CharacteriseError):
         ch.tail_kick(t[:200], gate[:200], 3e-9)
+
+
+def test_signoff_run_read_from_its_exit_and_output():
+    missed = ("dcc tt mismatch: in_pct_35=34.979\n"
+              "row duty, missed on the schematic: 2.095 % (at most 1) at tt sample 4; 4 values\n"
+              "Not a sign-off. Schematic of bias; runs in build/signoff/athalf.sim.dcc/spec\n")
+    assert ch.signoff_ran(0, "anything")
+    assert ch.signoff_ran(1, missed)
+    assert not ch.signoff_ran(1, missed + "dcc tt sample 2: Error: bench dcc: WaveError\n")
+    assert not ch.signoff_ran(1, missed.replace("missed", "measured"))
+    assert not ch.signoff_ran(1, missed + "dcc tt sample 3: timed out after 15 minutes\n")
+    assert not ch.signoff_ran(2, missed)
+
+
+def test_sample_log_found_once(tmp_path):
+    for name in ("tt", "tt_sample_4", "tt_sample_14"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "command.log").write_text(name)
+    assert ch.sample_log(tmp_path, 0).parent.name == "tt"
+    assert ch.sample_log(tmp_path, 4).parent.name == "tt_sample_4"
+    assert ch.sample_log(tmp_path, 14).parent.name == "tt_sample_14"
+    with pytest.raises(ch.CharacteriseError, match="0 command logs"):
+        ch.sample_log(tmp_path, 3)
