@@ -221,8 +221,7 @@ def duty_section(rec, folder):
     plots.duty_plot({names.get(k, k): (run["in"], run["raw"], run["out"]) for k, run in runs.items()},
                     Path(folder) / PLOTS["duty"],
                     "Athalf corrector: clk_out duty against input duty, tt nominal and sample 4, extracted\n"
-                    + "; ".join(f"`{run['command']}`" for run in runs.values()).replace("`", "")
-                    + f" at {rec['commit']}")
+                    + "\n".join(run["command"] for run in runs.values()) + f"\nat {rec['commit']}")
     text += ["![Duty, uncorrected and corrected](duty.png)", ""]
     return text
 

@@ -61,7 +61,7 @@ def power_plot(blocks, path, title):
 
 def kvco_plot(curves, path, title):
     """Kvco against vctrl, one panel a corner. CURVES: {corner: {label: (vctrl, MHz/V)}}."""
-    fig, axes = plt.subplots(1, len(curves), figsize=(7.2, 2.8), sharey=True)
+    fig, axes = plt.subplots(1, len(curves), figsize=(7.2, 3.0), sharey=True)
     axes = np.atleast_1d(axes)
     for axis, (corner, bands) in zip(axes, curves.items()):
         for label, (v, k) in bands.items():
@@ -69,8 +69,8 @@ def kvco_plot(curves, path, title):
         axis.set_title(corner, fontsize=8)
         axis.set_xlabel("vctrl (V)", fontsize=8)
         axis.grid(alpha=0.3)
-        axis.legend(fontsize=6)
         axis.tick_params(labelsize=7)
+    axes[0].legend(fontsize=5, loc="lower left")
     axes[0].set_ylabel("Kvco (MHz/V)", fontsize=8)
     fig.suptitle(title, fontsize=8)
     _small_png(fig, path)
@@ -96,24 +96,30 @@ def pump_plot(curves, span, path, title, clip=4.0):
     bottom.set_xlabel("vctrl (V); shaded: the pump's output range", fontsize=8)
     top.legend(fontsize=6, ncol=3)
     bottom.legend(fontsize=6)
-    top.set_title(title, fontsize=8)
+    top.set_title(title, fontsize=7)
     _small_png(fig, path)
 
 
 def duty_plot(runs, path, title):
-    """Output duty against input duty. RUNS: {label: (in %, uncorrected %, corrected %)}."""
-    fig, axis = plt.subplots(figsize=(6.4, 3.8))
+    """Output duty against input duty: every run uncorrected and corrected (top), the corrected
+    alone on a finer scale (bottom). RUNS: {label: (in %, uncorrected %, corrected %)}."""
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True,
+                                      gridspec_kw={"height_ratios": [3, 2]})
     for label, (x, raw, out) in runs.items():
-        line, = axis.plot(x, out, ".-", ms=3, lw=0.9, label=f"{label}, corrected")
-        axis.plot(x, raw, "x--", ms=3, lw=0.8, color=line.get_color(), label=f"{label}, uncorrected")
-    axis.plot([30, 75], [30, 75], ":", lw=0.6, color="0.5", label="output = input")
-    axis.axhspan(49, 51, color="0.9", zorder=0)
-    axis.axvspan(40, 60, color="0.95", zorder=0)
-    axis.set_xlabel("input duty (%); shaded: 40 to 60 % in, 50 +-1 % out", fontsize=8)
-    axis.set_ylabel("clk_out duty (%)", fontsize=8)
-    axis.set_ylim(-2, 80)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=6)
-    axis.tick_params(labelsize=7)
-    axis.set_title(title, fontsize=8)
+        line, = top.plot(x, out, ".-", ms=3, lw=0.9, label=f"{label}, corrected")
+        top.plot(x, raw, "x--", ms=3, lw=0.8, color=line.get_color(), label=f"{label}, uncorrected")
+        bottom.plot(x, out, ".-", ms=3, lw=0.9, color=line.get_color(), label=label)
+    top.plot([30, 75], [30, 75], ":", lw=0.6, color="0.5", label="output = input")
+    top.set_ylim(-2, 102)
+    top.set_ylabel("clk_out duty (%)", fontsize=8)
+    bottom.set_ylabel("corrected (%)", fontsize=8)
+    bottom.axhline(50, lw=0.6, color="0.5")
+    for axis in (top, bottom):
+        axis.axhspan(49, 51, color="0.88", zorder=0)
+        axis.axvspan(40, 60, color="0.95", zorder=0)
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6)
+        axis.tick_params(labelsize=7)
+    bottom.set_xlabel("input duty (%); shaded: 40 to 60 % in, 50 +-1 % out", fontsize=8)
+    top.set_title(title, fontsize=7)
     _small_png(fig, path)
