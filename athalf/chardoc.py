@@ -10,7 +10,9 @@ are left out (an old plot of it is removed, so that no plot outlives its figures
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import plots
+import numpy as np
+
+from . import blockparams, plots
 from .corners import ROOT
 
 DOC = ROOT / "doc" / "characterisation.md"
@@ -162,6 +164,22 @@ def kvco_section(recs, folder):
     return text
 
 
+def pump_edges(v, up, dn):
+    """Where each current falls 10 % below its value at 0.85 V, going up from there and going
+    down (blockparams.compliance on the sweep): {(current, side): vctrl or None when it does
+    not within the sweep}."""
+    out = {}
+    for name, i in (("up", up), ("dn", dn)):
+        for side in ("dn", "up"):
+            try:
+                out[(name, side)] = blockparams.compliance(np.asarray(v), np.asarray(i) * 1e-6, side)
+            except blockparams.BlockParamError as error:
+                if "does not fall" not in str(error):
+                    raise
+                out[(name, side)] = None
+    return out
+
+
 def pump_section(recs, folder):
     text = ["## The pump's currents and mismatch over its output range", "",
             f"Source: {SOURCE_SCHEMATIC} (the pump alone). Runs: " +
@@ -176,6 +194,16 @@ def pump_section(recs, folder):
         r = rec["result"]
         text.append(f"| {r['corner']} | {r['worst_in_range_pct']:+.2f} | {r['worst_in_range_at_v']:.2f} | "
                     f"{r['worst_pct']:+.1f} | {r['worst_at_v']:.2f} |")
+    text += ["", "Where each current falls 10 % below its value at 0.85 V (blockparams.compliance on "
+             "the sweep; '-': not within it):", "",
+             "| Corner | up, going down (V) | up, going up (V) | dn, going down (V) | dn, going up (V) |",
+             "|---|---|---|---|---|"]
+    for rec in recs:
+        r = rec["result"]
+        e = pump_edges(r["vctrl_v"], r["up_ua"], r["dn_ua"])
+        text.append(f"| {r['corner']} | " + " | ".join("-" if e[k] is None else f"{e[k]:.3f}" for k in
+                                                       (("up", "dn"), ("up", "up"), ("dn", "dn"), ("dn", "up")))
+                    + " |")
     text += ["", "| vctrl (V) | " + " | ".join(f"{r['result']['corner']} up (uA) | dn (uA) | mismatch (%)"
                                                for r in recs) + " |",
              "|---|" + "---|---|---|" * len(recs)]

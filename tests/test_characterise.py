@@ -274,3 +274,17 @@ def test_sample_log_found_once(tmp_path):
     assert ch.sample_log(tmp_path, 14).parent.name == "tt_sample_14"
     with pytest.raises(ch.CharacteriseError, match="0 command logs"):
         ch.sample_log(tmp_path, 3)
+
+
+def test_pump_edges_read_both_currents_both_ways():
+    v = np.round(np.arange(0.10, 1.701, 0.05), 2)
+    up = np.where(v > 1.5, 100 - (v - 1.5) * 200, 100.0)     # 90 uA at 1.55 V
+    dn = np.where(v < 0.3, 100 - (0.3 - v) * 100, 100.0)     # 90 uA at 0.20 V
+    dn = np.where(v > 1.4, 50.0, dn)                          # falls between 1.40 and 1.45 V
+    e = chardoc.pump_edges(v, up, dn)
+    assert e[("up", "up")] == pytest.approx(1.55)
+    assert e[("up", "dn")] is None
+    assert e[("dn", "up")] == pytest.approx(1.40 + 0.05 * 10 / 50)
+    assert e[("dn", "dn")] == pytest.approx(0.20)
+    with pytest.raises(Exception):
+        chardoc.pump_edges(v[::-1], up, dn)                   # a sweep that does not rise

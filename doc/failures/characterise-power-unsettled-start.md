@@ -22,6 +22,7 @@ mean over the last 3 ns less its value at t = 0: +7.4 mV at tt), and the run
 presets the gate that much below its operating point, as the loop bench does;
 the windows are 20 reference cycles (a multiple of 4), each block's mean held
 within 0.5 % (or 2 uA) of the window before. So run, the macro settled at the
-first check, 45 cycles: 14.1388 mW against 14.1474 mW over the window before
-(`python3 -m athalf.characterise --one power_tt` at 31f79dd with the change,
-the oscillator's current 1.9035 mA).
+first check, 45 cycles: 14.1388 mW against 14.1474 mW over the window before,
+the oscillator's current 1.9035 mA (`python3 -m athalf.characterise --one
+power_tt` at 31f79dd with the change, and again the same to the last printed
+digit in `make characterise` at 3e47e0f).
