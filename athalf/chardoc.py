@@ -236,8 +236,12 @@ def duty_section(rec, folder):
     for key, run in runs.items():
         text.append(f"- {names.get(key, 'sample ' + key)}: `{run['command']}`, read back from "
                     f"{run['log']} (duty_error_pct {run['duty_error_pct']:.3f} %)")
-    text += ["", "Uncorrected: the corrector's enable low (errp = errn); corrected: enabled. Input duty "
-             "measured at the source (in_pct), output duty of clk_out at vdd/2 (raw_pct, out_pct).", "",
+    text += ["", "Sample 4 is the worst mismatch sample at tt of the clean-clone CI run at 18ee159 "
+             "(duty_error_pct 2.095 % there); `--samples 4` runs samples 1 to 4 with signoff's fixed "
+             "seeds, and only sample 4's log is read here. Uncorrected: the corrector's enable low "
+             "(errp = errn); corrected: enabled. Input duty measured at the source (in_pct), output "
+             "duty of clk_out at vdd/2 (raw_pct, out_pct); an uncorrected 0 or 100 % is a clk_out "
+             "stuck low or high through the window (athalf/dccbench.py, clock_duty).", "",
              "| Nominal in (%) | " + " | ".join(f"{names.get(k, k)} in | uncorrected | corrected"
                                                   for k in runs) + " |",
              "|---|" + "---|---|---|" * len(runs)]

@@ -182,7 +182,7 @@ Source: the extracted corrector (its four cells extracted from layout/dcc.py's G
 - tt nominal: `signoff sim signoff/athalf.toml dcc --corner tt --samples 0 -j 1`, read back from build/signoff/athalf.sim.dcc/spec/dcc/tt/command.log (duty_error_pct 0.432 %)
 - tt sample 4: `signoff sim signoff/athalf.toml dcc --corner tt --samples 4 -j 1`, read back from build/signoff/athalf.sim.dcc/spec/dcc/tt_sample_4/command.log (duty_error_pct 2.095 %)
 
-Uncorrected: the corrector's enable low (errp = errn); corrected: enabled. Input duty measured at the source (in_pct), output duty of clk_out at vdd/2 (raw_pct, out_pct).
+Sample 4 is the worst mismatch sample at tt of the clean-clone CI run at 18ee159 (duty_error_pct 2.095 % there); `--samples 4` runs samples 1 to 4 with signoff's fixed seeds, and only sample 4's log is read here. Uncorrected: the corrector's enable low (errp = errn); corrected: enabled. Input duty measured at the source (in_pct), output duty of clk_out at vdd/2 (raw_pct, out_pct); an uncorrected 0 or 100 % is a clk_out stuck low or high through the window (athalf/dccbench.py, clock_duty).
 
 | Nominal in (%) | tt nominal in | uncorrected | corrected | tt sample 4 in | uncorrected | corrected |
 |---|---|---|---|---|---|---|
