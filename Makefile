@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/athalf.toml
 
-.PHONY: all deps build models rtl layout layout-plot test loop vco dcc model budget logic reset behaviour tables plots corners signoff clean
+.PHONY: all deps build models rtl layout layout-plot test loop vco dcc model budget logic reset behaviour tables plots corners flow signoff clean
 
 all: build
 
@@ -91,6 +91,11 @@ plots: deps build
 # decks side by side, one ngspice each.
 corners: deps
 	$(PYTHON) -m athalf.extracorners
+
+# The logic through the kit's stock OpenROAD flow (flow/run.sh: synthesis to routing, then the
+# routed design timed at the slow and fast corners); everything it writes is in build/flow.
+flow:
+	flow/run.sh build/flow
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

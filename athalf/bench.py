@@ -13,7 +13,7 @@ from pathlib import Path
 
 BENCHES = {"vco": "athalf.vcobench", "loop": "athalf.loopbench", "dcc": "athalf.dccbench",
            "model": "athalf.modelbench", "budget": "athalf.budget", "logic": "athalf.logicbench",
-           "reset": "athalf.resetbench"}
+           "reset": "athalf.resetbench", "flow": "athalf.flowbench"}
 
 
 def folder(name):

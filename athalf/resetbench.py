@@ -83,13 +83,17 @@ def tool(name):
     return path
 
 
-def run(folder, design=None):
-    """Compile and run both phases in FOLDER; returns {phase: list of checks}."""
+def run(folder, design=None, options=()):
+    """Compile and run both phases in FOLDER; returns {phase: list of checks}.
+
+    DESIGN: the sources of athalf_ctrl (default rtl/athalf_ctrl.sv), such as a gate netlist and
+    its cell models; OPTIONS: more iverilog options (defines) for them.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     sources = [str(Path(p).resolve()) for p in (design or DESIGN)] + [str(BENCH)]
     image = folder / "reset_tb.vvp"
-    done = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image)] + sources,
+    done = subprocess.run([tool("iverilog"), "-g2012", *options, "-o", str(image)] + sources,
                           capture_output=True, text=True)
     (folder / "iverilog.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not image.is_file():

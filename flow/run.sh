@@ -1,0 +1,36 @@
+#!/usr/bin/env bash
+# Athalf's logic through the kit's stock OpenROAD flow (OpenROAD-flow-scripts at $FLOW_HOME,
+# platform sky130hd, flow/config.mk): synthesis (Yosys, read_slang), floorplan, placement,
+# clock tree, routing and the flow's own final report (its SPEF), then the routed design
+# timed at the slow and at the fast corner, one openroad process a corner (flow/sta.tcl).
+#
+#   flow/run.sh [BUILD]     BUILD: the build folder, default build/flow; its work/ and sta/
+#                           are emptied first
+#
+# Everything the flow writes goes under BUILD (WORK_HOME): nothing into $FLOW_HOME and nothing
+# into git. The flow's `make lvs` is left out: it fails as installed (its deck can't read a
+# resistor of the cells' CDL). Exits non-zero, with a line starting `Error`, when a step fails.
+set -euo pipefail
+root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+: "${FLOW_HOME:?FLOW_HOME is not set (OpenROAD-flow-scripts)}"
+mkdir -p "${1:-$root/build/flow}"
+build="$(cd "${1:-$root/build/flow}" && pwd)"
+case "$build/" in "$FLOW_HOME"/*) echo "Error: the build folder $build lies inside \$FLOW_HOME"; exit 2;; esac
+rm -rf "$build/work" "$build/sta"
+mkdir -p "$build/work" "$build/sta"
+export TMPDIR=/tmp   # Yosys's abc hangs where TMPDIR is long
+flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$build/work")
+"${flow[@]}" finish >"$build/flow.log" 2>&1 \
+    || { echo "Error: the flow failed (exit $?): $build/flow.log"; tail -20 "$build/flow.log"; exit 1; }
+results="$build/work/results/sky130hd/athalf_ctrl/base"
+for corner in slow fast; do
+    # the corner's Liberty as the flow read it (SLOW_LIB_FILES, FAST_LIB_FILES)
+    key="$(echo "$corner" | tr a-z A-Z)_LIB_FILES"
+    liberty="$("${flow[@]}" -s "print-$key" | sed -n "s/^$key: *//p")"
+    [ -n "$liberty" ] || { echo "Error: the flow's configuration gives no $key"; exit 1; }
+    ATHALF_ODB="$results/6_final.odb" ATHALF_SPEF="$results/6_final.spef" ATHALF_LIB="$liberty" \
+    ATHALF_SDC="$root/flow/athalf_ctrl.sdc" ATHALF_CORNER=$corner \
+        openroad -no_init -no_splash -exit "$root/flow/sta.tcl" >"$build/sta/$corner.log" 2>&1 \
+        || { echo "Error: timing at the $corner corner failed: $build/sta/$corner.log"; tail -5 "$build/sta/$corner.log"; exit 1; }
+done
+echo "flow and timing done: $build"
