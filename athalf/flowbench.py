@@ -20,6 +20,9 @@ Figures (the flow runs at no process corner of the limits: its own corners are i
   reset_unknown_outputs_rtl       output bits unknown after reset, RTL (as bench reset)
   reset_unknown_outputs_netlist   the same on the synthesised netlist
   reset_netlist_differing_checks  check lines where the netlist's outputs differ from the RTL's
+                                  (told, not judged: the cell models' unit delays move the
+                                  instants at which fb200's count is sampled, so a window's
+                                  count, register COUNT, may differ by one)
 A missing or unreadable report, a flow step or a simulation that fails: a line starting
 `Error` and a non-zero exit, never a zero.
 """
@@ -198,7 +201,8 @@ def cell_models():
 
 
 def differing_checks(rtl, netlist):
-    """Check lines (phase, time, addr) where NETLIST's output bits differ from RTL's."""
+    """Check lines where NETLIST's output bits differ from RTL's: (phase, time, addr, RTL bits,
+    netlist bits) each."""
     found = []
     for phase in resetbench.PHASES:
         if len(rtl[phase]) != len(netlist[phase]):
@@ -208,7 +212,7 @@ def differing_checks(rtl, netlist):
                 raise FlowError(f"phase {phase}: check at {time_ns} ns addr {addr} against "
                                 f"{time_n} ns addr {addr_n}")
             if bits != bits_n:
-                found.append((phase, time_ns, addr))
+                found.append((phase, time_ns, addr, bits, bits_n))
     return found
 
 
@@ -231,8 +235,9 @@ def reset_figures(folder):
         if only:
             notes.append(f"# netlist only, fb200 and fb50 {phase}: unknown after reset: {', '.join(only)}")
     differ = differing_checks(rtl, gates)
-    for phase, time_ns, addr in differ:
-        notes.append(f"# netlist differs from the RTL: {phase} at {time_ns} ns, reg_addr {addr}")
+    for phase, time_ns, addr, bits, bits_n in differ:
+        notes.append(f"# netlist differs from the RTL: {phase} at {time_ns} ns, reg_addr {addr}: "
+                     f"RTL {bits}, netlist {bits_n} ({', '.join(resetbench.OUTPUTS)})")
     return {"reset_unknown_outputs_rtl": fig_rtl["unknown_outputs"],
             "reset_unknown_outputs_netlist": fig_gates["unknown_outputs"],
             "reset_netlist_differing_checks": len(differ)}, notes

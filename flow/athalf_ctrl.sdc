@@ -42,6 +42,8 @@ set_false_path -hold -from [get_clocks fb50] -to [get_clocks clk50]
 # Nothing else crosses between the groups: clk50's flops reach no feedback-domain flop (the
 # counters are reset by rst_n through their own two flops), and fb50 and fb200 share none.
 # A path that came to cross would be timed as synchronous here and show, never go unseen.
+# (rst_n's paths to the counters' fsync flops start on clk50 by its input delay below, and
+# carry its own bound.)
 
 # rst_n: the asynchronous reset from the accelerator's reset tree. It asserts at once and is
 # released through two flops in each clock domain (rsync, and fsync in each counter), so its

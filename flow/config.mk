@@ -26,8 +26,10 @@ export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# The die: CORE_UTILIZATION 70 (a core of about 124 um square), the smallest tried that routes
+# cleanly at a modest cost (see doc/failures/flow-die-size.md). The placer raises the platform's
+# PLACE_DENSITY of 0.60 to the free area's uniform density (0.81, GPL-0302).
+export CORE_UTILIZATION = 70
 
 # Routing cost: one access point a pin at least (the router's default is three) in the global
 # router's pin access (flow/pre_global_route.tcl) and in the detailed router, whose other

@@ -173,7 +173,7 @@ def test_differing_checks():
     same = {phase: list(checks) for phase, checks in rtl.items()}
     assert fb.differing_checks(rtl, same) == []
     other = {"idle": [(196.0, 0, "0" * 20), (197.0, 1, "1" + "0" * 19)], "toggle": [(196.0, 0, "1" * 20)]}
-    assert fb.differing_checks(rtl, other) == [("idle", 197.0, 1)]
+    assert fb.differing_checks(rtl, other) == [("idle", 197.0, 1, "0" * 20, "1" + "0" * 19)]
     with pytest.raises(fb.FlowError):
         fb.differing_checks(rtl, {"idle": rtl["idle"][:1], "toggle": rtl["toggle"]})
 

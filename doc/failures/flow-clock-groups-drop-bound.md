@@ -16,4 +16,6 @@ crossings; each crossing then has `set_max_delay -ignore_clock_latency` of one s
 (4.315 ns from fb200, 17.26 ns from fb50) and `set_false_path -hold`, since a hold check on an
 asynchronous crossing means nothing. On the same test the path was then reported in the group
 "path delay" against the 4.315 ns bound (3.25 ns of slack). Any other path between the groups
-would be timed as synchronous and show; the routed design has none (flow/sta.tcl's reports).
+would be timed as synchronous and show; in a routed run the only others were rst_n's four
+paths to the counters' fsync flops, under rst_n's own bound (4.315 ns, 3.99 ns of slack at the
+slow corner).
