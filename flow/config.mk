@@ -18,7 +18,15 @@ export SDC_FILE           = $(ATHALF_FLOW)/athalf_ctrl.sdc
 # fb200 +1.32 ns but clk50 -2.36 ns (-noabc with no adder map: +0.33 and +1.13 ns).
 export ADDER_MAP_FILE :=
 
-# The two corners that the flow repairs, and that flow/sta.tcl times after routing.
+# The two corners that the flow repairs, and that flow/sta.tcl times after routing: the pair of
+# sky130_fd_sc_hd views that brackets -40..125 C at 1.71..1.89 V as far as the library goes.
+# Slow: ss at 1.60 V (0.11 V under the supply's floor) and -40 C, the slower of the library's two
+# ss temperatures at that voltage (a flop, four gates and a flop: 1.56 ns at -40 C, 1.43 ns at
+# 100 C; OpenSTA on each view). Fast: ff at 1.95 V (0.06 V over the ceiling) and -40 C, the
+# faster of its two (0.44 ns against 0.49 ns at 100 C). Not covered: 125 C at any process (the
+# library stops at 100 C; at ss the trend from -40 to 100 C is faster, and the 0.11 V under the
+# floor stands for the rest), the mixed process corners (no sf or fs views), and RC corners (the
+# flow's SPEF is one nominal extraction; the 5 % derate covers cells and wires alike).
 SC_HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
