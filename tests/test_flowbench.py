@@ -181,3 +181,27 @@ def test_differing_checks():
 def test_reset_without_a_netlist_fails(tmp_path):
     with pytest.raises(fb.FlowError):
         fb.reset_figures(tmp_path)
+
+
+def test_reset_on_a_netlist_counts_its_own_unknowns(tmp_path):
+    # tests/cases/flow_reset_netlist.v where the flow leaves its netlist, run with the kit's
+    # cell models: lock unknown in both runs (2), the RTL's none; the other outputs differ
+    # from the RTL's values, so every check line differs
+    (tmp_path / fb.NETLIST).parent.mkdir(parents=True)
+    shutil.copy(CASES / "flow_reset_netlist.v", tmp_path / fb.NETLIST)
+    fig, notes = fb.reset_figures(tmp_path)
+    assert fig["reset_unknown_outputs_rtl"] == 0
+    assert fig["reset_unknown_outputs_netlist"] == 2
+    assert fig["reset_netlist_differing_checks"] == 48
+    assert [n for n in notes if "netlist only" in n] == [
+        "# netlist only, fb200 and fb50 idle: unknown after reset: lock",
+        "# netlist only, fb200 and fb50 toggle: unknown after reset: lock"]
+
+
+def test_no_kit_no_cell_models(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(fb.FlowError):
+        fb.cell_models()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(fb.FlowError):
+        fb.cell_models()
