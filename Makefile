@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/athalf.toml
 
-.PHONY: all deps build models rtl layout layout-plot test loop vco dcc model budget logic reset behaviour tables plots corners signoff clean
+.PHONY: all deps build models rtl layout layout-plot test loop vco dcc model budget logic reset behaviour tables plots corners signoff clean acquire spur-package
 
 all: build
 
@@ -91,6 +91,18 @@ plots: deps build
 # decks side by side, one ngspice each.
 corners: deps
 	$(PYTHON) -m athalf.extracorners
+
+# Outside CI: the typical transistor loop closed from the park voltage in the search's band,
+# to lock or a cap of 450 reference cycles (athalf/acquire.py); writes doc/acquisition.md and
+# doc/acquisition.png (generated, committed), failures too. One ngspice at a time.
+acquire: deps build
+	$(PYTHON) -m athalf.acquire
+
+# Outside CI: the typical closed loop with its supply ideal and through the package model of
+# benches/package.sp (athalf/spurpackage.py), each to the loop bench's settling test; writes
+# doc/package_spur.md (generated, committed), failures too. One ngspice at a time.
+spur-package: deps build
+	$(PYTHON) -m athalf.spurpackage
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

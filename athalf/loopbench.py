@@ -693,7 +693,7 @@ def voltage_for(measured, band, f_target):
     return float(np.interp(f_target, f, grid))
 
 
-def closed_deck_start(folder, body, params, t_stop=11e-9, extra=BANK_NODES):
+def closed_deck_start(folder, body, params, t_stop=11e-9, extra=BANK_NODES, wrap=None):
     """The closed-loop deck's own first feedback edges and the push: its reference held
     back (first edge at 1 us), up to its first fb edge the run is the closed loop's own
     (same deck, same operating point, the pump idle). Returns (fb's rising edges, C2's
@@ -706,9 +706,12 @@ def closed_deck_start(folder, body, params, t_stop=11e-9, extra=BANK_NODES):
     preset.dat) its (value at t = 0, kick) the same way. The parked
     run's edges do not serve: with vctrl and C1 preset elsewhere the operating point can
     leave the dividers in another state (the first offset came out 1.9 ns, not 0.2 ns, at
-    tt)."""
+    tt). WRAP (a function of the deck's text) changes the deck as the closed loop will
+    run it (a package model on its supply, athalf.spurpackage)."""
     dry = dict(params, tdel="1e-06", tstop=f"{t_stop:.6g}")
     text = deck("loop", body, dry)
+    if wrap is not None:
+        text = wrap(text)
     if extra:
         probes = " ".join(f"v({n})" for n in extra)
         text, saves = re.subn(r"(?m)^(\.save .*)$", lambda m: f"{m[1]}\n.save {probes}", text, count=1)
@@ -831,6 +834,20 @@ def settled(offsets, pull=None, pull_before=None, last=LAST, ptp=SETTLE_PTP, dri
     return still
 
 
+def last_cycles(t, t_ref, last=LAST, what="a figure"):
+    """The span of the last LAST reference cycles (between the edges T_REF) of the time
+    points T: (its start, its end, the mask of T inside it); too few edges or samples raise
+    (WHAT names the figure that needs them)."""
+    t_ref = np.asarray(t_ref, dtype=float)
+    if t_ref.size < last + 1:
+        raise waves.WaveError(f"{t_ref.size} reference edges, fewer than the {last + 1} of {what}")
+    a, b = t_ref[-last - 1], t_ref[-1]
+    inside = (t >= a) & (t <= b)
+    if np.count_nonzero(inside) < 2:
+        raise waves.WaveError(f"no samples over the last reference cycles for {what}")
+    return a, b, inside
+
+
 def c1_pull(t, vctrl, mid, t_ref, r, icp, last=LAST):
     """The feedback edge's mean offset (s, fb minus ref) that C1's charging still asks of the
     pump: over the last LAST reference cycles (between the edges T_REF), the mean of vctrl
@@ -838,17 +855,11 @@ def c1_pull(t, vctrl, mid, t_ref, r, icp, last=LAST):
     charge, a mean offset of (vctrl - mid) T_ref / (R Icp) (ICP: the PFD and pump's gain,
     mean current = Icp offset / T_ref; fb lagging pumps up, into vctrl). It is the offset's
     distance from where the loop will rest, to first order."""
-    t_ref = np.asarray(t_ref, dtype=float)
-    if t_ref.size < last + 1:
-        raise waves.WaveError(f"{t_ref.size} reference edges, fewer than the {last + 1} of C1's pull")
     if not (np.isfinite(r) and r > 0 and np.isfinite(icp) and icp > 0):
         raise waves.WaveError(f"R {r!r} and Icp {icp!r} must be positive")
     t, vctrl = waves._arrays(t, vctrl)
     _, mid = waves._arrays(t, mid)
-    a, b = t_ref[-last - 1], t_ref[-1]
-    inside = (t >= a) & (t <= b)
-    if np.count_nonzero(inside) < 2:
-        raise waves.WaveError("no samples over the last reference cycles for C1's pull")
+    a, b, inside = last_cycles(t, t_ref, last, "C1's pull")
     ts = np.concatenate([[a], t[inside], [b]])
     gap = np.interp(ts, t, vctrl - mid)
     mean = np.trapezoid(gap, ts) / (b - a)
@@ -1170,16 +1181,22 @@ def step_reference(session, tdel, cycles, vdd, step_hz=REF_STEP_HZ, after=STEP_C
     return t_alter
 
 
-def closed_loop(folder, text, tdel, vdd, r, icp, costs=None):
-    """Run the closed loop in segments until settled or at the cap, then step the reference's
-    frequency by REF_STEP_HZ and run STEP_CYCLES more cycles. Returns the vectors, the
+def closed_loop(folder, text, tdel, vdd, r, icp, costs=None, cap=CAP_CYCLES, step=True, names=LOOP_VECTORS,
+                checks=None):
+    """Run the closed loop in segments until settled or at CAP reference cycles, then step
+    the reference's frequency by REF_STEP_HZ and run STEP_CYCLES more cycles (STEP false: no
+    step, the run ends there). Returns the vectors NAMES (the first ones LOOP_VECTORS), the
     reference cycles run before the step, the time of the step (the stop at which the
     reference's source was altered, in a low half of its wave: the data before it are the
-    lock's, and the new period starts at the next rising edge) and the session's cost at
-    the step and at the end (Session.cost). Each settling check reads only the last
-    CHECK_READ reference cycles (Session.recent: the run stops there too). Prints the wall
-    time of the closed loop's SLICE (a comment, no figure: wall time depends on the
-    machine)."""
+    lock's, and the new period starts at the next rising edge; without a step the run's
+    end) and the session's cost at the step and at the end (Session.cost). Each settling
+    check reads only the last CHECK_READ reference cycles (Session.recent: the run stops
+    there too); with CHECKS (a list) each check's figures are appended to it as a dict
+    (cycles, c1_pull_ps, rest_offset_ps, rest_drift_ps, offset_drift_ps, ptp_ps,
+    mean_offset_ps, settled). Prints the wall time of the closed loop's SLICE (a comment,
+    no figure: wall time depends on the machine)."""
+    if tuple(names[:len(LOOP_VECTORS)]) != LOOP_VECTORS:
+        raise ngspice.NgspiceError("the closed loop's vectors must start with LOOP_VECTORS")
     session = Session(folder, "loop", text)
     try:
         session.advance(tdel + SLICE[0])
@@ -1209,17 +1226,26 @@ def closed_loop(folder, text, tdel, vdd, r, icp, costs=None):
                   f"(C1's pull {pull * 1e12:.3g} ps, rest offset {rest * 1e12:.4g} ps, its drift "
                   f"{moved * 1e12:.3g} ps, the offsets' {waves.offset_drift(offsets, LAST) * 1e12:.3g} ps, "
                   f"peak to peak {np.ptp(offsets[-2 * LAST:]) * 1e12:.3g} ps)", flush=True)
-            if done or cycles >= CAP_CYCLES:
+            if checks is not None:
+                checks.append({"cycles": cycles, "c1_pull_ps": pull * 1e12, "rest_offset_ps": rest * 1e12,
+                               "rest_drift_ps": moved * 1e12,
+                               "offset_drift_ps": waves.offset_drift(offsets, LAST) * 1e12,
+                               "ptp_ps": float(np.ptp(offsets[-2 * LAST:])) * 1e12,
+                               "mean_offset_ps": float(np.mean(offsets[-LAST:])) * 1e12, "settled": done})
+            if done or cycles >= cap:
                 break
-            cycles = min(cycles + SEGMENT, CAP_CYCLES)
+            cycles = min(cycles + SEGMENT, cap)
         at_step = session.cost()
-        if costs is not None:
-            costs.phase(f"reference step of {REF_STEP_HZ / 1e6:g} MHz")
+        if step:
+            if costs is not None:
+                costs.phase(f"reference step of {REF_STEP_HZ / 1e6:g} MHz")
+            else:
+                phase(f"reference step of {REF_STEP_HZ / 1e6:g} MHz")
+            t_alter = step_reference(session, tdel, cycles, vdd)
+            at_end = session.cost()
         else:
-            phase(f"reference step of {REF_STEP_HZ / 1e6:g} MHz")
-        t_alter = step_reference(session, tdel, cycles, vdd)
-        at_end = session.cost()
-        t, vectors = session.vectors(LOOP_VECTORS, "loop.dat")
+            t_alter, at_end = session.time, at_step
+        t, vectors = session.vectors(names, "loop.dat")
     finally:
         session.close(check=False)
     if session.proc.returncode != 0:
@@ -1227,12 +1253,14 @@ def closed_loop(folder, text, tdel, vdd, r, icp, costs=None):
     return t, vectors, cycles, t_alter, (at_step, at_end)
 
 
-def main(folder, argv):
-    corner = corners.current()
+def prepare(folder, corner, costs):
+    """Phases 1 to 3 (block parameters, band search, operating point, band check) at CORNER.
+    Returns (the block parameters, the band, the loop equations' (Icp, Kvco, R, C1, C2), the
+    deck's parameters with vctrl and C1 at the model table's 2.40 GHz point, the closed
+    deck's body: the prefix and that band's operating point)."""
     vdd = corner.vdd
     body = prefix(corner)
     start = Start(folder, body, vdd)
-    costs = Costs()
     # The model's block parameters, measured here at this corner (benches share no results),
     # with the reduced oscillator table: every code at the park voltage (the search), the
     # search's band and its neighbours at every vctrl point (blockparams.measure, table
@@ -1255,14 +1283,28 @@ def main(folder, argv):
             raise waves.WaveError(f"the parked runs chose band {band}, which the reduced table did not "
                                   f"measure fully ({measured['band_full']})")
     print(f"band = {band}")
-    kvco = float(measured["kvco_hz_per_v"])
-    loop = (float(measured["icp_gain_a"]), kvco, float(measured["r_ohm"]), float(measured["c1_f"]),
-            float(measured["c2_f"]))
+    loop = (float(measured["icp_gain_a"]), float(measured["kvco_hz_per_v"]), float(measured["r_ohm"]),
+            float(measured["c1_f"]), float(measured["c2_f"]))
     v_lock = voltage_for(measured, band, F_OUT)
     params = {"vdd": vdd, "band": band, "trim": DEFAULT_TRIM, "vc0": f"{v_lock:.6g}", "tref": f"{1 / F_REF:.6g}",
               "tmax": f"{STEP:.4g}", "tankcm": TANK_CM}
-    costs.phase("closed loop")
-    closed_body = body + "\n" + start(band)
+    return measured, band, loop, params, body + "\n" + start(band)
+
+
+def with_presets(closed_body, presets):
+    """The closed deck's body with .ic lines of PRESETS ({node: volts})."""
+    if not presets:
+        return closed_body
+    return closed_body + "\n.ic " + " ".join(f"v({n})={v:.6g}" for n, v in presets.items()) + "\n"
+
+
+def place_start(folder, measured, band, loop, closed_body, params, wrap=None, cap=CAP_CYCLES):
+    """The closed loop's start near lock (the module's docstring): the dry runs of the
+    closed deck (closed_deck_start; WRAP, a function of the deck's text, as the closed loop
+    will run it), the tail gate's preset, vctrl and C1 where the loop equations settle
+    soonest, the reference's delay. Prints the start's figures; sets PARAMS' vc0, tdel and
+    tstop (room for CAP cycles and the step). Returns (the closed deck's body with its
+    presets, tdel)."""
     # The start. The deck's first nanoseconds from the lock voltage, without presets, give
     # the start-up's kicks: the varactors' push (C2 and C1 above their preset when the first
     # fb edge comes), the tail gate's kick and the bank's nodes' kicks. Then each is preset
@@ -1279,7 +1321,7 @@ def main(folder, argv):
     # more than REPLAN_REDO gets a third dry run for its edges (a smaller move shifts the
     # first fb edge by about a ps: 183 MHz/V x 3 mV over 5 ns at tt). The loop equations'
     # cycles for the start as run are printed (plan_cycles).
-    _, d2, d1, kick, gate_op, nodes = closed_deck_start(folder, closed_body, params)
+    _, d2, d1, kick, gate_op, nodes = closed_deck_start(folder, closed_body, params, wrap=wrap)
     c_var = float(measured["c_var_f"])
     delta_full = vtune_preset(d2, d1, c_var, float(measured["c2_f"]) - c_var, loop[3])
     bank = node_presets(nodes, band) if PRESET_BANK else {}
@@ -1288,7 +1330,7 @@ def main(folder, argv):
         presets = {TAIL_GATE: gate_op - kick, **bank}
         if delta:
             presets[VTUNE] = vc0 - delta
-        return closed_body + "\n.ic " + " ".join(f"v({n})={v:.6g}" for n, v in presets.items()) + "\n"
+        return with_presets(closed_body, presets)
 
     def place(df, push_left):
         # vctrl and C1 where the table gives F_OUT + df, less C1's own rise
@@ -1304,7 +1346,8 @@ def main(folder, argv):
     vc0 = place(df, d1 * (1 - share))
     params["vc0"] = f"{vc0:.6g}"
     print(f"vtune_share = {share:.6g}")
-    edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, preset_body(vc0, delta), params)
+    edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, preset_body(vc0, delta), params,
+                                                                         wrap=wrap)
     moved = 0.0
     if share:
         # the vtune preset leaves a push of its own: the start planned again with it
@@ -1316,8 +1359,7 @@ def main(folder, argv):
               "second dry run's", flush=True)
     if abs(moved) > REPLAN_REDO:
         edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, preset_body(vc0, delta),
-                                                                             params)
-    closed_body = preset_body(vc0, delta)
+                                                                             params, wrap=wrap)
     print(f"tail_gate_kick_mv = {kick * 1e3:.4g}")
     print(f"tail_gate_start_mv = {(gate_0 + kick_after - gate_op) * 1e3:.4g}")
     if bank:
@@ -1337,7 +1379,7 @@ def main(folder, argv):
     print(f"push_mv = {(d2r - d1r) * 1e3:.6g}")
     print(f"c1_start_mv = {d1r * 1e3:.6g}")
     tdel = reference_delay(edges)
-    params.update(tdel=f"{tdel:.6g}", tstop=f"{tdel + (CAP_CYCLES + STEP_CYCLES + 2) / F_REF:.6g}")
+    params.update(tdel=f"{tdel:.6g}", tstop=f"{tdel + (cap + STEP_CYCLES + 2) / F_REF:.6g}")
     # the loop equations' cycles for the start as it is: C1 where it stands at the first fb
     # edge, C2 the push left above it
     df_real = behaviour_frequency(measured, band, vc0 + d1r) - F_OUT
@@ -1346,9 +1388,68 @@ def main(folder, argv):
     print(f"start_df_mhz = {df_real / 1e6:.6g}")
     if n_plan is not None:
         print(f"plan_cycles = {n_plan}")
-    print(f"# the loop equations (measured Icp {loop[0] * 1e6:.4g} uA, Kvco {kvco / 1e6:.4g} MHz/V) "
+    print(f"# the loop equations (measured Icp {loop[0] * 1e6:.4g} uA, Kvco {loop[1] / 1e6:.4g} MHz/V) "
           f"settle this start in {n_plan} reference cycles; vctrl and C1 preset to {vc0:.4f} V "
-          f"(lock {v_lock:.4f} V by the model's table), vtune {vc0 - delta:.4f} V", flush=True)
+          f"(lock {voltage_for(measured, band, F_OUT):.4f} V by the model's table), vtune {vc0 - delta:.4f} V",
+          flush=True)
+    return preset_body(vc0, delta), tdel
+
+
+def static_phase_error(raw, rest):
+    """The row's figure (static_phase_error_ps, s here): the larger of the plain mean
+    offset's size (RAW) and the rest offset's size (REST, rest_offset). Until a run settled
+    to a C1 pull under 0.5 ps shows which of the two is right (at ff_cold the pull crosses
+    zero at the stop, and fits of an exponential to the offsets' tail lie beyond the rest
+    offset), the figure takes the worse."""
+    for value in (raw, rest):
+        if not np.isfinite(value):
+            raise waves.WaveError(f"the static phase error needs finite offsets, not {value!r}")
+    return max(abs(float(raw)), abs(float(rest)))
+
+
+def lock_figures(t, vectors, loop, cycles, vdd):
+    """The lock's figures over the last LAST reference cycles of a closed-loop record (T and
+    VECTORS in LOOP_VECTORS' order, up to the reference step if any; LOOP the loop
+    equations' Icp, Kvco, R, C1, C2; CYCLES the reference cycles run): analyse's, C1's
+    pull, the rest offset and its drift, the row's static phase error (static_phase_error:
+    the worse of the plain mean's size, static_phase_error_raw_ps, and the rest offset's,
+    rest_offset_ps), cycles_run, settled (the bench's test) and f_lock_ppm.
+    Returns (figures, (reference edge times, offsets))."""
+    ref, fb, clk, vctrl, isup, vtune, mid, gate = vectors[:len(LOOP_VECTORS)]
+    figures, (times, offsets) = analyse(t, ref, fb, clk, vctrl, isup, vdd, vtune, gate)
+    t_ref = waves.crossings(t, ref, vdd / 2, "rise")
+    pull = c1_pull(t, vctrl, mid, t_ref, loop[2], loop[0])
+    pull_before = c1_pull(t, vctrl, mid, t_ref[:-LAST], loop[2], loop[0])
+    rest, rest_drift = rest_offset(offsets, pull, pull_before)
+    mean = figures["mean_offset_ps"] * 1e-12
+    figures["c1_pull_ps"] = pull * 1e12
+    figures["static_phase_error_ps"] = static_phase_error(mean, rest) * 1e12
+    figures["static_phase_error_raw_ps"] = abs(mean) * 1e12
+    figures["rest_offset_ps"] = rest * 1e12
+    figures["rest_drift_ps"] = rest_drift * 1e12
+    figures["cycles_run"] = cycles
+    figures["settled"] = float(settled(offsets, pull, pull_before))
+    figures["f_lock_ppm"] = lock_frequency_ppm(waves.crossings(t, fb, vdd / 2, "rise"))
+    return figures, (times, offsets)
+
+
+def print_figures(figures):
+    """Each figure as a `name = value` line (one not made, a comment)."""
+    for name, value in figures.items():
+        if np.isfinite(value):
+            print(f"{name} = {value:.6g}")
+        else:
+            print(f"# {name} not made: the offset never stayed within 10 ps of its final mean")
+
+
+def main(folder, argv):
+    corner = corners.current()
+    vdd = corner.vdd
+    costs = Costs()
+    measured, band, loop, params, closed_body = prepare(folder, corner, costs)
+    kvco = loop[1]
+    costs.phase("closed loop")
+    closed_body, tdel = place_start(folder, measured, band, loop, closed_body, params)
     t_all, vectors, cycles, t_alter, (at_step, at_end) = closed_loop(
         folder, deck("loop", closed_body, params), tdel, vdd, loop[2], loop[0], costs)
     costs.phase("figures")
@@ -1364,21 +1465,9 @@ def main(folder, argv):
     print(f"step_timepoints = {at_end['timepoints'] - at_step['timepoints']}")
     # The lock's figures from the run before the reference step; the step's response after it.
     lock = t_all < t_alter
-    t, (ref, fb, clk, vctrl, isup, vtune, mid, gate) = t_all[lock], [v[lock] for v in vectors]
-    figures, (times, offsets) = analyse(t, ref, fb, clk, vctrl, isup, vdd, vtune, gate)
-    t_ref_lock = waves.crossings(t, ref, vdd / 2, "rise")
-    pull = c1_pull(t, vctrl, mid, t_ref_lock, loop[2], loop[0])
-    pull_before = c1_pull(t, vctrl, mid, t_ref_lock[:-LAST], loop[2], loop[0])
-    rest, rest_drift = rest_offset(offsets, pull, pull_before)
-    figures["c1_pull_ps"] = pull * 1e12
-    # the row's figure is the offset at rest; the plain mean's beside it
-    figures["static_phase_error_raw_ps"] = figures["static_phase_error_ps"]
-    figures["static_phase_error_ps"] = abs(rest) * 1e12
-    figures["rest_offset_ps"] = rest * 1e12
-    figures["rest_drift_ps"] = rest_drift * 1e12
-    figures["cycles_run"] = cycles
-    figures["settled"] = float(settled(offsets, pull, pull_before))
-    figures["f_lock_ppm"] = lock_frequency_ppm(waves.crossings(t, fb, vdd / 2, "rise"))
+    t = t_all[lock]
+    fb, vctrl, mid = vectors[1][lock], vectors[3][lock], vectors[6][lock]
+    figures, (times, offsets) = lock_figures(t, [v[lock] for v in vectors], loop, cycles, vdd)
     ref_all, fb_all = vectors[0], vectors[1]
     t_ref_all = waves.crossings(t_all, ref_all, vdd / 2, "rise")
     t_fb_all = waves.crossings(t_all, fb_all, vdd / 2, "rise")
@@ -1423,11 +1512,7 @@ def main(folder, argv):
         figures["model_start_vctrl_v"] = v_c2
         figures["model_start_mid_v"] = v_mid
     costs.close()
-    for name, value in figures.items():
-        if np.isfinite(value):
-            print(f"{name} = {value:.6g}")
-        else:
-            print(f"# {name} not made: the offset never stayed within 10 ps of its final mean")
+    print_figures(figures)
     failures = bench_failures(figures)
     if "--plot" in argv:
         from .plots import lock_transient

@@ -33,3 +33,27 @@ def lock_transient(t, vctrl, times, offsets, path, corner, run="python3 -m athal
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
+
+
+def acquisition(t, vctrl, times, offsets, f_times, f_out, path, run):
+    """The acquisition from the park voltage (athalf.acquire): vctrl (its mean over each
+    reference cycle between the reference edges TIMES), the feedback edge's offset from the
+    reference edge (OFFSETS at TIMES) and the output frequency (F_OUT at F_TIMES) against
+    time; titled with RUN and the netlist's kind."""
+    t, vctrl, times = (np.asarray(x, dtype=float) for x in (t, vctrl, times))
+    area = np.concatenate([[0.0], np.cumsum(np.diff(t) * 0.5 * (vctrl[1:] + vctrl[:-1]))])
+    cycle_means = np.diff(np.interp(times, t, area)) / np.diff(times)
+    fig, (v_ax, o_ax, f_ax) = plt.subplots(3, 1, figsize=(6.4, 7.2), sharex=True, dpi=90)
+    v_ax.plot(0.5 * (times[1:] + times[:-1]) * 1e6, cycle_means, lw=0.8)
+    v_ax.set_ylabel("vctrl, cycle mean (V)")
+    v_ax.set_title(f"Athalf acquisition from the park voltage, transistors (schematic)\n{run}", fontsize=8)
+    o_ax.plot(times * 1e6, np.asarray(offsets) * 1e12, ".-", ms=1.5, lw=0.5)
+    o_ax.set_ylabel("fb - ref edge (ps)")
+    f_ax.plot(np.asarray(f_times) * 1e6, (np.asarray(f_out) - 2.4e9) / 1e6, lw=0.8)
+    f_ax.set_ylabel("f_out - 2.40 GHz (MHz)")
+    f_ax.set_xlabel("time (us)")
+    for axis in (v_ax, o_ax, f_ax):
+        axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
