@@ -44,6 +44,9 @@ CPU seconds of the ngspice runs that ended in it follow as a `# cost:` comment):
 6. As a diagnostic, the model from the transistors' state at hold release
    (model_start): the start-up's own frequency and phase step, on which the
    oscillator's start-up drifts sit (doc/failures/loop-model-comparison.md).
+Phases 1 to 3 are `prepare`, the start `place_start`, phase 4 `closed_loop` and the lock's
+figures `lock_figures`: the runs outside CI use them as they are (athalf.acquire: the loop
+closed from the park voltage; athalf.spurpackage: the closed loop through a package model).
 
 The run from hold release is a frequency step and a phase step: vctrl and C1
 are preset so that at the first fb edge C1 stands where the model's table
@@ -105,11 +108,23 @@ Figures (the last 20 reference cycles unless said; all from this run's
 transistors, schematic with estimated wire loads):
   lock_wander_ps         peak to peak of the feedback edge's offset from the
                          reference edge
-  static_phase_error_ps  the absolute offset at rest: rest_offset_ps, the mean
-                         offset less C1's pull over the same cycles (rest_offset;
-                         the study below); static_phase_error_raw_ps the absolute
-                         mean offset itself; mean_offset_ps that mean, signed, fb
-                         minus ref (positive: feedback lags)
+  static_phase_error_ps  the row's figure (static_phase_error): the larger of two
+                         sizes, printed beside it: static_phase_error_raw_ps, the
+                         absolute mean offset, and the size of rest_offset_ps, the
+                         mean offset less C1's pull over the same cycles
+                         (rest_offset; the study below); mean_offset_ps that mean,
+                         signed, fb minus ref (positive: feedback lags). Why the
+                         larger: in the clean-clone CI run at 18ee159 (`signoff
+                         run`, schematic with the drawn corrector's extraction) the
+                         rest offsets were 11.92 / 18.01 / 9.64 ps at tt / ss_hot /
+                         ff_cold against plain means of 13.49 / 19.26 / 9.47 ps; at
+                         ff_cold C1's pull was crossing zero at the stop (+0.17 ps
+                         while the offset moved -0.34 ps over the last 10 cycles),
+                         and exponentials fitted to the offsets' tail there gave
+                         -10.2 to -12.1 ps, not -9.64. Until a run settled to a
+                         pull under 0.5 ps shows which is right, the row takes the
+                         worse: 13.49 / 19.26 / 9.64 ps on that run's figures
+                         (worked from them here, not rerun)
   offset_drift_ps        mean offset of the last 20 cycles less that of the
                          20 before them; rest_drift_ps the same of the rest
                          offsets (the settling test's)
@@ -196,8 +211,8 @@ cycles from 60) the rest offset less the one at that settling, ps:
 (ff_cold's offset moves by more than its pull up to cycle 110: its rest offsets' drift,
 -0.54 ps at cycle 110, holds it to 120). The new test settles those records at 80, 130 and
 120 cycles (tt: the rest drift -0.43 ps at 80, -1.10 at 70; ss_hot: the 40 offsets' 3.3 ps
-peak to peak at 120, 2.4 at 130; ff_cold: the rest drift -0.38 ps at 120). There the row's
-figure, the rest offset's size, reads 12.00, 18.01 and 9.63 ps against 12.95, 18.84 and
+peak to peak at 120, 2.4 at 130; ff_cold: the rest drift -0.38 ps at 120). There the rest
+offset's size (then the row's figure; now the larger of it and the plain mean's) reads 12.00, 18.01 and 9.63 ps against 12.95, 18.84 and
 9.81 ps that the run reported (the plain mean, C1's pull of -0.92, -0.78 and -0.14 ps still
 in it); the other lock figures, read from the same records over the 20 cycles before each
 earlier stop (analyse), against the run's: lock_wander_ps 0.37 / 0.73 / 0.69 against 0.39 /

@@ -646,3 +646,51 @@ def test_rising_drops_a_repeated_time_point():
     t, (a, b) = lb.rising([0.0, 1.0, 2.0, 2.0, 3.0, 2.5, 4.0], [np.arange(7), -np.arange(7)])
     assert list(t) == [0.0, 1.0, 2.0, 3.0, 4.0]
     assert list(a) == [0, 1, 2, 4, 6] and list(b) == [0, -1, -2, -4, -6]
+
+
+def test_static_phase_error_is_the_worse_of_the_plain_mean_and_the_rest_offset():
+    # the clean-clone CI run's tt and ff_cold figures: each order of the two sizes
+    assert lb.static_phase_error(13.49e-12, 11.92e-12) == pytest.approx(13.49e-12, abs=1e-18)
+    assert lb.static_phase_error(9.47e-12, 9.64e-12) == pytest.approx(9.64e-12, abs=1e-18)
+    assert lb.static_phase_error(-9.47e-12, -9.64e-12) == pytest.approx(9.64e-12, abs=1e-18)   # feedback leads
+    assert lb.static_phase_error(5e-12, -7e-12) == pytest.approx(7e-12, abs=1e-18)             # sizes, not values
+    assert lb.static_phase_error(-7e-12, 5e-12) == pytest.approx(7e-12, abs=1e-18)
+    with pytest.raises(waves.WaveError):
+        lb.static_phase_error(float("nan"), 5e-12)
+    with pytest.raises(waves.WaveError):
+        lb.static_phase_error(5e-12, float("inf"))
+
+
+def lock_record(offset_ps, gap_v):
+    """A locked record (record()) with feedback OFFSET_PS behind and vctrl GAP_V above C1's
+    node, as LOOP_VECTORS: 10 kohm and 100 uA make C1's pull GAP_V x 5 ps/mV."""
+    t, ref, fb, clk, vctrl, isup = record(np.full(59, offset_ps))
+    mid = vctrl - gap_v
+    return t, [ref, fb, clk, vctrl, isup, vctrl, mid, np.zeros_like(t)]
+
+
+def test_lock_figures_take_the_worse_of_the_two_in_both_orders(monkeypatch):
+    real = lb.analyse
+    monkeypatch.setattr(lb, "analyse", lambda *a: real(*a[:7]))      # no gain fit on a flat vtune
+    loop = (100e-6, 200e6, 10e3, 100e-12, 10e-12)
+    # fb lags 13 ps; C1's pull +2 ps: at rest 11 ps, the plain mean the worse
+    figures, _ = lb.lock_figures(*lock_record(13.0, 0.4e-3), loop, 59, VDD)
+    assert figures["c1_pull_ps"] == pytest.approx(2.0, abs=0.02)
+    assert figures["rest_offset_ps"] == pytest.approx(11.0, abs=0.05)
+    assert figures["static_phase_error_raw_ps"] == pytest.approx(13.0, abs=0.05)
+    assert figures["static_phase_error_ps"] == pytest.approx(13.0, abs=0.05)
+    # C1's pull -2 ps: at rest 15 ps, the rest offset the worse
+    figures, _ = lb.lock_figures(*lock_record(13.0, -0.4e-3), loop, 59, VDD)
+    assert figures["rest_offset_ps"] == pytest.approx(15.0, abs=0.05)
+    assert figures["static_phase_error_raw_ps"] == pytest.approx(13.0, abs=0.05)
+    assert figures["static_phase_error_ps"] == pytest.approx(15.0, abs=0.05)
+    assert figures["settled"] == 1.0 and figures["cycles_run"] == 59
+    assert figures["f_lock_ppm"] == pytest.approx(0.0, abs=0.5)
+    t, vectors = lock_record(13.0, 0.4e-3)
+    with pytest.raises(waves.WaveError):
+        lb.lock_figures(t[: t.size // 4], [v[: t.size // 4] for v in vectors], loop, 59, VDD)   # 15 cycles
+
+
+def test_closed_loop_refuses_vectors_that_do_not_start_with_the_benchs():
+    with pytest.raises(Exception, match="LOOP_VECTORS"):
+        lb.closed_loop("/nonexistent", "", 1e-9, VDD, 10e3, 100e-6, names=("v(vdd)",) + lb.LOOP_VECTORS)
