@@ -1221,7 +1221,7 @@ def closed_loop(folder, text, tdel, vdd, r, icp, costs=None, cap=CAP_CYCLES, ste
         print(f"# timing: the closed loop from {SLICE[0] * 1e9:.0f} to {SLICE[1] * 1e9:.0f} ns took "
               f"{took:.1f} s of wall time", flush=True)
         cycles = FIRST_CHECK
-        names = [LOOP_VECTORS[k] for k in (0, 1, 3, 6)]
+        read = [LOOP_VECTORS[k] for k in (0, 1, 3, 6)]
         while True:
             # a stop CHECK_READ % SEGMENT cycles before each check, so that the check
             # CHECK_READ cycles later finds one where its read starts
@@ -1230,7 +1230,7 @@ def closed_loop(folder, text, tdel, vdd, r, icp, costs=None, cap=CAP_CYCLES, ste
             if t_mark > session.time:
                 session.advance(t_mark)
             session.advance(tdel + cycles / F_REF)
-            t, (ref, fb, vctrl, mid) = session.recent(names, t_from, "check.dat")
+            t, (ref, fb, vctrl, mid) = session.recent(read, t_from, "check.dat")
             t_ref = waves.crossings(t, ref, vdd / 2, "rise")
             _, offsets = waves.edge_offsets(t_ref, waves.crossings(t, fb, vdd / 2, "rise"))
             pull = c1_pull(t, vctrl, mid, t_ref, r, icp)

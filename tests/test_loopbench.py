@@ -694,3 +694,51 @@ def test_lock_figures_take_the_worse_of_the_two_in_both_orders(monkeypatch):
 def test_closed_loop_refuses_vectors_that_do_not_start_with_the_benchs():
     with pytest.raises(Exception, match="LOOP_VECTORS"):
         lb.closed_loop("/nonexistent", "", 1e-9, VDD, 10e3, 100e-6, names=("v(vdd)",) + lb.LOOP_VECTORS)
+
+
+class RecordSession:
+    """A stand-in for loopbench.Session over a locked record (lock_record): its checks read
+    the record's last cycles, and the vectors asked for at the end are kept."""
+
+    def __init__(self, folder, name, text):
+        self.t, self.columns = lock_record(13.0, 0.4e-3)
+        self.time, self.asked, self.commands = 0.0, [], []
+        self.proc = type("Proc", (), {"returncode": 0})()
+        RecordSession.last = self
+
+    def advance(self, t_stop):
+        self.time = t_stop
+
+    def command(self, *lines):
+        self.commands.extend(lines)
+
+    def recent(self, names, t_from, file):
+        index = [lb.LOOP_VECTORS.index(n) for n in names]
+        return self.t, [self.columns[k] for k in index]
+
+    def cost(self):
+        return {"cpu_s": 1.0, "iterations": 10, "timepoints": 5, "rejected": 0}
+
+    def vectors(self, names, file):
+        self.asked.append(tuple(names))
+        return self.t, [self.columns[k % len(self.columns)] for k in range(len(names))]
+
+    def close(self, check=True):
+        pass
+
+
+def test_closed_loop_writes_every_vector_asked_for_with_and_without_the_step(monkeypatch):
+    monkeypatch.setattr(lb, "Session", RecordSession)
+    monkeypatch.setattr(lb.time, "perf_counter", lambda: 0.0)
+    extra = lb.LOOP_VECTORS + ("v(vdd)", "v(vss)")
+    checks = []
+    t, vectors, cycles, t_end, (at_step, at_end) = lb.closed_loop("/tmp", "", 1e-9, VDD, 10e3, 100e-6, cap=450,
+                                                                  step=False, names=extra, checks=checks)
+    assert RecordSession.last.asked == [extra] and len(vectors) == len(extra)
+    assert cycles == lb.FIRST_CHECK and checks[-1]["settled"] and checks[-1]["cycles"] == lb.FIRST_CHECK
+    assert checks[-1]["c1_pull_ps"] == pytest.approx(2.0, abs=0.02)
+    assert t_end == RecordSession.last.time and at_end is at_step
+    assert not any("alter" in c for c in RecordSession.last.commands)            # no reference step
+    lb.closed_loop("/tmp", "", 1e-9, VDD, 10e3, 100e-6)
+    assert RecordSession.last.asked == [lb.LOOP_VECTORS]
+    assert any(c.startswith("alter @vref[pulse]") for c in RecordSession.last.commands)   # the step
