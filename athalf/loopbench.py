@@ -708,7 +708,7 @@ def voltage_for(measured, band, f_target):
     return float(np.interp(f_target, f, grid))
 
 
-def closed_deck_start(folder, body, params, t_stop=11e-9, extra=BANK_NODES, wrap=None):
+def closed_deck_start(folder, body, params, t_stop=11e-9, extra=BANK_NODES):
     """The closed-loop deck's own first feedback edges and the push: its reference held
     back (first edge at 1 us), up to its first fb edge the run is the closed loop's own
     (same deck, same operating point, the pump idle). Returns (fb's rising edges, C2's
@@ -721,12 +721,9 @@ def closed_deck_start(folder, body, params, t_stop=11e-9, extra=BANK_NODES, wrap
     preset.dat) its (value at t = 0, kick) the same way. The parked
     run's edges do not serve: with vctrl and C1 preset elsewhere the operating point can
     leave the dividers in another state (the first offset came out 1.9 ns, not 0.2 ns, at
-    tt). WRAP (a function of the deck's text) changes the deck as the closed loop will
-    run it (a package model on its supply, athalf.spurpackage)."""
+    tt)."""
     dry = dict(params, tdel="1e-06", tstop=f"{t_stop:.6g}")
     text = deck("loop", body, dry)
-    if wrap is not None:
-        text = wrap(text)
     if extra:
         probes = " ".join(f"v({n})" for n in extra)
         text, saves = re.subn(r"(?m)^(\.save .*)$", lambda m: f"{m[1]}\n.save {probes}", text, count=1)
@@ -1313,10 +1310,9 @@ def with_presets(closed_body, presets):
     return closed_body + "\n.ic " + " ".join(f"v({n})={v:.6g}" for n, v in presets.items()) + "\n"
 
 
-def place_start(folder, measured, band, loop, closed_body, params, wrap=None, cap=CAP_CYCLES):
+def place_start(folder, measured, band, loop, closed_body, params, cap=CAP_CYCLES):
     """The closed loop's start near lock (the module's docstring): the dry runs of the
-    closed deck (closed_deck_start; WRAP, a function of the deck's text, as the closed loop
-    will run it), the tail gate's preset, vctrl and C1 where the loop equations settle
+    closed deck (closed_deck_start), the tail gate's preset, vctrl and C1 where the loop equations settle
     soonest, the reference's delay. Prints the start's figures; sets PARAMS' vc0, tdel and
     tstop (room for CAP cycles and the step). Returns (the closed deck's body with its
     presets, tdel)."""
@@ -1336,7 +1332,7 @@ def place_start(folder, measured, band, loop, closed_body, params, wrap=None, ca
     # more than REPLAN_REDO gets a third dry run for its edges (a smaller move shifts the
     # first fb edge by about a ps: 183 MHz/V x 3 mV over 5 ns at tt). The loop equations'
     # cycles for the start as run are printed (plan_cycles).
-    _, d2, d1, kick, gate_op, nodes = closed_deck_start(folder, closed_body, params, wrap=wrap)
+    _, d2, d1, kick, gate_op, nodes = closed_deck_start(folder, closed_body, params)
     c_var = float(measured["c_var_f"])
     delta_full = vtune_preset(d2, d1, c_var, float(measured["c2_f"]) - c_var, loop[3])
     bank = node_presets(nodes, band) if PRESET_BANK else {}
@@ -1361,8 +1357,7 @@ def place_start(folder, measured, band, loop, closed_body, params, wrap=None, ca
     vc0 = place(df, d1 * (1 - share))
     params["vc0"] = f"{vc0:.6g}"
     print(f"vtune_share = {share:.6g}")
-    edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, preset_body(vc0, delta), params,
-                                                                         wrap=wrap)
+    edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, preset_body(vc0, delta), params)
     moved = 0.0
     if share:
         # the vtune preset leaves a push of its own: the start planned again with it
@@ -1374,7 +1369,7 @@ def place_start(folder, measured, band, loop, closed_body, params, wrap=None, ca
               "second dry run's", flush=True)
     if abs(moved) > REPLAN_REDO:
         edges, d2r, d1r, kick_after, gate_0, nodes_after = closed_deck_start(folder, preset_body(vc0, delta),
-                                                                             params, wrap=wrap)
+                                                                             params)
     print(f"tail_gate_kick_mv = {kick * 1e3:.4g}")
     print(f"tail_gate_start_mv = {(gate_0 + kick_after - gate_op) * 1e3:.4g}")
     if bank:

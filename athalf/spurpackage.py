@@ -4,9 +4,9 @@ closed loop on transistors with its supply ideal and then through bond wires
 doc/package_spur.md (generated), failures too.
 
 Both runs are the loop bench's (athalf/loopbench.py): its block parameters, band search and
-operating point once (loopbench.prepare), then for each supply its start near lock
-(loopbench.place_start, the dry runs on that supply's deck), its closed loop to the bench's
-settling test (loopbench.closed_loop, the cap CAP_CYCLES, no reference step) and its lock
+operating point (loopbench.prepare) and its start near lock (loopbench.place_start, its dry
+runs on the ideal supply) once, then for each supply the same start, its closed loop to the
+bench's settling test (loopbench.closed_loop, the cap CAP_CYCLES, no reference step) and its lock
 figures (loopbench.lock_figures) over the last LAST reference cycles: ref_spur_dbc is the
 bench's measurement on clk_out's edges (waves.spur_dbc). The package's run also gives the
 supply at the macro's pins over the same cycles: supply_ripple_mv (peak to peak of vdd -
@@ -14,6 +14,14 @@ vss), supply_200m_mv (its 200 MHz component's peak), supply_drop_mv (its mean be
 ideal supply). The specification's limit on the spur (section "Rows", row 5) is -42 dBc:
 spur_package_meets is 1 where the package's spur lies at or below it. A run that reaches
 its cap unsettled is recorded so (and the module exits non-zero after writing its record).
+
+The package's run starts as the ideal supply's does. Placed on its own dry runs (at
+983f31f), the start came out 30 mV lower (vctrl and C1 at 0.764 V against 0.794 V at tt,
+start_df_mhz +10.95 against -2.51 MHz), as the start's readings (vctrl and C1 against the
+ideal ground) carried the macro's vss, which rang by some 100 mV as the oscillation grew: in
+that dry run (11 ns, the reference held back) C1 less vss stayed within 1 mV of its preset
+while C1 stood 105 mV up at the first feedback edge, and vdd - vss carried 123 mV at
+2.40 GHz and 86 mV at 4.8 GHz over 3 to 11 ns.
 
 The decks run with the project's blocks/*.spice (every block as schematic, the corrector's
 four drawn cells too), the corner's header built here (athalf.corners), one ngspice at a
@@ -77,12 +85,10 @@ def supply_figures(t, vdd_pin, vss_pin, t_ref, vdd, last=lb.LAST):
             "supply_drop_mv": (vdd - mean) * 1e3}
 
 
-def run_supply(folder, measured, band, loop, closed_body, params, vdd, costs, package):
+def run_supply(folder, loop, body, params, tdel, vdd, costs, package):
     """One closed loop (ideal supply, or PACKAGE true: through benches/package.sp) from the
-    loop bench's start to its settling test. Returns its lock figures (and the supply's)."""
-    wrap = with_package if package else None
-    params = dict(params)
-    body, tdel = lb.place_start(folder, measured, band, loop, closed_body, params, wrap=wrap)
+    start BODY, PARAMS and TDEL (loopbench.place_start's, on the ideal supply) to the loop
+    bench's settling test. Returns its lock figures (and the supply's at the pins)."""
     text = lb.deck("loop", body, params)
     names = lb.LOOP_VECTORS
     if package:
@@ -147,11 +153,18 @@ def main(argv=()):
         errors["either"] = traceback.format_exc()
         report(DOC / "package_spur.md", run, corner.name, results, errors)
         raise
+    try:
+        costs.phase("the start, on the ideal supply")
+        body, tdel = lb.place_start(folder / "start", measured, band, loop, closed_body, params)
+    except Exception:
+        costs.close()
+        errors["either"] = traceback.format_exc()
+        report(DOC / "package_spur.md", run, corner.name, results, errors)
+        raise
     for supply in ("ideal", "package"):
         costs.phase(f"closed loop, {supply} supply")
         try:
-            results[supply] = run_supply(folder / supply, measured, band, loop, closed_body, params, vdd, costs,
-                                         supply == "package")
+            results[supply] = run_supply(folder / supply, loop, body, params, tdel, vdd, costs, supply == "package")
         except Exception:
             errors[supply] = traceback.format_exc()
             print(f"# the {supply} supply's run failed:\n{errors[supply]}", flush=True)
