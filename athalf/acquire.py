@@ -23,6 +23,15 @@ the loop bench's (loopbench.lock_figures) over the last LAST cycles. acquisition
 time from the first reference edge to the end of the last cycle whose offset lay more than
 10 ps from its final mean (lock_time_ns, the bench's figure, less that first edge).
 
+The run at 2c87b40 (`make acquire`, tt, schematic; doc/acquisition.md): band 7, vctrl and
+C1 at the park voltage 0.854 V, +8.45 MHz off 2.40 GHz by the table at C1's level (the
+output's largest deviation from its final frequency 27.7 MHz, the varactors' push of 106 mV
+on C2 in it), settled by the bench's test at 180 reference cycles (the offset within 10 ps
+of its final mean from 555 ns after the first reference edge), C1's pull -1.95 ps, rest
+offset -12.17 ps, mean offset -14.13 ps; 1294 s of ngspice CPU for the closed loop (the
+machine shared). The loop bench's start near lock settled at 90 cycles in the package-spur
+run's ideal supply (d2c80a0, the same schematic netlist).
+
 The decks run with the project's blocks/*.spice (every block as schematic, the corrector's
 four drawn cells too), the corner's header built here (athalf.corners), one ngspice at a
 time on one thread.

@@ -72,7 +72,9 @@ the table's offset from the closed deck's oscillator (1.1 to 1.5 MHz at tt), and
 the presets the loop took 150 cycles at tt, not 120
 (doc/failures/loop-start-off-its-plan.md). From the parked voltage, 2 to 25 MHz off, the transistors took 210
 to more than 320 reference cycles to settle; with the push and the tail gate
-alone 90 to 120 (doc/failures/loop-slow-settling.md, loop-settle-at-a-turn.md).
+alone 90 to 120 (doc/failures/loop-slow-settling.md, loop-settle-at-a-turn.md). From
+the park voltage with the tail gate preset and the push kept, as athalf.acquire closes it
+(`make acquire` at 2c87b40, tt, every block schematic), +8.45 MHz off by the table: 180.
 Runs at tt (`/usr/bin/time -v signoff sim signoff/athalf.toml loop --corner tt`, schematic
 with the drawn corrector's extraction, the 8-core machine shared with other runs, so wall
 and CPU seconds are both inflated): at f950fd9 (full table, tail gate preset, 60 cycles
