@@ -15,6 +15,14 @@ ideal supply). The specification's limit on the spur (section "Rows", row 5) is 
 spur_package_meets is 1 where the package's spur lies at or below it. A run that reaches
 its cap unsettled is recorded so (and the module exits non-zero after writing its record).
 
+The run at d2c80a0 (`make spur-package`, tt, schematic; doc/package_spur.md): ref_spur_dbc
+-55.0 dBc through the package against -92.9 dBc on the ideal supply (the limit -42 dBc
+met), the sidebands at 600 MHz and 1.2 GHz -51.1 and -51.0 dBc, static_phase_error_ps 31.75
+against 13.88 (rest offsets -31.15 and -12.27 ps), vdd - vss at the pins 394 mV peak to peak
+(0.99 mV of it at 200 MHz, its mean 2.2 mV below 1.8 V), the locked vctrl 0.696 V against
+0.80 V (against the ideal ground), settled at 200 and 90 reference cycles; 1756 s of ngspice
+CPU for the package's closed loop.
+
 The package's run starts as the ideal supply's does. Placed on its own dry runs (at
 983f31f), the start came out 30 mV lower (vctrl and C1 at 0.764 V against 0.794 V at tt,
 start_df_mhz +10.95 against -2.51 MHz), as the start's readings (vctrl and C1 against the
