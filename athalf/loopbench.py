@@ -103,6 +103,13 @@ static_phase_error_ps 12.00 (raw 13.32, rest_drift_ps -0.39) against 12.95, lock
 0.374 against 0.394, ref_spur_dbc -91.26 against -92.60, power_mw 14.106 against 14.104,
 f_lock_ppm -2.73 against -2.85, kvco_mhz_per_v 200.19 against 200.63, model_error_pct 5.278
 against 5.322, step_fit_bw_mhz 4.0950 against 4.0954, step_fit_pm_deg 61.606 against 61.606.
+At d2c80a0 (the row's figure the larger of the two sizes; `signoff sim signoff/athalf.toml
+loop --corner tt`, schematic with the drawn corrector's extraction, the machine shared, 28.4
+minutes of wall time) the loop settled at 90 cycles (plan_cycles 75): static_phase_error_ps
+13.488, the plain mean's size (rest_offset_ps -11.920, c1_pull_ps -1.568), lock_wander_ps
+0.755, ref_spur_dbc -89.72, power_mw 14.105, f_lock_ppm -7.19, model_error_pct 5.110,
+step_fit_bw_mhz 4.098, step_fit_pm_deg 61.61; the closed loop to the step 954.7 s of ngspice
+CPU, 218590 Newton iterations and 57334 time points.
 step_mhz is the response's measured size: the largest deviation of the output
 frequency (over AVERAGE feedback periods) from its final value.
 
