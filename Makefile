@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/athalf.toml
 
-.PHONY: all deps build models rtl layout layout-plot test loop vco dcc model budget logic reset behaviour tables plots corners characterise flow signoff clean
+.PHONY: all deps build models rtl layout layout-plot test loop vco dcc model budget logic reset behaviour tables plots corners characterise flow acquire spur-package signoff clean
 
 all: build
 
@@ -105,6 +105,18 @@ characterise: deps build
 # routed design timed at the slow and fast corners); everything it writes is in build/flow.
 flow:
 	flow/run.sh build/flow
+
+# Outside CI: the typical transistor loop closed from the park voltage in the search's band,
+# to lock or a cap of 450 reference cycles (athalf/acquire.py); writes doc/acquisition.md and
+# doc/acquisition.png (generated, committed), failures too. One ngspice at a time.
+acquire: deps build
+	$(PYTHON) -m athalf.acquire
+
+# Outside CI: the typical closed loop with its supply ideal and through the package model of
+# benches/package.sp (athalf/spurpackage.py), each to the loop bench's settling test; writes
+# doc/package_spur.md (generated, committed), failures too. One ngspice at a time.
+spur-package: deps build
+	$(PYTHON) -m athalf.spurpackage
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
