@@ -24,6 +24,12 @@ ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmo
                                                                   └─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy, lock detector)
 ```
 
+The datasheet, **doc/datasheet.md**, gives every row at each corner with its margin, where it
+comes from and the operating point it was measured at, the loop across its band, the output
+while the loop is not locked, power by block, the bank, Kvco, the pump over its range, the spur
+through a package model, the jitter budget, the corrector and the logic's routed block; its
+tables are generated from the sign-off runs by `python3 -m athalf.datasheet`.
+
 ## Results
 
 <!-- results athalf: made by `python3 -m athalf.readme` from build/signoff/athalf/spec/table.md -->
@@ -225,6 +231,16 @@ through the same step; each phase ends with a `# cost:` line (ngspice's CPU
 seconds, Newton iterations and time points). `make model`, `make budget`, `make
 logic` and `make reset` run the other benches at tt; `make corners` runs the
 short block benches at ff 125 C and ss -40 C (doc/corners.md, failures too).
+`make flow` takes the logic through the kit's stock OpenROAD flow into build/flow and times
+the routed design at the slow and fast corners (about 7 minutes on one core); the flow bench
+(`signoff sim signoff/athalf.toml flow --corner tt`) runs the same script and prints the rows'
+figures. Outside CI, each writing a generated file that names its run: `make characterise`
+(doc/characterisation.md and doc/power.png, kvco.png, pump.png, duty.png: power by block
+parked at tt, Kvco over vctrl, the pump's currents and mismatch over 0.1 to 1.7 V, the duty
+sweep uncorrected beside corrected; about 25 minutes on two cores), `make acquire`
+(doc/acquisition.md and doc/acquisition.png: the typical transistor loop from the park voltage
+to lock) and `make spur-package` (doc/package_spur.md: the reference spur with the supply
+through bond wires).
 
 `bash .ci/run` installs what the project uses, builds, tests, prints
 signoff/pending and runs the whole sign-off.
@@ -250,6 +266,7 @@ yet.
 | netlists/ | The levels above: fbdiv, dcc, athalf |
 | models/ | The coil's pi model and the behavioural blocks of the model |
 | rtl/ | The logic (athalf_ctrl.sv), its d_cosim wrapper and the reset test's bench |
+| flow/ | The logic's stock OpenROAD flow on sky130hd: config.mk, the SDC, run.sh (make flow), the routed timing at the slow and fast corners (sta.tcl) and a pin-access hook |
 | benches/ | Plain ngspice decks of the benches |
 | layout/ | The corrector's layout: dcc.py (gdstk) draws its four cells into build/gds/, plot.py makes doc/layout.png |
 | athalf/ | Python: corners, the ngspice runner, waveform measurements, the block parameters, the benches, the loop equations, the budget, the sizing tables |
