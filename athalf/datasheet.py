@@ -3,8 +3,8 @@
 Reads what `signoff run signoff/athalf.toml` and `signoff run signoff/athalf_dcc.toml` leave in
 build/signoff/NAME/spec/: values.csv (each row's figure at each corner and sample) and each
 bench's command.log (every `name = number` line that the bench printed, at
-spec/BENCH/CORNER/command.log, spec/BENCH/CORNER_sample_N/command.log, or spec/BENCH/command.log
-for a bench with no corner), with the rows' limits from signoff/athalf.limits.toml and
+spec/BENCH/CORNER/command.log or spec/BENCH/CORNER_sample_N/command.log; a bench with no corner at
+tt), with the rows' limits from signoff/athalf.limits.toml and
 signoff/athalf_dcc.limits.toml. It writes each table between its markers in doc/datasheet.md,
 with a line that names RUN (the run that made the figures). The rest of the datasheet is
 written by hand.
@@ -30,7 +30,7 @@ DATASHEET = ROOT / "doc" / "datasheet.md"
 # Where each bench's figures come from, in the specification's words (section "Check": every
 # figure says whether it comes from the model, the schematic or an extracted layout).
 SOURCE = {
-    "vco": "transistors (schematic)",
+    "vco": "transistors (schematic; the corrector cells on the tank extracted)",
     "loop": "transistors (schematic; corrector extracted)",
     "model": "model (parameters from the transistor blocks)",
     "budget": "budget estimate (.noise and ISF)",
@@ -38,6 +38,15 @@ SOURCE = {
     "logic": "logic around the model",
     "reset": "logic (Icarus)",
     "flow": "routed layout (OpenROAD flow)",
+}
+
+# Rows whose figure comes from more than its bench's own kind of run.
+ROW_SOURCE = {"model_agreement": "model against transistors (the same step on both)"}
+# The operating point of a bench with no corner.
+NO_CORNER_POINT = {
+    "logic": "the model at tt with the real logic (d_cosim)",
+    "reset": "Icarus, no process corner",
+    "flow": "routed; timed at ss_n40C_1v60 and ff_n40C_1v95 (sky130_fd_sc_hd)",
 }
 
 _FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
@@ -91,14 +100,15 @@ def parse_log(text, what):
 
 def read_logs(spec):
     """{bench: {where: figures}} from the command.log files under SPEC (build/signoff/NAME/spec).
-    WHERE is 'tt', 'tt_sample_4', ..., or '' for a bench with no corner."""
+    WHERE is 'tt', 'tt_sample_4', ...; a bench with no corner stands at 'tt', where signoff
+    run puts it (signoff sim writes its log at spec/BENCH/command.log, taken as 'tt' too)."""
     spec = Path(spec)
     if not spec.is_dir():
         raise DatasheetError(f"{spec} is missing")
     logs = {}
     for log in sorted(spec.glob("*/command.log")) + sorted(spec.glob("*/*/command.log")):
         rel = log.relative_to(spec).parts
-        bench, where = rel[0], (rel[1] if len(rel) == 3 else "")
+        bench, where = rel[0], (rel[1] if len(rel) == 3 else "tt")
         if where and not _WHERE.match(where):
             continue  # a bench's own sub-folder, not a corner's run
         logs.setdefault(bench, {})[where] = parse_log(log.read_text(errors="replace"), str(log))
@@ -170,7 +180,9 @@ def operating_point(logs, bench, where):
         return "all 16 bands, vctrl over the pump's output range"
     if bench == "dcc":
         return "input duty 40 to 60 %" + (", mismatch on" if "sample" in where else "")
-    return "-"
+    if bench in NO_CORNER_POINT:
+        return NO_CORNER_POINT[bench]
+    raise DatasheetError(f"no operating point is known for bench {bench}")
 
 
 def fmt(value, digits=5):
@@ -200,31 +212,32 @@ def rows_table(values, rows, logs):
            "|---|---|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         bench = row["figure"].split(".")[0]
+        source = ROW_SOURCE.get(name, SOURCE.get(bench, bench))
+        about = f"{row['about']} (`{name}`)".replace("|", "\\|")
         for corner in row.get("corners", CORNERS):
             entries = found.get((name, corner))
             if not entries:
-                out.append(f"| {row['about']} | {corner} | not measured | {row.get('unit', '')} | "
-                           f"{limit_text(row)} | - | not measured | {SOURCE.get(bench, bench)} | - |")
+                out.append(f"| {about} | {corner} | not measured | {row.get('unit', '')} | "
+                           f"{limit_text(row)} | - | not measured | {source} | - |")
                 continue
             if "min" not in row and "max" not in row:
                 least, greatest = min(e[0] for e in entries), max(e[0] for e in entries)
                 shown = fmt(least) if least == greatest else f"{fmt(least)} to {fmt(greatest)}"
                 place = corner + (f", {len(entries)} samples" if entries[0][3] is not None else "")
-                out.append(f"| {row['about']} | {place} | {shown} | {entries[0][1]} | none | - | "
-                           f"{status(least, row)} | {SOURCE.get(bench, bench)} | - |")
+                out.append(f"| {about} | {place} | {shown} | {entries[0][1]} | none | - | "
+                           f"{status(least, row)} | {source} | - |")
                 continue
             value, unit, corner, sample = worst_of(entries, row)
-            if bench in ("logic", "reset", "flow"):
-                log_where, place = "", corner
-            elif sample is not None:
+            if sample is not None:
                 log_where = f"{corner}_sample_{sample}"
                 place = f"{corner} sample {sample} (worst of {len(entries)})"
             else:
-                log_where, place = corner, corner
+                log_where = corner
+                place = "slow and fast" if bench == "flow" else corner
             op = operating_point(logs, bench, log_where)
-            out.append(f"| {row['about']} | {place} | {fmt(value)} | {unit} | {limit_text(row)} | "
+            out.append(f"| {about} | {place} | {fmt(value)} | {unit} | {limit_text(row)} | "
                        f"{fmt(margin(value, row), 4)} | {status(value, row)} | "
-                       f"{SOURCE.get(bench, bench)} | {op} |")
+                       f"{source} | {op} |")
     return "\n".join(out)
 
 
@@ -320,7 +333,7 @@ def unlocked_table(logs):
     """The output's frequency while the loop is not locked, from the logic bench's model runs
     (tt): the trial bands during the search, the band taken at loop close, the pull-in's
     extremes, and the frequency held after cal_fail in the cases that cannot calibrate."""
-    log = lambda name: figure(logs, "logic", "", name)
+    log = lambda name: figure(logs, "logic", "tt", name)
     out = ["| When | Frequency (GHz) | Off 2.40 GHz (%) |", "|---|---|---|"]
     out.append(f"| band search, the trial bands (least to greatest) | "
                f"{log('cold_start_search_f_min_ghz'):.4f} to {log('cold_start_search_f_max_ghz'):.4f} | "
@@ -347,7 +360,7 @@ def flow_table(logs):
              ("reset_unknown_outputs_netlist", "outputs unknown after reset, synthesised netlist (Icarus)"))
     out = ["| Figure | Value |", "|---|---|"]
     for name, label in names:
-        out.append(f"| {label} | {fmt(figure(logs, 'flow', '', name))} |")
+        out.append(f"| {label} | {fmt(figure(logs, 'flow', 'tt', name))} |")
     return "\n".join(out)
 
 

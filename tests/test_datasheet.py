@@ -6,7 +6,7 @@ from athalf import datasheet as ds
 CASES = __import__("pathlib").Path(__file__).parent / "cases" / "datasheet"
 BW = {"name": "bandwidth", "figure": "model.bandwidth_mhz", "min": 3, "max": 6, "unit": "MHz",
       "about": "Closed-loop bandwidth (model)"}
-DUTY = {"name": "duty", "figure": "dcc.duty_error_pct", "max": 1.0, "unit": "%", "about": "Duty",
+DUTY = {"name": "duty", "figure": "dcc.duty_error_pct", "max": 1.0, "unit": "%", "about": "Duty |x - 50 %|",
         "samples": 2, "corners": ["tt"]}
 RANGE = {"name": "duty_range_low", "figure": "dcc.range_low_pct", "unit": "%", "about": "Range",
          "stretch": True, "corners": ["tt"]}
@@ -71,6 +71,7 @@ def test_rows_table_worst_sample_and_operating_point():
     lines = table.splitlines()
     duty = [line for line in lines if line.startswith("| Duty")]
     assert len(duty) == 1 and "tt sample 1 (worst of 2)" in duty[0] and "MISSED" in duty[0]
+    assert duty[0].startswith("| Duty \\|x - 50 %\\| (`duty`) |")   # a bar in a row's words is escaped
     bw_ss = [line for line in lines if "| ss_hot |" in line][0]
     assert "| 3.2 |" in bw_ss and "| 0.2 |" in bw_ss and "band 7" in bw_ss
     rng = [line for line in lines if line.startswith("| Range")][0]
@@ -113,9 +114,9 @@ def test_unlocked_table_known_answer():
              "cold_start_pullin_f_min_pct": -3.67, "cold_start_pullin_f_max_pct": 0.31}
     for case, f in (("cal_fail_high", 2.6125), ("cal_fail_low", 2.225), ("cal_fail_reach", 2.4931)):
         logic[f"{case}_fail_f_ghz"], logic[f"{case}_fail_pct"] = f, (f / 2.4 - 1) * 100
-    table = ds.unlocked_table({"logic": {"": logic}})
+    table = ds.unlocked_table({"logic": {"tt": logic}})
     assert "| 2.3759 to 2.5020 | -1.01 to +4.25 |" in table
     assert "band 0; scaled table) | 2.2250 | -7.29 |" in table
     del logic["cal_fail_low_fail_pct"]
     with pytest.raises(ds.DatasheetError):
-        ds.unlocked_table({"logic": {"": logic}})
+        ds.unlocked_table({"logic": {"tt": logic}})

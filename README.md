@@ -33,18 +33,18 @@ tables are generated from the sign-off runs by `python3 -m athalf.datasheet`.
 ## Results
 
 <!-- results athalf: made by `python3 -m athalf.readme` from build/signoff/athalf/spec/table.md -->
-From `the clean-clone CI run at 9ff1817 (.ci/run; the run at 18ee159 gave the same figures)`. Each figure is from transistors (schematic, with the corrector's four cells extracted from their layout) unless its row says model or budget; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.
+From `the clean-clone CI run at 74628c0 (.ci/run)`. Each figure is from transistors (schematic, with the corrector's four cells extracted from their layout) unless its row says model or budget; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest band's lowest frequency, varactor over the pump's output range (transistors) | at most 2.34 | 2.1769 | GHz | ff_cold | 2.064 | 2.1769 | met on the schematic |
 | Highest band's highest frequency, varactor over the pump's output range (transistors) | at least 2.46 | 2.648 | GHz | ss_hot | 2.648 | 2.7809 | met on the schematic |
 | Least overlap of two adjacent bands (transistors) | at least 0 | 55.69 | MHz | ss_hot | 55.69 | 133.8 | met on the schematic |
-| Static phase error at lock, default pump trim code (transistors, loop run) | at most 40 | 18.013 | ps | ss_hot | 9.6399 | 18.013 | met on the schematic |
-| Closed-loop bandwidth, -3 dB of the reference-to-output phase transfer (model) | at least 3, at most 6 | 4.8037 | MHz | ff_cold | 4.3499 | 4.8037 | met on the schematic |
-| Phase margin of the open loop (model) | at least 55 | 57.12 | deg | ff_cold | 57.12 | 62.15 | met on the schematic |
-| Random jitter 10 kHz to 100 MHz, corrector and driver included, estimated from .noise and the impulse sensitivity (model and budget) | at most 1.5 | 0.5123 | ps | tt | 0.5123 | 0.5123 | met on the schematic |
-| Stretch: random jitter 10 kHz to 100 MHz (model and budget) | at most 1.2 | 0.5123 | ps | tt | 0.5123 | 0.5123 | met on the schematic (stretch) |
+| Static phase error at lock, default pump trim code (transistors, loop run) | at most 40 | 19.258 | ps | ss_hot | 9.6399 | 19.258 | met on the schematic |
+| Closed-loop bandwidth, -3 dB of the reference-to-output phase transfer (model) | at least 3, at most 6 | 4.8034 | MHz | ff_cold | 4.3514 | 4.8034 | met on the schematic |
+| Phase margin of the open loop (model) | at least 55 | 57.12 | deg | ff_cold | 57.12 | 62.14 | met on the schematic |
+| Random jitter 10 kHz to 100 MHz, corrector and driver included, estimated from .noise and the impulse sensitivity (model and budget) | at most 1.5 | 0.5122 | ps | tt | 0.5122 | 0.5122 | met on the schematic |
+| Stretch: random jitter 10 kHz to 100 MHz (model and budget) | at most 1.2 | 0.5122 | ps | tt | 0.5122 | 0.5122 | met on the schematic (stretch) |
 | Reference spur at 200 MHz offset (transistors, loop run) | at most -42 | -87.417 | dBc | ss_hot | -95.103 | -87.417 | met on the schematic |
 | Largest \|output duty - 50 %\| for input duty 40 to 60 %, mismatch on, no trim (corrector bench) | at most 1 | 2.095 | % | tt sample 4 | 0.258 | 2.095 | missed on the schematic |
 | Stretch: largest \|output duty - 50 %\| for input duty 40 to 60 % (corrector bench) | at most 0.5 | 2.095 | % | tt sample 4 | 0.258 | 2.095 | missed on the schematic (stretch) |
@@ -54,19 +54,19 @@ From `the clean-clone CI run at 9ff1817 (.ci/run; the run at 18ee159 gave the sa
 | Supply power at lock, corrector and driver included (transistors) | at most 40 | 14.105 | mW | tt | 14.105 | 14.105 | met on the schematic |
 | Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.75547 | ps | tt | 0.75547 | 0.75547 | met on the schematic |
 | Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.75547 | ps | tt | 0.68891 | 0.75547 | met on the schematic |
-| Model against transistors on the response to a reference frequency step (model and transistors) | at most 20 | 8.6174 | % | ff_cold | 4.8147 | 8.6174 | met on the schematic |
+| Model against transistors on the response to a reference frequency step (model and transistors) | at most 20 | 8.6492 | % | ff_cold | 4.8122 | 8.6492 | met on the schematic |
 | Failed self-checks of the logic's bench, closed around the model | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
-| Cases run: cold start, loss of lock and relock, band override, corrector bypass, calibration that cannot succeed | at least 5 | 8 | cases | tt | 8 | 8 | met on the schematic |
+| Cases run: cold start, loss of lock and relock, band override, corrector bypass, calibration that cannot succeed | at least 5 | 9 | cases | tt | 9 | 9 | met on the schematic |
 | Outputs unknown after reset (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast corners, 5 % derate (OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5 % derate (OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
-| Violations left after detailed routing (OpenROAD flow) | at most 0 |  | violations |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5 % derate (OpenROAD flow) | at least 0 | 0.1529 | ns | tt | 0.1529 | 0.1529 | met |
+| Worst hold slack, slow and fast corners, 5 % derate (OpenROAD flow) | at least 0 | 0.0992 | ns | tt | 0.0992 | 0.0992 | met |
+| Violations left after detailed routing (OpenROAD flow) | at most 0 | 0 | violations | tt | 0 | 0 | met |
 <!-- end of results athalf -->
 
 The drawn corrector's own configuration (signoff/athalf_dcc.toml):
 
 <!-- results athalf_dcc: made by `python3 -m athalf.readme` from build/signoff/athalf_dcc/spec/table.md -->
-From `the clean-clone CI run at 9ff1817 (.ci/run; the run at 18ee159 gave the same figures)`. The drawn corrector alone: its four cells extracted from layout/dcc.py's GDS, the bias block schematic.
+From `the clean-clone CI run at 74628c0 (.ci/run)`. The drawn corrector alone: its four cells extracted from layout/dcc.py's GDS, the bias block schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ the budget at tt; `signoff sim signoff/athalf.toml budget --corner ss_hot`
 (and ff_cold) gave 0.669 and 0.363 ps before the layout (doc/budget.md).
 
 The duty row on the extracted corrector (the corrector bench's chained sweep,
-clean-clone CI run at 18ee159): tt 1.165 / 0.258 / 0.742 / 2.095 / 1.468 /
+clean-clone CI runs at 18ee159 and 74628c0, the same figures): tt 1.165 / 0.258 / 0.742 / 2.095 / 1.468 /
 1.010 %, ss_hot 1.848 / 1.177 / 0.817 / 0.907 / 0.507 / 0.437 %, ff_cold 1.029
 / 0.564 / 0.942 / 1.996 / 1.609 / 1.196 % (samples 1 to 6): 10 of 18 over 1 %,
 worst 2.095 % (2.090 % at 958135c, before the hold at the period's mean:
@@ -101,7 +101,10 @@ device a finger, so a seed draws other values
 Where the chip runs. The logic's band search (rtl/athalf_ctrl.sv; its Python
 twin athalf/search.py) counts the 200 MHz feedback copy fb200 over 64 clk50
 cycles (256 counts at 2.40 GHz, 0.39 % a count) and ends on the nearer of the
-code found and the code above it. In the CI run the model's cold start, with
+code found and the code above it: the band nearest 2.40 GHz whenever the two distances
+differ by 2 counts or more (a count can read one high), either otherwise; the logic bench
+checks that rule, with a case placed off centre between two bands (midway_off) where only
+the nearer passes. In the CI run at 74628c0 the model's cold start, with
 the real logic through d_cosim, ended on band 7 / 5 / 9 at tt / ss_hot /
 ff_cold, the nearest band by the bench's own table at every corner (+0.243 /
 +0.134 / +0.112 % off 2.40 GHz at the park voltage), and settled at 0.818 /
@@ -115,38 +118,42 @@ row; flattening Kvco there is open. The transistor loop starts in the band
 that the search's rule gives on its own park-voltage frequencies (search_band
 7 / 5 / 9, equal to the nearest band), settled in 90 / 130 / 120 reference
 cycles and locked within 7.2 ppm of 2.40 GHz (f_lock_ppm). The static phase error is
-the rest offset: the mean offset less C1's pull, the offset that C1's still-charging
-current asks of the pump (the plain means beside it, static_phase_error_raw_ps: 13.49 /
-19.26 / 9.47 ps against 11.92 / 18.01 / 9.64 ps). At tt the start moved with the block
+the larger of two sizes: the plain mean offset's and the rest offset's (the mean offset less
+C1's pull, the offset that C1's still-charging current asks of the pump), until a run settled
+to a pull under 0.5 ps shows which is right (at ff_cold C1's pull crosses zero at the stop, and
+fits of an exponential to the offsets' tail give 10.2 to 12.1 ps): 13.49 / 19.26 / 9.64 ps at
+tt / ss_hot / ff_cold (plain means 13.49 / 19.26 / 9.47 ps, rest offsets 11.92 / 18.01 /
+9.64 ps). At tt the start moved with the block
 parameters' pump deck (now stepped by its truncation error: icp_gain_a +0.04 %), and the
 loop settled at 90 cycles, not 80: the start is a knife edge
 (doc/failures/loop-start-off-its-plan.md).
 
-Cost, from the clean-clone CI run at 9ff1817 (8 cores, no other job): CI took 1833 s (30.6
-minutes) of wall time and 153.8 CPU-minutes (user and system time of every process it
-started, printed by .ci/run), against 35 minutes and 120 CPU-minutes that it aims at: the
-wall time met, the CPU time not. The run at 18ee159 before it, the same simulations with
-the same figures (9ff1817 only reshapes two functions), took 1583 s and 140.9 CPU-minutes:
-the same work's time moves by a tenth with the machine's day. The bench times below are from
-the run at 18ee159. Install, build and the 768 tests about 2 minutes; the
-whole IP's spec check 1227 s, set by the three transistor closed loops (19 / 20 / 20.4
-minutes at tt / ss_hot / ff_cold: block parameters about 2 minutes, 90 / 130 / 120 reference
-cycles to settle and 48 after the reference step at about 6.5 to 8 s of ngspice CPU a
-cycle), beside the logic bench (4.4 minutes), the budget (3.3), the model (2.6 to 2.7 a
-corner), the oscillator bench (1.9 to 2.1 a corner) and the corrector's 18 samples (1.0 to
-1.5 each); then its faults (300 s: the model bench's six reruns, the oscillator bench's
-three, the reset test's seconds). The drawn corrector's configuration ran beside it, at a
-lower priority on four cores (its spec check 742 s). Where the CPU time goes: the closed
-loops about 59 CPU-minutes, the corrector's 36 samples about 40, the model bench's nine
-runs about 24, the oscillator bench's six about 12. What the cuts were, and why the rest
-stays: doc/failures/ci-slower-machine.md.
+Cost, from the clean-clone CI run at 74628c0 (8 cores, no other job): CI took 2267 s (37.8
+minutes) of wall time and 187.8 CPU-minutes (user and system time of every process it
+started, printed by .ci/run), against 35 minutes and 120 CPU-minutes that it aims at: both
+missed in this run. The same closed-loop work ran a third slower than at 18ee159 (the ss_hot
+closed loop's 281545 Newton iterations and 80396 time points in 987.6 s of CPU against 745 s),
+where CI took 1583 s and 140.9 CPU-minutes (1833 s and 153.8 at 9ff1817). Install, build and
+the 896 tests 85 s; the whole IP's spec check 1786 s, set by the three transistor closed
+loops (1462 / 1645 / 1783 s at tt / ss_hot / ff_cold: block parameters about 140 s, 90 / 130 /
+120 reference cycles to settle and 48 after the reference step, 1237 / 1416 / 1536 s of
+ngspice CPU in their sessions), beside the flow (362 s, one core), the logic bench (303 s,
+nine cases), the budget (283), the model (191 to 205 a corner), the oscillator bench (152 to
+158 a corner) and the corrector's 18 samples (79 to 110 s each); then its faults (396 s: the
+model bench's six reruns and the oscillator bench's three on eight cores, two waves, and the
+reset test's seconds). The drawn corrector's configuration ran beside it, at a lower priority
+on four cores (its spec check 957 s: four samples starved to 637 to 645 s each, the rest 65 to
+102 s; its bench's minutes are 60). Where the CPU time goes: the closed loops 78 CPU-minutes,
+the model bench's nine runs about 30, the corrector's 36 samples about 30 to 40, the
+oscillator bench's six about 15, the flow 6. What the cuts were, and why the rest stays:
+doc/failures/ci-slower-machine.md.
 
 What is open (signoff/pending): the duty row under mismatch (three recorded
 attempts), in both configurations; the filter-resistor fault, which the
-model bench voids at ss_hot instead of failing its row; the flow's three
-rows and the datasheet; and CI's CPU bar (120 CPU-minutes on an idle 8-core
-machine: 140.9 and 153.8 in the runs above, their wall times within its 35 minutes), after three
-recorded attempts (doc/failures/ci-slower-machine.md).
+model bench voids at ss_hot instead of failing its row; CI's CPU bar (187.8 CPU-minutes
+in the run above, 140.9 at best), after three recorded attempts, and its wall bar (37.8
+minutes in the run above, 26.4 and 30.6 in the runs before it), one recorded attempt
+(doc/failures/ci-slower-machine.md). The datasheet lists what else is printed and open.
 The model against the transistors is judged on a reference frequency step
 after lock (+1 MHz, +12 MHz at the output), as its row asks; beside it the
 bench prints the bandwidth and phase margin that fit each response (tt:
@@ -271,5 +278,5 @@ yet.
 | layout/ | The corrector's layout: dcc.py (gdstk) draws its four cells into build/gds/, plot.py makes doc/layout.png |
 | athalf/ | Python: corners, the ngspice runner, waveform measurements, the block parameters, the benches, the loop equations, the budget, the sizing tables |
 | tests/ | pytest tests; tests/cases holds inputs the project wrote; tests/faults the planted faults (patches) |
-| doc/ | Block table, register map, budget method, extra corners, sizing tables, plots, design failures (doc/failures/) |
+| doc/ | The datasheet (datasheet.md), block table, register map, budget method, extra corners, characterisation, acquisition and package-spur records, sizing tables, plots, design failures (doc/failures/) |
 | signoff/ | The two sign-off configurations (athalf.toml, the whole IP; athalf_dcc.toml, the drawn corrector), their locked limits and the pending list |

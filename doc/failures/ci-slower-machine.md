@@ -131,3 +131,23 @@ six for its two faults) about 24; the oscillator bench's six about 12. The same 
 moved by a quarter with machine load (the ss_hot closed loop: 1010 s against 745 s for the
 same 80396 time points and 281545 Newton iterations). signoff/pending holds the bar with this
 figure.
+
+## The wall bar on a slower day
+
+The clean-clone CI run at 74628c0 (8 cores, no other job, the flow bench and the logic bench's
+ninth case added) exited 0 in 2267 s (37.8 minutes: the wall bar of 35 missed) and 187.8
+CPU-minutes. What failed: the critical path, the ff_cold closed loop (1781 s of wall time:
+block parameters 143 s, band check 38 s, 120 reference cycles to settle and 48 after the
+step, 1536 s of ngspice CPU in its session), then the faults (396 s), then install, build and
+the tests (85 s). Its cause is the machine's speed that day, not more work: the ss_hot closed
+loop ran the same 80396 time points and 281545 Newton iterations in 987.6 s of CPU against
+745 s at 18ee159, and every bench's CPU rose by a fifth to a third (the closed loops 78
+CPU-minutes against about 59); the loops held about 97 % of a core for their whole session
+(CPU over wall), so the configuration beside them took little from them. What was looked at
+and not changed: the faults' two waves (ten runs on eight cores: the reset test, three
+oscillator runs and six model runs; a ninth slot would save about 190 s, but a wider `-j`
+crowds the closed loops during the spec check by as much); a lower priority for the
+configuration beside (the loops already had 97 % of a core); the tests beside the sign-off
+(65 s). What stays: the bar in signoff/pending (ci_wall_minutes) with this figure; a cut of the
+closed loops' settling (C1's tail) or of the model bench's own block measurements (105 s of its
+190 s, measured again in each of its nine runs) is what would move it.
