@@ -33,7 +33,7 @@ tables are generated from the sign-off runs by `python3 -m athalf.datasheet`.
 ## Results
 
 <!-- results athalf: made by `python3 -m athalf.readme` from build/signoff/athalf/spec/table.md -->
-From `the clean-clone CI run at 74628c0 (.ci/run)`. Each figure is from transistors (schematic, with the corrector's four cells extracted from their layout) unless its row says model or budget; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.
+From `the clean-clone CI run at 51d121b (.ci/run; the run at 74628c0 gave the same figures)`. Each figure is from transistors (schematic, with the corrector's four cells extracted from their layout) unless its row says model or budget; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ From `the clean-clone CI run at 74628c0 (.ci/run)`. Each figure is from transist
 The drawn corrector's own configuration (signoff/athalf_dcc.toml):
 
 <!-- results athalf_dcc: made by `python3 -m athalf.readme` from build/signoff/athalf_dcc/spec/table.md -->
-From `the clean-clone CI run at 74628c0 (.ci/run)`. The drawn corrector alone: its four cells extracted from layout/dcc.py's GDS, the bias block schematic.
+From `the clean-clone CI run at 51d121b (.ci/run; the run at 74628c0 gave the same figures)`. The drawn corrector alone: its four cells extracted from layout/dcc.py's GDS, the bias block schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -128,31 +128,32 @@ parameters' pump deck (now stepped by its truncation error: icp_gain_a +0.04 %),
 loop settled at 90 cycles, not 80: the start is a knife edge
 (doc/failures/loop-start-off-its-plan.md).
 
-Cost, from the clean-clone CI run at 74628c0 (8 cores, no other job): CI took 2267 s (37.8
-minutes) of wall time and 187.8 CPU-minutes (user and system time of every process it
+Cost, from the clean-clone CI runs at 74628c0 and 51d121b (8 cores, no other job; the same
+simulations with the same figures): CI took 2267 s (37.8 minutes) and 2720 s (45.3 minutes)
+of wall time and 187.8 and 220.5 CPU-minutes (user and system time of every process it
 started, printed by .ci/run), against 35 minutes and 120 CPU-minutes that it aims at: both
-missed in this run. The same closed-loop work ran a third slower than at 18ee159 (the ss_hot
-closed loop's 281545 Newton iterations and 80396 time points in 987.6 s of CPU against 745 s),
-where CI took 1583 s and 140.9 CPU-minutes (1833 s and 153.8 at 9ff1817). Install, build and
-the 896 tests 85 s; the whole IP's spec check 1786 s, set by the three transistor closed
-loops (1462 / 1645 / 1783 s at tt / ss_hot / ff_cold: block parameters about 140 s, 90 / 130 /
-120 reference cycles to settle and 48 after the reference step, 1237 / 1416 / 1536 s of
-ngspice CPU in their sessions), beside the flow (362 s, one core), the logic bench (303 s,
-nine cases), the budget (283), the model (191 to 205 a corner), the oscillator bench (152 to
-158 a corner) and the corrector's 18 samples (79 to 110 s each); then its faults (396 s: the
-model bench's six reruns and the oscillator bench's three on eight cores, two waves, and the
-reset test's seconds). The drawn corrector's configuration ran beside it, at a lower priority
-on four cores (its spec check 957 s: four samples starved to 637 to 645 s each, the rest 65 to
-102 s; its bench's minutes are 60). Where the CPU time goes: the closed loops 78 CPU-minutes,
-the model bench's nine runs about 30, the corrector's 36 samples about 30 to 40, the
-oscillator bench's six about 15, the flow 6. What the cuts were, and why the rest stays:
-doc/failures/ci-slower-machine.md.
+missed. The machine ran slower on this day than on the day of the run at 18ee159 (1583 s and
+140.9 CPU-minutes): the ss_hot closed loop's same 281545 Newton iterations and 80396 time
+points took 988 and 1167 s of CPU against 745 s. At 74628c0: install and build about 25 s,
+the 896 tests 62 s (at 51d121b they run beside the sign-off); the whole IP's spec check 1786 s,
+set by the three transistor closed loops (1462 / 1645 / 1783 s at tt / ss_hot / ff_cold: block
+parameters about 140 s, 90 / 130 / 120 reference cycles to settle and 48 after the reference
+step, 1237 / 1416 / 1536 s of ngspice CPU in their sessions), beside the flow (362 s, one
+core), the logic bench (303 s, nine cases), the budget (283), the model (191 to 205 a corner),
+the oscillator bench (152 to 158 a corner) and the corrector's 18 samples (79 to 110 s each);
+then its faults (396 s: the model bench's six reruns and the oscillator bench's three on eight
+cores, two waves, and the reset test's seconds). The drawn corrector's configuration ran
+beside it, at a lower priority on four cores (its spec check 957 s: four samples starved to
+637 to 645 s each, 775 to 790 s at 51d121b, the rest 65 to 126 s; its bench's minutes are 90).
+Where the CPU time goes (74628c0): the closed loops 78 CPU-minutes, the model bench's nine
+runs about 30, the corrector's 36 samples about 30 to 40, the oscillator bench's six about 15,
+the flow 6. What the cuts were, and why the rest stays: doc/failures/ci-slower-machine.md.
 
 What is open (signoff/pending): the duty row under mismatch (three recorded
 attempts), in both configurations; the filter-resistor fault, which the
-model bench voids at ss_hot instead of failing its row; CI's CPU bar (187.8 CPU-minutes
-in the run above, 140.9 at best), after three recorded attempts, and its wall bar (37.8
-minutes in the run above, 26.4 and 30.6 in the runs before it), one recorded attempt
+model bench voids at ss_hot instead of failing its row; CI's CPU bar (187.8 and 220.5 CPU-minutes
+in the runs above, 140.9 at best), after three recorded attempts, and its wall bar (37.8 and
+45.3 minutes in the runs above, 26.4 and 30.6 in the runs before them on a faster day)
 (doc/failures/ci-slower-machine.md). The datasheet lists what else is printed and open.
 The model against the transistors is judged on a reference frequency step
 after lock (+1 MHz, +12 MHz at the output), as its row asks; beside it the

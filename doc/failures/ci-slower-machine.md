@@ -148,6 +148,12 @@ and not changed: the faults' two waves (ten runs on eight cores: the reset test,
 oscillator runs and six model runs; a ninth slot would save about 190 s, but a wider `-j`
 crowds the closed loops during the spec check by as much); a lower priority for the
 configuration beside (the loops already had 97 % of a core); the tests beside the sign-off
-(65 s). What stays: the bar in signoff/pending (ci_wall_minutes) with this figure; a cut of the
+(65 s). The tests then moved beside the sign-off (.ci/run), and the clean-clone CI run at 51d121b, the
+same simulations with the same figures, took 2720 s (45.3 minutes) and 220.5 CPU-minutes: the
+machine slower again (the ss_hot closed loop's same iterations in 1167 s of CPU; its spec check
+2291 s against 1786, the ff_cold closed loop's bench 2288 s against 1783, the faults 406 s),
+and the drawn corrector's first four samples starved beside it to 775 to 790 s each, over a
+fifth of their 60 minutes: that bench's minutes are 90 now. What stays: the bar in
+signoff/pending (ci_wall_minutes) with these figures; a cut of the
 closed loops' settling (C1's tail) or of the model bench's own block measurements (105 s of its
 190 s, measured again in each of its nine runs) is what would move it.
