@@ -77,6 +77,10 @@
 //           corner, its distance and the code above's 0.9 / 2.4 counts at tt, 0.6 / 3.1 at
 //           ss_hot and 0.4 / 2.4 at ff_cold (1.5, 2.5 and 1.9 apart, over the 1-count line):
 //           there the nearest band is certain. JUDGE holds for a farther pick too.
+//           Not built: a longer window for the final comparison. One more 64-cycle window
+//           (70 cycles with its settle, 1.40 us) puts lock at 9.14 + 0.64 (k + 2) us, and
+//           with the fifth window at 10.54 + 0.64 (k + 2) us, 12.46 us at k = 1: over the
+//           12 us of the specification's section "Rows", row 7.
 //           The tuning reach from the park voltage (same runs; to 0.40 V / to 1.30 V, the
 //           pump's output range; the bank's weakest band in brackets):
 //             tt       band 7 -3.94 % (-10.1 counts) / +2.78 % (+7.1); bands 6, 8 +2.48, +2.39 %
