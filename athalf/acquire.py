@@ -36,7 +36,6 @@ The decks run with the project's blocks/*.spice (every block as schematic, the c
 four drawn cells too), the corner's header built here (athalf.corners), one ngspice at a
 time on one thread.
 """
-import subprocess
 import sys
 import traceback
 
@@ -49,23 +48,13 @@ COMMAND = "make acquire"
 DOC = corners.ROOT / "doc"
 
 
-def commit():
-    """The worktree's commit (git rev-parse), with '+changes' when tracked files differ."""
-    def git(*args):
-        return subprocess.run(["git", *args], cwd=corners.ROOT, capture_output=True, text=True, check=True).stdout
-
-    head = git("rev-parse", "--short", "HEAD").strip()
-    dirty = git("status", "--porcelain", "--untracked-files=no").strip()
-    return head + ("+changes" if dirty else "")
-
-
 def run_folder(name):
     """The corner (signoff's in the environment, else typical), the run folder
     build/dev/NAME/CORNER (made) and the worktree's commit."""
     corner = corners.current()
     folder = corners.ROOT / "build" / "dev" / name / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    return corner, folder, commit()
+    return corner, folder, corners.commit()
 
 
 def park_start(folder, measured, band, closed_body, params):

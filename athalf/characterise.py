@@ -507,15 +507,6 @@ def run_duty(folder):
 SOURCES = ("athalf", "benches", "blocks", "netlists", "models", "layout", "signoff", "Makefile")
 
 
-def commit():
-    """The commit of the sources that bear on the figures, with "+changes" when any of
-    SOURCES differs from it (a new file there too)."""
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return done.stdout.strip() + ("+changes" if dirty else "") if done.returncode == 0 else "unknown"
-
-
 def jobs(parts):
     out = []
     for part in parts:
@@ -547,7 +538,7 @@ def one(job, out):
     for key in [k for k in os.environ if k.startswith("SIGNOFF_")]:
         del os.environ[key]             # the corner's own header and the project's cells
     started = time.monotonic()
-    record = {"job": job, "commit": commit(), "command": f"python3 -m athalf.characterise --one {job}",
+    record = {"job": job, "commit": corners.commit(SOURCES), "command": f"python3 -m athalf.characterise --one {job}",
               "started": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
     try:
         record["result"] = run_job(job)

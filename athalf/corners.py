@@ -8,10 +8,22 @@ the parameter vdd.
 """
 import os
 import re
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+def commit(paths=()):
+    """The work tree's commit (short hash) for a generated record, with "+changes" when a
+    file under PATHS (the whole tree when empty; new files too) differs from it. A failing
+    git raises (subprocess.CalledProcessError): a record never names an unknown run."""
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+    dirty = git("status", "--porcelain", "--", *paths)
+    return git("rev-parse", "--short", "HEAD") + ("+changes" if dirty else "")
 
 
 @dataclass(frozen=True)

@@ -41,10 +41,8 @@ from .corners import ROOT
 SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
 CLOCKS = ("clk50", "fb200", "fb50")
-RESULTS = Path("work/results/sky130hd/athalf_ctrl/base")
-REPORTS = Path("work/reports/sky130hd/athalf_ctrl/base")
-LOGS = Path("work/logs/sky130hd/athalf_ctrl/base")
-NETLIST = RESULTS / "1_2_yosys.v"
+DIRS = ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR")   # the flow's folders, as flow/run.sh lists them
+NETLIST = "1_2_yosys.v"
 CELL_MODELS = ("sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
                "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v")
 NETLIST_DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
@@ -152,6 +150,22 @@ def read(path):
         raise FlowError(f"unreadable report {path}: {error}") from None
 
 
+def flow_dirs(folder):
+    """The flow's own folders ({RESULTS_DIR, REPORTS_DIR, LOG_DIR: Path}) from the file
+    flow_dirs that flow/run.sh writes in FOLDER (lines NAME=PATH, as the flow gives them)."""
+    text = read(Path(folder) / "flow_dirs")
+    dirs = {}
+    for line in text.splitlines():
+        name, sep, value = line.partition("=")
+        if not sep or name not in DIRS or not value.strip():
+            raise FlowError(f"garbled line in flow_dirs: {line!r}")
+        dirs[name] = Path(value.strip())
+    missing = [name for name in DIRS if name not in dirs]
+    if missing:
+        raise FlowError(f"flow_dirs gives no {', '.join(missing)}")
+    return dirs
+
+
 def run_flow(folder):
     """flow/run.sh in FOLDER: returns (wall s, CPU s of its processes)."""
     Path(folder).mkdir(parents=True, exist_ok=True)
@@ -183,9 +197,10 @@ def figures(folder):
         if len(periods) != 1:
             raise FlowError(f"clock {clock}: the corners timed it at {sorted(periods)} ns")
         fig[f"period_{clock}_ns"] = periods.pop()
-    fig["route_violations"] = parse_route(read(folder / REPORTS / "5_route_drc.rpt"),
-                                          read(folder / LOGS / "5_2_route.json"))
-    fig.update(parse_finish(read(folder / LOGS / "6_report.json")))
+    dirs = flow_dirs(folder)
+    fig["route_violations"] = parse_route(read(dirs["REPORTS_DIR"] / "5_route_drc.rpt"),
+                                          read(dirs["LOG_DIR"] / "5_2_route.json"))
+    fig.update(parse_finish(read(dirs["LOG_DIR"] / "6_report.json")))
     return fig
 
 
@@ -219,7 +234,7 @@ def differing_checks(rtl, netlist):
 def reset_figures(folder):
     """The reset test on the RTL and on the synthesised netlist, side by side."""
     folder = Path(folder)
-    netlist = folder / NETLIST
+    netlist = flow_dirs(folder)["RESULTS_DIR"] / NETLIST
     if not netlist.is_file():
         raise FlowError(f"missing netlist {netlist}")
     try:

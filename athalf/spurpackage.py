@@ -42,7 +42,7 @@ import traceback
 import numpy as np
 
 from . import corners, loopbench as lb, waves
-from .acquire import commit, run_folder
+from .acquire import run_folder
 
 SPUR_LIMIT_DBC = -42.0      # the specification, section "Rows", row 5
 COMMAND = "make spur-package"

@@ -10,8 +10,8 @@ Athalf package model: bond wires on vdd and vss between the ideal supply and the
 * inductance is LWIRE (1 + KWIRE) / NWIRE (two wires side by side carry the same current
 * the same way: their mutual inductance adds to each one's own), its resistance RWIRE / NWIRE.
 *   lwire 3 nH: a 25 um gold wire of about 2 mm (about 1 nH a mm, 2 nH) and the package's
-*         trace and lead or ball to the board (about 1 nH)
-*   rwire 0.3 ohm: the wire (about 0.1 ohm for 2 mm of 25 um gold), the trace, the lead and
+*         trace and pin or ball to the board (about 1 nH)
+*   rwire 0.3 ohm: the wire (about 0.1 ohm for 2 mm of 25 um gold), the trace, the package pin and
 *         their contacts
 *   nwire 2: two wires on each rail (the macro draws about 8 mA: one wire carries it; the
 *         second halves the inductance that a 2.40 GHz block sees)

@@ -22,12 +22,23 @@ export TMPDIR=/tmp   # Yosys's abc hangs where TMPDIR is long
 flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$build/work")
 "${flow[@]}" finish >"$build/flow.log" 2>&1 \
     || { echo "Error: the flow failed (exit $?): $build/flow.log"; tail -20 "$build/flow.log"; exit 1; }
-results="$build/work/results/sky130hd/athalf_ctrl/base"
+# One variable of the flow's configuration, as the flow itself gives it (make print-NAME).
+flow_var() {
+    local value
+    value="$("${flow[@]}" -s "print-$1" | sed -n "s/^$1: *//p")"
+    [ -n "$value" ] || { echo "Error: the flow's configuration gives no $1" >&2; return 1; }
+    echo "$value"
+}
+# The flow's own folders, for the flow bench (athalf/flowbench.py reads this file).
+: > "$build/flow_dirs"
+for name in RESULTS_DIR REPORTS_DIR LOG_DIR; do
+    dir="$(flow_var $name)"   # set -e ends the script here when the flow gives none
+    echo "$name=$dir" >> "$build/flow_dirs"
+done
+results="$(flow_var RESULTS_DIR)"
 for corner in slow fast; do
     # the corner's Liberty as the flow read it (SLOW_LIB_FILES, FAST_LIB_FILES)
-    key="$(echo "$corner" | tr a-z A-Z)_LIB_FILES"
-    liberty="$("${flow[@]}" -s "print-$key" | sed -n "s/^$key: *//p")"
-    [ -n "$liberty" ] || { echo "Error: the flow's configuration gives no $key"; exit 1; }
+    liberty="$(flow_var "$(echo "$corner" | tr a-z A-Z)_LIB_FILES")"
     ATHALF_ODB="$results/6_final.odb" ATHALF_SPEF="$results/6_final.spef" ATHALF_LIB="$liberty" \
     ATHALF_SDC="$root/flow/athalf_ctrl.sdc" ATHALF_CORNER=$corner \
         openroad -no_init -no_splash -exit "$root/flow/sta.tcl" >"$build/sta/$corner.log" 2>&1 \

@@ -22,11 +22,13 @@ def lay_out(folder, slow="flow_sta_slow.log", fast="flow_sta_fast.log"):
     (folder / "sta").mkdir(parents=True)
     shutil.copy(CASES / slow, folder / "sta" / "slow.log")
     shutil.copy(CASES / fast, folder / "sta" / "fast.log")
-    (folder / fb.REPORTS).mkdir(parents=True)
-    (folder / fb.LOGS).mkdir(parents=True)
-    shutil.copy(CASES / "flow_route_drc.rpt", folder / fb.REPORTS / "5_route_drc.rpt")
-    shutil.copy(CASES / "flow_route_metrics.json", folder / fb.LOGS / "5_2_route.json")
-    shutil.copy(CASES / "flow_finish_metrics.json", folder / fb.LOGS / "6_report.json")
+    for name, sub in zip(fb.DIRS, ("results", "reports", "logs")):
+        (folder / sub).mkdir(parents=True)
+    (folder / "flow_dirs").write_text("".join(f"{name}={folder / sub}\n" for name, sub in
+                                              zip(fb.DIRS, ("results", "reports", "logs"))))
+    shutil.copy(CASES / "flow_route_drc.rpt", folder / "reports" / "5_route_drc.rpt")
+    shutil.copy(CASES / "flow_route_metrics.json", folder / "logs" / "5_2_route.json")
+    shutil.copy(CASES / "flow_finish_metrics.json", folder / "logs" / "6_report.json")
     return folder
 
 
@@ -129,8 +131,8 @@ def test_finish_metrics_known_answer_and_missing_key():
         fb.parse_finish("{}")
 
 
-@pytest.mark.parametrize("missing", ["sta/fast.log", "sta/slow.log", str(fb.REPORTS / "5_route_drc.rpt"),
-                                     str(fb.LOGS / "5_2_route.json"), str(fb.LOGS / "6_report.json")])
+@pytest.mark.parametrize("missing", ["sta/fast.log", "sta/slow.log", "reports/5_route_drc.rpt",
+                                     "logs/5_2_route.json", "logs/6_report.json", "flow_dirs"])
 def test_a_missing_report_fails(tmp_path, missing):
     folder = lay_out(tmp_path)
     (folder / missing).unlink()
@@ -187,8 +189,8 @@ def test_reset_on_a_netlist_counts_its_own_unknowns(tmp_path):
     # tests/cases/flow_reset_netlist.v where the flow leaves its netlist, run with the kit's
     # cell models: lock unknown in both runs (2), the RTL's none; the other outputs differ
     # from the RTL's values, so every check line differs
-    (tmp_path / fb.NETLIST).parent.mkdir(parents=True)
-    shutil.copy(CASES / "flow_reset_netlist.v", tmp_path / fb.NETLIST)
+    lay_out(tmp_path)
+    shutil.copy(CASES / "flow_reset_netlist.v", tmp_path / "results" / fb.NETLIST)
     fig, notes = fb.reset_figures(tmp_path)
     assert fig["reset_unknown_outputs_rtl"] == 0
     assert fig["reset_unknown_outputs_netlist"] == 2
@@ -205,3 +207,14 @@ def test_no_kit_no_cell_models(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(fb.FlowError):
         fb.cell_models()
+
+
+def test_flow_dirs_garbled_or_short_fails(tmp_path):
+    folder = lay_out(tmp_path / "run")
+    assert fb.flow_dirs(folder)["LOG_DIR"] == folder / "logs"
+    (folder / "flow_dirs").write_text("RESULTS_DIR=/x\nREPORTS_DIR=/y\n")
+    with pytest.raises(fb.FlowError):
+        fb.flow_dirs(folder)
+    (folder / "flow_dirs").write_text("RESULTS_DIR /x\nREPORTS_DIR=/y\nLOG_DIR=/z\n")
+    with pytest.raises(fb.FlowError):
+        fb.flow_dirs(folder)

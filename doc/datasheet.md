@@ -428,7 +428,7 @@ Row 5 (at most -42 dBc) is judged on the locked transistor loop with an ideal su
 table "Results at every corner". With the supply through a package model (`make spur-package` at
 d2c80a0, doc/package_spur.md; every block schematic): two bond wires on each of vdd and vss,
 each 3 nH and 0.3 ohm, adjacent wires coupled by 0.3 (about 2 mm of 25 um gold wire with the
-package's trace and lead), and no decoupling on the chip beyond the macro's own capacitance
+package's trace and pin), and no decoupling on the chip beyond the macro's own capacitance
 between its rails:
 
 | Figure (tt) | Ideal supply | Through the package |
