@@ -3,15 +3,17 @@
 Reads what `signoff run signoff/athalf.toml` and `signoff run signoff/athalf_dcc.toml` leave in
 build/signoff/NAME/spec/: values.csv (each row's figure at each corner and sample) and each
 bench's command.log (every `name = number` line that the bench printed, at
-spec/BENCH/CORNER/command.log or spec/BENCH/CORNER_sample_N/command.log; a bench with no corner at
-tt), with the rows' limits from signoff/athalf.limits.toml and
-signoff/athalf_dcc.limits.toml. It writes each table between its markers in doc/datasheet.md,
-with a line that names RUN (the run that made the figures). The rest of the datasheet is
-written by hand.
+spec/BENCH/CORNER/command.log or spec/BENCH/CORNER_sample_N/command.log; a bench with no
+corner at tt), with the rows' limits from signoff/athalf.limits.toml and
+signoff/athalf_dcc.limits.toml. report.json holds only each row's worst figure, so the
+per-corner figures come from values.csv and the operating points from the logs. It writes
+each table between its markers in doc/datasheet.md, with a line that names RUN (the run that
+made the figures). The rest of the datasheet is written by hand.
 
-A missing file, a garbled line of values.csv or of a log, a row of the limits that values.csv
-lacks, a figure that a table needs and no log printed, and missing markers all fail (exit 1,
-a line starting `Error`): the tables are never written from part of a run.
+A missing file, a garbled line of values.csv or of a log, a figure that a table needs and no
+log printed, and missing markers all fail (exit 1, a line starting `Error`): the tables are
+never written from part of a run. A row of the limits that values.csv lacks is shown as not
+measured.
 """
 import csv
 import math
