@@ -24,8 +24,9 @@ CPU seconds of the ngspice runs that ended in it follow as a `# cost:` comment):
    and left off: see below), a reference with a phase error
    against the divider's first edge; trap at a step of 1/50 of the oscillator
    period or less. The run is
-   one ngspice session in pipe mode, advanced in segments of reference
-   cycles: it stops once settled (the last 2 x 20 offsets within
+   one ngspice session in pipe mode, advanced in segments of SEGMENT reference
+   cycles from FIRST_CHECK, NEAR_SEGMENT after a check that came near
+   (near_settled): it stops once settled (the last 2 x 20 offsets within
    SETTLE_PTP peak to peak, their two 20-cycle rest offsets, each mean less
    its own cycles' C1 pull (rest_offset), within SETTLE_DRIFT of each other,
    and C1's pull within SETTLE_PULL), else at the cap of
@@ -289,7 +290,10 @@ PLAN_PULL = 1e-12           # the loop equations' plan of the start: C1's pull w
                             # the offsets' own means within SETTLE_DRIFT (the start as placed
                             # before the rest offset: plan_start, linear_settle_cycles)
 FIRST_CHECK = 60            # reference cycles before the first check of settling
-SEGMENT = 10                # reference cycles between checks
+SEGMENT = 10                # reference cycles between checks ...
+NEAR_SEGMENT = 5            # ... and after a check that came near (near_settled)
+NEAR = 2.0                  # near: the offsets within NEAR x SETTLE_PTP peak to peak, their rest
+                            # drift within NEAR x SETTLE_DRIFT, and C1's pull within SETTLE_PULL
 CHECK_READ = 42             # reference cycles that each check reads: 2 x LAST offsets and a margin
 SLICE = (100e-9, 130e-9)    # the closed loop's 30 ns slice whose wall time is printed
 STEP = 1 / (F_OUT * 50)     # 8.33 ps: 1/50 of the oscillator period
@@ -855,6 +859,29 @@ def settled(offsets, pull=None, pull_before=None, last=LAST, ptp=SETTLE_PTP, dri
     return still
 
 
+def near_settled(offsets, pull, pull_before, last=LAST, near=NEAR):
+    """Whether a loop that has not settled (settled) came near: the last 2 x LAST OFFSETS
+    within NEAR x SETTLE_PTP peak to peak, their rest offsets' drift (rest_offset, with C1's
+    pulls PULL and PULL_BEFORE) within NEAR x SETTLE_DRIFT, and C1's pull within SETTLE_PULL.
+    The next check then comes NEAR_SEGMENT cycles later, not SEGMENT (closed_loop).
+
+    Why: on the closed-loop records of the clean-clone CI run at b904053 (`signoff run`,
+    schematic with the drawn corrector's extraction), checked offline every 5 cycles with
+    this bench's own functions, ff_cold settles at 115 cycles, not at the 120 of its 10-cycle
+    checks (at 110 the rest drift -0.544 ps and the peak to peak 3.19 ps, at 115 -0.470 and
+    2.69 ps; near from 90 on), five cycles of the slowest closed loop, which sets CI's wall
+    time; tt settles at 90 and ss_hot at 130 either way (tt at 85: 3.09 ps peak to peak;
+    ss_hot at 125: 3.03 ps), one or two more checks each. A check costs a stop and a read of
+    CHECK_READ cycles; every 2 cycles from the start the saving had been eaten by the checks
+    (doc/failures/ci-slower-machine.md)."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 2 * last:
+        return False
+    _, moved = rest_offset(offsets, pull, pull_before, last)
+    return bool(np.ptp(offsets[-2 * last:]) <= near * SETTLE_PTP and abs(moved) <= near * SETTLE_DRIFT
+                and abs(pull) <= SETTLE_PULL)
+
+
 def last_cycles(t, t_ref, last=LAST, what="a figure"):
     """The span of the last LAST reference cycles (between the edges T_REF) of the time
     points T: (its start, its end, the mask of T inside it); too few edges or samples raise
@@ -1230,7 +1257,9 @@ def closed_loop(folder, text, tdel, vdd, r, icp, costs=None, cap=CAP_CYCLES, ste
         read = [LOOP_VECTORS[k] for k in (0, 1, 3, 6)]
         while True:
             # a stop CHECK_READ % SEGMENT cycles before each check, so that the check
-            # CHECK_READ cycles later finds one where its read starts
+            # CHECK_READ cycles later finds one where its read starts (NEAR_SEGMENT's checks
+            # too: CHECK_READ % NEAR_SEGMENT is the same 2; a read that finds no stop at its
+            # start reads on from the one before)
             t_from = tdel + (cycles - CHECK_READ) / F_REF
             t_mark = tdel + (cycles - CHECK_READ % SEGMENT) / F_REF
             if t_mark > session.time:
@@ -1255,7 +1284,7 @@ def closed_loop(folder, text, tdel, vdd, r, icp, costs=None, cap=CAP_CYCLES, ste
                                "mean_offset_ps": float(np.mean(offsets[-LAST:])) * 1e12, "settled": done})
             if done or cycles >= cap:
                 break
-            cycles = min(cycles + SEGMENT, cap)
+            cycles = min(cycles + (NEAR_SEGMENT if near_settled(offsets, pull, before) else SEGMENT), cap)
         at_step = session.cost()
         if step:
             if costs is not None:

@@ -742,3 +742,45 @@ def test_closed_loop_writes_every_vector_asked_for_with_and_without_the_step(mon
     lb.closed_loop("/tmp", "", 1e-9, VDD, 10e3, 100e-6)
     assert RecordSession.last.asked == [lb.LOOP_VECTORS]
     assert any(c.startswith("alter @vref[pulse]") for c in RecordSession.last.commands)   # the step
+
+
+def test_near_settled_reads_each_bound_and_needs_forty_offsets():
+    rng = np.random.default_rng(3)
+    calm = -9.5e-12 + 0.5e-12 * rng.standard_normal(40)
+    calm = np.clip(calm, -10.7e-12, -8.3e-12)                         # 2.4 ps peak to peak at most
+    assert lb.near_settled(calm, 0.5e-12, 0.5e-12)
+    # peak to peak: 5 ps is near (within 2 x 3 ps), 7 ps is not
+    assert lb.near_settled(np.linspace(-12e-12, -7e-12, 40), 0.0, 0.0) is False   # its drift 2.5 ps
+    wide = np.tile([-12e-12, -7e-12], 20)
+    assert lb.near_settled(wide, 0.0, 0.0)
+    assert not lb.near_settled(np.tile([-12e-12, -5e-12], 20), 0.0, 0.0)
+    # the rest drift: 0.9 ps near, 1.1 ps not, either sign
+    step = np.concatenate([np.full(20, -9e-12), np.full(20, -9.9e-12)])
+    assert lb.near_settled(step, 0.0, 0.0)
+    assert lb.near_settled(-step - 18.9e-12, 0.0, 0.0)
+    step = np.concatenate([np.full(20, -9e-12), np.full(20, -10.1e-12)])
+    assert not lb.near_settled(step, 0.0, 0.0)
+    assert not lb.near_settled(-step - 19.1e-12, 0.0, 0.0)
+    # C1's pull: within SETTLE_PULL, either sign
+    flat = np.full(40, -9e-12)
+    assert lb.near_settled(flat, 2.9e-12, 2.9e-12) and lb.near_settled(flat, -2.9e-12, -2.9e-12)
+    assert not lb.near_settled(flat, 3.1e-12, 3.1e-12) and not lb.near_settled(flat, -3.1e-12, -3.1e-12)
+    assert not lb.near_settled(flat[:39], 0.0, 0.0)                  # fewer than 2 x LAST offsets
+    with pytest.raises(waves.WaveError):
+        lb.near_settled(np.concatenate([flat[:39], [np.nan]]), 0.0, 0.0)
+
+
+def test_closed_loop_checks_every_near_segment_once_near(monkeypatch):
+    """A record that never settles but stays near: checks every NEAR_SEGMENT cycles after the
+    first, up to the cap."""
+    monkeypatch.setattr(lb, "Session", RecordSession)
+    monkeypatch.setattr(lb.time, "perf_counter", lambda: 0.0)
+    monkeypatch.setattr(lb, "settled", lambda *a, **k: False)
+    monkeypatch.setattr(lb, "near_settled", lambda *a, **k: True)
+    checks = []
+    lb.closed_loop("/tmp", "", 1e-9, VDD, 10e3, 100e-6, cap=80, step=False, checks=checks)
+    assert [c["cycles"] for c in checks] == [60, 65, 70, 75, 80]
+    monkeypatch.setattr(lb, "near_settled", lambda *a, **k: False)
+    checks = []
+    lb.closed_loop("/tmp", "", 1e-9, VDD, 10e3, 100e-6, cap=80, step=False, checks=checks)
+    assert [c["cycles"] for c in checks] == [60, 70, 80]
