@@ -1,6 +1,6 @@
 // athalf_ctrl: the logic of Athalf, clocked by clk50 (50 MHz, the reference divided by 4).
 //
-// Start-up sequencer, band search, lock and loss-of-lock detection, and the register block
+// Start-up sequencer, band search, phase lock and loss-of-lock detection, and the register block
 // (doc/registers.md). Synthesisable SystemVerilog read by Verilator, Icarus (-g2012) and
 // Yosys (read_slang).
 //
@@ -15,6 +15,10 @@
 //              through two flops (athalf_fbcount, at the end of this file: only one bit
 //              changes per count, so a sample taken mid-change is the old or the new count,
 //              never another value).
+//   pok        the lock sampler's output (blocks/lock_sampler.spice, through the macro's pin
+//              pok): high when, at the last pair of rising edges of the PFD's inputs,
+//              -tau_lead < t_fb - t_ref < tau_lag; asynchronous to clk. Sampled on fb200's
+//              falling edges (the phase flag below)
 //   reg_we, reg_addr[1:0], reg_wdata[7:0]: register write, sampled on clk (synchronous to clk)
 //   reg_rdata[7:0]: the register that reg_addr selects (a mux of flops)
 //   bias_en    high: the bias runs (from reset release on)
@@ -23,7 +27,7 @@
 //   trim[2:0]  the pump trim, the register TRIM (default 3'b100)
 //   dcc_en     high: the duty-cycle corrector runs (only while lock is high)
 //   lock       the lock detector's output
-//   cal_fail   the band search found no band within tolerance: the sequencer stopped
+//   cal_fail   the sequencer stopped in FAIL: no band within tolerance, or no lasting lock
 //
 // Sequence (one clk cycle = 20 ns; the counts are the localparams below)
 //   BIAS    bias_en and hold high, band 8, for T_BIAS = 50 cycles (1.00 us). The bias bench
@@ -120,51 +124,122 @@
 //           ss_hot at worst), so the code found at one temperature may not hold at another.
 //           The design does not calibrate again on its own: when the loop needs more than
 //           the varactor gives, vctrl runs into the end of the pump's range, the loop's
-//           frequency falls behind 12 times the reference, fb50 slips against clk50, the
-//           slip sum reaches K_LOSS (two fb50 cycles slipped: at 0.1 % frequency error in
-//           40 us) and lock falls; the sequence restarts at PARK and the search takes the
-//           band nearest 2.40 GHz at the new temperature (or, as SEARCH states, its
-//           neighbour when their distances differ by under 2 counts). Its cost: lock and
-//           dcc_en low from the loss for PARK 1.10 + SEARCH 5.60 (7.00) + two lock windows
-//           1.28 = 7.98 us (9.38 us with the fifth window) plus the pull-in, with clk_out at
-//           the trial bands' frequencies during the search (the model's cold start at tt:
-//           -1.01 to +4.25 % off 2.40 GHz, and down to -3.67 % in the pull-in: Run below);
-//           before the loss the clock runs slow by the slip. Temperature moves in
+//           phase runs off and then its frequency falls behind 12 times the reference: the
+//           phase flag falls first (pok low once fb's edge leaves the sampler's thresholds)
+//           and lock falls to TRACK, one loss counted (LOCKED); fb50 then slips against
+//           clk50, the slip sum, which runs on in TRACK, reaches K_LOSS (two fb50 cycles
+//           slipped: at 0.1 % frequency error in 40 us) and the sequence restarts at PARK;
+//           the search takes the band nearest 2.40 GHz at the new temperature (or, as SEARCH
+//           states, its neighbour when their distances differ by under 2 counts), and a lock
+//           that then holds M_HELD windows clears the loss. Its cost: lock and dcc_en low
+//           from the loss for the slip, then PARK 1.10 + SEARCH 5.60 (7.00) + two lock
+//           windows 1.28 = 7.98 us (9.38 us with the fifth window) at least, or the phase
+//           settling's time plus 0.23 us if later (Budget below), with clk_out at the trial
+//           bands' frequencies during the search (the old logic's cold start in the model at
+//           tt: -1.01 to +4.25 % off 2.40 GHz, and down to -3.67 % in the pull-in: Run
+//           below); before the loss the clock runs slow by the slip. Temperature moves in
 //           milliseconds, so this happens a few times at most over the whole range.
-//   TRACK   hold low (the loop closes). The lock detector counts fb50 over windows of
-//           N_LOCK = 32 cycles (0.64 us): lock rises at the end of two windows in a row that
-//           each count 32 +- K_LOCK (K_LOCK = 1) and together 64 +- K_LOCK. A locked loop
-//           always passes (fb50 and clk50 in a fixed phase: a window's count is off by the
-//           difference of its two samples' errors, -1..1, and the pair's too); a loop 3.1 %
-//           (two counts in 64) or more off always fails, one less off may pass, and the slip sum below
-//           catches it after lock. If no lock comes within T_TRACK = 16 windows (10.24 us),
-//           the search runs again from PARK; after MAX_TRIES = 3 searches without lock the
-//           sequencer stops in FAIL.
+//   TRACK   hold low (the loop closes). Two checks run side by side:
+//           Frequency (coarse): the lock detector counts fb50 over windows of N_LOCK = 32
+//           cycles (0.64 us); the check passes at the end of two windows in a row that each
+//           count 32 +- K_LOCK (K_LOCK = 1) and together 64 +- K_LOCK, and stays passed
+//           until the next window's end. A locked loop always passes (fb50 and clk50 in a
+//           fixed phase: a window's count is off by the difference of its two samples'
+//           errors, -1..1, and the pair's too); a loop 3.1 % (two counts in 64) or more off
+//           always fails, one less off may pass.
+//           Phase: the phase flag (ph_run, the block "phase flag" below) is up after pok
+//           has been high at N_PHASE = 32 falling edges of fb200 in a row (160 ns at lock),
+//           and falls at the first low; it reaches clk through two flops. Its delay after
+//           pok goes high for good: two fb200 edges of pok's flops (10 ns), the 32 highs
+//           (160 ns) and two to three clk cycles (40 to 60 ns): 0.23 us at most.
+//           Lock rises at the first clk edge in TRACK at which the frequency check has
+//           passed and the phase flag is up. Why N_PHASE = 32: the loop's bandwidth is about
+//           4 to 5 MHz (a natural period of 200 to 250 ns, a time constant of some 35 ns,
+//           7 reference cycles). A swing of the settling loop's phase that leaves the
+//           sampler's window on both sides of a zero crossing stays inside it less than half
+//           a natural period (100 to 125 ns, 20 to 25 fb200 cycles), so 32 cycles in a row
+//           (160 ns, 4.6 time constants) come only once the phase has stayed inside the
+//           thresholds; a loop with a lasting frequency error e runs through a window of
+//           width W = tau_lag + tau_lead (about 100 to 160 ps aimed, 50 to 80 ps each) in
+//           W / (e 5 ns) cycles, so a run of 32 needs e under 0.06 to 0.1 % (a loop with
+//           its pump dead at -0.95 % gives runs of 2 to 3 cycles, never the flag). Cost:
+//           0.23 us at most of the cold start's 12 us (Budget below), 64 would cost 0.39 us;
+//           the measured thresholds at tt, ss_hot and ff_cold are the sampler bench's (not
+//           in this header yet: W above is the aimed range).
+//           If no lock comes within T_TRACK = 16 windows (10.24 us) of entering TRACK, the
+//           search runs again from PARK; after MAX_TRIES = 3 searches without a lock that
+//           held M_HELD windows the sequencer stops in FAIL. After a first lock the slip sum
+//           (LOCKED) runs on in TRACK: reaching K_LOSS there, the search runs again from
+//           PARK (the loss was counted when lock fell). A lock window that ends in TRACK is
+//           counted to the time-out whatever its count.
 //   LOCKED  lock high; dcc_en rises one cycle later unless the corrector is bypassed. The
-//           detector keeps counting: each window adds count - 32 to a slip sum that starts at
-//           0 at lock. A locked loop's sum telescopes to the last sample's error (-1..1); a
-//           sum of K_LOSS = 3 or more either way (two fb50 cycles, 96 oscillator cycles,
-//           slipped since lock, whatever the frequency error) is a loss of lock: lock and
-//           dcc_en fall in the same cycle and the sequence restarts at PARK.
+//           windows go on: each adds count - 32 to a slip sum that starts at 0 at the first
+//           lock after the loop closed (and is not restarted by a relock from TRACK). A
+//           locked loop's sum telescopes to the last sample's error (-1..1). Lock falls
+//           (loss of lock), and dcc_en with it in the same cycle:
+//             - when the phase flag falls: state TRACK, the loop stays closed (hold low), and
+//               lock rises again as TRACK says (0.23 us after pok is high again, at least);
+//             - when the slip sum reaches K_LOSS = 3 either way (two fb50 cycles, 96
+//               oscillator cycles, slipped since lock, whatever the frequency error): the
+//               sequence restarts at PARK and the search runs again.
+//           Each loss is counted; the K_LOSSES-th (K_LOSSES = 3) without a lock that held
+//           M_HELD = 16 windows (10.24 us) in between ends in FAIL with cal_fail. A lock
+//           that holds M_HELD windows clears that count and `tries` (TRACK): only a lasting
+//           lock does, so a loop that gains and loses a false lock reaches FAIL. Why
+//           K_LOSSES = 3: a loop that holds phase loses lock once per disturbance it cannot
+//           follow (a band that drifted off, SEARCH) and then holds again, which clears the
+//           count; three losses without 10.24 us held in between say that the loop does
+//           not hold phase (a static offset at a threshold, so that pok flickers; a false
+//           lock of a loop that does not pull), and give the same two retries as
+//           MAX_TRIES. Why M_HELD = 16: as long as TRACK's time-out, longer than the loop's
+//           settling (a few time constants, about 0.2 us) by some fifty times. A loop that
+//           does not pull at all, with a frequency error e, holds a false lock about W / e:
+//           10.24 us or more only for e under 10 to 16 ppm (W 100 to 160 ps); such a loop
+//           shows lock for bursts of W / e once every 5 ns / e, some 2 to 3 % of the time,
+//           and is not brought to FAIL by this count (the slip sum drops each burst within
+//           40 ns / e): the limit of what K_LOSSES and M_HELD can tell apart. Why cal_fail
+//           and not a status bit of its own: the safe state is the same (FAIL, the loop
+//           open at the park voltage), STATUS has no free bit, the macro's pins and the cosim
+//           wrapper's out_vec stay as they are, and cal_fail already meant "calibration
+//           cannot succeed" for the TRACK time-outs (MAX_TRIES), which are lock failures too.
+//           With the band override on, a loss does not lead to FAIL (no cal_fail with the
+//           override; the count stays at K_LOSSES - 1).
 //   FAIL    safe state: bias_en high, hold high (vctrl parked mid-range, loop open), band at
 //           the code taken (0 or 15 when the bank misses 2.40 GHz), lock and dcc_en low,
 //           cal_fail high; the oscillator, and clk_out, keep running on that band at the park
-//           voltage (the model's cal_fail cases at tt: +8.86, -7.29 and +3.88 % off 2.40 GHz,
-//           Run below). It is left only by reset or by a band override (register CTRL).
+//           voltage (the old logic's cal_fail cases in the model at tt: +8.86, -7.29 and
+//           +3.88 % off 2.40 GHz, Run below). Reached from JUDGE (no band within K_CAL), from
+//           TRACK (MAX_TRIES searches without a lasting lock) or from LOCKED (K_LOSSES losses
+//           without a lasting lock). It is left only by reset or by a band override (register
+//           CTRL), which clears both counts.
 //
 // Budget of a cold start (rst_n release to lock, the specification's section "Rows", row 7:
 // at most 12 us): 2 cycles of reset synchroniser (0.04 us), BIAS 1.00 us, PARK 1.10 us,
-// SEARCH 5.60 us, then the loop's own settling and two lock windows: lock at 7.74 +
-// 0.64 (k + 2) us, where k is the number of windows that the loop's pull-in spoils; k <= 3
-// (1.92 us of pull-in) keeps it at or under 10.94 us, 1.06 us inside the row. When no trial
-// keeps its bit, the fifth window that counts code 0 makes SEARCH 7.00 us: lock at 9.14 +
-// 0.64 (k + 2) us, k <= 2 keeps it at or under 11.70 us (0.30 us inside the row), k = 3
-// would be 12.34 us. The nearer-of-two step adds no window.
+// SEARCH 5.60 us: the loop closes at 7.74 us. Lock then comes at
+//     7.74 + max(0.64 (k + 2), t_p + 0.23) us,
+// where k is the number of windows that the loop's pull-in spoils and t_p the time from the
+// loop's close until pok stays high (the phase inside the sampler's thresholds for good).
+// For lock by 12 us: k <= 3 (10.94 us, 1.06 us inside the row) and t_p <= 4.03 us. With
+// t_p <= 1.05 us and k = 0 lock comes at the second window's end, 9.02 us, as the old
+// frequency-only detector's did. When no trial keeps its bit, the fifth window that counts
+// code 0 makes SEARCH 7.00 us: the loop closes at 9.14 us, k <= 2 (11.70 us, 0.30 us inside)
+// and t_p <= 2.63 us. The nearer-of-two step adds no window. A search that runs again after a
+// TRACK time-out (10.24 us) does not fit the row. t_p in the model with the sampler's twin:
+// from the logic bench's cold start with pok wired (signoff sim signoff/athalf.toml logic
+// --corner tt after this logic is merged with the model's pok); not run on this logic yet.
 //
-// Run (signoff sim signoff/athalf.toml logic --corner tt at commit 79362c0: this logic
-// through d_cosim around the model, whose parameters the bench measures on the transistor
-// blocks at tt): 9 cases, 0 failed checks. Cold start: lock 9.001 us after the release
-// (k = 0), band 7, the search rule's code and the band nearest 2.40 GHz (ideal counts off 256
+// Run. This logic (with pok) in Icarus: the reset test (signoff sim signoff/athalf.toml
+// reset --corner tt, on the commit that brought pok in): fb200 at 200 MHz with pok high,
+// the loop closes (hold falls) 7.731 us after the release and lock rises at 9.011 us, band
+// 15 (every trial counts 256); with pok low TRACK times out at 17.971, 34.911 and 51.851 us
+// and the sequencer stops in FAIL at 51.851 us; with fb200 idle it stops in FAIL on band 0
+// at 9.131 us (athalf/resetbench.py holds each check's expected value). The figures below are of the
+// old logic (frequency-only lock detector, no pok) at commit 79362c0, through d_cosim around
+// the model (signoff sim signoff/athalf.toml logic --corner tt, the model's parameters
+// measured on the transistor blocks at tt); the search is unchanged since, so its bands and
+// cal_fail times hold for this logic, its lock times do not (they are the old detector's,
+// the frequency windows alone): 9 cases, 0 failed checks. Cold start: lock 9.001 us after
+// the release (k = 0), band 7, the search rule's code and the band nearest 2.40 GHz (ideal counts off 256
 // at the park voltage: band 7 +0.69, band 8 -2.57, 1.88 apart: band 7 alone passes); midway
 // (the table scaled by 1.00368, 2.40 GHz midway between bands 7 and 8, either passes): band
 // 7, lock at 9.001 us, no cal_fail; midway_off (scaled by 1.00887: band 8 -0.32, band 7
@@ -183,12 +258,11 @@
 // 264 ns after) over one fb period; after cal_fail held on the band at the park voltage:
 // 2.6125 GHz (+8.86 %, band 15, cal_fail_high), 2.2250 GHz (-7.29 %, band 0, cal_fail_low)
 // and 2.4931 GHz (+3.88 %, band 15, cal_fail_reach), on the scaled tables that make those
-// cases. The reset test (signoff sim signoff/athalf.toml reset --corner tt at 79362c0,
-// Icarus): no output unknown after reset, 48 checks.
+// cases.
 //
 // Band override (register CTRL): band follows the override code at once; the search is
-// skipped (aborted if running), the loop closes after PARK, TRACK has no timeout and no
-// cal_fail. Corrector bypass: dcc_en stays low.
+// skipped (aborted if running), the loop closes after PARK, TRACK has no timeout, and no
+// cal_fail comes from the search or from losses of lock. Corrector bypass: dcc_en stays low.
 `timescale 1ns / 1ps
 
 module athalf_ctrl (
@@ -196,6 +270,7 @@ module athalf_ctrl (
     input  logic       rst_n,
     input  logic       fb50,
     input  logic       fb200,
+    input  logic       pok,
     input  logic       reg_we,
     input  logic [1:0] reg_addr,
     /* verilator lint_off UNUSEDSIGNAL */
@@ -220,7 +295,10 @@ module athalf_ctrl (
     localparam int K_LOCK    = 1;   // counts, |count - N_LOCK| for a good window
     localparam int K_LOSS    = 3;   // counts of slip sum for loss of lock
     localparam int T_TRACK   = 16;  // windows in TRACK before the search runs again
-    localparam int MAX_TRIES = 3;   // searches without lock before FAIL
+    localparam int MAX_TRIES = 3;   // searches without lock held M_HELD windows before FAIL
+    localparam int N_PHASE   = 32;  // fb200 cycles in a row with pok high for the phase flag
+    localparam int K_LOSSES  = 3;   // losses of lock without M_HELD windows held before FAIL
+    localparam int M_HELD    = 16;  // windows of lock held that clear tries and losses
 
     // the same as signed numbers for the compares
     localparam logic signed [10:0] SC_SEARCH = 11'(C_SEARCH), SK_CAL = 11'(K_CAL);
@@ -257,6 +335,44 @@ module athalf_ctrl (
                                       .count(fcnt));
     athalf_fbcount #(.W(10)) u_fb200 (.clk(clk), .fbclk(fb200), .rst_n(rst_n), .rst_i_n(rst_i_n),
                                       .count(scnt_now));
+
+    // ---------------------------------------------------------------- phase flag
+    // pok (the lock sampler's output: fb's and ref's last rising edges within its thresholds)
+    // is sampled on fb200's FALLING edge through two flops: fb200 (div3_cmos, high one
+    // period in three) falls a third of a period after its rise, 1.67 ns at lock, after the
+    // sampler's updates, which follow the rising edges of ref and fb by tau plus a flop
+    // delay. A run counter in the same falling-edge domain counts the highs in a row and sets
+    // the flag ph_run at the N_PHASE-th: a 5-bit saturating count, its incrementer a few
+    // gates (no long carry). Any low clears both. The flag crosses to clk through two flops
+    // (ph_c): one bit, from a flop. rst_n clears these flops at once; with fb200 idle they
+    // keep 0 and the flag stays low, whatever pok does. Their release needs no synchroniser:
+    // every D input but the first flop's is 0 at the release.
+    // verilator lint_off SYNCASYNCNET
+    logic       pok1, pok2;    // pok on fb200's falling edges
+    // verilator lint_on SYNCASYNCNET
+    logic [4:0] ph_cnt;        // highs in a row, less one, up to N_PHASE - 1
+    logic       ph_run;        // N_PHASE highs in a row
+    always_ff @(negedge fb200 or negedge rst_n)
+        if (!rst_n) begin
+            pok1   <= 1'b0;
+            pok2   <= 1'b0;
+            ph_cnt <= 5'd0;
+            ph_run <= 1'b0;
+        end else begin
+            pok1 <= pok;
+            pok2 <= pok1;
+            if (!pok2) begin
+                ph_cnt <= 5'd0;
+                ph_run <= 1'b0;
+            end else if (ph_cnt == 5'(N_PHASE - 1)) ph_run <= 1'b1;
+            else ph_cnt <= ph_cnt + 5'd1;
+        end
+    logic [1:0] ph_sync;       // ph_run in clk's domain
+    always_ff @(posedge clk or negedge rst_i_n)
+        if (!rst_i_n) ph_sync <= 2'b00;
+        else          ph_sync <= {ph_sync[0], ph_run};
+    logic ph_c;
+    assign ph_c = ph_sync[1];
 
     // ---------------------------------------------------------------- registers
     logic       ovr_en, bypass;
@@ -296,9 +412,13 @@ module athalf_ctrl (
     logic              failed;     // some trial failed
     logic              pgood;      // the previous lock window was good
     logic signed [1:0] pd;         // its count - N_LOCK
-    logic signed [4:0] slip;       // slip sum since lock
+    logic              fok;        // the last two lock windows passed (lock_now at the last end)
+    logic signed [4:0] slip;       // slip sum since the first lock after the search
+    logic              sact;       // the slip sum runs (lock rose since the loop closed)
     logic [4:0]        twin;       // windows spent in TRACK
-    logic [1:0]        tries;      // searches without lock
+    logic [1:0]        tries;      // searches without lock held for M_HELD windows
+    logic [1:0]        losses;     // losses of lock without lock held for M_HELD windows
+    logic [4:0]        held;       // windows ended in LOCKED since lock rose, up to M_HELD
     logic              bias_q, hold_q, lock_q, dcc_q, fail_q;
 
     logic [7:0]        cnt;        // count of the lock window that ends now
@@ -347,6 +467,14 @@ module athalf_ctrl (
     assign pair = 3'(pd) + 3'(dlock);
     logic              lock_now;   // two good windows in a row with a pair slip within K_LOCK
     assign lock_now = win_good && pgood && (pair >= -3'(SK_LOCK)) && (pair <= 3'(SK_LOCK));
+    logic              wend;       // a lock window ends now (TRACK, LOCKED)
+    assign wend = (tmr == 8'd0);
+    logic              freq_ok;    // the frequency check: the last two windows, with this one
+    assign freq_ok = wend ? lock_now : fok;
+    logic              slip_out;   // the slip sum with this window reaches K_LOSS either way
+    assign slip_out = sact && wend && (slip_n >= SK_LOSS || slip_n <= -SK_LOSS);
+    logic              fail_loss;  // a loss of lock now is the K_LOSSES-th: FAIL
+    assign fail_loss = !ovr_en && (losses == 2'(K_LOSSES - 1));
 
     // Entry into TRACK, the one place for it: from PARK with the band override, from the
     // search when the override is written during it, and from JUDGE when the code taken is
@@ -359,7 +487,36 @@ module athalf_ctrl (
         start  <= fcnt;
         tmr    <= 8'(N_LOCK - 1);
         pgood  <= 1'b0;
+        fok    <= 1'b0;
+        sact   <= 1'b0;
+        slip   <= 5'sd0;
         twin   <= 5'd0;
+    endtask
+
+    // The end of a lock window in TRACK or LOCKED: the next window starts, its count goes to
+    // COUNT, the frequency check's flags follow, the slip sum adds it while it runs.
+    task automatic window_end();
+        last  <= 8'(dlock);
+        start <= fcnt;
+        tmr   <= 8'(N_LOCK - 1);
+        pgood <= win_good;
+        pd    <= 2'(dlock);
+        fok   <= lock_now;
+        if (sact) slip <= 5'(slip_n);
+    endtask
+
+    // Entry into PARK from the loop (a TRACK timeout, a slip sum): hold, the park wait.
+    task automatic enter_park();
+        state  <= S_PARK;
+        hold_q <= 1'b1;
+        tmr    <= 8'(T_PARK - 1);
+    endtask
+
+    // Entry into FAIL, the safe state.
+    task automatic enter_fail();
+        state  <= S_FAIL;
+        hold_q <= 1'b1;
+        fail_q <= 1'b1;
     endtask
 
     always_ff @(posedge clk or negedge rst_i_n)
@@ -379,9 +536,13 @@ module athalf_ctrl (
             failed <= 1'b0;
             pgood  <= 1'b0;
             pd     <= 2'sd0;
+            fok    <= 1'b0;
             slip   <= 5'sd0;
+            sact   <= 1'b0;
             twin   <= 5'd0;
             tries  <= 2'd0;
+            losses <= 2'd0;
+            held   <= 5'd0;
             bias_q <= 1'b0;
             hold_q <= 1'b1;
             lock_q <= 1'b0;
@@ -462,50 +623,57 @@ module athalf_ctrl (
 
                 S_TRACK: begin
                     hold_q <= 1'b0;
-                    if (tmr != 8'd0) tmr <= tmr - 8'd1;
-                    else begin
-                        last  <= 8'(dlock);
-                        start <= fcnt;
-                        tmr   <= 8'(N_LOCK - 1);
-                        pgood <= win_good;
-                        pd    <= 2'(dlock);
-                        if (lock_now) begin
-                            state  <= S_LOCKED;
-                            lock_q <= 1'b1;
-                            slip   <= 5'sd0;
-                            tries  <= 2'd0;
-                        end else begin
-                            if (!ovr_en && twin == 5'(T_TRACK - 1)) begin
-                                if (tries == 2'(MAX_TRIES - 1)) begin
-                                    state  <= S_FAIL;
-                                    hold_q <= 1'b1;
-                                    fail_q <= 1'b1;
-                                end else begin
-                                    tries  <= tries + 2'd1;
-                                    state  <= S_PARK;
-                                    hold_q <= 1'b1;
-                                    tmr    <= 8'(T_PARK - 1);
-                                end
-                            end else twin <= twin + 5'd1;
+                    if (!wend) tmr <= tmr - 8'd1;
+                    else window_end();
+                    if (slip_out) begin
+                        // lock fell on phase and the loop has slipped K_LOSS since: search
+                        // again (the loss was counted when lock fell)
+                        enter_park();
+                    end else if (freq_ok && ph_c) begin
+                        // lock: the frequency check passed and the phase flag is up
+                        state  <= S_LOCKED;
+                        lock_q <= 1'b1;
+                        held   <= 5'd0;
+                        if (!sact) begin
+                            // the first lock since the loop closed: the slip sum starts
+                            sact <= 1'b1;
+                            slip <= 5'sd0;
                         end
+                    end else if (wend) begin
+                        if (!ovr_en && twin == 5'(T_TRACK - 1)) begin
+                            if (tries == 2'(MAX_TRIES - 1)) enter_fail();
+                            else begin
+                                tries <= tries + 2'd1;
+                                enter_park();
+                            end
+                        end else twin <= twin + 5'd1;
                     end
                 end
 
                 S_LOCKED: begin
                     dcc_q <= !bypass;
-                    if (tmr != 8'd0) tmr <= tmr - 8'd1;
+                    if (!wend) tmr <= tmr - 8'd1;
                     else begin
-                        last  <= 8'(dlock);
-                        start <= fcnt;
-                        tmr   <= 8'(N_LOCK - 1);
-                        if (slip_n >= SK_LOSS || slip_n <= -SK_LOSS) begin
-                            // loss of lock: lock and dcc_en fall together, search again
-                            state  <= S_PARK;
-                            lock_q <= 1'b0;
-                            dcc_q  <= 1'b0;
-                            hold_q <= 1'b1;
-                            tmr    <= 8'(T_PARK - 1);
-                        end else slip <= 5'(slip_n);
+                        window_end();
+                        if (held == 5'(M_HELD - 1)) begin
+                            // lock has held M_HELD windows: a lasting lock
+                            tries  <= 2'd0;
+                            losses <= 2'd0;
+                        end
+                        if (held != 5'(M_HELD)) held <= held + 5'd1;
+                    end
+                    if (slip_out || !ph_c) begin
+                        // loss of lock: lock and dcc_en fall together
+                        lock_q <= 1'b0;
+                        dcc_q  <= 1'b0;
+                        if (losses != 2'(K_LOSSES - 1)) losses <= losses + 2'd1;
+                        if (fail_loss) enter_fail();
+                        else if (slip_out) enter_park();   // the slip sum: search again
+                        else begin
+                            // the phase flag fell: the loop stays closed
+                            state <= S_TRACK;
+                            twin  <= 5'd0;
+                        end
                     end
                 end
 
@@ -514,10 +682,12 @@ module athalf_ctrl (
                     lock_q <= 1'b0;
                     dcc_q  <= 1'b0;
                     if (ovr_en) begin
-                        // a band override leaves the stopped state
+                        // a band override leaves the stopped state, with a fresh count
                         state  <= S_PARK;
                         fail_q <= 1'b0;
                         tmr    <= 8'(T_PARK - 1);
+                        tries  <= 2'd0;
+                        losses <= 2'd0;
                     end
                 end
 

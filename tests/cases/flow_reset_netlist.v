@@ -3,12 +3,13 @@
 // reset test on a netlist. Not the product's logic: bias_en comes from a flop that rst_n
 // clears, lock from a flop with no reset that holds its own value (unknown throughout), and
 // every other output from the tie cell.
-module athalf_ctrl (clk, rst_n, fb50, fb200, reg_we, reg_addr, reg_wdata, reg_rdata, bias_en,
+module athalf_ctrl (clk, rst_n, fb50, fb200, pok, reg_we, reg_addr, reg_wdata, reg_rdata, bias_en,
                     hold, band, trim, dcc_en, lock, cal_fail);
   input clk;
   input rst_n;
   input fb50;
   input fb200;
+  input pok;
   input reg_we;
   input [1:0] reg_addr;
   input [7:0] reg_wdata;

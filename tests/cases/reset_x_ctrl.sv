@@ -12,6 +12,7 @@ module athalf_ctrl (
     input  logic       fb50,
     /* verilator lint_off UNUSEDSIGNAL */
     input  logic       fb200,
+    input  logic       pok,
     /* verilator lint_on UNUSEDSIGNAL */
     input  logic       reg_we,
     input  logic [1:0] reg_addr,

@@ -25,7 +25,7 @@ module search_tb;
     int         phase_ps;
 
     athalf_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .fb50(fb50), .fb200(fb200), .reg_we(1'b0), .reg_addr(reg_addr),
+        .clk(clk), .rst_n(rst_n), .fb50(fb50), .fb200(fb200), .pok(1'b0), .reg_we(1'b0), .reg_addr(reg_addr),
         .reg_wdata(8'd0), .reg_rdata(reg_rdata), .bias_en(bias_en), .hold(hold),
         .band(band), .trim(trim), .dcc_en(dcc_en), .lock(lock), .cal_fail(cal_fail)
     );
