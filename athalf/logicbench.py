@@ -79,10 +79,13 @@ runs' own edges, athalf.behaviour.M_REF_EDGE = 5 ps):
                  no band reaches 2.40 GHz inside the pump's range, band 15 only just misses
                  it and sits its downward tuning reach and 0.2 % high at the park voltage
                  (3.24 % and 0.2 %, 3.6 % at tt); run 8.2 us
-Before the cases, a tiny deck of the wrapper alone (wrapper_check) proves its bit order.
+Before the cases, a tiny deck of the wrapper alone (wrapper_check) proves its bit order, and
+the logic alone runs from random initial values in Verilator over three seeds (athalf.xinit:
+its xinit_* figures, an Error line on a mismatch), where an unknown-output check could not
+fail (Verilator is two-state).
 
 Checks (each is one pass or one failure; `logic.failures` is the number that failed):
-  every case: outputs known (0 or 1) from 100 ns after the reset's release; bias_en up within
+  every case: bias_en up within
   200 ns of it and never down after; dcc_en high only inside a lock-high interval, rising after
   lock rose; lock never high with cal_fail; trim equal to the expected code (3'b100, or the
   written one from 100 ns after its write); the STATUS register read at the end equal to
@@ -151,7 +154,7 @@ before midway_off (cold_start 222 s) with the same lock times and bands (midway 
 decide at its end (the span a lock is held, the safe state after cal_fail, the bypass's
 clear) but three: relock's relock and the lock of midway and midway_off come about 4 and
 1.5 us before their ends, a few seconds of CPU, and the checks that hold over the whole run
-(outputs known, no cal_fail, dcc_en only inside lock) would judge a shorter run. Exits non-zero with a line
+(no cal_fail, dcc_en only inside lock) would judge a shorter run. Exits non-zero with a line
 starting `Error` when a run fails or its VCD can't be read (the case's checks can't run).
 """
 import copy
@@ -166,7 +169,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, ngspice, search
+from . import corners, ngspice, search, xinit
 
 ROOT = corners.ROOT
 SO = ROOT / "build" / "rtl" / "athalf_ctrl_cosim.so"
@@ -696,10 +699,6 @@ def common_checks(events, case, t_end):
     """Checks that hold in every case: a list of (name, passed, detail)."""
     out = []
     t_rel = T_RST
-    unknown = [n for n in OUT_VEC
-               if any(v not in "01" for t, v in events[n] if t >= t_rel + T_KNOWN)
-               or value_at(events[n], t_rel + T_KNOWN) not in "01"]
-    out.append(("outputs_known", not unknown, ", ".join(unknown) or "all known"))
     up = rises(events["bias_en"])
     down = [t for t in falls(events["bias_en"]) if t > t_rel]
     ok = bool(up) and up[0] <= t_rel + T_BIAS and not down
@@ -1063,6 +1062,7 @@ def main(folder, argv=(), inputs=None):
         print(f"Error: logic: the cosim wrapper's bits are not where they should be: {'; '.join(problems)}")
         return 1
     print("# cosim wrapper: bit order as rtl/athalf_ctrl_cosim.sv states (wrapper deck)")
+    xinit.report(folder / "xinit")
     measured, make_params = inputs or model_inputs(folder / "blocks", corner)
     print(f"# block parameters measured at {corner.name} in {time.time() - start:.0f} s")
     header = ngspice.header_text(corner)

@@ -171,13 +171,14 @@ def test_flow_wall_and_cpu_time_are_told_apart(tmp_path, monkeypatch):
 
 
 def test_differing_checks():
-    rtl = {"idle": [(196.0, 0, "0" * 20), (197.0, 1, "0" * 20)], "toggle": [(196.0, 0, "1" * 20)]}
+    rtl = {"idle": [(196.0, 0, "0" * 20), (197.0, 1, "0" * 20)], "toggle": [(196.0, 0, "1" * 20)],
+           "nopok": [(196.0, 0, "1" * 20)]}
     same = {phase: list(checks) for phase, checks in rtl.items()}
     assert fb.differing_checks(rtl, same) == []
-    other = {"idle": [(196.0, 0, "0" * 20), (197.0, 1, "1" + "0" * 19)], "toggle": [(196.0, 0, "1" * 20)]}
+    other = dict(rtl, idle=[(196.0, 0, "0" * 20), (197.0, 1, "1" + "0" * 19)])
     assert fb.differing_checks(rtl, other) == [("idle", 197.0, 1, "0" * 20, "1" + "0" * 19)]
     with pytest.raises(fb.FlowError):
-        fb.differing_checks(rtl, {"idle": rtl["idle"][:1], "toggle": rtl["toggle"]})
+        fb.differing_checks(rtl, dict(rtl, idle=rtl["idle"][:1]))
 
 
 def test_reset_without_a_netlist_fails(tmp_path):
@@ -187,17 +188,18 @@ def test_reset_without_a_netlist_fails(tmp_path):
 
 def test_reset_on_a_netlist_counts_its_own_unknowns(tmp_path):
     # tests/cases/flow_reset_netlist.v where the flow leaves its netlist, run with the kit's
-    # cell models: lock unknown in both runs (2), the RTL's none; the other outputs differ
-    # from the RTL's values, so every check line differs
+    # cell models: lock unknown in the three runs (3), the RTL's none; the other outputs differ
+    # from the RTL's values, so every check line differs (48 + 48 + 60)
     lay_out(tmp_path)
     shutil.copy(CASES / "flow_reset_netlist.v", tmp_path / "results" / fb.NETLIST)
     fig, notes = fb.reset_figures(tmp_path)
     assert fig["reset_unknown_outputs_rtl"] == 0
-    assert fig["reset_unknown_outputs_netlist"] == 2
-    assert fig["reset_netlist_differing_checks"] == 48
+    assert fig["reset_unknown_outputs_netlist"] == 3
+    assert fig["reset_netlist_differing_checks"] == 156
     assert [n for n in notes if "netlist only" in n] == [
         "# netlist only, fb200 and fb50 idle: unknown after reset: lock",
-        "# netlist only, fb200 and fb50 toggle: unknown after reset: lock"]
+        "# netlist only, fb200 and fb50 toggle: unknown after reset: lock",
+        "# netlist only, fb200 and fb50 nopok: unknown after reset: lock"]
 
 
 def test_no_kit_no_cell_models(monkeypatch, tmp_path):

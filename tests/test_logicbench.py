@@ -145,11 +145,26 @@ def test_band_of_a_near_tie_passes_either_code():
         assert failed(checks) == fails and fig["band"] == b and fig["band_search"] == 7
 
 
-def test_unknown_output_is_caught():
+def test_unknown_outputs_are_left_to_the_random_initial_runs(tmp_path, monkeypatch, capsys):
+    # Verilator is two-state: the cases judge no x; main runs athalf.xinit before the cases
     ev = cold()
     ev["hold"] = ev["hold"] + [(10 * US, "x"), (10.1 * US, "0")]
     checks, _ = lb.judge(lb.Case("cold_start", 13 * US, info=START), ev, 13 * US)
-    assert failed(checks) == ["outputs_known"]
+    assert "outputs_known" not in [c[0] for c in checks]
+    called = []
+
+    class Stop(Exception):
+        pass
+
+    def report(folder):
+        called.append(folder)
+        raise Stop
+
+    monkeypatch.setattr(lb, "wrapper_check", lambda folder: [])
+    monkeypatch.setattr(lb.xinit, "report", report)
+    with pytest.raises(Stop):
+        lb.main(tmp_path)
+    assert called == [tmp_path / "xinit"]
 
 
 def relock(**kw):

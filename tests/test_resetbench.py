@@ -1,5 +1,8 @@
-"""Tests of the reset bench (athalf/resetbench.py): its parser and X/Z counter, on lines with
-known answers and on a planted design (tests/cases/reset_x_ctrl.sv) run in Icarus."""
+"""Tests of the reset bench (athalf/resetbench.py): its parser, X/Z counter and expected values,
+on lines with known answers, on a planted design (tests/cases/reset_x_ctrl.sv) and on the logic
+with planted slips (tests/faults/*.patch) run in Icarus; its flop watch against the logic's
+flops."""
+import re
 import shutil
 import subprocess
 
@@ -39,10 +42,12 @@ def test_a_bit_unknown_at_two_checks_counts_once_and_order_does_not_matter():
 def test_figures_sum_the_phases():
     idle = [(1.0, 0, "x" * 3 + "0" * 17)]
     toggle = [(1.0, 0, "0" * 19 + "z")]
-    fig = rb.figures({"idle": idle, "toggle": toggle})
-    assert (fig["unknown_idle"], fig["unknown_toggle"], fig["unknown_outputs"]) == (3, 1, 4)
+    nopok = [(1.0, 0, "0" * 20)]
+    fig = rb.figures({"idle": idle, "toggle": toggle, "nopok": nopok})
+    assert (fig["unknown_idle"], fig["unknown_toggle"], fig["unknown_nopok"], fig["unknown_outputs"]) \
+        == (3, 1, 0, 4)
     with pytest.raises(rb.ResetError):
-        rb.figures({"idle": idle})
+        rb.figures({"idle": idle, "toggle": toggle})
 
 
 @pytest.mark.parametrize("log", [
@@ -63,12 +68,28 @@ def test_planted_unknowns_are_counted(tmp_path):
     results = rb.run(tmp_path, [ROOT / "tests" / "cases" / "reset_x_ctrl.sv"])
     assert rb.unknown_bits(results["idle"]) == ["dcc_en", "lock", "reg_rdata[3]"]
     assert rb.unknown_bits(results["toggle"]) == ["lock", "reg_rdata[3]"]
-    assert rb.figures(results)["unknown_outputs"] == 5
+    assert rb.unknown_bits(results["nopok"]) == ["lock", "reg_rdata[3]"]
+    assert rb.figures(results)["unknown_outputs"] == 7
+    # a design of its own runs without the RTL's flop watch: no state to judge
+    assert results["idle"].watched is None and results["idle"].states is None
+    with pytest.raises(rb.ResetError):
+        rb.judge(results)
 
 
-def test_product_has_no_unknown_output(tmp_path):
-    fig = rb.figures(rb.run(tmp_path))
-    assert fig["unknown_outputs"] == 0 and fig["checks"] == 48
+def test_product_has_no_unknown_output_and_no_wrong_value(tmp_path):
+    results = rb.run(tmp_path)
+    fig = rb.figures(results)
+    assert fig["unknown_outputs"] == 0 and fig["checks"] == 4 * (12 + 12 + 15) == 156
+    wrong, flops, watched = rb.judge(results)
+    assert wrong == [] and flops == [] and watched == len(watch_list())
+
+
+def test_main_prints_the_figures(tmp_path, capsys):
+    assert rb.main(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "Error" not in out
+    for line in ("unknown_outputs = 0", "checks = 156", "wrong_values = 0", "unknown_flops = 0"):
+        assert line in out.splitlines()
 
 
 def test_missing_icarus_is_an_error(tmp_path, monkeypatch, capsys):
@@ -85,17 +106,193 @@ def test_a_design_that_does_not_compile_is_an_error(tmp_path, capsys):
         rb.run(tmp_path / "run", [broken])
 
 
-def test_the_reset_count_fault_is_caught(tmp_path):
-    # the planted fault of signoff/athalf.toml (tests/faults/logic_reset_count.patch) applied
-    # to a copy of the logic: COUNT's eight bits unknown in both runs
-    patch = ROOT / "tests" / "faults" / "logic_reset_count.patch"
+def patched_copy(folder, name):
+    """rtl/athalf_ctrl.sv copied to FOLDER/rtl with tests/faults/NAME.patch applied: its path."""
+    patch = ROOT / "tests" / "faults" / f"{name}.patch"
     assert "deliberate" in patch.read_text().split("\n", 1)[0].lower()
     assert shutil.which("patch"), "patch is not on PATH"
-    (tmp_path / "rtl").mkdir()
-    shutil.copy(ROOT / "rtl" / "athalf_ctrl.sv", tmp_path / "rtl" / "athalf_ctrl.sv")
-    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    (folder / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / "rtl" / "athalf_ctrl.sv", folder / "rtl" / "athalf_ctrl.sv")
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    results = rb.run(tmp_path / "run", [tmp_path / "rtl" / "athalf_ctrl.sv"])
+    assert "offset" not in done.stdout and "fuzz" not in done.stdout, done.stdout
+    return folder / "rtl" / "athalf_ctrl.sv"
+
+
+def run_watched(folder, design):
+    """The reset test on DESIGN (a copy of the RTL) with the flop watch."""
+    return rb.run(folder, [design], watch=True)
+
+
+def test_the_reset_count_fault_is_caught(tmp_path):
+    # the planted fault of signoff/athalf.toml (tests/faults/logic_reset_count.patch) applied
+    # to a copy of the logic: COUNT's eight bits unknown in the three runs, and wrong
+    results = rb.run(tmp_path / "run", [patched_copy(tmp_path, "logic_reset_count")])
     names = [f"reg_rdata[{k}]" for k in range(7, -1, -1)]
-    assert rb.unknown_bits(results["idle"]) == names and rb.unknown_bits(results["toggle"]) == names
-    assert rb.figures(results)["unknown_outputs"] == 16
+    for phase in rb.PHASES:
+        assert rb.unknown_bits(results[phase]) == names
+    assert rb.figures(results)["unknown_outputs"] == 24
+    wrong, _, _ = rb.judge(run_watched(tmp_path / "watched", tmp_path / "rtl" / "athalf_ctrl.sv"))
+    assert any("COUNT" in w[2] and w[3] == "x" for w in wrong)
+
+
+# ---------------------------------------------------------------- the planted slips
+
+SLIPS = {"state_no_reset": "logic_state_no_reset", "lock_loose": "logic_lock_loose"}
+
+
+@pytest.mark.parametrize("slip", sorted(SLIPS))
+def test_planted_slip_is_caught_by_the_reset_test(tmp_path, slip, capsys):
+    results = run_watched(tmp_path / "run", patched_copy(tmp_path, SLIPS[slip]))
+    wrong, flops, _ = rb.judge(results)
+    caught = bool(wrong or flops)
+    with capsys.disabled():
+        print(f"\nslip_{slip}_caught_reset = {int(caught)} ({len(wrong)} wrong values, "
+              f"{len({f[2] for f in flops})} unknown flops)")
+    assert caught
+
+
+def test_the_loose_lock_slip_locks_with_pok_low(tmp_path):
+    wrong, _, _ = rb.judge(run_watched(tmp_path / "run", patched_copy(tmp_path, SLIPS["lock_loose"])))
+    # lock (and dcc_en) high at 10 and 12 us in the phase with pok low; idle and toggle as they
+    # should be
+    assert {w[0] for w in wrong} == {"nopok"}
+    assert any(w[2].startswith("lock (10 us") and w[3:] == ("1", "0") for w in wrong)
+
+
+def test_the_state_slip_is_seen(tmp_path):
+    wrong, _, _ = rb.judge(run_watched(tmp_path / "run", patched_copy(tmp_path, SLIPS["state_no_reset"])))
+    # the state left at FAIL before reset (Icarus's unknown state takes the case's default)
+    # and after the second reset the state it had: wrong in every phase
+    assert {w[0] for w in wrong} == set(rb.PHASES)
+    assert any(w[2].startswith("state (reset") for w in wrong)
+
+
+# ---------------------------------------------------------------- expected values
+
+def test_expected_bits_known_answer():
+    # LOCKED on band 15: bias_en 1, hold 0, band 1111, trim 100, dcc_en 1, lock 1, cal_fail 0;
+    # STATUS = {1111, 0, 1, 0, 1} = 0xf5
+    assert rb.LOCKED15.bits(2) == "10" + "1111" + "100" + "110" + "11110101"
+    assert rb.LOCKED15.bits(1) == "10" + "1111" + "100" + "110" + "00000100"
+    # FAIL on band 0 with COUNT -128: STATUS 0x0a
+    f = rb.fail(0, rb.IDLE_COUNT)
+    assert f.registers() == (0x00, 0x04, 0x0A, 0x80)
+    assert rb.RESET.registers() == (0x00, 0x04, 0x88, 0x00)
+
+
+def test_schedule_times():
+    for phase in rb.PHASES:
+        plan = rb.schedule(phase)
+        assert [p[0] for p in plan[:3]] == [196.0, 296.0, 400.0]    # reset twice, 0.1 us after 299
+        assert plan[-2][2] == rb.RESET and plan[-1][2] == rb.BIAS
+    assert len(rb.schedule("nopok")) == 15 and rb.schedule("nopok")[-3][0] == 299 + 53000 + 1
+    with pytest.raises(rb.ResetError):
+        rb.schedule("other")
+
+
+def good_lines(phase):
+    plan = rb.schedule(phase)
+    return [(t0 + a, a, want.bits(a)) for t0, _, want in plan for a in range(4)]
+
+
+def test_wrong_values_known_answer_both_ways():
+    checks = rb.PhaseResult(good_lines("toggle"), states=None)
+    assert rb.wrong_values("toggle", checks) == []
+    k = 4 * 8 + 0                                   # the 10 us check (LOCKED), address 0
+    t, a, bits = checks[k]
+    for pos, name, want in ((9, "dcc_en", "1"), (10, "lock", "1"), (6, "trim[2]", "1")):
+        other = bits[:pos] + ("0" if want == "1" else "1") + bits[pos + 1:]
+        bad = rb.PhaseResult(checks[:k] + [(t, a, other)] + checks[k + 1:])
+        wrong = rb.wrong_values("toggle", bad)
+        assert len(wrong) == 1 and wrong[0][1].startswith(name) and wrong[0][2:] == (other[pos], want)
+    # a register's bit: COUNT at 10 us reads 1 where 0 is due, and the state
+    t, a, bits = checks[k + 3]
+    bad = rb.PhaseResult(checks[:k + 3] + [(t, a, bits[:-1] + "1")] + checks[k + 4:])
+    assert [w[1].split()[0] for w in rb.wrong_values("toggle", bad)] == ["COUNT[0]"]
+    states = [(t0 + 3, rb.STATES[w.state]) for t0, _, w in rb.schedule("toggle")]
+    assert rb.wrong_values("toggle", rb.PhaseResult(checks, states=states)) == []
+    states[8] = (states[8][0], rb.STATES["TRACK"])
+    wrong = rb.wrong_values("toggle", rb.PhaseResult(checks, states=states))
+    assert [(w[1].split()[0], w[2], w[3]) for w in wrong] == [("state", "TRACK", "LOCKED")]
+    # an x where a value is due is a wrong value too
+    bad = rb.PhaseResult(checks[:k] + [(checks[k][0], 0, "x" + checks[k][2][1:])] + checks[k + 1:])
+    assert rb.wrong_values("toggle", bad)[0][2:] == ("x", "1")
+
+
+def test_checks_off_the_schedule_fail():
+    checks = good_lines("idle")
+    with pytest.raises(rb.ResetError):
+        rb.wrong_values("idle", rb.PhaseResult(checks[:-1]))          # a line short
+    moved = [(t + (5.0 if k == 9 else 0.0), a, b) for k, (t, a, b) in enumerate(checks)]
+    with pytest.raises(rb.ResetError):
+        rb.wrong_values("idle", rb.PhaseResult(moved))                # a check at another time
+    with pytest.raises(rb.ResetError):
+        rb.wrong_values("idle", rb.PhaseResult(checks, states=[(199.0, 0)]))   # states short
+
+
+@pytest.mark.parametrize("line", ["STATE idle 199.0", "STATE toggle 199.0 0", "XFLOP 1.0 dut.state",
+                                  "WATCH many", "STATE idle one 0"])
+def test_garbled_watch_lines_fail(line):
+    log = "\n".join(["WATCH 3", line, "CHECK idle 1.0 0 " + KNOWN, "DONE idle"])
+    with pytest.raises(rb.ResetError):
+        rb.parse(log, "idle")
+
+
+def test_watch_lines_parsed():
+    log = "\n".join(["WATCH 3", "CHECK idle 1.0 0 " + KNOWN, "STATE idle 4.0 6",
+                     "XFLOP 300.0 athalf_ctrl_reset_tb.dut.state xxx", "DONE idle"])
+    res = rb.parse(log, "idle")
+    assert res.watched == 3 and res.states == [(4.0, 6)]
+    assert res.xflops == [(300.0, "athalf_ctrl_reset_tb.dut.state", "xxx")]
+    with pytest.raises(rb.ResetError):    # watch lines without the WATCH line
+        rb.parse("\n".join(["CHECK idle 1.0 0 " + KNOWN, "STATE idle 4.0 6", "DONE idle"]), "idle")
+
+
+def test_an_unknown_flop_is_reported(tmp_path, capsys):
+    # a flop of the logic that never gets a value: the watch reports it at the release, main
+    # prints an Error line for it (here ph_cnt's reset value left out and its count stuck: x)
+    text = (ROOT / "rtl" / "athalf_ctrl.sv").read_text()
+    old = "            ph_cnt <= 5'd0;\n            ph_run <= 1'b0;\n        end else begin"
+    assert text.count(old) == 1
+    design = tmp_path / "athalf_ctrl.sv"
+    design.write_text(text.replace(old, "            ph_run <= 1'b0;\n        end else begin"))
+    results = rb.run(tmp_path / "run", [design], watch=True)
+    _, flops, _ = rb.judge(results)
+    assert {f[2] for f in flops} == {"athalf_ctrl_reset_tb.dut.ph_cnt"}
+    # with fb200 idle it is never clocked, with pok high it counts on from x; only pok low clears it
+    assert {f[0] for f in flops} == {"idle", "toggle"}
+
+
+# ---------------------------------------------------------------- the flop watch's list
+
+def watch_list():
+    text = (ROOT / "rtl" / "tb" / "athalf_ctrl_flops.sv").read_text()
+    return re.findall(r"`ATHALF_WATCH\(athalf_ctrl_reset_tb\.dut\.([\w.]+)\)", text)
+
+
+def assigned_flops(text, module):
+    """The names that MODULE's always_ff blocks and tasks assign with <= in TEXT."""
+    body = re.search(rf"^module {module}\b.*?^endmodule", text, re.S | re.M)[0]
+    # a nonblocking assignment starts a statement: after a line's start, ';', begin, else or an
+    # if's ')'; a comparison '<=' stands inside an expression
+    return set(re.findall(r"(?:^|;|\bbegin\b|\belse\b|\))\s*(\w+)\s*(?:\[[^\]]*\]\s*)?<=", body, re.M))
+
+
+def test_the_watch_covers_every_flop():
+    text = (ROOT / "rtl" / "athalf_ctrl.sv").read_text()
+    ctrl = assigned_flops(text, "athalf_ctrl")
+    count = assigned_flops(text, "athalf_fbcount")
+    want = sorted(ctrl) + [f"{u}.{n}" for u in ("u_fb50", "u_fb200") for n in sorted(count)]
+    got = watch_list()
+    assert sorted(got) == sorted(want)
+    assert len(got) == len(set(got))
+    n = re.search(r'\$display\("WATCH %0d", (\d+)\)', (ROOT / "rtl" / "tb" / "athalf_ctrl_flops.sv").read_text())
+    assert int(n[1]) == len(got)
+
+
+def test_flop_reader_known_answer():
+    text = ("module athalf_ctrl;\n always_ff @(posedge c) if (!r) a <= 0; else begin\n"
+            "  b <= 1;\n  if (x) c2 <= 2;\n  if (p <= q) e[1] <= 3;\n end\n assign f = (g || h <= 1);\n"
+            "endmodule\nmodule other;\n d <= 1;\nendmodule\n")
+    assert assigned_flops(text, "athalf_ctrl") == {"a", "b", "c2", "e"}
