@@ -7,11 +7,16 @@
 # clk: clk50, the 200 MHz reference divided by 4 (two TSPC dividers): 20 ns.
 create_clock -name clk50 -period 20.0 [get_ports clk]
 
-# fb200: the feedback's 200 MHz copy (div3_cmos's aux), counted by the band search. Timed at
-# the fastest band that the search can try, not at 200 MHz: band 0 runs at up to 2.7809 GHz at
-# ff_cold (the oscillator bench's table, f_b0_hi_ghz at ff_cold, clean-clone CI run at
-# 18ee159), so fb200 = 2.7809 GHz / 12 = 231.7 MHz at most: 4.315 ns.
-create_clock -name fb200 -period 4.315 [get_ports fb200]
+# fb200: the feedback's 200 MHz copy (div3_cmos's aux), counted by the band search on its
+# rising edges; its falling edges clock the phase flag's flops (pok's two flops and the run
+# counter). Timed at the fastest band that the search can try, not at 200 MHz: band 0 runs at
+# up to 2.7809 GHz at ff_cold (the oscillator bench's table, f_b0_hi_ghz at ff_cold,
+# clean-clone CI run at 18ee159), so fb200 = 2.7809 GHz / 12 = 231.7 MHz at most: 4.315 ns.
+# div3_cmos holds aux high one clock period in three (blocks/div3_cmos.spice: duty 1/3, 0.34
+# measured), so the falling edge comes a third of the period after the rise: 1.438 ns here
+# (1.667 ns at lock). Paths from a falling-edge flop to another run a whole period; pok's
+# path from the rise (its input delay below) to the falling-edge flop runs that third.
+create_clock -name fb200 -period 4.315 -waveform {0 1.438} [get_ports fb200]
 
 # fb50: fb200 divided by 4 (two TSPC dividers), counted by the lock detector: 57.9 MHz at most,
 # 17.26 ns.
@@ -29,11 +34,26 @@ set_clock_groups -name async_fb -asynchronous -allow_paths \
 # 30 um of wire: 0.2 ns allows for the slow corner.
 set_input_transition 0.2 [get_ports {clk fb200 fb50}]
 
+# pok: the lock sampler's output (an AND of its two flops, blocks/lock_sampler.spice), sampled
+# on fb200's falling edges by two flops (pok1, pok2). The sampler's flops update on the rising
+# edges of ref and fb, which at lock lie within the sampler's thresholds (about 50 to 80 ps)
+# of fb200's rise (aux and the PFD's fb leave div3_cmos's q2 through their own inverters), so
+# pok is timed from fb200's rising edge: at most 0.8 ns later (tau up to 0.08 ns, the
+# sampler's delay, flop and AND about 0.4 ns aimed at ss_hot, 0.3 ns for about 100 um of wire
+# and the skew between aux and out), at least 0 ns. Before lock pok changes at any time: its
+# first flop is a synchroniser (pok2 after it), and only the locked case needs the timed
+# sample to be clean, so that the run counter counts the sampler's verdicts.
+set_input_delay -clock fb200 -max 0.8 [get_ports pok]
+set_input_delay -clock fb200 -min 0.0 [get_ports pok]
+set_input_transition 0.2 [get_ports pok]
+
 # ---------------------------------------------------------------- crossings
 # The Gray buses of the two feedback counters, from their fb flops to clk50's first
 # synchroniser flops (athalf_fbcount's gray to g1): one bit changes per count, so a sample
 # is the old or the new count only if every bit arrives within one period of the source clock.
-# Bound on the data path alone (clock latencies ignored), one source period each.
+# Bound on the data path alone (clock latencies ignored), one source period each. The phase
+# flag (ph_run, a falling-edge flop of fb200) to clk50's ph_sync is one bit and carries the
+# same bound as fb200's bus.
 set_max_delay -ignore_clock_latency -from [get_clocks fb200] -to [get_clocks clk50] 4.315
 set_max_delay -ignore_clock_latency -from [get_clocks fb50] -to [get_clocks clk50] 17.26
 # No hold check on an asynchronous crossing: the first synchroniser flop may take either count.
@@ -42,13 +62,14 @@ set_false_path -hold -from [get_clocks fb50] -to [get_clocks clk50]
 # Nothing else crosses between the groups: clk50's flops reach no feedback-domain flop (the
 # counters are reset by rst_n through their own two flops), and fb50 and fb200 share none.
 # A path that came to cross would be timed as synchronous here and show, never go unseen.
-# (rst_n's paths to the counters' fsync flops start on clk50 by its input delay below, and
-# carry its own bound.)
+# (rst_n's paths to the counters' fsync flops and to the phase flag's falling-edge flops start
+# on clk50 by its input delay below, and carry its own bound.)
 
 # rst_n: the asynchronous reset from the accelerator's reset tree. It asserts at once and is
 # released through two flops in each clock domain (rsync, and fsync in each counter), so its
 # arrival is bounded (one period of the fastest clock it reaches, as a crossing) and has no
-# hold check.
+# hold check. The phase flag's falling-edge flops take rst_n directly: at its release every
+# D input there but the first synchroniser flop's is 0, as its Q is (rtl/athalf_ctrl.sv).
 set_max_delay -ignore_clock_latency -from [get_ports rst_n] 4.315
 # Its release comes from the accelerator's reset logic, clocked by clk50: an input delay of 0
 # on clk50 makes it a constrained input (check_setup); the bound above sets its paths.

@@ -162,7 +162,7 @@
 //           thresholds; a loop with a lasting frequency error e runs through a window of
 //           width W = tau_lag + tau_lead (about 100 to 160 ps aimed, 50 to 80 ps each) in
 //           W / (e 5 ns) cycles, so a run of 32 needs e under 0.06 to 0.1 % (a loop with
-//           its pump dead at -0.95 % gives runs of 2 to 3 cycles, never the flag). Cost:
+//           its pump dead at -0.95 % gives runs of 2 to 4 cycles, never the flag). Cost:
 //           0.23 us at most of the cold start's 12 us (Budget below), 64 would cost 0.39 us;
 //           the measured thresholds at tt, ss_hot and ff_cold are the sampler bench's (not
 //           in this header yet: W above is the aimed range).
@@ -193,11 +193,13 @@
 //           lock of a loop that does not pull), and give the same two retries as
 //           MAX_TRIES. Why M_HELD = 16: as long as TRACK's time-out, longer than the loop's
 //           settling (a few time constants, about 0.2 us) by some fifty times. A loop that
-//           does not pull at all, with a frequency error e, holds a false lock about W / e:
-//           10.24 us or more only for e under 10 to 16 ppm (W 100 to 160 ps); such a loop
-//           shows lock for bursts of W / e once every 5 ns / e, some 2 to 3 % of the time,
-//           and is not brought to FAIL by this count (the slip sum drops each burst within
-//           40 ns / e): the limit of what K_LOSSES and M_HELD can tell apart. Why cal_fail
+//           does not pull at all, with a frequency error e, holds a false lock about W / e
+//           (its phase drifts through the window): 10.24 us or more only for e under 10 to
+//           16 ppm (W 100 to 160 ps). Such a lock clears the counts; once it falls, TRACK's
+//           time-out (tries) restarts the search and the loop reaches FAIL unless its phase
+//           drifts into the window again within each 10.24 us: a loop that does not pull and
+//           sits within some 16 ppm of 12 times the reference is the limit of what K_LOSSES
+//           and M_HELD can tell from a locked loop. Why cal_fail
 //           and not a status bit of its own: the safe state is the same (FAIL, the loop
 //           open at the park voltage), STATUS has no free bit, the macro's pins and the cosim
 //           wrapper's out_vec stay as they are, and cal_fail already meant "calibration
@@ -228,12 +230,22 @@
 // from the logic bench's cold start with pok wired (signoff sim signoff/athalf.toml logic
 // --corner tt after this logic is merged with the model's pok); not run on this logic yet.
 //
-// Run. This logic (with pok) in Icarus: the reset test (signoff sim signoff/athalf.toml
-// reset --corner tt, on the commit that brought pok in): fb200 at 200 MHz with pok high,
-// the loop closes (hold falls) 7.731 us after the release and lock rises at 9.011 us, band
-// 15 (every trial counts 256); with pok low TRACK times out at 17.971, 34.911 and 51.851 us
-// and the sequencer stops in FAIL at 51.851 us; with fb200 idle it stops in FAIL on band 0
-// at 9.131 us (athalf/resetbench.py holds each check's expected value). The figures below are of the
+// Run. This logic (with pok), in Icarus, at commit 1f5fae8. The lock tests (python3 -m pytest
+// tests/test_lock.py: fb200 at 200 MHz, every trial counts 256, band 15): the loop closes 7.73
+// us after the release; with pok high lock rises at 9.01 us (the second window); with pok
+// rising at 9.5 us, 0.21 us later; with pok low at one edge in 32 (runs of 31) never, and
+// TRACK's three time-outs end in FAIL at 51.85 us; with runs of 32 lock rises (and falls);
+// three 20 ns lows of pok 3 us apart: lock falls 70 ns after each, returns 0.21 us after pok,
+// FAIL at the third; the same 12 us apart: four losses, no FAIL; fb200 0.2 % slow after lock:
+// the slip sum restarts the search 22.0 us later. The reset test (signoff sim
+// signoff/athalf.toml reset --corner tt at 1f5fae8): 156 check lines of three phases, 0 wrong
+// values, 0 unknown outputs, 0 of 47 flops unknown. The random-initial runs (athalf.xinit
+// in Verilator, seeds 1, 2, 3; tests/test_xinit.py at 1f5fae8): 9 runs, 468 check lines,
+// equal and as the reset test expects. The routed logic (signoff sim signoff/athalf.toml flow --corner
+// tt, this logic at 9822d28 with the pok budget and falling-edge notes of flow/athalf_ctrl.sdc
+// committed after it): setup slack +0.1426 ns (slow corner,
+// fb200's incrementer), hold +0.0931 ns (fast corner), 0 route violations, pok's input path
+// +0.417 ns (slow corner, OpenSTA on the routed design). The figures below are of the
 // old logic (frequency-only lock detector, no pok) at commit 79362c0, through d_cosim around
 // the model (signoff sim signoff/athalf.toml logic --corner tt, the model's parameters
 // measured on the transistor blocks at tt); the search is unchanged since, so its bands and

@@ -163,3 +163,13 @@ def test_constants_are_the_headers():
         assert phrase in re.sub(r"\s+", " ", header.replace("//", " ")), phrase
     # the run counter holds N_PHASE - 1: five bits
     assert "logic [4:0] ph_cnt;" in text and p["N_PHASE"] - 1 < 32
+
+
+def test_the_logic_is_lint_clean_in_verilator():
+    # `make rtl` builds through Verilator: the logic and its wrapper lint clean with -Wall (a
+    # comment line that starts with the word Verilator is a pragma there, and fails)
+    assert shutil.which("verilator"), "verilator is not on PATH"
+    done = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "athalf_ctrl_cosim",
+                           str(RTL), str(ROOT / "rtl" / "athalf_ctrl_cosim.sv")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and "%Warning" not in done.stderr, done.stderr

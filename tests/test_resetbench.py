@@ -115,7 +115,7 @@ def patched_copy(folder, name):
     shutil.copy(ROOT / "rtl" / "athalf_ctrl.sv", folder / "rtl" / "athalf_ctrl.sv")
     done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert "offset" not in done.stdout and "fuzz" not in done.stdout, done.stdout
+    assert "fuzz" not in done.stdout, done.stdout        # the hunks' context is the logic's
     return folder / "rtl" / "athalf_ctrl.sv"
 
 

@@ -73,12 +73,15 @@ placed between outp and outn in the level above.
 | clk | in | clk50, the 50 MHz logic clock (the reference divided by 4) |
 | rst_n | in | asynchronous reset, active low; released synchronously (two flops on clk) |
 | fb50 | in | the feedback divided by 4 (50 MHz at lock): counted by the lock detector |
-| fb200 | in | the feedback's 200 MHz copy (div3_cmos's aux): counted by the band search |
+| fb200 | in | the feedback's 200 MHz copy (div3_cmos's aux): counted by the band search on its rising edges; its falling edges sample pok |
+| pok | in | the lock sampler's output (the macro's pin pok): high when the PFD's last pair of rising edges lay within the sampler's thresholds; sampled on fb200's falling edges through two flops, N_PHASE = 32 highs in a row make the phase flag that lock needs |
 | reg_we, reg_addr[1:0], reg_wdata[7:0] | in | register write, synchronous to clk (doc/registers.md) |
 | reg_rdata[7:0] | out | the register that reg_addr selects |
 | bias_en, hold, band[3:0], trim[2:0], dcc_en | out | to the macro's pins of the same names (band[k] to bk, trim[k] to tk) |
-| lock, cal_fail | out | lock detector's output; the band search found no band within tolerance |
+| lock, cal_fail | out | lock: the frequency check passed and the phase flag is up (phase lock); cal_fail: the sequencer stopped in FAIL (no band within tolerance, MAX_TRIES searches or K_LOSSES losses of lock without a lock held 10.24 us) |
 
 fb50 and fb200 are each counted in their own clock domain by a Gray-code counter that
-crosses to clk through two flops. rtl/athalf_ctrl_cosim.sv wraps the module in one input
-and one output vector for ngspice's d_cosim (its header gives the bit order).
+crosses to clk through two flops; the phase flag, counted on fb200's falling edges, crosses
+to clk through two flops too. rtl/athalf_ctrl_cosim.sv wraps the module in one input and one
+output vector for ngspice's d_cosim (its header gives the bit order: 16 input bits with pok
+at in_vec[11], 20 output bits).

@@ -10,7 +10,7 @@ synchronised to clk by two flops). Bits marked "0" read as zero and ignore write
 |---|---|---|---|---|
 | 0 | CTRL | read/write | 0x00 | [0] ovr_en: band override; [1] bypass: corrector bypass; [3:2] 0; [7:4] ovr_band: the override's band code |
 | 1 | TRIM | read/write | 0x04 | [2:0] trim: the pump trim t2..t0 (default 3'b100, the pump's nominal current); [7:3] 0 |
-| 2 | STATUS | read only | 0x88 during BIAS | [0] lock; [1] cal_fail; [2] dcc_en; [3] hold; [7:4] band: the code on `band[3:0]` now (the band taken once the search has ended) |
+| 2 | STATUS | read only | 0x88 during BIAS | [0] lock (phase lock: the frequency check passed and the phase flag from pok is up); [1] cal_fail (the sequencer stopped in FAIL); [2] dcc_en; [3] hold; [7:4] band: the code on `band[3:0]` now (the band taken once the search has ended) |
 | 3 | COUNT | read only | 0x00 | [7:0] the last window's count less its nominal, a signed (two's complement) number: a search window's count of fb200 less 256 (its count at 2.40 GHz; 0.39 % of frequency a count), saturated to -128..127; a lock window's count of fb50 less 32 |
 
 ## What each control does
@@ -25,7 +25,11 @@ synchronised to clk by two flops). Bits marked "0" read as zero and ignore write
 - **Corrector bypass** (CTRL.bypass = 1): `dcc_en` stays low (it falls within one clk cycle
   of the write if it was high). Clearing it while locked raises `dcc_en` one cycle later.
 - **Status**: lock, cal_fail, dcc_en, hold and the band, as on the outputs (read in the same
-  cycle, from the same flops).
+  cycle, from the same flops). cal_fail has three causes, which STATUS does not tell apart:
+  no band within K_CAL counts (the search), MAX_TRIES searches without a lock that held
+  M_HELD = 16 windows (10.24 us), and K_LOSSES = 3 losses of lock without such a lock in
+  between (rtl/athalf_ctrl.sv, TRACK, LOCKED and FAIL). With hold low and cal_fail low, lock
+  low means TRACK: the loop is closed and lock comes back on its own once the phase holds.
 - **Count** (COUNT): after a search, the last trial's count less 256 (not necessarily the
   code taken: the code taken is the nearer of the code found and the code above it, and
   either may have been counted last); while the lock detector runs, each window's slip in
@@ -38,9 +42,11 @@ synchronised to clk by two flops). Bits marked "0" read as zero and ignore write
 | reset (rst_n low) | 0 | 1 | 8 | 0 | 0 | 0 |
 | BIAS, PARK | 1 | 1 | 8, or the last code | 0 | 0 | 0 |
 | SEARCH | 1 | 1 | the trial code | 0 | 0 | 0 |
-| TRACK | 1 | 0 | the code taken | 0 | 0 | 0 |
+| TRACK (the loop closed, no lock yet, or lock lost on phase) | 1 | 0 | the code taken | 0 | 0 | 0 |
 | LOCKED | 1 | 0 | the code taken | 1 unless bypassed | 1 | 0 |
 | FAIL (safe state) | 1 | 1 | the code taken (15 or 0 when the bank misses 2.40 GHz) | 0 | 0 | 1 |
 
 The timing of each state, the search and the lock detector's thresholds are in the header of
-rtl/athalf_ctrl.sv; the logic bench (athalf/logicbench.py) checks them around the model.
+rtl/athalf_ctrl.sv; the logic bench (athalf/logicbench.py) checks them around the model, and
+the reset test (athalf/resetbench.py) compares every output and register with this table's
+values at each of its check times.
