@@ -36,11 +36,12 @@ set_input_transition 0.2 [get_ports {clk fb200 fb50}]
 
 # pok: the lock sampler's output (an AND of its two flops, blocks/lock_sampler.spice), sampled
 # on fb200's falling edges by two flops (pok1, pok2). The sampler's flops update on the rising
-# edges of ref and fb, which at lock lie within the sampler's thresholds (about 50 to 80 ps)
-# of fb200's rise (aux and the PFD's fb leave div3_cmos's q2 through their own inverters), so
-# pok is timed from fb200's rising edge: at most 0.8 ns later (tau up to 0.08 ns, the
-# sampler's delay, flop and AND about 0.4 ns aimed at ss_hot, 0.3 ns for about 100 um of wire
-# and the skew between aux and out), at least 0 ns. Before lock pok changes at any time: its
+# edges of ref and fb, which at lock lie within 20 ps of each other (the static phase error,
+# 9.6 to 19.3 ps at the three corners) and of fb200's rise (aux and the PFD's fb leave
+# div3_cmos's q2 through their own inverters), so pok is timed from fb200's rising edge: at
+# most 0.8 ns later (the sampler's flops settle 0.17 to 0.37 ns after the later edge and pok
+# one NOR gate later: the sampler bench at commit 3eb81e4, schematic; then 0.3 ns for about
+# 100 um of wire and the skew between aux and out), at least 0 ns. Before lock pok changes at any time: its
 # first flop is a synchroniser (pok2 after it), and only the locked case needs the timed
 # sample to be clean, so that the run counter counts the sampler's verdicts.
 set_input_delay -clock fb200 -max 0.8 [get_ports pok]

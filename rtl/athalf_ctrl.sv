@@ -153,19 +153,28 @@
 //           pok goes high for good: two fb200 edges of pok's flops (10 ns), the 32 highs
 //           (160 ns) and two to three clk cycles (40 to 60 ns): 0.23 us at most.
 //           Lock rises at the first clk edge in TRACK at which the frequency check has
-//           passed and the phase flag is up. Why N_PHASE = 32: the loop's bandwidth is about
-//           4 to 5 MHz (a natural period of 200 to 250 ns, a time constant of some 35 ns,
-//           7 reference cycles). A swing of the settling loop's phase that leaves the
-//           sampler's window on both sides of a zero crossing stays inside it less than half
-//           a natural period (100 to 125 ns, 20 to 25 fb200 cycles), so 32 cycles in a row
-//           (160 ns, 4.6 time constants) come only once the phase has stayed inside the
-//           thresholds; a loop with a lasting frequency error e runs through a window of
-//           width W = tau_lag + tau_lead (about 100 to 160 ps aimed, 50 to 80 ps each) in
-//           W / (e 5 ns) cycles, so a run of 32 needs e under 0.06 to 0.1 % (a loop with
-//           its pump dead at -0.95 % gives runs of 2 to 4 cycles, never the flag). Cost:
-//           0.23 us at most of the cold start's 12 us (Budget below), 64 would cost 0.39 us;
-//           the measured thresholds at tt, ss_hot and ff_cold are the sampler bench's (not
-//           in this header yet: W above is the aimed range).
+//           passed and the phase flag is up. Why N_PHASE = 32: 32 cycles (160 ns) are 4.6
+//           time constants of the loop (its bandwidth about 4 to 5 MHz, a time constant of
+//           some 35 ns, 7 reference cycles), so a phase error that has stayed inside the
+//           thresholds that long is the loop's settled state, what was left of its transient
+//           when the run began decayed to about 1 % (e^-4.6); the phase's passages through
+//           the window during the pull-in are short (a swing of amplitude A crosses the
+//           window's width W in about W / (A 2 pi f), a few cycles while A is many W), and a
+//           swing that ends just outside a threshold drops the flag once more at most, since
+//           the next swing is smaller. The sampler's thresholds tau_lag / tau_lead (the
+//           sampler bench, benches/lock_sampler.sp through athalf.blockparams.run_sampler on
+//           blocks/lock_sampler.spice at commit 3eb81e4, transistor PFD and pump, schematic,
+//           to +-1.5 ps): 67.5 / 67.5 ps at tt, 64.5 / 67.5 at ss_hot, 55.5 / 58.5 at ff_cold,
+//           so a window W = tau_lag + tau_lead of 135, 132 and 114 ps (87 to 189 ps at the
+//           crossed corners ff_hot and ss_cold, outside the specification). A loop with a
+//           lasting frequency error e runs through the window in W / (e 5 ns) cycles, so a
+//           run of 32 needs e under 0.071 to 0.084 % (0.054 % at ff_hot); a loop with its
+//           pump dead at -0.95 % gives runs of 2 to 3 cycles, never the flag; 16 would let
+//           0.14 to 0.17 % through and a phase settled for 2.3 time constants only. At lock
+//           the same bench gives a static phase error of 13.5 / 19.3 / 9.6 ps (tt / ss_hot /
+//           ff_cold) and a wander under 1 ps: 45 ps or more inside either threshold, so a
+//           locked loop keeps pok high at every falling edge. Cost: 0.23 us at most of the
+//           cold start's 12 us (Budget below), 64 would cost 0.39 us.
 //           If no lock comes within T_TRACK = 16 windows (10.24 us) of entering TRACK, the
 //           search runs again from PARK; after MAX_TRIES = 3 searches without a lock that
 //           held M_HELD windows the sequencer stops in FAIL. After a first lock the slip sum
@@ -178,7 +187,8 @@
 //           locked loop's sum telescopes to the last sample's error (-1..1). Lock falls
 //           (loss of lock), and dcc_en with it in the same cycle:
 //             - when the phase flag falls: state TRACK, the loop stays closed (hold low), and
-//               lock rises again as TRACK says (0.23 us after pok is high again, at least);
+//               lock rises again as TRACK says (0.17 to 0.23 us after pok is high again,
+//               while the frequency check stands);
 //             - when the slip sum reaches K_LOSS = 3 either way (two fb50 cycles, 96
 //               oscillator cycles, slipped since lock, whatever the frequency error): the
 //               sequence restarts at PARK and the search runs again.
@@ -189,21 +199,23 @@
 //           K_LOSSES = 3: a loop that holds phase loses lock once per disturbance it cannot
 //           follow (a band that drifted off, SEARCH) and then holds again, which clears the
 //           count; three losses without 10.24 us held in between say that the loop does
-//           not hold phase (a static offset at a threshold, so that pok flickers; a false
+//           not hold phase (a static offset at a threshold, so that pok flickers, where the
+//           measured offsets lie 45 ps or more inside; a false
 //           lock of a loop that does not pull), and give the same two retries as
 //           MAX_TRIES. Why M_HELD = 16: as long as TRACK's time-out, longer than the loop's
 //           settling (a few time constants, about 0.2 us) by some fifty times. A loop that
 //           does not pull at all, with a frequency error e, holds a false lock about W / e
-//           (its phase drifts through the window): 10.24 us or more only for e under 10 to
-//           16 ppm (W 100 to 160 ps). Such a lock clears the counts; once it falls, TRACK's
+//           (its phase drifts through the window): 10.24 us or more only for e under 11 to
+//           13 ppm (W 114 to 135 ps). Such a lock clears the counts; once it falls, TRACK's
 //           time-out (tries) restarts the search and the loop reaches FAIL unless its phase
 //           drifts into the window again within each 10.24 us: a loop that does not pull and
-//           sits within some 16 ppm of 12 times the reference is the limit of what K_LOSSES
-//           and M_HELD can tell from a locked loop. Why cal_fail
-//           and not a status bit of its own: the safe state is the same (FAIL, the loop
-//           open at the park voltage), STATUS has no free bit, the macro's pins and the cosim
-//           wrapper's out_vec stay as they are, and cal_fail already meant "calibration
-//           cannot succeed" for the TRACK time-outs (MAX_TRIES), which are lock failures too.
+//           sits within some 13 ppm of 12 times the reference is the limit of what K_LOSSES
+//           and M_HELD can tell from a locked loop.
+//           Why cal_fail and not a status bit of its own: the safe state is the same (FAIL,
+//           the loop open at the park voltage), STATUS has no free bit, the macro's pins and
+//           the cosim wrapper's out_vec stay as they are, and cal_fail already meant
+//           "calibration cannot succeed" for the TRACK time-outs (MAX_TRIES), which are lock
+//           failures too.
 //           With the band override on, a loss does not lead to FAIL (no cal_fail with the
 //           override; the count stays at K_LOSSES - 1).
 //   FAIL    safe state: bias_en high, hold high (vctrl parked mid-range, loop open), band at
@@ -352,8 +364,10 @@ module athalf_ctrl (
     // pok (the lock sampler's output: fb's and ref's last rising edges within its thresholds)
     // is sampled on fb200's FALLING edge through two flops: fb200 (div3_cmos, high one
     // period in three) falls a third of a period after its rise, 1.67 ns at lock, after the
-    // sampler's updates, which follow the rising edges of ref and fb by tau plus a flop
-    // delay. A run counter in the same falling-edge domain counts the highs in a row and sets
+    // sampler's updates, which settle 0.17 to 0.37 ns after the later rising edge of ref and
+    // fb, pok one gate later (the sampler bench at commit 3eb81e4, schematic). A sample right
+    // on a threshold can leave pok between the rails for a cycle: pok1 is a synchroniser, and
+    // only pok2 is counted. A run counter in the same falling-edge domain counts the highs in a row and sets
     // the flag ph_run at the N_PHASE-th: a 5-bit saturating count, its incrementer a few
     // gates (no long carry). Any low clears both. The flag crosses to clk through two flops
     // (ph_c): one bit, from a flop. rst_n clears these flops at once; with fb200 idle they
