@@ -24,12 +24,16 @@ Figures (logic simulation, no process corner):
   unknown_idle, unknown_toggle, unknown_nopok   output bits unknown in each phase (of 20)
   unknown_outputs   their sum: the row "reset" of the specification's limits wants 0
   checks            check lines read (4 a check time)
-  wrong_values      check lines (and states) whose value is not the header's
+  wrong_values      bits (and states) that read 0 or 1 where the header gives the other
+  unknown_values    bits that read x or z where the header gives a value
   unknown_flops     flops seen x or z after the first release (of flops_watched)
   flops_watched     flops in the watch
   cpu_s             the simulations' CPU seconds (iverilog and vvp)
-Every wrong value and every unknown flop is printed on a line starting `Error`, with its
-phase and time, so that the run is void (no figure for the row). Exits non-zero with a line
+Every wrong value is printed on a line starting `Error`, with its phase and time, so that
+the run is void (no figure for the row). An unknown value is printed with its time on a
+comment line: unknown_outputs counts it and fails the row. An unknown flop is printed on a
+line starting `Error` when no output was unknown in its phase (an x that stays inside the
+logic), else on a comment line beside the unknown outputs that fail the row. Exits non-zero with a line
 starting `Error` when iverilog or vvp is missing, a compile or a run fails, or a run gives
 no result (no check line, a garbled one, a check at a time the schedule does not have, no
 DONE line).
@@ -361,19 +365,27 @@ def main(folder, argv=()):
     for phase in PHASES:
         names = unknown_bits(results[phase])
         print(f"# phase {phase}: unknown after reset: {', '.join(names) if names else 'none'}")
-    for phase, t, what, got, exp in wrong:
+    known = [w for w in wrong if w[3] in "01"]
+    unknown = [w for w in wrong if w[3] not in "01"]
+    for phase, t, what, got, exp in known:
         print(f"Error: reset: phase {phase} at {t:.1f} ns: {what} reads {got}, expected {exp}")
+    for phase, t, what, got, exp in unknown:
+        print(f"# phase {phase} at {t:.1f} ns: {what} reads {got}, expected {exp} (unknown_outputs)")
     seen = set()
     for phase, t, name, value in flops:
         if (phase, name) not in seen:
             seen.add((phase, name))
-            print(f"Error: reset: phase {phase}: flop {name} unknown ({value}) at {t:.1f} ns "
-                  f"after the release")
-    fig["wrong_values"] = len(wrong)
+            text = f"phase {phase}: flop {name} unknown ({value}) at {t:.1f} ns after the release"
+            if fig[f"unknown_{phase}"]:
+                print(f"# {text} (beside the unknown outputs)")
+            else:
+                print(f"Error: reset: {text}")
+    fig["wrong_values"] = len(known)
+    fig["unknown_values"] = len(unknown)
     fig["unknown_flops"] = len({name for _, _, name, _ in flops})
     fig["flops_watched"] = watched
     for name in [f"unknown_{p}" for p in PHASES] + ["unknown_outputs", "checks", "wrong_values",
-                                                     "unknown_flops", "flops_watched"]:
+                                                     "unknown_values", "unknown_flops", "flops_watched"]:
         print(f"{name} = {fig[name]}")
     print(f"cpu_s = {results.cpu_s:.2f}")
     print(f"wall_s = {time.time() - start:.2f}")

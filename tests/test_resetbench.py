@@ -88,8 +88,35 @@ def test_main_prints_the_figures(tmp_path, capsys):
     assert rb.main(tmp_path) == 0
     out = capsys.readouterr().out
     assert "Error" not in out
-    for line in ("unknown_outputs = 0", "checks = 156", "wrong_values = 0", "unknown_flops = 0"):
+    for line in ("unknown_outputs = 0", "checks = 156", "wrong_values = 0", "unknown_values = 0",
+                 "unknown_flops = 0"):
         assert line in out.splitlines()
+
+
+def test_main_on_the_reset_count_fault(tmp_path, monkeypatch, capsys):
+    # COUNT unknown from the start: unknown_outputs 24, each unknown value printed with its
+    # time on a comment line; COUNT keeps -128 (0x80) through the second reset in idle: two
+    # wrong values, Error lines (the run is void)
+    design = patched_copy(tmp_path, "logic_reset_count")
+    monkeypatch.setattr(rb, "DESIGN", [design])
+    assert rb.main(tmp_path / "run") == 0
+    out = capsys.readouterr().out.splitlines()
+    assert [line for line in out if line.startswith("Error")] == [
+        "Error: reset: phase idle at 12507.0 ns: COUNT[7] (second reset, state BIAS) reads 1, expected 0",
+        "Error: reset: phase idle at 12707.0 ns: COUNT[7] (0.1 us after the second release, state BIAS) "
+        "reads 1, expected 0"]
+    assert "unknown_outputs = 24" in out and "wrong_values = 2" in out
+    assert "# phase idle at 199.0 ns: COUNT[7] (reset, state BIAS) reads x, expected 0 (unknown_outputs)" in out
+    assert any(line.startswith("# phase idle: flop athalf_ctrl_reset_tb.dut.last unknown") for line in out)
+
+
+def test_main_on_a_wrong_value_is_void(tmp_path, monkeypatch, capsys):
+    design = patched_copy(tmp_path, "logic_lock_loose")
+    monkeypatch.setattr(rb, "DESIGN", [design])
+    assert rb.main(tmp_path / "run") == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "Error: reset: phase nopok at 10300.0 ns: lock (10 us, state TRACK) reads 1, expected 0" in out
+    assert "unknown_outputs = 0" in out
 
 
 def test_missing_icarus_is_an_error(tmp_path, monkeypatch, capsys):
@@ -249,7 +276,7 @@ def test_watch_lines_parsed():
         rb.parse("\n".join(["CHECK idle 1.0 0 " + KNOWN, "STATE idle 4.0 6", "DONE idle"]), "idle")
 
 
-def test_an_unknown_flop_is_reported(tmp_path, capsys):
+def test_an_unknown_flop_is_reported(tmp_path, monkeypatch, capsys):
     # a flop of the logic that never gets a value: the watch reports it at the release, main
     # prints an Error line for it (here ph_cnt's reset value left out and its count stuck: x)
     text = (ROOT / "rtl" / "athalf_ctrl.sv").read_text()
@@ -260,6 +287,13 @@ def test_an_unknown_flop_is_reported(tmp_path, capsys):
     results = rb.run(tmp_path / "run", [design], watch=True)
     _, flops, _ = rb.judge(results)
     assert {f[2] for f in flops} == {"athalf_ctrl_reset_tb.dut.ph_cnt"}
+    # no output is unknown there, so main prints it as an Error
+    monkeypatch.setattr(rb, "DESIGN", [design])
+    assert rb.main(tmp_path / "main") == 0
+    out = capsys.readouterr().out.splitlines()
+    assert any(line.startswith("Error: reset: phase idle: flop athalf_ctrl_reset_tb.dut.ph_cnt unknown")
+               for line in out)
+    assert "unknown_outputs = 0" in out
     # with fb200 idle it is never clocked, with pok high it counts on from x; only pok low clears it
     assert {f[0] for f in flops} == {"idle", "toggle"}
 
