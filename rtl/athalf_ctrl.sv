@@ -238,9 +238,14 @@
 // frequency-only detector's did. When no trial keeps its bit, the fifth window that counts
 // code 0 makes SEARCH 7.00 us: the loop closes at 9.14 us, k <= 2 (11.70 us, 0.30 us inside)
 // and t_p <= 2.63 us. The nearer-of-two step adds no window. A search that runs again after a
-// TRACK time-out (10.24 us) does not fit the row. t_p in the model with the sampler's twin:
-// from the logic bench's cold start with pok wired (signoff sim signoff/athalf.toml logic
-// --corner tt after this logic is merged with the model's pok); not run on this logic yet.
+// TRACK time-out (10.24 us) does not fit the row. In the model (signoff sim
+// signoff/athalf.toml logic --corner tt at commit 6ecaa96: this logic at 9822d28 with the
+// model's sampler twin, its window from the first-cut sampler, tau_lag 85.5 / tau_lead 76.5
+// ps; the logic bench's own run, read here, not rerun): cold start lock 9.000 us after the
+// release, the phase in the window from about 8.27 us (t_p about 0.55 us: the frequency
+// windows set the time, k = 0); the fifth window's case (edge_code0) lock at 10.400 us; the
+// pump at a quarter of its current lock at 9.520 us; the pump dead never locks, cal_fail at
+// 51.840 us.
 //
 // Run. This logic (with pok), in Icarus, at commit 1f5fae8. The lock tests (python3 -m pytest
 // tests/test_lock.py: fb200 at 200 MHz, every trial counts 256, band 15): the loop closes 7.73
