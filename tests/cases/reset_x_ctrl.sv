@@ -1,9 +1,10 @@
 // Test input of tests/test_resetbench.py, not a design: a module with athalf_ctrl's ports
 // whose outputs are known after reset except three planted unknowns:
-//   lock          a flop that reset never reaches (x in both fb50 phases)
-//   reg_rdata[3]  undriven (z in both phases)
+//   lock          a flop that reset never reaches (x in every phase)
+//   reg_rdata[3]  undriven (z in every phase)
 //   dcc_en        a flop clocked by fb50 alone (x while fb50 is idle, 0 once it toggles)
-// So the reset bench must count 3 unknown bits with fb50 idle and 2 with it toggling.
+// So the reset bench must count 3 unknown bits with fb50 idle and 2 in each of the two
+// phases where it toggles (toggle and nopok).
 `timescale 1ns / 1ps
 
 module athalf_ctrl (
