@@ -26,7 +26,7 @@
 //   band[3:0]  the bank code: a higher code adds capacitance, a lower frequency
 //   trim[2:0]  the pump trim, the register TRIM (default 3'b100)
 //   dcc_en     high: the duty-cycle corrector runs (only while lock is high)
-//   lock       the lock detector's output
+//   lock       phase lock: the frequency check passed and the phase flag is up (TRACK, LOCKED)
 //   cal_fail   the sequencer stopped in FAIL: no band within tolerance, or no lasting lock
 //
 // Sequence (one clk cycle = 20 ns; the counts are the localparams below)
@@ -256,38 +256,36 @@
 // FAIL at the third; the same 12 us apart: four losses, no FAIL; fb200 0.2 % slow after lock:
 // the slip sum restarts the search 22.0 us later. The reset test (signoff sim
 // signoff/athalf.toml reset --corner tt at 1f5fae8): 156 check lines of three phases, 0 wrong
-// values, 0 unknown outputs, 0 of 47 flops unknown. The random-initial runs (athalf.xinit
-// in Verilator, seeds 1, 2, 3; tests/test_xinit.py at 1f5fae8): 9 runs, 468 check lines,
-// equal and as the reset test expects. The routed logic (signoff sim signoff/athalf.toml flow --corner
+// values, 0 unknown outputs, 0 of 47 flops unknown. The random-initial runs (athalf.xinit, seeds
+// 1, 2, 3, in Verilator; tests/test_xinit.py at 1f5fae8): 9 runs, 468 check lines, equal and as
+// the reset test expects. The routed logic (signoff sim signoff/athalf.toml flow --corner
 // tt, this logic at 9822d28 with the pok budget and falling-edge notes of flow/athalf_ctrl.sdc
-// committed after it): setup slack +0.1426 ns (slow corner,
-// fb200's incrementer), hold +0.0931 ns (fast corner), 0 route violations, pok's input path
-// +0.417 ns (slow corner, OpenSTA on the routed design). The figures below are of the
-// old logic (frequency-only lock detector, no pok) at commit 79362c0, through d_cosim around
-// the model (signoff sim signoff/athalf.toml logic --corner tt, the model's parameters
-// measured on the transistor blocks at tt); the search is unchanged since, so its bands and
-// cal_fail times hold for this logic, its lock times do not (they are the old detector's,
-// the frequency windows alone): 9 cases, 0 failed checks. Cold start: lock 9.001 us after
-// the release (k = 0), band 7, the search rule's code and the band nearest 2.40 GHz (ideal counts off 256
-// at the park voltage: band 7 +0.69, band 8 -2.57, 1.88 apart: band 7 alone passes); midway
-// (the table scaled by 1.00368, 2.40 GHz midway between bands 7 and 8, either passes): band
-// 7, lock at 9.001 us, no cal_fail; midway_off (scaled by 1.00887: band 8 -0.32, band 7
-// +2.97, 2.65 apart, band 8 alone passes): band 8, lock at 9.001 us (band 8's trial counted
-// 256 and kept its bit, and the nearer-of-two step kept it against band 9 at -3.39; the
-// other path, band 7 found and band 8 taken as the code above, did not come at this phase);
-// cal_fail_reach (scaled by 1.13589, band 15 0.2 % above 2.40 GHz at 0.40 V): cal_fail at
-// 7.721 us on band 15, never lock; cal_fail_high / cal_fail_low: cal_fail at 7.721 / 9.121 us
-// (the fifth window) on band 15 / 0; relock: lock fell 1.523 us after the reference's jump
-// and came back 7.332 us later on band 1, the rule's code for the new reference; override:
-// the loop closed at 2.121 us, lock at 3.401 us. The model's oscillator (12 over the
-// period of the model's fb; the output clock runs at its frequency) while the loop is not
-// locked: over the cold start's trial windows 2.3759 GHz (band 8, -1.01 %) to 2.5020 GHz
-// (band 4, +4.25 %); at the loop's close 2.4065 GHz (band 7, +0.27 %), then over the
-// pull-in to lock 2.3120 GHz (-3.67 %, 15 ns after the close) to 2.4074 GHz (+0.31 %,
-// 264 ns after) over one fb period; after cal_fail held on the band at the park voltage:
-// 2.6125 GHz (+8.86 %, band 15, cal_fail_high), 2.2250 GHz (-7.29 %, band 0, cal_fail_low)
-// and 2.4931 GHz (+3.88 %, band 15, cal_fail_reach), on the scaled tables that make those
-// cases.
+// committed after it): setup slack +0.1426 ns (slow corner, fb200's incrementer), hold +0.0931
+// ns (fast corner), 0 route violations, pok's input path +0.417 ns (slow corner, OpenSTA on the
+// routed design). The figures below are of the old logic (frequency-only lock detector, no pok)
+// at commit 79362c0, through d_cosim around the model (signoff sim signoff/athalf.toml logic
+// --corner tt, the model's parameters measured on the transistor blocks at tt); the search is
+// unchanged since, so its bands and cal_fail times hold for this logic, its lock times do not
+// (they are the old detector's, the frequency windows alone): 9 cases, 0 failed checks. Cold
+// start: lock 9.001 us after the release (k = 0), band 7, the search rule's code and the band
+// nearest 2.40 GHz (ideal counts off 256 at the park voltage: band 7 +0.69, band 8 -2.57, 1.88
+// apart: band 7 alone passes); midway (the table scaled by 1.00368, 2.40 GHz midway between
+// bands 7 and 8, either passes): band 7, lock at 9.001 us, no cal_fail; midway_off (scaled by
+// 1.00887: band 8 -0.32, band 7 +2.97, 2.65 apart, band 8 alone passes): band 8, lock at 9.001
+// us (band 8's trial counted 256 and kept its bit, and the nearer-of-two step kept it against
+// band 9 at -3.39; the other path, band 7 found and band 8 taken as the code above, did not
+// come at this phase); cal_fail_reach (scaled by 1.13589, band 15 0.2 % above 2.40 GHz at 0.40
+// V): cal_fail at 7.721 us on band 15, never lock; cal_fail_high / cal_fail_low: cal_fail at
+// 7.721 / 9.121 us (the fifth window) on band 15 / 0; relock: lock fell 1.523 us after the
+// reference's jump and came back 7.332 us later on band 1, the rule's code for the new
+// reference; override: the loop closed at 2.121 us, lock at 3.401 us. The model's oscillator
+// (12 over the period of the model's fb; the output clock runs at its frequency) while the loop
+// is not locked: over the cold start's trial windows 2.3759 GHz (band 8, -1.01 %) to 2.5020 GHz
+// (band 4, +4.25 %); at the loop's close 2.4065 GHz (band 7, +0.27 %), then over the pull-in to
+// lock 2.3120 GHz (-3.67 %, 15 ns after the close) to 2.4074 GHz (+0.31 %, 264 ns after) over
+// one fb period; after cal_fail held on the band at the park voltage: 2.6125 GHz (+8.86 %, band
+// 15, cal_fail_high), 2.2250 GHz (-7.29 %, band 0, cal_fail_low) and 2.4931 GHz (+3.88 %, band
+// 15, cal_fail_reach), on the scaled tables that make those cases.
 //
 // Band override (register CTRL): band follows the override code at once; the search is
 // skipped (aborted if running), the loop closes after PARK, TRACK has no timeout, and no
@@ -367,17 +365,17 @@ module athalf_ctrl (
 
     // ---------------------------------------------------------------- phase flag
     // pok (the lock sampler's output: fb's and ref's last rising edges within its thresholds)
-    // is sampled on fb200's FALLING edge through two flops: fb200 (div3_cmos, high one
-    // period in three) falls a third of a period after its rise, 1.67 ns at lock, after the
-    // sampler's updates, which settle 0.17 to 0.37 ns after the later rising edge of ref and
-    // fb, pok one gate later (the sampler bench at commit 3eb81e4, schematic). A sample right
-    // on a threshold can leave pok between the rails for a cycle: pok1 is a synchroniser, and
-    // only pok2 is counted. A run counter in the same falling-edge domain counts the highs in a row and sets
-    // the flag ph_run at the N_PHASE-th: a 5-bit saturating count, its incrementer a few
-    // gates (no long carry). Any low clears both. The flag crosses to clk through two flops
-    // (ph_c): one bit, from a flop. rst_n clears these flops at once; with fb200 idle they
-    // keep 0 and the flag stays low, whatever pok does. Their release needs no synchroniser:
-    // every D input but the first flop's is 0 at the release.
+    // is sampled on fb200's FALLING edge through two flops: fb200 (div3_cmos, high one period
+    // in three) falls a third of a period after its rise, 1.67 ns at lock, after the sampler's
+    // updates, which settle 0.17 to 0.37 ns after the later rising edge of ref and fb, pok one
+    // gate later (the sampler bench at commit 3eb81e4, schematic). A sample right on a
+    // threshold can leave pok between the rails for a cycle: pok1 is a synchroniser, and only
+    // pok2 is counted. A run counter in the same falling-edge domain counts the highs in a row
+    // and sets the flag ph_run at the N_PHASE-th: a 5-bit saturating count, its incrementer a
+    // few gates (no long carry). Any low clears both. The flag crosses to clk through two flops
+    // (ph_c): one bit, from a flop. rst_n clears these flops at once; with fb200 idle they keep
+    // 0 and the flag stays low, whatever pok does. Their release needs no synchroniser: every D
+    // input but the first flop's is 0 at the release.
     // verilator lint_off SYNCASYNCNET
     logic       pok1, pok2;    // pok on fb200's falling edges
     // verilator lint_on SYNCASYNCNET
