@@ -79,7 +79,11 @@ runs' own edges, athalf.behaviour.M_REF_EDGE = 5 ps):
                  no band reaches 2.40 GHz inside the pump's range, band 15 only just misses
                  it and sits its downward tuning reach and 0.2 % high at the park voltage
                  (3.24 % and 0.2 %, 3.6 % at tt); run 8.2 us
-Before the cases, a tiny deck of the wrapper alone (wrapper_check) proves its bit order.
+Before the cases, a tiny deck of the wrapper alone (wrapper_check) proves its bit order
+and d_cosim's output delay: every d_cosim instance here and in the model bench sets
+delay=1e-12 (COSIM_DELAY), and bias_en must rise within T_BIAS_EDGE of the third clk edge
+after the release (that deck at tt: 150.072 ns with it, 151.071 ns with d_cosim's default
+1 ns, ngspice 45).
 
 Checks (each is one pass or one failure; `logic.failures` is the number that failed):
   every case: outputs known (0 or 1) from 100 ns after the reset's release; bias_en up within
@@ -204,6 +208,14 @@ REF_EDGE = 5e-12                 # equal to athalf.behaviour.M_REF_EDGE (tests/t
 # from that write's breakpoint, fixed where the vertices are written
 # (athalf.behaviour.pwl_pulses, doc/failures/model_phase_node.md), not by this step
 TMAX = 0.28e-9
+# d_cosim's own output delay: 1 ns unless set, which put every logic output 1 ns late on the
+# analog side (the wrapper deck: bias_en at 151.07 ns without it, 150.07 ns with 1 ps, the
+# clk edge at 150.05 ns). Equal to athalf.modelbench.COSIM_DELAY (tests/test_logicbench.py)
+COSIM_DELAY = 1e-12
+# the wrapper deck: bias_en's rise on the third clk edge after the release (150.05 ns, its
+# edge's middle) within this span: the edge plus the adc_bridge's and d_cosim's 1 ps each and
+# the time step, short of d_cosim's default 1 ns delay
+T_BIAS_EDGE = (150e-9, 150.5e-9)
 
 # The model's fb (models/athalf_model.spice: the divide-by-12 of the oscillator's crossings,
 # a digital node with exact event times), written to the VCD beside the logic's nodes: the
@@ -486,6 +498,12 @@ def reference_lines(ref, vdd, tstop):
     return [behaviour.pwl_pulses("vref refb 0", starts, periods, vdd, REF_EDGE), "rref refb ref 50"]
 
 
+def cosim_model(name, so):
+    """The .model line of the logic's d_cosim instance NAME on library SO, with its output
+    delay COSIM_DELAY (d_cosim's default is 1 ns)."""
+    return f'.model {name} d_cosim simulation="{so}" delay={COSIM_DELAY:g}'
+
+
 def params_text(params):
     """model_params' answer as .param lines (a text, a list of lines or a dict)."""
     if isinstance(params, str):
@@ -512,7 +530,7 @@ def deck(case, header, netlist, params, vdd):
         behaviour.UNLOADED,
         f".model lb_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
         f".model lb_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=100p t_fall=100p)",
-        f'.model lb_ctrl d_cosim simulation="{SO}"',
+        cosim_model("lb_ctrl", SO),
         "aadc [rst clk50 fb50 fb200 we a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] [" + d_in + "] lb_adc",
         f"actrl [{d_in}] [{d_out}] null lb_ctrl",
         "adac [" + " ".join(f"d_{n}" for n in TO_MODEL) + "] [" + " ".join(f"o_{n}" for n in TO_MODEL)
@@ -644,7 +662,7 @@ def wrapper_deck(vdd=1.8):
              f"vrst rst 0 {pwl([(0.0, 0), (105e-9, 1)], vdd)}"]
     lines += [f"v{name} {name} 0 {text}" for name, text in regs.items()]
     lines += [f".model lb_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
-              f'.model lb_ctrl d_cosim simulation="{SO}"',
+              cosim_model("lb_ctrl", SO),
               "aadc [rst clk50 fb50 fb200 we a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] [" + d_in + "] lb_adc",
               f"actrl [{d_in}] [{d_out}] null lb_ctrl",
               ".tran 1n 600n",
@@ -670,9 +688,10 @@ def wrapper_problems(events):
            "cal_fail": word(events, ["cal_fail"], t), "rdata": word(events, rdata, t)}
     out += [f"{k} {got[k]} in reset (want {v})" for k, v in want.items() if got[k] != v]
     up = rises(events["bias_en"])
-    if not up or not 145e-9 <= up[0] <= 155e-9:
+    if not up or not T_BIAS_EDGE[0] <= up[0] <= T_BIAS_EDGE[1]:
         out.append(f"bias_en up at {up[0] * 1e9 if up else None} ns (want the third clk edge "
-                   "after the release, 150 ns)")
+                   f"after the release, {T_BIAS_EDGE[0] * 1e9:g} to {T_BIAS_EDGE[1] * 1e9:g} ns: "
+                   "d_cosim's output delay set)")
     if word(events, trim, 500e-9) != 0b010:
         out.append(f"trim {word(events, trim, 500e-9)} after the write (want 2)")
     if word(events, rdata, 500e-9) != 0x88:

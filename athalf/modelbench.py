@@ -150,6 +150,9 @@ DCC_ON = 100e-9         # dcc_en rises here in the step run
 DCC_BAND = 0.001        # duty within 0.1 % (of the period) of its final value
 MISFIT_MAX = 10.0       # % of the step: the model's step against loopmodel's
 T_RESET = 20e-9         # cold start: rst_n rises here
+COSIM_DELAY = 1e-12     # d_cosim's output delay (its default 1 ns put every logic output 1 ns
+                        # late: athalf.logicbench's wrapper deck, bias_en at 151.07 against
+                        # 150.07 ns)
 COLD_T_STOP = 14e-6     # cold start: the run stops here when lock has not risen
 COLD_AFTER_LOCK = 2e-6  # ... else it runs this long past lock's rise
 COLD_SETTLED = 1e-6     # the settled vctrl and band: over the run's last microsecond
@@ -384,7 +387,7 @@ def cold_deck(measured, so_path, vdd):
         f".model m_ladc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
         f".model m_ldac dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100e-12 t_fall=100e-12)",
         ".model m_lzero d_pulldown",
-        f'.model m_ctrl d_cosim simulation="{so}"',
+        f'.model m_ctrl d_cosim simulation="{so}" delay={COSIM_DELAY:g}',
         "alin [rst_n clk50 fb50 fb200] [drst dclk dfb50 dfb200] m_ladc",
         "alz dz m_lzero",
         "actrl [drst dclk dfb50 dfb200 dz dz dz dz dz dz dz dz dz dz dz]",

@@ -349,6 +349,26 @@ def test_wrapper_check_catches_reversed_outputs(tmp_path, monkeypatch):
     assert problems
 
 
+def test_wrapper_check_catches_the_default_output_delay(tmp_path, monkeypatch):
+    # d_cosim without its delay set puts bias_en 1 ns late (151.07 ns): the check must see it
+    assert lb.SO.is_file(), "build/rtl/athalf_ctrl_cosim.so is missing: run make rtl"
+    text = lb.wrapper_deck().replace(f" delay={lb.COSIM_DELAY:g}", "")
+    assert [line for line in text.split("\n") if "d_cosim" in line and " delay=" not in line]
+    from athalf import ngspice
+    ngspice.run(text, tmp_path, "wrapper")
+    ev = lb.parse_vcd((tmp_path / "wrapper.vcd").read_text())
+    events = {n: ev[f"d_{n}"] for n in lb.OUT_VEC}
+    problems = lb.wrapper_problems(events)
+    assert len(problems) == 1 and problems[0].startswith("bias_en up at 151.0")
+
+
+def test_cosim_delay_is_set_in_both_benches_decks():
+    from athalf import modelbench
+    assert lb.COSIM_DELAY == modelbench.COSIM_DELAY == 1e-12
+    assert lb.cosim_model("x", "/a.so") == '.model x d_cosim simulation="/a.so" delay=1e-12'
+    assert " delay=1e-12" in lb.wrapper_deck()
+
+
 # ---------------------------------------------------------------- the search's expected band
 
 COUNT_HZ = 2.40e9 / 256
