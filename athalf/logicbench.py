@@ -647,6 +647,55 @@ def band_changes(events):
     return out
 
 
+# ----------------------------------------------------------------------------- the phase
+
+def sampler_thresholds(params):
+    """(tau_lag, tau_lead), s: the model's lock-sampler thresholds m_tau_lag and m_tau_lead
+    from PARAMS (model_params' .param text). Raises when either is missing, no number or not
+    positive."""
+    text = params_text(params)
+    out = []
+    for name in ("m_tau_lag", "m_tau_lead"):
+        found = re.findall(rf"(?<![\w.]){name}\s*=\s*(\S+)", text)
+        try:
+            value = float(found[-1]) if found else float("nan")
+        except ValueError:
+            value = float("nan")
+        if not (math.isfinite(value) and value > 0):
+            raise LogicBenchError(f"the model's parameters give {found[-1] if found else 'no'} {name}")
+        out.append(value)
+    return tuple(out)
+
+
+def in_phase(t_ref, t_fb, lag, lead):
+    """For each reference edge of T_REF (rising edges, s), whether a feedback edge of T_FB lies
+    inside the lock sampler's window: -LEAD < t_fb - t_ref < LAG (fb at most LAG late, at most
+    LEAD early), as the sampler reads that pair of edges. Raises on edges that do not rise, a
+    NaN, or a window that is not positive on both sides."""
+    t_ref = np.asarray(t_ref, dtype=float)
+    t_fb = np.asarray(t_fb, dtype=float)
+    for name, edges in (("reference", t_ref), ("feedback", t_fb)):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise LogicBenchError(f"the {name} edges are not finite and rising")
+    if not (lag > 0 and lead > 0):
+        raise LogicBenchError(f"a sampler window of {lag!r} s late, {lead!r} s early")
+    k = np.searchsorted(t_fb, t_ref - lead, side="right")       # first fb edge after ref - lead
+    later = np.append(t_fb, np.inf)[k]
+    return later < t_ref + lag
+
+
+def phase_run(t_ref, ok, t):
+    """How many reference edges in a row (T_REF, their in_phase flags OK) were in phase up to
+    and including the last edge at or before T."""
+    t_ref = np.asarray(t_ref, dtype=float)
+    ok = np.asarray(ok, dtype=bool)
+    if t_ref.shape != ok.shape:
+        raise LogicBenchError("reference edges and their flags differ in length")
+    upto = ok[t_ref <= t]
+    bad = np.nonzero(~upto)[0]
+    return int(upto.size - (bad[-1] + 1 if bad.size else 0))
+
+
 # ----------------------------------------------------------------------------- the wrapper
 
 def wrapper_deck(vdd=1.8):

@@ -156,6 +156,9 @@ COSIM_DELAY = 1e-12     # d_cosim's output delay (its default 1 ns put every log
 COLD_T_STOP = 14e-6     # cold start: the run stops here when lock has not risen
 COLD_AFTER_LOCK = 2e-6  # ... else it runs this long past lock's rise
 COLD_SETTLED = 1e-6     # the settled vctrl and band: over the run's last microsecond
+PLOT_OFFSET = 200e-12   # s: the plot's offset axis
+SETTLE_BAND = 10e-12    # s: cold_settle_10ps_us, the reference-to-feedback edge offset within
+                        # this of its final mean (over the run's last COLD_SETTLED)
 OP_SAME_V = 3e-3        # V: the cold start's vctrl this near blockparams' lock point (same
                         # band) is the same operating point (kvco_hz_per_v moves by up to
                         # 1 % a mV there: blockparams' docstring)
@@ -238,6 +241,52 @@ def settle_after(t, y, t0, band):
     if k + 1 >= t.size or t[k + 1] > t[-1] - 0.1 * (t[-1] - t0):
         raise ModelBenchError("the signal has not settled by the end of the run")
     return float(t[k + 1] - t0)
+
+
+def settle_to_mean(t, y, t0, band, span):
+    """(settle, final) of a sampled signal Y at times T: FINAL is the mean of Y over the last
+    SPAN of the run, SETTLE the time after T0 from which Y stays within BAND of FINAL to the
+    end (the first sample after the last one out of the band, less T0; 0 when none after T0
+    is out). A value of +-inf is a sample out of any band (a reference edge with no feedback
+    edge near it). Raises when Y is still out within the last SPAN (the run never settled:
+    its final mean is no final value), on arrays of unequal length, times that do not rise,
+    NaN, fewer than 10 samples in the last SPAN, T0 not before the last SPAN (it may precede
+    the first sample: the reference edges after bias_en) or a band that is not positive."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 2 or np.any(np.isnan(y)) \
+            or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise ModelBenchError("settling needs rising times and values of one length, no NaN")
+    if not (band > 0 and span > 0):
+        raise ModelBenchError(f"a band of {band!r} and a span of {span!r}")
+    if not (math.isfinite(t0) and t0 < t[-1] - span):
+        raise ModelBenchError(f"{t0:g} s is not before the run's last {span:g} s")
+    last = t >= t[-1] - span
+    if np.count_nonzero(last) < 10:
+        raise ModelBenchError(f"{np.count_nonzero(last)} samples in the run's last {span:g} s")
+    if not np.all(np.isfinite(y[last])):
+        raise ModelBenchError("the signal has no value at some samples of the final span: not settled")
+    final = float(np.mean(y[last]))
+    out = np.nonzero((np.abs(y - final) > band) & (t >= t0))[0]
+    if out.size == 0:
+        return 0.0, final
+    k = out[-1]
+    if last[k]:
+        raise ModelBenchError(f"the signal is {(y[k] - final):.3g} off its final mean at {t[k]:.6g} s, "
+                              f"inside the final span: not settled")
+    return float(t[k + 1] - t0), final
+
+
+def cold_offsets(t_ref, t_fb, t0):
+    """The reference-to-feedback edge offsets (fb minus ref, s; positive: fb lags) at each
+    reference edge after T0 (waves.edge_offsets: the nearest fb edge), +inf at an edge with no
+    fb edge within half a reference period: (times, offsets)."""
+    t_ref = np.asarray(t_ref, dtype=float)
+    times, offsets = waves.edge_offsets(t_ref, t_fb)
+    edges = t_ref[t_ref > t0]
+    out = np.full(edges.size, np.inf)
+    out[np.isin(edges, times)] = offsets[np.isin(times, edges)]
+    return edges, out
 
 
 def rising(t, v, level):
@@ -411,6 +460,7 @@ def cold_deck(measured, so_path, vdd):
         "stop when time > $&tend", "resume", "end", behaviour.RUSAGE,
         "set wr_singlescale", "set numdgt=12",
         "wrdata cold.dat v(bias_en) v(hold) v(lock) v(xm.vctrl) v(b0) v(b1) v(b2) v(b3) v(cal_fail)",
+        "eprint xm.dref > ref_events.txt", "eprint xm.dfb > fb_events.txt",
         ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -423,8 +473,8 @@ def cold_start(folder, measured, so_path=COSIM):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(measured["vdd"])
-    for old in folder.glob("cold.dat"):
-        old.unlink()
+    for old in ("cold.dat", "ref_events.txt", "fb_events.txt"):
+        (folder / old).unlink(missing_ok=True)
     started = time.monotonic()
     _, log = ngspice.run(cold_deck(measured, so_path, vdd), folder, "cold")
     wall = time.monotonic() - started
@@ -455,15 +505,22 @@ def cold_start(folder, measured, so_path=COSIM):
     t_rel = [e for e in waves.crossings(t, hold, vdd / 2, "fall") if e > t_bias]
     if t_rel:
         out["cold_release_us"] = (t_rel[-1] - t_bias) * 1e6
-    return out, (t, vctrl, band_code(bits, vdd), lock / vdd, hold / vdd)
+    # the reference-to-feedback edge offset (the model PFD's own edges) and its settling
+    t_off, off = cold_offsets(behaviour.event_edges(folder / "ref_events.txt"),
+                              behaviour.event_edges(folder / "fb_events.txt"), t_bias)
+    if t_lock is not None:
+        settle, final = settle_to_mean(t_off, off, t_bias, SETTLE_BAND, COLD_SETTLED)
+        out.update(cold_settle_10ps_us=settle * 1e6, cold_offset_final_ps=final * 1e12,
+                   cold_settle_after_lock_us=(t_bias + settle - t_lock) * 1e6)
+    return out, (t, vctrl, band_code(bits, vdd), lock / vdd, hold / vdd, t_off, off, t_bias)
 
 
 def plot(waves_, corner, figures, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    t, vctrl, band, lock, hold = waves_
-    fig, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 4.8), dpi=80)
+    t, vctrl, band, lock, hold, t_off, off, t_bias = waves_
+    fig, axes = plt.subplots(4, 1, sharex=True, figsize=(6.4, 6.0), dpi=80)
     axes[0].plot(t * 1e6, vctrl, lw=0.8)
     axes[0].set_ylabel("vctrl (V)")
     axes[1].step(t * 1e6, band, where="post", lw=0.8)
@@ -472,9 +529,22 @@ def plot(waves_, corner, figures, path):
     axes[2].plot(t * 1e6, hold, lw=0.8, ls="--", label="hold")
     axes[2].set_ylabel("logic")
     axes[2].legend(fontsize=7, loc="center left")
-    axes[2].set_xlabel("time (us)")
-    axes[0].set_title(f"Cold start, model with the real logic (d_cosim), corner {corner}: "
-                      f"{figures['cold_start_us']:.2f} us\npython3 -m athalf.bench model --plot",
+    # the edge offset, clipped to +-PLOT_OFFSET (before lock it spans +-2.5 ns)
+    shown = np.isfinite(off)
+    axes[3].plot(t_off[shown] * 1e6, np.clip(off[shown], -PLOT_OFFSET, PLOT_OFFSET) * 1e12, ".",
+                 ms=1.5)
+    if "cold_offset_final_ps" in figures:
+        for edge in (-1, 1):
+            axes[3].axhline(figures["cold_offset_final_ps"] + edge * SETTLE_BAND * 1e12, lw=0.6,
+                            color="k", ls=":")
+        axes[3].axvline(t_bias * 1e6 + figures["cold_settle_10ps_us"], lw=0.6, color="k", ls="--")
+    axes[3].set_ylim(-PLOT_OFFSET * 1.1e12, PLOT_OFFSET * 1.1e12)
+    axes[3].set_ylabel("fb - ref (ps)")
+    axes[3].set_xlabel("time (us)")
+    settled = (f", within {SETTLE_BAND * 1e12:g} ps from {figures['cold_settle_10ps_us']:.2f} us"
+               if "cold_settle_10ps_us" in figures else "")
+    axes[0].set_title(f"Cold start, model with the real logic (d_cosim), corner {corner}: lock at "
+                      f"{figures['cold_start_us']:.2f} us{settled}\npython3 -m athalf.bench model --plot",
                       fontsize=9)
     for a in axes:
         a.grid(alpha=0.3)
@@ -567,6 +637,15 @@ def main(folder, argv=()):
                    ("cold_time_points", cold["cold_time_points"]),
                    ("cold_newton_iterations", cold["cold_newton_iterations"]),
                    ("cold_cpu_s", cold["cold_cpu_s"]), ("cold_wall_s", cold["cold_wall_s"])))
+    if cold["cold_locked"]:
+        print(f"# the reference-to-feedback edge offset (fb - ref at the model PFD's edges) within "
+              f"{SETTLE_BAND * 1e12:g} ps of its mean over the run's last {COLD_SETTLED * 1e6:g} us "
+              "for the rest of the run, from bias_en's rise (model)")
+        print_figures((("cold_settle_10ps_us", cold["cold_settle_10ps_us"]),
+                       ("cold_settle_after_lock_us", cold["cold_settle_after_lock_us"]),
+                       ("cold_offset_final_ps", cold["cold_offset_final_ps"])))
+    else:
+        print("# no lock: the offset's settling is not measured (cold_settle_10ps_us not printed)")
     # the band the logic ends on against the nearest band (the bench's own table at park)
     f_park = band_park_frequencies(m)
     nearest = search.nearest(f_park)

@@ -712,3 +712,47 @@ def test_midway_notes_give_the_trials_and_no_figures():
     fig, notes = lb.output_figures(lb.Case("midway_off", 13 * US, info=START), ev, 13 * US)
     assert fig == {} and notes == ["trial windows (counts off 256): band 8 -10.67, band 4 +3.20, "
                                    "band 6 -2.13, band 7 +1.07; band 7 taken"]
+
+
+# ---------------------------------------------------------------- the phase at lock
+
+def test_sampler_thresholds_from_the_params_text():
+    text = "* x\n.param m_icp=1e-4 m_tau_lag=6.2e-11 m_tau_leadx=1\n.param m_tau_lead=5.5e-11\n"
+    assert lb.sampler_thresholds(text) == (6.2e-11, 5.5e-11)
+    assert lb.sampler_thresholds({"m_tau_lead": 5e-11, "m_tau_lag": 7e-11}) == (7e-11, 5e-11)
+    for bad in ("* nothing\n", ".param m_tau_lag=6e-11\n", ".param m_tau_lag=x m_tau_lead=5e-11\n",
+                ".param m_tau_lag=-6e-11 m_tau_lead=5e-11\n", ".param m_tau_lag=0 m_tau_lead=5e-11\n"):
+        with pytest.raises(lb.LogicBenchError):
+            lb.sampler_thresholds(bad)
+
+
+def test_in_phase_window_both_sides_and_not_swapped():
+    t_ref = np.arange(1, 11) * 5e-9
+    #            late: in, just in, out;   early: in, just in, out;  none near; far late, far early
+    off = np.array([30e-12, 69e-12, 71e-12, -30e-12, -49e-12, -51e-12, np.nan, 1e-9, -2e-9, 0.0])
+    t_fb = np.sort((t_ref + off)[np.isfinite(off)])
+    ok = lb.in_phase(t_ref, t_fb, 70e-12, 50e-12)
+    assert ok.tolist() == [True, True, False, True, True, False, False, False, False, True]
+    # the window swapped (70 early, 50 late) reads other edges out
+    assert lb.in_phase(t_ref, t_fb, 50e-12, 70e-12).tolist() == \
+        [True, False, False, True, True, True, False, False, False, True]
+
+
+def test_in_phase_garbled_fails():
+    t = np.arange(1, 5) * 5e-9
+    for args in ((t[::-1], t, 7e-11, 5e-11), (t, np.array([1e-9, np.nan]), 7e-11, 5e-11),
+                 (t, t, 0.0, 5e-11), (t, t, 7e-11, -5e-11)):
+        with pytest.raises(lb.LogicBenchError):
+            lb.in_phase(*args)
+
+
+def test_phase_run_counts_back_from_the_last_edge_before_t():
+    t_ref = np.arange(1, 11) * 5e-9
+    ok = np.array([1, 1, 0, 1, 1, 1, 0, 1, 1, 1], dtype=bool)
+    assert lb.phase_run(t_ref, ok, 50e-9) == 3
+    assert lb.phase_run(t_ref, ok, 36e-9) == 0          # the last edge at or before is out
+    assert lb.phase_run(t_ref, ok, 31e-9) == 3
+    assert lb.phase_run(t_ref, ok, 12e-9) == 2
+    assert lb.phase_run(t_ref, ok, 1e-9) == 0
+    with pytest.raises(lb.LogicBenchError):
+        lb.phase_run(t_ref, ok[:-1], 50e-9)

@@ -279,3 +279,108 @@ def test_model_runs_measure_the_neighbours_when_the_cold_start_ends_on_a_stand_i
     assert calls[3:] == [("measure", "blocks_wide", "loop", 1), ("step", "step_wide", "loop"),
                          ("cold", "cold_wide", "loop")]
     assert mb.full_bands({}) == list(range(16)) and mb.full_bands({"band_full": [7.0]}) == [7]
+
+
+# ---------------------------------------------------------------- the cold start's offset settling
+
+T_REF = 5e-9
+
+
+def decaying_offsets(start, final, tau=150e-9, t0=0.2e-6, n=1200):
+    """Offsets at reference edges every 5 ns: START until T0, then FINAL + (START - FINAL)
+    exp(-(t - T0)/TAU); and the settle time that a band of 10 ps must give (the first edge
+    after the last one out of the band)."""
+    t = np.arange(n) * T_REF + T_REF
+    y = np.where(t < t0, start, final + (start - final) * np.exp(-(t - t0) / tau))
+    return t, y
+
+
+@pytest.mark.parametrize("start,final", [(300e-12, 12e-12), (-300e-12, 12e-12),
+                                         (300e-12, -14e-12), (-250e-12, -14e-12)])
+def test_settle_to_mean_of_a_decay_from_either_side_to_either_sign(start, final):
+    t, y = decaying_offsets(start, final)
+    t0 = 0.1e-6
+    settle, mean = mb.settle_to_mean(t, y, t0, 10e-12, 1e-6)
+    assert mean == pytest.approx(final, abs=1e-15)
+    # |start - final| exp(-x / tau) = 10 ps, from 0.2 us on; settle counts from T0
+    expect = 0.2e-6 - t0 + 150e-9 * math.log(abs(start - final) / 10e-12)
+    assert settle == pytest.approx(expect, abs=T_REF)
+    # a band twice as wide settles tau ln 2 (104 ns) sooner: a factor of 2 shows
+    wide, _ = mb.settle_to_mean(t, y, t0, 20e-12, 1e-6)
+    assert settle - wide == pytest.approx(150e-9 * math.log(2), abs=T_REF)
+
+
+def test_settle_to_mean_counts_from_t0_and_is_zero_when_never_out():
+    t, y = decaying_offsets(300e-12, 0.0)
+    a, _ = mb.settle_to_mean(t, y, 0.1e-6, 10e-12, 1e-6)
+    b, _ = mb.settle_to_mean(t, y, 0.3e-6, 10e-12, 1e-6)
+    assert a - b == pytest.approx(0.2e-6, abs=1e-15)
+    # T0 before the first sample (the edges after bias_en): counted from T0 all the same
+    c, _ = mb.settle_to_mean(t[100:], y[100:], 0.1e-6, 10e-12, 1e-6)
+    assert c == pytest.approx(a, abs=1e-15)
+    flat = np.full(t.size, 5e-12)
+    assert mb.settle_to_mean(t, flat, 0.1e-6, 10e-12, 1e-6) == (0.0, pytest.approx(5e-12))
+
+
+def test_settle_to_mean_takes_an_edge_without_feedback_as_out():
+    t, y = decaying_offsets(300e-12, 0.0)
+    settle, _ = mb.settle_to_mean(t, y, 0.1e-6, 10e-12, 1e-6)
+    k = int(np.searchsorted(t, 0.1e-6 + settle)) + 50        # well after the decay's settling
+    y[k] = np.inf
+    later, _ = mb.settle_to_mean(t, y, 0.1e-6, 10e-12, 1e-6)
+    assert later == pytest.approx(t[k + 1] - 0.1e-6)
+
+
+def test_settle_to_mean_fails_on_a_run_that_never_settles():
+    t = np.arange(1200) * T_REF + T_REF
+    with pytest.raises(mb.ModelBenchError, match="not settled"):       # a ramp: no final value
+        mb.settle_to_mean(t, 40e-12 * t / 1e-6, 0.1e-6, 10e-12, 1e-6)      # 40 ps a us
+    y = np.zeros(t.size)
+    y[-30] = 50e-12                                                     # out inside the final span
+    with pytest.raises(mb.ModelBenchError, match="not settled"):
+        mb.settle_to_mean(t, y, 0.1e-6, 10e-12, 1e-6)
+    y = np.zeros(t.size)
+    y[-3] = -np.inf
+    with pytest.raises(mb.ModelBenchError, match="not settled"):
+        mb.settle_to_mean(t, y, 0.1e-6, 10e-12, 1e-6)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "unsorted", "t0_late", "t0_nan", "band",
+                                    "span", "few"])
+def test_settle_to_mean_fails_on_garbled_input(change):
+    t, y = decaying_offsets(300e-12, 0.0)
+    t0, band, span = 0.1e-6, 10e-12, 1e-6
+    if change == "nan":
+        y[100] = np.nan
+    elif change == "short":
+        y = y[:-1]
+    elif change == "unsorted":
+        t[[10, 11]] = t[[11, 10]]
+    elif change == "t0_late":
+        t0 = t[-1] - 0.5e-6
+    elif change == "t0_nan":
+        t0 = float("nan")
+    elif change == "band":
+        band = 0.0
+    elif change == "span":
+        span = -1e-6
+    elif change == "few":
+        span = 3 * T_REF
+    with pytest.raises(mb.ModelBenchError):
+        mb.settle_to_mean(t, y, t0, band, span)
+
+
+def test_cold_offsets_sign_and_an_edge_without_feedback():
+    t_ref = np.arange(1, 41) * T_REF
+    lag = np.where(np.arange(40) < 20, 40e-12, -25e-12)            # fb lags, then leads
+    t_fb = t_ref + lag
+    t_fb = np.delete(t_fb, 30)                                      # one fb edge missing
+    t_fb = np.insert(t_fb, 30, t_ref[30] + 2.6e-9)                  # one far off instead
+    times, off = mb.cold_offsets(t_ref, np.sort(t_fb), 8 * T_REF)
+    assert times[0] == pytest.approx(9 * T_REF) and times.size == 32
+    assert off[:11] == pytest.approx(np.full(11, 40e-12))
+    assert off[12] == pytest.approx(-25e-12)
+    # the edge at index 30 of t_ref (22 after 8 dropped) has a fb edge 2.6 ns away only
+    assert np.isinf(off[22]) and np.all(np.isfinite(np.delete(off, 22)))
+    with pytest.raises(Exception):
+        mb.cold_offsets(t_ref, [], 0.0)
