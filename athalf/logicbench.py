@@ -187,6 +187,26 @@ BAND_TOL = 0                     # codes: band found against the search rule's (
 SPLIT = 2.0                      # counts: the nearer of two is certain at this distance split
 SPLIT_ABOVE = 1.0                # counts: the code above, farther, is never taken at this split
 T_JUMP = 10.0e-6                 # relock: reference jump
+SWITCH_GAP = 0.2                 # a reference change: the new source's first rise after t_on
+PHASE_JUMP = 0.25                # phase_jump: the reference 90 degrees (a quarter period) later
+T_PJUMP = 10.0e-6                # phase_jump: when
+T_PHASE_LOSS = 0.1e-6            # lock falls within this of the phase leaving the sampler's
+                                 # window (the logic's header: about 70 ns, two fb200 edges and
+                                 # two to three clk cycles)
+T_PHASE_RELOCK = 3e-6            # phase_jump: lock again within this of its fall
+N_PHASE = 32                     # the logic's N_PHASE: fb200 edges in a row with pok high for
+                                 # lock (tests/test_logicbench.py holds it to rtl/athalf_ctrl.sv)
+T_TRACK_S = 16 * 32 / 50e6       # the logic's TRACK time-out, T_TRACK windows of N_LOCK clk
+                                 # cycles: 10.24 us
+MAX_TRIES = 3                    # the logic's searches without a lasting lock before FAIL
+T_PARK_S = 55 / 50e6             # the logic's PARK, 1.10 us
+T_CLOSE_4 = 7.74e-6              # the logic's header: the loop closes this long after the
+T_CLOSE_5 = 9.14e-6              # release with four search windows, and with the fifth
+T_CLOSE_0 = 2.14e-6              # ... of which the reset's synchroniser, BIAS and PARK
+T_STATE = 0.1e-6                 # a state's time from the header's figure within this
+EDGE_COUNT = 1.0                 # edge_code0 / edge_code15: the end band this many counts
+                                 # (ideal, 0.39 % each) inside 2.40 GHz at the park voltage
+QUARTER = 0.25                   # pump_quarter: the pump's current factor
 JUMP = 0.06                      # relock: the new 12-fold reference above the band's top
 MISS = 0.002                     # out_of_reach: band 15 at 0.40 V this far above 2.40 GHz
 T_WRITE = 0.3e-6                 # override, bypass: register writes
@@ -196,6 +216,7 @@ T_DCC = 1e-6                     # dcc_en up within this of lock
 T_KNOWN = 100e-9                 # outputs known from this after the release
 T_BIAS = 200e-9                  # bias_en up within this of the release
 T_APPLY = 100e-9                 # a write's effect within this
+T_CLK = 20e-9                    # clk50's period
 T_CLOSE = 3e-6                   # override: loop closed within this of the release
 # reference edges: the model runs' own (athalf.behaviour.M_REF_EDGE, 5 ps). The model's PFD reads
 # only ref's crossing, which its pacer steps through finely: over a 50 ps edge that took
@@ -221,11 +242,15 @@ T_BIAS_EDGE = (150e-9, 150.5e-9)
 # a digital node with exact event times), written to the VCD beside the logic's nodes: the
 # oscillator's frequency is N_DIV over its period
 FB_NODE = "xm.dfb"
+REF_NODE = "xm.dref"             # the reference as the model's PFD (and its sampler) reads it
 W_SEARCH = search.N_WINDOW / search.F_CLK   # a search window, 1.28 us
 
 # Addresses and the order of the cosim wrapper's vectors (rtl/athalf_ctrl_cosim.sv).
 A_CTRL, A_TRIM, A_STATUS, A_COUNT = 0, 1, 2, 3
-IN_VEC = ["rst", "clk", "fb", "fb200", "we", "a1", "a0"] + [f"d{k}" for k in range(7, -1, -1)]
+IN_VEC = ["rst", "clk", "fb", "fb200", "pok", "we", "a1", "a0"] + [f"d{k}" for k in range(7, -1, -1)]
+# the deck's analog nodes that the adc_bridge reads into IN_VEC, in its order (pok: the
+# model's lock sampler)
+ADC_IN = "rst clk50 fb50 fb200 pok we a1 a0 d7 d6 d5 d4 d3 d2 d1 d0"
 OUT_VEC = (["bias_en", "hold", "b3", "b2", "b1", "b0", "t2", "t1", "t0", "dcc_en", "lock",
             "cal_fail"] + [f"r{k}" for k in range(7, -1, -1)])
 TO_MODEL = ["bias_en", "hold", "dcc_en", "b0", "b1", "b2", "b3", "t0", "t1", "t2"]
@@ -242,6 +267,7 @@ class Case:
     ref: list = field(default_factory=lambda: [(0.0, F_REF)])   # (from time, frequency)
     writes: list = field(default_factory=list)                  # (time, addr, data)
     scale: float = 1.0                                          # band table scale
+    icp: float = 1.0                                            # pump current's factor
     info: dict = field(default_factory=dict)                    # what the checks need
 
 
@@ -454,13 +480,18 @@ def register_pwls(writes, vdd):
 
 
 def reference_switches(ref):
-    """The reference's sources for a schedule REF of (time, frequency): a list of
-    (frequency, delay, t_on, t_off) a source, t_off None for the last. Each change waits for
-    the old source's next low half and takes place in its middle (t_on of the new source);
-    the new source rises 0.2 old periods later, so that the switch never cuts an edge."""
+    """The reference's sources for a schedule REF of (time, frequency) or (time, frequency,
+    gap): a list of (frequency, delay, t_on, t_off) a source, t_off None for the last. Each
+    change waits for the old source's next low half and takes place in its middle (t_on of
+    the new source); the new source rises GAP old periods later (SWITCH_GAP = 0.2 unless
+    given), so that the switch never cuts an edge. The old source's next edge would have come
+    0.25 old periods after t_on: a gap of 0.25 + x delays the reference by x of its period
+    (x = PHASE_JUMP, 90 degrees, in the phase_jump case)."""
     out = []
-    for k, (start, freq) in enumerate(ref):
-        if freq <= 0 or (k and start <= ref[k - 1][0]):
+    for k, entry in enumerate(ref):
+        start, freq = entry[:2]
+        gap = entry[2] if len(entry) > 2 else SWITCH_GAP
+        if freq <= 0 or (k and start <= ref[k - 1][0]) or not 0 <= gap < 0.75:
             raise LogicBenchError(f"reference schedule {ref}")
         delay = t_on = 0.0
         if k:
@@ -469,7 +500,7 @@ def reference_switches(ref):
             n = math.floor((start - d_old) / period)
             t_on = d_old + n * period + 0.75 * period
             out[-1] = (f_old, d_old, on_old, t_on)
-            delay = t_on + 0.2 * period
+            delay = t_on + gap * period
         out.append((freq, delay, t_on, None))
     return out
 
@@ -531,13 +562,13 @@ def deck(case, header, netlist, params, vdd):
         f".model lb_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
         f".model lb_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=100p t_fall=100p)",
         cosim_model("lb_ctrl", SO),
-        "aadc [rst clk50 fb50 fb200 we a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] [" + d_in + "] lb_adc",
+        f"aadc [{ADC_IN}] [{d_in}] lb_adc",
         f"actrl [{d_in}] [{d_out}] null lb_ctrl",
         "adac [" + " ".join(f"d_{n}" for n in TO_MODEL) + "] [" + " ".join(f"o_{n}" for n in TO_MODEL)
         + "] lb_dac",
     ]
     lines += [f"rlogic_{n} o_{n} {n} 1k" for n in TO_MODEL]
-    vcd_nodes = " ".join([f"d_{n}" for n in ["rst"] + OUT_VEC] + [FB_NODE])
+    vcd_nodes = " ".join([f"d_{n}" for n in ["rst"] + OUT_VEC] + [FB_NODE, REF_NODE])
     lines += [
         ".option method=trap",
         f".tran {TMAX:g} {case.tstop:.12g} 0 {TMAX:g}",
@@ -614,6 +645,11 @@ def highs(changes, t_end):
     if start is not None:
         out.append((start, t_end))
     return out
+
+
+def lows(changes, t_end):
+    """The intervals (start, end) over which a node is 0, up to T_END."""
+    return highs([(t, "1" if v == "0" else "0") for t, v in changes], t_end)
 
 
 def rises(changes):
@@ -707,12 +743,12 @@ def wrapper_deck(vdd=1.8):
     lines = ["* athalf_ctrl_cosim's bit order in d_cosim",
              f"vclk clk50 0 pulse(0 {vdd:g} 10n 0.1n 0.1n 9.9n 20n)",
              f"vfb fb50 0 pulse(0 {vdd:g} 3n 0.1n 0.1n 9.6n 19.4n)",
-             f"vfb200 fb200 0 pulse(0 {vdd:g} 1n 0.1n 0.1n 2.325n 4.85n)",
+             f"vfb200 fb200 0 pulse(0 {vdd:g} 1n 0.1n 0.1n 2.325n 4.85n)", "vpok pok 0 0",
              f"vrst rst 0 {pwl([(0.0, 0), (105e-9, 1)], vdd)}"]
     lines += [f"v{name} {name} 0 {text}" for name, text in regs.items()]
     lines += [f".model lb_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
               cosim_model("lb_ctrl", SO),
-              "aadc [rst clk50 fb50 fb200 we a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] [" + d_in + "] lb_adc",
+              f"aadc [{ADC_IN}] [{d_in}] lb_adc",
               f"actrl [{d_in}] [{d_out}] null lb_ctrl",
               ".tran 1n 600n",
               ".control", "run",
@@ -813,10 +849,55 @@ def _first(times, after=-1.0):
     return min(times) if times else None
 
 
-def judge(case, events, t_end):
-    """All checks of CASE on its EVENTS: (list of (name, passed, detail), figures dict)."""
+def final_state(events, t_end):
+    """The sequencer's state at T_END as the outputs show it: FAIL (cal_fail and hold high),
+    LOCKED (lock high), TRACK (hold low, lock low: the loop closed) or PARK/SEARCH (hold high,
+    no cal_fail); None when an output is unknown."""
+    v = {n: value_at(events[n], t_end) for n in ("lock", "hold", "cal_fail")}
+    if any(x not in "01" for x in v.values()):
+        return None
+    if v["cal_fail"] == "1":
+        return "FAIL" if v["hold"] == "1" and v["lock"] == "0" else "cal_fail with hold or lock wrong"
+    if v["lock"] == "1":
+        return "LOCKED" if v["hold"] == "0" else "lock with hold high"
+    return "TRACK" if v["hold"] == "0" else "PARK/SEARCH"
+
+
+def lock_figures(events, t_end, window):
+    """What lock did: (figures, comment) with lock_rises and lock_falls (counts),
+    lock_final, cal_fail_final and hold_final (0 or 1 at T_END), phase_run_min (the fewest
+    reference edges in a row inside the sampler's WINDOW (tau_lag, tau_lead) up to a lock
+    rise, over the rises; None without one) and the runs at every rise."""
+    up, down = rises(events["lock"]), falls(events["lock"])
+    ok = in_phase(rises(events["ref"]), rises(events["fb"]), *window) if up else None
+    t_ref = rises(events["ref"])
+    runs = [phase_run(t_ref, ok, t) for t in up]
+    fig = {"lock_rises": len(up), "lock_falls": len(down),
+           "lock_final": int(value_at(events["lock"], t_end) == "1"),
+           "cal_fail_final": int(value_at(events["cal_fail"], t_end) == "1"),
+           "hold_final": int(value_at(events["hold"], t_end) == "1"),
+           "phase_run_min": min(runs) if runs else None}
+    note = (f"lock rose at {[round((t - T_RST) * 1e6, 3) for t in up]} us after the release "
+            f"(reference edges in phase up to each rise: {runs}), fell at "
+            f"{[round((t - T_RST) * 1e6, 3) for t in down]} us; at the end lock "
+            f"{fig['lock_final']}, hold {fig['hold_final']}, cal_fail {fig['cal_fail_final']}, "
+            f"state {final_state(events, t_end)}")
+    return fig, note, runs
+
+
+def judge(case, events, t_end, window):
+    """All checks of CASE on its EVENTS with the lock sampler's WINDOW (tau_lag, tau_lead, s):
+    (list of (name, passed, detail), figures dict). The figures include lock_figures'; their
+    comment is fig["lock_note"]."""
     checks = common_checks(events, case, t_end)
-    fig = {}
+    lock_fig, note, runs = lock_figures(events, t_end, window)
+    fig = dict(lock_fig)
+    fig["lock_note"] = note
+    short = [(round((t - T_RST) * 1e6, 3), n) for t, n in zip(rises(events["lock"]), runs) if n < N_PHASE]
+    checks.append(("lock_in_phase", not short,
+                   f"every rise after {N_PHASE} or more reference edges in a row inside "
+                   f"-{window[1] * 1e12:.1f}..+{window[0] * 1e12:.1f} ps" if not short else
+                   f"rises (us, edges in phase) {short}, under {N_PHASE}"))
     info = case.info
     lock_up = rises(events["lock"])
     lock_dn = falls(events["lock"])
@@ -830,11 +911,15 @@ def judge(case, events, t_end):
     def add(check, ok, detail):
         checks.append((check, bool(ok), detail))
 
-    if name in ("cold_start", "relock", "override", "bypass", "midway", "midway_off"):
+    if name in ("cold_start", "relock", "override", "bypass", "midway", "midway_off", "phase_jump",
+                "edge_code0", "edge_code15"):
         add("lock_in_time", first is not None and first - T_RST <= T_COLD,
             f"{fig['lock_us']:.3f} us" if first is not None else "no lock")
         add("no_cal_fail", not fail_up, "ok" if not fail_up else f"cal_fail at {fail_up[0] * 1e6:.3f} us")
-    if name in ("cold_start", "bypass", "relock", "midway", "midway_off"):
+    if name in ("pump_quarter",):
+        add("no_cal_fail", not fail_up, "ok" if not fail_up else f"cal_fail at {fail_up[0] * 1e6:.3f} us")
+    if name in ("cold_start", "bypass", "relock", "midway", "midway_off", "phase_jump", "edge_code0",
+                "edge_code15", "pump_quarter"):
         band = word(events, ["b3", "b2", "b1", "b0"], first) if first is not None else None
         fig["band"] = band
         fig["band_search"] = info["search"]
@@ -844,7 +929,7 @@ def judge(case, events, t_end):
         add("band_near", band_ok(band, info["bands"]),
             f"band {band} at lock, the search rule's {info['bands']}, the table's nearest {info['nearest']}"
             + (f" (counts off 256: {info['offsets']})" if "offsets" in info else ""))
-    if name == "cold_start":
+    if name in ("cold_start", "edge_code0", "edge_code15", "pump_quarter"):
         add("lock_held", first is not None and not [t for t in lock_dn if t > first],
             f"falls at {[round(t * 1e6, 3) for t in lock_dn]}")
         d = _first(dcc_up, first) if first is not None else None
@@ -853,17 +938,34 @@ def judge(case, events, t_end):
         add("dcc_after_lock", d is not None and d - first <= T_DCC,
             f"{fig['dcc_delay_ns']:.0f} ns" if d is not None else "dcc_en never up")
         add("hold_low_at_end", value_at(events["hold"], t_end) == "0", value_at(events["hold"], t_end))
-    if name == "relock":
+    if name in ("relock", "phase_jump"):
+        # relock: the jump takes the phase out of the sampler's window at once (the new
+        # reference's first edge comes 0.05 of a period early, and then 6 % a cycle more);
+        # phase_jump: the reference 90 degrees later. Lock falls on the phase flag within
+        # T_PHASE_LOSS (a loss by definition)
         tj = info["t_jump"]
         add("locked_before_jump", first is not None and first < tj, "ok" if first is not None else "no lock")
         loss = _first(lock_dn, tj)
         if loss is not None:
             fig["loss_us"] = (loss - tj) * 1e6
-        add("loss_detected", loss is not None and loss - tj <= T_LOSS,
+        add("loss_detected", loss is not None and loss - tj <= T_PHASE_LOSS,
             f"{fig['loss_us']:.3f} us after the jump" if loss is not None else "lock never fell")
         again = _first(lock_up, loss) if loss is not None else None
         if again is not None:
             fig["relock_us"] = (again - loss) * 1e6
+    if name == "relock":
+        # the loop stays closed (TRACK), then the slip sum (which runs on in TRACK after a
+        # first lock) restarts the search at PARK, and lock returns on the new band
+        park = _first(rises(events["hold"]), tj)
+        if park is not None:
+            fig["search_again_us"] = (park - tj) * 1e6
+        add("closed_at_loss", loss is not None and value_at(events["hold"], loss + 2 * T_CLK) == "0",
+            f"hold {value_at(events['hold'], loss + 2 * T_CLK)} two clk cycles after the fall"
+            if loss is not None else "no loss")
+        add("search_again", park is not None and park - tj <= T_LOSS,
+            f"hold up (PARK) {fig['search_again_us']:.3f} us after the jump" if park is not None
+            else "hold never up again: no new search")
+        if again is not None:
             fig["band_after"] = word(events, ["b3", "b2", "b1", "b0"], again)
             fig["band_after_nearest"] = info["nearest_after"]
             fig["band_after_search"] = info["search_after"]
@@ -875,6 +977,52 @@ def judge(case, events, t_end):
             f"band {fig.get('band_after')}, the search rule's {info['bands_after']}, "
             f"the table's nearest {info['nearest_after']}")
         add("dcc_en_at_end", value_at(events["dcc_en"], t_end) == "1", value_at(events["dcc_en"], t_end))
+    if name == "phase_jump":
+        # the loop stays closed on its band (TRACK, no search, no slip: a quarter of a
+        # reference cycle is 1/16 of an fb50 cycle) and relocks in phase
+        holds = [t for t, v in events["hold"] if t > tj and v != "0"]
+        changes = [(t, b) for t, b in band_changes(events) if t > tj]
+        add("loop_stays_closed", value_at(events["hold"], tj) == "0" and not holds and not changes,
+            "hold low and the band unchanged to the end" if not holds and not changes else
+            f"hold up at {[round(t * 1e6, 3) for t in holds[:3]]} us, band changes {changes[:3]}")
+        add("relock_in_phase", again is not None and again - loss <= T_PHASE_RELOCK,
+            f"{fig['relock_us']:.3f} us after the fall" if again is not None else "no relock")
+        add("lock_at_end", value_at(events["lock"], t_end) == "1", value_at(events["lock"], t_end))
+        add("dcc_en_at_end", value_at(events["dcc_en"], t_end) == "1", value_at(events["dcc_en"], t_end))
+    if name in ("edge_code0", "edge_code15"):
+        # the bank's ends: the search ends on the end code; code 0 by the fifth window (the
+        # slowest search: the loop closes at T_CLOSE_5, the logic's header), code 15 by four
+        close = _first(falls(events["hold"]), T_RST)
+        if close is not None:
+            fig["close_us"] = (close - T_RST) * 1e6
+        add("close_on_time", close is not None and abs(close - T_RST - info["t_close"]) <= T_STATE,
+            f"loop closed at {fig['close_us']:.3f} us (the header's {info['t_close'] * 1e6:.2f})"
+            if close is not None else "loop never closed")
+        add("end_code", fig.get("band") == info["code"], f"band {fig.get('band')}, want {info['code']}")
+    if name == "pump_quarter":
+        add("locks", first is not None, f"{fig['lock_us']:.3f} us" if first is not None else "no lock")
+        add("ends_locked", final_state(events, t_end) == "LOCKED", str(final_state(events, t_end)))
+    if name == "pump_dead":
+        # pok never high: no lock; TRACK times out after T_TRACK_S MAX_TRIES times (a search
+        # between), then FAIL with cal_fail (the logic's header: 51.85 us after the release
+        # with searches of four windows)
+        add("never_lock", not lock_up, "ok" if not lock_up else f"lock at {lock_up[0] * 1e6:.3f} us")
+        add("never_dcc", not dcc_up, "ok" if not dcc_up else f"dcc_en at {dcc_up[0] * 1e6:.3f} us")
+        tracks = [(a, b) for a, b in lows(events["hold"], t_end) if a > T_RST]
+        spans = [round((b - a) * 1e6, 3) for a, b in tracks]
+        fig["track_spans"] = len(tracks)
+        add("track_times_out", len(tracks) == MAX_TRIES
+            and all(abs(b - a - T_TRACK_S) <= T_STATE for a, b in tracks),
+            f"TRACK (hold low) {len(tracks)} times for {spans} us, want {MAX_TRIES} of "
+            f"{T_TRACK_S * 1e6:.2f}")
+        f = _first(fail_up)
+        if f is not None:
+            fig["fail_us"] = (f - T_RST) * 1e6
+        add("fail_on_time", f is not None and abs(f - T_RST - info["t_fail"]) <= T_STATE,
+            f"cal_fail at {fig['fail_us']:.3f} us (the header's {info['t_fail'] * 1e6:.2f})"
+            if f is not None else "cal_fail never up")
+        add("ends_in_fail", final_state(events, t_end) == "FAIL" and f is not None
+            and not [t for t in falls(events["cal_fail"]) if t > f], str(final_state(events, t_end)))
     if name == "override":
         want = info["band"]
         after = [(t, b) for t, b in band_changes(events) if t >= info["t_write"] + T_APPLY]
@@ -1062,6 +1210,46 @@ def cases(measured):
     out.append(Case("cal_fail_high", 8.2e-6, scale=scale_for(table, low=False), info={"band": 15}))
     out.append(Case("cal_fail_low", 9.6e-6, scale=scale_for(table, low=True), info={"band": 0}))
     out.append(Case("cal_fail_reach", 8.2e-6, scale=scale_out_of_reach(table), info={"band": 15}))
+    # the reference 90 degrees later at T_PJUMP: lock falls, the loop stays closed and relocks
+    pref = [(0.0, F_REF), (T_PJUMP, F_REF, 0.25 + PHASE_JUMP)]
+    out.append(Case("phase_jump", 13.5e-6, ref=pref,
+                    info=dict(start, t_jump=reference_switches(pref)[1][1])))
+    # the bank's two ends: code 0 (every trial fails, the fifth window: the slowest search)
+    # and code 15 (every trial keeps its bit)
+    for name, code, sign in (("edge_code0", 0, -1), ("edge_code15", 15, +1)):
+        factor = scale_end(f_park, code, sign * EDGE_COUNT)
+        e_rule, e_bands = search_bands(f_park * factor)
+        out.append(Case(name, 12.2e-6, scale=factor,
+                        info={"nearest": nearest_band(table * factor, vpts, park, TARGET),
+                              "search": e_rule.code, "bands": e_bands, "code": code,
+                              "t_close": T_CLOSE_5 if code == 0 else T_CLOSE_4,
+                              "split": count_split(f_park * factor),
+                              "offsets": pair_offsets(f_park * factor)}))
+    # the pump dead: no lock ever; TRACK times out MAX_TRIES times, then FAIL
+    t_fail = T_CLOSE_4 + MAX_TRIES * T_TRACK_S + (MAX_TRIES - 1) * (T_PARK_S + T_CLOSE_4 - T_CLOSE_0)
+    out.append(Case("pump_dead", t_fail + T_RST + 0.6e-6, icp=0.0,
+                    info=dict(start, t_fail=t_fail)))
+    # a quarter of the pump's current: a slower loop that locks later
+    out.append(Case("pump_quarter", 17.5e-6, icp=QUARTER, info=dict(start)))
+    return out
+
+
+def scale_end(f_park, code, counts, target=TARGET):
+    """edge_code0 / edge_code15: the factor that puts band CODE's frequency at the park
+    voltage COUNTS ideal search counts off TARGET (negative: below it), F_PARK the 16 bands'
+    frequencies there."""
+    f = np.asarray(f_park, dtype=float)
+    if f.shape != (16,) or not np.all(np.isfinite(f)) or np.any(f <= 0) or not 0 <= code <= 15:
+        raise LogicBenchError(f"band {code} of park frequencies of shape {f.shape}")
+    return float(target * (1 + counts / search.COUNT_NOMINAL) / f[code])
+
+
+def case_measured(measured, case):
+    """MEASURED as CASE runs the model on it: the band table scaled by case.scale, the pump's
+    current (icp_gain_a) by case.icp."""
+    out = scaled(measured, case.scale) if case.scale != 1.0 else measured
+    if case.icp != 1.0:
+        out = dict(out, icp_gain_a=float(out["icp_gain_a"]) * case.icp)
     return out
 
 
@@ -1103,11 +1291,12 @@ def run_case(case, folder, header, netlist, params, vdd):
         raise LogicBenchError(f"case {case.name}: no VCD written")
     events = parse_vcd(path.read_text())
     missing = [f"d_{n}" for n in ["rst"] + OUT_VEC if f"d_{n}" not in events]
-    missing += [FB_NODE] if FB_NODE not in events else []
+    missing += [n for n in (FB_NODE, REF_NODE) if n not in events]
     if missing:
         raise LogicBenchError(f"case {case.name}: VCD lacks {', '.join(missing)}")
     out = {n: events[f"d_{n}"] for n in ["rst"] + OUT_VEC}
     out["fb"] = events[FB_NODE]
+    out["ref"] = events[REF_NODE]
     return out, time.time() - start, cpu
 
 
@@ -1147,16 +1336,20 @@ def main(folder, argv=(), inputs=None):
     # one case at a time, each one ngspice run on one thread in its own folder, judged and
     # printed as it ends
     cpu_all = 0.0
+    lock_at = {}
     for case in todo:
         print(f"# phase: case {case.name}, {case.tstop * 1e6:.1f} us")
         sys.stdout.flush()
-        params = make_params(scaled(measured, case.scale) if case.scale != 1.0 else measured)
+        params = make_params(case_measured(measured, case))
         try:
+            window = sampler_thresholds(params)
             events, wall, cpu = run_case(case, folder, header, netlist, params, vdd)
+            checks, fig = judge(case, events, case.tstop, window)
         except (ngspice.NgspiceError, LogicBenchError) as error:
             print(f"Error: logic: case {case.name}: {error}")
             return 1
-        checks, fig = judge(case, events, case.tstop)
+        print(f"# {case.name}: {fig.pop('lock_note')}")
+        lock_at[case.name] = fig.get("lock_us")
         try:
             out_fig, notes = output_figures(case, events, case.tstop)
         except LogicBenchError as error:
@@ -1180,9 +1373,18 @@ def main(folder, argv=(), inputs=None):
                 print(f"{case.name}_{key} = {int(value)}")
         if case.scale != 1.0:
             print(f"{case.name}_scale = {case.scale:.6g}")
+        if case.icp != 1.0:
+            print(f"{case.name}_icp_factor = {case.icp:.6g}")
         print(f"{case.name}_wall_s = {wall:.1f}")
         print(f"{case.name}_cpu_s = {cpu:.1f}")
         sys.stdout.flush()
+    # the slower pump's lock against the cold start's
+    if lock_at.get("pump_quarter") is not None and lock_at.get("cold_start") is not None:
+        print(f"pump_quarter_lock_delay_us = {lock_at['pump_quarter'] - lock_at['cold_start']:.6g}")
+    else:
+        print("# pump_quarter_lock_delay_us: unknown (a lock missing: the cases' checks count it)")
+    print(f"# time to lock against the specification's {T_COLD * 1e6:g} us (row 7): " + ", ".join(
+        f"{name} {t:.3f} us" if t is not None else f"{name} none" for name, t in lock_at.items()))
     print(f"cases = {ran}")
     print(f"failures = {failures}")
     print(f"cases_cpu_s = {cpu_all:.1f}")

@@ -437,9 +437,11 @@ def cold_deck(measured, so_path, vdd):
         f".model m_ldac dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100e-12 t_fall=100e-12)",
         ".model m_lzero d_pulldown",
         f'.model m_ctrl d_cosim simulation="{so}" delay={COSIM_DELAY:g}',
-        "alin [rst_n clk50 fb50 fb200] [drst dclk dfb50 dfb200] m_ladc",
+        # in_vec = {rst_n, clk, fb50, fb200, pok, we, addr, wdata} (rtl/athalf_ctrl_cosim.sv):
+        # pok from the model's lock sampler, the register inputs held at 0
+        "alin [rst_n clk50 fb50 fb200 pok] [drst dclk dfb50 dfb200 dpok] m_ladc",
         "alz dz m_lzero",
-        "actrl [drst dclk dfb50 dfb200 dz dz dz dz dz dz dz dz dz dz dz]",
+        "actrl [drst dclk dfb50 dfb200 dpok dz dz dz dz dz dz dz dz dz dz dz]",
         "+ [dbias dhold db3 db2 db1 db0 dt2 dt1 dt0 ddcc dlock dcal dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0]",
         "+ null m_ctrl",
         "alout [dbias dhold db3 db2 db1 db0 dt2 dt1 dt0 ddcc dlock dcal]",

@@ -59,12 +59,32 @@ def bits(changes, width):
     return [out[k] for k in names]
 
 
+WINDOW = (70e-12, 50e-12)       # the sampler's window in these tests: 70 ps late, 50 ps early
+T_REF = 5e-9
+
+
+def judge(case, ev, t_end, window=WINDOW):
+    return lb.judge(case, ev, t_end, window)
+
+
+def edge_events(t_end, phase=((0.0, 20e-12),)):
+    """The model PFD's ref and fb: ref rising every 5 ns, fb rising PHASE's offset after it
+    (PHASE [(from time, fb - ref)]); {"ref": changes, "fb": changes}."""
+    t_ref = np.arange(1, int(t_end / T_REF)) * T_REF
+    off = np.array([[o for t0, o in phase if t0 <= t][-1] for t in t_ref])
+    out = {}
+    for name, rise in (("ref", t_ref), ("fb", np.sort(t_ref + off))):
+        out[name] = [(0.0, "0")] + [x for t in rise for x in ((float(t), "1"), (float(t) + T_REF / 2, "0"))]
+    return out
+
+
 def events(band, lock, dcc, fail=((0.0, 0),), hold=((0.0, 1), (7.8 * US, 0)), trim=((0.0, 4),),
-           bias=((0.0, 0), (150e-9, 1)), status_at=None, end=13 * US):
+           bias=((0.0, 0), (150e-9, 1)), status_at=None, end=13 * US, phase=((0.0, 20e-12),)):
     """A full set of the logic's events from step lists [(t, value)]; the STATUS register
     (reg_rdata) is made from the other outputs at STATUS_AT (the end when None) unless it is
-    given as an int there."""
-    ev = {"rst": [(0.0, "0"), (lb.T_RST, "1")]}
+    given as an int there; ref and fb from edge_events with PHASE (in the sampler's window
+    throughout unless given)."""
+    ev = {"rst": [(0.0, "0"), (lb.T_RST, "1")], **edge_events(end, phase)}
     for name, steps in (("bias_en", bias), ("hold", hold), ("dcc_en", dcc), ("lock", lock),
                         ("cal_fail", fail)):
         ev[name] = [(t, str(v)) for t, v in steps]
@@ -100,7 +120,7 @@ def cold(**kw):
 
 def test_cold_start_known_answer_passes():
     case = lb.Case("cold_start", 13 * US, info=START)
-    checks, fig = lb.judge(case, cold(), case.tstop)
+    checks, fig = judge(case, cold(), case.tstop)
     assert failed(checks) == []
     assert fig["lock_us"] == pytest.approx(9.0)
     assert fig["band"] == 7 and fig["band_nearest"] == 7
@@ -124,7 +144,7 @@ def test_cold_start_known_answer_passes():
 ])
 def test_cold_start_misses_are_caught(kw, fails):
     case = lb.Case("cold_start", 13 * US, info=START)
-    checks, fig = lb.judge(case, cold(**kw), case.tstop)
+    checks, fig = judge(case, cold(**kw), case.tstop)
     assert failed(checks) == fails
     assert fig["checks_failed"] == len(fails)
 
@@ -134,56 +154,73 @@ def test_band_one_code_off_fails_both_sides():
     assert lb.BAND_TOL == 0
     case = lb.Case("cold_start", 13 * US, info=START)
     for b in (6, 8):
-        checks, _ = lb.judge(case, cold(band=COLD_BAND[:-1] + [(6.3 * US, b)]), case.tstop)
+        checks, _ = judge(case, cold(band=COLD_BAND[:-1] + [(6.3 * US, b)]), case.tstop)
         assert failed(checks) == ["band_near"]
 
 
 def test_band_of_a_near_tie_passes_either_code():
     case = lb.Case("cold_start", 13 * US, info={"nearest": 7, "search": 7, "bands": [7, 8]})
     for b, fails in ((7, []), (8, []), (6, ["band_near"]), (9, ["band_near"])):
-        checks, fig = lb.judge(case, cold(band=COLD_BAND[:-1] + [(6.3 * US, b)]), case.tstop)
+        checks, fig = judge(case, cold(band=COLD_BAND[:-1] + [(6.3 * US, b)]), case.tstop)
         assert failed(checks) == fails and fig["band"] == b and fig["band_search"] == 7
 
 
 def test_unknown_output_is_caught():
     ev = cold()
     ev["hold"] = ev["hold"] + [(10 * US, "x"), (10.1 * US, "0")]
-    checks, _ = lb.judge(lb.Case("cold_start", 13 * US, info=START), ev, 13 * US)
+    checks, _ = judge(lb.Case("cold_start", 13 * US, info=START), ev, 13 * US)
     assert failed(checks) == ["outputs_known"]
 
 
 def relock(**kw):
-    args = dict(band=COLD_BAND + [(13.5 * US, 8), (15 * US, 4), (16.4 * US, 2), (17.8 * US, 3)],
-                lock=[(0.0, 0), (9.1 * US, 1), (12.5 * US, 0), (21.0 * US, 1)],
-                dcc=[(0.0, 0), (9.12 * US, 1), (12.5 * US, 0), (21.02 * US, 1)],
-                hold=[(0.0, 1), (7.8 * US, 0), (12.5 * US, 1), (19.2 * US, 0)], end=25 * US)
+    # the jump at 11.5 us: lock falls on the phase 60 ns later, the loop stays closed until the
+    # slip sum restarts the search at 12.78 us (hold up), the search ends at 19.2 us
+    args = dict(band=COLD_BAND + [(13.9 * US, 8), (15.3 * US, 4), (16.7 * US, 2), (18.1 * US, 3)],
+                lock=[(0.0, 0), (9.1 * US, 1), (11.56 * US, 0), (21.0 * US, 1)],
+                dcc=[(0.0, 0), (9.12 * US, 1), (11.56 * US, 0), (21.02 * US, 1)],
+                hold=[(0.0, 1), (7.8 * US, 0), (12.78 * US, 1), (19.2 * US, 0)], end=25 * US,
+                phase=[(0.0, 20e-12), (11.5 * US, 300e-12), (20.5 * US, 20e-12)])
     args.update(kw)
     return events(**args)
 
 
+RELOCK = dict(START, t_jump=11.5 * US, nearest_after=3, search_after=3, bands_after=[3])
+
+
 def test_relock_known_answer():
-    case = lb.Case("relock", 25 * US, info=dict(START, t_jump=11.5 * US, nearest_after=3,
-                                                      search_after=3, bands_after=[3]))
-    checks, fig = lb.judge(case, relock(), case.tstop)
+    case = lb.Case("relock", 25 * US, info=RELOCK)
+    checks, fig = judge(case, relock(), case.tstop)
     assert failed(checks) == []
-    assert fig["loss_us"] == pytest.approx(1.0)
-    assert fig["relock_us"] == pytest.approx(8.5)
+    assert fig["loss_us"] == pytest.approx(0.06)
+    assert fig["search_again_us"] == pytest.approx(1.28)
+    assert fig["relock_us"] == pytest.approx(21.0 - 11.56)
     assert fig["band_after"] == 3
+    assert fig["lock_rises"] == 2 and fig["lock_falls"] == 1 and fig["lock_final"] == 1
 
 
 def test_relock_misses_are_caught():
-    case = lb.Case("relock", 25 * US, info=dict(START, t_jump=11.5 * US, nearest_after=3,
-                                                      search_after=3, bands_after=[3]))
+    case = lb.Case("relock", 25 * US, info=RELOCK)
     ev = relock(lock=[(0.0, 0), (9.1 * US, 1)], dcc=[(0.0, 0), (9.12 * US, 1)])
-    assert failed(lb.judge(case, ev, case.tstop)[0]) == ["band_after_near", "loss_detected",
-                                                         "relock_in_time"]
+    assert failed(judge(case, ev, case.tstop)[0]) == ["band_after_near", "closed_at_loss",
+                                                      "loss_detected", "relock_in_time"]
     # dcc_en still high for a cycle after lock fell
-    ev = relock(dcc=[(0.0, 0), (9.12 * US, 1), (12.52 * US, 0), (21.02 * US, 1)])
-    assert failed(lb.judge(case, ev, case.tstop)[0]) == ["dcc_only_in_lock"]
-    # loss after 6 us
-    ev = relock(lock=[(0.0, 0), (9.1 * US, 1), (17.6 * US, 0), (24.0 * US, 1)],
-                dcc=[(0.0, 0), (9.12 * US, 1), (17.6 * US, 0), (24.02 * US, 1)])
-    assert failed(lb.judge(case, ev, case.tstop)[0]) == ["loss_detected"]
+    ev = relock(dcc=[(0.0, 0), (9.12 * US, 1), (11.58 * US, 0), (21.02 * US, 1)])
+    assert failed(judge(case, ev, case.tstop)[0]) == ["dcc_only_in_lock"]
+    # lock falls by the old slip sum only, 1.28 us after the jump: too late for the phase
+    ev = relock(lock=[(0.0, 0), (9.1 * US, 1), (12.78 * US, 0), (21.0 * US, 1)],
+                dcc=[(0.0, 0), (9.12 * US, 1), (12.78 * US, 0), (21.02 * US, 1)])
+    assert failed(judge(case, ev, case.tstop)[0]) == ["closed_at_loss", "loss_detected"]
+    # the loss opens the loop at once (PARK, not TRACK)
+    ev = relock(hold=[(0.0, 1), (7.8 * US, 0), (11.56 * US, 1), (19.2 * US, 0)])
+    assert failed(judge(case, ev, case.tstop)[0]) == ["closed_at_loss"]
+    # no new search: the loop stays closed on the old band and never relocks
+    ev = relock(hold=[(0.0, 1), (7.8 * US, 0)], band=COLD_BAND, lock=[(0.0, 0), (9.1 * US, 1), (11.56 * US, 0)],
+                dcc=[(0.0, 0), (9.12 * US, 1), (11.56 * US, 0)])
+    assert failed(judge(case, ev, case.tstop)[0]) == ["band_after_near", "dcc_en_at_end",
+                                                      "relock_in_time", "search_again"]
+    # the relock comes while the phase is still out of the sampler's window
+    ev = relock(phase=[(0.0, 20e-12), (11.5 * US, 300e-12), (20.99 * US, 20e-12)])
+    assert failed(judge(case, ev, case.tstop)[0]) == ["lock_in_phase"]
 
 
 def test_override_and_its_misses():
@@ -191,12 +228,12 @@ def test_override_and_its_misses():
                    info={"band": 6, "t_write": 0.3 * US})
     good = dict(band=[(0.0, 8), (0.36 * US, 6)], lock=[(0.0, 0), (3.6 * US, 1)],
                 dcc=[(0.0, 0), (3.62 * US, 1)], hold=[(0.0, 1), (2.2 * US, 0)], end=6 * US)
-    checks, fig = lb.judge(case, events(**good), case.tstop)
+    checks, fig = judge(case, events(**good), case.tstop)
     assert failed(checks) == [] and fig["band"] == 6 and fig["close_us"] == pytest.approx(2.1)
     searched = dict(good, band=[(0.0, 8), (0.36 * US, 6), (2.2 * US, 4)])
-    assert failed(lb.judge(case, events(**searched), case.tstop)[0]) == ["band_is_override"]
+    assert failed(judge(case, events(**searched), case.tstop)[0]) == ["band_is_override"]
     late = dict(good, hold=[(0.0, 1), (7.8e-6 - 2 * US, 1), (3.2 * US, 0)])
-    assert failed(lb.judge(case, events(**late), case.tstop)[0]) == ["search_skipped"]
+    assert failed(judge(case, events(**late), case.tstop)[0]) == ["search_skipped"]
 
 
 def test_bypass_and_its_misses():
@@ -204,13 +241,13 @@ def test_bypass_and_its_misses():
     case = lb.Case("bypass", 12.6 * US, writes=writes, info=dict(START, t_clear=12.2 * US))
     good = dict(band=COLD_BAND, lock=[(0.0, 0), (9.1 * US, 1)], dcc=[(0.0, 0), (12.26 * US, 1)],
                 trim=[(0.0, 4), (0.53 * US, 3)], end=12.6 * US)
-    checks, fig = lb.judge(case, events(**good), case.tstop)
+    checks, fig = judge(case, events(**good), case.tstop)
     assert failed(checks) == [] and fig["dcc_delay_ns"] == pytest.approx(60.0)
     early = dict(good, dcc=[(0.0, 0), (9.12 * US, 1)])
-    assert failed(lb.judge(case, events(**early), case.tstop)[0]) == ["dcc_low_in_bypass",
+    assert failed(judge(case, events(**early), case.tstop)[0]) == ["dcc_low_in_bypass",
                                                                      "dcc_up_after_clear"]
     notrim = dict(good, trim=[(0.0, 4)])
-    assert failed(lb.judge(case, events(**notrim), case.tstop)[0]) == ["trim"]
+    assert failed(judge(case, events(**notrim), case.tstop)[0]) == ["trim"]
 
 
 def test_cal_fail_and_its_misses():
@@ -218,17 +255,17 @@ def test_cal_fail_and_its_misses():
     band = [(0.0, 8), (3.5 * US, 12), (4.9 * US, 14), (6.3 * US, 15)]
     good = dict(band=band, lock=[(0.0, 0)], dcc=[(0.0, 0)], fail=[(0.0, 0), (7.84 * US, 1)],
                 hold=[(0.0, 1)], end=9 * US)
-    checks, fig = lb.judge(case, events(**good), case.tstop)
+    checks, fig = judge(case, events(**good), case.tstop)
     assert failed(checks) == [] and fig["fail_us"] == pytest.approx(7.74) and fig["band"] == 15
     locked = dict(good, lock=[(0.0, 0), (8.5 * US, 1)])
-    assert failed(lb.judge(case, events(**locked), case.tstop)[0]) == ["never_lock",
+    assert failed(judge(case, events(**locked), case.tstop)[0]) == ["never_lock",
                                                                       "no_lock_with_cal_fail"]
     closed = dict(good, hold=[(0.0, 1), (8.0 * US, 0)])
-    assert failed(lb.judge(case, events(**closed), case.tstop)[0]) == ["safe_state"]
+    assert failed(judge(case, events(**closed), case.tstop)[0]) == ["safe_state"]
     wrong = lb.Case("cal_fail_low", 9 * US, info={"band": 0})
-    assert failed(lb.judge(wrong, events(**good), wrong.tstop)[0]) == ["safe_state"]
+    assert failed(judge(wrong, events(**good), wrong.tstop)[0]) == ["safe_state"]
     never = dict(good, fail=[(0.0, 0)])
-    assert failed(lb.judge(case, events(**never), case.tstop)[0]) == ["cal_fail_held",
+    assert failed(judge(case, events(**never), case.tstop)[0]) == ["cal_fail_held",
                                                                      "cal_fail_in_time", "safe_state"]
 
 
@@ -236,17 +273,17 @@ def test_midway_and_its_misses():
     case = lb.Case("midway", 12.2 * US, scale=1.003, info={"nearest": 7, "search": 7, "bands": [7, 8],
                                                            "pair": 7})
     for b in (7, 8):
-        checks, fig = lb.judge(case, cold(band=COLD_BAND[:-1] + [(6.3 * US, b)], end=12.2 * US),
+        checks, fig = judge(case, cold(band=COLD_BAND[:-1] + [(6.3 * US, b)], end=12.2 * US),
                                case.tstop)
         assert failed(checks) == [] and fig["band"] == b
     for b in (6, 9):
-        checks, _ = lb.judge(case, cold(band=COLD_BAND[:-1] + [(6.3 * US, b)], end=12.2 * US), case.tstop)
+        checks, _ = judge(case, cold(band=COLD_BAND[:-1] + [(6.3 * US, b)], end=12.2 * US), case.tstop)
         assert failed(checks) == ["band_near"]
     unlocked = cold(lock=[(0.0, 0)], dcc=[(0.0, 0)], end=12.2 * US)
-    checks, fig = lb.judge(case, unlocked, case.tstop)
+    checks, fig = judge(case, unlocked, case.tstop)
     assert failed(checks) == ["band_near", "lock_in_time"] and fig["band"] is None
     failing = cold(fail=[(0.0, 0), (7.84 * US, 1)], lock=[(0.0, 0)], dcc=[(0.0, 0)], end=12.2 * US)
-    assert failed(lb.judge(case, failing, case.tstop)[0]) == ["band_near", "lock_in_time", "no_cal_fail"]
+    assert failed(judge(case, failing, case.tstop)[0]) == ["band_near", "lock_in_time", "no_cal_fail"]
 
 
 def test_cal_fail_reach_is_judged_as_a_cal_fail():
@@ -254,11 +291,11 @@ def test_cal_fail_reach_is_judged_as_a_cal_fail():
     band = [(0.0, 8), (3.5 * US, 12), (4.9 * US, 14), (6.3 * US, 15)]
     good = dict(band=band, lock=[(0.0, 0)], dcc=[(0.0, 0)], fail=[(0.0, 0), (7.84 * US, 1)],
                 hold=[(0.0, 1)], end=8.5 * US)
-    checks, fig = lb.judge(case, events(**good), case.tstop)
+    checks, fig = judge(case, events(**good), case.tstop)
     assert failed(checks) == [] and fig["band"] == 15
     # the old rule's miss: band 15 accepted, the loop closed and locked
     accepted = dict(good, fail=[(0.0, 0)], hold=[(0.0, 1), (7.84 * US, 0)], lock=[(0.0, 0), (8.2 * US, 1)])
-    assert failed(lb.judge(case, events(**accepted), case.tstop)[0]) == [
+    assert failed(judge(case, events(**accepted), case.tstop)[0]) == [
         "cal_fail_held", "cal_fail_in_time", "never_lock", "safe_state"]
 
 
@@ -513,7 +550,8 @@ def test_cases_from_a_table():
     base = [(256.5 + 3.2 * (5 - k)) * COUNT_HZ for k in range(16)]
     todo = {c.name: c for c in lb.cases(measured_of(base))}
     assert list(todo) == ["cold_start", "relock", "override", "bypass", "midway", "midway_off",
-                          "cal_fail_high", "cal_fail_low", "cal_fail_reach"]
+                          "cal_fail_high", "cal_fail_low", "cal_fail_reach", "phase_jump",
+                          "edge_code0", "edge_code15", "pump_dead", "pump_quarter"]
     assert todo["cold_start"].info["bands"] == [5] and todo["cold_start"].info["search"] == 5
     assert todo["cold_start"].info["split"] == pytest.approx(2.2)     # +0.5 against -2.7
     assert todo["cold_start"].info["offsets"] == {5: pytest.approx(0.5), 6: pytest.approx(-2.7)}
@@ -540,11 +578,33 @@ def test_cases_from_a_table():
     assert todo["relock"].info["t_jump"] > budget
     assert todo["cal_fail_high"].tstop > 7.84 * US and todo["cal_fail_reach"].tstop > 7.84 * US
     assert todo["cal_fail_low"].tstop > 9.24 * US
+    # the new cases: the bank's ends one count inside 2.40 GHz, the pump's current, the
+    # reference 90 degrees later
+    for name, code, sign in (("edge_code0", 0, -1), ("edge_code15", 15, 1)):
+        e = todo[name]
+        x = lb.count_offsets(lb.park_frequencies(measured_of(base), e.scale))
+        assert x[code] == pytest.approx(sign * lb.EDGE_COUNT) and e.info["bands"] == [code]
+        assert e.info["search"] == code and e.tstop >= lb.T_RST + lb.T_COLD
+    assert todo["edge_code0"].info["t_close"] == 9.14 * US
+    assert todo["edge_code15"].info["t_close"] == 7.74 * US
+    assert todo["pump_dead"].icp == 0.0 and todo["pump_quarter"].icp == 0.25
+    assert all(todo[n].icp == 1.0 for n in todo if not n.startswith("pump_"))
+    # the header's FAIL with the pump dead: 7.74 + 10.24 + 2 (1.10 + 5.60 + 10.24) = 51.86 us
+    assert todo["pump_dead"].info["t_fail"] == pytest.approx(51.86 * US)
+    assert todo["pump_dead"].tstop > lb.T_RST + 51.86 * US
+    jump = todo["phase_jump"]
+    (f0, d0, _, off0), (f1, d1, on1, _) = lb.reference_switches(jump.ref)
+    assert f0 == f1 == 200e6 and off0 == on1
+    # the new source's first edge a quarter period after the old one's next would have come
+    n = (d1 - d0) / 5e-9
+    assert n - round(n) == pytest.approx(0.25, abs=1e-9) and jump.info["t_jump"] == d1
 
 
 def test_one_case_at_a_time_and_the_vector_order():
     assert lb.JOBS == 1
-    assert lb.IN_VEC[:4] == ["rst", "clk", "fb", "fb200"] and len(lb.IN_VEC) == 15
+    # rtl/athalf_ctrl_cosim.sv: in_vec[15] rst_n ... in_vec[12] fb200, in_vec[11] pok, 16 bits
+    assert lb.IN_VEC[:5] == ["rst", "clk", "fb", "fb200", "pok"] and len(lb.IN_VEC) == 16
+    assert lb.ADC_IN.split()[:5] == ["rst", "clk50", "fb50", "fb200", "pok"] and len(lb.ADC_IN.split()) == 16
 
 
 def test_reference_edge_is_the_model_runs_own():
@@ -592,10 +652,10 @@ def test_midway_off_catches_the_farther_band():
     # only the nearer band of the pair passes; either neighbour or the farther one fails
     case = lb.Case("midway_off", 12.2 * US, scale=1.002,
                    info={"nearest": 7, "search": 7, "bands": [7], "pair": 7, "split": 2.65})
-    checks, fig = lb.judge(case, cold(band=COLD_BAND, end=12.2 * US), case.tstop)
+    checks, fig = judge(case, cold(band=COLD_BAND, end=12.2 * US), case.tstop)
     assert failed(checks) == [] and fig["band"] == 7 and fig["count_split"] == pytest.approx(2.65)
     for b in (6, 8):
-        checks, _ = lb.judge(case, cold(band=COLD_BAND[:-1] + [(6.3 * US, b)], end=12.2 * US), case.tstop)
+        checks, _ = judge(case, cold(band=COLD_BAND[:-1] + [(6.3 * US, b)], end=12.2 * US), case.tstop)
         assert failed(checks) == ["band_near"]
 
 
@@ -676,6 +736,7 @@ def test_output_figures_after_cal_fail_both_signs():
 def test_output_figures_missing_or_garbled_fb_fails():
     case = lb.Case("cold_start", 13 * US, info=START)
     ev = cold()
+    del ev["fb"]
     with pytest.raises(lb.LogicBenchError):
         lb.output_figures(case, ev, 13 * US)                          # no fb at all
     ev["fb"] = fb_of(COLD_FB, 5.0 * US)                               # fb stops before the last trials
@@ -756,3 +817,182 @@ def test_phase_run_counts_back_from_the_last_edge_before_t():
     assert lb.phase_run(t_ref, ok, 1e-9) == 0
     with pytest.raises(lb.LogicBenchError):
         lb.phase_run(t_ref, ok[:-1], 50e-9)
+
+
+# ---------------------------------------------------------------- the new lock's cases
+
+def test_lock_rising_out_of_phase_is_caught_in_every_case():
+    case = lb.Case("cold_start", 13 * US, info=START)
+    # in phase from 8.0 us: 1800 edges in a row by the rise at 9.1 us
+    checks, fig = judge(case, cold(phase=[(0.0, 400e-12), (8.0 * US, 20e-12)]), case.tstop)
+    assert failed(checks) == [] and fig["phase_run_min"] > 200
+    # in phase 31 edges before the rise (between two edges): one short of N_PHASE
+    rise = dict(lock=[(0.0, 0), (9.1025 * US, 1)], dcc=[(0.0, 0), (9.12 * US, 1)])
+    t_in = 9.1025 * US - 31 * T_REF
+    checks, fig = judge(case, cold(phase=[(0.0, 400e-12), (t_in, 20e-12)], **rise), case.tstop)
+    assert failed(checks) == ["lock_in_phase"] and fig["phase_run_min"] == lb.N_PHASE - 1
+    t_in = 9.1025 * US - 32 * T_REF
+    checks, fig = judge(case, cold(phase=[(0.0, 400e-12), (t_in, 20e-12)], **rise), case.tstop)
+    assert failed(checks) == [] and fig["phase_run_min"] == lb.N_PHASE
+    # fb 60 ps early: outside a 50 ps lead, inside the 70 ps lag; swapped it passes
+    early = cold(phase=[(0.0, -60e-12)])
+    assert failed(judge(case, early, case.tstop)[0]) == ["lock_in_phase"]
+    assert failed(judge(case, early, case.tstop, (50e-12, 70e-12))[0]) == []
+    late = cold(phase=[(0.0, 60e-12)])
+    assert failed(judge(case, late, case.tstop)[0]) == []
+    assert failed(judge(case, late, case.tstop, (50e-12, 70e-12))[0]) == ["lock_in_phase"]
+
+
+def test_final_state_from_the_outputs():
+    ev = cold()
+    assert lb.final_state(ev, 12 * US) == "LOCKED" and lb.final_state(ev, 8 * US) == "TRACK"
+    assert lb.final_state(ev, 5 * US) == "PARK/SEARCH"
+    failing = cold(fail=[(0.0, 0), (7.84 * US, 1)], lock=[(0.0, 0)], dcc=[(0.0, 0)],
+                   hold=[(0.0, 1)])
+    assert lb.final_state(failing, 12 * US) == "FAIL"
+    ev["hold"].append((11 * US, "x"))
+    assert lb.final_state(ev, 12 * US) is None
+
+
+def test_lows_are_the_highs_of_the_inverse():
+    ch = [(0.0, "1"), (1e-6, "0"), (2e-6, "1"), (3e-6, "0")]
+    assert lb.lows(ch, 5e-6) == [(1e-6, 2e-6), (3e-6, 5e-6)]
+    assert lb.highs(ch, 5e-6) == [(0.0, 1e-6), (2e-6, 3e-6)]
+
+
+def phase_jump_events(**kw):
+    args = dict(band=COLD_BAND, lock=[(0.0, 0), (9.1 * US, 1), (10.05 * US, 0), (11.2 * US, 1)],
+                dcc=[(0.0, 0), (9.12 * US, 1), (10.05 * US, 0), (11.22 * US, 1)], end=13.5 * US,
+                phase=[(0.0, 20e-12), (10.0 * US, -1.25e-9), (10.4 * US, -30e-12), (10.9 * US, 10e-12)])
+    args.update(kw)
+    return events(**args)
+
+
+def test_phase_jump_and_its_misses():
+    case = lb.Case("phase_jump", 13.5 * US, info=dict(START, t_jump=10.0 * US))
+    checks, fig = judge(case, phase_jump_events(), case.tstop)
+    assert failed(checks) == []
+    assert fig["loss_us"] == pytest.approx(0.05) and fig["relock_us"] == pytest.approx(1.15)
+    # lock held through the jump (the old frequency detector)
+    held = phase_jump_events(lock=[(0.0, 0), (9.1 * US, 1)], dcc=[(0.0, 0), (9.12 * US, 1)])
+    assert failed(judge(case, held, case.tstop)[0]) == ["loss_detected", "relock_in_phase"]
+    # the search run again (hold up, the band changed)
+    searched = phase_jump_events(hold=[(0.0, 1), (7.8 * US, 0), (10.05 * US, 1), (10.9 * US, 0)])
+    assert failed(judge(case, searched, case.tstop)[0]) == ["loop_stays_closed"]
+    moved = phase_jump_events(band=COLD_BAND + [(10.5 * US, 6)])
+    assert "loop_stays_closed" in failed(judge(case, moved, case.tstop)[0])
+    # relocked too late, and not at the end
+    late = phase_jump_events(lock=[(0.0, 0), (9.1 * US, 1), (10.05 * US, 0), (13.2 * US, 1)],
+                             dcc=[(0.0, 0), (9.12 * US, 1), (10.05 * US, 0)])
+    assert failed(judge(case, late, case.tstop)[0]) == ["dcc_en_at_end", "relock_in_phase"]
+    never = phase_jump_events(lock=[(0.0, 0), (9.1 * US, 1), (10.05 * US, 0)],
+                              dcc=[(0.0, 0), (9.12 * US, 1), (10.05 * US, 0)])
+    assert failed(judge(case, never, case.tstop)[0]) == ["dcc_en_at_end", "lock_at_end", "relock_in_phase"]
+
+
+def bank_end_events(code, close, **kw):
+    band = [(0.0, 8), (3.5 * US, 4), (4.9 * US, 2), (6.3 * US, 1), (7.7 * US, 0)] if code == 0 else \
+        [(0.0, 8), (3.5 * US, 12), (4.9 * US, 14), (6.3 * US, 15)]
+    args = dict(band=band, lock=[(0.0, 0), (close + 1.4 * US, 1)], dcc=[(0.0, 0), (close + 1.42 * US, 1)],
+                hold=[(0.0, 1), (close, 0)], end=12.2 * US)
+    args.update(kw)
+    return events(**args)
+
+
+@pytest.mark.parametrize("code, t_close", [(0, 9.14 * US), (15, 7.74 * US)])
+def test_edge_cases_and_their_misses(code, t_close):
+    info = {"nearest": code, "search": code, "bands": [code], "code": code, "t_close": t_close}
+    case = lb.Case(f"edge_code{code}", 12.2 * US, info=info)
+    close = lb.T_RST + t_close
+    checks, fig = judge(case, bank_end_events(code, close), case.tstop)
+    assert failed(checks) == [] and fig["band"] == code
+    assert fig["close_us"] == pytest.approx(t_close / US)
+    # a search one window longer or shorter than the header's
+    for shift in (1.4 * US, -1.4 * US):
+        ev = bank_end_events(code, close + shift)
+        assert "close_on_time" in failed(judge(case, ev, case.tstop)[0])
+    # lock after 12 us
+    ev = bank_end_events(code, close, lock=[(0.0, 0), (lb.T_RST + 12.05 * US, 1)],
+                     dcc=[(0.0, 0), (lb.T_RST + 12.07 * US, 1)], end=12.4 * US)
+    assert failed(judge(case, ev, 12.4 * US)[0]) == ["lock_in_time"]
+
+
+def pump_dead_events(**kw):
+    # TRACK 10.24 us three times with searches between, FAIL at 51.86 us after the release
+    r = lb.T_RST
+    hold = [(0.0, 1), (r + 7.74 * US, 0), (r + 17.98 * US, 1), (r + 24.68 * US, 0), (r + 34.92 * US, 1),
+            (r + 41.62 * US, 0), (r + 51.86 * US, 1)]
+    args = dict(band=COLD_BAND, lock=[(0.0, 0)], dcc=[(0.0, 0)], fail=[(0.0, 0), (r + 51.86 * US, 1)],
+                hold=hold, end=52.5 * US, phase=[(0.0, 1e-9)])
+    args.update(kw)
+    return events(**args)
+
+
+def test_pump_dead_and_its_misses():
+    case = lb.Case("pump_dead", 52.5 * US, icp=0.0, info=dict(START, t_fail=51.86 * US))
+    checks, fig = judge(case, pump_dead_events(), case.tstop)
+    assert failed(checks) == [] and fig["fail_us"] == pytest.approx(51.86) and fig["track_spans"] == 3
+    assert fig["lock_rises"] == 0 and fig["cal_fail_final"] == 1 and fig["hold_final"] == 1
+    # a false lock from the frequency windows alone
+    locked = pump_dead_events(lock=[(0.0, 0), (9.0 * US, 1), (20.0 * US, 0)])
+    assert failed(judge(case, locked, case.tstop)[0]) == ["lock_in_phase", "never_lock"]
+    # no FAIL: the sequencer searches on
+    r = lb.T_RST
+    on = pump_dead_events(fail=[(0.0, 0)], hold=[(0.0, 1), (r + 7.74 * US, 0), (r + 17.98 * US, 1),
+                                                 (r + 24.68 * US, 0), (r + 34.92 * US, 1),
+                                                 (r + 41.62 * US, 0), (r + 51.86 * US, 1)])
+    assert failed(judge(case, on, case.tstop)[0]) == ["ends_in_fail", "fail_on_time"]
+    # a TRACK time-out of twice T_TRACK (a loss, not a time-out)
+    two = pump_dead_events(hold=[(0.0, 1), (r + 7.74 * US, 0), (r + 28.22 * US, 1), (r + 34.92 * US, 0),
+                                 (r + 45.16 * US, 1)], fail=[(0.0, 0), (r + 51.86 * US, 1)])
+    assert "track_times_out" in failed(judge(case, two, case.tstop)[0])
+
+
+def test_pump_quarter_and_its_misses():
+    case = lb.Case("pump_quarter", 17.5 * US, icp=0.25, info=START)
+    good = cold(lock=[(0.0, 0), (11.3 * US, 1)], dcc=[(0.0, 0), (11.32 * US, 1)], end=17.5 * US,
+                phase=[(0.0, 300e-12), (10.5 * US, 40e-12)])
+    checks, fig = judge(case, good, case.tstop)
+    assert failed(checks) == [] and fig["lock_us"] == pytest.approx(11.2)
+    never = cold(lock=[(0.0, 0)], dcc=[(0.0, 0)], end=17.5 * US)
+    assert failed(judge(case, never, case.tstop)[0]) == ["band_near", "dcc_after_lock", "ends_locked",
+                                                         "lock_held", "locks"]
+    early = cold(lock=[(0.0, 0), (11.3 * US, 1)], dcc=[(0.0, 0), (11.32 * US, 1)], end=17.5 * US,
+                 phase=[(0.0, 300e-12), (11.2 * US, 40e-12)])
+    assert failed(judge(case, early, case.tstop)[0]) == ["lock_in_phase"]
+
+
+def test_case_measured_scales_the_table_and_the_pump():
+    m = {"band_f_hz": [[2.4e9, 2.5e9]], "kvco_hz_per_v": 1e8, "icp_gain_a": 1e-4}
+    out = lb.case_measured(m, lb.Case("x", 1e-6, scale=1.1, icp=0.25))
+    assert out["band_f_hz"] == [[pytest.approx(2.64e9), pytest.approx(2.75e9)]]
+    assert out["icp_gain_a"] == pytest.approx(2.5e-5) and m["icp_gain_a"] == 1e-4
+    assert lb.case_measured(m, lb.Case("x", 1e-6, icp=0.0))["icp_gain_a"] == 0.0
+    assert lb.case_measured(m, lb.Case("x", 1e-6)) is m
+
+
+def test_scale_end_known_answer_and_garbled():
+    f = np.array([(256 + 3.2 * (3 - k)) * COUNT_HZ for k in range(16)])
+    factor = lb.scale_end(f, 0, -1.0)
+    assert lb.count_offsets(f * factor)[0] == pytest.approx(-1.0)
+    assert lb.count_offsets(f * lb.scale_end(f, 15, 1.0))[15] == pytest.approx(1.0)
+    with pytest.raises(lb.LogicBenchError):
+        lb.scale_end(f[:15], 0, 1.0)
+    with pytest.raises(lb.LogicBenchError):
+        lb.scale_end(f, 16, 1.0)
+
+
+def test_the_logics_constants_as_the_rtl_states_them():
+    import re
+    text = (lb.ROOT / "rtl" / "athalf_ctrl.sv").read_text()
+    p = {m[1]: int(m[2]) for m in re.finditer(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
+    assert lb.N_PHASE == p["N_PHASE"] and lb.MAX_TRIES == p["MAX_TRIES"]
+    assert lb.T_TRACK_S == pytest.approx(p["T_TRACK"] * p["N_LOCK"] * lb.T_CLK)
+    assert lb.T_PARK_S == pytest.approx(p["T_PARK"] * lb.T_CLK)
+    # the loop's close: 2 cycles of reset synchroniser, BIAS, PARK, then four (five) windows
+    # of T_SETTLE + N_SEARCH cycles
+    sync = 2 + p["T_BIAS"] + p["T_PARK"]
+    assert lb.T_CLOSE_0 == pytest.approx(sync * lb.T_CLK)
+    w = p["T_SETTLE"] + p["N_SEARCH"]
+    assert lb.T_CLOSE_4 == pytest.approx((sync + 4 * w) * lb.T_CLK)
+    assert lb.T_CLOSE_5 == pytest.approx((sync + 5 * w) * lb.T_CLK)

@@ -213,6 +213,12 @@ def test_cold_deck_runs_on_past_lock_and_prints_its_cost(tmp_path, monkeypatch):
     assert lines[k + 1:k + 6] == ["delete all", f"let tend = tlock + {mb.COLD_AFTER_LOCK:.6g}",
                                   "stop when time > $&tend", "resume", "end"]
     assert behaviour.RUSAGE in lines
+    # the logic's 16 inputs, highest first: pok (in_vec[11]) after fb200; d_cosim's delay 1 ps
+    ctrl = [line for line in lines if line.startswith("actrl ")][0]
+    ins = ctrl.split("[")[1].split("]")[0].split()
+    assert len(ins) == 16 and ins[:5] == ["drst", "dclk", "dfb50", "dfb200", "dpok"]
+    assert [line for line in lines if " d_cosim " in line][0].endswith(" delay=1e-12")
+    assert "eprint xm.dref > ref_events.txt" in lines and "eprint xm.dfb > fb_events.txt" in lines
 
 
 def test_operating_point_measures_kvco_and_icp_at_the_band_and_vctrl(tmp_path, monkeypatch):
