@@ -528,6 +528,10 @@ M_REF_EDGE = 5e-12      # the model runs' reference edges: short, so that the pa
                         # steps last 2.5 ps an edge (the model's PFD reads only the crossing)
 M_BEN_SHARE = 0.2       # share of the bias start-up time that ben ramps over
 M_WIRE_VCTRL = 12e-15   # F: netlists/athalf.spice's Ccw_vctrl, on the model's vctrl
+# s: the lock sampler's thresholds (tau_lag_s, tau_lead_s) that model_params takes while a
+# measured dict lacks them (PLACEHOLDER, not a measurement: the middle of the 50 to 80 ps
+# that blocks/lock_sampler.spice aims at)
+M_TAU_PLACEHOLDER = 65e-12
 # The model benches' decks put no capacitance on clk50, fb50 and fb200: the model's outputs
 # are ideal sources through 50 ohm, which a 5 fF load (a logic input) would only delay by
 # 0.25 ps, and that time constant under each 50 ps output edge cost the simulator some ten
@@ -605,7 +609,9 @@ def model_params(measured, **overrides):
              m_rt=max(float(measured["r_tune_ohm"]), 1e-3), m_tbias=tbias * (1 - M_BEN_SHARE),
              m_tben=tbias * M_BEN_SHARE, m_cdcc=measured["dcc_c_f"], m_gdet=measured["dcc_gdet_a"],
              m_d0=measured["dcc_d0"], m_kdcc=measured["dcc_k_per_v"], m_draw=measured["dcc_draw"],
-             m_tbyp=M_TBYP)
+             m_tbyp=M_TBYP,
+             m_tau_lag=float(measured.get("tau_lag_s", M_TAU_PLACEHOLDER)),
+             m_tau_lead=float(measured.get("tau_lead_s", M_TAU_PLACEHOLDER)))
     unknown = [k for k in overrides if k not in p]
     if unknown:
         raise BehaviourError(f"no model parameter {', '.join(unknown)}")
@@ -736,7 +742,7 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
              dcc, "rdcc dccs dcc_en 1k"]
     lines += [f"vb{k} b{k}s 0 {bits[k]}\nrb{k} b{k}s b{k} 1k" for k in range(4)]
     lines += [f"vt{k} t{k}s 0 {tbits[k]}\nrt{k} t{k}s t{k} 1k" for k in range(3)]
-    lines += ["xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
+    lines += ["xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 pok athalf_model",
               UNLOADED,
               f".ic v(xm.vctrl)={vctrl0:.9g} v(xm.xlf.mid)={vctrl0 if mid0 is None else mid0:.9g}",
               ".option method=trap", f".tran {tmax:.4g} {tstop:.9g} 0 {tmax:.4g}",

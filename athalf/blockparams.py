@@ -157,6 +157,13 @@ sources):
                       over +-DCC_DV; dcc_draw the duty with errp = errn (uncorrected)
   dcc_tau_s           C / |G k|, the first-order loop's time constant; dcc_negative 1 when
                       the measured signs make negative feedback (else measure raises)
+"sampler" (benches/lock_sampler.sp: the pfd, the real pump on its outputs with ib from a
+20 uA bench sink and vctrl held at 0.85 V, and lock_sampler on ref, fb, up and dn as in the
+macro; ref and fb through 50 ohm with 50 ps edges and the macro's wire loads; one transient
+whose fb steps through SAMPLER_OFFSETS, one reference cycle an offset after SAMPLER_LEAD
+cycles at zero; pok read in the middle of each cycle, sampler_thresholds):
+  tau_lag_s           pok falls through vdd/2 with fb this much later than ref
+  tau_lead_s          the same with fb this much earlier
 
 Also: corner, vdd, parts (the parts run) and wall_s (each run's seconds) and
 wall_total_s. Wall time, every part, one run at a time (jobs=1, as the loop and logic
@@ -206,7 +213,7 @@ from . import corners, divbench, fits, ngspice, pumpbench, waves
 from . import search as searchrule
 
 ROOT = corners.ROOT
-PARTS = ("vco", "filter", "pump", "park", "divider", "bias", "dcc")
+PARTS = ("vco", "filter", "pump", "park", "divider", "bias", "dcc", "sampler")
 TABLES = ("full", "loop", "lock")
 F_TARGET = 2.40e9
 F_REF = 200e6
@@ -290,6 +297,17 @@ DCC_DV = 0.01                   # V: errp - errn of the trim runs, +- this
 DCC_GATE = 31e-15               # F a side: dcc_pair's trim gate (24.8 fF) and its wire (6 fF)
 DCC_T_STOP = 5e-9
 DCC_T_FROM = 1.5e-9             # slope fitted over T_FROM..T_STOP (en rises at 0.5 ns)
+# the lock sampler's staircase (benches/lock_sampler.sp): SAMPLER_LEAD reference cycles at
+# zero offset, then one cycle at each offset of SAMPLER_OFFSETS (fb's edge minus ref's, s),
+# -SAMPLER_SPAN to +SAMPLER_SPAN by SAMPLER_STEP: a threshold is read to half a step
+SAMPLER_SPAN = 150e-12
+SAMPLER_STEP = 3e-12
+SAMPLER_OFFSETS = tuple(k * SAMPLER_STEP for k in range(-round(SAMPLER_SPAN / SAMPLER_STEP),
+                                                        round(SAMPLER_SPAN / SAMPLER_STEP) + 1))
+SAMPLER_LEAD = 2
+SAMPLER_T_FIRST = 1e-9          # s: ref's first rising edge
+SAMPLER_EDGE = 50e-12           # s: 0 to 100 % ramp of ref's and fb's edges
+SAMPLER_HIGH, SAMPLER_LOW = 0.9, 0.1   # shares of vdd: pok read high above, low below
 
 
 class BlockParamError(RuntimeError):
@@ -482,6 +500,59 @@ def slope(t, y, t0, t1):
     if np.count_nonzero(pick) < 3:
         raise BlockParamError(f"fewer than three points between {t0:g} and {t1:g} s")
     return float(np.polyfit(t[pick], y[pick], 1)[0])
+
+
+def _sampler_side(offsets, levels, vdd):
+    """The |offset| (s) at which pok falls through vdd/2 on one side of zero: OFFSETS from
+    zero outwards, LEVELS pok's there. The side must read high (above SAMPLER_HIGH vdd), then
+    at most one level between the bounds (a reading on the flop's threshold), then low
+    (below SAMPLER_LOW vdd) to its end; the flip is interpolated linearly between the last
+    reading at or above vdd/2 and the next. Raises BlockParamError otherwise."""
+    high = levels > SAMPLER_HIGH * vdd
+    low = levels < SAMPLER_LOW * vdd
+    state = np.where(high, 2, np.where(low, 0, 1))
+    side = "lag (fb late)" if offsets[-1] > 0 else "lead (fb early)"
+    if not high[0]:
+        raise BlockParamError(f"pok reads {levels[0]:.3g} V at offset {offsets[0] * 1e12:.4g} ps, "
+                              "the nearest to zero: not high")
+    if not low[-1]:
+        raise BlockParamError(f"pok does not fall on the {side} side within "
+                              f"{abs(offsets[-1]) * 1e12:.4g} ps")
+    if np.any(np.diff(state) > 0) or np.count_nonzero(state == 1) > 1:
+        k = int(np.flatnonzero(state == 1)[1] if np.count_nonzero(state == 1) > 1
+                else np.flatnonzero(np.diff(state) > 0)[0] + 1)
+        raise BlockParamError(f"pok reads {levels[k]:.3g} V at offset {offsets[k] * 1e12:.4g} ps "
+                              f"on the {side} side: its levels do not fall once from high to low")
+    k = int(np.flatnonzero(levels >= vdd / 2)[-1])
+    x0, x1, y0, y1 = abs(offsets[k]), abs(offsets[k + 1]), levels[k], levels[k + 1]
+    return float(x0 + (x1 - x0) * (y0 - vdd / 2) / (y0 - y1))
+
+
+def sampler_thresholds(offsets, levels, vdd):
+    """(tau_lag_s, tau_lead_s) of the lock sampler from pok's level LEVELS (V) read after
+    each pair of edges whose offset (fb's edge minus ref's, s) is OFFSETS, which must hold
+    zero and offsets of both signs. On each side of zero pok must read high, then at most
+    one level between SAMPLER_LOW and SAMPLER_HIGH vdd, then low to the side's end
+    (_sampler_side); tau_lag is the offset where it falls through vdd/2 with fb late,
+    tau_lead the same with fb early (a positive figure). Raises BlockParamError otherwise (a
+    level garbled or out of order, no flip on a side, a missing or doubled offset)."""
+    offsets = np.asarray(offsets, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != levels.shape or offsets.size < 5:
+        raise BlockParamError(f"{offsets.size} offsets against {levels.size} pok levels")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(levels))):
+        raise BlockParamError("an offset or a pok level is not a number")
+    order = np.argsort(offsets, kind="stable")
+    offsets, levels = offsets[order], levels[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise BlockParamError("an offset appears twice")
+    zero = np.flatnonzero(offsets == 0)
+    if zero.size != 1 or zero[0] < 2 or zero[0] > offsets.size - 3:
+        raise BlockParamError("the offsets must hold zero and at least two of each sign")
+    z = int(zero[0])
+    tau_lag = _sampler_side(offsets[z:], levels[z:], vdd)
+    tau_lead = _sampler_side(offsets[z::-1], levels[z::-1], vdd)
+    return tau_lag, tau_lead
 
 
 def dcc_loop(duties, slopes, slope_test, test_current, dv, duty_lo, duty_hi, duty_raw):
@@ -1019,6 +1090,27 @@ def run_dcc_trim(folder, header, netlist, vdd, corner, cm):
     return duties
 
 
+def run_sampler(folder, header, netlist, vdd):
+    """The lock sampler's thresholds on the transistor PFD (benches/lock_sampler.sp): pok
+    read in the middle of each reference cycle of the staircase (sampler_thresholds)."""
+    offsets = np.concatenate([np.zeros(SAMPLER_LEAD), SAMPLER_OFFSETS])
+    ref = SAMPLER_T_FIRST + PERIOD_REF * np.arange(offsets.size)
+    fb = ref + offsets
+    tstop = ref[-1] + PERIOD_REF / 2 + PUMP_T_TAIL
+    deck = _template("lock_sampler.sp", HEADER=header, NETLIST=netlist, VDD=vdd,
+                     REF=pumpbench.clock_pwl(ref, vdd, edge=SAMPLER_EDGE),
+                     FB=pumpbench.clock_pwl(fb, vdd, edge=SAMPLER_EDGE), TSTOP=f"{tstop:.6e}")
+    _, log = ngspice.run(deck, folder, "sampler")
+    t, (pok,) = ngspice.read_wrdata(Path(folder) / "sampler.dat", 1)
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    t, pok = t[keep], pok[keep]
+    at = ref[SAMPLER_LEAD:] + PERIOD_REF / 2
+    if at[-1] > t[-1]:
+        raise BlockParamError("the sampler's run ends before its last reading")
+    tau_lag, tau_lead = sampler_thresholds(offsets[SAMPLER_LEAD:], np.interp(at, t, pok), vdd)
+    return {"tau_lag_s": tau_lag, "tau_lead_s": tau_lead}
+
+
 # ---------------------------------------------------------------- the measurement
 
 def measure(folder, corner=None, parts=None, jobs=2, table="full"):
@@ -1047,7 +1139,8 @@ def measure(folder, corner=None, parts=None, jobs=2, table="full"):
     needs = {"vco": ("bias", "vco", "bank", "div2_cml", "dcc_pair", "cp", "lf"),
              "filter": ("lf",), "pump": ("bias", "pfd", "cp"), "park": ("bias", "cp", "lf"),
              "divider": divbench.CELLS, "bias": ("bias",),
-             "dcc": ("bias", "dcc_pair", "dcc_comparator", "dcc_driver", "dcc_detector")}
+             "dcc": ("bias", "dcc_pair", "dcc_comparator", "dcc_driver", "dcc_detector"),
+             "sampler": ("pfd", "cp", "lock_sampler")}
     for part in parts:
         _need_cells(netlist, *needs[part])
     out = {"corner": corner.name, "vdd": vdd, "parts": sorted(parts), "wall_s": {},
@@ -1076,6 +1169,8 @@ def measure(folder, corner=None, parts=None, jobs=2, table="full"):
             first["bias"] = pool.submit(timed, "bias", run_bias, header, netlist)
         if "dcc" in parts:
             first["dcc_det"] = pool.submit(timed, "dcc_det", run_dcc_detector, header, netlist, vdd)
+        if "sampler" in parts:
+            first["sampler"] = pool.submit(timed, "sampler", run_sampler, header, netlist, vdd)
         if "pump" in parts and "vco" not in parts:
             first["pump"] = pool.submit(timed, "pump", run_pump, header, netlist, vdd, PARK_DEFAULT)
         if "filter" in first:
@@ -1158,7 +1253,7 @@ def measure(folder, corner=None, parts=None, jobs=2, table="full"):
             det = first["dcc_det"].result()
             second["dcc_trim"] = pool.submit(timed, "dcc_trim", run_dcc_trim, header, netlist, vdd,
                                              corner, det["cm"])
-        for name in ("divider", "bias", "pump", "park", "tuning"):
+        for name in ("divider", "bias", "pump", "park", "tuning", "sampler"):
             if name in first:
                 out.update(first[name].result())
         if "lock" in second:

@@ -507,7 +507,7 @@ def deck(case, header, netlist, params, vdd):
     lines += [f"vrst rst 0 {pwl([(0.0, 0), (T_RST, 1)], vdd)}"]
     lines += [f"v{name} {name} 0 {text}" for name, text in regs.items()]
     lines += [
-        "xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
+        "xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 pok athalf_model",
         "cload clk_out vss 200f",
         behaviour.UNLOADED,
         f".model lb_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",

@@ -396,7 +396,7 @@ def cold_deck(measured, so_path, vdd):
     for name in ("bias_en", "hold", "b3", "b2", "b1", "b0", "t2", "t1", "t0", "dcc_en"):
         lines.append(f"r{name} {name}s {name} 1k")
     lines += [
-        "xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
+        "xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 pok athalf_model",
         behaviour.UNLOADED, "clock lock vss 5f",
         ".ic v(xm.vctrl)=0 v(xm.xlf.mid)=0",
         ".option method=trap", f".tran {tmax:.4g} {COLD_T_STOP + COLD_AFTER_LOCK:.6g} 0 {tmax:.4g}",

@@ -38,7 +38,7 @@ rt0 t0s t0 1k
 rt1 t1s t1 1k
 rt2 t2s t2 1k
 
-xdut vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf
+xdut vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 pok athalf
 cf200 fb200 vss 5f
 
 * The user's loads: 200 fF on the clock, a logic input on each 50 MHz clock.

@@ -1,7 +1,7 @@
 * athalf_model: the behavioural model of the whole macro, with the ports of
 * netlists/athalf.spice, so that a bench drives it exactly as it drives the transistors:
 *
-*   .subckt athalf_model vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2
+*   .subckt athalf_model vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 pok
 *
 * This is a model file, not a block: ideal sources and behavioural elements belong here and
 * nowhere in blocks/. Its figures come as global .param lines (names m_*) from
@@ -59,6 +59,14 @@
 *             tuning line: m_rt (blockparams r_tune_ohm) from vctrl to vtune, and on vtune
 *             the varactors' m_cvar (blockparams c_var_f); the oscillator reads vtune
 *   ref / 4   clk50: an XSPICE divide-by-4 of ref (delay m_t50)
+*   lock sampler  the twin of blocks/lock_sampler.spice on the PFD's digital nodes: dref
+*             delayed by m_tau_lag + m_tck clocks a D flop of ddn (A), dfb delayed by
+*             m_tau_lead + m_tck clocks a D flop of dup (B); pok = A and B. The model's ddn
+*             and dup rise m_tck after their clock's edge, so A is high when fb's edge came
+*             no later than m_tau_lag after ref's and B when ref's came no later than
+*             m_tau_lead after fb's: the transistor sampler's thresholds tau_lag_s and
+*             tau_lead_s (blockparams "sampler", behaviour.model_params). pok leaves through
+*             a dac_bridge (edges m_tout) and athalf_outs and 50 ohm, as fb50 does
 *   dcc       the corrector as a first-order loop in duty cycle: nerr stands for errp - errn
 *             (V) on m_cdcc; the detector puts -m_gdet (D - m_d0) into it (A per unit duty,
 *             D the output duty, m_d0 the detector's own balance point) while dcc_en is high
@@ -70,7 +78,7 @@
 *             oscillator's wave): V(clk_out) = vss + ben D (vdd - vss), the mean of a rail to
 *             rail clock of duty D, through 50 ohm
 * Inputs (ref, bias_en, hold, dcc_en, b*, t*) draw no current; outputs (clk50, fb50,
-* fb200, clk_out) leave through 50 ohm. Internal nodes that a bench may probe: xNAME.vctrl,
+* fb200, clk_out, pok) leave through 50 ohm. Internal nodes that a bench may probe: xNAME.vctrl,
 * xNAME.nduty (duty, 0..1), xNAME.nerr, xNAME.nben (0..1), and the digital nodes
 * xNAME.dfb (fb) and xNAME.dref (ref as the PFD reads it), whose exact event times
 * `eprint` gives (fb has no analog node: each analog edge costs the simulator some ten
@@ -79,7 +87,7 @@
 * Initial state: global params m_pfb (the phase, cycles, at which fb first rises: crossing
 * number m_pfb - 1) and m_phase0 (the oscillator's phase at t = 0, cycles) place the first fb
 * edge; athalf.behaviour.model_params gives m_pfb from a divide-by-12's initial count.
-.subckt athalf_model vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2
+.subckt athalf_model vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 pok
 * ---- levels: inputs as fractions of the supply
 * (athalf_ports, models/vco.va: bias_en and hold clamped to 0..1, dcc_en through a tanh step
 * of width 0.05 at half the supply, the trim code t0 + 2 t1 + 4 t2, ref unclamped)
@@ -137,6 +145,17 @@ Adn  dhi dfb  dlo drst ddn ddnb m_dff
 Aand [dup ddn] dboth m_and
 Adel dboth drst m_rst
 Aud  [dup ddn] [aup adn] m_dac_pfd
+* ---- lock sampler: the transistor sampler's twin (its thresholds m_tau_lag, m_tau_lead)
+.model m_lag d_buffer(rise_delay={m_tau_lag + m_tck} fall_delay={m_tau_lag + m_tck})
+.model m_lead d_buffer(rise_delay={m_tau_lead + m_tck} fall_delay={m_tau_lead + m_tck})
+Alag  dref dreflag m_lag
+Alead dfb dfblead m_lead
+Asa  ddn dreflag dlo dlo dsa dsab m_dff
+Asb  dup dfblead dlo dlo dsb dsbb m_dff
+Apok [dsa dsb] dpok m_and
+Apokd [dpok] [apok] m_dac_out
+Npok pokx pokn1 pokn2 pokn3 apok 0 0 0 vdd vss 0 m_outs
+Rpok pokx pok 50
 * ---- pump and hold park (currents into vctrl)
 .model m_pump athalf_pump icp={m_icp} lsb={m_lsb} vupmax={m_vupmax} vdnmin={m_vdnmin} vdnmax={m_vdnmax}
 + wupmax={m_wupmax} wdnmin={m_wdnmin} wdnmax={m_wdnmax}

@@ -15,6 +15,8 @@
 *   dcc_en     high: corrector loop on; low: errp = errn, no correction (input)
 *   b0..b3     band code, binary, higher code lower frequency (inputs)
 *   t0..t2     pump trim code, binary, default 100 (inputs)
+*   pok        high: at the last pair of edges fb's came within the lock sampler's
+*              thresholds of ref's, -tau_lead < t_fb - t_ref < tau_lag (output, to the logic)
 *
 * This level holds no device of its own: only the blocks, the coil's model
 * and the cw_ wire loads (estimated: about 0.1 fF per um of minimum-width
@@ -27,9 +29,10 @@
 * The level above (the bench or the user's netlist) includes the cells,
 * models/coil.spice, netlists/fbdiv.spice and netlists/dcc.spice.
 
-.subckt athalf vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2
+.subckt athalf vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 pok
 xbias  vdd vss bias_en ib_cp ib_vco ib_cml ib_dcc ib_cmp ib_det bias
 xpfd   vdd vss ref fb up upb dn dnb pfd
+xls    vdd vss ref fb up dn pok lock_sampler
 xcp    vdd vss up upb dn dnb vctrl ib_cp hold t0 t1 t2 cp
 xlf    vctrl vss lf
 xvco   vdd vss outp outn vctrl ib_vco vco
@@ -69,6 +72,8 @@ Ccw_ref2   ref2   vss 3f
 Ccw_clk50  clk50  vss 3f
 * fb200: the divider's edge to the logic, about 30 um (as clk50).
 Ccw_fb200  fb200  vss 3f
+* pok: the lock sampler beside the pfd to the logic, about 100 um (as the control lines).
+Ccw_pok    pok    vss 10f
 * Control lines from the logic, about 100 um each (static during a run).
 Ccw_bias_en bias_en vss 10f
 Ccw_hold   hold   vss 10f

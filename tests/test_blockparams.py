@@ -819,3 +819,75 @@ def test_the_park_run_fits_the_dn_currents_high_fade_on_its_own_points(tmp_path,
 def test_the_park_run_fails_when_the_dn_current_has_no_edge_towards_vdd(tmp_path, monkeypatch):
     with pytest.raises(bp.BlockParamError, match="dn current towards vdd: .* does not fall"):
         _park_run(tmp_path, monkeypatch, lambda v: np.ones_like(v))
+
+
+# ---- the lock sampler's thresholds (sampler_thresholds)
+
+OFFSETS = np.arange(-150, 151, 3) * 1e-12
+
+
+def pok(lag, lead, offsets=OFFSETS, vdd=1.8):
+    """pok of a sampler whose thresholds are LAG and LEAD (s): high for -lead < o < lag."""
+    return np.where((offsets < lag) & (offsets > -lead), vdd, 0.0)
+
+
+def at(offsets, o):
+    """Where OFFSETS holds the offset O (s)."""
+    return np.abs(offsets - o) < 1e-15
+
+
+def test_sampler_thresholds_read_each_side_to_half_a_step():
+    lag, lead = bp.sampler_thresholds(OFFSETS, pok(61e-12, 46e-12), 1.8)
+    # high up to 60 ps, low from 63 ps: 61.5 ps; high down to -45 ps, low from -48: 46.5 ps
+    assert lag == pytest.approx(61.5e-12) and lead == pytest.approx(46.5e-12)
+
+
+def test_sampler_thresholds_keep_the_sides_apart():
+    # unequal thresholds in both orders: a swapped sign swaps the figures
+    assert bp.sampler_thresholds(OFFSETS, pok(80e-12, 40e-12), 1.8) == pytest.approx((79.5e-12, 40.5e-12))
+    assert bp.sampler_thresholds(OFFSETS, pok(40e-12, 80e-12), 1.8) == pytest.approx((40.5e-12, 79.5e-12))
+    # a threshold twice as far reads twice as far (high to 117 ps, low from 120 ps)
+    assert bp.sampler_thresholds(OFFSETS, pok(119e-12, 60e-12), 1.8) == pytest.approx((118.5e-12, 58.5e-12))
+
+
+def test_sampler_thresholds_take_the_order_of_the_staircase_as_it_comes():
+    order = np.random.default_rng(3).permutation(OFFSETS.size)
+    levels = pok(61e-12, 46e-12)
+    assert bp.sampler_thresholds(OFFSETS[order], levels[order], 1.8) == pytest.approx((61.5e-12, 46.5e-12))
+
+
+def test_sampler_thresholds_interpolate_one_reading_on_the_threshold():
+    levels = pok(61e-12, 46e-12)
+    levels[at(OFFSETS, 63e-12)] = 0.9 * 1.8 / 2          # 0.81 V at 63 ps
+    # through vdd/2 between 63 ps (0.81 V) and 60 ps (1.8 V): 60 + 3 x 0.9 / 0.99
+    assert bp.sampler_thresholds(OFFSETS, levels, 1.8)[0] == pytest.approx((60 + 3 * 0.9 / 0.99) * 1e-12)
+
+
+@pytest.mark.parametrize("case", ["two_between", "high_again", "never_low", "never_high_at_zero",
+                                  "nan", "short", "no_zero", "doubled"])
+def test_sampler_thresholds_fail_on_a_garbled_or_missing_input(case):
+    offsets, levels = OFFSETS.copy(), pok(61e-12, 46e-12)
+    if case == "two_between":
+        levels[at(offsets, 63e-12) | at(offsets, 66e-12)] = 0.9
+    elif case == "high_again":
+        levels[at(offsets, 120e-12)] = 1.8
+    elif case == "never_low":
+        levels = pok(200e-12, 46e-12)
+    elif case == "never_high_at_zero":
+        levels[at(offsets, 0.0)] = 0.0
+    elif case == "nan":
+        levels[10] = np.nan
+    elif case == "short":
+        levels = levels[:-1]
+    elif case == "no_zero":
+        offsets, levels = offsets[offsets != 0], levels[offsets != 0]
+    elif case == "doubled":
+        offsets[1] = offsets[0]
+    with pytest.raises(bp.BlockParamError):
+        bp.sampler_thresholds(offsets, levels, 1.8)
+
+
+def test_the_sampler_staircase_holds_zero_and_both_signs():
+    o = np.array(bp.SAMPLER_OFFSETS)
+    assert o.min() == pytest.approx(-bp.SAMPLER_SPAN) and o.max() == pytest.approx(bp.SAMPLER_SPAN)
+    assert np.count_nonzero(o == 0) == 1 and np.allclose(np.diff(o), bp.SAMPLER_STEP)

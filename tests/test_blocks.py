@@ -55,8 +55,8 @@ def subckts(path):
     return found
 
 
-def test_the_doc_lists_fourteen_blocks_and_three_levels():
-    assert len(BLOCKS) == 14 and set(LEVELS) == {"fbdiv", "dcc", "athalf"}
+def test_the_doc_lists_fifteen_blocks_and_three_levels():
+    assert len(BLOCKS) == 15 and set(LEVELS) == {"fbdiv", "dcc", "athalf"}
 
 
 def test_the_configuration_lists_the_same_cells():

@@ -18,7 +18,7 @@ def levels():
 def test_every_block_with_a_supply_is_sensed_once():
     text, senses = ch.sensed_levels(*levels())
     paths = [p for _, p, _ in senses]
-    assert paths == ["xbias", "xpfd", "xcp", "xvco", "xbank", "xfbdiv.xcml", "xfbdiv.xc2c",
+    assert paths == ["xbias", "xpfd", "xls", "xcp", "xvco", "xbank", "xfbdiv.xcml", "xfbdiv.xc2c",
                      "xfbdiv.xt600", "xfbdiv.xd3", "xfbdiv.xt100", "xfbdiv.xt50", "xdcc.xpair",
                      "xdcc.xcmp", "xdcc.xdrv", "xdcc.xdet", "xrd1", "xrd2"]
     assert len(set(p for p, _, _ in senses)) == len(senses)
@@ -65,7 +65,7 @@ def test_power_deck_is_filled():
     text, senses = ch.power_deck("* header", "* cells", 1.8, 7, "op")
     assert "@" not in text.replace("@@", "")
     assert ".param band=7" in text and "vs_xdcc_vdd_xdet vdd xdcc_vdd_xdet 0" in text
-    assert "i(vs_vdd_xrd2)" in text and len(senses) == 17
+    assert "i(vs_vdd_xrd2)" in text and len(senses) == 18
 
 
 # ---------------------------------------------------------------- cycle means

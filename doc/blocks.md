@@ -13,6 +13,7 @@ ref 200M ─► pfd ─► cp ─► lf ─► vctrl ─► vco + bank + coil �
                                                         └──── dcc_detector ◄────────────────┘
 ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmos aux ─► fb200 (feedback copy, band search)
                                                                   └─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy, lock detector)
+ref, fb, up, dn (the pfd's) ─► lock_sampler ─► pok (phase lock flag, to the logic)
 ```
 
 ## Leaf blocks: `blocks/NAME.spice`, ports in this order
@@ -33,6 +34,7 @@ ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmo
 | dcc_comparator | vdd vss inp inn out ib | Restores rail-to-rail swing |
 | dcc_driver | vdd vss in out | Inverter driver for 200 fF |
 | dcc_detector | vdd vss clk errp errn ib en | Integrating detector, its capacitor and one RC ripple filter; `en` low holds errp = errn |
+| lock_sampler | vdd vss ref fb up dn pok | Phase-lock flag: two TSPC flip-flops, one samples dn on ref's delayed edge, one up on fb's; pok = their AND, high when at the last pair of edges -tau_lead < t_fb - t_ref < tau_lag |
 
 The coil is not a block: `models/coil.spice` holds its pi model (`coil p n`),
 placed between outp and outn in the level above.
@@ -43,7 +45,7 @@ placed between outp and outn in the level above.
 |---|---|---|
 | fbdiv | vdd vss inp inn ib fb fb50 fb200 | div2_cml, cml2cmos, div2_tspc, div3_cmos, and the divide-by-4 of fb. Gained fb200, div3_cmos's aux (fb's copy with its own buffer), so that the logic's band search counts the feedback at 200 MHz (0.39 % a count in its window, where fb50 gave 1.56 %) |
 | dcc | vdd vss inp inn clk_out ib_pair ib_cmp ib_det en | dcc_pair, dcc_comparator, dcc_driver, dcc_detector |
-| athalf | vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 | Every block, the coil, the divide-by-4 of ref, and the wire loads between blocks. fb200 as fbdiv's |
+| athalf | vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 pok | Every block, the coil, the divide-by-4 of ref, and the wire loads between blocks. fb200 as fbdiv's. Gained pok, the lock sampler's output, so that the logic's lock flag means phase lock, not only frequency within its windows |
 
 ## The signals between blocks
 
