@@ -42,7 +42,13 @@ runs' own edges, athalf.behaviour.M_REF_EDGE = 5 ps):
                  loop can't follow, so lock must fall, the search run again and lock return
                  on the band that the rule gives for the new reference; run 23.5 us, 13.5 us
                  after the jump as before (a relock later than the run's end counts as
-                 missing; lock must come before the jump, 9.9 us after the release)
+                 missing; lock must come before the jump, 9.9 us after the release). With
+                 the phase lock the fall comes from the phase: the new reference's first
+                 edge comes 0.05 of a period early (the switch: SWITCH_GAP), so the phase
+                 leaves the sampler's window at once and the logic's header has lock fall
+                 within about 70 ns to TRACK, the loop still closed; the slip sum, which runs
+                 on in TRACK after a first lock, then restarts the search at PARK (the old
+                 detector's fall came from the slip sum alone, 1.52 us after the jump)
   override       CTRL written at 0.3 us with the band override on a band next to the one
                  nearest 2.40 GHz whose tuning range holds 2.40 GHz (model's table), so the
                  search must be skipped; run 6 us
@@ -79,6 +85,35 @@ runs' own edges, athalf.behaviour.M_REF_EDGE = 5 ps):
                  no band reaches 2.40 GHz inside the pump's range, band 15 only just misses
                  it and sits its downward tuning reach and 0.2 % high at the park voltage
                  (3.24 % and 0.2 %, 3.6 % at tt); run 8.2 us
+  phase_jump     cold start, then at T_PJUMP = 10.0 us the reference 90 degrees later
+                 (PHASE_JUMP: its next edge a quarter period late, the frequency unchanged):
+                 the phase leaves the sampler's window, so lock falls, by the logic's
+                 definition of lock; the loop stays closed on its band (no search: a
+                 quarter of a reference cycle is 1/16 of an fb50 cycle, no slip) and must
+                 lock again in phase; run 13.5 us
+  edge_code0     the table scaled so that band 0 lies EDGE_COUNT = 1 ideal count below
+  edge_code15    2.40 GHz at the park voltage (scale_end): every trial fails, the fifth window
+                 counts code 0 and the search ends on it, the slowest search of the logic's
+                 budget (the loop closes at 9.14 us, lock by 11.70 us with two spoiled
+                 windows); edge_code15: band 15 one count above, every trial keeps its bit
+                 (the loop closes at 7.74 us); run 12.2 us each, lock judged against row 7's
+                 12 us. The budget's other slow path, a search that runs again after a
+                 TRACK time-out, does not fit the row by the header's own sum (10.24 us of
+                 time-out alone) and is run by pump_dead, which must end in FAIL
+  pump_dead      the model's pump current at zero (icp_gain_a x 0: case_measured), the loop
+                 closed on band and park voltage with nothing to pull it: the phase runs
+                 through the sampler's window at the oscillator's offset and lock must never
+                 rise; TRACK times out after T_TRACK (10.24 us) MAX_TRIES = 3 times, a search
+                 between, and the sequencer stops in FAIL with cal_fail at the header's 7.74 +
+                 3 x 10.24 + 2 x (1.10 + 5.60) = 51.86 us after the release (searches of four
+                 windows); run 52.56 us
+  pump_quarter   the pump at QUARTER = 0.25 of its current: a loop of about a quarter of the
+                 gain, slower to settle: lock must rise only once the phase has stayed inside
+                 the sampler's window (lock_in_phase, as in every case) and then hold, state
+                 LOCKED at the end, no cal_fail; its time to lock is printed against the cold
+                 start's (pump_quarter_lock_delay_us), not judged against row 7 (a pump at a
+                 quarter of its current is no corner of the specification); run 17.5 us,
+                 short of the TRACK time-out at 18.08 us
 Before the cases, a tiny deck of the wrapper alone (wrapper_check) proves its bit order
 and d_cosim's output delay: every d_cosim instance here and in the model bench sets
 delay=1e-12 (COSIM_DELAY), and bias_en must rise within T_BIAS_EDGE of the third clk edge
@@ -90,13 +125,30 @@ Checks (each is one pass or one failure; `logic.failures` is the number that fai
   200 ns of it and never down after; dcc_en high only inside a lock-high interval, rising after
   lock rose; lock never high with cal_fail; trim equal to the expected code (3'b100, or the
   written one from 100 ns after its write); the STATUS register read at the end equal to
-  {band, hold, dcc_en, cal_fail, lock}.
+  {band, hold, dcc_en, cal_fail, lock}; lock_in_phase: at every rise of lock, the last
+  N_PHASE = 32 reference edges or more in a row had a feedback edge inside the sampler's
+  window, -tau_lead < t_fb - t_ref < tau_lag (in_phase, phase_run: the model PFD's own edges
+  xm.dref and xm.dfb from the VCD, the model's m_tau_lag and m_tau_lead from the case's
+  parameters, sampler_thresholds): the logic counts N_PHASE highs of pok, so a rise on fewer
+  says lock came without phase.
   cold_start: lock within 12 us of the reset's release (the specification, section "Rows",
   row 7); band at lock one of the search rule's codes (search_bands, BAND_TOL = 0); lock held
   to the end; dcc_en up within 1 us of lock; hold low at the end; no cal_fail.
-  relock: lock before the jump; lock falls within 6 us of it; lock again within 12 us of the
-  fall; the band then one of the rule's codes for the new reference; no cal_fail; dcc_en up
-  at the end.
+  relock: lock before the jump; lock falls within T_PHASE_LOSS = 0.1 us of it (the phase:
+  the header's 70 ns and a cycle); hold still low two clk cycles after the fall (TRACK, the
+  loop closed); hold up again (the search from PARK) within 6 us of the jump (the slip sum);
+  lock again within 12 us of the fall; the band then one of the rule's codes for the new
+  reference; no cal_fail; dcc_en up at the end.
+  phase_jump: lock before the jump, its fall within T_PHASE_LOSS of it; hold low and the band
+  unchanged from the jump to the end; lock again within T_PHASE_RELOCK = 3 us of the fall and
+  at the end, dcc_en up at the end; lock within 12 us; band the rule's; no cal_fail.
+  edge_code0, edge_code15: as cold_start, and the loop closed (hold's fall) within T_STATE =
+  0.1 us of the header's 9.14 / 7.74 us, and the band 0 / 15.
+  pump_dead: lock and dcc_en never up; TRACK (hold low) MAX_TRIES times, each T_TRACK long
+  within T_STATE; cal_fail up within T_STATE of the header's 51.86 us; at the end FAIL
+  (cal_fail and hold high, lock low), cal_fail held.
+  pump_quarter: lock rises (lock_in_phase above), held to the end, dcc_en up within 1 us of
+  it, hold low at the end, state LOCKED at the end, band the rule's, no cal_fail.
   override: band equal to the override code from 100 ns after the write to the end (no
   search); the loop closed (hold low) within 3 us of the reset's release; lock within 12 us; no
   cal_fail.
@@ -111,8 +163,13 @@ Figures: cases, failures, and per case (CASE_...): lock_us (release to first loc
 band_search (the rule's code), band_nearest (the code nearest 2.40 GHz at the park voltage),
 count_split (counts: how far apart the distances of the bracketing pair from 2.40 GHz are;
 count_split_after for relock's new reference), dcc_delay_ns, loss_us, relock_us, fail_us,
-checks_failed, scale (a scaled table's factor); wall_s and cpu_s (the ngspice run's CPU
-seconds) per case; cases_cpu_s and wall_s in all. A case that fails stays in and is counted.
+search_again_us (relock: the jump to hold's rise), close_us, track_spans (pump_dead),
+checks_failed, scale (a scaled table's factor), icp_factor (the pump's); what lock did
+(lock_figures, in every case): lock_rises, lock_falls, lock_final, hold_final,
+cal_fail_final, phase_run_min (the fewest edges in phase up to a rise), with a comment of
+the rise and fall times and the state at the end (final_state); wall_s and cpu_s (the
+ngspice run's CPU seconds) per case; pump_quarter_lock_delay_us (its lock less the cold
+start's); cases_cpu_s and wall_s in all. A case that fails stays in and is counted.
 The output while the loop is not locked (output_figures, from the model's fb: the
 oscillator's frequency is 12 over fb's period; printed, no row): cold_start_search_f_min_ghz
 and _max_ghz (the least and greatest of the trial bands' mean frequencies over their count
@@ -124,34 +181,50 @@ hold's fall to lock's rise), and CASE_fail_f_ghz and _fail_pct in the cal_fail c
 100 ns after cal_fail to the run's end); comment lines give each trial's band and frequency
 and when the pull-in's extremes came.
 
-Run (`signoff sim signoff/athalf.toml logic --corner tt` at commit 79362c0, the model with
-the logic through d_cosim, block parameters measured on the transistor blocks at tt): 9
-cases, 0 failed checks. cold_start: lock 9.001 us after the release on band 7, the rule's
-code and the nearest (ideal counts off 256 at the park voltage: band 7 +0.69, band 8 -2.57,
-count_split 1.88; band 7 alone passes), dcc_en 20 ns after lock; relock: lock 9.001 us on
-band 7, lost 1.523 us after the jump, back 7.332 us after the loss on band 1 (the rule's, split
-3.67); override: band 6, the loop closed at 2.121 us, lock at 3.401 us; bypass: lock 9.001 us
-on band 7, dcc_en 41 ns after the clear; midway (scale 1.00368, split 0, either passes): band
-7, lock 9.001 us; midway_off (scale 1.00887, band 8 -0.32 and band 7 +2.97 counts, split
-2.65, band 8 alone passes): band 8, lock 9.001 us (trials 8, 12, 10, 9: band 8 counted 256 and
-kept its bit, then was kept against band 9 at -3.39; the other path, band 8 taken as the code
-above band 7, did not come at this phase); cal_fail_high / cal_fail_low / cal_fail_reach
-(scales 1.19031 / 0.839462 / 1.13589): cal_fail at 7.721 / 9.121 / 7.721 us on band 15 / 0 /
-15, never lock. The output while not locked: the cold start's trial windows 2.3759 GHz (band
-8, -1.01 %) to 2.5020 GHz (band 4, +4.25 %), band 6 2.4366 GHz, band 7 2.4065 GHz; at the close
-(7.721 us) 2.4065 GHz (+0.27 %); from there to lock 2.3120 GHz (-3.67 %, 15 ns after the
-close) to 2.4074 GHz (+0.31 %, 264 ns after) over one fb period; after cal_fail 2.6125 GHz
-(+8.86 %), 2.2250 GHz (-7.29 %) and 2.4931 GHz (+3.88 %) in cal_fail_high, _low and _reach
-(on their scaled tables).
+Run (`signoff sim` of this bench at tt at commit 6ecaa96: the logic with pok and the
+model's lock-sampler twin merged; the configuration a working copy of signoff/athalf.toml with
+the cell lock_sampler listed, which the sampler's threshold measurement needs; the model with
+the logic through d_cosim, block parameters measured on the transistor blocks at tt, the
+sampler's window from blockparams' first-cut sampler: tau_lag 85.5 ps, tau_lead 76.5 ps): 14
+cases, 0 failed checks. cold_start: lock 9.000 us after the release on band 7, the rule's code
+and the nearest (ideal counts off 256 at the park voltage: band 7 +0.69, band 8 -2.57,
+count_split 1.88; band 7 alone passes), 146 reference edges in phase up to the rise (the phase
+in the window from about 8.27 us: the frequency windows, not the phase, set the time, as the
+header's budget has it for k = 0), dcc_en 20 ns after lock; relock: lock 9.000 us on band 7,
+lost 0.052 us after the jump (on the phase; the old detector's slip sum took 1.523 us), the
+loop still closed, the search again from 0.934 us after the jump (the slip sum in TRACK), lock
+back 8.214 us after the loss on band 1 (the rule's, split 3.67; 177 edges in phase);
+override: band 6, the loop closed at 2.120 us, lock at 3.400 us; bypass: lock 9.000 us on
+band 7, dcc_en 40 ns after the clear; midway (scale 1.00368, split 0, either passes): band 7,
+lock 9.000 us; midway_off (scale 1.00887, band 8 -0.32 and band 7 +2.97 counts, split 2.65,
+band 8 alone passes): band 8, lock 9.000 us (trials 8, 12, 10, 9: band 8 kept its bit, then
+was kept against band 9 at -3.39); cal_fail_high / cal_fail_low / cal_fail_reach (scales
+1.19031 / 0.839462 / 1.13589): cal_fail at 7.720 / 9.120 / 7.720 us on band 15 / 0 / 15,
+never lock; phase_jump: lock lost 0.055 us after the 90-degree jump, the loop closed on band
+7 throughout, lock again 0.520 us after the loss (45 edges in phase); edge_code0 (scale
+0.901935, band 0 -1.0 counts): the fifth window, the loop closed at 9.120 us, lock at
+10.400 us on band 0 (1.60 us inside row 7's 12 us; the header's budget: 11.70 us with two
+spoiled windows); edge_code15 (scale 1.09775, band 15 +1.0): closed at 7.720 us, lock at
+9.000 us on band 15; pump_dead: never lock, TRACK three times for 10.24 us each, cal_fail at
+51.840 us (the header's 51.86), FAIL at the end; pump_quarter: lock at 9.520 us, 0.520 us
+after the cold start's (pump_quarter_lock_delay_us; 43 edges in phase up to the rise), held,
+LOCKED at the end. The output while not locked: the cold start's trial windows 2.3759 GHz
+(band 8, -1.01 %) to 2.5020 GHz (band 4, +4.25 %), band 6 2.4366 GHz, band 7 2.4065 GHz; at
+the close (7.720 us) 2.4065 GHz (+0.27 %); from there to lock 2.3120 GHz (-3.67 %, 27 ns
+after the close) to 2.4072 GHz (+0.30 %, 265 ns after) over one fb period; after cal_fail
+2.6125 GHz (+8.86 %), 2.2250 GHz (-7.29 %) and 2.4931 GHz (+3.88 %) in cal_fail_high, _low and
+_reach (on their scaled tables). Lock times are 1 ns earlier than at 79362c0 (9.001 us
+there): d_cosim's output delay, now 1 ps.
 
-Cost (the same run, one case at a time, beside other benches on the 8 cores): 323 s wall in
-all (wall_s), of which the block parameters 126 s; the cases 195.8 s CPU (ngspice):
-cold_start 22.6, relock 56.1, override 9.8, bypass 19.7, midway 19.3, midway_off 19.3,
-cal_fail_high 14.9, cal_fail_low 19.8, cal_fail_reach 14.2 s, 1.6 to 2.4 s a simulated
-microsecond. The clean-clone CI run at 958135c, before the model counted the divider in the
-oscillator's phase and took its B-sources into Verilog-A, gave 1848 s for the eight cases
-before midway_off (cold_start 222 s) with the same lock times and bands (midway ended on band
-8 there, on 7 here: the allowance takes either). The case lengths stay: each case's checks
+Cost (the same run, one case at a time, beside other benches on the 8 cores): 585 s wall in
+all (wall_s), of which the block parameters 138 s (the sampler's part 22 s of it); the cases
+444.7 s CPU (ngspice): cold_start 22.3, relock 52.0, override 9.2, bypass 17.7, midway 21.4,
+midway_off 21.1, cal_fail_high 16.0, cal_fail_low 17.5, cal_fail_reach 13.9, phase_jump 25.0,
+edge_code0 23.2, edge_code15 27.9, pump_dead 145.2, pump_quarter 32.2 s (the nine cases of
+79362c0 191.1 s against 195.8 s there; the five new 253.5 s, pump_dead's 52.56 us most of
+it: it must run to FAIL). The clean-clone CI run at 958135c, before the model counted the
+divider in the oscillator's phase and took its B-sources into Verilog-A, gave 1848 s for the
+eight cases before midway_off (cold_start 222 s). The case lengths stay: each case's checks
 decide at its end (the span a lock is held, the safe state after cal_fail, the bypass's
 clear) but three: relock's relock and the lock of midway and midway_off come about 4 and
 1.5 us before their ends, a few seconds of CPU, and the checks that hold over the whole run

@@ -39,7 +39,16 @@ on the transistor blocks at the same corner.
    cold_vctrl_v is the time-weighted mean vctrl over its last COLD_SETTLED (the band may
    not change there) and cold_vctrl_drift_mv that mean less the one over the COLD_SETTLED
    before. cold_cost_s_per_us as above, cold_time_points, cold_newton_iterations and
-   cold_cpu_s its rusage.
+   cold_cpu_s its rusage. The logic's lock is phase lock (rtl/athalf_ctrl.sv: pok from the
+   model's lock sampler, in_vec[11], high at N_PHASE fb200 edges in a row); d_cosim's output
+   delay is set to COSIM_DELAY = 1 ps (its default 1 ns put every logic output 1 ns late).
+   The phase: cold_settle_10ps_us, the time from bias_en's rise after which the reference-to-
+   feedback edge offset (fb - ref at the model PFD's own edges xm.dref and xm.dfb, eprint;
+   cold_offsets, +inf at a reference edge with no fb edge within half a period) stays within
+   SETTLE_BAND = 10 ps of its mean over the run's last COLD_SETTLED (cold_offset_final_ps) to
+   the end (settle_to_mean: an offset still out within that last microsecond is an error of
+   the bench, the run never settled), and cold_settle_after_lock_us that time less lock's
+   (negative: settled before lock rose). Not measured without a lock (a comment says so).
 4. Bands at the park voltage (park_v) on the quadratics through the bench's own table:
    band_nearest (the code nearest 2.40 GHz there, athalf.search.nearest),
    cold_band_err_pct and band_nearest_err_pct (each one's frequency there off 2.40 GHz, %)
@@ -70,6 +79,9 @@ on the transistor blocks at the same corner.
 Every figure here is from the model (behavioural blocks whose figures were measured on
 the transistor blocks at this corner), or from the loop equations with figures measured on
 the transistors, not from a transistor loop.
+Cold start on the phase lock (`signoff sim` of this bench at tt, ss_hot and ff_cold, the
+logic with pok and the model's lock-sampler twin merged, lock_sampler listed as a cell in a
+working copy of the configuration): RUNS_BELOW.
 Cost of the model's two runs at tt (`signoff sim signoff/athalf.toml model --corner tt`,
 ngspice rusage): the step 32.8 thousand time points, 76 thousand Newton iterations, 2.8 CPU
 s; the cold start 196 thousand points, 506 thousand iterations, 19.0 s (the clean-clone CI run
