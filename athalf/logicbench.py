@@ -163,7 +163,9 @@ Figures: cases, failures, and per case (CASE_...): lock_us (release to first loc
 band_search (the rule's code), band_nearest (the code nearest 2.40 GHz at the park voltage),
 count_split (counts: how far apart the distances of the bracketing pair from 2.40 GHz are;
 count_split_after for relock's new reference), dcc_delay_ns, loss_us, relock_us, fail_us,
-search_again_us (relock: the jump to hold's rise), close_us, track_spans (pump_dead),
+search_again_us (relock: the jump to hold's rise), close_us, track_spans, phase_run_max
+(the longest run of reference edges in phase while the loop was closed, against N_PHASE) and
+track_f_pct (the oscillator's offset from 2.40 GHz over the first TRACK span) in pump_dead,
 checks_failed, scale (a scaled table's factor), icp_factor (the pump's); what lock did
 (lock_figures, in every case): lock_rises, lock_falls, lock_final, hold_final,
 cal_fail_final, phase_run_min (the fewest edges in phase up to a rise), with a comment of
@@ -805,6 +807,20 @@ def phase_run(t_ref, ok, t):
     return int(upto.size - (bad[-1] + 1 if bad.size else 0))
 
 
+def longest_run(t_ref, ok, t0, t1):
+    """The most reference edges in a row in phase (T_REF, their in_phase flags OK) among the
+    edges inside [T0, T1]."""
+    t_ref = np.asarray(t_ref, dtype=float)
+    ok = np.asarray(ok, dtype=bool)
+    if t_ref.shape != ok.shape:
+        raise LogicBenchError("reference edges and their flags differ in length")
+    best = run = 0
+    for flag in ok[(t_ref >= t0) & (t_ref <= t1)]:
+        run = run + 1 if flag else 0
+        best = max(best, run)
+    return best
+
+
 # ----------------------------------------------------------------------------- the wrapper
 
 def wrapper_deck(vdd=1.8):
@@ -1084,6 +1100,14 @@ def judge(case, events, t_end, window):
         tracks = [(a, b) for a, b in lows(events["hold"], t_end) if a > T_RST]
         spans = [round((b - a) * 1e6, 3) for a, b in tracks]
         fig["track_spans"] = len(tracks)
+        # how near a false lock came: the longest run of reference edges in phase while the
+        # loop was closed (against N_PHASE), and the oscillator's offset there
+        t_ref = rises(events["ref"])
+        ok = in_phase(t_ref, rises(events["fb"]), *window)
+        fig["phase_run_max"] = max([longest_run(t_ref, ok, a, b) for a, b in tracks], default=None)
+        if tracks:
+            f = mean_frequency(events["fb"], tracks[0][0] + T_APPLY, tracks[0][1])
+            fig["track_f_pct"] = (f / TARGET - 1) * 100
         add("track_times_out", len(tracks) == MAX_TRIES
             and all(abs(b - a - T_TRACK_S) <= T_STATE for a, b in tracks),
             f"TRACK (hold low) {len(tracks)} times for {spans} us, want {MAX_TRIES} of "

@@ -81,7 +81,18 @@ the transistor blocks at this corner), or from the loop equations with figures m
 the transistors, not from a transistor loop.
 Cold start on the phase lock (`signoff sim` of this bench at tt, ss_hot and ff_cold, the
 logic with pok and the model's lock-sampler twin merged, lock_sampler listed as a cell in a
-working copy of the configuration): RUNS_BELOW.
+working copy of the configuration; code at 6ecaa96, schematic): cold_start_us 8.96 at tt,
+ss_hot and ff_cold as on the frequency-only logic (the phase was inside the sampler's window
+before the second frequency window ended, so the windows set the time), bands 7 / 5 / 9;
+cold_settle_10ps_us 8.415 / 8.860 / 8.235 us, 0.545 / 0.100 / 0.725 us before lock
+(cold_settle_after_lock_us), cold_offset_final_ps -0.0008 / -0.0172 / -0.0023. Cost of the
+cold start (ngspice rusage): 195936 / 193505 / 198351 time points, 506 / 501 / 511 thousand
+Newton iterations, 18.8 / 18.4 / 19.1 s of CPU (at tt 195888 points and 25.7 s on the
+frequency-only logic at bcc3172 the same day on a busier machine: the twin and the eprint
+add 0.02 % of time points); the whole bench 192 / 192 / 203 s of wall time. On the
+frequency-only logic (bcc3172, tt) the offset settled at the same 8.415 us. The plot
+doc/cold_start.png is of `python3 -m athalf.bench model --plot` at tt (the blocks' own
+schematics, the corrector's cells unextracted): lock 8.96 us, settled 8.43 us.
 Cost of the model's two runs at tt (`signoff sim signoff/athalf.toml model --corner tt`,
 ngspice rusage): the step 32.8 thousand time points, 76 thousand Newton iterations, 2.8 CPU
 s; the cold start 196 thousand points, 506 thousand iterations, 19.0 s (the clean-clone CI run
@@ -555,11 +566,11 @@ def plot(waves_, corner, figures, path):
     axes[3].set_ylim(-PLOT_OFFSET * 1.1e12, PLOT_OFFSET * 1.1e12)
     axes[3].set_ylabel("fb - ref (ps)")
     axes[3].set_xlabel("time (us)")
-    settled = (f", within {SETTLE_BAND * 1e12:g} ps from {figures['cold_settle_10ps_us']:.2f} us"
-               if "cold_settle_10ps_us" in figures else "")
-    axes[0].set_title(f"Cold start, model with the real logic (d_cosim), corner {corner}: lock at "
-                      f"{figures['cold_start_us']:.2f} us{settled}\npython3 -m athalf.bench model --plot",
-                      fontsize=9)
+    settled = (f"; fb - ref within {SETTLE_BAND * 1e12:g} ps of its final mean from "
+               f"{figures['cold_settle_10ps_us']:.2f} us" if "cold_settle_10ps_us" in figures else "")
+    axes[0].set_title(f"Cold start, model with the real logic (d_cosim), corner {corner}, from bias_en:\n"
+                      f"lock at {figures['cold_start_us']:.2f} us{settled} "
+                      "(python3 -m athalf.bench model --plot)", fontsize=8)
     for a in axes:
         a.grid(alpha=0.3)
     fig.tight_layout()

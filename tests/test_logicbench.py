@@ -932,6 +932,8 @@ def test_pump_dead_and_its_misses():
     case = lb.Case("pump_dead", 52.5 * US, icp=0.0, info=dict(START, t_fail=51.86 * US))
     checks, fig = judge(case, pump_dead_events(), case.tstop)
     assert failed(checks) == [] and fig["fail_us"] == pytest.approx(51.86) and fig["track_spans"] == 3
+    # fb 1 ns off ref throughout: no edge in phase; the oscillator at fb's 200 MHz rate
+    assert fig["phase_run_max"] == 0 and fig["track_f_pct"] == pytest.approx(0.0, abs=1e-6)
     assert fig["lock_rises"] == 0 and fig["cal_fail_final"] == 1 and fig["hold_final"] == 1
     # a false lock from the frequency windows alone
     locked = pump_dead_events(lock=[(0.0, 0), (9.0 * US, 1), (20.0 * US, 0)])
@@ -996,3 +998,13 @@ def test_the_logics_constants_as_the_rtl_states_them():
     w = p["T_SETTLE"] + p["N_SEARCH"]
     assert lb.T_CLOSE_4 == pytest.approx((sync + 4 * w) * lb.T_CLK)
     assert lb.T_CLOSE_5 == pytest.approx((sync + 5 * w) * lb.T_CLK)
+
+
+def test_longest_run_inside_a_span():
+    t_ref = np.arange(1, 11) * 5e-9
+    ok = np.array([1, 1, 1, 0, 1, 1, 0, 1, 1, 1], dtype=bool)
+    assert lb.longest_run(t_ref, ok, 0.0, 1e-6) == 3
+    assert lb.longest_run(t_ref, ok, 11e-9, 36e-9) == 2        # edges 15..35 ns: 1, 0, 1, 1, 0
+    assert lb.longest_run(t_ref, ok, 1e-6, 2e-6) == 0
+    with pytest.raises(lb.LogicBenchError):
+        lb.longest_run(t_ref, ok[1:], 0.0, 1e-6)

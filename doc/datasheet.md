@@ -278,10 +278,16 @@ peak, spur -90.6 dBc, 10.2 ppm off 2.40 GHz over the last 20 cycles, vctrl 0.802
 ![Acquisition from the park voltage, transistors](acquisition.png)
 
 The cold start with the real logic through d_cosim (model bench, `model.cold_start_us`, row 7):
-bias, park, the four-trial search and two lock windows; the table "Results at every corner"
-gives its time. The logic's lock flag today is a frequency count (two 32-cycle windows of clk50
-within one count of fb50), so the cold start's time is the sequencer's count to that flag, the
-same at every corner: it does not prove phase lock.
+bias, park, the four-trial search, then lock in TRACK once two 32-cycle frequency windows have
+passed and the lock sampler's pok has been high at 32 fb200 edges in a row (the phase inside
+the sampler's thresholds); the table "Results at every corner" gives its time. In the model
+(`signoff sim` of the model bench at 6ecaa96, the logic with pok and the model's sampler twin,
+schematic; not yet a clean-clone CI run) lock came at 8.96 us after bias enable at tt, ss_hot and
+ff_cold, as with the old frequency-only flag: the phase was already inside the window when the
+second frequency window ended. The reference-to-feedback edge offset stayed within 10 ps of its
+final mean from 8.415 / 8.860 / 8.235 us after bias enable (`model.cold_settle_10ps_us`), 0.545 /
+0.100 / 0.725 us before lock. The plot is of the bench run outside signoff at tt (the blocks'
+own schematics).
 
 ![Cold start, model](cold_start.png)
 

@@ -6,7 +6,8 @@ side 1 ns after the clk edge that made it: in the logic bench's wrapper deck (tt
 bias_en rose at 151.071 ns against 150.072 ns with `delay=1e-12`. The wrapper check let it
 pass: it wanted bias_en anywhere from 145 to 155 ns. Measuring both delays in one deck, with
 two d_cosim instances of the same library (and again with the library copied under a second
-name), made ngspice crash (segmentation fault) before the transient; one instance a deck runs.
+name), made ngspice stop with a segmentation fault after the warning "Duplicate value 1 in
+cm_irreversible() for instance actrl"; one instance a deck runs.
 
 **Fix.** Every d_cosim instance sets `delay=1e-12` (athalf/logicbench.py COSIM_DELAY and
 cosim_model, athalf/modelbench.py COSIM_DELAY), and the wrapper check wants bias_en at 150.0
