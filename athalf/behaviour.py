@@ -275,8 +275,9 @@ def blocks(swaps, icp, kvco, filt, real_lf, vth, count, phase0, vco_amp, vco_cm,
     files = [ROOT / "models/behaviour.spice"]
     lines = []
     if "pfd" in swaps:
-        files.append(ROOT / "blocks/pfd.spice")
-        lines.append("xpfd vdd vss ref fb up upb dn dnb pfd")
+        files += [ROOT / "blocks/pfd.spice", ROOT / "blocks/lock_sampler.spice"]
+        lines += ["xpfd vdd vss ref fb up upb dn dnb pfd",
+                  "xls vdd vss ref fb up dn pok lock_sampler", "ccw_pok pok vss 10f"]
     else:
         lines.append(f"xpfd vdd vss ref fb up upb dn dnb pfd_beh vth={vth}")
     if "cp" in swaps:

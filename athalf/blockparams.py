@@ -92,7 +92,8 @@ varactor's cosh, doc/failures/model-vco-op-cosh-overflow.md)):
 "filter" (an .ac of the lf cell at the corner, athalf.fits.fit_filter):
   r_ohm, c1_f, c2_block_f, lf_fit_worst; c2_f = c2_block_f + c_vctrl_extra_f (the
   loop's C2, all the capacitance on vctrl; c_vctrl_extra_f of LOADS_DEFAULT without "vco")
-"pump" (benches/model_pump.sp: the real bias, pfd and cp, ref and fb through 100 ohm with
+"pump" (benches/model_pump.sp: the real bias, pfd and cp, the lock_sampler on the PFD's nets as
+in the macro, ref and fb through 100 ohm with
 50 ps edges, vctrl held at v_lock_v, 0.85 V without "vco"; the time step set by the
 truncation error with trtol=0.01, at most 50 ps. A fixed step of 2 ps (the deck before):
 against it 5 ps moved icp_gain_a by -0.91 % at ff_cold (+0.11 % at tt), 3 ps by -0.12 %
@@ -308,6 +309,7 @@ SAMPLER_LEAD = 2
 SAMPLER_T_FIRST = 1e-9          # s: ref's first rising edge
 SAMPLER_EDGE = 50e-12           # s: 0 to 100 % ramp of ref's and fb's edges
 SAMPLER_HIGH, SAMPLER_LOW = 0.9, 0.1   # shares of vdd: pok read high above, low below
+SAMPLER_BLUR = 2                # readings of any level allowed between a side's highs and lows
 
 
 class BlockParamError(RuntimeError):
@@ -503,14 +505,16 @@ def slope(t, y, t0, t1):
 
 
 def _sampler_side(offsets, levels, vdd):
-    """The |offset| (s) at which pok falls through vdd/2 on one side of zero: OFFSETS from
-    zero outwards, LEVELS pok's there. The side must read high (above SAMPLER_HIGH vdd), then
-    at most one level between the bounds (a reading on the flop's threshold), then low
-    (below SAMPLER_LOW vdd) to its end; the flip is interpolated linearly between the last
-    reading at or above vdd/2 and the next. Raises BlockParamError otherwise."""
+    """The |offset| (s) at which pok flips on one side of zero: OFFSETS from zero outwards,
+    LEVELS pok's there. From zero the side must read high (above SAMPLER_HIGH vdd), and from
+    some offset on low (below SAMPLER_LOW vdd) to its end; between the last high of the
+    first run and the first low of the last run at most SAMPLER_BLUR readings may lie, at
+    any level (the flop's sampling right on its threshold: the dynamic flop has no
+    regeneration, so a marginal sample leaves a level between the rails, and the next
+    offsets can read either way). The flip is the middle between that high and that low
+    (read to half their distance). Raises BlockParamError otherwise."""
     high = levels > SAMPLER_HIGH * vdd
     low = levels < SAMPLER_LOW * vdd
-    state = np.where(high, 2, np.where(low, 0, 1))
     side = "lag (fb late)" if offsets[-1] > 0 else "lead (fb early)"
     if not high[0]:
         raise BlockParamError(f"pok reads {levels[0]:.3g} V at offset {offsets[0] * 1e12:.4g} ps, "
@@ -518,23 +522,22 @@ def _sampler_side(offsets, levels, vdd):
     if not low[-1]:
         raise BlockParamError(f"pok does not fall on the {side} side within "
                               f"{abs(offsets[-1]) * 1e12:.4g} ps")
-    if np.any(np.diff(state) > 0) or np.count_nonzero(state == 1) > 1:
-        k = int(np.flatnonzero(state == 1)[1] if np.count_nonzero(state == 1) > 1
-                else np.flatnonzero(np.diff(state) > 0)[0] + 1)
-        raise BlockParamError(f"pok reads {levels[k]:.3g} V at offset {offsets[k] * 1e12:.4g} ps "
-                              f"on the {side} side: its levels do not fall once from high to low")
-    k = int(np.flatnonzero(levels >= vdd / 2)[-1])
-    x0, x1, y0, y1 = abs(offsets[k]), abs(offsets[k + 1]), levels[k], levels[k + 1]
-    return float(x0 + (x1 - x0) * (y0 - vdd / 2) / (y0 - y1))
+    last_high = int(np.flatnonzero(~high)[0]) - 1
+    first_low = int(np.flatnonzero(~low)[-1]) + 1
+    if first_low - last_high - 1 > SAMPLER_BLUR:
+        raise BlockParamError(f"pok's levels on the {side} side do not fall from high to low within "
+                              f"{SAMPLER_BLUR} readings: high to {abs(offsets[last_high]) * 1e12:.4g} ps, "
+                              f"low from {abs(offsets[first_low]) * 1e12:.4g} ps")
+    return float(abs(offsets[last_high] + offsets[first_low]) / 2)
 
 
 def sampler_thresholds(offsets, levels, vdd):
     """(tau_lag_s, tau_lead_s) of the lock sampler from pok's level LEVELS (V) read after
     each pair of edges whose offset (fb's edge minus ref's, s) is OFFSETS, which must hold
-    zero and offsets of both signs. On each side of zero pok must read high, then at most
-    one level between SAMPLER_LOW and SAMPLER_HIGH vdd, then low to the side's end
-    (_sampler_side); tau_lag is the offset where it falls through vdd/2 with fb late,
-    tau_lead the same with fb early (a positive figure). Raises BlockParamError otherwise (a
+    zero and offsets of both signs. On each side of zero pok must read high, then low to the
+    side's end, with at most SAMPLER_BLUR readings of any level between (_sampler_side);
+    tau_lag is the offset where it flips with fb late, tau_lead the same with fb early (a
+    positive figure). Raises BlockParamError otherwise (a
     level garbled or out of order, no flip on a side, a missing or doubled offset)."""
     offsets = np.asarray(offsets, dtype=float)
     levels = np.asarray(levels, dtype=float)
@@ -1137,7 +1140,7 @@ def measure(folder, corner=None, parts=None, jobs=2, table="full"):
     netlist = ngspice.netlist_text()
     vdd = _supply(header, corner)
     needs = {"vco": ("bias", "vco", "bank", "div2_cml", "dcc_pair", "cp", "lf"),
-             "filter": ("lf",), "pump": ("bias", "pfd", "cp"), "park": ("bias", "cp", "lf"),
+             "filter": ("lf",), "pump": ("bias", "pfd", "cp", "lock_sampler"), "park": ("bias", "cp", "lf"),
              "divider": divbench.CELLS, "bias": ("bias",),
              "dcc": ("bias", "dcc_pair", "dcc_comparator", "dcc_driver", "dcc_detector"),
              "sampler": ("pfd", "cp", "lock_sampler")}

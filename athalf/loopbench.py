@@ -312,7 +312,7 @@ HARMONICS = range(1, 7)     # sidebands at 200 MHz to 1.2 GHz
 VTUNE = "xdut.xvco.vtune"   # the varactors' node inside the oscillator
 TAIL_GATE = "xdut.xvco.ng"  # the oscillator's filtered tail gate (kvco_fit's second term)
 LOOP_VECTORS = ("v(ref)", "v(xdut.fb)", "v(clk_out)", "v(xdut.vctrl)", "i(vsupply)", f"v({VTUNE})",
-                "v(xdut.xlf.mid)", f"v({TAIL_GATE})")
+                "v(xdut.xlf.mid)", f"v({TAIL_GATE})", "v(pok)")
 BANK_NODES = tuple(f"xdut.xbank.{n}{k}" for k in range(4) for n in ("a", "c", "bb"))
 # The presets of vtune and of the bank's off bits' nodes, measured at tt and left off: the
 # start's error is the table's offset from the closed deck's oscillator (1.1 to 1.5 MHz at
@@ -1414,6 +1414,64 @@ def place_start(folder, measured, band, loop, closed_body, params, cap=CAP_CYCLE
     return preset_body(vc0, delta), tdel
 
 
+def pok_figures(t, fb, pok, vdd, last=LAST):
+    """The lock sampler's output over the last LAST reference cycles of a record: pok (V)
+    read where fb falls (mid-cycle, where the logic samples it on fb200's falling edge; fb200
+    is fb's copy), high above vdd/2. pok_share: the share of those readings high; pok_ok: 1
+    when all are. Raises WaveError when the record holds fewer than LAST falling fb edges
+    or a reading is no number."""
+    t, fb, pok = (np.asarray(x, dtype=float) for x in (t, fb, pok))
+    if pok.shape != t.shape:
+        raise waves.WaveError(f"pok has {pok.size} points against {t.size} time points")
+    falls = waves.crossings(t, fb, vdd / 2, "fall")
+    if falls.size < last:
+        raise waves.WaveError(f"pok needs {last} falling fb edges, the record holds {falls.size}")
+    levels = np.interp(falls[-last:], t, pok)
+    if not np.all(np.isfinite(levels)):
+        raise waves.WaveError("pok's reading is no number")
+    high = levels > vdd / 2
+    return {"pok_share": float(np.mean(high)), "pok_ok": float(np.all(high))}
+
+
+def mosfets(text, name):
+    """The MOSFETs (sky130_fd_pr__nfet/pfet instances) in subcircuit NAME of the SPICE TEXT,
+    with those of the subcircuits it instantiates; raises NgspiceError when NAME or one it
+    instantiates is not defined once."""
+    cards, subckts, current = [], {}, None
+    for line in text.split("\n"):
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    for card in cards:
+        words = [] if card.lstrip().startswith("*") else card.split(";", 1)[0].split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if words[1] in subckts:
+                raise ngspice.NgspiceError(f"subcircuit {words[1]} is defined twice")
+            current = subckts.setdefault(words[1], [])
+        elif head == ".ends":
+            current = None
+        elif current is not None and head.startswith("x"):
+            cell = [w for w in words if "=" not in w][-1]
+            current.append(cell)
+
+    def count(cell, seen=()):
+        if cell in seen:
+            raise ngspice.NgspiceError(f"subcircuit {cell} instantiates itself")
+        if re.fullmatch(r"sky130_fd_pr__[np]fet_01v8\w*", cell):
+            return 1
+        if cell.startswith("sky130_fd_pr__"):
+            return 0
+        if cell not in subckts:
+            raise ngspice.NgspiceError(f"no subcircuit {cell}")
+        return sum(count(c, seen + (cell,)) for c in subckts[cell])
+
+    return count(name)
+
+
 def static_phase_error(raw, rest):
     """The row's figure (static_phase_error_ps, s here): the larger of the plain mean
     offset's size (RAW) and the rest offset's size (REST, rest_offset). Until a run settled
@@ -1432,10 +1490,12 @@ def lock_figures(t, vectors, loop, cycles, vdd):
     equations' Icp, Kvco, R, C1, C2; CYCLES the reference cycles run): analyse's, C1's
     pull, the rest offset and its drift, the row's static phase error (static_phase_error:
     the worse of the plain mean's size, static_phase_error_raw_ps, and the rest offset's,
-    rest_offset_ps), cycles_run, settled (the bench's test) and f_lock_ppm.
+    rest_offset_ps), cycles_run, settled (the bench's test), f_lock_ppm, and the lock
+    sampler's pok_share and pok_ok (pok_figures).
     Returns (figures, (reference edge times, offsets))."""
-    ref, fb, clk, vctrl, isup, vtune, mid, gate = vectors[:len(LOOP_VECTORS)]
+    ref, fb, clk, vctrl, isup, vtune, mid, gate, pok = vectors[:len(LOOP_VECTORS)]
     figures, (times, offsets) = analyse(t, ref, fb, clk, vctrl, isup, vdd, vtune, gate)
+    figures.update(pok_figures(t, fb, pok, vdd))
     t_ref = waves.crossings(t, ref, vdd / 2, "rise")
     pull = c1_pull(t, vctrl, mid, t_ref, loop[2], loop[0])
     pull_before = c1_pull(t, vctrl, mid, t_ref[:-LAST], loop[2], loop[0])
@@ -1466,6 +1526,9 @@ def main(folder, argv):
     vdd = corner.vdd
     costs = Costs()
     measured, band, loop, params, closed_body = prepare(folder, corner, costs)
+    # the lock sampler's thresholds on the transistor PFD (blockparams part "sampler")
+    print(f"tau_lag_ps = {measured['tau_lag_s'] * 1e12:.4g}")
+    print(f"tau_lead_ps = {measured['tau_lead_s'] * 1e12:.4g}", flush=True)
     kvco = loop[1]
     costs.phase("closed loop")
     closed_body, tdel = place_start(folder, measured, band, loop, closed_body, params)
@@ -1478,6 +1541,8 @@ def main(folder, argv):
           f"{at_end['cpu_s'] - at_step['cpu_s']:.1f} s CPU, "
           f"{at_end['iterations'] - at_step['iterations']} iterations, "
           f"{at_end['timepoints'] - at_step['timepoints']} time points", flush=True)
+    print(f"sampler_mosfets = {mosfets(closed_body, 'lock_sampler')}")
+    print(f"macro_mosfets = {mosfets(closed_body, 'athalf')}")
     print(f"closed_loop_iterations = {at_step['iterations']}")
     print(f"closed_loop_timepoints = {at_step['timepoints']}")
     print(f"step_iterations = {at_end['iterations'] - at_step['iterations']}")
@@ -1549,9 +1614,11 @@ def main(folder, argv):
 def bench_failures(figures, cap=CAP_CYCLES, most_ppm=F_LOCK_PPM):
     """The bench's own checks on its figures, each a sentence (none: the run stands): a
     closed loop that reached its cap of CAP reference cycles without settling is no lock to
-    judge, and an output at lock more than MOST_PPM from 2.40 GHz is no lock at all."""
+    judge, an output at lock more than MOST_PPM from 2.40 GHz is no lock at all, and a locked
+    loop (settled, within MOST_PPM) whose lock sampler did not read high at each of the last
+    LAST cycles (pok_ok) is a sampler that misses the lock."""
     out = []
-    for key in ("settled", "f_lock_ppm", "cycles_run"):
+    for key in ("settled", "f_lock_ppm", "cycles_run", "pok_share", "pok_ok"):
         if key not in figures or not np.isfinite(figures[key]):
             out.append(f"the bench made no {key}")
     if out:
@@ -1564,6 +1631,9 @@ def bench_failures(figures, cap=CAP_CYCLES, most_ppm=F_LOCK_PPM):
     if abs(figures["f_lock_ppm"]) > most_ppm:
         out.append(f"the output at lock is {figures['f_lock_ppm']:.4g} ppm off 2.40 GHz, more than "
                    f"{most_ppm:g} ppm")
+    if figures["settled"] and abs(figures["f_lock_ppm"]) <= most_ppm and figures["pok_ok"] != 1:
+        out.append(f"the loop is locked but the lock sampler's pok read high at only "
+                   f"{figures['pok_share'] * 100:.3g} % of the last {LAST} cycles")
     return out
 
 

@@ -41,7 +41,7 @@ def netlist():
     path = os.environ.get("SIGNOFF_NETLIST")
     if path:
         return Path(path).read_text()
-    return "\n".join((ROOT / "blocks" / f"{name}.spice").read_text() for name in ("pfd", "cp", "lf"))
+    return "\n".join((ROOT / "blocks" / f"{name}.spice").read_text() for name in ("pfd", "cp", "lf", "lock_sampler"))
 
 
 def fill(template, **marks):

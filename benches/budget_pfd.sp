@@ -5,7 +5,8 @@
 * TSTOP the run's length, VCTRL the lock voltage that holds the pump's output.
 * As benches/pfd.sp, but the pump's ib is sunk by the real bias block (ib_cp), as in
 * the macro; ref and fb reach the PFD through 100 ohm; the wire loads of
-* netlists/athalf.spice are on up, upb, dn, dnb and ib_cp.
+* netlists/athalf.spice are on up, upb, dn, dnb and ib_cp. The lock sampler loads ref, fb, up
+* and dn as in the macro; pok carries the macro's wire and the logic's input (10 fF).
 @HEADER@
 @NETLIST@
 .option method=trap
@@ -15,6 +16,8 @@ Vfb fbs 0 pwl(@FB@)
 Rref refs ref 100
 Rfb fbs fb 100
 xpfd vdd 0 ref fb up upb dn dnb pfd
+xls vdd 0 ref fb up dn pok lock_sampler
+Ccw_pok pok 0 10f
 Vt2 t2 0 @VDD@
 Vlo lo 0 0
 Xbias vdd 0 vdd ibx vdd vdd vdd vdd vdd bias

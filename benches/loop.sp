@@ -68,14 +68,14 @@ ikick 0 xdut.outp pulse(0 1m 0.2n 10p 10p 80p 1)
 * cost time and memory): the reference, the feedback, the output clock, the
 * pump and filter node, the supply current, the varactors' node behind the
 * oscillator's tuning-line resistor, the filter's C1 node (the model's start), and
-* the oscillator's filtered tail gate (the gain fit's second term).
-.save v(ref) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vsupply) v(xdut.xvco.vtune) v(xdut.xlf.mid) v(xdut.xvco.ng)
+* the oscillator's filtered tail gate (the gain fit's second term), and the lock sampler's pok.
+.save v(ref) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vsupply) v(xdut.xvco.vtune) v(xdut.xlf.mid) v(xdut.xvco.ng) v(pok)
 
 * athalf/loopbench.py takes this block out and drives the run itself in
 * segments of reference cycles (ngspice -p, stop and resume) until settled;
 * the block runs the deck whole to tstop when used alone.
 .control
 run
-wrdata loop.dat v(ref) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vsupply) v(xdut.xvco.vtune) v(xdut.xlf.mid) v(xdut.xvco.ng)
+wrdata loop.dat v(ref) v(xdut.fb) v(clk_out) v(xdut.vctrl) i(vsupply) v(xdut.xvco.vtune) v(xdut.xlf.mid) v(xdut.xvco.ng) v(pok)
 .endc
 .end

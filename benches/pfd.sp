@@ -5,6 +5,8 @@
 * through the offsets), TSTOP the run's length, VCTRL the held pump output.
 * ref and fb reach the PFD through 100 ohm; the PFD drives the pump, whose output
 * is held by a voltage source so that its current can be integrated per cycle.
+* The lock sampler loads ref, fb, up and dn as in the macro (on vdd, so that i(Vpd) stays
+* the PFD's own current); pok carries the macro's wire and the logic's input (10 fF).
 @HEADER@
 @NETLIST@
 .option method=trap
@@ -15,6 +17,8 @@ Vfb fbs 0 pwl(@FB@)
 Rref refs ref 100
 Rfb fbs fb 100
 xpfd vddp 0 ref fb up upb dn dnb pfd
+xls vdd 0 ref fb up dn pok lock_sampler
+Ccw_pok pok 0 10f
 Vt2 t2 0 @VDD@
 Vlo lo 0 0
 Ib ib 0 @IB@

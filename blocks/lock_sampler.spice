@@ -1,18 +1,101 @@
-* lock_sampler: a phase-lock flag from the PFD's inputs and outputs
+* lock_sampler: the phase-lock flag, from the PFD's inputs and outputs
 *
-* First cut, not yet sized (two inverters of L 0.35 delay each clock): its sizes, their
-* reasons and its measured thresholds follow with its sizing tables.
+* Topology (30 MOSFETs and 2 resistors)
+*   Two channels, then a NOR:
+*     A: ref through an inverter (i1a), a res_high_po (XRa) and an inverter (i2a) gives ka,
+*        ref delayed; ka's rising edge clocks a TSPC flip-flop (nine devices: p1a..n5a)
+*        whose data is dn; its third stage holds qab = not dn as sampled.
+*     B: the same from fb (i1b, XRb, i2b, kb), sampling up; qbb = not up as sampled.
+*     pok = NOR(qab, qbb) = A and B.
+*   With the tri-state PFD, dn is high from fb's edge (plus the PFD's delay to dn) until the
+*   reset after the later edge, so A is high when fb's edge came no later than tau_lag
+*   after ref's; B likewise when ref's came no later than tau_lead after fb's. pok high says:
+*   at the last pair of edges, -tau_lead < t_fb - t_ref < tau_lag. Each flop samples once a
+*   cycle, so pok follows the rising edges by the clock path and the flop and NOR (about
+*   0.3 ns at tt) and holds until the next pair: mid-cycle (where fb200 falls) it is settled.
+*   The sampling instant must stay inside dn's (up's) high time: the later edge's PFD delay
+*   plus its reset pulse (130 to 230 ps, blocks/pfd.spice), so a threshold plus the flop's
+*   hold time stays below that pulse.
+*   Why a resistor in each clock path: a clock path of inverters alone makes the threshold
+*   the difference of two MOSFET delays (the path's, and the PFD's to dn with the flop's own
+*   sampling offset), which scales with the corner: with two inverters of L 0.35 and no
+*   resistor the thresholds were 75 to 85 ps at tt, 105 to 115 at ss_hot and 45 to 55 at
+*   ff_cold (10 ps staircase, dev run). The poly resistor with the inverter's gate and its
+*   own capacitance sets most of the delay and moves less with the corner (res_high_po +19
+*   / -16 % at ss_hot / ff_cold, blocks/lf.spice) than the PFD's delay does; its share is
+*   chosen so that the two nearly cancel (Sizes, below).
+*   Dynamic flops: a flop's third stage holds qab on its capacitance while ka is low (2.5 ns
+*   at 200 MHz); with fb stopped (no oscillation, the bias off) pok means nothing, and the
+*   logic reads it only in its tracking state. A sample right at a threshold can leave qab
+*   between the rails (the flop has no regeneration): pok then reads between the rails for
+*   that cycle (one such reading at tt in the staircase); the logic's two flops on fb200's
+*   falling edge resolve it. At lock the offset sits 40 ps or more from either threshold.
 *
-* Topology: ref through two inverters clocks a TSPC flip-flop (nine devices) of dn (A); fb
-* the same way clocks one of up (B); each flop's third stage gives its inverted output
-* (qab, qbb); pok = NOR(qab, qbb) = A and B.
-* Ports: vdd, vss; ref, fb (the PFD's inputs); up, dn (the PFD's outputs); pok (output).
+* Ports
+*   vdd, vss  supply 1.71 to 1.89 V.
+*   ref, fb   the PFD's inputs (rail to rail, 200 MHz); each loads its net with one
+*             inverter's gate, Wn 0.84 / Wp 1.68 (2.5 um of gate, about 4 fF).
+*   up, dn    the PFD's outputs: each loads its net with one flop's data gates, p1 1 um and
+*             n1 0.42 um (about 2.3 fF): the PFD's rising edge to dn and up comes 3.3 to 5.2
+*             ps later with the sampler on them (doc/tables/delay_sampler.md, first table).
+*   pok       output, rail to rail: the NOR (PMOS 1.68 + 1.68 in series, NMOS 0.42 each)
+*             drives the macro's wire and the logic's input (10 fF).
+*
+* Sizes (L 0.15 for every MOSFET; tables: doc/tables/delay_sampler.md, made by
+* `python3 -m athalf.samplersize`, schematic)
+*   Clock path: inverters Wn 0.84 / Wp 1.68 with res_high_po W 0.35, L 30 um (A) and
+*     31.5 um (B). The table's "less fb to dn" columns (the path's delay less the PFD's fb
+*     to dn) read 20.7 / 6.7 / 26.7 ps at tt / ss_hot / ff_cold for Wn 0.84, L 30: they
+*     fall at ss_hot where the flop's own sampling offset rises (the thresholds less those
+*     columns: about 47, 58 and 29 ps), and the sum is nearly flat. With Wn 0.42 the same
+*     columns stay flat (9.6 / 0.7 / 13.1 at L 30) and the flop's offset's spread remains:
+*     the thresholds came out 57.5 to 82.5 ps over the corners at L 34 (5 ps staircase, dev
+*     run). B's resistor is 1.5 um longer because up carries more of the pump's gates
+*     than dn (its rising edge 2.9 ps later at tt), which made tau_lead 5 to 10 ps below
+*     tau_lag with equal resistors.
+*   One inverter instead of two, the flop then clocked on the falling edge (an n-first TSPC,
+*     PMOS stacks in its evaluation): 26 MOSFETs, but with res_high_po L 55 the thresholds
+*     spread 42.5 to 97.6 ps over the corners (5 ps staircase, dev run): not taken.
+*   Flop: as div2_tspc's, smaller: p1, p2, p3, p4 1 um; n2, n3, n4, n5 0.84 um; n1 0.42 um
+*     (it pulls s1 low against nothing once dn has turned p1 off; small to keep dn's load
+*     low). Its nodes move once a cycle.
+*   NOR: its output moves once per lock change; PMOS 1.68 um in series, NMOS 0.42.
+*
+* Thresholds (blockparams part "sampler": benches/lock_sampler.sp, the pfd with the real
+* pump and this block, 50 ohm sources with 50 ps edges, fb's offset stepped by 3 ps from
+* -150 to +150 ps, one cycle an offset; schematic; dev runs of athalf.blockparams.run_sampler
+* on this block at the commit that adds it, the corner's kit models):
+*   corner                    tau_lag (ps)  tau_lead (ps)
+*   tt       1.80 V   27 C       67.5          67.5
+*   ss_hot   1.71 V  125 C       64.5          67.5
+*   ff_cold  1.89 V  -40 C       55.5          58.5
+*   ff_hot   1.89 V  125 C       43.5          43.5      (athalf.extracorners' corner)
+*   ss_cold  1.71 V  -40 C       91.5          97.5      (athalf.extracorners' corner)
+*   The specification's corners are tt, ss_hot and ff_cold: its temperature ends with the
+*   process corner that is slowest (ss at 125 C) and fastest (ff at -40 C) for MOSFETs. The
+*   thresholds here move mostly with temperature against the process (the resistor's share
+*   of the delay grows in the cold), so the crossed corners ff_hot and ss_cold are their
+*   ends: 43.5 to 97.5 ps. Against what they must hold: above the loop's static phase
+*   error (13.5 / 19.3 / 9.6 ps at tt / ss_hot / ff_cold, the loop bench) and its lock
+*   wander (under 1 ps) with 30 ps or more of margin at every corner run; below the reset
+*   pulse (129 ps at ff_cold, the shortest) less the flop's hold, the sampling instant
+*   (the PFD's delay plus the threshold) 80 ps or more before dn falls at zero offset at
+*   tt, ss_hot and ff_cold (dev run waveforms). Mismatch is not simulated here.
+*
+* Wire loads: each internal net 0.5 fF (about 5 um of metal 1 inside a cell of about
+* 15 x 10 um), the flops' clocks ka and kb 1 fF (four gates each, about 10 um); pok 1 fF for
+* its stub inside the cell (its run to the logic is the macro's, 10 fF). The resistors'
+* own capacitance is in the kit's model.
 .subckt lock_sampler vdd vss ref fb up dn pok
-* channel a: ref delayed by two inverters clocks a TSPC flop of dn
-Xi1an k1a ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xi1ap k1a ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xi2an ka k1a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xi2ap ka k1a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* A: ref's delayed edge samples dn
+* clock path: inverter, res_high_po, inverter (ka rises a delay after ref)
+Xi1an k1a ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xi1ap k1a ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRa k1a ma vss sky130_fd_pr__res_high_po w=0.35 l=30
+Xi2an ka ma vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xi2ap ka ma vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* TSPC flip-flop of dn clocked by ka: s1a = not dn while ka is low; s2a precharged
+* while ka is low, not s1a with ka high; qab = not s2a with ka high, held while low
 Xp1a xa dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp2a s1a ka xa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xn1a s1a dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -22,11 +105,15 @@ Xn3a ya ka vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 Xp4a qab s2a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xn4a qab ka za vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xn5a za s2a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* channel b: fb delayed by two inverters clocks a TSPC flop of up
-Xi1bn k1b fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xi1bp k1b fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xi2bn kb k1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xi2bp kb k1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* B: fb's delayed edge samples up
+* clock path: inverter, res_high_po, inverter (kb rises a delay after fb)
+Xi1bn k1b fb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xi1bp k1b fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRb k1b mb vss sky130_fd_pr__res_high_po w=0.35 l=31.5
+Xi2bn kb mb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xi2bp kb mb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* TSPC flip-flop of up clocked by kb: s1b = not up while kb is low; s2b precharged
+* while kb is low, not s1b with kb high; qbb = not s2b with kb high, held while low
 Xp1b xb up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp2b s1b kb xb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xn1b s1b up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -36,14 +123,15 @@ Xn3b yb kb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 Xp4b qbb s2b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xn4b qbb kb zb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xn5b zb s2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* pok = A and B = NOR(not A, not B)
+* pok = A and B = NOR(qab, qbb)
 Xnop1 nr qab vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xnop2 pok qbb nr vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xnon1 pok qab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnon2 pok qbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wire loads (estimates, see the header)
 Ccw_k1a k1a vss 0.5f
-Ccw_ka ka vss 0.5f
+Ccw_ma ma vss 0.5f
+Ccw_ka ka vss 1f
 Ccw_xa xa vss 0.5f
 Ccw_s1a s1a vss 0.5f
 Ccw_s2a s2a vss 0.5f
@@ -51,7 +139,8 @@ Ccw_ya ya vss 0.5f
 Ccw_qab qab vss 0.5f
 Ccw_za za vss 0.5f
 Ccw_k1b k1b vss 0.5f
-Ccw_kb kb vss 0.5f
+Ccw_mb mb vss 0.5f
+Ccw_kb kb vss 1f
 Ccw_xb xb vss 0.5f
 Ccw_s1b s1b vss 0.5f
 Ccw_s2b s2b vss 0.5f

@@ -856,19 +856,24 @@ def test_sampler_thresholds_take_the_order_of_the_staircase_as_it_comes():
     assert bp.sampler_thresholds(OFFSETS[order], levels[order], 1.8) == pytest.approx((61.5e-12, 46.5e-12))
 
 
-def test_sampler_thresholds_interpolate_one_reading_on_the_threshold():
+def test_sampler_thresholds_take_the_middle_of_readings_on_the_threshold():
     levels = pok(61e-12, 46e-12)
-    levels[at(OFFSETS, 63e-12)] = 0.9 * 1.8 / 2          # 0.81 V at 63 ps
-    # through vdd/2 between 63 ps (0.81 V) and 60 ps (1.8 V): 60 + 3 x 0.9 / 0.99
-    assert bp.sampler_thresholds(OFFSETS, levels, 1.8)[0] == pytest.approx((60 + 3 * 0.9 / 0.99) * 1e-12)
+    # 63 ps reads between the rails and 66 ps high again (a marginal sample), low from 69 ps:
+    # the flip is the middle of 60 ps (the last high of the first run) and 69 ps
+    levels[at(OFFSETS, 63e-12)] = 1.0
+    levels[at(OFFSETS, 66e-12)] = 1.8
+    assert bp.sampler_thresholds(OFFSETS, levels, 1.8) == pytest.approx((64.5e-12, 46.5e-12))
+    levels = pok(61e-12, 46e-12)
+    levels[at(OFFSETS, -48e-12)] = 0.9
+    assert bp.sampler_thresholds(OFFSETS, levels, 1.8) == pytest.approx((61.5e-12, 48e-12))
 
 
-@pytest.mark.parametrize("case", ["two_between", "high_again", "never_low", "never_high_at_zero",
+@pytest.mark.parametrize("case", ["three_between", "high_again", "never_low", "never_high_at_zero",
                                   "nan", "short", "no_zero", "doubled"])
 def test_sampler_thresholds_fail_on_a_garbled_or_missing_input(case):
     offsets, levels = OFFSETS.copy(), pok(61e-12, 46e-12)
-    if case == "two_between":
-        levels[at(offsets, 63e-12) | at(offsets, 66e-12)] = 0.9
+    if case == "three_between":
+        levels[at(offsets, 63e-12) | at(offsets, 66e-12) | at(offsets, 69e-12)] = 0.9
     elif case == "high_again":
         levels[at(offsets, 120e-12)] = 1.8
     elif case == "never_low":

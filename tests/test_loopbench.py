@@ -433,7 +433,7 @@ def test_lock_frequency_in_ppm_of_a_known_period():
 
 
 def test_bench_failures_of_an_unsettled_loop_and_an_output_off_frequency():
-    good = {"settled": 1.0, "f_lock_ppm": 3.0, "cycles_run": 80}
+    good = {"settled": 1.0, "f_lock_ppm": 3.0, "cycles_run": 80, "pok_share": 1.0, "pok_ok": 1.0}
     assert lb.bench_failures(good) == []
     capped = lb.bench_failures(dict(good, settled=0.0, cycles_run=320))
     assert len(capped) == 1 and "cap of 320" in capped[0]
@@ -443,6 +443,83 @@ def test_bench_failures_of_an_unsettled_loop_and_an_output_off_frequency():
     assert lb.bench_failures(dict(good, f_lock_ppm=19.9)) == []
     assert lb.bench_failures({"settled": 1.0, "cycles_run": 80})            # missing: fails
     assert lb.bench_failures(dict(good, f_lock_ppm=float("nan")))
+
+
+def test_bench_failures_of_a_locked_loop_whose_sampler_misses_it():
+    good = {"settled": 1.0, "f_lock_ppm": 3.0, "cycles_run": 80, "pok_share": 1.0, "pok_ok": 1.0}
+    miss = lb.bench_failures(dict(good, pok_share=0.95, pok_ok=0.0))
+    assert len(miss) == 1 and "95 %" in miss[0]
+    # no lock to judge: only the loop's own failures
+    assert len(lb.bench_failures(dict(good, settled=0.0, pok_share=0.0, pok_ok=0.0))) == 1
+    assert len(lb.bench_failures(dict(good, f_lock_ppm=30.0, pok_share=0.0, pok_ok=0.0))) == 1
+    for key in ("pok_share", "pok_ok"):
+        broken = dict(good)
+        del broken[key]
+        assert lb.bench_failures(broken)                                     # missing: fails
+    assert lb.bench_failures(dict(good, pok_ok=float("nan")))
+
+
+def test_pok_is_read_where_fb_falls_in_the_last_cycles():
+    t, ref, fb, clk, vctrl, isup = record(np.full(59, 13.0))
+    high = np.full_like(t, VDD)
+    assert lb.pok_figures(t, fb, high, VDD) == {"pok_share": 1.0, "pok_ok": 1.0}
+    # pok low over one of the last 20 cycles' middles (fb falls 1.6 ns after its rise)
+    falls = waves.crossings(t, fb, VDD / 2, "fall")
+    dip = np.where(np.abs(t - falls[-5]) < 0.3e-9, 0.0, VDD)
+    assert lb.pok_figures(t, fb, dip, VDD) == {"pok_share": 0.95, "pok_ok": 0.0}
+    # low where fb rises but high where it falls: every reading high
+    rises = waves.crossings(t, fb, VDD / 2, "rise")
+    edge = np.where(np.min(np.abs(t[:, None] - rises[None, -20:]), axis=1) < 0.3e-9, 0.0, VDD)
+    assert lb.pok_figures(t, fb, edge, VDD)["pok_ok"] == 1.0
+    # a dip before the last 20 cycles does not count
+    early = np.where(np.abs(t - falls[-25]) < 0.3e-9, 0.0, VDD)
+    assert lb.pok_figures(t, fb, early, VDD)["pok_ok"] == 1.0
+    # pok at 40 % of the supply is low; all low
+    assert lb.pok_figures(t, fb, np.full_like(t, 0.4 * VDD), VDD) == {"pok_share": 0.0, "pok_ok": 0.0}
+    with pytest.raises(waves.WaveError):
+        lb.pok_figures(t[: t.size // 4], fb[: t.size // 4], high[: t.size // 4], VDD)   # 15 cycles
+    with pytest.raises(waves.WaveError):
+        lb.pok_figures(t, fb, high[:-1], VDD)
+    with pytest.raises(waves.WaveError):
+        lb.pok_figures(t, fb, np.full_like(t, np.nan), VDD)
+
+
+def test_mosfets_count_through_the_levels():
+    text = """* a comment: Xnot a device
+.subckt inv a y vdd vss
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+.ends inv
+.subckt two a y vdd vss
+x1 a b vdd vss inv
+x2 b y vdd vss inv
+XR b vss vss sky130_fd_pr__res_high_po w=0.35 l=30
+XC b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends two
+.subckt top a y vdd vss
+xa a m vdd vss two
+xb m
++ y vdd vss inv
+Xl m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ; a lone device
+.ends top
+"""
+    assert lb.mosfets(text, "inv") == 2 and lb.mosfets(text, "two") == 4 and lb.mosfets(text, "top") == 7
+    with pytest.raises(lb.ngspice.NgspiceError, match="no subcircuit"):
+        lb.mosfets(text, "nothing")
+    with pytest.raises(lb.ngspice.NgspiceError, match="no subcircuit"):
+        lb.mosfets(text.replace(".subckt inv", ".subckt inverter"), "two")
+    with pytest.raises(lb.ngspice.NgspiceError, match="twice"):
+        lb.mosfets(text + ".subckt inv a y\n.ends inv\n", "top")
+
+
+def test_the_macro_counts_the_samplers_mosfets():
+    r = lb.corners.ROOT
+    text = "\n".join(p.read_text() for p in sorted((r / "blocks").glob("*.spice")))
+    text += "\n".join((r / f).read_text() for f in ("models/coil.spice", "netlists/fbdiv.spice",
+                                                     "netlists/dcc.spice", "netlists/athalf.spice"))
+    assert lb.mosfets(text, "lock_sampler") == 30
+    assert lb.mosfets(text, "athalf") == lb.mosfets(text.replace("xls    vdd vss ref fb up dn pok lock_sampler",
+                                                                 ""), "athalf") + 30
 
 
 def test_vtune_preset_takes_back_the_push_charge():
@@ -666,7 +743,7 @@ def lock_record(offset_ps, gap_v):
     node, as LOOP_VECTORS: 10 kohm and 100 uA make C1's pull GAP_V x 5 ps/mV."""
     t, ref, fb, clk, vctrl, isup = record(np.full(59, offset_ps))
     mid = vctrl - gap_v
-    return t, [ref, fb, clk, vctrl, isup, vctrl, mid, np.zeros_like(t)]
+    return t, [ref, fb, clk, vctrl, isup, vctrl, mid, np.zeros_like(t), np.full_like(t, VDD)]
 
 
 def test_lock_figures_take_the_worse_of_the_two_in_both_orders(monkeypatch):
