@@ -185,19 +185,20 @@ hold's fall to lock's rise), and CASE_fail_f_ghz and _fail_pct in the cal_fail c
 100 ns after cal_fail to the run's end); comment lines give each trial's band and frequency
 and when the pull-in's extremes came.
 
-Run (`signoff sim` of this bench at tt at commit 6ecaa96: the logic with pok and the
-model's lock-sampler twin merged; the configuration a working copy of signoff/athalf.toml with
-the cell lock_sampler listed, which the sampler's threshold measurement needs; the model with
-the logic through d_cosim, block parameters measured on the transistor blocks at tt, the
-sampler's window from blockparams' first-cut sampler: tau_lag 85.5 ps, tau_lead 76.5 ps): 14
-cases, 0 failed checks. cold_start: lock 9.000 us after the release on band 7, the rule's code
+Run (`signoff sim` of this bench at tt at commit d38da99: the logic with pok (rtl at
+3b23d10) and the model's lock-sampler twin with the sized sampler (3eb81e4) merged; the
+configuration a working copy of signoff/athalf.toml with the cell lock_sampler listed, which
+the sampler's threshold measurement needs; the model with the logic through d_cosim, block
+parameters measured on the transistor blocks at tt, the sampler's window tau_lag 67.5 ps,
+tau_lead 67.5 ps): 14 cases, 0 failed checks; the random-initial runs 0 wrong values, 0
+differing, 468 checks. cold_start: lock 9.000 us after the release on band 7, the rule's code
 and the nearest (ideal counts off 256 at the park voltage: band 7 +0.69, band 8 -2.57,
-count_split 1.88; band 7 alone passes), 146 reference edges in phase up to the rise (the phase
-in the window from about 8.27 us: the frequency windows, not the phase, set the time, as the
+count_split 1.88; band 7 alone passes), 139 reference edges in phase up to the rise (the phase
+in the window from about 8.30 us: the frequency windows, not the phase, set the time, as the
 header's budget has it for k = 0), dcc_en 20 ns after lock; relock: lock 9.000 us on band 7,
 lost 0.052 us after the jump (on the phase; the old detector's slip sum took 1.523 us), the
 loop still closed, the search again from 0.934 us after the jump (the slip sum in TRACK), lock
-back 8.214 us after the loss on band 1 (the rule's, split 3.67; 177 edges in phase);
+back 8.214 us after the loss on band 1 (the rule's, split 3.67; 174 edges in phase);
 override: band 6, the loop closed at 2.120 us, lock at 3.400 us; bypass: lock 9.000 us on
 band 7, dcc_en 40 ns after the clear; midway (scale 1.00368, split 0, either passes): band 7,
 lock 9.000 us; midway_off (scale 1.00887, band 8 -0.32 and band 7 +2.97 counts, split 2.65,
@@ -205,30 +206,34 @@ band 8 alone passes): band 8, lock 9.000 us (trials 8, 12, 10, 9: band 8 kept it
 was kept against band 9 at -3.39); cal_fail_high / cal_fail_low / cal_fail_reach (scales
 1.19031 / 0.839462 / 1.13589): cal_fail at 7.720 / 9.120 / 7.720 us on band 15 / 0 / 15,
 never lock; phase_jump: lock lost 0.055 us after the 90-degree jump, the loop closed on band
-7 throughout, lock again 0.520 us after the loss (45 edges in phase); edge_code0 (scale
+7 throughout, lock again 0.560 us after the loss (46 edges in phase); edge_code0 (scale
 0.901935, band 0 -1.0 counts): the fifth window, the loop closed at 9.120 us, lock at
 10.400 us on band 0 (1.60 us inside row 7's 12 us; the header's budget: 11.70 us with two
 spoiled windows); edge_code15 (scale 1.09775, band 15 +1.0): closed at 7.720 us, lock at
-9.000 us on band 15; pump_dead: never lock, TRACK three times for 10.24 us each, cal_fail at
-51.840 us (the header's 51.86), FAIL at the end; pump_quarter: lock at 9.520 us, 0.520 us
-after the cold start's (pump_quarter_lock_delay_us; 43 edges in phase up to the rise), held,
-LOCKED at the end. The output while not locked: the cold start's trial windows 2.3759 GHz
-(band 8, -1.01 %) to 2.5020 GHz (band 4, +4.25 %), band 6 2.4366 GHz, band 7 2.4065 GHz; at
-the close (7.720 us) 2.4065 GHz (+0.27 %); from there to lock 2.3120 GHz (-3.67 %, 27 ns
-after the close) to 2.4072 GHz (+0.30 %, 265 ns after) over one fb period; after cal_fail
-2.6125 GHz (+8.86 %), 2.2250 GHz (-7.29 %) and 2.4931 GHz (+3.88 %) in cal_fail_high, _low and
-_reach (on their scaled tables). Lock times are 1 ns earlier than at 79362c0 (9.001 us
-there): d_cosim's output delay, now 1 ps.
+9.000 us on band 15; pump_dead: never lock, the oscillator +0.271 % off 2.40 GHz over the
+first TRACK span, at most 10 reference edges in a row in phase (phase_run_max, against
+N_PHASE = 32), TRACK three times for 10.24 us each, cal_fail at 51.840 us (the header's
+51.86), FAIL at the end; pump_quarter: lock at 9.540 us, 0.540 us after the cold start's
+(pump_quarter_lock_delay_us; 45 edges in phase up to the rise), held, LOCKED at the end. The
+output while not locked: the cold start's trial windows 2.3759 GHz (band 8, -1.01 %) to
+2.5020 GHz (band 4, +4.25 %), band 6 2.4366 GHz, band 7 2.4065 GHz; at the close (7.720 us)
+2.4065 GHz (+0.27 %); from there to lock 2.3120 GHz (-3.67 %, 16 ns after the close) to
+2.4073 GHz (+0.30 %, 260 ns after) over one fb period; after cal_fail 2.6125 GHz (+8.86 %), 2.2250 GHz
+(-7.29 %) and 2.4931 GHz (+3.88 %) in cal_fail_high, _low and _reach (on their scaled
+tables). Lock times are 1 ns earlier than at 79362c0 (9.001 us there): d_cosim's output
+delay, now 1 ps. The same cases at 6ecaa96 (the first-cut sampler, 85.5 / 76.5 ps) gave the
+same times but phase_jump's relock (0.520 us) and pump_quarter's lock (9.520 us).
 
-Cost (the same run, one case at a time, beside other benches on the 8 cores): 585 s wall in
-all (wall_s), of which the block parameters 138 s (the sampler's part 22 s of it); the cases
-444.7 s CPU (ngspice): cold_start 22.3, relock 52.0, override 9.2, bypass 17.7, midway 21.4,
-midway_off 21.1, cal_fail_high 16.0, cal_fail_low 17.5, cal_fail_reach 13.9, phase_jump 25.0,
-edge_code0 23.2, edge_code15 27.9, pump_dead 145.2, pump_quarter 32.2 s (the nine cases of
-79362c0 191.1 s against 195.8 s there; the five new 253.5 s, pump_dead's 52.56 us most of
-it: it must run to FAIL). The clean-clone CI run at 958135c, before the model counted the
-divider in the oscillator's phase and took its B-sources into Verilog-A, gave 1848 s for the
-eight cases before midway_off (cold_start 222 s). The case lengths stay: each case's checks
+Cost (the same run, one case at a time, beside other benches on the 8 cores): 648 s wall in
+all (wall_s), of which the block parameters 177 s and the random-initial runs 16 s; the
+cases 469.7 s CPU (ngspice): cold_start 24.2, relock 60.1, override 9.9, bypass 20.0, midway
+22.0, midway_off 22.1, cal_fail_high 17.9, cal_fail_low 21.7, cal_fail_reach 18.5, phase_jump
+24.6, edge_code0 21.2, edge_code15 21.1, pump_dead 151.1, pump_quarter 35.3 s (the nine cases
+of 79362c0 216.4 s against 195.8 s there, on a busier machine: 191.1 s at 6ecaa96; the five
+new 253.3 s, pump_dead's 52.56 us most of it: it must run to FAIL). The clean-clone CI run
+at 958135c, before the model counted the divider in the oscillator's phase and took its
+B-sources into Verilog-A, gave 1848 s for the eight cases before midway_off (cold_start
+222 s). The case lengths stay: each case's checks
 decide at its end (the span a lock is held, the safe state after cal_fail, the bypass's
 clear) but three: relock's relock and the lock of midway and midway_off come about 4 and
 1.5 us before their ends, a few seconds of CPU, and the checks that hold over the whole run

@@ -79,20 +79,22 @@ on the transistor blocks at the same corner.
 Every figure here is from the model (behavioural blocks whose figures were measured on
 the transistor blocks at this corner), or from the loop equations with figures measured on
 the transistors, not from a transistor loop.
-Cold start on the phase lock (`signoff sim` of this bench at tt, ss_hot and ff_cold, the
-logic with pok and the model's lock-sampler twin merged, lock_sampler listed as a cell in a
-working copy of the configuration; code at 6ecaa96, schematic): cold_start_us 8.96 at tt,
-ss_hot and ff_cold as on the frequency-only logic (the phase was inside the sampler's window
-before the second frequency window ended, so the windows set the time), bands 7 / 5 / 9;
-cold_settle_10ps_us 8.415 / 8.860 / 8.235 us, 0.545 / 0.100 / 0.725 us before lock
-(cold_settle_after_lock_us), cold_offset_final_ps -0.0008 / -0.0172 / -0.0023. Cost of the
-cold start (ngspice rusage): 195936 / 193505 / 198351 time points, 506 / 501 / 511 thousand
-Newton iterations, 18.8 / 18.4 / 19.1 s of CPU (at tt 195888 points and 25.7 s on the
-frequency-only logic at bcc3172 the same day on a busier machine: the twin and the eprint
-add 0.02 % of time points); the whole bench 192 / 192 / 203 s of wall time. On the
-frequency-only logic (bcc3172, tt) the offset settled at the same 8.415 us. The plot
-doc/cold_start.png is of `python3 -m athalf.bench model --plot` at tt (the blocks' own
-schematics, the corrector's cells unextracted): lock 8.96 us, settled 8.43 us.
+Cold start on the phase lock (`signoff sim` of this bench at tt, ss_hot and ff_cold at
+d38da99: the logic with pok and the model's lock-sampler twin merged, the sized sampler's
+thresholds; lock_sampler listed as a cell in a working copy of the configuration; schematic):
+cold_start_us 8.96 at every corner as on the frequency-only logic (the phase was inside the
+sampler's window before the second frequency window ended, so the windows set the time),
+bands 7 / 5 / 9; cold_settle_10ps_us 8.415 / 8.860 / 8.235 us, 0.545 / 0.100 / 0.725 us
+before lock (cold_settle_after_lock_us), cold_offset_final_ps -0.0011 / -0.0156 / -0.0021.
+Cost of the cold start (ngspice rusage): 195674 / 193308 / 198757 time points, 506 / 501 /
+511 thousand Newton iterations, 20.9 / 23.4 / 20.7 s of CPU (at tt 195888 points on the
+frequency-only logic at bcc3172 the same day: the twin and the eprint move the time points
+by 0.1 %); the whole bench 212 / 222 / 228 s of wall time. The same runs at 6ecaa96 (the
+first-cut sampler) gave the same cold start and settling times. On the frequency-only
+logic (bcc3172, tt) the offset settled at the same 8.415 us. The plot doc/cold_start.png is
+of `python3 -m athalf.bench model --plot` at tt at d38da99 (the blocks' own schematics, the
+corrector's cells unextracted; the plot's title as committed after it): lock 8.96 us, the
+offset within 10 ps from 8.420 us (0.540 us before lock), final mean -0.0032 ps.
 Cost of the model's two runs at tt (`signoff sim signoff/athalf.toml model --corner tt`,
 ngspice rusage): the step 32.8 thousand time points, 76 thousand Newton iterations, 2.8 CPU
 s; the cold start 196 thousand points, 506 thousand iterations, 19.0 s (the clean-clone CI run
@@ -545,7 +547,7 @@ def plot(waves_, corner, figures, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     t, vctrl, band, lock, hold, t_off, off, t_bias = waves_
-    fig, axes = plt.subplots(4, 1, sharex=True, figsize=(6.4, 6.0), dpi=80)
+    fig, axes = plt.subplots(4, 1, sharex=True, figsize=(6.4, 6.4), dpi=80)
     axes[0].plot(t * 1e6, vctrl, lw=0.8)
     axes[0].set_ylabel("vctrl (V)")
     axes[1].step(t * 1e6, band, where="post", lw=0.8)
@@ -569,8 +571,8 @@ def plot(waves_, corner, figures, path):
     settled = (f"; fb - ref within {SETTLE_BAND * 1e12:g} ps of its final mean from "
                f"{figures['cold_settle_10ps_us']:.2f} us" if "cold_settle_10ps_us" in figures else "")
     axes[0].set_title(f"Cold start, model with the real logic (d_cosim), corner {corner}, from bias_en:\n"
-                      f"lock at {figures['cold_start_us']:.2f} us{settled} "
-                      "(python3 -m athalf.bench model --plot)", fontsize=8)
+                      f"lock at {figures['cold_start_us']:.2f} us{settled}\n"
+                      "python3 -m athalf.bench model --plot", fontsize=8)
     for a in axes:
         a.grid(alpha=0.3)
     fig.tight_layout()
