@@ -26,7 +26,7 @@
 //   band[3:0]  the bank code: a higher code adds capacitance, a lower frequency
 //   trim[2:0]  the pump trim, the register TRIM (default 3'b100)
 //   dcc_en     high: the duty-cycle corrector runs (only while lock is high)
-//   lock       the lock detector's output
+//   lock       phase lock: the frequency check passed and the phase flag is up (TRACK, LOCKED)
 //   cal_fail   the sequencer stopped in FAIL: no band within tolerance, or no lasting lock
 //
 // Sequence (one clk cycle = 20 ns; the counts are the localparams below)
@@ -153,19 +153,28 @@
 //           pok goes high for good: two fb200 edges of pok's flops (10 ns), the 32 highs
 //           (160 ns) and two to three clk cycles (40 to 60 ns): 0.23 us at most.
 //           Lock rises at the first clk edge in TRACK at which the frequency check has
-//           passed and the phase flag is up. Why N_PHASE = 32: the loop's bandwidth is about
-//           4 to 5 MHz (a natural period of 200 to 250 ns, a time constant of some 35 ns,
-//           7 reference cycles). A swing of the settling loop's phase that leaves the
-//           sampler's window on both sides of a zero crossing stays inside it less than half
-//           a natural period (100 to 125 ns, 20 to 25 fb200 cycles), so 32 cycles in a row
-//           (160 ns, 4.6 time constants) come only once the phase has stayed inside the
-//           thresholds; a loop with a lasting frequency error e runs through a window of
-//           width W = tau_lag + tau_lead (about 100 to 160 ps aimed, 50 to 80 ps each) in
-//           W / (e 5 ns) cycles, so a run of 32 needs e under 0.06 to 0.1 % (a loop with
-//           its pump dead at -0.95 % gives runs of 2 to 4 cycles, never the flag). Cost:
-//           0.23 us at most of the cold start's 12 us (Budget below), 64 would cost 0.39 us;
-//           the measured thresholds at tt, ss_hot and ff_cold are the sampler bench's (not
-//           in this header yet: W above is the aimed range).
+//           passed and the phase flag is up. Why N_PHASE = 32: 32 cycles (160 ns) are 4.6
+//           time constants of the loop (its bandwidth about 4 to 5 MHz, a time constant of
+//           some 35 ns, 7 reference cycles), so a phase error that has stayed inside the
+//           thresholds that long is the loop's settled state, what was left of its transient
+//           when the run began decayed to about 1 % (e^-4.6); the phase's passages through
+//           the window during the pull-in are short (a swing of amplitude A crosses the
+//           window's width W in about W / (A 2 pi f), a few cycles while A is many W), and a
+//           swing that ends just outside a threshold drops the flag once more at most, since
+//           the next swing is smaller. The sampler's thresholds tau_lag / tau_lead (the
+//           sampler bench, benches/lock_sampler.sp through athalf.blockparams.run_sampler on
+//           blocks/lock_sampler.spice at commit 3eb81e4, transistor PFD and pump, schematic,
+//           to +-1.5 ps): 67.5 / 67.5 ps at tt, 64.5 / 67.5 at ss_hot, 55.5 / 58.5 at ff_cold,
+//           so a window W = tau_lag + tau_lead of 135, 132 and 114 ps (87 to 189 ps at the
+//           crossed corners ff_hot and ss_cold, outside the specification). A loop with a
+//           lasting frequency error e runs through the window in W / (e 5 ns) cycles, so a
+//           run of 32 needs e under 0.071 to 0.084 % (0.054 % at ff_hot); a loop with its
+//           pump dead at -0.95 % gives runs of 2 to 3 cycles, never the flag; 16 would let
+//           0.14 to 0.17 % through and a phase settled for 2.3 time constants only. At lock
+//           the same bench gives a static phase error of 13.5 / 19.3 / 9.6 ps (tt / ss_hot /
+//           ff_cold) and a wander under 1 ps: 45 ps or more inside either threshold, so a
+//           locked loop keeps pok high at every falling edge. Cost: 0.23 us at most of the
+//           cold start's 12 us (Budget below), 64 would cost 0.39 us.
 //           If no lock comes within T_TRACK = 16 windows (10.24 us) of entering TRACK, the
 //           search runs again from PARK; after MAX_TRIES = 3 searches without a lock that
 //           held M_HELD windows the sequencer stops in FAIL. After a first lock the slip sum
@@ -178,7 +187,8 @@
 //           locked loop's sum telescopes to the last sample's error (-1..1). Lock falls
 //           (loss of lock), and dcc_en with it in the same cycle:
 //             - when the phase flag falls: state TRACK, the loop stays closed (hold low), and
-//               lock rises again as TRACK says (0.23 us after pok is high again, at least);
+//               lock rises again as TRACK says (0.17 to 0.23 us after pok is high again,
+//               while the frequency check stands);
 //             - when the slip sum reaches K_LOSS = 3 either way (two fb50 cycles, 96
 //               oscillator cycles, slipped since lock, whatever the frequency error): the
 //               sequence restarts at PARK and the search runs again.
@@ -189,21 +199,23 @@
 //           K_LOSSES = 3: a loop that holds phase loses lock once per disturbance it cannot
 //           follow (a band that drifted off, SEARCH) and then holds again, which clears the
 //           count; three losses without 10.24 us held in between say that the loop does
-//           not hold phase (a static offset at a threshold, so that pok flickers; a false
+//           not hold phase (a static offset at a threshold, so that pok flickers, where the
+//           measured offsets lie 45 ps or more inside; a false
 //           lock of a loop that does not pull), and give the same two retries as
 //           MAX_TRIES. Why M_HELD = 16: as long as TRACK's time-out, longer than the loop's
 //           settling (a few time constants, about 0.2 us) by some fifty times. A loop that
 //           does not pull at all, with a frequency error e, holds a false lock about W / e
-//           (its phase drifts through the window): 10.24 us or more only for e under 10 to
-//           16 ppm (W 100 to 160 ps). Such a lock clears the counts; once it falls, TRACK's
+//           (its phase drifts through the window): 10.24 us or more only for e under 11 to
+//           13 ppm (W 114 to 135 ps). Such a lock clears the counts; once it falls, TRACK's
 //           time-out (tries) restarts the search and the loop reaches FAIL unless its phase
 //           drifts into the window again within each 10.24 us: a loop that does not pull and
-//           sits within some 16 ppm of 12 times the reference is the limit of what K_LOSSES
-//           and M_HELD can tell from a locked loop. Why cal_fail
-//           and not a status bit of its own: the safe state is the same (FAIL, the loop
-//           open at the park voltage), STATUS has no free bit, the macro's pins and the cosim
-//           wrapper's out_vec stay as they are, and cal_fail already meant "calibration
-//           cannot succeed" for the TRACK time-outs (MAX_TRIES), which are lock failures too.
+//           sits within some 13 ppm of 12 times the reference is the limit of what K_LOSSES
+//           and M_HELD can tell from a locked loop.
+//           Why cal_fail and not a status bit of its own: the safe state is the same (FAIL,
+//           the loop open at the park voltage), STATUS has no free bit, the macro's pins and
+//           the cosim wrapper's out_vec stay as they are, and cal_fail already meant
+//           "calibration cannot succeed" for the TRACK time-outs (MAX_TRIES), which are lock
+//           failures too.
 //           With the band override on, a loss does not lead to FAIL (no cal_fail with the
 //           override; the count stays at K_LOSSES - 1).
 //   FAIL    safe state: bias_en high, hold high (vctrl parked mid-range, loop open), band at
@@ -226,9 +238,14 @@
 // frequency-only detector's did. When no trial keeps its bit, the fifth window that counts
 // code 0 makes SEARCH 7.00 us: the loop closes at 9.14 us, k <= 2 (11.70 us, 0.30 us inside)
 // and t_p <= 2.63 us. The nearer-of-two step adds no window. A search that runs again after a
-// TRACK time-out (10.24 us) does not fit the row. t_p in the model with the sampler's twin:
-// from the logic bench's cold start with pok wired (signoff sim signoff/athalf.toml logic
-// --corner tt after this logic is merged with the model's pok); not run on this logic yet.
+// TRACK time-out (10.24 us) does not fit the row. In the model (signoff sim
+// signoff/athalf.toml logic --corner tt at commit 6ecaa96: this logic at 9822d28 with the
+// model's sampler twin, its window from the first-cut sampler, tau_lag 85.5 / tau_lead 76.5
+// ps; the logic bench's own run, read here, not rerun): cold start lock 9.000 us after the
+// release, the phase in the window from about 8.27 us (t_p about 0.55 us: the frequency
+// windows set the time, k = 0); the fifth window's case (edge_code0) lock at 10.400 us; the
+// pump at a quarter of its current lock at 9.520 us; the pump dead never locks, cal_fail at
+// 51.840 us.
 //
 // Run. This logic (with pok), in Icarus, at commit 1f5fae8. The lock tests (python3 -m pytest
 // tests/test_lock.py: fb200 at 200 MHz, every trial counts 256, band 15): the loop closes 7.73
@@ -239,38 +256,36 @@
 // FAIL at the third; the same 12 us apart: four losses, no FAIL; fb200 0.2 % slow after lock:
 // the slip sum restarts the search 22.0 us later. The reset test (signoff sim
 // signoff/athalf.toml reset --corner tt at 1f5fae8): 156 check lines of three phases, 0 wrong
-// values, 0 unknown outputs, 0 of 47 flops unknown. The random-initial runs (athalf.xinit
-// in Verilator, seeds 1, 2, 3; tests/test_xinit.py at 1f5fae8): 9 runs, 468 check lines,
-// equal and as the reset test expects. The routed logic (signoff sim signoff/athalf.toml flow --corner
+// values, 0 unknown outputs, 0 of 47 flops unknown. The random-initial runs (athalf.xinit, seeds
+// 1, 2, 3, in Verilator; tests/test_xinit.py at 1f5fae8): 9 runs, 468 check lines, equal and as
+// the reset test expects. The routed logic (signoff sim signoff/athalf.toml flow --corner
 // tt, this logic at 9822d28 with the pok budget and falling-edge notes of flow/athalf_ctrl.sdc
-// committed after it): setup slack +0.1426 ns (slow corner,
-// fb200's incrementer), hold +0.0931 ns (fast corner), 0 route violations, pok's input path
-// +0.417 ns (slow corner, OpenSTA on the routed design). The figures below are of the
-// old logic (frequency-only lock detector, no pok) at commit 79362c0, through d_cosim around
-// the model (signoff sim signoff/athalf.toml logic --corner tt, the model's parameters
-// measured on the transistor blocks at tt); the search is unchanged since, so its bands and
-// cal_fail times hold for this logic, its lock times do not (they are the old detector's,
-// the frequency windows alone): 9 cases, 0 failed checks. Cold start: lock 9.001 us after
-// the release (k = 0), band 7, the search rule's code and the band nearest 2.40 GHz (ideal counts off 256
-// at the park voltage: band 7 +0.69, band 8 -2.57, 1.88 apart: band 7 alone passes); midway
-// (the table scaled by 1.00368, 2.40 GHz midway between bands 7 and 8, either passes): band
-// 7, lock at 9.001 us, no cal_fail; midway_off (scaled by 1.00887: band 8 -0.32, band 7
-// +2.97, 2.65 apart, band 8 alone passes): band 8, lock at 9.001 us (band 8's trial counted
-// 256 and kept its bit, and the nearer-of-two step kept it against band 9 at -3.39; the
-// other path, band 7 found and band 8 taken as the code above, did not come at this phase);
-// cal_fail_reach (scaled by 1.13589, band 15 0.2 % above 2.40 GHz at 0.40 V): cal_fail at
-// 7.721 us on band 15, never lock; cal_fail_high / cal_fail_low: cal_fail at 7.721 / 9.121 us
-// (the fifth window) on band 15 / 0; relock: lock fell 1.523 us after the reference's jump
-// and came back 7.332 us later on band 1, the rule's code for the new reference; override:
-// the loop closed at 2.121 us, lock at 3.401 us. The model's oscillator (12 over the
-// period of the model's fb; the output clock runs at its frequency) while the loop is not
-// locked: over the cold start's trial windows 2.3759 GHz (band 8, -1.01 %) to 2.5020 GHz
-// (band 4, +4.25 %); at the loop's close 2.4065 GHz (band 7, +0.27 %), then over the
-// pull-in to lock 2.3120 GHz (-3.67 %, 15 ns after the close) to 2.4074 GHz (+0.31 %,
-// 264 ns after) over one fb period; after cal_fail held on the band at the park voltage:
-// 2.6125 GHz (+8.86 %, band 15, cal_fail_high), 2.2250 GHz (-7.29 %, band 0, cal_fail_low)
-// and 2.4931 GHz (+3.88 %, band 15, cal_fail_reach), on the scaled tables that make those
-// cases.
+// committed after it): setup slack +0.1426 ns (slow corner, fb200's incrementer), hold +0.0931
+// ns (fast corner), 0 route violations, pok's input path +0.417 ns (slow corner, OpenSTA on the
+// routed design). The figures below are of the old logic (frequency-only lock detector, no pok)
+// at commit 79362c0, through d_cosim around the model (signoff sim signoff/athalf.toml logic
+// --corner tt, the model's parameters measured on the transistor blocks at tt); the search is
+// unchanged since, so its bands and cal_fail times hold for this logic, its lock times do not
+// (they are the old detector's, the frequency windows alone): 9 cases, 0 failed checks. Cold
+// start: lock 9.001 us after the release (k = 0), band 7, the search rule's code and the band
+// nearest 2.40 GHz (ideal counts off 256 at the park voltage: band 7 +0.69, band 8 -2.57, 1.88
+// apart: band 7 alone passes); midway (the table scaled by 1.00368, 2.40 GHz midway between
+// bands 7 and 8, either passes): band 7, lock at 9.001 us, no cal_fail; midway_off (scaled by
+// 1.00887: band 8 -0.32, band 7 +2.97, 2.65 apart, band 8 alone passes): band 8, lock at 9.001
+// us (band 8's trial counted 256 and kept its bit, and the nearer-of-two step kept it against
+// band 9 at -3.39; the other path, band 7 found and band 8 taken as the code above, did not
+// come at this phase); cal_fail_reach (scaled by 1.13589, band 15 0.2 % above 2.40 GHz at 0.40
+// V): cal_fail at 7.721 us on band 15, never lock; cal_fail_high / cal_fail_low: cal_fail at
+// 7.721 / 9.121 us (the fifth window) on band 15 / 0; relock: lock fell 1.523 us after the
+// reference's jump and came back 7.332 us later on band 1, the rule's code for the new
+// reference; override: the loop closed at 2.121 us, lock at 3.401 us. The model's oscillator
+// (12 over the period of the model's fb; the output clock runs at its frequency) while the loop
+// is not locked: over the cold start's trial windows 2.3759 GHz (band 8, -1.01 %) to 2.5020 GHz
+// (band 4, +4.25 %); at the loop's close 2.4065 GHz (band 7, +0.27 %), then over the pull-in to
+// lock 2.3120 GHz (-3.67 %, 15 ns after the close) to 2.4074 GHz (+0.31 %, 264 ns after) over
+// one fb period; after cal_fail held on the band at the park voltage: 2.6125 GHz (+8.86 %, band
+// 15, cal_fail_high), 2.2250 GHz (-7.29 %, band 0, cal_fail_low) and 2.4931 GHz (+3.88 %, band
+// 15, cal_fail_reach), on the scaled tables that make those cases.
 //
 // Band override (register CTRL): band follows the override code at once; the search is
 // skipped (aborted if running), the loop closes after PARK, TRACK has no timeout, and no
@@ -350,15 +365,17 @@ module athalf_ctrl (
 
     // ---------------------------------------------------------------- phase flag
     // pok (the lock sampler's output: fb's and ref's last rising edges within its thresholds)
-    // is sampled on fb200's FALLING edge through two flops: fb200 (div3_cmos, high one
-    // period in three) falls a third of a period after its rise, 1.67 ns at lock, after the
-    // sampler's updates, which follow the rising edges of ref and fb by tau plus a flop
-    // delay. A run counter in the same falling-edge domain counts the highs in a row and sets
-    // the flag ph_run at the N_PHASE-th: a 5-bit saturating count, its incrementer a few
-    // gates (no long carry). Any low clears both. The flag crosses to clk through two flops
-    // (ph_c): one bit, from a flop. rst_n clears these flops at once; with fb200 idle they
-    // keep 0 and the flag stays low, whatever pok does. Their release needs no synchroniser:
-    // every D input but the first flop's is 0 at the release.
+    // is sampled on fb200's FALLING edge through two flops: fb200 (div3_cmos, high one period
+    // in three) falls a third of a period after its rise, 1.67 ns at lock, after the sampler's
+    // updates, which settle 0.17 to 0.37 ns after the later rising edge of ref and fb, pok one
+    // gate later (the sampler bench at commit 3eb81e4, schematic). A sample right on a
+    // threshold can leave pok between the rails for a cycle: pok1 is a synchroniser, and only
+    // pok2 is counted. A run counter in the same falling-edge domain counts the highs in a row
+    // and sets the flag ph_run at the N_PHASE-th: a 5-bit saturating count, its incrementer a
+    // few gates (no long carry). Any low clears both. The flag crosses to clk through two flops
+    // (ph_c): one bit, from a flop. rst_n clears these flops at once; with fb200 idle they keep
+    // 0 and the flag stays low, whatever pok does. Their release needs no synchroniser: every D
+    // input but the first flop's is 0 at the release.
     // verilator lint_off SYNCASYNCNET
     logic       pok1, pok2;    // pok on fb200's falling edges
     // verilator lint_on SYNCASYNCNET
