@@ -529,10 +529,6 @@ M_REF_EDGE = 5e-12      # the model runs' reference edges: short, so that the pa
                         # steps last 2.5 ps an edge (the model's PFD reads only the crossing)
 M_BEN_SHARE = 0.2       # share of the bias start-up time that ben ramps over
 M_WIRE_VCTRL = 12e-15   # F: netlists/athalf.spice's Ccw_vctrl, on the model's vctrl
-# s: the lock sampler's thresholds (tau_lag_s, tau_lead_s) that model_params takes while a
-# measured dict lacks them (PLACEHOLDER, not a measurement: the middle of the 50 to 80 ps
-# that blocks/lock_sampler.spice aims at)
-M_TAU_PLACEHOLDER = 65e-12
 # The model benches' decks put no capacitance on clk50, fb50 and fb200: the model's outputs
 # are ideal sources through 50 ohm, which a 5 fF load (a logic input) would only delay by
 # 0.25 ps, and that time constant under each 50 ps output edge cost the simulator some ten
@@ -545,7 +541,7 @@ NEEDED = ("vdd", "vctrl_points_v", "band_f_hz", "tank_amp_v", "tank_cm_v", "fb_d
           "icp_dn_min_fade_v", "icp_dn_max_fade_v", "c_var_f", "c_cp_out_f", "r_tune_ohm",
           "bias_start_s", "dcc_c_f",
           "dcc_gdet_a", "dcc_d0",
-          "dcc_k_per_v", "dcc_draw")
+          "dcc_k_per_v", "dcc_draw", "tau_lag_s", "tau_lead_s")
 
 
 def band_coefficients(measured):
@@ -611,8 +607,7 @@ def model_params(measured, **overrides):
              m_tben=tbias * M_BEN_SHARE, m_cdcc=measured["dcc_c_f"], m_gdet=measured["dcc_gdet_a"],
              m_d0=measured["dcc_d0"], m_kdcc=measured["dcc_k_per_v"], m_draw=measured["dcc_draw"],
              m_tbyp=M_TBYP,
-             m_tau_lag=float(measured.get("tau_lag_s", M_TAU_PLACEHOLDER)),
-             m_tau_lead=float(measured.get("tau_lead_s", M_TAU_PLACEHOLDER)))
+             m_tau_lag=measured["tau_lag_s"], m_tau_lead=measured["tau_lead_s"])
     unknown = [k for k in overrides if k not in p]
     if unknown:
         raise BehaviourError(f"no model parameter {', '.join(unknown)}")

@@ -8,11 +8,15 @@ ss_hot and ff_cold (athalf.corners), one deck a corner (build/dev/samplersize/CO
   macro's wire loads, once with blocks/lock_sampler.spice on ref, fb, up and dn and once
   without: fb's rising edge to dn's and ref's to up's (50 % to 50 %), and what the
   sampler's load adds to each;
-- the sampler's clock path: ref (its own copy of the source through 50 ohm) through an
-  inverter (nfet Wn, pfet 2 Wn, L 0.15), a res_high_po of W 0.35 and length LR (none at LR
-  0), a second such inverter, into the clock of a TSPC flip-flop with the block's sizes
-  (FLOP below): ref's rising edge to the clock's (50 % to 50 %), for each Wn of WIDTHS and
-  LR of LENGTHS.
+- the sampler's clock path: ref (its own copy of the source through 50 ohm) through a first
+  inverter (each nfet / pfet width pair of FIRSTS, L 0.15), a res_high_po of W 0.35 and
+  length LR (none at LR 0), a second inverter (SECOND), into the clock of a TSPC flip-flop
+  with the block's sizes (FLOP below): ref's rising edge to the clock's (50 % to 50 %), for
+  each first inverter and each LR of LENGTHS;
+- the first inverter's load on its input (ref or fb): a node driven through R_LOAD from the
+  source, with that inverter on it (its output into the resistor of LENGTHS_LOAD and the
+  second inverter, as in the block) and without: the delay that it adds over R_LOAD
+  (0.69 R C for a step), as a capacitance C.
 
 A's threshold is about that clock delay, less the PFD's delay to dn, plus the flop's own
 sampling offset; the block's thresholds themselves are blockparams' part "sampler"
@@ -20,6 +24,7 @@ sampling offset; the block's thresholds themselves are blockparams' part "sample
 Run folders default to build/dev/samplersize (waveforms never go in doc/).
 """
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -33,8 +38,11 @@ ROOT = corners.ROOT
 OUT = ROOT / "doc" / "tables" / "delay_sampler.md"
 COMMAND = "python3 -m athalf.samplersize"
 CORNERS = ("tt", "ss_hot", "ff_cold")
-WIDTHS = (0.42, 0.84)                   # um: the clock inverters' nfet (pfet twice)
-LENGTHS = (0, 25, 30, 31.5, 35, 40)     # um: the res_high_po's length (0: none)
+FIRSTS = ((0.42, 0.42), (0.42, 0.84), (0.84, 1.68))   # um: the first inverter's nfet, pfet
+SECOND = (0.84, 1.68)                   # um: the second inverter's nfet, pfet
+LENGTHS = (0, 25, 28, 29.5, 30, 35)     # um: the res_high_po's length (0: none)
+LENGTH_LOAD = 28                        # um: the resistor behind the first inverter in the load deck
+R_LOAD = 2e3                            # ohm: the load deck's source resistance
 R_WIDTH = 0.35                          # um
 CYCLES = 4                              # reference cycles; the delays are the last three's mean
 T_FIRST = 1e-9
@@ -71,8 +79,24 @@ def edge_delay(t, a, b, level, t_from):
     return float(np.mean(out))
 
 
-def chain_name(wn, lr):
-    return f"w{round(wn * 100)}l{round(lr * 10)}"
+def chain_name(first, lr):
+    return f"n{round(first[0] * 100)}p{round(first[1] * 100)}l{round(lr * 10)}"
+
+
+def clock_path(c, node, first, lr):
+    """The instance lines of one clock path named C from NODE: the first inverter (FIRST:
+    nfet, pfet widths), the res_high_po of length LR (none at 0), the second inverter into
+    k{C} (0.5 fF on each inner node, 1 fF on k{C}, as the block's wire loads)."""
+    mid = f"m{c}" if lr else f"k1{c}"
+    lines = [fet(f"i1n{c}", f"k1{c}", node, "0", "0", "nfet_01v8", first[0], 0.15),
+             fet(f"i1p{c}", f"k1{c}", node, "vdd", "vdd", "pfet_01v8", first[1], 0.15),
+             f"cwk1{c} k1{c} 0 0.5f"]
+    if lr:
+        lines += [f"XR{c} k1{c} m{c} 0 sky130_fd_pr__res_high_po w={R_WIDTH} l={lr:g}", f"cwm{c} m{c} 0 0.5f"]
+    lines += [fet(f"i2n{c}", f"k{c}", mid, "0", "0", "nfet_01v8", SECOND[0], 0.15),
+              fet(f"i2p{c}", f"k{c}", mid, "vdd", "vdd", "pfet_01v8", SECOND[1], 0.15),
+              f"cwk{c} k{c} 0 1f"]
+    return lines
 
 
 def deck(corner):
@@ -98,20 +122,19 @@ def deck(corner):
         if sampler:
             lines.append(f"xls{tag} vdd 0 ref{tag} fb{tag} up{tag} dn{tag} pok{tag} lock_sampler")
         vectors += [f"v(ref{tag})", f"v(fb{tag})", f"v(up{tag})", f"v(dn{tag})"]
-    for wn in WIDTHS:
+    for first in FIRSTS:
         for lr in LENGTHS:
-            c = chain_name(wn, lr)
-            mid = f"m{c}" if lr else f"k1{c}"
-            lines += [f"r{c} src in{c} 50", f"cw{c} in{c} 0 6f",
-                      fet(f"i1n{c}", f"k1{c}", f"in{c}", "0", "0", "nfet_01v8", wn, 0.15),
-                      fet(f"i1p{c}", f"k1{c}", f"in{c}", "vdd", "vdd", "pfet_01v8", 2 * wn, 0.15)]
-            if lr:
-                lines += [f"XR{c} k1{c} m{c} 0 sky130_fd_pr__res_high_po w={R_WIDTH} l={lr}",
-                          f"cwm{c} m{c} 0 0.5f"]
-            lines += [fet(f"i2n{c}", f"k{c}", mid, "0", "0", "nfet_01v8", wn, 0.15),
-                      fet(f"i2p{c}", f"k{c}", mid, "vdd", "vdd", "pfet_01v8", 2 * wn, 0.15),
-                      f"cwk{c} k{c} 0 0.5f", f"xf{c} vdd 0 k{c} 0 flop"]
+            c = chain_name(first, lr)
+            lines += [f"r{c} src in{c} 50", f"cw{c} in{c} 0 6f", *clock_path(c, f"in{c}", first, lr),
+                      f"xf{c} vdd 0 k{c} 0 flop"]
             vectors += [f"v(in{c})", f"v(k{c})"]
+    lines += [f"rld0 src ld0 {R_LOAD:g}", "cwld0 ld0 0 1f"]
+    vectors += ["v(ld0)"]
+    for first in FIRSTS:
+        c = "ld" + chain_name(first, LENGTH_LOAD)
+        lines += [f"r{c} src in{c} {R_LOAD:g}", f"cw{c} in{c} 0 1f", *clock_path(c, f"in{c}", first, LENGTH_LOAD),
+                  f"xf{c} vdd 0 k{c} 0 flop"]
+        vectors += [f"v(in{c})"]
     tstop = edges[-1] + PERIOD / 2
     lines += [".control", f"tran 2p {tstop:.6e} 0 50p", "wrdata size.dat " + " ".join(vectors),
               ".endc", ".end", ""]
@@ -120,7 +143,8 @@ def deck(corner):
 
 def measure(corner, folder):
     """{'dn', 'up' (the PFD's delays with the sampler), 'dn_load', 'up_load' (what the
-    sampler adds), 'chain': {(wn, lr): delay}} in seconds, at CORNER."""
+    sampler adds), 'chain': {(first, lr): delay}} in seconds, and 'input_f': {first:
+    capacitance (F)} at CORNER."""
     text, vectors = deck(corner)
     work = Path(folder) / corner
     run(text, work, "size")
@@ -135,11 +159,14 @@ def measure(corner, folder):
         out[f"dn_{tag}"] = edge_delay(t, v[f"v(fb{tag})"], v[f"v(dn{tag})"], half, t_from)
         out[f"up_{tag}"] = edge_delay(t, v[f"v(ref{tag})"], v[f"v(up{tag})"], half, t_from)
     res = {"dn": out["dn_s"], "up": out["up_s"], "dn_load": out["dn_s"] - out["dn_n"],
-           "up_load": out["up_s"] - out["up_n"], "chain": {}}
-    for wn in WIDTHS:
+           "up_load": out["up_s"] - out["up_n"], "chain": {}, "input_f": {}}
+    for first in FIRSTS:
         for lr in LENGTHS:
-            c = chain_name(wn, lr)
-            res["chain"][(wn, lr)] = edge_delay(t, v[f"v(in{c})"], v[f"v(k{c})"], half, t_from)
+            c = chain_name(first, lr)
+            res["chain"][(first, lr)] = edge_delay(t, v[f"v(in{c})"], v[f"v(k{c})"], half, t_from)
+        c = "ld" + chain_name(first, LENGTH_LOAD)
+        extra = edge_delay(t, v["v(ld0)"], v[f"v(in{c})"], half, t_from)
+        res["input_f"][first] = extra / (math.log(2) * R_LOAD)
     return res
 
 
@@ -156,16 +183,26 @@ def table(results):
              "| corner | fb to dn | ref to up | sampler's load on dn | on up |", "|---|---|---|---|---|"]
     for c, r in results.items():
         lines.append(f"| {c} | {ps(r['dn'])} | {ps(r['up'])} | {ps(r['dn_load'])} | {ps(r['up_load'])} |")
+    lines += ["", "## The first inverter's load on ref or fb (fF)", "",
+              f"The delay that it adds to a node driven through {R_LOAD / 1e3:g} kOhm, over "
+              f"0.69 x {R_LOAD / 1e3:g} kOhm (its output into the res_high_po of L {LENGTH_LOAD:g} um "
+              "and the second inverter).", "",
+              "| first inverter Wn / Wp (um) | " + " | ".join(results) + " |", "|---|" + "---|" * len(results)]
+    for first in FIRSTS:
+        lines.append(f"| {first[0]:g} / {first[1]:g} | "
+                     + " | ".join(f"{results[c]['input_f'][first] * 1e15:.2f}" for c in results) + " |")
     lines += ["", "## The clock path: ref to the flop's clock (ps)", "",
-              "Two inverters (nfet Wn, pfet 2 Wn, L 0.15) with a res_high_po of W 0.35 and length "
-              "LR between them (LR 0: none), into the TSPC flop's clock.", ""]
-    for wn in WIDTHS:
-        lines += [f"### Wn {wn:g} um", "", "| LR (um) | " + " | ".join(results) + " | "
+              "A first inverter (Wn / Wp below, L 0.15), a res_high_po of W 0.35 and length LR "
+              f"(LR 0: none), a second inverter (Wn {SECOND[0]:g} / Wp {SECOND[1]:g}), into the "
+              "TSPC flop's clock.", ""]
+    for first in FIRSTS:
+        lines += [f"### First inverter Wn {first[0]:g} / Wp {first[1]:g} um", "",
+                  "| LR (um) | " + " | ".join(results) + " | "
                   + " | ".join(f"less fb to dn, {c}" for c in results) + " |",
                   "|---|" + "---|" * (2 * len(results))]
         for lr in LENGTHS:
-            d = [results[c]["chain"][(wn, lr)] for c in results]
-            e = [results[c]["chain"][(wn, lr)] - results[c]["dn"] for c in results]
+            d = [results[c]["chain"][(first, lr)] for c in results]
+            e = [results[c]["chain"][(first, lr)] - results[c]["dn"] for c in results]
             lines.append(f"| {lr:g} | " + " | ".join(ps(x) for x in d) + " | "
                          + " | ".join(ps(x) for x in e) + " |")
         lines.append("")

@@ -11,8 +11,9 @@
 *   reset after the later edge, so A is high when fb's edge came no later than tau_lag
 *   after ref's; B likewise when ref's came no later than tau_lead after fb's. pok high says:
 *   at the last pair of edges, -tau_lead < t_fb - t_ref < tau_lag. Each flop samples once a
-*   cycle, so pok follows the rising edges by the clock path and the flop and NOR (about
-*   0.3 ns at tt) and holds until the next pair: mid-cycle (where fb200 falls) it is settled.
+*   cycle: qab and qbb settle 0.16 to 0.37 ns after the later rising edge (dev run at tt,
+*   ss_hot and ff_cold, offsets 0 and +-100 ps) and pok one NOR delay later; it holds until
+*   the next pair, so mid-cycle (where fb200 falls, 2.5 ns on) it is settled.
 *   The sampling instant must stay inside dn's (up's) high time: the later edge's PFD delay
 *   plus its reset pulse (130 to 230 ps, blocks/pfd.spice), so a threshold plus the flop's
 *   hold time stays below that pulse.
@@ -20,7 +21,7 @@
 *   the difference of two MOSFET delays (the path's, and the PFD's to dn with the flop's own
 *   sampling offset), which scales with the corner: with two inverters of L 0.35 and no
 *   resistor the thresholds were 75 to 85 ps at tt, 105 to 115 at ss_hot and 45 to 55 at
-*   ff_cold (10 ps staircase, dev run). The poly resistor with the inverter's gate and its
+*   ff_cold (10 ps staircase, dev run; doc/failures/sampler-threshold-corner-spread.md). The poly resistor with the inverter's gate and its
 *   own capacitance sets most of the delay and moves less with the corner (res_high_po +19
 *   / -16 % at ss_hot / ff_cold, blocks/lf.spice) than the PFD's delay does; its share is
 *   chosen so that the two nearly cancel (Sizes, below).
@@ -28,31 +29,40 @@
 *   at 200 MHz); with fb stopped (no oscillation, the bias off) pok means nothing, and the
 *   logic reads it only in its tracking state. A sample right at a threshold can leave qab
 *   between the rails (the flop has no regeneration): pok then reads between the rails for
-*   that cycle (one such reading at tt in the staircase); the logic's two flops on fb200's
-*   falling edge resolve it. At lock the offset sits 40 ps or more from either threshold.
+*   that cycle (seen at tt on the first sizing's staircase,
+*   doc/failures/sampler-marginal-sample.md); the logic's two flops on fb200's falling
+*   edge resolve it. At lock the offset sits 30 ps or more from either threshold.
 *
 * Ports
 *   vdd, vss  supply 1.71 to 1.89 V.
 *   ref, fb   the PFD's inputs (rail to rail, 200 MHz); each loads its net with one
-*             inverter's gate, Wn 0.84 / Wp 1.68 (2.5 um of gate, about 4 fF).
+*             inverter's gates, Wn 0.42 / Wp 0.42: 1.5 fF (doc/tables/delay_sampler.md,
+*             second table). With Wn 0.84 / Wp 1.68 there (4.4 fF) the loop's lock offset at
+*             tt moved from -13.5 to -21.9 ps (doc/failures/sampler-fb-load.md).
 *   up, dn    the PFD's outputs: each loads its net with one flop's data gates, p1 1 um and
-*             n1 0.42 um (about 2.3 fF): the PFD's rising edge to dn and up comes 3.3 to 5.2
+*             n1 0.42 um (about 2.3 fF): the PFD's rising edge to dn and up comes 3.5 to 5.0
 *             ps later with the sampler on them (doc/tables/delay_sampler.md, first table).
 *   pok       output, rail to rail: the NOR (PMOS 1.68 + 1.68 in series, NMOS 0.42 each)
 *             drives the macro's wire and the logic's input (10 fF).
 *
 * Sizes (L 0.15 for every MOSFET; tables: doc/tables/delay_sampler.md, made by
 * `python3 -m athalf.samplersize`, schematic)
-*   Clock path: inverters Wn 0.84 / Wp 1.68 with res_high_po W 0.35, L 30 um (A) and
-*     31.5 um (B). The table's "less fb to dn" columns (the path's delay less the PFD's fb
-*     to dn) read 20.7 / 6.7 / 26.7 ps at tt / ss_hot / ff_cold for Wn 0.84, L 30: they
-*     fall at ss_hot where the flop's own sampling offset rises (the thresholds less those
-*     columns: about 47, 58 and 29 ps), and the sum is nearly flat. With Wn 0.42 the same
-*     columns stay flat (9.6 / 0.7 / 13.1 at L 30) and the flop's offset's spread remains:
-*     the thresholds came out 57.5 to 82.5 ps over the corners at L 34 (5 ps staircase, dev
-*     run). B's resistor is 1.5 um longer because up carries more of the pump's gates
-*     than dn (its rising edge 2.9 ps later at tt), which made tau_lead 5 to 10 ps below
-*     tau_lag with equal resistors.
+*   Clock path: first inverter Wn 0.42 / Wp 0.42, res_high_po W 0.35 and L 28 um (A) or
+*     29.5 um (B), second inverter Wn 0.84 / Wp 1.68. Only the first inverter's falling
+*     output times a sample (ref rising, k1 falling, m falling, ka rising); its pfet only
+*     brings k1 back up within the low half period, so both are minimum, for the least load
+*     on ref and fb. The second inverter drives the flop's four clock gates (3.7 um, about
+*     6 fF, and 1 fF of wire) with a sharp edge. The table's "less fb to dn" columns (the
+*     path's delay less the PFD's fb to dn) read 25.5 / 18.1 / 26.2 ps at tt / ss_hot /
+*     ff_cold for this path at L 28: they dip at ss_hot where the flop's own sampling
+*     offset rises (the thresholds less those columns: about 39, 55 and 29 ps), so that the
+*     thresholds spread 18 ps over the three corners. Two inverters of Wn 0.84 at L 30 made
+*     that dip deeper (20.7 / 6.7 / 26.7 ps, thresholds 55.5 to 67.5 ps, 3 ps staircase,
+*     dev run) but loaded ref and fb with 4.4 fF; with Wn 0.42 / Wp 0.84 at both the dip
+*     is shallow and the thresholds came out 57.5 to 82.5 ps over the corners at L 34 (5 ps
+*     staircase, dev run). B's resistor is 1.5 um longer because up carries more of the
+*     pump's gates than dn (its rising edge 2.9 ps later at tt), which made tau_lead 5 to
+*     10 ps below tau_lag with equal resistors.
 *   One inverter instead of two, the flop then clocked on the falling edge (an n-first TSPC,
 *     PMOS stacks in its evaluation): 26 MOSFETs, but with res_high_po L 55 the thresholds
 *     spread 42.5 to 97.6 ps over the corners (5 ps staircase, dev run): not taken.
@@ -63,24 +73,26 @@
 *
 * Thresholds (blockparams part "sampler": benches/lock_sampler.sp, the pfd with the real
 * pump and this block, 50 ohm sources with 50 ps edges, fb's offset stepped by 3 ps from
-* -150 to +150 ps, one cycle an offset; schematic; dev runs of athalf.blockparams.run_sampler
-* on this block at the commit that adds it, the corner's kit models):
+* -150 to +150 ps, one cycle an offset, read to half a step; schematic):
 *   corner                    tau_lag (ps)  tau_lead (ps)
-*   tt       1.80 V   27 C       67.5          67.5
-*   ss_hot   1.71 V  125 C       64.5          67.5
-*   ff_cold  1.89 V  -40 C       55.5          58.5
-*   ff_hot   1.89 V  125 C       43.5          43.5      (athalf.extracorners' corner)
-*   ss_cold  1.71 V  -40 C       91.5          97.5      (athalf.extracorners' corner)
+*   tt       1.80 V   27 C       64.5          67.5      THRESHOLD_SOURCE
+*   ss_hot   1.71 V  125 C       73.5          73.5
+*   ff_cold  1.89 V  -40 C       55.5          55.5
+*   ff_hot   1.89 V  125 C       42.0          40.5      (athalf.extracorners' corner, dev run)
+*   ss_cold  1.71 V  -40 C       96.0         100.5      (athalf.extracorners' corner, dev run)
 *   The specification's corners are tt, ss_hot and ff_cold: its temperature ends with the
 *   process corner that is slowest (ss at 125 C) and fastest (ff at -40 C) for MOSFETs. The
-*   thresholds here move mostly with temperature against the process (the resistor's share
-*   of the delay grows in the cold), so the crossed corners ff_hot and ss_cold are their
-*   ends: 43.5 to 97.5 ps. Against what they must hold: above the loop's static phase
-*   error (13.5 / 19.3 / 9.6 ps at tt / ss_hot / ff_cold, the loop bench) and its lock
-*   wander (under 1 ps) with 30 ps or more of margin at every corner run; below the reset
-*   pulse (129 ps at ff_cold, the shortest) less the flop's hold, the sampling instant
-*   (the PFD's delay plus the threshold) 80 ps or more before dn falls at zero offset at
-*   tt, ss_hot and ff_cold (dev run waveforms). Mismatch is not simulated here.
+*   thresholds here move with temperature against the process (the resistor's share of the
+*   delay grows in the cold), so the crossed corners ff_hot and ss_cold are their ends:
+*   40.5 to 100.5 ps. Against what they must hold: above the loop's static phase error
+*   (STATIC_ERRORS) and its lock wander (under 1 ps) with 30 ps or more of margin at every
+*   corner run; below the reset pulse (129 ps at ff_cold, the shortest) less the flop's
+*   hold: at zero offset the flop's clock ka rises 144 / 220 / 105 ps before dn falls at tt
+*   / ss_hot / ff_cold (dev run, offsets 0 and +-100 ps), and once ka is high a falling dn
+*   no longer reaches s1 (p2 off, n1 off), so the hold is the few ps that ka takes to turn
+*   p2 off.
+*   Mismatch (the kit's tt_mm, seeds 1 to 6, dev run of the first sizing): tau_lag 61.5 to
+*   73.5 ps, tau_lead 58.5 to 70.5 ps, against 67.5 / 67.5 without; not run on this sizing.
 *
 * Wire loads: each internal net 0.5 fF (about 5 um of metal 1 inside a cell of about
 * 15 x 10 um), the flops' clocks ka and kb 1 fF (four gates each, about 10 um); pok 1 fF for
@@ -89,9 +101,9 @@
 .subckt lock_sampler vdd vss ref fb up dn pok
 * A: ref's delayed edge samples dn
 * clock path: inverter, res_high_po, inverter (ka rises a delay after ref)
-Xi1an k1a ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xi1ap k1a ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XRa k1a ma vss sky130_fd_pr__res_high_po w=0.35 l=30
+Xi1an k1a ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xi1ap k1a ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRa k1a ma vss sky130_fd_pr__res_high_po w=0.35 l=28
 Xi2an ka ma vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xi2ap ka ma vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * TSPC flip-flop of dn clocked by ka: s1a = not dn while ka is low; s2a precharged
@@ -107,9 +119,9 @@ Xn4a qab ka za vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 Xn5a za s2a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * B: fb's delayed edge samples up
 * clock path: inverter, res_high_po, inverter (kb rises a delay after fb)
-Xi1bn k1b fb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xi1bp k1b fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XRb k1b mb vss sky130_fd_pr__res_high_po w=0.35 l=31.5
+Xi1bn k1b fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xi1bp k1b fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRb k1b mb vss sky130_fd_pr__res_high_po w=0.35 l=29.5
 Xi2bn kb mb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xi2bp kb mb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * TSPC flip-flop of up clocked by kb: s1b = not up while kb is low; s2b precharged

@@ -665,7 +665,7 @@ def measured_model(**change):
          "icp_dn_max_v": 1.353, "icp_up_max_fade_v": 0.127, "icp_dn_min_fade_v": 0.024,
          "icp_dn_max_fade_v": 0.0225, "bias_start_s": 0.54e-6,
          "c_var_f": 0.72e-12, "c_cp_out_f": 0.18e-12, "r_tune_ohm": 2.5e3, "dcc_c_f": 0.6e-12, "dcc_gdet_a": 38e-6, "dcc_d0": 0.4916, "dcc_k_per_v": 3.4,
-         "dcc_draw": 0.372}
+         "dcc_draw": 0.372, "tau_lag_s": 67.5e-12, "tau_lead_s": 64.5e-12}
     m.update(change)
     return m
 
@@ -886,10 +886,11 @@ def test_model_params_fail_on_a_garbled_figure(change):
         behaviour.model_params(measured_model(**change))
 
 
-def test_model_params_fail_on_a_missing_figure():
+@pytest.mark.parametrize("name", ["fb_delay_s", "tau_lag_s", "tau_lead_s"])
+def test_model_params_fail_on_a_missing_figure(name):
     m = measured_model()
-    del m["fb_delay_s"]
-    with pytest.raises(behaviour.BehaviourError, match="fb_delay_s"):
+    del m[name]
+    with pytest.raises(behaviour.BehaviourError, match=name):
         behaviour.model_params(m)
 
 

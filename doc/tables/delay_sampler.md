@@ -10,33 +10,54 @@ Quote as: doc/tables/delay_sampler.md, <corner>, <row>.
 
 | corner | fb to dn | ref to up | sampler's load on dn | on up |
 |---|---|---|---|---|
-| tt | 164.9 | 167.8 | 3.9 | 3.7 |
-| ss_hot | 210.5 | 214.7 | 5.2 | 5.0 |
-| ff_cold | 129.5 | 132.4 | 3.3 | 3.3 |
+| tt | 164.7 | 167.6 | 4.0 | 3.8 |
+| ss_hot | 212.0 | 215.5 | 5.0 | 4.7 |
+| ff_cold | 132.0 | 134.8 | 3.7 | 3.5 |
+
+## The first inverter's load on ref or fb (fF)
+
+The delay that it adds to a node driven through 2 kOhm, over 0.69 x 2 kOhm (its output into the res_high_po of L 28 um and the second inverter).
+
+| first inverter Wn / Wp (um) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0.42 / 0.42 | 1.51 | 1.44 | 1.51 |
+| 0.42 / 0.84 | 2.28 | 2.19 | 2.25 |
+| 0.84 / 1.68 | 4.43 | 4.29 | 4.40 |
 
 ## The clock path: ref to the flop's clock (ps)
 
-Two inverters (nfet Wn, pfet 2 Wn, L 0.15) with a res_high_po of W 0.35 and length LR between them (LR 0: none), into the TSPC flop's clock.
+A first inverter (Wn / Wp below, L 0.15), a res_high_po of W 0.35 and length LR (LR 0: none), a second inverter (Wn 0.84 / Wp 1.68), into the TSPC flop's clock.
 
-### Wn 0.42 um
-
-| LR (um) | tt | ss_hot | ff_cold | less fb to dn, tt | less fb to dn, ss_hot | less fb to dn, ff_cold |
-|---|---|---|---|---|---|---|
-| 0 | 74.2 | 95.9 | 59.7 | -90.7 | -114.7 | -69.7 |
-| 25 | 156.7 | 194.3 | 129.5 | -8.2 | -16.2 | 0.1 |
-| 30 | 174.5 | 214.1 | 143.1 | 9.6 | 3.6 | 13.7 |
-| 31.5 | 179.7 | 220.5 | 147.5 | 14.8 | 9.9 | 18.0 |
-| 35 | 191.8 | 235.6 | 157.4 | 27.0 | 25.1 | 28.0 |
-| 40 | 209.7 | 257.3 | 171.7 | 44.9 | 46.7 | 42.3 |
-
-### Wn 0.84 um
+### First inverter Wn 0.42 / Wp 0.42 um
 
 | LR (um) | tt | ss_hot | ff_cold | less fb to dn, tt | less fb to dn, ss_hot | less fb to dn, ff_cold |
 |---|---|---|---|---|---|---|
-| 0 | 56.3 | 71.3 | 45.3 | -108.5 | -139.3 | -84.1 |
-| 25 | 164.5 | 193.1 | 138.6 | -0.3 | -17.5 | 9.1 |
-| 30 | 185.6 | 217.3 | 156.2 | 20.7 | 6.7 | 26.7 |
-| 31.5 | 192.0 | 224.7 | 161.3 | 27.2 | 14.2 | 31.9 |
-| 35 | 207.0 | 242.3 | 173.9 | 42.2 | 31.7 | 44.4 |
-| 40 | 228.9 | 267.6 | 192.1 | 64.1 | 57.1 | 62.6 |
+| 0 | 74.8 | 97.8 | 59.9 | -89.9 | -114.2 | -72.2 |
+| 25 | 177.5 | 215.3 | 147.8 | 12.8 | 3.2 | 15.8 |
+| 28 | 190.1 | 230.1 | 158.2 | 25.5 | 18.1 | 26.2 |
+| 29.5 | 196.7 | 237.5 | 163.5 | 32.1 | 25.4 | 31.5 |
+| 30 | 198.9 | 239.9 | 165.3 | 34.3 | 27.9 | 33.2 |
+| 35 | 220.5 | 265.2 | 183.2 | 55.9 | 53.1 | 51.2 |
+
+### First inverter Wn 0.42 / Wp 0.84 um
+
+| LR (um) | tt | ss_hot | ff_cold | less fb to dn, tt | less fb to dn, ss_hot | less fb to dn, ff_cold |
+|---|---|---|---|---|---|---|
+| 0 | 77.8 | 103.6 | 61.5 | -86.8 | -108.4 | -70.5 |
+| 25 | 180.3 | 220.0 | 149.3 | 15.6 | 8.0 | 17.3 |
+| 28 | 193.1 | 234.7 | 159.9 | 28.4 | 22.7 | 27.9 |
+| 29.5 | 199.7 | 242.1 | 165.2 | 35.0 | 30.0 | 33.2 |
+| 30 | 201.8 | 244.6 | 167.0 | 37.2 | 32.6 | 35.0 |
+| 35 | 223.5 | 269.9 | 185.0 | 58.9 | 57.8 | 52.9 |
+
+### First inverter Wn 0.84 / Wp 1.68 um
+
+| LR (um) | tt | ss_hot | ff_cold | less fb to dn, tt | less fb to dn, ss_hot | less fb to dn, ff_cold |
+|---|---|---|---|---|---|---|
+| 0 | 59.8 | 76.6 | 50.1 | -104.9 | -135.4 | -81.9 |
+| 25 | 169.4 | 199.6 | 142.7 | 4.7 | -12.4 | 10.7 |
+| 28 | 182.1 | 214.4 | 153.1 | 17.5 | 2.4 | 21.1 |
+| 29.5 | 188.4 | 221.9 | 158.4 | 23.8 | 9.9 | 26.4 |
+| 30 | 190.6 | 224.4 | 160.2 | 25.9 | 12.4 | 28.2 |
+| 35 | 212.2 | 249.4 | 178.1 | 47.6 | 37.3 | 46.1 |
 
