@@ -185,16 +185,16 @@ hold's fall to lock's rise), and CASE_fail_f_ghz and _fail_pct in the cal_fail c
 100 ns after cal_fail to the run's end); comment lines give each trial's band and frequency
 and when the pull-in's extremes came.
 
-Run (`signoff sim` of this bench at tt at commit d38da99: the logic with pok (rtl at
-3b23d10) and the model's lock-sampler twin with the sized sampler (3eb81e4) merged; the
+Run (`signoff sim` of this bench at tt at commit f9dceb0: the logic with pok (rtl at
+2375fa2) and the model's lock-sampler twin with the sized sampler (74c4706) merged; the
 configuration a working copy of signoff/athalf.toml with the cell lock_sampler listed, which
 the sampler's threshold measurement needs; the model with the logic through d_cosim, block
-parameters measured on the transistor blocks at tt, the sampler's window tau_lag 67.5 ps,
+parameters measured on the transistor blocks at tt, the sampler's window tau_lag 64.5 ps,
 tau_lead 67.5 ps): 14 cases, 0 failed checks; the random-initial runs 0 wrong values, 0
 differing, 468 checks. cold_start: lock 9.000 us after the release on band 7, the rule's code
 and the nearest (ideal counts off 256 at the park voltage: band 7 +0.69, band 8 -2.57,
-count_split 1.88; band 7 alone passes), 139 reference edges in phase up to the rise (the phase
-in the window from about 8.30 us: the frequency windows, not the phase, set the time, as the
+count_split 1.88; band 7 alone passes), 138 reference edges in phase up to the rise (the phase
+in the window from about 8.31 us: the frequency windows, not the phase, set the time, as the
 header's budget has it for k = 0), dcc_en 20 ns after lock; relock: lock 9.000 us on band 7,
 lost 0.052 us after the jump (on the phase; the old detector's slip sum took 1.523 us), the
 loop still closed, the search again from 0.934 us after the jump (the slip sum in TRACK), lock
@@ -206,7 +206,7 @@ band 8 alone passes): band 8, lock 9.000 us (trials 8, 12, 10, 9: band 8 kept it
 was kept against band 9 at -3.39); cal_fail_high / cal_fail_low / cal_fail_reach (scales
 1.19031 / 0.839462 / 1.13589): cal_fail at 7.720 / 9.120 / 7.720 us on band 15 / 0 / 15,
 never lock; phase_jump: lock lost 0.055 us after the 90-degree jump, the loop closed on band
-7 throughout, lock again 0.560 us after the loss (46 edges in phase); edge_code0 (scale
+7 throughout, lock again 0.560 us after the loss (45 edges in phase); edge_code0 (scale
 0.901935, band 0 -1.0 counts): the fifth window, the loop closed at 9.120 us, lock at
 10.400 us on band 0 (1.60 us inside row 7's 12 us; the header's budget: 11.70 us with two
 spoiled windows); edge_code15 (scale 1.09775, band 15 +1.0): closed at 7.720 us, lock at
@@ -218,19 +218,20 @@ N_PHASE = 32), TRACK three times for 10.24 us each, cal_fail at 51.840 us (the h
 output while not locked: the cold start's trial windows 2.3759 GHz (band 8, -1.01 %) to
 2.5020 GHz (band 4, +4.25 %), band 6 2.4366 GHz, band 7 2.4065 GHz; at the close (7.720 us)
 2.4065 GHz (+0.27 %); from there to lock 2.3120 GHz (-3.67 %, 16 ns after the close) to
-2.4073 GHz (+0.30 %, 260 ns after) over one fb period; after cal_fail 2.6125 GHz (+8.86 %), 2.2250 GHz
+2.4073 GHz (+0.30 %, 265 ns after) over one fb period; after cal_fail 2.6125 GHz (+8.86 %), 2.2250 GHz
 (-7.29 %) and 2.4931 GHz (+3.88 %) in cal_fail_high, _low and _reach (on their scaled
 tables). Lock times are 1 ns earlier than at 79362c0 (9.001 us there): d_cosim's output
 delay, now 1 ps. The same cases at 6ecaa96 (the first-cut sampler, 85.5 / 76.5 ps) gave the
-same times but phase_jump's relock (0.520 us) and pump_quarter's lock (9.520 us).
+same times but phase_jump's relock (0.520 us) and pump_quarter's lock (9.520 us); at d38da99
+(the sampler's first sizing, 67.5 / 67.5 ps) the same as here.
 
-Cost (the same run, one case at a time, beside other benches on the 8 cores): 648 s wall in
-all (wall_s), of which the block parameters 177 s and the random-initial runs 16 s; the
-cases 469.7 s CPU (ngspice): cold_start 24.2, relock 60.1, override 9.9, bypass 20.0, midway
-22.0, midway_off 22.1, cal_fail_high 17.9, cal_fail_low 21.7, cal_fail_reach 18.5, phase_jump
-24.6, edge_code0 21.2, edge_code15 21.1, pump_dead 151.1, pump_quarter 35.3 s (the nine cases
-of 79362c0 216.4 s against 195.8 s there, on a busier machine: 191.1 s at 6ecaa96; the five
-new 253.3 s, pump_dead's 52.56 us most of it: it must run to FAIL). The clean-clone CI run
+Cost (the same run, one case at a time, beside other benches on the 8 cores): 585 s wall in
+all (wall_s), of which the block parameters 148 s and the random-initial runs 14 s; the
+cases 435.7 s CPU (ngspice): cold_start 21.8, relock 46.8, override 9.0, bypass 17.2, midway
+18.1, midway_off 18.8, cal_fail_high 16.5, cal_fail_low 23.8, cal_fail_reach 20.5, phase_jump
+30.7, edge_code0 23.5, edge_code15 26.9, pump_dead 131.4, pump_quarter 30.7 s (the nine cases
+of 79362c0 192.5 s against 195.8 s there; the five new 243.2 s, pump_dead's 52.56 us most of
+it: it must run to FAIL). The clean-clone CI run
 at 958135c, before the model counted the divider in the oscillator's phase and took its
 B-sources into Verilog-A, gave 1848 s for the eight cases before midway_off (cold_start
 222 s). The case lengths stay: each case's checks

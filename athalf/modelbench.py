@@ -80,21 +80,21 @@ Every figure here is from the model (behavioural blocks whose figures were measu
 the transistor blocks at this corner), or from the loop equations with figures measured on
 the transistors, not from a transistor loop.
 Cold start on the phase lock (`signoff sim` of this bench at tt, ss_hot and ff_cold at
-d38da99: the logic with pok and the model's lock-sampler twin merged, the sized sampler's
-thresholds; lock_sampler listed as a cell in a working copy of the configuration; schematic):
+f9dceb0: the logic with pok and the model's lock-sampler twin merged, the sampler as sized at
+74c4706; lock_sampler listed as a cell in a working copy of the configuration; schematic):
 cold_start_us 8.96 at every corner as on the frequency-only logic (the phase was inside the
 sampler's window before the second frequency window ended, so the windows set the time),
 bands 7 / 5 / 9; cold_settle_10ps_us 8.415 / 8.860 / 8.235 us, 0.545 / 0.100 / 0.725 us
-before lock (cold_settle_after_lock_us), cold_offset_final_ps -0.0011 / -0.0156 / -0.0021.
-Cost of the cold start (ngspice rusage): 195674 / 193308 / 198757 time points, 506 / 501 /
-511 thousand Newton iterations, 20.9 / 23.4 / 20.7 s of CPU (at tt 195888 points on the
+before lock (cold_settle_after_lock_us), cold_offset_final_ps -0.0027 / -0.0159 / -0.0021.
+Cost of the cold start (ngspice rusage): 195737 / 193332 / 198677 time points, 506 / 501 /
+511 thousand Newton iterations, 18.3 / 21.9 / 17.5 s of CPU (at tt 195888 points on the
 frequency-only logic at bcc3172 the same day: the twin and the eprint move the time points
-by 0.1 %); the whole bench 212 / 222 / 228 s of wall time. The same runs at 6ecaa96 (the
-first-cut sampler) gave the same cold start and settling times. On the frequency-only
-logic (bcc3172, tt) the offset settled at the same 8.415 us. The plot doc/cold_start.png is
-of `python3 -m athalf.bench model --plot` at tt at d38da99 (the blocks' own schematics, the
-corrector's cells unextracted; the plot's title as committed after it): lock 8.96 us, the
-offset within 10 ps from 8.420 us (0.540 us before lock), final mean -0.0032 ps.
+by 0.1 %); the whole bench 188 / 214 / 200 s of wall time. The same runs at 6ecaa96 (the
+first-cut sampler) and d38da99 (its first sizing) gave the same cold start and settling
+times. On the frequency-only logic (bcc3172, tt) the offset settled at the same 8.415 us.
+The plot doc/cold_start.png is of `python3 -m athalf.bench model --plot` at tt at f9dceb0
+(the blocks' own schematics, the corrector's cells unextracted): lock 8.96 us, the offset within 10 ps from 8.420 us
+(0.540 us before lock), final mean -0.0030 ps.
 Cost of the model's two runs at tt (`signoff sim signoff/athalf.toml model --corner tt`,
 ngspice rusage): the step 32.8 thousand time points, 76 thousand Newton iterations, 2.8 CPU
 s; the cold start 196 thousand points, 506 thousand iterations, 19.0 s (the clean-clone CI run

@@ -281,14 +281,14 @@ The cold start with the real logic through d_cosim (model bench, `model.cold_sta
 bias, park, the four-trial search, then lock in TRACK once two 32-cycle frequency windows have
 passed and the lock sampler's pok has been high at 32 fb200 edges in a row (the phase inside the
 sampler's thresholds); the table "Results at every corner" gives its time. In the model (`signoff
-sim` of the model bench at d38da99, the logic with pok and the model's sampler twin, schematic;
+sim` of the model bench at f9dceb0, the logic with pok and the model's sampler twin, schematic;
 not yet a clean-clone CI run) lock came at 8.96 us after bias enable at tt, ss_hot and ff_cold, as
 with the old frequency-only flag: the phase was already inside the window when the second
 frequency window ended. The reference-to-feedback edge offset stayed within 10 ps of its final
 mean from 8.415 / 8.860 / 8.235 us after bias enable (`model.cold_settle_10ps_us`), 0.545 / 0.100
 / 0.725 us before lock. The plot is of the bench run outside signoff at tt (the blocks' own
 schematics: there the offset settled from 8.420 us). The logic bench's cases at tt (`signoff sim`
-of the logic bench at d38da99, the same model): a bank whose search ends on code 0 through the
+of the logic bench at f9dceb0, the same model): a bank whose search ends on code 0 through the
 fifth window, the slowest search, locked 10.400 us after the reset's release (row 7: 12 us); with
 the pump at a quarter of its current lock came 0.540 us after the cold start's; with the pump dead
 lock never rose and the logic stopped in FAIL, cal_fail high, 51.840 us after the release, after
