@@ -93,8 +93,8 @@ by 0.1 %); the whole bench 188 / 214 / 200 s of wall time. The same runs at 6eca
 first-cut sampler) and d38da99 (its first sizing) gave the same cold start and settling
 times. On the frequency-only logic (bcc3172, tt) the offset settled at the same 8.415 us.
 The plot doc/cold_start.png is of `python3 -m athalf.bench model --plot` at tt at f9dceb0
-(the blocks' own schematics, the corrector's cells unextracted): lock 8.96 us, the offset within 10 ps from 8.420 us
-(0.540 us before lock), final mean -0.0030 ps.
+(the blocks' own schematics, the corrector's cells unextracted): lock 8.96 us, the offset
+within 10 ps from 8.420 us (0.540 us before lock), final mean -0.0030 ps.
 Cost of the model's two runs at tt (`signoff sim signoff/athalf.toml model --corner tt`,
 ngspice rusage): the step 32.8 thousand time points, 76 thousand Newton iterations, 2.8 CPU
 s; the cold start 196 thousand points, 506 thousand iterations, 19.0 s (the clean-clone CI run
