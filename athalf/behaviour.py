@@ -275,8 +275,9 @@ def blocks(swaps, icp, kvco, filt, real_lf, vth, count, phase0, vco_amp, vco_cm,
     files = [ROOT / "models/behaviour.spice"]
     lines = []
     if "pfd" in swaps:
-        files.append(ROOT / "blocks/pfd.spice")
-        lines.append("xpfd vdd vss ref fb up upb dn dnb pfd")
+        files += [ROOT / "blocks/pfd.spice", ROOT / "blocks/lock_sampler.spice"]
+        lines += ["xpfd vdd vss ref fb up upb dn dnb pfd",
+                  "xls vdd vss ref fb up dn pok lock_sampler", "ccw_pok pok vss 10f"]
     else:
         lines.append(f"xpfd vdd vss ref fb up upb dn dnb pfd_beh vth={vth}")
     if "cp" in swaps:
@@ -540,7 +541,7 @@ NEEDED = ("vdd", "vctrl_points_v", "band_f_hz", "tank_amp_v", "tank_cm_v", "fb_d
           "icp_dn_min_fade_v", "icp_dn_max_fade_v", "c_var_f", "c_cp_out_f", "r_tune_ohm",
           "bias_start_s", "dcc_c_f",
           "dcc_gdet_a", "dcc_d0",
-          "dcc_k_per_v", "dcc_draw")
+          "dcc_k_per_v", "dcc_draw", "tau_lag_s", "tau_lead_s")
 
 
 def band_coefficients(measured):
@@ -605,7 +606,8 @@ def model_params(measured, **overrides):
              m_rt=max(float(measured["r_tune_ohm"]), 1e-3), m_tbias=tbias * (1 - M_BEN_SHARE),
              m_tben=tbias * M_BEN_SHARE, m_cdcc=measured["dcc_c_f"], m_gdet=measured["dcc_gdet_a"],
              m_d0=measured["dcc_d0"], m_kdcc=measured["dcc_k_per_v"], m_draw=measured["dcc_draw"],
-             m_tbyp=M_TBYP)
+             m_tbyp=M_TBYP,
+             m_tau_lag=measured["tau_lag_s"], m_tau_lead=measured["tau_lead_s"])
     unknown = [k for k in overrides if k not in p]
     if unknown:
         raise BehaviourError(f"no model parameter {', '.join(unknown)}")
@@ -736,7 +738,7 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
              dcc, "rdcc dccs dcc_en 1k"]
     lines += [f"vb{k} b{k}s 0 {bits[k]}\nrb{k} b{k}s b{k} 1k" for k in range(4)]
     lines += [f"vt{k} t{k}s 0 {tbits[k]}\nrt{k} t{k}s t{k} 1k" for k in range(3)]
-    lines += ["xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
+    lines += ["xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 pok athalf_model",
               UNLOADED,
               f".ic v(xm.vctrl)={vctrl0:.9g} v(xm.xlf.mid)={vctrl0 if mid0 is None else mid0:.9g}",
               ".option method=trap", f".tran {tmax:.4g} {tstop:.9g} 0 {tmax:.4g}",

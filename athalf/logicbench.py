@@ -42,7 +42,13 @@ runs' own edges, athalf.behaviour.M_REF_EDGE = 5 ps):
                  loop can't follow, so lock must fall, the search run again and lock return
                  on the band that the rule gives for the new reference; run 23.5 us, 13.5 us
                  after the jump as before (a relock later than the run's end counts as
-                 missing; lock must come before the jump, 9.9 us after the release)
+                 missing; lock must come before the jump, 9.9 us after the release). With
+                 the phase lock the fall comes from the phase: the new reference's first
+                 edge comes 0.05 of a period early (the switch: SWITCH_GAP), so the phase
+                 leaves the sampler's window at once and the logic's header has lock fall
+                 within about 70 ns to TRACK, the loop still closed; the slip sum, which runs
+                 on in TRACK after a first lock, then restarts the search at PARK (the old
+                 detector's fall came from the slip sum alone, 1.52 us after the jump)
   override       CTRL written at 0.3 us with the band override on a band next to the one
                  nearest 2.40 GHz whose tuning range holds 2.40 GHz (model's table), so the
                  search must be skipped; run 6 us
@@ -79,23 +85,72 @@ runs' own edges, athalf.behaviour.M_REF_EDGE = 5 ps):
                  no band reaches 2.40 GHz inside the pump's range, band 15 only just misses
                  it and sits its downward tuning reach and 0.2 % high at the park voltage
                  (3.24 % and 0.2 %, 3.6 % at tt); run 8.2 us
-Before the cases, a tiny deck of the wrapper alone (wrapper_check) proves its bit order, and
-the logic alone runs from random initial values in Verilator over three seeds (athalf.xinit:
-its xinit_* figures, an Error line on a mismatch), where an unknown-output check could not
-fail (Verilator is two-state).
+  phase_jump     cold start, then at T_PJUMP = 10.0 us the reference 90 degrees later
+                 (PHASE_JUMP: its next edge a quarter period late, the frequency unchanged):
+                 the phase leaves the sampler's window, so lock falls, by the logic's
+                 definition of lock; the loop stays closed on its band (no search: a
+                 quarter of a reference cycle is 1/16 of an fb50 cycle, no slip) and must
+                 lock again in phase; run 13.5 us
+  edge_code0     the table scaled so that band 0 lies EDGE_COUNT = 1 ideal count below
+  edge_code15    2.40 GHz at the park voltage (scale_end): every trial fails, the fifth window
+                 counts code 0 and the search ends on it, the slowest search of the logic's
+                 budget (the loop closes at 9.14 us, lock by 11.70 us with two spoiled
+                 windows); edge_code15: band 15 one count above, every trial keeps its bit
+                 (the loop closes at 7.74 us); run 12.2 us each, lock judged against row 7's
+                 12 us. The budget's other slow path, a search that runs again after a
+                 TRACK time-out, does not fit the row by the header's own sum (10.24 us of
+                 time-out alone) and is run by pump_dead, which must end in FAIL
+  pump_dead      the model's pump current at zero (icp_gain_a x 0: case_measured), the loop
+                 closed on band and park voltage with nothing to pull it: the phase runs
+                 through the sampler's window at the oscillator's offset and lock must never
+                 rise; TRACK times out after T_TRACK (10.24 us) MAX_TRIES = 3 times, a search
+                 between, and the sequencer stops in FAIL with cal_fail at the header's 7.74 +
+                 3 x 10.24 + 2 x (1.10 + 5.60) = 51.86 us after the release (searches of four
+                 windows); run 52.56 us
+  pump_quarter   the pump at QUARTER = 0.25 of its current: a loop of about a quarter of the
+                 gain, slower to settle: lock must rise only once the phase has stayed inside
+                 the sampler's window (lock_in_phase, as in every case) and then hold, state
+                 LOCKED at the end, no cal_fail; its time to lock is printed against the cold
+                 start's (pump_quarter_lock_delay_us), not judged against row 7 (a pump at a
+                 quarter of its current is no corner of the specification); run 17.5 us,
+                 short of the TRACK time-out at 18.08 us
+Before the cases, a tiny deck of the wrapper alone (wrapper_check) proves its bit order
+and d_cosim's output delay: every d_cosim instance here and in the model bench sets
+delay=1e-12 (COSIM_DELAY), and bias_en must rise within T_BIAS_EDGE of the third clk edge
+after the release (that deck at tt: 150.072 ns with it, 151.071 ns with d_cosim's default
+1 ns, ngspice 45). Then the logic alone runs from random initial values in Verilator over
+three seeds (athalf.xinit: its xinit_* figures, an Error line on a mismatch), where an
+unknown-output check could not fail (Verilator is two-state).
 
 Checks (each is one pass or one failure; `logic.failures` is the number that failed):
   every case: bias_en up within
   200 ns of it and never down after; dcc_en high only inside a lock-high interval, rising after
   lock rose; lock never high with cal_fail; trim equal to the expected code (3'b100, or the
   written one from 100 ns after its write); the STATUS register read at the end equal to
-  {band, hold, dcc_en, cal_fail, lock}.
+  {band, hold, dcc_en, cal_fail, lock}; lock_in_phase: at every rise of lock, the last
+  N_PHASE = 32 reference edges or more in a row had a feedback edge inside the sampler's
+  window, -tau_lead < t_fb - t_ref < tau_lag (in_phase, phase_run: the model PFD's own edges
+  xm.dref and xm.dfb from the VCD, the model's m_tau_lag and m_tau_lead from the case's
+  parameters, sampler_thresholds): the logic counts N_PHASE highs of pok, so a rise on fewer
+  says lock came without phase.
   cold_start: lock within 12 us of the reset's release (the specification, section "Rows",
   row 7); band at lock one of the search rule's codes (search_bands, BAND_TOL = 0); lock held
   to the end; dcc_en up within 1 us of lock; hold low at the end; no cal_fail.
-  relock: lock before the jump; lock falls within 6 us of it; lock again within 12 us of the
-  fall; the band then one of the rule's codes for the new reference; no cal_fail; dcc_en up
-  at the end.
+  relock: lock before the jump; lock falls within T_PHASE_LOSS = 0.1 us of it (the phase:
+  the header's 70 ns and a cycle); hold still low two clk cycles after the fall (TRACK, the
+  loop closed); hold up again (the search from PARK) within 6 us of the jump (the slip sum);
+  lock again within 12 us of the fall; the band then one of the rule's codes for the new
+  reference; no cal_fail; dcc_en up at the end.
+  phase_jump: lock before the jump, its fall within T_PHASE_LOSS of it; hold low and the band
+  unchanged from the jump to the end; lock again within T_PHASE_RELOCK = 3 us of the fall and
+  at the end, dcc_en up at the end; lock within 12 us; band the rule's; no cal_fail.
+  edge_code0, edge_code15: as cold_start, and the loop closed (hold's fall) within T_STATE =
+  0.1 us of the header's 9.14 / 7.74 us, and the band 0 / 15.
+  pump_dead: lock and dcc_en never up; TRACK (hold low) MAX_TRIES times, each T_TRACK long
+  within T_STATE; cal_fail up within T_STATE of the header's 51.86 us; at the end FAIL
+  (cal_fail and hold high, lock low), cal_fail held.
+  pump_quarter: lock rises (lock_in_phase above), held to the end, dcc_en up within 1 us of
+  it, hold low at the end, state LOCKED at the end, band the rule's, no cal_fail.
   override: band equal to the override code from 100 ns after the write to the end (no
   search); the loop closed (hold low) within 3 us of the reset's release; lock within 12 us; no
   cal_fail.
@@ -110,8 +165,15 @@ Figures: cases, failures, and per case (CASE_...): lock_us (release to first loc
 band_search (the rule's code), band_nearest (the code nearest 2.40 GHz at the park voltage),
 count_split (counts: how far apart the distances of the bracketing pair from 2.40 GHz are;
 count_split_after for relock's new reference), dcc_delay_ns, loss_us, relock_us, fail_us,
-checks_failed, scale (a scaled table's factor); wall_s and cpu_s (the ngspice run's CPU
-seconds) per case; cases_cpu_s and wall_s in all. A case that fails stays in and is counted.
+search_again_us (relock: the jump to hold's rise), close_us, track_spans, phase_run_max
+(the longest run of reference edges in phase while the loop was closed, against N_PHASE) and
+track_f_pct (the oscillator's offset from 2.40 GHz over the first TRACK span) in pump_dead,
+checks_failed, scale (a scaled table's factor), icp_factor (the pump's); what lock did
+(lock_figures, in every case): lock_rises, lock_falls, lock_final, hold_final,
+cal_fail_final, phase_run_min (the fewest edges in phase up to a rise), with a comment of
+the rise and fall times and the state at the end (final_state); wall_s and cpu_s (the
+ngspice run's CPU seconds) per case; pump_quarter_lock_delay_us (its lock less the cold
+start's); cases_cpu_s and wall_s in all. A case that fails stays in and is counted.
 The output while the loop is not locked (output_figures, from the model's fb: the
 oscillator's frequency is 12 over fb's period; printed, no row): cold_start_search_f_min_ghz
 and _max_ghz (the least and greatest of the trial bands' mean frequencies over their count
@@ -123,34 +185,56 @@ hold's fall to lock's rise), and CASE_fail_f_ghz and _fail_pct in the cal_fail c
 100 ns after cal_fail to the run's end); comment lines give each trial's band and frequency
 and when the pull-in's extremes came.
 
-Run (`signoff sim signoff/athalf.toml logic --corner tt` at commit 79362c0, the model with
-the logic through d_cosim, block parameters measured on the transistor blocks at tt): 9
-cases, 0 failed checks. cold_start: lock 9.001 us after the release on band 7, the rule's
-code and the nearest (ideal counts off 256 at the park voltage: band 7 +0.69, band 8 -2.57,
-count_split 1.88; band 7 alone passes), dcc_en 20 ns after lock; relock: lock 9.001 us on
-band 7, lost 1.523 us after the jump, back 7.332 us after the loss on band 1 (the rule's, split
-3.67); override: band 6, the loop closed at 2.121 us, lock at 3.401 us; bypass: lock 9.001 us
-on band 7, dcc_en 41 ns after the clear; midway (scale 1.00368, split 0, either passes): band
-7, lock 9.001 us; midway_off (scale 1.00887, band 8 -0.32 and band 7 +2.97 counts, split
-2.65, band 8 alone passes): band 8, lock 9.001 us (trials 8, 12, 10, 9: band 8 counted 256 and
-kept its bit, then was kept against band 9 at -3.39; the other path, band 8 taken as the code
-above band 7, did not come at this phase); cal_fail_high / cal_fail_low / cal_fail_reach
-(scales 1.19031 / 0.839462 / 1.13589): cal_fail at 7.721 / 9.121 / 7.721 us on band 15 / 0 /
-15, never lock. The output while not locked: the cold start's trial windows 2.3759 GHz (band
-8, -1.01 %) to 2.5020 GHz (band 4, +4.25 %), band 6 2.4366 GHz, band 7 2.4065 GHz; at the close
-(7.721 us) 2.4065 GHz (+0.27 %); from there to lock 2.3120 GHz (-3.67 %, 15 ns after the
-close) to 2.4074 GHz (+0.31 %, 264 ns after) over one fb period; after cal_fail 2.6125 GHz
-(+8.86 %), 2.2250 GHz (-7.29 %) and 2.4931 GHz (+3.88 %) in cal_fail_high, _low and _reach
-(on their scaled tables).
+Run (`signoff sim` of this bench at tt at commit f9dceb0: the logic with pok (rtl at
+2375fa2) and the model's lock-sampler twin with the sized sampler (74c4706) merged; the
+configuration a working copy of signoff/athalf.toml with the cell lock_sampler listed, which
+the sampler's threshold measurement needs; the model with the logic through d_cosim, block
+parameters measured on the transistor blocks at tt, the sampler's window tau_lag 64.5 ps,
+tau_lead 67.5 ps): 14 cases, 0 failed checks; the random-initial runs 0 wrong values, 0
+differing, 468 checks. cold_start: lock 9.000 us after the release on band 7, the rule's code
+and the nearest (ideal counts off 256 at the park voltage: band 7 +0.69, band 8 -2.57,
+count_split 1.88; band 7 alone passes), 138 reference edges in phase up to the rise (the phase
+in the window from about 8.31 us: the frequency windows, not the phase, set the time, as the
+header's budget has it for k = 0), dcc_en 20 ns after lock; relock: lock 9.000 us on band 7,
+lost 0.052 us after the jump (on the phase; the old detector's slip sum took 1.523 us), the
+loop still closed, the search again from 0.934 us after the jump (the slip sum in TRACK), lock
+back 8.214 us after the loss on band 1 (the rule's, split 3.67; 174 edges in phase);
+override: band 6, the loop closed at 2.120 us, lock at 3.400 us; bypass: lock 9.000 us on
+band 7, dcc_en 40 ns after the clear; midway (scale 1.00368, split 0, either passes): band 7,
+lock 9.000 us; midway_off (scale 1.00887, band 8 -0.32 and band 7 +2.97 counts, split 2.65,
+band 8 alone passes): band 8, lock 9.000 us (trials 8, 12, 10, 9: band 8 kept its bit, then
+was kept against band 9 at -3.39); cal_fail_high / cal_fail_low / cal_fail_reach (scales
+1.19031 / 0.839462 / 1.13589): cal_fail at 7.720 / 9.120 / 7.720 us on band 15 / 0 / 15,
+never lock; phase_jump: lock lost 0.055 us after the 90-degree jump, the loop closed on band
+7 throughout, lock again 0.560 us after the loss (45 edges in phase); edge_code0 (scale
+0.901935, band 0 -1.0 counts): the fifth window, the loop closed at 9.120 us, lock at
+10.400 us on band 0 (1.60 us inside row 7's 12 us; the header's budget: 11.70 us with two
+spoiled windows); edge_code15 (scale 1.09775, band 15 +1.0): closed at 7.720 us, lock at
+9.000 us on band 15; pump_dead: never lock, the oscillator +0.271 % off 2.40 GHz over the
+first TRACK span, at most 10 reference edges in a row in phase (phase_run_max, against
+N_PHASE = 32), TRACK three times for 10.24 us each, cal_fail at 51.840 us (the header's
+51.86), FAIL at the end; pump_quarter: lock at 9.540 us, 0.540 us after the cold start's
+(pump_quarter_lock_delay_us; 45 edges in phase up to the rise), held, LOCKED at the end. The
+output while not locked: the cold start's trial windows 2.3759 GHz (band 8, -1.01 %) to
+2.5020 GHz (band 4, +4.25 %), band 6 2.4366 GHz, band 7 2.4065 GHz; at the close (7.720 us)
+2.4065 GHz (+0.27 %); from there to lock 2.3120 GHz (-3.67 %, 16 ns after the close) to
+2.4073 GHz (+0.30 %, 265 ns after) over one fb period; after cal_fail 2.6125 GHz (+8.86 %), 2.2250 GHz
+(-7.29 %) and 2.4931 GHz (+3.88 %) in cal_fail_high, _low and _reach (on their scaled
+tables). Lock times are 1 ns earlier than at 79362c0 (9.001 us there): d_cosim's output
+delay, now 1 ps. The same cases at 6ecaa96 (the first-cut sampler, 85.5 / 76.5 ps) gave the
+same times but phase_jump's relock (0.520 us) and pump_quarter's lock (9.520 us); at d38da99
+(the sampler's first sizing, 67.5 / 67.5 ps) the same as here.
 
-Cost (the same run, one case at a time, beside other benches on the 8 cores): 323 s wall in
-all (wall_s), of which the block parameters 126 s; the cases 195.8 s CPU (ngspice):
-cold_start 22.6, relock 56.1, override 9.8, bypass 19.7, midway 19.3, midway_off 19.3,
-cal_fail_high 14.9, cal_fail_low 19.8, cal_fail_reach 14.2 s, 1.6 to 2.4 s a simulated
-microsecond. The clean-clone CI run at 958135c, before the model counted the divider in the
-oscillator's phase and took its B-sources into Verilog-A, gave 1848 s for the eight cases
-before midway_off (cold_start 222 s) with the same lock times and bands (midway ended on band
-8 there, on 7 here: the allowance takes either). The case lengths stay: each case's checks
+Cost (the same run, one case at a time, beside other benches on the 8 cores): 585 s wall in
+all (wall_s), of which the block parameters 148 s and the random-initial runs 14 s; the
+cases 435.7 s CPU (ngspice): cold_start 21.8, relock 46.8, override 9.0, bypass 17.2, midway
+18.1, midway_off 18.8, cal_fail_high 16.5, cal_fail_low 23.8, cal_fail_reach 20.5, phase_jump
+30.7, edge_code0 23.5, edge_code15 26.9, pump_dead 131.4, pump_quarter 30.7 s (the nine cases
+of 79362c0 192.5 s against 195.8 s there; the five new 243.2 s, pump_dead's 52.56 us most of
+it: it must run to FAIL). The clean-clone CI run
+at 958135c, before the model counted the divider in the oscillator's phase and took its
+B-sources into Verilog-A, gave 1848 s for the eight cases before midway_off (cold_start
+222 s). The case lengths stay: each case's checks
 decide at its end (the span a lock is held, the safe state after cal_fail, the bypass's
 clear) but three: relock's relock and the lock of midway and midway_off come about 4 and
 1.5 us before their ends, a few seconds of CPU, and the checks that hold over the whole run
@@ -186,6 +270,26 @@ BAND_TOL = 0                     # codes: band found against the search rule's (
 SPLIT = 2.0                      # counts: the nearer of two is certain at this distance split
 SPLIT_ABOVE = 1.0                # counts: the code above, farther, is never taken at this split
 T_JUMP = 10.0e-6                 # relock: reference jump
+SWITCH_GAP = 0.2                 # a reference change: the new source's first rise after t_on
+PHASE_JUMP = 0.25                # phase_jump: the reference 90 degrees (a quarter period) later
+T_PJUMP = 10.0e-6                # phase_jump: when
+T_PHASE_LOSS = 0.1e-6            # lock falls within this of the phase leaving the sampler's
+                                 # window (the logic's header: about 70 ns, two fb200 edges and
+                                 # two to three clk cycles)
+T_PHASE_RELOCK = 3e-6            # phase_jump: lock again within this of its fall
+N_PHASE = 32                     # the logic's N_PHASE: fb200 edges in a row with pok high for
+                                 # lock (tests/test_logicbench.py holds it to rtl/athalf_ctrl.sv)
+T_TRACK_S = 16 * 32 / 50e6       # the logic's TRACK time-out, T_TRACK windows of N_LOCK clk
+                                 # cycles: 10.24 us
+MAX_TRIES = 3                    # the logic's searches without a lasting lock before FAIL
+T_PARK_S = 55 / 50e6             # the logic's PARK, 1.10 us
+T_CLOSE_4 = 7.74e-6              # the logic's header: the loop closes this long after the
+T_CLOSE_5 = 9.14e-6              # release with four search windows, and with the fifth
+T_CLOSE_0 = 2.14e-6              # ... of which the reset's synchroniser, BIAS and PARK
+T_STATE = 0.1e-6                 # a state's time from the header's figure within this
+EDGE_COUNT = 1.0                 # edge_code0 / edge_code15: the end band this many counts
+                                 # (ideal, 0.39 % each) inside 2.40 GHz at the park voltage
+QUARTER = 0.25                   # pump_quarter: the pump's current factor
 JUMP = 0.06                      # relock: the new 12-fold reference above the band's top
 MISS = 0.002                     # out_of_reach: band 15 at 0.40 V this far above 2.40 GHz
 T_WRITE = 0.3e-6                 # override, bypass: register writes
@@ -195,6 +299,7 @@ T_DCC = 1e-6                     # dcc_en up within this of lock
 T_KNOWN = 100e-9                 # outputs known from this after the release
 T_BIAS = 200e-9                  # bias_en up within this of the release
 T_APPLY = 100e-9                 # a write's effect within this
+T_CLK = 20e-9                    # clk50's period
 T_CLOSE = 3e-6                   # override: loop closed within this of the release
 # reference edges: the model runs' own (athalf.behaviour.M_REF_EDGE, 5 ps). The model's PFD reads
 # only ref's crossing, which its pacer steps through finely: over a 50 ps edge that took
@@ -207,16 +312,28 @@ REF_EDGE = 5e-12                 # equal to athalf.behaviour.M_REF_EDGE (tests/t
 # from that write's breakpoint, fixed where the vertices are written
 # (athalf.behaviour.pwl_pulses, doc/failures/model_phase_node.md), not by this step
 TMAX = 0.28e-9
+# d_cosim's own output delay: 1 ns unless set, which put every logic output 1 ns late on the
+# analog side (the wrapper deck: bias_en at 151.07 ns without it, 150.07 ns with 1 ps, the
+# clk edge at 150.05 ns). Equal to athalf.modelbench.COSIM_DELAY (tests/test_logicbench.py)
+COSIM_DELAY = 1e-12
+# the wrapper deck: bias_en's rise on the third clk edge after the release (150.05 ns, its
+# edge's middle) within this span: the edge plus the adc_bridge's and d_cosim's 1 ps each and
+# the time step, short of d_cosim's default 1 ns delay
+T_BIAS_EDGE = (150e-9, 150.5e-9)
 
 # The model's fb (models/athalf_model.spice: the divide-by-12 of the oscillator's crossings,
 # a digital node with exact event times), written to the VCD beside the logic's nodes: the
 # oscillator's frequency is N_DIV over its period
 FB_NODE = "xm.dfb"
+REF_NODE = "xm.dref"             # the reference as the model's PFD (and its sampler) reads it
 W_SEARCH = search.N_WINDOW / search.F_CLK   # a search window, 1.28 us
 
 # Addresses and the order of the cosim wrapper's vectors (rtl/athalf_ctrl_cosim.sv).
 A_CTRL, A_TRIM, A_STATUS, A_COUNT = 0, 1, 2, 3
-IN_VEC = ["rst", "clk", "fb", "fb200", "we", "a1", "a0"] + [f"d{k}" for k in range(7, -1, -1)]
+IN_VEC = ["rst", "clk", "fb", "fb200", "pok", "we", "a1", "a0"] + [f"d{k}" for k in range(7, -1, -1)]
+# the deck's analog nodes that the adc_bridge reads into IN_VEC, in its order (pok: the
+# model's lock sampler)
+ADC_IN = "rst clk50 fb50 fb200 pok we a1 a0 d7 d6 d5 d4 d3 d2 d1 d0"
 OUT_VEC = (["bias_en", "hold", "b3", "b2", "b1", "b0", "t2", "t1", "t0", "dcc_en", "lock",
             "cal_fail"] + [f"r{k}" for k in range(7, -1, -1)])
 TO_MODEL = ["bias_en", "hold", "dcc_en", "b0", "b1", "b2", "b3", "t0", "t1", "t2"]
@@ -233,6 +350,7 @@ class Case:
     ref: list = field(default_factory=lambda: [(0.0, F_REF)])   # (from time, frequency)
     writes: list = field(default_factory=list)                  # (time, addr, data)
     scale: float = 1.0                                          # band table scale
+    icp: float = 1.0                                            # pump current's factor
     info: dict = field(default_factory=dict)                    # what the checks need
 
 
@@ -445,13 +563,18 @@ def register_pwls(writes, vdd):
 
 
 def reference_switches(ref):
-    """The reference's sources for a schedule REF of (time, frequency): a list of
-    (frequency, delay, t_on, t_off) a source, t_off None for the last. Each change waits for
-    the old source's next low half and takes place in its middle (t_on of the new source);
-    the new source rises 0.2 old periods later, so that the switch never cuts an edge."""
+    """The reference's sources for a schedule REF of (time, frequency) or (time, frequency,
+    gap): a list of (frequency, delay, t_on, t_off) a source, t_off None for the last. Each
+    change waits for the old source's next low half and takes place in its middle (t_on of
+    the new source); the new source rises GAP old periods later (SWITCH_GAP = 0.2 unless
+    given), so that the switch never cuts an edge. The old source's next edge would have come
+    0.25 old periods after t_on: a gap of 0.25 + x delays the reference by x of its period
+    (x = PHASE_JUMP, 90 degrees, in the phase_jump case)."""
     out = []
-    for k, (start, freq) in enumerate(ref):
-        if freq <= 0 or (k and start <= ref[k - 1][0]):
+    for k, entry in enumerate(ref):
+        start, freq = entry[:2]
+        gap = entry[2] if len(entry) > 2 else SWITCH_GAP
+        if freq <= 0 or (k and start <= ref[k - 1][0]) or not 0 <= gap < 0.75:
             raise LogicBenchError(f"reference schedule {ref}")
         delay = t_on = 0.0
         if k:
@@ -460,7 +583,7 @@ def reference_switches(ref):
             n = math.floor((start - d_old) / period)
             t_on = d_old + n * period + 0.75 * period
             out[-1] = (f_old, d_old, on_old, t_on)
-            delay = t_on + 0.2 * period
+            delay = t_on + gap * period
         out.append((freq, delay, t_on, None))
     return out
 
@@ -489,6 +612,12 @@ def reference_lines(ref, vdd, tstop):
     return [behaviour.pwl_pulses("vref refb 0", starts, periods, vdd, REF_EDGE), "rref refb ref 50"]
 
 
+def cosim_model(name, so):
+    """The .model line of the logic's d_cosim instance NAME on library SO, with its output
+    delay COSIM_DELAY (d_cosim's default is 1 ns)."""
+    return f'.model {name} d_cosim simulation="{so}" delay={COSIM_DELAY:g}'
+
+
 def params_text(params):
     """model_params' answer as .param lines (a text, a list of lines or a dict)."""
     if isinstance(params, str):
@@ -510,19 +639,19 @@ def deck(case, header, netlist, params, vdd):
     lines += [f"vrst rst 0 {pwl([(0.0, 0), (T_RST, 1)], vdd)}"]
     lines += [f"v{name} {name} 0 {text}" for name, text in regs.items()]
     lines += [
-        "xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 athalf_model",
+        "xm vdd vss ref clk_out clk50 fb50 fb200 bias_en hold dcc_en b0 b1 b2 b3 t0 t1 t2 pok athalf_model",
         "cload clk_out vss 200f",
         behaviour.UNLOADED,
         f".model lb_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
         f".model lb_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=100p t_fall=100p)",
-        f'.model lb_ctrl d_cosim simulation="{SO}"',
-        "aadc [rst clk50 fb50 fb200 we a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] [" + d_in + "] lb_adc",
+        cosim_model("lb_ctrl", SO),
+        f"aadc [{ADC_IN}] [{d_in}] lb_adc",
         f"actrl [{d_in}] [{d_out}] null lb_ctrl",
         "adac [" + " ".join(f"d_{n}" for n in TO_MODEL) + "] [" + " ".join(f"o_{n}" for n in TO_MODEL)
         + "] lb_dac",
     ]
     lines += [f"rlogic_{n} o_{n} {n} 1k" for n in TO_MODEL]
-    vcd_nodes = " ".join([f"d_{n}" for n in ["rst"] + OUT_VEC] + [FB_NODE])
+    vcd_nodes = " ".join([f"d_{n}" for n in ["rst"] + OUT_VEC] + [FB_NODE, REF_NODE])
     lines += [
         ".option method=trap",
         f".tran {TMAX:g} {case.tstop:.12g} 0 {TMAX:g}",
@@ -601,6 +730,11 @@ def highs(changes, t_end):
     return out
 
 
+def lows(changes, t_end):
+    """The intervals (start, end) over which a node is 0, up to T_END."""
+    return highs([(t, "1" if v == "0" else "0") for t, v in changes], t_end)
+
+
 def rises(changes):
     return [t for (t, v), (_, p) in zip(changes[1:], changes[:-1]) if v == "1" and p != "1"] + \
         ([changes[0][0]] if changes[0][1] == "1" else [])
@@ -632,6 +766,69 @@ def band_changes(events):
     return out
 
 
+# ----------------------------------------------------------------------------- the phase
+
+def sampler_thresholds(params):
+    """(tau_lag, tau_lead), s: the model's lock-sampler thresholds m_tau_lag and m_tau_lead
+    from PARAMS (model_params' .param text). Raises when either is missing, no number or not
+    positive."""
+    text = params_text(params)
+    out = []
+    for name in ("m_tau_lag", "m_tau_lead"):
+        found = re.findall(rf"(?<![\w.]){name}\s*=\s*(\S+)", text)
+        try:
+            value = float(found[-1]) if found else float("nan")
+        except ValueError:
+            value = float("nan")
+        if not (math.isfinite(value) and value > 0):
+            raise LogicBenchError(f"the model's parameters give {found[-1] if found else 'no'} {name}")
+        out.append(value)
+    return tuple(out)
+
+
+def in_phase(t_ref, t_fb, lag, lead):
+    """For each reference edge of T_REF (rising edges, s), whether a feedback edge of T_FB lies
+    inside the lock sampler's window: -LEAD < t_fb - t_ref < LAG (fb at most LAG late, at most
+    LEAD early), as the sampler reads that pair of edges. Raises on edges that do not rise, a
+    NaN, or a window that is not positive on both sides."""
+    t_ref = np.asarray(t_ref, dtype=float)
+    t_fb = np.asarray(t_fb, dtype=float)
+    for name, edges in (("reference", t_ref), ("feedback", t_fb)):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise LogicBenchError(f"the {name} edges are not finite and rising")
+    if not (lag > 0 and lead > 0):
+        raise LogicBenchError(f"a sampler window of {lag!r} s late, {lead!r} s early")
+    k = np.searchsorted(t_fb, t_ref - lead, side="right")       # first fb edge after ref - lead
+    later = np.append(t_fb, np.inf)[k]
+    return later < t_ref + lag
+
+
+def phase_run(t_ref, ok, t):
+    """How many reference edges in a row (T_REF, their in_phase flags OK) were in phase up to
+    and including the last edge at or before T."""
+    t_ref = np.asarray(t_ref, dtype=float)
+    ok = np.asarray(ok, dtype=bool)
+    if t_ref.shape != ok.shape:
+        raise LogicBenchError("reference edges and their flags differ in length")
+    upto = ok[t_ref <= t]
+    bad = np.nonzero(~upto)[0]
+    return int(upto.size - (bad[-1] + 1 if bad.size else 0))
+
+
+def longest_run(t_ref, ok, t0, t1):
+    """The most reference edges in a row in phase (T_REF, their in_phase flags OK) among the
+    edges inside [T0, T1]."""
+    t_ref = np.asarray(t_ref, dtype=float)
+    ok = np.asarray(ok, dtype=bool)
+    if t_ref.shape != ok.shape:
+        raise LogicBenchError("reference edges and their flags differ in length")
+    best = run = 0
+    for flag in ok[(t_ref >= t0) & (t_ref <= t1)]:
+        run = run + 1 if flag else 0
+        best = max(best, run)
+    return best
+
+
 # ----------------------------------------------------------------------------- the wrapper
 
 def wrapper_deck(vdd=1.8):
@@ -643,12 +840,12 @@ def wrapper_deck(vdd=1.8):
     lines = ["* athalf_ctrl_cosim's bit order in d_cosim",
              f"vclk clk50 0 pulse(0 {vdd:g} 10n 0.1n 0.1n 9.9n 20n)",
              f"vfb fb50 0 pulse(0 {vdd:g} 3n 0.1n 0.1n 9.6n 19.4n)",
-             f"vfb200 fb200 0 pulse(0 {vdd:g} 1n 0.1n 0.1n 2.325n 4.85n)",
+             f"vfb200 fb200 0 pulse(0 {vdd:g} 1n 0.1n 0.1n 2.325n 4.85n)", "vpok pok 0 0",
              f"vrst rst 0 {pwl([(0.0, 0), (105e-9, 1)], vdd)}"]
     lines += [f"v{name} {name} 0 {text}" for name, text in regs.items()]
     lines += [f".model lb_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
-              f'.model lb_ctrl d_cosim simulation="{SO}"',
-              "aadc [rst clk50 fb50 fb200 we a1 a0 d7 d6 d5 d4 d3 d2 d1 d0] [" + d_in + "] lb_adc",
+              cosim_model("lb_ctrl", SO),
+              f"aadc [{ADC_IN}] [{d_in}] lb_adc",
               f"actrl [{d_in}] [{d_out}] null lb_ctrl",
               ".tran 1n 600n",
               ".control", "run",
@@ -673,9 +870,10 @@ def wrapper_problems(events):
            "cal_fail": word(events, ["cal_fail"], t), "rdata": word(events, rdata, t)}
     out += [f"{k} {got[k]} in reset (want {v})" for k, v in want.items() if got[k] != v]
     up = rises(events["bias_en"])
-    if not up or not 145e-9 <= up[0] <= 155e-9:
+    if not up or not T_BIAS_EDGE[0] <= up[0] <= T_BIAS_EDGE[1]:
         out.append(f"bias_en up at {up[0] * 1e9 if up else None} ns (want the third clk edge "
-                   "after the release, 150 ns)")
+                   f"after the release, {T_BIAS_EDGE[0] * 1e9:g} to {T_BIAS_EDGE[1] * 1e9:g} ns: "
+                   "d_cosim's output delay set)")
     if word(events, trim, 500e-9) != 0b010:
         out.append(f"trim {word(events, trim, 500e-9)} after the write (want 2)")
     if word(events, rdata, 500e-9) != 0x88:
@@ -744,10 +942,55 @@ def _first(times, after=-1.0):
     return min(times) if times else None
 
 
-def judge(case, events, t_end):
-    """All checks of CASE on its EVENTS: (list of (name, passed, detail), figures dict)."""
+def final_state(events, t_end):
+    """The sequencer's state at T_END as the outputs show it: FAIL (cal_fail and hold high),
+    LOCKED (lock high), TRACK (hold low, lock low: the loop closed) or PARK/SEARCH (hold high,
+    no cal_fail); None when an output is unknown."""
+    v = {n: value_at(events[n], t_end) for n in ("lock", "hold", "cal_fail")}
+    if any(x not in "01" for x in v.values()):
+        return None
+    if v["cal_fail"] == "1":
+        return "FAIL" if v["hold"] == "1" and v["lock"] == "0" else "cal_fail with hold or lock wrong"
+    if v["lock"] == "1":
+        return "LOCKED" if v["hold"] == "0" else "lock with hold high"
+    return "TRACK" if v["hold"] == "0" else "PARK/SEARCH"
+
+
+def lock_figures(events, t_end, window):
+    """What lock did: (figures, comment) with lock_rises and lock_falls (counts),
+    lock_final, cal_fail_final and hold_final (0 or 1 at T_END), phase_run_min (the fewest
+    reference edges in a row inside the sampler's WINDOW (tau_lag, tau_lead) up to a lock
+    rise, over the rises; None without one) and the runs at every rise."""
+    up, down = rises(events["lock"]), falls(events["lock"])
+    ok = in_phase(rises(events["ref"]), rises(events["fb"]), *window) if up else None
+    t_ref = rises(events["ref"])
+    runs = [phase_run(t_ref, ok, t) for t in up]
+    fig = {"lock_rises": len(up), "lock_falls": len(down),
+           "lock_final": int(value_at(events["lock"], t_end) == "1"),
+           "cal_fail_final": int(value_at(events["cal_fail"], t_end) == "1"),
+           "hold_final": int(value_at(events["hold"], t_end) == "1"),
+           "phase_run_min": min(runs) if runs else None}
+    note = (f"lock rose at {[round((t - T_RST) * 1e6, 3) for t in up]} us after the release "
+            f"(reference edges in phase up to each rise: {runs}), fell at "
+            f"{[round((t - T_RST) * 1e6, 3) for t in down]} us; at the end lock "
+            f"{fig['lock_final']}, hold {fig['hold_final']}, cal_fail {fig['cal_fail_final']}, "
+            f"state {final_state(events, t_end)}")
+    return fig, note, runs
+
+
+def judge(case, events, t_end, window):
+    """All checks of CASE on its EVENTS with the lock sampler's WINDOW (tau_lag, tau_lead, s):
+    (list of (name, passed, detail), figures dict). The figures include lock_figures'; their
+    comment is fig["lock_note"]."""
     checks = common_checks(events, case, t_end)
-    fig = {}
+    lock_fig, note, runs = lock_figures(events, t_end, window)
+    fig = dict(lock_fig)
+    fig["lock_note"] = note
+    short = [(round((t - T_RST) * 1e6, 3), n) for t, n in zip(rises(events["lock"]), runs) if n < N_PHASE]
+    checks.append(("lock_in_phase", not short,
+                   f"every rise after {N_PHASE} or more reference edges in a row inside "
+                   f"-{window[1] * 1e12:.1f}..+{window[0] * 1e12:.1f} ps" if not short else
+                   f"rises (us, edges in phase) {short}, under {N_PHASE}"))
     info = case.info
     lock_up = rises(events["lock"])
     lock_dn = falls(events["lock"])
@@ -761,11 +1004,15 @@ def judge(case, events, t_end):
     def add(check, ok, detail):
         checks.append((check, bool(ok), detail))
 
-    if name in ("cold_start", "relock", "override", "bypass", "midway", "midway_off"):
+    if name in ("cold_start", "relock", "override", "bypass", "midway", "midway_off", "phase_jump",
+                "edge_code0", "edge_code15"):
         add("lock_in_time", first is not None and first - T_RST <= T_COLD,
             f"{fig['lock_us']:.3f} us" if first is not None else "no lock")
         add("no_cal_fail", not fail_up, "ok" if not fail_up else f"cal_fail at {fail_up[0] * 1e6:.3f} us")
-    if name in ("cold_start", "bypass", "relock", "midway", "midway_off"):
+    if name in ("pump_quarter",):
+        add("no_cal_fail", not fail_up, "ok" if not fail_up else f"cal_fail at {fail_up[0] * 1e6:.3f} us")
+    if name in ("cold_start", "bypass", "relock", "midway", "midway_off", "phase_jump", "edge_code0",
+                "edge_code15", "pump_quarter"):
         band = word(events, ["b3", "b2", "b1", "b0"], first) if first is not None else None
         fig["band"] = band
         fig["band_search"] = info["search"]
@@ -775,7 +1022,7 @@ def judge(case, events, t_end):
         add("band_near", band_ok(band, info["bands"]),
             f"band {band} at lock, the search rule's {info['bands']}, the table's nearest {info['nearest']}"
             + (f" (counts off 256: {info['offsets']})" if "offsets" in info else ""))
-    if name == "cold_start":
+    if name in ("cold_start", "edge_code0", "edge_code15", "pump_quarter"):
         add("lock_held", first is not None and not [t for t in lock_dn if t > first],
             f"falls at {[round(t * 1e6, 3) for t in lock_dn]}")
         d = _first(dcc_up, first) if first is not None else None
@@ -784,17 +1031,34 @@ def judge(case, events, t_end):
         add("dcc_after_lock", d is not None and d - first <= T_DCC,
             f"{fig['dcc_delay_ns']:.0f} ns" if d is not None else "dcc_en never up")
         add("hold_low_at_end", value_at(events["hold"], t_end) == "0", value_at(events["hold"], t_end))
-    if name == "relock":
+    if name in ("relock", "phase_jump"):
+        # relock: the jump takes the phase out of the sampler's window at once (the new
+        # reference's first edge comes 0.05 of a period early, and then 6 % a cycle more);
+        # phase_jump: the reference 90 degrees later. Lock falls on the phase flag within
+        # T_PHASE_LOSS (a loss by definition)
         tj = info["t_jump"]
         add("locked_before_jump", first is not None and first < tj, "ok" if first is not None else "no lock")
         loss = _first(lock_dn, tj)
         if loss is not None:
             fig["loss_us"] = (loss - tj) * 1e6
-        add("loss_detected", loss is not None and loss - tj <= T_LOSS,
+        add("loss_detected", loss is not None and loss - tj <= T_PHASE_LOSS,
             f"{fig['loss_us']:.3f} us after the jump" if loss is not None else "lock never fell")
         again = _first(lock_up, loss) if loss is not None else None
         if again is not None:
             fig["relock_us"] = (again - loss) * 1e6
+    if name == "relock":
+        # the loop stays closed (TRACK), then the slip sum (which runs on in TRACK after a
+        # first lock) restarts the search at PARK, and lock returns on the new band
+        park = _first(rises(events["hold"]), tj)
+        if park is not None:
+            fig["search_again_us"] = (park - tj) * 1e6
+        add("closed_at_loss", loss is not None and value_at(events["hold"], loss + 2 * T_CLK) == "0",
+            f"hold {value_at(events['hold'], loss + 2 * T_CLK)} two clk cycles after the fall"
+            if loss is not None else "no loss")
+        add("search_again", park is not None and park - tj <= T_LOSS,
+            f"hold up (PARK) {fig['search_again_us']:.3f} us after the jump" if park is not None
+            else "hold never up again: no new search")
+        if again is not None:
             fig["band_after"] = word(events, ["b3", "b2", "b1", "b0"], again)
             fig["band_after_nearest"] = info["nearest_after"]
             fig["band_after_search"] = info["search_after"]
@@ -806,6 +1070,60 @@ def judge(case, events, t_end):
             f"band {fig.get('band_after')}, the search rule's {info['bands_after']}, "
             f"the table's nearest {info['nearest_after']}")
         add("dcc_en_at_end", value_at(events["dcc_en"], t_end) == "1", value_at(events["dcc_en"], t_end))
+    if name == "phase_jump":
+        # the loop stays closed on its band (TRACK, no search, no slip: a quarter of a
+        # reference cycle is 1/16 of an fb50 cycle) and relocks in phase
+        holds = [t for t, v in events["hold"] if t > tj and v != "0"]
+        changes = [(t, b) for t, b in band_changes(events) if t > tj]
+        add("loop_stays_closed", value_at(events["hold"], tj) == "0" and not holds and not changes,
+            "hold low and the band unchanged to the end" if not holds and not changes else
+            f"hold up at {[round(t * 1e6, 3) for t in holds[:3]]} us, band changes {changes[:3]}")
+        add("relock_in_phase", again is not None and again - loss <= T_PHASE_RELOCK,
+            f"{fig['relock_us']:.3f} us after the fall" if again is not None else "no relock")
+        add("lock_at_end", value_at(events["lock"], t_end) == "1", value_at(events["lock"], t_end))
+        add("dcc_en_at_end", value_at(events["dcc_en"], t_end) == "1", value_at(events["dcc_en"], t_end))
+    if name in ("edge_code0", "edge_code15"):
+        # the bank's ends: the search ends on the end code; code 0 by the fifth window (the
+        # slowest search: the loop closes at T_CLOSE_5, the logic's header), code 15 by four
+        close = _first(falls(events["hold"]), T_RST)
+        if close is not None:
+            fig["close_us"] = (close - T_RST) * 1e6
+        add("close_on_time", close is not None and abs(close - T_RST - info["t_close"]) <= T_STATE,
+            f"loop closed at {fig['close_us']:.3f} us (the header's {info['t_close'] * 1e6:.2f})"
+            if close is not None else "loop never closed")
+        add("end_code", fig.get("band") == info["code"], f"band {fig.get('band')}, want {info['code']}")
+    if name == "pump_quarter":
+        add("locks", first is not None, f"{fig['lock_us']:.3f} us" if first is not None else "no lock")
+        add("ends_locked", final_state(events, t_end) == "LOCKED", str(final_state(events, t_end)))
+    if name == "pump_dead":
+        # pok never high: no lock; TRACK times out after T_TRACK_S MAX_TRIES times (a search
+        # between), then FAIL with cal_fail (the logic's header: 51.85 us after the release
+        # with searches of four windows)
+        add("never_lock", not lock_up, "ok" if not lock_up else f"lock at {lock_up[0] * 1e6:.3f} us")
+        add("never_dcc", not dcc_up, "ok" if not dcc_up else f"dcc_en at {dcc_up[0] * 1e6:.3f} us")
+        tracks = [(a, b) for a, b in lows(events["hold"], t_end) if a > T_RST]
+        spans = [round((b - a) * 1e6, 3) for a, b in tracks]
+        fig["track_spans"] = len(tracks)
+        # how near a false lock came: the longest run of reference edges in phase while the
+        # loop was closed (against N_PHASE), and the oscillator's offset there
+        t_ref = rises(events["ref"])
+        ok = in_phase(t_ref, rises(events["fb"]), *window)
+        fig["phase_run_max"] = max([longest_run(t_ref, ok, a, b) for a, b in tracks], default=None)
+        if tracks:
+            f = mean_frequency(events["fb"], tracks[0][0] + T_APPLY, tracks[0][1])
+            fig["track_f_pct"] = (f / TARGET - 1) * 100
+        add("track_times_out", len(tracks) == MAX_TRIES
+            and all(abs(b - a - T_TRACK_S) <= T_STATE for a, b in tracks),
+            f"TRACK (hold low) {len(tracks)} times for {spans} us, want {MAX_TRIES} of "
+            f"{T_TRACK_S * 1e6:.2f}")
+        f = _first(fail_up)
+        if f is not None:
+            fig["fail_us"] = (f - T_RST) * 1e6
+        add("fail_on_time", f is not None and abs(f - T_RST - info["t_fail"]) <= T_STATE,
+            f"cal_fail at {fig['fail_us']:.3f} us (the header's {info['t_fail'] * 1e6:.2f})"
+            if f is not None else "cal_fail never up")
+        add("ends_in_fail", final_state(events, t_end) == "FAIL" and f is not None
+            and not [t for t in falls(events["cal_fail"]) if t > f], str(final_state(events, t_end)))
     if name == "override":
         want = info["band"]
         after = [(t, b) for t, b in band_changes(events) if t >= info["t_write"] + T_APPLY]
@@ -993,6 +1311,46 @@ def cases(measured):
     out.append(Case("cal_fail_high", 8.2e-6, scale=scale_for(table, low=False), info={"band": 15}))
     out.append(Case("cal_fail_low", 9.6e-6, scale=scale_for(table, low=True), info={"band": 0}))
     out.append(Case("cal_fail_reach", 8.2e-6, scale=scale_out_of_reach(table), info={"band": 15}))
+    # the reference 90 degrees later at T_PJUMP: lock falls, the loop stays closed and relocks
+    pref = [(0.0, F_REF), (T_PJUMP, F_REF, 0.25 + PHASE_JUMP)]
+    out.append(Case("phase_jump", 13.5e-6, ref=pref,
+                    info=dict(start, t_jump=reference_switches(pref)[1][1])))
+    # the bank's two ends: code 0 (every trial fails, the fifth window: the slowest search)
+    # and code 15 (every trial keeps its bit)
+    for name, code, sign in (("edge_code0", 0, -1), ("edge_code15", 15, +1)):
+        factor = scale_end(f_park, code, sign * EDGE_COUNT)
+        e_rule, e_bands = search_bands(f_park * factor)
+        out.append(Case(name, 12.2e-6, scale=factor,
+                        info={"nearest": nearest_band(table * factor, vpts, park, TARGET),
+                              "search": e_rule.code, "bands": e_bands, "code": code,
+                              "t_close": T_CLOSE_5 if code == 0 else T_CLOSE_4,
+                              "split": count_split(f_park * factor),
+                              "offsets": pair_offsets(f_park * factor)}))
+    # the pump dead: no lock ever; TRACK times out MAX_TRIES times, then FAIL
+    t_fail = T_CLOSE_4 + MAX_TRIES * T_TRACK_S + (MAX_TRIES - 1) * (T_PARK_S + T_CLOSE_4 - T_CLOSE_0)
+    out.append(Case("pump_dead", t_fail + T_RST + 0.6e-6, icp=0.0,
+                    info=dict(start, t_fail=t_fail)))
+    # a quarter of the pump's current: a slower loop that locks later
+    out.append(Case("pump_quarter", 17.5e-6, icp=QUARTER, info=dict(start)))
+    return out
+
+
+def scale_end(f_park, code, counts, target=TARGET):
+    """edge_code0 / edge_code15: the factor that puts band CODE's frequency at the park
+    voltage COUNTS ideal search counts off TARGET (negative: below it), F_PARK the 16 bands'
+    frequencies there."""
+    f = np.asarray(f_park, dtype=float)
+    if f.shape != (16,) or not np.all(np.isfinite(f)) or np.any(f <= 0) or not 0 <= code <= 15:
+        raise LogicBenchError(f"band {code} of park frequencies of shape {f.shape}")
+    return float(target * (1 + counts / search.COUNT_NOMINAL) / f[code])
+
+
+def case_measured(measured, case):
+    """MEASURED as CASE runs the model on it: the band table scaled by case.scale, the pump's
+    current (icp_gain_a) by case.icp."""
+    out = scaled(measured, case.scale) if case.scale != 1.0 else measured
+    if case.icp != 1.0:
+        out = dict(out, icp_gain_a=float(out["icp_gain_a"]) * case.icp)
     return out
 
 
@@ -1034,11 +1392,12 @@ def run_case(case, folder, header, netlist, params, vdd):
         raise LogicBenchError(f"case {case.name}: no VCD written")
     events = parse_vcd(path.read_text())
     missing = [f"d_{n}" for n in ["rst"] + OUT_VEC if f"d_{n}" not in events]
-    missing += [FB_NODE] if FB_NODE not in events else []
+    missing += [n for n in (FB_NODE, REF_NODE) if n not in events]
     if missing:
         raise LogicBenchError(f"case {case.name}: VCD lacks {', '.join(missing)}")
     out = {n: events[f"d_{n}"] for n in ["rst"] + OUT_VEC}
     out["fb"] = events[FB_NODE]
+    out["ref"] = events[REF_NODE]
     return out, time.time() - start, cpu
 
 
@@ -1079,16 +1438,20 @@ def main(folder, argv=(), inputs=None):
     # one case at a time, each one ngspice run on one thread in its own folder, judged and
     # printed as it ends
     cpu_all = 0.0
+    lock_at = {}
     for case in todo:
         print(f"# phase: case {case.name}, {case.tstop * 1e6:.1f} us")
         sys.stdout.flush()
-        params = make_params(scaled(measured, case.scale) if case.scale != 1.0 else measured)
+        params = make_params(case_measured(measured, case))
         try:
+            window = sampler_thresholds(params)
             events, wall, cpu = run_case(case, folder, header, netlist, params, vdd)
+            checks, fig = judge(case, events, case.tstop, window)
         except (ngspice.NgspiceError, LogicBenchError) as error:
             print(f"Error: logic: case {case.name}: {error}")
             return 1
-        checks, fig = judge(case, events, case.tstop)
+        print(f"# {case.name}: {fig.pop('lock_note')}")
+        lock_at[case.name] = fig.get("lock_us")
         try:
             out_fig, notes = output_figures(case, events, case.tstop)
         except LogicBenchError as error:
@@ -1112,9 +1475,18 @@ def main(folder, argv=(), inputs=None):
                 print(f"{case.name}_{key} = {int(value)}")
         if case.scale != 1.0:
             print(f"{case.name}_scale = {case.scale:.6g}")
+        if case.icp != 1.0:
+            print(f"{case.name}_icp_factor = {case.icp:.6g}")
         print(f"{case.name}_wall_s = {wall:.1f}")
         print(f"{case.name}_cpu_s = {cpu:.1f}")
         sys.stdout.flush()
+    # the slower pump's lock against the cold start's
+    if lock_at.get("pump_quarter") is not None and lock_at.get("cold_start") is not None:
+        print(f"pump_quarter_lock_delay_us = {lock_at['pump_quarter'] - lock_at['cold_start']:.6g}")
+    else:
+        print("# pump_quarter_lock_delay_us: unknown (a lock missing: the cases' checks count it)")
+    print(f"# time to lock against the specification's {T_COLD * 1e6:g} us (row 7): " + ", ".join(
+        f"{name} {t:.3f} us" if t is not None else f"{name} none" for name, t in lock_at.items()))
     print(f"cases = {ran}")
     print(f"failures = {failures}")
     print(f"cases_cpu_s = {cpu_all:.1f}")
