@@ -29,11 +29,21 @@ Figures (logic simulation, no process corner):
   unknown_flops     flops seen x or z after the first release (of flops_watched)
   flops_watched     flops in the watch
   cpu_s             the simulations' CPU seconds (iverilog and vvp)
-Every wrong value is printed on a line starting `Error`, with its phase and time, so that
-the run is void (no figure for the row). An unknown value is printed with its time on a
-comment line: unknown_outputs counts it and fails the row. An unknown flop is printed on a
-line starting `Error` when no output was unknown in its phase (an x that stays inside the
-logic), else on a comment line beside the unknown outputs that fail the row. Exits non-zero with a line
+A wrong value is printed with its phase and time on a line starting `Error`, so that the
+run is void (no figure for the row), when no output was unknown in its phase; in a phase
+where one was, on a comment line beside the unknown values, which fail the row through
+unknown_outputs (and wrong_values counts it either way). An unknown value is printed with
+its time on a comment line: unknown_outputs counts it and fails the row. An unknown flop is
+printed likewise: on a line starting `Error` when no output was unknown in its phase (an x
+that stays inside the logic), else on a comment line beside the unknown outputs.
+Why a wrong value beside unknown outputs does not void the run: a register left out of the
+reset reads x after the first reset and keeps its last value through the second, a wrong
+value that follows from the same unknown; a void run gives the row no figure, and signoff's
+faults check counts only a row that a planted fault takes from pass to fail, not one it
+leaves unmeasured (a copy of the logic with tests/faults/logic_reset_count.patch, its wrong
+values printed as Error lines: `signoff run signoff/athalf.toml --only faults` with that one
+fault, "no item of spec:reset went from pass to fail (error reset: 1 of 1 runs gave no
+value)"). Either way the row fails: by its figure, or with no figure. Exits non-zero with a line
 starting `Error` when iverilog or vvp is missing, a compile or a run fails, or a run gives
 no result (no check line, a garbled one, a check at a time the schedule does not have, no
 DONE line).
@@ -368,7 +378,11 @@ def main(folder, argv=()):
     known = [w for w in wrong if w[3] in "01"]
     unknown = [w for w in wrong if w[3] not in "01"]
     for phase, t, what, got, exp in known:
-        print(f"Error: reset: phase {phase} at {t:.1f} ns: {what} reads {got}, expected {exp}")
+        text = f"phase {phase} at {t:.1f} ns: {what} reads {got}, expected {exp}"
+        if fig[f"unknown_{phase}"]:
+            print(f"# {text} (wrong beside the unknown outputs)")
+        else:
+            print(f"Error: reset: {text}")
     for phase, t, what, got, exp in unknown:
         print(f"# phase {phase} at {t:.1f} ns: {what} reads {got}, expected {exp} (unknown_outputs)")
     seen = set()

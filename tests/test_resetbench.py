@@ -96,15 +96,18 @@ def test_main_prints_the_figures(tmp_path, capsys):
 def test_main_on_the_reset_count_fault(tmp_path, monkeypatch, capsys):
     # COUNT unknown from the start: unknown_outputs 24, each unknown value printed with its
     # time on a comment line; COUNT keeps -128 (0x80) through the second reset in idle: two
-    # wrong values, Error lines (the run is void)
+    # wrong values in a phase whose outputs were unknown, on comment lines (the row fails by
+    # its figure, which signoff's faults check needs; no Error line)
     design = patched_copy(tmp_path, "logic_reset_count")
     monkeypatch.setattr(rb, "DESIGN", [design])
     assert rb.main(tmp_path / "run") == 0
     out = capsys.readouterr().out.splitlines()
-    assert [line for line in out if line.startswith("Error")] == [
-        "Error: reset: phase idle at 12507.0 ns: COUNT[7] (second reset, state BIAS) reads 1, expected 0",
-        "Error: reset: phase idle at 12707.0 ns: COUNT[7] (0.1 us after the second release, state BIAS) "
-        "reads 1, expected 0"]
+    assert not [line for line in out if line.startswith("Error")]
+    assert [line for line in out if "wrong beside" in line] == [
+        "# phase idle at 12507.0 ns: COUNT[7] (second reset, state BIAS) reads 1, expected 0 "
+        "(wrong beside the unknown outputs)",
+        "# phase idle at 12707.0 ns: COUNT[7] (0.1 us after the second release, state BIAS) "
+        "reads 1, expected 0 (wrong beside the unknown outputs)"]
     assert "unknown_outputs = 24" in out and "wrong_values = 2" in out
     assert "# phase idle at 199.0 ns: COUNT[7] (reset, state BIAS) reads x, expected 0 (unknown_outputs)" in out
     assert any(line.startswith("# phase idle: flop athalf_ctrl_reset_tb.dut.last unknown") for line in out)

@@ -16,12 +16,14 @@ extracted netlists.
 
 ```
 ref 200M ─► pfd ─► cp ─► lf ─► vctrl ─► vco + bank + coil ══► div2_cml ══► cml2cmos ─► div2_tspc ─► div3_cmos ─► fb 200M ─► pfd
-                    ▲                            ║  2.4G          1.2G                   600M
+             │      ▲                            ║  2.4G          1.2G                   600M
+             └─► lock_sampler (ref, fb, up, dn) ─► pok (phase within its thresholds, to the logic)
+                    ▲
                   bias (currents to cp, vco,     ╚══► dcc_pair ══► dcc_comparator ─► dcc_driver ─► clk_out 2.4G, 200 fF
                    div2_cml and the dcc blocks)         ▲ errp/errn                         │
                                                         └──── dcc_detector ◄────────────────┘
 ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmos aux ─► fb200 (feedback copy, band search)
-                                                                  └─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy, lock detector)
+                                                                  └─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy, frequency windows)
 ```
 
 The datasheet, **doc/datasheet.md**, gives every row at each corner with its margin, where it
@@ -199,10 +201,11 @@ dcc-comparator-extracted-o1.md).
 |---|---|
 | vco, bank, coil | Complementary cross-coupled LC core (nfet_01v8_lvt and pfet_01v8 pairs, NMOS tail mirrored from the bias), cap_var_lvt varactors reached from vctrl through a 2.5 kohm tuning-line resistor (so that their tank-rate charge stays off the pump's node), a 4-bit binary MIM bank with NMOS switches; coil 4 nH differential, Q of 10 at 2.40 GHz (pi model) |
 | div2_cml, cml2cmos, div2_tspc, div3_cmos | CML master-slave divide-by-2, capacitively coupled self-biased CML-to-CMOS converter, TSPC divide-by-2, static divide-by-3 with no lock-up state |
+| lock_sampler | Two TSPC flops beside the PFD: dn sampled on ref's edge and up on fb's, each delayed through an inverter and a res_high_po RC, and their NOR: pok high when the last pair of edges lay within the thresholds (55.5 to 73.5 ps either way over the corners), the logic's phase-lock bit |
 | pfd, cp, lf | Tri-state PFD with an inverter-chain reset delay; charge pump with a replica-biased unity-gain amplifier, 12.5 uA x (4 + trim code), hold parking vctrl mid-range; res_high_po and cap_mim_m3_1 filter sized by the type-II equations (athalf/loopmodel.py) from the measured oscillator gain and pump gain |
 | bias | Beta multiplier with start-up and enable, one sink a block |
 | dcc_pair, dcc_comparator, dcc_driver, dcc_detector | The corrector: resistor-loaded pair on the tank with a differential trim current, comparator, tapered inverter driver into 200 fF, and an integrating differential charge-pump detector with cross-coupled PMOS loads, driven from the driver's output, with one RC ripple filter |
-| athalf_ctrl (rtl/) | The logic at 50 MHz: bias wait, vctrl park, a four-step binary band search counting the 200 MHz feedback copy fb200 over 64 clk50 cycles (256 counts at 2.40 GHz, 0.39 % a count), then the nearer of the code found and the code above it, accepted within K_CAL = 2 counts (athalf/search.py is its Python twin), loop close, a frequency-count lock detector (two 32-cycle windows within one count) with loss of lock on a slip sum of three, corrector enable after lock, a safe stop with cal_fail when no band reaches 2.40 GHz; registers in doc/registers.md |
+| athalf_ctrl (rtl/) | The logic at 50 MHz: bias wait, vctrl park, a four-step binary band search counting the 200 MHz feedback copy fb200 over 64 clk50 cycles (256 counts at 2.40 GHz, 0.39 % a count), then the nearer of the code found and the code above it, accepted within K_CAL = 2 counts (athalf/search.py is its Python twin), loop close, lock on phase (two 32-cycle frequency windows within one count and the lock sampler's pok high at 32 fb200 edges in a row), lock lost on one pok miss (the loop stays closed) and a new search on a slip sum of three, corrector enable after lock, a safe stop with cal_fail when no band reaches 2.40 GHz, after three searches without a lasting lock or after three losses without one; registers in doc/registers.md |
 
 The model (models/athalf_model.spice, the macro's own ports) is a Verilog-A
 oscillator compiled by OpenVAF with a band table, XSPICE PFD and dividers, a

@@ -21,14 +21,16 @@ edit them by hand; run the generator again whenever a figure moves.
 
 ```
 ref 200M ─► pfd ─► cp ─► lf ─► vctrl ─► vco + bank + coil ══► div2_cml ══► cml2cmos ─► div2_tspc ─► div3_cmos ─► fb 200M ─► pfd
-                    ▲                            ║  2.4G          1.2G                   600M
+             │      ▲                            ║  2.4G          1.2G                   600M
+             └─► lock_sampler (ref, fb, up, dn) ─► pok (phase within its thresholds, to the logic)
+                    ▲
                   bias (currents to cp, vco,     ╚══► dcc_pair ══► dcc_comparator ─► dcc_driver ─► clk_out 2.4G, 200 fF
                    div2_cml and the dcc blocks)         ▲ errp/errn                         │
                                                         └──── dcc_detector ◄────────────────┘
 ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmos aux ─► fb200 (feedback copy, band search)
-                                                                  └─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy, lock detector)
+                                                                  └─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy, frequency windows)
 
-athalf_ctrl (50 MHz): clk50, fb50, fb200 in; bias_en, hold, band[3:0], trim[2:0], dcc_en out to the macro; lock, cal_fail, registers
+athalf_ctrl (50 MHz): clk50, fb50, fb200, pok in; bias_en, hold, band[3:0], trim[2:0], dcc_en out to the macro; lock, cal_fail, registers
 ```
 
 ## Operating conditions
@@ -51,8 +53,9 @@ The macro `athalf` (netlists/athalf.spice):
 | ref | in | 200 MHz reference, rail to rail |
 | clk_out | out | 2.40 GHz corrected clock, rail to rail, into the user's 200 fF |
 | clk50 | out | 50 MHz logic clock: the reference divided by 4 (to athalf_ctrl's clk) |
-| fb50 | out | 50 MHz copy of the feedback (to the lock detector) |
-| fb200 | out | 200 MHz copy of the feedback (to the band search) |
+| fb50 | out | 50 MHz copy of the feedback (to the logic's frequency windows) |
+| fb200 | out | 200 MHz copy of the feedback (to the band search, and the clock that samples pok) |
+| pok | out | the lock sampler's bit: high when, at the last pair of reference and feedback edges, the feedback edge lay within the sampler's thresholds of the reference edge (55.5 to 73.5 ps either way at tt, ss_hot and ff_cold, blocks/lock_sampler.spice); settled by fb200's falling edge |
 | bias_en | in | high: the bias block runs |
 | hold | in | high: the pump stops and parks vctrl mid-range (loop open) |
 | dcc_en | in | high: the corrector's loop runs; low: no correction |
@@ -66,11 +69,12 @@ The logic `athalf_ctrl` (rtl/athalf_ctrl.sv):
 | clk | in | clk50 |
 | rst_n | in | asynchronous reset, active low, released synchronously |
 | fb50, fb200 | in | the macro's feedback copies, each counted in its own domain by a Gray counter crossed to clk |
+| pok | in | the lock sampler's bit, sampled on fb200's falling edge through two flops and counted in fb200's domain |
 | reg_we, reg_addr[1:0], reg_wdata[7:0] | in | register write, synchronous to clk |
 | reg_rdata[7:0] | out | the register that reg_addr selects |
 | bias_en, hold, band[3:0], trim[2:0], dcc_en | out | to the macro's pins of the same names (band[k] to bk, trim[k] to tk) |
-| lock | out | the lock detector's output |
-| cal_fail | out | the band search found no band within tolerance; the sequencer stopped in its safe state |
+| lock | out | phase lock: the frequency windows passed and pok was high at N_PHASE = 32 fb200 edges in a row (the phase within the sampler's thresholds for 160 ns); falls when pok is low at one edge |
+| cal_fail | out | the sequencer stopped in its safe state: no band within tolerance, three searches without a lock that held 10.24 us, or three losses of lock without one |
 
 ## Register map
 
@@ -94,8 +98,8 @@ What each control does, and the sequencer's outputs in each state: doc/registers
 | PARK | 1.10 us | the pump parks vctrl at mid-range (0.85 V) |
 | SEARCH | 5.60 us (7.00 us when every trial fails) | successive approximation over the four band bits, each trial counting fb200 over 64 clk50 cycles after 6 cycles of settling; then the nearer of the code found and the code above it |
 | JUDGE | - | the code taken must count within K_CAL = 2 of 256 (within 1.17 % of 2.40 GHz), else FAIL |
-| TRACK | until lock, at most 16 windows | hold low: the loop closes; lock rises after two 32-cycle windows in a row within one count |
-| LOCKED | - | lock high; dcc_en one cycle later unless bypassed; loss of lock on a slip sum of 3 fb50 cycles restarts at PARK |
+| TRACK | until lock, at most 16 windows | hold low: the loop closes; lock rises once two 32-cycle frequency windows in a row have passed within one count and pok has been high at 32 fb200 edges in a row (the phase within the sampler's thresholds); after 16 windows without lock the search runs again, and after three searches the sequencer stops in FAIL |
+| LOCKED | - | lock high; dcc_en one cycle later unless bypassed; pok low at one fb200 edge takes lock and dcc_en down (state TRACK, the loop stays closed, lock comes back once the phase holds again); a slip sum of 3 fb50 cycles since the first lock restarts at PARK; the third loss without a lock that held 16 windows (10.24 us) stops in FAIL |
 | FAIL | - | safe state: bias on, hold high (vctrl parked, loop open), band at the code taken, cal_fail high |
 
 The search's resolution (rtl/athalf_ctrl.sv's header, section SEARCH, from the transistor band
@@ -333,8 +337,9 @@ the tuning reach that an accepted band may have left (0.33 % upward at ss_hot at
 the header's reach table), so a code found at one temperature may not hold at another. The
 design does not calibrate again while locked: when the loop needs more than the varactor gives,
 vctrl runs into the end of the pump's range, the output falls behind 12 times the reference,
-fb50 slips against clk50, the lock detector's slip sum reaches 3 (two fb50 cycles, at 0.1 %
-frequency error in 40 us) and lock and dcc_en fall; the sequence restarts at PARK and the search
+the phase leaves the lock sampler's thresholds and lock and dcc_en fall at once (the loop stays
+closed, state TRACK); fb50 then slips against clk50, the slip sum since the first lock reaches 3
+(two fb50 cycles, at 0.1 % frequency error in 40 us), and the sequence restarts at PARK and the search
 takes the band nearest 2.40 GHz at the new temperature. Lock and dcc_en are low for 7.98 us
 (9.38 us with the search's fifth window) plus the pull-in, clk_out at the trial bands'
 frequencies meanwhile, and before the loss the clock runs slow by the slip. Temperature moves in
@@ -585,8 +590,7 @@ Not met (signoff/pending, the project's one list of what is not met, printed by 
 Printed, not rows, and open: the ss_hot loop's bandwidth at its band's high vctrl end (2.16 MHz,
 section "The loop across its band"); the 9 to 13 % gap between the model's and the
 transistors' step responses; the supply's ripple without on-chip decoupling (section "Reference
-spur"); the lock flag, which counts frequency and does not prove phase lock (section
-"Acquisition and lock"); the output, which runs before lock (section "The output while the loop
+spur"); the output, which runs before lock (section "The output while the loop
 is not locked"); a re-calibration that the design leaves to loss of lock when temperature moves
 the band.
 
