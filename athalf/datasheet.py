@@ -310,7 +310,8 @@ def jitter_table(logs):
 
 def lock_table(logs):
     """The transistor loop's lock at each corner: where it settled, how long it took, its
-    phase error, wander, spur and frequency."""
+    phase error, wander, spur and frequency, and the lock sampler's thresholds (the block
+    parameters' run at the corner) and what its pok read at lock."""
     names = (("band", "band (the search's code)", 2), ("vctrl_final_v", "vctrl at lock (V)", 4),
              ("cycles_run", "reference cycles run to the settling test", 4),
              ("static_phase_error_ps", "static phase error, the row's figure (ps)", 4),
@@ -318,7 +319,10 @@ def lock_table(logs):
              ("rest_offset_ps", "rest offset, C1's pull taken out (ps)", 4),
              ("lock_wander_ps", "wander, last 20 cycles peak to peak (ps)", 4),
              ("ref_spur_dbc", "reference spur (dBc)", 4), ("f_lock_ppm", "frequency off 2.40 GHz (ppm)", 3),
-             ("power_mw", "supply power (mW)", 5))
+             ("power_mw", "supply power (mW)", 5),
+             ("tau_lag_ps", "lock sampler's threshold, feedback late (ps)", 4),
+             ("tau_lead_ps", "lock sampler's threshold, feedback early (ps)", 4),
+             ("pok_share", "pok high at the last 20 cycles' fb200 falls (share)", 3))
     out = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for name, label, digits in names:
         cells = []

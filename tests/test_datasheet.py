@@ -97,10 +97,18 @@ def test_jitter_and_lock_tables_known_answer():
         ds.jitter_table({"budget": {"tt": budget}})
     loop = {c: {"band": 7, "vctrl_final_v": 0.8, "cycles_run": 90, "static_phase_error_ps": 13.5,
                 "static_phase_error_raw_ps": 13.5, "rest_offset_ps": 11.9, "lock_wander_ps": 0.75,
-                "ref_spur_dbc": -91.3, "f_lock_ppm": 7.2} for c in ds.CORNERS}
+                "ref_spur_dbc": -91.3, "f_lock_ppm": 7.2, "tau_lag_ps": 64.5, "tau_lead_ps": 67.5,
+                "pok_share": 1.0} for c in ds.CORNERS}
     loop["tt"]["power_mw"] = 14.105
+    loop["ff_cold"]["tau_lag_ps"] = 55.5
     lines = ds.lock_table({"loop": loop}).splitlines()
     assert any(line.startswith("| supply power (mW) | 14.105 | - | - |") for line in lines)
+    assert "| lock sampler's threshold, feedback late (ps) | 64.5 | 64.5 | 55.5 |" in lines
+    assert "| lock sampler's threshold, feedback early (ps) | 67.5 | 67.5 | 67.5 |" in lines
+    del loop["tt"]["pok_share"]
+    with pytest.raises(ds.DatasheetError):
+        ds.lock_table({"loop": loop})
+    loop["tt"]["pok_share"] = 1.0
     del loop["ss_hot"]["rest_offset_ps"]
     with pytest.raises(ds.DatasheetError):
         ds.lock_table({"loop": loop})
