@@ -299,12 +299,21 @@ DCC_GATE = 31e-15               # F a side: dcc_pair's trim gate (24.8 fF) and i
 DCC_T_STOP = 5e-9
 DCC_T_FROM = 1.5e-9             # slope fitted over T_FROM..T_STOP (en rises at 0.5 ns)
 # the lock sampler's staircase (benches/lock_sampler.sp): SAMPLER_LEAD reference cycles at
-# zero offset, then one cycle at each offset of SAMPLER_OFFSETS (fb's edge minus ref's, s),
-# -SAMPLER_SPAN to +SAMPLER_SPAN by SAMPLER_STEP: a threshold is read to half a step
-SAMPLER_SPAN = 150e-12
+# zero offset, then one cycle at each offset of SAMPLER_OFFSETS (fb's edge minus ref's, s):
+# -SAMPLER_SPAN to -SAMPLER_INNER, zero, and SAMPLER_INNER to SAMPLER_SPAN, by SAMPLER_STEP:
+# a threshold is read to half a step. The span leaves out the offsets inside +-SAMPLER_INNER,
+# where pok reads high at every corner measured (the thresholds 55.5 to 73.5 ps at tt, ss_hot
+# and ff_cold, 40.5 ps at the crossed corner ff_hot, the least; blocks/lock_sampler.spice),
+# and those past SAMPLER_SPAN (ss_cold's 100.5 ps, the most): 65 cycles where the whole span
+# of +-150 ps by 3 ps took 103, the run's cost in every bench that measures block parameters
+# (22 to 24 s of the model bench's block parameters at tt and ff_cold, the longest part
+# after the oscillator's table).
+SAMPLER_SPAN = 120e-12
+SAMPLER_INNER = 30e-12
 SAMPLER_STEP = 3e-12
-SAMPLER_OFFSETS = tuple(k * SAMPLER_STEP for k in range(-round(SAMPLER_SPAN / SAMPLER_STEP),
-                                                        round(SAMPLER_SPAN / SAMPLER_STEP) + 1))
+_SAMPLER_SIDE = tuple(k * SAMPLER_STEP for k in range(round(SAMPLER_INNER / SAMPLER_STEP),
+                                                      round(SAMPLER_SPAN / SAMPLER_STEP) + 1))
+SAMPLER_OFFSETS = tuple(-x for x in reversed(_SAMPLER_SIDE)) + (0.0,) + _SAMPLER_SIDE
 SAMPLER_LEAD = 2
 SAMPLER_T_FIRST = 1e-9          # s: ref's first rising edge
 SAMPLER_EDGE = 50e-12           # s: 0 to 100 % ramp of ref's and fb's edges

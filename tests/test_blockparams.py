@@ -895,4 +895,8 @@ def test_sampler_thresholds_fail_on_a_garbled_or_missing_input(case):
 def test_the_sampler_staircase_holds_zero_and_both_signs():
     o = np.array(bp.SAMPLER_OFFSETS)
     assert o.min() == pytest.approx(-bp.SAMPLER_SPAN) and o.max() == pytest.approx(bp.SAMPLER_SPAN)
-    assert np.count_nonzero(o == 0) == 1 and np.allclose(np.diff(o), bp.SAMPLER_STEP)
+    assert np.count_nonzero(o == 0) == 1 and o.size == 63
+    side = o[o > 0]
+    assert side.min() == pytest.approx(bp.SAMPLER_INNER) and np.allclose(np.diff(side), bp.SAMPLER_STEP)
+    assert np.allclose(-o[o < 0][::-1], side)                   # the same offsets on both sides
+    assert np.all(np.diff(o) > 0)
