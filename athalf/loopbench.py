@@ -206,6 +206,16 @@ transistors, schematic with estimated wire loads):
   closed_loop_iterations, closed_loop_timepoints  ngspice's transient Newton iterations
                          and time points up to the step; step_iterations, step_timepoints
                          after it
+  pok_share, pok_ok      the lock sampler's output pok read where fb falls (mid-cycle,
+                         where the logic samples it on fb200's falling edge) at each of the
+                         last LAST cycles before the step: the share high (above vdd/2), and
+                         1 when all are (pok_figures); a locked loop (settled, within
+                         F_LOCK_PPM) with pok_ok 0 is an Error of the bench
+  tau_lag_ps, tau_lead_ps  the sampler's thresholds from the block parameters (blockparams
+                         part "sampler", on the transistor PFD), which the model's twin takes
+  sampler_mosfets, macro_mosfets  the MOSFETs of lock_sampler and of the whole macro in the
+                         deck's cells (mosfets): the closed loop evaluates each at every time
+                         point
 
 Stopping on the rest offset (SETTLE_PULL 3 ps, the drift of the rest offsets; before, C1's
 pull within 1 ps and the drift of the plain means), studied offline on the closed-loop

@@ -73,9 +73,13 @@
 *
 * Thresholds (blockparams part "sampler": benches/lock_sampler.sp, the pfd with the real
 * pump and this block, 50 ohm sources with 50 ps edges, fb's offset stepped by 3 ps from
-* -150 to +150 ps, one cycle an offset, read to half a step; schematic):
+* -150 to +150 ps, one cycle an offset, read to half a step; schematic). tt, ss_hot and
+* ff_cold: the model bench's block parameters at 74c4706 (`signoff sim CONFIG model --corner
+* CORNER`, CONFIG a copy of signoff/athalf.toml with lock_sampler added to its cells), read
+* from its sampler run; the
+* loop bench at tt at 74c4706 printed the same (tau_lag_ps 64.5, tau_lead_ps 67.5):
 *   corner                    tau_lag (ps)  tau_lead (ps)
-*   tt       1.80 V   27 C       64.5          67.5      THRESHOLD_SOURCE
+*   tt       1.80 V   27 C       64.5          67.5
 *   ss_hot   1.71 V  125 C       73.5          73.5
 *   ff_cold  1.89 V  -40 C       55.5          55.5
 *   ff_hot   1.89 V  125 C       42.0          40.5      (athalf.extracorners' corner, dev run)
@@ -85,14 +89,18 @@
 *   thresholds here move with temperature against the process (the resistor's share of the
 *   delay grows in the cold), so the crossed corners ff_hot and ss_cold are their ends:
 *   40.5 to 100.5 ps. Against what they must hold: above the loop's static phase error
-*   (STATIC_ERRORS) and its lock wander (under 1 ps) with 30 ps or more of margin at every
-*   corner run; below the reset pulse (129 ps at ff_cold, the shortest) less the flop's
+*   and its lock wander (under 1 ps) with margin: at tt with this block the loop locks with
+*   fb 19.0 ps early (static_phase_error_ps 19.02, the loop bench at 74c4706), 48.5 ps inside
+*   tau_lead; before it (the clean-clone CI run at b904053) 13.5 / 19.3 / 9.6 ps at tt /
+*   ss_hot / ff_cold, and the loop at ss_hot and ff_cold with this block was not run;
+*   below the reset pulse (129 ps at ff_cold, the shortest) less the flop's
 *   hold: at zero offset the flop's clock ka rises 144 / 220 / 105 ps before dn falls at tt
 *   / ss_hot / ff_cold (dev run, offsets 0 and +-100 ps), and once ka is high a falling dn
 *   no longer reaches s1 (p2 off, n1 off), so the hold is the few ps that ka takes to turn
 *   p2 off.
-*   Mismatch (the kit's tt_mm, seeds 1 to 6, dev run of the first sizing): tau_lag 61.5 to
-*   73.5 ps, tau_lead 58.5 to 70.5 ps, against 67.5 / 67.5 without; not run on this sizing.
+*   Mismatch (athalf.corners.header with seeds 1 to 6, the kit's tt_mm, dev runs of
+*   run_sampler on this block): tau_lag 58.5 to 76.5 ps, tau_lead 55.5 to 67.5 ps, against
+*   64.5 / 67.5 without; six samples span about +-1.4 sigma, so sigma is some 5 ps a side.
 *
 * Wire loads: each internal net 0.5 fF (about 5 um of metal 1 inside a cell of about
 * 15 x 10 um), the flops' clocks ka and kb 1 fF (four gates each, about 10 um); pok 1 fF for

@@ -16,3 +16,17 @@ crossing than before, so the loop locks with fb's vdd/2 crossing further ahead o
 Fix: the first inverter at Wn 0.42 / Wp 0.42 (only its falling output times a sample), 1.5
 fF on ref and fb, and the resistors shortened to L 28 / 29.5 um for the same thresholds
 (64.5 / 67.5 ps at tt).
+
+What stays: with the fix the loop at tt locked at -19.02 ps (static_phase_error_ps 19.02,
+`signoff sim` of the loop bench at tt at 74c4706): the larger share of the shift now comes
+from the flops' data gates on up and dn (2.3 fF each, not on upb and dnb), which change the
+pump's charge at zero offset. The PFD bench (benches/pfd.sp through athalf.pumpbench's
+pfd_bench at tt, ref and fb through 100 ohm, dev run at 74c4706) gives the offset of zero
+charge +1.29 ps with the sampler against +5.40 ps without it (charge at zero offset -0.146
+against -0.611 fC; gain near zero 113.6 against 113.2 uA). The flops' precharge pfets p1
+and p2 at W 0.42 (D's load 0.84 um of gate against 1.42) were tried: the thresholds at tt
+and ss_hot held (67.5 / 67.5 and 73.5 / 73.5 ps), but at ff_cold pok read low, low, high,
+low at +51 to +60 ps, three readings between its highs and lows (the staircase's reader
+allows two); not taken. The static phase error stays within its 40 ps (the specification,
+section "Rows", row 2), and at tt 48.5 ps inside tau_lead (67.5 ps); ss_hot and ff_cold were
+not run in the loop with the sampler.
