@@ -57,8 +57,9 @@
 *     ff_cold for this path at L 28: they dip at ss_hot where the flop's own sampling
 *     offset rises (the thresholds less those columns: about 39, 55 and 29 ps), so that the
 *     thresholds spread 18 ps over the three corners. Two inverters of Wn 0.84 at L 30 made
-*     that dip deeper (20.7 / 6.7 / 26.7 ps, thresholds 55.5 to 67.5 ps, 3 ps staircase,
-*     dev run) but loaded ref and fb with 4.4 fF; with Wn 0.42 / Wp 0.84 at both the dip
+*     that dip deeper (20.7 / 6.7 / 26.7 ps in the table as made at 3eb81e4, thresholds
+*     55.5 to 67.5 ps, 3 ps staircase, dev run) but loaded ref and fb with 4.4 fF; with
+*     Wn 0.42 / Wp 0.84 at both inverters the dip
 *     is shallow and the thresholds came out 57.5 to 82.5 ps over the corners at L 34 (5 ps
 *     staircase, dev run). B's resistor is 1.5 um longer because up carries more of the
 *     pump's gates than dn (its rising edge 2.9 ps later at tt), which made tau_lead 5 to
@@ -89,10 +90,11 @@
 *   thresholds here move with temperature against the process (the resistor's share of the
 *   delay grows in the cold), so the crossed corners ff_hot and ss_cold are their ends:
 *   40.5 to 100.5 ps. Against what they must hold: above the loop's static phase error
-*   and its lock wander (under 1 ps) with margin: at tt with this block the loop locks with
-*   fb 19.0 ps early (static_phase_error_ps 19.02, the loop bench at 74c4706), 48.5 ps inside
-*   tau_lead; before it (the clean-clone CI run at b904053) 13.5 / 19.3 / 9.6 ps at tt /
-*   ss_hot / ff_cold, and the loop at ss_hot and ff_cold with this block was not run;
+*   and its lock wander with margin: with this block the loop locks with fb 19.02 / 27.41 /
+*   12.45 ps early at tt / ss_hot / ff_cold (static_phase_error_ps; lock_wander_ps 0.61 /
+*   0.90 / 1.43; pok_ok 1 at each; the loop bench at 74c4706 at tt and at a3e6402, the same
+*   circuit, at ss_hot and ff_cold), 48.5 / 46.1 / 43.0 ps inside tau_lead; before it (the
+*   clean-clone CI run at b904053) 13.49 / 19.26 / 9.64 ps;
 *   below the reset pulse (129 ps at ff_cold, the shortest) less the flop's
 *   hold: at zero offset the flop's clock ka rises 144 / 220 / 105 ps before dn falls at tt
 *   / ss_hot / ff_cold (dev run, offsets 0 and +-100 ps), and once ka is high a falling dn

@@ -28,5 +28,6 @@ and p2 at W 0.42 (D's load 0.84 um of gate against 1.42) were tried: the thresho
 and ss_hot held (67.5 / 67.5 and 73.5 / 73.5 ps), but at ff_cold pok read low, low, high,
 low at +51 to +60 ps, three readings between its highs and lows (the staircase's reader
 allows two); not taken. The static phase error stays within its 40 ps (the specification,
-section "Rows", row 2), and at tt 48.5 ps inside tau_lead (67.5 ps); ss_hot and ff_cold were
-not run in the loop with the sampler.
+section "Rows", row 2): 19.02 / 27.41 / 12.45 ps at tt / ss_hot / ff_cold with the sampler
+(the loop bench at 74c4706 at tt, at a3e6402, the same circuit, at ss_hot and ff_cold)
+against 13.49 / 19.26 / 9.64 ps at b904053, 43 ps or more inside tau_lead at each.
