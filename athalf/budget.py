@@ -1203,7 +1203,7 @@ def simulate(folder):
     phases = _Phases()
     header = ngspice.header_text()
     netlist = ngspice.netlist_text()
-    for cell in ("bias", "pfd", "cp", "lf", "vco", "bank", "div2_cml", "dcc_pair",
+    for cell in ("bias", "pfd", "lock_sampler", "cp", "lf", "vco", "bank", "div2_cml", "dcc_pair",
                  "dcc_comparator", "dcc_driver"):
         if not ngspice.has_cell(netlist, cell):
             raise BudgetError(f"the netlist has no cell {cell}")

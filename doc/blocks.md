@@ -12,7 +12,7 @@ ref 200M ─► pfd ─► cp ─► lf ─► vctrl ─► vco + bank + coil �
                    div2_cml and the dcc blocks)         ▲ errp/errn                         │
                                                         └──── dcc_detector ◄────────────────┘
 ref ─► div2_tspc ─► div2_tspc ─► clk50 (logic clock)        div3_cmos aux ─► fb200 (feedback copy, band search)
-                                                                  └─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy, lock detector)
+                                                                  └─► div2_tspc ─► div2_tspc ─► fb50 (feedback copy, frequency windows)
 ref, fb, up, dn (the pfd's) ─► lock_sampler ─► pok (phase lock flag, to the logic)
 ```
 
@@ -74,7 +74,7 @@ placed between outp and outn in the level above.
 |---|---|---|
 | clk | in | clk50, the 50 MHz logic clock (the reference divided by 4) |
 | rst_n | in | asynchronous reset, active low; released synchronously (two flops on clk) |
-| fb50 | in | the feedback divided by 4 (50 MHz at lock): counted by the lock detector |
+| fb50 | in | the feedback divided by 4 (50 MHz at lock): counted by the frequency windows of the lock check and the slip sum |
 | fb200 | in | the feedback's 200 MHz copy (div3_cmos's aux): counted by the band search on its rising edges; its falling edges sample pok |
 | pok | in | the lock sampler's output (the macro's pin pok): high when the PFD's last pair of rising edges lay within the sampler's thresholds; sampled on fb200's falling edges through two flops, N_PHASE = 32 highs in a row make the phase flag that lock needs |
 | reg_we, reg_addr[1:0], reg_wdata[7:0] | in | register write, synchronous to clk (doc/registers.md) |
