@@ -269,6 +269,24 @@ Generated from `the clean-clone CI run at 51d121b (.ci/run, signoff run on both 
 | supply power (mW) | 14.105 | 13.289 | 15.326 |
 <!-- end of datasheet lock -->
 
+What lock means. lock (and dcc_en after it) rises only on a loop locked in phase: the logic's
+frequency windows have passed (two 32-cycle windows of fb50 in a row within one count) and the
+lock sampler's pok has been high at N_PHASE = 32 falling edges of fb200 in a row, that is, for
+160 ns every pair of reference and feedback edges lay within the sampler's thresholds (the
+table above: 55.5 to 73.5 ps either way at the three corners, the block's header; 40.5 ps at
+the crossed corner ff_hot and 100.5 ps at ss_cold in runs outside CI). The sampler
+(blocks/lock_sampler.spice, 30 MOSFETs and two res_high_po) samples dn on ref's edge and up on
+fb's, each delayed through an inverter and a poly RC, in two TSPC flops; pok is their AND. Why
+32: 4.6 of the loop's time constants, and with the thresholds' window (114 to 135 ps wide) a run
+of 32 lets through only a lasting frequency error under 0.071 to 0.084 % (rtl/athalf_ctrl.sv's
+header, TRACK). One cycle with pok low takes lock and dcc_en down within about 70 ns, with the
+loop left closed, and lock comes back once the phase holds again; three such losses without a
+lock that held 10.24 us stop the sequencer in FAIL with cal_fail. At lock on transistors pok read
+high at each of the last 20 cycles at every corner (the table above); the sampler's load on up
+and dn moved the static phase error by 3 to 8 ps (13.49 / 19.26 / 9.64 ps before it, in the
+clean-clone CI run at b904053), still inside the row's 40 ps and 40 ps or more inside the
+thresholds.
+
 Acquisition from the park voltage, on transistors (`make acquire` at 2c87b40, doc/acquisition.md;
 every block schematic, the corrector's drawn cells as schematics too): the typical loop closed as
 the logic closes it, vctrl and C1 at the park voltage (0.854 V) in the band that the search ends
