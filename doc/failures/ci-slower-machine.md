@@ -157,3 +157,27 @@ fifth of their 60 minutes: that bench's minutes are 90 now. What stays: the bar 
 signoff/pending (ci_wall_minutes) with these figures; a cut of the
 closed loops' settling (C1's tail) or of the model bench's own block measurements (105 s of its
 190 s, measured again in each of its nine runs) is what would move it.
+
+## A fourth run, with the lock sampler
+
+The clean-clone CI run at 4d721bd (8 cores, no other job; the lock sampler in the macro and in
+every bench that holds the PFD, the logic on phase lock with five more logic cases, the reset
+test with expected values) exited 0 in 2243 s (37.4 minutes: the wall bar of 35 missed again)
+and 205.6 CPU-minutes. Tried in it: the next settling check 5 cycles on, not 10, after a check
+that came near (loopbench.near_settled: on the closed-loop records of the run at b904053, read
+offline with the bench's own functions, ff_cold settles at 115 cycles, not 120), and the lock
+sampler's staircase cut to the offsets that can hold a threshold (65 cycles, not 103: 13 to 16 s
+a measurement, against 22 to 24). What the run shows: the loops settled at 85 / 110 / 90
+reference cycles (tt by the nearer check; ss_hot and ff_cold 20 and 30 cycles sooner than at
+b904053, because the sampler's load on the PFD moved their starts, not because of the checks),
+but each time point cost more: ff_cold's closed loop to the step 954 s of CPU for 58639 time
+points (16.3 ms a point) against 1092 s for 78173 (14.0 ms), the sampler's 30 MOSFETs on the
+macro's 464 (about +6.5 %) and the machine; its block parameters 208 s against 176 s. The
+ff_cold loop bench took about 1805 s of wall time, the spec check 1804 s, then the faults 418 s:
+each fault's three corners ran two at a time (each fault's ff_cold run started when one of its
+own first two ended, with cores idle), so the faults take two model-bench runs end to end (the
+pump-trim fault's 209 and 203 s). What was not tried: a shorter window after the reference step
+(36 to 40 cycles, about 80 to 120 s at ff_cold: the model's error holds, the fitted bandwidth
+moves by up to 0.1 MHz, the loop bench's docstring), which alone does not bring this run under
+35 minutes; a model bench with fewer block measurements of its own. What stays: the bar in
+signoff/pending (ci_wall_minutes) with this run's figure.
