@@ -116,7 +116,7 @@ runs' own edges, athalf.behaviour.M_REF_EDGE = 5 ps):
                  short of the TRACK time-out at 18.08 us
 Before the cases, a tiny deck of the wrapper alone (wrapper_check) proves its bit order
 and d_cosim's output delay: every d_cosim instance here and in the model bench sets
-delay=1e-12 (COSIM_DELAY), and bias_en must rise within T_BIAS_EDGE of the third clk edge
+delay=1e-12 (ngspice.COSIM_DELAY), and bias_en must rise within T_BIAS_EDGE of the third clk edge
 after the release (that deck at tt: 150.072 ns with it, 151.071 ns with d_cosim's default
 1 ns, ngspice 45). Then the logic alone runs from random initial values in Verilator over
 three seeds (athalf.xinit: its xinit_* figures, an Error line on a mismatch), where an
@@ -312,10 +312,6 @@ REF_EDGE = 5e-12                 # equal to athalf.behaviour.M_REF_EDGE (tests/t
 # from that write's breakpoint, fixed where the vertices are written
 # (athalf.behaviour.pwl_pulses, doc/failures/model_phase_node.md), not by this step
 TMAX = 0.28e-9
-# d_cosim's own output delay: 1 ns unless set, which put every logic output 1 ns late on the
-# analog side (the wrapper deck: bias_en at 151.07 ns without it, 150.07 ns with 1 ps, the
-# clk edge at 150.05 ns). Equal to athalf.modelbench.COSIM_DELAY (tests/test_logicbench.py)
-COSIM_DELAY = 1e-12
 # the wrapper deck: bias_en's rise on the third clk edge after the release (150.05 ns, its
 # edge's middle) within this span: the edge plus the adc_bridge's and d_cosim's 1 ps each and
 # the time step, short of d_cosim's default 1 ns delay
@@ -612,12 +608,6 @@ def reference_lines(ref, vdd, tstop):
     return [behaviour.pwl_pulses("vref refb 0", starts, periods, vdd, REF_EDGE), "rref refb ref 50"]
 
 
-def cosim_model(name, so):
-    """The .model line of the logic's d_cosim instance NAME on library SO, with its output
-    delay COSIM_DELAY (d_cosim's default is 1 ns)."""
-    return f'.model {name} d_cosim simulation="{so}" delay={COSIM_DELAY:g}'
-
-
 def params_text(params):
     """model_params' answer as .param lines (a text, a list of lines or a dict)."""
     if isinstance(params, str):
@@ -644,7 +634,7 @@ def deck(case, header, netlist, params, vdd):
         behaviour.UNLOADED,
         f".model lb_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
         f".model lb_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=100p t_fall=100p)",
-        cosim_model("lb_ctrl", SO),
+        ngspice.cosim_model("lb_ctrl", SO),
         f"aadc [{ADC_IN}] [{d_in}] lb_adc",
         f"actrl [{d_in}] [{d_out}] null lb_ctrl",
         "adac [" + " ".join(f"d_{n}" for n in TO_MODEL) + "] [" + " ".join(f"o_{n}" for n in TO_MODEL)
@@ -844,7 +834,7 @@ def wrapper_deck(vdd=1.8):
              f"vrst rst 0 {pwl([(0.0, 0), (105e-9, 1)], vdd)}"]
     lines += [f"v{name} {name} 0 {text}" for name, text in regs.items()]
     lines += [f".model lb_adc adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
-              cosim_model("lb_ctrl", SO),
+              ngspice.cosim_model("lb_ctrl", SO),
               f"aadc [{ADC_IN}] [{d_in}] lb_adc",
               f"actrl [{d_in}] [{d_out}] null lb_ctrl",
               ".tran 1n 600n",

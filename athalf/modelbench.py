@@ -41,7 +41,7 @@ on the transistor blocks at the same corner.
    before. cold_cost_s_per_us as above, cold_time_points, cold_newton_iterations and
    cold_cpu_s its rusage. The logic's lock is phase lock (rtl/athalf_ctrl.sv: pok from the
    model's lock sampler, in_vec[11], high at N_PHASE fb200 edges in a row); d_cosim's output
-   delay is set to COSIM_DELAY = 1 ps (its default 1 ns put every logic output 1 ns late).
+   delay is set to ngspice.COSIM_DELAY = 1 ps (its default 1 ns put every logic output 1 ns late).
    The phase: cold_settle_10ps_us, the time from bias_en's rise after which the reference-to-
    feedback edge offset (fb - ref at the model PFD's own edges xm.dref and xm.dfb, eprint;
    cold_offsets, +inf at a reference edge with no fb edge within half a period) stays within
@@ -175,9 +175,6 @@ DCC_ON = 100e-9         # dcc_en rises here in the step run
 DCC_BAND = 0.001        # duty within 0.1 % (of the period) of its final value
 MISFIT_MAX = 10.0       # % of the step: the model's step against loopmodel's
 T_RESET = 20e-9         # cold start: rst_n rises here
-COSIM_DELAY = 1e-12     # d_cosim's output delay (its default 1 ns put every logic output 1 ns
-                        # late: athalf.logicbench's wrapper deck, bias_en at 151.07 against
-                        # 150.07 ns)
 COLD_T_STOP = 14e-6     # cold start: the run stops here when lock has not risen
 COLD_AFTER_LOCK = 2e-6  # ... else it runs this long past lock's rise
 COLD_SETTLED = 1e-6     # the settled vctrl and band: over the run's last microsecond
@@ -461,7 +458,7 @@ def cold_deck(measured, so_path, vdd):
         f".model m_ladc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
         f".model m_ldac dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100e-12 t_fall=100e-12)",
         ".model m_lzero d_pulldown",
-        f'.model m_ctrl d_cosim simulation="{so}" delay={COSIM_DELAY:g}',
+        ngspice.cosim_model("m_ctrl", so),
         # in_vec = {rst_n, clk, fb50, fb200, pok, we, addr, wdata} (rtl/athalf_ctrl_cosim.sv):
         # pok from the model's lock sampler, the register inputs held at 0
         "alin [rst_n clk50 fb50 fb200 pok] [drst dclk dfb50 dfb200 dpok] m_ladc",

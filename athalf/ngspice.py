@@ -41,6 +41,18 @@ def netlist_text():
     return "\n".join(p.read_text() for p in sorted((corners.ROOT / "blocks").glob("*.spice")))
 
 
+# d_cosim's own output delay: 1 ns unless set, which put every logic output 1 ns late on the
+# analog side (athalf.logicbench's wrapper deck: bias_en at 151.07 ns without it, 150.07 ns
+# with 1 ps, the clk edge at 150.05 ns). Every d_cosim instance takes it (cosim_model).
+COSIM_DELAY = 1e-12
+
+
+def cosim_model(name, so):
+    """The .model line of a d_cosim instance NAME on the library SO, with its output delay
+    COSIM_DELAY (d_cosim's default is 1 ns)."""
+    return f'.model {name} d_cosim simulation="{so}" delay={COSIM_DELAY:g}'
+
+
 def has_cell(netlist, name):
     """Whether NETLIST defines the subcircuit NAME."""
     return re.search(rf"^\s*\.subckt\s+{re.escape(name)}\b", netlist, re.M | re.I) is not None

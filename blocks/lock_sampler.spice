@@ -74,7 +74,9 @@
 *
 * Thresholds (blockparams part "sampler": benches/lock_sampler.sp, the pfd with the real
 * pump and this block, 50 ohm sources with 50 ps edges, fb's offset stepped by 3 ps from
-* -150 to +150 ps, one cycle an offset, read to half a step; schematic). tt, ss_hot and
+* -150 to +150 ps, one cycle an offset, read to half a step; schematic; the staircase now
+* leaves out |offset| under 30 ps and over 120 ps, and the clean-clone CI run at 4d721bd
+* read the same thresholds at the three corners). tt, ss_hot and
 * ff_cold: the model bench's block parameters at 74c4706 (`signoff sim CONFIG model --corner
 * CORNER`, CONFIG a copy of signoff/athalf.toml with lock_sampler added to its cells), read
 * from its sampler run; the

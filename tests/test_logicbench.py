@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from athalf import logicbench as lb
+from athalf import ngspice
 
 US = 1e-6
 
@@ -404,9 +405,8 @@ def test_wrapper_check_catches_reversed_outputs(tmp_path, monkeypatch):
 def test_wrapper_check_catches_the_default_output_delay(tmp_path, monkeypatch):
     # d_cosim without its delay set puts bias_en 1 ns late (151.07 ns): the check must see it
     assert lb.SO.is_file(), "build/rtl/athalf_ctrl_cosim.so is missing: run make rtl"
-    text = lb.wrapper_deck().replace(f" delay={lb.COSIM_DELAY:g}", "")
+    text = lb.wrapper_deck().replace(f" delay={ngspice.COSIM_DELAY:g}", "")
     assert [line for line in text.split("\n") if "d_cosim" in line and " delay=" not in line]
-    from athalf import ngspice
     ngspice.run(text, tmp_path, "wrapper")
     ev = lb.parse_vcd((tmp_path / "wrapper.vcd").read_text())
     events = {n: ev[f"d_{n}"] for n in lb.OUT_VEC}
@@ -414,10 +414,10 @@ def test_wrapper_check_catches_the_default_output_delay(tmp_path, monkeypatch):
     assert len(problems) == 1 and problems[0].startswith("bias_en up at 151.0")
 
 
-def test_cosim_delay_is_set_in_both_benches_decks():
-    from athalf import modelbench
-    assert lb.COSIM_DELAY == modelbench.COSIM_DELAY == 1e-12
-    assert lb.cosim_model("x", "/a.so") == '.model x d_cosim simulation="/a.so" delay=1e-12'
+def test_cosim_delay_is_set_in_the_wrapper_deck():
+    # the model bench's cold deck: tests/test_modelbench.py
+    assert ngspice.COSIM_DELAY == 1e-12
+    assert ngspice.cosim_model("x", "/a.so") == '.model x d_cosim simulation="/a.so" delay=1e-12'
     assert " delay=1e-12" in lb.wrapper_deck()
 
 
