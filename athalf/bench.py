@@ -12,8 +12,8 @@ import tempfile
 from pathlib import Path
 
 BENCHES = {"vco": "athalf.vcobench", "loop": "athalf.loopbench", "dcc": "athalf.dccbench",
-           "model": "athalf.modelbench", "budget": "athalf.budget", "logic": "athalf.logicbench",
-           "reset": "athalf.resetbench", "flow": "athalf.flowbench"}
+           "model": "athalf.modelbench", "ends": "athalf.endsbench", "budget": "athalf.budget",
+           "logic": "athalf.logicbench", "reset": "athalf.resetbench", "flow": "athalf.flowbench"}
 
 
 def folder(name):

@@ -67,18 +67,15 @@ on the transistor blocks at the same corner.
    these two are the specification's row 3 (section "Rows"), from the model;
    bandwidth_lock_point_mhz and phase_margin_lock_point_deg the same at blockparams' lock
    point; bandwidth_3rd_order_mhz and phase_margin_3rd_order_deg are athalf.loopmodel's
-   without the tuning line, at the operating point.
-6. The band's vctrl ends that a lock can need (lock_ends): a chip whose search ends on
-   the band has it at the park voltage within 2.40 GHz + e_hi and 2.40 GHz - e_lo, e_hi
-   half the step to the next code's band (lower in frequency: were it further off, that
-   band would be nearer) plus one search count (2.40 GHz / 256, 0.39 %), e_lo half the
-   step to the code before plus one count; the band's table curve shifted so locks where
-   the curve is e_hi below its park value (end_lo_vctrl_v) or e_lo above it
-   (end_hi_vctrl_v). Kvco (run_vco_lock) and Icp (run_pump) measured at each; figures
-   end_lo_bandwidth_mhz, end_lo_phase_margin_deg and the same for end_hi.
+   without the tuning line, at the operating point. The equations and the measurement at an
+   operating point are athalf.looppoint's (shared with the ends bench, athalf.endsbench,
+   which measures the band's vctrl ends that a lock can need).
 Every figure here is from the model (behavioural blocks whose figures were measured on
 the transistor blocks at this corner), or from the loop equations with figures measured on
 the transistors, not from a transistor loop.
+The runs named below are of commits at which this bench also measured the band's vctrl
+ends that a lock can need (now athalf.endsbench's): where they name the ends' figures,
+runs or time, those are part of them.
 Cold start on the phase lock (`signoff sim` of this bench at tt, ss_hot and ff_cold at
 f9dceb0: the logic with pok and the model's lock-sampler twin merged, the sampler as sized at
 74c4706; lock_sampler listed as a cell in a working copy of the configuration; schematic):
@@ -148,10 +145,6 @@ release): step_misfit_pct 1.6246 / 1.0266 / 1.9745 against 1.6263 / 1.0267 / 1.9
 1883d43, step_overshoot_pct 18.168 / 15.086 / 21.947 against 18.144 / 15.088 / 21.941,
 lock_wander_ps 0.475 / 0.478 / 0.474 against 0.476 / 0.477 / 0.458, fit_fc_mhz within
 0.02 %, cold_vctrl_drift_mv -0.0031 / 0.0911 / 0.00021 against -0.0032 / 0.0833 / 0.000074.
-Not taken: the ends' vco_lock runs at a 12.5 ps step (2909 time points against 4348)
-moved their kvco by -0.13 % (tt, end_hi), -1.4 % (ss_hot, end_hi), -0.59 % (ss_hot,
-end_lo) and -0.34 % (ff_cold, end_lo); the ends' Icp from one pump run, or from the DC
-currents' ratio (doc/failures/model-ends-pump-one-run.md).
 """
 import math
 import os
@@ -160,10 +153,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import behaviour, blockparams, corners, fits, loopmodel, ngspice, search, waves
+from . import behaviour, blockparams, corners, loopmodel, looppoint, ngspice, search, waves
+from .looppoint import band_park_frequencies, loop_figures, operating_point, print_figures
 
 ROOT = corners.ROOT
-N_DIV = 12
+N_DIV = looppoint.N_DIV
 COSIM = ROOT / "build" / "rtl" / "athalf_ctrl_cosim.so"
 LAG = 0.0               # the step run starts at rest: fb on time, vctrl at its lock point,
 T_RELEASE = 0.0         # hold low from the start (so that a poorly damped loop is quiet
@@ -184,7 +178,6 @@ SETTLE_BAND = 10e-12    # s: cold_settle_10ps_us, the reference-to-feedback edge
 OP_SAME_V = 3e-3        # V: the cold start's vctrl this near blockparams' lock point (same
                         # band) is the same operating point (kvco_hz_per_v moves by up to
                         # 1 % a mV there: blockparams' docstring)
-SEARCH_COUNT = search.F_TARGET / search.COUNT_NOMINAL    # Hz: one count of the band search
 
 
 # blockparams' oscillator table: "lock" measures the search's band alone at the outer vctrl
@@ -202,49 +195,6 @@ def full_bands(measured):
     """The band codes that MEASURED's oscillator table measured at every vctrl point (its
     band_full; all 16 for the full table)."""
     return [int(c) for c in measured.get("band_full", range(16))]
-
-
-def open_loop(f, icp, kvco, r, c1, c2p, rt=0.0, cvar=0.0, n=N_DIV):
-    """L(j 2 pi f) of the loop with the oscillator's tuning line: L = Icp Kvco Zt/(s N),
-    Zt = Vtune/Icp = 1/(Yp (1 + s Rt Cvar)), Yp = s C2p + 1/(R + 1/(s C1)) + s Cvar/(1 +
-    s Rt Cvar): C2p is the capacitance on vctrl beside the varactors (the filter's own C2,
-    the pump's output, the wires), Cvar the varactors' behind Rt. With Rt = 0 it is
-    athalf.loopmodel's third-order loop with C2 = C2p + Cvar."""
-    s = 2j * math.pi * np.asarray(f, dtype=float)
-    line = 1 + s * rt * cvar
-    yp = s * c2p + 1 / (r + 1 / (s * c1)) + s * cvar / line
-    return icp * kvco / (yp * line) / (s * n)
-
-
-def loop_figures(measured):
-    """fc (Hz), the closed-loop -3 dB bandwidth (Hz) and the phase margin (deg) of the loop
-    equations with the measured Icp, Kvco, R, C1, the capacitance on vctrl and the tuning
-    line (open_loop)."""
-    from scipy import optimize
-    icp, kvco = measured["icp_gain_a"], measured["kvco_hz_per_v"]
-    r, c1 = measured["r_ohm"], measured["c1_f"]
-    rt, cvar = measured.get("r_tune_ohm", 0.0), measured.get("c_var_f", 0.0)
-    c2p = measured["c2_f"] - cvar
-    for name, value in (("icp", icp), ("kvco", kvco), ("r", r), ("c1", c1), ("c2 beside the varactors", c2p)):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise loopmodel.LoopError(f"{name} must be a positive finite number, not {value!r}")
-    if not (math.isfinite(rt) and rt >= 0 and math.isfinite(cvar) and cvar >= 0):
-        raise loopmodel.LoopError(f"the tuning line {rt!r} ohm, {cvar!r} F is not physical")
-    loop = lambda f: open_loop(f, icp, kvco, r, c1, c2p, rt, cvar)
-    gain = lambda lf: math.log(abs(loop(10 ** lf)))
-    if gain(3) < 0 or gain(10) > 0:
-        raise loopmodel.LoopError("no unity-gain crossing between 1 kHz and 10 GHz")
-    fc = 10 ** optimize.brentq(gain, 3, 10, xtol=1e-12)
-    pm = 180 + math.degrees(np.angle(loop(fc)))
-    level = lambda lf: abs(loop(10 ** lf) / (1 + loop(10 ** lf))) - 1 / math.sqrt(2)
-    grid = np.logspace(math.log10(fc) - 1, math.log10(fc) + 3, 400)
-    values = np.array([level(math.log10(f)) for f in grid])
-    below = np.nonzero(values < 0)[0]
-    if below.size == 0 or below[0] == 0:
-        raise loopmodel.LoopError("the closed-loop transfer has no -3 dB point near fc")
-    k = below[0]
-    f3db = 10 ** optimize.brentq(level, math.log10(grid[k - 1]), math.log10(grid[k]), xtol=1e-12)
-    return fc, f3db, pm
 
 
 def settle_after(t, y, t0, band):
@@ -345,74 +295,6 @@ def settled_level(t, v, band, span):
         raise ModelBenchError("the band code changes within the settled span")
     now = mean(t[-1] - span, t[-1])
     return now, now - mean(t[-1] - 2 * span, t[-1] - span)
-
-
-def band_park_frequencies(measured):
-    """Each band's frequency (Hz) at the park voltage on the quadratic through its measured
-    points (the bench's own table, measured["band_f_hz"] at measured["vctrl_points_v"])."""
-    v = np.asarray(measured["vctrl_points_v"], dtype=float)
-    x = float(measured["park_v"]) - v[v.size // 2]
-    out = []
-    for row in np.asarray(measured["band_f_hz"], dtype=float):
-        a, b, c = fits.quadratic(v, row)
-        out.append(a + b * x + c * x * x)
-    return np.array(out)
-
-
-def band_vctrl(measured, band, f):
-    """The vctrl (V) where BAND's quadratic (the bench's table) gives F (Hz), the root nearest
-    the park voltage; raises when it never does."""
-    v = np.asarray(measured["vctrl_points_v"], dtype=float)
-    a, b, c = fits.quadratic(v, np.asarray(measured["band_f_hz"], dtype=float)[band])
-    roots = np.roots([c, b, a - f]) if abs(c) > 0 else np.array([(f - a) / b])
-    real = np.real(roots[np.abs(np.imag(roots)) < 1e-9 * max(1.0, np.max(np.abs(roots)))])
-    if real.size == 0 or not np.all(np.isfinite(real)):
-        raise ModelBenchError(f"band {band} never reaches {f / 1e9:.6g} GHz on its quadratic")
-    x_park = float(measured["park_v"]) - v[v.size // 2]
-    return float(real[np.argmin(np.abs(real - x_park))] + v[v.size // 2])
-
-
-def band_ends(f_park, band, target=search.F_TARGET, count=SEARCH_COUNT):
-    """(e_hi, e_lo), Hz: how far above and below TARGET band BAND's frequency at the park
-    voltage may lie on a chip whose search ends on it. Above: half the step to the next code
-    (the band below it in frequency; a nearer band would be taken) plus one search count;
-    below: half the step to the code before (the band above it) plus one count. At code 0
-    or 15 the one step it has stands for both. F_PARK: the 16 bands' frequencies at park."""
-    f = np.asarray(f_park, dtype=float)
-    if f.shape != (search.CODES,) or not np.all(np.isfinite(f)) or not 0 <= band < search.CODES:
-        raise ModelBenchError(f"band {band} of a table of shape {f.shape}")
-    steps = -np.diff(f)                     # steps[k] = f[k] - f[k + 1], positive
-    if np.any(steps <= 0):
-        raise ModelBenchError("the bands' frequencies at park do not fall with the code")
-    below = steps[band] if band < search.CODES - 1 else steps[band - 1]
-    above = steps[band - 1] if band > 0 else steps[band]
-    return below / 2 + count, above / 2 + count
-
-
-def lock_ends(measured, band):
-    """(v_lo, v_hi): the vctrl range that a lock on BAND can need. A chip whose band lies
-    e_hi above 2.40 GHz at the park voltage (band_ends) locks where the band's table curve is
-    e_hi below its park value, v_lo; one whose band lies e_lo below locks where it is e_lo
-    above, v_hi (the table's curve, shifted as a whole)."""
-    f_park = band_park_frequencies(measured)
-    e_hi, e_lo = band_ends(f_park, band)
-    return band_vctrl(measured, band, f_park[band] - e_hi), band_vctrl(measured, band, f_park[band] + e_lo)
-
-
-def operating_point(folder, measured, band, vctrl):
-    """The loop's figures measured on the transistors at BAND and VCTRL: blockparams.run_vco_lock
-    (kvco, the varactors' and the pump's capacitance) and run_pump (Icp) there, the filter
-    as measured (c2_f its C2 and the capacitance on vctrl at this point). Returns MEASURED
-    updated, for loop_figures."""
-    corner = corners.CORNERS[measured["corner"]]
-    header, netlist = ngspice.header_text(corner), ngspice.netlist_text()
-    vdd = float(measured["vdd"])
-    folder = Path(folder)
-    lock = blockparams.run_vco_lock(folder / "vco_lock", header, netlist, vdd, band, vctrl)
-    pump = blockparams.run_pump(folder / "pump", header, netlist, vdd, vctrl)
-    out = {**measured, **lock, **pump}
-    out["c2_f"] = measured["c2_block_f"] + lock["c_vctrl_extra_f"]
-    return out
 
 
 def step_run(folder, measured):
@@ -577,11 +459,6 @@ def plot(waves_, corner, figures, path):
     plt.close(fig)
 
 
-def print_figures(pairs, digits=6):
-    for name, value in pairs:
-        print(f"{name} = {value:.{digits}g}")
-
-
 def model_runs(folder, corner):
     """The block parameters (blockparams.measure, table TABLE), the behavioural step and the
     cold start on them: (measured, step figures, cold-start figures, its waves, rerun). When
@@ -718,19 +595,6 @@ def main(folder, argv=()):
     third = (op["icp_gain_a"], op["kvco_hz_per_v"], N_DIV, op["r_ohm"], op["c1_f"], op["c2_f"])
     print(f"bandwidth_3rd_order_mhz = {loopmodel.bandwidth_3db(*third) / 1e6:.5g}")
     print(f"phase_margin_3rd_order_deg = {loopmodel.phase_margin(*third):.4g}")
-    # the band's vctrl ends that a lock can need
-    v_lo, v_hi = lock_ends(m, band)
-    print(f"# band {band}'s vctrl ends for a lock: its park frequency off 2.40 GHz by half the "
-          f"step to its neighbour plus one search count ({SEARCH_COUNT / 1e6:.4g} MHz); kvco "
-          "and Icp measured there (run_vco_lock, run_pump)")
-    for tag, v_end in (("lo", v_lo), ("hi", v_hi)):
-        end = operating_point(folder / f"end_{tag}", m, band, v_end)
-        e_fc, e_f3db, e_pm = loop_figures(end)
-        print_figures(((f"end_{tag}_vctrl_v", v_end),
-                       (f"end_{tag}_kvco_mhz_per_v", end["kvco_hz_per_v"] / 1e6),
-                       (f"end_{tag}_icp_gain_ua", end["icp_gain_a"] * 1e6),
-                       (f"end_{tag}_bandwidth_mhz", e_f3db / 1e6),
-                       (f"end_{tag}_phase_margin_deg", e_pm)))
     print(f"wall_s = {time.monotonic() - started:.1f}")
     if "--plot" in argv:
         plot(waves_, corner.name, cold, ROOT / "doc" / "cold_start.png")

@@ -128,3 +128,48 @@ def test_unlocked_table_known_answer():
     del logic["cal_fail_low_fail_pct"]
     with pytest.raises(ds.DatasheetError):
         ds.unlocked_table({"logic": {"tt": logic}})
+
+
+def band_logs():
+    """The band table's logs: the model and loop benches typed in, the ends bench's at each
+    corner from tests/cases/datasheet/ends_tt.log (a real run's figures), with ss_hot's and
+    ff_cold's ends moved so that a row read from the wrong corner or end shows."""
+    ends = ds.parse_log((CASES / "ends_tt.log").read_text(), "ends_tt")
+    model = {c: {"op_band": 7.0, "op_vctrl_v": 0.818, "op_kvco_mhz_per_v": 183.2,
+                 "bandwidth_mhz": 4.66, "phase_margin_deg": 59.9} for c in ds.CORNERS}
+    loop = {c: {"band": 7.0, "vctrl_final_v": 0.811, "step_fit_bw_mhz": 4.11, "step_fit_pm_deg": 61.6,
+                "model_step_fit_bw_mhz": 4.53, "model_step_fit_pm_deg": 61.7} for c in ds.CORNERS}
+    by_corner = {"tt": ends, "ss_hot": {**ends, "end_hi_bandwidth_mhz": 2.17},
+                 "ff_cold": {**ends, "end_lo_phase_margin_deg": 56.8}}
+    return {"model": model, "loop": loop, "ends": by_corner}
+
+
+def test_band_table_takes_the_ends_from_the_ends_bench():
+    logs = band_logs()
+    assert logs["ends"]["tt"]["search_band"] == 7.0 and logs["ends"]["tt"]["end_lo_vctrl_v"] == 0.71029
+    lines = ds.band_table(logs).splitlines()
+    assert "| tt | 7 | 0.818 | 183.2 | 4.66 | 59.9 | lock point (model) |" in lines
+    assert "| tt | 7 | 0.710 | 189.5 | 4.80 | 59.6 | band's low vctrl end for a lock (model) |" in lines
+    assert "| tt | 7 | 1.020 | 158.2 | 4.01 | 61.3 | band's high vctrl end for a lock (model) |" in lines
+    assert "| ss_hot | 7 | 1.020 | 158.2 | 2.17 | 61.3 | band's high vctrl end for a lock (model) |" in lines
+    assert "| ff_cold | 7 | 0.710 | 189.5 | 4.80 | 56.8 | band's low vctrl end for a lock (model) |" in lines
+    assert len(lines) == 2 + 3 * 5
+
+
+def test_band_table_fails_when_the_benches_bands_differ_or_a_figure_is_missing():
+    logs = band_logs()
+    logs["ends"]["ss_hot"] = {**logs["ends"]["ss_hot"], "search_band": 6.0}
+    with pytest.raises(ds.DatasheetError, match="ss_hot"):
+        ds.band_table(logs)
+    logs = band_logs()
+    logs["model"]["ff_cold"]["op_band"] = 8.0            # the model bench's band off, not the ends'
+    with pytest.raises(ds.DatasheetError, match="ff_cold"):
+        ds.band_table(logs)
+    logs = band_logs()
+    del logs["ends"]["tt"]["end_hi_kvco_mhz_per_v"]
+    with pytest.raises(ds.DatasheetError, match="end_hi_kvco_mhz_per_v"):
+        ds.band_table(logs)
+    logs = band_logs()
+    del logs["ends"]["ff_cold"]
+    with pytest.raises(ds.DatasheetError, match="ends"):
+        ds.band_table(logs)

@@ -5,32 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from athalf import loopmodel, modelbench as mb
-
-
-def test_loop_figures_of_the_filters_own_sizing():
-    """blocks/lf.spice's header: Icp 113 uA, Kvco 184 MHz/V, R 11.34 k, C1 19.16 pF and
-    C2 1.278 pF give fc 2.93 MHz, pm 61.9 deg and f3db 4.51 MHz."""
-    m = {"icp_gain_a": 113e-6, "kvco_hz_per_v": 184e6, "r_ohm": 11.34e3, "c1_f": 19.16e-12,
-         "c2_f": 1.278e-12}
-    fc, f3db, pm = mb.loop_figures(m)
-    assert fc == pytest.approx(2.93e6, rel=0.01)
-    assert f3db == pytest.approx(4.51e6, rel=0.01)
-    assert pm == pytest.approx(61.9, abs=0.2)
-    # 30 % less pump current: a lower bandwidth (the equations, not a copy of them)
-    fc2, f3db2, _ = mb.loop_figures({**m, "icp_gain_a": 0.7 * 113e-6})
-    assert f3db2 < 0.85 * f3db
-    assert f3db2 == pytest.approx(loopmodel.bandwidth_3db(0.7 * 113e-6, 184e6, 12, 11.34e3,
-                                                          19.16e-12, 1.278e-12))
-
-
-def test_loop_figures_fail_on_a_garbled_parameter():
-    m = {"icp_gain_a": 113e-6, "kvco_hz_per_v": -184e6, "r_ohm": 11.34e3, "c1_f": 19.16e-12,
-         "c2_f": 1.278e-12}
-    with pytest.raises(loopmodel.LoopError):
-        mb.loop_figures(m)
-    with pytest.raises(KeyError):
-        mb.loop_figures({"icp_gain_a": 113e-6})
+from athalf import modelbench as mb
 
 
 @pytest.mark.parametrize("start", [0.376, 0.62])
@@ -80,36 +55,7 @@ def test_cold_start_fails_without_the_logic_library(tmp_path):
         mb.cold_start(tmp_path, {"vdd": 1.8}, tmp_path / "missing.so")
 
 
-TT = {"icp_gain_a": 113e-6, "kvco_hz_per_v": 184e6, "r_ohm": 11.34e3, "c1_f": 19.16e-12,
-      "c2_f": 1.278e-12}
-
-
-def test_loop_figures_without_a_tuning_line_are_loopmodels():
-    fc, f3db, pm = mb.loop_figures({**TT, "r_tune_ohm": 0.0, "c_var_f": 0.72e-12})
-    args = (113e-6, 184e6, 12, 11.34e3, 19.16e-12, 1.278e-12)
-    assert fc == pytest.approx(loopmodel.unity_gain_frequency(*args), rel=1e-6)
-    assert f3db == pytest.approx(loopmodel.bandwidth_3db(*args), rel=1e-6)
-    assert pm == pytest.approx(loopmodel.phase_margin(*args), abs=1e-4)
-
-
-def test_loop_figures_with_the_tuning_line_lose_phase():
-    """blocks/lf.spice's header: with XRT 2.52 kohm into Cvar 0.72 pF at tt, pm 60.1 deg
-    (61.9 without) and f3db 4.61 MHz."""
-    fc, f3db, pm = mb.loop_figures({**TT, "r_tune_ohm": 2.52e3, "c_var_f": 0.72e-12})
-    assert pm == pytest.approx(60.1, abs=0.3)
-    assert f3db == pytest.approx(4.61e6, rel=0.02)
-    # a larger resistor costs more phase
-    assert mb.loop_figures({**TT, "r_tune_ohm": 10e3, "c_var_f": 0.72e-12})[2] < pm - 3
-
-
-def test_loop_figures_refuse_an_unphysical_tuning_line():
-    with pytest.raises(loopmodel.LoopError):
-        mb.loop_figures({**TT, "r_tune_ohm": -1.0, "c_var_f": 0.72e-12})
-    with pytest.raises(loopmodel.LoopError):
-        mb.loop_figures({**TT, "r_tune_ohm": 2e3, "c_var_f": 2e-12})    # more than all of C2
-
-
-# ---- the cold start's settled level, the bands at park, the lock's vctrl ends
+# ---- the cold start's settled level
 
 def test_settled_level_of_a_known_exponential_and_its_drift():
     t = np.linspace(0, 4e-6, 40001)
@@ -141,63 +87,6 @@ def test_settled_level_fails_on_a_short_run_a_band_change_or_garbled_data():
         mb.settled_level(t[::-1], v, np.full(t.shape, 6), 1e-6)
 
 
-V3 = [0.40, 0.85, 1.30]
-
-
-def bands(top=2.72e9, step=40e6, slope=170e6, curve=-30e6, park=0.85):
-    """A measured dict with 16 bands, each STEP below the one before at 0.85 V, slope and
-    curvature about 0.85 V."""
-    x = np.array(V3) - 0.85
-    table = [list(top - c * step + slope * x + curve * x * x) for c in range(16)]
-    return {"vctrl_points_v": V3, "band_f_hz": table, "park_v": park}
-
-
-def test_band_park_frequencies_on_the_quadratics():
-    m = bands(park=0.95)
-    f = mb.band_park_frequencies(m)
-    assert f[0] == pytest.approx(2.72e9 + 170e6 * 0.1 - 30e6 * 0.01, rel=1e-12)
-    assert f[15] == pytest.approx(2.72e9 - 600e6 + 170e6 * 0.1 - 30e6 * 0.01, rel=1e-12)
-
-
-def test_band_vctrl_is_the_root_nearest_park():
-    m = bands(curve=0.0)
-    # band 8 at 0.85 V is 2.40 GHz exactly; 17 MHz more needs 0.1 V more
-    assert mb.band_vctrl(m, 8, 2.40e9) == pytest.approx(0.85, abs=1e-9)
-    assert mb.band_vctrl(m, 8, 2.417e9) == pytest.approx(0.95, abs=1e-9)
-    # with curvature: the root near park, not the far one
-    m = bands(curve=-30e6)
-    v = mb.band_vctrl(m, 8, 2.41e9)
-    x = v - 0.85
-    assert 2.40e9 + 170e6 * x - 30e6 * x * x == pytest.approx(2.41e9, rel=1e-12)
-    assert abs(v - 0.85) < 0.2
-    with pytest.raises(mb.ModelBenchError):
-        mb.band_vctrl(m, 8, 3.5e9)           # beyond the parabola's top
-
-
-def test_band_ends_take_each_sides_own_step():
-    f = 2.72e9 - 40e6 * np.arange(16)
-    f[9:] -= 20e6                            # the step from band 8 to 9 is 60 MHz, not 40
-    e_hi, e_lo = mb.band_ends(f, 8)
-    assert e_hi == pytest.approx(30e6 + 9.375e6)       # towards band 9 (lower in frequency)
-    assert e_lo == pytest.approx(20e6 + 9.375e6)       # towards band 7
-    # the end codes use their one step for both sides
-    assert mb.band_ends(f, 0) == pytest.approx((20e6 + 9.375e6, 20e6 + 9.375e6))
-    assert mb.band_ends(f, 15) == pytest.approx((20e6 + 9.375e6, 20e6 + 9.375e6))
-    with pytest.raises(mb.ModelBenchError):
-        mb.band_ends(f[::-1], 8)             # frequencies rising with the code
-    with pytest.raises(mb.ModelBenchError):
-        mb.band_ends(f, 16)
-
-
-def test_lock_ends_of_a_linear_band():
-    m = bands(curve=0.0)
-    v_lo, v_hi = mb.lock_ends(m, 8)
-    # 40 MHz steps: 20 + 9.375 MHz each way, at 170 MHz/V
-    assert v_lo == pytest.approx(0.85 - 29.375e6 / 170e6, abs=1e-9)
-    assert v_hi == pytest.approx(0.85 + 29.375e6 / 170e6, abs=1e-9)
-    assert v_lo < v_hi
-
-
 def test_cold_deck_runs_on_past_lock_and_prints_its_cost(tmp_path, monkeypatch):
     from athalf import behaviour
     monkeypatch.setattr(behaviour, "model_params", lambda measured: "* params\n")
@@ -219,32 +108,6 @@ def test_cold_deck_runs_on_past_lock_and_prints_its_cost(tmp_path, monkeypatch):
     assert len(ins) == 16 and ins[:5] == ["drst", "dclk", "dfb50", "dfb200", "dpok"]
     assert [line for line in lines if " d_cosim " in line][0].endswith(" delay=1e-12")
     assert "eprint xm.dref > ref_events.txt" in lines and "eprint xm.dfb > fb_events.txt" in lines
-
-
-def test_operating_point_measures_kvco_and_icp_at_the_band_and_vctrl(tmp_path, monkeypatch):
-    calls = []
-
-    def lock(folder, header, netlist, vdd, band, vctrl):
-        calls.append(("lock", band, vctrl, vdd))
-        return {"kvco_hz_per_v": 155e6, "c_var_f": 0.70e-12, "c_cp_out_f": 0.18e-12,
-                "c_vctrl_extra_f": 0.892e-12}
-
-    def pump(folder, header, netlist, vdd, vctrl):
-        calls.append(("pump", vctrl, vdd))
-        return {"icp_gain_a": 114.3e-6, "pfd_reset_s": 170e-12}
-
-    monkeypatch.setattr(mb.blockparams, "run_vco_lock", lock)
-    monkeypatch.setattr(mb.blockparams, "run_pump", pump)
-    monkeypatch.setattr(mb.ngspice, "header_text", lambda corner: "* header\n")
-    monkeypatch.setattr(mb.ngspice, "netlist_text", lambda: "* cells\n")
-    m = {**TT, "corner": "ss_hot", "vdd": 1.71, "c2_block_f": 0.37e-12, "c_vctrl_extra_f": 0.935e-12}
-    op = mb.operating_point(tmp_path, m, 6, 1.14)
-    assert calls == [("lock", 6, 1.14, 1.71), ("pump", 1.14, 1.71)]
-    assert op["kvco_hz_per_v"] == 155e6 and op["icp_gain_a"] == 114.3e-6
-    assert op["c2_f"] == pytest.approx(0.37e-12 + 0.892e-12)
-    assert m["kvco_hz_per_v"] == 184e6          # the lock point's figures are left alone
-    # a lower kvco there: a lower bandwidth than at the lock point
-    assert mb.loop_figures(op)[1] < mb.loop_figures({**m, "c2_f": 1.278e-12})[1]
 
 
 def _runs(monkeypatch, cold_band, locked=1):
