@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/athalf.toml
 
-.PHONY: all deps build models rtl layout layout-plot test loop vco dcc model budget logic reset behaviour tables plots corners characterise flow acquire spur-package signoff clean
+.PHONY: all deps build models rtl layout layout-plot test loop vco dcc model ends budget logic reset behaviour tables plots corners characterise flow acquire spur-package signoff clean
 
 all: build
 
@@ -64,7 +64,7 @@ vco:
 dcc:
 	$(SIGNOFF) sim $(CONFIG) dcc --corner tt
 
-model budget logic reset: deps build
+model ends budget logic reset: deps build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
 # The behavioural loop (Verilog-A oscillator, XSPICE PFD and divider) at tt;

@@ -39,11 +39,21 @@ need and the loop equations there, with the figures measured on the transistor b
 Every figure here is from the loop equations with figures measured on the transistor blocks
 at this corner (each cell's schematic, or its extracted layout where signoff's netlist gives
 one), not from a transistor loop.
+Runs (`signoff sim signoff/athalf.toml ends --corner C` on the tree committed as 31ffcb0, one
+or two at a time on the 8-core machine shared with other runs, load average 2 to 3): every figure that the model
+bench of the clean-clone CI run at 4d721bd printed too (24 a corner: the block figures, the
+lock point's and the ends') equal at its printed digits at tt, ss_hot and ff_cold;
+search_band 7 / 5 / 9, the nearest band and that run's cold_band; end_hi_bandwidth_mhz
+4.01376 / 2.16921 / 4.78734, end_lo_bandwidth_mhz 4.80016 / 5.02827 / 4.72685. Wall time
+118 / 115 / 123 s (wall_s; 122 / 118 / 127 s for the command), of which the block
+parameters 69 / 68 / 73 s (tt: the park points 22.9 s, the park 9.3, vco_lock 13.4, the pump
+12.0, the band's outer points 10.6) and the two ends' vco_lock and pump runs the rest.
 Until this bench, the model bench (athalf.modelbench) measured these ends after its cold
-start; its docstring keeps the costs and figures of those runs. Not taken there: the ends' vco_lock runs at a 12.5 ps step (2909 time points against 4348)
-moved their kvco by -0.13 % (tt, end_hi), -1.4 % (ss_hot, end_hi), -0.59 % (ss_hot,
-end_lo) and -0.34 % (ff_cold, end_lo); the ends' Icp from one pump run, or from the DC
-currents' ratio (doc/failures/model-ends-pump-one-run.md).
+start; its docstring keeps the costs and figures of those runs. Not taken there: the ends'
+vco_lock runs at a 12.5 ps step (2909 time points against 4348) moved their kvco by -0.13 %
+(tt, end_hi), -1.4 % (ss_hot, end_hi), -0.59 % (ss_hot, end_lo) and -0.34 % (ff_cold,
+end_lo); the ends' Icp from one pump run, or from the DC currents' ratio
+(doc/failures/model-ends-pump-one-run.md).
 """
 import time
 

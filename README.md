@@ -238,8 +238,8 @@ point, band check, the closed loop (stopped once settled by a count of
 reference cycles; an unsettled loop at the cap, or a lock more than 20 ppm off
 2.40 GHz, is an error of the bench), the reference step (48 cycles), the model
 through the same step; each phase ends with a `# cost:` line (ngspice's CPU
-seconds, Newton iterations and time points). `make model`, `make budget`, `make
-logic` and `make reset` run the other benches at tt; `make corners` runs the
+seconds, Newton iterations and time points). `make model`, `make ends`, `make
+budget`, `make logic` and `make reset` run the other benches at tt; `make corners` runs the
 short block benches at ff 125 C and ss -40 C (doc/corners.md, failures too).
 `make flow` takes the logic through the kit's stock OpenROAD flow into build/flow and times
 the routed design at the slow and fast corners (about 7 minutes on one core); the flow bench
