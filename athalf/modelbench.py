@@ -73,9 +73,14 @@ on the transistor blocks at the same corner.
 Every figure here is from the model (behavioural blocks whose figures were measured on
 the transistor blocks at this corner), or from the loop equations with figures measured on
 the transistors, not from a transistor loop.
-The runs named below are of commits at which this bench also measured the band's vctrl
-ends that a lock can need (now athalf.endsbench's): where they name the ends' figures,
-runs or time, those are part of them.
+Without the band's vctrl ends (now athalf.endsbench's; `signoff sim signoff/athalf.toml model
+--corner tt` on the tree of 31ffcb0, schematic, dcc_pair extracted, the 8-core machine shared):
+every figure equal at its printed digits to the clean-clone CI run's at 4d721bd but the wall,
+CPU and cost figures; wall_s 137.3 s (146 s for the command) against 201.0 s (208 s) for the
+bench at ddb5579, with the ends, run next on the same machine (its blocks 121 s against 105 s:
+the machine was busier) and 270.2 s in that CI run. The runs named below are of commits at
+which this bench also measured the ends: where they name the ends' figures, runs or time,
+those are part of them.
 Cold start on the phase lock (`signoff sim` of this bench at tt, ss_hot and ff_cold at
 f9dceb0: the logic with pok and the model's lock-sampler twin merged, the sampler as sized at
 74c4706; lock_sampler listed as a cell in a working copy of the configuration; schematic):
