@@ -12,8 +12,8 @@ TABLE sets how much of the oscillator table "vco" measures:
   "full"  every code at every point of VCTRL_POINTS (48 points; measure's default, which
           no bench asks for now: the model and logic benches once did). band_lock is the code nearest
           2.40 GHz at the park voltage (lock_point).
-  "loop"  the reduced table (the loop and logic benches; the model bench when its cold
-          start locks off the search's band): at the park
+  "loop"  the reduced table (the logic bench; the model bench when its cold start locks
+          off the search's band, the loop bench when its band check moves off it): at the park
           voltage (park_v of "park", else PARK_DEFAULT) the codes that the logic's band
           search (athalf.search.search) counts, each measured when the search asks for it
           (4 or 5 codes), then the band that the search ends on and its neighbours
@@ -37,8 +37,9 @@ TABLE sets how much of the oscillator table "vco" measures:
           search's band (it is fully measured, or measure raises), and kvco, the pump and
           v_lock_v are measured there.
   "lock"  as "loop", but with the search's band alone measured at the two outer points
-          (for a bench that reads the lock band's figures alone, as the budget bench does,
-          and the model bench, whose cold start's search reads the park points alone):
+          (for a bench that reads the lock band's figures alone, as the budget and loop
+          benches do, and the model bench, whose cold start's search reads the park points
+          alone):
           6 or 7 points, every
           other band's row a stand-in on that band's shape; should the search on the finished
           table end on another band, that band is measured fully too. At tt with parts

@@ -2,12 +2,14 @@
 
 Phases (each announced by a `# phase:` line as it starts; each one's wall seconds and the
 CPU seconds of the ngspice runs that ended in it follow as a `# cost:` comment):
-1. Block parameters (athalf.blockparams, every part, at this corner, one ngspice run at
-   a time): the model's figures, with the reduced oscillator table (table "loop": all 16
-   codes at the park voltage, the search's band and its neighbours at every vctrl point,
-   on the transistor oscillator in the loop's condition; the other bands' rows are
+1. Block parameters (athalf.blockparams, the parts LOOP_PARTS, at this corner, one ngspice
+   run at a time): the model's figures, with the reduced oscillator table (table "lock":
+   the codes that the search counts at the park voltage, the search's band at every vctrl
+   point, on the transistor oscillator in the loop's condition; the other bands' rows are
    stated stand-ins, blockparams' docstring). They pick the band, place the closed
-   loop's start (below), and run the model.
+   loop's start (below), and run the model. The parts that this bench's model runs leave
+   idle (the bias's start-up, the corrector's loop, the lock sampler's thresholds) are not
+   measured: their parameters are the printed stand-ins IDLE_STAND_INS.
 2. Band search, as the start-up logic ends it: athalf.search.search (the logic's own
    rule) on the 16 codes' frequencies at the park voltage from those runs
    (search_band; nearest_band beside it, and each one's error at park).
@@ -16,8 +18,9 @@ CPU seconds of the ngspice runs that ended in it follow as a `# cost:` comment):
    Band check: one open-loop run of the whole macro with hold high (vctrl
    parked) at that code (park_f_ghz); a run more than BAND_CHECK off the
    table falls back to the search by parked runs (a binary search over the
-   four bits, then the nearer neighbour), which must land on a band that the
-   reduced table measured fully.
+   four bits, then the nearer neighbour); a band that the table did not measure
+   at every vctrl point gets the block parameters again with table "loop" (the
+   search's band and its neighbours), which must measure it fully.
 4. Closed loop: that band code, the default pump trim, vctrl and C1 preset
    near lock, the tail gate preset at its running level (the presets of vtune
    and of the bank's off bits' nodes are there, VTUNE_SHARES and PRESET_BANK,
@@ -336,7 +339,30 @@ VTUNE_SHARES = (0.0,)       # shares of the push that the vtune preset may take 
 PRESET_BANK = False         # preset the bank's off bits' nodes (node_presets)
 REPLAN_REDO = 3e-3          # V: a start planned again this far off gets a dry run of its own
 NODE_STILL = 1e-3           # V: an off bit's node kicked less than this is left to the operating point
-MODEL_PARTS = None          # blockparams.measure's parts for the model: all (model_params needs each)
+# blockparams.measure's parts here: what the band search (the park voltage, the codes at it),
+# the start and the loop equations (the band's table, Kvco, Icp, the filter) and the model's
+# loop (the divider's delays, the PFD's reset) read. The bias's start-up, the corrector's loop
+# and the lock sampler's thresholds are left out: in this bench's model runs (model_run,
+# model_step_run) the bias is on from t = 0 (behaviour.run_model's m_tbias), and the
+# corrector's and the sampler's twins drive clk_out's duty and pok alone, which feed nothing
+# back into the loop that the comparison reads (fb's edges); their parameters are the
+# stand-ins IDLE_STAND_INS, printed as such. Measured, they took about 42 s of the block
+# parameters' 206 s at tt in the clean-clone CI run at 4d721bd; with table "lock" the
+# neighbours' outer points (about 38 s there) go too. `signoff sim signoff/athalf.toml loop
+# --corner tt` with these parts (the 8-core machine shared, load average about 3): block
+# parameters 75.7 s of wall time; the same band, start, 85 cycles to settle and every
+# transistor figure as that CI run's to the printed digits (static_phase_error_ps 19.1433,
+# ref_spur_dbc -92.0552, power_mw 14.1316, step_fit_bw_mhz 4.10643 against 4.10644);
+# model_error_pct 4.94572 against 4.93863 and model_shift_mv 6.71716 against 6.71756 (the
+# model's table row of the band through the same three points, the idle stand-ins).
+LOOP_PARTS = ("vco", "filter", "pump", "park", "divider")
+LOOP_TABLE = "lock"         # the search's band alone at the outer vctrl points (blockparams)
+LOOP_TABLE_WIDE = "loop"    # ... and its neighbours, when the band check moves to one
+# The model's parameters of those idle parts: the clean-clone CI run at 4d721bd's model bench
+# at tt (its printed figures), not measured here.
+IDLE_STAND_INS = {"bias_start_s": 0.536595e-6, "dcc_c_f": 1.09352e-12, "dcc_gdet_a": 41.3234e-6,
+                  "dcc_d0": 0.491543, "dcc_k_per_v": 3.97467, "dcc_draw": 0.468312,
+                  "tau_lag_s": 64.5e-12, "tau_lead_s": 67.5e-12}
 
 
 def phase(name):
@@ -1327,7 +1353,8 @@ def prepare(folder, corner, costs):
     # "loop"). They pick the band, place the closed loop's start near lock, and run the model.
     costs.phase("block parameters")
     from . import blockparams
-    measured = blockparams.measure(folder / "blocks", corner, parts=MODEL_PARTS, jobs=1, table="loop")
+    measured = with_stand_ins(blockparams.measure(folder / "blocks", corner, parts=LOOP_PARTS, jobs=1,
+                                                  table=LOOP_TABLE))
     costs.phase("band search")
     band = search_band(measured)
     costs.phase("operating point")
@@ -1340,6 +1367,11 @@ def prepare(folder, corner, costs):
               "table's: band search by parked runs", flush=True)
         band, _ = choose_band(folder, body, vdd, start)
         if band not in measured["band_full"]:
+            print(f"# band {band} was not measured at the outer vctrl points: the block parameters again "
+                  f"with table {LOOP_TABLE_WIDE!r}", flush=True)
+            measured = with_stand_ins(blockparams.measure(folder / "blocks_wide", corner, parts=LOOP_PARTS,
+                                                          jobs=1, table=LOOP_TABLE_WIDE))
+        if band not in measured["band_full"]:
             raise waves.WaveError(f"the parked runs chose band {band}, which the reduced table did not "
                                   f"measure fully ({measured['band_full']})")
     print(f"band = {band}")
@@ -1349,6 +1381,23 @@ def prepare(folder, corner, costs):
     params = {"vdd": vdd, "band": band, "trim": DEFAULT_TRIM, "vc0": f"{v_lock:.6g}", "tref": f"{1 / F_REF:.6g}",
               "tmax": f"{STEP:.4g}", "tankcm": TANK_CM}
     return measured, band, loop, params, body + "\n" + start(band)
+
+
+def with_stand_ins(measured, stand_ins=IDLE_STAND_INS):
+    """MEASURED (blockparams.measure's dict of LOOP_PARTS) with the model's parameters that
+    those parts leave out taken from STAND_INS, each printed as a stand-in; raises when the
+    model would still lack one (behaviour.NEEDED) or a stand-in would replace a measurement."""
+    from . import behaviour
+    replaced = sorted(k for k in stand_ins if k in measured)
+    if replaced:
+        raise ngspice.NgspiceError(f"stand-ins for measured figures: {', '.join(replaced)}")
+    missing = sorted(k for k in behaviour.NEEDED if k not in measured and k not in stand_ins)
+    if missing:
+        raise ngspice.NgspiceError(f"the model's parameters {', '.join(missing)} are neither measured "
+                                   "nor stood in")
+    print("# stand-ins, not measured here (the model's idle parts in this bench's runs): "
+          + ", ".join(f"{k} {v:.6g}" for k, v in stand_ins.items()), flush=True)
+    return {**measured, **stand_ins}
 
 
 def with_presets(closed_body, presets):

@@ -861,3 +861,23 @@ def test_closed_loop_checks_every_near_segment_once_near(monkeypatch):
     checks = []
     lb.closed_loop("/tmp", "", 1e-9, VDD, 10e3, 100e-6, cap=80, step=False, checks=checks)
     assert [c["cycles"] for c in checks] == [60, 70, 80]
+
+
+def test_stand_ins_are_model_parameters_and_complete_the_measured_ones(capsys):
+    from athalf import behaviour
+    assert set(lb.IDLE_STAND_INS) <= set(behaviour.NEEDED)
+    measured = {k: 1.0 for k in behaviour.NEEDED if k not in lb.IDLE_STAND_INS}
+    out = lb.with_stand_ins(measured)
+    assert set(behaviour.NEEDED) <= set(out)
+    assert out["tau_lag_s"] == lb.IDLE_STAND_INS["tau_lag_s"] and out["r_tune_ohm"] == 1.0
+    assert "stand-ins, not measured" in capsys.readouterr().out
+
+
+def test_stand_ins_never_replace_a_measurement_nor_hide_a_missing_one():
+    from athalf import behaviour
+    measured = {k: 1.0 for k in behaviour.NEEDED if k not in lb.IDLE_STAND_INS}
+    with pytest.raises(lb.ngspice.NgspiceError, match="tau_lag_s"):
+        lb.with_stand_ins({**measured, "tau_lag_s": 60e-12})
+    del measured["icp_gain_a"]
+    with pytest.raises(lb.ngspice.NgspiceError, match="icp_gain_a"):
+        lb.with_stand_ins(measured)
