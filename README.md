@@ -230,10 +230,12 @@ by the registry; none stands in for another.
 Both first install the pinned packages of requirements.txt when one is
 missing (`make deps`) and build the model's oscillator and the logic's
 library (`make build`). `make loop` prints a `# phase:` line as each phase
-starts: block parameters (the reduced oscillator table: the band codes that
-the logic's search counts at the park voltage, the band it ends on and its
-neighbours at every vctrl point, the other codes from the LC band law as stated
-stand-ins; about 2 minutes), band search, operating
+starts: block parameters (the parts that the loop reads: the reduced oscillator
+table, the band codes that the logic's search counts at the park voltage and the band it
+ends on at every vctrl point, the other codes from the LC band law as stated stand-ins;
+the filter, the pump, the park and the divider; the model's idle parts, the bias's
+start-up, the corrector's loop and the lock sampler's thresholds, as printed stand-ins;
+about 75 s), band search, operating
 point, band check, the closed loop (stopped once settled by a count of
 reference cycles; an unsettled loop at the cap, or a lock more than 20 ppm off
 2.40 GHz, is an error of the bench), the reference step (48 cycles), the model
