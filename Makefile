@@ -34,7 +34,7 @@ build/rtl/athalf_ctrl_cosim.so: rtl/athalf_ctrl.sv rtl/athalf_ctrl_cosim.sv
 
 # The corrector's four cells, drawn by one gdstk script: build/gds/CELL.gds (never
 # committed). signoff checks and extracts them (signoff/athalf_dcc.toml).
-LAYOUT_CELLS := dcc_pair dcc_comparator dcc_driver dcc_detector
+LAYOUT_CELLS := dcc_pair dcc_comparator dcc_driver dcc_detector bias
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 $(LAYOUT_CELLS:%=build/gds/%.gds) &: layout/dcc.py

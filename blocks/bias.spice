@@ -108,18 +108,28 @@
 *   ib_vco settles +0.8 % (tt), +1.2 % (ss_hot), +0.8 % (ff_cold) higher with no ringing, after a
 *   spike of up to +12 % during the step itself.
 *
-* Wire loads: each net below gets Ccw_<net> to vss, estimated at 0.1 fF per um of metal 1 or 2
-*   over the length given; vss is the reference itself and gets none; the ib_ nets between
-*   blocks are loaded in the level above, and carry here only their run inside the block.
+* Layout (drawn in layout/dcc.py, cell bias; checked and extracted with
+*   signoff run signoff/athalf_dcc.toml --only drc,lvs,pex). Changes made for the drawing,
+*   W, L, values and topology unchanged:
+*   - xm3, xm4, xm5 (W 16 L 2) are drawn as four fingers of W 4 each (nf=4, was nf=1), so
+*     that the three share one common-centroid row, dummy A B C C B A dummy (two fingers
+*     around one drain strip each); ad/as/pd/ps follow (the rule below).
+*   - XMdn1, XMdn2 (nfet_01v8 W 5 L 4) and XMdp1, XMdp2 (pfet_01v8 W 4 L 2) are the drawn end
+*     dummies of the sink row and the mirror row, each gate tied to its outer strip: every
+*     terminal on vss (vdd), so they are off; listed so that the schematic holds every drawn
+*     device.
+*   - The wire-load estimates (Ccw_*) are gone: the block is drawn, and the benches simulate
+*     its extraction, which carries the wiring. The Figures above were measured with them
+*     (15 fF on vdd, 30 fF on ng, 2 to 4 fF on the other nets).
 .subckt bias vdd vss en ib_cp ib_vco ib_cml ib_dcc ib_cmp ib_det
 * core
 Xm1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xm2 p1 n1 ns vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 Xr1 ns vss vss sky130_fd_pr__res_high_po w=1.41 l=36.0
-Xm3 n1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xm4 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xm3 n1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+Xm4 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 * reference diode of the output mirrors
-Xm5 ng p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xm5 ng p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 Xmr ng ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 * output sinks: 8 fingers (20 uA), 40 fingers (100 uA)
 Xmcp ib_cp ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
@@ -139,29 +149,9 @@ Xmin enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 Xmep p1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmen1 n1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmen2 ng enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wire loads
-* vdd: the block's supply rail, about 150 um of metal 2 along the device rows
-Ccw_vdd vdd vss 15f
-* en: about 20 um from the block edge to the inverter, xmse and xmep
-Ccw_en en vss 2f
-* enb: about 20 um from the inverter to xmen1 and xmen2
-Ccw_enb enb vss 2f
-* n1: about 30 um across xm1, xm2's four fingers, xm3's drain, xmpu, xmsd and xmen1
-Ccw_n1 n1 vss 3f
-* p1: about 40 um across the three pfet gates and xmsu, xmep
-Ccw_p1 p1 vss 4f
-* ns: about 15 um from xm2's sources to xr1
-Ccw_ns ns vss 1.5f
-* ng: the gate line of 84 fingers at a 5.1 um pitch, folded into three rows: about 300 um
-Ccw_ng ng vss 30f
-* su, sx: about 5 um each inside the start-up
-Ccw_su su vss 0.5f
-Ccw_sx sx vss 0.5f
-* ib_ ports: about 20 um from the sink's drains to the block edge (ib_vco: 40 um, a wider device)
-Ccw_ib_cp ib_cp vss 2f
-Ccw_ib_vco ib_vco vss 4f
-Ccw_ib_cml ib_cml vss 2f
-Ccw_ib_dcc ib_dcc vss 2f
-Ccw_ib_cmp ib_cmp vss 2f
-Ccw_ib_det ib_det vss 2f
+* drawn end dummies (every terminal on a rail)
+XMdn1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdn2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdp2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends bias

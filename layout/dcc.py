@@ -286,7 +286,7 @@ class Mos:
 def mos(cell, x, y, kind, w, l, nf, gate="top", well=True, swap=False, gate_x=None):
     """MOSFET of nf fingers, the diffusion's lower-left corner at (x, y); kind is
     'nfet_01v8', 'nfet_01v8_lvt' or 'pfet_01v8'; w total width (w/nf >= 0.42 per finger),
-    l 0.15 to 4. Vertical poly fingers; strip k (k = 0..nf, left to right, SD_LEN long)
+    l 0.15 to 8. Vertical poly fingers; strip k (k = 0..nf, left to right, SD_LEN long)
     is a source for k even (a drain if swap), contacted on li and m1 over the finger's
     height. Gate strap over all fingers: poly bar on the 'top', 'bottom' or 'both' sides,
     contacted to li and an m1 bar (gate_strap); 'none' draws no strap, the fingers end
@@ -297,7 +297,7 @@ def mos(cell, x, y, kind, w, l, nf, gate="top", well=True, swap=False, gate_x=No
     wf = snap(w / nf)
     if abs(wf * nf - w) > 0.01 * w:
         raise ValueError(f"w/nf off the grid: {w}/{nf}")
-    if wf < FET_W_MIN - 1e-9 or not 0.15 - 1e-9 <= l <= 4 + 1e-9:
+    if wf < FET_W_MIN - 1e-9 or not 0.15 - 1e-9 <= l <= 8 + 1e-9:
         raise ValueError(f"finger size out of range: wf {wf} l {l}")
     pitch = snap(l + SD_LEN)
     dx1 = snap(x + nf * l + (nf + 1) * SD_LEN)
@@ -1412,8 +1412,249 @@ def dcc_detector(lib):
     return c
 
 
+# ---- cell bias ----
+# The bias block (blocks/bias.spice). Floorplan, bottom to top, inside one p+ guard ring (vss):
+#   sink row: one nfet diffusion of 86 fingers W 5 L 4 on the gate line ng (strap on top):
+#     the end fingers are dummies (XMdn1, XMdn2: gate tied to the outer strip, every terminal
+#     on vss), the 84 others are 42 units of two fingers around one drain strip: xmr (2 units,
+#     the diode: its drains go up to the strap), xmcp, xmcml, xmdcc, xmcmp, xmdet (4 each) and
+#     xmvco (20), placed mirror-symmetric about the row's centre (every device's centroid on
+#     it), the 20 uA ports spread along the row between the xmvco units. Sources (the odd
+#     strips) go down to the ring; each port's drains reach one m2 track over the diffusion,
+#     which runs to the right side, where the port is labelled.
+#   a p+ tap strip (vss) across the cell from one side of the ring to the other.
+#   N band (nfets, tops aligned, straps on top): the enable and start-up devices (xmen2,
+#     xmen1, xmin, xmse + xmsu, xmsd), the core xm2 | xm1 | xm2 (units of W 8 L 4: two xm2
+#     fingers in each outer diffusion around a p1 drain strip, xm1 the diode alone in the
+#     middle, one strap n1 over all five fingers: the group's centroid is xm1's) and xr1
+#     (one straight res_high_po, w 1.41 l 36, body along x: ns at its left head, vss at its
+#     right).
+#   channel: six m1 tracks (ng, enb, en, n1, su, p1); every terminal reaches its track on an
+#     m2 riser; ng also goes down on m2 at the left to the sink row's strap.
+#   P band (pfets in one n-well, bottoms aligned, straps below): xmip, xmep, xmpu and the
+#     mirror row: one diffusion of 14 fingers W 4 L 2, dummy A B C C B A dummy (A xm3 -> n1,
+#     B xm4 -> p1, the diode, C xm5 -> ng; two fingers around one drain strip each: common
+#     centroid), end dummies XMdp1/XMdp2 on vdd; an n+ tap strip (vdd) above.
+BIAS_HALF = ["mr", "cp", "vco", "cml", "vco", "dcc", "vco", "cmp", "vco", "det", "vco",
+             "cp", "vco", "cml", "vco", "dcc", "vco", "cmp", "vco", "det", "vco"]
+BIAS_UNITS = BIAS_HALF[::-1] + BIAS_HALF        # left to right; mr at the centre
+BIAS_PORTS = ["cp", "vco", "cml", "dcc", "cmp", "det"]
+
+
+def bias(lib):
+    c = lib.new_cell("bias")
+    risers = []                                   # (net, x, y0, y1): m2 risers, checked below
+
+    def riser(net, x, y0, y1):
+        risers.append((net, x, min(y0, y1), max(y0, y1)))
+        return _vw(c, "m2", x, min(y0, y1), max(y0, y1))
+
+    # ------------------------------------------------------------ sink row
+    WS, LS = 5.0, 4.0
+    nfs = 2 * len(BIAS_UNITS) + 2
+    yS = snap(TAP_W + RING_GAP)
+    ms = mos(c, X0, yS, "nfet_01v8", nfs * WS, LS, nfs, gate="none")
+    gng = gate_strap(c, ms, range(1, nfs - 1), "top")
+    dummy_tie(c, ms, 0, "top")
+    dummy_tie(c, ms, nfs - 1, "top")
+    sts = _strips(ms)
+    x_right = ms.diff[2]
+    ring_x1 = snap(x_right + RING_GAP + 0.3 + TAP_W)
+    ring_in1 = snap(ring_x1 - TAP_W)
+    for k in range(0, nfs + 1):                   # sources and the dummies' strips: vss
+        if k % 2 == 1 or k in (0, nfs):
+            extend(c, [sts[k]], TAP_W - 0.1, sts[k][3])
+    y_tr = {p: snap(yS + 0.6 + i * 0.75) for i, p in enumerate(BIAS_PORTS)}
+    drains = {}
+    for u, dev in enumerate(BIAS_UNITS):
+        drains.setdefault(dev, []).append(sts[2 + 2 * u])
+    extend(c, drains["mr"], yS, cy(gng))          # the diode: xmr's drains up to the strap
+    port_r = {}
+    for p in BIAS_PORTS:
+        y = y_tr[p]
+        for r in drains[p]:
+            cuts(c, "via1", (r[0], snap(y - 0.16), r[2], snap(y + 0.16)), VIA1, VIA1_S,
+                 VIA1_M1_ENC, VIA1_M1_ENC1)
+        x0 = snap(min(r[0] for r in drains[p]) - 0.1)
+        box(c, "m2", x0, y - 0.16, ring_in1, y + 0.16)
+        port_r[p] = box(c, "m2", snap(ring_in1 - 1.0), y - 0.16, ring_in1, y + 0.16)
+
+    # ------------------------------------------------------------ vss tap strip across
+    yT1 = snap(gng[3] + 0.55)
+    t1 = (TAP_W, yT1, ring_in1, snap(yT1 + TAP_W))
+    rbox(c, "tap", t1)
+    rbox(c, "psdm", grow(t1, IMP_ENC))
+    rbox(c, "li", t1)
+    rbox(c, "m1", t1)
+    inset = (snap(t1[0] + 0.4), t1[1], snap(t1[2] - 0.4), t1[3])
+    cuts(c, "licon", inset, LICON, LICON_S, LICON_TAP_ENC)
+    cuts(c, "mcon", inset, MCON, MCON_S, M1_ENC1)
+
+    # ------------------------------------------------------------ N band
+    yNb = snap(t1[3] + RING_GAP)                  # the core's bottom
+    WC, LC = 8.0, 4.0
+    yNt = snap(yNb + WC)
+    x_ng = snap(X0 + 6.0)                         # ng's riser down to the sink strap
+    x = snap(X0 + 7.0)
+    small_n = [("xmen2", 0.42, 0.15, "enb", "ng"), ("xmen1", 0.42, 0.15, "enb", "n1"),
+               ("xmin", 0.42, 0.15, "en", "enb"), ("xmse", 0.42, 0.15, "en", None),
+               ("xmsu", 0.42, 1.0, "su", "p1"), ("xmsd", 1.0, 0.5, "n1", "su")]
+    dev = {}
+    pins = {}                                     # net -> x of its vias on its track
+
+    def on_track(net, xx):
+        pins.setdefault(net, []).append(xx)
+
+    for name, w, l, gnet, dnet in small_n:
+        gap = 0.3 if name == "xmsu" else 0.6
+        m = mos(c, x, snap(yNt - w), "nfet_01v8", w, l, 1, gate="top")
+        dev[name] = m
+        s_, d_ = _strips(m)
+        g_ = m.g[0]
+        if name == "xmsu":                        # source sx: bridged to xmse's drain
+            box(c, "m1", dev["xmse"].d[0][0], s_[1], s_[2], s_[3])
+            xg = cx(g_)
+        else:
+            extend(c, [s_], t1[1] + 0.1, s_[3])   # source to the vss strip
+            xg = cx(s_)
+            box(c, "m1", min(g_[0], xg - 0.16), g_[1], max(g_[2], xg + 0.16), g_[3])
+        _v1(c, xg, cy(g_), horiz=True)
+        dev[name + ".g"] = (gnet, xg, cy(g_))
+        if dnet:
+            yv = snap(d_[3] - 0.2)
+            _v1(c, cx(d_), yv)
+            dev[name + ".d"] = (dnet, cx(d_), yv)
+        x = snap(m.diff[2] + (0.3 if name == "xmse" else 0.6))
+    # the core: xm2 (2 fingers) | xm1 | xm2 (2 fingers), one strap (n1)
+    xc = snap(x + 0.4)
+    m2a = mos(c, xc, yNb, "nfet_01v8", 2 * WC, LC, 2, gate="none")
+    m1c = mos(c, snap(m2a.diff[2] + 0.3), yNb, "nfet_01v8", WC, LC, 1, gate="none")
+    m2b = mos(c, snap(m1c.diff[2] + 0.3), yNb, "nfet_01v8", 2 * WC, LC, 2, gate="none")
+    core = Mos(poly=m2a.poly + m1c.poly + m2b.poly, diff=(m2a.diff[0], yNb, m2b.diff[2], yNt),
+               bbox=(m2a.bbox[0], m2a.bbox[1], m2b.bbox[2], m2a.bbox[3]), nf=5)
+    gn1 = gate_strap(c, core, range(5), "top", gate_x=(m2a.diff[0], m2b.diff[2]))
+    box(c, "nsdm", X0 + 6.8 - IMP_ENC, snap(yNb - IMP_ENC), snap(m2b.diff[2] + IMP_ENC),
+        snap(yNt + IMP_ENC))
+    sa, sb = _strips(m2a), _strips(m2b)
+    s1, d1 = _strips(m1c)
+    extend(c, [s1], t1[1] + 0.1, s1[3])           # xm1's source to vss
+    extend(c, [d1], d1[1], cy(gn1))               # xm1's drain to the strap (the diode)
+    dev["core.g"] = ("n1", cx(d1), cy(gn1))
+    _v1(c, cx(d1), cy(gn1), horiz=True)
+    y_p1 = snap(yNt - 1.0)
+    bus_m2(c, [sa[1], sb[1]], snap(y_p1 - 0.16), snap(y_p1 + 0.16))
+    dev["core.d"] = ("p1", cx(sb[1]), y_p1)
+    # xr1, to the right of the core, its body along x
+    RL, RW = 36.0, 1.41
+    y_ns = snap((yNb + yNt) / 2)
+    xr = snap(m2b.diff[2] + 2.0 + RL / 2 + RES_HEAD + RES_RPM)
+    h_ns, h_vss = res_high_po(c, xr, y_ns, RW, RL, vertical=False)
+    box(c, "m1", h_vss[0], t1[1] + 0.1, h_vss[2], h_vss[3])
+    bus_m2(c, [sa[0], sa[2], sb[0], sb[2]], snap(y_ns - 0.16), snap(y_ns + 0.16),
+           x1=cx(h_ns))
+    _v1(c, cx(h_ns), y_ns, horiz=True)
+    n_hi = snap(m2b.diff[2] + 0.1)
+
+    # ------------------------------------------------------------ channel tracks
+    TRK = ["ng", "enb", "en", "n1", "su", "p1"]
+    tr0 = snap(yNt + GATE_STRAP_GAP + BAR_H + 0.29)
+    TR = {n: snap(tr0 + i * 0.45) for i, n in enumerate(TRK)}
+    yPb = snap(TR[TRK[-1]] + 0.29 + BAR_H + GATE_STRAP_GAP)
+    for key in list(dev):
+        if key.endswith(".g") or key.endswith(".d"):
+            net, xx, yy = dev[key]
+            riser(net, xx, yy, TR[net])
+            on_track(net, xx)
+    # ng down to the sink row's strap
+    _v1(c, x_ng, cy(gng), horiz=True)
+    riser("ng", x_ng, cy(gng), TR["ng"])
+    on_track("ng", x_ng)
+
+    # ------------------------------------------------------------ P band
+    WM, LM = 4.0, 2.0
+    x = xc                                        # over the core, clear of the small nfets' risers
+    small_p = [("xmip", 0.84, 0.15, "en", "enb"), ("xmep", 1.0, 0.15, "en", "p1"),
+               ("xmpu", 0.42, 8.0, "n1", "su")]
+    pdev = []
+    for name, w, l, gnet, dnet in small_p:
+        m = mos(c, x, yPb, "pfet_01v8", w, l, 1, gate="bottom", well=False)
+        pdev.append(m)
+        s_, d_ = _strips(m)
+        g_ = m.g[0]
+        if l > 1:
+            xg = cx(g_)
+        else:
+            xg = cx(s_)
+            box(c, "m1", min(g_[0], xg - 0.16), g_[1], max(g_[2], xg + 0.16), g_[3])
+        _v1(c, xg, cy(g_), horiz=True)
+        riser(gnet, xg, cy(g_), TR[gnet])
+        on_track(gnet, xg)
+        yv = snap(d_[1] + 0.2)
+        _v1(c, cx(d_), yv)
+        riser(dnet, cx(d_), yv, TR[dnet])
+        on_track(dnet, cx(d_))
+        x = snap(m.diff[2] + 0.6)
+    # the mirror row: dummy A B B? -- A B C C B A between two dummies
+    nfm = 14
+    mm = mos(c, snap(x + 0.4), yPb, "pfet_01v8", nfm * WM, LM, nfm, gate="none", well=False)
+    gp1 = gate_strap(c, mm, range(1, nfm - 1), "bottom")
+    dummy_tie(c, mm, 0, "bottom")
+    dummy_tie(c, mm, nfm - 1, "bottom")
+    stm = _strips(mm)
+    p_hi = snap(mm.diff[2])
+    box(c, "psdm", snap(xc - IMP_ENC), snap(yPb - IMP_ENC), snap(p_hi + IMP_ENC),
+        snap(yPb + WM + IMP_ENC))
+    y_nt = snap(yPb + WM + RING_GAP)
+    ntap = tap(c, (snap(xc - 0.3), y_nt, snap(p_hi + 0.3), snap(y_nt + TAP_W)), "n")
+    for k in (0, 1, 3, 5, 7, 9, 11, 13, 14):      # sources and dummies: vdd
+        extend(c, [stm[k]], stm[k][1], ntap[1] + 0.1)
+    for m in pdev:
+        s_ = _strips(m)[0]
+        extend(c, [s_], s_[1], ntap[1] + 0.1)
+    extend(c, [stm[4], stm[10]], cy(gp1), stm[4][3])     # xm4, the diode: p1 to the strap
+    _v1(c, cx(stm[4]), cy(gp1), horiz=True)
+    riser("p1", cx(stm[4]), cy(gp1), TR["p1"])
+    on_track("p1", cx(stm[4]))
+    y_mn1 = snap(yPb + WM - 0.8)                  # xm3's drains: n1
+    bus_m2(c, [stm[2], stm[12]], snap(y_mn1 - 0.16), snap(y_mn1 + 0.16))
+    riser("n1", cx(stm[2]), y_mn1, TR["n1"])
+    on_track("n1", cx(stm[2]))
+    y_mng = snap(yPb + 0.8)                       # xm5's drains: ng
+    bus_m2(c, [stm[6], stm[8]], snap(y_mng - 0.16), snap(y_mng + 0.16))
+    riser("ng", cx(stm[7]), y_mng, TR["ng"])
+    on_track("ng", cx(stm[7]))
+    # one npc band over each band's straps (npc.2)
+    box(c, "npc", snap(X0 + 6.8), snap(yNt + GATE_STRAP_GAP - 0.1),
+        n_hi, snap(yNt + GATE_STRAP_GAP + BAR_H + 0.1))
+    box(c, "npc", snap(xc - 0.1), snap(yPb - GATE_STRAP_GAP - BAR_H - 0.1),
+        snap(p_hi + 0.1), snap(yPb - GATE_STRAP_GAP + 0.1))
+    nw = box(c, "nwell", snap(ntap[0] - NW_ENC_NTAP), snap(yPb - GATE_STRAP_GAP - BAR_H - 0.1),
+             snap(ntap[2] + NW_ENC_NTAP), snap(ntap[3] + NW_ENC_NTAP))
+
+    # ------------------------------------------------------------ tracks, checks, ring, ports
+    track = {}
+    for net, xs in pins.items():
+        xs = sorted(set(xs))
+        ty = TR[net]
+        track[net] = _hw(c, "m1", ty, xs[0] - 0.16, xs[-1] + 0.16)
+        for xx in xs:
+            _v1(c, xx, ty, horiz=True)
+    for i, (na, xa, a0, a1) in enumerate(risers):
+        for nb, xb, b0, b1 in risers[i + 1:]:
+            if na != nb and abs(xa - xb) < 0.40 - 1e-6 and a0 < b1 + 0.47 and b0 < a1 + 0.47:
+                raise ValueError(f"bias: risers {na} at x {xa} and {nb} at x {xb} collide")
+    y_ring = snap(nw[3] + NW_S_NDIFF + TAP_W)
+    outer, inner = guard_ring(c, (0.0, 0.0, ring_x1, y_ring), "p")
+    label(c, "vss", (outer[0], outer[1], outer[2], inner[1]), "m1")
+    label(c, "vdd", ntap, "m1")
+    label(c, "en", track["en"], "m1")
+    for p in BIAS_PORTS:
+        label(c, "ib_" + p, port_r[p], "m2")
+    return c
+
+
 CELLS = {"dcc_driver": dcc_driver, "dcc_comparator": dcc_comparator, "dcc_pair": dcc_pair,
-         "dcc_detector": dcc_detector}
+         "dcc_detector": dcc_detector, "bias": bias}
 
 
 # ------------------------------------------------------------------------------------------
