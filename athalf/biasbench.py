@@ -1,8 +1,10 @@
 """Development bench of the bias block: `python3 -m athalf.biasbench [corner ...] [--folder DIR]`.
 
 Runs benches/bias.sp (see its comments) with the corner's models and blocks/bias.spice at
-each corner named (all three when none is; --seed N draws mismatch sample N), and prints
-`name_corner = value` lines:
+each corner named (all three when none is; --seed N draws mismatch sample N; --block FILE
+puts another netlist of the subckt bias in its place, such as the extraction that
+`signoff extract signoff/athalf_dcc.toml bias` writes to build/extracted/bias.spice), and
+prints `name_corner = value` lines:
 
 - ib_<port>_ua: each port's current with its diode load, at the end of the run (6 us);
 - supply_ua: the block's own supply current (the loads are on their own pins);
@@ -21,6 +23,7 @@ start-up or enable not within 10%, a final current more than 30% from nominal, o
 current of 10 nA or more.
 """
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -49,8 +52,21 @@ class BenchError(RuntimeError):
 RAMPS = ["10n", "100n", "10u", "50u"]     # the --ramps check: supply rise times
 
 
-def deck(corner, ramp=None, seed=None):
-    """The bench deck at CORNER; RAMP replaces the 1 us supply rise (and runs 60 us)."""
+def block_text(path=BLOCK):
+    """The netlist at PATH, which must define the subckt bias; else BenchError."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    text = path.read_text()
+    if not re.search(r"^\.subckt\s+bias\s", text, re.M | re.I):
+        raise BenchError(f"{path} defines no subckt bias")
+    return text
+
+
+def deck(corner, ramp=None, seed=None, block=BLOCK):
+    """The bench deck at CORNER with the bias netlist at BLOCK; RAMP replaces the 1 us supply
+    rise (and runs 60 us)."""
+    text = block_text(block)
     title, _, body = DECK.read_text().partition("\n")
     if ramp:
         for old, new in (("pwl(0 0 1u {vdd})", f"pwl(0 0 {ramp} {{vdd}})"),
@@ -58,15 +74,15 @@ def deck(corner, ramp=None, seed=None):
             if old not in body:
                 raise BenchError(f"benches/bias.sp holds no '{old}' to replace")
             body = body.replace(old, new)
-    return "\n".join([title, corners.header(corner, seed), BLOCK.read_text(), body])
+    return "\n".join([title, corners.header(corner, seed), text, body])
 
 
-def ramps(corner, folder, seed=None):
+def ramps(corner, folder, seed=None, block=BLOCK):
     """Start-up of copy x1 with each supply rise time of RAMPS: figures and errors."""
     fig, errors = {}, []
     for ramp in RAMPS:
         work = Path(folder) / corner / f"ramp_{ramp}"
-        run(deck(corner, ramp, seed), work, "bias")
+        run(deck(corner, ramp, seed, block), work, "bias")
         t, cols = read_wrdata(work / "bias.dat", COLUMNS)
         more, errs = ramp_figures(t, cols, ramp)
         fig.update(more)
@@ -133,9 +149,9 @@ def settle_time(t, i, start=0.0):
     return settled
 
 
-def measure(corner, folder, seed=None):
+def measure(corner, folder, seed=None, block=BLOCK):
     work = Path(folder) / corner
-    run(deck(corner, None, seed), work, "bias")
+    run(deck(corner, None, seed, block), work, "bias")
     t, cols = read_wrdata(work / "bias.dat", COLUMNS)
     return figures(t, cols, corners.CORNERS[corner].vdd)
 
@@ -211,6 +227,8 @@ def main(argv=None):
     parser.add_argument("corner", nargs="*", help=f"any of {', '.join(corners.CORNERS)}; all when none")
     parser.add_argument("--folder", default=str(corners.ROOT / "build" / "dev" / "bias"))
     parser.add_argument("--seed", type=int, help="a mismatch sample (1 or more) of the kit's _mm models")
+    parser.add_argument("--block", default=str(BLOCK),
+                        help="the bias netlist to run (default blocks/bias.spice)")
     parser.add_argument("--ramps", action="store_true",
                         help=f"also start up with supply rise times of {', '.join(RAMPS)}s (60 us runs)")
     args = parser.parse_args(argv)
@@ -221,9 +239,9 @@ def main(argv=None):
     status = 0
     for corner in args.corner or list(corners.CORNERS):
         try:
-            fig, errors = measure(corner, args.folder, args.seed)
+            fig, errors = measure(corner, args.folder, args.seed, args.block)
             if args.ramps:
-                more, errs = ramps(corner, args.folder, args.seed)
+                more, errs = ramps(corner, args.folder, args.seed, args.block)
                 fig.update(more)
                 errors += errs
         except (NgspiceError, BenchError, ValueError) as error:

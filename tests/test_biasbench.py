@@ -228,3 +228,24 @@ def test_ramp_figures():
     assert "startup_us_ramp_10u" not in fig
     with pytest.raises(FAILS):
         bb.ramp_figures(t, cols[:20], "10u")
+
+
+# ---------------------------------------------------------------- the netlist it runs
+
+def test_the_deck_carries_the_block_it_is_given(tmp_path):
+    other = tmp_path / "bias.spice"
+    other.write_text("* extracted\n.subckt bias vdd vss en a b c d e f\nX9 a b vss vss "
+                     "sky130_fd_pr__nfet_01v8 w=5 l=4\n.ends bias\n")
+    text = bb.deck("tt", block=other)
+    assert "X9 a b vss vss" in text
+    assert "Xmvco" not in text                      # not blocks/bias.spice
+    assert "Xmvco" in bb.deck("tt")                 # the default is the schematic
+
+
+def test_a_missing_or_foreign_block_is_refused(tmp_path):
+    with pytest.raises(bb.BenchError):
+        bb.deck("tt", block=tmp_path / "none.spice")
+    foreign = tmp_path / "cp.spice"
+    foreign.write_text(".subckt biasx vdd vss\n.ends biasx\n")
+    with pytest.raises(bb.BenchError):
+        bb.deck("tt", block=foreign)

@@ -1,7 +1,10 @@
 """layout/dcc.py and layout/plot.py: each drawn cell's name, port labels and grid; the
-script's refusal of an unknown cell; the plot's refusal of a missing or foreign GDS."""
+script's refusal of an unknown cell; the plot's refusal of a missing or foreign GDS; the
+bias block's matched groups (every sink's units about one centre) and the signoff
+configurations' layout keys."""
 import importlib.util
 import re
+import tomllib
 from pathlib import Path
 
 import gdstk
@@ -20,7 +23,7 @@ def load(name):
 
 dcc = load("dcc")
 plot = load("plot")
-DRAWN = ("dcc_pair", "dcc_comparator", "dcc_driver", "dcc_detector")
+DRAWN = ("dcc_pair", "dcc_comparator", "dcc_driver", "dcc_detector", "bias")
 
 
 def ports(cell):
@@ -44,6 +47,40 @@ def drawn():
 
 def test_every_corrector_cell_is_drawn():
     assert set(dcc.CELLS) == set(DRAWN)
+    assert set(plot.CELLS) == set(DRAWN)
+    make = (ROOT / "Makefile").read_text()
+    assert re.search(r"^LAYOUT_CELLS := (.*)$", make, re.M)[1].split() == list(DRAWN)
+
+
+def units(text):
+    """How many units of two fingers each sink of blocks/bias.spice has (nf / 2)."""
+    found = {}
+    for unit in ("mr", "cp", "vco", "cml", "dcc", "cmp", "det"):
+        card = re.search(rf"^x{'' if unit == 'mr' else 'm'}{unit}\s.*\bnf=(\d+)", text, re.M | re.I)
+        assert card, f"blocks/bias.spice has no sink {unit} with nf"
+        found[unit] = int(card[1]) // 2
+    return found
+
+
+def test_the_bias_sink_row_holds_each_sink_about_one_centre():
+    row = dcc.BIAS_UNITS
+    counts = {dev: row.count(dev) for dev in set(row)}
+    assert counts == units((ROOT / "blocks" / "bias.spice").read_text())
+    assert row == row[::-1]                          # mirror-symmetric: one centroid
+    assert row[len(row) // 2 - 1:len(row) // 2 + 1] == ["mr", "mr"]   # the diode at the centre
+
+
+def test_the_sink_count_check_sees_a_wrong_finger_count():
+    text = (ROOT / "blocks" / "bias.spice").read_text().replace("w=40 l=4 nf=8", "w=40 l=4 nf=4", 1)
+    assert units(text) != {dev: dcc.BIAS_UNITS.count(dev) for dev in set(dcc.BIAS_UNITS)}
+
+
+def test_the_bias_is_simulated_drawn_in_both_configurations():
+    for name in ("athalf", "athalf_dcc"):
+        conf = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+        keys = {c["name"]: c.get("layout") for c in conf.get("cell", [])}
+        default = conf["library"].get("layout", "")
+        assert keys.get("bias", default).format(cell="bias") == "build/gds/bias.gds", name
 
 
 @pytest.mark.parametrize("name", DRAWN)

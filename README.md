@@ -10,9 +10,9 @@ ngspice (doc/tables/). The logic (start-up sequencer, band search, lock
 detection, registers) is SystemVerilog in rtl/; the behavioural model of the
 loop runs in ngspice with that logic through d_cosim, and a jitter budget
 estimates random jitter from .noise and the oscillator's impulse sensitivity.
-The corrector's four cells are drawn by one gdstk script (layout/dcc.py),
-checked by DRC, LVS and extraction, and every bench simulates their
-extracted netlists.
+The corrector's four cells and the bias block are drawn by one gdstk script
+(layout/dcc.py), checked by DRC, LVS and extraction, and every bench
+simulates their extracted netlists.
 
 ```
 ref 200M ─► pfd ─► cp ─► lf ─► vctrl ─► vco + bank + coil ══► div2_cml ══► cml2cmos ─► div2_tspc ─► div3_cmos ─► fb 200M ─► pfd
