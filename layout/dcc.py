@@ -1421,7 +1421,8 @@ def dcc_detector(lib):
 #     xmvco (20), placed mirror-symmetric about the row's centre (every device's centroid on
 #     it), the 20 uA ports spread along the row between the xmvco units. Sources (the odd
 #     strips) go down to the ring; each port's drains reach one m2 track over the diffusion,
-#     which runs to the right side, where the port is labelled.
+#     which runs to the right side, where the port is labelled; a vss shield (m2, on the
+#     source strips) runs between each two tracks.
 #   a p+ tap strip (vss) across the cell from one side of the ring to the other.
 #   N band (nfets, tops aligned, straps on top): the enable and start-up devices (xmen2,
 #     xmen1, xmin, xmse + xmsu, xmsd), the core xm2 | xm1 | xm2 (units of W 8 L 4: two xm2
@@ -1464,7 +1465,16 @@ def bias(lib):
     for k in range(0, nfs + 1):                   # sources and the dummies' strips: vss
         if k % 2 == 1 or k in (0, nfs):
             extend(c, [sts[k]], TAP_W - 0.1, sts[k][3])
-    y_tr = {p: snap(yS + 0.6 + i * 0.75) for i, p in enumerate(BIAS_PORTS)}
+    # port tracks (m2, 0.32) over the diffusion with a vss shield (m2, 0.26, a via1 on every
+    # source strip) between each two: no port couples to the next one but through the shield
+    y_tr = {p: snap(yS + 0.30 + i * 0.88) for i, p in enumerate(BIAS_PORTS)}
+    for i in range(len(BIAS_PORTS) - 1):
+        ysh = snap(yS + 0.74 + i * 0.88)
+        src = [sts[k] for k in range(1, nfs, 2)]
+        box(c, "m2", snap(src[0][0] - 0.1), snap(ysh - 0.13), snap(src[-1][2] + 0.1), snap(ysh + 0.13))
+        for r in src:
+            cuts(c, "via1", (r[0], snap(ysh - 0.13), r[2], snap(ysh + 0.13)), VIA1, VIA1_S,
+                 VIA1_M1_ENC, VIA1_M1_ENC)
     drains = {}
     for u, dev in enumerate(BIAS_UNITS):
         drains.setdefault(dev, []).append(sts[2 + 2 * u])
