@@ -121,19 +121,22 @@
 *   - The wire-load estimates (Ccw_*) are gone: the block is drawn, and the benches simulate
 *     its extraction, which carries the wiring. The Figures above were measured with them
 *     (15 fF on vdd, 30 fF on ng, 2 to 4 fF on the other nets).
-*   Extracted (signoff extract signoff/athalf_dcc.toml bias: 115 devices, 515.9 fF of wiring,
-*   171 fF of it ng to vss; 9441 um2), against this file as it stands, both run by
-*   python3 -m athalf.biasbench CORNER [--block build/extracted/bias.spice], the layout and
-*   this file at commit d2c3256, no mismatch:
+*   Extracted (signoff extract signoff/athalf_dcc.toml bias: 115 devices, 788.6 fF of wiring,
+*   194 fF of it ng to vss and 49 to 92 fF each port to vss, no more than 1.5 fF between two
+*   ports; 9441 um2), against this file as it stands, both run by
+*   python3 -m athalf.biasbench CORNER [--block build/extracted/bias.spice], the layout at
+*   commit 730916f, this file's devices as there, no mismatch:
 *                                tt              ss_hot          ff_cold
 *                                schem.  extr.   schem.  extr.   schem.  extr.
 *   20 uA ports, diode load, uA  19.54   19.54   20.18   20.07   19.77   19.93
 *   ib_vco, diode load, uA       97.68   97.68   101.0   100.4   98.70   99.63
 *   20 uA ports held 0.6 V, uA   19.94   19.94   20.74   20.62   20.11   20.28
+*   ib_vco held 0.6 V, uA        99.70   99.70   103.8   103.1   100.4   101.4
 *   rout 20 uA ports, MOhm       1.096   1.095   1.298   1.301   0.898   0.893
 *   own supply current, uA       30.06   30.06   31.17   31.03   30.43   30.63
-*   start-up, us                 1.229   1.267   1.267   1.309   1.185   1.219
+*   start-up, us                 1.229   1.269   1.267   1.309   1.185   1.219
 *   enable, us                   0.484   0.506   0.536   0.564   0.443   0.457
+*   (the five 20 uA ports equal to four digits in each run.)
 *   The currents move at ss_hot and ff_cold only because the kit's corner shift of the
 *   threshold (delvto in sky130_fd_pr__nfet_01v8) scales with a device's total w, and the
 *   extraction gives one device a finger: this file with every multi-finger device written
