@@ -1,4 +1,5 @@
-"""Athalf's drawn corrector cells (dcc_driver, dcc_comparator, dcc_pair, dcc_detector) in gdstk.
+"""Athalf's drawn cells in gdstk: the corrector's (dcc_driver, dcc_comparator, dcc_pair,
+dcc_detector) and the bias block (bias).
 
     python3 layout/dcc.py [CELL ...]      default: every cell; writes build/gds/CELL.gds
 
