@@ -1443,6 +1443,16 @@ BIAS_UNITS = BIAS_HALF[::-1] + BIAS_HALF        # left to right; mr at the centr
 BIAS_PORTS = ["cp", "vco", "cml", "dcc", "cmp", "det"]
 
 
+def risers_apart(risers):
+    """Raises ValueError when two m2 risers (net, x, y0, y1) of different nets, 0.26 wide
+    with via pads 0.16 past their ends, come closer than m2.2 (0.14 um): x centres under
+    0.40 um apart where their y ranges come within 0.47 um of each other."""
+    for i, (na, xa, a0, a1) in enumerate(risers):
+        for nb, xb, b0, b1 in risers[i + 1:]:
+            if na != nb and abs(xa - xb) < 0.40 - 1e-6 and a0 < b1 + 0.47 and b0 < a1 + 0.47:
+                raise ValueError(f"bias: risers {na} at x {xa} and {nb} at x {xb} collide")
+
+
 def bias(lib):
     c = lib.new_cell("bias")
     risers = []                                   # (net, x, y0, y1): m2 risers, checked below
@@ -1650,10 +1660,7 @@ def bias(lib):
         track[net] = _hw(c, "m1", ty, xs[0] - 0.16, xs[-1] + 0.16)
         for xx in xs:
             _v1(c, xx, ty, horiz=True)
-    for i, (na, xa, a0, a1) in enumerate(risers):
-        for nb, xb, b0, b1 in risers[i + 1:]:
-            if na != nb and abs(xa - xb) < 0.40 - 1e-6 and a0 < b1 + 0.47 and b0 < a1 + 0.47:
-                raise ValueError(f"bias: risers {na} at x {xa} and {nb} at x {xb} collide")
+    risers_apart(risers)
     y_ring = snap(nw[3] + NW_S_NDIFF + TAP_W)
     outer, inner = guard_ring(c, (0.0, 0.0, ring_x1, y_ring), "p")
     label(c, "vss", (outer[0], outer[1], outer[2], inner[1]), "m1")

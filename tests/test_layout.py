@@ -128,3 +128,17 @@ def test_the_plot_refuses_a_missing_or_foreign_gds(tmp_path):
         plot.polygons(one_box_gds(tmp_path / "bare.gds", "dcc_pair", (235, 4)), "dcc_pair")
     found = plot.polygons(one_box_gds(tmp_path / "m1.gds", "dcc_pair", (68, 20)), "dcc_pair")
     assert list(found) == [(68, 20)] and len(found[(68, 20)]) == 1
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_risers_of_two_nets_too_close_are_refused(flip):
+    # an nfet riser up to a track and a pfet riser down to the next track (0.45 um above)
+    # on one x: their via pads end 0.13 um apart, under m2.2
+    pair = [("enb", 8.255, 16.0, 16.87), ("en", 8.255, 17.32, 19.0)]
+    with pytest.raises(ValueError):
+        dcc.risers_apart(pair[::-1] if flip else pair)
+    far = [("enb", 8.255, 16.0, 16.87), ("en", 8.655, 17.32, 19.0)]       # 0.40 apart in x
+    dcc.risers_apart(far[::-1] if flip else far)
+    dcc.risers_apart([("ng", 8.255, 16.0, 17.0), ("ng", 8.3, 16.5, 18.0)])  # one net: no check
+    above = [("enb", 8.255, 16.0, 16.87), ("en", 8.255, 17.35, 19.0)]     # 0.48 apart in y
+    dcc.risers_apart(above[::-1] if flip else above)
