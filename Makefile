@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/athalf.toml
 
-.PHONY: all deps build models rtl layout layout-plot test loop vco dcc model ends budget logic reset behaviour tables plots corners characterise flow acquire spur-package signoff clean
+.PHONY: all deps build models rtl layout layout-plot test loop vco dcc model ends budget logic reset behaviour tables plots corners characterise flow acquire spur-package duty-seeds signoff clean
 
 all: build
 
@@ -118,6 +118,13 @@ acquire: deps build
 # doc/package_spur.md (generated, committed), failures too. One ngspice at a time.
 spur-package: deps build
 	$(PYTHON) -m athalf.spurpackage
+
+# Outside CI: the duty row over 30 mismatch seeds at each corner (signoff/athalf_dcc.toml's dcc
+# bench on the extracted corrector, four samples side by side, one ngspice each; about an hour
+# on four cores); writes doc/duty-seeds.md (generated, committed): the worst, the counts over
+# 1 % and 0.5 %, and the sigma at each corner (athalf/dutyseeds.py), failures too.
+duty-seeds: deps build
+	$(PYTHON) -m athalf.dutyseeds run --samples 30 -j 4
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

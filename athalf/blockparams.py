@@ -211,7 +211,7 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate, optimize
 
-from . import corners, divbench, fits, ngspice, pumpbench, waves
+from . import corners, divbench, fits, ngspice, pumpbench, vcobench, waves
 from . import search as searchrule
 
 ROOT = corners.ROOT
@@ -614,11 +614,56 @@ def _template(name, **marks):
     return re.sub(r"@(\w+)@", lambda m: str(marks[m[1]]), text)
 
 
-def _vco_deck(points, tag, header, netlist, vdd, step=None):
+START_CODE = 15     # the operating points' guess: band code 15's solution (vco_start)
+_STARTS = {}        # vco_start's guesses in this process, by (header, netlist, vdd, level)
+
+
+def vco_start(folder, header, netlist, vdd, levels, code=START_CODE):
+    """.nodeset lines {level: text} of benches/model_vco.sp's own nets at its operating
+    point with band CODE and vctrl at each of LEVELS (V): one ngspice run, an `op` a level,
+    its errors let pass (strict=False: only a guess; the decks that make figures start from
+    it and must be clean), read as athalf.vcobench.start_points reads its own
+    (vcobench.nodesets). Each level is solved once in a process (_STARTS).
+
+    Why: from the deck's own guess every operating point fails plain Newton and falls back
+    to source stepping (doc/failures/model-vco-op-cosh-overflow.md), one of whose iterates
+    can put a varactor's charge out of range for cosh: with the bias block drawn and
+    extracted, the table's 1.30 V point at tt printed "950.988 out of range for cosh"
+    (`signoff sim signoff/athalf.toml model ends --corner tt`), which voids the run. From
+    code 15's solution at the point's own vctrl every code converges in a few Newton
+    iterations (vcobench.start_points' docstring)."""
+    new = [v for v in dict.fromkeys(levels) if (header, netlist, vdd, v) not in _STARTS]
+    if new:
+        lines = []
+        for k, level in enumerate(new):
+            lines += [f"alter vb{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
+            lines += [f"alter @vset[pwl] = [ 0 {level} 1 {level} 2 {level} ]", "op",
+                      f"echo vcobench start {k}", "print all", "destroy all"]
+        lines.append(f"echo vcobench start {len(new)}")
+        coil = (ROOT / "models" / "coil.spice").read_text()
+        text = _template("model_vco.sp", HEADER=header, NETLIST=netlist, COIL=coil, VDD=vdd,
+                         RSET=f"{R_SET:g}", CONTROL="\n".join(lines))
+        _, log = ngspice.run(text, folder, "start", strict=False)
+        found = vcobench.nodesets(log, new, vcobench.instances("\n".join([netlist, text])))
+        _STARTS.update({(header, netlist, vdd, v): found[v] for v in new})
+    return {v: _STARTS[(header, netlist, vdd, v)] for v in levels}
+
+
+def _with_start(deck, start):
+    """DECK (benches/model_vco.sp filled) with its one .nodeset line replaced by START."""
+    deck, n = re.subn(r"(?im)^\.nodeset\b.*$", lambda m: start, deck)
+    if n != 1:
+        raise BlockParamError(f"benches/model_vco.sp has {n} .nodeset lines, not 1")
+    return deck
+
+
+def _vco_deck(points, tag, header, netlist, vdd, step=None, guess=None, index=None):
     """benches/model_vco.sp with one transient a (code, vctrl) point; STEP = (t, dv) makes
-    the vctrl source step by dv at t in every point."""
+    the vctrl source step by dv at t in every point; GUESS (a .nodeset line, vco_start) in
+    place of the deck's own guess; INDEX the points' numbers in their data files' names
+    ({tag}_{k}.dat; default 0, 1, ...)."""
     ctrl = []
-    for k, (code, v) in enumerate(points):
+    for k, (code, v) in zip(index or range(len(points)), points):
         for bit in range(4):
             ctrl.append(f"alter vb{bit} dc = {vdd if (code >> bit) & 1 else 0}")
         if step:
@@ -640,8 +685,9 @@ def _vco_deck(points, tag, header, netlist, vdd, step=None):
     # kvco_hz_per_v moved 0.7 % at tt)
     rset = f"{R_SET:g}" if step else (
         f"r = {{{R_START:g} + {R_SET - R_START:g} * min(1, max(0, (time - {T_START:g}) / 200p))}}")
-    return _template("model_vco.sp", HEADER=header, NETLIST=netlist, COIL=coil, VDD=vdd,
+    deck = _template("model_vco.sp", HEADER=header, NETLIST=netlist, COIL=coil, VDD=vdd,
                      RSET=rset, CONTROL="\n".join(ctrl))
+    return _with_start(deck, guess) if guess else deck
 
 
 def _vco_point(path, aim=None):
@@ -666,9 +712,16 @@ def run_vco_table(folder, header, netlist, vdd, codes, vpoints=VCTRL_POINTS, tag
 
 
 def run_vco_points(folder, header, netlist, vdd, points, tag):
-    """The oscillator table's deck at the (code, vctrl) POINTS, one transient each:
+    """The oscillator table's decks at the (code, vctrl) POINTS, one transient each, one deck
+    a vctrl level, each from its level's operating-point guess (vco_start):
     {(code, v): (frequency, mean vctrl)}."""
-    ngspice.run(_vco_deck(points, tag, header, netlist, vdd), folder, tag)
+    levels = list(dict.fromkeys(v for _, v in points))
+    starts = vco_start(folder, header, netlist, vdd, levels)
+    for j, level in enumerate(levels):
+        index = [k for k, (_, v) in enumerate(points) if v == level]
+        name = tag if len(levels) == 1 else f"{tag}_v{j}"
+        ngspice.run(_vco_deck([points[k] for k in index], tag, header, netlist, vdd, guess=starts[level],
+                              index=index), folder, name)
     return {(c, v): _vco_point(Path(folder) / f"{tag}_{k}.dat", v) for k, (c, v) in enumerate(points)}
 
 
@@ -803,7 +856,8 @@ def at_points(means, freqs, points=VCTRL_POINTS):
 
 def run_vco_lock(folder, header, netlist, vdd, band, v_lock):
     v0 = v_lock - LOCK_DV / 2
-    ngspice.run(_vco_deck([(band, v0)], "lock", header, netlist, vdd, (LOCK_T_STEP, LOCK_DV)),
+    start = vco_start(folder, header, netlist, vdd, [v0])[v0]
+    ngspice.run(_vco_deck([(band, v0)], "lock", header, netlist, vdd, (LOCK_T_STEP, LOCK_DV), guess=start),
                 folder, "lock")
     t, (vp, vn, vc, iv, ic) = ngspice.read_wrdata(Path(folder) / "lock_0.dat", 5)
     keep = np.concatenate([[True], np.diff(t) > 0])

@@ -1,4 +1,5 @@
 """Tests of athalf/blockparams.py's measurements on signals with known answers."""
+import re
 import math
 from pathlib import Path
 
@@ -900,3 +901,35 @@ def test_the_sampler_staircase_holds_zero_and_both_signs():
     assert side.min() == pytest.approx(bp.SAMPLER_INNER) and np.allclose(np.diff(side), bp.SAMPLER_STEP)
     assert np.allclose(-o[o < 0][::-1], side)                   # the same offsets on both sides
     assert np.all(np.diff(o) > 0)
+
+
+def test_a_points_guess_replaces_the_decks_own_nodeset_once():
+    deck = bp._vco_deck([(7, 0.40)], "x", "", "", 1.8, guess=".nodeset v(outp)=0.9")
+    assert _lines(deck, ".nodeset") == [".nodeset v(outp)=0.9"]
+    with pytest.raises(bp.BlockParamError, match="2 .nodeset"):
+        bp._with_start(deck + "\n.nodeset v(a)=1\n", ".nodeset v(b)=1")
+    # the data files keep the points' own numbers when a deck holds some of them
+    deck = bp._vco_deck([(7, 1.30)], "bands", "", "", 1.8, index=[1])
+    assert _lines(deck, "wrdata ") == ["wrdata bands_1.dat v(outp) v(outn) v(vctrl)"]
+
+
+def test_the_guess_is_solved_once_a_level_at_code_15(monkeypatch, tmp_path):
+    runs = []
+
+    def fake_run(text, folder, name, strict=True):
+        assert name == "start" and not strict
+        runs.append(text)
+        levels = [float(x) for x in re.findall(r"(?m)^alter @vset\[pwl\] = \[ 0 (\S+) ", text)]
+        assert re.findall(r"(?m)^alter vb(\d) dc = (\S+)$", text)[:4] == [(str(b), "1.8") for b in range(4)]
+        log = "".join(f"vcobench start {k}\n" + "".join(f"n{j} = {v + j * 1e-3}\n" for j in range(60))
+                      for k, v in enumerate(levels)) + f"vcobench start {len(levels)}\n"
+        return {}, log
+
+    monkeypatch.setattr(bp.ngspice, "run", fake_run)
+    monkeypatch.setattr(bp, "_STARTS", {})
+    first = bp.vco_start(tmp_path, "* hdr", "* cells", 1.8, [0.4, 1.3])
+    again = bp.vco_start(tmp_path, "* hdr", "* cells", 1.8, [1.3, 0.85])
+    assert len(runs) == 2 and "0.85" in runs[1] and "1.3 " not in runs[1]
+    assert first[1.3] == again[1.3] and "v(n0)=1.3" in first[1.3] and "v(n0)=0.4" in first[0.4]
+    other = bp.vco_start(tmp_path, "* another corner", "* cells", 1.8, [0.4])
+    assert len(runs) == 3 and other[0.4] == first[0.4]

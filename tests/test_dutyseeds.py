@@ -1,0 +1,54 @@
+"""athalf.dutyseeds: the duty row's summary over many seeds, on known-answer logs
+(tests/cases/dutyseeds: made-up figures with known statistics, not runs)."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+from athalf import dutyseeds as ds
+
+CASES = Path(__file__).parent / "cases" / "dutyseeds"
+
+
+def test_known_statistics_and_the_worst_in_either_place():
+    rows = ds.read(CASES, corners=("tt", "ss_hot"), samples=3)
+    tt, hot = ds.stats(rows["tt"]), ds.stats(rows["ss_hot"])
+    assert (tt["worst_pct"], tt["worst_sample"]) == (1.25, 2)          # the worst in the middle
+    assert (hot["worst_pct"], hot["worst_sample"]) == (2.0, 1)         # ... and first
+    assert (tt["over_limit"], tt["over_stretch"]) == (1, 2)
+    assert (hot["over_limit"], hot["over_stretch"]) == (1, 2)
+    assert tt["mean_50_pct"] == pytest.approx(-0.116667, abs=1e-6)   # signed: 48.75 counts below
+    assert tt["sigma_50_pct"] == pytest.approx(0.992892, abs=1e-6)    # n - 1
+    text = ds.document({"tt": tt}, "cmd")
+    assert "| tt | 3 | 1.250 | 2 | 1 | 2 | -0.117 | 0.993 |" in text and "generated" in text
+
+
+def test_a_missing_sample_a_void_run_and_a_garbled_figure_fail(tmp_path):
+    with pytest.raises(ds.DutySeedsError, match="missing"):
+        ds.read(CASES, corners=("tt",), samples=4)
+    folder = tmp_path / "runs"
+    shutil.copytree(CASES, folder)
+    log = folder / "spec" / "dcc" / "tt_sample_3" / "command.log"
+    text = log.read_text()
+    log.write_text(text + "Error: bench dcc: a crash\n")
+    with pytest.raises(ds.DutySeedsError, match="Error"):
+        ds.read(folder, corners=("tt",), samples=3)
+    log.write_text(text.replace("duty_error_pct = 0.700", "duty_error_pct = nan"))
+    with pytest.raises(ds.DutySeedsError, match="no number"):
+        ds.read(folder, corners=("tt",), samples=3)
+    log.write_text(text.replace("duty_error_pct = 0.700\n", ""))
+    with pytest.raises(ds.DutySeedsError, match="0 lines"):
+        ds.read(folder, corners=("tt",), samples=3)
+
+
+def test_one_sample_gives_no_sigma():
+    with pytest.raises(ds.DutySeedsError, match="sigma"):
+        ds.stats([(1, 0.5, 0.5)])
+
+
+def test_the_summary_writes_its_generated_table(tmp_path):
+    ds_read = ds.read(CASES, corners=("tt", "ss_hot"), samples=3)
+    doc = tmp_path / "d.md"
+    doc.write_text(ds.document({c: ds.stats(r) for c, r in ds_read.items()}, "a known-answer case"))
+    text = doc.read_text()
+    assert text.count("\n| ") == 3 and "| ss_hot | 3 | 2.000 | 1 |" in text
