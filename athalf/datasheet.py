@@ -32,11 +32,11 @@ DATASHEET = ROOT / "doc" / "datasheet.md"
 # Where each bench's figures come from, in the specification's words (section "Check": every
 # figure says whether it comes from the model, the schematic or an extracted layout).
 SOURCE = {
-    "vco": "transistors (schematic; the corrector cells on the tank extracted)",
-    "loop": "transistors (schematic; corrector extracted)",
+    "vco": "transistors (schematic; the bias and the corrector cells on the tank extracted)",
+    "loop": "transistors (schematic; bias and corrector extracted)",
     "model": "model (parameters from the transistor blocks)",
     "budget": "budget estimate (.noise and ISF)",
-    "dcc": "transistors (corrector extracted)",
+    "dcc": "transistors (corrector and bias extracted)",
     "logic": "logic around the model",
     "reset": "logic (Icarus)",
     "flow": "routed layout (OpenROAD flow)",

@@ -11,12 +11,13 @@ import sys
 from .corners import ROOT
 
 CONFIGS = {
-    "athalf": "Each figure is from transistors (schematic, with the corrector's four cells "
-              "extracted from their layout) unless its row says model or budget; misses are "
+    "athalf": "Each figure is from transistors (schematic, with the bias block and the "
+              "corrector's four cells extracted from their layout) unless its row says model or "
+              "budget; misses are "
               "shown as misses. A row that is not measured waits for a part not built yet, "
               "and signoff/pending lists it.",
-    "athalf_dcc": "The drawn corrector alone: its four cells extracted from layout/dcc.py's "
-                  "GDS, the bias block schematic.",
+    "athalf_dcc": "The drawn corrector alone: its four cells and the bias block extracted "
+                  "from layout/dcc.py's GDS.",
 }
 
 

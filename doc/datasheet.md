@@ -9,7 +9,7 @@ and holds the registers.
 
 Every figure below names the run that made it and where it comes from: the transistor
 schematic (hand-written SPICE on the kit's sky130_fd_pr devices, with estimated wire loads;
-the corrector's four cells extracted from their drawn layout), the behavioural model (its
+the bias block and the corrector's four cells extracted from their drawn layout), the behavioural model (its
 parameters measured on those transistor blocks at the same corner in the same run), the
 jitter budget (an estimate from `.noise` and the oscillator's impulse sensitivity: ngspice has
 no periodic noise analysis and its devices are silent in a transient), or the logic's routed
