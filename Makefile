@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/athalf.toml
 
-.PHONY: all deps build models rtl layout layout-plot test loop vco dcc model budget logic reset behaviour tables plots corners characterise flow acquire spur-package signoff clean
+.PHONY: all deps build models rtl layout layout-plot test loop vco dcc dcc-loop model budget logic reset behaviour tables plots corners characterise flow acquire spur-package signoff clean
 
 all: build
 
@@ -63,6 +63,12 @@ vco:
 
 dcc:
 	$(SIGNOFF) sim $(CONFIG) dcc --corner tt
+
+# Outside CI: the corrector's ripple-filter pole and loop crossover (athalf/dccloopbench.py:
+# dcc.filter_pole_mhz, dcc.loop_crossover_mhz) at the three corners, one after the other, on
+# the cells' schematics (blocks/*.spice).
+dcc-loop: deps
+	for c in tt ss_hot ff_cold; do SIGNOFF_CORNER=$$c $(PYTHON) -m athalf.bench dccloop || exit 1; done
 
 model budget logic reset: deps build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt

@@ -12,6 +12,7 @@ import tempfile
 from pathlib import Path
 
 BENCHES = {"vco": "athalf.vcobench", "loop": "athalf.loopbench", "dcc": "athalf.dccbench",
+           "dccloop": "athalf.dccloopbench",
            "model": "athalf.modelbench", "budget": "athalf.budget", "logic": "athalf.logicbench",
            "reset": "athalf.resetbench", "flow": "athalf.flowbench"}
 

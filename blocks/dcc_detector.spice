@@ -92,7 +92,9 @@
 *     C --samples 0) the corrected duty at 42.5 to 60 % lay within 50.82 to 50.96 % at
 *     ss_hot, 49.58 to 49.90 % at tt and 49.25 to 49.73 % at ff_cold, ripple 0.01 to 0.02 %
 *     at tt and ff_cold; at ss_hot the 40 % point still swung (57.1 %, ripple 14 %).
-*   XRfa/XRfb res_high_po W 0.69 L 8: about 4.3 kOhm (325 Ohm/sq x 8.25 / 0.69 + head) at tt.
+*   XRfa/XRfb res_high_po W 0.69 L 4: about 2.4 kOhm (325 Ohm/sq x 4.25 / 0.69 + head) at tt,
+*     for a pole at least ten times the loop's crossover at every corner (see Loop: with
+*     L 8, 4.3 kOhm, it was 9.2 times at ff_hot and 10.4 times at ss_hot).
 *   XCfa/XCfb cap_mim_m3_1 4.3 x 4.3 um: 40 fF, plus dcc_pair's trim gate (24.8 fF, op at tt)
 *     and about 7 fF of wire and transmission gate: about 72 fF a side.
 *   Transmission gates XMtgn1 W 2 / XMtgp1 W 4, XMtgn2 W 1 / XMtgp2 W 2; XMien/XMiep minimum.
@@ -111,12 +113,26 @@
 *   Loop: a first-order loop in duty, omega_u = G_det x k = 0.64e6 V/s/% x 250 %/V =
 *     1.6e8 rad/s, f_u about 25 MHz; measured time constant 5.6 to 6.8 ns at tt (f_u 23 to
 *     28 MHz), 3.0 to 3.5 ns at ff_cold (46 to 53 MHz), 9 ns at ss_hot (18 MHz).
-*   Ripple filter pole: 1 / (2 pi x 4.3 kOhm x 72 fF) = 514 MHz at tt, 18 x f_u; at ff_cold
-*     (res and cap low) about 650 MHz against 53 MHz, 12 x f_u. This pole is a hand estimate
-*     from the kit's resistor formula, the MIM area and the operating-point gate capacitance,
-*     not an AC run. It passes about 1/4.7 of the pump's 2.4 GHz ripple (about 20 mV p-p on
-*     a - b) to errp/errn; that ripple is periodic with the clock, so it shifts the loop's
-*     operating point, not the measured duty.
+*   Ripple filter pole and loop crossover, measured (schematic; python3 -m athalf.dccloopbench
+*     with SIGNOFF_CORNER set, the corner's own header and blocks/*.spice, on branch det from
+*     ddb5579: the pole from an .ac of v(errn)/v(a) and v(errp)/v(b) at the chain's operating
+*     point with the trim pair's gates as the real load, the lower side; the crossover
+*     1/(2 pi tau) from the closed loop's step response, input 40 -> 41, 50 -> 51 and
+*     59 -> 60 %, the highest; ss_cold and ff_hot as athalf/extracorners.py defines them, sf
+*     and fs at 1.8 V, 27 C, typical res and cap), pole MHz / crossover MHz / ratio:
+*       corner    L 4 (this file)          L 8 (before)
+*       tt         893.3 / 24.30 / 36.8     502.6 / 24.78 / 20.3
+*       ss_hot     581.1 / 30.49 / 19.1     326.1 / 31.43 / 10.4
+*       ff_cold   1200.9 / 24.25 / 49.5     677.8 / 24.67 / 27.5
+*       ss_cold    706.9 / 27.20 / 26.0     410.8 / 27.26 / 15.1
+*       ff_hot     729.0 / 43.57 / 16.7     413.0 / 44.81 /  9.2
+*       sf         879.8 / 23.66 / 37.2     495.6 / 24.15 / 20.5
+*       fs         915.4 / 24.41 / 37.5     514.3 / 24.95 / 20.6
+*     The corrected duty moved by at most 0.1 % at every corner and input (40 to 60 %) from
+*     L 8 to L 4 (bench dcc --row, no mismatch). L 2.5 (about 1.7 kOhm) was tried too: at fs
+*     the corrected duty then swung 3.5 % cycle to cycle (settle_pct 5.5 %) where L 8 and L 4
+*     gave 0.024 %, so the filter keeps the margin of L 4. The extracted detector's pole is
+*     lower (the drawn wiring on a, b, errp and errn): the drawn cell needs the same run.
 *   DC gain: finite; the switched tail capacitance (above) and the loads' residual
 *     conductance make the corrected duty move by about 0.02 to 0.03 % per % of input duty.
 *
@@ -238,8 +254,8 @@ XMtgn2 errp enb errn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 XMtgp2 errp en errn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCd1 a b sky130_fd_pr__cap_mim_m3_1 w=10.6 l=22.665
 XCd2 b a sky130_fd_pr__cap_mim_m3_1 w=10.6 l=22.665
-XRfa a errn vss sky130_fd_pr__res_high_po w=0.69 l=8.0
-XRfb b errp vss sky130_fd_pr__res_high_po w=0.69 l=8.0
+XRfa a errn vss sky130_fd_pr__res_high_po w=0.69 l=4
+XRfb b errp vss sky130_fd_pr__res_high_po w=0.69 l=4
 XCfa errn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 XCfb errp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 .ends dcc_detector
