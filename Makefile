@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/athalf.toml
 
-.PHONY: all deps build models rtl layout layout-plot test loop vco dcc dcc-loop model budget logic reset behaviour tables plots corners characterise flow acquire spur-package signoff clean
+.PHONY: all deps build models rtl layout layout-plot test loop vco dcc dcc-loop dcc-sigma model budget logic reset behaviour tables plots corners characterise flow acquire spur-package signoff clean
 
 all: build
 
@@ -69,6 +69,11 @@ dcc:
 # the cells' schematics (blocks/*.spice).
 dcc-loop: deps
 	for c in tt ss_hot ff_cold; do SIGNOFF_CORNER=$$c $(PYTHON) -m athalf.bench dccloop || exit 1; done
+
+# Outside CI: sigma of the corrected duty from the detector's devices at tt (athalf/dccsigma.py:
+# each MOSFET's open-loop sensitivity times the kit's own sigma(Vt) for its size).
+dcc-sigma: deps
+	$(PYTHON) -m athalf.dccsigma
 
 model budget logic reset: deps build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt

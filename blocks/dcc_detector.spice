@@ -113,9 +113,9 @@
 *   Loop: a first-order loop in duty, omega_u = G_det x k = 0.64e6 V/s/% x 250 %/V =
 *     1.6e8 rad/s, f_u about 25 MHz; measured time constant 5.6 to 6.8 ns at tt (f_u 23 to
 *     28 MHz), 3.0 to 3.5 ns at ff_cold (46 to 53 MHz), 9 ns at ss_hot (18 MHz).
-*   Ripple filter pole and loop crossover, measured (schematic; python3 -m athalf.dccloopbench
-*     with SIGNOFF_CORNER set, the corner's own header and blocks/*.spice, on branch det from
-*     ddb5579: the pole from an .ac of v(errn)/v(a) and v(errp)/v(b) at the chain's operating
+*   Ripple filter pole and loop crossover, measured (schematic; python3 -m athalf.bench dccloop
+*     with SIGNOFF_CORNER set, the corner's own header and blocks/*.spice, from ddb5579 with
+*     this change: the pole from an .ac of v(errn)/v(a) and v(errp)/v(b) at the chain's operating
 *     point with the trim pair's gates as the real load, the lower side; the crossover
 *     1/(2 pi tau) from the closed loop's step response, input 40 -> 41, 50 -> 51 and
 *     59 -> 60 %, the highest; ss_cold and ff_hot as athalf/extracorners.py defines them, sf
@@ -152,7 +152,15 @@
 *   generator's per-phase offset became a 1.2 to 7 % peak-to-peak duty ripple: not adopted,
 *   see doc/failures/dcc-mismatch-attempt-3.md.
 *
+* Sigma (python3 -m athalf.dccsigma at tt, schematic, this file: each MOSFET's open-loop
+*   sensitivity times the kit's sigma(Vt) for its size from 40 instances): 0.678 % of duty;
+*   XMswa/XMswb 55 % of the variance, XMkbn 11 %, XMisn 7 %, XMian 7 %, XMsa/XMsb 3.4 %
+*   (doc/failures/dcc-mismatch-attempt-4.md).
+*
 * Layout (layout/dcc.py, cell dcc_detector, written to build/gds/dcc_detector.gds)
+*   Not yet redrawn for XRfa/XRfb L 4: the drawn resistors are L 8, so this schematic and the
+*   drawn cell differ there (LVS does not match until layout/dcc.py draws L 4); the figures
+*   below are from the L 8 cell.
 *   One axis of symmetry, the a side on the left and the b side on the right; bottom to top:
 *   - the phase generator's pfets (n-well, vdd tap strip) and nfets (vss tap strip) in
 *     mirrored columns across one channel of met1 tracks: the sampler on the axis, then

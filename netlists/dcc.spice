@@ -28,7 +28,7 @@
 * Loop (numbers from dcc_detector's header): first-order loop in duty, detector gain
 *   0.64 mV/ns of (a - b) per % of duty, pair's duty shift about 0.25 % per mV of
 *   errp - errn, f_u about 25 MHz at tt (18 MHz ss_hot, about 50 MHz ff_cold); ripple pole
-*   16.7 to 49.5 x f_u over seven corners (dcc_detector's header, python3 -m athalf.dccloopbench).
+*   16.7 to 49.5 x f_u over seven corners (dcc_detector's header, python3 -m athalf.bench dccloop).
 *
 * Measured (schematic with wire loads; python3 -m athalf.bench dcc, one run per corner and
 * sample, 40 to 55 s each on one core; bias block real; tank 0.66 V / 1.03 V at tt,
