@@ -7,7 +7,8 @@ within ±1 % with no limit cycle at ss_cold, ff_hot, sf and fs; then at the ripp
 (at least ten times the loop's crossover at every corner); then at sigma. Outcome: the centre
 is not met (no detector tried here did better than the one on main at every corner); the
 filter's pole is now 16.7 to 49.5 times the crossover at seven corners (schematic); sigma has a
-design script and one figure at tt. Every figure below is from the schematics (transistors,
+design script: 0.678 % at tt as built, 0.495 % with the pump switches at four times the area,
+which moved the cold corners' centre the wrong way and was not adopted. Every figure below is from the schematics (transistors,
 blocks/*.spice, no extraction), without mismatch unless it says so.
 
 ## How the figures were made
@@ -209,7 +210,28 @@ The sigma(Vt) table the script printed (40 instances, tt_mm, seed 1): nfet W 0.4
 58.2 mV, W 0.84 L 0.15 21.2, W 1 L 0.15 21.5, W 1.08 L 0.15 19.6, W 2 L 0.15 13.6, W 0.9
 L 0.5 8.15, W 2 L 0.5 4.41; pfet W 0.84 L 0.15 14.2, W 1 11.8, W 2 9.27, W 2.16 8.29, W 3
 8.23, W 4 6.78, W 6 5.18 (L 0.15), W 8 L 0.25 3.42, W 16 L 0.25 2.26, W 40 L 0.25 1.55,
-W 16 L 4 0.77 mV. A first run left out the transmission gate's two devices (their gates sit
+W 16 L 4 0.77 mV.
+
+Two resizings were tried against it (not adopted):
+
+- **The pump switches at four times the area**, XMswa/XMswb W 0.84 L 0.15 -> W 1.68 L 0.3:
+  sigma(Vt) 21.2 -> 7.42 mV, their sensitivity up from 0.017 to 0.022 % per mV (the larger
+  gate slows the NAND edges that turn them), their terms 0.36 -> 0.16 %, and
+  `dcc.sigma_duty_pct` 0.678 -> 0.495 % at tt (the keeper XMkbn now the largest, 19 % of the
+  variance, then XMisn and XMian 13 % each). But the centre moved the wrong way at the cold
+  corners (closed loop, bench dcc --row, 40 / 45 / 50 / 55 / 60 %): tt 49.82 / 49.94 / 50.05
+  / 50.20 / 50.35, ss_hot 51.61 / 51.68 / 51.75 / 51.82 / 51.91, ff_cold 48.95 / 49.13 /
+  49.32 / 49.58 / 49.83, ss_cold 45.72 / 46.52 / 47.30 / 48.20 / 49.17, ff_hot 50.57 / 50.68
+  / 50.80 / 50.92 / 51.04, sf 48.65 / 48.79 / 48.98 / 49.19 / 49.41, fs 50.79 / 50.90 /
+  50.98 / 51.10 / 51.21 %: worst 4.28 % at ss_cold (2.56 % before) and a slope against input
+  of 3.5 % over 40 to 60 % there (1.6 % before): the switches' larger junctions on the tail
+  node add to the switched-capacitor conductance that sets the loop's DC gain.
+- **The keepers as well at four times the area** (XMkan/XMkbn W 0.42 L 0.15 -> W 0.84 L 0.3,
+  XMkap/XMkbp W 1 L 0.15 -> W 2 L 0.3, the same W/L): open loop the centre fell by about 1.5 %
+  at every corner and to 44.9 % at ss_cold (keepers alone: 48.81 / 49.45 / 48.62 / 45.34 % at
+  tt / ss_hot / ff_cold / ss_cold), so its sigma was not run to the end.
+
+A first run left out the transmission gate's two devices (their gates sit
 on the rails, and the script's first filter dropped every such device with the dummies): the
 filter now drops only devices whose drain and source are one net.
 
@@ -226,6 +248,9 @@ filter now drops only devices whose drain and source are one net.
   alone would hide the driver's own rise/fall difference from the loop, so the legs' crossings
   must be forced together), and chopping with such a complement.
 - Try 4's ss_cold failure and the L 2.5 filter's swing at fs were not traced.
+- Sigma: the next devices are the keeper XMkbn (W 0.42, 58 mV), the sampler's XMisn and the
+  NAND's XMian (W 2 L 0.15, 13.6 mV); each resizing moves the centre, so each needs the seven
+  corners as well as athalf/dccsigma.py.
 - Row 6 stays unmet; this note is the fourth recorded attempt's first half.
 
 Runs: from commit ddb5579 with the changes named here, 20 and 21 December 2026; the screen decks were built by a
