@@ -131,8 +131,11 @@
 *     The corrected duty moved by at most 0.1 % at every corner and input (40 to 60 %) from
 *     L 8 to L 4 (bench dcc --row, no mismatch). L 2.5 (about 1.7 kOhm) was tried too: at fs
 *     the corrected duty then swung 3.5 % cycle to cycle (settle_pct 5.5 %) where L 8 and L 4
-*     gave 0.024 %, so the filter keeps the margin of L 4. The extracted detector's pole is
-*     lower (the drawn wiring on a, b, errp and errn): the drawn cell needs the same run.
+*     gave 0.024 %, so the filter keeps the margin of L 4. The drawn corrector's loop is about
+*     three times faster: the same bench on the four extracted cells (L 8 as drawn) at ss_hot
+*     gave 301.4 / 88.6 MHz (3.4 times); with the extraction's resistors edited to L 4,
+*     537.1 / 84.5 (6.4 times), to L 2 10.9 times, L 4 with XCd twice as long 12.6 times
+*     (doc/failures/dcc-mismatch-attempt-4.md): the redraw needs one of the last two.
 *   DC gain: finite; the switched tail capacitance (above) and the loads' residual
 *     conductance make the corrected duty move by about 0.02 to 0.03 % per % of input duty.
 *

@@ -162,7 +162,22 @@ traced (L 2.5's step responses were not run). The drawn detector's pole will be 
 these (the drawn wiring on a, b, errp and errn adds to the filter's capacitance), so the
 drawn cell needs the same run.
 
-With L 4 (this branch's blocks/dcc_detector.spice), closed loop, schematic:
+**The drawn cells are another matter.** The same bench on the extracted corrector (`signoff
+extract signoff/athalf_dcc.toml` of the four drawn cells, the detector as drawn with L 8, the
+bias block's schematic; SIGNOFF_NETLIST set to them, SIGNOFF_CORNER=ss_hot) gave a pole of
+301.4 MHz and a crossover of 88.6 MHz: 3.4 times, the drawn loop three times faster than the
+schematic's (30.5 MHz). Editing the extracted netlist's two filter resistors (the drawn wiring
+kept) estimates a redraw: L 4 537.1 / 84.5 MHz, 6.4 times at ss_hot (672.0 / 48.9, 13.7 at
+ff_hot); L 2 895.5 / 82.2, 10.9 times at ss_hot; L 4 with XCd1/XCd2 twice as long (10.6 x
+45.33 um) 537.1 / 42.8, 12.6 at ss_hot (671.9 / 25.5, 26.4 at ff_hot). So L 4 alone does not
+give the drawn corrector ten times at ss_hot. Twice the XCd was tried on the schematic too
+(with L 4): the slower loop (about 14 ns at tt) no longer settled in the bench's schedule at
+the cold corners (ss_cold settle_pct 0.20, out_pct 47.03 / 48.23 / 48.11 % at 40 / 45 / 50 %,
+not monotonic; ff_cold 49.51 / 49.38 / 49.72 %), so the schematic keeps XCd, and the choice
+between a shorter resistor and a larger XCd is left to the redraw, with `python3 -m
+athalf.bench dccloop` on the extraction at all seven corners.
+
+With L 4 (this file's blocks/dcc_detector.spice), closed loop, schematic:
 
 | corner  | 40 %   | 45 %   | 50 %   | 55 %   | 60 %   | worst | ripple |
 |---------|--------|--------|--------|--------|--------|-------|--------|
