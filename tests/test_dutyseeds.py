@@ -11,8 +11,8 @@ CASES = Path(__file__).parent / "cases" / "dutyseeds"
 
 
 def test_known_statistics_and_the_worst_in_either_place():
-    rows = ds.read(CASES, corners=("tt", "ss_hot"), samples=3)
-    tt, hot = ds.stats(rows["tt"]), ds.stats(rows["ss_hot"])
+    found = ds.read(CASES, corners=("tt", "ss_hot"), samples=3)
+    tt, hot = ds.stats(*found["tt"]), ds.stats(*found["ss_hot"])
     assert (tt["worst_pct"], tt["worst_sample"]) == (1.25, 2)          # the worst in the middle
     assert (hot["worst_pct"], hot["worst_sample"]) == (2.0, 1)         # ... and first
     assert (tt["over_limit"], tt["over_stretch"]) == (1, 2)
@@ -20,19 +20,33 @@ def test_known_statistics_and_the_worst_in_either_place():
     assert tt["mean_50_pct"] == pytest.approx(-0.116667, abs=1e-6)   # signed: 48.75 counts below
     assert tt["sigma_50_pct"] == pytest.approx(0.992892, abs=1e-6)    # n - 1
     text = ds.document({"tt": tt}, "cmd")
-    assert "| tt | 3 | 1.250 | 2 | 1 | 2 | -0.117 | 0.993 |" in text and "generated" in text
+    assert "| tt | 3 | 0 | 1.250 | 2 | 1 | 2 | -0.117 | 0.993 |" in text and "generated" in text
+    assert "None." in text
 
 
-def test_a_missing_sample_a_void_run_and_a_garbled_figure_fail(tmp_path):
+def test_a_void_sample_counts_as_failed_over_both_limits_and_is_listed(tmp_path):
+    folder = tmp_path / "runs"
+    shutil.copytree(CASES, folder)
+    log = folder / "spec" / "dcc" / "tt_sample_1" / "command.log"
+    log.write_text("# phase: corrected point 60 % done\nError: bench dcc: WaveError: a crash\n")
+    doc = tmp_path / "d.md"
+    table, failures = ds.summary(folder, "a known-answer case", samples=3, doc=doc, corners=("tt", "ss_hot"))
+    tt = table["tt"]
+    assert tt["failed"] == [1] and tt["samples"] == 3
+    assert (tt["over_limit"], tt["over_stretch"]) == (2, 3)             # 1.25, 0.70 and the failed one
+    assert failures["tt"] == [(1, "Error: bench dcc: WaveError: a crash")] and failures["ss_hot"] == []
+    text = doc.read_text()
+    assert "- tt sample 1: Error: bench dcc: WaveError: a crash" in text
+    assert "| tt | 3 | 1 | 1.250 | 2 | 2 | 3 |" in text and "| ss_hot | 3 | 0 | 2.000 | 1 |" in text
+
+
+def test_a_missing_sample_or_a_garbled_figure_fails(tmp_path):
     with pytest.raises(ds.DutySeedsError, match="missing"):
         ds.read(CASES, corners=("tt",), samples=4)
     folder = tmp_path / "runs"
     shutil.copytree(CASES, folder)
     log = folder / "spec" / "dcc" / "tt_sample_3" / "command.log"
     text = log.read_text()
-    log.write_text(text + "Error: bench dcc: a crash\n")
-    with pytest.raises(ds.DutySeedsError, match="Error"):
-        ds.read(folder, corners=("tt",), samples=3)
     log.write_text(text.replace("duty_error_pct = 0.700", "duty_error_pct = nan"))
     with pytest.raises(ds.DutySeedsError, match="no number"):
         ds.read(folder, corners=("tt",), samples=3)
@@ -41,14 +55,6 @@ def test_a_missing_sample_a_void_run_and_a_garbled_figure_fail(tmp_path):
         ds.read(folder, corners=("tt",), samples=3)
 
 
-def test_one_sample_gives_no_sigma():
+def test_fewer_than_two_measured_samples_give_no_sigma():
     with pytest.raises(ds.DutySeedsError, match="sigma"):
-        ds.stats([(1, 0.5, 0.5)])
-
-
-def test_the_summary_writes_its_generated_table(tmp_path):
-    ds_read = ds.read(CASES, corners=("tt", "ss_hot"), samples=3)
-    doc = tmp_path / "d.md"
-    doc.write_text(ds.document({c: ds.stats(r) for c, r in ds_read.items()}, "a known-answer case"))
-    text = doc.read_text()
-    assert text.count("\n| ") == 3 and "| ss_hot | 3 | 2.000 | 1 |" in text
+        ds.stats([(1, 0.5, 0.5)], [(2, "Error: x")])
