@@ -251,8 +251,13 @@ figures. Outside CI, each writing a generated file that names its run: `make cha
 parked at tt, Kvco over vctrl, the pump's currents and mismatch over 0.1 to 1.7 V, the duty
 sweep uncorrected beside corrected; about 25 minutes on two cores), `make acquire`
 (doc/acquisition.md and doc/acquisition.png: the typical transistor loop from the park voltage
-to lock) and `make spur-package` (doc/package_spur.md: the reference spur with the supply
-through bond wires).
+to lock), `make spur-package` (doc/package_spur.md: the reference spur with the supply
+through bond wires) and `make duty-seeds` (doc/duty-seeds.md: the duty row over 30 mismatch
+seeds at each corner on the extracted corrector, failed samples listed; about 40 minutes on
+three cores). Outside CI and printing only: `make dcc-loop` (the corrector's ripple-filter
+pole and loop crossover at the three corners, on the cells' schematics) and `make dcc-sigma`
+(the corrected duty's sigma from each detector device's sensitivity and the kit's own
+mismatch, at tt).
 
 `bash .ci/run` installs what the project uses, builds, tests, prints
 signoff/pending and runs the whole sign-off.
