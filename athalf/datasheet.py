@@ -245,26 +245,21 @@ def rows_table(values, rows, logs):
 
 def band_table(logs):
     """The loop across its band, at each corner: the model bench's bandwidth and phase margin at
-    the lock point, the ends bench's at the band's vctrl ends, beside the fit to the
-    transistors' step. The ends bench takes the band that the logic's search picks on its own
-    table, the model bench the band its cold start ends on: a corner where they differ fails."""
+    the lock point and at the band's vctrl ends (both of the band its cold start ends on),
+    beside the fit to the transistors' step."""
     out = ["| Corner | Band | vctrl (V) | Kvco (MHz/V) | Bandwidth (MHz) | Phase margin (deg) | Where |",
            "|---|---|---|---|---|---|---|"]
     for c in CORNERS:
         band = figure(logs, "model", c, "op_band")
-        ends_band = figure(logs, "ends", c, "search_band")
-        if ends_band != band:
-            raise DatasheetError(f"at {c} the ends bench's band {ends_band:.0f} is not the model "
-                                 f"bench's {band:.0f}: the band's ends are of another band")
         out.append(f"| {c} | {band:.0f} | {figure(logs, 'model', c, 'op_vctrl_v'):.3f} | "
                    f"{figure(logs, 'model', c, 'op_kvco_mhz_per_v'):.1f} | "
                    f"{figure(logs, 'model', c, 'bandwidth_mhz'):.2f} | "
                    f"{figure(logs, 'model', c, 'phase_margin_deg'):.1f} | lock point (model) |")
         for tag, word in (("lo", "low"), ("hi", "high")):
-            out.append(f"| {c} | {band:.0f} | {figure(logs, 'ends', c, f'end_{tag}_vctrl_v'):.3f} | "
-                       f"{figure(logs, 'ends', c, f'end_{tag}_kvco_mhz_per_v'):.1f} | "
-                       f"{figure(logs, 'ends', c, f'end_{tag}_bandwidth_mhz'):.2f} | "
-                       f"{figure(logs, 'ends', c, f'end_{tag}_phase_margin_deg'):.1f} | "
+            out.append(f"| {c} | {band:.0f} | {figure(logs, 'model', c, f'end_{tag}_vctrl_v'):.3f} | "
+                       f"{figure(logs, 'model', c, f'end_{tag}_kvco_mhz_per_v'):.1f} | "
+                       f"{figure(logs, 'model', c, f'end_{tag}_bandwidth_mhz'):.2f} | "
+                       f"{figure(logs, 'model', c, f'end_{tag}_phase_margin_deg'):.1f} | "
                        f"band's {word} vctrl end for a lock (model) |")
         out.append(f"| {c} | {figure(logs, 'loop', c, 'band'):.0f} | "
                    f"{figure(logs, 'loop', c, 'vctrl_final_v'):.3f} | - | "

@@ -68,12 +68,22 @@ on the transistor blocks at the same corner.
    bandwidth_lock_point_mhz and phase_margin_lock_point_deg the same at blockparams' lock
    point; bandwidth_3rd_order_mhz and phase_margin_3rd_order_deg are athalf.loopmodel's
    without the tuning line, at the operating point. The equations and the measurement at an
-   operating point are athalf.looppoint's (shared with the ends bench, athalf.endsbench,
-   which measures the band's vctrl ends that a lock can need).
+   operating point are athalf.looppoint's (shared with the ends bench, athalf.endsbench).
+6. The band's vctrl ends that a lock can need (athalf.looppoint.lock_ends and
+   print_band_ends): a chip whose search ends on the band has it at the park voltage within
+   2.40 GHz + e_hi and 2.40 GHz - e_lo, e_hi half the step to the next code's band plus one
+   search count (2.40 GHz / 256, 0.39 %), e_lo half the step to the code before plus one
+   count; the band's table curve shifted so locks where the curve is e_hi below its park
+   value (end_lo_vctrl_v) or e_lo above it (end_hi_vctrl_v). Kvco (run_vco_lock) and Icp
+   (run_pump) measured at each; figures end_lo_bandwidth_mhz, end_lo_phase_margin_deg and
+   the same for end_hi. They were moved to a bench of their own (athalf.endsbench, out of
+   the faults' reruns of this bench) and came back here: signoff runs only the benches that
+   its rows name, so in the clean-clone CI run at a9af629 the ends bench never ran and the
+   datasheet had no ends; that bench stays for `make ends` outside CI.
 Every figure here is from the model (behavioural blocks whose figures were measured on
 the transistor blocks at this corner), or from the loop equations with figures measured on
 the transistors, not from a transistor loop.
-Without the band's vctrl ends (now athalf.endsbench's; `signoff sim signoff/athalf.toml model
+Without the band's vctrl ends (then athalf.endsbench's; `signoff sim signoff/athalf.toml model
 --corner tt` on the tree of 31ffcb0, schematic, dcc_pair extracted, the 8-core machine shared):
 every figure equal at its printed digits to the clean-clone CI run's at 4d721bd but the wall,
 CPU and cost figures; wall_s 137.3 s (146 s for the command) against 201.0 s (208 s) for the
@@ -159,7 +169,7 @@ from pathlib import Path
 import numpy as np
 
 from . import behaviour, blockparams, corners, loopmodel, looppoint, ngspice, search, waves
-from .looppoint import band_park_frequencies, loop_figures, operating_point, print_figures
+from .looppoint import band_park_frequencies, loop_figures, operating_point, print_band_ends, print_figures
 
 ROOT = corners.ROOT
 N_DIV = looppoint.N_DIV
@@ -600,6 +610,9 @@ def main(folder, argv=()):
     third = (op["icp_gain_a"], op["kvco_hz_per_v"], N_DIV, op["r_ohm"], op["c1_f"], op["c2_f"])
     print(f"bandwidth_3rd_order_mhz = {loopmodel.bandwidth_3db(*third) / 1e6:.5g}")
     print(f"phase_margin_3rd_order_deg = {loopmodel.phase_margin(*third):.4g}")
+    # the band's vctrl ends that a lock can need (section 6: signoff runs only the benches
+    # that its rows name, so the ends bench alone never ran in CI)
+    print_band_ends(folder, m, band)
     print(f"wall_s = {time.monotonic() - started:.1f}")
     if "--plot" in argv:
         plot(waves_, corner.name, cold, ROOT / "doc" / "cold_start.png")

@@ -131,22 +131,25 @@ def test_unlocked_table_known_answer():
 
 
 def band_logs():
-    """The band table's logs: the model and loop benches typed in, the ends bench's at each
-    corner from tests/cases/datasheet/ends_tt.log (a real run's figures), with ss_hot's and
-    ff_cold's ends moved so that a row read from the wrong corner or end shows."""
+    """The band table's logs: the model bench's lock point and the loop bench's fits typed in,
+    the model bench's band ends at each corner from tests/cases/datasheet/ends_tt.log (a real
+    run's figures, of the ends bench: the same lines as the model bench prints), with ss_hot's
+    and ff_cold's ends moved so that a row read from the wrong corner or end shows."""
     ends = ds.parse_log((CASES / "ends_tt.log").read_text(), "ends_tt")
-    model = {c: {"op_band": 7.0, "op_vctrl_v": 0.818, "op_kvco_mhz_per_v": 183.2,
-                 "bandwidth_mhz": 4.66, "phase_margin_deg": 59.9} for c in ds.CORNERS}
+    lock = {"op_band": 7.0, "op_vctrl_v": 0.818, "op_kvco_mhz_per_v": 183.2, "bandwidth_mhz": 4.66,
+            "phase_margin_deg": 59.9}
+    end_keys = [k for k in ends if k.startswith("end_")]
+    model = {c: {**lock, **{k: ends[k] for k in end_keys}} for c in ds.CORNERS}
+    model["ss_hot"]["end_hi_bandwidth_mhz"] = 2.17
+    model["ff_cold"]["end_lo_phase_margin_deg"] = 56.8
     loop = {c: {"band": 7.0, "vctrl_final_v": 0.811, "step_fit_bw_mhz": 4.11, "step_fit_pm_deg": 61.6,
                 "model_step_fit_bw_mhz": 4.53, "model_step_fit_pm_deg": 61.7} for c in ds.CORNERS}
-    by_corner = {"tt": ends, "ss_hot": {**ends, "end_hi_bandwidth_mhz": 2.17},
-                 "ff_cold": {**ends, "end_lo_phase_margin_deg": 56.8}}
-    return {"model": model, "loop": loop, "ends": by_corner}
+    return {"model": model, "loop": loop}
 
 
-def test_band_table_takes_the_ends_from_the_ends_bench():
+def test_band_table_takes_the_ends_from_the_model_bench():
     logs = band_logs()
-    assert logs["ends"]["tt"]["search_band"] == 7.0 and logs["ends"]["tt"]["end_lo_vctrl_v"] == 0.71029
+    assert logs["model"]["tt"]["end_lo_vctrl_v"] == 0.71029
     lines = ds.band_table(logs).splitlines()
     assert "| tt | 7 | 0.818 | 183.2 | 4.66 | 59.9 | lock point (model) |" in lines
     assert "| tt | 7 | 0.710 | 189.5 | 4.80 | 59.6 | band's low vctrl end for a lock (model) |" in lines
@@ -156,20 +159,12 @@ def test_band_table_takes_the_ends_from_the_ends_bench():
     assert len(lines) == 2 + 3 * 5
 
 
-def test_band_table_fails_when_the_benches_bands_differ_or_a_figure_is_missing():
+def test_band_table_fails_when_a_figure_or_a_corner_is_missing():
     logs = band_logs()
-    logs["ends"]["ss_hot"] = {**logs["ends"]["ss_hot"], "search_band": 6.0}
-    with pytest.raises(ds.DatasheetError, match="ss_hot"):
-        ds.band_table(logs)
-    logs = band_logs()
-    logs["model"]["ff_cold"]["op_band"] = 8.0            # the model bench's band off, not the ends'
-    with pytest.raises(ds.DatasheetError, match="ff_cold"):
-        ds.band_table(logs)
-    logs = band_logs()
-    del logs["ends"]["tt"]["end_hi_kvco_mhz_per_v"]
+    del logs["model"]["tt"]["end_hi_kvco_mhz_per_v"]
     with pytest.raises(ds.DatasheetError, match="end_hi_kvco_mhz_per_v"):
         ds.band_table(logs)
     logs = band_logs()
-    del logs["ends"]["ff_cold"]
-    with pytest.raises(ds.DatasheetError, match="ends"):
+    del logs["model"]["ff_cold"]
+    with pytest.raises(ds.DatasheetError, match="model"):
         ds.band_table(logs)

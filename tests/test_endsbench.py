@@ -3,7 +3,8 @@ the band it takes, and the bench's figures on stubbed measurements."""
 import numpy as np
 import pytest
 
-from athalf import endsbench as eb, looppoint as lp
+from athalf import endsbench as eb
+from athalf import looppoint as lp, looppoint as lp
 
 
 V3 = [0.40, 0.85, 1.30]
@@ -27,36 +28,36 @@ def test_band_park_frequencies_on_the_quadratics():
 def test_band_vctrl_is_the_root_nearest_park():
     m = bands(curve=0.0)
     # band 8 at 0.85 V is 2.40 GHz exactly; 17 MHz more needs 0.1 V more
-    assert eb.band_vctrl(m, 8, 2.40e9) == pytest.approx(0.85, abs=1e-9)
-    assert eb.band_vctrl(m, 8, 2.417e9) == pytest.approx(0.95, abs=1e-9)
+    assert lp.band_vctrl(m, 8, 2.40e9) == pytest.approx(0.85, abs=1e-9)
+    assert lp.band_vctrl(m, 8, 2.417e9) == pytest.approx(0.95, abs=1e-9)
     # with curvature: the root near park, not the far one
     m = bands(curve=-30e6)
-    v = eb.band_vctrl(m, 8, 2.41e9)
+    v = lp.band_vctrl(m, 8, 2.41e9)
     x = v - 0.85
     assert 2.40e9 + 170e6 * x - 30e6 * x * x == pytest.approx(2.41e9, rel=1e-12)
     assert abs(v - 0.85) < 0.2
-    with pytest.raises(eb.EndsBenchError):
-        eb.band_vctrl(m, 8, 3.5e9)           # beyond the parabola's top
+    with pytest.raises(lp.LoopPointError):
+        lp.band_vctrl(m, 8, 3.5e9)           # beyond the parabola's top
 
 
 def test_band_ends_take_each_sides_own_step():
     f = 2.72e9 - 40e6 * np.arange(16)
     f[9:] -= 20e6                            # the step from band 8 to 9 is 60 MHz, not 40
-    e_hi, e_lo = eb.band_ends(f, 8)
+    e_hi, e_lo = lp.band_ends(f, 8)
     assert e_hi == pytest.approx(30e6 + 9.375e6)       # towards band 9 (lower in frequency)
     assert e_lo == pytest.approx(20e6 + 9.375e6)       # towards band 7
     # the end codes use their one step for both sides
-    assert eb.band_ends(f, 0) == pytest.approx((20e6 + 9.375e6, 20e6 + 9.375e6))
-    assert eb.band_ends(f, 15) == pytest.approx((20e6 + 9.375e6, 20e6 + 9.375e6))
-    with pytest.raises(eb.EndsBenchError):
-        eb.band_ends(f[::-1], 8)             # frequencies rising with the code
-    with pytest.raises(eb.EndsBenchError):
-        eb.band_ends(f, 16)
+    assert lp.band_ends(f, 0) == pytest.approx((20e6 + 9.375e6, 20e6 + 9.375e6))
+    assert lp.band_ends(f, 15) == pytest.approx((20e6 + 9.375e6, 20e6 + 9.375e6))
+    with pytest.raises(lp.LoopPointError):
+        lp.band_ends(f[::-1], 8)             # frequencies rising with the code
+    with pytest.raises(lp.LoopPointError):
+        lp.band_ends(f, 16)
 
 
 def test_lock_ends_of_a_linear_band():
     m = bands(curve=0.0)
-    v_lo, v_hi = eb.lock_ends(m, 8)
+    v_lo, v_hi = lp.lock_ends(m, 8)
     # 40 MHz steps: 20 + 9.375 MHz each way, at 170 MHz/V
     assert v_lo == pytest.approx(0.85 - 29.375e6 / 170e6, abs=1e-9)
     assert v_hi == pytest.approx(0.85 + 29.375e6 / 170e6, abs=1e-9)
@@ -116,7 +117,7 @@ def run_main(tmp_path, monkeypatch, capsys, kvco_at=None):
         return {**m, "kvco_hz_per_v": kvco, "icp_gain_a": 114e-6}
 
     monkeypatch.setattr(eb.blockparams, "measure", measure)
-    monkeypatch.setattr(eb, "operating_point", at)
+    monkeypatch.setattr(lp, "operating_point", at)
     monkeypatch.setattr(eb.corners, "current", lambda: eb.corners.CORNERS["tt"])
     assert eb.main(tmp_path) == 0
     figures = {}

@@ -114,8 +114,8 @@ ff_cold, the nearest band by the bench's own table at every corner (+0.243 /
 bench, bandwidth_lock_point_mhz). At the band's vctrl ends that a lock can
 need (its park frequency off by half the step to its neighbour plus one
 count) the model bench printed 4.78 / 4.00 MHz at tt, 5.01 / 2.16 MHz at
-ss_hot and 4.69 / 4.75 MHz at ff_cold (the ends bench, athalf/endsbench.py,
-prints them now): at ss_hot's high end (1.095 V, Kvco 70 MHz/V) the
+ss_hot and 4.69 / 4.75 MHz at ff_cold (it still prints them; `make ends` runs the
+same figures alone, outside CI): at ss_hot's high end (1.095 V, Kvco 70 MHz/V) the
 loop would be under the specification's 3 MHz. That figure is printed, not a
 row; flattening Kvco there is open. The transistor loop starts in the band
 that the search's rule gives on its own park-voltage frequencies (search_band
@@ -211,8 +211,8 @@ behavioural pump, the real filter's kit elements, the bias's start-up delay
 and the corrector as a first-order loop in duty cycle. Its parameters are
 measured on the transistor blocks at the same corner in the same bench run
 (athalf/blockparams.py), and the real logic runs in it through d_cosim with
-Verilator. The model bench gives bandwidth, phase margin and cold start; the
-ends bench the loop equations at the band's vctrl ends that a lock can need; the
+Verilator. The model bench gives bandwidth, phase margin and cold start, and the
+loop equations at the band's vctrl ends that a lock can need; the
 logic bench closes the logic's loops around it (cold start, loss of lock and
 relock, band override, corrector bypass, two calibrations that cannot
 succeed); the loop bench compares it with the transistors on a reference

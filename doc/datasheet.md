@@ -202,9 +202,8 @@ Generated from `the clean-clone CI run at 4d721bd (.ci/run, signoff run on both 
 The rows' bandwidth and phase margin are judged where the chip runs (the model bench): the band
 that the logic's search ends on in the model's cold start (with the real logic through d_cosim)
 and the vctrl where that loop settles, Kvco and Icp measured there on the transistor blocks. A
-lock can also need the band's vctrl ends (the ends bench, on the band that the logic's search
-picks on its own table at the park voltage; the generator fails at a corner where that band is
-not the model bench's): the band's park frequency off 2.40 GHz by half the step to its
+lock can also need the band's vctrl ends (the model bench too, on the same band): the band's
+park frequency off 2.40 GHz by half the step to its
 neighbour plus one search count (the farthest that the search's accepted band can sit), where
 Kvco and Icp are measured again. Beside the model's figures, the fit of a second-order loop to
 the transistors' own response to a +1 MHz reference step (+12 MHz at the output) after lock,

@@ -181,3 +181,40 @@ pump-trim fault's 209 and 203 s). What was not tried: a shorter window after the
 moves by up to 0.1 MHz, the loop bench's docstring), which alone does not bring this run under
 35 minutes; a model bench with fewer block measurements of its own. What stays: the bar in
 signoff/pending (ci_wall_minutes) with this run's figure.
+
+## A fifth run, with the bias drawn
+
+Cuts made before it, each checked on a bench run against the clean-clone CI run at 4d721bd:
+
+- The loop bench's block parameters measure only the parts that it reads (vco with table
+  "lock", filter, pump, park, divider); the model's idle parts in its runs (the bias's
+  start-up, the corrector's loop, the lock sampler's thresholds) are printed stand-ins
+  (athalf/loopbench.py, LOOP_PARTS): at tt 75.7 s of wall time on a shared machine, every
+  transistor figure equal to that run's.
+- The band's vctrl ends went to a bench of their own (athalf/endsbench.py), out of the faults'
+  reruns of the model bench (the model bench at tt 137 s against 201 s run beside it).
+
+The clean-clone CI run at a9af629 (8 cores, no other job; the bias block drawn and extracted in
+every bench, the oscillator decks' operating points from a guess solved first,
+doc/failures/model-vco-op-guess.md) exited 0 in 3330 s (55.5 minutes) and 349.1 CPU-minutes;
+both configurations SIGNOFF OPEN as before; 1066 tests. What failed, and why:
+
+- The drawn bias's extraction has 114 MOSFETs, one a finger, where its schematic has 26: the
+  closed loop's deck went from 450 to 543 MOSFETs, about a fifth more device evaluations a
+  Newton iteration in every bench that holds the bias.
+- The machine was slower that day: the 30 ns slice of the closed loop took 100 to 106 s against
+  62 to 71 s at 4d721bd (about 1.2 of it the devices, the rest the machine), the band check's
+  unchanged deck 53 to 62 s against 38 to 40 s, the loop's block parameters 249 to 282 s of
+  wall time (241 s of CPU at ff_cold) where the same parts took 75.7 s on the shared machine
+  earlier that night. The loops settled at 85 / 110 / 90 cycles as before, in 1624 to 1802 s,
+  and ran their 48 cycles after the step in 563 to 644 s: 2600 to 2720 s a bench, the spec
+  check 2734 s; the faults 566 s (the oscillator fault 485 s, the pump-trim fault's model runs
+  245 to 297 s each, two waves).
+- The ends bench never ran: signoff runs only the benches that its rows name, and no row
+  names it. The model bench prints the ends again (athalf/looppoint.print_band_ends, shared
+  with the ends bench, which stays for `make ends`), so the faults' model runs carry them again.
+
+What stays: both bars in signoff/pending with this run's figures. What would move them: the
+bias drawn with fewer, wider fingers (the sink row's 86 fingers of W 5 as fingers of W 10 or 20
+would extract as a half or a quarter as many devices: an estimate, not drawn), and a cut of the
+closed loops' settling.
