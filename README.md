@@ -35,28 +35,28 @@ tables are generated from the sign-off runs by `python3 -m athalf.datasheet`.
 ## Results
 
 <!-- results athalf: made by `python3 -m athalf.readme` from build/signoff/athalf/spec/table.md -->
-From `the clean-clone CI run at 4d721bd (.ci/run, signoff run on both configurations)`. Each figure is from transistors (schematic, with the corrector's four cells extracted from their layout) unless its row says model or budget; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.
+From `the clean-clone CI run at 9c8dffc (.ci/run, signoff run on both configurations)`. Each figure is from transistors (schematic, with the bias block and the corrector's four cells extracted from their layout) unless its row says model or budget; misses are shown as misses. A row that is not measured waits for a part not built yet, and signoff/pending lists it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest band's lowest frequency, varactor over the pump's output range (transistors) | at most 2.34 | 2.1769 | GHz | ff_cold | 2.064 | 2.1769 | met on the schematic |
-| Highest band's highest frequency, varactor over the pump's output range (transistors) | at least 2.46 | 2.648 | GHz | ss_hot | 2.648 | 2.7809 | met on the schematic |
-| Least overlap of two adjacent bands (transistors) | at least 0 | 55.69 | MHz | ss_hot | 55.69 | 133.8 | met on the schematic |
-| Static phase error at lock, default pump trim code (transistors, loop run) | at most 40 | 27.405 | ps | ss_hot | 12.452 | 27.405 | met on the schematic |
-| Closed-loop bandwidth, -3 dB of the reference-to-output phase transfer (model) | at least 3, at most 6 | 4.8395 | MHz | ff_cold | 4.3675 | 4.8395 | met on the schematic |
-| Phase margin of the open loop (model) | at least 55 | 57.14 | deg | ff_cold | 57.14 | 62.13 | met on the schematic |
-| Random jitter 10 kHz to 100 MHz, corrector and driver included, estimated from .noise and the impulse sensitivity (model and budget) | at most 1.5 | 0.5091 | ps | tt | 0.5091 | 0.5091 | met on the schematic |
-| Stretch: random jitter 10 kHz to 100 MHz (model and budget) | at most 1.2 | 0.5091 | ps | tt | 0.5091 | 0.5091 | met on the schematic (stretch) |
-| Reference spur at 200 MHz offset (transistors, loop run) | at most -42 | -87.199 | dBc | ss_hot | -92.589 | -87.199 | met on the schematic |
-| Largest \|output duty - 50 %\| for input duty 40 to 60 %, mismatch on, no trim (corrector bench) | at most 1 | 2.095 | % | tt sample 4 | 0.258 | 2.095 | missed on the schematic |
-| Stretch: largest \|output duty - 50 %\| for input duty 40 to 60 % (corrector bench) | at most 0.5 | 2.095 | % | tt sample 4 | 0.258 | 2.095 | missed on the schematic (stretch) |
-| Lowest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 34.979 | % | tt sample 1 | 34.978 | 50 | measured on the schematic (stretch) |
-| Highest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 52.502 | % | tt sample 1 | 50 | 70.03 | measured on the schematic (stretch) |
+| Highest band's highest frequency, varactor over the pump's output range (transistors) | at least 2.46 | 2.6484 | GHz | ss_hot | 2.6484 | 2.78 | met on the schematic |
+| Least overlap of two adjacent bands (transistors) | at least 0 | 55.98 | MHz | ss_hot | 55.98 | 133.22 | met on the schematic |
+| Static phase error at lock, default pump trim code (transistors, loop run) | at most 40 | 27.243 | ps | ss_hot | 12.437 | 27.243 | met on the schematic |
+| Closed-loop bandwidth, -3 dB of the reference-to-output phase transfer (model) | at least 3, at most 6 | 4.853 | MHz | ff_cold | 4.3683 | 4.853 | met on the schematic |
+| Phase margin of the open loop (model) | at least 55 | 57.15 | deg | ff_cold | 57.15 | 62.12 | met on the schematic |
+| Random jitter 10 kHz to 100 MHz, corrector and driver included, estimated from .noise and the impulse sensitivity (model and budget) | at most 1.5 | 0.5072 | ps | tt | 0.5072 | 0.5072 | met on the schematic |
+| Stretch: random jitter 10 kHz to 100 MHz (model and budget) | at most 1.2 | 0.5072 | ps | tt | 0.5072 | 0.5072 | met on the schematic (stretch) |
+| Reference spur at 200 MHz offset (transistors, loop run) | at most -42 | -87.451 | dBc | ss_hot | -91.981 | -87.451 | met on the schematic |
+| Largest \|output duty - 50 %\| for input duty 40 to 60 %, mismatch on, no trim (corrector bench) | at most 1 | 4.643 | % | ss_hot sample 1 | 0.286 | 4.643 | missed |
+| Stretch: largest \|output duty - 50 %\| for input duty 40 to 60 % (corrector bench) | at most 0.5 | 4.643 | % | ss_hot sample 1 | 0.286 | 4.643 | missed (stretch) |
+| Lowest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 50 | % | tt sample 1 | 34.977 | 50 | measured (stretch) |
+| Highest input duty of the 35 to 70 % sweep still corrected to 50 +/-1 % (corrector bench) | no limit | 50 | % | tt sample 1 | 50 | 70.036 | measured (stretch) |
 | Cold start to lock, bias and band search included (model) | at most 12 | 8.96 | us | tt | 8.96 | 8.96 | met on the schematic |
-| Supply power at lock, corrector and driver included (transistors) | at most 40 | 14.132 | mW | tt | 14.132 | 14.132 | met on the schematic |
-| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.5436 | ps | tt | 0.5436 | 0.5436 | met on the schematic |
-| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 1.4268 | ps | ff_cold | 0.5436 | 1.4268 | met on the schematic |
-| Model against transistors on the response to a reference frequency step (model and transistors) | at most 20 | 8.4969 | % | ff_cold | 4.6048 | 8.4969 | met on the schematic |
+| Supply power at lock, corrector and driver included (transistors) | at most 40 | 14.136 | mW | tt | 14.136 | 14.136 | met on the schematic |
+| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 0.48558 | ps | tt | 0.48558 | 0.48558 | met on the schematic |
+| Peak-to-peak reference-to-feedback edge offset over the last 20 reference cycles (transistors) | at most 10 | 1.2003 | ps | ff_cold | 0.48558 | 1.2003 | met on the schematic |
+| Model against transistors on the response to a reference frequency step (model and transistors) | at most 20 | 8.6375 | % | ff_cold | 4.5888 | 8.6375 | met on the schematic |
 | Failed self-checks of the logic's bench, closed around the model | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | Cases run: cold start, loss of lock and relock, band override, corrector bypass, calibration that cannot succeed | at least 5 | 14 | cases | tt | 14 | 14 | met on the schematic |
 | Outputs unknown after reset (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -68,11 +68,11 @@ From `the clean-clone CI run at 4d721bd (.ci/run, signoff run on both configurat
 The drawn corrector's own configuration (signoff/athalf_dcc.toml):
 
 <!-- results athalf_dcc: made by `python3 -m athalf.readme` from build/signoff/athalf_dcc/spec/table.md -->
-From `the clean-clone CI run at 4d721bd (.ci/run, signoff run on both configurations)`. The drawn corrector alone: its four cells extracted from layout/dcc.py's GDS, the bias block schematic.
+From `the clean-clone CI run at 9c8dffc (.ci/run, signoff run on both configurations)`. The drawn corrector alone: its four cells and the bias block extracted from layout/dcc.py's GDS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest \|output duty - 50 %\| for input duty 40 to 60 %, mismatch on, no trim (extracted corrector bench) | at most 1 | 2.088 | % | tt sample 4 | 0.258 | 2.088 | missed on the schematic |
+| Largest \|output duty - 50 %\| for input duty 40 to 60 %, mismatch on, no trim (extracted corrector bench) | at most 1 | 4.643 | % | ss_hot sample 1 | 0.288 | 4.643 | missed |
 <!-- end of results athalf_dcc -->
 
 Where each figure comes from: rows marked (transistors) are from transistor
@@ -131,28 +131,23 @@ parameters' pump deck (now stepped by its truncation error: icp_gain_a +0.04 %),
 loop settled at 90 cycles, not 80: the start is a knife edge
 (doc/failures/loop-start-off-its-plan.md).
 
-Cost, from the clean-clone CI run at 4d721bd (8 cores, no other job): CI took 2243 s (37.4
-minutes) of wall time and 205.6 CPU-minutes (user and system time of every process it started,
-printed by .ci/run), against 35 minutes and 120 CPU-minutes that it aims at: both missed (the
-runs before it: 2269, 2720 and 2267 s at b904053, 51d121b and 74628c0; 1583 s and 140.9
-CPU-minutes at 18ee159 on a faster day, before the flow and the lock sampler). Install and
-build about 20 s; the 1006 tests (170 s) run beside the sign-off; the whole IP's spec check
-1804 s, set by the three transistor closed loops (1757 / 1789 / 1802 s at tt / ss_hot /
-ff_cold: block parameters about 210 s, 85 / 110 / 90 reference cycles to settle and 48 after
-the reference step, 1376 / 1428 / 1425 s of ngspice CPU in their sessions), beside the logic
-bench (597 s, 14 cases), the flow (439 s, one core), the budget (295), the model (227 to 277 a
-corner), the oscillator bench (212 to 216 a corner) and the corrector's 18 samples (about 85
-to 100 s each); then its faults (418 s: each fault's three corners two at a time, so that the
-pump-trim fault's two model-bench runs, 209 and 203 s, come end to end; the reset test's
-seconds). The drawn corrector's configuration ran beside it at a lower priority on four cores
-(its spec check 1047 s: four samples starved to 709 to 729 s each, the rest 71 to 97 s; its
-bench's minutes are 90). What the cuts were, and why the rest stays:
-doc/failures/ci-slower-machine.md.
+Cost, from the clean-clone CI run at 9c8dffc (8 cores, no other job): CI took 3116 s (51.9
+minutes) of wall time and 300.6 CPU-minutes (user and system time of every process it started,
+printed by .ci/run), against 35 minutes and 120 CPU-minutes that it aims at: both missed (3330 s
+and 349.1 at a9af629, 2243 s and 205.6 at 4d721bd before the bias was drawn; 1583 s and 140.9 at
+18ee159 on a faster day). The drawn bias's extraction puts 114 MOSFETs (one a finger) where its
+schematic has 26 into every bench, 543 in the closed loop's deck against 450, and the machine ran
+the same decks about 1.3 times slower than at 4d721bd. The whole IP's spec check took 2382 s, set
+by the three transistor closed loops (block parameters 181 to 202 s, 85 / 110 / 90 reference
+cycles to settle in 1296 to 1493 s, 48 after the reference step in 562 to 651 s); then its faults
+(708 s: each fault's three corners two at a time). The drawn corrector's configuration ran beside
+it at a lower priority on four cores (its spec check 1739 s). What the cuts were, and why the rest
+stays: doc/failures/ci-slower-machine.md.
 
-What is open (signoff/pending): the duty row under mismatch (three recorded
-attempts), in both configurations; the filter-resistor fault, which the
-model bench voids instead of failing its row; CI's CPU bar (205.6 CPU-minutes in the run above,
-140.9 at best), after three recorded attempts, and its wall bar (37.4 minutes in the run above;
+What is open (signoff/pending): the duty row under mismatch (four recorded
+attempts, the fourth begun; 30 seeds a corner in doc/duty-seeds.md), in both configurations; the filter-resistor fault, which the
+model bench voids instead of failing its row; CI's CPU bar (300.6 CPU-minutes in the run above,
+140.9 at best), after three recorded attempts, and its wall bar (51.9 minutes in the run above;
 26.4 and 30.6 in earlier runs on a faster day, before the flow and the lock sampler)
 (doc/failures/ci-slower-machine.md). The datasheet lists what else is printed and open.
 The model against the transistors is judged on a reference frequency step

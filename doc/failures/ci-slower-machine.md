@@ -218,3 +218,9 @@ What stays: both bars in signoff/pending with this run's figures. What would mov
 bias drawn with fewer, wider fingers (the sink row's 86 fingers of W 5 as fingers of W 10 or 20
 would extract as a half or a quarter as many devices: an estimate, not drawn), and a cut of the
 closed loops' settling.
+
+The clean-clone CI run at 9c8dffc (the ends back in the model bench, nothing else simulated
+changed) exited 0 in 3116 s (51.9 minutes) and 300.6 CPU-minutes: the 30 ns slice 84 to 97 s,
+the loops' block parameters 181 to 202 s, 85 / 110 / 90 cycles to settle in 1296 to 1493 s and
+48 after the step in 562 to 651 s, the spec check 2382 s, the faults 708 s (their model runs
+with the ends again); the same duty figures and both configurations SIGNOFF OPEN as at a9af629.
