@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from athalf import endsbench as eb
-from athalf import looppoint as lp, looppoint as lp
+from athalf import looppoint as lp
 
 
 V3 = [0.40, 0.85, 1.30]
