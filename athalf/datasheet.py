@@ -1,33 +1,40 @@
-"""The datasheet's generated tables: `python3 -m athalf.datasheet RUN`.
+"""The datasheet's generated blocks: `python3 -m athalf.datasheet` (after a .ci/run, from its build/).
 
-Reads what `signoff run signoff/athalf.toml` and `signoff run signoff/athalf_dcc.toml` leave in
+Reads what one .ci/run leaves in build/ (athalf/runfacts.py): build/ci-run.txt (the commit of the
+run's tree and its costs), each configuration's signoff verdict (build/ci-NAME.log's last line),
+and what `signoff run signoff/athalf.toml` and `signoff run signoff/athalf_dcc.toml` leave in
 build/signoff/NAME/spec/: values.csv (each row's figure at each corner and sample) and each
 bench's command.log (every `name = number` line that the bench printed, at
 spec/BENCH/CORNER/command.log or spec/BENCH/CORNER_sample_N/command.log; a bench with no
 corner at tt), with the rows' limits from signoff/athalf.limits.toml and
 signoff/athalf_dcc.limits.toml. report.json holds only each row's worst figure, so the
-per-corner figures come from values.csv and the operating points from the logs. It writes
-each table between its markers in doc/datasheet.md, with a line that names RUN (the run that
-made the figures). The rest of the datasheet is written by hand.
+per-corner figures come from values.csv and the operating points from the logs. Beside the run,
+it reads the committed records of runs outside CI that the datasheet quotes (doc/corners.md,
+doc/acquisition.md, doc/package_spur.md, doc/characterisation.md: each names its own run) and
+signoff/pending. It writes each block between its markers in doc/datasheet.md, each naming the
+run that made it. The rest of the datasheet is written by hand and holds no figure of a run.
 
-A missing file, a garbled line of values.csv or of a log, a figure that a table needs and no
-log printed, and missing markers all fail (exit 1, a line starting `Error`): the tables are
-never written from part of a run. A row of the limits that values.csv lacks is shown as not
-measured.
+A missing file, a garbled line of values.csv, of a log or of the record, a figure that a block
+needs and no log printed, and missing markers all fail (exit 1, a line starting `Error`): the
+blocks are never written from part of a run. A row of the limits that values.csv lacks is shown
+as not measured.
 """
-import csv
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-from . import readme
+from . import readme, runfacts
+from .biasbench import NOMINAL as BIAS_NOMINAL, SPREAD as BIAS_SPREAD
 from .corners import ROOT
+from .loopbench import F_LOCK_PPM
+from .runfacts import (RunError as DatasheetError, figure, limits, number, parse_log, read_logs, read_values,
+                       where_label)
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CONFIGS = ("athalf", "athalf_dcc")
 DATASHEET = ROOT / "doc" / "datasheet.md"
+DOC = ROOT / "doc"
 
 # Where each bench's figures come from, in the specification's words (section "Check": every
 # figure says whether it comes from the model, the schematic or an extracted layout).
@@ -50,85 +57,6 @@ NO_CORNER_POINT = {
     "reset": "Icarus, no process corner",
     "flow": "routed; timed at ss_n40C_1v60 and ff_n40C_1v95 (sky130_fd_sc_hd)",
 }
-
-_FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
-_WHERE = re.compile(r"^(tt|ss_hot|ff_cold)(?:_sample_([0-9]+))?$")
-
-
-class DatasheetError(RuntimeError):
-    pass
-
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{what}: {text!r} is not a number") from None
-    return value
-
-
-def read_values(path):
-    """values.csv at PATH: a list of (row, where, value, unit). WHERE is a corner, or
-    'CORNER sample N' as signoff writes it."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header is None or header[:4] != ["row", "where", "value", "unit"]:
-            raise DatasheetError(f"{path}: header {header!r}, not row,where,value,unit,...")
-        rows = []
-        for k, line in enumerate(reader, start=2):
-            if len(line) < 4 or not line[0] or not line[1]:
-                raise DatasheetError(f"{path}:{k}: garbled line {line!r}")
-            value = None if line[2] == "" else number(line[2], f"{path}:{k}")
-            rows.append((line[0], line[1], value, line[3]))
-    if not rows:
-        raise DatasheetError(f"{path} holds no figure")
-    return rows
-
-
-def parse_log(text, what):
-    """The `name = number` figures of one command.log (a dict). A line that has the shape of a
-    figure but whose value is not a number fails; comments and other lines are passed over."""
-    figures = {}
-    for line in text.splitlines():
-        match = _FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = number(match.group(2), f"{what}: {line!r}")
-    return figures
-
-
-def read_logs(spec):
-    """{bench: {where: figures}} from the command.log files under SPEC (build/signoff/NAME/spec).
-    WHERE is 'tt', 'tt_sample_4', ...; a bench with no corner stands at 'tt', where signoff
-    run puts it (signoff sim writes its log at spec/BENCH/command.log, taken as 'tt' too)."""
-    spec = Path(spec)
-    if not spec.is_dir():
-        raise DatasheetError(f"{spec} is missing")
-    logs = {}
-    for log in sorted(spec.glob("*/command.log")) + sorted(spec.glob("*/*/command.log")):
-        rel = log.relative_to(spec).parts
-        bench, where = rel[0], (rel[1] if len(rel) == 3 else "tt")
-        if where and not _WHERE.match(where):
-            continue  # a bench's own sub-folder, not a corner's run
-        logs.setdefault(bench, {})[where] = parse_log(log.read_text(errors="replace"), str(log))
-    if not logs:
-        raise DatasheetError(f"{spec} holds no command.log")
-    return logs
-
-
-def figure(logs, bench, where, name):
-    try:
-        return logs[bench][where][name]
-    except KeyError:
-        raise DatasheetError(f"bench {bench} at {where or 'no corner'} printed no {name}") from None
-
-
-def limits(path):
-    data = tomllib.loads(Path(path).read_text())
-    return data["spec"]
 
 
 def margin(value, row):
@@ -156,15 +84,6 @@ def status(value, row):
     m = margin(value, row)
     word = "printed" if m is None else ("met" if m >= 0 else "MISSED")
     return f"{word} (stretch)" if row.get("stretch") else word
-
-
-def where_label(where):
-    """values.csv's WHERE ('tt', 'tt sample 4') or a log folder's ('tt_sample_4') as
-    ('tt', 4) or ('tt', None)."""
-    match = re.match(r"^(tt|ss_hot|ff_cold)(?:[ _]sample[ _]([0-9]+))?$", where)
-    if not match:
-        raise DatasheetError(f"unknown place {where!r}")
-    return match.group(1), (int(match.group(2)) if match.group(2) else None)
 
 
 def operating_point(logs, bench, where):
@@ -371,53 +290,472 @@ def flow_table(logs):
     return "\n".join(out)
 
 
-def tables(build):
-    """{marker name: table text} from the runs under BUILD (build/signoff)."""
+# Records of runs outside CI that the datasheet quotes (each generated, committed, naming its run).
+def doc_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    return path.read_text()
+
+
+def section(text, heading, what):
+    """The lines of TEXT's section HEADING (a '## ' line) up to the next '## ' heading."""
+    lines = text.splitlines()
+    try:
+        k = lines.index(f"## {heading}")
+    except ValueError:
+        raise DatasheetError(f"{what} has no section {heading!r}") from None
+    out = []
+    for line in lines[k + 1:]:
+        if line.startswith("## "):
+            break
+        out.append(line)
+    return out
+
+
+def table_lines(lines):
+    """The lines of the first markdown table in LINES, as they stand."""
+    out = []
+    for line in lines:
+        if line.startswith("|"):
+            out.append(line)
+        elif out:
+            break
+    return out
+
+
+def first_table(lines, what):
+    """The first markdown table in LINES: a list of rows, each a list of its cells' text."""
+    rows = []
+    for line in table_lines(lines):
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if not all(set(c) <= set("-: ") for c in cells):
+            rows.append(cells)
+    if len(rows) < 2:
+        raise DatasheetError(f"{what} holds no table")
+    return rows
+
+
+def table_figures(rows, what):
+    """{row name: {column header: number or None}} of a table whose first column names
+    the figure; an empty cell or 'not printed' is None, any other text must be a number."""
+    header = rows[0]
+    out = {}
+    for row in rows[1:]:
+        out[row[0]] = {}
+        for head, cell in zip(header[1:], row[1:]):
+            out[row[0]][head] = (None if cell in ("", "not printed")
+                                 else number(cell, f"{what}: {row[0]} at {head}"))
+    return out
+
+
+def line_starting(lines, prefix, what):
+    for line in lines:
+        if line.startswith(prefix):
+            return line
+    raise DatasheetError(f"{what} has no line starting {prefix!r}")
+
+
+def generated_commit(text, what):
+    """The commit that a record's 'Generated by ... at commit X' line names."""
+    match = re.search(r"at commit ([0-9a-f]{7,40}(?:\+changes)?)", text)
+    if not match:
+        raise DatasheetError(f"{what} names no commit")
+    return match.group(1)
+
+
+def blocks_words(head):
+    """What a record's 'Generated by' line says of its blocks after 'do not edit.', as a
+    clause (lower case, no final stop)."""
+    match = re.search(r"do not edit\. (.+?)\.?$", head)
+    if not match:
+        return "its blocks as that file says"
+    words = match.group(1)
+    return words[0].lower() + words[1:]
+
+
+def run_block(record, verdicts):
+    """Which run made every generated block: its commit, signoff's verdicts and CI's cost."""
+    return (f"Every generated block of this datasheet comes from {runfacts.run_label(record)} "
+            f"(build/ci-run.txt: commit {record['commit']}). signoff's last line in that run: "
+            f"{verdicts['athalf']} for the whole IP (signoff/athalf.toml) and "
+            f"{verdicts['athalf_dcc']} for the drawn corrector (signoff/athalf_dcc.toml). "
+            f"{runfacts.cost_text(record)}")
+
+
+def conditions_block(verdicts, corners_md):
+    """What the operating range is signed off on: signoff's verdicts, the three corners, and
+    the crossed corners of doc/corners.md (outside CI): the bias block's currents against
+    their nominal and each other failure that file lists."""
+    signed = all(v == "SIGNOFF PASS" for v in verdicts.values())
+    out = [f"**{'Signed off' if signed else 'Not signed off'}.** In the run that made this "
+           f"datasheet signoff's last line is {verdicts['athalf']} for the whole IP and "
+           f"{verdicts['athalf_dcc']} for the drawn corrector."]
+    if not signed:
+        out.append("Only SIGNOFF PASS signs a configuration off; SIGNOFF OPEN means that all that "
+                   "failed is on signoff/pending's list (section \"What is not met\").")
+    out.append("The range -40 to 125 C above is the specification's; the sign-off holds the rows "
+               "at the three corners in the table only, each process at one end of the "
+               "temperature range, so no row is held at a fast process hot or a slow process cold.")
+    what = "doc/corners.md"
+    run = line_starting(corners_md.splitlines(), "Run:", what)[4:].strip().rstrip(".")
+    run = f"its run of {run}" + ("" if "commit" in run else ", which names no commit")
+    bias = table_figures(first_table(section(corners_md, "Bias (athalf/biasbench.py: benches/bias.sp)",
+                                             what), what), what)
+    parts = []
+    for corner in ("ff_hot", "ss_cold"):
+        shifts = []
+        for port, nominal in BIAS_NOMINAL.items():
+            value = bias.get(f"ib_{port}_ua", {}).get(corner)
+            if value is None:
+                raise DatasheetError(f"{what}: no ib_{port}_ua at {corner}")
+            shifts.append(((value * 1e-6 / nominal) - 1) * 100)
+        lo, hi = min(shifts), max(shifts)
+        beyond = max(abs(lo), abs(hi)) > BIAS_SPREAD * 100
+        shown = f"{lo:+.0f} %" if round(lo) == round(hi) else f"{lo:+.0f} to {hi:+.0f} %"
+        parts.append(f"{shown} at {corner} (ib_cp {bias['ib_cp_ua'][corner]:g} uA against "
+                     f"{BIAS_NOMINAL['cp'] * 1e6:g} uA, {'beyond' if beyond else 'within'} the "
+                     f"bias bench's own {BIAS_SPREAD * 100:.0f} % check)")
+    failures = [line[2:] for line in section(corners_md, "Failures", what)
+                if line.startswith("- ") and ", bias:" not in line]
+    others = ("; the other failures it lists: " + "; ".join(f"`{f}`" for f in failures)
+              if failures else "; it lists no other failure")
+    out.append(f"At the crossed corners ff_hot (ff, 1.89 V, 125 C) and ss_cold (ss, 1.71 V, -40 C), "
+               f"outside CI (doc/corners.md, `make corners`, the short block benches on transistors, "
+               f"{run}), the bias block's currents sit {parts[0]} and {parts[1]} off their "
+               f"nominal{others}. The datasheet's figures do not cover those "
+               f"corners.")
+    return " ".join(out)
+
+
+def model_points(logs, c):
+    """The model bench's three points of corner C's band: (where, vctrl, Kvco, bandwidth, pm)."""
+    get = lambda name: figure(logs, "model", c, name)
+    points = [("the lock point", get("op_vctrl_v"), get("op_kvco_mhz_per_v"), get("bandwidth_mhz"),
+               get("phase_margin_deg"))]
+    for tag, word in (("lo", "low"), ("hi", "high")):
+        points.append((f"the band's {word} vctrl end", get(f"end_{tag}_vctrl_v"),
+                       get(f"end_{tag}_kvco_mhz_per_v"), get(f"end_{tag}_bandwidth_mhz"),
+                       get(f"end_{tag}_phase_margin_deg")))
+    return points
+
+
+def outside(value, row):
+    m = margin(value, row)
+    return m is not None and m < 0
+
+
+def band_words(logs, rows):
+    """What the band table says, corner by corner: the model's bandwidth and phase margin over
+    the lock point and the band's vctrl ends against rows 3 and 4, the points outside them, and
+    the fits to the transistors' and the model's step against the model's figure."""
+    bw_row, pm_row, agree = rows["bandwidth"], rows["phase_margin"], rows["model_agreement"]
+    out = []
+    for c in CORNERS:
+        points = model_points(logs, c)
+        bws, pms = [p[3] for p in points], [p[4] for p in points]
+        least_pm = min(points, key=lambda p: p[4])
+        line = (f"- {c}: over the lock point and the band's vctrl ends the model's bandwidth runs "
+                f"{min(bws):.2f} to {max(bws):.2f} MHz and its phase margin {min(pms):.1f} to "
+                f"{max(pms):.1f} degrees (the least at {least_pm[0]}, {least_pm[1]:.3f} V).")
+        for where, vctrl, kvco, bw, pm in points[1:]:
+            if outside(bw, bw_row) or outside(pm, pm_row):
+                line += (f" At {where} ({vctrl:.3f} V) Kvco is {kvco:.1f} MHz/V against "
+                         f"{points[0][2]:.1f} at the lock point ({points[0][1]:.3f} V), and the "
+                         f"model gives {bw:.2f} MHz and {pm:.1f} degrees, outside row 3 "
+                         f"(bandwidth {limit_text(bw_row)} MHz, phase margin {limit_text(pm_row)} "
+                         f"degrees). Row 3 is judged at the lock point that the chip reaches ({points[0][3]:.2f} MHz, "
+                         f"{points[0][4]:.1f} degrees); a part whose bank puts its lock at that "
+                         f"end would lock with that loop. This is printed, not a row.")
+        out.append(line)
+    fit_t = [figure(logs, "loop", c, "step_fit_bw_mhz") for c in CORNERS]
+    fit_m = [figure(logs, "loop", c, "model_step_fit_bw_mhz") for c in CORNERS]
+    bw = [figure(logs, "model", c, "bandwidth_mhz") for c in CORNERS]
+    err = [figure(logs, "loop", c, "model_error_pct") for c in CORNERS]
+    rel = lambda a, b: " / ".join(f"{(x / y - 1) * 100:+.1f}" for x, y in zip(a, b))
+    slash = lambda xs, d=2: " / ".join(f"{x:.{d}f}" for x in xs)
+    allowed = all(not outside(e, agree) for e in err)
+    out.append(f"- The transistors' own step against the model, at {' / '.join(CORNERS)}: the "
+               f"second-order fit to the transistors' step gives {slash(fit_t)} MHz against the "
+               f"model's lock-point bandwidth of {slash(bw)} MHz ({rel(fit_t, bw)} %). The same fit "
+               f"to the model's response gives {slash(fit_m)} MHz ({rel(fit_m, bw)} % from the "
+               f"model's -3 dB figure: the part that the fit itself accounts for), and the "
+               f"transistors' fit differs from it by {rel(fit_t, fit_m)} %: a gap between the model "
+               f"and the transistors, which the model-agreement row ({limit_text(agree)} % on the "
+               f"step; {slash(err, 1)} % here) {'allows' if allowed else 'does not allow'}.")
+    return "\n".join(out)
+
+
+def acquisition_block(acq_md):
+    """The transistor loop closed from the park voltage, from doc/acquisition.md (`make
+    acquire`, outside CI): its start as the record words it and its figures."""
+    what = "doc/acquisition.md"
+    lines = acq_md.splitlines()
+    head = line_starting(lines, "Generated by", what)
+    start = line_starting(lines, "Start:", what)
+    fence = acq_md.split("```")
+    if len(fence) < 3:
+        raise DatasheetError(f"{what} has no block of figures")
+    fig = parse_log(fence[1], what)
+    get = lambda name: fig[name] if name in fig else (_ for _ in ()).throw(
+        DatasheetError(f"{what} gives no {name}"))
+    return (f"Acquisition from the park voltage, on transistors at tt (doc/acquisition.md, `make "
+            f"acquire` at commit {generated_commit(head, what)}, outside CI; "
+            f"{blocks_words(head)}). {start} The "
+            f"output's largest deviation from its final frequency was {get('release_step_mhz'):.1f} "
+            f"MHz; the edge offset stayed within 10 ps of its final mean from "
+            f"{get('acquisition_ns'):.0f} ns after the first reference edge, and the loop bench's "
+            f"settling test passed at {get('cycles_run'):.0f} reference cycles: over the last 20 "
+            f"cycles mean offset {get('mean_offset_ps'):.2f} ps, rest offset "
+            f"{get('rest_offset_ps'):.2f} ps, wander {get('lock_wander_ps'):.2f} ps peak to peak, "
+            f"spur {get('ref_spur_dbc'):.1f} dBc, {get('f_lock_ppm'):+.1f} ppm off 2.40 GHz, "
+            f"vctrl {get('vctrl_final_v'):.3f} V.")
+
+
+def cold_start_block(logs):
+    """The model's cold start at each corner (model bench) and the logic bench's slow cases
+    (tt), from the run's logs."""
+    slash = lambda name, d: " / ".join(f"{figure(logs, 'model', c, name):.{d}f}" for c in CORNERS)
+    lock = [figure(logs, "model", c, "cold_start_us") for c in CORNERS]
+    settle = [figure(logs, "model", c, "cold_settle_10ps_us") for c in CORNERS]
+    lg = lambda name: figure(logs, "logic", "tt", name)
+    return (f"In the model (the model bench: the logic with pok and the model's sampler twin, the "
+            f"block parameters from the transistor blocks at each corner) lock came "
+            f"{slash('cold_start_us', 2)} us after bias enable at {' / '.join(CORNERS)}, and the "
+            f"reference-to-feedback edge offset stayed within 10 ps of its final mean from "
+            f"{slash('cold_settle_10ps_us', 3)} us (`model.cold_settle_10ps_us`), "
+            f"{' / '.join(f'{a - b:.3f}' for a, b in zip(lock, settle))} us before lock. The logic "
+            f"bench's cases at tt (the same model): a bank whose search ends on code 0 through the "
+            f"fifth window, the slowest search, locked {lg('edge_code0_lock_us'):.3f} us after the "
+            f"reset's release (the cold start {lg('cold_start_lock_us'):.3f} us); with the pump at "
+            f"a quarter of its current lock came {lg('pump_quarter_lock_delay_us'):.3f} us after "
+            f"the cold start's; with the pump dead lock never rose (the longest run in phase "
+            f"{lg('pump_dead_phase_run_max'):.0f} reference edges, against the 32 that lock needs; "
+            f"the oscillator {lg('pump_dead_track_f_pct'):+.3f} % off 2.40 GHz over its first "
+            f"TRACK span) and the logic stopped in FAIL, cal_fail high, "
+            f"{lg('pump_dead_fail_us'):.3f} us after the release.")
+
+
+PACKAGE_ROWS = (("ref_spur_dbc", "reference spur (dBc)", 1), ("static_phase_error_ps", "static phase error (ps)", 2),
+                ("lock_wander_ps", "wander, last 20 cycles (ps)", 2), ("cycles_run", "reference cycles to settle", 0),
+                ("supply_ripple_mv", "supply ripple at the macro's pins, peak to peak (mV)", 1))
+
+
+def package_block(pkg_md, rows):
+    """The spur through the package model, from doc/package_spur.md (`make spur-package`,
+    outside CI): its table's figures beside the ideal supply's, against rows 5 and 2."""
+    what = "doc/package_spur.md"
+    lines = pkg_md.splitlines()
+    head = line_starting(lines, "Generated by", what)
+    fig = table_figures(first_table(lines, what), what)
+    out = [f"From doc/package_spur.md (`make spur-package` at commit {generated_commit(head, what)}, "
+           f"tt, outside CI; {blocks_words(head)}):", "",
+           "| Figure (tt) | Ideal supply | Through the package |", "|---|---|---|"]
+    for name, label, digits in PACKAGE_ROWS:
+        if name not in fig:
+            raise DatasheetError(f"{what} gives no {name}")
+        cells = [("-" if v is None else f"{v:.{digits}f}") for v in (fig[name].get("ideal"), fig[name].get("package"))]
+        out.append(f"| {label} | {cells[0]} | {cells[1]} |")
+    spur, spe = fig["ref_spur_dbc"]["package"], fig["static_phase_error_ps"]["package"]
+    spur_row, spe_row = rows["ref_spur"], rows["static_phase_error"]
+    out += ["", f"Through the package the spur is {spur:.1f} dBc against row 5's "
+            f"{limit_text(spur_row)} dBc ({'met' if not outside(spur, spur_row) else 'missed'}), "
+            f"the static phase error {spe:.2f} ps against row 2's {limit_text(spe_row)} ps "
+            f"({margin(spe, spe_row):.1f} ps inside), and the supply at the macro's pins swings "
+            f"{fig['supply_ripple_mv']['package']:.0f} mV peak to peak at lock. Its spectrum at "
+            f"lock was not taken, and the record gives no sideband at other offsets."]
+    return "\n".join(out)
+
+
+def characterisation_block(char_md, heading, table=False):
+    """The Source and Run line of doc/characterisation.md's section HEADING (`make
+    characterise`, outside CI), and with TABLE its first table, as that file gives them."""
+    what = f"doc/characterisation.md, section \"{heading}\""
+    lines = section(char_md, heading, "doc/characterisation.md")
+    source = line_starting(lines, "Source:", what)
+    out = f"From {what} (`make characterise`, outside CI). {source}"
+    if table:
+        first_table(lines, what)
+        out += "\n\n" + "\n".join(table_lines(lines))
+    return out
+
+
+def vth_block(logs):
+    """The corrected duty's sensitivity to the receiver's threshold: duty_vth_shift_50mv_pct
+    over every corner and sample that the corrector bench ran."""
+    runs = logs.get("dcc", {})
+    if not runs:
+        raise DatasheetError("bench dcc left no log")
+    shifts = {where: figure(logs, "dcc", where, "duty_vth_shift_50mv_pct") for where in runs}
+    most = max(shifts, key=shifts.get)
+    least = min(shifts, key=shifts.get)
+    label = lambda w: " sample ".join(str(x) for x in where_label(w) if x is not None)
+    return (f"The output duty against the receiver's threshold (the corrector bench at each corner "
+            f"and mismatch sample, at its 50 % input point: clk_out's duty read 50 mV below and "
+            f"above vdd/2 against its duty at vdd/2, the larger shift, "
+            f"`dcc.duty_vth_shift_50mv_pct`): {shifts[least]:.3f} to {shifts[most]:.3f} % over "
+            f"the {len(shifts)} runs, the most at {label(most)}. A receiver whose threshold sits "
+            f"off vdd/2 thus sees that much more duty error than the duty row's figure.")
+
+
+def pending_keys(text):
+    """signoff/pending's keys (its rows' first words), in order."""
+    return [line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("#")]
+
+
+def attempt_records(failures):
+    """The duty row's recorded attempts: doc/failures/dcc-mismatch-attempt-N.md, by N."""
+    found = sorted((int(m.group(1)), p.name) for p in Path(failures).glob("dcc-mismatch-attempt-*.md")
+                   if (m := re.fullmatch(r"dcc-mismatch-attempt-([0-9]+)\.md", p.name)))
+    return found
+
+
+def row_miss_text(values, row):
+    """A missed row's worst in words (not the duty row, which duty_text gives)."""
+    entries = [(v, u, *where_label(w)) for n, w, v, u in values if n == row["name"] and v is not None]
+    value, unit, corner, sample = worst_of(entries, row)
+    place = corner + (f" sample {sample}" if sample is not None else "")
+    return f"worst {fmt(value)} {unit} at {place} against {limit_text(row)}"
+
+
+def notmet_block(values, rows, dcc_values, dcc_rows, pending, failures, record, verdicts):
+    """What is not met: each row that misses in either configuration (its worst, and for the
+    duty row every sample), each key of signoff/pending that is not a row (faults, CI's bars),
+    and CI's cost against its bars."""
+    out = []
+    attempts = attempt_records(failures)
+    for config, vals, spec in (("the whole IP's configuration (signoff/athalf.toml)", values, rows),
+                               ("the drawn corrector's configuration (signoff/athalf_dcc.toml)",
+                                dcc_values, dcc_rows)):
+        for name, row in spec.items():
+            if row.get("stretch") or ("min" not in row and "max" not in row):
+                continue
+            entries = [(v, u, *where_label(w)) for n, w, v, u in vals if n == name and v is not None]
+            if not entries or not outside(worst_of(entries, row)[0], row):
+                continue
+            if name == "duty":
+                words = runfacts.duty_text(runfacts.duty_facts(vals, row))
+                if attempts:
+                    words += (f". {attempts[-1][0]} attempts, recorded in doc/failures/"
+                              + ", ".join(n for _, n in attempts)
+                              + " (the first is the design as first built)")
+            else:
+                words = row_miss_text(vals, row)
+            stretch = [r for r in spec.values() if r.get("stretch") and r["figure"] == row["figure"]]
+            for s in stretch:
+                ent = [(v, u, *where_label(w)) for n, w, v, u in vals if n == s["name"] and v is not None]
+                if ent and outside(worst_of(ent, s)[0], s):
+                    words += f"; the stretch row `{s['name']}` ({limit_text(s)}) is missed too"
+            out.append(f"- **{row['about']}** (`{name}`), in {config}: {words}.")
+    keys = pending_keys(pending)
+    held = {"SIGNOFF OPEN": "; with SIGNOFF OPEN all that failed in this run is on that list",
+            "SIGNOFF PASS": "", "SIGNOFF FAIL": "; the run ended SIGNOFF FAIL"}[verdicts["athalf"]]
+    faults = [k.split(":", 2)[2] for k in keys if k.startswith("athalf:faults:")]
+    for fault in faults:
+        out.append(f"- **A planted fault not caught**: `{fault}`, listed in signoff/pending with "
+                   f"its reason{held}.")
+    bars = [k for k in keys if k.startswith("ci_")]
+    out.append(f"- **CI's bars**: {runfacts.cost_text(record)} signoff/pending lists "
+               + (", ".join(f"`{k}`" for k in bars) if bars else "no CI bar")
+               + "; doc/failures/ci-slower-machine.md records the attempts.")
+    return "\n".join(out)
+
+
+def open_block(logs, rows):
+    """Printed, not rows, and open: the model points outside rows 3 and 4, the largest gap of
+    the transistors' step fit from the model's, and the locked frequency against the loop
+    bench's own check."""
+    out = []
+    for c in CORNERS:
+        for where, vctrl, kvco, bw, pm in model_points(logs, c)[1:]:
+            if outside(bw, rows["bandwidth"]) or outside(pm, rows["phase_margin"]):
+                out.append(f"the {c} loop at {where} ({bw:.2f} MHz, {pm:.1f} degrees in the model; "
+                           f"section \"The loop across its band\")")
+    gaps = [(figure(logs, "loop", c, "step_fit_bw_mhz") / figure(logs, "loop", c, "model_step_fit_bw_mhz") - 1) * 100
+            for c in CORNERS]
+    out.append(f"the gap between the transistors' and the model's step responses ("
+               f"{min(gaps):+.1f} to {max(gaps):+.1f} % in the fitted bandwidth)")
+    ppm = {c: figure(logs, "loop", c, "f_lock_ppm") for c in CORNERS}
+    far = max(ppm, key=lambda c: abs(ppm[c]))
+    inside = abs(ppm[far]) <= F_LOCK_PPM
+    out.append(f"the locked frequency's largest offset, {ppm[far]:+.1f} ppm off 2.40 GHz at {far} over "
+               f"the last 20 cycles, {'inside' if inside else 'outside'} the loop bench's own "
+               f"{F_LOCK_PPM:g} ppm check by {abs(F_LOCK_PPM - abs(ppm[far])):.1f} ppm")
+    return "Printed, not rows, and open: " + "; ".join(out) + "."
+
+
+def tables(build, doc=DOC, pending_path=ROOT / "signoff" / "pending"):
+    """{marker name: block text} and the run's label, from the .ci/run whose build/ is BUILD
+    and the committed records under DOC."""
     build = Path(build)
+    record = runfacts.read_record(build)
+    verdicts = {name: runfacts.verdict(build, name) for name in CONFIGS}
     spec_rows = {r["name"]: r for r in limits(ROOT / "signoff" / "athalf.limits.toml")}
     dcc_rows = {r["name"]: r for r in limits(ROOT / "signoff" / "athalf_dcc.limits.toml")}
-    values = read_values(build / "athalf" / "spec" / "values.csv")
-    logs = read_logs(build / "athalf" / "spec")
-    dcc_values = read_values(build / "athalf_dcc" / "spec" / "values.csv")
-    dcc_logs = read_logs(build / "athalf_dcc" / "spec")
-    return {"rows": rows_table(values, spec_rows, logs),
-            "rows_dcc": rows_table(dcc_values, dcc_rows, dcc_logs),
-            "band": band_table(logs),
-            "lock": lock_table(logs),
-            "vco": vco_table(logs),
-            "jitter": jitter_table(logs),
-            "unlocked": unlocked_table(logs),
-            "flow": flow_table(logs)}
+    values = read_values(build / "signoff" / "athalf" / "spec" / "values.csv")
+    logs = read_logs(build / "signoff" / "athalf" / "spec")
+    dcc_values = read_values(build / "signoff" / "athalf_dcc" / "spec" / "values.csv")
+    dcc_logs = read_logs(build / "signoff" / "athalf_dcc" / "spec")
+    doc = Path(doc)
+    char_md = doc_text(doc / "characterisation.md")
+    blocks = {"run": run_block(record, verdicts),
+              "conditions": conditions_block(verdicts, doc_text(doc / "corners.md")),
+              "rows": rows_table(values, spec_rows, logs),
+              "rows_dcc": rows_table(dcc_values, dcc_rows, dcc_logs),
+              "band": band_table(logs),
+              "band_words": band_words(logs, spec_rows),
+              "lock": lock_table(logs),
+              "acquisition": acquisition_block(doc_text(doc / "acquisition.md")),
+              "cold_start": cold_start_block(logs),
+              "vco": vco_table(logs),
+              "kvco_source": characterisation_block(char_md, "Kvco against vctrl"),
+              "pump_source": characterisation_block(char_md, "The pump's currents and mismatch over its output range", table=True),
+              "power_source": characterisation_block(char_md, "Power by block at tt", table=True),
+              "package": package_block(doc_text(doc / "package_spur.md"), spec_rows),
+              "jitter": jitter_table(logs),
+              "duty_source": characterisation_block(char_md, "The duty sweep, uncorrected beside corrected"),
+              "vth": vth_block(logs),
+              "unlocked": unlocked_table(logs),
+              "flow": flow_table(logs),
+              "notmet": notmet_block(values, spec_rows, dcc_values, dcc_rows, doc_text(pending_path),
+                                     doc / "failures", record, verdicts),
+              "open": open_block(logs, spec_rows)}
+    return blocks, runfacts.run_label(record)
 
 
 def markers(name):
-    return (f"<!-- datasheet {name}: generated by `python3 -m athalf.datasheet` from "
-            f"build/signoff/*/spec -->", f"<!-- end of datasheet {name} -->")
+    return (f"<!-- datasheet {name}: generated by `python3 -m athalf.datasheet` from build/ -->",
+            f"<!-- end of datasheet {name} -->")
 
 
 def fill(text, name, table, run):
-    """TEXT with table NAME's block replaced by TABLE and the line naming RUN."""
+    """TEXT with block NAME replaced by TABLE and the line naming RUN."""
     start, end = markers(name)
     try:
-        return readme.between(text, start, end, f"Generated from `{run}`.\n\n{table.strip()}")
+        return readme.between(text, start, end, f"Generated from {run}.\n\n{table.strip()}")
     except ValueError as error:
-        raise DatasheetError(f"the datasheet's table {name}: {error}") from None
+        raise DatasheetError(f"the datasheet's block {name}: {error}") from None
+
+
+# The blocks made from the committed records of runs outside CI alone (each names its run).
+RECORD_BLOCKS = ("acquisition", "kvco_source", "pump_source", "power_source", "package", "duty_source")
+RECORD_WORDS = "the committed record that it names (its own run, outside CI)"
+
+
+def write(text, build, doc=DOC, pending_path=ROOT / "signoff" / "pending"):
+    """TEXT (the datasheet) with every block filled from BUILD; a block whose markers TEXT
+    lacks fails, and so does a marker in TEXT that no block fills."""
+    blocks, run = tables(build, doc, pending_path)
+    for name, table in blocks.items():
+        text = fill(text, name, table, RECORD_WORDS if name in RECORD_BLOCKS else run)
+    stray = set(re.findall(r"<!-- datasheet (\w+):", text)) - set(blocks)
+    if stray:
+        raise DatasheetError(f"the datasheet has markers that no block fills: {', '.join(sorted(stray))}")
+    return text
 
 
 def main(argv):
-    if not argv:
-        print("Error: usage: python3 -m athalf.datasheet RUN (the words that name the run)")
-        return 2
-    run = argv[0]
-    try:
-        text = DATASHEET.read_text()
-        for name, table in tables(ROOT / "build" / "signoff").items():
-            text = fill(text, name, table, run)
-    except (DatasheetError, OSError, KeyError) as error:
-        print(f"Error: {error}")
-        return 1
-    DATASHEET.write_text(text)
-    return 0
+    return runfacts.regenerate(argv, "athalf.datasheet", DATASHEET, write, ROOT / "build")
 
 
 if __name__ == "__main__":

@@ -168,3 +168,170 @@ def test_band_table_fails_when_a_figure_or_a_corner_is_missing():
     del logs["model"]["ff_cold"]
     with pytest.raises(ds.DatasheetError, match="model"):
         ds.band_table(logs)
+
+
+# The whole datasheet on the synthetic run (tests/cases/datasheet/run, written by make_run.py
+# there) and the typed-in records beside it (tests/cases/datasheet/doc, pending).
+import shutil
+
+RUN = CASES / "run"
+DOC = CASES / "doc"
+PENDING = CASES / "pending"
+
+
+def block(text, name):
+    return text.split(f"<!-- datasheet {name}:")[1].split(f"<!-- end of datasheet {name} -->")[0]
+
+
+@pytest.fixture(scope="module")
+def written():
+    return ds.write(ds.DATASHEET.read_text(), RUN, DOC, PENDING)
+
+
+def test_every_block_is_filled_and_names_the_runs_commit(written):
+    assert "Not generated yet" not in written
+    assert "9c8dffc" not in written
+    for name in ("rows", "band", "vco", "notmet", "vth"):
+        assert "Generated from the clean-clone CI run (.ci/run) of commit 0123456." in block(written, name)
+    for name in ds.RECORD_BLOCKS:
+        assert f"Generated from {ds.RECORD_WORDS}." in block(written, name)
+    run = block(written, "run")
+    assert "commit 0123456789abcdef0123456789abcdef01234567" in run
+    assert "SIGNOFF OPEN for the whole IP" in run and "3116 s (51.9 minutes)" in run
+
+
+def test_notmet_gives_the_duty_rows_worst_counts_and_seeds(written):
+    notmet = block(written, "notmet")
+    whole, drawn = notmet.split("signoff/athalf_dcc.toml)")[0], notmet.split("signoff/athalf_dcc.toml)")[1]
+    assert "worst 4.643 % at ss_hot sample 1 against 1 %, 8 of the 18 samples over 1 %" in whole
+    assert "ss_hot 4.643 / 0.967 / 1.203 / 1.082 / 1.737 / 1.510" in whole
+    assert "sample k with mismatch seed k at every corner" in whole
+    assert "4 attempts" in whole and "dcc-mismatch-notes" not in whole
+    assert "`duty_stretch` (<= 0.5) is missed too" in whole
+    assert "worst 2.424 % at ff_cold sample 3 against 1 %, 4 of the 18 samples over 1 %" in drawn
+    assert "`circuit_lf_resistor_length`" in notmet and "`ci_cpu_minutes`, `ci_wall_minutes`" in notmet
+
+
+def test_vth_range_and_its_worst_sample(written):
+    vth = block(written, "vth")
+    assert "0.410 to 0.950 % over the 18 runs, the most at ss_hot sample 5" in vth
+
+
+def test_vth_missing_in_one_sample_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    log = run / "signoff" / "athalf" / "spec" / "dcc" / "ff_cold_sample_4" / "command.log"
+    log.write_text("\n".join(l for l in log.read_text().splitlines() if "shift_50mv" not in l) + "\n")
+    with pytest.raises(ds.DatasheetError, match="ff_cold_sample_4 printed no duty_vth_shift_50mv_pct"):
+        ds.tables(run, DOC, PENDING)
+
+
+def test_conditions_give_the_verdicts_and_the_crossed_corners(written):
+    cond = block(written, "conditions")
+    assert "**Not signed off.**" in cond and "SIGNOFF OPEN for the whole IP" in cond
+    assert "+60 to +61 % at ff_hot (ib_cp 32 uA against 20 uA, beyond" in cond
+    assert "-36 % at ss_cold (ib_cp 12.8 uA against 20 uA, beyond" in cond
+    assert "`ss_cold, pump: Error: BenchError: vctrl parked from 1.3 V has not settled" in cond
+    assert "ff_hot, bias" not in cond and "which names no commit" in cond
+
+
+def test_conditions_signed_off_when_both_pass():
+    corners = (DOC / "corners.md").read_text()
+    words = ds.conditions_block({"athalf": "SIGNOFF PASS", "athalf_dcc": "SIGNOFF PASS"}, corners)
+    assert words.startswith("**Signed off.**") and "Only SIGNOFF PASS" not in words
+    words = ds.conditions_block({"athalf": "SIGNOFF PASS", "athalf_dcc": "SIGNOFF OPEN"}, corners)
+    assert words.startswith("**Not signed off.**")
+
+
+def test_band_words_flag_only_the_end_outside_row_3(written):
+    words = block(written, "band_words")
+    ss = [line for line in words.splitlines() if line.startswith("- ss_hot")][0]
+    assert "At the band's high vctrl end (1.094 V) Kvco is 70.0 MHz/V against 140.3" in ss
+    assert "the model gives 2.16 MHz" in ss
+    for c in ("tt", "ff_cold"):
+        line = [x for x in words.splitlines() if x.startswith(f"- {c}:")][0]
+        assert "outside row 3" not in line
+    assert "runs 4.74 to 4.85 MHz and its phase margin 56.8 to 57.9" in words    # ff_cold's own
+    assert "gives 4.11 / 3.66 / 4.17 MHz against the model's lock-point bandwidth of 4.66 / 4.37 / 4.85" in words
+    assert "(-11.8 / -16.2 / -14.1 %)" in words and "differs from it by -9.3 / -9.2 / -14.2 %" in words
+    assert "(<= 20 % on the step; 4.9 / 4.6 / 8.6 % here) allows" in words
+
+
+def test_open_block_names_the_farthest_lock_and_the_end(written):
+    words = block(written, "open")
+    assert "+13.7 ppm off 2.40 GHz at ff_cold" in words and "check by 6.3 ppm" in words
+    assert "the ss_hot loop at the band's high vctrl end (2.16 MHz" in words
+    assert "tt loop" not in words
+
+
+def test_cold_start_and_lock_words_from_the_logs(written):
+    words = block(written, "cold_start")
+    assert "lock came 8.96 / 8.97 / 8.98 us after bias enable" in words
+    assert "0.545 / 0.110 / 0.745 us before lock" in words
+    assert "locked 10.400 us after the reset's release (the cold start 9.000 us)" in words
+    lock = block(written, "lock")
+    assert "| lock sampler's threshold, feedback late (ps) | 64.5 | 63.5 | 62.5 |" in lock
+
+
+def test_record_blocks_quote_their_records(written):
+    acq = block(written, "acquisition")
+    assert "`make acquire` at commit abc1234" in acq and "Start: band 7, vctrl and C1 at the park" in acq
+    assert "27.7 MHz" in acq and "from 555 ns" in acq and "at 180 reference cycles" in acq
+    assert "-10.2 ppm" in acq
+    pkg = block(written, "package")
+    assert "| reference spur (dBc) | -92.9 | -55.0 |" in pkg
+    assert "| supply ripple at the macro's pins, peak to peak (mV) | - | 393.7 |" in pkg
+    assert "31.75 ps against row 2's <= 40 ps (8.2 ps inside)" in pkg and "sideband" in pkg
+    power = block(written, "power_source")
+    assert "| **sum** | | 7.8549 | **14.1388** | 100 |" in power and "| 45 |" not in power
+    assert "Run: `python3 -m athalf.characterise --one power_tt` at commit 3e47e0f" in power
+    assert "kvco typed in" in block(written, "kvco_source")
+
+
+def test_the_committed_records_parse():
+    """The real records that the datasheet quotes are in the shape that the generator reads."""
+    rows = {r["name"]: r for r in ds.limits(ds.ROOT / "signoff" / "athalf.limits.toml")}
+    char = ds.doc_text(ds.DOC / "characterisation.md")
+    assert "make acquire" in ds.acquisition_block(ds.doc_text(ds.DOC / "acquisition.md"))
+    assert "| reference spur (dBc) |" in ds.package_block(ds.doc_text(ds.DOC / "package_spur.md"), rows)
+    for heading in ("Kvco against vctrl", "The pump's currents and mismatch over its output range",
+                    "Power by block at tt", "The duty sweep, uncorrected beside corrected"):
+        assert "Source:" in ds.characterisation_block(char, heading, table=True)
+    words = ds.conditions_block({"athalf": "SIGNOFF OPEN", "athalf_dcc": "SIGNOFF OPEN"},
+                                ds.doc_text(ds.DOC / "corners.md"))
+    assert "at ff_hot" in words and "at ss_cold" in words
+
+
+def test_a_missing_or_garbled_record_or_marker_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    (run / "ci-run.txt").write_text("commit = unknown\n")
+    with pytest.raises(ds.DatasheetError, match="40 hex"):
+        ds.tables(run, DOC, PENDING)
+    (run / "ci-run.txt").unlink()
+    with pytest.raises(ds.DatasheetError, match="ci-run.txt is missing"):
+        ds.tables(run, DOC, PENDING)
+    shutil.copy(RUN / "ci-run.txt", run / "ci-run.txt")
+    (run / "ci-athalf_dcc.log").write_text("Traceback\n")
+    with pytest.raises(ds.DatasheetError, match="not signoff's verdict"):
+        ds.tables(run, DOC, PENDING)
+    shutil.copy(RUN / "ci-athalf_dcc.log", run / "ci-athalf_dcc.log")
+    text = ds.DATASHEET.read_text()
+    start, end = ds.markers("vth")
+    with pytest.raises(ds.DatasheetError, match="vth"):
+        ds.write(text.replace(start, ""), run, DOC, PENDING)
+    stray = text + "\n<!-- datasheet nosuch: generated -->\n<!-- end of datasheet nosuch -->\n"
+    with pytest.raises(ds.DatasheetError, match="nosuch"):
+        ds.write(stray, run, DOC, PENDING)
+    doc = tmp_path / "doc"
+    shutil.copytree(DOC, doc)
+    (doc / "package_spur.md").write_text((doc / "package_spur.md").read_text().replace("| -55 |", "| n/a |"))
+    with pytest.raises(ds.DatasheetError, match="ref_spur_dbc"):
+        ds.tables(run, doc, PENDING)
+    (doc / "acquisition.md").write_text("Generated by `make acquire` at commit abc1234; do not edit.\n")
+    with pytest.raises(ds.DatasheetError, match="Start:"):
+        ds.acquisition_block((doc / "acquisition.md").read_text())
+
+
+def test_main_takes_no_free_text_label():
+    assert ds.main(["the clean-clone CI run at 9c8dffc"]) == 2

@@ -11,7 +11,7 @@ def test_fill_puts_each_table_between_its_own_markers():
     text = readme.fill(text, "athalf_dcc", "| D |", "run D")
     assert "old a" not in text and "old d" not in text
     assert text.index("| A |") < text.index("middle") < text.index("| D |")
-    assert "From `run A`." in text and "From `run D`." in text
+    assert "From run A." in text and "From run D." in text
     assert text.startswith("top\n") and text.endswith("end\n")
 
 
@@ -21,3 +21,57 @@ def test_fill_fails_without_the_markers():
         readme.fill(f"{a0}\nno end marker\n", "athalf", "| A |", "run")
     with pytest.raises(ValueError):
         readme.fill("nothing here\n", "athalf_dcc", "| D |", "run")
+
+
+# The README's blocks on the synthetic run of tests/cases/datasheet/run (make_run.py there).
+from pathlib import Path
+import shutil
+
+from athalf import runfacts
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+RUN = CASES / "run"
+PENDING = CASES / "pending"
+
+
+def test_write_fills_every_block_from_the_run_and_names_its_commit():
+    text = readme.write(readme.README.read_text(), RUN, PENDING)
+    assert "Not generated yet" not in text
+    assert "From the clean-clone CI run (.ci/run) of commit 0123456. Each figure" in text
+    assert "(synthetic, athalf) | at most 1 | 4.643" in text and "(synthetic, athalf_dcc)" in text
+    corrector = text.split("<!-- readme corrector:")[1].split("<!-- end of readme corrector")[0]
+    assert "4.643 % off 50 % (ss_hot sample 1) against row 6's 1 %, 8 of the 18 samples" in corrector
+    assert "missed and listed in signoff/pending" in corrector
+    cost = text.split("<!-- readme cost:")[1].split("<!-- end of readme cost")[0]
+    assert "CI took 3116 s (51.9 minutes) of wall time and 300.6 CPU-minutes" in cost
+    assert "commit 0123456" in cost and "the wall bar missed, the CPU bar missed" in cost
+
+
+def test_corrector_text_met_and_unlisted():
+    row = {"name": "duty", "max": 1.0}
+    met = [("duty", f"{c} sample {k}", 0.5 + k / 100, "%") for c in ("tt", "ss_hot") for k in (1, 2)]
+    words = readme.corrector_text(met, row, "")
+    assert words.startswith("The corrector holds the duty row") and "0.520 % off 50 % (tt sample 2)" in words
+    missed = met + [("duty", "ss_hot sample 3", 1.5, "%")]
+    words = readme.corrector_text(missed, row, "# none\n")
+    assert "1.500 % off 50 % (ss_hot sample 3)" in words and "1 of the 5 samples" in words
+    assert "NOT listed" in words
+
+
+def test_write_fails_without_the_record_or_a_table(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    (run / "ci-run.txt").unlink()
+    with pytest.raises(runfacts.RunError, match="ci-run.txt is missing"):
+        readme.write(readme.README.read_text(), run, PENDING)
+    shutil.copy(RUN / "ci-run.txt", run / "ci-run.txt")
+    (run / "signoff" / "athalf_dcc" / "spec" / "table.md").unlink()
+    with pytest.raises(runfacts.RunError, match="table.md is missing"):
+        readme.write(readme.README.read_text(), run, PENDING)
+    shutil.copy(RUN / "signoff" / "athalf_dcc" / "spec" / "table.md", run / "signoff" / "athalf_dcc" / "spec")
+    with pytest.raises(ValueError):
+        readme.write("no markers\n", run, PENDING)
+
+
+def test_main_takes_no_free_text_label():
+    assert readme.main(["the run at 9c8dffc"]) == 2

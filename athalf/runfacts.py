@@ -1,0 +1,243 @@
+"""What one CI run left in build/, read for the documents (athalf/datasheet.py, athalf/readme.py).
+
+- build/ci-run.txt, the record that .ci/run writes: the commit of the tree that it ran
+  (`git rev-parse HEAD`), how many tracked files differed from that commit when it started, the
+  machine's cores, and at its end its wall seconds, CPU-minutes and exit status. Only the
+  documents read it: nothing that gates CI depends on it.
+- build/ci-NAME.log, each configuration's `signoff run` output: its last line is signoff's
+  verdict (SIGNOFF PASS, OPEN or FAIL).
+- build/signoff/NAME/spec/values.csv (each row's figure at each corner and sample) and each
+  bench's command.log (every `name = number` line that the bench printed).
+
+Every reader fails (RunError) on a missing file, a garbled line or a figure that is not there:
+a document is never written from part of a run, nor from a run that names no commit.
+"""
+import csv
+import re
+import tomllib
+from pathlib import Path
+
+RECORD = "ci-run.txt"
+# The keys of build/ci-run.txt; commit is 40 hex digits, the rest are numbers.
+RECORD_KEYS = ("commit", "tracked_changes", "cores", "wall_s", "cpu_minutes", "exit_status")
+# CI's own bars, as the heading of signoff/pending's CI rows names them (tests/test_runfacts.py
+# holds them equal to that heading).
+CI_WALL_BAR_MINUTES = 35
+CI_CPU_BAR_MINUTES = 120
+VERDICTS = ("SIGNOFF PASS", "SIGNOFF OPEN", "SIGNOFF FAIL")
+
+_FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+_WHERE = re.compile(r"^(tt|ss_hot|ff_cold)(?:_sample_([0-9]+))?$")
+_PLACE = re.compile(r"^(tt|ss_hot|ff_cold)(?:[ _]sample[ _]([0-9]+))?$")
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def limits(path):
+    """The rows of a limits file (signoff/NAME.limits.toml): its [[spec]] entries."""
+    return tomllib.loads(Path(path).read_text())["spec"]
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RunError(f"{what}: {text!r} is not a number") from None
+    return value
+
+
+def read_record(build):
+    """build/ci-run.txt under BUILD as a dict: commit (40 hex digits) and the other RECORD_KEYS
+    as numbers. Missing, garbled, incomplete (a CI that stopped before its end writes no cost
+    lines) or from a tree that differed from its commit: RunError."""
+    path = Path(build) / RECORD
+    if not path.is_file():
+        raise RunError(f"{path} is missing: the documents are made from the build/ of one .ci/run")
+    record = {}
+    for k, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = re.match(r"^([a-z_]+) = (\S+)$", line.strip())
+        if not match or match.group(1) not in RECORD_KEYS or match.group(1) in record:
+            raise RunError(f"{path}:{k}: garbled line {line!r}")
+        key, text = match.groups()
+        if key == "commit":
+            if not re.fullmatch(r"[0-9a-f]{40}", text):
+                raise RunError(f"{path}:{k}: commit {text!r} is not 40 hex digits")
+            record[key] = text
+        else:
+            record[key] = number(text, f"{path}:{k}")
+    missing = [key for key in RECORD_KEYS if key not in record]
+    if missing:
+        raise RunError(f"{path} lacks {', '.join(missing)} (a CI run that did not reach its end?)")
+    if record["tracked_changes"] != 0:
+        raise RunError(f"{path}: the run's tree had {record['tracked_changes']:.0f} tracked files "
+                       f"changed from commit {record['commit'][:7]}, so its figures name no commit")
+    if record["cores"] < 1 or record["wall_s"] <= 0 or record["cpu_minutes"] <= 0:
+        raise RunError(f"{path}: cores, wall_s and cpu_minutes must be positive")
+    return record
+
+
+def run_label(record):
+    """The words that name the run: its commit, short."""
+    return f"the clean-clone CI run (.ci/run) of commit {record['commit'][:7]}"
+
+
+def verdict(build, name):
+    """signoff's verdict on configuration NAME: the first words of the last line of
+    build/ci-NAME.log, SIGNOFF PASS, OPEN or FAIL."""
+    path = Path(build) / f"ci-{name}.log"
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    last = lines[-1] if lines else ""
+    for word in VERDICTS:
+        if last.startswith(word):
+            return word
+    raise RunError(f"{path} ends with {last!r}, not signoff's verdict")
+
+
+def cost_text(record):
+    """One sentence on CI's cost in the run of RECORD against its bars."""
+    wall_min = record["wall_s"] / 60
+    cpu = record["cpu_minutes"]
+    met = lambda ok: "met" if ok else "missed"
+    return (f"CI took {record['wall_s']:.0f} s ({wall_min:.1f} minutes) of wall time and {cpu:.1f} "
+            f"CPU-minutes (the user and system time of every process that it started, as .ci/run "
+            f"prints it) on {record['cores']:.0f} cores, against its bars of "
+            f"{CI_WALL_BAR_MINUTES} minutes and {CI_CPU_BAR_MINUTES} CPU-minutes: the wall bar "
+            f"{met(wall_min <= CI_WALL_BAR_MINUTES)}, the CPU bar {met(cpu <= CI_CPU_BAR_MINUTES)}; "
+            f"it exited with status {record['exit_status']:.0f}.")
+
+
+def read_values(path):
+    """values.csv at PATH: a list of (row, where, value, unit). WHERE is a corner, or
+    'CORNER sample N' as signoff writes it."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None or header[:4] != ["row", "where", "value", "unit"]:
+            raise RunError(f"{path}: header {header!r}, not row,where,value,unit,...")
+        rows = []
+        for k, line in enumerate(reader, start=2):
+            if len(line) < 4 or not line[0] or not line[1]:
+                raise RunError(f"{path}:{k}: garbled line {line!r}")
+            value = None if line[2] == "" else number(line[2], f"{path}:{k}")
+            rows.append((line[0], line[1], value, line[3]))
+    if not rows:
+        raise RunError(f"{path} holds no figure")
+    return rows
+
+
+def parse_log(text, what):
+    """The `name = number` figures of one command.log (a dict). A line that has the shape of a
+    figure but whose value is not a number fails; comments and other lines are passed over."""
+    figures = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = number(match.group(2), f"{what}: {line!r}")
+    return figures
+
+
+def read_logs(spec):
+    """{bench: {where: figures}} from the command.log files under SPEC (build/signoff/NAME/spec).
+    WHERE is 'tt', 'tt_sample_4', ...; a bench with no corner stands at 'tt', where signoff
+    run puts it (signoff sim writes its log at spec/BENCH/command.log, taken as 'tt' too)."""
+    spec = Path(spec)
+    if not spec.is_dir():
+        raise RunError(f"{spec} is missing")
+    logs = {}
+    for log in sorted(spec.glob("*/command.log")) + sorted(spec.glob("*/*/command.log")):
+        rel = log.relative_to(spec).parts
+        bench, where = rel[0], (rel[1] if len(rel) == 3 else "tt")
+        if where and not _WHERE.match(where):
+            continue  # a bench's own sub-folder, not a corner's run
+        logs.setdefault(bench, {})[where] = parse_log(log.read_text(errors="replace"), str(log))
+    if not logs:
+        raise RunError(f"{spec} holds no command.log")
+    return logs
+
+
+def figure(logs, bench, where, name):
+    try:
+        return logs[bench][where][name]
+    except KeyError:
+        raise RunError(f"bench {bench} at {where or 'no corner'} printed no {name}") from None
+
+
+def where_label(where):
+    """values.csv's WHERE ('tt', 'tt sample 4') or a log folder's ('tt_sample_4') as
+    ('tt', 4) or ('tt', None)."""
+    match = _PLACE.match(where)
+    if not match:
+        raise RunError(f"unknown place {where!r}")
+    return match.group(1), (int(match.group(2)) if match.group(2) else None)
+
+
+def samples(values, name):
+    """Row NAME's figures in VALUES that have a mismatch sample: {corner: {sample: value}}.
+    None when the row has none; a sample with no figure fails."""
+    found = {}
+    for row, where, value, _ in values:
+        if row != name:
+            continue
+        corner, sample = where_label(where)
+        if sample is None:
+            continue
+        if value is None:
+            raise RunError(f"row {name} at {where} has no figure")
+        found.setdefault(corner, {})[sample] = value
+    return found or None
+
+
+def duty_facts(values, row):
+    """The duty row (ROW, its limits' entry: a 'max') over its mismatch samples in VALUES: a
+    dict with each corner's {sample: value}, the worst (value, corner, sample), the count over
+    the limit and the count of samples. A row with no sample fails."""
+    found = samples(values, row["name"])
+    if not found:
+        raise RunError(f"row {row['name']} has no mismatch sample in values.csv")
+    entries = [(v, c, s) for c, by in found.items() for s, v in by.items()]
+    worst = max(entries, key=lambda e: e[0])
+    return {"corners": found, "worst": worst, "over": sum(1 for e in entries if e[0] > row["max"]),
+            "count": len(entries), "limit": row["max"]}
+
+
+def duty_text(facts):
+    """The duty row's figures in words: worst, count over, each corner's samples, and what
+    the samples are (signoff runs sample k with seed k at every corner)."""
+    value, corner, sample = facts["worst"]
+    corners = facts["corners"]
+    per = sorted({len(by) for by in corners.values()})
+    listed = "; ".join(f"{c} " + " / ".join(f"{by[s]:.3f}" for s in sorted(by))
+                       for c, by in corners.items())
+    numbers = sorted({s for by in corners.values() for s in by})
+    return (f"worst {value:.3f} % at {corner} sample {sample} against {facts['limit']:g} %, "
+            f"{facts['over']} of the {facts['count']} samples over {facts['limit']:g} % "
+            f"({listed} %, samples {numbers[0]} to {numbers[-1]}). signoff runs sample k with "
+            f"mismatch seed k at every corner, so the {facts['count']} samples are "
+            f"{'/'.join(str(n) for n in per)} mismatch draws, each seen at the {len(corners)} "
+            f"corners, not {facts['count']} independent draws")
+
+
+def regenerate(argv, module, path, write, build):
+    """A document generator's command line: no arguments (the run is named by BUILD's
+    record); PATH's text rewritten by WRITE(text, BUILD), or nothing written and exit 1 with
+    an `Error` line when an input is missing or garbled."""
+    if argv:
+        print(f"Error: usage: python3 -m {module} (no arguments: the run is named by "
+              f"build/{RECORD}, which .ci/run writes)")
+        return 2
+    try:
+        text = write(Path(path).read_text(), build)
+    except (RunError, ValueError, OSError, KeyError) as error:
+        print(f"Error: {error}")
+        return 1
+    Path(path).write_text(text)
+    return 0

@@ -1,0 +1,1 @@
+# dcc: attempt 2 (typed-in test case)

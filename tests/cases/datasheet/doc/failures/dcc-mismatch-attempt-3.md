@@ -1,0 +1,1 @@
+# dcc: attempt 3 (typed-in test case)

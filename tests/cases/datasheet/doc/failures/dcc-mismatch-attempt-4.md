@@ -1,0 +1,1 @@
+# dcc: attempt 4 (typed-in test case)
