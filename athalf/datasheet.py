@@ -514,17 +514,20 @@ def acquisition_block(acq_md):
 
 def cold_start_block(logs):
     """The model's cold start at each corner (model bench) and the logic bench's slow cases
-    (tt), from the run's logs."""
-    slash = lambda name, d: " / ".join(f"{figure(logs, 'model', c, name):.{d}f}" for c in CORNERS)
-    lock = [figure(logs, "model", c, "cold_start_us") for c in CORNERS]
-    settle = [figure(logs, "model", c, "cold_settle_10ps_us") for c in CORNERS]
+    (tt), from the run's logs. A corner whose cold start did not lock (cold_locked 0) says so."""
+    locked = {c: figure(logs, "model", c, "cold_locked") == 1 for c in CORNERS}
+    lock = {c: figure(logs, "model", c, "cold_start_us") for c in CORNERS}
+    settle = {c: figure(logs, "model", c, "cold_settle_10ps_us") for c in CORNERS if locked[c]}
+    shown = lambda c, d: f"{lock[c]:.{d}f}" if locked[c] else f"no lock in {lock[c]:.{d}f}"
+    ends = " / ".join(f"{settle[c]:.3f}" if locked[c] else "-" for c in CORNERS)
+    before = " / ".join(f"{lock[c] - settle[c]:.3f}" if locked[c] else "-" for c in CORNERS)
     lg = lambda name: figure(logs, "logic", "tt", name)
     return (f"In the model (the model bench: the logic with pok and the model's sampler twin, the "
             f"block parameters from the transistor blocks at each corner) lock came "
-            f"{slash('cold_start_us', 2)} us after bias enable at {' / '.join(CORNERS)}, and the "
-            f"reference-to-feedback edge offset stayed within 10 ps of its final mean from "
-            f"{slash('cold_settle_10ps_us', 3)} us (`model.cold_settle_10ps_us`), "
-            f"{' / '.join(f'{a - b:.3f}' for a, b in zip(lock, settle))} us before lock. The logic "
+            f"{' / '.join(shown(c, 2) for c in CORNERS)} us after bias enable at "
+            f"{' / '.join(CORNERS)}, and the reference-to-feedback edge offset stayed within 10 ps "
+            f"of its final mean from {ends} us (`model.cold_settle_10ps_us`), {before} us before "
+            f"lock. The logic "
             f"bench's cases at tt (the same model): a bank whose search ends on code 0 through the "
             f"fifth window, the slowest search, locked {lg('edge_code0_lock_us'):.3f} us after the "
             f"reset's release (the cold start {lg('cold_start_lock_us'):.3f} us); with the pump at "

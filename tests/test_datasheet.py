@@ -335,3 +335,18 @@ def test_a_missing_or_garbled_record_or_marker_fails(tmp_path):
 
 def test_main_takes_no_free_text_label():
     assert ds.main(["the clean-clone CI run at 9c8dffc"]) == 2
+
+
+def test_cold_start_says_no_lock_where_the_model_did_not_lock():
+    logs = {"model": {c: {"cold_locked": 1, "cold_start_us": 9.0, "cold_settle_10ps_us": 8.5}
+                      for c in ds.CORNERS},
+            "logic": {"tt": {"edge_code0_lock_us": 10.4, "cold_start_lock_us": 9.0,
+                             "pump_quarter_lock_delay_us": 0.54, "pump_dead_phase_run_max": 10,
+                             "pump_dead_track_f_pct": 0.271, "pump_dead_fail_us": 51.84}}}
+    logs["model"]["ss_hot"] = {"cold_locked": 0, "cold_start_us": 12.2}
+    words = ds.cold_start_block(logs)
+    assert "lock came 9.00 / no lock in 12.20 / 9.00 us" in words
+    assert "from 8.500 / - / 8.500 us" in words and "0.500 / - / 0.500 us before lock" in words
+    del logs["model"]["tt"]["cold_locked"]
+    with pytest.raises(ds.DatasheetError, match="cold_locked"):
+        ds.cold_start_block(logs)
