@@ -5,9 +5,10 @@ build/signoff/NAME/spec/table.md, goes between the README's markers for NAME (at
 IP; athalf_dcc, the drawn corrector alone) with a line that names the run: the commit that
 build/ci-run.txt records (athalf/runfacts.py). Beside them, block `corrector` says what the
 corrector gives today under mismatch (the duty row's figures from build/signoff/athalf/spec/
-values.csv, and whether signoff/pending lists the row), and block `cost` gives CI's cost in that
-run against its bars. A missing or garbled record, table or figure, and missing markers, fail
-(exit 1, a line starting `Error`).
+values.csv, and whether signoff/pending lists the row), and block `cost` gives signoff's
+verdicts (build/ci-NAME.log's last lines) and CI's cost in that run against its bars. A
+missing or garbled record, table, log or figure, and missing markers, fail (exit 1, a line
+starting `Error`).
 """
 import re
 import sys
@@ -88,8 +89,11 @@ def blocks(build, pending_path=ROOT / "signoff" / "pending"):
     rows = {r["name"]: r for r in runfacts.limits(ROOT / "signoff" / "athalf.limits.toml")}
     values = runfacts.read_values(build / "signoff" / "athalf" / "spec" / "values.csv")
     out["corrector"] = ("block", corrector_text(values, rows["duty"], Path(pending_path).read_text()))
-    out["cost"] = ("block", f"Cost, from {run}: {runfacts.cost_text(record)} What the cuts were, "
-                            "and why the rest stays: doc/failures/ci-slower-machine.md.")
+    verdicts = {name: runfacts.verdict(build, name) for name in CONFIGS}
+    out["cost"] = ("block", f"The run: {run}, whose signoff ended {verdicts['athalf']} for the whole "
+                            f"IP and {verdicts['athalf_dcc']} for the drawn corrector (only SIGNOFF "
+                            f"PASS signs off). {runfacts.cost_text(record)} What the cuts were, and "
+                            "why the rest stays: doc/failures/ci-slower-machine.md.")
     return out, run
 
 

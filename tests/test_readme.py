@@ -45,6 +45,7 @@ def test_write_fills_every_block_from_the_run_and_names_its_commit():
     cost = text.split("<!-- readme cost:")[1].split("<!-- end of readme cost")[0]
     assert "CI took 3116 s (51.9 minutes) of wall time and 300.6 CPU-minutes" in cost
     assert "commit 0123456" in cost and "the wall bar missed, the CPU bar missed" in cost
+    assert "ended SIGNOFF OPEN for the whole IP and SIGNOFF OPEN for the drawn corrector" in cost
 
 
 def test_corrector_text_met_and_unlisted():
