@@ -577,6 +577,18 @@ def characterisation_block(char_md, heading, table=False):
     lines = section(char_md, heading, "doc/characterisation.md")
     source = line_starting(lines, "Source:", what)
     out = f"From {what} (`make characterise`, outside CI). {source}"
+    if source.endswith(":"):   # the runs that it lists under it
+        after = lines[lines.index(source) + 1:]
+        while after and not after[0].strip():
+            after = after[1:]
+        items = []
+        for line in after:
+            if not line.startswith("- "):
+                break
+            items.append(line)
+        if not items:
+            raise DatasheetError(f"{what}: its Source line promises a list that is not there")
+        out += "\n\n" + "\n".join(items)
     if table:
         first_table(lines, what)
         out += "\n\n" + "\n".join(table_lines(lines))

@@ -286,6 +286,9 @@ def test_record_blocks_quote_their_records(written):
     assert "| **sum** | | 7.8549 | **14.1388** | 100 |" in power and "| 45 |" not in power
     assert "Run: `python3 -m athalf.characterise --one power_tt` at commit 3e47e0f" in power
     assert "kvco typed in" in block(written, "kvco_source")
+    duty = block(written, "duty_source")
+    assert "which ran:\n\n- tt nominal: typed in\n- tt sample 4: typed in\n" in duty
+    assert "Sample 4 is typed in" not in duty
 
 
 def test_the_committed_records_parse():

@@ -31,4 +31,9 @@ Source: transistors (schematic) (the pump alone), typed in. Runs: tt at commit 3
 
 ## The duty sweep, uncorrected beside corrected
 
-Source: the extracted corrector, typed in. Run: duty_tt at commit 3e47e0f.
+Source: the extracted corrector, typed in. Run: duty_tt at commit 3e47e0f, which ran:
+
+- tt nominal: typed in
+- tt sample 4: typed in
+
+Sample 4 is typed in.
