@@ -353,3 +353,23 @@ def test_cold_start_says_no_lock_where_the_model_did_not_lock():
     del logs["model"]["tt"]["cold_locked"]
     with pytest.raises(ds.DatasheetError, match="cold_locked"):
         ds.cold_start_block(logs)
+
+
+def test_vth_and_farthest_lock_pick_their_worst_in_both_orders():
+    runs = {"tt_sample_1": {"duty_vth_shift_50mv_pct": 0.9}, "ss_hot_sample_2": {"duty_vth_shift_50mv_pct": 0.3}}
+    for order in (runs, dict(reversed(list(runs.items())))):
+        words = ds.vth_block({"dcc": order})
+        assert "0.300 to 0.900 % over the 2 runs, the most at tt sample 1" in words
+    loop = {c: {"step_fit_bw_mhz": 4.0, "model_step_fit_bw_mhz": 4.4, "f_lock_ppm": 1.0} for c in ds.CORNERS}
+    loop["ss_hot"]["f_lock_ppm"], loop["ff_cold"]["f_lock_ppm"] = -15.0, 13.7
+    model = {c: {"op_vctrl_v": 0.8, "op_kvco_mhz_per_v": 180, "bandwidth_mhz": 4.5, "phase_margin_deg": 60,
+                 **{f"end_{t}_{n}": v for t in ("lo", "hi") for n, v in
+                    (("vctrl_v", 0.7), ("kvco_mhz_per_v", 170), ("bandwidth_mhz", 4.4), ("phase_margin_deg", 59))}}
+             for c in ds.CORNERS}
+    rows = {"bandwidth": {"min": 3, "max": 6}, "phase_margin": {"min": 55}}
+    for order in (loop, dict(reversed(list(loop.items())))):
+        words = ds.open_block({"loop": order, "model": model}, rows)
+        assert "-15.0 ppm off 2.40 GHz at ss_hot" in words and "check by 5.0 ppm" in words
+        assert "vctrl end" not in words   # every end inside row 3
+    loop["ss_hot"]["f_lock_ppm"] = -21.0
+    assert "outside the loop bench's own 20 ppm check by 1.0 ppm" in ds.open_block({"loop": loop, "model": model}, rows)

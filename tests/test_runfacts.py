@@ -1,6 +1,5 @@
 """The run's record and shared readers for the documents (athalf/runfacts.py)."""
 import re
-import shutil
 from pathlib import Path
 
 import pytest
