@@ -3,14 +3,30 @@ setup_slack, hold_slack and route_violations).
 
 Runs flow/run.sh in the bench's folder: rtl/athalf_ctrl.sv through OpenROAD-flow-scripts
 (sky130hd, flow/config.mk, constraints flow/athalf_ctrl.sdc) from synthesis to routing and the
-flow's final report, then the routed design timed at the slow corner (ss_n40C_1v60) and at the
-fast one (ff_n40C_1v95), one openroad process each, on the flow's extracted parasitics with a
-5 % derate (flow/sta.tcl). Then the reset test (athalf/resetbench.py) runs on the synthesised
-netlist (1_2_yosys.v, with the kit's cell models) beside the RTL.
+flow's final report, then the routed design timed at six timing corners, one openroad process
+each, with a 5 % derate (flow/sta.tcl): the slow Liberty corner (ss_n40C_1v60) and the fast one
+(ff_n40C_1v95), each on three sets of parasitics. Then the reset test (athalf/resetbench.py)
+runs on the synthesised netlist (1_2_yosys.v, with the kit's cell models) beside the RTL.
+
+Parasitics (RC corners). The flow extracts once (6_final.spef: OpenRCX with the platform's one
+rule set, platforms/sky130hd/rcx_patterns.rules, a single model with no min or max; setRC.tcl
+is one set of layer RC for the estimates before routing), so that one set does not bracket the
+wires. The kit's OpenRCX rules (libs.tech/openlane/rules.openrcx.sky130A.{min,nom,max}.calibre)
+do: on the routed design of `bash flow/run.sh build/flow_probe` at commit 523b3fd (routed
+layout, OpenRCX on its 6_final.odb) they gave 4.16, 4.66 and 5.15 pF of total net capacitance
+(the sum of the SPEF's *D_NET totals) against 4.74 pF in the flow's SPEF: the maximum RC carries
+8.5 % more than the flow's set, beyond the 5 % derate, and timed by flow/sta.tcl on that
+layout it took the worst setup slack from 0.1426 ns (slow, the flow's SPEF) to 0.0736 ns
+(slow_rcmax). Extraction costs
+about a second, so each Liberty corner is also timed on the kit's minimum and maximum RC
+(slow_rcmin, slow_rcmax, fast_rcmin, fast_rcmax: OpenRCX in flow/sta.tcl, its SPEF left in the
+bench's sta/ folder), and the rows take the worst of all six. The kit's magic- and
+spef_extractor-derived sets are left out: on the same design they gave 11 to 22 pF, and
+2.37 pF at min, nom and max alike.
 
 Figures (the flow runs at no process corner of the limits: its own corners are its libraries):
-  setup_slack_ns, hold_slack_ns   the worst of the two corners (ns)
-  setup_slack_slow_ns, _fast_ns   each corner's, and the same for hold
+  setup_slack_ns, hold_slack_ns   the worst of the six timing corners (ns)
+  setup_slack_CORNER_ns           each timing corner's, and the same for hold
   route_violations                violations left by the detailed router (its report
                                   5_route_drc.rpt, agreeing with the flow's route metrics)
   cells, tap_cells, area_um2      the flow's final standard-cell count (well taps included,
@@ -23,8 +39,21 @@ Figures (the flow runs at no process corner of the limits: its own corners are i
                                   (told, not judged: the cell models' unit delays move the
                                   instants at which fb200's count is sampled, so a window's
                                   count, register COUNT, may differ by one)
-A missing or unreadable report, a flow step or a simulation that fails: a line starting
-`Error` and a non-zero exit, never a zero.
+  sta_KIND_CORNER                 at each timing corner, OpenSTA's check_setup -verbose: the
+                                  counts unconstrained_endpoints, unclocked_pins,
+                                  multiple_clock_pins, no_input_delay, no_output_delay, loops,
+                                  generated_clocks (each as OpenSTA reports it: pins, ports,
+                                  loops or clocks); report_check_types' violators:
+                                  max_slew_violations, max_capacitance_violations,
+                                  max_fanout_violations (pins listed, agreeing with OpenSTA's own
+                                  counters); warnings: the warning lines of the corner's log
+                                  ("[WARNING ...]" from OpenROAD's tools, OpenSTA's among them,
+                                  and "Warning:" lines outside the check_setup section, whose
+                                  lines are counted above)
+Every figure is printed; then a count above that is not zero (a check that found something, a
+violator, a warning not in BENIGN_WARNINGS) is a line starting `Error` and a non-zero exit. A
+missing, unreadable or garbled report or section, a flow step or a simulation that fails: a
+line starting `Error` and a non-zero exit, with no figures, never a zero.
 """
 import json
 import math
@@ -39,7 +68,9 @@ from . import resetbench
 from .corners import ROOT
 
 SCRIPT = ROOT / "flow" / "run.sh"
-CORNERS = ("slow", "fast")
+# Timing corners, as flow/run.sh names its logs: each Liberty corner on the flow's parasitics,
+# then on the kit's minimum and maximum RC.
+CORNERS = ("slow", "fast", "slow_rcmin", "slow_rcmax", "fast_rcmin", "fast_rcmax")
 CLOCKS = ("clk50", "fb200", "fb50")
 DIRS = ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR")   # the flow's folders, as flow/run.sh lists them
 NETLIST = "1_2_yosys.v"
@@ -51,6 +82,38 @@ _NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 _SLACK = {kind: re.compile(rf"^worst slack {kind}\s+(\S+)\s*$") for kind in ("max", "min")}
 _CLOCK = re.compile(rf"^clock (\S+) period {_NUMBER}\s*$")
 _VIOLATION = re.compile(r"^\s*violation type:")
+
+# check_setup's kinds: (figure name, OpenSTA's message after "There is/are N", with {s} where
+# it adds its plural), in the order OpenSTA checks them (its CheckTiming.cc).
+CHECK_KINDS = (("no_input_delay", "input port{s} missing set_input_delay"),
+               ("no_output_delay", "output port{s} missing set_output_delay"),
+               ("unclocked_pins", "unclocked register/latch pin{s}"),
+               ("multiple_clock_pins", "register/latch pin{s} with multiple clocks"),
+               ("unconstrained_endpoints", "unconstrained endpoint{s}"),
+               ("loops", "combinational loop{s} in the design"),
+               ("generated_clocks", "generated clock{s} not connected to a clock source"))
+_CHECK = {kind: re.compile(r"^Warning: There (is|are) (\d+) "
+                           + re.escape(message).replace(re.escape("{s}"), "(s?)") + r"\.$")
+          for kind, message in CHECK_KINDS}
+_CHECK_BEGIN = "== check_setup begin"
+_CHECK_END = re.compile(r"^== check_setup end clean ([01])$")
+_LOOP_SEPARATOR = "-" * 32    # OpenSTA's line after each combinational loop's pins
+# report_check_types' electrical sections: (figure name, its heading)
+ELECTRICAL_KINDS = (("max_slew_violations", "max slew"),
+                    ("max_capacitance_violations", "max capacitance"),
+                    ("max_fanout_violations", "max fanout"))
+_ELECTRICAL_BEGIN = "== electrical begin"
+_ELECTRICAL_END = re.compile(r"^== electrical end$")
+_ELECTRICAL_COUNTS = re.compile(r"^electrical violations max_slew (\d+) max_capacitance (\d+) "
+                                r"max_fanout (\d+)$")
+_TABLE_HEAD = re.compile(r"^Pin\s+Limit\s+\S+\s+Slack$")
+_VIOLATOR = re.compile(r"^\S+\s.*\(VIOLATED\)$")
+# Warning lines: OpenROAD's logger ([WARNING STA-0366] ...) and OpenSTA's own report form.
+_WARNING = re.compile(r"^(\[WARNING |Warning:)")
+# Warnings that are benign, each by its message (a regular expression on the whole line) with
+# the reason. None is: no warning was met in this design's timing logs (openroad 26Q2, all six
+# corners), and any warning found is an Error until it is understood and listed here.
+BENIGN_WARNINGS = ()
 
 
 class FlowError(RuntimeError):
@@ -68,10 +131,13 @@ def _number(text, what):
 
 
 def parse_sta(text, corner):
-    """One corner's timing log (flow/sta.tcl): {'setup': ns, 'hold': ns, 'periods': {clock: ns}}.
+    """One timing corner's log (flow/sta.tcl): {'setup': ns, 'hold': ns, 'periods': {clock: ns},
+    'checks': {kind: count} (check_setup's and the electrical violators, CHECK_KINDS and
+    ELECTRICAL_KINDS), 'warnings': [line]}.
 
     Raises FlowError when the log is of another corner, has an error line, lacks a worst slack
-    (or has two), reads a slack that is not a finite number, or misses a clock.
+    (or has two), reads a slack that is not a finite number, misses a clock, or lacks a
+    section or has one garbled (parse_check_setup, parse_electrical).
     """
     lines = text.splitlines()
     if not any(line.startswith(f"corner {corner} ") for line in lines):
@@ -93,7 +159,109 @@ def parse_sta(text, corner):
     if missing:
         raise FlowError(f"timing log of corner {corner}: no period for {', '.join(missing)}")
     result["periods"] = periods
+    start, end, body = section(lines, _CHECK_BEGIN, _CHECK_END, f"corner {corner} check_setup")
+    checks = parse_check_setup(body, int(_CHECK_END.match(lines[end]).group(1)),
+                               f"corner {corner} check_setup")
+    checks.update(parse_electrical(lines, f"corner {corner} electrical"))
+    result["checks"] = checks
+    result["warnings"] = [line for i, line in enumerate(lines)
+                          if _WARNING.match(line) and not start <= i <= end]
     return result
+
+
+def section(lines, begin, end, what):
+    """The lines between the line BEGIN and the line matching END (a compiled pattern), each
+    there once, END after BEGIN: (index of BEGIN, index of END, the lines between)."""
+    starts = [i for i, line in enumerate(lines) if line == begin]
+    ends = [i for i, line in enumerate(lines) if end.match(line)]
+    if len(starts) != 1 or len(ends) != 1:
+        raise FlowError(f"{what}: {len(starts)} begin and {len(ends)} end lines, not one each")
+    if ends[0] < starts[0]:
+        raise FlowError(f"{what}: its end line comes before its begin line")
+    return starts[0], ends[0], lines[starts[0] + 1:ends[0]]
+
+
+def parse_check_setup(body, clean, what):
+    """check_setup -verbose's lines BODY ({kind: count} for every kind of CHECK_KINDS, 0 where
+    it printed nothing); CLEAN is its return value (1 when it found nothing), which must agree.
+    Each kind's line 'Warning: There is/are N ...' (once at most, its grammar agreeing with N)
+    is followed by its items, each indented by two spaces: N pins, ports or clocks, or for the
+    loops N loops each ending in OpenSTA's separator line. Any other line is garbled."""
+    counts = {kind: 0 for kind, _ in CHECK_KINDS}
+    items = {}
+    kind = None
+    for line in body:
+        found = [(name, m) for name, m in ((name, _CHECK[name].match(line)) for name in _CHECK) if m]
+        if found:
+            kind, match = found[0]
+            if kind in items:
+                raise FlowError(f"{what}: two lines of kind {kind}")
+            verb, number, plural = match.group(1), int(match.group(2)), match.group(3)
+            if number < 1 or (verb == "is") != (number == 1) or (plural == "") != (number == 1):
+                raise FlowError(f"{what}: garbled count in {line!r}")
+            counts[kind] = number
+            items[kind] = []
+        elif kind is not None and line.startswith("  ") and line.strip():
+            items[kind].append(line.strip())
+        else:
+            raise FlowError(f"{what}: garbled line {line!r}")
+    for kind, listed in items.items():
+        told = sum(1 for item in listed if item == _LOOP_SEPARATOR) if kind == "loops" else len(listed)
+        if told != counts[kind]:
+            raise FlowError(f"{what}: {kind}: {counts[kind]} told, {told} listed")
+    if clean != (not items):
+        raise FlowError(f"{what}: it returned {clean} with {len(items)} kinds found")
+    return counts
+
+
+def parse_electrical(lines, what):
+    """report_check_types' violators in the electrical section of LINES ({kind: count} for
+    every kind of ELECTRICAL_KINDS): under each heading (once at most) a table of pins, each
+    violator's line ending '(VIOLATED)'. The counts must agree with the line 'electrical
+    violations ...' after the section, OpenSTA's own counters. Any other line is garbled."""
+    _, end, body = section(lines, _ELECTRICAL_BEGIN, _ELECTRICAL_END, what)
+    headings = {heading: kind for kind, heading in ELECTRICAL_KINDS}
+    counts = {kind: 0 for kind, _ in ELECTRICAL_KINDS}
+    seen = set()
+    kind = None
+    for line in body:
+        if line in headings:
+            kind = headings[line]
+            if kind in seen:
+                raise FlowError(f"{what}: two '{line}' headings")
+            seen.add(kind)
+        elif not line.strip() or (kind and (_TABLE_HEAD.match(line) or set(line) == {"-"})):
+            continue
+        elif kind and _VIOLATOR.match(line):
+            counts[kind] += 1
+        else:
+            raise FlowError(f"{what}: garbled line {line!r}")
+    told = [m for m in map(_ELECTRICAL_COUNTS.match, lines[end + 1:]) if m]
+    if len(told) != 1:
+        raise FlowError(f"{what}: {len(told)} 'electrical violations' lines after the section, "
+                        "not one")
+    for (kind, _), value in zip(ELECTRICAL_KINDS, told[0].groups()):
+        if int(value) != counts[kind]:
+            raise FlowError(f"{what}: {kind}: {counts[kind]} listed, OpenSTA counts {value}")
+    return counts
+
+
+def benign(line):
+    return any(re.fullmatch(message, line) for message, _reason in BENIGN_WARNINGS)
+
+
+def check_problems(timed):
+    """The Error lines of the checks of TIMED ({corner: parse_sta's result}): each count that
+    is not zero, each warning that is not benign."""
+    found = []
+    for corner, result in timed.items():
+        for kind, count in result["checks"].items():
+            if count:
+                found.append(f"corner {corner}: {kind} = {count}")
+        for line in result["warnings"]:
+            if not benign(line):
+                found.append(f"corner {corner}: warning: {line}")
+    return found
 
 
 def worst(values):
@@ -183,7 +351,8 @@ def run_flow(folder):
 
 
 def figures(folder):
-    """The figures from the reports in FOLDER (after run_flow)."""
+    """The figures from the reports in FOLDER (after run_flow), and the Error lines of the
+    timing logs' checks (check_problems)."""
     folder = Path(folder)
     timed = {corner: parse_sta(read(folder / "sta" / f"{corner}.log"), corner) for corner in CORNERS}
     fig = {}
@@ -192,6 +361,10 @@ def figures(folder):
         fig[f"{key}_slack_ns"], fig[f"{key}_worst_corner"] = worst(per)
         for corner in CORNERS:
             fig[f"{key}_slack_{corner}_ns"] = per[corner]
+    for corner in CORNERS:
+        for kind, count in timed[corner]["checks"].items():
+            fig[f"sta_{kind}_{corner}"] = count
+        fig[f"sta_warnings_{corner}"] = len(timed[corner]["warnings"])
     for clock in CLOCKS:
         periods = {timed[corner]["periods"][clock] for corner in CORNERS}
         if len(periods) != 1:
@@ -201,7 +374,7 @@ def figures(folder):
     fig["route_violations"] = parse_route(read(dirs["REPORTS_DIR"] / "5_route_drc.rpt"),
                                           read(dirs["LOG_DIR"] / "5_2_route.json"))
     fig.update(parse_finish(read(dirs["LOG_DIR"] / "6_report.json")))
-    return fig
+    return fig, check_problems(timed)
 
 
 def cell_models():
@@ -259,17 +432,19 @@ def reset_figures(folder):
 
 
 ORDER = ("setup_slack_ns", "hold_slack_ns", "route_violations",
-         "setup_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_slow_ns", "hold_slack_fast_ns",
+         *(f"{key}_slack_{corner}_ns" for key in ("setup", "hold") for corner in CORNERS),
          "cells", "tap_cells", "area_um2", "period_clk50_ns", "period_fb200_ns", "period_fb50_ns",
          "flow_wall_s", "flow_cpu_s", "reset_unknown_outputs_rtl", "reset_unknown_outputs_netlist",
-         "reset_netlist_differing_checks")
+         "reset_netlist_differing_checks",
+         *(f"sta_{kind}_{corner}" for corner in CORNERS
+           for kind in (*(k for k, _ in CHECK_KINDS), *(k for k, _ in ELECTRICAL_KINDS), "warnings")))
 
 
 def main(folder, argv=()):
     folder = Path(folder).resolve()
     try:
         wall, cpu = run_flow(folder)
-        fig = figures(folder)
+        fig, problems = figures(folder)
         fig["flow_wall_s"], fig["flow_cpu_s"] = round(wall, 1), round(cpu, 1)
         reset, notes = reset_figures(folder)
         fig.update(reset)
@@ -277,9 +452,12 @@ def main(folder, argv=()):
         print(f"Error: flow: {error}")
         return 1
     print(f"# worst setup at the {fig['setup_worst_corner']} corner, worst hold at the "
-          f"{fig['hold_worst_corner']} corner (5 % derate, the flow's extracted parasitics)")
+          f"{fig['hold_worst_corner']} corner (5 % derate; slow and fast on the flow's extracted "
+          "parasitics, _rcmin and _rcmax on the kit's minimum and maximum RC)")
     for note in notes:
         print(note)
     for name in ORDER:
         print(f"{name} = {fig[name]}")
-    return 0
+    for problem in problems:
+        print(f"Error: flow: {problem}")
+    return 1 if problems else 0

@@ -25,8 +25,9 @@ export ADDER_MAP_FILE :=
 # 100 C; OpenSTA on each view). Fast: ff at 1.95 V (0.06 V over the ceiling) and -40 C, the
 # faster of its two (0.44 ns against 0.49 ns at 100 C). Not covered: 125 C at any process (the
 # library stops at 100 C; at ss the trend from -40 to 100 C is faster, and the 0.11 V under the
-# floor stands for the rest), the mixed process corners (no sf or fs views), and RC corners (the
-# flow's SPEF is one nominal extraction; the 5 % derate covers cells and wires alike).
+# floor stands for the rest) and the mixed process corners (no sf or fs views). RC: the flow
+# extracts once, with the platform's one rule set; flow/sta.tcl also times each corner on the
+# kit's minimum and maximum RC after routing (athalf/flowbench.py says why).
 SC_HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib

@@ -2,7 +2,8 @@
 # Athalf's logic through the kit's stock OpenROAD flow (OpenROAD-flow-scripts at $FLOW_HOME,
 # platform sky130hd, flow/config.mk): synthesis (Yosys, read_slang), floorplan, placement,
 # clock tree, routing and the flow's own final report (its SPEF), then the routed design
-# timed at the slow and at the fast corner, one openroad process a corner (flow/sta.tcl).
+# timed at the slow and at the fast corner, each on the flow's parasitics and on the kit's
+# minimum and maximum RC, one openroad process a timing corner (flow/sta.tcl).
 #
 #   flow/run.sh [BUILD]     BUILD: the build folder, default build/flow; its work/ and sta/
 #                           are emptied first
@@ -36,11 +37,21 @@ for name in RESULTS_DIR REPORTS_DIR LOG_DIR; do
     echo "$name=$dir" >> "$build/flow_dirs"
 done
 results="$(flow_var RESULTS_DIR)"
-for corner in slow fast; do
+# Timing corners: each Liberty corner on the flow's own parasitics (slow, fast) and on the
+# kit's minimum and maximum RC (slow_rcmin, slow_rcmax, fast_rcmin, fast_rcmax): OpenRCX with
+# the kit's calibre-derived rule sets, the min/max pair among its OpenRCX rules (the platform
+# has one set, rcx_patterns.rules). athalf/flowbench.py says why these.
+rcx="${PDK_ROOT:?PDK_ROOT is not set (the kit)}/sky130A/libs.tech/openlane/rules.openrcx.sky130A"
+for corner in slow fast slow_rcmin slow_rcmax fast_rcmin fast_rcmax; do
     # the corner's Liberty as the flow read it (SLOW_LIB_FILES, FAST_LIB_FILES)
-    liberty="$(flow_var "$(echo "$corner" | tr a-z A-Z)_LIB_FILES")"
-    ATHALF_ODB="$results/6_final.odb" ATHALF_SPEF="$results/6_final.spef" ATHALF_LIB="$liberty" \
-    ATHALF_SDC="$root/flow/athalf_ctrl.sdc" ATHALF_CORNER=$corner \
+    liberty="$(flow_var "$(echo "${corner%%_*}" | tr a-z A-Z)_LIB_FILES")"
+    case "$corner" in
+        *_rcmin) parasitics=(ATHALF_RCX_RULES="$rcx.min.calibre" ATHALF_SPEF="$build/sta/$corner.spef");;
+        *_rcmax) parasitics=(ATHALF_RCX_RULES="$rcx.max.calibre" ATHALF_SPEF="$build/sta/$corner.spef");;
+        *) parasitics=(ATHALF_SPEF="$results/6_final.spef");;
+    esac
+    env ATHALF_ODB="$results/6_final.odb" "${parasitics[@]}" ATHALF_LIB="$liberty" \
+        ATHALF_SDC="$root/flow/athalf_ctrl.sdc" ATHALF_CORNER=$corner \
         openroad -no_init -no_splash -exit "$root/flow/sta.tcl" >"$build/sta/$corner.log" 2>&1 \
         || { echo "Error: timing at the $corner corner failed: $build/sta/$corner.log"; tail -5 "$build/sta/$corner.log"; exit 1; }
 done

@@ -17,11 +17,31 @@ def text(name):
     return (CASES / name).read_text()
 
 
-def lay_out(folder, slow="flow_sta_slow.log", fast="flow_sta_fast.log"):
+# The kit's RC corners' logs, made from the flow-parasitics logs with other slacks (setup,
+# hold): setup is worst at slow_rcmax, hold at fast_rcmin.
+RC_SLACKS = {"slow_rcmin": (0.5, 0.23), "slow_rcmax": (0.3011, 0.2150),
+             "fast_rcmin": (2.96, 0.0987), "fast_rcmax": (2.95, 0.1050)}
+# The same corners with every slack above the flow-parasitics ones'.
+RC_SLACKS_ABOVE = {"slow_rcmin": (0.5, 0.23), "slow_rcmax": (0.45, 0.2250),
+                   "fast_rcmin": (2.96, 0.1030), "fast_rcmax": (2.97, 0.1050)}
+
+
+def rc_log(corner, setup, hold):
+    """CORNER's log: the flow-parasitics log of its Liberty corner with SETUP and HOLD slacks."""
+    base = corner.split("_")[0]
+    log = text(f"flow_sta_{base}.log").replace(f"corner {base} ", f"corner {corner} ")
+    old = [line for line in log.splitlines() if line.startswith("worst slack ")]
+    return (log.replace(old[0], f"worst slack max {setup:.4f}")
+               .replace(old[1], f"worst slack min {hold:.4f}"))
+
+
+def lay_out(folder, slow="flow_sta_slow.log", fast="flow_sta_fast.log", rc=RC_SLACKS):
     """A bench folder holding the typed-in reports where flow/run.sh leaves the real ones."""
     (folder / "sta").mkdir(parents=True)
     shutil.copy(CASES / slow, folder / "sta" / "slow.log")
     shutil.copy(CASES / fast, folder / "sta" / "fast.log")
+    for corner, (setup, hold) in rc.items():
+        (folder / "sta" / f"{corner}.log").write_text(rc_log(corner, setup, hold))
     for name, sub in zip(fb.DIRS, ("results", "reports", "logs")):
         (folder / sub).mkdir(parents=True)
     (folder / "flow_dirs").write_text("".join(f"{name}={folder / sub}\n" for name, sub in
@@ -55,14 +75,29 @@ def test_worst_of_two_corners_in_both_orders():
 
 
 def test_figures_pick_each_worst_corner(tmp_path):
-    # setup is worst at the slow corner, hold at the fast one: both orders of the pick
-    fig = fb.figures(lay_out(tmp_path))
-    assert (fig["setup_slack_ns"], fig["setup_worst_corner"]) == (0.412, "slow")
-    assert (fig["hold_slack_ns"], fig["hold_worst_corner"]) == (0.1024, "fast")
-    assert (fig["setup_slack_fast_ns"], fig["hold_slack_slow_ns"]) == (2.9553, 0.221)
+    # setup is worst at the slow corner on the kit's max RC, hold at the fast one on its min RC
+    fig, problems = fb.figures(lay_out(tmp_path))
+    assert problems == []
+    assert (fig["setup_slack_ns"], fig["setup_worst_corner"]) == (0.3011, "slow_rcmax")
+    assert (fig["hold_slack_ns"], fig["hold_worst_corner"]) == (0.0987, "fast_rcmin")
+    assert (fig["setup_slack_slow_ns"], fig["setup_slack_fast_ns"]) == (0.412, 2.9553)
+    assert (fig["hold_slack_slow_ns"], fig["hold_slack_fast_ns"]) == (0.221, 0.1024)
+    assert (fig["setup_slack_fast_rcmax_ns"], fig["hold_slack_slow_rcmin_ns"]) == (2.95, 0.23)
     assert fig["route_violations"] == 2
     assert (fig["cells"], fig["tap_cells"], fig["area_um2"]) == (1389, 319, 11862.6)
     assert (fig["period_clk50_ns"], fig["period_fb200_ns"], fig["period_fb50_ns"]) == (20.0, 4.315, 17.26)
+    for corner in fb.CORNERS:
+        assert fig[f"sta_unconstrained_endpoints_{corner}"] == 0
+        assert fig[f"sta_max_slew_violations_{corner}"] == 0
+        assert fig[f"sta_warnings_{corner}"] == 0
+    assert all(name in fig for name in fb.ORDER if not name.startswith(("flow_", "reset_")))
+
+
+def test_figures_with_the_rc_corners_above(tmp_path):
+    # every RC-corner slack above the flow-parasitics ones: the worst are those again
+    fig, _ = fb.figures(lay_out(tmp_path, rc=RC_SLACKS_ABOVE))
+    assert (fig["setup_slack_ns"], fig["setup_worst_corner"]) == (0.412, "slow")
+    assert (fig["hold_slack_ns"], fig["hold_worst_corner"]) == (0.1024, "fast")
 
 
 def test_figures_with_the_corners_swapped(tmp_path):
@@ -72,10 +107,10 @@ def test_figures_with_the_corners_swapped(tmp_path):
     (swap / "slow.log").write_text(text("flow_sta_fast.log").replace("corner fast", "corner slow"))
     (swap / "fast.log").write_text(text("flow_sta_slow.log").replace("corner slow", "corner fast"))
     folder = tmp_path / "run"
-    lay_out(folder)
+    lay_out(folder, rc=RC_SLACKS_ABOVE)
     shutil.copy(swap / "slow.log", folder / "sta" / "slow.log")
     shutil.copy(swap / "fast.log", folder / "sta" / "fast.log")
-    fig = fb.figures(folder)
+    fig, _ = fb.figures(folder)
     assert (fig["setup_slack_ns"], fig["setup_worst_corner"]) == (0.412, "fast")
     assert (fig["hold_slack_ns"], fig["hold_worst_corner"]) == (0.1024, "slow")
 
@@ -131,7 +166,8 @@ def test_finish_metrics_known_answer_and_missing_key():
         fb.parse_finish("{}")
 
 
-@pytest.mark.parametrize("missing", ["sta/fast.log", "sta/slow.log", "reports/5_route_drc.rpt",
+@pytest.mark.parametrize("missing", ["sta/fast.log", "sta/slow.log", "sta/slow_rcmax.log",
+                                     "sta/fast_rcmin.log", "reports/5_route_drc.rpt",
                                      "logs/5_2_route.json", "logs/6_report.json", "flow_dirs"])
 def test_a_missing_report_fails(tmp_path, missing):
     folder = lay_out(tmp_path)
