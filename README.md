@@ -239,7 +239,8 @@ seconds, Newton iterations and time points). `make model`, `make ends`, `make
 budget`, `make logic` and `make reset` run the other benches at tt; `make corners` runs the
 short block benches at ff 125 C and ss -40 C (doc/corners.md, failures too).
 `make flow` takes the logic through the kit's stock OpenROAD flow into build/flow and times
-the routed design at the slow and fast corners (about 7 minutes on one core); the flow bench
+the routed design at the slow and fast corners, each on the flow's parasitics and on the kit's
+minimum and maximum RC (about 7 minutes on one core); the flow bench
 (`signoff sim signoff/athalf.toml flow --corner tt`) runs the same script and prints the rows'
 figures. Outside CI, each writing a generated file that names its run: `make characterise`
 (doc/characterisation.md and doc/power.png, kvco.png, pump.png, duty.png: power by block
@@ -278,7 +279,7 @@ yet.
 | netlists/ | The levels above: fbdiv, dcc, athalf |
 | models/ | The coil's pi model and the behavioural blocks of the model |
 | rtl/ | The logic (athalf_ctrl.sv), its d_cosim wrapper and the reset test's bench |
-| flow/ | The logic's stock OpenROAD flow on sky130hd: config.mk, the SDC, run.sh (make flow), the routed timing at the slow and fast corners (sta.tcl) and a pin-access hook |
+| flow/ | The logic's stock OpenROAD flow on sky130hd: config.mk, the SDC, run.sh (make flow), the routed timing at the slow and fast corners, each on three sets of parasitics (sta.tcl) and a pin-access hook |
 | benches/ | Plain ngspice decks of the benches |
 | layout/ | The corrector's layout: dcc.py (gdstk) draws its four cells into build/gds/, plot.py makes doc/layout.png |
 | athalf/ | Python: corners, the ngspice runner, waveform measurements, the block parameters, the benches, the loop equations, the budget, the sizing tables |

@@ -557,9 +557,9 @@ Generated from `the clean-clone CI run at 9c8dffc (.ci/run, signoff run on both 
 athalf_ctrl goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
 sky130hd; flow/config.mk, flow/athalf_ctrl.sdc, flow/run.sh, `make flow`): synthesis (Yosys with
 read_slang), floorplan, placement, clock tree and routing, then the routed design timed at the
-slow and the fast corner, one corner loaded at a time, with a 5 % derate (early 0.95, late 1.05)
-on the flow's own extracted parasitics (flow/sta.tcl). The table above is the flow bench's, in
-the same sign-off run.
+slow and the fast corner, one corner loaded at a time, with a 5 % derate (early 0.95, late 1.05),
+each on the flow's own extracted parasitics and on the kit's minimum and maximum RC (flow/sta.tcl).
+The table above is the flow bench's, in the same sign-off run.
 
 - Clocks: clk50 at 20 ns; fb200 at 4.315 ns, the fastest band that the search can try (band 0 at
   up to 2.7809 GHz at ff_cold, the oscillator bench's table, so fb200 at up to 231.7 MHz, not
@@ -575,9 +575,17 @@ the same sign-off run.
 - Corners: slow is sky130_fd_sc_hd's ss_n40C_1v60 and fast its ff_n40C_1v95, the pair that
   brackets the supply (1.60 V under its 1.71 V floor, 1.95 V over its 1.89 V ceiling); at ss the
   library's -40 C view is the slower of its two temperatures at 1.60 V. Not covered: 125 C at
-  any process (the library stops at 100 C; the 0.11 V under the floor stands for it), the mixed
-  process corners (no sf or fs views) and RC corners (one nominal extraction; the 5 % derate
-  covers cells and wires alike).
+  any process (the library stops at 100 C; the 0.11 V under the floor stands for it) and the
+  mixed process corners (no sf or fs views).
+- RC corners: the flow extracts once, with the platform's single rule set; each Liberty corner
+  is also timed on OpenRCX extractions with the kit's minimum and maximum rules
+  (rules.openrcx.sky130A.min/max.calibre), six timing corners in all, and the rows take the
+  worst. The kit's maximum gave 8.5 % more total net capacitance than the flow's extraction on
+  the same routed design (athalf/flowbench.py gives the run).
+- Checks: at each timing corner the flow bench reads OpenSTA's check_setup (unconstrained
+  endpoints, unclocked register pins, multiple clocks, missing input or output delays, loops,
+  generated clocks), its max slew, capacitance and fanout violators and every warning of the
+  timing log; any of them found is an Error of the bench.
 - Synthesis without the platform's full-adder map (it made the counters ripple chains and
   missed setup at the slow corner by 0.33 ns); a core at 70 % utilisation, the densest tried
   that routes cleanly (doc/failures/flow-die-size.md).
@@ -587,8 +595,10 @@ the same sign-off run.
   CDL) and is left out; the logic has no LVS here.
 
 Thin margins: fb200's 10-bit incrementer sets the setup slack at the slow corner (0.153 ns of its
-4.315 ns in the flow bench's run at 64e7298; the table above gives this run's), so a faster
-band 0 would be the first to fail; the Gray-to-binary conversion
+4.315 ns in the flow bench's run at 64e7298; the table above gives this run's), and on the kit's
+maximum RC it is thinner still (u_fb200.bin[0] to bin[9]: 0.0736 ns at slow_rcmax against
+0.1426 ns at slow on the flow's parasitics, routed layout, in `signoff sim signoff/athalf.toml
+flow --corner tt` at f0e767a), so a faster band 0 would be the first to fail; the Gray-to-binary conversion
 in the counters is a chain of nine XORs (about 4 ns of clk50's 20 ns at the slow corner).
 
 ## What is not met, and what is estimated
