@@ -278,8 +278,8 @@ def unlocked_table(logs):
 
 
 def flow_table(logs):
-    names = (("setup_slack_ns", "worst setup slack, slow and fast, 5 % derate (ns)"),
-             ("hold_slack_ns", "worst hold slack, slow and fast, 5 % derate (ns)"),
+    names = (("setup_slack_ns", "worst setup slack, slow and fast, each on the flow's, minimum and maximum RC, 5 % derate (ns)"),
+             ("hold_slack_ns", "worst hold slack, slow and fast, each on the flow's, minimum and maximum RC, 5 % derate (ns)"),
              ("route_violations", "violations after detailed routing"),
              ("cells", "cells"), ("area_um2", "cell area (um^2)"),
              ("reset_unknown_outputs_rtl", "outputs unknown after reset, RTL (Icarus)"),

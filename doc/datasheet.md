@@ -621,10 +621,10 @@ Generated from `the clean-clone CI run at 9c8dffc (.ci/run, signoff run on both 
 athalf_ctrl goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
 sky130hd; flow/config.mk, flow/athalf_ctrl.sdc, flow/run.sh, `make flow`): synthesis (Yosys with
 read_slang), floorplan, placement, clock tree and routing, then the routed design timed at the
-slow and the fast corner, one corner loaded at a time, with a 5 % derate (early 0.95, late 1.05)
-on the flow's own extracted parasitics (flow/sta.tcl). The table above is the flow bench's, in
-the same sign-off run. The constraints below are the SDC's (flow/athalf_ctrl.sdc, each with its
-reason there):
+slow and the fast corner, one corner loaded at a time, with a 5 % derate (early 0.95, late 1.05),
+each on the flow's own extracted parasitics and on the kit's minimum and maximum RC (flow/sta.tcl).
+The table above is the flow bench's, in the same sign-off run. The constraints below are the
+SDC's (flow/athalf_ctrl.sdc, each with its reason there):
 
 - Clocks: clk50 at 20 ns; fb200 at 4.315 ns, the fastest band that the search can try (band 0
   at ff_cold in the oscillator bench's table of the run that the SDC names), not 200 MHz; fb50 at 17.26 ns. The three are
@@ -639,9 +639,18 @@ reason there):
 - Corners: slow is sky130_fd_sc_hd's ss_n40C_1v60 and fast its ff_n40C_1v95, the pair that
   brackets the supply (1.60 V under its 1.71 V floor, 1.95 V over its 1.89 V ceiling); at ss the
   library's -40 C view is the slower of its two temperatures at 1.60 V. Not covered: 125 C at
-  any process (the library stops at 100 C; the 0.11 V under the floor stands for it), the mixed
-  process corners (no sf or fs views) and RC corners (one nominal extraction; the 5 % derate
-  covers cells and wires alike).
+  any process (the library stops at 100 C; the 0.11 V under the floor stands for it) and the
+  mixed process corners (no sf or fs views).
+- RC corners: the flow extracts once, with the platform's single rule set; each Liberty corner
+  is also timed on OpenRCX extractions with the kit's minimum and maximum rules
+  (rules.openrcx.sky130A.min/max.calibre), six timing corners in all, and the rows take the
+  worst (athalf/flowbench.py's docstring gives the total net capacitance of each set on one
+  routed design).
+- Checks: at each timing corner the flow bench reads OpenSTA's check_setup (unconstrained
+  endpoints, unclocked register pins, multiple clocks, missing input or output delays, loops,
+  generated clocks), its max slew, capacitance and fanout violators and every warning of the
+  timing log; any of them found is an Error of the bench, and each count is printed beside the
+  rows.
 - Synthesis without the platform's full-adder map (it made the counters ripple chains that
   missed setup at the slow corner: doc/failures/flow-adder-ripple.md); a core at 70 %
   utilisation (flow/config.mk), the densest tried that routes cleanly
@@ -651,9 +660,9 @@ reason there):
 - The flow's own `make lvs` fails as installed (its deck can't read a resistor of the cells'
   CDL) and is left out; the logic has no LVS here.
 
-Thin margins: fb200's 10-bit incrementer sets the setup slack at the slow corner (the table
-above gives this run's worst), so a faster band 0 would be the first to fail; the
-Gray-to-binary conversion in the counters is a chain of nine XORs.
+Thin margins: fb200's 10-bit incrementer sets the setup slack at the slow corner, thinnest on
+the kit's maximum RC (the table above gives this run's worst), so a faster band 0 would be the
+first to fail; the Gray-to-binary conversion in the counters is a chain of nine XORs.
 
 ## What is not met, and what is estimated
 
