@@ -147,18 +147,18 @@
 Xm1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xm2 p1 n1 ns vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 Xr1 ns vss vss sky130_fd_pr__res_high_po w=1.41 l=36.0
-Xm3 n1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-Xm4 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+Xm3 n1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+Xm4 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * reference diode of the output mirrors
-Xm5 ng p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-Xmr ng ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-* output sinks: 8 fingers (20 uA), 40 fingers (100 uA)
-Xmcp ib_cp ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
-Xmvco ib_vco ng vss vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=40 ad=58 as=58 pd=423.2 ps=423.2
-Xmcml ib_cml ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
-Xmdcc ib_dcc ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
-Xmcmp ib_cmp ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
-Xmdet ib_det ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+Xm5 ng p1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+Xmr ng ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* output sinks: 2 fingers (20 uA), 10 fingers (100 uA)
+Xmcp ib_cp ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+Xmvco ib_vco ng vss vss sky130_fd_pr__nfet_01v8 w=200 l=4 nf=10 ad=58 as=58 pd=405.8 ps=405.8
+Xmcml ib_cml ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+Xmdcc ib_dcc ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+Xmcmp ib_cmp ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+Xmdet ib_det ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 * start-up
 Xmpu su n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmsd su n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -171,8 +171,10 @@ Xmep p1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 Xmen1 n1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmen2 ng enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * drawn end dummies (every terminal on a rail)
-XMdn1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMdn2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMdp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdp2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdn1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMdn2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* inner dummy beside xmr's drain strip: gate on vss, off
+XMdn3 ng vss vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMdp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdp2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends bias

@@ -1415,15 +1415,19 @@ def dcc_detector(lib):
 
 # ---- cell bias ----
 # The bias block (blocks/bias.spice). Floorplan, bottom to top, inside one p+ guard ring (vss):
-#   sink row: one nfet diffusion of 86 fingers W 5 L 4 on the gate line ng (strap on top):
+#   sink row: one nfet diffusion of 24 fingers W 20 L 4 on the gate line ng (strap on top):
 #     the end fingers are dummies (XMdn1, XMdn2: gate tied to the outer strip, every terminal
-#     on vss), the 84 others are 42 units of two fingers around one drain strip: xmr (2 units,
-#     the diode: its drains go up to the strap), xmcp, xmcml, xmdcc, xmcmp, xmdet (4 each) and
-#     xmvco (20), placed mirror-symmetric about the row's centre (every device's centroid on
-#     it), the 20 uA ports spread along the row between the xmvco units. Sources (the odd
-#     strips) go down to the ring; each port's drains reach one m2 track over the diffusion,
-#     which runs to the right side, where the port is labelled; a vss shield (m2, on the
-#     source strips) runs between each two tracks.
+#     on vss); the 22 others are 11 entries of BIAS_UNITS, two fingers around one strip each:
+#     a unit of a sink (its drain strip between its two fingers): xmcp, xmcml, xmdcc, xmcmp,
+#     xmdet one each, xmvco five; and "mr" at the row's middle: the diode xmr (one finger, 10
+#     uA) and the inner dummy XMdn3 (gate on vss, an off device) around xmr's drain strip ng,
+#     so that xmr's finger sits inside the diffusion like every other. The 20 uA ports are the
+#     five units nearest xmr (their drains 1.5 to 6.5 finger pitches from it), xmvco's units
+#     outside. Sources (the odd strips) go down to the ring; each port's drains reach one m2
+#     track over the diffusion, which runs to the right side, where the port is labelled; a
+#     vss shield (m2, on the source strips) runs between each two tracks. The strap is two
+#     poly bars (left of XMdn3 and right of it) joined on m1; XMdn3's finger passes up between
+#     them to an li tie on the vss tap strip.
 #   a p+ tap strip (vss) across the cell from one side of the ring to the other.
 #   N band (nfets, tops aligned, straps on top): the enable and start-up devices (xmen2,
 #     xmen1, xmin, xmse + xmsu, xmsd), the core xm2 | xm1 | xm2 (units of W 8 L 4: two xm2
@@ -1434,13 +1438,12 @@ def dcc_detector(lib):
 #   channel: six m1 tracks (ng, enb, en, n1, su, p1); every terminal reaches its track on an
 #     m2 riser; ng also goes down on m2 at the left to the sink row's strap.
 #   P band (pfets in one n-well, bottoms aligned, straps below): xmip, xmep, xmpu and the
-#     mirror row: one diffusion of 14 fingers W 4 L 2, dummy A B C C B A dummy (A xm3 -> n1,
-#     B xm4 -> p1, the diode, C xm5 -> ng; two fingers around one drain strip each: common
-#     centroid), end dummies XMdp1/XMdp2 on vdd; an n+ tap strip (vdd) above.
-BIAS_HALF = ["mr", "cp", "vco", "cml", "vco", "dcc", "vco", "cmp", "vco", "det", "vco",
-             "cp", "vco", "cml", "vco", "dcc", "vco", "cmp", "vco", "det", "vco"]
-BIAS_UNITS = BIAS_HALF[::-1] + BIAS_HALF        # left to right; mr at the centre
+#     mirror row: one diffusion of 8 fingers W 8 L 2, dummy A B C dummy (A xm3 -> n1, B xm4
+#     -> p1, the diode, in the middle, C xm5 -> ng; two fingers around one drain strip each),
+#     end dummies XMdp1/XMdp2 on vdd; an n+ tap strip (vdd) above.
+BIAS_UNITS = ["vco", "vco", "vco", "cml", "cp", "mr", "dcc", "cmp", "det", "vco", "vco"]
 BIAS_PORTS = ["cp", "vco", "cml", "dcc", "cmp", "det"]
+BIAS_MIRROR = ["n1", "p1", "ng"]                  # the mirror row's units: xm3, xm4, xm5
 
 
 def risers_apart(risers):
@@ -1462,54 +1465,36 @@ def bias(lib):
         return _vw(c, "m2", x, min(y0, y1), max(y0, y1))
 
     # ------------------------------------------------------------ sink row
-    WS, LS = 5.0, 4.0
+    WS, LS = 20.0, 4.0
     nfs = 2 * len(BIAS_UNITS) + 2
     yS = snap(TAP_W + RING_GAP)
     ms = mos(c, X0, yS, "nfet_01v8", nfs * WS, LS, nfs, gate="none")
-    gng = gate_strap(c, ms, range(1, nfs - 1), "top")
+    k_dn3 = 2 + 2 * BIAS_UNITS.index("mr")        # XMdn3's finger (xmr's is the one before)
+    gng = gate_strap(c, ms, range(1, k_dn3), "top",
+                     m1_x=(ms.poly[1][0], ms.poly[k_dn3 + 1][2]))
+    gate_strap(c, ms, range(k_dn3 + 1, nfs - 1), "top")
     dummy_tie(c, ms, 0, "top")
     dummy_tie(c, ms, nfs - 1, "top")
     sts = _strips(ms)
     x_right = ms.diff[2]
-    ring_x1 = snap(x_right + RING_GAP + 0.3 + TAP_W)
-    ring_in1 = snap(ring_x1 - TAP_W)
     for k in range(0, nfs + 1):                   # sources and the dummies' strips: vss
         if k % 2 == 1 or k in (0, nfs):
             extend(c, [sts[k]], TAP_W - 0.1, sts[k][3])
-    # port tracks (m2, 0.32) over the diffusion with a vss shield (m2, 0.26, a via1 on every
-    # source strip) between each two: no port couples to the next one but through the shield
-    y_tr = {p: snap(yS + 0.30 + i * 0.88) for i, p in enumerate(BIAS_PORTS)}
-    for i in range(len(BIAS_PORTS) - 1):
-        ysh = snap(yS + 0.74 + i * 0.88)
-        src = [sts[k] for k in range(1, nfs, 2)]
-        box(c, "m2", snap(src[0][0] - 0.1), snap(ysh - 0.13), snap(src[-1][2] + 0.1), snap(ysh + 0.13))
-        for r in src:
-            cuts(c, "via1", (r[0], snap(ysh - 0.13), r[2], snap(ysh + 0.13)), VIA1, VIA1_S,
-                 VIA1_M1_ENC, VIA1_M1_ENC)
     drains = {}
     for u, dev in enumerate(BIAS_UNITS):
         drains.setdefault(dev, []).append(sts[2 + 2 * u])
-    extend(c, drains["mr"], yS, cy(gng))          # the diode: xmr's drains up to the strap
-    port_r = {}
-    for p in BIAS_PORTS:
-        y = y_tr[p]
-        for r in drains[p]:
-            cuts(c, "via1", (r[0], snap(y - 0.16), r[2], snap(y + 0.16)), VIA1, VIA1_S,
-                 VIA1_M1_ENC, VIA1_M1_ENC1)
-        x0 = snap(min(r[0] for r in drains[p]) - 0.1)
-        box(c, "m2", x0, y - 0.16, ring_in1, y + 0.16)
-        port_r[p] = box(c, "m2", snap(ring_in1 - 1.0), y - 0.16, ring_in1, y + 0.16)
-
-    # ------------------------------------------------------------ vss tap strip across
+    extend(c, drains["mr"], yS, cy(gng))          # the diode: xmr's drain up to the strap
+    # XMdn3's gate: its finger goes up between the two strap bars to an li tie on the vss
+    # tap strip above
     yT1 = snap(gng[3] + 0.55)
-    t1 = (TAP_W, yT1, ring_in1, snap(yT1 + TAP_W))
-    rbox(c, "tap", t1)
-    rbox(c, "psdm", grow(t1, IMP_ENC))
-    rbox(c, "li", t1)
-    rbox(c, "m1", t1)
-    inset = (snap(t1[0] + 0.4), t1[1], snap(t1[2] - 0.4), t1[3])
-    cuts(c, "licon", inset, LICON, LICON_S, LICON_TAP_ENC)
-    cuts(c, "mcon", inset, MCON, MCON_S, M1_ENC1)
+    f = ms.poly[k_dn3]
+    ly0 = snap(ms.diff[3] + GATE_STRAP_GAP + BAR_H + 0.08)
+    lx0 = snap(cx(f) - LICON / 2)
+    box(c, "poly", f[0], f[3], f[2], ly0 + LICON + LICON_POLY_ENC1)
+    lic = box(c, "licon", lx0, ly0, lx0 + LICON, ly0 + LICON)
+    rbox(c, "npc", _widen(grow(lic, NPC_ENC), NPC_W))
+    box(c, "li", lx0, ly0 - LI_ENC1, lx0 + LICON, snap(yT1 + 0.2))
+    t1 = (TAP_W, yT1, None, snap(yT1 + TAP_W))   # its right end follows the widest band
 
     # ------------------------------------------------------------ N band
     yNb = snap(t1[3] + RING_GAP)                  # the core's bottom
@@ -1575,6 +1560,7 @@ def bias(lib):
            x1=cx(h_ns))
     _v1(c, cx(h_ns), y_ns, horiz=True)
     n_hi = snap(m2b.diff[2] + 0.1)
+    r_hi = snap(xr + RL / 2 + RES_HEAD + RES_RPM + RES_CLEAR)   # the resistor's right end
 
     # ------------------------------------------------------------ channel tracks
     TRK = ["ng", "enb", "en", "n1", "su", "p1"]
@@ -1592,7 +1578,7 @@ def bias(lib):
     on_track("ng", x_ng)
 
     # ------------------------------------------------------------ P band
-    WM, LM = 4.0, 2.0
+    WM, LM = 8.0, 2.0
     x = xc                                        # over the core, clear of the small nfets' risers
     small_p = [("xmip", 0.84, 0.15, "en", "enb"), ("xmep", 1.0, 0.15, "en", "p1"),
                ("xmpu", 0.42, 8.0, "n1", "su")]
@@ -1615,8 +1601,8 @@ def bias(lib):
         riser(dnet, cx(d_), yv, TR[dnet])
         on_track(dnet, cx(d_))
         x = snap(m.diff[2] + 0.6)
-    # the mirror row: dummy A B B? -- A B C C B A between two dummies
-    nfm = 14
+    # the mirror row: dummy A B C dummy, a unit of two fingers around its drain strip each
+    nfm = 2 * len(BIAS_MIRROR) + 2
     mm = mos(c, snap(x + 0.4), yPb, "pfet_01v8", nfm * WM, LM, nfm, gate="none", well=False)
     gp1 = gate_strap(c, mm, range(1, nfm - 1), "bottom")
     dummy_tie(c, mm, 0, "bottom")
@@ -1627,23 +1613,25 @@ def bias(lib):
         snap(yPb + WM + IMP_ENC))
     y_nt = snap(yPb + WM + RING_GAP)
     ntap = tap(c, (snap(xc - 0.3), y_nt, snap(p_hi + 0.3), snap(y_nt + TAP_W)), "n")
-    for k in (0, 1, 3, 5, 7, 9, 11, 13, 14):      # sources and dummies: vdd
-        extend(c, [stm[k]], stm[k][1], ntap[1] + 0.1)
+    for k in range(0, nfm + 1):                   # sources and dummies: vdd
+        if k % 2 == 1 or k in (0, nfm):
+            extend(c, [stm[k]], stm[k][1], ntap[1] + 0.1)
     for m in pdev:
         s_ = _strips(m)[0]
         extend(c, [s_], s_[1], ntap[1] + 0.1)
-    extend(c, [stm[4], stm[10]], cy(gp1), stm[4][3])     # xm4, the diode: p1 to the strap
-    _v1(c, cx(stm[4]), cy(gp1), horiz=True)
-    riser("p1", cx(stm[4]), cy(gp1), TR["p1"])
-    on_track("p1", cx(stm[4]))
-    y_mn1 = snap(yPb + WM - 0.8)                  # xm3's drains: n1
-    bus_m2(c, [stm[2], stm[12]], snap(y_mn1 - 0.16), snap(y_mn1 + 0.16))
-    riser("n1", cx(stm[2]), y_mn1, TR["n1"])
-    on_track("n1", cx(stm[2]))
-    y_mng = snap(yPb + 0.8)                       # xm5's drains: ng
-    bus_m2(c, [stm[6], stm[8]], snap(y_mng - 0.16), snap(y_mng + 0.16))
-    riser("ng", cx(stm[7]), y_mng, TR["ng"])
-    on_track("ng", cx(stm[7]))
+    mdrain = {net: stm[2 + 2 * u] for u, net in enumerate(BIAS_MIRROR)}
+    extend(c, [mdrain["p1"]], cy(gp1), mdrain["p1"][3])  # xm4, the diode: p1 to the strap
+    _v1(c, cx(mdrain["p1"]), cy(gp1), horiz=True)
+    riser("p1", cx(mdrain["p1"]), cy(gp1), TR["p1"])
+    on_track("p1", cx(mdrain["p1"]))
+    y_mn1 = snap(yPb + WM - 0.8)                  # xm3's drain: n1
+    _v1(c, cx(mdrain["n1"]), y_mn1)
+    riser("n1", cx(mdrain["n1"]), y_mn1, TR["n1"])
+    on_track("n1", cx(mdrain["n1"]))
+    y_mng = snap(yPb + 0.8)                       # xm5's drain: ng
+    _v1(c, cx(mdrain["ng"]), y_mng)
+    riser("ng", cx(mdrain["ng"]), y_mng, TR["ng"])
+    on_track("ng", cx(mdrain["ng"]))
     # one npc band over each band's straps (npc.2)
     box(c, "npc", snap(X0 + 6.8), snap(yNt + GATE_STRAP_GAP - 0.1),
         n_hi, snap(yNt + GATE_STRAP_GAP + BAR_H + 0.1))
@@ -1651,6 +1639,41 @@ def bias(lib):
         snap(p_hi + 0.1), snap(yPb - GATE_STRAP_GAP + 0.1))
     nw = box(c, "nwell", snap(ntap[0] - NW_ENC_NTAP), snap(yPb - GATE_STRAP_GAP - BAR_H - 0.1),
              snap(ntap[2] + NW_ENC_NTAP), snap(ntap[3] + NW_ENC_NTAP))
+
+    # ------------------------------------------------------------ the ring's right side
+    x_hi = max(x_right + RING_GAP + 0.3, r_hi, p_hi + RING_GAP + 0.3)
+    ring_x1 = snap(x_hi + TAP_W)
+    ring_in1 = snap(ring_x1 - TAP_W)
+
+    # port tracks (m2, 0.32) over the diffusion with a vss shield (m2, 0.26, a via1 on every
+    # source strip) between each two: no port couples to the next one but through the shield
+    y_tr = {p: snap(yS + 0.30 + i * 0.88) for i, p in enumerate(BIAS_PORTS)}
+    for i in range(len(BIAS_PORTS) - 1):
+        ysh = snap(yS + 0.74 + i * 0.88)
+        src = [sts[k] for k in range(1, nfs, 2)]
+        box(c, "m2", snap(src[0][0] - 0.1), snap(ysh - 0.13), snap(src[-1][2] + 0.1), snap(ysh + 0.13))
+        for r in src:
+            cuts(c, "via1", (r[0], snap(ysh - 0.13), r[2], snap(ysh + 0.13)), VIA1, VIA1_S,
+                 VIA1_M1_ENC, VIA1_M1_ENC)
+    port_r = {}
+    for p in BIAS_PORTS:
+        y = y_tr[p]
+        for r in drains[p]:
+            cuts(c, "via1", (r[0], snap(y - 0.16), r[2], snap(y + 0.16)), VIA1, VIA1_S,
+                 VIA1_M1_ENC, VIA1_M1_ENC1)
+        x0 = snap(min(r[0] for r in drains[p]) - 0.1)
+        box(c, "m2", x0, y - 0.16, ring_in1, y + 0.16)
+        port_r[p] = box(c, "m2", snap(ring_in1 - 1.0), y - 0.16, ring_in1, y + 0.16)
+
+    # ------------------------------------------------------------ vss tap strip across
+    t1 = (TAP_W, yT1, ring_in1, snap(yT1 + TAP_W))
+    rbox(c, "tap", t1)
+    rbox(c, "psdm", grow(t1, IMP_ENC))
+    rbox(c, "li", t1)
+    rbox(c, "m1", t1)
+    inset = (snap(t1[0] + 0.4), t1[1], snap(t1[2] - 0.4), t1[3])
+    cuts(c, "licon", inset, LICON, LICON_S, LICON_TAP_ENC)
+    cuts(c, "mcon", inset, MCON, MCON_S, M1_ENC1)
 
     # ------------------------------------------------------------ tracks, checks, ring, ports
     track = {}

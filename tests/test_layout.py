@@ -1,6 +1,6 @@
 """layout/dcc.py and layout/plot.py: each drawn cell's name, port labels and grid; the
 script's refusal of an unknown cell; the plot's refusal of a missing or foreign GDS; the
-bias block's matched groups (every sink's units about one centre) and the signoff
+bias block's sink row (the diode at its centre, each sink as many fingers as the schematic) and the signoff
 configurations' layout keys."""
 import importlib.util
 import re
@@ -52,27 +52,46 @@ def test_every_corrector_cell_is_drawn():
     assert re.search(r"^LAYOUT_CELLS := (.*)$", make, re.M)[1].split() == list(DRAWN)
 
 
-def units(text):
-    """How many units of two fingers each sink of blocks/bias.spice has (nf / 2)."""
+SINKS = ("mr", "cp", "vco", "cml", "dcc", "cmp", "det")
+
+
+def fingers(text):
+    """How many fingers (nf) each sink of blocks/bias.spice has, and whether it lists the
+    inner dummy XMdn3 (drain on ng, every other terminal on vss)."""
     found = {}
-    for unit in ("mr", "cp", "vco", "cml", "dcc", "cmp", "det"):
+    for unit in SINKS:
         card = re.search(rf"^x{'' if unit == 'mr' else 'm'}{unit}\s.*\bnf=(\d+)", text, re.M | re.I)
         assert card, f"blocks/bias.spice has no sink {unit} with nf"
-        found[unit] = int(card[1]) // 2
-    return found
+        found[unit] = int(card[1])
+    dummy = re.search(r"^XMdn3\s+ng\s+vss\s+vss\s+vss\s", text, re.M | re.I) is not None
+    return found, dummy
 
 
-def test_the_bias_sink_row_holds_each_sink_about_one_centre():
+def row_fingers(row):
+    """Fingers of each sink in a sink row of entries: a sink's unit is two fingers; "mr" is
+    xmr's one finger beside the inner dummy."""
+    return {dev: (1 if dev == "mr" else 2) * row.count(dev) for dev in SINKS}
+
+
+def test_the_bias_sink_row_matches_the_schematic_about_its_diode():
     row = dcc.BIAS_UNITS
-    counts = {dev: row.count(dev) for dev in set(row)}
-    assert counts == units((ROOT / "blocks" / "bias.spice").read_text())
-    assert row == row[::-1]                          # mirror-symmetric: one centroid
-    assert row[len(row) // 2 - 1:len(row) // 2 + 1] == ["mr", "mr"]   # the diode at the centre
+    assert fingers((ROOT / "blocks" / "bias.spice").read_text()) == (row_fingers(row), True)
+    mid = len(row) // 2
+    assert row.count("mr") == 1 and row[mid] == "mr"          # the diode at the centre
+    for port in ("cp", "cml", "dcc", "cmp", "det"):            # the 20 uA ports nearest it
+        assert abs(row.index(port) - mid) <= 3, port
+    vco = [k - mid for k, dev in enumerate(row) if dev == "vco"]
+    assert abs(sum(vco) / len(vco)) < 1.0                       # xmvco's centroid near it
+    assert dcc.BIAS_MIRROR[len(dcc.BIAS_MIRROR) // 2] == "p1"   # xm4, the diode, in the middle
 
 
-def test_the_sink_count_check_sees_a_wrong_finger_count():
-    text = (ROOT / "blocks" / "bias.spice").read_text().replace("w=40 l=4 nf=8", "w=40 l=4 nf=4", 1)
-    assert units(text) != {dev: dcc.BIAS_UNITS.count(dev) for dev in set(dcc.BIAS_UNITS)}
+@pytest.mark.parametrize("old, new", [("w=40 l=4 nf=2", "w=40 l=4 nf=1"),
+                                      ("w=200 l=4 nf=10", "w=200 l=4 nf=20"),
+                                      ("XMdn3 ng", "XMdn3 vss")])
+def test_the_sink_count_check_sees_a_wrong_finger_count(old, new):
+    text = (ROOT / "blocks" / "bias.spice").read_text()
+    assert old in text
+    assert fingers(text.replace(old, new, 1)) != (row_fingers(dcc.BIAS_UNITS), True)
 
 
 def test_the_bias_is_simulated_drawn_in_both_configurations():
