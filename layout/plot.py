@@ -3,7 +3,7 @@
 
 Reads build/gds/CELL.gds (written by layout/dcc.py) with gdstk and draws each cell's
 flattened polygons on the main drawing layers with matplotlib, one panel a cell, in um: the
-corrector's cells side by side in the upper row at one scale, the bias block (wide and low)
+corrector's cells side by side in the upper row at one scale, the bias block
 alone in the lower row at its own (each panel's axes give its size). The PNG is a generated file, committed with this generator. A missing GDS
 or a cell with no polygon on the drawn layers fails.
 """
