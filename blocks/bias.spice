@@ -182,6 +182,10 @@
 *   102.1 uA); after, 3.2 to 3.5 % (18.31 to 20.34 uA) and 3.4 % (92.11 to 101.5 uA); the five
 *   20 uA ports of one sample within 1.7 % of each other in both. With 16 samples a sigma's
 *   95 % interval is 0.74 to 1.55 times the figure. Every sample started.
+*   Supply ramps, python3 -m athalf.biasbench tt ss_hot ff_cold --ramps --block FILE on the
+*   extraction of this file's commit: every ramp starts at the three corners, the last current
+*   within 10 % at 0.45 to 0.63 us for 10 and 100 ns, 8.6 to 9.1 us for 10 us and 43.1 to
+*   45.8 us for 50 us.
 .subckt bias vdd vss en ib_cp ib_vco ib_cml ib_dcc ib_cmp ib_det
 * core
 Xm1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
