@@ -289,7 +289,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, ngspice, vcobench, waves
+from . import corners, ngspice, waves
 
 F_REF = 200e6
 N_DIV = 12
@@ -581,40 +581,6 @@ class Costs:
         self.name = None
 
 
-# The transient decks' solver line (benches/loop.sp, benches/loop_open.sp): KLU. Start's
-# operating point runs take it out and keep the default solver (Sparse 1.3), which takes a
-# .nodeset of every node; in KLU mode ngspice refuses one on a node whose diagonal element is
-# not in the matrix (the varactors' cg_int1, inside the kit's device), so the transient decks
-# get own_nodesets' cut of that solution.
-KLU_LINE = ".option klu"
-
-
-def without_klu(text):
-    """TEXT (a loop deck) with its one KLU_LINE taken out: the default solver."""
-    out, n = re.subn(rf"(?im)^{re.escape(KLU_LINE)}[ \t]*$", "", text)
-    if n != 1:
-        raise ngspice.NgspiceError(f"the loop deck has {n} lines {KLU_LINE!r}, not 1")
-    return out
-
-
-def own_nodesets(lines, netlist):
-    """LINES (.nodeset lines, one node each, as _op_nodes writes them) cut to the nets of the
-    deck and of the project's own cells in NETLIST (vcobench.own_node): a kit device's
-    internal nodes left out, which KLU refuses in a .nodeset. A line that is no one-node
-    .nodeset, or nothing left, raises NgspiceError."""
-    cells = vcobench.instances(netlist)
-    kept = []
-    for line in lines.split("\n"):
-        match = re.fullmatch(rf"\.nodeset v\(([^()\s]+)\)=({ngspice.NUMBER})", line.strip())
-        if not match:
-            raise ngspice.NgspiceError(f"not a one-node .nodeset line: {line!r}")
-        if vcobench.own_node(match[1], cells):
-            kept.append(line.strip())
-    if not kept:
-        raise ngspice.NgspiceError("no .nodeset line is on a net of the deck or its own cells")
-    return "\n".join(kept)
-
-
 def _op_nodes(folder, text, name):
     _, log = ngspice.run(text, folder, name, strict=False)
     nodes = [(m[1], m[2]) for m in re.finditer(rf"(?m)^([a-z][\w.]*) = ({ngspice.NUMBER})$", log)]
@@ -637,22 +603,19 @@ class Start:
 
     def __init__(self, folder, body, vdd):
         self.folder, self.body, self.vdd = folder, body, vdd
-        self.room, self.found, self.own = "", {}, {}
+        self.room, self.found = "", {}
 
     def __call__(self, band):
-        """The .nodeset lines of BAND's operating point for the transient decks (KLU): the
-        nets of the deck and of the project's own cells (own_nodesets)."""
         if band not in self.found:
             params = {"vdd": self.vdd, "band": band, "tstop": "15n", "tmax": f"{STEP:.4g}", "tankcm": TANK_CM}
-            text = without_klu(deck("loop_open", self.body, params))
+            text = deck("loop_open", self.body, params)
             text = text[:text.index(".control")]
             text = re.sub(r"(?im)^\.save\b.*$", "", text)      # op prints every node
             tail = ".control\nop\nprint all\n.endc\n.end\n"
             room = _op_nodes(self.folder, text + self.room + "\n.temp 27\n" + tail, f"guess27_b{band}")
             self.room = self.room or room
             self.found[band] = _op_nodes(self.folder, text + room + "\n" + tail, f"guess_b{band}")
-            self.own[band] = own_nodesets(self.found[band], text)
-        return self.own[band]
+        return self.found[band]
 
 
 def parked_frequency(folder, body, vdd, band, start):

@@ -39,14 +39,9 @@ cf50 fb50 vss 5f
 * Start-up kick: 0.08 pC into the tank node outp at 0.2 ns (about 30 mV),
 * a small imbalance from which the oscillator grows.
 ikick 0 xdut.outp pulse(0 1m 0.2n 10p 10p 80p 1)
-* The script appends a .nodeset of every net of the deck and of the project's
-* cells, from an operating point found first in runs of its own with the
-* default solver and this line taken out (the whole macro's op does not
-* converge cleanly from the default guess); the kit devices' internal nodes
-* (the varactors' cg_int1) are left out, since KLU refuses a .nodeset there.
+* The script appends a .nodeset of every node, from an operating point found
+* first (the whole macro's op does not converge cleanly from the default guess).
 .option method=trap
-* KLU as the linear solver (athalf/loopbench.py: KLU_LINE; doc/failures/loop-klu.md).
-.option klu
 .tran {tmax} {tstop} 0 {tmax}
 * Only the vectors that the band search reads are kept.
 .save v(xdut.outp) v(xdut.outn) v(xdut.vctrl) v(xdut.fb)
