@@ -54,15 +54,19 @@ test: deps build
 	$(PYTHON) -m pytest -q tests
 
 # One bench at the typical corner, through signoff (the 12 s of the kit's
-# library are paid once).
+# library are paid once): `signoff sim $(CONFIG) BENCH --corner tt` through flow/sim.sh,
+# which prints the bench's `# phase:` lines as they come (signoff sends them only to the
+# bench's command.log), then signoff's own output, and keeps signoff's exit status.
+SIM := SIGNOFF=$(SIGNOFF) flow/sim.sh $(CONFIG)
+
 loop: deps build
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(SIM) loop tt
 
 vco:
-	$(SIGNOFF) sim $(CONFIG) vco --corner tt
+	$(SIM) vco tt
 
 dcc:
-	$(SIGNOFF) sim $(CONFIG) dcc --corner tt
+	$(SIM) dcc tt
 
 # Outside CI: the corrector's ripple-filter pole and loop crossover (athalf/dccloopbench.py:
 # dcc.filter_pole_mhz, dcc.loop_crossover_mhz) at the three corners, one after the other, on
@@ -76,7 +80,7 @@ dcc-sigma: deps
 	$(PYTHON) -m athalf.dccsigma
 
 model ends budget logic reset: deps build
-	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+	$(SIM) $@ tt
 
 # The behavioural loop (Verilog-A oscillator, XSPICE PFD and divider) at tt;
 # `python3 -m athalf.behaviour --corner ss_hot` for another corner.
