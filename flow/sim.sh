@@ -9,7 +9,8 @@
 # signoff's own output, and exits with signoff's exit status (a failed bench fails make).
 # signoff runs in the foreground (Ctrl-C stops it); the log is followed by `tail -F` in the
 # background until a stand-in process, ended once signoff is done, is gone (tail --pid), so
-# that tail reads the log to its end first.
+# that tail reads the log to its end first. A bench with several samples a corner (dcc) has a
+# log a sample: the first one found is followed.
 set -uo pipefail
 if [ $# -ne 3 ]; then
     echo "usage: flow/sim.sh CONFIG BENCH CORNER" >&2

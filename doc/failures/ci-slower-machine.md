@@ -224,3 +224,44 @@ changed) exited 0 in 3116 s (51.9 minutes) and 300.6 CPU-minutes: the 30 ns slic
 the loops' block parameters 181 to 202 s, 85 / 110 / 90 cycles to settle in 1296 to 1493 s and
 48 after the step in 562 to 651 s, the spec check 2382 s, the faults 708 s (their model runs
 with the ends again); the same duty figures and both configurations SIGNOFF OPEN as at a9af629.
+
+## The bias block's share, timed on two decks
+
+The drawn bias's extraction has 114 MOSFETs, one a finger; a redraw with fewer, wider fingers
+extracts as 46. Its share of a bench's cost, measured on two decks as the benches write them,
+each with the old and then the new extraction in place of the deck's own `.subckt bias`, one
+ngspice at a time, old, new, old, new (the machine shared: the loop bench at 523b3fd ran on
+another core throughout, load average 4 to 9):
+
+- the loop: the closed-loop deck that `signoff sim signoff/athalf.toml loop --corner tt` wrote
+  at 523b3fd (build/signoff/athalf.sim.loop/spec/loop/tt/loop.sp: band 7, the default solver,
+  every node's `.nodeset`), cut to a transient from 0 to 30 ns with the same options;
+- the corrector: the deck of mismatch sample 1 at tt that `signoff sim signoff/athalf.toml dcc
+  --corner tt` wrote (build/signoff/athalf.sim.dcc/spec/dcc/tt_sample_1/dcc.sp, its bench,
+  cells and netlists as at 523b3fd), cut to its corrected run's first point (35 % input, with
+  its holds).
+
+Commands, from the worktree's root, the decks and the two netlists copied aside first
+(/work/handoff/bias_old.spice, bias_new.spice), with signoff's .spiceinit (num_threads=1):
+
+    SPICE_USERINIT_DIR=SPICE python3 -m athalf.swapcost loop LOOP.sp bias_old.spice RUNS loop_old_1
+    SPICE_USERINIT_DIR=SPICE python3 -m athalf.swapcost loop LOOP.sp bias_new.spice RUNS loop_new_1
+    ... (_2 the same), then `dcc DCC.sp` the same way
+
+CPU is the ngspice process's user and system seconds (ngspice 45's own analysis time here
+follows the wall clock: it came out above the process's CPU); time points and Newton
+iterations are ngspice's rusage at the run's end.
+
+| deck | bias | MOSFETs | CPU s, runs 1 and 2 | time points (rejected) | iterations | CPU new / old |
+|---|---|---|---|---|---|---|
+| loop, 0 to 30 ns | old | 587 | 54.74, 52.67 | 3786 (68) | 14338 | |
+| loop, 0 to 30 ns | new | 519 | 46.14, 39.56 | 3788 (69) | 14341 | 0.80 (0.84, 0.75) |
+| corrector, one corrected point | old | 265 | 13.33, 13.41 | 3926 (74) | 13875 | |
+| corrector, one corrected point | new | 197 | 10.33, 9.30 | 3924 (73) | 13736 | 0.73 (0.78, 0.69) |
+
+The time points and iterations stay the same within 0.1 % (loop) and 1 % (corrector): the
+saving is the devices' evaluation, a step costing less with 68 fewer MOSFETs (0.88 of the
+loop deck's, 0.74 of the corrector's). The ratio is that of the two runs' means, each pair's
+own in brackets; the second pair ran faster than the first on the shared machine, so only the
+ratios carry over. An estimate from these two decks, not a CI run: about a fifth off the
+closed loops' CPU and a quarter off the corrector samples'.
