@@ -32,6 +32,10 @@ solver, in a throwaway worktree) and the tree at 024d2fb (KLU).
   the run had no lock figures: exit 1 after 8 min 29 s of wall time, 380 s of CPU (user and
   system, /usr/bin/time). The default solver ran the same stop and went on.
 
+The default solver's run repeats itself: `make loop` at b3b0ea4 (the same decks, after the
+revert) printed all 98 figures equal to those of the run at 523b3fd, in 20 min 36 s of wall
+time and 1236 s of CPU, so the differences above are the solver's.
+
 **Cause.** The solver changes the figures through the time steps, not through the
 operating point. The parked deck of band 7 at tt run three ways (ngspice -b, one at a time
 beside the loop runs): the default solver with every node's `.nodeset` (as at 523b3fd) gave
@@ -55,6 +59,6 @@ work (load average 4 to 12, and for five minutes a `make dcc` on every core).
 
 **Decision.** Left out (reverted in 064f144): the figures do not stay equal and the closed
 loop does not run through. The loop bench's decks keep the default solver and every node's
-`.nodeset`. Making KLU work would take a stop grid off the reference's edges and a new
-record of every loop figure, and the start figures would still differ by up to 15 % from
-those that the datasheet's rows come from.
+`.nodeset`. Not tried: segment stops off the reference's edges (the one change in sight that
+might let KLU's closed loop run through); it would still give another start (up to 15 % in
+its figures) and so a new record of every loop figure against the rows' and the datasheet's.
