@@ -79,6 +79,13 @@ then
              mean over whole periods, and this shows any cycle-to-cycle
              ripple that the mean hides (a static corrector gives a few
              0.01 %)
+  duty_vth_m50_pct, duty_vth_m25_pct, duty_vth_p25_pct, duty_vth_p50_pct
+             the 50 % point's corrected duty of clk_out at crossings of vdd/2
+             -50, -25, +25 and +50 mV (vdd the corner's supply), over the same
+             periods as out_pct_50 (athalf.waves.duty_at_levels): what a
+             receiver whose threshold is off by that sees
+  duty_vth_shift_50mv_pct  the larger |duty at vdd/2 +-50 mV - out_pct_50|
+             (printed figures, no row; with --row too)
 
 Where correction runs out. range_low_pct and range_high_pct only say how far
 the corrected duty stays within 50 +-1 %; when every point of the 35 to 70 %
@@ -254,6 +261,8 @@ AITKEN_POINTS = 3       # the first three points of a chain are sampled so; the 
 RAW_PERIODS = 6
 COR_PERIODS = 10
 SPEC_LO, SPEC_HI, TOL = 40.0, 60.0, 1.0
+# A receiver's threshold off vdd/2 (V): the 50 % point's corrected duty at each (duty_vth_*)
+VTH_OFFSETS = (("m50", -0.050), ("m25", -0.025), ("p25", 0.025), ("p50", 0.050))
 
 
 def label(point):
@@ -616,8 +625,31 @@ def cycle_duties(t, v, level, t_from):
     return np.array(out)
 
 
-def measure(folder, vdd, npts):
-    """Duty figures of every point from the wrdata files of the loop."""
+def threshold_shift(mid, low, high):
+    """The larger of |LOW - MID| and |HIGH - MID| (the duty at the level below and above the
+    middle one against the duty there). ValueError when a value is not finite."""
+    if not all(math.isfinite(x) for x in (mid, low, high)):
+        raise ValueError(f"a duty at a threshold is not finite: {mid}, {low}, {high}")
+    return max(abs(low - mid), abs(high - mid))
+
+
+def threshold_duties(t, clk, vdd, t_from):
+    """The duty_vth_* figures (%) of clk_out after t_from: its duty at crossings of vdd/2
+    plus each of VTH_OFFSETS, over the same whole periods as at vdd/2
+    (athalf.waves.duty_at_levels), and duty_vth_shift_50mv_pct, the larger change from the
+    duty at vdd/2 at -50 and +50 mV. WaveError when clk_out does not cross one of the levels
+    at each of its edges."""
+    offsets = [dv for _, dv in VTH_OFFSETS]
+    mid, *duties = waves.duty_at_levels(t, clk, vdd / 2, [0.0] + offsets, t_from)
+    out = {f"duty_vth_{name}_pct": 100 * d for (name, _), d in zip(VTH_OFFSETS, duties)}
+    at = dict(zip(offsets, duties))
+    out["duty_vth_shift_50mv_pct"] = 100 * threshold_shift(mid, at[-0.050], at[0.050])
+    return out
+
+
+def measure(folder, vdd, npts, vth_point=None):
+    """Duty figures of every point from the wrdata files of the loop; the point of index
+    VTH_POINT also gets its corrected window's threshold_duties (key "vth")."""
     level = vdd / 2
     found = []
     for k in range(npts):
@@ -645,6 +677,8 @@ def measure(folder, vdd, npts):
                           settle=100 * abs(out - before), current=current,
                           ripple=100 * ripple, split=current_split(t[m], ip[m], iq[m]),
                           slope=crossing_slope(t, pn - pp, start)))
+        if k == vth_point:
+            found[-1]["vth"] = threshold_duties(t, clk, vdd, start)
     return found
 
 
@@ -868,7 +902,7 @@ def main(folder, argv=()):
     print(f"# ngspice counts (cumulative over the runs): {counts[-1][0]} iterations, "
           f"{counts[-1][1]} time points, {counts[-1][2]:.1f} s of transient analysis")
     split_chains(folder, raw, cor)
-    found = measure(folder, corner.vdd, len(points))
+    found = measure(folder, corner.vdd, len(points), vth_point=points.index(50.0))
     print(f"tank_amp_v = {amp}")
     print(f"tank_cm_v = {vcm}")
     print("bias_real = 1")
@@ -883,6 +917,11 @@ def main(folder, argv=()):
         print(f"split_pct_{label(p)} = {f['split']:.2f}")
         print(f"slope_ratio_{label(p)} = {r:.4f}")
     print(f"slope_50_v_per_ns = {found[points.index(50.0)]['slope'] * 1e-9:.4f}")
+    print("# duty_vth_*: the 50 % point's corrected duty of clk_out at crossings of vdd/2 -50, "
+          "-25, +25 and +50 mV (a receiver whose threshold is off by that), over the same periods "
+          "as out_pct_50; duty_vth_shift_50mv_pct: the larger |duty at vdd/2 +-50 mV - out_pct_50|")
+    for name, value in found[points.index(50.0)]["vth"].items():
+        print(f"{name} = {value:.3f}")
     error, low, high, settle, current = summary(points, found)
     print(f"duty_error_pct = {error:.3f}")
     if row_only:

@@ -82,11 +82,65 @@ def duty(t, v, level, t_from=None):
     return float(np.sum(inside - rises[:-1]) / (last - first))
 
 
+def duty_at_levels(t, v, level, offsets, t_from=None):
+    """Mean duty (0..1) of v at crossings of LEVEL + each of OFFSETS (V), over the same whole
+    periods: those that `duty` takes at LEVEL after t_from (from its first rising edge there
+    to its last). At each other level every edge is that level's crossing of the same kind
+    nearest the edge at LEVEL, which must lie within a quarter of the mean period of it and
+    be no other edge's; so a level that v does not cross at every one of those edges raises
+    WaveError, as does a LEVEL with fewer than two rising edges after t_from. Returns a list,
+    one duty an offset, in the order of OFFSETS.
+
+    A linear edge of slope s moves by dv / s at a level dv higher: the rise later, the fall
+    earlier, so a trapezoid's duty falls by dv (1 / s_rise + 1 / s_fall) / period."""
+    t, v = _arrays(t, v)
+    rises = _edges(t, v, level, "rise", 2)
+    if t_from is not None:
+        rises = rises[rises >= t_from]
+    if rises.size < 2:
+        raise WaveError("fewer than two rising edges in the window")
+    falls = crossings(t, v, level, "fall")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != rises.size - 1:
+        raise WaveError("the rising and falling edges do not alternate in the window")
+    reach = 0.25 * (rises[-1] - rises[0]) / (rises.size - 1)
+    out = []
+    for dv in offsets:
+        at = level + float(dv)
+        if not np.isfinite(at):
+            raise WaveError(f"the level offset must be finite, not {dv!r}")
+        r = _nearest_edges(crossings(t, v, at, "rise"), rises, reach, "rise", at)
+        f = _nearest_edges(crossings(t, v, at, "fall"), falls, reach, "fall", at)
+        out.append(float(np.sum(f - r[:-1]) / (r[-1] - r[0])))
+    return out
+
+
+def _nearest_edges(found, edges, reach, edge, level):
+    """For each of EDGES, the one of FOUND nearest it; WaveError when one lies farther than
+    REACH or two edges take the same one."""
+    if found.size < 1:
+        raise WaveError(f"the signal has no {edge} crossing of {level:g}")
+    near = _nearest(found, edges)
+    if np.any(np.abs(near - edges) > reach) or np.unique(near).size != near.size:
+        raise WaveError(f"the signal does not cross {level:g} at each {edge} edge of the window")
+    return near
+
+
 def differential_duty(t, vp, vn, t_from=None):
     """Duty cycle of a differential signal: the share of time that vp is above vn."""
     t, vp = _arrays(t, vp)
     _, vn = _arrays(t, vn)
     return duty(t, vp - vn, 0.0, t_from)
+
+
+def _nearest(found, at):
+    """For each time of AT, the time of FOUND (rising, one or more) nearest it (the earlier
+    on a tie)."""
+    if found.size == 1:
+        return np.full(at.size, found[0])
+    k = np.clip(np.searchsorted(found, at), 1, found.size - 1)
+    before, after = found[k - 1], found[k]
+    return np.where(np.abs(before - at) <= np.abs(after - at), before, after)
 
 
 def edge_offsets(t_ref, t_fb):
@@ -101,13 +155,7 @@ def edge_offsets(t_ref, t_fb):
     if t_ref.size < 2 or t_fb.size < 1:
         raise WaveError("edge offsets need two reference edges and one feedback edge")
     half = 0.5 * np.median(np.diff(t_ref))
-    k = np.clip(np.searchsorted(t_fb, t_ref), 1, t_fb.size - 1) if t_fb.size > 1 else np.zeros(t_ref.size, int)
-    if t_fb.size > 1:
-        before, after = t_fb[k - 1], t_fb[k]
-        near = np.where(np.abs(before - t_ref) <= np.abs(after - t_ref), before, after)
-    else:
-        near = np.full(t_ref.size, t_fb[0])
-    offset = near - t_ref
+    offset = _nearest(t_fb, t_ref) - t_ref
     keep = np.abs(offset) < half
     if np.count_nonzero(keep) < 2:
         raise WaveError("fewer than two reference edges have a feedback edge near them")

@@ -222,6 +222,67 @@ def test_measure_fails_when_the_input_never_crosses(tmp_path):
         db.measure(tmp_path, 1.8, 1)
 
 
+def test_measure_gives_the_threshold_duties_at_the_point_asked_only(tmp_path):
+    write_point(tmp_path, 0, 0.40, raw=0.25, early=0.49, late=0.50)
+    write_point(tmp_path, 1, 0.50, raw=0.40, early=0.50, late=0.51)
+    a, b = db.measure(tmp_path, 1.8, 2, vth_point=1)
+    assert "vth" not in a
+    # square()'s edges: 1.8 V in 10 ps, rise and fall; 50 mV moves each by 0.278 ps
+    per_50mv = 0.05 * 2 * 10e-12 / 1.8 / T * 100
+    v = b["vth"]
+    assert v["duty_vth_m50_pct"] == pytest.approx(b["out"] + per_50mv, abs=1e-6)
+    assert v["duty_vth_m25_pct"] == pytest.approx(b["out"] + per_50mv / 2, abs=1e-6)
+    assert v["duty_vth_p25_pct"] == pytest.approx(b["out"] - per_50mv / 2, abs=1e-6)
+    assert v["duty_vth_p50_pct"] == pytest.approx(b["out"] - per_50mv, abs=1e-6)
+    assert v["duty_vth_shift_50mv_pct"] == pytest.approx(per_50mv, abs=1e-6)
+    assert b["out"] == pytest.approx(51.0, abs=1e-6)
+
+
+def kinked(s_low, s_high, n=30, high=0.5 * T, vdd=1.8):
+    """A clock whose edges have slope S_LOW below vdd/2 and S_HIGH above it (rise and fall
+    alike), rising through vdd/2 at k T; as corner points on a grid of T/50."""
+    mid = vdd / 2
+    ct, cv = [], []
+    for k in range(n):
+        r = k * T - mid / s_low
+        f = k * T + high - mid / s_high
+        ct += [r, k * T, k * T + mid / s_high, f, f + mid / s_high, f + mid / s_high + mid / s_low]
+        cv += [0.0, mid, vdd, vdd, mid, 0.0]
+    ct, cv = np.array(ct) + T, np.array(cv)
+    t = np.union1d(ct, np.arange(ct[0], ct[-1], T / 50))
+    return t, np.interp(t, ct, cv)
+
+
+@pytest.mark.parametrize("s_low, s_high", [(1.8 / 10e-12, 1.8 / 30e-12), (1.8 / 30e-12, 1.8 / 10e-12)])
+def test_threshold_duties_of_unequal_slopes_pick_the_larger_shift_in_both_orders(s_low, s_high):
+    t, v = kinked(s_low, s_high)
+    got = db.threshold_duties(t, v, 1.8, 3 * T)
+    # below vdd/2 each edge moves dv / s_low (the rise earlier, the fall later), above it dv / s_high
+    assert got["duty_vth_m50_pct"] == pytest.approx(50 + 100 * 2 * 0.05 / s_low / T, abs=1e-7)
+    assert got["duty_vth_m25_pct"] == pytest.approx(50 + 100 * 2 * 0.025 / s_low / T, abs=1e-7)
+    assert got["duty_vth_p25_pct"] == pytest.approx(50 - 100 * 2 * 0.025 / s_high / T, abs=1e-7)
+    assert got["duty_vth_p50_pct"] == pytest.approx(50 - 100 * 2 * 0.05 / s_high / T, abs=1e-7)
+    slowest = min(s_low, s_high)
+    assert got["duty_vth_shift_50mv_pct"] == pytest.approx(100 * 2 * 0.05 / slowest / T, abs=1e-7)
+
+
+def test_threshold_shift_is_the_larger_change_in_either_order_and_fails_on_nan():
+    assert db.threshold_shift(50.0, 50.4, 49.9) == pytest.approx(0.4)
+    assert db.threshold_shift(50.0, 49.9, 50.4) == pytest.approx(0.4)
+    assert db.threshold_shift(50.0, 49.3, 50.2) == pytest.approx(0.7)     # by magnitude
+    with pytest.raises(ValueError):
+        db.threshold_shift(50.0, float("nan"), 50.1)
+
+
+def test_threshold_duties_fail_on_a_clock_that_misses_a_level():
+    t, v = kinked(1.8 / 10e-12, 1.8 / 10e-12)
+    small = np.clip(v, 0.0, 0.93)            # tops out between vdd/2 + 25 and + 50 mV
+    with pytest.raises(waves.WaveError, match="0.95"):
+        db.threshold_duties(t, small, 1.8, 3 * T)
+    with pytest.raises(waves.WaveError):
+        db.threshold_duties(t, np.full_like(t, 1.8), 1.8, 3 * T)
+
+
 # summary ----------------------------------------------------------------------
 
 def test_ripple_summary_picks_the_worst_inside_40_to_60_in_either_order():

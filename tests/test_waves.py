@@ -316,3 +316,74 @@ def test_response_error_of_two_known_responses_in_both_orders():
         waves.response_error_pct(t, a, t + 0.8e-6, b, 30e6)
     with pytest.raises(waves.WaveError):
         waves.response_error_pct(t, a, t, b, 0.0)
+
+
+# duty at a level off the middle ------------------------------------------------
+
+PERIOD = 1 / 2.4e9
+
+
+def trapezoid(highs, s_rise, s_fall, high=1.8, period=PERIOD):
+    """A clock of linear edges as corner points: period k rises from 0 at k T with slope
+    S_RISE, starts to fall HIGHS[k] after k T with slope S_FALL; sampled on its corners and a
+    grid of T/50, so that linear interpolation between samples is the wave itself."""
+    ct, cv = [], []
+    for k, h in enumerate(highs):
+        ct += [k * period, k * period + high / s_rise, k * period + h, k * period + h + high / s_fall]
+        cv += [0.0, high, high, 0.0]
+    t = np.union1d(ct, np.arange(0.0, ct[-1], period / 50))
+    return t, np.interp(t, ct, cv)
+
+
+def trapezoid_duty(highs, s_rise, s_fall, level, high=1.8, period=PERIOD):
+    """The known mean duty at LEVEL over the periods of HIGHS: each high time is HIGHS[k]
+    + (high - level) / s_fall - level / s_rise."""
+    h = np.asarray(highs, dtype=float)
+    return float(np.mean(h + (high - level) / s_fall - level / s_rise) / period)
+
+
+@pytest.mark.parametrize("s_rise, s_fall", [(1.8 / 20e-12, 1.8 / 45e-12), (1.8 / 45e-12, 1.8 / 20e-12)])
+def test_duty_at_levels_of_a_trapezoid_follows_its_slopes_in_both_orders(s_rise, s_fall):
+    highs = [0.42 * PERIOD] * 24
+    t, v = trapezoid(highs, s_rise, s_fall)
+    offsets = [-0.05, -0.025, 0.0, 0.025, 0.05]
+    got = waves.duty_at_levels(t, v, 0.9, offsets, t_from=2.5 * PERIOD)
+    whole = highs[3:23]                        # rises at 3T .. 23T: 20 whole periods
+    for dv, d in zip(offsets, got):
+        assert d == pytest.approx(trapezoid_duty(whole, s_rise, s_fall, 0.9 + dv), abs=1e-9)
+        # the shift: the rise later and the fall earlier by dv over each slope
+        assert d - got[2] == pytest.approx(-dv * (1 / s_rise + 1 / s_fall) / PERIOD, abs=1e-9)
+    assert got[2] == pytest.approx(waves.duty(t, v, 0.9, t_from=2.5 * PERIOD), abs=1e-12)
+    # the complement (rise and fall swapped) reads its own high time, the shift's sign turned
+    inverse = waves.duty_at_levels(t, 1.8 - v, 0.9, [-0.05, 0.05], t_from=2.5 * PERIOD)
+    assert inverse[0] == pytest.approx(1 - got[4], abs=1e-9)
+    assert inverse[1] == pytest.approx(1 - got[0], abs=1e-9)
+
+
+def test_duty_at_levels_keeps_the_periods_of_the_middle_level():
+    # t_from falls 0.3 ps before the middle level's rise of period 3; at 50 mV lower that rise
+    # lies 0.56 ps earlier, before t_from, yet the same periods are taken
+    s = 1.8 / 20e-12
+    highs = [(0.40 + 0.02 * (k % 3)) * PERIOD for k in range(16)]
+    t, v = trapezoid(highs, s, s)
+    t_from = 3 * PERIOD + 0.9 / s - 0.3e-12
+    (low,) = waves.duty_at_levels(t, v, 0.9, [-0.05], t_from=t_from)
+    assert low == pytest.approx(trapezoid_duty(highs[3:15], s, s, 0.85), abs=1e-9)
+    assert waves.duty(t, v, 0.85, t_from=t_from) != pytest.approx(low, abs=1e-4)
+
+
+def test_duty_at_levels_fails_where_the_wave_does_not_cross_a_level():
+    s = 1.8 / 20e-12
+    t, v = trapezoid([0.5 * PERIOD] * 12, s, s)
+    low = 0.92 / 1.8 * v                      # swings 0 to 0.92 V: crosses 0.9 but not 0.95
+    with pytest.raises(waves.WaveError, match="0.95"):
+        waves.duty_at_levels(t, low, 0.9, [0.05])
+    assert waves.duty_at_levels(t, low, 0.9, [-0.05])[0] > 0
+    with pytest.raises(waves.WaveError):
+        waves.duty_at_levels(t, np.full_like(t, 1.8), 0.9, [0.0])       # never crosses at all
+    with pytest.raises(waves.WaveError):
+        waves.duty_at_levels(t, v, 0.9, [float("nan")])
+    bad = v.copy()
+    bad[40] = np.nan
+    with pytest.raises(waves.WaveError):
+        waves.duty_at_levels(t, bad, 0.9, [0.05])
