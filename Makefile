@@ -89,8 +89,11 @@ tables:
 	$(PYTHON) -m athalf.samplersize
 
 # The committed plots at tt: tuning curves, the lock transient, the cold start (model)
-# and the phase noise by source (budget estimate).
+# and the phase noise by source (budget estimate), on the cells as the sign-off simulates
+# them (the drawn cells extracted first: athalf/bench.py); each plot's footer names its run
+# (athalf/runlabel.py).
 plots: deps build
+	$(SIGNOFF) extract signoff/athalf_dcc.toml $(LAYOUT_CELLS)
 	$(PYTHON) -m athalf.bench vco --plot
 	$(PYTHON) -m athalf.bench loop --plot
 	$(PYTHON) -m athalf.bench model --plot
@@ -107,8 +110,9 @@ corners: deps
 # Outside CI: the datasheet's characterisation figures (power by block, Kvco over vctrl, the
 # pump's currents and mismatch, the duty sweep uncorrected and corrected); writes
 # doc/characterisation.md and doc/power.png, kvco.png, pump.png, duty.png (generated,
-# committed). The corrector's cells are extracted first (build/extracted/), as the sign-off
-# simulates them; at most two ngspice runs at once, one thread each.
+# committed). The drawn cells (the bias block and the corrector's four) are extracted first
+# (build/extracted/), as the sign-off simulates them; at most two ngspice runs at once, one
+# thread each; each plot's footer names its runs (athalf/runlabel.py).
 characterise: deps build
 	$(SIGNOFF) extract signoff/athalf_dcc.toml $(LAYOUT_CELLS)
 	$(PYTHON) -m athalf.characterise

@@ -4,6 +4,12 @@ Each bench reads the corner's header ($SIGNOFF_HEADER) and the cells
 ($SIGNOFF_NETLIST), runs its decks in $SIGNOFF_DIR, prints `name = value`
 lines, and exits non-zero when a simulation fails or a figure can't be made.
 Benches share no results: each one measures all that it needs.
+
+With --plot (doc/*.png), outside signoff, a bench runs on the cells that signoff's benches
+simulate: blocks/*.spice with the drawn cells' extractions (athalf.ngspice.
+extracted_netlist_text, build/extracted/; `make plots` extracts them first), written to
+the run folder as cells.spice and handed on as $SIGNOFF_NETLIST, so that every deck of
+the run reads them; the plot's label names them (athalf.runlabel).
 """
 import importlib
 import os
@@ -28,6 +34,16 @@ def folder(name):
     return path
 
 
+def plot_cells(run):
+    """RUN/cells.spice: the cells as signoff's benches simulate them (the drawn cells
+    extracted), set as $SIGNOFF_NETLIST for this process and the runs it starts."""
+    from .ngspice import extracted_netlist_text
+    path = Path(run) / "cells.spice"
+    path.write_text(extracted_netlist_text())
+    os.environ["SIGNOFF_NETLIST"] = str(path)
+    return path
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv or argv[0] not in BENCHES:
@@ -35,7 +51,10 @@ def main(argv=None):
         return 2
     module = importlib.import_module(BENCHES[argv[0]])
     try:
-        return module.main(folder(argv[0]), argv[1:]) or 0
+        run = folder(argv[0])
+        if "--plot" in argv[1:] and not os.environ.get("SIGNOFF_NETLIST"):
+            plot_cells(run)
+        return module.main(run, argv[1:]) or 0
     except Exception as error:  # a bench that can't make its figures voids the run
         print(f"Error: bench {argv[0]}: {type(error).__name__}: {error}")
         return 1

@@ -1454,36 +1454,62 @@ def report(run, argv=()):
         if corner != "tt":
             print("# doc/phase_noise.png is the typical corner's: not written at this corner")
         else:
-            plot(f, by_source, total, free, corner)
+            curves = plot_curves(f, by_source, total, free, figures)
+            plot(curves, run.get("label"), corners.ROOT / "doc" / "phase_noise.png")
+            print(f"# plot label: {run.get('label')}")
+            print("plot_written = 1")
     return 0
 
 
 def main(folder, argv=()):
-    return report(simulate(Path(folder)), argv)
+    label = None
+    if "--plot" in argv:                 # the run's label, read at its start (athalf.runlabel)
+        from . import runlabel
+        label = runlabel.label(runlabel.bench_command("budget", argv), corners.current().name,
+                               runlabel.budget(ngspice.netlist_text()))
+    return report(dict(simulate(Path(folder)), label=label), argv)
 
 
-def plot(f, by_source, total, free, corner):
-    """doc/phase_noise.png: L(f) at the output by source (made by this bench with --plot)."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+PLOT_MARKS = (("100k", 1e5), ("1m", 1e6), ("10m", 1e7))
 
-    fig, axis = plt.subplots(figsize=(6.4, 4.4), dpi=80)
-    for name, s in by_source.items():
-        axis.semilogx(f, ssb_dbc(np.maximum(s, 1e-30)), lw=1.0, label=name)
-    axis.semilogx(f, ssb_dbc(total), "k", lw=1.8, label="total (estimate)")
-    axis.semilogx(f, ssb_dbc(free), "k:", lw=0.9, label="oscillator's devices, free-running")
+
+def plot_curves(f, by_source, total, free, figures):
+    """The curves of doc/phase_noise.png, each (offsets Hz, L dBc/Hz): every source of
+    BY_SOURCE, "total" (the same sum over the same grid as the figures' pn_*_dbc_hz, from
+    summary_figures: the plot's total at 100 kHz, 1 and 10 MHz is the printed figure) and
+    "free" (the oscillator's devices free-running); "marks", the printed figures themselves
+    at their offsets. KeyError when FIGURES lacks one of them."""
+    out = {name: (f, ssb_dbc(np.maximum(s, 1e-30))) for name, s in by_source.items()}
+    out["total"] = (f, ssb_dbc(total))
+    out["free"] = (f, ssb_dbc(free))
+    out["marks"] = (np.array([at for _, at in PLOT_MARKS]),
+                    np.array([figures[f"pn_{name}_dbc_hz"] for name, _ in PLOT_MARKS]))
+    return out
+
+
+def plot(curves, label, path):
+    """doc/phase_noise.png: L(f) at the output by source (made by this bench with --plot),
+    from plot_curves; LABEL (athalf.runlabel.label) its footer."""
+    from . import plots
+
+    if not label:
+        raise BudgetError("doc/phase_noise.png needs its run's label")
+    fig, axis = plots.plt.subplots(figsize=(6.4, 4.6), dpi=80)
+    for name, (x, y) in curves.items():
+        if name not in ("total", "free", "marks"):
+            axis.semilogx(x, y, lw=1.0, label=name)
+    axis.semilogx(*curves["total"], "k", lw=1.8, label="total (estimate)")
+    axis.semilogx(*curves["free"], "k:", lw=0.9, label="oscillator's devices, free-running")
+    at, value = curves["marks"]
+    axis.semilogx(at, value, "ko", ms=4, mfc="none", label="pn_100k/1m/10m_dbc_hz (printed)")
+    for x, y in zip(at, value):
+        axis.annotate(f"{y:.1f}", (x, y), textcoords="offset points", xytext=(3, 5), fontsize=7)
     axis.set_xlabel("offset from 2.40 GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_xlim(BAND)
     axis.set_ylim(-170, -60)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="lower left")
-    axis.set_title(f"Phase noise by source at the output, corner {corner}: budget ESTIMATE\n"
-                   "(.noise and impulse sensitivity, not a noise simulation) "
-                   "python3 -m athalf.bench budget --plot", fontsize=8)
-    fig.tight_layout()
-    out = corners.ROOT / "doc" / "phase_noise.png"
-    fig.savefig(out)
-    plt.close(fig)
-    print("plot_written = 1")
+    axis.set_title("Phase noise by source at the output: budget ESTIMATE\n"
+                   "(.noise and impulse sensitivity, not a noise simulation)", fontsize=8)
+    plots.save(fig, path, label, dpi=80)

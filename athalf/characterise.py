@@ -19,11 +19,16 @@ the duty samples). Records go to build/characterise/JOB.json with the command, t
 and the time of the run that made them; the doc names them.
 
 The cells. Every deck here takes the project's blocks/*.spice schematics, except that the
-corrector's four drawn cells (dcc_pair, dcc_comparator, dcc_driver, dcc_detector) are their
+drawn cells (those that signoff/athalf.toml gives a layout: the bias block and the
+corrector's four cells, dcc_pair, dcc_comparator, dcc_driver, dcc_detector) are their
 extracted netlists, build/extracted/CELL.spice (`signoff extract signoff/athalf_dcc.toml
 CELL`, capacitance only), as every bench of signoff/athalf.toml simulates them: the power
 and the oscillator's tables (whose deck loads the tank with dcc_pair and dcc_detector) use
-them; the pump's deck holds no corrector cell; the duty sweep is signoff's own dcc bench.
+them; the pump's deck holds no drawn cell (its ib from the bench's 20 uA sink); the duty
+sweep is signoff's own dcc bench, on the cells that signoff hands it. Each record's result
+names its cells (source: athalf.runlabel.transistors of the netlist its decks read), and
+each record holds the tree it ran on (tree: athalf.runlabel.tree), which the plots' labels
+name.
 
 Parts:
   power  tt: benches/power.sp, the macro parked (hold high, vctrl held at the park voltage
@@ -77,12 +82,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blockparams, corners, dccbench, loopbench, ngspice, pumpbench, search, waves
+from . import blockparams, corners, dccbench, loopbench, ngspice, pumpbench, runlabel, search, waves
 
 ROOT = corners.ROOT
 WORK = ROOT / "build" / "characterise"
 DOC = ROOT / "doc" / "characterisation.md"
-DCC_CELLS = ("dcc_pair", "dcc_comparator", "dcc_driver", "dcc_detector")
 CORNER_NAMES = ("tt", "ss_hot", "ff_cold")
 PARTS = ("power", "kvco", "pump", "duty")
 F_REF = 200e6
@@ -105,6 +109,7 @@ PARK_V = loopbench.PARK_V        # 0.85 V
 PUMP_SWEEP = (0.10, 1.70, 0.05)
 PUMP_RANGE = (0.40, 1.30)        # the pump's output range (doc/blocks.md)
 _PUMP_DC = "dc Vc 0.40 1.30 0.05"
+PUMP_SOURCE = "transistors: schematic (the pump alone, its ib from the bench's 20 uA sink)"
 DUTY_SAMPLE = 4
 DUTY_LOG = ROOT / "build" / "signoff" / "athalf.sim.dcc" / "spec" / "dcc"
 
@@ -116,21 +121,14 @@ class CharacteriseError(RuntimeError):
 # ---------------------------------------------------------------- the cells
 
 def cells_text(root=ROOT):
-    """The cells of every deck here: blocks/*.spice, the corrector's four cells replaced by
-    their extracted netlists (build/extracted/CELL.spice); a missing one raises."""
-    parts = []
-    for path in sorted((root / "blocks").glob("*.spice")):
-        if path.stem in DCC_CELLS:
-            path = root / "build" / "extracted" / f"{path.stem}.spice"
-            if not path.is_file():
-                raise CharacteriseError(f"{path} is missing: `signoff extract signoff/athalf_dcc.toml "
-                                        f"{' '.join(DCC_CELLS)}` makes it (make characterise does)")
-        parts.append(path.read_text())
-    text = "\n".join(parts)
-    for cell in DCC_CELLS:
-        if not ngspice.has_cell(text, cell):
-            raise CharacteriseError(f"the cells hold no subcircuit {cell}")
-    return text
+    """The cells of every deck here: blocks/*.spice, the drawn cells (those that
+    signoff/athalf.toml gives a layout: the bias block and the corrector's four cells)
+    replaced by their extracted netlists (build/extracted/CELL.spice,
+    athalf.ngspice.extracted_netlist_text); a missing one raises."""
+    try:
+        return ngspice.extracted_netlist_text(root)
+    except ngspice.NgspiceError as error:
+        raise CharacteriseError(f"{error} (make characterise does)") from None
 
 
 # ---------------------------------------------------------------- power: the sensed levels
@@ -327,6 +325,7 @@ def run_power(folder, corner="tt"):
     if clk.size < 2:
         raise CharacteriseError("clk_out has no two rising edges in the window")
     return {"corner": corner.name, "vdd": vdd, "band": POWER_BAND, "cycles": cycles,
+            "source": runlabel.transistors(cells),
             "window_cycles": POWER_WINDOW, "window_ns": [t0 * 1e9, t1 * 1e9], "blocks": blocks,
             "sum_mw": total, "supply_mw": supply, "loop_power_mw": LOOP_POWER_MW,
             "difference_pct": (total - LOOP_POWER_MW) / LOOP_POWER_MW * 100,
@@ -368,7 +367,7 @@ def run_kvco(folder, corner):
     bands, near = kvco_bands(row)
     table = blockparams.run_vco_table(folder, header, cells, corner.vdd, bands, KVCO_POINTS, "kvco")
     out = {"corner": corner.name, "vdd": corner.vdd, "nearest": near, "park_f_hz": row,
-           "bands": {}}
+           "source": runlabel.transistors(cells), "bands": {}}
     for c in bands:
         pts = [table[(c, v)] for v in KVCO_POINTS]
         mid, k = kvco_curve(pts)
@@ -429,7 +428,8 @@ def run_pump(folder, corner):
         raise CharacteriseError(f"the sweep ran {v.size} points, not {want.size} from {PUMP_SWEEP[0]} V")
     w_in, at_in = worst_mismatch(v, mism, *PUMP_RANGE)
     w_all, at_all = worst_mismatch(v, mism)
-    return {"corner": corner.name, "vdd": corner.vdd, "vctrl_v": v.tolist(), "up_ua": (up * 1e6).tolist(),
+    return {"corner": corner.name, "vdd": corner.vdd, "source": PUMP_SOURCE,
+            "vctrl_v": v.tolist(), "up_ua": (up * 1e6).tolist(),
             "dn_ua": (dn * 1e6).tolist(), "mismatch_pct": (mism * 100).tolist(),
             "worst_in_range_pct": w_in * 100, "worst_in_range_at_v": at_in,
             "worst_pct": w_all * 100, "worst_at_v": at_all}
@@ -487,9 +487,18 @@ def sample_log(root, sample):
     return found[0]
 
 
+def run_cells(log):
+    """The cells that the signoff run whose command.log is LOG simulated: cells.spice beside
+    it (as signoff writes it for each run); raises when it is not there."""
+    path = Path(log).parent / "cells.spice"
+    if not path.is_file():
+        raise CharacteriseError(f"{path} is missing: the run's cells can't be named")
+    return path.read_text()
+
+
 def run_duty(folder):
     folder = Path(folder)
-    out = {"runs": {}}
+    out = {"corner": "tt", "runs": {}}
     for sample, count in ((0, 0), (DUTY_SAMPLE, DUTY_SAMPLE)):
         command = _signoff_dcc(count)
         path = sample_log(DUTY_LOG, sample)
@@ -498,6 +507,7 @@ def run_duty(folder):
         figs = duty_figures(log)
         figs["command"] = command
         figs["log"] = str(path.relative_to(ROOT))
+        figs["source"] = runlabel.transistors(run_cells(path))
         out["runs"][str(sample)] = figs
     return out
 
@@ -538,7 +548,8 @@ def one(job, out):
     for key in [k for k in os.environ if k.startswith("SIGNOFF_")]:
         del os.environ[key]             # the corner's own header and the project's cells
     started = time.monotonic()
-    record = {"job": job, "commit": corners.commit(SOURCES), "command": f"python3 -m athalf.characterise --one {job}",
+    record = {"job": job, "commit": corners.commit(SOURCES), "tree": runlabel.tree(),
+              "command": f"python3 -m athalf.characterise --one {job}",
               "started": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
     try:
         record["result"] = run_job(job)

@@ -3,24 +3,24 @@
     write(records, command) -> the list of failures (empty when every part has its figures)
 
 RECORDS: {job: record} as athalf.characterise writes them (build/characterise/JOB.json):
-each with job, commit, command, started and seconds, and either result or error. A part
-whose record is missing or holds an error is listed under Failures, and its table and plot
-are left out (an old plot of it is removed, so that no plot outlives its figures).
+each with job, commit, tree, command, started and seconds, and either result (naming its
+cells: source) or error. A part whose record is missing, holds an error or lacks its tree
+or its source is listed under Failures, and its table and plot are left out (an old plot of
+it is removed, so that no plot outlives its figures). Each plot's footer is its runs' label
+(athalf.runlabel.label: the jobs' command, their tree, the corners, the cells).
 """
 from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
 
-from . import blockparams, plots
+from . import blockparams, plots, runlabel, search
 from .corners import ROOT
 
 DOC = ROOT / "doc" / "characterisation.md"
 PLOTS = {"power": "power.png", "kvco": "kvco.png", "pump": "pump.png", "duty": "duty.png"}
 CORNERS = ("tt", "ss_hot", "ff_cold")
-SOURCE_SCHEMATIC = "transistors (schematic)"
-SOURCE_EXTRACTED = "transistors (schematic), the corrector's four cells extracted"
-SHORT_EXTRACTED = "transistors (schematic), corrector extracted"
+COMMAND = "python3 -m athalf.characterise --one"
 
 
 class DocError(RuntimeError):
@@ -33,14 +33,46 @@ def _run(record):
 
 
 def _ok(records, jobs, missed):
-    """Whether every job of JOBS has a result; a failure is added to MISSED."""
+    """Whether every job of JOBS has a result, its tree and its source (each of a duty
+    record's runs its own); a failure is added to MISSED."""
     good = True
     for job in jobs:
         record = records.get(job) or {"error": "no record"}
         if "result" not in record:
             missed.append(f"{job}: {record.get('error', 'no result')}")
             good = False
+            continue
+        result = record["result"]
+        named = [result] if "runs" not in result else list(result["runs"].values())
+        if not record.get("tree") or not all(r.get("source") for r in named):
+            missed.append(f"{job}: the record names no tree or no source (cells): a record "
+                          "made before they were recorded; run its job again")
+            good = False
     return good
+
+
+def sources(recs):
+    """The cells of RECS' results (athalf.characterise's source), each once, in order."""
+    found = []
+    for rec in recs:
+        result = rec["result"]
+        for r in [result] if "runs" not in result else result["runs"].values():
+            if r["source"] not in found:
+                found.append(r["source"])
+    return found
+
+
+def plot_label(recs):
+    """The footer of a plot made from the records RECS: their jobs' command, their trees,
+    their corners and their cells (runlabel.label)."""
+    jobs = [rec["job"] for rec in recs]
+    if all(rec.get("command") == f"{COMMAND} {job}" for rec, job in zip(recs, jobs)):
+        command = f"{COMMAND} {' / '.join(jobs)}"
+    else:
+        command = "; ".join(rec.get("command", "?") for rec in recs)
+    corners = ", ".join(dict.fromkeys(rec["result"]["corner"] for rec in recs))
+    trees = ", ".join(sorted({rec["tree"] for rec in recs}))
+    return runlabel.label(command, corners, "; ".join(sources(recs)), tree_name=trees)
 
 
 def _clear(folder, part):
@@ -66,7 +98,7 @@ def power_section(rec, folder):
     text = [
         "## Power by block at tt",
         "",
-        f"Source: {SOURCE_EXTRACTED} (as every sign-off bench simulates them). Run: {_run(rec)}.",
+        f"Source: {r['source']} (as every sign-off bench simulates them). Run: {_run(rec)}.",
         "",
         f"benches/power.sp: the macro parked (hold high, vctrl held by the pump's park buffer, the "
         f"reference at 200 MHz through 50 ohm, the corrector enabled, clk_out into 200 fF) in band "
@@ -112,23 +144,26 @@ def power_section(rec, folder):
                  f"{n['cpu_s']:.0f} s of CPU for the transient.", ""]
     bars = [(block_label(p, b["cell"]), b["mw"]) for p, b in blocks.items()]
     plots.power_plot(bars, Path(folder) / PLOTS["power"],
-                     f"Athalf supply power by block, parked at tt, sum {r['sum_mw']:.3f} mW\n"
-                     f"{rec['command']} at {rec['commit']}\n{SHORT_EXTRACTED}")
+                     f"Athalf supply power by block, parked at tt, sum {r['sum_mw']:.3f} mW",
+                     plot_label([rec]))
     text += [f"![Power by block](power.png)", ""]
     return text
 
 
 def kvco_section(recs, folder):
     text = ["## Kvco against vctrl", "",
-            f"Source: {SOURCE_EXTRACTED} (the oscillator's deck loads the tank with dcc_pair and "
-            "dcc_detector). Runs: " + "; ".join(f"{r['result']['corner']}: {_run(r)}" for r in recs) + ".",
+            f"Source: {'; '.join(sources(recs))} (the oscillator's deck loads the tank with "
+            "dcc_pair and dcc_detector). Runs: " +
+            "; ".join(f"{r['result']['corner']}: {_run(r)}" for r in recs) + ".",
             "",
             "athalf.blockparams' oscillator table (benches/model_vco.sp: the transistor oscillator, "
             "bank and coil in the loop's condition, each point its own transient, its mean vctrl "
             "measured): all 16 codes at 0.85 V, then the code nearest 2.40 GHz there, its neighbours "
             "and the end codes 0 and 15 at vctrl 0.40 to 1.30 V in steps of 0.10 V. Kvco is the "
             "frequency step between two neighbouring points over their measured mean vctrl step, "
-            "placed at the middle of the two means (the table gives the nominal interval).",
+            "placed at the middle of the two means (the table gives the nominal interval). The "
+            "search's band is the code that the logic's band search (athalf/search.py, the rule of "
+            "rtl/athalf_ctrl.sv) ends on from this run's 16 frequencies at 0.85 V.",
             ""]
     curves = {}
     for rec in recs:
@@ -138,15 +173,16 @@ def kvco_section(recs, folder):
         first = next(iter(bands.values()))
         mids = [f"{a:.2f}-{b:.2f}" for a, b in zip([0.40 + 0.1 * k for k in range(9)],
                                                     [0.50 + 0.1 * k for k in range(9)])]
+        picked = search.search(r["park_f_hz"]).code
         text += [f"### {corner} (nearest band at 0.85 V: {r['nearest']}, "
-                 f"{r['park_f_hz'][r['nearest']] / 1e9:.5f} GHz)", "",
+                 f"{r['park_f_hz'][r['nearest']] / 1e9:.5f} GHz; the search's band: {picked})", "",
                  "Kvco (MHz/V) over each vctrl interval (V):", "",
                  "| Band | " + " | ".join(mids) + " | least | greatest |",
                  "|---|" + "---|" * (len(mids) + 2)]
         curves[corner] = {}
         for code, b in bands.items():
             k = b["kvco_mhz_per_v"]
-            tag = " (nearest)" if int(code) == r["nearest"] else ""
+            tag = band_tag(int(code), r["nearest"], picked)
             text.append(f"| {code}{tag} | " + " | ".join(f"{x:.1f}" for x in k) +
                         f" | {min(k):.1f} | {max(k):.1f} |")
             curves[corner][f"band {code}{tag}"] = (b["mid_v"], k)
@@ -156,12 +192,19 @@ def kvco_section(recs, folder):
         for code, b in bands.items():
             text.append(f"| {code} | " + " | ".join(f"{f / 1e9:.4f}" for f in b["f_hz"]) + " |")
         text.append("")
-    commits = sorted({rec["commit"] for rec in recs})
     plots.kvco_plot(curves, Path(folder) / PLOTS["kvco"],
-                    f"Athalf Kvco against vctrl (oscillator table), {SHORT_EXTRACTED}\n"
-                    f"python3 -m athalf.characterise --one kvco_CORNER at {', '.join(commits)}")
+                    "Athalf Kvco against vctrl (oscillator table); search's band: the code the "
+                    "logic's search ends on at each corner", plot_label(recs))
     text += ["![Kvco against vctrl](kvco.png)", ""]
     return text
+
+
+def band_tag(code, nearest, picked):
+    """The tag of band CODE in the Kvco table and plot: " (search's band)" when the search
+    ends on it, " (nearest)" when it is the nearest 2.40 GHz and the search's band is
+    another, both when both."""
+    tags = (["search's band"] if code == picked else []) + (["nearest"] if code == nearest else [])
+    return f" ({', '.join(tags)})" if tags else ""
 
 
 def pump_edges(v, up, dn):
@@ -182,7 +225,7 @@ def pump_edges(v, up, dn):
 
 def pump_section(recs, folder):
     text = ["## The pump's currents and mismatch over its output range", "",
-            f"Source: {SOURCE_SCHEMATIC} (the pump alone). Runs: " +
+            f"Source: {'; '.join(sources(recs))}. Runs: " +
             "; ".join(f"{r['result']['corner']}: {_run(r)}" for r in recs) + ".", "",
             "benches/cp.sp as athalf.pumpbench fills it (one pump with up held on, one with dn held "
             "on, both on one swept vctrl source through 0 V ammeters, ib from the bench's 20 uA "
@@ -217,10 +260,8 @@ def pump_section(recs, folder):
     text.append("")
     curves = {r["result"]["corner"]: (r["result"]["vctrl_v"], r["result"]["up_ua"], r["result"]["dn_ua"],
                                       r["result"]["mismatch_pct"]) for r in recs}
-    commits = sorted({rec["commit"] for rec in recs})
     plots.pump_plot(curves, (0.40, 1.30), Path(folder) / PLOTS["pump"],
-                    f"Athalf pump: up and dn current and mismatch, trim 100\n{SOURCE_SCHEMATIC}; "
-                    f"python3 -m athalf.characterise --one pump_CORNER at {', '.join(commits)}")
+                    "Athalf pump: up and dn current and mismatch, trim 100", plot_label(recs))
     text += ["![The pump's currents and mismatch](pump.png)", ""]
     return text
 
@@ -230,8 +271,9 @@ def duty_section(rec, folder):
     runs = r["runs"]
     names = {"0": "tt nominal", "4": "tt sample 4"}
     text = ["## The duty sweep, uncorrected beside corrected", "",
-            "Source: the extracted corrector (its four cells extracted from layout/dcc.py's GDS, "
-            "capacitance only; the bias block schematic), signoff's own dcc bench "
+            f"Source: {'; '.join(sources([rec]))} (the cells that signoff handed the runs, read "
+            "from each run's cells.spice; the drawn cells extracted from layout/dcc.py's GDS, "
+            "capacitance only), signoff's own dcc bench "
             f"(athalf/dccbench.py). Run: {_run(rec)}, which ran:", ""]
     for key, run in runs.items():
         text.append(f"- {names.get(key, 'sample ' + key)}: `{run['command']}`, read back from "
@@ -252,8 +294,8 @@ def duty_section(rec, folder):
     text.append("")
     plots.duty_plot({names.get(k, k): (run["in"], run["raw"], run["out"]) for k, run in runs.items()},
                     Path(folder) / PLOTS["duty"],
-                    "Athalf corrector: clk_out duty against input duty, tt nominal and sample 4, extracted\n"
-                    + "\n".join(run["command"] for run in runs.values()) + f"\nat {rec['commit']}")
+                    "Athalf corrector: clk_out duty against input duty, tt nominal and sample 4\n"
+                    + "\n".join(run["command"] for run in runs.values()), plot_label([rec]))
     text += ["![Duty, uncorrected and corrected](duty.png)", ""]
     return text
 
@@ -270,9 +312,10 @@ def write(records, command, path=DOC, when=None):
             f"file and its plots); do not edit by hand. This file was written by `{command}` at {when}, "
             f"from the records of runs at commit {', '.join(commits) or 'none'} (each part names its own). "
             "Outside CI. Every figure is from transistor netlists in ngspice: the schematics "
-            "(blocks/*.spice), unless a part's Source line says the extracted corrector (the four "
-            "cells of layout/dcc.py extracted by `signoff extract`, capacitance only, as every bench "
-            "of the sign-off simulates them).",
+            "(blocks/*.spice) with the drawn cells (the bias block and the corrector's four cells "
+            "of layout/dcc.py) extracted by `signoff extract`, capacitance only, as every bench of "
+            "the sign-off simulates them, unless a part's Source line says otherwise. Each plot's "
+            "footer names its runs' command, tree, corners and cells.",
             ""]
     if _ok(records, ["power_tt"], missed):
         text += power_section(records["power_tt"], folder)

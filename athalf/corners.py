@@ -15,14 +15,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def commit(paths=()):
+def commit(paths=(), untracked=True, root=None):
     """The work tree's commit (short hash) for a generated record, with "+changes" when a
-    file under PATHS (the whole tree when empty; new files too) differs from it. A failing
-    git raises (subprocess.CalledProcessError): a record never names an unknown run."""
+    file under PATHS (the whole tree when empty; new files too, unless UNTRACKED is false)
+    differs from it. A failing git raises (subprocess.CalledProcessError): a record never
+    names an unknown run. ROOT: the work tree (default: the project's)."""
     def git(*args):
-        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
+        return subprocess.run(["git", *args], cwd=root or ROOT, capture_output=True, text=True,
                               check=True).stdout.strip()
-    dirty = git("status", "--porcelain", "--", *paths)
+    dirty = git("status", "--porcelain", *([] if untracked else ["--untracked-files=no"]),
+                "--", *paths)
     return git("rev-parse", "--short", "HEAD") + ("+changes" if dirty else "")
 
 

@@ -1612,6 +1612,11 @@ def print_figures(figures):
 def main(folder, argv):
     corner = corners.current()
     vdd = corner.vdd
+    label = None
+    if "--plot" in argv:                 # the run's label, read at its start (athalf.runlabel)
+        from . import runlabel
+        label = runlabel.label(runlabel.bench_command("loop", argv), corner.name,
+                               runlabel.transistors(ngspice.netlist_text()))
     costs = Costs()
     measured, band, loop, params, closed_body = prepare(folder, corner, costs)
     # the lock sampler's thresholds on the transistor PFD (blockparams part "sampler")
@@ -1693,7 +1698,8 @@ def main(folder, argv):
             responses = {"transistors": (ta + t_edge, da + F_OUT),
                          "model, the same step": (tb + t_edge, db + F_OUT)}
         lock_transient(t_all, vectors[3], *waves.edge_offsets(t_ref_all, t_fb_all),
-                       corners.ROOT / "doc" / "lock.png", corner.name, responses=responses)
+                       corners.ROOT / "doc" / "lock.png", corner.name, label, responses=responses)
+        print(f"# plot label: {label}")
     for line in failures:
         print(f"Error: {line}")
     return 1 if failures else 0

@@ -436,10 +436,11 @@ def cold_start(folder, measured, so_path=COSIM):
     return out, (t, vctrl, band_code(bits, vdd), lock / vdd, hold / vdd, t_off, off, t_bias)
 
 
-def plot(waves_, corner, figures, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def plot(waves_, corner, figures, path, label):
+    """doc/cold_start.png: vctrl, the band code, lock and hold, and the edge offset of the
+    cold start against time; LABEL (athalf.runlabel.label) its footer."""
+    from . import plots
+    plt = plots.plt
     t, vctrl, band, lock, hold, t_off, off, t_bias = waves_
     fig, axes = plt.subplots(4, 1, sharex=True, figsize=(6.4, 6.4), dpi=80)
     axes[0].plot(t * 1e6, vctrl, lw=0.8)
@@ -465,13 +466,10 @@ def plot(waves_, corner, figures, path):
     settled = (f"; fb - ref within {SETTLE_BAND * 1e12:g} ps of its final mean from "
                f"{figures['cold_settle_10ps_us']:.2f} us" if "cold_settle_10ps_us" in figures else "")
     axes[0].set_title(f"Cold start, model with the real logic (d_cosim), corner {corner}, from bias_en:\n"
-                      f"lock at {figures['cold_start_us']:.2f} us{settled}\n"
-                      "python3 -m athalf.bench model --plot", fontsize=8)
+                      f"lock at {figures['cold_start_us']:.2f} us{settled}", fontsize=8)
     for a in axes:
         a.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(path)
-    plt.close(fig)
+    plots.save(fig, path, label, dpi=80)
 
 
 def model_runs(folder, corner):
@@ -498,6 +496,11 @@ def main(folder, argv=()):
     started = time.monotonic()
     folder = Path(folder)
     corner = corners.current()
+    label = None
+    if "--plot" in argv:                 # the run's label, read at its start (athalf.runlabel)
+        from . import runlabel
+        label = runlabel.label(runlabel.bench_command("model", argv), corner.name,
+                               runlabel.model(ngspice.netlist_text()))
     measured, step, cold, waves_, rerun = model_runs(folder, corner)
     m = measured
     print(f"# model bench, corner {corner.name}: block figures from blockparams (transistors)")
@@ -615,7 +618,8 @@ def main(folder, argv=()):
     print_band_ends(folder, m, band)
     print(f"wall_s = {time.monotonic() - started:.1f}")
     if "--plot" in argv:
-        plot(waves_, corner.name, cold, ROOT / "doc" / "cold_start.png")
+        plot(waves_, corner.name, cold, ROOT / "doc" / "cold_start.png", label)
+        print(f"# plot label: {label}")
         print("plot_written = 1")
     if not step["step_misfit_pct"] <= MISFIT_MAX:
         print(f"Error: the model's step misses loopmodel's prediction by {step['step_misfit_pct']:.3g} % "

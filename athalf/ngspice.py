@@ -41,6 +41,48 @@ def netlist_text():
     return "\n".join(p.read_text() for p in sorted((corners.ROOT / "blocks").glob("*.spice")))
 
 
+CONFIG = corners.ROOT / "signoff" / "athalf.toml"
+
+
+def drawn_cells(config=CONFIG):
+    """The cells that CONFIG (signoff/athalf.toml) gives a layout: every bench of it simulates
+    their extraction, not their schematic. Raises NgspiceError when it can't be read."""
+    import tomllib
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise NgspiceError(f"{config} can't be read: {error}") from None
+    return tuple(c["name"] for c in data.get("cell", []) if c.get("layout"))
+
+
+def extracted_netlist_text(root=corners.ROOT, config=CONFIG):
+    """The cells as every bench of signoff/athalf.toml simulates them: blocks/*.spice, each
+    drawn cell (drawn_cells) replaced by its extraction build/extracted/CELL.spice (`signoff
+    extract signoff/athalf_dcc.toml CELL`, capacitance only: what signoff extracts). A
+    missing extraction, or one that holds no subcircuit of its cell, raises NgspiceError."""
+    drawn = drawn_cells(config)
+    parts = []
+    for path in sorted((Path(root) / "blocks").glob("*.spice")):
+        if path.stem in drawn:
+            path = Path(root) / "build" / "extracted" / f"{path.stem}.spice"
+            if not path.is_file():
+                raise NgspiceError(f"{path} is missing: `signoff extract signoff/athalf_dcc.toml "
+                                   f"{' '.join(drawn)}` makes it")
+        parts.append(path.read_text())
+    text = "\n".join(parts)
+    for cell in drawn:
+        if not has_cell(text, cell):
+            raise NgspiceError(f"the cells hold no subcircuit {cell}")
+    return text
+
+
+def extracted_cells(netlist):
+    """The cells of NETLIST that are extractions (each opens with Magic's '* CELL, extracted
+    by Magic' line before its .subckt), in the netlist's order."""
+    return [m[1] for m in re.finditer(r"(?mi)^\*\s*(\w+), extracted by Magic\s*\n\s*\.subckt\s+(\1)\b",
+                                      netlist)]
+
+
 # d_cosim's own output delay: 1 ns unless set, which put every logic output 1 ns late on the
 # analog side (athalf.logicbench's wrapper deck: bias_en at 151.07 ns without it, 150.07 ns
 # with 1 ps, the clk edge at 150.05 ns). Every d_cosim instance takes it (cosim_model).

@@ -1,7 +1,8 @@
 """Bench `vco`: the oscillator, its bank and the coil on transistors, at one corner.
 
 `python3 -m athalf.bench vco` (signoff runs it once a corner) and
-`python3 -m athalf.bench vco --plot` (doc/tuning.png, at tt).
+`python3 -m athalf.bench vco --plot` (doc/tuning.png, at tt; on the drawn cells' extractions,
+as signoff simulates them: athalf.bench).
 
 Decks are built from benches/vco.sp: after its title line the corner's models
 (athalf.ngspice.header_text), the cells (athalf.ngspice.netlist_text) and
@@ -587,7 +588,7 @@ def check_vctrl(points):
 def main(folder, argv=()):
     folder = Path(folder)
     if "--plot" in argv:
-        return plot(folder)
+        return plot(folder, argv)
     header = ngspice.header_text()
     netlist = ngspice.netlist_text()
     for cell in ("vco", "bank"):
@@ -649,11 +650,11 @@ def main(folder, argv=()):
     return 0
 
 
-def plot(folder):
-    """doc/tuning.png: frequency against vctrl for the 16 bands at tt (5 points a band)."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def plot(folder, argv=("--plot",)):
+    """doc/tuning.png: frequency against vctrl for the 16 bands at the corner (5 points a
+    band), its footer the run's label (athalf.runlabel)."""
+    from . import plots, runlabel
+    plt = plots.plt
 
     corner = corners.current()
     header = ngspice.header_text(corner)
@@ -669,15 +670,14 @@ def plot(folder):
         axis.axhline(level, color="k", lw=0.8, ls="--")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"Oscillator tuning, 16 band codes, transistors (schematic), corner {corner.name}\n"
-                   "python3 -m athalf.bench vco --plot", fontsize=9)
+    axis.set_title(f"Oscillator tuning, 16 band codes, transistors, corner {corner.name}", fontsize=9)
     axis.legend(title="code", fontsize=6, title_fontsize=7, ncol=2, loc="center left",
                 bbox_to_anchor=(1.0, 0.5))
     axis.grid(alpha=0.3)
-    fig.tight_layout()
-    out = corners.ROOT / "doc" / "tuning.png"
-    fig.savefig(out)
-    plt.close(fig)
+    label = runlabel.label(runlabel.bench_command("vco", argv), corner.name,
+                           runlabel.transistors(netlist))
+    plots.save(fig, corners.ROOT / "doc" / "tuning.png", label, dpi=80)
+    print(f"# plot label: {label}")
     for c in CODES:
         print(f"plot_f_b{c}_lo_ghz = {f[c][0]:.4f}")
         print(f"plot_f_b{c}_hi_ghz = {f[c][-1]:.4f}")

@@ -609,3 +609,45 @@ def test_threshold_search_refuses_garbled_steps():
             B.threshold_search("th", "v", "v(o)", "0.9", -0.4, 0.4, steps, window)
     with pytest.raises(B.BudgetError):
         B.threshold_search("th", "v", "v(o)", "0.9", 0.4, -0.4, (1e-3, 1e-4))
+
+
+# ---- the plot (doc/phase_noise.png)
+
+def plot_inputs():
+    """Five known sources on the bench's grid, their sum and a free-running curve."""
+    f = B.grid()
+    by_source = {"pump": 2e-12 * (1e5 / f), "bias": 8e-12 * np.ones(f.size) / (1 + (f / 2e6) ** 2),
+                 "filter": 1e-13 * np.ones(f.size), "oscillator": 3e-12 * (1e6 / f) ** 0.5,
+                 "corrector": 2e-15 * np.ones(f.size)}
+    total = sum(by_source.values())
+    return f, by_source, total, 1e-9 * (1e6 / f) ** 3
+
+
+def test_the_plotted_total_is_the_printed_figure_at_each_offset():
+    f, by_source, total, free = plot_inputs()
+    figures = B.summary_figures(f, by_source, total, F0)
+    curves = B.plot_curves(f, by_source, total, free, figures)
+    x, y = curves["total"]
+    for name, at in (("100k", 1e5), ("1m", 1e6), ("10m", 1e7)):
+        plotted = float(np.interp(math.log(at), np.log(x), y))
+        assert plotted == pytest.approx(figures[f"pn_{name}_dbc_hz"], abs=1e-9)
+    # pn_1m by hand: the five sources' sum at 1 MHz, L = S / 2
+    by_hand = 10 * math.log10((2e-13 + 8e-12 / 1.25 + 1e-13 + 3e-12 + 2e-15) / 2)
+    assert figures["pn_1m_dbc_hz"] == pytest.approx(by_hand, abs=1e-6)
+    assert curves["marks"][1] == pytest.approx([figures[k] for k in
+                                                ("pn_100k_dbc_hz", "pn_1m_dbc_hz", "pn_10m_dbc_hz")])
+    # the total drawn is the sum of the sources drawn, not another sum: no source left out
+    drawn = sum(10 ** (curves[n][1] / 10) for n in by_source)
+    assert 10 * np.log10(drawn) == pytest.approx(y, abs=1e-9)
+    with pytest.raises(KeyError):
+        B.plot_curves(f, by_source, total, free, {"pn_1m_dbc_hz": -110.0})
+
+
+def test_the_plot_is_written_with_its_label_and_refused_without(tmp_path):
+    f, by_source, total, free = plot_inputs()
+    curves = B.plot_curves(f, by_source, total, free, B.summary_figures(f, by_source, total, F0))
+    B.plot(curves, "made by `x` on tree abc1234, corner tt; budget estimate", tmp_path / "pn.png")
+    assert (tmp_path / "pn.png").read_bytes()[:4] == b"\x89PNG"
+    with pytest.raises(B.BudgetError):
+        B.plot(curves, None, tmp_path / "none.png")
+    assert not (tmp_path / "none.png").exists()

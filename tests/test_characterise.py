@@ -288,3 +288,72 @@ def test_pump_edges_read_both_currents_both_ways():
     assert e[("dn", "dn")] == pytest.approx(0.20)
     with pytest.raises(Exception):
         chardoc.pump_edges(v[::-1], up, dn)                   # a sweep that does not rise
+
+
+# ---------------------------------------------------------------- the doc's labels
+
+def kvco_record(corner, row, tree="abc1234"):
+    near = int(np.argmin(np.abs(np.asarray(row) - 2.40e9)))
+    bands, _ = ch.kvco_bands(row)
+    v = [0.40 + 0.10 * k for k in range(10)]
+    result = {"corner": corner, "vdd": 1.8, "nearest": near, "park_f_hz": list(row),
+              "source": "transistors: schematic with the bias and corrector extracted", "bands": {}}
+    for c in bands:
+        f = [row[c] + 0.2e9 * (x - 0.85) for x in v]
+        result["bands"][str(c)] = {"vctrl_v": v, "f_hz": f, "mid_v": v[:-1], "kvco_mhz_per_v": [200.0] * 9}
+    return {"job": f"kvco_{corner}", "commit": "abc1234", "tree": tree,
+            "command": f"python3 -m athalf.characterise --one kvco_{corner}",
+            "started": "2026-12-21 09:00 UTC", "seconds": 1.0, "result": result}
+
+
+def test_kvco_bands_are_labelled_at_every_corner_with_the_search_read_from_the_run(tmp_path, monkeypatch):
+    from athalf import search
+    plain = 2.70e9 - 0.04e9 * np.arange(16)                  # code 7 at 2.42 GHz: nearest and searched
+    split = 2.4094e9 - 0.0187e9 * (np.arange(16) - 7)        # counts 257 / 255 at codes 7 / 8: a tie
+    assert search.search(split).code == 7 and search.nearest(split) == 8
+    shifted = 2.70e9 - 0.04e9 * (np.arange(16) + 2)          # code 5 at 2.42 GHz
+    recs = [kvco_record("tt", plain), kvco_record("ss_hot", split), kvco_record("ff_cold", shifted)]
+    seen = {}
+    monkeypatch.setattr(chardoc.plots, "kvco_plot",
+                        lambda curves, path, title, label: seen.update(curves=curves, label=label))
+    text = "\n".join(chardoc.kvco_section(recs, tmp_path))
+    curves = seen["curves"]
+    assert list(curves) == ["tt", "ss_hot", "ff_cold"]
+    assert [k for k in curves["tt"] if "search" in k] == ["band 7 (search's band, nearest)"]
+    assert [k for k in curves["ss_hot"] if "(" in k] == ["band 7 (search's band)", "band 8 (nearest)"]
+    assert [k for k in curves["ff_cold"] if "search" in k] == ["band 5 (search's band, nearest)"]
+    assert "the search's band: 7)" in text and "the search's band: 5)" in text
+    assert seen["label"] == ("made by `python3 -m athalf.characterise --one kvco_tt / kvco_ss_hot / "
+                             "kvco_ff_cold` on tree abc1234, corners tt, ss_hot, ff_cold; transistors: "
+                             "schematic with the bias and corrector extracted")
+
+
+def test_the_kvco_plot_has_a_legend_in_every_panel(tmp_path, monkeypatch):
+    axes_seen = []
+    real_save = chardoc.plots.save
+
+    def save(fig, path, label=None, dpi=90):
+        axes_seen.extend(fig.axes)
+        real_save(fig, path, label, dpi)
+
+    monkeypatch.setattr(chardoc.plots, "save", save)
+    curves = {c: {f"band {b}": ([0.5, 0.6], [100.0, 110.0]) for b in bands}
+              for c, bands in (("tt", (6, 7)), ("ss_hot", (4, 5)))}
+    chardoc.plots.kvco_plot(curves, tmp_path / "k.png", "title", "made by `x` on tree t, corner tt; s")
+    legends = [[t.get_text() for t in a.get_legend().get_texts()] for a in axes_seen]
+    assert legends == [["band 6", "band 7"], ["band 4", "band 5"]]
+
+
+def test_a_record_without_its_tree_or_source_is_a_failure(tmp_path):
+    recs = {f"kvco_{c}": kvco_record(c, 2.70e9 - 0.04e9 * np.arange(16)) for c in chardoc.CORNERS}
+    del recs["kvco_ss_hot"]["tree"]
+    missed = chardoc.write(recs, "python3 -m athalf.characterise --doc", tmp_path / "c.md")
+    assert any(m.startswith("kvco_ss_hot: the record names no tree") for m in missed)
+    assert not (tmp_path / "kvco.png").exists()
+    recs["kvco_ss_hot"]["tree"] = "abc1234"
+    del recs["kvco_tt"]["result"]["source"]
+    missed = chardoc.write(recs, "python3 -m athalf.characterise --doc", tmp_path / "c.md")
+    assert any(m.startswith("kvco_tt: the record names no tree or no source") for m in missed)
+    recs["kvco_tt"]["result"]["source"] = "transistors: schematic"
+    missed = chardoc.write(recs, "python3 -m athalf.characterise --doc", tmp_path / "c.md")
+    assert not any(m.startswith("kvco") for m in missed) and (tmp_path / "kvco.png").exists()
