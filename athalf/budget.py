@@ -1503,7 +1503,7 @@ def plot(curves, label, path):
     at, value = curves["marks"]
     axis.semilogx(at, value, "ko", ms=4, mfc="none", label="pn_100k/1m/10m_dbc_hz (printed)")
     for x, y in zip(at, value):
-        axis.annotate(f"{y:.1f}", (x, y), textcoords="offset points", xytext=(3, 5), fontsize=7)
+        axis.annotate(f"{y:.1f}", (x, y), textcoords="offset points", xytext=(4, 8), fontsize=7)
     axis.set_xlabel("offset from 2.40 GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_xlim(BAND)
