@@ -357,3 +357,13 @@ def test_a_record_without_its_tree_or_source_is_a_failure(tmp_path):
     recs["kvco_tt"]["result"]["source"] = "transistors: schematic"
     missed = chardoc.write(recs, "python3 -m athalf.characterise --doc", tmp_path / "c.md")
     assert not any(m.startswith("kvco") for m in missed) and (tmp_path / "kvco.png").exists()
+
+
+def test_the_duty_runs_cells_are_read_beside_their_log_or_fail(tmp_path):
+    log = tmp_path / "tt" / "command.log"
+    log.parent.mkdir()
+    log.write_text("duty_error_pct = 0.4\n")
+    with pytest.raises(ch.CharacteriseError, match="cells.spice"):
+        ch.run_cells(log)
+    (log.parent / "cells.spice").write_text("* bias, extracted by Magic\n.subckt bias vdd vss\n.ends\n")
+    assert ch.run_cells(log).startswith("* bias, extracted by Magic")
