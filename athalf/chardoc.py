@@ -118,7 +118,8 @@ def power_section(rec, folder):
         f"gives {r['supply_mw']:.4f} mW (the sum's check).",
         "",
         f"Against the loop bench's power_mw at lock ({r['loop_power_mw']} mW at tt, the clean-clone CI "
-        f"run at 18ee159, the same cells): the sum is {r['sum_mw'] - r['loop_power_mw']:+.4f} mW "
+        f"run at 18ee159, the corrector extracted there but the bias block still schematic): the sum "
+        f"is {r['sum_mw'] - r['loop_power_mw']:+.4f} mW "
         f"({r['difference_pct']:+.2f} %). This run is parked, not locked, and two differences of the "
         f"parked state are each of that order (estimates, not measured apart): in hold the pump's "
         f"divider to vmid (53 + 47 kohm of res_xhigh_po from vdd, on only in hold; blocks/cp.spice) "

@@ -659,6 +659,10 @@ def plot(folder, argv=("--plot",)):
     corner = corners.current()
     header = ngspice.header_text(corner)
     netlist = ngspice.netlist_text()
+    # the run's label, read at its start (athalf.runlabel): a plot written beside it while it
+    # runs would mark the tree changed
+    label = runlabel.label(runlabel.bench_command("vco", argv), corner.name,
+                           runlabel.transistors(netlist))
     vdd = supply(header)
     points = [(c, v) for c in CODES for v in PLOT_V]
     found = run_points(folder, points, "tuning", header, netlist, vdd)
@@ -674,8 +678,6 @@ def plot(folder, argv=("--plot",)):
     axis.legend(title="code", fontsize=6, title_fontsize=7, ncol=2, loc="center left",
                 bbox_to_anchor=(1.0, 0.5))
     axis.grid(alpha=0.3)
-    label = runlabel.label(runlabel.bench_command("vco", argv), corner.name,
-                           runlabel.transistors(netlist))
     plots.save(fig, corners.ROOT / "doc" / "tuning.png", label, dpi=80)
     print(f"# plot label: {label}")
     for c in CODES:
