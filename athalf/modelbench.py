@@ -104,9 +104,10 @@ frequency-only logic at bcc3172 the same day: the twin and the eprint move the t
 by 0.1 %); the whole bench 188 / 214 / 200 s of wall time. The same runs at 6ecaa96 (the
 first-cut sampler) and d38da99 (its first sizing) gave the same cold start and settling
 times. On the frequency-only logic (bcc3172, tt) the offset settled at the same 8.415 us.
-The plot doc/cold_start.png is of `python3 -m athalf.bench model --plot` at tt at f9dceb0
-(the blocks' own schematics, the corrector's cells unextracted): lock 8.96 us, the offset
-within 10 ps from 8.420 us (0.540 us before lock), final mean -0.0030 ps.
+The plot doc/cold_start.png is of `python3 -m athalf.bench model --plot` at tt at 534c235
+(the block parameters from the schematics with the bias and corrector extracted, as its
+footer says): lock 8.96 us, the offset within 10 ps from 8.410 us (0.550 us before lock),
+final mean -0.0012 ps (at f9dceb0, every block schematic: 8.96 us, 8.420 us, -0.0030 ps).
 Cost of the model's two runs at tt (`signoff sim signoff/athalf.toml model --corner tt`,
 ngspice rusage): the step 32.8 thousand time points, 76 thousand Newton iterations, 2.8 CPU
 s; the cold start 196 thousand points, 506 thousand iterations, 19.0 s (the clean-clone CI run
