@@ -65,8 +65,7 @@ Parts:
          and `... --samples DUTY_SAMPLE -j 1` (samples 1 to DUTY_SAMPLE, the extracted
          corrector): each run's command.log read back (duty_figures: in_pct_N, raw_pct_N,
          out_pct_N of every point of athalf.dccbench.POINTS; a missing figure or an Error
-         line fails), the nominal run and sample DUTY_SAMPLE (the worst mismatch sample of
-         the clean-clone CI run at 18ee159, tt sample 4, duty_error_pct 2.095 %) plotted.
+         line fails), the nominal run and sample DUTY_SAMPLE (DUTY_SAMPLE_WHY) plotted.
 A part that fails writes its error in its record and the command exits non-zero after the
 doc lists it.
 """
@@ -110,7 +109,10 @@ PUMP_SWEEP = (0.10, 1.70, 0.05)
 PUMP_RANGE = (0.40, 1.30)        # the pump's output range (doc/blocks.md)
 _PUMP_DC = "dc Vc 0.40 1.30 0.05"
 PUMP_SOURCE = "transistors: schematic (the pump alone, its ib from the bench's 20 uA sink)"
-DUTY_SAMPLE = 4
+DUTY_SAMPLE = 2
+DUTY_SAMPLE_WHY = ("the worst of the six mismatch samples at tt with the bias block drawn in wider "
+                   "fingers: duty_error_pct 2.386 % in `signoff sim signoff/athalf.toml dcc "
+                   "--corner tt` on the tree of bc954cb (doc/failures/bias-redraw-sample-draws.md)")
 DUTY_LOG = ROOT / "build" / "signoff" / "athalf.sim.dcc" / "spec" / "dcc"
 
 
@@ -498,7 +500,7 @@ def run_cells(log):
 
 def run_duty(folder):
     folder = Path(folder)
-    out = {"corner": "tt", "runs": {}}
+    out = {"corner": "tt", "runs": {}, "sample": DUTY_SAMPLE, "sample_why": DUTY_SAMPLE_WHY}
     for sample, count in ((0, 0), (DUTY_SAMPLE, DUTY_SAMPLE)):
         command = _signoff_dcc(count)
         path = sample_log(DUTY_LOG, sample)

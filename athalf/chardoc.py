@@ -270,7 +270,8 @@ def pump_section(recs, folder):
 def duty_section(rec, folder):
     r = rec["result"]
     runs = r["runs"]
-    names = {"0": "tt nominal", "4": "tt sample 4"}
+    k = r["sample"]
+    names = {"0": "tt nominal", str(k): f"tt sample {k}"}
     text = ["## The duty sweep, uncorrected beside corrected", "",
             f"Source: {'; '.join(sources([rec]))} (the cells that signoff handed the runs, read "
             "from each run's cells.spice; the drawn cells extracted from layout/dcc.py's GDS, "
@@ -279,9 +280,8 @@ def duty_section(rec, folder):
     for key, run in runs.items():
         text.append(f"- {names.get(key, 'sample ' + key)}: `{run['command']}`, read back from "
                     f"{run['log']} (duty_error_pct {run['duty_error_pct']:.3f} %)")
-    text += ["", "Sample 4 is the worst mismatch sample at tt of the clean-clone CI run at 18ee159 "
-             "(duty_error_pct 2.095 % there); `--samples 4` runs samples 1 to 4 with signoff's fixed "
-             "seeds, and only sample 4's log is read here. Uncorrected: the corrector's enable low "
+    text += ["", f"Sample {k} is {r['sample_why']}; `--samples {k}` runs samples 1 to {k} with "
+             f"signoff's fixed seeds, and only sample {k}'s log is read here. Uncorrected: the corrector's enable low "
              "(errp = errn); corrected: enabled. Input duty measured at the source (in_pct), output "
              "duty of clk_out at vdd/2 (raw_pct, out_pct); an uncorrected 0 or 100 % is a clk_out "
              "stuck low or high through the window (athalf/dccbench.py, clock_duty).", "",
