@@ -55,7 +55,7 @@ ROW_SOURCE = {"model_agreement": "model against transistors (the same step on bo
 NO_CORNER_POINT = {
     "logic": "the model at tt with the real logic (d_cosim)",
     "reset": "Icarus, no process corner",
-    "flow": "routed; timed at ss_n40C_1v60 and ff_n40C_1v95 (sky130_fd_sc_hd)",
+    "flow": "routed; timed at ss_n40C_1v60 and ff_n40C_1v95 (sky130_fd_sc_hd), each on the flow's, the kit's minimum and maximum RC",
 }
 
 
@@ -230,8 +230,9 @@ def jitter_table(logs):
 
 def lock_table(logs):
     """The transistor loop's lock at each corner: where it settled, how long it took, its
-    phase error, wander, spur and frequency, and the lock sampler's thresholds (the block
-    parameters' run at the corner) and what its pok read at lock."""
+    phase error, wander, spur and frequency, the lock sampler's thresholds as the bench's
+    model takes them (printed stand-ins from tt: athalf/loopbench.py, IDLE_STAND_INS) and what
+    its pok read at lock."""
     names = (("band", "band (the search's code)", 2), ("vctrl_final_v", "vctrl at lock (V)", 4),
              ("cycles_run", "reference cycles run to the settling test", 4),
              ("static_phase_error_ps", "static phase error, the row's figure (ps)", 4),
@@ -240,8 +241,11 @@ def lock_table(logs):
              ("lock_wander_ps", "wander, last 20 cycles peak to peak (ps)", 4),
              ("ref_spur_dbc", "reference spur (dBc)", 4), ("f_lock_ppm", "frequency off 2.40 GHz (ppm)", 3),
              ("power_mw", "supply power (mW)", 5),
-             ("tau_lag_ps", "lock sampler's threshold, feedback late (ps)", 4),
-             ("tau_lead_ps", "lock sampler's threshold, feedback early (ps)", 4),
+             ("tau_lag_ps", "lock sampler's threshold, feedback late, as the loop bench's model "
+              "takes it (ps; a stand-in measured at tt, the bench's IDLE_STAND_INS, not this "
+              "corner's)", 4),
+             ("tau_lead_ps", "lock sampler's threshold, feedback early, as the loop bench's "
+              "model takes it (ps; the same stand-in)", 4),
              ("pok_share", "pok high at the last 20 cycles' fb200 falls (share)", 3))
     out = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for name, label, digits in names:

@@ -103,8 +103,8 @@ def test_jitter_and_lock_tables_known_answer():
     loop["ff_cold"]["tau_lag_ps"] = 55.5
     lines = ds.lock_table({"loop": loop}).splitlines()
     assert any(line.startswith("| supply power (mW) | 14.105 | - | - |") for line in lines)
-    assert "| lock sampler's threshold, feedback late (ps) | 64.5 | 64.5 | 55.5 |" in lines
-    assert "| lock sampler's threshold, feedback early (ps) | 67.5 | 67.5 | 67.5 |" in lines
+    assert "| lock sampler's threshold, feedback late, as the loop bench's model takes it (ps; a stand-in measured at tt, the bench's IDLE_STAND_INS, not this corner's) | 64.5 | 64.5 | 55.5 |" in lines
+    assert "| lock sampler's threshold, feedback early, as the loop bench's model takes it (ps; the same stand-in) | 67.5 | 67.5 | 67.5 |" in lines
     del loop["tt"]["pok_share"]
     with pytest.raises(ds.DatasheetError):
         ds.lock_table({"loop": loop})
@@ -270,7 +270,7 @@ def test_cold_start_and_lock_words_from_the_logs(written):
     assert "0.545 / 0.110 / 0.745 us before lock" in words
     assert "locked 10.400 us after the reset's release (the cold start 9.000 us)" in words
     lock = block(written, "lock")
-    assert "| lock sampler's threshold, feedback late (ps) | 64.5 | 63.5 | 62.5 |" in lock
+    assert "| lock sampler's threshold, feedback late, as the loop bench's model takes it (ps; a stand-in measured at tt, the bench's IDLE_STAND_INS, not this corner's) | 64.5 | 63.5 | 62.5 |" in lock
 
 
 def test_record_blocks_quote_their_records(written):

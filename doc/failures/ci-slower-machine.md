@@ -265,3 +265,32 @@ loop deck's, 0.74 of the corrector's). The ratio is that of the two runs' means,
 own in brackets; the second pair ran faster than the first on the shared machine, so only the
 ratios carry over. An estimate from these two decks, not a CI run: about a fifth off the
 closed loops' CPU and a quarter off the corrector samples'.
+
+## A sixth run, with the bias redrawn in wider fingers
+
+The bias block redrawn (layout/dcc.py, cell bias: sink fingers W 20 L 4, the pfet mirror as
+fingers of W 8; 46 extracted MOSFETs, not 114, blocks/bias.spice's header), the flow bench
+timing six corners (about 14 s more), KLU left out (doc/failures/loop-klu.md). The clean-clone
+CI run at 1280e33 (8 cores, no other job until its last ten minutes, when one helper's design
+runs of at most two ngspice processes started beside the faults) exited 0 in 1589 s (26.5
+minutes) and 160.3 CPU-minutes (user 9356.3 s, system 263.9 s); 1194 tests; both
+configurations SIGNOFF OPEN (the duty row in both, the filter-resistor fault as before):
+
+- The whole IP's spec check took 1200 s, set by the three closed loops: block parameters 91 to
+  105 s, the loops settled at 85 / 110 / 90 reference cycles as before, to the step in 590 to
+  654 s of ngspice CPU (1296 to 1493 s of wall time at 9c8dffc) and the 48 cycles after it in
+  286 to 334 s (562 to 651 s). The faults took 369 s (708 s).
+- The drawn corrector's configuration beside it: its spec check 945 s; the first four tt
+  samples waited behind the whole IP's jobs, 654 to 665 s each from their command's start to
+  their log's last line (file times), the others 76 to 89 s: under a fifth of its 160 minutes.
+- Against the runs before: 403.4 CPU-minutes and 4288 s at 523b3fd (a review's clean-clone run
+  on the same kind of machine), 300.6 and 3116 s at 9c8dffc. The bias's own share, from the
+  timed decks above, is about 0.80 of the loops' CPU and 0.73 of the corrector samples'; the
+  rest of the drop is the machine: the loop's 30 ns slice with the old bias took 52.7 to 54.7 s
+  of CPU on the shared machine this day against 84 to 97 s at 9c8dffc. So on a day as slow as
+  that of 9c8dffc this tree would take about 1.6 to 1.8 times as long (about 43 to 48 minutes,
+  an estimate from those ratios, not a run).
+
+What stays: the CPU bar (160.3 against 120) in signoff/pending; the wall bar is met in this run
+and leaves the list. On 2 cores the 160.3 CPU-minutes are at least 80 minutes of compute; on a
+machine three times slower the run would take about 80 minutes: both inside CI's 120.
