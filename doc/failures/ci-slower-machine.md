@@ -271,7 +271,7 @@ closed loops' CPU and a quarter off the corrector samples'.
 The bias block redrawn (layout/dcc.py, cell bias: sink fingers W 20 L 4, the pfet mirror as
 fingers of W 8; 46 extracted MOSFETs, not 114, blocks/bias.spice's header), the flow bench
 timing six corners (about 14 s more), KLU left out (doc/failures/loop-klu.md). The clean-clone
-CI run at 1280e33 (8 cores, no other job until its last ten minutes, when one helper's design
+CI run at 1280e33 (8 cores, no other job until its last minutes, when one helper's design
 runs of at most two ngspice processes started beside the faults) exited 0 in 1589 s (26.5
 minutes) and 160.3 CPU-minutes (user 9356.3 s, system 263.9 s); 1194 tests; both
 configurations SIGNOFF OPEN (the duty row in both, the filter-resistor fault as before):
