@@ -58,3 +58,34 @@ def test_a_missing_sample_or_a_garbled_figure_fails(tmp_path):
 def test_fewer_than_two_measured_samples_give_no_sigma():
     with pytest.raises(ds.DutySeedsError, match="sigma"):
         ds.stats([(1, 0.5, 0.5)], [(2, "Error: x")])
+
+
+def test_the_runs_tree_is_named_and_a_missing_or_garbled_record_fails(tmp_path):
+    folder = tmp_path / "runs"
+    shutil.copytree(CASES, folder)
+    doc = tmp_path / "d.md"
+    ds.summary(folder, "a known-answer case", samples=3, doc=doc, corners=("tt", "ss_hot"))
+    assert "`a known-answer case` on tree abc1234 (" in doc.read_text()
+    (folder / "tree.txt").write_text("not a tree\n")
+    with pytest.raises(ds.DutySeedsError, match="holds no tree"):
+        ds.summary(folder, "a known-answer case", samples=3, doc=doc, corners=("tt", "ss_hot"))
+    (folder / "tree.txt").unlink()
+    with pytest.raises(ds.DutySeedsError, match="missing"):
+        ds.summary(folder, "a known-answer case", samples=3, doc=doc, corners=("tt", "ss_hot"))
+
+
+def test_sigma_interval_known_answer_and_three_sigma():
+    # 30 values: the chi-square quantiles of 29 degrees of freedom at 0.05 / 0.95 are 17.708
+    # and 42.557, so a sigma of 1 has the interval sqrt(29/42.557) to sqrt(29/17.708)
+    low, high = ds.sigma_interval(1.0, 30)
+    assert abs(low - 0.8255) < 1e-3 and abs(high - 1.2797) < 1e-3
+    low2, high2 = ds.sigma_interval(2.0, 30)
+    assert abs(low2 - 2 * low) < 1e-12 and abs(high2 - 2 * high) < 1e-12
+    s = ds.stats([(1, 1.2, -1.0), (2, 0.4, 0.0), (3, 2.0, 1.0)])
+    assert abs(s["sigma_50_pct"] - 1.0) < 1e-12 and abs(s["three_sigma_pct"] - 3.0) < 1e-12
+    s = ds.stats([(1, 1.2, 0.5), (2, 0.4, 1.5), (3, 2.0, 2.5)])
+    assert abs(s["three_sigma_pct"] - 4.5) < 1e-12          # |mean| 1.5 + 3 x 1
+    s = ds.stats([(1, 1.2, -0.5), (2, 0.4, -1.5), (3, 2.0, -2.5)])
+    assert abs(s["three_sigma_pct"] - 4.5) < 1e-12          # the mean's sign does not matter
+    with pytest.raises(ds.DutySeedsError):
+        ds.sigma_interval(float("nan"), 30)
