@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/athalf.toml
 
-.PHONY: all deps build models rtl layout layout-plot test loop vco dcc dcc-loop dcc-sigma model ends budget logic reset behaviour tables plots corners characterise flow acquire spur-package duty-seeds signoff clean
+.PHONY: all deps build models rtl layout layout-plot test loop vco dcc dcc-loop dcc-sigma dcc-corners model ends budget logic reset behaviour tables plots corners characterise flow acquire spur-package duty-seeds signoff clean
 
 all: build
 
@@ -73,6 +73,14 @@ dcc:
 # the cells' schematics (blocks/*.spice).
 dcc-loop: deps
 	for c in tt ss_hot ff_cold; do SIGNOFF_CORNER=$$c $(PYTHON) -m athalf.bench dccloop || exit 1; done
+
+# Outside CI: the drawn corrector's bench (--row, no mismatch) at the crossed corners ss_cold,
+# ff_hot, sf and fs, on the five cells' extractions as signoff simulates them (extracted first);
+# writes doc/dcc-corners.md (generated, committed), failures too (athalf/dcccorners.py). Two
+# ngspice runs at once, one thread each.
+dcc-corners: deps build
+	$(SIGNOFF) extract signoff/athalf_dcc.toml $(LAYOUT_CELLS)
+	$(PYTHON) -m athalf.dcccorners
 
 # Outside CI: sigma of the corrected duty from the detector's devices at tt (athalf/dccsigma.py:
 # each MOSFET's open-loop sensitivity times the kit's own sigma(Vt) for its size).

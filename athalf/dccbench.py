@@ -62,6 +62,7 @@ Figures, for each nominal point N (37.5 printed as 37p5):
              legs, before the source resistors), over the corrected run's window
   raw_pct_N  duty of clk_out at vdd/2 with en low, last RAW_PERIODS periods
   out_pct_N  duty of clk_out at vdd/2 with en high, last COR_PERIODS periods
+             (16)
 then
   duty_error_pct  the largest |out - 50| over nominal inputs 40 to 60 %
   range_low_pct, range_high_pct  the lowest and highest measured input duty
@@ -71,14 +72,46 @@ then
   settle_pct  the largest change of the corrected duty between the two
              windows of COR_PERIODS periods before the end, over 40 to 60 %
              (a check that the loop has settled: it should be a few 0.01 %)
+  settle_pct_N  the same for each point; over SETTLE_LIMIT_PCT (0.05 %) at any
+             point, the bench prints an Error line and exits 1 (gate()). The
+             threshold's reason: the loop's time constant, about 6 ns at tt (14.4
+             periods), leaves exp(-16 / 14.4) = 0.33 of what is unsettled from one
+             window's centre to the next, so the later window's mean lies about
+             0.33 / (1 - 0.33) = 0.5 settle_pct from the settled duty: at 0.05 %
+             some 0.025 %, 1/40 of the row's 1 %; and 0.05 % is 1.7 times the
+             largest settle_pct of the clean-clone CI run at 1280e33 (0.0295 % over
+             its 36 samples, windows of 10 periods then), room for a settled chain
   dcc_current_ma  mean current of the chain's supply (pair, comparator,
              detector, driver into 200 fF) over the corrected window, 50 %
+  dcc_power_uw  that current times the corner's vdd (uW): the chain's power at
+             the 50 % point. The chain has one supply source (vdcc, on
+             netlists/dcc.spice's one supply port), so it is not split by cell here
+  bias_power_uw  the bias block's own current from vdd over the same window (what
+             vdd gives less what its ports ib_cp, ib_vco and ib_cml sink from vdd;
+             the currents it sinks from the chain are in dcc_power_uw) times vdd
   duty_ripple_pct  the largest peak-to-peak of the per-cycle duty of clk_out
              (each period's high time over that period, at vdd/2) over the
-             corrected window, over nominal inputs 40 to 60 %: out_pct is a
+             last corrected window, over nominal inputs 40 to 60 %: out_pct is a
              mean over whole periods, and this shows any cycle-to-cycle
              ripple that the mean hides (a static corrector gives a few
              0.01 %)
+  cycle_duty_worst_pct_N  the largest |duty - 50 %| of a single period of clk_out
+             over both windows (2 COR_PERIODS = 32 periods, athalf.waves.cycle_duties
+             and worst_cycle_error; a period more than a quarter off 1/F_CLK, a
+             lost or extra edge, is a WaveError); cycle_duty_worst_pct its largest
+             over 40 to 60 %: what the worst cycle sees where out_pct is the mean.
+             COR_PERIODS is 16 (10 before): a chopped detector's chopping period may
+             be 16 periods of the output, so each window's mean spans one whole
+             chopping period and the two windows two
+  hold_leak_max_a  the largest |current| of the hold switch (i(vpa), benches/dcc.sp)
+             over every measured window of every point: the uncorrected point's
+             RAW_PERIODS and the corrected one's two windows. Over
+             HOLD_LEAK_LIMIT_A (1 nA), an Error line (gate()): the switch is open
+             there only if its 10 Gohm passes no more than 0.19 nA (1.89 V across
+             at most; pA in the settled state), closed it passes mA; and 1 nA into
+             node a, against the pump's open-loop gain of 0.377 uA per % of duty at
+             tt (doc/failures/dcc-mismatch-attempt-4.md; the pump runs on 40 uA),
+             would move the corrected duty by about 0.003 %, 1/370 of the row's 1 %
   duty_vth_m50_pct, duty_vth_m25_pct, duty_vth_p25_pct, duty_vth_p50_pct
              the 50 % point's corrected duty of clk_out at crossings of vdd/2
              -50, -25, +25 and +50 mV (vdd the corner's supply), over the same
@@ -256,10 +289,37 @@ SETTLE_AITKEN = 4       # the same after the hold at Aitken's limit of the first
 FIRST_SAMPLES = (24, 36, 48)   # the first corrected point: samples for the extrapolation
 SECOND_SAMPLES = (8, 16, 24)   # the next ones: the same, counted from their release
 CHAIN_NAMES = ("cor_chain",)
+# The columns that each run writes (wrdata): uncorrected sp, sn, clk_out, i(vdcc), i(vpa);
+# corrected those less i(vpa), then pp, pn, trim_p, trim_n, i(vpa) and the bias block's own
+# current (ibias: what vdd gives less what the bias block's other ports sink from it).
+RAW_COLUMNS, COR_COLUMNS = 5, 10
+BIAS_SUPPLY = ("vdd", "vcp", "vvco", "vcml")   # vdd, then the sources of the ports it sinks
 AITKEN_POINTS = 3       # the first three points of a chain are sampled so; the later ones
                         # start from the quadratic through the chain's three last points
 RAW_PERIODS = 6
-COR_PERIODS = 10
+# Each of the two windows before a corrected point's end: 16 periods, a chopping period of a
+# chopped detector (16 periods of the output), so that each window's mean duty spans whole
+# chopping periods and the two together (32 periods, two chopping periods) show its ripple
+# cycle by cycle (cycle_duty_worst_pct_N). It was 10.
+COR_PERIODS = 16
+# The gates (an Error line each, which voids the run; gate()):
+# settle_pct_N, the change of a corrected point's mean duty between its two windows, above
+# SETTLE_LIMIT_PCT: the point has not settled. 0.05 % is 1/20 of the row's 1 %. The loop
+# settles with a time constant of about 6 ns at tt (14.4 periods), so over the 16 periods
+# between the windows' centres what is left falls to about exp(-16 / 14.4) = 0.33 of itself,
+# and the later window's mean lies about 0.33 / (1 - 0.33) = 0.5 times settle_pct from the
+# settled value: at the limit some 0.025 %, 1/40 of the row's 1 %. The limit is 1.7 times
+# the largest settle_pct of the clean-clone CI run at 1280e33 (0.0295 % over its 36 samples,
+# windows of 10 periods then), so that a settled chain passes with room.
+SETTLE_LIMIT_PCT = 0.05
+# hold_leak_max_a, the largest |current| of the hold switch (through vpa, benches/dcc.sp) over
+# every measured window, above HOLD_LEAK_LIMIT_A: the switch is not open there and feeds the
+# integrating node a. Open, its 10 Gohm passes at most 0.19 nA (1.89 V across, the highest
+# supply; in the settled state tens of mV, so pA); closed it passes mA (0.1 ohm). 1 nA is 1/40000
+# of the detector pump's 40 uA, and against the pump's open-loop gain (0.377 uA per % of duty
+# at tt, doc/failures/dcc-mismatch-attempt-4.md) it would move the corrected duty by about
+# 0.003 %, 1/370 of the row's 1 %.
+HOLD_LEAK_LIMIT_A = 1e-9
 SPEC_LO, SPEC_HI, TOL = 40.0, 60.0, 1.0
 # A receiver's threshold off vdd/2 (V): the 50 % point's corrected duty at each (duty_vth_*)
 VTH_OFFSETS = (("m50", -0.050), ("m25", -0.025), ("p25", 0.025), ("p50", 0.050))
@@ -491,13 +551,13 @@ def control(points, amp, node_a, node_b, trim_p, trim_n):
               source("vofn", _steps([-vos[k] for k, _ in raw], ends)),
               source("vhold", [(0.0, 0.0), (1.0, 0.0)]),
               "alter @ven[pulse] = [ 0 0 1n 100p 100p 1 2 ]"]
-    lines += ["delete all", "save v(sp) v(sn) v(clk_out) i(vdcc)"] + _stops(ends, ends[-1])
+    lines += ["delete all", "save v(sp) v(sn) v(clk_out) i(vdcc) i(vpa)"] + _stops(ends, ends[-1])
     lines.append(f"tran 5p {ends[-1]:.9e} 0 {TMAX:g}")
     for j, (k, _) in enumerate(raw):
         lines.append(f"echo dcc uncorrected point {k} done")
         if j + 1 < len(raw):
             lines.append("resume")
-    lines += ["wrdata raw_chain.txt v(sp) v(sn) v(clk_out) i(vdcc)",
+    lines += ["wrdata raw_chain.txt v(sp) v(sn) v(clk_out) i(vdcc) i(vpa)",
               "rusage traniter tranpoints trantime", "delete all", "destroy all"]
     read = ["let n = length(time) - 1", f"let va = {a}[n]", f"let vb = {b}[n]"]
     for name, chain in zip(CHAIN_NAMES, cor):
@@ -523,7 +583,7 @@ def control(points, amp, node_a, node_b, trim_p, trim_n):
                   "let pe = vdd_en",
                   f"alter @ven[pulse] = [ 0 $&pe {T_EN:g} 100p 100p 1 2 ]"]
         lines += ["delete all", f"save v(sp) v(sn) v(clk_out) i(vdcc) v(xdcc.pp) v(xdcc.pn) {a} {b} "
-                  + " ".join(trim_p + trim_n)]
+                  + " ".join(trim_p + trim_n) + " i(vpa) " + " ".join(f"i({v})" for v in BIAS_SUPPLY)]
         lines += _stops([PERIOD * e[0] for e in events], ends[-1])
         lines.append(f"tran 5p {ends[-1]:.9e} 0 {TMAX:g}")
         for when, what, j, n in events:
@@ -558,8 +618,9 @@ def control(points, amp, node_a, node_b, trim_p, trim_n):
         lines.append(f"echo dcc corrected point {chain[-1]['index']} done")
         lines += ["let trim_p = " + " + ".join(f"abs({v})" for v in trim_p),
                   "let trim_n = " + " + ".join(f"abs({v})" for v in trim_n),
+                  "let ibias = -i(vdd) - " + " - ".join(f"i({v})" for v in BIAS_SUPPLY[1:]),
                   f"wrdata {name}.txt v(sp) v(sn) v(clk_out) i(vdcc) v(xdcc.pp) v(xdcc.pn) "
-                  "trim_p trim_n",
+                  "trim_p trim_n i(vpa) ibias",
                   f"wrdata {name}_hold.txt {a} {b}",
                   "rusage traniter tranpoints trantime", "delete all", "destroy all"]
     lines += [".endc", ""]
@@ -571,9 +632,9 @@ def split_chains(folder, raw, cor):
     cor_K.txt, K the point's place in the sweep), each ending at its point's end: the
     windows that measure() reads, and a little before them."""
     folder = Path(folder)
-    files = [("raw_chain", "raw", [(k, e) for k, e in raw], 4, RAW_PERIODS + 2)]
+    files = [("raw_chain", "raw", [(k, e) for k, e in raw], RAW_COLUMNS, RAW_PERIODS + 2)]
     for name, chain in zip(CHAIN_NAMES, cor):
-        files.append((name, "cor", [(c["index"], c["end"]) for c in chain], 8,
+        files.append((name, "cor", [(c["index"], c["end"]) for c in chain], COR_COLUMNS,
                       2 * COR_PERIODS + 2))
     for source, kind, spans, columns, before in files:
         t, cols = ngspice.read_wrdata(folder / f"{source}.txt", columns)
@@ -609,22 +670,6 @@ def clock_duty(t, v, level, t_from):
         return float(np.trapezoid(high, tw) / (tw[-1] - tw[0]))
 
 
-def cycle_duties(t, v, level, t_from):
-    """Duty of each whole period after t_from (rise to rise), as an array of 0..1."""
-    rises = waves._edges(t, v, level, "rise", 2)
-    falls = waves._edges(t, v, level, "fall", 1)
-    rises = rises[rises >= t_from]
-    if rises.size < 2:
-        raise waves.WaveError("fewer than two rising edges in the window")
-    out = []
-    for a, b in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > a) & (falls < b)]
-        if inside.size != 1:
-            raise waves.WaveError("the rising and falling edges do not alternate in the window")
-        out.append((inside[0] - a) / (b - a))
-    return np.array(out)
-
-
 def threshold_shift(mid, low, high):
     """The larger of |LOW - MID| and |HIGH - MID| (the duty at the level below and above the
     middle one against the duty there). ValueError when a value is not finite."""
@@ -649,37 +694,73 @@ def threshold_duties(t, clk, vdd, t_from):
 
 def measure(folder, vdd, npts, vth_point=None):
     """Duty figures of every point from the wrdata files of the loop; the point of index
-    VTH_POINT also gets its corrected window's threshold_duties (key "vth")."""
+    VTH_POINT also gets its corrected window's threshold_duties (key "vth"). Each point's
+    dict: inp, raw, out (%), settle (% between the two windows), current (A, the chain's
+    supply, last window), bias (A, the bias block's own from vdd, last window), ripple and
+    cycle_worst (%: the per-cycle duty's peak-to-peak over the last window and its largest
+    |duty - 50 %| over both windows), hold_leak (A: the largest |current| of the hold switch
+    over the uncorrected window and both corrected ones), split, slope."""
     level = vdd / 2
     found = []
     for k in range(npts):
-        t, (sp, sn, clk, _) = ngspice.read_wrdata(Path(folder) / f"raw_{k}.txt", 4)
-        t, clk = _unique(t, clk)
-        raw = clock_duty(t, clk, level, t[-1] - (RAW_PERIODS + 0.5) * PERIOD)
-        t, (sp, sn, clk, idd, pp, pn, ip, iq) = ngspice.read_wrdata(
-            Path(folder) / f"cor_{k}.txt", 8)
-        t, sp, sn, clk, idd, pp, pn, ip, iq = _unique(t, sp, sn, clk, idd, pp, pn, ip, iq)
+        t, (sp, sn, clk, _, ihr) = ngspice.read_wrdata(Path(folder) / f"raw_{k}.txt", RAW_COLUMNS)
+        t, clk, ihr = _unique(t, clk, ihr)
+        raw_from = t[-1] - (RAW_PERIODS + 0.5) * PERIOD
+        raw = clock_duty(t, clk, level, raw_from)
+        leak_raw = float(np.max(np.abs(ihr[t >= raw_from])))
+        t, (sp, sn, clk, idd, pp, pn, ip, iq, ihc, ib) = ngspice.read_wrdata(
+            Path(folder) / f"cor_{k}.txt", COR_COLUMNS)
+        t, sp, sn, clk, idd, pp, pn, ip, iq, ihc, ib = _unique(
+            t, sp, sn, clk, idd, pp, pn, ip, iq, ihc, ib)
         start = t[-1] - (COR_PERIODS + 0.5) * PERIOD
         earlier = t[-1] - (2 * COR_PERIODS + 0.5) * PERIOD
         duty_in = waves.differential_duty(t, sp, sn, t_from=start)
         out = clock_duty(t, clk, level, start)
-        rises = waves.crossings(t[t >= start], clk[t >= start], level, "rise")
-        if rises.size >= 2:
-            per = cycle_duties(t, clk, level, start)
-            ripple = float(per.max() - per.min())
-        else:
-            ripple = 0.0                      # no whole period in the window: no cycles to compare
         window = (t >= earlier) & (t < start + 0.5 * PERIOD)
         before = clock_duty(t[window], clk[window], level, earlier)
+        if waves.crossings(t[t >= earlier], clk[t >= earlier], level, "rise").size >= 2:
+            per = waves.cycle_duties(t, clk, level, earlier, PERIOD)
+            last = waves.cycle_duties(t, clk, level, start, PERIOD)
+            ripple = float(last.max() - last.min())
+            worst = waves.worst_cycle_error(per)
+        else:                                 # no whole period: stuck, every cycle its mean's
+            ripple = 0.0
+            worst = max(abs(out - 0.5), abs(before - 0.5))
         m = t >= start
-        current = -np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0])
+        span = t[m][-1] - t[m][0]
+        current = -np.trapezoid(idd[m], t[m]) / span
+        bias = np.trapezoid(ib[m], t[m]) / span
+        leak = max(leak_raw, float(np.max(np.abs(ihc[t >= earlier]))))
         found.append(dict(inp=100 * duty_in, raw=100 * raw, out=100 * out,
-                          settle=100 * abs(out - before), current=current,
-                          ripple=100 * ripple, split=current_split(t[m], ip[m], iq[m]),
+                          settle=100 * abs(out - before), current=current, bias=bias,
+                          ripple=100 * ripple, cycle_worst=100 * worst, hold_leak=leak,
+                          split=current_split(t[m], ip[m], iq[m]),
                           slope=crossing_slope(t, pn - pp, start)))
         if k == vth_point:
             found[-1]["vth"] = threshold_duties(t, clk, vdd, start)
     return found
+
+
+def gate(points, found, settle_limit=SETTLE_LIMIT_PCT, leak_limit=HOLD_LEAK_LIMIT_A):
+    """The Error lines of the bench's gates, one for each corrected point whose settle exceeds
+    SETTLE_LIMIT (%) and one for each point whose hold switch passed more than LEAK_LIMIT (A)
+    in a measured window; none when every point passes. Unequal lengths, or a settle or leak
+    that is missing or not finite, raise ValueError (an unmeasured point never passes)."""
+    points = [float(p) for p in points]
+    if len(points) != len(found) or not found:
+        raise ValueError(f"{len(points)} points but {len(found)} measured points")
+    lines = []
+    for p, f in zip(points, found):
+        settle, leak = f.get("settle"), f.get("hold_leak")
+        if settle is None or leak is None or not (math.isfinite(settle) and math.isfinite(leak)):
+            raise ValueError(f"the {p:g} % point has no finite settle or hold leak")
+        if settle > settle_limit:
+            lines.append(f"Error: the corrected point at {p:g} % input has not settled: its two "
+                         f"windows' duties differ by {settle:.4f} %, over {settle_limit:g} %")
+        if abs(leak) > leak_limit:
+            lines.append(f"Error: the hold switch passed {leak:.3g} A in a measured window of the "
+                         f"{p:g} % point, over {leak_limit:g} A: it is not open there")
+    return lines
 
 
 def current_split(t, i_p, i_n):
@@ -846,22 +927,25 @@ def range_notes(found, low, high):
     return notes
 
 
-def ripple_summary(points, found):
-    """The largest per-cycle duty ripple (peak-to-peak, %) over nominal inputs 40 to 60 %.
-
-    Unequal lengths, no point between 40 and 60 % or a ripple that is not
-    finite raise ValueError.
-    """
+def worst_inside(points, found, key):
+    """The largest FOUND[KEY] over nominal inputs 40 to 60 % (the row's). Unequal lengths, no
+    point between 40 and 60 % or a value that is not finite raise ValueError."""
     points = [float(p) for p in points]
     if len(points) != len(found):
         raise ValueError(f"{len(points)} points but {len(found)} measured points")
-    inside = [f["ripple"] for p, f in zip(points, found) if SPEC_LO <= p <= SPEC_HI]
+    inside = [f[key] for p, f in zip(points, found) if SPEC_LO <= p <= SPEC_HI]
     if not inside:
         raise ValueError("no point between 40 and 60 %")
     for r in inside:
         if not math.isfinite(r):
-            raise ValueError(f"a measured ripple is not finite: {r}")
+            raise ValueError(f"a measured {key} is not finite: {r}")
     return max(inside)
+
+
+def ripple_summary(points, found):
+    """The largest per-cycle duty ripple (peak-to-peak, %) over nominal inputs 40 to 60 %
+    (worst_inside: unequal lengths, no point inside or a ripple not finite raise ValueError)."""
+    return worst_inside(points, found, "ripple")
 
 
 def main(folder, argv=()):
@@ -946,4 +1030,24 @@ def main(folder, argv=()):
     print(f"settle_pct = {settle:.4f}")
     print(f"dcc_current_ma = {current * 1e3:.3f}")
     print(f"duty_ripple_pct = {ripple_summary(points, found):.3f}")
-    return 0
+    print("# settle_pct_N: the change of the corrected duty between the point's two windows of "
+          f"{COR_PERIODS} periods (an Error over {SETTLE_LIMIT_PCT:g} %); cycle_duty_worst_pct_N: "
+          f"the largest |duty - 50| of a single period over both windows ({2 * COR_PERIODS} "
+          "periods)")
+    for p, f in zip(points, found):
+        print(f"settle_pct_{label(p)} = {f['settle']:.4f}")
+        print(f"cycle_duty_worst_pct_{label(p)} = {f['cycle_worst']:.3f}")
+    print(f"cycle_duty_worst_pct = {worst_inside(points, found, 'cycle_worst'):.3f}")
+    print("# hold_leak_max_a: the largest |current| of the hold switch over every measured "
+          f"window, every point (an Error over {HOLD_LEAK_LIMIT_A:g} A)")
+    print(f"hold_leak_max_a = {max(abs(f['hold_leak']) for f in found):.3e}")
+    middle = found[points.index(50.0)]
+    print("# dcc_power_uw: the chain's supply (pair, comparator, detector, driver into 200 fF; "
+          "one source, vdcc) at the 50 % point over its last window, times vdd; bias_power_uw: "
+          "the bias block's own current from vdd (less what its other ports sink), times vdd")
+    print(f"dcc_power_uw = {middle['current'] * corner.vdd * 1e6:.1f}")
+    print(f"bias_power_uw = {middle['bias'] * corner.vdd * 1e6:.1f}")
+    errors = gate(points, found)
+    for line in errors:
+        print(line)
+    return 1 if errors else 0

@@ -214,10 +214,14 @@ def write_doc(records, path=DOC, when=None):
             text.append("")
         else:
             text += ["No figure was printed.", ""]
-    text += ["## Failures", ""]
-    text += [f"- {m}" for m in missed] if missed else ["None: every bench ran and every check listed in "
-                                                       "athalf/extracorners.py (failures) held."]
-    text.append("")
+    return close_record(text, missed, path, "None: every bench ran and every check listed in "
+                        "athalf/extracorners.py (failures) held.")
+
+
+def close_record(text, missed, path, none):
+    """A generated record's end: TEXT (its lines) and a Failures section listing MISSED, or
+    the line NONE when nothing failed, written to PATH. Returns MISSED."""
+    text = text + ["## Failures", ""] + ([f"- {m}" for m in missed] if missed else [none]) + [""]
     Path(path).write_text("\n".join(text))
     return missed
 

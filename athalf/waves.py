@@ -82,6 +82,44 @@ def duty(t, v, level, t_from=None):
     return float(np.sum(inside - rises[:-1]) / (last - first))
 
 
+def cycle_duties(t, v, level, t_from=None, period=None):
+    """Duty (0..1) of each whole period of v after t_from, rise to rise at LEVEL: the high
+    time of that period over its own length, in time order. WaveError when fewer than two
+    rising edges lie after t_from, when a period holds no falling edge or more than one, or,
+    with PERIOD (s) given, when a period is more than a quarter off it: a clock that lost a
+    pair of edges (a runt cycle that never crosses LEVEL) has a period twice as long, one with
+    a glitch (an extra pair) a short one."""
+    t, v = _arrays(t, v)
+    rises = _edges(t, v, level, "rise", 2)
+    falls = crossings(t, v, level, "fall")
+    if t_from is not None:
+        rises = rises[rises >= t_from]
+    if rises.size < 2:
+        raise WaveError("fewer than two rising edges in the window")
+    out = np.empty(rises.size - 1)
+    for k, (a, b) in enumerate(zip(rises[:-1], rises[1:])):
+        if period is not None and abs((b - a) / period - 1) > 0.25:
+            raise WaveError(f"the period from {a:g} s lasts {(b - a) / period:.2f} periods: "
+                            "an edge is missing or extra")
+        inside = falls[(falls > a) & (falls < b)]
+        if inside.size != 1:
+            raise WaveError(f"the period from {a:g} s holds {inside.size} falling edges, not one")
+        out[k] = (inside[0] - a) / (b - a)
+    return out
+
+
+def worst_cycle_error(duties, target=0.5):
+    """The largest |duty - TARGET| over single periods' DUTIES (cycle_duties): what a
+    period-by-period ripple puts on the worst cycle, which a mean over periods hides.
+    WaveError when DUTIES is empty or holds a value that is not finite or outside 0..1."""
+    d = np.asarray(duties, dtype=float)
+    if d.ndim != 1 or d.size == 0:
+        raise WaveError("no period's duty to judge")
+    if not np.all(np.isfinite(d)) or np.any((d < 0) | (d > 1)):
+        raise WaveError("a period's duty is not a number between 0 and 1")
+    return float(np.max(np.abs(d - target)))
+
+
 def duty_at_levels(t, v, level, offsets, t_from=None):
     """Mean duty (0..1) of v at crossings of LEVEL + each of OFFSETS (V), over the same whole
     periods: those that `duty` takes at LEVEL after t_from (from its first rising edge there

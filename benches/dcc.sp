@@ -22,7 +22,10 @@
 * the start of a corrected point, their common mode left free: the loop then starts next to
 * its settled state instead of from the last point's. vpa holds the period's mean, vjmp adds
 * the ripple's offset at the drive's phase (r0) for the last 2 ps before the release, so that
-* the state is released at its own value there (athalf/dccbench.py, hold_value).
+* the state is released at its own value there (athalf/dccbench.py, hold_value). i(vpa) is
+* the switch's current: both runs save it, and the bench prints its largest |value| over every
+* measured window (hold_leak_max_a; an Error over 1 nA), so that the switch is shown open and
+* drawing nothing there.
 
 .param amp=0.66 vcm=1.03 rsrc=150 fclk=2.4e9
 
@@ -62,10 +65,11 @@ vmark mark 0 dc 0 pwl(0 0 1 0)
 .csparam vdd_en={vdd}
 
 * Saved: the legs, clk_out, the chain's current, dcc_pair's outputs (the comparator's
-* input), the detector's integrating nodes and the drain currents of the trim pair (the
+* input), the detector's integrating nodes, the hold switch's current (and, in the corrected
+* run, vdd's and the bias ports' for the bias block's own current) and the drain currents of the trim pair (the
 * devices whose gates are errp and errn; athalf/dccbench.py puts the netlist's own names
 * of those nodes and devices into this line and the hold above, so that an extracted
 * dcc_pair and dcc_detector serve too).
-.save v(sp) v(sn) v(clk_out) i(vdcc) v(xdcc.pp) v(xdcc.pn) v(xdcc.xdet.a) v(xdcc.xdet.b) @m.xdcc.xpair.xm3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdcc.xpair.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
+.save v(sp) v(sn) v(clk_out) i(vdcc) v(xdcc.pp) v(xdcc.pn) v(xdcc.xdet.a) v(xdcc.xdet.b) @m.xdcc.xpair.xm3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdcc.xpair.xm4.msky130_fd_pr__nfet_01v8_lvt[id] i(vpa)
 
 .end

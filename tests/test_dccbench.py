@@ -143,15 +143,23 @@ def trim(t, split=50.0, total=400e-6):
     return np.full_like(t, total * split / 100), np.full_like(t, total * (1 - split / 100))
 
 
-def write_cor(path, t, sp, sn, clk, idd, split=50.0, shift=0.0):
+def write_cor(path, t, sp, sn, clk, idd, split=50.0, shift=0.0, hold=None, bias=1.6e-4):
+    """A corrected point's file: HOLD the hold switch's current (default 2 pA, an open
+    switch), BIAS the bias block's own current."""
     pp, pn = comparator_input(t, shift=shift)
-    write(path, t, sp, sn, clk, idd, pp, pn, *trim(t, split))
+    hold = np.full_like(t, 2e-12) if hold is None else hold
+    write(path, t, sp, sn, clk, idd, pp, pn, *trim(t, split), hold, np.full_like(t, bias))
+
+
+def write_raw(path, t, sp, sn, clk, idd, hold=None):
+    hold = np.full_like(t, -3e-12) if hold is None else hold
+    write(path, t, sp, sn, clk, idd, hold)
 
 
 def write_point(folder, k, duty_in, raw, early, late, idd=-3.9e-3, split=50.0, shift=0.0):
     t, clk = square(N_RAW, raw)
     sp, sn = legs(t, duty_in)
-    write(folder / f"raw_{k}.txt", t, sp, sn, clk, np.full_like(t, idd))
+    write_raw(folder / f"raw_{k}.txt", t, sp, sn, clk, np.full_like(t, idd))
     duties = [early] * (N_COR - db.COR_PERIODS - 1) + [late] * (db.COR_PERIODS + 1)
     t, clk = square(N_COR, duties)
     sp, sn = legs(t, duty_in)
@@ -183,7 +191,7 @@ def test_measure_shows_a_ripple_that_the_mean_hides(tmp_path):
     # the last window alternates 48 % and 52 % a cycle: mean 50 %, ripple 4 % p-p
     t, clk = square(N_RAW, 0.3)
     sp, sn = legs(t, 0.5)
-    write(tmp_path / "raw_0.txt", t, sp, sn, clk, np.full_like(t, -4e-3))
+    write_raw(tmp_path / "raw_0.txt", t, sp, sn, clk, np.full_like(t, -4e-3))
     duties = [0.48 if k % 2 else 0.52 for k in range(N_COR)]
     t, clk = square(N_COR, duties)
     sp, sn = legs(t, 0.5)
@@ -193,22 +201,11 @@ def test_measure_shows_a_ripple_that_the_mean_hides(tmp_path):
     assert a["ripple"] == pytest.approx(4.0, abs=0.1)
 
 
-def test_cycle_duties_of_known_cycles_and_a_garbled_window():
-    t, clk = square(12, [0.3, 0.6] * 6)
-    per = db.cycle_duties(t, clk, 0.9, 0.5 * T)                    # whole periods from T on
-    assert per[:4] == pytest.approx([0.6, 0.3, 0.6, 0.3], abs=0.002)
-    assert per.size == 10
-    with pytest.raises(waves.WaveError):
-        db.cycle_duties(t, clk, 0.9, t[-1] - 0.1 * T)             # no whole period left
-    with pytest.raises(waves.WaveError):
-        db.cycle_duties(t, np.full_like(t, 1.8), 0.9, 0.0)        # never crosses
-
-
 def test_measure_fails_on_a_missing_or_garbled_file(tmp_path):
     write_point(tmp_path, 0, 0.5, raw=0.4, early=0.5, late=0.5)
     with pytest.raises(ngspice.NgspiceError):
         db.measure(tmp_path, 1.8, 2)                          # cor_1/raw_1 missing
-    (tmp_path / "raw_0.txt").write_text("0 1 0 1\n1 2 1 2\n")  # four columns, not eight
+    (tmp_path / "raw_0.txt").write_text("0 1 0 1\n1 2 1 2\n")  # two columns, not five
     with pytest.raises(ngspice.NgspiceError):
         db.measure(tmp_path, 1.8, 1)
 
@@ -216,7 +213,7 @@ def test_measure_fails_on_a_missing_or_garbled_file(tmp_path):
 def test_measure_fails_when_the_input_never_crosses(tmp_path):
     t, clk = square(N_COR, 0.5)
     flat = np.full_like(t, 1.0)
-    write(tmp_path / "raw_0.txt", t, flat, flat, clk, flat)
+    write_raw(tmp_path / "raw_0.txt", t, flat, flat, clk, flat)
     write_cor(tmp_path / "cor_0.txt", t, flat + 0.1, flat, clk, flat)
     with pytest.raises(waves.WaveError):
         db.measure(tmp_path, 1.8, 1)
@@ -582,17 +579,17 @@ def test_split_chains_cuts_each_points_windows(tmp_path):
     raw, cor = db.schedule(db.ROW_POINTS)
     t = np.arange(0, (cor[0][-1]["end"] + 0.01) * db.PERIOD, db.PERIOD / 50)
     sig = np.sin(t)
-    np.savetxt(tmp_path / "raw_chain.txt", np.column_stack([x for _ in range(4) for x in (t, sig)]))
-    np.savetxt(tmp_path / "cor_chain.txt", np.column_stack([x for _ in range(8) for x in (t, sig)]))
+    np.savetxt(tmp_path / "raw_chain.txt", np.column_stack([x for _ in range(5) for x in (t, sig)]))
+    np.savetxt(tmp_path / "cor_chain.txt", np.column_stack([x for _ in range(10) for x in (t, sig)]))
     db.split_chains(tmp_path, raw, cor)
     for k, end in raw:
         data = np.loadtxt(tmp_path / f"raw_{k}.txt")
-        assert data.shape[1] == 8
+        assert data.shape[1] == 10
         assert data[-1, 0] == pytest.approx(end * db.PERIOD, abs=db.PERIOD / 49)
         assert data[-1, 0] - data[0, 0] == pytest.approx((db.RAW_PERIODS + 2) * db.PERIOD, rel=0.02)
     for c in cor[0]:
         data = np.loadtxt(tmp_path / f"cor_{c['index']}.txt")
-        assert data.shape[1] == 16
+        assert data.shape[1] == 20
         assert data[-1, 0] == pytest.approx(c["end"] * db.PERIOD, abs=db.PERIOD / 49)
     (tmp_path / "cor_chain.txt").write_text("")
     with pytest.raises(ngspice.NgspiceError):
@@ -724,3 +721,93 @@ def test_row_points_are_the_rows_inputs_and_an_unknown_argument_fails(tmp_path):
     assert all(p in db.POINTS for p in db.ROW_POINTS)
     with pytest.raises(ValueError):
         db.main(tmp_path, ["--rows"])
+
+
+# per-cycle duty, hold leak, bias current and the gates ---------------------------
+
+def test_measure_gives_the_worst_single_cycle_over_both_windows(tmp_path):
+    # the early window alternates 49 / 51 %, the last 50.5 / 49.5 %: the worst cycle is 1 %
+    t, clk = square(N_RAW, 0.3)
+    sp, sn = legs(t, 0.5)
+    write_raw(tmp_path / "raw_0.txt", t, sp, sn, clk, np.full_like(t, -4e-3))
+    split = N_COR - db.COR_PERIODS - 1
+    duties = [0.49 if k % 2 else 0.51 for k in range(split)]
+    duties += [0.495 if k % 2 else 0.505 for k in range(N_COR - split)]
+    t, clk = square(N_COR, duties)
+    sp, sn = legs(t, 0.5)
+    write_cor(tmp_path / "cor_0.txt", t, sp, sn, clk, np.full_like(t, -4e-3))
+    (a,) = db.measure(tmp_path, 1.8, 1)
+    assert a["cycle_worst"] == pytest.approx(1.0, abs=0.02)      # not 2 (peak-to-peak)
+    assert a["ripple"] == pytest.approx(1.0, abs=0.02)           # the last window's p-p
+    assert a["out"] == pytest.approx(50.0, abs=0.05)
+
+
+def test_measure_gives_the_worst_cycle_below_50_as_its_magnitude(tmp_path):
+    write_point(tmp_path, 0, 0.5, raw=0.4, early=0.47, late=0.485)
+    (a,) = db.measure(tmp_path, 1.8, 1)
+    assert a["cycle_worst"] == pytest.approx(3.0, abs=0.02)      # the early window's 47 %
+
+
+def test_measure_reads_the_hold_leak_in_the_windows_only(tmp_path):
+    t, clk = square(N_RAW, 0.3)
+    sp, sn = legs(t, 0.5)
+    # the raw point's window: -4 nA near its end; before its window 1 mA (not counted)
+    hold = np.where(t > t[-1] - 2 * T, -4e-9, 0.0) + np.where(t < 5 * T, 1e-3, 0.0)
+    write_raw(tmp_path / "raw_0.txt", t, sp, sn, clk, np.full_like(t, -4e-3), hold)
+    t, clk = square(N_COR, 0.5)
+    sp, sn = legs(t, 0.5)
+    # the hold itself (switch closed, 1 mA) before the corrected windows; 3 nA inside them
+    hold = np.where(t < t[-1] - (2 * db.COR_PERIODS + 2) * T, 1e-3, 0.0)
+    hold = hold + np.where(np.abs(t - (t[-1] - 1.5 * db.COR_PERIODS * T)) < T, 3e-9, 0.0)
+    write_cor(tmp_path / "cor_0.txt", t, sp, sn, clk, np.full_like(t, -4e-3), hold=hold,
+              bias=2.5e-5)
+    (a,) = db.measure(tmp_path, 1.8, 1)
+    assert a["hold_leak"] == pytest.approx(4e-9, rel=1e-6)        # the raw one, by magnitude
+    assert a["bias"] == pytest.approx(2.5e-5, rel=1e-6)
+    t, clk = square(N_RAW, 0.3)
+    write_raw(tmp_path / "raw_0.txt", t, *legs(t, 0.5), clk, np.full_like(t, -4e-3))   # 3 pA
+    (b,) = db.measure(tmp_path, 1.8, 1)
+    assert b["hold_leak"] == pytest.approx(3e-9, rel=1e-6)        # now the corrected window's
+
+
+def test_gate_voids_an_unsettled_point_or_a_leaking_switch_in_either_order():
+    ok = dict(settle=0.01, hold_leak=2e-13)
+    late = dict(settle=0.06, hold_leak=2e-13)
+    leak = dict(settle=0.01, hold_leak=-2e-9)
+    assert db.gate([40, 50], [ok, ok]) == []
+    for found in ([late, ok], [ok, late]):
+        (line,) = db.gate([40, 50], found)
+        assert line.startswith("Error") and "not settled" in line and "0.0600" in line
+    for found in ([leak, ok], [ok, leak]):
+        (line,) = db.gate([40, 50], found)
+        assert line.startswith("Error") and "hold switch" in line
+    assert len(db.gate([40, 50], [late, leak])) == 2
+    assert db.gate([40], [dict(settle=0.05, hold_leak=1e-9)]) == []        # at the limits: pass
+    assert db.SETTLE_LIMIT_PCT == 0.05 and db.HOLD_LEAK_LIMIT_A == 1e-9
+
+
+def test_gate_fails_on_a_missing_or_garbled_figure():
+    with pytest.raises(ValueError):
+        db.gate([40, 50], [dict(settle=0.01, hold_leak=0.0)])                 # a point missing
+    with pytest.raises(ValueError):
+        db.gate([40], [dict(settle=0.01)])                                    # no leak measured
+    with pytest.raises(ValueError):
+        db.gate([40], [dict(settle=float("nan"), hold_leak=0.0)])
+    with pytest.raises(ValueError):
+        db.gate([], [])
+
+
+def test_worst_inside_picks_the_largest_inside_40_to_60_in_either_order():
+    pts = [35, 40, 50, 60, 65]
+    a = [dict(cycle_worst=c) for c in (9.0, 0.3, 0.1, 0.2, 9.0)]
+    assert db.worst_inside(pts, a, "cycle_worst") == pytest.approx(0.3)
+    assert db.worst_inside(pts, a[::-1], "cycle_worst") == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        db.worst_inside(pts, a[:4], "cycle_worst")
+    with pytest.raises(KeyError):
+        db.worst_inside(pts, [dict(ripple=0.1)] * 5, "cycle_worst")
+
+
+def test_the_windows_span_two_chopping_periods():
+    # a chopped detector's period may be 16 output periods: each window one, both two
+    assert db.COR_PERIODS >= 16 and 2 * db.COR_PERIODS >= 32

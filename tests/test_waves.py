@@ -387,3 +387,82 @@ def test_duty_at_levels_fails_where_the_wave_does_not_cross_a_level():
     bad[40] = np.nan
     with pytest.raises(waves.WaveError):
         waves.duty_at_levels(t, bad, 0.9, [0.05])
+
+
+def alternating(duties, n, period=1 / 2.4e9, edge=10e-12, step=None):
+    """A clock whose period k rises at k*period and falls at (k + duties[k % len]) * period
+    (linear edges of EDGE, centred), as corner points on a fine grid."""
+    step = step or period / 400
+    ct, cv = [], []
+    for k in range(n):
+        d = duties[k % len(duties)]
+        for at, a, b in ((k * period, 0.0, 1.8), ((k + d) * period, 1.8, 0.0)):
+            ct += [at - edge / 2, at + edge / 2]
+            cv += [a, b]
+    ct, cv = np.array(ct) + period, np.array(cv)
+    t = np.union1d(ct, np.arange(0.0, ct[-1] + period / 4, step))
+    return t, np.interp(t, ct, cv, left=0.0, right=0.0)
+
+
+def test_cycle_duties_alternating_49_and_51_give_a_worst_of_1_pct():
+    t, v = alternating([0.49, 0.51], 41)
+    per = waves.cycle_duties(t, v, 0.9, period=1 / 2.4e9)
+    assert per.size == 40
+    assert per[0::2] == pytest.approx(0.49, abs=1e-6)
+    assert per[1::2] == pytest.approx(0.51, abs=1e-6)
+    assert waves.worst_cycle_error(per) == pytest.approx(0.01, abs=1e-6)      # 1 %, not 2
+    assert waves.duty(t, v, 0.9) == pytest.approx(0.50, abs=2e-4)            # the mean hides it
+
+
+def test_cycle_duties_read_the_high_time_so_swapped_edges_give_the_complement():
+    t, v = alternating([0.30, 0.45], 20)
+    per = waves.cycle_duties(t, v, 0.9)
+    assert per[:2] == pytest.approx([0.30, 0.45], abs=1e-6)
+    # the complement's periods run fall to fall: high 1 - d_k over 1 + d_(k+1) - d_k
+    inv = waves.cycle_duties(t, 1.8 - v, 0.9)
+    assert inv[:2] == pytest.approx([0.70 / 1.15, 0.55 / 0.85], abs=1e-6)
+    assert waves.worst_cycle_error(per) == pytest.approx(0.20, abs=1e-6)
+    assert waves.worst_cycle_error(inv) == pytest.approx(0.55 / 0.85 - 0.5, abs=1e-6)
+
+
+def test_cycle_duties_count_only_after_t_from():
+    period = 1 / 2.4e9
+    t, v = alternating([0.40] * 10 + [0.50] * 10, 20)
+    late = waves.cycle_duties(t, v, 0.9, t_from=11.5 * period)
+    assert late == pytest.approx(0.50, abs=1e-6)
+    assert waves.worst_cycle_error(waves.cycle_duties(t, v, 0.9)) == pytest.approx(0.10, abs=1e-6)
+
+
+def test_worst_cycle_error_picks_the_largest_either_side_in_either_order():
+    assert waves.worst_cycle_error([0.495, 0.53, 0.48]) == pytest.approx(0.03)
+    assert waves.worst_cycle_error([0.48, 0.53, 0.495][::-1]) == pytest.approx(0.03)
+    assert waves.worst_cycle_error([0.52, 0.47]) == pytest.approx(0.03)      # below 50 %
+    assert waves.worst_cycle_error([0.47, 0.52]) == pytest.approx(0.03)
+
+
+def test_cycle_duties_fail_on_a_missing_edge():
+    period = 1 / 2.4e9
+    t, v = alternating([0.5], 20)
+    # period 8 (rising at 9 T) stays high through its fall and the next rise: one cycle lost
+    gap = (t > 9.4 * period) & (t < 10.2 * period)
+    held = v.copy()
+    held[gap] = 1.8
+    assert waves.cycle_duties(t, held, 0.9).size == 18        # without the period: one long cycle
+    with pytest.raises(waves.WaveError, match="missing"):
+        waves.cycle_duties(t, held, 0.9, period=period)
+    # a glitch: an extra fall and rise inside one high time, a period of 0.3 and one of 0.7
+    glitch = v.copy()
+    glitch[(t > 5.2 * period) & (t < 5.3 * period)] = 0.0
+    assert waves.cycle_duties(t, glitch, 0.9).size == 20
+    with pytest.raises(waves.WaveError, match="extra"):
+        waves.cycle_duties(t, glitch, 0.9, period=period)
+    with pytest.raises(waves.WaveError):
+        waves.cycle_duties(t, v, 0.9, t_from=t[-1] - 0.5 * period)   # no whole period left
+    with pytest.raises(waves.WaveError):
+        waves.cycle_duties(t, np.full_like(t, 1.8), 0.9)             # never crosses
+
+
+def test_worst_cycle_error_fails_on_empty_or_garbled_duties():
+    for bad in ([], [0.5, float("nan")], [0.5, 1.2], [[0.5]]):
+        with pytest.raises(waves.WaveError):
+            waves.worst_cycle_error(bad)
