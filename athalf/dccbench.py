@@ -247,6 +247,26 @@ split's own change (0.02 at most here).
 The aim of 40 s of CPU a sample is not met: the uncorrected run, the hold at each input
 step and the two windows alone take about two thirds of the periods that the sweep ran
 before (doc/failures/dcc-bench-cost-floor.md).
+Then the windows of 16 periods (10 before; 12 periods more a point), the hold switch's current
+saved in both runs and the bias block's in the corrected one, at 20295e7, the extracted chain;
+the machine shared with other runs, so ngspice's counts are the measure:
+  --row, tt, samples 1 to 6   `signoff sim signoff/athalf_dcc.toml dcc --corner tt -j 2`:
+          32,138 to 32,194 time points a sample against 26,551 to 26,577 above (+21 %),
+          113,938 to 114,534 iterations (93,459 to 94,404), 49.8 to 68.0 s of transient
+          analysis, 3:01 wall for the six, two at a time (no earlier wall time of this run
+          to set beside it); no Error line: settle_pct 0.0167 to 0.0230 %, hold_leak_max_a
+          2.4e-13 to 1.7e-12 A, cycle_duty_worst_pct 0.780 to 2.386 % (each 0.003 to 0.008 %
+          over its sample's duty_error_pct, 0.774 to 2.380 %), duty_ripple_pct 0.022 to
+          0.043 %, dcc_power_uw 7926.7 to 8399.6, bias_power_uw 51.9 to 55.6
+  --row, tt, no mismatch   `... --samples 0 -j 1`: 32,174 time points, 114,326 iterations,
+          duty_error_pct 0.428, settle_pct 0.0223, hold_leak_max_a 2.25e-13 A,
+          cycle_duty_worst_pct 0.438, dcc_power_uw 8265.6, bias_power_uw 54.1
+  sweep, tt, no mismatch   `signoff sim signoff/athalf.toml dcc --corner tt --samples 0 -j 1`:
+          50,678 time points, 179,043 iterations, 101.5 s of transient analysis (1:49 wall);
+          duty_error_pct 0.429, every settle_pct_N 0.0003 to 0.0223 %, hold_leak_max_a
+          2.23e-13 A, cycle_duty_worst_pct 0.440 (0.529 at 35 % input)
+  At ss_cold (`make dcc-corners`, doc/dcc-corners.md) the gate voided the run: the loop
+  there had not settled (doc/failures/dcc-bench-ss-cold-unsettled.md).
 """
 import math
 import os
