@@ -265,6 +265,10 @@ the machine shared with other runs, so ngspice's counts are the measure:
           50,678 time points, 179,043 iterations, 101.5 s of transient analysis (1:49 wall);
           duty_error_pct 0.429, every settle_pct_N 0.0003 to 0.0223 %, hold_leak_max_a
           2.23e-13 A, cycle_duty_worst_pct 0.440 (0.529 at 35 % input)
+  --row, ss_hot and ff_cold, no mismatch   `signoff sim signoff/athalf_dcc.toml dcc --corner
+          ss_hot,ff_cold --samples 0 -j 2`: no Error line; settle_pct 0.0080 / 0.0157 %,
+          hold_leak_max_a 3.1e-13 / 4.7e-13 A, duty_error_pct 0.961 / 0.680,
+          cycle_duty_worst_pct 0.974 / 0.695, dcc_power_uw 7429.9 / 9074.9
   At ss_cold (`make dcc-corners`, doc/dcc-corners.md) the gate voided the run: the loop
   there had not settled (doc/failures/dcc-bench-ss-cold-unsettled.md).
 """
