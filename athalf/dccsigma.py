@@ -137,7 +137,10 @@ def combine(sensitivities, sigmas):
     return total, sorted(terms.items(), key=lambda kv: -kv[1])
 
 
-def offset_deck(header, cells, duty):
+def offset_deck(header, cells, duty, tstop=TSTOP, probes="", data="offset.txt", extra=""):
+    """The open-loop deck at input DUTY: clk_out and the pump's imbalance iab written to
+    DATA, then any further PROBES (vectors, space-separated), until TSTOP; EXTRA: further
+    lines (a .ic) before the control block."""
     return f"""* dcc_detector offset, open loop, behind dcc_driver
 {header}
 {cells}
@@ -150,10 +153,11 @@ iib ib 0 {IB:g}
 ven en 0 {{vdd}}
 xdet vdd 0 clk errp errn ib en dcc_detector
 vab xdet.a xdet.b dc 0
+{extra}
 .control
-tran 1p {TSTOP:g} 0 8.3p
+tran 1p {tstop:g} 0 8.3p
 let iab = i(vab)
-wrdata offset.txt v(clk) iab
+wrdata {data} v(clk) iab {probes}
 .endc
 .end
 """

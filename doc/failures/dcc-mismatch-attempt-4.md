@@ -286,7 +286,14 @@ and -0.185 +- 1.019 % (mean +- sigma); ss_hot sample 14 gave no figure (its unco
 chain at 55 % input left a runt clock, which the bench's measurement refuses: "fewer than two
 rising edges in the window"; its corrected points read 51.14 to 51.34 %), counted as a miss.
 The sigma there, about 1.0 to 1.16 %, is about 1.7 times athalf/dccsigma.py's 0.678 % at tt
-(schematic, one draw a device): the extraction gives each finger its own device and its own
-draw, and the kit's mismatch grows faster than 1/sqrt(WL) for small devices (tool-notes), so
-an N-finger device draws more than one of N times the width would. That is a reading of the
-two figures, not a run that separates them.
+(schematic, one draw a device). An earlier version of this paragraph put the gap down to the
+extraction's per-finger draws; a design review found otherwise (the review's figures, not rerun
+here): with the kit's exact sigma(Vt) in place of the 40-instance estimates, dccsigma's 0.678 %
+becomes 0.712 %, and 0.723 % with one draw a finger, because only nfet_01v8 has a size term in
+the kit's mismatch model and the dominant devices (the pump switches and the generator's small
+nfets) have one finger in both netlists. The gap is instead the layout, about 1.23 times (over
+30 seeds at tt the open-loop offset's sigma is 0.736 % on the schematic and 0.904 % with the
+driver and detector extracted), and the closed loop, about 1.28 times (1.156 % at 50 % input
+in the drawn corrector's 30 seeds above against that 0.904 %; on the schematic the closed loop
+gave 0.857 % over the same 30 seeds). The fifth attempt
+(doc/failures/dcc-mismatch-attempt-5.md) starts from these figures.
