@@ -75,12 +75,12 @@ then
   settle_pct_N  the same for each point; over SETTLE_LIMIT_PCT (0.05 %) at any
              point, the bench prints an Error line and exits 1 (gate()). The
              threshold's reason: the loop's time constant, about 6 ns at tt (14.4
-             periods), leaves exp(-16 / 14.4) = 0.33 of what is unsettled from one
+             periods), leaves exp(-10 / 14.4) = 0.50 of what is unsettled from one
              window's centre to the next, so the later window's mean lies about
-             0.33 / (1 - 0.33) = 0.5 settle_pct from the settled duty: at 0.05 %
-             some 0.025 %, 1/40 of the row's 1 %; and 0.05 % is 1.7 times the
+             0.50 / (1 - 0.50) = 1.0 settle_pct from the settled duty: at 0.05 %
+             some 0.05 %, 1/20 of the row's 1 %; and 0.05 % is 1.7 times the
              largest settle_pct of the clean-clone CI run at 1280e33 (0.0295 % over
-             its 36 samples, windows of 10 periods then), room for a settled chain
+             its 36 samples, the same windows of 10 periods), room for a settled chain
   dcc_current_ma  mean current of the chain's supply (pair, comparator,
              detector, driver into 200 fF) over the corrected window, 50 %
   dcc_power_uw  that current times the corner's vdd (uW): the chain's power at
@@ -96,13 +96,13 @@ then
              ripple that the mean hides (a static corrector gives a few
              0.01 %)
   cycle_duty_worst_pct_N  the largest |duty - 50 %| of a single period of clk_out
-             over both windows (2 COR_PERIODS = 32 periods, athalf.waves.cycle_duties
+             over both windows (2 COR_PERIODS = 20 periods, athalf.waves.cycle_duties
              and worst_cycle_error; a period more than a quarter off 1/F_CLK, a
              lost or extra edge, is a WaveError); cycle_duty_worst_pct its largest
              over 40 to 60 %: what the worst cycle sees where out_pct is the mean.
-             COR_PERIODS is 16 (10 before): a chopped detector's chopping period may
-             be 16 periods of the output, so each window's mean spans one whole
-             chopping period and the two windows two
+             A chopped detector (doc/failures/dcc-mismatch-attempt-5.md, not adopted)
+             would need windows of whole chopping periods (16 output periods each);
+             COR_PERIODS stays 10 until one is in the chain
   hold_leak_max_a  the largest |current| of the hold switch (i(vpa), benches/dcc.sp)
              over every measured window of every point: the uncorrected point's
              RAW_PERIODS and the corrected one's two windows. Over
@@ -247,7 +247,7 @@ split's own change (0.02 at most here).
 The aim of 40 s of CPU a sample is not met: the uncorrected run, the hold at each input
 step and the two windows alone take about two thirds of the periods that the sweep ran
 before (doc/failures/dcc-bench-cost-floor.md).
-Then the windows of 16 periods (10 before; 12 periods more a point), the hold switch's current
+Then, tried: the windows of 16 periods (10 before and after; 12 periods more a point), the hold switch's current
 saved in both runs and the bias block's in the corrected one, at 20295e7, the extracted chain;
 the machine shared with other runs, so ngspice's counts are the measure:
   --row, tt, samples 1 to 6   `signoff sim signoff/athalf_dcc.toml dcc --corner tt -j 2`:
@@ -271,6 +271,10 @@ the machine shared with other runs, so ngspice's counts are the measure:
           cycle_duty_worst_pct 0.974 / 0.695, dcc_power_uw 7429.9 / 9074.9
   At ss_cold (`make dcc-corners`, doc/dcc-corners.md) the gate voided the run: the loop
   there had not settled (doc/failures/dcc-bench-ss-cold-unsettled.md).
+  The windows went back to 10 periods after the clean-clone CI run at ddfea8e (2121 s of wall
+  time and 205.3 CPU-minutes, the drawn corrector's starved samples 789 to 820 s, against
+  1589 s, 160.3 and 654 to 665 s at 1280e33 with 10): the chopped detector that they were for
+  was not adopted (doc/failures/dcc-mismatch-attempt-5.md).
 """
 import math
 import os
@@ -321,20 +325,19 @@ BIAS_SUPPLY = ("vdd", "vcp", "vvco", "vcml")   # vdd, then the sources of the po
 AITKEN_POINTS = 3       # the first three points of a chain are sampled so; the later ones
                         # start from the quadratic through the chain's three last points
 RAW_PERIODS = 6
-# Each of the two windows before a corrected point's end: 16 periods, a chopping period of a
-# chopped detector (16 periods of the output), so that each window's mean duty spans whole
-# chopping periods and the two together (32 periods, two chopping periods) show its ripple
-# cycle by cycle (cycle_duty_worst_pct_N). It was 10.
-COR_PERIODS = 16
+# Each of the two windows before a corrected point's end: 10 periods. (16 for a chopped
+# detector, so that each window spans a chopping period, once one is in the chain: it costs
+# about a fifth more time points a sample, 32,138 to 32,194 against 26,551 to 26,577 at tt.)
+COR_PERIODS = 10
 # The gates (an Error line each, which voids the run; gate()):
 # settle_pct_N, the change of a corrected point's mean duty between its two windows, above
 # SETTLE_LIMIT_PCT: the point has not settled. 0.05 % is 1/20 of the row's 1 %. The loop
-# settles with a time constant of about 6 ns at tt (14.4 periods), so over the 16 periods
-# between the windows' centres what is left falls to about exp(-16 / 14.4) = 0.33 of itself,
-# and the later window's mean lies about 0.33 / (1 - 0.33) = 0.5 times settle_pct from the
-# settled value: at the limit some 0.025 %, 1/40 of the row's 1 %. The limit is 1.7 times
+# settles with a time constant of about 6 ns at tt (14.4 periods), so over the 10 periods
+# between the windows' centres what is left falls to about exp(-10 / 14.4) = 0.50 of itself,
+# and the later window's mean lies about 0.50 / (1 - 0.50) = 1.0 times settle_pct from the
+# settled value: at the limit some 0.05 %, 1/20 of the row's 1 %. The limit is 1.7 times
 # the largest settle_pct of the clean-clone CI run at 1280e33 (0.0295 % over its 36 samples,
-# windows of 10 periods then), so that a settled chain passes with room.
+# the same windows of 10 periods), so that a settled chain passes with room.
 SETTLE_LIMIT_PCT = 0.05
 # hold_leak_max_a, the largest |current| of the hold switch (through vpa, benches/dcc.sp) over
 # every measured window, above HOLD_LEAK_LIMIT_A: the switch is not open there and feeds the

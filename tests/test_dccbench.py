@@ -806,8 +806,3 @@ def test_worst_inside_picks_the_largest_inside_40_to_60_in_either_order():
         db.worst_inside(pts, a[:4], "cycle_worst")
     with pytest.raises(KeyError):
         db.worst_inside(pts, [dict(ripple=0.1)] * 5, "cycle_worst")
-
-
-def test_the_windows_span_two_chopping_periods():
-    # a chopped detector's period may be 16 output periods: each window one, both two
-    assert db.COR_PERIODS >= 16 and 2 * db.COR_PERIODS >= 32
