@@ -650,7 +650,12 @@ def notmet_block(values, rows, dcc_values, dcc_rows, pending, failures, record, 
             if row.get("stretch") or ("min" not in row and "max" not in row):
                 continue
             entries = [(v, u, *where_label(w)) for n, w, v, u in vals if n == name and v is not None]
-            if not entries or not outside(worst_of(entries, row)[0], row):
+            if not entries:
+                out.append(f"- **{row['about']}** (`{name}`), in {config}: no figure in this run "
+                           f"(signoff's error: a run gave no value; signoff/pending gives the "
+                           f"reason).")
+                continue
+            if not outside(worst_of(entries, row)[0], row):
                 continue
             if name == "duty":
                 words = runfacts.duty_text(runfacts.duty_facts(vals, row))

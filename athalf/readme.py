@@ -56,12 +56,14 @@ def fill(text, name, table, run):
     return between(text, start, end, f"From {run}. {CONFIGS[name]}\n\n{table.strip()}")
 
 
-def corrector_text(values, row, pending):
-    """What the corrector gives today under mismatch: the duty row (ROW) over its samples in
-    VALUES, met or missed, and whether PENDING (signoff/pending's text) lists it."""
+def corrector_text(values, row, pending, config="athalf_dcc"):
+    """What the corrector gives today under mismatch: the duty row (ROW) of CONFIG (the drawn
+    corrector's configuration, whose one row it is: the specification's extracted corrector
+    bench) over its samples in VALUES, met or missed, and whether PENDING (signoff/pending's
+    text) lists it."""
     facts = runfacts.duty_facts(values, row)
     value, corner, sample = facts["worst"]
-    listed = any(line.split()[:1] == [f"athalf:spec:{row['name']}"] for line in pending.splitlines())
+    listed = any(line.split()[:1] == [f"{config}:spec:{row['name']}"] for line in pending.splitlines())
     draws = sorted({len(by) for by in facts["corners"].values()})
     where = (f"its worst sample's output is {value:.3f} % off 50 % ({corner} sample {sample}) "
              f"against row 6's {facts['limit']:g} %, {facts['over']} of the {facts['count']} "
@@ -70,7 +72,8 @@ def corrector_text(values, row, pending):
     if facts["over"]:
         return (f"The corrector does not yet give a 50 % clock under device mismatch: {where}. The "
                 f"duty row is missed and {'listed' if listed else 'NOT listed'} in signoff/pending "
-                f"(the row `duty` in the results below; the datasheet's section \"What is not met\" "
+                f"(the row `duty` of the drawn corrector's configuration in the results below; the "
+                f"datasheet's section \"What is not met\" "
                 f"gives every sample).")
     return f"The corrector holds the duty row under device mismatch: {where}."
 
@@ -86,8 +89,8 @@ def blocks(build, pending_path=ROOT / "signoff" / "pending"):
         if not source.is_file():
             raise runfacts.RunError(f"{source} is missing: run signoff run signoff/{name}.toml first")
         out[name] = ("results", source.read_text())
-    rows = {r["name"]: r for r in runfacts.limits(ROOT / "signoff" / "athalf.limits.toml")}
-    values = runfacts.read_values(build / "signoff" / "athalf" / "spec" / "values.csv")
+    rows = {r["name"]: r for r in runfacts.limits(ROOT / "signoff" / "athalf_dcc.limits.toml")}
+    values = runfacts.read_values(build / "signoff" / "athalf_dcc" / "spec" / "values.csv")
     out["corrector"] = ("block", corrector_text(values, rows["duty"], Path(pending_path).read_text()))
     verdicts = {name: runfacts.verdict(build, name) for name in CONFIGS}
     out["cost"] = ("block", f"The run: {run}, whose signoff ended {verdicts['athalf']} for the whole "

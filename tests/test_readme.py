@@ -40,7 +40,7 @@ def test_write_fills_every_block_from_the_run_and_names_its_commit():
     assert "From the clean-clone CI run (.ci/run) of commit 0123456. Each figure" in text
     assert "(synthetic, athalf) | at most 1 | 4.643" in text and "(synthetic, athalf_dcc)" in text
     corrector = text.split("<!-- readme corrector:")[1].split("<!-- end of readme corrector")[0]
-    assert "4.643 % off 50 % (ss_hot sample 1) against row 6's 1 %, 8 of the 18 samples" in corrector
+    assert "2.424 % off 50 % (ff_cold sample 3) against row 6's 1 %, 4 of the 18 samples" in corrector
     assert "missed and listed in signoff/pending" in corrector
     cost = text.split("<!-- readme cost:")[1].split("<!-- end of readme cost")[0]
     assert "CI took 3116 s (51.9 minutes) of wall time and 300.6 CPU-minutes" in cost

@@ -294,3 +294,12 @@ configurations SIGNOFF OPEN (the duty row in both, the filter-resistor fault as 
 What stays: the CPU bar (160.3 against 120) in signoff/pending; the wall bar is met in this run
 and leaves the list. On 2 cores the 160.3 CPU-minutes are at least 80 minutes of compute; on a
 machine three times slower the run would take about 80 minutes: both inside CI's 120.
+
+Two more clean-clone CI runs the same day: at ddfea8e (the corrector bench's settling and
+hold-switch gates, its windows 16 periods instead of 10) 2121 s (35.4 minutes) and 205.3
+CPU-minutes, the same closed-loop decks taking 1.4 times the CPU of the run at 1280e33 (834.5 s
+against 590.3 s at tt to the step, the same 207004 Newton iterations and 54173 time points) and
+the drawn corrector's starved samples 789 to 820 s; at ed631cd (the windows back to 10
+periods) 1888 s (31.5 minutes) and 184.4 CPU-minutes, the loops 683 to 835 s of CPU to the
+step, the starved samples 707 to 716 s. The wall bar held in two of the three runs; the same
+work's CPU moved by 1.4 times between runs hours apart.
