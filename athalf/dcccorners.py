@@ -31,6 +31,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -98,27 +99,20 @@ def judge(lines, status):
 def run_all(names, netlist, work=WORK, jobs=JOBS, command=COMMAND):
     """Each corner of NAMES through COMMAND, JOBS at a time: {name: dict(lines, status,
     seconds)}, each run's output also in WORK/NAME/command.log."""
-    pending, running, out = list(names), {}, {}
-    while pending or running:
-        while pending and len(running) < jobs:
-            name = pending.pop(0)
-            folder = Path(work) / name
-            folder.mkdir(parents=True, exist_ok=True)
-            log = open(folder / "command.log", "w")
-            job = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
-                                   env=corner_env(CORNERS[name], netlist, folder))
-            running[name] = (job, log, time.monotonic())
-        time.sleep(1)
-        for name, (job, log, start) in list(running.items()):
-            if job.poll() is None:
-                continue
-            log.close()
-            lines = (Path(work) / name / "command.log").read_text().splitlines()
-            out[name] = dict(lines=lines, status=job.returncode,
-                             seconds=round(time.monotonic() - start, 1))
-            del running[name]
-            print(f"# {name}: exit {job.returncode}, {out[name]['seconds']:.0f} s", flush=True)
-    return out
+    def go(name):
+        folder = Path(work) / name
+        folder.mkdir(parents=True, exist_ok=True)
+        start = time.monotonic()
+        with open(folder / "command.log", "w") as log:
+            status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
+                                    env=corner_env(CORNERS[name], netlist, folder)).returncode
+        seconds = round(time.monotonic() - start, 1)
+        print(f"# {name}: exit {status}, {seconds:.0f} s", flush=True)
+        return name, dict(lines=(folder / "command.log").read_text().splitlines(),
+                          status=status, seconds=seconds)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(pool.map(go, names))
 
 
 def _format(value):

@@ -241,8 +241,9 @@ another core throughout, load average 4 to 9):
   cells and netlists as at 523b3fd), cut to its corrected run's first point (35 % input, with
   its holds).
 
-Commands, from the worktree's root, the decks and the two netlists copied aside first
-(/work/handoff/bias_old.spice, bias_new.spice), with signoff's .spiceinit (num_threads=1):
+Commands, from the repository's root, the decks and the two netlists copied aside first
+(bias_old.spice: `signoff extract signoff/athalf_dcc.toml bias` at 523b3fd, build/extracted/bias.spice;
+bias_new.spice: the same at the redrawn bias), with signoff's .spiceinit (num_threads=1):
 
     SPICE_USERINIT_DIR=SPICE python3 -m athalf.swapcost loop LOOP.sp bias_old.spice RUNS loop_old_1
     SPICE_USERINIT_DIR=SPICE python3 -m athalf.swapcost loop LOOP.sp bias_new.spice RUNS loop_new_1
