@@ -81,6 +81,14 @@ then
              some 0.05 %, 1/20 of the row's 1 %; and 0.05 % is 1.7 times the
              largest settle_pct of the clean-clone CI run at 1280e33 (0.0295 % over
              its 36 samples, the same windows of 10 periods), room for a settled chain
+  dcc_reruns  how many corrected points failed that gate in the sweep and ran again on
+             their own (rerun(): from the bypass with the schedule of a chain's first
+             point, then up to RERUN_WINDOWS windows of COR_PERIODS periods). Such a
+             point's figures (out_pct_N, settle_pct_N and the rest) are then the rerun's,
+             over the first two windows in a row whose duties agree within
+             SETTLE_LIMIT_PCT; a `# rerun of` line names the point, its sweep change and
+             the windows it took. A rerun in which no two windows agree keeps the gate's
+             Error. Only an unsettled point costs more, a bounded count of periods
   dcc_current_ma  mean current of the chain's supply (pair, comparator,
              detector, driver into 200 fF) over the corrected window, 50 %
   dcc_power_uw  that current times the corner's vdd (uW): the chain's power at
@@ -339,6 +347,17 @@ COR_PERIODS = 10
 # the largest settle_pct of the clean-clone CI run at 1280e33 (0.0295 % over its 36 samples,
 # the same windows of 10 periods), so that a settled chain passes with room.
 SETTLE_LIMIT_PCT = 0.05
+# A corrected point that fails the settling gate in the sweep is run again on its own
+# (rerun_control): from the bypass as the sweep's first point runs (its three samples and the
+# hold at Aitken's limit), then RERUN_WINDOWS windows of COR_PERIODS periods, one after the
+# other; its figures are those of the first two windows in a row whose duties agree within
+# SETTLE_LIMIT_PCT (first_settled), and when no two agree the gate's Error stands on the last
+# two. So a point's cost grows only where it has not settled, by a bounded count: a rerun is
+# 55 + 80 = 135 periods (56 ns) of one point. 8 windows: the drawn corrector at ss_cold, the
+# slowest loop seen, settled within 0.002 % once SETTLE and SETTLE_AITKEN were 60
+# (doc/failures/dcc-bench-ss-cold-unsettled.md), 60 periods from the release to the earlier
+# window; the eighth window of a rerun begins 4 + 60 periods after its release.
+RERUN_WINDOWS = 8
 # hold_leak_max_a, the largest |current| of the hold switch (through vpa, benches/dcc.sp) over
 # every measured window, above HOLD_LEAK_LIMIT_A: the switch is not open there and feeds the
 # integrating node a. Open, its 10 Gohm passes at most 0.19 nA (1.89 V across, the highest
@@ -447,11 +466,14 @@ def chains(points):
     return [list(range(len(points)))]
 
 
-def chain_schedule(order):
+def chain_schedule(order, windows=2):
     """One corrected chain's schedule, in periods from the start of its transient: a list
     of dicts (in chain order) with index, end, hold (start, end) or None, samples (three
     times for Aitken's extrapolation, for the first AITKEN_POINTS points, else ()) and
-    samples_hold (start, end) or None."""
+    samples_hold (start, end) or None. Each point ends with WINDOWS windows of COR_PERIODS
+    periods (two in the sweep; a rerun's RERUN_WINDOWS, rerun_control)."""
+    if windows < 2:
+        raise ValueError("a point needs two windows or more")
     out, t = [], 0
     for j, k in enumerate(order):
         hold = None if j == 0 else (t, t + HOLD)
@@ -467,7 +489,7 @@ def chain_schedule(order):
         else:
             samples_hold = None
             t = hold[1] + SETTLE
-        t += 2 * COR_PERIODS
+        t += windows * COR_PERIODS
         out.append(dict(index=k, end=t, hold=hold, samples=samples, samples_hold=samples_hold))
     return out
 
@@ -555,6 +577,11 @@ def jump_source(chain):
     return "alter @vjmp[pwl] = [ " + " ".join(pairs) + " ]"
 
 
+def input_offsets(amp, points):
+    """The DC offset (V) between the legs that sets each nominal input duty of POINTS (%) for
+    a sine of amplitude AMP a leg: amp sin(pi (P - 50) / 100)."""
+    return [amp * math.sin(math.pi * (p - 50) / 100) for p in points]
+
 def control(points, amp, node_a, node_b, trim_p, trim_n):
     """The .control block: the uncorrected run (en low, the points one after the other, in
     raw_chain.txt), then the two corrected chains of chains() (en rising at T_EN, in
@@ -565,18 +592,14 @@ def control(points, amp, node_a, node_b, trim_p, trim_n):
     again, once they have run a while, at Aitken's limit of three samples (difference and
     common mode of the two nodes apart). Returns (text, raw, cor) with the schedules of schedule()."""
     raw, cor = schedule(points)
-    vos = [amp * math.sin(math.pi * (p - 50) / 100) for p in points]
+    vos = input_offsets(amp, points)
     a, b = f"v(xdcc.xdet.{node_a})", f"v(xdcc.xdet.{node_b})"
     lines = [".control"]
-
-    def source(name, pairs):
-        return f"alter @{name}[pwl] = [ {_pwl(pairs)} ]"
-
     # uncorrected
     ends = [PERIOD * e for _, e in raw]
-    lines += [source("vofp", _steps([vos[k] for k, _ in raw], ends)),
-              source("vofn", _steps([-vos[k] for k, _ in raw], ends)),
-              source("vhold", [(0.0, 0.0), (1.0, 0.0)]),
+    lines += [_source("vofp", _steps([vos[k] for k, _ in raw], ends)),
+              _source("vofn", _steps([-vos[k] for k, _ in raw], ends)),
+              _source("vhold", [(0.0, 0.0), (1.0, 0.0)]),
               "alter @ven[pulse] = [ 0 0 1n 100p 100p 1 2 ]"]
     lines += ["delete all", "save v(sp) v(sn) v(clk_out) i(vdcc) i(vpa)"] + _stops(ends, ends[-1])
     lines.append(f"tran 5p {ends[-1]:.9e} 0 {TMAX:g}")
@@ -586,72 +609,86 @@ def control(points, amp, node_a, node_b, trim_p, trim_n):
             lines.append("resume")
     lines += ["wrdata raw_chain.txt v(sp) v(sn) v(clk_out) i(vdcc) i(vpa)",
               "rusage traniter tranpoints trantime", "delete all", "destroy all"]
-    read = ["let n = length(time) - 1", f"let va = {a}[n]", f"let vb = {b}[n]"]
     for name, chain in zip(CHAIN_NAMES, cor):
-        ends = [PERIOD * c["end"] for c in chain]
-        hold = [(0.0, 0.0)]
-        for c in chain:
-            for span in (c["hold"], c["samples_hold"]):
-                if span:
-                    t0, t1 = PERIOD * span[0], PERIOD * span[1]
-                    hold += [(t0, 0.0), (t0 + 1e-12, 1.0), (t1, 1.0), (t1 + 1e-12, 0.0)]
-        hold.append((ends[-1] + 1e-9, 0.0))
-        jump = jump_source(chain)
-        events = []
-        for j, c in enumerate(chain):
-            events += [(x, "sample", j, n) for n, x in enumerate(c["samples"])]
-            if j + 1 < len(chain):
-                events += [(c["end"] - 2 * COR_PERIODS, "late", j, 0),
-                           (c["end"] - COR_PERIODS, "late", j, 1), (c["end"], "end", j, None)]
-        events.sort(key=lambda e: e[0])
-        lines += [source("vofp", _steps([vos[c["index"]] for c in chain], ends)),
-                  source("vofn", _steps([-vos[c["index"]] for c in chain], ends)),
-                  source("vhold", hold), source("vjmp", [(0.0, 0.0), (1.0, 0.0)]),
-                  "let pe = vdd_en",
-                  f"alter @ven[pulse] = [ 0 $&pe {T_EN:g} 100p 100p 1 2 ]"]
-        lines += ["delete all", f"save v(sp) v(sn) v(clk_out) i(vdcc) v(xdcc.pp) v(xdcc.pn) {a} {b} "
-                  + " ".join(trim_p + trim_n) + " i(vpa) " + " ".join(f"i({v})" for v in BIAS_SUPPLY)]
-        lines += _stops([PERIOD * e[0] for e in events], ends[-1])
-        lines.append(f"tran 5p {ends[-1]:.9e} 0 {TMAX:g}")
-        for when, what, j, n in events:
-            k = chain[j]["index"]
-            lines += read
-            if what == "sample":
-                lines += ["let vd = va - vb", "let vc = (va + vb) / 2",
-                          f'set sd{n} = "$&vd"', f'set sc{n} = "$&vc"']
-                if n == 2:
-                    lines += _aitken("hd", ("sd0", "sd1", "sd2"))
-                    lines += _aitken("hc", ("sc0", "sc1", "sc2"))
-                    lines += ["let pa = hc + hd / 2", "let pb = hc - hd / 2",
-                              *hold_value(a, b, jump)]
-            elif what == "late":
-                lines += ["let vd = va - vb", "let vc = (va + vb) / 2",
-                          f'set ld{n} = "$&vd"', f'set lc{n} = "$&vc"']
-            else:
-                lines += ["let vd = va - vb", "let vc = (va + vb) / 2",
-                          'set ld2 = "$&vd"', 'set lc2 = "$&vc"']
-                lines += _aitken("fd", ("ld0", "ld1", "ld2")) + _aitken("fc", ("lc0", "lc1", "lc2"))
-                lines += ["let ga = fc + fd / 2", "let gb = fc - fd / 2",
-                          f'set fa{k} = "$&ga"', f'set fb{k} = "$&gb"',
-                          f"echo dcc corrected point {k} done"]
-                if j + 1 < AITKEN_POINTS:
-                    lines += ["let pa = va", "let pb = vb"]
-                else:
-                    p1, p2, p3 = (chain[j - m]["index"] for m in range(3))
-                    lines += [f"let pa = 3 * $fa{p1} - 3 * $fa{p2} + $fa{p3}",
-                              f"let pb = 3 * $fb{p1} - 3 * $fb{p2} + $fb{p3}"]
-                lines += hold_value(a, b, jump)
-            lines.append("resume")
-        lines.append(f"echo dcc corrected point {chain[-1]['index']} done")
-        lines += ["let trim_p = " + " + ".join(f"abs({v})" for v in trim_p),
-                  "let trim_n = " + " + ".join(f"abs({v})" for v in trim_n),
-                  "let ibias = -i(vdd) - " + " - ".join(f"i({v})" for v in BIAS_SUPPLY[1:]),
-                  f"wrdata {name}.txt v(sp) v(sn) v(clk_out) i(vdcc) v(xdcc.pp) v(xdcc.pn) "
-                  "trim_p trim_n i(vpa) ibias",
-                  f"wrdata {name}_hold.txt {a} {b}",
-                  "rusage traniter tranpoints trantime", "delete all", "destroy all"]
+        lines += chain_lines(name, chain, vos, a, b, trim_p, trim_n)
     lines += [".endc", ""]
     return "\n".join(lines), raw, cor
+
+
+def _source(name, pairs):
+    return f"alter @{name}[pwl] = [ {_pwl(pairs)} ]"
+
+
+def chain_lines(name, chain, vos, a, b, trim_p, trim_n):
+    """Control lines of one corrected transient: the points of CHAIN (chain_schedule) one after
+    the other, each point k's input offset VOS[k], en rising at T_EN; its vectors written to
+    NAME.txt (and the integrating nodes A and B, ngspice expressions, to NAME_hold.txt), then
+    ngspice's counts (rusage) and the vectors deleted."""
+    lines = []
+    read = ["let n = length(time) - 1", f"let va = {a}[n]", f"let vb = {b}[n]"]
+    ends = [PERIOD * c["end"] for c in chain]
+    hold = [(0.0, 0.0)]
+    for c in chain:
+        for span in (c["hold"], c["samples_hold"]):
+            if span:
+                t0, t1 = PERIOD * span[0], PERIOD * span[1]
+                hold += [(t0, 0.0), (t0 + 1e-12, 1.0), (t1, 1.0), (t1 + 1e-12, 0.0)]
+    hold.append((ends[-1] + 1e-9, 0.0))
+    jump = jump_source(chain)
+    events = []
+    for j, c in enumerate(chain):
+        events += [(x, "sample", j, n) for n, x in enumerate(c["samples"])]
+        if j + 1 < len(chain):
+            events += [(c["end"] - 2 * COR_PERIODS, "late", j, 0),
+                       (c["end"] - COR_PERIODS, "late", j, 1), (c["end"], "end", j, None)]
+    events.sort(key=lambda e: e[0])
+    lines += [_source("vofp", _steps([vos[c["index"]] for c in chain], ends)),
+              _source("vofn", _steps([-vos[c["index"]] for c in chain], ends)),
+              _source("vhold", hold), _source("vjmp", [(0.0, 0.0), (1.0, 0.0)]),
+              "let pe = vdd_en",
+              f"alter @ven[pulse] = [ 0 $&pe {T_EN:g} 100p 100p 1 2 ]"]
+    lines += ["delete all", f"save v(sp) v(sn) v(clk_out) i(vdcc) v(xdcc.pp) v(xdcc.pn) {a} {b} "
+              + " ".join(trim_p + trim_n) + " i(vpa) " + " ".join(f"i({v})" for v in BIAS_SUPPLY)]
+    lines += _stops([PERIOD * e[0] for e in events], ends[-1])
+    lines.append(f"tran 5p {ends[-1]:.9e} 0 {TMAX:g}")
+    for when, what, j, n in events:
+        k = chain[j]["index"]
+        lines += read
+        if what == "sample":
+            lines += ["let vd = va - vb", "let vc = (va + vb) / 2",
+                      f'set sd{n} = "$&vd"', f'set sc{n} = "$&vc"']
+            if n == 2:
+                lines += _aitken("hd", ("sd0", "sd1", "sd2"))
+                lines += _aitken("hc", ("sc0", "sc1", "sc2"))
+                lines += ["let pa = hc + hd / 2", "let pb = hc - hd / 2",
+                          *hold_value(a, b, jump)]
+        elif what == "late":
+            lines += ["let vd = va - vb", "let vc = (va + vb) / 2",
+                      f'set ld{n} = "$&vd"', f'set lc{n} = "$&vc"']
+        else:
+            lines += ["let vd = va - vb", "let vc = (va + vb) / 2",
+                      'set ld2 = "$&vd"', 'set lc2 = "$&vc"']
+            lines += _aitken("fd", ("ld0", "ld1", "ld2")) + _aitken("fc", ("lc0", "lc1", "lc2"))
+            lines += ["let ga = fc + fd / 2", "let gb = fc - fd / 2",
+                      f'set fa{k} = "$&ga"', f'set fb{k} = "$&gb"',
+                      f"echo dcc corrected point {k} done"]
+            if j + 1 < AITKEN_POINTS:
+                lines += ["let pa = va", "let pb = vb"]
+            else:
+                p1, p2, p3 = (chain[j - m]["index"] for m in range(3))
+                lines += [f"let pa = 3 * $fa{p1} - 3 * $fa{p2} + $fa{p3}",
+                          f"let pb = 3 * $fb{p1} - 3 * $fb{p2} + $fb{p3}"]
+            lines += hold_value(a, b, jump)
+        lines.append("resume")
+    lines.append(f"echo dcc corrected point {chain[-1]['index']} done")
+    lines += ["let trim_p = " + " + ".join(f"abs({v})" for v in trim_p),
+              "let trim_n = " + " + ".join(f"abs({v})" for v in trim_n),
+              "let ibias = -i(vdd) - " + " - ".join(f"i({v})" for v in BIAS_SUPPLY[1:]),
+              f"wrdata {name}.txt v(sp) v(sn) v(clk_out) i(vdcc) v(xdcc.pp) v(xdcc.pn) "
+              "trim_p trim_n i(vpa) ibias",
+              f"wrdata {name}_hold.txt {a} {b}",
+              "rusage traniter tranpoints trantime", "delete all", "destroy all"]
+    return lines
 
 
 def split_chains(folder, raw, cor):
@@ -664,14 +701,107 @@ def split_chains(folder, raw, cor):
         files.append((name, "cor", [(c["index"], c["end"]) for c in chain], COR_COLUMNS,
                       2 * COR_PERIODS + 2))
     for source, kind, spans, columns, before in files:
-        t, cols = ngspice.read_wrdata(folder / f"{source}.txt", columns)
-        data = np.column_stack([x for c in cols for x in (t, c)])
-        for k, end in spans:
-            t1 = end * PERIOD
-            keep = (t >= t1 - before * PERIOD - 1e-15) & (t <= t1 + 1e-15)
-            if np.count_nonzero(keep) < 50:
-                raise ngspice.NgspiceError(f"{source}.txt holds too few samples before {t1:g} s")
-            np.savetxt(folder / f"{kind}_{k}.txt", data[keep])
+        cut(folder / f"{source}.txt", columns, [(folder / f"{kind}_{k}.txt", end * PERIOD)
+                                                for k, end in spans], before)
+
+
+def cut(source, columns, spans, before):
+    """Write, for each (path, t1) of SPANS, the rows of the wrdata file SOURCE (COLUMNS
+    vectors) from BEFORE periods before t1 (s) to t1. NgspiceError when a span holds fewer
+    than 50 samples."""
+    t, cols = ngspice.read_wrdata(source, columns)
+    data = np.column_stack([x for c in cols for x in (t, c)])
+    for path, t1 in spans:
+        keep = (t >= t1 - before * PERIOD - 1e-15) & (t <= t1 + 1e-15)
+        if np.count_nonzero(keep) < 50:
+            raise ngspice.NgspiceError(f"{Path(source).name} holds too few samples before {t1:g} s")
+        np.savetxt(path, data[keep])
+
+
+def rerun_control(indices, vos, node_a, node_b, trim_p, trim_n):
+    """The .control block that runs each point of INDICES (places in the sweep, VOS their
+    input offsets by place) again on its own: a corrected transient from the bypass with the
+    schedule of a chain's first point and RERUN_WINDOWS windows (chain_schedule), written to
+    rerun_K.txt; NODE_A and NODE_B the detector's integrating nodes (integrator_nodes).
+    Returns (text, {K: the point's schedule dict})."""
+    if not indices:
+        raise ValueError("no point to run again")
+    a, b = f"v(xdcc.xdet.{node_a})", f"v(xdcc.xdet.{node_b})"
+    lines, schedules = [".control"], {}
+    for k in indices:
+        (point,) = chain_schedule([k], RERUN_WINDOWS)
+        schedules[k] = point
+        lines += chain_lines(f"rerun_{k}", [point], vos, a, b, trim_p, trim_n)
+    return "\n".join(lines + [".endc", ""]), schedules
+
+
+def window_ends(end, windows=RERUN_WINDOWS):
+    """The ends (periods) of a point's last WINDOWS windows of COR_PERIODS, in time order, the
+    last at END."""
+    return [end - (windows - 1 - w) * COR_PERIODS for w in range(windows)]
+
+
+def window_duties(t, clk, level, ends):
+    """The duty of CLK in each window of COR_PERIODS periods ending at ENDS (s), as measure()
+    takes a corrected window: clock_duty from COR_PERIODS + 1/2 periods before the end."""
+    t, clk = _unique(np.asarray(t, dtype=float), np.asarray(clk, dtype=float))
+    out = []
+    for t1 in ends:
+        m = t <= t1 + 1e-15
+        out.append(clock_duty(t[m], clk[m], level, t1 - (COR_PERIODS + 0.5) * PERIOD))
+    return out
+
+
+def first_settled(duties, limit=SETTLE_LIMIT_PCT):
+    """(i, change): the first window i whose duty (%) differs from the window before it by no
+    more than LIMIT (%), and that change; when no two windows in a row agree, the last window
+    and its change. ValueError with fewer than two duties or one that is not finite."""
+    duties = [float(d) for d in duties]
+    if len(duties) < 2 or not all(math.isfinite(d) for d in duties):
+        raise ValueError("two finite window duties or more are needed")
+    for i in range(1, len(duties)):
+        change = abs(duties[i] - duties[i - 1])
+        if change <= limit:
+            return i, change
+    return len(duties) - 1, abs(duties[-1] - duties[-2])
+
+
+def rerun(folder, header, cells, corner, overrides, points, found, vos, nodes, trims):
+    """Run every point of FOUND that failed the settling gate again (rerun_control), cut each
+    rerun at the later of its first two windows in a row that agree (first_settled; else at
+    its last) into cor_K.txt for measure(), and return ({K: (windows run, change)}, the
+    counts of ngspice's rusage)."""
+    indices = [k for k, f in enumerate(found) if f["settle"] > SETTLE_LIMIT_PCT]
+    if not indices:
+        return {}, None
+    text, schedules = rerun_control(indices, vos, *nodes, *trims)
+    deck = build_deck(header, cells, corner, overrides, text)
+    done = []
+
+    def report(line):
+        match = re.match(r"dcc corrected point (\d+) done", line)
+        if match:
+            done.append(int(match[1]))
+            vcobench.progress(f"# phase: rerun of the {points[int(match[1])]:g} % point done "
+                              f"({len(done)} of {len(indices)})")
+
+    _, log = ngspice.run_streaming(deck, folder, "dcc_rerun", r"^dcc corrected point", report)
+    if sorted(done) != sorted(indices):
+        raise ngspice.NgspiceError(f"the rerun finished {len(done)} of {len(indices)} points")
+    counts = ngspice.rusage_counts(log)
+    if len(counts) != len(indices):
+        raise ngspice.NgspiceError(f"the rerun's log holds {len(counts)} rusage reports, not "
+                                   f"{len(indices)}")
+    out = {}
+    for k in indices:
+        ends = [PERIOD * e for e in window_ends(schedules[k]["end"])]
+        source = Path(folder) / f"rerun_{k}.txt"
+        t, cols = ngspice.read_wrdata(source, COR_COLUMNS)
+        duties = [100 * d for d in window_duties(t, cols[2], corner.vdd / 2, ends)]
+        i, change = first_settled(duties)
+        cut(source, COR_COLUMNS, [(Path(folder) / f"cor_{k}.txt", ends[i])], 2 * COR_PERIODS + 2)
+        out[k] = (i + 1, change)
+    return out, counts[-1]
 
 
 def clock_duty(t, v, level, t_from):
@@ -991,7 +1121,8 @@ def main(folder, argv=()):
     text, raw, cor = control(points, amp, node_a, node_b, trim_p, trim_n)
     deck = build_deck(header, cells, corner, overrides, text)
     folder = Path(folder)
-    for old in list(folder.glob("raw_*.txt")) + list(folder.glob("cor_*.txt")):
+    for old in (list(folder.glob("raw_*.txt")) + list(folder.glob("cor_*.txt"))
+                + list(folder.glob("rerun_*.txt"))):
         old.unlink()
     done = {"uncorrected": [], "corrected": []}
 
@@ -1014,6 +1145,20 @@ def main(folder, argv=()):
           f"{counts[-1][1]} time points, {counts[-1][2]:.1f} s of transient analysis")
     split_chains(folder, raw, cor)
     found = measure(folder, corner.vdd, len(points), vth_point=points.index(50.0))
+    vos = input_offsets(amp, points)
+    reruns, rerun_counts = rerun(folder, header, cells, corner, overrides, points, found, vos,
+                                 (node_a, node_b), (trim_p, trim_n))
+    if reruns:
+        print(f"# rerun: {len(reruns)} point(s) unsettled in the sweep ran again on their own, "
+              f"from the bypass, up to {RERUN_WINDOWS} windows of {COR_PERIODS} periods; ngspice "
+              f"counts of the rerun: {rerun_counts[0]} iterations, {rerun_counts[1]} time points, "
+              f"{rerun_counts[2]:.1f} s of transient analysis")
+        for k, (windows, change) in sorted(reruns.items()):
+            print(f"# rerun of the {points[k]:g} % point: its sweep windows differed by "
+                  f"{found[k]['settle']:.4f} %; window {windows} of the rerun differs from "
+                  f"window {windows - 1} by {change:.4f} %")
+        found = measure(folder, corner.vdd, len(points), vth_point=points.index(50.0))
+    print(f"dcc_reruns = {len(reruns)}")
     print(f"tank_amp_v = {amp}")
     print(f"tank_cm_v = {vcm}")
     print("bias_real = 1")

@@ -806,3 +806,68 @@ def test_worst_inside_picks_the_largest_inside_40_to_60_in_either_order():
         db.worst_inside(pts, a[:4], "cycle_worst")
     with pytest.raises(KeyError):
         db.worst_inside(pts, [dict(ripple=0.1)] * 5, "cycle_worst")
+
+
+# the rerun of an unsettled point ------------------------------------------------
+
+def test_input_offsets_are_the_sines_at_the_points():
+    assert db.input_offsets(0.68, [50.0, 60.0, 35.0]) == pytest.approx(
+        [0.0, 0.68 * math.sin(math.pi * 0.1), -0.68 * math.sin(math.pi * 0.15)], abs=1e-12)
+
+
+def test_a_schedule_needs_two_windows_and_a_rerun_has_its_own_count():
+    with pytest.raises(ValueError, match="two windows"):
+        db.chain_schedule([0], 1)
+    two, = db.chain_schedule([3])
+    many, = db.chain_schedule([3], db.RERUN_WINDOWS)
+    assert many["end"] - two["end"] == (db.RERUN_WINDOWS - 2) * db.COR_PERIODS
+    assert db.window_ends(100, 3) == [80, 90, 100]
+
+
+def test_rerun_control_runs_each_point_alone_from_the_bypass():
+    vos = db.input_offsets(0.68, db.ROW_POINTS)
+    text, schedules = db.rerun_control([1, 6], vos, "a", "b", ["@p[id]"], ["@n[id]"])
+    assert sorted(schedules) == [1, 6]
+    assert text.startswith(".control\n") and text.rstrip().endswith(".endc")
+    assert text.count("tran 5p") == 2 and text.count("rusage traniter") == 2
+    assert "wrdata rerun_1.txt" in text and "wrdata rerun_6.txt" in text
+    assert "wrdata rerun_6_hold.txt v(xdcc.xdet.a) v(xdcc.xdet.b)" in text
+    for k in (1, 6):
+        end = schedules[k]["end"]
+        assert schedules[k]["hold"] is None and schedules[k]["samples"] == db.FIRST_SAMPLES
+        assert f"tran 5p {end * db.PERIOD:.9e}" in text
+        assert f"echo dcc corrected point {k} done" in text
+    # each transient holds its own point's offset all through
+    assert f"alter @vofp[pwl] = [ {0.0:.9e} {vos[1]:.6g} ]" in text
+    with pytest.raises(ValueError):
+        db.rerun_control([], vos, "a", "b", ["@p[id]"], ["@n[id]"])
+
+
+def test_window_duties_read_each_window_of_a_clock_whose_duty_steps():
+    n = 4 * db.COR_PERIODS + 1
+    duties = np.repeat([0.46, 0.48, 0.49, 0.50], db.COR_PERIODS)
+    t, clk = square(n, np.append(duties, 0.5), tail=0.999)
+    ends = [(w + 1) * db.COR_PERIODS * T + 0.4 * T for w in range(4)]
+    got = db.window_duties(t, clk, 0.9, ends)
+    assert got == pytest.approx([0.46, 0.48, 0.49, 0.50], abs=2e-4)
+
+
+def test_first_settled_takes_the_first_pair_that_agrees_else_the_last():
+    assert db.first_settled([47.0, 47.5, 47.52, 47.53]) == (2, pytest.approx(0.02))
+    assert db.first_settled([47.53, 47.52, 47.5, 47.0]) == (1, pytest.approx(0.01))
+    assert db.first_settled([47.0, 47.2, 46.9, 47.1]) == (3, pytest.approx(0.2))
+    assert db.first_settled([47.0, 47.2], limit=0.5) == (1, pytest.approx(0.2))
+    for bad in ([47.0], [], [47.0, float("nan")]):
+        with pytest.raises(ValueError):
+            db.first_settled(bad)
+
+
+def test_cut_writes_each_span_and_fails_on_a_short_one(tmp_path):
+    t = np.arange(0, 40 * T, T / 50)
+    write(tmp_path / "src.txt", t, t * 1e9, -t)
+    db.cut(tmp_path / "src.txt", 2, [(tmp_path / "a.txt", 30 * T)], 10)
+    got = np.loadtxt(tmp_path / "a.txt")
+    assert got[0, 0] == pytest.approx(20 * T, abs=T / 50) and got[-1, 0] == pytest.approx(30 * T, abs=T / 50)
+    assert got[:, 3] == pytest.approx(-got[:, 0])
+    with pytest.raises(ngspice.NgspiceError):
+        db.cut(tmp_path / "src.txt", 2, [(tmp_path / "b.txt", 0.5 * T)], 0.1)

@@ -13,7 +13,14 @@
   when its windows begin. Before the gate (to 1280e33) the same point was read unsettled and
   nothing said so; the 10-period windows leave less settling before them than the 16-period
   ones of ddfea8e (the later window ends at the point's end in both).
-- Fix (not made in this run): let a corrected point that fails the gate run further windows,
-  a bounded count, until two in a row agree within SETTLE_LIMIT_PCT (as
-  doc/failures/dcc-bench-ss-cold-unsettled.md proposes for ss_cold), so that a point's cost
-  grows only where it has not settled; the gate stays.
+- Fix: a corrected point that fails the gate runs again on its own (athalf/dccbench.py,
+  rerun(): from the bypass with the schedule of a chain's first point, then up to
+  RERUN_WINDOWS = 8 windows of 10 periods), and its figures are those of the first two
+  windows in a row that agree within SETTLE_LIMIT_PCT; with no two agreeing the gate's Error
+  stands. The gate and its limit are unchanged. `signoff sim signoff/athalf.toml dcc --corner
+  ss_hot --samples 4 -j 4` on the tree with the rerun (extracted corrector and bias): sample 4
+  reran its 37.5 % point (`# rerun of the 37.5 % point: its sweep windows differed by
+  0.1317 %; window 2 of the rerun differs from window 1 by 0.0032 %`), out_pct_37p5 49.681 %,
+  and the sample gave duty_error_pct 0.307 % (0.307 % in the run at 1280e33, before the gate);
+  the rerun cost 6,828 time points and 10.2 s of transient analysis against the sweep's
+  40,275 and 60.9 s. Samples 1 to 3 reran nothing (dcc_reruns 0).
