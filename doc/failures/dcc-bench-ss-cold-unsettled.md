@@ -32,3 +32,22 @@ ss_cold (74 % more time points), also at tt, where the loop settles within the g
 last ones agree (up to a fixed count) would settle ss_cold at the cost of that corner
 alone, and is the next step if ss_cold's figure is wanted. The redesigned detector (a
 chopped one) needs the same run: `make dcc-corners`.
+
+**Then, with the bench's rerun** (athalf/dccbench.py, rerun(): an unsettled point runs again
+on its own from the bypass, up to eight windows of 10 periods). `make dcc-corners` at fd5015f
+(doc/dcc-corners.md as then generated; extracted cells, no mismatch): at ss_cold every one of
+the nine points failed the gate in the sweep (settle_pct 0.20 to 2.40 %) and reran; seven
+settled (at windows 2 to 8 of their reruns, within 0.003 to 0.046 %), out_pct 46.45 % at 40 %
+to 47.25 % at 57.5 %. The 55 % and 60 % points did not: their reruns' window duties were
+39.2, 53.4, 55.5, 43.6, 45.2, 54.7, 51.8, 41.4 % (55 %) and 58.6, 48.1, 42.3, 53.0, 55.4,
+43.6, 45.7, 55.2 % (60 %). In the 55 % rerun (build/dev/dcc-corners/ss_cold/rerun_6*.txt) the
+integrating nodes' a - b swings between about -17 and -28 mV with a period of about 16 output
+periods (150 MHz) to the run's end, 135 periods, without decaying, and clk_out misses edges
+once (a 7-period gap at the hold at Aitken's limit, period 48); at 57.5 % the same start
+settles (a - b -36.94 mV from period 80 on). So the drawn loop at ss_cold is close to its
+stability limit, and at some inputs a kick from the bypass start leaves it in a sustained
+oscillation: the gate's Error stands (duty_error_pct 8.587 % with it). Cause, as far as read:
+the ripple filter's pole is close to the loop's crossover on the drawn cells (3.4 times at
+ss_hot, doc/failures/dcc-mismatch-attempt-4.md; at ss_cold res and cap are both high, which
+lowers the pole further). Fix: the ripple filter redrawn so that its pole is at least ten
+times the crossover (the specification, section Build order, "The corrector") at every corner.
