@@ -68,11 +68,15 @@ vco:
 dcc:
 	$(SIM) dcc tt
 
-# Outside CI: the corrector's ripple-filter pole and loop crossover (athalf/dccloopbench.py:
-# dcc.filter_pole_mhz, dcc.loop_crossover_mhz) at the three corners, one after the other, on
-# the cells' schematics (blocks/*.spice).
-dcc-loop: deps
-	for c in tt ss_hot ff_cold; do SIGNOFF_CORNER=$$c $(PYTHON) -m athalf.bench dccloop || exit 1; done
+# Outside CI: the corrector's ripple-filter pole over its loop crossover (athalf/dccloopbench.py:
+# dcc.filter_pole_mhz, dcc.loop_crossover_mhz, dcc.pole_over_crossover; the specification asks
+# for at least ten) at seven corners (tt, ss_hot, ff_cold, ss_cold, ff_hot, sf, fs), on the
+# five cells' extractions as signoff simulates them (extracted first); writes doc/dcc-loop.md
+# (generated, committed), failures too, and fails when a corner failed or a ratio is under ten
+# (athalf/dccloopcorners.py). Three ngspice runs at once, one thread each.
+dcc-loop: deps build
+	$(SIGNOFF) extract signoff/athalf_dcc.toml $(LAYOUT_CELLS)
+	$(PYTHON) -m athalf.dccloopcorners
 
 # Outside CI: the drawn corrector's bench (--row, no mismatch) at the crossed corners ss_cold,
 # ff_hot, sf and fs, on the five cells' extractions as signoff simulates them (extracted first);

@@ -96,16 +96,17 @@ def judge(lines, status):
     return figures, failed
 
 
-def run_all(names, netlist, work=WORK, jobs=JOBS, command=COMMAND):
-    """Each corner of NAMES through COMMAND, JOBS at a time: {name: dict(lines, status,
-    seconds)}, each run's output also in WORK/NAME/command.log."""
+def run_all(names, netlist, work=WORK, jobs=JOBS, command=COMMAND, table=None):
+    """Each corner of NAMES (keys of TABLE, default CORNERS) through COMMAND, JOBS at a time:
+    {name: dict(lines, status, seconds)}, each run's output also in WORK/NAME/command.log."""
+    table = CORNERS if table is None else table
     def go(name):
         folder = Path(work) / name
         folder.mkdir(parents=True, exist_ok=True)
         start = time.monotonic()
         with open(folder / "command.log", "w") as log:
             status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
-                                    env=corner_env(CORNERS[name], netlist, folder)).returncode
+                                    env=corner_env(table[name], netlist, folder)).returncode
         seconds = round(time.monotonic() - start, 1)
         print(f"# {name}: exit {status}, {seconds:.0f} s", flush=True)
         return name, dict(lines=(folder / "command.log").read_text().splitlines(),
@@ -117,6 +118,30 @@ def run_all(names, netlist, work=WORK, jobs=JOBS, command=COMMAND):
 
 def _format(value):
     return f"{value:.6g}"
+
+
+def corner_table(records, table=None):
+    """The lines of a record's corner table: each corner of RECORDS (run_all's dict) with its
+    process, vdd, temperature, res / cap (from TABLE, default CORNERS), wall time and exit."""
+    table = CORNERS if table is None else table
+    lines = ["| Corner | Process | vdd (V) | Temperature (C) | res / cap | Wall time (s) | Exit |",
+             "|---|---|---|---|---|---|---|"]
+    for n in records:
+        c = table[n]
+        lines.append(f"| {n} | {c.process} | {c.vdd:g} | {c.temp:g} | {c.res} / {c.cap} | "
+                     f"{records[n]['seconds']:.0f} | {records[n]['status']} |")
+    return lines
+
+
+def figure_rows(keys, judged):
+    """One table row for each figure of KEYS, a column for each corner of JUDGED ({corner:
+    judge's (figures, failures)}); 'not printed' where a corner has no such figure."""
+    rows = []
+    for key in keys:
+        cells_ = [_format(judged[n][0][key]) if key in judged[n][0] else "not printed"
+                  for n in judged]
+        rows.append(f"| {key} | " + " | ".join(cells_) + " |")
+    return rows
 
 
 def write_doc(records, tree, cells, path=DOC, when=None):
@@ -142,22 +167,14 @@ def write_doc(records, tree, cells, path=DOC, when=None):
             "Cells extracted (build/extracted/CELL.spice, `signoff extract "
             f"signoff/athalf_dcc.toml`): {', '.join(cells)}.",
             "",
-            "| Corner | Process | vdd (V) | Temperature (C) | res / cap | Wall time (s) | Exit |",
-            "|---|---|---|---|---|---|---|"]
-    for n in names:
-        c = CORNERS[n]
-        text.append(f"| {n} | {c.process} | {c.vdd:g} | {c.temp:g} | {c.res} / {c.cap} | "
-                    f"{records[n]['seconds']:.0f} | {records[n]['status']} |")
+            *corner_table(records)]
     text += ["", "## Summary", "",
              "duty_error_pct is the row's figure (the largest |corrected duty - 50| over 40 to "
              f"60 %; the row's limit {dccbench.TOL:g} %); settle_pct and hold_leak_max_a are "
              f"gated by the bench (an Error over {dccbench.SETTLE_LIMIT_PCT:g} % and "
              f"{dccbench.HOLD_LEAK_LIMIT_A:g} A).", "",
              "| Figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
-    for key in SUMMARY:
-        cells_ = [_format(judged[n][0][key]) if key in judged[n][0] else "not printed"
-                  for n in names]
-        text.append(f"| {key} | " + " | ".join(cells_) + " |")
+    text += figure_rows(SUMMARY, judged)
     within = []
     for n in names:
         err = judged[n][0].get("duty_error_pct")
@@ -168,13 +185,21 @@ def write_doc(records, tree, cells, path=DOC, when=None):
     keys = []
     for n in names:
         keys += [k for k in judged[n][0] if k not in keys]
-    for key in keys:
-        cells_ = [_format(judged[n][0][key]) if key in judged[n][0] else "not printed"
-                  for n in names]
-        text.append(f"| {key} | " + " | ".join(cells_) + " |")
+    text += figure_rows(keys, judged)
     missed = [f"{n}: {line}" for n in names for line in judged[n][1]]
     return extracorners.close_record(text + [""], missed, path, "None: every corner's bench "
                                      "ran to its end with no Error line.")
+
+
+def prepare(work):
+    """(tree, netlist, cells) before a record's runs: the tree's commit (taken first, before
+    the run writes anything), WORK/cells.spice written with cells_text, and the cells in it."""
+    tree = corners.commit()
+    Path(work).mkdir(parents=True, exist_ok=True)
+    netlist = Path(work) / "cells.spice"
+    text = cells_text()
+    netlist.write_text(text)
+    return tree, netlist, ngspice.extracted_cells(text)
 
 
 def main(argv=None):
@@ -182,13 +207,9 @@ def main(argv=None):
     if argv:
         print("Error: usage: python3 -m athalf.dcccorners")
         return 2
-    tree = corners.commit()
-    WORK.mkdir(parents=True, exist_ok=True)
-    netlist = WORK / "cells.spice"
-    text = cells_text()
-    netlist.write_text(text)
+    tree, netlist, cells = prepare(WORK)
     records = run_all(list(CORNERS), netlist)
-    missed = write_doc(records, tree, ngspice.extracted_cells(text))
+    missed = write_doc(records, tree, cells)
     print("".join(f"Error: {m}\n" for m in missed) + f"dcc_corners_failures = {len(missed)}")
     return int(bool(missed))
 
