@@ -120,11 +120,17 @@ def _format(value):
     return f"{value:.6g}"
 
 
-def corner_table(records, table=None):
-    """The lines of a record's corner table: each corner of RECORDS (run_all's dict) with its
-    process, vdd, temperature, res / cap (from TABLE, default CORNERS), wall time and exit."""
+def run_lines(records, tree, cells, when, table=None):
+    """A record's lines on its run: WHEN and TREE, the CELLS extracted, then a table of each
+    corner of RECORDS (run_all's dict) with its process, vdd, temperature, res / cap (from
+    TABLE, default CORNERS), wall time and exit."""
     table = CORNERS if table is None else table
-    lines = ["| Corner | Process | vdd (V) | Temperature (C) | res / cap | Wall time (s) | Exit |",
+    lines = [f"Run: {when}, tree {tree}.",
+             "",
+             "Cells extracted (build/extracted/CELL.spice, `signoff extract "
+             f"signoff/athalf_dcc.toml`): {', '.join(cells)}.",
+             "",
+             "| Corner | Process | vdd (V) | Temperature (C) | res / cap | Wall time (s) | Exit |",
              "|---|---|---|---|---|---|---|"]
     for n in records:
         c = table[n]
@@ -162,12 +168,7 @@ def write_doc(records, tree, cells, path=DOC, when=None):
             "corner (athalf/dccbench.py, TANK). Every figure is from the extracted layout "
             "(capacitance) in ngspice.",
             "",
-            f"Run: {when}, tree {tree}.",
-            "",
-            "Cells extracted (build/extracted/CELL.spice, `signoff extract "
-            f"signoff/athalf_dcc.toml`): {', '.join(cells)}.",
-            "",
-            *corner_table(records)]
+            *run_lines(records, tree, cells, when)]
     text += ["", "## Summary", "",
              "duty_error_pct is the row's figure (the largest |corrected duty - 50| over 40 to "
              f"60 %; the row's limit {dccbench.TOL:g} %); settle_pct and hold_leak_max_a are "

@@ -102,12 +102,7 @@ def write_doc(records, tree, cells, path=DOC, when=None):
             f"{', '.join(own) or 'no corner'} and tt's at {', '.join(borrowed) or 'no corner'} "
             "(TANK has the three signed-off corners only).",
             "",
-            f"Run: {when}, tree {tree}.",
-            "",
-            "Cells extracted (build/extracted/CELL.spice, `signoff extract "
-            f"signoff/athalf_dcc.toml`): {', '.join(cells)}.",
-            "",
-            *dcccorners.corner_table(records, CORNERS),
+            *dcccorners.run_lines(records, tree, cells, when, CORNERS),
             "", "## Pole, time constants, crossover and ratio", "",
             "| Figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names),
             *dcccorners.figure_rows(FIGURES, judged),

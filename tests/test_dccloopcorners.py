@@ -1,0 +1,111 @@
+"""Short tests of the seven-corner record of the corrector's pole over its crossover
+(athalf/dccloopcorners.py): the corners, what counts as a failure or a ratio under ten, and
+the generated file, on made-up records. No ngspice."""
+import sys
+
+import pytest
+
+from athalf import dccbench, dccloopcorners as dl
+
+
+def figures(pole=120.0, cross=10.0, ratio=None, taus=(15.9, 16.0, 17.0)):
+    ratio = pole / cross if ratio is None else ratio
+    return [f"dcc.filter_pole_mhz = {pole:.1f}",
+            "# the lower pole is side a (a -> errn)",
+            *(f"dcc.loop_tau_ns_{p} = {t:.3f}" for p, t in zip((40, 50, 59), taus)),
+            f"dcc.loop_crossover_mhz = {cross:.2f}",
+            "dcc.loop_crossover_at_pct = 40",
+            f"dcc.pole_over_crossover = {ratio:.2f}"]
+
+
+def record(lines, status=0, seconds=300.0):
+    return dict(lines=lines, status=status, seconds=seconds)
+
+
+def write(tmp_path, records):
+    path = tmp_path / "dcc-loop.md"
+    missed, under = dl.write_doc(records, "abc1234", ["bias", "dcc_pair"], path,
+                                 when="2026-12-21 15:00 UTC")
+    return missed, under, path.read_text()
+
+
+def row(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f"| {name} |"))
+
+
+def test_the_seven_corners_and_the_specifications_ten():
+    assert list(dl.CORNERS) == ["tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot", "sf", "fs"]
+    assert (dl.CORNERS["ss_hot"].process, dl.CORNERS["ss_hot"].temp) == ("ss", 125.0)
+    assert (dl.CORNERS["ss_cold"].vdd, dl.CORNERS["ss_cold"].temp) == (1.71, -40.0)
+    assert dl.RATIO_MIN == 10
+    assert dl.JOBS == 3
+    assert dl.COMMAND[1:] == ["-m", "athalf.bench", "dccloop"]
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_the_corner_under_ten_is_flagged_in_either_order(tmp_path, order):
+    runs = {"tt": record(figures(120.0, 10.0)), "ss_cold": record(figures(80.0, 10.0))}
+    records = {n: runs[n] for n in order}
+    missed, under, text = write(tmp_path, records)
+    assert missed == [] and under == ["ss_cold"]
+    verdicts = dict(zip(order, row(text, "at least 10").strip("|").split("|")[1:]))
+    assert {n: v.strip() for n, v in verdicts.items()} == {"tt": "yes", "ss_cold": "no"}
+    cells = [c.strip() for c in row(text, "dcc.pole_over_crossover").strip("|").split("|")[1:]]
+    assert dict(zip(order, cells)) == {"tt": "12", "ss_cold": "8"}
+    assert "Ratio under 10: ss_cold." in text and "The command exits 1." in text
+
+
+def test_a_ratio_of_exactly_ten_passes_and_just_under_does_not(tmp_path):
+    _, under, _ = write(tmp_path, {"tt": record(figures(100.0, 10.0)),
+                                   "ff_hot": record(figures(99.9, 10.0))})
+    assert under == ["ff_hot"]
+
+
+def test_error_line_no_figures_and_a_silent_exit_are_failures(tmp_path):
+    records = {"tt": record(figures()),
+               "ss_cold": record(figures()[:3] + ["Error: bench dccloop: LoopError: a first-order "
+                                                  "settling misses the response"], 1),
+               "sf": record(["nothing printed here"]),
+               "fs": record(figures(), status=2)}
+    missed, under, text = write(tmp_path, records)
+    assert missed == ["ss_cold: Error: bench dccloop: LoopError: a first-order settling misses "
+                      "the response",
+                      "sf: the bench printed no figure",
+                      "fs: the bench exited 2 with no Error line"]
+    assert under == []
+    assert [c.strip() for c in row(text, "at least 10").strip("|").split("|")[1:]] == [
+        "yes", "no figure", "no figure", "failed"]
+    assert "- sf: the bench printed no figure" in text
+    assert "Corners failed (no verdict, below): ss_cold, sf, fs." in text
+    assert "| ss_cold | ss | 1.71 | -40 | high / high | 300 | 1 |" in text
+
+
+@pytest.mark.parametrize("lines, why", [
+    (figures()[:-1], "dcc.pole_over_crossover was not printed"),
+    (figures()[:-1] + ["dcc.pole_over_crossover = twelve"], "dcc.pole_over_crossover was not printed"),
+    ([l for l in figures() if "tau_ns_50" not in l], "dcc.loop_tau_ns_50 was not printed"),
+    ([l for l in figures() if "crossover_mhz" not in l], "dcc.loop_crossover_mhz was not printed"),
+    (figures(120.0, 10.0, ratio=24.0), "dcc.pole_over_crossover = 24 is not"),
+    (figures(-120.0, 10.0), "not both positive"),
+])
+def test_a_garbled_or_missing_figure_never_passes(tmp_path, lines, why):
+    missed, under, text = write(tmp_path, {"tt": record(lines)})
+    assert len(missed) == 1 and missed[0].startswith("tt: ") and why in missed[0]
+    assert row(text, "at least 10").split("|")[2].strip() in ("no figure", "failed")
+    assert "The command exits 1." in text
+
+
+def test_a_clean_record_says_so_and_names_the_tank(tmp_path):
+    missed, under, text = write(tmp_path, {"tt": record(figures()), "sf": record(figures())})
+    assert missed == [] and under == []
+    assert "Generated by `make dcc-loop`" in text and "tree abc1234" in text
+    assert "Every corner holds the ratio." in text
+    assert "None: every corner's bench ran" in text
+    assert "the corner's own at tt and tt's at sf" in text
+    assert "sf" not in dccbench.TANK
+    assert "| dcc.loop_crossover_at_pct | 40 | 40 |" in text      # every figure is kept
+
+
+def test_main_refuses_arguments(capsys):
+    assert dl.main(["--bogus"]) == 2
+    assert capsys.readouterr().out.startswith("Error")

@@ -220,10 +220,12 @@ sweep uncorrected beside corrected; two ngspice runs at a time), `make acquire`
 (doc/acquisition.md and doc/acquisition.png: the typical transistor loop from the park voltage
 to lock), `make spur-package` (doc/package_spur.md: the reference spur with the supply
 through bond wires) and `make duty-seeds` (doc/duty-seeds.md: the duty row over 30 mismatch
-seeds at each corner on the extracted corrector, failed samples listed; four samples side by side)
-and `make dcc-corners` (doc/dcc-corners.md: the drawn corrector's bench without mismatch at the
-crossed corners ss_cold, ff_hot, sf and fs on the extracted cells, failures too). Outside CI and printing only: `make dcc-loop` (the corrector's ripple-filter
-pole and loop crossover at the three corners, on the cells' schematics) and `make dcc-sigma`
+seeds at each corner on the extracted corrector, failed samples listed; four samples side by side),
+`make dcc-corners` (doc/dcc-corners.md: the drawn corrector's bench without mismatch at the
+crossed corners ss_cold, ff_hot, sf and fs on the extracted cells, failures too) and `make
+dcc-loop` (doc/dcc-loop.md: the corrector's ripple-filter pole over its loop crossover, at
+least ten by the specification, at tt, ss_hot, ff_cold, ss_cold, ff_hot, sf and fs on the
+extracted cells, failures too). Outside CI and printing only: `make dcc-sigma`
 (the corrected duty's sigma from each detector device's sensitivity and the kit's own
 mismatch, at tt).
 
