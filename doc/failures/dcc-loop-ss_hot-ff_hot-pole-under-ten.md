@@ -2,12 +2,12 @@
 
 **What failed.** The specification, section Build order, "The corrector", asks for one RC
 ripple filter with its pole at least ten times the corrector bandwidth. `make dcc-loop` at
-tree 2b55603 (doc/dcc-loop.md; `python3 -m athalf.bench dccloop` on the five extracted cells,
-no mismatch) gave pole / highest crossover / ratio of 302.4 / 87.90 MHz / 3.44 at ss_hot and
-376.6 / 51.52 MHz / 7.31 at ff_hot. tt (455.0 / 36.38 / 12.51), ff_cold (603.9 / 33.51 /
-18.02), sf (442.4 / 41.25 / 10.73) and fs (469.1 / 35.71 / 13.14) hold it; ss_cold has no
-figure (doc/failures/dcc-loop-ss_cold-step-rings.md). ss_hot is one of the specification's
-limit corners.
+tree 08c6a4c (doc/dcc-loop.md; the same figures at 2b55603; `python3 -m athalf.bench
+dccloop` on the five extracted cells, no mismatch) gave pole / highest crossover / ratio of
+302.4 / 87.90 MHz / 3.44 at ss_hot and 376.6 / 51.52 MHz / 7.31 at ff_hot. tt (455.0 / 36.38
+/ 12.51), ff_cold (603.9 / 33.51 / 18.02), sf (442.4 / 41.25 / 10.73) and fs (469.1 / 35.71
+/ 13.14) hold it; ss_cold has no figure (doc/failures/dcc-loop-ss_cold-step-rings.md).
+ss_hot is one of the specification's limit corners.
 
 **Cause, as read from the runs.** At the hot corners the filter's pole is the lowest of the
 seven and the loop's crossover the highest: the extracted loop's time constants are 1.81 to
@@ -15,11 +15,10 @@ seven and the loop's crossover the highest: the extracted loop's time constants 
 ss_hot figures on the extraction (301.4 / 88.6 MHz, with the bias block's schematic) are in
 doc/failures/dcc-mismatch-attempt-4.md, which found the drawn loop about three times faster
 than the schematic's (30.5 MHz at ss_hot). At ss_hot the step response also overshot by 7.2
-to 9.2 % of its step (build/dev/dcc-loop/ss_hot/step_P/step.txt, period means of a - b):
-the fit passed (within 5 % rms), but the loop has a second pole near its crossover there, so
-1 / (2 pi tau) is an estimate; a 63 % rise at 2.7 to 3.1 ns after the step (read at period
-middles) would put the crossover near 51 to 59 MHz, a ratio of 5 to 6: under ten
-either way.
+to 9.2 % of its step (build/dev/dcc-loop/ss_hot/step_P/step.txt, period means of a - b): the
+fit passed (within 5 % rms), but the loop has a second pole near its crossover there, so 1 /
+(2 pi tau) is an estimate; a 63 % rise at 2.7 to 3.1 ns after the step (read at period
+middles) would put the crossover near 51 to 59 MHz, a ratio of 5 to 6: under ten either way.
 
 **Fix.** None in this change: the detector's filter is a design change to the drawn cell.
 Attempt 4's note estimates a redraw on an edited extraction (filter resistors L 2: 10.9 at
