@@ -265,10 +265,10 @@ XMtgn1 a enb b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 XMtgp1 a en b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtgn2 errp enb errn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtgp2 errp en errn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCd1 a b sky130_fd_pr__cap_mim_m3_1 w=10.6 l=22.665
-XCd2 b a sky130_fd_pr__cap_mim_m3_1 w=10.6 l=22.665
-XRfa a errn vss sky130_fd_pr__res_high_po w=0.69 l=8.0
-XRfb b errp vss sky130_fd_pr__res_high_po w=0.69 l=8.0
+XCd1 a b sky130_fd_pr__cap_mim_m3_1 w=10.6 l=68.0
+XCd2 b a sky130_fd_pr__cap_mim_m3_1 w=10.6 l=68.0
+XRfa a errn vss sky130_fd_pr__res_high_po w=0.69 l=2.0
+XRfb b errp vss sky130_fd_pr__res_high_po w=0.69 l=2.0
 XCfa errn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 XCfb errp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 .ends dcc_detector

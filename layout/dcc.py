@@ -1019,11 +1019,18 @@ def _strips(m):
 
 TG_WN = 1.08                 # XMtgn's width (XMtgp twice it): the phase generator's trim
 # Each half of the floating capacitor, CAPM w x l: 10.6 wide (its outer edge 1.45 um from
-# the en riser's top pad: capm.2b_a, capm.11) and tall enough for twice the former
-# 10.96 x 10.96 area (twice the integrating capacitance: the corrector loop's gain halved
-# for stability with the drawn chain, blocks/dcc_detector.spice); its top edge sets the
-# guard ring's top.
-CD_W, CD_L = 10.6, 22.665
+# the en riser's top pad: capm.2b_a, capm.11) and 68.0 tall, six times the first drawn
+# 10.96 x 10.96 area (twice it, 22.665 tall, halved the corrector loop's gain for stability
+# with the drawn chain; three times that slows the drawn loop so that the ripple filter's
+# pole stands ten times over its crossover, blocks/dcc_detector.spice, Loop); its top edge
+# sets the guard ring's top.
+CD_W, CD_L = 10.6, 68.0
+# The ripple filter's resistors XRfa/XRfb, res_high_po W 0.69: body length L 2 (L 8 before;
+# the filter's pole about 2.9 times as high on the extraction). Their upper heads (errn,
+# errp), and so XCf and XCd above them, stay where an L 4 resistor's were (with the lower
+# heads fixed instead, XCd's met3 link to the a / b riser came 2 um lower and within
+# 0.3 um of another met3: m3.2).
+RF_L = 2.0
 
 
 def dcc_detector(lib):
@@ -1331,7 +1338,7 @@ def dcc_detector(lib):
     # ------------------------------------------- filters and the floating capacitor
     XR = 4.5
     for sgn in (-1, 1):                  # left: XRfa, XCfa, XCd2 (a); right: XRfb, XCfb, XCd1 (b)
-        t_lo, t_hi = res_high_po(c, snap(sgn * XR), snap(yc0 + 7.0), 0.69, 8.0)
+        t_lo, t_hi = res_high_po(c, snap(sgn * XR), snap(yc0 + 7.0 - RF_L / 2), 0.69, RF_L)
         # a (b) into the resistor's lower head
         yl = cy(t_lo)
         stack(c, sgn * XR, yl, "m1", "m2")
@@ -1383,6 +1390,11 @@ def dcc_detector(lib):
     # ------------------------------------------- ring, supplies
     y_ring = snap(max(yTn + 2.0 + RING_GAP + TAP_W, cd_top + 1.0 + TAP_W))   # over XCd's tops
     outer, inner = guard_ring(c, (-ring_x, 0.0, ring_x, y_ring), "p")
+    # a p+ tap strip (vss) across the cell just over XMtgn1/XMtgn2, side to side of the
+    # ring and under the floating capacitor's halves: the tall XCd puts the ring's top too
+    # far from those nfets (LU.2: n-diffusion within 15 um of a p-tap)
+    y_tt = snap(yTn + 2.0 + RING_GAP)
+    tap(c, (inner[0], y_tt, inner[2], snap(y_tt + TAP_W)), "p")
     XV = snap(XI + 0.32)                                          # vdd risers (m2) at the sides
     for sgn in (-1, 1):
         for t in (ntA, ntB1, ntB2):
