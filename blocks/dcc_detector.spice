@@ -81,8 +81,11 @@
 *     detector (see Layout). Before the layout they were W 0.92 / 1.84, chosen from closed-
 *     loop runs at the three corners (widths 0.85, 0.92, 1.0 and 1.5 um tried; 0.92 centred
 *     the corrected duty between ss_hot, which runs high, and ff_cold, which runs low).
-*   XCd1/XCd2 cap_mim_m3_1 10.6 x 22.665 um each: with the kit's typical terms (2 fF/um2
-*     and 0.19 fF/um on w - 0.025 um) 2 x 493 fF = 0.99 pF across a and b. First drawn as
+*   XCd1/XCd2 cap_mim_m3_1 10.6 x 68.0 um each: with the kit's typical terms (2 fF/um2
+*     and 0.19 fF/um on w - 0.025 um) 2 x 1471 fF = 2.94 pF across a and b, three times the
+*     10.6 x 22.665 um halves before it (0.99 pF): the drawn loop's crossover at ss_cold,
+*     the fastest of seven corners, came down so that the ripple filter's pole (XRfa/XRfb
+*     L 2, below) stands ten times over it (see Loop, Ripple filter). First drawn as
 *     two 10.96 x 10.96 um halves (0.495 pF, the former single 15.5 x 15.5 um's value):
 *     with all four cells drawn, the corrector loop limit-cycled at ss_hot (corrected duty
 *     swinging 30 to 70 % over about 9 periods at inputs 52.5 to 60 %, about 4 ns; the drawn
@@ -92,12 +95,12 @@
 *     C --samples 0) the corrected duty at 42.5 to 60 % lay within 50.82 to 50.96 % at
 *     ss_hot, 49.58 to 49.90 % at tt and 49.25 to 49.73 % at ff_cold, ripple 0.01 to 0.02 %
 *     at tt and ff_cold; at ss_hot the 40 % point still swung (57.1 %, ripple 14 %).
-*   XRfa/XRfb res_high_po W 0.69 L 8: about 4.3 kOhm (325 Ohm/sq x 8.25 / 0.69 + head) at tt,
-*     as drawn. L 4 (about 2.4 kOhm) is the proposed next size, for a pole at least ten times
-*     the loop's crossover at every corner (see Loop: with L 8 it is 9.2 times at ff_hot and
-*     10.4 times at ss_hot on the schematic, 3.4 times at ss_hot drawn); it waits for the
-*     detector's redraw, since a schematic that differs from the drawn cell fails LVS and
-*     every bench that simulates the extraction.
+*     10.6 x 45.33 um (twice 22.665) with L 4 was drawn first in this redraw and gave a
+*     ratio of 4.48 at ss_cold (doc/dcc-filter-redraw.md).
+*   XRfa/XRfb res_high_po W 0.69 L 2: about 1.5 kOhm (325 Ohm/sq x 2.25 / 0.69 + head) at tt,
+*     as drawn; L 8 (about 4.3 kOhm) before. With L 8 the drawn filter's pole was 3.44 times
+*     the drawn loop's crossover at ss_hot, and L 4 with XCd 10.6 x 45.33 um gave 4.48 at
+*     ss_cold; L 2 with XCd 10.6 x 68.0 gives 10.57 or more at seven corners (see Loop).
 *   XCfa/XCfb cap_mim_m3_1 4.3 x 4.3 um: 40 fF, plus dcc_pair's trim gate (24.8 fF, op at tt)
 *     and about 7 fF of wire and transmission gate: about 72 fF a side.
 *   Transmission gates XMtgn1 W 2 / XMtgp1 W 4, XMtgn2 W 1 / XMtgp2 W 2; XMien/XMiep minimum.
@@ -109,36 +112,37 @@
 *     gate and junction capacitance of the eight load devices). Measured with XCd at
 *     0.495 pF, as are the loop's figures below; with 0.99 pF, C_eff is about 1.75 pF and
 *     the loop about 1.4 times slower (the model's block parameters measure it at each
-*     corner: athalf/blockparams.py, part dcc).
+*     corner: athalf/blockparams.py, part dcc). With 2.94 pF (this file) the drawn loop's
+*     time constant at tt is 13.5 to 14.3 ns against 4.4 to 4.8 ns with 0.99 pF and L 8
+*     (make dcc-loop on the extracted cells, doc/dcc-loop.md at 4609081 and 08c6a4c).
 *   Pair's duty shift: k = dD/d(errp - errn), about 0.25 % per mV (250 %/V, small-signal, from
 *     the loop time constant below; large-signal 12 % of correction for 31 mV, 0.39 % per mV,
 *     at 50 % input at tt).
 *   Loop: a first-order loop in duty, omega_u = G_det x k = 0.64e6 V/s/% x 250 %/V =
 *     1.6e8 rad/s, f_u about 25 MHz; measured time constant 5.6 to 6.8 ns at tt (f_u 23 to
 *     28 MHz), 3.0 to 3.5 ns at ff_cold (46 to 53 MHz), 9 ns at ss_hot (18 MHz).
-*   Ripple filter pole and loop crossover, measured (schematic; python3 -m athalf.bench dccloop
-*     with SIGNOFF_CORNER set, the corner's own header and blocks/*.spice, from ddb5579 with
-*     this change: the pole from an .ac of v(errn)/v(a) and v(errp)/v(b) at the chain's operating
-*     point with the trim pair's gates as the real load, the lower side; the crossover
-*     1/(2 pi tau) from the closed loop's step response, input 40 -> 41, 50 -> 51 and
-*     59 -> 60 %, the highest; ss_cold and ff_hot as athalf/extracorners.py defines them, sf
-*     and fs at 1.8 V, 27 C, typical res and cap), pole MHz / crossover MHz / ratio:
-*       corner    L 4 (proposed)           L 8 (this file, as drawn)
-*       tt         893.3 / 24.30 / 36.8     502.6 / 24.78 / 20.3
-*       ss_hot     581.1 / 30.49 / 19.1     326.1 / 31.43 / 10.4
-*       ff_cold   1200.9 / 24.25 / 49.5     677.8 / 24.67 / 27.5
-*       ss_cold    706.9 / 27.20 / 26.0     410.8 / 27.26 / 15.1
-*       ff_hot     729.0 / 43.57 / 16.7     413.0 / 44.81 /  9.2
-*       sf         879.8 / 23.66 / 37.2     495.6 / 24.15 / 20.5
-*       fs         915.4 / 24.41 / 37.5     514.3 / 24.95 / 20.6
-*     The corrected duty moved by at most 0.1 % at every corner and input (40 to 60 %) from
-*     L 8 to L 4 (bench dcc --row, no mismatch). L 2.5 (about 1.7 kOhm) was tried too: at fs
-*     the corrected duty then swung 3.5 % cycle to cycle (settle_pct 5.5 %) where L 8 and L 4
-*     gave 0.024 %, so the filter keeps the margin of L 4. The drawn corrector's loop is about
-*     three times faster: the same bench on the four extracted cells (L 8 as drawn) at ss_hot
-*     gave 301.4 / 88.6 MHz (3.4 times); with the extraction's resistors edited to L 4,
-*     537.1 / 84.5 (6.4 times), to L 2 10.9 times, L 4 with XCd twice as long 12.6 times
-*     (doc/failures/dcc-mismatch-attempt-4.md): the redraw needs one of the last two.
+*   Ripple filter pole and loop crossover (python3 -m athalf.bench dccloop: the pole from an
+*     .ac of v(errn)/v(a) and v(errp)/v(b) at the chain's operating point with the trim
+*     pair's gates as the real load, the lower side; the crossover 1/(2 pi tau) from the
+*     closed loop's step response, input 40 -> 41, 50 -> 51 and 59 -> 60 %, the highest).
+*     On the extracted cells, `make dcc-loop` (doc/dcc-loop.md), pole MHz / crossover MHz /
+*     ratio:
+*       corner    L 2, XCd 10.6 x 68.0 (this file, 4609081)   L 8, XCd 10.6 x 22.665 (08c6a4c)
+*       tt        1321.5 /  11.78 / 112.16                   455.0 / 36.38 / 12.51
+*       ss_hot     893.2 /  26.73 /  33.41                   302.4 / 87.90 /  3.44
+*       ff_cold   1737.1 /  11.22 / 154.80                   603.9 / 33.51 / 18.02
+*       ss_cold   1157.0 / 109.47 /  10.57                   402.2 / step rings, no fit
+*       ff_hot    1104.0 /  16.52 /  66.82                   376.6 / 51.52 /  7.31
+*       sf        1283.2 /  13.26 /  96.80                   442.4 / 41.25 / 10.73
+*       fs        1355.1 /  11.56 / 117.19                   469.1 / 35.71 / 13.14
+*     ss_cold (ss, 1.71 V, -40 C, res/cap high) sets the size: there a 1 % step of the input
+*     duty moves the drawn chain's output duty by about 15 % at once (46.5 -> 61.8 %, against
+*     49.5 -> 51.2 % at tt; the step run's clk_out), so the loop there is about nine times
+*     as fast as at tt. The other tries are in doc/dcc-filter-redraw.md. On the schematic
+*     (from ddb5579, blocks/*.spice with XCd 10.6 x 22.665) L 8 gave 9.2 (ff_hot) to 27.5 and
+*     L 4 16.7 to 49.5; at L 2.5 the corrected duty swung 3.5 % cycle to cycle at fs
+*     (settle_pct 5.5 %) where L 8 and L 4 gave 0.024 % (see doc/failures/
+*     dcc-mismatch-attempt-4.md). The schematic has not been run with this file's sizes.
 *   DC gain: finite; the switched tail capacitance (above) and the loads' residual
 *     conductance make the corrected duty move by about 0.02 to 0.03 % per % of input duty.
 *
@@ -164,8 +168,11 @@
 *   (doc/failures/dcc-mismatch-attempt-4.md).
 *
 * Layout (layout/dcc.py, cell dcc_detector, written to build/gds/dcc_detector.gds)
-*   Drawn with XRfa/XRfb L 8, as this file. The proposed L 4, with XCd twice as long or L 2,
-*   is open work for the redraw (Loop, above).
+*   Drawn with XRfa/XRfb L 2 and XCd1/XCd2 10.6 x 68.0 um, as this file (L 8 and
+*   10.6 x 22.665 um before). The resistors' upper heads sit where L 4 ones' would, so XCf
+*   and XCd sit 4 um lower than at L 8; the taller XCd took the ring's top about 50 um
+*   from XMtgn1/XMtgn2 (10 um before; the cell 110.2 um tall against 68.9), so a p+ tap
+*   strip (vss) crosses the cell just over them, under XCd (LU.2).
 *   One axis of symmetry, the a side on the left and the b side on the right; bottom to top:
 *   - the phase generator's pfets (n-well, vdd tap strip) and nfets (vss tap strip) in
 *     mirrored columns across one channel of met1 tracks: the sampler on the axis, then
@@ -190,8 +197,9 @@
 *   A p+ guard ring (vss) around the cell; vdd taps are strips in each n-well.
 *   The Ccw_* wire estimates are gone: the extraction gives the wiring.
 *   signoff run signoff/athalf_dcc.toml --only drc,lvs,pex: DRC zero (KLayout and
-*   Magic), LVS match (48 devices and 7 ports): with XCd1/XCd2 at 10.6 x 22.665 um, area
-*   2549 um2, wiring 303.8 fF; as first drawn with 10.96 x 10.96 um halves, 2236 um2 and
+*   Magic), LVS match: at 4609081 (L 2, XCd 10.6 x 68.0 um; netgen 51 devices and 20 nets
+*   a side) area 4079 um2, wiring 413.8 fF; with 10.6 x 22.665 um and L 8 (48 devices and
+*   7 ports), area 2549 um2, wiring 303.8 fF; as first drawn with 10.96 x 10.96 um halves, 2236 um2 and
 *   275.5 fF, per net a 59.6 / b 59.9, xa 9.1 / xb 8.5, ga 5.3 / gb 5.4, x 6.3 fF (the
 *   figures below, to the mismatch samples, are from that drawing).
 *   Duty (signoff sim signoff/athalf.toml dcc --corner C --samples 0: the extracted detector

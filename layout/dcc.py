@@ -1028,8 +1028,8 @@ CD_W, CD_L = 10.6, 68.0
 # The ripple filter's resistors XRfa/XRfb, res_high_po W 0.69: body length L 2 (L 8 before;
 # the filter's pole about 2.9 times as high on the extraction). Their upper heads (errn,
 # errp), and so XCf and XCd above them, stay where an L 4 resistor's were (with the lower
-# heads fixed instead, XCd's met3 link to the a / b riser came 2 um lower and within
-# 0.3 um of another met3: m3.2).
+# heads fixed instead, XCd's met3 link to the b riser came 2 um lower, 0.035 um from the
+# riser's m2-m3 stack at the group's bus: m3.2).
 RF_L = 2.0
 
 
