@@ -96,11 +96,13 @@
 *     ss_hot, 49.58 to 49.90 % at tt and 49.25 to 49.73 % at ff_cold, ripple 0.01 to 0.02 %
 *     at tt and ff_cold; at ss_hot the 40 % point still swung (57.1 %, ripple 14 %).
 *     10.6 x 45.33 um (twice 22.665) with L 4 was drawn first in this redraw and gave a
-*     ratio of 4.48 at ss_cold (doc/dcc-filter-redraw.md).
+*     ratio of 4.48 at ss_cold (python3 -m athalf.bench dccloop on the extracted cells;
+*     doc/dcc-filter-redraw.md).
 *   XRfa/XRfb res_high_po W 0.69 L 2: about 1.5 kOhm (325 Ohm/sq x 2.25 / 0.69 + head) at tt,
-*     as drawn; L 8 (about 4.3 kOhm) before. With L 8 the drawn filter's pole was 3.44 times
-*     the drawn loop's crossover at ss_hot, and L 4 with XCd 10.6 x 45.33 um gave 4.48 at
-*     ss_cold; L 2 with XCd 10.6 x 68.0 gives 10.57 or more at seven corners (see Loop).
+*     as drawn; L 8 (about 4.3 kOhm) before. On the extracted cells, with L 8 the filter's
+*     pole was 3.44 times the loop's crossover at ss_hot (make dcc-loop at 08c6a4c), L 4
+*     with XCd 10.6 x 45.33 um gave 4.48 at ss_cold, and L 2 with XCd 10.6 x 68.0 gives
+*     10.57 (ss_cold) or more at seven corners (make dcc-loop at 4609081; see Loop).
 *   XCfa/XCfb cap_mim_m3_1 4.3 x 4.3 um: 40 fF, plus dcc_pair's trim gate (24.8 fF, op at tt)
 *     and about 7 fF of wire and transmission gate: about 72 fF a side.
 *   Transmission gates XMtgn1 W 2 / XMtgp1 W 4, XMtgn2 W 1 / XMtgp2 W 2; XMien/XMiep minimum.
@@ -172,7 +174,9 @@
 *   10.6 x 22.665 um before). The resistors' upper heads sit where L 4 ones' would, so XCf
 *   and XCd sit 4 um lower than at L 8; the taller XCd took the ring's top about 50 um
 *   from XMtgn1/XMtgn2 (10 um before; the cell 110.2 um tall against 68.9), so a p+ tap
-*   strip (vss) crosses the cell just over them, under XCd (LU.2).
+*   strip (vss) crosses the cell just over them, under XCd (LU.2). The duty row, the
+*   bench's settling and cost on this drawing against the one before: doc/dcc-filter-redraw.md
+*   (the duty figures below are from earlier drawings, as each says).
 *   One axis of symmetry, the a side on the left and the b side on the right; bottom to top:
 *   - the phase generator's pfets (n-well, vdd tap strip) and nfets (vss tap strip) in
 *     mirrored columns across one channel of met1 tracks: the sampler on the axis, then
@@ -194,7 +198,8 @@
 *     XCfb and XCd1 on the right; each half of the floating capacitor has its bottom plate
 *     on its own side's net and its top plate on the other's.
 *   a and b rise on met3 at x = -0.785 / +0.785 um from the switches to the bypass gates.
-*   A p+ guard ring (vss) around the cell; vdd taps are strips in each n-well.
+*   A p+ guard ring (vss) around the cell, and a p+ tap strip (vss) across it over
+*   XMtgn1/XMtgn2; vdd taps are strips in each n-well.
 *   The Ccw_* wire estimates are gone: the extraction gives the wiring.
 *   signoff run signoff/athalf_dcc.toml --only drc,lvs,pex: DRC zero (KLayout and
 *   Magic), LVS match: at 4609081 (L 2, XCd 10.6 x 68.0 um; netgen 51 devices and 20 nets

@@ -993,7 +993,8 @@ def dcc_pair(lib):
 #   a and b rise on met3 at x = -0.785 / +0.785 from the switches to the bypass gates; each
 #   half of the floating capacitor has its bottom plate (met3) on the near side's net and its
 #   top plate (met4) on the other's, so that a and b each carry one bottom plate.
-#   A p+ guard ring (vss) surrounds the cell; vdd taps are strips in each n-well.
+#   A p+ guard ring (vss) surrounds the cell, and a p+ tap strip (vss) crosses it just over
+#   XMtgn1/XMtgn2, under XCd; vdd taps are strips in each n-well.
 def _v1(cell, x, y, horiz=False):
     """via1 on a 0.26 wide m1 strip or m2 line: pads 0.26 x 0.32 (0.055 / 0.085 enclosure),
     long in y (or in x with horiz) on both metals; m2 long in y always."""

@@ -51,3 +51,10 @@ the ripple filter's pole is close to the loop's crossover on the drawn cells (3.
 ss_hot, doc/failures/dcc-mismatch-attempt-4.md; at ss_cold res and cap are both high, which
 lowers the pole further). Fix: the ripple filter redrawn so that its pole is at least ten
 times the crossover (the specification, section Build order, "The corrector") at every corner.
+
+**Then, with the ripple filter redrawn** (XRfa/XRfb L 2, XCd1/XCd2 10.6 x 68.0 um; the
+pole over the crossover 10.57 at ss_cold, doc/dcc-loop.md at 4609081): `make dcc-corners`
+at 21f2fae (doc/dcc-corners.md) settled every ss_cold point (five reran from the bypass and
+settled within 0.0146 to 0.0275 %); the corrected duty 46.48 to 47.37 %, duty_ripple_pct
+0.031 %, duty_error_pct 3.52 %: no oscillation; what remains is the chain's offset at
+ss_cold (doc/dcc-filter-redraw.md).

@@ -26,3 +26,7 @@ a second pole this near its crossover does not meet the specification's filter r
 ss_cold by its intent either; the redraw of the detector that attempt 4's note leaves open
 (doc/failures/dcc-mismatch-attempt-4.md: a shorter filter resistor or a larger XCd) needs
 this run again at all seven corners.
+
+**Then.** With the detector redrawn (XRfa/XRfb L 2, XCd1/XCd2 10.6 x 68.0 um), `make
+dcc-loop` at 4609081 fitted ss_cold's three steps (tau 1.454 to 1.556 ns): pole 1157.0 MHz,
+crossover 109.47 MHz, ratio 10.57 (doc/dcc-loop.md, doc/dcc-filter-redraw.md).

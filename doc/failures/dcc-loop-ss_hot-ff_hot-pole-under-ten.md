@@ -24,3 +24,9 @@ middles) would put the crossover near 51 to 59 MHz, a ratio of 5 to 6: under ten
 Attempt 4's note estimates a redraw on an edited extraction (filter resistors L 2: 10.9 at
 ss_hot; L 4 with XCd twice as long: 12.6 at ss_hot, 26.4 at ff_hot); `make dcc-loop` is the
 check for it at all seven corners.
+
+**Then.** The detector redrawn with XRfa/XRfb L 2 and XCd1/XCd2 10.6 x 68.0 um (L 4 with
+10.6 x 45.33 um was drawn first: 12.90 at ss_hot, 26.73 at ff_hot, but 4.48 at ss_cold):
+`make dcc-loop` at 4609081 gives 893.2 / 26.73 MHz / 33.41 at ss_hot and 1104.0 / 16.52 /
+66.82 at ff_hot, and ten or more at all seven corners (doc/dcc-loop.md,
+doc/dcc-filter-redraw.md).

@@ -178,7 +178,9 @@ give the drawn corrector ten times at ss_hot. Twice the XCd was tried on the sch
 the cold corners (ss_cold settle_pct 0.20, out_pct 47.03 / 48.23 / 48.11 % at 40 / 45 / 50 %,
 not monotonic; ff_cold 49.51 / 49.38 / 49.72 %), so the schematic keeps XCd, and the choice
 between a shorter resistor and a larger XCd is left to the redraw, with `python3 -m
-athalf.bench dccloop` on the extraction at all seven corners.
+athalf.bench dccloop` on the extraction at all seven corners. (The redraw took both: XRfa/XRfb L 2
+and XCd 10.6 x 68.0 um, 10.57 or more at the seven corners on the extraction, ss_cold the
+tightest: doc/dcc-filter-redraw.md.)
 
 With L 4 (the branch's blocks/dcc_detector.spice as run then; main keeps L 8), closed loop, schematic:
 
