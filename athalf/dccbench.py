@@ -50,7 +50,7 @@ whole period):
              its own value there, with the ripple filter's output at the mean
              (hold_value; doc/failures/dcc-bench-hold-at-the-phase-value.md). After the
              last release each point runs SETTLE periods (SETTLE_AITKEN after the hold
-             at Aitken's limit) and then the two windows of COR_PERIODS periods.
+             at Aitken's limit) and then the WINDOWS windows of COR_PERIODS periods.
 Before this, each point had a transient of its own for each run: 6 ns uncorrected from
 the operating point and 32 ns corrected from the bypass (en rising at 1 ns). That loop
 settles with a time constant of about 6 ns at tt, and the 32 ns runs were not settled:
@@ -61,34 +61,41 @@ Figures, for each nominal point N (37.5 printed as 37p5):
   in_pct_N   input duty, % (athalf.waves.differential_duty of the source's
              legs, before the source resistors), over the corrected run's window
   raw_pct_N  duty of clk_out at vdd/2 with en low, last RAW_PERIODS periods
-  out_pct_N  duty of clk_out at vdd/2 with en high, last COR_PERIODS periods
-             (16)
+  out_pct_N  the corrected duty of clk_out at vdd/2 with en high, settled: from the
+             duties of the point's last WINDOWS windows of COR_PERIODS periods each
+             (4 of 6), the limit of the last three when they close in geometrically
+             (Aitken's extrapolation of a first-order settling), else the last
+             window's (settled_duty)
 then
   duty_error_pct  the largest |out - 50| over nominal inputs 40 to 60 %
   range_low_pct, range_high_pct  the lowest and highest measured input duty
              reached from 50 % outward with every corrected duty on the way
              within 50 +-1 %; when the 50 % point itself is out, both are
              that point's input duty
-  settle_pct  the largest change of the corrected duty between the two
-             windows of COR_PERIODS periods before the end, over 40 to 60 %
-             (a check that the loop has settled: it should be a few 0.01 %)
-  settle_pct_N  the same for each point; over SETTLE_LIMIT_PCT (0.05 %) at any
-             point, the bench prints an Error line and exits 1 (gate()). The
-             threshold's reason: the loop's time constant, about 6 ns at tt (14.4
-             periods), leaves exp(-10 / 14.4) = 0.50 of what is unsettled from one
-             window's centre to the next, so the later window's mean lies about
-             0.50 / (1 - 0.50) = 1.0 settle_pct from the settled duty: at 0.05 %
-             some 0.05 %, 1/20 of the row's 1 %; and 0.05 % is 1.7 times the
-             largest settle_pct of the clean-clone CI run at 1280e33 (0.0295 % over
-             its 36 samples, the same windows of 10 periods), room for a settled chain
+  settle_pct  the largest settle_pct_N over 40 to 60 %
+  settle_pct_N  how far out_pct_N may lie from the point's settled duty
+             (settled_duty): when the last three windows close in geometrically and
+             the last lies within EXTRAPOLATION_LIMIT_PCT (0.25 %) of their limit, the
+             change of that limit from the three windows before; otherwise how far
+             the last window may lie from it: nine times the last step when the
+             windows drift one way more slowly than a ratio of 0.9 a window, the
+             larger step when they do not move one way (ripple or ringing), and
+             |limit - last window| beyond 0.25 %. Over SETTLE_LIMIT_PCT (0.05 %, 1/20 of the row's
+             1 %) at any point, the bench prints an Error line and exits 1 (gate()).
+             Before the ripple filter's redraw it was the change between two windows
+             of 10 periods, which bounded what was left only for the loop of then
+             (a time constant of about 6 ns at tt: the later window about 1.0 times
+             that change from the settled duty); the redrawn loop's 13.5 to 16.5 ns
+             at tt and ff_cold leave 2.7 to 3.5 times the change
   dcc_reruns  how many corrected points failed that gate in the sweep and ran again on
              their own (rerun(): from the bypass with the schedule of a chain's first
              point, then up to RERUN_WINDOWS windows of COR_PERIODS periods). Such a
              point's figures (out_pct_N, settle_pct_N and the rest) are then the rerun's,
-             over the first two windows in a row whose duties agree within
-             SETTLE_LIMIT_PCT; a `# rerun of` line names the point, its sweep change and
-             the windows it took. A rerun in which no two windows agree keeps the gate's
-             Error. Only an unsettled point costs more, a bounded count of periods
+             over the first four windows in a row whose settle is no more than
+             SETTLE_LIMIT_PCT (first_settled); a `# rerun of` line names the point,
+             its settle in the sweep and the windows it took. A rerun in which no four
+             windows are keeps the gate's Error. Only an unsettled point costs more, a
+             bounded count of periods
   dcc_current_ma  mean current of the chain's supply (pair, comparator,
              detector, driver into 200 fF) over the corrected window, 50 %
   dcc_power_uw  that current times the corner's vdd (uW): the chain's power at
@@ -104,16 +111,15 @@ then
              ripple that the mean hides (a static corrector gives a few
              0.01 %)
   cycle_duty_worst_pct_N  the largest |duty - 50 %| of a single period of clk_out
-             over both windows (2 COR_PERIODS = 20 periods, athalf.waves.cycle_duties
+             over the WINDOWS windows (24 periods, athalf.waves.cycle_duties
              and worst_cycle_error; a period more than a quarter off 1/F_CLK, a
              lost or extra edge, is a WaveError); cycle_duty_worst_pct its largest
              over 40 to 60 %: what the worst cycle sees where out_pct is the mean.
              A chopped detector (doc/failures/dcc-mismatch-attempt-5.md, not adopted)
-             would need windows of whole chopping periods (16 output periods each);
-             COR_PERIODS stays 10 until one is in the chain
+             would need windows of whole chopping periods (16 output periods each)
   hold_leak_max_a  the largest |current| of the hold switch (i(vpa), benches/dcc.sp)
              over every measured window of every point: the uncorrected point's
-             RAW_PERIODS and the corrected one's two windows. Over
+             RAW_PERIODS and the corrected one's WINDOWS windows. Over
              HOLD_LEAK_LIMIT_A (1 nA), an Error line (gate()): the switch is open
              there only if its 10 Gohm passes no more than 0.19 nA (1.89 V across
              at most; pA in the settled state), closed it passes mA; and 1 nA into
@@ -320,10 +326,19 @@ RAW_FIRST = 15          # the first uncorrected point, from the operating point 
 RAW_NEXT = 9            # each later uncorrected point, from the one before (3.75 ns)
 HOLD = 6                # the integrating nodes held at the start of a corrected point
 HOLD_SAMPLES = 3        # the hold at Aitken's limit of the first points (the input unchanged)
-SETTLE = 12             # from the release to the earlier of the two windows
+SETTLE = 12             # from the release to the first of the windows
 SETTLE_AITKEN = 4       # the same after the hold at Aitken's limit of the first points
 FIRST_SAMPLES = (24, 36, 48)   # the first corrected point: samples for the extrapolation
 SECOND_SAMPLES = (8, 16, 24)   # the next ones: the same, counted from their release
+# Each sampled point (the first AITKEN_POINTS of a chain) samples again after its hold at
+# Aitken's limit, at these periods from that release, and is held a second time at the new
+# limit. With the redrawn filter's slower loop (32 to 40 periods at tt) one round fell short:
+# at tt, mismatch sample 1, the first point (40 %, from the bypass, a - b slewing from about
+# -11 mV) drifted 52.11 -> 52.84 mV over its 25 periods after the hold, its windows 0.39 % from
+# its settled duty; with a second round there (sample 6) it held 54.86 mV, while the next two
+# points, with one round, still drifted 0.14 to 0.15 mV (0.07 to 0.15 % left), and the chain's
+# later points start from the three.
+REFINE_SAMPLES = (8, 16, 24)
 CHAIN_NAMES = ("cor_chain",)
 # The columns that each run writes (wrdata): uncorrected sp, sn, clk_out, i(vdcc), i(vpa);
 # corrected those less i(vpa), then pp, pn, trim_p, trim_n, i(vpa) and the bias block's own
@@ -333,31 +348,37 @@ BIAS_SUPPLY = ("vdd", "vcp", "vvco", "vcml")   # vdd, then the sources of the po
 AITKEN_POINTS = 3       # the first three points of a chain are sampled so; the later ones
                         # start from the quadratic through the chain's three last points
 RAW_PERIODS = 6
-# Each of the two windows before a corrected point's end: 10 periods. (16 for a chopped
-# detector, so that each window spans a chopping period, once one is in the chain: it costs
-# about a fifth more time points a sample, 32,138 to 32,194 against 26,551 to 26,577 at tt.)
-COR_PERIODS = 10
+# The windows at a corrected point's end: WINDOWS of COR_PERIODS periods each, one after the
+# other (24 periods; two of 10 before the ripple filter's redraw). With the redrawn filter
+# (XCd three times larger) the loop settles with a time constant of 13.5 to 16.5 ns at tt and
+# ff_cold (32 to 40 periods; make dcc-loop, doc/dcc-loop.md), so a point's windows still
+# close in on its settled duty; the point's figure is the limit of its last three windows
+# (settled_duty: Aitken's extrapolation, for a first-order settling exact), and the fourth
+# window before them shows how far that limit has converged. Four of 6 cost four periods a
+# point more than two of 10.
+WINDOWS = 4
+COR_PERIODS = 6
 # The gates (an Error line each, which voids the run; gate()):
-# settle_pct_N, the change of a corrected point's mean duty between its two windows, above
-# SETTLE_LIMIT_PCT: the point has not settled. 0.05 % is 1/20 of the row's 1 %. The loop
-# settles with a time constant of about 6 ns at tt (14.4 periods), so over the 10 periods
-# between the windows' centres what is left falls to about exp(-10 / 14.4) = 0.50 of itself,
-# and the later window's mean lies about 0.50 / (1 - 0.50) = 1.0 times settle_pct from the
-# settled value: at the limit some 0.05 %, 1/20 of the row's 1 %. The limit is 1.7 times
-# the largest settle_pct of the clean-clone CI run at 1280e33 (0.0295 % over its 36 samples,
-# the same windows of 10 periods), so that a settled chain passes with room.
+# settle_pct_N, how far a corrected point's figure may lie from its settled duty (settled_duty:
+# for windows that close in geometrically, with the last within EXTRAPOLATION_LIMIT_PCT of
+# their limit, the change of the limit between the last three windows and the three before;
+# otherwise how far the last window may lie from it), above SETTLE_LIMIT_PCT: the point has not
+# settled, and its figure is not the settled duty to within 1/20 of the row's 1 %. (Before the
+# filter's redraw settle_pct was the change between two windows of 10 periods, with a loop time
+# constant of about 6 ns at tt, where the later window lay about 1.0 times that change from the
+# settled duty; with the redrawn loop's 32 to 40 periods it lies 2.7 to 3.5 times the change
+# away, so the change between two windows no longer bounds what is left.)
 SETTLE_LIMIT_PCT = 0.05
 # A corrected point that fails the settling gate in the sweep is run again on its own
-# (rerun_control): from the bypass as the sweep's first point runs (its three samples and the
-# hold at Aitken's limit), then RERUN_WINDOWS windows of COR_PERIODS periods, one after the
-# other; its figures are those of the first two windows in a row whose duties agree within
-# SETTLE_LIMIT_PCT (first_settled), and when no two agree the gate's Error stands on the last
-# two. So a point's cost grows only where it has not settled, by a bounded count: a rerun is
-# 55 + 80 = 135 periods (56 ns) of one point. 8 windows: the drawn corrector at ss_cold, the
-# slowest loop seen, settled within 0.002 % once SETTLE and SETTLE_AITKEN were 60
-# (doc/failures/dcc-bench-ss-cold-unsettled.md), 60 periods from the release to the earlier
-# window; the eighth window of a rerun begins 4 + 60 periods after its release.
-RERUN_WINDOWS = 8
+# (rerun_control): from the bypass as the sweep's first point runs (its two rounds of samples
+# and holds at Aitken's limit), then RERUN_WINDOWS windows of COR_PERIODS periods, one after the
+# other; its figures are those of the first four windows in a row whose settle is no more than
+# SETTLE_LIMIT_PCT (first_settled), and when none are the gate's Error stands on the last four. So a point's cost grows only where it has not settled, by a bounded count: a
+# rerun is 82 + 6 x 6 = 118 periods (49 ns) of one point. 6 windows of 6 periods, two more than
+# the four that a settle needs: with two rounds of samples every rerun seen settled over its
+# first four (15 reruns over 18 extracted samples at tt, ss_hot and ff_cold, settle 0.0001 to
+# 0.0353 %; `signoff sim signoff/athalf_dcc.toml dcc --samples 6` at each corner).
+RERUN_WINDOWS = 6
 # hold_leak_max_a, the largest |current| of the hold switch (through vpa, benches/dcc.sp) over
 # every measured window, above HOLD_LEAK_LIMIT_A: the switch is not open there and feeds the
 # integrating node a. Open, its 10 Gohm passes at most 0.19 nA (1.89 V across, the highest
@@ -466,14 +487,16 @@ def chains(points):
     return [list(range(len(points)))]
 
 
-def chain_schedule(order, windows=2):
+def chain_schedule(order, windows=WINDOWS):
     """One corrected chain's schedule, in periods from the start of its transient: a list
-    of dicts (in chain order) with index, end, hold (start, end) or None, samples (three
-    times for Aitken's extrapolation, for the first AITKEN_POINTS points, else ()) and
-    samples_hold (start, end) or None. Each point ends with WINDOWS windows of COR_PERIODS
-    periods (two in the sweep; a rerun's RERUN_WINDOWS, rerun_control)."""
-    if windows < 2:
-        raise ValueError("a point needs two windows or more")
+    of dicts (in chain order) with index, end, hold (start, end) or None, samples (for the
+    first AITKEN_POINTS points six times for Aitken's extrapolation in two rounds of three,
+    the second counted from the first round's hold (REFINE_SAMPLES); else ()), samples_hold
+    and refine_hold (the two rounds' holds at their limits, (start, end), or None). Each point
+    ends with WINDOWS windows of COR_PERIODS
+    periods (WINDOWS in the sweep; a rerun's RERUN_WINDOWS, rerun_control)."""
+    if windows < WINDOWS:
+        raise ValueError("a point needs four windows or more")
     out, t = [], 0
     for j, k in enumerate(order):
         hold = None if j == 0 else (t, t + HOLD)
@@ -485,12 +508,16 @@ def chain_schedule(order, windows=2):
             samples = ()
         if samples:
             samples_hold = (samples[-1], samples[-1] + HOLD_SAMPLES)
-            t = samples_hold[1] + SETTLE_AITKEN
+            t = samples_hold[1]
+            samples = samples + tuple(t + x for x in REFINE_SAMPLES)      # the second round
+            refine_hold = (samples[-1], samples[-1] + HOLD_SAMPLES)
+            t = refine_hold[1] + SETTLE_AITKEN
         else:
-            samples_hold = None
+            samples_hold = refine_hold = None
             t = hold[1] + SETTLE
         t += windows * COR_PERIODS
-        out.append(dict(index=k, end=t, hold=hold, samples=samples, samples_hold=samples_hold))
+        out.append(dict(index=k, end=t, hold=hold, samples=samples, samples_hold=samples_hold,
+                        refine_hold=refine_hold))
     return out
 
 
@@ -568,7 +595,7 @@ def jump_source(chain):
     hold switch opens 0.5 ps after it) until 2 ps before the next hold's start, 0 elsewhere."""
     pairs = ["0 0"]
     holds = [(PERIOD * sp[0], PERIOD * sp[1]) for c in chain
-             for sp in (c["hold"], c["samples_hold"]) if sp]
+             for sp in (c["hold"], c["samples_hold"], c["refine_hold"]) if sp]
     holds.sort()
     for k, (t0, t1) in enumerate(holds):
         nxt = holds[k + 1][0] if k + 1 < len(holds) else PERIOD * chain[-1]["end"] + 1e-9
@@ -629,7 +656,7 @@ def chain_lines(name, chain, vos, a, b, trim_p, trim_n):
     ends = [PERIOD * c["end"] for c in chain]
     hold = [(0.0, 0.0)]
     for c in chain:
-        for span in (c["hold"], c["samples_hold"]):
+        for span in (c["hold"], c["samples_hold"], c["refine_hold"]):
             if span:
                 t0, t1 = PERIOD * span[0], PERIOD * span[1]
                 hold += [(t0, 0.0), (t0 + 1e-12, 1.0), (t1, 1.0), (t1 + 1e-12, 0.0)]
@@ -657,9 +684,9 @@ def chain_lines(name, chain, vos, a, b, trim_p, trim_n):
         if what == "sample":
             lines += ["let vd = va - vb", "let vc = (va + vb) / 2",
                       f'set sd{n} = "$&vd"', f'set sc{n} = "$&vc"']
-            if n == 2:
-                lines += _aitken("hd", ("sd0", "sd1", "sd2"))
-                lines += _aitken("hc", ("sc0", "sc1", "sc2"))
+            if n % 3 == 2:                    # a round's third sample: hold at its limit
+                lines += _aitken("hd", tuple(f"sd{m}" for m in range(n - 2, n + 1)))
+                lines += _aitken("hc", tuple(f"sc{m}" for m in range(n - 2, n + 1)))
                 lines += ["let pa = hc + hd / 2", "let pb = hc - hd / 2",
                           *hold_value(a, b, jump)]
         elif what == "late":
@@ -699,7 +726,7 @@ def split_chains(folder, raw, cor):
     files = [("raw_chain", "raw", [(k, e) for k, e in raw], RAW_COLUMNS, RAW_PERIODS + 2)]
     for name, chain in zip(CHAIN_NAMES, cor):
         files.append((name, "cor", [(c["index"], c["end"]) for c in chain], COR_COLUMNS,
-                      2 * COR_PERIODS + 2))
+                      WINDOWS * COR_PERIODS + 2))
     for source, kind, spans, columns, before in files:
         cut(folder / f"{source}.txt", columns, [(folder / f"{kind}_{k}.txt", end * PERIOD)
                                                 for k, end in spans], before)
@@ -752,25 +779,69 @@ def window_duties(t, clk, level, ends):
     return out
 
 
-def first_settled(duties, limit=SETTLE_LIMIT_PCT):
-    """(i, change): the first window i whose duty (%) differs from the window before it by no
-    more than LIMIT (%), and that change; when no two windows in a row agree, the last window
-    and its change. ValueError with fewer than two duties or one that is not finite."""
+STEP_ZERO_PCT = 1e-9    # a step between windows below this (%) is rounding: a step of zero
+# The farthest (%) that a point's settled duty is taken beyond its last window by extrapolation
+# (settled_duty): a quarter of the row's 1 %, where the loop is small-signal (at tt about 1 mV
+# of a - b, 0.25 % of duty a mV: the sweep's points start from their predicted state within
+# some 0.2 mV). Farther out the last window itself must lie within SETTLE_LIMIT_PCT.
+EXTRAPOLATION_LIMIT_PCT = 0.25
+
+
+def _limit(w1, w2, w3):
+    """(limit, remaining, closing) of three window duties (%): steps e1 = w2 - w1, e2 = w3 - w2
+    (a step under STEP_ZERO_PCT is zero).
+      closing in (e1 e2 > 0, |e2| < 0.9 |e1|): a first-order settling; its limit, Aitken's
+          w3 - e2^2 / (e2 - e1), remaining |limit - w3|, closing True
+      drifting one way no faster than that (e1 e2 > 0, |e2| >= 0.9 |e1|): w3, 9 |e2| (what is
+          left at a ratio of 0.9 a window, the slowest the limit is taken at), False
+      otherwise (a step of zero, or steps of opposite sign: ripple or ringing): w3, the larger
+          |step|, False"""
+    e1, e2 = (0.0 if abs(e) < STEP_ZERO_PCT else e for e in (w2 - w1, w3 - w2))
+    if e1 * e2 > 0 and abs(e2) < 0.9 * abs(e1):
+        limit = w3 - e2 * e2 / (e2 - e1)
+        return limit, abs(limit - w3), True
+    if e1 * e2 > 0:
+        return w3, 9 * abs(e2), False
+    return w3, max(abs(e1), abs(e2)), False
+
+
+def settled_duty(duties):
+    """(duty, settle) from the last four window duties (%) of DUTIES, oldest first. The limit of
+    the last three (_limit) is the duty. settle, how far that duty may lie from the point's
+    settled one: when the last three close in geometrically and the last window lies within
+    EXTRAPOLATION_LIMIT_PCT of their limit, the change of the limit from the three windows
+    before (for a first-order settling none: what is left is the extrapolation's own error);
+    otherwise how far the last window may lie from it (_limit's remaining). ValueError with
+    fewer than four duties or one that is not finite."""
     duties = [float(d) for d in duties]
-    if len(duties) < 2 or not all(math.isfinite(d) for d in duties):
-        raise ValueError("two finite window duties or more are needed")
-    for i in range(1, len(duties)):
-        change = abs(duties[i] - duties[i - 1])
-        if change <= limit:
-            return i, change
-    return len(duties) - 1, abs(duties[-1] - duties[-2])
+    if len(duties) < 4 or not all(math.isfinite(d) for d in duties):
+        raise ValueError("four finite window duties or more are needed")
+    before, _, _ = _limit(*duties[-4:-1])
+    duty, remaining, closing = _limit(*duties[-3:])
+    if closing and remaining <= EXTRAPOLATION_LIMIT_PCT:
+        return duty, abs(duty - before)
+    return duty, remaining
+
+
+def first_settled(duties, limit=SETTLE_LIMIT_PCT):
+    """(i, duty, settle): the first window i (from the fourth on) whose settled_duty over
+    windows i - 3 to i has a settle of no more than LIMIT (%); when no window does, the last
+    window's. ValueError as settled_duty's."""
+    duties = [float(d) for d in duties]
+    if len(duties) < 4:
+        raise ValueError("four finite window duties or more are needed")
+    for i in range(3, len(duties)):
+        duty, settle = settled_duty(duties[i - 3:i + 1])
+        if settle <= limit:
+            return i, duty, settle
+    return (len(duties) - 1, *settled_duty(duties))
 
 
 def rerun(folder, header, cells, corner, overrides, points, found, vos, nodes, trims):
     """Run every point of FOUND that failed the settling gate again (rerun_control), cut each
-    rerun at the later of its first two windows in a row that agree (first_settled; else at
-    its last) into cor_K.txt for measure(), and return ({K: (windows run, change)}, the
-    counts of ngspice's rusage)."""
+    rerun at the first window whose four windows' settle is no more than SETTLE_LIMIT_PCT
+    (first_settled; else at its last) into cor_K.txt for measure(), and return ({K:
+    (windows run, settle)}, the counts of ngspice's rusage)."""
     indices = [k for k, f in enumerate(found) if f["settle"] > SETTLE_LIMIT_PCT]
     if not indices:
         return {}, None
@@ -798,9 +869,10 @@ def rerun(folder, header, cells, corner, overrides, points, found, vos, nodes, t
         source = Path(folder) / f"rerun_{k}.txt"
         t, cols = ngspice.read_wrdata(source, COR_COLUMNS)
         duties = [100 * d for d in window_duties(t, cols[2], corner.vdd / 2, ends)]
-        i, change = first_settled(duties)
-        cut(source, COR_COLUMNS, [(Path(folder) / f"cor_{k}.txt", ends[i])], 2 * COR_PERIODS + 2)
-        out[k] = (i + 1, change)
+        i, _, remaining = first_settled(duties)
+        cut(source, COR_COLUMNS, [(Path(folder) / f"cor_{k}.txt", ends[i])],
+            WINDOWS * COR_PERIODS + 2)
+        out[k] = (i + 1, remaining)
     return out, counts[-1]
 
 
@@ -852,29 +924,34 @@ def threshold_duties(t, clk, vdd, t_from):
 def measure(folder, vdd, npts, vth_point=None):
     """Duty figures of every point from the wrdata files of the loop; the point of index
     VTH_POINT also gets its corrected window's threshold_duties (key "vth"). Each point's
-    dict: inp, raw, out (%), settle (% between the two windows), current (A, the chain's
+    dict: inp, raw (%, or a string that says why the uncorrected output is not a clock), out
+    (%, settled_duty of the last WINDOWS windows), last_window (%), settle (%, what
+    settled_duty leaves), current (A, the chain's
     supply, last window), bias (A, the bias block's own from vdd, last window), ripple and
     cycle_worst (%: the per-cycle duty's peak-to-peak over the last window and its largest
-    |duty - 50 %| over both windows), hold_leak (A: the largest |current| of the hold switch
-    over the uncorrected window and both corrected ones), split, slope."""
+    |duty - 50 %| over the WINDOWS windows), hold_leak (A: the largest |current| of the hold
+    switch over the uncorrected window and the corrected ones), split, slope."""
     level = vdd / 2
     found = []
     for k in range(npts):
         t, (sp, sn, clk, _, ihr) = ngspice.read_wrdata(Path(folder) / f"raw_{k}.txt", RAW_COLUMNS)
         t, clk, ihr = _unique(t, clk, ihr)
         raw_from = t[-1] - (RAW_PERIODS + 0.5) * PERIOD
-        raw = clock_duty(t, clk, level, raw_from)
+        try:
+            raw = 100 * clock_duty(t, clk, level, raw_from)
+        except waves.WaveError as err:      # the uncorrected chain gives no clock here
+            raw = f"not a clock ({err})"
         leak_raw = float(np.max(np.abs(ihr[t >= raw_from])))
         t, (sp, sn, clk, idd, pp, pn, ip, iq, ihc, ib) = ngspice.read_wrdata(
             Path(folder) / f"cor_{k}.txt", COR_COLUMNS)
         t, sp, sn, clk, idd, pp, pn, ip, iq, ihc, ib = _unique(
             t, sp, sn, clk, idd, pp, pn, ip, iq, ihc, ib)
         start = t[-1] - (COR_PERIODS + 0.5) * PERIOD
-        earlier = t[-1] - (2 * COR_PERIODS + 0.5) * PERIOD
+        earlier = t[-1] - (WINDOWS * COR_PERIODS + 0.5) * PERIOD
         duty_in = waves.differential_duty(t, sp, sn, t_from=start)
-        out = clock_duty(t, clk, level, start)
-        window = (t >= earlier) & (t < start + 0.5 * PERIOD)
-        before = clock_duty(t[window], clk[window], level, earlier)
+        ends = [t[-1] - j * COR_PERIODS * PERIOD for j in range(WINDOWS - 1, -1, -1)]
+        duties = window_duties(t, clk, level, ends)
+        out, remaining = settled_duty([100 * d for d in duties])
         if waves.crossings(t[t >= earlier], clk[t >= earlier], level, "rise").size >= 2:
             per = waves.cycle_duties(t, clk, level, earlier, PERIOD)
             last = waves.cycle_duties(t, clk, level, start, PERIOD)
@@ -882,14 +959,14 @@ def measure(folder, vdd, npts, vth_point=None):
             worst = waves.worst_cycle_error(per)
         else:                                 # no whole period: stuck, every cycle its mean's
             ripple = 0.0
-            worst = max(abs(out - 0.5), abs(before - 0.5))
+            worst = max(abs(d - 0.5) for d in duties)
         m = t >= start
         span = t[m][-1] - t[m][0]
         current = -np.trapezoid(idd[m], t[m]) / span
         bias = np.trapezoid(ib[m], t[m]) / span
         leak = max(leak_raw, float(np.max(np.abs(ihc[t >= earlier]))))
-        found.append(dict(inp=100 * duty_in, raw=100 * raw, out=100 * out,
-                          settle=100 * abs(out - before), current=current, bias=bias,
+        found.append(dict(inp=100 * duty_in, raw=raw, out=out, last_window=100 * duties[-1],
+                          settle=remaining, current=current, bias=bias,
                           ripple=100 * ripple, cycle_worst=100 * worst, hold_leak=leak,
                           split=current_split(t[m], ip[m], iq[m]),
                           slope=crossing_slope(t, pn - pp, start)))
@@ -1153,10 +1230,10 @@ def main(folder, argv=()):
               f"from the bypass, up to {RERUN_WINDOWS} windows of {COR_PERIODS} periods; ngspice "
               f"counts of the rerun: {rerun_counts[0]} iterations, {rerun_counts[1]} time points, "
               f"{rerun_counts[2]:.1f} s of transient analysis")
-        for k, (windows, change) in sorted(reruns.items()):
-            print(f"# rerun of the {points[k]:g} % point: its sweep windows differed by "
-                  f"{found[k]['settle']:.4f} %; window {windows} of the rerun differs from "
-                  f"window {windows - 1} by {change:.4f} %")
+        for k, (windows, remaining) in sorted(reruns.items()):
+            print(f"# rerun of the {points[k]:g} % point: settle {found[k]['settle']:.4f} % in "
+                  f"the sweep; {remaining:.4f} % over the rerun's windows {windows - 3} to "
+                  f"{windows} of {RERUN_WINDOWS}")
         found = measure(folder, corner.vdd, len(points), vth_point=points.index(50.0))
     print(f"dcc_reruns = {len(reruns)}")
     print(f"tank_amp_v = {amp}")
@@ -1168,7 +1245,11 @@ def main(folder, argv=()):
           " slope_ratio: the comparator input's crossing slope over that at 50 % input")
     for p, f, r in zip(points, found, ratios):
         print(f"in_pct_{label(p)} = {f['inp']:.3f}")
-        print(f"raw_pct_{label(p)} = {f['raw']:.3f}")
+        if isinstance(f["raw"], str):
+            print(f"# raw_pct_{label(p)}: the uncorrected chain's output is {f['raw']}; the "
+                  "corrected point is measured all the same")
+        else:
+            print(f"raw_pct_{label(p)} = {f['raw']:.3f}")
         print(f"out_pct_{label(p)} = {f['out']:.3f}")
         print(f"split_pct_{label(p)} = {f['split']:.2f}")
         print(f"slope_ratio_{label(p)} = {r:.4f}")
@@ -1202,10 +1283,10 @@ def main(folder, argv=()):
     print(f"settle_pct = {settle:.4f}")
     print(f"dcc_current_ma = {current * 1e3:.3f}")
     print(f"duty_ripple_pct = {ripple_summary(points, found):.3f}")
-    print("# settle_pct_N: the change of the corrected duty between the point's two windows of "
-          f"{COR_PERIODS} periods (an Error over {SETTLE_LIMIT_PCT:g} %); cycle_duty_worst_pct_N: "
-          f"the largest |duty - 50| of a single period over both windows ({2 * COR_PERIODS} "
-          "periods)")
+    print(f"# out_pct_N: the settled duty from the point's last {WINDOWS} windows of "
+          f"{COR_PERIODS} periods; settle_pct_N: how far it may lie from the settled duty (an "
+          f"Error over {SETTLE_LIMIT_PCT:g} %); cycle_duty_worst_pct_N: the largest |duty - 50| "
+          f"of a single period over the {WINDOWS} windows ({WINDOWS * COR_PERIODS} periods)")
     for p, f in zip(points, found):
         print(f"settle_pct_{label(p)} = {f['settle']:.4f}")
         print(f"cycle_duty_worst_pct_{label(p)} = {f['cycle_worst']:.3f}")

@@ -451,20 +451,29 @@ def test_schedule_ends_on_whole_periods_and_holds_before_each_later_point():
     for j, c in enumerate(chain):
         assert isinstance(c["end"], int) and c["end"] > start
         if j == 0:
-            assert c["hold"] is None and c["samples"] == db.FIRST_SAMPLES
+            assert c["hold"] is None and c["samples"][:3] == db.FIRST_SAMPLES
         else:
             assert c["hold"] == (start, start + db.HOLD)
+        if c["samples"]:
+            # the second round from the first hold's end, then held again
+            first_end = c["samples"][2] + db.HOLD_SAMPLES
+            assert c["samples"][3:] == tuple(first_end + x for x in db.REFINE_SAMPLES)
+            assert c["refine_hold"] == (c["samples"][-1], c["samples"][-1] + db.HOLD_SAMPLES)
+        else:
+            assert c["refine_hold"] is None
         if 0 < j < db.AITKEN_POINTS:
             assert c["samples"][0] == start + db.HOLD + db.SECOND_SAMPLES[0]
         if j >= db.AITKEN_POINTS:
             assert c["samples"] == () and c["samples_hold"] is None
         if c["samples"]:
-            assert c["samples_hold"] == (c["samples"][-1], c["samples"][-1] + db.HOLD_SAMPLES)
-            last, settle = c["samples_hold"][1], db.SETTLE_AITKEN
+            third = c["samples"][2]
+            assert c["samples_hold"] == (third, third + db.HOLD_SAMPLES)
+            last = (c["refine_hold"] or c["samples_hold"])[1]
+            settle = db.SETTLE_AITKEN
         else:
             last, settle = c["hold"][1], db.SETTLE
-        # both windows after the last release, and the settling before them
-        assert c["end"] - last == settle + 2 * db.COR_PERIODS
+        # the windows after the last release, and the settling before them
+        assert c["end"] - last == settle + db.WINDOWS * db.COR_PERIODS
         start = c["end"]
     with pytest.raises(ValueError):
         db.schedule([40, 50, 45, 60])
@@ -497,6 +506,8 @@ def test_control_stops_once_at_each_event_and_never_at_a_run_end():
         assert lines.count(f"echo dcc uncorrected point {k} done") == 1
         assert lines.count(f"echo dcc corrected point {k} done") == 1
     assert "let pa = 3 * $fa2 - 3 * $fa1 + $fa0" in lines
+    # a sampled point's second round takes its limit from its own three later samples
+    assert lines.count("let e1 = $sd4 - $sd3") == db.AITKEN_POINTS
     assert "let trim_n = abs(@n[id])" in lines
 
 
@@ -509,8 +520,9 @@ def test_jump_source_steps_before_each_release_and_is_zero_when_a_hold_starts():
     values = words[1::2]
     assert times == sorted(times) and len(set(times)) == len(times)
     holds = sorted((db.PERIOD * sp[0], db.PERIOD * sp[1]) for c in chain
-                   for sp in (c["hold"], c["samples_hold"]) if sp)
-    assert len(holds) == 2 * (db.AITKEN_POINTS - 1) + 1 + len(chain) - db.AITKEN_POINTS
+                   for sp in (c["hold"], c["samples_hold"], c["refine_hold"]) if sp)
+    # the first point's two holds, the next points' hold and two sample holds, the later ones' hold
+    assert len(holds) == 3 * (db.AITKEN_POINTS - 1) + 2 + len(chain) - db.AITKEN_POINTS
 
     def value(t):          # the PWL's value at t: "0" or "$&r0" (steps of 1 ps between)
         k = max(i for i, x in enumerate(times) if x <= t)
@@ -757,7 +769,7 @@ def test_measure_reads_the_hold_leak_in_the_windows_only(tmp_path):
     t, clk = square(N_COR, 0.5)
     sp, sn = legs(t, 0.5)
     # the hold itself (switch closed, 1 mA) before the corrected windows; 3 nA inside them
-    hold = np.where(t < t[-1] - (2 * db.COR_PERIODS + 2) * T, 1e-3, 0.0)
+    hold = np.where(t < t[-1] - (db.WINDOWS * db.COR_PERIODS + 2) * T, 1e-3, 0.0)
     hold = hold + np.where(np.abs(t - (t[-1] - 1.5 * db.COR_PERIODS * T)) < T, 3e-9, 0.0)
     write_cor(tmp_path / "cor_0.txt", t, sp, sn, clk, np.full_like(t, -4e-3), hold=hold,
               bias=2.5e-5)
@@ -815,13 +827,14 @@ def test_input_offsets_are_the_sines_at_the_points():
         [0.0, 0.68 * math.sin(math.pi * 0.1), -0.68 * math.sin(math.pi * 0.15)], abs=1e-12)
 
 
-def test_a_schedule_needs_two_windows_and_a_rerun_has_its_own_count():
-    with pytest.raises(ValueError, match="two windows"):
-        db.chain_schedule([0], 1)
-    two, = db.chain_schedule([3])
+def test_a_schedule_needs_three_windows_and_a_rerun_has_its_own_count():
+    with pytest.raises(ValueError, match="four windows"):
+        db.chain_schedule([0], 3)
+    sweep, = db.chain_schedule([3])
     many, = db.chain_schedule([3], db.RERUN_WINDOWS)
-    assert many["end"] - two["end"] == (db.RERUN_WINDOWS - 2) * db.COR_PERIODS
-    assert db.window_ends(100, 3) == [80, 90, 100]
+    assert many["end"] - sweep["end"] == (db.RERUN_WINDOWS - db.WINDOWS) * db.COR_PERIODS
+    n = db.COR_PERIODS
+    assert db.window_ends(100, 3) == [100 - 2 * n, 100 - n, 100]
 
 
 def test_rerun_control_runs_each_point_alone_from_the_bypass():
@@ -834,7 +847,7 @@ def test_rerun_control_runs_each_point_alone_from_the_bypass():
     assert "wrdata rerun_6_hold.txt v(xdcc.xdet.a) v(xdcc.xdet.b)" in text
     for k in (1, 6):
         end = schedules[k]["end"]
-        assert schedules[k]["hold"] is None and schedules[k]["samples"] == db.FIRST_SAMPLES
+        assert schedules[k]["hold"] is None and schedules[k]["samples"][:3] == db.FIRST_SAMPLES
         assert f"tran 5p {end * db.PERIOD:.9e}" in text
         assert f"echo dcc corrected point {k} done" in text
     # each transient holds its own point's offset all through
@@ -852,14 +865,81 @@ def test_window_duties_read_each_window_of_a_clock_whose_duty_steps():
     assert got == pytest.approx([0.46, 0.48, 0.49, 0.50], abs=2e-4)
 
 
-def test_first_settled_takes_the_first_pair_that_agrees_else_the_last():
-    assert db.first_settled([47.0, 47.5, 47.52, 47.53]) == (2, pytest.approx(0.02))
-    assert db.first_settled([47.53, 47.52, 47.5, 47.0]) == (1, pytest.approx(0.01))
-    assert db.first_settled([47.0, 47.2, 46.9, 47.1]) == (3, pytest.approx(0.2))
-    assert db.first_settled([47.0, 47.2], limit=0.5) == (1, pytest.approx(0.2))
-    for bad in ([47.0], [], [47.0, float("nan")]):
+def test_settled_duty_is_the_limit_of_a_first_order_settling_from_either_side():
+    # steps 0.4, 0.2, 0.1 (ratio 0.5) towards 50.0: both triples give 50.0, settle 0
+    assert db.settled_duty([49.3, 49.7, 49.9, 50.0]) == (pytest.approx(50.1), pytest.approx(0.0))
+    assert db.settled_duty([50.7, 50.3, 50.1, 50.0]) == (pytest.approx(49.9), pytest.approx(0.0))
+    # the limit moving between the two triples is what is left: 50.1, then (steps 0.2 and
+    # 0.05, ratio 0.25) 49.95 + 0.05 / 3
+    duty, settle = db.settled_duty([49.3, 49.7, 49.9, 49.95])
+    assert duty == pytest.approx(49.95 + 0.05 / 3) and settle == pytest.approx(0.15 - 0.05 / 3)
+    # only the last four count
+    assert db.settled_duty([10.0, 49.3, 49.7, 49.9, 50.0])[0] == pytest.approx(50.1)
+
+
+def test_settled_duty_takes_no_far_extrapolation_on_trust():
+    # ratio 0.8 with the last window 0.4 from the limit, over 0.25: the distance is the settle
+    duty, settle = db.settled_duty([47.56, 48.05, 48.44, 48.752])
+    assert duty == pytest.approx(50.0, abs=1e-6) and settle == pytest.approx(1.248, abs=1e-3)
+    duty, settle = db.settled_duty([49.025, 49.22, 49.376, 49.5008])
+    assert duty == pytest.approx(50.0, abs=1e-6) and settle == pytest.approx(0.4992, abs=1e-3)
+
+
+def test_settled_duty_bounds_a_slow_drift_and_a_ringing_by_their_steps():
+    # ratio 0.95 a window, too slow for the limit: the last window, nine times its step left
+    duty, settle = db.settled_duty([48.9, 49.0, 49.095, 49.18525])
+    assert duty == pytest.approx(49.18525) and settle == pytest.approx(9 * 0.09025)
+    # steps of opposite sign (ringing, ripple): the last window, the larger step left
+    assert db.settled_duty([49.2, 49.0, 50.0, 49.5]) == (pytest.approx(49.5), pytest.approx(1.0))
+    assert db.settled_duty([49.2, 49.5, 50.0, 49.0]) == (pytest.approx(49.0), pytest.approx(1.0))
+    # a flat start then a step: not closing in either
+    assert db.settled_duty([49.0, 49.0, 49.0, 49.3]) == (pytest.approx(49.3), pytest.approx(0.3))
+    assert db.settled_duty([49.7, 49.7, 49.7, 49.7]) == (pytest.approx(49.7), 0.0)
+    for bad in ([49.0, 49.5, 49.7], [], [49.0, float("nan"), 49.5, 49.6],
+                [49.0, 49.5, 49.6, float("inf")]):
+        with pytest.raises(ValueError):
+            db.settled_duty(bad)
+
+
+def test_first_settled_takes_the_first_four_that_settle_else_the_last():
+    # ringing that dies out: the first four within the limit end at window 6
+    w = [47.0, 48.0, 47.5, 47.8, 47.7, 47.71, 47.709, 47.7091]
+    i, duty, settle = db.first_settled(w, limit=0.05)
+    assert i == 6 and duty == pytest.approx(47.709, abs=1e-3) and settle <= 0.05
+    assert db.first_settled(w, limit=0.0005)[0] == 7
+    # ringing to the end: the last four, with the larger step
+    assert db.first_settled([47.0, 47.4, 46.9, 47.3, 46.8]) == (4, pytest.approx(46.8),
+                                                                pytest.approx(0.5))
+    for bad in ([47.0, 47.2, 47.1], [47.0, float("nan"), 47.1, 47.2]):
         with pytest.raises(ValueError):
             db.first_settled(bad)
+
+
+def test_measure_takes_the_settled_duty_of_the_windows(tmp_path):
+    t, clk = square(N_RAW, 0.3)
+    sp, sn = legs(t, 0.5)
+    write_raw(tmp_path / "raw_0.txt", t, sp, sn, clk, np.full_like(t, -4e-3))
+    n = db.COR_PERIODS
+    # the last four windows at 49.3, 49.7, 49.9 and 49.95 % (each window's periods alike)
+    duties = ([0.493] * (N_COR - 4 * n - 1) + [0.493] * n + [0.497] * n + [0.499] * n
+              + [0.4995] * (n + 1))
+    t, clk = square(N_COR, duties)
+    sp, sn = legs(t, 0.5)
+    write_cor(tmp_path / "cor_0.txt", t, sp, sn, clk, np.full_like(t, -4e-3))
+    (a,) = db.measure(tmp_path, 1.8, 1)
+    assert a["out"] == pytest.approx(49.95 + 0.05 / 3, abs=0.01)
+    assert a["last_window"] == pytest.approx(49.95, abs=0.01)
+    assert a["settle"] == pytest.approx(0.15 - 0.05 / 3, abs=0.01)
+
+
+def test_measure_says_when_the_uncorrected_output_is_not_a_clock(tmp_path):
+    write_point(tmp_path, 0, 0.5, raw=0.4, early=0.5, late=0.5)
+    t = np.arange(0.0, (N_RAW - 1 + 0.25) * T, STEP)
+    runt = 0.96 + 0.05 * np.sin(2 * np.pi * t / T)    # just above vdd/2, never crossing it
+    write_raw(tmp_path / "raw_0.txt", t, *legs(t, 0.5), runt, np.full_like(t, -4e-3))
+    (a,) = db.measure(tmp_path, 1.8, 1)
+    assert isinstance(a["raw"], str) and a["raw"].startswith("not a clock")
+    assert a["out"] == pytest.approx(50.0, abs=0.05)
 
 
 def test_cut_writes_each_span_and_fails_on_a_short_one(tmp_path):
