@@ -36,9 +36,11 @@ Figures (the flow runs at no process corner of the limits: its own corners are i
   reset_unknown_outputs_rtl       output bits unknown after reset, RTL (as bench reset)
   reset_unknown_outputs_netlist   the same on the synthesised netlist
   reset_netlist_differing_checks  check lines where the netlist's outputs differ from the RTL's
-                                  (told, not judged: the cell models' unit delays move the
+                                  (told, not judged here: the cell models' unit delays move the
                                   instants at which fb200's count is sampled, so a window's
-                                  count, register COUNT, may differ by one)
+                                  count, register COUNT, may differ by one; the reset bench,
+                                  athalf/resetbench.py, synthesises the same netlist itself and
+                                  judges its run against the header's values)
   sta_KIND_CORNER                 at each timing corner, OpenSTA's check_setup -verbose: the
                                   counts unconstrained_endpoints, unclocked_pins,
                                   multiple_clock_pins, no_input_delay, no_output_delay, loops,
@@ -57,7 +59,6 @@ line starting `Error` and a non-zero exit, with no figures, never a zero.
 """
 import json
 import math
-import os
 import re
 import resource
 import subprocess
@@ -73,10 +74,8 @@ SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast", "slow_rcmin", "slow_rcmax", "fast_rcmin", "fast_rcmax")
 CLOCKS = ("clk50", "fb200", "fb50")
 DIRS = ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR")   # the flow's folders, as flow/run.sh lists them
-NETLIST = "1_2_yosys.v"
-CELL_MODELS = ("sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
-               "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v")
-NETLIST_DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
+NETLIST = resetbench.NETLIST
+NETLIST_DEFINES = resetbench.NETLIST_DEFINES
 
 _NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 _SLACK = {kind: re.compile(rf"^worst slack {kind}\s+(\S+)\s*$") for kind in ("max", "min")}
@@ -378,14 +377,10 @@ def figures(folder):
 
 
 def cell_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FlowError("PDK_ROOT is not set: the kit's cell models can't be found")
-    paths = [Path(root, model) for model in CELL_MODELS]
-    for path in paths:
-        if not path.is_file():
-            raise FlowError(f"missing cell model {path}")
-    return paths
+    try:
+        return resetbench.cell_models()
+    except resetbench.ResetError as error:
+        raise FlowError(str(error)) from None
 
 
 def differing_checks(rtl, netlist):

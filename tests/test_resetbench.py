@@ -5,6 +5,7 @@ flops."""
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -82,38 +83,62 @@ def test_product_has_no_unknown_output_and_no_wrong_value(tmp_path):
     assert fig["unknown_outputs"] == 0 and fig["checks"] == 4 * (12 + 12 + 15) == 156
     wrong, flops, watched = rb.judge(results)
     assert wrong == [] and flops == [] and watched == len(watch_list())
+    assert rb.judge_resets(results) == []
+    assert results.flops == sorted(rb.RESET_VALUES)
 
 
 def test_main_prints_the_figures(tmp_path, capsys):
+    # the product: the RTL and its synthesised netlist (the flow's synthesis) both as the header
+    # says, every flop at its reset value at each of the four snapshots of the three phases
     assert rb.main(tmp_path) == 0
     out = capsys.readouterr().out
     assert "Error" not in out
-    for line in ("unknown_outputs = 0", "checks = 156", "wrong_values = 0", "unknown_values = 0",
-                 "unknown_flops = 0"):
+    for line in ("unknown_outputs = 0", "unknown_outputs_rtl = 0", "unknown_outputs_netlist = 0",
+                 "checks = 156", "netlist_checks = 156", "wrong_values = 0", "unknown_values = 0",
+                 "netlist_wrong_values = 0", "netlist_unknown_values = 0", "unknown_flops = 0",
+                 f"reset_flops = {len(rb.RESET_VALUES)}",
+                 f"reset_values_checked = {12 * len(rb.RESET_VALUES)}", "wrong_reset_values = 0",
+                 "unknown_reset_values = 0"):
         assert line in out.splitlines()
+    assert (tmp_path / "synth" / "synth.log").is_file()
+
+
+@pytest.fixture
+def rtl_as_netlist(monkeypatch):
+    """The reset bench with the design itself in place of its synthesised netlist (no synthesis:
+    for tests of the RTL's messages, where the flow's seconds buy nothing)."""
+    monkeypatch.setattr(rb, "synthesise", lambda folder, design=None: Path((design or rb.DESIGN)[0]))
 
 
 def test_main_on_the_reset_count_fault(tmp_path, monkeypatch, capsys):
-    # COUNT unknown from the start: unknown_outputs 24, each unknown value printed with its
-    # time on a comment line; COUNT keeps -128 (0x80) through the second reset in idle: two
-    # wrong values in a phase whose outputs were unknown, on comment lines (the row fails by
-    # its figure, which signoff's faults check needs; no Error line)
+    # COUNT unknown from the start: 24 unknown outputs on the RTL and 24 on its synthesised
+    # netlist, each unknown value printed with its time on a comment line; COUNT keeps -128
+    # (0x80) through the second reset in idle: two wrong values in a phase whose outputs were
+    # unknown, on comment lines, and last's reset value beside them too (the row fails by its
+    # figure, which signoff's faults check needs; no Error line)
     design = patched_copy(tmp_path, "logic_reset_count")
     monkeypatch.setattr(rb, "DESIGN", [design])
     assert rb.main(tmp_path / "run") == 0
     out = capsys.readouterr().out.splitlines()
     assert not [line for line in out if line.startswith("Error")]
-    assert [line for line in out if "wrong beside" in line] == [
-        "# phase idle at 12507.0 ns: COUNT[7] (second reset, state BIAS) reads 1, expected 0 "
-        "(wrong beside the unknown outputs)",
-        "# phase idle at 12707.0 ns: COUNT[7] (0.1 us after the second release, state BIAS) "
-        "reads 1, expected 0 (wrong beside the unknown outputs)"]
-    assert "unknown_outputs = 24" in out and "wrong_values = 2" in out
+    wrong = ["phase idle at 12507.0 ns: COUNT[7] (second reset, state BIAS) reads 1, expected 0 "
+             "(wrong beside the unknown outputs)",
+             "phase idle at 12707.0 ns: COUNT[7] (0.1 us after the second release, state BIAS) "
+             "reads 1, expected 0 (wrong beside the unknown outputs)"]
+    assert [line for line in out if "wrong beside" in line] == \
+        [f"# {w}" for w in wrong] + [f"# netlist, {w}" for w in wrong]
+    # the synthesised netlist of the faulty logic shows the same: its 24 unknown outputs count
+    assert "unknown_outputs_rtl = 24" in out and "unknown_outputs_netlist = 24" in out
+    assert "unknown_outputs = 48" in out and "wrong_values = 2" in out
+    # last's reset value: x in the first reset of every phase, -128 in idle's second
+    assert "wrong_reset_values = 2" in out and "unknown_reset_values = 6" in out
+    assert "# phase idle at 12453.0 ns: flop last (second reset) reads 10000000, expected 00000000 " \
+        "(beside the unknown outputs)" in out
     assert "# phase idle at 199.0 ns: COUNT[7] (reset, state BIAS) reads x, expected 0 (unknown_outputs)" in out
     assert any(line.startswith("# phase idle: flop athalf_ctrl_reset_tb.dut.last unknown") for line in out)
 
 
-def test_main_on_a_wrong_value_is_void(tmp_path, monkeypatch, capsys):
+def test_main_on_a_wrong_value_is_void(tmp_path, monkeypatch, capsys, rtl_as_netlist):
     design = patched_copy(tmp_path, "logic_lock_loose")
     monkeypatch.setattr(rb, "DESIGN", [design])
     assert rb.main(tmp_path / "run") == 0
@@ -279,7 +304,7 @@ def test_watch_lines_parsed():
         rb.parse("\n".join(["CHECK idle 1.0 0 " + KNOWN, "STATE idle 4.0 6", "DONE idle"]), "idle")
 
 
-def test_an_unknown_flop_is_reported(tmp_path, monkeypatch, capsys):
+def test_an_unknown_flop_is_reported(tmp_path, monkeypatch, capsys, rtl_as_netlist):
     # a flop of the logic that never gets a value: the watch reports it at the release, main
     # prints an Error line for it (here ph_cnt's reset value left out and its count stuck: x)
     text = (ROOT / "rtl" / "athalf_ctrl.sv").read_text()
@@ -308,18 +333,10 @@ def watch_list():
     return re.findall(r"`ATHALF_WATCH\(athalf_ctrl_reset_tb\.dut\.([\w.]+)\)", text)
 
 
-def assigned_flops(text, module):
-    """The names that MODULE's always_ff blocks and tasks assign with <= in TEXT."""
-    body = re.search(rf"^module {module}\b.*?^endmodule", text, re.S | re.M)[0]
-    # a nonblocking assignment starts a statement: after a line's start, ';', begin, else or an
-    # if's ')'; a comparison '<=' stands inside an expression
-    return set(re.findall(r"(?:^|;|\bbegin\b|\belse\b|\))\s*(\w+)\s*(?:\[[^\]]*\]\s*)?<=", body, re.M))
-
-
 def test_the_watch_covers_every_flop():
     text = (ROOT / "rtl" / "athalf_ctrl.sv").read_text()
-    ctrl = assigned_flops(text, "athalf_ctrl")
-    count = assigned_flops(text, "athalf_fbcount")
+    ctrl = rb.assigned_flops(text, "athalf_ctrl")
+    count = rb.assigned_flops(text, "athalf_fbcount")
     want = sorted(ctrl) + [f"{u}.{n}" for u in ("u_fb50", "u_fb200") for n in sorted(count)]
     got = watch_list()
     assert sorted(got) == sorted(want)
@@ -332,4 +349,254 @@ def test_flop_reader_known_answer():
     text = ("module athalf_ctrl;\n always_ff @(posedge c) if (!r) a <= 0; else begin\n"
             "  b <= 1;\n  if (x) c2 <= 2;\n  if (p <= q) e[1] <= 3;\n end\n assign f = (g || h <= 1);\n"
             "endmodule\nmodule other;\n d <= 1;\nendmodule\n")
-    assert assigned_flops(text, "athalf_ctrl") == {"a", "b", "c2", "e"}
+    assert rb.assigned_flops(text, "athalf_ctrl") == {"a", "b", "c2", "e"}
+
+
+# ---------------------------------------------------------------- reset values of the flops
+
+def rflop_lines(phase, change=None):
+    """The reset-value snapshot lines of PHASE as the flop watch prints them for the header's
+    reset values; CHANGE: {(snapshot index, name): bits} replaces those values."""
+    out = []
+    for k, (t0, kind, _) in enumerate(rb.snapshots(phase)):
+        for name, (width, value) in rb.RESET_VALUES.items():
+            bits = (change or {}).get((k, name), format(value, f"0{width}b"))
+            out.append((t0, kind, rb.WATCH_PREFIX + name, bits))
+    return out
+
+
+def snapshot_result(phase, lines):
+    return rb.PhaseResult([], states=[], watched=len(rb.RESET_VALUES), rflops=lines)
+
+
+FLOPS = sorted(rb.RESET_VALUES)
+
+
+def test_snapshot_times():
+    # 50 ns after rst_n falls (95 ns, and 100 ns before the second reset's check) and 0.5 ns
+    # after each release (299 ns, and 100 ns before the check after the second release)
+    assert rb.snapshots("idle") == [(145.0, "reset", "reset"), (299.5, "release", "release"),
+                                    (12453.0, "reset", "second reset"),
+                                    (12603.5, "release", "second release")]
+    assert [s[0] for s in rb.snapshots("nopok")][2:] == [53453.0, 53603.5]
+
+
+def test_right_reset_values_pass():
+    for phase in rb.PHASES:
+        assert rb.wrong_resets(phase, snapshot_result(phase, rflop_lines(phase)), FLOPS) == []
+
+
+@pytest.mark.parametrize("name, bits", [
+    ("losses", "01"), ("losses", "10"),         # reset 0, read 1 or 2 (the review's mutations)
+    ("tries", "01"),
+    ("hold_q", "0"),                            # reset 1, read 0: the other direction
+    ("tmr", format(48, "08b")), ("tmr", format(50, "08b")),   # T_BIAS - 1 = 49, one off each way
+    ("trim_q", "000"), ("u_fb200.g2", "0000000001"),
+    ("state", "xxx"),                           # unknown where a value is due
+])
+def test_a_wrong_reset_value_is_found(name, bits):
+    for k in range(4):
+        lines = rflop_lines("toggle", {(k, name): bits})
+        wrong = rb.wrong_resets("toggle", snapshot_result("toggle", lines), FLOPS)
+        width, value = rb.RESET_VALUES[name]
+        t0, _, label = rb.snapshots("toggle")[k]
+        assert wrong == [(t0, f"flop {name} ({label})", bits, format(value, f"0{width}b"))]
+
+
+def test_a_missing_flop_fails():
+    lines = [line for line in rflop_lines("idle") if not (line[0] == 299.5 and line[2].endswith(".losses"))]
+    with pytest.raises(rb.ResetError, match="no value"):
+        rb.wrong_resets("idle", snapshot_result("idle", lines), FLOPS)
+    # a flop that the RTL assigns and the table lacks, and a table entry the RTL lacks
+    with pytest.raises(rb.ResetError, match="no reset value"):
+        rb.check_flop_names(FLOPS + ["lost_ref"])
+    with pytest.raises(rb.ResetError, match="does not assign"):
+        rb.check_flop_names([f for f in FLOPS if f != "losses"])
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: lines + [lines[0]],                                         # printed twice
+    lambda lines: [(t + 3.0, k, n, b) if i == 5 else (t, k, n, b)
+                   for i, (t, k, n, b) in enumerate(lines)],                  # off the schedule
+    lambda lines: [(t, "release" if i == 5 else k, n, b) for i, (t, k, n, b) in enumerate(lines)],
+    lambda lines: [(t, k, n, b + "0" if n.endswith(".losses") else b) for t, k, n, b in lines],
+    lambda lines: [(t, k, n.replace(rb.WATCH_PREFIX, "other.") if i == 3 else n, b)
+                   for i, (t, k, n, b) in enumerate(lines)],
+    lambda lines: lines + [(145.0, "reset", rb.WATCH_PREFIX + "lost_ref", "0")],   # not the RTL's
+])
+def test_garbled_snapshots_fail(change):
+    with pytest.raises(rb.ResetError):
+        rb.wrong_resets("idle", snapshot_result("idle", change(rflop_lines("idle"))), FLOPS)
+
+
+@pytest.mark.parametrize("line", [
+    "RFLOP idle 145.0 reset athalf_ctrl_reset_tb.dut.tries",            # no value
+    "RFLOP idle 145.0 during athalf_ctrl_reset_tb.dut.tries 00",        # no such snapshot kind
+    "RFLOP toggle 145.0 reset athalf_ctrl_reset_tb.dut.tries 00",       # another phase's
+    "RFLOP idle 145.0 reset athalf_ctrl_reset_tb.dut.tries 0q",         # not 0/1/x/z
+    "RFLOP idle at reset athalf_ctrl_reset_tb.dut.tries 00",            # garbled time
+])
+def test_garbled_reset_value_lines_fail(line):
+    log = "\n".join(["WATCH 3", line, "CHECK idle 1.0 0 " + KNOWN, "DONE idle"])
+    with pytest.raises(rb.ResetError):
+        rb.parse(log, "idle")
+
+
+def test_reset_value_lines_parsed():
+    log = "\n".join(["WATCH 3", "CHECK idle 1.0 0 " + KNOWN,
+                     "RFLOP idle 145.0 reset athalf_ctrl_reset_tb.dut.u_fb50.bin 0000X000", "DONE idle"])
+    assert rb.parse(log, "idle").rflops == [(145.0, "reset", "athalf_ctrl_reset_tb.dut.u_fb50.bin",
+                                             "0000x000")]
+    with pytest.raises(rb.ResetError):    # without the WATCH line
+        rb.parse(log.replace("WATCH 3\n", ""), "idle")
+
+
+def test_rtl_flops_known_answer():
+    text = ("module top;\n always_ff @(posedge c) a <= 1;\n sub #(.W(8)) u_one (.x(y));\n"
+            " sub u_two(.x(z));\nendmodule\nmodule sub #(parameter int W = 2) (input x);\n"
+            " always_ff @(posedge x) q <= 0;\nendmodule\n")
+    assert rb.rtl_flops(text, "top") == ["a", "u_one.q", "u_two.q"]
+    with pytest.raises(rb.ResetError):
+        rb.rtl_flops(text, "athalf_ctrl")
+
+
+def rtl_reset_values(text):
+    """The values that the reset branches of TEXT (rtl/athalf_ctrl.sv) give each flop, by the
+    flop watch's names: {name: value}. Reads `if (!RST) NAME <= VALUE;` and `if (!RST) begin
+    ... end` after each always_ff with `negedge RST`; VALUE a sized literal, '0, a cast N'(...)
+    of localparams, or a state name."""
+    params = {n: int(v) for n, v in re.findall(r"localparam int (\w+)\s*=\s*(\d+);", text)}
+    params.update({n: int(v) for n, v in re.findall(r"\b(S_\w+)\s*=\s*\d+'d(\d+)", text)})
+
+    def value(expr):
+        expr = re.sub(r"\d+'s?b([01_]+)", lambda m: str(int(m[1].replace("_", ""), 2)), expr)
+        expr = re.sub(r"\d+'s?d(\d+)", r"\1", expr)
+        expr = re.sub(r"\d+'\(", "(", expr).replace("'0", "0")
+        expr = re.sub(r"\b[A-Za-z_]\w*\b", lambda m: str(params[m[0]]), expr)
+        assert re.fullmatch(r"[\d\s()+\-*]+", expr), expr
+        return eval(expr)       # digits and + - * ( ) only, as asserted
+
+    def module_values(module):
+        body = re.search(rf"^module {module}\b.*?^endmodule", text, re.S | re.M)[0]
+        out = {}
+        for rst, branch, single in re.findall(
+                r"always_ff @\([^)]*negedge (\w+(?:\[\d+\])?)\)\s*if \(!\1\)\s*"
+                r"(?:begin(.*?)\bend\b|([^;]*;))", body, re.S):
+            for name, expr in re.findall(r"(\w+)\s*<=\s*([^;]+);", branch or single):
+                assert name not in out, name
+                out[name] = value(expr.strip())
+        return out
+
+    values = module_values("athalf_ctrl")
+    for unit in ("u_fb50", "u_fb200"):
+        values.update({f"{unit}.{n}": v for n, v in module_values("athalf_fbcount").items()})
+    return values
+
+
+def test_the_table_is_the_rtls_reset_values():
+    # every flop that rtl/athalf_ctrl.sv assigns has its reset branch's value in the bench's
+    # table (and no other), so a new flop, or a changed reset value, fails here until listed
+    text = (ROOT / "rtl" / "athalf_ctrl.sv").read_text()
+    flops = rb.rtl_flops(text)
+    assert flops == sorted(rb.RESET_VALUES)
+    rb.check_flop_names(flops)
+    values = rtl_reset_values(text)
+    assert sorted(values) == flops
+    assert {n: v for n, (_, v) in rb.RESET_VALUES.items()} == values
+    # the header's Sequence: reset holds BIAS's wait, band 8 with bit 3 to try, hold high
+    assert values["tmr"] == 49 and values["band_q"] == 8 and values["bitn"] == 3
+    assert values["hold_q"] == 1 and values["trim_q"] == 0b100 and values["losses"] == 0
+
+
+def test_reset_value_reader_known_answer():
+    text = ("module athalf_ctrl;\n localparam int T_X = 7;\n S_A = 3'd2,\n"
+            " always_ff @(posedge clk or negedge rst_n)\n  if (!rst_n) q1 <= 2'b10;\n  else q1 <= 0;\n"
+            " always_ff @(posedge clk or negedge r_n)\n  if (!r_n) begin\n   a <= 8'(T_X - 1);\n"
+            "   s <= S_A;\n   z <= '0;\n   n <= 5'sd3;\n  end else begin\n   a <= 1;\n  end\n"
+            " athalf_fbcount u_fb50 (); athalf_fbcount u_fb200 ();\nendmodule\n"
+            "module athalf_fbcount;\n always_ff @(posedge f or negedge g[1])\n  if (!g[1]) k <= 3'b011;\n"
+            "endmodule\n")
+    assert rtl_reset_values(text) == {"q1": 2, "a": 6, "s": 2, "z": 0, "n": 3, "u_fb50.k": 3,
+                                      "u_fb200.k": 3}
+
+
+def test_a_new_flop_fails_until_listed(tmp_path, capsys):
+    # a flop added to a copy of the logic (with its reset) and not in the bench's table: the run
+    # fails with an Error, before any figure, naming it
+    text = (ROOT / "rtl" / "athalf_ctrl.sv").read_text()
+    old = "    // ---------------------------------------------------------------- outputs\n"
+    assert text.count(old) == 1
+    design = tmp_path / "athalf_ctrl.sv"
+    design.write_text(text.replace(old, "    logic lost_ref;\n    always_ff @(posedge clk or negedge "
+                                   "rst_i_n)\n        if (!rst_i_n) lost_ref <= 1'b0;\n        else "
+                                   "lost_ref <= fb50;\n" + old))
+    results = rb.run(tmp_path / "run", [design], watch=True)
+    assert "lost_ref" in results.flops
+    with pytest.raises(rb.ResetError, match="lost_ref"):
+        rb.judge_resets(results)
+
+
+def test_the_losses_fault_is_caught(tmp_path, monkeypatch, capsys):
+    # tests/faults/logic_reset_losses.patch: losses reset to 2 (K_LOSSES - 1, so the first loss
+    # of lock would end in FAIL). No output shows it; the reset values do, at every snapshot of
+    # every phase, each an Error line (no output unknown): the run is void
+    design = patched_copy(tmp_path, "logic_reset_losses")
+    results = run_watched(tmp_path / "watched", design)
+    wrong = rb.judge_resets(results)
+    assert [(w[0], w[2], w[3], w[4]) for w in wrong] == [
+        (phase, f"flop losses ({label})", "10", "00")
+        for phase in rb.PHASES for _, _, label in rb.snapshots(phase)]
+    assert rb.judge(results)[0] == []              # the outputs as the header says
+    monkeypatch.setattr(rb, "DESIGN", [design])
+    assert rb.main(tmp_path / "run") == 0
+    out = capsys.readouterr().out.splitlines()
+    errors = [line for line in out if line.startswith("Error")]
+    assert len(errors) == 12 and "Error: reset: phase toggle at 145.0 ns: flop losses (reset) " \
+        "reads 10, expected 00" in errors
+    assert "wrong_reset_values = 12" in out and "unknown_outputs = 0" in out
+
+
+# ---------------------------------------------------------------- the synthesised netlist
+
+def test_netlist_unknowns_count_in_the_row(tmp_path, monkeypatch, capsys):
+    # a netlist with lock, dcc_en and reg_rdata[3] unknown (tests/cases/reset_x_ctrl.sv in place
+    # of the synthesised one): its 7 unknown outputs are the row's figure, the RTL's 0; its
+    # wrong values stand beside them as comments
+    monkeypatch.setattr(rb, "synthesise", lambda folder, design=None: ROOT / "tests" / "cases" / "reset_x_ctrl.sv")
+    assert rb.main(tmp_path) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert not [line for line in out if line.startswith("Error")]
+    assert "unknown_outputs_rtl = 0" in out and "unknown_outputs_netlist = 7" in out
+    assert "unknown_outputs = 7" in out and "netlist_unknown_idle = 3" in out
+    assert "# netlist, phase idle: unknown after reset: dcc_en, lock, reg_rdata[3]" in out
+
+
+def test_a_wrong_value_on_the_netlist_is_an_error(tmp_path, monkeypatch, capsys):
+    # a netlist that locks with pok low (the loose-lock slip, tests/faults/logic_lock_loose.patch,
+    # in place of the synthesised netlist), no output unknown: an Error line, the run void
+    loose = patched_copy(tmp_path, "logic_lock_loose")
+    monkeypatch.setattr(rb, "synthesise", lambda folder, design=None: loose)
+    assert rb.main(tmp_path / "run") == 0
+    out = capsys.readouterr().out.splitlines()
+    errors = [line for line in out if line.startswith("Error")]
+    assert errors and all(line.startswith("Error: reset: netlist, phase nopok") for line in errors)
+    assert "Error: reset: netlist, phase nopok at 10300.0 ns: lock (10 us, state TRACK) reads 1, " \
+        "expected 0" in errors
+    assert "wrong_values = 0" in out and "unknown_outputs = 0" in out
+    assert int(next(line for line in out if line.startswith("netlist_wrong_values")).split()[-1]) > 0
+
+
+def test_no_flow_no_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(rb.ResetError, match="FLOW_HOME"):
+        rb.synthesise(tmp_path)
+    assert rb.main(tmp_path / "run") == 1
+    assert capsys.readouterr().out.splitlines()[-1].startswith("Error: reset: FLOW_HOME")
+
+
+def test_a_failed_synthesis_is_an_error(tmp_path, monkeypatch):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module athalf_ctrl(input logic clk); assign = ; endmodule\n")
+    with pytest.raises(rb.ResetError, match="synthesis failed"):
+        rb.synthesise(tmp_path / "synth", [broken])
+

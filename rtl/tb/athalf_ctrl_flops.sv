@@ -6,16 +6,36 @@
 // whenever a flop holds an x or z bit: at the release and at every change after it, so a flop
 // that keeps x (no reset) is seen at once and a flop that turns x later is seen when it does.
 // At the start it prints `WATCH <n>`, the number of flops watched, and after each check of
-// the bench `STATE <phase> <time_ns> <state>`, the sequencer's state as a number.
-// tests/test_resetbench.py holds this list to the flops that rtl/athalf_ctrl.sv assigns.
+// the bench `STATE <phase> <time_ns> <state>`, the sequencer's state as a number. For the
+// reset values it prints every flop's value 50 ns after each fall of rst_n (during reset) and
+// 0.5 ns after each rise (at the release, before any clock edge):
+//     RFLOP <phase> <time_ns> reset|release <name> <value>
+// which the bench compares with its table of the reset values (RESET_VALUES).
+// tests/test_resetbench.py holds this list to the flops that rtl/athalf_ctrl.sv assigns, and the
+// bench fails a run in which a flop that the RTL assigns prints no value.
 `timescale 1ns / 1ps
 
 `define ATHALF_WATCH(path) \
     always @(athalf_ctrl_reset_tb.watch or path) \
         if (athalf_ctrl_reset_tb.watch && $isunknown(path)) \
-            $display("XFLOP %0.1f %s %b", $realtime, `"path`", path);
+            $display("XFLOP %0.1f %s %b", $realtime, `"path`", path); \
+    always @(snaps) \
+        $display("RFLOP %s %0.1f %s %s %b", athalf_ctrl_reset_tb.phase, $realtime, snap, `"path`", \
+                 path);
 
 module athalf_ctrl_flops;
+    int    snaps = 0;         // reset-value snapshots so far
+    string snap = "";         // the present one's kind: reset or release
+    always @(negedge athalf_ctrl_reset_tb.rst_n) begin
+        #50;
+        snap = "reset";
+        snaps = snaps + 1;
+    end
+    always @(posedge athalf_ctrl_reset_tb.rst_n) begin
+        #0.5;
+        snap = "release";
+        snaps = snaps + 1;
+    end
     initial $display("WATCH %0d", 47);
     always @(athalf_ctrl_reset_tb.checks)
         $display("STATE %s %0.1f %0d", athalf_ctrl_reset_tb.phase, $realtime,
