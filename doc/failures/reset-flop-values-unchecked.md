@@ -15,7 +15,8 @@ whose figures told its counts without a limit.
 after each rise; the bench compares each with its table RESET_VALUES (width and value), fails
 the run when the RTL assigns a flop that the table or the watch lacks, and a test holds the
 table to the RTL's reset branches. The reset bench synthesises the logic itself (the flow's
-synthesis alone, about 10 s of CPU) and runs the same test on that netlist: its unknown
+synthesis alone: 10.9 s of CPU in `signoff sim signoff/athalf.toml reset --corner tt`, the
+logic as at commit cec2f9a) and runs the same test on that netlist: its unknown
 outputs add to the row's figure, and a wrong value on it is an Error line. The planted
 tests/faults/logic_reset_losses.patch (losses reset to 2) is caught at every snapshot of every
 phase: 12 Error lines (`python3 -m pytest tests/test_resetbench.py`).
