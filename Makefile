@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/athalf.toml
 
-.PHONY: all deps build models rtl layout layout-plot test loop vco dcc dcc-loop dcc-sigma dcc-corners model ends budget logic reset behaviour tables plots corners characterise flow acquire spur-package duty-seeds signoff clean
+.PHONY: all deps build models rtl layout layout-plot test loop vco dcc dcc-loop dcc-sigma dcc-corners model ends budget logic reset behaviour tables plots corners characterise flow acquire spur-package droop duty-seeds signoff clean
 
 all: build
 
@@ -149,6 +149,14 @@ acquire: deps build
 # doc/package_spur.md (generated, committed), failures too. One ngspice at a time.
 spur-package: deps build
 	$(PYTHON) -m athalf.spurpackage
+
+# Outside CI: a supply droop on the typical transistor loop (athalf/droop.py): the loop bench's
+# closed loop, once settled, with vdd stepped 1.80 -> 1.71 V over 10 ns, run until fb's offset
+# is back within 10 ps of its offset before (or 240 cycles); writes doc/droop.md (generated,
+# committed): the peak offset, the peak frequency error, the time back, failures too. The logic
+# is not in the run. One ngspice at a time.
+droop: deps build
+	$(PYTHON) -m athalf.droop
 
 # Outside CI: the duty row over 30 mismatch seeds at each corner (signoff/athalf_dcc.toml's dcc
 # bench on the extracted corrector, four samples side by side, one ngspice each; about an hour

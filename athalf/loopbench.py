@@ -1266,7 +1266,7 @@ def step_reference(session, tdel, cycles, vdd, step_hz=REF_STEP_HZ, after=STEP_C
 
 
 def closed_loop(folder, text, tdel, vdd, r, icp, costs=None, cap=CAP_CYCLES, step=True, names=LOOP_VECTORS,
-                checks=None):
+                checks=None, after=None):
     """Run the closed loop in segments until settled or at CAP reference cycles, then step
     the reference's frequency by REF_STEP_HZ and run STEP_CYCLES more cycles (STEP false: no
     step, the run ends there). Returns the vectors NAMES (the first ones LOOP_VECTORS), the
@@ -1277,7 +1277,9 @@ def closed_loop(folder, text, tdel, vdd, r, icp, costs=None, cap=CAP_CYCLES, ste
     check reads only the last CHECK_READ reference cycles (Session.recent: the run stops
     there too); with CHECKS (a list) each check's figures are appended to it as a dict
     (cycles, c1_pull_ps, rest_offset_ps, rest_drift_ps, offset_drift_ps, ptp_ps,
-    mean_offset_ps, settled). Prints the wall time of the closed loop's SLICE (a comment,
+    mean_offset_ps, settled). AFTER, when given, replaces the step: after(session, cycles) runs
+    the session on from the settled loop and returns the time of its own alteration
+    (athalf.droop: a supply droop). Prints the wall time of the closed loop's SLICE (a comment,
     no figure: wall time depends on the machine)."""
     if tuple(names[:len(LOOP_VECTORS)]) != LOOP_VECTORS:
         raise ngspice.NgspiceError("the closed loop's vectors must start with LOOP_VECTORS")
@@ -1322,7 +1324,10 @@ def closed_loop(folder, text, tdel, vdd, r, icp, costs=None, cap=CAP_CYCLES, ste
                 break
             cycles = min(cycles + (NEAR_SEGMENT if near_settled(offsets, pull, before) else SEGMENT), cap)
         at_step = session.cost()
-        if step:
+        if after is not None:
+            t_alter = after(session, cycles)
+            at_end = session.cost()
+        elif step:
             if costs is not None:
                 costs.phase(f"reference step of {REF_STEP_HZ / 1e6:g} MHz")
             else:
