@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/athalf.toml
 
-.PHONY: all deps build models rtl layout layout-plot test loop vco dcc dcc-loop dcc-sigma dcc-corners model ends budget logic reset behaviour tables plots corners characterise flow acquire spur-package droop duty-seeds signoff clean
+.PHONY: all deps build models rtl layout layout-plot test loop vco dcc dcc-loop dcc-sigma dcc-corners model ends budget logic reset behaviour tables plots corners characterise flow acquire spur-package droop droop-model duty-seeds signoff clean
 
 all: build
 
@@ -157,6 +157,12 @@ spur-package: deps build
 # is not in the run. One ngspice at a time.
 droop: deps build
 	$(PYTHON) -m athalf.droop
+
+# Outside CI: the same droop on the behavioural model at tt (athalf/droop.py model_droop: the
+# block parameters as the loop bench measures them, the model from rest at its lock, its vdd
+# stepped by behaviour.with_supply_droop); writes doc/droop-model.md (generated, committed).
+droop-model: deps build
+	$(PYTHON) -m athalf.droop model
 
 # Outside CI: the duty row over 30 mismatch seeds at each corner (signoff/athalf_dcc.toml's dcc
 # bench on the extracted corrector, four samples side by side, one ngspice each; about an hour

@@ -541,7 +541,7 @@ NEEDED = ("vdd", "vctrl_points_v", "band_f_hz", "tank_amp_v", "tank_cm_v", "fb_d
           "icp_dn_min_fade_v", "icp_dn_max_fade_v", "c_var_f", "c_cp_out_f", "r_tune_ohm",
           "bias_start_s", "dcc_c_f",
           "dcc_gdet_a", "dcc_d0",
-          "dcc_k_per_v", "dcc_draw", "tau_lag_s", "tau_lead_s")
+          "dcc_k_per_v", "dcc_draw", "tau_lag_s", "tau_lead_s", "vco_push_hz_per_v")
 
 
 def band_coefficients(measured):
@@ -607,7 +607,8 @@ def model_params(measured, **overrides):
              m_tben=tbias * M_BEN_SHARE, m_cdcc=measured["dcc_c_f"], m_gdet=measured["dcc_gdet_a"],
              m_d0=measured["dcc_d0"], m_kdcc=measured["dcc_k_per_v"], m_draw=measured["dcc_draw"],
              m_tbyp=M_TBYP,
-             m_tau_lag=measured["tau_lag_s"], m_tau_lead=measured["tau_lead_s"])
+             m_tau_lag=measured["tau_lag_s"], m_tau_lead=measured["tau_lead_s"],
+             m_kpush=measured["vco_push_hz_per_v"], m_vsup0=measured["vdd"])
     unknown = [k for k in overrides if k not in p]
     if unknown:
         raise BehaviourError(f"no model parameter {', '.join(unknown)}")
@@ -658,9 +659,38 @@ def first_edge(f0, fb_delay, t_ref_mid, lag):
     return (N_DIV - m) % N_DIV, m + 1 - x
 
 
+SUPPLY_LINE = "vsupply vdd 0 {vdd}"     # the model decks' supply (run_model, athalf.logicbench.deck)
+
+
+def supply_droop_line(vdd, low, t0, ramp=10e-9):
+    """The model deck's supply source as a droop: VDD (V) until T0 (s), falling linearly to
+    LOW over RAMP, then held at LOW. Raises BehaviourError unless LOW < VDD, RAMP > 0 and
+    T0 >= 0, all finite."""
+    values = (vdd, low, t0, ramp)
+    if not all(math.isfinite(float(x)) for x in values) or not 0 < low < vdd or ramp <= 0 or t0 < 0:
+        raise BehaviourError(f"a droop from {vdd} V to {low} V at {t0} s over {ramp} s is no droop")
+    return f"vsupply vdd 0 pwl(0 {vdd:.6g} {t0:.12g} {vdd:.6g} {t0 + ramp:.12g} {low:.6g})"
+
+
+def with_supply_droop(text, vdd, low, t0, ramp=10e-9):
+    """A model deck TEXT (run_model's, or athalf.logicbench.deck's: its supply the one line
+    SUPPLY_LINE) with that supply made a droop (supply_droop_line): the model case of a supply
+    droop. Everything on the model's vdd moves with it: the oscillator's frequency by its
+    pushing (m_kpush, models/vco.va athalf_osc), the pump's rail (athalf_pump), the outputs'
+    levels and the inputs' fractions of the supply (athalf_outs, athalf_ports); the model's
+    delays, pump current and thresholds do not (they are the nominal supply's). The deck's
+    other sources (the reference, the logic's levels) keep their own levels. Raises
+    BehaviourError when TEXT has not exactly one line SUPPLY_LINE."""
+    lines = text.split("\n")
+    if lines.count(SUPPLY_LINE) != 1:
+        raise BehaviourError(f"the model deck has not exactly one line `{SUPPLY_LINE}`")
+    lines[lines.index(SUPPLY_LINE)] = supply_droop_line(vdd, low, t0, ramp)
+    return "\n".join(lines)
+
+
 def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e-12,
               cycles=300, step_hz=0.0, step_cycle=None, trim=4, dcc_on=None, tmax=None,
-              name="model", mid0=None):
+              name="model", mid0=None, droop=None):
     """Run athalf_model at the corner of MEASURED (blockparams.measure's dict) with the
     logic's ports driven by sources, and return the feedback edges and vctrl.
 
@@ -681,7 +711,8 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
 
     The deck: the corner's header and cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST: the real
     lf), models/athalf_model.spice, model_params(measured) and the bench, in FOLDER/NAME.sp;
-    build/models/vco.osdi (make models).
+    build/models/vco.osdi (make models). DROOP (low, t0, ramp), when given, makes the supply
+    fall to LOW from T0 over RAMP (with_supply_droop).
 
     Returns a dict:
       t_ref   the reference's rising edges as the model's PFD reads them (its digital
@@ -732,7 +763,7 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
     lines = [f"* athalf_model run (athalf.behaviour.run_model), corner {measured.get('corner', '?')}",
              ngspice.header_text(corners.CORNERS.get(measured.get("corner"))), ngspice.netlist_text(),
              MODEL.read_text(), params,
-             f".param vdd={vdd}", "vsupply vdd 0 {vdd}", "vground vss 0 0",
+             f".param vdd={vdd}", SUPPLY_LINE, "vground vss 0 0",
              ref_line, "rref refsrc ref 50",
              f"vbias biass 0 {vdd}", "rbias biass bias_en 1k", hold, "rhold holds hold 1k",
              dcc, "rdcc dccs dcc_en 1k"]
@@ -748,7 +779,10 @@ def run_model(folder, measured, band=None, vctrl0=None, t_release=2e-9, lag=200e
     for old in ("model.dat", "ref_events.txt", "fb_events.txt"):
         (folder / old).unlink(missing_ok=True)
     started = time.monotonic()
-    _, log = ngspice.run("\n".join(lines), folder, name)
+    text = "\n".join(lines)
+    if droop is not None:
+        text = with_supply_droop(text, vdd, *droop)
+    _, log = ngspice.run(text, folder, name)
     wall = time.monotonic() - started
     t, (ref, vctrl, duty) = read_data(folder / "model.dat", 3)
     t_ref = event_edges(folder / "ref_events.txt")

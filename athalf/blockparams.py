@@ -90,6 +90,12 @@ varactor's cosh, doc/failures/model-vco-op-cosh-overflow.md)):
                       impedance at its operating point, 20 to 200 MHz (a series resistor
                       into the varactors; 0 for none)
   tank_amp_v, tank_cm_v   single-ended peak amplitude and common mode there
+  vco_push_hz_per_v   the supply's pushing in band_lock at v_lock_v: the frequency change over
+                      the supply's change between vdd -PUSH and +PUSH (vcobench.PUSH, 5 %:
+                      every supply of the deck moved, the band bits' levels with it, vctrl's
+                      source held against ground), one table point at each supply
+                      (run_vco_push, vcobench.pushing); the model's oscillator takes it (m_kpush). The
+                      vco bench measures the same at band_240 and 0.85 V (pushing_mhz_per_v)
 "filter" (an .ac of the lf cell at the corner, athalf.fits.fit_filter):
   r_ohm, c1_f, c2_block_f, lf_fit_worst; c2_f = c2_block_f + c_vctrl_extra_f (the
   loop's C2, all the capacitance on vctrl; c_vctrl_extra_f of LOADS_DEFAULT without "vco")
@@ -871,6 +877,17 @@ def run_vco_lock(folder, header, netlist, vdd, band, v_lock):
             "tank_cm_v": float(np.mean(0.5 * (vp[pick] + vn[pick])))}
 
 
+def run_vco_push(folder, header, netlist, vdd, band, v_lock, share=vcobench.PUSH):
+    """vco_push_hz_per_v: BAND at V_LOCK, one table point (run_vco_points) at each of the
+    supplies VDD (1 - SHARE) and VDD (1 + SHARE)."""
+    f = {}
+    for name, supply in (("low", vdd * (1 - share)), ("high", vdd * (1 + share))):
+        f[name] = run_vco_points(folder, header, netlist, supply, [(band, v_lock)], f"push_{name}")[
+            (band, v_lock)][0]
+    return {"vco_push_hz_per_v": vcobench.pushing(f["low"], f["high"], vdd * (1 - share), vdd * (1 + share)),
+            "vco_push_f_low_hz": f["low"], "vco_push_f_high_hz": f["high"]}
+
+
 def tuning_resistance(f, z):
     """The series resistance of a tuning line (a resistor into a capacitance) from its
     impedance Z (ohm, complex) at frequencies F (Hz): the real part, which for R in series
@@ -1314,6 +1331,7 @@ def measure(folder, corner=None, parts=None, jobs=2, table="full"):
                        band_nearest=nearest, search_cal_ok=int(found.cal_ok), band_lock=band,
                        v_lock_v=v_lock)
             second["lock"] = pool.submit(timed, "vco_lock", run_vco_lock, header, netlist, vdd, band, v_lock)
+            second["push"] = pool.submit(timed, "vco_push", run_vco_push, header, netlist, vdd, band, v_lock)
             if "pump" in parts:
                 second["pump"] = pool.submit(timed, "pump", run_pump, header, netlist, vdd, v_lock)
         if "dcc" in parts:
@@ -1325,6 +1343,7 @@ def measure(folder, corner=None, parts=None, jobs=2, table="full"):
                 out.update(first[name].result())
         if "lock" in second:
             out.update(second["lock"].result())
+            out.update(second["push"].result())
         if "pump" in second:
             out.update(second["pump"].result())
         if "dcc_trim" in second:

@@ -22,8 +22,15 @@
 *   osc       athalf_osc (models/vco.va): per band code a quadratic in vctrl through the
 *             frequencies measured at the vctrl points (blockparams band_f_hz), held at the
 *             table's end values outside its span m_vmin..m_vmax (0.40..1.30 V): the model
-*             does not extrapolate past the measured table; its amplitude m_amp and common
-*             mode m_vcm; b0..b3 read as voltages
+*             does not extrapolate past the measured table (neither blockparams nor the vco
+*             bench measures a point beyond it), so below 0.40 V and above 1.30 V its
+*             frequency stays at the band's value there whatever vctrl does (Kvco 0), where
+*             the transistor oscillator goes on tuning; its amplitude m_amp and common
+*             mode m_vcm; b0..b3 read as voltages. The supply pushes the frequency by
+*             m_kpush (V(vdd) - V(vss) - m_vsup0): m_kpush the transistor oscillator's
+*             pushing at the lock band and vctrl (blockparams vco_push_hz_per_v, vdd -5 %
+*             and +5 %), m_vsup0 the supply of the measured table (the corner's), so that
+*             a droop on the model's vdd moves its frequency as the transistors'
 *   fbdiv     the divide-by-12 of the oscillator's crossings, counted in its phase:
 *             athalf_osc's fbq (high over 6 of each 12 cycles of the phase from m_pfb)
 *             through an adc_bridge (each crossing timed within 0.1 ps by athalf_osc's step
@@ -50,7 +57,11 @@
 *             measured one (atanh(0.8) = 1.0986 widths off its middle) and whose width is
 *             the one fitted to the transistor pump's current on that side at the corner:
 *             m_wupmax, m_wdnmin, m_wdnmax (blockparams icp_up_max_fade_v,
-*             icp_dn_min_fade_v, icp_dn_max_fade_v). hold high
+*             icp_dn_min_fade_v, icp_dn_max_fade_v). At the rails each current is also
+*             zero: up times tanh((vdd - vctrl)/5 mV), dn times tanh((vctrl - vss)/5 mV),
+*             each reversed past its rail, so the pump holds vctrl between vss and vdd: with
+*             up stuck on vctrl stops at vdd (the fades alone leave a share of the current
+*             at and past vdd, and vctrl then went on rising past the rail). hold high
 *             stops the pump and drives vctrl to m_vpark with a current of at most m_ipark
 *             and a conductance of m_gpark near it (blockparams park_v, park_i_a, park_g_s,
 *             fitted to the transistor pump's park transient on the real filter)
@@ -121,8 +132,8 @@ Aben [dben] [aben] m_dac_ben
 + fc0={m_fc0} fc1={m_fc1} fc2={m_fc2} fc3={m_fc3} fc4={m_fc4} fc5={m_fc5} fc6={m_fc6} fc7={m_fc7}
 + fc8={m_fc8} fc9={m_fc9} fc10={m_fc10} fc11={m_fc11} fc12={m_fc12} fc13={m_fc13} fc14={m_fc14} fc15={m_fc15}
 + vmid={m_vmid} vmin={m_vmin} vmax={m_vmax} vth={m_vth} amp={m_amp} vcm={m_vcm} phase0={m_phase0}
-+ pfb={m_pfb} ndiv=12 nhigh=6 wave=0
-Nosc outp outn fbq vtune b0 b1 b2 b3 nben vss m_osc
++ pfb={m_pfb} ndiv=12 nhigh=6 wave=0 kpush={m_kpush} vsup0={m_vsup0}
+Nosc outp outn fbq vtune b0 b1 b2 b3 nben vdd vss m_osc
 * ---- feedback divider (its count is the oscillator's phase: fbq) and the divide-by-4 of ref
 Aosc  [fbq] [dfbq] m_adc_zero
 Adiv  dfbq dfb m_fbdel
@@ -160,7 +171,7 @@ Rpok pokx pok 50
 .model m_pump athalf_pump icp={m_icp} lsb={m_lsb} vupmax={m_vupmax} vdnmin={m_vdnmin} vdnmax={m_vdnmax}
 + wupmax={m_wupmax} wdnmin={m_wdnmin} wdnmax={m_wdnmax}
 + ipark={m_ipark} gpark={m_gpark} vpark={m_vpark}
-Npump vctrl vss aup adn nben ncode nh 0 m_pump
+Npump vctrl vss aup adn nben ncode nh vdd 0 m_pump
 * ---- loop filter: the real block, and the varactors', pump's and wires' capacitance
 xlf vctrl vss lf
 Cx  vctrl vss {m_cx}

@@ -121,16 +121,23 @@ endmodule
 //               (inputs, no current drawn)
 //   en          0..1 V: the bias's enable (input): the amplitude is en x amp; while en is
 //               below 0.5 the outputs sit at outp - outn = -off (no crossings)
+//   vdd         the supply (input, no current drawn): the frequency's pushing term reads
+//               V(vdd, vss)
 //   vss         reference of every voltage (ground)
 //
 // Frequency: each of the 16 band codes has its own quadratic in vctrl, through the points
 // that athalf/blockparams.py measures on the transistor oscillator (athalf/behaviour.py,
-// model_params, gives the coefficients):
-//     f(code, vctrl) = fa + fb x + fc x^2,  x = vctrl - vmid,
-// inside the measured table's span [vmin, vmax]; outside it the frequency stays at the
-// span's end (x clamped to vmin - vmid .. vmax - vmid): the model does not extrapolate
-// past what was measured, so a loop that needs a vctrl outside the table does not lock
-// there; never below fmin. The
+// model_params, gives the coefficients), plus the supply's pushing:
+//     f(code, vctrl, vdd) = fa + fb x + fc x^2 + kpush (V(vdd, vss) - vsup0),
+//     x = vctrl - vmid,
+// inside the measured table's span [vmin, vmax] (0.40 to 1.30 V: blockparams' and the vco
+// bench's points both stop there); outside it the quadratic's part stays at the span's end
+// (x clamped to vmin - vmid .. vmax - vmid): the model does not extrapolate past what was
+// measured, so its frequency does not move with vctrl below vmin or above vmax, and a loop
+// that needs a vctrl outside the table does not lock there; never below fmin. kpush
+// (Hz/V) is the transistor oscillator's supply pushing at the lock band and vctrl
+// (blockparams vco_push_hz_per_v: vdd -5 % and +5 %), vsup0 the supply at which the table
+// was measured (the corner's), so that at vsup0 the table holds as measured. The
 // bits are read smoothly, s_k = (1 + tanh((V(bk) - vth) / vw)) / 2, and the coefficients
 // are the sum over the codes of each code's weight (the product of s_k or 1 - s_k over its
 // bits): at steady logic levels that is exactly one code's quadratic.
@@ -149,9 +156,9 @@ endmodule
 // asked for just past a crossing. Between crossings nothing bounds the step (from a point
 // that landed there the bound is half a divided period: no short steps, which cost
 // several more each since the simulator grows a step by at most twice the last one).
-module athalf_osc(outp, outn, fbq, vctrl, b0, b1, b2, b3, en, vss);
-    inout outp, outn, fbq, vctrl, b0, b1, b2, b3, en, vss;
-    electrical outp, outn, fbq, vctrl, b0, b1, b2, b3, en, vss;
+module athalf_osc(outp, outn, fbq, vctrl, b0, b1, b2, b3, en, vdd, vss);
+    inout outp, outn, fbq, vctrl, b0, b1, b2, b3, en, vdd, vss;
+    electrical outp, outn, fbq, vctrl, b0, b1, b2, b3, en, vdd, vss;
     electrical phase;
     // fa0..fa15: Hz, band code's frequency at vctrl = vmid
     parameter real fa0 = 2.72e+09;
@@ -221,6 +228,8 @@ module athalf_osc(outp, outn, fbq, vctrl, b0, b1, b2, b3, en, vss);
     parameter integer nhigh = 6 from [1:ndiv-1];     // fbq high for this many cycles of ndiv
     parameter real pfb = 1.0;                       // cycles: fbq rises when phase reaches pfb (mod ndiv)
     parameter integer wave = 0 from [0:1];          // 1: a time point after each crossing of outp - outn
+    parameter real kpush = 0.0;                     // Hz/V, the supply's pushing
+    parameter real vsup0 = 1.8 from (0:inf);        // V, the supply at which the table holds
 
     real s0, s1, s2, s3, r0, r1, r2, r3, FA, FB, FC, x, xc, f, run, ph, since, e, a, q, w, h, d;
 
@@ -247,8 +256,9 @@ module athalf_osc(outp, outn, fbq, vctrl, b0, b1, b2, b3, en, vss);
             + r0*r1*s2*s3*fc12 + s0*r1*s2*s3*fc13 + r0*s1*s2*s3*fc14 + s0*s1*s2*s3*fc15;
         x = V(vctrl, vss) - vmid;
         xc = min(max(x, vmin - vmid), vmax - vmid);
-        // the table's end value outside [vmin, vmax]: no tangent, no extrapolation
-        f = max(fmin, FA + FB * xc + FC * xc * xc);
+        // the table's end value outside [vmin, vmax]: no tangent, no extrapolation; the
+        // supply's pushing on top
+        f = max(fmin, FA + FB * xc + FC * xc * xc + kpush * (V(vdd, vss) - vsup0));
         run = ($abstime > 0) ? 1.0 : 0.0;
         // the phase node holds the phase's excess over fnorm t (cycles), and its current is
         // in uA (1 uA at d phase/dt - fnorm = fnorm): a node that held the whole phase with
@@ -336,8 +346,15 @@ endmodule
 
 // athalf_pump: the model's charge pump and hold park, currents into vctrl (from vss).
 // Inputs against gnd (no current drawn): up, dn (0..1), ben (the bias, 0..1, against gnd),
-// code (the trim code 0..7), hold (0..1). With v = V(vctrl, vss) and a = atanh(0.8):
-//   pump = icp ben (1 + lsb (code - 4)) (1 - hold) (up fu - dn fd)
+// code (the trim code 0..7), hold (0..1); vdd the supply (against vss, no current drawn).
+// With v = V(vctrl, vss), s = V(vdd, vss) and a = atanh(0.8):
+//   pump = icp ben (1 + lsb (code - 4)) (1 - hold) (up fu ru - dn fd rd)
+//   ru   = tanh((s - v)/wrail), rd = tanh(v/wrail)             the rails: each current is
+//          zero at its own rail and reversed past it (the transistor pump's source and
+//          switch have no headroom left there), so that no pump current takes vctrl past
+//          vdd or below vss; wrail (5 mV) leaves each current within 0.01 % of its
+//          fade's value from 25 mV off the rail on (the measured edges lie farther in:
+//          icp_dn_min_v about 55 mV at tt)
 //   fu   = (1 + tanh((vupmax - v)/wupmax + a))/2              up, 0.9 at v = vupmax
 //   fd   = fdl fdh                                            dn, both of its edges:
 //   fdl  = (1 + tanh((v - vdnmin)/wdnmin + a))/2              0.9 at v = vdnmin (near vss)
@@ -346,9 +363,9 @@ endmodule
 // own (wupmax, wdnmin, wdnmax): 0.5 at 1.0986 widths past the edge (a), 0.1 at 2.197. With
 // vdnmax - vdnmin many widths apart, fd is 0.9 at either edge and 1 between them.
 // The park: hold ben ipark tanh(gpark (vpark - v) / ipark), also into vctrl.
-module athalf_pump(vctrl, vss, up, dn, ben, code, hold, gnd);
-    inout vctrl, vss, up, dn, ben, code, hold, gnd;
-    electrical vctrl, vss, up, dn, ben, code, hold, gnd;
+module athalf_pump(vctrl, vss, up, dn, ben, code, hold, vdd, gnd);
+    inout vctrl, vss, up, dn, ben, code, hold, vdd, gnd;
+    electrical vctrl, vss, up, dn, ben, code, hold, vdd, gnd;
     parameter real icp = 100e-6;
     parameter real lsb = 0.125;
     parameter real vupmax = 1.55;                   // V: the up current's edge near vdd
@@ -360,15 +377,18 @@ module athalf_pump(vctrl, vss, up, dn, ben, code, hold, gnd);
     parameter real ipark = 35e-6 from (0:inf);
     parameter real gpark = 0.5e-3;
     parameter real vpark = 0.85;
-    real v, fu, fdl, fdh, fd, pump, park;
+    parameter real wrail = 0.005 from (0:inf);      // V: the rails' factors' width
+    real v, fu, fdl, fdh, fd, ru, rd, pump, park;
     analog begin
         v = V(vctrl, vss);
+        ru = tanh((V(vdd, vss) - v) / wrail);
+        rd = tanh(v / wrail);
         fu = 0.5 * (1.0 + tanh((vupmax - v) / wupmax + 1.0986123));
         fdl = 0.5 * (1.0 + tanh((v - vdnmin) / wdnmin + 1.0986123));
         fdh = 0.5 * (1.0 + tanh((vdnmax - v) / wdnmax + 1.0986123));
         fd = fdl * fdh;
         pump = icp * V(ben, gnd) * (1.0 + lsb * (V(code, gnd) - 4.0)) * (1.0 - V(hold, gnd))
-            * (V(up, gnd) * fu - V(dn, gnd) * fd);
+            * (V(up, gnd) * fu * ru - V(dn, gnd) * fd * rd);
         park = V(hold, gnd) * V(ben, gnd) * ipark * tanh(gpark * (vpark - v) / ipark);
         I(vctrl, vss) <+ -(pump + park);
     end

@@ -1,6 +1,6 @@
 """The behavioural loop's measurements and parsers (athalf/behaviour.py) on inputs with
 known answers: synthetic waveforms of a known lock and step, small header texts, and
-garbled inputs that must raise. One ngspice run: a small deck of the compiled pump
+garbled inputs that must raise. A few small ngspice runs of the compiled pump and oscillator
 (build/models/vco.osdi, `make models`)."""
 import functools
 import math
@@ -665,7 +665,7 @@ def measured_model(**change):
          "icp_dn_max_v": 1.353, "icp_up_max_fade_v": 0.127, "icp_dn_min_fade_v": 0.024,
          "icp_dn_max_fade_v": 0.0225, "bias_start_s": 0.54e-6,
          "c_var_f": 0.72e-12, "c_cp_out_f": 0.18e-12, "r_tune_ohm": 2.5e3, "dcc_c_f": 0.6e-12, "dcc_gdet_a": 38e-6, "dcc_d0": 0.4916, "dcc_k_per_v": 3.4,
-         "dcc_draw": 0.372, "tau_lag_s": 67.5e-12, "tau_lead_s": 64.5e-12}
+         "dcc_draw": 0.372, "tau_lag_s": 67.5e-12, "tau_lead_s": 64.5e-12, "vco_push_hz_per_v": -168e6}
     m.update(change)
     return m
 
@@ -697,7 +697,7 @@ def test_model_frequency_holds_the_table_ends_outside_its_span():
     assert behaviour.model_kvco(m, 3, 1.3) == pytest.approx(170e6 - 2 * 30e6 * 0.45)
 
 
-def _pump_factor(v, params):
+def _pump_factor(v, params, vdd=1.8):
     """The model pump's up and dn factors at vctrl V (vss 0, every other factor 1), from the
     model's own pump: athalf_pump's equations in models/vco.va with the parameters that
     models/athalf_model.spice's m_pump line gives it, PARAMS (m_*) filled in."""
@@ -712,13 +712,14 @@ def _pump_factor(v, params):
     body = body[body.index("analog begin") + len("analog begin"):body.index("endmodule")]
     body = body.split("I(vctrl, vss)")[0]
     statements = [s.strip() for s in body.replace("\n", " ").split(";") if s.strip()]
+    values.setdefault("wrail", float(re.search(r"parameter real wrail = ([0-9.e+-]+)", va)[1]))
     out = []
     for up, dn in ((1.0, 0.0), (0.0, 1.0)):
         nodes = {"ben": 1.0, "code": 4.0, "hold": 0.0, "up": up, "dn": dn}
         scope = {"tanh": math.tanh, **values}
         for s in statements:
             name, expr = (x.strip() for x in s.split("=", 1))
-            expr = expr.replace("V(vctrl, vss)", repr(v))
+            expr = expr.replace("V(vctrl, vss)", repr(v)).replace("V(vdd, vss)", repr(vdd))
             expr = re.sub(r"V\((\w+), gnd\)", lambda m_: repr(nodes[m_[1]]), expr)
             scope[name] = eval(expr, scope)
         out.append(abs(scope["pump"]))
@@ -742,6 +743,12 @@ def _up_fade(v, edge=1.55, width=0.127):
     return 0.5 * (1 + math.tanh((edge - v) / width + A80))
 
 
+def _rail(v, side, vdd=1.8, width=0.005):
+    """The model pump's rail factor at V, written out: up (SIDE 0) tanh((vdd - v) / width),
+    dn (SIDE 1) tanh(v / width)."""
+    return math.tanh(((vdd - v) if side == 0 else v) / width)
+
+
 def test_model_pump_fades_at_the_measured_compliance_edges():
     params = _model_pump_params()
     # icp_dn_max_v and each edge's fitted width, passed on
@@ -753,9 +760,12 @@ def test_model_pump_fades_at_the_measured_compliance_edges():
     assert _pump_factor(0.055, params)[1] == pytest.approx(0.9, abs=1e-6)    # icp_dn_min_v
     assert _pump_factor(1.353, params)[1] == pytest.approx(0.9, abs=1e-6)    # icp_dn_max_v
     # past each edge: half at atanh(0.8) of its own width, a tenth at twice that
+    # (29 mV off vss the rail's own factor, tanh(v / 5 mV), is 0.99998: taken out)
     for v, side in ((1.55 + A80 * 0.127, 0), (0.055 - A80 * 0.024, 1), (1.353 + A80 * 0.0225, 1)):
-        assert _pump_factor(v, params)[side] == pytest.approx(0.5, abs=1e-6)
-    assert _pump_factor(1.55 + 2 * A80 * 0.127, params)[0] == pytest.approx(0.1, abs=1e-6)
+        assert _pump_factor(v, params)[side] == pytest.approx(0.5 * _rail(v, side), abs=1e-6)
+    # (1.829 V lies past vdd: the up current is reversed there, by the rail's factor)
+    v = 1.55 + 2 * A80 * 0.127
+    assert _pump_factor(v, params)[0] == pytest.approx(0.1 * abs(_rail(v, 0)), abs=1e-6)
     assert _pump_factor(1.353 + 2 * A80 * 0.0225, params)[1] == pytest.approx(0.1, abs=1e-6)
     # the dn current's high edge leaves up untouched, and is on the high side, not mirrored
     for v in (1.353, 1.40):
@@ -800,7 +810,7 @@ def test_compiled_pump_fades_dn_at_its_high_edge(tmp_path):
     deck = "\n".join(["* the model's pump alone", behaviour.model_params(measured_model()), card,
                       "vc vc 0 dc 0.85", "vm vc vctrl dc 0", "vup up 0 dc 0", "vdn dn 0 dc 0",
                       "vben ben 0 dc 1", "vcode code 0 dc 4", "vhold hold 0 dc 0",
-                      "Npump vctrl 0 up dn ben code hold 0 m_pump", ".control",
+                      "vsup vdd 0 dc 1.8", "Npump vctrl 0 up dn ben code hold vdd 0 m_pump", ".control",
                       f"pre_osdi {behaviour.OSDI}", *lines, ".endc", ".end", ""])
     found, _ = ngspice.run(deck, tmp_path, "pump")
     icp = 114e-6
@@ -818,13 +828,89 @@ def test_compiled_pump_fades_dn_at_its_high_edge(tmp_path):
     assert up[5] == pytest.approx(-0.5 * icp, rel=1e-4)             # up's width, 127 mV
 
 
-def test_model_params_need_the_dn_currents_high_edge():
+def _model_card(name):
+    import re
+    model = (corners.ROOT / "models/athalf_model.spice").read_text()
+    return re.search(rf"^\.model {name} .*(?:\n\+.*)*", model, re.M)[0]
+
+
+def _pump_deck(title, load, control):
+    """A deck of the compiled pump with the model's card at vdd 1.8 V, LOAD lines on vctrl,
+    up and dn off (sources vup, vdn), and the CONTROL lines."""
+    return "\n".join([f"* the model's pump {title}", behaviour.model_params(measured_model()),
+                      _model_card("m_pump"), "vsup vdd 0 dc 1.8", *load,
+                      "vup up 0 dc 0", "vdn dn 0 dc 0", "vben ben 0 dc 1", "vcode code 0 dc 4",
+                      "vhold hold 0 dc 0", "Npump vctrl 0 up dn ben code hold vdd 0 m_pump",
+                      ".control", f"pre_osdi {behaviour.OSDI}", *control, ".endc", ".end", ""])
+
+
+def test_compiled_pump_holds_vctrl_between_the_rails(tmp_path):
+    """The compiled athalf_pump with the model's card, up (then dn) held on into 1 pF from
+    0.85 V: vctrl stops at vdd (at vss), never past it; past a rail the current reverses
+    (operating points at vdd + 0.1 V and vss - 0.1 V: up draws, dn sources)."""
+    assert behaviour.OSDI.is_file(), "build/models/vco.osdi is missing: run make models"
+    lines = []
+    for side, hi, lo in (("up", 1, 0), ("dn", 0, 1)):
+        lines += [f"alter vup dc = {hi}", f"alter vdn dc = {lo}", "tran 0.1n 100n uic",
+                  f"let top_{side} = vecmax(v(vctrl))", f"let bottom_{side} = vecmin(v(vctrl))",
+                  f"let end_{side} = v(vctrl)[length(v(vctrl)) - 1]",
+                  f"print top_{side} bottom_{side} end_{side}", "destroy all"]
+    found, _ = ngspice.run(_pump_deck("at the rails", ["cv vctrl 0 1p ic=0.85"], lines), tmp_path, "rails")
+    top_up, end_up, bottom_dn, end_dn = ngspice.need(found, "top_up", "end_up", "bottom_dn", "end_dn")
+    # 114 uA into 1 pF would take vctrl 11 V in 100 ns: it stops at the rail
+    assert 1.79 < end_up <= top_up <= 1.8 + 1e-6
+    assert -1e-6 <= bottom_dn <= end_dn < 0.01
+    points = []
+    for side, hi, lo, v in (("up", 1, 0, 1.9), ("dn", 0, 1, -0.1)):
+        points += [f"alter vup dc = {hi}", f"alter vdn dc = {lo}", f"alter vc dc = {v}", "op",
+                   f"let past_{side} = i(vm)", f"print past_{side}"]
+    found, _ = ngspice.run(_pump_deck("past the rails", ["vc vc 0 dc 0.85", "vm vc vctrl dc 0"], points),
+                           tmp_path, "past")
+    past_up, past_dn = ngspice.need(found, "past_up", "past_dn")
+    # within the rails up pushes current into vctrl (i(vm) < 0); past vdd it draws it (> 0);
+    # dn past vss sources it (< 0)
+    assert past_up > 0 and past_dn < 0
+
+
+def _osc_frequency(tmp_path, vdd, kpush, name):
+    """The compiled athalf_osc (code 0: 2.40 GHz flat in vctrl, pushing KPUSH from 1.8 V) at
+    supply VDD: its frequency from fbq's rising crossings 2 and 6 (4 divided periods)."""
+    assert behaviour.OSDI.is_file(), "build/models/vco.osdi is missing: run make models"
+    deck = "\n".join([f"* the model's oscillator at {vdd} V",
+                      f".model m_osc athalf_osc fa0=2.4e9 fb0=0 fc0=0 kpush={kpush} vsup0=1.8",
+                      f"vsup vdd 0 dc {vdd}", "vc vctrl 0 dc 0.85", "ven en 0 dc 1",
+                      "Nosc outp outn fbq vctrl 0 0 0 0 en vdd 0 m_osc", ".control",
+                      f"pre_osdi {behaviour.OSDI}", "tran 10p 40n",
+                      "meas tran ta when v(fbq)=0 rise=2", "meas tran tb when v(fbq)=0 rise=6",
+                      "let f_osc = 4 * 12 / (tb - ta)", "print f_osc", ".endc", ".end", ""])
+    found, _ = ngspice.run(deck, tmp_path, name)
+    return ngspice.need(found, "f_osc")[0]
+
+
+def test_compiled_oscillator_follows_its_supply_pushing(tmp_path):
+    """athalf_osc's pushing term: -200 MHz/V and a supply 0.09 V low give +18 MHz, +200 MHz/V
+    -18 MHz (a swapped sign caught), at 1.8 V none."""
+    assert _osc_frequency(tmp_path, 1.8, -2e8, "nominal") == pytest.approx(2.40e9, rel=2e-5)
+    assert _osc_frequency(tmp_path, 1.71, -2e8, "low") - 2.40e9 == pytest.approx(18e6, rel=0.01)
+    assert _osc_frequency(tmp_path, 1.71, 2e8, "low_plus") - 2.40e9 == pytest.approx(-18e6, rel=0.01)
+
+
+def test_model_params_pass_the_pushing():
+    import re
+    text = behaviour.model_params(measured_model(vdd=1.71))
+    defined = dict(re.findall(r"(m_\w+)=([-+0-9.eE]+)", text))
+    assert float(defined["m_kpush"]) == pytest.approx(-168e6)
+    assert float(defined["m_vsup0"]) == pytest.approx(1.71)
+
+
+@pytest.mark.parametrize("key", ["icp_dn_max_v", "vco_push_hz_per_v"])
+def test_model_params_need_the_dn_currents_high_edge_and_the_pushing(key):
     m = measured_model()
-    del m["icp_dn_max_v"]
-    with pytest.raises(behaviour.BehaviourError, match="icp_dn_max_v"):
+    del m[key]
+    with pytest.raises(behaviour.BehaviourError, match=key):
         behaviour.model_params(m)
-    with pytest.raises(behaviour.BehaviourError, match="icp_dn_max_v"):
-        behaviour.model_params(measured_model(icp_dn_max_v=float("nan")))
+    with pytest.raises(behaviour.BehaviourError, match=key):
+        behaviour.model_params(measured_model(**{key: float("nan")}))
 
 
 def test_band_coefficients_fail_on_a_garbled_table():
@@ -1037,3 +1123,20 @@ def test_pwl_pulses_vertices_land_on_the_femtosecond_grid():
     # a vertex between grid points goes to the nearer one, not always down
     assert behaviour.on_grid(1.0000006e-9) == "1.000001e-09"
     assert behaviour.on_grid(1.0000004e-9) == "1e-09"
+
+
+def test_with_supply_droop_gives_the_model_deck_a_supply_step():
+    text = "* deck\n.param vdd=1.8\n" + behaviour.SUPPLY_LINE + "\nvground vss 0 0\n.end"
+    out = behaviour.with_supply_droop(text, 1.8, 1.71, 800e-9, 10e-9)
+    assert "vsupply vdd 0 pwl(0 1.8 8e-07 1.8 8.1e-07 1.71)" in out.split("\n")
+    assert behaviour.SUPPLY_LINE not in out
+    # no such line, or two: refused; a rise or a ramp of zero is no droop
+    with pytest.raises(behaviour.BehaviourError):
+        behaviour.with_supply_droop("* deck\nvsupply vdd 0 1.8\n.end", 1.8, 1.71, 1e-7)
+    with pytest.raises(behaviour.BehaviourError):
+        behaviour.with_supply_droop(text + "\n" + behaviour.SUPPLY_LINE, 1.8, 1.71, 1e-7)
+    for args in ((1.71, 1.8, 1e-7), (1.8, 1.71, 1e-7, 0.0), (1.8, float("nan"), 1e-7), (1.8, 1.71, -1e-9)):
+        with pytest.raises(behaviour.BehaviourError):
+            behaviour.supply_droop_line(*args)
+    # the logic bench's model deck carries the same supply line (athalf/logicbench.py deck)
+    assert f'"{behaviour.SUPPLY_LINE}"' in (corners.ROOT / "athalf" / "logicbench.py").read_text()

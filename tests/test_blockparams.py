@@ -696,6 +696,8 @@ def _fake_decks(monkeypatch, bank, offset=0.002):
                                                         "lf_fit_worst": 0.0})
     monkeypatch.setattr(bp, "run_vco_lock", lambda folder, h, n, vdd, band, v: {"kvco_hz_per_v": 1.8e8,
                                                                                  "band_seen": band})
+    monkeypatch.setattr(bp, "run_vco_push", lambda folder, h, n, vdd, band, v: {"vco_push_hz_per_v": -1.6e8,
+                                                                                 "push_band_seen": band})
     return calls
 
 
@@ -706,7 +708,8 @@ def test_measure_reduced_tables_run_the_counted_codes_and_the_search_band(tmp_pa
     calls = _fake_decks(monkeypatch, _lc)
     out = bp.measure(tmp_path, "tt", parts={"vco"}, jobs=1, table=table)
     whole = search.search([_lc(c, 0.852) for c in range(16)])
-    assert out["band_lock"] == out["band_search"] == whole.code == out["band_seen"]
+    assert out["band_lock"] == out["band_search"] == whole.code == out["band_seen"] == out["push_band_seen"]
+    assert out["vco_push_hz_per_v"] == -1.6e8
     assert out["search_cal_ok"] == int(whole.cal_ok)
     assert out["band_nearest"] == search.nearest([_lc(c, 0.85) for c in range(16)])
     assert len(out["band_full"]) == bands and out["band_lock"] in out["band_full"]
@@ -933,3 +936,27 @@ def test_the_guess_is_solved_once_a_level_at_code_15(monkeypatch, tmp_path):
     assert first[1.3] == again[1.3] and "v(n0)=1.3" in first[1.3] and "v(n0)=0.4" in first[0.4]
     other = bp.vco_start(tmp_path, "* another corner", "* cells", 1.8, [0.4])
     assert len(runs) == 3 and other[0.4] == first[0.4]
+
+
+def test_run_vco_push_known_answer_sign_and_garbled_point(tmp_path, monkeypatch):
+    """run_vco_push: one point at vdd -5 % and +5 %, each deck at its own supply; a frequency
+    that falls 168 MHz a volt gives -168 MHz/V, one that rises +168; a point with no number
+    fails."""
+    seen = []
+
+    def points(slope):
+        def run(folder, header, netlist, vdd, pts, tag):
+            seen.append((vdd, tuple(pts), tag))
+            return {p: (2.40e9 + slope * (vdd - 1.8), p[1]) for p in pts}
+        return run
+
+    monkeypatch.setattr(bp, "run_vco_points", points(-168e6))
+    out = bp.run_vco_push(tmp_path, "", "", 1.8, 7, 0.81)
+    assert out["vco_push_hz_per_v"] == pytest.approx(-168e6, rel=1e-9)
+    assert [(round(v, 6), p) for v, p, _ in seen] == [(1.71, ((7, 0.81),)), (1.89, ((7, 0.81),))]
+    assert out["vco_push_f_low_hz"] > out["vco_push_f_high_hz"]
+    monkeypatch.setattr(bp, "run_vco_points", points(168e6))
+    assert bp.run_vco_push(tmp_path, "", "", 1.8, 7, 0.81)["vco_push_hz_per_v"] == pytest.approx(168e6)
+    monkeypatch.setattr(bp, "run_vco_points", points(float("nan")))
+    with pytest.raises(ValueError):
+        bp.run_vco_push(tmp_path, "", "", 1.8, 7, 0.81)

@@ -434,6 +434,19 @@ The loop's gain thus depends on where in its band it locks; the band table in se
 loop across its band" gives Kvco at the lock point and the band's vctrl ends in the sign-off
 run, and what that does to the bandwidth.
 
+The behavioural model's oscillator (models/vco.va, athalf_osc) follows each band's quadratic
+through the points that its block parameters measure on the transistor oscillator, at vctrl
+0.40 V, the park voltage and 1.30 V (athalf/blockparams.py; the oscillator bench's points
+span the same range). Outside 0.40 to 1.30 V the model does not extrapolate: it holds the
+band's frequency at the nearer end (no Kvco there), where the transistor oscillator goes on
+tuning, so the model says nothing of a loop that needs a vctrl outside the pump's output range.
+The model's frequency also moves with its supply, by the supply pushing that its block
+parameters measure on the transistor oscillator at the lock band and voltage of the same
+corner (vdd -5 % and +5 %, blockparams vco_push_hz_per_v), so that a droop on the model's vdd
+moves its frequency as the transistors' does. A supply droop on the transistor loop is
+recorded in doc/droop.md (`make droop`, outside CI) and the same droop on the model in
+doc/droop-model.md (`make droop-model`); each names its run.
+
 ![Kvco against vctrl](kvco.png)
 
 kvco.png: `make characterise` (the run of the section above); the picture's title names its
@@ -445,7 +458,9 @@ Icp = 12.5 uA x (4 + trim code), 100 uA at the default code 100 by design (block
 replica-biased unity-gain amplifier holds the up and dn sources' drains equal, so that their
 mismatch stays small over the output range 0.40 to 1.30 V; past the range the dn current falls
 first, so above it the loop can no longer pull vctrl down. The model's pump fades at the
-measured edges, each over a width fitted at the corner (athalf/blockparams.py). The pump's
+measured edges, each over a width fitted at the corner (athalf/blockparams.py), and each of its
+currents is also zero at its own rail (up at vdd, dn at vss; reversed past it), so that the
+model's vctrl stays between the rails, as the transistor pump's does. The pump's
 worst mismatch inside and outside its output range (the section gives the currents over 0.10
 to 1.70 V and where each falls at each corner):
 
