@@ -50,7 +50,8 @@ CPU seconds of the ngspice runs that ended in it follow as a `# cost:` comment):
    oscillator's start-up drifts sit (doc/failures/loop-model-comparison.md).
 Phases 1 to 3 are `prepare`, the start `place_start`, phase 4 `closed_loop` and the lock's
 figures `lock_figures`: the runs outside CI use them as they are (athalf.acquire: the loop
-closed from the park voltage; athalf.spurpackage: the closed loop through a package model).
+closed from the park voltage; athalf.spurpackage: the closed loop through a package model;
+athalf.droop: the settled loop's supply stepped down, closed_loop's AFTER).
 
 The run from hold release is a frequency step and a phase step: vctrl and C1
 are preset so that at the first fb edge C1 stands where the model's table

@@ -14,7 +14,8 @@ on the transistor blocks at the same corner.
    them (model_runs; blocks_rerun_wide = 1); a cold start that ends outside that table too
    is an error of the bench. The figures it takes are printed (kvco, Icp, the pump's
    compliance edges icp_up_max_v, icp_dn_min_v and icp_dn_max_v and their fade widths
-   icp_up_max_fade_mv, icp_dn_min_fade_mv and icp_dn_max_fade_mv, the filter, the park, the
+   icp_up_max_fade_mv, icp_dn_min_fade_mv and icp_dn_max_fade_mv, the oscillator's supply
+   pushing vco_push_mhz_per_v, the filter, the park, the
    bias, the divider's delay, the corrector's loop) with blocks_wall_s, its wall time.
 2. A behavioural step (athalf.behaviour.run_model: models/athalf_model.spice, the logic's
    ports from sources): band band_lock, vctrl and the filter preset at v_lock_v, hold low,
@@ -506,6 +507,7 @@ def main(folder, argv=()):
     m = measured
     print(f"# model bench, corner {corner.name}: block figures from blockparams (transistors)")
     print_figures((("kvco_mhz_per_v", m["kvco_hz_per_v"] / 1e6),
+                   ("vco_push_mhz_per_v", m["vco_push_hz_per_v"] / 1e6),
                    ("icp_gain_ua", m["icp_gain_a"] * 1e6), ("icp_dc_ua", m["icp_dc_a"] * 1e6),
                    ("icp_dn_dc_ua", m["icp_dn_dc_a"] * 1e6),
                    ("icp_up_max_v", m["icp_up_max_v"]), ("icp_dn_min_v", m["icp_dn_min_v"]),
@@ -528,8 +530,9 @@ def main(folder, argv=()):
                    ("blocks_wall_s", m["wall_total_s"])))
     print_figures((f"blocks_{name}_wall_s", wall) for name, wall in sorted(m["wall_s"].items()))
     print(f"# the model's pump fades up at icp_up_max_v, dn at icp_dn_min_v and icp_dn_max_v "
-          f"(each over its fitted width, *_fade_mv); its oscillator holds each band's table ends "
-          f"outside {m['vctrl_points_v'][0]:g}..{m['vctrl_points_v'][-1]:g} V")
+          f"(each over its fitted width, *_fade_mv), each current zero at its rail; its oscillator "
+          f"holds each band's table ends outside {m['vctrl_points_v'][0]:g}..{m['vctrl_points_v'][-1]:g} V "
+          f"and is pushed by its supply (vco_push_mhz_per_v from {m['vdd']:g} V)")
     print(f"blocks_rerun_wide = {rerun}")
     print(f"# behavioural step: reference +{STEP_HZ / 1e6:g} MHz after {STEP_AT} cycles (model)")
     for name in ("step_misfit_pct", "fit_gain", "step_overshoot_pct", "pred_overshoot_pct",

@@ -219,7 +219,10 @@ parked at tt, Kvco over vctrl, the pump's currents and mismatch over 0.1 to 1.7 
 sweep uncorrected beside corrected; two ngspice runs at a time), `make acquire`
 (doc/acquisition.md and doc/acquisition.png: the typical transistor loop from the park voltage
 to lock), `make spur-package` (doc/package_spur.md: the reference spur with the supply
-through bond wires) and `make duty-seeds` (doc/duty-seeds.md: the duty row over 30 mismatch
+through bond wires), `make droop` (doc/droop.md: the typical transistor loop after lock with
+vdd stepped 1.80 -> 1.71 V over 10 ns: the peak offset of fb from ref, the peak frequency
+error, the time back within 10 ps; the logic is not in the run), `make droop-model`
+(doc/droop-model.md: the same droop on the behavioural model) and `make duty-seeds` (doc/duty-seeds.md: the duty row over 30 mismatch
 seeds at each corner on the extracted corrector, failed samples listed; four samples side by side),
 `make dcc-corners` (doc/dcc-corners.md: the drawn corrector's bench without mismatch at the
 crossed corners ss_cold, ff_hot, sf and fs on the extracted cells, failures too) and `make
