@@ -44,6 +44,18 @@ in the same way after MODEL_AT reference cycles (behaviour.with_supply_droop, th
 any model deck can take: the logic bench's too); the same droop_figures and vctrl_figures on
 the model's own edges (its PFD's digital events); writes doc/droop-model.md (generated).
 
+The run of `make droop` on the tree of cec2f9a with this module and loopbench's AFTER as
+committed at de07090 (tt, schematic; doc/droop.md): settled at 90 reference cycles (offset
+-19.26 ps), the droop from 456.4 ns: peak offset -371.9 ps (-352.6 ps from before) 128 ns
+after its start, peak frequency error +14.07 MHz at 30 ns, back within 10 ps at 678 ns
+(160 cycles run after it, the offset -26.5 ps at the end), vctrl 0.8016 -> 0.7150 V (0.6555 V
+at its farthest), the lock sampler's pok low at 74 readings; 1520 s of ngspice CPU for the
+closed loop and the droop. The model's (`make droop-model` at 76102d2, tt; doc/droop-model.md,
+pushing -170.8 MHz/V): peak -282.5 ps from before at 98 ns, +14.20 MHz at 15 ns, back at
+623 ns, vctrl 0.8088 -> 0.7285 V (0.6836 V at its farthest): the frequency's peak as the
+transistors', the offset's 80 % of theirs (the model's delays and pump current do not move
+with its supply).
+
 The decks run with the project's blocks/*.spice (every block as schematic, the corrector's
 four drawn cells too), the corner's header built here (athalf.corners), one ngspice at a
 time on one thread.
