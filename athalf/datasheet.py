@@ -230,9 +230,9 @@ def jitter_table(logs):
 
 def lock_table(logs):
     """The transistor loop's lock at each corner: where it settled, how long it took, its
-    phase error, wander, spur and frequency, the lock sampler's thresholds as the bench's
-    model takes them (printed stand-ins from tt: athalf/loopbench.py, IDLE_STAND_INS) and what
-    its pok read at lock."""
+    phase error, wander, spur and frequency, the lock sampler's thresholds at the corner (the
+    model bench's block parameters: the sampler bench on transistors) and what its pok read at
+    lock."""
     names = (("band", "band (the search's code)", 2), ("vctrl_final_v", "vctrl at lock (V)", 4),
              ("cycles_run", "reference cycles run to the settling test", 4),
              ("static_phase_error_ps", "static phase error, the row's figure (ps)", 4),
@@ -241,19 +241,19 @@ def lock_table(logs):
              ("lock_wander_ps", "wander, last 20 cycles peak to peak (ps)", 4),
              ("ref_spur_dbc", "reference spur (dBc)", 4), ("f_lock_ppm", "frequency off 2.40 GHz (ppm)", 3),
              ("power_mw", "supply power (mW)", 5),
-             ("tau_lag_ps", "lock sampler's threshold, feedback late, as the loop bench's model "
-              "takes it (ps; a stand-in measured at tt, the bench's IDLE_STAND_INS, not this "
-              "corner's)", 4),
-             ("tau_lead_ps", "lock sampler's threshold, feedback early, as the loop bench's "
-              "model takes it (ps; the same stand-in)", 4),
+             ("sampler_tau_lag_ps", "lock sampler's threshold, feedback late (ps; the sampler "
+              "bench on transistors at this corner, the model bench's block parameters)", 4),
+             ("sampler_tau_lead_ps", "lock sampler's threshold, feedback early (ps; the same "
+              "run)", 4),
              ("pok_share", "pok high at the last 20 cycles' fb200 falls (share)", 3))
     out = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for name, label, digits in names:
         cells = []
         for c in CORNERS:
-            value = logs.get("loop", {}).get(c, {}).get(name)
+            bench = "model" if name.startswith("sampler_") else "loop"
+            value = logs.get(bench, {}).get(c, {}).get(name)
             if value is None and name != "power_mw":
-                raise DatasheetError(f"bench loop at {c} printed no {name}")
+                raise DatasheetError(f"bench {bench} at {c} printed no {name}")
             cells.append(fmt(value, digits))
         out.append(f"| {label} | " + " | ".join(cells) + " |")
     return "\n".join(out)

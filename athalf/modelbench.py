@@ -508,6 +508,8 @@ def main(folder, argv=()):
     print(f"# model bench, corner {corner.name}: block figures from blockparams (transistors)")
     print_figures((("kvco_mhz_per_v", m["kvco_hz_per_v"] / 1e6),
                    ("vco_push_mhz_per_v", m["vco_push_hz_per_v"] / 1e6),
+                   ("sampler_tau_lag_ps", m["tau_lag_s"] * 1e12),
+                   ("sampler_tau_lead_ps", m["tau_lead_s"] * 1e12),
                    ("icp_gain_ua", m["icp_gain_a"] * 1e6), ("icp_dc_ua", m["icp_dc_a"] * 1e6),
                    ("icp_dn_dc_ua", m["icp_dn_dc_a"] * 1e6),
                    ("icp_up_max_v", m["icp_up_max_v"]), ("icp_dn_min_v", m["icp_dn_min_v"]),

@@ -101,17 +101,23 @@ def test_jitter_and_lock_tables_known_answer():
                 "pok_share": 1.0} for c in ds.CORNERS}
     loop["tt"]["power_mw"] = 14.105
     loop["ff_cold"]["tau_lag_ps"] = 55.5
-    lines = ds.lock_table({"loop": loop}).splitlines()
+    model = {c: {"sampler_tau_lag_ps": 67.5, "sampler_tau_lead_ps": 66.0} for c in ds.CORNERS}
+    model["ff_cold"]["sampler_tau_lag_ps"] = 55.5
+    lines = ds.lock_table({"loop": loop, "model": model}).splitlines()
     assert any(line.startswith("| supply power (mW) | 14.105 | - | - |") for line in lines)
-    assert "| lock sampler's threshold, feedback late, as the loop bench's model takes it (ps; a stand-in measured at tt, the bench's IDLE_STAND_INS, not this corner's) | 64.5 | 64.5 | 55.5 |" in lines
-    assert "| lock sampler's threshold, feedback early, as the loop bench's model takes it (ps; the same stand-in) | 67.5 | 67.5 | 67.5 |" in lines
+    assert "| lock sampler's threshold, feedback late (ps; the sampler bench on transistors at this corner, the model bench's block parameters) | 67.5 | 67.5 | 55.5 |" in lines
+    assert "| lock sampler's threshold, feedback early (ps; the same run) | 66 | 66 | 66 |" in lines
     del loop["tt"]["pok_share"]
     with pytest.raises(ds.DatasheetError):
-        ds.lock_table({"loop": loop})
+        ds.lock_table({"loop": loop, "model": model})
     loop["tt"]["pok_share"] = 1.0
     del loop["ss_hot"]["rest_offset_ps"]
     with pytest.raises(ds.DatasheetError):
-        ds.lock_table({"loop": loop})
+        ds.lock_table({"loop": loop, "model": model})
+    loop["ss_hot"]["rest_offset_ps"] = 11.9
+    del model["ss_hot"]["sampler_tau_lead_ps"]
+    with pytest.raises(ds.DatasheetError, match="model at ss_hot"):
+        ds.lock_table({"loop": loop, "model": model})
 
 
 def test_unlocked_table_known_answer():
@@ -270,7 +276,9 @@ def test_cold_start_and_lock_words_from_the_logs(written):
     assert "0.545 / 0.110 / 0.745 us before lock" in words
     assert "locked 10.400 us after the reset's release (the cold start 9.000 us)" in words
     lock = block(written, "lock")
-    assert "| lock sampler's threshold, feedback late, as the loop bench's model takes it (ps; a stand-in measured at tt, the bench's IDLE_STAND_INS, not this corner's) | 64.5 | 63.5 | 62.5 |" in lock
+    # the thresholds of the model bench at each corner, not the loop bench's stand-ins
+    assert "| lock sampler's threshold, feedback late (ps; the sampler bench on transistors at this corner, the model bench's block parameters) | 67.5 | 73.5 | 55.5 |" in lock
+    assert "| lock sampler's threshold, feedback early (ps; the same run) | 66 | 72 | 54 |" in lock
 
 
 def test_record_blocks_quote_their_records(written):
