@@ -114,6 +114,20 @@ runs' own edges, athalf.behaviour.M_REF_EDGE = 5 ps):
                  start's (pump_quarter_lock_delay_us), not judged against row 7 (a pump at a
                  quarter of its current is no corner of the specification); run 17.5 us,
                  short of the TRACK time-out at 18.08 us
+  ref_stop       cold start, then the reference stops at T_STOP = 10.0 us (in its low half,
+                 reference_switches: a frequency of 0); CTRL read from 9.8 to 11.3 us (its
+                 bit 2, ref_lost); run 11.5 us
+  ref_return     the same, the reference back at T_BACK = 11.0 us; CTRL read to 15.2 us; run
+                 15.5 us
+  phase_hits     cold start, then three 90-degree jumps of the reference (as phase_jump's) at
+                 T_HITS = 10.0, 11.6 and 13.2 us, within M_HELD's 10.24 us: lock falls and
+                 rises at each, the third loss raises cal_fail with the loop left closed;
+                 run 15.5 us
+  pump_dead_near the pump dead (as pump_dead) on the table scaled so that the band the search
+                 takes lies NEAR = 0.05 % above 2.40 GHz at the park voltage: the phase runs
+                 through the sampler's window in about W / 0.05 % = 264 ns at tt, and lock
+                 must not rise (the logic's confirmation, T_CONF); run to 0.2 us before the
+                 first TRACK time-out, 17.88 us
 Before the cases, a tiny deck of the wrapper alone (wrapper_check) proves its bit order
 and d_cosim's output delay: every d_cosim instance here and in the model bench sets
 delay=1e-12 (ngspice.COSIM_DELAY), and bias_en must rise within T_BIAS_EDGE of the third clk edge
@@ -125,14 +139,20 @@ unknown-output check could not fail (Verilator is two-state).
 Checks (each is one pass or one failure; `logic.failures` is the number that failed):
   every case: bias_en up within
   200 ns of it and never down after; dcc_en high only inside a lock-high interval, rising after
-  lock rose; lock never high with cal_fail; trim equal to the expected code (3'b100, or the
+  lock rose; lock never high with cal_fail (in phase_hits, whose losses the logic reports with
+  cal_fail and the loop left closed, never while cal_fail and hold are both high: FAIL);
+  trim equal to the expected code (3'b100, or the
   written one from 100 ns after its write); the STATUS register read at the end equal to
   {band, hold, dcc_en, cal_fail, lock}; lock_in_phase: at every rise of lock, the last
-  N_PHASE = 32 reference edges or more in a row had a feedback edge inside the sampler's
+  N_RUN = N_PHASE + 4 T_CONF + RUN_DELAY = 168 reference edges or more in a row, counted from
+  the first one inside the window to the rise, had a feedback edge inside the sampler's
   window, -tau_lead < t_fb - t_ref < tau_lag (in_phase, phase_run: the model PFD's own edges
   xm.dref and xm.dfb from the VCD, the model's m_tau_lag and m_tau_lead from the case's
-  parameters, sampler_thresholds): the logic counts N_PHASE highs of pok, so a rise on fewer
-  says lock came without phase.
+  parameters, sampler_thresholds): the logic counts N_PHASE highs of pok, then T_CONF clk
+  cycles (4 reference edges each) of the flag, and at least 10 more edges pass in its flops
+  (the logic's header: 170 at least), so a rise on fewer says lock came without phase or
+  without the confirmation; a logic with N_PHASE = 20 gives at most 161 (tests/test_lock.py
+  runs the planted tests/faults/logic_phase_short.patch against this rule).
   cold_start: lock within 12 us of the reset's release (the specification, section "Rows",
   row 7); band at lock one of the search rule's codes (search_bands, BAND_TOL = 0); lock held
   to the end; dcc_en up within 1 us of lock; hold low at the end; no cal_fail.
@@ -160,6 +180,19 @@ Checks (each is one pass or one failure; `logic.failures` is the number that fai
   k or k + 1, midway_off k + 1 alone); no cal_fail.
   cal_fail_*: cal_fail up within 12 us and held to the end; lock and dcc_en never up; after
   cal_fail, hold high, bias_en high and band constant at 15 (high, reach) or 0 (low).
+  ref_stop, ref_return: lock before the stop; the flag (CTRL bit 2) low at the last edge and
+  up within T_REFLOSS = 0.3 us of it (the logic's header: 0.3 us at most), lock and dcc_en down and
+  hold up within T_REFLOSS; the band unchanged to the end; no cal_fail. ref_stop: the flag
+  held over the read window, lock low and hold high at the end, the output running (the
+  model's fb over the window's last 0.5 us within 5 % of 2.40 GHz: out_f_pct). ref_return:
+  the flag down within T_REFLOSS of the return, the loop closed again (hold's fall) within
+  PARK + T_REFLOSS + T_STATE (1.50 us) of it with no band change (no search), lock again
+  within T_REF_RELOCK = 3.5 us of the return and up at the end, dcc_en up at the end.
+  phase_hits: lock before the first hit; lock down within T_PHASE_LOSS of each hit and up
+  again before the next (and after the third); cal_fail up within a clk cycle of the third
+  fall, once, and held; hold low and the band unchanged from the first hit to the end; lock
+  and dcc_en up at the end.
+  pump_dead_near: lock and dcc_en never up; the loop closed (a TRACK span of 5 us or more).
 
 Figures: cases, failures, and per case (CASE_...): lock_us (release to first lock), band,
 band_search (the rule's code), band_nearest (the code nearest 2.40 GHz at the park voltage),
@@ -167,7 +200,10 @@ count_split (counts: how far apart the distances of the bracketing pair from 2.4
 count_split_after for relock's new reference), dcc_delay_ns, loss_us, relock_us, fail_us,
 search_again_us (relock: the jump to hold's rise), close_us, track_spans, phase_run_max
 (the longest run of reference edges in phase while the loop was closed, against N_PHASE) and
-track_f_pct (the oscillator's offset from 2.40 GHz over the first TRACK span) in pump_dead,
+track_f_pct (the oscillator's offset from 2.40 GHz over the first TRACK span) in pump_dead and
+pump_dead_near; flag_ns, lock_fall_ns, dcc_en_fall_ns, hold_rise_ns (after the reference's last
+edge), out_f_pct (ref_stop), flag_fall_ns, close_us, relock_us (after the return: ref_return);
+loss_us_max, relock_us_max, fail_us (phase_hits);
 checks_failed, scale (a scaled table's factor), icp_factor (the pump's); what lock did
 (lock_figures, in every case): lock_rises, lock_falls, lock_final, hold_final,
 cal_fail_final, phase_run_min (the fewest edges in phase up to a rise), with a comment of
@@ -185,7 +221,22 @@ hold's fall to lock's rise), and CASE_fail_f_ghz and _fail_pct in the cal_fail c
 100 ns after cal_fail to the run's end); comment lines give each trial's band and frequency
 and when the pull-in's extremes came.
 
-Run (`signoff sim` of this bench at tt at commit f9dceb0: the logic with pok (rtl at
+Run (`signoff sim signoff/athalf.toml logic --corner tt` on the tree of cec2f9a with the
+logic's confirmation (T_CONF), lost-reference detector and losses' report, and the cases
+ref_stop, ref_return, phase_hits and pump_dead_near; the model with the logic through
+d_cosim, block parameters measured on the transistor blocks at tt, the sampler's window
+tau_lag 64.5 ps, tau_lead 67.5 ps): 18 cases, 0 failed checks; the random-initial runs 0
+wrong values, 0 differing, 468 checks. The lock times and each case's figures are in the
+logic's header (rtl/athalf_ctrl.sv, Run): cold_start lock 9.160 us (9.000 us before the
+confirmation), 171 reference edges in phase at the rise (168 asked), edge_code0 10.400 us;
+ref_stop's flag 228 ns after the reference's last edge; ref_return's lock 2.835 us after
+the return with no search; phase_hits' three losses each back in 1.200 us, cal_fail with
+the third and the loop closed; pump_dead_near never locks, at most 53 edges in a row in
+phase. The same cases' cost: 625.8 s wall in all, the cases 461.1 s of ngspice CPU.
+
+Earlier run (at commit f9dceb0, 14 cases, before the confirmation: lock came on N_PHASE
+edges and the flag's delay alone):
+(`signoff sim` of this bench at tt at commit f9dceb0: the logic with pok (rtl at
 2375fa2) and the model's lock-sampler twin with the sized sampler (74c4706) merged; the
 configuration a working copy of signoff/athalf.toml with the cell lock_sampler listed, which
 the sampler's threshold measurement needs; the model with the logic through d_cosim, block
@@ -279,6 +330,24 @@ T_PHASE_LOSS = 0.1e-6            # lock falls within this of the phase leaving t
 T_PHASE_RELOCK = 3e-6            # phase_jump: lock again within this of its fall
 N_PHASE = 32                     # the logic's N_PHASE: fb200 edges in a row with pok high for
                                  # lock (tests/test_logicbench.py holds it to rtl/athalf_ctrl.sv)
+T_CONF = 32                      # the logic's T_CONF: clk cycles of the phase flag up in TRACK
+                                 # before lock (tests/test_logicbench.py holds it to the RTL)
+RUN_DELAY = 8                    # reference edges: at least 10 more come between the first in
+                                 # phase and lock (pok's second flop, the flag's two clk flops,
+                                 # lock's own clk edge: the logic's header), 8 of them counted
+N_RUN = N_PHASE + 4 * T_CONF + RUN_DELAY   # reference edges in phase from the first inside the
+                                 # window to a lock rise: 168; a logic with N_PHASE = 20 gives
+                                 # at most 161 (20 + 128 + 13)
+T_STOP = 10.0e-6                 # ref_stop, ref_return: the reference stops
+T_BACK = 11.0e-6                 # ref_return: the reference returns
+T_REFLOSS = 0.3e-6               # the flag, lock's and dcc_en's fall, hold's rise within this of
+                                 # the reference's last edge (the logic's header: 0.3 us at most)
+T_REF_RELOCK = 3.5e-6            # ref_return: lock again within this of the reference's return
+                                 # (the header: the flag's fall 0.2 us, PARK 1.10 us, then two
+                                 # lock windows 1.28 us or the phase's settling and 0.87 us)
+T_HITS = (10.0e-6, 11.6e-6, 13.2e-6)   # phase_hits: three 90-degree phase jumps (within 10.24 us)
+NEAR = 0.0005                    # pump_dead_near: the band taken this far above 2.40 GHz at the
+                                 # park voltage (0.05 %)
 T_TRACK_S = 16 * 32 / 50e6       # the logic's TRACK time-out, T_TRACK windows of N_LOCK clk
                                  # cycles: 10.24 us
 MAX_TRIES = 3                    # the logic's searches without a lasting lock before FAIL
@@ -345,6 +414,7 @@ class Case:
     tstop: float
     ref: list = field(default_factory=lambda: [(0.0, F_REF)])   # (from time, frequency)
     writes: list = field(default_factory=list)                  # (time, addr, data)
+    reads: list = field(default_factory=list)                   # (from, to, addr) read windows
     scale: float = 1.0                                          # band table scale
     icp: float = 1.0                                            # pump current's factor
     info: dict = field(default_factory=dict)                    # what the checks need
@@ -543,18 +613,26 @@ def pwl(points, vdd):
     return "pwl(" + " ".join(words) + ")"
 
 
-def register_pwls(writes, vdd):
+def register_pwls(writes, vdd, reads=()):
     """pwl sources of we, a1, a0, d7..d0: each write sets address and data at its time,
     raises we 5 ns later for 60 ns (three clk edges), and restores address STATUS and data 0
-    at 80 ns."""
+    at 80 ns. READS, (from, to, addr): the address ADDR from FROM to TO (no write), then
+    STATUS again; a read window that overlaps another or a write raises."""
     steps = {name: [(0.0, 0)] for name in ["we", "a1", "a0"] + [f"d{k}" for k in range(8)]}
     steps["a1"] = [(0.0, 1)]                      # rest at STATUS (2)
+    spans = sorted([(t, t + 80e-9) for t, _, _ in writes] + [(a, b) for a, b, _ in reads])
+    if any(b <= a for a, b in spans) or any(c < b for (_, b), (c, _) in zip(spans, spans[1:])):
+        raise LogicBenchError(f"register writes {writes} and reads {reads} overlap")
+    for t0, t1, addr in reads:
+        steps["a1"] += [(t0, (addr >> 1) & 1), (t1, 1)]
+        steps["a0"] += [(t0, addr & 1), (t1, 0)]
     for t, addr, data in sorted(writes):
         for k in range(8):
             steps[f"d{k}"] += [(t, (data >> k) & 1), (t + 80e-9, 0)]
         steps["a1"] += [(t, (addr >> 1) & 1), (t + 80e-9, 1)]
         steps["a0"] += [(t, addr & 1), (t + 80e-9, 0)]
         steps["we"] += [(t + 5e-9, 1), (t + 65e-9, 0)]
+    steps = {name: [points[0]] + sorted(points[1:]) for name, points in steps.items()}
     return {name: pwl(points, vdd) for name, points in steps.items()}
 
 
@@ -565,21 +643,26 @@ def reference_switches(ref):
     the new source); the new source rises GAP old periods later (SWITCH_GAP = 0.2 unless
     given), so that the switch never cuts an edge. The old source's next edge would have come
     0.25 old periods after t_on: a gap of 0.25 + x delays the reference by x of its period
-    (x = PHASE_JUMP, 90 degrees, in the phase_jump case)."""
+    (x = PHASE_JUMP, 90 degrees, in the phase_jump case). A frequency of 0 stops the
+    reference (no edges: ref_stop, ref_return) in the old source's low half as a change does;
+    the source after a stop rises at its own start time."""
     out = []
     for k, entry in enumerate(ref):
         start, freq = entry[:2]
         gap = entry[2] if len(entry) > 2 else SWITCH_GAP
-        if freq <= 0 or (k and start <= ref[k - 1][0]) or not 0 <= gap < 0.75:
+        if freq < 0 or (freq == 0 and k == 0) or (k and start <= ref[k - 1][0]) or not 0 <= gap < 0.75:
             raise LogicBenchError(f"reference schedule {ref}")
         delay = t_on = 0.0
         if k:
             f_old, d_old, on_old, _ = out[-1]
-            period = 1.0 / f_old
-            n = math.floor((start - d_old) / period)
-            t_on = d_old + n * period + 0.75 * period
+            if f_old == 0:
+                t_on = delay = start
+            else:
+                period = 1.0 / f_old
+                n = math.floor((start - d_old) / period)
+                t_on = d_old + n * period + 0.75 * period
+                delay = t_on + gap * period
             out[-1] = (f_old, d_old, on_old, t_on)
-            delay = t_on + gap * period
         out.append((freq, delay, t_on, None))
     return out
 
@@ -594,6 +677,8 @@ def reference_lines(ref, vdd, tstop):
     from . import behaviour
     starts, periods = [], []
     for freq, delay, t_on, t_off in reference_switches(ref):
+        if freq == 0:
+            continue                              # stopped: no edges
         period = 1.0 / freq
         end = tstop if t_off is None else min(t_off, tstop)
         s = delay
@@ -619,7 +704,7 @@ def params_text(params):
 
 def deck(case, header, netlist, params, vdd):
     from . import behaviour
-    regs = register_pwls(case.writes, vdd)
+    regs = register_pwls(case.writes, vdd, case.reads)
     d_in = " ".join(f"d_{n}" for n in IN_VEC)
     d_out = " ".join(f"d_{n}" for n in OUT_VEC)
     lines = [f"* Athalf logic bench, case {case.name}: athalf_ctrl (d_cosim, Verilator) around the model",
@@ -897,8 +982,14 @@ def common_checks(events, case, t_end):
         if not any(la < a and b <= lb for la, lb in lock_hi):
             bad.append(f"{a * 1e6:.3f}-{b * 1e6:.3f} us")
     out.append(("dcc_only_in_lock", not bad, ", ".join(bad) or "ok"))
-    both = [(max(a, c), min(b, d)) for a, b in lock_hi for c, d in highs(events["cal_fail"], t_end)
-            if min(b, d) > max(a, c)]
+    # lock never high with cal_fail; in a case that expects the losses' report (info
+    # "reports": cal_fail raised with the loop closed, hold low) lock may come back with
+    # cal_fail, but only while hold stays low (never in the stopped state)
+    spans = highs(events["cal_fail"], t_end)
+    if case.info.get("reports"):
+        spans = [(max(c, h0), min(d, h1)) for c, d in spans for h0, h1 in highs(events["hold"], t_end)
+                 if min(d, h1) > max(c, h0)]
+    both = [(max(a, c), min(b, d)) for a, b in lock_hi for c, d in spans if min(b, d) > max(a, c)]
     out.append(("no_lock_with_cal_fail", not both, f"{len(both)} overlaps"))
     expect = [(0.0, 0b100)] + [(t + T_APPLY, d & 7) for t, a, d in sorted(case.writes) if a == A_TRIM]
     wrong = []
@@ -940,7 +1031,9 @@ def final_state(events, t_end):
     if any(x not in "01" for x in v.values()):
         return None
     if v["cal_fail"] == "1":
-        return "FAIL" if v["hold"] == "1" and v["lock"] == "0" else "cal_fail with hold or lock wrong"
+        if v["hold"] == "0":
+            return "LOCKED, losses reported" if v["lock"] == "1" else "TRACK, losses reported"
+        return "FAIL" if v["lock"] == "0" else "cal_fail with hold or lock wrong"
     if v["lock"] == "1":
         return "LOCKED" if v["hold"] == "0" else "lock with hold high"
     return "TRACK" if v["hold"] == "0" else "PARK/SEARCH"
@@ -976,11 +1069,11 @@ def judge(case, events, t_end, window):
     lock_fig, note, runs = lock_figures(events, t_end, window)
     fig = dict(lock_fig)
     fig["lock_note"] = note
-    short = [(round((t - T_RST) * 1e6, 3), n) for t, n in zip(rises(events["lock"]), runs) if n < N_PHASE]
+    short = [(round((t - T_RST) * 1e6, 3), n) for t, n in zip(rises(events["lock"]), runs) if n < N_RUN]
     checks.append(("lock_in_phase", not short,
-                   f"every rise after {N_PHASE} or more reference edges in a row inside "
+                   f"every rise after {N_RUN} or more reference edges in a row inside "
                    f"-{window[1] * 1e12:.1f}..+{window[0] * 1e12:.1f} ps" if not short else
-                   f"rises (us, edges in phase) {short}, under {N_PHASE}"))
+                   f"rises (us, edges in phase) {short}, under {N_RUN}"))
     info = case.info
     lock_up = rises(events["lock"])
     lock_dn = falls(events["lock"])
@@ -1091,17 +1184,9 @@ def judge(case, events, t_end, window):
         # with searches of four windows)
         add("never_lock", not lock_up, "ok" if not lock_up else f"lock at {lock_up[0] * 1e6:.3f} us")
         add("never_dcc", not dcc_up, "ok" if not dcc_up else f"dcc_en at {dcc_up[0] * 1e6:.3f} us")
-        tracks = [(a, b) for a, b in lows(events["hold"], t_end) if a > T_RST]
+        tracks = track_figures(events, t_end, window, fig)
         spans = [round((b - a) * 1e6, 3) for a, b in tracks]
         fig["track_spans"] = len(tracks)
-        # how near a false lock came: the longest run of reference edges in phase while the
-        # loop was closed (against N_PHASE), and the oscillator's offset there
-        t_ref = rises(events["ref"])
-        ok = in_phase(t_ref, rises(events["fb"]), *window)
-        fig["phase_run_max"] = max([longest_run(t_ref, ok, a, b) for a, b in tracks], default=None)
-        if tracks:
-            f = mean_frequency(events["fb"], tracks[0][0] + T_APPLY, tracks[0][1])
-            fig["track_f_pct"] = (f / TARGET - 1) * 100
         add("track_times_out", len(tracks) == MAX_TRIES
             and all(abs(b - a - T_TRACK_S) <= T_STATE for a, b in tracks),
             f"TRACK (hold low) {len(tracks)} times for {spans} us, want {MAX_TRIES} of "
@@ -1156,8 +1241,157 @@ def judge(case, events, t_end, window):
                 f"bias_en {sorted(set(bias))}, band changes after {len(later)}")
         else:
             add("safe_state", False, "no cal_fail")
+    if name in ("ref_stop", "ref_return"):
+        add("no_cal_fail", not fail_up, "ok" if not fail_up else f"cal_fail at {fail_up[0] * 1e6:.3f} us")
+    if name == "phase_hits":
+        add("locked_before_hits", first is not None and first < info["t_hits"][0],
+            f"{fig['lock_us']:.3f} us" if first is not None else "no lock")
+    if name in ("ref_stop", "ref_return"):
+        judge_ref_loss(case, events, t_end, fig, add)
+    if name == "phase_hits":
+        judge_phase_hits(case, events, t_end, fig, add)
+    if name == "pump_dead_near":
+        add("never_lock", not lock_up, "ok" if not lock_up else f"lock at {lock_up[0] * 1e6:.3f} us")
+        add("never_dcc", not dcc_up, "ok" if not dcc_up else f"dcc_en at {dcc_up[0] * 1e6:.3f} us")
+        tracks = track_figures(events, t_end, window, fig)
+        add("loop_closed", bool(tracks) and tracks[0][1] - tracks[0][0] >= 5e-6,
+            f"TRACK spans {[round((b - a) * 1e6, 3) for a, b in tracks]} us")
     fig["checks_failed"] = sum(1 for _, ok, _ in checks if not ok)
     return checks, fig
+
+
+def track_figures(events, t_end, window, fig):
+    """The loop's closed spans after the release (hold low: TRACK), [(start, end)]; puts into
+    FIG how near a false lock came in them: phase_run_max, the longest run of reference edges
+    in phase (against N_PHASE), and track_f_pct, the oscillator's offset from 2.40 GHz over
+    the first span (pump_dead, pump_dead_near)."""
+    tracks = [(a, b) for a, b in lows(events["hold"], t_end) if a > T_RST]
+    t_ref = rises(events["ref"])
+    ok = in_phase(t_ref, rises(events["fb"]), *window)
+    fig["phase_run_max"] = max([longest_run(t_ref, ok, a, b) for a, b in tracks], default=None)
+    if tracks:
+        f = mean_frequency(events["fb"], tracks[0][0] + T_APPLY, tracks[0][1])
+        fig["track_f_pct"] = (f / TARGET - 1) * 100
+    return tracks
+
+
+def ctrl_reads(case, events, t_end):
+    """The ref_lost bit (CTRL bit 2, r2) over CASE's read windows of CTRL: its changes
+    [(t, value)] inside them, the value at each window's start first."""
+    out = []
+    for t0, t1, addr in case.reads:
+        if addr != A_CTRL:
+            continue
+        a = t0 + T_APPLY
+        out.append((a, value_at(events["r2"], a)))
+        out += [(t, v) for t, v in events["r2"] if a < t < min(t1, t_end)]
+    return out
+
+
+def judge_ref_loss(case, events, t_end, fig, add):
+    """ref_stop and ref_return: the reference stops at info["t_stop"] (its last edge) and
+    ref_return's returns at info["t_back"]. The flag (CTRL bit 2, read over the case's read
+    window), lock's and dcc_en's fall and hold's rise within T_REFLOSS of the last edge; the
+    band kept; ref_stop: the flag, hold high, lock low to the end and the output running
+    (the model's fb); ref_return: the flag falls within T_REFLOSS of the return, the loop
+    closes again on the same band (no search) and lock returns within T_REF_RELOCK."""
+    info = case.info
+    last = max([t for t in rises(events["ref"]) if t <= info["t_stop"] + 1e-9], default=None)
+    if last is None:
+        add("ref_stopped", False, "no reference edge before the stop")
+        return
+    lock_up, lock_dn = rises(events["lock"]), falls(events["lock"])
+    add("locked_before_stop", _first(lock_up) is not None and _first(lock_up) < last,
+        f"lock at {fig.get('lock_us')}")
+    flag = ctrl_reads(case, events, t_end)
+    up = [t for t, v in flag if v == "1"]
+    t_flag = _first(up, last - T_CLK)
+    if t_flag is not None:
+        fig["flag_ns"] = (t_flag - last) * 1e9
+    add("ref_lost_flag", t_flag is not None and t_flag - last <= T_REFLOSS
+        and value_at(events["r2"], last) == "0",
+        f"{fig['flag_ns']:.0f} ns after the last edge" if t_flag is not None else "never up")
+    for node in ("lock", "dcc_en"):
+        down = _first(falls(events[node]), last - T_CLK)
+        if down is not None:
+            fig[f"{node}_fall_ns"] = (down - last) * 1e9
+        add(f"{node}_falls", down is not None and down - last <= T_REFLOSS,
+            f"{fig[f'{node}_fall_ns']:.0f} ns after the last edge" if down is not None else "never fell")
+    park = _first(rises(events["hold"]), last - T_CLK)
+    if park is not None:
+        fig["hold_rise_ns"] = (park - last) * 1e9
+    add("loop_opened", park is not None and park - last <= T_REFLOSS,
+        f"hold up {fig['hold_rise_ns']:.0f} ns after the last edge" if park is not None else "hold never up")
+    band0 = word(events, ["b3", "b2", "b1", "b0"], last)
+    moved = [(t, b) for t, b in band_changes(events) if t > last]
+    add("band_kept", not moved, f"band {band0}, changes {moved[:3]}")
+    fig["band"] = band0
+    if case.name == "ref_stop":
+        held = [t for t, v in flag if t > t_flag and v != "1"] if t_flag is not None else []
+        add("flag_held", t_flag is not None and not held and value_at(events["lock"], t_end) == "0"
+            and value_at(events["hold"], t_end) == "1", f"flag falls {held[:2]}, lock "
+            f"{value_at(events['lock'], t_end)}, hold {value_at(events['hold'], t_end)} at the end")
+        t0 = info["t_read_end"] - 0.5e-6
+        try:
+            f = mean_frequency(events["fb"], t0, info["t_read_end"])
+        except LogicBenchError:
+            f = None
+        if f is not None:
+            fig["out_f_pct"] = (f / TARGET - 1) * 100
+        add("output_running", f is not None and abs(f / TARGET - 1) <= 0.05,
+            f"{fig['out_f_pct']:+.3f} % off 2.40 GHz over the window's last 0.5 us" if f is not None
+            else "fb stopped")
+        return
+    back = _first(rises(events["ref"]), last + 2e-9)
+    # (check, figure, its unit, the events' first time after the return, the limit)
+    after = [("flag_falls_on_return", "flag_fall_ns", 1e9, [t for t, v in flag if v == "0"], T_REFLOSS),
+             ("closes_without_search", "close_us", 1e6, falls(events["hold"]), T_PARK_S + T_REFLOSS + T_STATE),
+             ("relock_after_return", "relock_us", 1e6, lock_up, T_REF_RELOCK)]
+    for check, key, unit, times, limit in after:
+        t = _first(times, back) if back is not None else None
+        if t is not None:
+            fig[key] = (t - back) * unit
+        add(check, t is not None and t - back <= limit,
+            f"{fig[key]:.3f} {key.rsplit('_', 1)[1]} after the return" if t is not None else "never")
+    add("lock_at_end", value_at(events["lock"], t_end) == "1", value_at(events["lock"], t_end))
+    add("dcc_en_at_end", value_at(events["dcc_en"], t_end) == "1", value_at(events["dcc_en"], t_end))
+
+
+def judge_phase_hits(case, events, t_end, fig, add):
+    """phase_hits: three 90-degree jumps of the reference (info["t_hits"], the switches' new
+    first edges) within 10.24 us: lock falls within T_PHASE_LOSS of each and rises again
+    before the next (and after the third); the third loss raises cal_fail (K_LOSSES) within
+    a clk cycle of lock's fall, and it stays; the loop stays closed on its band from the
+    first hit to the end (hold low, no band change); lock and dcc_en up at the end."""
+    hits = case.info["t_hits"]
+    lock_up, lock_dn = rises(events["lock"]), falls(events["lock"])
+    ends = list(hits[1:]) + [t_end]
+    falls_at, relocks = [], []
+    for tj, nxt in zip(hits, ends):
+        d = _first(lock_dn, tj)
+        u = _first(lock_up, d) if d is not None else None
+        falls_at.append(None if d is None else round((d - tj) * 1e6, 3))
+        relocks.append(None if u is None or u > nxt else round((u - d) * 1e6, 3))
+    fig["loss_us_max"] = max([x for x in falls_at if x is not None], default=None)
+    fig["relock_us_max"] = max([x for x in relocks if x is not None], default=None)
+    add("each_hit_loses_lock", all(x is not None and x * 1e-6 <= T_PHASE_LOSS for x in falls_at),
+        f"lock fell {falls_at} us after each hit")
+    add("each_hit_relocks", all(x is not None for x in relocks), f"lock again {relocks} us after each fall")
+    d3 = _first(lock_dn, hits[2])
+    f = _first(rises(events["cal_fail"]), hits[0])
+    if f is not None:
+        fig["fail_us"] = (f - T_RST) * 1e6
+    add("third_loss_reports", f is not None and d3 is not None and abs(f - d3) <= T_CLK
+        and not falls(events["cal_fail"]) and len(rises(events["cal_fail"])) == 1,
+        f"cal_fail up at {fig.get('fail_us')} us, the third fall at "
+        f"{None if d3 is None else round((d3 - T_RST) * 1e6, 3)} us")
+    holds = [t for t, v in events["hold"] if t > hits[0] and v != "0"]
+    moved = [(t, b) for t, b in band_changes(events) if t > hits[0]]
+    add("loop_stays_closed", value_at(events["hold"], hits[0]) == "0" and not holds and not moved,
+        "hold low and the band unchanged to the end" if not holds and not moved else
+        f"hold up at {[round(t * 1e6, 3) for t in holds[:3]]} us, band changes {moved[:3]}")
+    add("lock_at_end", value_at(events["lock"], t_end) == "1", value_at(events["lock"], t_end))
+    add("dcc_en_at_end", value_at(events["dcc_en"], t_end) == "1", value_at(events["dcc_en"], t_end))
 
 
 # ----------------------------------------------------------------------------- the output
@@ -1322,6 +1556,28 @@ def cases(measured):
                     info=dict(start, t_fail=t_fail)))
     # a quarter of the pump's current: a slower loop that locks later
     out.append(Case("pump_quarter", 17.5e-6, icp=QUARTER, info=dict(start)))
+    # the reference lost after lock, and back
+    stop = [(0.0, F_REF), (T_STOP, 0.0)]
+    t_stop = reference_switches(stop)[1][2]
+    out.append(Case("ref_stop", T_STOP + 1.5e-6, ref=stop, reads=[(T_STOP - 0.2e-6, T_STOP + 1.3e-6, A_CTRL)],
+                    info=dict(start, t_stop=t_stop, t_read_end=T_STOP + 1.3e-6)))
+    back = stop + [(T_BACK, F_REF)]
+    out.append(Case("ref_return", T_BACK + 4.5e-6, ref=back,
+                    reads=[(T_STOP - 0.2e-6, T_BACK + 4.2e-6, A_CTRL)],
+                    info=dict(start, t_stop=t_stop, t_back=T_BACK)))
+    # three phase hits within 10.24 us: lock falls and rises, the third loss reports
+    href = [(0.0, F_REF)] + [(t, F_REF, 0.25 + PHASE_JUMP) for t in T_HITS]
+    t_hits = [sw[1] for sw in reference_switches(href)[1:]]
+    out.append(Case("phase_hits", T_HITS[-1] + 2.3e-6, ref=href,
+                    info=dict(start, t_hits=t_hits, reports=True)))
+    # the pump dead with the band taken 0.05 % above 2.40 GHz at the park voltage: no lock
+    factor = TARGET * (1 + NEAR) / f_park[rule.code]
+    n_rule, n_bands = search_bands(f_park * factor)
+    if n_rule.code != rule.code:
+        raise LogicBenchError(f"pump_dead_near: the scaled table's search ends on {n_rule.code}, "
+                              f"not {rule.code}")
+    out.append(Case("pump_dead_near", T_CLOSE_4 + T_RST + T_TRACK_S - 0.2e-6, icp=0.0, scale=factor,
+                    info={"nearest": rule.code, "search": n_rule.code, "bands": n_bands}))
     return out
 
 

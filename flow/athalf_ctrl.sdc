@@ -57,6 +57,12 @@ set_input_transition 0.2 [get_ports pok]
 # same bound as fb200's bus.
 set_max_delay -ignore_clock_latency -from [get_clocks fb200] -to [get_clocks clk50] 4.315
 set_max_delay -ignore_clock_latency -from [get_clocks fb50] -to [get_clocks clk50] 17.26
+# The lost-reference detector: ctog (a clk50 flop that turns over every cycle) to fb50's first
+# synchroniser flop rl_s[0], one bit, bound to one fb50 period; its flag rl_f (an fb50 flop)
+# reaches clk50's rl_sync through two flops, and the outputs lock, dcc_en, hold and reg_rdata
+# through gates, both under the fb50-to-clk50 bound above.
+set_max_delay -ignore_clock_latency -from [get_clocks clk50] -to [get_clocks fb50] 17.26
+set_false_path -hold -from [get_clocks clk50] -to [get_clocks fb50]
 # No hold check on an asynchronous crossing: the first synchroniser flop may take either count.
 set_false_path -hold -from [get_clocks fb200] -to [get_clocks clk50]
 set_false_path -hold -from [get_clocks fb50] -to [get_clocks clk50]

@@ -22,12 +22,16 @@
 //   reg_we, reg_addr[1:0], reg_wdata[7:0]: register write, sampled on clk (synchronous to clk)
 //   reg_rdata[7:0]: the register that reg_addr selects (a mux of flops)
 //   bias_en    high: the bias runs (from reset release on)
-//   hold       high: the pump parks vctrl mid-range and the loop is open
+//   hold       high: the pump parks vctrl mid-range and the loop is open (also at once while
+//              the reference is lost, clk stopped or not)
 //   band[3:0]  the bank code: a higher code adds capacitance, a lower frequency
 //   trim[2:0]  the pump trim, the register TRIM (default 3'b100)
 //   dcc_en     high: the duty-cycle corrector runs (only while lock is high)
-//   lock       phase lock: the frequency check passed and the phase flag is up (TRACK, LOCKED)
-//   cal_fail   the sequencer stopped in FAIL: no band within tolerance, or no lasting lock
+//   lock       phase lock: the frequency check passed and the phase flag is up and has been
+//              for T_CONF cycles (LOCKED); low at once while the reference is lost
+//   cal_fail   the sequencer stopped in FAIL (hold high: no band within tolerance, or no
+//              lasting lock), or, with hold low, K_LOSSES losses of lock reported with the
+//              loop left closed
 //
 // Sequence (one clk cycle = 20 ns; the counts are the localparams below)
 //   BIAS    bias_en and hold high, band 8, for T_BIAS = 50 cycles (1.00 us). The bias bench
@@ -152,29 +156,38 @@
 //           and falls at the first low; it reaches clk through two flops. Its delay after
 //           pok goes high for good: two fb200 edges of pok's flops (10 ns), the 32 highs
 //           (160 ns) and two to three clk cycles (40 to 60 ns): 0.23 us at most.
-//           Lock rises at the first clk edge in TRACK at which the frequency check has
-//           passed and the phase flag is up. Why N_PHASE = 32: 32 cycles (160 ns) are 4.6
-//           time constants of the loop (its bandwidth about 4 to 5 MHz, a time constant of
-//           some 35 ns, 7 reference cycles), so a phase error that has stayed inside the
-//           thresholds that long is the loop's settled state, what was left of its transient
-//           when the run began decayed to about 1 % (e^-4.6); the phase's passages through
-//           the window during the pull-in are short (a swing of amplitude A crosses the
-//           window's width W in about W / (A 2 pi f), a few cycles while A is many W), and a
-//           swing that ends just outside a threshold drops the flag once more at most, since
-//           the next swing is smaller. The sampler's thresholds tau_lag / tau_lead (the
-//           sampler bench, benches/lock_sampler.sp through athalf.blockparams.run_sampler on
-//           blocks/lock_sampler.spice at commit 3eb81e4, transistor PFD and pump, schematic,
-//           to +-1.5 ps): 67.5 / 67.5 ps at tt, 64.5 / 67.5 at ss_hot, 55.5 / 58.5 at ff_cold,
-//           so a window W = tau_lag + tau_lead of 135, 132 and 114 ps (87 to 189 ps at the
-//           crossed corners ff_hot and ss_cold, outside the specification). A loop with a
-//           lasting frequency error e runs through the window in W / (e 5 ns) cycles, so a
-//           run of 32 needs e under 0.071 to 0.084 % (0.054 % at ff_hot); a loop with its
-//           pump dead at -0.95 % gives runs of 2 to 3 cycles, never the flag; 16 would let
-//           0.14 to 0.17 % through and a phase settled for 2.3 time constants only. At lock
-//           the same bench gives a static phase error of 13.5 / 19.3 / 9.6 ps (tt / ss_hot /
-//           ff_cold) and a wander under 1 ps: 45 ps or more inside either threshold, so a
-//           locked loop keeps pok high at every falling edge. Cost: 0.23 us at most of the
-//           cold start's 12 us (Budget below), 64 would cost 0.39 us.
+//           Confirmation: conf counts the clk cycles in TRACK with the phase flag up (any
+//           low clears it); lock needs it at T_CONF = 32 (0.64 us). Lock rises at the first
+//           clk edge in TRACK at which the frequency check has passed, the phase flag is up
+//           and has been for T_CONF cycles: 0.81 to 0.87 us after pok goes high for good
+//           (the flag's 0.17 to 0.23 us and T_CONF), or at the frequency check's window end
+//           if later. From the first reference edge inside the window to lock: at least
+//           N_PHASE + 4 T_CONF + 10 = 170 reference edges (0.85 us): pok's two flops, the
+//           32 highs, the flag's two clk flops, T_CONF cycles and lock's own edge (the lock
+//           test's late case gives 170 to 173; the logic bench's lock_in_phase asks 168).
+//           Why N_PHASE = 32: 32 cycles (160 ns) are 4.6 time constants of the loop (its
+//           bandwidth about 4 to 5 MHz, a time constant of some 35 ns), so a phase error that
+//           has stayed inside the thresholds that long is the loop's settled state; the
+//           phase's passages through the window during the pull-in are short (a swing of
+//           amplitude A crosses the window's width W in about W / (A 2 pi f)).
+//           Why T_CONF (no false lock near the target): a loop that does not pull (pump dead)
+//           with a lasting frequency error e keeps its phase inside the window for about
+//           W / e, W = tau_lag + tau_lead, and raises lock only if that is 0.85 us or more:
+//           lock cannot rise for e > W / 0.85 us. The sampler's thresholds (the sampler bench
+//           through athalf.blockparams.measure(folder, corner, parts=['sampler']) on
+//           blocks/lock_sampler.spice, transistor PFD and pump, schematic, to +-1.5 ps, on the
+//           tree of cec2f9a): tau_lag / tau_lead 64.5 / 67.5 ps at tt, 73.5 / 73.5 at
+//           ss_hot, 55.5 / 55.5 at ff_cold, so W = 132, 147 and 111 ps (the logic bench's
+//           model at tt takes tt's). The floor: e > 155 ppm at tt, 173 ppm at ss_hot and
+//           131 ppm at ff_cold: no lock for any offset over 0.018 % at
+//           any corner (the pump_dead_near case, 0.05 %: W / e = 264 ns at tt, under a third
+//           of 0.85 us). Without T_CONF the 32 highs alone (0.21 us) let 0.069 to 0.092 %
+//           through. Why 0.018 % is enough: a loop that does not pull and sits nearer
+//           than that gives a lock of about W / e - 0.85 us, during which clk_out is within
+//           0.018 % (0.08 ps of its 417 ps period) of 2.40 GHz, far inside the margin that a
+//           core clock's timing closes with, and as close as a crystal reference's own
+//           tolerance of some tens of ppm; each such lock's fall is a loss (LOCKED) and the
+//           losses report it. Cost: 0.64 us on every lock set by the phase (Budget below).
 //           If no lock comes within T_TRACK = 16 windows (10.24 us) of entering TRACK, the
 //           search runs again from PARK; after MAX_TRIES = 3 searches without a lock that
 //           held M_HELD windows the sequencer stops in FAIL. After a first lock the slip sum
@@ -185,107 +198,144 @@
 //           windows go on: each adds count - 32 to a slip sum that starts at 0 at the first
 //           lock after the loop closed (and is not restarted by a relock from TRACK). A
 //           locked loop's sum telescopes to the last sample's error (-1..1). Lock falls
-//           (loss of lock), and dcc_en with it in the same cycle:
-//             - when the phase flag falls: state TRACK, the loop stays closed (hold low), and
-//               lock rises again as TRACK says (0.17 to 0.23 us after pok is high again,
-//               while the frequency check stands);
-//             - when the slip sum reaches K_LOSS = 3 either way (two fb50 cycles, 96
-//               oscillator cycles, slipped since lock, whatever the frequency error): the
-//               sequence restarts at PARK and the search runs again.
+//           (loss of lock), and dcc_en with it in the same cycle, on these events alone:
+//             - the phase flag falls (pok low at one falling edge of fb200: the phase out of
+//               the sampler's window at one reference edge), 50 to 70 ns after that edge
+//               (two fb200 edges, two to three clk cycles): state TRACK, the loop stays
+//               closed (hold low), and lock rises again as TRACK says (0.81 to 0.87 us
+//               after pok is high again, while the frequency check stands);
+//             - the slip sum reaches K_LOSS = 3 either way (two fb50 cycles, 96 oscillator
+//               cycles, slipped since lock, whatever the frequency error), at a window's end:
+//               the sequence restarts at PARK and the search runs again;
+//             - the reference is lost (REFERENCE LOST below), within 0.3 us.
+//           Not built: a hysteresis that rides out a supply droop. The phase flag falls at
+//           the first low of pok, so a droop that pushes fb's edge out of the window for one
+//           cycle without a slip (a review's transistor run at tt: -18.8 to -374 ps for a
+//           5 %, 10 ns droop) drops lock for the relock's 0.81 to 0.87 us; the loop stays
+//           closed, so the core clock keeps running, but dcc_en falls with lock.
 //           Each loss is counted; the K_LOSSES-th (K_LOSSES = 3) without a lock that held
-//           M_HELD = 16 windows (10.24 us) in between ends in FAIL with cal_fail. A lock
-//           that holds M_HELD windows clears that count and `tries` (TRACK): only a lasting
-//           lock does, so a loop that gains and loses a false lock reaches FAIL. Why
-//           K_LOSSES = 3: a loop that holds phase loses lock once per disturbance it cannot
-//           follow (a band that drifted off, SEARCH) and then holds again, which clears the
-//           count; three losses without 10.24 us held in between say that the loop does
-//           not hold phase (a static offset at a threshold, so that pok flickers, where the
-//           measured offsets lie 45 ps or more inside; a false
-//           lock of a loop that does not pull), and give the same two retries as
-//           MAX_TRIES. Why M_HELD = 16: as long as TRACK's time-out, longer than the loop's
-//           settling (a few time constants, about 0.2 us) by some fifty times. A loop that
-//           does not pull at all, with a frequency error e, holds a false lock about W / e
-//           (its phase drifts through the window): 10.24 us or more only for e under 11 to
-//           13 ppm (W 114 to 135 ps). Such a lock clears the counts; once it falls, TRACK's
-//           time-out (tries) restarts the search and the loop reaches FAIL unless its phase
-//           drifts into the window again within each 10.24 us: a loop that does not pull and
-//           sits within some 13 ppm of 12 times the reference is the limit of what K_LOSSES
-//           and M_HELD can tell from a locked loop.
-//           Why cal_fail and not a status bit of its own: the safe state is the same (FAIL,
-//           the loop open at the park voltage), STATUS has no free bit, the macro's pins and
-//           the cosim wrapper's out_vec stay as they are, and cal_fail already meant
-//           "calibration cannot succeed" for the TRACK time-outs (MAX_TRIES), which are lock
-//           failures too.
-//           With the band override on, a loss does not lead to FAIL (no cal_fail with the
-//           override; the count stays at K_LOSSES - 1).
+//           M_HELD = 16 windows (10.24 us) in between raises cal_fail, a report: the loop
+//           stays closed (hold low, bias_en high), the state stays TRACK (or PARK for the
+//           slip sum's search), and lock and dcc_en come back as TRACK says; cal_fail then
+//           stays high until reset. A lock that holds M_HELD windows clears that count and
+//           `tries` (TRACK). Why a report and no FAIL: a loop that relocks after each
+//           disturbance is tracking, and opening it (the loop parked, as FAIL does) would stop
+//           a working PLL after three phase hits within 10.24 us. Why K_LOSSES = 3: a loop
+//           that holds phase loses lock once per disturbance it cannot follow and then holds
+//           again, which clears the count; three losses without 10.24 us held in between
+//           say that its lock is not to be trusted (a static offset at a threshold, so that
+//           pok flickers; a false lock of a loop that does not pull, below the floor above).
+//           Why M_HELD = 16: as long as TRACK's time-out, longer than the loop's settling by
+//           some fifty times; a loop that does not pull holds a false lock W / e - 0.85 us,
+//           10.24 us or more only for e under 10 to 13 ppm (W 111 to 147 ps).
+//           Why cal_fail and not a status bit of its own: STATUS has no free bit, the macro's
+//           pins and the cosim wrapper's out_vec stay as they are, and cal_fail already
+//           meant "the lock cannot be trusted" for the TRACK time-outs (MAX_TRIES). With hold
+//           low, cal_fail high is the losses' report; with hold high, FAIL.
+//           With the band override on, a loss raises no cal_fail (the count stays at
+//           K_LOSSES - 1).
 //   FAIL    safe state: bias_en high, hold high (vctrl parked mid-range, loop open), band at
 //           the code taken (0 or 15 when the bank misses 2.40 GHz), lock and dcc_en low,
 //           cal_fail high; the oscillator, and clk_out, keep running on that band at the park
-//           voltage (the old logic's cal_fail cases in the model at tt: +8.86, -7.29 and
-//           +3.88 % off 2.40 GHz, Run below). Reached from JUDGE (no band within K_CAL), from
-//           TRACK (MAX_TRIES searches without a lasting lock) or from LOCKED (K_LOSSES losses
-//           without a lasting lock). It is left only by reset or by a band override (register
-//           CTRL), which clears both counts.
+//           voltage (the cal_fail cases in the model at tt: Run below). The paths into it:
+//           from JUDGE (no band within K_CAL: the loop never closed) and from TRACK
+//           (MAX_TRIES searches without a lasting lock: the loop was closed and never locked),
+//           both with hold high, bias_en high, dcc_en low. The losses of a loop that locks
+//           (LOCKED) do not lead here: they raise cal_fail with the loop closed (above). FAIL
+//           is left only by reset or by a band override (register CTRL), which clears both
+//           counts and cal_fail.
+//   REFERENCE LOST (the block "lost reference" below) clk50 is the reference divided by 4,
+//           so with the reference gone every flop on clk stops. fb50 keeps running off the
+//           oscillator: in its domain N_REFLOSS = 8 fb50 cycles in a row without a clk edge
+//           raise the flag rl_f, 9 to 10 fb50 cycles after the last clk edge (its crossing
+//           through two flops and the last value, then the 8): 0.18 to 0.20 us at fb50's
+//           50 MHz, some 4 % more while the pump, with no reference, pulls the oscillator
+//           down before the loop opens, and the last clk edge comes up to 3 reference
+//           cycles (15 ns) before the reference's last: 0.3 us at most after the
+//           reference's last edge (the logic bench at tt: 0.228 us). At once, with clk stopped:
+//           lock and dcc_en low, hold high, CTRL bit 2 (ref_lost) high; bias_en stays high,
+//           band and trim as they were. Hold high parks vctrl mid-range (the pump's park,
+//           0.74 us at tt from a rail): the loop opens, since with no reference the PFD sees
+//           fb alone and pumps vctrl towards a rail (a review's runs of the old logic: the
+//           output fell 2.7 to 4.4 % with lock still high). Parked, the oscillator runs on
+//           the band taken at the park voltage (within K_CAL's 1.17 % of 2.40 GHz when it was
+//           calibrated, and the drift since), and clk_out keeps running through the
+//           corrector's pair, comparator and driver (dcc_en low: the detector holds errp =
+//           errn, the duty uncorrected): a core clock within about 1 % with lock low, not a
+//           stopped one. When the reference returns, clk runs again: rl_f falls after
+//           N_REFBACK = 8 clk edges seen (0.16 to 0.22 us), after the sequencer has seen the
+//           loss through its two flops (rl_c): lock_q and dcc_q clear and the state goes to
+//           PARK with hold high. From TRACK or LOCKED the loop resumes on its band: PARK
+//           (1.10 us, from rl_c's fall) and then TRACK with no search (resume), lock as TRACK
+//           says: 0.2 + 1.10 + 1.28 = 2.6 us after the return at least, or later as the
+//           phase settles (the logic bench at tt: 2.835 us). A search under way starts
+//           again from PARK (its windows were spoiled); BIAS and PARK wait again; FAIL stays.
+//           A reference back at another frequency that the band does not reach: TRACK's
+//           time-out runs the search again (tries). The loss is not counted as a loss of lock.
+//           The flag is armed (rl_arm) once it has been read low after the release, so a flag
+//           that no fb50 edge has cleared (fb50 idle from power-up) acts nowhere; with fb50
+//           idle (the oscillator stopped) no loss can be seen.
 //
 // Budget of a cold start (rst_n release to lock, the specification's section "Rows", row 7:
 // at most 12 us): 2 cycles of reset synchroniser (0.04 us), BIAS 1.00 us, PARK 1.10 us,
 // SEARCH 5.60 us: the loop closes at 7.74 us. Lock then comes at
-//     7.74 + max(0.64 (k + 2), t_p + 0.23) us,
+//     7.74 + max(0.64 (k + 2), t_p + 0.87) us,
 // where k is the number of windows that the loop's pull-in spoils and t_p the time from the
-// loop's close until pok stays high (the phase inside the sampler's thresholds for good).
-// For lock by 12 us: k <= 3 (10.94 us, 1.06 us inside the row) and t_p <= 4.03 us. With
-// t_p <= 1.05 us and k = 0 lock comes at the second window's end, 9.02 us, as the old
-// frequency-only detector's did. When no trial keeps its bit, the fifth window that counts
-// code 0 makes SEARCH 7.00 us: the loop closes at 9.14 us, k <= 2 (11.70 us, 0.30 us inside)
-// and t_p <= 2.63 us. The nearer-of-two step adds no window. A search that runs again after a
-// TRACK time-out (10.24 us) does not fit the row. In the model (signoff sim
-// signoff/athalf.toml logic --corner tt at commit 6ecaa96: this logic at 9822d28 with the
-// model's sampler twin, its window from the first-cut sampler, tau_lag 85.5 / tau_lead 76.5
-// ps; the logic bench's own run, read here, not rerun): cold start lock 9.000 us after the
-// release, the phase in the window from about 8.27 us (t_p about 0.55 us: the frequency
-// windows set the time, k = 0); the fifth window's case (edge_code0) lock at 10.400 us; the
-// pump at a quarter of its current lock at 9.520 us; the pump dead never locks, cal_fail at
-// 51.840 us.
+// loop's close until pok stays high (the phase inside the sampler's thresholds for good);
+// 0.87 us is the phase flag's 0.23 us and the confirmation's 0.64 us (T_CONF). For lock by
+// 12 us: k <= 3 (10.94 us, 1.06 us inside the row) and t_p <= 3.39 us (4.03 us before
+// T_CONF). With t_p <= 0.41 us and k = 0 lock comes at the second window's end, 9.02 us.
+// When no trial keeps its bit, the fifth window that counts code 0 makes SEARCH 7.00 us: the
+// loop closes at 9.14 us, k <= 2 (11.70 us, 0.30 us inside) and t_p <= 1.99 us (2.63 us
+// before). The nearer-of-two step adds no window. A search that runs again after a TRACK
+// time-out (10.24 us) does not fit the row. The row-7 cost of T_CONF: 0.64 us on a lock
+// that the phase sets, none on one that the frequency windows set; in the model at tt
+// (Run below) the cold start's lock moved from 9.000 us to 9.160 us.
 //
-// Run. This logic (with pok), in Icarus, at commit 1f5fae8. The lock tests (python3 -m pytest
-// tests/test_lock.py: fb200 at 200 MHz, every trial counts 256, band 15): the loop closes 7.73
-// us after the release; with pok high lock rises at 9.01 us (the second window); with pok
-// rising at 9.5 us, 0.21 us later; with pok low at one edge in 32 (runs of 31) never, and
-// TRACK's three time-outs end in FAIL at 51.85 us; with runs of 32 lock rises (and falls);
-// three 20 ns lows of pok 3 us apart: lock falls 70 ns after each, returns 0.21 us after pok,
-// FAIL at the third; the same 12 us apart: four losses, no FAIL; fb200 0.2 % slow after lock:
-// the slip sum restarts the search 22.0 us later. The reset test (signoff sim
-// signoff/athalf.toml reset --corner tt at 1f5fae8): 156 check lines of three phases, 0 wrong
-// values, 0 unknown outputs, 0 of 47 flops unknown. The random-initial runs (athalf.xinit, seeds
-// 1, 2, 3, in Verilator; tests/test_xinit.py at 1f5fae8): 9 runs, 468 check lines, equal and as
-// the reset test expects. The routed logic (signoff sim signoff/athalf.toml flow --corner
-// tt, this logic at 9822d28 with the pok budget and falling-edge notes of flow/athalf_ctrl.sdc
-// committed after it): setup slack +0.1426 ns (slow corner, fb200's incrementer), hold +0.0931
-// ns (fast corner), 0 route violations, pok's input path +0.417 ns (slow corner, OpenSTA on the
-// routed design). The figures below are of the old logic (frequency-only lock detector, no pok)
-// at commit 79362c0, through d_cosim around the model (signoff sim signoff/athalf.toml logic
-// --corner tt, the model's parameters measured on the transistor blocks at tt); the search is
-// unchanged since, so its bands and cal_fail times hold for this logic, its lock times do not
-// (they are the old detector's, the frequency windows alone): 9 cases, 0 failed checks. Cold
-// start: lock 9.001 us after the release (k = 0), band 7, the search rule's code and the band
-// nearest 2.40 GHz (ideal counts off 256 at the park voltage: band 7 +0.69, band 8 -2.57, 1.88
-// apart: band 7 alone passes); midway (the table scaled by 1.00368, 2.40 GHz midway between
-// bands 7 and 8, either passes): band 7, lock at 9.001 us, no cal_fail; midway_off (scaled by
-// 1.00887: band 8 -0.32, band 7 +2.97, 2.65 apart, band 8 alone passes): band 8, lock at 9.001
-// us (band 8's trial counted 256 and kept its bit, and the nearer-of-two step kept it against
-// band 9 at -3.39; the other path, band 7 found and band 8 taken as the code above, did not
-// come at this phase); cal_fail_reach (scaled by 1.13589, band 15 0.2 % above 2.40 GHz at 0.40
-// V): cal_fail at 7.721 us on band 15, never lock; cal_fail_high / cal_fail_low: cal_fail at
-// 7.721 / 9.121 us (the fifth window) on band 15 / 0; relock: lock fell 1.523 us after the
-// reference's jump and came back 7.332 us later on band 1, the rule's code for the new
-// reference; override: the loop closed at 2.121 us, lock at 3.401 us. The model's oscillator
-// (12 over the period of the model's fb; the output clock runs at its frequency) while the loop
-// is not locked: over the cold start's trial windows 2.3759 GHz (band 8, -1.01 %) to 2.5020 GHz
-// (band 4, +4.25 %); at the loop's close 2.4065 GHz (band 7, +0.27 %), then over the pull-in to
-// lock 2.3120 GHz (-3.67 %, 15 ns after the close) to 2.4074 GHz (+0.31 %, 264 ns after) over
-// one fb period; after cal_fail held on the band at the park voltage: 2.6125 GHz (+8.86 %, band
-// 15, cal_fail_high), 2.2250 GHz (-7.29 %, band 0, cal_fail_low) and 2.4931 GHz (+3.88 %, band
-// 15, cal_fail_reach), on the scaled tables that make those cases.
+// Run. This logic (with the confirmation, the lost-reference detector and the losses'
+// report), in Icarus, on the tree of cec2f9a with these changes. The lock tests (python3 -m
+// pytest tests/test_lock.py: fb200 at 200 MHz, every trial counts 256, band 15): the loop
+// closes 7.73 us after the release; with pok high lock rises at 9.01 us (the second window);
+// with pok rising at 9.5 us, 0.85 us later (10.35 us: 170 reference edges from pok's first);
+// runs of pok of 31, 32 and 150 never lock, and TRACK's three time-outs end in FAIL at 51.85
+// us; runs of 200: lock rises 0.80 us into each run and falls at its end, cal_fail at the third
+// fall (12.01 us), hold low to the end, lock again at each run; four 20 ns lows of pok 3 us
+// apart: lock falls 70 ns after each and returns 0.85 us after pok, cal_fail at the third
+// (15.47 us) with the loop closed, lock back after the fourth; the same 12 us apart: four
+// losses, no cal_fail; fb200 0.2 % slow after lock: the slip sum restarts the search 22.0 us
+// later; clk stopped at 10.0 us: ref_lost, lock's fall and hold's rise at 10.207 us; clk back
+// at 12.0 us: ref_lost low at 12.187 us, the loop closed at 13.32 us on band 15 with no
+// search, lock at 14.60 us. The planted N_PHASE = 20 (tests/faults/logic_phase_short.patch):
+// about 158 edges, under the logic bench's 168.
+// In the model (signoff sim signoff/athalf.toml logic --corner tt, the model with this logic
+// through d_cosim, block parameters measured on the transistor blocks at tt, the sampler's
+// window 64.5 / 67.5 ps; the tree of cec2f9a with these changes): 18 cases, 0 failed checks;
+// the random-initial runs 0 wrong values, 0 differing, 468 checks. Lock (us after the release;
+// reference edges in phase at the rise 171 to 179, at least 168 asked): cold_start 9.160 (was
+// 9.000 before T_CONF: the phase in the window from about 8.3 us, so the confirmation sets the
+// time), bypass 9.180, midway 9.020, midway_off 9.280, edge_code15 9.240, edge_code0 10.400
+// (the fifth window; 1.60 us inside row 7), override 3.460, pump_quarter 10.180 (1.020 after
+// the cold start); relock: lost 0.052 us after the jump, the search again 1.522 us after it,
+// lock back 9.078 us after the loss on the rule's band; phase_jump: lost 0.055 us after the
+// jump, back 1.200 us later, the loop closed throughout; cal_fail_high / _low / _reach:
+// cal_fail at 7.720 / 9.120 / 7.720 us, never lock; pump_dead: never lock (at most 10
+// reference edges in a row in phase, the oscillator +0.270 % off), three TRACK time-outs,
+// cal_fail at 51.840 us, FAIL; pump_dead_near (the band taken +0.0500 % off at the park
+// voltage, the pump dead): never lock, at most 53 reference edges in a row in phase (W / e,
+// 265 ns) against 168; ref_stop: ref_lost, lock's and dcc_en's fall and hold's rise 228 ns
+// after the reference's last edge, the band kept, clk_out running (+0.234 % off 2.40 GHz over
+// the last 0.5 us of the loss); ref_return: ref_lost low 209 ns after the return, the loop
+// closed 1.335 us after it with no search, lock 2.835 us after it; phase_hits (hits at 10.0,
+// 11.6, 13.2 us): lock lost 0.055 / 0.060 / 0.060 us after each and back 1.200 us later each
+// time, cal_fail at 13.164 us with the third loss, hold low and the band kept to the end,
+// locked at the end. The reset test (signoff sim signoff/athalf.toml reset --corner tt, same
+// tree): 156 check lines of three phases, 0 wrong values, 0 unknown outputs, 0 of the 47 flops
+// its watch lists unknown (the watch lacks the new flops: rtl/tb/athalf_ctrl_flops.sv). The
+// routed logic (signoff sim signoff/athalf.toml flow --corner tt, same tree): with the
+// counters' single W-bit incrementer, setup slack -0.0685 ns at the slow corner on the kit's
+// maximum RC (fb200's incrementer, bin[0] to bin[9]; +0.0168 ns on the flow's own parasitics),
+// hold +0.080 ns (fast corner, minimum RC), 0 route violations: the setup row missed, hence the
+// counters in two halves (athalf_fbcount); that run: FLOW_SPLIT.
 //
 // Band override (register CTRL): band follows the override code at once; the search is
 // skipped (aborted if running), the loop closes after PARK, TRACK has no timeout, and no
@@ -326,6 +376,9 @@ module athalf_ctrl (
     localparam int N_PHASE   = 32;  // fb200 cycles in a row with pok high for the phase flag
     localparam int K_LOSSES  = 3;   // losses of lock without M_HELD windows held before FAIL
     localparam int M_HELD    = 16;  // windows of lock held that clear tries and losses
+    localparam int T_CONF    = 32;  // cycles the phase flag stays up in TRACK before lock
+    localparam int N_REFLOSS = 8;   // fb50 cycles without a clk50 edge: the reference is lost
+    localparam int N_REFBACK = 8;   // clk50 edges seen again before the loss flag falls
 
     // the same as signed numbers for the compares
     localparam logic signed [10:0] SC_SEARCH = 11'(C_SEARCH), SK_CAL = 11'(K_CAL);
@@ -403,6 +456,63 @@ module athalf_ctrl (
     logic ph_c;
     assign ph_c = ph_sync[1];
 
+    // ---------------------------------------------------------------- lost reference
+    // clk50 is the reference divided by 4: with the reference gone every clk flop stops. fb50
+    // keeps running off the oscillator, so the loss is seen in fb50's domain: ctog turns over
+    // at every clk edge and crosses to fb50 through two flops (one bit, from a flop); rl_cnt
+    // counts fb50 edges at which it did not change (at most two in a row while clk runs: a
+    // sample on the edge sees the old or the new value), and at the N_REFLOSS-th in a row the
+    // flag rl_f rises. It falls again only after N_REFBACK changes of ctog have been seen, long
+    // after clk's own synchroniser (rl_c, two clk flops) has shown the loss to the sequencer.
+    // rl_f gates lock and dcc_en low and hold high at once (the outputs below), without clk;
+    // with fb50 idle (the oscillator stopped) nothing is counted and nothing is flagged.
+    // rst_n clears these flops at once; at the release only rl_cnt's lowest bit can change at
+    // the first fb50 edge, so it needs no synchroniser.
+    logic       ctog;          // turns over at every clk edge
+    always_ff @(posedge clk or negedge rst_i_n)
+        if (!rst_i_n) ctog <= 1'b0;
+        else          ctog <= !ctog;
+    // verilator lint_off SYNCASYNCNET
+    logic [2:0] rl_s;          // ctog in fb50's domain: two synchroniser flops and the last value
+    // verilator lint_on SYNCASYNCNET
+    // rl_cnt: fb50 edges in a row without a clk edge, less one; rl_back: clk edges seen since
+    // the flag rose, less one; rl_f: the reference is lost (fb50's domain)
+    logic [2:0] rl_cnt, rl_back;
+    logic       rl_f;
+    always_ff @(posedge fb50 or negedge rst_n)
+        if (!rst_n) {rl_s, rl_cnt, rl_back, rl_f} <= '0;
+        else begin
+            rl_s <= {rl_s[1:0], ctog};
+            if (rl_s[2] != rl_s[1]) begin
+                rl_cnt <= 3'd0;
+                if (rl_f) begin
+                    if (rl_back == 3'(N_REFBACK - 1)) rl_f <= 1'b0;
+                    else rl_back <= rl_back + 3'd1;
+                end
+            end else if (rl_cnt == 3'(N_REFLOSS - 1)) begin
+                rl_f    <= 1'b1;
+                rl_back <= 3'd0;
+            end else rl_cnt <= rl_cnt + 3'd1;
+        end
+    // rl_f in clk's domain, reset high: rl_c falls only once rl_f has been read low twice after
+    // the release, and that arms the detector (rl_arm, kept until reset). Until then rl_f acts
+    // nowhere: a flag that no fb50 edge has cleared (fb50 idle since power-up, where only the
+    // level of rst_n could clear it and a two-state simulator starting with rst_n low gives
+    // it no edge) can neither gate the outputs nor restart the sequence.
+    logic [1:0] rl_sync;
+    logic       rl_arm;
+    always_ff @(posedge clk or negedge rst_i_n)
+        if (!rst_i_n) begin
+            rl_sync <= 2'b11;
+            rl_arm  <= 1'b0;
+        end else begin
+            rl_sync <= {rl_sync[0], rl_f};
+            if (!rl_sync[1]) rl_arm <= 1'b1;
+        end
+    logic rl_c, rl_out;
+    assign rl_c   = rl_sync[1] && rl_arm;  // the sequencer's view
+    assign rl_out = rl_f && rl_arm;        // the outputs' (clk stopped or not)
+
     // ---------------------------------------------------------------- registers
     logic       ovr_en, bypass;
     logic [3:0] ovr_band;
@@ -449,6 +559,8 @@ module athalf_ctrl (
     logic [1:0]        losses;     // losses of lock without lock held for M_HELD windows
     logic [4:0]        held;       // windows ended in LOCKED since lock rose, up to M_HELD
     logic              bias_q, hold_q, lock_q, dcc_q, fail_q;
+    logic              resume;     // PARK closes the loop on the band it has (no search)
+    logic [5:0]        conf;       // clk cycles of the phase flag up in TRACK, up to T_CONF
 
     logic [7:0]        cnt;        // count of the lock window that ends now
     assign cnt = fcnt - start;
@@ -504,6 +616,14 @@ module athalf_ctrl (
     assign slip_out = sact && wend && (slip_n >= SK_LOSS || slip_n <= -SK_LOSS);
     logic              fail_loss;  // a loss of lock now is the K_LOSSES-th: FAIL
     assign fail_loss = !ovr_en && (losses == 2'(K_LOSSES - 1));
+    logic              conf_ok;    // the phase flag has been up T_CONF cycles in TRACK
+    assign conf_ok = (conf == 6'(T_CONF));
+
+    // the confirmation: the phase flag up T_CONF clk cycles in a row in TRACK
+    always_ff @(posedge clk or negedge rst_i_n)
+        if (!rst_i_n) conf <= 6'd0;
+        else if (!ph_c || state != S_TRACK) conf <= 6'd0;
+        else if (!conf_ok) conf <= conf + 6'd1;
 
     // Entry into TRACK, the one place for it: from PARK with the band override, from the
     // search when the override is written during it, and from JUDGE when the code taken is
@@ -513,6 +633,7 @@ module athalf_ctrl (
     task automatic enter_track();
         state  <= S_TRACK;
         hold_q <= 1'b0;
+        resume <= 1'b0;
         start  <= fcnt;
         tmr    <= 8'(N_LOCK - 1);
         pgood  <= 1'b0;
@@ -539,9 +660,10 @@ module athalf_ctrl (
         state  <= S_PARK;
         hold_q <= 1'b1;
         tmr    <= 8'(T_PARK - 1);
+        resume <= 1'b0;
     endtask
 
-    // Entry into FAIL, the safe state.
+    // Entry into FAIL, the safe state (the loop open): from JUDGE and TRACK's time-outs.
     task automatic enter_fail();
         state  <= S_FAIL;
         hold_q <= 1'b1;
@@ -577,6 +699,27 @@ module athalf_ctrl (
             lock_q <= 1'b0;
             dcc_q  <= 1'b0;
             fail_q <= 1'b0;
+            resume <= 1'b0;
+        end else if (rl_c) begin
+            // the reference is lost (or has just come back): lock and dcc_en low, the loop
+            // open at the park voltage; a closed loop resumes on its band after PARK (no
+            // search), a search runs again from PARK, BIAS and PARK wait again, FAIL stays
+            bias_q <= 1'b1;
+            lock_q <= 1'b0;
+            dcc_q  <= 1'b0;
+            case (state)
+                S_TRACK, S_LOCKED: begin
+                    enter_park();
+                    resume <= 1'b1;
+                end
+                S_SETTLE, S_WINDOW: enter_park();
+                S_PARK: begin
+                    hold_q <= 1'b1;
+                    tmr    <= 8'(T_PARK - 1);
+                end
+                S_BIAS: tmr <= 8'(T_BIAS - 1);
+                default: ;
+            endcase
         end else begin
             bias_q <= 1'b1;
             case (state)
@@ -591,8 +734,9 @@ module athalf_ctrl (
                 S_PARK: begin
                     hold_q <= 1'b1;
                     if (tmr != 8'd0) tmr <= tmr - 8'd1;
-                    else if (ovr_en) begin
-                        // override: no search, close the loop on the given band
+                    else if (ovr_en || resume) begin
+                        // override: no search, close the loop on the given band; after a
+                        // lost reference, on the band it had
                         enter_track();
                     end else begin
                         // search: the first trial sets bit 3
@@ -658,8 +802,9 @@ module athalf_ctrl (
                         // lock fell on phase and the loop has slipped K_LOSS since: search
                         // again (the loss was counted when lock fell)
                         enter_park();
-                    end else if (freq_ok && ph_c) begin
-                        // lock: the frequency check passed and the phase flag is up
+                    end else if (freq_ok && ph_c && conf_ok) begin
+                        // lock: the frequency check passed and the phase flag is up, and
+                        // has been for T_CONF cycles
                         state  <= S_LOCKED;
                         lock_q <= 1'b1;
                         held   <= 5'd0;
@@ -696,8 +841,9 @@ module athalf_ctrl (
                         lock_q <= 1'b0;
                         dcc_q  <= 1'b0;
                         if (losses != 2'(K_LOSSES - 1)) losses <= losses + 2'd1;
-                        if (fail_loss) enter_fail();
-                        else if (slip_out) enter_park();   // the slip sum: search again
+                        // the K_LOSSES-th: cal_fail reports it, the loop stays closed
+                        if (fail_loss) fail_q <= 1'b1;
+                        if (slip_out) enter_park();        // the slip sum: search again
                         else begin
                             // the phase flag fell: the loop stays closed
                             state <= S_TRACK;
@@ -729,19 +875,21 @@ module athalf_ctrl (
         end
 
     // ---------------------------------------------------------------- outputs
+    // rl_out (the reference lost) acts at once, clk stopped or not: hold high, lock and dcc_en
+    // low; the sequencer's own flops follow once clk runs again (rl_c)
     assign bias_en  = bias_q;
-    assign hold     = hold_q;
+    assign hold     = hold_q || rl_out;
     assign band     = ovr_en ? ovr_band : band_q;
     assign trim     = trim_q;
-    assign dcc_en   = dcc_q;
-    assign lock     = lock_q;
+    assign dcc_en   = dcc_q && !rl_out;
+    assign lock     = lock_q && !rl_out;
     assign cal_fail = fail_q;
 
     always_comb
         case (reg_addr)
-            A_CTRL:   reg_rdata = {ovr_band, 2'b00, bypass, ovr_en};
+            A_CTRL:   reg_rdata = {ovr_band, 1'b0, rl_out, bypass, ovr_en};
             A_TRIM:   reg_rdata = {5'b00000, trim_q};
-            A_STATUS: reg_rdata = {band, hold_q, dcc_q, fail_q, lock_q};
+            A_STATUS: reg_rdata = {band, hold, dcc_en, cal_fail, lock};
             A_COUNT:  reg_rdata = last;
             default:  reg_rdata = 8'd0;
         endcase
@@ -770,14 +918,23 @@ module athalf_fbcount #(
         if (!rst_n) fsync <= 2'b00;
         else        fsync <= {fsync[0], 1'b1};
 
-    logic [W-1:0] bin, gray;
+    // The binary count in two halves: the low L bits count every edge, the high ones step
+    // when `wrap` (the low half all ones, registered a count ahead) says the low half wraps
+    // now, so no carry runs through all W bits in one period (fb200's incrementer was the
+    // routed logic's slowest path); the count is the same as one W-bit incrementer's.
+    localparam int L = W / 2;
+    logic [W-1:0] bin, gray, nxt;
+    logic         wrap;
+    assign nxt = {bin[W-1:L] + (W - L)'(wrap), bin[L-1:0] + L'(1)};
     always_ff @(posedge fbclk or negedge fsync[1])
         if (!fsync[1]) begin
             bin  <= '0;
             gray <= '0;
+            wrap <= 1'b0;
         end else begin
-            bin  <= bin + 1'b1;
-            gray <= (bin + 1'b1) ^ ((bin + 1'b1) >> 1);
+            bin  <= nxt;
+            gray <= nxt ^ (nxt >> 1);
+            wrap <= &nxt[L-1:0];
         end
 
     logic [W-1:0] g1, g2;

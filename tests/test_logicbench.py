@@ -1,6 +1,7 @@
 """Tests of the logic bench (athalf/logicbench.py): its VCD reader, its checks on recorded
 events with known answers, the picks from the model's band table in both orders, and the
 cosim wrapper's bit order in a tiny d_cosim deck (build/rtl/athalf_ctrl_cosim.so, `make rtl`)."""
+import re
 import numpy as np
 import pytest
 
@@ -195,7 +196,7 @@ def relock(**kw):
                 lock=[(0.0, 0), (9.1 * US, 1), (11.56 * US, 0), (21.0 * US, 1)],
                 dcc=[(0.0, 0), (9.12 * US, 1), (11.56 * US, 0), (21.02 * US, 1)],
                 hold=[(0.0, 1), (7.8 * US, 0), (12.78 * US, 1), (19.2 * US, 0)], end=25 * US,
-                phase=[(0.0, 20e-12), (11.5 * US, 300e-12), (20.5 * US, 20e-12)])
+                phase=[(0.0, 20e-12), (11.5 * US, 300e-12), (20.0 * US, 20e-12)])
     args.update(kw)
     return events(**args)
 
@@ -566,7 +567,8 @@ def test_cases_from_a_table():
     todo = {c.name: c for c in lb.cases(measured_of(base))}
     assert list(todo) == ["cold_start", "relock", "override", "bypass", "midway", "midway_off",
                           "cal_fail_high", "cal_fail_low", "cal_fail_reach", "phase_jump",
-                          "edge_code0", "edge_code15", "pump_dead", "pump_quarter"]
+                          "edge_code0", "edge_code15", "pump_dead", "pump_quarter", "ref_stop",
+                          "ref_return", "phase_hits", "pump_dead_near"]
     assert todo["cold_start"].info["bands"] == [5] and todo["cold_start"].info["search"] == 5
     assert todo["cold_start"].info["split"] == pytest.approx(2.2)     # +0.5 against -2.7
     assert todo["cold_start"].info["offsets"] == {5: pytest.approx(0.5), 6: pytest.approx(-2.7)}
@@ -604,6 +606,20 @@ def test_cases_from_a_table():
     assert todo["edge_code15"].info["t_close"] == 7.74 * US
     assert todo["pump_dead"].icp == 0.0 and todo["pump_quarter"].icp == 0.25
     assert all(todo[n].icp == 1.0 for n in todo if not n.startswith("pump_"))
+    # the lost reference: stopped at 10 us (and back at 11 us), CTRL read over the loss
+    stop, back = todo["ref_stop"], todo["ref_return"]
+    assert [f for f, *_ in lb.reference_switches(stop.ref)] == [200e6, 0.0]
+    assert [f for f, *_ in lb.reference_switches(back.ref)] == [200e6, 0.0, 200e6]
+    assert stop.reads[0][2] == lb.A_CTRL and stop.reads[0][0] < lb.T_STOP < stop.reads[0][1] < stop.tstop
+    assert back.reads[0][1] > lb.T_BACK + lb.T_REF_RELOCK and back.reads[0][1] < back.tstop
+    # three phase hits within 10.24 us, the report expected; the pump dead 0.05 % off
+    hits = todo["phase_hits"]
+    assert len(hits.info["t_hits"]) == 3 and hits.info["reports"] and "reports" not in todo["phase_jump"].info
+    assert hits.info["t_hits"][-1] - hits.info["t_hits"][0] < lb.T_TRACK_S
+    near = todo["pump_dead_near"]
+    f_near = lb.park_frequencies(measured_of(base), near.scale)
+    assert near.icp == 0.0 and f_near[5] == pytest.approx(2.40e9 * 1.0005) and near.info["bands"] == [5]
+    assert near.tstop < lb.T_RST + lb.T_CLOSE_4 + lb.T_TRACK_S
     # the header's FAIL with the pump dead: 7.74 + 10.24 + 2 (1.10 + 5.60 + 10.24) = 51.86 us
     assert todo["pump_dead"].info["t_fail"] == pytest.approx(51.86 * US)
     assert todo["pump_dead"].tstop > lb.T_RST + 51.86 * US
@@ -841,14 +857,20 @@ def test_lock_rising_out_of_phase_is_caught_in_every_case():
     # in phase from 8.0 us: 1800 edges in a row by the rise at 9.1 us
     checks, fig = judge(case, cold(phase=[(0.0, 400e-12), (8.0 * US, 20e-12)]), case.tstop)
     assert failed(checks) == [] and fig["phase_run_min"] > 200
-    # in phase 31 edges before the rise (between two edges): one short of N_PHASE
+    # in phase N_RUN - 1 edges before the rise (between two edges): one short of N_RUN (168:
+    # N_PHASE, the confirmation's T_CONF clk cycles and 8 edges of the fixed delays)
+    assert lb.N_RUN == 168
     rise = dict(lock=[(0.0, 0), (9.1025 * US, 1)], dcc=[(0.0, 0), (9.12 * US, 1)])
-    t_in = 9.1025 * US - 31 * T_REF
+    t_in = 9.1025 * US - (lb.N_RUN - 1) * T_REF
     checks, fig = judge(case, cold(phase=[(0.0, 400e-12), (t_in, 20e-12)], **rise), case.tstop)
-    assert failed(checks) == ["lock_in_phase"] and fig["phase_run_min"] == lb.N_PHASE - 1
-    t_in = 9.1025 * US - 32 * T_REF
+    assert failed(checks) == ["lock_in_phase"] and fig["phase_run_min"] == lb.N_RUN - 1
+    t_in = 9.1025 * US - lb.N_RUN * T_REF
     checks, fig = judge(case, cold(phase=[(0.0, 400e-12), (t_in, 20e-12)], **rise), case.tstop)
-    assert failed(checks) == [] and fig["phase_run_min"] == lb.N_PHASE
+    assert failed(checks) == [] and fig["phase_run_min"] == lb.N_RUN
+    # a logic with N_PHASE = 20 and the confirmation: at most 20 + 128 + 13 = 161 edges
+    t_in = 9.1025 * US - 161 * T_REF
+    checks, fig = judge(case, cold(phase=[(0.0, 400e-12), (t_in, 20e-12)], **rise), case.tstop)
+    assert failed(checks) == ["lock_in_phase"]
     # fb 60 ps early: outside a 50 ps lead, inside the 70 ps lag; swapped it passes
     early = cold(phase=[(0.0, -60e-12)])
     assert failed(judge(case, early, case.tstop)[0]) == ["lock_in_phase"]
@@ -876,8 +898,8 @@ def test_lows_are_the_highs_of_the_inverse():
 
 
 def phase_jump_events(**kw):
-    args = dict(band=COLD_BAND, lock=[(0.0, 0), (9.1 * US, 1), (10.05 * US, 0), (11.2 * US, 1)],
-                dcc=[(0.0, 0), (9.12 * US, 1), (10.05 * US, 0), (11.22 * US, 1)], end=13.5 * US,
+    args = dict(band=COLD_BAND, lock=[(0.0, 0), (9.1 * US, 1), (10.05 * US, 0), (11.4 * US, 1)],
+                dcc=[(0.0, 0), (9.12 * US, 1), (10.05 * US, 0), (11.42 * US, 1)], end=13.5 * US,
                 phase=[(0.0, 20e-12), (10.0 * US, -1.25e-9), (10.4 * US, -30e-12), (10.9 * US, 10e-12)])
     args.update(kw)
     return events(**args)
@@ -887,7 +909,7 @@ def test_phase_jump_and_its_misses():
     case = lb.Case("phase_jump", 13.5 * US, info=dict(START, t_jump=10.0 * US))
     checks, fig = judge(case, phase_jump_events(), case.tstop)
     assert failed(checks) == []
-    assert fig["loss_us"] == pytest.approx(0.05) and fig["relock_us"] == pytest.approx(1.15)
+    assert fig["loss_us"] == pytest.approx(0.05) and fig["relock_us"] == pytest.approx(1.35)
     # lock held through the jump (the old frequency detector)
     held = phase_jump_events(lock=[(0.0, 0), (9.1 * US, 1)], dcc=[(0.0, 0), (9.12 * US, 1)])
     assert failed(judge(case, held, case.tstop)[0]) == ["loss_detected", "relock_in_phase"]
@@ -968,7 +990,7 @@ def test_pump_dead_and_its_misses():
 def test_pump_quarter_and_its_misses():
     case = lb.Case("pump_quarter", 17.5 * US, icp=0.25, info=START)
     good = cold(lock=[(0.0, 0), (11.3 * US, 1)], dcc=[(0.0, 0), (11.32 * US, 1)], end=17.5 * US,
-                phase=[(0.0, 300e-12), (10.5 * US, 40e-12)])
+                phase=[(0.0, 300e-12), (10.3 * US, 40e-12)])
     checks, fig = judge(case, good, case.tstop)
     assert failed(checks) == [] and fig["lock_us"] == pytest.approx(11.2)
     never = cold(lock=[(0.0, 0)], dcc=[(0.0, 0)], end=17.5 * US)
@@ -1004,6 +1026,7 @@ def test_the_logics_constants_as_the_rtl_states_them():
     text = (lb.ROOT / "rtl" / "athalf_ctrl.sv").read_text()
     p = {m[1]: int(m[2]) for m in re.finditer(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
     assert lb.N_PHASE == p["N_PHASE"] and lb.MAX_TRIES == p["MAX_TRIES"]
+    assert lb.T_CONF == p["T_CONF"]
     assert lb.T_TRACK_S == pytest.approx(p["T_TRACK"] * p["N_LOCK"] * lb.T_CLK)
     assert lb.T_PARK_S == pytest.approx(p["T_PARK"] * lb.T_CLK)
     # the loop's close: 2 cycles of reset synchroniser, BIAS, PARK, then four (five) windows
@@ -1023,3 +1046,145 @@ def test_longest_run_inside_a_span():
     assert lb.longest_run(t_ref, ok, 1e-6, 2e-6) == 0
     with pytest.raises(lb.LogicBenchError):
         lb.longest_run(t_ref, ok[1:], 0.0, 1e-6)
+
+
+# ---------------------------------------------------------------- the lost reference, hits, near
+
+def test_reference_stop_and_return_switches():
+    sw = lb.reference_switches([(0.0, 200e6), (10e-6, 0.0), (11e-6, 200e6)])
+    (f0, _, _, off0), (f1, _, on1, off1), (f2, d2, on2, off2) = sw
+    assert (f0, f1, f2) == (200e6, 0.0, 200e6) and off0 == on1 and off1 == on2 == d2 == 11e-6
+    assert (on1 % 5e-9) == pytest.approx(3.75e-9, abs=1e-15) and off2 is None
+    lines = lb.reference_lines([(0.0, 200e6), (20e-9, 0.0), (41e-9, 200e6)], 1.8, 60e-9)
+    words = [float(x) for x in re.findall(r"[-+]?\d[\d.e+-]*", lines[0].split("pwl(", 1)[1])]
+    times = words[0::2]
+    assert words[1::2].count(1.8) == 2 * 9             # 5 pulses before the stop, 4 after it
+    assert not any(22.6e-9 < t < 41e-9 for t in times) and 41e-9 in times
+    for bad in ([(0.0, 0.0)], [(0.0, 200e6), (1e-6, -1.0)]):
+        with pytest.raises(lb.LogicBenchError):
+            lb.reference_switches(bad)
+
+
+def test_register_reads_set_the_address_and_overlaps_fail():
+    p = lb.register_pwls([(1e-6, lb.A_TRIM, 1)], 1.8, [(2e-6, 3e-6, lb.A_CTRL)])
+    assert p["a1"] == "pwl(0 1.8 1e-06 1.8 1.0001e-06 0 1.08e-06 0 1.0801e-06 1.8 2e-06 1.8 2.0001e-06 0 " \
+        "3e-06 0 3.0001e-06 1.8)"
+    assert "2e-06" not in p["we"]
+    with pytest.raises(lb.LogicBenchError):
+        lb.register_pwls([(2.5e-6, lb.A_TRIM, 1)], 1.8, [(2e-6, 3e-6, lb.A_CTRL)])
+    with pytest.raises(lb.LogicBenchError):
+        lb.register_pwls([], 1.8, [(3e-6, 2e-6, lb.A_CTRL)])
+
+
+def stopped(ev, t_stop, t_back=None):
+    """EV with the reference's edges removed from T_STOP (to T_BACK); fb runs on."""
+    ev["ref"] = [(t, v) for t, v in ev["ref"] if t < t_stop or (t_back is not None and t >= t_back)]
+    return ev
+
+
+def ref_events(t_back=None, flag=None, **kw):
+    end = 11.5 * US if t_back is None else 15.5 * US
+    fall = 10.2 * US
+    args = dict(band=COLD_BAND, lock=[(0.0, 0), (9.1 * US, 1), (fall, 0)],
+                dcc=[(0.0, 0), (9.12 * US, 1), (fall, 0)],
+                hold=[(0.0, 1), (7.8 * US, 0), (fall, 1)], end=end)
+    if t_back is not None:
+        args.update(lock=args["lock"] + [(13.7 * US, 1)], dcc=args["dcc"] + [(13.72 * US, 1)],
+                    hold=args["hold"] + [(12.4 * US, 0)])
+    args.update(kw)
+    ev = stopped(events(**args), 10.0 * US, t_back)
+    # CTRL's bit 2 over the read window (9.8 us to 11.3 / 15.2 us), STATUS's (dcc_en) after it
+    read_end = 11.3 * US if t_back is None else 15.2 * US
+    flag = flag or ([(0.0, 0), (fall, 1)] + ([(11.19 * US, 0)] if t_back else []))
+    ev["r2"] = [(t, str(v)) for t, v in flag] + [(read_end, value_at_end(ev["dcc_en"]))]
+    return ev
+
+
+def value_at_end(changes):
+    return changes[-1][1]
+
+
+def ref_case(name):
+    if name == "ref_stop":
+        return lb.Case(name, 11.5 * US, reads=[(9.8 * US, 11.3 * US, lb.A_CTRL)],
+                       info=dict(START, t_stop=10.0 * US, t_read_end=11.3 * US))
+    return lb.Case(name, 15.5 * US, reads=[(9.8 * US, 15.2 * US, lb.A_CTRL)],
+                   info=dict(START, t_stop=10.0 * US, t_back=11.0 * US))
+
+
+def test_ref_stop_known_answer_and_misses():
+    case = ref_case("ref_stop")
+    checks, fig = judge(case, ref_events(), case.tstop)
+    assert failed(checks) == [] and fig["flag_ns"] == pytest.approx(205, abs=1)
+    assert fig["lock_fall_ns"] == pytest.approx(fig["flag_ns"]) and fig["band"] == 7
+    late = ref_events(flag=[(0.0, 0), (10.4 * US, 1)])
+    assert failed(judge(case, late, case.tstop)[0]) == ["ref_lost_flag"]
+    never = ref_events(flag=[(0.0, 0)])
+    assert failed(judge(case, never, case.tstop)[0]) == ["flag_held", "ref_lost_flag"]
+    kept = ref_events(lock=[(0.0, 0), (9.1 * US, 1)], dcc=[(0.0, 0), (9.12 * US, 1), (10.2 * US, 0)])
+    assert failed(judge(case, kept, case.tstop)[0]) == ["flag_held", "lock_falls"]
+    shut = ref_events(hold=[(0.0, 1), (7.8 * US, 0)])
+    assert failed(judge(case, shut, case.tstop)[0]) == ["flag_held", "loop_opened"]
+
+
+def test_ref_return_known_answer_and_misses():
+    case = ref_case("ref_return")
+    ev = ref_events(t_back=11.0 * US)
+    checks, fig = judge(case, ev, case.tstop)
+    assert failed(checks) == [] and fig["relock_us"] == pytest.approx(2.7, abs=0.01)
+    assert fig["flag_fall_ns"] == pytest.approx(190, abs=1) and fig["close_us"] == pytest.approx(1.4, abs=0.01)
+    searched = ref_events(t_back=11.0 * US, band=COLD_BAND + [(11.5 * US, 8), (12.3 * US, 7)])
+    assert failed(judge(case, searched, case.tstop)[0]) == ["band_kept"]
+    slow = ref_events(t_back=11.0 * US, lock=[(0.0, 0), (9.1 * US, 1), (10.2 * US, 0), (14.7 * US, 1)],
+                      dcc=[(0.0, 0), (9.12 * US, 1), (10.2 * US, 0), (14.72 * US, 1)])
+    assert failed(judge(case, slow, case.tstop)[0]) == ["relock_after_return"]
+    stuck = ref_events(t_back=11.0 * US, flag=[(0.0, 0), (10.2 * US, 1)])
+    assert failed(judge(case, stuck, case.tstop)[0]) == ["flag_falls_on_return"]
+
+
+def hits_events(**kw):
+    hits = [10.0, 11.6, 13.2]
+    lock, dcc = [(0.0, 0), (9.1 * US, 1)], [(0.0, 0), (9.12 * US, 1)]
+    phase = [(0.0, 20e-12)]
+    for h in hits:
+        lock += [((h + 0.05) * US, 0), ((h + 1.3) * US, 1)]
+        dcc += [((h + 0.05) * US, 0), ((h + 1.32) * US, 1)]
+        phase += [(h * US, -1.25e-9), ((h + 0.3) * US, 20e-12)]
+    args = dict(band=COLD_BAND, lock=lock, dcc=dcc, fail=[(0.0, 0), (13.25 * US, 1)], end=15.5 * US,
+                phase=phase)
+    args.update(kw)
+    return events(**args), [h * US for h in hits]
+
+
+def test_phase_hits_known_answer_and_misses():
+    ev, hits = hits_events()
+    case = lb.Case("phase_hits", 15.5 * US, info=dict(START, t_hits=hits, reports=True))
+    checks, fig = judge(case, ev, case.tstop)
+    assert failed(checks) == [] and fig["relock_us_max"] == pytest.approx(1.25)
+    assert fig["loss_us_max"] == pytest.approx(0.05) and fig["fail_us"] == pytest.approx(13.15)
+    # the old FAIL: the loop opened at the third loss, lock never back
+    opened, _ = hits_events(hold=[(0.0, 1), (7.8 * US, 0), (13.25 * US, 1)],
+                            lock=[(0.0, 0), (9.1 * US, 1), (10.05 * US, 0), (11.3 * US, 1), (11.65 * US, 0),
+                                  (12.9 * US, 1), (13.25 * US, 0)],
+                            dcc=[(0.0, 0), (9.12 * US, 1), (10.05 * US, 0)])
+    assert failed(judge(case, opened, case.tstop)[0]) == ["dcc_en_at_end", "each_hit_relocks", "lock_at_end",
+                                                          "loop_stays_closed"]
+    silent, _ = hits_events(fail=[(0.0, 0)])
+    assert failed(judge(case, silent, case.tstop)[0]) == ["third_loss_reports"]
+    # lock with cal_fail and hold high (the stopped state) stays a miss where reports are expected
+    stuck, _ = hits_events(hold=[(0.0, 1), (7.8 * US, 0), (14.0 * US, 1)])
+    assert "no_lock_with_cal_fail" in failed(judge(case, stuck, case.tstop)[0])
+    # and without the expectation any lock with cal_fail is one
+    plain = lb.Case("phase_hits", 15.5 * US, info=dict(START, t_hits=hits))
+    assert failed(judge(plain, ev, plain.tstop)[0]) == ["no_lock_with_cal_fail"]
+
+
+def test_pump_dead_near_known_answer_and_misses():
+    case = lb.Case("pump_dead_near", 17.8 * US, icp=0.0, info=dict(START))
+    quiet = cold(lock=[(0.0, 0)], dcc=[(0.0, 0)], end=17.8 * US)
+    checks, fig = judge(case, quiet, case.tstop)
+    assert failed(checks) == [] and fig["phase_run_max"] > 1000
+    false_lock = cold(lock=[(0.0, 0), (9.1 * US, 1), (9.3 * US, 0)], dcc=[(0.0, 0)], end=17.8 * US)
+    assert failed(judge(case, false_lock, case.tstop)[0]) == ["never_lock"]
+    opened = cold(lock=[(0.0, 0)], dcc=[(0.0, 0)], end=17.8 * US, hold=[(0.0, 1), (7.8 * US, 0), (9 * US, 1)])
+    assert failed(judge(case, opened, case.tstop)[0]) == ["loop_closed"]
