@@ -232,7 +232,8 @@ confirmation), 171 reference edges in phase at the rise (168 asked), edge_code0 
 ref_stop's flag 228 ns after the reference's last edge; ref_return's lock 2.835 us after
 the return with no search; phase_hits' three losses each back in 1.200 us, cal_fail with
 the third and the loop closed; pump_dead_near never locks, at most 53 edges in a row in
-phase. The same cases' cost: 625.8 s wall in all, the cases 461.1 s of ngspice CPU.
+phase. The same cases' cost: 486.9 s wall in all, the cases 361.0 s of ngspice CPU (the flow
+beside it).
 
 Earlier run (at commit f9dceb0, 14 cases, before the confirmation: lock came on N_PHASE
 edges and the flag's delay alone):

@@ -138,7 +138,7 @@
 //           that then holds M_HELD windows clears the loss. Its cost: lock and dcc_en low
 //           from the loss for the slip, then PARK 1.10 + SEARCH 5.60 (7.00) + two lock
 //           windows 1.28 = 7.98 us (9.38 us with the fifth window) at least, or the phase
-//           settling's time plus 0.23 us if later (Budget below), with clk_out at the trial
+//           settling's time plus 0.87 us if later (Budget below), with clk_out at the trial
 //           bands' frequencies during the search (the old logic's cold start in the model at
 //           tt: -1.01 to +4.25 % off 2.40 GHz, and down to -3.67 % in the pull-in: Run
 //           below); before the loss the clock runs slow by the slip. Temperature moves in
@@ -335,7 +335,12 @@
 // counters' single W-bit incrementer, setup slack -0.0685 ns at the slow corner on the kit's
 // maximum RC (fb200's incrementer, bin[0] to bin[9]; +0.0168 ns on the flow's own parasitics),
 // hold +0.080 ns (fast corner, minimum RC), 0 route violations: the setup row missed, hence the
-// counters in two halves (athalf_fbcount); that run: FLOW_SPLIT.
+// counters in two parts (athalf_fbcount; with the parts W / 2 wide the detailed router kept 5
+// met3 spacing violations through 29 iterations and the run was stopped). With the low part
+// W - 3 bits wide (this logic): setup slack +0.261 ns (slow corner, maximum RC; fb200's counter,
+// bin[2] to gray[6]; +0.327 ns on the flow's parasitics), hold +0.1005 ns (fast corner, minimum
+// RC), 0 route violations, pok's input path +0.400 ns (slow corner, maximum RC), 296 s of wall
+// time.
 //
 // Band override (register CTRL): band follows the override code at once; the search is
 // skipped (aborted if running), the loop closes after PARK, TRACK has no timeout, and no
@@ -918,11 +923,11 @@ module athalf_fbcount #(
         if (!rst_n) fsync <= 2'b00;
         else        fsync <= {fsync[0], 1'b1};
 
-    // The binary count in two halves: the low L bits count every edge, the high ones step
-    // when `wrap` (the low half all ones, registered a count ahead) says the low half wraps
-    // now, so no carry runs through all W bits in one period (fb200's incrementer was the
-    // routed logic's slowest path); the count is the same as one W-bit incrementer's.
-    localparam int L = W / 2;
+    // The binary count in two parts: the low L = W - 3 bits count every edge, the high 3
+    // step when `wrap` (the low part all ones, registered a count ahead) says the low part
+    // wraps now, so no carry runs through all W bits in one period (fb200's incrementer was
+    // the routed logic's slowest path); the count is the same as one W-bit incrementer's.
+    localparam int L = W - 3;
     logic [W-1:0] bin, gray, nxt;
     logic         wrap;
     assign nxt = {bin[W-1:L] + (W - L)'(wrap), bin[L-1:0] + L'(1)};
