@@ -126,9 +126,12 @@ RESET_VALUES = {
     "kept": (1, 0), "above": (10, 0), "failed": (1, 0), "pgood": (1, 0), "pd": (2, 0),
     "fok": (1, 0), "slip": (5, 0), "sact": (1, 0), "twin": (5, 0), "tries": (2, 0),
     "losses": (2, 0), "held": (5, 0), "bias_q": (1, 0), "hold_q": (1, 1), "lock_q": (1, 0),
-    "dcc_q": (1, 0), "fail_q": (1, 0),
+    "dcc_q": (1, 0), "fail_q": (1, 0), "resume": (1, 0), "conf": (6, 0),
+    "ctog": (1, 0), "rl_s": (3, 0), "rl_cnt": (3, 0), "rl_back": (3, 0), "rl_f": (1, 0),
+    "rl_sync": (2, 0b11), "rl_arm": (1, 0),
     **{f"{unit}.{name}": (width, 0) for unit, w in (("u_fb50", 8), ("u_fb200", 10))
-       for name, width in (("fsync", 2), ("bin", w), ("gray", w), ("g1", w), ("g2", w))},
+       for name, width in (("fsync", 2), ("bin", w), ("gray", w), ("wrap", 1), ("g1", w),
+                           ("g2", w))},
 }
 
 

@@ -485,8 +485,12 @@ module athalf_ctrl (
     logic [2:0] rl_cnt, rl_back;
     logic       rl_f;
     always_ff @(posedge fb50 or negedge rst_n)
-        if (!rst_n) {rl_s, rl_cnt, rl_back, rl_f} <= '0;
-        else begin
+        if (!rst_n) begin
+            rl_s    <= 3'b000;
+            rl_cnt  <= 3'd0;
+            rl_back <= 3'd0;
+            rl_f    <= 1'b0;
+        end else begin
             rl_s <= {rl_s[1:0], ctog};
             if (rl_s[2] != rl_s[1]) begin
                 rl_cnt <= 3'd0;

@@ -36,7 +36,7 @@ module athalf_ctrl_flops;
         snap = "release";
         snaps = snaps + 1;
     end
-    initial $display("WATCH %0d", 47);
+    initial $display("WATCH %0d", 58);
     always @(athalf_ctrl_reset_tb.checks)
         $display("STATE %s %0.1f %0d", athalf_ctrl_reset_tb.phase, $realtime,
                  athalf_ctrl_reset_tb.dut.state);
@@ -77,14 +77,25 @@ module athalf_ctrl_flops;
     `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.lock_q)
     `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.dcc_q)
     `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.fail_q)
+    `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.resume)
+    `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.conf)
+    `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.ctog)
+    `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.rl_s)
+    `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.rl_cnt)
+    `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.rl_back)
+    `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.rl_f)
+    `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.rl_sync)
+    `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.rl_arm)
     `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.u_fb50.fsync)
     `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.u_fb50.bin)
     `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.u_fb50.gray)
+    `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.u_fb50.wrap)
     `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.u_fb50.g1)
     `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.u_fb50.g2)
     `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.u_fb200.fsync)
     `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.u_fb200.bin)
     `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.u_fb200.gray)
+    `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.u_fb200.wrap)
     `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.u_fb200.g1)
     `ATHALF_WATCH(athalf_ctrl_reset_tb.dut.u_fb200.g2)
 endmodule

@@ -90,8 +90,8 @@ The logic `athalf_ctrl` (rtl/athalf_ctrl.sv):
 | reg_we, reg_addr[1:0], reg_wdata[7:0] | in | register write, synchronous to clk |
 | reg_rdata[7:0] | out | the register that reg_addr selects |
 | bias_en, hold, band[3:0], trim[2:0], dcc_en | out | to the macro's pins of the same names (band[k] to bk, trim[k] to tk) |
-| lock | out | phase lock: the frequency windows passed and pok was high at N_PHASE = 32 fb200 edges in a row (the phase within the sampler's thresholds for 160 ns); falls when pok is low at one edge |
-| cal_fail | out | the sequencer stopped in its safe state: no band within tolerance, three searches without a lock that held 10.24 us, or three losses of lock without one |
+| lock | out | phase lock: the frequency windows passed and pok was high at N_PHASE = 32 fb200 edges in a row (the phase within the sampler's thresholds for 160 ns), and the phase flag then held T_CONF = 32 clk50 cycles (0.64 us) more; falls when pok is low at one edge, on a slip sum of 3, and within 0.3 us of a lost reference |
+| cal_fail | out | with hold high, the sequencer stopped in its safe state (no band within tolerance, or three searches without a lock that held 10.24 us); with hold low, a report: three losses of lock without such a lock in between, the loop left closed |
 
 ## Register map
 
@@ -100,9 +100,9 @@ register at any time. Every bit is reset by rst_n.
 
 | Addr | Name | Access | Reset | Bits |
 |---|---|---|---|---|
-| 0 | CTRL | read/write | 0x00 | [0] ovr_en: band override; [1] bypass: corrector bypass; [3:2] 0; [7:4] ovr_band: the override's band code |
+| 0 | CTRL | read/write, bit 2 read only | 0x00 | [0] ovr_en: band override; [1] bypass: corrector bypass; [2] ref_lost (read only): the reference is lost (8 fb50 cycles without a clk50 edge, until 8 clk50 edges after it returns); [3] 0; [7:4] ovr_band: the override's band code |
 | 1 | TRIM | read/write | 0x04 | [2:0] trim: the pump trim t2..t0 (default 3'b100); [7:3] 0 |
-| 2 | STATUS | read only | 0x88 during BIAS | [0] lock; [1] cal_fail; [2] dcc_en; [3] hold; [7:4] band: the code on band[3:0] now |
+| 2 | STATUS | read only | 0x88 during BIAS | [0] lock; [1] cal_fail (with hold high the stopped state, with hold low the losses' report); [2] dcc_en; [3] hold; [7:4] band: the code on band[3:0] now |
 | 3 | COUNT | read only | 0x00 | [7:0] the last window's count less its nominal, signed: a search window's fb200 count less 256 (0.39 % of frequency a count), saturated to -128..127; a lock window's fb50 count less 32 |
 
 What each control does, and the sequencer's outputs in each state: doc/registers.md.
@@ -117,9 +117,10 @@ The states' times are the logic's design (rtl/athalf_ctrl.sv), in clk50 cycles o
 | PARK | 1.10 us | the pump parks vctrl at mid-range (its park divider, blocks/cp.spice) |
 | SEARCH | 5.60 us (7.00 us when every trial fails) | successive approximation over the four band bits, each trial counting fb200 over 64 clk50 cycles after 6 cycles of settling; then the nearer of the code found and the code above it |
 | JUDGE | - | the code taken must count within K_CAL = 2 of 256 (within 1.17 % of 2.40 GHz, with a count's uncertainty), else FAIL |
-| TRACK | until lock, at most 16 windows | hold low: the loop closes; lock rises once two 32-cycle frequency windows in a row have passed within one count and pok has been high at 32 fb200 edges in a row (the phase within the sampler's thresholds); after 16 windows without lock the search runs again, and after three searches the sequencer stops in FAIL |
-| LOCKED | - | lock high; dcc_en one cycle later unless bypassed; pok low at one fb200 edge takes lock and dcc_en down (state TRACK, the loop stays closed, lock comes back once the phase holds again); a slip sum of 3 fb50 cycles since the first lock restarts at PARK; the third loss without a lock that held 16 windows (10.24 us) stops in FAIL |
-| FAIL | - | safe state: bias on, hold high (vctrl parked, loop open), band at the code taken, cal_fail high |
+| TRACK | until lock, at most 16 windows | hold low: the loop closes; lock rises once two 32-cycle frequency windows in a row have passed within one count and pok has been high at 32 fb200 edges in a row (the phase within the sampler's thresholds), the phase flag then held 32 clk50 cycles more (T_CONF, 0.64 us: no lock in a loop that does not pull above 0.018 % off); after 16 windows without lock the search runs again, and after three searches the sequencer stops in FAIL |
+| LOCKED | - | lock high; dcc_en one cycle later unless bypassed; pok low at one fb200 edge takes lock and dcc_en down (state TRACK, the loop stays closed, lock comes back once the phase holds again); a slip sum of 3 fb50 cycles since the first lock restarts at PARK; the third loss without a lock that held 16 windows (10.24 us) raises cal_fail as a report and leaves the loop closed |
+| FAIL | - | safe state, reached from JUDGE and from TRACK's third time-out: bias on, hold high (vctrl parked, loop open), band at the code taken, cal_fail high |
+| reference lost | - | in any state while CTRL.ref_lost is high: lock and dcc_en low, hold high (vctrl parked, clk_out running on its band); when the reference returns a closed loop resumes on its band after PARK, with no search (lock 2.835 us after the return in the logic bench at tt) |
 
 The search's resolution: one count is 0.39 % of frequency (1 in 256). A window's count is off
 its ideal value by less than one count (by fb200's phase at the window's two samples), so the
@@ -291,15 +292,24 @@ Generated from the clean-clone CI run (.ci/run) of commit 85c1496.
 What lock means. lock (and dcc_en after it) rises only on a loop locked in phase: the logic's
 frequency windows have passed (two 32-cycle windows of fb50 in a row within one count) and the
 lock sampler's pok has been high at N_PHASE = 32 falling edges of fb200 in a row, that is, for
-160 ns every pair of reference and feedback edges lay within the sampler's thresholds (the
+160 ns every pair of reference and feedback edges lay within the sampler's thresholds, and the
+phase flag has then stayed up for T_CONF = 32 clk50 cycles (0.64 us) more (the
 table above gives them at each corner, as the block parameters' run measured them). The sampler
 (blocks/lock_sampler.spice, 30 MOSFETs and two res_high_po) samples dn on ref's edge and up on
 fb's, each delayed through an inverter and a poly RC, in two TSPC flops; pok is their AND. Why
 32: rtl/athalf_ctrl.sv's header, section TRACK (the loop's time constants, and the lasting
-frequency error that a run of 32 within the thresholds' window lets through). One cycle with
-pok low takes lock and dcc_en down within a few clk50 cycles, with the loop left closed, and
-lock comes back once the phase holds again; three such losses without a lock that held
-10.24 us stop the sequencer in FAIL with cal_fail. The table above gives, at each corner, the
+frequency error that a run of 32 within the thresholds' window lets through; why T_CONF: a
+loop that does not pull stays inside the window about W / e, so with T_CONF no lock rises above
+155 / 173 / 131 ppm off at tt / ss_hot / ff_cold, the logic bench's pump_dead_near case at
+0.05 % never locks). One cycle with pok low takes lock and dcc_en down within a few clk50
+cycles, with the loop left closed, and lock comes back once the phase holds again; three such
+losses without a lock that held 10.24 us raise cal_fail as a report, with the loop left closed
+(the logic bench's phase_hits case at tt: lock back 1.200 us after each hit, cal_fail at the
+third, hold low to the end). Not built: lock hysteresis. A 5 % supply droop in 10 ns after lock
+moves fb's edge up to 372 ps (doc/droop.md, `make droop`, transistors at tt; pok read low at 74
+of fb200's falls), so lock and dcc_en would fall for about 0.8 us though nothing slips (an
+estimate from the logic's relock time, rtl/athalf_ctrl.sv's header; the logic was not in that
+run). The table above gives, at each corner, the
 share of the last 20 cycles at which pok read high at lock on transistors.
 
 ![The lock transient, transistors](lock.png)
@@ -376,7 +386,8 @@ lock and dcc_en fall at once (the loop stays closed, state TRACK); fb50 then sli
 clk50, the slip sum since the first lock reaches 3, and the sequence restarts at PARK and the
 search takes the band nearest 2.40 GHz at the new temperature. Lock and dcc_en are low for
 PARK, SEARCH and two frequency windows (7.98 us by the start-up table's times, 9.38 us with
-the search's fifth window) plus the pull-in, clk_out at the trial bands' frequencies meanwhile,
+the search's fifth window) plus the pull-in and T_CONF's 0.64 us at least (a drift case's
+whole outage is not among this datasheet's runs), clk_out at the trial bands' frequencies meanwhile,
 and before the loss the clock runs slow by the slip. Temperature moves in milliseconds, so this
 happens a few times at most over the whole range; a user who cannot tolerate it must re-run
 the search (by reset or the band override) at a time of its choosing.
