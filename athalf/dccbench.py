@@ -762,10 +762,10 @@ def rerun_control(indices, vos, node_a, node_b, trim_p, trim_n):
     return "\n".join(lines + [".endc", ""]), schedules
 
 
-def window_ends(end, windows=RERUN_WINDOWS):
-    """The ends (periods) of a point's last WINDOWS windows of COR_PERIODS, in time order, the
-    last at END."""
-    return [end - (windows - 1 - w) * COR_PERIODS for w in range(windows)]
+def window_ends(end, windows=RERUN_WINDOWS, period=1.0):
+    """The ends of a point's last WINDOWS windows of COR_PERIODS, in time order, the last at
+    END: in periods, or in seconds with PERIOD the drive's period."""
+    return [end - (windows - 1 - w) * COR_PERIODS * period for w in range(windows)]
 
 
 def window_duties(t, clk, level, ends):
@@ -949,7 +949,7 @@ def measure(folder, vdd, npts, vth_point=None):
         start = t[-1] - (COR_PERIODS + 0.5) * PERIOD
         earlier = t[-1] - (WINDOWS * COR_PERIODS + 0.5) * PERIOD
         duty_in = waves.differential_duty(t, sp, sn, t_from=start)
-        ends = [t[-1] - j * COR_PERIODS * PERIOD for j in range(WINDOWS - 1, -1, -1)]
+        ends = window_ends(t[-1], WINDOWS, PERIOD)
         duties = window_duties(t, clk, level, ends)
         out, remaining = settled_duty([100 * d for d in duties])
         if waves.crossings(t[t >= earlier], clk[t >= earlier], level, "rise").size >= 2:

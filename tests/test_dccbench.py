@@ -835,6 +835,7 @@ def test_a_schedule_needs_three_windows_and_a_rerun_has_its_own_count():
     assert many["end"] - sweep["end"] == (db.RERUN_WINDOWS - db.WINDOWS) * db.COR_PERIODS
     n = db.COR_PERIODS
     assert db.window_ends(100, 3) == [100 - 2 * n, 100 - n, 100]
+    assert db.window_ends(1e-9, 2, 0.5e-9) == pytest.approx([1e-9 - n * 0.5e-9, 1e-9])
 
 
 def test_rerun_control_runs_each_point_alone_from_the_bypass():

@@ -158,7 +158,12 @@ the comparator's first stage and the pair's outputs raised the chain's duty
 gain, and the corrector loop swung widely in duty. The comparator's
 tail went from 200 to 400 uA and the detector's integrating capacitor from
 0.495 to 0.99 pF (doc/failures/dcc-drawn-loop-limit-cycle.md,
-dcc-comparator-extracted-o1.md).
+dcc-comparator-extracted-o1.md). The ripple filter's pole then lay only 3.44
+times the loop's crossover at ss_hot and 7.31 times at ff_hot, and the loop
+oscillated at ss_cold; the filter's resistors went from L 8 to L 2 and the
+integrating capacitor to 2.94 pF, which puts the pole 10.57 (ss_cold) to 154.8
+(ff_cold) times the crossover at seven corners on the extracted cells
+(`make dcc-loop`, doc/dcc-loop.md; doc/dcc-filter-redraw.md).
 
 ## The design at a glance
 
@@ -169,7 +174,7 @@ dcc-comparator-extracted-o1.md).
 | lock_sampler | Two TSPC flops beside the PFD: dn sampled on ref's edge and up on fb's, each delayed through an inverter and a res_high_po RC, and their NOR: pok high when the last pair of edges lay within the thresholds (at each corner: the datasheet's lock table), the logic's phase-lock bit |
 | pfd, cp, lf | Tri-state PFD with an inverter-chain reset delay; charge pump with a replica-biased unity-gain amplifier, 12.5 uA x (4 + trim code), hold parking vctrl mid-range; res_high_po and cap_mim_m3_1 filter sized by the type-II equations (athalf/loopmodel.py) from the measured oscillator gain and pump gain |
 | bias | Beta multiplier with start-up and enable, one sink a block |
-| dcc_pair, dcc_comparator, dcc_driver, dcc_detector | The corrector: resistor-loaded pair on the tank with a differential trim current, comparator, tapered inverter driver into 200 fF, and an integrating differential charge-pump detector with cross-coupled PMOS loads, driven from the driver's output, with one RC ripple filter |
+| dcc_pair, dcc_comparator, dcc_driver, dcc_detector | The corrector: resistor-loaded pair on the tank with a differential trim current, comparator, tapered inverter driver into 200 fF, and an integrating differential charge-pump detector with cross-coupled PMOS loads, driven from the driver's output, with one RC ripple filter whose pole lies at least ten times the corrector loop's crossover |
 | athalf_ctrl (rtl/) | The logic at 50 MHz: bias wait, vctrl park, a four-step binary band search counting the 200 MHz feedback copy fb200 over 64 clk50 cycles (256 counts at 2.40 GHz, 0.39 % a count), then the nearer of the code found and the code above it, accepted within K_CAL = 2 counts (athalf/search.py is its Python twin), loop close, lock on phase (two 32-cycle frequency windows within one count and the lock sampler's pok high at 32 fb200 edges in a row, then held 32 clk50 cycles more), lock lost on one pok miss (the loop stays closed) and a new search on a slip sum of three, a lost-reference detector counted in fb50's domain (CTRL.ref_lost: lock low and vctrl parked while the reference is gone, the loop resumed on its band when it returns), corrector enable after lock, a safe stop with cal_fail when no band reaches 2.40 GHz or after three searches without a lasting lock, and cal_fail as a report with the loop left closed after three losses without one; registers in doc/registers.md |
 
 The model (models/athalf_model.spice, the macro's own ports) is a Verilog-A
