@@ -537,9 +537,9 @@ M_WIRE_VCTRL = 12e-15   # F: netlists/athalf.spice's Ccw_vctrl, on the model's v
 UNLOADED = "* clk50, fb50 and fb200 unloaded (athalf.behaviour.UNLOADED)"
 NEEDED = ("vdd", "vctrl_points_v", "band_f_hz", "tank_amp_v", "tank_cm_v", "fb_delay_s",
           "fb50_delay_s", "pfd_reset_s", "icp_gain_a", "icp_trim_lsb", "park_v", "park_i_a",
-          "park_g_s", "icp_up_max_v", "icp_dn_min_v", "icp_dn_max_v", "icp_up_max_fade_v",
-          "icp_dn_min_fade_v", "icp_dn_max_fade_v", "c_var_f", "c_cp_out_f", "r_tune_ohm",
-          "bias_start_s", "dcc_c_f",
+          "park_g_s", "park_tau_s", "icp_up_max_v", "icp_dn_min_v", "icp_dn_max_v",
+          "icp_up_max_fade_v", "icp_dn_min_fade_v", "icp_dn_max_fade_v", "c_var_f", "c_cp_out_f",
+          "r_tune_ohm", "bias_start_s", "dcc_c_f",
           "dcc_gdet_a", "dcc_d0",
           "dcc_k_per_v", "dcc_draw", "tau_lag_s", "tau_lead_s", "vco_push_hz_per_v")
 
@@ -602,6 +602,7 @@ def model_params(measured, **overrides):
              m_vdnmax=measured["icp_dn_max_v"], m_wupmax=measured["icp_up_max_fade_v"],
              m_wdnmin=measured["icp_dn_min_fade_v"], m_wdnmax=measured["icp_dn_max_fade_v"],
              m_ipark=measured["park_i_a"], m_gpark=measured["park_g_s"], m_vpark=measured["park_v"],
+             m_tpark=measured["park_tau_s"],
              m_cx=measured["c_cp_out_f"] + M_WIRE_VCTRL, m_cvar=measured["c_var_f"],
              m_rt=max(float(measured["r_tune_ohm"]), 1e-3), m_tbias=tbias * (1 - M_BEN_SHARE),
              m_tben=tbias * M_BEN_SHARE, m_cdcc=measured["dcc_c_f"], m_gdet=measured["dcc_gdet_a"],

@@ -141,8 +141,11 @@ from 0.40 V):
                       code as a fraction of code 4's
   ib_cp_a             the bias's current into the pump's diode
   park_v              vctrl at the end of the park (hold high from PARK_T0)
-  park_i_a, park_g_s  the park buffer as I = i tanh(g (park_v - v) / i), fitted to the
-                      park transient on the lf's fitted R, C1, C2 (+ PARK_CP_C)
+  park_i_a, park_g_s, park_tau_s  the park buffer as h I, I = i tanh(g (park_v - v) / i),
+                      its drive h lagging hold's rise by tau (tau dh/dt = 1 - h, h = 0 at
+                      the rise), fitted to the park transient on the lf's fitted R, C1, C2
+                      (+ PARK_CP_C) (fit_park)
+  park_fit_rms_v      that fit's rms misfit
   park_10mv_s         hold to vctrl within 10 mV of park_v
 "divider" (benches/fbdiv.sp through athalf.divbench.deck: the tank as a sine at the
 corner's amplitude and common mode, a 20 uA sink for ib):
@@ -196,7 +199,7 @@ pump's operating points 7.8 s, the dn pump's 5.6 s, the transient 3.1 s) and the
 run 6.4 ns shorter (45 s), the unchanged decks 10 to 20 % slower with the machine's load
 (the bands' outer points 59 s, vco_lock 23 s); every figure equal but the stand-in codes'
 rows (band_f_hz, band_f_park_hz: at most 0.015 % apart, code 0) and the park fit's
-park_i_a and park_g_s (3e-6 apart, the fit's own convergence). The pump's deck stepped by
+park_i_a and park_g_s (3e-6 apart, the fit's own convergence; the fit then had no lag). The pump's deck stepped by
 its truncation error (at most 50 ps, trtol=0.01) against a fixed 2 ps, and the up current's
 operating points from COMPLIANCE_REF up, at 3ecea1d's model bench at tt (each ngspice run's
 rusage, one at a time, the machine shared): the pump's run 4656 time points, 13.8 thousand
@@ -276,9 +279,17 @@ PUMP_LEAD, PUMP_SETTLE, PUMP_MEASURE = 2, 1, 1
 # and moved icp_gain_a by 2.5e-5 at tt: not taken)
 PUMP_T_FIRST = 1e-9
 PUMP_T_TAIL = 0.1e-9
+# V: the specification's supply, 1.8 V +-5 % (section "Purpose"); the pushing measurement stays
+# within it (push_supplies): at slow transistors, -40 C the oscillator did not start at 1.62 V
+SUPPLY_RANGE = (1.71, 1.89)
 PARK_T0 = 20e-9
 PARK_T_STOP = 1.6e-6
 PARK_FIT = 0.03                 # largest rms misfit of the park model, share of the span
+PARK_FIT_EVALS = 100            # park model runs at most in each of fit_park's refinements
+# S: the park's conductance at most, a hundred times the fitted 0.18 to 0.46 mS: a refinement
+# that strays to 1e6 S (seen on a 3 ns lag) makes the model so stiff that one run took 241 s
+PARK_GMAX = 0.1
+PARK_IMAX = 300e-6              # A: the park's current at most: the pump buffer a1's two tails (150 uA each)
 PARK_CP_C = 0.2e-12             # F: the pump's output and wires on the park deck's vctrl
 COMPLIANCE_REF = 0.85           # V: the pump's currents are judged against their value here
 COMPLIANCE_DROP = 0.10          # share of that value: the compliance's edge
@@ -292,7 +303,7 @@ COMPLIANCE_DROP = 0.10          # share of that value: the compliance's edge
 # A .dc sweep of the source is no cheaper: with the previous point as its start, ngspice
 # still stepped gmin at every point of it (0.6 to 2 s a point at tt).
 # V: the bounds of an edge's fitted fade width (fade_width); a fit at either bound raises
-FADE_MIN, FADE_MAX = 0.002, 0.5
+FADE_MIN, FADE_MAX = 0.002, 1.0
 COMPLIANCE_FINE = 0.01
 COMPLIANCE_COARSE = 0.10
 COMPLIANCE_HIGH = 0.025
@@ -467,14 +478,18 @@ def settle_time(t, y, start, band=BIAS_BAND):
     return float(t[k + 1] - start)
 
 
-def park_model(t, v0, vm0, r, c1, c2, vpark, imax, g):
-    """vctrl of the park model on R-C1-C2: C2 dv/dt = I(v) - (v - vm)/R, C1 dvm/dt =
-    (v - vm)/R, I = imax tanh(g (vpark - v) / imax), from v(0) = v0, vm(0) = vm0."""
+def park_model(t, v0, vm0, r, c1, c2, vpark, imax, g, tau):
+    """vctrl of the park model on R-C1-C2: C2 dv/dt = h I(v) - (v - vm)/R, C1 dvm/dt =
+    (v - vm)/R, I = imax tanh(g (vpark - v) / imax), the buffer's drive h lagging hold's
+    rise at t = 0 by TAU (s), dh/dt = (1 - h)/tau, h(0) = 0, from v(0) = v0, vm(0) = vm0."""
+    if not tau > 0:
+        raise BlockParamError(f"the park model's lag is {tau!r} s, not above 0")
+
     def rhs(_, y):
-        v, vm = y
+        v, vm, h = y
         i = imax * math.tanh(g * (vpark - v) / imax)
-        return [(i - (v - vm) / r) / c2, (v - vm) / (r * c1)]
-    sol = integrate.solve_ivp(rhs, (t[0], t[-1]), [v0, vm0], t_eval=t, method="LSODA",
+        return [(h * i - (v - vm) / r) / c2, (v - vm) / (r * c1), (1 - h) / tau]
+    sol = integrate.solve_ivp(rhs, (t[0], t[-1]), [v0, vm0, 0.0], t_eval=t, method="LSODA",
                               rtol=1e-7, atol=1e-9)
     if not sol.success:
         raise BlockParamError(f"the park model did not integrate: {sol.message}")
@@ -482,11 +497,16 @@ def park_model(t, v0, vm0, r, c1, c2, vpark, imax, g):
 
 
 def fit_park(t, v, vm, r, c1, c2):
-    """(park_v, imax, g, rms misfit) of the park model that fits vctrl V(t) from hold's rise
-    (t[0]), with the filter's mid node VM at t[0]; park_v is the last sample. The model has
-    no delay of its own: the buffer's first few ns (its current building up) it misses by
-    tens of mV; a misfit of more than PARK_FIT of the span, rms, raises."""
+    """(park_v, imax, g, tau, rms misfit) of the park model (park_model) that fits vctrl
+    V(t) from hold's rise (t[0]), with the filter's mid node VM at t[0]; park_v is the last
+    sample; tau is the lag of the buffer's drive (its current building up after hold's
+    rise). A misfit of more than PARK_FIT of the span, rms, raises."""
     t, v = _finite(t, v)
+    if np.any(np.diff(t) <= 0):
+        raise BlockParamError("the park transient's times do not rise")
+    if not (np.isfinite(vm) and np.all(np.isfinite([r, c1, c2])) and min(r, c1, c2) > 0):
+        raise BlockParamError(f"the park's filter is not R, C1, C2 above 0 with a finite mid "
+                              f"node: {r!r}, {c1!r}, {c2!r}, {vm!r}")
     vpark = float(v[-1])
     span = abs(vpark - v[0])
     if span < 0.05:
@@ -498,17 +518,36 @@ def fit_park(t, v, vm, r, c1, c2):
     vg = np.interp(grid, t, v)
 
     def misfit(p):
-        imax, g = np.exp(p)
-        return park_model(grid - grid[0], v[0], vm, r, c1, c2, vpark, imax, g) - vg
+        imax, g, tau = np.exp(p)
+        return park_model(grid - grid[0], v[0], vm, r, c1, c2, vpark, min(imax, PARK_IMAX),
+                          min(g, PARK_GMAX), tau) - vg
 
-    starts = [np.log([i, g]) for i in (10e-6, 30e-6, 100e-6, 300e-6) for g in (0.1e-3, 0.3e-3, 1e-3, 3e-3)]
-    guess = min(starts, key=lambda p: float(np.sum(misfit(p) ** 2)))
-    best = optimize.least_squares(misfit, guess, diff_step=1e-3)
-    imax, g = np.exp(best.x)
-    rms = float(np.sqrt(np.mean(misfit(best.x) ** 2)))
+    # a slow start is either the current's limit (small imax) or the lag (large tau): the
+    # best start of each imax is refined, and the lowest misfit kept; a refinement that
+    # wanders where the model does not integrate is dropped, and raises when none is left
+    cost = lambda p: float(np.sum(misfit(p) ** 2))
+    guesses = [min((np.log([i, g, tau]) for g in (0.1e-3, 0.3e-3, 1e-3, 3e-3)
+                    for tau in (2e-9, 8e-9, 30e-9)), key=cost)
+               for i in (10e-6, 30e-6, 100e-6, 250e-6)]
+    # g at most PARK_GMAX and imax at most PARK_IMAX (misfit clips both): from 0.40 V the lag, not the limit, shapes the
+    # transient, and the misfit stops moving with imax above about 200 uA (at slow transistors,
+    # -40 C, an unclipped fit ended at 1.13 A with the same misfit as at 300 uA), so the bound
+    # is what the buffer can give
+    fitted, failed = [], None
+    for p in guesses:
+        try:
+            fitted.append(optimize.least_squares(misfit, p, diff_step=1e-3, max_nfev=PARK_FIT_EVALS).x)
+        except BlockParamError as error:
+            failed = error
+    if not fitted:
+        raise failed
+    best = min(fitted, key=cost)
+    imax, g, tau = np.exp(best)
+    imax, g = min(imax, PARK_IMAX), min(g, PARK_GMAX)
+    rms = float(np.sqrt(np.mean(misfit(best) ** 2)))
     if rms > PARK_FIT * span:
         raise BlockParamError(f"the park model misses the park transient by {rms * 1e3:.3g} mV rms")
-    return vpark, float(imax), float(g), rms
+    return vpark, float(imax), float(g), float(tau), rms
 
 
 def slope(t, y, t0, t1):
@@ -621,6 +660,8 @@ def _template(name, **marks):
 
 
 START_CODE = 15     # the operating points' guess: band code 15's solution (vco_start)
+START_NUDGES = (1e-3, -1e-3, 5e-3, -5e-3, 20e-3, -20e-3)   # V: a failing level's guesses, in turn
+START_VCTRL = 1e-3  # V: a start's vctrl must lie this close to its level, else it failed
 _STARTS = {}        # vco_start's guesses in this process, by (header, netlist, vdd, level)
 
 
@@ -637,22 +678,67 @@ def vco_start(folder, header, netlist, vdd, levels, code=START_CODE):
     extracted, the table's 1.30 V point at tt printed "950.988 out of range for cosh"
     (`signoff sim signoff/athalf.toml model ends --corner tt`), which voids the run. From
     code 15's solution at the point's own vctrl every code converges in a few Newton
-    iterations (vcobench.start_points' docstring)."""
+    iterations (vcobench.start_points' docstring).
+
+    The same chance can end the start's own run (ngspice exits) or leave a level's solution
+    off its vctrl (more than START_VCTRL away: no solution of the deck): then each level is
+    solved in a run of its own, and a level that fails alone takes as its guess the solution
+    at the first of START_NUDGES away from it that solves (a guess only: the deck that makes
+    the figure still solves its own point, from there; at slow transistors, 27 C, vctrl
+    0.898 V and 1 mV either side failed, 5 mV above solved). A level that fails at every one
+    raises NgspiceError (doc/failures/model-vco-start-run-fails.md)."""
     new = [v for v in dict.fromkeys(levels) if (header, netlist, vdd, v) not in _STARTS]
     if new:
-        lines = []
-        for k, level in enumerate(new):
-            lines += [f"alter vb{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
-            lines += [f"alter @vset[pwl] = [ 0 {level} 1 {level} 2 {level} ]", "op",
-                      f"echo vcobench start {k}", "print all", "destroy all"]
-        lines.append(f"echo vcobench start {len(new)}")
-        coil = (ROOT / "models" / "coil.spice").read_text()
-        text = _template("model_vco.sp", HEADER=header, NETLIST=netlist, COIL=coil, VDD=vdd,
-                         RSET=f"{R_SET:g}", CONTROL="\n".join(lines))
-        _, log = ngspice.run(text, folder, "start", strict=False)
-        found = vcobench.nodesets(log, new, vcobench.instances("\n".join([netlist, text])))
+        try:
+            found = _start_run(folder, header, netlist, vdd, new, code, "start")
+        except ngspice.NgspiceError:
+            found = {}
+            for k, level in enumerate(new):
+                failed = []
+                for nudge in (0.0,) + START_NUDGES:
+                    try:
+                        found[level] = _start_run(folder, header, netlist, vdd, [level + nudge], code,
+                                                  f"start_{k}_{len(failed)}")[level + nudge]
+                        break
+                    except ngspice.NgspiceError as error:
+                        failed.append(str(error))
+                else:
+                    raise ngspice.NgspiceError(f"no operating point of the oscillator's deck at vctrl "
+                                               f"{level:g} V or at any of {len(START_NUDGES)} guesses "
+                                               f"up to {max(START_NUDGES) * 1e3:g} mV away: "
+                                               + " | ".join(failed))
         _STARTS.update({(header, netlist, vdd, v): found[v] for v in new})
     return {v: _STARTS[(header, netlist, vdd, v)] for v in levels}
+
+
+def _start_run(folder, header, netlist, vdd, levels, code, name):
+    """{level: .nodeset line} from one ngspice run of benches/model_vco.sp, an `op` at each of
+    LEVELS (V) with band CODE (vco_start); raises NgspiceError when the run fails or a level's
+    solution puts vctrl more than START_VCTRL off that level."""
+    lines = []
+    for k, level in enumerate(levels):
+        lines += [f"alter vb{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
+        lines += [f"alter @vset[pwl] = [ 0 {level} 1 {level} 2 {level} ]", "op",
+                  f"echo vcobench start {k}", "print all", "destroy all"]
+    lines.append(f"echo vcobench start {len(levels)}")
+    coil = (ROOT / "models" / "coil.spice").read_text()
+    text = _template("model_vco.sp", HEADER=header, NETLIST=netlist, COIL=coil, VDD=vdd,
+                     RSET=f"{R_SET:g}", CONTROL="\n".join(lines))
+    _, log = ngspice.run(text, folder, name, strict=False)
+    found = vcobench.nodesets(log, levels, vcobench.instances("\n".join([netlist, text])))
+    for level in levels:
+        vctrl = start_vctrl(found[level])
+        if not abs(vctrl - level) <= START_VCTRL:
+            raise ngspice.NgspiceError(f"the operating point at vctrl {level:g} V put vctrl at {vctrl:.6g} V")
+    return found
+
+
+def start_vctrl(line):
+    """v(vctrl) of a .nodeset line of vco_start's (V); raises NgspiceError when it holds none."""
+    match = re.search(rf"(?:^|\s)v\(vctrl\)=({ngspice.NUMBER})(?:\s|$)", line)
+    if not match:
+        raise ngspice.NgspiceError("the operating point gave no vctrl")
+    return float(match[1])
 
 
 def _with_start(deck, start):
@@ -877,15 +963,28 @@ def run_vco_lock(folder, header, netlist, vdd, band, v_lock):
             "tank_cm_v": float(np.mean(0.5 * (vp[pick] + vn[pick])))}
 
 
+def push_supplies(vdd, share=vcobench.PUSH):
+    """(low, high) supplies of the pushing measurement: VDD (1 - SHARE) and VDD (1 + SHARE),
+    each kept within the specification's supply range SUPPLY_RANGE (1.8 V +-5 %): at a corner
+    at either end of the range the measurement is one-sided, from VDD itself. Raises when VDD
+    lies outside the range."""
+    lo, hi = SUPPLY_RANGE
+    if not (math.isfinite(vdd) and lo - 1e-9 <= vdd <= hi + 1e-9):
+        raise BlockParamError(f"the supply {vdd!r} V is outside the specification's {lo:g} to {hi:g} V")
+    return max(vdd * (1 - share), lo), min(vdd * (1 + share), hi)
+
+
 def run_vco_push(folder, header, netlist, vdd, band, v_lock, share=vcobench.PUSH):
     """vco_push_hz_per_v: BAND at V_LOCK, one table point (run_vco_points) at each of the
-    supplies VDD (1 - SHARE) and VDD (1 + SHARE)."""
+    supplies of push_supplies (VDD -+ SHARE within the specification's range)."""
     f = {}
-    for name, supply in (("low", vdd * (1 - share)), ("high", vdd * (1 + share))):
+    supplies = dict(zip(("low", "high"), push_supplies(vdd, share)))
+    for name, supply in supplies.items():
         f[name] = run_vco_points(folder, header, netlist, supply, [(band, v_lock)], f"push_{name}")[
             (band, v_lock)][0]
-    return {"vco_push_hz_per_v": vcobench.pushing(f["low"], f["high"], vdd * (1 - share), vdd * (1 + share)),
-            "vco_push_f_low_hz": f["low"], "vco_push_f_high_hz": f["high"]}
+    return {"vco_push_hz_per_v": vcobench.pushing(f["low"], f["high"], supplies["low"], supplies["high"]),
+            "vco_push_f_low_hz": f["low"], "vco_push_f_high_hz": f["high"],
+            "vco_push_low_v": supplies["low"], "vco_push_high_v": supplies["high"]}
 
 
 def tuning_resistance(f, z):
@@ -1080,11 +1179,12 @@ def run_park(folder, header, netlist, vdd, filt):
     keep = np.concatenate([[True], np.diff(t) > 0]) & (t >= PARK_T0)
     t, vh, vm = t[keep], vh[keep], vm[keep]
     r, c1, c2 = filt
-    vpark, imax, g, rms = fit_park(t - t[0], vh, vm[0], r, c1, c2 + PARK_CP_C)
+    vpark, imax, g, tau, rms = fit_park(t - t[0], vh, vm[0], r, c1, c2 + PARK_CP_C)
     outside = np.nonzero(np.abs(vh - vpark) > 0.010)[0]
     if outside.size == 0 or t[outside[-1]] > t[-1] - 0.1 * (t[-1] - t[0]):
         raise BlockParamError("the parked vctrl has not settled within 10 mV by the run's end")
-    out.update(park_v=vpark, park_i_a=imax, park_g_s=g, park_fit_rms_v=rms, park_10mv_s=float(t[outside[-1]] - PARK_T0))
+    out.update(park_v=vpark, park_i_a=imax, park_g_s=g, park_tau_s=tau, park_fit_rms_v=rms,
+               park_10mv_s=float(t[outside[-1]] - PARK_T0))
     i_up = np.array(ngspice.need(found, *[f"iu{k}" for k in range(points_up.size)]))
     i_dn = np.array(ngspice.need(found_dn, *[f"id{k}" for k in range(points.size)]))
     out.update(icp_dn_dc_a=float(np.interp(COMPLIANCE_REF, points, i_dn)),
@@ -1105,7 +1205,7 @@ def run_park(folder, header, netlist, vdd, filt):
 
 
 def run_divider(folder, header, netlist, vdd, corner):
-    vcm, vamp = divbench.TANK.get(corner.name, divbench.TANK_OTHER)
+    vcm, vamp = divbench.TANK.get(corner.stand_in, divbench.TANK_OTHER)
     tstop = 40e-9
     params = {"vdd": vdd, "fin": F_TARGET, "vcm": vcm, "vamp": vamp, "ibias": 20e-6,
               "tstop": tstop, "tmax": f"{1 / (divbench.STEPS_A_PERIOD * F_TARGET):.4g}"}
@@ -1158,7 +1258,7 @@ def run_dcc_detector(folder, header, netlist, vdd):
 
 def run_dcc_trim(folder, header, netlist, vdd, corner, cm):
     from . import dccbench
-    amp, vcm = dccbench.TANK.get(corner.name, dccbench.TANK["tt"])
+    amp, vcm = dccbench.TANK.get(corner.stand_in, dccbench.TANK["tt"])
     ctrl = []
     for k, dv in enumerate((-DCC_DV, 0.0, DCC_DV)):
         ctrl += [f"alter verrp dc = {cm + dv / 2}", f"alter verrn dc = {cm - dv / 2}",

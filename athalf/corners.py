@@ -6,6 +6,7 @@ here: the kit's combined library section of the corner's process, with the
 passive corner put in place of the nominal one, the corner's temperature and
 the parameter vdd.
 """
+import dataclasses
 import os
 import re
 import subprocess
@@ -36,6 +37,13 @@ class Corner:
     temp: float
     res: str = "typ"
     cap: str = "typ"
+    base: str = ""      # the limits' corner that this one moves in temperature or supply
+
+    @property
+    def stand_in(self):
+        """The name under which a bench's per-corner stand-ins are looked up: the limits'
+        corner that this one moves, else its own name."""
+        return self.base or self.name
 
 
 # The three corners of the specification's limits (signoff/athalf.limits.toml).
@@ -82,13 +90,35 @@ def header(corner, seed=None):
 
 
 def current():
-    """The corner that signoff names in the environment, else typical."""
+    """The corner that signoff names in the environment, else typical. A row's `at` moves a
+    named corner's temperature or supply (SIGNOFF_TEMP, SIGNOFF_VDD): the corner returned then
+    has them, and its name says so as signoff's run folder does (ss_hot_temp_-40), with the
+    named corner as its base."""
     name = os.environ.get("SIGNOFF_CORNER", "tt")
     if name in CORNERS:
-        return CORNERS[name]
+        corner = CORNERS[name]
+        temp = float(os.environ.get("SIGNOFF_TEMP", corner.temp))
+        vdd = float(os.environ.get("SIGNOFF_VDD", corner.vdd))
+        if temp == corner.temp and vdd == corner.vdd:
+            return corner
+        moved = "".join([f"_temp_{temp:g}" if temp != corner.temp else "",
+                         f"_vdd_{vdd:g}" if vdd != corner.vdd else ""])
+        return dataclasses.replace(corner, name=name + moved, temp=temp, vdd=vdd, base=name)
     try:
         return Corner(name, os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
                       float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_RES", "typ"),
                       os.environ.get("SIGNOFF_CAP", "typ"))
     except KeyError as missing:
         raise RuntimeError(f"corner {name} is unknown and {missing} is not set") from None
+
+
+def named(name):
+    """The corner called NAME: one of the limits' corners, or the current one (a limits'
+    corner moved by a row's `at`, current()). Any other name raises KeyError."""
+    if name in CORNERS:
+        return CORNERS[name]
+    corner = current()
+    if corner.name != name:
+        raise KeyError(f"corner {name} is neither a corner of the limits nor the current one "
+                       f"({corner.name})")
+    return corner

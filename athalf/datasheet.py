@@ -3,12 +3,14 @@
 Reads what one .ci/run leaves in build/ (athalf/runfacts.py): build/ci-run.txt (the commit of the
 run's tree and its costs), each configuration's signoff verdict (build/ci-NAME.log's last line),
 and what `signoff run signoff/athalf.toml` and `signoff run signoff/athalf_dcc.toml` leave in
-build/signoff/NAME/spec/: values.csv (each row's figure at each corner and sample) and each
-bench's command.log (every `name = number` line that the bench printed, at
-spec/BENCH/CORNER/command.log or spec/BENCH/CORNER_sample_N/command.log; a bench with no
-corner at tt), with the rows' limits from signoff/athalf.limits.toml and
-signoff/athalf_dcc.limits.toml. report.json holds only each row's worst figure, so the
-per-corner figures come from values.csv and the operating points from the logs. Beside the run,
+build/signoff/NAME/spec/: values.csv (each row's figure at each corner, temperature point and
+sample) and each bench's command.log (every `name = number` line that the bench printed, at
+spec/BENCH/CORNER/command.log, spec/BENCH/CORNER_temp_T/command.log for a row's `at`
+temperature T or spec/BENCH/CORNER_sample_N/command.log; a bench with no corner at tt; a
+voided run's log ends with its `Error` line), with the rows' limits from
+signoff/athalf.limits.toml and signoff/athalf_dcc.limits.toml. report.json holds only each
+row's worst figure, so the per-corner figures come from values.csv and the operating points
+from the logs. Beside the run,
 it reads the committed records of runs outside CI that the datasheet quotes (doc/corners.md,
 doc/acquisition.md, doc/package_spur.md, doc/characterisation.md: each names its own run) and
 signoff/pending. It writes each block between its markers in doc/datasheet.md, each naming the
@@ -28,8 +30,8 @@ from . import readme, runfacts
 from .biasbench import NOMINAL as BIAS_NOMINAL, SPREAD as BIAS_SPREAD
 from .corners import ROOT
 from .loopbench import F_LOCK_PPM
-from .runfacts import (RunError as DatasheetError, figure, limits, number, parse_log, read_logs, read_values,
-                       where_label)
+from .runfacts import (RunError as DatasheetError, figure, limits, number, parse_log, place_text, read_logs,
+                       read_values, read_voided, run_folder, where_label)
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CONFIGS = ("athalf", "athalf_dcc")
@@ -113,22 +115,22 @@ def fmt(value, digits=5):
 
 
 def worst_of(entries, row):
-    """The entry (value, unit, corner, sample) of ENTRIES with the least margin inside ROW's
-    limits: the row's worst. A row with no limit has none (ValueError)."""
+    """The entry (value, unit, corner, temperature, sample) of ENTRIES with the least margin
+    inside ROW's limits: the row's worst. A row with no limit has none (ValueError)."""
     if "min" not in row and "max" not in row:
         raise ValueError(f"row {row['name']} has no limit, so no worst")
     return min(entries, key=lambda e: margin(e[0], row))
 
 
 def rows_table(values, rows, logs):
-    """One line for each row at each corner: its worst sample where it has samples; for a row
-    with no limit, the least and greatest figure."""
+    """One line for each row at each corner: its worst over the corner's temperature points and
+    samples where it has them; for a row with no limit, the least and greatest figure."""
     found = {}
     for name, where, value, unit in values:
         if value is None or name not in rows:
             continue
-        corner, sample = where_label(where)
-        found.setdefault((name, corner), []).append((value, unit, corner, sample))
+        corner, temp, sample = where_label(where)
+        found.setdefault((name, corner), []).append((value, unit, corner, temp, sample))
     out = ["| Row | Corner | Figure | Unit | Limit | Margin | Status | Source | Operating point |",
            "|---|---|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
@@ -144,14 +146,17 @@ def rows_table(values, rows, logs):
             if "min" not in row and "max" not in row:
                 least, greatest = min(e[0] for e in entries), max(e[0] for e in entries)
                 shown = fmt(least) if least == greatest else f"{fmt(least)} to {fmt(greatest)}"
-                place = corner + (f", {len(entries)} samples" if entries[0][3] is not None else "")
+                place = corner + (f", {len(entries)} samples" if entries[0][4] is not None else "")
                 out.append(f"| {about} | {place} | {shown} | {entries[0][1]} | none | - | "
                            f"{status(least, row)} | {source} | - |")
                 continue
-            value, unit, corner, sample = worst_of(entries, row)
-            if sample is not None:
+            value, unit, corner, temp, sample = worst_of(entries, row)
+            if temp is not None:
+                log_where = run_folder(logs.get(bench, {}), corner, temp, sample)
+                place = f"{place_text(corner, temp, sample)} (worst of {len(entries)})"
+            elif sample is not None:
                 log_where = f"{corner}_sample_{sample}"
-                place = f"{corner} sample {sample} (worst of {len(entries)})"
+                place = f"{place_text(corner, None, sample)} (worst of {len(entries)})"
             else:
                 log_where = corner
                 place = "slow and fast" if bench == "flow" else corner
@@ -190,6 +195,90 @@ def band_table(logs):
                    f"{figure(logs, 'loop', c, 'model_step_fit_pm_deg'):.1f} | "
                    "fit to the model's response to the same step |")
     return "\n".join(out)
+
+
+# Row 3's two rows, which the limits judge at temperature points (`at = {temp = [...]}`) at each
+# corner; the table of those points follows the band table.
+TEMPERATURE_ROWS = ("bandwidth", "phase_margin")
+TEMPERATURE_TITLE = "Row 3 at each temperature (model bench)"
+TEMPERATURE_FIGURES = (("op_band", 0), ("op_vctrl_v", 3), ("op_kvco_mhz_per_v", 1), ("op_icp_gain_ua", 1),
+                       ("r_kohm", 2), ("bandwidth_mhz", 2), ("phase_margin_deg", 1))
+VOID_WORDS = 160
+
+
+def temperature_points(rows):
+    """The (corner, temperature) points at which rows 3 (bandwidth and phase margin) are judged:
+    each corner of the rows by each temperature of their `at`. Rows that lack an `at`
+    temperature, or that differ in their points, fail."""
+    points = []
+    for name in TEMPERATURE_ROWS:
+        row = rows[name]
+        temps = row.get("at", {}).get("temp")
+        if not temps:
+            raise DatasheetError(f"row {name} has no at.temp in the limits, so no temperature points")
+        temps = temps if isinstance(temps, list) else [temps]
+        points.append([(c, float(t)) for c in row.get("corners", CORNERS) for t in temps])
+    if any(p != points[0] for p in points):
+        raise DatasheetError(f"rows {' and '.join(TEMPERATURE_ROWS)} are judged at different points")
+    return points[0]
+
+
+def void_text(line):
+    """A voided run's Error line, short, for a table's cell: without its 'Error: bench NAME: '
+    prefix, each file path as its name alone, only the first of the messages that ngspice
+    repeats (' | ' between them), at most VOID_WORDS characters, '|' escaped."""
+    text = re.sub(r"^Error:\s*(?:bench [\w-]+:\s*)?", "", line.strip())
+    text = re.sub(r"(?<![\w.])/[^\s:|]*/([^\s:|/]+)", r"\1", text)
+    text = text.split(" | ")[0].strip()
+    if len(text) > VOID_WORDS:
+        text = text[:VOID_WORDS].rsplit(" ", 1)[0].rstrip(",;:") + " ..."
+    return text.replace("|", "\\|")
+
+
+def temperature_table(logs, voided, rows):
+    """Rows 3 at each temperature point of each corner (the model bench's run folders
+    CORNER_temp_T): the lock point's band, vctrl, Kvco, Icp gain and the filter's R, the
+    bandwidth and phase margin, and the point against both rows' limits. A voided run gives its
+    error and no figure; a point that left no log, and a finished run that lacks a figure, fail.
+    Below the table, the least and greatest bandwidth over the points that gave figures."""
+    bw_row, pm_row = (rows[name] for name in TEMPERATURE_ROWS)
+    runs, void = logs.get("model", {}), voided.get("model", {})
+    points = temperature_points(rows)
+    temps = temperature_words(dict.fromkeys(t for _, t in points))
+    out = [f"**{TEMPERATURE_TITLE}**", "",
+           f"The model bench at {temps} at each corner (the corner's process and supply; "
+           f"signoff's runs spec/model/CORNER_temp_T), where rows `bandwidth` "
+           f"({limit_text(bw_row)} {bw_row['unit']}) and `phase_margin` ({limit_text(pm_row)} "
+           f"{pm_row['unit']}) are judged: the band and vctrl of the cold start's lock at that "
+           f"temperature, Kvco and the pump's gain measured there, the filter's R, and the loop's "
+           f"bandwidth and phase margin. A run that voided gives its error in place of its "
+           f"figures; then signoff writes neither row's value, and section \"Results at every "
+           f"corner\" shows both not measured.", "",
+           "| Corner | Temperature (C) | Band | vctrl (V) | Kvco (MHz/V) | Icp gain (uA) | R (kohm) "
+           "| Bandwidth (MHz) | Phase margin (deg) | Status |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
+    gave = []
+    for corner, temp in points:
+        where = run_folder(runs, corner, temp)
+        if where in void:
+            out.append(f"| {corner} | {temp:g} | voided: {void_text(void[where])} | - | - | - | - | "
+                       f"- | - | no figure |")
+            continue
+        cells = [f"{figure(logs, 'model', where, name):.{digits}f}" for name, digits in TEMPERATURE_FIGURES]
+        bw, pm = figure(logs, "model", where, "bandwidth_mhz"), figure(logs, "model", where, "phase_margin_deg")
+        missed = [word for word, value, row in (("bandwidth", bw, bw_row), ("phase margin", pm, pm_row))
+                  if outside(value, row)]
+        state = f"missed ({', '.join(missed)})" if missed else "met"
+        out.append(f"| {corner} | {temp:g} | " + " | ".join(cells) + f" | {state} |")
+        gave.append((bw, corner, temp))
+    if gave:
+        least, greatest = min(gave, key=lambda g: g[0]), max(gave, key=lambda g: g[0])
+        words = (f"Over the {len(gave)} of {len(points)} points that gave figures the model's "
+                 f"bandwidth runs from {least[0]:.2f} MHz at {place_text(least[1], least[2])} to "
+                 f"{greatest[0]:.2f} MHz at {place_text(greatest[1], greatest[2])}.")
+    else:
+        words = f"None of the {len(points)} points gave figures."
+    return "\n".join(out) + "\n\n" + words
 
 
 def vco_table(logs):
@@ -387,10 +476,17 @@ def run_block(record, verdicts):
             f"{runfacts.cost_text(record)}")
 
 
-def conditions_block(verdicts, corners_md):
-    """What the operating range is signed off on: signoff's verdicts, the three corners, and
-    the crossed corners of doc/corners.md (outside CI): the bias block's currents against
-    their nominal and each other failure that file lists."""
+def temperature_words(temps):
+    """Temperatures in words: '27 C', '-40 and 125 C', '-40, 27 and 125 C'."""
+    shown = [f"{float(t):g}" for t in temps]
+    return (", ".join(shown[:-1]) + " and " if len(shown) > 1 else "") + shown[-1] + " C"
+
+
+def conditions_block(verdicts, corners_md, rows):
+    """What the operating range is signed off on: signoff's verdicts, the three corners, the
+    rows that ROWS (the limits' rows by name) hold at temperature points besides, and the
+    crossed corners of doc/corners.md (outside CI): the bias block's currents against their
+    nominal and each other failure that file lists."""
     signed = all(v == "SIGNOFF PASS" for v in verdicts.values())
     out = [f"**{'Signed off' if signed else 'Not signed off'}.** In the run that made this "
            f"datasheet signoff's last line is {verdicts['athalf']} for the whole IP and "
@@ -398,9 +494,22 @@ def conditions_block(verdicts, corners_md):
     if not signed:
         out.append("Only SIGNOFF PASS signs a configuration off; SIGNOFF OPEN means that all that "
                    "failed is on signoff/pending's list (section \"What is not met\").")
-    out.append("The range -40 to 125 C above is the specification's; the sign-off holds the rows "
-               "at the three corners in the table only, each process at one end of the "
-               "temperature range, so no row is held at a fast process hot or a slow process cold.")
+    moved = {}
+    for name, row in rows.items():
+        temps = row.get("at", {}).get("temp")
+        if temps is not None:
+            moved.setdefault(temperature_words(temps if isinstance(temps, list) else [temps]), []).append(f"`{name}`")
+    if moved:
+        held = "; ".join(f"{' and '.join(names)} at {temps}" for temps, names in moved.items())
+        out.append(f"The range -40 to 125 C above is the specification's; the sign-off holds the "
+                   f"rows at the three corners in the table, each process at one end of the "
+                   f"temperature range, and besides {held} at each of those corners (the "
+                   f"corner's process and supply; section \"The loop across its band\"), so only "
+                   f"those rows are held at a fast process hot or a slow process cold.")
+    else:
+        out.append("The range -40 to 125 C above is the specification's; the sign-off holds the rows "
+                   "at the three corners in the table only, each process at one end of the "
+                   "temperature range, so no row is held at a fast process hot or a slow process cold.")
     what = "doc/corners.md"
     run = line_starting(corners_md.splitlines(), "Run:", what)[4:].strip().rstrip(".")
     run = f"its run of {run}" + ("" if "commit" in run else ", which names no commit")
@@ -427,8 +536,9 @@ def conditions_block(verdicts, corners_md):
     out.append(f"At the crossed corners ff_hot (ff, 1.89 V, 125 C) and ss_cold (ss, 1.71 V, -40 C), "
                f"outside CI (doc/corners.md, `make corners`, the short block benches on transistors, "
                f"{run}), the bias block's currents sit {parts[0]} and {parts[1]} off their "
-               f"nominal{others}. The datasheet's figures do not cover those "
-               f"corners.")
+               f"nominal{others}. The datasheet's figures"
+               f"{' other than those rows at their temperature points' if moved else ''} do not "
+               f"cover those corners.")
     return " ".join(out)
 
 
@@ -608,7 +718,7 @@ def vth_block(logs):
     shifts = {where: figure(logs, "dcc", where, "duty_vth_shift_50mv_pct") for where in runs}
     most = max(shifts, key=shifts.get)
     least = min(shifts, key=shifts.get)
-    label = lambda w: " sample ".join(str(x) for x in where_label(w) if x is not None)
+    label = lambda w: place_text(*where_label(w))
     return (f"The output duty against the receiver's threshold (the corrector bench at each corner "
             f"and mismatch sample, at its 50 % input point: clk_out's duty read 50 mV below and "
             f"above vdd/2 against its duty at vdd/2, the larger shift, "
@@ -632,9 +742,8 @@ def attempt_records(failures):
 def row_miss_text(values, row):
     """A missed row's worst in words (not the duty row, which duty_text gives)."""
     entries = [(v, u, *where_label(w)) for n, w, v, u in values if n == row["name"] and v is not None]
-    value, unit, corner, sample = worst_of(entries, row)
-    place = corner + (f" sample {sample}" if sample is not None else "")
-    return f"worst {fmt(value)} {unit} at {place} against {limit_text(row)}"
+    value, unit, corner, temp, sample = worst_of(entries, row)
+    return f"worst {fmt(value)} {unit} at {place_text(corner, temp, sample)} against {limit_text(row)}"
 
 
 def notmet_block(values, rows, dcc_values, dcc_rows, pending, failures, record, verdicts):
@@ -651,9 +760,12 @@ def notmet_block(values, rows, dcc_values, dcc_rows, pending, failures, record, 
                 continue
             entries = [(v, u, *where_label(w)) for n, w, v, u in vals if n == name and v is not None]
             if not entries:
+                where = (f"; section \"The loop across its band\", table \"{TEMPERATURE_TITLE}\", "
+                         f"gives what each point's run left" if spec is rows and name in TEMPERATURE_ROWS
+                         else "")
                 out.append(f"- **{row['about']}** (`{name}`), in {config}: no figure in this run "
                            f"(signoff's error: a run gave no value; signoff/pending gives the "
-                           f"reason).")
+                           f"reason{where}).")
                 continue
             if not outside(worst_of(entries, row)[0], row):
                 continue
@@ -718,15 +830,16 @@ def tables(build, doc=DOC, pending_path=ROOT / "signoff" / "pending"):
     dcc_rows = {r["name"]: r for r in limits(ROOT / "signoff" / "athalf_dcc.limits.toml")}
     values = read_values(build / "signoff" / "athalf" / "spec" / "values.csv")
     logs = read_logs(build / "signoff" / "athalf" / "spec")
+    voided = read_voided(build / "signoff" / "athalf" / "spec")
     dcc_values = read_values(build / "signoff" / "athalf_dcc" / "spec" / "values.csv")
     dcc_logs = read_logs(build / "signoff" / "athalf_dcc" / "spec")
     doc = Path(doc)
     char_md = doc_text(doc / "characterisation.md")
     blocks = {"run": run_block(record, verdicts),
-              "conditions": conditions_block(verdicts, doc_text(doc / "corners.md")),
+              "conditions": conditions_block(verdicts, doc_text(doc / "corners.md"), spec_rows),
               "rows": rows_table(values, spec_rows, logs),
               "rows_dcc": rows_table(dcc_values, dcc_rows, dcc_logs),
-              "band": band_table(logs),
+              "band": band_table(logs) + "\n\n" + temperature_table(logs, voided, spec_rows),
               "band_words": band_words(logs, spec_rows),
               "lock": lock_table(logs),
               "acquisition": acquisition_block(doc_text(doc / "acquisition.md")),

@@ -1189,7 +1189,7 @@ def main(folder, argv=()):
         raise ValueError(f"unknown argument {unknown[0]!r} (only --row)")
     points = ROW_POINTS if row_only else POINTS
     corner = corners.current()
-    amp, vcm = TANK.get(corner.name, TANK["tt"])
+    amp, vcm = TANK.get(corner.stand_in, TANK["tt"])
     header = ngspice.header_text(corner, os.environ.get("SIGNOFF_SEED") or None)
     cells = ngspice.netlist_text()
     overrides = dict(amp=amp, vcm=vcm, rsrc=RSRC, fclk=F_CLK)

@@ -87,7 +87,7 @@ def step_control(amp, node_a, node_b, vdd, point):
 
 def filter_pole(folder, header, cells, corner):
     """(side, Hz): the lower of the two sides' poles (athalf.dccloop.lowest_pole_hz)."""
-    amp, vcm = dccbench.TANK.get(corner.name, dccbench.TANK["tt"])
+    amp, vcm = dccbench.TANK.get(corner.stand_in, dccbench.TANK["tt"])
     node_a, node_b = dccbench.integrator_nodes(cells)
     deck = dccbench.build_deck(header, cells, corner, {"amp": amp, "vcm": vcm},
                                pole_control(node_a, node_b, corner.vdd))
@@ -102,7 +102,7 @@ def filter_pole(folder, header, cells, corner):
 
 def loop_tau(folder, header, cells, corner, point):
     """The closed loop's time constant (s) from the step deck at POINT % input duty."""
-    amp, vcm = dccbench.TANK.get(corner.name, dccbench.TANK["tt"])
+    amp, vcm = dccbench.TANK.get(corner.stand_in, dccbench.TANK["tt"])
     node_a, node_b = dccbench.integrator_nodes(cells)
     deck = dccbench.build_deck(header, cells, corner, {"amp": amp, "vcm": vcm},
                                step_control(amp, node_a, node_b, corner.vdd, point))

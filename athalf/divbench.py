@@ -483,7 +483,7 @@ def main(argv=None):
     vdd = corner.vdd
     print(f"bias_real = {int(bias_lines(cells)[1])}")
     results = {}
-    vcm, vamp = TANK.get(corner.name, TANK_OTHER)
+    vcm, vamp = TANK.get(corner.stand_in, TANK_OTHER)
     print(f"tank_cm_v = {vcm}")
     print(f"tank_amp_v = {vamp}")
     main_run = run_point(folder, header, cells, "main", vdd, vcm, vamp, tstop=T_MAIN, full=True)

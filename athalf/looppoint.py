@@ -88,7 +88,7 @@ def operating_point(folder, measured, band, vctrl):
     (kvco, the varactors' and the pump's capacitance) and run_pump (Icp) there, the filter
     as measured (c2_f its C2 and the capacitance on vctrl at this point). Returns MEASURED
     updated, for loop_figures."""
-    corner = corners.CORNERS[measured["corner"]]
+    corner = corners.named(measured["corner"])
     header, netlist = ngspice.header_text(corner), ngspice.netlist_text()
     vdd = float(measured["vdd"])
     folder = Path(folder)

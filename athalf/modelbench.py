@@ -523,6 +523,7 @@ def main(folder, argv=()):
                    ("c_var_pf", m["c_var_f"] * 1e12), ("r_tune_kohm", m["r_tune_ohm"] / 1e3),
                    ("band_lock", m["band_lock"]), ("v_lock_v", m["v_lock_v"]),
                    ("park_v", m["park_v"]), ("park_10mv_us", m["park_10mv_s"] * 1e6),
+                   ("park_tau_ns", m["park_tau_s"] * 1e9),
                    ("bias_start_us", m["bias_start_s"] * 1e6),
                    ("fb_delay_ps", m["fb_delay_s"] * 1e12),
                    ("tank_amp_v", m["tank_amp_v"]),

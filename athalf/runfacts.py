@@ -6,8 +6,14 @@
   documents read it: nothing that gates CI depends on it.
 - build/ci-NAME.log, each configuration's `signoff run` output: its last line is signoff's
   verdict (SIGNOFF PASS, OPEN or FAIL).
-- build/signoff/NAME/spec/values.csv (each row's figure at each corner and sample) and each
-  bench's command.log (every `name = number` line that the bench printed).
+- build/signoff/NAME/spec/values.csv (each row's figure at each corner, temperature point and
+  sample) and each bench's command.log (every `name = number` line that the bench printed, and
+  for a voided run its `Error` line).
+
+signoff names a point of a row's `at` and a mismatch sample in values.csv as 'CORNER', 'CORNER
+temp=T', 'CORNER sample N' or 'CORNER temp=T sample N', and its run folder as the same words
+with each character other than a letter, digit, '.', '+' or '-' made '_' (tt_temp_-40,
+tt_sample_4, tt_temp_-40_sample_4); where_label reads both forms.
 
 Every reader fails (RunError) on a missing file, a garbled line or a figure that is not there:
 a document is never written from part of a run, nor from a run that names no commit.
@@ -27,8 +33,14 @@ CI_CPU_BAR_MINUTES = 120
 VERDICTS = ("SIGNOFF PASS", "SIGNOFF OPEN", "SIGNOFF FAIL")
 
 _FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
-_WHERE = re.compile(r"^(tt|ss_hot|ff_cold)(?:_sample_([0-9]+))?$")
-_PLACE = re.compile(r"^(tt|ss_hot|ff_cold)(?:[ _]sample[ _]([0-9]+))?$")
+_CORNER = r"(tt|ss_hot|ff_cold)"
+_TEMP = r"(-?[0-9]+(?:\.[0-9]+)?)"
+# A run folder's name (spec/BENCH/WHERE) and values.csv's WHERE, as signoff writes them.
+_WHERE = re.compile(rf"^{_CORNER}(?:_temp_{_TEMP})?(?:_sample_([0-9]+))?$")
+_PLACE = re.compile(rf"^{_CORNER}(?: temp={_TEMP})?(?: sample ([0-9]+))?$")
+# A line that a bench prints when it cannot make its figures (athalf/bench.py: `Error: bench
+# NAME: ...`): its run voided.
+_VOID = re.compile(r"^Error:.*$", re.M)
 
 
 class RunError(RuntimeError):
@@ -113,8 +125,8 @@ def cost_text(record):
 
 
 def read_values(path):
-    """values.csv at PATH: a list of (row, where, value, unit). WHERE is a corner, or
-    'CORNER sample N' as signoff writes it."""
+    """values.csv at PATH: a list of (row, where, value, unit). WHERE is a place as signoff
+    writes it ('tt', 'tt temp=-40', 'tt sample 4'; where_label reads it)."""
     path = Path(path)
     if not path.is_file():
         raise RunError(f"{path} is missing")
@@ -145,23 +157,51 @@ def parse_log(text, what):
     return figures
 
 
-def read_logs(spec):
-    """{bench: {where: figures}} from the command.log files under SPEC (build/signoff/NAME/spec).
-    WHERE is 'tt', 'tt_sample_4', ...; a bench with no corner stands at 'tt', where signoff
-    run puts it (signoff sim writes its log at spec/BENCH/command.log, taken as 'tt' too)."""
+def _runs(spec):
+    """(bench, where, path) of each command.log under SPEC (build/signoff/NAME/spec). WHERE is
+    the run folder's name ('tt', 'tt_temp_-40', 'tt_sample_4'); a bench with no corner stands
+    at 'tt', where signoff run puts it (signoff sim writes its log at spec/BENCH/command.log,
+    taken as 'tt' too). A folder whose name is no place is a bench's own, not a run's."""
     spec = Path(spec)
     if not spec.is_dir():
         raise RunError(f"{spec} is missing")
-    logs = {}
+    found = []
     for log in sorted(spec.glob("*/command.log")) + sorted(spec.glob("*/*/command.log")):
         rel = log.relative_to(spec).parts
         bench, where = rel[0], (rel[1] if len(rel) == 3 else "tt")
-        if where and not _WHERE.match(where):
-            continue  # a bench's own sub-folder, not a corner's run
-        logs.setdefault(bench, {})[where] = parse_log(log.read_text(errors="replace"), str(log))
-    if not logs:
+        if _WHERE.match(where):
+            found.append((bench, where, log))
+    if not found:
         raise RunError(f"{spec} holds no command.log")
+    return found
+
+
+def read_logs(spec):
+    """{bench: {where: figures}} from the command.log files under SPEC (build/signoff/NAME/spec),
+    WHERE as _runs gives it. A voided run's log is there too, with the figures that it printed
+    before its error (read_voided gives the error)."""
+    logs = {}
+    for bench, where, log in _runs(spec):
+        logs.setdefault(bench, {})[where] = parse_log(log.read_text(errors="replace"), str(log))
     return logs
+
+
+def void_line(text):
+    """The first line of a command.log's TEXT that starts with 'Error:' (the run voided), or
+    None."""
+    match = _VOID.search(text)
+    return match.group(0).strip() if match else None
+
+
+def read_voided(spec):
+    """{bench: {where: error line}} for each run under SPEC whose command.log holds an 'Error:'
+    line: a voided run, whose figures signoff does not take."""
+    voided = {}
+    for bench, where, log in _runs(spec):
+        line = void_line(log.read_text(errors="replace"))
+        if line is not None:
+            voided.setdefault(bench, {})[where] = line
+    return voided
 
 
 def figure(logs, bench, where, name):
@@ -172,24 +212,48 @@ def figure(logs, bench, where, name):
 
 
 def where_label(where):
-    """values.csv's WHERE ('tt', 'tt sample 4') or a log folder's ('tt_sample_4') as
-    ('tt', 4) or ('tt', None)."""
-    match = _PLACE.match(where)
+    """A place as (corner, temperature in C or None, sample or None): values.csv's WHERE ('tt',
+    'tt temp=-40', 'tt sample 4', 'tt temp=-40 sample 4') or a run folder's ('tt_temp_-40',
+    'tt_sample_4', 'tt_temp_-40_sample_4'). Any other text fails."""
+    match = _PLACE.match(where) or _WHERE.match(where)
     if not match:
         raise RunError(f"unknown place {where!r}")
-    return match.group(1), (int(match.group(2)) if match.group(2) else None)
+    corner, temp, sample = match.groups()
+    return corner, (float(temp) if temp is not None else None), (int(sample) if sample else None)
+
+
+def place_text(corner, temp=None, sample=None):
+    """A place in the documents' words: 'ss_hot', 'ss_hot sample 4', 'ss_hot, 27 C',
+    'ss_hot, 27 C, sample 4'."""
+    words = corner + (f", {temp:g} C" if temp is not None else "")
+    if sample is not None:
+        words += (", " if temp is not None else " ") + f"sample {sample}"
+    return words
+
+
+def run_folder(runs, corner, temp=None, sample=None):
+    """The key of RUNS (one bench's {where: ...}, keyed by run folder) whose place is
+    (CORNER, TEMP, SAMPLE); none fails."""
+    for where in runs:
+        if where_label(where) == (corner, temp, sample):
+            return where
+    raise RunError(f"no run at {place_text(corner, temp, sample)} left a command.log")
 
 
 def samples(values, name):
     """Row NAME's figures in VALUES that have a mismatch sample: {corner: {sample: value}}.
-    None when the row has none; a sample with no figure fails."""
+    None when the row has none; a sample with no figure, and a sample at a temperature point
+    (which {corner: {sample}} cannot hold), fail."""
     found = {}
     for row, where, value, _ in values:
         if row != name:
             continue
-        corner, sample = where_label(where)
+        corner, temp, sample = where_label(where)
         if sample is None:
             continue
+        if temp is not None:
+            raise RunError(f"row {name} has samples at temperature points ({where}), which "
+                           f"its figures by corner and sample cannot hold")
         if value is None:
             raise RunError(f"row {name} at {where} has no figure")
         found.setdefault(corner, {})[sample] = value

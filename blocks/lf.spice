@@ -55,13 +55,15 @@
 * gain near zero from pumpbench with a 20 uA bench bias, the vco header's
 * kvco, the kit values above, C2 total = drawn + varactors + pump + wires)
 *   corner   Icp eff  kvco     R        C1        C2 total  fc        pm       f3db
-*   tt       113 uA   184 M/V  11.34 k  19.16 pF  1.28 pF   2.93 MHz  61.9 deg 4.51 MHz
-*   ss_hot   114 uA   138 M/V  13.53 k  21.41 pF  1.16 pF   2.65 MHz  64.4 deg 3.99 MHz
-*   ff_cold  113 uA   211 M/V   9.51 k  17.02 pF  1.42 pF   2.87 MHz  58.5 deg 4.45 MHz
-*   With the pump's DC current in place of the gain near zero the bandwidths
-*   are 3.83 / 3.40 / 3.78 MHz. The pump current follows the bias current
-*   (+-30 % over the corners, doc/blocks.md): the bandwidths above hold only
-*   for 20 uA at ib; the model, with the real bias, is what row 3 judges.
+*   tt       114 uA   184 M/V  11.34 k  19.16 pF  1.28 pF   2.96 MHz  61.9 deg 4.55 MHz
+*   ss_hot    95 uA   138 M/V  13.53 k  21.41 pF  1.16 pF   2.24 MHz  64.4 deg 3.32 MHz
+*   ff_cold  138 uA   211 M/V   9.51 k  17.02 pF  1.42 pF   3.40 MHz  59.0 deg 5.35 MHz
+*   The pump's current is V_ref / R_ref of its own reference (blocks/cp.spice),
+*   R_ref of XR's kind and width, so Icp R holds within 2 % of tt's at these
+*   corners and within 5 % over -40 to 125 C (the model bench's figures, the
+*   pump's header): the bandwidth then follows Kvco alone
+*   (the vco header's 138 to 211 MHz/V here; the model bench's Kvco at the
+*   cold start's operating point is what row 3 judges, with the real bias).
 *
 * Tank-rate ripple on vctrl, and the oscillator's tuning-line resistor
 *   The varactors pump charge into their n-well node at twice the tank's

@@ -63,8 +63,9 @@
 *             up stuck on vctrl stops at vdd (the fades alone leave a share of the current
 *             at and past vdd, and vctrl then went on rising past the rail). hold high
 *             stops the pump and drives vctrl to m_vpark with a current of at most m_ipark
-*             and a conductance of m_gpark near it (blockparams park_v, park_i_a, park_g_s,
-*             fitted to the transistor pump's park transient on the real filter)
+*             and a conductance of m_gpark near it, that drive following hold through a
+*             first-order lag of m_tpark (blockparams park_v, park_i_a, park_g_s,
+*             park_tau_s, fitted to the transistor pump's park transient on the real filter)
 *   lf        the real block blocks/lf.spice (instance xlf); m_cx on vctrl, the pump's
 *             output and the wires (blockparams c_cp_out_f and 12 fF); the oscillator's
 *             tuning line: m_rt (blockparams r_tune_ohm) from vctrl to vtune, and on vtune
@@ -170,7 +171,7 @@ Rpok pokx pok 50
 * ---- pump and hold park (currents into vctrl)
 .model m_pump athalf_pump icp={m_icp} lsb={m_lsb} vupmax={m_vupmax} vdnmin={m_vdnmin} vdnmax={m_vdnmax}
 + wupmax={m_wupmax} wdnmin={m_wdnmin} wdnmax={m_wdnmax}
-+ ipark={m_ipark} gpark={m_gpark} vpark={m_vpark}
++ ipark={m_ipark} gpark={m_gpark} vpark={m_vpark} tpark={m_tpark}
 Npump vctrl vss aup adn nben ncode nh vdd 0 m_pump
 * ---- loop filter: the real block, and the varactors', pump's and wires' capacitance
 xlf vctrl vss lf

@@ -362,10 +362,14 @@ endmodule
 // Each factor is a tanh step whose 90 % point is its edge and whose width is that edge's
 // own (wupmax, wdnmin, wdnmax): 0.5 at 1.0986 widths past the edge (a), 0.1 at 2.197. With
 // vdnmax - vdnmin many widths apart, fd is 0.9 at either edge and 1 between them.
-// The park: hold ben ipark tanh(gpark (vpark - v) / ipark), also into vctrl.
+// The park, also into vctrl:
+//   park = h ben ipark tanh(gpark (vpark - v) / ipark)
+//   tpark dh/dt = hold - h                                     h = V(hlag): the park buffer's
+//          drive follows hold with the time constant tpark (its current building up)
 module athalf_pump(vctrl, vss, up, dn, ben, code, hold, vdd, gnd);
     inout vctrl, vss, up, dn, ben, code, hold, vdd, gnd;
     electrical vctrl, vss, up, dn, ben, code, hold, vdd, gnd;
+    electrical hlag;
     parameter real icp = 100e-6;
     parameter real lsb = 0.125;
     parameter real vupmax = 1.55;                   // V: the up current's edge near vdd
@@ -377,6 +381,7 @@ module athalf_pump(vctrl, vss, up, dn, ben, code, hold, vdd, gnd);
     parameter real ipark = 35e-6 from (0:inf);
     parameter real gpark = 0.5e-3;
     parameter real vpark = 0.85;
+    parameter real tpark = 10e-9 from (0:inf);      // s: the park's drive's lag behind hold
     parameter real wrail = 0.005 from (0:inf);      // V: the rails' factors' width
     real v, fu, fdl, fdh, fd, ru, rd, pump, park;
     analog begin
@@ -389,8 +394,10 @@ module athalf_pump(vctrl, vss, up, dn, ben, code, hold, vdd, gnd);
         fd = fdl * fdh;
         pump = icp * V(ben, gnd) * (1.0 + lsb * (V(code, gnd) - 4.0)) * (1.0 - V(hold, gnd))
             * (V(up, gnd) * fu * ru - V(dn, gnd) * fd * rd);
-        park = V(hold, gnd) * V(ben, gnd) * ipark * tanh(gpark * (vpark - v) / ipark);
+        park = V(hlag, gnd) * V(ben, gnd) * ipark * tanh(gpark * (vpark - v) / ipark);
         I(vctrl, vss) <+ -(pump + park);
+        // the lag, in units of 1 S: (h - hold) + tpark dh/dt = 0
+        I(hlag, gnd) <+ V(hlag, gnd) - V(hold, gnd) + tpark * ddt(V(hlag, gnd));
     end
 endmodule
 

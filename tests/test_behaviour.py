@@ -661,7 +661,7 @@ def measured_model(**change):
          "band_lock": 8, "v_lock_v": 0.85, "kvco_hz_per_v": 185e6, "tank_amp_v": 0.66,
          "tank_cm_v": 1.02, "fb_delay_s": 266e-12, "fb50_delay_s": 180e-12, "pfd_reset_s": 170e-12,
          "icp_gain_a": 114e-6, "icp_trim_lsb": 0.123, "park_v": 0.854, "park_i_a": 35e-6,
-         "park_g_s": 0.47e-3, "icp_up_max_v": 1.55, "icp_dn_min_v": 0.055,
+         "park_g_s": 0.47e-3, "park_tau_s": 10e-9, "icp_up_max_v": 1.55, "icp_dn_min_v": 0.055,
          "icp_dn_max_v": 1.353, "icp_up_max_fade_v": 0.127, "icp_dn_min_fade_v": 0.024,
          "icp_dn_max_fade_v": 0.0225, "bias_start_s": 0.54e-6,
          "c_var_f": 0.72e-12, "c_cp_out_f": 0.18e-12, "r_tune_ohm": 2.5e3, "dcc_c_f": 0.6e-12, "dcc_gdet_a": 38e-6, "dcc_d0": 0.4916, "dcc_k_per_v": 3.4,
@@ -715,7 +715,7 @@ def _pump_factor(v, params, vdd=1.8):
     values.setdefault("wrail", float(re.search(r"parameter real wrail = ([0-9.e+-]+)", va)[1]))
     out = []
     for up, dn in ((1.0, 0.0), (0.0, 1.0)):
-        nodes = {"ben": 1.0, "code": 4.0, "hold": 0.0, "up": up, "dn": dn}
+        nodes = {"ben": 1.0, "code": 4.0, "hold": 0.0, "hlag": 0.0, "up": up, "dn": dn}
         scope = {"tanh": math.tanh, **values}
         for s in statements:
             name, expr = (x.strip() for x in s.split("=", 1))

@@ -150,21 +150,73 @@ def test_settle_time_fails_when_still_moving_or_without_a_band():
         bp.settle_time(t, np.zeros_like(t), 0.0)
 
 
-def test_fit_park_recovers_the_model_it_was_made_with():
+def test_park_model_lags_the_drive_by_tau():
+    # C1 and R so large that the filter takes no current: C2 dv/dt = h g (vpark - v) with
+    # h = 1 - exp(-t/tau) (imax far above the current), so
+    # ln((vpark - v)/(vpark - v0)) = -(g/C2) (t - tau (1 - exp(-t/tau)))
+    c2, g, tau, vpark = 0.5e-12, 0.4e-3, 10e-9, 0.85
+    t = np.linspace(0, 20e-9, 401)
+    v = bp.park_model(t, 0.40, 0.40, 1e15, 1.0, c2, vpark, 1.0, g, tau)
+    want = vpark - 0.45 * np.exp(-(g / c2) * (t - tau * (1 - np.exp(-t / tau))))
+    assert np.max(np.abs(v - want)) < 1e-4
+    # from above, the drive pulls vctrl down
+    down = bp.park_model(t, 1.30, 1.30, 1e15, 1.0, c2, vpark, 1.0, g, tau)
+    assert np.max(np.abs(down - (2 * vpark - want))) < 1e-4
+    with pytest.raises(bp.BlockParamError):
+        bp.park_model(t, 0.40, 0.40, 1e15, 1.0, c2, vpark, 1.0, g, 0.0)
+
+
+@pytest.mark.parametrize("tau", [12e-9, 3e-9])
+def test_fit_park_recovers_the_lagged_model_it_was_made_with(tau):
     r, c1, c2 = 11.3e3, 19e-12, 0.57e-12
     t = np.linspace(0, 1.5e-6, 3001)
-    v = bp.park_model(t, 0.40, 0.40, r, c1, c2, 0.854, 35e-6, 0.47e-3)
-    vpark, imax, g, rms = bp.fit_park(t, v, 0.40, r, c1, c2)
+    v = bp.park_model(t, 0.40, 0.40, r, c1, c2, 0.854, 35e-6, 0.47e-3, tau)
+    vpark, imax, g, tau_fit, rms = bp.fit_park(t, v, 0.40, r, c1, c2)
     assert vpark == pytest.approx(v[-1])
-    assert imax == pytest.approx(35e-6, rel=0.05)
-    assert g == pytest.approx(0.47e-3, rel=0.05)
-    assert rms < 2e-3
+    assert imax == pytest.approx(35e-6, rel=0.03)
+    assert g == pytest.approx(0.47e-3, rel=0.03)
+    assert tau_fit == pytest.approx(tau, rel=0.03)
+    assert rms < 0.5e-3
+
+
+def test_fit_park_fits_a_lag_far_shorter_than_the_buffers_own_time():
+    # C2 / g = 1.2 ns against tau = 0.05 ns: the lag hardly shows, the fit still passes
+    r, c1, c2 = 11.3e3, 19e-12, 0.57e-12
+    t = np.linspace(0, 1.5e-6, 3001)
+    v = bp.park_model(t, 0.40, 0.40, r, c1, c2, 0.854, 35e-6, 0.47e-3, 0.05e-9)
+    _, imax, g, tau, rms = bp.fit_park(t, v, 0.40, r, c1, c2)
+    assert imax == pytest.approx(35e-6, rel=0.03)
+    assert g == pytest.approx(0.47e-3, rel=0.03)
+    assert tau < 0.3e-9
+    assert rms < 0.5e-3
 
 
 def test_fit_park_fails_on_a_park_that_does_not_move():
     t = np.linspace(0, 1e-6, 101)
     with pytest.raises(bp.BlockParamError):
         bp.fit_park(t, np.full_like(t, 0.85), 0.85, 1e4, 2e-11, 1e-12)
+
+
+def test_fit_park_fails_on_garbled_input():
+    r, c1, c2 = 11.3e3, 19e-12, 0.57e-12
+    t = np.linspace(0, 1.5e-6, 3001)
+    v = bp.park_model(t, 0.40, 0.40, r, c1, c2, 0.854, 35e-6, 0.47e-3, 10e-9)
+    bad = v.copy()
+    bad[100] = np.nan
+    for args in [(t, bad, 0.40, r, c1, c2), (t, v, np.nan, r, c1, c2),
+                 (t, v, 0.40, r, c1, -c2), (t[::-1], v, 0.40, r, c1, c2),
+                 (t, v[:-1], 0.40, r, c1, c2)]:
+        with pytest.raises(bp.BlockParamError):
+            bp.fit_park(*args)
+
+
+@pytest.mark.filterwarnings("ignore:lsoda")
+def test_fit_park_fails_on_a_transient_the_model_cannot_follow():
+    # vctrl ringing around its park: no R-C1-C2 park follows it within PARK_FIT
+    t = np.linspace(0, 1.5e-6, 3001)
+    v = 0.85 - 0.45 * np.exp(-t / 0.3e-6) * np.cos(2 * np.pi * t / 0.2e-6)
+    with pytest.raises(bp.BlockParamError, match="misses"):
+        bp.fit_park(t, v, 0.40, 11.3e3, 19e-12, 0.57e-12)
 
 
 # ---- the pump's compliance
@@ -782,8 +834,14 @@ def _park_run(tmp_path, monkeypatch, dn_high):
     vh = 0.85 - 0.45 * np.exp(-(t - bp.PARK_T0) / 0.1e-6)
     monkeypatch.setattr(bp.ngspice, "run", run)
     monkeypatch.setattr(bp.ngspice, "read_wrdata", lambda path, columns: (t, [vh, vh]))
-    monkeypatch.setattr(bp, "fit_park", lambda *a: (0.85, 35e-6, 0.5e-3, 1e-3))
+    monkeypatch.setattr(bp, "fit_park", lambda *a: (0.85, 35e-6, 0.5e-3, 9e-9, 1e-3))
     return bp.run_park(tmp_path, "", "", 1.8, (11.3e3, 19e-12, 0.37e-12))
+
+
+def test_the_park_run_stores_the_park_fit(tmp_path, monkeypatch):
+    out = _park_run(tmp_path, monkeypatch, lambda v: np.clip((1.40 - v) / 0.05, 0, 1))
+    assert (out["park_v"], out["park_i_a"], out["park_g_s"], out["park_tau_s"],
+            out["park_fit_rms_v"]) == (0.85, 35e-6, 0.5e-3, 9e-9, 1e-3)
 
 
 def test_the_park_run_gives_each_edge_of_the_pump_on_its_own_side(tmp_path, monkeypatch):
@@ -924,7 +982,8 @@ def test_the_guess_is_solved_once_a_level_at_code_15(monkeypatch, tmp_path):
         runs.append(text)
         levels = [float(x) for x in re.findall(r"(?m)^alter @vset\[pwl\] = \[ 0 (\S+) ", text)]
         assert re.findall(r"(?m)^alter vb(\d) dc = (\S+)$", text)[:4] == [(str(b), "1.8") for b in range(4)]
-        log = "".join(f"vcobench start {k}\n" + "".join(f"n{j} = {v + j * 1e-3}\n" for j in range(60))
+        log = "".join(f"vcobench start {k}\n" + f"vctrl = {v}\n"
+                      + "".join(f"n{j} = {v + j * 1e-3}\n" for j in range(60))
                       for k, v in enumerate(levels)) + f"vcobench start {len(levels)}\n"
         return {}, log
 

@@ -8,6 +8,8 @@ BW = {"name": "bandwidth", "figure": "model.bandwidth_mhz", "min": 3, "max": 6, 
       "about": "Closed-loop bandwidth (model)"}
 DUTY = {"name": "duty", "figure": "dcc.duty_error_pct", "max": 1.0, "unit": "%", "about": "Duty |x - 50 %|",
         "samples": 2, "corners": ["tt"]}
+PM = {"name": "phase_margin", "figure": "model.phase_margin_deg", "min": 55, "unit": "deg",
+      "about": "Phase margin (model)"}
 RANGE = {"name": "duty_range_low", "figure": "dcc.range_low_pct", "unit": "%", "about": "Range",
          "stretch": True, "corners": ["tt"]}
 
@@ -36,9 +38,9 @@ def test_values_and_log_known_answer():
     assert ("duty", "tt sample 2", 0.258, "%") in values
     figures = ds.parse_log((CASES / "model_tt.log").read_text(), "model_tt")
     assert figures == {"op_band": 7.0, "op_vctrl_v": 0.818, "bandwidth_mhz": 4.6}
-    assert ds.where_label("tt sample 4") == ("tt", 4)
-    assert ds.where_label("ss_hot_sample_12") == ("ss_hot", 12)
-    assert ds.where_label("ff_cold") == ("ff_cold", None)
+    assert ds.where_label("tt sample 4") == ("tt", None, 4)
+    assert ds.where_label("ss_hot_sample_12") == ("ss_hot", None, 12)
+    assert ds.where_label("ff_cold") == ("ff_cold", None, None)
 
 
 def test_garbled_and_missing_inputs_fail(tmp_path):
@@ -243,10 +245,25 @@ def test_conditions_give_the_verdicts_and_the_crossed_corners(written):
 
 def test_conditions_signed_off_when_both_pass():
     corners = (DOC / "corners.md").read_text()
-    words = ds.conditions_block({"athalf": "SIGNOFF PASS", "athalf_dcc": "SIGNOFF PASS"}, corners)
+    words = ds.conditions_block({"athalf": "SIGNOFF PASS", "athalf_dcc": "SIGNOFF PASS"}, corners, {"bandwidth": BW})
     assert words.startswith("**Signed off.**") and "Only SIGNOFF PASS" not in words
-    words = ds.conditions_block({"athalf": "SIGNOFF PASS", "athalf_dcc": "SIGNOFF OPEN"}, corners)
+    words = ds.conditions_block({"athalf": "SIGNOFF PASS", "athalf_dcc": "SIGNOFF OPEN"}, corners, {"bandwidth": BW})
     assert words.startswith("**Not signed off.**")
+
+
+def test_conditions_name_the_rows_held_at_temperature_points():
+    corners = (DOC / "corners.md").read_text()
+    verdicts = {"athalf": "SIGNOFF OPEN", "athalf_dcc": "SIGNOFF OPEN"}
+    words = ds.conditions_block(verdicts, corners, {"bandwidth": BW, "duty": DUTY})
+    assert "three corners in the table only" in words and "no row is held at a fast process hot" in words
+    assert "The datasheet's figures do not cover those corners." in words
+    rows = {"bandwidth": dict(BW, at={"temp": [-40, 27, 125]}), "duty": DUTY,
+            "phase_margin": dict(PM, at={"temp": [-40, 27, 125]}), "hot": dict(BW, name="hot", at={"temp": 125})}
+    words = ds.conditions_block(verdicts, corners, rows)
+    assert ("and besides `bandwidth` and `phase_margin` at -40, 27 and 125 C; `hot` at 125 C at each of "
+            "those corners") in words
+    assert "only those rows are held at a fast process hot or a slow process cold" in words
+    assert "figures other than those rows at their temperature points do not cover those corners" in words
 
 
 def test_band_words_flag_only_the_end_outside_row_3(written):
@@ -309,7 +326,7 @@ def test_the_committed_records_parse():
                     "Power by block at tt", "The duty sweep, uncorrected beside corrected"):
         assert "Source:" in ds.characterisation_block(char, heading, table=True)
     words = ds.conditions_block({"athalf": "SIGNOFF OPEN", "athalf_dcc": "SIGNOFF OPEN"},
-                                ds.doc_text(ds.DOC / "corners.md"))
+                                ds.doc_text(ds.DOC / "corners.md"), rows)
     assert "at ff_hot" in words and "at ss_cold" in words
 
 
@@ -381,3 +398,161 @@ def test_vth_and_farthest_lock_pick_their_worst_in_both_orders():
         assert "vctrl end" not in words   # every end inside row 3
     loop["ss_hot"]["f_lock_ppm"] = -21.0
     assert "outside the loop bench's own 20 ppm check by 1.0 ppm" in ds.open_block({"loop": loop, "model": model}, rows)
+
+
+# Row 3 at temperature points: values.csv names a point 'CORNER temp=T', its log stands in the
+# run folder CORNER_temp_T (signoff's names).
+TEMPS = (-40, 27, 125)
+AT_ROWS = {"bandwidth": dict(BW, at={"temp": list(TEMPS)}), "phase_margin": dict(PM, at={"temp": list(TEMPS)})}
+
+
+def temp_logs():
+    """The model bench at each corner's three temperatures: each point's band and vctrl its own
+    (band 10 * corner index + temperature index), bandwidth 4.5 and phase margin 60 but where
+    the tests move them."""
+    model = {}
+    for k, c in enumerate(ds.CORNERS):
+        for j, t in enumerate(TEMPS):
+            model[f"{c}_temp_{t}"] = {"op_band": 10 * k + j, "op_vctrl_v": 0.7 + 0.01 * j,
+                                      "op_kvco_mhz_per_v": 180.0 + j, "op_icp_gain_ua": 110.0 + k,
+                                      "r_kohm": 11.0 + 0.5 * j, "bandwidth_mhz": 4.5, "phase_margin_deg": 60.0}
+    return {"model": model}
+
+
+def test_rows_table_takes_each_corners_worst_temperature_in_both_orders():
+    logs = temp_logs()
+    values = [("bandwidth", f"{c} temp={t}", 4.5, "MHz") for c in ds.CORNERS for t in TEMPS]
+    values += [("phase_margin", f"{c} temp={t}", 60.0, "deg") for c in ds.CORNERS for t in TEMPS]
+    moved = {("bandwidth", "ss_hot temp=27"): 3.2, ("bandwidth", "ss_hot temp=125"): 5.7,   # 3.2: 0.2 inside
+             ("bandwidth", "tt temp=-40"): 5.9, ("phase_margin", "ff_cold temp=125"): 55.5,
+             ("phase_margin", "ff_cold temp=-40"): 58.0}
+    values = [(n, w, moved.get((n, w), v), u) for n, w, v, u in values]
+    for order in (values, values[::-1]):
+        lines = ds.rows_table(order, AT_ROWS, logs).splitlines()
+        line = lambda name, corner: [x for x in lines if f"(`{name}`) | {corner}" in x][0]
+        ss = line("bandwidth", "ss_hot, 27 C (worst of 3)")
+        assert "| 3.2 | MHz | 3 to 6 | 0.2 | met |" in ss and "band 11 (the logic's search), vctrl 0.710 V" in ss
+        tt = line("bandwidth", "tt, -40 C (worst of 3)")
+        assert "| 5.9 | MHz | 3 to 6 | 0.1 | met |" in tt and "band 0 " in tt
+        ff = line("phase_margin", "ff_cold, 125 C (worst of 3)")
+        assert "| 55.5 | deg | >= 55 | 0.5 | met |" in ff and "band 22 " in ff
+        assert len([x for x in lines if "worst of 3" in x]) == 6
+
+
+def test_rows_table_at_a_temperature_point_with_no_log_fails():
+    logs = temp_logs()
+    del logs["model"]["ss_hot_temp_27"]
+    values = [("bandwidth", "ss_hot temp=27", 3.2, "MHz"), ("bandwidth", "ss_hot temp=125", 4.0, "MHz")]
+    with pytest.raises(ds.DatasheetError, match="ss_hot, 27 C"):
+        ds.rows_table(values, {"bandwidth": AT_ROWS["bandwidth"]}, logs)
+
+
+def test_rows_not_measured_when_a_point_voided(written):
+    rows = block(written, "rows").splitlines()
+    for name in ("bandwidth", "phase_margin"):
+        lines = [x for x in rows if f"(`{name}`)" in x]
+        assert [x.split(" | ")[1] for x in lines] == list(ds.CORNERS)
+        assert all("| not measured |" in x for x in lines)
+    notmet = block(written, "notmet")
+    assert notmet.count('table "Row 3 at each temperature (model bench)", gives what each point\'s run left') == 2
+
+
+def test_temperature_table_known_figures_on_the_run(written):
+    band = block(written, "band")
+    head = ("| Corner | Temperature (C) | Band | vctrl (V) | Kvco (MHz/V) | Icp gain (uA) | R (kohm) "
+            "| Bandwidth (MHz) | Phase margin (deg) | Status |")
+    lines = band.splitlines()
+    # the band table first, as it was, then the temperature table
+    assert lines.index("| tt | 7 | 0.818 | 183.1 | 4.66 | 59.9 | lock point (model) |") < lines.index(
+        "**Row 3 at each temperature (model bench)**") < lines.index(head)
+    table = lines[lines.index(head) + 2:lines.index(head) + 11]
+    assert table == [
+        "| tt | -40 | 8 | 0.897 | 190.9 | 119.6 | 11.03 | 4.91 | 60.8 | met |",
+        "| tt | 27 | 7 | 0.824 | 183.1 | 115.0 | 11.34 | 4.67 | 59.7 | met |",
+        "| tt | 125 | 6 | 0.768 | 186.0 | 109.5 | 12.02 | 4.79 | 59.5 | met |",
+        "| ss_hot | -40 | voided: BlockParamError: pok's levels on the lag (fb late) side do not fall from "
+        "high to low within 2 readings: high to 93 ps, low from 105 ps | - | - | - | - | - | - | no figure |",
+        "| ss_hot | 27 | 6 | 0.898 | 150.2 | 101.3 | 12.77 | 3.91 | 61.4 | met |",
+        "| ss_hot | 125 | 5 | 0.785 | 140.3 | 95.8 | 13.53 | 3.50 | 62.6 | met |",
+        "| ff_cold | -40 | 9 | 0.883 | 217.2 | 139.7 | 9.51 | 5.70 | 57.2 | met |",
+        "| ff_cold | 27 | 8 | 0.852 | 211.1 | 136.4 | 9.78 | 5.57 | 57.0 | met |",
+        "| ff_cold | 125 | 7 | 0.827 | 215.1 | 131.4 | 10.37 | 6.12 | 54.6 | missed (bandwidth, phase margin) |"]
+    assert ("Over the 8 of 9 points that gave figures the model's bandwidth runs from 3.50 MHz at "
+            "ss_hot, 125 C to 6.12 MHz at ff_cold, 125 C.") in band
+    assert "at -40, 27 and 125 C at each corner" in band and "(3 to 6 MHz)" in band and "(>= 55 deg)" in band
+
+
+def test_temperature_table_least_and_greatest_in_both_orders():
+    logs = temp_logs()
+    runs = logs["model"]
+    runs["ff_cold_temp_-40"]["bandwidth_mhz"], runs["tt_temp_125"]["bandwidth_mhz"] = 3.1, 5.8
+    runs["ss_hot_temp_27"]["phase_margin_deg"] = 54.9
+    back = {"bandwidth": dict(AT_ROWS["bandwidth"], corners=list(ds.CORNERS[::-1]), at={"temp": list(TEMPS[::-1])}),
+            "phase_margin": dict(AT_ROWS["phase_margin"], corners=list(ds.CORNERS[::-1]), at={"temp": list(TEMPS[::-1])})}
+    for rows, first in ((AT_ROWS, "| tt | -40 |"), (back, "| ff_cold | 125 |")):
+        for order in (runs, dict(reversed(list(runs.items())))):
+            table = ds.temperature_table({"model": order}, {}, rows)
+            assert "from 3.10 MHz at ff_cold, -40 C to 5.80 MHz at tt, 125 C." in table
+            assert "Over the 9 of 9 points" in table
+            lines = [x for x in table.splitlines() if x.startswith("| ") and x.split(" | ")[1].lstrip("-").isdigit()]
+            assert lines[0].startswith(first) and len(lines) == 9
+            assert "| ss_hot | 27 | 11 | 0.710 | 181.0 | 111.0 | 11.50 | 4.50 | 54.9 | missed (phase margin) |" in lines
+            assert "| ff_cold | -40 | 20 | 0.700 | 180.0 | 112.0 | 11.00 | 3.10 | 60.0 | met |" in lines
+
+
+def test_temperature_table_voided_points_give_their_error():
+    logs = temp_logs()
+    line = ("Error: bench model: NgspiceError: no operating point of the oscillator's deck at vctrl 0.898094 V "
+            "or 1 mV either side: /tmp/runs/x/spec/model/ss_hot_temp_27/op/vco_lock/start_0_0.sp: exit 1: "
+            "Error: 955.027 out of range for cosh | Error: 955.027 out of range for cosh")
+    # a run that printed some figures before its error is voided all the same
+    logs["model"]["ss_hot_temp_27"] = {"r_kohm": 12.769, "icp_gain_ua": 101.3}
+    del logs["model"]["tt_temp_-40"]["bandwidth_mhz"]
+    voided = {"model": {"ss_hot_temp_27": line, "tt_temp_-40": "Error: bench model: BlockParamError: a | b"}}
+    table = ds.temperature_table(logs, voided, AT_ROWS)
+    assert ("| ss_hot | 27 | voided: NgspiceError: no operating point of the oscillator's deck at vctrl "
+            "0.898094 V or 1 mV either side: start_0_0.sp: exit 1: Error: 955.027 out of range for cosh "
+            "| - | - | - | - | - | - | no figure |") in table
+    assert "| tt | -40 | voided: BlockParamError: a | - |" in table   # the repeated messages cut
+    assert "Over the 7 of 9 points" in table
+    every = {"model": {w: "Error: bench model: X: y" for w in logs["model"]}}
+    assert ds.temperature_table(logs, every, AT_ROWS).endswith("None of the 9 points gave figures.")
+
+
+def test_void_text_shortens_and_escapes():
+    assert ds.void_text("Error: bench model: BlockParamError: pok's levels") == "BlockParamError: pok's levels"
+    long = "Error: bench model: ValueError: " + "word " * 60
+    short = ds.void_text(long)
+    assert short.startswith("ValueError: word word") and short.endswith("word ...")
+    assert len(short) <= ds.VOID_WORDS + 4
+    assert ds.void_text("Error: a|b") == "a\\|b"
+
+
+def test_temperature_table_fails_on_a_missing_log_or_figure_or_points():
+    logs = temp_logs()
+    del logs["model"]["ff_cold_temp_27"]
+    with pytest.raises(ds.DatasheetError, match="ff_cold, 27 C"):
+        ds.temperature_table(logs, {}, AT_ROWS)
+    logs = temp_logs()
+    del logs["model"]["tt_temp_125"]["r_kohm"]
+    with pytest.raises(ds.DatasheetError, match="tt_temp_125 printed no r_kohm"):
+        ds.temperature_table(logs, {}, AT_ROWS)
+    with pytest.raises(ds.DatasheetError, match="no at.temp"):
+        ds.temperature_table(temp_logs(), {}, {"bandwidth": BW, "phase_margin": AT_ROWS["phase_margin"]})
+    with pytest.raises(ds.DatasheetError, match="different points"):
+        ds.temperature_table(temp_logs(), {}, {"bandwidth": AT_ROWS["bandwidth"],
+                                                "phase_margin": dict(PM, at={"temp": [27, 125]})})
+
+
+def test_run_with_a_garbled_or_missing_temperature_log_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    model = run / "signoff" / "athalf" / "spec" / "model"
+    log = model / "tt_temp_-40" / "command.log"
+    log.write_text(log.read_text().replace("bandwidth_mhz = 4.9056", "bandwidth_mhz = 4.9O56"))
+    with pytest.raises(ds.DatasheetError, match="tt_temp_-40.*not a number"):
+        ds.tables(run, DOC, PENDING)
+    shutil.copy(RUN / "signoff" / "athalf" / "spec" / "model" / "tt_temp_-40" / "command.log", log)
+    shutil.rmtree(model / "ff_cold_temp_125")
+    with pytest.raises(ds.DatasheetError, match="no run at ff_cold, 125 C left a command.log"):
+        ds.tables(run, DOC, PENDING)

@@ -119,3 +119,69 @@ def test_the_synthetic_run_is_its_generators_output(tmp_path):
     assert made == kept
     for rel in made:
         assert (tmp_path / "run" / rel).read_text() == (RUN / rel).read_text(), rel
+
+
+@pytest.mark.parametrize("where, label", [
+    ("tt", ("tt", None, None)),
+    ("tt temp=-40", ("tt", -40.0, None)),            # values.csv, as signoff writes a row's `at` point
+    ("tt_temp_-40", ("tt", -40.0, None)),            # its run folder
+    ("ss_hot temp=27.5", ("ss_hot", 27.5, None)),
+    ("ff_cold temp=125 sample 3", ("ff_cold", 125.0, 3)),
+    ("ff_cold_temp_125_sample_3", ("ff_cold", 125.0, 3)),
+    ("ss_hot sample 12", ("ss_hot", None, 12)),
+    ("ss_hot_sample_12", ("ss_hot", None, 12)),
+])
+def test_where_label_reads_signoffs_places(where, label):
+    assert rf.where_label(where) == label
+
+
+@pytest.mark.parametrize("where", ["typical", "tt temp=hot", "tt temp -40", "tt_temp=-40", "tt temp=-40_sample_3",
+                                   "tt vdd=1.7", "tt, mean of 30 samples", "ss_hot temp="])
+def test_where_label_fails_on_any_other_place(where):
+    with pytest.raises(rf.RunError, match="unknown place"):
+        rf.where_label(where)
+
+
+def test_place_text_and_run_folder():
+    assert rf.place_text("ss_hot") == "ss_hot"
+    assert rf.place_text("ss_hot", None, 4) == "ss_hot sample 4"
+    assert rf.place_text("ss_hot", 27.0) == "ss_hot, 27 C"
+    assert rf.place_text("ss_hot", -40.0, 4) == "ss_hot, -40 C, sample 4"
+    runs = {"tt": {}, "tt_temp_-40": {}, "tt_temp_27.0": {}, "ss_hot_temp_-40": {}}
+    assert rf.run_folder(runs, "tt", -40.0) == "tt_temp_-40"
+    assert rf.run_folder(runs, "tt", 27.0) == "tt_temp_27.0"
+    assert rf.run_folder(runs, "tt") == "tt"
+    with pytest.raises(rf.RunError, match="no run at ss_hot, 125 C"):
+        rf.run_folder(runs, "ss_hot", 125.0)
+
+
+def test_logs_and_voided_runs_at_temperature_points():
+    spec = RUN / "signoff" / "athalf" / "spec"
+    logs = rf.read_logs(spec)
+    assert sorted(w for w in logs["model"] if "_temp_" in w) == sorted(
+        f"{c}_temp_{t}" for c in ("tt", "ss_hot", "ff_cold") for t in (-40, 27, 125))
+    assert logs["model"]["ss_hot_temp_125"]["bandwidth_mhz"] == 3.5041
+    assert logs["model"]["ss_hot_temp_-40"] == {}
+    assert rf.read_voided(spec) == {"model": {"ss_hot_temp_-40": (
+        "Error: bench model: BlockParamError: pok's levels on the lag (fb late) side do not fall "
+        "from high to low within 2 readings: high to 93 ps, low from 105 ps")}}
+    values = rf.read_values(spec / "values.csv")
+    assert not [v for v in values if v[0] in ("bandwidth", "phase_margin")]   # one point voided
+
+
+def test_a_run_that_printed_figures_before_its_error_is_voided(tmp_path):
+    folder = tmp_path / "spec" / "model" / "ss_hot_temp_27"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("# model bench\nr_kohm = 12.769\nError: bench model: NgspiceError: x\n")
+    (tmp_path / "spec" / "model" / "tt_temp_27").mkdir()
+    (tmp_path / "spec" / "model" / "tt_temp_27" / "command.log").write_text("r_kohm = 11.3\n")
+    assert rf.read_logs(tmp_path / "spec")["model"] == {"ss_hot_temp_27": {"r_kohm": 12.769},
+                                                       "tt_temp_27": {"r_kohm": 11.3}}
+    assert rf.read_voided(tmp_path / "spec") == {"model": {"ss_hot_temp_27": "Error: bench model: NgspiceError: x"}}
+    assert rf.void_line("a = 1\n  Error: indented, not the bench's line\n") is None
+
+
+def test_samples_at_temperature_points_fail():
+    with pytest.raises(rf.RunError, match="temperature points"):
+        rf.samples([("duty", "tt temp=-40 sample 1", 0.4, "%")], "duty")
+    assert rf.samples([("duty", "tt temp=-40", 0.4, "%")], "duty") is None

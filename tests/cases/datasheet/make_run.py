@@ -6,6 +6,14 @@ The figures are those of a clean-clone CI run's tables moved so that a figure re
 wrong corner, sample, end or bench shows: each corner's own, the duty row's worst at ss_hot
 sample 1 in the whole IP and ff_cold sample 3 in the drawn corrector's configuration, the
 threshold shift's largest at ss_hot sample 5, the model's high vctrl end at ss_hot under 3 MHz.
+
+The model bench runs besides at -40, 27 and 125 C at each corner (rows bandwidth and
+phase_margin hold `at = {temp = [-40, 27, 125]}`), in run folders CORNER_temp_T as signoff names
+them. Each point's figures differ from its corner's plain run, so a figure read from the plain
+run shows; ss_hot at -40 C voided (its log holds only the note and the bench's Error line), so
+values.csv holds no bandwidth or phase-margin value, as signoff writes it when one point gives
+none; ff_cold at 125 C misses both rows, the least bandwidth is ss_hot's at 125 C and the
+greatest ff_cold's at 125 C.
 """
 from pathlib import Path
 
@@ -65,6 +73,25 @@ MODEL = {"tt": dict(op_band=7, op_vctrl_v=0.818, op_kvco_mhz_per_v=183.1, bandwi
                          end_hi_kvco_mhz_per_v=213.7, end_hi_bandwidth_mhz=4.82, end_hi_phase_margin_deg=57.9,
                          cold_start_us=8.98, cold_locked=1, cold_settle_10ps_us=8.235,
                          sampler_tau_lag_ps=55.5, sampler_tau_lead_ps=54.0)}
+TEMPS = (-40, 27, 125)
+# Each temperature point's lock point and loop: op_band, op_vctrl_v, op_kvco_mhz_per_v,
+# op_icp_gain_ua, r_kohm, bandwidth_mhz, phase_margin_deg; None: the run voided (VOID).
+TEMP = {("tt", -40): (8, 0.8969, 190.92, 119.57, 11.028, 4.9056, 60.78),
+        ("tt", 27): (7, 0.8240, 183.13, 114.99, 11.343, 4.6733, 59.71),
+        ("tt", 125): (6, 0.7683, 185.99, 109.50, 12.021, 4.7880, 59.50),
+        ("ss_hot", -40): None,
+        ("ss_hot", 27): (6, 0.8981, 150.20, 101.27, 12.769, 3.9120, 61.40),
+        ("ss_hot", 125): (5, 0.7855, 140.29, 95.77, 13.533, 3.5041, 62.65),
+        ("ff_cold", -40): (9, 0.8833, 217.16, 139.71, 9.510, 5.7025, 57.21),
+        ("ff_cold", 27): (8, 0.8516, 211.11, 136.36, 9.782, 5.5652, 57.04),
+        ("ff_cold", 125): (7, 0.8268, 215.11, 131.39, 10.367, 6.1200, 54.60)}
+TEMP_NAMES = ("op_band", "op_vctrl_v", "op_kvco_mhz_per_v", "op_icp_gain_ua", "r_kohm", "bandwidth_mhz",
+              "phase_margin_deg")
+VOID = ("Error: bench model: BlockParamError: pok's levels on the lag (fb late) side do not fall "
+        "from high to low within 2 readings: high to 93 ps, low from 105 ps")
+NOT_MEASURED = ("| Closed-loop bandwidth, -3 dB of the reference-to-output phase transfer (model) | "
+                "at least 3, at most 6 |  | MHz |  |  |  | not measured |\n"
+                "| Phase margin of the open loop (model) | at least 55 |  | deg |  |  |  | not measured |\n")
 BUDGET = dict(band=7, vctrl_lock_v=0.819, jitter_rms_ps=0.5072, pn_100k_dbc_hz=-112.4,
               pn_1m_dbc_hz=-108.8, pn_10m_dbc_hz=-130.1,
               share_pump_pct=15.93, share_bias_pct=55.20, share_filter_pct=5.26,
@@ -109,12 +136,16 @@ def main():
         log(spec / "vco" / c / "command.log", v)
         log(spec / "loop" / c / "command.log", LOOP[c], ["# phase: closed loop"])
         log(spec / "model" / c / "command.log", MODEL[c])
+        for t in TEMPS:
+            path = spec / "model" / f"{c}_temp_{t}" / "command.log"
+            if TEMP[c, t] is None:
+                log(path, {}, [VOID])
+            else:
+                log(path, {**MODEL[c], **dict(zip(TEMP_NAMES, TEMP[c, t])), "icp_gain_ua": TEMP[c, t][3]})
         values += [f"bank_low,{c},{VCO[c]['bank_low_ghz']},GHz,schematic",
                    f"bank_high,{c},{VCO[c]['bank_high_ghz']},GHz,schematic",
                    f"band_overlap,{c},{VCO[c]['least_overlap_mhz']},MHz,schematic",
                    f"static_phase_error,{c},{LOOP[c]['static_phase_error_ps']},ps,schematic",
-                   f"bandwidth,{c},{MODEL[c]['bandwidth_mhz']},MHz,configured",
-                   f"phase_margin,{c},{MODEL[c]['phase_margin_deg']},deg,configured",
                    f"ref_spur,{c},{LOOP[c]['ref_spur_dbc']},dBc,schematic",
                    f"cold_start,{c},{MODEL[c]['cold_start_us']},us,configured",
                    f"lock,{c},{LOOP[c]['lock_wander_ps']},ps,schematic",
@@ -146,7 +177,7 @@ def main():
             "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
             "|---|---|---|---|---|---|---|---|\n"
             f"| Largest \\|output duty - 50 %\\| (synthetic, {name}) | at most 1 | {worst} | % | "
-            "- | - | - | missed |\n")
+            "- | - | - | missed |\n" + (NOT_MEASURED if name == "athalf" else ""))
         (RUN / f"ci-{name}.log").write_text(f"{NOTE}\n== signoff run signoff/{name}.toml\n"
                                             "SIGNOFF OPEN: all that failed is pending\n")
     (RUN / "ci-run.txt").write_text(f"{NOTE}\ncommit = {COMMIT}\ntracked_changes = 0\ncores = 8\n"

@@ -126,8 +126,10 @@ The run: the clean-clone CI run (.ci/run) of commit ebecea4, whose signoff ended
 <!-- end of readme cost -->
 
 What is open (signoff/pending, the one list of what is not met): the duty row under
-mismatch, in both configurations; the planted faults that it lists as not caught; CI's CPU
-bar (the cost above; doc/failures/ci-slower-machine.md). The datasheet lists what
+mismatch, in both configurations; row 3 (bandwidth and phase margin) at -40, 27 and 125 C at
+each corner, where slow transistors at 27 C lock on the varactor's flat end (doc/failures/row3-loop-gain-follows-the-bias.md)
+and the model bench gives no figure at slow transistors, -40 C; the lock hysteresis; the
+planted faults that it lists as not caught; CI's CPU bar (the cost above; doc/failures/ci-slower-machine.md). The datasheet lists what
 else is printed and open. The model against the transistors is judged on a reference frequency
 step after lock (+1 MHz, +12 MHz at the output), as its row asks; beside it the bench prints the
 bandwidth and phase margin that fit each response (the datasheet's band table).
@@ -172,7 +174,7 @@ integrating capacitor to 2.94 pF, which puts the pole 10.57 (ss_cold) to 154.8
 | vco, bank, coil | Complementary cross-coupled LC core (nfet_01v8_lvt and pfet_01v8 pairs, NMOS tail mirrored from the bias), cap_var_lvt varactors reached from vctrl through a 2.5 kohm tuning-line resistor (so that their tank-rate charge stays off the pump's node), a 4-bit binary MIM bank with NMOS switches; coil 4 nH differential, Q of 10 at 2.40 GHz (pi model) |
 | div2_cml, cml2cmos, div2_tspc, div3_cmos | CML master-slave divide-by-2, capacitively coupled self-biased CML-to-CMOS converter, TSPC divide-by-2, static divide-by-3 with no lock-up state |
 | lock_sampler | Two TSPC flops beside the PFD: dn sampled on ref's edge and up on fb's, each delayed through an inverter and a res_high_po RC, and their NOR: pok high when the last pair of edges lay within the thresholds (at each corner: the datasheet's lock table), the logic's phase-lock bit |
-| pfd, cp, lf | Tri-state PFD with an inverter-chain reset delay; charge pump with a replica-biased unity-gain amplifier, 12.5 uA x (4 + trim code), hold parking vctrl mid-range; res_high_po and cap_mim_m3_1 filter sized by the type-II equations (athalf/loopmodel.py) from the measured oscillator gain and pump gain |
+| pfd, cp, lf | Tri-state PFD with an inverter-chain reset delay; charge pump with a replica-biased unity-gain amplifier, its sources on its own reference (an OTA holds an NMOS diode's VGS across a res_high_po of the filter's kind, so that Icp times the filter's R holds over process and temperature), (4 + trim code) units of about 12 uA at tt, hold parking vctrl mid-range; res_high_po and cap_mim_m3_1 filter sized by the type-II equations (athalf/loopmodel.py) from the measured oscillator gain and pump gain |
 | bias | Beta multiplier with start-up and enable, one sink a block |
 | dcc_pair, dcc_comparator, dcc_driver, dcc_detector | The corrector: resistor-loaded pair on the tank with a differential trim current, comparator, tapered inverter driver into 200 fF, and an integrating differential charge-pump detector with cross-coupled PMOS loads, driven from the driver's output, with one RC ripple filter whose pole lies at least ten times the corrector loop's crossover |
 | athalf_ctrl (rtl/) | The logic at 50 MHz: bias wait, vctrl park, a four-step binary band search counting the 200 MHz feedback copy fb200 over 64 clk50 cycles (256 counts at 2.40 GHz, 0.39 % a count), then the nearer of the code found and the code above it, accepted within K_CAL = 2 counts (athalf/search.py is its Python twin), loop close, lock on phase (two 32-cycle frequency windows within one count and the lock sampler's pok high at 32 fb200 edges in a row, then held 32 clk50 cycles more), lock lost on one pok miss (the loop stays closed) and a new search on a slip sum of three, a lost-reference detector counted in fb50's domain (CTRL.ref_lost: lock low and vctrl parked while the reference is gone, the loop resumed on its band when it returns), corrector enable after lock, a safe stop with cal_fail when no band reaches 2.40 GHz or after three searches without a lasting lock, and cal_fail as a report with the loop left closed after three losses without one; registers in doc/registers.md |
