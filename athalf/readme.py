@@ -22,8 +22,8 @@ CONFIGS = {
     "athalf": "Each figure is from transistors (schematic, with the bias block and the "
               "corrector's four cells extracted from their layout) unless its row says model or "
               "budget; misses are "
-              "shown as misses. A row that is not measured waits for a part not built yet, "
-              "and signoff/pending lists it.",
+              "shown as misses. A row that is not measured has a run that gave no figure or waits "
+              "for a part not built yet, and signoff/pending lists it.",
     "athalf_dcc": "The drawn corrector alone: its four cells and the bias block extracted "
                   "from layout/dcc.py's GDS.",
 }

@@ -304,3 +304,8 @@ the drawn corrector's starved samples 789 to 820 s; at ed631cd (the windows back
 periods) 1888 s (31.5 minutes) and 184.4 CPU-minutes, the loops 683 to 835 s of CPU to the
 step, the starved samples 707 to 716 s. The wall bar held in two of the three runs; the same
 work's CPU moved by 1.4 times between runs hours apart.
+
+At 74a795c the wall bar was missed too: 2390 s (39.8 minutes) and 213.0 CPU-minutes in the
+clean-clone CI run. The limits now hold row 3 at -40, 27 and 125 C at each corner, so the model
+bench runs at nine points beside its three corners (12 runs where there were 3, 159 to 335 s
+of wall time each); the spec check took 1323 s.

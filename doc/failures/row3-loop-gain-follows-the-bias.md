@@ -35,11 +35,12 @@ corner they add: Icp times the filter's R ran from 1014 (tt, -40 C) to 2019 uA k
 blocks/cp.spice gained a reference for its PMOS sources: an OTA (a3) holds V_ref, the VGS
 of an NMOS diode fed by a copy of ib, across R_ref, a res_high_po of the filter's kind and
 width, and the sources mirror the current through it. Icp times R is then V_ref times the
-ratio of two like resistors: 1296 to 1363 uA kohm over the nine points (the model bench's
-figures). The diode's width was chosen where its VGS holds over process and temperature
+ratio of two like resistors: 1295 to 1363 uA kohm at the eight points that gave figures (the
+model bench's). The diode's width was chosen where its VGS holds over process and temperature
 although ib moves: its VGS falls with temperature at fixed current and ib rises (V_ref
 spread 3.0 % over the nine points at W 5 L 1). The model bench at the nine points with it
-(`signoff sim signoff/athalf.toml model`, working tree of this change):
+(the clean-clone CI run at 74a795c; `signoff sim signoff/athalf.toml model` on the same tree
+gave the same figures):
 
 | Point | Band, vctrl | Kvco (MHz/V) | Icp gain (uA) | Bandwidth (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|
@@ -52,10 +53,8 @@ spread 3.0 % over the nine points at W 5 L 1). The model bench at the nine point
 | ff, 27 C | 8, 0.852 V | 211.1 | 136.4 | 5.57 | 57.04 |
 | ff, 125 C | 7, 0.827 V | 215.1 | 131.4 | 5.76 | 56.75 |
 
-(ss, 27 C from `signoff sim signoff/athalf.toml model --corner ss_hot --at temp=27` on the same
-tree once the oscillator deck's start fell back to nearby guesses,
-doc/failures/model-vco-start-run-fails.md; ss, -40 C gave no figure: the lock sampler's
-threshold blurs over three readings there, doc/failures/sampler-window-at-ss-cold.md.)
+(ss, -40 C gave no figure: the lock sampler's threshold blurs over three readings there,
+doc/failures/sampler-window-at-ss-cold.md.)
 
 What is left is Kvco's spread where the chip locks: 112 MHz/V at ss, 27 C, where the cold
 start ends on band 6 and settles at 0.92 V (the varactor near its flat end: 166 MHz/V at
