@@ -709,6 +709,16 @@ def characterisation_block(char_md, heading, table=False):
     return out
 
 
+def crossed_block(dcc_md, row):
+    """The drawn corrector without mismatch at slow transistors, -40 C, from the record
+    DCC_MD (doc/dcc-corners.md, `make dcc-corners`) against the duty row ROW's limit."""
+    facts = runfacts.crossed_duty(dcc_md)
+    place, source = runfacts.crossed_place(facts), runfacts.crossed_source(facts)
+    if facts["value"] > row["max"]:
+        return f"Without mismatch it fails too at {place}: {facts['value']:g} % off 50 % ({source})."
+    return (f"Without mismatch at {place} it is {facts['value']:g} % off 50 %, within the row's "
+            f"{row['max']:g} % ({source}).")
+
 def vth_block(logs):
     """The corrected duty's sensitivity to the receiver's threshold: duty_vth_shift_50mv_pct
     over every corner and sample that the corrector bench ran."""
@@ -851,6 +861,7 @@ def tables(build, doc=DOC, pending_path=ROOT / "signoff" / "pending"):
               "package": package_block(doc_text(doc / "package_spur.md"), spec_rows),
               "jitter": jitter_table(logs),
               "duty_source": characterisation_block(char_md, "The duty sweep, uncorrected beside corrected"),
+              "duty_crossed": crossed_block(doc_text(doc / "dcc-corners.md"), dcc_rows["duty"]),
               "vth": vth_block(logs),
               "unlocked": unlocked_table(logs),
               "flow": flow_table(logs),
@@ -875,7 +886,8 @@ def fill(text, name, table, run):
 
 
 # The blocks made from the committed records of runs outside CI alone (each names its run).
-RECORD_BLOCKS = ("acquisition", "kvco_source", "pump_source", "power_source", "package", "duty_source")
+RECORD_BLOCKS = ("acquisition", "kvco_source", "pump_source", "power_source", "package", "duty_source",
+                 "duty_crossed")
 RECORD_WORDS = "the committed record that it names (its own run, outside CI)"
 
 

@@ -4,8 +4,9 @@ Each configuration's table, the one that `signoff run signoff/NAME.toml` writes 
 build/signoff/NAME/spec/table.md, goes between the README's markers for NAME (athalf, the whole
 IP; athalf_dcc, the drawn corrector alone) with a line that names the run: the commit that
 build/ci-run.txt records (athalf/runfacts.py). Beside them, block `corrector` says what the
-corrector gives today under mismatch (the duty row's figures from build/signoff/athalf/spec/
-values.csv, and whether signoff/pending lists the row), and block `cost` gives signoff's
+corrector gives today under mismatch (the duty row's figures from build/signoff/athalf_dcc/spec/
+values.csv, and whether signoff/pending lists the row) and without mismatch at slow transistors,
+-40 C (doc/dcc-corners.md, its own run outside CI), and block `cost` gives signoff's
 verdicts (build/ci-NAME.log's last lines) and CI's cost in that run against its bars. A
 missing or garbled record, table, log or figure, and missing markers, fail (exit 1, a line
 starting `Error`).
@@ -56,11 +57,12 @@ def fill(text, name, table, run):
     return between(text, start, end, f"From {run}. {CONFIGS[name]}\n\n{table.strip()}")
 
 
-def corrector_text(values, row, pending, config="athalf_dcc"):
-    """What the corrector gives today under mismatch: the duty row (ROW) of CONFIG (the drawn
-    corrector's configuration, whose one row it is: the specification's extracted corrector
-    bench) over its samples in VALUES, met or missed, and whether PENDING (signoff/pending's
-    text) lists it."""
+def corrector_text(values, row, pending, crossed, config="athalf_dcc"):
+    """What the corrector gives today: the duty row (ROW) of CONFIG (the drawn corrector's
+    configuration, whose one row it is: the specification's extracted corrector bench) over
+    its mismatch samples in VALUES, met or missed, whether PENDING (signoff/pending's text)
+    lists it, and CROSSED (runfacts.crossed_duty: the drawn corrector without mismatch at a
+    crossed corner, from its own run outside CI) against the same limit."""
     facts = runfacts.duty_facts(values, row)
     value, corner, sample = facts["worst"]
     listed = any(line.split()[:1] == [f"{config}:spec:{row['name']}"] for line in pending.splitlines())
@@ -69,17 +71,23 @@ def corrector_text(values, row, pending, config="athalf_dcc"):
              f"against row 6's {facts['limit']:g} %, {facts['over']} of the {facts['count']} "
              f"samples over ({'/'.join(map(str, draws))} fixed-seed mismatch draws seen at each of "
              f"{len(facts['corners'])} corners)")
-    if facts["over"]:
-        return (f"The corrector does not yet give a 50 % clock under device mismatch: {where}. The "
-                f"duty row is missed and {'listed' if listed else 'NOT listed'} in signoff/pending "
-                f"(the row `duty` of the drawn corrector's configuration in the results below; the "
-                f"datasheet's section \"What is not met\" "
-                f"gives every sample).")
-    return f"The corrector holds the duty row under device mismatch: {where}."
+    fails = crossed["value"] > facts["limit"]
+    cross = (f"without mismatch at {runfacts.crossed_place(crossed)} it is {crossed['value']:g} % off "
+             f"({'failing' if fails else 'within the row'}; {runfacts.crossed_source(crossed)})")
+    if facts["over"] or fails:
+        return (f"The corrector does not yet give a 50 % clock: under device mismatch {where}, and "
+                f"{cross}. The duty row is missed and {'listed' if listed else 'NOT listed'} in "
+                f"signoff/pending (the row `duty` of the drawn corrector's configuration in the "
+                f"results below; the datasheet's section \"What is not met\" gives every sample).")
+    return f"The corrector holds the duty row: under device mismatch {where}, and {cross}."
 
 
-def blocks(build, pending_path=ROOT / "signoff" / "pending"):
-    """{marker: (kind, text)} of every README block, and the run's label, from BUILD."""
+CROSSED = ROOT / "doc" / "dcc-corners.md"
+
+
+def blocks(build, pending_path=ROOT / "signoff" / "pending", crossed_path=CROSSED):
+    """{marker: (kind, text)} of every README block, and the run's label, from BUILD and the
+    drawn corrector's crossed-corner record CROSSED_PATH (`make dcc-corners`)."""
     build = Path(build)
     record = runfacts.read_record(build)
     run = runfacts.run_label(record)
@@ -91,7 +99,8 @@ def blocks(build, pending_path=ROOT / "signoff" / "pending"):
         out[name] = ("results", source.read_text())
     rows = {r["name"]: r for r in runfacts.limits(ROOT / "signoff" / "athalf_dcc.limits.toml")}
     values = runfacts.read_values(build / "signoff" / "athalf_dcc" / "spec" / "values.csv")
-    out["corrector"] = ("block", corrector_text(values, rows["duty"], Path(pending_path).read_text()))
+    crossed = runfacts.crossed_duty(Path(crossed_path).read_text(), what=str(crossed_path))
+    out["corrector"] = ("block", corrector_text(values, rows["duty"], Path(pending_path).read_text(), crossed))
     verdicts = {name: runfacts.verdict(build, name) for name in CONFIGS}
     out["cost"] = ("block", f"The run: {run}, whose signoff ended {verdicts['athalf']} for the whole "
                             f"IP and {verdicts['athalf_dcc']} for the drawn corrector (only SIGNOFF "
@@ -100,10 +109,10 @@ def blocks(build, pending_path=ROOT / "signoff" / "pending"):
     return out, run
 
 
-def write(text, build, pending_path=ROOT / "signoff" / "pending"):
+def write(text, build, pending_path=ROOT / "signoff" / "pending", crossed_path=CROSSED):
     """TEXT (the README) with every block filled from BUILD; ValueError or RunError when a
     marker or an input is missing."""
-    found, run = blocks(build, pending_path)
+    found, run = blocks(build, pending_path, crossed_path)
     for name, (kind, body) in found.items():
         if kind == "results":
             text = fill(text, name, body, run)

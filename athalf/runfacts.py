@@ -19,6 +19,7 @@ Every reader fails (RunError) on a missing file, a garbled line or a figure that
 a document is never written from part of a run, nor from a run that names no commit.
 """
 import csv
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -288,6 +289,57 @@ def duty_text(facts):
             f"mismatch seed k at every corner, so the {facts['count']} samples are "
             f"{'/'.join(str(n) for n in per)} mismatch draws, each seen at the {len(corners)} "
             f"corners, not {facts['count']} independent draws")
+
+
+PROCESS_WORDS = {"ss": "slow transistors", "ff": "fast transistors", "tt": "typical transistors",
+                 "sf": "slow nfet and fast pfet", "fs": "fast nfet and slow pfet"}
+
+
+def crossed_duty(text, corner="ss_cold", what="doc/dcc-corners.md"):
+    """The drawn corrector's duty at a crossed corner from the record TEXT that `make
+    dcc-corners` writes (doc/dcc-corners.md): a dict with value (its duty_error_pct, %), process,
+    vdd (V), temp (C), run (the record's 'Run:' date) and tree (the commit it names). A missing
+    line, corner or figure, a run of that corner that did not exit 0, or a garbled number fails
+    (RunError)."""
+    run = re.search(r"^Run: (.+?), tree ([0-9a-f]{7,40}(?:\+changes)?)\.\s*$", text, re.M)
+    if not run:
+        raise RunError(f"{what} has no 'Run: DATE, tree COMMIT.' line")
+    row = re.search(rf"^\| {re.escape(corner)} \| (\w+) \| ([^|]+) \| ([^|]+) \| [^|]+ \| [^|]+ \| ([^|]+) \|\s*$",
+                    text, re.M)
+    if not row:
+        raise RunError(f"{what} lists no corner {corner}")
+    process, vdd, temp, exit_code = (x.strip() for x in row.groups())
+    if exit_code != "0":
+        raise RunError(f"{what}: the run at {corner} exited {exit_code}")
+    header = re.search(r"^\| Figure \|(.+)\|\s*$", text, re.M)
+    figure = re.search(r"^\| duty_error_pct \|(.+)\|\s*$", text, re.M)
+    if not header or not figure:
+        raise RunError(f"{what} has no summary table with duty_error_pct")
+    names = [c.strip() for c in header[1].split("|")]
+    cells = [c.strip() for c in figure[1].split("|")]
+    if corner not in names or len(cells) != len(names):
+        raise RunError(f"{what}'s summary table has no column {corner}")
+    value = number(cells[names.index(corner)], f"{what}'s duty_error_pct at {corner}")
+    if not (math.isfinite(value) and value >= 0):
+        raise RunError(f"{what}'s duty_error_pct at {corner} is {value!r}, not a size")
+    return {"value": value,
+            "process": process, "vdd": number(vdd, f"{what}'s vdd at {corner}"),
+            "temp": number(temp, f"{what}'s temperature at {corner}"),
+            "run": run[1].strip(), "tree": run[2]}
+
+
+def crossed_place(facts):
+    """The crossed corner of crossed_duty's FACTS in words: 'slow transistors, 1.71 V, -40 °C'."""
+    process = PROCESS_WORDS.get(facts["process"])
+    if process is None:
+        raise RunError(f"unknown process {facts['process']!r}")
+    return f"{process}, {facts['vdd']:g} V, {facts['temp']:g} °C"
+
+
+def crossed_source(facts):
+    """Which run gave crossed_duty's FACTS, in words."""
+    return (f"the crossed-corner run of the drawn corrector, outside CI: `make dcc-corners`, "
+            f"doc/dcc-corners.md, its run of {facts['run']} on tree {facts['tree']}, extracted layout")
 
 
 def regenerate(argv, module, path, write, build):

@@ -556,3 +556,17 @@ def test_run_with_a_garbled_or_missing_temperature_log_fails(tmp_path):
     shutil.rmtree(model / "ff_cold_temp_125")
     with pytest.raises(ds.DatasheetError, match="no run at ff_cold, 125 C left a command.log"):
         ds.tables(run, DOC, PENDING)
+
+
+def test_the_corrector_without_mismatch_at_slow_cold(written):
+    words = block(written, "duty_crossed")
+    assert ("Without mismatch it fails too at slow transistors, 1.71 V, -40 °C: 2.75 % off 50 % (the "
+            "crossed-corner run of the drawn corrector, outside CI: `make dcc-corners`, doc/dcc-corners.md, "
+            "its run of 2026-12-20 08:00 UTC on tree abc1234, extracted layout).") in words
+    within = (DOC / "dcc-corners.md").read_text().replace("| duty_error_pct | 2.75 |", "| duty_error_pct | 0.75 |")
+    words = ds.crossed_block(within, {"name": "duty", "max": 1.0})
+    assert words.startswith("Without mismatch at slow transistors, 1.71 V, -40 °C it is 0.75 % off 50 %, "
+                            "within the row's 1 %")
+    with pytest.raises(ds.DatasheetError):
+        ds.crossed_block(within.replace("| ss_cold |", "| ss_c |"), {"name": "duty", "max": 1.0})
+    assert "Without mismatch" in ds.crossed_block(ds.doc_text(ds.DOC / "dcc-corners.md"), {"name": "duty", "max": 1.0})
