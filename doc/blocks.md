@@ -51,7 +51,9 @@ placed between outp and outn in the level above.
 
 - **Reference currents.** Every `ib*` port of bias *sinks* its current (the
   drain of an NMOS mirror) from the receiving block, whose `ib` port is the
-  gate and drain of a diode-connected pfet_01v8 to vdd; the block mirrors it.
+  gate and drain of a diode-connected pfet_01v8 to vdd; the block mirrors it,
+  except the pump's current sources, which take V_ref / R_ref from the pump's own
+  reference (its header; ib biases that reference and the pump's amplifiers).
   Nominal: ib_vco 100 µA, every other port 20 µA. `en` low turns them all off.
 - **vctrl.** The pump's output range, and so the varactor's, is 0.40 to 1.30 V
   at every corner (1.30 V is vdd - 0.41 V at 1.71 V). `hold` high parks vctrl

@@ -309,3 +309,5 @@ At 74a795c the wall bar was missed too: 2390 s (39.8 minutes) and 213.0 CPU-minu
 clean-clone CI run. The limits now hold row 3 at -40, 27 and 125 C at each corner, so the model
 bench runs at nine points beside its three corners (12 runs where there were 3, 159 to 335 s
 of wall time each); the spec check took 1323 s.
+The next clean-clone CI run, at 7d0eba0, with the same simulations and every figure equal, took
+2196 s (36.6 minutes) and 198.4 CPU-minutes.
