@@ -529,10 +529,10 @@ def fit_park(t, v, vm, r, c1, c2):
     guesses = [min((np.log([i, g, tau]) for g in (0.1e-3, 0.3e-3, 1e-3, 3e-3)
                     for tau in (2e-9, 8e-9, 30e-9)), key=cost)
                for i in (10e-6, 30e-6, 100e-6, 250e-6)]
-    # g at most PARK_GMAX and imax at most PARK_IMAX (misfit clips both): from 0.40 V the lag, not the limit, shapes the
-    # transient, and the misfit stops moving with imax above about 200 uA (at slow transistors,
-    # -40 C, an unclipped fit ended at 1.13 A with the same misfit as at 300 uA), so the bound
-    # is what the buffer can give
+    # g at most PARK_GMAX and imax at most PARK_IMAX (misfit clips both): from 0.40 V the lag,
+    # not the limit, shapes the transient, and the misfit stops moving with imax above about
+    # 200 uA (at slow transistors, -40 C, an unclipped fit ended at 1.13 A with the same misfit
+    # as at 300 uA), so the bound is what the buffer can give
     fitted, failed = [], None
     for p in guesses:
         try:

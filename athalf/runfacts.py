@@ -295,6 +295,64 @@ PROCESS_WORDS = {"ss": "slow transistors", "ff": "fast transistors", "tt": "typi
                  "sf": "slow nfet and fast pfet", "fs": "fast nfet and slow pfet"}
 
 
+def section(text, heading, what):
+    """The lines of TEXT's section HEADING (a '## ' line) up to the next '## ' heading."""
+    lines = text.splitlines()
+    try:
+        k = lines.index(f"## {heading}")
+    except ValueError:
+        raise RunError(f"{what} has no section {heading!r}") from None
+    out = []
+    for line in lines[k + 1:]:
+        if line.startswith("## "):
+            break
+        out.append(line)
+    return out
+
+
+def table_lines(lines):
+    """The lines of the first markdown table in LINES, as they stand."""
+    out = []
+    for line in lines:
+        if line.startswith("|"):
+            out.append(line)
+        elif out:
+            break
+    return out
+
+
+def first_table(lines, what):
+    """The first markdown table in LINES: a list of rows, each a list of its cells' text."""
+    rows = []
+    for line in table_lines(lines):
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if not all(set(c) <= set("-: ") for c in cells):
+            rows.append(cells)
+    if len(rows) < 2:
+        raise RunError(f"{what} holds no table")
+    return rows
+
+
+def table_figures(rows, what):
+    """{row name: {column header: number or None}} of a table whose first column names
+    the figure; an empty cell or 'not printed' is None, any other text must be a number."""
+    header = rows[0]
+    out = {}
+    for row in rows[1:]:
+        out[row[0]] = {}
+        for head, cell in zip(header[1:], row[1:]):
+            out[row[0]][head] = (None if cell in ("", "not printed")
+                                 else number(cell, f"{what}: {row[0]} at {head}"))
+    return out
+
+
+def line_starting(lines, prefix, what):
+    for line in lines:
+        if line.startswith(prefix):
+            return line
+    raise RunError(f"{what} has no line starting {prefix!r}")
+
+
 def crossed_duty(text, corner="ss_cold", what="doc/dcc-corners.md"):
     """The drawn corrector's duty at a crossed corner from the record TEXT that `make
     dcc-corners` writes (doc/dcc-corners.md): a dict with value (its duty_error_pct, %), process,
@@ -304,26 +362,26 @@ def crossed_duty(text, corner="ss_cold", what="doc/dcc-corners.md"):
     run = re.search(r"^Run: (.+?), tree ([0-9a-f]{7,40}(?:\+changes)?)\.\s*$", text, re.M)
     if not run:
         raise RunError(f"{what} has no 'Run: DATE, tree COMMIT.' line")
-    row = re.search(rf"^\| {re.escape(corner)} \| (\w+) \| ([^|]+) \| ([^|]+) \| [^|]+ \| [^|]+ \| ([^|]+) \|\s*$",
-                    text, re.M)
-    if not row:
+    table = first_table(text.splitlines(), what)        # the corners: the record's first table
+    rows = {row[0]: dict(zip(table[0], row)) for row in table[1:]}
+    if corner not in rows:
         raise RunError(f"{what} lists no corner {corner}")
-    process, vdd, temp, exit_code = (x.strip() for x in row.groups())
+    row = rows[corner]
+    try:
+        process, vdd, temp, exit_code = (row[k] for k in ("Process", "vdd (V)", "Temperature (C)", "Exit"))
+    except KeyError as missing:
+        raise RunError(f"{what}'s corner table has no column {missing}") from None
     if exit_code != "0":
         raise RunError(f"{what}: the run at {corner} exited {exit_code}")
-    header = re.search(r"^\| Figure \|(.+)\|\s*$", text, re.M)
-    figure = re.search(r"^\| duty_error_pct \|(.+)\|\s*$", text, re.M)
-    if not header or not figure:
-        raise RunError(f"{what} has no summary table with duty_error_pct")
-    names = [c.strip() for c in header[1].split("|")]
-    cells = [c.strip() for c in figure[1].split("|")]
-    if corner not in names or len(cells) != len(names):
-        raise RunError(f"{what}'s summary table has no column {corner}")
-    value = number(cells[names.index(corner)], f"{what}'s duty_error_pct at {corner}")
+    summary = first_table(section(text, "Summary", what), what)
+    figures = {row[0]: dict(zip(summary[0], row)) for row in summary[1:]}
+    cell = figures.get("duty_error_pct", {}).get(corner)
+    if cell is None:
+        raise RunError(f"{what}'s summary table gives no duty_error_pct at {corner}")
+    value = number(cell, f"{what}'s duty_error_pct at {corner}")
     if not (math.isfinite(value) and value >= 0):
         raise RunError(f"{what}'s duty_error_pct at {corner} is {value!r}, not a size")
-    return {"value": value,
-            "process": process, "vdd": number(vdd, f"{what}'s vdd at {corner}"),
+    return {"value": value, "process": process, "vdd": number(vdd, f"{what}'s vdd at {corner}"),
             "temp": number(temp, f"{what}'s temperature at {corner}"),
             "run": run[1].strip(), "tree": run[2]}
 

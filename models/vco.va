@@ -363,9 +363,11 @@ endmodule
 // own (wupmax, wdnmin, wdnmax): 0.5 at 1.0986 widths past the edge (a), 0.1 at 2.197. With
 // vdnmax - vdnmin many widths apart, fd is 0.9 at either edge and 1 between them.
 // The park, also into vctrl:
-//   park = h ben ipark tanh(gpark (vpark - v) / ipark)
+//   park = hold h ben ipark tanh(gpark (vpark - v) / ipark)
 //   tpark dh/dt = hold - h                                     h = V(hlag): the park buffer's
-//          drive follows hold with the time constant tpark (its current building up)
+//          drive builds up behind hold's rise with the time constant tpark; hold's fall
+//          stops it at once (the transistor pump's switch tgv opens and its buffer a1
+//          returns to following vctrl)
 module athalf_pump(vctrl, vss, up, dn, ben, code, hold, vdd, gnd);
     inout vctrl, vss, up, dn, ben, code, hold, vdd, gnd;
     electrical vctrl, vss, up, dn, ben, code, hold, vdd, gnd;
@@ -394,7 +396,7 @@ module athalf_pump(vctrl, vss, up, dn, ben, code, hold, vdd, gnd);
         fd = fdl * fdh;
         pump = icp * V(ben, gnd) * (1.0 + lsb * (V(code, gnd) - 4.0)) * (1.0 - V(hold, gnd))
             * (V(up, gnd) * fu * ru - V(dn, gnd) * fd * rd);
-        park = V(hlag, gnd) * V(ben, gnd) * ipark * tanh(gpark * (vpark - v) / ipark);
+        park = V(hold, gnd) * V(hlag, gnd) * V(ben, gnd) * ipark * tanh(gpark * (vpark - v) / ipark);
         I(vctrl, vss) <+ -(pump + park);
         // the lag, in units of 1 S: (h - hold) + tpark dh/dt = 0
         I(hlag, gnd) <+ V(hlag, gnd) - V(hold, gnd) + tpark * ddt(V(hlag, gnd));

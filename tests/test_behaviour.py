@@ -1140,3 +1140,30 @@ def test_with_supply_droop_gives_the_model_deck_a_supply_step():
             behaviour.supply_droop_line(*args)
     # the logic bench's model deck carries the same supply line (athalf/logicbench.py deck)
     assert f'"{behaviour.SUPPLY_LINE}"' in (corners.ROOT / "athalf" / "logicbench.py").read_text()
+
+
+def test_compiled_park_lags_hold_rise_and_stops_at_its_fall(tmp_path):
+    """The compiled athalf_pump's park into a source holding vctrl at 0.40 V: hold rises at
+    2 ns, so the park's current builds up as 1 - exp(-t / tpark) towards ipark tanh(gpark
+    (vpark - v) / ipark) (blockparams.park_model's drive); hold falls at 40 ns and the
+    current stops with it, not tpark later."""
+    import math
+    assert behaviour.OSDI.is_file(), "build/models/vco.osdi is missing: run make models"
+    ipark, gpark, vpark, tpark = 35e-6, 0.47e-3, 0.854, 8e-9
+    card = (f".model m_pump athalf_pump icp=100u ipark={ipark} gpark={gpark} vpark={vpark} "
+            f"tpark={tpark}")
+    deck = "\n".join(["* the model's park alone", card, "vsup vdd 0 dc 1.8", "vc vc 0 dc 0.40",
+                      "vm vc vctrl dc 0", "vup up 0 dc 0", "vdn dn 0 dc 0", "vben ben 0 dc 1",
+                      "vcode code 0 dc 4", "vhold hold 0 pwl(0 0 2n 0 2.001n 1 40n 1 40.001n 0)",
+                      "Npump vctrl 0 up dn ben code hold vdd 0 m_pump", ".control",
+                      f"pre_osdi {behaviour.OSDI}", "tran 0.05n 60n 0 0.05n",
+                      "wrdata park.dat i(vm)", ".endc", ".end", ""])
+    ngspice.run(deck, tmp_path, "park")
+    t, (i,) = ngspice.read_wrdata(tmp_path / "park.dat", 1)
+    full = ipark * math.tanh(gpark * (vpark - 0.40) / ipark)
+    at = lambda x: float(np.interp(x, t, -i))            # the park's current into vctrl
+    assert abs(at(1.5e-9)) < 1e-9                          # hold low: no park
+    for x in (2e-9 + tpark / 2, 2e-9 + tpark, 2e-9 + 3 * tpark):
+        assert at(x) == pytest.approx(full * (1 - math.exp(-(x - 2.001e-9) / tpark)), rel=0.02)
+    assert at(39.9e-9) == pytest.approx(full * (1 - math.exp(-38e-9 / tpark)), rel=0.02)
+    assert abs(at(40.2e-9)) < 0.01 * full and abs(at(50e-9)) < 1e-9   # stopped with hold's fall

@@ -17,3 +17,9 @@
   to 1e6 S of conductance made the model so stiff that one run took 241 s, so the
   conductance is held within PARK_GMAX (0.1 S) and each refinement within PARK_FIT_EVALS
   runs. The Verilog-A park against park_model with the same parameters: within 0.09 mV.
+- Found on reading the change again: the first cut lagged hold's fall too, so the model's park
+  went on driving vctrl for about tpark after hold fell, where the transistor pump's switch
+  tgv opens at once. The park term is now hold times the lag: its rise lags, its fall stops
+  it (tests/test_behaviour.py, the compiled module into a held vctrl: the current at tpark /
+  2, tpark and 3 tpark after the rise within 2 % of 1 - exp(-t / tpark), under 1 % of it
+  0.2 ns after the fall).
