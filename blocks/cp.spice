@@ -121,8 +121,8 @@
 *   Icp follows 1 / R_ref: 17 % lower at ss_hot (res high, 125 C) and 19 %
 *   higher at ff_cold (res low, -40 C), where the filter's R is 19 % higher
 *   and 16 % lower, so that Icp R is within 2 % of tt's at both. The model
-*   bench's figures with the real bias (the clean-clone CI run at 74a795c, the
-*   nine points of row 3): Icp's gain near zero times R 1295 to 1363 uA kohm
+*   bench's figures with the real bias (the clean-clone CI run at ebf2c75, the
+*   nine points of row 3): Icp's gain near zero times R 1296 to 1362 uA kohm
 *   at the eight of ss, tt, ff at -40, 27 and 125 C that gave figures (ss at
 *   -40 C none; 1014 to 2019 with the pump mirrored from the bias, signoff sim
 *   at 274711f). The worst mismatch is at vctrl 1.30 V, where the

@@ -311,3 +311,5 @@ bench runs at nine points beside its three corners (12 runs where there were 3, 
 of wall time each); the spec check took 1323 s.
 The next clean-clone CI run, at 7d0eba0, with the same simulations and every figure equal, took
 2196 s (36.6 minutes) and 198.4 CPU-minutes.
+At ebf2c75 (the model's park stopping at hold's fall; every row figure equal but the cold start
+at ss_hot, 8.96 against 8.98 us): 2237 s (37.3 minutes) and 201.5 CPU-minutes.

@@ -35,19 +35,19 @@ corner they add: Icp times the filter's R ran from 1014 (tt, -40 C) to 2019 uA k
 blocks/cp.spice gained a reference for its PMOS sources: an OTA (a3) holds V_ref, the VGS
 of an NMOS diode fed by a copy of ib, across R_ref, a res_high_po of the filter's kind and
 width, and the sources mirror the current through it. Icp times R is then V_ref times the
-ratio of two like resistors: 1295 to 1363 uA kohm at the eight points that gave figures (the
+ratio of two like resistors: 1296 to 1362 uA kohm at the eight points that gave figures (the
 model bench's). The diode's width was chosen where its VGS holds over process and temperature
 although ib moves: its VGS falls with temperature at fixed current and ib rises (V_ref
 spread 3.0 % over the nine points at W 5 L 1). The model bench at the nine points with it
-(the clean-clone CI run at 74a795c; `signoff sim signoff/athalf.toml model` on the same tree
-gave the same figures):
+(the clean-clone CI run at ebf2c75; the run at 74a795c and `signoff sim signoff/athalf.toml model`
+on its tree gave the same figures to the digits shown, but 101.4 uA and 63.36 deg at ss, 27 C):
 
 | Point | Band, vctrl | Kvco (MHz/V) | Icp gain (uA) | Bandwidth (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|
 | tt, -40 C | 8, 0.897 V | 190.9 | 119.6 | 4.91 | 60.78 |
 | tt, 27 C | 7, 0.818 V | 183.1 | 115.0 | 4.67 | 59.89 |
 | tt, 125 C | 6, 0.768 V | 186.0 | 109.5 | 4.79 | 59.50 |
-| ss, 27 C | 6, 0.923 V | 111.7 | 101.4 | **2.77** | 63.36 |
+| ss, 27 C | 6, 0.923 V | 111.7 | 101.5 | **2.77** | 63.37 |
 | ss, 125 C | 5, 0.786 V | 140.3 | 95.8 | 3.50 | 62.65 |
 | ff, -40 C | 9, 0.883 V | 217.2 | 139.7 | 5.70 | 57.21 |
 | ff, 27 C | 8, 0.852 V | 211.1 | 136.4 | 5.57 | 57.04 |
