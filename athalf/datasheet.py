@@ -19,7 +19,9 @@ run that made it. The rest of the datasheet is written by hand and holds no figu
 A missing file, a garbled line of values.csv, of a log or of the record, a figure that a block
 needs and no log printed, and missing markers all fail (exit 1, a line starting `Error`): the
 blocks are never written from part of a run. A row of the limits that values.csv lacks is shown
-as not measured.
+as not measured, but for a row judged at temperature points: signoff writes no value for it
+when one point gave none, so its points are read from the bench's logs, each judged against the
+row's limits, and a voided point is named.
 """
 import math
 import re
@@ -30,7 +32,7 @@ from . import readme, runfacts
 from .biasbench import NOMINAL as BIAS_NOMINAL, SPREAD as BIAS_SPREAD
 from .corners import ROOT
 from .loopbench import F_LOCK_PPM
-from .runfacts import (RunError as DatasheetError, figure, first_table, limits, line_starting, number,
+from .runfacts import (RunError as DatasheetError, figure, first_table, limits, line_starting, margin, number,
                        parse_log, place_text, read_logs, section, table_figures, table_lines,
                        read_values, read_voided, run_folder, where_label)
 
@@ -60,17 +62,6 @@ NO_CORNER_POINT = {
     "reset": "Icarus, no process corner",
     "flow": "routed; timed at ss_n40C_1v60 and ff_n40C_1v95 (sky130_fd_sc_hd), each on the flow's, the kit's minimum and maximum RC",
 }
-
-
-def margin(value, row):
-    """How far VALUE lies inside ROW's limits (negative: outside), in the row's unit: the
-    smaller of value - min and max - value; None where the row has no limit."""
-    sides = []
-    if "min" in row:
-        sides.append(value - row["min"])
-    if "max" in row:
-        sides.append(row["max"] - value)
-    return min(sides) if sides else None
 
 
 def limit_text(row):
@@ -123,15 +114,51 @@ def worst_of(entries, row):
     return min(entries, key=lambda e: margin(e[0], row))
 
 
-def rows_table(values, rows, logs):
+def point_entries(logs, voided, row):
+    """A row judged at temperature points, for which values.csv holds no value (signoff writes
+    none when one point gives none): {corner: entries of the points that gave figures, as
+    rows_table takes them} and {corner: temperatures of the points that voided}, from its
+    bench's logs (runfacts.point_figures)."""
+    entries, void = {}, {}
+    for corner, temp, value in runfacts.point_figures(logs, voided, row):
+        if value is None:
+            void.setdefault(corner, []).append(temp)
+        else:
+            entries.setdefault(corner, []).append((value, row.get("unit", ""), corner, temp, None))
+    return entries, void
+
+
+def from_logs_words(rows, from_logs, logs, voided):
+    """The words below the rows' table for the rows taken from their points' logs."""
+    if not from_logs:
+        return ""
+    names = " and ".join(f"`{name}`" for name in from_logs)
+    said = " ".join(f"Row `{name}`, {runfacts.points_text(rows[name], runfacts.point_figures(logs, voided, rows[name]))}."
+                    for name in from_logs)
+    return (f"\n\nRows {names} are judged at temperature points, and signoff writes no value for "
+            f"such a row when one of its points gives none; their lines above give each corner's "
+            f"worst of the points that gave figures, from the bench's logs (section \"The loop "
+            f"across its band\", table \"{TEMPERATURE_TITLE}\", gives each point). {said}")
+
+
+def rows_table(values, rows, logs, voided=None):
     """One line for each row at each corner: its worst over the corner's temperature points and
-    samples where it has them; for a row with no limit, the least and greatest figure."""
-    found = {}
+    samples where it has them; for a row with no limit, the least and greatest figure. A row
+    judged at temperature points that values.csv lacks is taken from its points' logs
+    (point_entries), its voided points named; below the table, those rows in words."""
+    voided = voided or {}
+    found, void, from_logs = {}, {}, []
     for name, where, value, unit in values:
         if value is None or name not in rows:
             continue
         corner, temp, sample = where_label(where)
         found.setdefault((name, corner), []).append((value, unit, corner, temp, sample))
+    for name, row in rows.items():
+        if row.get("at", {}).get("temp") is not None and not any(n == name for n, _ in found):
+            entries, gone = point_entries(logs, voided, row)
+            found.update({(name, c): e for c, e in entries.items()})
+            void.update({(name, c): t for c, t in gone.items()})
+            from_logs.append(name)
     out = ["| Row | Corner | Figure | Unit | Limit | Margin | Status | Source | Operating point |",
            "|---|---|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
@@ -140,6 +167,11 @@ def rows_table(values, rows, logs):
         about = f"{row['about']} (`{name}`)".replace("|", "\\|")
         for corner in row.get("corners", CORNERS):
             entries = found.get((name, corner))
+            gone = void.get((name, corner))
+            if not entries and gone:
+                out.append(f"| {about} | {corner}, {temperature_words(gone)} | no figure (voided) | "
+                           f"{row.get('unit', '')} | {limit_text(row)} | - | no figure | {source} | - |")
+                continue
             if not entries:
                 out.append(f"| {about} | {corner} | not measured | {row.get('unit', '')} | "
                            f"{limit_text(row)} | - | not measured | {source} | - |")
@@ -155,6 +187,9 @@ def rows_table(values, rows, logs):
             if temp is not None:
                 log_where = run_folder(logs.get(bench, {}), corner, temp, sample)
                 place = f"{place_text(corner, temp, sample)} (worst of {len(entries)})"
+                if gone:
+                    place = (f"{place_text(corner, temp, sample)} (worst of the {len(entries)} points "
+                             f"that gave figures; no figure at {temperature_words(gone)})")
             elif sample is not None:
                 log_where = f"{corner}_sample_{sample}"
                 place = f"{place_text(corner, None, sample)} (worst of {len(entries)})"
@@ -165,7 +200,7 @@ def rows_table(values, rows, logs):
             out.append(f"| {about} | {place} | {fmt(value)} | {unit} | {limit_text(row)} | "
                        f"{fmt(margin(value, row), 4)} | {status(value, row)} | "
                        f"{source} | {op} |")
-    return "\n".join(out)
+    return "\n".join(out) + from_logs_words(rows, from_logs, logs, voided)
 
 
 def band_table(logs):
@@ -211,14 +246,7 @@ def temperature_points(rows):
     """The (corner, temperature) points at which rows 3 (bandwidth and phase margin) are judged:
     each corner of the rows by each temperature of their `at`. Rows that lack an `at`
     temperature, or that differ in their points, fail."""
-    points = []
-    for name in TEMPERATURE_ROWS:
-        row = rows[name]
-        temps = row.get("at", {}).get("temp")
-        if not temps:
-            raise DatasheetError(f"row {name} has no at.temp in the limits, so no temperature points")
-        temps = temps if isinstance(temps, list) else [temps]
-        points.append([(c, float(t)) for c in row.get("corners", CORNERS) for t in temps])
+    points = [runfacts.row_points(rows[name]) for name in TEMPERATURE_ROWS]
     if any(p != points[0] for p in points):
         raise DatasheetError(f"rows {' and '.join(TEMPERATURE_ROWS)} are judged at different points")
     return points[0]
@@ -254,7 +282,7 @@ def temperature_table(logs, voided, rows):
            f"temperature, Kvco and the pump's gain measured there, the filter's R, and the loop's "
            f"bandwidth and phase margin. A run that voided gives its error in place of its "
            f"figures; then signoff writes neither row's value, and section \"Results at every "
-           f"corner\" shows both not measured.", "",
+           f"corner\" gives each corner's worst of the points that gave figures.", "",
            "| Corner | Temperature (C) | Band | vctrl (V) | Kvco (MHz/V) | Icp gain (uA) | R (kohm) "
            "| Bandwidth (MHz) | Phase margin (deg) | Status |",
            "|---|---|---|---|---|---|---|---|---|---|"]
@@ -681,11 +709,6 @@ def vth_block(logs):
             f"off vdd/2 thus sees that much more duty error than the duty row's figure.")
 
 
-def pending_keys(text):
-    """signoff/pending's keys (its rows' first words), in order."""
-    return [line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("#")]
-
-
 def attempt_records(failures):
     """The duty row's recorded attempts: doc/failures/dcc-mismatch-attempt-N.md, by N."""
     found = sorted((int(m.group(1)), p.name) for p in Path(failures).glob("dcc-mismatch-attempt-*.md")
@@ -700,10 +723,13 @@ def row_miss_text(values, row):
     return f"worst {fmt(value)} {unit} at {place_text(corner, temp, sample)} against {limit_text(row)}"
 
 
-def notmet_block(values, rows, dcc_values, dcc_rows, pending, failures, record, verdicts):
+def notmet_block(values, rows, dcc_values, dcc_rows, pending, failures, record, verdicts, logs=None,
+                 voided=None):
     """What is not met: each row that misses in either configuration (its worst, and for the
-    duty row every sample), each key of signoff/pending that is not a row (faults, CI's bars),
-    and CI's cost against its bars."""
+    duty row every sample; for a row of the whole IP judged at temperature points that has no
+    value, its points from LOGS and VOIDED in words), each key of signoff/pending that is not
+    a row (faults, CI's bars), and CI's cost against its bars."""
+    logs, voided = logs or {}, voided or {}
     out = []
     attempts = attempt_records(failures)
     for config, vals, spec in (("the whole IP's configuration (signoff/athalf.toml)", values, rows),
@@ -713,13 +739,18 @@ def notmet_block(values, rows, dcc_values, dcc_rows, pending, failures, record, 
             if row.get("stretch") or ("min" not in row and "max" not in row):
                 continue
             entries = [(v, u, *where_label(w)) for n, w, v, u in vals if n == name and v is not None]
+            if not entries and spec is rows and row.get("at", {}).get("temp") is not None:
+                words = runfacts.points_text(row, runfacts.point_figures(logs, voided, row))
+                out.append(f"- **{row['about']}** (`{name}`), in {config}: {words} (judged at "
+                           f"temperature points, and signoff writes no value for the row when one "
+                           f"of them gives none; signoff/pending gives the reason; section \"The "
+                           f"loop across its band\", table \"{TEMPERATURE_TITLE}\", gives each "
+                           f"point).")
+                continue
             if not entries:
-                where = (f"; section \"The loop across its band\", table \"{TEMPERATURE_TITLE}\", "
-                         f"gives what each point's run left" if spec is rows and name in TEMPERATURE_ROWS
-                         else "")
                 out.append(f"- **{row['about']}** (`{name}`), in {config}: no figure in this run "
                            f"(signoff's error: a run gave no value; signoff/pending gives the "
-                           f"reason{where}).")
+                           f"reason).")
                 continue
             if not outside(worst_of(entries, row)[0], row):
                 continue
@@ -737,7 +768,7 @@ def notmet_block(values, rows, dcc_values, dcc_rows, pending, failures, record, 
                 if ent and outside(worst_of(ent, s)[0], s):
                     words += f"; the stretch row `{s['name']}` ({limit_text(s)}) is missed too"
             out.append(f"- **{row['about']}** (`{name}`), in {config}: {words}.")
-    keys = pending_keys(pending)
+    keys = runfacts.pending_keys(pending)
     held = {"SIGNOFF OPEN": "; with SIGNOFF OPEN all that failed in this run is on that list",
             "SIGNOFF PASS": "", "SIGNOFF FAIL": "; the run ended SIGNOFF FAIL"}[verdicts["athalf"]]
     faults = [k.split(":", 2)[2] for k in keys if k.startswith("athalf:faults:")]
@@ -791,7 +822,7 @@ def tables(build, doc=DOC, pending_path=ROOT / "signoff" / "pending"):
     char_md = doc_text(doc / "characterisation.md")
     blocks = {"run": run_block(record, verdicts),
               "conditions": conditions_block(verdicts, doc_text(doc / "corners.md"), spec_rows),
-              "rows": rows_table(values, spec_rows, logs),
+              "rows": rows_table(values, spec_rows, logs, voided),
               "rows_dcc": rows_table(dcc_values, dcc_rows, dcc_logs),
               "band": band_table(logs) + "\n\n" + temperature_table(logs, voided, spec_rows),
               "band_words": band_words(logs, spec_rows),
@@ -810,7 +841,7 @@ def tables(build, doc=DOC, pending_path=ROOT / "signoff" / "pending"):
               "unlocked": unlocked_table(logs),
               "flow": flow_table(logs),
               "notmet": notmet_block(values, spec_rows, dcc_values, dcc_rows, doc_text(pending_path),
-                                     doc / "failures", record, verdicts),
+                                     doc / "failures", record, verdicts, logs, voided),
               "open": open_block(logs, spec_rows)}
     return blocks, runfacts.run_label(record)
 

@@ -50,11 +50,60 @@ def between(text, start, end, body):
     return re.sub(re.escape(start) + ".*?" + re.escape(end), lambda _: block, text, flags=re.S)
 
 
-def fill(text, name, table, run):
-    """TEXT with NAME's block replaced by TABLE and the line naming RUN; ValueError when
-    the markers are missing."""
+def fill(text, name, table, run, note=""):
+    """TEXT with NAME's block replaced by TABLE and the line naming RUN (and NOTE after it);
+    ValueError when the markers are missing."""
     start, end = markers(name)
-    return between(text, start, end, f"From {run}. {CONFIGS[name]}\n\n{table.strip()}")
+    head = f"From {run}. {CONFIGS[name]}" + (f" {note}" if note else "")
+    return between(text, start, end, f"{head}\n\n{table.strip()}")
+
+
+TABLE_CELLS = 8   # signoff's table.md: Row, Limit, Worst, Unit, Where, Least, Greatest, Status
+
+
+def table_with_points(table, rows, logs, voided):
+    """TABLE (signoff's table.md) with each row of ROWS judged at temperature points that
+    signoff writes not measured (it writes no value when one point gives none) completed from
+    its points in the bench's logs (runfacts.point_figures): the worst of the points that gave
+    figures, where it is, the least and greatest, and the points in words as the status. Such a
+    row that the table lacks, or whose line is not of the table's shape, fails. Returns the
+    table and the names of the rows completed."""
+    lines, done = table.splitlines(), []
+    for name, row in rows.items():
+        if row.get("at", {}).get("temp") is None:
+            continue
+        prefix = f"| {row['about'].replace('|', chr(92) + '|')} | "
+        at = [k for k, line in enumerate(lines) if line.startswith(prefix)]
+        if len(at) != 1:
+            raise runfacts.RunError(f"signoff's table holds {len(at)} lines of row {name}, not one")
+        cells = [c.strip() for c in re.split(r"(?<!\\)\|", lines[at[0]])[1:-1]]
+        if len(cells) != TABLE_CELLS:
+            raise runfacts.RunError(f"signoff's table's line of row {name} has {len(cells)} cells, "
+                                    f"not {TABLE_CELLS}")
+        if cells[-1] != "not measured":
+            continue
+        points = runfacts.point_figures(logs, voided, row)
+        gave = [p for p in points if p[2] is not None]
+        if gave:
+            worst = min(gave, key=lambda p: runfacts.limit_margin(p[2], row))
+            values = [p[2] for p in gave]
+            cells[2], cells[4] = f"{worst[2]:.5g}", runfacts.place_text(worst[0], worst[1])
+            cells[5], cells[6] = f"{min(values):.5g}", f"{max(values):.5g}"
+        cells[-1] = runfacts.points_text(row, points)
+        lines[at[0]] = "| " + " | ".join(cells) + " |"
+        done.append(name)
+    return "\n".join(lines), done
+
+
+def points_note(names):
+    """The results block's words on the rows that table_with_points completed."""
+    if not names:
+        return ""
+    shown = " and ".join(f"`{n}`" for n in names)
+    return (f"Rows {shown} are judged at temperature points (the model bench at each point), and "
+            f"signoff writes a row not measured when one of its points gives no figure; their "
+            f"lines below give the points that did, from the bench's logs (the datasheet's table "
+            f"\"Row 3 at each temperature (model bench)\" gives each point).")
 
 
 def corrector_text(values, row, pending, crossed, config="athalf_dcc"):
@@ -82,6 +131,118 @@ def corrector_text(values, row, pending, crossed, config="athalf_dcc"):
     return f"The corrector holds the duty row: under device mismatch {where}, and {cross}."
 
 
+# What is open, in the words of the README's paragraph: the rows by their place in the
+# specification's section "Rows", and the record of the attempts that a key of signoff/pending
+# has (each must exist).
+OPEN_ROWS = {"bandwidth": "row 3's bandwidth", "phase_margin": "row 3's phase margin"}
+OPEN_RECORDS = {"bandwidth": "doc/failures/row3-loop-gain-follows-the-bias.md",
+                "ci": "doc/failures/ci-slower-machine.md"}
+CONFIG_WORDS = {"athalf": "the whole IP", "athalf_dcc": "the drawn corrector"}
+# The loop's bandwidth goes with Kvco (and the pump's gain), so a bandwidth below its limit is
+# shown beside where the model's cold start locked and the Kvco there.
+KVCO_ROWS = ("bandwidth",)
+
+
+def record_path(key):
+    """OPEN_RECORDS[KEY], which must exist."""
+    path = OPEN_RECORDS[key]
+    if not (ROOT / path).is_file():
+        raise runfacts.RunError(f"{path}, the record of the attempts at {key}, is missing")
+    return path
+
+
+def point_row_words(row, points, logs):
+    """What is open of ROW, judged at temperature POINTS (runfacts.point_figures): each point
+    outside its limits with its figure (for a row of KVCO_ROWS below its least limit, where the
+    model's cold start locked and its Kvco against the greatest), else that it is met wherever a point
+    gave a figure; and the points that gave none."""
+    label = OPEN_ROWS.get(row["name"], f"row `{row['name']}`")
+    unit = row.get("unit", "")
+    bench = row["figure"].split(".")[0]
+    gave = [p for p in points if p[2] is not None]
+    missed = [p for p in gave if runfacts.limit_margin(p[2], row) < 0]
+    parts = []
+    for corner, temp, value in missed:
+        low = "min" in row and value < row["min"]
+        side = f"at least {row['min']:g}" if low else f"at most {row['max']:g}"
+        why = ""
+        if low and bench == "model" and row["name"] in KVCO_ROWS:
+            runs = logs.get("model", {})
+            at = lambda c, t, name: runfacts.figure(logs, "model", runfacts.run_folder(runs, c, t), name)
+            kvco = {(c, t): at(c, t, "op_kvco_mhz_per_v") for c, t, _ in gave}
+            top = max(kvco, key=kvco.get)
+            flat = (", the least of the points that gave figures (the varactor near its flat end)"
+                    if kvco[(corner, temp)] == min(kvco.values()) else "")
+            why = (f"; the cold start locks on band {at(corner, temp, 'op_band'):.0f} at "
+                   f"{at(corner, temp, 'op_vctrl_v'):.3f} V, where Kvco is {kvco[(corner, temp)]:.1f} "
+                   f"MHz/V{flat}, against {kvco[top]:.1f} at {runfacts.point_place(*top)}")
+        parts.append(f"missed at {runfacts.point_place(corner, temp)} ({value:.2f} {unit} against "
+                     f"{side}{why})")
+    if not missed and gave:
+        parts.append("met wherever a point gave a figure")
+    words = f"{label}, " + "; ".join(parts) if parts else label
+    void = [runfacts.point_place(c, t) for c, t, v in points if v is None]
+    if void:
+        words += f"{',' if parts else ''} with no figure at " + runfacts.and_words(void)
+    if row["name"] in OPEN_RECORDS:
+        words += f" ({record_path(row['name'])})"
+    return words
+
+
+def open_text(pending, rows, logs, voided, duty_values, duty_row, crossed):
+    """The README's paragraph on what is open, one clause for each of signoff/pending's keys
+    (PENDING's text) in its order: the duty row (under mismatch from DUTY_VALUES, the drawn
+    corrector's values, against DUTY_ROW, and without it from CROSSED), the rows of ROWS judged
+    at temperature points from their points (LOGS and VOIDED), the parts not built, the planted
+    faults not caught and CI's bars."""
+    clauses, seen = [], set()
+    keys = runfacts.pending_keys(pending)
+    for key in keys:
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec" and parts[2] == "duty":
+            if "duty" in seen:
+                continue
+            seen.add("duty")
+            configs = [k.split(":")[0] for k in keys if k.endswith(":spec:duty")]
+            where = ("both configurations" if len(configs) > 1
+                     else f"{CONFIG_WORDS.get(configs[0], configs[0])}'s configuration")
+            mismatch = runfacts.duty_facts(duty_values, duty_row)["over"] > 0
+            cross = crossed["value"] > duty_row["max"]
+            place = runfacts.crossed_place(crossed)
+            how = {(True, True): f"under mismatch and, without it, at {place} ",
+                   (True, False): "under mismatch ", (False, True): f"without mismatch at {place} ",
+                   (False, False): ""}[(mismatch, cross)]
+            clauses.append(f"the duty row, in {where}, {how}(the corrector paragraph above)")
+        elif len(parts) == 3 and parts[1] == "spec" and parts[0] == "athalf" and parts[2] in rows \
+                and rows[parts[2]].get("at", {}).get("temp") is not None:
+            row = rows[parts[2]]
+            clauses.append(point_row_words(row, runfacts.point_figures(logs, voided, row), logs))
+        elif len(parts) == 3 and parts[1] == "spec":
+            clauses.append(f"row `{parts[2]}` of {CONFIG_WORDS.get(parts[0], parts[0])}'s configuration")
+        elif len(parts) == 3 and parts[1] == "faults":
+            if "faults" in seen:
+                continue
+            seen.add("faults")
+            faults = [k.split(":")[2] for k in keys if k.split(":")[1:2] == ["faults"]]
+            clauses.append("the planted faults that it lists as not caught ("
+                           + ", ".join(f"`{f}`" for f in faults) + ")")
+        elif key.startswith("ci_"):
+            if "ci" in seen:
+                continue
+            seen.add("ci")
+            bars = [k[3:].split("_")[0] for k in keys if k.startswith("ci_")]
+            named = {"wall": "wall", "cpu": "CPU"}
+            clauses.append(f"CI's {' and '.join(named.get(b, b) for b in bars)} "
+                           f"bar{'s' * (len(bars) > 1)} (the cost above; {record_path('ci')})")
+        elif len(parts) == 1:
+            clauses.append(f"the {key.replace('_', ' ')} (not built yet)")
+        else:
+            clauses.append(f"`{key}`")
+    if not clauses:
+        return "Nothing is open: signoff/pending lists nothing."
+    return ("What is open (signoff/pending, the one list of what is not met): " + "; ".join(clauses) + ".")
+
+
 CROSSED = ROOT / "doc" / "dcc-corners.md"
 
 
@@ -92,20 +253,27 @@ def blocks(build, pending_path=ROOT / "signoff" / "pending", crossed_path=CROSSE
     record = runfacts.read_record(build)
     run = runfacts.run_label(record)
     out = {}
+    spec_rows = {r["name"]: r for r in runfacts.limits(ROOT / "signoff" / "athalf.limits.toml")}
+    spec = build / "signoff" / "athalf" / "spec"
     for name in CONFIGS:
         source = build / "signoff" / name / "spec" / "table.md"
         if not source.is_file():
             raise runfacts.RunError(f"{source} is missing: run signoff run signoff/{name}.toml first")
-        out[name] = ("results", source.read_text())
+        out[name] = ("results", source.read_text(), "")
+    logs, voided = runfacts.read_logs(spec), runfacts.read_voided(spec)
+    table, done = table_with_points(out["athalf"][1], spec_rows, logs, voided)
+    out["athalf"] = ("results", table, points_note(done))
     rows = {r["name"]: r for r in runfacts.limits(ROOT / "signoff" / "athalf_dcc.limits.toml")}
     values = runfacts.read_values(build / "signoff" / "athalf_dcc" / "spec" / "values.csv")
     crossed = runfacts.crossed_duty(Path(crossed_path).read_text(), what=str(crossed_path))
-    out["corrector"] = ("block", corrector_text(values, rows["duty"], Path(pending_path).read_text(), crossed))
+    pending = Path(pending_path).read_text()
+    out["corrector"] = ("block", corrector_text(values, rows["duty"], pending, crossed), "")
+    out["open"] = ("block", open_text(pending, spec_rows, logs, voided, values, rows["duty"], crossed), "")
     verdicts = {name: runfacts.verdict(build, name) for name in CONFIGS}
     out["cost"] = ("block", f"The run: {run}, whose signoff ended {verdicts['athalf']} for the whole "
                             f"IP and {verdicts['athalf_dcc']} for the drawn corrector (only SIGNOFF "
                             f"PASS signs off). {runfacts.cost_text(record)} What the cuts were, and "
-                            "why the rest stays: doc/failures/ci-slower-machine.md.")
+                            "why the rest stays: doc/failures/ci-slower-machine.md.", "")
     return out, run
 
 
@@ -113,9 +281,9 @@ def write(text, build, pending_path=ROOT / "signoff" / "pending", crossed_path=C
     """TEXT (the README) with every block filled from BUILD; ValueError or RunError when a
     marker or an input is missing."""
     found, run = blocks(build, pending_path, crossed_path)
-    for name, (kind, body) in found.items():
+    for name, (kind, body, note) in found.items():
         if kind == "results":
-            text = fill(text, name, body, run)
+            text = fill(text, name, body, run, note)
         else:
             start, end = block_markers(name)
             text = between(text, start, end, f"Generated from {run}.\n\n{body}")

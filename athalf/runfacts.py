@@ -24,6 +24,8 @@ import re
 import tomllib
 from pathlib import Path
 
+from . import corners
+
 RECORD = "ci-run.txt"
 # The keys of build/ci-run.txt; commit is 40 hex digits, the rest are numbers.
 RECORD_KEYS = ("commit", "tracked_changes", "cores", "wall_s", "cpu_minutes", "exit_status")
@@ -289,6 +291,111 @@ def duty_text(facts):
             f"mismatch seed k at every corner, so the {facts['count']} samples are "
             f"{'/'.join(str(n) for n in per)} mismatch draws, each seen at the {len(corners)} "
             f"corners, not {facts['count']} independent draws")
+
+
+def pending_keys(text):
+    """signoff/pending's keys (its rows' first words), in order."""
+    return [line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("#")]
+
+
+# Rows judged at temperature points (`at = {temp = [...]}` in the limits). signoff writes such a
+# row's value only when every point gave one; the documents give the points from the bench's
+# logs, each judged against the row's limits.
+NUMBER_WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten",
+                "eleven", "twelve")
+
+
+def row_points(row):
+    """The (corner, temperature) points at which ROW (its limits' entry) is judged: each of its
+    corners by each temperature of its `at`. A row with no `at` temperature fails."""
+    temps = row.get("at", {}).get("temp")
+    if temps is None or temps == []:
+        raise RunError(f"row {row['name']} has no at.temp in the limits, so no temperature points")
+    temps = temps if isinstance(temps, list) else [temps]
+    return [(c, float(t)) for c in row.get("corners", tuple(corners.CORNERS)) for t in temps]
+
+
+def point_figures(logs, voided, row):
+    """ROW's figure at each of its temperature points, from its bench's logs (read_logs) and
+    voided runs (read_voided): [(corner, temperature, value)], value None where the run voided.
+    A point that left no log, and a finished run that lacks the figure, fail."""
+    bench, name = row["figure"].split(".", 1)
+    runs, void = logs.get(bench, {}), voided.get(bench, {})
+    out = []
+    for corner, temp in row_points(row):
+        where = run_folder(runs, corner, temp)
+        out.append((corner, temp, None if where in void else figure(logs, bench, where, name)))
+    return out
+
+
+def point_place(corner, temp):
+    """A temperature point of one of the limits' corners in words: 'slow transistors, 1.71 V,
+    27 °C' (the corner's process and supply, at TEMP)."""
+    known = corners.CORNERS.get(corner)
+    if known is None:
+        raise RunError(f"unknown corner {corner!r}")
+    return crossed_place({"process": known.process, "vdd": known.vdd, "temp": temp})
+
+
+def margin(value, row):
+    """How far VALUE lies inside ROW's limits (negative: outside), in the row's unit: the
+    smaller of value - min and max - value; None where the row has no limit."""
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    return min(sides) if sides else None
+
+
+def limit_margin(value, row):
+    """margin, for a row that must have a limit: one with none fails."""
+    m = margin(value, row)
+    if m is None:
+        raise RunError(f"row {row['name']} has no limit to judge its points against")
+    return m
+
+
+def and_words(items):
+    """ITEMS in words: 'a', 'a and b', 'a, b and c'."""
+    items = list(items)
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else "".join(items)
+
+
+def count_words(n):
+    return NUMBER_WORDS[n] if n < len(NUMBER_WORDS) else str(n)
+
+
+def points_text(row, points, digits=2):
+    """ROW judged at POINTS (point_figures) in words: each point outside its limits with its
+    figure and the limit it crosses, how many met (with the one nearest a limit when none
+    missed), and the points that gave no figure. A row with no limit fails."""
+    unit = row.get("unit", "")
+    shown = lambda v: f"{v:.{digits}f} {unit}".strip()
+    gave = [(c, t, v) for c, t, v in points if v is not None]
+    missed = [(c, t, v) for c, t, v in gave if limit_margin(v, row) < 0]
+    met = [p for p in gave if p not in missed]
+    parts = []
+    if missed:
+        parts.append("missed: " + "; ".join(
+            f"{shown(v)} at {point_place(c, t)}, against "
+            + (f"at least {row['min']:g}" if "min" in row and v < row["min"] else f"at most {row['max']:g}")
+            for c, t, v in missed))
+    if met:
+        if len(met) == 1:
+            what = f"one {'other ' if missed else ''}point that gave a figure"
+        else:
+            what = f"{'other ' if missed else ''}{count_words(len(met))} points that gave figures"
+        if missed:
+            parts.append(f"met at the {what}")
+        else:
+            c, t, v = min(met, key=lambda p: limit_margin(p[2], row))
+            near = ("least" if "max" not in row else "most" if "min" not in row else "nearest a limit")
+            parts.append(f"met at the {what} ({near} {shown(v)} at {point_place(c, t)})")
+    void = [(c, t) for c, t, v in points if v is None]
+    if void:
+        parts.append("no figure at " + and_words(point_place(c, t) for c, t in void))
+    return "; ".join(parts)
 
 
 PROCESS_WORDS = {"ss": "slow transistors", "ff": "fast transistors", "tt": "typical transistors",

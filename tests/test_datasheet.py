@@ -447,14 +447,43 @@ def test_rows_table_at_a_temperature_point_with_no_log_fails():
         ds.rows_table(values, {"bandwidth": AT_ROWS["bandwidth"]}, logs)
 
 
-def test_rows_not_measured_when_a_point_voided(written):
-    rows = block(written, "rows").splitlines()
-    for name in ("bandwidth", "phase_margin"):
-        lines = [x for x in rows if f"(`{name}`)" in x]
-        assert [x.split(" | ")[1] for x in lines] == list(ds.CORNERS)
-        assert all("| not measured |" in x for x in lines)
+def test_rows_from_their_points_logs_when_a_point_voided(written):
+    """The synthetic run: values.csv holds no value of rows 3 (ss_hot at -40 C voided), so each
+    corner's line gives the worst of its points from the logs, and the words name the void."""
+    rows = block(written, "rows")
+    lines = [x for x in rows.splitlines() if "(`bandwidth`)" in x or "(`phase_margin`)" in x]
+    assert [x.split(" | ")[1] for x in lines] == [
+        "tt, -40 C (worst of 3)", "ss_hot, 125 C (worst of the 2 points that gave figures; no figure at -40 C)",
+        "ff_cold, 125 C (worst of 3)", "tt, 125 C (worst of 3)",
+        "ss_hot, 27 C (worst of the 2 points that gave figures; no figure at -40 C)", "ff_cold, 125 C (worst of 3)"]
+    assert "| 6.12 | MHz | 3 to 6 | -0.12 | MISSED |" in lines[2] and "| 54.6 | deg | >= 55 | -0.4 | MISSED |" in lines[5]
+    assert "band 5 (the logic's search), vctrl 0.785 V" in lines[1]
+    assert "not measured" not in "\n".join(lines)
+    assert ("Row `bandwidth`, missed: 6.12 MHz at fast transistors, 1.89 V, 125 °C, against at most 6; met at "
+            "the other seven points that gave figures; no figure at slow transistors, 1.71 V, -40 °C.") in rows
     notmet = block(written, "notmet")
-    assert notmet.count('table "Row 3 at each temperature (model bench)", gives what each point\'s run left') == 2
+    assert ("(`phase_margin`), in the whole IP's configuration (signoff/athalf.toml): missed: 54.60 deg at fast "
+            "transistors, 1.89 V, 125 °C, against at least 55; met at the other seven points that gave figures; "
+            "no figure at slow transistors, 1.71 V, -40 °C (judged at temperature points") in notmet
+    assert "no figure in this run" not in notmet
+    assert notmet.count('table "Row 3 at each temperature (model bench)", gives each point') == 2
+
+
+def test_rows_table_names_a_corner_whose_points_all_voided():
+    logs = temp_logs()
+    voided = {"model": {f"ss_hot_temp_{t}": "Error: bench model: X: y" for t in TEMPS}}
+    voided["model"]["tt_temp_27"] = "Error: bench model: X: y"
+    logs["model"]["tt_temp_-40"]["bandwidth_mhz"] = 3.3
+    table = ds.rows_table([], {"bandwidth": AT_ROWS["bandwidth"]}, logs, voided)
+    assert ("| ss_hot, -40, 27 and 125 C | no figure (voided) | MHz | 3 to 6 | - | no figure |") in table
+    assert "| tt, -40 C (worst of the 2 points that gave figures; no figure at 27 C) | 3.3 | MHz |" in table
+    assert "| ff_cold, -40 C (worst of 3) | 4.5 |" in table
+    assert ("Row `bandwidth`, met at the five points that gave figures (nearest a limit 3.30 MHz at typical "
+            "transistors, 1.8 V, -40 °C); no figure at typical transistors, 1.8 V, 27 °C, slow transistors, "
+            "1.71 V, -40 °C, slow transistors, 1.71 V, 27 °C and slow transistors, 1.71 V, 125 °C.") in table
+    # values.csv's figures, where signoff wrote them, are taken before the logs
+    given = [("bandwidth", f"{c} temp={t}", 4.0, "MHz") for c in ds.CORNERS for t in TEMPS]
+    assert "no figure" not in ds.rows_table(given, {"bandwidth": AT_ROWS["bandwidth"]}, logs, voided)
 
 
 def test_temperature_table_known_figures_on_the_run(written):

@@ -185,3 +185,83 @@ def test_samples_at_temperature_points_fail():
     with pytest.raises(rf.RunError, match="temperature points"):
         rf.samples([("duty", "tt temp=-40 sample 1", 0.4, "%")], "duty")
     assert rf.samples([("duty", "tt temp=-40", 0.4, "%")], "duty") is None
+
+
+# Rows judged at temperature points. The figures are typed in from the model bench's nine points
+# in the clean-clone CI run at ebf2c75 (the datasheet's table "Row 3 at each temperature (model
+# bench)"; the least phase margin to two places as signoff/pending gives it).
+AT_BW = {"name": "bandwidth", "figure": "model.bandwidth_mhz", "min": 3, "max": 6, "unit": "MHz",
+         "at": {"temp": [-40, 27, 125]}}
+AT_PM = {"name": "phase_margin", "figure": "model.phase_margin_deg", "min": 55, "unit": "deg",
+         "at": {"temp": [-40, 27, 125]}}
+ROW3 = {  # (bandwidth MHz, phase margin deg, band, vctrl V, Kvco MHz/V); None: the run voided
+    ("tt", -40): (4.91, 60.8, 8, 0.897, 190.9), ("tt", 27): (4.67, 59.9, 7, 0.818, 183.1),
+    ("tt", 125): (4.79, 59.5, 6, 0.768, 186.0), ("ss_hot", -40): None,
+    ("ss_hot", 27): (2.77, 63.4, 6, 0.923, 111.7), ("ss_hot", 125): (3.50, 62.6, 5, 0.786, 140.3),
+    ("ff_cold", -40): (5.70, 57.2, 9, 0.883, 217.2), ("ff_cold", 27): (5.57, 57.0, 8, 0.852, 211.1),
+    ("ff_cold", 125): (5.76, 56.75, 7, 0.827, 215.1)}
+VOID = "Error: bench model: BlockParamError: pok's levels do not fall within 2 readings"
+
+
+def row3_run(points=ROW3):
+    """(logs, voided) of the model bench at POINTS, keyed by signoff's run folders."""
+    logs, voided = {"model": {}}, {"model": {}}
+    for (corner, temp), fig in points.items():
+        where = f"{corner}_temp_{temp}"
+        if fig is None:
+            logs["model"][where] = {}
+            voided["model"][where] = VOID
+            continue
+        bw, pm, band, vctrl, kvco = fig
+        logs["model"][where] = {"bandwidth_mhz": bw, "phase_margin_deg": pm, "op_band": band,
+                                "op_vctrl_v": vctrl, "op_kvco_mhz_per_v": kvco}
+    return logs, voided
+
+
+def test_points_known_answer_in_both_orders():
+    for points in (ROW3, dict(reversed(list(ROW3.items())))):
+        logs, voided = row3_run(points)
+        bw = rf.point_figures(logs, voided, AT_BW)
+        assert bw[:4] == [("tt", -40.0, 4.91), ("tt", 27.0, 4.67), ("tt", 125.0, 4.79), ("ss_hot", -40.0, None)]
+        assert rf.points_text(AT_BW, bw) == (
+            "missed: 2.77 MHz at slow transistors, 1.71 V, 27 °C, against at least 3; met at the other "
+            "seven points that gave figures; no figure at slow transistors, 1.71 V, -40 °C")
+        assert rf.points_text(AT_PM, rf.point_figures(logs, voided, AT_PM)) == (
+            "met at the eight points that gave figures (least 56.75 deg at fast transistors, 1.89 V, "
+            "125 °C); no figure at slow transistors, 1.71 V, -40 °C")
+        # the points' order is the row's, whatever the logs' order
+        assert [p[:2] for p in rf.point_figures(logs, voided, AT_PM)] == rf.row_points(AT_PM)
+
+
+def test_points_text_picks_the_side_crossed_and_the_nearest_limit():
+    high = [("tt", 27.0, 6.5), ("ff_cold", -40.0, 2.5), ("ss_hot", 125.0, 5.9)]
+    for points in (high, high[::-1]):
+        words = rf.points_text(AT_BW, points)
+        assert "6.50 MHz at typical transistors, 1.8 V, 27 °C, against at most 6" in words
+        assert "2.50 MHz at fast transistors, 1.89 V, -40 °C, against at least 3" in words
+        assert "met at the one other point that gave a figure" in words and "no figure" not in words
+    inside = [("tt", 27.0, 3.4), ("ss_hot", 27.0, 5.8), ("ff_cold", 27.0, 4.0)]
+    for points in (inside, inside[::-1]):   # 5.8 is 0.2 from 6, nearer than 3.4 is to 3
+        assert rf.points_text(AT_BW, points) == (
+            "met at the three points that gave figures (nearest a limit 5.80 MHz at slow transistors, "
+            "1.71 V, 27 °C)")
+    assert rf.points_text(AT_PM, [("tt", 27.0, None)]) == "no figure at typical transistors, 1.8 V, 27 °C"
+    with pytest.raises(rf.RunError, match="no limit"):
+        rf.points_text({"name": "range", "unit": "%"}, [("tt", 27.0, 1.0)])
+
+
+def test_points_fail_on_a_missing_log_figure_or_temperature():
+    logs, voided = row3_run()
+    del logs["model"]["ff_cold_temp_27"]
+    with pytest.raises(rf.RunError, match="no run at ff_cold, 27 C left a command.log"):
+        rf.point_figures(logs, voided, AT_BW)
+    logs, voided = row3_run()
+    del logs["model"]["tt_temp_125"]["phase_margin_deg"]
+    with pytest.raises(rf.RunError, match="tt_temp_125 printed no phase_margin_deg"):
+        rf.point_figures(logs, voided, AT_PM)
+    with pytest.raises(rf.RunError, match="no at.temp"):
+        rf.row_points({"name": "bandwidth", "figure": "model.bandwidth_mhz"})
+    with pytest.raises(rf.RunError, match="unknown corner"):
+        rf.point_place("sf_hot", 27.0)
+    assert rf.point_place("ss_hot", 27.0) == "slow transistors, 1.71 V, 27 °C"
+    assert rf.row_points(dict(AT_BW, corners=["ff_cold"], at={"temp": 27})) == [("ff_cold", 27.0)]
