@@ -313,3 +313,9 @@ The next clean-clone CI run, at 7d0eba0, with the same simulations and every fig
 2196 s (36.6 minutes) and 198.4 CPU-minutes.
 At ebf2c75 (the model's park stopping at hold's fall; every row figure equal but the cold start
 at ss_hot, 8.96 against 8.98 us): 2237 s (37.3 minutes) and 201.5 CPU-minutes.
+At fdabf11 (the documents' generators alone changed; every row figure equal to ebf2c75's):
+4735 s (78.9 minutes) and 478.8 CPU-minutes, on 8 cores that read AMD EPYC at 1996 MHz. The
+same work ran about twice as slow: the model bench's twelve runs took 374 to 732 s of wall time
+each as the bench timed itself (159 to 335 s at 74a795c), the ss_hot closed loop 1339 s of
+ngspice CPU to the step for 236526 Newton iterations and 67890 time points, and the spec check
+2902 s and the faults 1814 s (signoff's own times). Nothing in the design moved the cost.
