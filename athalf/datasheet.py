@@ -114,13 +114,12 @@ def worst_of(entries, row):
     return min(entries, key=lambda e: margin(e[0], row))
 
 
-def point_entries(logs, voided, row):
-    """A row judged at temperature points, for which values.csv holds no value (signoff writes
-    none when one point gives none): {corner: entries of the points that gave figures, as
-    rows_table takes them} and {corner: temperatures of the points that voided}, from its
-    bench's logs (runfacts.point_figures)."""
+def point_entries(points, row):
+    """ROW's POINTS (runfacts.point_figures), for a row that values.csv lacks (signoff writes no
+    value when one point gives none): {corner: entries of the points that gave figures, as
+    rows_table takes them} and {corner: temperatures of the points that voided}."""
     entries, void = {}, {}
-    for corner, temp, value in runfacts.point_figures(logs, voided, row):
+    for corner, temp, value in points:
         if value is None:
             void.setdefault(corner, []).append(temp)
         else:
@@ -128,13 +127,14 @@ def point_entries(logs, voided, row):
     return entries, void
 
 
-def from_logs_words(rows, from_logs, logs, voided):
-    """The words below the rows' table for the rows taken from their points' logs."""
+def from_logs_words(rows, from_logs):
+    """The words below the rows' table for the rows taken from their points' logs (FROM_LOGS:
+    {name: points})."""
     if not from_logs:
         return ""
     names = " and ".join(f"`{name}`" for name in from_logs)
-    said = " ".join(f"Row `{name}`, {runfacts.points_text(rows[name], runfacts.point_figures(logs, voided, rows[name]))}."
-                    for name in from_logs)
+    said = " ".join(f"Row `{name}`, {runfacts.points_text(rows[name], points)}."
+                    for name, points in from_logs.items())
     return (f"\n\nRows {names} are judged at temperature points, and signoff writes no value for "
             f"such a row when one of its points gives none; their lines above give each corner's "
             f"worst of the points that gave figures, from the bench's logs (section \"The loop "
@@ -147,7 +147,7 @@ def rows_table(values, rows, logs, voided=None):
     judged at temperature points that values.csv lacks is taken from its points' logs
     (point_entries), its voided points named; below the table, those rows in words."""
     voided = voided or {}
-    found, void, from_logs = {}, {}, []
+    found, void, from_logs = {}, {}, {}
     for name, where, value, unit in values:
         if value is None or name not in rows:
             continue
@@ -155,10 +155,10 @@ def rows_table(values, rows, logs, voided=None):
         found.setdefault((name, corner), []).append((value, unit, corner, temp, sample))
     for name, row in rows.items():
         if row.get("at", {}).get("temp") is not None and not any(n == name for n, _ in found):
-            entries, gone = point_entries(logs, voided, row)
+            from_logs[name] = runfacts.point_figures(logs, voided, row)
+            entries, gone = point_entries(from_logs[name], row)
             found.update({(name, c): e for c, e in entries.items()})
             void.update({(name, c): t for c, t in gone.items()})
-            from_logs.append(name)
     out = ["| Row | Corner | Figure | Unit | Limit | Margin | Status | Source | Operating point |",
            "|---|---|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
@@ -200,7 +200,7 @@ def rows_table(values, rows, logs, voided=None):
             out.append(f"| {about} | {place} | {fmt(value)} | {unit} | {limit_text(row)} | "
                        f"{fmt(margin(value, row), 4)} | {status(value, row)} | "
                        f"{source} | {op} |")
-    return "\n".join(out) + from_logs_words(rows, from_logs, logs, voided)
+    return "\n".join(out) + from_logs_words(rows, from_logs)
 
 
 def band_table(logs):
@@ -236,7 +236,7 @@ def band_table(logs):
 # Row 3's two rows, which the limits judge at temperature points (`at = {temp = [...]}`) at each
 # corner; the table of those points follows the band table.
 TEMPERATURE_ROWS = ("bandwidth", "phase_margin")
-TEMPERATURE_TITLE = "Row 3 at each temperature (model bench)"
+TEMPERATURE_TITLE = runfacts.TEMPERATURE_TITLE
 TEMPERATURE_FIGURES = (("op_band", 0), ("op_vctrl_v", 3), ("op_kvco_mhz_per_v", 1), ("op_icp_gain_ua", 1),
                        ("r_kohm", 2), ("bandwidth_mhz", 2), ("phase_margin_deg", 1))
 VOID_WORDS = 160
@@ -723,13 +723,11 @@ def row_miss_text(values, row):
     return f"worst {fmt(value)} {unit} at {place_text(corner, temp, sample)} against {limit_text(row)}"
 
 
-def notmet_block(values, rows, dcc_values, dcc_rows, pending, failures, record, verdicts, logs=None,
-                 voided=None):
+def notmet_block(values, rows, dcc_values, dcc_rows, pending, failures, record, verdicts, logs, voided):
     """What is not met: each row that misses in either configuration (its worst, and for the
     duty row every sample; for a row of the whole IP judged at temperature points that has no
     value, its points from LOGS and VOIDED in words), each key of signoff/pending that is not
     a row (faults, CI's bars), and CI's cost against its bars."""
-    logs, voided = logs or {}, voided or {}
     out = []
     attempts = attempt_records(failures)
     for config, vals, spec in (("the whole IP's configuration (signoff/athalf.toml)", values, rows),

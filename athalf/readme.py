@@ -103,7 +103,7 @@ def points_note(names):
     return (f"Rows {shown} are judged at temperature points (the model bench at each point), and "
             f"signoff writes a row not measured when one of its points gives no figure; their "
             f"lines below give the points that did, from the bench's logs (the datasheet's table "
-            f"\"Row 3 at each temperature (model bench)\" gives each point).")
+            f"\"{runfacts.TEMPERATURE_TITLE}\" gives each point).")
 
 
 def corrector_text(values, row, pending, crossed, config="athalf_dcc"):
@@ -159,12 +159,11 @@ def point_row_words(row, points, logs):
     label = OPEN_ROWS.get(row["name"], f"row `{row['name']}`")
     unit = row.get("unit", "")
     bench = row["figure"].split(".")[0]
-    gave = [p for p in points if p[2] is not None]
-    missed = [p for p in gave if runfacts.limit_margin(p[2], row) < 0]
+    missed, met, void = runfacts.judged_points(row, points)
+    gave = missed + met
     parts = []
     for corner, temp, value in missed:
         low = "min" in row and value < row["min"]
-        side = f"at least {row['min']:g}" if low else f"at most {row['max']:g}"
         why = ""
         if low and bench == "model" and row["name"] in KVCO_ROWS:
             runs = logs.get("model", {})
@@ -177,13 +176,13 @@ def point_row_words(row, points, logs):
                    f"{at(corner, temp, 'op_vctrl_v'):.3f} V, where Kvco is {kvco[(corner, temp)]:.1f} "
                    f"MHz/V{flat}, against {kvco[top]:.1f} at {runfacts.point_place(*top)}")
         parts.append(f"missed at {runfacts.point_place(corner, temp)} ({value:.2f} {unit} against "
-                     f"{side}{why})")
-    if not missed and gave:
+                     f"{runfacts.limit_crossed(value, row)}{why})")
+    if met and not missed:
         parts.append("met wherever a point gave a figure")
     words = f"{label}, " + "; ".join(parts) if parts else label
-    void = [runfacts.point_place(c, t) for c, t, v in points if v is None]
     if void:
-        words += f"{',' if parts else ''} with no figure at " + runfacts.and_words(void)
+        words += (f"{',' if parts else ''} with no figure at "
+                  + runfacts.and_words(runfacts.point_place(c, t) for c, t in void))
     if row["name"] in OPEN_RECORDS:
         words += f" ({record_path(row['name'])})"
     return words

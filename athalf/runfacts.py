@@ -301,6 +301,7 @@ def pending_keys(text):
 # Rows judged at temperature points (`at = {temp = [...]}` in the limits). signoff writes such a
 # row's value only when every point gave one; the documents give the points from the bench's
 # logs, each judged against the row's limits.
+TEMPERATURE_TITLE = "Row 3 at each temperature (model bench)"   # the datasheet's table of them
 NUMBER_WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten",
                 "eleven", "twelve")
 
@@ -366,21 +367,31 @@ def count_words(n):
     return NUMBER_WORDS[n] if n < len(NUMBER_WORDS) else str(n)
 
 
+def judged_points(row, points):
+    """POINTS (point_figures) against ROW's limits: (missed, met, void), the first two lists of
+    (corner, temperature, value), the last of (corner, temperature). A row with no limit fails."""
+    gave = [p for p in points if p[2] is not None]
+    missed = [p for p in gave if limit_margin(p[2], row) < 0]
+    met = [p for p in gave if limit_margin(p[2], row) >= 0]
+    return missed, met, [(c, t) for c, t, v in points if v is None]
+
+
+def limit_crossed(value, row):
+    """The limit of ROW that VALUE (outside it) crosses, in words: 'at least 3', 'at most 6'."""
+    return f"at least {row['min']:g}" if "min" in row and value < row["min"] else f"at most {row['max']:g}"
+
+
 def points_text(row, points, digits=2):
     """ROW judged at POINTS (point_figures) in words: each point outside its limits with its
     figure and the limit it crosses, how many met (with the one nearest a limit when none
     missed), and the points that gave no figure. A row with no limit fails."""
     unit = row.get("unit", "")
     shown = lambda v: f"{v:.{digits}f} {unit}".strip()
-    gave = [(c, t, v) for c, t, v in points if v is not None]
-    missed = [(c, t, v) for c, t, v in gave if limit_margin(v, row) < 0]
-    met = [p for p in gave if p not in missed]
+    missed, met, void = judged_points(row, points)
     parts = []
     if missed:
-        parts.append("missed: " + "; ".join(
-            f"{shown(v)} at {point_place(c, t)}, against "
-            + (f"at least {row['min']:g}" if "min" in row and v < row["min"] else f"at most {row['max']:g}")
-            for c, t, v in missed))
+        parts.append("missed: " + "; ".join(f"{shown(v)} at {point_place(c, t)}, against {limit_crossed(v, row)}"
+                                            for c, t, v in missed))
     if met:
         if len(met) == 1:
             what = f"one {'other ' if missed else ''}point that gave a figure"
@@ -392,7 +403,6 @@ def points_text(row, points, digits=2):
             c, t, v = min(met, key=lambda p: limit_margin(p[2], row))
             near = ("least" if "max" not in row else "most" if "min" not in row else "nearest a limit")
             parts.append(f"met at the {what} ({near} {shown(v)} at {point_place(c, t)})")
-    void = [(c, t) for c, t, v in points if v is None]
     if void:
         parts.append("no figure at " + and_words(point_place(c, t) for c, t in void))
     return "; ".join(parts)
