@@ -319,3 +319,5 @@ same work ran about twice as slow: the model bench's twelve runs took 374 to 732
 each as the bench timed itself (159 to 335 s at 74a795c), the ss_hot closed loop 1339 s of
 ngspice CPU to the step for 236526 Newton iterations and 67890 time points, and the spec check
 2902 s and the faults 1814 s (signoff's own times). Nothing in the design moved the cost.
+At b30df66 (the generators' judgement of a row's points shared, the documents the same): 4573 s
+(76.2 minutes) and 477.6 CPU-minutes on the same slow machine, every row figure equal.
